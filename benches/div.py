@@ -1,0 +1,208 @@
+"""Command bench `div`: the highest input frequency at which the divider divides right at every ratio
+from 20 to 29, driven as in the loop. Prints `fmax_ghz = X`.
+
+Each deck: a VCO stand-in (a differential sine, 0.5 V a side around 1.2 V, through 75 ohm a side; the
+bench's only ideal source in the clock path) drives buf; buf's clk clocks div; each buf output carries
+about 50 fF of cap_cmim for the ADC's clock pin. fb is loaded as in the loop: two sg13g2_dfrbp_1 clock
+pins (the phase detector's flops, here toggling) and one sg13g2_buf_1 input (the logic's clock). That
+buffer clocks a 4-bit ripple counter of sg13g2_dfrbp_1 whose outputs reach ratio[3:0] through
+sg13g2_buf_1, so the ratio changes once per fb cycle 0.2-0.7 ns after fb rises, as the MASH's would,
+and steps through the codes from 3. The counter is an XSPICE stand-in for the logic (bench only; its
+delays are set), started at code 3 so that codes 4..13 (N = 20..29) follow at once. Each fb period must last 16 + the code that stood during
+the period before it (the divider's one-period pipeline) input periods; only periods of codes 4..13
+(N = 20..29) are judged, and each of those codes must be seen.
+
+Search: 3.9 GHz, then up in 0.6 GHz steps (to 6 GHz at most) until a failure, then halving the interval
+between the highest pass and the lowest failure down to 0.15 GHz; if 3.9 GHz fails, down in 0.6 GHz steps.
+fmax is the highest passing frequency below the lowest failing one (so it is low by up to 0.15 GHz).
+Each run lasts about 300 input periods with a time step of at most 1/50 of an input period; one run takes
+about 3-5 minutes of one core, and a corner 3 to 6 runs.
+
+The decks set `option rshunt=1e8` (100 Mohm from each node to ground, a 0.5 us time constant on the
+cells' 5 fF dynamic nodes whose longest hold is about 2 ns): without it the operating point of the
+TSPC cells and the latches does not converge at every corner.
+
+Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; outside it,
+`python3 benches/div.py [CORNER [RUNDIR]]` prepares a header with tools/sim.py. Exits non-zero when a
+simulation fails or a figure cannot be measured.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import edges  # noqa: E402
+
+AMP = 0.5          # V per side (1.0 V peak differential)
+RSRC = 75          # ohm per side
+PERIODS = 12       # fb periods: codes 3..13 and the period that judges code 13
+LO, HI = 3.9, 6.0
+STEP, RESOLUTION = 0.6, 0.15
+
+
+def setup():
+    """(header, netlist, rundir, vdd) from sign-off's environment or from tools/sim.prepare."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        rundir = Path(os.environ["SIGNOFF_DIR"])
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), rundir, float(os.environ["SIGNOFF_VDD"])
+    import sim
+    corner = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_CORNER", "typical")
+    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"div.{corner}")
+    sim.prepare(corner, rundir)
+    # only the cells this bench holds (a stray netlist in build/xschem must not break it)
+    cells = rundir / "div_cells.spice"
+    cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in ("buf", "tspc23")))
+    return rundir / "header.spice", cells, rundir, float(sim.corner(corner)["vdd"])
+
+
+def deck(fin, header, netlist, name, tstop, vdd, delay0=150e-12):
+    tmax = 1.0 / (fin * 50)
+    return f"""* div bench at {fin / 1e9:.3f} GHz
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT / 'spice/div.spice'}"
+Vddb vddb 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
+Vss vss 0 0
+Vrst rstb 0 PWL(0 0 1n 0 1.05n {{vdd}})
+* VCO stand-in: differential sine through a source impedance
+Vsp sp 0 SIN(1.2 {AMP} {fin} 0 0 0)
+Vsn sn 0 SIN(1.2 {AMP} {fin} 0 0 180)
+Rsp sp inp {RSRC}
+Rsn sn inn {RSRC}
+Xbuf inp inn clk clkb vddb vss buf
+XCadcp clk vss cap_cmim w=5.6u l=5.6u
+XCadcn clkb vss cap_cmim w=5.6u l=5.6u
+Xdiv clk r3 r2 r1 r0 fb vddd vss div
+* fb loads: phase-detector flops (toggling) and the logic's clock buffer
+Xpfu qu qun fb qun rstb vddl vss sg13g2_dfrbp_1
+Xpfd qd qdn fb qdn rstb vddl vss sg13g2_dfrbp_1
+Xlck lclk fb vddl vss sg13g2_buf_1
+* ratio source: a stand-in for the MASH, a 4-bit ripple up-counter (XSPICE, 150 ps a stage) clocked
+* by the logic clock, whose bits reach ratio[3:0] through kit buffers
+Aclk [lclk] [dclk] adcb
+A0 dq0n dclk NULL NULL dq0 dq0n tff1
+A1 dq1n dq0n NULL NULL dq1 dq1n tff1b
+A2 dq2n dq1n NULL NULL dq2 dq2n tff
+A3 dq3n dq2n NULL NULL dq3 dq3n tff
+Adac [dq0 dq1 dq2 dq3] [q0 q1 q2 q3] dacb
+.model adcb adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1p fall_delay=1p)
+.model tff d_dff(clk_delay=150p set_delay=150p reset_delay=150p rise_delay=1p fall_delay=1p ic=0)
+.model tff1 d_dff(clk_delay={delay0:.4g} set_delay=150p reset_delay=150p rise_delay=1p fall_delay=1p ic=1)
+.model tff1b d_dff(clk_delay=150p set_delay=150p reset_delay=150p rise_delay=1p fall_delay=1p ic=1)
+.model dacb dac_bridge(out_low=0 out_high={vdd:g} out_undef=0.6 input_load=1e-15 t_rise=40p t_fall=40p)
+Xb0 r0 q0 vddl vss sg13g2_buf_1
+Xb1 r1 q1 vddl vss sg13g2_buf_1
+Xb2 r2 q2 vddl vss sg13g2_buf_1
+Xb3 r3 q3 vddl vss sg13g2_buf_1
+.control
+option method=trap rshunt=1e8
+tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
+meas tran ibuf avg i(vddb) from={tstop * 0.3:.4g} to={tstop:.4g}
+meas tran idiv avg i(vddd) from={tstop * 0.3:.4g} to={tstop:.4g}
+echo "ibuf_a = $&ibuf" > {name}.meas
+echo "idiv_a = $&idiv" >> {name}.meas
+wrdata {name}.dat v(fb) v(clk) v(r0) v(r1) v(r2) v(r3) v(qu)
+.endc
+.end
+"""
+
+
+def simulate(fin, header, netlist, rundir, vdd, delay0=150e-12, tag=""):
+    """Run one deck; returns dict(pass, codes seen, failures, currents)."""
+    name = f"div_{fin / 1e9:.3f}{tag}".replace(".", "p")
+    tstop = 2e-9 + (32 + sum(16 + c for c in range(3, 3 + PERIODS))) / fin
+    (rundir / f"{name}.cir").write_text(deck(fin, header, netlist, name, tstop, vdd, delay0))
+    for old in (rundir / f"{name}.dat", rundir / f"{name}.meas"):
+        old.unlink(missing_ok=True)
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(rundir))
+    done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=rundir, env=env, capture_output=True, text=True)
+    (rundir / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"div: ngspice failed at {fin / 1e9:.3f} GHz (see {rundir / name}.log)")
+    return judge(rundir / f"{name}.dat", rundir / f"{name}.meas", fin, vdd)
+
+
+def judge(datfile, measfile, fin, vdd):
+    time, (fb, clk, r0, r1, r2, r3, qu) = edges.read_wrdata(datfile, 7)
+    rises = edges.crossings(time, fb, vdd / 2, "rise")
+    rises = rises[rises > 1.5e-9]
+    if rises.size < PERIODS:
+        return {"pass": False, "why": f"only {rises.size} fb rising edges", "rises": rises}
+    # the code in force during period n, read 0.3 ns before rise n+1
+    at = rises[1:] - 0.3e-9
+    bits = [edges.logic_at(time, r, at, vdd) for r in (r0, r1, r2, r3)]
+    codes = [int(b0 + 2 * b1 + 4 * b2 + 8 * b3) for b0, b1, b2, b3 in zip(*bits)]
+    try:
+        rows = edges.ratio_check(rises, fin, codes, base=16, lag=1)
+    except edges.MeasureError as err:
+        return {"pass": False, "why": str(err), "rises": rises}
+    judged = [r for r in rows if 4 <= r[1] <= 13]
+    wrong = [r for r in judged if r[2] != r[3]]
+    seen = sorted({r[1] for r in judged})
+    # the phase-detector flops must toggle on every fb pulse
+    qt = edges.crossings(time, qu, vdd / 2, "rise")
+    qt = qt[(qt > rises[1]) & (qt < rises[-1])]
+    toggles_ok = abs(qt.size - (rises.size - 2) / 2) <= 1
+    meas = dict(line.split(" = ") for line in Path(measfile).read_text().splitlines() if " = " in line)
+    try:
+        ibuf, idiv = -float(meas["ibuf_a"]), -float(meas["idiv_a"])
+    except (KeyError, ValueError):
+        raise SystemExit(f"div: supply current not measured ({measfile})")
+    ok = not wrong and seen == list(range(4, 14)) and toggles_ok
+    why = "" if ok else f"wrong {wrong[:3]} seen {seen} pfd-toggles {toggles_ok}"
+    return {"pass": ok, "why": why, "rows": rows, "ibuf": ibuf, "idiv": idiv, "rises": rises}
+
+
+def main():
+    header, netlist, rundir, vdd = setup()
+    rundir.mkdir(parents=True, exist_ok=True)
+    results = {}
+
+    def test(f_ghz):
+        f_ghz = round(f_ghz, 3)
+        if f_ghz not in results:
+            res = simulate(f_ghz * 1e9, header, netlist, rundir, vdd)
+            results[f_ghz] = res
+            print(f"# {f_ghz:.3f} GHz: {'pass' if res['pass'] else 'FAIL ' + res['why']}"
+                  + (f"; buf {res['ibuf'] * 1e3:.2f} mA, div {res['idiv'] * 1e3:.2f} mA" if "ibuf" in res else ""), flush=True)
+        return results[f_ghz]["pass"]
+
+    if test(LO):
+        good, bad = LO, None
+        f = LO
+        while f + STEP <= HI + 1e-9:
+            f += STEP
+            if test(f):
+                good = f
+            else:
+                bad = f
+                break
+        if bad is None:
+            print(f"# every frequency up to {f:.2f} GHz passes; fmax is reported as the highest one run")
+    else:
+        bad, good = LO, None
+        f = LO
+        while f > 3.0:
+            f -= STEP
+            if test(f):
+                good = f
+                break
+            bad = f
+        if good is None:
+            raise SystemExit("div: no frequency down to 3.0 GHz divides right")
+    while bad is not None and bad - good > RESOLUTION + 1e-9:
+        mid = (good + bad) / 2
+        if test(mid):
+            good = mid
+        else:
+            bad = mid
+    print(f"fmax_ghz = {good:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,176 @@
+"""Pump bench: static phase error of the detector and charge pump, with the bias cell and the loop filter.
+
+    python3 benches/pump.py [--corner typical] [--seed N] [--rundir DIR] [--icp 7] [--vhold 0.6]
+
+Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
+SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare (and, with --seed, the
+kit's mismatch model sections and that seed).
+
+Bench: ref and fb at 150 MHz from pulse sources with 40 ps edges through 50 ohm into kit inverters
+(inv_1 then inv_2, as a driver would be) feed pfd; pfd drives cp (icp = 7, 200 uA nominal); cp's output
+goes through a 0 V ammeter into the lpf cell, whose nodes start at the hold voltage (0.6 V), so the pump
+output sits at mid-rail; the bias cell feeds vbn, vbp and vmid. The ref edge comes DT later than the fb
+edge. After SETTLE cycles the charge into the filter is integrated over MEASURE whole cycles; the
+static phase error is the DT at which that charge is zero: linear interpolation between the two
+offsets that bracket it, then one run at that estimate and interpolation between the nearest pair. Each offset is one ngspice process (the same seed gives every offset the same
+mismatch sample), run one at a time. Prints static_phase_error_ps = X; exits non-zero when a
+simulation fails or no zero is bracketed.
+"""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import pump_measure as pm  # noqa: E402
+
+PERIOD = 1 / 150e6
+T0 = 1.0e-9
+SETTLE, MEASURE = 3, 5
+EDGE = 40e-12
+RSRC = 50
+CELLS = ("pfd", "cp", "lpf", "bias")
+FIRST_OFFSETS = (-30e-12, 0.0, 30e-12)
+MORE_OFFSETS = (-100e-12, 100e-12, -250e-12, 250e-12)
+
+DECK = """* pump bench: static phase error, offset {dt_ps:.3f} ps
+.include "{header}"
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+* clock drivers: pulse sources with real edges through a source resistance into kit inverters
+vref refs 0 pulse(0 {{vdd}} {tref:.6e} {edge:.3e} {edge:.3e} {half:.6e} {period:.6e})
+vfb fbs 0 pulse(0 {{vdd}} {tfb:.6e} {edge:.3e} {edge:.3e} {half:.6e} {period:.6e})
+rref refs ref0 {rsrc}
+rfb fbs fb0 {rsrc}
+xir1 ref1 ref0 vdd 0 sg13g2_inv_1
+xir2 ref ref1 vdd 0 sg13g2_inv_2
+xif1 fb1 fb0 vdd 0 sg13g2_inv_1
+xif2 fb fb1 vdd 0 sg13g2_inv_2
+* the cells
+xbias 0 vbn vbp vbtail vmid vthi vtlo vdd 0 bias
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb {icp3} {icp2} {icp1} {icp0} 0 vbn vbp vmid cpout vdd 0 cp
+vsense cpout lin 0
+xlpf lin vtune 0 lpf
+* the tail bias sees the VCO's tail mirror (m=8 copies of its diode) and the window outputs a gate each
+xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
+rtail vdd tailx 1k
+.ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
+.options method=trap reltol=1e-3 chgtol=1e-16
+.control
+set wr_singlescale
+tran 5p {tstop:.6e} 0 10p
+meas tran qnet integ i(vsense) from={t1:.6e} to={t2:.6e}
+meas tran vhold_end find v(lin) at={t2:.6e}
+meas tran upw trig v(up) val={vmid_level} rise=1 td={t1:.6e} targ v(up) val={vmid_level} fall=1 td={t1:.6e}
+meas tran dnw trig v(dn) val={vmid_level} rise=1 td={t1:.6e} targ v(dn) val={vmid_level} fall=1 td={t1:.6e}
+meas tran idd avg i(vdd) from={t1:.6e} to={t2:.6e}
+quit
+.endc
+.end
+"""
+
+
+def header_files(args):
+    """(header, netlist, rundir, use_own_spiceinit) from sign-off's environment or a local preparation."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), False)
+    import sim
+    rundir = Path(args.rundir or ROOT / "build/sim" / f"pump.{args.corner}")
+    sim.prepare(args.corner, rundir)
+    header = rundir / "header.spice"
+    # only the cells that this bench holds (the build folder may hold others, finished or not)
+    cells = [ROOT / "build/xschem" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(path) for path in cells if not path.exists()]
+    if missing:
+        raise SystemExit(f"pump bench: netlist missing: {', '.join(missing)} (run make netlist)")
+    (rundir / "cells.spice").write_text("".join(path.read_text() for path in cells))
+    if args.seed is not None:
+        text = header.read_text()
+        process = sim.corner(args.corner)["process"]
+        text = text.replace(f"cornerMOSlv.lib mos_{process}\n", f"cornerMOSlv.lib mos_{process}_mismatch\n")
+        text += f".option seed={args.seed}\n"
+        header.write_text(text)
+    return header, rundir / "cells.spice", rundir, True
+
+
+def supply(args):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    import sim
+    return float(sim.corner(args.corner)["vdd"])
+
+
+def run_offset(dt, args, header, netlist, rundir):
+    """Net charge per cycle (C) and the run's side figures at input offset DT (s)."""
+    tfb = T0
+    tref = T0 + dt
+    t1 = T0 + (SETTLE - 0.5) * PERIOD
+    t2 = t1 + MEASURE * PERIOD
+    bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
+    deck = DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, tref=tref, tfb=tfb, edge=EDGE,
+                       half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, icp3=bits[0], icp2=bits[1],
+                       icp1=bits[2], icp0=bits[3], vmid_level=supply(args) / 2, vhold=args.vhold, tstop=t2 + 0.2e-9, t1=t1, t2=t2)
+    name = f"pump_dt{round(dt * 1e15):+d}fs.sp"
+    (rundir / name).write_text(deck)
+    done = subprocess.run(["ngspice", "-b", name], cwd=rundir, capture_output=True, text=True)
+    out = done.stdout + done.stderr
+    (rundir / (name + ".log")).write_text(out)
+    if done.returncode != 0:
+        raise pm.MeasureError(f"ngspice failed at offset {dt * 1e12:.1f} ps (see {rundir / (name + '.log')})")
+    for word in ("Timestep too small", "singular matrix", "no such command"):
+        if word.lower() in out.lower():
+            raise pm.MeasureError(f"ngspice reported '{word}' at offset {dt * 1e12:.1f} ps")
+    q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
+    side = {key: pm.meas_value(out, key) for key in ("vhold_end", "upw", "dnw", "idd")}
+    if side["upw"] <= 0 or side["dnw"] <= 0:
+        raise pm.MeasureError(f"detector pulse widths not positive at offset {dt * 1e12:.1f} ps")
+    return q, side
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--rundir", default=None)
+    parser.add_argument("--icp", type=int, default=7)
+    parser.add_argument("--vhold", type=float, default=0.6)
+    args = parser.parse_args(argv)
+    if not 0 <= args.icp <= 15:
+        raise SystemExit("icp must be 0..15")
+    header, netlist, rundir, _ = header_files(args)
+    rundir.mkdir(parents=True, exist_ok=True)
+    points = []
+    try:
+        for dt in FIRST_OFFSETS:
+            q, side = run_offset(dt, args, header, netlist, rundir)
+            points.append((dt, q))
+            print(f"offset {dt * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC, up width "
+                  f"{side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
+                  f"hold {side['vhold_end']:.4f} V")
+        for dt in MORE_OFFSETS:
+            if pm.bracket(points):
+                break
+            q, side = run_offset(dt, args, header, netlist, rundir)
+            points.append((dt, q))
+            print(f"offset {dt * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC")
+        # one refinement: the detector's widths are not quite linear in the offset near zero, so run at the
+        # first estimate and interpolate again between the nearest offsets on either side of the zero
+        guess = pm.zero_crossing(points)
+        if min(abs(guess - dt) for dt, _ in points) > 1e-12:
+            q, side = run_offset(guess, args, header, netlist, rundir)
+            points.append((guess, q))
+            print(f"offset {guess * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC")
+        zero = pm.zero_crossing(pm.nearest_bracket(points))
+    except pm.MeasureError as err:
+        print(f"pump bench: {err}", file=sys.stderr)
+        return 1
+    print(f"static_phase_error_ps = {zero * 1e12:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,220 @@
+"""The `vco` bench: the VCO's coarse bands, fine bank and gain from transistor-level transients.
+
+    python3 benches/vco.py                          under signoff (SIGNOFF_* set)
+    python3 benches/vco.py --corner slow --temp 105 --dir RUNDIR   while designing
+
+The VCO (spice/vco.spice with its five leaf cells) runs with its tail mirrored from a bench
+100 uA into the bias cell's diode device (sg13_lv_nmos w=5u l=0.5u), its outputs loaded by the
+output buffer (cell buf on its own supply, clk and clkb each loaded by a 20 fF cap_cmim for the
+divider's input and the clock pin), vtune from the bench's source, and a start-up kick of 0.2 pC into the tank at 0.1 ns. Band and fine codes and
+vtune change during one transient, as the calibration changes them; each setting holds for a
+window whose first part lets the amplitude settle and whose rest is measured from the rising
+zero crossings of v(outp)-v(outn) (trap, max step 5 ps, more than 50 steps a cycle).
+
+Deck 1: every coarse band at vtune 0.3, 0.6 and 0.9 V (fine 8). Deck 2: at the band whose
+0.6 V frequency is nearest 3.645 GHz, vtune 0.5 and 0.7 V (gain) and all 16 fine codes at 0.6 V.
+The decks run one after the other, one ngspice process at a time. Any failed run or measurement
+ends the bench with a non-zero exit and no figures.
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import vco_measure as vm  # noqa: E402
+
+VT_LOW, VT_MID, VT_HIGH = 0.3, 0.6, 0.9
+FINE_MID = 8
+TARGET = 3.645e9
+START = 4e-9           # start-up before the first window
+# Windows (length, settle): a unit of a bank that turns off lets its plates rise to vdd through
+# its pull-ups in about 1.6 ns (coarse) or 1 ns (fine), so a new code gets a longer settle than
+# a new vtune (the amplitude settles in under 1 ns).
+BAND_WINDOW = (5.8e-9, 4.0e-9)
+TUNE_WINDOW = (2.8e-9, 1.0e-9)
+FINE_WINDOW = (5.0e-9, 3.0e-9)
+EDGE = 30e-12          # band and fine bit edges
+CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf")
+ERROR_WORDS = ("error", "timestep too small", "no such command", "singular matrix")
+
+
+def fail(message):
+    sys.stderr.write(f"vco bench: {message}\n")
+    sys.exit(1)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(values, starts, edge):
+    """PWL points for a value that holds values[k] from starts[k] on."""
+    points = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        points += [(starts[k], values[k - 1]), (starts[k] + edge, values[k])]
+    return points
+
+
+def timeline(settings):
+    """Start of each window; a setting is (band, fine, vtune, length, settle)."""
+    starts, t = [], START
+    for s in settings:
+        starts.append(t)
+        t += s[3]
+    return starts, t
+
+
+def deck(header, netlist, settings, vdd):
+    """A transient deck; settings lists (band, fine, vtune, length, settle) for each window, in order."""
+    starts, stop = timeline(settings)
+    bits = {}
+    for name, width, index in (("b", 5, 0), ("f", 4, 1)):
+        for k in range(width):
+            bits[f"{name}{k}"] = steps([vdd if (s[index] >> k) & 1 else 0.0 for s in settings], starts, EDGE)
+    vt = steps([s[2] for s in settings], starts, 50e-12)
+    lines = [f"* vco bench deck: {len(settings)} windows, {stop * 1e9:g} ns",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
+             "vddv vdd 0 {vdd}", "vddb vddb 0 {vdd}",
+             "* bias: the bench's 100 uA into the bias cell's diode device, as the bias cell makes vbtail",
+             "ib vddb vbtail 100u", "xdiode vbtail vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1",
+             f"vt vtune 0 {pwl(vt)}"]
+    lines += [f"v{name} {name} 0 {pwl(points)}" for name, points in bits.items()]
+    lines += ["xvco outp outn vtune b4 b3 b2 b1 b0 f3 f2 f1 f0 vbtail vdd 0 vco",
+              "* load: the output buffer, its outputs loaded by about 20 fF each (divider input, clock pin)",
+              "xbuf outp outn clk clkb vddbuf 0 buf", "vddbuf vddbuf 0 {vdd}",
+              "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
+              "* start-up kick into the tank (a bench stimulus: a real start grows from noise)",
+              "ikick outn outp pulse(0 2m 0.1n 20p 20p 100p)",
+              ".options method=trap",
+              ".control", "set wr_singlescale", "save outp outn vddv#branch",
+              f"tran 5p {stop + 20e-12:.6e} 0 5p",
+              "let vd = v(outp)-v(outn)", "let isup = -i(vddv)",
+              "wrdata wave.txt vd isup v(outp)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(rundir, name, text, env):
+    path = rundir / f"{name}.sp"
+    path.write_text(text)
+    (rundir / "wave.txt").unlink(missing_ok=True)
+    started = time.time()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, env=env, capture_output=True, text=True)
+    seconds = time.time() - started
+    (rundir / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"ngspice exited {done.returncode} on {path} (see {name}.log)")
+    for line in (done.stdout + done.stderr).lower().splitlines():
+        if any(word in line for word in ERROR_WORDS):
+            fail(f"ngspice reported '{line.strip()}' on {path}")
+    wave = rundir / f"{name}.wave.txt"
+    (rundir / "wave.txt").replace(wave)
+    return vm.load_wave(wave, columns=4), seconds
+
+
+def windows(wave, settings):
+    t, vd, isup, vp = wave
+    out = []
+    starts, _ = timeline(settings)
+    for s, start in zip(settings, starts):
+        t0, t1 = start + s[4], start + s[3]
+        f = vm.window_frequency(t, vd, t0, t1)
+        m = (t >= t0) & (t <= t1)
+        out.append({"band": s[0], "fine": s[1], "vtune": s[2], "f": f,
+                    "isup": vm.window_mean(t, isup, t0, t1),
+                    "vd_pk": float(max(vd[m].max(), -vd[m].min())), "vp_max": float(vp[m].max()),
+                    "vp_min": float(vp[m].min()), "vp_mean": vm.window_mean(t, vp, t0, t1)})
+    return out
+
+
+def setup(args):
+    """Header, netlist, run folder and environment: signoff's, or made here with tools/sim.py."""
+    env = dict(os.environ)
+    if "SIGNOFF_HEADER" in env:
+        for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+            if key not in env:
+                fail(f"{key} is not set")
+        rundir = Path(env["SIGNOFF_DIR"])
+        return Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), rundir, float(env["SIGNOFF_VDD"]), env
+    import sim
+    if not args.dir:
+        fail("outside signoff give --dir RUNDIR (a folder outside the project)")
+    rundir = sim.prepare(args.corner, args.dir, temp=args.temp)
+    # the bench's own cells only (signoff's netlist holds just these too)
+    netlist = rundir / "vco_cells.spice"
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "build/xschem" / f"{cell}.spice"
+        if not path.is_file():
+            fail(f"{path} is missing: run make -C {ROOT} netlist")
+        parts.append(path.read_text())
+    netlist.write_text("".join(parts))
+    return rundir / "header.spice", netlist, rundir, float(sim.corner(args.corner)["vdd"]), env
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--dir")
+    parser.add_argument("--bands", default="0-31", help="coarse codes to sweep, e.g. 0-31 or 0,16,31 (design use)")
+    args = parser.parse_args()
+    header, netlist, rundir, vdd, env = setup(args)
+    rundir.mkdir(parents=True, exist_ok=True)
+    if "-" in args.bands:
+        a, b = args.bands.split("-")
+        codes = list(range(int(a), int(b) + 1))
+    else:
+        codes = [int(x) for x in args.bands.split(",")]
+
+    try:
+        s1 = [(b, FINE_MID, v) + (BAND_WINDOW if v == VT_LOW else TUNE_WINDOW)
+              for b in codes for v in (VT_LOW, VT_MID, VT_HIGH)]
+        stop1 = timeline(s1)[1]
+        wave1, sec1 = run(rundir, "vco_bands", deck(header, netlist, s1, vdd), env)
+        w1 = windows(wave1, s1)
+        f = {(w["band"], w["vtune"]): w["f"] for w in w1}
+        f_low = [f[(b, VT_LOW)] for b in codes]
+        f_mid = [f[(b, VT_MID)] for b in codes]
+        f_high = [f[(b, VT_HIGH)] for b in codes]
+        figures = vm.band_figures(f_low, f_mid, f_high)
+        best = codes[vm.nearest(f_mid, TARGET)]
+
+        s2 = [(best, FINE_MID, 0.5) + TUNE_WINDOW, (best, FINE_MID, 0.7) + TUNE_WINDOW]
+        s2 += [(best, c, VT_MID) + FINE_WINDOW for c in range(16)]
+        stop2 = timeline(s2)[1]
+        wave2, sec2 = run(rundir, "vco_fine", deck(header, netlist, s2, vdd), env)
+        w2 = windows(wave2, s2)
+        kvco = vm.gain_mhz_per_v(w2[0]["f"], w2[1]["f"], 0.5, 0.7)
+        fine = [w["f"] for w in w2[2:]]
+        fine_unit = vm.fine_unit_max_pct(fine)
+        itail = w2[FINE_MID + 2]["isup"] * 1e3
+    except vm.MeasureError as err:
+        fail(str(err))
+
+    with open(rundir / "vco_table.csv", "w") as out:
+        out.write("deck,band,fine,vtune,f_ghz,isup_ma,vd_peak_v,vp_max_v,vp_min_v,vp_mean_v\n")
+        for name, rows in (("bands", w1), ("fine", w2)):
+            for w in rows:
+                out.write(f"{name},{w['band']},{w['fine']},{w['vtune']},{w['f'] / 1e9:.6f},{w['isup'] * 1e3:.4f},"
+                          f"{w['vd_pk']:.4f},{w['vp_max']:.4f},{w['vp_min']:.4f},{w['vp_mean']:.4f}\n")
+        out.write(f"# band nearest 3.645 GHz at 0.6 V: {best}; deck seconds {sec1:.1f} ({stop1 * 1e9:.1f} ns), "
+                  f"{sec2:.1f} ({stop2 * 1e9:.1f} ns)\n")
+        for key, value in figures.items():
+            out.write(f"# {key} {value}\n")
+
+    print(f"fmin_ghz = {min(f_low[0], f_low[-1], f_high[0], f_high[-1]) / 1e9:.5f}")
+    print(f"fmax_ghz = {max(f_low[0], f_low[-1], f_high[0], f_high[-1]) / 1e9:.5f}")
+    print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
+    print(f"coarse_step_max_pct = {figures['coarse_step_max_pct']:.4f}")
+    print(f"fine_unit_max_pct = {fine_unit:.4f}")
+    print(f"coarse_span_pct = {figures['coarse_span_pct']:.3f}")
+    print(f"kvco_mhz_per_v = {kvco:.2f}")
+    print(f"itail_ma = {itail:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,83 @@
+"""Tests of tools/pump_measure.py with signals of known answer."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import pump_measure as pm  # noqa: E402
+
+
+def test_zero_of_a_line_with_known_zero():
+    # Q = 200 uA * (dt - 7 ps): zero at +7 ps; a factor 2 or a sign swap would miss it.
+    pts = [(dt, 200e-6 * (dt - 7e-12)) for dt in (-30e-12, 0.0, 30e-12)]
+    assert pm.zero_crossing(pts) == pytest.approx(7e-12, abs=1e-16)
+
+
+def test_zero_negative_side_and_order_independent():
+    pts = [(dt, 150e-6 * (dt + 12e-12)) for dt in (30e-12, -30e-12, 0.0)]
+    assert pm.zero_crossing(pts) == pytest.approx(-12e-12, abs=1e-16)
+    assert pm.zero_crossing(list(reversed(pts))) == pytest.approx(-12e-12, abs=1e-16)
+
+
+def test_zero_with_falling_slope():
+    pts = [(-1.0, 3.0), (1.0, -1.0)]
+    assert pm.zero_crossing(pts) == pytest.approx(0.5)
+
+
+def test_exact_zero_point():
+    assert pm.zero_crossing([(-1.0, -2.0), (0.25, 0.0), (1.0, 2.0)]) == 0.25
+
+
+def test_not_bracketed_fails():
+    with pytest.raises(pm.MeasureError):
+        pm.zero_crossing([(-1.0, 1.0), (0.0, 2.0), (1.0, 3.0)])
+    assert not pm.bracket([(-1.0, 1.0), (1.0, 3.0)])
+    assert pm.bracket([(-1.0, -1.0), (1.0, 3.0)])
+
+
+def test_two_crossings_fail():
+    with pytest.raises(pm.MeasureError):
+        pm.zero_crossing([(-1.0, -1.0), (0.0, 1.0), (1.0, -1.0)])
+
+
+def test_garbled_points_fail():
+    with pytest.raises(pm.MeasureError):
+        pm.zero_crossing([(0.0, 1.0)])
+    with pytest.raises(pm.MeasureError):
+        pm.zero_crossing([(0.0, 1.0), (0.0, -1.0)])
+    with pytest.raises(pm.MeasureError):
+        pm.zero_crossing([(0.0, float("nan")), (1.0, -1.0)])
+
+
+def test_meas_value_reads_and_fails():
+    text = "qnet                =  -1.234500e-14 from=  2.0e-08 to=  5.0e-08\nwidth = 2.1e-10\n"
+    assert pm.meas_value(text, "qnet") == pytest.approx(-1.2345e-14)
+    assert pm.meas_value(text, "width") == pytest.approx(2.1e-10)
+    with pytest.raises(pm.MeasureError):
+        pm.meas_value(text, "missing")
+    with pytest.raises(pm.MeasureError):
+        pm.meas_value("qnet = failed\n", "qnet")
+    with pytest.raises(pm.MeasureError):
+        pm.meas_value("Error: measure  qnet  : failed!\n", "qnet")
+    with pytest.raises(pm.MeasureError):
+        pm.meas_value("qnet = 1e-15\nqnet = 2e-15\n", "qnet")
+
+
+def test_charge_per_cycle():
+    assert pm.charge_per_cycle(10e-15, 5) == pytest.approx(2e-15)
+    with pytest.raises(pm.MeasureError):
+        pm.charge_per_cycle(1e-15, 0)
+    with pytest.raises(pm.MeasureError):
+        pm.charge_per_cycle(float("nan"), 4)
+    with pytest.raises(pm.MeasureError):
+        pm.charge_per_cycle(None, 4)
+
+
+def test_nearest_bracket_picks_closest_pair():
+    # a bent curve: zero at +5; the refined pair must be the two points nearest the zero
+    pts = [(-30.0, 12.0), (0.0, 2.0), (30.0, -20.0), (6.0, -0.5)]
+    assert pm.nearest_bracket(pts) == [(0.0, 2.0), (6.0, -0.5)]
+    assert pm.zero_crossing(pm.nearest_bracket(pts)) == pytest.approx(4.8)
+    with pytest.raises(pm.MeasureError):
+        pm.nearest_bracket([(0.0, 1.0), (1.0, 2.0)])

@@ -1,0 +1,88 @@
+"""Measurements of the pump bench: net charge per cycle and the zero-net-charge input offset.
+
+The pump bench runs the detector and pump at a few input time offsets (ref edge minus fb edge),
+reads the charge that flowed into the held filter node over whole reference cycles, and finds the
+offset at which that charge is zero by linear interpolation between the two offsets that bracket it.
+Every function raises MeasureError on a missing, failed or garbled input; none returns a guess.
+"""
+import math
+import re
+
+
+class MeasureError(RuntimeError):
+    """A measurement could not be made from the given input."""
+
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def meas_value(text, name):
+    """The value of `.meas`/`meas` result NAME in ngspice output TEXT ("name = value ...")."""
+    if re.search(rf"^\s*{re.escape(name)}\s*=?\s*failed", text, re.M | re.I) or \
+            re.search(rf"meas\w*\s+.*\b{re.escape(name)}\b.*failed", text, re.I):
+        raise MeasureError(f"measurement {name} failed")
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({_NUMBER})", text, re.M | re.I)
+    if not found:
+        raise MeasureError(f"no measurement {name} in the simulator output")
+    if len(found) > 1 and len(set(found)) > 1:
+        raise MeasureError(f"measurement {name} appears {len(found)} times with different values")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise MeasureError(f"measurement {name} is not finite")
+    return value
+
+
+def charge_per_cycle(charge, cycles):
+    """Mean net charge per reference cycle from the charge integrated over CYCLES whole cycles."""
+    if not isinstance(cycles, int) or cycles < 1:
+        raise MeasureError(f"cycle count must be a positive integer, got {cycles!r}")
+    if charge is None or not math.isfinite(charge):
+        raise MeasureError("net charge is missing or not finite")
+    return charge / cycles
+
+
+def zero_crossing(points):
+    """The x at which y crosses zero, interpolated linearly between the bracketing pair.
+
+    POINTS is a list of (x, y). The points are sorted by x; the crossing must be unique (exactly one
+    sign change, or one exact zero). Raises MeasureError when y does not change sign, when it does so
+    more than once, or when the input is garbled (fewer than two points, repeated x, non-finite values).
+    """
+    pts = [(float(x), float(y)) for x, y in points]
+    if len(pts) < 2:
+        raise MeasureError("need at least two points to bracket a zero")
+    if any(not (math.isfinite(x) and math.isfinite(y)) for x, y in pts):
+        raise MeasureError("non-finite point")
+    pts.sort()
+    if len({x for x, _ in pts}) != len(pts):
+        raise MeasureError("repeated x")
+    zeros = [x for x, y in pts if y == 0.0]
+    crossings = []
+    for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+        if y0 != 0.0 and y1 != 0.0 and (y0 < 0) != (y1 < 0):
+            crossings.append(x0 - y0 * (x1 - x0) / (y1 - y0))
+    found = zeros + crossings
+    if not found:
+        raise MeasureError("the net charge does not change sign over the offsets run: zero not bracketed")
+    if len(found) > 1:
+        raise MeasureError(f"the net charge changes sign {len(found)} times: not a single zero")
+    return found[0]
+
+
+def bracket(points):
+    """True when the (x, y) points hold a sign change or an exact zero of y."""
+    ys = [y for _, y in sorted(points)]
+    return any(y == 0 for y in ys) or any((a < 0) != (b < 0) for a, b in zip(ys, ys[1:]))
+
+
+def nearest_bracket(points):
+    """The two points, one on each side of the zero of y, that lie nearest to it in x.
+
+    Needs exactly one sign change (or an exact zero, which is returned with its neighbour)."""
+    pts = sorted((float(x), float(y)) for x, y in points)
+    zero = zero_crossing(pts)
+    below = [p for p in pts if p[0] <= zero]
+    above = [p for p in pts if p[0] > zero]
+    if not below or not above:
+        raise MeasureError("zero at the end of the offsets run: no point beyond it")
+    return [below[-1], above[0]]

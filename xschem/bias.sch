@@ -1,0 +1,243 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: drawn by tools/schgen.py from xschem/draw/bias.py (a generated file; edit that one)
+
+Self-biased reference (beta multiplier) and the bias outputs.
+Core: MP1/MP2 (pmos, the vbp unit 16u/2u) mirror; MN1 (nmos 8u/2u) diode at n1;
+MN2 = 4 x MN1 with rppd RC (1u x 16.5u) at its source. Iref = 25 uA at typical, set by RC and
+the beta of MN1 (Iref ~ 2 (1 - 1/sqrt(K))^2 / (beta R^2) in strong inversion, ~ n Vt ln(K) / R in weak),
+so it follows 1/(mu R^2): see the corner runs for the spread.
+Start-up: MPS (long pmos, gate pd) pulls st high while n1 is low; MNI (gate st) then injects current from
+np into n1. Once n1 reaches Vgs, MNS (gate n1) pulls st low and MNI is off.
+Outputs: vbp = np (gate of the core's pmos diode MP2: 25 uA in a 16u/2u pmos, source at vdd).
+vbn: MP3 (unit pmos, 25 uA) into the diode MNB (8u/2u nmos, source at vss).
+vbtail: MP4 (4 x unit pmos, 100 uA) into the diode MNT, sg13_lv_nmos w=5u l=0.5u ng=1 m=1: the VCO tail
+mirrors copies of MNT.
+vmid, vthi, vtlo: rppd divider of identical units (1u x 4u, about 1.1 kohm each) from vdd:
+7 units to vthi, 5 to vmid, 5 to vtlo, 7 to vss through the switch MNDV: vthi = 17/24 vdd (0.85 V),
+vmid = vdd/2 (0.60 V), vtlo = 7/24 vdd (0.35 V); about 45 uA; vmid source resistance about 6.6 kohm.
+Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls
+vbn and MNTD vbtail to vss, MPS is off and MNSD holds st low, MNDV opens the divider (vmid, vthi, vtlo go
+to vdd): no current flows. pd low: working.
+Decaps (cap_cmim, 1.2 pF) on vbn (to vss), vbp (to vdd), vbtail, vmid, vthi and vtlo (to vss): the window
+comparators kick vthi/vtlo at each clock, and without them the thresholds moved by about 50 mV; wire loads on
+the outputs.} -800 -1200 0 0 0.3 0.3 {}
+C {ipin.sym} -800 -800 0 0 {name=p_pd lab=pd}
+C {opin.sym} -800 -760 0 0 {name=p_vbn lab=vbn}
+C {opin.sym} -800 -720 0 0 {name=p_vbp lab=vbp}
+C {opin.sym} -800 -680 0 0 {name=p_vbtail lab=vbtail}
+C {opin.sym} -800 -640 0 0 {name=p_vmid lab=vmid}
+C {opin.sym} -800 -600 0 0 {name=p_vthi lab=vthi}
+C {opin.sym} -800 -560 0 0 {name=p_vtlo lab=vtlo}
+C {iopin.sym} -800 -520 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -800 -480 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -770 0 0 {name=l_MPI_0 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} -420 -800 0 0 {name=l_MPI_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -380 -830 0 0 {name=l_MPI_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 -800 0 0 {name=l_MPI_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -800 0 0 {name=MNIV w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 -830 0 0 {name=l_MNIV_0 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} -180 -800 0 0 {name=l_MNIV_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -140 -770 0 0 {name=l_MNIV_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 -800 0 0 {name=l_MNIV_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -800 0 0 {name=MP1 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -770 0 0 {name=l_MP1_0 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 60 -800 0 0 {name=l_MP1_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 100 -830 0 0 {name=l_MP1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 -800 0 0 {name=l_MP1_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -800 0 0 {name=MP2 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -770 0 0 {name=l_MP2_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 -800 0 0 {name=l_MP2_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 340 -830 0 0 {name=l_MP2_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 -800 0 0 {name=l_MP2_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -800 0 0 {name=MN1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -830 0 0 {name=l_MN1_0 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 540 -800 0 0 {name=l_MN1_1 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 580 -770 0 0 {name=l_MN1_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 -800 0 0 {name=l_MN1_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -800 0 0 {name=MN2 w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -830 0 0 {name=l_MN2_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 780 -800 0 0 {name=l_MN2_1 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 820 -770 0 0 {name=l_MN2_2 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 820 -800 0 0 {name=l_MN2_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1040 -800 0 0 {name=RC w=1u l=16.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -830 0 0 {name=l_RC_0 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 1040 -770 0 0 {name=l_RC_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -800 0 0 {name=MPS w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -770 0 0 {name=l_MPS_0 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1260 -800 0 0 {name=l_MPS_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1300 -830 0 0 {name=l_MPS_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 -800 0 0 {name=l_MPS_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -600 0 0 {name=MNS w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -630 0 0 {name=l_MNS_0 sig_type=std_logic lab=st}
+C {lab_pin.sym} -420 -600 0 0 {name=l_MNS_1 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -380 -570 0 0 {name=l_MNS_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -600 0 0 {name=l_MNS_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -600 0 0 {name=MNSD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 -630 0 0 {name=l_MNSD_0 sig_type=std_logic lab=st}
+C {lab_pin.sym} -180 -600 0 0 {name=l_MNSD_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -140 -570 0 0 {name=l_MNSD_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 -600 0 0 {name=l_MNSD_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -600 0 0 {name=MNI w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -630 0 0 {name=l_MNI_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 60 -600 0 0 {name=l_MNI_1 sig_type=std_logic lab=st}
+C {lab_pin.sym} 100 -570 0 0 {name=l_MNI_2 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 100 -600 0 0 {name=l_MNI_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -600 0 0 {name=MPPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -570 0 0 {name=l_MPPD_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 -600 0 0 {name=l_MPPD_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 340 -630 0 0 {name=l_MPPD_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 -600 0 0 {name=l_MPPD_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -600 0 0 {name=MNPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -630 0 0 {name=l_MNPD_0 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 540 -600 0 0 {name=l_MNPD_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 580 -570 0 0 {name=l_MNPD_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 -600 0 0 {name=l_MNPD_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MP3 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -570 0 0 {name=l_MP3_0 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 780 -600 0 0 {name=l_MP3_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 820 -630 0 0 {name=l_MP3_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -600 0 0 {name=l_MP3_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -600 0 0 {name=MNB w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -630 0 0 {name=l_MNB_0 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1020 -600 0 0 {name=l_MNB_1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1060 -570 0 0 {name=l_MNB_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -600 0 0 {name=l_MNB_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -600 0 0 {name=MNBD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -630 0 0 {name=l_MNBD_0 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1260 -600 0 0 {name=l_MNBD_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1300 -570 0 0 {name=l_MNBD_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 -600 0 0 {name=l_MNBD_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=MP4 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -370 0 0 {name=l_MP4_0 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} -420 -400 0 0 {name=l_MP4_1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -380 -430 0 0 {name=l_MP4_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 -400 0 0 {name=l_MP4_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -400 0 0 {name=MNT w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 -430 0 0 {name=l_MNT_0 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} -180 -400 0 0 {name=l_MNT_1 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} -140 -370 0 0 {name=l_MNT_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 -400 0 0 {name=l_MNT_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=MNTD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -430 0 0 {name=l_MNTD_0 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} 60 -400 0 0 {name=l_MNTD_1 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 100 -370 0 0 {name=l_MNTD_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 -400 0 0 {name=l_MNTD_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 320 -400 0 0 {name=RD0 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -430 0 0 {name=l_RD0_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -370 0 0 {name=l_RD0_1 sig_type=std_logic lab=d1}
+C {sg13g2_pr/rppd.sym} 560 -400 0 0 {name=RD1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -430 0 0 {name=l_RD1_0 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 560 -370 0 0 {name=l_RD1_1 sig_type=std_logic lab=d2}
+C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=RD2 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -430 0 0 {name=l_RD2_0 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 800 -370 0 0 {name=l_RD2_1 sig_type=std_logic lab=d3}
+C {sg13g2_pr/rppd.sym} 1040 -400 0 0 {name=RD3 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -430 0 0 {name=l_RD3_0 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1040 -370 0 0 {name=l_RD3_1 sig_type=std_logic lab=d4}
+C {sg13g2_pr/rppd.sym} 1280 -400 0 0 {name=RD4 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -430 0 0 {name=l_RD4_0 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 1280 -370 0 0 {name=l_RD4_1 sig_type=std_logic lab=d5}
+C {sg13g2_pr/rppd.sym} -400 -200 0 0 {name=RD5 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -230 0 0 {name=l_RD5_0 sig_type=std_logic lab=d5}
+C {lab_pin.sym} -400 -170 0 0 {name=l_RD5_1 sig_type=std_logic lab=d6}
+C {sg13g2_pr/rppd.sym} -160 -200 0 0 {name=RD6 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 -230 0 0 {name=l_RD6_0 sig_type=std_logic lab=d6}
+C {lab_pin.sym} -160 -170 0 0 {name=l_RD6_1 sig_type=std_logic lab=vthi}
+C {sg13g2_pr/rppd.sym} 80 -200 0 0 {name=RD7 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 -230 0 0 {name=l_RD7_0 sig_type=std_logic lab=vthi}
+C {lab_pin.sym} 80 -170 0 0 {name=l_RD7_1 sig_type=std_logic lab=d8}
+C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=RD8 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -230 0 0 {name=l_RD8_0 sig_type=std_logic lab=d8}
+C {lab_pin.sym} 320 -170 0 0 {name=l_RD8_1 sig_type=std_logic lab=d9}
+C {sg13g2_pr/rppd.sym} 560 -200 0 0 {name=RD9 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -230 0 0 {name=l_RD9_0 sig_type=std_logic lab=d9}
+C {lab_pin.sym} 560 -170 0 0 {name=l_RD9_1 sig_type=std_logic lab=d10}
+C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=RD10 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -230 0 0 {name=l_RD10_0 sig_type=std_logic lab=d10}
+C {lab_pin.sym} 800 -170 0 0 {name=l_RD10_1 sig_type=std_logic lab=d11}
+C {sg13g2_pr/rppd.sym} 1040 -200 0 0 {name=RD11 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -230 0 0 {name=l_RD11_0 sig_type=std_logic lab=d11}
+C {lab_pin.sym} 1040 -170 0 0 {name=l_RD11_1 sig_type=std_logic lab=vmid}
+C {sg13g2_pr/rppd.sym} 1280 -200 0 0 {name=RD12 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -230 0 0 {name=l_RD12_0 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1280 -170 0 0 {name=l_RD12_1 sig_type=std_logic lab=d13}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RD13 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -30 0 0 {name=l_RD13_0 sig_type=std_logic lab=d13}
+C {lab_pin.sym} -400 30 0 0 {name=l_RD13_1 sig_type=std_logic lab=d14}
+C {sg13g2_pr/rppd.sym} -160 0 0 0 {name=RD14 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 -30 0 0 {name=l_RD14_0 sig_type=std_logic lab=d14}
+C {lab_pin.sym} -160 30 0 0 {name=l_RD14_1 sig_type=std_logic lab=d15}
+C {sg13g2_pr/rppd.sym} 80 0 0 0 {name=RD15 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 -30 0 0 {name=l_RD15_0 sig_type=std_logic lab=d15}
+C {lab_pin.sym} 80 30 0 0 {name=l_RD15_1 sig_type=std_logic lab=d16}
+C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=RD16 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -30 0 0 {name=l_RD16_0 sig_type=std_logic lab=d16}
+C {lab_pin.sym} 320 30 0 0 {name=l_RD16_1 sig_type=std_logic lab=vtlo}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD17 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -30 0 0 {name=l_RD17_0 sig_type=std_logic lab=vtlo}
+C {lab_pin.sym} 560 30 0 0 {name=l_RD17_1 sig_type=std_logic lab=d18}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD18 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l_RD18_0 sig_type=std_logic lab=d18}
+C {lab_pin.sym} 800 30 0 0 {name=l_RD18_1 sig_type=std_logic lab=d19}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RD19 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -30 0 0 {name=l_RD19_0 sig_type=std_logic lab=d19}
+C {lab_pin.sym} 1040 30 0 0 {name=l_RD19_1 sig_type=std_logic lab=d20}
+C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RD20 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l_RD20_0 sig_type=std_logic lab=d20}
+C {lab_pin.sym} 1280 30 0 0 {name=l_RD20_1 sig_type=std_logic lab=d21}
+C {sg13g2_pr/rppd.sym} -400 200 0 0 {name=RD21 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 170 0 0 {name=l_RD21_0 sig_type=std_logic lab=d21}
+C {lab_pin.sym} -400 230 0 0 {name=l_RD21_1 sig_type=std_logic lab=d22}
+C {sg13g2_pr/rppd.sym} -160 200 0 0 {name=RD22 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 170 0 0 {name=l_RD22_0 sig_type=std_logic lab=d22}
+C {lab_pin.sym} -160 230 0 0 {name=l_RD22_1 sig_type=std_logic lab=d23}
+C {sg13g2_pr/rppd.sym} 80 200 0 0 {name=RD23 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 170 0 0 {name=l_RD23_0 sig_type=std_logic lab=d23}
+C {lab_pin.sym} 80 230 0 0 {name=l_RD23_1 sig_type=std_logic lab=dbot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MNDV w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 170 0 0 {name=l_MNDV_0 sig_type=std_logic lab=dbot}
+C {lab_pin.sym} 300 200 0 0 {name=l_MNDV_1 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 340 230 0 0 {name=l_MNDV_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 200 0 0 {name=l_MNDV_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 200 0 0 {name=CBN model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} 560 170 0 0 {name=l_CBN_0 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 560 230 0 0 {name=l_CBN_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CBP model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l_CBP_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 230 0 0 {name=l_CBP_1 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=CBT model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} 1040 170 0 0 {name=l_CBT_0 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} 1040 230 0 0 {name=l_CBT_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1280 200 0 0 {name=CDvmid model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} 1280 170 0 0 {name=l_CDvmid_0 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1280 230 0 0 {name=l_CDvmid_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CDvthi model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} -400 370 0 0 {name=l_CDvthi_0 sig_type=std_logic lab=vthi}
+C {lab_pin.sym} -400 430 0 0 {name=l_CDvthi_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CDvtlo model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} -160 370 0 0 {name=l_CDvtlo_0 sig_type=std_logic lab=vtlo}
+C {lab_pin.sym} -160 430 0 0 {name=l_CDvtlo_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 80 400 0 0 {name=CWvbn value=\{10f*cap_cpara\} m=1}
+C {lab_pin.sym} 80 370 0 0 {name=l_CWvbn_0 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 80 430 0 0 {name=l_CWvbn_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 320 400 0 0 {name=CWvbp value=\{10f*cap_cpara\} m=1}
+C {lab_pin.sym} 320 370 0 0 {name=l_CWvbp_0 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 430 0 0 {name=l_CWvbp_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 560 400 0 0 {name=CWvbtail value=\{10f*cap_cpara\} m=1}
+C {lab_pin.sym} 560 370 0 0 {name=l_CWvbtail_0 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} 560 430 0 0 {name=l_CWvbtail_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 800 400 0 0 {name=CWvmid value=\{10f*cap_cpara\} m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l_CWvmid_0 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 800 430 0 0 {name=l_CWvmid_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1040 400 0 0 {name=CWvthi value=\{10f*cap_cpara\} m=1}
+C {lab_pin.sym} 1040 370 0 0 {name=l_CWvthi_0 sig_type=std_logic lab=vthi}
+C {lab_pin.sym} 1040 430 0 0 {name=l_CWvthi_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1280 400 0 0 {name=CWvtlo value=\{10f*cap_cpara\} m=1}
+C {lab_pin.sym} 1280 370 0 0 {name=l_CWvtlo_0 sig_type=std_logic lab=vtlo}
+C {lab_pin.sym} 1280 430 0 0 {name=l_CWvtlo_1 sig_type=std_logic lab=vss}

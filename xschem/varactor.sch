@@ -1,0 +1,40 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {varactor: drawn by tools/schgen.py from xschem/draw/varactor.py (a generated file; edit that one)
+
+Inversion-mode MOS varactor pair (ports outp outn vtune vss).
+MV1/MV2: sg13_lv_nmos rfmode=1 w=64u l=0.2u ng=32 (2 um fingers), gate on a tank side, drain and source
+tied to vtune, body on vss. The tank's common mode is vdd (coil centre tap), so the gate-channel
+voltage is about vdd - vtune: raising vtune from 0.3 V to 0.9 V moves the device from strong
+inversion (largest capacitance) towards depletion, lowering the capacitance and raising the
+frequency (positive gain, as the pump expects). Inversion mode because the channel charge comes
+from the tied drain and source at once; accumulation would need an n-well body that this
+device does not have. l=0.2u: at 0.5 um the channel resistance gives Q about 10 at 3.6 GHz, at
+0.2 um about 30, and the fixed overlap share is still small. w=64u per side: a gain of about
+95 to 120 MHz/V at 0.6 V near 3.6 GHz over the corners (75 to 100 MHz/V averaged over 0.3-0.9 V
+from the lowest to the highest band), so each band's tuning range is more than three coarse steps.
+The gate oxide sees vdd plus the swing minus vtune, up to about 1.3 V at vtune 0.3 V.
+The varactor is rfmode=1 because the kit's svaricap stops transients above 50 C.
+CV: cap_cmim 4u x 4u (about 25 fF) from vtune to vss, a local decoupling capacitor, so that vtune is
+never a node loaded only by rfmode devices (such a node can stop a transient).} -800 -1200 0 0 0.3 0.3 {}
+C {iopin.sym} -800 -800 0 0 {name=p_outp lab=outp}
+C {iopin.sym} -800 -760 0 0 {name=p_outn lab=outn}
+C {ipin.sym} -800 -720 0 0 {name=p_vtune lab=vtune}
+C {iopin.sym} -800 -680 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -800 0 0 {name=MV1 w=64u l=0.2u ng=32 m=1 model="sg13_lv_nmos rfmode=1" spiceprefix=X}
+C {lab_pin.sym} -380 -830 0 0 {name=l_MV1_0 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} -420 -800 0 0 {name=l_MV1_1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -380 -770 0 0 {name=l_MV1_2 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} -380 -800 0 0 {name=l_MV1_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -800 0 0 {name=MV2 w=64u l=0.2u ng=32 m=1 model="sg13_lv_nmos rfmode=1" spiceprefix=X}
+C {lab_pin.sym} -140 -830 0 0 {name=l_MV2_0 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} -180 -800 0 0 {name=l_MV2_1 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -140 -770 0 0 {name=l_MV2_2 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} -140 -800 0 0 {name=l_MV2_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 80 -800 0 0 {name=CV model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 80 -830 0 0 {name=l_CV_0 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 80 -770 0 0 {name=l_CV_1 sig_type=std_logic lab=vss}

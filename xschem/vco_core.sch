@@ -1,0 +1,48 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco_core: drawn by tools/schgen.py from xschem/draw/vco_core.py (a generated file; edit that one)
+
+NMOS cross-coupled pair with an NMOS tail source (ports outp outn vbtail vdd vss).
+M1/M2: sg13_lv_nmos w=60u l=0.13u ng=30 (2 um fingers), drain on one tank side, gate on the other,
+sources on the common node tail. At 2 mA each they give gm about 16.7 mS (gm/Id about 8.4 /V),
+a small-signal loop gain of about 2.2 against the tank's differential parallel resistance (about
+270 ohm at coil Q 11 with banks and varactor); at 24 um the loop gain was only 1.5 (too slow a
+start). Minimum length for the most gm per capacitance; the pair's gate capacitance (about
+150 fF per side) stands in for part of the tank's fixed capacitance.
+MT: the tail, 40 parallel copies (m=40) of the bias unit sg13_lv_nmos w=5u l=0.5u that the bias
+cell runs as a diode at 100 uA on vbtail, so the tail current is 40 x 100 uA = 4 mA. l=0.5u for
+output resistance and less flicker noise; its drain (tail, about 0.6 V) keeps it saturated.
+The tank sits at vdd through the coil's centre tap, so each output swings about vdd: the pair's
+drains reach vdd plus the single-ended amplitude and its drain-gate voltage reaches twice that
+amplitude. The 4 mA tail keeps the single-ended amplitude near 0.35 to 0.45 V (0.72 to 0.92 V
+differential peak over the bands at typical), so drain-source stays under about 1.2 V and
+gate-drain under about 0.9 V: as close to the 1.2 V devices' rating as an NMOS-only core with its
+tank at vdd allows.
+Wire load: 2 fF on tail (the pair's common source strap).} -800 -1200 0 0 0.3 0.3 {}
+C {iopin.sym} -800 -800 0 0 {name=p_outp lab=outp}
+C {iopin.sym} -800 -760 0 0 {name=p_outn lab=outn}
+C {ipin.sym} -800 -720 0 0 {name=p_vbtail lab=vbtail}
+C {iopin.sym} -800 -680 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -800 -640 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -800 0 0 {name=M1 w=60u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -830 0 0 {name=l_M1_0 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -420 -800 0 0 {name=l_M1_1 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -380 -770 0 0 {name=l_M1_2 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -380 -800 0 0 {name=l_M1_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -800 0 0 {name=M2 w=60u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 -830 0 0 {name=l_M2_0 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -180 -800 0 0 {name=l_M2_1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -140 -770 0 0 {name=l_M2_2 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -140 -800 0 0 {name=l_M2_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -800 0 0 {name=MT w=5u l=0.5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -830 0 0 {name=l_MT_0 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 60 -800 0 0 {name=l_MT_1 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} 100 -770 0 0 {name=l_MT_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 -800 0 0 {name=l_MT_3 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 320 -800 0 0 {name=CW1 value=\{2f*cap_cpara\} m=1}
+C {lab_pin.sym} 320 -830 0 0 {name=l_CW1_0 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 320 -770 0 0 {name=l_CW1_1 sig_type=std_logic lab=vss}
