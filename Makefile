@@ -1,6 +1,7 @@
 # UVULA-TICK build.
-#   make loop   the main job: set-up, netlists, the typical closed loop through signoff; prints its lock
-#               figures and writes docs/lock_transient.png
+#   make loop   the main job: set-up, netlists, the full typical closed-loop lock run (benches/loop.py,
+#               1.3 us simulated, about 3.5 hours of one core); prints its lock figures and writes
+#               docs/lock_transient.png
 #   make test   set-up, netlists, the logic for d_cosim, and every pytest test
 #   make all    netlists every leaf cell (xschem) and compiles the logic for ngspice's d_cosim
 SHELL := /bin/bash
@@ -42,8 +43,10 @@ test: venv all
 	$(PYTHON) -m pytest -q tests
 
 loop: venv all
-	signoff sim signoff/pll.toml loop --corner typical
-	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typical docs/lock_transient.png
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/loop.py typical build/sim/loop.typical
+	$(PYTHON) tools/plot_lock.py build/sim/loop.typical docs/lock_transient.png \
+	  "loop bench, typical corner, transistors (make loop)"
+
 
 readme: venv
 	$(PYTHON) tools/readme_table.py build/signoff/pll/report.json README.md

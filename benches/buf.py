@@ -1,12 +1,16 @@
 """Command bench `buf`: duty cycle of the sampling clock at the output buffer. Prints `duty_pct = X`.
 
-buf is driven by a VCO stand-in, a differential sine around 1.2 V (the LC VCO's common mode at its coil's
-centre tap) through 75 ohm a side, at 3.6 GHz with 0.4 and 0.6 V a side (the VCO's range of swing).
-Each output carries about 50 fF of cap_cmim for the ADC's clock pin, and clk also clocks the divider
-(spice/div.spice, ratio code 8, N = 24, the ratio bits from kit buffers) as in the loop. The duty of clk
-and of clkb is measured at vdd/2 over the cycles after a 3 ns start; the figure printed is the one
-farthest from 50% over both outputs and both swings (the mean duty of each, and the worst single cycle
-is printed as a comment). Later this bench is to take the VCO itself as its source.
+buf is driven by the VCO itself (spice/vco.spice over its five leaf cells, its tail from the bias
+cell's vbtail), at the two ends of the output range: the lowest coarse band with vtune at the pump's
+lower compliance limit (0.3 V), and the highest band with vtune at its upper limit (0.9 V), the fine
+bank at its middle code; the swing the buffer sees differs between the two. The codes come from kit
+tie cells; vtune from the bench's source (what the loop filter holds in lock). Each buf output carries
+about 50 fF of cap_cmim for the ADC's clock pin, and clk also clocks the divider (spice/div.spice,
+ratio code 8, N = 24, the ratio bits from kit buffers) as in the loop. A 0.2 pC kick across the tank
+at 0.1 ns starts the oscillator (a noiseless simulator has nothing else to start it from). The duty of
+clk and of clkb is measured at vdd/2 over CYCLES cycles after a START of start-up; the figure printed
+is the one farthest from 50% over both outputs and both ends (the mean duty of each, and the worst
+single cycle, are printed as comments).
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; outside it,
 `python3 benches/buf.py [CORNER [RUNDIR]]` prepares a header with tools/sim.py. Exits non-zero when a
@@ -21,10 +25,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import edges  # noqa: E402
 
-FIN = 3.6e9
-RSRC = 75
-SWINGS = (0.4, 0.6)
-START, CYCLES = 3e-9, 24
+ENDS = ((0, 0.3), (31, 0.9))   # (coarse band, vtune): the bottom and the top of the output range
+FINE_MID = 8
+FMAX = 4.0e9                   # for the time step: 50 steps a cycle above the top of the range
+START, CYCLES = 8e-9, 24
+
+
+CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf", "tspc23", "bias")
+
+
+def bits(value, width):
+    return ["vddd" if (value >> k) & 1 else "vss" for k in reversed(range(width))]
 
 
 def setup():
@@ -36,25 +47,28 @@ def setup():
     rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"buf.{corner}")
     sim.prepare(corner, rundir)
     cells = rundir / "buf_cells.spice"
-    cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in ("buf", "tspc23")))
+    cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in CELLS))
     return rundir / "header.spice", cells, rundir, float(sim.corner(corner)["vdd"])
 
 
-def deck(amp, header, netlist, name):
-    tmax = 1.0 / (FIN * 50)
-    tstop = START + (CYCLES + 1) / FIN
-    return f"""* buf bench, {amp} V a side at {FIN / 1e9:.2f} GHz
+def deck(band, vtune, header, netlist, name):
+    tmax = 1.0 / (FMAX * 50)
+    tstop = START + (CYCLES + 2) / 3.3e9
+    codes = " ".join(bits(band, 5) + bits(FINE_MID, 4))
+    return f"""* buf bench, driven by the VCO on band {band} at vtune {vtune} V
 .include "{header}"
 .include "{netlist}"
+.include "{ROOT / 'spice/vco.spice'}"
 .include "{ROOT / 'spice/div.spice'}"
+Vdda vdda 0 {{vdd}}
 Vddb vddb 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
 Vss vss 0 0
-Vsp sp 0 SIN(1.2 {amp} {FIN} 0 0 0)
-Vsn sn 0 SIN(1.2 {amp} {FIN} 0 0 180)
-Rsp sp inp {RSRC}
-Rsn sn inn {RSRC}
-Xbuf inp inn clk clkb vddb vss buf
+Vtune vtune 0 {vtune}
+Xbias vss vbn vbp vbtail vmid vthi vtlo vdda vss bias
+Xvco outp outn vtune {codes} vbtail vdda vss vco
+Ikick outn outp pulse(0 2m 0.1n 20p 20p 60p 1)
+Xbuf outp outn clk clkb vddb vss buf
 XCadcp clk vss cap_cmim w=5.6u l=5.6u
 XCadcn clkb vss cap_cmim w=5.6u l=5.6u
 * the divider as clk's second load, ratio code 8 from kit buffers
@@ -81,11 +95,11 @@ def main():
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(rundir))
     figures = []
-    for amp in SWINGS:
-        name = f"buf_{amp:.2f}".replace(".", "p")
+    for band, vtune in ENDS:
+        name = f"buf_band{band}"
         for old in (rundir / f"{name}.dat", rundir / f"{name}.meas"):
             old.unlink(missing_ok=True)
-        (rundir / f"{name}.cir").write_text(deck(amp, header, netlist, name))
+        (rundir / f"{name}.cir").write_text(deck(band, vtune, header, netlist, name))
         done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=rundir, env=env, capture_output=True, text=True)
         (rundir / f"{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
@@ -99,7 +113,7 @@ def main():
         for label, wave in (("clk", clk), ("clkb", clkb)):
             mean, worst = edges.duty(time, wave, vdd / 2, start=START, min_cycles=CYCLES - 2)
             figures.append(mean)
-            print(f"# {amp} V a side, {label}: duty {mean:.2f}% (worst cycle {worst:.2f}%), buf supply {ibuf * 1e3:.2f} mA")
+            print(f"# band {band}, vtune {vtune} V, {label}: duty {mean:.2f}% (worst cycle {worst:.2f}%), buf supply {ibuf * 1e3:.2f} mA")
     worst = max(figures, key=lambda d: abs(d - 50.0))
     print(f"duty_pct = {worst:.2f}")
 

@@ -15,15 +15,20 @@ The run:
     first rising edge; the reference's first edge is then placed PHASE_LAG after it, so the loop starts
     with the feedback leading by more than 1 ns. The bench measures that first error and fails if it
     is under 1 ns.
-  * Trap integration with at most 1/(50 f_out) a step. The run lasts T_STOP; the figures come from
-    the last 200 ns.
+  * Trap integration with at most 1/(50 f_out) a step; the figures come from the last 200 ns.
+  * Length: the loop (1.5 MHz bandwidth) needs about 1.2 us to settle from a 1 ns phase error to a
+    time interval error under 20 ps (model/loop_design.py's linear model), and ngspice takes about
+    9.5 s a simulated ns on this deck (about 620 PSP transistors, one thread). A full lock run,
+    T_LOCK, is `make loop` (about 3.5 hours); under signoff, which CI runs within its time limit,
+    the run lasts T_SIGNOFF, long enough for the 200 ns window and the first part of the
+    acquisition, too short to lock: its lock figure is printed and stays unmet.
 Printed: lock_tie_pp_ps (peak-to-peak time interval error of clk over the last 200 ns against an
 ideal clock at N times the reference, aligned in phase alone), ref_spur_dbc, power_mw, and the
 bench's own figures init_phase_error_ps, final_phase_error_ps, vtune_end_v.
 
 Environment (signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD.
 Outside signoff: `python3 benches/loop.py CORNER [RUNDIR [T_STOP]]` makes its own header with tools/sim.py
-(a shorter T_STOP serves design work only; signoff always runs T_STOP as set here).
+and runs T_STOP (default T_LOCK); signoff always runs T_SIGNOFF.
 """
 import os
 import re
@@ -42,15 +47,18 @@ NINT, W, FRAC = 24, 20, 314573
 N_RATIO = NINT + FRAC / 2 ** W
 F_OUT = N_RATIO * FREF
 MAX_STEP = 1 / (50 * 3.7e9)          # 50 steps a cycle at the top of the output range
-T_STOP = 2.6e-6
+T_LOCK = 1.3e-6                      # the full lock run (make loop)
+T_SIGNOFF = 250e-9                   # the run under signoff, within CI's time
 WINDOW = 200e-9
-PHASE_LAG = 1.3e-9                   # the reference's first edge after the divider's first edge
+PHASE_LAG = 1.0e-9                   # the reference's first edge after the divider's first edge
 
-# Preset codes at each corner (what the band search leaves; from the vco bench's tuning curves).
+# Preset codes at each corner (what the band search leaves): the band whose tuning curve in the vco
+# bench's table (fine 8; vtune 0.3, 0.6, 0.9 V) reaches 3.645 GHz nearest mid-rail, and the vtune that
+# the curve gives there (typical: 27 C; slow: 105 C; fast: -40 C).
 PRESETS = {
     "typical": {"band": 21, "fine": 8, "icp": 3, "vtune": 0.565},
-    "slow": {"band": 16, "fine": 8, "icp": 3, "vtune": 0.6},
-    "fast": {"band": 16, "fine": 8, "icp": 3, "vtune": 0.6},
+    "slow": {"band": 29, "fine": 8, "icp": 3, "vtune": 0.667},
+    "fast": {"band": 11, "fine": 8, "icp": 3, "vtune": 0.600},
 }
 
 
@@ -74,7 +82,10 @@ def deck(header, netlist, preset, ref_delay, t_stop, save_all):
 .include "{ROOT}/spice/vco.spice"
 .include "{ROOT}/spice/div.spice"
 .include "{ROOT}/spice/pll.spice"
-.option method=trap
+.option method=trap rshunt=1e8
+* rshunt: 100 Mohm from every node to ground, without which the operating point does not converge
+* (the divider's TSPC nodes float at DC); its leak is 6 nA at mid-rail, 0.4 ps of static phase error
+* against the pump's 100 uA, and a 0.5 us time constant on a 5 fF dynamic node that holds for 2 ns.
 * the loop's two supplies (their power is power_mw), and the supply of the bench's drivers and the
 * logic's output cells (reference inverters, tie cells, ratio buffers), which is not the loop's
 vdda vdda 0 {{vdd}}
@@ -95,7 +106,7 @@ cclkb clkb 0 {{50f*cap_cpara}}
 xhil hin hi vdrv 0 sg13g2_inv_1
 xlol lon lo vdrv 0 sg13g2_inv_1
 * the MASH 1-1-1 in Icarus, clocked by fb; its ratio through kit buffers, as synthesised logic drives it
-vrst rst_n 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.25n 0 20n 0 20.05n {{vdd}})
+vrst rst_n 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.25n 0 2n 0 2.05n {{vdd}})
 afbin [fb rst_n] [fb_d rst_n_d] mash_adc
 .model mash_adc adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p)
 amash [fb_d rst_n_d] [r3_d r2_d r1_d r0_d] mash_vlog
@@ -167,7 +178,10 @@ def main(argv):
         folder = sim.prepare(corner, argv[2] if len(argv) > 2 else ROOT / "build/sim" / f"loop.{corner}")
         header, netlist = folder / "header.spice", folder / "cells.spice"
     folder = Path(folder)
-    t_stop = float(argv[3]) if len(argv) > 3 and "SIGNOFF_DIR" not in os.environ else T_STOP
+    if "SIGNOFF_DIR" in os.environ:
+        t_stop = T_SIGNOFF
+    else:
+        t_stop = float(argv[3]) if len(argv) > 3 else T_LOCK
     preset = PRESETS[corner]
     compile_mash(folder)
 

@@ -7,7 +7,7 @@ SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare
 kit's mismatch model sections and that seed).
 
 Bench: ref and fb at 150 MHz from pulse sources with 40 ps edges through 50 ohm into kit inverters
-(inv_1 then inv_2, as a driver would be) feed pfd; pfd drives cp (icp = 7, 200 uA nominal); cp's output
+(inv_1 then inv_2, as a driver would be) feed pfd; pfd drives cp (icp = 3, 100 uA nominal, the loop's code); cp's output
 goes through a 0 V ammeter into the lpf cell, whose nodes start at the hold voltage (0.6 V), so the pump
 output sits at mid-rail; the bias cell feeds vbn, vbp and vmid. The ref edge comes DT later than the fb
 edge. After SETTLE cycles the charge into the filter is integrated over MEASURE whole cycles; the
@@ -73,6 +73,50 @@ quit
 """
 
 
+CURRENT_DECK = """* pump bench: pump current, {mode} held on, output held at {vhold} V
+.include "{header}"
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+xtiehi one vdd 0 sg13g2_tiehi
+xtielo zero vdd 0 sg13g2_tielo
+xbias zero vbn vbp vbtail vmid vthi vtlo vdd 0 bias
+xcp {up} {upb} {dn} {dnb} {icp3} {icp2} {icp1} {icp0} zero vbn vbp vmid cpout vdd 0 cp
+vout cpout 0 {vhold}
+xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
+rtail vdd tailx 1k
+.control
+op
+print -i(vout)
+quit
+.endc
+.end
+"""
+
+
+def pump_current(args, header, netlist, rundir):
+    """(up, down) pump current magnitudes in A, the output held at args.vhold, each switch held on by tie cells."""
+    bits = [("one" if (args.icp >> k) & 1 else "zero") for k in (3, 2, 1, 0)]
+    result = {}
+    for mode, pins in (("up", ("one", "zero", "zero", "one")), ("dn", ("zero", "one", "one", "zero"))):
+        name = f"pump_current_{mode}.sp"
+        deck = CURRENT_DECK.format(mode=mode, vhold=args.vhold, header=header, netlist=netlist, up=pins[0],
+                                   upb=pins[1], dn=pins[2], dnb=pins[3], icp3=bits[0], icp2=bits[1],
+                                   icp1=bits[2], icp0=bits[3])
+        (rundir / name).write_text(deck)
+        done = subprocess.run(["ngspice", "-b", name], cwd=rundir, capture_output=True, text=True)
+        out = done.stdout + done.stderr
+        (rundir / (name + ".log")).write_text(out)
+        if done.returncode != 0:
+            raise pm.MeasureError(f"ngspice failed on the pump current, {mode} (see {rundir / (name + '.log')})")
+        result[mode] = pm.meas_value(out, "-i(vout)")
+    # -i(vout) is the current that the source pushes into the pump's output: negative when the pump
+    # sources (up), positive when it sinks (down). Both are returned as magnitudes, each checked for sign.
+    up, dn = -result["up"], result["dn"]
+    if up <= 0 or dn <= 0:
+        raise pm.MeasureError(f"pump current of the wrong sign: up {up:.3e} A, down {dn:.3e} A")
+    return up, dn
+
+
 def header_files(args):
     """(header, netlist, rundir, use_own_spiceinit) from sign-off's environment or a local preparation."""
     if os.environ.get("SIGNOFF_HEADER"):
@@ -136,7 +180,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--rundir", default=None)
-    parser.add_argument("--icp", type=int, default=7)
+    parser.add_argument("--icp", type=int, default=3)   # the loop's code: Icp = (icp + 1) x 25 uA
     parser.add_argument("--vhold", type=float, default=0.6)
     args = parser.parse_args(argv)
     if not 0 <= args.icp <= 15:
@@ -145,6 +189,9 @@ def main(argv=None):
     rundir.mkdir(parents=True, exist_ok=True)
     points = []
     try:
+        i_up, i_dn = pump_current(args, header, netlist, rundir)
+        print(f"icp_up_ua = {i_up * 1e6:.3f}")
+        print(f"icp_dn_ua = {i_dn * 1e6:.3f}")
         for dt in FIRST_OFFSETS:
             q, side = run_offset(dt, args, header, netlist, rundir)
             points.append((dt, q))

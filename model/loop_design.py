@@ -10,7 +10,8 @@ filter of the lpf cell:
 
 Its transimpedance Z(s) = vtune / Icp sets the open loop
 
-    G(s) = Icp * Z(s) * Kvco / (N * s)        [Kvco in rad/s/V, phase at the detector]
+    G(s) = (Icp / 2 pi) * Z(s) * Kvco / (N * s)   [Icp / 2 pi in A/rad: the detector and pump gain;
+                                                   Kvco in rad/s/V; phase at the detector]
 
 and the closed loop H(s) = N G / (1 + G) from reference phase to output phase. The design places
 the zero wz = 1/(R1 C2) a factor `a` below the crossover wc and the pole of C1 with R1 the same
@@ -37,7 +38,9 @@ def impedance(s, r1, c1, c2, r3, c3):
 
 def open_loop(f, icp, kvco_hz_per_v, n, values):
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return icp * impedance(s, *values) * 2 * np.pi * kvco_hz_per_v / (n * s)
+    kpd = icp / (2 * np.pi)                  # A/rad: the pump delivers Icp for a whole cycle of phase
+    kv = 2 * np.pi * kvco_hz_per_v           # rad/s/V
+    return kpd * impedance(s, *values) * kv / (n * s)
 
 
 def crossover_and_margin(icp, kvco_hz_per_v, n, values):
@@ -79,8 +82,9 @@ def place(icp, kvco_hz_per_v, n, fc, a=4.0, b=10.0, r3=None):
     wc = 2 * math.pi * fc
     kv = 2 * math.pi * kvco_hz_per_v
     wz, wp = wc / a, wc * a
-    # |G(j wc)| = 1 with the two-pole approximation: Icp Kv/(N wc^2) * (1/(C1+C2)) * |1+j wc/wz|/|1+j wc/wp| = 1
-    ctot = icp * kv / (n * wc * wc) * math.hypot(1, wc / wz) / math.hypot(1, wc / wp)
+    # |G(j wc)| = 1 with the two-pole approximation:
+    # (Icp/2pi) Kv/(N wc^2) * (1/(C1+C2)) * |1+j wc/wz|/|1+j wc/wp| = 1
+    ctot = icp / (2 * math.pi) * kv / (n * wc * wc) * math.hypot(1, wc / wz) / math.hypot(1, wc / wp)
     # wp = (C1+C2)/(R1 C1 C2) and wz = 1/(R1 C2): wp/wz = 1 + C2/C1
     c1 = ctot / (wp / wz)
     c2 = ctot - c1
@@ -107,10 +111,11 @@ def design(icp, kvco_hz_per_v, n, f3db=1.5e6, a=4.0, b=10.0):
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: loop_design.py ICP_A KVCO_HZ_PER_V N")
-    icp, kvco, n = (float(x) for x in argv[1:])
-    values, fc, pm, bw = design(icp, kvco, n)
+    if len(argv) not in (4, 6):
+        raise SystemExit("usage: loop_design.py ICP_A KVCO_HZ_PER_V N [A B]")
+    icp, kvco, n = (float(x) for x in argv[1:4])
+    a, b = (float(x) for x in argv[4:6]) if len(argv) == 6 else (4.0, 10.0)
+    values, fc, pm, bw = design(icp, kvco, n, 1.5e6, a, b)
     names = ("R1", "C1", "C2", "R3", "C3")
     for name, value in zip(names, values):
         print(f"{name} = {value:.4g}")

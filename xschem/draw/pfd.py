@@ -15,9 +15,11 @@ TEXT = f"""
 Two-flop PFD (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability, Section VII).
 - XFU/XFD: kit sg13g2_dfrbp_1, D tied to vdd, clocked by ref and fb; Q high = up (dn) request.
 - XAND: kit and2_1 of both Q, then {RESET_INVERTERS} kit inv_1 (XRD*) to RESET_B of both flops. The
-  reset delay is AND + inverter chain + reset-to-Q, so up and dn are both fully on for about 200 ps
-  after the later edge: long enough for the pump's switches and current sources to reach full current
-  (no dead zone), short enough that pump mismatch costs little static phase error.
+  reset delay is AND + inverter chain + reset-to-Q: up and dn are both on for about 470 ps at the
+  pump's inputs after the later edge (pump bench, typical, measured at vdd/2), long enough for the
+  pump's switches and current sources to reach full current (no dead zone). That overlap multiplies
+  any up/down current mismatch into static phase error (3.7% at icp = 3 gives about 17 ps): a
+  shorter reset path (one nand2 in place of the and2 and inverter) is the next step.
 - Outputs, the same for up and dn: true = Q -> {FIRST} -> {LAST}; complement = Q -> pass gate
   (nmos w={TG_WN} + pmos w={TG_WP}, l=0.13u, always on) -> {LAST}. The pass gate delays like the {FIRST}, so
   up/upb (dn/dnb) switch at the same instant: the pump uses upb (PMOS switch) and dn (NMOS switch),

@@ -30,14 +30,43 @@ extracted layout), model, logic or flow. Rows not met yet stand in `signoff/pend
 <!-- results:begin -->
 <!-- results:end -->
 
+## The closed loop at transistor level
+
+`make loop` runs the loop bench (`benches/loop.py`) at the typical corner for 1.3 us: every analog block
+is its transistor schematic, the MASH 1-1-1 runs in Icarus inside ngspice (d_cosim) and reaches the
+divider through kit buffers, and the run starts from preset codes (band 21, fine 8, icp 3) and a preset
+tuning voltage (0.565 V) with the feedback 1.07 ns ahead of the reference, at N = 24.2999992
+(3.645 GHz from 150 MHz). Trap integration, at most 5.4 ps a step (50 steps a cycle at 3.7 GHz).
+
+<!-- lock:begin -->
+The full lock run has not been recorded yet.
+<!-- lock:end -->
+
+Under `signoff run`, which CI runs, the same bench lasts 250 ns at each corner: ngspice takes about
+9.5 s a simulated ns on this deck, so a full 1.3 us run (about 3.5 hours) does not fit CI's 120 minutes.
+That run shows the loop acquiring; its lock figure is printed and stays pending (notes/loop-simulation-time.md).
+
+## The loop as designed
+
+From the measured pump current and oscillator gain at the typical corner (model/loop_design.py):
+
+| quantity | value | from |
+|---|---|---|
+| pump current, icp = 3 | 100.4 uA up, 104.2 uA down at 0.6 V (102 uA used) | pump bench, typical, transistors (schematic) |
+| oscillator gain, band 21 | 110 MHz/V | vco bench, typical, transistors (schematic) |
+| N | 24.3 | |
+| filter | R1 = R3 = 13.4 kohm (rppd), C1 = 2.1 pF, C2 = 74 pF, C3 = 1.23 pF in all (cap_cmim, varactor and wire) | model/loop_design.py, zero at fc/6, R3-C3 pole at 10 fc |
+| crossover, phase margin | 0.92 MHz, 60.9 deg | model (linear, as designed) |
+| closed-loop bandwidth | 1.50 MHz | model (linear, as designed) |
+
 ## Two commands
 
 On a fresh machine of this kind (the EDA tools and the kit in `$PDK_ROOT` come with it), each command does
 all of its own set-up (a Python virtual environment in `build/venv` from `requirements.txt`, the xschem
 netlists, the logic for ngspice's d_cosim):
 
-    make loop     # the main job: the typical closed loop through signoff; prints its lock figures
-                  # and writes docs/lock_transient.png
+    make loop     # the main job: the full typical closed-loop lock run (about 3.5 hours of one core);
+                  # prints its lock figures and writes docs/lock_transient.png
     make test     # builds everything and passes the tests (pytest)
 
 CI (`bash .ci/run`) runs `make test`, then `signoff run signoff/pll.toml` whole, prints `signoff/pending`, and
@@ -49,3 +78,9 @@ The project needs the sign-off command `signoff` (installed on the machine; `sig
 row of the specification from the benches listed in `signoff/pll.toml`, which includes the locked limits
 `signoff/pll.limits.toml`. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
 that failed is listed, with its reason, in `signoff/pending`.
+
+## What is not built yet
+
+The model bench (bandwidth, phase margin, jitter, cold start and drift over the coarse bands), the
+control logic other than the MASH (regs, seq, band_search, drift, lock_det, the uvula_ctrl top) with its
+bench and OpenROAD flow, the layouts, and the four planted faults. Each stands in `signoff/pending`.

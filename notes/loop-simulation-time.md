@@ -1,0 +1,18 @@
+# Loop: the lock run is longer than CI's time
+
+**Seen:** the typical closed loop at transistor level (about 620 PSP transistors, 29 rppd, the MASH in
+d_cosim) ran 60 ns in 9.5 minutes of one core after its operating point, about 9.5 s a simulated ns:
+3.55 ps a time step on average (the limit is 5.4 ps, 50 steps a cycle at 3.7 GHz), about three
+Newton iterations a step, and 12 to 17 us an iteration for each PSP device through OSDI (run
+loop/f1, typical, T_STOP 60 ns). The loop's linear model (model/loop_design.py, the filter as
+designed) settles from a 1 ns phase error to a time interval error under 20 ps in about 1.2 us.
+
+**Cause:** a 1.5 MHz loop needs about a microsecond to settle, and every ns of it costs the whole
+transistor deck at 50 steps a VCO cycle; neither the step nor the device count can drop without
+breaking the bench's rules. A full lock run is about 3.5 hours, where CI has 120 minutes in all.
+
+**What was done:** the bench's full lock run is `make loop` (T_LOCK = 1.3 us), run outside CI and
+recorded in the README; under signoff the loop bench runs T_SIGNOFF = 250 ns, which shows the loop
+acquiring but not locked, and `lock_typical` stays pending with that figure. ngspice options
+(reltol, trtol) did not shorten the run. Still open: a faster deck (fewer devices in the divider and
+the detector) or a faster device model evaluation.

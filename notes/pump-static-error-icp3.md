@@ -1,0 +1,16 @@
+# Pump: static phase error of -20 ps at the loop's pump code
+
+**Seen:** at icp = 3 (the loop's code, 100 uA) the pump bench gave a static phase error of -20.1 ps
+at the typical corner without mismatch, against -9.1 ps at icp = 7 (runs pump/t2 and pump/t1,
+typical, nominal); with mismatch at icp = 7, seeds 1 to 3 gave -6.3, -19.4 and +11.3 ps. The
+specification holds every one of ten mismatch samples within 30 ps at each corner.
+
+**Cause:** at icp = 3 the pump sources 100.4 uA and sinks 104.2 uA with its output at 0.6 V (the
+pump bench's current runs), a 3.7% mismatch that the code-7 setting (197.8 and 197.0 uA) does not
+have; the detector keeps up and dn both on for about 470 ps after each edge, so the mismatch alone
+costs about 0.037 x 470 ps = 17 ps.
+
+**Fix (not yet made):** balance the two mirrors at the low codes (the sink's unit or the replica
+diodes), and shorten the detector's reset path (a nand2 in place of the and2 and its inverter), then
+run the pump bench's ten samples at each corner again. The loop's design runs were made with the
+pump as it stands.
