@@ -1,9 +1,12 @@
 """Command bench `buf`: duty cycle of the sampling clock at the output buffer. Prints `duty_pct = X`.
 
 buf is driven by the VCO itself (spice/vco.spice over its five leaf cells, its tail from the bias
-cell's vbtail), at the two ends of the output range: the lowest coarse band with vtune at the pump's
-lower compliance limit (0.3 V), and the highest band with vtune at its upper limit (0.9 V), the fine
-bank at its middle code; the swing the buffer sees differs between the two. The codes come from kit
+cell's vbtail), at the two ends of the specification's output range, 3.51 and 3.69 GHz: at each
+corner, the coarse band whose tuning curve reaches that frequency nearest mid-rail, and the vtune
+there, read off the vco bench's table at the corner's temperature (fine code 8; runs vco/typical of
+the sign-off run, vco/slow and vco/fast, made with `python3 benches/vco.py --corner C`). The swing
+that the buffer sees differs between the two ends. Below the output range the swing is lower and the
+duty worse (68.7% at the slow corner on band 0, 3.21 GHz: notes/buf-duty-low-swing.md). The codes come from kit
 tie cells; vtune from the bench's source (what the loop filter holds in lock). Each buf output carries
 about 50 fF of cap_cmim for the ADC's clock pin, and clk also clocks the divider (spice/div.spice,
 ratio code 8, N = 24, the ratio bits from kit buffers) as in the loop. A 0.2 pC kick across the tank
@@ -25,7 +28,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import edges  # noqa: E402
 
-ENDS = ((0, 0.3), (31, 0.9))   # (coarse band, vtune): the bottom and the top of the output range
+# (coarse band, vtune) at 3.51 GHz and at 3.69 GHz, at each corner
+ENDS = {
+    "typical": ((11, 0.657), (24, 0.591)),
+    "slow": ((21, 0.580), (31, 0.774)),
+    "fast": ((0, 0.628), (14, 0.645)),
+}
 FINE_MID = 8
 FMAX = 4.0e9                   # for the time step: 50 steps a cycle above the top of the range
 START, CYCLES = 8e-9, 24
@@ -95,7 +103,10 @@ def main():
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(rundir))
     figures = []
-    for band, vtune in ENDS:
+    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "typical")
+    if corner not in ENDS:
+        raise SystemExit(f"buf: no operating points for corner {corner}")
+    for band, vtune in ENDS[corner]:
         name = f"buf_band{band}"
         for old in (rundir / f"{name}.dat", rundir / f"{name}.meas"):
             old.unlink(missing_ok=True)

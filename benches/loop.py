@@ -23,8 +23,11 @@ The run:
     the run lasts T_SIGNOFF, long enough for the 200 ns window and the first part of the
     acquisition, too short to lock: its lock figure is printed and stays unmet.
 Printed: lock_tie_pp_ps (peak-to-peak time interval error of clk over the last 200 ns against an
-ideal clock at N times the reference, aligned in phase alone), ref_spur_dbc, power_mw, and the
-bench's own figures init_phase_error_ps, final_phase_error_ps, vtune_end_v.
+ideal clock at N times the reference, aligned in phase alone), power_mw (mean supply power of vdda
+and vddd over the same window; while the loop still acquires, the pump's longer on-time changes it
+by under 0.02 mW), ref_spur_dbc only when the run ends in lock (lock_tie_pp_ps at most LOCKED_TIE_PS:
+the row defines the spur in lock, and a fit to an acquiring loop's time error is no such figure),
+and the bench's own figures init_phase_error_ps, final_phase_error_ps, vtune_end_v.
 
 Environment (signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD.
 Outside signoff: `python3 benches/loop.py CORNER [RUNDIR [T_STOP]]` makes its own header with tools/sim.py
@@ -50,6 +53,7 @@ MAX_STEP = 1 / (50 * 3.7e9)          # 50 steps a cycle at the top of the output
 T_LOCK = 1.3e-6                      # the full lock run (make loop)
 T_SIGNOFF = 250e-9                   # the run under signoff, within CI's time
 WINDOW = 200e-9
+LOCKED_TIE_PS = 20.0                 # in lock: the lock rows' bar on the time interval error
 PHASE_LAG = 1.0e-9                   # the reference's first edge after the divider's first edge
 
 # Preset codes at each corner (what the band search leaves): the band whose tuning curve in the vco
@@ -205,7 +209,13 @@ def main(argv):
     figures["init_phase_error_ps"] = float(err[0])
     figures["final_phase_error_ps"] = float(np.mean(err[t_ref > time[-1] - WINDOW]))
     figures["vtune_end_v"] = float(np.mean(vtune[time > time[-1] - WINDOW]))
-    for name in ("lock_tie_pp_ps", "ref_spur_dbc", "power_mw", "init_phase_error_ps", "final_phase_error_ps", "vtune_end_v"):
+    names = ["lock_tie_pp_ps", "power_mw", "init_phase_error_ps", "final_phase_error_ps", "vtune_end_v"]
+    if figures["lock_tie_pp_ps"] <= LOCKED_TIE_PS:
+        names.insert(1, "ref_spur_dbc")
+    else:
+        print(f"# ref_spur_dbc is not printed: the run does not end in lock (time interval error "
+              f"{figures['lock_tie_pp_ps']:.1f} ps peak to peak over the last {WINDOW * 1e9:.0f} ns)")
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
     if abs(figures["init_phase_error_ps"]) < 1000:
         raise SystemExit("loop bench: the start has a phase error under 1 ns")

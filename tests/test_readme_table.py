@@ -1,0 +1,61 @@
+"""tools/readme_table.py: the README's generated results table."""
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tools/readme_table.py"
+
+
+def report(tmp_path, drop=None):
+    limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
+    items = []
+    for k, row in enumerate(limits["spec"]):
+        if row["name"] == drop:
+            continue
+        item = {"name": row["name"], "status": "pass" if k % 2 else "fail", "text": f"{k}.5 (limit), typical"}
+        if k % 2 == 0:
+            item["pending"] = f"reason number {k}"
+        items.append(item)
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": items}}}))
+    return path, limits
+
+
+def run(tmp_path, report_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# title\n<!-- results:begin -->\nOLDTABLE\n<!-- results:end -->\ntail\n")
+    done = subprocess.run([sys.executable, str(SCRIPT), str(report_path), str(readme)], cwd=ROOT,
+                          capture_output=True, text=True)
+    return done, readme.read_text()
+
+
+def test_every_row_with_its_status_and_source(tmp_path):
+    path, limits = report(tmp_path)
+    done, text = run(tmp_path, path)
+    assert done.returncode == 0, done.stderr
+    assert "OLDTABLE" not in text and text.startswith("# title") and text.rstrip().endswith("tail")
+    rows = [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| row")]
+    assert len(rows) == len(limits["spec"])
+    first = rows[0]           # range_low: k = 0, failed and pending
+    assert first.startswith("| range_low |") and "pending: reason number 0" in first and "transistors" in first
+    second = rows[1]          # range_high: k = 1, passed
+    assert "| met |" in second
+    assert "Verdict: SIGNOFF OPEN" in text
+
+
+def test_a_row_missing_from_the_report_fails(tmp_path):
+    path, _ = report(tmp_path, drop="lock_typical")
+    done, text = run(tmp_path, path)
+    assert done.returncode != 0 and "lock_typical" in (done.stderr + done.stdout)
+    assert "OLDTABLE" in text
+
+
+def test_garbled_report_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text("{not json")
+    done, text = run(tmp_path, path)
+    assert done.returncode != 0
+    assert "OLDTABLE" in text
