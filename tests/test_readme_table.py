@@ -12,15 +12,19 @@ SCRIPT = ROOT / "tools/readme_table.py"
 def report(tmp_path, drop=None):
     limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
     items = []
+    notes = []
     for k, row in enumerate(limits["spec"]):
         if row["name"] == drop:
+            continue
+        if row.get("stretch"):
+            notes.append(f"stretch row {row['name']}, missed on the schematic: {k}.25 % (at least 15) at fast")
             continue
         item = {"name": row["name"], "status": "pass" if k % 2 else "fail", "text": f"{k}.5 (limit), typical"}
         if k % 2 == 0:
             item["pending"] = f"reason number {k}"
         items.append(item)
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": items}}}))
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": items, "notes": notes}}}))
     return path, limits
 
 
@@ -44,6 +48,14 @@ def test_every_row_with_its_status_and_source(tmp_path):
     second = rows[1]          # range_high: k = 1, passed
     assert "| met |" in second
     assert "Verdict: SIGNOFF OPEN" in text
+    span = [line for line in rows if line.startswith("| coarse_span |")][0]
+    assert "missed on the schematic (stretch row, gates nothing)" in span and "5.25 %" in span
+
+
+def test_a_stretch_row_missing_from_the_notes_fails(tmp_path):
+    path, _ = report(tmp_path, drop="coarse_span")
+    done, text = run(tmp_path, path)
+    assert done.returncode != 0 and "coarse_span" in (done.stderr + done.stdout)
 
 
 def test_a_row_missing_from_the_report_fails(tmp_path):

@@ -36,19 +36,39 @@ def limit(row):
     return f"at least {row['min']:g}{unit}"
 
 
+def stretch_notes(spec):
+    """{row: (status, text)} from the notes that signoff writes for stretch rows:
+    'stretch row NAME, STATUS: TEXT'."""
+    found = {}
+    for note in spec.get("notes", []):
+        if note.startswith("stretch row ") and ", " in note and ": " in note:
+            head, text = note[len("stretch row "):].split(": ", 1)
+            name, status = head.split(", ", 1)
+            found[name] = (status, text)
+    return found
+
+
 def table(report, limits, run_name):
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
+    stretch = stretch_notes(spec)
     lines = [f"Run: {run_name}. Verdict: SIGNOFF {report['verdict']}.", "",
              "| row | figure | limit | result | status | source |", "|---|---|---|---|---|---|"]
     for row in limits["spec"]:
+        if row.get("stretch"):
+            if row["name"] not in stretch:
+                raise SystemExit(f"report.json has no note for stretch row {row['name']}")
+            status, text = stretch[row["name"]]
+            text = text.replace("|", "/")
+            lines.append(f"| {row['name']} | {row['figure']} | {limit(row)} | {text} | {status} (stretch row, gates "
+                         f"nothing) | {source(row['about'])} |")
+            continue
         item = items.get(row["name"])
         if item is None:
             raise SystemExit(f"report.json has no item for row {row['name']}")
         status = {"pass": "met"}.get(item["status"], item["status"])
         if item.get("pending"):
             status = f"pending: {item['pending']}"
-        if row.get("stretch"):
-            status += " (stretch row, gates nothing)"
         text = item.get("text", "").replace("|", "/")
         lines.append(f"| {row['name']} | {row['figure']} | {limit(row)} | {text} | {status} | {source(row['about'])} |")
     return "\n".join(lines)
