@@ -1,6 +1,6 @@
 # UVULA-TICK build.
 #   make loop   the main job: set-up, netlists, the full typical closed-loop lock run (benches/loop.py,
-#               1.3 us simulated, about 3.5 hours of one core); prints its lock figures and writes
+#               1.3 us simulated, 2 to 3.5 hours of one core); prints its lock figures and writes
 #               docs/lock_transient.png
 #   make test   set-up, netlists, the logic for d_cosim, and every pytest test
 #   make all    netlists every leaf cell (xschem) and compiles the logic for ngspice's d_cosim

@@ -16,12 +16,13 @@ The run:
     with the feedback leading by more than 1 ns. The bench measures that first error and fails if it
     is under 1 ns.
   * Trap integration with at most 1/(50 f_out) a step; the figures come from the last 200 ns.
-  * Length: the loop (1.5 MHz bandwidth) needs about 1.2 us to settle from a 1 ns phase error to a
-    time interval error under 20 ps (model/loop_design.py's linear model), and ngspice takes about
-    9.5 s a simulated ns on this deck (about 620 PSP transistors, one thread). A full lock run,
-    T_LOCK, is `make loop` (about 3.5 hours); under signoff, which CI runs within its time limit,
-    the run lasts T_SIGNOFF, long enough for the 200 ns window and the first part of the
-    acquisition, too short to lock: its lock figure is printed and stays unmet.
+  * Length: the loop (1.5 MHz bandwidth) needs about a microsecond to settle from a 1 ns phase error
+    to a time interval error under 20 ps (the full 1.3 us run at typical is under 20 ps from 0.8 us
+    on, 10.3 ps at its end), and ngspice takes 6 to 9.5 s a simulated ns on this deck (about 620 PSP
+    transistors, one thread). A full lock run, T_LOCK, is `make loop` (2 to 3.5 hours); under
+    signoff, which CI runs within its time limit, the run lasts T_SIGNOFF, long enough for the 200 ns
+    window and the first part of the acquisition, too short to lock: its lock figure is printed and
+    stays unmet.
 Printed: lock_tie_pp_ps (peak-to-peak time interval error of clk over the last 200 ns against an
 ideal clock at N times the reference, aligned in phase alone), power_mw (mean supply power of vdda
 and vddd over the same window; while the loop still acquires, the pump's longer on-time changes it

@@ -76,12 +76,34 @@ tuning voltage (0.565 V) with the feedback 1.07 ns ahead of the reference, at N 
 (3.645 GHz from 150 MHz). Trap integration, at most 5.4 ps a step (50 steps a cycle at 3.7 GHz).
 
 <!-- lock:begin -->
-The full lock run has not been recorded yet.
+The full lock run (transistors, schematic; its deck and cells compared equal, line by line, to what
+`make loop` writes at commit e8d61e8; run folder outside the repository, 3 h 14 min of one core on a
+machine shared with CI's sign-off run) printed:
+
+| figure | value | |
+|---|---|---|
+| lock_tie_pp_ps (last 200 ns of 1.3 us) | **10.3 ps** | at most 20 ps: met in this run |
+| ref_spur_dbc | -60.8 dBc | at most -40 dBc |
+| power_mw | 9.66 mW | at most 80 mW |
+| init_phase_error_ps | -1072.7 ps | the feedback leads the reference by 1.07 ns at the first edge |
+| final_phase_error_ps | +47.4 ps | mean at the detector over the last 200 ns: the pump's static error and the mean of the MASH's phase steps together |
+| vtune_end_v | 0.523 V | from the 0.565 V preset |
+
+The time interval error over the 200 ns before each time: 596 ps at 0.4 us, 196 ps at 0.6 us, 63 ps at
+0.7 us, 9.4 ps at 0.8 us, then 17.8, 19.1, 15.6, 12.2 and 10.3 ps at 0.9 to 1.3 us (read off the same
+run's waveform with tools/loopmeas.py's TIE).
+
+![Lock transient](docs/lock_transient.png)
+
+`docs/lock_transient.png` is drawn by `tools/plot_lock.py` from that run (the phase error is read at
+the detector at each reference edge, so it carries the divider's MASH steps of a few VCO cycles).
 <!-- lock:end -->
 
 Under `signoff run`, which CI runs, the same bench lasts 250 ns at each corner: ngspice takes 6 to 9.5 s
 a simulated ns on this deck (about 620 PSP transistors, one thread; the more runs share the machine, the
-slower), so a full 1.3 us run (2.2 to 3.5 hours) does not fit CI's 120 minutes. The 250 ns run shows the
+slower), so a full 1.3 us run (2.2 to 3.5 hours) does not fit CI's 120 minutes; nor does the shortest run
+that the lock above allows (about 1.1 us, over 110 minutes for the loop bench alone, which starts about
+30 minutes into the sign-off run). The 250 ns run shows the
 loop acquiring; its lock figure is printed and stays pending (notes/loop-simulation-time.md,
 notes/loop-acquisition-slow.md).
 
@@ -102,6 +124,8 @@ From the measured pump current and oscillator gain at the typical corner (model/
 
 `docs/vco_tuning.png` is drawn by `tools/plot_tuning.py` from the vco bench's table at the typical corner
 in the sign-off run named above (commit e8d61e8).
+
+See also docs/datasheet.md.
 
 ## Two commands
 

@@ -13,8 +13,12 @@ the slow mode of the filter's zero (zero at 0.15 MHz, time constant about 1 us).
 measured tuning curve (a quadratic through the three points of band 21) puts the time interval error
 over the last 200 ns at 28 ps after 1.3 us and 23 ps after 1.5 us, before the MASH's own share.
 
-**Fix (open):** the run length that lock needs grows to 1.5 us or more. Two changes to try with the
-model that holds the measured tuning curve: a zero nearer the crossover (factor 4 rather than 6: a
-faster slow mode, but more of it, and 53.9 deg of phase margin as designed), and a flatter varactor
-curve that keeps the gain up at low vtune. Either needs the filter or the varactor again, and a
-full-length run (about 3.5 hours) to confirm.
+**Outcome:** the full 1.3 us transistor run (make loop, typical) locked sooner than that model
+said: its time interval error over the trailing 200 ns was 63 ps at 0.7 us, 9.4 ps at 0.8 us, 17.8
+to 19.1 ps at 0.9 to 1.0 us and 10.3 ps at 1.3 us, with vtune settling at 0.523 V rather than the
+0.565 V preset. The quadratic tuning-curve model is thus pessimistic past the first 250 ns, and the
+250 ns runs under signoff show only the first, slow part of the acquisition.
+
+**Still open:** the margin at 0.9 to 1.0 us is thin (19.1 ps). A flatter varactor curve would keep
+the gain up at low vtune, and a preset nearer the lock voltage would shorten the acquisition from
+the band search's side; either needs a full-length run (about 3 hours) to confirm.

@@ -9,10 +9,12 @@ designed) settles from a 1 ns phase error to a time interval error under 20 ps i
 
 **Cause:** a 1.5 MHz loop needs about a microsecond to settle, and every ns of it costs the whole
 transistor deck at 50 steps a VCO cycle; neither the step nor the device count can drop without
-breaking the bench's rules. A full lock run is about 3.5 hours, where CI has 120 minutes in all.
+breaking the bench's rules. The full 1.3 us lock run took 3 h 14 min of one core (on a shared
+machine; 6 s a ns when fewer runs share it), where CI has 120 minutes in all.
 
 **What was done:** the bench's full lock run is `make loop` (T_LOCK = 1.3 us), run outside CI and
-recorded in the README; under signoff the loop bench runs T_SIGNOFF = 250 ns, which shows the loop
-acquiring but not locked, and `lock_typical` stays pending with that figure. ngspice options
+recorded in the README (10.3 ps, locked from 0.8 us on); under signoff the loop bench runs
+T_SIGNOFF = 250 ns, which shows the loop acquiring but not locked, and `lock_typical` stays pending
+with that figure. ngspice options
 (reltol, trtol) did not shorten the run. Still open: a faster deck (fewer devices in the divider and
 the detector) or a faster device model evaluation.
