@@ -6,8 +6,8 @@ corner, the coarse band whose tuning curve reaches that frequency nearest mid-ra
 there, read off the vco bench's table at the corner's temperature (fine code 8; runs vco/typical of
 the sign-off run, vco/slow and vco/fast, made with `python3 benches/vco.py --corner C`). The swing
 that the buffer sees differs between the two ends. Below the output range the swing is lower and the
-duty worse (68.7% at the slow corner on band 0, 3.21 GHz: notes/buf-duty-low-swing.md). The codes come from kit
-tie cells; vtune from the bench's source (what the loop filter holds in lock). Each buf output carries
+duty worse (68.7% at the slow corner on band 0, 3.21 GHz: notes/buf-duty-low-swing.md). The codes are tied to
+the rails (vddd, vss); vtune comes from the bench's source (what the loop filter holds in lock). Each buf output carries
 about 50 fF of cap_cmim for the ADC's clock pin, and clk also clocks the divider (spice/div.spice,
 ratio code 8, N = 24, the ratio bits from kit buffers) as in the loop. A 0.2 pC kick across the tank
 at 0.1 ns starts the oscillator (a noiseless simulator has nothing else to start it from). The duty of

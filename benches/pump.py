@@ -93,6 +93,20 @@ quit
 """
 
 
+def run_deck(rundir, name, deck, what):
+    """Run one deck in ngspice and return its output; a failed run or an ngspice error word raises."""
+    (rundir / name).write_text(deck)
+    done = subprocess.run(["ngspice", "-b", name], cwd=rundir, capture_output=True, text=True)
+    out = done.stdout + done.stderr
+    (rundir / (name + ".log")).write_text(out)
+    if done.returncode != 0:
+        raise pm.MeasureError(f"ngspice failed {what} (see {rundir / (name + '.log')})")
+    for word in ("Timestep too small", "singular matrix", "no such command"):
+        if word.lower() in out.lower():
+            raise pm.MeasureError(f"ngspice reported '{word}' {what}")
+    return out
+
+
 def pump_current(args, header, netlist, rundir):
     """(up, down) pump current magnitudes in A, the output held at args.vhold, each switch held on by tie cells."""
     bits = [("one" if (args.icp >> k) & 1 else "zero") for k in (3, 2, 1, 0)]
@@ -102,12 +116,7 @@ def pump_current(args, header, netlist, rundir):
         deck = CURRENT_DECK.format(mode=mode, vhold=args.vhold, header=header, netlist=netlist, up=pins[0],
                                    upb=pins[1], dn=pins[2], dnb=pins[3], icp3=bits[0], icp2=bits[1],
                                    icp1=bits[2], icp0=bits[3])
-        (rundir / name).write_text(deck)
-        done = subprocess.run(["ngspice", "-b", name], cwd=rundir, capture_output=True, text=True)
-        out = done.stdout + done.stderr
-        (rundir / (name + ".log")).write_text(out)
-        if done.returncode != 0:
-            raise pm.MeasureError(f"ngspice failed on the pump current, {mode} (see {rundir / (name + '.log')})")
+        out = run_deck(rundir, name, deck, f"on the pump current, {mode}")
         result[mode] = pm.meas_value(out, "-i(vout)")
     # -i(vout) is the current that the source pushes into the pump's output: negative when the pump
     # sources (up), positive when it sinks (down). Both are returned as magnitudes, each checked for sign.
@@ -159,15 +168,7 @@ def run_offset(dt, args, header, netlist, rundir):
                        half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, icp3=bits[0], icp2=bits[1],
                        icp1=bits[2], icp0=bits[3], vmid_level=supply(args) / 2, vhold=args.vhold, tstop=t2 + 0.2e-9, t1=t1, t2=t2)
     name = f"pump_dt{round(dt * 1e15):+d}fs.sp"
-    (rundir / name).write_text(deck)
-    done = subprocess.run(["ngspice", "-b", name], cwd=rundir, capture_output=True, text=True)
-    out = done.stdout + done.stderr
-    (rundir / (name + ".log")).write_text(out)
-    if done.returncode != 0:
-        raise pm.MeasureError(f"ngspice failed at offset {dt * 1e12:.1f} ps (see {rundir / (name + '.log')})")
-    for word in ("Timestep too small", "singular matrix", "no such command"):
-        if word.lower() in out.lower():
-            raise pm.MeasureError(f"ngspice reported '{word}' at offset {dt * 1e12:.1f} ps")
+    out = run_deck(rundir, name, deck, f"at offset {dt * 1e12:.1f} ps")
     q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
     side = {key: pm.meas_value(out, key) for key in ("vhold_end", "upw", "dnw", "idd")}
     if side["upw"] <= 0 or side["dnw"] <= 0:
