@@ -1,9 +1,11 @@
 # UVULA-TICK build.
-#   make loop   the main job: set-up, netlists, the full typical closed-loop lock run (benches/loop.py,
-#               1.3 us simulated, 2 to 3.5 hours of one core); prints its lock figures and writes
-#               docs/lock_transient.png
+#   make loop   the main job: set-up, netlists, the typical closed-loop lock run at transistor level
+#               (benches/loop.py, the same length as under signoff); prints its lock figures and writes
+#               docs/lock_transient.png and docs/step_response.png
 #   make test   set-up, netlists, the logic for d_cosim, and every pytest test
 #   make all    netlists every leaf cell (xschem) and compiles the logic for ngspice's d_cosim
+#   make pump-pair  the pump bench at typical on the pump as designed and on a copy without its
+#               charge-removal transistors (tests/cases/no_charge_removal.patch); prints both figures
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -11,11 +13,10 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-DRAW := $(wildcard xschem/draw/*.py)
-CELLS := $(patsubst xschem/draw/%.py,%,$(DRAW))
-NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+# every leaf cell is an xschem schematic, edited as the source
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all venv sch netlist rtl test loop readme clean
+.PHONY: all venv netlist rtl test loop pump-pair readme clean
 all: netlist rtl
 
 $(VENV)/.done: requirements.txt
@@ -23,10 +24,6 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 venv: $(VENV)/.done
-
-# The schematics are committed; `make sch` draws them again from their descriptions in xschem/draw.
-sch:
-	@for f in $(DRAW); do python3 $$f || exit 1; done
 
 netlist: $(NETLISTS)
 
@@ -43,10 +40,22 @@ test: venv all
 	$(PYTHON) -m pytest -q tests
 
 loop: venv all
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/loop.py typical build/sim/loop.typical
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/loop.py loop --corner typical --dir build/sim/loop.typical
 	$(PYTHON) tools/plot_lock.py build/sim/loop.typical docs/lock_transient.png \
-	  "loop bench, typical corner, transistors (make loop)"
+	  "loop bench, typical corner, transistors (schematic), make loop"
+	$(PYTHON) tools/plot_step.py build/sim/loop.typical docs/step_response.png \
+	  "output time error after the start, typical corner: transistors (schematic) and model"
 
+# the charge-removal transistors' effect, measured: the same bench on the netlist and on a patched copy
+PAIR := build/sim/pump-pair
+pump-pair: venv netlist
+	rm -rf $(PAIR) && mkdir -p $(PAIR)/cells
+	cp build/xschem/pfd.spice build/xschem/cp.spice build/xschem/lpf.spice build/xschem/bias.spice $(PAIR)/cells/
+	patch -s -p1 -d $(PAIR)/cells < tests/cases/no_charge_removal.patch
+	$(PYTHON) benches/pump.py --corner typical --rundir $(PAIR)/with > $(PAIR)/with.log
+	$(PYTHON) benches/pump.py --corner typical --rundir $(PAIR)/without --cells $(PAIR)/cells > $(PAIR)/without.log
+	@echo "with the charge-removal transistors:    $$(grep '^static_phase_error_ps' $(PAIR)/with.log)"
+	@echo "without (tests/cases/no_charge_removal.patch): $$(grep '^static_phase_error_ps' $(PAIR)/without.log)"
 
 readme: venv
 	$(PYTHON) tools/readme_table.py build/signoff/pll/report.json README.md

@@ -1,77 +1,88 @@
-"""Bench `loop`: the whole UVULA-TICK loop at transistor level, locking in ngspice at one corner.
+"""Benches `model` and `loop`: the edge-by-edge model fed by this corner's block simulations, and the
+whole UVULA-TICK loop at transistor level locking in ngspice from the start that the model picks.
 
-Every analog block is its transistor schematic (spice/pll.spice over the twelve leaf cells); the
-MASH 1-1-1 (rtl/mash111.sv inside rtl/mash_ratio.sv) acts through ngspice's d_cosim running Icarus,
-clocked by the divider's own output fb through an adc_bridge, and its ratio bits reach the divider
-through kit standard-cell buffers (sg13g2_buf_1), as a synthesised block would drive them.
+    python3 benches/loop.py model     (bench `model`, under signoff)
+    python3 benches/loop.py loop      (bench `loop`, under signoff)
+    python3 benches/loop.py loop --corner typical --dir RUNDIR [--cycles N]     (design runs, make loop)
 
-The run:
+Both modes first measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner
+(model/blocks.py: VCO tuning curves against band, vtune and temperature, pump currents against
+output voltage and code, the detector's overlap, the filter's values, the bias cell's voltages, the
+divider's speed); nothing is shared with another bench and nothing is cached.
+
+Mode `model` then runs the model's figures (model/bench.py: bw_mhz and pm_deg for each coarse band
+that covers the output range, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps).
+
+Mode `loop` goes on to the transistor deck:
+  * Every analog block is its transistor schematic (spice/pll.spice over the twelve leaf cells); the
+    MASH 1-1-1 (rtl/mash111.sv inside rtl/mash_ratio.sv) acts through ngspice's d_cosim running
+    Icarus, clocked by the divider's own output fb through an adc_bridge, and its ratio bits reach the
+    divider through kit standard-cell buffers (sg13g2_buf_1), as a synthesised block drives them.
   * N = 24 + 314573/2^20 = 24.2999992 (3.645 GHz from 150 MHz), a fraction that is not a multiple of 1/8.
   * The reference: a pulse source with 40 ps edges through 50 ohm into two kit inverters (a real
     source impedance and real edges), as an on-chip reference receiver would deliver it.
-  * Preset codes: band, fine and icp from kit tie cells (what a register holds after the band search),
-    preset and pd low (tie-low); the tuning voltage and the filter's nodes start at a preset voltage.
-  * Phase error at the start: a short first run, with the reference held low, finds the divider's
-    first rising edge; the reference's first edge is then placed PHASE_LAG after it, so the loop starts
-    with the feedback leading by more than 1 ns. The bench measures that first error and fails if it
-    is under 1 ns.
-  * Trap integration with at most 1/(50 f_out) a step; the figures come from the last 200 ns.
-  * Length: the loop (1.5 MHz bandwidth) needs about a microsecond to settle from a 1 ns phase error
-    to a time interval error under 20 ps (the full 1.3 us run at typical is under 20 ps from 0.8 us
-    on, 10.3 ps at its end), and ngspice takes 6 to 9.5 s a simulated ns on this deck (about 620 PSP
-    transistors, one thread). A full lock run, T_LOCK, is `make loop` (2 to 3.5 hours); under
-    signoff, which CI runs within its time limit, the run lasts T_SIGNOFF, long enough for the 200 ns
-    window and the first part of the acquisition, too short to lock: its lock figure is printed and
-    stays unmet.
+  * Preset codes and voltage from the model on this corner's measurements (pll_model.pick_preset):
+    the band whose measured tuning curve reaches N f_ref nearest the middle of the drift window
+    (vtlo..vthi), fine at its middle code, the tuning voltage where that curve reaches N f_ref on every
+    filter node, and that band's pump code from the logic's band-to-icp reset table; the codes come
+    from kit tie cells (what the registers hold after the band search), preset and pd low.
+  * Phase step: a first short run, with the reference held low, finds the divider's first rising
+    edge; the reference's first edge is placed PHASE_LAG after it, so the loop starts with the
+    feedback leading by more than 1 ns and little frequency error. The bench measures that first error
+    at the detector and fails if it is under 1 ns.
+  * Length: a fixed count of reference cycles at each corner, CYCLES, from the model's predicted lock
+    at that corner (the first time after which the output's time interval error over the trailing
+    200 ns stays under 20 ps) plus a margin; the model's prediction for the run is printed beside it.
+  * Trap integration with at most 1/(50 f) a step, f = 3.7 GHz; `set xtrtol=7` keeps ngspice's default
+    truncation tolerance, which the XSPICE elements would otherwise lower to 1 for the whole circuit
+    (notes/loop-xtrtol.md); only the vectors that the bench reads are saved.
+  * The same start through the model (pll_model.phase_step, with the step measured at the detector)
+    gives the model's output phase response; step_error_pct is the largest difference between the
+    two output time-error trajectories (each zero at the first feedback edge, sampled at the reference
+    edges over the whole run), as a share of the step.
 Printed: lock_tie_pp_ps (peak-to-peak time interval error of clk over the last 200 ns against an
 ideal clock at N times the reference, aligned in phase alone), power_mw (mean supply power of vdda
-and vddd over the same window; while the loop still acquires, the pump's longer on-time changes it
-by under 0.02 mW), ref_spur_dbc only when the run ends in lock (lock_tie_pp_ps at most LOCKED_TIE_PS:
-the row defines the spur in lock, and a fit to an acquiring loop's time error is no such figure),
-and the bench's own figures init_phase_error_ps, final_phase_error_ps, vtune_end_v.
+and vddd over the same window), ref_spur_dbc only when the run ends in lock (lock_tie_pp_ps at most
+LOCKED_TIE_PS: the row defines the spur in lock), step_error_pct, and the bench's own figures
+init_phase_error_ps, final_phase_error_ps, vtune_end_v, model_lock_us.
 
 Environment (signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD.
-Outside signoff: `python3 benches/loop.py CORNER [RUNDIR [T_STOP]]` makes its own header with tools/sim.py
-and runs T_STOP (default T_LOCK); signoff always runs T_SIGNOFF.
+Outside signoff the bench makes its own header and cells with tools/sim.py in --dir.
 """
+import argparse
+import math
 import os
 import re
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
 import loopmeas  # noqa: E402
 
 FREF = 150e6
 NINT, W, FRAC = 24, 20, 314573
 N_RATIO = NINT + FRAC / 2 ** W
-F_OUT = N_RATIO * FREF
 MAX_STEP = 1 / (50 * 3.7e9)          # 50 steps a cycle at the top of the output range
-T_LOCK = 1.3e-6                      # the full lock run (make loop)
-T_SIGNOFF = 250e-9                   # the run under signoff, within CI's time
 WINDOW = 200e-9
 LOCKED_TIE_PS = 20.0                 # in lock: the lock rows' bar on the time interval error
 PHASE_LAG = 1.0e-9                   # the reference's first edge after the divider's first edge
-
-# Preset codes at each corner (what the band search leaves): the band whose tuning curve in the vco
-# bench's table (fine 8; vtune 0.3, 0.6, 0.9 V) reaches 3.645 GHz nearest mid-rail, and the vtune that
-# the curve gives there (typical: 27 C; slow: 105 C; fast: -40 C).
-PRESETS = {
-    "typical": {"band": 21, "fine": 8, "icp": 3, "vtune": 0.565},
-    "slow": {"band": 29, "fine": 8, "icp": 3, "vtune": 0.667},
-    "fast": {"band": 11, "fine": 8, "icp": 3, "vtune": 0.600},
-}
+XTRTOL = 7
+# Reference cycles of the transistor run at each corner: the model's predicted lock for this start
+# plus a margin (README, "The closed loop at transistor level").
+CYCLES = {"typical": 195, "slow": 195, "fast": 195}
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(header, netlist, preset, ref_delay, t_stop, save_all):
+def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL):
     # Constant codes come from one kit tie-high and one tie-low cell, as synthesis maps constants.
     codes = ["xtiehi one vdrv 0 sg13g2_tiehi", "xtielo zero vdrv 0 sg13g2_tielo"]
     level = {1: "one", 0: "zero"}
@@ -136,7 +147,10 @@ ikick xpll.outn xpll.outp pulse(0 2m 0.1n 20p 20p 60p 1)
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol={xtrtol}
+save {saves}
 tran {MAX_STEP:.4e} {t_stop:.6e} 0 {MAX_STEP:.4e}
+rusage all
 wrdata loop.txt {saves}
 .endc
 .end
@@ -171,46 +185,134 @@ def compile_mash(folder):
                     "-o", str(target), *sources], check=True)
 
 
-def main(argv):
-    corner = os.environ.get("SIGNOFF_CORNER") or (argv[1] if len(argv) > 1 else None)
-    if not corner:
-        raise SystemExit("loop bench: no corner (SIGNOFF_CORNER, or the first argument)")
+def setup(args):
+    """(header, netlist, folder, corner, vdd): signoff's, or made here with tools/sim.py."""
     if "SIGNOFF_DIR" in os.environ:
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+            if key not in os.environ:
+                raise SystemExit(f"loop bench: {key} is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    else:
-        import sim
-        folder = sim.prepare(corner, argv[2] if len(argv) > 2 else ROOT / "build/sim" / f"loop.{corner}")
-        header, netlist = folder / "header.spice", folder / "cells.spice"
-    folder = Path(folder)
-    if "SIGNOFF_DIR" in os.environ:
-        t_stop = T_SIGNOFF
-    else:
-        t_stop = float(argv[3]) if len(argv) > 3 else T_LOCK
-    preset = PRESETS[corner]
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), folder,
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+    import sim
+    if not args.dir:
+        raise SystemExit("loop bench: outside signoff give --dir RUNDIR")
+    folder = sim.prepare(args.corner, args.dir)
+    return (folder / "header.spice", folder / "cells.spice", Path(folder), args.corner,
+            float(sim.corner(args.corner)["vdd"]))
+
+
+def output_te(clk, t_zero, at):
+    """Output time error at the times `at`: TIE of clk's rising edges against an ideal clock at
+    N f_ref whose phase is that of the last clk edge at or before t_zero (so it is zero there)."""
+    if clk.size < 3 or clk[0] > t_zero:
+        raise SystemExit("loop bench: no clk edge before the first feedback edge")
+    a = clk[clk <= t_zero][-1]
+    f_ideal = N_RATIO * FREF
+    k = np.round((clk - a) * f_ideal)
+    if np.any(np.diff(k) != 1):
+        raise SystemExit("loop bench: a missing or extra clk edge in the run")
+    tie = (clk - a) - k / f_ideal
+    return np.interp(at, clk, tie)
+
+
+def step_error_pct(t_rel, te_tr, t_model, te_model, step_s):
+    """Largest |te_tr - te_model| over the reference edges t_rel (s after the first feedback edge),
+    the model's trajectory interpolated there, as a share (%) of the step."""
+    if step_s <= 0 or len(t_rel) == 0:
+        raise ValueError("step_error_pct: no step or no edges")
+    if t_rel[-1] > t_model[-1] + 1e-12:
+        raise ValueError("step_error_pct: the model's run is shorter than the transistor run")
+    diff = te_tr - np.interp(t_rel, t_model, te_model)
+    return 100.0 * float(np.max(np.abs(diff))) / step_s, diff
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="benches model and loop")
+    parser.add_argument("mode", choices=("model", "loop"))
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--dir")
+    parser.add_argument("--cycles", type=int, default=None, help="design runs only: reference cycles")
+    args = parser.parse_args(argv[1:])
+    header, netlist, folder, corner, vdd = setup(args)
+    import blocks
+    import pll_model as pm
+    started = clock.time()
+
+    if args.mode == "model":
+        import bench
+        try:
+            params, figures = bench.run_model_bench(header, netlist, folder / "model", corner, vdd)
+        except (blocks.BlockError, ValueError, RuntimeError) as error:
+            raise SystemExit(f"model bench: {error}")
+        for name, value in figures.items():
+            for v in (value if isinstance(value, (list, tuple)) else [value]):
+                print(f"{name} = {float(v):.6g}")
+        print(f"# model bench: {clock.time() - started:.0f} s at {corner}")
+        return 0
+
+    # Block measurements and the model's start.
+    try:
+        params = blocks.measure(header, netlist, folder / "blocks", corner, vdd)
+        import logic_twin
+        preset = pm.pick_preset(params, N_RATIO)
+        preset["icp"] = int(logic_twin.ICP_TABLE[preset["band"]])
+    except (blocks.BlockError, ValueError, RuntimeError) as error:
+        raise SystemExit(f"loop bench: {error}")
+    cycles = args.cycles if args.cycles is not None and "SIGNOFF_DIR" not in os.environ else CYCLES[corner]
+    t_measured = clock.time()
     compile_mash(folder)
 
     # First run: reference held low, to find the divider's first rising edge.
-    time, vectors = run_ngspice(folder, "loop_start.spice", deck(header, netlist, preset, 1.0, 15e-9, False))
-    fb_edges = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    time, vectors = run_ngspice(folder, "loop_start.spice", deck(header, netlist, preset, 1.0, 15e-9))
+    fb_edges = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), 0.5 * vdd)
     if len(fb_edges) == 0:
         raise SystemExit("loop bench: the divider gave no edge in the first 15 ns")
-    # The reference chain (two inverters) delays the edge by about 40 ps; the measured error is printed.
     ref_delay = fb_edges[0] + PHASE_LAG
+    t_stop = ref_delay + cycles / FREF
+    # The model's prediction of this start, before the transistor run.
+    predicted = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
+                              step_s=PHASE_LAG, t_stop=t_stop - fb_edges[0] + 20e-9)
+    print(f"# preset band {preset['band']} fine {preset['fine']} icp {preset['icp']} vtune {preset['vtune']:.4f} V; "
+          f"{cycles} reference cycles ({t_stop * 1e9:.0f} ns); the model predicts lock at "
+          f"{predicted['lock_time_s'] * 1e9:.0f} ns after the first feedback edge")
 
-    time, vectors = run_ngspice(folder, "loop.spice", deck(header, netlist, preset, ref_delay, t_stop, True))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    t_run = clock.time()
+    time, vectors = run_ngspice(folder, "loop.spice", deck(header, netlist, preset, ref_delay, t_stop))
+    t_done = clock.time()
     figures = loopmeas.measure(time, vectors, FREF, N_RATIO, WINDOW, clock="clk", threshold=vdd / 2,
                                supplies=[("i(vdda)", vdd), ("i(vddd)", vdd)])
-    t_ref, err = loopmeas.phase_error(loopmeas.rising_edges(time, loopmeas.pick(vectors, "ref_in"), vdd / 2),
-                                      loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), vdd / 2), FREF)
+    ref = loopmeas.rising_edges(time, loopmeas.pick(vectors, "ref_in"), vdd / 2)
+    fb = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), vdd / 2)
+    clk = loopmeas.rising_edges(time, loopmeas.pick(vectors, "clk"), vdd / 2)
+    t_ref, err = loopmeas.phase_error(ref, fb, FREF)
     np.savetxt(folder / "phase_error.txt", np.column_stack([t_ref, err]), header="t_s phase_error_ps")
     vtune = loopmeas.pick(vectors, "vtune")
     np.savetxt(folder / "vtune.txt", np.column_stack([time[::50], vtune[::50]]), header="t_s vtune_v")
     figures["init_phase_error_ps"] = float(err[0])
     figures["final_phase_error_ps"] = float(np.mean(err[t_ref > time[-1] - WINDOW]))
     figures["vtune_end_v"] = float(np.mean(vtune[time > time[-1] - WINDOW]))
-    names = ["lock_tie_pp_ps", "power_mw", "init_phase_error_ps", "final_phase_error_ps", "vtune_end_v"]
+    if abs(figures["init_phase_error_ps"]) < 1000:
+        raise SystemExit("loop bench: the start has a phase error under 1 ns")
+
+    # The step response against the model's, from the step measured at the detector.
+    step_s = -figures["init_phase_error_ps"] * 1e-12
+    t0 = fb[0]
+    model = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
+                          step_s=step_s, t_stop=time[-1] - t0 + 20e-9)
+    at = t_ref[t_ref >= t0]
+    te_tr = output_te(clk, t0, at)
+    try:
+        figures["step_error_pct"], diff = step_error_pct(at - t0, te_tr, model["ref_time_s"], model["te_s"], step_s)
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {error}")
+    te_model = np.interp(at - t0, model["ref_time_s"], model["te_s"])
+    np.savetxt(folder / "step.txt", np.column_stack([at - t0, te_tr, te_model]),
+               header=f"t_after_first_fb_s te_transistors_s te_model_s (step {step_s:.6e} s, corner {corner})")
+    figures["model_lock_us"] = float(model["lock_time_s"]) * 1e6
+
+    names = ["lock_tie_pp_ps", "power_mw", "step_error_pct", "init_phase_error_ps", "final_phase_error_ps",
+             "vtune_end_v", "model_lock_us"]
     if figures["lock_tie_pp_ps"] <= LOCKED_TIE_PS:
         names.insert(1, "ref_spur_dbc")
     else:
@@ -218,8 +320,9 @@ def main(argv):
               f"{figures['lock_tie_pp_ps']:.1f} ps peak to peak over the last {WINDOW * 1e9:.0f} ns)")
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
-    if abs(figures["init_phase_error_ps"]) < 1000:
-        raise SystemExit("loop bench: the start has a phase error under 1 ns")
+    sim_ns = (time[-1]) * 1e9
+    print(f"# loop bench at {corner}: blocks {t_measured - started:.0f} s, transistor run {t_done - t_run:.0f} s "
+          f"for {sim_ns:.0f} ns ({(t_done - t_run) / sim_ns:.2f} s a simulated ns), {clock.time() - started:.0f} s in all")
     return 0
 
 

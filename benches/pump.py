@@ -1,20 +1,32 @@
 """Pump bench: static phase error of the detector and charge pump, with the bias cell and the loop filter.
 
-    python3 benches/pump.py [--corner typical] [--seed N] [--rundir DIR] [--icp 7] [--vhold 0.6]
+    python3 benches/pump.py [--corner typical] [--seed N] [--rundir DIR] [--cells DIR] [--icp 3]
+                            [--vhold V ...] [--sweep DT_PS ...]
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare (and, with --seed, the
-kit's mismatch model sections and that seed).
+kit's mismatch model sections and that seed) and takes the cells from build/xschem (or --cells DIR).
 
 Bench: ref and fb at 150 MHz from pulse sources with 40 ps edges through 50 ohm into kit inverters
 (inv_1 then inv_2, as a driver would be) feed pfd; pfd drives cp (icp = 3, 100 uA nominal, the loop's code); cp's output
-goes through a 0 V ammeter into the lpf cell, whose nodes start at the hold voltage (0.6 V), so the pump
-output sits at mid-rail; the bias cell feeds vbn, vbp and vmid. The ref edge comes DT later than the fb
-edge. After SETTLE cycles the charge into the filter is integrated over MEASURE whole cycles; the
-static phase error is the DT at which that charge is zero: linear interpolation between the two
-offsets that bracket it, then one run at that estimate and interpolation between the nearest pair. Each offset is one ngspice process (the same seed gives every offset the same
-mismatch sample), run one at a time. Prints static_phase_error_ps = X; exits non-zero when a
-simulation fails or no zero is bracketed.
+goes through a 0 V ammeter into the lpf cell, whose nodes start at the hold voltage, so the pump output
+sits there; the bias cell feeds vbn, vbp and vmid. The loop runs its output anywhere in the drift
+window, so the bench holds it at three voltages read from the bias cell at the corner (an operating
+point of bias and cp): vtlo, vmid and vthi (--vhold gives others). At each hold the pump's up and down
+currents are printed (each switch held on by tie cells), then the static phase error is found: the
+ref edge comes DT later than the fb edge; after SETTLE cycles the charge into the filter is integrated
+over MEASURE whole cycles; the static phase error is the DT at which that charge is zero: linear
+interpolation between the two offsets that bracket it, then one run at that estimate and
+interpolation between the nearest pair. Gear integration: under trap the filter current rang at
+idle by 10 to 30 uA and the charge per cycle was not monotonic in the offset (+3.12, -2.08, -1.61 fC
+at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical), where gear gives +2.85, -0.85, -2.76 fC, one slope,
+and the same charge in every cycle to 0.01 fC. Each offset run also prints the switches' turn-on skew (upb falling minus dn
+rising, the input offset taken out). Each offset is one ngspice process (the same seed gives every
+offset and hold the same mismatch sample), run one at a time. Prints the zero at each hold and
+static_phase_error_ps = X, the one of largest magnitude of the three (sign kept); exits non-zero when
+a simulation fails or no zero is bracketed. --sweep DT_PS ... prints the charge per cycle at those
+offsets at the first hold instead (the detector-and-pump transfer near zero: no dead zone, charge
+proportional to the offset).
 """
 import argparse
 import os
@@ -32,8 +44,9 @@ SETTLE, MEASURE = 3, 5
 EDGE = 40e-12
 RSRC = 50
 CELLS = ("pfd", "cp", "lpf", "bias")
-FIRST_OFFSETS = (-30e-12, 0.0, 30e-12)
-MORE_OFFSETS = (-100e-12, 100e-12, -250e-12, 250e-12)
+FIRST_OFFSETS = (-20e-12, 20e-12)
+MORE_OFFSETS = (-60e-12, 60e-12, -150e-12, 150e-12, -300e-12, 300e-12)
+HOLDS = ("vtlo", "vmid", "vthi")
 
 DECK = """* pump bench: static phase error, offset {dt_ps:.3f} ps
 .include "{header}"
@@ -58,7 +71,7 @@ xlpf lin vtune 0 lpf
 xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
 rtail vdd tailx 1k
 .ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
-.options method=trap reltol=1e-3 chgtol=1e-16
+.options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set wr_singlescale
 tran 5p {tstop:.6e} 0 10p
@@ -67,6 +80,8 @@ meas tran vhold_end find v(lin) at={t2:.6e}
 meas tran upw trig v(up) val={vmid_level} rise=1 td={t1:.6e} targ v(up) val={vmid_level} fall=1 td={t1:.6e}
 meas tran dnw trig v(dn) val={vmid_level} rise=1 td={t1:.6e} targ v(dn) val={vmid_level} fall=1 td={t1:.6e}
 meas tran idd avg i(vdd) from={t1:.6e} to={t2:.6e}
+meas tran tupbon when v(upb)={vmid_level} fall=1 td={t1:.6e}
+meas tran tdnon when v(dn)={vmid_level} rise=1 td={t1:.6e}
 quit
 .endc
 .end
@@ -93,6 +108,26 @@ quit
 """
 
 
+BIAS_DECK = """* pump bench: bias cell operating point (window ends and mid-rail at this corner)
+.include "{header}"
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+xtiehi one vdd 0 sg13g2_tiehi
+xtielo zero vdd 0 sg13g2_tielo
+xbias zero vbn vbp vbtail vmid vthi vtlo vdd 0 bias
+xcp zero one zero one {icp3} {icp2} {icp1} {icp0} zero vbn vbp vmid cpout vdd 0 cp
+vout cpout 0 {{vdd/2}}
+xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
+rtail vdd tailx 1k
+.control
+op
+print v(vtlo) v(vmid) v(vthi)
+quit
+.endc
+.end
+"""
+
+
 def run_deck(rundir, name, deck, what):
     """Run one deck in ngspice and return its output; a failed run or an ngspice error word raises."""
     (rundir / name).write_text(deck)
@@ -107,13 +142,25 @@ def run_deck(rundir, name, deck, what):
     return out
 
 
-def pump_current(args, header, netlist, rundir):
-    """(up, down) pump current magnitudes in A, the output held at args.vhold, each switch held on by tie cells."""
+def bias_levels(args, header, netlist, rundir):
+    """{"vtlo": V, "vmid": V, "vthi": V} from an operating point of the bias cell with the pump idle."""
+    bits = [("one" if (args.icp >> k) & 1 else "zero") for k in (3, 2, 1, 0)]
+    deck = BIAS_DECK.format(header=header, netlist=netlist, icp3=bits[0], icp2=bits[1], icp1=bits[2],
+                            icp0=bits[3])
+    out = run_deck(rundir, "pump_bias.sp", deck, "on the bias operating point")
+    levels = {name: pm.meas_value(out, f"v({name})") for name in HOLDS}
+    if not 0 < levels["vtlo"] < levels["vmid"] < levels["vthi"] < supply(args):
+        raise pm.MeasureError(f"bias levels out of order: {levels}")
+    return levels
+
+
+def pump_current(args, header, netlist, rundir, vhold, tag):
+    """(up, down) pump current magnitudes in A, the output held at VHOLD, each switch held on by tie cells."""
     bits = [("one" if (args.icp >> k) & 1 else "zero") for k in (3, 2, 1, 0)]
     result = {}
     for mode, pins in (("up", ("one", "zero", "zero", "one")), ("dn", ("zero", "one", "one", "zero"))):
-        name = f"pump_current_{mode}.sp"
-        deck = CURRENT_DECK.format(mode=mode, vhold=args.vhold, header=header, netlist=netlist, up=pins[0],
+        name = f"pump_current_{tag}_{mode}.sp"
+        deck = CURRENT_DECK.format(mode=mode, vhold=f"{vhold:.6f}", header=header, netlist=netlist, up=pins[0],
                                    upb=pins[1], dn=pins[2], dnb=pins[3], icp3=bits[0], icp2=bits[1],
                                    icp1=bits[2], icp0=bits[3])
         out = run_deck(rundir, name, deck, f"on the pump current, {mode}")
@@ -136,7 +183,8 @@ def header_files(args):
     sim.prepare(args.corner, rundir)
     header = rundir / "header.spice"
     # only the cells that this bench holds (the build folder may hold others, finished or not)
-    cells = [ROOT / "build/xschem" / f"{cell}.spice" for cell in CELLS]
+    folder = Path(args.cells) if args.cells else ROOT / "build/xschem"
+    cells = [folder / f"{cell}.spice" for cell in CELLS]
     missing = [str(path) for path in cells if not path.exists()]
     if missing:
         raise SystemExit(f"pump bench: netlist missing: {', '.join(missing)} (run make netlist)")
@@ -157,8 +205,8 @@ def supply(args):
     return float(sim.corner(args.corner)["vdd"])
 
 
-def run_offset(dt, args, header, netlist, rundir):
-    """Net charge per cycle (C) and the run's side figures at input offset DT (s)."""
+def run_offset(dt, args, header, netlist, rundir, vhold, tag):
+    """Net charge per cycle (C) and the run's side figures at input offset DT (s), output held at VHOLD."""
     tfb = T0
     tref = T0 + dt
     t1 = T0 + (SETTLE - 0.5) * PERIOD
@@ -166,14 +214,41 @@ def run_offset(dt, args, header, netlist, rundir):
     bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
     deck = DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, tref=tref, tfb=tfb, edge=EDGE,
                        half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, icp3=bits[0], icp2=bits[1],
-                       icp1=bits[2], icp0=bits[3], vmid_level=supply(args) / 2, vhold=args.vhold, tstop=t2 + 0.2e-9, t1=t1, t2=t2)
-    name = f"pump_dt{round(dt * 1e15):+d}fs.sp"
+                       icp1=bits[2], icp0=bits[3], vmid_level=supply(args) / 2, vhold=f"{vhold:.6f}", tstop=t2 + 0.2e-9, t1=t1, t2=t2)
+    name = f"pump_{tag}_dt{round(dt * 1e15):+d}fs.sp"
     out = run_deck(rundir, name, deck, f"at offset {dt * 1e12:.1f} ps")
     q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
-    side = {key: pm.meas_value(out, key) for key in ("vhold_end", "upw", "dnw", "idd")}
+    side = {key: pm.meas_value(out, key) for key in ("vhold_end", "upw", "dnw", "idd", "tupbon", "tdnon")}
+    # the switches' turn-on skew with the input offset taken out: upb falling (up switch on) minus dn rising
+    side["skew"] = side["tupbon"] - side["tdnon"] - dt
     if side["upw"] <= 0 or side["dnw"] <= 0:
         raise pm.MeasureError(f"detector pulse widths not positive at offset {dt * 1e12:.1f} ps")
     return q, side
+
+
+def zero_at_hold(args, header, netlist, rundir, vhold, tag):
+    """The input offset (s) at which the detector and pump give no net charge, output held at VHOLD."""
+    points = []
+
+    def run(dt):
+        q, side = run_offset(dt, args, header, netlist, rundir, vhold, tag)
+        points.append((dt, q))
+        print(f"  {tag}: offset {dt * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC, up width "
+              f"{side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, switch skew {side['skew'] * 1e12:+.1f} ps, "
+              f"hold {side['vhold_end']:.4f} V")
+
+    for dt in FIRST_OFFSETS:
+        run(dt)
+    for dt in MORE_OFFSETS:
+        if pm.bracket(points):
+            break
+        run(dt)
+    # one refinement: the detector's widths are not quite linear in the offset near zero, so run at the
+    # first estimate and interpolate again between the nearest offsets on either side of the zero
+    guess = pm.zero_crossing(points)
+    if min(abs(guess - dt) for dt, _ in points) > 1e-12:
+        run(guess)
+    return pm.zero_crossing(pm.nearest_bracket(points))
 
 
 def main(argv=None):
@@ -181,42 +256,45 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--rundir", default=None)
+    parser.add_argument("--cells", default=None, help="folder of the cells' netlists (default build/xschem)")
     parser.add_argument("--icp", type=int, default=3)   # the loop's code: Icp = (icp + 1) x 25 uA
-    parser.add_argument("--vhold", type=float, default=0.6)
+    parser.add_argument("--vhold", type=float, nargs="+", default=None,
+                        help="hold voltages (default: vtlo, vmid and vthi of the bias cell at the corner)")
+    parser.add_argument("--sweep", type=float, nargs="+", default=None, metavar="DT_PS")
     args = parser.parse_args(argv)
     if not 0 <= args.icp <= 15:
         raise SystemExit("icp must be 0..15")
     header, netlist, rundir, _ = header_files(args)
     rundir.mkdir(parents=True, exist_ok=True)
-    points = []
     try:
-        i_up, i_dn = pump_current(args, header, netlist, rundir)
-        print(f"icp_up_ua = {i_up * 1e6:.3f}")
-        print(f"icp_dn_ua = {i_dn * 1e6:.3f}")
-        for dt in FIRST_OFFSETS:
-            q, side = run_offset(dt, args, header, netlist, rundir)
-            points.append((dt, q))
-            print(f"offset {dt * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC, up width "
-                  f"{side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
-                  f"hold {side['vhold_end']:.4f} V")
-        for dt in MORE_OFFSETS:
-            if pm.bracket(points):
-                break
-            q, side = run_offset(dt, args, header, netlist, rundir)
-            points.append((dt, q))
-            print(f"offset {dt * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC")
-        # one refinement: the detector's widths are not quite linear in the offset near zero, so run at the
-        # first estimate and interpolate again between the nearest offsets on either side of the zero
-        guess = pm.zero_crossing(points)
-        if min(abs(guess - dt) for dt, _ in points) > 1e-12:
-            q, side = run_offset(guess, args, header, netlist, rundir)
-            points.append((guess, q))
-            print(f"offset {guess * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC")
-        zero = pm.zero_crossing(pm.nearest_bracket(points))
+        if args.vhold:
+            holds = [(f"v{k}", v) for k, v in enumerate(args.vhold)]
+        else:
+            levels = bias_levels(args, header, netlist, rundir)
+            print("bias: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in HOLDS))
+            holds = [(name, levels[name]) for name in HOLDS]
+        if args.sweep:
+            tag, vhold = holds[0]
+            for dt_ps in args.sweep:
+                q, side = run_offset(dt_ps * 1e-12, args, header, netlist, rundir, vhold, tag)
+                print(f"sweep {tag} {vhold:.4f} V: offset {dt_ps:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
+                      f"up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
+                      f"switch skew {side['skew'] * 1e12:+.1f} ps")
+            return 0
+        zeros = []
+        for tag, vhold in holds:
+            i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
+            print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
+                  f"({(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100:+.2f} %)")
+            zero = zero_at_hold(args, header, netlist, rundir, vhold, tag)
+            print(f"{tag} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
+            zeros.append((tag, zero))
+        tag, worst = pm.worst_magnitude(zeros)
     except pm.MeasureError as err:
         print(f"pump bench: {err}", file=sys.stderr)
         return 1
-    print(f"static_phase_error_ps = {zero * 1e12:.3f}")
+    print(f"worst of the holds at {tag}")
+    print(f"static_phase_error_ps = {worst * 1e12:.3f}")
     return 0
 
 

@@ -81,3 +81,23 @@ def test_nearest_bracket_picks_closest_pair():
     assert pm.zero_crossing(pm.nearest_bracket(pts)) == pytest.approx(4.8)
     with pytest.raises(pm.MeasureError):
         pm.nearest_bracket([(0.0, 1.0), (1.0, 2.0)])
+
+
+def test_worst_magnitude_keeps_sign_in_both_orders():
+    # the negative one is the larger in magnitude: it must come back negative, whatever the order
+    pts = [("vtlo", 12.5), ("vmid", -3.0), ("vthi", -21.25)]
+    assert pm.worst_magnitude(pts) == ("vthi", -21.25)
+    assert pm.worst_magnitude(list(reversed(pts))) == ("vthi", -21.25)
+    # a positive worst, first and last
+    pts = [("vtlo", 18.0), ("vmid", -17.5), ("vthi", 2.0)]
+    assert pm.worst_magnitude(pts) == ("vtlo", 18.0)
+    assert pm.worst_magnitude(list(reversed(pts))) == ("vtlo", 18.0)
+
+
+def test_worst_magnitude_fails_on_missing_input():
+    with pytest.raises(pm.MeasureError):
+        pm.worst_magnitude([])
+    with pytest.raises(pm.MeasureError):
+        pm.worst_magnitude([("vtlo", 1.0), ("vmid", None)])
+    with pytest.raises(pm.MeasureError):
+        pm.worst_magnitude([("vtlo", float("nan")), ("vmid", 2.0)])

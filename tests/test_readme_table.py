@@ -43,13 +43,15 @@ def test_every_row_with_its_status_and_source(tmp_path):
     assert "OLDTABLE" not in text and text.startswith("# title") and text.rstrip().endswith("tail")
     rows = [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| row")]
     assert len(rows) == len(limits["spec"])
-    first = rows[0]           # range_low: k = 0, failed and pending
-    assert first.startswith("| range_low |") and "pending: reason number 0" in first and "transistors" in first
-    second = rows[1]          # range_high: k = 1, passed
-    assert "| met |" in second
+    names = [row["name"] for row in limits["spec"]]
+    first = rows[0]           # the first locked row (k = 0): failed and pending
+    assert first.startswith(f"| {names[0]} |") and "pending: reason number 0" in first and "transistors" in first
+    second = rows[1]          # k = 1: passed
+    assert second.startswith(f"| {names[1]} |") and "| met |" in second
     assert "Verdict: SIGNOFF OPEN" in text
     span = [line for line in rows if line.startswith("| coarse_span |")][0]
-    assert "missed on the schematic (stretch row, gates nothing)" in span and "5.25 %" in span
+    k_span = names.index("coarse_span")
+    assert "missed on the schematic (stretch row, gates nothing)" in span and f"| {k_span}.25 % " in span
 
 
 def test_a_stretch_row_missing_from_the_notes_fails(tmp_path):

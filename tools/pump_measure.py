@@ -86,3 +86,16 @@ def nearest_bracket(points):
     if not below or not above:
         raise MeasureError("zero at the end of the offsets run: no point beyond it")
     return [below[-1], above[0]]
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude among VALUES, with its sign kept (the worst static phase error of
+    the hold voltages run). VALUES is a non-empty list of (label, value) pairs; returns (label, value).
+    Raises MeasureError on an empty list or a missing or non-finite value."""
+    pairs = list(values)
+    if not pairs:
+        raise MeasureError("no values to pick the worst from")
+    for label, value in pairs:
+        if value is None or not math.isfinite(float(value)):
+            raise MeasureError(f"value at {label} is missing or not finite")
+    return max(pairs, key=lambda pair: abs(float(pair[1])))

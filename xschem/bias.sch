@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: drawn by tools/schgen.py from xschem/draw/bias.py (a generated file; edit that one)
+T {bias: leaf cell; this xschem schematic is its source
 
 Self-biased reference (beta multiplier) and the bias outputs.
 Core: MP1/MP2 (pmos, the vbp unit 16u/2u) mirror; MN1 (nmos 8u/2u) diode at n1;
@@ -14,7 +14,9 @@ so it follows 1/(mu R^2): see the corner runs for the spread.
 Start-up: MPS (long pmos, gate pd) pulls st high while n1 is low; MNI (gate st) then injects current from
 np into n1. Once n1 reaches Vgs, MNS (gate n1) pulls st low and MNI is off.
 Outputs: vbp = np (gate of the core's pmos diode MP2: 25 uA in a 16u/2u pmos, source at vdd).
-vbn: MP3 (unit pmos, 25 uA) into the diode MNB (8u/2u nmos, source at vss).
+vbn: MP3 (4 x unit pmos, m=4, 100 uA) into the diode MNB (8u/2u nmos, m=4, source at vss): the pump's up
+current is MNB mirrored into its nmos units, so MNB has as many units as the pump uses at icp = 3 (4):
+half the Vt spread of one unit diode, vbn unchanged (same current per unit).
 vbtail: MP4 (4 x unit pmos, 100 uA) into the diode MNT, sg13_lv_nmos w=5u l=0.5u ng=1 m=1: the VCO tail
 mirrors copies of MNT.
 vmid, vthi, vtlo: rppd divider of identical units (1u x 4u, about 1.1 kohm each) from vdd:
@@ -98,12 +100,12 @@ C {lab_pin.sym} 580 -630 0 0 {name=l_MNPD_0 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 540 -600 0 0 {name=l_MNPD_1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 580 -570 0 0 {name=l_MNPD_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 -600 0 0 {name=l_MNPD_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MP3 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MP3 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -570 0 0 {name=l_MP3_0 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 -600 0 0 {name=l_MP3_1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 -630 0 0 {name=l_MP3_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -600 0 0 {name=l_MP3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -600 0 0 {name=MNB w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -600 0 0 {name=MNB w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -630 0 0 {name=l_MNB_0 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 -600 0 0 {name=l_MNB_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 -570 0 0 {name=l_MNB_2 sig_type=std_logic lab=vss}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {buf: drawn by tools/schgen.py from xschem/draw/buf.py (a generated file; edit that one)
+T {buf: leaf cell; this xschem schematic is its source
 
 CML-to-CMOS converter and clock driver between the LC VCO's outputs (a sine of 0.4-0.6 V a side around
 a common mode near vdd, 3.3-3.95 GHz) and the ADC's clock pin and the divider.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cbank_coarse: drawn by tools/schgen.py from xschem/draw/cbank_coarse.py (a generated file; edit that one)
+T {cbank_coarse: leaf cell; this xschem schematic is its source
 
 5-bit binary-weighted switched-capacitor coarse bank (ports outp outn band[4]..band[0] vdd vss).
 Code: higher band code = higher frequency. band[k]=1 switches 2^k units OFF, so code 0 (all units on)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cbank_fine: drawn by tools/schgen.py from xschem/draw/cbank_fine.py (a generated file; edit that one)
+T {cbank_fine: leaf cell; this xschem schematic is its source
 
 4-bit binary-weighted switched-capacitor fine bank (ports outp outn fine[3]..fine[0] vdd vss).
 Code: higher fine code = higher frequency. fine[k]=1 switches 2^k units OFF; the middle code 8 leaves

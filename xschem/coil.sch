@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {coil: drawn by tools/schgen.py from xschem/draw/coil.py (a generated file; edit that one)
+T {coil: leaf cell; this xschem schematic is its source
 
 Centre-tapped spiral, differential inductance 1.5 nH, as a pi model.
 Topology: a - L1 (0.75 nH) - R1 - ct - R2 - L2 (0.75 nH) - b. ct goes to vdd in the vco level.

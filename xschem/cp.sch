@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp: drawn by tools/schgen.py from xschem/draw/cp.py (a generated file; edit that one)
+T {cp: leaf cell; this xschem schematic is its source
 
 Charge-removal charge pump (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability,
 Section V.B, Type B) with a current multiplier (Section V.A).
@@ -13,7 +13,9 @@ MON (current source, gate vqbn) - ncs - MSN (switch, gate dn) - vss. The switche
 side towards the rails; the current sources sit next to the output. Charge removal: MRN (nmos, gate
 upb) pulls pcs to vss while up is low, MRP (pmos, gate dn) pulls ncs to vdd while dn is low. That
 cuts the current tail at turn-off (no charge left on pcs/ncs to leak into out) and resets the
-sources' Vgs below 0 V every cycle. Compliance that follows: while idle, MOP conducts from out to
+sources' Vgs below 0 V every cycle. MRP 6u (was 2u), as MRN: with the larger MON on ncs a 2u MRP
+left a dn current tail of about 40 ps after dn fell (-2.06 fC a cycle at zero offset, typical; 4u:
+-0.92 fC, 6u: -0.14 fC); its dummy MDDP on dnb follows it. Compliance that follows: while idle, MOP conducts from out to
 pcs once out > vqbp + |Vtp| (upper limit), MON conducts from ncs to out once out < vqbn - Vtn (lower
 limit); saturation of MOP/MON sets the same kind of limits while on.
 Current multiplier: Icp = (icp + 1) x 25 uA. NMOS units (MNA*, 8u/2u, gate vbn,
@@ -22,10 +24,15 @@ through MQPS, a replica of MSP held on): vqbp. PMOS units (MPA*, 16u/2u, gate vb
 source into the nmos diode MQN (geometry of MON, through MQNS): vqbn. Unit switches MNS*/MPS* sit at
 the drain side of the units so the unit Vgs equals the bias cell's; bit k enables (icp[k] and not
 preset) by a kit nor2b_1. Long units (l=2u, large area) for matching, see the bias cell text.
-MOP 48u/0.4u and MON 24u/0.5u: Vov about 0.15 V at 200 uA (headroom for 0.3-0.9 V),
-area for matching. Switches MSP 32u, MSN 4u (min length): about 60 mV at 200 uA.
-Kick compensation: CKP (about 50 fF, upb to vqbp) and CKN (about 17 fF, dn to vqbn) return the charge
-that MOP/MON's gates take from vqbp/vqbn as pcs/ncs swing at each pulse; CKU/CKDB/CKND even out the lines.
+MOP 48u/0.4u: Vov about 0.15 V at 200 uA (headroom for 0.3-0.9 V). MON 32u/1u (was 24u/0.5u): the
+sink's mirror pair MQN/MON set most of the up/down mismatch (kit nmos sigma(Vt) 3.9 mV/sqrt(W L um^2),
+pmos 2.2): 2.7 times the area halves it (pump bench current decks, typical, seeds 1-10, measured with
+a 4u MQNS: sd of the up/down difference 1.3 %, against an estimated 3 % before). Switches MSP 32u, MSN 8u (min length; 8u for the larger ncs node of MON):
+about 60 mV at 200 uA. The replica switches match them: MQPS = MSP, MQNS = MSN (8u; a 4u MQNS beside an
+8u MSN put the sink 12 % high), so each diode sees its output branch's source drop.
+Kick compensation: CKP (about 50 fF, upb to vqbp) and CKN (about 45 fF, dn to vqbn, scaled with MON's
+gate area) return the charge
+that MOP/MON's gates take from vqbp/vqbn as pcs/ncs swing at each pulse; CKU/CKDB/CKND even out the lines (CKND shrunk as CKN grew, so dn keeps its load).
 Decaps 16 x cap_cmim 20u x 20u (about 4.8 pF) hold vqbp to vdd and vqbn to vss against the
 gate kick of MOP/MON at each pulse.
 Dummies MDU*/MDD* give up and dnb the same gate load as upb and dn, and MDXD/MDXB add gate width on dn
@@ -188,12 +195,12 @@ C {lab_pin.sym} 1060 -170 0 0 {name=l_MQPS_0 sig_type=std_logic lab=qps}
 C {lab_pin.sym} 1020 -200 0 0 {name=l_MQPS_1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 -230 0 0 {name=l_MQPS_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 -200 0 0 {name=l_MQPS_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MQN w=24u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MQN w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -230 0 0 {name=l_MQN_0 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} 1260 -200 0 0 {name=l_MQN_1 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} 1300 -170 0 0 {name=l_MQN_2 sig_type=std_logic lab=qns}
 C {lab_pin.sym} 1300 -200 0 0 {name=l_MQN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MQNS w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MQNS w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l_MQNS_0 sig_type=std_logic lab=qns}
 C {lab_pin.sym} -420 0 0 0 {name=l_MQNS_1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 30 0 0 {name=l_MQNS_2 sig_type=std_logic lab=vss}
@@ -229,17 +236,17 @@ C {lab_pin.sym} 1300 30 0 0 {name=l_MOP_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1260 0 0 0 {name=l_MOP_1 sig_type=std_logic lab=vqbp}
 C {lab_pin.sym} 1300 -30 0 0 {name=l_MOP_2 sig_type=std_logic lab=pcs}
 C {lab_pin.sym} 1300 0 0 0 {name=l_MOP_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MON w=24u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MON w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 0 {name=l_MON_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} -420 200 0 0 {name=l_MON_1 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} -380 230 0 0 {name=l_MON_2 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} -380 200 0 0 {name=l_MON_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 0 {name=MSN w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 0 {name=MSN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 170 0 0 {name=l_MSN_0 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} -180 200 0 0 {name=l_MSN_1 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -140 230 0 0 {name=l_MSN_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 200 0 0 {name=l_MSN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 200 0 0 {name=MRP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 200 0 0 {name=MRP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 230 0 0 {name=l_MRP_0 sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 60 200 0 0 {name=l_MRP_1 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 100 170 0 0 {name=l_MRP_2 sig_type=std_logic lab=vdd}
@@ -254,12 +261,12 @@ C {lab_pin.sym} 580 170 0 0 {name=l_MDUN_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 0 {name=l_MDUN_1 sig_type=std_logic lab=up}
 C {lab_pin.sym} 580 230 0 0 {name=l_MDUN_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l_MDUN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDDN w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDDN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l_MDDN_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 200 0 0 {name=l_MDDN_1 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 820 230 0 0 {name=l_MDDN_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l_MDDN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MDDP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MDDP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l_MDDP_0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l_MDDP_1 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 1060 170 0 0 {name=l_MDDP_2 sig_type=std_logic lab=vdd}
@@ -267,10 +274,10 @@ C {lab_pin.sym} 1060 200 0 0 {name=l_MDDP_3 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1280 200 0 0 {name=CKP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 0 {name=l_CKP_0 sig_type=std_logic lab=vqbp}
 C {lab_pin.sym} 1280 230 0 0 {name=l_CKP_1 sig_type=std_logic lab=upb}
-C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CKN model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CKN model=cap_cmim w=5.56u l=5.56u m=1 spiceprefix=X}
 C {lab_pin.sym} -400 370 0 0 {name=l_CKN_0 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} -400 430 0 0 {name=l_CKN_1 sig_type=std_logic lab=dn}
-C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CKND model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CKND model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
 C {lab_pin.sym} -160 370 0 0 {name=l_CKND_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 430 0 0 {name=l_CKND_1 sig_type=std_logic lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 80 400 0 0 {name=CKU model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}

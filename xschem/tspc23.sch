@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tspc23: drawn by tools/schgen.py from xschem/draw/tspc23.py (a generated file; edit that one)
+T {tspc23: leaf cell; this xschem schematic is its source
 
 Divide-by-2/3 cell in the style of C. S. Vaucher et al., "A family of low-power truly modular
 programmable dividers in standard 0.35-um CMOS technology", IEEE JSSC, July 2000: a 2/3 prescaler

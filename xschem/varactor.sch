@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {varactor: drawn by tools/schgen.py from xschem/draw/varactor.py (a generated file; edit that one)
+T {varactor: leaf cell; this xschem schematic is its source
 
 Inversion-mode MOS varactor pair (ports outp outn vtune vss).
 MV1/MV2: sg13_lv_nmos rfmode=1 w=64u l=0.2u ng=32 (2 um fingers), gate on a tank side, drain and source

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_core: drawn by tools/schgen.py from xschem/draw/vco_core.py (a generated file; edit that one)
+T {vco_core: leaf cell; this xschem schematic is its source
 
 NMOS cross-coupled pair with an NMOS tail source (ports outp outn vbtail vdd vss).
 M1/M2: sg13_lv_nmos w=60u l=0.13u ng=30 (2 um fingers), drain on one tank side, gate on the other,

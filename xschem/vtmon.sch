@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vtmon: drawn by tools/schgen.py from xschem/draw/vtmon.py (a generated file; edit that one)
+T {vtmon: leaf cell; this xschem schematic is its source
 
 Clocked window comparator for the drift tracker, clk at 150 MHz, evaluation while clk is high.
 hi = vtune > vthi: StrongARM latch with an nmos input pair (MH1 vtune, MH2 vthi, 2u/0.5u; inputs

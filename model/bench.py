@@ -1,0 +1,472 @@
+"""The model bench: the loop's figures at one corner from the block parameters measured there.
+
+    params, figures = run_model_bench(header, netlist, rundir, corner, vdd)
+    python3 model/bench.py PARAMS.json [RUNDIR]      the model's part alone, from a saved params dict
+
+run_model_bench measures the blocks (model/blocks.py's measure(), ngspice runs of the corner's netlist)
+and runs the model (model/pll_model.py) with the logic's cycle twin (model/logic_twin.py) on them.
+Figures (the model's, each from the params of this corner):
+
+  bw_mhz, pm_deg     one value per coarse band that covers the output range 3.51..3.69 GHz at the
+                     corner's temperature: the output range is split among the measured bands by the
+                     preset rule (pll_model.pick_preset: the band that reaches the frequency nearest
+                     the middle of the drift window); for each band, the closed-loop -3 dB bandwidth
+                     and the phase margin of pll_model.linear_view (model/loop_design.py's transfer
+                     functions) at the middle of its part of the range, at the vtune where the band
+                     reaches it, with the local VCO gain there and that band's pump code from the
+                     band-to-icp table (the logic's ICP_TABLE), N = f / f_ref. Bands in ascending order.
+  div_headroom_pct   100 (div.fmax_hz / f_vco_max - 1), f_vco_max the highest VCO frequency measured at
+                     the corner (every measured band, temperature and vtune, fine at mid) plus the
+                     fine bank's top ((15 - fine_mid) units).
+  cold_lock_us       from the end of reset (every filter node at 0 V, the logic at its reset state)
+                     through the sequencer's preset, the band search and the acquisition, to the first
+                     reference edge after which the logic's lock output is high; at the corner's
+                     temperature, N = 24 + 314573/2^20 (the registers' reset ratio).
+  drift_lol_flags    rising edges of the logic's loss-of-lock flag during a -40 to 105 C ramp over
+                     100 ms (15 million reference cycles), after a cold start at -40 C has locked; the
+                     drift tracker steps the fine bank from vtmon's hi/lo (vtune against vthi/vtlo).
+  drift_time_error_ps  the largest output time error through that ramp and its fine-bank steps:
+                     max |TE - TE_0| over every edge of the ramp, TE_0 the mean TE over the
+                     STEP_PRE_CYCLES reference edges before the ramp starts (TE: pll_model's output
+                     time error against an ideal clock at N f_ref; only its changes count, since the
+                     ideal clock is aligned in phase alone). The log also gives, for each fine step, the
+                     largest |TE - TE_before| over the STEP_POST_CYCLES edges from the step on (TE_before:
+                     the mean over the STEP_PRE_CYCLES edges before it), and the response to one fine
+                     step forced in lock at the corner's temperature (fine_step_response).
+
+The model and the logic run in one numba loop: each reference period the loop model advances to the
+next reference edge, the twin's numba core (logic_twin.twin_step) takes that period's fb edge count and
+hi/lo, and its outputs set band, fine, icp, preset and pd for the next period, so the twin sees every
+cycle's inputs at compiled speed. Run times of each part go to RUNDIR/model_log.json.
+"""
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from numba import njit
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pll_model as pm  # noqa: E402
+from pll_model import (SF_T, SF_TE, SF_X2, SF_TEMP, SI_NFB, SI_JBAND, SI_FINE, SI_PRESET,  # noqa: E402
+                       SI_PD, CF_VTHI, CF_VTLO, CF_TEMPRATE, _period)
+
+F_LOW, F_HIGH = 3.51e9, 3.69e9
+F_STEP = 0.5e6                 # frequency grid over the output range for the band split
+NINT, FRAC, W = 24, 314573, 20
+COLD_MAX_CYCLES = 15000        # 100 us: a cold start that has not locked by then fails
+DRIFT_T0, DRIFT_T1 = -40.0, 105.0
+DRIFT_CYCLES = 15_000_000      # 100 ms at 150 MHz
+DRIFT_SETTLE_CYCLES = 3000     # after the lock flag, before the ramp starts
+STEP_PRE_CYCLES = 150          # 1 us of TE before a fine step
+STEP_POST_CYCLES = 1000        # 6.7 us after it (the tracker holds 1024 cycles between steps)
+TRACE_EVERY = 10000            # drift trace decimation
+
+
+def _twin():
+    import logic_twin as lt
+    return lt
+
+
+# ------------------------------------------------------------------------------- loop dynamics
+
+def band_split(params, temp_c=None, f_low=F_LOW, f_high=F_HIGH, step=F_STEP):
+    """{band: [f ...]}: the output range split among the bands by the preset rule."""
+    p = pm.as_params(params)
+    freqs = np.arange(f_low, f_high + step / 2, step)
+    bands, _ = pm.preset_bands(p, freqs, temp_c)
+    if np.any(bands < 0):
+        raise ValueError(f"no measured band reaches {freqs[bands < 0][0] / 1e9:.4f} GHz at the corner")
+    parts = {}
+    for b, f in zip(bands, freqs):
+        parts.setdefault(int(b), []).append(float(f))
+    return dict(sorted(parts.items()))
+
+
+def loop_dynamics(params, icp_table, temp_c=None, values=None):
+    """Per covering band (ascending): band, f_hz (middle of its part), vtune, icp code, and
+    linear_view's kvco, icp current, fc, pm, bw; plus the span of bw and pm over its part."""
+    p = pm.as_params(params)
+    temp = p.temp_c if temp_c is None else float(temp_c)
+    rows = []
+    for band, freqs in band_split(p, temp).items():
+        fmid = 0.5 * (freqs[0] + freqs[-1])
+        code = int(icp_table[band])
+
+        def view(f):
+            v = p.vco.vtune_for(band, p.vco.fine_mid, f, temp)
+            return v, pm.linear_view(p, band, v, code, f / p.fref, temp, values=values)
+
+        v, lv = view(fmid)
+        ends = [view(f)[1] for f in (freqs[0], freqs[-1])]
+        rows.append({"band": band, "f_hz": fmid, "f_part_hz": (freqs[0], freqs[-1]), "vtune": v, "icp": code,
+                     **lv, "bw_span_hz": (min(e["bw_hz"] for e in ends + [lv]), max(e["bw_hz"] for e in ends + [lv])),
+                     "pm_min_deg": min(e["pm_deg"] for e in ends + [lv])})
+    return rows
+
+
+def recommend_icp_table(corner_params, f3db=1.5e6, values=None):
+    """The band-to-icp table that keeps the bandwidth nearest f3db: for each band, the measured pump code
+    that minimises the largest |ln(bw / f3db)| over the corners in which that band covers part of the
+    output range (bw at the middle of the band's part, as in loop_dynamics); a band that no corner uses
+    takes the code of the nearest band that one does. corner_params: a list of params dicts.
+    Returns (table of 32 codes, {band: {code: worst |ln(bw/f3db)|}})."""
+    ps = [pm.as_params(c) for c in corner_params]
+    codes = sorted({int(c) for p in ps for c in p.pump.codes if float(c).is_integer()})
+    if not codes:
+        raise ValueError("no integer pump code was measured")
+    worst = {}
+    for p in ps:
+        for band, freqs in band_split(p).items():
+            fmid = 0.5 * (freqs[0] + freqs[-1])
+            v = p.vco.vtune_for(band, p.vco.fine_mid, fmid, p.temp_c)
+            for code in codes:
+                if not p.pump.codes[0] <= code <= p.pump.codes[-1]:
+                    continue
+                bw = pm.linear_view(p, band, v, code, fmid / p.fref, values=values)["bw_hz"]
+                d = worst.setdefault(band, {})
+                d[code] = max(d.get(code, 0.0), abs(math.log(bw / f3db)))
+    if not worst:
+        raise ValueError("no band covers the output range")
+    table = []
+    for band in range(32):
+        near = min(worst, key=lambda b: (abs(b - band), b))
+        table.append(min(worst[near], key=lambda c: (worst[near][c], c)))
+    return table, worst
+
+
+def div_headroom_pct(params):
+    p = pm.as_params(params)
+    f_top = p.vco.f_max_measured() + (15 - p.vco.fine_mid) * p.vco.fine_unit
+    return 100.0 * (p.div_fmax / f_top - 1.0), f_top
+
+
+# ------------------------------------------------------------------------- model with the logic
+
+def _make_closed():
+    lt = _twin()
+    twin_step = lt.twin_step
+    I_BAND_Q, I_FINE_Q, I_ICP_Q = lt.IDX["band_q"], lt.IDX["fine_q"], lt.IDX["icp_q"]
+    I_PRESET_Q, I_PD_Q, I_LOCK_Q, I_LOL, I_ST = lt.IDX["preset_q"], lt.IDX["pd_q"], lt.IDX["lock_q"], lt.IDX["lol"], lt.IDX["st"]
+    I_CAL_FAIL = lt.IDX["cal_fail"]
+
+    @njit(cache=False)
+    def cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c, fbt, ext, icp):
+        """One reference period of the loop model, then one tick of the twin; applies its outputs.
+        Returns the icp code now in force, or -1 if the twin asks for a code that was not measured."""
+        nfb0 = si[SI_NFB]
+        _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab[icp], idn_tab[icp], x, xo, c, fbt, 0, ext)
+        vt = sf[SF_X2]
+        hi = 1 if vt > cfg[CF_VTHI] else 0
+        lo = 1 if vt < cfg[CF_VTLO] else 0
+        twin_step(ts, si[SI_NFB] - nfb0, hi, lo)
+        si[SI_JBAND] = ts[I_BAND_Q]
+        si[SI_FINE] = ts[I_FINE_Q]
+        si[SI_PRESET] = ts[I_PRESET_Q]
+        si[SI_PD] = ts[I_PD_Q]
+        icp = ts[I_ICP_Q]
+        if icp_ok[icp] == 0:
+            return -1
+        return icp
+
+    @njit(cache=False)
+    def cold(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
+             o_t, o_vt, o_te, o_band, o_fine, o_icp, o_preset, o_lock, o_st, stop_after_lock):
+        """Run until the lock output has been high for stop_after_lock cycles, or ncyc cycles.
+        Returns (cycles run, index of the first cycle with lock high or -1, icp or -1 on a bad code)."""
+        x = np.empty(3)
+        xo = np.empty(3)
+        c = np.empty(4)
+        fbt = np.empty(0)
+        ext = np.empty(2)
+        first = -1
+        for k in range(ncyc):
+            icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
+                        fbt, ext, icp)
+            o_t[k] = sf[SF_T]
+            o_vt[k] = sf[SF_X2]
+            o_te[k] = sf[SF_TE]
+            o_band[k] = ts[I_BAND_Q]
+            o_fine[k] = ts[I_FINE_Q]
+            o_icp[k] = ts[I_ICP_Q]
+            o_preset[k] = ts[I_PRESET_Q]
+            o_lock[k] = ts[I_LOCK_Q]
+            o_st[k] = ts[I_ST]
+            if icp < 0:
+                return k + 1, first, -1
+            if first < 0 and ts[I_LOCK_Q] == 1:
+                first = k
+            if first >= 0 and k - first >= stop_after_lock:
+                return k + 1, first, icp
+            if ts[I_CAL_FAIL] == 1 and first < 0 and k > 100:
+                return k + 1, first, icp
+        return ncyc, first, icp
+
+    @njit(cache=False)
+    def drift(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
+              npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0):
+        """The ramp: ncyc cycles at the temperature rate in cfg. Per fine step: its cycle, new code and
+        largest |TE - mean TE of the npre cycles before| over npost cycles. stats: [steps recorded, lol
+        rises, lock falls, vtune min, vtune max, TE min, TE max, bad icp, steps seen, trace length,
+        largest |TE - te0| over the ramp]; te0 the mean TE before the ramp."""
+        x = np.empty(3)
+        xo = np.empty(3)
+        c = np.empty(4)
+        fbt = np.empty(0)
+        ext = np.empty(2)
+        ring = np.zeros(npre)
+        nring = 0
+        fine_prev = ts[I_FINE_Q]
+        lol_prev = ts[I_LOL]
+        lock_prev = ts[I_LOCK_Q]
+        nstep = 0
+        seen = 0
+        open_left = 0
+        te_ref = 0.0
+        dev = 0.0
+        vmin = 1e9
+        vmax = -1e9
+        temin = 1e9
+        temax = -1e9
+        lol_rises = 0
+        lock_falls = 0
+        ntr = 0
+        dev_all = 0.0
+        for k in range(ncyc):
+            icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
+                        fbt, ext, icp)
+            if icp < 0:
+                stats[7] = 1
+                break
+            te = sf[SF_TE]
+            vt = sf[SF_X2]
+            vmin = min(vmin, vt)
+            vmax = max(vmax, vt)
+            temin = min(temin, ext[0])
+            temax = max(temax, ext[1])
+            dev_all = max(dev_all, abs(ext[0] - te0), abs(ext[1] - te0))
+            f_now = ts[I_FINE_Q]
+            if ts[I_LOL] == 1 and lol_prev == 0:
+                lol_rises += 1
+            if ts[I_LOCK_Q] == 0 and lock_prev == 1:
+                lock_falls += 1
+            lol_prev = ts[I_LOL]
+            lock_prev = ts[I_LOCK_Q]
+            if f_now != fine_prev:
+                # a step takes effect in the next period: close an open window, open a new one
+                if open_left > 0 and nstep > 0:
+                    st_dev[nstep - 1] = dev
+                seen += 1
+                if nstep < st_cycle.size:
+                    m = 0.0
+                    n = min(nring, npre)
+                    for q in range(n):
+                        m += ring[q]
+                    te_ref = m / max(n, 1)
+                    st_cycle[nstep] = k
+                    st_fine[nstep] = f_now
+                    dev = 0.0
+                    nstep += 1
+                    open_left = npost
+                fine_prev = f_now
+            elif open_left > 0:
+                d = max(abs(ext[0] - te_ref), abs(ext[1] - te_ref))
+                if d > dev:
+                    dev = d
+                open_left -= 1
+                if open_left == 0:
+                    st_dev[nstep - 1] = dev
+            ring[nring % npre] = te
+            nring += 1
+            if k % every == 0 and ntr < tr_temp.size:
+                tr_temp[ntr] = sf[SF_TEMP]
+                tr_vt[ntr] = vt
+                tr_fine[ntr] = f_now
+                tr_te[ntr] = te
+                ntr += 1
+        if open_left > 0 and nstep > 0:
+            st_dev[nstep - 1] = dev
+        stats[0] = nstep
+        stats[1] = lol_rises
+        stats[2] = lock_falls
+        stats[3] = vmin
+        stats[4] = vmax
+        stats[5] = temin
+        stats[6] = temax
+        stats[8] = seen
+        stats[9] = ntr
+        stats[10] = dev_all
+        return icp
+
+    return cold, drift
+
+
+_CLOSED = None
+
+
+def closed_loop():
+    global _CLOSED
+    if _CLOSED is None:
+        _CLOSED = _make_closed()
+    return _CLOSED
+
+
+def _pump_tables(p):
+    nv = p.pump.vout.size
+    up, dn, ok = np.zeros((16, nv)), np.zeros((16, nv)), np.zeros(16, np.int64)
+    for code in range(16):
+        if p.pump.codes[0] <= code <= p.pump.codes[-1]:
+            up[code], dn[code] = p.pump.tables(code)
+            ok[code] = 1
+    return up, dn, ok
+
+
+def _start(p, temp_c, vtune0, regs):
+    lt = _twin()
+    m = pm.LoopModel(p, NINT, FRAC, W, vtune0=vtune0, first_ref_s=1 / p.fref, temp_c=temp_c)
+    t = lt.CtrlTwin(regs)
+    ts = t.s
+    m.set_codes(t.band, t.fine, 3, t.preset, t.pd)
+    up, dn, ok = _pump_tables(p)
+    if not ok[t.icp]:
+        raise ValueError(f"the logic's reset icp code {t.icp} was not measured")
+    return m, ts, t.icp, up, dn, ok
+
+
+def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_CYCLES, after_lock=0):
+    """From the end of reset to the lock flag, with the logic's twin. Returns a dict: lock_us (NaN if
+    no lock within max_cycles), per-cycle arrays, and the model and twin states to go on from."""
+    p = pm.as_params(params)
+    m, ts, icp, up, dn, ok = _start(p, temp_c, vtune0, regs)
+    cold, _ = closed_loop()
+    n = int(max_cycles)
+    o = {k: np.zeros(n) for k in ("t", "vt", "te")}
+    o.update({k: np.zeros(n, np.int64) for k in ("band", "fine", "icp", "preset", "lock", "st")})
+    f = p.filter
+    nrun, first, icp = cold(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout,
+                            up, dn, ok, ts, icp, n, o["t"], o["vt"], o["te"], o["band"], o["fine"], o["icp"],
+                            o["preset"], o["lock"], o["st"], int(after_lock))
+    if icp < 0:
+        raise ValueError(f"the logic asked for pump code {o['icp'][nrun - 1]}, which was not measured")
+    o = {k: v[:nrun] for k, v in o.items()}
+    lock_us = float(o["t"][first] * 1e6) if first >= 0 else math.nan
+    return {"lock_us": lock_us, "first_lock_cycle": first, "cycles": nrun, "trace": o, "model": m, "twin": ts,
+            "icp": icp, "tables": (up, dn, ok), "band": int(o["band"][-1]), "cal_fail": int(ts[_twin().IDX["cal_fail"]])}
+
+
+def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
+    """Cold start at t0 to lock, DRIFT_SETTLE_CYCLES more, then the ramp t0 -> t1 over ncyc cycles."""
+    p = pm.as_params(params)
+    cs = cold_start(p, temp_c=t0, regs=regs, after_lock=DRIFT_SETTLE_CYCLES)
+    if math.isnan(cs["lock_us"]):
+        raise ValueError(f"the cold start at {t0} C did not lock in {COLD_MAX_CYCLES} cycles")
+    m, ts, icp = cs["model"], cs["twin"], cs["icp"]
+    up, dn, ok = cs["tables"]
+    _, drift = closed_loop()
+    m.cfg[CF_TEMPRATE] = (t1 - t0) / (ncyc / p.fref)
+    cap = 256
+    st_cycle, st_fine, st_dev = np.zeros(cap, np.int64), np.zeros(cap, np.int64), np.zeros(cap)
+    ntr = ncyc // TRACE_EVERY + 1
+    tr = [np.zeros(ntr) for _ in range(4)]
+    stats = np.zeros(11)
+    te0 = float(np.mean(cs["trace"]["te"][-STEP_PRE_CYCLES:]))
+    f = p.filter
+    icp = drift(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout, up, dn, ok, ts,
+                icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0)
+    m.cfg[CF_TEMPRATE] = 0.0
+    if stats[7]:
+        raise ValueError("the logic asked for a pump code that was not measured during the drift run")
+    nstep = int(stats[0])
+    return {"cold_lock_us": cs["lock_us"], "band": cs["band"], "steps": nstep, "steps_seen": int(stats[8]),
+            "step_cycle": st_cycle[:nstep], "step_fine": st_fine[:nstep], "step_dev_s": st_dev[:nstep],
+            "lol_rises": int(stats[1]), "lock_falls": int(stats[2]), "vtune_range": (stats[3], stats[4]),
+            "te_range_s": (stats[5], stats[6]), "temp_end": float(m.sf[SF_TEMP]), "te_dev_max_s": float(stats[10]),
+            "trace": dict(zip(("temp_c", "vtune_v", "fine", "te_s"), (a[:int(stats[9])] for a in tr))),
+            "final_lock": int(ts[_twin().IDX["lock_q"]])}
+
+
+def fine_step_response(params, icp_table, up=True, ncyc=STEP_POST_CYCLES):
+    """One fine-bank step (fine_mid -> fine_mid +/- 1) forced in lock at the output's middle at the
+    corner's temperature, without the logic: the largest |TE - TE_before| after it (ps)."""
+    p = pm.as_params(params)
+    n = NINT + FRAC / 2 ** W
+    pre = pm.pick_preset(p, n)
+    m = pm.LoopModel(p, NINT, FRAC, W, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
+    icp = int(icp_table[pre["band"]])
+    m.set_codes(pre["band"], pre["fine"], icp, 0, 0)
+    m.run(3000)
+    before = m.run(STEP_PRE_CYCLES)
+    te0 = float(np.mean(before["te_s"]))
+    m.set_codes(pre["band"], pre["fine"] + (1 if up else -1), icp, 0, 0)
+    after = m.run(ncyc)
+    dev = max(np.max(np.abs(after["te_max_s"] - te0)), np.max(np.abs(after["te_min_s"] - te0)))
+    return {"band": pre["band"], "fine_unit_hz": p.vco.fine_unit, "te_dev_ps": float(dev * 1e12),
+            "peak_after_ns": float((after["ref_time_s"][np.argmax(np.abs(after["te_s"] - te0))] - before["ref_time_s"][-1]) * 1e9)}
+
+
+# ------------------------------------------------------------------------------------ the bench
+
+def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES):
+    """Every figure of the model bench from one params dict; run times to RUNDIR/model_log.json."""
+    p = pm.as_params(params)
+    lt = _twin()
+    table = list(lt.ICP_TABLE if icp_table is None else icp_table)
+    log = {"corner": params.get("corner"), "temp_c": p.temp_c, "icp_table": table, "seconds": {}}
+    t = time.time()
+    rows = loop_dynamics(p, table)
+    log["seconds"]["loop_dynamics"] = time.time() - t
+    log["bands"] = [{k: (list(v) if isinstance(v, tuple) else v) for k, v in r.items()} for r in rows]
+    figures = {"bw_mhz": [r["bw_hz"] / 1e6 for r in rows], "pm_deg": [r["pm_deg"] for r in rows]}
+    head, f_top = div_headroom_pct(p)
+    figures["div_headroom_pct"] = head
+    log["f_vco_max_hz"] = f_top
+    regs = None if icp_table is None else {"icp_table": table}
+    t = time.time()
+    cs = cold_start(p, regs=regs)
+    log["seconds"]["cold_start"] = time.time() - t
+    log["cold_start"] = {"band": cs["band"], "cycles": cs["cycles"], "cal_fail": cs["cal_fail"]}
+    if math.isnan(cs["lock_us"]):
+        raise ValueError(f"cold start: no lock within {COLD_MAX_CYCLES} reference cycles (cal_fail {cs['cal_fail']})")
+    figures["cold_lock_us"] = cs["lock_us"]
+    t = time.time()
+    dr = drift_run(p, regs=regs, ncyc=drift_cycles)
+    log["seconds"]["drift"] = time.time() - t
+    log["drift"] = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in dr.items() if k != "trace"}
+    figures["drift_lol_flags"] = float(dr["lol_rises"] + dr["lock_falls"])
+    figures["drift_time_error_ps"] = dr["te_dev_max_s"] * 1e12
+    log["drift"]["step_dev_max_ps"] = float(np.max(dr["step_dev_s"]) * 1e12) if dr["steps"] else None
+    t = time.time()
+    log["fine_step"] = fine_step_response(p, table)
+    log["seconds"]["fine_step"] = time.time() - t
+    log["figures"] = figures
+    if rundir is not None:
+        Path(rundir).mkdir(parents=True, exist_ok=True)
+        (Path(rundir) / "model_log.json").write_text(json.dumps(log, indent=1, default=float))
+        np.savez(Path(rundir) / "model_drift_trace.npz", **dr["trace"])
+    return figures
+
+
+def run_model_bench(header, netlist, rundir, corner, vdd):
+    """Block measurements at the corner (model/blocks.py), then the model's figures."""
+    import blocks
+    params = blocks.measure(header, netlist, rundir, corner, vdd)
+    return params, model_figures(params, rundir)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        raise SystemExit("usage: bench.py PARAMS.json [RUNDIR]")
+    params = json.loads(Path(argv[1]).read_text())
+    figures = model_figures(params, argv[2] if len(argv) == 3 else None)
+    for name, value in figures.items():
+        if isinstance(value, list):
+            print(f"{name} = " + " ".join(f"{v:.6g}" for v in value))
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

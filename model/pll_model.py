@@ -1,0 +1,912 @@
+"""Edge-by-edge model of the UVULA-TICK loop, from the block parameters measured at one corner.
+
+The loop is simulated event by event: reference edges, divider (fb) edges and the detector's reset.
+Between two events every input is constant, and each block is advanced exactly:
+
+Detector and pump (params["pump"])
+    A two-flop detector: a reference edge sets UP, an fb edge sets DN; once both are set they stay on
+    together for overlap_s after the later edge, then both clear. An edge that finds its flop already
+    set is not seen (the detector's own cycle slip). The pump sources i_up(v1, icp) while UP is on and
+    sinks i_dn(v1, icp) while DN is on, so with both on it delivers i_up - i_dn: a mismatch gives a net
+    charge (i_up - i_dn) * overlap_s every cycle. The currents are interpolated linearly in the pump
+    output v1 (and in the code between measured codes) and held for each piece of a pulse (at most
+    MAX_PIECE_S long): a piecewise-constant input.
+
+Filter (params["filter"]), the lpf network, node voltages x = (v1 pump node, v2 on C2, v3 = vtune):
+    C1 dv1/dt = i - (v1 - v2)/R1 - (v1 - v3)/R3,   C2 dv2/dt = (v1 - v2)/R1,   C3 dv3/dt = (v1 - v3)/R3
+    i.e. dx/dt = A x + B i. A = C^-1 (-G) with G the network's conductance Laplacian, so with
+    S = C^-1/2 (-G) C^-1/2 = U diag(lam) U^T (symmetric, lam = 0 and two negative roots)
+        A = V diag(lam) V^-1,  V = C^-1/2 U,  V^-1 = U^T C^1/2.
+    For a constant i over h, in modal coordinates z = V^-1 x, b = V^-1 B:
+        z(h) = e^(lam h) z + phi1 b i,           phi1 = (e^(lam h) - 1)/lam   (h at lam = 0)
+        integral_0^h z = phi1 z + phi2 b i,      phi2 = (phi1 - h)/lam        (h^2/2 at lam = 0)
+    which is the matrix exponential of the network, evaluated exactly. With the preset switch on, v1 is
+    held at vmid and v2, v3 relax to it with R1 C2 and R3 C3.
+
+VCO (params["vco"])
+    f(band, fine, vtune, T) = P_band,T(vtune) + (fine - fine_mid) * fine_unit_hz, with P a least-squares
+    polynomial in vtune (degree 2 through three measured points, 3 from five or more) for each band and
+    measured temperature, continued by its end tangent outside the measured vtune range, and
+    interpolated linearly in temperature between the measured temperatures. Over a piece of length h
+    the phase advances  dphi = f(vbar) h  cycles, with vbar = (1/h) integral vtune dt from the filter's
+    exact integral (the error, f''/2 * var(vtune) * h, is far below a femtosecond for the mV ripple of
+    one cycle).
+
+Divider and modulator
+    fb rises when the VCO phase since the last fb edge reaches the period's ratio N (the time found by
+    Newton's method on the exact phase integral). At each fb edge the period that starts takes the
+    ratio register's value, the register takes NINT + dn, and the MASH 1-1-1 (bit-exact with the logic's
+    mash111, see mash.py) clocks once: period (e_n -> e_n+1) = NINT + out[n - 2] after reset.
+
+Time error of the output
+    TE(t) = t - Phi(t) / f_ideal, f_ideal = (NINT + frac/2^W) f_ref, Phi the VCO's cycles since the
+    start (a VCO edge at t = 0): the time interval error of tools/loopmeas.py (edge time minus the
+    ideal clock's, aligned in phase alone), positive when the output is late. It is kept as a sum of
+    dTE = h - dphi/f_ideal over the pieces, sampled at every reference and fb edge.
+
+pd = 1 stops the VCO and the pump (the bias cell is off); the filter holds its charge.
+vtmon: hi = vtune > vthi and lo = vtune < vtlo, sampled at each reference edge.
+"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from numba import njit
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_design as ld  # noqa: E402
+import mash  # noqa: E402
+
+N_BANDS = 32                   # coarse codes band[4:0]
+MAX_PIECE_S = 250e-12          # longest piece of a pump pulse with one current value
+LOCK_WINDOW_S = 200e-9         # tools/loopmeas.py's window (benches/loop.py's WINDOW)
+LOCK_TIE_PS = 20.0             # the lock rows' limit on the time interval error
+
+
+# ------------------------------------------------------------------------------------ parameters
+
+def _array(value, name, ndim):
+    try:
+        a = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"params: {name} is not numeric") from None
+    if a.ndim != ndim:
+        raise ValueError(f"params: {name} has {a.ndim} dimensions, expected {ndim}")
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise ValueError(f"params: {name} is empty or not finite")
+    return a
+
+
+def _ascending(a, name):
+    if a.size > 1 and np.any(np.diff(a) <= 0):
+        raise ValueError(f"params: {name} is not strictly ascending")
+
+
+def _get(d, key, where):
+    if not isinstance(d, dict) or key not in d:
+        raise ValueError(f"params: {where} has no {key!r}")
+    return d[key]
+
+
+def _positive(d, key, where):
+    v = _get(d, key, where)
+    if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+        raise ValueError(f"params: {where}.{key} = {v!r} is not a positive number")
+    return float(v)
+
+
+class Vco:
+    """Measured tuning curves: f(band, fine, vtune, temp) and its gain df/dvtune."""
+
+    def __init__(self, p):
+        self.temps = _array(_get(p, "temps_c", "vco"), "vco.temps_c", 1)
+        self.bands = _array(_get(p, "bands", "vco"), "vco.bands", 1).astype(int)
+        self.vt = _array(_get(p, "vtune_v", "vco"), "vco.vtune_v", 1)
+        f = _array(_get(p, "f_hz", "vco"), "vco.f_hz", 3)
+        _ascending(self.temps, "vco.temps_c")
+        _ascending(self.bands.astype(float), "vco.bands")
+        _ascending(self.vt, "vco.vtune_v")
+        if f.shape != (self.temps.size, self.bands.size, self.vt.size):
+            raise ValueError(f"params: vco.f_hz has shape {f.shape}, expected "
+                             f"{(self.temps.size, self.bands.size, self.vt.size)} (temps, bands, vtune)")
+        if self.vt.size < 3:
+            raise ValueError("params: vco.vtune_v needs at least three points for a gain")
+        if np.any(f <= 0):
+            raise ValueError("params: vco.f_hz has a frequency that is not positive")
+        if np.any(np.diff(f, axis=2) <= 0):
+            raise ValueError("params: vco.f_hz does not rise with vtune in every band")
+        fm = _get(p, "fine_mid", "vco")
+        if not isinstance(fm, (int, np.integer)) or not 1 <= fm <= 15:
+            raise ValueError(f"params: vco.fine_mid = {fm!r} is not a code 1..15")
+        self.fine_mid = int(fm)
+        self.fine_unit = _positive(p, "fine_unit_hz", "vco")
+        if self.bands[0] < 0 or self.bands[-1] > N_BANDS - 1:
+            raise ValueError(f"params: vco.bands outside 0..{N_BANDS - 1}")
+        self.f_meas = f
+        # Every band 0..31: a measured band as measured; any other from 1/f^2, linear in the code
+        # (a binary capacitor bank), between the nearest measured bands or on from the two end ones.
+        self.measured = np.zeros(N_BANDS, bool)
+        self.measured[self.bands] = True
+        full = np.empty((self.temps.size, N_BANDS, self.vt.size))
+        codes = np.arange(N_BANDS)
+        for i in range(self.temps.size):
+            for k in range(self.vt.size):
+                y = 1 / f[i, :, k] ** 2
+                if self.bands.size == 1:
+                    yy = np.full(N_BANDS, y[0])
+                else:
+                    yy = np.interp(codes, self.bands, y)
+                    lo_slope = (y[1] - y[0]) / (self.bands[1] - self.bands[0])
+                    hi_slope = (y[-1] - y[-2]) / (self.bands[-1] - self.bands[-2])
+                    yy = np.where(codes < self.bands[0], y[0] + lo_slope * (codes - self.bands[0]), yy)
+                    yy = np.where(codes > self.bands[-1], y[-1] + hi_slope * (codes - self.bands[-1]), yy)
+                full[i, :, k] = 1 / np.sqrt(np.maximum(yy, 1e-30))
+                full[i, self.bands, k] = f[i, :, k]
+        self.f_full = full
+        self.vc = float(np.mean(self.vt))
+        self.u_lo, self.u_hi = self.vt[0] - self.vc, self.vt[-1] - self.vc
+        deg = 2 if self.vt.size < 5 else 3
+        coef = np.zeros((self.temps.size, N_BANDS, 4))
+        u = self.vt - self.vc
+        for i in range(self.temps.size):
+            for j in range(N_BANDS):
+                coef[i, j, :deg + 1] = np.polynomial.polynomial.polyfit(u, full[i, j], deg)
+        self.coef = coef
+
+    def band_index(self, band):
+        """Index of a band code in the tables (every code 0..31: measured or predicted)."""
+        if not (isinstance(band, (int, np.integer)) and 0 <= band < N_BANDS):
+            raise ValueError(f"band {band!r} is not a code 0..{N_BANDS - 1}")
+        if self.bands.size == 1 and not self.measured[band]:
+            raise ValueError(f"band {band} is not measured and one measured band predicts no other")
+        return int(band)
+
+    def f_max_measured(self):
+        """Highest frequency of the measured table (every band, temperature and vtune, fine at mid)."""
+        return float(self.f_meas.max())
+
+    def coef_at(self, band, temp_c):
+        return _coef_at(self.coef, self.temps, self.band_index(band), float(temp_c))
+
+    def freq(self, band, fine, vtune, temp_c):
+        c = self.coef_at(band, temp_c)
+        off = (fine - self.fine_mid) * self.fine_unit
+        v = np.asarray(vtune, dtype=float)
+        return np.vectorize(lambda x: _fpoly(c, self.u_lo, self.u_hi, x - self.vc))(v) + off
+
+    def gain(self, band, vtune, temp_c):
+        """df/dvtune in Hz/V from the fitted curve."""
+        c = self.coef_at(band, temp_c)
+        return float(_dfpoly(c, self.u_lo, self.u_hi, float(vtune) - self.vc))
+
+    def curve(self, band, fine, temp_c, n=2001):
+        """(vtune, f) on a grid of n points over the measured vtune range."""
+        v = np.linspace(self.vt[0], self.vt[-1], n)
+        c = self.coef_at(band, temp_c)
+        u = v - self.vc
+        return v, c[0] + u * (c[1] + u * (c[2] + u * c[3])) + (fine - self.fine_mid) * self.fine_unit
+
+    def vtune_for(self, band, fine, f_target, temp_c):
+        """vtune where the curve reaches f_target, within the measured vtune range, else None."""
+        v, f = self.curve(band, fine, temp_c)
+        if not f[0] <= f_target <= f[-1] or np.any(np.diff(f) <= 0):
+            return None
+        x = float(np.interp(f_target, f, v))
+        for _ in range(3):                                   # Newton on the fitted curve
+            x -= (float(self.freq(band, fine, x, temp_c)) - f_target) / self.gain(band, x, temp_c)
+        return x
+
+
+class Pump:
+    """Measured up and down currents against output voltage and code."""
+
+    def __init__(self, p):
+        self.codes = _array(_get(p, "icp_codes", "pump"), "pump.icp_codes", 1)
+        self.vout = _array(_get(p, "vout_v", "pump"), "pump.vout_v", 1)
+        self.i_up = _array(_get(p, "i_up_a", "pump"), "pump.i_up_a", 2)
+        self.i_dn = _array(_get(p, "i_dn_a", "pump"), "pump.i_dn_a", 2)
+        _ascending(self.codes, "pump.icp_codes")
+        _ascending(self.vout, "pump.vout_v")
+        for name, a in (("i_up_a", self.i_up), ("i_dn_a", self.i_dn)):
+            if a.shape != (self.codes.size, self.vout.size):
+                raise ValueError(f"params: pump.{name} has shape {a.shape}, expected {(self.codes.size, self.vout.size)}")
+            if np.any(a < 0):
+                raise ValueError(f"params: pump.{name} has a negative current (both are positive numbers)")
+        self.overlap = _get(p, "overlap_s", "pump")
+        if not isinstance(self.overlap, (int, float)) or not 0 <= self.overlap < 5e-9:
+            raise ValueError(f"params: pump.overlap_s = {self.overlap!r} is not 0..5 ns")
+        self.overlap = float(self.overlap)
+
+    def tables(self, code):
+        """(i_up, i_dn) against vout at a code, linear between measured codes."""
+        if not self.codes[0] <= code <= self.codes[-1]:
+            raise ValueError(f"icp code {code} is outside the measured codes {self.codes[0]:g}..{self.codes[-1]:g}")
+        k = int(np.searchsorted(self.codes, code, side="right") - 1)
+        k = min(k, self.codes.size - 2) if self.codes.size > 1 else 0
+        if self.codes.size == 1:
+            return self.i_up[0].copy(), self.i_dn[0].copy()
+        a = (code - self.codes[k]) / (self.codes[k + 1] - self.codes[k])
+        return ((1 - a) * self.i_up[k] + a * self.i_up[k + 1], (1 - a) * self.i_dn[k] + a * self.i_dn[k + 1])
+
+    def currents(self, code, v):
+        up, dn = self.tables(code)
+        return float(np.interp(v, self.vout, up)), float(np.interp(v, self.vout, dn))
+
+
+class Filter:
+    """The lpf network in modal form (see the module docstring)."""
+
+    def __init__(self, p):
+        self.r1 = _positive(p, "r1_ohm", "filter")
+        self.c1 = _positive(p, "c1_f", "filter")
+        self.c2 = _positive(p, "c2_f", "filter")
+        self.r3 = _positive(p, "r3_ohm", "filter")
+        self.c3 = _positive(p, "c3_f", "filter")
+        g1, g3 = 1 / self.r1, 1 / self.r3
+        lap = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]])
+        c = np.array([self.c1, self.c2, self.c3])
+        s = -lap / np.sqrt(np.outer(c, c))
+        lam, u = np.linalg.eigh(s)
+        k0 = int(np.argmin(np.abs(lam)))
+        lam[k0] = 0.0                                    # the network has no DC path to ground
+        self.lam = lam
+        self.V = u / np.sqrt(c)[:, None]
+        self.Vinv = u.T * np.sqrt(c)[None, :]
+        self.b = self.Vinv @ np.array([1 / self.c1, 0.0, 0.0])
+        self.A = -lap / c[:, None]
+        self.tau2, self.tau3 = self.r1 * self.c2, self.r3 * self.c3
+
+    def values(self):
+        return (self.r1, self.c1, self.c2, self.r3, self.c3)
+
+    def propagate(self, x, i, h):
+        """(x(h), integral of vtune over h) for node voltages x and a constant pump current i."""
+        xo = np.empty(3)
+        iv = _propagate(np.asarray(x, float), float(i), float(h), self.lam, self.V, self.Vinv, self.b, xo)
+        return xo, iv
+
+
+class Params:
+    """A checked params dict (the interface's layout), with its blocks built."""
+
+    def __init__(self, params):
+        if not isinstance(params, dict):
+            raise ValueError("params is not a dict")
+        self.raw = params
+        self.fref = _positive(params, "fref_hz", "params")
+        self.temp_c = _get(params, "temp_c", "params")
+        if not isinstance(self.temp_c, (int, float)) or not -60 <= self.temp_c <= 150:
+            raise ValueError(f"params: temp_c = {self.temp_c!r} is not a temperature")
+        self.vco = Vco(_get(params, "vco", "params"))
+        self.pump = Pump(_get(params, "pump", "params"))
+        self.filter = Filter(_get(params, "filter", "params"))
+        bias = _get(params, "bias", "params")
+        self.vmid = _positive(bias, "vmid_v", "bias")
+        self.vthi = _positive(bias, "vthi_v", "bias")
+        self.vtlo = _positive(bias, "vtlo_v", "bias")
+        if not self.vtlo < self.vmid < self.vthi:
+            raise ValueError(f"params: bias window vtlo {self.vtlo} < vmid {self.vmid} < vthi {self.vthi} does not hold")
+        self.div_fmax = _positive(_get(params, "div", "params"), "fmax_hz", "div")
+
+
+def as_params(params):
+    return params if isinstance(params, Params) else Params(params)
+
+
+# ----------------------------------------------------------------------------- numba primitives
+
+@njit(cache=True)
+def _poly(c, u):
+    return c[0] + u * (c[1] + u * (c[2] + u * c[3]))
+
+
+@njit(cache=True)
+def _dpoly(c, u):
+    return c[1] + u * (2 * c[2] + u * 3 * c[3])
+
+
+@njit(cache=True)
+def _fpoly(c, u_lo, u_hi, u):
+    if u < u_lo:
+        return _poly(c, u_lo) + _dpoly(c, u_lo) * (u - u_lo)
+    if u > u_hi:
+        return _poly(c, u_hi) + _dpoly(c, u_hi) * (u - u_hi)
+    return _poly(c, u)
+
+
+@njit(cache=True)
+def _dfpoly(c, u_lo, u_hi, u):
+    if u < u_lo:
+        return _dpoly(c, u_lo)
+    if u > u_hi:
+        return _dpoly(c, u_hi)
+    return _dpoly(c, u)
+
+
+@njit(cache=True)
+def _coef_into(coef, temps, jb, temp, out):
+    """Coefficients of band jb at temp into out: linear in temperature between (and beyond) the
+    measured temperatures."""
+    n = temps.size
+    if n == 1:
+        for q in range(4):
+            out[q] = coef[0, jb, q]
+        return out
+    k = 0
+    while k < n - 2 and temp > temps[k + 1]:
+        k += 1
+    a = (temp - temps[k]) / (temps[k + 1] - temps[k])
+    for q in range(4):
+        out[q] = (1 - a) * coef[k, jb, q] + a * coef[k + 1, jb, q]
+    return out
+
+
+@njit(cache=True)
+def _coef_at(coef, temps, jb, temp):
+    return _coef_into(coef, temps, jb, temp, np.empty(4))
+
+
+@njit(cache=True)
+def _phis(lam, h):
+    """phi1 = (e^(lam h) - 1)/lam and phi2 = (phi1 - h)/lam, with their limits at small lam h."""
+    lh = lam * h
+    if abs(lh) < 1e-4:
+        p1 = h * (1 + lh / 2 + lh * lh / 6)
+        p2 = h * h * (0.5 + lh / 6 + lh * lh / 24)
+    else:
+        p1 = math.expm1(lh) / lam
+        p2 = (p1 - h) / lam
+    return math.exp(lh), p1, p2
+
+
+@njit(cache=True)
+def _propagate(x, i, h, lam, V, Vinv, b, xo):
+    """x(h) into xo; returns the integral of vtune (x[2]) over h."""
+    x0 = x[0]
+    x1 = x[1]
+    x2 = x[2]
+    iv = 0.0
+    y0 = 0.0
+    y1 = 0.0
+    y2 = 0.0
+    for k in range(3):
+        z = Vinv[k, 0] * x0 + Vinv[k, 1] * x1 + Vinv[k, 2] * x2
+        e, p1, p2 = _phis(lam[k], h)
+        zn = e * z + p1 * b[k] * i
+        y0 += V[0, k] * zn
+        y1 += V[1, k] * zn
+        y2 += V[2, k] * zn
+        iv += V[2, k] * (p1 * z + p2 * b[k] * i)
+    xo[0] = y0
+    xo[1] = y1
+    xo[2] = y2
+    return iv
+
+
+@njit(cache=True)
+def _propagate_preset(x, h, vmid, tau2, tau3, xo):
+    """Pump node held at vmid: v2, v3 relax to it. Returns the integral of vtune over h."""
+    e2 = math.exp(-h / tau2)
+    e3 = math.exp(-h / tau3)
+    xo[0] = vmid
+    xo[1] = vmid + (x[1] - vmid) * e2
+    xo[2] = vmid + (x[2] - vmid) * e3
+    return vmid * h + (x[2] - vmid) * tau3 * (1 - e3)
+
+
+@njit(cache=True)
+def _interp(xg, yg, x):
+    n = xg.size
+    if x <= xg[0]:
+        return yg[0]
+    if x >= xg[n - 1]:
+        return yg[n - 1]
+    k = np.searchsorted(xg, x) - 1
+    a = (x - xg[k]) / (xg[k + 1] - xg[k])
+    return (1 - a) * yg[k] + a * yg[k + 1]
+
+
+# ------------------------------------------------------------------------------ the numba core
+# State vectors (kept between calls, so a run can stop after any reference period and go on):
+# float sf: T, PHI, TE, X0, X1, X2, TNEXT, TRESET, TEMP, TFIRST, PE, TLASTREF, PEREF (the reference edge
+# of the detector's last completed pair, whose error fb - ref is PE)
+SF_T, SF_PHI, SF_TE, SF_X0, SF_X1, SF_X2, SF_TNEXT, SF_TRESET, SF_TEMP, SF_TFIRST, SF_PE, SF_TLASTREF, SF_PEREF = range(13)
+N_SF = 13
+# int si: UP DN NCUR RATIO DNREG R1 R2 R3 C1A C1B C2A C2B C3A C3B NINT FRAC W JBAND FINE PRESET PD NREF NFB FIRST
+(SI_UP, SI_DN, SI_NCUR, SI_RATIO, SI_DNREG, SI_R1, SI_R2, SI_R3, SI_C1A, SI_C1B, SI_C2A, SI_C2B, SI_C3A, SI_C3B,
+ SI_NINT, SI_FRAC, SI_W, SI_JBAND, SI_FINE, SI_PRESET, SI_PD, SI_NREF, SI_NFB, SI_FIRST) = range(24)
+N_SI = 24
+# cfg: TREF FIDEAL OVERLAP VMID VTHI VTLO TAU2 TAU3 VC ULO UHI FINEUNIT FINEMID MAXPIECE TEMPRATE
+(CF_TREF, CF_FIDEAL, CF_OVERLAP, CF_VMID, CF_VTHI, CF_VTLO, CF_TAU2, CF_TAU3, CF_VC, CF_ULO, CF_UHI, CF_FINEUNIT,
+ CF_FINEMID, CF_MAXPIECE, CF_TEMPRATE) = range(15)
+N_CF = 15
+
+
+@njit(cache=True)
+def _fb_edge(sf, si):
+    """Divider and modulator at an fb edge, and the detector's DN flop."""
+    t = sf[SF_T]
+    # the period that starts now takes the ratio register; the register takes NINT + dn; the MASH clocks
+    si[SI_NCUR] = si[SI_RATIO]
+    si[SI_RATIO] = si[SI_NINT] + si[SI_DNREG]
+    w = si[SI_W]
+    m = (1 << w) - 1
+    s1 = si[SI_FRAC] + si[SI_R1]
+    s2 = si[SI_R1] + si[SI_R2]
+    s3 = si[SI_R2] + si[SI_R3]
+    c1 = s1 >> w
+    c2 = s2 >> w
+    c3 = s3 >> w
+    si[SI_DNREG] = si[SI_C1B] + (si[SI_C2A] - si[SI_C2B]) + (c3 - 2 * si[SI_C3A] + si[SI_C3B])
+    si[SI_R1] = s1 & m
+    si[SI_R2] = s2 & m
+    si[SI_R3] = s3 & m
+    si[SI_C1B] = si[SI_C1A]
+    si[SI_C1A] = c1
+    si[SI_C2B] = si[SI_C2A]
+    si[SI_C2A] = c2
+    si[SI_C3B] = si[SI_C3A]
+    si[SI_C3A] = c3
+    si[SI_NFB] += 1
+    # detector: DN
+    if si[SI_DN] == 0 and not (si[SI_UP] == 1 and sf[SF_TRESET] < 1e300):
+        si[SI_DN] = 1
+        if si[SI_UP] == 1:
+            sf[SF_PE] = t - sf[SF_TFIRST]            # fb lags ref: positive
+            sf[SF_PEREF] = sf[SF_TFIRST]
+            si[SI_FIRST] = 0
+        else:
+            sf[SF_TFIRST] = t
+            si[SI_FIRST] = 2
+
+
+@njit(cache=True)
+def _ref_edge(sf, si, cfg):
+    t = sf[SF_T]
+    si[SI_NREF] += 1
+    sf[SF_TLASTREF] = t
+    if si[SI_UP] == 0 and not (si[SI_DN] == 1 and sf[SF_TRESET] < 1e300):
+        si[SI_UP] = 1
+        if si[SI_DN] == 1:
+            sf[SF_PE] = sf[SF_TFIRST] - t            # fb led ref: negative
+            sf[SF_PEREF] = t
+            si[SI_FIRST] = 0
+        else:
+            sf[SF_TFIRST] = t
+            si[SI_FIRST] = 1
+    sf[SF_TNEXT] = t + cfg[CF_TREF]
+
+
+@njit(cache=True)
+def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext):
+    """One reference period, up to and including the next reference edge (see the module docstring).
+    x, xo, c: scratch arrays (3, 3, 4). ext[0], ext[1] <- TE's extremes over the period's edges.
+    Returns the number of fb edge times now in fb_times (recorded while room is left)."""
+    tref = cfg[CF_TREF]
+    fideal = cfg[CF_FIDEAL]
+    ov = cfg[CF_OVERLAP]
+    vc = cfg[CF_VC]
+    ulo = cfg[CF_ULO]
+    uhi = cfg[CF_UHI]
+    fine_off = (si[SI_FINE] - cfg[CF_FINEMID]) * cfg[CF_FINEUNIT]
+    maxpiece = cfg[CF_MAXPIECE]
+    _coef_into(coef, temps, si[SI_JBAND], sf[SF_TEMP], c)
+    temin = sf[SF_TE]
+    temax = sf[SF_TE]
+    while True:
+        x[0] = sf[SF_X0]
+        x[1] = sf[SF_X1]
+        x[2] = sf[SF_X2]
+        t = sf[SF_T]
+        tnext = sf[SF_TNEXT]
+        tend = tnext
+        is_reset = False
+        if sf[SF_TRESET] <= tend:
+            tend = sf[SF_TRESET]
+            is_reset = True
+        up = si[SI_UP]
+        dn = si[SI_DN]
+        i = 0.0
+        if si[SI_PD] == 0 and (up == 1 or dn == 1):
+            if up == 1:
+                i += _interp(vgrid, iup, x[0])
+            if dn == 1:
+                i -= _interp(vgrid, idn, x[0])
+            if up != dn and t + maxpiece < tend:
+                tend = t + maxpiece
+                is_reset = False
+        h = tend - t
+        if h < 0:
+            h = 0.0
+        preset = si[SI_PRESET] == 1
+        if preset:
+            iv = _propagate_preset(x, h, cfg[CF_VMID], cfg[CF_TAU2], cfg[CF_TAU3], xo)
+        else:
+            iv = _propagate(x, i, h, lam, V, Vinv, b, xo)
+        if si[SI_PD] == 1:
+            dphi = 0.0
+        elif h > 0:
+            dphi = (_fpoly(c, ulo, uhi, iv / h - vc) + fine_off) * h
+        else:
+            dphi = 0.0
+        target = si[SI_NCUR] - sf[SF_PHI]
+        if dphi >= target and si[SI_PD] == 0:
+            # an fb edge inside the piece: Newton on the exact phase integral
+            f0 = _fpoly(c, ulo, uhi, x[2] - vc) + fine_off
+            hh = target / f0
+            if hh > h:
+                hh = h
+            if hh < 0:
+                hh = 0.0
+            for it in range(8):
+                if preset:
+                    ivh = _propagate_preset(x, hh, cfg[CF_VMID], cfg[CF_TAU2], cfg[CF_TAU3], xo)
+                else:
+                    ivh = _propagate(x, i, hh, lam, V, Vinv, b, xo)
+                if hh > 0:
+                    g = (_fpoly(c, ulo, uhi, ivh / hh - vc) + fine_off) * hh - target
+                else:
+                    g = -target
+                fp = _fpoly(c, ulo, uhi, xo[2] - vc) + fine_off
+                step = g / fp
+                hh -= step
+                if hh < 0:
+                    hh = 0.0
+                if hh > h:
+                    hh = h
+                if abs(step) < 1e-17:
+                    break
+            if preset:
+                _propagate_preset(x, hh, cfg[CF_VMID], cfg[CF_TAU2], cfg[CF_TAU3], xo)
+            else:
+                _propagate(x, i, hh, lam, V, Vinv, b, xo)
+            sf[SF_T] = t + hh
+            sf[SF_X0] = xo[0]
+            sf[SF_X1] = xo[1]
+            sf[SF_X2] = xo[2]
+            sf[SF_TE] += hh - target / fideal
+            sf[SF_PHI] = 0.0
+            if nrec < fb_times.size:
+                fb_times[nrec] = sf[SF_T]
+                nrec += 1
+            te = sf[SF_TE]
+            if te < temin:
+                temin = te
+            if te > temax:
+                temax = te
+            _fb_edge(sf, si)
+            if si[SI_UP] == 1 and si[SI_DN] == 1 and sf[SF_TRESET] > 1e300:
+                sf[SF_TRESET] = sf[SF_T] + ov
+            continue
+        sf[SF_T] = tend
+        sf[SF_X0] = xo[0]
+        sf[SF_X1] = xo[1]
+        sf[SF_X2] = xo[2]
+        sf[SF_PHI] += dphi
+        sf[SF_TE] += h - dphi / fideal
+        if is_reset:
+            si[SI_UP] = 0
+            si[SI_DN] = 0
+            sf[SF_TRESET] = 1e301
+            continue
+        if tend >= tnext:
+            sf[SF_T] = tnext
+            _ref_edge(sf, si, cfg)
+            if si[SI_UP] == 1 and si[SI_DN] == 1 and sf[SF_TRESET] > 1e300:
+                sf[SF_TRESET] = sf[SF_T] + ov
+            te = sf[SF_TE]
+            if te < temin:
+                temin = te
+            if te > temax:
+                temax = te
+            break
+    ext[0] = temin
+    ext[1] = temax
+    sf[SF_TEMP] += cfg[CF_TEMPRATE] * tref
+    return nrec
+
+
+@njit(cache=True)
+def _advance(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, ncyc,
+             o_fbn, o_hi, o_lo, o_vt, o_te, o_temin, o_temax, o_pe, o_peref, o_t, fb_times, n_fb_rec):
+    """Advance ncyc reference periods: each ends with (and includes) a reference edge.
+    Per period: fb edges counted, hi/lo and vtune and TE at the reference edge, TE's extremes over the
+    period's edges, the detector's last completed pair (its error and its reference edge's time; a pair
+    whose fb edge lags completes in a later period). fb edge times go to fb_times while room is left.
+    Returns the number of fb times recorded."""
+    x = np.empty(3)
+    xo = np.empty(3)
+    c = np.empty(4)
+    ext = np.empty(2)
+    nrec = n_fb_rec
+    for k in range(ncyc):
+        nfb0 = si[SI_NFB]
+        nrec = _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext)
+        vt = sf[SF_X2]
+        o_fbn[k] = si[SI_NFB] - nfb0
+        o_hi[k] = 1 if vt > cfg[CF_VTHI] else 0
+        o_lo[k] = 1 if vt < cfg[CF_VTLO] else 0
+        o_vt[k] = vt
+        o_te[k] = sf[SF_TE]
+        o_temin[k] = ext[0]
+        o_temax[k] = ext[1]
+        o_pe[k] = sf[SF_PE]
+        o_peref[k] = sf[SF_PEREF]
+        o_t[k] = sf[SF_T]
+    return nrec
+
+
+# ----------------------------------------------------------------------------- the stepping API
+
+class LoopModel:
+    """The loop at one corner, stepped one reference period at a time or run fast for many.
+
+        m = LoopModel(params, nint=24, frac=314573, w=20)
+        m.set_codes(band, fine, icp, preset, pd); m.set_temp(temp_c)
+        r = m.step()     # ref_time_s, fb_times_s, phase_error_s, vtune_v, hi, lo (and te_s)
+        out = m.run(ncyc, temp_rate_c_per_s=0.0, record_fb=0)   # numpy arrays, one entry a period
+
+    Start: t = 0 is a rising VCO edge and the first fb edge after the modulator's reset (phase 0, ratio
+    register at NINT); the filter's three nodes at vtune0 (default vmid); the first reference edge at
+    first_ref_s (default half a period). phase_error_s is the detector's last completed pair, fb edge
+    minus reference edge (negative when fb leads), and phase_error_ref_s that pair's reference edge: a
+    pair whose fb edge lags completes in the next period, so it is reported one step late.
+    """
+
+    def __init__(self, params, nint=24, frac=314573, w=20, vtune0=None, first_ref_s=None, temp_c=None):
+        self.p = as_params(params)
+        mash.Mash111(frac, w)                                    # validates frac and w
+        if not isinstance(nint, (int, np.integer)) or not 16 <= nint <= 31:
+            raise ValueError(f"nint = {nint!r} is not a divider integer 16..31")
+        p = self.p
+        self.nint, self.frac, self.w = int(nint), int(frac), int(w)
+        self.n_ratio = nint + frac / 2 ** w
+        self.f_ideal = self.n_ratio * p.fref
+        tref = 1 / p.fref
+        self.cfg = np.zeros(N_CF)
+        self.cfg[[CF_TREF, CF_FIDEAL, CF_OVERLAP, CF_VMID, CF_VTHI, CF_VTLO, CF_TAU2, CF_TAU3]] = (
+            tref, self.f_ideal, p.pump.overlap, p.vmid, p.vthi, p.vtlo, p.filter.tau2, p.filter.tau3)
+        self.cfg[[CF_VC, CF_ULO, CF_UHI, CF_FINEUNIT, CF_FINEMID, CF_MAXPIECE]] = (
+            p.vco.vc, p.vco.u_lo, p.vco.u_hi, p.vco.fine_unit, p.vco.fine_mid, MAX_PIECE_S)
+        v0 = p.vmid if vtune0 is None else float(vtune0)
+        self.sf = np.zeros(N_SF)
+        self.sf[[SF_X0, SF_X1, SF_X2]] = v0
+        self.sf[SF_TNEXT] = 0.5 * tref if first_ref_s is None else float(first_ref_s)
+        if self.sf[SF_TNEXT] < 0:
+            raise ValueError("first_ref_s must be >= 0")
+        self.sf[SF_TRESET] = 1e301
+        self.sf[SF_PE] = np.nan
+        self.sf[SF_PEREF] = np.nan
+        self.sf[SF_TEMP] = p.temp_c if temp_c is None else float(temp_c)
+        self.si = np.zeros(N_SI, np.int64)
+        self.si[[SI_NINT, SI_FRAC, SI_W, SI_RATIO]] = (self.nint, self.frac, self.w, self.nint)
+        self.si[SI_NCUR] = self.nint
+        self.icp = None
+        self.set_codes(int(p.vco.bands[len(p.vco.bands) // 2]), p.vco.fine_mid, int(p.pump.codes[0]), 0, 0)
+        _fb_edge(self.sf, self.si)                               # e_0 at t = 0
+        self.si[SI_NFB] = 0
+
+    # codes and temperature
+    def set_codes(self, band, fine, icp, preset, pd):
+        p = self.p
+        self.si[SI_JBAND] = p.vco.band_index(band)
+        if not 0 <= int(fine) <= 2 * p.vco.fine_mid + 1:
+            raise ValueError(f"fine code {fine} out of range")
+        self.si[SI_FINE] = int(fine)
+        if icp != self.icp:
+            up, dn = p.pump.tables(icp)
+            self.iup, self.idn = np.ascontiguousarray(up), np.ascontiguousarray(dn)
+            self.icp = icp
+        self.si[SI_PRESET] = 1 if preset else 0
+        self.si[SI_PD] = 1 if pd else 0
+        self.band, self.fine = int(band), int(fine)
+
+    def set_temp(self, temp_c):
+        self.sf[SF_TEMP] = float(temp_c)
+
+    @property
+    def vtune_v(self):
+        return float(self.sf[SF_X2])
+
+    @property
+    def t_s(self):
+        return float(self.sf[SF_T])
+
+    @property
+    def te_s(self):
+        return float(self.sf[SF_TE])
+
+    @property
+    def temp_c(self):
+        return float(self.sf[SF_TEMP])
+
+    def run(self, ncyc, temp_rate_c_per_s=0.0, record_fb=0):
+        """Advance ncyc reference periods in numba; one array entry a period (see _advance)."""
+        ncyc = int(ncyc)
+        self.cfg[CF_TEMPRATE] = float(temp_rate_c_per_s)
+        out = {"fb_edges": np.zeros(ncyc, np.int64), "hi": np.zeros(ncyc, np.int64), "lo": np.zeros(ncyc, np.int64),
+               "vtune_v": np.zeros(ncyc), "te_s": np.zeros(ncyc), "te_min_s": np.zeros(ncyc),
+               "te_max_s": np.zeros(ncyc), "phase_error_s": np.zeros(ncyc), "phase_error_ref_s": np.zeros(ncyc),
+               "ref_time_s": np.zeros(ncyc)}
+        fbt = np.zeros(int(record_fb))
+        f = self.p.filter
+        nrec = _advance(self.sf, self.si, self.cfg, f.lam, f.V, f.Vinv, f.b, self.p.vco.coef, self.p.vco.temps,
+                        self.p.pump.vout, self.iup, self.idn, ncyc, out["fb_edges"], out["hi"], out["lo"],
+                        out["vtune_v"], out["te_s"], out["te_min_s"], out["te_max_s"], out["phase_error_s"],
+                        out["phase_error_ref_s"], out["ref_time_s"], fbt, 0)
+        self.cfg[CF_TEMPRATE] = 0.0
+        out["fb_times_s"] = fbt[:nrec]
+        return out
+
+    def step(self):
+        """One reference period, up to and including the next reference edge."""
+        r = self.run(1, record_fb=8)
+        return {"ref_time_s": float(r["ref_time_s"][0]), "fb_times_s": [float(t) for t in r["fb_times_s"]],
+                "phase_error_s": float(r["phase_error_s"][0]), "phase_error_ref_s": float(r["phase_error_ref_s"][0]),
+                "vtune_v": float(r["vtune_v"][0]),
+                "hi": int(r["hi"][0]), "lo": int(r["lo"][0]), "te_s": float(r["te_s"][0])}
+
+
+# ------------------------------------------------------------------------ measurements of a run
+
+def nearest_phase_error(ref_times, fb_times, tref):
+    """For each reference edge with an fb edge within half a period: fb minus ref (s), as
+    tools/loopmeas.py's phase_error (positive when fb lags)."""
+    ref_times = np.asarray(ref_times, float)
+    fb_times = np.asarray(fb_times, float)
+    if fb_times.size == 0:
+        return np.full(ref_times.size, np.nan)
+    j = np.clip(np.searchsorted(fb_times, ref_times), 1, max(fb_times.size - 1, 1))
+    earlier = fb_times[np.minimum(j - 1, fb_times.size - 1)]
+    later = fb_times[np.minimum(j, fb_times.size - 1)]
+    nearest = np.where(np.abs(earlier - ref_times) <= np.abs(later - ref_times), earlier, later)
+    err = nearest - ref_times
+    return np.where(np.abs(err) < 0.5 * tref, err, np.nan)
+
+
+@njit(cache=True)
+def _window_pp(s, t, te, te_min, te_max, window):
+    n = t.size
+    out = np.full(n, np.nan)
+    j0 = 0
+    for k in range(n):
+        lo = t[k] - window * (1 + 1e-9)
+        while j0 < k and s[j0] < lo:
+            j0 += 1
+        if s[0] > t[k] - window * (1 - 1e-9):
+            continue                                  # the window starts before the data
+        hi_v = -1e300
+        lo_v = 1e300
+        if j0 > 0 and t[j0 - 1] >= lo:                # the edge at the window's start itself
+            hi_v = te[j0 - 1]
+            lo_v = te[j0 - 1]
+        for j in range(j0, k + 1):
+            if te_max[j] > hi_v:
+                hi_v = te_max[j]
+            if te_min[j] < lo_v:
+                lo_v = te_min[j]
+        out[k] = hi_v - lo_v
+    return out
+
+
+def window_tie_pp(t, te, te_min=None, te_max=None, window=LOCK_WINDOW_S, t_start=None):
+    """Peak-to-peak TE over [T - window, T] for each period end T = t[k] (tools/loopmeas.py's TIE over
+    a window, aligned in phase alone, so only differences count): te[k] is TE at t[k]; te_min[k] and
+    te_max[k] its extremes over the edges of period k, (t[k-1], t[k]] (default te itself). A period
+    counts whole when it starts inside the window, and by its end sample when only that is inside.
+    Period 0 starts at t_start (default one period before t[0]); NaN while the window starts before
+    the data."""
+    t = np.asarray(t, float)
+    te = np.asarray(te, float)
+    te_min = te if te_min is None else np.asarray(te_min, float)
+    te_max = te if te_max is None else np.asarray(te_max, float)
+    if not (t.shape == te.shape == te_min.shape == te_max.shape) or t.ndim != 1 or t.size < 2:
+        raise ValueError("window_tie_pp: t, te, te_min, te_max must be 1-D arrays of one length (at least 2)")
+    if np.any(np.diff(t) <= 0) or not (np.all(np.isfinite(te_min)) and np.all(np.isfinite(te_max))
+                                       and np.all(np.isfinite(te))):
+        raise ValueError("window_tie_pp: times not ascending or TE not finite")
+    if np.any(te_min > te) or np.any(te > te_max):
+        raise ValueError("window_tie_pp: te outside te_min..te_max")
+    if not window > 0:
+        raise ValueError("window_tie_pp: the window must be positive")
+    s = np.empty_like(t)
+    s[1:] = t[:-1]
+    s[0] = t[0] - (t[1] - t[0]) if t_start is None else float(t_start)
+    return _window_pp(s, t, te, te_min, te_max, float(window))
+
+
+def lock_time(t, te, te_min=None, te_max=None, window=LOCK_WINDOW_S, limit_ps=LOCK_TIE_PS, t_start=None):
+    """The first period end T at which the peak-to-peak TE over [T - window, T] is under limit_ps and
+    stays so to the end of the run (tools/loopmeas.py's lock_tie_pp_ps over a sliding window).
+    Returns (T, or NaN if it is not under the limit at the end; the sliding peak to peak in ps)."""
+    pp = window_tie_pp(t, te, te_min, te_max, window, t_start) * 1e12
+    ok = pp < limit_ps
+    if not ok[-1]:
+        return math.nan, pp
+    bad = np.nonzero(~ok)[0]                   # NaN (window not full) counts as not yet
+    k = bad[-1] + 1 if bad.size else 0
+    return float(np.asarray(t)[k]), pp
+
+
+def phase_step(params, band, fine, icp, vtune0, step_s=1.0e-9, t_stop=3.0e-6, nint=24, frac=314573, w=20,
+               temp_c=None, window=LOCK_WINDOW_S, limit_ps=LOCK_TIE_PS):
+    """The loop's response to the start of benches/loop.py: codes band/fine/icp, the filter's three nodes
+    at vtune0, the first fb edge (a VCO edge, modulator just out of reset) at t = 0 and the first
+    reference edge step_s after it (the feedback leads by step_s), run to t_stop.
+
+    Returns a dict of numpy arrays at each reference edge: ref_time_s, te_s (output time error against
+    an ideal clock at N f_ref, zero at t = 0), te_min_s/te_max_s (over each period's edges),
+    phase_error_s (nearest fb edge minus the reference edge), vtune_v, tie_pp_ps (over the trailing
+    window), fb_times_s; and lock_time_s (first T with tie_pp under limit_ps for good, NaN if none),
+    n_ratio, f_ideal_hz."""
+    p = as_params(params)
+    m = LoopModel(p, nint, frac, w, vtune0=vtune0, first_ref_s=step_s, temp_c=temp_c)
+    m.set_codes(band, fine, icp, 0, 0)
+    ncyc = int(math.ceil((t_stop - step_s) * p.fref)) + 1
+    r = m.run(ncyc, record_fb=ncyc * 3 + 16)
+    fb = np.concatenate([[0.0], r["fb_times_s"]])
+    r["fb_times_s"] = fb
+    r["phase_error_s"] = nearest_phase_error(r["ref_time_s"], fb, 1 / p.fref)
+    # period 0 runs from the start (t = 0, TE = 0) to the first reference edge
+    r["te_min_s"][0] = min(r["te_min_s"][0], 0.0)
+    r["te_max_s"][0] = max(r["te_max_s"][0], 0.0)
+    t_lock, pp = lock_time(r["ref_time_s"], r["te_s"], r["te_min_s"], r["te_max_s"], window, limit_ps, t_start=0.0)
+    r["tie_pp_ps"] = pp
+    r["lock_time_s"] = t_lock
+    r["n_ratio"] = m.n_ratio
+    r["f_ideal_hz"] = m.f_ideal
+    return r
+
+
+def preset_bands(params, f_targets, temp_c=None, fine=None):
+    """pick_preset's rule for many output frequencies at once: (band, vtune) arrays, band -1 and vtune
+    NaN where no measured band reaches the frequency within the measured vtune range."""
+    p = as_params(params)
+    temp = p.temp_c if temp_c is None else float(temp_c)
+    fine = p.vco.fine_mid if fine is None else int(fine)
+    f_targets = np.atleast_1d(np.asarray(f_targets, float))
+    mid = 0.5 * (p.vtlo + p.vthi)
+    best_b = np.full(f_targets.size, -1)
+    best_v = np.full(f_targets.size, np.nan)
+    for band in p.vco.bands:                     # measured bands only, ascending
+        v, f = p.vco.curve(int(band), fine, temp)
+        if np.any(np.diff(f) <= 0):
+            continue
+        inside = (f_targets >= f[0]) & (f_targets <= f[-1])
+        vb = np.where(inside, np.interp(f_targets, f, v), np.nan)
+        better = inside & ((best_b < 0) | (np.abs(vb - mid) < np.abs(best_v - mid)))
+        best_b = np.where(better, int(band), best_b)
+        best_v = np.where(better, vb, best_v)
+    return best_b, best_v
+
+
+def pick_preset(params, n_ratio, temp_c=None, fine=None):
+    """The band whose measured tuning curve reaches N times the reference nearest the middle of the
+    drift window (vtlo..vthi), and the tuning voltage where it does: {"band", "fine", "vtune"}.
+    Fails when no band reaches it within the measured tuning range."""
+    p = as_params(params)
+    temp = p.temp_c if temp_c is None else float(temp_c)
+    fine = p.vco.fine_mid if fine is None else int(fine)
+    target = float(n_ratio) * p.fref
+    b, _ = preset_bands(p, [target], temp, fine)
+    if b[0] < 0:
+        raise ValueError(f"no band reaches {target / 1e9:.4f} GHz at {temp:g} C within the measured vtune range")
+    return {"band": int(b[0]), "fine": fine, "vtune": float(p.vco.vtune_for(int(b[0]), fine, target, temp))}
+
+
+def linear_view(params, band, vtune, icp, n_ratio, temp_c=None, fine=None, values=None):
+    """The loop's linear view at an operating point, through model/loop_design.py: the local VCO gain
+    df/dvtune at vtune, the pump current there ((i_up + i_dn)/2 with the pump output at vtune), the
+    filter's values (params' unless given). Returns kvco_hz_per_v, icp_a, fc_hz, pm_deg, bw_hz."""
+    p = as_params(params)
+    temp = p.temp_c if temp_c is None else float(temp_c)
+    kvco = p.vco.gain(band, vtune, temp)
+    if kvco <= 0:
+        raise ValueError(f"band {band}: the tuning curve does not rise at {vtune:.3f} V")
+    iu, idn = p.pump.currents(icp, vtune)
+    icp_a = 0.5 * (iu + idn)
+    vals = p.filter.values() if values is None else tuple(values)
+    fc, pm = ld.crossover_and_margin(icp_a, kvco, n_ratio, vals)
+    bw = ld.closed_loop_bw(icp_a, kvco, n_ratio, vals)
+    return {"kvco_hz_per_v": kvco, "icp_a": icp_a, "fc_hz": fc, "pm_deg": pm, "bw_hz": bw}

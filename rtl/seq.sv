@@ -1,0 +1,147 @@
+// seq: start-up sequencer, lock supervision and relock.
+//
+// States (st, read in the status register):
+//   OFF    (0)  enable low: bias powered down (pd high), pump preset. Left for PRESET when enable is high.
+//   PRESET (1)  bias on (pd low), pump output tied to vmid (preset high), fine code at the middle:
+//               T_PRESET cycles for the bias, the oscillator and vtune to settle at vmid.
+//   SEARCH (2)  band_search runs (preset still high). Its done pulse leads to ACQ (ok, cal_done set)
+//               or FAIL (no band fits, cal_fail set).
+//   ACQ    (3)  preset released: the loop acquires; lock_det counts its windows. locked leads to
+//               LOCKED; with no lock after ACQ_WIN windows the search is run again from PRESET, and
+//               after MAX_TRIES such attempts seq stops in FAIL with cal_fail set.
+//   LOCKED (4)  lock high, drift tracking on. A lol pulse from lock_det sets the sticky lol flag and
+//               leads back to PRESET and the band search (auto_relock high) or to ACQ (low).
+//   FAIL   (5)  pump preset, bias on, codes held; left only by relock, or enable low.
+//   The unused codes 6 and 7 lead to OFF.
+// In any state, enable low leads to OFF, and a relock command (the control register's write-only
+// bit) to PRESET. With the band in manual mode (man_band_en), PRESET leads straight to ACQ.
+// cal_done and cal_fail clear when a search starts. lol is sticky: set by a loss of lock, cleared
+// by writing one to its status bit (clr_lol); a relock does not clear it, so that it records the
+// event.
+// Bounded: every state but OFF, LOCKED and FAIL is left within a fixed number of cycles:
+// PRESET after T_PRESET, SEARCH after band_search's 6 windows at most, ACQ after ACQ_WIN windows.
+`timescale 1ps / 1ps
+module seq #(
+    parameter int T_PRESET  = 256,
+    parameter int ACQ_WIN   = 16,
+    parameter int MAX_TRIES = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       auto_relock,
+    input  logic       relock,
+    input  logic       man_band_en,
+    input  logic       sb_done,
+    input  logic       sb_ok,
+    input  logic       ld_locked,
+    input  logic       ld_lol,
+    input  logic       ld_win,
+    input  logic       clr_lol,
+    output logic [2:0] st,
+    output logic       sb_start,
+    output logic       sb_run,
+    output logic       ld_en,
+    output logic       fine_mid,
+    output logic       lol,
+    output logic       cal_done,
+    output logic       cal_fail
+);
+    localparam logic [2:0] OFF = 3'd0, PRESET = 3'd1, SEARCH = 3'd2, ACQ = 3'd3, LOCKED = 3'd4, FAIL = 3'd5;
+
+    logic [9:0] timer;
+    logic [4:0] acq_cnt;
+    logic [1:0] tries;
+    logic       lol_set;
+
+    assign sb_start = enable && !relock && st == PRESET && timer == 10'(T_PRESET - 1) && !man_band_en;
+    assign sb_run   = st == SEARCH;
+    assign ld_en    = st == ACQ || st == LOCKED;
+    assign fine_mid = st == OFF || st == PRESET || st == SEARCH;
+    assign lol_set  = enable && !relock && st == LOCKED && ld_lol;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st       <= OFF;
+            timer    <= '0;
+            acq_cnt  <= '0;
+            tries    <= '0;
+            lol      <= 1'b0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            lol <= lol_set | (lol & ~clr_lol);
+            if (!enable) begin
+                st <= OFF;
+            end else if (relock) begin
+                st    <= PRESET;
+                timer <= '0;
+                tries <= '0;
+            end else begin
+                case (st)
+                    OFF: begin
+                        st    <= PRESET;
+                        timer <= '0;
+                        tries <= '0;
+                    end
+                    PRESET: begin
+                        if (timer == 10'(T_PRESET - 1)) begin
+                            if (man_band_en) begin
+                                st      <= ACQ;
+                                acq_cnt <= '0;
+                            end else begin
+                                st       <= SEARCH;
+                                cal_done <= 1'b0;
+                                cal_fail <= 1'b0;
+                            end
+                        end else begin
+                            timer <= timer + 10'd1;
+                        end
+                    end
+                    SEARCH: begin
+                        if (sb_done) begin
+                            if (sb_ok) begin
+                                st       <= ACQ;
+                                acq_cnt  <= '0;
+                                cal_done <= 1'b1;
+                            end else begin
+                                st       <= FAIL;
+                                cal_fail <= 1'b1;
+                            end
+                        end
+                    end
+                    ACQ: begin
+                        if (ld_locked) begin
+                            st    <= LOCKED;
+                            tries <= '0;
+                        end else if (ld_win) begin
+                            if (acq_cnt != 5'(ACQ_WIN - 1)) begin
+                                acq_cnt <= acq_cnt + 5'd1;
+                            end else if (tries == 2'(MAX_TRIES - 1)) begin
+                                st       <= FAIL;
+                                cal_fail <= 1'b1;
+                            end else begin
+                                tries <= tries + 2'd1;
+                                st    <= PRESET;
+                                timer <= '0;
+                            end
+                        end
+                    end
+                    LOCKED: begin
+                        if (ld_lol) begin
+                            if (auto_relock) begin
+                                st    <= PRESET;
+                                timer <= '0;
+                            end else begin
+                                st      <= ACQ;
+                                acq_cnt <= '0;
+                            end
+                        end
+                    end
+                    FAIL: ;
+                    default: st <= OFF;   // the unused codes 6 and 7 cannot hold the sequencer
+                endcase
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,296 @@
+"""Tests of model/blocks.py on signals and responses whose answers are known (no ngspice needed)."""
+import math
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import blocks  # noqa: E402
+
+DESIGN = dict(r1_ohm=13.35e3, c1_f=2.13e-12, c2_f=74.2e-12, r3_ohm=13.35e3, c3_f=0.933e-12)
+FREQS = np.logspace(3, math.log10(3e8), 111)
+
+
+def response(values, f=FREQS):
+    return blocks.filter_response(f, values["r1_ohm"], values["c1_f"], values["c2_f"], values["r3_ohm"], values["c3_f"])
+
+
+# ---------------------------------------------------------------- filter fit
+
+def test_filter_fit_recovers_known_values():
+    zin, h = response(DESIGN)
+    values, rms = blocks.fit_filter(FREQS, zin, h)
+    assert rms < 1e-6
+    for key, want in DESIGN.items():
+        assert values[key] == pytest.approx(want, rel=1e-4), key
+
+
+def test_filter_fit_recovers_unequal_resistors_both_ways():
+    for r1, r3 in ((8e3, 20e3), (20e3, 8e3)):
+        want = dict(DESIGN, r1_ohm=r1, r3_ohm=r3)
+        values, rms = blocks.fit_filter(FREQS, *response(want))
+        assert rms < 1e-6
+        assert values["r1_ohm"] == pytest.approx(r1, rel=1e-4)
+        assert values["r3_ohm"] == pytest.approx(r3, rel=1e-4)
+
+
+def test_filter_fit_sees_c2_scaled_by_ten():
+    wrong = dict(DESIGN, c2_f=DESIGN["c2_f"] * 10)
+    values, rms = blocks.fit_filter(FREQS, *response(wrong))
+    assert rms < 1e-6
+    assert values["c2_f"] == pytest.approx(wrong["c2_f"], rel=1e-3)
+    assert values["c2_f"] / DESIGN["c2_f"] > 9          # far from the drawn value, not a near miss
+    assert values["c1_f"] == pytest.approx(DESIGN["c1_f"], rel=1e-3)
+
+
+def test_filter_fit_of_another_topology_has_a_large_residual():
+    zin, h = response(DESIGN)
+    s = 2j * np.pi * FREQS
+    zin_other = zin + 2e3 + 1 / (s * 5e-12)             # a series R and C the topology has no place for
+    _, rms = blocks.fit_filter(FREQS, zin_other, h)
+    assert rms > blocks.FIT_RMS_MAX
+
+
+def test_filter_fit_rejects_garbled_response():
+    zin, h = response(DESIGN)
+    zin[5] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(FREQS, zin, h)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(FREQS[:5], *response(DESIGN, FREQS[:5]))
+
+
+# ---------------------------------------------------------------- VCO frequency reader
+
+def stepped_sine(settings, freqs, step=5e-12):
+    """A sine whose frequency is freqs[k] in window k of the schedule (phase continuous)."""
+    starts, stop = blocks.timeline(settings)
+    t = np.arange(0, stop + 20e-12, step)
+    f = np.full_like(t, freqs[0])
+    for start, fk in zip(starts, freqs):
+        f[t >= start] = fk
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(f[:-1] * np.diff(t))])
+    return t, 0.8 * np.sin(phase + 0.3)
+
+
+def test_vco_window_frequencies_known_answer():
+    settings = blocks.vco_schedule([10, 11], [0.3, 0.6, 0.9])
+    assert [s[2] for s in settings] == [0.3, 0.6, 0.9, 0.9, 0.6, 0.3]    # serpentine: no vtune jump at a band change
+    assert settings[0][3:] == blocks.BAND_WINDOW and settings[3][3:] == blocks.BAND_WINDOW
+    assert settings[1][3:] == blocks.TUNE_WINDOW
+    freqs = [3.50e9, 3.52e9, 3.56e9, 3.60e9, 3.57e9, 3.53e9]
+    t, v = stepped_sine(settings, freqs)
+    got = blocks.vco_frequencies(t, v, settings)
+    for g, want in zip(got, freqs):
+        assert g == pytest.approx(want, rel=2e-4)
+
+
+def test_vco_reader_catches_half_frequency_and_flat_signal():
+    settings = [(5, 8, 0.6) + blocks.FINE_WINDOW]
+    t, v = stepped_sine(settings, [1.8e9])
+    assert blocks.vco_frequencies(t, v, settings)[0] == pytest.approx(1.8e9, rel=2e-4)
+    with pytest.raises(blocks.BlockError):
+        blocks.vco_frequencies(t, np.full_like(t, 0.1), settings)
+
+
+def test_band_prediction_and_choice():
+    codes = np.arange(32)
+    f = 1 / np.sqrt(1 / 3.3e9 ** 2 - codes * 0.0095 / 3.3e9 ** 2)   # 1/f^2 linear in the code, rising f
+    pred = blocks.predict_bands([0, 8, 16, 24, 31], f[[0, 8, 16, 24, 31]], 32)
+    assert np.allclose(pred, f, rtol=1e-9)
+    kept = blocks.bands_in_range(f, codes, beyond=1)
+    inside = [int(c) for c in codes if 3.51e9 <= f[c] <= 3.69e9]
+    assert kept == list(range(inside[0] - 1, inside[-1] + 2))
+    assert f[kept[0]] < 3.51e9 and f[kept[-1]] > 3.69e9
+    with pytest.raises(blocks.BlockError):                             # falling with the code
+        blocks.bands_in_range(f[::-1], codes)
+    with pytest.raises(blocks.BlockError):                             # the run stops short of the range's end
+        blocks.bands_in_range(f[inside[0]:inside[-1] + 1], codes[inside[0]:inside[-1] + 1])
+
+
+# ---------------------------------------------------------------- pump readers
+
+def test_pump_currents_signs_and_order():
+    vout = np.array([0.3, 0.6, 0.9])
+    # codes (1, 2): columns vout, i(vs) up1, dn1, up2, dn2; up sources (positive), down sinks (negative)
+    table = np.column_stack([vout, [50e-6, 49e-6, 48e-6], [-45e-6, -55e-6, -64e-6],
+                             [75e-6, 74e-6, 71e-6], [-68e-6, -80e-6, -90e-6]])
+    v, up, dn = blocks.pump_currents(table, (1, 2))
+    assert list(v) == [0.3, 0.6, 0.9]
+    assert up[0].tolist() == [50e-6, 49e-6, 48e-6] and up[1][2] == 71e-6
+    assert dn[0].tolist() == [45e-6, 55e-6, 64e-6] and dn[1][0] == 68e-6
+    swapped = table.copy()
+    swapped[:, [1, 2]] = table[:, [2, 1]]
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_currents(swapped, (1, 2))
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_currents(table[:, :4], (1, 2))
+
+
+def pulses(t, starts, width, vdd=1.2, edge=20e-12):
+    v = np.zeros_like(t)
+    for s in starts:
+        v = np.maximum(v, np.clip(np.minimum((t - s) / edge, (s + width - t) / edge), 0, 1) * vdd)
+    return v
+
+
+def test_overlap_known_answer_either_order():
+    period = 1 / 150e6
+    t = np.arange(0, 4 * period, 2e-12)
+    starts = [0.5e-9 + k * period for k in range(4)]
+    up = pulses(t, starts, 470e-12)
+    # each pulse is above half the supply from 10 ps after its start to 10 ps before its end:
+    # up 10..460 ps, dn 40..460 ps after each start, so both are on for 420 ps
+    dn = pulses(t, [s + 30e-12 for s in starts], 440e-12)
+    for a, b in ((up, dn), (dn, up)):
+        per = blocks.overlap_per_cycle(t, a, b, 0.6, 0.2e-9, period, 3)
+        assert per == pytest.approx([420e-12] * 3, abs=1e-13)
+    with pytest.raises(blocks.BlockError):                                 # never on together
+        blocks.overlap_per_cycle(t, up, pulses(t, [s + 2e-9 for s in starts], 400e-12), 0.6, 0.2e-9, period, 3)
+    with pytest.raises(blocks.BlockError):                                 # more cycles than the record
+        blocks.overlap_per_cycle(t, up, dn, 0.6, 0.2e-9, period, 5)
+
+
+# ---------------------------------------------------------------- divider judge
+
+def div_record(fin, codes, wrong_at=None, vdd=1.2, step=20e-12):
+    """fb pulses and ratio bits as the divider makes them: the bits change 0.5 ns after each fb rise, to
+    codes[k+1] after rise k, and that code sets the length of the next period (16 + code input
+    periods); a detector flop toggles on each fb pulse."""
+    rises = [2e-9, 2e-9 + (16 + codes[0]) / fin]
+    for n in range(1, len(codes)):
+        count = 16 + codes[n] + (1 if n == wrong_at else 0)
+        rises.append(rises[-1] + count / fin)
+    t = np.arange(0, rises[-1] + 2e-9, step)
+    fb = pulses(t, rises, 270e-12, vdd)
+    bits = [np.zeros_like(t) for _ in range(4)]
+    for k, r in enumerate(rises[:-1]):
+        code = codes[k + 1] if k + 1 < len(codes) else codes[-1]
+        for b in range(4):
+            bits[b][t >= r + 0.5e-9] = vdd if (code >> b) & 1 else 0.0
+    for b in range(4):
+        bits[b][t < rises[0] + 0.5e-9] = vdd if (codes[0] >> b) & 1 else 0.0
+    qu = np.zeros_like(t)
+    for k, r in enumerate(rises):
+        qu[t >= r + 0.1e-9] = vdd if k % 2 == 0 else 0.0
+    return np.column_stack([t, fb, *bits, qu])
+
+
+def test_div_judge_passes_right_division_and_catches_a_wrong_period():
+    fin = 4.0e9
+    codes = list(range(3, 16))
+    ok, why = blocks.div_judge(div_record(fin, codes), fin, 1.2)
+    assert ok, why
+    ok, why = blocks.div_judge(div_record(fin, codes, wrong_at=6), fin, 1.2)
+    assert not ok and "wrong" in why
+    ok, why = blocks.div_judge(div_record(fin, list(range(3, 12))), fin, 1.2)     # ratios 28, 29 never seen
+    assert not ok
+
+
+# ---------------------------------------------------------------- parsing and failing runs
+
+def test_table_reader_fails_on_missing_garbled_or_short(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(tmp_path / "none.txt", 3)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 2 3\n4 x 6\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(bad, 3)
+    bad.write_text("1 2 3\n4 5\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(bad, 3)
+    bad.write_text("1 2 3\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_table(bad, 3)
+    good = tmp_path / "good.txt"
+    good.write_text(" 1e-3 2 3\n 2e-3 -4 5.5\n")
+    assert blocks.read_table(good, 3)[1].tolist() == [2e-3, -4, 5.5]
+
+
+def test_printed_values_and_header_temperature():
+    out = "v(vmid) = 6.01e-01\nv(vthi) = 8.5e-01\n"
+    assert blocks.print_values(out, ["v(vmid)"]) == {"v(vmid)": 0.601}
+    with pytest.raises(blocks.BlockError):
+        blocks.print_values(out, ["v(vtlo)"])
+    with pytest.raises(blocks.BlockError):
+        blocks.print_values(out + "v(vmid) = 0.7\n", ["v(vmid)"])
+    assert blocks.header_temp(".lib x mos_tt\n.temp 105.0\n.param vdd=1.14\n") == 105.0
+    assert blocks.header_temp(".temp -40\n") == -40.0
+    with pytest.raises(blocks.BlockError):
+        blocks.header_temp(".param vdd=1.2\n")
+
+
+def test_subckt_ports_and_buses():
+    text = ".subckt cp up upb dn dnb icp[3] icp[2]\n+ icp[1] icp[0] preset out vdd vss w=1\n.ends\n"
+    ports = blocks.subckt_ports(text, "cp")
+    assert ports == ["up", "upb", "dn", "dnb", "icp[3]", "icp[2]", "icp[1]", "icp[0]", "preset", "out", "vdd", "vss"]
+    assert blocks.bus_width(ports, "icp") == 4
+    with pytest.raises(blocks.BlockError):
+        blocks.subckt_ports(text, "pfd")
+    with pytest.raises(blocks.BlockError):
+        blocks.instance("x1", "cp", ports, {"up": "a"})
+
+
+def fake_ngspice(folder, body):
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+@pytest.mark.parametrize("body", [
+    "echo 'Error: unknown subckt'\nexit 0\n",                 # an error word in the output
+    "echo ok\nexit 1\n",                                       # a failed run
+    "echo ok\nexit 0\n",                                       # no output file written
+    "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n",
+])
+def test_failed_or_silent_runs_raise(tmp_path, body):
+    bin_dir = fake_ngspice(tmp_path / "bin", body)
+    runner = blocks.Runner(tmp_path / "run")
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    with pytest.raises(blocks.BlockError):
+        runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
+
+
+def test_garbled_vco_output_raises(tmp_path):
+    bin_dir = fake_ngspice(tmp_path / "bin", "echo '1e-9 0.1' > vco.txt\necho '2e-9 nonsense' >> vco.txt\n")
+    runner = blocks.Runner(tmp_path / "run")
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    settings = [(5, 8, 0.6) + blocks.BAND_WINDOW]
+    with pytest.raises(blocks.BlockError):
+        blocks.run_vco(runner, "v", "h.spice", "n.spice", settings, 1.2, 27.0, (5, 4))
+
+
+# ---------------------------------------------------------------- the committed typical case
+
+CASE = Path(__file__).resolve().parent / "cases/model_typical.json"
+
+
+def test_typical_case_has_the_interface_shape():
+    import json
+    params = json.loads(CASE.read_text())
+    blocks.check_params(params)
+    assert "generated" in params["generated_by"] and "write_cases.py" in params["generated_by"]
+    assert params["corner"] == "typical" and params["temp_c"] in params["vco"]["temps_c"]
+    assert params["vco"]["temps_c"] == [-40.0, 27.0, 105.0]
+
+
+def test_params_check_catches_a_missing_key_a_bad_shape_and_a_sign():
+    import copy
+    import json
+    params = json.loads(CASE.read_text())
+    for damage in (lambda p: p.pop("div"),
+                   lambda p: p["vco"]["f_hz"][0].pop(),
+                   lambda p: p["pump"]["i_dn_a"][0].__setitem__(0, -1e-4),
+                   lambda p: p["filter"].pop("c2_f"),
+                   lambda p: p["vco"]["bands"].reverse(),
+                   lambda p: p["bias"].__setitem__("vtlo_v", 0.9)):
+        broken = copy.deepcopy(params)
+        damage(broken)
+        with pytest.raises(blocks.BlockError):
+            blocks.check_params(broken)

@@ -1,0 +1,277 @@
+"""Tests of the edge-by-edge loop model (model/pll_model.py): signals with known answers.
+
+The parameters are a synthetic dict in the interface's layout (typed-in figures of the typical corner:
+band 21 near 3.645 GHz, 25 uA a pump code, the lpf as designed), not a measurement.
+"""
+import copy
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.linalg as sl
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import loop_design as ld  # noqa: E402
+import mash  # noqa: E402
+import pll_model as pm  # noqa: E402
+
+FREF = 150e6
+VALUES = (13.4e3, 2.1e-12, 74e-12, 13.4e3, 1.23e-12)
+
+
+def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm=-40.0):
+    """32 bands 0.42% apart; band 21 at 27 C: 3.645 GHz near 0.57 V, 111 MHz/V at mid-range (or a
+    straight line of kvco Hz/V through 3.645 GHz at 0.6 V); tc_ppm per kelvin."""
+    temps, bands, vt = [-40.0, 27.0, 105.0], list(range(32)), [0.3, 0.5, 0.6, 0.7, 0.9]
+    f0 = 3.6489e9
+    if kvco is None:
+        base = np.array([-23.4e6, -11.1e6, 0.0, 11.1e6, 32.4e6])
+    else:
+        f0 = 3.645e9
+        base = kvco * (np.array(vt) - 0.6)
+    f = [[list((f0 * 1.0042 ** (b - 21) + base * 1.0042 ** (3 * (b - 21))) * (1 + tc_ppm * 1e-6 * (t - 27)))
+          for b in bands] for t in temps]
+    vout = [round(0.1 * k, 2) for k in range(13)]
+    iup = [[25e-6 * (c + 1) * up_scale * (1 - math.exp(-(1.2 - v) / 0.08)) for v in vout] for c in range(16)]
+    idn = [[25e-6 * (c + 1) * dn_scale * (1 - math.exp(-v / 0.08)) for v in vout] for c in range(16)]
+    return {"generated_by": "tests/test_model.py (synthetic)", "corner": "typical", "vdd": 1.2, "temp_c": 27.0,
+            "fref_hz": FREF,
+            "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 8, "fine_unit_hz": 1.6e6},
+            "pump": {"icp_codes": list(range(16)), "vout_v": vout, "i_up_a": iup, "i_dn_a": idn, "overlap_s": overlap},
+            "filter": dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), VALUES)),
+            "bias": {"vmid_v": 0.6, "vthi_v": 0.8, "vtlo_v": 0.4}, "div": {"fmax_hz": 5.7e9}}
+
+
+# ------------------------------------------------------------------------------------- filter
+
+def test_filter_two_node_closed_form():
+    """R3 open (1 Tohm): a current step into C1 || (R1 + C2). The charge i t spreads, and the
+    difference d = v1 - v2 rises as (i R1 Cs / C1)(1 - exp(-t / (R1 Cs))), Cs = C1 C2 / (C1 + C2)."""
+    r1, c1, c2 = 10e3, 2e-12, 20e-12
+    f = pm.Filter({"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": 1e12, "c3_f": 1e-15})
+    i, t = 50e-6, 7e-9
+    x, _ = f.propagate([0.0, 0.0, 0.0], i, t)
+    cs = c1 * c2 / (c1 + c2)
+    d = i * r1 * cs / c1 * (1 - math.exp(-t / (r1 * cs)))
+    vavg = i * t / (c1 + c2)
+    assert x[0] == pytest.approx(vavg + d * c2 / (c1 + c2), rel=1e-6)
+    assert x[1] == pytest.approx(vavg - d * c1 / (c1 + c2), rel=1e-6)
+
+
+def test_filter_matches_matrix_exponential_and_conserves_charge():
+    f = pm.Filter(dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), VALUES)))
+    x0, i, h = np.array([0.72, 0.55, 0.61]), -83e-6, 2.3e-9
+    x, iv = f.propagate(x0, i, h)
+    m = np.zeros((5, 5))
+    m[:3, :3] = f.A
+    m[0, 3] = i / VALUES[1]
+    m[4, 2] = 1.0
+    ref = sl.expm(m * h) @ np.array([*x0, 1.0, 0.0])
+    assert np.allclose(x, ref[:3], rtol=0, atol=1e-12)
+    assert iv == pytest.approx(ref[4], rel=1e-9)
+    c = np.array([VALUES[1], VALUES[2], VALUES[4]])
+    assert c @ x == pytest.approx(c @ x0 + i * h, rel=1e-12)
+    # a wrong sign of the input or a swapped R would move the answer far more than this
+    x_back, _ = f.propagate(x0, -i, h)
+    assert abs(x_back[0] - x[0]) > 0.1
+
+
+# -------------------------------------------------------------------- frequency error and phase
+
+def test_frequency_error_gives_the_right_phase_ramp():
+    """Preset on (pump node at vmid, every node at vmid): the VCO stays at f(vmid), above N f_ref by
+    eps. The output's time error ramps as t (1 - f / f_ideal) (negative: early), and the detector's
+    error (fb minus ref) falls by Tref * eps... per cycle: -N/f spacing against Tref."""
+    p = pm.Params(synthetic(kvco=100e6))
+    f = float(p.vco.freq(21, 8, 0.6, 27.0))
+    assert f == pytest.approx(3.645e9, rel=1e-9)
+    nint = 24
+    m = pm.LoopModel(p, nint=nint, frac=0, vtune0=0.6, first_ref_s=1e-9)
+    m.set_codes(21, 8, 3, 1, 0)
+    r = m.run(300, record_fb=400)
+    f_ideal = nint * FREF
+    eps = f / f_ideal - 1                         # +1.25 %
+    assert np.allclose(r["te_s"], r["ref_time_s"] * (1 - f / f_ideal), rtol=1e-9, atol=1e-15)
+    assert r["te_s"][-1] < 0
+    fb = r["fb_times_s"]
+    assert np.allclose(np.diff(fb), nint / f, rtol=1e-9)
+    pe = pm.nearest_phase_error(r["ref_time_s"][:20], np.concatenate([[0.0], fb]), 1 / FREF)
+    expected = np.arange(0, 20) * nint / f - r["ref_time_s"][:20]
+    assert np.allclose(pe, np.where(np.abs(expected) < 0.5 / FREF, expected, np.nan), equal_nan=True, atol=1e-15)
+    assert pe[5] - pe[4] == pytest.approx(-eps / (1 + eps) / FREF, rel=1e-6)
+
+
+def test_divider_periods_follow_the_modulator():
+    p = pm.Params(synthetic(kvco=100e6))
+    f = float(p.vco.freq(21, 8, 0.6, 27.0))
+    m = pm.LoopModel(p, nint=24, frac=314573, vtune0=0.6)
+    m.set_codes(21, 8, 3, 1, 0)
+    r = m.run(400, record_fb=500)
+    periods = np.diff(np.concatenate([[0.0], r["fb_times_s"]])) * f
+    expect = mash.divide_ratios(24, 314573, 20, periods.size)
+    assert np.allclose(periods, expect, atol=1e-6)
+
+
+def test_fine_code_and_temperature_move_the_frequency():
+    p = pm.Params(synthetic())
+    f8 = float(p.vco.freq(21, 8, 0.6, 27.0))
+    assert float(p.vco.freq(21, 11, 0.6, 27.0)) - f8 == pytest.approx(3 * 1.6e6)
+    assert float(p.vco.freq(21, 8, 0.6, 105.0)) / f8 == pytest.approx(1 - 40e-6 * 78, rel=1e-9)
+    assert float(p.vco.freq(21, 8, 0.6, 66.0)) / f8 == pytest.approx(1 - 40e-6 * 39, rel=1e-9)
+    # the measured points are reproduced (least squares through five points, cubic)
+    raw = synthetic()["vco"]["f_hz"][1][21]
+    assert np.allclose(p.vco.freq(21, 8, np.array([0.3, 0.5, 0.6, 0.7, 0.9]), 27.0), raw, rtol=2e-4)
+
+
+# ---------------------------------------------------------------------------------- linear view
+
+def test_linear_view_matches_loop_design():
+    params = synthetic(kvco=100e6, up_scale=1.0, dn_scale=1.0)
+    lv = pm.linear_view(params, 21, 0.6, 3, 24.3)
+    assert lv["kvco_hz_per_v"] == pytest.approx(100e6, rel=1e-6)
+    icp = 100e-6 * (1 - math.exp(-0.6 / 0.08))            # the down current's table at 0.6 V
+    assert lv["icp_a"] == pytest.approx(icp, rel=1e-6)
+    fc, pmg = ld.crossover_and_margin(icp, 100e6, 24.3, VALUES)
+    assert lv["fc_hz"] == pytest.approx(fc, rel=1e-4)
+    assert lv["pm_deg"] == pytest.approx(pmg, abs=0.01)
+    assert lv["bw_hz"] == pytest.approx(ld.closed_loop_bw(icp, 100e6, 24.3, VALUES), rel=1e-4)
+    # twice the code current: a larger bandwidth (not the same one)
+    lv7 = pm.linear_view(params, 21, 0.6, 7, 24.3)
+    assert lv7["bw_hz"] > 1.3 * lv["bw_hz"]
+
+
+def test_small_phase_step_follows_the_linear_loop():
+    """A 20 ps step with no modulator (frac 0), matched pump currents and no overlap: the event model's
+    output time error must follow the linear loop's step response tau (G/(1+G)) built from the same
+    pump current, VCO gain and filter (continuous time, valid for a bandwidth far below f_ref)."""
+    params = synthetic(kvco=100e6, up_scale=1.0, dn_scale=1.0, overlap=0.0)
+    nint, tau = 24, 20e-12
+    # start exactly on frequency: vtune where f = 24 f_ref
+    p = pm.Params(params)
+    pre = pm.pick_preset(p, nint)
+    band, v0 = pre["band"], pre["vtune"]
+    r = pm.phase_step(p, band, 8, 3, v0, step_s=tau, t_stop=4e-6, nint=nint, frac=0)
+    # linear loop: x' = A x + B i, i = Icp fref (TE - tau) [fb later than ref: UP on longer], TE' = -K (v3 - v0)/f
+    f = p.filter
+    icp = pm.Pump(params["pump"]).currents(3, v0)[0]
+    k = p.vco.gain(band, v0, 27.0)
+    a = np.zeros((4, 4))
+    a[:3, :3] = f.A
+    a[0, 3] = icp * FREF / f.c1
+    a[3, 2] = -k / (nint * FREF)
+    bvec = np.zeros(4)
+    bvec[0] = -icp * FREF * tau / f.c1
+    # augmented with a constant input; states relative to v0
+    m = np.zeros((5, 5))
+    m[:4, :4] = a
+    m[:4, 4] = bvec
+    t = r["ref_time_s"]
+    lin = np.array([(sl.expm(m * ti) @ np.array([0, 0, 0, 0, 1.0]))[3] for ti in t[::10]])
+    model = r["te_s"][::10]
+    assert np.max(np.abs(model - lin)) < 0.04 * tau, np.max(np.abs(model - lin)) / tau
+    assert model[-1] == pytest.approx(tau, rel=0.02)
+
+
+# ------------------------------------------------------------------------------------ lock time
+
+def test_lock_time_of_a_decaying_error():
+    """TE = A exp(-t/tau): the peak to peak over [T-W, T] is A exp(-T/tau)(exp(W/tau) - 1), under L
+    from T = tau ln(A (exp(W/tau) - 1) / L) on."""
+    tref = 1 / FREF
+    t = np.arange(1, 2000) * tref
+    a, tau, w, lim = 1e-9, 300e-9, 200e-9, 20e-12
+    te = a * np.exp(-t / tau)
+    tl, pp = pm.lock_time(t, te, window=w, limit_ps=lim * 1e12, t_start=0.0)
+    expect = tau * math.log(a * (math.exp(w / tau) - 1) / lim)
+    assert expect <= tl < expect + tref + 1e-15
+    # a later 30 ps excursion moves the lock time past it; one before the lock changes nothing
+    late = te.copy()
+    late[1500] += 30e-12
+    assert pm.lock_time(t, late, window=w, limit_ps=lim * 1e12, t_start=0.0)[0] > t[1500] + w - 2 * tref
+    early = te.copy()
+    early[100] += 30e-12
+    assert pm.lock_time(t, early, window=w, limit_ps=lim * 1e12, t_start=0.0)[0] == tl
+    # never under the limit at the end: NaN
+    bad = a * np.ones_like(t) + 25e-12 * (np.arange(t.size) % 2)
+    assert math.isnan(pm.lock_time(t, bad, window=w, limit_ps=lim * 1e12)[0])
+
+
+def test_window_peak_to_peak_uses_the_window_only():
+    t = np.arange(1, 101) * 10e-9
+    te = np.zeros(100)
+    te[10] = 50e-12                         # inside [T-200ns, T] for T = t[10]..t[29]
+    pp = pm.window_tie_pp(t, te, window=200e-9, t_start=0.0)
+    assert np.isnan(pp[:19]).all()           # window not full before 200 ns
+    assert pp[19] == pytest.approx(50e-12) and pp[30] == pytest.approx(50e-12)   # t[10] = T - 200 ns at k = 30
+    assert pp[31] == 0.0
+    # a period's extremes count when the period lies in the window
+    lo = te.copy()
+    lo[40] = -10e-12
+    pp = pm.window_tie_pp(t, te, lo, te, window=200e-9, t_start=0.0)
+    assert pp[59] == pytest.approx(10e-12) and pp[60] == 0.0
+    with pytest.raises(ValueError):
+        pm.window_tie_pp(t, te, te + 1e-12, te)
+
+
+def test_phase_step_start_and_preset_pick():
+    params = synthetic()
+    pre = pm.pick_preset(params, 24 + 314573 / 2**20)
+    assert pre["band"] == 21 and 0.55 < pre["vtune"] < 0.59
+    f = float(pm.Params(params).vco.freq(21, 8, pre["vtune"], 27.0))
+    assert f == pytest.approx((24 + 314573 / 2**20) * FREF, rel=1e-9)
+    # nearest the window's middle: at -40 C (0.27% higher) a lower band takes over
+    cold = pm.pick_preset(params, 24.3, temp_c=-40.0)
+    assert cold["band"] < 21
+    p = pm.Params(params)
+    dist = {b: abs(v - 0.6) for b in range(32) if (v := p.vco.vtune_for(b, 8, 24.3 * FREF, -40.0)) is not None}
+    assert len(dist) >= 2 and cold["band"] == min(dist, key=dist.get)
+    r = pm.phase_step(params, pre["band"], 8, 3, pre["vtune"], step_s=1.07e-9, t_stop=1.0e-6)
+    assert r["phase_error_s"][0] == pytest.approx(-1.07e-9, abs=1e-13)   # fb leads by the step
+    assert r["te_s"][-1] > 0.5e-9            # the output moves later, toward the reference
+    with pytest.raises(ValueError):
+        pm.pick_preset(params, 30.0)
+
+
+# ---------------------------------------------------------------------------------- bad params
+
+def _mutations():
+    def drop(d, *path):
+        for key in path[:-1]:
+            d = d[key]
+        del d[path[-1]]
+
+    def setv(d, value, *path):
+        for key in path[:-1]:
+            d = d[key]
+        d[path[-1]] = value
+
+    yield "no filter", lambda d: drop(d, "filter")
+    yield "no c2", lambda d: drop(d, "filter", "c2_f")
+    yield "negative r1", lambda d: setv(d, -1.0, "filter", "r1_ohm")
+    yield "text for a current", lambda d: setv(d, "100u", "pump", "overlap_s")
+    yield "f_hz short", lambda d: setv(d, d["vco"]["f_hz"][:2], "vco", "f_hz")
+    yield "vtune not ascending", lambda d: setv(d, [0.3, 0.6, 0.5, 0.7, 0.9], "vco", "vtune_v")
+    yield "negative down current", lambda d: setv(d, [[-x for x in row] for row in d["pump"]["i_dn_a"]], "pump", "i_dn_a")
+    yield "NaN frequency", lambda d: d["vco"]["f_hz"][0][0].__setitem__(2, float("nan"))
+    yield "falling tuning curve", lambda d: d["vco"]["f_hz"][1][4].reverse()
+    yield "window upside down", lambda d: setv(d, 0.3, "bias", "vthi_v")
+    yield "no fref", lambda d: drop(d, "fref_hz")
+
+
+@pytest.mark.parametrize("name,mutate", list(_mutations()), ids=[n for n, _ in _mutations()])
+def test_garbled_params_raise(name, mutate):
+    d = copy.deepcopy(synthetic())
+    mutate(d)
+    with pytest.raises(ValueError):
+        pm.LoopModel(d)
+
+
+def test_bad_codes_raise():
+    m = pm.LoopModel(synthetic())
+    with pytest.raises(ValueError):
+        m.set_codes(40, 8, 3, 0, 0)
+    with pytest.raises(ValueError):
+        m.set_codes(21, 8, 17, 0, 0)

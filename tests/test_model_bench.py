@@ -1,0 +1,101 @@
+"""Tests of the model bench (model/bench.py): the band split, the divider headroom, the cold start and
+the drift run with the logic's twin, on the synthetic parameters of tests/test_model.py."""
+import copy
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tests"))
+import bench  # noqa: E402
+import pll_model as pm  # noqa: E402
+from test_model import synthetic  # noqa: E402
+
+
+def test_band_split_follows_the_preset_rule():
+    params = synthetic()
+    parts = bench.band_split(params)
+    bands = list(parts)
+    assert bands == sorted(bands) and len(bands) >= 10
+    freqs = [f for b in bands for f in parts[b]]
+    assert freqs == sorted(freqs) and freqs[0] == bench.F_LOW and abs(freqs[-1] - bench.F_HIGH) < 1
+    for f in (3.52e9, 3.6e9, 3.645e9, 3.68e9):
+        b = pm.pick_preset(params, f / 150e6)["band"]
+        assert f in [x for x in parts[b] if abs(x - f) < 1] or any(abs(x - f) < 1 for x in parts[b])
+
+
+def test_loop_dynamics_gives_one_row_per_band_and_uses_the_table():
+    params = synthetic()
+    rows = bench.loop_dynamics(params, [3] * 32)
+    assert [r["band"] for r in rows] == list(bench.band_split(params))
+    for r in rows:
+        assert 1.2e6 < r["bw_hz"] < 1.8e6 and 55 < r["pm_deg"] < 66
+    # a larger code on one band raises that band's bandwidth only
+    table = [3] * 32
+    table[rows[3]["band"]] = 5
+    rows5 = bench.loop_dynamics(params, table)
+    assert rows5[3]["bw_hz"] > 1.25 * rows[3]["bw_hz"]
+    assert rows5[2]["bw_hz"] == pytest.approx(rows[2]["bw_hz"])
+
+
+def test_divider_headroom_known_answer():
+    params = synthetic()
+    p = pm.Params(params)
+    f_top = p.vco.f_max_measured() + 7 * 1.6e6
+    params["div"]["fmax_hz"] = 1.1 * f_top
+    head, top = bench.div_headroom_pct(params)
+    assert top == pytest.approx(f_top) and head == pytest.approx(10.0, abs=1e-9)
+    params["div"]["fmax_hz"] = 0.95 * f_top
+    assert bench.div_headroom_pct(params)[0] == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_cold_start_locks_with_the_band_search():
+    params = synthetic()
+    cs = bench.cold_start(params)
+    assert 10 < cs["lock_us"] < 40 and cs["cal_fail"] == 0
+    p = pm.Params(params)
+    # the search keeps the highest band whose frequency at vmid is not above N f_ref
+    target = (24 + 314573 / 2**20) * 150e6
+    f_mid = [float(p.vco.freq(b, 8, p.vmid, 27.0)) for b in range(32)]
+    expect = max(b for b in range(32) if f_mid[b] <= target)
+    assert abs(cs["band"] - expect) <= 1
+    tr = cs["trace"]
+    assert tr["preset"][0] == 1 and tr["preset"][-1] == 0 and tr["lock"][-1] == 1
+
+
+def test_cold_start_fails_on_a_code_that_was_not_measured():
+    params = synthetic()
+    params["pump"]["icp_codes"] = list(range(1, 8))
+    params["pump"]["i_up_a"] = params["pump"]["i_up_a"][1:8]
+    params["pump"]["i_dn_a"] = params["pump"]["i_dn_a"][1:8]
+    with pytest.raises(ValueError):
+        bench.cold_start(params, regs={"icp_table": [12] * 32})
+
+
+def test_fine_step_moves_the_output_early_by_tens_of_ps():
+    params = synthetic()
+    up = bench.fine_step_response(params, [3] * 32, up=True)
+    down = bench.fine_step_response(params, [3] * 32, up=False)
+    # a 1.6 MHz step at ~1.5 MHz bandwidth: 50 to 90 ps (the linear loop gives about 67 ps)
+    assert 50 < up["te_dev_ps"] < 90 and 50 < down["te_dev_ps"] < 90
+    half = copy.deepcopy(params)
+    half["vco"]["fine_unit_hz"] = 0.8e6
+    assert bench.fine_step_response(half, [3] * 32)["te_dev_ps"] == pytest.approx(up["te_dev_ps"] / 2, rel=0.15)
+
+
+def test_drift_run_steps_the_fine_bank_and_keeps_lock():
+    """A fast ramp (-40 to 105 C in 2 ms) on curves with -70 ppm/K: the frequency falls 1%, vtune
+    rises to vthi, and the tracker steps the fine bank up, one code at a time, to its top (15), without
+    loss of lock."""
+    params = synthetic(tc_ppm=-70.0)
+    dr = bench.drift_run(params, ncyc=300_000)
+    assert dr["lol_rises"] == 0 and dr["lock_falls"] == 0 and dr["final_lock"] == 1
+    assert dr["steps"] == 7
+    assert np.all(np.diff(dr["step_fine"]) == 1) and dr["step_fine"][0] == 9 and dr["step_fine"][-1] == 15
+    assert 30e-12 < dr["step_dev_s"].max() < 100e-12
+    assert dr["te_dev_max_s"] >= dr["step_dev_s"].max() - 10e-12
+    assert dr["temp_end"] == pytest.approx(105.0, abs=0.01)
