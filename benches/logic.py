@@ -13,7 +13,7 @@
 
 Prints `failures = N`, `cases = N`, `reset_unknowns = N` and each case's notes. Exits non-zero if
 the bench could not run: a missing tool or input file, a build error, a case that did not report.
-Builds under build/logic (or --build), never in the source tree.
+Builds in $SIGNOFF_DIR under signoff, else under build/logic (or --build), never in the source tree.
 """
 import argparse
 import json
@@ -56,7 +56,8 @@ def reset_test(build, sources):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--build", default=str(ROOT / "build/logic"))
+    # under signoff, the run's own folder; else build/logic
+    ap.add_argument("--build", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/logic"))
     ap.add_argument("--cases", default="", help="comma-separated subset of the cases (all by default)")
     ap.add_argument("--params", default=str(ROOT / "tests/cases/model_typical.json"))
     args = ap.parse_args()

@@ -6,9 +6,10 @@ whole UVULA-TICK loop at transistor level locking in ngspice from the start that
     python3 benches/loop.py loop --corner typical --dir RUNDIR [--cycles N]     (design runs, make loop)
 
 Both modes first measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner
-(model/blocks.py: VCO tuning curves against band, vtune and temperature, pump currents against
-output voltage and code, the detector's overlap, the filter's values, the bias cell's voltages, the
-divider's speed); nothing is shared with another bench and nothing is cached.
+(model/blocks.py: VCO tuning curves against band and vtune, pump currents against output voltage
+and code, the detector's overlap, the filter's values, the bias cell's voltages; for the model also
+the VCO at -40 and 105 C and the divider's speed); nothing is shared with another bench and nothing
+is cached.
 
 Mode `model` then runs the model's figures (model/bench.py: bw_mhz and pm_deg for each coarse band
 that covers the output range, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps).
@@ -253,7 +254,9 @@ def main(argv):
 
     # Block measurements and the model's start.
     try:
-        params = blocks.measure(header, netlist, folder / "blocks", corner, vdd)
+        # the start and the comparison need the VCO at the corner's own temperature, the pump, the
+        # filter and the bias cell; the other temperatures and the divider are the model bench's
+        params = blocks.measure(header, netlist, folder / "blocks", corner, vdd, other_temps=False, div=False)
         import logic_twin
         preset = pm.pick_preset(params, N_RATIO)
         preset["icp"] = int(logic_twin.ICP_TABLE[preset["band"]])

@@ -5,17 +5,19 @@
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare (and, with --seed, the
-kit's mismatch model sections and that seed) and takes the cells from build/xschem (or --cells DIR).
+kit's mismatch model sections of the transistors, resistors, capacitors and bipolars, as a sign-off
+sample draws them, and that seed) and takes the cells from build/xschem (or --cells DIR).
 
 Bench: ref and fb at 150 MHz from pulse sources with 40 ps edges through 50 ohm into kit inverters
 (inv_1 then inv_2, as a driver would be) feed pfd; pfd drives cp (icp = 3, 100 uA nominal, the loop's code); cp's output
 goes through a 0 V ammeter into the lpf cell, whose nodes start at the hold voltage, so the pump output
 sits there; the bias cell feeds vbn, vbp and vmid. The loop runs its output anywhere in the drift
 window, so the bench holds it at three voltages read from the bias cell at the corner (an operating
-point of bias and cp): vtlo, vmid and vthi (--vhold gives others). At each hold the pump's up and down
-currents are printed (each switch held on by tie cells), then the static phase error is found: the
-ref edge comes DT later than the fb edge; after SETTLE cycles the charge into the filter is integrated
-over MEASURE whole cycles; the static phase error is the DT at which that charge is zero: linear
+point of bias and cp): vtlo, vmid and vthi (--vhold gives others). At each hold (with --currents
+the pump's up and down currents are printed first, each switch held on by tie cells) the static
+phase error is found: the ref edge comes DT later than the fb edge; after SETTLE cycles the charge
+into the filter is integrated over MEASURE whole cycles (the charge is the same in every cycle from
+the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md); the static phase error is the DT at which that charge is zero: linear
 interpolation between the two offsets that bracket it, then one run at that estimate and
 interpolation between the nearest pair. Gear integration: under trap the filter current rang at
 idle by 10 to 30 uA and the charge per cycle was not monotonic in the offset (+3.12, -2.08, -1.61 fC
@@ -40,7 +42,7 @@ import pump_measure as pm  # noqa: E402
 
 PERIOD = 1 / 150e6
 T0 = 1.0e-9
-SETTLE, MEASURE = 3, 5
+SETTLE, MEASURE = 2, 3
 EDGE = 40e-12
 RSRC = 50
 CELLS = ("pfd", "cp", "lpf", "bias")
@@ -179,21 +181,29 @@ def header_files(args):
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]), False)
     import sim
-    rundir = Path(args.rundir or ROOT / "build/sim" / f"pump.{args.corner}")
+    # absolute: ngspice runs in the run folder, and the decks include the header and cells by path
+    rundir = Path(args.rundir or ROOT / "build/sim" / f"pump.{args.corner}").resolve()
     sim.prepare(args.corner, rundir)
     header = rundir / "header.spice"
     # only the cells that this bench holds (the build folder may hold others, finished or not)
-    folder = Path(args.cells) if args.cells else ROOT / "build/xschem"
+    folder = Path(args.cells).resolve() if args.cells else ROOT / "build/xschem"
     cells = [folder / f"{cell}.spice" for cell in CELLS]
     missing = [str(path) for path in cells if not path.exists()]
     if missing:
         raise SystemExit(f"pump bench: netlist missing: {', '.join(missing)} (run make netlist)")
     (rundir / "cells.spice").write_text("".join(path.read_text() for path in cells))
     if args.seed is not None:
+        # the kit's mismatch sections of every device family, as a sign-off sample draws them
         text = header.read_text()
-        process = sim.corner(args.corner)["process"]
-        text = text.replace(f"cornerMOSlv.lib mos_{process}\n", f"cornerMOSlv.lib mos_{process}_mismatch\n")
-        text += f".option seed={args.seed}\n"
+        lines = []
+        for line in text.splitlines():
+            words = line.split()
+            if line.startswith(".lib ") and len(words) == 3 and not words[2].endswith("_mismatch") \
+                    and Path(words[1]).name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib",
+                                                "cornerCAP.lib", "cornerHBT.lib"):
+                line = f"{line}_mismatch"
+            lines.append(line)
+        text = "\n".join(lines) + "\n" + f".option seed={args.seed}\n"
         header.write_text(text)
     return header, rundir / "cells.spice", rundir, True
 
@@ -261,6 +271,8 @@ def main(argv=None):
     parser.add_argument("--vhold", type=float, nargs="+", default=None,
                         help="hold voltages (default: vtlo, vmid and vthi of the bias cell at the corner)")
     parser.add_argument("--sweep", type=float, nargs="+", default=None, metavar="DT_PS")
+    parser.add_argument("--currents", action="store_true",
+                        help="design runs: print the pump's up and down currents at each hold too")
     args = parser.parse_args(argv)
     if not 0 <= args.icp <= 15:
         raise SystemExit("icp must be 0..15")
@@ -283,9 +295,10 @@ def main(argv=None):
             return 0
         zeros = []
         for tag, vhold in holds:
-            i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
-            print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
-                  f"({(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100:+.2f} %)")
+            if args.currents:
+                i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
+                print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
+                      f"({(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100:+.2f} %)")
             zero = zero_at_hold(args, header, netlist, rundir, vhold, tag)
             print(f"{tag} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
             zeros.append((tag, zero))

@@ -22,7 +22,11 @@ Figures (the model's, each from the params of this corner):
                      through the sequencer's preset, the band search and the acquisition, to the first
                      reference edge after which the logic's lock output is high; at the corner's
                      temperature, N = 24 + 314573/2^20 (the registers' reset ratio).
-  drift_lol_flags    rising edges of the logic's loss-of-lock flag during a -40 to 105 C ramp over
+  frac_spur_dbc      (stretch) the worst fractional spur: for N = 24 + x and 23 + (1 - x), x = 2^-10 ..
+                     1/8 (odd words), the loop locked from its preset at the corner's temperature, the
+                     largest line of the output's TE spectrum (218 us at the reference edges, 20 kHz to
+                     75 MHz), as a phase-modulation sideband in dBc (te_spur_dbc).
+  drift_lol_flags    rising edges of the logic's loss-of-lock flag, and falls of its lock flag, during a -40 to 105 C ramp over
                      100 ms (15 million reference cycles), after a cold start at -40 C has locked; the
                      drift tracker steps the fine bank from vtmon's hi/lo (vtune against vthi/vtlo).
   drift_time_error_ps  the largest output time error through that ramp and its fine-bank steps:
@@ -107,14 +111,16 @@ def loop_dynamics(params, icp_table, temp_c=None, values=None):
     return rows
 
 
-def recommend_icp_table(corner_params, f3db=1.5e6, values=None):
+def recommend_icp_table(corner_params, f3db=1.5e6, values=None, codes=None):
     """The band-to-icp table that keeps the bandwidth nearest f3db: for each band, the measured pump code
     that minimises the largest |ln(bw / f3db)| over the corners in which that band covers part of the
     output range (bw at the middle of the band's part, as in loop_dynamics); a band that no corner uses
-    takes the code of the nearest band that one does. corner_params: a list of params dicts.
+    takes the code of the nearest band that one does. corner_params: a list of params dicts; codes:
+    the candidate codes (default every integer code measured).
     Returns (table of 32 codes, {band: {code: worst |ln(bw/f3db)|}})."""
     ps = [pm.as_params(c) for c in corner_params]
-    codes = sorted({int(c) for p in ps for c in p.pump.codes if float(c).is_integer()})
+    if codes is None:
+        codes = sorted({int(c) for p in ps for c in p.pump.codes if float(c).is_integer()})
     if not codes:
         raise ValueError("no integer pump code was measured")
     worst = {}
@@ -139,6 +145,8 @@ def recommend_icp_table(corner_params, f3db=1.5e6, values=None):
 
 def div_headroom_pct(params):
     p = pm.as_params(params)
+    if p.div_fmax is None:
+        raise ValueError("params: no divider measurement (div.fmax_hz)")
     f_top = p.vco.f_max_measured() + (15 - p.vco.fine_mid) * p.vco.fine_unit
     return 100.0 * (p.div_fmax / f_top - 1.0), f_top
 
@@ -406,6 +414,64 @@ def fine_step_response(params, icp_table, up=True, ncyc=STEP_POST_CYCLES):
             "peak_after_ns": float((after["ref_time_s"][np.argmax(np.abs(after["te_s"] - te0))] - before["ref_time_s"][-1]) * 1e9)}
 
 
+# Fractions near the integer boundaries of the output range (N = 23.4..24.6 crosses 24): N = 24 + x and
+# N = 24 - x for x from 2^-10 to 1/8, with odd words (the registers' rule for the long period).
+SPUR_X = (2 ** -10, 2 ** -8, 2 ** -6, 2 ** -4, 2 ** -3)
+SPUR_CYCLES = 2 ** 15          # 218 us of TE a fraction: 4.6 kHz bins
+SPUR_SETTLE = 6000             # 40 us from the preset before the record
+SPUR_FMIN = 20e3               # lowest offset searched
+
+
+def spur_fractions():
+    """(nint, frac) pairs: 24 + x and 23 + (1 - x), frac odd."""
+    out = []
+    for x in SPUR_X:
+        f = int(round(x * 2 ** W)) | 1
+        out += [(24, f), (23, (2 ** W - f) | 1)]
+    return out
+
+
+def te_spur_dbc(te_s, f_ref, f_out, f_min=SPUR_FMIN):
+    """Largest line in the output's TE sampled at the reference edges, as a phase-modulation sideband:
+    TE minus its mean and straight line, a Blackman-Harris window, |X_k| -> amplitude A = 2|X_k|/sum(w)
+    of a sine of TE (s), phase amplitude phi = 2 pi f_out A, sideband 20 log10(phi/2) dBc (tools/
+    loopmeas.py's estimate); offsets f_min..f_ref/2. Returns (dBc, offset Hz)."""
+    te = np.asarray(te_s, float)
+    if te.ndim != 1 or te.size < 64 or not np.all(np.isfinite(te)):
+        raise ValueError("te_spur_dbc: needs at least 64 finite samples")
+    k = np.arange(te.size)
+    te = te - np.polyval(np.polyfit(k, te, 1), k)
+    n = te.size
+    a = (0.35875, 0.48829, 0.14128, 0.01168)
+    ph = 2 * np.pi * k / (n - 1)
+    win = a[0] - a[1] * np.cos(ph) + a[2] * np.cos(2 * ph) - a[3] * np.cos(3 * ph)
+    spec = np.abs(np.fft.rfft(te * win)) * 2 / win.sum()
+    freqs = np.fft.rfftfreq(n, 1 / f_ref)
+    sel = freqs >= f_min
+    j = np.argmax(spec[sel])
+    amp = spec[sel][j]
+    phi = 2 * np.pi * f_out * amp
+    return (20 * math.log10(phi / 2) if phi > 0 else -math.inf), float(freqs[sel][j])
+
+
+def frac_spur(params, icp_table, fractions=None, ncyc=SPUR_CYCLES):
+    """Worst fractional spur (dBc) over fractions near the integer boundaries: for each, the loop from
+    its preset, SPUR_SETTLE cycles, then te_spur_dbc of ncyc cycles of TE. Returns (worst, rows)."""
+    p = pm.as_params(params)
+    rows = []
+    for nint, frac in (fractions or spur_fractions()):
+        n = nint + frac / 2 ** W
+        pre = pm.pick_preset(p, n)
+        m = pm.LoopModel(p, nint, frac, W, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
+        m.set_codes(pre["band"], pre["fine"], int(icp_table[pre["band"]]), 0, 0)
+        m.run(SPUR_SETTLE)
+        r = m.run(ncyc)
+        dbc, f_off = te_spur_dbc(r["te_s"], p.fref, n * p.fref)
+        rows.append({"nint": nint, "frac": frac, "n": n, "band": pre["band"], "spur_dbc": dbc, "offset_hz": f_off,
+                     "frac_offset_hz": min(frac, 2 ** W - frac) / 2 ** W * p.fref})
+    return max(r["spur_dbc"] for r in rows), rows
+
+
 # ------------------------------------------------------------------------------------ the bench
 
 def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES):
@@ -440,6 +506,11 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     t = time.time()
     log["fine_step"] = fine_step_response(p, table)
     log["seconds"]["fine_step"] = time.time() - t
+    t = time.time()
+    worst, rows = frac_spur(p, table)
+    figures["frac_spur_dbc"] = worst
+    log["frac_spur"] = rows
+    log["seconds"]["frac_spur"] = time.time() - t
     log["figures"] = figures
     if rundir is not None:
         Path(rundir).mkdir(parents=True, exist_ok=True)

@@ -11,8 +11,8 @@ Nothing is defaulted.
 
 What is run (the run time of each part goes to RUNDIR/blocks_log.json beside the figures it used):
 
-1. VCO: spice/vco.spice with its leaf cells, its tail mirrored from a 100 uA source into the bias cell's
-   diode device, loaded by buf (clk and clkb each with a 20 fF cap_cmim), a start-up kick into the tank,
+1. VCO: spice/vco.spice with its leaf cells, its tail biased by the bias cell's vbtail (pd low) as in
+   the loop, loaded by buf (clk and clkb each with a 20 fF cap_cmim), a start-up kick into the tank,
    trap with at most 5 ps a step (50 a cycle or more). Band, fine and vtune codes change inside one
    transient, each setting holding for a window whose first part settles (band change: 3 ns, as the
    coarse bank's plates rise through their pull-ups; fine change 3 ns; vtune change 0.4 ns) and whose
@@ -21,9 +21,11 @@ What is run (the run time of each part goes to RUNDIR/blocks_log.json beside the
       linear in the code (a binary capacitor bank), so interpolating 1/f^2 predicts every band.
    b. At the corner temperature: the predicted bands whose frequency at vmid lies within the output
       range 3.51..3.69 GHz, plus one beyond each end, at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (fine 8),
-      then fine 9 and fine 7 on the band nearest 3.60 GHz at 0.6 V. The bands kept ("vco.bands") are
-      those whose measured frequency at vmid lies in the range plus one beyond each end; where the
-      bands run do not reach one beyond an end, two more on that side run in one more transient.
+      and fine 9 then fine 7 at 0.6 V on the band nearest 3.60 GHz, right after that band's own
+      windows (its coarse plates settled, so their slow rise does not bias the unit). The bands kept
+      ("vco.bands") are those whose measured frequency at vmid lies in the range plus one beyond each
+      end; where the bands run do not reach one beyond an end, two more on that side run in one more
+      transient.
    c. The kept bands at the same tuning voltages at -40 C and 105 C (whichever are not the corner's
       own), one transient each, with the same schedule. The temperature is set by `option temp=T` in
       the deck's control block, after the header's .temp (a `.options temp=` card does not override
@@ -53,8 +55,8 @@ What is run (the run time of each part goes to RUNDIR/blocks_log.json beside the
    runs first, 1.05x only if it fails, and if both fail the measurement raises. It is therefore a lower
    bound of the divider's limit, not the limit itself.
 
-The VCO's tail comes from an ideal 100 uA into the bias cell's diode device at every temperature, so
-its temperature coefficient is the tank's and the core's, without the bias cell's drift.
+The VCO's tail is biased by the bias cell's own vbtail at every temperature, as in the loop, so its
+temperature coefficient holds the bias cell's drift as well as the tank's and the core's.
 """
 import json
 import math
@@ -81,7 +83,11 @@ COARSE_BANDS = (0, 8, 16, 24, 31)
 FINE_MID = 8
 ICP_CODES = (1, 2, 3, 4, 5, 6, 7)
 VOUT_START, VOUT_STOP, VOUT_STEP = 0.3, 0.9, 0.05
-ERROR_WORDS = ("error", "timestep too small", "no such command", "singular matrix", "fatal")
+ERROR_WORDS = ("error", "timestep too small", "no such command", "fatal")
+# Not an error: "Warning: singular matrix" in an operating point that gmin stepping then solves (the
+# bias cell's resistor ladder at slow, -40 C); such warnings go to the log (a failed operating point
+# ends in an error line or leaves no output, and raises).
+NOTE_WORDS = ("singular matrix", "gmin stepping failed", "source stepping")
 FIT_RMS_MAX = 0.01        # rms of the fit's log-magnitude and phase (rad) residuals
 
 # VCO windows (length, settle), s; a setting is (band, fine, vtune, length, settle)
@@ -168,6 +174,7 @@ class Runner:
             (self.rundir / ".spiceinit").write_text(
                 "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "".join(f"osdi {p}\n" for p in osdi))
         self.seconds = {}
+        self.notes = {}
 
     def run(self, name, text, outputs=()):
         """Run deck NAME.sp; returns its printed output. Each file in OUTPUTS must be written anew."""
@@ -187,6 +194,9 @@ class Runner:
         if done.returncode != 0:
             raise BlockError(f"ngspice exited {done.returncode} on {deck} (see {name}.log)")
         check_output(out, f"on {deck}")
+        notes = [line.strip() for line in out.splitlines() if any(w in line.lower() for w in NOTE_WORDS)]
+        if notes:
+            self.notes[name] = notes
         for path in outputs:
             if not (self.rundir / path).is_file():
                 raise BlockError(f"ngspice wrote no {path} on {deck}")
@@ -198,6 +208,14 @@ def control_head(temp=None):
     if temp is not None:
         lines.append(f"option temp={temp:g}")
     return lines
+
+
+def read_text(path):
+    """The text of a netlist or deck file; a missing one raises BlockError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no file {path}")
+    return path.read_text()
 
 
 def read_table(path, columns):
@@ -277,8 +295,11 @@ def vco_deck(header, netlist, settings, vdd, temp, nband, nfine):
     lines = [f"* block measurement: VCO, {len(settings)} windows, {stop * 1e9:g} ns, {temp:g} C",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
              "vddv vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vddbuf vddbuf 0 {vdd}",
-             "* tail: 100 uA into the bias cell's diode device, as the bias cell makes vbtail",
-             "ib vddb vbtail 100u", "xdiode vbtail vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1",
+             "* tail: vbtail from the bias cell itself (pd low), as in the loop: the 100 uA stand-in of the",
+             "* vco bench runs the tank 0.18% slower at typical (notes/blocks-vco-tail-bias.md)",
+             "xtielo zero vddb 0 sg13g2_tielo",
+             instance("xbias", "bias", subckt_ports(read_text(netlist), "bias"),
+                      {**bias_nets(), "vdd": "vddb"}),
              f"vt vtune 0 {pwl(steps([s[2] for s in settings], starts, 50e-12))}"]
     names = {}
     for prefix, width, index in (("b", nband, 0), ("f", nfine, 1)):
@@ -379,15 +400,19 @@ def measure_vco(runner, header, netlist, vdd, corner_temp, vmid, log, temps_extr
     guess = bands_in_range(predicted, range(nbands), beyond=1, top=nbands - 1)
     mid_band = int(np.argmin(np.abs(predicted - F_CENTRE)))
     vt = list(VTUNES)
-    # b. the corner temperature, with the fine unit at the end
+    # b. the corner temperature; the fine unit on the middle band right after its own windows, when its
+    #    coarse plates have settled for as long as those windows last
     settings = vco_schedule(guess, vt)
-    fine_settings = [(mid_band, FINE_MID + 1, VT_COARSE) + (FINE_WINDOW[0] + 1e-9, FINE_WINDOW[1] + 1e-9),
-                     (mid_band, FINE_MID - 1, VT_COARSE) + FINE_WINDOW]
-    f_all = run_vco(runner, "vco_t0", header, netlist, settings + fine_settings, vdd, corner_temp, widths)
-    table = {(s[0], s[2]): f for s, f in zip(settings, f_all)}
-    fine_unit = (f_all[-2] - f_all[-1]) / 2
+    if mid_band not in guess:
+        raise BlockError(f"the middle band {mid_band} is not among the bands run {guess}")
+    at = max(k for k, s in enumerate(settings) if s[0] == mid_band) + 1
+    fine_settings = [(mid_band, FINE_MID + 1, VT_COARSE) + FINE_WINDOW, (mid_band, FINE_MID - 1, VT_COARSE) + FINE_WINDOW]
+    f_all = run_vco(runner, "vco_t0", header, netlist, settings[:at] + fine_settings + settings[at:], vdd, corner_temp, widths)
+    f_fine9, f_fine7 = f_all[at], f_all[at + 1]
+    table = {(s[0], s[2]): f for s, f in zip(settings, f_all[:at] + f_all[at + 2:])}
+    fine_unit = (f_fine9 - f_fine7) / 2
     if not (math.isfinite(fine_unit) and fine_unit != 0):
-        raise BlockError(f"fine unit not measured: {f_all[-2]} and {f_all[-1]} Hz")
+        raise BlockError(f"fine unit not measured: {f_fine9} and {f_fine7} Hz")
     # a band beyond each end must have been run: extend the bands run where the prediction fell short
     for round_ in range(4):
         run_bands = sorted({b for b, _ in table})
@@ -417,7 +442,7 @@ def measure_vco(runner, header, netlist, vdd, corner_temp, vmid, log, temps_extr
         tab = {(s[0], s[2]): f for s, f in zip(settings, f_t)}
         grid[temp] = [[tab[(b, v)] for v in vt] for b in kept]
     log["vco_mid_band"] = mid_band
-    log["vco_fine_hz"] = {"fine9": f_all[-2], "fine7": f_all[-1], "band": mid_band, "vtune": VT_COARSE}
+    log["vco_fine_hz"] = {"fine9": f_fine9, "fine7": f_fine7, "band": mid_band, "vtune": VT_COARSE}
     return {"temps_c": temps, "bands": [int(b) for b in kept], "vtune_v": vt,
             "f_hz": [grid[t] for t in temps], "fine_mid": FINE_MID, "fine_unit_hz": float(fine_unit)}
 
@@ -808,6 +833,7 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True)
     if div:
         part("div", measure_div, runner, header, netlist, vdd, float(np.max(vco["f_hz"])), log)
     log["run_seconds"] = runner.seconds
+    log["run_warnings"] = runner.notes
     (runner.rundir / "blocks_log.json").write_text(json.dumps(log, indent=1) + "\n")
     params = {"generated_by": "model/blocks.py measure() from ngspice runs of the corner's netlist",
               "corner": corner, "vdd": float(vdd), "temp_c": float(temp), "fref_hz": FREF,

@@ -9,8 +9,9 @@ Detector and pump (params["pump"])
     set is not seen (the detector's own cycle slip). The pump sources i_up(v1, icp) while UP is on and
     sinks i_dn(v1, icp) while DN is on, so with both on it delivers i_up - i_dn: a mismatch gives a net
     charge (i_up - i_dn) * overlap_s every cycle. The currents are interpolated linearly in the pump
-    output v1 (and in the code between measured codes) and held for each piece of a pulse (at most
-    MAX_PIECE_S long): a piecewise-constant input.
+    output v1 (and in the code between measured codes; beyond the measured output range the end
+    values hold) and held for each piece of a pulse (at most MAX_PIECE_S long): a piecewise-constant
+    input.
 
 Filter (params["filter"]), the lpf network, node voltages x = (v1 pump node, v2 on C2, v3 = vtune):
     C1 dv1/dt = i - (v1 - v2)/R1 - (v1 - v3)/R3,   C2 dv2/dt = (v1 - v2)/R1,   C3 dv3/dt = (v1 - v3)/R3
@@ -27,7 +28,9 @@ VCO (params["vco"])
     f(band, fine, vtune, T) = P_band,T(vtune) + (fine - fine_mid) * fine_unit_hz, with P a least-squares
     polynomial in vtune (degree 2 through three measured points, 3 from five or more) for each band and
     measured temperature, continued by its end tangent outside the measured vtune range, and
-    interpolated linearly in temperature between the measured temperatures. Over a piece of length h
+    interpolated linearly in temperature between the measured temperatures. A band that was not
+    measured (the band search visits codes outside the output range) is predicted from 1/f^2, linear
+    in the code, from its measured neighbours (or the two end bands). Over a piece of length h
     the phase advances  dphi = f(vbar) h  cycles, with vbar = (1/h) integral vtune dt from the filter's
     exact integral (the error, f''/2 * var(vtune) * h, is far below a femtosecond for the mV ripple of
     one cycle).
@@ -42,7 +45,8 @@ Time error of the output
     TE(t) = t - Phi(t) / f_ideal, f_ideal = (NINT + frac/2^W) f_ref, Phi the VCO's cycles since the
     start (a VCO edge at t = 0): the time interval error of tools/loopmeas.py (edge time minus the
     ideal clock's, aligned in phase alone), positive when the output is late. It is kept as a sum of
-    dTE = h - dphi/f_ideal over the pieces, sampled at every reference and fb edge.
+    dTE = h - dphi/f_ideal over the pieces, sampled at every reference and fb edge and at the end of
+    every pump pulse.
 
 pd = 1 stops the VCO and the pump (the bias cell is off); the filter holds its charge.
 vtmon: hi = vtune > vthi and lo = vtune < vtlo, sampled at each reference edge.
@@ -287,7 +291,8 @@ class Params:
         self.vtlo = _positive(bias, "vtlo_v", "bias")
         if not self.vtlo < self.vmid < self.vthi:
             raise ValueError(f"params: bias window vtlo {self.vtlo} < vmid {self.vmid} < vthi {self.vthi} does not hold")
-        self.div_fmax = _positive(_get(params, "div", "params"), "fmax_hz", "div")
+        # the divider's speed is the model bench's (div_headroom_pct); the loop bench measures no divider
+        self.div_fmax = _positive(params["div"], "fmax_hz", "div") if "div" in params else None
 
 
 def as_params(params):
@@ -589,6 +594,11 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
             si[SI_UP] = 0
             si[SI_DN] = 0
             sf[SF_TRESET] = 1e301
+            te = sf[SF_TE]                      # TE at the end of the pulse, where the ripple turns
+            if te < temin:
+                temin = te
+            if te > temax:
+                temax = te
             continue
         if tend >= tnext:
             sf[SF_T] = tnext
@@ -691,8 +701,8 @@ class LoopModel:
     def set_codes(self, band, fine, icp, preset, pd):
         p = self.p
         self.si[SI_JBAND] = p.vco.band_index(band)
-        if not 0 <= int(fine) <= 2 * p.vco.fine_mid + 1:
-            raise ValueError(f"fine code {fine} out of range")
+        if not 0 <= int(fine) <= 15:
+            raise ValueError(f"fine code {fine} is not 0..15")
         self.si[SI_FINE] = int(fine)
         if icp != self.icp:
             up, dn = p.pump.tables(icp)

@@ -262,8 +262,12 @@ def test_garbled_vco_output_raises(tmp_path):
     runner = blocks.Runner(tmp_path / "run")
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
     settings = [(5, 8, 0.6) + blocks.BAND_WINDOW]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias pd vbn vbp vbtail vmid vthi vtlo vdd vss\n.ends\n")
     with pytest.raises(blocks.BlockError):
-        blocks.run_vco(runner, "v", "h.spice", "n.spice", settings, 1.2, 27.0, (5, 4))
+        blocks.run_vco(runner, "v", tmp_path / "h.spice", netlist, settings, 1.2, 27.0, (5, 4))
+    with pytest.raises(blocks.BlockError):                                  # no netlist at all
+        blocks.run_vco(runner, "v", tmp_path / "h.spice", tmp_path / "none.spice", settings, 1.2, 27.0, (5, 4))
 
 
 # ---------------------------------------------------------------- the committed typical case
@@ -294,3 +298,12 @@ def test_params_check_catches_a_missing_key_a_bad_shape_and_a_sign():
         damage(broken)
         with pytest.raises(blocks.BlockError):
             blocks.check_params(broken)
+
+
+def test_solved_singular_matrix_warning_is_kept_as_a_note(tmp_path):
+    bin_dir = fake_ngspice(tmp_path / "bin", "echo 'Warning: singular matrix:  check nodes a and b'\n"
+                                             "echo 'Note: Dynamic gmin stepping completed'\necho '1 2' > out.txt\n")
+    runner = blocks.Runner(tmp_path / "run")
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
+    assert any("singular matrix" in line for line in runner.notes["deck"])

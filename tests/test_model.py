@@ -275,3 +275,19 @@ def test_bad_codes_raise():
         m.set_codes(40, 8, 3, 0, 0)
     with pytest.raises(ValueError):
         m.set_codes(21, 8, 17, 0, 0)
+
+
+def test_unmeasured_bands_follow_one_over_f_squared():
+    d = synthetic()
+    keep = [10, 20]
+    d["vco"]["bands"] = keep
+    d["vco"]["f_hz"] = [[row[b] for b in keep] for row in d["vco"]["f_hz"]]
+    p = pm.Params(d)
+    f10, f20 = (np.array(d["vco"]["f_hz"][1][k]) for k in range(2))
+    expect15 = 1 / np.sqrt(0.5 / f10 ** 2 + 0.5 / f20 ** 2)
+    assert np.allclose(p.vco.f_full[1, 15], expect15, rtol=1e-12)
+    y25 = 1 / f20 ** 2 + 0.5 * (1 / f20 ** 2 - 1 / f10 ** 2)                  # on from the end pair
+    assert np.allclose(p.vco.f_full[1, 25], 1 / np.sqrt(y25), rtol=1e-12)
+    assert np.allclose(p.vco.f_full[1, 10], f10) and p.vco.measured[10] and not p.vco.measured[15]
+    # the preset picks measured bands only
+    assert pm.pick_preset(d, 24.3)["band"] in keep

@@ -99,3 +99,33 @@ def test_drift_run_steps_the_fine_bank_and_keeps_lock():
     assert 30e-12 < dr["step_dev_s"].max() < 100e-12
     assert dr["te_dev_max_s"] >= dr["step_dev_s"].max() - 10e-12
     assert dr["temp_end"] == pytest.approx(105.0, abs=0.01)
+
+
+def test_spur_of_a_known_sine_in_both_orders():
+    """TE = A sin(2 pi f t) sampled at f_ref: the line reads 20 log10(pi f_out A) dBc at f; of two lines
+    the larger is taken whichever comes first in frequency."""
+    fref, fout = 150e6, 3.645e9
+    t = np.arange(2 ** 14) / fref
+    a = 1e-12
+    dbc, f = bench.te_spur_dbc(a * np.sin(2 * np.pi * 587e3 * t), fref, fout)
+    assert dbc == pytest.approx(20 * math.log10(math.pi * fout * a), abs=0.1)     # -38.8 dBc
+    assert f == pytest.approx(587e3, abs=fref / 2 ** 14)
+    low_big = 2e-12 * np.sin(2 * np.pi * 200e3 * t) + 0.5e-12 * np.sin(2 * np.pi * 3e6 * t)
+    high_big = 0.5e-12 * np.sin(2 * np.pi * 200e3 * t) + 2e-12 * np.sin(2 * np.pi * 3e6 * t)
+    assert bench.te_spur_dbc(low_big, fref, fout)[1] == pytest.approx(200e3, abs=2e4)
+    assert bench.te_spur_dbc(high_big, fref, fout)[1] == pytest.approx(3e6, abs=2e4)
+    # a ramp and an offset are not lines
+    assert bench.te_spur_dbc(1e-9 + 1e-6 * t + a * np.sin(2 * np.pi * 587e3 * t), fref, fout)[0] == pytest.approx(dbc, abs=0.2)
+    with pytest.raises(ValueError):
+        bench.te_spur_dbc(np.full(100, np.nan), fref, fout)
+
+
+def test_icp_table_tracks_the_bandwidth_target():
+    params = synthetic()
+    codes = (1, 2, 3, 4, 5, 6)
+    table, worst = bench.recommend_icp_table([params], 1.5e6, codes=codes)
+    assert set(table) == {3}
+    # a higher target asks for more current, a lower one for less
+    hi, _ = bench.recommend_icp_table([params], 2.2e6, codes=codes)
+    lo, _ = bench.recommend_icp_table([params], 1.0e6, codes=codes)
+    assert min(hi) >= 4 and max(lo) <= 2

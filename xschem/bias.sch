@@ -20,8 +20,13 @@ half the Vt spread of one unit diode, vbn unchanged (same current per unit).
 vbtail: MP4 (4 x unit pmos, 100 uA) into the diode MNT, sg13_lv_nmos w=5u l=0.5u ng=1 m=1: the VCO tail
 mirrors copies of MNT.
 vmid, vthi, vtlo: rppd divider of identical units (1u x 4u, about 1.1 kohm each) from vdd:
-7 units to vthi, 5 to vmid, 5 to vtlo, 7 to vss through the switch MNDV: vthi = 17/24 vdd (0.85 V),
-vmid = vdd/2 (0.60 V), vtlo = 7/24 vdd (0.35 V); about 45 uA; vmid source resistance about 6.6 kohm.
+10 units to vthi, 2 to vmid, 2 to vtlo, 10 to vss through the switch MNDV: vthi = 14/24 vdd (0.70 V),
+vmid = vdd/2 (0.60 V), vtlo = 10/24 vdd (0.50 V); about 45 uA; vmid source resistance about 6.6 kohm.
+The window is vmid +- 0.1 V (scaled with vdd): the band search leaves vtune within half a coarse step
+of vmid (about 75 mV) and the drift tracker keeps it in the window, so the loop runs where the pump's
+up and down currents part by about 10% rather than the 24% that they part by over 0.35..0.85 V (the
+nmos sink's output resistance; notes/pump-static-error-redesign.md), and where the VCO's gain varies
+by about 7% rather than 25%.
 Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls
 vbn and MNTD vbtail to vss, MPS is off and MNSD holds st low, MNDV opens the divider (vmid, vthi, vtlo go
 to vdd): no current flows. pd low: working.
@@ -150,18 +155,18 @@ C {lab_pin.sym} -400 -230 0 0 {name=l_RD5_0 sig_type=std_logic lab=d5}
 C {lab_pin.sym} -400 -170 0 0 {name=l_RD5_1 sig_type=std_logic lab=d6}
 C {sg13g2_pr/rppd.sym} -160 -200 0 0 {name=RD6 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -230 0 0 {name=l_RD6_0 sig_type=std_logic lab=d6}
-C {lab_pin.sym} -160 -170 0 0 {name=l_RD6_1 sig_type=std_logic lab=vthi}
+C {lab_pin.sym} -160 -170 0 0 {name=l_RD6_1 sig_type=std_logic lab=d7}
 C {sg13g2_pr/rppd.sym} 80 -200 0 0 {name=RD7 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 -230 0 0 {name=l_RD7_0 sig_type=std_logic lab=vthi}
+C {lab_pin.sym} 80 -230 0 0 {name=l_RD7_0 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 80 -170 0 0 {name=l_RD7_1 sig_type=std_logic lab=d8}
 C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=RD8 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -230 0 0 {name=l_RD8_0 sig_type=std_logic lab=d8}
 C {lab_pin.sym} 320 -170 0 0 {name=l_RD8_1 sig_type=std_logic lab=d9}
 C {sg13g2_pr/rppd.sym} 560 -200 0 0 {name=RD9 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -230 0 0 {name=l_RD9_0 sig_type=std_logic lab=d9}
-C {lab_pin.sym} 560 -170 0 0 {name=l_RD9_1 sig_type=std_logic lab=d10}
+C {lab_pin.sym} 560 -170 0 0 {name=l_RD9_1 sig_type=std_logic lab=vthi}
 C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=RD10 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -230 0 0 {name=l_RD10_0 sig_type=std_logic lab=d10}
+C {lab_pin.sym} 800 -230 0 0 {name=l_RD10_0 sig_type=std_logic lab=vthi}
 C {lab_pin.sym} 800 -170 0 0 {name=l_RD10_1 sig_type=std_logic lab=d11}
 C {sg13g2_pr/rppd.sym} 1040 -200 0 0 {name=RD11 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -230 0 0 {name=l_RD11_0 sig_type=std_logic lab=d11}
@@ -171,18 +176,18 @@ C {lab_pin.sym} 1280 -230 0 0 {name=l_RD12_0 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1280 -170 0 0 {name=l_RD12_1 sig_type=std_logic lab=d13}
 C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RD13 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 0 {name=l_RD13_0 sig_type=std_logic lab=d13}
-C {lab_pin.sym} -400 30 0 0 {name=l_RD13_1 sig_type=std_logic lab=d14}
+C {lab_pin.sym} -400 30 0 0 {name=l_RD13_1 sig_type=std_logic lab=vtlo}
 C {sg13g2_pr/rppd.sym} -160 0 0 0 {name=RD14 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -160 -30 0 0 {name=l_RD14_0 sig_type=std_logic lab=d14}
+C {lab_pin.sym} -160 -30 0 0 {name=l_RD14_0 sig_type=std_logic lab=vtlo}
 C {lab_pin.sym} -160 30 0 0 {name=l_RD14_1 sig_type=std_logic lab=d15}
 C {sg13g2_pr/rppd.sym} 80 0 0 0 {name=RD15 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 -30 0 0 {name=l_RD15_0 sig_type=std_logic lab=d15}
 C {lab_pin.sym} 80 30 0 0 {name=l_RD15_1 sig_type=std_logic lab=d16}
 C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=RD16 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -30 0 0 {name=l_RD16_0 sig_type=std_logic lab=d16}
-C {lab_pin.sym} 320 30 0 0 {name=l_RD16_1 sig_type=std_logic lab=vtlo}
+C {lab_pin.sym} 320 30 0 0 {name=l_RD16_1 sig_type=std_logic lab=d17}
 C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD17 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -30 0 0 {name=l_RD17_0 sig_type=std_logic lab=vtlo}
+C {lab_pin.sym} 560 -30 0 0 {name=l_RD17_0 sig_type=std_logic lab=d17}
 C {lab_pin.sym} 560 30 0 0 {name=l_RD17_1 sig_type=std_logic lab=d18}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD18 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l_RD18_0 sig_type=std_logic lab=d18}

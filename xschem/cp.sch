@@ -29,7 +29,11 @@ sink's mirror pair MQN/MON set most of the up/down mismatch (kit nmos sigma(Vt) 
 pmos 2.2): 2.7 times the area halves it (pump bench current decks, typical, seeds 1-10, measured with
 a 4u MQNS: sd of the up/down difference 1.3 %, against an estimated 3 % before). Switches MSP 32u, MSN 8u (min length; 8u for the larger ncs node of MON):
 about 60 mV at 200 uA. The replica switches match them: MQPS = MSP, MQNS = MSN (8u; a 4u MQNS beside an
-8u MSN put the sink 12 % high), so each diode sees its output branch's source drop.
+8u MSN put the sink 12 % high), so each diode sees its output branch's source drop. MQN is 33u against MON's 32u: the sink's
+output conductance (about +4 % a 0.1 V of output, against -1.5 % for the source) leaves up minus
+down at about +10 % at vtlo and -14 % at vthi; 3 % less sink current centres the static phase error
+of the two window ends at the slow corner, whose longer detector overlap (about 300 ps) weighs the
+difference most (pump bench, slow, no mismatch: +13.3 and -25.3 ps with a 32u MQN).
 Kick compensation: CKP (about 50 fF, upb to vqbp) and CKN (about 45 fF, dn to vqbn, scaled with MON's
 gate area) return the charge
 that MOP/MON's gates take from vqbp/vqbn as pcs/ncs swing at each pulse; CKU/CKDB/CKND even out the lines (CKND shrunk as CKN grew, so dn keeps its load).
@@ -195,7 +199,7 @@ C {lab_pin.sym} 1060 -170 0 0 {name=l_MQPS_0 sig_type=std_logic lab=qps}
 C {lab_pin.sym} 1020 -200 0 0 {name=l_MQPS_1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 -230 0 0 {name=l_MQPS_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 -200 0 0 {name=l_MQPS_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MQN w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MQN w=33u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -230 0 0 {name=l_MQN_0 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} 1260 -200 0 0 {name=l_MQN_1 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} 1300 -170 0 0 {name=l_MQN_2 sig_type=std_logic lab=qns}

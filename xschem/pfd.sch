@@ -16,7 +16,8 @@ Two-flop PFD (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capabil
   215 ps after the later edge at the pump's inputs (pump bench, typical, measured at vdd/2), in
   place of about 470 ps through the flops' reset: the overlap multiplies any up/down current
   difference into static phase error, so it is kept as short as gives full pulses. Two inv_1 fewer
-  (about 90 ps of pulse at vdd/2, runts on upb) gave no full pulse at the pump: a dead zone.
+  gave 130 ps pulses in which the up side did not deliver its charge (-9.3 fC a cycle at zero
+  offset, typical): no shorter. At the slow corner the overlap is about 300 ps, at fast about 160.
 - Outputs, the same for up and dn: true = s -> inv_4 -> inv_8; complement = s -> pass gate
   (nmos w=4u ng=2 + pmos w=6.72u ng=4, l=0.13u, always on) -> inv_8. The pass gate delays like the
   inv_4, so up/upb (dn/dnb) switch at the same instant: the pump uses upb (PMOS switch) and dn (NMOS

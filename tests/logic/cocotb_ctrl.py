@@ -291,11 +291,11 @@ def wanted(name):
 
 
 def vco_f(params, band, vtune, temp):
-    """Oscillator frequency of the parameter table at fine_mid (linear in vtune and temperature)."""
-    v = params["vco"]
-    import numpy as np
-    ft = [np.interp(vtune, v["vtune_v"], v["f_hz"][i][band]) for i in range(len(v["temps_c"]))]
-    return float(np.interp(temp, v["temps_c"], ft))
+    """Oscillator frequency at fine_mid, as the model has it (pll_model's tuning curves; bands the
+    block measurement did not run are predicted there)."""
+    from model import pll_model
+    p = pll_model.as_params(params)
+    return float(p.vco.freq(band, p.vco.fine_mid, vtune, temp))
 
 
 async def cold_start(dut, name, n):
@@ -500,11 +500,13 @@ async def registers(dut):
     b.apb("w", lt.A_RATIO, hi_w, expect_err=0)
     b.apb("r", lt.A_RATIO, expect_data=hi_w, expect_err=0)
     b.apb("w", lt.A_RATIO, ratio0, expect_err=0)
-    b.apb("w", lt.A_ICP + 4 * 7, 0x9, expect_err=0)
-    tab[7] = 9
-    b.apb("r", lt.A_ICP + 4 * 7, expect_data=9, expect_err=0)
+    # codes the plant's pump table holds (the block measurement covers codes 1..7), unlike the
+    # reset value 3 so that the table's effect shows
+    b.apb("w", lt.A_ICP + 4 * 7, 0x5, expect_err=0)
+    tab[7] = 5
+    b.apb("r", lt.A_ICP + 4 * 7, expect_data=5, expect_err=0)
     await b.apb_drain()
-    # lock with the plant, then manual band 7: icp follows the table (9); then manual icp
+    # lock with the plant, then manual band 7: icp follows the table (5); then manual icp
     await b.run(9000, until=lambda x: x.twin.lock == 1)
     b.check(b.read(dut.lock) == 1, "no lock in the register case")
     b.apb("r", lt.A_STATUS, expect_err=0)
@@ -512,12 +514,12 @@ async def registers(dut):
     b.apb("w", lt.A_MANUAL, man1, expect_err=0)
     await b.apb_drain()
     await b.run(3)
-    b.check(b.read(dut.band) == 7 and b.read(dut.icp) == 9, f"manual band 7: band {b.read(dut.band)} icp {b.read(dut.icp)}")
-    man2 = 7 | (11 << 8) | (12 << 16) | (7 << 24)
+    b.check(b.read(dut.band) == 7 and b.read(dut.icp) == 5, f"manual band 7: band {b.read(dut.band)} icp {b.read(dut.icp)}")
+    man2 = 7 | (11 << 8) | (6 << 16) | (7 << 24)
     b.apb("w", lt.A_MANUAL, man2, expect_err=0)
     await b.apb_drain()
     await b.run(3)
-    b.check(b.read(dut.fine) == 11 and b.read(dut.icp) == 12, "manual fine 11 and icp 12 not driven")
+    b.check(b.read(dut.fine) == 11 and b.read(dut.icp) == 6, "manual fine 11 and icp 6 not driven")
     # refused writes change nothing here either
     b.apb("w", lt.A_MANUAL, man2 | (1 << 31), expect_err=1)
     b.apb("w", 0x20, 0, expect_err=1)

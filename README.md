@@ -7,9 +7,10 @@ phase-frequency detector, a charge pump whose charge-removal transistors clear i
 (P. Larsson, "A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability", IEEE JSSC, December 1999,
 Section V.B), a third-order rppd/cap_cmim filter, a divider of four TSPC 2/3 cells driven by a third-order
 MASH 1-1-1 in SystemVerilog, a bias cell, a CML-to-CMOS output buffer and a window monitor on the tuning
-voltage. It runs from 1.2 V (1.14 to 1.26 V) over -40 to 105 C with a loop bandwidth of 1.5 MHz. Leaf cells
-are xschem schematics (`xschem/`), the levels above hand-written SPICE (`spice/`), the logic SystemVerilog
-(`rtl/`).
+voltage. It runs from 1.2 V (1.14 to 1.26 V) over -40 to 105 C with a loop bandwidth of 1.5 MHz (the
+specification's 1.5 MHz within 35%; placed at 1.4 MHz at typical). Leaf cells are xschem schematics
+(`xschem/`, each the cell's source), the levels above hand-written SPICE (`spice/`), the control logic
+SystemVerilog (`rtl/`), and the edge-by-edge loop model Python with numpy, scipy and numba (`model/`).
 
 ```
 ref_in ──► pfd ──up,dn──► cp ──out──► lpf ──vtune──► vco ──outp,outn──► buf ──clk,clkb──► ADC
@@ -17,7 +18,7 @@ ref_in ──► pfd ──up,dn──► cp ──out──► lpf ──vtune�
             └──fb── div (4 × tspc23) ◄───────────────┼──────── clk ────────┘
                      ▲ ratio[3:0]                    │
                      └────────── uvula_ctrl ─────────┘ ◄──hi,lo── vtmon ◄── vtune
-                      mash111 now; regs, seq, band_search, drift, lock_det to come (SystemVerilog, 150 MHz)
+                      regs, seq, band_search, drift, lock_det, mash111 (SystemVerilog, clk_ref 150 MHz)
 bias ──► vbn, vbp, vmid to cp; vbtail to vco_core; vthi, vtlo to vtmon
 ```
 

@@ -5,4 +5,4 @@
 - Cause: in the charge-removal pump the source node of MOP swings rail to rail every cycle, so MOP's gate
   charge (overlap plus channel) is drawn from vqbp at turn-on; the decap (4.8 pF) was too small.
 - Fix: decap 9.6 pF on vqbp and on vqbn, plus a compensation cap (about 50 fF) from upb to vqbp and from
-  dn to vqbn that returns that charge at the same edge (xschem/draw/cp.py, CKP/CKN).
+  dn to vqbn that returns that charge at the same edge (xschem/cp.sch, CKP/CKN).

@@ -6,5 +6,5 @@
 - Cause: the charge-removal nmos on pcs (1u, then 3u) was weak against the pcs node (MOP 48u source and
   MSP 32u drain), so the up source kept conducting after its switch opened; the ncs node is smaller and its
   pmos remover cleared it fast.
-- Fix: CR_N 6u (ng=2) in xschem/draw/cp.py, dn/dnb load balance raised to match (DN_EXTRA 32u).
+- Fix: the charge-removal nmos on pcs 6u (ng=2) in xschem/cp.sch (then drawn from a script that is gone since), and the dn/dnb load balance raised to match (32u).
   Fast corner: +13.8 ps nominal, +17.9 ps with seed 1 (same bench).

@@ -10,7 +10,5 @@ pump bench's current runs), a 3.7% mismatch that the code-7 setting (197.8 and 1
 have; the detector keeps up and dn both on for about 470 ps after each edge, so the mismatch alone
 costs about 0.037 x 470 ps = 17 ps.
 
-**Fix (not yet made):** balance the two mirrors at the low codes (the sink's unit or the replica
-diodes), and shorten the detector's reset path (a nand2 in place of the and2 and its inverter), then
-run the pump bench's ten samples at each corner again. The loop's design runs were made with the
-pump as it stands.
+**Fix:** the redesign of the detector's reset path and the pump's sink, and the narrower drift
+window, are recorded in notes/pump-static-error-redesign.md (attempts 1 to 4).
