@@ -75,8 +75,11 @@ LOCKED_TIE_PS = 20.0                 # in lock: the lock rows' bar on the time i
 PHASE_LAG = 1.0e-9                   # the reference's first edge after the divider's first edge
 XTRTOL = 7
 # Reference cycles of the transistor run at each corner: the model's predicted lock for this start
-# plus a margin (README, "The closed loop at transistor level").
-CYCLES = {"typical": 195, "slow": 195, "fast": 195}
+# (the model bench's block measurements at the corner, pump code from the band-to-icp table: 721 ns
+# typical, 634 ns slow, 801 ns fast after the first feedback edge) plus a margin that the first
+# full-length transistor runs at each corner set (150 cycles at code 3 on every band: under 20 ps
+# for good from about 680 ns at typical and 750 ns at slow, 10 ps at 850 ns at slow; README).
+CYCLES = {"typical": 125, "slow": 130, "fast": 140}
 
 
 def bits(value, width):
@@ -208,11 +211,16 @@ def output_te(clk, t_zero, at):
     N f_ref whose phase is that of the last clk edge at or before t_zero (so it is zero there)."""
     if clk.size < 3 or clk[0] > t_zero:
         raise SystemExit("loop bench: no clk edge before the first feedback edge")
-    a = clk[clk <= t_zero][-1]
+    # from that edge on (the oscillator's start-up before it is not judged)
+    clk = clk[clk >= clk[clk <= t_zero][-1]]
+    a = clk[0]
     f_ideal = N_RATIO * FREF
-    k = np.round((clk - a) * f_ideal)
-    if np.any(np.diff(k) != 1):
+    # edge k of the output against edge k of the ideal clock: the error grows to the step (several
+    # periods), so edges are counted, not rounded to the ideal grid; each interval must be a period
+    ratio = np.diff(clk) * f_ideal
+    if np.any((ratio < 0.5) | (ratio > 1.5)):
         raise SystemExit("loop bench: a missing or extra clk edge in the run")
+    k = np.arange(clk.size)
     tie = (clk - a) - k / f_ideal
     return np.interp(at, clk, tie)
 

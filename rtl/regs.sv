@@ -35,12 +35,15 @@
 // |         |         | R      | 27:24   | fine        | 8     | fine code driven to the oscillator |
 // |         |         |        |         |             |       | a write with any bit but 1, 4 and 5 set is refused |
 // | 0x10    | CALCNT  | R      | 12:0    | count       | 0     | clk_fb edges in the band search's last window of 512 clk_ref cycles (any write refused) |
-// | 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 3     | pump code for band b = 0..31, at 0x80..0xFC (ICP_TABLE_RESET below) |
+// | 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 4 or 3 | pump code for band b = 0..31, at 0x80..0xFC: 4 on bands 0..11, 3 on 12..31 (ICP_TABLE_RESET below) |
 //
 // Reserved bits read 0.
 //
 // The band-to-icp table's reset values are the line ICP_TABLE_RESET below, band 0 first; the loop
-// model reads that line. Icarus 13 has no array parameters ("sorry: unpacked array parameters are
+// model reads that line. Code 3 (100 uA) on most bands; 4 (125 uA) on bands 0..11, which the fast
+// corner uses across the output range and where its loop gain is about 0.8 of typical's (the model
+// bench: 1.12 MHz at band 11 with code 3, 1.41 MHz with 4), and which at typical serve only the
+// range's low end (1.61 and 1.85 MHz there with code 4, inside the specification's 2.025 MHz). Icarus 13 has no array parameters ("sorry: unpacked array parameters are
 // not supported yet"), so under Icarus the same table is a variable initialised from an identical
 // line (ICP_TABLE_RESET_ICARUS); a test holds the two lines equal.
 `timescale 1ps / 1ps
@@ -94,9 +97,9 @@ module regs (
                            A_CALCNT = 8'h10;
 
 `ifndef __ICARUS__
-    localparam logic [3:0] ICP_TABLE_RESET [32] = '{3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
+    localparam logic [3:0] ICP_TABLE_RESET [32] = '{4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
 `else
-    logic [3:0] ICP_TABLE_RESET_ICARUS [32] = '{3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
+    logic [3:0] ICP_TABLE_RESET_ICARUS [32] = '{4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
 `endif
 
     logic [3:0]  icp_tab [32];

@@ -59,3 +59,24 @@ def test_step_error_needs_the_model_to_cover_the_run():
         loop.step_error_pct(t, t * 0, t[:5], t[:5] * 0, 1e-9)
     with pytest.raises(ValueError):
         loop.step_error_pct(t, t * 0, t, t * 0, 0.0)
+
+
+def test_output_te_ignores_the_start_up_before_the_zero_edge():
+    edges = clock(0.5e-6, lambda t: 0 * t)
+    # a glitch (an extra edge) during the oscillator's start-up, before the first feedback edge
+    glitchy = np.sort(np.concatenate([edges, [edges[2] + 0.1e-9]]))
+    te = loop.output_te(glitchy, edges[10] + 1e-12, np.array([0.3e-6]))
+    assert abs(te[0]) < 0.01e-12
+    # the same glitch after it fails
+    late = np.sort(np.concatenate([edges, [edges[500] + 0.1e-9]]))
+    with pytest.raises(SystemExit):
+        loop.output_te(late, edges[10] + 1e-12, np.array([0.3e-6]))
+
+
+def test_output_te_follows_an_error_of_several_periods():
+    # a 1 ns step response (about 3.6 output periods): counted edges, not rounded to the ideal grid
+    edges = clock(1.2e-6, lambda t: 1e-9 * (1 - np.exp(-t / 2e-7)))
+    at = np.array([0.1e-6, 0.4e-6, 1.0e-6])
+    te = loop.output_te(edges, 0.0, at)
+    # (interpolated at the output edges, which lag the ideal ones by the error: a few ps here)
+    assert np.allclose(te, 1e-9 * (1 - np.exp(-at / 2e-7)), atol=3e-12)

@@ -70,86 +70,98 @@ Run: `signoff run signoff/pll.toml` of 2026-12-19 02:08 UTC on commit e8d61e8 (b
 
 ## The closed loop at transistor level
 
-`make loop` runs the loop bench (`benches/loop.py`) at the typical corner for 1.3 us: every analog block
-is its transistor schematic, the MASH 1-1-1 runs in Icarus inside ngspice (d_cosim) and reaches the
-divider through kit buffers, and the run starts from preset codes (band 21, fine 8, icp 3) and a preset
-tuning voltage (0.565 V) with the feedback 1.07 ns ahead of the reference, at N = 24.2999992
-(3.645 GHz from 150 MHz). Trap integration, at most 5.4 ps a step (50 steps a cycle at 3.7 GHz).
+The loop bench (`benches/loop.py loop`, also the command of `make loop`) runs the whole loop at
+transistor level at each corner: every analog block is its transistor schematic with junction areas
+and estimated wire loads, the MASH 1-1-1 runs in Icarus inside ngspice (d_cosim) and reaches the
+divider through kit buffers, N = 24.2999992 (3.645 GHz from 150 MHz). The start is the model's:
+the bench first measures the blocks at the corner (model/blocks.py: the VCO's tuning curves with the
+bias cell's tail, the pump's currents, the detector's overlap, the filter, the bias cell), and the
+model picks the band whose measured curve reaches N times the reference nearest the middle of the
+drift window, the tuning voltage where it does (on every filter node) and that band's pump code from
+the logic's band-to-icp table; the reference's first edge comes 1 ns after the divider's first, so
+the loop starts from a phase step of about 1.04 ns at the detector with little frequency error. The
+run lasts a fixed count of reference cycles at each corner (CYCLES in the bench), set from the
+model's predicted lock at that corner plus a margin. Trap integration, at most 5.4 ps a step (50 a
+cycle at 3.7 GHz), `set xtrtol=7` (notes/loop-xtrtol.md), only the bench's vectors saved.
 
-<!-- lock:begin -->
-The full lock run (transistors, schematic; its deck and cells compared equal, line by line, to what
-`make loop` writes at commit e8d61e8; run folder outside the repository, 3 h 14 min of one core on a
-machine shared with CI's sign-off run) printed:
-
-| figure | value | |
-|---|---|---|
-| lock_tie_pp_ps (last 200 ns of 1.3 us) | **10.3 ps** | at most 20 ps: met in this run |
-| ref_spur_dbc | -60.8 dBc | at most -40 dBc |
-| power_mw | 9.66 mW | at most 80 mW |
-| init_phase_error_ps | -1072.7 ps | the feedback leads the reference by 1.07 ns at the first edge |
-| final_phase_error_ps | +47.4 ps | mean at the detector over the last 200 ns: the pump's static error and the mean of the MASH's phase steps together |
-| vtune_end_v | 0.523 V | from the 0.565 V preset |
-
-The time interval error over the 200 ns before each time: 596 ps at 0.4 us, 196 ps at 0.6 us, 63 ps at
-0.7 us, 9.4 ps at 0.8 us, then 17.8, 19.1, 15.6, 12.2 and 10.3 ps at 0.9 to 1.3 us (read off the same
-run's waveform with tools/loopmeas.py's TIE).
-
-![Lock transient](docs/lock_transient.png)
-
-`docs/lock_transient.png` is drawn by `tools/plot_lock.py` from that run (the phase error is read at
-the detector at each reference edge, so it carries the divider's MASH steps of a few VCO cycles).
-<!-- lock:end -->
-
-Under `signoff run`, which CI runs, the same bench lasts 250 ns at each corner: ngspice takes 6 to 9.5 s
-a simulated ns on this deck (about 620 PSP transistors, one thread; the more runs share the machine, the
-slower), so a full 1.3 us run (2.2 to 3.5 hours) does not fit CI's 120 minutes; nor does the shortest run
-that the lock above allows (about 1.1 us, over 110 minutes for the loop bench alone, which starts about
-30 minutes into the sign-off run). The 250 ns run shows the
-loop acquiring; its lock figure is printed and stays pending (notes/loop-simulation-time.md,
-notes/loop-acquisition-slow.md).
+<!-- loop:begin -->
+LOOP_RESULTS
+<!-- loop:end -->
 
 ## The loop as designed
 
-From the measured pump current and oscillator gain at the typical corner (model/loop_design.py):
+Filter (xschem/lpf.sch): R1 = R3 = 13.15 kohm (rppd), C1 = 1.07 pF, C2 = 147.2 pF, C3 = 1.23 pF in all
+(cap_cmim, varactor and wire; ngspice's values at typical), placed by model/loop_design.py for a
+closed-loop bandwidth of 1.4 MHz at typical with the zero a factor 12 below the crossover, the C1
+pole a factor 12 above it and the R3-C3 pole a factor 10 above: with the zero that far down, the slow
+tail that the zero leaves after a phase step is small, and the edge-by-edge model locks from the
+loop bench's start in 0.7 to 0.9 us at the three corners, where the first filter (zero a factor 6
+down) needed 1.2 to 1.9 us (notes/model-lock-slow-tail.md). 1.4 rather than 1.5 MHz keeps the slow
+corner, where the loop gain is about 1.3 times typical's, inside the specification's 2.025 MHz on
+every band with pump code 3 on all of them. The drift window is vmid +- 0.1 V (the bias cell's
+divider): the band search leaves vtune within half a coarse step of vmid, the drift tracker keeps it
+in the window, and there the pump's up and down currents part by a few per cent
+(notes/pump-static-error-redesign.md).
 
-| quantity | value | from |
-|---|---|---|
-| pump current, icp = 3 | 100.4 uA up, 104.2 uA down at 0.6 V (102 uA used) | pump bench, typical, no mismatch (`python3 benches/pump.py --corner typical`), transistors (schematic) |
-| oscillator gain, band 21 | 110 MHz/V used; 111.1 MHz/V from 0.5 to 0.7 V in the sign-off run above (78 MHz/V from 0.3 to 0.6 V) | vco bench, typical, transistors (schematic) |
-| N | 24.3 | |
-| filter | R1 = R3 = 13.4 kohm (rppd; 13.35 kohm in ngspice at typical), C1 = 2.1 pF, C2 = 74 pF, C3 = 1.23 pF in all (cap_cmim, varactor and wire) | `python3 model/loop_design.py 102e-6 110e6 24.3 6 10`: zero at fc/6, R3-C3 pole at 10 fc |
-| crossover, phase margin | 0.92 MHz, 60.9 deg | model (linear, as designed, band 21, typical) |
-| closed-loop bandwidth | 1.50 MHz | model (linear, as designed, band 21, typical) |
+MODEL_TABLE
 
 ![VCO tuning curves](docs/vco_tuning.png)
 
-`docs/vco_tuning.png` is drawn by `tools/plot_tuning.py` from the vco bench's table at the typical corner
-in the sign-off run named above (commit e8d61e8).
+`docs/vco_tuning.png` is drawn by `tools/plot_tuning.py` from the vco bench's table at the typical
+corner (a run of the vco bench, transistors (schematic); its tail is the bench's 100 uA stand-in, so
+its curves sit about 0.2% below the loop's VCO: notes/blocks-vco-tail-bias.md).
 
-See also docs/datasheet.md.
+## The charge-removal pump, measured
 
-## Two commands
+The pump bench at typical without mismatch, on the pump as designed and on a copy with its two
+charge-removal transistors (MRN, MRP; Larsson, Section V.B) taken out (`make pump-pair`, which applies
+tests/cases/no_charge_removal.patch to a copy of the netlist): PUMP_PAIR
+
+## The logic
+
+`rtl/uvula_ctrl.sv` and its modules: `regs` (APB registers: ratio, band-to-icp table, manual codes,
+control, status; a write to an unknown address or of an out-of-range value is refused with pslverr
+and changes nothing; the map is in the module's header), `seq` (bias, preset, band search, release of
+the pump, lock; a loss of lock leads to a relock), `band_search` (a binary search on the five band
+bits, each trial counting clk_fb edges over 512 reference cycles against 512 with the pump preset;
+cal_fail when no band fits, in bounded time), `drift` (the fine-bank tracker on vtmon's hi and lo),
+`lock_det` (lock after four windows of 256 reference cycles with the fb count within one; lol when
+a window misses by more), `mash111` and the divider's ratio register in the clk_fb domain (a
+Gray-coded count and a handshake carry the crossings; each module's header says how). Yosys
+(read_slang) maps it to the kit's cells with no latch (tests/test_logic_rtl.py). The logic bench
+(`benches/logic.py`) runs eight cocotb cases on Icarus with the logic's loops closed around the
+edge-by-edge model (tests/cases/model_typical.json, written by model/write_cases.py from a typical
+run of the block measurements) and the logic's cycle twin (model/logic_twin.py) beside the RTL, plus
+a reset test that fails on any unknown output; the model bench runs the same twin, compiled, for the
+cold start and the 100 ms drift ramp.
+
+## Commands
 
 On a fresh machine of this kind (the EDA tools and the kit in `$PDK_ROOT` come with it), each command does
 all of its own set-up (a Python virtual environment in `build/venv` from `requirements.txt`, the xschem
 netlists, the logic for ngspice's d_cosim):
 
-    make loop     # the main job: the full typical closed-loop lock run (2 to 3.5 hours of one core);
-                  # prints its lock figures and writes docs/lock_transient.png
-    make test     # builds everything and passes the tests (pytest)
+    make loop       # the main job: the typical closed loop at transistor level, as long as under
+                    # signoff (MAKE_LOOP_TIME); prints its lock figures, writes docs/lock_transient.png
+                    # and docs/step_response.png
+    make test       # builds everything and passes the tests (pytest)
+    make pump-pair  # the pump bench with and without the charge-removal transistors (about 20 minutes)
 
 CI (`bash .ci/run`) runs `make test`, then `signoff run signoff/pll.toml` whole, prints `signoff/pending`, and
-fails on SIGNOFF FAIL.
+fails on SIGNOFF FAIL. Python packages: numpy, scipy, numba, cocotb, pytest, matplotlib (pinned in
+requirements.txt).
 
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on the machine; `signoff help`). It judges every
 row of the specification from the benches listed in `signoff/pll.toml`, which includes the locked limits
 `signoff/pll.limits.toml`. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
-that failed is listed, with its reason, in `signoff/pending`.
+that failed is listed, with its reason, in `signoff/pending`. Three planted faults, each a patch under
+tests/faults/ applied to a copy, must each turn a met row into a failed one: the logic's drift tracker
+stepping the wrong way (logic_bench), the filter's C2 typed with a digit dropped (phase_margin, on the
+model bench) and the buffer's clkb driver a tenth of its width (output_duty).
 
 ## What is not built yet
 
-The model bench (bandwidth, phase margin, jitter, cold start and drift over the coarse bands), the
-control logic other than the MASH (regs, seq, band_search, drift, lock_det, the uvula_ctrl top) with its
-bench and OpenROAD flow, the layouts, and the four planted faults. Each stands in `signoff/pending`.
+The jitter estimate (the VCO's impulse sensitivity and the devices' noise), the logic's OpenROAD flow,
+the layouts of the pump and bias cells with the layout fault. Each stands in `signoff/pending`.

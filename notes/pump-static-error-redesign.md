@@ -115,6 +115,21 @@ there. The detector and pump are those of attempt 3 (T33). The bench measures ov
 (was 5 after 3): slow seed 2 gives -20.902 against -20.947 ps (runs slow_s2b and slow_s2), and a run
 takes about 4 minutes instead of 7.5 on the loaded machine.
 
-Slow corner, the worst of vtlo / vmid / vthi (ps): seed 1 -15.3, seed 2 -20.9, seed 3 +20.1, seed 5
--16.4, seed 6 -13.8 (runs slow_s1 to slow_s6). At seed 2 the pump's currents part by +2.9 / -1.2 /
--5.1 % at vtlo / vmid / vthi, against the 24% span over the old window.
+With the transistors' mismatch sections alone (runs slow_s1 to slow_s6), the slow corner gave, the worst
+of vtlo / vmid / vthi: seed 1 -15.3, seed 2 -20.9, seed 3 +20.1, seed 4 +27.8, seed 5 -16.4, seed 6
+-13.8 ps. At seed 2 the pump's currents part by +2.9 / -1.2 / -5.1 % at vtlo / vmid / vthi, against
+the 24% span over the old window.
+
+The bench's --seed now draws the kit's mismatch sections of every device family (transistors,
+resistors, capacitors, bipolars), as a sign-off sample does, with the sign-off samples' seeds 1 to 10
+(runs m_CORNER_sN), the worst of the three holds, ps:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | +14.1 | -10.6 | -6.6 | -8.4 | -14.5 | +11.5 | +26.2 | +12.2 | -15.0 | +7.0 |
+| slow | +10.0 | -19.1 | -14.1 | -15.0 | -23.5 | +10.0 | +28.2 | +9.0 | -24.1 | -9.7 |
+| fast | +15.0 | -4.9 | +6.4 | +5.0 | -8.2 | +12.4 | +23.9 | +13.6 | -7.9 | +11.2 |
+
+All 30 within 30 ps; the worst is seed 7 at the slow corner, +28.2 ps at vtlo (+22.0 at vmid, +14.8 at
+vthi): there the mismatch alone is worth about +20 ps, a thin margin that a larger detector or
+matched switches would widen.
