@@ -75,11 +75,13 @@ LOCKED_TIE_PS = 20.0                 # in lock: the lock rows' bar on the time i
 PHASE_LAG = 1.0e-9                   # the reference's first edge after the divider's first edge
 XTRTOL = 7
 # Reference cycles of the transistor run at each corner: the model's predicted lock for this start
-# (the model bench's block measurements at the corner, pump code from the band-to-icp table: 721 ns
-# typical, 634 ns slow, 801 ns fast after the first feedback edge) plus a margin that the first
-# full-length transistor runs at each corner set (150 cycles at code 3 on every band: under 20 ps
-# for good from about 680 ns at typical and 750 ns at slow, 10 ps at 850 ns at slow; README).
-CYCLES = {"typical": 125, "slow": 130, "fast": 140}
+# (the model on the corner's block measurements, pump code from the band-to-icp table: 721 ns at
+# typical, 634 ns at slow, 801 ns at fast after the first feedback edge) plus a margin set by the
+# first full-length transistor runs (150 cycles, code 3 on every band; TIE peak to peak over the
+# trailing 200 ns: under 20 ps for good from about 680 ns at typical, 750 ns at slow and 860 ns at
+# fast, where the model said 721, 634 and 914 ns; 6.5 ps at 800 ns typical, 10.3 ps at 850 ns slow;
+# README, "The closed loop at transistor level").
+CYCLES = {"typical": 125, "slow": 128, "fast": 132}
 
 
 def bits(value, width):
