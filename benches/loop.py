@@ -76,12 +76,11 @@ PHASE_LAG = 1.0e-9                   # the reference's first edge after the divi
 XTRTOL = 7
 # Reference cycles of the transistor run at each corner: the model's predicted lock for this start
 # (the model on the corner's block measurements, pump code from the band-to-icp table: 721 ns at
-# typical, 634 ns at slow, 801 ns at fast after the first feedback edge) plus a margin set by the
-# first full-length transistor runs (150 cycles, code 3 on every band; TIE peak to peak over the
-# trailing 200 ns: under 20 ps for good from about 680 ns at typical, 750 ns at slow and 860 ns at
-# fast, where the model said 721, 634 and 914 ns; 6.5 ps at 800 ns typical, 10.3 ps at 850 ns slow;
-# README, "The closed loop at transistor level").
-CYCLES = {"typical": 125, "slow": 128, "fast": 132}
+# typical, 634 ns at slow, 794 ns at fast after the first feedback edge) plus a margin set by the
+# transistor runs: the sign-off run of commit affce7f (125, 128 and 132 cycles) ended at 8.4, 5.8
+# and 8.7 ps, and its waveforms cut at 120, 124 and 120 cycles give 10.7, 7.8 and 5.9 ps (README,
+# "The closed loop at transistor level").
+CYCLES = {"typical": 120, "slow": 124, "fast": 120}
 
 
 def bits(value, width):

@@ -18,3 +18,11 @@ T_SIGNOFF = 250 ns, which shows the loop acquiring but not locked, and `lock_typ
 with that figure. ngspice options
 (reltol, trtol) did not shorten the run. Still open: a faster deck (fewer devices in the divider and
 the detector) or a faster device model evaluation.
+
+**Later:** the filter redrawn with its zero a factor 12 below the crossover (notes/model-lock-slow-tail.md)
+and a start with little frequency error (the preset from the model on the corner's block measurements,
+with the bias cell's tail: notes/blocks-vco-tail-bias.md) lock in 0.68 to 0.86 us at transistor level
+(the first full-length runs at each corner, README), and `set xtrtol=7` with only the bench's vectors
+saved (notes/loop-xtrtol.md) brings the deck to 5.1 to 6.0 s a simulated ns on a machine shared by
+about nine runs. The loop bench under signoff now runs 120 to 124 reference cycles a corner (0.81 to
+0.84 us): 73 to 90 minutes a corner in the sign-off run of commit affce7f at 125 to 132 cycles.
