@@ -219,9 +219,12 @@ row of the specification from the benches listed in `signoff/pll.toml`, which in
 that failed is listed, with its reason, in `signoff/pending`. Three planted faults, each a patch under
 tests/faults/ applied to a copy, must each turn a met row into a failed one: the logic's drift tracker
 stepping the wrong way (logic_bench), the filter's C2 typed with a digit dropped (phase_margin, on the
-model bench) and the buffer's clkb driver a tenth of its width (output_duty).
+model bench); a third, the buffer's clkb driver at a tenth of its width, is a listed miss for now.
 
 ## What is not built yet
 
 The jitter estimate (the VCO's impulse sensitivity and the devices' noise), the logic's OpenROAD flow,
-the layouts of the pump and bias cells with the layout fault. Each stands in `signoff/pending`.
+the layouts of the pump and bias cells with the layout fault, and a caught second circuit fault (the
+buffer slip is a listed miss: notes/fault-buf-stuck-output.md). The schematics are still grids of
+net-labelled symbols; their redrawing with wires comes with the layout work. Each open part stands in
+`signoff/pending`.
