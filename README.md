@@ -216,10 +216,10 @@ requirements.txt).
 The project needs the sign-off command `signoff` (installed on the machine; `signoff help`). It judges every
 row of the specification from the benches listed in `signoff/pll.toml`, which includes the locked limits
 `signoff/pll.limits.toml`. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
-that failed is listed, with its reason, in `signoff/pending`. Three planted faults, each a patch under
+that failed is listed, with its reason, in `signoff/pending`. Two planted faults, each a patch under
 tests/faults/ applied to a copy, must each turn a met row into a failed one: the logic's drift tracker
-stepping the wrong way (logic_bench), the filter's C2 typed with a digit dropped (phase_margin, on the
-model bench); a third, the buffer's clkb driver at a tenth of its width, is a listed miss for now.
+stepping the wrong way (logic_bench) and the filter's C2 typed with a digit dropped (phase_margin, on
+the model bench); a third, the buffer's clkb driver at a tenth of its width, is a listed miss for now.
 
 ## What is not built yet
 
