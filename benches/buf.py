@@ -13,7 +13,8 @@ ratio code 8, N = 24, the ratio bits from kit buffers) as in the loop. A 0.2 pC 
 at 0.1 ns starts the oscillator (a noiseless simulator has nothing else to start it from). The duty of
 clk and of clkb is measured at vdd/2 over CYCLES cycles after a START of start-up; the figure printed
 is the one farthest from 50% over both outputs and both ends (the mean duty of each, and the worst
-single cycle, are printed as comments).
+single cycle, are printed as comments). An output that does not cross vdd/2 at all after START is a
+stopped clock, the worst duty there is: it counts as 0% (stuck low) or 100% (stuck high).
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; outside it,
 `python3 benches/buf.py [CORNER [RUNDIR]]` prepares a header with tools/sim.py. Exits non-zero when a
@@ -122,9 +123,10 @@ def main():
         except (KeyError, ValueError):
             raise SystemExit(f"buf: supply current not measured ({rundir / name}.meas)")
         for label, wave in (("clk", clk), ("clkb", clkb)):
-            mean, worst = edges.duty(time, wave, vdd / 2, start=START, min_cycles=CYCLES - 2)
+            mean, worst, stuck = edges.clock_duty(time, wave, vdd / 2, start=START, min_cycles=CYCLES - 2)
             figures.append(mean)
-            print(f"# band {band}, vtune {vtune} V, {label}: duty {mean:.2f}% (worst cycle {worst:.2f}%), buf supply {ibuf * 1e3:.2f} mA")
+            state = f"stuck {'high' if mean > 50 else 'low'} after {START * 1e9:g} ns" if stuck else f"worst cycle {worst:.2f}%"
+            print(f"# band {band}, vtune {vtune} V, {label}: duty {mean:.2f}% ({state}), buf supply {ibuf * 1e3:.2f} mA")
     worst = max(figures, key=lambda d: abs(d - 50.0))
     print(f"duty_pct = {worst:.2f}")
 

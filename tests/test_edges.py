@@ -102,3 +102,34 @@ def test_read_wrdata_round_trip(tmp_path):
     f.write_text("".join(f"{k * 1e-12:.6e} {k:.1f} {k * 1e-12:.6e} {2 * k:.1f}\n" for k in range(5)))
     t, (a, b) = edges.read_wrdata(f, 2)
     assert list(a) == [0, 1, 2, 3, 4] and list(b) == [0, 2, 4, 6, 8] and t[-1] == pytest.approx(4e-12)
+
+
+def test_clock_duty_stuck_high_and_low_and_running():
+    t = np.linspace(0, 10e-9, 1001)
+    high = np.full_like(t, 1.2)
+    high[:50] = 0.0                      # rose once before START: still a stuck output after it
+    assert edges.clock_duty(t, high, 0.6, start=1e-9) == (100.0, 100.0, True)
+    low = np.full_like(t, 0.05)
+    assert edges.clock_duty(t, low, 0.6, start=1e-9) == (0.0, 0.0, True)
+    # a running clock is measured as duty() measures it, in both duty directions
+    for share in (0.3, 0.7):
+        tc, vc = square(1e-9, share * 1e-9, 12)
+        mean, worst, stuck = edges.clock_duty(tc, vc, 0.6, start=0.5e-9)
+        assert not stuck
+        assert mean == pytest.approx(100 * share, abs=0.2)
+        assert worst == pytest.approx(100 * share, abs=0.2)
+
+
+def test_clock_duty_fails_on_too_few_edges_and_bad_input():
+    tc, vc = square(1e-9, 0.5e-9, 3)     # it switches, but three cycles are too few for six
+    with pytest.raises(edges.MeasureError):
+        edges.clock_duty(tc, vc, 0.6, min_cycles=6)
+    t = np.linspace(0, 1e-9, 20)
+    with pytest.raises(edges.MeasureError):
+        edges.clock_duty(t, np.full_like(t, 1.2), 0.6, start=2e-9)      # no sample after START
+    bad = np.full_like(t, 1.2)
+    bad[5] = np.nan
+    with pytest.raises(edges.MeasureError):
+        edges.clock_duty(t, bad, 0.6)
+    with pytest.raises(edges.MeasureError):
+        edges.clock_duty(t, np.ones(5), 0.6)

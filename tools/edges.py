@@ -83,6 +83,30 @@ def duty(time, value, level, start=0.0, min_cycles=4):
     return mean, worst
 
 
+def clock_duty(time, value, level, start=0.0, min_cycles=4):
+    """Duty cycle of a clock output that may have stopped: (mean_pct, worst_pct, stuck).
+
+    A waveform that does not cross LEVEL at all after START is a clock stuck at one level: its duty is
+    100% if it stays above LEVEL and 0% if it stays below (stuck is then True). A waveform that does
+    cross is measured by duty(), which fails on too few cycles or a garbled cycle; a window after
+    START with fewer than two samples fails.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape:
+        raise MeasureError("time and value differ in length")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("waveform holds non-finite values")
+    window = value[time >= start]
+    if window.size < 2:
+        raise MeasureError(f"{window.size} samples after {start:g} s")
+    if np.all(window > level):
+        return 100.0, 100.0, True
+    if np.all(window <= level):
+        return 0.0, 0.0, True
+    mean, worst = duty(time, value, level, start=start, min_cycles=min_cycles)
+    return mean, worst, False
+
+
 def cycle_counts(rises, fin, tolerance=0.2):
     """Lengths of the intervals between RISES in input periods (1/FIN), as integers.
 

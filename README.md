@@ -216,15 +216,15 @@ requirements.txt).
 The project needs the sign-off command `signoff` (installed on the machine; `signoff help`). It judges every
 row of the specification from the benches listed in `signoff/pll.toml`, which includes the locked limits
 `signoff/pll.limits.toml`. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
-that failed is listed, with its reason, in `signoff/pending`. Two planted faults, each a patch under
+that failed is listed, with its reason, in `signoff/pending`. Three planted faults, each a patch under
 tests/faults/ applied to a copy, must each turn a met row into a failed one: the logic's drift tracker
-stepping the wrong way (logic_bench) and the filter's C2 typed with a digit dropped (phase_margin, on
-the model bench); a third, the buffer's clkb driver at a tenth of its width, is a listed miss for now.
+stepping the wrong way (logic_bench), the filter's C2 typed with a digit dropped (phase_margin, on
+the model bench) and the buffer's clkb driver at a tenth of its width (output_duty, on the buf
+bench, which counts a clock output that stops switching as a duty of 0 or 100%).
 
 ## What is not built yet
 
 The jitter estimate (the VCO's impulse sensitivity and the devices' noise), the logic's OpenROAD flow,
-the layouts of the pump and bias cells with the layout fault, and a caught second circuit fault (the
-buffer slip is a listed miss: notes/fault-buf-stuck-output.md). The schematics are still grids of
+the layouts of the pump and bias cells with the layout fault. The schematics are still grids of
 net-labelled symbols; their redrawing with wires comes with the layout work. Each open part stands in
 `signoff/pending`.
