@@ -26,3 +26,12 @@ with the bias cell's tail: notes/blocks-vco-tail-bias.md) lock in 0.68 to 0.86 u
 saved (notes/loop-xtrtol.md) brings the deck to 5.1 to 6.0 s a simulated ns on a machine shared by
 about nine runs. The loop bench under signoff now runs 120 to 124 reference cycles a corner (0.81 to
 0.84 us): 73 to 90 minutes a corner in the sign-off run of commit affce7f at 125 to 132 cycles.
+
+**Idle-core speed, measured:** the typical deck as committed (xtrtol 7, the bench's vectors saved),
+run alone on the machine (`python3 benches/loop.py loop --corner typical --dir speed/typ --cycles 4`,
+no other simulation running): the 15 ns start run took 111.8 s of transient analysis (7.45 s a
+simulated ns, 3432 accepted points, 98.3 s of it device load), the 32.7 ns main run 239.6 s (7.32 s a
+simulated ns, 7436 accepted points). The aim of 3 s a simulated ns on one idle core is NOT met: the
+cost is the devices' evaluation (88% of the time), at about 2 Newton iterations a step and 50 steps a
+VCO cycle. That run's main part stopped, as meant, at the measurement (4 cycles are shorter than the
+200 ns lock window); it was a timing run only.
