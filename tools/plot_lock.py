@@ -12,25 +12,28 @@ from pathlib import Path
 import numpy as np
 
 
-def load(path, name):
+def load(path, name, columns=2, tool="plot_lock"):
+    """The COLUMNS columns of a numeric text file, each as an array; a missing file, a file that is
+    not COLUMNS columns of finite numbers or one of fewer than two rows ends the script (TOOL names
+    the script in the message, NAME the trace)."""
     path = Path(path)
     if not path.exists():
-        raise SystemExit(f"plot_lock: {path} is missing")
+        raise SystemExit(f"{tool}: {path} is missing")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise SystemExit(f"plot_lock: {path} is not two columns of numbers: {error}")
-    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise SystemExit(f"plot_lock: {path} holds no usable {name} trace")
-    return data[:, 0], data[:, 1]
+        raise SystemExit(f"{tool}: {path} is not {columns} columns of numbers: {error}")
+    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise SystemExit(f"{tool}: {path} holds no usable {name}")
+    return tuple(data[:, k] for k in range(columns))
 
 
 def main(argv):
     if len(argv) not in (3, 4):
         raise SystemExit("usage: plot_lock.py RUNDIR OUT.png [TITLE]")
     rundir, out = Path(argv[1]), Path(argv[2])
-    t_v, vtune = load(rundir / "vtune.txt", "tuning voltage")
-    t_e, err = load(rundir / "phase_error.txt", "phase error")
+    t_v, vtune = load(rundir / "vtune.txt", "tuning voltage trace")
+    t_e, err = load(rundir / "phase_error.txt", "phase error trace")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

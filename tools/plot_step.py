@@ -10,20 +10,12 @@ header line gives the step. A missing, empty or garbled file ends the script wit
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_lock import load as load_columns  # noqa: E402
 
 
 def load(path):
-    path = Path(path)
-    if not path.exists():
-        raise SystemExit(f"plot_step: {path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SystemExit(f"plot_step: {path} is not three columns of numbers: {error}")
-    if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise SystemExit(f"plot_step: {path} holds no usable step response")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return load_columns(path, "step response", columns=3, tool="plot_step")
 
 
 def main(argv):
