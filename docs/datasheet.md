@@ -51,7 +51,11 @@ clk_fb domain to the divider; lock, lol, cal_fail, cal_done.
 
 ## Characteristics
 
-Every row of the specification at its worst corner, from the CI run (the result column gives the
+The later clean-clone run of commit bcfcbf3, on a slower machine (an AMD EPYC at 2.0 GHz), ran out of
+time in the loop and model benches at typical and fast (141 minutes in all; the README says what it
+measured): its finished rows gave the same figures as below.
+
+Every row of the specification at its worst corner, from the CI run of commit affce7f (the result column gives the
 worst figure, its limit and its corner; "transistors (schematic)" rows are ngspice runs of the
 schematics, "model" rows the edge-by-edge model on that corner's block measurements, "logic" rows
 the logic's bench):

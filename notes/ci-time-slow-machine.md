@@ -1,0 +1,18 @@
+# CI: the sign-off run is out of time on a slower machine
+
+**Seen:** the clean-clone `bash .ci/run` of commit bcfcbf3 on a machine of 8 AMD EPYC cores at
+2.0 GHz took 141 minutes (CI stops at 120). The loop bench at typical and fast did not finish within
+its 115 minutes and the model bench at typical and fast not within its 20; their rows gave no value
+and the filter fault could not be judged. The loop at slow needed 113 minutes (7.59 s a simulated
+ns; 4.82 in the affce7f run on an earlier machine), the model bench at slow 943 s (7.6 to 11.3
+minutes a corner in the affce7f run). The landing CI run of commit 147050e, with the same loop
+lengths, passed in 93 minutes.
+
+**Cause:** the loop deck's cost is its devices' evaluation (88% of the transient time: about 620 PSP
+transistors at about 460 loads a simulated ns), so the run scales with the machine's speed a core;
+the 115-minute bound of the loop bench and CI's 120 minutes leave a margin of 1.28 over the affce7f
+run, and this machine is about 1.5 times slower a core.
+
+**Fix (not yet made):** a deck about 1.6 times cheaper: fewer devices where a cell is overbuilt (the
+divider holds 225 transistors, the detector 92), or a start nearer lock, so that the run's length falls
+without a weaker block. Until then CI's length depends on the machine it runs on.
