@@ -13,6 +13,10 @@ transistors at about 460 loads a simulated ns), so the run scales with the machi
 the 115-minute bound of the loop bench and CI's 120 minutes leave a margin of 1.28 over the affce7f
 run, and this machine is about 1.5 times slower a core.
 
-**Fix (not yet made):** a deck about 1.6 times cheaper: fewer devices where a cell is overbuilt (the
-divider holds 225 transistors, the detector 92), or a start nearer lock, so that the run's length falls
-without a weaker block. Until then CI's length depends on the machine it runs on.
+**Fix (not yet made):** a deck about 1.6 times cheaper, so that the run's length falls without a
+weaker block. The transistors of spice/pll.spice, counted from its netlist and the cells' (this
+count only, no timing of each part): 562 in all, the divider 225 (four tspc23 cells of 34 and 89 in
+its retiming and ratio logic), the detector 112, the pump 74, the VCO 68, the window monitor 48, the
+bias cell 19, the buffer 16; the bench adds kit cells for the reference receiver and the ratio bits.
+The divider is where a leaner cell would pay most. Until then CI's length depends on the machine it
+runs on.
