@@ -8,8 +8,9 @@ ns; 4.82 in the affce7f run on an earlier machine), the model bench at slow 943 
 minutes a corner in the affce7f run). The landing CI run of commit 147050e, with the same loop
 lengths, passed in 93 minutes.
 
-**Cause:** the loop deck's cost is its devices' evaluation (88% of the transient time: about 620 PSP
-transistors at about 460 loads a simulated ns), so the run scales with the machine's speed a core;
+**Cause:** the loop deck's cost is its devices' evaluation (88% of the transient time: the 562
+transistors of spice/pll.spice and the bench's kit cells, at about 850 Newton iterations a simulated
+ns, 3.7 an accepted point, in the typical timing run of notes/loop-simulation-time.md), so the run scales with the machine's speed a core;
 the 115-minute bound of the loop bench and CI's 120 minutes leave a margin of 1.28 over the affce7f
 run, and this machine is about 1.5 times slower a core.
 

@@ -32,6 +32,6 @@ run alone on the machine (`python3 benches/loop.py loop --corner typical --dir s
 no other simulation running): the 15 ns start run took 111.8 s of transient analysis (7.45 s a
 simulated ns, 3432 accepted points, 98.3 s of it device load), the 32.7 ns main run 239.6 s (7.32 s a
 simulated ns, 7436 accepted points). The aim of 3 s a simulated ns on one idle core is NOT met: the
-cost is the devices' evaluation (88% of the time), at about 2 Newton iterations a step and 50 steps a
-VCO cycle. That run's main part stopped, as meant, at the measurement (4 cycles are shorter than the
+cost is the devices' evaluation (88% of the time), at 3.7 Newton iterations an accepted point
+(27871 for 7436) and about 62 points a VCO cycle. That run's main part stopped, as meant, at the measurement (4 cycles are shorter than the
 200 ns lock window); it was a timing run only.
