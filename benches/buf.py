@@ -2,9 +2,10 @@
 
 buf is driven by the VCO itself (spice/vco.spice over its five leaf cells, its tail from the bias
 cell's vbtail), at the two ends of the specification's output range, 3.51 and 3.69 GHz: at each
-corner, the coarse band whose tuning curve reaches that frequency nearest mid-rail, and the vtune
-there, read off the vco bench's table at the corner's temperature (fine code 8; runs vco/typical of
-the sign-off run, vco/slow and vco/fast, made with `python3 benches/vco.py --corner C`). The swing
+corner and temperature that the bench runs at (both ends of the range, -40 and 105 C, as the range
+rows), the coarse band whose tuning curve reaches that frequency nearest mid-rail, and the vtune
+there, read off the vco bench's table at that corner and temperature (fine code 8; ENDS below was
+written by tools/buf_points.py from the tables of the runs that it names). The swing
 that the buffer sees differs between the two ends. Below the output range the swing is lower and the
 duty worse (68.7% at the slow corner on band 0, 3.21 GHz: notes/buf-duty-low-swing.md). The codes are tied to
 the rails (vddd, vss); vtune comes from the bench's source (what the loop filter holds in lock). Each buf output carries
@@ -16,9 +17,10 @@ is the one farthest from 50% over both outputs and both ends (the mean duty of e
 single cycle, are printed as comments). An output that does not cross vdd/2 at all after START is a
 stopped clock, the worst duty there is: it counts as 0% (stuck low) or 100% (stuck high).
 
-Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; outside it,
-`python3 benches/buf.py [CORNER [RUNDIR]]` prepares a header with tools/sim.py. Exits non-zero when a
-simulation fails or the duty cannot be measured.
+Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
+SIGNOFF_TEMP; outside it, `python3 benches/buf.py [CORNER [RUNDIR [TEMP]]]` prepares a header with
+tools/sim.py (TEMP defaults to the corner's own). Exits non-zero when a simulation fails, the duty
+cannot be measured or the bench holds no operating points for the corner and temperature.
 """
 import os
 import subprocess
@@ -29,11 +31,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import edges  # noqa: E402
 
-# (coarse band, vtune) at 3.51 GHz and at 3.69 GHz, at each corner
+# (coarse band, vtune) at 3.51 GHz and at 3.69 GHz, at each corner and temperature
+# Written by tools/buf_points.py from the vco bench's tables at each corner and temperature
+# (`python3 benches/vco.py --corner C --temp T`, runs vco_old/C.T on the cells of commit b2c9f17).
 ENDS = {
-    "typical": ((11, 0.657), (24, 0.591)),
-    "slow": ((21, 0.580), (31, 0.774)),
-    "fast": ((0, 0.628), (14, 0.645)),
+    ("typical", -40): ((11, 0.649), (24, 0.58)),
+    ("typical", 105): ((12, 0.556), (24, 0.644)),
+    ("slow", -40): ((21, 0.53), (31, 0.714)),
+    ("slow", 105): ((21, 0.582), (31, 0.778)),
+    ("fast", -40): ((0, 0.635), (14, 0.654)),
+    ("fast", 105): ((1, 0.526), (15, 0.553)),
 }
 FINE_MID = 8
 FMAX = 4.0e9                   # for the time step: 50 steps a cycle above the top of the range
@@ -48,16 +55,22 @@ def bits(value, width):
 
 
 def setup():
+    """(header, netlist, rundir, vdd, corner, temp)."""
     if os.environ.get("SIGNOFF_HEADER"):
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+        try:
+            return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                    os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
+        except (KeyError, ValueError) as err:
+            raise SystemExit(f"buf: sign-off environment incomplete ({err})")
     import sim
-    corner = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_CORNER", "typical")
-    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"buf.{corner}")
-    sim.prepare(corner, rundir)
+    corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
+    temp = float(sys.argv[3]) if len(sys.argv) > 3 else float(sim.corner(corner)["temp"])
+    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"buf.{corner}.{temp:g}")
+    sim.prepare(corner, rundir, temp=temp)
     cells = rundir / "buf_cells.spice"
     cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in CELLS))
-    return rundir / "header.spice", cells, rundir, float(sim.corner(corner)["vdd"])
+    return rundir / "header.spice", cells, rundir, float(sim.corner(corner)["vdd"]), corner, temp
 
 
 def deck(band, vtune, header, netlist, name):
@@ -99,15 +112,16 @@ wrdata {name}.dat v(clk) v(clkb)
 
 
 def main():
-    header, netlist, rundir, vdd = setup()
+    header, netlist, rundir, vdd, corner, temp = setup()
     rundir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(rundir))
     figures = []
-    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "typical")
-    if corner not in ENDS:
-        raise SystemExit(f"buf: no operating points for corner {corner}")
-    for band, vtune in ENDS[corner]:
+    key = (corner, int(round(temp)))
+    if key not in ENDS or abs(temp - key[1]) > 1e-6:
+        raise SystemExit(f"buf: no operating points for corner {corner} at {temp:g} C")
+    print(f"# corner {corner}, {temp:g} C")
+    for band, vtune in ENDS[key]:
         name = f"buf_band{band}"
         for old in (rundir / f"{name}.dat", rundir / f"{name}.meas"):
             old.unlink(missing_ok=True)
