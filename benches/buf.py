@@ -6,12 +6,13 @@ corner and temperature that the bench runs at (both ends of the range, -40 and 1
 rows), the coarse band whose tuning curve reaches that frequency nearest mid-rail, and the vtune
 there, read off the vco bench's table at that corner and temperature (fine code 8; ENDS below was
 written by tools/buf_points.py from the tables of the runs that it names). The swing
-that the buffer sees differs between the two ends. Below the output range the swing is lower and the
-duty worse (68.7% at the slow corner on band 0, 3.21 GHz: notes/buf-duty-low-swing.md). The codes are tied to
+that the buffer sees differs between the two ends and is least at the slow corner cold (about 0.3 V a
+side there; 0.24 V on band 0, below the output range, where the buffer still gives 49%: notes/buf-no-clock-slow-cold.md). The codes are tied to
 the rails (vddd, vss); vtune comes from the bench's source (what the loop filter holds in lock). Each buf output carries
 about 50 fF of cap_cmim for the ADC's clock pin, and clk also clocks the divider (spice/div.spice,
 ratio code 8, N = 24, the ratio bits from kit buffers) as in the loop. A 0.2 pC kick across the tank
-at 0.1 ns starts the oscillator (a noiseless simulator has nothing else to start it from). The duty of
+at 0.1 ns starts the oscillator (a noiseless simulator has nothing else to start it from); clk starts
+low and clkb high (.ic), as the divider needs a clock at a rail for its operating point. The duty of
 clk and of clkb is measured at vdd/2 over CYCLES cycles after a START of start-up; the figure printed
 is the one farthest from 50% over both outputs and both ends (the mean duty of each, and the worst
 single cycle, are printed as comments). An output that does not cross vdd/2 at all after START is a
@@ -33,14 +34,14 @@ import edges  # noqa: E402
 
 # (coarse band, vtune) at 3.51 GHz and at 3.69 GHz, at each corner and temperature
 # Written by tools/buf_points.py from the vco bench's tables at each corner and temperature
-# (`python3 benches/vco.py --corner C --temp T`, runs vco_old/C.T on the cells of commit b2c9f17).
+# (`python3 benches/vco.py --corner C --temp T`, runs vco_new/C.T on this buffer and the VCO).
 ENDS = {
-    ("typical", -40): ((11, 0.649), (24, 0.58)),
-    ("typical", 105): ((12, 0.556), (24, 0.644)),
-    ("slow", -40): ((21, 0.53), (31, 0.714)),
-    ("slow", 105): ((21, 0.582), (31, 0.778)),
-    ("fast", -40): ((0, 0.635), (14, 0.654)),
-    ("fast", 105): ((1, 0.526), (15, 0.553)),
+    ("typical", -40): ((12, 0.539), (24, 0.617)),
+    ("typical", 105): ((12, 0.593), (24, 0.676)),
+    ("slow", -40): ((21, 0.567), (31, 0.753)),
+    ("slow", 105): ((21, 0.62), (31, 0.811)),
+    ("fast", -40): ((0, 0.669), (15, 0.525)),
+    ("fast", 105): ((1, 0.568), (15, 0.591)),
 }
 FINE_MID = 8
 FMAX = 4.0e9                   # for the time step: 50 steps a cycle above the top of the range
@@ -100,6 +101,9 @@ Xb1 r1 vss vddd vss sg13g2_buf_1
 Xb0 r0 vss vddd vss sg13g2_buf_1
 Xdiv clk r3 r2 r1 r0 fb vddd vss div
 Xlck lclk fb vddd vss sg13g2_buf_1
+* the divider's clock starts low (clkb high): buf holds both at its last stage's switching point at DC,
+* where the divider's TSPC cells have no unique DC state (xschem/buf.sch)
+.ic v(clk)=0 v(clkb)={{vdd}}
 .control
 option method=trap rshunt=1e8
 tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}

@@ -98,6 +98,9 @@ Xb0 r0 q0 vddl vss sg13g2_buf_1
 Xb1 r1 q1 vddl vss sg13g2_buf_1
 Xb2 r2 q2 vddl vss sg13g2_buf_1
 Xb3 r3 q3 vddl vss sg13g2_buf_1
+* the divider's clock starts low (clkb high): buf holds both at its last stage's switching point at DC,
+* where the divider's TSPC cells have no unique DC state (xschem/buf.sch)
+.ic v(clk)=0 v(clkb)={{vdd}}
 .control
 option method=trap rshunt=1e8
 tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}

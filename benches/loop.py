@@ -144,6 +144,9 @@ cw1 r1 0 {{5f*cap_cpara}}
 cw0 r0 0 {{5f*cap_cpara}}
 * preset tuning voltage on the filter's nodes
 .ic v(vtune)={v0} v(xpll.cpout)={v0} v(xpll.xlpf.z)={v0}
+* the divider's clock starts low (clkb high): buf holds both at its last stage's switching point at DC,
+* where the divider's TSPC cells have no unique DC state (xschem/buf.sch)
+.ic v(clk)=0 v(clkb)={{vdd}}
 * start-up kick: a noiseless simulator has no noise to start the oscillator from its symmetric
 * operating point, so a 0.2 pC pulse (2 mA for 100 ps at 0.1 ns) across the tank stands in for it
 * (a bench stimulus, gone before the first divider edge; the coil shorts any DC differential, so an

@@ -11,5 +11,5 @@ when its input swing falls towards its threshold spread.
 
 **Fix:** the bench now drives the buffer at the two ends of the output range at each corner (the
 band and vtune that give 3.51 and 3.69 GHz in the vco bench's table), where the sampling clock is
-used. The buffer's margin at low swing is still thin: more input-stage gain or a self-biased first
-stage would widen it; that is open.
+used. The buffer's margin at low swing proved too thin at the slow corner cold, where it gave no
+clock at all; the cell was redrawn with split-biased amplifier stages (notes/buf-no-clock-slow-cold.md).
