@@ -20,9 +20,9 @@ stages a path, each fed through cap_cmim so that each sets its own bias):
   rf (rppd 0.5 x 40 um) from the output to gn lets the nmos settle at the gate voltage that carries that
   current, about 0.8 V. Why not a plain self-biased inverter: at ss, 1.14 V and -40 C the two devices of an
   inverter held at its switching point (vdd/2) are both near threshold and pass about 20 uA; its gain at
-  3.6 GHz is under 1, and the VCO's swing there (0.24 V a side on band 0) gave no clock at all. Here both
-  devices carry a mirrored current with their gates well above threshold, so the stage has a gain of
-  about 3 at 3.6 GHz even there (small-signal, with the next stage as load).
+  3.6 GHz is under 1, too little for the VCO's 0.24 V a side there (band 0). Here both devices carry a
+  mirrored current with their gates well above threshold, so the stage has a gain of about 3 at 3.6 GHz
+  even there (small-signal, with the next stage as load).
 - stage 2, the same split-biased amplifier at twice the size (n 6 / p 12 um, two fingers), fed from stage 1
   through its own pair of 7 x 7 um caps; about 620 uA at typical. With a sine of 0.15 V a side at the
   input at ss, 1.14 V, -40 C its output swings 0.34 to 1.07 V and clk rail to rail; the VCO gives at
@@ -34,8 +34,8 @@ stages a path, each fed through cap_cmim so that each sets its own bias):
   and Miller load) and self-biased by rf3 (rppd 0.5 x 20 um, about 10 kohm, a 3 ns settling constant and
   a high-pass corner near 40 MHz): it slices its input at its mean, so the duty stays near 50% at every
   corner, band and temperature without any trim.
-The two paths are not coupled to each other: an earlier cross-coupled pair between them held the weak
-stage-2 outputs in one state at the slow corner cold.
+The two paths are not coupled to each other: a cross-coupled pair between them would hold both in one
+state whenever their drive is weak.
 Supply current with the VCO running: 2.0 to 3.2 mA over the corners at both temperature ends and every band
 (bench runs of the buffer with the VCO and divider; the buf bench prints its own figure).
 Simulation: at DC stage 3 holds clk and clkb at its switching point, which leaves the divider's TSPC

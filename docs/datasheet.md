@@ -55,13 +55,13 @@ The later clean-clone run of commit bcfcbf3, on a slower machine (an AMD EPYC at
 time in the loop and model benches at typical and fast (141 minutes in all; the README says what it
 measured): its finished rows gave the same figures as below.
 
-The output buffer has been redrawn since both runs (split-biased amplifier stages; the first drawing
-gave no clock at ss, 1.14 V below about 85 C), so the rows output_duty, divider_speed, the VCO's rows
-and power below are the earlier cell's. On the redrawn cell (transistors, schematic; the bench runs
-named in notes/buf-no-clock-slow-cold.md): output_duty 48.46 to 50.38% at every corner at -40 and
-105 C, worst at slow, -40 C; divider_speed 4.2 GHz at slow, 5.7 GHz at typical and fast; range_low
-3.4888 GHz (fast, -40 C); range_high 3.6998 GHz (slow, 105 C); band_overlap at least 216.6%; coarse
-steps at most 0.4641%, fine units at most 0.0569% at -40 and 105 C.
+The output buffer in the tree (split-biased amplifier stages, xschem/buf.sch) is newer than both runs,
+so the rows output_duty, divider_speed, the VCO's rows and power below are the earlier cell's. On the
+present cell (transistors, schematic; the bench runs named in notes/buf-no-clock-slow-cold.md):
+output_duty 48.46 to 50.38% at every corner at -40 and 105 C, worst at slow, -40 C; divider_speed
+4.2 GHz at slow, 5.7 GHz at typical and fast; range_low 3.4888 GHz (fast, -40 C); range_high
+3.6998 GHz (slow, 105 C); band_overlap at least 216.6%; coarse steps at most 0.4641%, fine units at
+most 0.0569% at -40 and 105 C.
 
 Every row of the specification at its worst corner, from the CI run of commit affce7f (the result column gives the
 worst figure, its limit and its corner; "transistors (schematic)" rows are ngspice runs of the
