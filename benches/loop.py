@@ -75,12 +75,14 @@ LOCKED_TIE_PS = 20.0                 # in lock: the lock rows' bar on the time i
 PHASE_LAG = 1.0e-9                   # the reference's first edge after the divider's first edge
 XTRTOL = 7
 # Reference cycles of the transistor run at each corner: the model's predicted lock for this start
-# (the model on the corner's block measurements, pump code from the band-to-icp table: 721 ns at
-# typical, 634 ns at slow, 794 ns at fast after the first feedback edge) plus a margin set by the
-# transistor runs: the sign-off run of commit affce7f (125, 128 and 132 cycles) ended at 8.4, 5.8
-# and 8.7 ps, and its waveforms cut at 120, 124 and 120 cycles give 10.7, 7.8 and 5.9 ps (README,
-# "The closed loop at transistor level").
-CYCLES = {"typical": 120, "slow": 124, "fast": 120}
+# (the model on the corner's block measurements, pump code from the band-to-icp table: 801 ns at
+# typical, 728 ns at slow, 748 ns at fast after the first feedback edge, on the present cells) plus
+# a margin set by the transistor runs. The sign-off run of commit 75f5ad3 (120, 124 and 120 cycles)
+# ended at 10.2, 18.4 and 5.7 ps; at slow (preset band 30 at 0.50 V) the trailing 200 ns still held
+# the phase's settling tail, its mean time error per reference period falling from +16 to -20 ps over
+# the last 400 ns and flat only over the last 50 ns, so the slow run is longer (README, "The closed
+# loop at transistor level").
+CYCLES = {"typical": 120, "slow": 140, "fast": 120}
 
 
 def bits(value, width):
