@@ -33,7 +33,7 @@ with duty 48.7 to 50.5%, the least VCO swing being 0.24 V a side (slow, -40 C, b
 3.2 mA of supply (buf13/r_s8_*). The buf bench on the new cell: duty_pct 48.46 to 50.38% over the
 six corner and temperature runs (buf_c2/*, about 75 s each), worst at slow, -40 C. The other rows
 that the cell bears on, on the same cells: divider_speed 4.2 GHz at slow, 5.7 at typical and fast
-(div bench, div_c2/*); range_low 3.4888 GHz (fast, -40 C), range_high 3.6998 GHz (slow, 105 C; 3.7032
+(div bench, div_c2/*); range_low 3.4890 GHz (fast, 105 C; the row's worst), range_high 3.6998 GHz (slow, 105 C; 3.7032
 with the first cell), band_overlap at least 216.6%, coarse steps at most 0.4641%, fine units at most
 0.0569% (vco bench at -40 and 105 C at each corner, vco_new/*). The new stages' extra gate load on the
 tank lowers its frequency by about 0.1%.
