@@ -50,7 +50,7 @@ loop: venv all
 PAIR := build/sim/pump-pair
 pump-pair: venv netlist
 	rm -rf $(PAIR) && mkdir -p $(PAIR)/cells
-	cp build/xschem/pfd.spice build/xschem/cp.spice build/xschem/lpf.spice build/xschem/bias.spice $(PAIR)/cells/
+	cp build/xschem/pfd.spice build/xschem/cp.spice build/xschem/lpf.spice build/xschem/bias.spice build/xschem/vtmon.spice $(PAIR)/cells/
 	patch -s -p1 -d $(PAIR)/cells < tests/cases/no_charge_removal.patch
 	$(PYTHON) benches/pump.py --corner typical --rundir $(PAIR)/with > $(PAIR)/with.log
 	$(PYTHON) benches/pump.py --corner typical --rundir $(PAIR)/without --cells $(PAIR)/cells > $(PAIR)/without.log

@@ -8,27 +8,37 @@ SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare
 kit's mismatch model sections of the transistors, resistors, capacitors and bipolars, as a sign-off
 sample draws them, and that seed) and takes the cells from build/xschem (or --cells DIR).
 
-Bench: ref and fb at 150 MHz from pulse sources with 40 ps edges through 50 ohm into kit inverters
-(inv_1 then inv_2, as a driver would be) feed pfd; pfd drives cp (icp = 3, 100 uA nominal, the loop's code); cp's output
-goes through a 0 V ammeter into the lpf cell, whose nodes start at the hold voltage, so the pump output
-sits there; the bias cell feeds vbn, vbp and vmid. The loop runs its output anywhere in the drift
-window, so the bench holds it at three voltages read from the bias cell at the corner (an operating
-point of bias and cp): vtlo, vmid and vthi (--vhold gives others). At each hold (with --currents
-the pump's up and down currents are printed first, each switch held on by tie cells) the static
-phase error is found: the ref edge comes DT later than the fb edge; after SETTLE cycles the charge
-into the filter is integrated over MEASURE whole cycles (the charge is the same in every cycle from
-the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md); the static phase error is the DT at which that charge is zero: linear
-interpolation between the two offsets that bracket it, then one run at that estimate and
-interpolation between the nearest pair. Gear integration: under trap the filter current rang at
-idle by 10 to 30 uA and the charge per cycle was not monotonic in the offset (+3.12, -2.08, -1.61 fC
-at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical), where gear gives +2.85, -0.85, -2.76 fC, one slope,
-and the same charge in every cycle to 0.01 fC. Each offset run also prints the switches' turn-on skew (upb falling minus dn
-rising, the input offset taken out). Each offset is one ngspice process (the same seed gives every
-offset and hold the same mismatch sample), run one at a time. Prints the zero at each hold and
-static_phase_error_ps = X, the one of largest magnitude of the three (sign kept); exits non-zero when
-a simulation fails or no zero is bracketed. --sweep DT_PS ... prints the charge per cycle at those
-offsets at the first hold instead (the detector-and-pump transfer near zero: no dead zone, charge
-proportional to the offset).
+Bench: each detector input is driven as in the loop. ref is the reference input as the datasheet
+specifies it and as the loop bench drives it: a 150 MHz pulse with 40 ps edges through 50 ohm into a kit
+inv_2 and an inv_4, whose output is ref_in, loaded by the detector and by the window monitor (vtmon,
+clocked by ref_in; its hi and lo drive a kit inv_1 each). fb comes from the divider's own output stage
+(div_fbdrv of spice/div.spice: three inverters with fb's 20 fF of wire in the divider), its input qn
+driven by a kit inv_1 from a pulse with 40 ps edges through 50 ohm (the retiming flop drives qn in the
+loop), and fb carries the loop's 20 fF of wire, the detector and the logic's clock buffer (a kit buf_1).
+pfd drives cp (icp = 3, 100 uA nominal, the loop's code) with the loop's wire loads on up, upb, dn, dnb
+and the pump output (spice/pll.spice); cp's output goes through a 0 V ammeter into the lpf cell, whose
+nodes start at the hold voltage, so the pump output sits there; the bias cell feeds vbn, vbp and vmid.
+The loop runs its output anywhere in the drift window, so the bench holds it at three voltages read from
+the bias cell at the corner (an operating point of bias and cp): vtlo, vmid and vthi (--vhold gives
+others). At each hold (with --currents the pump's up and down currents are printed first, each switch
+held on by tie cells) the static phase error is found. The offset is read at the detector's pins: ref
+rising minus fb rising, each at vdd/2 (positive when fb comes first); the two drive paths differ in
+delay, so each run is aimed at a pin offset by the delay seen in the run before it, and the pin offset
+that the run gives is what is used. After SETTLE cycles the charge into the filter is integrated over
+MEASURE whole cycles (the charge is the same in every cycle from the second on to 0.01 fC, run P4d_run
+of notes/pump-static-error-redesign.md); the static phase error is the pin offset at which that charge
+is zero: linear interpolation between the two offsets that bracket it (never an extrapolation: no
+bracket is a failure), then one run at that estimate and interpolation between the nearest pair. Gear
+integration: under trap the filter current rang at idle by 10 to 30 uA and the charge per cycle was not
+monotonic in the offset (+3.12, -2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical),
+where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle to 0.01 fC. Each
+offset run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken
+out) and the 20-80% rise times of ref and fb at the detector's pins. Each offset is one ngspice process
+(the same seed gives every offset and hold the same mismatch sample), run one at a time. Prints the zero
+at each hold and static_phase_error_ps = X, the one of largest magnitude of the three (sign kept); exits
+non-zero when a simulation fails or no zero is bracketed. --sweep DT_PS ... prints the charge per cycle
+at those source offsets (with the pin offset each gives) at the first hold instead (the detector-and-
+pump transfer near zero: no dead zone, charge proportional to the offset).
 """
 import argparse
 import os
@@ -45,31 +55,50 @@ T0 = 1.0e-9
 SETTLE, MEASURE = 2, 3
 EDGE = 40e-12
 RSRC = 50
-CELLS = ("pfd", "cp", "lpf", "bias")
+CELLS = ("pfd", "cp", "lpf", "bias", "vtmon")
 FIRST_OFFSETS = (-20e-12, 20e-12)
 MORE_OFFSETS = (-60e-12, 60e-12, -150e-12, 150e-12, -300e-12, 300e-12)
 HOLDS = ("vtlo", "vmid", "vthi")
 
-DECK = """* pump bench: static phase error, offset {dt_ps:.3f} ps
+DECK = """* pump bench: static phase error, source offset {dt_ps:.3f} ps
 .include "{header}"
 .include "{netlist}"
+.include "{divspice}"
 vdd vdd 0 {{vdd}}
-* clock drivers: pulse sources with real edges through a source resistance into kit inverters
+vdrv vdrv 0 {{vdd}}
+* ref as the reference input is specified: a pulse with 40 ps edges through 50 ohm into a kit inv_2
+* and an inv_4, whose output is ref_in, loaded by the detector and the window monitor's clock
 vref refs 0 pulse(0 {{vdd}} {tref:.6e} {edge:.3e} {edge:.3e} {half:.6e} {period:.6e})
-vfb fbs 0 pulse(0 {{vdd}} {tfb:.6e} {edge:.3e} {edge:.3e} {half:.6e} {period:.6e})
 rref refs ref0 {rsrc}
+xir1 ref1 ref0 vdrv 0 sg13g2_inv_2
+xir2 ref ref1 vdrv 0 sg13g2_inv_4
+* fb as in the loop: the divider's output stage (div_fbdrv of spice/div.spice, with its 20 fF of
+* wire) driven on its input qn by a kit inv_1 from a pulse with 40 ps edges through 50 ohm (in the loop
+* the retiming flop drives qn); fb carries the loop's 20 fF of wire, the detector and the logic's
+* clock buffer
+vfb fbs 0 pulse(0 {{vdd}} {tfb:.6e} {edge:.3e} {edge:.3e} {half:.6e} {period:.6e})
 rfb fbs fb0 {rsrc}
-xir1 ref1 ref0 vdd 0 sg13g2_inv_1
-xir2 ref ref1 vdd 0 sg13g2_inv_2
-xif1 fb1 fb0 vdd 0 sg13g2_inv_1
-xif2 fb fb1 vdd 0 sg13g2_inv_2
-* the cells
+xif1 qn fb0 vdrv 0 sg13g2_inv_1
+xfbdrv qn fb vdd 0 div_fbdrv
+cw_fb fb 0 {{20f*cap_cpara}}
+xfbclk fbclk fb vdrv 0 sg13g2_buf_1
+* the cells, with the loop's wire loads on the detector's lines, the pump output and vtune
 xbias 0 vbn vbp vbtail vmid vthi vtlo vdd 0 bias
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb {icp3} {icp2} {icp1} {icp0} 0 vbn vbp vmid cpout vdd 0 cp
+cw_up up 0 {{10f*cap_cpara}}
+cw_upb upb 0 {{10f*cap_cpara}}
+cw_dn dn 0 {{10f*cap_cpara}}
+cw_dnb dnb 0 {{10f*cap_cpara}}
+cw_cp cpout 0 {{15f*cap_cpara}}
 vsense cpout lin 0
 xlpf lin vtune 0 lpf
-* the tail bias sees the VCO's tail mirror (m=8 copies of its diode) and the window outputs a gate each
+cw_vt vtune 0 {{15f*cap_cpara}}
+* the window monitor, clocked by ref_in as in the loop; hi and lo each drive a kit inv_1 (the logic)
+xvtmon vtune vthi vtlo ref hi lo vdd 0 vtmon
+xhil hin hi vdrv 0 sg13g2_inv_1
+xlol lon lo vdrv 0 sg13g2_inv_1
+* the tail bias sees the VCO's tail mirror (m=8 copies of its diode)
 xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
 rtail vdd tailx 1k
 .ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
@@ -79,6 +108,10 @@ set wr_singlescale
 tran 5p {tstop:.6e} 0 10p
 meas tran qnet integ i(vsense) from={t1:.6e} to={t2:.6e}
 meas tran vhold_end find v(lin) at={t2:.6e}
+meas tran trefpin when v(ref)={vmid_level} rise=1 td={t1:.6e}
+meas tran tfbpin when v(fb)={vmid_level} rise=1 td={t1:.6e}
+meas tran trefrise trig v(ref) val={v20} rise=1 td={t1:.6e} targ v(ref) val={v80} rise=1 td={t1:.6e}
+meas tran tfbrise trig v(fb) val={v20} rise=1 td={t1:.6e} targ v(fb) val={v80} rise=1 td={t1:.6e}
 meas tran upw trig v(up) val={vmid_level} rise=1 td={t1:.6e} targ v(up) val={vmid_level} fall=1 td={t1:.6e}
 meas tran dnw trig v(dn) val={vmid_level} rise=1 td={t1:.6e} targ v(dn) val={vmid_level} fall=1 td={t1:.6e}
 meas tran idd avg i(vdd) from={t1:.6e} to={t2:.6e}
@@ -216,47 +249,63 @@ def supply(args):
 
 
 def run_offset(dt, args, header, netlist, rundir, vhold, tag):
-    """Net charge per cycle (C) and the run's side figures at input offset DT (s), output held at VHOLD."""
+    """Net charge per cycle (C) and the run's side figures with the ref source's edge DT (s) after the
+    fb source's, output held at VHOLD. side["pin"] is the offset at the detector's pins (ref rising
+    minus fb rising, each at vdd/2), which is what the zero is read in."""
     tfb = T0
     tref = T0 + dt
     t1 = T0 + (SETTLE - 0.5) * PERIOD
     t2 = t1 + MEASURE * PERIOD
     bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
-    deck = DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, tref=tref, tfb=tfb, edge=EDGE,
-                       half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, icp3=bits[0], icp2=bits[1],
-                       icp1=bits[2], icp0=bits[3], vmid_level=supply(args) / 2, vhold=f"{vhold:.6f}", tstop=t2 + 0.2e-9, t1=t1, t2=t2)
+    vdd = supply(args)
+    deck = DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, divspice=ROOT / "spice/div.spice",
+                       tref=tref, tfb=tfb, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC,
+                       icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3], vmid_level=vdd / 2,
+                       v20=0.2 * vdd, v80=0.8 * vdd, vhold=f"{vhold:.6f}", tstop=t2 + 0.2e-9, t1=t1, t2=t2)
     name = f"pump_{tag}_dt{round(dt * 1e15):+d}fs.sp"
-    out = run_deck(rundir, name, deck, f"at offset {dt * 1e12:.1f} ps")
+    out = run_deck(rundir, name, deck, f"at source offset {dt * 1e12:.1f} ps")
     q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
-    side = {key: pm.meas_value(out, key) for key in ("vhold_end", "upw", "dnw", "idd", "tupbon", "tdnon")}
-    # the switches' turn-on skew with the input offset taken out: upb falling (up switch on) minus dn rising
-    side["skew"] = side["tupbon"] - side["tdnon"] - dt
+    side = {key: pm.meas_value(out, key) for key in ("vhold_end", "trefpin", "tfbpin", "trefrise", "tfbrise",
+                                                     "upw", "dnw", "idd", "tupbon", "tdnon")}
+    side["pin"] = pm.pin_offset(side["trefpin"], side["tfbpin"], PERIOD)
+    # the switches' turn-on skew with the pin offset taken out: upb falling (up switch on) minus dn rising
+    side["skew"] = side["tupbon"] - side["tdnon"] - side["pin"]
     if side["upw"] <= 0 or side["dnw"] <= 0:
-        raise pm.MeasureError(f"detector pulse widths not positive at offset {dt * 1e12:.1f} ps")
+        raise pm.MeasureError(f"detector pulse widths not positive at source offset {dt * 1e12:.1f} ps")
     return q, side
 
 
-def zero_at_hold(args, header, netlist, rundir, vhold, tag):
-    """The input offset (s) at which the detector and pump give no net charge, output held at VHOLD."""
+def zero_at_hold(args, header, netlist, rundir, vhold, tag, delay):
+    """The offset at the detector's pins (s) at which the detector and pump give no net charge, output
+    held at VHOLD. DELAY is a one-entry dict: the pin offset less the source offset, from the last run
+    (the two drive paths differ in delay), used to aim each run at a pin offset."""
     points = []
 
-    def run(dt):
-        q, side = run_offset(dt, args, header, netlist, rundir, vhold, tag)
-        points.append((dt, q))
-        print(f"  {tag}: offset {dt * 1e12:+.1f} ps: charge per cycle {q * 1e15:+.4f} fC, up width "
-              f"{side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, switch skew {side['skew'] * 1e12:+.1f} ps, "
-              f"hold {side['vhold_end']:.4f} V")
+    def run(target):
+        src = target - delay.get("s", 0.0)
+        q, side = run_offset(src, args, header, netlist, rundir, vhold, tag)
+        delay["s"] = side["pin"] - src
+        points.append((side["pin"], q))
+        print(f"  {tag}: pin offset {side['pin'] * 1e12:+.2f} ps (source {src * 1e12:+.2f} ps): charge per cycle "
+              f"{q * 1e15:+.4f} fC, up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
+              f"switch skew {side['skew'] * 1e12:+.1f} ps, ref rise {side['trefrise'] * 1e12:.1f} ps, "
+              f"fb rise {side['tfbrise'] * 1e12:.1f} ps (20-80%), hold {side['vhold_end']:.4f} V")
 
-    for dt in FIRST_OFFSETS:
-        run(dt)
-    for dt in MORE_OFFSETS:
+    def near(target):
+        return any(abs(target - x) < 1e-12 for x, _ in points)
+
+    for target in FIRST_OFFSETS:
+        if not near(target):
+            run(target)
+    for target in MORE_OFFSETS:
         if pm.bracket(points):
             break
-        run(dt)
+        if not near(target):
+            run(target)
     # one refinement: the detector's widths are not quite linear in the offset near zero, so run at the
     # first estimate and interpolate again between the nearest offsets on either side of the zero
     guess = pm.zero_crossing(points)
-    if min(abs(guess - dt) for dt, _ in points) > 1e-12:
+    if not near(guess):
         run(guess)
     return pm.zero_crossing(pm.nearest_bracket(points))
 
@@ -289,17 +338,19 @@ def main(argv=None):
             tag, vhold = holds[0]
             for dt_ps in args.sweep:
                 q, side = run_offset(dt_ps * 1e-12, args, header, netlist, rundir, vhold, tag)
-                print(f"sweep {tag} {vhold:.4f} V: offset {dt_ps:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
+                print(f"sweep {tag} {vhold:.4f} V: source offset {dt_ps:+.2f} ps, pin offset "
+                      f"{side['pin'] * 1e12:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
                       f"up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
                       f"switch skew {side['skew'] * 1e12:+.1f} ps")
             return 0
         zeros = []
+        delay = {}
         for tag, vhold in holds:
             if args.currents:
                 i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
                 print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
                       f"({(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100:+.2f} %)")
-            zero = zero_at_hold(args, header, netlist, rundir, vhold, tag)
+            zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, delay)
             print(f"{tag} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
             zeros.append((tag, zero))
         tag, worst = pm.worst_magnitude(zeros)

@@ -32,8 +32,8 @@ FINE_MID = 8
 TARGET = 3.645e9
 START = 4e-9           # start-up before the first window
 # Windows (length, settle): a unit of a bank that turns off lets its plates rise to vdd through
-# its pull-ups in about 1.6 ns (coarse) or 1 ns (fine), so a new code gets a longer settle than
-# a new vtune (the amplitude settles in under 1 ns).
+# its pull-ups, with a time constant of about 1.5 ns (coarse) or 1 ns (fine), so a new code gets a
+# longer settle than a new vtune (the amplitude settles in under 1 ns).
 BAND_WINDOW = (5.8e-9, 4.0e-9)
 TUNE_WINDOW = (2.8e-9, 1.0e-9)
 FINE_WINDOW = (5.0e-9, 3.0e-9)

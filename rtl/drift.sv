@@ -1,6 +1,7 @@
 // drift: fine-bank tracker on the window monitor's hi and lo.
 //
-// vtmon gives hi = vtune above vthi (0.85 V) and lo = vtune below vtlo (0.35 V); they arrive here
+// vtmon gives hi = vtune above vthi and lo = vtune below vtlo (the bias cell's 14/24 and 10/24 of vdd,
+// 0.70 and 0.50 V at 1.2 V); they arrive here
 // through two flops each (in uvula_ctrl), as hi_s and lo_s. A sample counter for each (hcnt, lcnt)
 // counts consecutive high samples and saturates at F: a level counts only after F cycles in a row,
 // which filters the comparator's decisions near a threshold.

@@ -63,7 +63,14 @@ XMNryc ur clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMPrq qn yr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNrqc qn clk vr vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMNrq vr yr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-* output driver: three inverters, fb = sampled m0
+* output driver: three inverters, fb = sampled m0 (div_fbdrv below, with fb's wire in the divider)
+Xfbdrv qn fb vdd vss div_fbdrv
+.ends div
+
+* div_fbdrv: the divider's output stage, three inverters (1/2, 2/4, 4/8 um, L = 0.13 um) from the
+* retiming flop's qn to fb, and fb's 20 fF of wire inside the divider. A subcircuit of its own so that
+* the pump bench drives the detector's fb pin through the same stage and loads as the loop does.
+.subckt div_fbdrv qn fb vdd vss
 XMPo1 o1 qn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMNo1 o1 qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPo2 o2 o1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
@@ -71,4 +78,4 @@ XMNo2 o2 o1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPo3 fb o2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMNo3 fb o2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 Cwfb fb vss {20f*cap_cpara}
-.ends div
+.ends div_fbdrv

@@ -13,8 +13,11 @@
 * Sizes: the 0.5% coarse step fixes the bank unit against the least tank capacitance, so the
 * 1.5 nH coil (top of its range) needs the least fixed capacitance and gives the most swing
 * (about 0.75 to 0.9 V differential peak from 4 mA). The outputs swing about vdd; an NMOS-only
-* core with its tank at vdd takes its drains to about vdd + 0.45 V, which is as far inside the
-* 1.2 V devices' rating as this topology allows.
+* core with its tank at vdd takes its drains to vdd plus the single-ended swing: about vdd + 0.45 V
+* at typical, up to 1.97 V (vdd + 0.71 V) at ff, 1.26 V, 105 C on band 31 (design runs of this VCO
+* with the bias cell's tail). Each cell's text gives its devices' worst voltages against the kit's
+* 1.65 V for the thin oxide (SG13G2 Process Specification, Section 2.1): the pair and the varactor
+* stay under it; an off coarse-bank switch does not at the fast corner hot (cbank_coarse).
 * Wire loads (kit parasitic corner parameter): 15 fF on each tank net, the strap of about
 * 300 um of wide top metal that joins coil, pair, varactor and both banks; 3 fF on vtune.
 .subckt vco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0] vbtail vdd vss

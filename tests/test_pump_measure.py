@@ -101,3 +101,26 @@ def test_worst_magnitude_fails_on_missing_input():
         pm.worst_magnitude([("vtlo", 1.0), ("vmid", None)])
     with pytest.raises(pm.MeasureError):
         pm.worst_magnitude([("vtlo", float("nan")), ("vmid", 2.0)])
+
+
+def test_pin_offset_known_answer_and_sign():
+    # ref crosses vdd/2 at 10.0237 ns, fb at 10.0000 ns: fb first by 23.7 ps (positive); swapped, negative
+    assert pm.pin_offset(10.0237e-9, 10.0e-9, 1 / 150e6) == pytest.approx(23.7e-12, abs=1e-17)
+    assert pm.pin_offset(10.0e-9, 10.0237e-9, 1 / 150e6) == pytest.approx(-23.7e-12, abs=1e-17)
+
+
+def test_pin_offset_edges_of_different_cycles_fail():
+    period = 1 / 150e6
+    with pytest.raises(pm.MeasureError):
+        pm.pin_offset(10e-9 + 0.6 * period, 10e-9, period)
+    with pytest.raises(pm.MeasureError):
+        pm.pin_offset(10e-9, 10e-9 + 0.5 * period, period)
+
+
+def test_pin_offset_missing_or_garbled_fails():
+    with pytest.raises(pm.MeasureError):
+        pm.pin_offset(None, 1e-9, 1e-8)
+    with pytest.raises(pm.MeasureError):
+        pm.pin_offset(float("nan"), 1e-9, 1e-8)
+    with pytest.raises(pm.MeasureError):
+        pm.pin_offset(1e-9, 1e-9, 0.0)

@@ -32,6 +32,21 @@ def meas_value(text, name):
     return value
 
 
+def pin_offset(t_ref, t_fb, period):
+    """The input offset at the detector's pins: the ref rising edge's crossing time minus the fb rising
+    edge's (s), both at vdd/2 (positive when fb comes first). The two crossings must be of the same
+    cycle: an offset of half a PERIOD or more, or a missing or non-finite time, raises MeasureError."""
+    for name, value in (("ref", t_ref), ("fb", t_fb), ("period", period)):
+        if value is None or not math.isfinite(float(value)):
+            raise MeasureError(f"{name} time is missing or not finite")
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period!r}")
+    offset = float(t_ref) - float(t_fb)
+    if abs(offset) >= 0.5 * period:
+        raise MeasureError(f"ref and fb crossings {offset:.3e} s apart: not edges of one cycle")
+    return offset
+
+
 def charge_per_cycle(charge, cycles):
     """Mean net charge per reference cycle from the charge integrated over CYCLES whole cycles."""
     if not isinstance(cycles, int) or cycles < 1:

@@ -12,7 +12,12 @@ MN2 = 4 x MN1 with rppd RC (1u x 16.5u) at its source. Iref = 25 uA at typical, 
 the beta of MN1 (Iref ~ 2 (1 - 1/sqrt(K))^2 / (beta R^2) in strong inversion, ~ n Vt ln(K) / R in weak),
 so it follows 1/(mu R^2): see the corner runs for the spread.
 Start-up: MPS (long pmos, gate pd) pulls st high while n1 is low; MNI (gate st) then injects current from
-np into n1. Once n1 reaches Vgs, MNS (gate n1) pulls st low and MNI is off.
+np into n1. Once n1 reaches its working Vgs, MNS (gate n1) pulls st down against MPS. At 27 and 105 C that
+turns MNI off (operating points of this cell: typical at 27 C st 0.64 V and MNI 24 nA; at 105 C st 0.01 to
+0.06 V and MNI under 1 pA at every corner). At -40 C it does not: n1 is only 0.38 to 0.44 V, MNS cannot
+pull st below MPS (st 0.80 V fast, 0.93 V typical, 1.06 V slow), and MNI carries 2.4 to 3.2 uA in steady
+state, a tenth or more of the 25 uA reference, so MN1 carries MN2's current plus twice MNI's (30.9 / 25.8 uA
+fast, 30.0 / 23.3 uA typical, 24.5 / 19.4 uA slow) and the mirrored outputs run higher cold.
 Outputs: vbp = np (gate of the core's pmos diode MP2: 25 uA in a 16u/2u pmos, source at vdd).
 vbn: MP3 (4 x unit pmos, m=4, 100 uA) into the diode MNB (8u/2u nmos, m=4, source at vss): the pump's up
 current is MNB mirrored into its nmos units, so MNB has as many units as the pump uses at icp = 3 (4):
@@ -22,11 +27,16 @@ mirrors copies of MNT.
 vmid, vthi, vtlo: rppd divider of identical units (1u x 4u, about 1.1 kohm each) from vdd:
 10 units to vthi, 2 to vmid, 2 to vtlo, 10 to vss through the switch MNDV: vthi = 14/24 vdd (0.70 V),
 vmid = vdd/2 (0.60 V), vtlo = 10/24 vdd (0.50 V); about 45 uA; vmid source resistance about 6.6 kohm.
-The window is vmid +- 0.1 V (scaled with vdd): the band search leaves vtune within half a coarse step
-of vmid (about 75 mV) and the drift tracker keeps it in the window, so the loop runs where the pump's
-up and down currents part by about 10% rather than the 24% that they part by over 0.35..0.85 V (the
-nmos sink's output resistance; notes/pump-static-error-redesign.md), and where the VCO's gain varies
-by about 7% rather than 25%.
+The window is vmid +- 0.1 V (scaled with vdd). The band search keeps the highest band whose count at
+vmid is at most its target, so vtune settles from about 1/512 of the frequency (the count's quantisation)
+below vmid to one coarse step (at most 0.5%, about 0.15 V at typical) above it, and may start above vthi;
+the drift tracker then steps the fine bank while it has codes left (7 above its middle code). Over the
+whole -40 to 105 C range the VCO's drift can use them up: in the model's 100 ms ramp at typical the code
+reaches 15 near 100 C and vtune ends at 0.74 V, above vthi, with no loss of lock. Inside the window the
+pump's up and down currents part by +5.5 to -4.0% at typical (+7.6 to -4.4% over the three corners; the
+pump bench's current decks at icp 3) rather than the +13.5 and -11.3% that they part by at 0.35 and
+0.85 V (the nmos sink's output resistance; notes/pump-static-error-redesign.md), and the VCO's gain
+varies by about 7% rather than 25%.
 Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls
 vbn and MNTD vbtail to vss, MPS is off and MNSD holds st low, MNDV opens the divider (vmid, vthi, vtlo go
 to vdd): no current flows. pd low: working.

@@ -17,9 +17,17 @@ Unit (bit k holds m=2^k copies of every device, so the weights are exact multipl
   MDx/MDy: sg13_lv_nmos w=0.3u l=0.13u from xk, yk to vss, gate onk: hold the plates at 0 V when on.
   MUx/MUy: sg13_lv_pmos w=0.15u l=0.4u from xk, yk to vdd, gate onk: when off they hold the plates at vdd,
     so the switch junctions are reverse biased (least off capacitance) and the switch stays off while
-    the plates swing. About 50 kohm each: with the plate's 29 fF the plate settles to vdd in about
-    1.6 ns after a unit turns off (the frequency settles with it), while the 62 pull-ups of an
-    all-off bank cost about 5% of the tank's Q; weaker pull-ups save Q but slow band changes.
+    the plates swing. About 50 kohm each: with the plate's 29 fF a time constant of about 1.5 ns, while
+    the 62 pull-ups of an all-off bank cost about 5% of the tank's Q; weaker pull-ups save Q but slow
+    band changes. After a band change the frequency settles over several of these time constants (the
+    plate's junction capacitance falls as the plate rises); how long it takes is not measured in
+    this project's runs.
+  Off-state voltage: an off switch's plates follow the tank about vdd, so its drain rises up to
+    1.52 V above its gate at typical and 1.75 V at ff, 1.26 V, 105 C (band 31; 1.66 V at ff, -40 C),
+    beyond the kit's 1.65 V for the thin oxide (SG13G2 Process Specification, Section 2.1) at the
+    fast corner; the MIMs see at most 1.83 V (band 0), far under their 15 V breakdown (Section
+    2.12). Design runs of the VCO with the bias cell's tail and buf, bands 0 and 31 at vtune 0.3 and
+    0.9 V, on the cells of commit 0506773.
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from band[k] to onk.
 Sizing: the LSB changes the tank by about 19 fF per side, 0.46% of frequency in the highest band
 at the typical corner, where a step is largest (a step is dC/2C and C is least there), so every

@@ -31,13 +31,15 @@ a 4u MQNS: sd of the up/down difference 1.3 %, against an estimated 3 % before).
 about 60 mV at 200 uA. The replica switches match them: MQPS = MSP, MQNS = MSN (8u; a 4u MQNS beside an
 8u MSN put the sink 12 % high), so each diode sees its output branch's source drop. MQN is 33u against MON's 32u: the sink's
 output conductance (about +4 % a 0.1 V of output, against -1.5 % for the source) leaves up minus
-down at about +10 % at vtlo and -14 % at vthi; 3 % less sink current centres the static phase error
-of the two window ends at the slow corner, whose longer detector overlap (about 300 ps) weighs the
-difference most (pump bench, slow, no mismatch: +13.3 and -25.3 ps with a 32u MQN).
+down at +5.5 % at vtlo and -4.0 % at vthi at typical (+3.6 / -4.4 % slow, +7.6 / -2.7 % fast; the pump
+bench's current decks at icp 3, window vmid +- 0.1 V), and at +13.5 % and -11.3 % at 0.35 and 0.85 V
+(typical); 3 % less sink current centred the static phase error of the two ends of the earlier, wider
+window at the slow corner, whose longer detector overlap (about 300 ps) weighs the difference most
+(pump bench, slow, no mismatch: +13.3 and -25.3 ps with a 32u MQN, window 0.35 to 0.85 V).
 Kick compensation: CKP (about 50 fF, upb to vqbp) and CKN (about 45 fF, dn to vqbn, scaled with MON's
 gate area) return the charge
 that MOP/MON's gates take from vqbp/vqbn as pcs/ncs swing at each pulse; CKU/CKDB/CKND even out the lines (CKND shrunk as CKN grew, so dn keeps its load).
-Decaps 16 x cap_cmim 20u x 20u (about 4.8 pF) hold vqbp to vdd and vqbn to vss against the
+Decaps 16 x cap_cmim 20u x 20u on each (about 9.6 pF each at the kit's 1.5 fF/um2) hold vqbp to vdd and vqbn to vss against the
 gate kick of MOP/MON at each pulse.
 Dummies MDU*/MDD* give up and dnb the same gate load as upb and dn, and MDXD/MDXB add gate width on dn
 and dnb up to that of upb (MSP + MRN), so the four PFD lines switch alike.

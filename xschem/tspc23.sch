@@ -28,7 +28,10 @@ inverter make modout.
 Sizes (L = 0.13 um everywhere for speed; the cell is the same at every position of the chain and is
 sized for cell 0, clocked by the VCO at 3.9 GHz and more at the slow corner's 1.14 V and 105 C, where
 the clock-to-A path, fin -> stage 2 -> stage 3 -> inv1 -> stage 1 of flop B, must settle within one
-input period; a first sizing at half these widths took about one whole period there and failed):
+input period; a first sizing at half these widths took about one whole period there and failed).
+At 105 C the slow corner divides right up to 4.2 GHz (div bench, buf driven at 0.5 V a side); the
+slow corner cold is harder: at ss, 1.14 V, -40 C it divides right only up to 3.6 GHz, short of
+3.9 GHz, and this sizing is not yet mended for that end:
 - stage-1 PMOS 3 um (two in series: clock and data), NMOS stacks 2 um (NAND2) / 2.5 um (NAND3);
 - stage 2: NMOS 3 um (two in series) for a fast discharge while fin is high, precharge PMOS 2 um;
 - stage 3: PMOS 4 um and NMOS 3 um (two in series) drive An/Bn onto about 11 um of gate;

@@ -17,7 +17,11 @@ device does not have. l=0.2u: at 0.5 um the channel resistance gives Q about 10 
 0.2 um about 30, and the fixed overlap share is still small. w=64u per side: a gain of about
 95 to 120 MHz/V at 0.6 V near 3.6 GHz over the corners (75 to 100 MHz/V averaged over 0.3-0.9 V
 from the lowest to the highest band), so each band's tuning range is more than three coarse steps.
-The gate oxide sees vdd plus the swing minus vtune, up to about 1.3 V at vtune 0.3 V.
+The gate oxide sees vdd plus the swing minus vtune, most at vtune 0.3 V: up to 1.30 V at typical,
+1.59 V at the fast corner hot (ff, 1.26 V, 105 C, band 31; 1.46 V at ff, -40 C), under the kit's
+1.65 V for the thin oxide (SG13G2 Process Specification, Section 2.1; design runs of the VCO with
+the bias cell's tail and buf, bands 0 and 31 at vtune 0.3 and 0.9 V, on the cells of commit
+0506773).
 The varactor is rfmode=1 because the kit's svaricap stops transients above 50 C.
 CV: cap_cmim 4u x 4u (about 25 fF) from vtune to vss, a local decoupling capacitor, so that vtune is
 never a node loaded only by rfmode devices (such a node can stop a transient).} -800 -1200 0 0 0.3 0.3 {}

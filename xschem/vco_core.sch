@@ -18,10 +18,15 @@ cell runs as a diode at 100 uA on vbtail, so the tail current is 40 x 100 uA = 4
 output resistance and less flicker noise; its drain (tail, about 0.6 V) keeps it saturated.
 The tank sits at vdd through the coil's centre tap, so each output swings about vdd: the pair's
 drains reach vdd plus the single-ended amplitude and its drain-gate voltage reaches twice that
-amplitude. The 4 mA tail keeps the single-ended amplitude near 0.35 to 0.45 V (0.72 to 0.92 V
-differential peak over the bands at typical), so drain-source stays under about 1.2 V and
-gate-drain under about 0.9 V: as close to the 1.2 V devices' rating as an NMOS-only core with its
-tank at vdd allows.
+amplitude. The 4 mA tail keeps the single-ended amplitude near 0.35 to 0.45 V at typical (0.72 to
+0.92 V differential peak over the bands). Device voltages (design runs of the VCO with the bias
+cell's tail and buf, bands 0 and 31 at vtune 0.3 and 0.9 V, on the cells of commit 0506773): at
+typical, 27 C, drain-source at most 0.97 V and gate-drain 0.85 V; the worst is the fast corner hot
+(ff, 1.26 V, 105 C, band 31, vtune 0.9 V): drains up to 1.97 V (vdd + 0.71 V), drain-source and
+gate-source 1.44 V, gate-drain 1.37 V (1.14, 1.14 and 1.07 V at ff, -40 C). The kit rates the thin-
+oxide devices at a gate voltage of 1.65 V at 125 C and gives the short nmos a drain-source breakdown
+of 2.0 V at least (SG13G2 Process Specification, Sections 2.1 NMOS and 2.2 PMOS): the pair stays
+under both, 0.21 V inside the gate rating at the worst corner.
 Wire load: 2 fF on tail (the pair's common source strap).} -800 -1200 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -800 0 0 {name=p_outp lab=outp}
 C {iopin.sym} -800 -760 0 0 {name=p_outn lab=outn}

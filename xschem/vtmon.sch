@@ -8,11 +8,11 @@ T {vtmon: leaf cell; this xschem schematic is its source
 
 Clocked window comparator for the drift tracker, clk at 150 MHz, evaluation while clk is high.
 hi = vtune > vthi: StrongARM latch with an nmos input pair (MH1 vtune, MH2 vthi, 2u/0.5u; inputs
-near 0.85 V), tail MHT (gate clk), cross-coupled MH3-MH6, precharge pmos MHP* (gate clk) on the outputs and
+near vthi, 0.67 to 0.74 V over the corners), tail MHT (gate clk), cross-coupled MH3-MH6, precharge pmos MHP* (gate clk) on the outputs and
 the pair's drains. Outputs ha/hb precharge high; the falling one sets a kit nand2 SR latch (XHS/XHR):
 ha falls when vtune > vthi, so the latch holds hi = 1 until hb falls. Kit buf_2 drives hi.
 lo = vtune < vtlo: the complementary StrongARM with a pmos input pair (ML1 vtune, ML2 vtlo,
-4u/0.5u; inputs near 0.35 V, too low for an nmos pair), tail MLT (gate clkb from a kit
+4u/0.5u; inputs near vtlo, 0.48 to 0.53 V over the corners, low for an nmos pair), tail MLT (gate clkb from a kit
 inverter), nmos precharge to vss. Outputs la/lb precharge low; la rises when vtune < vtlo and sets a
 kit nor2 SR latch (XLS/XLR): lo = 1 until lb rises. Kit buf_2 drives lo.
 vtune sees only the gates of MH1 and ML1 (small, l=0.5u for offset): the kickback is the charge of

@@ -19,7 +19,7 @@ Analog top level `pll` (spice/pll.spice):
 
 | pin | direction | meaning |
 |---|---|---|
-| ref_in | in | 150 MHz reference, CMOS levels |
+| ref_in | in | 150 MHz reference, CMOS levels, driven as the reference input below |
 | clk, clkb | out | the sampling clock and its complement, CMOS (the ADC's clock pin and the divider) |
 | band[4:0] | in | coarse bank code, 0 the lowest frequency (from the logic) |
 | fine[3:0] | in | fine bank code, 8 the middle (from the logic's drift tracker) |
@@ -33,6 +33,16 @@ Analog top level `pll` (spice/pll.spice):
 | vddd | supply | 1.2 V: pfd, div, buf, vtmon |
 | vss | ground | |
 
+Reference input. Every figure here assumes ref_in driven as the loop and pump benches drive it: a
+150 MHz pulse with 40 ps edges through 50 ohm into a kit sg13g2_inv_2 and then an sg13g2_inv_4 whose
+output is ref_in, on which sit the detector's flop and the window monitor's clock (no wire load on
+ref_in is included). At the detector's pin that gives a 20-80% rise of 21 ps at typical, 28 ps at slow
+and 15.5 ps at fast (pump bench, no mismatch; fb, from the divider's output stage, rises in 37, 55 and
+25 ps). The static phase error depends on that edge: the detector's zero moves by about -0.6 ps for
+each ps of slower rise at ref_in (design runs at the slow corner, notes/pump-bench-loop-drive.md), so
+a sharper reference edge than this moves it towards +30 ps, and a receiver that drives ref_in must
+give this edge with the IP's own load on it.
+
 Logic `uvula_ctrl` (rtl/uvula_ctrl.sv), clocked by clk_ref (150 MHz): clk_ref, clk_fb, rst_n (active
 low, asynchronous); APB psel, penable, pwrite, paddr[7:0], pwdata[31:0], prdata[31:0], pready,
 pslverr; band[4:0], fine[3:0], icp[3:0], preset, pd to the analog; hi, lo from it; ratio[3:0] in the
@@ -44,9 +54,9 @@ clk_fb domain to the divider; lock, lol, cal_fail, cal_done.
 |---|---|---|
 | supply vdda, vddd | 1.14 to 1.26 V | 1.2 V typical, 1.14 V slow, 1.26 V fast |
 | temperature | -40 to 105 C | 27 C typical, 105 C slow, -40 C fast (the VCO's range rows and the output duty at both ends at every corner) |
-| process | tt, ss, ff MOS; typical, worst, best resistor, capacitor and bipolar sections | typical, slow, fast |
+| process | three aligned corners only: tt MOS with typical resistor, capacitor and bipolar sections; ss with worst (wcs); ff with best (bcs). The characteristics hold at these three; crossed sections (ff MOS with wcs capacitors, or tt with bcs capacitors, say) are not simulated and not covered | typical, slow, fast |
 | coil Q at 3.6 GHz (pi model) | 10 to 12 | 11, 10, 12 |
-| reference | 150 MHz | |
+| reference | 150 MHz, driven as the reference input above | |
 | output | 3.51 to 3.69 GHz (N 23.4 to 24.6) | |
 
 ## Characteristics
@@ -93,6 +103,32 @@ Run: `signoff run signoff/pll.toml` of 2026-12-20 00:29 UTC on commit 3a0ba66 (b
 | flow_antenna | flow.antenna_violations | at most 0 | there is no [[bench]] named flow yet | pending: the logic's OpenROAD flow script is not built | flow |
 <!-- results:end -->
 
+What each row assumes, besides the corner:
+- The three corners are aligned (tt with typical, ss with worst and ff with best resistor, capacitor
+  and bipolar sections); crossed sections are not covered (operating conditions above).
+- range_low and range_high: fmin is read at vtune 0.3 V on band 0 and fmax at 0.9 V on band 31, fine
+  code 8, in the vco bench (its tail from a 100 uA stand-in). The pump's currents there (its current
+  decks, icp 3, typical): up 103.9 and 94.6 uA, down 88.2 and 108.8 uA at 0.3 and 0.9 V, against 100.4
+  and 99.7 uA at 0.6 V; up and down lie within 10% of each other from about 0.42 to 0.82 V at
+  typical, 0.34 to 0.80 V at slow and 0.48 to 0.88 V at fast, so the range's ends lie outside the span
+  where the pump's up and down currents match within 10% (design runs of the pump bench's current
+  decks on the cells of commit 0506773).
+- divider_speed and divider_headroom: the div bench, and the model bench's divider measurement, drive
+  buf from a VCO stand-in of 0.5 V a side through 75 ohm; the VCO itself gives less at slow (0.39 to
+  0.42 V a side on band 31 at 105 C; design runs of the VCO with the bias cell's tail), and the
+  divider is not yet judged at the VCO's own swing.
+- static_phase_error: ref_in driven as the reference input above, fb by the divider's output stage
+  with the loop's loads, the kit's mismatch with the row's ten seeds at each corner.
+
+Device voltages (design runs of the VCO with the bias cell's tail and buf, bands 0 and 31 at vtune
+0.3 and 0.9 V, on the cells of commit 0506773; the kit rates its thin-oxide devices at a gate voltage
+of 1.65 V at 125 C, SG13G2 Process Specification, Sections 2.1 and 2.2, and its MIM at a breakdown of
+15 V, Section 2.12), worst at ff, 1.26 V, 105 C: the cross-coupled pair 1.44 V drain-source and
+gate-source, 1.37 V gate-drain, drains at 1.97 V; the varactor 1.59 V gate to channel (vtune 0.3 V);
+an off coarse-bank switch 1.75 V from drain to gate, beyond 1.65 V (1.66 V at ff, -40 C; 1.52 V at
+typical); the bank's MIMs 1.83 V. At typical the pair sees at most 0.97 V drain-source and the
+varactor 1.30 V.
+
 Design figures (typical corner, model/blocks.py's measurements in tests/cases/model_typical.json,
 transistors (schematic)): pump current at code 3 and 0.6 V 100.4 uA up, 99.7 uA down; detector
 overlap 206 ps; VCO gain 104 to 117 MHz/V over bands 10 to 24 (0.45 to 0.75 V); fine unit 1.32 MHz
@@ -127,7 +163,7 @@ varactor and wire); bias vmid 0.601 V, window 0.502 to 0.701 V.
 |         |         | R      | 27:24   | fine        | 8     | fine code driven to the oscillator |
 |         |         |        |         |             |       | a write with any bit but 1, 4 and 5 set is refused |
 | 0x10    | CALCNT  | R      | 12:0    | count       | 0     | clk_fb edges in the band search's last window of 512 clk_ref cycles (any write refused) |
-| 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 3     | pump code for band b = 0..31, at 0x80..0xFC (ICP_TABLE_RESET below) |
+| 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 4 or 3 | pump code for band b = 0..31, at 0x80..0xFC: reset 4 on bands 0..11, 3 on bands 12..31 (ICP_TABLE_RESET in rtl/regs.sv) |
 
 Reserved bits read 0. A refused transfer raises pslverr in its access phase and changes nothing.
 

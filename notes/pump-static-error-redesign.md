@@ -105,9 +105,12 @@ corner alone (the delay chain is four kit inverters, slowest there) would cut th
 
 ## Attempt 4 (the drift window where the loop runs; runs /work/runs/loop/pumpwin)
 
-The band search leaves vtune within half a coarse step of vmid (about 75 mV at 110 MHz/V), and over
--40 to 105 C the VCO moves by about 0.13 V of vtune (model/blocks.py at typical, -27 ppm/C): the
-drift tracker, not the pump, has to hold that, and it does so within whatever window vtmon is given.
+The band search keeps the highest band whose count at vmid is at most its target, so it leaves vtune
+from about 1/512 of the frequency below vmid to one coarse step (at most 0.5%, about 0.15 V at
+110 MHz/V) above it, not within half a step of vmid; and over -40 to 105 C the VCO moves by about
+0.13 V of vtune (model/blocks.py at typical, -27 ppm/C): the drift tracker, not the pump, has to hold
+that, which it does within whatever window vtmon is given while the fine bank has codes left (in the
+model's ramp at typical they run out near 100 C, and vtune ends at 0.74 V, above vthi).
 With the window at 0.35..0.85 V the pump had to be balanced over half a volt that the loop never
 needs. The bias cell's divider now taps vthi = 14/24 vdd and vtlo = 10/24 vdd (0.70 and 0.50 V at
 1.2 V; 0.666 and 0.477 V at the slow corner's 1.14 V), vmid unchanged, and the pump bench holds

@@ -1,0 +1,41 @@
+# Pump bench: the detector's inputs were not driven as in the loop
+
+**Seen:** the static phase error row reads the offset at the detector's pins with each input driven as
+in the loop (fb by the divider's output stage with its loads, ref as the reference input is
+specified). The pump bench drove ref and fb from identical pulse sources through 50 ohm into a kit
+inv_1 and inv_2 each, with only the detector's flop on each line, and took the offset between the two
+sources as the offset at the pins. Its figures (worst +28.2 ps, slow, sample 7) therefore held no
+edge difference between ref and fb, and no window monitor on ref_in.
+
+**Cause:** in the loop the two inputs see unlike edges. ref_in comes from the reference receiver (the
+loop bench's: a 40 ps pulse through 50 ohm into kit inv_2 and inv_4) and carries the detector's flop
+and the window monitor's clock (vtmon is clocked by ref_in); fb comes from the divider's three output
+inverters (1/2, 2/4, 4/8 um) with 40 fF of wire, the detector's flop and the logic's clock buffer.
+At the slow corner the bench's new drive gives 28.5 ps (ref) and 57 ps (fb) of 20-80% rise at the
+pins (slow, no mismatch), and the kit flops fire later on the slower edge.
+
+**Fix (bench):** benches/pump.py drives both inputs as in the loop: ref as above with vtmon on
+ref_in (its hi and lo each driving a kit inv_1), fb through div_fbdrv (the divider's output stage,
+now a subcircuit of spice/div.spice that the divider itself uses) with the loop's 20 fF of wire and a
+kit buf_1 input, the loop's wire loads on up, upb, dn, dnb and the pump output. The offset is read
+at the pins (ref rising minus fb rising, each at vdd/2; tools/pump_measure.pin_offset) in each run,
+and the zero is interpolated between bracketing pin offsets only.
+
+**Figures (transistors, schematic; pump bench, icp 3, the worst of vtlo, vmid and vthi):**
+- slow, no mismatch (run /work/runs/pump/slow_nom): +15.2 ps at vtlo (+10.8 vmid, +4.6 vthi).
+- `signoff sim signoff/pll.toml pump` with the row's ten samples: slow +6.3 to +24.1 ps (sample 8,
+  at vtlo); the typical and fast runs are in the README's results and the datasheet.
+No sample lies outside 30 ps, so the detector and pump are not changed.
+
+**Sensitivity to the reference edge** (design runs at the slow corner, mismatch sample 1, vtlo, one
+offset each; the zero estimated from the charge at that offset and the bench's slope of -0.17 fC/ps):
+with vtmon taken off ref_in (17 ps rise) the zero moves from +16.7 ps to about +26 ps; with 24 fF more
+on ref_in (48 ps rise) to about +8 ps. The detector's zero moves by about -0.6 ps for each ps of
+slower rise at ref_in (the kit flop's clock-to-output delay grows with its input's edge: +18.5 ps from
+17 to 48 ps of rise). So the static phase error holds for the reference edge that the datasheet
+states; a sharper reference edge than that moves it towards +30 ps. vtmon's clock load is part of
+that edge and must stay in the bench. A detector whose two inputs pass through identical buffers
+would make the zero independent of the edges it is given; that is not built.
+
+**Cost:** a sample now takes about 9 ngspice runs of 33 ns at 33 s each on an idle core (the added
+vtmon, output stage and kit cells, and one run that finds the delay between the two drive paths).
