@@ -22,23 +22,30 @@ The loop runs its output anywhere in the drift window, so the bench holds it at 
 the bias cell at the corner (an operating point of bias and cp): vtlo, vmid and vthi (--vhold gives
 others). At each hold (with --currents the pump's up and down currents are printed first, each switch
 held on by tie cells) the static phase error is found. The offset is read at the detector's pins: ref
-rising minus fb rising, each at vdd/2 (positive when fb comes first); the two drive paths differ in
-delay, so each run is aimed at a pin offset by the delay seen in the run before it, and the pin offset
-that the run gives is what is used. After SETTLE cycles the charge into the filter is integrated over
-MEASURE whole cycles (the charge is the same in every cycle from the second on to 0.01 fC, run P4d_run
-of notes/pump-static-error-redesign.md); the static phase error is the pin offset at which that charge
-is zero: linear interpolation between the two offsets that bracket it (never an extrapolation: no
-bracket is a failure), then one run at that estimate and interpolation between the nearest pair. Gear
-integration: under trap the filter current rang at idle by 10 to 30 uA and the charge per cycle was not
-monotonic in the offset (+3.12, -2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical),
-where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle to 0.01 fC. Each
-offset run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken
-out) and the 20-80% rise times of ref and fb at the detector's pins. Each offset is one ngspice process
-(the same seed gives every offset and hold the same mismatch sample), run one at a time. Prints the zero
-at each hold and static_phase_error_ps = X, the one of largest magnitude of the three (sign kept); exits
-non-zero when a simulation fails or no zero is bracketed. --sweep DT_PS ... prints the charge per cycle
-at those source offsets (with the pin offset each gives) at the first hold instead (the detector-and-
-pump transfer near zero: no dead zone, charge proportional to the offset).
+rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive paths differ in
+delay: a short run of the first edges gives it, each offset run is aimed at a pin offset by the delay
+seen in the run before it, and the pin offset that the run measures is what is used. After SETTLE cycles
+the charge into the filter is integrated over MEASURE whole cycles (the charge is the same in every
+cycle from the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md; one cycle of
+settling and two measured put the zero within 0.02 ps of two and three, slow, seed 8, vmid, runs
+/work/runs/pumpV). The first hold's first two runs go 10 ps either side of +15 ps, each later hold's 6
+ps either side of the zero before it less 5 ps; without a sign change the search steps outward (20, 40,
+80, 160, 320 ps) and fails if none comes; where the two points that bracket the zero lie more than 13 ps
+apart, one more run goes to their interpolated zero. The static phase error is the pin offset at which
+the charge is zero, interpolated linearly between the two nearest points on either side of it (never an
+extrapolation); the zero repeats to about 0.3 ps between runs that fall differently on the time grid
+(slow, seed 8: +24.07 and +23.79 ps at vtlo, runs /work/runs/pump/A_slow_s8 and F_slow_s8). Trap against
+gear, and the time step: under trap the filter current rang at idle by 10 to 30 uA and the charge per
+cycle was not monotonic in the offset (+3.12, -2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing,
+vtlo, typical), where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle
+to 0.01 fC; at most 10 ps a step (20 ps moved the zero by +0.45 ps, runs /work/runs/pumpV). Each offset
+run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken out) and
+the 20-80% rise times of ref and fb at the detector's pins. Each run is one ngspice process (the same
+seed gives every offset and hold the same mismatch sample), run one at a time. Prints the zero at each
+hold and static_phase_error_ps = X, the one of largest magnitude of the three (sign kept); exits non-
+zero when a simulation fails or no zero is bracketed. --sweep DT_PS ... prints the charge per cycle at
+those source offsets (with the pin offset each gives) at the first hold instead (the detector-and-pump
+transfer near zero: no dead zone, charge proportional to the offset).
 """
 import argparse
 import os
@@ -52,12 +59,20 @@ import pump_measure as pm  # noqa: E402
 
 PERIOD = 1 / 150e6
 T0 = 1.0e-9
-SETTLE, MEASURE = 2, 3
+SETTLE, MEASURE = 1, 2
+MAX_STEP = 10e-12
 EDGE = 40e-12
 RSRC = 50
 CELLS = ("pfd", "cp", "lpf", "bias", "vtmon")
-FIRST_OFFSETS = (-20e-12, 20e-12)
-MORE_OFFSETS = (-60e-12, 60e-12, -150e-12, 150e-12, -300e-12, 300e-12)
+# Where each hold's first two runs go (pin offsets): about FIRST_CENTRE at the first hold (vtlo's zero
+# lay at +6 to +25 ps at every corner and sample run, notes/pump-bench-loop-drive.md), then about the
+# hold before's zero moved by NEXT_SHIFT (each higher hold's zero lay 4 to 7 ps lower); the search
+# steps outward from there until the charge changes sign. These only aim the runs: the zero is always
+# interpolated between two measured points on either side of it.
+FIRST_CENTRE, FIRST_HALF = 15e-12, 10e-12
+NEXT_SHIFT, NEXT_HALF = -5e-12, 6e-12
+OUTWARD = (20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
+REFINE_SPAN = 13e-12   # a bracketing pair wider than this gets one more run at its interpolated zero
 HOLDS = ("vtlo", "vmid", "vthi")
 
 DECK = """* pump bench: static phase error, source offset {dt_ps:.3f} ps
@@ -105,7 +120,7 @@ rtail vdd tailx 1k
 .options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set wr_singlescale
-tran 5p {tstop:.6e} 0 10p
+tran 5p {tstop:.6e} 0 {max_step:.3e}
 meas tran qnet integ i(vsense) from={t1:.6e} to={t2:.6e}
 meas tran vhold_end find v(lin) at={t2:.6e}
 meas tran trefpin when v(ref)={vmid_level} rise=1 td={t1:.6e}
@@ -117,6 +132,18 @@ meas tran dnw trig v(dn) val={vmid_level} rise=1 td={t1:.6e} targ v(dn) val={vmi
 meas tran idd avg i(vdd) from={t1:.6e} to={t2:.6e}
 meas tran tupbon when v(upb)={vmid_level} fall=1 td={t1:.6e}
 meas tran tdnon when v(dn)={vmid_level} rise=1 td={t1:.6e}
+quit
+.endc
+.end
+"""
+
+
+# The delay between the two drive paths, from the first edges of the same circuit (a short run that
+# aims the offset runs; each offset run measures its own pin offset, which is what is used).
+DELAY_CONTROL = """.control
+tran 5p {tstop:.6e} 0 5p
+meas tran trefpin when v(ref)={vmid_level} rise=1
+meas tran tfbpin when v(fb)={vmid_level} rise=1
 quit
 .endc
 .end
@@ -248,20 +275,32 @@ def supply(args):
     return float(sim.corner(args.corner)["vdd"])
 
 
+def offset_deck(dt, args, header, netlist, vhold, tstop, t1, t2):
+    """The bench deck with the ref source's edge DT (s) after the fb source's, output held at VHOLD."""
+    bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
+    vdd = supply(args)
+    return DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, divspice=ROOT / "spice/div.spice",
+                       tref=T0 + dt, tfb=T0, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC,
+                       icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3], vmid_level=vdd / 2,
+                       v20=0.2 * vdd, v80=0.8 * vdd, vhold=f"{vhold:.6f}", tstop=tstop, t1=t1, t2=t2,
+                       max_step=MAX_STEP)
+
+
+def path_delay(args, header, netlist, rundir, vhold):
+    """The pin offset less the source offset (s), from the first edges of a short run."""
+    text = offset_deck(0.0, args, header, netlist, vhold, T0 + 1e-9, T0, T0 + 1e-9)
+    text = text[:text.index(".control")] + DELAY_CONTROL.format(tstop=T0 + 0.6e-9, vmid_level=supply(args) / 2)
+    out = run_deck(rundir, "pump_delay.sp", text, "on the drive paths' delay")
+    return pm.pin_offset(pm.meas_value(out, "trefpin"), pm.meas_value(out, "tfbpin"), PERIOD)
+
+
 def run_offset(dt, args, header, netlist, rundir, vhold, tag):
     """Net charge per cycle (C) and the run's side figures with the ref source's edge DT (s) after the
     fb source's, output held at VHOLD. side["pin"] is the offset at the detector's pins (ref rising
     minus fb rising, each at vdd/2), which is what the zero is read in."""
-    tfb = T0
-    tref = T0 + dt
     t1 = T0 + (SETTLE - 0.5) * PERIOD
     t2 = t1 + MEASURE * PERIOD
-    bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
-    vdd = supply(args)
-    deck = DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, divspice=ROOT / "spice/div.spice",
-                       tref=tref, tfb=tfb, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC,
-                       icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3], vmid_level=vdd / 2,
-                       v20=0.2 * vdd, v80=0.8 * vdd, vhold=f"{vhold:.6f}", tstop=t2 + 0.2e-9, t1=t1, t2=t2)
+    deck = offset_deck(dt, args, header, netlist, vhold, t2 + 0.2e-9, t1, t2)
     name = f"pump_{tag}_dt{round(dt * 1e15):+d}fs.sp"
     out = run_deck(rundir, name, deck, f"at source offset {dt * 1e12:.1f} ps")
     q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
@@ -275,16 +314,17 @@ def run_offset(dt, args, header, netlist, rundir, vhold, tag):
     return q, side
 
 
-def zero_at_hold(args, header, netlist, rundir, vhold, tag, delay):
+def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
     """The offset at the detector's pins (s) at which the detector and pump give no net charge, output
-    held at VHOLD. DELAY is a one-entry dict: the pin offset less the source offset, from the last run
-    (the two drive paths differ in delay), used to aim each run at a pin offset."""
+    held at VHOLD. STATE holds "delay" (the pin offset less the source offset, from the last run: the
+    two drive paths differ in delay), used to aim each run at a pin offset, and "zero" (the last hold's
+    zero), about which the first two runs go."""
     points = []
 
     def run(target):
-        src = target - delay.get("s", 0.0)
+        src = target - state["delay"]
         q, side = run_offset(src, args, header, netlist, rundir, vhold, tag)
-        delay["s"] = side["pin"] - src
+        state["delay"] = side["pin"] - src
         points.append((side["pin"], q))
         print(f"  {tag}: pin offset {side['pin'] * 1e12:+.2f} ps (source {src * 1e12:+.2f} ps): charge per cycle "
               f"{q * 1e15:+.4f} fC, up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
@@ -294,20 +334,26 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, delay):
     def near(target):
         return any(abs(target - x) < 1e-12 for x, _ in points)
 
-    for target in FIRST_OFFSETS:
-        if not near(target):
-            run(target)
-    for target in MORE_OFFSETS:
+    centre, half = (state["zero"] + NEXT_SHIFT, NEXT_HALF) if "zero" in state else (FIRST_CENTRE, FIRST_HALF)
+    for target in (centre - half, centre + half):
+        run(target)
+    # No sign change yet: the charge falls as the pin offset grows (ref later, so dn longer), so the zero
+    # lies above the points if their charge is positive, below if negative; step outward, further each
+    # time. A detector of the wrong sense walks away and fails here.
+    for step in OUTWARD:
         if pm.bracket(points):
             break
-        if not near(target):
-            run(target)
-    # one refinement: the detector's widths are not quite linear in the offset near zero, so run at the
-    # first estimate and interpolate again between the nearest offsets on either side of the zero
-    guess = pm.zero_crossing(points)
-    if not near(guess):
+        xs = [x for x, _ in points]
+        run(max(xs) + step if points[0][1] > 0 else min(xs) - step)
+    # one refinement where the pair is wide: the detector's widths are not quite linear in the offset, so
+    # run at the estimate and interpolate again between the nearest offsets on either side of the zero
+    pair = pm.nearest_bracket(points)
+    guess = pm.zero_crossing(pair)
+    if pair[1][0] - pair[0][0] > REFINE_SPAN and not near(guess):
         run(guess)
-    return pm.zero_crossing(pm.nearest_bracket(points))
+    zero = pm.zero_crossing(pm.nearest_bracket(points))
+    state["zero"] = zero
+    return zero
 
 
 def main(argv=None):
@@ -344,13 +390,14 @@ def main(argv=None):
                       f"switch skew {side['skew'] * 1e12:+.1f} ps")
             return 0
         zeros = []
-        delay = {}
+        state = {"delay": path_delay(args, header, netlist, rundir, holds[0][1])}
+        print(f"drive paths: pin offset = source offset {state['delay'] * 1e12:+.2f} ps (first edges)")
         for tag, vhold in holds:
             if args.currents:
                 i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
                 print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
                       f"({(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100:+.2f} %)")
-            zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, delay)
+            zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, state)
             print(f"{tag} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
             zeros.append((tag, zero))
         tag, worst = pm.worst_magnitude(zeros)

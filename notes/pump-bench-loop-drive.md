@@ -37,5 +37,11 @@ states; a sharper reference edge than that moves it towards +30 ps. vtmon's cloc
 that edge and must stay in the bench. A detector whose two inputs pass through identical buffers
 would make the zero independent of the edges it is given; that is not built.
 
-**Cost:** a sample now takes about 9 ngspice runs of 33 ns at 33 s each on an idle core (the added
-vtmon, output stage and kit cells, and one run that finds the delay between the two drive paths).
+**Cost:** with the new drive a run of the bench's deck took 33 s on an idle core (the added vtmon,
+output stage and kit cells; 25 s without vtmon), and a sample about 9 such runs of 31 ns, 7 to 13
+minutes a sample on the loaded machine of a sign-off run. The bench now settles one cycle and
+measures two (the zero within 0.02 ps of two and three, slow, seed 8, vmid, runs /work/runs/pumpV),
+keeps at most 10 ps a step (20 ps moved the zero by +0.45 ps), finds the delay between the two drive
+paths from a short run of the first edges, and aims each hold's first two runs about the zero it
+expects: 6 to 8 runs of 18 ns a sample (slow, seed 8: 6 runs, 3 minutes on a loaded machine, +23.79
+against +24.07 ps by the earlier search, the runs' own repeatability on the time grid).
