@@ -73,6 +73,7 @@ FIRST_CENTRE, FIRST_HALF = 15e-12, 10e-12
 NEXT_SHIFT, NEXT_HALF = -5e-12, 6e-12
 OUTWARD = (20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
 REFINE_SPAN = 13e-12   # a bracketing pair wider than this gets one more run at its interpolated zero
+HOLD_TOL = 8e-3        # V: how far the filter's input may lie from the hold as a zero's points start
 HOLDS = ("vtlo", "vmid", "vthi")
 
 DECK = """* pump bench: static phase error, source offset {dt_ps:.3f} ps
@@ -117,11 +118,16 @@ xlol lon lo vdrv 0 sg13g2_inv_1
 xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
 rtail vdd tailx 1k
 .ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
+* the detector starts idle, as between two edges in the loop: each flop's slave node (net5, its Q) low.
+* Left to the operating point, a flop may start with Q high, and the pump then drives the filter for
+* the whole time to the first edges (about 170 fC, the hold 40 mV off; notes/pump-bench-loop-drive.md)
+.ic v(xpfd.xfu.net5)=0 v(xpfd.xfd.net5)=0
 .options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set wr_singlescale
 tran 5p {tstop:.6e} 0 {max_step:.3e}
 meas tran qnet integ i(vsense) from={t1:.6e} to={t2:.6e}
+meas tran vhold_start find v(lin) at={t1:.6e}
 meas tran vhold_end find v(lin) at={t2:.6e}
 meas tran trefpin when v(ref)={vmid_level} rise=1 td={t1:.6e}
 meas tran tfbpin when v(fb)={vmid_level} rise=1 td={t1:.6e}
@@ -304,8 +310,8 @@ def run_offset(dt, args, header, netlist, rundir, vhold, tag):
     name = f"pump_{tag}_dt{round(dt * 1e15):+d}fs.sp"
     out = run_deck(rundir, name, deck, f"at source offset {dt * 1e12:.1f} ps")
     q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
-    side = {key: pm.meas_value(out, key) for key in ("vhold_end", "trefpin", "tfbpin", "trefrise", "tfbrise",
-                                                     "upw", "dnw", "idd", "tupbon", "tdnon")}
+    side = {key: pm.meas_value(out, key) for key in ("vhold_start", "vhold_end", "trefpin", "tfbpin", "trefrise",
+                                                     "tfbrise", "upw", "dnw", "idd", "tupbon", "tdnon")}
     side["pin"] = pm.pin_offset(side["trefpin"], side["tfbpin"], PERIOD)
     # the switches' turn-on skew with the pin offset taken out: upb falling (up switch on) minus dn rising
     side["skew"] = side["tupbon"] - side["tdnon"] - side["pin"]
@@ -320,16 +326,19 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
     two drive paths differ in delay), used to aim each run at a pin offset, and "zero" (the last hold's
     zero), about which the first two runs go."""
     points = []
+    starts = {}
 
     def run(target):
         src = target - state["delay"]
         q, side = run_offset(src, args, header, netlist, rundir, vhold, tag)
         state["delay"] = side["pin"] - src
         points.append((side["pin"], q))
+        starts[side["pin"]] = side["vhold_start"]
         print(f"  {tag}: pin offset {side['pin'] * 1e12:+.2f} ps (source {src * 1e12:+.2f} ps): charge per cycle "
               f"{q * 1e15:+.4f} fC, up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
               f"switch skew {side['skew'] * 1e12:+.1f} ps, ref rise {side['trefrise'] * 1e12:.1f} ps, "
-              f"fb rise {side['tfbrise'] * 1e12:.1f} ps (20-80%), hold {side['vhold_end']:.4f} V")
+              f"fb rise {side['tfbrise'] * 1e12:.1f} ps (20-80%), hold {side['vhold_start']:.4f} to "
+              f"{side['vhold_end']:.4f} V")
 
     def near(target):
         return any(abs(target - x) < 1e-12 for x, _ in points)
@@ -351,7 +360,11 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
     guess = pm.zero_crossing(pair)
     if pair[1][0] - pair[0][0] > REFINE_SPAN and not near(guess):
         run(guess)
-    zero = pm.zero_crossing(pm.nearest_bracket(points))
+    pair = pm.nearest_bracket(points)
+    # the two points that give the zero must have measured at the hold: the filter's input within
+    # HOLD_TOL of it when their window opens
+    pm.check_hold([starts[x] for x, _ in pair], vhold, HOLD_TOL)
+    zero = pm.zero_crossing(pair)
     state["zero"] = zero
     return zero
 

@@ -124,3 +124,25 @@ def test_pin_offset_missing_or_garbled_fails():
         pm.pin_offset(float("nan"), 1e-9, 1e-8)
     with pytest.raises(pm.MeasureError):
         pm.pin_offset(1e-9, 1e-9, 0.0)
+
+
+def test_check_hold_passes_within_and_fails_outside_either_way():
+    pm.check_hold([0.5013, 0.5051], 0.5013, 8e-3)
+    pm.check_hold([0.4950], 0.5013, 8e-3)
+    # the case the check is for: a run whose filter input had jumped 39 mV above the hold, in either order
+    with pytest.raises(pm.MeasureError):
+        pm.check_hold([0.5013, 0.5404], 0.5013, 8e-3)
+    with pytest.raises(pm.MeasureError):
+        pm.check_hold([0.5404, 0.5013], 0.5013, 8e-3)
+    with pytest.raises(pm.MeasureError):
+        pm.check_hold([0.4900], 0.5013, 8e-3)
+
+
+def test_check_hold_missing_or_garbled_fails():
+    for bad in ([], [None], [float("nan")]):
+        with pytest.raises(pm.MeasureError):
+            pm.check_hold(bad, 0.5, 8e-3)
+    with pytest.raises(pm.MeasureError):
+        pm.check_hold([0.5], float("nan"), 8e-3)
+    with pytest.raises(pm.MeasureError):
+        pm.check_hold([0.5], 0.5, 0.0)

@@ -103,6 +103,23 @@ def nearest_bracket(points):
     return [below[-1], above[0]]
 
 
+def check_hold(starts, vhold, tol):
+    """Raise MeasureError unless every voltage in STARTS (the filter's input as each run's measuring
+    window opens) lies within TOL of the hold voltage VHOLD: a run whose hold had moved measured the
+    pump at another output voltage. A missing or non-finite voltage, or no voltages, also fail."""
+    values = list(starts)
+    if not values:
+        raise MeasureError("no hold voltages to check")
+    if vhold is None or not math.isfinite(float(vhold)) or tol is None or not tol > 0:
+        raise MeasureError(f"hold {vhold!r} or tolerance {tol!r} is not usable")
+    for value in values:
+        if value is None or not math.isfinite(float(value)):
+            raise MeasureError("a hold voltage is missing or not finite")
+        if abs(float(value) - float(vhold)) > tol:
+            raise MeasureError(f"the filter's input was at {float(value):.4f} V, not the hold {float(vhold):.4f} V "
+                               f"(more than {tol * 1e3:.1f} mV off)")
+
+
 def worst_magnitude(values):
     """The value of largest magnitude among VALUES, with its sign kept (the worst static phase error of
     the hold voltages run). VALUES is a non-empty list of (label, value) pairs; returns (label, value).

@@ -31,8 +31,9 @@ The window is vmid +- 0.1 V (scaled with vdd). The band search keeps the highest
 vmid is at most its target, so vtune settles from about 1/512 of the frequency (the count's quantisation)
 below vmid to one coarse step (at most 0.5%, about 0.15 V at typical) above it, and may start above vthi;
 the drift tracker then steps the fine bank while it has codes left (7 above its middle code). Over the
-whole -40 to 105 C range the VCO's drift can use them up: in the model's 100 ms ramp at typical the code
-reaches 15 near 100 C and vtune ends at 0.74 V, above vthi, with no loss of lock. Inside the window the
+whole -40 to 105 C range the VCO's drift uses them up at two corners: in the model bench's 100 ms ramps
+the code reaches 15 near 69 C at typical and 67 C at fast, and vtune then rises to 0.78 and 0.81 V,
+above vthi, with no loss of lock; at slow no step is taken and vtune stays in the window. Inside the window the
 pump's up and down currents part by +5.5 to -4.0% at typical (+7.6 to -4.4% over the three corners; the
 pump bench's current decks at icp 3) rather than the +13.5 and -11.3% that they part by at 0.35 and
 0.85 V (the nmos sink's output resistance; notes/pump-static-error-redesign.md), and the VCO's gain

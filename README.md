@@ -167,9 +167,10 @@ divider). The band search keeps the highest band whose count at vmid is at most 
 settles from about 1/512 of the frequency (the count's quantisation) below vmid to one coarse step
 (at most 0.5%, about 0.15 V at typical) above it, and may start above vthi until the drift tracker
 steps the fine bank. The tracker holds vtune in the window while the fine bank has codes left (7 above
-its middle code); over the whole -40 to 105 C range they can run out: in the model's 100 ms ramp at
-typical (model on tests/cases/model_typical.json) the fine code reaches 15 near 100 C and vtune ends
-at 0.74 V, above vthi (0.70 V), with no loss of lock. In the window the pump's up and down currents
+its middle code); over the whole -40 to 105 C range they run out at two corners: in the model bench's
+100 ms ramps (model, sign-off run of commit 5c30aae) the fine code reaches 15 near 69 C at typical and
+67 C at fast, and vtune then rises to 0.78 and 0.81 V, above vthi (0.70 and 0.74 V), with no loss of
+lock; at slow the ramp takes no fine step and vtune stays in the window (0.57 to 0.65 V). In the window the pump's up and down currents
 part by a few per cent (+5.5 to -4.0% at typical, icp 3, the pump bench's current decks;
 notes/pump-static-error-redesign.md).
 

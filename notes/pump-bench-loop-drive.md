@@ -27,6 +27,17 @@ and the zero is interpolated between bracketing pin offsets only.
   at vtlo); the typical and fast runs are in the README's results and the datasheet.
 No sample lies outside 30 ps, so the detector and pump are not changed.
 
+**Second fault found on the way (bench):** the bench started each run from the operating point,
+where either of the detector's flops may hold Q high (the kit flop's slave latch is bistable while its
+clock is low). In those samples the pump drove the filter from t = 0 to the first edges and after:
+about 96 uA for 1.8 ns, 170 fC, which put the filter's input 40 mV off the hold (typical, sample 5:
+0.540 V for vtlo 0.501 V) and relaxed only with R1 C1 (14 ns) into the measuring window. It moved that
+sample's zero by several ps (+24.7 ps with the shortened settling, +16.0 ps with the earlier two
+cycles, against +13.2 ps started idle) and others not at all. Fix: the deck starts both flops idle
+(.ic on each flop's slave node), and the two points that give each zero must find the filter's input
+within 8 mV of the hold as their window opens (tools/pump_measure.check_hold), else the bench fails.
+The ten-sample figures above were taken before this fix; the sign-off run's are after it.
+
 **Sensitivity to the reference edge** (design runs at the slow corner, mismatch sample 1, vtlo, one
 offset each; the zero estimated from the charge at that offset and the bench's slope of -0.17 fC/ps):
 with vtmon taken off ref_in (17 ps rise) the zero moves from +16.7 ps to about +26 ps; with 24 fF more

@@ -110,7 +110,8 @@ from about 1/512 of the frequency below vmid to one coarse step (at most 0.5%, a
 110 MHz/V) above it, not within half a step of vmid; and over -40 to 105 C the VCO moves by about
 0.13 V of vtune (model/blocks.py at typical, -27 ppm/C): the drift tracker, not the pump, has to hold
 that, which it does within whatever window vtmon is given while the fine bank has codes left (in the
-model's ramp at typical they run out near 100 C, and vtune ends at 0.74 V, above vthi).
+model bench's ramps they run out near 69 C at typical and 67 C at fast, and vtune rises to 0.78 and
+0.81 V, above vthi).
 With the window at 0.35..0.85 V the pump had to be balanced over half a volt that the loop never
 needs. The bias cell's divider now taps vthi = 14/24 vdd and vtlo = 10/24 vdd (0.70 and 0.50 V at
 1.2 V; 0.666 and 0.477 V at the slow corner's 1.14 V), vmid unchanged, and the pump bench holds
