@@ -21,3 +21,9 @@ its retiming and ratio logic), the detector 112, the pump 74, the VCO 68, the wi
 bias cell 19, the buffer 16; the bench adds kit cells for the reference receiver and the ratio bits.
 The divider is where a leaner cell would pay most. Until then CI's length depends on the machine it
 runs on.
+
+**Seen again, on 8 cores of an Intel Xeon at 2.0 GHz:** the clean-clone `bash .ci/run` of commit
+21e6b38 took 114 minutes and passed (SIGNOFF OPEN): the loop bench ran 78, 83 and 96 minutes at
+typical, slow and fast (5.47, 5.03 and 6.69 s a simulated ns), and the three fault runs, which start
+when the last loop run ends, 17 minutes more (the filter fault's model runs the longest). Inside CI's
+120 minutes, over its 100-minute aim, with the same fix still to make.

@@ -23,8 +23,11 @@ and the zero is interpolated between bracketing pin offsets only.
 
 **Figures (transistors, schematic; pump bench, icp 3, the worst of vtlo, vmid and vthi):**
 - slow, no mismatch (run /work/runs/pump/slow_nom): +15.2 ps at vtlo (+10.8 vmid, +4.6 vthi).
-- `signoff sim signoff/pll.toml pump` with the row's ten samples: slow +6.3 to +24.1 ps (sample 8,
-  at vtlo); the typical and fast runs are in the README's results and the datasheet.
+- `signoff sim signoff/pll.toml pump` with the row's ten samples, before the start-up fix below:
+  slow +6.3 to +24.1 ps (sample 8, at vtlo).
+- The sign-off run of commit 21e6b38 (CI, after that fix), ten samples a corner: typical +6.9 to
+  +20.2 ps, slow +6.9 to +23.9 ps (sample 8: +23.9 / +18.0 / +11.7 ps at vtlo / vmid / vthi), fast
+  +6.9 to +18.8 ps; 6 ps of margin at the worst.
 No sample lies outside 30 ps, so the detector and pump are not changed.
 
 **Second fault found on the way (bench):** the bench started each run from the operating point,
@@ -36,7 +39,7 @@ sample's zero by several ps (+24.7 ps with the shortened settling, +16.0 ps with
 cycles, against +13.2 ps started idle) and others not at all. Fix: the deck starts both flops idle
 (.ic on each flop's slave node), and the two points that give each zero must find the filter's input
 within 8 mV of the hold as their window opens (tools/pump_measure.check_hold), else the bench fails.
-The ten-sample figures above were taken before this fix; the sign-off run's are after it.
+The first ten-sample figures above were taken before this fix; the sign-off run's are after it.
 
 **Sensitivity to the reference edge** (design runs at the slow corner, mismatch sample 1, vtlo, one
 offset each; the zero estimated from the charge at that offset and the bench's slope of -0.17 fC/ps):
