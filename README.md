@@ -196,7 +196,8 @@ charge-removal transistors (MRN, MRP; Larsson, Section V.B) taken out (`make pum
 tests/cases/no_charge_removal.patch to a copy of the netlist; transistors, schematic, typical, no
 mismatch, each input driven as in the loop, the worst of the three holds vtlo, vmid, vthi):
 **+13.4 ps** with them (+13.4 / +9.0 / +4.7 ps), **+87.7 ps** without (+87.7 / +77.8 / +69.7 ps)
-(a design run of `make pump-pair` on commit 21e6b38, 8 minutes of one core for the two runs). The
+(a design run of `make pump-pair` on commit 21e6b38: 8 minutes of CPU time for the two runs, 49 of
+wall time at low priority beside a sign-off run). The
 technique cuts the static offset about six and a half times here, as Larsson's
 Fig. 10(a) shows for his pump; an estimated +10 ps of what is left with it comes from the unlike edges of ref
 and fb at the detector (notes/pump-bench-loop-drive.md).
@@ -233,7 +234,7 @@ netlists, the logic for ngspice's d_cosim):
                     # and docs/step_response.png
     make test       # builds everything and passes the tests (pytest)
     make pump-pair  # the pump bench with and without the charge-removal transistors (8 minutes of
-                    # one core for the two runs, on commit 21e6b38)
+                    # CPU time for the two runs, on commit 21e6b38)
 
 CI (`bash .ci/run`) runs `make test`, then `signoff run signoff/pll.toml` whole, prints `signoff/pending`, and
 fails on SIGNOFF FAIL. Python packages: numpy, scipy, numba, cocotb, pytest, matplotlib (pinned in

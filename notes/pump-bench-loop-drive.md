@@ -22,7 +22,8 @@ at the pins (ref rising minus fb rising, each at vdd/2; tools/pump_measure.pin_o
 and the zero is interpolated between bracketing pin offsets only.
 
 **Figures (transistors, schematic; pump bench, icp 3, the worst of vtlo, vmid and vthi):**
-- slow, no mismatch (run /work/runs/pump/slow_nom): +15.2 ps at vtlo (+10.8 vmid, +4.6 vthi).
+- slow, no mismatch, before the start-up fix below (run /work/runs/pump/slow_nom): +15.2 ps at vtlo
+  (+10.8 vmid, +4.6 vthi).
 - `signoff sim signoff/pll.toml pump` with the row's ten samples, before the start-up fix below:
   slow +6.3 to +24.1 ps (sample 8, at vtlo).
 - The sign-off run of commit 21e6b38 (CI, after that fix), ten samples a corner: typical +6.9 to
