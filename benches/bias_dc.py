@@ -1,0 +1,270 @@
+"""Command bench `bias_dc`: the bias cell's start from power-down. Prints `start_ns = X`.
+
+    python3 benches/bias_dc.py [--corner typical] [--temp T] [--vdd V] [--rundir DIR] [--netlist FILE]
+                               [--zero]
+
+The bias cell alone (xschem/bias.sch), its outputs loaded as the loop loads them while it starts. The
+sequencer (rtl/seq.sv) lowers pd on leaving OFF for PRESET, with preset still high, so the loads are
+the pump in preset and what preset joins to vmid (spice/pll.spice, xschem/cp.sch, xschem/lpf.sch):
+  vbn     the pump's 16 nmos mirror units (8u/2u, units 1+1+2+4+8), switches off: drains at vss;
+  vbp     the pump's 16 pmos mirror units (16u/2u), switches off: drains at vdd;
+  vmid    the pump's preset switch (nmos 2u/0.13u gate high, pmos 4u/0.13u gate low) to the pump
+          output (5 fF in the pump, 15 fF of wire) and the loop filter behind it (lpf: C1, R1 to C2,
+          R3 to C3, its 20 fF and vtune's 15 fF of wire); the varactor's and the window comparator's
+          gates on vtune are left out (small beside the filter's 150 pF);
+  vbtail  the VCO's tail, 40 copies of the bias cell's diode MNT (5u/0.5u), drain on the pair's common
+          source (held at 0.4 V);
+  vthi, vtlo  the window comparator's input devices (nmos 2u/0.5u, pmos 4u/0.5u).
+pd comes from an ideal source with 100 ps edges through 1 kohm (a small kit driver's output).
+
+Runs, one ngspice process each, in this order:
+  1. operating point with pd low: the final values of vbn, vbp, vbtail, vmid (and vthi, vtlo),
+     printed as comments; then, in a run of its own, the currents of the start-up device MNI, the
+     reference (MN2), MN1 and the start-up's pull-up MPS by their schematic names, as `# mni_ua = X`
+     and so on (a netlist without those names prints `# mni_ua = not found`);
+  2. transient: the operating point with pd high (the cell off, no current in the core, the filter at
+     vdd as OFF leaves it), pd falls at T_PD, run to T_PD + T_RUN. start_ns is the time from pd's fall
+     (the source's edge starting) to the last of vbn, vbp, vbtail and vmid entering, for good, a band
+     of +-2% about its final value from run 1 (tools/settle.py). Each output's own time is printed as a
+     comment, with its value at the end of the run (which must lie within the band: else it never
+     settled and the bench fails).
+  3. the same transient with preset low (vmid joined to nothing): each output's time as a comment, the
+     cell's own start without the filter (a design check, not a figure);
+  4. with --zero only: the core held at zero current and released with pd low throughout (uic:
+     n1 at vss, vbp at vdd, the start-up's node st at vss, the outputs at their off values): the start-up
+     must start it as from pd; each output's time to settle is printed as a comment, with the last as
+     `# zero_start_ns = X` (a design check, not a figure).
+
+Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST (the bias cell alone), SIGNOFF_DIR,
+SIGNOFF_VDD and SIGNOFF_TEMP; outside it the bench writes its own header with tools/sim.prepare at
+the corner (and --temp, default the corner's own) and takes the cell from build/xschem/bias.spice
+(or --netlist). Exits non-zero when a simulation fails or a figure cannot be measured (a cell whose
+start-up is cut off gives a transient that stays at zero current: "never settled").
+
+Run time: 10 to 17 s wall for a corner and temperature on one core (10.6 s at slow, 105 C, in the
+sign-off environment; 17 to 21 s with --zero): runs /work/runs/bias19/final and signoff_emul.
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import settle  # noqa: E402
+
+T_PD = 100e-9          # pd's fall
+T_RUN = 16000e-9       # run after pd's fall: eight times the limit (the filter behind vmid is slow)
+T_EDGE = 100e-12
+R_PD = 1e3
+MAX_STEP = 2e-9
+TOL = 0.02
+SETTLED = ("vbn", "vbp", "vbtail", "vmid")
+OUTPUTS = SETTLED + ("vthi", "vtlo")
+INNER = ("n1", "st")
+# by schematic name: the start-up device, the reference (MN2 with RC), the diode MN1 and the
+# start-up's pull-up MPS (its standing current)
+PROBES = (("mni", "xmni", "nmos"), ("mn2", "xmn2", "nmos"), ("mn1", "xmn1", "nmos"), ("mps", "xmps", "pmos"))
+
+LOADS = """\
+* the pump in preset: its mirror units with their switches off
+xlbn 0 vbn 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=16
+xlbp vdd vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=1 m=16
+* the pump's preset switch joins vmid to its output and the loop filter
+xltn cpout preset vmid 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xltp cpout presetb vmid vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+cwout cpout 0 {5f*cap_cpara}
+cw_cp cpout 0 {15f*cap_cpara}
+xc1 cpout 0 cap_cmim w=10u l=10u m=7
+xr1 cpout lz 0 rppd w=1u l=50.92u m=1 b=0
+xc2 lz 0 cap_cmim w=20u l=20u m=244
+xr3 cpout vtune 0 rppd w=1u l=50.92u m=1 b=0
+xc3 vtune 0 cap_cmim w=10u l=10u m=6
+cwvt vtune 0 {20f*cap_cpara}
+cw_vt vtune 0 {15f*cap_cpara}
+* the VCO's tail: 40 copies of MNT, drain on the pair's common source
+xltail vtail vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=40
+vtail vtail 0 0.4
+* the window comparator's inputs
+xlhi 0 vthi 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xllo vdd vtlo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+"""
+
+
+def deck(header, netlist, title, pd, control, extra="", preset=True):
+    levels = ("{vdd}", "0") if preset else ("0", "{vdd}")
+    return f"""* bias_dc bench: {title}
+.include "{header}"
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+vpreset preset 0 {levels[0]}
+vpresetb presetb 0 {levels[1]}
+vpd pds 0 {pd}
+rpd pds pd {R_PD:g}
+xbias pd vbn vbp vbtail vmid vthi vtlo vdd 0 bias
+{LOADS}{extra}.control
+{control}
+.endc
+.end
+"""
+
+
+def run(rundir, name, text, env):
+    """Run one deck; return its output. A failed run or an ngspice error raises MeasureError."""
+    (rundir / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=rundir, env=env, capture_output=True, text=True)
+    out = done.stdout + done.stderr
+    (rundir / f"{name}.log").write_text(out)
+    if done.returncode != 0:
+        raise settle.MeasureError(f"ngspice failed on {name} (see {rundir / name}.log)")
+    for word in ("timestep too small", "singular matrix", "no such command", "error"):
+        if word in out.lower():
+            raise settle.MeasureError(f"ngspice reported '{word}' on {name} (see {rundir / name}.log)")
+    return out
+
+
+def read_values(path, names):
+    """{name: float} from lines `name = value` that a deck echoed into PATH; every name must be there."""
+    if not path.is_file():
+        raise settle.MeasureError(f"no values file {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        if " = " in line:
+            key, _, text = line.partition(" = ")
+            try:
+                values[key.strip()] = float(text.split()[0])
+            except (ValueError, IndexError):
+                raise settle.MeasureError(f"{path}: not a number: {line!r}") from None
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise settle.MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def operating_point(header, netlist, rundir, env):
+    """{net: V} at pd low, and {probe: A or None} for the named devices."""
+    names = OUTPUTS + INNER
+    echo = "\n".join(f'echo "{n} = $&v({n if n in OUTPUTS else "xbias." + n})" >> bias_op.val' for n in names)
+    control = f"op\n{echo}"
+    (rundir / "bias_op.val").unlink(missing_ok=True)
+    run(rundir, "bias_op.cir", deck(header, netlist, "operating point, pd low", 0, control), env)
+    values = read_values(rundir / "bias_op.val", names)
+    # the devices' currents by name, in a run of their own: a netlist whose devices are named
+    # otherwise makes ngspice complain there, not in the runs that give the figures
+    probes = {}
+    lines = "\n".join(f'echo "{key} = $&@n.xbias.{dev}.nsg13_lv_{kind}[ids]" >> bias_ids.val'
+                      for key, dev, kind in PROBES)
+    (rundir / "bias_ids.val").unlink(missing_ok=True)
+    try:
+        run(rundir, "bias_ids.cir", deck(header, netlist, "device currents, pd low", 0, f"op\n{lines}"), env)
+        found = read_values(rundir / "bias_ids.val", [])
+    except settle.MeasureError:
+        found = {}
+    for key, _, _ in PROBES:
+        probes[key] = abs(found[key]) if key in found else None
+    return values, probes
+
+
+def transient(header, netlist, rundir, env, name, zero=False, preset=True):
+    """(time, {net: wave}) of a start: from pd's fall, or (zero) from the core held at zero current."""
+    tstop = T_PD + T_RUN
+    nets = SETTLED + ("pd",) + tuple(f"xbias.{n}" for n in INNER)
+    if zero:
+        pd = "0"
+        # uic from the state that pd leaves: the core at zero current, st low, the outputs off
+        extra = (".ic v(xbias.n1)=0 v(vbp)={vdd} v(xbias.st)=0 v(vbn)=0 v(vbtail)=0 v(vmid)={vdd} "
+                 "v(vthi)={vdd} v(vtlo)={vdd} v(cpout)={vdd} v(lz)={vdd} v(vtune)={vdd} v(xbias.nr)=0\n")
+        tran = f"tran 1n {tstop:.6e} 0 {MAX_STEP:.3e} uic"
+    else:
+        pd = f"pwl(0 {{vdd}} {T_PD:.6e} {{vdd}} {T_PD + T_EDGE:.6e} 0)"
+        extra = ""
+        tran = f"tran 1n {tstop:.6e} 0 {MAX_STEP:.3e}"
+    saves = " ".join(f"v({n})" for n in nets)
+    control = f"save {saves}\n{tran}\nwrdata {name}.dat {saves}"
+    (rundir / f"{name}.dat").unlink(missing_ok=True)
+    run(rundir, f"{name}.cir", deck(header, netlist, "start" + (" from zero current" if zero else " from pd"),
+                                      pd, control, extra, preset), env)
+    t, waves = settle.read_wrdata(rundir / f"{name}.dat", len(nets))
+    return t, dict(zip(SETTLED + ("pd",) + INNER, waves))
+
+
+def start_time(t, waves, final, t_event):
+    """(seconds from T_EVENT to the last of SETTLED settling, {net: seconds})."""
+    times = {net: settle.settle_time(t, waves[net], final[net], t_event, tol=TOL) for net in SETTLED}
+    return max(times.values()), times
+
+
+def setup(args):
+    """(header, netlist, rundir, env, corner, temp, vdd)."""
+    env = dict(os.environ)
+    if os.environ.get("SIGNOFF_HEADER"):
+        try:
+            rundir = Path(os.environ["SIGNOFF_DIR"])
+            return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), rundir, env,
+                    os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_TEMP"]),
+                    float(os.environ["SIGNOFF_VDD"]))
+        except (KeyError, ValueError) as err:
+            raise SystemExit(f"bias_dc: sign-off environment incomplete ({err})")
+    import sim
+    entry = sim.corner(args.corner)
+    temp = float(entry["temp"]) if args.temp is None else args.temp
+    vdd = float(entry["vdd"]) if args.vdd is None else args.vdd
+    rundir = Path(args.rundir or ROOT / "build/sim" / f"bias_dc.{args.corner}.{temp:g}").resolve()
+    sim.prepare(args.corner, rundir, temp=temp)
+    header = rundir / "header.spice"
+    if args.vdd is not None:
+        header.write_text(header.read_text() + f".param vdd={vdd}\n")
+    source = Path(args.netlist).resolve() if args.netlist else ROOT / "build/xschem/bias.spice"
+    if not source.is_file():
+        raise SystemExit(f"bias_dc: no netlist {source} (run make netlist)")
+    netlist = rundir / "bias_cell.spice"
+    netlist.write_text(source.read_text())
+    env["SPICE_USERINIT_DIR"] = str(rundir)
+    return header, netlist, rundir, env, args.corner, temp, vdd
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default the corner's)")
+    parser.add_argument("--rundir", default=None)
+    parser.add_argument("--netlist", default=None, help="the bias cell's netlist (default build/xschem/bias.spice)")
+    parser.add_argument("--zero", action="store_true", help="also start from the core held at zero current")
+    args = parser.parse_args(argv)
+    started = time.time()
+    header, netlist, rundir, env, corner, temp, vdd = setup(args)
+    rundir.mkdir(parents=True, exist_ok=True)
+    try:
+        final, probes = operating_point(header, netlist, rundir, env)
+        print(f"# corner {corner}, {temp:g} C, vdd {vdd:g} V; operating point with pd low: "
+              + ", ".join(f"{n} {final[n]:.4f} V" for n in OUTPUTS + INNER))
+        for key, value in probes.items():
+            print(f"# {key}_ua = {value * 1e6:.4g}" if value is not None else f"# {key}_ua = not found",
+                  flush=True)
+        t, waves = transient(header, netlist, rundir, env, "bias_start")
+        worst, times = start_time(t, waves, final, T_PD)
+        for net in SETTLED:
+            print(f"# {net}: settled within {TOL:.0%} of {final[net]:.4f} V at {times[net] * 1e9:.1f} ns, "
+                  f"{waves[net][-1]:.4f} V at the end ({T_RUN * 1e9:g} ns after pd's fall)")
+        # the cell's own start, the filter not joined (preset low): a comment, for the design
+        to, wo = transient(header, netlist, rundir, env, "bias_start_own", preset=False)
+        oworst, otimes = start_time(to, wo, final, T_PD)
+        print("# preset low (vmid not joined to the filter): " + ", ".join(
+            f"{net} {otimes[net] * 1e9:.1f} ns" for net in SETTLED) + f"; last {oworst * 1e9:.1f} ns")
+        if args.zero:
+            tz, wz = transient(header, netlist, rundir, env, "bias_zero", zero=True)
+            zworst, ztimes = start_time(tz, wz, final, tz[0])
+            print("# from zero current (pd low throughout): " + ", ".join(
+                f"{net} {ztimes[net] * 1e9:.1f} ns" for net in SETTLED) + f"; zero_start_ns = {zworst * 1e9:.1f}")
+    except settle.MeasureError as err:
+        raise SystemExit(f"bias_dc: {err}")
+    print(f"# run time {time.time() - started:.1f} s wall")
+    print(f"start_ns = {worst * 1e9:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
