@@ -8,21 +8,51 @@ T {bias: leaf cell; this xschem schematic is its source
 
 Self-biased reference (beta multiplier) and the bias outputs.
 Core: MP1/MP2 (pmos, the vbp unit 16u/2u) mirror; MN1 (nmos 8u/2u) diode at n1;
-MN2 = 4 x MN1 with rppd RC (1u x 16.5u) at its source. Iref = 25 uA at typical, set by RC and
-the beta of MN1 (Iref ~ 2 (1 - 1/sqrt(K))^2 / (beta R^2) in strong inversion, ~ n Vt ln(K) / R in weak),
-so it follows 1/(mu R^2): see the corner runs for the spread.
-Start-up: MPS (long pmos, gate pd) pulls st high while n1 is low; MNI (gate st) then injects current from
-np into n1. Once n1 reaches its working Vgs, MNS (gate n1) pulls st down against MPS. At 27 and 105 C that
-turns MNI off (operating points of this cell: typical at 27 C st 0.64 V and MNI 24 nA; at 105 C st 0.01 to
-0.06 V and MNI under 1 pA at every corner). At -40 C it does not: n1 is only 0.38 to 0.44 V, MNS cannot
-pull st below MPS (st 0.80 V fast, 0.93 V typical, 1.06 V slow), and MNI carries 2.4 to 3.2 uA in steady
-state, a tenth or more of the 25 uA reference, so MN1 carries MN2's current plus twice MNI's (30.9 / 25.8 uA
-fast, 30.0 / 23.3 uA typical, 24.5 / 19.4 uA slow) and the mirrored outputs run higher cold.
-Outputs: vbp = np (gate of the core's pmos diode MP2: 25 uA in a 16u/2u pmos, source at vdd).
-vbn: MP3 (4 x unit pmos, m=4, 100 uA) into the diode MNB (8u/2u nmos, m=4, source at vss): the pump's up
-current is MNB mirrored into its nmos units, so MNB has as many units as the pump uses at icp = 3 (4):
-half the Vt spread of one unit diode, vbn unchanged (same current per unit).
-vbtail: MP4 (4 x unit pmos, 100 uA) into the diode MNT, sg13_lv_nmos w=5u l=0.5u ng=1 m=1: the VCO tail
+MN2 = 4 x MN1 with rppd RC (1u x 16.5u) at its source. The reference Iref (MN2's current; Iref ~ 2 (1 -
+1/sqrt(K))^2 / (beta R^2) in strong inversion, ~ n Vt ln(K) / R in weak) follows 1/(mu R^2): 23.4 uA at
+typical, 27 C, from 14.9 uA (slow, -40 C) to 37.7 uA (fast, 105 C) over the corners and temperatures.
+Start-up: with no current in the core (n1 at vss) MNS is off and MPS (gate pd) pulls st high; MNI (gate
+st) then injects current from vbp into n1, pulling vbp down and n1 up, and the core's own loop (gain K = 4
+at low current) carries it on to its working point. Release: MNS (gate n1, source vss) is half of MN1 at
+MN1's length, a mirror that sinks half of MN1's current (7.5 uA at slow, -40 C to 19 uA at fast, 105 C)
+against MPS's 1.1 to 2.5 uA, at least 4.4 times MPS's (fast, -40 C; 4.1 at typical, 1.26 V, -40 C). It
+lets go of st once MN1 carries about twice MPS's current (2 to 5 uA), and with the core running it holds st
+at 11 to 22 mV: MNI's gate sits 0.33 to 0.42 V below its source n1, and MNI carries under 1 pA at every
+corner at -40, 27 and 105 C (and at typical with vdd 1.14 and 1.26 V).
+Sizes: MPS 0.5u/10u, long and narrow so that its standing current (the start-up's only one, 1.1 to 2.5 uA
+from vdd) stays small. MNS 4u/2u: the length of MN1, so that its threshold follows MN1's over process and
+temperature (the 2u/0.13u device it replaces had a short-channel threshold well above MN1's: cold, at n1
+0.38 to 0.44 V, it sank less than MPS's current, st stayed at 0.80 to 1.06 V and MNI carried 2.4 to 3.2 uA
+at every corner, and 0.53 uA at slow, 27 C); half of MN1's width for a margin of over 4 on MPS while it lets
+go late enough for a quick start (a whole 8u/2u copy let go at half that current and took up to 1170 ns to
+start, a 2u/2u quarter up to 780 ns with a margin of only 2.2). MNI 0.5u/0.5u. MNSD 0.5u/0.13u (gate pd)
+holds st low in power-down.
+Operating points, pd low (bias_dc bench, transistors (schematic), runs /work/runs/bias19/final/CORNER.TEMP):
+vbn / vbp / vbtail / vmid in V; Iref, MN1's current
+  typical  -40 C: 0.378 / 0.616 / 0.489 / 0.601; 17.8, 18.0 uA     27 C: 0.388 / 0.585 / 0.510 / 0.601; 23.4, 23.6 uA
+  typical  105 C: 0.414 / 0.548 / 0.553 / 0.602; 31.5, 31.6 uA
+  slow     -40 C: 0.405 / 0.528 / 0.521 / 0.571; 14.9, 14.9 uA     27 C: 0.411 / 0.500 / 0.537 / 0.571; 19.7, 19.7 uA
+  slow     105 C: 0.431 / 0.468 / 0.574 / 0.572; 26.5, 26.6 uA
+  fast     -40 C: 0.353 / 0.705 / 0.460 / 0.631; 21.4, 21.7 uA     27 C: 0.368 / 0.669 / 0.485 / 0.632; 28.1, 28.3 uA
+  fast     105 C: 0.400 / 0.627 / 0.536 / 0.632; 37.7, 37.9 uA
+At 105 C, and at typical and fast at 27 C, the outputs are those of the cell before the release to 0.5 mV.
+Cold, and at slow at 27 C, MNI no longer adds to the core's current: Iref is 24% lower at typical and slow
+and 17% lower at fast at -40 C (23.4, 19.4, 25.8 uA before), 6% lower at slow at 27 C (20.8 uA before), and
+vbn, vbp and vbtail have moved with it (notes/bias-start-up-cold.md has both sets): the pump's current and
+the VCO's tail cold fall by the same share.
+Start from pd (bias_dc bench, the outputs loaded as the loop loads them, pd through 1 kohm): vbn, vbp and
+vbtail come within 2% of their final values 555 to 930 ns after pd's fall at every corner at -40 and 105 C
+(930 ns at slow, 105 C), and vmid, not joined to the filter, in 67 to 100 ns. Started with pd low from
+the core held at zero current (n1 at vss, vbp at vdd, st at vss), vbn, vbp and vbtail settle in 598 to
+1079 ns: zero current is not a second stable state. In the loop pd falls with preset high, so vmid
+drives the loop filter through the pump's preset switch, and power-down leaves the filter at vdd: vmid
+then takes 6.9 to 10.9 us to come within 2% (the filter's C2 of 147 pF through its R1 of 13.15 kohm and
+vmid's 6.6 kohm), and that is the bench's start_ns, over the bias_start row's 2000 ns.
+Outputs: vbp = np (gate of the core's pmos diode MP2: Iref in a 16u/2u pmos, source at vdd).
+vbn: MP3 (4 x unit pmos, m=4, 4 Iref: 94 uA at typical, 27 C) into the diode MNB (8u/2u nmos, m=4,
+source at vss): the pump's up current is MNB mirrored into its nmos units, so MNB has as many units as
+the pump uses at icp = 3 (4): half the Vt spread of one unit diode, vbn unchanged (same current per unit).
+vbtail: MP4 (4 x unit pmos, 4 Iref) into the diode MNT, sg13_lv_nmos w=5u l=0.5u ng=1 m=1: the VCO tail
 mirrors copies of MNT.
 vmid, vthi, vtlo: rppd divider of identical units (1u x 4u, about 1.1 kohm each) from vdd:
 10 units to vthi, 2 to vmid, 2 to vtlo, 10 to vss through the switch MNDV: vthi = 14/24 vdd (0.70 V),
@@ -37,13 +67,14 @@ above vthi, with no loss of lock; at slow no step is taken and vtune stays in th
 pump's up and down currents part by +5.5 to -4.0% at typical (+7.6 to -4.4% over the three corners; the
 pump bench's current decks at icp 3) rather than the +13.5 and -11.3% that they part by at 0.35 and
 0.85 V (the nmos sink's output resistance; notes/pump-static-error-redesign.md), and the VCO's gain
-varies by about 7% rather than 25%.
+varies by about 7% rather than 25%. These window, drift and pump figures were measured before the
+start-up's release, with the outputs cold (the fast corner's own temperature) higher by MNI's share.
 Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls
 vbn and MNTD vbtail to vss, MPS is off and MNSD holds st low, MNDV opens the divider (vmid, vthi, vtlo go
 to vdd): no current flows. pd low: working.
 Decaps (cap_cmim, 1.2 pF) on vbn (to vss), vbp (to vdd), vbtail, vmid, vthi and vtlo (to vss): the window
 comparators kick vthi/vtlo at each clock, and without them the thresholds moved by about 50 mV; wire loads on
-the outputs.} -800 -1200 0 0 0.3 0.3 {}
+the outputs.} -800 -2250 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -800 0 0 {name=p_pd lab=pd}
 C {opin.sym} -800 -760 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} -800 -720 0 0 {name=p_vbp lab=vbp}
@@ -91,7 +122,7 @@ C {lab_pin.sym} 1300 -770 0 0 {name=l_MPS_0 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1260 -800 0 0 {name=l_MPS_1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1300 -830 0 0 {name=l_MPS_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 -800 0 0 {name=l_MPS_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -600 0 0 {name=MNS w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -600 0 0 {name=MNS w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -630 0 0 {name=l_MNS_0 sig_type=std_logic lab=st}
 C {lab_pin.sym} -420 -600 0 0 {name=l_MNS_1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -380 -570 0 0 {name=l_MNS_2 sig_type=std_logic lab=vss}
