@@ -41,8 +41,8 @@ the corner (and --temp, default the corner's own) and takes the cell from build/
 (or --netlist). Exits non-zero when a simulation fails or a figure cannot be measured (a cell whose
 start-up is cut off gives a transient that stays at zero current: "never settled").
 
-Run time: 10 to 17 s wall for a corner and temperature on one core (10.6 s at slow, 105 C, in the
-sign-off environment; 17 to 21 s with --zero): runs /work/runs/bias19/final and signoff_emul.
+Run time: 10 to 11 s wall for a corner and temperature on one core (10.3 s at slow, 105 C, in the
+sign-off environment; 15 to 22 s with --zero): runs /work/runs/bias19/vmid_nozero, signoff_emul2 and vmid.
 """
 import argparse
 import os

@@ -27,7 +27,8 @@ at every corner, and 0.53 uA at slow, 27 C); half of MN1's width for a margin of
 go late enough for a quick start (a whole 8u/2u copy let go at half that current and took up to 1170 ns to
 start, a 2u/2u quarter up to 780 ns with a margin of only 2.2). MNI 0.5u/0.5u. MNSD 0.5u/0.13u (gate pd)
 holds st low in power-down.
-Operating points, pd low (bias_dc bench, transistors (schematic), runs /work/runs/bias19/final/CORNER.TEMP):
+Operating points, pd low (bias_dc bench, transistors (schematic), runs /work/runs/bias19/vmid/CORNER.TEMP;
+the same to 0.1 mV as in runs /work/runs/bias19/final/CORNER.TEMP, with the former divider):
 vbn / vbp / vbtail / vmid in V; Iref, MN1's current
   typical  -40 C: 0.378 / 0.616 / 0.489 / 0.601; 17.8, 18.0 uA     27 C: 0.388 / 0.585 / 0.510 / 0.601; 23.4, 23.6 uA
   typical  105 C: 0.414 / 0.548 / 0.553 / 0.602; 31.5, 31.6 uA
@@ -40,23 +41,40 @@ Cold, and at slow at 27 C, MNI no longer adds to the core's current: Iref is 24%
 and 17% lower at fast at -40 C (23.4, 19.4, 25.8 uA before), 6% lower at slow at 27 C (20.8 uA before), and
 vbn, vbp and vbtail have moved with it (notes/bias-start-up-cold.md has both sets): the pump's current and
 the VCO's tail cold fall by the same share.
-Start from pd (bias_dc bench, the outputs loaded as the loop loads them, pd through 1 kohm): vbn, vbp and
-vbtail come within 2% of their final values 555 to 930 ns after pd's fall at every corner at -40 and 105 C
-(930 ns at slow, 105 C), and vmid, not joined to the filter, in 67 to 100 ns. Started with pd low from
-the core held at zero current (n1 at vss, vbp at vdd, st at vss), vbn, vbp and vbtail settle in 598 to
-1079 ns: zero current is not a second stable state. In the loop pd falls with preset high, so vmid
-drives the loop filter through the pump's preset switch, and power-down leaves the filter at vdd: vmid
-then takes 6.9 to 10.9 us to come within 2% (the filter's C2 of 147 pF through its R1 of 13.15 kohm and
-vmid's 6.6 kohm), and that is the bench's start_ns, over the bias_start row's 2000 ns.
+Start from pd (bias_dc bench, transistors (schematic), runs /work/runs/bias19/vmid/CORNER.TEMP; the outputs
+loaded as the loop loads them, pd through 1 kohm). In the loop pd falls with preset high, so vmid drives
+the loop filter through the pump's preset switch, from vdd where power-down leaves it. start_ns, the last
+of vbn, vbp, vbtail and vmid within 2% of its final value, at -40 / 105 C: typical 876 / 996 ns, slow
+758 / 999 ns, fast 832 / 860 ns. vbn, vbp and vbtail settle in 555 to 930 ns (930 ns at slow, 105 C),
+vmid in 705 to 999 ns (in 5 to 8 ns with preset low, not joined to the filter). Started with pd low from
+the core held at zero current (n1 at vss, vbp at vdd, st at vss), vbn, vbp and vbtail settle in 592 to
+1071 ns: zero current is not a second stable state.
 Outputs: vbp = np (gate of the core's pmos diode MP2: Iref in a 16u/2u pmos, source at vdd).
 vbn: MP3 (4 x unit pmos, m=4, 4 Iref: 94 uA at typical, 27 C) into the diode MNB (8u/2u nmos, m=4,
 source at vss): the pump's up current is MNB mirrored into its nmos units, so MNB has as many units as
 the pump uses at icp = 3 (4): half the Vt spread of one unit diode, vbn unchanged (same current per unit).
 vbtail: MP4 (4 x unit pmos, 4 Iref) into the diode MNT, sg13_lv_nmos w=5u l=0.5u ng=1 m=1: the VCO tail
 mirrors copies of MNT.
-vmid, vthi, vtlo: rppd divider of identical units (1u x 4u, about 1.1 kohm each) from vdd:
-10 units to vthi, 2 to vmid, 2 to vtlo, 10 to vss through the switch MNDV: vthi = 14/24 vdd (0.70 V),
-vmid = vdd/2 (0.60 V), vtlo = 10/24 vdd (0.50 V); about 45 uA; vmid source resistance about 6.6 kohm.
+vmid, vthi, vtlo: rppd divider of 24 identical units (14u x 4u: 79 ohm at typical, 27 C, 71 to 88 ohm over
+the corners and temperatures) from vdd: 10 units to vthi, 2 to vmid, 2 to vtlo, 10 to vss through the
+switch MNDV: vthi = 14/24 vdd (0.70 V), vmid = vdd/2 (0.60 V), vtlo = 10/24 vdd (0.50 V). It draws 630 uA
+at typical, 27 C (0.76 mW), 541 uA at slow, 105 C to 733 uA at fast, -40 C. Source resistance: vmid 6
+units, 475 ohm at typical, 27 C (429 to 525 ohm); vthi and vtlo 5.8 units, 462 ohm.
+Why so low: at pd's fall vmid pulls the loop filter (C1 1.06 pF; R1 13.15 kohm to C2 147 pF) down from vdd
+through the preset switch, and sits I x Rs above its final value while the filter's current I (at most
+vdd/2 / (R1 + Rs + the switch), about 40 uA) decays with (R1 + Rs + switch) x C2, 1.8 to 2.9 us. The 2%
+band is 11 to 13 mV, so Rs must be about 0.5 kohm for vmid to settle in about 1 us. Measured at slow,
+105 C (bias_dc, transistors (schematic), runs /work/runs/bias19/x1/wW.slow.105 and vmid/slow.105): units
+10u wide (Rs 0.73 kohm there) settle vmid in 1992 ns, 12u in 1450 ns, 14u in 999 ns, 16u in 614 ns (the
+core, 930 ns, then last); the former 1u units (6.6 kohm) took 10.9 us. At 14u vmid settles beside the
+core at the slow corner, and 2 us after pd's fall it is 6.6 to 8.2 mV off, about 0.6 of the band.
+Any divider draws vdd / (4 Rs) for a source resistance Rs at its midpoint: a separate two-unit divider
+for vmid would draw that on top of the former ladder's 45 uA and leave vthi and vtlo at 6.4 kohm. An amplifier
+buffer on vmid would draw less, but would add its offset to the window's centre and need stability into
+the filter and a start of its own; the divider's extra 0.70 mW is under 1% of the loop's 80 mW limit.
+MNDV 140u/0.13u (28 fingers), 14 times the former 10u as the current is: its drop of 2.5 to 3.6 mV leaves
+vmid 1.3 to 1.6 mV above vdd/2 and vthi and vtlo 1.0 to 2.1 mV above their ratios, as with the former
+ladder to 0.1 mV; pdb (MPI) turns it on within 2 ns of pd's fall.
 The window is vmid +- 0.1 V (scaled with vdd). The band search keeps the highest band whose count at
 vmid is at most its target, so vtune settles from about 1/512 of the frequency (the count's quantisation)
 below vmid to one coarse step (at most 0.5%, about 0.15 V at typical) above it, and may start above vthi;
@@ -71,10 +89,14 @@ varies by about 7% rather than 25%. These window, drift and pump figures were me
 start-up's release, with the outputs cold (the fast corner's own temperature) higher by MNI's share.
 Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls
 vbn and MNTD vbtail to vss, MPS is off and MNSD holds st low, MNDV opens the divider (vmid, vthi, vtlo go
-to vdd): no current flows. pd low: working.
+to vdd): no current flows but leakage (24 nA at typical, 27 C; 1.5 uA at fast, 105 C, 0.7 uA of it more
+than with the former 10u MNDV). pd low: working.
 Decaps (cap_cmim, 1.2 pF) on vbn (to vss), vbp (to vdd), vbtail, vmid, vthi and vtlo (to vss): the window
-comparators kick vthi/vtlo at each clock, and without them the thresholds moved by about 50 mV; wire loads on
-the outputs.} -800 -2250 0 0 0.3 0.3 {}
+comparators kick vthi/vtlo at each clock, and without them (and the former 6.4 kohm ladder) the thresholds
+moved by about 50 mV; wire loads on the outputs. With them and the present ladder the kick (vtmon at
+150 MHz, vtune 10 mV beyond the threshold) moves vthi by 4.0 to 7.3 mV and vtlo by 3.3 to 7.4 mV peak to
+peak, against 4.3 to 9.7 and 5.4 to 12.6 mV with the former ladder (transistors (schematic), runs
+/work/runs/bias19/chk).} -800 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -800 0 0 {name=p_pd lab=pd}
 C {opin.sym} -800 -760 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} -800 -720 0 0 {name=p_vbp lab=vbp}
@@ -177,83 +199,72 @@ C {lab_pin.sym} 100 -430 0 0 {name=l_MNTD_0 sig_type=std_logic lab=vbtail}
 C {lab_pin.sym} 60 -400 0 0 {name=l_MNTD_1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 100 -370 0 0 {name=l_MNTD_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -400 0 0 {name=l_MNTD_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 320 -400 0 0 {name=RD0 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -430 0 0 {name=l_RD0_0 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 -370 0 0 {name=l_RD0_1 sig_type=std_logic lab=d1}
-C {sg13g2_pr/rppd.sym} 560 -400 0 0 {name=RD1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -430 0 0 {name=l_RD1_0 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 560 -370 0 0 {name=l_RD1_1 sig_type=std_logic lab=d2}
-C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=RD2 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -430 0 0 {name=l_RD2_0 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 800 -370 0 0 {name=l_RD2_1 sig_type=std_logic lab=d3}
-C {sg13g2_pr/rppd.sym} 1040 -400 0 0 {name=RD3 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 -430 0 0 {name=l_RD3_0 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1040 -370 0 0 {name=l_RD3_1 sig_type=std_logic lab=d4}
-C {sg13g2_pr/rppd.sym} 1280 -400 0 0 {name=RD4 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 -430 0 0 {name=l_RD4_0 sig_type=std_logic lab=d4}
-C {lab_pin.sym} 1280 -370 0 0 {name=l_RD4_1 sig_type=std_logic lab=d5}
-C {sg13g2_pr/rppd.sym} -400 -200 0 0 {name=RD5 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -230 0 0 {name=l_RD5_0 sig_type=std_logic lab=d5}
-C {lab_pin.sym} -400 -170 0 0 {name=l_RD5_1 sig_type=std_logic lab=d6}
-C {sg13g2_pr/rppd.sym} -160 -200 0 0 {name=RD6 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -160 -230 0 0 {name=l_RD6_0 sig_type=std_logic lab=d6}
-C {lab_pin.sym} -160 -170 0 0 {name=l_RD6_1 sig_type=std_logic lab=d7}
-C {sg13g2_pr/rppd.sym} 80 -200 0 0 {name=RD7 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 -230 0 0 {name=l_RD7_0 sig_type=std_logic lab=d7}
-C {lab_pin.sym} 80 -170 0 0 {name=l_RD7_1 sig_type=std_logic lab=d8}
-C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=RD8 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -230 0 0 {name=l_RD8_0 sig_type=std_logic lab=d8}
-C {lab_pin.sym} 320 -170 0 0 {name=l_RD8_1 sig_type=std_logic lab=d9}
-C {sg13g2_pr/rppd.sym} 560 -200 0 0 {name=RD9 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -230 0 0 {name=l_RD9_0 sig_type=std_logic lab=d9}
-C {lab_pin.sym} 560 -170 0 0 {name=l_RD9_1 sig_type=std_logic lab=vthi}
-C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=RD10 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -230 0 0 {name=l_RD10_0 sig_type=std_logic lab=vthi}
-C {lab_pin.sym} 800 -170 0 0 {name=l_RD10_1 sig_type=std_logic lab=d11}
-C {sg13g2_pr/rppd.sym} 1040 -200 0 0 {name=RD11 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 -230 0 0 {name=l_RD11_0 sig_type=std_logic lab=d11}
-C {lab_pin.sym} 1040 -170 0 0 {name=l_RD11_1 sig_type=std_logic lab=vmid}
-C {sg13g2_pr/rppd.sym} 1280 -200 0 0 {name=RD12 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 -230 0 0 {name=l_RD12_0 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1280 -170 0 0 {name=l_RD12_1 sig_type=std_logic lab=d13}
-C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RD13 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -30 0 0 {name=l_RD13_0 sig_type=std_logic lab=d13}
-C {lab_pin.sym} -400 30 0 0 {name=l_RD13_1 sig_type=std_logic lab=vtlo}
-C {sg13g2_pr/rppd.sym} -160 0 0 0 {name=RD14 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -160 -30 0 0 {name=l_RD14_0 sig_type=std_logic lab=vtlo}
-C {lab_pin.sym} -160 30 0 0 {name=l_RD14_1 sig_type=std_logic lab=d15}
-C {sg13g2_pr/rppd.sym} 80 0 0 0 {name=RD15 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 -30 0 0 {name=l_RD15_0 sig_type=std_logic lab=d15}
-C {lab_pin.sym} 80 30 0 0 {name=l_RD15_1 sig_type=std_logic lab=d16}
-C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=RD16 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -30 0 0 {name=l_RD16_0 sig_type=std_logic lab=d16}
-C {lab_pin.sym} 320 30 0 0 {name=l_RD16_1 sig_type=std_logic lab=d17}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD17 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -30 0 0 {name=l_RD17_0 sig_type=std_logic lab=d17}
-C {lab_pin.sym} 560 30 0 0 {name=l_RD17_1 sig_type=std_logic lab=d18}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD18 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l_RD18_0 sig_type=std_logic lab=d18}
-C {lab_pin.sym} 800 30 0 0 {name=l_RD18_1 sig_type=std_logic lab=d19}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RD19 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l_RD19_0 sig_type=std_logic lab=d19}
-C {lab_pin.sym} 1040 30 0 0 {name=l_RD19_1 sig_type=std_logic lab=d20}
-C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RD20 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 -30 0 0 {name=l_RD20_0 sig_type=std_logic lab=d20}
-C {lab_pin.sym} 1280 30 0 0 {name=l_RD20_1 sig_type=std_logic lab=d21}
-C {sg13g2_pr/rppd.sym} -400 200 0 0 {name=RD21 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 170 0 0 {name=l_RD21_0 sig_type=std_logic lab=d21}
-C {lab_pin.sym} -400 230 0 0 {name=l_RD21_1 sig_type=std_logic lab=d22}
-C {sg13g2_pr/rppd.sym} -160 200 0 0 {name=RD22 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -160 170 0 0 {name=l_RD22_0 sig_type=std_logic lab=d22}
-C {lab_pin.sym} -160 230 0 0 {name=l_RD22_1 sig_type=std_logic lab=d23}
-C {sg13g2_pr/rppd.sym} 80 200 0 0 {name=RD23 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 170 0 0 {name=l_RD23_0 sig_type=std_logic lab=d23}
-C {lab_pin.sym} 80 230 0 0 {name=l_RD23_1 sig_type=std_logic lab=dbot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MNDV w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 170 0 0 {name=l_MNDV_0 sig_type=std_logic lab=dbot}
-C {lab_pin.sym} 300 200 0 0 {name=l_MNDV_1 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 340 230 0 0 {name=l_MNDV_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 200 0 0 {name=l_MNDV_3 sig_type=std_logic lab=vss}
+T {divider: 24 equal rppd units in series, a meander drawn in two rows, vdd -> vss through MNDV} -420 -290 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -400 -150 0 0 {name=RD0 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -320 -150 0 0 {name=RD1 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -240 -150 0 0 {name=RD2 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -160 -150 0 0 {name=RD3 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -80 -150 0 0 {name=RD4 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RD5 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 -150 0 0 {name=RD6 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -150 0 0 {name=RD7 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 -150 0 0 {name=RD8 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 -150 0 0 {name=RD9 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=RD10 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 -150 0 0 {name=RD11 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -400 -180 -400 -210 {lab=vdd}
+C {lab_pin.sym} -400 -210 0 0 {name=l_RD_vdd sig_type=std_logic lab=vdd}
+N -400 -120 -320 -120 {lab=d1}
+N -320 -180 -240 -180 {lab=d2}
+N -240 -120 -160 -120 {lab=d3}
+N -160 -180 -80 -180 {lab=d4}
+N -80 -120 0 -120 {lab=d5}
+N 0 -180 80 -180 {lab=d6}
+N 80 -120 160 -120 {lab=d7}
+N 160 -180 240 -180 {lab=d8}
+N 240 -120 320 -120 {lab=d9}
+N 320 -180 360 -180 {lab=vthi}
+N 360 -180 400 -180 {lab=vthi}
+N 360 -180 360 -210 {lab=vthi}
+C {lab_pin.sym} 360 -210 0 0 {name=l_RD_vthi sig_type=std_logic lab=vthi}
+N 400 -120 480 -120 {lab=d11}
+N 480 -180 480 -210 {lab=vmid}
+C {lab_pin.sym} 480 -210 0 1 {name=l_RD_vmid0 sig_type=std_logic lab=vmid}
+C {sg13g2_pr/rppd.sym} -400 50 0 0 {name=RD12 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -320 50 0 0 {name=RD13 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -240 50 0 0 {name=RD14 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -160 50 0 0 {name=RD15 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -80 50 0 0 {name=RD16 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=RD17 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 50 0 0 {name=RD18 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RD19 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 50 0 0 {name=RD20 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 50 0 0 {name=RD21 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=RD22 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 50 0 0 {name=RD23 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -400 20 -400 -10 {lab=vmid}
+C {lab_pin.sym} -400 -10 0 0 {name=l_RD_vmid1 sig_type=std_logic lab=vmid}
+N -400 80 -320 80 {lab=d13}
+N -320 20 -280 20 {lab=vtlo}
+N -280 20 -240 20 {lab=vtlo}
+N -280 20 -280 -10 {lab=vtlo}
+C {lab_pin.sym} -280 -10 0 0 {name=l_RD_vtlo sig_type=std_logic lab=vtlo}
+N -240 80 -160 80 {lab=d15}
+N -160 20 -80 20 {lab=d16}
+N -80 80 0 80 {lab=d17}
+N 0 20 80 20 {lab=d18}
+N 80 80 160 80 {lab=d19}
+N 160 20 240 20 {lab=d20}
+N 240 80 320 80 {lab=d21}
+N 320 20 400 20 {lab=d22}
+N 400 80 480 80 {lab=d23}
+N 480 20 640 20 {lab=dbot}
+N 640 20 640 50 {lab=dbot}
+C {lab_pin.sym} 640 20 0 1 {name=l_RD_dbot sig_type=std_logic lab=dbot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 80 0 0 {name=MNDV w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 80 0 0 {name=l_MNDV_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 640 80 0 1 {name=l_MNDV_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 110 0 1 {name=l_MNDV_s sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 560 200 0 0 {name=CBN model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
 C {lab_pin.sym} 560 170 0 0 {name=l_CBN_0 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 560 230 0 0 {name=l_CBN_1 sig_type=std_logic lab=vss}

@@ -71,7 +71,9 @@ the start-up bears on this. Tried once, not adopted: with the divider kept on in
 at vdd, a netlist edit in run /work/runs/bias19/v3dv/slow.105) vmid holds the filter at vdd/2 through
 power-down and start_ns at slow, 105 C is 929.2 ns, but the cell then draws the divider's 40 to 48 uA in
 power-down. Which way to go (that, a buffer on vmid, or a bench and row that start from a filter already
-at vmid) is open; bias_start stands failed until then.
+at vmid) was open then, and bias_start stood failed. Since fixed in the divider itself: 24 units 14
+times wider, vmid's source resistance 0.43 to 0.53 kohm, start_ns 758 to 999 ns at the six points,
+the divider drawing 584 uA more at typical (notes/bias-vmid-settling.md).
 
 **Zero current is not a second stable state:** with pd low throughout and the core started at zero
 current (uic: n1 at vss, vbp at vdd, st at vss, the outputs at their power-down values), the start-up
