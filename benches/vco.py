@@ -26,6 +26,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import vco_measure as vm  # noqa: E402
+import vco_stress as vs  # noqa: E402
 
 VT_LOW, VT_MID, VT_HIGH = 0.3, 0.6, 0.9
 FINE_MID = 8
@@ -40,6 +41,10 @@ FINE_WINDOW = (5.0e-9, 3.0e-9)
 EDGE = 30e-12          # band and fine bit edges
 CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf")
 ERROR_WORDS = ("error", "timestep too small", "no such command", "singular matrix")
+# The stress deck holds the bias cell, whose operating point at slow, -40 C warns "singular matrix"
+# (its resistor ladder) and is then solved by gmin stepping: a note there, not an error; a failed
+# operating point ends in an error line or leaves no waveform.
+STRESS_ERROR_WORDS = ("error", "timestep too small", "no such command", "fatal")
 
 
 def fail(message):
@@ -97,6 +102,97 @@ def deck(header, netlist, settings, vdd):
     return "\n".join(lines) + "\n"
 
 
+STRESS_BANDS = (31, 0)
+STRESS_FINE = (15, 0)
+# the window's ends, the bench's ends and the rails' reach of the pump in acquisition
+STRESS_VTUNE = (0.35, 0.85, 0.9, 0.3, 0.1)
+TOP = "xvco outp outn vtune b4 b3 b2 b1 b0 f3 f2 f1 f0 vbtail vdd 0 vco"
+
+
+def stress_settings(bands=STRESS_BANDS, fines=STRESS_FINE, vtunes=STRESS_VTUNE):
+    """Windows of the stress deck: every band, fine code and vtune, vtune swept up and down in turn."""
+    out, k = [], 0
+    for band in bands:
+        for j, fine in enumerate(fines):
+            order = list(vtunes) if k % 2 == 0 else list(reversed(vtunes))
+            k += 1
+            for i, v in enumerate(order):
+                window = BAND_WINDOW if (i == 0 and j == 0) else FINE_WINDOW if i == 0 else TUNE_WINDOW
+                out.append((band, fine, v) + window)
+    return out
+
+
+def stress_deck(header, netlist, settings, vdd, nodes):
+    """The bench's deck with the tail from the bias cell (pd low), as in the loop, saving NODES."""
+    starts, stop = timeline(settings)
+    text = deck(header, netlist, settings, vdd)
+    bias = ["* tail: vbtail from the bias cell itself (pd low), as in the loop",
+            "xtielo zero vddb 0 sg13g2_tielo", "xbias zero vbn vbp vbtail vmid vthi vtlo vddb 0 bias"]
+    text = text.replace("ib vddb vbtail 100u\nxdiode vbtail vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1\n",
+                        "\n".join(bias) + "\n")
+    if "xbias" not in text:
+        fail("stress deck: the bench's tail stand-in was not found to replace")
+    saved = " ".join(f"v({n})" for n in nodes)
+    text = text.replace("save outp outn vddv#branch", "save " + saved)
+    text = text.replace("let vd = v(outp)-v(outn)\nlet isup = -i(vddv)\nwrdata wave.txt vd isup v(outp)",
+                        f"wrdata wave.txt {saved}")
+    return text
+
+
+def stress_tables(rundir, settings, devices, nodes, note):
+    """vco_stress.csv (each class's worst voltages) and vco_swing.csv from the stress deck's waveform."""
+    t, wave = vs.load_nodes(rundir / "vco_stress.wave.txt", nodes)
+    vd = wave["outp"] - wave["outn"]
+    starts, _ = timeline(settings)
+    results, rows = [], []
+    for s, start in zip(settings, starts):
+        t0, t1 = start + s[4], start + s[3]
+        label = f"band {s[0]} fine {s[1]} vtune {s[2]:g}"
+        results.append((label, vs.window_stress(t, wave, devices, t0, t1)))
+        f = vm.window_frequency(t, vd, t0, t1)
+        m = (t >= t0) & (t <= t1)
+        edges = vm.rising_crossings(t[m], vd[m])          # the swing over whole cycles
+        up_p, down_p, mean_p = vs.swing(t, wave["outp"], edges[0], edges[-1])
+        up_n, down_n, mean_n = vs.swing(t, wave["outn"], edges[0], edges[-1])
+        rows.append((s[0], s[1], s[2], f, mean_p, up_p, down_p, mean_n, up_n, down_n))
+    worst = vs.worst_by_class(results, devices)
+    with open(rundir / "vco_swing.csv", "w") as out:
+        out.write("band,fine,vtune,f_ghz,outp_mean,outp_up,outp_down,outn_mean,outn_up,outn_down\n")
+        for r in rows:
+            out.write(f"{r[0]},{r[1]},{r[2]},{r[3] / 1e9:.5f}," + ",".join(f"{x:.4f}" for x in r[4:]) + "\n")
+    with open(rundir / "vco_stress.csv", "w") as out:
+        out.write("class,voltage,magnitude_v,signed_v,device,setting\n")
+        for cls in sorted(worst):
+            for q, (mag, val, name, label) in worst[cls].items():
+                out.write(f"{cls},{q},{mag:.3f},{val:.3f},{name},{label}\n")
+        out.write(f"# {note}\n")
+    return worst, rows
+
+
+def stress(args, header, netlist, rundir, vdd, env):
+    """Worst device voltages over the stress deck's windows; writes vco_stress.csv and swing rows."""
+    cells = netlist.read_text() + (ROOT / "spice/vco.spice").read_text()
+    devices = vs.flatten(cells, TOP)
+    nodes = vs.node_names(devices)
+    settings = stress_settings()
+    path = rundir / "vco_stress.sp"
+    path.write_text(stress_deck(header, netlist, settings, vdd, nodes))
+    (rundir / "wave.txt").unlink(missing_ok=True)
+    started = time.time()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, env=env, capture_output=True, text=True)
+    seconds = time.time() - started
+    (rundir / "vco_stress.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"ngspice exited {done.returncode} on {path} (see vco_stress.log)")
+    for line in (done.stdout + done.stderr).lower().splitlines():
+        if any(word in line for word in STRESS_ERROR_WORDS):
+            fail(f"ngspice reported '{line.strip()}' on {path}")
+    (rundir / "wave.txt").replace(rundir / "vco_stress.wave.txt")
+    stress_tables(rundir, settings, devices, nodes, f"deck seconds {seconds:.1f}, {len(settings)} windows, "
+                  f"corner {args.corner}, temp {args.temp}")
+    print((rundir / "vco_stress.csv").read_text(), end="")
+
+
 def run(rundir, name, text, env):
     path = rundir / f"{name}.sp"
     path.write_text(text)
@@ -146,7 +242,7 @@ def setup(args):
     # the bench's own cells only (signoff's netlist holds just these too)
     netlist = rundir / "vco_cells.spice"
     parts = []
-    for cell in CELLS:
+    for cell in CELLS + (("bias",) if args.stress else ()):
         path = ROOT / "build/xschem" / f"{cell}.spice"
         if not path.is_file():
             fail(f"{path} is missing: run make -C {ROOT} netlist")
@@ -161,9 +257,17 @@ def main():
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--dir")
     parser.add_argument("--bands", default="0-31", help="coarse codes to sweep, e.g. 0-31 or 0,16,31 (design use)")
+    parser.add_argument("--stress", action="store_true",
+                        help="design use: the devices' worst voltages, tail from the bias cell (vco_stress.csv)")
     args = parser.parse_args()
     header, netlist, rundir, vdd, env = setup(args)
     rundir.mkdir(parents=True, exist_ok=True)
+    if args.stress:
+        try:
+            stress(args, header, netlist, rundir, vdd, env)
+        except (vm.MeasureError, vs.StressError) as err:
+            fail(str(err))
+        return
     if "-" in args.bands:
         a, b = args.bands.split("-")
         codes = list(range(int(a), int(b) + 1))
