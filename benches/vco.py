@@ -73,14 +73,14 @@ def timeline(settings):
     return starts, t
 
 
-def deck(header, netlist, settings, vdd):
+def deck(header, netlist, settings, vdd, vt_edge=50e-12):
     """A transient deck; settings lists (band, fine, vtune, length, settle) for each window, in order."""
     starts, stop = timeline(settings)
     bits = {}
     for name, width, index in (("b", 5, 0), ("f", 4, 1)):
         for k in range(width):
             bits[f"{name}{k}"] = steps([vdd if (s[index] >> k) & 1 else 0.0 for s in settings], starts, EDGE)
-    vt = steps([s[2] for s in settings], starts, 50e-12)
+    vt = steps([s[2] for s in settings], starts, vt_edge)
     lines = [f"* vco bench deck: {len(settings)} windows, {stop * 1e9:g} ns",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
              "vddv vdd 0 {vdd}", "vddb vddb 0 {vdd}",
@@ -104,8 +104,11 @@ def deck(header, netlist, settings, vdd):
 
 STRESS_BANDS = (31, 0)
 STRESS_FINE = (15, 0)
-# the window's ends, the bench's ends and the rails' reach of the pump in acquisition
-STRESS_VTUNE = (0.35, 0.85, 0.9, 0.3, 0.1)
+# the window's ends, the bench's ends and a low vtune that the pump can reach in acquisition, in
+# order, so that each step is short; vtune moves at 1 V/ns (a 0.6 V step in 50 ps once stopped a run
+# at the fast corner cold with "timestep too small" at the step's end)
+STRESS_VTUNE = (0.1, 0.3, 0.35, 0.85, 0.9)
+STRESS_VT_EDGE = 0.5e-9
 TOP = "xvco outp outn vtune b4 b3 b2 b1 b0 f3 f2 f1 f0 vbtail vdd 0 vco"
 
 
@@ -125,7 +128,7 @@ def stress_settings(bands=STRESS_BANDS, fines=STRESS_FINE, vtunes=STRESS_VTUNE):
 def stress_deck(header, netlist, settings, vdd, nodes):
     """The bench's deck with the tail from the bias cell (pd low), as in the loop, saving NODES."""
     starts, stop = timeline(settings)
-    text = deck(header, netlist, settings, vdd)
+    text = deck(header, netlist, settings, vdd, vt_edge=STRESS_VT_EDGE)
     bias = ["* tail: vbtail from the bias cell itself (pd low), as in the loop",
             "xtielo zero vddb 0 sg13g2_tielo", "xbias zero vbn vbp vbtail vmid vthi vtlo vddb 0 bias"]
     text = text.replace("ib vddb vbtail 100u\nxdiode vbtail vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1\n",

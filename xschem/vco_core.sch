@@ -43,11 +43,100 @@ C {lab_pin.sym} -140 -830 0 0 {name=l_M2_0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -180 -800 0 0 {name=l_M2_1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -140 -770 0 0 {name=l_M2_2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -140 -800 0 0 {name=l_M2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -800 0 0 {name=MT w=5u l=0.5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -800 0 0 {name=MT w=5u l=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -830 0 0 {name=l_MT_0 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 60 -800 0 0 {name=l_MT_1 sig_type=std_logic lab=vbtail}
 C {lab_pin.sym} 100 -770 0 0 {name=l_MT_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -800 0 0 {name=l_MT_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -800 0 0 {name=MTC w=5u l=0.5u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -830 0 0 {name=l_MTC_0 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 540 -800 0 0 {name=l_MTC_1 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 580 -770 0 0 {name=l_MTC_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 -800 0 0 {name=l_MTC_3 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 320 -800 0 0 {name=CW1 value=\{2f*cap_cpara\} m=1}
 C {lab_pin.sym} 320 -830 0 0 {name=l_CW1_0 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -770 0 0 {name=l_CW1_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -500 0 0 {name=MF1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -530 0 0 {name=l_MF1_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -420 -500 0 0 {name=l_MF1_1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -380 -500 0 1 {name=l_MF1_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -500 0 0 {name=MF2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 -530 0 0 {name=l_MF2_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -500 0 0 {name=l_MF2_1 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -140 -500 0 1 {name=l_MF2_3 sig_type=std_logic lab=vss}
+N -380 -470 -380 -440 {lab=pk}
+N -380 -440 -140 -440 {lab=pk}
+N -140 -470 -140 -440 {lab=pk}
+N -140 -440 -40 -440 {lab=pk}
+C {lab_pin.sym} -40 -440 0 1 {name=l_pk_0 sig_type=std_logic lab=pk}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -350 0 0 {name=MFS w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -380 0 0 {name=l_MFS_0 sig_type=std_logic lab=pk}
+C {lab_pin.sym} -420 -350 0 0 {name=l_MFS_1 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} -380 -320 0 0 {name=l_MFS_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -350 0 1 {name=l_MFS_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -160 -350 0 0 {name=CPK model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} -160 -380 0 0 {name=l_CPK_0 sig_type=std_logic lab=pk}
+C {lab_pin.sym} -160 -320 0 0 {name=l_CPK_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -500 0 0 {name=MR w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 60 -500 40 -500 {lab=vdd}
+N 40 -500 40 -530 {lab=vdd}
+N 40 -530 100 -530 {lab=vdd}
+C {lab_pin.sym} 100 -530 0 1 {name=l_MR_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 -470 0 0 {name=l_MR_2 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 100 -500 0 1 {name=l_MR_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -350 0 0 {name=MRS w=1u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -380 0 0 {name=l_MRS_0 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 60 -350 0 0 {name=l_MRS_1 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} 100 -320 0 0 {name=l_MRS_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 -350 0 1 {name=l_MRS_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 -350 0 0 {name=CPR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 -380 0 0 {name=l_CPR_0 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 320 -320 0 0 {name=l_CPR_1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -500 0 0 {name=MA w=20u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 580 -530 600 -530 {lab=pk}
+N 600 -530 600 -500 {lab=pk}
+N 600 -500 580 -500 {lab=pk}
+C {lab_pin.sym} 580 -530 0 0 {name=l_MA_0 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 540 -500 0 0 {name=l_MA_1 sig_type=std_logic lab=pr}
+N 580 -470 580 -440 {lab=nd}
+C {lab_pin.sym} 580 -440 0 1 {name=l_MA_2 sig_type=std_logic lab=nd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -350 0 0 {name=MD w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 -380 580 -400 {lab=nd}
+N 580 -400 520 -400 {lab=nd}
+N 520 -400 520 -350 {lab=nd}
+N 520 -350 540 -350 {lab=nd}
+C {lab_pin.sym} 580 -400 0 1 {name=l_MD_0 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 580 -320 0 0 {name=l_MD_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 -350 0 1 {name=l_MD_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -350 0 0 {name=MK w=2u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -380 0 0 {name=l_MK_0 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 780 -350 0 0 {name=l_MK_1 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 820 -320 0 0 {name=l_MK_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -350 0 1 {name=l_MK_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -150 0 0 {name=MC1 w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -180 0 0 {name=l_MC1_0 sig_type=std_logic lab=cm}
+C {lab_pin.sym} -420 -150 0 0 {name=l_MC1_1 sig_type=std_logic lab=vbtail}
+C {lab_pin.sym} -380 -120 0 0 {name=l_MC1_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -150 0 1 {name=l_MC1_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -150 0 0 {name=MC2 w=10u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -140 -180 0 0 {name=l_MC2_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -140 -150 0 1 {name=l_MC2_3 sig_type=std_logic lab=vdd}
+N -180 -150 -200 -150 {lab=cm}
+N -200 -150 -200 -100 {lab=cm}
+N -200 -100 -140 -100 {lab=cm}
+N -140 -120 -140 -100 {lab=cm}
+N -140 -100 -80 -100 {lab=cm}
+C {lab_pin.sym} -80 -100 0 1 {name=l_MC2_2 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -150 0 0 {name=MC3 w=11u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -180 0 0 {name=l_MC3_0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 60 -150 0 0 {name=l_MC3_1 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 100 -120 0 0 {name=l_MC3_2 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 100 -150 0 1 {name=l_MC3_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -150 0 0 {name=MC4 w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 340 -180 340 -200 {lab=gc}
+N 340 -200 280 -200 {lab=gc}
+N 280 -200 280 -150 {lab=gc}
+N 280 -150 300 -150 {lab=gc}
+C {lab_pin.sym} 340 -200 0 1 {name=l_MC4_0 sig_type=std_logic lab=gc}
+C {lab_pin.sym} 340 -120 0 0 {name=l_MC4_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -150 0 1 {name=l_MC4_3 sig_type=std_logic lab=vss}
