@@ -22,12 +22,18 @@ Unit (bit k holds m=2^k copies of every device, so the weights are exact multipl
     band changes. After a band change the frequency settles over several of these time constants (the
     plate's junction capacitance falls as the plate rises); how long it takes is not measured in
     this project's runs.
-  Off-state voltage: an off switch's plates follow the tank about vdd, so its drain rises up to
-    1.52 V above its gate at typical and 1.75 V at ff, 1.26 V, 105 C (band 31; 1.66 V at ff, -40 C),
-    beyond the kit's 1.65 V for the thin oxide (SG13G2 Process Specification, Section 2.1) at the
-    fast corner; the MIMs see at most 1.83 V (band 0), far under their 15 V breakdown (Section
-    2.12). Design runs of the VCO with the bias cell's tail and buf, bands 0 and 31 at vtune 0.3 and
-    0.9 V, on the cells of commit 0506773.
+  Off-state voltage: an off switch's plates follow the tank about vdd, so its drain and source rise
+    above its 0 V gate by vdd plus about 0.7 of the tank's single-side amplitude. Worst over the cycle
+    (stress mode of benches/vco.py, tail from the bias cell, bands 31 and 0, fine codes 15 and 0, vtune 0.1
+to 0.9 V, typical, slow and fast at -40 and 105 C and typical at 27 C; runs /work/runs/vco19/s2_*, schematic,
+on commit ee15c87, with the amplitude-regulated tail of vco_core):
+    MS, MDx/MDy, MUx/MUy gate-drain 1.59 V (fast, -40 C, band 31, vtune 0.85 V; 1.58 V at fast, 105 C;
+    1.52 V at typical, 1.40 V at slow), under the kit's 1.65 V gate-source rating for the thin oxide
+    (SG13G2 Process Specification, Sections 2.1 NMOS and 2.2 PMOS); drain to bulk 1.61 V, against 12 V
+    junction breakdown; MS drain-source 0.71 V; MIN/MIP 1.31 V at most. CA/CB 1.66 V and CF 0.83 V,
+    against the MIM's breakdown of at least 15 V (Section 2.12). With the tail as it was before (runs
+    /work/runs/vco19/s0_*, commit 93fe14d cells) the off switches saw 1.75 V at fast, 105 C and 1.67 V
+    at fast, -40 C (notes/vco-device-voltage.md).
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from band[k] to onk.
 Sizing: the LSB changes the tank by about 19 fF per side, 0.46% of frequency in the highest band
 at the typical corner, where a step is largest (a step is dC/2C and C is least there), so every

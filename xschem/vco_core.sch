@@ -6,27 +6,60 @@ S {}
 E {}
 T {vco_core: leaf cell; this xschem schematic is its source
 
-NMOS cross-coupled pair with an NMOS tail source (ports outp outn vbtail vdd vss).
+NMOS cross-coupled pair with an NMOS tail whose current falls once the tank's amplitude passes about
+0.4 V a side (ports outp outn vbtail vdd vss).
 M1/M2: sg13_lv_nmos w=60u l=0.13u ng=30 (2 um fingers), drain on one tank side, gate on the other,
 sources on the common node tail. At 2 mA each they give gm about 16.7 mS (gm/Id about 8.4 /V),
 a small-signal loop gain of about 2.2 against the tank's differential parallel resistance (about
 270 ohm at coil Q 11 with banks and varactor); at 24 um the loop gain was only 1.5 (too slow a
 start). Minimum length for the most gm per capacitance; the pair's gate capacitance (about
 150 fF per side) stands in for part of the tank's fixed capacitance.
-MT: the tail, 40 parallel copies (m=40) of the bias unit sg13_lv_nmos w=5u l=0.5u that the bias
-cell runs as a diode at 100 uA on vbtail, so the tail current is 40 x 100 uA = 4 mA. l=0.5u for
-output resistance and less flicker noise; its drain (tail, about 0.6 V) keeps it saturated.
-The tank sits at vdd through the coil's centre tap, so each output swings about vdd: the pair's
-drains reach vdd plus the single-ended amplitude and its drain-gate voltage reaches twice that
-amplitude. The 4 mA tail keeps the single-ended amplitude near 0.35 to 0.45 V at typical (0.72 to
-0.92 V differential peak over the bands). Device voltages (design runs of the VCO with the bias
-cell's tail and buf, bands 0 and 31 at vtune 0.3 and 0.9 V, on the cells of commit 0506773): at
-typical, 27 C, drain-source at most 0.97 V and gate-drain 0.85 V; the worst is the fast corner hot
-(ff, 1.26 V, 105 C, band 31, vtune 0.9 V): drains up to 1.97 V (vdd + 0.71 V), drain-source and
-gate-source 1.44 V, gate-drain 1.37 V (1.14, 1.14 and 1.07 V at ff, -40 C). The kit rates the thin-
-oxide devices at a gate voltage of 1.65 V at 125 C and gives the short nmos a drain-source breakdown
-of 2.0 V at least (SG13G2 Process Specification, Sections 2.1 NMOS and 2.2 PMOS): the pair stays
-under both, 0.21 V inside the gate rating at the worst corner.
+Tail: 40 copies of the bias unit sg13_lv_nmos w=5u l=0.5u that the bias cell runs as a diode at 100 uA on
+vbtail: MT (m=16) on vbtail itself and MTC (m=24) on gc, a local copy of vbtail, 4 mA in all while the
+amplitude is small (start-up, the slow corner). l=0.5u for output resistance and less flicker noise.
+Why the amplitude is regulated: the bias cell's mirrored current and the coil's Q both rise at the fast
+corner, and with a fixed 40 x copy the tail drew 6.3 mA at ff, 1.26 V, 105 C against 3.3 mA at ss,
+1.14 V, -40 C; the swing grew to 0.72 V a side and an off coarse-bank switch saw 1.75 V from drain to
+gate (notes/vco-device-voltage.md).
+Regulation (all kit devices, nothing ideal):
+  MF1/MF2: nmos 4u/0.13u followers, gates on outp and outn, sources on pk: pk follows the tank's peaks
+    (about vdd + amplitude - Vgs); MFS (nmos 1u/0.5u on vbtail, about 20 uA) discharges pk, CPK
+    (cap_cmim 6u x 6u) holds it between peaks.
+  MR: nmos 0.8u/0.13u follower with its gate at vdd (the tank's common mode, through the coil's centre
+    tap), carrying MRS's current (nmos 1u/0.5u m=2 on vbtail, about 40 uA), so pr = vdd - Vgs: the same
+    kind of device as the followers, so pk - pr measures the amplitude, their thresholds cancelling.
+    CPR (cap_cmim 10u x 10u) keeps pr still against MA's gate capacitance.
+  MA: pmos 20u/0.5u, source and well on pk, gate on pr: it conducts once pk - pr passes its threshold,
+    into the diode MD (nmos 2u/0.5u); MK (nmos 2u/0.5u m=4) mirrors four times that current out of gc.
+  gc: the diode MC4 (nmos 5u/0.5u, the bias unit) fed with about 100 uA by MC1 (nmos 5u/0.5u on vbtail)
+    through the pmos mirror MC2/MC3 (10u/1u and 11u/1u; MC3 is 10% wider for the mirror's loss at its
+    lower drain-source voltage, so that gc equals vbtail within 4 mV at slow, -40 C, where nothing
+    is taken); the current MK takes from it lowers gc and so MTC's 24 units. Regulating through a
+    local diode leaves vbtail, MT and the bias cell undisturbed, and its 1/gm of about 1 kohm
+    against MTC's gates lets the amplitude settle in about 3 ns after a start or a band change (design
+    runs). gc sits 15 to 40 mV under vbtail at typical, 27 C, and 175 to 230 mV under it at fast, 105 C.
+  The regulated amplitude on band 31, fine 15, vtune 0.9 V is 0.42 and 0.44 V a side at fast (105 and
+  -40 C), 0.38 to 0.42 V at typical and 0.34 V at slow, where it was 0.72, 0.58, 0.46 to 0.58 and 0.35 to
+  0.44 V. The VCO's supply (tail and regulation) at the fast corner is now 3.3 to 3.9 mA in the vco
+  bench (its 100 uA stand-in for the bias cell; runs /work/runs/vco19/b1_fast_*), about 4 mA with the
+  bias cell's tail, where that tail drew 6.3 mA at fast, 105 C (design runs). At the slow corner
+  cold MA stays off and the amplitude is as it was within 3% (0.24 V a side on band 0). The
+  regulation costs about 0.26 mA of supply (MC1 and MC4, MFS, MRS).
+Device voltages, worst over the oscillation cycle (stress mode of benches/vco.py: tail from the bias
+cell, buf loaded as in the vco bench, bands 31 and 0, fine codes 15 and 0, vtune 0.1, 0.3, 0.35, 0.85
+and 0.9 V, typical, slow and fast at -40 and 105 C and typical at 27 C; runs /work/runs/vco19/s2_*,
+schematic, on commit ee15c87), against the kit's ratings for the thin-oxide devices (SG13G2 Process
+Specification, Section 2.1 NMOS and 2.2 PMOS: gate-source at most 1.65 V at 125 C; drain-source
+breakdown at least 2.0 V for the short nmos and 2.2 V for the pmos; junction breakdown 12 V) and the MIM
+(Section 2.12: breakdown at least 15 V):
+  M1/M2: drain-source and gate-source 0.95 V (typical, -40 C, band 31), gate-drain 0.83 V, drain to bulk
+    1.71 V (fast, -40 C, band 31: the drain peaks at vdd + 0.45 V). Gate to bulk also 1.71 V, at the
+    peak, when the channel is on and the oxide sees the gate-source voltage, not the bulk.
+  MT/MTC: drain-source 0.81 V, gate-source 0.58 V. MF1/MF2: gate-source 0.73 V, gate-drain 0.45 V,
+    gate to bulk 1.71 V (on at the peak, as the pair). MA: 0.59 V drain-source. All others under 1.0 V.
+  CPK 1.0 V, CPR 0.54 V.
+  The previous tail (40 units on vbtail, runs /work/runs/vco19/s0_*, commit 93fe14d cells) took the drains
+  to 1.97 V, drain-source and gate-source to 1.44 V and gate-drain to 1.37 V at fast, 105 C, band 31.
 Wire load: 2 fF on tail (the pair's common source strap).} -800 -1200 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -800 0 0 {name=p_outp lab=outp}
 C {iopin.sym} -800 -760 0 0 {name=p_outn lab=outn}

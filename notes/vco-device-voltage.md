@@ -1,0 +1,56 @@
+# VCO: device voltages beyond the kit's rating at the fast corner
+
+**Seen:** the stress mode of the vco bench (`python3 benches/vco.py --stress`, tail from the bias
+cell, buf loaded as in the vco bench, bands 31 and 0, fine codes 15 and 0, vtune 0.1 to 0.9 V; the
+worst of each device's terminal voltages over the oscillation cycle) on the cells of commit 93fe14d
+(runs /work/runs/vco19/s0_*, schematic) gave, at the fast corner (ff, 1.26 V):
+
+- an off coarse-bank switch (MS, and the plate's pull-down MDx/MDy and pull-up MUx/MUy) 1.75 V from
+  drain to gate at 105 C and 1.67 V at -40 C on band 31, beyond the 1.65 V gate-source rating of the
+  thin-oxide devices (SG13G2 Process Specification, Sections 2.1 NMOS and 2.2 PMOS); the fine bank's
+  1.61 V at 105 C and the typical corner's coarse switches (1.61 V at 105 C) were inside it by 40 mV;
+- the varactor's gate 1.79 V above vtune 0.1 V at 105 C (1.66 V at -40 C), a vtune the pump can
+  reach while the loop acquires;
+- the pair's drains at 1.97 V (vdd + 0.71 V), drain-source and gate-source 1.44 V, gate-drain 1.37 V
+  (inside the gate rating and the 2.0 V drain-source breakdown).
+
+The cells' texts had claimed lower figures (vco.spice: about vdd + 0.45 V; vco_core: gate-drain under
+0.9 V; varactor: about 1.3 V): those were the typical corner's, or runs at fewer settings.
+
+**Cause:** the tail was a fixed 40 x copy of the bias cell's diode. The bias cell's mirrored current
+rises at the fast corner (more so at -40 C, where its start-up device stays on: bias.sch), and the
+coil's Q is 12 there against 10 at slow, so the VCO drew 6.3 mA at fast, 105 C against 3.3 mA at slow,
+-40 C (design runs /work/runs/vco19/p_base_*), and the single-side swing on band 31 ranged from 0.35 V
+(slow, -40 C) to 0.72 V (fast, 105 C). Every device on the tank sees vdd plus a share of that swing:
+an off bank switch's plates ride on the tank about vdd with about 0.7 of its amplitude.
+
+**Fix:** the tail regulates the amplitude (vco_core, commit ee15c87). 16 of its 40 units stay on
+vbtail; 24 mirror gc, a local diode fed with a copy of the bias current. Two followers on the tank
+(pk) against a replica follower at vdd (pr) give pk - pr, about the amplitude with the followers'
+thresholds cancelled; a pmos (source on pk, gate on pr) conducts once that passes its threshold and,
+through a 1:4 mirror, takes current from gc. The regulated single-side swing on band 31 at vtune
+0.9 V is 0.42 to 0.44 V at fast, 0.38 to 0.42 V at typical and 0.34 V at slow (runs
+/work/runs/vco19/s2_*); at slow, -40 C the regulation stays off and the swing is within 3% of what it
+was. Worst voltages after the fix (same deck, runs s2_*, schematic): off coarse switch gate-drain 1.59 V
+(fast, -40 C, band 31), fine bank 1.49 V, varactor 1.56 V at vtune 0.1 V and 1.36 V at 0.3 V, pair
+drain-source 0.95 V and drains 1.71 V, MIMs 1.68 V (against 15 V, Section 2.12).
+
+Other options weighed by estimate (not simulated): a lower off-state level for the bank plates needs
+a source that charges 62 plates within a band change's settling (about 1 mA for 1.5 ns): a divider
+with a decap is far too slow and an nmos follower from vdd puts the plates near 0.6 V, where the
+switches' junction capacitance would lower the top band at the slow corner by about the range_high
+margin (0.27%); a raised off level on the switches' gates would leave the pull-up pmos too weak at
+the slow corner cold. Both left the varactor and the pair's drains as they were.
+
+**Side effects:** a smaller swing raises the fast corner's frequencies by about 0.45% (band 0 at
+vtune 0.3 V, fine 0, fast, 105 C: 3.4667 GHz before, 3.4830 GHz after, stress runs), which eats into
+range_low's margin there; the typical corner's swing is also lower (0.46 to 0.38 V a side at 27 C).
+
+**The vco bench on the new design** (`python3 benches/vco.py --corner C --temp T`, its 100 uA
+stand-in tail; runs /work/runs/vco19/b1_*, schematic, commit ee15c87; 244 to 343 s a run, two at a
+time): fmin 3.4915 GHz at most (fast, 105 C; limit 3.51), fmax 3.7007 GHz at least (slow, 105 C;
+limit 3.69), band overlap 261.9% at least (fast, 105 C), coarse step 0.4655% at most (slow, 105 C;
+limit 0.5), fine unit 0.0567% at most (slow, 105 C; limit 0.1): every row met at -40 and 105 C at each
+corner and at 27 C at typical. The buf bench (benches/buf.py, its operating points as they stand)
+gave duty 50.43% at fast, -40 C, 50.33% at fast, 105 C and 48.50% at slow, -40 C (runs
+/work/runs/vco19/buf1_*).
