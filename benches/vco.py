@@ -15,6 +15,15 @@ Deck 1: every coarse band at vtune 0.3, 0.6 and 0.9 V (fine 8). Deck 2: at the b
 0.6 V frequency is nearest 3.645 GHz, vtune 0.5 and 0.7 V (gain) and all 16 fine codes at 0.6 V.
 The decks run one after the other, one ngspice process at a time. Any failed run or measurement
 ends the bench with a non-zero exit and no figures.
+
+    python3 benches/vco.py --stress --corner fast --temp 105 --dir RUNDIR   design use only
+
+The stress mode measures the devices' voltages instead (no rows): one deck with the tail from the
+bias cell itself (pd low), as in the loop, on bands 31 and 0, fine codes 15 and 0 and vtune 0.1, 0.3,
+0.35, 0.85 and 0.9 V, saving every node of every kit device (tools/vco_stress.py lists them from the
+netlists). RUNDIR/vco_stress.csv gives each device class's largest drain-source, gate-source,
+gate-drain, gate-bulk, drain-bulk and source-bulk voltage (and each MIM's) over the windows' settled
+parts, with the device and setting; RUNDIR/vco_swing.csv gives the tank's swing about its mean.
 """
 import argparse
 import os
