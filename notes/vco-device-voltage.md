@@ -45,6 +45,13 @@ the slow corner cold. Both left the varactor and the pair's drains as they were.
 **Side effects:** a smaller swing raises the fast corner's frequencies by about 0.45% (band 0 at
 vtune 0.3 V, fine 0, fast, 105 C: 3.4667 GHz before, 3.4830 GHz after, stress runs), which eats into
 range_low's margin there; the typical corner's swing is also lower (0.46 to 0.38 V a side at 27 C).
+In the vco bench (its stand-in tail) the fast corner's figures before and after (runs
+/work/runs/vco19/b0_fast_* on the cells of commit 93fe14d, b1_fast_* on commit ee15c87): fmin 3.48901 to
+3.49152 GHz at 105 C and 3.48880 to 3.48913 GHz at -40 C; the gain on the band nearest 3.645 GHz
+(vtune 0.5 to 0.7 V) 82.4 to 73.0 MHz/V at 105 C and 97.1 to 110.1 MHz/V at -40 C: the regulated
+swing flattens that band's curve at low vtune when hot (band 11 at fast, 105 C: 35 MHz/V from 0.3 to
+0.6 V, 127 MHz/V from 0.6 to 0.9 V). The loop's model measures its own curves; the loop rows at the
+fast corner are to be rerun on this VCO.
 
 **The vco bench on the new design** (`python3 benches/vco.py --corner C --temp T`, its 100 uA
 stand-in tail; runs /work/runs/vco19/b1_*, schematic, commit ee15c87; 244 to 343 s a run, two at a
