@@ -59,5 +59,5 @@ time): fmin 3.4915 GHz at most (fast, 105 C; limit 3.51), fmax 3.7007 GHz at lea
 limit 3.69), band overlap 261.9% at least (fast, 105 C), coarse step 0.4655% at most (slow, 105 C;
 limit 0.5), fine unit 0.0567% at most (slow, 105 C; limit 0.1): every row met at -40 and 105 C at each
 corner and at 27 C at typical. The buf bench (benches/buf.py, its operating points as they stand)
-gave duty 50.43% at fast, -40 C, 50.33% at fast, 105 C and 48.50% at slow, -40 C (runs
-/work/runs/vco19/buf1_*).
+gave duty 50.43% at fast, -40 C, 50.33% at fast, 105 C, 49.51% and 49.55% at typical, -40 and 105 C,
+48.50% and 48.57% at slow, -40 and 105 C (runs /work/runs/vco19/buf1_*).
