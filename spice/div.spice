@@ -25,7 +25,14 @@
 *   Three inverters (1/2, 2/4, 4/8 um) take the flop's complementary output node to fb and drive the
 *   phase detector's two flop clock pins, the logic's clock buffer and the fb wire.
 * - Retiming flop sizes are those of the tspc23 flops (stage-1 PMOS 3 um, NMOS 2 um; stage 2/3
-*   NMOS 3 um in series, PMOS 2/4 um), for the same speed; L = 0.13 um.
+*   NMOS 3 um in series, PMOS 2/4 um), for the same speed; L = 0.13 um. Unlike the cells' flops it
+*   keeps its clocked PMOS at vdd: the cells put theirs next to the stage-1 node because a slow cell
+*   holds its clock high for up to about 2.5 ns, long enough for charge shared onto that node to leak
+*   the stage-2 node away at the fast corner hot (xschem/tspc23.sch); this flop runs on clk, whose
+*   high phase is half an input period (about 0.13 ns), about 1/17 of that hold, in which the same
+*   leak (0.65 V in 2.27 ns at its worst in cell 3) moves the stage-2 node by under 0.05 V.
+* - Transistors: 4 tspc23 cells of 36, 9 in the retiming flop, 6 in div_fbdrv, and the five kit
+*   cells of the ratio register.
 * - Estimated wire loads (kit parasitic corner parameter): clk into the divider 10 fF (about 100 um
 *   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register clock 5 fF,
 *   fb 20 fF (to the phase detector and the logic), latch gate 5 fF.
