@@ -1,8 +1,9 @@
 """Command bench `div`: the highest input frequency at which the divider divides right at every ratio
 from 20 to 29, driven as in the loop. Prints `fmax_ghz = X`.
 
-Each deck: a VCO stand-in (a differential sine, 0.5 V a side around 1.2 V, through 75 ohm a side; the
-bench's only ideal source in the clock path) drives buf; buf's clk clocks div; each buf output carries
+Each deck: a VCO stand-in (a differential sine around 1.2 V through 75 ohm a side, at the VCO's own
+single-side swing at this corner and temperature, SWING below; the bench's only ideal source in the
+clock path; buf's inputs are coupled through capacitors, so the common mode does not matter) drives buf; buf's clk clocks div; each buf output carries
 about 50 fF of cap_cmim for the ADC's clock pin. fb is loaded as in the loop: two sg13g2_dfrbp_1 clock
 pins (the phase detector's flops, here toggling) and one sg13g2_buf_1 input (the logic's clock). That
 buffer clocks a 4-bit ripple counter of sg13g2_dfrbp_1 whose outputs reach ratio[3:0] through
@@ -16,15 +17,19 @@ Search: 3.9 GHz, then up in 0.6 GHz steps (to 6 GHz at most) until a failure, th
 between the highest pass and the lowest failure down to 0.15 GHz; if 3.9 GHz fails, down in 0.6 GHz steps.
 fmax is the highest passing frequency below the lowest failing one (so it is low by up to 0.15 GHz).
 Each run lasts about 300 input periods with a time step of at most 1/50 of an input period; one run takes
-about 3-5 minutes of one core, and a corner 3 to 6 runs.
+about 2.5-5 minutes of one core, and a corner 4 or 5 runs (12.5 to 20 minutes a corner and temperature on
+a shared 8-core machine, /work/runs/div19/bench).
 
 The decks set `option rshunt=1e8` (100 Mohm from each node to ground, a 0.5 us time constant on the
 cells' 5 fF dynamic nodes whose longest hold is about 2 ns): without it the operating point of the
 TSPC cells and the latches does not converge at every corner.
 
-Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; outside it,
-`python3 benches/div.py [CORNER [RUNDIR]]` prepares a header with tools/sim.py. Exits non-zero when a
-simulation fails or a figure cannot be measured.
+Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
+SIGNOFF_TEMP; outside it, `python3 benches/div.py [CORNER [RUNDIR [TEMP [SCALE]]]]` prepares a header with
+tools/sim.py (TEMP defaults to the corner's own; SCALE, 1 by default, multiplies the drive, e.g. 0.8 to
+check the margin against a smaller VCO swing). `python3 benches/div.py --vco-swing CORNER TEMP [RUNDIR]`
+measures the VCO's swing for SWING from buf's bench deck. Exits non-zero when a simulation fails, a
+figure cannot be measured or the bench holds no swing for the corner and temperature.
 """
 import os
 import subprocess
@@ -35,29 +40,110 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import edges  # noqa: E402
 
-AMP = 0.5          # V per side (1.0 V peak differential)
+# The VCO's single-side swing at buf's input (V; (max - min) / 2 of v(outp) from 8 ns to the end of the
+# deck, about 8 ns; v(outn) agrees to 1 mV) on its highest coarse band (31) at the top of its tuning range
+# (vtune 0.9 V, the vco bench's VT_HIGH; fine code 8), so at the highest frequency the divider sees (the
+# frequency noted with each figure). Transistors, schematic: benches/buf.py's own deck (the real VCO with
+# its bias cell driving buf, the divider on clk) at band 31, vtune 0.9 V, each corner and temperature,
+# on commit 93fe14d's VCO, bias and buffer cells, run by /work/runs/div19/vco_swing.py CORNER TEMP (runs
+# swing/CORNER_TEMP_b31_v0.9 there; the same deck and measure as `python3 benches/div.py --vco-swing
+# CORNER TEMP`, which gave the same figure where rerun, see notes/div-temperature-ends.md). The least is
+# at the slow corner cold; the divider also divides right at 80% of it there and at the fast corner hot.
+SWING_BAND, SWING_VTUNE = 31, 0.9
+SWING = {
+    ("typical", -40): 0.474,  # 3.842 GHz
+    ("typical", 105): 0.549,  # 3.818 GHz
+    ("slow", -40): 0.338,     # 3.716 GHz
+    ("slow", 105): 0.422,     # 3.703 GHz
+    ("fast", -40): 0.550,     # 3.972 GHz
+    ("fast", 105): 0.686,     # 3.936 GHz
+}
 RSRC = 75          # ohm per side
 PERIODS = 12       # fb periods: codes 3..13 and the period that judges code 13
 LO, HI = 3.9, 6.0
 STEP, RESOLUTION = 0.6, 0.15
 
 
-def setup():
-    """(header, netlist, rundir, vdd) from sign-off's environment or from tools/sim.prepare."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        rundir = Path(os.environ["SIGNOFF_DIR"])
-        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), rundir, float(os.environ["SIGNOFF_VDD"])
+def swing(corner, temp):
+    """The VCO's single-side swing (V) at buf's input at CORNER and TEMP (C), from SWING."""
+    key = (corner, int(round(float(temp))))
+    if key not in SWING or abs(float(temp) - key[1]) > 1e-6 or SWING[key] is None:
+        raise SystemExit(f"div: no VCO swing for corner {corner} at {temp} C")
+    value = SWING[key]
+    if not 0.1 <= value <= 1.0:
+        raise SystemExit(f"div: VCO swing {value} V for corner {corner} at {temp} C is out of range")
+    return value
+
+
+def side_swing(time, v, start):
+    """Single-side swing (V) of V: (max - min) / 2 over TIME >= START, which must hold at least four
+    cycles (crossings of its mean) of a finite waveform."""
+    import numpy as np
+    time, v = np.asarray(time, dtype=float), np.asarray(v, dtype=float)
+    if time.shape != v.shape or time.ndim != 1:
+        raise edges.MeasureError("time and waveform differ in shape")
+    keep = time >= start
+    if keep.sum() < 16:
+        raise edges.MeasureError(f"fewer than 16 samples after {start:g} s")
+    t, w = time[keep], v[keep]
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(w))):
+        raise edges.MeasureError("non-finite samples")
+    if edges.crossings(t, w, float(np.mean(w)), "rise").size < 4:
+        raise edges.MeasureError("fewer than four cycles after the start")
+    return float((w.max() - w.min()) / 2)
+
+
+def vco_swing(corner, temp, rundir):
+    """Run benches/buf.py's deck on band SWING_BAND at SWING_VTUNE; returns (f_hz, swing_p, swing_n)."""
     import sim
-    corner = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_CORNER", "typical")
-    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"div.{corner}")
-    sim.prepare(corner, rundir)
+    sys.path.insert(0, str(ROOT / "benches"))
+    import buf
+    rundir = Path(rundir)
+    sim.prepare(corner, rundir, temp=temp)
+    cells = rundir / "buf_cells.spice"
+    cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in buf.CELLS))
+    text = buf.deck(SWING_BAND, SWING_VTUNE, rundir / "header.spice", cells, "swing")
+    if "wrdata swing.dat v(clk) v(clkb)" not in text:
+        raise SystemExit("div: buf's deck has changed; the swing deck cannot be made from it")
+    text = text.replace("wrdata swing.dat v(clk) v(clkb)", "wrdata swing.dat v(outp) v(outn)")
+    (rundir / "swing.cir").write_text(text)
+    (rundir / "swing.dat").unlink(missing_ok=True)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(rundir))
+    done = subprocess.run(["ngspice", "-b", "swing.cir"], cwd=rundir, env=env, capture_output=True, text=True)
+    (rundir / "swing.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"div: ngspice failed ({rundir / 'swing.log'})")
+    time, (outp, outn) = edges.read_wrdata(rundir / "swing.dat", 2)
+    keep = time >= buf.START
+    rises = edges.crossings(time[keep], (outp - outn)[keep], 0.0, "rise")
+    if rises.size < 4:
+        raise SystemExit("div: the VCO does not oscillate in the swing deck")
+    freq = (rises.size - 1) / (rises[-1] - rises[0])
+    return freq, side_swing(time, outp, buf.START), side_swing(time, outn, buf.START)
+
+
+def setup():
+    """(header, netlist, rundir, vdd, corner, temp, scale) from sign-off's environment or from tools/sim.prepare."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        try:
+            return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                    os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), 1.0)
+        except (KeyError, ValueError) as err:
+            raise SystemExit(f"div: sign-off environment incomplete ({err})")
+    import sim
+    corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
+    temp = float(sys.argv[3]) if len(sys.argv) > 3 else float(sim.corner(corner)["temp"])
+    scale = float(sys.argv[4]) if len(sys.argv) > 4 else 1.0
+    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"div.{corner}.{temp:g}")
+    sim.prepare(corner, rundir, temp=temp)
     # only the cells this bench holds (a stray netlist in build/xschem must not break it)
     cells = rundir / "div_cells.spice"
     cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in ("buf", "tspc23")))
-    return rundir / "header.spice", cells, rundir, float(sim.corner(corner)["vdd"])
+    return rundir / "header.spice", cells, rundir, float(sim.corner(corner)["vdd"]), corner, temp, scale
 
 
-def deck(fin, header, netlist, name, tstop, vdd, delay0=150e-12):
+def deck(fin, header, netlist, name, tstop, vdd, amp, delay0=150e-12):
     tmax = 1.0 / (fin * 50)
     return f"""* div bench at {fin / 1e9:.3f} GHz
 .include "{header}"
@@ -68,9 +154,9 @@ Vddd vddd 0 {{vdd}}
 Vddl vddl 0 {{vdd}}
 Vss vss 0 0
 Vrst rstb 0 PWL(0 0 1n 0 1.05n {{vdd}})
-* VCO stand-in: differential sine through a source impedance
-Vsp sp 0 SIN(1.2 {AMP} {fin} 0 0 0)
-Vsn sn 0 SIN(1.2 {AMP} {fin} 0 0 180)
+* VCO stand-in: differential sine of the VCO's swing at this corner and temperature through a source impedance
+Vsp sp 0 SIN(1.2 {amp:.4g} {fin} 0 0 0)
+Vsn sn 0 SIN(1.2 {amp:.4g} {fin} 0 0 180)
 Rsp sp inp {RSRC}
 Rsn sn inn {RSRC}
 Xbuf inp inn clk clkb vddb vss buf
@@ -114,11 +200,11 @@ wrdata {name}.dat v(fb) v(clk) v(r0) v(r1) v(r2) v(r3) v(qu)
 """
 
 
-def simulate(fin, header, netlist, rundir, vdd, delay0=150e-12, tag=""):
+def simulate(fin, header, netlist, rundir, vdd, amp, delay0=150e-12, tag=""):
     """Run one deck; returns dict(pass, codes seen, failures, currents)."""
     name = f"div_{fin / 1e9:.3f}{tag}".replace(".", "p")
     tstop = 2e-9 + (32 + sum(16 + c for c in range(3, 3 + PERIODS))) / fin
-    (rundir / f"{name}.cir").write_text(deck(fin, header, netlist, name, tstop, vdd, delay0))
+    (rundir / f"{name}.cir").write_text(deck(fin, header, netlist, name, tstop, vdd, amp, delay0))
     for old in (rundir / f"{name}.dat", rundir / f"{name}.meas"):
         old.unlink(missing_ok=True)
     env = dict(os.environ)
@@ -162,14 +248,26 @@ def judge(datfile, measfile, fin, vdd):
 
 
 def main():
-    header, netlist, rundir, vdd = setup()
+    if len(sys.argv) > 1 and sys.argv[1] == "--vco-swing":
+        if len(sys.argv) < 4:
+            raise SystemExit("usage: python3 benches/div.py --vco-swing CORNER TEMP [RUNDIR]")
+        corner, temp = sys.argv[2], float(sys.argv[3])
+        rundir = Path(sys.argv[4]) if len(sys.argv) > 4 else ROOT / "build/sim" / f"div_swing.{corner}.{temp:g}"
+        freq, swing_p, swing_n = vco_swing(corner, temp, rundir)
+        print(f"{corner} {temp:g} C band {SWING_BAND} vtune {SWING_VTUNE}: {freq / 1e9:.3f} GHz, "
+              f"single-side swing outp {swing_p:.3f} V, outn {swing_n:.3f} V")
+        return
+    header, netlist, rundir, vdd, corner, temp, scale = setup()
     rundir.mkdir(parents=True, exist_ok=True)
+    amp = swing(corner, temp) * scale
+    print(f"# corner {corner}, {temp:g} C; buf driven at {amp:.3f} V a side"
+          + (f" ({scale:g} of the VCO's swing)" if scale != 1.0 else " (the VCO's swing)"), flush=True)
     results = {}
 
     def test(f_ghz):
         f_ghz = round(f_ghz, 3)
         if f_ghz not in results:
-            res = simulate(f_ghz * 1e9, header, netlist, rundir, vdd)
+            res = simulate(f_ghz * 1e9, header, netlist, rundir, vdd, amp)
             results[f_ghz] = res
             print(f"# {f_ghz:.3f} GHz: {'pass' if res['pass'] else 'FAIL ' + res['why']}"
                   + (f"; buf {res['ibuf'] * 1e3:.2f} mA, div {res['idiv'] * 1e3:.2f} mA" if "ibuf" in res else ""), flush=True)
