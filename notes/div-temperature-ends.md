@@ -93,5 +93,6 @@ right at 3.5 GHz (the loop's low end, where cell 3's holds are longest: 2.83 ns,
   the cell's state machine and the ratio register's timing from m3; not done.
 - Tried and not kept, all at ss: flop B's stage 1 fed by Bn as well (runs exp/sbnT_*, exp/M15_*,
   exp/F2_*, see 1.).
-- buf's clock load: the clocked devices on fin are the same four per flop at the same sizes, so the
-  duty row was not rerun.
+- buf's clock load: the clocked devices on fin are the same four per flop at the same sizes. buf bench
+  on the fixed cell at the slow corner, -40 C (the VCO's least swing): duty_pct = 48.45 (clkb on band 31;
+  clk 49.04 to 49.11%; run /work/runs/div19/buf/slow_-40, 89 s; transistors, schematic).
