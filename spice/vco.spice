@@ -1,10 +1,7 @@
 * vco: the UVULA-TICK LC VCO, the SPICE level above its five leaf cells.
 *
 * Topology: an NMOS cross-coupled pair (vco_core, 2 x 60 um / 0.13 um) with an NMOS tail of
-* 40 copies of the bias cell's 100 uA diode device (vbtail), 4 mA while the swing is small; 24 of
-* them mirror a local copy of vbtail from which an amplitude detector (peak followers against a
-* replica follower) takes current once the single-side amplitude passes about 0.4 V, so that the
-* swing does not grow with the fast corner's higher bias current and coil Q. On a tank made of:
+* 40 copies of the bias cell's 100 uA diode device (vbtail), 4 mA, on a tank made of:
 *   coil          centre-tapped spiral, 1.5 nH differential pi model, Q = coil_q at 3.6 GHz;
 *                 centre tap to vdd (the tank's common mode), substrate to vss
 *   varactor      sg13_lv_nmos rfmode=1 inversion-mode pair, drain/source on vtune:
@@ -16,17 +13,17 @@
 * Sizes: the 0.5% coarse step fixes the bank unit against the least tank capacitance, so the
 * 1.5 nH coil (top of its range) needs the least fixed capacitance and gives the most swing.
 * The outputs swing about vdd; an NMOS-only core with its tank at vdd takes its drains to vdd plus the
-* single-side amplitude. Worst over the cycle (stress mode of benches/vco.py, tail from the bias cell,
-* bands 31 and 0, fine 15 and 0, vtune 0.1 to 0.9 V, each corner at -40 and 105 C and typical at 27 C;
-* runs /work/runs/vco19/s2_*, schematic, commit ee15c87): drains up to 1.71 V (vdd + 0.45 V, fast,
-* -40 C, band 31); the highest gate voltage against a channel terminal is 1.59 V, an off coarse-bank
-* switch's gate to drain (fast, -40 C, band 31), then the varactor's 1.56 V at vtune 0.1 V (1.36 V at
-* 0.3 V); the pair's drain-source 0.95 V; all under the kit's 1.65 V gate rating and 2.0 V drain-source
-* breakdown for the thin oxide (SG13G2 Process Specification, Sections 2.1 and 2.2), the MIMs at most
-* 1.68 V against 15 V (Section 2.12). Each cell's text gives its own devices' figures. Before the
-* amplitude regulation (runs /work/runs/vco19/s0_*, cells of commit 93fe14d) the drains reached 1.97 V
-* (vdd + 0.71 V) and an off coarse switch 1.75 V gate-drain at fast, 105 C, beyond the rating
-* (notes/vco-device-voltage.md).
+* single-side amplitude, which follows the tail's current from the bias cell (band 31, vtune 0.9 V: 0.35 V
+* at slow, -40 C to 0.72 V at fast, 105 C). Worst over the cycle (stress mode of benches/vco.py: tail
+* from the bias cell, bands 31 and 0, fine codes 15 and 0, vtune 0.3 to 0.9 V and 0.1 V, where the pump
+* can take it while the loop acquires; every corner at -40 and 105 C;
+* transistors (schematic), on these cells): drains up to 1.97 V (vdd + 0.71 V) at fast, 105 C, band 31;
+* the pair's drain-source and gate-source 1.44 V and gate-drain 1.37 V there; an off coarse-bank switch
+* 1.755 V from gate to drain there (1.67 V at fast, -40 C), BEYOND the kit's 1.65 V gate rating for the
+* thin oxide (SG13G2 Process Specification, Sections 2.1 NMOS and 2.2 PMOS); an off fine-bank switch
+* 1.61 V; the varactor's gate 1.79 V above vtune at vtune 0.1 V (beyond the rating; 1.59 V at 0.3 V);
+* the MIMs at most 1.95 V against their 15 V breakdown (Section 2.12). Each cell's text gives its own
+* devices' figures; notes/vco-device-voltage.md has the cause and a fix tried and not kept.
 * Wire loads (kit parasitic corner parameter): 15 fF on each tank net, the strap of about
 * 300 um of wide top metal that joins coil, pair, varactor and both banks; 3 fF on vtune.
 .subckt vco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0] vbtail vdd vss

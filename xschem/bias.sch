@@ -9,46 +9,28 @@ T {bias: leaf cell; this xschem schematic is its source
 Self-biased reference (beta multiplier) and the bias outputs.
 Core: MP1/MP2 (pmos, the vbp unit 16u/2u) mirror; MN1 (nmos 8u/2u) diode at n1;
 MN2 = 4 x MN1 with rppd RC (1u x 16.5u) at its source. The reference Iref (MN2's current; Iref ~ 2 (1 -
-1/sqrt(K))^2 / (beta R^2) in strong inversion, ~ n Vt ln(K) / R in weak) follows 1/(mu R^2): 23.4 uA at
-typical, 27 C, from 14.9 uA (slow, -40 C) to 37.7 uA (fast, 105 C) over the corners and temperatures.
-Start-up: with no current in the core (n1 at vss) MNS is off and MPS (gate pd) pulls st high; MNI (gate
-st) then injects current from vbp into n1, pulling vbp down and n1 up, and the core's own loop (gain K = 4
-at low current) carries it on to its working point. Release: MNS (gate n1, source vss) is half of MN1 at
-MN1's length, a mirror that sinks half of MN1's current (7.5 uA at slow, -40 C to 19 uA at fast, 105 C)
-against MPS's 1.1 to 2.5 uA, at least 4.4 times MPS's (fast, -40 C; 4.1 at typical, 1.26 V, -40 C). It
-lets go of st once MN1 carries about twice MPS's current (2 to 5 uA), and with the core running it holds st
-at 11 to 22 mV: MNI's gate sits 0.33 to 0.42 V below its source n1, and MNI carries under 1 pA at every
-corner at -40, 27 and 105 C (and at typical with vdd 1.14 and 1.26 V).
-Sizes: MPS 0.5u/10u, long and narrow so that its standing current (the start-up's only one, 1.1 to 2.5 uA
-from vdd) stays small. MNS 4u/2u: the length of MN1, so that its threshold follows MN1's over process and
-temperature (the 2u/0.13u device it replaces had a short-channel threshold well above MN1's: cold, at n1
-0.38 to 0.44 V, it sank less than MPS's current, st stayed at 0.80 to 1.06 V and MNI carried 2.4 to 3.2 uA
-at every corner, and 0.53 uA at slow, 27 C); half of MN1's width for a margin of over 4 on MPS while it lets
-go late enough for a quick start (a whole 8u/2u copy let go at half that current and took up to 1170 ns to
-start, a 2u/2u quarter up to 780 ns with a margin of only 2.2). MNI 0.5u/0.5u. MNSD 0.5u/0.13u (gate pd)
-holds st low in power-down.
-Operating points, pd low (bias_dc bench, transistors (schematic), runs /work/runs/bias19/vmid/CORNER.TEMP;
-the same to 0.1 mV as in runs /work/runs/bias19/final/CORNER.TEMP, with the former divider):
-vbn / vbp / vbtail / vmid in V; Iref, MN1's current
-  typical  -40 C: 0.378 / 0.616 / 0.489 / 0.601; 17.8, 18.0 uA     27 C: 0.388 / 0.585 / 0.510 / 0.601; 23.4, 23.6 uA
-  typical  105 C: 0.414 / 0.548 / 0.553 / 0.602; 31.5, 31.6 uA
-  slow     -40 C: 0.405 / 0.528 / 0.521 / 0.571; 14.9, 14.9 uA     27 C: 0.411 / 0.500 / 0.537 / 0.571; 19.7, 19.7 uA
-  slow     105 C: 0.431 / 0.468 / 0.574 / 0.572; 26.5, 26.6 uA
-  fast     -40 C: 0.353 / 0.705 / 0.460 / 0.631; 21.4, 21.7 uA     27 C: 0.368 / 0.669 / 0.485 / 0.632; 28.1, 28.3 uA
-  fast     105 C: 0.400 / 0.627 / 0.536 / 0.632; 37.7, 37.9 uA
-At 105 C, and at typical and fast at 27 C, the outputs are those of the cell before the release to 0.5 mV.
-Cold, and at slow at 27 C, MNI no longer adds to the core's current: Iref is 24% lower at typical and slow
-and 17% lower at fast at -40 C (23.4, 19.4, 25.8 uA before), 6% lower at slow at 27 C (20.8 uA before), and
-vbn, vbp and vbtail have moved with it (notes/bias-start-up-cold.md has both sets): the pump's current and
-the VCO's tail cold fall by the same share.
-Start from pd (bias_dc bench, transistors (schematic), runs /work/runs/bias19/vmid/CORNER.TEMP; the outputs
-loaded as the loop loads them, pd through 1 kohm). In the loop pd falls with preset high, so vmid drives
-the loop filter through the pump's preset switch, from vdd where power-down leaves it. start_ns, the last
-of vbn, vbp, vbtail and vmid within 2% of its final value, at -40 / 105 C: typical 876 / 996 ns, slow
-758 / 999 ns, fast 832 / 860 ns. vbn, vbp and vbtail settle in 555 to 930 ns (930 ns at slow, 105 C),
-vmid in 705 to 999 ns (in 5 to 8 ns with preset low, not joined to the filter). Started with pd low from
-the core held at zero current (n1 at vss, vbp at vdd, st at vss), vbn, vbp and vbtail settle in 592 to
-1071 ns: zero current is not a second stable state.
+1/sqrt(K))^2 / (beta R^2) in strong inversion, ~ n Vt ln(K) / R in weak) follows 1/(mu R^2): 23.5 uA at
+typical, 27 C, from 19.4 uA (slow, -40 C) to 37.7 uA (fast, 105 C) over the corners and temperatures.
+Start-up: MPS (long pmos 0.5u/10u, gate pd) pulls st high while n1 is low; MNI (0.5u/0.5u, gate st) then
+injects current from np into n1. Once n1 reaches its working Vgs, MNS (2u/0.13u, gate n1) pulls st down
+against MPS. At 27 and 105 C that turns MNI off (bias_dc's operating points: typical at 27 C st 0.64 V and
+MNI 24 nA; at 105 C MNI under 1 pA at every corner). At -40 C it does not: n1 is only 0.38 to 0.44 V, and
+MNS, whose short-channel threshold sits well above MN1's, cannot pull st below MPS (st 0.80 V fast,
+0.93 V typical, 1.06 V slow): MNI carries 2.41 uA (fast), 3.23 uA (typical) and 2.57 uA (slow) in steady
+state, about a tenth of the reference, and 0.53 uA at slow, 27 C; MN1 then carries MN2's current plus
+MNI's (30.9 / 25.8 uA fast, 30.0 / 23.4 uA typical, 24.5 / 19.4 uA slow at -40 C) and the mirrored outputs
+run higher cold. This is NOT the release the cell needs (under 1% of the reference at every corner and
+temperature). A release that does it was designed and simulated (MNS 4u/2u, at MN1's length, so its
+threshold tracks MN1's: MNI under 1 pA everywhere, start_ns 758 to 999 ns) and is not in this cell: without
+MNI's share the reference falls by 17 to 24% cold, and with it the VCO's tail, so that the VCO's swing at
+the slow corner cold falls from 0.34 to 0.22 V a side, below what the divider and the model's tuning
+curves were checked at (notes/bias-start-up-cold.md). It waits for a VCO tail that does not fall cold.
+Start from pd (bias_dc bench, transistors (schematic); the outputs loaded as the loop loads them, pd
+through 1 kohm). In the loop pd falls with preset high, so vmid drives the loop filter through the pump's
+preset switch, from vdd where power-down leaves it. start_ns, the last of vbn, vbp, vbtail and vmid within
+2% of its final value, at -40 / 105 C: typical 876 / 996 ns, slow 705 / 999 ns, fast 832 / 860 ns; vmid
+is the last everywhere. vbn, vbp and vbtail settle in 135 to 210 ns cold (MNI's current speeds the start)
+and 511 to 568 ns hot.
 Outputs: vbp = np (gate of the core's pmos diode MP2: Iref in a 16u/2u pmos, source at vdd).
 vbn: MP3 (4 x unit pmos, m=4, 4 Iref: 94 uA at typical, 27 C) into the diode MNB (8u/2u nmos, m=4,
 source at vss): the pump's up current is MNB mirrored into its nmos units, so MNB has as many units as
@@ -85,8 +67,7 @@ above vthi, with no loss of lock; at slow no step is taken and vtune stays in th
 pump's up and down currents part by +5.5 to -4.0% at typical (+7.6 to -4.4% over the three corners; the
 pump bench's current decks at icp 3) rather than the +13.5 and -11.3% that they part by at 0.35 and
 0.85 V (the nmos sink's output resistance; notes/pump-static-error-redesign.md), and the VCO's gain
-varies by about 7% rather than 25%. These window, drift and pump figures were measured before the
-start-up's release, with the outputs cold (the fast corner's own temperature) higher by MNI's share.
+varies by about 7% rather than 25%.
 Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls
 vbn and MNTD vbtail to vss, MPS is off and MNSD holds st low, MNDV opens the divider (vmid, vthi, vtlo go
 to vdd): no current flows but leakage (24 nA at typical, 27 C; 1.5 uA at fast, 105 C, 0.7 uA of it more
@@ -144,7 +125,7 @@ C {lab_pin.sym} 1300 -770 0 0 {name=l_MPS_0 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1260 -800 0 0 {name=l_MPS_1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1300 -830 0 0 {name=l_MPS_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 -800 0 0 {name=l_MPS_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -600 0 0 {name=MNS w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -600 0 0 {name=MNS w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -630 0 0 {name=l_MNS_0 sig_type=std_logic lab=st}
 C {lab_pin.sym} -420 -600 0 0 {name=l_MNS_1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -380 -570 0 0 {name=l_MNS_2 sig_type=std_logic lab=vss}

@@ -24,16 +24,14 @@ Unit (bit k holds m=2^k copies of every device, so the weights are exact multipl
     this project's runs.
   Off-state voltage: an off switch's plates follow the tank about vdd, so its drain and source rise
     above its 0 V gate by vdd plus about 0.7 of the tank's single-side amplitude. Worst over the cycle
-    (stress mode of benches/vco.py, tail from the bias cell, bands 31 and 0, fine codes 15 and 0, vtune 0.1
-to 0.9 V, typical, slow and fast at -40 and 105 C and typical at 27 C; runs /work/runs/vco19/s2_*, schematic,
-on commit ee15c87, with the amplitude-regulated tail of vco_core):
-    MS, MDx/MDy, MUx/MUy gate-drain 1.59 V (fast, -40 C, band 31, vtune 0.85 V; 1.58 V at fast, 105 C;
-    1.52 V at typical, 1.40 V at slow), under the kit's 1.65 V gate-source rating for the thin oxide
-    (SG13G2 Process Specification, Sections 2.1 NMOS and 2.2 PMOS); drain to bulk 1.61 V, against 12 V
-    junction breakdown; MS drain-source 0.71 V; MIN/MIP 1.31 V at most. CA/CB 1.66 V and CF 0.83 V,
-    against the MIM's breakdown of at least 15 V (Section 2.12). With the tail as it was before (runs
-    /work/runs/vco19/s0_*, commit 93fe14d cells) the off switches saw 1.75 V at fast, 105 C and 1.67 V
-    at fast, -40 C (notes/vco-device-voltage.md).
+    (stress mode of benches/vco.py: tail from the bias cell, bands 31 and 0, fine codes 15 and 0,
+    vtune 0.3 to 0.9 V and 0.1 V, every corner at -40 and 105 C; transistors (schematic), on these cells):
+    MS, MDx/MDy, MUx/MUy gate-drain 1.755 V at fast, 105 C (band 31, vtune 0.9 V; 1.67 V at fast, -40 C),
+    BEYOND the kit's 1.65 V gate-source rating for the thin oxide (SG13G2 Process Specification, Sections
+    2.1 NMOS and 2.2 PMOS), by 0.1 V at the fast corner hot, where the tail's current and the coil's Q
+    give the largest swing (0.72 V a side); drain to bulk 1.77 V against the 12 V junction breakdown; MS
+    drain-source 1.16 V; MIN/MIP 1.32 V. CA/CB 1.87 V and CF 1.37 V against the MIM's breakdown of at
+    least 15 V (Section 2.12). Not yet brought within the rating (notes/vco-device-voltage.md).
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from band[k] to onk.
 Sizing: the LSB changes the tank by about 19 fF per side, 0.46% of frequency in the highest band
 at the typical corner, where a step is largest (a step is dC/2C and C is least there), so every

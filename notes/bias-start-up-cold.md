@@ -1,6 +1,6 @@
-# Bias cell: the start-up stayed on when cold
+# Bias cell: the start-up stays on when cold (a release designed, not yet in the cell)
 
-**Seen:** in the bias cell as it stood (commit 93fe14d), the start-up's injector MNI never turned off at
+**Seen:** in the bias cell (as at commit 93fe14d, and as it stands), the start-up's injector MNI never turned off at
 -40 C. Operating points of the cell alone with pd low (bias_dc bench, transistors (schematic), runs
 /work/runs/bias19/old/CORNER.TEMP, the old netlist kept as /work/runs/bias19/t0/old_bias.spice):
 MNI carried 3.23 uA at typical, 2.57 uA at slow and 2.41 uA at fast at -40 C, and also 0.53 uA at slow
@@ -14,17 +14,30 @@ threshold lies well above that of the core's 2 um long MN1, which sets n1: cold,
 0.44 V, where MNS sank no more than MPS's current (1.96 uA at fast, -40 C), so st stayed at 0.80 to
 1.06 V and MNI stayed on. Hot, the thresholds fall and MNS won.
 
-**Fix:** MNS is now 4u/2u: MN1's own length, so that its threshold follows MN1's over process and
+**Fix designed:** MNS at 4u/2u: MN1's own length, so that its threshold follows MN1's over process and
 temperature, and half of MN1's width, so that as a mirror of MN1 it sinks half of MN1's current,
 7.5 to 19 uA over the corners and -40 to 105 C, at least 4.4 times MPS's current (fast, -40 C; 4.1 at
 typical with vdd 1.26 V, -40 C). Once the core runs, st sits at 11 to 22 mV, MNI's gate 0.33 to 0.42 V
 below its source, and MNI carries under 1 pA at every point (0.1 pA at most, fast, 105 C). Nothing
-else in the cell changed; its ports are the same. Tried on the way (runs /work/runs/bias19/v1, v2): a
+else in the cell changes; its ports are the same. Tried on the way (runs /work/runs/bias19/v1, v2): a
 whole 8u/2u copy of MN1 gave a margin of 9 but lets go of st at half the core current, and the core
 then took 690 to 1170 ns to start; a 2u/2u quarter started in 380 to 780 ns with a margin of only 2.2.
 
-**Operating points, pd low** (bias_dc bench, transistors (schematic); before: runs
-/work/runs/bias19/old/CORNER.TEMP, after: /work/runs/bias19/final/CORNER.TEMP). Iref is MN2's current.
+**Why it is not in the cell yet:** without MNI's share the reference falls by 17 to 24% at -40 C, and
+the VCO's tail (40 copies of the bias cell's diode) with it. On the design with that release (and the
+divider's new ladder, the divider fix of notes/div-temperature-ends.md), the VCO's single-side swing at
+buf's input on band 31 at vtune 0.9 V fell at the slow corner, -40 C, from 0.338 to 0.222 V
+(`python3 benches/div.py --vco-swing slow -40`, transistors (schematic), run /work/runs/me19/sw), under
+the 0.270 V (80% of the former swing) at which the divider was last shown to divide right at 3.9 GHz
+there; and the model's block measurement at the fast corner, -40 C (`benches/loop.py` with its
+block measurements, run /work/runs/me19/loop_fast_bias) found no coarse band whose fitted tuning curve
+rises over the whole of 0.3 to 0.9 V, since the smaller swing flattens the curves at low vtune (3 MHz
+over 0.3 to 0.45 V against 18 MHz over 0.75 to 0.9 V), so the loop bench could not choose its preset.
+MNS is therefore back at 2u/0.13u, MNI carries 2.41 to 3.23 uA cold, and the release waits for a VCO
+tail whose current does not fall cold (and a model whose tuning curves follow such a shape).
+
+**Operating points, pd low** (bias_dc bench, transistors (schematic); the cell as it stands ("before"): runs
+/work/runs/bias19/old/CORNER.TEMP, with the release ("after"): /work/runs/bias19/final/CORNER.TEMP). Iref is MN2's current.
 
 | corner, temp | before: vbn / vbp / vbtail / vmid (V) | Iref, MN1, MNI (uA) | after: vbn / vbp / vbtail / vmid (V) | Iref, MN1 (uA); MNI |
 | --- | --- | --- | --- | --- |
@@ -38,8 +51,8 @@ then took 690 to 1170 ns to start; a 2u/2u quarter started in 380 to 780 ns with
 | fast, 27 C | 0.3676 / 0.6694 / 0.4853 / 0.6316 | 28.06, 28.33, 0 | 0.3676 / 0.6694 / 0.4853 / 0.6316 | 28.06, 28.33; under 1 pA |
 | fast, 105 C | 0.4001 / 0.6274 / 0.5363 / 0.6318 | 37.70, 37.92, 0 | 0.4001 / 0.6274 / 0.5363 / 0.6318 | 37.70, 37.92; under 1 pA |
 
-At 105 C, and at typical and fast at 27 C, the outputs are unchanged (to 0.5 mV). Cold, the reference
-is now what the core alone gives: 24% lower at typical and slow and 17% lower at fast at -40 C, and 6%
+With the release, at 105 C and at typical and fast at 27 C the outputs are unchanged (to 0.5 mV). Cold, the reference
+would be what the core alone gives: 24% lower at typical and slow and 17% lower at fast at -40 C, and 6%
 lower at slow at 27 C, and vbn, vbp and vbtail move with it. At typical with vdd 1.14 and 1.26 V
 (runs /work/runs/bias19/final/typical.TEMP.vddV) MNI also carries under 1 pA, st at 11 to 22 mV.
 Every block that takes vbn, vbp or vbtail was designed on the old cold values: the pump's current and
@@ -47,7 +60,7 @@ the VCO's tail now fall by the same 17 to 24% at -40 C. One check made: the buf 
 cell's vbtail, the divider on clk) at slow, -40 C gives duty_pct = 48.87% (run /work/runs/bias19/buf_slow_m40,
 80 s), where the sign-off run had 48.46%. The pump, VCO and loop benches cold have not been rerun.
 
-**Start from pd** (bias_dc bench, transistors (schematic), runs /work/runs/bias19/final/CORNER.TEMP; pd
+**Start from pd with the release and the former ladder** (bias_dc bench, transistors (schematic), runs /work/runs/bias19/final/CORNER.TEMP; pd
 from an ideal source with 100 ps edges through 1 kohm; the outputs loaded as the loop loads them while
 pd falls, the pump in preset: its 16 nmos and 16 pmos mirror units off, its preset switch joining vmid
 to the loop filter; the VCO's 40 tail devices; the window comparator's inputs):
@@ -72,8 +85,10 @@ at vdd, a netlist edit in run /work/runs/bias19/v3dv/slow.105) vmid holds the fi
 power-down and start_ns at slow, 105 C is 929.2 ns, but the cell then draws the divider's 40 to 48 uA in
 power-down. Which way to go (that, a buffer on vmid, or a bench and row that start from a filter already
 at vmid) was open then, and bias_start stood failed. Since fixed in the divider itself: 24 units 14
-times wider, vmid's source resistance 0.43 to 0.53 kohm, start_ns 758 to 999 ns at the six points,
-the divider drawing 584 uA more at typical (notes/bias-vmid-settling.md).
+times wider, vmid's source resistance 0.43 to 0.53 kohm, the divider drawing 584 uA more at typical
+(notes/bias-vmid-settling.md). On the cell as it stands (MNS 2u/0.13u, the new ladder) start_ns is
+876 / 996 ns at typical, 705 / 999 ns at slow and 832 / 860 ns at fast, at -40 / 105 C, vmid the last
+everywhere (bias_dc, transistors (schematic), runs /work/runs/me19/bdc).
 
 **Zero current is not a second stable state:** with pd low throughout and the core started at zero
 current (uic: n1 at vss, vbp at vdd, st at vss, the outputs at their power-down values), the start-up

@@ -1,5 +1,10 @@
 # Bias cell: vmid settled too slowly into the loop filter
 
+*The runs below were made on the cell with the start-up's release (MNS 4u/2u), which is not in the cell
+as it stands (notes/bias-start-up-cold.md). On the cell as it stands (MNS 2u/0.13u, this ladder) start_ns
+is 876 / 996 ns at typical, 705 / 999 ns at slow and 832 / 860 ns at fast, at -40 / 105 C, vmid the last
+everywhere, and the ladder's values are the same (bias_dc, transistors (schematic), runs /work/runs/me19/bdc).*
+
 **Seen:** with the start-up's release in place (commit 1745209), the bias_dc bench's start_ns was 6.9 to
 10.9 us at every corner at -40 and 105 C, against the bias_start row's 2000 ns, while vbn, vbp and
 vbtail settled in 555 to 930 ns (transistors (schematic), runs /work/runs/bias19/final/CORNER.TEMP;

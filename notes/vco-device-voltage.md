@@ -1,4 +1,4 @@
-# VCO: device voltages beyond the kit's rating at the fast corner
+# VCO: device voltages beyond the kit's rating at the fast corner (not yet within it)
 
 **Seen:** the stress mode of the vco bench (`python3 benches/vco.py --stress`, tail from the bias
 cell, buf loaded as in the vco bench, bands 31 and 0, fine codes 15 and 0, vtune 0.1 to 0.9 V; the
@@ -24,14 +24,14 @@ coil's Q is 12 there against 10 at slow, so the VCO drew 6.3 mA at fast, 105 C a
 (slow, -40 C) to 0.72 V (fast, 105 C). Every device on the tank sees vdd plus a share of that swing:
 an off bank switch's plates ride on the tank about vdd with about 0.7 of its amplitude.
 
-**Fix:** the tail regulates the amplitude (vco_core, commit ee15c87). 16 of its 40 units stay on
+**Fix tried, not kept:** a tail that regulates the amplitude (vco_core as in commit ee15c87, since reverted). 16 of its 40 units stay on
 vbtail; 24 mirror gc, a local diode fed with a copy of the bias current. Two followers on the tank
 (pk) against a replica follower at vdd (pr) give pk - pr, about the amplitude with the followers'
 thresholds cancelled; a pmos (source on pk, gate on pr) conducts once that passes its threshold and,
 through a 1:4 mirror, takes current from gc. The regulated single-side swing on band 31 at vtune
 0.9 V is 0.42 to 0.44 V at fast, 0.38 to 0.42 V at typical and 0.34 V at slow (runs
 /work/runs/vco19/s2_*); at slow, -40 C the regulation stays off and the swing is within 3% of what it
-was. Worst voltages after the fix (same deck, runs s2_*, schematic): off coarse switch gate-drain 1.59 V
+was. Worst voltages with it (same deck, runs s2_*, schematic): off coarse switch gate-drain 1.59 V
 (fast, -40 C, band 31), fine bank 1.49 V, varactor 1.56 V at vtune 0.1 V and 1.36 V at 0.3 V, pair
 drain-source 0.95 V and drains 1.71 V, MIMs 1.68 V (against 15 V, Section 2.12).
 
@@ -53,7 +53,7 @@ swing flattens that band's curve at low vtune when hot (band 11 at fast, 105 C: 
 0.6 V, 127 MHz/V from 0.6 to 0.9 V). The loop's model measures its own curves; the loop rows at the
 fast corner are to be rerun on this VCO.
 
-**The vco bench on the new design** (`python3 benches/vco.py --corner C --temp T`, its 100 uA
+**The vco bench on the regulated design** (`python3 benches/vco.py --corner C --temp T`, its 100 uA
 stand-in tail; runs /work/runs/vco19/b1_*, schematic, commit ee15c87; 244 to 343 s a run, two at a
 time): fmin 3.4915 GHz at most (fast, 105 C; limit 3.51), fmax 3.7007 GHz at least (slow, 105 C;
 limit 3.69), band overlap 261.9% at least (fast, 105 C), coarse step 0.4655% at most (slow, 105 C;
@@ -61,3 +61,17 @@ limit 0.5), fine unit 0.0567% at most (slow, 105 C; limit 0.1): every row met at
 corner and at 27 C at typical. The buf bench (benches/buf.py, its operating points as they stand)
 gave duty 50.43% at fast, -40 C, 50.33% at fast, 105 C, 49.51% and 49.55% at typical, -40 and 105 C,
 48.50% and 48.57% at slow, -40 and 105 C (runs /work/runs/vco19/buf1_*).
+
+**Why it was not kept:** the model's block measurement (`benches/loop.py`, the VCO measured with the bias
+cell's tail at vtune 0.3, 0.45, 0.6, 0.75 and 0.9 V and fitted with a cubic in vtune) found no band
+whose fitted curve rises over the whole range at typical, 27 C and at fast, -40 C (runs
+/work/runs/me19/pre_typical and pre_fast, on this regulated VCO with the divider fix): at the smaller
+swing the varactor's capacitance saturates at low vtune and the curves flatten there (typical, band
+11: 5.2 MHz from 0.3 to 0.45 V against 18.8 MHz from 0.6 to 0.75 V), the cubic then dips near 0.3 V,
+and the loop bench finds no preset. With the fit over 0.35 to 0.85 V the curves at -40 C still did not
+rise everywhere (runs /work/runs/me19/dbg3_*). So the amplitude that brings the bank switches within
+their rating also needs a model whose tuning curves follow that shape, and a check of the loop's
+gain over the flatter curves; neither was done. The VCO stands as at commit 93fe14d, with the figures
+above the fix beyond the rating: an off coarse-bank switch 1.755 V gate-drain at fast, 105 C and the
+varactor 1.79 V above vtune 0.1 V there; the other devices within their ratings. The stress mode of
+the vco bench and its reader tools/vco_stress.py (with tests) stay, for the next attempt.
