@@ -21,7 +21,8 @@ nodes start at the hold voltage, so the pump output sits there; the bias cell fe
 The loop runs its output anywhere in the drift window, so the bench holds it at three voltages read from
 the bias cell at the corner (an operating point of bias and cp): vtlo, vmid and vthi (--vhold gives
 others). At each hold (with --currents the pump's up and down currents are printed first, each switch
-held on by tie cells) the static phase error is found. The offset is read at the detector's pins: ref
+held on, from the pump DC bench's deck: benches/pump_dc.py, the bias inputs made from a 25 uA reference
+as the bias cell makes them) the static phase error is found. The offset is read at the detector's pins: ref
 rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive paths differ in
 delay: a short run of the first edges gives it, each offset run is aimed at a pin offset by the delay
 seen in the run before it, and the pin offset that the run measures is what is used. After SETTLE cycles
@@ -56,6 +57,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import pump_measure as pm  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import pump_dc  # noqa: E402
 
 PERIOD = 1 / 150e6
 T0 = 1.0e-9
@@ -156,34 +159,16 @@ quit
 """
 
 
-CURRENT_DECK = """* pump bench: pump current, {mode} held on, output held at {vhold} V
-.include "{header}"
-.include "{netlist}"
-vdd vdd 0 {{vdd}}
-xtiehi one vdd 0 sg13g2_tiehi
-xtielo zero vdd 0 sg13g2_tielo
-xbias zero vbn vbp vbtail vmid vthi vtlo vdd 0 bias
-xcp {up} {upb} {dn} {dnb} {icp3} {icp2} {icp1} {icp0} zero vbn vbp vmid cpout vdd 0 cp
-vout cpout 0 {vhold}
-xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
-rtail vdd tailx 1k
-.control
-op
-print -i(vout)
-quit
-.endc
-.end
-"""
-
-
+# The logic pins are tied to the rails: a net driven by a kit tie cell alone is joined to nothing but
+# gates at the solver's first guess (the tie cell's driver is off with every node at 0 V), and the
+# current decks that had them stopped on "singular matrix" at the fast corner
+# (notes/pump-current-deck-singular.md).
 BIAS_DECK = """* pump bench: bias cell operating point (window ends and mid-rail at this corner)
 .include "{header}"
 .include "{netlist}"
 vdd vdd 0 {{vdd}}
-xtiehi one vdd 0 sg13g2_tiehi
-xtielo zero vdd 0 sg13g2_tielo
-xbias zero vbn vbp vbtail vmid vthi vtlo vdd 0 bias
-xcp zero one zero one {icp3} {icp2} {icp1} {icp0} zero vbn vbp vmid cpout vdd 0 cp
+xbias 0 vbn vbp vbtail vmid vthi vtlo vdd 0 bias
+xcp 0 vdd 0 vdd {icp3} {icp2} {icp1} {icp0} 0 vbn vbp vmid cpout vdd 0 cp
 vout cpout 0 {{vdd/2}}
 xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
 rtail vdd tailx 1k
@@ -212,7 +197,7 @@ def run_deck(rundir, name, deck, what):
 
 def bias_levels(args, header, netlist, rundir):
     """{"vtlo": V, "vmid": V, "vthi": V} from an operating point of the bias cell with the pump idle."""
-    bits = [("one" if (args.icp >> k) & 1 else "zero") for k in (3, 2, 1, 0)]
+    bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
     deck = BIAS_DECK.format(header=header, netlist=netlist, icp3=bits[0], icp2=bits[1], icp1=bits[2],
                             icp0=bits[3])
     out = run_deck(rundir, "pump_bias.sp", deck, "on the bias operating point")
@@ -223,22 +208,11 @@ def bias_levels(args, header, netlist, rundir):
 
 
 def pump_current(args, header, netlist, rundir, vhold, tag):
-    """(up, down) pump current magnitudes in A, the output held at VHOLD, each switch held on by tie cells."""
-    bits = [("one" if (args.icp >> k) & 1 else "zero") for k in (3, 2, 1, 0)]
-    result = {}
-    for mode, pins in (("up", ("one", "zero", "zero", "one")), ("dn", ("zero", "one", "one", "zero"))):
-        name = f"pump_current_{tag}_{mode}.sp"
-        deck = CURRENT_DECK.format(mode=mode, vhold=f"{vhold:.6f}", header=header, netlist=netlist, up=pins[0],
-                                   upb=pins[1], dn=pins[2], dnb=pins[3], icp3=bits[0], icp2=bits[1],
-                                   icp1=bits[2], icp0=bits[3])
-        out = run_deck(rundir, name, deck, f"on the pump current, {mode}")
-        result[mode] = pm.meas_value(out, "-i(vout)")
-    # -i(vout) is the current that the source pushes into the pump's output: negative when the pump
-    # sources (up), positive when it sinks (down). Both are returned as magnitudes, each checked for sign.
-    up, dn = -result["up"], result["dn"]
-    if up <= 0 or dn <= 0:
-        raise pm.MeasureError(f"pump current of the wrong sign: up {up:.3e} A, down {dn:.3e} A")
-    return up, dn
+    """(up, down) pump current magnitudes in A, the output held at VHOLD, each switch held on: the pump
+    DC bench's deck (benches/pump_dc.py: the bias inputs made from a 25 uA reference as the bias cell
+    makes them, every logic pin tied to a rail) at this bench's code and hold."""
+    currents = pump_dc.measure(header, netlist, rundir, [args.icp], [vhold], name=f"pump_current_{tag}.sp")
+    return currents[(args.icp, round(vhold, 6))]
 
 
 def header_files(args):
@@ -409,7 +383,7 @@ def main(argv=None):
             if args.currents:
                 i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
                 print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
-                      f"({(i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100:+.2f} %)")
+                      f"({pm.mismatch_pct(i_up, i_dn):+.2f} %)")
             zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, state)
             print(f"{tag} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
             zeros.append((tag, zero))

@@ -146,3 +146,77 @@ def test_check_hold_missing_or_garbled_fails():
         pm.check_hold([0.5], float("nan"), 8e-3)
     with pytest.raises(pm.MeasureError):
         pm.check_hold([0.5], 0.5, 0.0)
+
+
+# ---------------------------------------------------------------- pump DC match (benches/pump_dc.py)
+
+def test_mismatch_known_answer_both_orders():
+    # Iup 110, Idn 90 uA: |110 - 90| / 100 = 20 %; swapped, the sign flips and the size stays
+    assert pm.mismatch_pct(110e-6, 90e-6) == pytest.approx(20.0, abs=1e-9)
+    assert pm.mismatch_pct(90e-6, 110e-6) == pytest.approx(-20.0, abs=1e-9)
+    assert pm.mismatch_pct(100e-6, 100e-6) == 0.0
+    # over the mean, not over one of the two (20/90 or 20/110 would be a slip)
+    assert pm.mismatch_pct(125e-6, 100e-6) == pytest.approx(100 * 25 / 112.5)
+
+
+def test_mismatch_missing_or_garbled_fails():
+    for up, dn in ((None, 90e-6), (110e-6, None), (float("nan"), 90e-6), (110e-6, float("inf")),
+                   (0.0, 90e-6), (110e-6, -90e-6), ("garbled", 90e-6), (True, 90e-6)):
+        with pytest.raises(pm.MeasureError):
+            pm.mismatch_pct(up, dn)
+
+
+LINES = """Circuit: pump current deck
+pumpdc icp=3 vout=0.350000 iup=1.100000e-04 idn=-9.000000e-05
+pumpdc icp=3 vout=0.600000 iup=1.000000e-04 idn=-1.000000e-04
+pumpdc icp=4 vout=0.350000 iup=1.250000e-04 idn=-1.200000e-04
+pumpdc icp=4 vout=0.600000 iup=1.300000e-04 idn=-1.250000e-04
+"""
+
+
+def test_dc_currents_reads_magnitudes_by_code_and_voltage():
+    got = pm.dc_currents(LINES, [3, 4], [0.35, 0.6])
+    assert got[(3, 0.35)] == pytest.approx((110e-6, 90e-6))
+    assert got[(4, 0.6)] == pytest.approx((130e-6, 125e-6))
+    assert pm.mismatch_pct(*got[(3, 0.35)]) == pytest.approx(20.0)
+    # the lines may come in any order
+    shuffled = "\n".join(reversed(LINES.splitlines())) + "\n"
+    assert pm.dc_currents(shuffled, [3, 4], [0.35, 0.6]) == got
+
+
+def test_dc_currents_missing_value_fails():
+    with pytest.raises(pm.MeasureError):
+        pm.dc_currents(LINES, [3, 4], [0.35, 0.6, 0.85])      # no line at 0.85 V
+    with pytest.raises(pm.MeasureError):
+        pm.dc_currents(LINES, [3, 4, 5], [0.35])              # no line for code 5
+    with pytest.raises(pm.MeasureError):
+        pm.dc_currents("", [3], [0.35])
+
+
+def test_dc_currents_garbled_or_wrong_sign_fails():
+    bad = [
+        "pumpdc icp=3 vout=0.350000 iup=garbled idn=-9e-05\n",         # not a number
+        "pumpdc icp=3 vout=0.350000 idn=-9e-05\n",                     # no up reading
+        "pumpdc icp=3 vout=0.350000 iup=1.1e-04 idn=-9e-05 junk\n",    # a field without '='
+        "pumpdc icp=3 vout=0.350000 iup=nan idn=-9e-05\n",             # not finite
+        "pumpdc icp=3 vout=0.350000 iup=-1.1e-04 idn=-9e-05\n",        # up sinks: wrong sign
+        "pumpdc icp=3 vout=0.350000 iup=1.1e-04 idn=9e-05\n",          # down sources: wrong sign
+        "pumpdc icp=3 vout=0.350000 iup=1.1e-04 idn=-9e-05\n" * 2,     # the same point twice
+    ]
+    for text in bad:
+        with pytest.raises(pm.MeasureError):
+            pm.dc_currents(text, [3], [0.35])
+
+
+def test_pump_dc_codes_and_deck():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import pump_dc
+    # the band-to-icp table of rtl/regs.sv uses codes 4 (bands 0..11) and 3 (bands 12..31)
+    assert pump_dc.table_codes() == [3, 4]
+    deck = pump_dc.current_deck("h.spice", "cp.spice", [3, 4], pump_dc.VOLTS)
+    # icp 3 = 0011 on icp[3..0]: up copy with up high, upb low, dn low, dnb high; preset low
+    assert "xup3 vdd 0 0 vdd 0 0 vdd vdd 0 vbn vbp vmid oup3 vdd 0 cp" in deck
+    assert "xdn4 0 vdd vdd 0 0 vdd 0 0 0 vbn vbp vmid odn4 vdd 0 cp" in deck
+    assert "foreach v 0.350000 0.600000 0.850000" in deck
+    # no tie cell: every logic pin on a rail
+    assert "tiehi" not in deck and "tielo" not in deck

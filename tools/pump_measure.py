@@ -131,3 +131,60 @@ def worst_magnitude(values):
         if value is None or not math.isfinite(float(value)):
             raise MeasureError(f"value at {label} is missing or not finite")
     return max(pairs, key=lambda pair: abs(float(pair[1])))
+
+
+def mismatch_pct(i_up, i_dn):
+    """Up minus down over their mean, in %: 100 (Iup - Idn) / ((Iup + Idn) / 2), sign kept (positive when
+    the pump sources more than it sinks). Both currents are magnitudes in A and must be finite and
+    positive (a pump that sources or sinks nothing, or a current of the wrong sign, is not measured)."""
+    for name, value in (("up", i_up), ("down", i_dn)):
+        if value is None or isinstance(value, bool):
+            raise MeasureError(f"{name} current is missing")
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name} current {value!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} current {value!r} is not a finite positive magnitude")
+    i_up, i_dn = float(i_up), float(i_dn)
+    return 100.0 * (i_up - i_dn) / (0.5 * (i_up + i_dn))
+
+
+def dc_currents(text, codes, volts, tag="pumpdc"):
+    """The up and down current magnitudes (A) from the pump's current deck's output TEXT, keyed by
+    (icp code, output voltage). The deck echoes one line a code and voltage, TAG icp=C vout=V iup=A
+    idn=A, with the ammeters' readings (iup: current from the pump into the held output, positive when
+    it sources; idn: the same, negative when it sinks). Every (code, voltage) of CODES x VOLTS must be
+    there exactly once, with numbers of the right sign; a missing, repeated or garbled line raises."""
+    found = {}
+    pattern = re.compile(rf"^\s*{re.escape(tag)}\s+(.*)$", re.M)
+    for match in pattern.finditer(text):
+        fields = {}
+        for item in match.group(1).split():
+            if "=" not in item:
+                raise MeasureError(f"garbled current line: {match.group(0).strip()!r}")
+            key, value = item.split("=", 1)
+            fields[key] = value
+        try:
+            code = int(fields["icp"])
+            vout = float(fields["vout"])
+            up, dn = float(fields["iup"]), float(fields["idn"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"garbled current line: {match.group(0).strip()!r}") from None
+        if not (math.isfinite(vout) and math.isfinite(up) and math.isfinite(dn)):
+            raise MeasureError(f"non-finite value in current line: {match.group(0).strip()!r}")
+        key = (code, round(vout, 6))
+        if key in found:
+            raise MeasureError(f"current line for icp {code} at {vout} V appears twice")
+        # the up reading is positive (the pump sources into the held node), the down reading negative
+        if up <= 0 or dn >= 0:
+            raise MeasureError(f"pump current of the wrong sign at icp {code}, {vout} V: up {up!r}, down {dn!r} A")
+        found[key] = (up, -dn)
+    result = {}
+    for code in codes:
+        for vout in volts:
+            key = (int(code), round(float(vout), 6))
+            if key not in found:
+                raise MeasureError(f"no current line for icp {code} at {vout} V")
+            result[key] = found[key]
+    return result

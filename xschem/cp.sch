@@ -8,43 +8,80 @@ T {cp: leaf cell; this xschem schematic is its source
 
 Charge-removal charge pump (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability,
 Section V.B, Type B) with a current multiplier (Section V.A).
-Output branch: vdd - MSP (switch, gate upb) - pcs - MOP (current source, gate vqbp) - out -
-MON (current source, gate vqbn) - ncs - MSN (switch, gate dn) - vss. The switches sit at the source
-side towards the rails; the current sources sit next to the output. Charge removal: MRN (nmos, gate
-upb) pulls pcs to vss while up is low, MRP (pmos, gate dn) pulls ncs to vdd while dn is low. That
-cuts the current tail at turn-off (no charge left on pcs/ncs to leak into out) and resets the
-sources' Vgs below 0 V every cycle. MRP 6u (was 2u), as MRN: with the larger MON on ncs a 2u MRP
-left a dn current tail of about 40 ps after dn fell (-2.06 fC a cycle at zero offset, typical; 4u:
--0.92 fC, 6u: -0.14 fC); its dummy MDDP on dnb follows it. Compliance that follows: while idle, MOP conducts from out to
-pcs once out > vqbp + |Vtp| (upper limit), MON conducts from ncs to out once out < vqbn - Vtn (lower
-limit); saturation of MOP/MON sets the same kind of limits while on.
-Current multiplier: Icp = (icp + 1) x 25 uA. NMOS units (MNA*, 8u/2u, gate vbn,
-m = 1 always + 1, 2, 4, 8 for icp[0..3]) sink into the pmos diode MQP (geometry of MOP, source
-through MQPS, a replica of MSP held on): vqbp. PMOS units (MPA*, 16u/2u, gate vbp)
-source into the nmos diode MQN (geometry of MON, through MQNS): vqbn. Unit switches MNS*/MPS* sit at
-the drain side of the units so the unit Vgs equals the bias cell's; bit k enables (icp[k] and not
-preset) by a kit nor2b_1. Long units (l=2u, large area) for matching, see the bias cell text.
-MOP 48u/0.4u: Vov about 0.15 V at 200 uA (headroom for 0.3-0.9 V). MON 32u/1u (was 24u/0.5u): the
-sink's mirror pair MQN/MON set most of the up/down mismatch (kit nmos sigma(Vt) 3.9 mV/sqrt(W L um^2),
-pmos 2.2): 2.7 times the area halves it (pump bench current decks, typical, seeds 1-10, measured with
-a 4u MQNS: sd of the up/down difference 1.3 %, against an estimated 3 % before). Switches MSP 32u, MSN 8u (min length; 8u for the larger ncs node of MON):
-about 60 mV at 200 uA. The replica switches match them: MQPS = MSP, MQNS = MSN (8u; a 4u MQNS beside an
-8u MSN put the sink 12 % high), so each diode sees its output branch's source drop. MQN is 33u against MON's 32u: the sink's
-output conductance (about +4 % a 0.1 V of output, against -1.5 % for the source) leaves up minus
-down at +5.5 % at vtlo and -4.0 % at vthi at typical (+3.6 / -4.4 % slow, +7.6 / -2.7 % fast; the pump
-bench's current decks at icp 3, window vmid +- 0.1 V), and at +13.5 % and -11.3 % at 0.35 and 0.85 V
-(typical); 3 % less sink current centred the static phase error of the two ends of the earlier, wider
-window at the slow corner, whose longer detector overlap (about 300 ps) weighs the difference most
-(pump bench, slow, no mismatch: +13.3 and -25.3 ps with a 32u MQN, window 0.35 to 0.85 V).
-Kick compensation: CKP (about 50 fF, upb to vqbp) and CKN (about 45 fF, dn to vqbn, scaled with MON's
-gate area) return the charge
-that MOP/MON's gates take from vqbp/vqbn as pcs/ncs swing at each pulse; CKU/CKDB/CKND even out the lines (CKND shrunk as CKN grew, so dn keeps its load).
-Decaps 16 x cap_cmim 20u x 20u on each (about 9.6 pF each at the kit's 1.5 fF/um2) hold vqbp to vdd and vqbn to vss against the
-gate kick of MOP/MON at each pulse.
+Output branch (drawn upright, right of the replicas): vdd - MSP (switch, gate upb) - pcs - MOP (current
+source, gate vqbp) - out - MONC (cascode, gate vcn) - xn - MON (current sink, gate vqbn) - ncs - MSN
+(switch, gate dn) - vss. The switches sit at the rail side; the source and the cascoded sink sit next to
+the output. Charge removal: MRN (nmos, gate upb) pulls pcs to vss while up is low, MRP (pmos, gate dn)
+pulls ncs to vdd while dn is low. That cuts the current tail at turn-off (no charge left on pcs/ncs to
+leak into out) and resets the sources' Vgs below 0 V every cycle. MRN 6u (ng=2): a 1u or 3u one left
+pcs above vqbp + |Vtp| for about 50 ps after up fell at fast (notes/pump-pcs-tail.md). MRP 6u (was 2u), as
+MRN: a 2u MRP left a dn current tail of about 40 ps after dn fell (-2.06 fC a cycle at zero offset,
+typical; 4u: -0.92 fC, 6u: -0.14 fC); its dummy MDDP on dnb follows it. Compliance: while idle, MOP
+conducts from out to pcs once out > vqbp + |Vtp| (upper limit), MONC conducts from out into xn once
+out < vcn - Vtn (lower limit, far below 0.35 V); saturation of MOP and MONC/MON sets the limits while on.
+Why the sink is cascoded and the source is not: the kit's nmos has a low output resistance even when
+long (a lone MON of 96u/4u still rose from 99.5 to 111.9 uA from 0.35 to 0.85 V), so the sink needs
+MONC; MONC's inner node xn hardly moves between pulses (MON's source ncs is pulled to vdd, so MON
+only tops xn up to about vqbn - Vtn). A pmos cascode (tried, with MOPC wide-swing biased) matched
+in DC but its inner node was drained through MOP into the cleared pcs at every idle and refilled at
+each pulse: static phase error -30 ps at fast (notes/pump-match-output-voltage.md). So MOP stands alone
+and is long instead.
+Replicas (left of the output branch, each beside the device it mirrors): vqbp from the diode MQP
+(= MOP) over MQPS (= MSP, held on); vqbn from MQNC (= MONC, gate vcn) over MQN (= MON) over MQNS (= MSN,
+held on), MQN's gate taken at MQNC's drain (a wide-swing cascode mirror): MQN and MON see the same
+drain voltage, vcn - Vgs(MONC), whatever the output does.
+Current multiplier: Icp = (icp + 1) x 25 uA. NMOS units (MNA*, 8u/2u, gate vbn, m = 1 always + 1, 2,
+4, 8 for icp[0..3]) sink through their switches MNS* into nsum, and from there through the cascode MNCU
+from the pmos diode MQP: vqbp. PMOS units (MPA*, 16u/2u, gate vbp) source through MPS* into the
+replica stack MQNC/MQN: vqbn. Unit switches MNS*/MPS* sit at the drain side of the units so the unit Vgs
+equals the bias cell's; bit k enables (icp[k] and not preset) by a kit nor2b_1. Long units (l=2u,
+large area) for matching, see the bias cell text.
+MNCU (32u/0.5u) holds the nmos units' drains at about their diode's voltage: its gate vcu comes from a
+pmos unit (MBUU, 16u/2u, gate vbp, 25 uA) into MBU2 (6u/0.5u) over MBU1 (8u/2u, a copy of one unit's
+diode, so bu1 = vbn), so nsum = vcu - Vgs(MNCU) sits near vbn. Without it the units sank straight from
+vqbp, 0.55 V at slow to 0.75 V at fast against vbn, and the up current ran 12.7% high at fast (112.7
+uA at icp 3, 0.6 V) and 1.2% low at slow -40 C. MBU2 6u: its Vgs is about MNCU's at 100 to 125 uA.
+Where vqbp is lowest (slow, -40 C) MNCU runs in triode and the units see vqbp less a few mV.
+Sizes of the output branch and its replicas:
+MOP = MQP 64u/0.8u ng=8 (was 48u/0.4u): the length for output resistance (the up current falls 3.4 to
+5.7% from 0.35 to 0.85 V, against 6 to 10% before), the width to keep its overdrive low enough that it
+stays saturated to 0.85 V at the slow corner's 1.14 V. 96u/0.8u fell less (worst match 5.9% against
+6.3%) but its gate, four times the old one, moved the static phase error by about -15 ps; 64u/0.8u
+centres it (slow and fast, no mismatch, vmid: +0.5 and -0.4 ps; notes/pump-match-output-voltage.md).
+MON = MQN 32u/1u: the sink's mirror pair sets most of the random up/down mismatch (kit nmos sigma(Vt)
+3.9 mV/sqrt(W L um^2), pmos 2.2); 2.7 times the earlier 24u/0.5u area halved it (sd of the up/down
+difference 1.3%, typical, seeds 1-10). MQN is now equal to MON (it was 33u, 3% less sink current to
+centre the window ends of the uncascoded sink). MONC = MQNC 32u/0.5u: short for a low saturation
+voltage at 0.35 V, long enough for gain. vcn from a pmos unit (MBNU, 16u/2u, gate vbp, 25 uA) into the
+diode MBN 1.5u/1u: MBN's Vgs less MONC's sets MON's drain (xn) at VCN_XN; a 2u MBN left MON nearer the
+edge of saturation (worst match 3.7% against 2.7% with the two cascodes).
+Switches MSP 32u, MSN 8u (min length): 9 and 11 mV at 125 uA (slow, -40 C). The replica switches match
+them: MQPS = MSP, MQNS = MSN (a 4u MQNS beside an 8u MSN put the sink 12% high), so each diode sees its
+output branch's source drop.
+Kick compensation: CKP (5.8u square, about 50 fF, upb to vqbp) and CKN (about 45 fF, dn to vqbn, scaled
+with MON's gate area) return the charge that MOP/MON's gates take from vqbp/vqbn as pcs/ncs swing at
+each pulse; CKU/CKDB/CKND even out the lines (CKND shrunk as CKN grew, so dn keeps its load). CKP was
+not grown with MOP: four times its area (with a 96u MOP) moved the static phase error to -67 ps at slow,
+vmid, as upb's load grew; the static phase error with it as drawn is below.
+Decaps CDP and CDN, 16 x cap_cmim 20u x 20u each (6400 um2, about 9.6 pF at the kit's 1.5 fF/um2), hold
+vqbp to vdd and vqbn to vss against the gate kick of MOP/MON at each pulse. vcn and vcu have none.
+Figures (transistors, schematic; benches/pump_dc.py, up and dn each held on, bias made from a 25 uA
+reference as the bias cell makes them; up - down over their mean at 0.35 / 0.6 / 0.85 V):
+  typical -40 C: icp 3 +3.13 / +0.51 / -3.20 %, icp 4 +2.58 / -0.11 / -3.81 %
+  typical 105 C: icp 3 +2.75 / +0.21 / -2.85 %, icp 4 +2.46 / -0.25 / -3.44 %
+  slow -40 C:    icp 3 +1.30 / -1.49 / -5.82 %, icp 4 +0.92 / -1.93 / -6.27 %
+  slow 105 C:    icp 3 +1.89 / -0.80 / -4.77 %, icp 4 +1.57 / -1.31 / -5.67 %
+  fast -40 C:    icp 3 +4.43 / +1.95 / -1.35 %, icp 4 +3.74 / +1.19 / -2.08 %
+  fast 105 C:    icp 3 +2.92 / +0.52 / -2.11 %, icp 4 +2.81 / +0.24 / -2.45 %
+  worst 6.27% (slow, -40 C, icp 4, 0.85 V: up 117.0, down 124.6 uA) against the row's 10%; before the
+  cascode, MNCU and the longer MOP the worst was 18.0% (fast, -40 C, icp 3, 0.35 V).
+In the window (10/24, 12/24, 14/24 of vdd: vtlo, vmid, vthi): WINDOW_TEXT
+Static phase error (benches/pump.py, ten mismatch samples at each corner, icp 3): SPE_TEXT
 Dummies MDU*/MDD* give up and dnb the same gate load as upb and dn, and MDXD/MDXB add gate width on dn
 and dnb up to that of upb (MSP + MRN), so the four PFD lines switch alike.
 preset (active high): transmission gate MTN/MTP ties out to vmid; the multiplier is switched off
-and MCP/MCN clamp vqbp to vdd and vqbn to vss, so no pump current fights the preset.} -800 -1200 0 0 0.3 0.3 {}
+and MCP/MCN clamp vqbp to vdd and vqbn to vss, so no pump current fights the preset; the cascode biases vcn and vcu stay on
+(MBNU and MBUU, 25 uA each).} -800 -2400 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -800 0 0 {name=p_up lab=up}
 C {ipin.sym} -800 -760 0 0 {name=p_upb lab=upb}
 C {ipin.sym} -800 -720 0 0 {name=p_dn lab=dn}
@@ -97,7 +134,7 @@ C {lab_pin.sym} -180 -600 0 0 {name=l_MNAu_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -140 -570 0 0 {name=l_MNAu_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 -600 0 0 {name=l_MNAu_3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -600 0 0 {name=MNSu w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -630 0 0 {name=l_MNSu_0 sig_type=std_logic lab=vqbp}
+C {lab_pin.sym} 100 -630 0 0 {name=l_MNSu_0 sig_type=std_logic lab=nsum}
 C {lab_pin.sym} 60 -600 0 0 {name=l_MNSu_1 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 100 -570 0 0 {name=l_MNSu_2 sig_type=std_logic lab=nau}
 C {lab_pin.sym} 100 -600 0 0 {name=l_MNSu_3 sig_type=std_logic lab=vss}
@@ -117,7 +154,7 @@ C {lab_pin.sym} 780 -600 0 0 {name=l_MNA0_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 -570 0 0 {name=l_MNA0_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -600 0 0 {name=l_MNA0_3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -600 0 0 {name=MNS0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -630 0 0 {name=l_MNS0_0 sig_type=std_logic lab=vqbp}
+C {lab_pin.sym} 1060 -630 0 0 {name=l_MNS0_0 sig_type=std_logic lab=nsum}
 C {lab_pin.sym} 1020 -600 0 0 {name=l_MNS0_1 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 1060 -570 0 0 {name=l_MNS0_2 sig_type=std_logic lab=na0}
 C {lab_pin.sym} 1060 -600 0 0 {name=l_MNS0_3 sig_type=std_logic lab=vss}
@@ -137,7 +174,7 @@ C {lab_pin.sym} -180 -400 0 0 {name=l_MNA1_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -140 -370 0 0 {name=l_MNA1_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 -400 0 0 {name=l_MNA1_3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=MNS1 w=2u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -430 0 0 {name=l_MNS1_0 sig_type=std_logic lab=vqbp}
+C {lab_pin.sym} 100 -430 0 0 {name=l_MNS1_0 sig_type=std_logic lab=nsum}
 C {lab_pin.sym} 60 -400 0 0 {name=l_MNS1_1 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 100 -370 0 0 {name=l_MNS1_2 sig_type=std_logic lab=na1}
 C {lab_pin.sym} 100 -400 0 0 {name=l_MNS1_3 sig_type=std_logic lab=vss}
@@ -157,7 +194,7 @@ C {lab_pin.sym} 780 -400 0 0 {name=l_MNA2_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 -370 0 0 {name=l_MNA2_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -400 0 0 {name=l_MNA2_3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MNS2 w=2u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=l_MNS2_0 sig_type=std_logic lab=vqbp}
+C {lab_pin.sym} 1060 -430 0 0 {name=l_MNS2_0 sig_type=std_logic lab=nsum}
 C {lab_pin.sym} 1020 -400 0 0 {name=l_MNS2_1 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 1060 -370 0 0 {name=l_MNS2_2 sig_type=std_logic lab=na2}
 C {lab_pin.sym} 1060 -400 0 0 {name=l_MNS2_3 sig_type=std_logic lab=vss}
@@ -177,7 +214,7 @@ C {lab_pin.sym} -180 -200 0 0 {name=l_MNA3_1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -140 -170 0 0 {name=l_MNA3_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 -200 0 0 {name=l_MNA3_3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -200 0 0 {name=MNS3 w=2u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -230 0 0 {name=l_MNS3_0 sig_type=std_logic lab=vqbp}
+C {lab_pin.sym} 100 -230 0 0 {name=l_MNS3_0 sig_type=std_logic lab=nsum}
 C {lab_pin.sym} 60 -200 0 0 {name=l_MNS3_1 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 100 -170 0 0 {name=l_MNS3_2 sig_type=std_logic lab=na3}
 C {lab_pin.sym} 100 -200 0 0 {name=l_MNS3_3 sig_type=std_logic lab=vss}
@@ -191,26 +228,6 @@ C {lab_pin.sym} 580 -170 0 0 {name=l_MPS3_0 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} 540 -200 0 0 {name=l_MPS3_1 sig_type=std_logic lab=enb3}
 C {lab_pin.sym} 580 -230 0 0 {name=l_MPS3_2 sig_type=std_logic lab=pa3}
 C {lab_pin.sym} 580 -200 0 0 {name=l_MPS3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MQP w=48u l=0.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -170 0 0 {name=l_MQP_0 sig_type=std_logic lab=vqbp}
-C {lab_pin.sym} 780 -200 0 0 {name=l_MQP_1 sig_type=std_logic lab=vqbp}
-C {lab_pin.sym} 820 -230 0 0 {name=l_MQP_2 sig_type=std_logic lab=qps}
-C {lab_pin.sym} 820 -200 0 0 {name=l_MQP_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -200 0 0 {name=MQPS w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -170 0 0 {name=l_MQPS_0 sig_type=std_logic lab=qps}
-C {lab_pin.sym} 1020 -200 0 0 {name=l_MQPS_1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -230 0 0 {name=l_MQPS_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 -200 0 0 {name=l_MQPS_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MQN w=33u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 0 {name=l_MQN_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 1260 -200 0 0 {name=l_MQN_1 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 1300 -170 0 0 {name=l_MQN_2 sig_type=std_logic lab=qns}
-C {lab_pin.sym} 1300 -200 0 0 {name=l_MQN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MQNS w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -30 0 0 {name=l_MQNS_0 sig_type=std_logic lab=qns}
-C {lab_pin.sym} -420 0 0 0 {name=l_MQNS_1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 30 0 0 {name=l_MQNS_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 0 0 0 {name=l_MQNS_3 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 0 0 0 {name=MCP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 30 0 0 {name=l_MCP_0 sig_type=std_logic lab=vqbp}
 C {lab_pin.sym} -180 0 0 0 {name=l_MCP_1 sig_type=std_logic lab=presetb}
@@ -227,36 +244,6 @@ C {lab_pin.sym} 320 30 0 0 {name=l_CDP_1 sig_type=std_logic lab=vqbp}
 C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CDN model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 0 {name=l_CDN_0 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} 560 30 0 0 {name=l_CDN_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MSP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l_MSP_0 sig_type=std_logic lab=pcs}
-C {lab_pin.sym} 780 0 0 0 {name=l_MSP_1 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 820 -30 0 0 {name=l_MSP_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l_MSP_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MRN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l_MRN_0 sig_type=std_logic lab=pcs}
-C {lab_pin.sym} 1020 0 0 0 {name=l_MRN_1 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1060 30 0 0 {name=l_MRN_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l_MRN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MOP w=48u l=0.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 0 {name=l_MOP_0 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1260 0 0 0 {name=l_MOP_1 sig_type=std_logic lab=vqbp}
-C {lab_pin.sym} 1300 -30 0 0 {name=l_MOP_2 sig_type=std_logic lab=pcs}
-C {lab_pin.sym} 1300 0 0 0 {name=l_MOP_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MON w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 170 0 0 {name=l_MON_0 sig_type=std_logic lab=out}
-C {lab_pin.sym} -420 200 0 0 {name=l_MON_1 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} -380 230 0 0 {name=l_MON_2 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} -380 200 0 0 {name=l_MON_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 0 {name=MSN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 170 0 0 {name=l_MSN_0 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} -180 200 0 0 {name=l_MSN_1 sig_type=std_logic lab=dn}
-C {lab_pin.sym} -140 230 0 0 {name=l_MSN_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 200 0 0 {name=l_MSN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 200 0 0 {name=MRP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 230 0 0 {name=l_MRP_0 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} 60 200 0 0 {name=l_MRP_1 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 100 170 0 0 {name=l_MRP_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 200 0 0 {name=l_MRP_3 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MDUP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l_MDUP_0 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 200 0 0 {name=l_MDUP_1 sig_type=std_logic lab=up}
@@ -315,3 +302,113 @@ C {lab_pin.sym} 1300 400 0 0 {name=l_MTP_3 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} -400 600 0 0 {name=CWOUT value=\{5f*cap_cpara\} m=1}
 C {lab_pin.sym} -400 570 0 0 {name=l_CWOUT_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} -400 630 0 0 {name=l_CWOUT_1 sig_type=std_logic lab=vss}
+T {output branch (right) and its replicas (left)} 1640 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MQPS w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -530 0 1 {name=l_MQPS_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -500 0 0 {name=l_MQPS_g sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -500 0 1 {name=l_MQPS_b sig_type=std_logic lab=vdd}
+N 1720 -470 1720 -430 {lab=qps}
+C {lab_pin.sym} 1720 -450 0 1 {name=l_qps sig_type=std_logic lab=qps}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MQP w=64u l=0.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -400 0 1 {name=l_MQP_b sig_type=std_logic lab=vdd}
+N 1720 -370 1720 -340 {lab=vqbp}
+N 1720 -340 1660 -340 {lab=vqbp}
+N 1660 -340 1660 -400 {lab=vqbp}
+N 1660 -400 1680 -400 {lab=vqbp}
+C {lab_pin.sym} 1720 -340 0 1 {name=l_MQP_d sig_type=std_logic lab=vqbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=MSP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -530 0 1 {name=l_MSP_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 -500 0 0 {name=l_MSP_g sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2020 -500 0 1 {name=l_MSP_b sig_type=std_logic lab=vdd}
+N 2020 -470 2020 -450 {lab=pcs}
+N 2020 -450 2020 -430 {lab=pcs}
+N 2020 -450 2220 -450 {lab=pcs}
+C {lab_pin.sym} 2220 -450 0 1 {name=l_pcs sig_type=std_logic lab=pcs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -420 0 0 {name=MRN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -420 0 0 {name=l_MRN_g sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2220 -420 0 1 {name=l_MRN_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 -390 0 1 {name=l_MRN_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MOP w=64u l=0.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -400 0 0 {name=l_MOP_g sig_type=std_logic lab=vqbp}
+C {lab_pin.sym} 2020 -400 0 1 {name=l_MOP_b sig_type=std_logic lab=vdd}
+N 2020 -370 2020 -300 {lab=out}
+N 2020 -300 2020 -230 {lab=out}
+C {lab_pin.sym} 2020 -300 0 1 {name=l_out sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MONC w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -200 0 0 {name=l_MONC_g sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2020 -200 0 1 {name=l_MONC_b sig_type=std_logic lab=vss}
+N 2020 -170 2020 -130 {lab=xn}
+C {lab_pin.sym} 2020 -150 0 1 {name=l_xn sig_type=std_logic lab=xn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MON w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -100 0 0 {name=l_MON_g sig_type=std_logic lab=vqbn}
+C {lab_pin.sym} 2020 -100 0 1 {name=l_MON_b sig_type=std_logic lab=vss}
+N 2020 -70 2020 -50 {lab=ncs}
+N 2020 -50 2020 -30 {lab=ncs}
+N 2020 -50 2220 -50 {lab=ncs}
+C {lab_pin.sym} 2220 -50 0 1 {name=l_ncs sig_type=std_logic lab=ncs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -80 0 0 {name=MRP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -80 0 0 {name=l_MRP_g sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2220 -80 0 1 {name=l_MRP_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -110 0 1 {name=l_MRP_s sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l_MSN_g sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2020 0 0 1 {name=l_MSN_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 30 0 1 {name=l_MSN_s sig_type=std_logic lab=vss}
+N 1720 -260 1660 -260 {lab=vqbn}
+N 1660 -260 1660 -100 {lab=vqbn}
+N 1660 -100 1680 -100 {lab=vqbn}
+N 1720 -260 1720 -230 {lab=vqbn}
+C {lab_pin.sym} 1720 -260 0 1 {name=l_MQNC_d sig_type=std_logic lab=vqbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MQNC w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -200 0 0 {name=l_MQNC_g sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1720 -200 0 1 {name=l_MQNC_b sig_type=std_logic lab=vss}
+N 1720 -170 1720 -130 {lab=yn}
+C {lab_pin.sym} 1720 -150 0 1 {name=l_yn sig_type=std_logic lab=yn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=MQN w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -100 0 1 {name=l_MQN_b sig_type=std_logic lab=vss}
+N 1720 -70 1720 -30 {lab=qns}
+C {lab_pin.sym} 1720 -50 0 1 {name=l_qns sig_type=std_logic lab=qns}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MQNS w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 0 0 0 {name=l_MQNS_g sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 0 0 1 {name=l_MQNS_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 30 0 1 {name=l_MQNS_s sig_type=std_logic lab=vss}
+T {cascode biases (vcn, vcu) and the units' cascode} 2440 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -500 0 0 {name=MBNU w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -530 0 1 {name=l_MBNU_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 -500 0 0 {name=l_MBNU_g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2520 -500 0 1 {name=l_MBNU_b sig_type=std_logic lab=vdd}
+N 2520 -470 2520 -450 {lab=vcn}
+N 2520 -450 2520 -430 {lab=vcn}
+N 2520 -450 2460 -450 {lab=vcn}
+N 2460 -450 2460 -400 {lab=vcn}
+N 2460 -400 2480 -400 {lab=vcn}
+C {lab_pin.sym} 2520 -450 0 1 {name=l_vcn sig_type=std_logic lab=vcn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MBN w=1.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -400 0 1 {name=l_MBN_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -370 0 1 {name=l_MBN_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -500 0 0 {name=MBUU w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -530 0 1 {name=l_MBUU_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 -500 0 0 {name=l_MBUU_g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2820 -500 0 1 {name=l_MBUU_b sig_type=std_logic lab=vdd}
+N 2820 -470 2820 -450 {lab=vcu}
+N 2820 -450 2820 -430 {lab=vcu}
+N 2820 -450 2760 -450 {lab=vcu}
+N 2760 -450 2760 -400 {lab=vcu}
+N 2760 -400 2780 -400 {lab=vcu}
+C {lab_pin.sym} 2820 -450 0 1 {name=l_vcu sig_type=std_logic lab=vcu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -400 0 0 {name=MBU2 w=6u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -400 0 1 {name=l_MBU2_b sig_type=std_logic lab=vss}
+N 2820 -370 2820 -350 {lab=bu1}
+N 2820 -350 2820 -330 {lab=bu1}
+N 2820 -350 2760 -350 {lab=bu1}
+N 2760 -350 2760 -300 {lab=bu1}
+N 2760 -300 2780 -300 {lab=bu1}
+C {lab_pin.sym} 2820 -350 0 1 {name=l_bu1 sig_type=std_logic lab=bu1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MBU1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -300 0 1 {name=l_MBU1_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -270 0 1 {name=l_MBU1_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=MNCU w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -230 0 1 {name=l_MNCU_d sig_type=std_logic lab=vqbp}
+C {lab_pin.sym} 2480 -200 0 0 {name=l_MNCU_g sig_type=std_logic lab=vcu}
+C {lab_pin.sym} 2520 -200 0 1 {name=l_MNCU_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -170 0 1 {name=l_MNCU_s sig_type=std_logic lab=nsum}
