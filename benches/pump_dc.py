@@ -20,7 +20,12 @@ preset low; every logic pin tied to a rail. Each copy's output is held by its ow
 Prints, for each code and voltage, a comment line (starting with '#') with the signed match and both
 currents, then `mismatch_pct = X`: |Iup - Idn| over their mean, in % (tools/pump_measure.mismatch_pct).
 Exits non-zero when ngspice fails or reports an error, or a value is missing or garbled.
-pump.py's current decks (its --currents) call current_deck and measure below.
+pump.py's current decks (its --currents) call current_deck and measure below. The pump holds kit
+standard cells (inv_1, nor2b_1): the header must include the kit's standard-cell netlist (tools/sim's
+does; a sign-off configuration lists it under [spice] include).
+
+Run time: one ngspice process of three operating points, 2.6 to 5.9 s a corner and temperature on this
+machine (4 pump copies; the fast corner at -40 C the longest), so about 20 s for the row's six runs.
 """
 import argparse
 import os

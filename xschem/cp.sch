@@ -53,7 +53,8 @@ MON = MQN 32u/1u: the sink's mirror pair sets most of the random up/down mismatc
 difference 1.3%, typical, seeds 1-10). MQN is now equal to MON (it was 33u, 3% less sink current to
 centre the window ends of the uncascoded sink). MONC = MQNC 32u/0.5u: short for a low saturation
 voltage at 0.35 V, long enough for gain. vcn from a pmos unit (MBNU, 16u/2u, gate vbp, 25 uA) into the
-diode MBN 1.5u/1u: MBN's Vgs less MONC's sets MON's drain (xn) at VCN_XN; a 2u MBN left MON nearer the
+diode MBN 1.5u/1u: MBN's Vgs less MONC's sets MON's drain (xn) at 0.16 to 0.27 V with ncs at
+7 to 11 mV (icp 3, all corners at -40 and 105 C; xn rises by 18 to 30 mV from 0.35 to 0.85 V); a 2u MBN left MON nearer the
 edge of saturation (worst match 3.7% against 2.7% with the two cascodes).
 Switches MSP 32u, MSN 8u (min length): 9 and 11 mV at 125 uA (slow, -40 C). The replica switches match
 them: MQPS = MSP, MQNS = MSN (a 4u MQNS beside an 8u MSN put the sink 12% high), so each diode sees its
@@ -75,8 +76,16 @@ reference as the bias cell makes them; up - down over their mean at 0.35 / 0.6 /
   fast 105 C:    icp 3 +2.92 / +0.52 / -2.11 %, icp 4 +2.81 / +0.24 / -2.45 %
   worst 6.27% (slow, -40 C, icp 4, 0.85 V: up 117.0, down 124.6 uA) against the row's 10%; before the
   cascode, MNCU and the longer MOP the worst was 18.0% (fast, -40 C, icp 3, 0.35 V).
-In the window (10/24, 12/24, 14/24 of vdd: vtlo, vmid, vthi): WINDOW_TEXT
-Static phase error (benches/pump.py, ten mismatch samples at each corner, icp 3): SPE_TEXT
+In the window (10/24, 12/24, 14/24 of vdd: vtlo, vmid, vthi; same bench, no mismatch): -2.81% (slow,
+-40 C, icp 4, vthi) to +2.74% (fast, -40 C, icp 3, vtlo) over the 12 conditions; with the kit's
+mismatch (pump bench, ten samples a corner at the corner's own temperature, icp 3) -3.25 to +5.52%.
+nsum sits -2 to +32 mV from vbn (0.34 to 0.44 V over the corners; vqbp 0.55 to 0.81 V).
+Static phase error (benches/pump.py, ten mismatch samples at each corner, icp 3, worst of vtlo, vmid,
+vthi): slow -12.8 to +9.3 ps (worst -12.76, sample 6); fast -7.7 to +5.1 ps in nine samples (worst
+-7.75, sample 6); typical -10.2 to +3.0 ps in six samples (worst -10.23, sample 6). Typical samples 1,
+3, 5, 9 and fast sample 9 stop on the bench's hold check (the filter's input 8.0 to 8.2 mV above the
+hold as a window opens; notes/pump-static-hold-start.md): not met there yet.
+Figures from the runs under /work/runs/pump19 (dcx, win, spe) on this schematic's netlist.
 Dummies MDU*/MDD* give up and dnb the same gate load as upb and dn, and MDXD/MDXB add gate width on dn
 and dnb up to that of upb (MSP + MRN), so the four PFD lines switch alike.
 preset (active high): transmission gate MTN/MTP ties out to vmid; the multiplier is switched off

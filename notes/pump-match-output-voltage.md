@@ -17,8 +17,8 @@ typical -40 C icp 3 +14.5 / +0.4 / -13.0%; slow -40 C icp 3 +11.1 / -3.3 / -17.5
    from 99.5 to 111.9 uA (run vt, design copy).
 2. The source's: MOP 48u/0.4u fell about 1.8% a 0.1 V (109.3 to 100.1 uA, same conditions).
 3. The multiplier's nmos units (8u/2u, gate vbn) sank straight into vqbp, 0.55 V (slow, -40 C) to
-   0.75 V (fast, -40 C; run v0, a copy of that netlist) against their diode's VBN_RANGE (MNB, the bias
-   cell's): at 0.6 V the up current ran 12.7% high at fast -40 C (112.7 uA at icp 3) and 1.2% low at
+   0.75 V (fast, -40 C; run v0, a copy of that netlist) against their diode's vbn, 0.34 to 0.44 V over
+   the corners (MNB, the bias cell's): at 0.6 V the up current ran 12.7% high at fast -40 C (112.7 uA at icp 3) and 1.2% low at
    slow -40 C (98.8 uA), which moved the middle of the curve with the corner.
 
 **Tried and left (attempt A, run v7 and spe7_fast_s1):** cascodes on both sides (MOPC and MONC, wide-swing
