@@ -41,7 +41,7 @@ pmos unit (MBUU, 16u/2u, gate vbp, 25 uA) into MBU2 (6u/0.5u) over MBU1 (8u/2u, 
 diode, so bu1 = vbn), so nsum = vcu - Vgs(MNCU) sits near vbn. Without it the units sank straight from
 vqbp, 0.55 V at slow to 0.75 V at fast against vbn, and the up current ran 12.7% high at fast (112.7
 uA at icp 3, 0.6 V) and 1.2% low at slow -40 C. MBU2 6u: its Vgs is about MNCU's at 100 to 125 uA.
-Where vqbp is lowest (slow, -40 C) MNCU runs in triode and the units see vqbp less a few mV.
+Where vqbp is lowest (slow, -40 C: 0.55 V) MNCU still has 0.11 V across it (nsum 0.44 V).
 Sizes of the output branch and its replicas:
 MOP = MQP 64u/0.8u ng=8 (was 48u/0.4u): the length for output resistance (the up current falls 3.4 to
 5.7% from 0.35 to 0.85 V, against 6 to 10% before), the width to keep its overdrive low enough that it
