@@ -63,11 +63,9 @@ below vmid to one coarse step (at most 0.5%, about 0.15 V at typical) above it, 
 the drift tracker then steps the fine bank while it has codes left (7 above its middle code). Over the
 whole -40 to 105 C range the VCO's drift uses them up at two corners: in the model bench's 100 ms ramps
 the code reaches 15 near 69 C at typical and 67 C at fast, and vtune then rises to 0.78 and 0.81 V,
-above vthi, with no loss of lock; at slow no step is taken and vtune stays in the window. Inside the window the
-pump's up and down currents part by +5.5 to -4.0% at typical (+7.6 to -4.4% over the three corners; the
-pump bench's current decks at icp 3) rather than the +13.5 and -11.3% that they part by at 0.35 and
-0.85 V (the nmos sink's output resistance; notes/pump-static-error-redesign.md), and the VCO's gain
-varies by about 7% rather than 25%.
+above vthi, with no loss of lock; at slow no step is taken and vtune stays in the window. Inside the window, and from 0.35 to 0.85 V, the pump's up and
+down currents match to within the figures in cp.sch's text (at most 6.5% over 0.35 to 0.85 V at every
+corner at -40 and 105 C), and the VCO's gain varies by about 7% over the window rather than 25%.
 Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls
 vbn and MNTD vbtail to vss, MPS is off and MNSD holds st low, MNDV opens the divider (vmid, vthi, vtlo go
 to vdd): no current flows but leakage (24 nA at typical, 27 C; 1.5 uA at fast, 105 C, 0.7 uA of it more

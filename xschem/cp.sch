@@ -53,9 +53,14 @@ MON = MQN 32u/1u: the sink's mirror pair sets most of the random up/down mismatc
 difference 1.3%, typical, seeds 1-10). MQN is now equal to MON (it was 33u, 3% less sink current to
 centre the window ends of the uncascoded sink). MONC = MQNC 32u/0.5u: short for a low saturation
 voltage at 0.35 V, long enough for gain. vcn from a pmos unit (MBNU, 16u/2u, gate vbp, 25 uA) into the
-diode MBN 1.5u/1u: MBN's Vgs less MONC's sets MON's drain (xn) at 0.16 to 0.27 V with ncs at
-7 to 11 mV (icp 3, all corners at -40 and 105 C; xn rises by 18 to 30 mV from 0.35 to 0.85 V); a 2u MBN left MON nearer the
-edge of saturation (worst match 3.7% against 2.7% with the two cascodes).
+diode MBN 0.75u/1u: MBN's Vgs less MONC's sets MON's drain xn. Narrow, so that xn's on-state level lies
+near the level that MON fills it to while the pump idles (MRP holds ncs at vdd, and MON tops xn up to
+about vqbn - Vtn): with a 1.5u MBN (xn at 0.16 to 0.27 V on) the first dn pulse after a long idle took
+less charge, as MON first pulled xn down, and the pump bench's filter input opened its window up to
+8.2 mV above the hold, past its 8 mV check, at four typical samples and one fast one (notes/pump-static-
+hold-start.md); with 0.75u the worst start is 7.4 mV (fast, sample 9, vthi) and every sample runs. The
+narrower MBN costs some match at the hot corners (slow, 105 C, 0.85 V: -6.53% against -4.77% with 1.5u);
+a 2u MBN left MON nearer the edge of saturation (worst match 3.7% against 2.7% with the two cascodes).
 Switches MSP 32u, MSN 8u (min length): 9 and 11 mV at 125 uA (slow, -40 C). The replica switches match
 them: MQPS = MSP, MQNS = MSN (a 4u MQNS beside an 8u MSN put the sink 12% high), so each diode sees its
 output branch's source drop.
@@ -68,24 +73,24 @@ Decaps CDP and CDN, 16 x cap_cmim 20u x 20u each (6400 um2, about 9.6 pF at the 
 vqbp to vdd and vqbn to vss against the gate kick of MOP/MON at each pulse. vcn and vcu have none.
 Figures (transistors, schematic; benches/pump_dc.py, up and dn each held on, bias made from a 25 uA
 reference as the bias cell makes them; up - down over their mean at 0.35 / 0.6 / 0.85 V):
-  typical -40 C: icp 3 +3.13 / +0.51 / -3.20 %, icp 4 +2.58 / -0.11 / -3.81 %
-  typical 105 C: icp 3 +2.75 / +0.21 / -2.85 %, icp 4 +2.46 / -0.25 / -3.44 %
-  slow -40 C:    icp 3 +1.30 / -1.49 / -5.82 %, icp 4 +0.92 / -1.93 / -6.27 %
-  slow 105 C:    icp 3 +1.89 / -0.80 / -4.77 %, icp 4 +1.57 / -1.31 / -5.67 %
-  fast -40 C:    icp 3 +4.43 / +1.95 / -1.35 %, icp 4 +3.74 / +1.19 / -2.08 %
-  fast 105 C:    icp 3 +2.92 / +0.52 / -2.11 %, icp 4 +2.81 / +0.24 / -2.45 %
-  worst 6.27% (slow, -40 C, icp 4, 0.85 V: up 117.0, down 124.6 uA) against the row's 10%; before the
+  typical -40 C: icp 3 +3.18 / +0.55 / -3.13 %, icp 4 +2.55 / +0.06 / -3.50 %
+  typical 105 C: icp 3 +2.47 / -2.37 / -5.39 %, icp 4 +2.62 / -1.83 / -4.88 %
+  slow -40 C:    icp 3 +1.38 / -1.47 / -5.75 %, icp 4 +0.86 / -1.82 / -6.01 %
+  slow 105 C:    icp 3 +2.53 / -2.60 / -6.53 %, icp 4 +2.47 / -2.24 / -6.47 %
+  fast -40 C:    icp 3 +4.40 / +1.94 / -1.32 %, icp 4 +3.73 / +1.39 / -1.74 %
+  fast 105 C:    icp 3 +1.98 / -2.54 / -5.12 %, icp 4 +2.33 / -1.82 / -4.38 %
+  worst 6.53% (slow, 105 C, icp 3, 0.85 V: up 96.0, down 102.5 uA) against the row's 10%; before the
   cascode, MNCU and the longer MOP the worst was 18.0% (fast, -40 C, icp 3, 0.35 V).
-In the window (10/24, 12/24, 14/24 of vdd: vtlo, vmid, vthi; same bench, no mismatch): -2.81% (slow,
--40 C, icp 4, vthi) to +2.74% (fast, -40 C, icp 3, vtlo) over the 12 conditions; with the kit's
-mismatch (pump bench, ten samples a corner at the corner's own temperature, icp 3) -3.25 to +5.52%.
+In the window (vtlo to vthi: 0.6 V above) the largest part is -2.60% (slow, 105 C, icp 3, 0.6 V) at
+vmid; with the 1.5u MBN the window's ends gave -2.81 to +2.74% over the 12 conditions, and with the
+kit's mismatch (pump bench, ten samples a corner, icp 3) -3.25 to +5.52%.
 nsum sits -2 to +32 mV from vbn (0.34 to 0.44 V over the corners; vqbp 0.55 to 0.81 V).
-Static phase error (benches/pump.py, ten mismatch samples at each corner, icp 3, worst of vtlo, vmid,
-vthi): slow -12.8 to +9.3 ps (worst -12.76, sample 6); fast -7.7 to +5.1 ps in nine samples (worst
--7.75, sample 6); typical -10.2 to +3.0 ps in six samples (worst -10.23, sample 6). Typical samples 1,
-3, 5, 9 and fast sample 9 stop on the bench's hold check (the filter's input 8.0 to 8.2 mV above the
-hold as a window opens; notes/pump-static-hold-start.md): not met there yet.
-Figures from the runs under /work/runs/pump19 (dcx, win, spe) on this schematic's netlist.
+Static phase error (benches/pump.py, ten mismatch samples at each corner, seeds 1 to 10, icp 3, worst
+of vtlo, vmid, vthi): typical -12.97 to +4.01 ps (worst sample 6), slow -16.83 to +8.16 ps (worst
+sample 6), fast -9.07 to +3.63 ps (worst sample 6), against the row's 30 ps; before this redesign
++6.9 to +23.9 ps (slow, sample 8, the sign-off run of commit 21e6b38).
+Figures from design runs of the two benches on this schematic's netlist (the pump_dc table at each
+corner at -40 and 105 C, the static phase error at each corner's own temperature).
 Dummies MDU*/MDD* give up and dnb the same gate load as upb and dn, and MDXD/MDXB add gate width on dn
 and dnb up to that of upb (MSP + MRN), so the four PFD lines switch alike.
 preset (active high): transmission gate MTN/MTP ties out to vmid; the multiplier is switched off
@@ -392,7 +397,7 @@ N 2520 -450 2460 -450 {lab=vcn}
 N 2460 -450 2460 -400 {lab=vcn}
 N 2460 -400 2480 -400 {lab=vcn}
 C {lab_pin.sym} 2520 -450 0 1 {name=l_vcn sig_type=std_logic lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MBN w=1.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MBN w=0.75u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -400 0 1 {name=l_MBN_b sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -370 0 1 {name=l_MBN_s sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -500 0 0 {name=MBUU w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

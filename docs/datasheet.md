@@ -107,27 +107,34 @@ What each row assumes, besides the corner:
 - The three corners are aligned (tt with typical, ss with worst and ff with best resistor, capacitor
   and bipolar sections); crossed sections are not covered (operating conditions above).
 - range_low and range_high: fmin is read at vtune 0.3 V on band 0 and fmax at 0.9 V on band 31, fine
-  code 8, in the vco bench (its tail from a 100 uA stand-in). The pump's currents there (its current
-  decks, icp 3, typical): up 103.9 and 94.6 uA, down 88.2 and 108.8 uA at 0.3 and 0.9 V, against 100.4
-  and 99.7 uA at 0.6 V; up and down lie within 10% of each other from about 0.42 to 0.82 V at
-  typical, 0.34 to 0.80 V at slow and 0.48 to 0.88 V at fast, so the range's ends lie outside the span
-  where the pump's up and down currents match within 10% (design runs of the pump bench's current
-  decks on the cells of commit 0506773).
-- divider_speed and divider_headroom: the div bench, and the model bench's divider measurement, drive
-  buf from a VCO stand-in of 0.5 V a side through 75 ohm; the VCO itself gives less at slow (0.39 to
-  0.42 V a side on band 31 at 105 C; design runs of the VCO with the bias cell's tail), and the
-  divider is not yet judged at the VCO's own swing.
+  code 8, in the vco bench (its tail from a 100 uA stand-in), just outside the 0.35 to 0.85 V over
+  which pump_match holds the pump's up and down currents (at most 6.53% apart there, at slow, 105 C,
+  icp 3, 0.85 V: benches/pump_dc.py at every corner at -40 and 105 C, transistors (schematic), the
+  design runs of this change; signoff/cp.toml judges it as pump_match/schematic).
+- divider_speed: the div bench drives buf from a sine stand-in for the VCO through 75 ohm at the VCO's
+  own single-side swing at that corner and temperature, band 31 at vtune 0.9 V (typical 0.474 / 0.549 V,
+  slow 0.338 / 0.422 V, fast 0.550 / 0.686 V at -40 / 105 C; benches/buf.py's deck with the real VCO
+  and bias cell, commit 93fe14d's VCO cells, which are the present ones; benches/div.py names the runs).
+  The model bench's divider measurement (divider_headroom) still drives buf at 0.5 V a side.
 - static_phase_error: ref_in driven as the reference input above, fb by the divider's output stage
   with the loop's loads, the kit's mismatch with the row's ten seeds at each corner.
 
-Device voltages (design runs of the VCO with the bias cell's tail and buf, bands 0 and 31 at vtune
-0.3 and 0.9 V, on the cells of commit 0506773; the kit rates its thin-oxide devices at a gate voltage
-of 1.65 V at 125 C, SG13G2 Process Specification, Sections 2.1 and 2.2, and its MIM at a breakdown of
-15 V, Section 2.12), worst at ff, 1.26 V, 105 C: the cross-coupled pair 1.44 V drain-source and
-gate-source, 1.37 V gate-drain, drains at 1.97 V; the varactor 1.59 V gate to channel (vtune 0.3 V);
-an off coarse-bank switch 1.75 V from drain to gate, beyond 1.65 V (1.66 V at ff, -40 C; 1.52 V at
-typical); the bank's MIMs 1.83 V. At typical the pair sees at most 0.97 V drain-source and the
-varactor 1.30 V.
+Device voltages of the VCO (stress mode of benches/vco.py: tail from the bias cell, bands 31 and 0,
+fine codes 15 and 0, vtune 0.3 to 0.9 V and 0.1 V, every corner at -40 and 105 C; transistors
+(schematic), on the present cells; the kit rates its thin-oxide devices at a gate voltage of 1.65 V at
+125 C and the short nmos at a drain-source breakdown of at least 2.0 V, SG13G2 Process Specification,
+Sections 2.1 and 2.2, and its MIM at a breakdown of at least 15 V, Section 2.12), worst at ff, 1.26 V,
+105 C, band 31: the cross-coupled pair 1.44 V drain-source and gate-source, 1.37 V gate-drain, drains at
+1.97 V (within its ratings); an off coarse-bank switch and its plate pull-ups and pull-downs 1.755 V
+from gate to drain, BEYOND 1.65 V (1.67 V at ff, -40 C); an off fine-bank switch 1.61 V; the varactor
+1.79 V from gate to vtune at vtune 0.1 V, BEYOND 1.65 V (a vtune that the pump reaches only while the
+loop acquires; 1.59 V at 0.3 V); the banks' MIMs 1.95 V at most. Not yet within the ratings: signoff/pending
+(vco_device_voltages) and notes/vco-device-voltage.md, with a fix that was tried and not kept.
+
+The bias cell's start-up device MNI carries 2.41, 3.23 and 2.57 uA (fast, typical, slow) at -40 C,
+about a tenth of the reference, and 0.1 pA or less at 105 C (bias_dc's operating points, transistors
+(schematic)); it should carry under 1% at every corner and temperature: signoff/pending
+(bias_startup_release) and notes/bias-start-up-cold.md.
 
 Design figures (typical corner, model/blocks.py's measurements in tests/cases/model_typical.json,
 transistors (schematic)): pump current at code 3 and 0.6 V 100.4 uA up, 99.7 uA down; detector

@@ -1,4 +1,4 @@
-# Pump bench: four typical samples and one fast sample stop on the hold check after the sink got its cascode (not fixed)
+# Pump bench: four typical samples and one fast sample stop on the hold check after the sink got its cascode
 
 **Seen:** with the cascoded sink (xschem/cp.sch of the pump_match redesign, notes/pump-match-output-voltage.md),
 benches/pump.py at the typical corner stopped on its hold check at vthi for samples 1, 3, 5 and 9: the
@@ -23,8 +23,18 @@ carries current from the output, so the first pulse takes less charge from the f
 ones, and the filter's input starts the window high. In the loop this happens only once, when the pump
 leaves its preset; the static phase error measured over the later cycles holds it already.
 
-**Not fixed.** Ways out, none tried: raise xn's on-state level towards its idle one (a narrower MBN
+**Ways out considered:** raise xn's on-state level towards its idle one (a narrower MBN
 lifts vcn; the headroom at 0.35 V allows about 0.2 V on xn); or start the bench's pump as between two
 pulses in the loop, as its detector already starts idle (an initial condition on xcp.xn, or settling
 cycles with the filter held, then released), which is a change to the bench's method and needs its
 own evidence. The bench's 8 mV is not eased.
+
+**Fix:** MBN, the diode that sets the cascode's gate vcn, from 1.5u/1u to 0.75u/1u, which lifts vcn and
+with it xn's on-state level towards the level that MON fills it to while the pump idles, so the first
+dn pulse after the idle takes nearly its full charge. The bench is unchanged (its 8 mV check stands).
+On the fixed cell (design runs of benches/pump.py, seeds 1 to 10 at each corner, transistors
+(schematic)) every sample runs: typical -12.97 to +4.01 ps, slow -16.83 to +8.16 ps, fast -9.07 to
++3.63 ps; the largest start of any run's window is 7.4 mV off the hold (fast, sample 9, vthi), 5.7 mV
+at typical and 3.5 mV at slow. pump_match stays within 10% at every corner at -40 and 105 C (worst
+6.53% at slow, 105 C, icp 3, 0.85 V, against 4.77% there with 1.5u; benches/pump_dc.py). A 1u MBN
+(tried at typical samples 1 and 5) started 6.8 mV off at vthi.
