@@ -14,8 +14,9 @@ class MeasureError(Exception):
     """A figure can't be measured from the given input."""
 
 
-def load_wave(path, columns=2):
-    """Read an ngspice `wrdata` file written with wr_singlescale: time then COLUMNS-1 vectors."""
+def load_wave(path, columns=2, exact=False):
+    """Read an ngspice `wrdata` file written with wr_singlescale: time then COLUMNS-1 vectors (with
+    exact, a file of any other number of columns fails)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
@@ -23,7 +24,7 @@ def load_wave(path, columns=2):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as err:
         raise MeasureError(f"waveform file {path} is garbled: {err}") from err
-    if data.shape[0] < 3 or data.shape[1] < columns:
+    if data.shape[0] < 3 or data.shape[1] < columns or (exact and data.shape[1] != columns):
         raise MeasureError(f"waveform file {path} has {data.shape} values, need >= 3 rows of {columns} columns")
     data = data[:, :columns]
     if not np.all(np.isfinite(data)):

@@ -12,9 +12,10 @@ Every function raises StressError when its input is missing, garbled or does not
 that was not saved, a window with too few points, a non-finite sample. None returns a guess.
 """
 import re
-from pathlib import Path
 
 import numpy as np
+
+import vco_measure as vm
 
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 MIM = "cap_cmim"
@@ -117,23 +118,13 @@ def node_names(devices):
 
 
 def load_nodes(path, names):
-    """Read a `wrdata` file written with wr_singlescale: time, then one column per name in order.
-    Returns (t, {name: values})."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"no waveform file {path}")
+    """Read a `wrdata` file written with wr_singlescale: time, then one column per name in order
+    (vco_measure.load_wave, exactly that many columns). Returns (t, {name: values})."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as err:
-        raise StressError(f"waveform file {path} is garbled: {err}") from err
-    if data.shape[0] < 3 or data.shape[1] != len(names) + 1:
-        raise StressError(f"waveform file {path} has {data.shape} values, need >= 3 rows of {len(names) + 1} columns")
-    if not np.all(np.isfinite(data)):
-        raise StressError(f"waveform file {path} holds non-finite values")
-    t = data[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise StressError(f"waveform file {path}: time does not increase")
-    return t, {name: data[:, k + 1] for k, name in enumerate(names)}
+        cols = vm.load_wave(path, len(names) + 1, exact=True)
+    except vm.MeasureError as err:
+        raise StressError(str(err)) from err
+    return cols[0], {name: cols[k + 1] for k, name in enumerate(names)}
 
 
 def window_stress(t, nodes, devices, t0, t1):
