@@ -27,3 +27,11 @@ runs on.
 typical, slow and fast (5.47, 5.03 and 6.69 s a simulated ns), and the three fault runs, which start
 when the last loop run ends, 17 minutes more (the filter fault's model runs the longest). Inside CI's
 120 minutes, over its 100-minute aim, with the same fix still to make.
+
+**Seen once more, on the same Xeon machine:** the clean-clone `bash .ci/run` of commit f565252 (the pump
+with its two cascode branches, the divider with two more transistors a cell, the bias cell's wider ladder,
+and signoff/cp.toml and signoff/bias.toml run first, under a minute each) took 124 minutes and passed:
+the loop bench ran 83, 87 and 101 minutes at typical, slow and fast (5.72, 5.26 and 6.99 s a simulated
+ns), and the three fault runs 21 minutes after it. That is over CI's 120 minutes on this machine; on
+the machine of the landing runs (95 minutes for commit 93fe14d's tree) it is expected near 104. The
+fix is still the cheaper deck above.
