@@ -47,7 +47,9 @@ import edges  # noqa: E402
 # its bias cell driving buf, the divider on clk) at band 31, vtune 0.9 V, each corner and temperature,
 # on commit 93fe14d's VCO, bias and buffer cells, run by /work/runs/div19/vco_swing.py CORNER TEMP (runs
 # swing/CORNER_TEMP_b31_v0.9 there; the same deck and measure as `python3 benches/div.py --vco-swing
-# CORNER TEMP`, which gave the same figure where rerun, see notes/div-temperature-ends.md). The least is
+# CORNER TEMP`, which gave the same figure where rerun, see notes/div-temperature-ends.md). Rerun with
+# `--vco-swing` at all six points on the cells of commit a976e41 (the present VCO and buffer, the bias cell
+# with its wider ladder and the same tail): the same six figures to the digits shown. The least is
 # at the slow corner cold; the divider also divides right at 80% of it there and at the fast corner hot.
 SWING_BAND, SWING_VTUNE = 31, 0.9
 SWING = {

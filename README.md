@@ -66,7 +66,7 @@ What a row assumes besides its corner (docs/datasheet.md, "What each row assumes
 full): the three corners are aligned (tt, ss, ff MOS with typical, worst and best passive sections;
 crossed sections are not covered); range_low and range_high are read at vtune 0.3 and 0.9 V, just
 outside the 0.35 to 0.85 V over which pump_match holds the pump's up and down currents within 10%
-(within 6.5% on the schematic: signoff/cp.toml); divider_speed drives the buffer with a sine stand-in
+(at most 6.53% apart in signoff/cp.toml of the CI run of commit f565252, transistors, schematic); divider_speed drives the buffer with a sine stand-in
 for the VCO through 75 ohm at the VCO's own single-side swing at that corner and temperature on band 31
 at vtune 0.9 V (0.338 V at slow, -40 C to 0.686 V at fast, 105 C: benches/div.py names the runs);
 static_phase_error drives ref_in as the datasheet's reference input (a 40 ps pulse through 50 ohm into

@@ -109,8 +109,8 @@ What each row assumes, besides the corner:
 - range_low and range_high: fmin is read at vtune 0.3 V on band 0 and fmax at 0.9 V on band 31, fine
   code 8, in the vco bench (its tail from a 100 uA stand-in), just outside the 0.35 to 0.85 V over
   which pump_match holds the pump's up and down currents (at most 6.53% apart there, at slow, 105 C,
-  icp 3, 0.85 V: benches/pump_dc.py at every corner at -40 and 105 C, transistors (schematic), the
-  design runs of this change; signoff/cp.toml judges it as pump_match/schematic).
+  icp 3, 0.85 V: benches/pump_dc.py at every corner at -40 and 105 C, transistors (schematic), in
+  signoff/cp.toml of the CI run of commit f565252, as pump_match/schematic).
 - divider_speed: the div bench drives buf from a sine stand-in for the VCO through 75 ohm at the VCO's
   own single-side swing at that corner and temperature, band 31 at vtune 0.9 V (typical 0.474 / 0.549 V,
   slow 0.338 / 0.422 V, fast 0.550 / 0.686 V at -40 / 105 C; benches/buf.py's deck with the real VCO
