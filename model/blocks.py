@@ -1,36 +1,44 @@
 """Block simulations at one corner for the edge-by-edge loop model: the "params" dict.
 
-    params = measure(header, netlist, rundir, corner, vdd)
+    params = measure(header, netlist, rundir, corner, vdd, jobs=None)
+    python3 model/blocks.py CORNER RUNDIR [OUT.json]
 
 HEADER and NETLIST are the sign-off header and leaf-cell netlist of the corner ($SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, or the header.spice and cells.spice that tools/sim.py's prepare() writes); the levels
 above the leaf cells come from spice/*.spice of this tree, included by path. Every figure is read from
-an ngspice run of that netlist in RUNDIR, one process at a time, one thread each; a failed run, an
-ngspice error word, a missing or garbled output or a measurement that can't be made raises BlockError.
-Nothing is defaulted.
+an ngspice run of that netlist, the runs side by side: at most JOBS ngspice processes at once (default
+$UVULA_BLOCK_JOBS, else BLOCK_JOBS = 4), one thread each, each run in its own folder RUNDIR/NAME. A
+failed run, an ngspice error word, a missing or garbled output or a measurement that can't be made
+raises BlockError (and ends the runs still going); nothing is defaulted.
 
-What is run (the run time of each part goes to RUNDIR/blocks_log.json beside the figures it used):
+Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
+and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
+then the divider, the VCO's runs at every temperature, and the bias cell, filter and pump at the other
+temperature ends. RUNDIR/blocks_log.json holds each run's time and its start and end (s from the
+start), their sum, the wall time, and what each figure was read from.
 
 1. VCO: spice/vco.spice with its leaf cells, its tail biased by the bias cell's vbtail (pd low) as in
    the loop, loaded by buf (clk and clkb each with a 20 fF cap_cmim), a start-up kick into the tank,
    trap with at most 5 ps a step (50 a cycle or more). Band, fine and vtune codes change inside one
-   transient, each setting holding for a window whose first part settles (band change: 3 ns, as the
-   coarse bank's plates rise through their pull-ups; fine change 3 ns; vtune change 0.4 ns) and whose
-   rest is measured from the rising zero crossings of v(outp)-v(outn) (tools/vco_measure.py).
+   transient, each setting holding for a window whose first part settles and whose rest is measured
+   from the rising zero crossings of v(outp)-v(outn) (tools/vco_measure.py): after a band change
+   2.7 ns (the coarse bank's plates rise through their pull-ups) and 0.9 ns measured; after a vtune
+   step 0.35 ns and 0.9 ns measured (at least three rising crossings at 3.4 GHz); after a fine change
+   3 ns and 2 ns measured (notes/model-block-time.md: the settling read off the former 3 ns windows).
    a. Coarse pass at the corner temperature: bands 0, 8, 16, 24 and 31 at 0.6 V. 1/f^2 is close to
       linear in the code (a binary capacitor bank), so interpolating 1/f^2 predicts every band.
-   b. At the corner temperature: the predicted bands whose frequency at vmid lies within the output
-      range 3.51..3.69 GHz, plus one beyond each end, at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (fine 8),
-      and fine 9 then fine 7 at 0.6 V on the band nearest 3.60 GHz, right after that band's own
-      windows (its coarse plates settled, so their slow rise does not bias the unit). The bands kept
-      ("vco.bands") are those whose measured frequency at vmid lies in the range plus one beyond each
-      end; where the bands run do not reach one beyond an end, two more on that side run in one more
-      transient.
-   c. The kept bands at the same tuning voltages at -40 C and 105 C (whichever are not the corner's
-      own), one transient each, with the same schedule. The temperature is set by `option temp=T` in
-      the deck's control block, after the header's .temp (a `.options temp=` card does not override
-      the header's .temp in ngspice 45, the frequency stays that of the header's temperature; the
-      control-block option gives the frequency of a header written at T to the last digit).
+   b. Every temperature (the corner's, and -40 C and 105 C where those are not the corner's own) at
+      once: the predicted bands whose frequency lies within the output range 3.51..3.69 GHz, plus one
+      beyond each end, at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (fine 8), in VCO_PARTS = 2 transients a
+      temperature (the bands split in two); at the corner temperature also fine 9 then fine 7 at 0.6 V
+      on the band nearest 3.60 GHz, right after that band's own windows (its coarse plates settled, so
+      their slow rise does not bias the unit). The bands kept ("vco.bands") are those whose measured
+      frequency at vmid, at the corner temperature, lies in the range plus one beyond each end; where
+      the bands run do not reach one beyond an end, two more on that side run at every temperature.
+      The temperature is set by `option temp=T` in the deck's control block, after the header's .temp
+      (a `.options temp=` card does not override the header's .temp in ngspice 45, the frequency stays
+      that of the header's temperature; the control-block option gives the frequency of a header
+      written at T to the last digit).
    fine_unit_hz = (f(fine 9) - f(fine 7)) / 2 at the corner temperature.
 2. Pump: every code of icp_codes (1..7) up and down, each switch held on by kit tie cells, the output
    held by a swept source from 0.3 to 0.9 V (one DC sweep over copies of bias + cp, each copy with its
@@ -46,14 +54,20 @@ What is run (the run time of each part goes to RUNDIR/blocks_log.json beside the
 4. Bias: an operating point of the bias cell loaded as in the loop (spice/pll.spice): the pump on vbn,
    vbp and vmid (icp 3, switches off, output held at vdd/2), the coil and vco_core on vbtail, the
    window monitor on vthi and vtlo (its vtune at vdd/2, its clock low), pd low.
+   Items 2 to 4 run at the corner's temperature and, with `option temp=T` as for the VCO, at each other
+   temperature end (end_temps: typical -40 and 105 C, slow -40 C, fast 105 C): params["temp_ends"]
+   {"T": {"pump", "filter", "bias"}}, for the model bench's bandwidth and phase margin there.
 5. Divider: spice/div.spice with its tspc23 cells, driven by buf from a differential sine through
    75 ohm a side, fb loaded by two kit flops and a kit buffer, the ratio stepping once per fb period
    from a counter so that every ratio 20..29 is judged (as the div bench does), trap with at most 1/50
-   of an input period a step. A bisection is too slow here (one run takes 4 to 5 minutes of one core),
-   so fmax_hz is the highest of 1.10x and 1.05x the VCO's highest measured frequency (over every
-   band, tuning voltage and temperature run) at which the divider divides right at every ratio: 1.10x
-   runs first, 1.05x only if it fails, and if both fail the measurement raises. It is therefore a lower
-   bound of the divider's limit, not the limit itself.
+   of an input period a step. One run of 4 to 5 minutes of one core at most (a bisection would take
+   several), at a frequency chosen before the VCO's curves are in, so that it runs beside them:
+   DIV_FACTOR (1.08) times the coarse pass's highest predicted band at 0.6 V. fmax_hz is that
+   frequency when the divider divides right there and it lies at or above the VCO's highest frequency
+   f_top (every band, temperature and vtune measured, plus the fine bank's top); otherwise one more
+   run at DIV_ABOVE (1.02) times f_top decides (div_result). fmax_hz is a frequency at which the
+   divider divides right at every ratio, a lower bound of its limit, never more; where no run passes
+   at or above f_top, no figure is made (BlockError) unless the first passed below it.
 
 The VCO's tail is biased by the bias cell's own vbtail at every temperature, as in the loop, so its
 temperature coefficient holds the bias cell's drift as well as the tank's and the core's.
@@ -64,7 +78,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -95,9 +111,10 @@ VCO_START = 4e-9
 VCO_STEP = 5e-12
 VCO_EDGE = 30e-12
 COARSE_WINDOW = (3.5e-9, 2.5e-9)     # coarse pass: a band change, 1 ns measured (for choosing bands)
-BAND_WINDOW = (4.0e-9, 3.0e-9)       # first window after a band change
-TUNE_WINDOW = (1.4e-9, 0.4e-9)       # a vtune change on the same band (about 3.5 cycles measured)
-FINE_WINDOW = (6.0e-9, 3.0e-9)       # a fine change (fine unit: 3 ns, about 10 cycles, measured)
+BAND_WINDOW = (3.6e-9, 2.7e-9)       # first window after a band change (0.9 ns measured: 3 crossings at 3.4 GHz)
+TUNE_WINDOW = (1.25e-9, 0.35e-9)     # a vtune change on the same band (0.9 ns measured)
+FINE_WINDOW = (5.0e-9, 3.0e-9)       # a fine change (fine unit: 3 ns settling, about 7 cycles measured)
+VCO_PARTS = 2                        # transients a temperature: its bands split in two, run side by side
 VCO_MIN_CYCLES = 2
 
 # pump detector drive (as benches/pump.py)
@@ -108,7 +125,9 @@ OVERLAP_SETTLE, OVERLAP_CYCLES = 1, 2
 # divider drive (as benches/div.py)
 DIV_AMP, DIV_RSRC, DIV_PERIODS = 0.5, 75, 12
 DIV_SLACK = 28           # input periods of start-up and margin (at 4.1 GHz, typical, the last judged edge is 5 ns from the end)
-DIV_FACTORS = (1.10, 1.05)
+BLOCK_JOBS = 4           # ngspice processes side by side in one measurement (block_jobs)
+DIV_FACTOR = 1.08        # the first divider run: this times the coarse pass's highest predicted band at 0.6 V
+DIV_ABOVE = 1.02         # a second run, only where needed: this times the VCO's highest measured frequency
 
 
 class BlockError(RuntimeError):
@@ -159,11 +178,19 @@ def check_output(text, what):
 
 
 class Runner:
-    """Runs decks in one folder, one ngspice process at a time, and keeps the time of each."""
+    """Runs decks side by side, each in its own folder RUNDIR/NAME, at most JOBS ngspice processes at
+    once (one thread each, from the .spiceinit), and keeps the time of each run.
 
-    def __init__(self, rundir):
+    submit() queues a deck and returns a future whose result() is the run's printed output (or raises
+    BlockError); run() is submit().result(). Runs start in the order they were submitted. close()
+    ends the runs still going (a failed measurement stops the rest) and waits for the pool."""
+
+    def __init__(self, rundir, jobs=1):
         self.rundir = Path(rundir)
         self.rundir.mkdir(parents=True, exist_ok=True)
+        if not (isinstance(jobs, int) and jobs >= 1):
+            raise BlockError(f"jobs = {jobs!r}: need a whole number of ngspice processes, at least 1")
+        self.jobs = jobs
         self.env = dict(os.environ)
         if not (self.rundir / ".spiceinit").is_file() and not (
                 self.env.get("SPICE_USERINIT_DIR") and Path(self.env["SPICE_USERINIT_DIR"], ".spiceinit").is_file()):
@@ -173,34 +200,92 @@ class Runner:
                 raise BlockError(f"no compiled models in {models}")
             (self.rundir / ".spiceinit").write_text(
                 "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "".join(f"osdi {p}\n" for p in osdi))
+        if (self.rundir / ".spiceinit").is_file():
+            # each run's folder is RUNDIR/NAME: ngspice finds this .spiceinit through SPICE_USERINIT_DIR
+            self.env["SPICE_USERINIT_DIR"] = str(self.rundir)
         self.seconds = {}
+        self.spans = {}
         self.notes = {}
+        self.t0 = time.time()
+        self._pool = None
+        self._live = set()
+        self._lock = threading.Lock()
+        self._closed = False
+
+    def folder(self, name):
+        return self.rundir / name
+
+    def path(self, name, file):
+        """A file that run NAME wrote."""
+        return self.rundir / name / file
+
+    def submit(self, name, text, outputs=()):
+        """Queue deck NAME (RUNDIR/NAME/NAME.sp); each file in OUTPUTS must be written anew there."""
+        if name in self.seconds or name in self.spans:
+            raise BlockError(f"run {name} was already made")
+        if self._pool is None:
+            self._pool = ThreadPoolExecutor(max_workers=self.jobs)
+        folder = self.folder(name)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(text)
+        for out in outputs:
+            (folder / out).unlink(missing_ok=True)
+        self.spans[name] = None
+        return self._pool.submit(self._run, name, tuple(outputs))
 
     def run(self, name, text, outputs=()):
-        """Run deck NAME.sp; returns its printed output. Each file in OUTPUTS must be written anew."""
-        deck = self.rundir / f"{name}.sp"
-        deck.write_text(text)
-        for out in outputs:
-            (self.rundir / out).unlink(missing_ok=True)
+        """Run deck NAME and wait for it; returns its printed output."""
+        return self.submit(name, text, outputs).result()
+
+    def _run(self, name, outputs):
+        folder = self.folder(name)
+        deck = folder / f"{name}.sp"
         started = time.time()
+        with self._lock:
+            if self._closed:
+                raise BlockError(f"run {name} not started: the measurement stopped")
+            try:
+                proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=self.env,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            except FileNotFoundError as err:
+                raise BlockError(f"ngspice is not installed: {err}") from err
+            self._live.add(proc)
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.rundir, env=self.env,
-                                  capture_output=True, text=True)
-        except FileNotFoundError as err:
-            raise BlockError(f"ngspice is not installed: {err}") from err
-        self.seconds[name] = round(time.time() - started, 2)
-        out = done.stdout + done.stderr
-        (self.rundir / f"{name}.log").write_text(out)
-        if done.returncode != 0:
-            raise BlockError(f"ngspice exited {done.returncode} on {deck} (see {name}.log)")
+            out, _ = proc.communicate()
+        finally:
+            with self._lock:
+                self._live.discard(proc)
+        ended = time.time()
+        self.seconds[name] = round(ended - started, 2)
+        self.spans[name] = (round(started - self.t0, 2), round(ended - self.t0, 2))
+        (folder / f"{name}.log").write_text(out)
+        if proc.returncode != 0:
+            raise BlockError(f"ngspice exited {proc.returncode} on {deck} (see {name}.log)")
         check_output(out, f"on {deck}")
         notes = [line.strip() for line in out.splitlines() if any(w in line.lower() for w in NOTE_WORDS)]
         if notes:
             self.notes[name] = notes
         for path in outputs:
-            if not (self.rundir / path).is_file():
+            if not (folder / path).is_file():
                 raise BlockError(f"ngspice wrote no {path} on {deck}")
         return out
+
+    def close(self):
+        """End the runs still going and those not started; wait for the pool's threads."""
+        with self._lock:
+            self._closed = True
+            for proc in list(self._live):
+                proc.kill()
+        if self._pool is not None:
+            self._pool.shutdown(wait=True, cancel_futures=True)
+            self._pool = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
 
 
 def control_head(temp=None):
@@ -280,11 +365,13 @@ def timeline(settings):
     return starts, t
 
 
-def vco_schedule(bands, vtunes, band_window=BAND_WINDOW):
-    """Bands ascending, the tuning voltages up on one band and down on the next (no vtune jump at a band change)."""
+def vco_schedule(bands, vtunes, band_window=BAND_WINDOW, first=0):
+    """Bands ascending, the tuning voltages up on one band and down on the next (no vtune jump at a band
+    change); FIRST is the first band's place in the whole list, so that a band split off into its own
+    transient keeps the direction it has in the whole list."""
     settings = []
     for k, band in enumerate(bands):
-        order = list(vtunes) if k % 2 == 0 else list(reversed(vtunes))
+        order = list(vtunes) if (first + k) % 2 == 0 else list(reversed(vtunes))
         for j, v in enumerate(order):
             settings.append((band, FINE_MID, v) + (band_window if j == 0 else TUNE_WINDOW))
     return settings
@@ -334,15 +421,31 @@ def vco_frequencies(t, vd, settings):
     return out
 
 
+class Pending:
+    """A queued run and the reading of its result: result() waits for the run, then reads it."""
+
+    def __init__(self, future, read):
+        self.future, self.read = future, read
+
+    def result(self):
+        return self.read(self.future.result())
+
+
+def submit_vco(runner, name, header, netlist, settings, vdd, temp, widths):
+    """Queue one VCO transient over SETTINGS; result() gives the frequency of each window."""
+    future = runner.submit(name, vco_deck(header, netlist, settings, vdd, temp, *widths), outputs=("vco.txt",))
+
+    def read(_):
+        try:
+            t, vd = vm.load_wave(runner.path(name, "vco.txt"), columns=2)
+        except vm.MeasureError as err:
+            raise BlockError(str(err)) from err
+        return vco_frequencies(t, vd, settings)
+    return Pending(future, read)
+
+
 def run_vco(runner, name, header, netlist, settings, vdd, temp, widths):
-    runner.run(name, vco_deck(header, netlist, settings, vdd, temp, *widths), outputs=("vco.txt",))
-    wave = runner.rundir / f"{name}.txt"
-    (runner.rundir / "vco.txt").replace(wave)
-    try:
-        t, vd = vm.load_wave(wave, columns=2)
-    except vm.MeasureError as err:
-        raise BlockError(str(err)) from err
-    return vco_frequencies(t, vd, settings)
+    return submit_vco(runner, name, header, netlist, settings, vdd, temp, widths).result()
 
 
 def predict_bands(codes, freqs, nbands):
@@ -387,64 +490,134 @@ def interp_at(x, xs, ys):
     return float(np.interp(x, xs, ys))
 
 
+def split_bands(bands, parts):
+    """BANDS (ascending) in PARTS consecutive groups of near-equal size (no empty group)."""
+    bands = list(bands)
+    parts = max(1, min(int(parts), len(bands)))
+    size, extra = divmod(len(bands), parts)
+    out, k = [], 0
+    for p in range(parts):
+        n = size + (1 if p < extra else 0)
+        out.append(bands[k:k + n])
+        k += n
+    return out
+
+
+def vco_tag(temp):
+    return f"t{temp:+.0f}"
+
+
+class VcoPlan:
+    """The VCO measurement of model/blocks.py's docstring, step 1, as queued runs.
+
+    start() queues the coarse pass; bands() waits for it and chooses the bands to run; submit_temps()
+    queues every temperature's runs (each temperature's bands in VCO_PARTS transients, the fine unit in
+    the corner temperature's run that holds the middle band); finish(vmid) waits for them, adds the
+    bands beyond an end where the runs fell short (at every temperature) and returns the vco section."""
+
+    def __init__(self, runner, header, netlist, vdd, corner_temp, temps_extra, log):
+        self.runner, self.header, self.netlist, self.vdd, self.log = runner, header, netlist, vdd, log
+        self.corner_temp = float(corner_temp)
+        ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+        self.widths = (bus_width(ports, "band"), bus_width(ports, "fine"))
+        self.nbands = 2 ** self.widths[0]
+        self.temps = sorted({self.corner_temp, *(float(t) for t in temps_extra)})
+        self.vt = list(VTUNES)
+        self.table = {t: {} for t in self.temps}
+        self.pending = []
+        self.fine = None
+
+    def _submit(self, name, settings, temp):
+        return submit_vco(self.runner, name, self.header, self.netlist, settings, self.vdd, temp, self.widths)
+
+    def start(self):
+        self.coarse = [b for b in COARSE_BANDS if b < self.nbands]
+        settings = [(b, FINE_MID, VT_COARSE) + COARSE_WINDOW for b in self.coarse]
+        self.coarse_run = self._submit("vco_coarse", settings, self.corner_temp)
+
+    def bands(self):
+        """(bands to run, predicted frequency of every band at VT_COARSE) from the coarse pass."""
+        f_coarse = self.coarse_run.result()
+        self.predicted = predict_bands(self.coarse, f_coarse, self.nbands)
+        self.log["vco_coarse_hz"] = dict(zip(map(str, self.coarse), f_coarse))
+        self.guess = bands_in_range(self.predicted, range(self.nbands), beyond=1, top=self.nbands - 1)
+        self.mid_band = int(np.argmin(np.abs(self.predicted - F_CENTRE)))
+        if self.mid_band not in self.guess:
+            raise BlockError(f"the middle band {self.mid_band} is not among the bands run {self.guess}")
+        return self.guess, self.predicted
+
+    def submit_temps(self, bands, label=""):
+        for temp in self.temps:
+            for k, group in enumerate(split_bands(bands, VCO_PARTS)):
+                settings = vco_schedule(group, self.vt, first=list(bands).index(group[0]))
+                fine_at = None
+                if temp == self.corner_temp and self.fine is None and self.mid_band in group:
+                    # the fine unit on the middle band right after its own windows, when its coarse
+                    # plates have settled for as long as those windows last
+                    at = max(j for j, s in enumerate(settings) if s[0] == self.mid_band) + 1
+                    fine = [(self.mid_band, FINE_MID + 1, VT_COARSE) + FINE_WINDOW,
+                            (self.mid_band, FINE_MID - 1, VT_COARSE) + FINE_WINDOW]
+                    settings = settings[:at] + fine + settings[at:]
+                    fine_at = at
+                    self.fine = "queued"
+                name = f"vco_{vco_tag(temp)}{label}_{k}"
+                self.pending.append((temp, settings, fine_at, self._submit(name, settings, temp)))
+
+    def _collect(self):
+        for temp, settings, fine_at, run in self.pending:
+            f = run.result()
+            if fine_at is not None:
+                f9, f7 = f[fine_at], f[fine_at + 1]
+                self.fine = (f9, f7)
+                f = f[:fine_at] + f[fine_at + 2:]
+                settings = settings[:fine_at] + settings[fine_at + 2:]
+            self.table[temp].update({(s[0], s[2]): x for s, x in zip(settings, f)})
+        self.pending = []
+
+    def finish(self, vmid):
+        self._collect()
+        t0, vt = self.corner_temp, self.vt
+        for round_ in range(4):
+            run_bands = sorted({b for b, _ in self.table[t0]})
+            f_vmid = [interp_at(vmid, vt, [self.table[t0][(b, v)] for v in vt]) for b in run_bands]
+            more = []
+            if f_vmid[0] >= F_LOW and run_bands[0] > 0:
+                more += [b for b in (run_bands[0] - 2, run_bands[0] - 1) if b >= 0]
+            if f_vmid[-1] <= F_HIGH and run_bands[-1] < self.nbands - 1:
+                more += [b for b in (run_bands[-1] + 1, run_bands[-1] + 2) if b < self.nbands]
+            if not more:
+                break
+            if round_ == 3:
+                raise BlockError(f"bands {run_bands} do not reach a band beyond each end of the range")
+            self.submit_temps(sorted(more), label=f"_more{round_}")
+            self._collect()
+        self.log["vco_bands_run"] = run_bands
+        kept = bands_in_range(f_vmid, run_bands, beyond=1, top=self.nbands - 1)
+        if not isinstance(self.fine, tuple):
+            raise BlockError("the fine unit was not measured")
+        f9, f7 = self.fine
+        fine_unit = (f9 - f7) / 2
+        if not (math.isfinite(fine_unit) and fine_unit != 0):
+            raise BlockError(f"fine unit not measured: {f9} and {f7} Hz")
+        grid = []
+        for temp in self.temps:
+            missing = [b for b in kept for v in vt if (b, v) not in self.table[temp]]
+            if missing:
+                raise BlockError(f"bands {sorted(set(missing))} were not run at {temp:g} C")
+            grid.append([[self.table[temp][(b, v)] for v in vt] for b in kept])
+        self.log["vco_mid_band"] = self.mid_band
+        self.log["vco_fine_hz"] = {"fine9": f9, "fine7": f7, "band": self.mid_band, "vtune": VT_COARSE}
+        return {"temps_c": self.temps, "bands": [int(b) for b in kept], "vtune_v": vt,
+                "f_hz": grid, "fine_mid": FINE_MID, "fine_unit_hz": float(fine_unit)}
+
+
 def measure_vco(runner, header, netlist, vdd, corner_temp, vmid, log, temps_extra=TEMPS_EXTRA):
-    vco_ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
-    widths = (bus_width(vco_ports, "band"), bus_width(vco_ports, "fine"))
-    nbands = 2 ** widths[0]
-    coarse = [b for b in COARSE_BANDS if b < nbands]
-    # a. coarse pass
-    settings = [(b, FINE_MID, VT_COARSE) + COARSE_WINDOW for b in coarse]
-    f_coarse = run_vco(runner, "vco_coarse", header, netlist, settings, vdd, corner_temp, widths)
-    predicted = predict_bands(coarse, f_coarse, nbands)
-    log["vco_coarse_hz"] = dict(zip(map(str, coarse), f_coarse))
-    guess = bands_in_range(predicted, range(nbands), beyond=1, top=nbands - 1)
-    mid_band = int(np.argmin(np.abs(predicted - F_CENTRE)))
-    vt = list(VTUNES)
-    # b. the corner temperature; the fine unit on the middle band right after its own windows, when its
-    #    coarse plates have settled for as long as those windows last
-    settings = vco_schedule(guess, vt)
-    if mid_band not in guess:
-        raise BlockError(f"the middle band {mid_band} is not among the bands run {guess}")
-    at = max(k for k, s in enumerate(settings) if s[0] == mid_band) + 1
-    fine_settings = [(mid_band, FINE_MID + 1, VT_COARSE) + FINE_WINDOW, (mid_band, FINE_MID - 1, VT_COARSE) + FINE_WINDOW]
-    f_all = run_vco(runner, "vco_t0", header, netlist, settings[:at] + fine_settings + settings[at:], vdd, corner_temp, widths)
-    f_fine9, f_fine7 = f_all[at], f_all[at + 1]
-    table = {(s[0], s[2]): f for s, f in zip(settings, f_all[:at] + f_all[at + 2:])}
-    fine_unit = (f_fine9 - f_fine7) / 2
-    if not (math.isfinite(fine_unit) and fine_unit != 0):
-        raise BlockError(f"fine unit not measured: {f_fine9} and {f_fine7} Hz")
-    # a band beyond each end must have been run: extend the bands run where the prediction fell short
-    for round_ in range(4):
-        run_bands = sorted({b for b, _ in table})
-        f_vmid = [interp_at(vmid, vt, [table[(b, v)] for v in vt]) for b in run_bands]
-        more = []
-        if f_vmid[0] >= F_LOW and run_bands[0] > 0:
-            more += [b for b in (run_bands[0] - 2, run_bands[0] - 1) if b >= 0]
-        if f_vmid[-1] <= F_HIGH and run_bands[-1] < nbands - 1:
-            more += [b for b in (run_bands[-1] + 1, run_bands[-1] + 2) if b < nbands]
-        if not more:
-            break
-        if round_ == 3:
-            raise BlockError(f"bands {run_bands} do not reach a band beyond each end of the range")
-        extra = vco_schedule(sorted(more), vt)
-        f_extra = run_vco(runner, f"vco_t0_more{round_}", header, netlist, extra, vdd, corner_temp, widths)
-        table.update({(s[0], s[2]): f for s, f in zip(extra, f_extra)})
-    log["vco_bands_run"] = run_bands
-    kept = bands_in_range(f_vmid, run_bands, beyond=1, top=nbands - 1)
-    temps = sorted({float(corner_temp), *temps_extra})
-    grid = {float(corner_temp): [[table[(b, v)] for v in vt] for b in kept]}
-    # c. the other temperatures, the same schedule on the kept bands
-    settings = vco_schedule(kept, vt)
-    for temp in temps:
-        if temp in grid:
-            continue
-        f_t = run_vco(runner, f"vco_t{temp:+.0f}", header, netlist, settings, vdd, temp, widths)
-        tab = {(s[0], s[2]): f for s, f in zip(settings, f_t)}
-        grid[temp] = [[tab[(b, v)] for v in vt] for b in kept]
-    log["vco_mid_band"] = mid_band
-    log["vco_fine_hz"] = {"fine9": f_fine9, "fine7": f_fine7, "band": mid_band, "vtune": VT_COARSE}
-    return {"temps_c": temps, "bands": [int(b) for b in kept], "vtune_v": vt,
-            "f_hz": [grid[t] for t in temps], "fine_mid": FINE_MID, "fine_unit_hz": float(fine_unit)}
+    """The vco section alone (the coarse pass, then every temperature's runs)."""
+    plan = VcoPlan(runner, header, netlist, vdd, corner_temp, temps_extra, log)
+    plan.start()
+    guess, _ = plan.bands()
+    plan.submit_temps(guess)
+    return plan.finish(vmid)
 
 
 # ------------------------------------------------------------------------------------------ pump
@@ -467,7 +640,7 @@ def bias_nets(suffix=""):
             "vmid": "vmid" + suffix, "vthi": "vthi" + suffix, "vtlo": "vtlo" + suffix, "vdd": "vdd", "vss": "0"}
 
 
-def pump_current_deck(header, netlist, cells_text, codes):
+def pump_current_deck(header, netlist, cells_text, codes, temp=None):
     cp_ports, bias_ports = subckt_ports(cells_text, "cp"), subckt_ports(cells_text, "bias")
     lines = ["* block measurement: pump currents against the output voltage, one copy of bias + cp a setting",
              f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
@@ -483,7 +656,7 @@ def pump_current_deck(header, netlist, cells_text, codes):
                       "* the tail bias sees the VCO's tail mirror, as in the pump bench",
                       f"xtail{s} tailx{s} vbtail{s} 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8", f"rtail{s} vdd tailx{s} 1k"]
             names.append(f"i(vs{s})")
-    lines += [".control", *control_head(), "set wr_singlescale",
+    lines += [".control", *control_head(temp), "set wr_singlescale",
               f"dc vo {VOUT_START} {VOUT_STOP + VOUT_STEP / 2:.4f} {VOUT_STEP}",
               "wrdata pump_i.txt " + " ".join(names), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -507,7 +680,7 @@ def pump_currents(table, codes):
     return vout, up, dn
 
 
-def overlap_deck(header, netlist, cells_text, vdd, icp=3):
+def overlap_deck(header, netlist, cells_text, vdd, icp=3, temp=None):
     cp_ports, bias_ports = subckt_ports(cells_text, "cp"), subckt_ports(cells_text, "bias")
     pfd_ports, lpf_ports = subckt_ports(cells_text, "pfd"), subckt_ports(cells_text, "lpf")
     t2 = PFD_T0 + (OVERLAP_SETTLE + OVERLAP_CYCLES + 0.5) * PERIOD
@@ -530,7 +703,7 @@ def overlap_deck(header, netlist, cells_text, vdd, icp=3):
              "xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8", "rtail vdd tailx 1k",
              f".ic v(cpout)={vdd / 2:.4f} v(xlpf.z)={vdd / 2:.4f} v(vtune)={vdd / 2:.4f}",
              ".options method=trap reltol=1e-3 chgtol=1e-16",
-             ".control", *control_head(), "set wr_singlescale", "save up dn",
+             ".control", *control_head(temp), "set wr_singlescale", "save up dn",
              f"tran 5p {t2:.6e} 0 10p", "wrdata overlap.txt v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -569,18 +742,25 @@ def overlap_per_cycle(t, up, dn, level, t_from, period, cycles):
     return out
 
 
-def measure_pump(runner, header, netlist, cells_text, vdd, log):
-    runner.run("pump_i", pump_current_deck(header, netlist, cells_text, ICP_CODES), outputs=("pump_i.txt",))
-    vout, up, dn = pump_currents(read_table(runner.rundir / "pump_i.txt", 1 + 2 * len(ICP_CODES)), ICP_CODES)
-    runner.run("overlap", overlap_deck(header, netlist, cells_text, vdd), outputs=("overlap.txt",))
-    data = read_table(runner.rundir / "overlap.txt", 3)
-    t_from = PFD_T0 + (OVERLAP_SETTLE - 0.25) * PERIOD
-    per = overlap_per_cycle(data[:, 0], data[:, 1], data[:, 2], vdd / 2, t_from, PERIOD, OVERLAP_CYCLES)
-    if max(per) - min(per) > 0.05 * max(per):
-        raise BlockError(f"the overlap varies from cycle to cycle: {per}")
-    log["overlap_per_cycle_s"] = per
-    return {"icp_codes": list(ICP_CODES), "vout_v": [round(float(v), 4) for v in vout],
-            "i_up_a": up.tolist(), "i_dn_a": dn.tolist(), "overlap_s": float(np.mean(per))}
+def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""):
+    """Queue the pump's current sweep and the detector's overlap (at TEMP, default the header's);
+    result() gives the pump section."""
+    names = (f"pump_i{tag}", f"overlap{tag}")
+    currents = runner.submit(names[0], pump_current_deck(header, netlist, cells_text, ICP_CODES, temp), outputs=("pump_i.txt",))
+    overlap = runner.submit(names[1], overlap_deck(header, netlist, cells_text, vdd, temp=temp), outputs=("overlap.txt",))
+
+    def read(_):
+        currents.result()
+        vout, up, dn = pump_currents(read_table(runner.path(names[0], "pump_i.txt"), 1 + 2 * len(ICP_CODES)), ICP_CODES)
+        data = read_table(runner.path(names[1], "overlap.txt"), 3)
+        t_from = PFD_T0 + (OVERLAP_SETTLE - 0.25) * PERIOD
+        per = overlap_per_cycle(data[:, 0], data[:, 1], data[:, 2], vdd / 2, t_from, PERIOD, OVERLAP_CYCLES)
+        if max(per) - min(per) > 0.05 * max(per):
+            raise BlockError(f"the overlap varies from cycle to cycle{tag}: {per}")
+        log[f"overlap_per_cycle_s{tag}"] = per
+        return {"icp_codes": list(ICP_CODES), "vout_v": [round(float(v), 4) for v in vout],
+                "i_up_a": up.tolist(), "i_dn_a": dn.tolist(), "overlap_s": float(np.mean(per))}
+    return Pending(overlap, read)
 
 
 # ------------------------------------------------------------------------------------------ filter
@@ -637,34 +817,39 @@ def fit_filter(f, zin, h):
     return values, rms
 
 
-def filter_deck(header, netlist, cells_text, vdd):
+def filter_deck(header, netlist, cells_text, vdd, temp=None):
     lpf_ports = subckt_ports(cells_text, "lpf")
     return "\n".join([
         "* block measurement: the lpf cell's transimpedance and vtune/in, AC current into in",
         f'.include "{header}"', f'.include "{netlist}"',
         instance("xlpf", "lpf", lpf_ports, {"in": "in", "vtune": "vtune", "vss": "0"}),
         f"vb vb 0 {vdd / 2:.4f}", f"rb vb in {RBIAS:g}", "iin 0 in dc 0 ac 1",
-        ".control", *control_head(), "set wr_singlescale",
+        ".control", *control_head(temp), "set wr_singlescale",
         "ac dec 20 1k 300meg",
         "let zr = real(v(in))", "let zi = imag(v(in))",
         "let hr = real(v(vtune)/v(in))", "let hi = imag(v(vtune)/v(in))",
         "wrdata lpf_ac.txt zr zi hr hi", "quit", ".endc", ".end"]) + "\n"
 
 
-def measure_filter(runner, header, netlist, cells_text, vdd, log):
-    runner.run("lpf_ac", filter_deck(header, netlist, cells_text, vdd), outputs=("lpf_ac.txt",))
-    data = read_table(runner.rundir / "lpf_ac.txt", 5)
-    f = data[:, 0]
-    values, rms = fit_filter(f, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
-    log["filter_fit_rms"] = rms
-    if not rms < FIT_RMS_MAX:
-        raise BlockError(f"the lpf fit is poor: rms residual {rms:.3g} (at most {FIT_RMS_MAX})")
-    return values
+def submit_filter(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""):
+    """Queue the lpf's .ac run (at TEMP); result() gives the filter section from the fit."""
+    name = f"lpf_ac{tag}"
+    future = runner.submit(name, filter_deck(header, netlist, cells_text, vdd, temp), outputs=("lpf_ac.txt",))
+
+    def read(_):
+        data = read_table(runner.path(name, "lpf_ac.txt"), 5)
+        f = data[:, 0]
+        values, rms = fit_filter(f, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+        log[f"filter_fit_rms{tag}"] = rms
+        if not rms < FIT_RMS_MAX:
+            raise BlockError(f"the lpf fit is poor{tag}: rms residual {rms:.3g} (at most {FIT_RMS_MAX})")
+        return values
+    return Pending(future, read)
 
 
 # ------------------------------------------------------------------------------------------ bias
 
-def bias_deck(header, netlist, cells_text, vdd):
+def bias_deck(header, netlist, cells_text, vdd, temp=None):
     ports = {c: subckt_ports(cells_text, c) for c in ("bias", "cp", "vtmon", "coil", "vco_core")}
     cp = cp_nets(ports["cp"], 3, False, False, "cpout")
     return "\n".join([
@@ -679,17 +864,21 @@ def bias_deck(header, netlist, cells_text, vdd):
                                                            "vdd": "vdd", "vss": "0"}),
         instance("xvtmon", "vtmon", ports["vtmon"], {"vtune": "cpout", "vthi": "vthi", "vtlo": "vtlo", "clk": "zero",
                                                      "hi": "hi", "lo": "lo", "vdd": "vdd", "vss": "0"}),
-        ".control", *control_head(), "op",
+        ".control", *control_head(temp), "op",
         "print v(vmid) v(vthi) v(vtlo)", "quit", ".endc", ".end"]) + "\n"
 
 
-def measure_bias(runner, header, netlist, cells_text, vdd):
-    out = runner.run("bias_op", bias_deck(header, netlist, cells_text, vdd))
-    v = print_values(out, ("v(vmid)", "v(vthi)", "v(vtlo)"))
-    vmid, vthi, vtlo = v["v(vmid)"], v["v(vthi)"], v["v(vtlo)"]
-    if not 0 < vtlo < vmid < vthi < vdd:
-        raise BlockError(f"bias outputs out of order: vtlo {vtlo}, vmid {vmid}, vthi {vthi}")
-    return {"vmid_v": vmid, "vthi_v": vthi, "vtlo_v": vtlo}
+def submit_bias(runner, header, netlist, cells_text, vdd, temp=None, tag=""):
+    """Queue the bias cell's operating point (at TEMP); result() gives the bias section."""
+    future = runner.submit(f"bias_op{tag}", bias_deck(header, netlist, cells_text, vdd, temp))
+
+    def read(out):
+        v = print_values(out, ("v(vmid)", "v(vthi)", "v(vtlo)"))
+        vmid, vthi, vtlo = v["v(vmid)"], v["v(vthi)"], v["v(vtlo)"]
+        if not 0 < vtlo < vmid < vthi < vdd:
+            raise BlockError(f"bias outputs out of order{tag}: vtlo {vtlo}, vmid {vmid}, vthi {vthi}")
+        return {"vmid_v": vmid, "vthi_v": vthi, "vtlo_v": vtlo}
+    return Pending(future, read)
 
 
 # ------------------------------------------------------------------------------------------ divider
@@ -789,60 +978,121 @@ def div_stop(fin):
     return 2.5e-9 + (DIV_SLACK + sum(16 + c for c in range(3, 14))) / fin
 
 
-def measure_div(runner, header, netlist, vdd, f_vco_max, log):
-    tried = {}
-    for factor in DIV_FACTORS:
-        fin = factor * f_vco_max
-        name = f"div_{factor:.2f}".replace(".", "p")
-        tstop = div_stop(fin)
-        runner.run(name, div_deck(header, netlist, fin, vdd, tstop, name), outputs=(f"{name}.txt",))
-        ok, why = div_judge(read_table(runner.rundir / f"{name}.txt", 7), fin, vdd)
-        tried[f"{fin:.6e}"] = "pass" if ok else why
-        log["div_runs"] = tried
-        if ok:
-            return {"fmax_hz": float(fin)}
-    raise BlockError(f"the divider fails at 1.05x and 1.10x the VCO's highest frequency ({f_vco_max / 1e9:.4f} GHz): {tried}")
+def submit_div(runner, header, netlist, vdd, fin, name):
+    """Queue one divider run at FIN; result() gives (passed, why) from div_judge."""
+    tstop = div_stop(fin)
+    future = runner.submit(name, div_deck(header, netlist, fin, vdd, tstop, name), outputs=(f"{name}.txt",))
+    return Pending(future, lambda _: div_judge(read_table(runner.path(name, f"{name}.txt"), 7), fin, vdd))
+
+
+def f_top(vco):
+    """The highest output frequency of a vco section: its highest measured frequency (every band,
+    temperature and vtune, fine at mid) plus the fine bank's top ((15 - fine_mid) units), as the model
+    bench's div_headroom_pct takes it."""
+    return float(np.max(vco["f_hz"])) + (15 - vco["fine_mid"]) * vco["fine_unit_hz"]
+
+
+def div_result(first, fin_first, top, rerun, log):
+    """fmax_hz of the divider from the first run (at FIN_FIRST, chosen before the VCO was measured) and,
+    where needed, one more run at DIV_ABOVE x TOP (rerun(fin) queues it and returns its (passed, why)).
+
+    The first run passed at or above TOP: fmax_hz = FIN_FIRST. It passed below TOP: the run above TOP
+    decides (passed: that frequency; failed: FIN_FIRST, under TOP, so div_headroom_pct comes out
+    negative). It failed: the run above TOP must pass, else BlockError. fmax_hz is a frequency at which
+    the divider divides right at every ratio: a lower bound of its limit, never more."""
+    tried = {f"{fin_first:.6e}": "pass" if first[0] else first[1]}
+    log["div_runs"] = tried
+    if first[0] and fin_first >= top:
+        return {"fmax_hz": float(fin_first)}
+    fin = DIV_ABOVE * top
+    ok, why = rerun(fin)
+    tried[f"{fin:.6e}"] = "pass" if ok else why
+    if ok:
+        return {"fmax_hz": float(fin)}
+    if first[0]:
+        return {"fmax_hz": float(fin_first)}
+    raise BlockError(f"the divider fails at {fin_first / 1e9:.4f} GHz and at {fin / 1e9:.4f} GHz, "
+                     f"{DIV_ABOVE:g}x the VCO's highest frequency ({top / 1e9:.4f} GHz): {tried}")
 
 
 # ------------------------------------------------------------------------------------------ all
 
-def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True):
-    """The params dict of the loop model at one corner, from ngspice runs of NETLIST under HEADER.
+def block_jobs(environ=os.environ):
+    """Side-by-side ngspice processes of one measurement: $UVULA_BLOCK_JOBS if set (a whole number, at
+    least 1), else BLOCK_JOBS."""
+    text = environ.get("UVULA_BLOCK_JOBS")
+    if text is None:
+        return BLOCK_JOBS
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise BlockError(f"UVULA_BLOCK_JOBS = {text!r} is not a whole number") from None
+    if jobs < 1:
+        raise BlockError(f"UVULA_BLOCK_JOBS = {text!r}: need at least 1")
+    return jobs
 
-    The whole dict by default. other_temps=False measures the VCO at the corner's own temperature alone
-    (vco.temps_c holds just that one) and div=False leaves out the divider run and the "div" key: for a
-    bench that needs neither (the divider run is the longest part)."""
+
+def end_temps(corner_temp, other_temps=True):
+    """The temperature ends other than the corner's own (TEMPS_EXTRA less the corner's temperature)."""
+    return [float(t) for t in TEMPS_EXTRA if float(t) != float(corner_temp)] if other_temps else []
+
+
+def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None):
+    """The params dict of the loop model at one corner, from ngspice runs of NETLIST under HEADER,
+    JOBS runs side by side (default block_jobs()).
+
+    The whole dict by default, with "temp_ends": {"T": {"pump", "filter", "bias"}} at each temperature
+    end other than the corner's (end_temps). other_temps=False measures the VCO at the corner's own
+    temperature alone (vco.temps_c holds just that one) and no temp_ends; div=False leaves out the
+    divider run and the "div" key: for a bench that needs neither."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise BlockError(f"no file {path}")
-    runner = Runner(rundir)
     cells_text = netlist.read_text()
     temp = header_temp(header.read_text())
+    ends = end_temps(temp, other_temps)
     log = {"corner": corner, "started": time.strftime("%Y-%m-%d %H:%M:%S")}
-    parts = {}
-
-    def part(name, fn, *args):
-        started = time.time()
-        parts[name] = fn(*args)
-        log.setdefault("part_seconds", {})[name] = round(time.time() - started, 1)
-        return parts[name]
-
-    bias = part("bias", measure_bias, runner, header, netlist, cells_text, vdd)
-    part("filter", measure_filter, runner, header, netlist, cells_text, vdd, log)
-    part("pump", measure_pump, runner, header, netlist, cells_text, vdd, log)
-    vco = part("vco", measure_vco, runner, header, netlist, vdd, temp, bias["vmid_v"], log,
-               TEMPS_EXTRA if other_temps else ())
-    if div:
-        part("div", measure_div, runner, header, netlist, vdd, float(np.max(vco["f_hz"])), log)
+    started = time.time()
+    with Runner(rundir, block_jobs() if jobs is None else jobs) as runner:
+        log["jobs"] = runner.jobs
+        plan = VcoPlan(runner, header, netlist, vdd, temp, TEMPS_EXTRA if other_temps else (), log)
+        # queued in this order, each started when a process is free: the coarse pass first (the bands
+        # and the divider's frequency wait for it), then the short runs at the corner's temperature,
+        # then the divider (the longest run), the VCO's runs and the short runs at the other ends
+        plan.start()
+        bias = submit_bias(runner, header, netlist, cells_text, vdd)
+        lpf = submit_filter(runner, header, netlist, cells_text, vdd, log)
+        pump = submit_pump(runner, header, netlist, cells_text, vdd, log)
+        guess, predicted = plan.bands()
+        if div:
+            fin_first = DIV_FACTOR * float(np.max(predicted[guess]))
+            div_first = submit_div(runner, header, netlist, vdd, fin_first, "div_first")
+        plan.submit_temps(guess)
+        at_ends = {}
+        for t in ends:
+            tag = f"_{vco_tag(t)}"
+            at_ends[t] = (submit_bias(runner, header, netlist, cells_text, vdd, t, tag),
+                          submit_filter(runner, header, netlist, cells_text, vdd, log, t, tag),
+                          submit_pump(runner, header, netlist, cells_text, vdd, log, t, tag))
+        bias = bias.result()
+        vco = plan.finish(bias["vmid_v"])
+        params = {"generated_by": "model/blocks.py measure() from ngspice runs of the corner's netlist",
+                  "corner": corner, "vdd": float(vdd), "temp_c": float(temp), "fref_hz": FREF,
+                  "vco": vco, "pump": pump.result(), "filter": lpf.result(), "bias": bias}
+        if ends:
+            params["temp_ends"] = {f"{t:g}": {"bias": b.result(), "filter": f.result(), "pump": p.result()}
+                                   for t, (b, f, p) in at_ends.items()}
+        if div:
+            top = f_top(vco)
+            params["div"] = div_result(div_first.result(), fin_first, top,
+                                       lambda fin: submit_div(runner, header, netlist, vdd, fin, "div_above").result(), log)
+    log["seconds"] = round(time.time() - started, 1)
     log["run_seconds"] = runner.seconds
+    log["run_spans_s"] = runner.spans
+    log["run_seconds_sum"] = round(sum(runner.seconds.values()), 1)
     log["run_warnings"] = runner.notes
     (runner.rundir / "blocks_log.json").write_text(json.dumps(log, indent=1) + "\n")
-    params = {"generated_by": "model/blocks.py measure() from ngspice runs of the corner's netlist",
-              "corner": corner, "vdd": float(vdd), "temp_c": float(temp), "fref_hz": FREF,
-              "vco": vco, "pump": parts["pump"], "filter": parts["filter"], "bias": bias}
-    if div:
-        params["div"] = parts["div"]
     check_params(params, div=div)
     return params
 
@@ -875,35 +1125,74 @@ def _ascending(value, name, integer=False):
     return a.size
 
 
-def check_params(params, div=True):
-    """Raise BlockError unless PARAMS has exactly the keys and shapes of the interface (div optional)."""
-    want = TOP_KEYS if div else TOP_KEYS[:-1]
-    if not isinstance(params, dict) or tuple(sorted(params)) != tuple(sorted(want)):
-        raise BlockError(f"params keys {sorted(params) if isinstance(params, dict) else type(params)}, need {sorted(want)}")
-    for section, keys in SECTION_KEYS.items():
-        if section not in want:
-            continue
-        if tuple(sorted(params[section])) != tuple(sorted(keys)):
-            raise BlockError(f"params[{section!r}] keys {sorted(params[section])}, need {sorted(keys)}")
+def _check_scalars(params, sections, where=""):
+    for section in sections:
+        keys = SECTION_KEYS[section]
+        if not isinstance(params.get(section), dict) or tuple(sorted(params[section])) != tuple(sorted(keys)):
+            got = sorted(params[section]) if isinstance(params.get(section), dict) else params.get(section)
+            raise BlockError(f"params{where}[{section!r}] keys {got}, need {sorted(keys)}")
         for key in keys:
             if key not in ("temps_c", "bands", "vtune_v", "f_hz", "icp_codes", "vout_v", "i_up_a", "i_dn_a"):
                 value = params[section][key]
                 if not (isinstance(value, (int, float)) and math.isfinite(value) and (value > 0 or key == "fine_unit_hz")):
-                    raise BlockError(f"params[{section!r}][{key!r}] = {value!r} is not a finite positive number")
-    v, p = params["vco"], params["pump"]
+                    raise BlockError(f"params{where}[{section!r}][{key!r}] = {value!r} is not a finite positive number")
+
+
+def _check_pump_bias(params, vdd, where=""):
+    p = params["pump"]
+    shape = (_ascending(p["icp_codes"], "pump.icp_codes", True), _ascending(p["vout_v"], "pump.vout_v"))
+    _positive_grid(p["i_up_a"], shape, f"pump.i_up_a{where}")
+    _positive_grid(p["i_dn_a"], shape, f"pump.i_dn_a{where}")
+    b = params["bias"]
+    if not b["vtlo_v"] < b["vmid_v"] < b["vthi_v"] < vdd:
+        raise BlockError(f"bias{where}: need vtlo < vmid < vthi < vdd")
+
+
+def check_params(params, div=True):
+    """Raise BlockError unless PARAMS has exactly the keys and shapes of the interface (div optional;
+    temp_ends optional, and where present each end a temperature of vco.temps_c other than the
+    corner's, with its pump, filter and bias sections)."""
+    want = TOP_KEYS if div else TOP_KEYS[:-1]
+    have = tuple(sorted(k for k in params if k != "temp_ends")) if isinstance(params, dict) else None
+    if have != tuple(sorted(want)):
+        raise BlockError(f"params keys {sorted(params) if isinstance(params, dict) else type(params)}, need {sorted(want)}")
+    _check_scalars(params, [s for s in SECTION_KEYS if s in want])
+    v = params["vco"]
     shape = (_ascending(v["temps_c"], "vco.temps_c"), _ascending(v["bands"], "vco.bands", True),
              _ascending(v["vtune_v"], "vco.vtune_v"))
     _positive_grid(v["f_hz"], shape, "vco.f_hz")
     if v["fine_unit_hz"] == 0 or not isinstance(v["fine_mid"], int):
         raise BlockError("vco.fine_unit_hz must be non-zero and vco.fine_mid an integer")
-    shape = (_ascending(p["icp_codes"], "pump.icp_codes", True), _ascending(p["vout_v"], "pump.vout_v"))
-    _positive_grid(p["i_up_a"], shape, "pump.i_up_a")
-    _positive_grid(p["i_dn_a"], shape, "pump.i_dn_a")
-    b = params["bias"]
-    if not b["vtlo_v"] < b["vmid_v"] < b["vthi_v"] < params["vdd"]:
-        raise BlockError("bias: need vtlo < vmid < vthi < vdd")
+    _check_pump_bias(params, params["vdd"])
     if params["temp_c"] not in v["temps_c"]:
         raise BlockError("the corner's temperature is not among vco.temps_c")
+    ends = params.get("temp_ends", {})
+    if not isinstance(ends, dict):
+        raise BlockError("params['temp_ends'] is not a dict")
+    for key, end in ends.items():
+        try:
+            t = float(key)
+        except ValueError:
+            raise BlockError(f"temp_ends key {key!r} is not a temperature") from None
+        if t not in v["temps_c"] or t == params["temp_c"]:
+            raise BlockError(f"temp_ends {key!r}: not a measured VCO temperature other than the corner's")
+        if not isinstance(end, dict) or sorted(end) != ["bias", "filter", "pump"]:
+            raise BlockError(f"temp_ends {key!r}: need exactly bias, filter and pump")
+        _check_scalars(end, ("pump", "filter", "bias"), f"[temp_ends][{key!r}]")
+        _check_pump_bias(end, params["vdd"], f" at {key} C")
+
+
+def at_temperature(params, temp_c):
+    """A params dict at one temperature end: its pump, filter and bias sections and temp_c replaced by
+    those of params["temp_ends"] (the VCO's curves there are in vco already). BlockError if absent."""
+    key = f"{float(temp_c):g}"
+    ends = params.get("temp_ends", {})
+    if key not in ends:
+        raise BlockError(f"no block measurements at {key} C (temp_ends holds {sorted(ends)})")
+    out = {k: val for k, val in params.items() if k != "temp_ends"}
+    out.update({section: ends[key][section] for section in ("pump", "filter", "bias")})
+    out["temp_c"] = float(temp_c)
+    return out
 
 
 def main(argv):

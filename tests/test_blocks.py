@@ -307,3 +307,131 @@ def test_solved_singular_matrix_warning_is_kept_as_a_note(tmp_path):
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
     runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
     assert any("singular matrix" in line for line in runner.notes["deck"])
+
+
+# ---------------------------------------------------------------- runs side by side
+
+def test_runs_go_side_by_side_each_in_its_own_folder(tmp_path):
+    # each fake run notes its start and end in a shared log, then writes its output in its own folder
+    log = tmp_path / "spans.txt"
+    bin_dir = fake_ngspice(tmp_path / "bin", f"echo start $(date +%s.%N) >> {log}\nsleep 0.4\n"
+                                             f"echo end $(date +%s.%N) >> {log}\npwd > out.txt\n")
+    runner = blocks.Runner(tmp_path / "run", jobs=2)
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    with runner:
+        futures = [runner.submit(f"r{k}", "* deck\n.end\n", outputs=("out.txt",)) for k in range(4)]
+        for f in futures:
+            f.result()
+    for k in range(4):
+        assert runner.path(f"r{k}", "out.txt").read_text().strip() == str(tmp_path / "run" / f"r{k}")
+        assert (tmp_path / "run" / f"r{k}" / f"r{k}.sp").is_file()
+    # at most two at once, and two at once at some time
+    events = sorted((float(t), 1 if kind == "start" else -1) for kind, t in (l.split() for l in log.read_text().splitlines()))
+    level = np.cumsum([e for _, e in events])
+    assert level.max() == 2
+    assert set(runner.spans) == {"r0", "r1", "r2", "r3"}
+    with pytest.raises(blocks.BlockError):
+        runner.submit("r0", "* again\n.end\n")
+
+
+def test_a_failed_run_raises_and_the_rest_are_ended(tmp_path):
+    bin_dir = fake_ngspice(tmp_path / "bin", 'case "$2" in bad.sp) exit 3;; esac\nexec sleep 5\n')
+    runner = blocks.Runner(tmp_path / "run", jobs=2)
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    import time
+    started = time.time()
+    with pytest.raises(blocks.BlockError):
+        with runner:
+            slow = runner.submit("slow", "* deck\n.end\n", outputs=("out.txt",))
+            runner.submit("bad", "* deck\n.end\n").result()
+    assert time.time() - started < 4                 # the slow run was ended, not waited for
+    with pytest.raises(blocks.BlockError):
+        slow.result()
+
+
+def test_block_jobs_from_the_environment():
+    assert blocks.block_jobs({}) == blocks.BLOCK_JOBS
+    assert blocks.block_jobs({"UVULA_BLOCK_JOBS": "2"}) == 2
+    for bad in ("0", "two", "-1", ""):
+        with pytest.raises(blocks.BlockError):
+            blocks.block_jobs({"UVULA_BLOCK_JOBS": bad})
+    with pytest.raises(blocks.BlockError):
+        blocks.Runner("/tmp", jobs=0)
+
+
+def test_split_bands_in_near_equal_consecutive_parts():
+    assert blocks.split_bands(range(10, 23), 2) == [list(range(10, 17)), list(range(17, 23))]
+    assert blocks.split_bands([5, 6], 3) == [[5], [6]]
+    assert blocks.split_bands([4, 5, 6], 1) == [[4, 5, 6]]
+
+
+def test_end_temperatures_of_each_corner():
+    assert blocks.end_temps(27.0) == [-40.0, 105.0]
+    assert blocks.end_temps(105.0) == [-40.0]
+    assert blocks.end_temps(-40.0) == [105.0]
+    assert blocks.end_temps(27.0, other_temps=False) == []
+
+
+# ---------------------------------------------------------------- the divider's frequency
+
+def test_divider_result_from_the_first_run_and_one_more_where_needed():
+    top = 3.8e9
+    reruns = []
+
+    def rerun(answer):
+        def go(fin):
+            reruns.append(fin)
+            return answer
+        return go
+    log = {}
+    # passed above the top: no second run
+    assert blocks.div_result((True, ""), 4.1e9, top, rerun((False, "x")), log) == {"fmax_hz": 4.1e9}
+    assert reruns == []
+    # passed below the top: the run just above the top decides, either way
+    assert blocks.div_result((True, ""), 3.7e9, top, rerun((True, "")), log)["fmax_hz"] == pytest.approx(1.02 * top)
+    assert reruns[-1] == pytest.approx(blocks.DIV_ABOVE * top)
+    assert blocks.div_result((True, ""), 3.7e9, top, rerun((False, "wrong")), log) == {"fmax_hz": 3.7e9}
+    # failed: the run above the top must pass, else nothing is measured
+    assert blocks.div_result((False, "wrong"), 4.1e9, top, rerun((True, "")), log)["fmax_hz"] == pytest.approx(1.02 * top)
+    with pytest.raises(blocks.BlockError):
+        blocks.div_result((False, "wrong"), 4.1e9, top, rerun((False, "wrong")), log)
+
+
+def test_f_top_adds_the_fine_bank_top():
+    vco = {"f_hz": [[[3.5e9, 3.7e9]], [[3.6e9, 3.75e9]]], "fine_mid": 8, "fine_unit_hz": 2e6}
+    assert blocks.f_top(vco) == pytest.approx(3.75e9 + 7 * 2e6)
+
+
+# ---------------------------------------------------------------- the temperature ends
+
+def test_temperature_ends_are_checked_and_taken():
+    import copy
+    import json
+    params = json.loads(CASE.read_text())
+    cold = {"pump": copy.deepcopy(params["pump"]), "filter": dict(params["filter"], c2_f=2e-10),
+            "bias": {"vmid_v": 0.61, "vthi_v": 0.86, "vtlo_v": 0.36}}
+    params["temp_ends"] = {"-40": cold, "105": copy.deepcopy({k: params[k] for k in ("pump", "filter", "bias")})}
+    blocks.check_params(params)
+    at = blocks.at_temperature(params, -40.0)
+    assert at["temp_c"] == -40.0 and at["filter"]["c2_f"] == 2e-10 and at["bias"]["vmid_v"] == 0.61
+    assert "temp_ends" not in at and at["vco"] is params["vco"]
+    assert blocks.at_temperature(params, 105)["filter"]["c2_f"] == params["filter"]["c2_f"]
+    with pytest.raises(blocks.BlockError):
+        blocks.at_temperature(params, 60.0)
+    for damage in (lambda p: p["temp_ends"].__setitem__("27", p["temp_ends"]["105"]),     # the corner's own
+                   lambda p: p["temp_ends"].__setitem__("60", p["temp_ends"]["105"]),     # not measured
+                   lambda p: p["temp_ends"]["-40"].pop("bias"),
+                   lambda p: p["temp_ends"]["-40"]["filter"].__setitem__("r1_ohm", -1.0),
+                   lambda p: p["temp_ends"]["-40"]["bias"].__setitem__("vtlo_v", 0.9)):
+        broken = copy.deepcopy(params)
+        damage(broken)
+        with pytest.raises(blocks.BlockError):
+            blocks.check_params(broken)
+
+
+def test_a_split_schedule_keeps_each_band_s_direction():
+    whole = blocks.vco_schedule([10, 11, 12, 13, 14], [0.3, 0.6, 0.9])
+    parts = blocks.split_bands([10, 11, 12, 13, 14], 2)
+    split = [s for g in parts for s in blocks.vco_schedule(g, [0.3, 0.6, 0.9], first=[10, 11, 12, 13, 14].index(g[0]))]
+    assert [s[:3] for s in split] == [s[:3] for s in whole]
+    assert [s[2] for s in split if s[0] == 13] == [0.9, 0.6, 0.3]        # the fourth band runs down
