@@ -8,7 +8,11 @@ and runs the model (model/pll_model.py) with the logic's cycle twin (model/logic
 Figures (the model's, each from the params of this corner):
 
   bw_mhz, pm_deg     one value per coarse band that covers the output range 3.51..3.69 GHz at the
-                     corner's temperature: the output range is split among the measured bands by the
+                     corner's temperature, then the same at each other temperature end of params'
+                     temp_ends (typical: -40 and 105 C; slow: -40 C; fast: 105 C), from the pump,
+                     filter and bias cell measured at that temperature and the VCO's curves there
+                     (blocks.at_temperature), all under the same two names so that the rows judge
+                     every one. The output range is split among the measured bands by the
                      preset rule (pll_model.pick_preset: the band that reaches the frequency nearest
                      the middle of the drift window); for each band, the closed-loop -3 dB bandwidth
                      and the phase margin of pll_model.linear_view (model/loop_design.py's transfer
@@ -482,9 +486,17 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     log = {"corner": params.get("corner"), "temp_c": p.temp_c, "icp_table": table, "seconds": {}}
     t = time.time()
     rows = loop_dynamics(p, table)
-    log["seconds"]["loop_dynamics"] = time.time() - t
     log["bands"] = [{k: (list(v) if isinstance(v, tuple) else v) for k, v in r.items()} for r in rows]
     figures = {"bw_mhz": [r["bw_hz"] / 1e6 for r in rows], "pm_deg": [r["pm_deg"] for r in rows]}
+    # the other temperature ends: the pump, filter and bias cell measured there, the VCO's curves there
+    for key in sorted(params.get("temp_ends", {}), key=float):
+        import blocks
+        at_t = pm.as_params(blocks.at_temperature(params, float(key)))
+        rows_t = loop_dynamics(at_t, table, temp_c=float(key))
+        log[f"bands_at_{key}C"] = [{k: (list(v) if isinstance(v, tuple) else v) for k, v in r.items()} for r in rows_t]
+        figures["bw_mhz"] += [r["bw_hz"] / 1e6 for r in rows_t]
+        figures["pm_deg"] += [r["pm_deg"] for r in rows_t]
+    log["seconds"]["loop_dynamics"] = time.time() - t
     head, f_top = div_headroom_pct(p)
     figures["div_headroom_pct"] = head
     log["f_vco_max_hz"] = f_top
@@ -523,6 +535,9 @@ def run_model_bench(header, netlist, rundir, corner, vdd):
     """Block measurements at the corner (model/blocks.py), then the model's figures."""
     import blocks
     params = blocks.measure(header, netlist, rundir, corner, vdd)
+    want = [f"{t:g}" for t in blocks.end_temps(params["temp_c"])]
+    if sorted(params.get("temp_ends", {})) != sorted(want):
+        raise blocks.BlockError(f"block measurements at the temperature ends {want} are missing")
     return params, model_figures(params, rundir)
 
 

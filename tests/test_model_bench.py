@@ -129,3 +129,34 @@ def test_icp_table_tracks_the_bandwidth_target():
     hi, _ = bench.recommend_icp_table([params], 2.2e6, codes=codes)
     lo, _ = bench.recommend_icp_table([params], 1.0e6, codes=codes)
     assert min(hi) >= 4 and max(lo) <= 2
+
+
+def test_bandwidth_and_margin_at_the_temperature_ends_use_the_blocks_there():
+    import blocks
+    params = synthetic()
+    # at -40 C the pump's currents measured a third higher: the bandwidth there rises, 27 C stays
+    cold = copy.deepcopy({k: params[k] for k in ("pump", "filter", "bias")})
+    cold["pump"]["i_up_a"] = [[1.33 * x for x in row] for row in cold["pump"]["i_up_a"]]
+    cold["pump"]["i_dn_a"] = [[1.33 * x for x in row] for row in cold["pump"]["i_dn_a"]]
+    params["temp_ends"] = {"-40": cold}
+    at = pm.as_params(blocks.at_temperature(params, -40.0))
+    rows27 = bench.loop_dynamics(params, [3] * 32)
+    rows_cold = bench.loop_dynamics(at, [3] * 32, temp_c=-40.0)
+    assert len(rows_cold) >= 10
+    ratio = np.median([r["bw_hz"] for r in rows_cold]) / np.median([r["bw_hz"] for r in rows27])
+    assert 1.15 < ratio < 1.5
+    same = pm.as_params(blocks.at_temperature(dict(params, temp_ends={"-40": copy.deepcopy(
+        {k: params[k] for k in ("pump", "filter", "bias")})}), -40.0))
+    rows_same = bench.loop_dynamics(same, [3] * 32, temp_c=-40.0)
+    assert np.median([r["bw_hz"] for r in rows_same]) == pytest.approx(np.median([r["bw_hz"] for r in rows27]), rel=0.03)
+
+
+def test_model_figures_print_the_temperature_ends_under_the_same_names():
+    params = synthetic()
+    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias")}
+    alone = bench.model_figures(copy.deepcopy(params), drift_cycles=20000)
+    params["temp_ends"] = {"-40": ends, "105": copy.deepcopy(ends)}
+    both = bench.model_figures(params, drift_cycles=20000)
+    n = len(alone["bw_mhz"])
+    assert len(both["bw_mhz"]) > 2 * n and len(both["pm_deg"]) == len(both["bw_mhz"])
+    assert both["bw_mhz"][:n] == alone["bw_mhz"] and both["pm_deg"][:n] == alone["pm_deg"]
