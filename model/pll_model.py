@@ -659,7 +659,11 @@ class LoopModel:
 
     Start: t = 0 is a rising VCO edge and the first fb edge after the modulator's reset (phase 0, ratio
     register at NINT); the filter's three nodes at vtune0 (default vmid); the first reference edge at
-    first_ref_s (default half a period). phase_error_s is the detector's last completed pair, fb edge
+    first_ref_s (default half a period). A negative first_ref_s (at most half a period before) puts
+    that edge before t = 0: the detector's UP flop is then set at first_ref_s, the fb edge at t = 0
+    completes the pair (fb lags by -first_ref_s) and resets it overlap_s later, and the pump's up
+    current over first_ref_s..0 (the codes in force at the first run) charges the filter before
+    the first period runs; the next reference edge is at first_ref_s + 1/f_ref. phase_error_s is the detector's last completed pair, fb edge
     minus reference edge (negative when fb leads), and phase_error_ref_s that pair's reference edge: a
     pair whose fb edge lags completes in the next period, so it is reported one step late.
     """
@@ -682,9 +686,10 @@ class LoopModel:
         v0 = p.vmid if vtune0 is None else float(vtune0)
         self.sf = np.zeros(N_SF)
         self.sf[[SF_X0, SF_X1, SF_X2]] = v0
-        self.sf[SF_TNEXT] = 0.5 * tref if first_ref_s is None else float(first_ref_s)
-        if self.sf[SF_TNEXT] < 0:
-            raise ValueError("first_ref_s must be >= 0")
+        first = 0.5 * tref if first_ref_s is None else float(first_ref_s)
+        if not (math.isfinite(first) and -0.5 * tref < first):
+            raise ValueError("first_ref_s must be more than half a reference period before the first fb edge")
+        self.sf[SF_TNEXT] = first if first >= 0 else first + tref
         self.sf[SF_TRESET] = 1e301
         self.sf[SF_PE] = np.nan
         self.sf[SF_PEREF] = np.nan
@@ -694,8 +699,18 @@ class LoopModel:
         self.si[SI_NCUR] = self.nint
         self.icp = None
         self.set_codes(int(p.vco.bands[len(p.vco.bands) // 2]), p.vco.fine_mid, int(p.pump.codes[0]), 0, 0)
+        self._up_before_s = 0.0
+        if first < 0:                                            # the reference's edge before e_0
+            self.si[SI_UP] = 1
+            self.si[SI_FIRST] = 1
+            self.si[SI_NREF] = 1
+            self.sf[SF_TFIRST] = first
+            self.sf[SF_TLASTREF] = first
+            self._up_before_s = -first
         _fb_edge(self.sf, self.si)                               # e_0 at t = 0
         self.si[SI_NFB] = 0
+        if first < 0:
+            self.sf[SF_TRESET] = p.pump.overlap                  # both flops set at t = 0
 
     # codes and temperature
     def set_codes(self, band, fine, icp, preset, pd):
@@ -734,6 +749,14 @@ class LoopModel:
     def run(self, ncyc, temp_rate_c_per_s=0.0, record_fb=0):
         """Advance ncyc reference periods in numba; one array entry a period (see _advance)."""
         ncyc = int(ncyc)
+        if self._up_before_s > 0:
+            # the up pulse from the reference's edge before t = 0 up to it, with the codes now in force
+            if self.si[SI_PD] == 0 and self.si[SI_PRESET] == 0:
+                x = self.sf[[SF_X0, SF_X1, SF_X2]].copy()
+                i_up = float(np.interp(x[0], self.p.pump.vout, self.iup))
+                xo, _ = self.p.filter.propagate(x, i_up, self._up_before_s)
+                self.sf[[SF_X0, SF_X1, SF_X2]] = xo
+            self._up_before_s = 0.0
         self.cfg[CF_TEMPRATE] = float(temp_rate_c_per_s)
         out = {"fb_edges": np.zeros(ncyc, np.int64), "hi": np.zeros(ncyc, np.int64), "lo": np.zeros(ncyc, np.int64),
                "vtune_v": np.zeros(ncyc), "te_s": np.zeros(ncyc), "te_min_s": np.zeros(ncyc),
@@ -843,7 +866,8 @@ def phase_step(params, band, fine, icp, vtune0, step_s=1.0e-9, t_stop=3.0e-6, ni
                temp_c=None, window=LOCK_WINDOW_S, limit_ps=LOCK_TIE_PS):
     """The loop's response to the start of benches/loop.py: codes band/fine/icp, the filter's three nodes
     at vtune0, the first fb edge (a VCO edge, modulator just out of reset) at t = 0 and the first
-    reference edge step_s after it (the feedback leads by step_s), run to t_stop.
+    reference edge step_s after it (the feedback leads by step_s; a negative step_s, at most half a
+    period, puts the reference's edge before the fb edge, so fb lags by -step_s), run to t_stop.
 
     Returns a dict of numpy arrays at each reference edge: ref_time_s, te_s (output time error against
     an ideal clock at N f_ref, zero at t = 0), te_min_s/te_max_s (over each period's edges),

@@ -291,3 +291,40 @@ def test_unmeasured_bands_follow_one_over_f_squared():
     assert np.allclose(p.vco.f_full[1, 10], f10) and p.vco.measured[10] and not p.vco.measured[15]
     # the preset picks measured bands only
     assert pm.pick_preset(d, 24.3)["band"] in keep
+
+
+def test_phase_step_with_the_reference_before_the_first_fb_edge():
+    params = synthetic()
+    pre = pm.pick_preset(params, 24 + 314573 / 2**20)
+    runs = {s: pm.phase_step(params, pre["band"], 8, 3, pre["vtune"], step_s=s, t_stop=1.6e-6)
+            for s in (-100e-12, -50e-12, -1e-12, 1e-12)}
+    final = {s: float(np.mean(r["te_s"][r["ref_time_s"] > 1.3e-6])) for s, r in runs.items()}
+    # continuous through zero: a reference 1 ps before or after the fb edge gives the same response
+    assert abs(final[-1e-12] - final[1e-12]) < 4e-12
+    assert abs(runs[-1e-12]["lock_time_s"] - runs[1e-12]["lock_time_s"]) < 8e-9
+    # 50 ps more of a reference lead moves the output's settled time error 50 ps earlier (not 100, not 25)
+    d = final[-50e-12] - final[-100e-12]
+    assert 45e-12 < d < 56e-12
+    # the next reference edge is a period after the early one, and the first completed pair lags by the step
+    assert runs[-50e-12]["ref_time_s"][0] == pytest.approx(1 / FREF - 50e-12, abs=1e-15)
+    m = pm.LoopModel(params, 24, 314573, 20, vtune0=pre["vtune"], first_ref_s=-50e-12)
+    assert m.sf[pm.SF_PE] == pytest.approx(50e-12, abs=1e-18)          # fb minus ref: positive, fb lags
+    with pytest.raises(ValueError):
+        pm.LoopModel(params, first_ref_s=-0.6 / FREF)
+
+
+def test_up_pulse_before_the_first_fb_edge_charges_the_filter():
+    params = synthetic()
+    v0 = 0.6
+    charge = {}
+    for s in (-40e-12, -80e-12):
+        m = pm.LoopModel(params, 24, 314573, 20, vtune0=v0, first_ref_s=s)
+        m.set_codes(21, 8, 3, 0, 0)
+        x0 = m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]].copy()
+        m.run(0)                                        # applies the pulse before t = 0 and stops
+        x = m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]]
+        f = m.p.filter
+        charge[s] = f.c1 * (x[0] - x0[0]) + f.c2 * (x[1] - x0[1]) + f.c3 * (x[2] - x0[2])
+    i_up = m.p.pump.currents(3, v0)[0]
+    assert charge[-40e-12] == pytest.approx(i_up * 40e-12, rel=1e-6)
+    assert charge[-80e-12] == pytest.approx(2 * charge[-40e-12], rel=1e-4)
