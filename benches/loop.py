@@ -3,16 +3,19 @@ whole UVULA-TICK loop at transistor level locking in ngspice from the start that
 
     python3 benches/loop.py model     (bench `model`, under signoff)
     python3 benches/loop.py loop      (bench `loop`, under signoff)
-    python3 benches/loop.py loop --corner typical --dir RUNDIR [--cycles N]     (design runs, make loop)
+    python3 benches/loop.py loop --corner typical --dir RUNDIR [--cycles N] [--window S] [--no-klu]
+                                      (design runs, make loop; the three options are ignored under signoff)
 
 Both modes first measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner
-(model/blocks.py: VCO tuning curves against band and vtune, pump currents against output voltage
-and code, the detector's overlap, the filter's values, the bias cell's voltages; for the model also
-the VCO at -40 and 105 C and the divider's speed); nothing is shared with another bench and nothing
-is cached.
+(model/blocks.py, its runs side by side: VCO tuning curves against band and vtune, pump currents
+against output voltage and code, the detector's overlap, the filter's values, the bias cell's
+voltages; for the model also the VCO at -40 and 105 C, the pump, overlap, filter and bias cell at
+the other temperature end(s), and the divider's speed); nothing is shared with another bench and
+nothing is cached.
 
 Mode `model` then runs the model's figures (model/bench.py: bw_mhz and pm_deg for each coarse band
-that covers the output range, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps).
+that covers the output range at the corner's temperature and at each other end, div_headroom_pct,
+cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc).
 
 Mode `loop` goes on to the transistor deck:
   * Every analog block is its transistor schematic (spice/pll.spice over the twelve leaf cells); the
@@ -27,25 +30,36 @@ Mode `loop` goes on to the transistor deck:
     (vtlo..vthi), fine at its middle code, the tuning voltage where that curve reaches N f_ref on every
     filter node, and that band's pump code from the logic's band-to-icp reset table; the codes come
     from kit tie cells (what the registers hold after the band search), preset and pd low.
-  * Phase step: a first short run, with the reference held low, finds the divider's first rising
-    edge; the reference's first edge is placed PHASE_LAG after it, so the loop starts with the
-    feedback leading by more than 1 ns and little frequency error. The bench measures that first error
-    at the detector and fails if it is under 1 ns.
-  * Length: a fixed count of reference cycles at each corner, CYCLES, from the model's predicted lock
-    at that corner (the first time after which the output's time interval error over the trailing
-    200 ns stays under 20 ps) plus a margin; the model's prediction for the run is printed beside it.
+  * The start: a first run, with the reference held low, stops at the divider's first rising edge
+    (ngspice breakpoints: fb low after 0.2 ns, then fb through vdd/2; START_MAX at the latest). The
+    reference's first edge is then placed so that it reaches the detector STEP_TARGET (-65 ps) after
+    that edge, i.e. 65 ps before it (the reference receiver's delay, measured at the corner by a short
+    run of the receiver loaded as in the loop, taken off at the source: receiver_deck). The
+    modulator's own start adds to that step: out of the logic's reset state the MASH 1-1-1 gives
+    ratio 24 for its first periods, and fb's open-loop phase settles 329 ps ahead of where it started
+    (mash_lead, from model/mash.py, bit-exact with the logic). The net phase error, the step measured
+    at the detector plus that lead (start_net_ps, about 264 ps), must be at least NET_MIN = 250 ps
+    (large against the modulator's phase wander, 193 ps rms open loop, and outside the detector's
+    steeper region within about 150 ps of zero), else the bench fails; the start was chosen with the
+    model so that lock comes within 600 ns of fb's first edge at every corner (notes/loop-start-step.md).
+  * Length: the model's predicted lock for this start (pll_model.phase_step on this corner's block
+    measurements: the first reference edge after which the output's time interval error over the
+    trailing 200 ns stays under 20 ps, counted from fb's first edge) plus LOCK_MARGIN (120 ns), in
+    whole reference cycles from fb's first edge (run_cycles), computed at run time and printed.
   * Trap integration with at most 1/(50 f) a step, f = 3.7 GHz; `set xtrtol=7` keeps ngspice's default
     truncation tolerance, which the XSPICE elements would otherwise lower to 1 for the whole circuit
-    (notes/loop-xtrtol.md); only the vectors that the bench reads are saved.
+    (notes/loop-xtrtol.md); `.options klu` (the same figures at the bench's print precision as the
+    default solver, notes/loop-klu.md); only the vectors that the bench reads are saved.
   * The same start through the model (pll_model.phase_step, with the step measured at the detector)
     gives the model's output phase response; step_error_pct is the largest difference between the
     two output time-error trajectories (each zero at the first feedback edge, sampled at the reference
-    edges over the whole run), as a share of the step.
+    edges over the whole run), as a share of the step the loop sees, the net phase error.
 Printed: lock_tie_pp_ps (peak-to-peak time interval error of clk over the last 200 ns against an
 ideal clock at N times the reference, aligned in phase alone), power_mw (mean supply power of vdda
 and vddd over the same window), ref_spur_dbc only when the run ends in lock (lock_tie_pp_ps at most
 LOCKED_TIE_PS: the row defines the spur in lock), step_error_pct, and the bench's own figures
-init_phase_error_ps, final_phase_error_ps, vtune_end_v, model_lock_us.
+init_phase_error_ps (the first detector pair, fb minus reference), start_net_ps, final_phase_error_ps,
+vtune_end_v, model_lock_us.
 
 Environment (signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD.
 Outside signoff the bench makes its own header and cells with tools/sim.py in --dir.
@@ -72,24 +86,35 @@ N_RATIO = NINT + FRAC / 2 ** W
 MAX_STEP = 1 / (50 * 3.7e9)          # 50 steps a cycle at the top of the output range
 WINDOW = 200e-9
 LOCKED_TIE_PS = 20.0                 # in lock: the lock rows' bar on the time interval error
-PHASE_LAG = 1.0e-9                   # the reference's first edge after the divider's first edge
 XTRTOL = 7
-# Reference cycles of the transistor run at each corner: the model's predicted lock for this start
-# (the model on the corner's block measurements, pump code from the band-to-icp table: 801 ns at
-# typical, 728 ns at slow, 748 ns at fast after the first feedback edge, on the present cells) plus
-# a margin set by the transistor runs. The sign-off run of commit 75f5ad3 (120, 124 and 120 cycles)
-# ended at 10.2, 18.4 and 5.7 ps; at slow (preset band 30 at 0.50 V) the trailing 200 ns still held
-# the phase's settling tail, its mean time error per reference period falling from +16 to -20 ps over
-# the last 400 ns and flat only over the last 50 ns, so the slow run is longer (README, "The closed
-# loop at transistor level").
-CYCLES = {"typical": 120, "slow": 140, "fast": 120}
+START_MAX = 30e-9                    # the start run ends at fb's first edge, and at 30 ns at the latest
+# The start: the reference's first edge reaches the detector STEP_TARGET after the divider's first
+# (negative: before it). The modulator's own start adds to it: out of reset the MASH 1-1-1 gives ratio
+# 24 for its first periods, and fb's open-loop phase settles mash_lead() = 329 ps ahead of where it
+# started. The net phase error, fb ahead of the reference by 329 + STEP_TARGET = 264 ps, is what the
+# loop corrects (notes/loop-start-step.md: the model's lock at every corner for candidate steps and
+# modulator states). The source's edge goes the receiver's delay earlier (receiver_deck, measured at
+# the corner); the step actually made is measured at the detector (init_phase_error_ps) and is what
+# the model, the net and the comparison use.
+STEP_TARGET = -65e-12
+RX_EDGE = 1e-9                       # the receiver run's one edge
+# The start is large against the MASH's own phase wander and outside the detector's steeper region
+# within about 150 ps of zero; a net phase error under NET_MIN fails the bench.
+NET_MIN = 250e-12
+# Length: the model's predicted lock for this start (the first reference edge after which the
+# output's TIE over the trailing 200 ns stays under 20 ps, counted from the first fb edge), plus
+# LOCK_MARGIN, in whole reference cycles (notes/loop-start-step.md).
+LOCK_MARGIN = 120e-9
+PREDICT_SPAN = 2.0e-6                # the model's prediction runs this long after fb's first edge
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL):
+def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, stop_at_fb=False, klu=True):
+    """The closed-loop deck. stop_at_fb: the transient stops at the divider's first rising edge (fb
+    below 0.3 vdd after 0.2 ns, then above vdd/2), at t_stop at the latest. klu: `.options klu`."""
     # Constant codes come from one kit tie-high and one tie-low cell, as synthesis maps constants.
     codes = ["xtiehi one vdrv 0 sg13g2_tiehi", "xtielo zero vdrv 0 sg13g2_tielo"]
     level = {1: "one", 0: "zero"}
@@ -106,6 +131,7 @@ def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL):
 .include "{ROOT}/spice/div.spice"
 .include "{ROOT}/spice/pll.spice"
 .option method=trap rshunt=1e8
+{".options klu" if klu else "* (KLU off: the Sparse 1.3 solver)"}
 * rshunt: 100 Mohm from every node to ground, without which the operating point does not converge
 * (the divider's TSPC nodes float at DC); its leak is 6 nA at mid-rail, 0.4 ps of static phase error
 * against the pump's 100 uA, and a 0.5 us time constant on a 5 fF dynamic node that holds for 2 ns.
@@ -159,7 +185,7 @@ set wr_singlescale
 set wr_vecnames
 set xtrtol={xtrtol}
 save {saves}
-tran {MAX_STEP:.4e} {t_stop:.6e} 0 {MAX_STEP:.4e}
+{stop_lines(vdd) if stop_at_fb else tran_line(t_stop)}
 rusage all
 wrdata loop.txt {saves}
 .endc
@@ -167,8 +193,77 @@ wrdata loop.txt {saves}
 """
 
 
-def run_ngspice(folder, name, text):
+def tran_line(t_stop):
+    return f"tran {MAX_STEP:.4e} {t_stop:.6e} 0 {MAX_STEP:.4e}"
+
+
+def stop_lines(vdd):
+    """Control lines that end the transient at fb's first rising edge: a breakpoint when fb is low
+    (after 0.2 ns), then one when it rises through vdd/2, and `resume` in between (ngspice's stop
+    conditions are taken together, so a divider that starts high first has to fall)."""
+    return "\n".join([f"stop when time > 0.2n when v(fb) < {0.3 * vdd:.4f}", tran_line(START_MAX),
+                      "delete all", f"stop when v(fb) > {0.5 * vdd:.4f}", "resume"])
+
+
+def receiver_deck(header, netlist, vdd, t_edge=RX_EDGE):
+    """The reference receiver of the loop deck (the same source, 50 ohm and two kit inverters) alone,
+    loaded as ref_in is in spice/pll.spice: the detector's ref input and the window monitor's clock,
+    those cells' other inputs as at the loop's start (fb low, the monitor's thresholds and input from a
+    bias cell); one edge at t_edge. Its delay places the loop's first reference edge."""
+    import blocks
+    cells = blocks.read_text(netlist)
+    pfd = blocks.instance("xpfd", "pfd", blocks.subckt_ports(cells, "pfd"),
+                          {"ref": "ref_in", "fb": "zero", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                           "vdd": "vddd", "vss": "0"})
+    vtmon = blocks.instance("xvtmon", "vtmon", blocks.subckt_ports(cells, "vtmon"),
+                            {"vtune": "vmid", "vthi": "vthi", "vtlo": "vtlo", "clk": "ref_in", "hi": "hi", "lo": "lo",
+                             "vdd": "vddd", "vss": "0"})
+    bias = blocks.instance("xbias", "bias", blocks.subckt_ports(cells, "bias"),
+                           {"pd": "zero", "vbn": "vbn", "vbp": "vbp", "vbtail": "vbtail", "vmid": "vmid",
+                            "vthi": "vthi", "vtlo": "vtlo", "vdd": "vdda", "vss": "0"})
+    tper = 1 / FREF
+    return f"""* UVULA-TICK reference receiver and its load in the loop (written by benches/loop.py)
+.include "{header}"
+.include "{netlist}"
+.option method=trap rshunt=1e8
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} {t_edge:.6e} 40p 40p {tper / 2 - 40e-12:.6e} {tper:.6e})
+rref refsrc refa 50
+xrefi1 refb refa vdrv 0 sg13g2_inv_2
+xrefi2 ref_in refb vdrv 0 sg13g2_inv_4
+xtielo zero vddd 0 sg13g2_tielo
+{pfd}
+{vtmon}
+{bias}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref_in)
+tran 1p {t_edge + 1e-9:.6e} 0 1p
+wrdata receiver.txt v(ref_in)
+.endc
+.end
+"""
+
+
+def receiver_delay(time, ref_in, vdd, t_edge=RX_EDGE):
+    """The receiver's delay: ref_in's first rise through vdd/2 after the source's edge starts at
+    t_edge. ValueError unless exactly one rise follows and the delay is 10 to 500 ps."""
+    rises = loopmeas.rising_edges(time, ref_in, 0.5 * vdd)
+    rises = rises[rises > t_edge]
+    if rises.size != 1:
+        raise ValueError(f"the reference receiver gave {rises.size} rising edges after its input's edge, not one")
+    delay = float(rises[0] - t_edge)
+    if not 10e-12 <= delay <= 500e-12:
+        raise ValueError(f"the reference receiver's delay {delay * 1e12:.1f} ps is not a receiver's")
+    return delay
+
+
+def run_ngspice(folder, name, text, data="loop.txt"):
     (folder / name).write_text(text)
+    (folder / data).unlink(missing_ok=True)           # a waveform from an earlier run is never read
     log = folder / (name + ".log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -179,7 +274,7 @@ def run_ngspice(folder, name, text):
     if done.returncode != 0 or bad:
         raise SystemExit(f"loop bench: ngspice failed in {folder / name} (exit {done.returncode}): "
                          f"{bad[0] if bad else 'see ' + str(log)}")
-    data = folder / "loop.txt"
+    data = folder / data
     if not data.exists():
         raise SystemExit(f"loop bench: ngspice wrote no waveform in {folder}")
     try:
@@ -231,6 +326,36 @@ def output_te(clk, t_zero, at):
     return np.interp(at, clk, tie)
 
 
+def mash_lead(f_vco, n=5000, settle=50):
+    """How far (s) the modulator's own start puts fb ahead of where it started, open loop: out of the
+    logic's reset state the MASH 1-1-1's fb periods (model/mash.py, bit-exact with rtl/mash111.sv)
+    last NINT + dn against N_RATIO, so fb's phase against an ideal divider of N_RATIO at F_VCO ramps by
+    -(N_RATIO - NINT)/F_VCO a period until the carries come, then wanders about a settled mean; the
+    lead is minus that mean over fb edges SETTLE..N (329.2 ps at N = 24.3, f_vco = N 150 MHz)."""
+    import mash
+    ratios = mash.divide_ratios(NINT, FRAC, W, n)
+    phase = np.concatenate([[0.0], np.cumsum(ratios - N_RATIO)]) / f_vco
+    return -float(np.mean(phase[settle:]))
+
+
+def start_net(step_s, lead_s, least=NET_MIN):
+    """The net phase error of the start (s, fb ahead of the reference): the step made at the detector
+    plus the modulator's lead. ValueError if under LEAST (or not finite)."""
+    net = float(step_s) + float(lead_s)
+    if not (math.isfinite(net) and net >= least):
+        raise ValueError(f"the start's net phase error is {net * 1e12:.1f} ps ({step_s * 1e12:.1f} ps at the detector "
+                         f"and {lead_s * 1e12:.1f} ps of the modulator's start), under the {least * 1e12:.0f} ps it needs")
+    return net
+
+
+def run_cycles(lock_s, margin_s=LOCK_MARGIN):
+    """Reference cycles of the transistor run from fb's first edge: the model's predicted lock plus the
+    margin, rounded up; ValueError unless the lock time is a finite positive time."""
+    if not (math.isfinite(lock_s) and lock_s > 0):
+        raise ValueError(f"no predicted lock time ({lock_s})")
+    return int(math.ceil((lock_s + margin_s) * FREF - 1e-9))
+
+
 def step_error_pct(t_rel, te_tr, t_model, te_model, step_s):
     """Largest |te_tr - te_model| over the reference edges t_rel (s after the first feedback edge),
     the model's trajectory interpolated there, as a share (%) of the step."""
@@ -248,6 +373,9 @@ def main(argv):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--dir")
     parser.add_argument("--cycles", type=int, default=None, help="design runs only: reference cycles")
+    parser.add_argument("--window", type=float, default=None,
+                        help="design runs only: the window of the lock figures (s), for short comparison runs")
+    parser.add_argument("--no-klu", action="store_true", help="design runs only: the deck without .options klu")
     args = parser.parse_args(argv[1:])
     header, netlist, folder, corner, vdd = setup(args)
     import blocks
@@ -276,28 +404,51 @@ def main(argv):
         preset["icp"] = int(logic_twin.ICP_TABLE[preset["band"]])
     except (blocks.BlockError, ValueError, RuntimeError) as error:
         raise SystemExit(f"loop bench: {error}")
-    cycles = args.cycles if args.cycles is not None and "SIGNOFF_DIR" not in os.environ else CYCLES[corner]
+    design = "SIGNOFF_DIR" not in os.environ
+    window = args.window if args.window is not None and design else WINDOW
     t_measured = clock.time()
     compile_mash(folder)
 
-    # First run: reference held low, to find the divider's first rising edge.
-    time, vectors = run_ngspice(folder, "loop_start.spice", deck(header, netlist, preset, 1.0, 15e-9))
+    # First run: the reference held low, ended at the divider's first rising edge.
+    t_start = clock.time()
+    time, vectors = run_ngspice(folder, "loop_start.spice",
+                                deck(header, netlist, preset, 1.0, START_MAX, vdd=vdd, stop_at_fb=True, klu=not args.no_klu))
     fb_edges = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), 0.5 * vdd)
     if len(fb_edges) == 0:
-        raise SystemExit("loop bench: the divider gave no edge in the first 15 ns")
-    ref_delay = fb_edges[0] + PHASE_LAG
-    t_stop = ref_delay + cycles / FREF
-    # The model's prediction of this start, before the transistor run.
+        raise SystemExit(f"loop bench: the divider gave no rising edge in the first {START_MAX * 1e9:.0f} ns")
+    t_start_run = clock.time() - t_start
+    start_ns = time[-1] * 1e9
+    # the receiver's delay at this corner, its load as in the loop: the source's edge goes that much earlier
+    rx_time, rx_vectors = run_ngspice(folder, "receiver.spice", receiver_deck(header, netlist, vdd), data="receiver.txt")
+    try:
+        rx_delay = receiver_delay(rx_time, loopmeas.pick(rx_vectors, "ref_in"), vdd)
+    except (ValueError, loopmeas.MeasureError) as error:
+        raise SystemExit(f"loop bench: {error}")
+    ref_delay = fb_edges[0] + STEP_TARGET - rx_delay
+    try:
+        start_net(STEP_TARGET, mash_lead(N_RATIO * FREF))     # the start planned (the one made is checked after)
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {error}")
+    # The model's prediction of this start, before the transistor run; the run's length from it.
     predicted = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
-                              step_s=PHASE_LAG, t_stop=t_stop - fb_edges[0] + 20e-9)
+                              step_s=STEP_TARGET, t_stop=PREDICT_SPAN)
+    if not math.isfinite(predicted["lock_time_s"]):
+        raise SystemExit(f"loop bench: the model predicts no lock within {PREDICT_SPAN * 1e6:.1f} us of this start")
+    cycles = run_cycles(predicted["lock_time_s"])
+    if args.cycles is not None and design:
+        cycles = args.cycles
+    t_stop = fb_edges[0] + cycles / FREF
     print(f"# preset band {preset['band']} fine {preset['fine']} icp {preset['icp']} vtune {preset['vtune']:.4f} V; "
-          f"{cycles} reference cycles ({t_stop * 1e9:.0f} ns); the model predicts lock at "
-          f"{predicted['lock_time_s'] * 1e9:.0f} ns after the first feedback edge")
+          f"the start run ended at {start_ns:.2f} ns (fb's first edge at {fb_edges[0] * 1e9:.3f} ns); the model predicts "
+          f"lock at {predicted['lock_time_s'] * 1e9:.0f} ns after it for a step of {STEP_TARGET * 1e12:.0f} ps; "
+          f"the reference receiver's delay {rx_delay * 1e12:.1f} ps; "
+          f"{cycles} reference cycles ({t_stop * 1e9:.0f} ns)")
 
     t_run = clock.time()
-    time, vectors = run_ngspice(folder, "loop.spice", deck(header, netlist, preset, ref_delay, t_stop))
+    time, vectors = run_ngspice(folder, "loop.spice", deck(header, netlist, preset, ref_delay, t_stop, vdd=vdd,
+                                                           klu=not args.no_klu))
     t_done = clock.time()
-    figures = loopmeas.measure(time, vectors, FREF, N_RATIO, WINDOW, clock="clk", threshold=vdd / 2,
+    figures = loopmeas.measure(time, vectors, FREF, N_RATIO, window, clock="clk", threshold=vdd / 2,
                                supplies=[("i(vdda)", vdd), ("i(vddd)", vdd)])
     ref = loopmeas.rising_edges(time, loopmeas.pick(vectors, "ref_in"), vdd / 2)
     fb = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), vdd / 2)
@@ -307,38 +458,46 @@ def main(argv):
     vtune = loopmeas.pick(vectors, "vtune")
     np.savetxt(folder / "vtune.txt", np.column_stack([time[::50], vtune[::50]]), header="t_s vtune_v")
     figures["init_phase_error_ps"] = float(err[0])
-    figures["final_phase_error_ps"] = float(np.mean(err[t_ref > time[-1] - WINDOW]))
-    figures["vtune_end_v"] = float(np.mean(vtune[time > time[-1] - WINDOW]))
-    if abs(figures["init_phase_error_ps"]) < 1000:
-        raise SystemExit("loop bench: the start has a phase error under 1 ns")
+    figures["final_phase_error_ps"] = float(np.mean(err[t_ref > time[-1] - window]))
+    figures["vtune_end_v"] = float(np.mean(vtune[time > time[-1] - window]))
 
-    # The step response against the model's, from the step measured at the detector.
+    # The step the loop sees: the one made at the detector (the first pair's error, fb ahead of the
+    # reference by step_s) and the modulator's own start (mash_lead).
     step_s = -figures["init_phase_error_ps"] * 1e-12
     t0 = fb[0]
+    if t_ref[0] != ref[0] or abs(ref[0] - t0) > 0.5 / FREF or abs(fb_edges[0] - t0) > 50e-12:
+        raise SystemExit("loop bench: the first detector pair is not the reference's first edge and fb's first edge")
+    try:
+        net_s = start_net(step_s, mash_lead(N_RATIO * FREF))
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {error}")
+    figures["start_net_ps"] = net_s * 1e12
     model = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
                           step_s=step_s, t_stop=time[-1] - t0 + 20e-9)
     at = t_ref[t_ref >= t0]
     te_tr = output_te(clk, t0, at)
     try:
-        figures["step_error_pct"], diff = step_error_pct(at - t0, te_tr, model["ref_time_s"], model["te_s"], step_s)
+        figures["step_error_pct"], diff = step_error_pct(at - t0, te_tr, model["ref_time_s"], model["te_s"], net_s)
     except ValueError as error:
         raise SystemExit(f"loop bench: {error}")
     te_model = np.interp(at - t0, model["ref_time_s"], model["te_s"])
     np.savetxt(folder / "step.txt", np.column_stack([at - t0, te_tr, te_model]),
-               header=f"t_after_first_fb_s te_transistors_s te_model_s (step {step_s:.6e} s, corner {corner})")
+               header=f"t_after_first_fb_s te_transistors_s te_model_s (net step {net_s:.6e} s: {step_s:.6e} s at the "
+                      f"detector and the modulator's start, corner {corner})")
     figures["model_lock_us"] = float(model["lock_time_s"]) * 1e6
 
-    names = ["lock_tie_pp_ps", "power_mw", "step_error_pct", "init_phase_error_ps", "final_phase_error_ps",
-             "vtune_end_v", "model_lock_us"]
+    names = ["lock_tie_pp_ps", "power_mw", "step_error_pct", "init_phase_error_ps", "start_net_ps",
+             "final_phase_error_ps", "vtune_end_v", "model_lock_us"]
     if figures["lock_tie_pp_ps"] <= LOCKED_TIE_PS:
         names.insert(1, "ref_spur_dbc")
     else:
         print(f"# ref_spur_dbc is not printed: the run does not end in lock (time interval error "
-              f"{figures['lock_tie_pp_ps']:.1f} ps peak to peak over the last {WINDOW * 1e9:.0f} ns)")
+              f"{figures['lock_tie_pp_ps']:.1f} ps peak to peak over the last {window * 1e9:.0f} ns)")
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
     sim_ns = (time[-1]) * 1e9
-    print(f"# loop bench at {corner}: blocks {t_measured - started:.0f} s, transistor run {t_done - t_run:.0f} s "
+    print(f"# loop bench at {corner}: blocks {t_measured - started:.0f} s, start run {t_start_run:.0f} s for "
+          f"{start_ns:.2f} ns, transistor run {t_done - t_run:.0f} s "
           f"for {sim_ns:.0f} ns ({(t_done - t_run) / sim_ns:.2f} s a simulated ns), {clock.time() - started:.0f} s in all")
     return 0
 

@@ -80,3 +80,77 @@ def test_output_te_follows_an_error_of_several_periods():
     te = loop.output_te(edges, 0.0, at)
     # (interpolated at the output edges, which lag the ideal ones by the error: a few ps here)
     assert np.allclose(te, 1e-9 * (1 - np.exp(-at / 2e-7)), atol=3e-12)
+
+
+# ---------------------------------------------------------------- the start and the run's length
+
+def test_mash_lead_known_answer_and_scale():
+    f = loop.N_RATIO * loop.FREF
+    lead = loop.mash_lead(f)
+    # out of reset the first periods are 24 against 24.3: fb gains 0.3 periods a cycle, then settles
+    assert lead == pytest.approx(329.2e-12, abs=0.2e-12)
+    assert loop.mash_lead(2 * f) == pytest.approx(lead / 2, rel=1e-9)       # a factor of 2 in time
+    assert lead > 0                                                          # fb ahead (it leads)
+
+
+def test_start_net_sums_the_step_and_the_lead_and_fails_short():
+    assert loop.start_net(-40e-12, 329e-12) == pytest.approx(289e-12)
+    assert loop.start_net(1.07e-9, 329e-12) == pytest.approx(1.399e-9)
+    with pytest.raises(ValueError):
+        loop.start_net(-100e-12, 329e-12)              # 229 ps: under the 250 ps the start needs
+    with pytest.raises(ValueError):
+        loop.start_net(-329e-12 - 250e-12, 329e-12)   # a step the other way: fb behind, net negative
+    with pytest.raises(ValueError):
+        loop.start_net(float("nan"), 329e-12)
+
+
+def test_run_cycles_is_the_prediction_plus_the_margin_rounded_up():
+    assert loop.run_cycles(560e-9, 120e-9) == 102          # 680 ns = 102 cycles exactly
+    assert loop.run_cycles(561e-9, 120e-9) == 103          # a little more: one more cycle
+    assert loop.run_cycles(280e-9, 120e-9) == 60           # half the time: about half the cycles
+    for bad in (float("nan"), -1e-9, 0.0):
+        with pytest.raises(ValueError):
+            loop.run_cycles(bad)
+
+
+def test_start_deck_stops_at_the_first_fb_edge_and_klu_is_optional():
+    preset = {"band": 21, "fine": 8, "icp": 3, "vtune": 0.6}
+    start = loop.deck("h.spice", "c.spice", preset, 1.0, loop.START_MAX, vdd=1.2, stop_at_fb=True)
+    lines = start.splitlines()
+    k = lines.index("stop when time > 0.2n when v(fb) < 0.3600")
+    assert lines[k + 1].startswith("tran ") and lines[k + 2] == "delete all"
+    assert lines[k + 3] == "stop when v(fb) > 0.6000" and lines[k + 4] == "resume"
+    assert ".options klu" in lines
+    main = loop.deck("h.spice", "c.spice", preset, 7e-9, 700e-9, vdd=1.14, klu=False)
+    assert ".options klu" not in main.splitlines() and "stop when" not in main
+    assert "tran 5.4054e-12 7.000000e-07 0 5.4054e-12" in main
+
+
+def test_receiver_delay_known_answer_and_failures():
+    t = np.linspace(0, 2.5e-9, 2501)
+    vdd = 1.2
+
+    def edge(at):
+        return vdd / (1 + np.exp(-(t - at) / 5e-12))        # crosses vdd/2 at `at`
+    assert loop.receiver_delay(t, edge(1.0727e-9), vdd, 1e-9) == pytest.approx(72.7e-12, abs=0.05e-12)
+    assert loop.receiver_delay(t, edge(1.145e-9), vdd, 1e-9) == pytest.approx(145e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):                          # no edge after the input's
+        loop.receiver_delay(t, np.zeros_like(t), vdd, 1e-9)
+    two = np.clip(edge(1.07e-9) - edge(1.5e-9) + edge(1.9e-9), 0, vdd)
+    with pytest.raises(ValueError):                          # two edges: not the receiver's one
+        loop.receiver_delay(t, two, vdd, 1e-9)
+    with pytest.raises(ValueError):                          # an edge far too late for two inverters
+        loop.receiver_delay(t, edge(1.9e-9), vdd, 1e-9)
+
+
+def test_receiver_deck_loads_ref_in_as_the_loop_does(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pfd ref fb up upb dn dnb vdd vss\n.ends\n.subckt vtmon vtune vthi vtlo clk hi lo vdd vss\n.ends\n"
+                     ".subckt bias pd vbn vbp vbtail vmid vthi vtlo vdd vss\n.ends\n")
+    text = loop.receiver_deck("h.spice", cells, 1.2)
+    assert "xpfd ref_in zero up upb dn dnb vddd 0 pfd" in text
+    assert "xvtmon vmid vthi vtlo ref_in hi lo vddd 0 vtmon" in text
+    assert "xrefi2 ref_in refb vdrv 0 sg13g2_inv_4" in text and "rref refsrc refa 50" in text
+    main = loop.deck("h.spice", cells, {"band": 21, "fine": 8, "icp": 3, "vtune": 0.6}, 7e-9, 1e-7)
+    for line in ("rref refsrc refa 50", "xrefi1 refb refa vdrv 0 sg13g2_inv_2", "xrefi2 ref_in refb vdrv 0 sg13g2_inv_4"):
+        assert line in main and line in text                  # the same receiver as the loop's
