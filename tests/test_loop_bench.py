@@ -1,5 +1,7 @@
-"""benches/loop.py's own measurements: the output time error against an ideal clock and the step
-comparison with the model (known answers, a factor of 2, a sign, missing input)."""
+"""benches/loop.py's own measurements: the output time error against an ideal clock, the step
+comparison with the model, the start (the modulator's lead, the net phase error and its floor, the
+reference receiver's delay, the start run's stop at fb's first edge) and the run's length (known
+answers, a factor of 2, a sign, missing input)."""
 import sys
 from pathlib import Path
 

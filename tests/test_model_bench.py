@@ -1,5 +1,6 @@
-"""Tests of the model bench (model/bench.py): the band split, the divider headroom, the cold start and
-the drift run with the logic's twin, on the synthetic parameters of tests/test_model.py."""
+"""Tests of the model bench (model/bench.py): the band split, the bandwidth and phase margin at the
+corner's temperature and at the other temperature ends, the divider headroom, the cold start and the
+drift run with the logic's twin, on the synthetic parameters of tests/test_model.py."""
 import copy
 import math
 import sys

@@ -1,0 +1,43 @@
+# CI: the critical path of the sign-off run, and what shortens it
+
+**Seen:** the clean-clone `.ci/run` of commit c2c4f30 took 129 min 48 s on this kind of machine
+(8 cores; CI stops at 120 and aims at 75): set-up and tests 2.1 min; signoff/cp.toml and
+signoff/bias.toml under a minute each, before pll; the pll configuration's rows 104.1 min, ended by the
+loop bench at fast (block measurements 235 s, a 15 ns start run 80 s, then 807 ns of transistor run in
+5929 s, 7.35 s a simulated ns); then the three faults, 23.6 min, which start only when the last loop run
+ends: with 8 cores and three faults each fault run had 8 // 3 = 2 cores, so the filter fault's model
+bench at three corners ran in two waves (14.1 and 10.3 min, then 13.2).
+
+**What was changed:**
+- The loop bench's transistor run is shorter: the start is a net phase error of 264 ps (the reference
+  65 ps before fb's first edge and the modulator's own start, notes/loop-start-step.md) instead of
+  about 1.4 ns, and the run lasts the model's predicted lock plus 120 ns: 707, 660 and 693 ns after
+  fb's first edge at typical, slow and fast (model, on block measurements of the present cells)
+  against 807 to 943 ns.
+- The start run stops at fb's first edge (6.39 ns at typical) instead of running 15 ns.
+- `.options klu` on the loop deck: the same printed figures and accepted points, 1.26 times faster
+  (notes/loop-klu.md).
+- The block measurements run side by side, four at a time (notes/model-block-time.md), so the model
+  bench and the filter fault's reruns of it are short, and the loop bench's own block part too.
+- `.ci/run`: `signoff run -j 9 signoff/pll.toml`, so each of the three fault runs gets 9 // 3 = 3
+  cores and runs its three corners in one wave; signoff/cp.toml and signoff/bias.toml run beside pll
+  under nice (their logs printed after it) instead of before it.
+- signoff/pll.toml: every bench but loop runs under `nice -n 10` (checked: `signoff sim
+  signoff/pll.toml logic` ran `bash -e -o pipefail -c 'nice -n 10 python3 benches/logic.py'` and
+  judged its rows), so that the three loop runs, the longest, keep their cores while the other
+  benches fill the rest.
+
+**Measured here** (this machine, shared with other runs, load about 8; transistors (schematic)):
+
+| what | before | after | runs |
+|---|---|---|---|
+| model bench block measurements, typical | 417 s (one at a time) | 289 s with two at a time, 168 s replayed on four | /work/runs/w25-mech/blk0, blk2 |
+| the same, slow | 311 s | 157 s with two, 123 s replayed on four | same |
+| the same, fast | 378 s | 217 s with two, 165 s replayed on four | same |
+| model bench, model part (typical, with the temperature ends) | | 45 s | /work/runs/w25-mech/modelpart |
+| loop bench block part, typical (one at a time) | | 145 s | /work/runs/w25-mech/klu/on |
+| start run, typical | 15 ns | 6.39 ns, 22 s | /work/runs/w25-mech/klu/on |
+| loop main run, typical, 60 ns | | 152 s with KLU (2.54 s a simulated ns), 191 s without | /work/runs/w25-mech/klu |
+
+("Replayed": the measured run times of that corner put through the bench's queue on four processes, a
+schedule computed from the runs, not a run.)
