@@ -42,6 +42,12 @@ Mode `loop` goes on to the transistor deck:
     (large against the modulator's phase wander, 193 ps rms open loop, and outside the detector's
     steeper region within about 150 ps of zero), else the bench fails; the start was chosen with the
     model so that lock comes within 600 ns of fb's first edge at every corner (notes/loop-start-step.md).
+  * The detector at the start: the start run saves its outputs. Where the operating point leaves the
+    DN flop set (fb high there), the pump would sink from t = 0 to the first reference edge; the start
+    then runs again, and the main run too, with one reference pulse at 0.05 ns ahead of the train,
+    which clears it. A UP flop left set fails the bench, and so does a detector that is not idle from
+    then until 0.2 ns before fb's first edge (notes/loop-start-detector-state.md). The model starts
+    from the filter's three node voltages at fb's first edge, read from the start run.
   * Length: the model's predicted lock for this start (pll_model.phase_step on this corner's block
     measurements: the first reference edge after which the output's time interval error over the
     trailing 200 ns stays under 20 ps, counted from fb's first edge) plus LOCK_MARGIN (120 ns), in
@@ -98,6 +104,10 @@ START_MAX = 30e-9                    # the start run ends at fb's first edge, an
 # the model, the net and the comparison use.
 STEP_TARGET = -65e-12
 RX_EDGE = 1e-9                       # the receiver run's one edge
+# The detector at the start: a DN flop left set by the operating point (fb high there) would sink the
+# pump's current from t = 0 to the first reference edge; one reference pulse at CLEAR_AT clears it.
+CLEAR_AT, CLEAR_HIGH = 0.05e-9, 1.0e-9
+START_SAVES = ("v(xpll.up)", "v(xpll.dn)", "v(xpll.cpout)", "v(xpll.xlpf.z)")
 # The start is large against the MASH's own phase wander and outside the detector's steeper region
 # within about 150 ps of zero; a net phase error under NET_MIN fails the bench.
 NET_MIN = 250e-12
@@ -112,9 +122,13 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, stop_at_fb=False, klu=True):
+def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, stop_at_fb=False, klu=True,
+         clear_at=None, extra_saves=()):
     """The closed-loop deck. stop_at_fb: the transient stops at the divider's first rising edge (fb
-    below 0.3 vdd after 0.2 ns, then above vdd/2), at t_stop at the latest. klu: `.options klu`."""
+    below 0.3 vdd after 0.2 ns, then above vdd/2), at t_stop at the latest. klu: `.options klu`.
+    clear_at: one more reference pulse (CLEAR_HIGH long) from that time, ahead of the periodic train,
+    whose edge clears a DN flop that the operating point left set. extra_saves: vectors saved besides
+    the bench's own."""
     # Constant codes come from one kit tie-high and one tie-low cell, as synthesis maps constants.
     codes = ["xtiehi one vdrv 0 sg13g2_tiehi", "xtielo zero vdrv 0 sg13g2_tielo"]
     level = {1: "one", 0: "zero"}
@@ -123,7 +137,13 @@ def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, sto
     icp = " ".join(level[b] for b in bits(preset["icp"], 4))
     v0 = preset["vtune"]
     tper = 1 / FREF
-    saves = "v(clk) v(ref_in) v(fb) v(vtune) i(vdda) i(vddd)"
+    saves = " ".join(["v(clk) v(ref_in) v(fb) v(vtune) i(vdda) i(vddd)", *extra_saves])
+    if clear_at is None:
+        source = f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {tper / 2 - 40e-12:.6e} {tper:.6e})"
+    else:
+        source = (f"vref refsrc refclr pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {tper / 2 - 40e-12:.6e} {tper:.6e})\n"
+                  f"* one pulse ahead of the train: its edge clears the detector's DN flop, left set by the operating point\n"
+                  f"vclr refclr 0 pulse(0 {{vdd}} {clear_at:.6e} 40p 40p {CLEAR_HIGH:.6e} 1)")
     return f"""* UVULA-TICK closed loop at transistor level (written by benches/loop.py)
 .include "{header}"
 .include "{netlist}"
@@ -141,7 +161,7 @@ vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 * reference: 40 ps edges through 50 ohm into two kit inverters
-vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {tper / 2 - 40e-12:.6e} {tper:.6e})
+{source}
 rref refsrc refa 50
 xrefi1 refb refa vdrv 0 sg13g2_inv_2
 xrefi2 ref_in refb vdrv 0 sg13g2_inv_4
@@ -259,6 +279,24 @@ def receiver_delay(time, ref_in, vdd, t_edge=RX_EDGE):
     if not 10e-12 <= delay <= 500e-12:
         raise ValueError(f"the reference receiver's delay {delay * 1e12:.1f} ps is not a receiver's")
     return delay
+
+
+def detector_at_start(time, up, dn, vdd):
+    """(up, dn) at the operating point (t = 0), each True when above vdd/2."""
+    if len(time) < 2 or time[0] != 0.0:
+        raise ValueError("the start run has no point at t = 0")
+    return bool(up[0] > 0.5 * vdd), bool(dn[0] > 0.5 * vdd)
+
+
+def detector_idle(time, up, dn, vdd, t_from, t_to):
+    """ValueError unless UP and DN both stay under vdd/2 over [t_from, t_to] (the detector idle before
+    the start), and that span holds samples."""
+    sel = (time >= t_from) & (time <= t_to)
+    if np.count_nonzero(sel) < 2:
+        raise ValueError(f"no samples of the detector from {t_from * 1e9:.2f} to {t_to * 1e9:.2f} ns")
+    if np.any(up[sel] > 0.5 * vdd) or np.any(dn[sel] > 0.5 * vdd):
+        raise ValueError(f"the detector is not idle from {t_from * 1e9:.2f} to {t_to * 1e9:.2f} ns before the start "
+                         f"(UP up to {up[sel].max():.3f} V, DN up to {dn[sel].max():.3f} V)")
 
 
 def run_ngspice(folder, name, text, data="loop.txt"):
@@ -409,13 +447,37 @@ def main(argv):
     t_measured = clock.time()
     compile_mash(folder)
 
-    # First run: the reference held low, ended at the divider's first rising edge.
+    # First run: the reference held low, ended at the divider's first rising edge. Where the operating
+    # point leaves the detector's DN flop set (fb high there), it runs again with one reference pulse
+    # at CLEAR_AT that clears it; the detector must then be idle until the start.
     t_start = clock.time()
-    time, vectors = run_ngspice(folder, "loop_start.spice",
-                                deck(header, netlist, preset, 1.0, START_MAX, vdd=vdd, stop_at_fb=True, klu=not args.no_klu))
+    clear_at = None
+    for attempt in range(2):
+        time, vectors = run_ngspice(folder, "loop_start.spice",
+                                    deck(header, netlist, preset, 1.0, START_MAX, vdd=vdd, stop_at_fb=True,
+                                         klu=not args.no_klu, clear_at=clear_at, extra_saves=START_SAVES))
+        up, dn = loopmeas.pick(vectors, "v(xpll.up)"), loopmeas.pick(vectors, "v(xpll.dn)")
+        try:
+            up0, dn0 = detector_at_start(time, up, dn, vdd)
+        except ValueError as error:
+            raise SystemExit(f"loop bench: {error}")
+        if clear_at is None and up0 and not dn0:
+            raise SystemExit("loop bench: the operating point leaves the detector's UP flop set; no reference edge clears it")
+        if clear_at is None and dn0 and not up0:
+            clear_at = CLEAR_AT
+            continue
+        break
     fb_edges = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), 0.5 * vdd)
     if len(fb_edges) == 0:
         raise SystemExit(f"loop bench: the divider gave no rising edge in the first {START_MAX * 1e9:.0f} ns")
+    idle_from = 0.0 if clear_at is None else clear_at + 1.0e-9
+    try:
+        detector_idle(time, up, dn, vdd, idle_from, fb_edges[0] - 0.2e-9)
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {error}")
+    # the filter's three nodes at fb's first edge, where the model starts
+    x0 = tuple(float(np.interp(fb_edges[0], time, loopmeas.pick(vectors, name)))
+               for name in ("v(xpll.cpout)", "v(xpll.xlpf.z)", "v(vtune)"))
     t_start_run = clock.time() - t_start
     start_ns = time[-1] * 1e9
     # the receiver's delay at this corner, its load as in the loop: the source's edge goes that much earlier
@@ -430,7 +492,7 @@ def main(argv):
     except ValueError as error:
         raise SystemExit(f"loop bench: {error}")
     # The model's prediction of this start, before the transistor run; the run's length from it.
-    predicted = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
+    predicted = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], x0,
                               step_s=STEP_TARGET, t_stop=PREDICT_SPAN)
     if not math.isfinite(predicted["lock_time_s"]):
         raise SystemExit(f"loop bench: the model predicts no lock within {PREDICT_SPAN * 1e6:.1f} us of this start")
@@ -442,11 +504,13 @@ def main(argv):
           f"the start run ended at {start_ns:.2f} ns (fb's first edge at {fb_edges[0] * 1e9:.3f} ns); the model predicts "
           f"lock at {predicted['lock_time_s'] * 1e9:.0f} ns after it for a step of {STEP_TARGET * 1e12:.0f} ps; "
           f"the reference receiver's delay {rx_delay * 1e12:.1f} ps; "
+          f"{'a reference pulse at %.2f ns clears the DN flop that the operating point left set; ' % (clear_at * 1e9) if clear_at else ''}"
+          f"the filter's nodes at that edge {x0[0]:.4f}, {x0[1]:.4f}, {x0[2]:.4f} V; "
           f"{cycles} reference cycles ({t_stop * 1e9:.0f} ns)")
 
     t_run = clock.time()
     time, vectors = run_ngspice(folder, "loop.spice", deck(header, netlist, preset, ref_delay, t_stop, vdd=vdd,
-                                                           klu=not args.no_klu))
+                                                           klu=not args.no_klu, clear_at=clear_at))
     t_done = clock.time()
     figures = loopmeas.measure(time, vectors, FREF, N_RATIO, window, clock="clk", threshold=vdd / 2,
                                supplies=[("i(vdda)", vdd), ("i(vddd)", vdd)])
@@ -465,14 +529,15 @@ def main(argv):
     # reference by step_s) and the modulator's own start (mash_lead).
     step_s = -figures["init_phase_error_ps"] * 1e-12
     t0 = fb[0]
-    if t_ref[0] != ref[0] or abs(ref[0] - t0) > 0.5 / FREF or abs(fb_edges[0] - t0) > 50e-12:
+    first_ref = ref[ref > (0.0 if clear_at is None else clear_at + CLEAR_HIGH)][0]
+    if t_ref[0] != first_ref or abs(first_ref - t0) > 0.5 / FREF or abs(fb_edges[0] - t0) > 50e-12:
         raise SystemExit("loop bench: the first detector pair is not the reference's first edge and fb's first edge")
     try:
         net_s = start_net(step_s, mash_lead(N_RATIO * FREF))
     except ValueError as error:
         raise SystemExit(f"loop bench: {error}")
     figures["start_net_ps"] = net_s * 1e12
-    model = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
+    model = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], x0,
                           step_s=step_s, t_stop=time[-1] - t0 + 20e-9)
     at = t_ref[t_ref >= t0]
     te_tr = output_te(clk, t0, at)

@@ -658,7 +658,8 @@ class LoopModel:
         out = m.run(ncyc, temp_rate_c_per_s=0.0, record_fb=0)   # numpy arrays, one entry a period
 
     Start: t = 0 is a rising VCO edge and the first fb edge after the modulator's reset (phase 0, ratio
-    register at NINT); the filter's three nodes at vtune0 (default vmid); the first reference edge at
+    register at NINT); the filter's three nodes at vtune0 (default vmid; or three voltages: the pump
+    node, C2's node and vtune); the first reference edge at
     first_ref_s (default half a period). A negative first_ref_s (at most half a period before) puts
     that edge before t = 0: the detector's UP flop is then set at first_ref_s, the fb edge at t = 0
     completes the pair (fb lags by -first_ref_s) and resets it overlap_s later, and the pump's up
@@ -683,7 +684,14 @@ class LoopModel:
             tref, self.f_ideal, p.pump.overlap, p.vmid, p.vthi, p.vtlo, p.filter.tau2, p.filter.tau3)
         self.cfg[[CF_VC, CF_ULO, CF_UHI, CF_FINEUNIT, CF_FINEMID, CF_MAXPIECE]] = (
             p.vco.vc, p.vco.u_lo, p.vco.u_hi, p.vco.fine_unit, p.vco.fine_mid, MAX_PIECE_S)
-        v0 = p.vmid if vtune0 is None else float(vtune0)
+        if vtune0 is None:
+            v0 = [p.vmid] * 3
+        elif np.ndim(vtune0) == 0:
+            v0 = [float(vtune0)] * 3
+        else:
+            v0 = [float(v) for v in vtune0]
+        if len(v0) != 3 or not all(math.isfinite(v) for v in v0):
+            raise ValueError(f"vtune0 = {vtune0!r}: one voltage for the filter's three nodes, or three (pump node, C2, vtune)")
         self.sf = np.zeros(N_SF)
         self.sf[[SF_X0, SF_X1, SF_X2]] = v0
         first = 0.5 * tref if first_ref_s is None else float(first_ref_s)
@@ -865,7 +873,7 @@ def lock_time(t, te, te_min=None, te_max=None, window=LOCK_WINDOW_S, limit_ps=LO
 def phase_step(params, band, fine, icp, vtune0, step_s=1.0e-9, t_stop=3.0e-6, nint=24, frac=314573, w=20,
                temp_c=None, window=LOCK_WINDOW_S, limit_ps=LOCK_TIE_PS):
     """The loop's response to the start of benches/loop.py: codes band/fine/icp, the filter's three nodes
-    at vtune0, the first fb edge (a VCO edge, modulator just out of reset) at t = 0 and the first
+    at vtune0 (one voltage, or the three of LoopModel), the first fb edge (a VCO edge, modulator just out of reset) at t = 0 and the first
     reference edge step_s after it (the feedback leads by step_s; a negative step_s, at most half a
     period, puts the reference's edge before the fb edge, so fb lags by -step_s), run to t_stop.
 

@@ -156,3 +156,33 @@ def test_receiver_deck_loads_ref_in_as_the_loop_does(tmp_path):
     main = loop.deck("h.spice", cells, {"band": 21, "fine": 8, "icp": 3, "vtune": 0.6}, 7e-9, 1e-7)
     for line in ("rref refsrc refa 50", "xrefi1 refb refa vdrv 0 sg13g2_inv_2", "xrefi2 ref_in refb vdrv 0 sg13g2_inv_4"):
         assert line in main and line in text                  # the same receiver as the loop's
+
+
+def test_detector_state_at_the_operating_point_and_idle_before_the_start():
+    t = np.linspace(0, 8e-9, 801)
+    low, high = np.zeros_like(t), np.full_like(t, 1.14)
+    assert loop.detector_at_start(t, low, high, 1.14) == (False, True)       # DN left set
+    assert loop.detector_at_start(t, high, low, 1.14) == (True, False)       # UP left set (the other order)
+    with pytest.raises(ValueError):
+        loop.detector_at_start(t[1:], low[1:], low[1:], 1.14)                 # no operating point
+    dn = np.where(t < 0.5e-9, 1.14, 0.0)                                       # cleared at 0.5 ns
+    loop.detector_idle(t, low, dn, 1.14, 1.05e-9, 7.8e-9)
+    with pytest.raises(ValueError):
+        loop.detector_idle(t, low, dn, 1.14, 0.0, 7.8e-9)                     # DN still set at the start
+    pulse = np.where((t > 4e-9) & (t < 4.1e-9), 1.14, 0.0)
+    with pytest.raises(ValueError):
+        loop.detector_idle(t, pulse, low, 1.14, 1.05e-9, 7.8e-9)              # an UP pulse before the start
+    with pytest.raises(ValueError):
+        loop.detector_idle(t, low, low, 1.14, 9e-9, 9.5e-9)                   # no samples there
+
+
+def test_the_clearing_pulse_rides_ahead_of_the_reference_train():
+    preset = {"band": 21, "fine": 8, "icp": 3, "vtune": 0.6}
+    plain = loop.deck("h.spice", "c.spice", preset, 7e-9, 1e-7)
+    assert "vref refsrc 0 pulse(0 {vdd} 7.000000e-09" in plain and "vclr" not in plain
+    cleared = loop.deck("h.spice", "c.spice", preset, 7e-9, 1e-7, clear_at=loop.CLEAR_AT,
+                        extra_saves=loop.START_SAVES)
+    assert "vref refsrc refclr pulse(0 {vdd} 7.000000e-09" in cleared
+    assert "vclr refclr 0 pulse(0 {vdd} 5.000000e-11 40p 40p 1.000000e-09 1)" in cleared
+    assert "save v(clk) v(ref_in) v(fb) v(vtune) i(vdda) i(vddd) v(xpll.up) v(xpll.dn)" in cleared
+    assert loop.CLEAR_AT + loop.CLEAR_HIGH + 40e-12 < 3e-9                  # gone long before fb's first edge

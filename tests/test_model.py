@@ -328,3 +328,21 @@ def test_up_pulse_before_the_first_fb_edge_charges_the_filter():
     i_up = m.p.pump.currents(3, v0)[0]
     assert charge[-40e-12] == pytest.approx(i_up * 40e-12, rel=1e-6)
     assert charge[-80e-12] == pytest.approx(2 * charge[-40e-12], rel=1e-4)
+
+
+def test_model_starts_from_three_filter_node_voltages():
+    params = synthetic()
+    m = pm.LoopModel(params, vtune0=(0.45, 0.58, 0.52))
+    assert list(m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]]) == [0.45, 0.58, 0.52]
+    one = pm.LoopModel(params, vtune0=0.57)
+    assert list(one.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]]) == [0.57] * 3
+    for bad in ((0.5, 0.6), (0.5, float("nan"), 0.6)):
+        with pytest.raises(ValueError):
+            pm.LoopModel(params, vtune0=bad)
+    # a pump node drawn 0.4 V low at the start moves the output later than a clean start does
+    pre = pm.pick_preset(params, 24 + 314573 / 2**20)
+    v = pre["vtune"]
+    clean = pm.phase_step(params, pre["band"], 8, 3, v, step_s=-65e-12, t_stop=0.3e-6)
+    drawn = pm.phase_step(params, pre["band"], 8, 3, (v - 0.4, v, v), step_s=-65e-12, t_stop=0.3e-6)
+    k = np.searchsorted(clean["ref_time_s"], 60e-9)
+    assert drawn["te_s"][k] > clean["te_s"][k] + 20e-12

@@ -1,0 +1,31 @@
+# Loop: the detector's DN flop left set by the operating point
+
+**Seen:** the loop bench at slow with the new start (the reference 65 ps before fb's first edge, net
+264 ps; run /work/runs/w25-mech/full/slow, transistors (schematic)) locked (lock_tie_pp_ps 3.35) but
+gave step_error_pct 80.5: the transistor run's output time error rose by 21, 46, 71, 96 ps at the first
+reference edges, where the model's stayed within 3 ps, peaked at 343 ps at 193 ns (the model's
+trajectory has no overshoot there) and settled 10 ps from the model's. vtune fell from its preset
+0.502 V to 0.454 V before fb's first edge (8.4 ns) and to 0.347 V at 20 ns; the model's stayed at
+0.50 V. The typical run (/work/runs/w25-mech/full/typical) showed none of it (vtune 0.565 to 0.594 V
+before fb's first edge; step_error_pct 6.95).
+
+**Cause:** at slow the divider's output fb is high at the operating point, and a D flop clocked by a
+high input holds Q = D there: the detector's DN output starts set (v(xpll.dn) = 1.14 V at t = 0 in the
+start run with the detector's outputs saved, /work/runs/w25-mech/dnstate/plain), so the pump sank its
+current from t = 0 until the first reference edge reset it: cpout fell from 0.502 to 0.112 V by fb's
+first edge, a charge of about 0.6 pC that the model's start (every filter node at the preset, the
+detector reset) does not have. An `.ic` of 0 V on xpll.dn and xpll.up does not help: DN rises again
+within 0.4 ns (the flop's own state holds; /work/runs/w25-mech/dnstate/ic). Which state the operating
+point picks depends on the divider's cells and the corner (the TSPC nodes have no unique DC state), so
+the earlier sign-off runs may have had the same start at some corners: their step was then larger than
+the 1.07 ns they measured at the detector.
+
+**Fix:** the start run saves the detector's outputs. Where DN is set at t = 0 and UP is not, the start
+runs again with one reference pulse at 0.05 ns ahead of the periodic train (a second source in series
+with the train's, a bench stimulus through the same 50 ohm and receiver), whose edge sets UP and so
+resets both flops; the main run has the same pulse. Where UP is set at t = 0 and DN is not, no
+reference edge can clear it and the bench fails. In every case the detector must then be idle (UP and
+DN under vdd/2) from 1 ns after the pulse (from t = 0 without it) until 0.2 ns before fb's first edge,
+or the bench fails. The model starts from the filter's three node voltages at fb's first edge read
+from the start run (cpout, xpll.xlpf.z, vtune) instead of the preset on all three, so a start that
+has drawn them anyway (the clearing pulse's short DN, the VCO's start-up) is the model's too.
