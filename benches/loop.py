@@ -46,7 +46,7 @@ Mode `loop` goes on to the transistor deck:
     DN flop set (fb high there), the pump would sink from t = 0 to the first reference edge; the start
     then runs again, and the main run too, with one reference pulse at 0.05 ns ahead of the train,
     which clears it. A UP flop left set fails the bench, and so does a detector that is not idle from
-    then until 0.2 ns before fb's first edge (notes/loop-start-detector-state.md). The model starts
+    2 ns after that pulse until 0.2 ns before fb's first edge (notes/loop-start-detector-state.md). The model starts
     from the filter's three node voltages at fb's first edge, read from the start run.
   * Length: the model's predicted lock for this start (pll_model.phase_step on this corner's block
     measurements: the first reference edge after which the output's time interval error over the
@@ -107,6 +107,7 @@ RX_EDGE = 1e-9                       # the receiver run's one edge
 # The detector at the start: a DN flop left set by the operating point (fb high there) would sink the
 # pump's current from t = 0 to the first reference edge; one reference pulse at CLEAR_AT clears it.
 CLEAR_AT, CLEAR_HIGH = 0.05e-9, 1.0e-9
+CLEAR_IDLE = 2.0e-9                  # the detector idle from this long after the pulse (slow: reset by 1.2 ns)
 START_SAVES = ("v(xpll.up)", "v(xpll.dn)", "v(xpll.cpout)", "v(xpll.xlpf.z)")
 # The start is large against the MASH's own phase wander and outside the detector's steeper region
 # within about 150 ps of zero; a net phase error under NET_MIN fails the bench.
@@ -470,7 +471,7 @@ def main(argv):
     fb_edges = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), 0.5 * vdd)
     if len(fb_edges) == 0:
         raise SystemExit(f"loop bench: the divider gave no rising edge in the first {START_MAX * 1e9:.0f} ns")
-    idle_from = 0.0 if clear_at is None else clear_at + 1.0e-9
+    idle_from = 0.0 if clear_at is None else clear_at + CLEAR_IDLE
     try:
         detector_idle(time, up, dn, vdd, idle_from, fb_edges[0] - 0.2e-9)
     except ValueError as error:

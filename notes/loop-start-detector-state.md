@@ -25,7 +25,10 @@ runs again with one reference pulse at 0.05 ns ahead of the periodic train (a se
 with the train's, a bench stimulus through the same 50 ohm and receiver), whose edge sets UP and so
 resets both flops; the main run has the same pulse. Where UP is set at t = 0 and DN is not, no
 reference edge can clear it and the bench fails. In every case the detector must then be idle (UP and
-DN under vdd/2) from 1 ns after the pulse (from t = 0 without it) until 0.2 ns before fb's first edge,
-or the bench fails. The model starts from the filter's three node voltages at fb's first edge read
+DN under vdd/2) from 2 ns after the pulse (from t = 0 without it) until 0.2 ns before fb's first edge,
+or the bench fails. (A first try with 1 ns failed the slow corner's start: there ref_in rose at
+0.14 ns but UP only at 0.81 ns, and both flops were reset at 1.19 ns; run /work/runs/w25-mech/full2/slow.
+The DN flop is then on for 1.2 ns from t = 0, a charge the filter's node voltages at fb's first edge
+carry into the model.) The model starts from the filter's three node voltages at fb's first edge read
 from the start run (cpout, xpll.xlpf.z, vtune) instead of the preset on all three, so a start that
 has drawn them anyway (the clearing pulse's short DN, the VCO's start-up) is the model's too.
