@@ -38,6 +38,16 @@ bench at three corners ran in two waves (14.1 and 10.3 min, then 13.2).
 | loop bench block part, typical (one at a time) | | 145 s | /work/runs/w25-mech/klu/on |
 | start run, typical | 15 ns | 6.39 ns, 22 s | /work/runs/w25-mech/klu/on |
 | loop main run, typical, 60 ns | | 152 s with KLU (2.54 s a simulated ns), 191 s without | /work/runs/w25-mech/klu |
+| loop bench at typical, whole (blocks one at a time) | 79.3 min in c2c4f30's CI | 40.3 min: blocks 137 s, start run 45 s (6.38 ns), 713 ns in 2224 s (3.12 s a simulated ns) | /work/runs/w25-mech/full/typical |
+| loop bench at slow, whole (first try, the detector's DN flop left set) | 86.0 min in c2c4f30's CI | 34.5 min: blocks 102 s, start run 48 s (8.41 ns), 668 ns in 1906 s (2.85 s a simulated ns) | /work/runs/w25-mech/full/slow |
 
 ("Replayed": the measured run times of that corner put through the bench's queue on four processes, a
 schedule computed from the runs, not a run.)
+
+The two whole loop runs ran side by side while other designers' runs kept the machine's load at 6.7 to
+8; c2c4f30's CI run saw 7.35 s a simulated ns at fast with the same deck less KLU, so the main runs'
+speed in CI depends on what shares the machine there. At the speeds measured here the loop bench takes
+35 to 45 minutes a corner, and with the faults in one wave after it the pll configuration's critical
+path comes to about an hour; at c2c4f30's CI speed (7.35 / 1.26 = 5.8 s a simulated ns with KLU) the
+fast corner's 693 ns would take about 67 minutes, and the run about 80.
+

@@ -63,3 +63,16 @@ typical, slow and fast from the table above, against 807 to 943 ns before. The m
 transistor runs at slow locked up to about 120 ns after the model's prediction (TIE over the trailing
 200 ns 16.7 ps at 0.85 us against a predicted 728 ns, README's loop section) with a settling tail whose
 size goes with the step; at a net of 264 ps against about 1.4 ns that tail is five times smaller.
+
+**Transistor runs of the start** (the whole loop bench, transistors (schematic), blocks one at a time):
+- typical (/work/runs/w25-mech/full/typical, the bench before the detector-state fix, which changes
+  nothing there: the detector starts idle at typical): preset band 21, vtune 0.5693 V; the receiver's
+  delay 72.7 ps; init_phase_error_ps 65.03 (the step made: -65.03 ps), start_net_ps 264.17; the model
+  predicted lock at 587 ns; 106 cycles (713 ns). lock_tie_pp_ps 3.10, ref_spur_dbc -64.86, power_mw
+  10.85, step_error_pct 6.95 (18 ps of the 264 ps), final_phase_error_ps 7.0. The TIE over the
+  trailing 200 ns, read from the run's waveform at 40 ns steps of the end: 29.6 ps at 520 ns after fb's
+  first edge, 18.9 at 560, 11.2 at 600, 6.5 at 640, 4.4 at 680: under 20 ps about 27 ns before the
+  model's 587 ns.
+- slow, first try (/work/runs/w25-mech/full/slow): locked (lock_tie_pp_ps 3.35; under 20 ps from
+  about 560 ns after fb's first edge, the model's 540) but step_error_pct 80.5, from a DN flop that
+  the operating point left set (notes/loop-start-detector-state.md).
