@@ -430,7 +430,9 @@ def main(argv):
         for name, value in figures.items():
             for v in (value if isinstance(value, (list, tuple)) else [value]):
                 print(f"{name} = {float(v):.6g}")
-        print(f"# model bench: {clock.time() - started:.0f} s at {corner}")
+        import json
+        block_s = json.loads((folder / "model" / "blocks_log.json").read_text())["seconds"]
+        print(f"# model bench: {clock.time() - started:.0f} s at {corner} (block measurements {block_s:.0f} s)")
         return 0
 
     # Block measurements and the model's start.

@@ -161,3 +161,17 @@ def test_model_figures_print_the_temperature_ends_under_the_same_names():
     n = len(alone["bw_mhz"])
     assert len(both["bw_mhz"]) > 2 * n and len(both["pm_deg"]) == len(both["bw_mhz"])
     assert both["bw_mhz"][:n] == alone["bw_mhz"] and both["pm_deg"][:n] == alone["pm_deg"]
+
+
+def test_model_bench_needs_every_temperature_end(monkeypatch, tmp_path):
+    import blocks
+    params = synthetic()                                   # 27 C: the ends are -40 and 105 C
+    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias")}
+    given = {}
+    monkeypatch.setattr(blocks, "measure", lambda *a, **k: copy.deepcopy(given["params"]))
+    monkeypatch.setattr(bench, "model_figures", lambda p, rundir=None: {"bw_mhz": [1.5]})
+    given["params"] = dict(params, temp_ends={"-40": ends})
+    with pytest.raises(blocks.BlockError):
+        bench.run_model_bench("h", "n", tmp_path, "typical", 1.2)
+    given["params"] = dict(params, temp_ends={"-40": ends, "105": ends})
+    assert bench.run_model_bench("h", "n", tmp_path, "typical", 1.2)[1] == {"bw_mhz": [1.5]}
