@@ -76,3 +76,9 @@ size goes with the step; at a net of 264 ps against about 1.4 ns that tail is fi
 - slow, first try (/work/runs/w25-mech/full/slow): locked (lock_tie_pp_ps 3.35; under 20 ps from
   about 560 ns after fb's first edge, the model's 540) but step_error_pct 80.5, from a DN flop that
   the operating point left set (notes/loop-start-detector-state.md).
+- slow, with the fix (/work/runs/w25-mech/full2/slow): a reference pulse at 0.05 ns cleared the DN
+  flop; the filter's nodes at fb's first edge 0.4595, 0.5019, 0.4955 V (preset 0.5021 V); the model
+  predicted lock at 527 ns; 97 cycles (655 ns). lock_tie_pp_ps 9.40, ref_spur_dbc -65.86, power_mw
+  10.01, step_error_pct 6.55, init_phase_error_ps 64.94, start_net_ps 264.26, final_phase_error_ps
+  12.2. The TIE over the trailing 200 ns: 27.9 ps at 460 ns after fb's first edge, 18.0 at 480, 12.1
+  at 500, then 7.0 to 9.9 ps to the end: under 20 ps about 47 ns before the model's 527 ns.
