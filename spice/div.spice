@@ -7,17 +7,37 @@
 *   cell 0 is clocked by clk (the VCO rate, from buf), cell i+1 by cell i's fout; cell i's modin is
 *   cell i+1's modout; the last cell's modin is tied high. p of cell i is the registered ratio bit i.
 *   N = 2^4 + sum(p_i 2^i) = 16 + ratio.
-* - Ratio register: four kit latches (sg13g2_dlhq_1), transparent while cell 3's modout is low (gate
-*   from a kit inverter). Cell 3's modout rises 8 input periods before the end of the divide cycle,
-*   i.e. N-8 input periods (12 to 21; 3.0 ns or more at 3.9 GHz) after fb rises, and falls just after
-*   the cells have sampled p at the end of the cycle (its fall comes from cell 3's own sampling edge, so
-*   the latches reopen only after the last cell has sampled). The latches are closed while the cells
-*   sample, so no cell ever samples a moving bit, and the ratio may change at any time from fb's rising
-*   edge to about N-8 input periods after it (less the latch set-up time), far more than the 0.2-1.0 ns
-*   in which the MASH answers. A change later than that takes effect one cycle later.
+* - Ratio register: four dynamic C2MOS latches (div_latch below, 6 transistors each), transparent while
+*   cell 3's modout m3 is low. Cell 3's modout rises 8 input periods before the end of the divide cycle,
+*   i.e. about N-6 input periods after fb rises (3584 ps for N = 20 at ss, -40 C, 3.9 GHz; 3535 ps at ff,
+*   105 C), and falls just after the cells have sampled p at the end of the cycle (about 0.5-0.6 ns after
+*   fb's rise; its fall comes from cell 3's own sampling edge, so the latches reopen only after the last
+*   cell has sampled). The latches are closed while the cells sample, so no cell ever samples a moving
+*   bit. The ratio may change at any time from fb's rising edge to the latest change below, far more than
+*   the 0.2-1.0 ns in which the MASH answers; a change that comes while m3 is still high after fb's rise
+*   passes when the latches reopen, and a change later than the latest takes effect one cycle later.
 *   Pipeline: the ratio standing after fb rising edge n sets the length of fb period n+1 (from rising
-*   edge n+1 to n+2). The latches run at the reference rate, so kit cells are fast enough; latches
-*   rather than flops keep the device count (and simulation time) down.
+*   edge n+1 to n+2). The register runs at the reference rate.
+*   Clocks: three kit inverters in a row from m3 (rc1, rc2, rc3). The clocked PMOS of each latch takes
+*   rc2 (m3 two inverters later), the clocked NMOS rc3 (three inverters later), so the register closes two
+*   to three inverter delays after m3 rises, as the kit latch it replaces did (the register's gate
+*   inverter and the kit cell's own two), and reopens as late after m3 falls, well after cell 3 has
+*   sampled p3. m3 drives one inverter, as before, so cell 2's modin and the chain keep their timing.
+*   With the PMOS on m3 and the NMOS one inverter later (the first sizing) the register took changes
+*   90 ps earlier than the kit latch (notes/div-latch-set-up.md); with the NMOS one inverter later than
+*   the PMOS (rc2/rc1), 12 ps earlier.
+*   Set-up margin: the latest ratio change (at the register's D pins, vdd/2, every bit changing: code 4
+*   <-> 11 from a toggle flop on the logic's clock through the same kit buffers as the bench's) after
+*   fb's rise that still sets the next period, in an N = 20 cycle at 3.9 GHz (the div bench's deck at the
+*   VCO's swing; transistors, schematic; 2 ps bisection; runs /work/runs/w25-div/sm_v3_ss_m40 and
+*   sm_v3_ff_105, their tools/setup_margin.py and tools/search.sh): ss, 1.14 V, -40 C: 3633 ps (49 ps
+*   after m3's rise; 3634 ps misses bit 2); ff, 1.26 V, 105 C: 3568 ps (33 ps after m3's rise). The kit
+*   dlhq register in the same deck at ss, -40 C: 3558 ps (26 ps before m3's rise; run sm_old_ss_m40), so
+*   the window is 75 ps wider there. A change inside the next few tens of ps takes effect in some bits
+*   only (the PMOS half of each latch closes at rc2, the NMOS half at rc3); later ones are a cycle late
+*   in every bit (3760 ps at ss, -40 C, run sm_v3_ss_m40/d3585). In the loop the ratio changes 0.2-1.0 ns
+*   after fb's rise, about 2.5 ns before that window.
+* - Retiming flop: a TSPC flop clocked by clk samples cell 0's modout (high for one input period once a
 * - Retiming flop: a TSPC flop clocked by clk samples cell 0's modout (high for one input period once a
 *   cycle, and changing one TSPC clock-to-output plus a NAND after a clk edge), so fb's edges are one
 *   flop delay from clk edges and carry none of the chain's ripple delay. fb is high for one input
@@ -31,11 +51,12 @@
 *   the stage-2 node away at the fast corner hot (xschem/tspc23.sch); this flop runs on clk, whose
 *   high phase is half an input period (about 0.13 ns), about 1/17 of that hold, in which the same
 *   leak (0.65 V in 2.27 ns at its worst in cell 3) moves the stage-2 node by under 0.05 V.
-* - Transistors: 4 tspc23 cells of 36, 9 in the retiming flop, 6 in div_fbdrv, and the five kit
-*   cells of the ratio register.
+* - Transistors (PSP instances, schematic): 189 = 4 tspc23 cells of 36 (144), the ratio register 30
+*   (four div_latch of 6 and three kit sg13g2_inv_1 of 2), 9 in the retiming flop, 6 in div_fbdrv.
+*   With the kit sg13g2_dlhq_1 register (four latches of 18 and one inv_1) it was 233.
 * - Estimated wire loads (kit parasitic corner parameter): clk into the divider 10 fF (about 100 um
-*   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register clock 5 fF,
-*   fb 20 fF (to the phase detector and the logic), latch gate 5 fF.
+*   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register's two clocks
+*   rc2 and rc3 5 fF each (across the four latches), fb 20 fF (to the phase detector and the logic).
 .subckt div clk ratio[3] ratio[2] ratio[1] ratio[0] fb vdd vss
 Cwclk clk vss {10f*cap_cpara}
 * the chain
@@ -52,12 +73,15 @@ Cwm1 m1 vss {2f*cap_cpara}
 Cwm2 m2 vss {2f*cap_cpara}
 Cwm3 m3 vss {2f*cap_cpara}
 * ratio register: latches transparent while m3 is low
-Xrck rck m3 vdd vss sg13g2_inv_1
-Cwrck rck vss {5f*cap_cpara}
-Xr0 p0 ratio[0] rck vdd vss sg13g2_dlhq_1
-Xr1 p1 ratio[1] rck vdd vss sg13g2_dlhq_1
-Xr2 p2 ratio[2] rck vdd vss sg13g2_dlhq_1
-Xr3 p3 ratio[3] rck vdd vss sg13g2_dlhq_1
+Xrc1 rc1 m3 vdd vss sg13g2_inv_1
+Xrc2 rc2 rc1 vdd vss sg13g2_inv_1
+Xrc3 rc3 rc2 vdd vss sg13g2_inv_1
+Cwrc2 rc2 vss {5f*cap_cpara}
+Cwrc3 rc3 vss {5f*cap_cpara}
+Xr0 ratio[0] p0 rc2 rc3 vdd vss div_latch
+Xr1 ratio[1] p1 rc2 rc3 vdd vss div_latch
+Xr2 ratio[2] p2 rc2 rc3 vdd vss div_latch
+Xr3 ratio[3] p3 rc2 rc3 vdd vss div_latch
 * retiming TSPC flop on clk, D = m0: stage 1 (x = not m0 while clk low)
 XMPrc tr clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 XMPrd xr m0 tr vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
@@ -73,6 +97,34 @@ XMNrq vr yr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 * output driver: three inverters, fb = sampled m0 (div_fbdrv below, with fb's wire in the divider)
 Xfbdrv qn fb vdd vss div_fbdrv
 .ends div
+
+* div_latch: one bit of the ratio register, a dynamic C2MOS latch and an output inverter (6 transistors),
+* transparent while g is low and gb high: s = not d, q = d; s holds while g is high and gb low.
+* - The clocked devices sit next to s and the data devices at the rails: a ratio change while the latch
+*   holds (the loop's changes come while m3 is still high after fb's rise) moves only td or bd, and s
+*   sees only the off clocked device's leakage; with the data devices next to s, s would share its charge
+*   with td or bd when d changed.
+* - Data and clocked PMOS 2 um, NMOS 1 um, L = 0.13 um: s settles within the set-up figures above at
+*   ss, -40 C; s's load is the output inverter's 1.5 um of gate and the clocked devices' drains.
+* - Output inverter 1/0.5 um: q drives tspc23's p (flop B's 3 um PMOS and 2.5 um NMOS) statically, so the
+*   cell's switching, coupled back through p's gate capacitance, is driven out by the inverter and never
+*   reaches s; the small inverter keeps s's load small.
+* - Hold (dynamic s; the kit latch was static): at ff, 1.26 V, 105 C, the most leakage, s moved by at most
+*   30 mV over a hold phase, from a start up to 0.1 V beyond its rail (clock feedthrough), over the
+*   register's hold phases of 2.33 ns at 3.5 GHz (the loop's low end) and 4.05 ns at 2.0 GHz, with d equal
+*   to the stored bit and opposite to it; p stayed within 38 mV of its rail while the cells switched (the
+*   set-up deck above with the change after the close; runs /work/runs/w25-div/leak_ff_105_3p5 and
+*   leak_ff_105_2p0; transistors, schematic). A change 113 ps (ff, 105 C) and 177 ps (ss, -40 C) after
+*   fb's rise, while m3 is still high, passes at the reopening and sets the next period (runs
+*   early_ff_105, early_ss_m40).
+.subckt div_latch d q g gb vdd vss
+XMPd td d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMPg s g td vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMNg s gb bd vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMNd bd d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMPq q s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMNq q s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends div_latch
 
 * div_fbdrv: the divider's output stage, three inverters (1/2, 2/4, 4/8 um, L = 0.13 um) from the
 * retiming flop's qn to fb, and fb's 20 fF of wire inside the divider. A subcircuit of its own so that
