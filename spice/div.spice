@@ -54,6 +54,13 @@
 * - Transistors (PSP instances, schematic): 189 = 4 tspc23 cells of 36 (144), the ratio register 30
 *   (four div_latch of 6 and three kit sg13g2_inv_1 of 2), 9 in the retiming flop, 6 in div_fbdrv.
 *   With the kit sg13g2_dlhq_1 register (four latches of 18 and one inv_1) it was 233.
+* - Div bench (buf driven at the VCO's own swing at each corner and temperature; transistors, schematic;
+*   runs /work/runs/w25-div/bench/CORNER_TEMP): every ratio from 20 to 29 divides right up to 4.05 GHz at
+*   the slow corner at -40 and at 105 C, 5.7 and 4.35 GHz at typical (-40 / 105 C), 5.7 and 5.7 GHz at the
+*   fast corner (the bench's highest step), and up to 3.9 GHz at 80% of the slow corner's cold swing
+*   (bench/slow_-40_x0.8): the same figures as with the kit latches (xschem/tspc23.sch). Each bench took
+*   6 to 8.5 minutes (wall, two at a time on a shared 8-core machine). buf bench on this divider:
+*   duty 48.45 to 50.40% over the six (runs /work/runs/w25-div/buf/CORNER_TEMP).
 * - Estimated wire loads (kit parasitic corner parameter): clk into the divider 10 fF (about 100 um
 *   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register's two clocks
 *   rc2 and rc3 5 fF each (across the four latches), fb 20 fF (to the phase detector and the logic).
