@@ -30,14 +30,14 @@
 *   <-> 11 from a toggle flop on the logic's clock through the same kit buffers as the bench's) after
 *   fb's rise that still sets the next period, in an N = 20 cycle at 3.9 GHz (the div bench's deck at the
 *   VCO's swing; transistors, schematic; 2 ps bisection; runs /work/runs/w25-div/sm_v3_ss_m40 and
-*   sm_v3_ff_105, their tools/setup_margin.py and tools/search.sh): ss, 1.14 V, -40 C: 3633 ps (49 ps
+*   sm_v3_ff_105, decks by tools/setup_margin.py there, bisection by tools/search.sh): ss, 1.14 V, -40 C: 3633 ps (49 ps
 *   after m3's rise; 3634 ps misses bit 2); ff, 1.26 V, 105 C: 3568 ps (33 ps after m3's rise). The kit
-*   dlhq register in the same deck at ss, -40 C: 3558 ps (26 ps before m3's rise; run sm_old_ss_m40), so
-*   the window is 75 ps wider there. A change inside the next few tens of ps takes effect in some bits
-*   only (the PMOS half of each latch closes at rc2, the NMOS half at rc3); later ones are a cycle late
-*   in every bit (3760 ps at ss, -40 C, run sm_v3_ss_m40/d3585). In the loop the ratio changes 0.2-1.0 ns
-*   after fb's rise, about 2.5 ns before that window.
-* - Retiming flop: a TSPC flop clocked by clk samples cell 0's modout (high for one input period once a
+*   dlhq register in the same deck: 3558 ps at ss, -40 C (26 ps before m3's rise; run sm_old_ss_m40) and
+*   3526 ps at ff, 105 C (9 ps before; run sm_old_ff_105), so the window is 75 and 42 ps
+*   wider. A change inside the next few tens of ps takes effect in some bits only (the PMOS half of each
+*   latch closes at rc2, the NMOS half at rc3); later ones are a cycle late in every bit (3765 ps at ss,
+*   -40 C, run sm_v3_ss_m40/d3585). In the loop the ratio changes 0.2-1.0 ns after fb's rise, at least
+*   2.5 ns before that window.
 * - Retiming flop: a TSPC flop clocked by clk samples cell 0's modout (high for one input period once a
 *   cycle, and changing one TSPC clock-to-output plus a NAND after a clk edge), so fb's edges are one
 *   flop delay from clk edges and carry none of the chain's ripple delay. fb is high for one input
