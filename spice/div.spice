@@ -63,7 +63,10 @@
 *   duty 48.45 to 50.40% over the six (runs /work/runs/w25-div/buf/CORNER_TEMP).
 * - Estimated wire loads (kit parasitic corner parameter): clk into the divider 10 fF (about 100 um
 *   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register's two clocks
-*   rc2 and rc3 5 fF each (across the four latches), fb 20 fF (to the phase detector and the logic).
+*   rc2 and rc3 5 fF each (across the four latches), each ratio bit p0..p3 from the register to its cell
+*   2 fF, fb 20 fF (to the phase detector and the logic). The set-up and hold runs in this text were made before
+*   the p wires' 2 fF were added (the latch's d-to-s path, which sets both, does not see p); the div and
+*   buf bench figures are on the circuit with them.
 .subckt div clk ratio[3] ratio[2] ratio[1] ratio[0] fb vdd vss
 Cwclk clk vss {10f*cap_cpara}
 * the chain
@@ -89,6 +92,10 @@ Xr0 ratio[0] p0 rc2 rc3 vdd vss div_latch
 Xr1 ratio[1] p1 rc2 rc3 vdd vss div_latch
 Xr2 ratio[2] p2 rc2 rc3 vdd vss div_latch
 Xr3 ratio[3] p3 rc2 rc3 vdd vss div_latch
+Cwp0 p0 vss {2f*cap_cpara}
+Cwp1 p1 vss {2f*cap_cpara}
+Cwp2 p2 vss {2f*cap_cpara}
+Cwp3 p3 vss {2f*cap_cpara}
 * retiming TSPC flop on clk, D = m0: stage 1 (x = not m0 while clk low)
 XMPrc tr clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 XMPrd xr m0 tr vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
