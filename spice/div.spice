@@ -30,14 +30,14 @@
 *   <-> 11 from a toggle flop on the logic's clock through the same kit buffers as the bench's) after
 *   fb's rise that still sets the next period, in an N = 20 cycle at 3.9 GHz (the div bench's deck at the
 *   VCO's swing; transistors, schematic; 2 ps bisection; runs /work/runs/w25-div/sm_v3_ss_m40 and
-*   sm_v3_ff_105, decks by tools/setup_margin.py there, bisection by tools/search.sh): ss, 1.14 V, -40 C: 3633 ps (49 ps
-*   after m3's rise; 3634 ps misses bit 2); ff, 1.26 V, 105 C: 3568 ps (33 ps after m3's rise). The kit
-*   dlhq register in the same deck: 3558 ps at ss, -40 C (26 ps before m3's rise; run sm_old_ss_m40) and
-*   3526 ps at ff, 105 C (9 ps before; run sm_old_ff_105), so the window is 75 and 42 ps
-*   wider. A change inside the next few tens of ps takes effect in some bits only (the PMOS half of each
-*   latch closes at rc2, the NMOS half at rc3); later ones are a cycle late in every bit (3765 ps at ss,
-*   -40 C, run sm_v3_ss_m40/d3585). In the loop the ratio changes 0.2-1.0 ns after fb's rise, at least
-*   2.5 ns before that window.
+*   sm_v3_ff_105, decks by tools/setup_margin.py there, bisection by tools/search.sh): ss, 1.14 V,
+*   -40 C: 3633 ps (49 ps after m3's rise; 3634 ps misses bit 2); ff, 1.26 V, 105 C: 3568 ps (33 ps after
+*   m3's rise). The kit dlhq register in the same deck: 3558 ps at ss, -40 C (26 ps before m3's rise; run
+*   sm_old_ss_m40) and 3526 ps at ff, 105 C (9 ps before; run sm_old_ff_105), so the window is 75 and
+*   42 ps wider. A change inside the next few tens of ps takes effect in some bits only (the PMOS half of
+*   each latch closes at rc2, the NMOS half at rc3); later ones are a cycle late in every bit (3765 ps at
+*   ss, -40 C, run sm_v3_ss_m40/d3585). In the loop the ratio changes 0.2-1.0 ns after fb's rise, at
+*   least 2.5 ns before that window.
 * - Retiming flop: a TSPC flop clocked by clk samples cell 0's modout (high for one input period once a
 *   cycle, and changing one TSPC clock-to-output plus a NAND after a clk edge), so fb's edges are one
 *   flop delay from clk edges and carry none of the chain's ripple delay. fb is high for one input
@@ -55,18 +55,19 @@
 *   (four div_latch of 6 and three kit sg13g2_inv_1 of 2), 9 in the retiming flop, 6 in div_fbdrv.
 *   With the kit sg13g2_dlhq_1 register (four latches of 18 and one inv_1) it was 233.
 * - Div bench (buf driven at the VCO's own swing at each corner and temperature; transistors, schematic;
-*   runs /work/runs/w25-div/bench/CORNER_TEMP): every ratio from 20 to 29 divides right up to 4.05 GHz at
+*   runs /work/runs/w25-div/bench2/CORNER_TEMP): every ratio from 20 to 29 divides right up to 4.05 GHz at
 *   the slow corner at -40 and at 105 C, 5.7 and 4.35 GHz at typical (-40 / 105 C), 5.7 and 5.7 GHz at the
 *   fast corner (the bench's highest step), and up to 3.9 GHz at 80% of the slow corner's cold swing
-*   (bench/slow_-40_x0.8): the same figures as with the kit latches (xschem/tspc23.sch). Each bench took
-*   6 to 8.5 minutes (wall, two at a time on a shared 8-core machine). buf bench on this divider:
-*   duty 48.45 to 50.40% over the six (runs /work/runs/w25-div/buf/CORNER_TEMP).
+*   (bench2/slow_-40_x0.8): the figures the kit latches gave (xschem/tspc23.sch). At 80% of the fast
+*   corner's hot swing: up to 5.7 GHz (bench/fast_105_x0.8, run before the p wires' 2 fF were added).
+*   Each bench took 6 to 8.5 minutes (wall, two at a time on a shared 8-core machine). buf bench on this
+*   divider: duty 48.45 to 50.40% over the six (runs /work/runs/w25-div/buf2/CORNER_TEMP).
 * - Estimated wire loads (kit parasitic corner parameter): clk into the divider 10 fF (about 100 um
 *   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register's two clocks
 *   rc2 and rc3 5 fF each (across the four latches), each ratio bit p0..p3 from the register to its cell
-*   2 fF, fb 20 fF (to the phase detector and the logic). The set-up and hold runs in this text were made before
-*   the p wires' 2 fF were added (the latch's d-to-s path, which sets both, does not see p); the div and
-*   buf bench figures are on the circuit with them.
+*   2 fF, fb 20 fF (to the phase detector and the logic). The set-up and hold runs in this text were
+*   made before the p wires' 2 fF were added (the latch's d-to-s path, which sets both, does not see p);
+*   the div and buf bench figures are on the circuit with them.
 .subckt div clk ratio[3] ratio[2] ratio[1] ratio[0] fb vdd vss
 Cwclk clk vss {10f*cap_cpara}
 * the chain
