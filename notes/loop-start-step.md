@@ -82,3 +82,10 @@ size goes with the step; at a net of 264 ps against about 1.4 ns that tail is fi
   10.01, step_error_pct 6.55, init_phase_error_ps 64.94, start_net_ps 264.26, final_phase_error_ps
   12.2. The TIE over the trailing 200 ns: 27.9 ps at 460 ns after fb's first edge, 18.0 at 480, 12.1
   at 500, then 7.0 to 9.9 ps to the end: under 20 ps about 47 ns before the model's 527 ns.
+- fast, with the fix (/work/runs/w25-mech/full2/fast): a reference pulse at 0.05 ns cleared the DN
+  flop; the filter's nodes at fb's first edge 0.5974, 0.6370, 0.6197 V (preset 0.6373 V); the model
+  predicted lock at 567 ns; 103 cycles (692 ns, 3014 s, 4.35 s a simulated ns). lock_tie_pp_ps 9.92,
+  ref_spur_dbc -68.82, power_mw 13.36, step_error_pct 12.70 (34 ps of the 264 ps; the row allows 20),
+  init_phase_error_ps 64.82, start_net_ps 264.38, final_phase_error_ps -1.3.
+The margin stays 120 ns: the transistors locked before the model at typical and slow; fast's TIE
+trajectory is in the run folder.
