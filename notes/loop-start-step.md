@@ -87,5 +87,7 @@ size goes with the step; at a net of 264 ps against about 1.4 ns that tail is fi
   predicted lock at 567 ns; 103 cycles (692 ns, 3014 s, 4.35 s a simulated ns). lock_tie_pp_ps 9.92,
   ref_spur_dbc -68.82, power_mw 13.36, step_error_pct 12.70 (34 ps of the 264 ps; the row allows 20),
   init_phase_error_ps 64.82, start_net_ps 264.38, final_phase_error_ps -1.3.
-The margin stays 120 ns: the transistors locked before the model at typical and slow; fast's TIE
-trajectory is in the run folder.
+  The TIE over the trailing 200 ns: 22.9 ps at 560 ns after fb's first edge, 16.8 at 600, 12.7 at
+  640, 9.9 at 680: under 20 ps from about 580 ns, about 15 ns after the model's 567 ns.
+The margin stays 120 ns: the transistors locked 27 and 47 ns before the model at typical and slow and
+about 15 ns after it at fast, so 120 ns leaves about 100 ns at the worst corner.
