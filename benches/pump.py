@@ -1,12 +1,14 @@
 """Pump bench: static phase error of the detector and charge pump, with the bias cell and the loop filter.
 
-    python3 benches/pump.py [--corner typical] [--seed N] [--rundir DIR] [--cells DIR] [--icp 3]
+    python3 benches/pump.py [--corner typical] [--temp T] [--seed N] [--rundir DIR] [--cells DIR] [--icp 3]
                             [--vhold V ...] [--sweep DT_PS ...]
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare (and, with --seed, the
 kit's mismatch model sections of the transistors, resistors, capacitors and bipolars, as a sign-off
-sample draws them, and that seed) and takes the cells from build/xschem (or --cells DIR).
+sample draws them, and that seed) and takes the cells from build/xschem (or --cells DIR); --temp T runs
+the corner at temperature T (C) instead of its own (a design run at the corner's other temperature end;
+sign-off gives the temperature in its header, and the option is refused there).
 
 Bench: each detector input is driven as in the loop. ref is the reference input as the datasheet
 specifies it and as the loop bench drives it: a 150 MHz pulse with 40 ps edges through 50 ohm into a kit
@@ -121,10 +123,10 @@ xlol lon lo vdrv 0 sg13g2_inv_1
 xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
 rtail vdd tailx 1k
 .ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
-* the detector starts idle, as between two edges in the loop: each flop's slave node (net5, its Q) low.
-* Left to the operating point, a flop may start with Q high, and the pump then drives the filter for
+* the detector starts idle, as between two edges in the loop: each flop's request node (bu, bd: low
+* while its request is on) high. A detector that started with a request on would drive the filter for
 * the whole time to the first edges (about 170 fC, the hold 40 mV off; notes/pump-bench-loop-drive.md)
-.ic v(xpfd.xfu.net5)=0 v(xpfd.xfd.net5)=0
+.ic v(xpfd.bu)={vdd_ic} v(xpfd.bd)={vdd_ic}
 .options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set wr_singlescale
@@ -218,12 +220,14 @@ def pump_current(args, header, netlist, rundir, vhold, tag):
 def header_files(args):
     """(header, netlist, rundir, use_own_spiceinit) from sign-off's environment or a local preparation."""
     if os.environ.get("SIGNOFF_HEADER"):
+        if args.temp is not None:
+            raise SystemExit("pump bench: --temp is for design runs; sign-off's header sets the temperature")
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]), False)
     import sim
     # absolute: ngspice runs in the run folder, and the decks include the header and cells by path
     rundir = Path(args.rundir or ROOT / "build/sim" / f"pump.{args.corner}").resolve()
-    sim.prepare(args.corner, rundir)
+    sim.prepare(args.corner, rundir, temp=args.temp)
     header = rundir / "header.spice"
     # only the cells that this bench holds (the build folder may hold others, finished or not)
     folder = Path(args.cells).resolve() if args.cells else ROOT / "build/xschem"
@@ -261,7 +265,7 @@ def offset_deck(dt, args, header, netlist, vhold, tstop, t1, t2):
     vdd = supply(args)
     return DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, divspice=ROOT / "spice/div.spice",
                        tref=T0 + dt, tfb=T0, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC,
-                       icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3], vmid_level=vdd / 2,
+                       icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3], vmid_level=vdd / 2, vdd_ic=vdd,
                        v20=0.2 * vdd, v80=0.8 * vdd, vhold=f"{vhold:.6f}", tstop=tstop, t1=t1, t2=t2,
                        max_step=MAX_STEP)
 
@@ -346,6 +350,8 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--temp", type=float, default=None,
+                        help="design runs: the corner at this temperature (C) instead of its own")
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--rundir", default=None)
     parser.add_argument("--cells", default=None, help="folder of the cells' netlists (default build/xschem)")

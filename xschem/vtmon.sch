@@ -6,18 +6,39 @@ S {}
 E {}
 T {vtmon: leaf cell; this xschem schematic is its source
 
-Clocked window comparator for the drift tracker, clk at 150 MHz, evaluation while clk is high.
-hi = vtune > vthi: StrongARM latch with an nmos input pair (MH1 vtune, MH2 vthi, 2u/0.5u; inputs
-near vthi, 0.67 to 0.74 V over the corners), tail MHT (gate clk), cross-coupled MH3-MH6, precharge pmos MHP* (gate clk) on the outputs and
-the pair's drains. Outputs ha/hb precharge high; the falling one sets a kit nand2 SR latch (XHS/XHR):
-ha falls when vtune > vthi, so the latch holds hi = 1 until hb falls. Kit buf_2 drives hi.
-lo = vtune < vtlo: the complementary StrongARM with a pmos input pair (ML1 vtune, ML2 vtlo,
-4u/0.5u; inputs near vtlo, 0.48 to 0.53 V over the corners, low for an nmos pair), tail MLT (gate clkb from a kit
-inverter), nmos precharge to vss. Outputs la/lb precharge low; la rises when vtune < vtlo and sets a
-kit nor2 SR latch (XLS/XLR): lo = 1 until lb rises. Kit buf_2 drives lo.
-vtune sees only the gates of MH1 and ML1 (small, l=0.5u for offset): the kickback is the charge of
-their gate-drain overlap as the internal nodes swing, a few tenths of fC per edge, returned at the next
-edge (no net charge per cycle; see the vtmon run for the measured figure).} -800 -1200 0 0 0.3 0.3 {}
+Clocked window comparator for the drift tracker, clk at 150 MHz (the reference), a decision at each
+rising clk edge, held until the next one (36 transistors; the former cell had 48).
+hi = vtune > vthi (drawn top): StrongARM latch with an nmos input pair (MH1 vtune, MH2 vthi, 2u/0.5u;
+inputs near vthi, 0.67 to 0.74 V over the corners), tail MHT (gate clk), cross-coupled MH3/MH4 (nmos)
+and MH5/MH6 (pmos), precharge pmos MHP0/MHP1 (gate clk) on the outputs ha/hb. While clk is low the
+pair's drains hx1/hx2 charge through MH3/MH4 to about vdd - Vtn, so they need no precharge devices of
+their own (the former cell had two, and two more on the lo side): without them the kick on vthi and
+vtlo is smaller at every corner (below). ha falls when vtune > vthi and sets a kit nand2 SR latch
+(XHS/XHR): hi = 1 until hb falls. ha and hb enter the latch at the nand2's B input (the nmos at vss),
+whose gate capacitance does not depend on the latch's state: on the A input (the nmos at the output),
+as in the former cell, ha and hb were loaded unequally by the held state, and the comparator kept its
+last decision until vtune was 12.6 to 13.7 mV past vthi (typical, 27 C, a ramp of vtune,
+/work/runs/w25-pfd/explore/ramp_base_typical), so vtune 10 mV above vthi read hi = 0 at typical 105 C
+and 10 mV below it read hi = 1 at fast, -40 and 105 C (/work/runs/w25-pfd/vtchk/base_*).
+MH3-MH6 2u (from 1u): a little less mismatch offset (mismatch samples 1 and 3 at typical: hi's
+threshold -10.3 and +16.7 mV, against -13.0 and +18.4 with 1u; /work/runs/w25-pfd/vtramp).
+lo = vtune < vtlo (drawn below): the complementary StrongARM with a pmos input pair (ML1 vtune, ML2
+vtlo, 4u/0.5u; inputs near vtlo, 0.48 to 0.53 V over the corners, low for an nmos pair), tail MLT (gate
+clkb from a kit inv_1, XCKB), cross-coupled ML3/ML4 (pmos) and ML5/ML6 (nmos), nmos precharge MLP0/MLP1
+to vss on la/lb. la rises when vtune < vtlo and sets a kit nor2 SR latch (XLS/XLR, la and lb at the
+nor2's A input, the pmos at vdd): lo = 1 until lb rises.
+The latches drive hi and lo themselves (the logic's input, a kit inv_1 and its wire): the former kit
+buf_2 drivers are gone; the levels stay within 0.12 V of the rails between decisions at every corner.
+Checked with the monitor's check deck (benches/vtmon_check.spice: the reference input's driver, the bias
+cell, the loop filter's vtune node, kit inv_1 loads) at every corner at -40 and 105 C, vtune 10 mV
+either side of each threshold: every decision right; kick peak to peak 2.8 to 5.8 mV on vthi, 2.7 to
+6.8 mV on vtlo, 4.7 to 9.7 mV on vtune (/work/runs/w25-pfd/vtchk/final_*), against 4.0 to 7.3, 3.3 to
+7.4 and 6.5 to 12.0 mV with the former cell in the same deck (/work/runs/w25-pfd/vtchk/base_*).
+vtune sees only the gates of MH1 and ML1 (l=0.5u for offset): the kick is the charge of their gate
+capacitance as the internal nodes swing, returned at the next edge (no net charge per cycle).
+Figures are transistors (schematic).} -800 -1900 0 0 0.3 0.3 {}
+T {hi: vtune > vthi} -140 -1100 0 0 0.3 0.3 {}
+T {lo: vtune < vtlo} -140 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -800 0 0 {name=p_vtune lab=vtune}
 C {ipin.sym} -800 -760 0 0 {name=p_vthi lab=vthi}
 C {ipin.sym} -800 -720 0 0 {name=p_vtlo lab=vtlo}
@@ -26,138 +47,120 @@ C {opin.sym} -800 -640 0 0 {name=p_hi lab=hi}
 C {opin.sym} -800 -600 0 0 {name=p_lo lab=lo}
 C {iopin.sym} -800 -560 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -800 -520 0 0 {name=p_vss lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -800 0 0 {name=XCKB VDD=vdd VSS=vss}
-C {lab_pin.sym} -440 -800 0 0 {name=l_XCKB_0 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -360 -800 0 0 {name=l_XCKB_1 sig_type=std_logic lab=clkb}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -800 0 0 {name=MHT w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -830 0 0 {name=l_MHT_0 sig_type=std_logic lab=ht}
-C {lab_pin.sym} -180 -800 0 0 {name=l_MHT_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -140 -770 0 0 {name=l_MHT_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -800 0 0 {name=l_MHT_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -800 0 0 {name=MH1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -830 0 0 {name=l_MH1_0 sig_type=std_logic lab=hx1}
-C {lab_pin.sym} 60 -800 0 0 {name=l_MH1_1 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 100 -770 0 0 {name=l_MH1_2 sig_type=std_logic lab=ht}
-C {lab_pin.sym} 100 -800 0 0 {name=l_MH1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -800 0 0 {name=MH2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -830 0 0 {name=l_MH2_0 sig_type=std_logic lab=hx2}
-C {lab_pin.sym} 300 -800 0 0 {name=l_MH2_1 sig_type=std_logic lab=vthi}
-C {lab_pin.sym} 340 -770 0 0 {name=l_MH2_2 sig_type=std_logic lab=ht}
-C {lab_pin.sym} 340 -800 0 0 {name=l_MH2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -800 0 0 {name=MH3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -830 0 0 {name=l_MH3_0 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 540 -800 0 0 {name=l_MH3_1 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 580 -770 0 0 {name=l_MH3_2 sig_type=std_logic lab=hx1}
-C {lab_pin.sym} 580 -800 0 0 {name=l_MH3_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -800 0 0 {name=MH4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -830 0 0 {name=l_MH4_0 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 780 -800 0 0 {name=l_MH4_1 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 820 -770 0 0 {name=l_MH4_2 sig_type=std_logic lab=hx2}
-C {lab_pin.sym} 820 -800 0 0 {name=l_MH4_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -800 0 0 {name=MH5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -770 0 0 {name=l_MH5_0 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 1020 -800 0 0 {name=l_MH5_1 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 1060 -830 0 0 {name=l_MH5_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 -800 0 0 {name=l_MH5_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -800 0 0 {name=MH6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -770 0 0 {name=l_MH6_0 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 1260 -800 0 0 {name=l_MH6_1 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 1300 -830 0 0 {name=l_MH6_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -800 0 0 {name=l_MH6_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -600 0 0 {name=MHP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -570 0 0 {name=l_MHP0_0 sig_type=std_logic lab=ha}
-C {lab_pin.sym} -420 -600 0 0 {name=l_MHP0_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -380 -630 0 0 {name=l_MHP0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -600 0 0 {name=l_MHP0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -600 0 0 {name=MHP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -570 0 0 {name=l_MHP1_0 sig_type=std_logic lab=hb}
-C {lab_pin.sym} -180 -600 0 0 {name=l_MHP1_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} -140 -630 0 0 {name=l_MHP1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -140 -600 0 0 {name=l_MHP1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -600 0 0 {name=MHP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -570 0 0 {name=l_MHP2_0 sig_type=std_logic lab=hx1}
-C {lab_pin.sym} 60 -600 0 0 {name=l_MHP2_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 100 -630 0 0 {name=l_MHP2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -600 0 0 {name=l_MHP2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -600 0 0 {name=MHP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -570 0 0 {name=l_MHP3_0 sig_type=std_logic lab=hx2}
-C {lab_pin.sym} 300 -600 0 0 {name=l_MHP3_1 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 340 -630 0 0 {name=l_MHP3_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -600 0 0 {name=l_MHP3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 560 -600 0 0 {name=XHS VDD=vdd VSS=vss}
-C {lab_pin.sym} 500 -620 0 0 {name=l_XHS_0 sig_type=std_logic lab=ha}
-C {lab_pin.sym} 500 -580 0 0 {name=l_XHS_1 sig_type=std_logic lab=hqb}
-C {lab_pin.sym} 620 -600 0 0 {name=l_XHS_2 sig_type=std_logic lab=hq}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 -600 0 0 {name=XHR VDD=vdd VSS=vss}
-C {lab_pin.sym} 740 -620 0 0 {name=l_XHR_0 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 740 -580 0 0 {name=l_XHR_1 sig_type=std_logic lab=hq}
-C {lab_pin.sym} 860 -600 0 0 {name=l_XHR_2 sig_type=std_logic lab=hqb}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 1040 -600 0 0 {name=XHO VDD=vdd VSS=vss}
-C {lab_pin.sym} 1000 -600 0 0 {name=l_XHO_0 sig_type=std_logic lab=hq}
-C {lab_pin.sym} 1080 -600 0 0 {name=l_XHO_1 sig_type=std_logic lab=hi}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -600 0 0 {name=MLT w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -570 0 0 {name=l_MLT_0 sig_type=std_logic lab=lt}
-C {lab_pin.sym} 1260 -600 0 0 {name=l_MLT_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1300 -630 0 0 {name=l_MLT_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -600 0 0 {name=l_MLT_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=ML1 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -370 0 0 {name=l_ML1_0 sig_type=std_logic lab=ly1}
-C {lab_pin.sym} -420 -400 0 0 {name=l_ML1_1 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} -380 -430 0 0 {name=l_ML1_2 sig_type=std_logic lab=lt}
-C {lab_pin.sym} -380 -400 0 0 {name=l_ML1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -400 0 0 {name=ML2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -370 0 0 {name=l_ML2_0 sig_type=std_logic lab=ly2}
-C {lab_pin.sym} -180 -400 0 0 {name=l_ML2_1 sig_type=std_logic lab=vtlo}
-C {lab_pin.sym} -140 -430 0 0 {name=l_ML2_2 sig_type=std_logic lab=lt}
-C {lab_pin.sym} -140 -400 0 0 {name=l_ML2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -400 0 0 {name=ML3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -370 0 0 {name=l_ML3_0 sig_type=std_logic lab=la}
-C {lab_pin.sym} 60 -400 0 0 {name=l_ML3_1 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 100 -430 0 0 {name=l_ML3_2 sig_type=std_logic lab=ly1}
-C {lab_pin.sym} 100 -400 0 0 {name=l_ML3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=ML4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -370 0 0 {name=l_ML4_0 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 300 -400 0 0 {name=l_ML4_1 sig_type=std_logic lab=la}
-C {lab_pin.sym} 340 -430 0 0 {name=l_ML4_2 sig_type=std_logic lab=ly2}
-C {lab_pin.sym} 340 -400 0 0 {name=l_ML4_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -400 0 0 {name=ML5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -430 0 0 {name=l_ML5_0 sig_type=std_logic lab=la}
-C {lab_pin.sym} 540 -400 0 0 {name=l_ML5_1 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 580 -370 0 0 {name=l_ML5_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -400 0 0 {name=l_ML5_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=ML6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=l_ML6_0 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 780 -400 0 0 {name=l_ML6_1 sig_type=std_logic lab=la}
-C {lab_pin.sym} 820 -370 0 0 {name=l_ML6_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -400 0 0 {name=l_ML6_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MLP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=l_MLP0_0 sig_type=std_logic lab=la}
-C {lab_pin.sym} 1020 -400 0 0 {name=l_MLP0_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1060 -370 0 0 {name=l_MLP0_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -400 0 0 {name=l_MLP0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -400 0 0 {name=MLP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 0 {name=l_MLP1_0 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 1260 -400 0 0 {name=l_MLP1_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1300 -370 0 0 {name=l_MLP1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -400 0 0 {name=l_MLP1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MLP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -230 0 0 {name=l_MLP2_0 sig_type=std_logic lab=ly1}
-C {lab_pin.sym} -420 -200 0 0 {name=l_MLP2_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} -380 -170 0 0 {name=l_MLP2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 -200 0 0 {name=l_MLP2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -200 0 0 {name=MLP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -230 0 0 {name=l_MLP3_0 sig_type=std_logic lab=ly2}
-C {lab_pin.sym} -180 -200 0 0 {name=l_MLP3_1 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} -140 -170 0 0 {name=l_MLP3_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -200 0 0 {name=l_MLP3_3 sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 80 -200 0 0 {name=XLS VDD=vdd VSS=vss}
-C {lab_pin.sym} 20 -220 0 0 {name=l_XLS_0 sig_type=std_logic lab=la}
-C {lab_pin.sym} 20 -180 0 0 {name=l_XLS_1 sig_type=std_logic lab=lq}
-C {lab_pin.sym} 140 -200 0 0 {name=l_XLS_2 sig_type=std_logic lab=lqb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 320 -200 0 0 {name=XLR VDD=vdd VSS=vss}
-C {lab_pin.sym} 260 -220 0 0 {name=l_XLR_0 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 260 -180 0 0 {name=l_XLR_1 sig_type=std_logic lab=lqb}
-C {lab_pin.sym} 380 -200 0 0 {name=l_XLR_2 sig_type=std_logic lab=lq}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 560 -200 0 0 {name=XLO VDD=vdd VSS=vss}
-C {lab_pin.sym} 520 -200 0 0 {name=l_XLO_0 sig_type=std_logic lab=lq}
-C {lab_pin.sym} 600 -200 0 0 {name=l_XLO_1 sig_type=std_logic lab=lo}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -400 0 0 {name=XCKB VDD=vdd VSS=vss}
+C {lab_pin.sym} -440 -400 0 0 {name=l_XCKB_a sig_type=std_logic lab=clk}
+C {lab_pin.sym} -360 -400 0 1 {name=l_XCKB_y sig_type=std_logic lab=clkb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -1000 0 0 {name=MHP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -100 -1030 0 1 {name=l_MHP0_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -140 -1000 0 0 {name=l_MHP0_g sig_type=std_logic lab=clk}
+C {lab_pin.sym} -100 -1000 0 1 {name=l_MHP0_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MH5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 1 {name=l_MH5_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -1000 0 0 {name=l_MH5_g sig_type=std_logic lab=hb}
+C {lab_pin.sym} 20 -1000 0 1 {name=l_MH5_b sig_type=std_logic lab=vdd}
+N -100 -970 -100 -950 {lab=ha}
+N 20 -970 20 -950 {lab=ha}
+N -100 -950 20 -950 {lab=ha}
+N 20 -950 20 -930 {lab=ha}
+C {lab_pin.sym} -100 -950 0 0 {name=l_ha sig_type=std_logic lab=ha}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=MH3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -900 0 0 {name=l_MH3_g sig_type=std_logic lab=hb}
+C {lab_pin.sym} 20 -900 0 1 {name=l_MH3_b sig_type=std_logic lab=vss}
+N 20 -870 20 -830 {lab=hx1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MH1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -800 0 0 {name=l_MH1_g sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 20 -800 0 1 {name=l_MH1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -1000 0 0 {name=MH6 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -1030 0 1 {name=l_MH6_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -1000 0 0 {name=l_MH6_g sig_type=std_logic lab=ha}
+C {lab_pin.sym} 260 -1000 0 1 {name=l_MH6_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -1000 0 0 {name=MHP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -1030 0 1 {name=l_MHP1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 -1000 0 0 {name=l_MHP1_g sig_type=std_logic lab=clk}
+C {lab_pin.sym} 380 -1000 0 1 {name=l_MHP1_b sig_type=std_logic lab=vdd}
+N 260 -970 260 -950 {lab=hb}
+N 380 -970 380 -950 {lab=hb}
+N 260 -950 380 -950 {lab=hb}
+N 260 -950 260 -930 {lab=hb}
+C {lab_pin.sym} 380 -950 0 1 {name=l_hb sig_type=std_logic lab=hb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -900 0 0 {name=MH4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -900 0 0 {name=l_MH4_g sig_type=std_logic lab=ha}
+C {lab_pin.sym} 260 -900 0 1 {name=l_MH4_b sig_type=std_logic lab=vss}
+N 260 -870 260 -830 {lab=hx2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -800 0 0 {name=MH2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -800 0 0 {name=l_MH2_g sig_type=std_logic lab=vthi}
+C {lab_pin.sym} 260 -800 0 1 {name=l_MH2_b sig_type=std_logic lab=vss}
+N 20 -770 20 -740 {lab=ht}
+N 260 -770 260 -740 {lab=ht}
+N 20 -740 140 -740 {lab=ht}
+N 140 -740 260 -740 {lab=ht}
+N 140 -740 140 -720 {lab=ht}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -690 0 0 {name=MHT w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -690 0 0 {name=l_MHT_g sig_type=std_logic lab=clk}
+C {lab_pin.sym} 140 -690 0 1 {name=l_MHT_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 140 -660 0 1 {name=l_MHT_s sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 560 -950 0 0 {name=XHS VDD=vdd VSS=vss}
+C {lab_pin.sym} 500 -970 0 0 {name=l_XHS_a sig_type=std_logic lab=hqb}
+C {lab_pin.sym} 500 -930 0 0 {name=l_XHS_b sig_type=std_logic lab=ha}
+C {lab_pin.sym} 620 -950 0 1 {name=l_XHS_y sig_type=std_logic lab=hi}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 560 -820 0 0 {name=XHR VDD=vdd VSS=vss}
+C {lab_pin.sym} 500 -840 0 0 {name=l_XHR_a sig_type=std_logic lab=hi}
+C {lab_pin.sym} 500 -800 0 0 {name=l_XHR_b sig_type=std_logic lab=hb}
+C {lab_pin.sym} 620 -820 0 1 {name=l_XHR_y sig_type=std_logic lab=hqb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -560 0 0 {name=MLT w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 -590 0 1 {name=l_MLT_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 -560 0 0 {name=l_MLT_g sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 140 -560 0 1 {name=l_MLT_b sig_type=std_logic lab=vdd}
+N 140 -530 140 -510 {lab=lt}
+N 20 -510 140 -510 {lab=lt}
+N 140 -510 260 -510 {lab=lt}
+N 20 -510 20 -490 {lab=lt}
+N 260 -510 260 -490 {lab=lt}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=ML1 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -460 0 0 {name=l_ML1_g sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 20 -460 0 1 {name=l_ML1_b sig_type=std_logic lab=vdd}
+N 20 -430 20 -390 {lab=ly1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=ML3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -360 0 0 {name=l_ML3_g sig_type=std_logic lab=lb}
+C {lab_pin.sym} 20 -360 0 1 {name=l_ML3_b sig_type=std_logic lab=vdd}
+N 20 -330 20 -310 {lab=la}
+N 20 -310 20 -290 {lab=la}
+N -100 -310 20 -310 {lab=la}
+N -100 -310 -100 -290 {lab=la}
+C {lab_pin.sym} -100 -310 0 0 {name=l_la sig_type=std_logic lab=la}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -260 0 0 {name=MLP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 -260 0 0 {name=l_MLP0_g sig_type=std_logic lab=clkb}
+C {lab_pin.sym} -100 -260 0 1 {name=l_MLP0_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 -230 0 1 {name=l_MLP0_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=ML5 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -260 0 0 {name=l_ML5_g sig_type=std_logic lab=lb}
+C {lab_pin.sym} 20 -260 0 1 {name=l_ML5_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -230 0 1 {name=l_ML5_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -460 0 0 {name=ML2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -460 0 0 {name=l_ML2_g sig_type=std_logic lab=vtlo}
+C {lab_pin.sym} 260 -460 0 1 {name=l_ML2_b sig_type=std_logic lab=vdd}
+N 260 -430 260 -390 {lab=ly2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -360 0 0 {name=ML4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -360 0 0 {name=l_ML4_g sig_type=std_logic lab=la}
+C {lab_pin.sym} 260 -360 0 1 {name=l_ML4_b sig_type=std_logic lab=vdd}
+N 260 -330 260 -310 {lab=lb}
+N 260 -310 260 -290 {lab=lb}
+N 260 -310 380 -310 {lab=lb}
+N 380 -310 380 -290 {lab=lb}
+C {lab_pin.sym} 380 -310 0 1 {name=l_lb sig_type=std_logic lab=lb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -260 0 0 {name=ML6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -260 0 0 {name=l_ML6_g sig_type=std_logic lab=la}
+C {lab_pin.sym} 260 -260 0 1 {name=l_ML6_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 -230 0 1 {name=l_ML6_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -260 0 0 {name=MLP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -260 0 0 {name=l_MLP1_g sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 380 -260 0 1 {name=l_MLP1_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 -230 0 1 {name=l_MLP1_s sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 560 -460 0 0 {name=XLS VDD=vdd VSS=vss}
+C {lab_pin.sym} 500 -480 0 0 {name=l_XLS_a sig_type=std_logic lab=la}
+C {lab_pin.sym} 500 -440 0 0 {name=l_XLS_b sig_type=std_logic lab=lo}
+C {lab_pin.sym} 620 -460 0 1 {name=l_XLS_y sig_type=std_logic lab=lqb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 560 -330 0 0 {name=XLR VDD=vdd VSS=vss}
+C {lab_pin.sym} 500 -350 0 0 {name=l_XLR_a sig_type=std_logic lab=lb}
+C {lab_pin.sym} 500 -310 0 0 {name=l_XLR_b sig_type=std_logic lab=lqb}
+C {lab_pin.sym} 620 -330 0 1 {name=l_XLR_y sig_type=std_logic lab=lo}

@@ -1,0 +1,78 @@
+"""Tests of benches/pump.py's deck and set-up (its measurements are in tests/test_pump_measure.py)."""
+import argparse
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import pump  # noqa: E402
+
+
+def args_for(**kw):
+    base = dict(corner="slow", temp=None, seed=None, rundir=None, cells=None, icp=3)
+    base.update(kw)
+    return argparse.Namespace(**base)
+
+
+def subckt_nets(path, name):
+    """Every net named on a device line of subckt NAME in the netlist at PATH."""
+    nets, inside = set(), False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return nets
+        elif inside and words and words[0][0] in "XxCc":
+            nets.update(w for w in words[1:] if "=" not in w)
+    raise AssertionError(f"no subckt {name} in {path}")
+
+
+def test_deck_starts_the_detector_idle_on_its_own_nodes():
+    deck = pump.offset_deck(0.0, args_for(), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9)
+    # slow corner: 1.14 V; both request nodes start high (idle), and no other detector node is forced
+    assert ".ic v(xpfd.bu)=1.14 v(xpfd.bd)=1.14" in deck
+    assert [line for line in deck.splitlines() if "xpfd." in line and line.startswith(".ic")] == \
+        [".ic v(xpfd.bu)=1.14 v(xpfd.bd)=1.14"]
+    typical = pump.offset_deck(0.0, args_for(corner="typical"), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9)
+    assert ".ic v(xpfd.bu)=1.2 v(xpfd.bd)=1.2" in typical
+
+
+def test_the_nodes_the_deck_forces_exist_in_the_detector():
+    netlist = ROOT / "build/xschem/pfd.spice"
+    assert netlist.exists(), "run make netlist"
+    nets = subckt_nets(netlist, "pfd")
+    assert {"bu", "bd"} <= nets
+
+
+def test_temp_option_sets_the_header_temperature(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    header, _, _, _ = pump.header_files(args_for(temp=-40.0, rundir=str(tmp_path / "cold")))
+    lines = header.read_text().splitlines()
+    assert ".temp -40.0" in lines and ".temp 105" not in lines
+    # without the option the corner's own temperature (slow: 105 C)
+    header, _, _, _ = pump.header_files(args_for(rundir=str(tmp_path / "own")))
+    lines = header.read_text().splitlines()
+    assert ".temp 105" in lines and not any(line.startswith(".temp -40") for line in lines)
+
+
+def test_temp_option_refused_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        pump.header_files(args_for(temp=105.0))
+    # without it sign-off's own files are used
+    header, netlist, rundir, own = pump.header_files(args_for())
+    assert (header, netlist, rundir, own) == (tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, False)
+
+
+def test_missing_cell_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "pfd.spice").write_text(".subckt pfd\n.ends\n")
+    with pytest.raises(SystemExit):
+        pump.header_files(args_for(rundir=str(tmp_path / "run"), cells=str(cells)))
