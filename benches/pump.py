@@ -123,10 +123,13 @@ xlol lon lo vdrv 0 sg13g2_inv_1
 xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
 rtail vdd tailx 1k
 .ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
-* the detector starts idle, as between two edges in the loop: each flop's request node (bu, bd: low
-* while its request is on) high. A detector that started with a request on would drive the filter for
-* the whole time to the first edges (about 170 fC, the hold 40 mV off; notes/pump-bench-loop-drive.md)
-.ic v(xpfd.bu)={vdd_ic} v(xpfd.bd)={vdd_ic}
+* the detector starts idle, as between two edges in the loop: each flop armed (au, ad high), its request
+* node high (bu, bd: low while a request is on) and its buffered request low (su, sd). Its flops hold
+* their state, so with both clocks low the operating point could also hold a request on, which would
+* drive the filter for the whole time to the first edges (about 170 fC, the hold 40 mV off;
+* notes/pump-bench-loop-drive.md). The whole idle state is given: with bu and bd alone the operating
+* point's first matrix was singular at slow, samples 8 and 10 (notes/pfd-bench-initial-state.md)
+.ic v(xpfd.bu)={vdd_ic} v(xpfd.bd)={vdd_ic} v(xpfd.su)=0 v(xpfd.sd)=0 v(xpfd.au)={vdd_ic} v(xpfd.ad)={vdd_ic}
 .options method=gear reltol=1e-3 chgtol=1e-16
 .control
 set wr_singlescale

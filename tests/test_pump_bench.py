@@ -32,19 +32,19 @@ def subckt_nets(path, name):
 
 def test_deck_starts_the_detector_idle_on_its_own_nodes():
     deck = pump.offset_deck(0.0, args_for(), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9)
-    # slow corner: 1.14 V; both request nodes start high (idle), and no other detector node is forced
-    assert ".ic v(xpfd.bu)=1.14 v(xpfd.bd)=1.14" in deck
-    assert [line for line in deck.splitlines() if "xpfd." in line and line.startswith(".ic")] == \
-        [".ic v(xpfd.bu)=1.14 v(xpfd.bd)=1.14"]
+    # slow corner: 1.14 V; both flops armed (au, ad high), requests off (bu, bd high, su, sd low), and
+    # no other detector node is forced
+    idle = ".ic v(xpfd.bu)=1.14 v(xpfd.bd)=1.14 v(xpfd.su)=0 v(xpfd.sd)=0 v(xpfd.au)=1.14 v(xpfd.ad)=1.14"
+    assert [line for line in deck.splitlines() if "xpfd." in line and line.startswith(".ic")] == [idle]
     typical = pump.offset_deck(0.0, args_for(corner="typical"), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9)
-    assert ".ic v(xpfd.bu)=1.2 v(xpfd.bd)=1.2" in typical
+    assert ".ic v(xpfd.bu)=1.2 v(xpfd.bd)=1.2 v(xpfd.su)=0 v(xpfd.sd)=0 v(xpfd.au)=1.2 v(xpfd.ad)=1.2" in typical
 
 
 def test_the_nodes_the_deck_forces_exist_in_the_detector():
     netlist = ROOT / "build/xschem/pfd.spice"
     assert netlist.exists(), "run make netlist"
     nets = subckt_nets(netlist, "pfd")
-    assert {"bu", "bd"} <= nets
+    assert {"bu", "bd", "su", "sd", "au", "ad"} <= nets
 
 
 def test_temp_option_sets_the_header_temperature(tmp_path, monkeypatch):

@@ -28,11 +28,12 @@ clkb from a kit inv_1, XCKB), cross-coupled ML3/ML4 (pmos) and ML5/ML6 (nmos), n
 to vss on la/lb. la rises when vtune < vtlo and sets a kit nor2 SR latch (XLS/XLR, la and lb at the
 nor2's A input, the pmos at vdd): lo = 1 until lb rises.
 The latches drive hi and lo themselves (the logic's input, a kit inv_1 and its wire): the former kit
-buf_2 drivers are gone; the levels stay within 0.12 V of the rails between decisions at every corner.
+buf_2 drivers are gone; the levels stay within 0.08 V of the rails between decisions at every corner,
+and the edges that the check deck caught took 76 to 127 ps (20-80%; 20 to 39 ps with the buf_2).
 Checked with the monitor's check deck (benches/vtmon_check.spice: the reference input's driver, the bias
 cell, the loop filter's vtune node, kit inv_1 loads) at every corner at -40 and 105 C, vtune 10 mV
-either side of each threshold: every decision right; kick peak to peak 2.8 to 5.8 mV on vthi, 2.7 to
-6.8 mV on vtlo, 4.7 to 9.7 mV on vtune (/work/runs/w25-pfd/vtchk/final_*), against 4.0 to 7.3, 3.3 to
+either side of each threshold: every decision right; kick peak to peak 2.7 to 5.3 mV on vthi, 2.7 to
+6.8 mV on vtlo, 4.7 to 9.5 mV on vtune (/work/runs/w25-pfd/vtchk/final_*), against 4.0 to 7.3, 3.3 to
 7.4 and 6.5 to 12.0 mV with the former cell in the same deck (/work/runs/w25-pfd/vtchk/base_*).
 vtune sees only the gates of MH1 and ML1 (l=0.5u for offset): the kick is the charge of their gate
 capacitance as the internal nodes swing, returned at the next edge (no net charge per cycle).

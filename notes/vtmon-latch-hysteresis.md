@@ -10,6 +10,7 @@
   is fully inverted; with it low the series node floats near vdd - Vt), so the held state loaded ha
   and hb unequally, and the side that had won before was slower to fall again.
 - Fix: ha and hb at the nand2's B input (the nmos at vss, its channel at 0 V whatever the state); the
-  latch outputs drive hi directly. The ramp then switched within -1.1 to +4.2 mV of vthi (the
-  decision toggles cycle by cycle in that band as each decision's kick moves the inputs), and every
-  decision at 10 mV either side was right at every corner at -40 and 105 C (vtchk/N1_*, vtchk/final_*).
+  latch outputs drive hi directly. The ramp then switched within -1.1 to +2.3 mV of vthi (the
+  decision toggles cycle by cycle in that band as each decision's kick moves the inputs; the former
+  cell with only this change, explore/ramp_N1_typical), and every decision at 10 mV either side was
+  right at every corner at -40 and 105 C (vtchk/N1_*, and the present cell, vtchk/final_*).

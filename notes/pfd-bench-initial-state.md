@@ -1,0 +1,16 @@
+# pfd: the pump bench's operating point stopped on "singular matrix" at slow, samples 8 and 10
+
+- Seen: with the lean detector and the bench's initial state given on the request nodes alone
+  (`.ic v(xpfd.bu)=vdd v(xpfd.bd)=vdd`), the first deck (the drive paths' delay) printed "Warning:
+  singular matrix: check node xbias.net10" (sample 8) and "xbias.net8" (sample 10) at slow, then solved
+  the operating point by gmin stepping; the bench treats the warning as a failure and stopped
+  (transistors, schematic, /work/runs/w25-pfd/final_try1/slow_s8, slow_s10). The other eight slow
+  samples ran.
+- Cause: not the bias cell that ngspice named: the same deck without the .ic, or with the whole idle
+  state of the detector given, ran clean (/work/runs/w25-pfd/sing/fa, fc, fd, s10c). Forcing bu and bd
+  high while the nodes around them started at 0 V left a row of the first Newton matrix without
+  conductance, as in notes/pump-current-deck-singular.md. The detector's flops hold their state, so
+  with both clocks low the operating point has two solutions and the bench must give the idle one.
+- Fix (bench): the .ic gives the whole idle state, consistent across each flop: au, ad and bu, bd high,
+  su, sd low. Samples 8 and 10 at slow then ran without the warning, and every run of the final set was
+  made with this deck (/work/runs/w25-pfd/final).
