@@ -130,7 +130,10 @@ rtail vdd tailx 1k
 * notes/pump-bench-loop-drive.md). The whole idle state is given: with bu and bd alone the operating
 * point's first matrix was singular at slow, samples 8 and 10 (notes/pfd-bench-initial-state.md)
 .ic v(xpfd.bu)={vdd_ic} v(xpfd.bd)={vdd_ic} v(xpfd.su)=0 v(xpfd.sd)=0 v(xpfd.au)={vdd_ic} v(xpfd.ad)={vdd_ic}
-.options method=gear reltol=1e-3 chgtol=1e-16
+* rshunt: 1 Tohm from every node to ground, so that no row of the operating point's first matrix is
+* empty (an idle-state .ic still left one at fast, sample 6; notes/pfd-bench-initial-state.md): under
+* 1 pA a node, it moved that run's charge per cycle by 0.005 fC
+.options method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12
 .control
 set wr_singlescale
 tran 5p {tstop:.6e} 0 {max_step:.3e}

@@ -38,6 +38,8 @@ def test_deck_starts_the_detector_idle_on_its_own_nodes():
     assert [line for line in deck.splitlines() if "xpfd." in line and line.startswith(".ic")] == [idle]
     typical = pump.offset_deck(0.0, args_for(corner="typical"), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9)
     assert ".ic v(xpfd.bu)=1.2 v(xpfd.bd)=1.2 v(xpfd.su)=0 v(xpfd.sd)=0 v(xpfd.au)=1.2 v(xpfd.ad)=1.2" in typical
+    # every node has its 1 Tohm shunt (no empty row in the first matrix)
+    assert ".options method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12" in deck.splitlines()
 
 
 def test_the_nodes_the_deck_forces_exist_in_the_detector():

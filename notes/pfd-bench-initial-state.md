@@ -12,5 +12,11 @@
   conductance, as in notes/pump-current-deck-singular.md. The detector's flops hold their state, so
   with both clocks low the operating point has two solutions and the bench must give the idle one.
 - Fix (bench): the .ic gives the whole idle state, consistent across each flop: au, ad and bu, bd high,
-  su, sd low. Samples 8 and 10 at slow then ran without the warning, and every run of the final set was
-  made with this deck (/work/runs/w25-pfd/final).
+  su, sd low. Samples 8 and 10 at slow then ran without the warning. With that, fast sample 6 still
+  met the warning once, at vmid ("check node xbias.net2", /work/runs/w25-pfd/final_prev/fast_s6), so
+  the bench's deck also carries `rshunt=1e12` (1 Tohm from every node to ground, no empty row left):
+  that run's deck then ran clean and its charge per cycle moved by 0.005 fC (about 0.04 ps;
+  /work/runs/w25-pfd/sing/f6, a.sp against b.sp), and slow sample 9 gave -25.225 ps before and the
+  figure in /work/runs/w25-pfd/final/slow_s9.log with it. The runs in /work/runs/w25-pfd/final of fast
+  samples 6 to 10, slow sample 9, the other temperature ends and the sweeps are with the shunt, the
+  others without it.

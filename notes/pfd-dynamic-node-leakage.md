@@ -9,7 +9,7 @@
 - Tried: an nmos keeper on au (gate bu) as well as the pmos one. It fights au's precharge through the
   two series pmos while ref is low: au sat at 0.79 V with 0.3u/1u and at 1.12 V (typical) with 0.15u/2u,
   which made the flop 60 ps slower and its pulses shorter (run_F_typical, tb_func_F2u_*). Not kept.
-- Fix: MPU1/MPD1 0.3u/0.3u (the longer length cuts the off-state leakage, and the precharge has the
-  whole low half of the reference period): au rose to 0.07 V in 500 ns and 0.24 V in 5 us, with no
-  output (tb_hold5u_G3_fast_105; 0.25 V in 5 us with the present flop, tb_hold5u_H4_fast_105). A
-  request that is on (au high) is held by the keeper MKU.
+- Fix: MPU1/MPD1 at l=0.3u (the longer length cuts the off-state leakage, and the precharge has the
+  whole low half of the reference period): with 0.3u/0.3u against MNU1 0.5u au rose to 0.07 V in 500 ns
+  and 0.24 V in 5 us, with no output (tb_hold5u_G3_fast_105); the present 0.6u/0.3u against MNU1 1u,
+  0.13 V in 5 us (tb_hold5u_H5_fast_105). A request that is on (au high) is held by the keeper MKU.

@@ -8,8 +8,10 @@
 - Cause: the dynamic flops clear in two fast stages (au falls, bu rises), where the kit flops took
   about 470 ps from RESET_B to Q; the loop from the later edge to the end of both pulses was three gate
   delays shorter than the former cell's gated outputs gave.
-- Fix: the flops' clearing devices smaller (MNU1/MND1 0.5u with MPU4/MPD4 0.8u in the present flop),
-  with the same two inverters: 222 ps and upb to 0.08 V in that deck (explore/tb_func_H4_typical_27).
+- Fix: the flops' clearing devices smaller against the loads they drive (MNU1 0.5u with MPU4 0.8u,
+  222 ps and upb to 0.08 V in that deck, explore/tb_func_H4_typical_27; the present flop, every width
+  doubled for mismatch, notes/pfd-flop-mismatch.md: 197 ps and 0.11 V, tb_func_H5_typical_27), with the
+  same two inverters.
   Four inverters (239 ps with the first flop) or a kit nand2 of the buffered requests su/sd (274 ps at
   typical, 392 ps at slow: su's slow edges sit in that loop) gave longer overlaps than needed
   (run_B_typical, run_C_typical, run_C_slow).
