@@ -32,12 +32,15 @@ requests are on and stays high until both flops have cleared, which sets the ove
 pulses end on the same rst, so both end together.
 Overlap: with 120 fF a line the later pulse is 197 ps at typical, 151 ps at fast, 105 C and 277 ps at
 slow, -40 C, upb reaching 0.11, 0.15 and 0.09 V (explore/tb_func_H5_*; the former cell gave 198 ps and
-0.09 V at typical in that deck); in the pump bench near zero offset both pulses are 200 to 215 ps long
-at typical and 285 to 300 ps at slow (sample 9, /work/runs/w25-pfd/h5), against about 205 and 296 ps
+0.09 V at typical in that deck; these test-deck runs had the pass gate's nmos at 4u, see
+Outputs); in the pump bench near zero offset both pulses are 200 to 215 ps long
+at typical and 285 to 300 ps at slow (sample 9, /work/runs/w25-pfd/h5; /work/runs/w25-pfd/final prints
+each run's widths), against about 205 and 296 ps
 with the former cell (/work/runs/w25-pfd/sweep_base_*). The overlap multiplies any up/down current
 difference into static phase error, so it is kept as short as gives full pulses; shorter resets are in
 notes/pfd-reset-delay-short.md.
-Frequency: with fb 5 and 10% slow (fast) the up (dn) output is on far longer over 535 ns: with fb 5%
+Frequency (test deck, the pass gate's nmos at 4u): with fb 5 and 10% slow (fast) the up (dn) output
+is on far longer over 535 ns: with fb 5%
 slow at typical up 267.9 ns, dn 14.7 ns; 5% fast dn 263.9 ns, up 17.3 ns (explore/tb_f95_H5_typical_27,
 tb_f105_H5_typical_27); likewise fb 5% slow and 10% fast at slow, -40 C and fb 10% slow and 5% fast at
 fast, 105 C (tb_f*_H5_slow_-40, tb_f*_H5_fast_105), and every case at every corner at both ends with
@@ -56,6 +59,13 @@ under 0.5 ps (pg3). The turn-on skew each pump-bench run prints is in the figure
 - inv_8 at the outputs: each line carries the pump's switch gates and its kick-compensation cap
   (about 120 fF with the wire), with edges of about 50 ps.
 - Wire loads of 3 fF (kit parasitic model) on the four outputs, the lines to the pump.
+Static phase error (pump bench, this cell with the pump, filter, bias cell and window monitor, each
+input driven as in the loop; ten mismatch samples a corner, seeds 1 to 10; /work/runs/w25-pfd/final):
+typical -17.58 to +9.58 ps, slow -25.23 to +16.44 ps, fast FASTRANGE ps, sample 9 the worst at each;
+the former cell gave -12.97 to +4.01, -16.83 to +8.16 and -9.07 to +3.63 ps, but a sample's draws of
+the pump and bias cell change with the detector's device count, so single samples do not pair up.
+Without mismatch at the other temperature end: typical, -40 C +1.82 ps; slow, -40 C +5.95 ps; fast,
+105 C FASTT105 ps (the worst of the three holds each; final/typical_t-40, slow_t-40, fast_t105).
 A flop that holds its state has two operating points with its clock low: a deck that starts from an
 operating point gives the idle state (au, ad, bu, bd high; su, sd low), as the pump bench does
 (notes/pfd-bench-initial-state.md).
