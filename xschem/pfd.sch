@@ -61,11 +61,14 @@ under 0.5 ps (pg3). The turn-on skew each pump-bench run prints is in the figure
 - Wire loads of 3 fF (kit parasitic model) on the four outputs, the lines to the pump.
 Static phase error (pump bench, this cell with the pump, filter, bias cell and window monitor, each
 input driven as in the loop; ten mismatch samples a corner, seeds 1 to 10; /work/runs/w25-pfd/final):
-typical -17.58 to +9.58 ps, slow -25.23 to +16.44 ps, fast FASTRANGE ps, sample 9 the worst at each;
+typical -17.58 to +9.58 ps, slow -25.23 to +16.44 ps, fast -12.88 to +8.00 ps, sample 9 the worst at each;
 the former cell gave -12.97 to +4.01, -16.83 to +8.16 and -9.07 to +3.63 ps, but a sample's draws of
 the pump and bias cell change with the detector's device count, so single samples do not pair up.
 Without mismatch at the other temperature end: typical, -40 C +1.82 ps; slow, -40 C +5.95 ps; fast,
-105 C FASTT105 ps (the worst of the three holds each; final/typical_t-40, slow_t-40, fast_t105).
+105 C -7.34 ps (the worst of the three holds each; final/typical_t-40, slow_t-40, fast_t105).
+Charge per cycle against offset (pump bench --sweep, no mismatch, final/sweep_typical, sweep_slow): the
+slope within 150 ps of zero is 33 and 36% (typical) and 33 and 32% (slow) above the slopes further out
+below and above zero, against 32 and 35% and 31 and 28% with the former cell (sweep_base_*).
 A flop that holds its state has two operating points with its clock low: a deck that starts from an
 operating point gives the idle state (au, ad, bu, bd high; su, sd low), as the pump bench does
 (notes/pfd-bench-initial-state.md).
