@@ -21,27 +21,26 @@ Flop (the up flop, clock ref, drawn top left; the dn flop, clock fb, is the same
   notes/pfd-precharged-request.md).
 - Why the sizes: MPU1 0.6u/0.3u, the longer length for its off-state leakage into a cleared au while ref
   stays high (notes/pfd-dynamic-node-leakage.md): at ff, 105 C, ref high 5 us after a reset, au rose to
-  0.13 V with no output (/work/runs/w25-pfd/explore/tb_hold5u_H5_fast_105); a request held 1 us with
+  0.13 V with no output (/work/runs/w25-pfd/explore/tb_hold5u_FINAL_fast_105); a request held 1 us with
   ref low, then the cleared state 4 us with ref low and fb high, both without a change
-  (tb_holdlow_H5_fast_105). MNU1 1u and MPU4 1.6u set, with the delay, how long the overlap is.
+  (tb_holdlow_FINAL_fast_105). MNU1 1u and MPU4 1.6u set, with the delay, how long the overlap is.
   MNU2/MNU3 2u, MPU2 1u: with half these widths (and MNU1 0.5u, MPU4 0.8u, MPU1 0.3u) the flops' own
   mismatch widened the static phase error (slow, sample 9: -27.3 ps, against -19.2 ps with these;
   notes/pfd-flop-mismatch.md).
 Reset: XNR (kit nor2_1) of bu and bd, then two kit inv_1 (XDL1, XDL2): rst goes high once both
 requests are on and stays high until both flops have cleared, which sets the overlap of up and dn. Both
 pulses end on the same rst, so both end together.
-Overlap: with 120 fF a line the later pulse is 197 ps at typical, 151 ps at fast, 105 C and 277 ps at
-slow, -40 C, upb reaching 0.11, 0.15 and 0.09 V (explore/tb_func_H5_*; the former cell gave 198 ps and
-0.09 V at typical in that deck; these test-deck runs had the pass gate's nmos at 4u, see
-Outputs); in the pump bench near zero offset both pulses are 200 to 215 ps long
+Overlap: with 120 fF a line the later pulse is 199 ps at typical, 153 ps at fast, 105 C and 278 ps at
+slow, -40 C, upb reaching 0.08, 0.13 and 0.06 V (explore/tb_func_FINAL_*; the former cell gave 198 ps
+and 0.09 V at typical in that deck); in the pump bench near zero offset both pulses are 200 to 215 ps long
 at typical and 285 to 300 ps at slow (sample 9, /work/runs/w25-pfd/h5; /work/runs/w25-pfd/final prints
 each run's widths), against about 205 and 296 ps
 with the former cell (/work/runs/w25-pfd/sweep_base_*). The overlap multiplies any up/down current
 difference into static phase error, so it is kept as short as gives full pulses; shorter resets are in
 notes/pfd-reset-delay-short.md.
-Frequency (test deck, the pass gate's nmos at 4u): with fb 5 and 10% slow (fast) the up (dn) output
-is on far longer over 535 ns: with fb 5%
-slow at typical up 267.9 ns, dn 14.7 ns; 5% fast dn 263.9 ns, up 17.3 ns (explore/tb_f95_H5_typical_27,
+Frequency: with fb 5 and 10% slow (fast) the up (dn) output is on far longer over 535 ns: with fb 5%
+slow at typical up 267.9 ns, dn 14.9 ns (explore/tb_f95_FINAL_typical); with the pass gate's nmos at
+4u (the runs that follow) up 267.9 ns, dn 14.7 ns; 5% fast dn 263.9 ns, up 17.3 ns (explore/tb_f95_H5_typical_27,
 tb_f105_H5_typical_27); likewise fb 5% slow and 10% fast at slow, -40 C and fb 10% slow and 5% fast at
 fast, 105 C (tb_f*_H5_slow_-40, tb_f*_H5_fast_105), and every case at every corner at both ends with
 the smaller flop sizes of notes/pfd-flop-mismatch.md (tb_f*_H4_*).
