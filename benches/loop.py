@@ -193,6 +193,10 @@ cw1 r1 0 {{5f*cap_cpara}}
 cw0 r0 0 {{5f*cap_cpara}}
 * preset tuning voltage on the filter's nodes
 .ic v(vtune)={v0} v(xpll.cpout)={v0} v(xpll.xlpf.z)={v0}
+* the detector's UP flop starts armed and idle (au high, its request node bu high, su low), as between
+* two edges: with ref held low its flop holds either state at DC, and a request left on could not be
+* cleared before the first reference edge (a DN request left on by a high fb is cleared by a pulse)
+.ic v(xpll.xpfd.au)={{vdd}} v(xpll.xpfd.bu)={{vdd}} v(xpll.xpfd.su)=0
 * the divider's clock starts low (clkb high): buf holds both at its last stage's switching point at DC,
 * where the divider's TSPC cells have no unique DC state (xschem/buf.sch)
 .ic v(clk)=0 v(clkb)={{vdd}}
@@ -280,6 +284,25 @@ def receiver_delay(time, ref_in, vdd, t_edge=RX_EDGE):
     if not 10e-12 <= delay <= 500e-12:
         raise ValueError(f"the reference receiver's delay {delay * 1e12:.1f} ps is not a receiver's")
     return delay
+
+
+DETECTOR_IC_NODES = ("au", "bu", "su")
+
+
+def check_detector_nodes(cells_text, nodes=DETECTOR_IC_NODES):
+    """ValueError unless the pfd subcircuit in CELLS_TEXT has every node that the deck's .ic names (an
+    .ic on a node that is not there would be dropped without a word)."""
+    import re
+    joined = re.sub(r"\n\+", " ", cells_text)
+    found = re.search(r"(?ims)^\.subckt\s+pfd\s(.*?)^\.ends", joined)
+    if not found:
+        raise ValueError("the netlist has no .subckt pfd")
+    names = set()
+    for line in found.group(1).splitlines():
+        names.update(tok for tok in line.split() if "=" not in tok)
+    missing = [n for n in nodes if n not in names]
+    if missing:
+        raise ValueError(f"the detector has no node(s) {', '.join(missing)} for the deck's initial state")
 
 
 def detector_at_start(time, up, dn, vdd):
@@ -454,6 +477,10 @@ def main(argv):
     # point leaves the detector's DN flop set (fb high there), it runs again with one reference pulse
     # at CLEAR_AT that clears it; the detector must then be idle until the start.
     t_start = clock.time()
+    try:
+        check_detector_nodes(Path(netlist).read_text())
+    except (ValueError, OSError) as error:
+        raise SystemExit(f"loop bench: {error}")
     clear_at = None
     for attempt in range(2):
         time, vectors = run_ngspice(folder, "loop_start.spice",

@@ -186,3 +186,16 @@ def test_the_clearing_pulse_rides_ahead_of_the_reference_train():
     assert "vclr refclr 0 pulse(0 {vdd} 5.000000e-11 40p 40p 1.000000e-09 1)" in cleared
     assert "save v(clk) v(ref_in) v(fb) v(vtune) i(vdda) i(vddd) v(xpll.up) v(xpll.dn)" in cleared
     assert loop.CLEAR_AT + loop.CLEAR_HIGH + 40e-12 < 3e-9                  # gone long before fb's first edge
+
+
+def test_detector_nodes_of_the_initial_state_are_checked():
+    cells = (".subckt pfd ref fb up upb dn dnb vdd vss\nXM1 au rst n1 vdd sg13_lv_pmos w=1u l=0.13u\n"
+             "XM2 bu au vdd vdd sg13_lv_pmos w=1u l=0.13u\nXQ su bu vdd vss sg13g2_inv_2\n.ends\n")
+    loop.check_detector_nodes(cells)
+    with pytest.raises(ValueError, match="su"):
+        loop.check_detector_nodes(cells.replace("XQ su", "XQ sx"))
+    with pytest.raises(ValueError, match="no .subckt pfd"):
+        loop.check_detector_nodes(cells.replace("pfd", "pfx"))
+    # the deck sets the UP flop's idle state on those nodes
+    text = loop.deck("h.spice", "c.spice", {"band": 3, "fine": 8, "icp": 3, "vtune": 0.6}, 1e-9, 10e-9)
+    assert ".ic v(xpll.xpfd.au)={vdd} v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.su)=0" in text
