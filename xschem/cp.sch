@@ -16,9 +16,11 @@ pulls ncs to vdd while dn is low. That cuts the current tail at turn-off (no cha
 leak into out) and resets the sources' Vgs below 0 V every cycle. MRN 6u (ng=2): a 1u or 3u one left
 pcs above vqbp + |Vtp| for about 50 ps after up fell at fast (notes/pump-pcs-tail.md). MRP 6u (was 2u), as
 MRN: a 2u MRP left a dn current tail of about 40 ps after dn fell (-2.06 fC a cycle at zero offset,
-typical; 4u: -0.92 fC, 6u: -0.14 fC); its dummy MDDP on dnb follows it. Compliance: while idle, MOP
-conducts from out to pcs once out > vqbp + |Vtp| (upper limit), MONC conducts from out into xn once
-out < vcn - Vtn (lower limit, far below 0.35 V); saturation of MOP and MONC/MON sets the limits while on.
+typical; 4u: -0.92 fC, 6u: -0.14 fC); its dummy MDDP on dnb follows it. Idle leak (NOT solved): while
+idle MRN holds pcs at vss, so MOP's source becomes out and MOP sinks from out with Vsg = out - vqbp, its
+on-state Vsg less (vdd - out); MRP holds ncs at vdd, so MON (gate vqbn) feeds xn from ncs, xn settles
+at out, and MONC passes MON's current into out, with MON's Vgs = vqbn - out, its on-state Vgs less out.
+Hot, these subthreshold currents reach 0.1 to 0.7 uA at the window's ends (figures below).
 Why the sink is cascoded and the source is not: the kit's nmos has a low output resistance even when
 long (a lone MON of 96u/4u still rose from 99.5 to 111.9 uA from 0.35 to 0.85 V), so the sink needs
 MONC; MONC's inner node xn hardly moves between pulses (MON's source ncs is pulled to vdd, so MON
@@ -30,7 +32,10 @@ Replicas (left of the output branch, each beside the device it mirrors): vqbp fr
 (= MOP) over MQPS (= MSP, held on); vqbn from MQNC (= MONC, gate vcn) over MQN (= MON) over MQNS (= MSN,
 held on), MQN's gate taken at MQNC's drain (a wide-swing cascode mirror): MQN and MON see the same
 drain voltage, vcn - Vgs(MONC), whatever the output does.
-Current multiplier: Icp = (icp + 1) x 25 uA. NMOS units (MNA*, 8u/2u, gate vbn, m = 1 always + 1, 2,
+Current multiplier: Icp = (icp + 1) x Iu, Iu the unit current of the bias cell's outputs (each unit is a
+copy of the bias cell's output unit: 25 uA in the pump benches, which make the bias from an ideal 25 uA
+reference; from the bias cell 23.7 uA at typical, 27 C, and 21.2 to 38.9 uA over the corners and
+-40 to 105 C: figures below). NMOS units (MNA*, 8u/2u, gate vbn, m = 1 always + 1, 2,
 4, 8 for icp[0..3]) sink through their switches MNS* into nsum, and from there through the cascode MNCU
 from the pmos diode MQP: vqbp. PMOS units (MPA*, 16u/2u, gate vbp) source through MPS* into the
 replica stack MQNC/MQN: vqbn. Unit switches MNS*/MPS* sit at the drain side of the units so the unit Vgs
@@ -91,6 +96,31 @@ sample 6), fast -9.07 to +3.63 ps (worst sample 6), against the row's 30 ps; bef
 +6.9 to +23.9 ps (slow, sample 8, the sign-off run of commit 21e6b38).
 Figures from design runs of the two benches on this schematic's netlist (the pump_dc table at each
 corner at -40 and 105 C, the static phase error at each corner's own temperature).
+With the bias cell (transistors, schematic; the bias cell as drawn, its outputs into the pump's bias pins;
+up or dn held on, or both off for the idle leak, the output held at 0.35, 0.6 and 0.85 V; run
+/work/runs/w25-cp/sat/now, script satleak.py there): pump current at icp 3, 0.6 V (mean of up and down),
+worst saturation margin vds - vdsat (PSP's vdss) of each current device while on, over icp 3 and 4 and
+0.35 to 0.85 V (mV; the worst at 0.35 V but where noted), and idle current into out at 0.35 / 0.85 V (icp
+3; icp 4 about twice):
+  typical -40 C: 106.6 uA; MONC -40, MQNC +1, MNCU +96, MON +97, MOP +173; leak +0.42 / -0.26 nA
+  typical  27 C:  94.9 uA; MONC -93, MQNC -85, MON +96, MNCU +116, MOP +151; leak +6.2 / -3.8 nA
+  typical 105 C: 128.5 uA; MONC -225, MQNC -215, MNCU +35, MON +62, MOP +95; leak +163 / -88 nA
+  slow -40 C:     86.6 uA; MONC -20, MNCU -3, MQNC +52, MON +93, MOP +124; leak +0.22 / -2.3 nA
+  slow  27 C:     84.9 uA; MONC -86, MQNC -44, MNCU -2, MON +98, MOP +95; leak +4.5 / -28 nA
+  slow 105 C:    106.4 uA; MONC -198, MQNC -169, MNCU -51, MBUU -9, MOP +46, MON +71; leak +95 / -328 nA
+  fast -40 C:    114.9 uA; MONC -41, MQNC -36, MON +95, MNCU +227, MOP +231; leak +0.53 / -0.03 nA
+  fast  27 C:    114.8 uA; MQNC -125, MONC -112, MON +95, MOP +202; leak +10 / -0.7 nA
+  fast 105 C:    155.5 uA; MQNC -259 (at 0.6 V), MONC -255, MON +50, MOP +144; leak +285 / -24 nA
+  (icp 4 at 0.35 / 0.85 V, 105 C: typical +341 / -193, slow +194 / -680, fast +620 / -55 nA.)
+The pump current at icp 3 thus spreads from 84.9 uA (slow, 27 C) to 155.5 uA (fast, 105 C), 1.83 times,
+and is not 100 uA: the bias cell's unit current is its reference (23.5 uA at typical, 27 C; 19.4 to 37.6
+uA over the corners and temperatures) plus, at -40 C, the start-up's MNI share (about a tenth; see the
+bias cell's text). The cell is NOT yet fit to draw: MONC is out of saturation at 0.35 V at every point,
+and MQNC (the replica's cascode, drain at vqbn = Vgs(MQN), 0.34 to 0.39 V hot) is in triode hot, where
+yn no longer follows xn; MNCU sits at the edge at slow. Cause and the redesign tried (kept out of the
+cell: it stopped the pump bench's hold check) are in notes/pump-cascode-headroom.md, the leak's in
+notes/pump-idle-leak.md. The units and their mirrors (MNA*, MPA*, MBNU) keep +22 to +417 mV. Switch
+drops 5 to 18 mV (MSN at fast, 105 C).
 Dummies MDU*/MDD* give up and dnb the same gate load as upb and dn, and MDXD/MDXB add gate width on dn
 and dnb up to that of upb (MSP + MRN), so the four PFD lines switch alike.
 preset (active high): transmission gate MTN/MTP ties out to vmid; the multiplier is switched off
