@@ -25,6 +25,12 @@ threshold tracks MN1's: MNI under 1 pA everywhere, start_ns 758 to 999 ns) and i
 MNI's share the reference falls by 17 to 24% cold, and with it the VCO's tail, so that the VCO's swing at
 the slow corner cold falls from 0.34 to 0.22 V a side, below what the divider and the model's tuning
 curves were checked at (notes/bias-start-up-cold.md). It waits for a VCO tail that does not fall cold.
+Tried again with the tail's reference MP4 at 5, 5.25, 5.5 and 6 units and a new band-to-icp table
+(notes/bias-start-up-release-compensation.md; model and transistors (schematic), runs /work/runs/w25-cp):
+a ratio raises the tail at every temperature, so the slow corner needs over 5 units cold for the model's
+preset and allows under 5.25 hot before its highest band stops short of the output range's top, the fast
+corner's hot swing rises by 0.13 to 0.23 V, and the lower VCO gain at 27 and 105 C needs code 5 on band
+16, whose code the logic's reset value must follow. Not kept; MNS and MP4 as before.
 Start from pd (bias_dc bench, transistors (schematic); the outputs loaded as the loop loads them, pd
 through 1 kohm). In the loop pd falls with preset high, so vmid drives the loop filter through the pump's
 preset switch, from vdd where power-down leaves it. start_ns, the last of vbn, vbp, vbtail and vmid within
