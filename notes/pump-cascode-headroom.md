@@ -1,12 +1,13 @@
 # Pump: the sink's cascode out of saturation at 0.35 V, the replica's cascode in triode hot (not solved)
 
-All figures are transistors (schematic), the pump with the bias cell's own outputs (its start-up released),
+All figures are transistors (schematic), the pump with the bias cell's own outputs (the bias cell as drawn
+in run now; with its start-up released, notes/bias-start-up-release-compensation.md, in the other runs),
 up or dn held on and the output held at 0.35, 0.6 and 0.85 V, icp 3 and 4, operating points; the margin is
 PSP's vds - vdss (op variable vsat) of each device. Runs under /work/runs/w25-cp/sat/ (script satleak.py
 there; design variants as netlist copies, none of them in the schematic).
 
-**Seen** (run rel, the cell as drawn): the cascode MONC is out of saturation at 0.35 V at seven of the nine
-corner and temperature points, by up to 255 mV (fast, 105 C), and the replica's cascode MQNC by up to
+**Seen** (run now, both cells as drawn): the cascode MONC is out of saturation at 0.35 V at all nine corner
+and temperature points (-40, 27, 105 C), by 20 to 255 mV (fast, 105 C), and the replica's cascode MQNC by up to
 259 mV (fast, 105 C, where it is in triode at every output voltage): the replica's yn then sits at
 0.31 V while the output branch's xn moves from 0.32 to 0.47 V, so MQN no longer copies MON's drain
 voltage. MNCU is 51 mV out at slow, 105 C. Per point in cp.sch's text.
@@ -35,8 +36,9 @@ voltage. MNCU is 51 mV out at slow, 105 C. Per point in cp.sch's text.
   16u (the dn and dnb dummies trimmed to keep the lines' loads), MNCU 64u/0.5u with MBU2 24u/0.5u,
   and MBN 2u to 8u (L 1 to 2 um): the best (MBN 4u/1u, variant D4) leaves every device within -20 to
   +22 mV at 0.35 V (worst MON -20 mV, slow, -40 C, icp 4; fast, 105 C MONC -14 / MON +14 mV), against
-  -255 mV as drawn, with pump_match's currents nearly unchanged (icp 3, 0.6 V: 58.6 to 151.8 uA). One
-  diode can't give both the level and the slope that vcn needs (it needs about 30 mV more cold).
+  -255 mV as drawn, and the pump current within 2.5% of the cell's (icp 3, 0.6 V: 58.6 to 151.8 uA
+  against 59.1 to 155.5 uA, both with the released bias cell); pump_dc was not run on it. One diode can't
+  give both the level and the slope that vcn needs (it needs about 30 mV more cold).
 - Why it was not kept: the pump bench's hold check. Typical, sample 1 stopped at vtlo: the filter's
   input at 0.5120 V for the hold 0.5020 V, over the bench's 8 mV (benches/pump.py --cells with D4, run
   /work/runs/w25-cp/spe/D4_typical_s1, 36 s). The lower vcn brings xn's on-state level from 0.22-0.47 V

@@ -1,11 +1,11 @@
 # Pump: idle leak into and out of the output at the window's ends (not solved)
 
-Figures: transistors (schematic), the pump with the bias cell's own outputs (start-up released), up, upb,
+Figures: transistors (schematic), the pump with the bias cell's own outputs (both cells as drawn), up, upb,
 dn, dnb all idle (up low, dn low), the output held at 0.35, 0.6 and 0.85 V, the holding source's current
-(positive into out); run /work/runs/w25-cp/sat/rel (satleak.py), icp 3 (icp 4 about twice).
+(positive into out); run /work/runs/w25-cp/sat/now (satleak.py), icp 3 (icp 4 about twice).
 
-**Seen:** at 0.35 V +0.08 to +10 nA at -40 and 27 C, +95 to +285 nA at 105 C (icp 4: up to +620 nA, fast);
-at 0.85 V -0.01 to -21 nA at -40 and 27 C, -24 to -328 nA at 105 C (icp 4: -680 nA, slow). At 0.6 V under
+**Seen:** at 0.35 V +0.22 to +10 nA at -40 and 27 C, +95 to +285 nA at 105 C (icp 4: up to +620 nA, fast);
+at 0.85 V -0.03 to -28 nA at -40 and 27 C, -24 to -328 nA at 105 C (icp 4: -680 nA, slow). At 0.6 V under
 2 nA everywhere. The pump benches hold the output at vtlo, vmid and vthi (0.50 to 0.70 V), where this is
 small, so they do not show it. Near 0.35 or 0.85 V it is a static offset of about I_leak / Icp times
 the 6.67 ns reference period: up to 21 ps at 0.35 V (fast, 105 C, icp 4: 620 nA of 193 uA) and 35 ps at
