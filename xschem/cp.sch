@@ -95,7 +95,10 @@ of vtlo, vmid, vthi): typical -12.97 to +4.01 ps (worst sample 6), slow -16.83 t
 sample 6), fast -9.07 to +3.63 ps (worst sample 6), against the row's 30 ps; before this redesign
 +6.9 to +23.9 ps (slow, sample 8, the sign-off run of commit 21e6b38).
 Figures from design runs of the two benches on this schematic's netlist (the pump_dc table at each
-corner at -40 and 105 C, the static phase error at each corner's own temperature).
+corner at -40 and 105 C, the static phase error at each corner's own temperature); both rerun on it
+with the bias cell as drawn, the same figures to the digits shown (pump_dc: runs
+/work/runs/w25-cp/pdc/now/CORNER.TEMP; static phase error, all 30 samples: runs
+/work/runs/w25-cp/spe/CORNER_sN, 79 to 127 s each on one core).
 With the bias cell (transistors, schematic; the bias cell as drawn, its outputs into the pump's bias pins;
 up or dn held on, or both off for the idle leak, the output held at 0.35, 0.6 and 0.85 V; run
 /work/runs/w25-cp/sat/now, script satleak.py there): pump current at icp 3, 0.6 V (mean of up and down),
