@@ -98,7 +98,7 @@ Figures from design runs of the two benches on this schematic's netlist (the pum
 corner at -40 and 105 C, the static phase error at each corner's own temperature); both rerun on it
 with the bias cell as drawn, the same figures to the digits shown (pump_dc: runs
 /work/runs/w25-cp/pdc/now/CORNER.TEMP; static phase error, all 30 samples: runs
-/work/runs/w25-cp/spe/CORNER_sN, 79 to 127 s each on one core).
+/work/runs/w25-cp/spe/CORNER_sN, 79 to 131 s each on one core).
 With the bias cell (transistors, schematic; the bias cell as drawn, its outputs into the pump's bias pins;
 up or dn held on, or both off for the idle leak, the output held at 0.35, 0.6 and 0.85 V; run
 /work/runs/w25-cp/sat/now, script satleak.py there): pump current at icp 3, 0.6 V (mean of up and down),
