@@ -35,15 +35,19 @@
 // |         |         | R      | 27:24   | fine        | 8     | fine code driven to the oscillator |
 // |         |         |        |         |             |       | a write with any bit but 1, 4 and 5 set is refused |
 // | 0x10    | CALCNT  | R      | 12:0    | count       | 0     | clk_fb edges in the band search's last window of 512 clk_ref cycles (any write refused) |
-// | 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 4 or 3 | pump code for band b = 0..31, at 0x80..0xFC: 4 on bands 0..11, 3 on 12..31 (ICP_TABLE_RESET below) |
+// | 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 4 or 3 | pump code for band b = 0..31, at 0x80..0xFC: 4 on bands 0..14, 3 on 15..31 (ICP_TABLE_RESET below) |
 //
 // Reserved bits read 0.
 //
 // The band-to-icp table's reset values are the line ICP_TABLE_RESET below, band 0 first; the loop
-// model reads that line. Code 3 (100 uA) on most bands; 4 (125 uA) on bands 0..11, which the fast
-// corner uses across the output range and where its loop gain is about 0.8 of typical's (the model
-// bench: 1.12 MHz at band 11 with code 3, 1.41 MHz with 4), and which at typical serve only the
-// range's low end (1.61 and 1.85 MHz there with code 4, inside the specification's 2.025 MHz). Icarus 13 has no array parameters ("sorry: unpacked array parameters are
+// model reads that line. Code 3 (four units of the bias cell's unit current, 95 uA at typical, 27 C)
+// on most bands; 4 (five units) on bands 0..14, which the fast corner uses across the output range and
+// where its loop gain is lowest: with 3 on bands 12..14 the fast corner at -40 C gave 1.00 to 1.14 MHz
+// there, under 1.024 MHz (5% inside the specification's 0.975 MHz); with 4, 1.17 to 1.45 MHz over its
+// bands. The model's loop dynamics with each corner's blocks measured at -40 C, its own temperature and
+// 105 C (fast, typical, slow; transistors (schematic) blocks, model loop; design runs /work/runs/w25-cp/loop/N) give 1.10 to 1.85 MHz and 67.6
+// to 73.3 deg over the bands that cover 3.51..3.69 GHz, inside 1.024 to 1.929 MHz; the highest, 1.85 MHz,
+// is typical at 105 C on band 14. Band 16's code is also the logic's reset code (uvula_ctrl). Icarus 13 has no array parameters ("sorry: unpacked array parameters are
 // not supported yet"), so under Icarus the same table is a variable initialised from an identical
 // line (ICP_TABLE_RESET_ICARUS); a test holds the two lines equal.
 `timescale 1ps / 1ps
@@ -97,9 +101,9 @@ module regs (
                            A_CALCNT = 8'h10;
 
 `ifndef __ICARUS__
-    localparam logic [3:0] ICP_TABLE_RESET [32] = '{4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
+    localparam logic [3:0] ICP_TABLE_RESET [32] = '{4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
 `else
-    logic [3:0] ICP_TABLE_RESET_ICARUS [32] = '{4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
+    logic [3:0] ICP_TABLE_RESET_ICARUS [32] = '{4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 4, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3, 3};
 `endif
 
     logic [3:0]  icp_tab [32];

@@ -211,7 +211,7 @@ def test_dc_currents_garbled_or_wrong_sign_fails():
 def test_pump_dc_codes_and_deck():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import pump_dc
-    # the band-to-icp table of rtl/regs.sv uses codes 4 (bands 0..11) and 3 (bands 12..31)
+    # the band-to-icp table of rtl/regs.sv uses codes 4 (bands 0..14) and 3 (bands 15..31)
     assert pump_dc.table_codes() == [3, 4]
     deck = pump_dc.current_deck("h.spice", "cp.spice", [3, 4], pump_dc.VOLTS)
     # icp 3 = 0011 on icp[3..0]: up copy with up high, upb low, dn low, dnb high; preset low
