@@ -52,3 +52,8 @@ phase error must be shown to tolerate), which also removes the idle leak into ou
 (notes/pump-idle-leak.md); or an uncascoded sink whose up/down balance is held by a replica loop (an
 amplifier that holds the replica's middle node at the output's voltage), which needs one device's
 headroom at 0.35 V instead of two. Neither is built.
+
+Taken up again in notes/pump-output-switch-replica-loop.md: a switched cascode gate (MONC's gate to vss while
+dn is low, xn tied to yn) can't follow the loop's 200 to 300 ps pulses (+175.7 ps, typical, no mismatch,
+vmid); one saturated device with a switch at each end has +87 mV or more at 0.35 V at every corner and
+temperature, with the match held by a replica loop whose amplifier is not yet built.

@@ -29,3 +29,9 @@ offset keeps 15% of it.
 **What is needed:** devices next to the output that are off with a negative gate-source voltage while
 idle (a switched cascode gate, or xn held at its on-state level with MONC off; on the up side the same for
 a device between MOP and out), with the static phase error shown on the pump bench. Not built.
+
+Taken up again in notes/pump-output-switch-replica-loop.md: a switch next to the output on each side, off with
+its gate at the rail while idle, brings the idle current to at most about 1 nA at every corner and
+temperature (operating points); its inner node then needs a holding source that settles within a cycle,
+not yet built (floating: -106 ps; held from the replica behind a slow loop: +41 to +53 ps and runs that
+stop).

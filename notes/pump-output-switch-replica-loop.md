@@ -1,0 +1,131 @@
+# Pump: switches next to the output, a replica loop and a switched cascode gate, for the idle leak and the sink's headroom (not solved)
+
+The two failures of notes/pump-cascode-headroom.md and notes/pump-idle-leak.md (the sink's cascode out of
+saturation at 0.35 V, a few hundred nA into or out of the output while idle at 0.35 and 0.85 V, 105 C)
+were taken up again with the two directions those notes named. Neither is in xschem/cp.sch: the cell is
+unchanged. All figures are transistors (schematic netlist copies, not drawn), the bias cell as drawn, run
+under /work/runs/w25-cp2/: `sat/satleak2.py` (operating points: up or dn held on, or both idle, the output
+held at 0.35, 0.6, 0.85 V, icp 3 and 4, each corner at -40, 27, 105 C; margin = PSP's vds - vdss; summary
+`sat/summ2.py`), and benches/pump.py with `--cells` (runs `spe/VARIANT_CORNER_sN`, or `_nom_v0.6` for one
+hold at 0.6 V without mismatch). The variants are the netlists `sat/*.spice`.
+
+## Design T: one saturated device in each path, a switch at each of its ends, a replica loop
+
+**Topology tried:** vdd - MSP (upb) - pcs - MOP - y - MSPO (pmos 32u/0.13u, gate upb) - out - MSO (nmos
+16u/0.13u, gate dn) - x - MON (32u/1u) - ncs - MSN (16u) - vss, MRN and MRP clearing pcs and ncs as now
+(Larsson's charge removal, Section V.B, kept). While idle, 2u transmission gates tie y and x to the
+replica's matching nodes y2 and x2. Replica: MQPS2 - MQP2 (= MOP, gate vqbp) - y2 - MSPO2 (held on) - z -
+MSO2 (held on) - x2 - MQN (= MON) - MQNS, with an amplifier driving vqbn from z - out, so that the replica's
+up and down currents are equal at the output's own voltage. MONC, MQNC, MBN, MBNU and the pmos units
+(MPA*, MPS*) go. **The amplifier was ideal** (a tanh-limited 1 uA current source from z - out into vqbn
+with 100 Mohm, 10 uS, 1000 V/V): a design run to bound the topology, never a candidate for the cell.
+
+**DC, with the ideal amplifier (run sat/o_T0a, every corner and temperature):**
+- idle current into out at 0.35 / 0.6 / 0.85 V, icp 3 and 4: 0.00 to +1.01 nA everywhere (fast, 105 C,
+  0.35 V), against +95 to +620 nA and -24 to -680 nA of the cell at 105 C: the switches next to the output
+  are off with their gate at the rail (Vgs = -x, Vsg = y - vdd), so MON and MOP can't reach out.
+- saturation: MON +87 (fast, 105 C) to +193 mV, MQN the same, MOP +27 mV at slow, 105 C, 0.85 V (+76 to
+  +157 elsewhere); one device takes the whole headroom at each end. MNCU -51 and MBUU -9 mV at slow, 105 C
+  (-3 / -2 mV at slow, -40 / 27 C) are the multiplier's cascode bias, the same as in the cell.
+- match |Iup - Idn| / mean: 0.00 to 0.90% (slow, 105 C, icp 4, 0.85 V).
+- pump current at icp 3, 0.6 V: 84.1 (slow, 27 C) to 153.2 uA (fast, 105 C), typical 27 C 94.8 uA (the
+  cell: 84.9 to 155.5, 94.9).
+- MSPO's drop reaches 190 to 320 mV at 0.35 V (its Vsg is the output's voltage less its body effect)
+  and MSO's 150 to 370 mV at 0.85 V; MOP and MON absorb it and the replica copies it.
+
+**Transient (pump bench), with the ideal amplifier:**
+- typical, sample 1: vtlo +41.4, vmid +44.6 ps, vthi stopped on the hold check (0.6934 V for 0.7015 V)
+  after charges that did not fall with the offset (run spe/T0a_typical_s1, 262 s); fast, sample 9:
+  +49.3 / +52.8 / +46.8 ps (spe/T0a_fast_s9, 176 s); slow, sample 6: at vtlo the charge stayed at -1.4 to
+  -3.5 fC from +25 to -135 ps of pin offset, and the bracketed zero was -176.8 ps (spe/T0a_slow_s6, stopped
+  then).
+- Cause, from the slow deck with the inner nodes saved (spe/T0a_slow_s6/diag.sp): z sat at 0.533 V
+  against out 0.476 V at 10.9 ns and walked ~13 mV a ns, vqbn static at 0.377 V. z is the replica's
+  high-impedance middle node; the transmission gates dump the charge of x and y (off their on-state
+  levels after the charge removal and the switches' own channel charge) into x2, y2 and z at each idle
+  start, and a 10 uS loop into the 9.6 pF on vqbn restores it in microseconds, while the bench measures
+  its second and third cycles. The pin offsets' changes then move charge that is not the pulses'.
+- Ten times the amplifier's gm (T0b): the charge rose with the dn width (+1.66 to +1.99 fC from +5 to
+  +25 ps, typical, no mismatch, 0.6 V): the loop rings. MSPO's body tied to y (T0d): the same wrong slope
+  (-5.20 to -1.37 fC, same conditions), slow -10.4 / -7.5 / -15.0 fC at +5 / +25 / -15 ps.
+- Without the idle tie (T0c, x and y float while idle): -106.3 ps (typical, no mismatch, 0.6 V,
+  spe/T0c_typical_nom_v0.6, 137 s): x floats up to where MON's reverse current stops (about vqbn + 0.1 V)
+  and y down to where MOP's stops, so each pulse first moves their charge.
+
+**With a transistor amplifier (T1, sat/T1.spice):** a complementary-input amplifier of 14 devices (nmos pair
+4u/1u on a 0.5u/3u tail from vbn, pmos pair 8u/1u on a 1u/3u tail from vbp, each pair's currents folded by
+2u/2u and 4u/2u mirrors into one pmos and one nmos output device on vqbn, about 1 uA a tail). DC (run
+sat/o_T1, every corner and temperature): z within 3 to 6 mV of out at 0.35 V, the match -0.27 to +0.95%,
+the idle current at most +1.02 nA (fast, 105 C, 0.35 V), MON, MQN and MOP as with the ideal amplifier,
+the pump current at icp 3, 0.6 V 84.1 to 153.4 uA (typical 27 C 94.8); the tail of the pair that is off
+leaves saturation at each end (MBT -102 to -272 mV at 0.6 and 0.85 V, MAT -25 to -71 mV at 0.35 V), as a
+complementary input does. Transient: typical, no mismatch, 0.6 V +39.8 ps (spe/T1_typical_nom_v0.6, 37 s);
+typical, sample 1, vtlo +37.7 ps (spe/T1_typical_s1); the charge changed unevenly with the offset
+(+1.59, +1.36, -0.57 fC at +5, +25, +45 ps, no mismatch), as with the ideal amplifier (the middle node
+was not traced in this run).
+
+**What T needs:** the DC side is solved by this topology. Its inner nodes need a holding source that is
+low-impedance and settles within a reference cycle (6.67 ns), tracking the output over 0.35 to 0.85 V at
+1.14 V: a buffer or a fast replica loop. An nmos input pair needs about 0.55 V of common mode and a pmos
+pair tops out near 0.59 V at slow, -40 C (hand estimate: Vgs about 0.45 V plus 0.1 V of tail), so the
+amplifier needs a complementary input; its stability into the replica's middle node (pole near 37 MHz,
+hand estimate, 17 kohm with about 0.25 pF) and its start after preset (the dn current follows the loop)
+must be shown. The pmos switch at 0.35 V (Vsg = out) wants its body at its source. Not built. Device
+count: the cell is 82 PSP instances; T's netlist was 78 with the ideal amplifier, 70 with the unit
+switches' inverters XENB* removed, plus the amplifier (a complementary-input one sketched at 14).
+
+## Design A: the sink's cascode gate switched, xn held at the replica's yn while idle
+
+**Tried:** the cell as drawn, MONC's gate gcn driven by an inverter from dnb whose high rail is vcn (MGP
+pmos, MGN nmos), an nmos (2u, gate dnb) tying xn to the replica's yn while idle, vcn decoupled (4.8 or
+9.6 pF); in A2 also MSPO between MOP and out (y floating).
+
+**DC (runs sat/o_A1, sat/o_A2, 105 C):** the idle current at 0.35 V fell from +95..+285 nA to +1.3 to
++1.7 nA (A1); with MSPO (A2) +0.25 to +0.96 nA at 0.35, 0.6 and 0.85 V; match worst -6.88% (slow, 105 C,
+icp 3, 0.85 V); the saturation is that of the cell (MONC -198 to -255, MQNC -169 to -259 mV).
+
+**Transient (typical, no mismatch, 0.6 V):** A1 (driver 4u/2u, MGP's body at vdd) +16.0 fC a cycle at
++5 ps and +13.5 fC at +84 ps: the dn pulse hardly conducts (MONC's gate rose to 0.08 V during it: MGP's
+source at vcn, 0.69 V, with its body at vdd is hardly on). A3 (16u/8u, MGP's body at vcn, 9.6 pF on vcn):
++175.7 ps (spe/A3_typical_nom_v0.6, 104 s); gcn reached 0.22 V of vcn's 0.69 V in the 200 ps pulse, and
+out took kicks of -335 and +484 uA at the edges. A2 and A4 (with MSPO, y floating): the charge stayed
+within +-0.1 fC over 20 ps of offset, a tenth of Icp's slope: neither side's pulse delivers its charge.
+
+**Why it fails:** MONC's gate (32u/0.5u, about 0.25 pF) must swing about 0.7 V within a fraction of a
+200 to 300 ps pulse, about 170 fC in 50 ps, every cycle (15 uA on average from a 25 uA bias), and its
+overlap couples the swing into out. A switched cascode gate can't serve the loop's pulses; and the
+cascode's headroom at 0.35 V hot stays short whatever its gate does.
+
+## Where this leaves the pump
+
+- At 0.35 V, hot, only one saturated device fits in the sink and at 0.85 V, slow, one in the source
+  (T's DC), so the up/down match must come from a replica loop, not from cascodes.
+- The idle leak goes only with a device next to out that is off with its gate at the rail while idle
+  (T, A2: at most 1 nA at 105 C); its inner node must be held at its on-state level from a source that
+  settles within a cycle. The replica's middle node behind a slow loop is not one (T0a); floating costs
+  about -106 ps (T0c).
+- The pump bench settles one cycle and measures two (benches/pump.py): a pump with an internal loop
+  slower than a cycle is measured before it settles. A design with such a loop needs the bench's method
+  to hold or settle it first, with its own evidence.
+
+## Side finding: the multiplier's cascode bias at slow, 105 C
+
+MNCU (-51 mV) and MBUU (-9 mV) at slow, 105 C are the cell's as drawn and the same in every variant above.
+MBU2 12u (from 6u) lowers vcu and nsum: MNCU +8, MBUU +59 mV there, MNCU +43 at slow, -40 C, the pump
+current at icp 3, 0.6 V 0.6% lower, the match (with the bias cell) moving by about -1% at 0.85 V (slow,
+105 C, icp 3: -7.92% against -6.77%); 24u: MNCU +85 (slow, -40 C), the match -9.23% there (runs sat/o_U12,
+sat/o_U24). Not applied: the units' drain voltage then lies below their diode's, which moves the up current.
+
+## The cell as drawn on the merged phase detector
+
+After the merge of the leaner detector (xschem/pfd.sch), benches/pump.py on the cell as drawn (no
+change to xschem/cp.sch), seeds 1 to 10 at each corner, worst of vtlo, vmid and vthi (runs
+/work/runs/w25-cp2/spe/now/CORNER_sN, 41 to 129 s each on one core):
+- typical: -17.47 (sample 9) to +9.08 ps (sample 2); slow: -25.23 (sample 9) to +17.01 ps (sample 2);
+  fast: -12.88 (sample 9) to +7.92 ps (sample 2); every sample ran, the largest start of any run's
+  window 5.8 mV off the hold at typical, 4.3 mV at slow and 7.2 mV at fast (the bench's check 8 mV).
+- at the other temperature end, no mismatch (runs now/CORNER_TT): typical -40 C +1.82 ps, typical 105 C
+  -6.69 ps, slow -40 C +5.95 ps, fast 105 C -7.34 ps; largest window start 6.5 mV (typical, -40 C).
+- on the earlier detector the same samples gave -12.97 to +4.01, -16.83 to +8.16 and -9.07 to +3.63 ps:
+  the new detector widens the spread, slow sample 9 coming to 4.8 ps inside the row's 30 ps. cp.sch's
+  text still gives the earlier detector's figures.
