@@ -39,12 +39,21 @@ with 100 Mohm, 10 uS, 1000 V/V): a design run to bound the topology, never a can
   +49.3 / +52.8 / +46.8 ps (spe/T0a_fast_s9, 176 s); slow, sample 6: at vtlo the charge stayed at -1.4 to
   -3.5 fC from +25 to -135 ps of pin offset, and the bracketed zero was -176.8 ps (spe/T0a_slow_s6, stopped
   then).
-- Cause, from the slow deck with the inner nodes saved (spe/T0a_slow_s6/diag.sp): z sat at 0.533 V
-  against out 0.476 V at 10.9 ns and walked ~13 mV a ns, vqbn static at 0.377 V. z is the replica's
-  high-impedance middle node; the transmission gates dump the charge of x and y (off their on-state
-  levels after the charge removal and the switches' own channel charge) into x2, y2 and z at each idle
-  start, and a 10 uS loop into the 9.6 pF on vqbn restores it in microseconds, while the bench measures
-  its second and third cycles. The pin offsets' changes then move charge that is not the pulses'.
+- Seen in the slow deck with the inner nodes saved (spe/T0a_slow_s6/diag.sp): z at 0.533 V against out
+  0.476 V at 10.9 ns, walking about 12 mV a ns, vqbn static at 0.377 V: z is the replica's high-impedance
+  middle node, the transmission gates dump x's and y's charge into x2, y2 and z at each idle start, and a
+  10 uS loop into the 9.6 pF on vqbn restores it in microseconds.
+- The larger cause (T2: x and y held while idle by ideal buffers of x2 and y2, so the replica is not
+  disturbed; a design run only): the charge per cycle stayed at +1.72 fC at both +5 and +25 ps of pin
+  offset (typical, no mismatch, 0.6 V; cycles 1 to 6 within 0.05 fC of each other, so the bench's one
+  settling cycle is not what is missing), and slow gave -199.1 ps. The switches' gates swing rail to rail
+  next to small nodes: at dn's rising edge x rose from 0.558 V to 0.87 V, above the output's 0.60 V, and at
+  up's y fell from 0.646 V to 0.19 V, and neither came back to its on-state level within the 250 ps
+  pulse, so the pulses' charge did not follow their widths (runs spe/T2_typical_nom_v0.6/*_d.sp).
+- Cancellers (T3: an nmos on x with its gate on dnb and a pmos on y with its gate on up, drain and source
+  both on the node, with the ideal holds): 16u and 32u make the charge fall with the offset again (-5.67,
+  -9.42, -1.11, +4.67 fC at +5, +25, -15, -55 ps) and give typical -20.3, slow -31.9 ps (no mismatch, 0.6 V,
+  spe/T3_16_*_nom_v0.6); 8u and 16u left it non-monotonic (-107.4 ps).
 - Ten times the amplifier's gm (T0b): the charge rose with the dn width (+1.66 to +1.99 fC from +5 to
   +25 ps, typical, no mismatch, 0.6 V): the loop rings. MSPO's body tied to y (T0d): the same wrong slope
   (-5.20 to -1.37 fC, same conditions), slow -10.4 / -7.5 / -15.0 fC at +5 / +25 / -15 ps.
@@ -64,6 +73,21 @@ typical, sample 1, vtlo +37.7 ps (spe/T1_typical_s1); the charge changed unevenl
 (+1.59, +1.36, -0.57 fC at +5, +25, +45 ps, no mismatch), as with the ideal amplifier (the middle node
 was not traced in this run).
 
+**All transistors (T4 = T1 with the cancellers, 24u nmos on x, 48u pmos on y, x and y held while idle
+from the replica's x2 and y2 through the 2u transmission gates; sat/T4.spice, 94 PSP instances with
+the standard cells against the cell's 82, 86 without the inverters XENB* that T no longer uses):** DC as T1 (run sat/o_T4: idle current at most +1.02 nA, match -0.27
+to +0.95%, MON +81 and MOP +2 mV at their worst, fast and slow at 105 C; the amplifier's tails as above).
+Pump bench, no mismatch, 0.6 V: typical -6.2, slow -9.5, fast -6.3 ps (spe/T4_CORNER_nom_v0.6); sample 9
+(the cell's worst sample at every corner): typical -29.41 / -17.81 / -2.95 ps, slow -38.72 / -29.31 /
+-16.46 ps, fast -21.79 / -10.79 / +3.91 ps at vtlo / vmid / vthi (spe/T4_CORNER_s9, 108 to 123 s): slow
+fails the row's 30 ps at vtlo, and the zero moves by about +12 to +13 ps a 0.1 V as the cancellers'
+fixed charge meets a switch charge that changes with the output's voltage. Every run passed the hold
+check, but runs outside the bracketing pair started up to 10.3 mV off the hold (fast). The charge per
+cycle falls about 0.2 to 0.3 fC a ps of pin offset, against about 0.12 fC a ps for the cell (typical,
+sample 1, spe/now/typical_s1): the pulses' edges, not their widths alone, carry the charge; not
+explained. The amplifier's stability into the replica and its start after preset (vqbn now follows the
+loop, slewing about 0.1 V a us from its 1 uA) were not run.
+
 **What T needs:** the DC side is solved by this topology. Its inner nodes need a holding source that is
 low-impedance and settles within a reference cycle (6.67 ns), tracking the output over 0.35 to 0.85 V at
 1.14 V: a buffer or a fast replica loop. An nmos input pair needs about 0.55 V of common mode and a pmos
@@ -72,7 +96,7 @@ amplifier needs a complementary input; its stability into the replica's middle n
 hand estimate, 17 kohm with about 0.25 pF) and its start after preset (the dn current follows the loop)
 must be shown. The pmos switch at 0.35 V (Vsg = out) wants its body at its source. Not built. Device
 count: the cell is 82 PSP instances; T's netlist was 78 with the ideal amplifier, 70 with the unit
-switches' inverters XENB* removed, plus the amplifier (a complementary-input one sketched at 14).
+switches' inverters XENB* removed, plus the amplifier (14 in T1) and the two cancellers (T4).
 
 ## Design A: the sink's cascode gate switched, xn held at the replica's yn while idle
 
