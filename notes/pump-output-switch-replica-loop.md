@@ -7,7 +7,8 @@ unchanged. All figures are transistors (schematic netlist copies, not drawn), th
 under /work/runs/w25-cp2/: `sat/satleak2.py` (operating points: up or dn held on, or both idle, the output
 held at 0.35, 0.6, 0.85 V, icp 3 and 4, each corner at -40, 27, 105 C; margin = PSP's vds - vdss; summary
 `sat/summ2.py`), and benches/pump.py with `--cells` (runs `spe/VARIANT_CORNER_sN`, or `_nom_v0.6` for one
-hold at 0.6 V without mismatch). The variants are the netlists `sat/*.spice`.
+hold at 0.6 V without mismatch). The variants are the netlists `sat/*.spice`. The runs of T0* and A* used
+the earlier phase detector; T1 to T4 the merged one (xschem/pfd.sch of the merge, last section).
 
 ## Design T: one saturated device in each path, a switch at each of its ends, a replica loop
 
@@ -76,7 +77,8 @@ was not traced in this run).
 **All transistors (T4 = T1 with the cancellers, 24u nmos on x, 48u pmos on y, x and y held while idle
 from the replica's x2 and y2 through the 2u transmission gates; sat/T4.spice, 94 PSP instances with
 the standard cells against the cell's 82, 86 without the inverters XENB* that T no longer uses):** DC as T1 (run sat/o_T4: idle current at most +1.02 nA, match -0.27
-to +0.95%, MON +81 and MOP +2 mV at their worst, fast and slow at 105 C; the amplifier's tails as above).
+to +0.95%, MON +86 and MQN +81 mV at fast, 105 C, MOP +27 and MQP2 +26 mV at slow, 105 C, the
+amplifier's nmos pair +2 mV there; its tails as above).
 Pump bench, no mismatch, 0.6 V: typical -6.2, slow -9.5, fast -6.3 ps (spe/T4_CORNER_nom_v0.6); sample 9
 (the cell's worst sample at every corner): typical -29.41 / -17.81 / -2.95 ps, slow -38.72 / -29.31 /
 -16.46 ps, fast -21.79 / -10.79 / +3.91 ps at vtlo / vmid / vthi (spe/T4_CORNER_s9, 108 to 123 s): slow
@@ -88,15 +90,16 @@ sample 1, spe/now/typical_s1): the pulses' edges, not their widths alone, carry 
 explained. The amplifier's stability into the replica and its start after preset (vqbn now follows the
 loop, slewing about 0.1 V a us from its 1 uA) were not run.
 
-**What T needs:** the DC side is solved by this topology. Its inner nodes need a holding source that is
-low-impedance and settles within a reference cycle (6.67 ns), tracking the output over 0.35 to 0.85 V at
-1.14 V: a buffer or a fast replica loop. An nmos input pair needs about 0.55 V of common mode and a pmos
-pair tops out near 0.59 V at slow, -40 C (hand estimate: Vgs about 0.45 V plus 0.1 V of tail), so the
-amplifier needs a complementary input; its stability into the replica's middle node (pole near 37 MHz,
-hand estimate, 17 kohm with about 0.25 pF) and its start after preset (the dn current follows the loop)
-must be shown. The pmos switch at 0.35 V (Vsg = out) wants its body at its source. Not built. Device
-count: the cell is 82 PSP instances; T's netlist was 78 with the ideal amplifier, 70 with the unit
-switches' inverters XENB* removed, plus the amplifier (14 in T1) and the two cancellers (T4).
+**What T still needs:** the DC side (leak, headroom, match, pump current) is met by this topology at
+every corner and temperature. Open: (1) the cancellers' charge must follow the switches' over the
+output's voltage (the zero moves about +12 ps a 0.1 V in T4), or the switches' charge must not depend
+on it; (2) the spread with mismatch (slow, sample 9, -38.7 ps at vtlo) against the cell's -25.2 ps on the
+same detector; (3) the charge's slope against the pin offset, two to three times the cell's, explained;
+(4) the replica loop's stability and its start after preset, at every corner and temperature (hand
+estimate: the replica's middle node, about 17 kohm with 0.25 pF, puts a pole near 37 MHz); (5) the
+amplifier's off tail at each end of the window, MNCU and MBUU at slow, 105 C (below); (6) the pmos switch
+at 0.35 V (its Vsg is the output's voltage), with its body at vdd. Device count: the cell is 82 PSP
+instances; T4 is 94 (86 without the unit switches' inverters XENB*, which T no longer uses).
 
 ## Design A: the sink's cascode gate switched, xn held at the replica's yn while idle
 
@@ -128,9 +131,9 @@ cascode's headroom at 0.35 V hot stays short whatever its gate does.
   (T, A2: at most 1 nA at 105 C); its inner node must be held at its on-state level from a source that
   settles within a cycle. The replica's middle node behind a slow loop is not one (T0a); floating costs
   about -106 ps (T0c).
-- The pump bench settles one cycle and measures two (benches/pump.py): a pump with an internal loop
-  slower than a cycle is measured before it settles. A design with such a loop needs the bench's method
-  to hold or settle it first, with its own evidence.
+- Switches next to the output swing rail to rail beside small nodes; their coupling into those nodes,
+  not the holding source alone, decides the charge per pulse (T2, T3). Complementary cancellers bring
+  it near (T4: -6 to -10 ps without mismatch at 0.6 V), but not over the window nor with mismatch.
 
 ## Side finding: the multiplier's cascode bias at slow, 105 C
 
