@@ -90,10 +90,26 @@ sample 1, spe/now/typical_s1): the pulses' edges, not their widths alone, carry 
 explained. The amplifier's stability into the replica and its start after preset (vqbn now follows the
 loop, slewing about 0.1 V a us from its 1 uA) were not run.
 
+**The zero against the output's voltage (T4 and its variants, typical, no mismatch, one hold each, runs
+spe/VARIANT_typical_nom_vV; canceller widths nmos on x / pmos on y):**
+
+    variant                          0.45 V     0.6 V     0.75 V
+    T4, 24u / 48u                   -20.3 ps   -6.2 ps   +20.6 ps
+    T5, 16u / 48u                    -6.0                +42.8
+    T5, 32u / 48u                   -37.2                 +8.6
+    T5, 24u / 32u                   -80.9                -14.6
+    T5, 24u / 64u                    -1.0                +51.4
+    T6b, 24u / 48u, MSPO's body at y -38.5                +18.4
+    T6w, 24u / 48u, MSPO 64u        -87.0                 -6.6
+
+The cancellers move the level, never the slope: every variant rises by 41 to 80 ps from 0.45 to 0.75 V,
+and a wider MSPO or its body at its source makes it steeper, so the slope is not the pmos switch's weak
+drive at low output voltages; its cause was not found. With about 15 ps of mismatch spread on top
+(sample 9), no canceller size keeps the window's ends within the row's 30 ps.
+
 **What T still needs:** the DC side (leak, headroom, match, pump current) is met by this topology at
-every corner and temperature. Open: (1) the cancellers' charge must follow the switches' over the
-output's voltage (the zero moves about +12 ps a 0.1 V in T4), or the switches' charge must not depend
-on it; (2) the spread with mismatch (slow, sample 9, -38.7 ps at vtlo) against the cell's -25.2 ps on the
+every corner and temperature. Open: (1) the zero's rise with the output's voltage (+41 ps from 0.45 to 0.75 V in
+T4, table above), whose cause was not found; (2) the spread with mismatch (slow, sample 9, -38.7 ps at vtlo) against the cell's -25.2 ps on the
 same detector; (3) the charge's slope against the pin offset, two to three times the cell's, explained;
 (4) the replica loop's stability and its start after preset, at every corner and temperature (hand
 estimate: the replica's middle node, about 17 kohm with 0.25 pF, puts a pole near 37 MHz); (5) the
