@@ -82,8 +82,8 @@ amplifier's nmos pair +2 mV there; its tails as above).
 Pump bench, no mismatch, 0.6 V: typical -6.2, slow -9.5, fast -6.3 ps (spe/T4_CORNER_nom_v0.6); sample 9
 (the cell's worst sample at every corner): typical -29.41 / -17.81 / -2.95 ps, slow -38.72 / -29.31 /
 -16.46 ps, fast -21.79 / -10.79 / +3.91 ps at vtlo / vmid / vthi (spe/T4_CORNER_s9, 108 to 123 s): slow
-fails the row's 30 ps at vtlo, and the zero moves by about +12 to +13 ps a 0.1 V as the cancellers'
-fixed charge meets a switch charge that changes with the output's voltage. Every run passed the hold
+fails the row's 30 ps at vtlo, and the zero rises by about +12 to +13 ps a 0.1 V of hold (table
+below). Every run passed the hold
 check, but runs outside the bracketing pair started up to 10.3 mV off the hold (fast). The charge per
 cycle falls about 0.2 to 0.3 fC a ps of pin offset, against about 0.12 fC a ps for the cell (typical,
 sample 1, spe/now/typical_s1): the pulses' edges, not their widths alone, carry the charge; not
