@@ -79,8 +79,8 @@ from the replica's x2 and y2 through the 2u transmission gates; sat/T4.spice, 94
 the standard cells against the cell's 82, 86 without the inverters XENB* that T no longer uses):** DC as T1 (run sat/o_T4: idle current at most +1.02 nA, match -0.27
 to +0.95%, MON +86 and MQN +81 mV at fast, 105 C, MOP +27 and MQP2 +26 mV at slow, 105 C, the
 amplifier's nmos pair +2 mV there; its tails as above). benches/pump_dc.py on it (the 25 uA
-reference, --cell, runs /work/runs/w25-cp2/pdc/T4.CORNER.TEMP, about 3 s each): worst 0.80% (slow, 105 C),
-0.003 to 0.093% at the other five corner and temperature points, against the cell's 6.53%.
+reference, --cell, runs /work/runs/w25-cp2/pdc/T4.CORNER.TEMP, about 3 s each): worst 0.80% (slow, 105 C, icp 4,
+0.85 V), 0.13 to 0.31% at the other five corner and temperature points, against the cell's 6.53%.
 Pump bench, no mismatch, 0.6 V: typical -6.2, slow -9.5, fast -6.3 ps (spe/T4_CORNER_nom_v0.6); sample 9
 (the cell's worst sample at every corner): typical -29.41 / -17.81 / -2.95 ps, slow -38.72 / -29.31 /
 -16.46 ps, fast -21.79 / -10.79 / +3.91 ps at vtlo / vmid / vthi (spe/T4_CORNER_s9, 108 to 123 s): slow
