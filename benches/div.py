@@ -17,8 +17,9 @@ Search: 3.9 GHz, then up in 0.6 GHz steps (to 6 GHz at most) until a failure, th
 between the highest pass and the lowest failure down to 0.15 GHz; if 3.9 GHz fails, down in 0.6 GHz steps.
 fmax is the highest passing frequency below the lowest failing one (so it is low by up to 0.15 GHz).
 Each run lasts about 300 input periods with a time step of at most 1/50 of an input period; one run takes
-about 2.5-5 minutes of one core, and a corner 4 or 5 runs (12.5 to 20 minutes a corner and temperature on
-a shared 8-core machine, /work/runs/div19/bench).
+about 1.5-2 minutes of one core with the divider's C2MOS ratio register, and a corner 4 or 5 runs (6 to
+8.5 minutes a corner and temperature on a shared 8-core machine, runs /work/runs/w25-div/bench2; 12.5
+to 20 minutes with the former register of kit latches).
 
 The decks set `option rshunt=1e8` (100 Mohm from each node to ground, a 0.5 us time constant on the
 cells' 5 fF dynamic nodes whose longest hold is about 2 ns): without it the operating point of the

@@ -91,14 +91,19 @@ vmid; with the 1.5u MBN the window's ends gave -2.81 to +2.74% over the 12 condi
 kit's mismatch (pump bench, ten samples a corner, icp 3) -3.25 to +5.52%.
 nsum sits -2 to +32 mV from vbn (0.34 to 0.44 V over the corners; vqbp 0.55 to 0.81 V).
 Static phase error (benches/pump.py, ten mismatch samples at each corner, seeds 1 to 10, icp 3, worst
-of vtlo, vmid, vthi): typical -12.97 to +4.01 ps (worst sample 6), slow -16.83 to +8.16 ps (worst
-sample 6), fast -9.07 to +3.63 ps (worst sample 6), against the row's 30 ps; before this redesign
-+6.9 to +23.9 ps (slow, sample 8, the sign-off run of commit 21e6b38).
-Figures from design runs of the two benches on this schematic's netlist (the pump_dc table at each
-corner at -40 and 105 C, the static phase error at each corner's own temperature); both rerun on it
-with the bias cell as drawn, the same figures to the digits shown (pump_dc: runs
-/work/runs/w25-cp/pdc/now/CORNER.TEMP; static phase error, all 30 samples: runs
-/work/runs/w25-cp/spe/CORNER_sN, 79 to 131 s each on one core).
+of vtlo, vmid, vthi), with the detector of xschem/pfd.sch (its semi-static flops): typical -17.47 to
++9.08 ps (worst sample 9), slow -25.23 to +17.01 ps (worst sample 9), fast -12.88 to +7.92 ps (worst
+sample 9), against the row's 30 ps; every sample's filter input within 7.2 mV of its hold (runs
+/work/runs/w25-cp2/spe/now/CORNER_sN, 41 to 129 s each). Without mismatch at the other temperature
+ends: typical -40 C +1.82 ps, typical 105 C -6.69 ps, slow -40 C +5.95 ps, fast 105 C -7.34 ps (runs
+/work/runs/w25-cp2/spe/now/CORNER_TT). With the former detector of kit flops the same pump gave
+typical -12.97 to +4.01, slow -16.83 to +8.16, fast -9.07 to +3.63 ps (worst sample 6 each; runs
+/work/runs/w25-cp/spe/CORNER_sN; sample numbers do not pair across detectors, as the detector's device
+count changes every later device's mismatch draw); before this pump's redesign +6.9 to +23.9 ps
+(slow, sample 8, the sign-off run of commit 21e6b38).
+The pump_dc table above comes from design runs on this schematic's netlist at each corner at -40 and
+105 C, rerun with the bias cell as drawn, the same figures to the digits shown (runs
+/work/runs/w25-cp/pdc/now/CORNER.TEMP).
 With the bias cell (transistors, schematic; the bias cell as drawn, its outputs into the pump's bias pins;
 up or dn held on, or both off for the idle leak, the output held at 0.35, 0.6 and 0.85 V; run
 /work/runs/w25-cp/sat/now, script satleak.py there): pump current at icp 3, 0.6 V (mean of up and down),
