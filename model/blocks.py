@@ -125,6 +125,11 @@ OVERLAP_SETTLE, OVERLAP_CYCLES = 1, 2
 # divider drive (as benches/div.py)
 DIV_AMP, DIV_RSRC, DIV_PERIODS = 0.5, 75, 12
 DIV_SLACK = 28           # input periods of start-up and margin (at 4.1 GHz, typical, the last judged edge is 5 ns from the end)
+# The first divide cycle runs at the ratio register's power-up state, up to N = 31: the divider's
+# C2MOS latches come out of the operating point at code 15 at typical, so fb's first edge came at
+# 9.76 ns at 3.99 GHz (run /work/runs/pre/divblk) where the former kit latches gave it near 3 ns;
+# without this allowance the run held 11 fb edges, one short of DIV_PERIODS.
+DIV_FIRST_MAX = 31
 BLOCK_JOBS = 4           # ngspice processes side by side in one measurement (block_jobs)
 DIV_FACTOR = 1.08        # the first divider run: this times the coarse pass's highest predicted band at 0.6 V
 DIV_ABOVE = 1.02         # a second run, only where needed: this times the VCO's highest measured frequency
@@ -972,10 +977,10 @@ def div_judge(data, fin, vdd):
 
 
 def div_stop(fin):
-    """Length of a divider run: the start (reset, then the first fb edge after about 3 ns at typical),
-    the first period (code 3, N = 19) and the judged ones (N = 20..29), and a margin of DIV_SLACK input
-    periods after the last judged edge."""
-    return 2.5e-9 + (DIV_SLACK + sum(16 + c for c in range(3, 14))) / fin
+    """Length of a divider run: the start (reset, then the first divide cycle at the ratio register's
+    power-up state, up to DIV_FIRST_MAX input periods), the first counted period (code 3, N = 19) and the
+    judged ones (N = 20..29), and a margin of DIV_SLACK input periods after the last judged edge."""
+    return 2.5e-9 + (DIV_FIRST_MAX + DIV_SLACK + sum(16 + c for c in range(3, 14))) / fin
 
 
 def submit_div(runner, header, netlist, vdd, fin, name):

@@ -435,3 +435,13 @@ def test_a_split_schedule_keeps_each_band_s_direction():
     split = [s for g in parts for s in blocks.vco_schedule(g, [0.3, 0.6, 0.9], first=[10, 11, 12, 13, 14].index(g[0]))]
     assert [s[:3] for s in split] == [s[:3] for s in whole]
     assert [s[2] for s in split if s[0] == 13] == [0.9, 0.6, 0.3]        # the fourth band runs down
+
+
+def test_divider_run_holds_a_power_up_cycle_and_every_judged_period():
+    # at 4 GHz: 2.5 ns, then up to 31 periods of the power-up cycle, code 3's 19, codes 4..13 (20..29)
+    # and the 28-period margin
+    fin = 4e9
+    periods = 31 + 19 + sum(range(20, 30)) + 28
+    assert blocks.div_stop(fin) == pytest.approx(2.5e-9 + periods / fin, rel=1e-12)
+    # twice the frequency: the periods' part halves, the fixed start stays
+    assert blocks.div_stop(2 * fin) - 2.5e-9 == pytest.approx((blocks.div_stop(fin) - 2.5e-9) / 2, rel=1e-12)
