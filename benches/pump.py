@@ -17,7 +17,7 @@ clocked by ref_in; its hi and lo drive a kit inv_1 each). fb comes from the divi
 (div_fbdrv of spice/div.spice: three inverters with fb's 20 fF of wire in the divider), its input qn
 driven by a kit inv_1 from a pulse with 40 ps edges through 50 ohm (the retiming flop drives qn in the
 loop), and fb carries the loop's 20 fF of wire, the detector and the logic's clock buffer (a kit buf_1).
-pfd drives cp (icp = 3, 100 uA nominal, the loop's code) with the loop's wire loads on up, upb, dn, dnb
+pfd drives cp (icp = 3, the loop's code: 94.9 uA at typical, 27 C, with the bias cell) with the loop's wire loads on up, upb, dn, dnb
 and the pump output (spice/pll.spice); cp's output goes through a 0 V ammeter into the lpf cell, whose
 nodes start at the hold voltage, so the pump output sits there; the bias cell feeds vbn, vbp and vmid.
 The loop runs its output anywhere in the drift window, so the bench holds it at three voltages read from
@@ -361,7 +361,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--rundir", default=None)
     parser.add_argument("--cells", default=None, help="folder of the cells' netlists (default build/xschem)")
-    parser.add_argument("--icp", type=int, default=3)   # the loop's code: Icp = (icp + 1) x 25 uA
+    parser.add_argument("--icp", type=int, default=3)   # the loop's code: Icp = (icp + 1) x the bias cell's unit current (94.9 uA at icp 3, typical)
     parser.add_argument("--vhold", type=float, nargs="+", default=None,
                         help="hold voltages (default: vtlo, vmid and vthi of the bias cell at the corner)")
     parser.add_argument("--sweep", type=float, nargs="+", default=None, metavar="DT_PS")

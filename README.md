@@ -1,16 +1,19 @@
 # UVULA-TICK
 
-UVULA-TICK is a 3.6 GHz fractional-N sampling-clock PLL for a high-speed ADC on IHP SG13G2, designed at
-transistor level with open tools. From a 150 MHz reference it makes 3.51 to 3.69 GHz (N = 23.4 to 24.6)
-with an NMOS cross-coupled LC oscillator tuned by a MOS varactor and switched cap_cmim banks, a two-flop
-phase-frequency detector, a charge pump whose charge-removal transistors clear its current-source nodes
-(P. Larsson, "A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability", IEEE JSSC, December 1999,
-Section V.B), a third-order rppd/cap_cmim filter, a divider of four TSPC 2/3 cells driven by a third-order
-MASH 1-1-1 in SystemVerilog, a bias cell, a CML-to-CMOS output buffer and a window monitor on the tuning
-voltage. It runs from 1.2 V (1.14 to 1.26 V) over -40 to 105 C with a loop bandwidth of 1.5 MHz (the
-specification's 1.5 MHz within 35%; placed at 1.4 MHz at typical). Leaf cells are xschem schematics
-(`xschem/`, each the cell's source), the levels above hand-written SPICE (`spice/`), the control logic
-SystemVerilog (`rtl/`), and the edge-by-edge loop model Python with numpy, scipy and numba (`model/`).
+UVULA-TICK is a 3.6 GHz fractional-N sampling-clock PLL IP for a high-speed ADC on IHP SG13G2, designed
+at transistor level with open tools. From a 150 MHz reference it makes the ADC's sampling clock at 3.51
+to 3.69 GHz (N = 23.4 to 24.6) from 1.2 V (1.14 to 1.26 V) over -40 to 105 C, with a loop bandwidth of
+1.5 MHz within 35%. Its blocks: an NMOS cross-coupled LC oscillator tuned by a MOS varactor and switched
+cap_cmim banks (32 coarse bands, 16 fine codes), a two-flop phase-frequency detector, a charge pump whose
+charge-removal transistors clear its current-source nodes (P. Larsson, "A 2-1600-MHz CMOS Clock Recovery
+PLL with Low-Vdd Capability", IEEE JSSC, December 1999, Section V.B), a third-order rppd/cap_cmim filter,
+a divider of four TSPC 2/3 cells driven by a third-order MASH 1-1-1, a bias cell, a CML-to-CMOS output
+buffer and a window monitor on the tuning voltage; the control logic (registers, start-up sequencer,
+coarse band search, fine-bank drift tracker, lock detector, MASH) is SystemVerilog at 150 MHz. Leaf cells
+are xschem schematics (`xschem/`, each the cell's source), the levels above hand-written SPICE
+(`spice/`), the logic in `rtl/`, and the edge-by-edge loop model Python with numpy, scipy and numba
+(`model/`). The full datasheet (pins, operating conditions, characteristics, register map, power by
+block) is docs/datasheet.md.
 
 ```
 ref_in ──► pfd ──up,dn──► cp ──out──► lpf ──vtune──► vco ──outp,outn──► buf ──clk,clkb──► ADC
@@ -22,76 +25,80 @@ ref_in ──► pfd ──up,dn──► cp ──out──► lpf ──vtune�
 bias ──► vbn, vbp, vmid to cp; vbtail to vco_core; vthi, vtlo to vtmon
 ```
 
+## Characteristics at a glance
+
+From the clean-clone CI run of commit bee09f8 (`bash .ci/run`, 54 min 42 s on 8 cores; the results
+table below gives every row). "Transistors (schematic)" is an ngspice run of the kit's devices on the
+schematics with junction areas and estimated wire loads (no cell is drawn yet, so no figure comes from
+an extracted layout); "model" is the edge-by-edge model on block measurements that the same bench made
+at the same corner. Worst over the corners typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast
+(ff, 1.26 V, -40 C), and over -40 and 105 C where the row asks.
+
+| characteristic | value | limit | source |
+|---|---|---|---|
+| output range | covered at every corner at -40 and 105 C: the lowest band reaches 3.489 GHz or below, the highest 3.700 GHz or above | 3.51 to 3.69 GHz | transistors (schematic) |
+| lock, TIE peak to peak over the last 200 ns | 3.6 ps typical, 10.2 ps worst (fast) | 20 ps | transistors (schematic) |
+| reference spur | -65.1 dBc worst (typical) | -40 dBc | transistors (schematic) |
+| power, locked | 10.8 mW typical | 80 mW | transistors (schematic) |
+| static phase error under mismatch | -25.2 to +17.0 ps (30 samples) | +-30 ps | transistors (schematic) |
+| loop bandwidth, every covering band, own temperature and the other end(s) | 1.24 to 1.84 MHz | 0.975 to 2.025 MHz | model |
+| phase margin | 67.6 deg least | 50 deg | model |
+| cold start to lock | 26.7 us | 40 us | model with the logic |
+| -40 to 105 C ramp in 100 ms | no loss of lock, 50.5 ps largest time error | none, 75 ps | model with the logic |
+| model against transistors, phase step | 16.1% of the step worst (fast) | 20% | transistors against model |
+| output duty cycle | 48.45 to 50.4% | 45 to 55% | transistors (schematic) |
+| integrated jitter, 10 kHz to 75 MHz | not built yet | 1.5 ps rms | model estimate |
+| pump and bias cell layouts | not drawn yet | DRC, LVS, extracted in the loop | |
+
+## How to run
+
+On a fresh machine of this kind (the EDA tools and the kit in `$PDK_ROOT` come with it), each command does
+all of its own set-up (a Python virtual environment in `build/venv` from `requirements.txt`, the xschem
+netlists, the logic for ngspice's d_cosim):
+
+    make test       # builds everything and passes the tests (pytest): the README's test command
+    make loop       # the typical closed loop at transistor level, as under signoff (39 minutes of one
+                    # core in the bee09f8 CI run); prints its lock figures, writes
+                    # docs/lock_transient.png and docs/step_response.png
+    make pump-pair  # the pump bench with and without the charge-removal transistors
+    bash .ci/run    # CI: installs what it uses, make test, then signoff run whole on every
+                    # configuration in signoff/; fails on SIGNOFF FAIL or ERROR; prints signoff/pending
+
+The project needs the sign-off command `signoff` (installed on the machine; `signoff help`): only a last
+line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is listed, with its
+reason, in `signoff/pending`. Python packages: numpy, scipy, numba, cocotb, pytest, matplotlib (pinned
+in requirements.txt).
+
 ## Results of the last whole sign-off run
 
 The table below is generated by `tools/readme_table.py` from the report of the whole sign-off run that
-`bash .ci/run` made on a clean clone of the commit it names (f565252). Each figure is marked by where it
-comes from: transistors (an ngspice run of the kit's devices on the schematic, with junction areas and
-estimated wire loads; nothing is drawn yet, so no figure comes from an extracted layout), model (the
-edge-by-edge model on block measurements that the same bench made at the same corner), logic or flow.
-Rows not met yet stand in `signoff/pending` with their reason. That CI run took 124 minutes on 8 cores
-of an Intel Xeon at 2.0 GHz (1 minute of `make test`, under a minute each for signoff/cp.toml and
-signoff/bias.toml, then 101 of the benches of signoff/pll.toml, the loop bench at fast the longest, and
-21 of the three fault runs, each caught: the logic fault by logic_bench, the buffer's clkb driver at a
-tenth of its width by output_duty at 29.1 to 39.7% in all six runs, the filter's C2 count by
-phase_margin at 34.3 to 42.2 deg; the filter fault's model runs, which start as the loop bench at fast
-ends, finish last). That is over the 100 minutes that CI aims at and, on this machine, over its 120:
-the loop deck ran 5.3 to 7.0 s a simulated ns there (the pump's two cascode branches and the divider's
-eight more transistors added about 5% to the loop at fast against the run of commit 21e6b38, 114
-minutes on the same machine), against 2.9 to 3.9 in the run of commit 3a0ba66 on a faster machine,
-which took 64 minutes (notes/ci-time-slow-machine.md).
-
-The cell configurations' own rows, in the same CI run (transistors, schematic; neither cell is drawn, so
-signoff judges each row as its schematic item and the row stands in signoff/pending): pump_match
-(signoff/cp.toml, benches/pump_dc.py) at most 6.53% apart (limit 10%), at slow, 105 C, icp 3, 0.85 V,
-over every corner at -40 and 105 C, icp 3 and 4, 0.35, 0.6 and 0.85 V; bias_start (signoff/bias.toml,
-benches/bias_dc.py) at most 998.8 ns (limit 2000 ns), at slow, 105 C, vmid the last output everywhere.
-
-Each bench's runs in that sign-off run (wall time of one run, with eight runs sharing the 8 cores;
-read from the times of each run's command files in build/signoff/pll/spec/BENCH/RUN):
-
-| bench | runs | time of one run | what a run does |
-|---|---|---|---|
-| loop | 3 (one a corner) | 83 to 101 min | block measurements, then 0.81 to 0.94 us of the whole loop |
-| pump | 30 (ten mismatch samples a corner) | 2.4 to 4.1 min | offset search of the detector and pump, each input driven as in the loop |
-| vco | 9 (three corners, and each at -40 and 105 C) | 6.0 to 7.7 min | every band at three tuning voltages, the fine bank |
-| div | 6 (three corners at -40 and 105 C) | 16 to 19 min | the frequency search at the VCO's own swing, every ratio at each step |
-| model | 3 | 10.9 to 15.1 min | block measurements, then the model's rows |
-| buf | 6 (three corners at -40 and 105 C) | 1.9 to 2.1 min | two bands, 16 ns each |
-| logic | 1 | 0.7 min | the cocotb bench and its reset test |
-| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | under 10 s | the pump alone, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
-| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | about 15 s | the bias cell's start from pd with the loop's loads |
-
-What a row assumes besides its corner (docs/datasheet.md, "What each row assumes", gives each in
-full): the three corners are aligned (tt, ss, ff MOS with typical, worst and best passive sections;
-crossed sections are not covered); range_low and range_high are read at vtune 0.3 and 0.9 V, just
-outside the 0.35 to 0.85 V over which pump_match holds the pump's up and down currents within 10%
-(at most 6.53% apart in signoff/cp.toml of the CI run of commit f565252, transistors, schematic); divider_speed drives the buffer with a sine stand-in
-for the VCO through 75 ohm at the VCO's own single-side swing at that corner and temperature on band 31
-at vtune 0.9 V (0.338 V at slow, -40 C to 0.686 V at fast, 105 C: benches/div.py names the runs);
-static_phase_error drives ref_in as the datasheet's reference input (a 40 ps pulse through 50 ohm into
-kit inv_2 and inv_4: 15.5 to 28 ps of 20-80% rise at the detector) and fb through the divider's output
-stage.
+`bash .ci/run` made on a clean clone of the commit it names, with an empty HOME, on 8 cores of this kind of
+machine; it took 54 min 42 s (2 minutes of set-up and `make test`; signoff/cp.toml and signoff/bias.toml
+beside signoff/pll.toml; pll's rows 49 minutes, the loop bench at fast the longest; then the three fault
+runs in one wave, 4.3 minutes, each caught: the logic's drift tracker stepping the wrong way by
+logic_bench, the buffer's clkb driver at a tenth of its width by output_duty at 29.05 to 39.67% in all
+six runs, the filter's C2 typed with a digit dropped by phase_margin at 36.1 to 42.4 deg). Each figure
+is marked by where it comes from. Rows not met yet stand in `signoff/pending` with their reason.
 
 <!-- results:begin -->
 <!-- generated by tools/readme_table.py from the run's report.json; do not edit by hand -->
-Run: `signoff run signoff/pll.toml` of 2026-12-20 19:03 UTC on commit 24771d1 (build/signoff/pll/report.json). Verdict: SIGNOFF OPEN.
+Run: `signoff run signoff/pll.toml` of 2026-12-21 04:13 UTC on commit bee09f8 (build/signoff/pll/report.json). Verdict: SIGNOFF OPEN.
 
 | row | figure | limit | result | status | source |
 |---|---|---|---|---|---|
-| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 7.80144 ps (at most 20) at typical | met | transistors (schematic) |
-| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 9.58962 ps (at most 20) at slow; 3 values from 5.0885 to 9.5896 | met | transistors (schematic) |
-| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -64.2057 dBc (at most -40) at slow; 3 values from -67.753 to -64.206 | met | transistors (schematic) |
-| power | loop.power_mw | at most 80 mW | 10.8536 mW (at most 80) at typical | met | transistors (schematic) |
-| model_agreement | loop.step_error_pct | at most 20 % | 9.76803 % (at most 20) at fast; 3 values from 5.1205 to 9.768 | met | transistors (schematic) |
-| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.08008 MHz (at least 0.975, at most 2.025) at fast; 40 values from 1.0801 to 1.7397 | met | model |
-| phase_margin | model.pm_deg | at least 50 deg | 67.9708 deg (at least 50) at slow; 40 values from 67.971 to 73.884 | met | model |
-| divider_headroom | model.div_headroom_pct | at least 0 % | 9.71232 % (at least 0) at slow; 3 values from 9.7123 to 9.7689 | met | model bench |
+| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 3.61574 ps (at most 20) at typical | met | transistors (schematic) |
+| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 10.2215 ps (at most 20) at fast; 3 values from 3.6157 to 10.222 | met | transistors (schematic) |
+| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -65.0673 dBc (at most -40) at typical; 3 values from -68.557 to -65.067 | met | transistors (schematic) |
+| power | loop.power_mw | at most 80 mW | 10.8233 mW (at most 80) at typical | met | transistors (schematic) |
+| model_agreement | loop.step_error_pct | at most 20 % | 16.1155 % (at most 20) at fast; 3 values from 6.0889 to 16.116 | met | transistors (schematic) |
+| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.84154 MHz (at least 0.975, at most 2.025) at slow; 92 values from 1.2397 to 1.8415 | met | model |
+| phase_margin | model.pm_deg | at least 50 deg | 67.598 deg (at least 50) at slow; 92 values from 67.598 to 73.461 | met | model |
+| divider_headroom | model.div_headroom_pct | at least 0 % | 6.4713 % (at least 0) at slow; 3 values from 6.4713 to 6.9291 | met | model bench |
 | cold_start | model.cold_lock_us | at most 40 us | 26.7067 us (at most 40) at typical; 3 values from 26.707 to 26.707 | met | model with the logic |
 | drift_lock | model.drift_lol_flags | at most 0 | 0 (at most 0) at typical; 3 values from 0 to 0 | met | model with the logic |
-| drift_time_error | model.drift_time_error_ps | at most 75 ps | 50.39 ps (at most 75) at typical; 3 values from 19.601 to 50.39 | met | model with the logic |
+| drift_time_error | model.drift_time_error_ps | at most 75 ps | 50.513 ps (at most 75) at typical; 3 values from 19.584 to 50.513 | met | model with the logic |
 | jitter | model.jitter_rms_ps | at most 1.5 ps | 1 of 1 runs gave no value: at slow, no line 'jitter_rms_ps = number' was printed (only: bw_mhz, pm_deg, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc); see build/signoff/pll/spec/model/slow/command.log | pending: the noise work is not built: the VCO's impulse sensitivity from charge kicks, .noise at the cycle's bias points, the pump's, bias cell's, filter's, divider's and detector's noise, and the MASH's quantisation noise through the loop's transfer functions; the model bench prints no jitter_rms_ps | model |
-| frac_spur | model.frac_spur_dbc | at most -45 dBc | -51.9677 dBc (at most -45) at slow; 3 values from -63.425 to -51.968 | met on the schematic (stretch row, gates nothing) | model |
+| frac_spur | model.frac_spur_dbc | at most -45 dBc | -51.9643 dBc (at most -45) at slow; 3 values from -63.438 to -51.964 | met on the schematic (stretch row, gates nothing) | model |
 | range_low | vco.fmin_ghz | at most 3.51 GHz | 3.48901 GHz (at most 3.51) at fast temp=105; 6 values from 3.2091 to 3.489 | met | transistors (schematic) |
 | range_high | vco.fmax_ghz | at least 3.69 GHz | 3.69976 GHz (at least 3.69) at slow temp=105; 6 values from 3.6998 to 3.9764 | met | transistors (schematic) |
 | band_overlap | vco.overlap_min_pct | at least 30 % | 216.59 % (at least 30) at fast temp=105; 6 values from 216.59 to 295.01 | met | transistors (schematic) |
@@ -99,7 +106,7 @@ Run: `signoff run signoff/pll.toml` of 2026-12-20 19:03 UTC on commit 24771d1 (b
 | fine_unit | vco.fine_unit_max_pct | at most 0.1 % | 0.0569 % (at most 0.1) at slow; 3 values from 0.0332 to 0.0569 | met | transistors (schematic) |
 | coarse_span | vco.coarse_span_pct | at least 15 % | 11.67 % (at least 15) at fast; 3 values from 11.67 to 12.723, 3 outside | missed on the schematic (stretch row, gates nothing) | transistors (schematic) |
 | divider_speed | div.fmax_ghz | at least 3.9 GHz | 4.05 GHz (at least 3.9) at slow temp=-40; 6 values from 4.05 to 5.7 | met | transistors (schematic) |
-| static_phase_error | pump.static_phase_error_ps | -30 to 30 ps | -16.833 ps (at least -30, at most 30) at slow sample 6; 30 values from -16.833 to 8.159 | met | transistors (schematic) |
+| static_phase_error | pump.static_phase_error_ps | -30 to 30 ps | -25.227 ps (at least -30, at most 30) at slow sample 9; 30 values from -25.227 to 17.014 | met | transistors (schematic) |
 | output_duty | buf.duty_pct | 45 to 55 % | 48.45 % (at least 45, at most 55) at slow temp=-40; 6 values from 48.45 to 50.4 | met | transistors (schematic) |
 | logic_bench | logic.failures | at most 0 | 0 (at most 0) at typical | met | logic |
 | logic_cases | logic.cases | at least 5 | 8 (at least 5) at typical | met | logic |
@@ -110,57 +117,82 @@ Run: `signoff run signoff/pll.toml` of 2026-12-20 19:03 UTC on commit 24771d1 (b
 | flow_antenna | flow.antenna_violations | at most 0 | there is no [[bench]] named flow yet | pending: the logic's OpenROAD flow script is not built | flow |
 <!-- results:end -->
 
+The cell configurations' own rows, in the same CI run (transistors, schematic; neither cell is drawn, so
+signoff judges each row as its schematic item and the row stands in signoff/pending): pump_match
+(signoff/cp.toml, benches/pump_dc.py) at most 6.53% apart (limit 10%), at slow, 105 C, icp 3, 0.85 V,
+over every corner at -40 and 105 C, icp 3 and 4, 0.35, 0.6 and 0.85 V; bias_start (signoff/bias.toml,
+benches/bias_dc.py) at most 998.8 ns (limit 2000 ns), at slow, 105 C.
+
+What a row assumes besides its corner (docs/datasheet.md, "What each row assumes", gives each in
+full): the three corners are aligned (tt, ss, ff MOS with typical, worst and best passive sections;
+crossed sections are not covered); range_low and range_high are read at vtune 0.3 and 0.9 V, just
+outside the 0.35 to 0.85 V over which pump_match holds the pump's up and down currents within 10%;
+divider_speed drives the buffer with a sine stand-in for the VCO through 75 ohm at the VCO's own
+single-side swing at that corner and temperature on band 31 at vtune 0.9 V (0.338 V at slow, -40 C to
+0.686 V at fast, 105 C: benches/div.py names the runs); static_phase_error drives ref_in as the
+datasheet's reference input (a 40 ps pulse through 50 ohm into kit inv_2 and inv_4) and fb through the
+divider's output stage.
+
+Each bench's runs in that CI run (wall time of one run, nine runs sharing the 8 cores, every bench but
+loop under nice; read from the times of each run's command files in build/signoff/CONFIG/spec/BENCH/RUN):
+
+| bench | runs | time of one run | what a run does |
+|---|---|---|---|
+| loop | 3 (one a corner) | 32.7 to 49.1 min | block measurements (63 to 90 s), a start run to fb's first edge, then 0.66 to 0.72 us of the whole loop |
+| model | 3 | 5.8 to 6.2 min | block measurements side by side (315 to 331 s here; 216 to 226 s in the filter fault's runs), then the model's rows |
+| div | 6 (three corners at -40 and 105 C) | 8.4 to 10.6 min | the frequency search at the VCO's own swing, every ratio at each step |
+| vco | 9 (three corners, and each at -40 and 105 C) | 4.1 to 7.5 min | every band at three tuning voltages, the fine bank |
+| pump | 30 (ten mismatch samples a corner) | 1.2 to 2.1 min | offset search of the detector and pump, each input driven as in the loop |
+| buf | 6 (three corners at -40 and 105 C) | 1.1 to 1.5 min | two bands, 16 ns each |
+| logic | 1 | 0.6 min | the cocotb bench and its reset test |
+| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 25 to 36 s | the pump alone, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
+| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 75 to 79 s | the bias cell's start from pd with the loop's loads |
+
+Earlier runs and their machines are in notes/run-history.md.
+
 ## The closed loop at transistor level
 
 The loop bench (`benches/loop.py loop`, also the command of `make loop`) runs the whole loop at
 transistor level at each corner: every analog block is its transistor schematic with junction areas
 and estimated wire loads, the MASH 1-1-1 runs in Icarus inside ngspice (d_cosim) and reaches the
-divider through kit buffers, N = 24.2999992 (3.645 GHz from 150 MHz). The start is the model's:
-the bench first measures the blocks at the corner (model/blocks.py: the VCO's tuning curves with the
-bias cell's tail, the pump's currents, the detector's overlap, the filter, the bias cell), and the
-model picks the band whose measured curve reaches N times the reference nearest the middle of the
-drift window, the tuning voltage where it does (on every filter node) and that band's pump code from
-the logic's band-to-icp table; the reference's first edge comes 1 ns after the divider's first, so
-the loop starts from a phase step of 1.06 to 1.09 ns at the detector with little frequency error. The
-run lasts a fixed count of reference cycles at each corner (CYCLES in the bench), set from the
-model's predicted lock at that corner plus a margin. Trap integration, at most 5.4 ps a step (50 a
-cycle at 3.7 GHz), `set xtrtol=7` (notes/loop-xtrtol.md), only the bench's vectors saved.
+divider through kit buffers, N = 24.2999992 (3.645 GHz from 150 MHz). The start is the model's: the
+bench first measures the blocks at the corner (model/blocks.py, its runs side by side: the VCO's tuning
+curves with the bias cell's tail, the pump's currents, the detector's overlap, the filter, the bias
+cell), and the model picks the band whose measured curve reaches N times the reference nearest the
+middle of the drift window, the tuning voltage where it does (on every filter node) and that band's pump
+code from the logic's band-to-icp table. A start run, with the reference held low, stops at the
+divider's first rising edge; the detector starts idle (its UP flop armed by an initial condition, a DN
+flop that a high fb leaves set cleared by one reference pulse; notes/loop-start-detector-state.md). The
+reference's first edge then reaches the detector 65 ps before that fb edge, and out of the logic's reset
+state the modulator's own start puts fb 329 ps ahead of where it started, so the loop corrects a net
+phase error of about 264 ps (at least 250 ps, or the bench fails: large against the modulator's phase
+wander and outside the detector's steeper region within about 150 ps of zero). That start was chosen
+with the model so that lock comes within 600 ns of fb's first edge at every corner
+(notes/loop-start-step.md). The run lasts the model's predicted lock plus 120 ns. Trap integration, at
+most 5.4 ps a step (50 a cycle at 3.7 GHz), `set xtrtol=7` (notes/loop-xtrtol.md), `.options klu`
+(notes/loop-klu.md), only the bench's vectors saved.
 
 <!-- loop:begin -->
-Under `signoff run` (CI) the loop bench runs 120, 140 and 120 reference cycles at typical, slow and
-fast (0.81, 0.94 and 0.81 us). The sign-off run of commit f565252 (the results table above; the pump
-with its cascodes, the divider of notes/div-temperature-ends.md, the bias cell's low-resistance ladder)
-gave, all transistors (schematic):
+The CI run of commit bee09f8 (the results table above), all transistors (schematic) except the model's
+lock time; lock times after fb's first edge, the measured one being the first reference edge after
+which the TIE over the trailing 200 ns stays under 20 ps (read from the run's waveform):
 
-| corner | preset from the model | cycles | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct | loop bench time |
-|---|---|---|---|---|---|---|---|
-| typical | band 21, fine 8, icp 3, vtune 0.569 V | 120 | 7.8 | -64.9 | 10.85 | 5.1 | 83 min (5.72 s a simulated ns) |
-| slow | band 30, fine 8, icp 3, vtune 0.502 V | 140 | 9.6 | -64.2 | 10.01 | 8.6 | 87 min (5.26 s a simulated ns) |
-| fast | band 11, fine 8, icp 4, vtune 0.637 V | 120 | 5.1 | -67.8 | 13.36 | 9.8 | 101 min (6.99 s a simulated ns) |
+| corner | preset from the model | net start | model's lock | measured lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct | transistor run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | band 21, fine 8, icp 3, vtune 0.569 V | 264.2 ps | 593 ns | 567 ns | 713 ns | 3.6 | -65.1 | 10.82 | 6.1 | 2223 s (3.07 s a simulated ns) |
+| slow | band 30, fine 8, icp 3, vtune 0.502 V | 264.5 ps | 540 ns | 507 ns | 660 ns | 8.4 | -67.4 | 9.98 | 6.5 | 1859 s (2.77 s a simulated ns) |
+| fast | band 11, fine 8, icp 4, vtune 0.637 V | 264.9 ps | 573 ns | 593 ns | 693 ns | 10.2 | -68.6 | 13.33 | 16.1 | 2817 s (4.01 s a simulated ns) |
 
-The sign-off run of commit 21e6b38, on the same machine with the former pump, divider and ladder, gave
-10.2 / 8.6 / 5.7 ps, -63.3 / -63.7 / -67.6 dBc, 10.06 / 9.34 / 12.41 mW and 8.8 / 8.6 / 9.5% at
-typical / slow / fast, in 78, 83 and 96 minutes; the power rose by about 0.7 mW with the ladder
-(bias.sch) and 0.06 mW with the pump's cascode branches.
+At fast the transistor loop's output time error lies 29 ps behind the model's by 60 ns and still 26 ps
+at the end of the run (the largest difference 42.7 ps, at 147 ns: 16.1% of the 264.9 ps step; final
+phase error at the detector -16.0 ps, against +13.0 and +13.2 ps at typical and slow): an offset that
+the model's pump, its DC currents and one overlap, does not hold. With the former start of about
+1.07 ns, step_error_pct at fast was 9.8% (notes/run-history.md).
 
-The TIE peak to peak over the trailing 200 ns of the 3a0ba66 run's loop runs, read from their waveforms at 0.65 /
-0.70 / 0.75 / 0.80 us after the start (and at the end): typical 32.3 / 12.5 / 6.0 / 9.5 ps (10.2 at
-0.81 us); slow 21.0 / 27.2 / 29.0 / 24.7 ps, then 16.7 and 12.2 at 0.85 and 0.90 us (8.6 at 0.94 us):
-at slow the phase settles on a slower tail, which is why its run is longer. The loop bench's times
-(block measurements, then the transistor run) are in the closing line of each run's log
-(build/signoff/pll/spec/loop/CORNER/command.log). At typical (3a0ba66 run) the power splits into vdda 5.29 mW
-(bias, pump, filter, VCO) and vddd 4.77 mW (detector, divider, buffer, monitor) over the last 200 ns.
-
-Speed: the deck holds about 580 PSP transistors; `set xtrtol=7` (instead of the 1 that the XSPICE
-elements impose) takes 1.21 times fewer Newton iterations and 1.13 times fewer accepted time points
-(notes/loop-xtrtol.md), and saving only the bench's six vectors keeps the waveform at about 29 MB
-of text for a simulated microsecond (all 2335 vectors would be several GB). The sign-off runs above,
-sharing 8 cores with the other benches, took 5.3 to 7.0 s a simulated ns (2.9 to 3.9 in the 3a0ba66
-run). The design aim of at most
-3 s a simulated ns on one idle core was not met on the slower machine of
-notes/ci-time-slow-machine.md (7.3 s alone there on commit bcfcbf3's deck; what remains is the device
-evaluation of about 580 PSP transistors at 50 steps a VCO cycle, notes/loop-simulation-time.md); the
-deck was not timed alone on either run's machine.
+The deck holds 485 PSP instances (575 to 453 in spice/pll.spice against commit c2c4f30: the divider's
+ratio register of C2MOS latches, the detector's semi-static flops, a leaner window monitor) and 38 rppd;
+from the same start, alone on one core, it runs 1.25 times faster a simulated ns than c2c4f30's
+(4.01 against 5.00 s at fast; notes/loop-deck-instances.md).
 
 ![Lock transient](docs/lock_transient.png)
 
@@ -178,11 +210,13 @@ Filter (xschem/lpf.sch): R1 = R3 = 13.15 kohm (rppd), C1 = 1.07 pF, C2 = 147.2 p
 (cap_cmim, varactor and wire; ngspice's values at typical), placed by model/loop_design.py for a
 closed-loop bandwidth of 1.4 MHz at typical with the zero a factor 12 below the crossover, the C1
 pole a factor 12 above it and the R3-C3 pole a factor 10 above: with the zero that far down, the slow
-tail that the zero leaves after a phase step is small, and the edge-by-edge model locks from the
-loop bench's start in 0.7 to 0.9 us at the three corners, where the first filter (zero a factor 6
-down) needed 1.2 to 1.9 us (notes/model-lock-slow-tail.md). 1.4 rather than 1.5 MHz keeps the slow
-corner, where the loop gain is about 1.3 times typical's, inside the specification's 2.025 MHz on
-every band with pump code 3 on all of them. The drift window is vmid +- 0.1 V (the bias cell's
+tail that the zero leaves after a phase step is small: the edge-by-edge model locked from the former
+1 ns start in 0.7 to 0.9 us at the three corners, where the first filter (zero a factor 6 down) needed
+1.2 to 1.9 us (notes/model-lock-slow-tail.md), and from the present start (net 264 ps) in 540 to 593
+ns. 1.4 rather than 1.5 MHz keeps the slow corner, where the loop gain is about 1.3 times typical's,
+inside the specification's 2.025 MHz. The band-to-icp table (rtl/regs.sv) gives pump code 4 on bands
+0..14, which the fast corner uses across the output range and where its -40 C bandwidth would fall
+below 1.024 MHz (5% inside the row) at code 3, and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
 divider). The band search keeps the highest band whose count at vmid is at most its target, so vtune
 settles from about 1/512 of the frequency (the count's quantisation) below vmid to one coarse step
 (at most 0.5%, about 0.15 V at typical) above it, and may start above vthi until the drift tracker
@@ -195,7 +229,8 @@ part by a few per cent (+5.5 to -4.0% at typical, icp 3, the pump bench's curren
 notes/pump-static-error-redesign.md).
 
 The model bench on each corner's block measurements (model: bandwidth and phase margin for each coarse
-band that covers the output range, with that band's pump code; cold start through the band search;
+band that covers the output range, with that band's pump code, at the corner's temperature and at the
+other temperature end(s), from the pump, filter and bias cell measured there; cold start through the band search;
 the 100 ms drift ramp with the logic's twin) is in the results table above: bandwidth, phase_margin,
 divider_headroom, cold_start, drift_lock, drift_time_error, frac_spur.
 
@@ -212,9 +247,10 @@ charge-removal transistors (MRN, MRP; Larsson, Section V.B) taken out (`make pum
 tests/cases/no_charge_removal.patch to a copy of the netlist; transistors, schematic, typical, no
 mismatch, each input driven as in the loop, the worst of the three holds vtlo, vmid, vthi):
 **+13.4 ps** with them (+13.4 / +9.0 / +4.7 ps), **+87.7 ps** without (+87.7 / +77.8 / +69.7 ps)
-(a design run of `make pump-pair` on commit 21e6b38, on the pump before its cascodes: 8 minutes of CPU
-time for the two runs, 49 of wall time at low priority beside a sign-off run; not rerun on the present
-pump, whose static phase error at typical runs from -13.0 to +4.0 ps over the row's ten samples). The
+(a design run of `make pump-pair` on commit 21e6b38, on the pump before its cascodes and with the former
+detector of kit flops: 8 minutes of CPU time for the two runs; not rerun on the present pump and
+detector, whose static phase error at typical runs from -17.5 to +9.1 ps over the row's ten samples in
+the CI run of commit bee09f8). The
 technique cuts the static offset about six and a half times here, as Larsson's
 Fig. 10(a) shows for his pump; an estimated +10 ps of what is left with it comes from the unlike edges of ref
 and fb at the detector (notes/pump-bench-loop-drive.md).
@@ -237,28 +273,6 @@ run of the block measurements) and the logic's cycle twin (model/logic_twin.py) 
 a reset test that fails on any unknown output; the model bench runs the same twin, compiled, for the
 cold start and the 100 ms drift ramp.
 
-## Commands
-
-On a fresh machine of this kind (the EDA tools and the kit in `$PDK_ROOT` come with it), each command does
-all of its own set-up (a Python virtual environment in `build/venv` from `requirements.txt`, the xschem
-netlists, the logic for ngspice's d_cosim):
-
-    make loop       # the main job: the typical closed loop at transistor level, as long as under
-                    # signoff (83 minutes of one core in the f565252 CI run on a 2.0 GHz Xeon, 78 in
-                    # the 21e6b38 run there: 3.5 minutes of block measurements, 74 of transistor
-                    # run; 45 minutes in the
-                    # 3a0ba66 CI run on a faster machine; over 115 minutes on the 2.0 GHz EPYC of
-                    # the bcfcbf3 run); prints its lock figures, writes docs/lock_transient.png
-                    # and docs/step_response.png
-    make test       # builds everything and passes the tests (pytest)
-    make pump-pair  # the pump bench with and without the charge-removal transistors (8 minutes of
-                    # CPU time for the two runs, on commit 21e6b38)
-
-CI (`bash .ci/run`) runs `make test`, then `signoff run` whole on every configuration in signoff/
-(signoff/cp.toml and signoff/bias.toml, the pump and the bias cell on their own, then
-signoff/pll.toml), prints `signoff/pending`, and fails unless each ends in SIGNOFF PASS or OPEN. Python packages: numpy, scipy, numba, cocotb, pytest, matplotlib (pinned in
-requirements.txt).
-
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on the machine; `signoff help`). It judges every
@@ -277,10 +291,14 @@ bench, which counts a clock output that stops switching as a duty of 0 or 100%).
 ## What is not built yet
 
 The jitter estimate (the VCO's impulse sensitivity and the devices' noise), the logic's OpenROAD flow,
-the layouts of the pump and bias cells with the layout fault. Two figures of the blocks at the temperature
-ends are not met: the bias cell's start-up device stays on at -40 C (about a tenth of the reference),
-and at the fast corner an off coarse-bank switch (1.755 V) and the varactor at vtune 0.1 V (1.79 V)
-see more than the kit's 1.65 V gate rating; a fix for each was designed and not kept, for reasons in
-notes/bias-start-up-cold.md and notes/vco-device-voltage.md. The schematics are still grids of
+the layouts of the pump and bias cells with the layout fault. Four figures of the blocks are not met,
+each with the designs tried: the pump's sink cascode is out of saturation at 0.35 V at every corner and
+temperature and the pump leaks into its output while idle when hot (three redesigns recorded, none
+kept: notes/pump-cascode-headroom.md, notes/pump-output-switch-replica-loop.md,
+notes/pump-idle-leak.md); the bias cell's start-up device stays on at -40 C (about a tenth of the
+reference; its release takes 24 to 32% of the pump's and the VCO tail's current cold, which a mirror
+ratio cannot give back at both temperature ends: notes/bias-start-up-release-compensation.md); and at
+the fast corner an off coarse-bank switch (1.755 V) and the varactor at vtune 0.1 V (1.79 V) see more
+than the kit's 1.65 V gate rating (notes/vco-device-voltage.md). The schematics are still mostly
 net-labelled symbols; their redrawing with wires comes with the layout work. Each open part stands in
 `signoff/pending`.

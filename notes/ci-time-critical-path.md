@@ -51,3 +51,14 @@ speed in CI depends on what shares the machine there. At the speeds measured her
 path comes to about an hour; at c2c4f30's CI speed (7.35 / 1.26 = 5.8 s a simulated ns with KLU) the
 fast corner's 693 ns would take about 67 minutes, and the run about 80.
 
+
+**The clean-clone CI run of commit bee09f8** (`bash .ci/run` with an empty HOME, on this kind of machine,
+8 cores; every configuration SIGNOFF OPEN, faults 3 of 3): 54 min 42 s in all. Set-up and tests about
+2 minutes; signoff/cp.toml and signoff/bias.toml beside pll (36 and 79 s of spec); the pll
+configuration's rows 2949 s, ended by the loop bench at fast (blocks 90 s, start run 38 s for 9.60
+ns, 703 ns of transistor run in 2817 s, 4.01 s a simulated ns; 49.1 min in all), typical 39.0 min
+(3.07 s a ns), slow 32.7 min (2.77 s a ns); then the three faults in one wave, 256 s (the filter
+fault's model bench 4.1 to 4.2 minutes a corner, its block measurements 216 to 226 s). The model bench
+in the rows' own runs, beside the loop runs and under nice: 5.8 to 6.2 minutes, its block
+measurements 315 to 331 s, over the 4 minutes aimed at; with the machine less loaded (the fault
+runs, or `signoff sim` alone: 104 to 122 s) they come within it.

@@ -35,3 +35,8 @@ the loop bench ran 83, 87 and 101 minutes at typical, slow and fast (5.72, 5.26 
 ns), and the three fault runs 21 minutes after it. That is over CI's 120 minutes on this machine; on
 the machine of the landing runs (95 minutes for commit 93fe14d's tree) it is expected near 104. The
 fix is still the cheaper deck above.
+
+**Made since:** the deck 20% fewer instances (607 to 485: notes/loop-deck-instances.md), KLU, a start of
+about 264 ps that locks within 600 ns of fb's first edge, and the block measurements side by side: the
+clean-clone CI run of commit bee09f8 took 54 min 42 s on this kind of machine
+(notes/ci-time-critical-path.md).

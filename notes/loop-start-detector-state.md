@@ -32,3 +32,13 @@ The DN flop is then on for 1.2 ns from t = 0, a charge the filter's node voltage
 carry into the model.) The model starts from the filter's three node voltages at fb's first edge read
 from the start run (cpout, xpll.xlpf.z, vtune) instead of the preset on all three, so a start that
 has drawn them anyway (the clearing pulse's short DN, the VCO's start-up) is the model's too.
+
+**Seen with the detector of semi-static flops (xschem/pfd.sch):** its flops also hold either state at
+DC, so with ref held low the operating point may leave the UP request on, which no reference edge can
+clear before the first one (the pump would source until fb's first edge, and that reference edge's
+phase would be lost); in short design runs of the fast deck with that .ic removed, UP came out set and
+vtune rose from 0.64 to 0.83 V in 9 ns (runs /work/runs/time/var/noic, k1). **Fix:** the deck gives the
+UP flop its armed, idle state as an initial condition (au and bu at vdd, su at 0: .ic, released when
+the transient starts), and the bench fails if the netlist's pfd has no such nodes
+(check_detector_nodes). The DN side is left to the clearing pulse above, since with fb high at the
+operating point its idle state is not the armed one.

@@ -52,3 +52,12 @@ pass and the divider (13 + 155 s). With two processes the typical corner does no
   frequencies by at most 100 ppm (rms 20 ppm over 120 points), the fine unit by 2.3%, and neither the
   preset nor the model's lock times (533 to 547 ns for steps of -80 to -40 ps) by more than one
   reference period.
+
+**Design failure met after the divider's new ratio register:** the model bench at typical stopped with
+"the divider fails at 3.9903 GHz and at 3.8126 GHz ... only 11 fb rising edges" (`signoff sim
+signoff/pll.toml model --corner typical`, commit 17a82ab). **Cause:** the divider's C2MOS latches
+leave the operating point at code 15, so its first divide cycle is 31 input periods and fb's first edge
+came at 9.76 ns at 3.99 GHz (near 3 ns with the former kit latches; run /work/runs/pre/divblk, the same
+deck 10 ns longer, then passing with 13 edges); the run's length had no room for that cycle. **Fix:**
+div_stop holds a power-up cycle of up to DIV_FIRST_MAX = 31 input periods (about 8 ns more a run); the
+model bench then ran at every corner (129 to 155 s with `signoff sim`).

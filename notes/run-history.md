@@ -1,0 +1,50 @@
+# Run history: the whole sign-off runs and the loop's runs of earlier commits
+
+What the README said of runs before the present one; the README keeps only the last clean-clone CI run.
+Machines: "the Xeon machine" is 8 cores of an Intel Xeon at 2.0 GHz, "the EPYC machine" 8 cores of an
+AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (schematic) unless said
+"model".
+
+## Whole clean-clone CI runs
+
+| commit | machine | length | critical path |
+|---|---|---|---|
+| 3a0ba66 | a faster machine | 64 min | loop deck 2.9 to 3.9 s a simulated ns |
+| 147050e | the landing machine | 93 min | |
+| 93fe14d | the landing machine | 95 min | |
+| bcfcbf3 | the EPYC machine | 141 min, over CI's 120 | loop at typical and fast over their 115 minutes; the loop at slow 113 min (7.59 s a simulated ns) |
+| 21e6b38 | the Xeon machine | 114 min | loop 78 / 83 / 96 min at typical / slow / fast (5.47 / 5.03 / 6.69 s a simulated ns), faults 17 min after |
+| f565252 | the Xeon machine | 124 min | loop 83 / 87 / 101 min (5.72 / 5.26 / 6.99 s a simulated ns), faults 21 min after |
+| c2c4f30 | this kind of machine | 129 min 48 s | loop at fast: blocks 235 s, a 15 ns start run 80 s, 807 ns in 5929 s (7.35 s a simulated ns); faults 23.6 min after |
+
+## The loop bench's figures in those runs
+
+With the start of those commits (the reference's first edge 1 ns after the divider's first, a step of
+1.06 to 1.09 ns at the detector) and a fixed count of reference cycles a corner:
+
+- f565252 (120, 140, 120 cycles; 0.81, 0.94, 0.81 us): lock_tie_pp_ps 7.8 / 9.6 / 5.1, ref_spur_dbc
+  -64.9 / -64.2 / -67.8, power_mw 10.85 / 10.01 / 13.36, step_error_pct 5.1 / 8.6 / 9.8 at typical /
+  slow / fast; presets band 21 (icp 3, 0.569 V), band 30 (icp 3, 0.502 V), band 11 (icp 4, 0.637 V).
+- 21e6b38, with the former pump, divider and ladder: 10.2 / 8.6 / 5.7 ps, -63.3 / -63.7 / -67.6 dBc,
+  10.06 / 9.34 / 12.41 mW and 8.8 / 8.6 / 9.5%; the power rose by about 0.7 mW with the bias cell's
+  ladder and 0.06 mW with the pump's cascode branches in f565252.
+- 75f5ad3 (120, 124 and 120 cycles) ended at 10.2, 18.4 and 5.7 ps; at slow (preset band 30 at 0.50 V)
+  the trailing 200 ns still held the phase's settling tail, its mean time error per reference period
+  falling from +16 to -20 ps over the last 400 ns and flat only over the last 50 ns, so the slow run
+  was made longer.
+- 3a0ba66: the TIE peak to peak over the trailing 200 ns read from the runs' waveforms at 0.65 / 0.70
+  / 0.75 / 0.80 us after the start: typical 32.3 / 12.5 / 6.0 / 9.5 ps (10.2 at 0.81 us); slow 21.0 /
+  27.2 / 29.0 / 24.7 ps, then 16.7 and 12.2 at 0.85 and 0.90 us (8.6 at 0.94 us). At typical the power
+  split into vdda 5.29 mW (bias, pump, filter, VCO) and vddd 4.77 mW (detector, divider, buffer,
+  monitor) over the last 200 ns.
+- `make loop` (the typical loop as under signoff): 83 minutes of one core in the f565252 CI run on the
+  Xeon machine, 78 in the 21e6b38 run there, 45 in the 3a0ba66 CI run on a faster machine, over 115 on
+  the EPYC machine of the bcfcbf3 run.
+- The charge-removal comparison (`make pump-pair`, commit 21e6b38, the pump before its cascodes,
+  typical, no mismatch, worst of vtlo, vmid, vthi): +13.4 ps with the charge-removal transistors,
+  +87.7 ps without; 8 minutes of CPU time for the two runs.
+
+The loop deck then held about 580 PSP transistors in spice/pll.spice (607 instances with the bench's
+kit cells); `set xtrtol=7` took 1.21 times fewer Newton iterations and 1.13 times fewer accepted time
+points (notes/loop-xtrtol.md). The deck's speed alone on one idle core was measured once, on the EPYC
+machine on commit bcfcbf3's deck: 7.3 s a simulated ns (notes/loop-simulation-time.md).
