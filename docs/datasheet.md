@@ -10,8 +10,8 @@ Runs named here:
 - **CI run**: `bash .ci/run` on a clean clone of the commit that the table below names, `signoff run
   signoff/pll.toml` (every row at typical, slow and fast; the pump bench's ten mismatch samples a
   corner); the table is generated from its report.json by tools/readme_table.py, as the README's is.
-- **design runs**: the loop bench's first full-length runs at each corner (150 reference cycles) and
-  the pump bench's seeds, outside the repository (README, notes/pump-static-error-redesign.md).
+- **design runs**: runs of the benches and of design decks outside the repository, each named where its
+  figure stands (run folders under /work/runs, the cells' texts and notes/).
 
 ## Pins and supplies
 
