@@ -3,7 +3,8 @@
 #               (benches/loop.py, the same length as under signoff); prints its lock figures and writes
 #               docs/lock_transient.png and docs/step_response.png
 #   make test   set-up, netlists, the logic for d_cosim, and every pytest test
-#   make all    netlists every leaf cell (xschem) and compiles the logic for ngspice's d_cosim
+#   make all    netlists every leaf cell (xschem), compiles the logic for ngspice's d_cosim and builds
+#               each drawn cell's layout (layout/CELL.tcl, Magic) into build/layout/CELL.gds
 #   make pump-pair  the pump bench at typical on the pump as designed and on a copy without its
 #               charge-removal transistors (tests/cases/no_charge_removal.patch); prints both figures
 SHELL := /bin/bash
@@ -16,8 +17,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # every leaf cell is an xschem schematic, edited as the source
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all venv netlist rtl test loop pump-pair readme clean
-all: netlist rtl
+.PHONY: all venv netlist rtl layout test loop pump-pair readme clean
+all: netlist rtl layout
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -32,6 +33,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -r -x -q --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# every drawn cell is a short Magic script for that one block, layout/CELL.tcl; Magic runs it in
+# build/layout, where it saves CELL.mag and writes CELL.gds (never committed)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 -include tools/cosim.mk
 rtl: $(COSIM_TARGETS)
