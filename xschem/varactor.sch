@@ -7,6 +7,8 @@ E {}
 T {varactor: leaf cell; this xschem schematic is its source
 
 Inversion-mode MOS varactor pair (ports outp outn vtune vss).
+Drawn as two mirrored halves: MV1 (gate from outp, left) and MV2 (gate from outn, right), their drains
+and sources wired to the vtune line on the centre, CV below it to vss; the bodies are labelled vss.
 MV1/MV2: sg13_lv_nmos rfmode=1 w=64u l=0.2u ng=32 (2 um fingers), gate on a tank side, drain and source
 tied to vtune, body on vss. The tank's common mode is vdd (coil centre tap), so the gate-channel
 voltage is about vdd - vtune: raising vtune from 0.3 V to 0.9 V moves the device from strong
@@ -29,21 +31,31 @@ to bulk 0.9 V (vtune). CV 0.9 V against the MIM's 15 V (Section 2.12). Not yet b
 rating at vtune 0.1 V (notes/vco-device-voltage.md).
 The varactor is rfmode=1 because the kit's svaricap stops transients above 50 C.
 CV: cap_cmim 4u x 4u (about 25 fF) from vtune to vss, a local decoupling capacitor, so that vtune is
-never a node loaded only by rfmode devices (such a node can stop a transient).} -800 -1200 0 0 0.3 0.3 {}
-C {iopin.sym} -800 -800 0 0 {name=p_outp lab=outp}
-C {iopin.sym} -800 -760 0 0 {name=p_outn lab=outn}
-C {ipin.sym} -800 -720 0 0 {name=p_vtune lab=vtune}
-C {iopin.sym} -800 -680 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -800 0 0 {name=MV1 w=64u l=0.2u ng=32 m=1 model="sg13_lv_nmos rfmode=1" spiceprefix=X}
-C {lab_pin.sym} -380 -830 0 0 {name=l_MV1_0 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} -420 -800 0 0 {name=l_MV1_1 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -380 -770 0 0 {name=l_MV1_2 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} -380 -800 0 0 {name=l_MV1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -800 0 0 {name=MV2 w=64u l=0.2u ng=32 m=1 model="sg13_lv_nmos rfmode=1" spiceprefix=X}
-C {lab_pin.sym} -140 -830 0 0 {name=l_MV2_0 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} -180 -800 0 0 {name=l_MV2_1 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -140 -770 0 0 {name=l_MV2_2 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} -140 -800 0 0 {name=l_MV2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 80 -800 0 0 {name=CV model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 80 -830 0 0 {name=l_CV_0 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 80 -770 0 0 {name=l_CV_1 sig_type=std_logic lab=vss}
+never a node loaded only by rfmode devices (such a node can stop a transient).} 420 -300 0 0 0.3 0.3 {}
+N -300 0 -220 0 {lab=outp}
+N 220 0 300 0 {lab=outn}
+N -300 -100 0 -100 {lab=vtune}
+N 0 -100 0 -60 {lab=vtune}
+N -180 -30 -180 -60 {lab=vtune}
+N -180 -60 0 -60 {lab=vtune}
+N 180 -30 180 -60 {lab=vtune}
+N 180 -60 0 -60 {lab=vtune}
+N 0 -60 0 60 {lab=vtune}
+N -180 30 -180 60 {lab=vtune}
+N -180 60 0 60 {lab=vtune}
+N 180 30 180 60 {lab=vtune}
+N 180 60 0 60 {lab=vtune}
+N 0 60 0 100 {lab=vtune}
+N 0 160 0 200 {lab=vss}
+N -300 200 0 200 {lab=vss}
+N -180 0 -120 0 {lab=vss}
+N 180 0 120 0 {lab=vss}
+C {iopin.sym} -300 0 0 1 {name=p_outp lab=outp}
+C {iopin.sym} 300 0 0 0 {name=p_outn lab=outn}
+C {ipin.sym} -300 -100 0 0 {name=p_vtune lab=vtune}
+C {iopin.sym} -300 200 0 1 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MV1 w=64u l=0.2u ng=32 m=1 model="sg13_lv_nmos rfmode=1" spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 1 {name=MV2 w=64u l=0.2u ng=32 m=1 model="sg13_lv_nmos rfmode=1" spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=CV model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} -120 0 0 1 {name=l_MV1_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 0 0 0 {name=l_MV2_b sig_type=std_logic lab=vss}
