@@ -25,25 +25,34 @@ slow corner, where the loop gain is about 30% higher, under the bandwidth row's 
 band that covers the output range, with the pump code 3 on all of them. R3 = R1 keeps the extra
 pole's resistor on the same rppd. rppd bodies tie to vss. C2 is the largest part of the cell: about
 98,000 um2 of MIM.
-vtune carries a wire load of 20f (kit parasitic model): the line to the varactors and the monitor.} -800 -1200 0 0 0.3 0.3 {}
-C {iopin.sym} -800 -800 0 0 {name=p_in lab=in}
-C {opin.sym} -800 -760 0 0 {name=p_vtune lab=vtune}
-C {iopin.sym} -800 -720 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 -800 0 0 {name=C1 model=cap_cmim w=10u l=10u m=7 spiceprefix=X}
-C {lab_pin.sym} -400 -830 0 0 {name=l_C1_0 sig_type=std_logic lab=in}
-C {lab_pin.sym} -400 -770 0 0 {name=l_C1_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -160 -800 0 0 {name=R1 w=1u l=50.92u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -160 -830 0 0 {name=l_R1_0 sig_type=std_logic lab=in}
-C {lab_pin.sym} -160 -770 0 0 {name=l_R1_1 sig_type=std_logic lab=z}
-C {sg13g2_pr/cap_cmim.sym} 80 -800 0 0 {name=C2 model=cap_cmim w=20u l=20u m=244 spiceprefix=X}
-C {lab_pin.sym} 80 -830 0 0 {name=l_C2_0 sig_type=std_logic lab=z}
-C {lab_pin.sym} 80 -770 0 0 {name=l_C2_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 320 -800 0 0 {name=R3 w=1u l=50.92u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -830 0 0 {name=l_R3_0 sig_type=std_logic lab=in}
-C {lab_pin.sym} 320 -770 0 0 {name=l_R3_1 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/cap_cmim.sym} 560 -800 0 0 {name=C3 model=cap_cmim w=10u l=10u m=6 spiceprefix=X}
-C {lab_pin.sym} 560 -830 0 0 {name=l_C3_0 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 560 -770 0 0 {name=l_C3_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 -800 0 0 {name=CWVT value=\{20f*cap_cpara\} m=1}
-C {lab_pin.sym} 800 -830 0 0 {name=l_CWVT_0 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 800 -770 0 0 {name=l_CWVT_1 sig_type=std_logic lab=vss}
+vtune carries a wire load of 20f (kit parasitic model): the line to the varactors and the monitor.
+Drawn from left to right: in enters on the left; C1 and the series R1-z-C2 hang from it to the vss line
+along the bottom; R3 runs along the top from in to vtune, with C3 and the wire load CWVT below vtune;
+vtune leaves on the right.} 900 -260 0 0 0.3 0.3 {}
+N -900 -100 -700 -100 {lab=in}
+N -700 -100 -400 -100 {lab=in}
+N -400 -100 120 -100 {lab=in}
+N -700 -100 -700 -60 {lab=in}
+N -400 -100 -400 -60 {lab=in}
+N -400 0 -400 20 {lab=z}
+N -400 20 -400 40 {lab=z}
+N 180 -100 520 -100 {lab=vtune}
+N 520 -100 670 -100 {lab=vtune}
+N 670 -100 770 -100 {lab=vtune}
+N 520 -100 520 -60 {lab=vtune}
+N 670 -100 670 -60 {lab=vtune}
+N -700 0 -700 160 {lab=vss}
+N -400 100 -400 160 {lab=vss}
+N 520 0 520 160 {lab=vss}
+N 670 0 670 160 {lab=vss}
+N -900 160 670 160 {lab=vss}
+C {iopin.sym} -900 -100 0 1 {name=p_in lab=in}
+C {opin.sym} 770 -100 0 0 {name=p_vtune lab=vtune}
+C {iopin.sym} -900 160 0 1 {name=p_vss lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -700 -30 0 0 {name=C1 model=cap_cmim w=10u l=10u m=7 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=R1 w=1u l=50.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} -400 20 0 0 {name=l_z sig_type=std_logic lab=z}
+C {sg13g2_pr/cap_cmim.sym} -400 70 0 0 {name=C2 model=cap_cmim w=20u l=20u m=244 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 150 -100 3 1 {name=R3 w=1u l=50.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 520 -30 0 0 {name=C3 model=cap_cmim w=10u l=10u m=6 spiceprefix=X}
+C {devices/capa.sym} 670 -30 0 0 {name=CWVT value=\{20f*cap_cpara\} m=1}
