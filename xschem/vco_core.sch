@@ -33,27 +33,46 @@ PMOS): the pair stays under both, 0.21 V inside the gate rating at the worst cor
 that grows with the fast corner's current puts an off coarse-bank switch beyond its gate rating
 (cbank_coarse); a tail that regulates the amplitude was tried in design runs and not kept (its smaller
 swing bends the tuning curves: notes/vco-device-voltage.md).
-Wire load: 2 fF on tail (the pair's common source strap).} -800 -1200 0 0 0.3 0.3 {}
-C {iopin.sym} -800 -800 0 0 {name=p_outp lab=outp}
-C {iopin.sym} -800 -760 0 0 {name=p_outn lab=outn}
-C {ipin.sym} -800 -720 0 0 {name=p_vbtail lab=vbtail}
-C {iopin.sym} -800 -680 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -800 -640 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -800 0 0 {name=M1 w=60u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -830 0 0 {name=l_M1_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -420 -800 0 0 {name=l_M1_1 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -380 -770 0 0 {name=l_M1_2 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -380 -800 0 0 {name=l_M1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -800 0 0 {name=M2 w=60u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -830 0 0 {name=l_M2_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -180 -800 0 0 {name=l_M2_1 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -140 -770 0 0 {name=l_M2_2 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -140 -800 0 0 {name=l_M2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -800 0 0 {name=MT w=5u l=0.5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -830 0 0 {name=l_MT_0 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 60 -800 0 0 {name=l_MT_1 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} 100 -770 0 0 {name=l_MT_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 -800 0 0 {name=l_MT_3 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 -800 0 0 {name=CW1 value=\{2f*cap_cpara\} m=1}
-C {lab_pin.sym} 320 -830 0 0 {name=l_CW1_0 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 320 -770 0 0 {name=l_CW1_1 sig_type=std_logic lab=vss}
+Wire load: 2 fF on tail (the pair's common source strap).
+Drawn as the pair works: M1 (left) and M2 (right) mirrored about the centre line, each drain up to its
+output (outp left, outn right), each gate crossed to the other side's drain, the sources joined on the
+centre line at tail, MT upright below them with CW1 beside it, vss along the bottom; the pair's bodies
+are labelled vss. vdd is a port only: no device of this cell connects to it (the tank's common mode
+comes through the coil's centre tap in the vco level).} 460 -300 0 0 0.3 0.3 {}
+N -300 -100 -120 -100 {lab=outp}
+N -120 -100 -120 -60 {lab=outp}
+N -120 -60 -120 -30 {lab=outp}
+N 300 -100 120 -100 {lab=outn}
+N 120 -100 120 -60 {lab=outn}
+N 120 -60 120 -30 {lab=outn}
+N -80 0 120 -60 {lab=outn}
+N 80 0 -120 -60 {lab=outp}
+N -120 30 -120 60 {lab=tail}
+N -120 60 0 60 {lab=tail}
+N 120 30 120 60 {lab=tail}
+N 120 60 0 60 {lab=tail}
+N 0 60 0 90 {lab=tail}
+N 0 90 0 120 {lab=tail}
+N 0 90 60 90 {lab=tail}
+N 60 90 160 90 {lab=tail}
+N 160 90 160 120 {lab=tail}
+N -300 150 -40 150 {lab=vbtail}
+N 0 180 0 220 {lab=vss}
+N 0 150 50 150 {lab=vss}
+N 50 150 50 220 {lab=vss}
+N 160 180 160 220 {lab=vss}
+N -300 220 160 220 {lab=vss}
+N -120 0 -200 0 {lab=vss}
+N 120 0 200 0 {lab=vss}
+C {iopin.sym} -300 -100 0 1 {name=p_outp lab=outp}
+C {iopin.sym} 300 -100 0 0 {name=p_outn lab=outn}
+C {ipin.sym} -300 150 0 0 {name=p_vbtail lab=vbtail}
+C {iopin.sym} -300 -180 0 1 {name=p_vdd lab=vdd}
+C {iopin.sym} -300 220 0 1 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 1 {name=M1 w=60u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 w=60u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=MT w=5u l=0.5u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {devices/capa.sym} 160 150 0 0 {name=CW1 value=\{2f*cap_cpara\} m=1}
+C {lab_wire.sym} 60 90 0 0 {name=l_tail sig_type=std_logic lab=tail}
+C {lab_pin.sym} -200 0 0 0 {name=l_M1_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 0 0 1 {name=l_M2_b sig_type=std_logic lab=vss}
