@@ -38,221 +38,402 @@ at the typical corner, where a step is largest (a step is dC/2C and C is least t
 step stays under 0.5% at every corner; 31 steps span about 12.5% of frequency at the middle vtune. A wider span at this step limit would need more than 32 codes.
 Fixed section CF: cap_cmim 24.7u x 24.7u (about 0.92 pF) between outp and outn, the tank capacitance
 that the 0.5% step limit asks for besides the devices' own (the unit must stay under 1% of the
-least tank capacitance), and which sets the band centre with the 1.5 nH coil.} -800 -1200 0 0 0.3 0.3 {}
-C {iopin.sym} -800 -800 0 0 {name=p_outp lab=outp}
-C {iopin.sym} -800 -760 0 0 {name=p_outn lab=outn}
-C {ipin.sym} -800 -720 0 0 {name=p_band_4_ lab=band[4]}
-C {ipin.sym} -800 -680 0 0 {name=p_band_3_ lab=band[3]}
-C {ipin.sym} -800 -640 0 0 {name=p_band_2_ lab=band[2]}
-C {ipin.sym} -800 -600 0 0 {name=p_band_1_ lab=band[1]}
-C {ipin.sym} -800 -560 0 0 {name=p_band_0_ lab=band[0]}
-C {iopin.sym} -800 -520 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -800 -480 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -800 0 0 {name=MIN0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -830 0 0 {name=l_MIN0_0 sig_type=std_logic lab=on0}
-C {lab_pin.sym} -420 -800 0 0 {name=l_MIN0_1 sig_type=std_logic lab=band[0]}
-C {lab_pin.sym} -380 -770 0 0 {name=l_MIN0_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 -800 0 0 {name=l_MIN0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -800 0 0 {name=MIP0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -770 0 0 {name=l_MIP0_0 sig_type=std_logic lab=on0}
-C {lab_pin.sym} -180 -800 0 0 {name=l_MIP0_1 sig_type=std_logic lab=band[0]}
-C {lab_pin.sym} -140 -830 0 0 {name=l_MIP0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -140 -800 0 0 {name=l_MIP0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 80 -800 0 0 {name=CA0 model=cap_cmim w=3.94u l=3.94u m=1 spiceprefix=X}
-C {lab_pin.sym} 80 -830 0 0 {name=l_CA0_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 80 -770 0 0 {name=l_CA0_1 sig_type=std_logic lab=x0}
-C {sg13g2_pr/cap_cmim.sym} 320 -800 0 0 {name=CB0 model=cap_cmim w=3.94u l=3.94u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 -830 0 0 {name=l_CB0_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 320 -770 0 0 {name=l_CB0_1 sig_type=std_logic lab=y0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -800 0 0 {name=MS0 w=5.3u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -830 0 0 {name=l_MS0_0 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 540 -800 0 0 {name=l_MS0_1 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 580 -770 0 0 {name=l_MS0_2 sig_type=std_logic lab=y0}
-C {lab_pin.sym} 580 -800 0 0 {name=l_MS0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -800 0 0 {name=MDX0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -830 0 0 {name=l_MDX0_0 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 780 -800 0 0 {name=l_MDX0_1 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 820 -770 0 0 {name=l_MDX0_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -800 0 0 {name=l_MDX0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -800 0 0 {name=MDY0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -830 0 0 {name=l_MDY0_0 sig_type=std_logic lab=y0}
-C {lab_pin.sym} 1020 -800 0 0 {name=l_MDY0_1 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 1060 -770 0 0 {name=l_MDY0_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -800 0 0 {name=l_MDY0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -800 0 0 {name=MUX0 w=0.15u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -770 0 0 {name=l_MUX0_0 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 1260 -800 0 0 {name=l_MUX0_1 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 1300 -830 0 0 {name=l_MUX0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -800 0 0 {name=l_MUX0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -600 0 0 {name=MUY0 w=0.15u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -570 0 0 {name=l_MUY0_0 sig_type=std_logic lab=y0}
-C {lab_pin.sym} -420 -600 0 0 {name=l_MUY0_1 sig_type=std_logic lab=on0}
-C {lab_pin.sym} -380 -630 0 0 {name=l_MUY0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -600 0 0 {name=l_MUY0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -600 0 0 {name=MIN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -630 0 0 {name=l_MIN1_0 sig_type=std_logic lab=on1}
-C {lab_pin.sym} -180 -600 0 0 {name=l_MIN1_1 sig_type=std_logic lab=band[1]}
-C {lab_pin.sym} -140 -570 0 0 {name=l_MIN1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -600 0 0 {name=l_MIN1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -600 0 0 {name=MIP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -570 0 0 {name=l_MIP1_0 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 60 -600 0 0 {name=l_MIP1_1 sig_type=std_logic lab=band[1]}
-C {lab_pin.sym} 100 -630 0 0 {name=l_MIP1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -600 0 0 {name=l_MIP1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 320 -600 0 0 {name=CA1 model=cap_cmim w=3.94u l=3.94u m=2 spiceprefix=X}
-C {lab_pin.sym} 320 -630 0 0 {name=l_CA1_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 320 -570 0 0 {name=l_CA1_1 sig_type=std_logic lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 560 -600 0 0 {name=CB1 model=cap_cmim w=3.94u l=3.94u m=2 spiceprefix=X}
-C {lab_pin.sym} 560 -630 0 0 {name=l_CB1_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 560 -570 0 0 {name=l_CB1_1 sig_type=std_logic lab=y1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MS1 w=5.3u l=0.13u ng=3 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -630 0 0 {name=l_MS1_0 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 780 -600 0 0 {name=l_MS1_1 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 820 -570 0 0 {name=l_MS1_2 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 820 -600 0 0 {name=l_MS1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -600 0 0 {name=MDX1 w=0.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -630 0 0 {name=l_MDX1_0 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1020 -600 0 0 {name=l_MDX1_1 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 1060 -570 0 0 {name=l_MDX1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -600 0 0 {name=l_MDX1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -600 0 0 {name=MDY1 w=0.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -630 0 0 {name=l_MDY1_0 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 1260 -600 0 0 {name=l_MDY1_1 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 1300 -570 0 0 {name=l_MDY1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -600 0 0 {name=l_MDY1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=MUX1 w=0.15u l=0.4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -370 0 0 {name=l_MUX1_0 sig_type=std_logic lab=x1}
-C {lab_pin.sym} -420 -400 0 0 {name=l_MUX1_1 sig_type=std_logic lab=on1}
-C {lab_pin.sym} -380 -430 0 0 {name=l_MUX1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -400 0 0 {name=l_MUX1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -400 0 0 {name=MUY1 w=0.15u l=0.4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -370 0 0 {name=l_MUY1_0 sig_type=std_logic lab=y1}
-C {lab_pin.sym} -180 -400 0 0 {name=l_MUY1_1 sig_type=std_logic lab=on1}
-C {lab_pin.sym} -140 -430 0 0 {name=l_MUY1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -140 -400 0 0 {name=l_MUY1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=MIN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -430 0 0 {name=l_MIN2_0 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 60 -400 0 0 {name=l_MIN2_1 sig_type=std_logic lab=band[2]}
-C {lab_pin.sym} 100 -370 0 0 {name=l_MIN2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 -400 0 0 {name=l_MIN2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=MIP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -370 0 0 {name=l_MIP2_0 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 300 -400 0 0 {name=l_MIP2_1 sig_type=std_logic lab=band[2]}
-C {lab_pin.sym} 340 -430 0 0 {name=l_MIP2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -400 0 0 {name=l_MIP2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 560 -400 0 0 {name=CA2 model=cap_cmim w=3.94u l=3.94u m=4 spiceprefix=X}
-C {lab_pin.sym} 560 -430 0 0 {name=l_CA2_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 560 -370 0 0 {name=l_CA2_1 sig_type=std_logic lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=CB2 model=cap_cmim w=3.94u l=3.94u m=4 spiceprefix=X}
-C {lab_pin.sym} 800 -430 0 0 {name=l_CB2_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 800 -370 0 0 {name=l_CB2_1 sig_type=std_logic lab=y2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MS2 w=5.3u l=0.13u ng=3 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=l_MS2_0 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1020 -400 0 0 {name=l_MS2_1 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 1060 -370 0 0 {name=l_MS2_2 sig_type=std_logic lab=y2}
-C {lab_pin.sym} 1060 -400 0 0 {name=l_MS2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -400 0 0 {name=MDX2 w=0.3u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 0 {name=l_MDX2_0 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1260 -400 0 0 {name=l_MDX2_1 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 1300 -370 0 0 {name=l_MDX2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -400 0 0 {name=l_MDX2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MDY2 w=0.3u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -230 0 0 {name=l_MDY2_0 sig_type=std_logic lab=y2}
-C {lab_pin.sym} -420 -200 0 0 {name=l_MDY2_1 sig_type=std_logic lab=on2}
-C {lab_pin.sym} -380 -170 0 0 {name=l_MDY2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 -200 0 0 {name=l_MDY2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 0 {name=MUX2 w=0.15u l=0.4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -170 0 0 {name=l_MUX2_0 sig_type=std_logic lab=x2}
-C {lab_pin.sym} -180 -200 0 0 {name=l_MUX2_1 sig_type=std_logic lab=on2}
-C {lab_pin.sym} -140 -230 0 0 {name=l_MUX2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -140 -200 0 0 {name=l_MUX2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -200 0 0 {name=MUY2 w=0.15u l=0.4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -170 0 0 {name=l_MUY2_0 sig_type=std_logic lab=y2}
-C {lab_pin.sym} 60 -200 0 0 {name=l_MUY2_1 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 100 -230 0 0 {name=l_MUY2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -200 0 0 {name=l_MUY2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MIN3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -230 0 0 {name=l_MIN3_0 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 300 -200 0 0 {name=l_MIN3_1 sig_type=std_logic lab=band[3]}
-C {lab_pin.sym} 340 -170 0 0 {name=l_MIN3_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 -200 0 0 {name=l_MIN3_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=MIP3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -170 0 0 {name=l_MIP3_0 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 540 -200 0 0 {name=l_MIP3_1 sig_type=std_logic lab=band[3]}
-C {lab_pin.sym} 580 -230 0 0 {name=l_MIP3_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -200 0 0 {name=l_MIP3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CA3 model=cap_cmim w=3.94u l=3.94u m=8 spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l_CA3_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 800 -170 0 0 {name=l_CA3_1 sig_type=std_logic lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1040 -200 0 0 {name=CB3 model=cap_cmim w=3.94u l=3.94u m=8 spiceprefix=X}
-C {lab_pin.sym} 1040 -230 0 0 {name=l_CB3_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1040 -170 0 0 {name=l_CB3_1 sig_type=std_logic lab=y3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MS3 w=5.3u l=0.13u ng=3 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 0 {name=l_MS3_0 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1260 -200 0 0 {name=l_MS3_1 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 1300 -170 0 0 {name=l_MS3_2 sig_type=std_logic lab=y3}
-C {lab_pin.sym} 1300 -200 0 0 {name=l_MS3_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=MDX3 w=0.3u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -30 0 0 {name=l_MDX3_0 sig_type=std_logic lab=x3}
-C {lab_pin.sym} -420 0 0 0 {name=l_MDX3_1 sig_type=std_logic lab=on3}
-C {lab_pin.sym} -380 30 0 0 {name=l_MDX3_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 0 0 0 {name=l_MDX3_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 0 0 0 {name=MDY3 w=0.3u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -30 0 0 {name=l_MDY3_0 sig_type=std_logic lab=y3}
-C {lab_pin.sym} -180 0 0 0 {name=l_MDY3_1 sig_type=std_logic lab=on3}
-C {lab_pin.sym} -140 30 0 0 {name=l_MDY3_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 0 0 0 {name=l_MDY3_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=MUX3 w=0.15u l=0.4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 30 0 0 {name=l_MUX3_0 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 60 0 0 0 {name=l_MUX3_1 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 100 -30 0 0 {name=l_MUX3_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 0 0 0 {name=l_MUX3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MUY3 w=0.15u l=0.4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 30 0 0 {name=l_MUY3_0 sig_type=std_logic lab=y3}
-C {lab_pin.sym} 300 0 0 0 {name=l_MUY3_1 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 340 -30 0 0 {name=l_MUY3_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 0 0 0 {name=l_MUY3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=MIN4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -30 0 0 {name=l_MIN4_0 sig_type=std_logic lab=on4}
-C {lab_pin.sym} 540 0 0 0 {name=l_MIN4_1 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 580 30 0 0 {name=l_MIN4_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 0 0 0 {name=l_MIN4_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MIP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l_MIP4_0 sig_type=std_logic lab=on4}
-C {lab_pin.sym} 780 0 0 0 {name=l_MIP4_1 sig_type=std_logic lab=band[4]}
-C {lab_pin.sym} 820 -30 0 0 {name=l_MIP4_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l_MIP4_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CA4 model=cap_cmim w=3.94u l=3.94u m=16 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 0 {name=l_CA4_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1040 30 0 0 {name=l_CA4_1 sig_type=std_logic lab=x4}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CB4 model=cap_cmim w=3.94u l=3.94u m=16 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 0 {name=l_CB4_0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1280 30 0 0 {name=l_CB4_1 sig_type=std_logic lab=y4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MS4 w=5.3u l=0.13u ng=3 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 170 0 0 {name=l_MS4_0 sig_type=std_logic lab=x4}
-C {lab_pin.sym} -420 200 0 0 {name=l_MS4_1 sig_type=std_logic lab=on4}
-C {lab_pin.sym} -380 230 0 0 {name=l_MS4_2 sig_type=std_logic lab=y4}
-C {lab_pin.sym} -380 200 0 0 {name=l_MS4_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 200 0 0 {name=MDX4 w=0.3u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 170 0 0 {name=l_MDX4_0 sig_type=std_logic lab=x4}
-C {lab_pin.sym} -180 200 0 0 {name=l_MDX4_1 sig_type=std_logic lab=on4}
-C {lab_pin.sym} -140 230 0 0 {name=l_MDX4_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 200 0 0 {name=l_MDX4_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 0 {name=MDY4 w=0.3u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 170 0 0 {name=l_MDY4_0 sig_type=std_logic lab=y4}
-C {lab_pin.sym} 60 200 0 0 {name=l_MDY4_1 sig_type=std_logic lab=on4}
-C {lab_pin.sym} 100 230 0 0 {name=l_MDY4_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 200 0 0 {name=l_MDY4_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MUX4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 0 {name=l_MUX4_0 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 300 200 0 0 {name=l_MUX4_1 sig_type=std_logic lab=on4}
-C {lab_pin.sym} 340 170 0 0 {name=l_MUX4_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 200 0 0 {name=l_MUX4_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 200 0 0 {name=MUY4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 230 0 0 {name=l_MUY4_0 sig_type=std_logic lab=y4}
-C {lab_pin.sym} 540 200 0 0 {name=l_MUY4_1 sig_type=std_logic lab=on4}
-C {lab_pin.sym} 580 170 0 0 {name=l_MUY4_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l_MUY4_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CF model=cap_cmim w=24.7u l=24.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l_CF_0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 800 230 0 0 {name=l_CF_1 sig_type=std_logic lab=outn}
+least tank capacitance), and which sets the band centre with the 1.5 nH coil.
+Drawn as a row of five bit slices, bit 0 on the left to bit 4 on the right, each slice drawn the same
+way: the code input band[k] enters on the slice's left into the inverter MIP/MIN (upright, vdd above,
+vss below), whose output onk runs up and down a short vertical line to the gates of the x stack
+(MUX over MDX, output xk) and the y stack (MUY over MDY, output yk) and across to the gate of MS.
+On the slice's right the unit reads from top to bottom as outp - CA - xk - MS - yk - CB - outn,
+mirrored about MS; outp runs along the top of the row and outn along the bottom, and CF closes the
+row at its right end between them. Supplies and bodies are labelled vdd and vss.} 3650 -340 0 0 0.3 0.3 {}
+N -150 -340 3150 -340 {lab=outp}
+N -150 340 3150 340 {lab=outn}
+C {iopin.sym} -150 -340 0 1 {name=p_outp lab=outp}
+C {iopin.sym} -150 340 0 1 {name=p_outn lab=outn}
+C {ipin.sym} 2500 -40 0 0 {name=p_band_4_ lab=band[4]}
+C {ipin.sym} 1850 -40 0 0 {name=p_band_3_ lab=band[3]}
+C {ipin.sym} 1200 -40 0 0 {name=p_band_2_ lab=band[2]}
+C {ipin.sym} 550 -40 0 0 {name=p_band_1_ lab=band[1]}
+C {ipin.sym} -100 -40 0 0 {name=p_band_0_ lab=band[0]}
+C {iopin.sym} -150 -200 0 1 {name=p_vdd lab=vdd}
+C {iopin.sym} -150 200 0 1 {name=p_vss lab=vss}
+N -100 -40 -30 -40 {lab=band[0]}
+N -30 -90 -10 -90 {lab=band[0]}
+N -30 -90 -30 -40 {lab=band[0]}
+N -30 -40 -30 10 {lab=band[0]}
+N -30 10 -10 10 {lab=band[0]}
+N 30 -120 30 -140 {lab=vdd}
+N 30 -90 90 -90 {lab=vdd}
+N 30 -60 30 -40 {lab=on0}
+N 30 -40 30 -20 {lab=on0}
+N 30 10 90 10 {lab=vss}
+N 30 40 30 60 {lab=vss}
+N 30 -40 100 -40 {lab=on0}
+N 100 -40 150 -40 {lab=on0}
+N 150 -150 150 -40 {lab=on0}
+N 150 -40 150 0 {lab=on0}
+N 150 0 150 150 {lab=on0}
+N 150 0 360 0 {lab=on0}
+N 150 -150 190 -150 {lab=on0}
+N 190 -190 190 -150 {lab=on0}
+N 190 -150 190 -110 {lab=on0}
+N 190 -190 210 -190 {lab=on0}
+N 190 -110 210 -110 {lab=on0}
+N 150 150 190 150 {lab=on0}
+N 190 110 190 150 {lab=on0}
+N 190 150 190 190 {lab=on0}
+N 190 110 210 110 {lab=on0}
+N 190 190 210 190 {lab=on0}
+N 250 -220 250 -240 {lab=vdd}
+N 250 -190 310 -190 {lab=vdd}
+N 250 -160 250 -150 {lab=x0}
+N 250 -150 250 -140 {lab=x0}
+N 250 -110 310 -110 {lab=vss}
+N 250 -80 250 -60 {lab=vss}
+N 250 80 250 60 {lab=vdd}
+N 250 110 310 110 {lab=vdd}
+N 250 140 250 150 {lab=y0}
+N 250 150 250 160 {lab=y0}
+N 250 190 310 190 {lab=vss}
+N 250 220 250 240 {lab=vss}
+N 250 -150 380 -150 {lab=x0}
+N 380 -150 400 -150 {lab=x0}
+N 250 150 380 150 {lab=y0}
+N 380 150 400 150 {lab=y0}
+N 400 -340 400 -310 {lab=outp}
+N 400 -250 400 -150 {lab=x0}
+N 400 -150 400 -30 {lab=x0}
+N 400 0 460 0 {lab=vss}
+N 400 30 400 150 {lab=y0}
+N 400 150 400 250 {lab=y0}
+N 400 310 400 340 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10 10 0 0 {name=MIN0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10 -90 0 0 {name=MIP0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -280 0 0 {name=CA0 model=cap_cmim w=3.94u l=3.94u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 280 2 0 {name=CB0 model=cap_cmim w=3.94u l=3.94u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=MS0 w=5.3u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 230 -110 0 0 {name=MDX0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 230 190 0 0 {name=MDY0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 230 -190 0 0 {name=MUX0 w=0.15u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 230 110 0 0 {name=MUY0 w=0.15u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 100 -40 0 0 {name=l_on0 sig_type=std_logic lab=on0}
+C {lab_wire.sym} 380 -150 0 0 {name=l_x0 sig_type=std_logic lab=x0}
+C {lab_wire.sym} 380 150 0 0 {name=l_y0 sig_type=std_logic lab=y0}
+C {lab_pin.sym} 30 -140 0 0 {name=l_MIP0_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 90 -90 0 1 {name=l_MIP0_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 90 10 0 1 {name=l_MIN0_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 30 60 0 0 {name=l_MIN0_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 -240 0 0 {name=l_MUX0_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 310 -190 0 1 {name=l_MUX0_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 310 -110 0 1 {name=l_MDX0_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 -60 0 0 {name=l_MDX0_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 60 0 0 {name=l_MUY0_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 310 110 0 1 {name=l_MUY0_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 310 190 0 1 {name=l_MDY0_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 240 0 0 {name=l_MDY0_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 0 0 1 {name=l_MS0_b sig_type=std_logic lab=vss}
+N 550 -40 620 -40 {lab=band[1]}
+N 620 -90 640 -90 {lab=band[1]}
+N 620 -90 620 -40 {lab=band[1]}
+N 620 -40 620 10 {lab=band[1]}
+N 620 10 640 10 {lab=band[1]}
+N 680 -120 680 -140 {lab=vdd}
+N 680 -90 740 -90 {lab=vdd}
+N 680 -60 680 -40 {lab=on1}
+N 680 -40 680 -20 {lab=on1}
+N 680 10 740 10 {lab=vss}
+N 680 40 680 60 {lab=vss}
+N 680 -40 750 -40 {lab=on1}
+N 750 -40 800 -40 {lab=on1}
+N 800 -150 800 -40 {lab=on1}
+N 800 -40 800 0 {lab=on1}
+N 800 0 800 150 {lab=on1}
+N 800 0 1010 0 {lab=on1}
+N 800 -150 840 -150 {lab=on1}
+N 840 -190 840 -150 {lab=on1}
+N 840 -150 840 -110 {lab=on1}
+N 840 -190 860 -190 {lab=on1}
+N 840 -110 860 -110 {lab=on1}
+N 800 150 840 150 {lab=on1}
+N 840 110 840 150 {lab=on1}
+N 840 150 840 190 {lab=on1}
+N 840 110 860 110 {lab=on1}
+N 840 190 860 190 {lab=on1}
+N 900 -220 900 -240 {lab=vdd}
+N 900 -190 960 -190 {lab=vdd}
+N 900 -160 900 -150 {lab=x1}
+N 900 -150 900 -140 {lab=x1}
+N 900 -110 960 -110 {lab=vss}
+N 900 -80 900 -60 {lab=vss}
+N 900 80 900 60 {lab=vdd}
+N 900 110 960 110 {lab=vdd}
+N 900 140 900 150 {lab=y1}
+N 900 150 900 160 {lab=y1}
+N 900 190 960 190 {lab=vss}
+N 900 220 900 240 {lab=vss}
+N 900 -150 1030 -150 {lab=x1}
+N 1030 -150 1050 -150 {lab=x1}
+N 900 150 1030 150 {lab=y1}
+N 1030 150 1050 150 {lab=y1}
+N 1050 -340 1050 -310 {lab=outp}
+N 1050 -250 1050 -150 {lab=x1}
+N 1050 -150 1050 -30 {lab=x1}
+N 1050 0 1110 0 {lab=vss}
+N 1050 30 1050 150 {lab=y1}
+N 1050 150 1050 250 {lab=y1}
+N 1050 310 1050 340 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 10 0 0 {name=MIN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -90 0 0 {name=MIP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 -280 0 0 {name=CA1 model=cap_cmim w=3.94u l=3.94u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 280 2 0 {name=CB1 model=cap_cmim w=3.94u l=3.94u m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 0 0 0 {name=MS1 w=5.3u l=0.13u ng=3 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -110 0 0 {name=MDX1 w=0.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 190 0 0 {name=MDY1 w=0.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -190 0 0 {name=MUX1 w=0.15u l=0.4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 110 0 0 {name=MUY1 w=0.15u l=0.4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 750 -40 0 0 {name=l_on1 sig_type=std_logic lab=on1}
+C {lab_wire.sym} 1030 -150 0 0 {name=l_x1 sig_type=std_logic lab=x1}
+C {lab_wire.sym} 1030 150 0 0 {name=l_y1 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 680 -140 0 0 {name=l_MIP1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -90 0 1 {name=l_MIP1_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 10 0 1 {name=l_MIN1_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 60 0 0 {name=l_MIN1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -240 0 0 {name=l_MUX1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 -190 0 1 {name=l_MUX1_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 -110 0 1 {name=l_MDX1_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -60 0 0 {name=l_MDX1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 60 0 0 {name=l_MUY1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 110 0 1 {name=l_MUY1_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 190 0 1 {name=l_MDY1_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 240 0 0 {name=l_MDY1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1110 0 0 1 {name=l_MS1_b sig_type=std_logic lab=vss}
+N 1200 -40 1270 -40 {lab=band[2]}
+N 1270 -90 1290 -90 {lab=band[2]}
+N 1270 -90 1270 -40 {lab=band[2]}
+N 1270 -40 1270 10 {lab=band[2]}
+N 1270 10 1290 10 {lab=band[2]}
+N 1330 -120 1330 -140 {lab=vdd}
+N 1330 -90 1390 -90 {lab=vdd}
+N 1330 -60 1330 -40 {lab=on2}
+N 1330 -40 1330 -20 {lab=on2}
+N 1330 10 1390 10 {lab=vss}
+N 1330 40 1330 60 {lab=vss}
+N 1330 -40 1400 -40 {lab=on2}
+N 1400 -40 1450 -40 {lab=on2}
+N 1450 -150 1450 -40 {lab=on2}
+N 1450 -40 1450 0 {lab=on2}
+N 1450 0 1450 150 {lab=on2}
+N 1450 0 1660 0 {lab=on2}
+N 1450 -150 1490 -150 {lab=on2}
+N 1490 -190 1490 -150 {lab=on2}
+N 1490 -150 1490 -110 {lab=on2}
+N 1490 -190 1510 -190 {lab=on2}
+N 1490 -110 1510 -110 {lab=on2}
+N 1450 150 1490 150 {lab=on2}
+N 1490 110 1490 150 {lab=on2}
+N 1490 150 1490 190 {lab=on2}
+N 1490 110 1510 110 {lab=on2}
+N 1490 190 1510 190 {lab=on2}
+N 1550 -220 1550 -240 {lab=vdd}
+N 1550 -190 1610 -190 {lab=vdd}
+N 1550 -160 1550 -150 {lab=x2}
+N 1550 -150 1550 -140 {lab=x2}
+N 1550 -110 1610 -110 {lab=vss}
+N 1550 -80 1550 -60 {lab=vss}
+N 1550 80 1550 60 {lab=vdd}
+N 1550 110 1610 110 {lab=vdd}
+N 1550 140 1550 150 {lab=y2}
+N 1550 150 1550 160 {lab=y2}
+N 1550 190 1610 190 {lab=vss}
+N 1550 220 1550 240 {lab=vss}
+N 1550 -150 1680 -150 {lab=x2}
+N 1680 -150 1700 -150 {lab=x2}
+N 1550 150 1680 150 {lab=y2}
+N 1680 150 1700 150 {lab=y2}
+N 1700 -340 1700 -310 {lab=outp}
+N 1700 -250 1700 -150 {lab=x2}
+N 1700 -150 1700 -30 {lab=x2}
+N 1700 0 1760 0 {lab=vss}
+N 1700 30 1700 150 {lab=y2}
+N 1700 150 1700 250 {lab=y2}
+N 1700 310 1700 340 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1310 10 0 0 {name=MIN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1310 -90 0 0 {name=MIP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -280 0 0 {name=CA2 model=cap_cmim w=3.94u l=3.94u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 280 2 0 {name=CB2 model=cap_cmim w=3.94u l=3.94u m=4 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MS2 w=5.3u l=0.13u ng=3 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1530 -110 0 0 {name=MDX2 w=0.3u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1530 190 0 0 {name=MDY2 w=0.3u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1530 -190 0 0 {name=MUX2 w=0.15u l=0.4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1530 110 0 0 {name=MUY2 w=0.15u l=0.4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 1400 -40 0 0 {name=l_on2 sig_type=std_logic lab=on2}
+C {lab_wire.sym} 1680 -150 0 0 {name=l_x2 sig_type=std_logic lab=x2}
+C {lab_wire.sym} 1680 150 0 0 {name=l_y2 sig_type=std_logic lab=y2}
+C {lab_pin.sym} 1330 -140 0 0 {name=l_MIP2_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1390 -90 0 1 {name=l_MIP2_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1390 10 0 1 {name=l_MIN2_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1330 60 0 0 {name=l_MIN2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1550 -240 0 0 {name=l_MUX2_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1610 -190 0 1 {name=l_MUX2_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1610 -110 0 1 {name=l_MDX2_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1550 -60 0 0 {name=l_MDX2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1550 60 0 0 {name=l_MUY2_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1610 110 0 1 {name=l_MUY2_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1610 190 0 1 {name=l_MDY2_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1550 240 0 0 {name=l_MDY2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 0 0 1 {name=l_MS2_b sig_type=std_logic lab=vss}
+N 1850 -40 1920 -40 {lab=band[3]}
+N 1920 -90 1940 -90 {lab=band[3]}
+N 1920 -90 1920 -40 {lab=band[3]}
+N 1920 -40 1920 10 {lab=band[3]}
+N 1920 10 1940 10 {lab=band[3]}
+N 1980 -120 1980 -140 {lab=vdd}
+N 1980 -90 2040 -90 {lab=vdd}
+N 1980 -60 1980 -40 {lab=on3}
+N 1980 -40 1980 -20 {lab=on3}
+N 1980 10 2040 10 {lab=vss}
+N 1980 40 1980 60 {lab=vss}
+N 1980 -40 2050 -40 {lab=on3}
+N 2050 -40 2100 -40 {lab=on3}
+N 2100 -150 2100 -40 {lab=on3}
+N 2100 -40 2100 0 {lab=on3}
+N 2100 0 2100 150 {lab=on3}
+N 2100 0 2310 0 {lab=on3}
+N 2100 -150 2140 -150 {lab=on3}
+N 2140 -190 2140 -150 {lab=on3}
+N 2140 -150 2140 -110 {lab=on3}
+N 2140 -190 2160 -190 {lab=on3}
+N 2140 -110 2160 -110 {lab=on3}
+N 2100 150 2140 150 {lab=on3}
+N 2140 110 2140 150 {lab=on3}
+N 2140 150 2140 190 {lab=on3}
+N 2140 110 2160 110 {lab=on3}
+N 2140 190 2160 190 {lab=on3}
+N 2200 -220 2200 -240 {lab=vdd}
+N 2200 -190 2260 -190 {lab=vdd}
+N 2200 -160 2200 -150 {lab=x3}
+N 2200 -150 2200 -140 {lab=x3}
+N 2200 -110 2260 -110 {lab=vss}
+N 2200 -80 2200 -60 {lab=vss}
+N 2200 80 2200 60 {lab=vdd}
+N 2200 110 2260 110 {lab=vdd}
+N 2200 140 2200 150 {lab=y3}
+N 2200 150 2200 160 {lab=y3}
+N 2200 190 2260 190 {lab=vss}
+N 2200 220 2200 240 {lab=vss}
+N 2200 -150 2330 -150 {lab=x3}
+N 2330 -150 2350 -150 {lab=x3}
+N 2200 150 2330 150 {lab=y3}
+N 2330 150 2350 150 {lab=y3}
+N 2350 -340 2350 -310 {lab=outp}
+N 2350 -250 2350 -150 {lab=x3}
+N 2350 -150 2350 -30 {lab=x3}
+N 2350 0 2410 0 {lab=vss}
+N 2350 30 2350 150 {lab=y3}
+N 2350 150 2350 250 {lab=y3}
+N 2350 310 2350 340 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 10 0 0 {name=MIN3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -90 0 0 {name=MIP3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2350 -280 0 0 {name=CA3 model=cap_cmim w=3.94u l=3.94u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2350 280 2 0 {name=CB3 model=cap_cmim w=3.94u l=3.94u m=8 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2330 0 0 0 {name=MS3 w=5.3u l=0.13u ng=3 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -110 0 0 {name=MDX3 w=0.3u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 190 0 0 {name=MDY3 w=0.3u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -190 0 0 {name=MUX3 w=0.15u l=0.4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 110 0 0 {name=MUY3 w=0.15u l=0.4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 2050 -40 0 0 {name=l_on3 sig_type=std_logic lab=on3}
+C {lab_wire.sym} 2330 -150 0 0 {name=l_x3 sig_type=std_logic lab=x3}
+C {lab_wire.sym} 2330 150 0 0 {name=l_y3 sig_type=std_logic lab=y3}
+C {lab_pin.sym} 1980 -140 0 0 {name=l_MIP3_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 -90 0 1 {name=l_MIP3_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 10 0 1 {name=l_MIN3_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 60 0 0 {name=l_MIN3_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 -240 0 0 {name=l_MUX3_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 -190 0 1 {name=l_MUX3_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 -110 0 1 {name=l_MDX3_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 -60 0 0 {name=l_MDX3_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 60 0 0 {name=l_MUY3_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 110 0 1 {name=l_MUY3_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 190 0 1 {name=l_MDY3_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 240 0 0 {name=l_MDY3_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2410 0 0 1 {name=l_MS3_b sig_type=std_logic lab=vss}
+N 2500 -40 2570 -40 {lab=band[4]}
+N 2570 -90 2590 -90 {lab=band[4]}
+N 2570 -90 2570 -40 {lab=band[4]}
+N 2570 -40 2570 10 {lab=band[4]}
+N 2570 10 2590 10 {lab=band[4]}
+N 2630 -120 2630 -140 {lab=vdd}
+N 2630 -90 2690 -90 {lab=vdd}
+N 2630 -60 2630 -40 {lab=on4}
+N 2630 -40 2630 -20 {lab=on4}
+N 2630 10 2690 10 {lab=vss}
+N 2630 40 2630 60 {lab=vss}
+N 2630 -40 2700 -40 {lab=on4}
+N 2700 -40 2750 -40 {lab=on4}
+N 2750 -150 2750 -40 {lab=on4}
+N 2750 -40 2750 0 {lab=on4}
+N 2750 0 2750 150 {lab=on4}
+N 2750 0 2960 0 {lab=on4}
+N 2750 -150 2790 -150 {lab=on4}
+N 2790 -190 2790 -150 {lab=on4}
+N 2790 -150 2790 -110 {lab=on4}
+N 2790 -190 2810 -190 {lab=on4}
+N 2790 -110 2810 -110 {lab=on4}
+N 2750 150 2790 150 {lab=on4}
+N 2790 110 2790 150 {lab=on4}
+N 2790 150 2790 190 {lab=on4}
+N 2790 110 2810 110 {lab=on4}
+N 2790 190 2810 190 {lab=on4}
+N 2850 -220 2850 -240 {lab=vdd}
+N 2850 -190 2910 -190 {lab=vdd}
+N 2850 -160 2850 -150 {lab=x4}
+N 2850 -150 2850 -140 {lab=x4}
+N 2850 -110 2910 -110 {lab=vss}
+N 2850 -80 2850 -60 {lab=vss}
+N 2850 80 2850 60 {lab=vdd}
+N 2850 110 2910 110 {lab=vdd}
+N 2850 140 2850 150 {lab=y4}
+N 2850 150 2850 160 {lab=y4}
+N 2850 190 2910 190 {lab=vss}
+N 2850 220 2850 240 {lab=vss}
+N 2850 -150 2980 -150 {lab=x4}
+N 2980 -150 3000 -150 {lab=x4}
+N 2850 150 2980 150 {lab=y4}
+N 2980 150 3000 150 {lab=y4}
+N 3000 -340 3000 -310 {lab=outp}
+N 3000 -250 3000 -150 {lab=x4}
+N 3000 -150 3000 -30 {lab=x4}
+N 3000 0 3060 0 {lab=vss}
+N 3000 30 3000 150 {lab=y4}
+N 3000 150 3000 250 {lab=y4}
+N 3000 310 3000 340 {lab=outn}
+N 3150 -340 3450 -340 {lab=outp}
+N 3450 -340 3450 -30 {lab=outp}
+N 3150 340 3450 340 {lab=outn}
+N 3450 30 3450 340 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2610 10 0 0 {name=MIN4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2610 -90 0 0 {name=MIP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -280 0 0 {name=CA4 model=cap_cmim w=3.94u l=3.94u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 280 2 0 {name=CB4 model=cap_cmim w=3.94u l=3.94u m=16 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 0 0 0 {name=MS4 w=5.3u l=0.13u ng=3 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2830 -110 0 0 {name=MDX4 w=0.3u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2830 190 0 0 {name=MDY4 w=0.3u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2830 -190 0 0 {name=MUX4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2830 110 0 0 {name=MUY4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CF model=cap_cmim w=24.7u l=24.7u m=1 spiceprefix=X}
+C {lab_wire.sym} 2700 -40 0 0 {name=l_on4 sig_type=std_logic lab=on4}
+C {lab_wire.sym} 2980 -150 0 0 {name=l_x4 sig_type=std_logic lab=x4}
+C {lab_wire.sym} 2980 150 0 0 {name=l_y4 sig_type=std_logic lab=y4}
+C {lab_pin.sym} 2630 -140 0 0 {name=l_MIP4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2690 -90 0 1 {name=l_MIP4_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2690 10 0 1 {name=l_MIN4_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2630 60 0 0 {name=l_MIN4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 -240 0 0 {name=l_MUX4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 -190 0 1 {name=l_MUX4_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 -110 0 1 {name=l_MDX4_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 -60 0 0 {name=l_MDX4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 60 0 0 {name=l_MUY4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 110 0 1 {name=l_MUY4_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 190 0 1 {name=l_MDY4_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 240 0 0 {name=l_MDY4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3060 0 0 1 {name=l_MS4_b sig_type=std_logic lab=vss}
