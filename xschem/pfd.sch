@@ -9,7 +9,16 @@ T {pfd: leaf cell; this xschem schematic is its source
 Two-flop phase-frequency detector (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability,
 Section VII), each flop a lean semi-static flop with D tied high and an asynchronous reset (46 transistors
 in all; the cell of two kit sg13g2_dfrbp_1 flops it replaces had 112).
-Flop (the up flop, clock ref, drawn top left; the dn flop, clock fb, is the same below it):
+Drawing: the up flop (clock ref) on top, the dn flop (clock fb) below it, drawn alike, ref and fb in at
+the left, up/upb and dn/dnb out at the right. Each flop from left to right: stage a (MPU1, MPU2, MNU1
+upright), the keeper MKU, stage b (MPU4, MNU2, MNU3 upright), then the kit inverter XQu on the request
+bu with the weak keeper inverter MKBPU/MKBNU below it (its gates on su, its drains back on bu), then the
+outputs (inv_4 and inv_8 on the top row; the pass gate, drawn as a transmission gate, and inv_8 on the
+row below). The reset path lies between the flops: bu comes down and bd up into the nor2, and the delay
+chain runs back to the left (the feedback drawn right to left), rst returning along the centre line to
+the reset gates of both stage a stacks. bu crosses the au line to reach MKU's gate, and rst crosses fb's
+input on its way down; the crossings have no junction.
+Flop (the up flop, clock ref, drawn on top; the dn flop, clock fb, is the same below it):
 - Stage a (left stack, au: armed): MPU1 (gate ref) over MPU2 (gate rst) charge au while ref is low;
   MNU1 (gate rst) clears it. While ref is high au is held: high by the keeper MKU (pmos, gate bu,
   0.3u/1u, on while the request is on), low by MNU1 against the off MPU1.
@@ -71,177 +80,220 @@ below and above zero, against 32 and 35% and 31 and 28% with the former cell (sw
 A flop that holds its state has two operating points with its clock low: a deck that starts from an
 operating point gives the idle state (au, ad, bu, bd high; su, sd low), as the pump bench does
 (notes/pfd-bench-initial-state.md).
-Figures are transistors (schematic).} -800 -1900 0 0 0.3 0.3 {}
-T {up flop: stage a, keeper, stage b} -40 -1100 0 0 0.3 0.3 {}
-T {dn flop: stage a, keeper, stage b} -40 -600 0 0 0.3 0.3 {}
-T {reset: nor of the requests, delay} 900 -820 0 0 0.3 0.3 {}
-T {up/upb outputs} 500 -1100 0 0 0.3 0.3 {}
-T {dn/dnb outputs} 500 -600 0 0 0.3 0.3 {}
-C {ipin.sym} -800 -800 0 0 {name=p_ref lab=ref}
-C {ipin.sym} -800 -760 0 0 {name=p_fb lab=fb}
-C {opin.sym} -800 -720 0 0 {name=p_up lab=up}
-C {opin.sym} -800 -680 0 0 {name=p_upb lab=upb}
-C {opin.sym} -800 -640 0 0 {name=p_dn lab=dn}
-C {opin.sym} -800 -600 0 0 {name=p_dnb lab=dnb}
-C {iopin.sym} -800 -560 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -800 -520 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MPU1 w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -1030 0 1 {name=l_MPU1_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -1000 0 0 {name=l_MPU1_g sig_type=std_logic lab=ref}
-C {lab_pin.sym} 20 -1000 0 1 {name=l_MPU1_b sig_type=std_logic lab=vdd}
-N 20 -970 20 -950 {lab=xu}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -920 0 0 {name=MPU2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -920 0 0 {name=l_MPU2_g sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 -920 0 1 {name=l_MPU2_b sig_type=std_logic lab=vdd}
-N 20 -890 20 -880 {lab=au}
-N 20 -880 20 -870 {lab=au}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -840 0 0 {name=MNU1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -840 0 0 {name=l_MNU1_g sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 -840 0 1 {name=l_MNU1_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -810 0 1 {name=l_MNU1_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -960 0 0 {name=MKU w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 -990 0 1 {name=l_MKU_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -960 0 0 {name=l_MKU_g sig_type=std_logic lab=bu}
-C {lab_pin.sym} 140 -960 0 1 {name=l_MKU_b sig_type=std_logic lab=vdd}
-N 140 -930 140 -880 {lab=au}
-N 140 -880 20 -880 {lab=au}
-C {lab_pin.sym} 80 -880 3 0 {name=l_au sig_type=std_logic lab=au}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=MKBPU w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -1030 0 1 {name=l_MKBPU_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 -1000 0 0 {name=l_MKBPU_g sig_type=std_logic lab=su}
-C {lab_pin.sym} 320 -1000 0 1 {name=l_MKBPU_b sig_type=std_logic lab=vdd}
-N 440 -950 440 -930 {lab=bu}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -900 0 0 {name=MKBNU w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 -900 0 0 {name=l_MKBNU_g sig_type=std_logic lab=su}
-C {lab_pin.sym} 440 -900 0 1 {name=l_MKBNU_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 -870 0 1 {name=l_MKBNU_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -1000 0 0 {name=MPU4 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 -1030 0 1 {name=l_MPU4_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 -1000 0 0 {name=l_MPU4_g sig_type=std_logic lab=au}
-C {lab_pin.sym} 440 -1000 0 1 {name=l_MPU4_b sig_type=std_logic lab=vdd}
-N 320 -970 320 -950 {lab=bu}
-N 440 -970 440 -950 {lab=bu}
-N 320 -950 440 -950 {lab=bu}
-N 440 -950 520 -950 {lab=bu}
-N 320 -950 320 -930 {lab=bu}
-C {lab_pin.sym} 480 -950 1 0 {name=l_bu sig_type=std_logic lab=bu}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -900 0 0 {name=MNU2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -900 0 0 {name=l_MNU2_g sig_type=std_logic lab=ref}
-C {lab_pin.sym} 320 -900 0 1 {name=l_MNU2_b sig_type=std_logic lab=vss}
-N 320 -870 320 -850 {lab=yu}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -820 0 0 {name=MNU3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -820 0 0 {name=l_MNU3_g sig_type=std_logic lab=au}
-C {lab_pin.sym} 320 -820 0 1 {name=l_MNU3_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -790 0 1 {name=l_MNU3_s sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 560 -950 0 0 {name=XQu VDD=vdd VSS=vss}
-N 600 -950 620 -950 {lab=su}
-N 620 -950 640 -950 {lab=su}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 680 -950 0 0 {name=XI1up VDD=vdd VSS=vss}
-N 720 -950 760 -950 {lab=up_a}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 800 -950 0 0 {name=XI2up VDD=vdd VSS=vss}
-C {lab_pin.sym} 840 -950 0 1 {name=l_XI2up_y sig_type=std_logic lab=up}
-N 620 -950 620 -850 {lab=su}
-C {lab_pin.sym} 620 -850 0 0 {name=l_su sig_type=std_logic lab=su}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -850 0 0 {name=MTNup w=3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -880 0 1 {name=l_MTNup_d sig_type=std_logic lab=up_g}
-C {lab_pin.sym} 680 -850 0 0 {name=l_MTNup_g sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 -820 0 1 {name=l_MTNup_s sig_type=std_logic lab=su}
-C {lab_pin.sym} 720 -850 0 1 {name=l_MTNup_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -850 0 0 {name=MTPup w=6.72u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 -820 0 1 {name=l_MTPup_d sig_type=std_logic lab=up_g}
-C {lab_pin.sym} 800 -850 0 0 {name=l_MTPup_g sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 -880 0 1 {name=l_MTPup_s sig_type=std_logic lab=su}
-C {lab_pin.sym} 840 -850 0 1 {name=l_MTPup_b sig_type=std_logic lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 960 -850 0 0 {name=XI3up VDD=vdd VSS=vss}
-C {lab_pin.sym} 920 -850 0 0 {name=l_XI3up_a sig_type=std_logic lab=up_g}
-C {lab_pin.sym} 1000 -850 0 1 {name=l_XI3up_y sig_type=std_logic lab=upb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPD1 w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l_MPD1_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -500 0 0 {name=l_MPD1_g sig_type=std_logic lab=fb}
-C {lab_pin.sym} 20 -500 0 1 {name=l_MPD1_b sig_type=std_logic lab=vdd}
-N 20 -470 20 -450 {lab=xd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MPD2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -420 0 0 {name=l_MPD2_g sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 -420 0 1 {name=l_MPD2_b sig_type=std_logic lab=vdd}
-N 20 -390 20 -380 {lab=ad}
-N 20 -380 20 -370 {lab=ad}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=MND1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -340 0 0 {name=l_MND1_g sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 -340 0 1 {name=l_MND1_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -310 0 1 {name=l_MND1_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -460 0 0 {name=MKD w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 -490 0 1 {name=l_MKD_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -460 0 0 {name=l_MKD_g sig_type=std_logic lab=bd}
-C {lab_pin.sym} 140 -460 0 1 {name=l_MKD_b sig_type=std_logic lab=vdd}
-N 140 -430 140 -380 {lab=ad}
-N 140 -380 20 -380 {lab=ad}
-C {lab_pin.sym} 80 -380 3 0 {name=l_ad sig_type=std_logic lab=ad}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=MKBPD w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -530 0 1 {name=l_MKBPD_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 -500 0 0 {name=l_MKBPD_g sig_type=std_logic lab=sd}
-C {lab_pin.sym} 320 -500 0 1 {name=l_MKBPD_b sig_type=std_logic lab=vdd}
-N 440 -450 440 -430 {lab=bd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -400 0 0 {name=MKBND w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 -400 0 0 {name=l_MKBND_g sig_type=std_logic lab=sd}
-C {lab_pin.sym} 440 -400 0 1 {name=l_MKBND_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 -370 0 1 {name=l_MKBND_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -500 0 0 {name=MPD4 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 -530 0 1 {name=l_MPD4_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 -500 0 0 {name=l_MPD4_g sig_type=std_logic lab=ad}
-C {lab_pin.sym} 440 -500 0 1 {name=l_MPD4_b sig_type=std_logic lab=vdd}
-N 320 -470 320 -450 {lab=bd}
-N 440 -470 440 -450 {lab=bd}
-N 320 -450 440 -450 {lab=bd}
-N 440 -450 520 -450 {lab=bd}
-N 320 -450 320 -430 {lab=bd}
-C {lab_pin.sym} 480 -450 1 0 {name=l_bd sig_type=std_logic lab=bd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MND2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -400 0 0 {name=l_MND2_g sig_type=std_logic lab=fb}
-C {lab_pin.sym} 320 -400 0 1 {name=l_MND2_b sig_type=std_logic lab=vss}
-N 320 -370 320 -350 {lab=yd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -320 0 0 {name=MND3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -320 0 0 {name=l_MND3_g sig_type=std_logic lab=ad}
-C {lab_pin.sym} 320 -320 0 1 {name=l_MND3_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -290 0 1 {name=l_MND3_s sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 560 -450 0 0 {name=XQd VDD=vdd VSS=vss}
-N 600 -450 620 -450 {lab=sd}
-N 620 -450 640 -450 {lab=sd}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 680 -450 0 0 {name=XI1dn VDD=vdd VSS=vss}
-N 720 -450 760 -450 {lab=dn_a}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 800 -450 0 0 {name=XI2dn VDD=vdd VSS=vss}
-C {lab_pin.sym} 840 -450 0 1 {name=l_XI2dn_y sig_type=std_logic lab=dn}
-N 620 -450 620 -350 {lab=sd}
-C {lab_pin.sym} 620 -350 0 0 {name=l_sd sig_type=std_logic lab=sd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=MTNdn w=3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -380 0 1 {name=l_MTNdn_d sig_type=std_logic lab=dn_g}
-C {lab_pin.sym} 680 -350 0 0 {name=l_MTNdn_g sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 -320 0 1 {name=l_MTNdn_s sig_type=std_logic lab=sd}
-C {lab_pin.sym} 720 -350 0 1 {name=l_MTNdn_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -350 0 0 {name=MTPdn w=6.72u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 -320 0 1 {name=l_MTPdn_d sig_type=std_logic lab=dn_g}
-C {lab_pin.sym} 800 -350 0 0 {name=l_MTPdn_g sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 -380 0 1 {name=l_MTPdn_s sig_type=std_logic lab=sd}
-C {lab_pin.sym} 840 -350 0 1 {name=l_MTPdn_b sig_type=std_logic lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 960 -350 0 0 {name=XI3dn VDD=vdd VSS=vss}
-C {lab_pin.sym} 920 -350 0 0 {name=l_XI3dn_a sig_type=std_logic lab=dn_g}
-C {lab_pin.sym} 1000 -350 0 1 {name=l_XI3dn_y sig_type=std_logic lab=dnb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1000 -700 0 0 {name=XNR VDD=vdd VSS=vss}
-C {lab_pin.sym} 940 -720 0 0 {name=l_XNR_a sig_type=std_logic lab=bu}
-C {lab_pin.sym} 940 -680 0 0 {name=l_XNR_b sig_type=std_logic lab=bd}
-N 1060 -700 1080 -700 {lab=rs0}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1120 -700 0 0 {name=XDL1 VDD=vdd VSS=vss}
-N 1160 -700 1200 -700 {lab=rs1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1240 -700 0 0 {name=XDL2 VDD=vdd VSS=vss}
-C {lab_pin.sym} 1280 -700 0 1 {name=l_XDL2_y sig_type=std_logic lab=rst}
-C {devices/capa.sym} 1200 -950 0 0 {name=CWup value=\{3f*cap_cpara\} m=1}
-C {lab_pin.sym} 1200 -980 0 0 {name=l_CWup_0 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1200 -920 0 0 {name=l_CWup_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1300 -950 0 0 {name=CWupb value=\{3f*cap_cpara\} m=1}
-C {lab_pin.sym} 1300 -980 0 0 {name=l_CWupb_0 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 1300 -920 0 0 {name=l_CWupb_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1200 -450 0 0 {name=CWdn value=\{3f*cap_cpara\} m=1}
-C {lab_pin.sym} 1200 -480 0 0 {name=l_CWdn_0 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1200 -420 0 0 {name=l_CWdn_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1300 -450 0 0 {name=CWdnb value=\{3f*cap_cpara\} m=1}
-C {lab_pin.sym} 1300 -480 0 0 {name=l_CWdnb_0 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1300 -420 0 0 {name=l_CWdnb_1 sig_type=std_logic lab=vss}
+Figures are transistors (schematic).} 1160 -1080 0 0 0.3 0.3 {}
+T {up flop: stage a | keeper MKU | stage b | XQu, keeper inverter below | up, upb outputs} -40 -1080 0 0 0.3 0.3 {}
+T {reset: nor2 of bu and bd, two inverters; rst back along the centre line} 100 -680 0 0 0.3 0.3 {}
+T {dn flop: the same as the up flop} -40 -160 0 0 0.3 0.3 {}
+C {ipin.sym} -200 -940 0 0 {name=p_ref lab=ref}
+C {ipin.sym} -200 -460 0 0 {name=p_fb lab=fb}
+C {opin.sym} 1040 -900 0 0 {name=p_up lab=up}
+C {opin.sym} 1040 -730 0 0 {name=p_upb lab=upb}
+C {opin.sym} 1040 -420 0 0 {name=p_dn lab=dn}
+C {opin.sym} 1040 -250 0 0 {name=p_dnb lab=dnb}
+C {iopin.sym} -200 -100 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -200 -60 0 0 {name=p_vss lab=vss}
+N -200 -940 -20 -940 {lab=ref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -940 0 0 {name=MPU1 w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -970 20 -990 {lab=vdd}
+C {lab_pin.sym} 20 -990 0 1 {name=l_MPU1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -940 0 1 {name=l_MPU1_b sig_type=std_logic lab=vdd}
+N 20 -910 20 -890 {lab=xu}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -860 0 0 {name=MPU2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -860 0 1 {name=l_MPU2_b sig_type=std_logic lab=vdd}
+N 20 -830 20 -820 {lab=au}
+N 20 -820 20 -810 {lab=au}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -780 0 0 {name=MNU1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -780 0 1 {name=l_MNU1_b sig_type=std_logic lab=vss}
+N 20 -750 20 -730 {lab=vss}
+C {lab_pin.sym} 20 -730 0 1 {name=l_MNU1_s sig_type=std_logic lab=vss}
+N -60 -860 -20 -860 {lab=rst}
+N -60 -780 -20 -780 {lab=rst}
+N -60 -860 -60 -780 {lab=rst}
+N -60 -780 -60 -600 {lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -900 0 1 {name=MKU w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 160 -930 160 -950 {lab=vdd}
+C {lab_pin.sym} 160 -950 0 0 {name=l_MKU_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 -900 0 0 {name=l_MKU_b sig_type=std_logic lab=vdd}
+N 160 -870 160 -820 {lab=au}
+N 20 -820 160 -820 {lab=au}
+N 160 -820 280 -820 {lab=au}
+N 280 -940 280 -820 {lab=au}
+N 280 -820 280 -780 {lab=au}
+N 280 -940 340 -940 {lab=au}
+N 280 -780 340 -780 {lab=au}
+C {lab_wire.sym} 160 -820 0 0 {name=l_au sig_type=std_logic lab=au}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -820 0 1 {name=MKBPU w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 520 -850 520 -870 {lab=vdd}
+C {lab_pin.sym} 520 -870 0 0 {name=l_MKBPU_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -820 0 0 {name=l_MKBPU_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -740 0 1 {name=MKBNU w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -740 0 0 {name=l_MKBNU_b sig_type=std_logic lab=vss}
+N 520 -710 520 -690 {lab=vss}
+C {lab_pin.sym} 520 -690 0 0 {name=l_MKBNU_s sig_type=std_logic lab=vss}
+N 520 -790 520 -780 {lab=bu}
+N 520 -780 520 -770 {lab=bu}
+N 460 -780 520 -780 {lab=bu}
+N 560 -820 560 -780 {lab=su}
+N 560 -780 560 -740 {lab=su}
+N 560 -780 680 -780 {lab=su}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -940 0 0 {name=MPU4 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 380 -970 380 -990 {lab=vdd}
+C {lab_pin.sym} 380 -990 0 1 {name=l_MPU4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -940 0 1 {name=l_MPU4_b sig_type=std_logic lab=vdd}
+N 380 -910 380 -900 {lab=bu}
+N 380 -900 380 -890 {lab=bu}
+N 200 -900 380 -900 {lab=bu}
+N 380 -900 460 -900 {lab=bu}
+N 460 -900 560 -900 {lab=bu}
+N 460 -900 460 -780 {lab=bu}
+N 460 -780 460 -620 {lab=bu}
+C {lab_wire.sym} 460 -900 0 0 {name=l_bu sig_type=std_logic lab=bu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -860 0 0 {name=MNU2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -860 0 0 {name=l_MNU2_g sig_type=std_logic lab=ref}
+C {lab_pin.sym} 380 -860 0 1 {name=l_MNU2_b sig_type=std_logic lab=vss}
+N 380 -830 380 -810 {lab=yu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -780 0 0 {name=MNU3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -780 0 1 {name=l_MNU3_b sig_type=std_logic lab=vss}
+N 380 -750 380 -730 {lab=vss}
+C {lab_pin.sym} 380 -730 0 1 {name=l_MNU3_s sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 600 -900 0 0 {name=XQu VDD=vdd VSS=vss}
+N 640 -900 680 -900 {lab=su}
+N 680 -900 720 -900 {lab=su}
+N 680 -900 680 -780 {lab=su}
+N 680 -780 680 -730 {lab=su}
+C {lab_wire.sym} 640 -900 0 0 {name=l_su sig_type=std_logic lab=su}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 760 -900 0 0 {name=XI1up VDD=vdd VSS=vss}
+N 800 -900 840 -900 {lab=up_a}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 880 -900 0 0 {name=XI2up VDD=vdd VSS=vss}
+N 920 -900 1000 -900 {lab=up}
+N 1000 -900 1040 -900 {lab=up}
+N 680 -730 750 -730 {lab=su}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -820 1 0 {name=MTNup w=3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 780 -840 780 -860 {lab=vdd}
+C {lab_pin.sym} 780 -860 0 1 {name=l_MTNup_g sig_type=std_logic lab=vdd}
+N 780 -800 780 -780 {lab=vss}
+C {lab_pin.sym} 780 -780 0 1 {name=l_MTNup_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -640 3 0 {name=MTPup w=6.72u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 780 -620 780 -600 {lab=vss}
+C {lab_pin.sym} 780 -600 0 1 {name=l_MTPup_g sig_type=std_logic lab=vss}
+N 780 -660 780 -680 {lab=vdd}
+C {lab_pin.sym} 780 -680 0 1 {name=l_MTPup_b sig_type=std_logic lab=vdd}
+N 750 -800 750 -730 {lab=su}
+N 750 -730 750 -660 {lab=su}
+N 810 -800 810 -730 {lab=up_g}
+N 810 -730 810 -660 {lab=up_g}
+N 810 -730 860 -730 {lab=up_g}
+C {lab_wire.sym} 860 -730 0 0 {name=l_up_g sig_type=std_logic lab=up_g}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 900 -730 0 0 {name=XI3up VDD=vdd VSS=vss}
+N 940 -730 1000 -730 {lab=upb}
+N 1000 -730 1040 -730 {lab=upb}
+N -200 -460 -20 -460 {lab=fb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=MPD1 w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -490 20 -510 {lab=vdd}
+C {lab_pin.sym} 20 -510 0 1 {name=l_MPD1_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -460 0 1 {name=l_MPD1_b sig_type=std_logic lab=vdd}
+N 20 -430 20 -410 {lab=xd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MPD2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -380 0 1 {name=l_MPD2_b sig_type=std_logic lab=vdd}
+N 20 -350 20 -340 {lab=ad}
+N 20 -340 20 -330 {lab=ad}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MND1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -300 0 1 {name=l_MND1_b sig_type=std_logic lab=vss}
+N 20 -270 20 -250 {lab=vss}
+C {lab_pin.sym} 20 -250 0 1 {name=l_MND1_s sig_type=std_logic lab=vss}
+N -60 -380 -20 -380 {lab=rst}
+N -60 -300 -20 -300 {lab=rst}
+N -60 -600 -60 -380 {lab=rst}
+N -60 -380 -60 -300 {lab=rst}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -420 0 1 {name=MKD w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 160 -450 160 -470 {lab=vdd}
+C {lab_pin.sym} 160 -470 0 0 {name=l_MKD_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 -420 0 0 {name=l_MKD_b sig_type=std_logic lab=vdd}
+N 160 -390 160 -340 {lab=ad}
+N 20 -340 160 -340 {lab=ad}
+N 160 -340 280 -340 {lab=ad}
+N 280 -460 280 -340 {lab=ad}
+N 280 -340 280 -300 {lab=ad}
+N 280 -460 340 -460 {lab=ad}
+N 280 -300 340 -300 {lab=ad}
+C {lab_wire.sym} 160 -340 0 0 {name=l_ad sig_type=std_logic lab=ad}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -340 0 1 {name=MKBPD w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 520 -370 520 -390 {lab=vdd}
+C {lab_pin.sym} 520 -390 0 0 {name=l_MKBPD_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -340 0 0 {name=l_MKBPD_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -260 0 1 {name=MKBND w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -260 0 0 {name=l_MKBND_b sig_type=std_logic lab=vss}
+N 520 -230 520 -210 {lab=vss}
+C {lab_pin.sym} 520 -210 0 0 {name=l_MKBND_s sig_type=std_logic lab=vss}
+N 520 -310 520 -300 {lab=bd}
+N 520 -300 520 -290 {lab=bd}
+N 460 -300 520 -300 {lab=bd}
+N 560 -340 560 -300 {lab=sd}
+N 560 -300 560 -260 {lab=sd}
+N 560 -300 680 -300 {lab=sd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -460 0 0 {name=MPD4 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 380 -490 380 -510 {lab=vdd}
+C {lab_pin.sym} 380 -510 0 1 {name=l_MPD4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -460 0 1 {name=l_MPD4_b sig_type=std_logic lab=vdd}
+N 380 -430 380 -420 {lab=bd}
+N 380 -420 380 -410 {lab=bd}
+N 200 -420 380 -420 {lab=bd}
+N 380 -420 460 -420 {lab=bd}
+N 460 -420 560 -420 {lab=bd}
+N 460 -420 460 -300 {lab=bd}
+N 460 -580 460 -420 {lab=bd}
+C {lab_wire.sym} 460 -420 0 0 {name=l_bd sig_type=std_logic lab=bd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -380 0 0 {name=MND2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -380 0 0 {name=l_MND2_g sig_type=std_logic lab=fb}
+C {lab_pin.sym} 380 -380 0 1 {name=l_MND2_b sig_type=std_logic lab=vss}
+N 380 -350 380 -330 {lab=yd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -300 0 0 {name=MND3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -300 0 1 {name=l_MND3_b sig_type=std_logic lab=vss}
+N 380 -270 380 -250 {lab=vss}
+C {lab_pin.sym} 380 -250 0 1 {name=l_MND3_s sig_type=std_logic lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 600 -420 0 0 {name=XQd VDD=vdd VSS=vss}
+N 640 -420 680 -420 {lab=sd}
+N 680 -420 720 -420 {lab=sd}
+N 680 -420 680 -300 {lab=sd}
+N 680 -300 680 -250 {lab=sd}
+C {lab_wire.sym} 640 -420 0 0 {name=l_sd sig_type=std_logic lab=sd}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 760 -420 0 0 {name=XI1dn VDD=vdd VSS=vss}
+N 800 -420 840 -420 {lab=dn_a}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 880 -420 0 0 {name=XI2dn VDD=vdd VSS=vss}
+N 920 -420 1000 -420 {lab=dn}
+N 1000 -420 1040 -420 {lab=dn}
+N 680 -250 750 -250 {lab=sd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -340 1 0 {name=MTNdn w=3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 780 -360 780 -380 {lab=vdd}
+C {lab_pin.sym} 780 -380 0 1 {name=l_MTNdn_g sig_type=std_logic lab=vdd}
+N 780 -320 780 -300 {lab=vss}
+C {lab_pin.sym} 780 -300 0 1 {name=l_MTNdn_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -160 3 0 {name=MTPdn w=6.72u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 780 -140 780 -120 {lab=vss}
+C {lab_pin.sym} 780 -120 0 1 {name=l_MTPdn_g sig_type=std_logic lab=vss}
+N 780 -180 780 -200 {lab=vdd}
+C {lab_pin.sym} 780 -200 0 1 {name=l_MTPdn_b sig_type=std_logic lab=vdd}
+N 750 -320 750 -250 {lab=sd}
+N 750 -250 750 -180 {lab=sd}
+N 810 -320 810 -250 {lab=dn_g}
+N 810 -250 810 -180 {lab=dn_g}
+N 810 -250 860 -250 {lab=dn_g}
+C {lab_wire.sym} 860 -250 0 0 {name=l_dn_g sig_type=std_logic lab=dn_g}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 900 -250 0 0 {name=XI3dn VDD=vdd VSS=vss}
+N 940 -250 1000 -250 {lab=dnb}
+N 1000 -250 1040 -250 {lab=dnb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 -600 0 1 {name=XNR VDD=vdd VSS=vss}
+N 340 -600 300 -600 {lab=rs0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 -600 0 1 {name=XDL1 VDD=vdd VSS=vss}
+N 220 -600 180 -600 {lab=rs1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 140 -600 0 1 {name=XDL2 VDD=vdd VSS=vss}
+N 100 -600 -60 -600 {lab=rst}
+C {lab_wire.sym} -60 -600 0 0 {name=l_rst sig_type=std_logic lab=rst}
+C {devices/capa.sym} 1000 -870 0 0 {name=CWup value=\{3f*cap_cpara\} m=1}
+C {lab_pin.sym} 1000 -840 0 0 {name=l_CWup_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1000 -700 0 0 {name=CWupb value=\{3f*cap_cpara\} m=1}
+C {lab_pin.sym} 1000 -670 0 0 {name=l_CWupb_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1000 -390 0 0 {name=CWdn value=\{3f*cap_cpara\} m=1}
+C {lab_pin.sym} 1000 -360 0 0 {name=l_CWdn_1 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1000 -220 0 0 {name=CWdnb value=\{3f*cap_cpara\} m=1}
+C {lab_pin.sym} 1000 -190 0 0 {name=l_CWdnb_1 sig_type=std_logic lab=vss}
