@@ -26,6 +26,15 @@ while fin is low) and stage 3 (fin-gated NMOS) deliver the complement of the cap
 inv1 makes A for finv (fout) and the modout NAND; invb makes the same A (net ab) for flop B's gate
 alone; a NAND2 and an inverter make modout. 36 transistors.
 
+Drawing: flop A on the top row, flop B on the row below, each from left to right: stage 1 (the data
+PMOS side by side over the clocked PMOS and the NMOS stack, upright), stage 2, stage 3 (both upright
+stacks). Right of flop A: inv1 and finv (fout out at the right); right of flop B: the modout NAND2
+(its PMOS side by side over the NMOS stack) and its inverter (modout out at the right). An runs back
+over the top of flop A to its stage 1 and down the left side to invb (left of flop B), whose output ab
+feeds flop B's stage 1. fin (the clock of eight gates), modin and p (ports) and Bn (from flop B's
+stage 3 back to flop A's stage 1) are labels at the gates; every other connection is a wire, and
+each named node keeps its name.
+
 Why the clocked PMOS sits between the pull-up network and x (vdd -> data PMOS in parallel -> node ta
 or tb -> clocked PMOS -> x), in both flops: the slow cells hold fin high for a long time (cell 3 runs
 at an eighth of the input; its fin-high phase grows by one input period per step of the ratio, about
@@ -71,197 +80,270 @@ fails at 4.2 GHz at both ends for a reason this sizing does not mend: m1 reaches
 10 ps of its first chance to swallow, the swallow is taken two periods later, and (seen at -40 C)
 modout (A AND modin) then pulses twice in that cycle; the retiming flop in spice/div.spice marks the
 cycle at the first pulse (notes/div-temperature-ends.md).
-Clock load on fin: about 22 um of gate (four clocked devices per flop), as before.} -800 -1200 0 0 0.3 0.3 {}
-C {ipin.sym} -800 -800 0 0 {name=p_fin lab=fin}
-C {ipin.sym} -800 -760 0 0 {name=p_modin lab=modin}
-C {ipin.sym} -800 -720 0 0 {name=p_p lab=p}
-C {opin.sym} -800 -680 0 0 {name=p_fout lab=fout}
-C {opin.sym} -800 -640 0 0 {name=p_modout lab=modout}
-C {iopin.sym} -800 -600 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -800 -560 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPac w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -770 0 0 {name=l_MPac_0 sig_type=std_logic lab=xa}
-C {lab_pin.sym} -420 -800 0 0 {name=l_MPac_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} -380 -830 0 0 {name=l_MPac_2 sig_type=std_logic lab=ta}
-C {lab_pin.sym} -380 -800 0 0 {name=l_MPac_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -800 0 0 {name=MPa0 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 -770 0 0 {name=l_MPa0_0 sig_type=std_logic lab=ta}
-C {lab_pin.sym} -180 -800 0 0 {name=l_MPa0_1 sig_type=std_logic lab=an}
-C {lab_pin.sym} -140 -830 0 0 {name=l_MPa0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -140 -800 0 0 {name=l_MPa0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -800 0 0 {name=MPa1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -770 0 0 {name=l_MPa1_0 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 60 -800 0 0 {name=l_MPa1_1 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 100 -830 0 0 {name=l_MPa1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -800 0 0 {name=l_MPa1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -800 0 0 {name=MNa0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -830 0 0 {name=l_MNa0_0 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 300 -800 0 0 {name=l_MNa0_1 sig_type=std_logic lab=an}
-C {lab_pin.sym} 340 -770 0 0 {name=l_MNa0_2 sig_type=std_logic lab=sa0}
-C {lab_pin.sym} 340 -800 0 0 {name=l_MNa0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -800 0 0 {name=MNa1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -830 0 0 {name=l_MNa1_0 sig_type=std_logic lab=sa0}
-C {lab_pin.sym} 540 -800 0 0 {name=l_MNa1_1 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 580 -770 0 0 {name=l_MNa1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -800 0 0 {name=l_MNa1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MPay w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -770 0 0 {name=l_MPay_0 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 780 -800 0 0 {name=l_MPay_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} 820 -830 0 0 {name=l_MPay_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -800 0 0 {name=l_MPay_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -800 0 0 {name=MNay w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -830 0 0 {name=l_MNay_0 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 1020 -800 0 0 {name=l_MNay_1 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1060 -770 0 0 {name=l_MNay_2 sig_type=std_logic lab=ua}
-C {lab_pin.sym} 1060 -800 0 0 {name=l_MNay_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -800 0 0 {name=MNayc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -830 0 0 {name=l_MNayc_0 sig_type=std_logic lab=ua}
-C {lab_pin.sym} 1260 -800 0 0 {name=l_MNayc_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} 1300 -770 0 0 {name=l_MNayc_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -800 0 0 {name=l_MNayc_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -600 0 0 {name=MPaq w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -570 0 0 {name=l_MPaq_0 sig_type=std_logic lab=an}
-C {lab_pin.sym} -420 -600 0 0 {name=l_MPaq_1 sig_type=std_logic lab=ya}
-C {lab_pin.sym} -380 -630 0 0 {name=l_MPaq_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -600 0 0 {name=l_MPaq_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -600 0 0 {name=MNaqc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -630 0 0 {name=l_MNaqc_0 sig_type=std_logic lab=an}
-C {lab_pin.sym} -180 -600 0 0 {name=l_MNaqc_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} -140 -570 0 0 {name=l_MNaqc_2 sig_type=std_logic lab=va}
-C {lab_pin.sym} -140 -600 0 0 {name=l_MNaqc_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -600 0 0 {name=MNaq w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -630 0 0 {name=l_MNaq_0 sig_type=std_logic lab=va}
-C {lab_pin.sym} 60 -600 0 0 {name=l_MNaq_1 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 100 -570 0 0 {name=l_MNaq_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 -600 0 0 {name=l_MNaq_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -600 0 0 {name=MPbc w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -570 0 0 {name=l_MPbc_0 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 300 -600 0 0 {name=l_MPbc_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} 340 -630 0 0 {name=l_MPbc_2 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 340 -600 0 0 {name=l_MPbc_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -600 0 0 {name=MPb0 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -570 0 0 {name=l_MPb0_0 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 540 -600 0 0 {name=l_MPb0_1 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 580 -630 0 0 {name=l_MPb0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -600 0 0 {name=l_MPb0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPb1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -570 0 0 {name=l_MPb1_0 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 780 -600 0 0 {name=l_MPb1_1 sig_type=std_logic lab=modin}
-C {lab_pin.sym} 820 -630 0 0 {name=l_MPb1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -600 0 0 {name=l_MPb1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -600 0 0 {name=MPb2 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -570 0 0 {name=l_MPb2_0 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1020 -600 0 0 {name=l_MPb2_1 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1060 -630 0 0 {name=l_MPb2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 -600 0 0 {name=l_MPb2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -600 0 0 {name=MNb0 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -630 0 0 {name=l_MNb0_0 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1260 -600 0 0 {name=l_MNb0_1 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 1300 -570 0 0 {name=l_MNb0_2 sig_type=std_logic lab=sb0}
-C {lab_pin.sym} 1300 -600 0 0 {name=l_MNb0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -400 0 0 {name=MNb1 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -430 0 0 {name=l_MNb1_0 sig_type=std_logic lab=sb0}
-C {lab_pin.sym} -420 -400 0 0 {name=l_MNb1_1 sig_type=std_logic lab=modin}
-C {lab_pin.sym} -380 -370 0 0 {name=l_MNb1_2 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} -380 -400 0 0 {name=l_MNb1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -400 0 0 {name=MNb2 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -430 0 0 {name=l_MNb2_0 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} -180 -400 0 0 {name=l_MNb2_1 sig_type=std_logic lab=p}
-C {lab_pin.sym} -140 -370 0 0 {name=l_MNb2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -400 0 0 {name=l_MNb2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -400 0 0 {name=MPby w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -370 0 0 {name=l_MPby_0 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 60 -400 0 0 {name=l_MPby_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} 100 -430 0 0 {name=l_MPby_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -400 0 0 {name=l_MPby_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=MNby w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -430 0 0 {name=l_MNby_0 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 300 -400 0 0 {name=l_MNby_1 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 340 -370 0 0 {name=l_MNby_2 sig_type=std_logic lab=ub}
-C {lab_pin.sym} 340 -400 0 0 {name=l_MNby_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -400 0 0 {name=MNbyc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -430 0 0 {name=l_MNbyc_0 sig_type=std_logic lab=ub}
-C {lab_pin.sym} 540 -400 0 0 {name=l_MNbyc_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} 580 -370 0 0 {name=l_MNbyc_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -400 0 0 {name=l_MNbyc_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MPbq w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -370 0 0 {name=l_MPbq_0 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 780 -400 0 0 {name=l_MPbq_1 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 820 -430 0 0 {name=l_MPbq_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -400 0 0 {name=l_MPbq_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MNbqc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=l_MNbqc_0 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1020 -400 0 0 {name=l_MNbqc_1 sig_type=std_logic lab=fin}
-C {lab_pin.sym} 1060 -370 0 0 {name=l_MNbqc_2 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1060 -400 0 0 {name=l_MNbqc_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -400 0 0 {name=MNbq w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 0 {name=l_MNbq_0 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1260 -400 0 0 {name=l_MNbq_1 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1300 -370 0 0 {name=l_MNbq_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -400 0 0 {name=l_MNbq_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MPi1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -170 0 0 {name=l_MPi1_0 sig_type=std_logic lab=a}
-C {lab_pin.sym} -420 -200 0 0 {name=l_MPi1_1 sig_type=std_logic lab=an}
-C {lab_pin.sym} -380 -230 0 0 {name=l_MPi1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -200 0 0 {name=l_MPi1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -200 0 0 {name=MNi1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -230 0 0 {name=l_MNi1_0 sig_type=std_logic lab=a}
-C {lab_pin.sym} -180 -200 0 0 {name=l_MNi1_1 sig_type=std_logic lab=an}
-C {lab_pin.sym} -140 -170 0 0 {name=l_MNi1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -200 0 0 {name=l_MNi1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -200 0 0 {name=MPfo w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -170 0 0 {name=l_MPfo_0 sig_type=std_logic lab=fout}
-C {lab_pin.sym} 60 -200 0 0 {name=l_MPfo_1 sig_type=std_logic lab=a}
-C {lab_pin.sym} 100 -230 0 0 {name=l_MPfo_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -200 0 0 {name=l_MPfo_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=MNfo w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -230 0 0 {name=l_MNfo_0 sig_type=std_logic lab=fout}
-C {lab_pin.sym} 300 -200 0 0 {name=l_MNfo_1 sig_type=std_logic lab=a}
-C {lab_pin.sym} 340 -170 0 0 {name=l_MNfo_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 -200 0 0 {name=l_MNfo_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=MPm1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -170 0 0 {name=l_MPm1_0 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 540 -200 0 0 {name=l_MPm1_1 sig_type=std_logic lab=a}
-C {lab_pin.sym} 580 -230 0 0 {name=l_MPm1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -200 0 0 {name=l_MPm1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPm2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -170 0 0 {name=l_MPm2_0 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 780 -200 0 0 {name=l_MPm2_1 sig_type=std_logic lab=modin}
-C {lab_pin.sym} 820 -230 0 0 {name=l_MPm2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -200 0 0 {name=l_MPm2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 0 {name=MNm1 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -230 0 0 {name=l_MNm1_0 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 1020 -200 0 0 {name=l_MNm1_1 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1060 -170 0 0 {name=l_MNm1_2 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 1060 -200 0 0 {name=l_MNm1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MNm2 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 0 {name=l_MNm2_0 sig_type=std_logic lab=sm}
-C {lab_pin.sym} 1260 -200 0 0 {name=l_MNm2_1 sig_type=std_logic lab=modin}
-C {lab_pin.sym} 1300 -170 0 0 {name=l_MNm2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -200 0 0 {name=l_MNm2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MPmo w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 30 0 0 {name=l_MPmo_0 sig_type=std_logic lab=modout}
-C {lab_pin.sym} -420 0 0 0 {name=l_MPmo_1 sig_type=std_logic lab=mb}
-C {lab_pin.sym} -380 -30 0 0 {name=l_MPmo_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 0 0 0 {name=l_MPmo_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 0 0 0 {name=MNmo w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -30 0 0 {name=l_MNmo_0 sig_type=std_logic lab=modout}
-C {lab_pin.sym} -180 0 0 0 {name=l_MNmo_1 sig_type=std_logic lab=mb}
-C {lab_pin.sym} -140 30 0 0 {name=l_MNmo_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 0 0 0 {name=l_MNmo_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=MPib w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 0 {name=l_MPib_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 0 0 0 {name=l_MPib_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=MNib w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 130 0 0 {name=l_MNib_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 100 0 0 {name=l_MNib_3 sig_type=std_logic lab=vss}
-N 60 0 40 0 {lab=an}
-N 40 0 40 50 {lab=an}
-N 40 50 40 100 {lab=an}
-N 40 100 60 100 {lab=an}
-N 40 50 20 50 {lab=an}
-C {lab_pin.sym} 20 50 0 0 {name=l_ib_in sig_type=std_logic lab=an}
-N 100 30 100 50 {lab=ab}
-N 100 50 100 70 {lab=ab}
-N 100 50 160 50 {lab=ab}
-C {lab_pin.sym} 160 50 0 1 {name=l_ib_out sig_type=std_logic lab=ab}
+Clock load on fin: about 22 um of gate (four clocked devices per flop), as before.} 1400 -1000 0 0 0.3 0.3 {}
+T {flop A: stage 1 (NAND2 An, Bn) | stage 2 | stage 3 -> An | inv1 -> A | finv -> fout} -60 -1060 0 0 0.3 0.3 {}
+T {invb -> ab | flop B: stage 1 (NAND3 ab, modin, p) | stage 2 | stage 3 -> Bn | NAND2 (A, modin), inverter -> modout} -260 -20 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -900 0 0 {name=p_fin lab=fin}
+C {ipin.sym} -400 -860 0 0 {name=p_modin lab=modin}
+C {ipin.sym} -400 -820 0 0 {name=p_p lab=p}
+C {opin.sym} 1260 -750 0 0 {name=p_fout lab=fout}
+C {opin.sym} 1260 -330 0 0 {name=p_modout lab=modout}
+C {iopin.sym} -400 -780 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 -740 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -790 0 0 {name=MPac w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -790 0 0 {name=l_MPac_1 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 20 -790 0 1 {name=l_MPac_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MPa0 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -930 20 -950 {lab=vdd}
+C {lab_pin.sym} 20 -950 0 1 {name=l_MPa0_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -900 0 1 {name=l_MPa0_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -900 0 0 {name=MPa1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 -900 0 0 {name=l_MPa1_1 sig_type=std_logic lab=bn}
+N 180 -930 180 -950 {lab=vdd}
+C {lab_pin.sym} 180 -950 0 1 {name=l_MPa1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -900 0 1 {name=l_MPa1_3 sig_type=std_logic lab=vdd}
+N 20 -870 20 -850 {lab=ta}
+N 180 -870 180 -850 {lab=ta}
+N 20 -850 180 -850 {lab=ta}
+N 20 -850 20 -820 {lab=ta}
+C {lab_wire.sym} 180 -850 0 0 {name=l_ta sig_type=std_logic lab=ta}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -710 0 0 {name=MNa0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -710 0 1 {name=l_MNa0_3 sig_type=std_logic lab=vss}
+N 20 -760 20 -750 {lab=xa}
+N 20 -750 20 -740 {lab=xa}
+N 20 -750 260 -750 {lab=xa}
+N 260 -750 260 -710 {lab=xa}
+N 260 -710 300 -710 {lab=xa}
+C {lab_wire.sym} 260 -750 0 0 {name=l_xa sig_type=std_logic lab=xa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -630 0 0 {name=MNa1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -630 0 0 {name=l_MNa1_1 sig_type=std_logic lab=bn}
+N 20 -600 20 -580 {lab=vss}
+C {lab_pin.sym} 20 -580 0 1 {name=l_MNa1_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -630 0 1 {name=l_MNa1_3 sig_type=std_logic lab=vss}
+N 20 -680 20 -660 {lab=sa0}
+C {lab_wire.sym} 20 -660 0 0 {name=l_sa0 sig_type=std_logic lab=sa0}
+N -60 -980 -60 -900 {lab=an}
+N -60 -900 -20 -900 {lab=an}
+N -60 -900 -60 -710 {lab=an}
+N -60 -710 -20 -710 {lab=an}
+N -60 -980 600 -980 {lab=an}
+N 600 -980 600 -750 {lab=an}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -790 0 0 {name=MPay w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -790 0 0 {name=l_MPay_1 sig_type=std_logic lab=fin}
+N 340 -820 340 -840 {lab=vdd}
+C {lab_pin.sym} 340 -840 0 1 {name=l_MPay_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 -790 0 1 {name=l_MPay_3 sig_type=std_logic lab=vdd}
+N 340 -760 340 -750 {lab=ya}
+N 340 -750 340 -740 {lab=ya}
+N 340 -750 420 -750 {lab=ya}
+C {lab_wire.sym} 420 -750 0 0 {name=l_ya sig_type=std_logic lab=ya}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -710 0 0 {name=MNay w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -710 0 1 {name=l_MNay_3 sig_type=std_logic lab=vss}
+N 340 -680 340 -660 {lab=ua}
+C {lab_wire.sym} 340 -660 0 0 {name=l_ua sig_type=std_logic lab=ua}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -630 0 0 {name=MNayc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -630 0 0 {name=l_MNayc_1 sig_type=std_logic lab=fin}
+N 340 -600 340 -580 {lab=vss}
+C {lab_pin.sym} 340 -580 0 1 {name=l_MNayc_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -630 0 1 {name=l_MNayc_3 sig_type=std_logic lab=vss}
+N 420 -790 420 -750 {lab=ya}
+N 420 -750 420 -630 {lab=ya}
+N 420 -790 480 -790 {lab=ya}
+N 420 -630 480 -630 {lab=ya}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -790 0 0 {name=MPaq w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 520 -820 520 -840 {lab=vdd}
+C {lab_pin.sym} 520 -840 0 1 {name=l_MPaq_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -790 0 1 {name=l_MPaq_3 sig_type=std_logic lab=vdd}
+N 520 -760 520 -750 {lab=an}
+N 520 -750 520 -740 {lab=an}
+N 520 -750 600 -750 {lab=an}
+N 600 -750 640 -750 {lab=an}
+C {lab_wire.sym} 600 -750 0 0 {name=l_an sig_type=std_logic lab=an}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -710 0 0 {name=MNaqc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -710 0 0 {name=l_MNaqc_1 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 520 -710 0 1 {name=l_MNaqc_3 sig_type=std_logic lab=vss}
+N 520 -680 520 -660 {lab=va}
+C {lab_wire.sym} 520 -660 0 0 {name=l_va sig_type=std_logic lab=va}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -630 0 0 {name=MNaq w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 520 -600 520 -580 {lab=vss}
+C {lab_pin.sym} 520 -580 0 1 {name=l_MNaq_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -630 0 1 {name=l_MNaq_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -370 0 0 {name=MPbc w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -370 0 0 {name=l_MPbc_1 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 20 -370 0 1 {name=l_MPbc_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MPb0 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 -510 20 -530 {lab=vdd}
+C {lab_pin.sym} 20 -530 0 1 {name=l_MPb0_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -480 0 1 {name=l_MPb0_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -480 0 0 {name=MPb1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 -480 0 0 {name=l_MPb1_1 sig_type=std_logic lab=modin}
+N 180 -510 180 -530 {lab=vdd}
+C {lab_pin.sym} 180 -530 0 1 {name=l_MPb1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -480 0 1 {name=l_MPb1_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -480 0 0 {name=MPb2 w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -480 0 0 {name=l_MPb2_1 sig_type=std_logic lab=p}
+N 340 -510 340 -530 {lab=vdd}
+C {lab_pin.sym} 340 -530 0 1 {name=l_MPb2_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 -480 0 1 {name=l_MPb2_3 sig_type=std_logic lab=vdd}
+N 20 -450 20 -430 {lab=tb}
+N 180 -450 180 -430 {lab=tb}
+N 340 -450 340 -430 {lab=tb}
+N 20 -430 180 -430 {lab=tb}
+N 180 -430 340 -430 {lab=tb}
+N 20 -430 20 -400 {lab=tb}
+C {lab_wire.sym} 340 -430 0 0 {name=l_tb sig_type=std_logic lab=tb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -290 0 0 {name=MNb0 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -290 0 1 {name=l_MNb0_3 sig_type=std_logic lab=vss}
+N 20 -340 20 -330 {lab=xb}
+N 20 -330 20 -320 {lab=xb}
+N 20 -330 420 -330 {lab=xb}
+N 420 -330 420 -290 {lab=xb}
+N 420 -290 460 -290 {lab=xb}
+C {lab_wire.sym} 420 -330 0 0 {name=l_xb sig_type=std_logic lab=xb}
+N 20 -260 20 -240 {lab=sb0}
+C {lab_wire.sym} 20 -240 0 0 {name=l_sb0 sig_type=std_logic lab=sb0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -210 0 0 {name=MNb1 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -210 0 0 {name=l_MNb1_1 sig_type=std_logic lab=modin}
+C {lab_pin.sym} 20 -210 0 1 {name=l_MNb1_3 sig_type=std_logic lab=vss}
+N 20 -180 20 -160 {lab=sb1}
+C {lab_wire.sym} 20 -160 0 0 {name=l_sb1 sig_type=std_logic lab=sb1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=MNb2 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -130 0 0 {name=l_MNb2_1 sig_type=std_logic lab=p}
+N 20 -100 20 -80 {lab=vss}
+C {lab_pin.sym} 20 -80 0 1 {name=l_MNb2_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -130 0 1 {name=l_MNb2_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -370 0 0 {name=MPby w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -370 0 0 {name=l_MPby_1 sig_type=std_logic lab=fin}
+N 500 -400 500 -420 {lab=vdd}
+C {lab_pin.sym} 500 -420 0 1 {name=l_MPby_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 -370 0 1 {name=l_MPby_3 sig_type=std_logic lab=vdd}
+N 500 -340 500 -330 {lab=yb}
+N 500 -330 500 -320 {lab=yb}
+N 500 -330 580 -330 {lab=yb}
+C {lab_wire.sym} 580 -330 0 0 {name=l_yb sig_type=std_logic lab=yb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -290 0 0 {name=MNby w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -290 0 1 {name=l_MNby_3 sig_type=std_logic lab=vss}
+N 500 -260 500 -240 {lab=ub}
+C {lab_wire.sym} 500 -240 0 0 {name=l_ub sig_type=std_logic lab=ub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -210 0 0 {name=MNbyc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -210 0 0 {name=l_MNbyc_1 sig_type=std_logic lab=fin}
+N 500 -180 500 -160 {lab=vss}
+C {lab_pin.sym} 500 -160 0 1 {name=l_MNbyc_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 -210 0 1 {name=l_MNbyc_3 sig_type=std_logic lab=vss}
+N 580 -370 580 -330 {lab=yb}
+N 580 -330 580 -210 {lab=yb}
+N 580 -370 640 -370 {lab=yb}
+N 580 -210 640 -210 {lab=yb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -370 0 0 {name=MPbq w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 680 -400 680 -420 {lab=vdd}
+C {lab_pin.sym} 680 -420 0 1 {name=l_MPbq_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 -370 0 1 {name=l_MPbq_3 sig_type=std_logic lab=vdd}
+N 680 -340 680 -330 {lab=bn}
+N 680 -330 680 -320 {lab=bn}
+N 680 -330 740 -330 {lab=bn}
+C {lab_pin.sym} 740 -330 0 1 {name=l_bn sig_type=std_logic lab=bn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -290 0 0 {name=MNbqc w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -290 0 0 {name=l_MNbqc_1 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 680 -290 0 1 {name=l_MNbqc_3 sig_type=std_logic lab=vss}
+N 680 -260 680 -240 {lab=vb}
+C {lab_wire.sym} 680 -240 0 0 {name=l_vb sig_type=std_logic lab=vb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -210 0 0 {name=MNbq w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 -180 680 -160 {lab=vss}
+C {lab_pin.sym} 680 -160 0 1 {name=l_MNbq_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 -210 0 1 {name=l_MNbq_3 sig_type=std_logic lab=vss}
+N 640 -790 640 -750 {lab=an}
+N 640 -750 640 -710 {lab=an}
+N 640 -790 660 -790 {lab=an}
+N 640 -710 660 -710 {lab=an}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -790 0 0 {name=MPi1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 700 -820 700 -840 {lab=vdd}
+C {lab_pin.sym} 700 -840 0 1 {name=l_MPi1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 -790 0 1 {name=l_MPi1_3 sig_type=std_logic lab=vdd}
+N 700 -760 700 -750 {lab=a}
+N 700 -750 700 -740 {lab=a}
+N 700 -750 780 -750 {lab=a}
+C {lab_wire.sym} 780 -750 0 0 {name=l_a sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -710 0 0 {name=MNi1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 -680 700 -660 {lab=vss}
+C {lab_pin.sym} 700 -660 0 1 {name=l_MNi1_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 -710 0 1 {name=l_MNi1_3 sig_type=std_logic lab=vss}
+N 780 -790 780 -750 {lab=a}
+N 780 -750 780 -710 {lab=a}
+N 780 -790 820 -790 {lab=a}
+N 780 -710 820 -710 {lab=a}
+N 780 -710 780 -370 {lab=a}
+N 780 -370 780 -290 {lab=a}
+N 780 -370 840 -370 {lab=a}
+N 780 -290 840 -290 {lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -790 0 0 {name=MPfo w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 860 -820 860 -840 {lab=vdd}
+C {lab_pin.sym} 860 -840 0 1 {name=l_MPfo_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 -790 0 1 {name=l_MPfo_3 sig_type=std_logic lab=vdd}
+N 860 -760 860 -750 {lab=fout}
+N 860 -750 860 -740 {lab=fout}
+N 860 -750 1260 -750 {lab=fout}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -710 0 0 {name=MNfo w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 860 -680 860 -660 {lab=vss}
+C {lab_pin.sym} 860 -660 0 1 {name=l_MNfo_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 -710 0 1 {name=l_MNfo_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -370 0 0 {name=MPm1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 880 -400 880 -420 {lab=vdd}
+C {lab_pin.sym} 880 -420 0 1 {name=l_MPm1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 -370 0 1 {name=l_MPm1_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -370 0 0 {name=MPm2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -370 0 0 {name=l_MPm2_1 sig_type=std_logic lab=modin}
+N 1040 -400 1040 -420 {lab=vdd}
+C {lab_pin.sym} 1040 -420 0 1 {name=l_MPm2_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 -370 0 1 {name=l_MPm2_3 sig_type=std_logic lab=vdd}
+N 880 -340 880 -330 {lab=mb}
+N 880 -330 880 -320 {lab=mb}
+N 880 -330 1040 -330 {lab=mb}
+N 1040 -340 1040 -330 {lab=mb}
+N 1040 -330 1100 -330 {lab=mb}
+C {lab_wire.sym} 1040 -330 0 0 {name=l_mb sig_type=std_logic lab=mb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -290 0 0 {name=MNm1 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -290 0 1 {name=l_MNm1_3 sig_type=std_logic lab=vss}
+N 880 -260 880 -240 {lab=sm}
+C {lab_wire.sym} 880 -240 0 0 {name=l_sm sig_type=std_logic lab=sm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -210 0 0 {name=MNm2 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 -210 0 0 {name=l_MNm2_1 sig_type=std_logic lab=modin}
+N 880 -180 880 -160 {lab=vss}
+C {lab_pin.sym} 880 -160 0 1 {name=l_MNm2_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 -210 0 1 {name=l_MNm2_3 sig_type=std_logic lab=vss}
+N 1100 -370 1100 -330 {lab=mb}
+N 1100 -330 1100 -290 {lab=mb}
+N 1100 -370 1140 -370 {lab=mb}
+N 1100 -290 1140 -290 {lab=mb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -370 0 0 {name=MPmo w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1180 -400 1180 -420 {lab=vdd}
+C {lab_pin.sym} 1180 -420 0 1 {name=l_MPmo_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -370 0 1 {name=l_MPmo_3 sig_type=std_logic lab=vdd}
+N 1180 -340 1180 -330 {lab=modout}
+N 1180 -330 1180 -320 {lab=modout}
+N 1180 -330 1260 -330 {lab=modout}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -290 0 0 {name=MNmo w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1180 -260 1180 -240 {lab=vss}
+C {lab_pin.sym} 1180 -240 0 1 {name=l_MNmo_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 -290 0 1 {name=l_MNmo_3 sig_type=std_logic lab=vss}
+N -60 -710 -60 -560 {lab=an}
+N -60 -560 -240 -560 {lab=an}
+N -240 -560 -240 -480 {lab=an}
+N -240 -480 -200 -480 {lab=an}
+N -240 -480 -240 -400 {lab=an}
+N -240 -400 -200 -400 {lab=an}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -480 0 0 {name=MPib w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -160 -510 -160 -530 {lab=vdd}
+C {lab_pin.sym} -160 -530 0 1 {name=l_MPib_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -160 -480 0 1 {name=l_MPib_3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -400 0 0 {name=MNib w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -160 -370 -160 -350 {lab=vss}
+C {lab_pin.sym} -160 -350 0 1 {name=l_MNib_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -160 -400 0 1 {name=l_MNib_3 sig_type=std_logic lab=vss}
+N -160 -450 -160 -440 {lab=ab}
+N -160 -440 -160 -430 {lab=ab}
+N -160 -440 -60 -440 {lab=ab}
+N -60 -480 -60 -440 {lab=ab}
+N -60 -440 -60 -290 {lab=ab}
+N -60 -480 -20 -480 {lab=ab}
+N -60 -290 -20 -290 {lab=ab}
+C {lab_wire.sym} -60 -440 0 0 {name=l_ab sig_type=std_logic lab=ab}
