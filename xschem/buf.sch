@@ -41,13 +41,19 @@ Supply current with the VCO running: 2.0 to 3.2 mA over the corners at both temp
 Simulation: at DC stage 3 holds clk and clkb at its switching point, which leaves the divider's TSPC
 cells without a unique DC state; the benches that clock the divider from this cell start it with clk low
 and clkb high (.ic), as the loop's reset state.
-L = 0.13 um for speed; p/n width ratio 2 in every stage.} -700 -1900 0 0 0.3 0.3 {}
-C {ipin.sym} -600 -1180 0 0 {name=p_inp lab=inp}
-C {ipin.sym} -600 -1140 0 0 {name=p_inn lab=inn}
-C {opin.sym} -600 -1100 0 0 {name=p_clk lab=clk}
-C {opin.sym} -600 -1060 0 0 {name=p_clkb lab=clkb}
-C {iopin.sym} -600 -1020 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -600 -980 0 0 {name=p_vss lab=vss}
+Drawing: the bias diode MPB over RB at the top; vbp runs from it as one line down the left side and
+along the top of each path to the four bias resistors (RB1p and RB2p above path p, RB1n and RB2n above
+path n). Path p (inp -> clkb) above path n (inn -> clk), the same drawing, each from left to right: the
+input splitting to the two caps of stage 1 (pmos gate above, nmos gate below), stage 1 upright with its
+feedback resistor under it, the same for stage 2, the coupling cap and stage 3 with its self-bias
+resistor under it, the output at the right.
+L = 0.13 um for speed; p/n width ratio 2 in every stage.} 1160 -1200 0 0 0.3 0.3 {}
+C {ipin.sym} -40 -700 0 0 {name=p_inp lab=inp}
+C {ipin.sym} -40 -100 0 0 {name=p_inn lab=inn}
+C {opin.sym} 1000 -100 0 0 {name=p_clk lab=clk}
+C {opin.sym} 1000 -700 0 0 {name=p_clkb lab=clkb}
+C {iopin.sym} -600 -1140 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -600 -1100 0 0 {name=p_vss lab=vss}
 T {bias: vbp for the pmos of stages 1 and 2} 120 -1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=MPB w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -1130 0 1 {name=l_MPB_s sig_type=std_logic lab=vdd}
@@ -57,12 +63,21 @@ N 160 -1100 160 -1050 {lab=vbp}
 N 160 -1050 220 -1050 {lab=vbp}
 N 220 -1070 220 -1050 {lab=vbp}
 N 220 -1050 220 -1030 {lab=vbp}
-N 220 -1050 280 -1050 {lab=vbp}
-C {lab_pin.sym} 280 -1050 0 1 {name=l_vbp sig_type=std_logic lab=vbp}
+N 160 -1050 -160 -1050 {lab=vbp}
+N -160 -1050 -160 -880 {lab=vbp}
+N -160 -880 -160 -280 {lab=vbp}
+N -160 -880 130 -880 {lab=vbp}
+N 130 -880 530 -880 {lab=vbp}
+N 130 -880 130 -850 {lab=vbp}
+N 530 -880 530 -850 {lab=vbp}
+N -160 -280 130 -280 {lab=vbp}
+N 130 -280 530 -280 {lab=vbp}
+N 130 -280 130 -250 {lab=vbp}
+N 530 -280 530 -250 {lab=vbp}
+C {lab_wire.sym} -160 -880 0 0 {name=l_vbp sig_type=std_logic lab=vbp}
 C {sg13g2_pr/rppd.sym} 220 -1000 0 0 {name=RB w=1u l=7.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -970 0 1 {name=l_RB_m sig_type=std_logic lab=vss}
 T {path p: inp -> clkb (stage 1, stage 2: split-biased amplifiers; stage 3: self-biased driver)} -40 -930 0 0 0.3 0.3 {}
-C {lab_pin.sym} -40 -700 0 0 {name=l_inp sig_type=std_logic lab=inp}
 N -40 -700 0 -700 {lab=inp}
 N 0 -760 0 -700 {lab=inp}
 N 0 -700 0 -640 {lab=inp}
@@ -74,7 +89,6 @@ N 90 -760 130 -760 {lab=gp1p}
 N 130 -760 180 -760 {lab=gp1p}
 N 130 -790 130 -760 {lab=gp1p}
 C {sg13g2_pr/rppd.sym} 130 -820 0 0 {name=RB1p w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 130 -850 0 0 {name=l_RB1p sig_type=std_logic lab=vbp}
 N 90 -640 130 -640 {lab=gn1p}
 N 130 -640 180 -640 {lab=gn1p}
 N 130 -640 130 -560 {lab=gn1p}
@@ -102,7 +116,6 @@ N 490 -760 530 -760 {lab=gp2p}
 N 530 -760 580 -760 {lab=gp2p}
 N 530 -790 530 -760 {lab=gp2p}
 C {sg13g2_pr/rppd.sym} 530 -820 0 0 {name=RB2p w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 530 -850 0 0 {name=l_RB2p sig_type=std_logic lab=vbp}
 N 490 -640 530 -640 {lab=gn2p}
 N 530 -640 580 -640 {lab=gn2p}
 N 530 -640 530 -560 {lab=gn2p}
@@ -141,88 +154,83 @@ N 900 -700 940 -700 {lab=clkb}
 N 940 -700 1000 -700 {lab=clkb}
 N 940 -700 940 -560 {lab=clkb}
 N 910 -560 940 -560 {lab=clkb}
-C {lab_pin.sym} 1000 -700 0 1 {name=l_outp sig_type=std_logic lab=clkb}
-T {path n: inn -> clk (stage 1, stage 2: split-biased amplifiers; stage 3: self-biased driver)} -40 -530 0 0 0.3 0.3 {}
-C {lab_pin.sym} -40 -300 0 0 {name=l_inn sig_type=std_logic lab=inn}
-N -40 -300 0 -300 {lab=inn}
-N 0 -360 0 -300 {lab=inn}
-N 0 -300 0 -240 {lab=inn}
-N 0 -360 30 -360 {lab=inn}
-N 0 -240 30 -240 {lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 60 -240 3 0 {name=CN1n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 60 -360 3 0 {name=CP1n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-N 90 -360 130 -360 {lab=gp1n}
-N 130 -360 180 -360 {lab=gp1n}
-N 130 -390 130 -360 {lab=gp1n}
-C {sg13g2_pr/rppd.sym} 130 -420 0 0 {name=RB1n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 130 -450 0 0 {name=l_RB1n sig_type=std_logic lab=vbp}
-N 90 -240 130 -240 {lab=gn1n}
-N 130 -240 180 -240 {lab=gn1n}
-N 130 -240 130 -160 {lab=gn1n}
-N 130 -160 170 -160 {lab=gn1n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -360 0 0 {name=MP1n w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -390 0 1 {name=l_MP1n_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -360 0 1 {name=l_MP1n_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -240 0 0 {name=MN1n w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -210 0 1 {name=l_MN1n_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -240 0 1 {name=l_MN1n_b sig_type=std_logic lab=vss}
-N 220 -330 220 -300 {lab=o1n}
-N 220 -300 220 -270 {lab=o1n}
-N 220 -300 260 -300 {lab=o1n}
-N 260 -300 260 -160 {lab=o1n}
-N 230 -160 260 -160 {lab=o1n}
-C {sg13g2_pr/rppd.sym} 200 -160 1 0 {name=RF1n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 260 -300 400 -300 {lab=o1n}
-N 400 -360 400 -300 {lab=o1n}
-N 400 -300 400 -240 {lab=o1n}
-N 400 -360 430 -360 {lab=o1n}
-N 400 -240 430 -240 {lab=o1n}
-C {sg13g2_pr/cap_cmim.sym} 460 -240 3 0 {name=CN2n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 460 -360 3 0 {name=CP2n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-N 490 -360 530 -360 {lab=gp2n}
-N 530 -360 580 -360 {lab=gp2n}
-N 530 -390 530 -360 {lab=gp2n}
-C {sg13g2_pr/rppd.sym} 530 -420 0 0 {name=RB2n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 530 -450 0 0 {name=l_RB2n sig_type=std_logic lab=vbp}
-N 490 -240 530 -240 {lab=gn2n}
-N 530 -240 580 -240 {lab=gn2n}
-N 530 -240 530 -160 {lab=gn2n}
-N 530 -160 570 -160 {lab=gn2n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -360 0 0 {name=MP2n w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -390 0 1 {name=l_MP2n_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -360 0 1 {name=l_MP2n_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=MN2n w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -210 0 1 {name=l_MN2n_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -240 0 1 {name=l_MN2n_b sig_type=std_logic lab=vss}
-N 620 -330 620 -300 {lab=o2n}
-N 620 -300 620 -270 {lab=o2n}
-N 620 -300 660 -300 {lab=o2n}
-N 660 -300 660 -160 {lab=o2n}
-N 630 -160 660 -160 {lab=o2n}
-C {sg13g2_pr/rppd.sym} 600 -160 1 0 {name=RF2n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 660 -300 700 -300 {lab=o2n}
-C {sg13g2_pr/cap_cmim.sym} 730 -300 3 0 {name=C3n model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-N 760 -300 800 -300 {lab=g3n}
-N 800 -360 800 -300 {lab=g3n}
-N 800 -300 800 -240 {lab=g3n}
-N 800 -360 860 -360 {lab=g3n}
-N 800 -240 860 -240 {lab=g3n}
-N 800 -240 800 -160 {lab=g3n}
-N 800 -160 850 -160 {lab=g3n}
-C {sg13g2_pr/rppd.sym} 880 -160 1 0 {name=RF3n w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -360 0 0 {name=MP3n w=32u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 -390 0 1 {name=l_MP3n_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 -360 0 1 {name=l_MP3n_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -240 0 0 {name=MN3n w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 -210 0 1 {name=l_MN3n_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 900 -240 0 1 {name=l_MN3n_b sig_type=std_logic lab=vss}
-N 900 -330 900 -300 {lab=clk}
-N 900 -300 900 -270 {lab=clk}
-N 900 -300 940 -300 {lab=clk}
-N 940 -300 1000 -300 {lab=clk}
-N 940 -300 940 -160 {lab=clk}
-N 910 -160 940 -160 {lab=clk}
-C {lab_pin.sym} 1000 -300 0 1 {name=l_outn sig_type=std_logic lab=clk}
+T {path n: inn -> clk (stage 1, stage 2: split-biased amplifiers; stage 3: self-biased driver)} -40 -340 0 0 0.3 0.3 {}
+N -40 -100 0 -100 {lab=inn}
+N 0 -160 0 -100 {lab=inn}
+N 0 -100 0 -40 {lab=inn}
+N 0 -160 30 -160 {lab=inn}
+N 0 -40 30 -40 {lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 60 -40 3 0 {name=CN1n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 -160 3 0 {name=CP1n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+N 90 -160 130 -160 {lab=gp1n}
+N 130 -160 180 -160 {lab=gp1n}
+N 130 -190 130 -160 {lab=gp1n}
+C {sg13g2_pr/rppd.sym} 130 -220 0 0 {name=RB1n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 90 -40 130 -40 {lab=gn1n}
+N 130 -40 180 -40 {lab=gn1n}
+N 130 -40 130 40 {lab=gn1n}
+N 130 40 170 40 {lab=gn1n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=MP1n w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -190 0 1 {name=l_MP1n_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -160 0 1 {name=l_MP1n_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -40 0 0 {name=MN1n w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -10 0 1 {name=l_MN1n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -40 0 1 {name=l_MN1n_b sig_type=std_logic lab=vss}
+N 220 -130 220 -100 {lab=o1n}
+N 220 -100 220 -70 {lab=o1n}
+N 220 -100 260 -100 {lab=o1n}
+N 260 -100 260 40 {lab=o1n}
+N 230 40 260 40 {lab=o1n}
+C {sg13g2_pr/rppd.sym} 200 40 1 0 {name=RF1n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 260 -100 400 -100 {lab=o1n}
+N 400 -160 400 -100 {lab=o1n}
+N 400 -100 400 -40 {lab=o1n}
+N 400 -160 430 -160 {lab=o1n}
+N 400 -40 430 -40 {lab=o1n}
+C {sg13g2_pr/cap_cmim.sym} 460 -40 3 0 {name=CN2n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 -160 3 0 {name=CP2n model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+N 490 -160 530 -160 {lab=gp2n}
+N 530 -160 580 -160 {lab=gp2n}
+N 530 -190 530 -160 {lab=gp2n}
+C {sg13g2_pr/rppd.sym} 530 -220 0 0 {name=RB2n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 490 -40 530 -40 {lab=gn2n}
+N 530 -40 580 -40 {lab=gn2n}
+N 530 -40 530 40 {lab=gn2n}
+N 530 40 570 40 {lab=gn2n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MP2n w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -190 0 1 {name=l_MP2n_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -160 0 1 {name=l_MP2n_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -40 0 0 {name=MN2n w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -10 0 1 {name=l_MN2n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -40 0 1 {name=l_MN2n_b sig_type=std_logic lab=vss}
+N 620 -130 620 -100 {lab=o2n}
+N 620 -100 620 -70 {lab=o2n}
+N 620 -100 660 -100 {lab=o2n}
+N 660 -100 660 40 {lab=o2n}
+N 630 40 660 40 {lab=o2n}
+C {sg13g2_pr/rppd.sym} 600 40 1 0 {name=RF2n w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 660 -100 700 -100 {lab=o2n}
+C {sg13g2_pr/cap_cmim.sym} 730 -100 3 0 {name=C3n model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+N 760 -100 800 -100 {lab=g3n}
+N 800 -160 800 -100 {lab=g3n}
+N 800 -100 800 -40 {lab=g3n}
+N 800 -160 860 -160 {lab=g3n}
+N 800 -40 860 -40 {lab=g3n}
+N 800 -40 800 40 {lab=g3n}
+N 800 40 850 40 {lab=g3n}
+C {sg13g2_pr/rppd.sym} 880 40 1 0 {name=RF3n w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -160 0 0 {name=MP3n w=32u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -190 0 1 {name=l_MP3n_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 -160 0 1 {name=l_MP3n_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -40 0 0 {name=MN3n w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -10 0 1 {name=l_MN3n_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -40 0 1 {name=l_MN3n_b sig_type=std_logic lab=vss}
+N 900 -130 900 -100 {lab=clk}
+N 900 -100 900 -70 {lab=clk}
+N 900 -100 940 -100 {lab=clk}
+N 940 -100 1000 -100 {lab=clk}
+N 940 -100 940 40 {lab=clk}
+N 910 40 940 40 {lab=clk}
 C {lab_wire.sym} 90 -760 0 0 {name=l_gp1p sig_type=std_logic lab=gp1p}
 C {lab_wire.sym} 90 -640 0 0 {name=l_gn1p sig_type=std_logic lab=gn1p}
 C {lab_wire.sym} 260 -700 0 0 {name=l_o1p sig_type=std_logic lab=o1p}
@@ -230,10 +238,10 @@ C {lab_wire.sym} 490 -760 0 0 {name=l_gp2p sig_type=std_logic lab=gp2p}
 C {lab_wire.sym} 490 -640 0 0 {name=l_gn2p sig_type=std_logic lab=gn2p}
 C {lab_wire.sym} 660 -700 0 0 {name=l_o2p sig_type=std_logic lab=o2p}
 C {lab_wire.sym} 760 -700 0 0 {name=l_g3p sig_type=std_logic lab=g3p}
-C {lab_wire.sym} 90 -360 0 0 {name=l_gp1n sig_type=std_logic lab=gp1n}
-C {lab_wire.sym} 90 -240 0 0 {name=l_gn1n sig_type=std_logic lab=gn1n}
-C {lab_wire.sym} 260 -300 0 0 {name=l_o1n sig_type=std_logic lab=o1n}
-C {lab_wire.sym} 490 -360 0 0 {name=l_gp2n sig_type=std_logic lab=gp2n}
-C {lab_wire.sym} 490 -240 0 0 {name=l_gn2n sig_type=std_logic lab=gn2n}
-C {lab_wire.sym} 660 -300 0 0 {name=l_o2n sig_type=std_logic lab=o2n}
-C {lab_wire.sym} 760 -300 0 0 {name=l_g3n sig_type=std_logic lab=g3n}
+C {lab_wire.sym} 90 -160 0 0 {name=l_gp1n sig_type=std_logic lab=gp1n}
+C {lab_wire.sym} 90 -40 0 0 {name=l_gn1n sig_type=std_logic lab=gn1n}
+C {lab_wire.sym} 260 -100 0 0 {name=l_o1n sig_type=std_logic lab=o1n}
+C {lab_wire.sym} 490 -160 0 0 {name=l_gp2n sig_type=std_logic lab=gp2n}
+C {lab_wire.sym} 490 -40 0 0 {name=l_gn2n sig_type=std_logic lab=gn2n}
+C {lab_wire.sym} 660 -100 0 0 {name=l_o2n sig_type=std_logic lab=o2n}
+C {lab_wire.sym} 760 -100 0 0 {name=l_g3n sig_type=std_logic lab=g3n}
