@@ -8,7 +8,20 @@ T {cp: leaf cell; this xschem schematic is its source
 
 Charge-removal charge pump (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability,
 Section V.B, Type B) with a current multiplier (Section V.A).
-Output branch (drawn upright, right of the replicas): vdd - MSP (switch, gate upb) - pcs - MOP (current
+Drawing: the enable logic (kit gates) at the far left; then the binary-weighted unit rows, the pmos
+units MPA* over their switches MPS* (vbp along the units' gates, vqbn along the switches' drains) and
+below them the nmos switches MNS* over their units MNA* (nsum along the switches' drains, vbn along the
+units' gates); right of the rows the vqbp replica, the vqbn replica and the output branch, with out
+running right through the preset switch MTN/MTP's node to the pin; MCP, CDP and CKP hang on vqbp
+(the MQP-MOP gate line), MCN and CDN on vqbn, CKN on the MQN-MON gate line; below, the PFD line loads
+and the cascode biases (vcn and vcu labelled at the gates they feed). vdd runs along the top, vss along
+the bottom.
+Wire loads: the cell is drawn, so its own wiring comes from its layout's extraction and this schematic
+holds no wire-load capacitor of its own (the former estimate CWOUT, 5 fF on out, is gone); the nets
+between cells keep their estimated loads in the level above (the loop's SPICE level: 15 fF on the pump
+output, 10 fF on each PFD line). The figures below were run with CWOUT in the schematic.
+Output branch (drawn upright in the centre, vdd at the top, right of the replicas; MRN and MRP beside
+pcs and ncs): vdd - MSP (switch, gate upb) - pcs - MOP (current
 source, gate vqbp) - out - MONC (cascode, gate vcn) - xn - MON (current sink, gate vqbn) - ncs - MSN
 (switch, gate dn) - vss. The switches sit at the rail side; the source and the cascoded sink sit next to
 the output. Charge removal: MRN (nmos, gate upb) pulls pcs to vss while up is low, MRP (pmos, gate dn)
@@ -28,7 +41,9 @@ only tops xn up to about vqbn - Vtn). A pmos cascode (tried, with MOPC wide-swin
 in DC but its inner node was drained through MOP into the cleared pcs at every idle and refilled at
 each pulse: static phase error -30 ps at fast (notes/pump-match-output-voltage.md). So MOP stands alone
 and is long instead.
-Replicas (left of the output branch, each beside the device it mirrors): vqbp from the diode MQP
+Replicas (left of the output branch, each beside the device it mirrors, gates joined by a wire; MQPS,
+MQP and MNCU in one column from vdd down to nsum, MQNC, MQN and MQNS beside MONC, MON and MSN): vqbp
+from the diode MQP
 (= MOP) over MQPS (= MSP, held on); vqbn from MQNC (= MONC, gate vcn) over MQN (= MON) over MQNS (= MSN,
 held on), MQN's gate taken at MQNC's drain (a wide-swing cascode mirror): MQN and MON see the same
 drain voltage, vcn - Vgs(MONC), whatever the output does.
@@ -133,334 +148,375 @@ Dummies MDU*/MDD* give up and dnb the same gate load as upb and dn, and MDXD/MDX
 and dnb up to that of upb (MSP + MRN), so the four PFD lines switch alike.
 preset (active high): transmission gate MTN/MTP ties out to vmid; the multiplier is switched off
 and MCP/MCN clamp vqbp to vdd and vqbn to vss, so no pump current fights the preset; the cascode biases vcn and vcu stay on
-(MBNU and MBUU, 25 uA each).} -800 -2400 0 0 0.3 0.3 {}
-C {ipin.sym} -800 -800 0 0 {name=p_up lab=up}
-C {ipin.sym} -800 -760 0 0 {name=p_upb lab=upb}
-C {ipin.sym} -800 -720 0 0 {name=p_dn lab=dn}
-C {ipin.sym} -800 -680 0 0 {name=p_dnb lab=dnb}
-C {ipin.sym} -800 -640 0 0 {name=p_icp_3_ lab=icp[3]}
-C {ipin.sym} -800 -600 0 0 {name=p_icp_2_ lab=icp[2]}
-C {ipin.sym} -800 -560 0 0 {name=p_icp_1_ lab=icp[1]}
-C {ipin.sym} -800 -520 0 0 {name=p_icp_0_ lab=icp[0]}
-C {ipin.sym} -800 -480 0 0 {name=p_preset lab=preset}
-C {ipin.sym} -800 -440 0 0 {name=p_vbn lab=vbn}
-C {ipin.sym} -800 -400 0 0 {name=p_vbp lab=vbp}
-C {ipin.sym} -800 -360 0 0 {name=p_vmid lab=vmid}
-C {opin.sym} -800 -320 0 0 {name=p_out lab=out}
-C {iopin.sym} -800 -280 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -800 -240 0 0 {name=p_vss lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -800 0 0 {name=XIPR VDD=vdd VSS=vss}
-C {lab_pin.sym} -440 -800 0 0 {name=l_XIPR_0 sig_type=std_logic lab=preset}
-C {lab_pin.sym} -360 -800 0 0 {name=l_XIPR_1 sig_type=std_logic lab=presetb}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -160 -800 0 0 {name=XEN0 VDD=vdd VSS=vss}
-C {lab_pin.sym} -220 -820 0 0 {name=l_XEN0_0 sig_type=std_logic lab=preset}
-C {lab_pin.sym} -220 -780 0 0 {name=l_XEN0_1 sig_type=std_logic lab=icp[0]}
-C {lab_pin.sym} -100 -800 0 0 {name=l_XEN0_2 sig_type=std_logic lab=en0}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 80 -800 0 0 {name=XENB0 VDD=vdd VSS=vss}
-C {lab_pin.sym} 40 -800 0 0 {name=l_XENB0_0 sig_type=std_logic lab=en0}
-C {lab_pin.sym} 120 -800 0 0 {name=l_XENB0_1 sig_type=std_logic lab=enb0}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 320 -800 0 0 {name=XEN1 VDD=vdd VSS=vss}
-C {lab_pin.sym} 260 -820 0 0 {name=l_XEN1_0 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 260 -780 0 0 {name=l_XEN1_1 sig_type=std_logic lab=icp[1]}
-C {lab_pin.sym} 380 -800 0 0 {name=l_XEN1_2 sig_type=std_logic lab=en1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 -800 0 0 {name=XENB1 VDD=vdd VSS=vss}
-C {lab_pin.sym} 520 -800 0 0 {name=l_XENB1_0 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 600 -800 0 0 {name=l_XENB1_1 sig_type=std_logic lab=enb1}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 800 -800 0 0 {name=XEN2 VDD=vdd VSS=vss}
-C {lab_pin.sym} 740 -820 0 0 {name=l_XEN2_0 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 740 -780 0 0 {name=l_XEN2_1 sig_type=std_logic lab=icp[2]}
-C {lab_pin.sym} 860 -800 0 0 {name=l_XEN2_2 sig_type=std_logic lab=en2}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1040 -800 0 0 {name=XENB2 VDD=vdd VSS=vss}
-C {lab_pin.sym} 1000 -800 0 0 {name=l_XENB2_0 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1080 -800 0 0 {name=l_XENB2_1 sig_type=std_logic lab=enb2}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 1280 -800 0 0 {name=XEN3 VDD=vdd VSS=vss}
-C {lab_pin.sym} 1220 -820 0 0 {name=l_XEN3_0 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1220 -780 0 0 {name=l_XEN3_1 sig_type=std_logic lab=icp[3]}
-C {lab_pin.sym} 1340 -800 0 0 {name=l_XEN3_2 sig_type=std_logic lab=en3}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -600 0 0 {name=XENB3 VDD=vdd VSS=vss}
-C {lab_pin.sym} -440 -600 0 0 {name=l_XENB3_0 sig_type=std_logic lab=en3}
-C {lab_pin.sym} -360 -600 0 0 {name=l_XENB3_1 sig_type=std_logic lab=enb3}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -600 0 0 {name=MNAu w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -630 0 0 {name=l_MNAu_0 sig_type=std_logic lab=nau}
-C {lab_pin.sym} -180 -600 0 0 {name=l_MNAu_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -140 -570 0 0 {name=l_MNAu_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -600 0 0 {name=l_MNAu_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -600 0 0 {name=MNSu w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -630 0 0 {name=l_MNSu_0 sig_type=std_logic lab=nsum}
-C {lab_pin.sym} 60 -600 0 0 {name=l_MNSu_1 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 100 -570 0 0 {name=l_MNSu_2 sig_type=std_logic lab=nau}
-C {lab_pin.sym} 100 -600 0 0 {name=l_MNSu_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -600 0 0 {name=MPAu w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -570 0 0 {name=l_MPAu_0 sig_type=std_logic lab=pau}
-C {lab_pin.sym} 300 -600 0 0 {name=l_MPAu_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 340 -630 0 0 {name=l_MPAu_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -600 0 0 {name=l_MPAu_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -600 0 0 {name=MPSu w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -570 0 0 {name=l_MPSu_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 540 -600 0 0 {name=l_MPSu_1 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 580 -630 0 0 {name=l_MPSu_2 sig_type=std_logic lab=pau}
-C {lab_pin.sym} 580 -600 0 0 {name=l_MPSu_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MNA0 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -630 0 0 {name=l_MNA0_0 sig_type=std_logic lab=na0}
-C {lab_pin.sym} 780 -600 0 0 {name=l_MNA0_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 820 -570 0 0 {name=l_MNA0_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -600 0 0 {name=l_MNA0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -600 0 0 {name=MNS0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -630 0 0 {name=l_MNS0_0 sig_type=std_logic lab=nsum}
-C {lab_pin.sym} 1020 -600 0 0 {name=l_MNS0_1 sig_type=std_logic lab=en0}
-C {lab_pin.sym} 1060 -570 0 0 {name=l_MNS0_2 sig_type=std_logic lab=na0}
-C {lab_pin.sym} 1060 -600 0 0 {name=l_MNS0_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -600 0 0 {name=MPA0 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -570 0 0 {name=l_MPA0_0 sig_type=std_logic lab=pa0}
-C {lab_pin.sym} 1260 -600 0 0 {name=l_MPA0_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1300 -630 0 0 {name=l_MPA0_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -600 0 0 {name=l_MPA0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=MPS0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -370 0 0 {name=l_MPS0_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} -420 -400 0 0 {name=l_MPS0_1 sig_type=std_logic lab=enb0}
-C {lab_pin.sym} -380 -430 0 0 {name=l_MPS0_2 sig_type=std_logic lab=pa0}
-C {lab_pin.sym} -380 -400 0 0 {name=l_MPS0_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -400 0 0 {name=MNA1 w=8u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -430 0 0 {name=l_MNA1_0 sig_type=std_logic lab=na1}
-C {lab_pin.sym} -180 -400 0 0 {name=l_MNA1_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -140 -370 0 0 {name=l_MNA1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -400 0 0 {name=l_MNA1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=MNS1 w=2u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -430 0 0 {name=l_MNS1_0 sig_type=std_logic lab=nsum}
-C {lab_pin.sym} 60 -400 0 0 {name=l_MNS1_1 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 100 -370 0 0 {name=l_MNS1_2 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 100 -400 0 0 {name=l_MNS1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=MPA1 w=16u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -370 0 0 {name=l_MPA1_0 sig_type=std_logic lab=pa1}
-C {lab_pin.sym} 300 -400 0 0 {name=l_MPA1_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 340 -430 0 0 {name=l_MPA1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -400 0 0 {name=l_MPA1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -400 0 0 {name=MPS1 w=4u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -370 0 0 {name=l_MPS1_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 540 -400 0 0 {name=l_MPS1_1 sig_type=std_logic lab=enb1}
-C {lab_pin.sym} 580 -430 0 0 {name=l_MPS1_2 sig_type=std_logic lab=pa1}
-C {lab_pin.sym} 580 -400 0 0 {name=l_MPS1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MNA2 w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=l_MNA2_0 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 780 -400 0 0 {name=l_MNA2_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 820 -370 0 0 {name=l_MNA2_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -400 0 0 {name=l_MNA2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MNS2 w=2u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=l_MNS2_0 sig_type=std_logic lab=nsum}
-C {lab_pin.sym} 1020 -400 0 0 {name=l_MNS2_1 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1060 -370 0 0 {name=l_MNS2_2 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 1060 -400 0 0 {name=l_MNS2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -400 0 0 {name=MPA2 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -370 0 0 {name=l_MPA2_0 sig_type=std_logic lab=pa2}
-C {lab_pin.sym} 1260 -400 0 0 {name=l_MPA2_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1300 -430 0 0 {name=l_MPA2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -400 0 0 {name=l_MPA2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MPS2 w=4u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -170 0 0 {name=l_MPS2_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} -420 -200 0 0 {name=l_MPS2_1 sig_type=std_logic lab=enb2}
-C {lab_pin.sym} -380 -230 0 0 {name=l_MPS2_2 sig_type=std_logic lab=pa2}
-C {lab_pin.sym} -380 -200 0 0 {name=l_MPS2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -200 0 0 {name=MNA3 w=8u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -230 0 0 {name=l_MNA3_0 sig_type=std_logic lab=na3}
-C {lab_pin.sym} -180 -200 0 0 {name=l_MNA3_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -140 -170 0 0 {name=l_MNA3_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -200 0 0 {name=l_MNA3_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -200 0 0 {name=MNS3 w=2u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -230 0 0 {name=l_MNS3_0 sig_type=std_logic lab=nsum}
-C {lab_pin.sym} 60 -200 0 0 {name=l_MNS3_1 sig_type=std_logic lab=en3}
-C {lab_pin.sym} 100 -170 0 0 {name=l_MNS3_2 sig_type=std_logic lab=na3}
-C {lab_pin.sym} 100 -200 0 0 {name=l_MNS3_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -200 0 0 {name=MPA3 w=16u l=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -170 0 0 {name=l_MPA3_0 sig_type=std_logic lab=pa3}
-C {lab_pin.sym} 300 -200 0 0 {name=l_MPA3_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 340 -230 0 0 {name=l_MPA3_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -200 0 0 {name=l_MPA3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=MPS3 w=4u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -170 0 0 {name=l_MPS3_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 540 -200 0 0 {name=l_MPS3_1 sig_type=std_logic lab=enb3}
-C {lab_pin.sym} 580 -230 0 0 {name=l_MPS3_2 sig_type=std_logic lab=pa3}
-C {lab_pin.sym} 580 -200 0 0 {name=l_MPS3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 0 0 0 {name=MCP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -140 30 0 0 {name=l_MCP_0 sig_type=std_logic lab=vqbp}
-C {lab_pin.sym} -180 0 0 0 {name=l_MCP_1 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} -140 -30 0 0 {name=l_MCP_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -140 0 0 0 {name=l_MCP_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=MCN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 0 {name=l_MCN_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 60 0 0 0 {name=l_MCN_1 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 100 30 0 0 {name=l_MCN_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 0 0 0 {name=l_MCN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CDP model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l_CDP_0 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 30 0 0 {name=l_CDP_1 sig_type=std_logic lab=vqbp}
-C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CDN model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
-C {lab_pin.sym} 560 -30 0 0 {name=l_CDN_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 560 30 0 0 {name=l_CDN_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MDUP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 0 {name=l_MDUP_0 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 200 0 0 {name=l_MDUP_1 sig_type=std_logic lab=up}
-C {lab_pin.sym} 340 170 0 0 {name=l_MDUP_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 200 0 0 {name=l_MDUP_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MDUN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 170 0 0 {name=l_MDUN_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 200 0 0 {name=l_MDUN_1 sig_type=std_logic lab=up}
-C {lab_pin.sym} 580 230 0 0 {name=l_MDUN_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 200 0 0 {name=l_MDUN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDDN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l_MDDN_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 200 0 0 {name=l_MDDN_1 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 820 230 0 0 {name=l_MDDN_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l_MDDN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MDDP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 0 {name=l_MDDP_0 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 200 0 0 {name=l_MDDP_1 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1060 170 0 0 {name=l_MDDP_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 200 0 0 {name=l_MDDP_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1280 200 0 0 {name=CKP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 170 0 0 {name=l_CKP_0 sig_type=std_logic lab=vqbp}
-C {lab_pin.sym} 1280 230 0 0 {name=l_CKP_1 sig_type=std_logic lab=upb}
-C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CKN model=cap_cmim w=5.56u l=5.56u m=1 spiceprefix=X}
-C {lab_pin.sym} -400 370 0 0 {name=l_CKN_0 sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} -400 430 0 0 {name=l_CKN_1 sig_type=std_logic lab=dn}
-C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CKND model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
-C {lab_pin.sym} -160 370 0 0 {name=l_CKND_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -160 430 0 0 {name=l_CKND_1 sig_type=std_logic lab=dn}
-C {sg13g2_pr/cap_cmim.sym} 80 400 0 0 {name=CKU model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 80 370 0 0 {name=l_CKU_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 430 0 0 {name=l_CKU_1 sig_type=std_logic lab=up}
-C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=CKDB model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l_CKDB_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 430 0 0 {name=l_CKDB_1 sig_type=std_logic lab=dnb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=MDXD w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 370 0 0 {name=l_MDXD_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 400 0 0 {name=l_MDXD_1 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 580 430 0 0 {name=l_MDXD_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 400 0 0 {name=l_MDXD_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MDXB w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l_MDXB_0 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 400 0 0 {name=l_MDXB_1 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 820 430 0 0 {name=l_MDXB_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 400 0 0 {name=l_MDXB_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MTN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 0 {name=l_MTN_0 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1020 400 0 0 {name=l_MTN_1 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1060 430 0 0 {name=l_MTN_2 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1060 400 0 0 {name=l_MTN_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=MTP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 430 0 0 {name=l_MTP_0 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1260 400 0 0 {name=l_MTP_1 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 1300 370 0 0 {name=l_MTP_2 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1300 400 0 0 {name=l_MTP_3 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} -400 600 0 0 {name=CWOUT value=\{5f*cap_cpara\} m=1}
-C {lab_pin.sym} -400 570 0 0 {name=l_CWOUT_0 sig_type=std_logic lab=out}
-C {lab_pin.sym} -400 630 0 0 {name=l_CWOUT_1 sig_type=std_logic lab=vss}
-T {output branch (right) and its replicas (left)} 1640 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MQPS w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -530 0 1 {name=l_MQPS_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 -500 0 0 {name=l_MQPS_g sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 -500 0 1 {name=l_MQPS_b sig_type=std_logic lab=vdd}
-N 1720 -470 1720 -430 {lab=qps}
-C {lab_pin.sym} 1720 -450 0 1 {name=l_qps sig_type=std_logic lab=qps}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MQP w=64u l=0.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -400 0 1 {name=l_MQP_b sig_type=std_logic lab=vdd}
-N 1720 -370 1720 -340 {lab=vqbp}
-N 1720 -340 1660 -340 {lab=vqbp}
-N 1660 -340 1660 -400 {lab=vqbp}
-N 1660 -400 1680 -400 {lab=vqbp}
-C {lab_pin.sym} 1720 -340 0 1 {name=l_MQP_d sig_type=std_logic lab=vqbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=MSP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -530 0 1 {name=l_MSP_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 -500 0 0 {name=l_MSP_g sig_type=std_logic lab=upb}
-C {lab_pin.sym} 2020 -500 0 1 {name=l_MSP_b sig_type=std_logic lab=vdd}
-N 2020 -470 2020 -450 {lab=pcs}
-N 2020 -450 2020 -430 {lab=pcs}
-N 2020 -450 2220 -450 {lab=pcs}
-C {lab_pin.sym} 2220 -450 0 1 {name=l_pcs sig_type=std_logic lab=pcs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -420 0 0 {name=MRN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 -420 0 0 {name=l_MRN_g sig_type=std_logic lab=upb}
-C {lab_pin.sym} 2220 -420 0 1 {name=l_MRN_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2220 -390 0 1 {name=l_MRN_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MOP w=64u l=0.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 -400 0 0 {name=l_MOP_g sig_type=std_logic lab=vqbp}
-C {lab_pin.sym} 2020 -400 0 1 {name=l_MOP_b sig_type=std_logic lab=vdd}
-N 2020 -370 2020 -300 {lab=out}
-N 2020 -300 2020 -230 {lab=out}
-C {lab_pin.sym} 2020 -300 0 1 {name=l_out sig_type=std_logic lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MONC w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 -200 0 0 {name=l_MONC_g sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2020 -200 0 1 {name=l_MONC_b sig_type=std_logic lab=vss}
-N 2020 -170 2020 -130 {lab=xn}
-C {lab_pin.sym} 2020 -150 0 1 {name=l_xn sig_type=std_logic lab=xn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=MON w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 -100 0 0 {name=l_MON_g sig_type=std_logic lab=vqbn}
-C {lab_pin.sym} 2020 -100 0 1 {name=l_MON_b sig_type=std_logic lab=vss}
-N 2020 -70 2020 -50 {lab=ncs}
-N 2020 -50 2020 -30 {lab=ncs}
-N 2020 -50 2220 -50 {lab=ncs}
-C {lab_pin.sym} 2220 -50 0 1 {name=l_ncs sig_type=std_logic lab=ncs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -80 0 0 {name=MRP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 -80 0 0 {name=l_MRP_g sig_type=std_logic lab=dn}
-C {lab_pin.sym} 2220 -80 0 1 {name=l_MRP_b sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 -110 0 1 {name=l_MRP_s sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 0 0 0 {name=l_MSN_g sig_type=std_logic lab=dn}
-C {lab_pin.sym} 2020 0 0 1 {name=l_MSN_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 30 0 1 {name=l_MSN_s sig_type=std_logic lab=vss}
-N 1720 -260 1660 -260 {lab=vqbn}
-N 1660 -260 1660 -100 {lab=vqbn}
-N 1660 -100 1680 -100 {lab=vqbn}
-N 1720 -260 1720 -230 {lab=vqbn}
-C {lab_pin.sym} 1720 -260 0 1 {name=l_MQNC_d sig_type=std_logic lab=vqbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MQNC w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -200 0 0 {name=l_MQNC_g sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1720 -200 0 1 {name=l_MQNC_b sig_type=std_logic lab=vss}
-N 1720 -170 1720 -130 {lab=yn}
-C {lab_pin.sym} 1720 -150 0 1 {name=l_yn sig_type=std_logic lab=yn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=MQN w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -100 0 1 {name=l_MQN_b sig_type=std_logic lab=vss}
-N 1720 -70 1720 -30 {lab=qns}
-C {lab_pin.sym} 1720 -50 0 1 {name=l_qns sig_type=std_logic lab=qns}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MQNS w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 0 0 0 {name=l_MQNS_g sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1720 0 0 1 {name=l_MQNS_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 30 0 1 {name=l_MQNS_s sig_type=std_logic lab=vss}
-T {cascode biases (vcn, vcu) and the units' cascode} 2440 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -500 0 0 {name=MBNU w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -530 0 1 {name=l_MBNU_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2480 -500 0 0 {name=l_MBNU_g sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2520 -500 0 1 {name=l_MBNU_b sig_type=std_logic lab=vdd}
-N 2520 -470 2520 -450 {lab=vcn}
-N 2520 -450 2520 -430 {lab=vcn}
-N 2520 -450 2460 -450 {lab=vcn}
-N 2460 -450 2460 -400 {lab=vcn}
-N 2460 -400 2480 -400 {lab=vcn}
-C {lab_pin.sym} 2520 -450 0 1 {name=l_vcn sig_type=std_logic lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MBN w=0.75u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 -400 0 1 {name=l_MBN_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 -370 0 1 {name=l_MBN_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -500 0 0 {name=MBUU w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -530 0 1 {name=l_MBUU_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2780 -500 0 0 {name=l_MBUU_g sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2820 -500 0 1 {name=l_MBUU_b sig_type=std_logic lab=vdd}
-N 2820 -470 2820 -450 {lab=vcu}
-N 2820 -450 2820 -430 {lab=vcu}
-N 2820 -450 2760 -450 {lab=vcu}
-N 2760 -450 2760 -400 {lab=vcu}
-N 2760 -400 2780 -400 {lab=vcu}
-C {lab_pin.sym} 2820 -450 0 1 {name=l_vcu sig_type=std_logic lab=vcu}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -400 0 0 {name=MBU2 w=6u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -400 0 1 {name=l_MBU2_b sig_type=std_logic lab=vss}
-N 2820 -370 2820 -350 {lab=bu1}
-N 2820 -350 2820 -330 {lab=bu1}
-N 2820 -350 2760 -350 {lab=bu1}
-N 2760 -350 2760 -300 {lab=bu1}
-N 2760 -300 2780 -300 {lab=bu1}
-C {lab_pin.sym} 2820 -350 0 1 {name=l_bu1 sig_type=std_logic lab=bu1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MBU1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -300 0 1 {name=l_MBU1_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820 -270 0 1 {name=l_MBU1_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=MNCU w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 -230 0 1 {name=l_MNCU_d sig_type=std_logic lab=vqbp}
-C {lab_pin.sym} 2480 -200 0 0 {name=l_MNCU_g sig_type=std_logic lab=vcu}
-C {lab_pin.sym} 2520 -200 0 1 {name=l_MNCU_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 -170 0 1 {name=l_MNCU_s sig_type=std_logic lab=nsum}
+(MBNU and MBUU, 25 uA each).} 1700 -800 0 0 0.3 0.3 {}
+C {ipin.sym} -760 260 0 0 {name=p_up lab=up}
+C {ipin.sym} -760 440 0 0 {name=p_upb lab=upb}
+C {ipin.sym} -760 560 0 0 {name=p_dn lab=dn}
+C {ipin.sym} -760 860 0 0 {name=p_dnb lab=dnb}
+C {ipin.sym} -1360 -180 0 0 {name=p_icp_3_ lab=icp[3]}
+C {ipin.sym} -1360 -300 0 0 {name=p_icp_2_ lab=icp[2]}
+C {ipin.sym} -1360 -420 0 0 {name=p_icp_1_ lab=icp[1]}
+C {ipin.sym} -1360 -540 0 0 {name=p_icp_0_ lab=icp[0]}
+C {ipin.sym} -1500 -680 0 0 {name=p_preset lab=preset}
+C {ipin.sym} -780 -150 0 0 {name=p_vbn lab=vbn}
+C {ipin.sym} -780 -580 0 0 {name=p_vbp lab=vbp}
+C {ipin.sym} 1240 -280 0 0 {name=p_vmid lab=vmid}
+C {opin.sym} 1560 -440 0 0 {name=p_out lab=out}
+C {iopin.sym} -720 -700 0 1 {name=p_vdd lab=vdd}
+C {iopin.sym} -720 0 0 1 {name=p_vss lab=vss}
+T {enable logic (kit gates): en_k = icp[k] and not preset, enb_k its inverse} -1500 -800 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1300 -680 0 0 {name=XIPR VDD=vdd VSS=vss}
+N -1500 -680 -1340 -680 {lab=preset}
+N -1460 -680 -1460 -220 {lab=preset}
+N -1260 -680 -1200 -680 {lab=presetb}
+C {lab_pin.sym} -1200 -680 0 1 {name=l_presetb0 sig_type=std_logic lab=presetb}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1280 -560 0 0 {name=XEN0 VDD=vdd VSS=vss}
+N -1460 -580 -1340 -580 {lab=preset}
+N -1360 -540 -1340 -540 {lab=icp[0]}
+N -1220 -560 -1120 -560 {lab=en0}
+C {lab_pin.sym} -1170 -560 0 1 {name=l_en0 sig_type=std_logic lab=en0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1080 -560 0 0 {name=XENB0 VDD=vdd VSS=vss}
+N -1040 -560 -1000 -560 {lab=enb0}
+C {lab_pin.sym} -1000 -560 0 1 {name=l_enb0 sig_type=std_logic lab=enb0}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1280 -440 0 0 {name=XEN1 VDD=vdd VSS=vss}
+N -1460 -460 -1340 -460 {lab=preset}
+N -1360 -420 -1340 -420 {lab=icp[1]}
+N -1220 -440 -1120 -440 {lab=en1}
+C {lab_pin.sym} -1170 -440 0 1 {name=l_en1 sig_type=std_logic lab=en1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1080 -440 0 0 {name=XENB1 VDD=vdd VSS=vss}
+N -1040 -440 -1000 -440 {lab=enb1}
+C {lab_pin.sym} -1000 -440 0 1 {name=l_enb1 sig_type=std_logic lab=enb1}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1280 -320 0 0 {name=XEN2 VDD=vdd VSS=vss}
+N -1460 -340 -1340 -340 {lab=preset}
+N -1360 -300 -1340 -300 {lab=icp[2]}
+N -1220 -320 -1120 -320 {lab=en2}
+C {lab_pin.sym} -1170 -320 0 1 {name=l_en2 sig_type=std_logic lab=en2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1080 -320 0 0 {name=XENB2 VDD=vdd VSS=vss}
+N -1040 -320 -1000 -320 {lab=enb2}
+C {lab_pin.sym} -1000 -320 0 1 {name=l_enb2 sig_type=std_logic lab=enb2}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} -1280 -200 0 0 {name=XEN3 VDD=vdd VSS=vss}
+N -1460 -220 -1340 -220 {lab=preset}
+N -1360 -180 -1340 -180 {lab=icp[3]}
+N -1220 -200 -1120 -200 {lab=en3}
+C {lab_pin.sym} -1170 -200 0 1 {name=l_en3 sig_type=std_logic lab=en3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1080 -200 0 0 {name=XENB3 VDD=vdd VSS=vss}
+N -1040 -200 -1000 -200 {lab=enb3}
+C {lab_pin.sym} -1000 -200 0 1 {name=l_enb3 sig_type=std_logic lab=enb3}
+T {pmos units MPA* (gate vbp), switches MPS* (gate enb_k) into vqbn; m = 1, 1, 2, 4, 8} -760 -790 0 0 0.3 0.3 {}
+T {nmos units MNA* (gate vbn), switches MNS* (gate en_k) from nsum; m = 1, 1, 2, 4, 8} -760 -350 0 0 0.3 0.3 {}
+N -720 -700 920 -700 {lab=vdd}
+N -720 0 920 0 {lab=vss}
+N -780 -580 -100 -580 {lab=vbp}
+N -780 -150 -100 -150 {lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -80 0 0 {name=MNAu w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -740 -150 -740 -80 {lab=vbn}
+N -740 -80 -720 -80 {lab=vbn}
+N -680 -190 -680 -110 {lab=nau}
+C {lab_pin.sym} -680 -125 0 1 {name=l_nau sig_type=std_logic lab=nau}
+N -680 -80 -680 -50 {lab=vss}
+N -680 -50 -680 0 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -220 0 0 {name=MNSu w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 -220 0 0 {name=l_MNSu_g sig_type=std_logic lab=presetb}
+C {lab_pin.sym} -680 -220 0 1 {name=l_MNSu_b sig_type=std_logic lab=vss}
+N -680 -250 -520 -250 {lab=nsum}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -640 0 0 {name=MPAu w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -680 -670 -680 -700 {lab=vdd}
+N -740 -580 -740 -640 {lab=vbp}
+N -740 -640 -720 -640 {lab=vbp}
+N -680 -670 -680 -640 {lab=vdd}
+N -680 -610 -680 -550 {lab=pau}
+C {lab_pin.sym} -680 -595 0 1 {name=l_pau sig_type=std_logic lab=pau}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -520 0 0 {name=MPSu w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -720 -520 0 0 {name=l_MPSu_g sig_type=std_logic lab=preset}
+C {lab_pin.sym} -680 -520 0 1 {name=l_MPSu_b sig_type=std_logic lab=vdd}
+N -680 -490 -520 -490 {lab=vqbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 -80 0 0 {name=MNA0 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -580 -150 -580 -80 {lab=vbn}
+N -580 -80 -560 -80 {lab=vbn}
+N -520 -190 -520 -110 {lab=na0}
+C {lab_pin.sym} -520 -125 0 1 {name=l_na0 sig_type=std_logic lab=na0}
+N -520 -80 -520 -50 {lab=vss}
+N -520 -50 -520 0 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 -220 0 0 {name=MNS0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -560 -220 0 0 {name=l_MNS0_g sig_type=std_logic lab=en0}
+C {lab_pin.sym} -520 -220 0 1 {name=l_MNS0_b sig_type=std_logic lab=vss}
+N -520 -250 -360 -250 {lab=nsum}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -640 0 0 {name=MPA0 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -520 -670 -520 -700 {lab=vdd}
+N -580 -580 -580 -640 {lab=vbp}
+N -580 -640 -560 -640 {lab=vbp}
+N -520 -670 -520 -640 {lab=vdd}
+N -520 -610 -520 -550 {lab=pa0}
+C {lab_pin.sym} -520 -595 0 1 {name=l_pa0 sig_type=std_logic lab=pa0}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -520 0 0 {name=MPS0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -560 -520 0 0 {name=l_MPS0_g sig_type=std_logic lab=enb0}
+C {lab_pin.sym} -520 -520 0 1 {name=l_MPS0_b sig_type=std_logic lab=vdd}
+N -520 -490 -360 -490 {lab=vqbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -80 0 0 {name=MNA1 w=8u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N -420 -150 -420 -80 {lab=vbn}
+N -420 -80 -400 -80 {lab=vbn}
+N -360 -190 -360 -110 {lab=na1}
+C {lab_pin.sym} -360 -125 0 1 {name=l_na1 sig_type=std_logic lab=na1}
+N -360 -80 -360 -50 {lab=vss}
+N -360 -50 -360 0 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -220 0 0 {name=MNS1 w=2u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -400 -220 0 0 {name=l_MNS1_g sig_type=std_logic lab=en1}
+C {lab_pin.sym} -360 -220 0 1 {name=l_MNS1_b sig_type=std_logic lab=vss}
+N -360 -250 -200 -250 {lab=nsum}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -640 0 0 {name=MPA1 w=16u l=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+N -360 -670 -360 -700 {lab=vdd}
+N -420 -580 -420 -640 {lab=vbp}
+N -420 -640 -400 -640 {lab=vbp}
+N -360 -670 -360 -640 {lab=vdd}
+N -360 -610 -360 -550 {lab=pa1}
+C {lab_pin.sym} -360 -595 0 1 {name=l_pa1 sig_type=std_logic lab=pa1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -520 0 0 {name=MPS1 w=4u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -400 -520 0 0 {name=l_MPS1_g sig_type=std_logic lab=enb1}
+C {lab_pin.sym} -360 -520 0 1 {name=l_MPS1_b sig_type=std_logic lab=vdd}
+N -360 -490 -200 -490 {lab=vqbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -80 0 0 {name=MNA2 w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N -260 -150 -260 -80 {lab=vbn}
+N -260 -80 -240 -80 {lab=vbn}
+N -200 -190 -200 -110 {lab=na2}
+C {lab_pin.sym} -200 -125 0 1 {name=l_na2 sig_type=std_logic lab=na2}
+N -200 -80 -200 -50 {lab=vss}
+N -200 -50 -200 0 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -220 0 0 {name=MNS2 w=2u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -240 -220 0 0 {name=l_MNS2_g sig_type=std_logic lab=en2}
+C {lab_pin.sym} -200 -220 0 1 {name=l_MNS2_b sig_type=std_logic lab=vss}
+N -200 -250 -40 -250 {lab=nsum}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -640 0 0 {name=MPA2 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+N -200 -670 -200 -700 {lab=vdd}
+N -260 -580 -260 -640 {lab=vbp}
+N -260 -640 -240 -640 {lab=vbp}
+N -200 -670 -200 -640 {lab=vdd}
+N -200 -610 -200 -550 {lab=pa2}
+C {lab_pin.sym} -200 -595 0 1 {name=l_pa2 sig_type=std_logic lab=pa2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -520 0 0 {name=MPS2 w=4u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -240 -520 0 0 {name=l_MPS2_g sig_type=std_logic lab=enb2}
+C {lab_pin.sym} -200 -520 0 1 {name=l_MPS2_b sig_type=std_logic lab=vdd}
+N -200 -490 -40 -490 {lab=vqbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -80 0 0 {name=MNA3 w=8u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+N -100 -150 -100 -80 {lab=vbn}
+N -100 -80 -80 -80 {lab=vbn}
+N -40 -190 -40 -110 {lab=na3}
+C {lab_pin.sym} -40 -125 0 1 {name=l_na3 sig_type=std_logic lab=na3}
+N -40 -80 -40 -50 {lab=vss}
+N -40 -50 -40 0 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -220 0 0 {name=MNS3 w=2u l=0.13u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -220 0 0 {name=l_MNS3_g sig_type=std_logic lab=en3}
+C {lab_pin.sym} -40 -220 0 1 {name=l_MNS3_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -640 0 0 {name=MPA3 w=16u l=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+N -40 -670 -40 -700 {lab=vdd}
+N -100 -580 -100 -640 {lab=vbp}
+N -100 -640 -80 -640 {lab=vbp}
+N -40 -670 -40 -640 {lab=vdd}
+N -40 -610 -40 -550 {lab=pa3}
+C {lab_pin.sym} -40 -595 0 1 {name=l_pa3 sig_type=std_logic lab=pa3}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -520 0 0 {name=MPS3 w=4u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -520 0 0 {name=l_MPS3_g sig_type=std_logic lab=enb3}
+C {lab_pin.sym} -40 -520 0 1 {name=l_MPS3_b sig_type=std_logic lab=vdd}
+N -40 -490 -40 -420 {lab=vqbn}
+C {lab_pin.sym} -40 -450 0 1 {name=l_vqbn0 sig_type=std_logic lab=vqbn}
+N -40 -420 780 -420 {lab=vqbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -600 0 0 {name=MCP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 460 -630 460 -700 {lab=vdd}
+N 460 -630 460 -600 {lab=vdd}
+C {lab_pin.sym} 420 -600 0 0 {name=l_MCP_g sig_type=std_logic lab=presetb}
+N 460 -570 460 -520 {lab=vqbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MCN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 -330 420 -420 {lab=vqbn}
+C {lab_pin.sym} 380 -300 0 0 {name=l_MCN_g sig_type=std_logic lab=preset}
+N 420 -300 420 -270 {lab=vss}
+N 420 -270 420 0 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CDP model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
+N 600 -630 600 -700 {lab=vdd}
+N 600 -570 600 -520 {lab=vqbp}
+C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=CDN model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
+N 500 -330 500 -420 {lab=vqbn}
+N 500 -270 500 0 {lab=vss}
+T {PFD line loads: dummy gates and caps, so that up, upb, dn and dnb carry the same load and switch alike} -760 100 0 0 0.3 0.3 {}
+N -760 260 -360 260 {lab=up}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 200 0 0 {name=MDUP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -640 260 -640 200 {lab=up}
+N -640 200 -620 200 {lab=up}
+N -580 170 -580 200 {lab=vdd}
+N -580 200 -580 230 {lab=vdd}
+N -580 170 -580 140 {lab=vdd}
+C {lab_pin.sym} -580 140 0 1 {name=l_MDUP sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 320 0 0 {name=MDUN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -520 260 -520 320 {lab=up}
+N -520 320 -500 320 {lab=up}
+N -460 290 -460 320 {lab=vss}
+N -460 320 -460 350 {lab=vss}
+N -460 350 -460 380 {lab=vss}
+C {lab_pin.sym} -460 380 0 1 {name=l_MDUN sig_type=std_logic lab=vss}
+N -760 860 -240 860 {lab=dnb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 920 0 0 {name=MDDN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -520 860 -520 920 {lab=dnb}
+N -520 920 -500 920 {lab=dnb}
+N -460 890 -460 920 {lab=vss}
+N -460 920 -460 950 {lab=vss}
+N -460 950 -460 980 {lab=vss}
+C {lab_pin.sym} -460 980 0 1 {name=l_MDDN sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 800 0 0 {name=MDDP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -640 860 -640 800 {lab=dnb}
+N -640 800 -620 800 {lab=dnb}
+N -580 770 -580 800 {lab=vdd}
+N -580 800 -580 830 {lab=vdd}
+N -580 770 -580 740 {lab=vdd}
+C {lab_pin.sym} -580 740 0 1 {name=l_MDDP sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 720 -490 0 0 {name=CKP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -460 0 1 {name=l_CKP sig_type=std_logic lab=upb}
+C {sg13g2_pr/cap_cmim.sym} 780 -190 0 0 {name=CKN model=cap_cmim w=5.56u l=5.56u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -160 0 1 {name=l_CKN sig_type=std_logic lab=dn}
+C {sg13g2_pr/cap_cmim.sym} -480 590 2 0 {name=CKND model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
+N -480 620 -480 680 {lab=vss}
+C {lab_pin.sym} -480 680 0 1 {name=l_CKND sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -360 290 2 0 {name=CKU model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+N -360 320 -360 380 {lab=vss}
+C {lab_pin.sym} -360 380 0 1 {name=l_CKU sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -240 890 2 0 {name=CKDB model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+N -240 920 -240 980 {lab=vss}
+C {lab_pin.sym} -240 980 0 1 {name=l_CKDB sig_type=std_logic lab=vss}
+N -760 560 -480 560 {lab=dn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 620 0 0 {name=MDXD w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -640 560 -640 620 {lab=dn}
+N -640 620 -620 620 {lab=dn}
+N -580 590 -580 620 {lab=vss}
+N -580 620 -580 650 {lab=vss}
+N -580 650 -580 680 {lab=vss}
+C {lab_pin.sym} -580 680 0 1 {name=l_MDXD sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 920 0 0 {name=MDXB w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -400 860 -400 920 {lab=dnb}
+N -400 920 -380 920 {lab=dnb}
+N -340 890 -340 920 {lab=vss}
+N -340 920 -340 950 {lab=vss}
+N -340 950 -340 980 {lab=vss}
+C {lab_pin.sym} -340 980 0 1 {name=l_MDXB sig_type=std_logic lab=vss}
+T {up: MDUP, MDUN, CKU (as MSP, MRN, CKP on upb)} -300 250 0 0 0.25 0.25 {}
+T {upb: MSP, MRN (output branch), CKP (on vqbp)} -700 430 0 0 0.25 0.25 {}
+T {dn: MDXD, CKND here; MSN, MRP, CKN (on vqbn)} -440 550 0 0 0.25 0.25 {}
+T {dnb: MDDP, MDDN, MDXB, CKDB} -180 850 0 0 0.25 0.25 {}
+T {preset: MTN/MTP tie out to vmid} 1200 -240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -360 0 0 {name=MTN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -360 0 0 {name=l_MTN_g sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1260 -360 0 1 {name=l_MTN_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -360 2 0 {name=MTP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 -360 0 1 {name=l_MTP_g sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1460 -360 0 0 {name=l_MTP_b sig_type=std_logic lab=vdd}
+N 1260 -390 1460 -390 {lab=out}
+N 1360 -390 1360 -440 {lab=out}
+N 1260 -330 1460 -330 {lab=vmid}
+N 1360 -330 1360 -280 {lab=vmid}
+N 1240 -280 1360 -280 {lab=vmid}
+T {vqbp replica: MQPS (= MSP), MQP (= MOP, diode), MNCU (units' cascode)} 160 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -640 0 1 {name=MQPS w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 280 -670 280 -700 {lab=vdd}
+C {lab_pin.sym} 320 -640 0 1 {name=l_MQPS_g sig_type=std_logic lab=vss}
+N 280 -670 280 -640 {lab=vdd}
+N 280 -610 280 -550 {lab=qps}
+C {lab_pin.sym} 280 -580 0 0 {name=l_qps sig_type=std_logic lab=qps}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 1 {name=MQP w=64u l=0.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -520 0 0 {name=l_MQP_b sig_type=std_logic lab=vdd}
+N 320 -520 720 -520 {lab=vqbp}
+N 720 -520 880 -520 {lab=vqbp}
+C {lab_pin.sym} 500 -520 0 1 {name=l_vqbp sig_type=std_logic lab=vqbp}
+N 280 -490 280 -390 {lab=vqbp}
+N 280 -460 340 -460 {lab=vqbp}
+N 340 -460 340 -520 {lab=vqbp}
+T {output branch, vdd to vss} 840 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -640 0 0 {name=MSP w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 -670 920 -700 {lab=vdd}
+C {lab_pin.sym} 880 -640 0 0 {name=l_MSP_g sig_type=std_logic lab=upb}
+N 920 -670 920 -640 {lab=vdd}
+N 920 -610 920 -550 {lab=pcs}
+N 920 -580 1120 -580 {lab=pcs}
+C {lab_pin.sym} 1000 -580 0 0 {name=l_pcs sig_type=std_logic lab=pcs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -550 0 0 {name=MRN w=6u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -550 0 0 {name=l_MRN_g sig_type=std_logic lab=upb}
+N 1120 -550 1120 -520 {lab=vss}
+N 1120 -520 1120 -490 {lab=vss}
+C {lab_pin.sym} 1120 -490 0 1 {name=l_MRN_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -520 0 0 {name=MOP w=64u l=0.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -520 0 1 {name=l_MOP_b sig_type=std_logic lab=vdd}
+N 920 -490 920 -390 {lab=out}
+N 920 -440 1560 -440 {lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -360 0 0 {name=MONC w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -360 0 1 {name=l_MONC_b sig_type=std_logic lab=vss}
+N 920 -330 920 -250 {lab=xn}
+C {lab_pin.sym} 920 -290 0 1 {name=l_xn sig_type=std_logic lab=xn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -220 0 0 {name=MON w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -220 0 1 {name=l_MON_b sig_type=std_logic lab=vss}
+N 920 -190 920 -110 {lab=ncs}
+N 920 -150 1120 -150 {lab=ncs}
+C {lab_pin.sym} 1000 -150 0 0 {name=l_ncs sig_type=std_logic lab=ncs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -180 0 0 {name=MRP w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -180 0 0 {name=l_MRP_g sig_type=std_logic lab=dn}
+N 1120 -210 1120 -180 {lab=vdd}
+N 1120 -210 1120 -240 {lab=vdd}
+C {lab_pin.sym} 1120 -240 0 1 {name=l_MRP_s sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -80 0 0 {name=MSN w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -80 0 0 {name=l_MSN_g sig_type=std_logic lab=dn}
+N 920 -80 920 -50 {lab=vss}
+N 920 -50 920 0 {lab=vss}
+T {vqbn replica} 470 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -360 0 1 {name=MQNC w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 640 -390 640 -420 {lab=vqbn}
+C {lab_pin.sym} 640 -360 0 0 {name=l_MQNC_b sig_type=std_logic lab=vss}
+N 680 -360 880 -360 {lab=vcn}
+C {lab_pin.sym} 720 -360 0 0 {name=l_vcn0 sig_type=std_logic lab=vcn}
+N 640 -330 640 -250 {lab=yn}
+C {lab_pin.sym} 640 -290 0 0 {name=l_yn sig_type=std_logic lab=yn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -220 0 1 {name=MQN w=32u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -220 0 0 {name=l_MQN_b sig_type=std_logic lab=vss}
+N 680 -220 880 -220 {lab=vqbn}
+N 780 -420 780 -220 {lab=vqbn}
+N 640 -190 640 -110 {lab=qns}
+C {lab_pin.sym} 640 -150 0 0 {name=l_qns sig_type=std_logic lab=qns}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 1 {name=MQNS w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -80 0 1 {name=l_MQNS_g sig_type=std_logic lab=vdd}
+N 640 -80 640 -50 {lab=vss}
+N 640 -50 640 0 {lab=vss}
+T {cascode biases: vcn (gates of MONC, MQNC), vcu (gate of MNCU)} 340 100 0 0 0.3 0.3 {}
+N 340 140 640 140 {lab=vdd}
+C {lab_pin.sym} 340 140 0 0 {name=l_cb_vdd sig_type=std_logic lab=vdd}
+N 340 480 640 480 {lab=vss}
+C {lab_pin.sym} 340 480 0 0 {name=l_cb_vss sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MBNU w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 420 170 420 140 {lab=vdd}
+C {lab_pin.sym} 380 200 0 0 {name=l_MBNU_g sig_type=std_logic lab=vbp}
+N 420 170 420 200 {lab=vdd}
+N 420 230 420 290 {lab=vcn}
+N 420 260 360 260 {lab=vcn}
+N 360 260 360 320 {lab=vcn}
+N 360 320 380 320 {lab=vcn}
+C {lab_pin.sym} 360 260 0 0 {name=l_vcn1 sig_type=std_logic lab=vcn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MBN w=0.75u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 320 420 350 {lab=vss}
+N 420 350 420 480 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MBUU w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 620 170 620 140 {lab=vdd}
+C {lab_pin.sym} 580 200 0 0 {name=l_MBUU_g sig_type=std_logic lab=vbp}
+N 620 170 620 200 {lab=vdd}
+N 620 230 620 290 {lab=vcu}
+N 620 260 560 260 {lab=vcu}
+N 560 260 560 320 {lab=vcu}
+N 560 320 580 320 {lab=vcu}
+C {lab_pin.sym} 560 260 0 0 {name=l_vcu1 sig_type=std_logic lab=vcu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MBU2 w=6u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 320 0 1 {name=l_MBU2_b sig_type=std_logic lab=vss}
+N 620 350 620 390 {lab=bu1}
+N 620 370 560 370 {lab=bu1}
+N 560 370 560 420 {lab=bu1}
+N 560 420 580 420 {lab=bu1}
+C {lab_pin.sym} 560 370 0 0 {name=l_bu1 sig_type=std_logic lab=bu1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MBU1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 420 620 450 {lab=vss}
+N 620 450 620 480 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -360 0 0 {name=MNCU w=32u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -360 0 0 {name=l_MNCU_g sig_type=std_logic lab=vcu}
+C {lab_pin.sym} 280 -360 0 1 {name=l_MNCU_b sig_type=std_logic lab=vss}
+N 280 -330 280 -250 {lab=nsum}
+N 280 -250 -40 -250 {lab=nsum}
+C {lab_pin.sym} 120 -250 0 0 {name=l_nsum sig_type=std_logic lab=nsum}
