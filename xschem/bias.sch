@@ -7,6 +7,13 @@ E {}
 T {bias: leaf cell; this xschem schematic is its source
 
 Self-biased reference (beta multiplier) and the bias outputs.
+Drawing: vdd along the top, vss along the bottom; from the left the power-down inverter (MPI/MNIV, pd in,
+pdb out), the start-up (MPS over MNS, MNSD beside), the core (MP1 over MN1 on the left, MP2 over MN2
+over RC on the right, each mirror's gates joined by a wire, MNI between them from vbp down to n1, MPPD
+above and MNPD below), then the outputs vbn (MP3 over MNB, with MNBD and CBN) and vbtail (MP4 over MNT,
+with MNTD and CBT), vbp running along their gates to CBP and its pin; below, the divider in one row from
+vdd (left) to MNDV (right), its taps vthi, vmid and vtlo rising to the lines that carry their decaps to
+the pins. st crosses the n1 line between MP1 and MN1 without a junction.
 Core: MP1/MP2 (pmos, the vbp unit 16u/2u) mirror; MN1 (nmos 8u/2u) diode at n1;
 MN2 = 4 x MN1 with rppd RC (1u x 16.5u) at its source. The reference Iref (MN2's current; Iref ~ 2 (1 -
 1/sqrt(K))^2 / (beta R^2) in strong inversion, ~ n Vt ln(K) / R in weak) follows 1/(mu R^2): 23.5 uA at
@@ -78,211 +85,218 @@ to vdd): no current flows but leakage (24 nA at typical, 27 C; 1.5 uA at fast, 1
 than with the former 10u MNDV). pd low: working.
 Decaps (cap_cmim, 1.2 pF) on vbn (to vss), vbp (to vdd), vbtail, vmid, vthi and vtlo (to vss): the window
 comparators kick vthi/vtlo at each clock, and without them (and the former 6.4 kohm ladder) the thresholds
-moved by about 50 mV; wire loads on the outputs. With them and the present ladder the kick (vtmon at
+moved by about 50 mV. With them and the present ladder the kick (vtmon at
 150 MHz, vtune 10 mV beyond the threshold) moves vthi by 4.0 to 7.3 mV and vtlo by 3.3 to 7.4 mV peak to
 peak, against 4.3 to 9.7 and 5.4 to 12.6 mV with the former ladder (transistors (schematic), runs
-/work/runs/bias19/chk).} -800 -2700 0 0 0.3 0.3 {}
-C {ipin.sym} -800 -800 0 0 {name=p_pd lab=pd}
-C {opin.sym} -800 -760 0 0 {name=p_vbn lab=vbn}
-C {opin.sym} -800 -720 0 0 {name=p_vbp lab=vbp}
-C {opin.sym} -800 -680 0 0 {name=p_vbtail lab=vbtail}
-C {opin.sym} -800 -640 0 0 {name=p_vmid lab=vmid}
-C {opin.sym} -800 -600 0 0 {name=p_vthi lab=vthi}
-C {opin.sym} -800 -560 0 0 {name=p_vtlo lab=vtlo}
-C {iopin.sym} -800 -520 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -800 -480 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -800 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -770 0 0 {name=l_MPI_0 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} -420 -800 0 0 {name=l_MPI_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -380 -830 0 0 {name=l_MPI_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -800 0 0 {name=l_MPI_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -800 0 0 {name=MNIV w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -830 0 0 {name=l_MNIV_0 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} -180 -800 0 0 {name=l_MNIV_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -140 -770 0 0 {name=l_MNIV_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -800 0 0 {name=l_MNIV_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -800 0 0 {name=MP1 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 100 -770 0 0 {name=l_MP1_0 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 60 -800 0 0 {name=l_MP1_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 100 -830 0 0 {name=l_MP1_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 -800 0 0 {name=l_MP1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -800 0 0 {name=MP2 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -770 0 0 {name=l_MP2_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 300 -800 0 0 {name=l_MP2_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 340 -830 0 0 {name=l_MP2_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -800 0 0 {name=l_MP2_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -800 0 0 {name=MN1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -830 0 0 {name=l_MN1_0 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 540 -800 0 0 {name=l_MN1_1 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 580 -770 0 0 {name=l_MN1_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -800 0 0 {name=l_MN1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -800 0 0 {name=MN2 w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -830 0 0 {name=l_MN2_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 780 -800 0 0 {name=l_MN2_1 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 820 -770 0 0 {name=l_MN2_2 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 820 -800 0 0 {name=l_MN2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 -800 0 0 {name=RC w=1u l=16.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 -830 0 0 {name=l_RC_0 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 1040 -770 0 0 {name=l_RC_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -800 0 0 {name=MPS w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -770 0 0 {name=l_MPS_0 sig_type=std_logic lab=st}
-C {lab_pin.sym} 1260 -800 0 0 {name=l_MPS_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1300 -830 0 0 {name=l_MPS_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 -800 0 0 {name=l_MPS_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -600 0 0 {name=MNS w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -630 0 0 {name=l_MNS_0 sig_type=std_logic lab=st}
-C {lab_pin.sym} -420 -600 0 0 {name=l_MNS_1 sig_type=std_logic lab=n1}
-C {lab_pin.sym} -380 -570 0 0 {name=l_MNS_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 -600 0 0 {name=l_MNS_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -600 0 0 {name=MNSD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -630 0 0 {name=l_MNSD_0 sig_type=std_logic lab=st}
-C {lab_pin.sym} -180 -600 0 0 {name=l_MNSD_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -140 -570 0 0 {name=l_MNSD_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -600 0 0 {name=l_MNSD_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -600 0 0 {name=MNI w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -630 0 0 {name=l_MNI_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 60 -600 0 0 {name=l_MNI_1 sig_type=std_logic lab=st}
-C {lab_pin.sym} 100 -570 0 0 {name=l_MNI_2 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 100 -600 0 0 {name=l_MNI_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -600 0 0 {name=MPPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -570 0 0 {name=l_MPPD_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 300 -600 0 0 {name=l_MPPD_1 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 340 -630 0 0 {name=l_MPPD_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 -600 0 0 {name=l_MPPD_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -600 0 0 {name=MNPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -630 0 0 {name=l_MNPD_0 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 540 -600 0 0 {name=l_MNPD_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 580 -570 0 0 {name=l_MNPD_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 -600 0 0 {name=l_MNPD_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MP3 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -570 0 0 {name=l_MP3_0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 780 -600 0 0 {name=l_MP3_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 -630 0 0 {name=l_MP3_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -600 0 0 {name=l_MP3_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -600 0 0 {name=MNB w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -630 0 0 {name=l_MNB_0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1020 -600 0 0 {name=l_MNB_1 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1060 -570 0 0 {name=l_MNB_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -600 0 0 {name=l_MNB_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -600 0 0 {name=MNBD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -630 0 0 {name=l_MNBD_0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1260 -600 0 0 {name=l_MNBD_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1300 -570 0 0 {name=l_MNBD_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 -600 0 0 {name=l_MNBD_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=MP4 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -370 0 0 {name=l_MP4_0 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} -420 -400 0 0 {name=l_MP4_1 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -380 -430 0 0 {name=l_MP4_2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380 -400 0 0 {name=l_MP4_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -400 0 0 {name=MNT w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 -430 0 0 {name=l_MNT_0 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} -180 -400 0 0 {name=l_MNT_1 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} -140 -370 0 0 {name=l_MNT_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 -400 0 0 {name=l_MNT_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -400 0 0 {name=MNTD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 -430 0 0 {name=l_MNTD_0 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} 60 -400 0 0 {name=l_MNTD_1 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 100 -370 0 0 {name=l_MNTD_2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 -400 0 0 {name=l_MNTD_3 sig_type=std_logic lab=vss}
-T {divider: 24 equal rppd units in series, a meander drawn in two rows, vdd -> vss through MNDV} -420 -290 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -400 -150 0 0 {name=RD0 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -320 -150 0 0 {name=RD1 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -240 -150 0 0 {name=RD2 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -160 -150 0 0 {name=RD3 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -80 -150 0 0 {name=RD4 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RD5 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 80 -150 0 0 {name=RD6 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 160 -150 0 0 {name=RD7 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 -150 0 0 {name=RD8 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 320 -150 0 0 {name=RD9 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=RD10 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 480 -150 0 0 {name=RD11 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -400 -180 -400 -210 {lab=vdd}
-C {lab_pin.sym} -400 -210 0 0 {name=l_RD_vdd sig_type=std_logic lab=vdd}
-N -400 -120 -320 -120 {lab=d1}
-N -320 -180 -240 -180 {lab=d2}
-N -240 -120 -160 -120 {lab=d3}
-N -160 -180 -80 -180 {lab=d4}
-N -80 -120 0 -120 {lab=d5}
-N 0 -180 80 -180 {lab=d6}
-N 80 -120 160 -120 {lab=d7}
-N 160 -180 240 -180 {lab=d8}
-N 240 -120 320 -120 {lab=d9}
-N 320 -180 360 -180 {lab=vthi}
-N 360 -180 400 -180 {lab=vthi}
-N 360 -180 360 -210 {lab=vthi}
-C {lab_pin.sym} 360 -210 0 0 {name=l_RD_vthi sig_type=std_logic lab=vthi}
-N 400 -120 480 -120 {lab=d11}
-N 480 -180 480 -210 {lab=vmid}
-C {lab_pin.sym} 480 -210 0 1 {name=l_RD_vmid0 sig_type=std_logic lab=vmid}
-C {sg13g2_pr/rppd.sym} -400 50 0 0 {name=RD12 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -320 50 0 0 {name=RD13 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -240 50 0 0 {name=RD14 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -160 50 0 0 {name=RD15 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -80 50 0 0 {name=RD16 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=RD17 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 80 50 0 0 {name=RD18 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 160 50 0 0 {name=RD19 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 240 50 0 0 {name=RD20 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 320 50 0 0 {name=RD21 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=RD22 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 480 50 0 0 {name=RD23 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
-N -400 20 -400 -10 {lab=vmid}
-C {lab_pin.sym} -400 -10 0 0 {name=l_RD_vmid1 sig_type=std_logic lab=vmid}
-N -400 80 -320 80 {lab=d13}
-N -320 20 -280 20 {lab=vtlo}
-N -280 20 -240 20 {lab=vtlo}
-N -280 20 -280 -10 {lab=vtlo}
-C {lab_pin.sym} -280 -10 0 0 {name=l_RD_vtlo sig_type=std_logic lab=vtlo}
-N -240 80 -160 80 {lab=d15}
-N -160 20 -80 20 {lab=d16}
-N -80 80 0 80 {lab=d17}
-N 0 20 80 20 {lab=d18}
-N 80 80 160 80 {lab=d19}
-N 160 20 240 20 {lab=d20}
-N 240 80 320 80 {lab=d21}
-N 320 20 400 20 {lab=d22}
-N 400 80 480 80 {lab=d23}
-N 480 20 640 20 {lab=dbot}
-N 640 20 640 50 {lab=dbot}
-C {lab_pin.sym} 640 20 0 1 {name=l_RD_dbot sig_type=std_logic lab=dbot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 80 0 0 {name=MNDV w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 80 0 0 {name=l_MNDV_g sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 640 80 0 1 {name=l_MNDV_b sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 110 0 1 {name=l_MNDV_s sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 560 200 0 0 {name=CBN model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
-C {lab_pin.sym} 560 170 0 0 {name=l_CBN_0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 560 230 0 0 {name=l_CBN_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CBP model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l_CBP_0 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 230 0 0 {name=l_CBP_1 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=CBT model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
-C {lab_pin.sym} 1040 170 0 0 {name=l_CBT_0 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} 1040 230 0 0 {name=l_CBT_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1280 200 0 0 {name=CDvmid model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
-C {lab_pin.sym} 1280 170 0 0 {name=l_CDvmid_0 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1280 230 0 0 {name=l_CDvmid_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CDvthi model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
-C {lab_pin.sym} -400 370 0 0 {name=l_CDvthi_0 sig_type=std_logic lab=vthi}
-C {lab_pin.sym} -400 430 0 0 {name=l_CDvthi_1 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CDvtlo model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
-C {lab_pin.sym} -160 370 0 0 {name=l_CDvtlo_0 sig_type=std_logic lab=vtlo}
-C {lab_pin.sym} -160 430 0 0 {name=l_CDvtlo_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 80 400 0 0 {name=CWvbn value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 80 370 0 0 {name=l_CWvbn_0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 80 430 0 0 {name=l_CWvbn_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 400 0 0 {name=CWvbp value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 320 370 0 0 {name=l_CWvbp_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 320 430 0 0 {name=l_CWvbp_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 560 400 0 0 {name=CWvbtail value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 560 370 0 0 {name=l_CWvbtail_0 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} 560 430 0 0 {name=l_CWvbtail_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 400 0 0 {name=CWvmid value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l_CWvmid_0 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 800 430 0 0 {name=l_CWvmid_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 400 0 0 {name=CWvthi value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 1040 370 0 0 {name=l_CWvthi_0 sig_type=std_logic lab=vthi}
-C {lab_pin.sym} 1040 430 0 0 {name=l_CWvthi_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1280 400 0 0 {name=CWvtlo value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 1280 370 0 0 {name=l_CWvtlo_0 sig_type=std_logic lab=vtlo}
-C {lab_pin.sym} 1280 430 0 0 {name=l_CWvtlo_1 sig_type=std_logic lab=vss}
+/work/runs/bias19/chk).
+Wire loads: the cell is drawn, so its own wiring comes from its layout's extraction and this schematic
+holds no wire-load capacitor of its own (the former estimates, 10 fF on each of vbn, vbp, vbtail, vmid,
+vthi and vtlo, are gone; each was under 1% of the 1.2 pF decap on its net); the nets between cells keep
+their estimated loads in the level above (the loop's SPICE level, which at this commit holds none on the
+bias lines). The figures above were run with those six wire loads in the schematic.} 1700 -840 0 0 0.3 0.3 {}
+C {ipin.sym} -1200 -560 0 0 {name=p_pd lab=pd}
+C {opin.sym} 520 -565 0 0 {name=p_vbn lab=vbn}
+C {opin.sym} 1500 -700 0 0 {name=p_vbp lab=vbp}
+C {opin.sym} 1500 -565 0 0 {name=p_vbtail lab=vbtail}
+C {opin.sym} 1500 -240 0 0 {name=p_vmid lab=vmid}
+C {opin.sym} 1500 -280 0 0 {name=p_vthi lab=vthi}
+C {opin.sym} 1500 -200 0 0 {name=p_vtlo lab=vtlo}
+C {iopin.sym} -1180 -760 0 1 {name=p_vdd lab=vdd}
+C {iopin.sym} -1180 -320 0 1 {name=p_vss lab=vss}
+N -1180 -760 1080 -760 {lab=vdd}
+N -1180 -320 920 -320 {lab=vss}
+T {power-down inverter} -1180 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -620 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -1080 -650 -1080 -760 {lab=vdd}
+N -1080 -650 -1080 -620 {lab=vdd}
+N -1080 -590 -1080 -530 {lab=pdb}
+N -1080 -560 -1000 -560 {lab=pdb}
+C {lab_pin.sym} -1000 -560 0 1 {name=l_pdb0 sig_type=std_logic lab=pdb}
+N -1200 -560 -1140 -560 {lab=pd}
+N -1120 -620 -1140 -620 {lab=pd}
+N -1140 -620 -1140 -500 {lab=pd}
+N -1140 -500 -1120 -500 {lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -500 0 0 {name=MNIV w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1080 -500 -1080 -470 {lab=vss}
+N -1080 -470 -1080 -320 {lab=vss}
+T {beta-multiplier core} -540 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -480 -620 0 1 {name=MP1 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -500 -650 -500 -760 {lab=vdd}
+N -500 -650 -500 -620 {lab=vdd}
+N -460 -620 -140 -620 {lab=vbp}
+N -500 -590 -500 -530 {lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -620 0 0 {name=MP2 w=16u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -100 -650 -100 -760 {lab=vdd}
+N -100 -650 -100 -620 {lab=vdd}
+N -100 -590 -100 -530 {lab=vbp}
+N -100 -575 -160 -575 {lab=vbp}
+N -160 -575 -160 -620 {lab=vbp}
+N -100 -560 0 -560 {lab=vbp}
+N 0 -560 0 -700 {lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 -500 0 1 {name=MN1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -500 -500 -500 -470 {lab=vss}
+N -500 -470 -500 -320 {lab=vss}
+N -460 -500 -140 -500 {lab=n1}
+N -500 -530 -440 -530 {lab=n1}
+N -440 -530 -440 -500 {lab=n1}
+C {lab_pin.sym} -220 -500 0 1 {name=l_n1 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 -500 0 0 {name=MN2 w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -100 -500 0 1 {name=l_MN2_b sig_type=std_logic lab=vss}
+N -100 -470 -100 -430 {lab=nr}
+C {lab_pin.sym} -100 -450 0 1 {name=l_nr sig_type=std_logic lab=nr}
+C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=RC w=1u l=16.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -100 -370 -100 -320 {lab=vss}
+T {start-up} -880 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -740 -620 0 0 {name=MPS w=0.5u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -720 -650 -720 -760 {lab=vdd}
+N -720 -650 -720 -620 {lab=vdd}
+C {lab_pin.sym} -760 -620 0 0 {name=l_MPS_g sig_type=std_logic lab=pd}
+N -720 -590 -720 -530 {lab=st}
+N -720 -570 -320 -570 {lab=st}
+C {lab_pin.sym} -600 -570 0 0 {name=l_st sig_type=std_logic lab=st}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -500 0 1 {name=MNS w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -720 -500 -720 -470 {lab=vss}
+N -720 -470 -720 -320 {lab=vss}
+N -680 -500 -620 -500 {lab=n1}
+N -620 -500 -620 -545 {lab=n1}
+N -620 -545 -500 -545 {lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -500 0 0 {name=MNSD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -920 -500 0 0 {name=l_MNSD_g sig_type=std_logic lab=pd}
+N -880 -500 -880 -470 {lab=vss}
+N -880 -470 -880 -320 {lab=vss}
+N -720 -550 -880 -550 {lab=st}
+N -880 -550 -880 -530 {lab=st}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -570 0 0 {name=MNI w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -570 0 1 {name=l_MNI_b sig_type=std_logic lab=vss}
+N -280 -600 -280 -620 {lab=vbp}
+N -280 -540 -280 -500 {lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -700 0 0 {name=MPPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -200 -730 -200 -760 {lab=vdd}
+N -200 -730 -200 -700 {lab=vdd}
+C {lab_pin.sym} -240 -700 0 0 {name=l_MPPD_g sig_type=std_logic lab=pdb}
+N -200 -670 -200 -620 {lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -420 0 0 {name=MNPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -400 -420 0 0 {name=l_MNPD_g sig_type=std_logic lab=pd}
+N -360 -450 -360 -500 {lab=n1}
+N -360 -420 -360 -390 {lab=vss}
+N -360 -390 -360 -320 {lab=vss}
+T {vbn: MP3 (4 Iref) into the diode MNB} 100 -820 0 0 0.3 0.3 {}
+N 0 -700 1080 -700 {lab=vbp}
+N 1080 -700 1500 -700 {lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -620 0 0 {name=MP3 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+N 180 -650 180 -760 {lab=vdd}
+N 180 -650 180 -620 {lab=vdd}
+N 120 -700 120 -620 {lab=vbp}
+N 120 -620 140 -620 {lab=vbp}
+N 180 -590 180 -530 {lab=vbn}
+N 180 -545 100 -545 {lab=vbn}
+N 100 -545 100 -500 {lab=vbn}
+N 100 -500 140 -500 {lab=vbn}
+N 180 -565 520 -565 {lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -500 0 0 {name=MNB w=8u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 180 -500 180 -470 {lab=vss}
+N 180 -470 180 -320 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -500 0 0 {name=MNBD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -500 0 0 {name=l_MNBD_g sig_type=std_logic lab=pd}
+N 340 -565 340 -530 {lab=vbn}
+N 340 -500 340 -470 {lab=vss}
+N 340 -470 340 -320 {lab=vss}
+T {vbtail: MP4 (4 Iref) into the diode MNT} 580 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -620 0 0 {name=MP4 w=16u l=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+N 660 -650 660 -760 {lab=vdd}
+N 660 -650 660 -620 {lab=vdd}
+N 600 -700 600 -620 {lab=vbp}
+N 600 -620 620 -620 {lab=vbp}
+N 660 -590 660 -530 {lab=vbtail}
+N 660 -545 580 -545 {lab=vbtail}
+N 580 -545 580 -500 {lab=vbtail}
+N 580 -500 620 -500 {lab=vbtail}
+N 660 -565 920 -565 {lab=vbtail}
+N 920 -565 1500 -565 {lab=vbtail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -500 0 0 {name=MNT w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 660 -500 660 -470 {lab=vss}
+N 660 -470 660 -320 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=MNTD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -500 0 0 {name=l_MNTD_g sig_type=std_logic lab=pd}
+N 820 -565 820 -530 {lab=vbtail}
+N 820 -500 820 -470 {lab=vss}
+N 820 -470 820 -320 {lab=vss}
+T {divider: 24 equal rppd units in series, a meander in one row from vdd (left) through MNDV to vss (right); taps vthi, vmid, vtlo} -1100 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -1100 -60 0 0 {name=RD0 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1000 -60 0 0 {name=RD1 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -900 -60 0 0 {name=RD2 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -800 -60 0 0 {name=RD3 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -60 0 0 {name=RD4 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -60 0 0 {name=RD5 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 -60 0 0 {name=RD6 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -60 0 0 {name=RD7 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -60 0 0 {name=RD8 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -60 0 0 {name=RD9 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -60 0 0 {name=RD10 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=RD11 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N -1100 -90 -1100 -130 {lab=vdd}
+C {lab_pin.sym} -1100 -130 0 1 {name=l_RD_vdd sig_type=std_logic lab=vdd}
+N -1100 -30 -1000 -30 {}
+N -1000 -90 -900 -90 {}
+N -900 -30 -800 -30 {}
+N -800 -90 -700 -90 {}
+N -700 -30 -600 -30 {}
+N -600 -90 -500 -90 {}
+N -500 -30 -400 -30 {}
+N -400 -90 -300 -90 {}
+N -300 -30 -200 -30 {}
+N -200 -90 -100 -90 {lab=vthi}
+N -150 -90 -150 -280 {lab=vthi}
+N -150 -280 -50 -280 {lab=vthi}
+N -50 -280 1500 -280 {lab=vthi}
+N -100 -30 0 -30 {}
+N 0 -90 100 -90 {lab=vmid}
+N 50 -90 50 -240 {lab=vmid}
+N 50 -240 150 -240 {lab=vmid}
+N 150 -240 1500 -240 {lab=vmid}
+C {sg13g2_pr/rppd.sym} 100 -60 0 0 {name=RD12 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RD13 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RD14 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -60 0 0 {name=RD15 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -60 0 0 {name=RD16 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -60 0 0 {name=RD17 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=RD18 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -60 0 0 {name=RD19 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -60 0 0 {name=RD20 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -60 0 0 {name=RD21 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -60 0 0 {name=RD22 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -60 0 0 {name=RD23 w=14u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 100 -30 200 -30 {}
+N 200 -90 300 -90 {lab=vtlo}
+N 250 -90 250 -200 {lab=vtlo}
+N 250 -200 350 -200 {lab=vtlo}
+N 350 -200 1500 -200 {lab=vtlo}
+N 300 -30 400 -30 {}
+N 400 -90 500 -90 {}
+N 500 -30 600 -30 {}
+N 600 -90 700 -90 {}
+N 700 -30 800 -30 {}
+N 800 -90 900 -90 {}
+N 900 -30 1000 -30 {}
+N 1000 -90 1100 -90 {}
+N 1100 -30 1200 -30 {}
+N 1200 -90 1400 -90 {lab=dbot}
+C {lab_pin.sym} 1300 -90 0 0 {name=l_RD_dbot sig_type=std_logic lab=dbot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -60 0 0 {name=MNDV w=140u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -60 0 0 {name=l_MNDV_g sig_type=std_logic lab=pdb}
+N 1400 -60 1400 -30 {lab=vss}
+N 1400 -30 1400 20 {lab=vss}
+C {lab_pin.sym} 1400 20 0 1 {name=l_MNDV_s sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 440 -500 0 0 {name=CBN model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+N 440 -530 440 -565 {lab=vbn}
+N 440 -470 440 -320 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 -730 0 0 {name=CBP model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -500 0 0 {name=CBT model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+N 920 -530 920 -565 {lab=vbtail}
+N 920 -470 920 -320 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 150 -210 0 0 {name=CDvmid model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} 150 -180 0 1 {name=l_CDvmid sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -50 -250 0 0 {name=CDvthi model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} -50 -220 0 1 {name=l_CDvthi sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 350 -170 0 0 {name=CDvtlo model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
+C {lab_pin.sym} 350 -140 0 1 {name=l_CDvtlo sig_type=std_logic lab=vss}
