@@ -12,7 +12,7 @@ Drawing: the enable logic (kit gates) at the far left; then the binary-weighted 
 units MPA* over their switches MPS* (vbp along the units' gates, vqbn along the switches' drains) and
 below them the nmos switches MNS* over their units MNA* (nsum along the switches' drains, vbn along the
 units' gates); right of the rows the vqbp replica, the vqbn replica and the output branch, with out
-running right through the preset switch MTN/MTP's node to the pin; MCP, CDP and CKP hang on vqbp
+running right to its pin past the preset switch MTN/MTP, which hangs from it; MCP, CDP and CKP hang on vqbp
 (the MQP-MOP gate line), MCN and CDN on vqbn, CKN on the MQN-MON gate line; below, the PFD line loads
 and the cascode biases (vcn and vcu labelled at the gates they feed). vdd runs along the top, vss along
 the bottom.
@@ -21,8 +21,7 @@ holds no wire-load capacitor of its own (the former estimate CWOUT, 5 fF on out,
 between cells keep their estimated loads in the level above (the loop's SPICE level: 15 fF on the pump
 output, 10 fF on each PFD line). The figures below were run with CWOUT in the schematic.
 Output branch (drawn upright in the centre, vdd at the top, right of the replicas; MRN and MRP beside
-pcs and ncs): vdd - MSP (switch, gate upb) - pcs - MOP (current
-source, gate vqbp) - out - MONC (cascode, gate vcn) - xn - MON (current sink, gate vqbn) - ncs - MSN
+pcs and ncs): vdd - MSP (switch, gate upb) - pcs - MOP (current source, gate vqbp) - out - MONC (cascode, gate vcn) - xn - MON (current sink, gate vqbn) - ncs - MSN
 (switch, gate dn) - vss. The switches sit at the rail side; the source and the cascoded sink sit next to
 the output. Charge removal: MRN (nmos, gate upb) pulls pcs to vss while up is low, MRP (pmos, gate dn)
 pulls ncs to vdd while dn is low. That cuts the current tail at turn-off (no charge left on pcs/ncs to
