@@ -12,7 +12,10 @@
 * long: the detector-to-pump pulses (about 100 um each), the pump output and vtune (about 150 um to
 * the filter and on to the varactors), the clock from the buffer to the divider (about 100 um) and
 * fb back to the detector and the logic (about 200 um). At roughly 0.1 fF/um for a minimum-width
-* Metal2/Metal3 track over substrate, that is 10 to 20 fF each.
+* Metal2/Metal3 track over substrate, that is 10 to 20 fF each. The bias lines run from the bias cell
+* to the pump beside it (vbn, vbp, vmid), to the VCO's tail (vbtail) and to the window monitor (vthi,
+* vtlo), about 100 um each: 10 fF each. The drawn cells (cp, bias) carry their own wiring in their
+* extracted netlists; these loads are the routes between cells only.
 .subckt pll ref_in clk clkb band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0]
 + icp[3] icp[2] icp[1] icp[0] ratio[3] ratio[2] ratio[1] ratio[0] preset pd hi lo fb vtune vdda vddd vss
 xbias pd vbn vbp vbtail vmid vthi vtlo vdda vss bias
@@ -31,4 +34,10 @@ cw_cp cpout vss {15f*cap_cpara}
 cw_vt vtune vss {15f*cap_cpara}
 cw_clk clk vss {10f*cap_cpara}
 cw_fb fb vss {20f*cap_cpara}
+cw_vbn vbn vss {10f*cap_cpara}
+cw_vbp vbp vss {10f*cap_cpara}
+cw_vbtail vbtail vss {10f*cap_cpara}
+cw_vmid vmid vss {10f*cap_cpara}
+cw_vthi vthi vss {10f*cap_cpara}
+cw_vtlo vtlo vss {10f*cap_cpara}
 .ends pll

@@ -92,8 +92,8 @@ peak, against 4.3 to 9.7 and 5.4 to 12.6 mV with the former ladder (transistors 
 Wire loads: the cell is drawn, so its own wiring comes from its layout's extraction and this schematic
 holds no wire-load capacitor of its own (the former estimates, 10 fF on each of vbn, vbp, vbtail, vmid,
 vthi and vtlo, are gone; each was under 1% of the 1.2 pF decap on its net); the nets between cells keep
-their estimated loads in the level above (the loop's SPICE level, which at this commit holds none on the
-bias lines). The figures above were run with those six wire loads in the schematic.} 1700 -840 0 0 0.3 0.3 {}
+their estimated loads in the level above (spice/pll.spice: 10 fF on each bias line, the route from
+this cell to the pump, the VCO's tail and the window monitor). The figures above were run with those six wire loads in the schematic.} 1700 -840 0 0 0.3 0.3 {}
 C {ipin.sym} -1200 -560 0 0 {name=p_pd lab=pd}
 C {opin.sym} 520 -565 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} 1500 -700 0 0 {name=p_vbp lab=vbp}
