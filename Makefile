@@ -45,6 +45,7 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+	$${PYTHON_EXE:?PYTHON_EXE (a python with the klayout module) is not set} tools/gds_extblock.py $@
 
 -include tools/cosim.mk
 rtl: $(COSIM_TARGETS)

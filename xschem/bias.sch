@@ -268,21 +268,3 @@ C {lab_pin.sym} -400 430 0 0 {name=l_CDvthi_1 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CDvtlo model=cap_cmim w=20u l=20u m=2 spiceprefix=X}
 C {lab_pin.sym} -160 370 0 0 {name=l_CDvtlo_0 sig_type=std_logic lab=vtlo}
 C {lab_pin.sym} -160 430 0 0 {name=l_CDvtlo_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 80 400 0 0 {name=CWvbn value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 80 370 0 0 {name=l_CWvbn_0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 80 430 0 0 {name=l_CWvbn_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 320 400 0 0 {name=CWvbp value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 320 370 0 0 {name=l_CWvbp_0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 320 430 0 0 {name=l_CWvbp_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 560 400 0 0 {name=CWvbtail value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 560 370 0 0 {name=l_CWvbtail_0 sig_type=std_logic lab=vbtail}
-C {lab_pin.sym} 560 430 0 0 {name=l_CWvbtail_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 400 0 0 {name=CWvmid value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l_CWvmid_0 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 800 430 0 0 {name=l_CWvmid_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 400 0 0 {name=CWvthi value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 1040 370 0 0 {name=l_CWvthi_0 sig_type=std_logic lab=vthi}
-C {lab_pin.sym} 1040 430 0 0 {name=l_CWvthi_1 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1280 400 0 0 {name=CWvtlo value=\{10f*cap_cpara\} m=1}
-C {lab_pin.sym} 1280 370 0 0 {name=l_CWvtlo_0 sig_type=std_logic lab=vtlo}
-C {lab_pin.sym} 1280 430 0 0 {name=l_CWvtlo_1 sig_type=std_logic lab=vss}
