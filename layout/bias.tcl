@@ -168,10 +168,6 @@ set GAP 1.5
 
 # pmos row, centred on y = 0
 set x $XB
-proc next {name} {
-    lassign $::bb($name) x1 y1 x2 y2
-    return [expr {$x2 + $::GAP}]
-}
 # place with the west edge at the cursor: place, then move east by the half width
 proc row {kind name w l nf y {cg 1}} {
     global x
@@ -197,7 +193,8 @@ foreach n {PARR MPPD MPI MPS} {
     lassign $::bb($n) x1 y1 x2 y2
     set ptop [expr {max($ptop, $y2)}]; set pbot [expr {min($pbot, $y1)}]
 }
-set ch0top [expr {$ptop + 1.2 + 11 * 1.1 + 2 * 0.8}]
+# channel 0's ten tracks take 12.6 um; its lowest lies 2.3 um above the pmos row (room for the gate vias)
+set ch0top [expr {$ptop + 2.3 + 12.6}]
 tracks ch0 $ch0top {vtlo vthi vmid vbtail vbn vss vdd pdb pd vbp}
 set y [tracks ch1 [expr {$pbot - 1.2}] {vdd n1 vbp vbn vbtail pdb st}]
 set y [tracks ch1 [expr {$y - 0.3}] {n1x vbnx vbtailx pdx pdbx stx vssx}]

@@ -42,19 +42,15 @@ def render(gds, png, cell=None, width=1200):
     if top is None:
         raise SystemExit(f"plot_layout: {gds} has no cell {cell}")
     box = top.dbbox()
-    # the title, on a layer of its own, above the cell
+    # the title, as polygons on a layer of its own, above the cell (the cell's own labels are not drawn)
     title = f"{top.name}: generated from {gds} by tools/plot_layout.py"
-    size = box.width() / 45.0
-    text = db.DText(title, db.DTrans(box.left, box.top + size * 0.8))
-    text.size = size
-    top.shapes(layout.layer(*TITLE)).insert(text)
+    size = box.width() / 60.0
+    glyphs = db.TextGenerator.default_generator().text(title, layout.dbu, size)
+    glyphs.move(int(box.left / layout.dbu), int((box.top + size) / layout.dbu))
+    top.shapes(layout.layer(*TITLE)).insert(glyphs)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
-    view.set_config("text-color", "#000000")
-    view.set_config("text-visible", "true")
-    view.set_config("default-text-size", str(size))
-    view.set_config("text-font", "1")
-    view.set_config("apply-text-trans", "true")
+    view.set_config("text-visible", "false")
     view.set_config("grid-visible", "false")
     index = view.show_layout(layout, False)
     view.active_cellview().cell = top
