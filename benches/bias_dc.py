@@ -21,7 +21,9 @@ Runs, one ngspice process each, in this order:
   1. operating point with pd low: the final values of vbn, vbp, vbtail, vmid (and vthi, vtlo),
      printed as comments; then, in a run of its own, the currents of the start-up device MNI, the
      reference (MN2), MN1 and the start-up's pull-up MPS by their schematic names, as `# mni_ua = X`
-     and so on (a netlist without those names prints `# mni_ua = not found`);
+     and so on; in a netlist without those names (the extracted layout's devices are X0, X1, ...)
+     each is found by its connections (CONNECTIONS) and a device drawn as parallel fingers is their
+     sum; a netlist with neither prints `# mni_ua = not found`;
   2. transient: the operating point with pd high (the cell off, no current in the core, the filter at
      vdd as OFF leaves it), pd falls at T_PD, run to T_PD + T_RUN. start_ns is the time from pd's fall
      (the source's edge starting) to the last of vbn, vbp, vbtail and vmid entering, for good, a band
@@ -43,6 +45,8 @@ start-up is cut off gives a transient that stays at zero current: "never settled
 
 Run time: 10 to 11 s wall for a corner and temperature on one core (10.3 s at slow, 105 C, in the
 sign-off environment; 15 to 22 s with --zero): runs /work/runs/bias19/vmid_nozero, signoff_emul2 and vmid.
+On the extracted layout (76 PSP instances against the schematic's 19) 21 to 26 s (signoff run of
+signoff/bias.toml, one core).
 """
 import argparse
 import os
@@ -67,6 +71,11 @@ INNER = ("n1", "st")
 # by schematic name: the start-up device, the reference (MN2 with RC), the diode MN1 and the
 # start-up's pull-up MPS (its standing current)
 PROBES = (("mni", "xmni", "nmos"), ("mn2", "xmn2", "nmos"), ("mn1", "xmn1", "nmos"), ("mps", "xmps", "pmos"))
+# the same devices by their connections, for a netlist that does not keep the schematic's names
+# (the extracted layout names its devices X0, X1, ... and draws MN2 as four fingers): the gate's
+# net and the drain and source nets (either way round), as xschem/bias.sch connects them
+CONNECTIONS = {"mni": ("st", {"vbp", "n1"}), "mn2": ("n1", {"vbp", "nr"}),
+               "mn1": ("n1", {"n1", "vss"}), "mps": ("pd", {"st", "vdd"})}
 
 LOADS = """\
 * the pump in preset: its mirror units with their switches off
@@ -143,6 +152,43 @@ def read_values(path, names):
     return values
 
 
+def cell_devices(netlist):
+    """[(instance, kind, drain, gate, source)] of the kit MOS devices in the netlist's .subckt bias."""
+    lines, inside = [], False
+    for raw in Path(netlist).read_text().splitlines():
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1:2] == ["bias"]
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    devices = []
+    for line in lines:
+        words = line.lower().split()
+        if words[0].startswith("x") and len(words) > 5 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            devices.append((words[0], words[5][-4:], words[1], words[2], words[3]))
+    return devices
+
+
+def probe_devices(netlist):
+    """{probe: [instances]}: the schematic's instance where the netlist has it, else every device
+    of that kind with the probe's connections (parallel fingers of one device); [] if none."""
+    devices = cell_devices(netlist)
+    names = {d[0] for d in devices}
+    found = {}
+    for key, dev, kind in PROBES:
+        if dev in names:
+            found[key] = [dev]
+            continue
+        gate, ends = CONNECTIONS[key]
+        found[key] = [d[0] for d in devices if d[1] == kind and d[3] == gate and {d[2], d[4]} == ends]
+    return found
+
+
 def operating_point(header, netlist, rundir, env):
     """{net: V} at pd low, and {probe: A or None} for the named devices."""
     names = OUTPUTS + INNER
@@ -154,8 +200,10 @@ def operating_point(header, netlist, rundir, env):
     # the devices' currents by name, in a run of their own: a netlist whose devices are named
     # otherwise makes ngspice complain there, not in the runs that give the figures
     probes = {}
-    lines = "\n".join(f'echo "{key} = $&@n.xbias.{dev}.nsg13_lv_{kind}[ids]" >> bias_ids.val'
-                      for key, dev, kind in PROBES)
+    kinds = {key: kind for key, _, kind in PROBES}
+    members = probe_devices(netlist)
+    lines = "\n".join(f'echo "{key}.{i} = $&@n.xbias.{dev}.nsg13_lv_{kinds[key]}[ids]" >> bias_ids.val'
+                      for key in members for i, dev in enumerate(members[key]))
     (rundir / "bias_ids.val").unlink(missing_ok=True)
     try:
         run(rundir, "bias_ids.cir", deck(header, netlist, "device currents, pd low", 0, f"op\n{lines}"), env)
@@ -163,7 +211,9 @@ def operating_point(header, netlist, rundir, env):
     except settle.MeasureError:
         found = {}
     for key, _, _ in PROBES:
-        probes[key] = abs(found[key]) if key in found else None
+        # a device drawn as parallel fingers: the sum of their currents (each the same direction)
+        parts = [found.get(f"{key}.{i}") for i in range(len(members[key]))]
+        probes[key] = sum(abs(v) for v in parts) if parts and None not in parts else None
     return values, probes
 
 
