@@ -126,6 +126,7 @@ proc ty {ch net} {return $::trk($ch,$net)}
 # Metal2 from (x, y1) to the track of NET in channel CH, with the via2 on the track
 proc drop2 {x y1 ch net {w 0.2}} {
     set yt [ty $ch $net]
+    lappend ::tx($ch,$net) $x
     set h [expr {$w / 2.0}]
     if {$yt < $y1} {
         rect metal2 [expr {$x - $h}] [expr {$yt - 0.15}] [expr {$x + $h}] $y1
@@ -295,6 +296,7 @@ ring MNDV ch2 vss
 lassign $::ctr(RC) xc yc
 rect metal2 [expr {$xc - 0.3}] [expr {[ty ch2 nr] - 0.15}] [expr {$xc + 0.3}] [expr {$yc - 8.4}]
 via via2 $xc [ty ch2 nr]
+lappend ::tx(ch2,nr) $xc
 rect metal1 [expr {$xc - 0.3}] [expr {$yc + 8.45}] [expr {$xc + 0.3}] [expr {$yc + 9.3}]
 ring RC ch2 vss
 
@@ -397,34 +399,51 @@ foreach {xc net} [list [expr {$x0 + $CP + 10.0}] vss [expr {$x0 - 10.0}] vbp] {
 }
 
 # ---------------------------------------------------------------- channel tracks and links
-set XL 0.5
-set XR [expr {$XE - 0.3}]
 proc base {n} {
     if {[string index $n end] eq "x"} {return [string range $n 0 end-1]}
     return $n
 }
-# each track from the west links to the block's east edge; channel 0's on to the divider's links
-# and the last decap, channel 2's dbot to its link
+# every place on a track: ::tx(CH,NET) (drop2 records the device ends); here the west links (one
+# Metal4 line for each net in more than one track), the decaps' drops, the divider's links and the
+# labels
 foreach key [array names ::trk] {
     lassign [split $key ,] ch n
-    set y $::trk($key)
-    set h [expr {$::tw($key) / 2.0}]
-    set xe $XR
-    if {$ch eq "ch0"} {set xe [expr {max($xmid, $x0 + 2.5 * $CP) + 0.5}]}
-    if {$ch eq "ch2" && $n eq "dbot"} {set xe [expr {$xdbot + 0.5}]}
-    rect metal3 $XL [expr {$y - $h}] $xe [expr {$y + $h}]
-    lappend ::ys([base $n]) $y
+    lappend ::keys([base $n]) $key
 }
-# Metal4 west links for the nets in more than one track
 set xl 1.0
-foreach n [lsort [array names ::ys]] {
-    if {[llength $::ys($n)] < 2} continue
-    set yl [lsort -real $::ys($n)]
-    rect metal4 [expr {$xl - 0.25}] [expr {[lindex $yl 0] - 0.15}] [expr {$xl + 0.25}] [expr {[lindex $yl end] + 0.15}]
-    foreach y $yl {via via3 $xl $y}
+foreach n [lsort [array names ::keys]] {
+    if {[llength $::keys($n)] < 2} continue
+    set ::xlink($n) $xl
+    foreach key $::keys($n) {lappend ::tx($key) $xl}
     set xl [expr {$xl + 1.0}]
 }
 if {$xl > $XB - 1.0} {error "too many links for the west margin"}
+foreach key [array names ::drop] {
+    lassign $::drop($key) xc net
+    lappend ::tx(ch0,$net) $xc
+}
+foreach n {vmid vthi vtlo} {lappend ::tx(ch0,$n) [lindex $::lad($n) 0]}
+lappend ::tx(ch0,vdd) $xvdd
+lappend ::tx(ch2,dbot) $xdbot
+lappend ::tx(ch2,vss) [expr {$XE - 1.0}]
+set xlab [expr {$XB - 0.6}]
+set labels {ch0 vdd ch0 vss ch0 pd ch0 vbn ch0 vbp ch0 vbtail ch0 vmid ch0 vthi ch0 vtlo ch1 n1 ch1 st ch2 nr}
+foreach {ch n} $labels {lappend ::tx($ch,$n) $xlab}
+# each track only as long as its places need (0.5 um past the last at either end)
+foreach key [array names ::trk] {
+    set xs [lsort -real $::tx($key)]
+    set y $::trk($key)
+    set h [expr {$::tw($key) / 2.0}]
+    rect metal3 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.5}] [expr {$y + $h}]
+}
+foreach n [array names ::xlink] {
+    set xl $::xlink($n)
+    set yl {}
+    foreach key $::keys($n) {lappend yl $::trk($key)}
+    set yl [lsort -real $yl]
+    rect metal4 [expr {$xl - 0.25}] [expr {[lindex $yl 0] - 0.15}] [expr {$xl + 0.25}] [expr {[lindex $yl end] + 0.15}]
+    foreach y $yl {via via3 $xl $y}
+}
 # the decaps' drops: Metal4 from each via4 down to its net's track in channel 0
 foreach key [array names ::drop] {
     lassign $::drop($key) xc net
@@ -449,10 +468,7 @@ via via3 $xdbot [ty ch2 dbot] 0.71
 
 # ---------------------------------------------------------------- labels
 # the ports on their channel tracks, just west of the block; n1, st and nr too (bias_dc probes them)
-set xlab [expr {$XB - 0.6}]
-foreach n {vdd vss pd vbn vbp vbtail vmid vthi vtlo} {lbl $n metal3 $xlab [ty ch0 $n]}
-foreach n {n1 st} {lbl $n metal3 $xlab [ty ch1 $n]}
-lbl nr metal3 $xlab [ty ch2 nr]
+foreach {ch n} $labels {lbl $n metal3 $xlab [ty $ch $n]}
 
 puts "BLOCK: pmos east $XPE nmos east $XNE ch0top $ch0top bottom $YB divider $y0 .. $y11"
 select top cell
