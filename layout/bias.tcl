@@ -13,17 +13,22 @@
 #            and MP4 common-centroid about MP1/MP2, the core pair in the middle), then MPPD, MPI, MPS.
 #   ch1      upper tracks: the pmos sources and drains; lower tracks: the nmos gates.
 #   nmos row dummy, MN2 (2 units), MN1, MN2 (2 units), dummy (MN2 = 4 x MN1, common-centroid,
-#            all one-finger 8u/2u units), MNB (4 fingers between two dummy fingers), MNT, the small
-#            power-down and start-up devices, MNDV (28 fingers), then RC standing upright.
+#            all one-finger 8u/2u units), RC standing upright beside them, MNB (4 fingers between
+#            two dummy fingers), MNT, the small power-down and start-up devices, MNDV (28 fingers).
 #   ch2      Metal3 tracks: the nmos sources and drains (vss, nr, dbot wide).
 #   east     the divider: 24 rppd units 14u x 4u, `bar 0`, two columns of twelve straight bars in
 #            series (guard rings shared), vdd at the top of the west column, down to vmid at the
 #            bottom, across, and up the east column to dbot at its top; vthi and vtlo tap the
 #            same place two units above vmid in either column (the ratio points 10, 12, 14 of 24).
 #   west     Metal4 links between the channels, one for each net that is in more than one.
-# Signal flow: the core (mirror array, MN1/MN2, RC) in the middle, the outputs' diodes and
-# switches beside it, the divider east, the decaps north. Every device has its own guard ring
-# (ntap on vdd for pmos, ptap on vss for nmos and rppd): a tap within a few um of every device
+# Channels: one Metal3 track a net (0.4 um; vdd, vss and dbot 1.2 um), each only as long as its vias
+# need; a device's end reaches its track on Metal2 straight down (sources, drains, guard rings) or up
+# (gates), crossing the other tracks. vdd and vss come in on channel 0's wide tracks; the divider's
+# 0.6 mA runs on Metal3 and Metal4 1 to 1.2 um wide (vdd to its top, dbot from its east column to MNDV).
+# Signal flow: the core (mirror array, MN1/MN2, RC) on the west, the outputs' diodes and the
+# switches east of it, the divider east of the block, the decaps north. Ports and the probed
+# internal nets n1, st and nr are labelled on their Metal3 tracks just west of the block.
+# Every device has its own guard ring (ntap on vdd for pmos, ptap on vss for nmos and rppd): a tap within a few um of every device
 # (LU.a/LU.b), and one substrate ground, vss. Sources and drains leave south on Metal2, gates north.
 # Every device is the kit's generator's (sg13g2::); the script draws only the wires.
 
@@ -209,6 +214,15 @@ row sg13_lv_nmos MN2A 8 2 2 $YN
 row sg13_lv_nmos MN1 8 2 1 $YN
 row sg13_lv_nmos MN2B 8 2 2 $YN
 row sg13_lv_nmos MD2 8 2 1 $YN
+# RC (rppd 1u x 16.5u, MN2's source resistor) upright beside the core
+set p [dict create w 1 l 16.5 bar 0]
+dev rppd RC 0 $YN $p
+lassign $::bb(RC) x1 y1 x2 y2
+set dx [expr {$x - $x1}]
+move e ${dx}um
+set ::ctr(RC) [list $dx $YN]
+set ::bb(RC) [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+set x [expr {$x2 + $dx + $::GAP}]
 row sg13_lv_nmos MNB 8 2 6 $YN 0
 row sg13_lv_nmos MNT 5 0.5 1 $YN
 row sg13_lv_nmos MNTD 1 0.13 1 $YN
@@ -219,19 +233,10 @@ row sg13_lv_nmos MNS 2 0.13 1 $YN
 row sg13_lv_nmos MNSD 0.5 0.13 1 $YN
 row sg13_lv_nmos MNIV 0.5 0.13 1 $YN
 row sg13_lv_nmos MNDV 5 0.13 28 $YN
-# RC (rppd 1u x 16.5u) upright at the row's east end
-set p [dict create w 1 l 16.5 bar 0]
-dev rppd RC 0 $YN $p
-lassign $::bb(RC) x1 y1 x2 y2
-set dx [expr {$x - $x1}]
-move e ${dx}um
-set ::ctr(RC) [list $dx $YN]
-set ::bb(RC) [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
-set x [expr {$x2 + $dx + $::GAP}]
 set XNE $x
 
 set nbot 1e9
-foreach n {MD1 MN2A MN1 MN2B MD2 MNB MNT MNTD MNBD MNPD MNI MNS MNSD MNIV MNDV RC} {
+foreach n {MD1 MN2A MN1 MN2B MD2 RC MNB MNT MNTD MNBD MNPD MNI MNS MNSD MNIV MNDV} {
     lassign $::bb($n) x1 y1 x2 y2
     set nbot [expr {min($nbot, $y1)}]
 }
