@@ -37,8 +37,11 @@ build/xschem/%.spice: xschem/%.sch
 # every drawn cell is a short Magic script for that one block, layout/CELL.tcl; Magic runs it in
 # build/layout, where it saves CELL.mag and writes CELL.gds (never committed)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# and tools/pex.py extracts it for simulation into build/pex/CELL.spice (capacitance only, parallel
+# fingers merged: the netlist that signoff is handed as the cell's extraction)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
-layout: $(LAYOUTS)
+PEXS := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS) $(PEXS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -46,6 +49,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 	$${PYTHON_EXE:?PYTHON_EXE (a python with the klayout module) is not set} tools/gds_extblock.py $@
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice tools/pex.py
+	python3 tools/pex.py $* $< build/xschem/$*.spice $@
 
 -include tools/cosim.mk
 rtl: $(COSIM_TARGETS)
