@@ -2,8 +2,8 @@
 # in build/layout: writes cp.mag and cp.gds.
 #
 # Floor plan (x to the right, y up; all in um):
-#   left, x 0..~95: seven device rows, bottom to top, each with the kit's guard ring around every
-#     device (ptap rings on vss, ntap rings in the nwell on vdd) and an M1 rail under the row that
+#   left, x 0..~122: seven rows, bottom to top; in the six transistor rows the kit's guard ring
+#     is around every device (ptap rings on vss, ntap rings in the nwell on vdd) and an M1 rail under the row that
 #     joins the rings (taps within a few um everywhere, LU.a/LU.b):
 #       row 0  nmos current units MNA* (8u/2u), 16 units binary-weighted common-centroid in one row
 #              (3 2 3 1 3 2 3 0 u 3 2 3 1 3 2 3: the centroid of every bit at the row's middle), a
@@ -14,19 +14,22 @@
 #       row 4  pmos current units MPA* (16u/2u), the same common-centroid order, with the two
 #              cascode-bias units MBUU and MBNU (copies of a unit) inside the end dummies
 #       row 5  output branch, pmos: MQPS, then MOP with its replica MQP as an ABBA quad (each drawn as
-#              two halves of 4 fingers: MQP MOP MOP MQP, dummies at both ends), then MSP and MRP
-#              (MRP under MSN, on ncs), the preset gate MTP, the line dummies
-#       row 6  output branch, nmos: MONC with MQNC (ABBA, dummies) above the MOP quad, so out is one
-#              short track; MRN above MSP on pcs; MSN above MRP on ncs; MON with MQN (ABBA, dummies);
-#              MQNS, MTN, MCN, MBN and the line dummies
+#              two halves of 4 fingers: MQP MOP MOP MQP, a dummy at each end), then MSP and MRP, the
+#              preset gate MTP, the line dummies MDUP and MDDP
+#       row 6  output branch, nmos: MTN and MCN, then MONC with MQNC as an ABBA quad with dummies, each
+#              device 1.5 um right of its MOP/MQP counterpart below (out is one short wide track),
+#              MRN over MSP (pcs), MSN over MRP (ncs), MON with MQN as an ABBA quad with dummies beside
+#              MSN (ncs), then MQNS, MBN and the line dummies MDUN, MDDN, MDXD, MDXB
 #     Signal flow: the enables come from the standard cells in the middle row and go down to the nmos
 #     switches and up to the pmos ones; the unit currents meet in nsum (row 1, into MNCU: vqbp) and
 #     vqbn (row 3); the output branch (rows 5 and 6) is fed by vqbp and vqbn and drives out.
 #     Wiring: each device's fingers are joined in Metal2 inside its ring (a drain bar over the upper
-#     half, a source bar over the lower half, a gate bar over the top gate contact); one Metal3 stub a
-#     terminal runs up or down to a Metal2 track in the channel between the rows (one track a net);
-#     a net that leaves its channel goes to its own vertical Metal4 spine in the column right of the
-#     rows, where the ports are labelled.
+#     half, a source bar over the lower half, gate bars over both gate contact rows); one Metal3 stub
+#     a terminal runs up or down to a Metal2 track in the channel between the rows (one track a net,
+#     0.3 um wide, 0.6 um for out, pcs and ncs); a net that leaves its channel goes to its own
+#     vertical Metal4 spine in the column right of the rows, where the ports are labelled. The script
+#     checks that no two stubs of different nets come closer than the Metal3 space (it prints
+#     "CPLAYOUT stub conflicts: N" in build/layout/cp.log and writes no GDS unless N is 0).
 #   middle, over the spine column: the kick capacitors CKU, CKND, CKDB, CKN, CKP (cap_cmim; bottom
 #     plate on Metal5 dropped by Via4 straight onto its spine, top plate by TopVia1 onto another).
 #   right: the decaps as two arrays of 8 x 2 cap_cmim 20u x 20u, CDP (vdd to vqbp) below, CDN (vqbn to
@@ -131,16 +134,19 @@ lappend r5 [list MRP p 3 0.13 2 {ncs u} {dn u} {vdd d}]
 lappend r5 [list MTP p 4 0.13 1 {out u} {presetb d} {vmid u}]
 lappend r5 [list MDUP p 4 0.13 8 {vdd d} {up u} {vdd d}]
 lappend r5 [list MDDP p 3 0.13 2 {vdd d} {dnb u} {vdd d}]
-# row 6: output branch, nmos
+# row 6: output branch, nmos; @NAME+dx: over a device of row 5, 1.5 um to the right so that the
+# two rows' stubs into the channel between them never meet
 set r6 {}
-lappend r6 [list DONC0 n 8 0.5 1 {vss u} {vss u} {vss u}]
-lappend r6 [list MQNC.a n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
-lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn d}]
-lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn d}]
-lappend r6 [list MQNC.b n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
-lappend r6 [list DONC1 n 8 0.5 1 {vss u} {vss u} {vss u}]
-lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u}]
-lappend r6 [list MSN n 2 0.13 4 {ncs d} {dn d} {vss u}]
+lappend r6 [list MTN n 2 0.13 1 {out d} {preset d} {vmid d}]
+lappend r6 [list MCN n 1 0.13 1 {vqbn d} {preset d} {vss u}]
+lappend r6 [list DONC0 n 8 0.5 1 {vss u} {vss u} {vss u} @DOP0+1.5]
+lappend r6 [list MQNC.a n 8 0.5 2 {vqbn d} {vcn d} {yn d} @MQP.a+1.5]
+lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn d} @MOP.a+1.5]
+lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn d} @MOP.b+1.5]
+lappend r6 [list MQNC.b n 8 0.5 2 {vqbn d} {vcn d} {yn d} @MQP.b+1.5]
+lappend r6 [list DONC1 n 8 0.5 1 {vss u} {vss u} {vss u} @DOP1+1.5]
+lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u} @MSP+1.5]
+lappend r6 [list MSN n 2 0.13 4 {ncs d} {dn d} {vss u} @MRP+1.5]
 lappend r6 [list DON0 n 8 1 1 {vss u} {vss u} {vss u}]
 lappend r6 [list MQN.a n 8 1 2 {yn d} {vqbn d} {qns d}]
 lappend r6 [list MON.a n 8 1 2 {xn d} {vqbn d} {ncs d}]
@@ -148,13 +154,11 @@ lappend r6 [list MON.b n 8 1 2 {xn d} {vqbn d} {ncs d}]
 lappend r6 [list MQN.b n 8 1 2 {yn d} {vqbn d} {qns d}]
 lappend r6 [list DON1 n 8 1 1 {vss u} {vss u} {vss u}]
 lappend r6 [list MQNS n 2 0.13 4 {qns d} {vdd d} {vss u}]
-lappend r6 [list MCN n 1 0.13 1 {vqbn d} {preset d} {vss u}]
 lappend r6 [list MBN n 0.75 1 1 {vcn d} {vcn d} {vss u}]
 lappend r6 [list MDUN n 3 0.13 2 {vss u} {up d} {vss u}]
 lappend r6 [list MDDN n 2 0.13 4 {vss u} {dnb d} {vss u}]
 lappend r6 [list MDXD n 4 0.13 8 {vss u} {dn d} {vss u}]
 lappend r6 [list MDXB n 4 0.13 8 {vss u} {dnb d} {vss u}]
-lappend r6 [list MTN n 2 0.13 1 {out d} {preset d} {vmid d}]
 
 # row 2: standard cells: name cell {pin net dir x y} ... (pin places from the kit's GDS, cell origin)
 set INV {{A 0.4675 1.685} {Y 0.97 2.8}}
@@ -175,8 +179,14 @@ proc devx {row} {
     foreach d $row {
         lassign $d name t w l nf D G S x
         set h [hx $l $nf]
-        if {$x eq ""} { set x [expr {$cur + $h}] }
+        if {$x eq ""} {
+            set x [expr {$cur + $h}]
+        } elseif {[regexp {^@([^+]+)\+(.*)$} $x -> ref dx]} {
+            set x [expr {$::devxof($ref) + $dx}]
+        }
+        if {$x - $h < $cur - $::GAP + 0.6 - 1e-6} { puts "CPLAYOUT overlap: $name at x [q $x]" }
         set cur [expr {$x + $h + $::GAP}]
+        set ::devxof($name) $x
         lappend out $x
     }
     return $out
@@ -242,13 +252,30 @@ foreach p $::allpins {
     if {[lsearch -exact $::chnets($c) $net] < 0} { lappend ::chnets($c) $net }
 }
 
+# the output and the switch nets get tracks 0.6 um wide (two track places)
+set WIDE {out pcs ncs}
+proc twide {net} { return [expr {[lsearch -exact $::WIDE $net] >= 0}] }
+proc tslots {c} {
+    set n 0
+    foreach net $::chnets($c) { incr n [expr {1 + [twide $net]}] }
+    return $n
+}
+proc tracky {c net} {
+    set k 0
+    foreach m $::chnets($c) {
+        if {$m eq $net} break
+        incr k [expr {1 + [twide $m]}]
+    }
+    return [expr {[lindex $::chy0 $c] + ($k + 0.5 * [twide $net]) * $::TP}]
+}
+
 # ---------------------------------------------------------------- vertical plan (pass 2)
 set TP 0.64
 set ::chy0 {}
 set ::rowy {}
 set y 0.0
 for {set r 0} {$r <= $NR} {incr r} {
-    set n [llength $::chnets($r)]
+    set n [tslots $r]
     lappend ::chy0 [expr {$y + 0.7}]
     set y [expr {$y + 0.7 + $n * $TP + 0.5}]
     if {$r == $NR} break
@@ -269,11 +296,6 @@ for {set r 0} {$r <= $NR} {incr r} {
     }
 }
 set YTOP $y
-proc tracky {c net} {
-    set i [lsearch -exact $::chnets($c) $net]
-    return [expr {[lindex $::chy0 $c] + $i * $::TP}]
-}
-
 # ---------------------------------------------------------------- draw the rows (pass 3)
 set ::xmax 0
 set ::hasrail {}
@@ -420,6 +442,10 @@ for {set i 0} {$i < $ns} {incr i} {
     }
 }
 puts "CPLAYOUT stub conflicts: $nconf"
+if {$nconf > 0} {
+    puts "CPLAYOUT stopped: stubs of different nets meet; no GDS written"
+    quit -noprompt
+}
 foreach key [array names ::tx] {
     lassign [split $key ,] c net
     set xs [lsort -real $::tx($key)]
@@ -431,7 +457,8 @@ foreach key [array names ::tx] {
         set xb [expr {$s + 0.15}]
         spstack $net $ty
     }
-    rect metal2 $xa [expr {$ty - 0.15}] $xb [expr {$ty + 0.15}]
+    set hw [expr {[twide $net] ? 0.3 : 0.15}]
+    rect metal2 $xa [expr {$ty - $hw}] $xb [expr {$ty + $hw}]
 }
 foreach rl $::hasrail {
     lassign $rl net xa xb y

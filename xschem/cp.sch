@@ -71,7 +71,11 @@ them: MQPS = MSP, MQNS = MSN (a 4u MQNS beside an 8u MSN put the sink 12% high),
 output branch's source drop.
 Kick compensation: CKP (5.8u square, about 50 fF, upb to vqbp) and CKN (about 45 fF, dn to vqbn, scaled
 with MON's gate area) return the charge that MOP/MON's gates take from vqbp/vqbn as pcs/ncs swing at
-each pulse; CKU/CKDB/CKND even out the lines (CKND shrunk as CKN grew, so dn keeps its load). CKP was
+each pulse; CKU/CKDB/CKND even out the lines (CKND shrunk as CKN grew, so dn keeps its load). CKND is
+2u x 2u, the smallest cap_cmim that the kit's generator draws and its DRC passes (the 1.35u that kept
+dn's load fails MIM.h; the generator clamps under 2 um): about 7.5 fF against 3.8 fF (the generator's
+1.5 fF/um2 and 0.19 fF/um), so dn carries about 3.7 fF more; the static phase error with it is below
+(notes/cp-layout-cknd-size.md). CKP was
 not grown with MOP: four times its area (with a 96u MOP) moved the static phase error to -67 ps at slow,
 vmid, as upb's load grew; the static phase error with it as drawn is below.
 Decaps CDP and CDN, 16 x cap_cmim 20u x 20u each (6400 um2, about 9.6 pF at the kit's 1.5 fF/um2), hold
@@ -322,7 +326,7 @@ C {lab_pin.sym} 1280 230 0 0 {name=l_CKP_1 sig_type=std_logic lab=upb}
 C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CKN model=cap_cmim w=5.56u l=5.56u m=1 spiceprefix=X}
 C {lab_pin.sym} -400 370 0 0 {name=l_CKN_0 sig_type=std_logic lab=vqbn}
 C {lab_pin.sym} -400 430 0 0 {name=l_CKN_1 sig_type=std_logic lab=dn}
-C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CKND model=cap_cmim w=1.35u l=1.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 400 0 0 {name=CKND model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} -160 370 0 0 {name=l_CKND_0 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 430 0 0 {name=l_CKND_1 sig_type=std_logic lab=dn}
 C {sg13g2_pr/cap_cmim.sym} 80 400 0 0 {name=CKU model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
@@ -351,9 +355,6 @@ C {lab_pin.sym} 1300 430 0 0 {name=l_MTP_0 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1260 400 0 0 {name=l_MTP_1 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 1300 370 0 0 {name=l_MTP_2 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1300 400 0 0 {name=l_MTP_3 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} -400 600 0 0 {name=CWOUT value=\{5f*cap_cpara\} m=1}
-C {lab_pin.sym} -400 570 0 0 {name=l_CWOUT_0 sig_type=std_logic lab=out}
-C {lab_pin.sym} -400 630 0 0 {name=l_CWOUT_1 sig_type=std_logic lab=vss}
 T {output branch (right) and its replicas (left)} 1640 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MQPS w=32u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -530 0 1 {name=l_MQPS_s sig_type=std_logic lab=vdd}
