@@ -13,13 +13,15 @@
 #       row 3  the pmos unit switches MPS*, each under its own unit; MCP at the right
 #       row 4  pmos current units MPA* (16u/2u), the same common-centroid order, with the two
 #              cascode-bias units MBUU and MBNU (copies of a unit) inside the end dummies
-#       row 5  output branch, pmos: MQPS, then MOP with its replica MQP as an ABBA quad (each drawn as
-#              two halves of 4 fingers: MQP MOP MOP MQP, a dummy at each end), then MSP and MRP, the
+#       row 5  output branch, pmos: MQPS, then MRP, MSP and MOP with its replica MQP as an ABBA quad
+#              (each drawn as two halves of 4 fingers: MQP MOP MOP MQP, a dummy at each end), the
 #              preset gate MTP, the line dummies MDUP and MDDP
-#       row 6  output branch, nmos: MTN and MCN, then MONC with MQNC as an ABBA quad with dummies, each
-#              device 1.5 um right of its MOP/MQP counterpart below (out is one short wide track),
-#              MRN over MSP (pcs), MSN over MRP (ncs), MON with MQN as an ABBA quad with dummies beside
-#              MSN (ncs), then MQNS, MBN and the line dummies MDUN, MDDN, MDXD, MDXB
+#       row 6  output branch, nmos: MBN, MQNS, MCN, MON with MQN as an ABBA quad with dummies, MSN
+#              over MRP (ncs), MRN over MSP (pcs), MONC with MQNC as an ABBA quad with dummies, each
+#              device 1.5 um right of its MOP/MQP counterpart below, MTN, the line dummies MDXD, MDXB,
+#              MDUN, MDDN: the output quads and out (one short wide track) near the spine column, and
+#              the four detector lines' dummies next to it, so that up, upb, dn and dnb carry about the
+#              same wiring (30 to 44 fF extracted)
 #     Signal flow: the enables come from the standard cells in the middle row and go down to the nmos
 #     switches and up to the pmos ones; the unit currents meet in nsum (row 1, into MNCU: vqbp) and
 #     vqbn (row 3); the output branch (rows 5 and 6) is fed by vqbp and vqbn and drives out.
@@ -120,45 +122,53 @@ foreach k $SEQ {
 }
 lappend r4 [list MBNU p 16 2 1 {vcn u} {vbp u} {vdd u} [unitx 18]]
 lappend r4 [list DPA1 p 16 2 1 {vdd u} {vdd u} {vdd u} [unitx 19]]
+# rows 5 and 6, the output branch. Row 6 (nmos) from the left: MBN, MQNS, MCN, the MON/MQN quad, MSN
+# (ncs), MRN (pcs), the MONC/MQNC quad, MTN, the line dummies; row 5 (pmos) under them: MQPS, MRP
+# under MSN, MSP under MRN, the MOP/MQP quad under the MONC/MQNC quad, MTP, the line dummies.
+# @NAME+dx: 1.5 um right of a device of row 5, so that the two rows' stubs into the channel between
+# them never meet.
+set r6left {}
+lappend r6left [list MBN n 0.75 1 1 {vcn d} {vcn d} {vss u}]
+lappend r6left [list MQNS n 2 0.13 4 {qns d} {vdd d} {vss u}]
+lappend r6left [list MCN n 1 0.13 1 {vqbn d} {preset d} {vss u}]
+lappend r6left [list DON0 n 8 1 1 {vss u} {vss u} {vss u}]
+lappend r6left [list MQN.a n 8 1 2 {yn d} {vqbn d} {qns d}]
+lappend r6left [list MON.a n 8 1 2 {xn d} {vqbn d} {ncs d}]
+lappend r6left [list MON.b n 8 1 2 {xn d} {vqbn d} {ncs d}]
+lappend r6left [list MQN.b n 8 1 2 {yn d} {vqbn d} {qns d}]
+lappend r6left [list DON1 n 8 1 1 {vss u} {vss u} {vss u}]
+set xmsn $X0
+foreach d $r6left { set xmsn [expr {$xmsn + 2 * [hx [lindex $d 3] [lindex $d 4]] + $GAP}] }
+set xmsn [expr {$xmsn + [hx 0.13 4]}]
 # row 5: output branch, pmos
 set r5 {}
 lappend r5 [list MQPS p 4 0.13 8 {qps u} {vss u} {vdd u}]
+lappend r5 [list MRP p 3 0.13 2 {ncs u} {dn u} {vdd u} [expr {$xmsn - 1.5}]]
+lappend r5 [list MSP p 4 0.13 8 {pcs u} {upb u} {vdd u}]
 lappend r5 [list DOP0 p 8 0.8 1 {vdd u} {vdd u} {vdd u}]
 lappend r5 [list MQP.a p 8 0.8 4 {vqbp u} {vqbp u} {qps u}]
 lappend r5 [list MOP.a p 8 0.8 4 {out u} {vqbp u} {pcs u}]
 lappend r5 [list MOP.b p 8 0.8 4 {out u} {vqbp u} {pcs u}]
 lappend r5 [list MQP.b p 8 0.8 4 {vqbp u} {vqbp u} {qps u}]
 lappend r5 [list DOP1 p 8 0.8 1 {vdd u} {vdd u} {vdd u}]
-lappend r5 [list MSP p 4 0.13 8 {pcs u} {upb u} {vdd d}]
-lappend r5 [list MRP p 3 0.13 2 {ncs u} {dn u} {vdd d}]
 lappend r5 [list MTP p 4 0.13 1 {out u} {presetb d} {vmid u}]
-lappend r5 [list MDUP p 4 0.13 8 {vdd d} {up u} {vdd d}]
-lappend r5 [list MDDP p 3 0.13 2 {vdd d} {dnb u} {vdd d}]
-# row 6: output branch, nmos; @NAME+dx: over a device of row 5, 1.5 um to the right so that the
-# two rows' stubs into the channel between them never meet
-set r6 {}
-lappend r6 [list MTN n 2 0.13 1 {out d} {preset d} {vmid d}]
-lappend r6 [list MCN n 1 0.13 1 {vqbn d} {preset d} {vss u}]
+lappend r5 [list MDUP p 4 0.13 8 {vdd u} {up u} {vdd u}]
+lappend r5 [list MDDP p 3 0.13 2 {vdd u} {dnb u} {vdd u}]
+# row 6: output branch, nmos
+set r6 $r6left
+lappend r6 [list MSN n 2 0.13 4 {ncs d} {dn d} {vss u} @MRP+1.5]
+lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u} @MSP+1.5]
 lappend r6 [list DONC0 n 8 0.5 1 {vss u} {vss u} {vss u} @DOP0+1.5]
 lappend r6 [list MQNC.a n 8 0.5 2 {vqbn d} {vcn d} {yn d} @MQP.a+1.5]
 lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn d} @MOP.a+1.5]
 lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn d} @MOP.b+1.5]
 lappend r6 [list MQNC.b n 8 0.5 2 {vqbn d} {vcn d} {yn d} @MQP.b+1.5]
 lappend r6 [list DONC1 n 8 0.5 1 {vss u} {vss u} {vss u} @DOP1+1.5]
-lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u} @MSP+1.5]
-lappend r6 [list MSN n 2 0.13 4 {ncs d} {dn d} {vss u} @MRP+1.5]
-lappend r6 [list DON0 n 8 1 1 {vss u} {vss u} {vss u}]
-lappend r6 [list MQN.a n 8 1 2 {yn d} {vqbn d} {qns d}]
-lappend r6 [list MON.a n 8 1 2 {xn d} {vqbn d} {ncs d}]
-lappend r6 [list MON.b n 8 1 2 {xn d} {vqbn d} {ncs d}]
-lappend r6 [list MQN.b n 8 1 2 {yn d} {vqbn d} {qns d}]
-lappend r6 [list DON1 n 8 1 1 {vss u} {vss u} {vss u}]
-lappend r6 [list MQNS n 2 0.13 4 {qns d} {vdd d} {vss u}]
-lappend r6 [list MBN n 0.75 1 1 {vcn d} {vcn d} {vss u}]
-lappend r6 [list MDUN n 3 0.13 2 {vss u} {up d} {vss u}]
-lappend r6 [list MDDN n 2 0.13 4 {vss u} {dnb d} {vss u}]
+lappend r6 [list MTN n 2 0.13 1 {out d} {preset d} {vmid d} @MTP+1.5]
 lappend r6 [list MDXD n 4 0.13 8 {vss u} {dn d} {vss u}]
 lappend r6 [list MDXB n 4 0.13 8 {vss u} {dnb d} {vss u}]
+lappend r6 [list MDUN n 3 0.13 2 {vss u} {up d} {vss u}]
+lappend r6 [list MDDN n 2 0.13 4 {vss u} {dnb d} {vss u}]
 
 # row 2: standard cells: name cell {pin net dir x y} ... (pin places from the kit's GDS, cell origin)
 set INV {{A 0.4675 1.685} {Y 0.97 2.8}}
