@@ -13,15 +13,14 @@
 #       row 3  the pmos unit switches MPS*, each under its own unit; MCP at the right
 #       row 4  pmos current units MPA* (16u/2u), the same common-centroid order, with the two
 #              cascode-bias units MBUU and MBNU (copies of a unit) inside the end dummies
-#       row 5  output branch, pmos: MQPS, then MRP, MSP and MOP with its replica MQP as an ABBA quad
-#              (each drawn as two halves of 4 fingers: MQP MOP MOP MQP, a dummy at each end), the
-#              preset gate MTP, the line dummies MDUP and MDDP
-#       row 6  output branch, nmos: MBN, MQNS, MCN, MON with MQN as an ABBA quad with dummies, MSN
-#              over MRP (ncs), MRN over MSP (pcs), MONC with MQNC as an ABBA quad with dummies, each
-#              device 1.5 um right of its MOP/MQP counterpart below, MTN, the line dummies MDXD, MDXB,
-#              MDUN, MDDN: the output quads and out (one short wide track) near the spine column, and
-#              the four detector lines' dummies next to it, so that up, upb, dn and dnb carry about the
-#              same wiring (30 to 44 fF extracted)
+#       row 5  output branch, pmos: MQPS, MSP, MOP with its replica MQP as an ABBA quad (each drawn as
+#              two halves of 4 fingers: MQP MOP MOP MQP, a dummy at each end), MRP, the preset gate
+#              MTP, the line dummies MDUP and MDDP
+#       row 6  output branch, nmos: MBN, MQNS, MCN, MRN over MSP (pcs), then the sink, its cascode and
+#              their replicas as one common-centroid row of eight halves between dummies, MQN MQNC MON
+#              MONC MONC MON MQNC MQN (each MONC beside its MON, so that xn is short), centred over
+#              the MOP quad (out is one short wide track), MSN over MRP (ncs), MTN, the line dummies
+#              MDXD, MDXB, MDUN, MDDN; the output devices and out lie next to the spine column
 #     Signal flow: the enables come from the standard cells in the middle row and go down to the nmos
 #     switches and up to the pmos ones; the unit currents meet in nsum (row 1, into MNCU: vqbp) and
 #     vqbn (row 3); the output branch (rows 5 and 6) is fed by vqbp and vqbn and drives out.
@@ -32,8 +31,10 @@
 #     vertical Metal4 spine in the column right of the rows, where the ports are labelled. The script
 #     checks that no two stubs of different nets come closer than the Metal3 space (it prints
 #     "CPLAYOUT stub conflicts: N" in build/layout/cp.log and writes no GDS unless N is 0).
-#   middle, over the spine column: the kick capacitors CKU, CKND, CKDB, CKN, CKP (cap_cmim; bottom
-#     plate on Metal5 dropped by Via4 straight onto its spine, top plate by TopVia1 onto another).
+#   middle, over the spine column: the kick capacitors (cap_cmim; bottom plate on Metal5 dropped by
+#     Via4 straight onto its spine, top plate by TopVia1 onto another): CKU, CKP, CKND in the lower
+#     window, CKDB, CKN in the upper one, so that the detector lines' wiring pairs up (upb with dn,
+#     up with dnb: within about 3 fF extracted).
 #   right: the decaps as two arrays of 8 x 2 cap_cmim 20u x 20u, CDP (vdd to vqbp) below, CDN (vqbn to
 #     vss) above, beside the output branch they hold; Metal5 (bottom plates) and TopMetal1 (top
 #     plates) straps along their edges to the spines.
@@ -122,53 +123,49 @@ foreach k $SEQ {
 }
 lappend r4 [list MBNU p 16 2 1 {vcn u} {vbp u} {vdd u} [unitx 18]]
 lappend r4 [list DPA1 p 16 2 1 {vdd u} {vdd u} {vdd u} [unitx 19]]
-# rows 5 and 6, the output branch. Row 6 (nmos) from the left: MBN, MQNS, MCN, the MON/MQN quad, MSN
-# (ncs), MRN (pcs), the MONC/MQNC quad, MTN, the line dummies; row 5 (pmos) under them: MQPS, MRP
-# under MSN, MSP under MRN, the MOP/MQP quad under the MONC/MQNC quad, MTP, the line dummies.
-# @NAME+dx: 1.5 um right of a device of row 5, so that the two rows' stubs into the channel between
-# them never meet.
-set r6left {}
-lappend r6left [list MBN n 0.75 1 1 {vcn d} {vcn d} {vss u}]
-lappend r6left [list MQNS n 2 0.13 4 {qns d} {vdd d} {vss u}]
-lappend r6left [list MCN n 1 0.13 1 {vqbn d} {preset d} {vss u}]
-lappend r6left [list DON0 n 8 1 1 {vss u} {vss u} {vss u}]
-lappend r6left [list MQN.a n 8 1 2 {yn d} {vqbn d} {qns d}]
-lappend r6left [list MON.a n 8 1 2 {xn d} {vqbn d} {ncs d}]
-lappend r6left [list MON.b n 8 1 2 {xn d} {vqbn d} {ncs d}]
-lappend r6left [list MQN.b n 8 1 2 {yn d} {vqbn d} {qns d}]
-lappend r6left [list DON1 n 8 1 1 {vss u} {vss u} {vss u}]
-set xmsn $X0
-foreach d $r6left { set xmsn [expr {$xmsn + 2 * [hx [lindex $d 3] [lindex $d 4]] + $GAP}] }
-set xmsn [expr {$xmsn + [hx 0.13 4]}]
-# row 5: output branch, pmos
-set r5 {}
-lappend r5 [list MQPS p 4 0.13 8 {qps u} {vss u} {vdd u}]
-lappend r5 [list MRP p 3 0.13 2 {ncs u} {dn u} {vdd u} [expr {$xmsn - 1.5}]]
-lappend r5 [list MSP p 4 0.13 8 {pcs u} {upb u} {vdd u}]
-lappend r5 [list DOP0 p 8 0.8 1 {vdd u} {vdd u} {vdd u}]
-lappend r5 [list MQP.a p 8 0.8 4 {vqbp u} {vqbp u} {qps u}]
-lappend r5 [list MOP.a p 8 0.8 4 {out u} {vqbp u} {pcs u}]
-lappend r5 [list MOP.b p 8 0.8 4 {out u} {vqbp u} {pcs u}]
-lappend r5 [list MQP.b p 8 0.8 4 {vqbp u} {vqbp u} {qps u}]
-lappend r5 [list DOP1 p 8 0.8 1 {vdd u} {vdd u} {vdd u}]
-lappend r5 [list MTP p 4 0.13 1 {out u} {presetb d} {vmid u}]
-lappend r5 [list MDUP p 4 0.13 8 {vdd u} {up u} {vdd u}]
-lappend r5 [list MDDP p 3 0.13 2 {vdd u} {dnb u} {vdd u}]
-# row 6: output branch, nmos
-set r6 $r6left
-lappend r6 [list MSN n 2 0.13 4 {ncs d} {dn d} {vss u} @MRP+1.5]
-lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u} @MSP+1.5]
-lappend r6 [list DONC0 n 8 0.5 1 {vss u} {vss u} {vss u} @DOP0+1.5]
-lappend r6 [list MQNC.a n 8 0.5 2 {vqbn d} {vcn d} {yn d} @MQP.a+1.5]
-lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn d} @MOP.a+1.5]
-lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn d} @MOP.b+1.5]
-lappend r6 [list MQNC.b n 8 0.5 2 {vqbn d} {vcn d} {yn d} @MQP.b+1.5]
-lappend r6 [list DONC1 n 8 0.5 1 {vss u} {vss u} {vss u} @DOP1+1.5]
-lappend r6 [list MTN n 2 0.13 1 {out d} {preset d} {vmid d} @MTP+1.5]
+# rows 5 and 6, the output branch. Row 6 (nmos): MBN, MQNS, MCN, MRN (pcs), then the sink and its
+# replica as one common-centroid row of eight between dummies, MQN MQNC MON MONC MONC MON MQNC MQN
+# (each MONC beside the MON under it in the stack, so that xn is short; every pair's centroid in the
+# middle), then MSN (ncs), MTN and the line dummies. Row 5 (pmos) under it: MQPS, MSP under MRN, the
+# MOP/MQP quad centred under the MONC pair (out short), MRP under MSN, MTP and the line dummies. Row 6
+# is placed first; row 5's devices refer to it (@NAME+dx: dx from a device of row 6), each offset so
+# that the two rows' stubs into the channel between them never meet.
+set r6 {}
+lappend r6 [list MBN n 0.75 1 1 {vcn d} {vcn d} {vss u}]
+lappend r6 [list MQNS n 2 0.13 4 {qns d} {vdd d} {vss u}]
+lappend r6 [list MCN n 1 0.13 1 {vqbn d} {preset d} {vss u}]
+lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u}]
+lappend r6 [list DON0 n 8 1 1 {vss u} {vss u} {vss u}]
+lappend r6 [list MQN.a n 8 1 2 {yn d} {vqbn d} {qns d}]
+lappend r6 [list MQNC.a n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
+lappend r6 [list MON.a n 8 1 2 {xn d} {vqbn d} {ncs d}]
+lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn d}]
+lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn d}]
+lappend r6 [list MON.b n 8 1 2 {xn d} {vqbn d} {ncs d}]
+lappend r6 [list MQNC.b n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
+lappend r6 [list MQN.b n 8 1 2 {yn d} {vqbn d} {qns d}]
+lappend r6 [list DON1 n 8 1 1 {vss u} {vss u} {vss u}]
+lappend r6 [list MSN n 2 0.13 4 {ncs d} {dn d} {vss u}]
+lappend r6 [list MTN n 2 0.13 1 {out d} {preset d} {vmid d}]
 lappend r6 [list MDXD n 4 0.13 8 {vss u} {dn d} {vss u}]
 lappend r6 [list MDXB n 4 0.13 8 {vss u} {dnb d} {vss u}]
 lappend r6 [list MDUN n 3 0.13 2 {vss u} {up d} {vss u}]
 lappend r6 [list MDDN n 2 0.13 4 {vss u} {dnb d} {vss u}]
+# row 5: output branch, pmos; the quad's middle (MOP.a, MOP.b) 1.77 + QDX right of MONC.a
+set QDX 0.25
+set r5 {}
+lappend r5 [list MQPS p 4 0.13 8 {qps u} {vss u} {vdd u}]
+lappend r5 [list MSP p 4 0.13 8 {pcs u} {upb u} {vdd u} @MRN+-1.5]
+lappend r5 [list DOP0 p 8 0.8 1 {vdd u} {vdd u} {vdd u} @MONC.a+[expr {-12.71 + $QDX}]]
+lappend r5 [list MQP.a p 8 0.8 4 {vqbp u} {vqbp u} {qps u} @MONC.a+[expr {-7.98 + $QDX}]]
+lappend r5 [list MOP.a p 8 0.8 4 {out u} {vqbp u} {pcs u} @MONC.a+[expr {-1.48 + $QDX}]]
+lappend r5 [list MOP.b p 8 0.8 4 {out u} {vqbp u} {pcs u} @MONC.a+[expr {5.02 + $QDX}]]
+lappend r5 [list MQP.b p 8 0.8 4 {vqbp u} {vqbp u} {qps u} @MONC.a+[expr {11.52 + $QDX}]]
+lappend r5 [list DOP1 p 8 0.8 1 {vdd u} {vdd u} {vdd u} @MONC.a+[expr {16.25 + $QDX}]]
+lappend r5 [list MRP p 3 0.13 2 {ncs u} {dn u} {vdd u} @MSN+-1.5]
+lappend r5 [list MTP p 4 0.13 1 {out u} {presetb d} {vmid u}]
+lappend r5 [list MDUP p 4 0.13 8 {vdd u} {up u} {vdd u}]
+lappend r5 [list MDDP p 3 0.13 2 {vdd u} {dnb u} {vdd u}]
 
 # row 2: standard cells: name cell {pin net dir x y} ... (pin places from the kit's GDS, cell origin)
 set INV {{A 0.4675 1.685} {Y 0.97 2.8}}
@@ -183,9 +180,9 @@ set ROWS [list [list n $r0] [list n $r1] [list std $r2] [list p $r3] [list p $r4
 set NR [llength $ROWS]
 
 # x placement: explicit x where given, else packed after the previous device
-proc devx {row} {
+proc devx {row {x0 ""}} {
     set out {}
-    set cur $::X0
+    set cur [expr {$x0 eq "" ? $::X0 : $x0}]
     foreach d $row {
         lassign $d name t w l nf D G S x
         set h [hx $l $nf]
@@ -201,6 +198,10 @@ proc devx {row} {
     }
     return $out
 }
+
+# row 6 placed first (row 5 refers to it); row 6 starts right of MQPS
+set ROW6X0 [expr {$X0 + 2 * [hx 0.13 8] + $GAP}]
+devx $r6 $ROW6X0
 
 # pin list: {net x dy dir row}, dy from the row base (ring bottom)
 proc mospins {r d x} {
@@ -246,7 +247,7 @@ for {set r 0} {$r < $NR} {incr r} {
         }
         lappend ::rowx $xs
     } else {
-        set xs [devx $row]
+        set xs [devx $row [expr {$r == 6 ? $::ROW6X0 : $::X0}]]
         lappend ::rowx $xs
         foreach d $row x $xs {
             foreach p [mospins $r $d $x] { lappend ::allpins $p }
@@ -485,8 +486,6 @@ proc tmdrop {net x y0} {
     cvia via5 $x [expr {$y0 + 1.15}] 0.62
     spuse $net [expr {$y0 + 0.35}]
 }
-# kick capacitors over the spine column: name w top bottom
-set KICK {{CKU 5.8 vss up} {CKND 2 vss dn} {CKDB 5.8 vss dnb} {CKN 5.56 vqbn dn} {CKP 5.8 vqbp upb}}
 # decap arrays, 8 x 2 cap_cmim 20u x 20u each
 set ACX [expr {ceil(($SPX1 + 3.0 + 87.2) * 10) / 10.0}]
 set AY1 [expr {ceil(max(24.0, $YTOP / 2.0 - 24.0) * 10) / 10.0}]
@@ -511,10 +510,14 @@ foreach {name ay top bot} [list CDP $AY1 vdd vqbp CDN $AY2 vqbn vss] {
 }
 
 # kick capacitors over the spine column, in the two windows the decap straps leave free
-set KICK {{CKU 5.8 vss up} {CKND 2 vss dn} {CKDB 5.8 vss dnb} {CKN 5.56 vqbn dn} {CKP 5.8 vqbp upb}}
+# (name, side, top plate, bottom plate; "-" starts the upper window). Placed so that the spines of
+# upb and dn, the lines that switch the output branch, are about as long as each other, and those of
+# up and dnb too (extracted wiring: upb 42, dn 40, up 32, dnb 33 fF)
+set KICK {{CKU 5.8 vss up} {CKP 5.8 vqbp upb} {CKND 2 vss dn} {-} {CKDB 5.8 vss dnb} {CKN 5.56 vqbn dn}}
 set ky [expr {$AY1 - 21.6}]
 foreach k $KICK {
     lassign $k name w top bot
+    if {$name eq "-"} { set ky [expr {$AY1 + 27.0}]; continue }
     set c [gen cap_cmim [dict create w $w l $w]]
     set h5 [expr {$w / 2.0 + 0.6}]
     if {$ky < $AY1 + 20.0 && $ky + 2 * $h5 + 2.2 > $AY1 + 20.7} { set ky [expr {$AY1 + 27.0}] }
