@@ -18,7 +18,8 @@
 #              MTP, the line dummies MDUP and MDDP
 #       row 6  output branch, nmos: MBN, MQNS, MCN, MRN over MSP (pcs), then the sink, its cascode and
 #              their replicas as one common-centroid row of eight halves between dummies, MQN MQNC MON
-#              MONC MONC MON MQNC MQN (each MONC beside its MON, so that xn is short), centred over
+#              MONC MONC MON MQNC MQN (each MONC beside its MON; xn, the cascode node, joined in
+#              Metal2 from bar to bar within the row, with no channel track), centred over
 #              the MOP quad (out is one short wide track), MSN over MRP (ncs), MTN, the line dummies
 #              MDXD, MDXB, MDUN, MDDN; the output devices and out lie next to the spine column
 #     Signal flow: the enables come from the standard cells in the middle row and go down to the nmos
@@ -138,10 +139,10 @@ lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u}]
 lappend r6 [list DON0 n 8 1 1 {vss u} {vss u} {vss u}]
 lappend r6 [list MQN.a n 8 1 2 {yn d} {vqbn d} {qns d}]
 lappend r6 [list MQNC.a n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
-lappend r6 [list MON.a n 8 1 2 {xn d} {vqbn d} {ncs d}]
-lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn d}]
-lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn d}]
-lappend r6 [list MON.b n 8 1 2 {xn d} {vqbn d} {ncs d}]
+lappend r6 [list MON.a n 8 1 2 {xn j} {vqbn d} {ncs d}]
+lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn j}]
+lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn j}]
+lappend r6 [list MON.b n 8 1 2 {xn j} {vqbn d} {ncs d}]
 lappend r6 [list MQNC.b n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
 lappend r6 [list MQN.b n 8 1 2 {yn d} {vqbn d} {qns d}]
 lappend r6 [list DON1 n 8 1 1 {vss u} {vss u} {vss u}]
@@ -199,6 +200,8 @@ proc devx {row {x0 ""}} {
     return $out
 }
 
+# xn (dir j) takes no stub: MON's drain bars and MONC's source bars are joined in Metal2 within the
+# row (join below), so that the cascode node carries no channel track.
 # row 6 placed first (row 5 refers to it); row 6 starts right of MQPS
 set ROW6X0 [expr {$X0 + 2 * [hx 0.13 8] + $GAP}]
 devx $r6 $ROW6X0
@@ -219,7 +222,9 @@ proc mospins {r d x} {
         lappend out [list [lindex $S 0] [expr {$x0 + $p}] $cy [lindex $S 1] $r]
     }
     lappend out [list [lindex $G 0] $x [expr {$cy + $w / 2.0 + 0.22}] [lindex $G 1] $r]
-    return $out
+    set kept {}
+    foreach p $out { if {[lindex $p 3] ne "j"} { lappend kept $p } }
+    return $kept
 }
 set ::allpins {}
 set ::rowx {}
@@ -351,6 +356,8 @@ for {set r 0} {$r < $NR} {incr r} {
             set bb [expr {max($xn, $x + 0.6) + 0.13}]
             rect metal2 $ba [expr {$yd - $hb}] $bb [expr {$yd + $hb}]
             rect metal2 $ba [expr {$ys - $hb}] $bb [expr {$ys + $hb}]
+            set ::bar($name,D) [list $ba $bb $yd]
+            set ::bar($name,S) [list $ba $bb $ys]
             for {set i 0} {$i <= $nf} {incr i} {
                 set sx [expr {$x0 + $i * $p}]
                 if {$i % 2 == 0} { cvia via1 $sx $yd } else { cvia via1 $sx $ys }
@@ -372,6 +379,24 @@ for {set r 0} {$r < $NR} {incr r} {
     foreach x $xs { rect metal1 [expr {$x - 0.2}] [expr {$yb - 0.5}] [expr {$x + 0.2}] [expr {$yb + 0.08}] }
     lappend ::hasrail [list $net $xa $::xmax [expr {$yb - 0.58}]]
 }
+# xn joined in Metal2 inside row 6: a bar's end to the next device's bar, over the gap between them
+# (a vertical jumper in the middle of the gap where the two bars lie at different heights)
+proc barjoin {a b} {
+    lassign $::bar($a) a1 a2 ya
+    lassign $::bar($b) b1 b2 yb
+    if {abs($ya - $yb) < 1e-6} {
+        rect metal2 [expr {$a2 - 0.1}] [expr {$ya - 0.15}] [expr {$b1 + 0.1}] [expr {$ya + 0.15}]
+        return
+    }
+    set jx [expr {($a2 + $b1) / 2.0}]
+    rect metal2 [expr {$a2 - 0.1}] [expr {$ya - 0.15}] [expr {$jx + 0.15}] [expr {$ya + 0.15}]
+    rect metal2 [expr {$jx - 0.15}] [expr {min($ya, $yb) - 0.15}] [expr {$jx + 0.15}] [expr {max($ya, $yb) + 0.15}]
+    rect metal2 [expr {$jx - 0.15}] [expr {$yb - 0.15}] [expr {$b1 + 0.1}] [expr {$yb + 0.15}]
+}
+barjoin MON.a,D MONC.a,S
+barjoin MONC.a,S MONC.b,S
+barjoin MONC.b,S MON.b,D
+
 # ---------------------------------------------------------------- spines
 # order: the kick capacitors' nets side by side (each capacitor sits over its two spines)
 set SPORDER {up vss dn dnb vqbn upb vqbp vdd vbn vbp out vmid preset presetb icp[0] icp[1] icp[2] icp[3]}
