@@ -104,7 +104,23 @@ ends: typical -40 C +1.82 ps, typical 105 C -6.69 ps, slow -40 C +5.95 ps, fast 
 typical -12.97 to +4.01, slow -16.83 to +8.16, fast -9.07 to +3.63 ps (worst sample 6 each; runs
 /work/runs/w25-cp/spe/CORNER_sN; sample numbers do not pair across detectors, as the detector's device
 count changes every later device's mismatch draw); before this pump's redesign +6.9 to +23.9 ps
-(slow, sample 8, the sign-off run of commit 21e6b38).
+(slow, sample 8, the sign-off run of commit 21e6b38). The figures of this paragraph so far come from
+before the cell was drawn (CKND 1.35u, a 5 fF estimated wire load on out). With CKND 2u and no wire
+load (transistors, schematic; the same bench through signoff sim, runs /work/runs/w6-cp/spe_sch_slow
+and spe_sch_fast): slow -23.93 to +18.07 ps, fast -12.46 to +8.25 ps (worst sample 9 each); without
+mismatch, vtlo / vmid / vthi: slow +2.26 / -1.87 / -4.22 ps, fast -0.79 / -2.18 / -2.50 ps (runs
+/work/runs/w6-cp/nom/sch_CORNER).
+Layout: layout/cp.tcl (Magic; signoff/cp.toml's drc, lvs and pex pass; 33874 um2). On the netlist
+signoff extracts from it (extracted layout, capacitance only: 1399 fF of wiring, out 41, pcs 28, ncs 20,
+xn 11 fF; 213 PSP instances, one a finger, against the schematic's 82) the same bench gave slow
+-25.36 to +9.50 ps (worst sample 9), fast -10.17 to +12.95 ps (worst sample 2), every sample ran
+(runs /work/runs/w6-cp/spe3_ext_CORNER); without mismatch slow -3.13 / -5.76 / -7.58 ps, fast +0.18 /
++0.77 / +2.99 ps (runs
+/work/runs/w6-cp/nom4/ext_CORNER). Fast sample 9's filter input opened its window 8.0 mV off the hold
+at vthi, at the bench's limit (on the schematic 6.7 mV): xn's wiring costs the start pulse charge, and
+two earlier placements with more of it stopped there (notes/cp-layout-static-phase-error.md). pump_dc
+on the extracted layout gives the table above to the digits shown at every corner and temperature
+(run /work/runs/w6-cp/so_full3).
 The pump_dc table above comes from design runs on this schematic's netlist at each corner at -40 and
 105 C, rerun with the bias cell as drawn, the same figures to the digits shown (runs
 /work/runs/w25-cp/pdc/now/CORNER.TEMP).
