@@ -2,9 +2,9 @@
 # in build/layout: writes cp.mag and cp.gds.
 #
 # Floor plan (x to the right, y up; all in um):
-#   left, x 0..~122: seven rows, bottom to top; in the six transistor rows the kit's guard ring
-#     is around every device (ptap rings on vss, ntap rings in the nwell on vdd) and an M1 rail under the row that
-#     joins the rings (taps within a few um everywhere, LU.a/LU.b):
+#   left, about 88 um wide: seven rows, bottom to top; in the six transistor rows the kit's guard
+#     ring is around every device (ptap rings on vss, ntap rings in the nwell on vdd) and a Metal1 rail
+#     under the row joins the rings (taps within a few um everywhere, LU.a/LU.b):
 #       row 0  nmos current units MNA* (8u/2u), 16 units binary-weighted common-centroid in one row
 #              (3 2 3 1 3 2 3 0 u 3 2 3 1 3 2 3: the centroid of every bit at the row's middle), a
 #              dummy unit at each end, and MBU1 (the copy of one unit's diode) beside them
