@@ -1,80 +1,122 @@
-"""Render a built cell's GDS to a small PNG with the klayout module ($PYTHON_EXE).
+"""Picture of a drawn cell: the layers of an IHP SG13G2 GDS, rendered by KLayout, with a title that
+says that it is generated and from which GDS.
 
-    $PYTHON_EXE tools/plot_layout.py build/layout/CELL.gds docs/layout_CELL.png [CELL] [WIDTH]
+    $PYTHON_EXE tools/plot_layout.py CELL.gds OUT.png [--cell NAME] [--width PIXELS]
 
-The top cell (CELL, default the GDS's top cell) is drawn flat with the kit's main layers; the
-title, written into the picture above the cell, says that the picture is generated and from
-which GDS. Exits non-zero when the GDS is missing, unreadable or has no such cell.
+Runs in the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/python3). The cell is the
+GDS's top cell unless --cell names another. A missing or unreadable GDS, a cell that is not in it or
+an empty cell ends the script with an error and writes no picture.
 """
+import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
-
-# (layer, datatype, colour, dither pattern) drawn bottom to top: the kit's GDS numbers
+# drawn layers (GDS layer, datatype), fill colour, bottom to top: the ones that show a cell's plan
 LAYERS = [
-    (31, 0, 0x60a060, 1),    # NWell
-    (1, 0, 0x00c000, 5),     # Activ
-    (128, 0, 0xa05000, 5),   # PolyRes
-    (5, 0, 0xd00000, 5),     # GatPoly
-    (8, 0, 0x2040ff, 9),     # Metal1
-    (10, 0, 0xc0c0c0, 13),   # Metal2
-    (30, 0, 0xff60ff, 13),   # Metal3
-    (50, 0, 0x00c0c0, 13),   # Metal4
-    (67, 0, 0xffa000, 14),   # Metal5
-    (36, 0, 0x808000, 2),    # MIM
-    (126, 0, 0xe0e000, 15),  # TopMetal1
+    ((31, 0), 0xb8d8b8, "NWell"),
+    ((1, 0), 0x3cb44b, "Activ"),
+    ((128, 0), 0xa05000, "PolyRes"),
+    ((5, 0), 0xe6194b, "GatPoly"),
+    ((8, 0), 0x4363d8, "Metal1"),
+    ((10, 0), 0xf58231, "Metal2"),
+    ((30, 0), 0x911eb4, "Metal3"),
+    ((50, 0), 0x008080, "Metal4"),
+    ((67, 0), 0x9a6324, "Metal5"),
+    ((36, 0), 0x808000, "MIM"),
+    ((126, 0), 0x800000, "TopMetal1"),
 ]
-TITLE = (255, 0)
+TITLE_LAYER = (1000, 0)
 
 
-def render(gds, png, cell=None, width=1200):
-    gds = Path(gds)
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise SystemExit(f"plot_layout: no GDS {gds}")
+def fail(msg):
+    raise SystemExit(f"plot_layout: {msg}")
+
+
+def load(gds, cellname=None):
+    """The layout and the cell to draw; fails on a missing file, a bad GDS, an unknown or empty cell."""
+    import klayout.db as db
+    path = Path(gds)
+    if not path.is_file() or path.stat().st_size == 0:
+        fail(f"no GDS at {gds}")
     layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise SystemExit(f"plot_layout: cannot read {gds}: {err}")
-    top = layout.cell(cell) if cell else layout.top_cell()
-    if top is None:
-        raise SystemExit(f"plot_layout: {gds} has no cell {cell}")
-    box = top.dbbox()
-    # the title, as polygons on a layer of its own, above the cell (the cell's own labels are not drawn)
-    title = f"{top.name}: generated from {gds} by tools/plot_layout.py"
-    size = box.width() / 60.0
-    glyphs = db.TextGenerator.default_generator().text(title, layout.dbu, size)
-    glyphs.move(int(box.left / layout.dbu), int((box.top + size) / layout.dbu))
-    top.shapes(layout.layer(*TITLE)).insert(glyphs)
+        layout.read(str(path))
+    except Exception as exc:  # klayout raises RuntimeError on a garbled stream
+        fail(f"{gds} is not a readable GDS ({str(exc).splitlines()[0]})")
+    if cellname:
+        if not layout.has_cell(cellname):
+            fail(f"{gds} has no cell {cellname}")
+        cell = layout.cell(cellname)
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            fail(f"{gds} has {len(tops)} top cells; name one with --cell")
+        cell = tops[0]
+    if cell.bbox().empty():
+        fail(f"cell {cell.name} in {gds} is empty")
+    return layout, cell
+
+
+def add_title(layout, cell, text):
+    """Writes text as polygons on a layer of its own above the cell (in this copy in memory only)."""
+    import klayout.db as db
+    box = cell.dbbox()
+    gen = db.TextGenerator.default_generator()
+    glyphs = gen.text(text, layout.dbu, 1.0)
+    gbox = glyphs.bbox().to_dtype(layout.dbu)
+    scale = min(0.95 * box.width() / gbox.width(), 0.06 * box.height() / gbox.height())
+    glyphs = gen.text(text, layout.dbu, scale)
+    gbox = glyphs.bbox().to_dtype(layout.dbu)
+    dx = box.left - gbox.left
+    dy = box.top + 0.4 * gbox.height() - gbox.bottom
+    li = layout.layer(*TITLE_LAYER)
+    cell.shapes(li).insert(glyphs.moved(db.DVector(dx, dy).to_itype(layout.dbu)))
+
+
+def render(layout, cell, out, width):
+    import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
-    view.set_config("text-visible", "false")
     view.set_config("grid-visible", "false")
-    index = view.show_layout(layout, False)
-    view.active_cellview().cell = top
+    view.set_config("text-visible", "false")
+    idx = view.show_layout(layout, False)
+    view.active_cellview().cell = cell
+    view.clear_layers()
+    for (ln, dt), colour, name in LAYERS + [(TITLE_LAYER, 0x000000, "title")]:
+        p = lay.LayerProperties()
+        p.source = f"{ln}/{dt}@{idx + 1}"
+        p.name = name
+        p.fill_color = colour
+        p.frame_color = colour
+        p.dither_pattern = 0 if name == "title" else 5
+        p.transparent = name != "title"
+        view.insert_layer(view.end_layers(), p)
     view.max_hier()
-    for number, datatype, colour, dither in LAYERS + [TITLE + (0x000000, 0)]:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{number}/{datatype}@{index + 1}"
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = dither
-        view.insert_layer(view.end_layers(), props)
-    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02 + size * 2))
-    height = int(width * (box.height() + size * 4) / box.width())
-    view.save_image(str(png), width, max(height, 200))
-    return title
+    box = cell.dbbox()
+    box = box.enlarged(0.03 * box.width(), 0.03 * box.height())
+    height = max(200, int(width * box.height() / box.width()))
+    view.zoom_box(box)
+    view.save_image(str(out), width, height)
 
 
-def main(argv):
-    if len(argv) < 2:
-        raise SystemExit(__doc__)
-    cell = argv[2] if len(argv) > 2 else None
-    width = int(argv[3]) if len(argv) > 3 else 1200
-    print(render(argv[0], argv[1], cell, width))
-    return 0
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    ap.add_argument("out")
+    ap.add_argument("--cell")
+    ap.add_argument("--width", type=int, default=1600)
+    args = ap.parse_args(argv)
+    layout, cell = load(args.gds, args.cell)
+    what = f"{cell.name}, {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um"
+    add_title(layout, cell, f"{cell.name}: generated by tools/plot_layout.py from {args.gds}")
+    out = Path(args.out)
+    if out.exists():
+        out.unlink()
+    render(layout, cell, out, args.width)
+    if not out.is_file() or out.stat().st_size == 0:
+        fail(f"KLayout wrote no picture at {out}")
+    print(f"wrote {out} ({what})")
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    main(sys.argv[1:])
