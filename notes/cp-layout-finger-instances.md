@@ -17,8 +17,12 @@ merging parallel devices (its lvs merges them for the comparison only); ngspice 
 instance at every Newton iteration (the tool notes: cost goes with the instance count). The 468
 extracted capacitors add nodes too.
 
-**Not done (open):** fewer, wider fingers on the line dummies MDUP, MDXD, MDXB, MDDN, MDUN, MDDP (about 17
-instances less, no figure of the circuit moves) was not drawn; a netlist of merged parallel fingers
-would need signoff's `extracted = "path"` (the project's own extraction, which must match the schematic
-and hold at least half of Magic's capacitance), which the project does not have. In the closed loop the
-pump adds about 131 instances to the deck when its layout is listed.
+**Fix:** the project's own extraction, tools/pex.py (`make layout` writes build/pex/CELL.spice): Magic with
+the sign-off's own extraction commands plus `ext2spice merge aggressive`, so that fingers and units that
+share gate, drain, source and bulk become one instance with M=, and a dummy with all four terminals on
+one net is dropped. signoff/cp.toml, signoff/bias.toml and signoff/pll.toml hand it to signoff as the
+cell's `extracted` netlist, which signoff matches with the schematic and whose capacitance it compares
+with Magic's. The pump then has 81 PSP instances (schematic 82; 4 shorted dummy groups dropped) and the
+bias cell 19 (as its schematic; 76 unmerged), so the closed-loop deck keeps its instance count. Its
+capacitance: 1399 fF (pump) and 916 fF (bias), the same as signoff's own extraction. Fewer, wider
+fingers on the line dummies were not drawn; with the merge they cost nothing more.
