@@ -73,3 +73,15 @@ def test_garbled_report_fails(tmp_path):
     done, text = run(tmp_path, path)
     assert done.returncode != 0
     assert "OLDTABLE" in text
+
+
+def test_a_row_whose_bench_holds_a_drawn_cell_names_its_extraction():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import readme_table as rt
+    config = {"cell": [{"name": "cp", "layout": "build/layout/cp.gds"}, {"name": "lpf"}],
+              "bench": [{"name": "loop", "cell": ["lpf", "cp", "vco_core"]}, {"name": "vco", "cell": "vco_core"}]}
+    held = rt.drawn_cells(config)
+    assert held == {"loop": ["cp"], "vco": []}
+    assert rt.source("transistors: x", "loop.lock_tie_pp_ps", held) == "transistors (schematic; cp extracted)"
+    assert rt.source("transistors: x", "vco.fmin_ghz", held) == "transistors (schematic)"
+    assert rt.source("model: x", "loop.x", held) == "model"
