@@ -31,7 +31,8 @@ seen in the run before it, and the pin offset that the run measures is what is u
 the charge into the filter is integrated over MEASURE whole cycles (the charge is the same in every
 cycle from the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md; one cycle of
 settling and two measured put the zero within 0.02 ps of two and three, slow, seed 8, vmid, runs
-/work/runs/pumpV). The first hold's first two runs go 10 ps either side of +15 ps, each later hold's 6
+/work/runs/pumpV); two cycles of settling are used, so that the filter's input has relaxed from the
+first pulse, which follows an idle start, when the window opens). The first hold's first two runs go 10 ps either side of +15 ps, each later hold's 6
 ps either side of the zero before it less 5 ps; without a sign change the search steps outward (20, 40,
 80, 160, 320 ps) and fails if none comes; where the two points that bracket the zero lie more than 13 ps
 apart, one more run goes to their interpolated zero. The static phase error is the pin offset at which
@@ -64,7 +65,13 @@ import pump_dc  # noqa: E402
 
 PERIOD = 1 / 150e6
 T0 = 1.0e-9
-SETTLE, MEASURE = 1, 2
+# Two settling cycles: the run starts from an operating point with the pump idle for ever, where MON has
+# filled the sink's cascode node xn above any level it has between pulses in the loop, so the first dn
+# pulse takes less charge and the filter's input starts the window high (notes/pump-static-hold-start.md);
+# the drawn pump's wiring on xn made that start 8.5 mV at fast, sample 10, past HOLD_TOL, with one
+# settling cycle. A second cycle lets the filter's input relax towards the hold (R1 C1 about 14 ns)
+# before the window; the charge per cycle is the same from the second cycle on (docstring above).
+SETTLE, MEASURE = 2, 2
 MAX_STEP = 10e-12
 EDGE = 40e-12
 RSRC = 50
