@@ -35,7 +35,8 @@ settling and two measured put the zero within 0.02 ps of two and three, slow, se
 first pulse, which follows an idle start, when the window opens). The first hold's first two runs go 10 ps either side of +15 ps, each later hold's 6
 ps either side of the zero before it less 5 ps; without a sign change the search steps outward (20, 40,
 80, 160, 320 ps) and fails if none comes; where the two points that bracket the zero lie more than 13 ps
-apart, one more run goes to their interpolated zero. The static phase error is the pin offset at which
+apart, one more run goes to their interpolated zero (or 3 ps beyond it towards the far point, where
+that estimate falls within 1 ps of a measured point). The static phase error is the pin offset at which
 the charge is zero, interpolated linearly between the two nearest points on either side of it (never an
 extrapolation); the zero repeats to about 0.3 ps between runs that fall differently on the time grid
 (slow, seed 8: +24.07 and +23.79 ps at vtlo, runs /work/runs/pump/A_slow_s8 and F_slow_s8). Trap against
@@ -85,6 +86,7 @@ FIRST_CENTRE, FIRST_HALF = 15e-12, 10e-12
 NEXT_SHIFT, NEXT_HALF = -5e-12, 6e-12
 OUTWARD = (20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
 REFINE_SPAN = 13e-12   # a bracketing pair wider than this gets one more run at its interpolated zero
+REFINE_NUDGE = 3e-12   # ... or this far beyond it, where the estimate falls next to a measured point
 HOLD_TOL = 8e-3        # V: how far the filter's input may lie from the hold as a zero's points start
 HOLDS = ("vtlo", "vmid", "vthi")
 
@@ -349,8 +351,15 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
     # run at the estimate and interpolate again between the nearest offsets on either side of the zero
     pair = pm.nearest_bracket(points)
     guess = pm.zero_crossing(pair)
-    if pair[1][0] - pair[0][0] > REFINE_SPAN and not near(guess):
-        run(guess)
+    if pair[1][0] - pair[0][0] > REFINE_SPAN:
+        # where the estimate falls next to the pair's near point (that point's charge almost zero), run
+        # REFINE_NUDGE beyond it towards the far point instead, so that the far point, whose large
+        # charge moves the filter's input off the hold before the window, drops out of the pair
+        if near(guess):
+            far = max(pair, key=lambda p: abs(p[0] - guess))[0]
+            guess += REFINE_NUDGE if far > guess else -REFINE_NUDGE
+        if not near(guess):
+            run(guess)
     pair = pm.nearest_bracket(points)
     # the two points that give the zero must have measured at the hold: the filter's input within
     # HOLD_TOL of it when their window opens

@@ -78,3 +78,37 @@ def test_missing_cell_netlist_fails(tmp_path, monkeypatch):
     (cells / "pfd.spice").write_text(".subckt pfd\n.ends\n")
     with pytest.raises(SystemExit):
         pump.header_files(args_for(rundir=str(tmp_path / "run"), cells=str(cells)))
+
+
+def fake_pump(monkeypatch, zero, slope, drift_per_fc, delay=-134e-12):
+    """run_offset replaced by a pump whose charge per cycle falls linearly through ZERO (s) with the pin
+    offset, and whose filter input opens the window DRIFT_PER_FC volts off the hold per fC of it."""
+    runs = []
+
+    def run_offset(dt, args, header, netlist, rundir, vhold, tag):
+        pin = dt + delay
+        q = -slope * (pin - zero)
+        runs.append(pin)
+        v0 = vhold + drift_per_fc * q * 1e15
+        return q, {"vhold_start": v0, "vhold_end": v0, "pin": pin, "skew": 0.0, "upw": 1e-10,
+                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0}
+    monkeypatch.setattr(pump, "run_offset", run_offset)
+    return runs
+
+
+def test_refinement_next_to_a_point_goes_beyond_it_and_drops_the_far_point(monkeypatch):
+    # the slow corner's sample 1 of the CI run: a point 1 ps from the zero, the next outward 39 ps away
+    # at +8 fC, whose filter input starts 8.1 mV off the hold; one mV a fC
+    runs = fake_pump(monkeypatch, zero=-16.0e-12, slope=0.21e-15 / 1e-12, drift_per_fc=1e-3)
+    state = {"delay": -134e-12}
+    zero = pump.zero_at_hold(args_for(), None, None, None, 0.4772, "vtlo", state)
+    assert zero == pytest.approx(-16.0e-12, abs=1e-15)
+    assert any(x < -50e-12 for x in runs)                 # the outward step went far
+    assert runs.count(runs[-1]) == 1 and runs[-1] == pytest.approx(-19e-12, abs=1e-15)   # 3 ps past the estimate, -16 ps
+
+
+def test_a_far_point_in_the_pair_still_fails_the_hold_check(monkeypatch):
+    # a pump whose every point moves the filter 20 mV a fC: no pair can start at the hold
+    fake_pump(monkeypatch, zero=-16.0e-12, slope=0.21e-15 / 1e-12, drift_per_fc=20e-3)
+    with pytest.raises(Exception, match="hold"):
+        pump.zero_at_hold(args_for(), None, None, None, 0.4772, "vtlo", {"delay": -134e-12})

@@ -60,6 +60,9 @@ netlists, the logic for ngspice's d_cosim):
     make loop       # the typical closed loop at transistor level, as under signoff (39 minutes of one
                     # core in the bee09f8 CI run); prints its lock figures, writes
                     # docs/lock_transient.png and docs/step_response.png
+    make layout     # the drawn cells (layout/cp.tcl, layout/bias.tcl) through Magic into
+                    # build/layout/CELL.gds, and their extraction for simulation (tools/pex.py)
+                    # into build/pex/CELL.spice; part of make test
     make pump-pair  # the pump bench with and without the charge-removal transistors
     bash .ci/run    # CI: installs what it uses, make test, then signoff run whole on every
                     # configuration in signoff/; fails on SIGNOFF FAIL or ERROR; prints signoff/pending
@@ -203,6 +206,41 @@ from the same start, alone on one core, it runs 1.25 times faster a simulated ns
 are drawn by `tools/plot_lock.py` and `tools/plot_step.py` from the loop bench's typical run of the CI
 run named in the results table.
 <!-- loop:end -->
+
+## The drawn cells
+
+The pump and the bias cell are drawn in Magic, each by a short script for that one cell
+(`layout/cp.tcl`, `layout/bias.tcl`: the kit's device generators placed and wired, the floor plan and
+its reasons in the script's header). `make layout` runs each in build/layout and writes its GDS (Magic
+writes the bias cell's rppd without the kit's EXTBlock layer, which `tools/gds_extblock.py` adds over
+each resistor body). signoff/cp.toml and signoff/bias.toml judge each GDS with the kit's KLayout DRC
+deck and Magic and netgen's LVS against the cell's xschem netlist, and simulate the cell's own row on
+its extraction; signoff/pll.toml gives both cells their layouts, so every bench that holds them (loop,
+model, pump, buf) simulates them extracted, and they carry no estimated wire loads of their own (the
+nets between cells keep theirs in spice/pll.spice). The extraction simulated is the project's own
+(`tools/pex.py`, capacitance only): Magic's, with the sign-off's extraction commands and parallel
+fingers merged into one instance with M=, since each OSDI instance costs the same at every Newton
+iteration and the plain extraction holds every finger apart (the pump 213 PSP instances against 82 in
+its schematic, the bias cell 76 against 19; notes/cp-layout-finger-instances.md); signoff matches it
+with the schematic and compares its capacitance with Magic's before any bench uses it.
+
+<!-- layout:begin -->
+<!-- layout:end -->
+
+![Pump layout](docs/layout_cp.png)
+
+![Bias cell layout](docs/layout_bias.png)
+
+The pictures are drawn by `tools/plot_layout.py` (the klayout module of $PYTHON_EXE) from the GDS that
+`make layout` builds. The pump (285 x 119 um): the binary-weighted current units of both polarities in
+common-centroid rows with a dummy at each end, each unit's switch beside it, the kit gates of the enable
+logic between the nmos and pmos rows, the output branch's source with its replica as an ABBA quad, the
+sink, its cascode and their replicas as one common-centroid row, the charge-removal devices beside pcs
+and ncs, the kick capacitors over the spine column, and the two decap arrays beside the output branch.
+The bias cell (179 x 138 um): the pmos mirror as one array of 8u fingers with the outputs' units
+common-centroid about the core pair, MN2 = 4 x MN1 common-centroid between dummies with its resistor
+beside it, the 24-unit divider as two columns of straight rppd bars tapped at the ratio points, the
+decaps above. Every device sits in its own guard ring, and vss is the one substrate ground.
 
 ## The loop as designed
 

@@ -21,3 +21,13 @@ unchanged). Its own evidence holds for this: the charge per cycle is the same fr
 bench's docstring). With it (transistors, pump and bias extracted; runs build/signoff/sim.pump.fast2 and
 sim.pump.typ2 of that commit) every sample runs: fast -7.00 to +13.50 ps, typical -11.78 to +16.04 ps.
 A run costs one reference period more (four simulated periods instead of three).
+
+**Then seen:** in the clean-clone CI run with two settling cycles, slow sample 1 stopped at vtlo: its
+search bracketed the zero (about -16 ps) between -15.03 ps (-0.21 fC a cycle) and -54.36 ps (+8.14 fC,
+where the filter's input opened 8.1 mV off the hold, 0.4853 against 0.4772 V). The refinement run,
+meant for a pair wider than 13 ps, did not go, because its estimate fell within 1 ps of the near point,
+so the far point, whose own charge had moved the filter's input, stayed in the pair that the hold check
+judges. **Fix:** where the estimate falls next to a measured point, the refinement runs 3 ps beyond it
+towards the far point, so that the pair that gives the zero is two close points (tests/test_pump_bench.py:
+that case, linear pump, passes with the nudge and fails the hold check without it). The hold check and
+its 8 mV are unchanged.
