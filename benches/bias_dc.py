@@ -45,8 +45,9 @@ start-up is cut off gives a transient that stays at zero current: "never settled
 
 Run time: 10 to 11 s wall for a corner and temperature on one core (10.3 s at slow, 105 C, in the
 sign-off environment; 15 to 22 s with --zero): runs /work/runs/bias19/vmid_nozero, signoff_emul2 and vmid.
-On the extracted layout (76 PSP instances against the schematic's 19) 20 to 30 s (signoff runs of
-signoff/bias.toml, one core).
+On signoff's own extraction of the layout (76 PSP instances, a finger each, against the schematic's 19)
+20 to 30 s (signoff runs of signoff/bias.toml, one core); the configurations now simulate the merged
+extraction of tools/pex.py, 19 instances as the schematic.
 """
 import argparse
 import os

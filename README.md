@@ -27,28 +27,29 @@ bias ──► vbn, vbp, vmid to cp; vbtail to vco_core; vthi, vtlo to vtmon
 
 ## Characteristics at a glance
 
-From the clean-clone CI run of commit bee09f8 (`bash .ci/run`, 54 min 42 s on 8 cores; the results
+From the clean-clone CI run of commit 5ea2e13 (`bash .ci/run`, @CILEN@ on 8 cores; the results
 table below gives every row). "Transistors (schematic)" is an ngspice run of the kit's devices on the
-schematics with junction areas and estimated wire loads (no cell is drawn yet, so no figure comes from
-an extracted layout); "model" is the edge-by-edge model on block measurements that the same bench made
+schematics with junction areas and estimated wire loads; the pump and the bias cell are drawn, and every
+bench that holds them simulates their extracted layouts (capacitance only), which the source of such a
+row names ("cp and bias extracted"); "model" is the edge-by-edge model on block measurements that the same bench made
 at the same corner. Worst over the corners typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast
 (ff, 1.26 V, -40 C), and over -40 and 105 C where the row asks.
 
 | characteristic | value | limit | source |
 |---|---|---|---|
 | output range | covered at every corner at -40 and 105 C: the lowest band reaches 3.489 GHz or below, the highest 3.700 GHz or above | 3.51 to 3.69 GHz | transistors (schematic) |
-| lock, TIE peak to peak over the last 200 ns | 3.6 ps typical, 10.2 ps worst (fast) | 20 ps | transistors (schematic) |
-| reference spur | -65.1 dBc worst (typical) | -40 dBc | transistors (schematic) |
-| power, locked | 10.8 mW typical | 80 mW | transistors (schematic) |
-| static phase error under mismatch | -25.2 to +17.0 ps (30 samples) | +-30 ps | transistors (schematic) |
-| loop bandwidth, every covering band, own temperature and the other end(s) | 1.24 to 1.84 MHz | 0.975 to 2.025 MHz | model |
-| phase margin | 67.6 deg least | 50 deg | model |
+| lock, TIE peak to peak over the last 200 ns | 2.2 ps typical, 10.6 ps worst (slow) | 20 ps | transistors (schematic; cp and bias extracted) |
+| reference spur | -64.4 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
+| power, locked | 10.9 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
+| static phase error under mismatch | @SPE@ (30 samples) | +-30 ps | transistors (schematic; cp and bias extracted) |
+| loop bandwidth, every covering band, own temperature and the other end(s) | 1.22 to 1.81 MHz | 0.975 to 2.025 MHz | model |
+| phase margin | 67.8 deg least | 50 deg | model |
 | cold start to lock | 26.7 us | 40 us | model with the logic |
 | -40 to 105 C ramp in 100 ms | no loss of lock, 50.5 ps largest time error | none, 75 ps | model with the logic |
-| model against transistors, phase step | 16.1% of the step worst (fast) | 20% | transistors against model |
+| model against transistors, phase step | 15.4% of the step worst (fast) | 20% | transistors against model |
 | output duty cycle | 48.45 to 50.4% | 45 to 55% | transistors (schematic) |
 | integrated jitter, 10 kHz to 75 MHz | not built yet | 1.5 ps rms | model estimate |
-| pump and bias cell layouts | not drawn yet | DRC, LVS, extracted in the loop | |
+| pump and bias cell layouts | drawn; DRC clean, LVS match; pump 33,874 um2 and 1,399 fF of wiring, bias cell 24,716 um2 and 916 fF | DRC, LVS, extracted in the loop | extracted layout (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
 
 ## How to run
 
@@ -57,8 +58,8 @@ all of its own set-up (a Python virtual environment in `build/venv` from `requir
 netlists, the logic for ngspice's d_cosim):
 
     make test       # builds everything and passes the tests (pytest): the README's test command
-    make loop       # the typical closed loop at transistor level, as under signoff (39 minutes of one
-                    # core in the bee09f8 CI run); prints its lock figures, writes
+    make loop       # the typical closed loop at transistor level, as under signoff (50 minutes of one
+                    # core in the 5ea2e13 CI run); prints its lock figures, writes
                     # docs/lock_transient.png and docs/step_response.png
     make layout     # the drawn cells (layout/cp.tcl, layout/bias.tcl) through Magic into
                     # build/layout/CELL.gds, and their extraction for simulation (tools/pex.py)
@@ -157,7 +158,7 @@ Earlier runs and their machines are in notes/run-history.md.
 
 The loop bench (`benches/loop.py loop`, also the command of `make loop`) runs the whole loop at
 transistor level at each corner: every analog block is its transistor schematic with junction areas
-and estimated wire loads, the MASH 1-1-1 runs in Icarus inside ngspice (d_cosim) and reaches the
+and estimated wire loads, the pump and the bias cell their extracted layouts, the MASH 1-1-1 runs in Icarus inside ngspice (d_cosim) and reaches the
 divider through kit buffers, N = 24.2999992 (3.645 GHz from 150 MHz). The start is the model's: the
 bench first measures the blocks at the corner (model/blocks.py, its runs side by side: the VCO's tuning
 curves with the bias cell's tail, the pump's currents, the detector's overlap, the filter, the bias
@@ -176,26 +177,27 @@ most 5.4 ps a step (50 a cycle at 3.7 GHz), `set xtrtol=7` (notes/loop-xtrtol.md
 (notes/loop-klu.md), only the bench's vectors saved.
 
 <!-- loop:begin -->
-The CI run of commit bee09f8 (the results table above), all transistors (schematic) except the model's
-lock time; lock times after fb's first edge, the measured one being the first reference edge after
-which the TIE over the trailing 200 ns stays under 20 ps (read from the run's waveform):
+The CI run of commit 5ea2e13 (the results table above), transistors (schematic; the pump and the bias
+cell extracted) except the model's lock time, which is the model's on that run's block measurements;
+times after fb's first edge:
 
-| corner | preset from the model | net start | model's lock | measured lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct | transistor run |
+| corner | preset from the model | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct | final phase error | transistor run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | band 21, fine 8, icp 3, vtune 0.569 V | 264.2 ps | 593 ns | 567 ns | 713 ns | 3.6 | -65.1 | 10.82 | 6.1 | 2223 s (3.07 s a simulated ns) |
-| slow | band 30, fine 8, icp 3, vtune 0.502 V | 264.5 ps | 540 ns | 507 ns | 660 ns | 8.4 | -67.4 | 9.98 | 6.5 | 1859 s (2.77 s a simulated ns) |
-| fast | band 11, fine 8, icp 4, vtune 0.637 V | 264.9 ps | 573 ns | 593 ns | 693 ns | 10.2 | -68.6 | 13.33 | 16.1 | 2817 s (4.01 s a simulated ns) |
+| typical | band 21, fine 8, icp 3, vtune 0.568 V | 264.2 ps | 607 ns | 737 ns | 2.2 | -64.4 | 10.86 | 4.8 | -3.1 ps | 2704 s (3.67 s a simulated ns) |
+| slow | band 30, fine 8, icp 3, vtune 0.501 V | 264.5 ps | 547 ns | 679 ns | 10.6 | -66.6 | 10.01 | 9.2 | +2.2 ps | 2296 s (3.38 s a simulated ns) |
+| fast | band 11, fine 8, icp 4, vtune 0.637 V | 264.9 ps | 580 ns | 710 ns | 8.5 | -66.6 | 13.36 | 15.4 | -14.8 ps | 3357 s (4.73 s a simulated ns) |
 
-At fast the transistor loop's output time error lies 29 ps behind the model's by 60 ns and still 26 ps
-at the end of the run (the largest difference 42.7 ps, at 147 ns: 16.1% of the 264.9 ps step; final
-phase error at the detector -16.0 ps, against +13.0 and +13.2 ps at typical and slow): an offset that
-the model's pump, its DC currents and one overlap, does not hold. With the former start of about
-1.07 ns, step_error_pct at fast was 9.8% (notes/run-history.md).
+Against the CI run of commit bee09f8, where every cell was its schematic (same benches, same start):
+lock_tie_pp_ps 3.6 / 8.4 / 10.2, ref_spur_dbc -65.1 / -67.4 / -68.6, power_mw 10.82 / 9.98 / 13.33,
+step_error_pct 6.1 / 6.5 / 16.1 at typical / slow / fast, model's lock 593 / 540 / 573 ns. At fast the
+transistor loop's output time error still lies behind the model's (final phase error at the detector
+-14.8 ps against -16.0 ps on the schematics): an offset that the model's pump, its DC currents and one
+overlap, does not hold.
 
-The deck holds 485 PSP instances (575 to 453 in spice/pll.spice against commit c2c4f30: the divider's
-ratio register of C2MOS latches, the detector's semi-static flops, a leaner window monitor) and 38 rppd;
-from the same start, alone on one core, it runs 1.25 times faster a simulated ns than c2c4f30's
-(4.01 against 5.00 s at fast; notes/loop-deck-instances.md).
+The deck holds 485 PSP instances and 38 rppd, as with the schematics: the drawn cells' extractions merge
+parallel fingers (tools/pex.py), so the pump keeps 81 and the bias cell 19; their extracted capacitance
+(2.3 pF of wiring in all) costs 18 to 22% more time a simulated ns (3.67 / 3.38 / 4.73 s against 3.07 /
+2.77 / 4.01 s at typical / slow / fast in the two CI runs).
 
 ![Lock transient](docs/lock_transient.png)
 
@@ -225,6 +227,19 @@ its schematic, the bias cell 76 against 19; notes/cp-layout-finger-instances.md)
 with the schematic and compares its capacitance with Magic's before any bench uses it.
 
 <!-- layout:begin -->
+From the CI run of commit 5ea2e13 (signoff/cp.toml and signoff/bias.toml, whole, each SIGNOFF PASS):
+
+| cell | area | extracted wiring | DRC (kit's KLayout deck) | LVS | PSP instances: schematic / signoff's own extraction / the merged one simulated | its row on the extracted layout |
+|---|---|---|---|---|---|---|
+| cp | 33,874 um2 (285 x 119 um) | 1,399 fF (out 41, pcs 28, ncs 20, xn 11 fF) | no violation | 89 devices and 15 ports match | 82 / 213 / 81 | pump_match 6.53% worst (limit 10%; slow, 105 C, icp 3, 0.85 V) |
+| bias | 24,716 um2 (179 x 138 um) | 916 fF | no violation | 50 devices and 9 ports match | 19 / 76 / 19 | bias_start 999.4 ns worst (limit 2000 ns; slow, 105 C), 705.5 ns least |
+
+What the extraction moved (same corner, schematic against extracted): pump_match, the same to the
+digits shown at every corner at -40 and 105 C (6.53% worst on both); bias_start 998.8 against 999.4 ns
+worst, vbp 3 to 4 mV higher on the layout (its 16u mirror units drawn as two 8u fingers; vbn and vbtail
+within 0.7 mV); the static phase error @SPEMOVE@; the loop's figures in the table of the next section.
+The layout fault (tests/faults/bias_layout_mn1_gate.patch: the bias cell's script with the wire from
+MN1 to its gate track left out) was caught by lvs ("15 nets in the layout, 14 in the schematic").
 <!-- layout:end -->
 
 ![Pump layout](docs/layout_cp.png)
@@ -317,19 +332,20 @@ The project needs the sign-off command `signoff` (installed on the machine; `sig
 row of the specification from the benches listed in `signoff/pll.toml`, which includes the locked limits
 `signoff/pll.limits.toml`; `signoff/cp.toml` and `signoff/bias.toml` hold the pump's and the bias cell's
 own rows (pump_match from benches/pump_dc.py, bias_start from benches/bias_dc.py, with the locked
-signoff/cp.limits.toml and signoff/bias.limits.toml). Neither cell is drawn yet, so signoff judges those
-rows on the schematic (items pump_match/schematic and bias_start/schematic) and the rows themselves stand
-in signoff/pending until the layouts exist. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
-that failed is listed, with its reason, in `signoff/pending`. Three planted faults, each a patch under
-tests/faults/ applied to a copy, must each turn a met row into a failed one: the logic's drift tracker
+signoff/cp.limits.toml and signoff/bias.limits.toml) and judge each drawn cell's GDS: the kit's KLayout
+DRC deck, LVS against the schematic, and the rows on the extraction. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
+that failed is listed, with its reason, in `signoff/pending`. Four planted faults, each a patch under
+tests/faults/ applied to a copy, must each turn a met item into a failed one: the bias cell's layout
+script with the wire from MN1 to its gate track left out (lvs, in signoff/bias.toml), and in
+signoff/pll.toml the logic's drift tracker
 stepping the wrong way (logic_bench), the filter's C2 typed with a digit dropped (phase_margin, on
 the model bench) and the buffer's clkb driver at a tenth of its width (output_duty, on the buf
 bench, which counts a clock output that stops switching as a duty of 0 or 100%).
 
 ## What is not built yet
 
-The jitter estimate (the VCO's impulse sensitivity and the devices' noise), the logic's OpenROAD flow,
-the layouts of the pump and bias cells with the layout fault. Four figures of the blocks are not met,
+The jitter estimate (the VCO's impulse sensitivity and the devices' noise) and the logic's OpenROAD
+flow. The cells other than the pump and the bias cell are not drawn. Four figures of the blocks are not met,
 each with the designs tried: the pump's sink cascode is out of saturation at 0.35 V at every corner and
 temperature and the pump leaks into its output while idle when hot (three redesigns recorded, none
 kept: notes/pump-cascode-headroom.md, notes/pump-output-switch-replica-loop.md,
@@ -337,6 +353,7 @@ notes/pump-idle-leak.md); the bias cell's start-up device stays on at -40 C (abo
 reference; its release takes 24 to 32% of the pump's and the VCO tail's current cold, which a mirror
 ratio cannot give back at both temperature ends: notes/bias-start-up-release-compensation.md); and at
 the fast corner an off coarse-bank switch (1.755 V) and the varactor at vtune 0.1 V (1.79 V) see more
-than the kit's 1.65 V gate rating (notes/vco-device-voltage.md). The schematics are still mostly
-net-labelled symbols; their redrawing with wires comes with the layout work. Each open part stands in
-`signoff/pending`.
+than the kit's 1.65 V gate rating (notes/vco-device-voltage.md). Each open part stands in
+`signoff/pending`. Every leaf schematic is drawn with wires for its local connections (each redrawn
+netlist compared with the one before: the same circuit; the pump and the bias cell lost only their own
+wire loads as they were drawn).

@@ -2,8 +2,10 @@
 
 3.6 GHz fractional-N sampling-clock PLL for a high-speed ADC, IHP SG13G2, 1.2 V. Every figure below
 names its run and its source: **transistors (schematic)** is an ngspice run of the kit's devices on
-the xschem schematics with junction areas and estimated wire loads (no cell is drawn yet, so nothing
-here comes from an extracted layout); **model** is the edge-by-edge loop model (model/) on block
+the xschem schematics with junction areas and estimated wire loads, where the pump and the bias cell,
+which are drawn, are their extracted layouts (capacitance only; a row's source says "cp and bias
+extracted" where its bench holds them); **transistors (extracted)** is a run of a drawn cell's
+extraction alone; **model** is the edge-by-edge loop model (model/) on block
 measurements that the same bench made at the same corner; **logic** is the logic's own bench.
 
 Runs named here:
@@ -61,7 +63,7 @@ clk_fb domain to the divider; lock, lol, cal_fail, cal_done.
 
 ## Characteristics
 
-Every row of the specification at its worst corner, from the CI run of commit bee09f8 (the result column gives the
+Every row of the specification at its worst corner, from the CI run of commit 5ea2e13 (the result column gives the
 worst figure, its limit and its corner; "transistors (schematic)" rows are ngspice runs of the
 schematics, "model" rows the edge-by-edge model on that corner's block measurements, "logic" rows
 the logic's bench):
@@ -109,17 +111,17 @@ What each row assumes, besides the corner:
 - range_low and range_high: fmin is read at vtune 0.3 V on band 0 and fmax at 0.9 V on band 31, fine
   code 8, in the vco bench (its tail from a 100 uA stand-in), just outside the 0.35 to 0.85 V over
   which pump_match holds the pump's up and down currents (at most 6.53% apart there, at slow, 105 C,
-  icp 3, 0.85 V: benches/pump_dc.py at every corner at -40 and 105 C, transistors (schematic), in
-  signoff/cp.toml of the CI run of commit bee09f8, as pump_match/schematic).
+  icp 3, 0.85 V: benches/pump_dc.py at every corner at -40 and 105 C, transistors (extracted), in
+  signoff/cp.toml of the CI run of commit 5ea2e13).
 - divider_speed: the div bench drives buf from a sine stand-in for the VCO through 75 ohm at the VCO's
   own single-side swing at that corner and temperature, band 31 at vtune 0.9 V (typical 0.474 / 0.549 V,
   slow 0.338 / 0.422 V, fast 0.550 / 0.686 V at -40 / 105 C; benches/buf.py's deck with the real VCO
   and bias cell, commit 93fe14d's VCO cells, which are the present ones; benches/div.py names the runs).
   The model bench's divider measurement (divider_headroom) still drives buf at 0.5 V a side.
 - pump_match and bias_start, the pump's and the bias cell's own rows (signoff/cp.toml and
-  signoff/bias.toml, the same CI run; transistors, schematic, judged as their schematic items as
-  neither cell is drawn): up and down at most 6.53% apart (limit 10%; slow, 105 C, icp 3, 0.85 V);
-  the bias cell settled at most 998.8 ns after pd's fall (limit 2000 ns; slow, 105 C, vmid last).
+  signoff/bias.toml, the same CI run, each SIGNOFF PASS; transistors (extracted)): up and down at most
+  6.53% apart (limit 10%; slow, 105 C, icp 3, 0.85 V); the bias cell settled at most 999.4 ns after pd's
+  fall (limit 2000 ns; slow, 105 C, vmid last).
 - static_phase_error: ref_in driven as the reference input above, fb by the divider's output stage
   with the loop's loads, the kit's mismatch with the row's ten seeds at each corner.
 
@@ -141,7 +143,11 @@ outputs into the pump, transistors (schematic); xschem/bias.sch's text); it shou
 every corner and temperature: signoff/pending (bias_startup_release), notes/bias-start-up-cold.md and
 notes/bias-start-up-release-compensation.md.
 
-The pump, as drawn in its schematic, is not yet ready for layout: its sink cascode is out of saturation
+Layouts (the same CI run; the README's "The drawn cells" gives the floor plans): the pump 33,874 um2
+(285 x 119 um), 1,399 fF of extracted wiring; the bias cell 24,716 um2 (179 x 138 um), 916 fF; both
+clean in the kit's KLayout DRC deck and matched by LVS (89 devices and 15 ports; 50 devices and 9 ports).
+
+The pump, as drawn, still has two figures not met: its sink cascode is out of saturation
 at 0.35 V at every corner and temperature, and hot it passes up to +0.62 uA into its output at 0.35 V and
 -0.68 uA out of it at 0.85 V while idle (icp 4), about 21 and 35 ps of static offset near those ends of
 the tuning range, outside the window (vtlo to vthi) where the loop runs and the static-phase-error row
