@@ -8,7 +8,10 @@ instance, and an OSDI instance costs the same at every Newton iteration whatever
 pump came out with 211 PSP instances and the bias cell with 76, against 48 (plus nine kit gates) and 19
 in their schematics, which would make the closed-loop deck about 38% slower. So this extraction is
 Magic's own (the same commands as the sign-off's, with `ext2spice merge aggressive`): fingers that share
-gate, drain, source and bulk become one instance with M=, which simulates the same, and a dummy with all
+gate, drain, source and bulk become one instance with M=, which simulates the same (aggressive also
+folds parallel devices of unequal width into the count of equal ones of the same total width: in the
+pump only the dummy on dnb, 8 x 4u and 4 x 2u written as 10 x 4u, a gate load of the same area whose
+other terminals are all vss; `merge conservative` would keep it as two instances), and a dummy with all
 four terminals on one net (it carries no current and its capacitances join a net to itself) is dropped,
 and so is a coupling that Magic writes as exactly 0.
 signoff/pll.toml hands the result to signoff as the cell's `extracted` netlist; signoff matches it with
