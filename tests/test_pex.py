@@ -37,9 +37,9 @@ def test_ports_in_schematic_order_and_known_lines():
     assert ".subckt demo in out vdd vss" in lines
     assert "X0 out in vss vss sg13_lv_nmos ad=0.4p pd=2.8u as=0.4p ps=2.8u w=1u l=0.13u M=2 pre_layout=0" in lines
     assert "X3 x1_a in vss rppd l=4u w=1u" in lines          # x1/a -> x1_a, not a MOS: no pre_layout
-    assert "C2 a_10_n20# out 0.25f" in lines                 # the comment cut
+    assert "C0 a_10_n20# out 0.25f" in lines                 # the comment cut, renumbered in node order
     assert not any(l.startswith("X2 ") for l in lines)       # the shorted dummy dropped
-    assert not any(l.startswith("C1 ") for l in lines)       # the zero coupling dropped
+    assert not any(l.startswith("C") and l.split()[1:] == ["in", "out", "0"] for l in lines)   # the zero coupling dropped
     assert "Rfloat0 a_10_n20# 0 1e15" in lines               # the only node touching no device
     assert counts == {"mos": 2, "merged_m": 3, "dropped": 1, "cap": 3, "other": 1, "floating": 1}
 
@@ -68,3 +68,16 @@ def test_schematic_ports_missing_cell_fails():
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(pex.PexError, match="missing"):
         pex.extract("demo", tmp_path / "none.gds", tmp_path / "none.spice", tmp_path / "out.spice")
+
+
+def test_the_same_layout_gives_the_same_netlist_whatever_magics_order():
+    ports = pex.subckt_ports(SCHEMATIC, "demo")
+    body = MAGIC.splitlines()
+    a = body.index(".subckt demo_flat") + 1
+    b = body.index(".ends")
+    shuffled = "\n".join(body[:a] + list(reversed(body[a:b])) + body[b:])
+    one, _ = pex.rewrite(MAGIC, "demo", ports)
+    two, _ = pex.rewrite(shuffled, "demo", ports)
+    assert one == two
+    lines = one.splitlines()
+    assert lines.index("C1 out vss 1.5f") < lines.index("C2 vss x1_a 0.1f")      # by nodes, renumbered

@@ -20,7 +20,8 @@ the schematic and compares its capacitance with Magic's before any bench uses it
 What it writes: `.subckt CELL` with the schematic's ports in the schematic's order, every MOS line with
 pre_layout=0 (as the sign-off's extraction gives it: the layout's own overlap and junction capacitances
 are in the netlist, so the model card must not add its pre-layout estimate), a node name `x1/n` written
-`x1_n`, and a node that touches no device given a 1e15 ohm leak to ground as the sign-off's own
+`x1_n`, devices by name and capacitors by their nodes (Magic's order changes from run to run), and a
+node that touches no device given a 1e15 ohm leak to ground as the sign-off's own
 extraction gives it (without it the operating point's matrix is singular). It fails (exit 1) on a missing file, a GDS that Magic reads no cell from, a port of the
 schematic that the layout has no net of, or a line it can't read.
 """
@@ -142,6 +143,12 @@ def rewrite(magic_text, cell, ports):
     # a conductor that touches no device (a resistor body's poly between its contacts, a loose piece of
     # metal) is joined to the rest only through capacitors: give it the same 1e15 ohm leak to ground
     # that the sign-off's own extraction gives such a node, so that an operating point exists
+    # Magic writes the couplings in an order that differs from run to run (the same set), and ngspice's
+    # figures then differ in their third or fourth digit: devices by name and capacitors by their two
+    # nodes (renumbered), so that the same layout gives the same netlist, byte for byte
+    devices = sorted((l for l in out if l[0].upper() == "X"), key=lambda l: (len(l.split()[0]), l.split()[0]))
+    caps = sorted(tuple(sorted(l.split()[1:3])) + (l.split()[3],) for l in out if l[0].upper() == "C")
+    out = devices + [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(caps)]
     floating = sorted(n for n in nets if n not in device_nets and n not in ports)
     out += [f"Rfloat{i} {n} 0 1e15" for i, n in enumerate(floating)]
     counts["floating"] = len(floating)
