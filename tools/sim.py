@@ -4,8 +4,8 @@
 
 It writes RUNDIR/header.spice with the kit's model sections, temperature and parameters of the
 corner as signoff/pll.limits.toml gives them, RUNDIR/cells.spice with every netlisted leaf cell in
-build/xschem (a drawn cell as its extraction, build/pex/CELL.spice, as the sign-off simulates it; the
-schematic where `make layout` has not built it), and RUNDIR/.spiceinit (one thread, the kit's compiled models), then runs ngspice in
+build/xschem (a drawn cell, one with layout/CELL.tcl, as its extraction build/pex/CELL.spice, as the sign-off
+simulates it; it stops if `make layout` has not built that), and RUNDIR/.spiceinit (one thread, the kit's compiled models), then runs ngspice in
 batch in RUNDIR. A deck includes "header.spice" and "cells.spice" and the levels it needs from
 spice/. Sign-off runs use signoff's own header instead ($SIGNOFF_HEADER); this is for design work.
 """
@@ -44,8 +44,14 @@ def prepare(name, rundir, temp=None):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "header.spice").write_text(f"* corner {name}\n" + header(corner(name), temp))
-    cells = [ROOT / "build/pex" / p.name if (ROOT / "build/pex" / p.name).is_file() else p
-             for p in sorted((ROOT / "build/xschem").glob("*.spice"))]
+    cells = []
+    for p in sorted((ROOT / "build/xschem").glob("*.spice")):
+        pex = ROOT / "build/pex" / p.name
+        if (ROOT / "layout" / f"{p.stem}.tcl").is_file():
+            if not pex.is_file():
+                raise SystemExit(f"{p.stem} is drawn but {pex} is missing: run `make layout`")
+            p = pex
+        cells.append(p)
     (rundir / "cells.spice").write_text("".join(path.read_text() for path in cells))
     osdi = sorted((MODELS / "osdi").glob("*.osdi"))
     (rundir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "".join(f"osdi {p}\n" for p in osdi))
