@@ -19,7 +19,7 @@ def report(tmp_path, drop=None):
         if row.get("stretch"):
             notes.append(f"stretch row {row['name']}, missed on the schematic: {k}.25 % (at least 15) at fast")
             continue
-        item = {"name": row["name"], "status": "pass" if k % 2 else "fail", "text": f"{k}.5 (limit), typical"}
+        item = {"name": row["name"], "status": "pass" if k % 2 else "fail", "text": f"{k}.5 (at most 99) at typical"}
         if k % 2 == 0:
             item["pending"] = f"reason number {k}"
         items.append(item)
@@ -85,3 +85,29 @@ def test_a_row_whose_bench_holds_a_drawn_cell_names_its_extraction():
     assert rt.source("transistors: x", "loop.lock_tie_pp_ps", held) == "transistors (schematic; cp extracted)"
     assert rt.source("transistors: x", "vco.fmin_ghz", held) == "transistors (schematic)"
     assert rt.source("model: x", "loop.x", held) == "model"
+
+
+def test_margin_of_a_max_a_min_and_a_two_sided_row():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import readme_table as rt
+    row_max = {"name": "lock", "max": 20, "unit": "ps"}
+    assert rt.margin(row_max, "10.6054 ps (at most 20) at slow; 3 values from 2.176 to 10.605") == "+9.395 ps"
+    assert rt.margin(row_max, "25 ps (at most 20) at slow") == "-5 ps"               # outside: negative
+    row_min = {"name": "pm", "min": 50, "unit": "deg"}
+    assert rt.margin(row_min, "67.7571 deg (at least 50) at slow") == "+17.76 deg"
+    row_two = {"name": "spe", "min": -30, "max": 30, "unit": "ps"}
+    assert rt.margin(row_two, "-18.929 ps (at least -30, at most 30) at slow") == "+11.07 ps"   # nearer the low bound
+    assert rt.margin(row_two, "27.5 ps (at least -30, at most 30) at slow") == "+2.5 ps"        # nearer the high bound
+    assert rt.margin({"name": "f", "max": -45, "unit": "dBc"}, "-45.3254 dBc (at most -45) at fast") == "+0.3254 dBc"
+    assert rt.margin({"name": "n", "max": 0}, "0 (at most 0) at typical") == "+0"
+    assert rt.margin(row_max, "1 of 1 runs gave no value: at slow, no line was printed") is None
+    assert rt.margin(row_max, "there is no [[bench]] named flow yet") is None
+
+
+def test_a_met_row_without_a_figure_stops_the_table():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import readme_table as rt
+    import pytest
+    with pytest.raises(SystemExit):
+        rt.margin_cell({"name": "lock", "max": 20}, "no figure here", unmet=False)
+    assert rt.margin_cell({"name": "lock", "max": 20}, "no figure here", unmet=True) == "none (no figure)"

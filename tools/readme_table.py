@@ -9,10 +9,14 @@ that opens its 'about'), and replaces what stands between the two marker lines
 report.json and the commit that was checked out. Each figure is marked by its source: transistors
 (schematic, with junction areas and estimated wire loads; where the row's bench holds a drawn cell,
 one with a [[cell]] layout in signoff/pll.toml, that cell's extracted layout, named), model, logic or
-flow. Nothing here judges a figure: the status is signoff's.
+flow. The margin column is the worst figure's distance inside its limit, in the row's unit (negative
+when outside; for a row with both bounds, the distance to the nearer one), read from the number that
+opens signoff's text for the row; a row that has a status of its own but whose text does not open with
+a number stops the script. Nothing here judges a figure: the status is signoff's.
 """
 import datetime
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -39,7 +43,42 @@ def source(about, figure="", held=None):
         if cells:
             return f"transistors (schematic; {' and '.join(cells)} extracted)"
         return "transistors (schematic)"
+    if word == "model" and "estimate" in about:
+        return "model (an estimate from .noise and simulated sensitivities)"
     return {"model": "model", "logic": "logic", "flow": "flow"}.get(word, word)
+
+
+# signoff's text for a row with a figure: "VALUE [UNIT] (at least A, at most B) at CORNER; ..."
+NUMBER = re.compile(r"^(-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?: [^ (]+)? \(at (?:least|most) ")
+
+
+def margin(row, text):
+    """The worst figure's margin to the row's limit, from the number that opens signoff's text: a string
+    in the row's unit, or None where the text gives no figure (a row with no value yet)."""
+    m = NUMBER.match(text.strip())
+    if m is None:
+        return None
+    value = float(m.group(1))
+    gaps = []
+    if "min" in row:
+        gaps.append(value - row["min"])
+    if "max" in row:
+        gaps.append(row["max"] - value)
+    if not gaps:
+        raise SystemExit(f"row {row['name']} has neither min nor max")
+    unit = (" " + row["unit"]) if row.get("unit") else ""
+    return f"{min(gaps):+.4g}{unit}"
+
+
+def margin_cell(row, text, unmet):
+    """The margin, or 'none (no figure)' for a row that is not met and gives no number; a met row
+    whose text gives none stops the script."""
+    found = margin(row, text)
+    if found is not None:
+        return found
+    if unmet:
+        return "none (no figure)"
+    raise SystemExit(f"row {row['name']}: signoff's text does not open with a figure: {text!r}")
 
 
 def limit(row):
@@ -68,15 +107,15 @@ def table(report, limits, run_name, held=None):
     items = {item["name"]: item for item in spec["items"]}
     stretch = stretch_notes(spec)
     lines = [f"Run: {run_name}. Verdict: SIGNOFF {report['verdict']}.", "",
-             "| row | figure | limit | result | status | source |", "|---|---|---|---|---|---|"]
+             "| row | figure | limit | result | margin | status | source |", "|---|---|---|---|---|---|---|"]
     for row in limits["spec"]:
         if row.get("stretch"):
             if row["name"] not in stretch:
                 raise SystemExit(f"report.json has no note for stretch row {row['name']}")
             status, text = stretch[row["name"]]
             text = text.replace("|", "/")
-            lines.append(f"| {row['name']} | {row['figure']} | {limit(row)} | {text} | {status} (stretch row, gates "
-                         f"nothing) | {source(row['about'], row['figure'], held)} |")
+            lines.append(f"| {row['name']} | {row['figure']} | {limit(row)} | {text} | {margin_cell(row, text, status != 'met on the schematic' and not status.startswith('met'))} | "
+                         f"{status} (stretch row, gates nothing) | {source(row['about'], row['figure'], held)} |")
             continue
         item = items.get(row["name"])
         if item is None:
@@ -85,7 +124,8 @@ def table(report, limits, run_name, held=None):
         if item.get("pending"):
             status = f"pending: {item['pending']}"
         text = item.get("text", "").replace("|", "/")
-        lines.append(f"| {row['name']} | {row['figure']} | {limit(row)} | {text} | {status} | {source(row['about'], row['figure'], held)} |")
+        lines.append(f"| {row['name']} | {row['figure']} | {limit(row)} | {text} | "
+                     f"{margin_cell(row, text, item['status'] != 'pass' or bool(item.get('pending')))} | {status} | {source(row['about'], row['figure'], held)} |")
     return "\n".join(lines)
 
 
