@@ -1,0 +1,269 @@
+"""Tests of tools/loop_noise.py: ngspice noise output parsed on cases with known answers, grouping by
+instance path, the edge jitter arithmetic on known ramps, and missing or garbled input failing. One
+ngspice run of a lone resistor (well under a second); no kit models."""
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import loop_noise as ln  # noqa: E402
+
+K_B = 1.380649e-23
+
+
+def close(a, b, rtol=1e-9):
+    """Relative closeness only (numpy's default absolute tolerance would pass any two noise densities)."""
+    return np.allclose(a, b, rtol=rtol, atol=0)
+
+
+def raw_text(names, rows):
+    """An ngspice ASCII raw file of real vectors NAMES (the first is frequency) with ROWS of values."""
+    head = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{k}\t{n}\t{'frequency' if k == 0 else 'voltage^2-density'}" for k, n in enumerate(names)]
+    head.append("Values:")
+    for p, row in enumerate(rows):
+        head.append(f" {p}\t{row[0]:.15e}")
+        head += [f"\t{x:.15e}" for x in row[1:]]
+    return "\n".join(head) + "\n"
+
+
+def write(tmp_path, names, rows, name="n.raw"):
+    path = tmp_path / name
+    path.write_text(raw_text(names, rows))
+    return path
+
+
+# ---------------------------------------------------------------- ngspice's own output
+
+def test_lone_resistor_from_ngspice_is_4ktr(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    r, temp = 10e3, 105.0
+    (tmp_path / "r.sp").write_text(f"""* lone resistor
+r1 a 0 {r:g}
+i1 0 a dc 0 ac 1
+.options temp={temp:g}
+.control
+set sqrnoise
+set filetype=ascii
+noise v(a) i1 dec 5 1k 1meg 1
+setplot noise1
+write r.raw
+quit
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "r.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    names, data = ln.read_raw(tmp_path / "r.raw")
+    freq, spectra = ln.device_spectra(names, data)
+    assert list(spectra) == ["r1"]                     # the total r1 dropped, its two sources summed
+    want = 4 * K_B * (temp + 273.15) * r
+    assert close(spectra["r1"], want, rtol=0.01)
+    assert close(ln.on_grid(freq, spectra["r1"], [2e3, 5e5]), want, rtol=0.01)
+
+
+# ---------------------------------------------------------------- parsing and summing
+
+NAMES = ["frequency", "inoise_spectrum",
+         "onoise_n.xcp.x1.nsg13_lv_nmos", "onoise_n.xcp.x1.nsg13_lv_nmos_flicker",
+         "onoise_n.xcp.x1.nsg13_lv_nmos_flicker", "onoise_n.xcp.x1.nsg13_lv_nmos_idid",
+         "onoise_n.xbias.x3.nr1", "onoise_n.xbias.x3.nr1_body 1/f noise", "onoise_n.xbias.x3.nr1_body thermal noise",
+         "onoise_n.xbias.x3.nr1_end 1 resistance thermal noise",
+         "onoise_r9", "onoise_r9_1overf", "onoise_r9_thermal", "onoise_spectrum"]
+
+
+def rows_for(freqs, total_scale=1.0):
+    rows = []
+    for f in freqs:
+        fl = 1e-18 / f
+        mos = [fl * 0, fl, 3e-22]                        # two vectors named _flicker: one zero, one not
+        rpd = [2e-12 / f, 5e-22, 1e-23]
+        r9 = [0.0, 7e-22]
+        # the device totals deliberately wrong (ngspice's integrated device totals can be): never used
+        rows.append([f, 0.0, 9e9 * total_scale, *mos, 9e9, *rpd, 9e9, *r9, sum(mos) + sum(rpd) + sum(r9)])
+    return rows
+
+
+def test_sources_summed_totals_dropped_and_spaces_kept(tmp_path):
+    freqs = [1e3, 1e4, 1e5]
+    names, data = ln.read_raw(write(tmp_path, NAMES, rows_for(freqs)))
+    assert names[7] == "onoise_n.xbias.x3.nr1_body 1/f noise"
+    freq, spectra = ln.device_spectra(names, data)
+    assert sorted(spectra) == ["n.xbias.x3.nr1", "n.xcp.x1.nsg13_lv_nmos", "r9"]
+    f = np.asarray(freqs)
+    assert close(spectra["n.xcp.x1.nsg13_lv_nmos"], 1e-18 / f + 3e-22, rtol=1e-12)
+    assert close(spectra["n.xbias.x3.nr1"], 2e-12 / f + 5e-22 + 1e-23, rtol=1e-12)
+    assert close(spectra["r9"], 7e-22)
+    _, white = ln.device_spectra(names, data, white=True)
+    assert close(white["n.xcp.x1.nsg13_lv_nmos"], 3e-22)
+    assert close(white["n.xbias.x3.nr1"], 5e-22 + 1e-23)
+
+
+def test_a_total_counted_with_its_sources_would_be_caught():
+    # a factor of 2: summing the device's total with its sources doubles it; device_spectra does not
+    names = ["frequency", "onoise_r1", "onoise_r1_thermal", "onoise_spectrum"]
+    data = np.array([[1e3, 4e-16, 4e-16, 4e-16], [1e4, 4e-16, 4e-16, 4e-16]])
+    _, spectra = ln.device_spectra(names, data)
+    assert close(spectra["r1"], 4e-16)
+    assert not close(spectra["r1"], 8e-16)
+
+
+# ---------------------------------------------------------------- grouping by instance path
+
+def test_grouping_by_instance_path_both_ways():
+    s = {"n.xcp.x1.nsg13_lv_nmos": np.array([1.0, 1.0]), "n.xbias.x3.nr1": np.array([10.0, 10.0]),
+         "n.xbias.x7.nsg13_lv_pmos": np.array([100.0, 100.0]), "n.xcp2.x1.nsg13_lv_nmos": np.array([1000.0, 1000.0]),
+         "r9": np.array([1e4, 1e4]), "n.xlpf.xr1.nr1": np.array([1e5, 1e5])}
+    sums, rest = ln.group_spectra(s, {"cp": "xcp", "bias": "xbias"})
+    assert close(sums["cp"], 1.0)                 # the bias cell's devices are not the pump's
+    assert close(sums["bias"], 110.0)             # and the pump's not the bias cell's
+    assert sorted(rest) == ["n.xcp2.x1.nsg13_lv_nmos", "n.xlpf.xr1.nr1", "r9"]   # xcp2 is not xcp
+    sums, _ = ln.group_spectra(s, {"cp": "xbias", "bias": "xcp"})
+    assert close(sums["cp"], 110.0) and close(sums["bias"], 1.0)
+
+
+def test_instance_path():
+    assert ln.instance_path("n.xcp.x35.nsg13_lv_pmos") == ("xcp", "x35", "nsg13_lv_pmos")
+    assert ln.instance_path("r1") == ("r1",)
+    with pytest.raises(ln.LoopNoiseError):
+        ln.instance_path("n..x1")
+
+
+def test_a_group_with_no_device_fails():
+    with pytest.raises(ln.LoopNoiseError):
+        ln.group_spectra({"n.xcp.x1.m": np.ones(2)}, {"cp": "xcp", "lpf": "xlpf"})
+
+
+# ---------------------------------------------------------------- grid
+
+def test_on_grid_log_log_exact_for_power_laws_and_bounded():
+    f = np.logspace(3, 7, 41)
+    s = 1e-15 / f + 2e-22
+    grid = [1.3e3, 4.4e4, 9.9e6]
+    got = ln.on_grid(f, s, grid)
+    assert close(got, 1e-15 / np.asarray(grid) + 2e-22, rtol=2e-3)
+    assert close(ln.on_grid(f, 1e-12 / f, grid), 1e-12 / np.asarray(grid), rtol=1e-9)
+    with pytest.raises(ln.LoopNoiseError):
+        ln.on_grid(f, s, [5e2, 1e4])
+    with pytest.raises(ln.LoopNoiseError):
+        ln.on_grid(f, s, [1e4, 1e3])
+
+
+def test_sweep_covers_the_grid():
+    n, f0, f1 = ln.sweep([1e4, 1e5, 75e6])
+    assert n == ln.FREQ_PER_DEC and f0 == 1e4 and f1 >= 75e6
+    points = f0 * 10 ** (np.arange(0, 200) / n)
+    assert points[points <= f1][-1] >= 75e6
+
+
+# ---------------------------------------------------------------- jitter arithmetic
+
+def ramp(edge, vdd=1.2, t_start=1e-9, t_ramp=40e-12, n=2001):
+    t = np.linspace(0, 2e-9, n)
+    x = np.clip((t - t_start) / t_ramp, 0, 1)
+    return t, (vdd * (1 - x) if edge == "fall" else vdd * x)
+
+
+def test_stage_jitter_on_a_known_ramp():
+    vdd, temp = 1.2, 105.0
+    t, v = ramp("fall", vdd)
+    sr = vdd / 40e-12
+    i, s, g = 300e-6, 5e-23, 200e-6
+    ones = np.ones_like(t)
+    r = ln.stage_jitter(t, v, vdd, "fall", 0.0, [i * ones], [0.1 * i * ones], [s * ones], [g * ones], temp)
+    c = 0.9 * i / sr
+    assert r["tx_s"] == pytest.approx(1e-9 + 20e-12, abs=1e-15)
+    assert r["slew_v_per_s"] == pytest.approx(sr, rel=1e-9)
+    assert r["c_f"] == pytest.approx(c, rel=1e-9)
+    assert r["var_conservative_s2"] == pytest.approx(s / (4 * g * c) / sr ** 2, rel=1e-9)
+    window = 20e-12 - 4e-12                              # from 10% of the way down to the crossing
+    kt = K_B * (temp + 273.15)
+    assert r["var_charge_s2"] == pytest.approx((kt / c + s / 2 * window / c ** 2) / sr ** 2, rel=1e-6)
+    twice = ln.stage_jitter(t, v, vdd, "fall", 0.0, [i * ones], [0.1 * i * ones], [2 * s * ones], [g * ones], temp)
+    assert twice["var_conservative_s2"] == pytest.approx(2 * r["var_conservative_s2"], rel=1e-9)
+
+
+def test_stage_jitter_sees_the_edge_direction_and_the_current_sign():
+    vdd = 1.2
+    t, v = ramp("rise", vdd)
+    ones = np.ones_like(t)
+    args = ([300e-6 * ones], [], [1e-23 * ones], [1e-4 * ones], 27.0)
+    assert ln.stage_jitter(t, v, vdd, "rise", 0.0, *args)["tx_s"] == pytest.approx(1.02e-9, abs=1e-15)
+    with pytest.raises(ln.LoopNoiseError):
+        ln.stage_jitter(t, v, vdd, "fall", 0.0, *args)             # a swapped edge is not found
+    with pytest.raises(ln.LoopNoiseError):
+        ln.stage_jitter(t, v, vdd, "rise", 0.0, [1e-6 * ones], [2e-6 * ones], *args[2:])  # net current < 0
+
+
+def test_path_walks_back_from_the_last_stage():
+    """A first stage that dips through vdd/2 once without moving the next stage (a glitch) is not the
+    edge: the edge is its last crossing before the next stage's."""
+    vdd = 1.0
+    t = np.linspace(0, 3e-9, 3001)
+    a = np.full_like(t, vdd)
+    a[(t > 0.50e-9) & (t < 0.52e-9)] = 0.3              # the glitch
+    a = np.where(t >= 2.0e-9, np.clip(vdd - (t - 2.0e-9) / 40e-12 * vdd, 0, vdd), a)
+    b = np.clip((t - 2.03e-9) / 50e-12, 0, 1) * vdd
+    ones = np.ones_like(t)
+    stages = [("a", "fall", [("xa.n", "n")], [], []), ("b", "rise", [("xb.p", "p")], [], [])]
+    vectors = ln.stage_vectors(stages)
+    cols = {"v(a)": a, "v(b)": b}
+    for d in ("xa.n", "xb.p"):
+        kind = "n" if d == "xa.n" else "p"
+        cols[ln.opvar((d, kind), "ids")] = 2e-4 * ones
+        cols[ln.opvar((d, kind), "sid")] = 1e-23 * ones
+        cols[ln.opvar((d, kind), "gds")] = 1e-4 * ones
+    table = np.column_stack([t] + [cols[v] for v in vectors])
+    out = ln.path_jitter(table, vectors, stages, vdd, 0.1e-9, 27.0)
+    assert out["stages"][0]["tx_s"] == pytest.approx(2.02e-9, abs=2e-15)
+    assert out["stages"][1]["tx_s"] == pytest.approx(2.055e-9, abs=2e-15)
+    total = sum(s["var_conservative_s2"] for s in out["stages"])
+    assert out["conservative_s"] == pytest.approx(math.sqrt(total), rel=1e-12)
+
+
+# ---------------------------------------------------------------- missing or garbled
+
+def test_missing_and_garbled_raw_files_fail(tmp_path):
+    with pytest.raises(ln.LoopNoiseError):
+        ln.read_raw(tmp_path / "none.raw")
+    good = raw_text(NAMES, rows_for([1e3, 1e4]))
+    cut = tmp_path / "cut.raw"
+    cut.write_text(good[: len(good) - 40])
+    with pytest.raises(ln.LoopNoiseError):
+        ln.read_raw(cut)
+    bad = tmp_path / "bad.raw"
+    bad.write_text(good.replace("1.000000000000000e+04", "1.0000x0e+04", 1))
+    with pytest.raises(ln.LoopNoiseError):
+        ln.read_raw(bad)
+    nan = tmp_path / "nan.raw"
+    lines = good.splitlines()
+    lines[-1] = "\tnan"
+    nan.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ln.LoopNoiseError):
+        ln.read_raw(nan)
+    with pytest.raises(ln.LoopNoiseError):            # no noise vectors at all
+        ln.device_spectra(["frequency", "inoise_spectrum"], np.array([[1e3, 1.0], [1e4, 1.0]]))
+
+
+def test_check_result_fails_on_missing_or_empty_parts():
+    n = 3
+    good = {"freq_hz": [1e4, 1e5, 1e6], "pump_on": {"cp": [1.0] * n, "bias": [1.0] * n},
+            "pump_off": {"cp": [1.0] * n, "bias": [1.0] * n}, "lpf_vtune": {"lpf": [1.0] * n},
+            "vbtail": {"bias": [1.0] * n}, "div_jitter_s": 1e-13, "pfd_jitter_s": 1e-13, "seconds": 1.0}
+    ln.check_result(good)
+    for key in ln.INTERFACE_KEYS:
+        with pytest.raises(ln.LoopNoiseError):
+            ln.check_result({k: v for k, v in good.items() if k != key})
+    with pytest.raises(ln.LoopNoiseError):
+        ln.check_result(dict(good, vbtail={"bias": [0.0] * n}))
+    with pytest.raises(ln.LoopNoiseError):
+        ln.check_result(dict(good, pump_on={"cp": [1.0] * (n - 1), "bias": [1.0] * n}))
+    with pytest.raises(ln.LoopNoiseError):
+        ln.check_result(dict(good, pfd_jitter_s=float("nan")))

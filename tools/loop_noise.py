@@ -1,0 +1,662 @@
+"""The loop's noise sources other than the VCO: pump with its bias cell, filter resistors, bias cell on
+vbtail, divider and detector jitter, from ngspice runs of the corner's netlist at the loop's operating point.
+
+    measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz) -> dict
+    python3 tools/loop_noise.py CORNER RUNDIR [--icp N] [--vtune V]
+
+runner is a model/blocks.py Runner; at most LANES (2) of these decks run at once whatever its jobs.
+header, netlist: the texts of $SIGNOFF_HEADER and $SIGNOFF_NETLIST (or paths to them). Every spectrum
+is one-sided (V^2/Hz or A^2/Hz), from ngspice `.noise` at the operating point, summed over the
+per-source vectors of each device (channel thermal, gate, junction, flicker, ...; the device totals of
+ngspice's integrated plot are not used) and grouped by instance path: a device belongs to the cell
+instance whose name starts its path (xcp, xbias, xlpf). A spectrum is run at FREQ_PER_DEC points a
+decade over the grid's span and interpolated on the grid, log-log.
+
+The cells are instanced as spice/pll.spice connects them, with its wire loads on the nets between
+cells, and the bias cell loaded as in the loop in every deck: the pump on vbn, vbp and vmid, the VCO
+(spice/vco.spice: coil, core, varactor, banks at code 0) on vbtail and on vtune, the window monitor on
+vthi, vtlo and vtune (clock low, its hi and lo each into a kit inv_1), pd low, preset low. The pump's
+switch inputs up, upb, dn, dnb are driven at static levels by kit sg13g2_inv_8 cells, the detector's
+own last stages (xschem/pfd.sch), with their inputs from kit tie cells, and carry the detector's 3 fF
+and the loop's 10 fF of wire each.
+
+1. pump_on, pump_off: the noise current into the pump's out, out held at vtune by a DC source through a
+   0 V ammeter, read through a CCVS of 1 ohm; up and dn both on (the lock state's overlap), and both
+   idle; "cp" the pump's devices (xcp...), "bias" the bias cell's (xbias...).
+2. lpf_vtune: the noise voltage at vtune from the filter's devices (xlpf...: its rppd resistors), the
+   pump idle on the filter's input, vtune loaded by the varactor and the monitor; vtune's DC level is
+   held at vtune through a 1e9 H inductor (a bench fixture: a DC path only, under 1e-5 of the filter's
+   admittance at 1 kHz; the loop holds this level itself).
+3. vbtail: the noise voltage on vbtail from the bias cell's devices, in the same deck as 2 (the VCO's
+   tail gate, 40 copies of the tail device, loads it through vco_core).
+4. Jitter of a switching edge, stage by stage along its path, from a transient of the cells with the
+   PSP devices' own noise op-vars (sid, the channel's thermal noise, equal to .noise's idid + igig; the
+   flicker op-var sfl is left out: white jitter only), their currents ids and output conductances gds:
+   for each stage, at the time tx its output crosses vdd/2 with slew SR, the net current I that the
+   stage's driving devices put on the node (less that of its opposing devices) gives the node's
+   capacitance C = I / SR, and
+     conservative:  sigma^2 = S(tx) / (4 G(tx) C) / SR^2, the noise voltage of the node held at that
+                    switching point for ever (the integral of S / |G + j w C|^2 over all frequencies,
+                    S the sum of the stage's sid, G the sum of gds of the devices on the node);
+                    an upper estimate: a node that crosses in a few ps never settles to that variance;
+     charge:        sigma^2 = (k T / C + integral over [t0, tx] of S(t)/2 dt / C^2) / SR^2, the noise
+                    charge the stage's devices put on the node from the start of its transition t0 (10%
+                    of vdd away from the rail it left) to the crossing, plus the node's kT/C at the rail
+                    (A. A. Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE JSSC, August
+                    2006, Section III).
+   The stages' variances add (independent devices). div_jitter_s and pfd_jitter_s are the conservative
+   figures; the charge figures are returned beside them.
+   a. Divider: spice/div.spice at the operating point's output frequency (N = 24 at 150 MHz) and ratio,
+      clocked by buf from a differential sine of DIV_AMP about vdd through 75 ohm a side (as the model's
+      divider measurement), fb loaded as in the loop (the detector, the logic's clock buffer, fb's wire).
+      fb's rising edge comes from the retiming flop's last stage (qn falls when clk rises: its clocked
+      NMOS stack) and the three inverters of div_fbdrv (o1, o2, fb); the flop is clocked by clk, so
+      the 2/3 chain ahead of it sets only which clk edge fb follows, not when (spice/div.spice). The
+      first fb rising edge after DIV_SETTLE is read. Left out: the jitter of clk itself (the VCO and
+      buf), the chain, the flop's stages 1 and 2 (settled before the clk edge that moves fb), flicker.
+   b. Detector: the pfd cell with the pump, filter, bias cell and monitor as the pump bench has them,
+      ref through a kit inv_2 and inv_4 from a pulse with 40 ps edges through 50 ohm, fb through
+      div_fbdrv from a kit inv_1, both edges at once, the detector started idle. The pump's up current
+      starts on upb falling (bu falls, su rises, the transmission gate's up_g rises, upb falls), its
+      down current on dn rising (bd falls, sd rises, net6 falls, dn rises). pfd_jitter_s is the rms
+      of the difference of the two paths' jitters (the pump integrates up less down). Left out: the
+      reset path (it ends both pulses at once, so its jitter moves both ends together), flicker,
+      the reference and its drivers.
+
+A failed run, an ngspice error word, a missing or garbled output raises LoopNoiseError (nothing is
+defaulted).
+"""
+import json
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+import blocks  # noqa: E402
+import edges  # noqa: E402
+
+K_B = 1.380649e-23
+FREQ_PER_DEC = 20
+LANES = 2                 # decks of this measurement running at once
+L_HOLD = 1e9              # H: vtune's DC hold in the filter deck
+FREF = blocks.FREF
+N_OP = 24                 # the operating point's division ratio (3.6 GHz)
+DIV_AMP, DIV_RSRC = blocks.DIV_AMP, blocks.DIV_RSRC
+DIV_SETTLE = 1.0e-9       # s: the first fb rise read is after this (buf and the clock settled)
+TRAN_STEP = 1e-12         # s: largest time step of the jitter transients (about 280 a cycle at 3.6 GHz)
+PFD_T0, PFD_EDGE, PFD_RSRC = 1.0e-9, 40e-12, 50
+PFD_AFTER = 1.5e-9        # s: the detector's run lasts this beyond its edges
+START_FRACTION = 0.1      # a transition starts 10% of vdd from the rail it leaves
+GROUPS = {"cp": "xcp", "bias": "xbias", "lpf": "xlpf"}
+REPORT_FREQS = (1e4, 1e5, 1e6, 1e7)
+FLICKER_WORDS = ("flicker", "1overf", "1/f")
+
+
+class LoopNoiseError(blocks.BlockError):
+    """A loop noise figure could not be measured: a failed run, a missing or garbled output."""
+
+
+# ------------------------------------------------------------------------------------------ raw files
+
+def read_raw(path):
+    """(names, data) of an ngspice ASCII raw file of real vectors: names in the file's order (two vectors
+    may share a name), data of shape (points, vectors). A missing file, a header that does not match its
+    values, or a non-numeric or non-finite value raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopNoiseError(f"no raw file {path}")
+    lines = path.read_text().split("\n")
+
+    def field(key):
+        found = [k for k, line in enumerate(lines) if line.startswith(key)]
+        if len(found) != 1:
+            raise LoopNoiseError(f"{path}: {len(found)} lines '{key}', need one")
+        return found[0]
+    try:
+        nvars = int(lines[field("No. Variables:")].split(":", 1)[1])
+        npoints = int(lines[field("No. Points:")].split(":", 1)[1])
+    except ValueError:
+        raise LoopNoiseError(f"{path}: garbled header") from None
+    if "complex" in lines[field("Flags:")]:
+        raise LoopNoiseError(f"{path}: complex vectors, need real (a noise plot)")
+    at = field("Variables:")
+    names = []
+    for k in range(nvars):
+        parts = lines[at + 1 + k].split("\t")
+        if len(parts) < 4 or parts[1].strip() != str(k):
+            raise LoopNoiseError(f"{path}: variable line {k} garbled: {lines[at + 1 + k]!r}")
+        names.append(parts[2])
+    tokens = " ".join(lines[field("Values:") + 1:]).split()
+    if len(tokens) != npoints * (nvars + 1) or npoints < 1:
+        raise LoopNoiseError(f"{path}: {len(tokens)} values, expected {npoints} points of {nvars} vectors")
+    try:
+        table = np.array(tokens, float).reshape(npoints, nvars + 1)
+    except ValueError:
+        raise LoopNoiseError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(npoints)):
+        raise LoopNoiseError(f"{path}: point indices out of order")
+    data = table[:, 1:]
+    if not np.all(np.isfinite(data)):
+        raise LoopNoiseError(f"{path}: non-finite values")
+    return names, data
+
+
+def device_spectra(names, data, prefix="onoise_", white=False):
+    """(frequency, {device: spectrum}) from a noise plot: each device's per-source vectors summed.
+
+    A vector PREFIX + D is a device total when other vectors are named PREFIX + D + '_' + source; it is
+    dropped and its sources summed (each source vector counted once, by column). A vector with neither
+    a total above it nor sources below it is a device of one source. white=True leaves out the flicker
+    sources (names holding flicker, 1overf or 1/f)."""
+    if "frequency" not in names:
+        raise LoopNoiseError("the noise plot has no frequency vector")
+    freq = data[:, names.index("frequency")]
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or np.any(freq <= 0):
+        raise LoopNoiseError("the noise plot's frequencies do not rise")
+    cols = [(k, n[len(prefix):]) for k, n in enumerate(names)
+            if n.startswith(prefix) and n != prefix + "spectrum"]
+    if not cols:
+        raise LoopNoiseError(f"the noise plot holds no {prefix} vectors")
+    short = {n for _, n in cols}
+    totals = {n for n in short if any(m.startswith(n + "_") for m in short)}
+    out = {}
+    for k, n in cols:
+        if n in totals:
+            continue
+        owners = [t for t in totals if n.startswith(t + "_")]
+        device = max(owners, key=len) if owners else n
+        source = n[len(device) + 1:] if owners else n
+        if white and any(w in source.lower() for w in FLICKER_WORDS):
+            continue
+        out[device] = out.get(device, 0.0) + data[:, k]
+    if np.any([np.any(v < 0) for v in out.values()]):
+        raise LoopNoiseError("a noise spectrum is negative")
+    return freq, out
+
+
+def instance_path(device):
+    """The hierarchy of an ngspice device name: 'n.xcp.x35.nsg13_lv_pmos' -> ('xcp', 'x35',
+    'nsg13_lv_pmos'); a device inside a subcircuit carries its type letter first, a top-level one not."""
+    parts = device.lower().split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    if not all(parts):
+        raise LoopNoiseError(f"device name {device!r} is garbled")
+    return tuple(parts)
+
+
+def group_spectra(spectra, groups):
+    """{key: sum of the spectra of the devices under instance groups[key]} and the devices of no group.
+    A device is under an instance when the instance's name is the first element of its path."""
+    if len(set(groups.values())) != len(groups):
+        raise LoopNoiseError("two groups share an instance")
+    sums, rest, n = {}, {}, None
+    for device, s in spectra.items():
+        n = len(s)
+        top = instance_path(device)[0]
+        keys = [k for k, inst in groups.items() if inst.lower() == top]
+        if keys:
+            sums[keys[0]] = sums.get(keys[0], 0.0) + s
+        else:
+            rest[device] = s
+    for key in groups:
+        if key not in sums:
+            raise LoopNoiseError(f"no noise vector of a device under {groups[key]} ({key})")
+    return sums, rest
+
+
+def on_grid(freq, spectrum, grid):
+    """SPECTRUM (at FREQ) on GRID, interpolated linearly in log f and log S (zero stays zero where both
+    neighbours are zero). The grid must lie within FREQ."""
+    freq, spectrum, grid = (np.asarray(x, float) for x in (freq, spectrum, grid))
+    if grid.ndim != 1 or grid.size < 1 or np.any(np.diff(grid) <= 0) or np.any(grid <= 0):
+        raise LoopNoiseError("the frequency grid must be positive and ascending")
+    if grid[0] < freq[0] * (1 - 1e-9) or grid[-1] > freq[-1] * (1 + 1e-9):
+        raise LoopNoiseError(f"the grid {grid[0]:g}..{grid[-1]:g} Hz lies outside the run {freq[0]:g}..{freq[-1]:g} Hz")
+    tiny = 1e-300
+    out = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(spectrum, tiny))))
+    out[out <= tiny * 10] = 0.0
+    return out
+
+
+def sweep(grid):
+    """(points a decade, start, stop) of a dec sweep that covers GRID."""
+    f0, f1 = float(grid[0]), float(grid[-1])
+    decades = max(math.log10(f1 / f0), 1e-3)
+    stop = f0 * 10 ** (math.ceil(decades * FREQ_PER_DEC + 1e-9) / FREQ_PER_DEC) * 10 ** (0.5 / FREQ_PER_DEC)
+    return FREQ_PER_DEC, f0, stop
+
+
+# ------------------------------------------------------------------------------------------ edges
+
+def slew_at(t, v, tx):
+    """|dv/dt| at TX, from the two samples that bracket it."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    k = int(np.searchsorted(t, tx))
+    if k <= 0 or k >= t.size:
+        raise LoopNoiseError(f"no samples around {tx:.6g} s")
+    sr = abs(v[k] - v[k - 1]) / (t[k] - t[k - 1])
+    if not sr > 0:
+        raise LoopNoiseError(f"zero slew at {tx:.6g} s")
+    return sr
+
+
+def interp_at(t, y, tx):
+    return float(np.interp(tx, t, y))
+
+
+def integral(t, y, t0, t1):
+    """Trapezoid integral of Y over [T0, T1] with the ends interpolated."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    yy = np.concatenate([[interp_at(t, y, t0)], y[inside], [interp_at(t, y, t1)]])
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def stage_jitter(t, v, vdd, edge, after, drive, oppose, sid, gds, temp_c, before=None):
+    """The white jitter of one stage's output edge (see the module's docstring, 4).
+
+    t, v: the output node's waveform; edge 'rise' or 'fall'; the first crossing of vdd/2 after AFTER, or
+    where BEFORE is given, the last crossing between AFTER and BEFORE (the edge that led to the next
+    stage's crossing at BEFORE).
+    drive, oppose: lists of |ids| waveforms of the devices that drive the edge and of those that oppose
+    it; sid: list of the stage's sid waveforms (A^2/Hz); gds: list of the gds waveforms of the devices on
+    the node. Returns a dict of tx, slew, current, capacitance and both variances (s^2)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    try:
+        xs = edges.crossings(t, v, vdd / 2, edge)
+    except edges.MeasureError as err:
+        raise LoopNoiseError(str(err)) from err
+    xs = xs[(xs > after) & (xs < (math.inf if before is None else before))]
+    if xs.size == 0:
+        raise LoopNoiseError(f"no {edge} crossing of vdd/2 after {after:.4g} s" +
+                             ("" if before is None else f" and before {before:.4g} s"))
+    tx = float(xs[0] if before is None else xs[-1])
+    sr = slew_at(t, v, tx)
+    i_net = sum(abs(interp_at(t, i, tx)) for i in drive) - sum(abs(interp_at(t, i, tx)) for i in oppose)
+    if not i_net > 0:
+        raise LoopNoiseError(f"the stage's net current at its crossing is {i_net:.3g} A, not positive")
+    c = i_net / sr
+    start_level = vdd * (1 - START_FRACTION) if edge == "fall" else vdd * START_FRACTION
+    before = edges.crossings(t, v, start_level, edge)
+    before = before[before < tx]
+    if before.size == 0:
+        raise LoopNoiseError(f"the {edge} edge at {tx:.6g} s has no start within the record")
+    t0 = float(before[-1])
+    s_t = np.sum(np.asarray(sid, float), axis=0)
+    g_x = sum(interp_at(t, g, tx) for g in gds)
+    s_x = interp_at(t, s_t, tx)
+    if not (g_x > 0 and s_x > 0):
+        raise LoopNoiseError(f"the stage's conductance ({g_x:.3g} S) or noise ({s_x:.3g} A^2/Hz) at its crossing is not positive")
+    kt = K_B * (temp_c + 273.15)
+    var_cons = s_x / (4 * g_x * c) / sr ** 2
+    var_charge = (kt / c + integral(t, s_t, t0, tx) / 2 / c ** 2) / sr ** 2
+    return {"tx_s": tx, "t0_s": t0, "slew_v_per_s": sr, "i_a": i_net, "c_f": c, "s_a2_per_hz": s_x,
+            "g_s": g_x, "var_conservative_s2": var_cons, "var_charge_s2": var_charge}
+
+
+# ------------------------------------------------------------------------------------------ stages
+
+def dev(path, kind):
+    """One device of a stage: its instance path (as the deck names it) and type 'n' or 'p'."""
+    return (path, kind)
+
+
+def opvar(device, var):
+    path, kind = device
+    return f"@n.{path}.nsg13_lv_{'nmos' if kind == 'n' else 'pmos'}[{var}]"
+
+
+# (node, edge, driving devices, opposing devices, other noisy devices of the stage)
+DIV_STAGES = [
+    ("xdiv.qn", "fall", [dev("xdiv.xmnrqc", "n")], [dev("xdiv.xmprq", "p")], [dev("xdiv.xmnrq", "n")]),
+    ("xdiv.xfbdrv.o1", "rise", [dev("xdiv.xfbdrv.xmpo1", "p")], [dev("xdiv.xfbdrv.xmno1", "n")], []),
+    ("xdiv.xfbdrv.o2", "fall", [dev("xdiv.xfbdrv.xmno2", "n")], [dev("xdiv.xfbdrv.xmpo2", "p")], []),
+    ("fb", "rise", [dev("xdiv.xfbdrv.xmpo3", "p")], [dev("xdiv.xfbdrv.xmno3", "n")], []),
+]
+PFD_UP = [
+    ("xpfd.bu", "fall", [dev("xpfd.xmnu2", "n")], [dev("xpfd.xmpu4", "p"), dev("xpfd.xmkbpu", "p")],
+     [dev("xpfd.xmnu3", "n"), dev("xpfd.xmkbnu", "n")]),
+    ("xpfd.su", "rise", [dev("xpfd.xqu.xp0", "p")], [dev("xpfd.xqu.xn0", "n")], []),
+    ("xpfd.up_g", "rise", [dev("xpfd.xmtnup", "n"), dev("xpfd.xmtpup", "p")], [], []),
+    ("upb", "fall", [dev("xpfd.xi3up.xn0", "n")], [dev("xpfd.xi3up.xp0", "p")], []),
+]
+PFD_DN = [
+    ("xpfd.bd", "fall", [dev("xpfd.xmnd2", "n")], [dev("xpfd.xmpd4", "p"), dev("xpfd.xmkbpd", "p")],
+     [dev("xpfd.xmnd3", "n"), dev("xpfd.xmkbnd", "n")]),
+    ("xpfd.sd", "rise", [dev("xpfd.xqd.xp0", "p")], [dev("xpfd.xqd.xn0", "n")], []),
+    ("xpfd.net6", "fall", [dev("xpfd.xi1dn.xn0", "n")], [dev("xpfd.xi1dn.xp0", "p")], []),
+    ("dn", "rise", [dev("xpfd.xi2dn.xp0", "p")], [dev("xpfd.xi2dn.xn0", "n")], []),
+]
+
+
+def stage_vectors(stages):
+    """The vectors a jitter transient saves for STAGES, in order: each node, then per device ids, sid, gds."""
+    out = []
+    for node, _, drive, oppose, other in stages:
+        out.append(f"v({node})")
+        for d in drive + oppose + other:
+            out += [opvar(d, "ids"), opvar(d, "sid"), opvar(d, "gds")]
+    return list(dict.fromkeys(out))
+
+
+def path_jitter(table, vectors, stages, vdd, after, temp_c):
+    """Each stage's jitter from a wrdata TABLE (time, then VECTORS); the stages' variances summed.
+
+    The path's last stage's first crossing after AFTER is its edge; walking back, each earlier stage's
+    edge is its last crossing before the edge of the stage after it."""
+    t = table[:, 0]
+    col = {name: table[:, 1 + k] for k, name in enumerate(vectors)}
+    rows, var_c, var_q, before = [], 0.0, 0.0, None
+    for node, edge, drive, oppose, other in reversed(stages):
+        r = stage_jitter(t, col[f"v({node})"], vdd, edge, after,
+                         [col[opvar(d, "ids")] for d in drive], [col[opvar(d, "ids")] for d in oppose],
+                         [col[opvar(d, "sid")] for d in drive + oppose + other],
+                         [col[opvar(d, "gds")] for d in drive + oppose], temp_c, before=before)
+        r["node"], r["edge"] = node, edge
+        rows.insert(0, r)
+        var_c += r["var_conservative_s2"]
+        var_q += r["var_charge_s2"]
+        before = r["tx_s"]
+    return {"conservative_s": math.sqrt(var_c), "charge_s": math.sqrt(var_q), "stages": rows}
+
+
+# ------------------------------------------------------------------------------------------ decks
+
+def _ports(cells_text, name):
+    return blocks.subckt_ports(cells_text, name)
+
+
+def _text(x):
+    """A netlist or header given as its text or as a path to it."""
+    if isinstance(x, Path) or (isinstance(x, str) and "\n" not in x and Path(x).is_file()):
+        return Path(x).read_text()
+    return x
+
+
+def loop_around(cells_text, vco_ports, vt_net, icp, up_on, dn_on, out_net):
+    """The cells around the bias cell as the loop has them (bias, pump with its switch drivers, VCO on
+    vbtail and vtune, monitor), with spice/pll.spice's wire loads."""
+    cp_ports = _ports(cells_text, "cp")
+    nets = blocks.cp_nets(cp_ports, icp, up_on, dn_on, out_net)
+    drive = {}
+    for pin in ("up", "upb", "dn", "dnb"):
+        drive[pin] = nets[pin]          # the level the pin must have
+        nets[pin] = pin
+    vco = {"outp": "outp", "outn": "outn", "vtune": vt_net, "vbtail": "vbtail", "vdd": "vdd", "vss": "0"}
+    vco.update({p: "zero" for p in vco_ports if p.startswith(("band[", "fine["))})
+    lines = ["vdd vdd 0 {vdd}", "xtiehi one vdd 0 sg13g2_tiehi", "xtielo zero vdd 0 sg13g2_tielo",
+             blocks.instance("xbias", "bias", _ports(cells_text, "bias"), blocks.bias_nets()),
+             blocks.instance("xcp", "cp", cp_ports, nets),
+             "* the detector's last stages (kit inv_8, inputs at the rails) hold the pump's switch inputs"]
+    for pin, level in drive.items():
+        lines += [f"xdrv_{pin} {pin} {'0' if level == 'one' else 'vdd'} vdd 0 sg13g2_inv_8",
+                  f"cw_{pin} {pin} 0 {{13f*cap_cpara}}"]
+    lines += [blocks.instance("xvco", "vco", vco_ports, vco),
+              blocks.instance("xvtmon", "vtmon", _ports(cells_text, "vtmon"),
+                              {"vtune": vt_net, "vthi": "vthi", "vtlo": "vtlo", "clk": "zero", "hi": "hi",
+                               "lo": "lo", "vdd": "vdd", "vss": "0"}),
+              "xhil hin hi vdd 0 sg13g2_inv_1", "xlol lon lo vdd 0 sg13g2_inv_1"]
+    lines += [f"cw_{n} {n} 0 {{10f*cap_cpara}}" for n in ("vbn", "vbp", "vbtail", "vmid", "vthi", "vtlo")]
+    return lines
+
+
+def noise_lines(out, tag, grid, plot):
+    n, f0, f1 = sweep(grid)
+    return [f"noise {out} vnin dec {n} {f0:.6e} {f1:.6e} 1", f"setplot noise{plot}", f"write {tag}.raw"]
+
+
+def pump_deck(header, netlist, cells_text, icp, vtune, grid, both_on, temp=None):
+    vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    state = "up and dn on" if both_on else "idle"
+    lines = [f"* loop noise: the pump's output noise current, {state}, icp {icp}, out held at {vtune:g} V",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
+             *loop_around(cells_text, vco_ports, "vo", icp, both_on, both_on, "cpout"),
+             "cw_cp cpout 0 {15f*cap_cpara}", "vs cpout vo 0", f"vo vo 0 {vtune:.6g}",
+             "hs ns 0 vs 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
+             ".control", *blocks.control_head(temp), "set sqrnoise", "set filetype=ascii",
+             "op", "print i(vs)", *noise_lines("v(ns)", "pump", grid, 1), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def idle_deck(header, netlist, cells_text, icp, vtune, grid, temp=None):
+    vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    lines = [f"* loop noise: vtune from the filter and vbtail from the bias cell, pump idle, icp {icp}, vtune {vtune:g} V",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
+             *loop_around(cells_text, vco_ports, "vtune", icp, False, False, "cpout"),
+             "cw_cp cpout 0 {15f*cap_cpara}",
+             blocks.instance("xlpf", "lpf", _ports(cells_text, "lpf"), {"in": "cpout", "vtune": "vtune", "vss": "0"}),
+             "cw_vt vtune 0 {15f*cap_cpara}",
+             f"* vtune's DC level held through {L_HOLD:g} H (a DC path only)",
+             f"vh vh 0 {vtune:.6g}", "vhs vh vhx 0", f"lh vhx vtune {L_HOLD:g}",
+             "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
+             ".control", *blocks.control_head(temp), "set sqrnoise", "set filetype=ascii",
+             "op", "print i(vhs)", *noise_lines("v(vtune)", "vtune", grid, 1),
+             *noise_lines("v(vbtail)", "vbtail", grid, 3), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=None):
+    ports = blocks.subckt_ports((ROOT / "spice/div.spice").read_text(), "div")
+    width = blocks.bus_width(ports, "ratio")
+    if not 0 <= ratio < 2 ** width:
+        raise LoopNoiseError(f"ratio {ratio} does not fit the divider's {width} bits")
+    nets = {"clk": "clk", "fb": "fb", "vdd": "vdd", "vss": "0"}
+    nets.update({f"ratio[{k}]": "one" if (ratio >> k) & 1 else "zero" for k in range(width)})
+    pfd = {"ref": "zero", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}
+    lines = [f"* loop noise: the divider's fb edge at {fin / 1e9:.4f} GHz, ratio {ratio}",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/div.spice"}"',
+             "vdd vdd 0 {vdd}", "xtiehi one vdd 0 sg13g2_tiehi", "xtielo zero vdd 0 sg13g2_tielo",
+             "* the VCO stand-in: a differential sine about vdd through a source impedance, into buf",
+             f"vsp sp 0 sin({{vdd}} {DIV_AMP} {fin:.6e} 0 0 0)", f"vsn sn 0 sin({{vdd}} {DIV_AMP} {fin:.6e} 0 0 180)",
+             f"rsp sp inp {DIV_RSRC}", f"rsn sn inn {DIV_RSRC}",
+             "xbuf inp inn clk clkb vdd 0 buf", "cw_clk clk 0 {10f*cap_cpara}", "cw_clkb clkb 0 {10f*cap_cpara}",
+             blocks.instance("xdiv", "div", ports, nets),
+             "* fb's loads in the loop: the detector, the logic's clock buffer, fb's wire",
+             blocks.instance("xpfd", "pfd", _ports(cells_text, "pfd"), pfd),
+             "cw_fb fb 0 {20f*cap_cpara}", "xfbclk fbclk fb vdd 0 sg13g2_buf_1",
+             *[f"cw_{n} {n} 0 {{10f*cap_cpara}}" for n in ("up", "upb", "dn", "dnb")],
+             ".ic v(clk)=0 v(clkb)={vdd}",
+             ".options method=trap rshunt=1e12",
+             ".control", *blocks.control_head(temp), "set wr_singlescale",
+             "save " + " ".join(vectors),
+             f"tran {TRAN_STEP:.3e} {tstop:.6e} 0 {TRAN_STEP:.3e}",
+             "wrdata div_tran.txt " + " ".join(vectors), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_deck(header, netlist, cells_text, vdd, icp, vtune, tstop, vectors, temp=None):
+    cp_ports = _ports(cells_text, "cp")
+    nets = blocks.cp_nets(cp_ports, icp, False, False, "cpout")
+    nets.update({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"})
+    half = 1 / FREF / 2 - PFD_EDGE
+    pulse = f"pulse(0 {{vdd}} {PFD_T0:.6e} {PFD_EDGE:.3e} {PFD_EDGE:.3e} {half:.6e} {1 / FREF:.6e})"
+    lines = ["* loop noise: the detector's up and dn edges, ref and fb at once, the pump bench's drive and loads",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/div.spice"}"',
+             "vdd vdd 0 {vdd}", "xtiehi one vdd 0 sg13g2_tiehi", "xtielo zero vdd 0 sg13g2_tielo",
+             f"vref refs 0 {pulse}", f"rref refs ref0 {PFD_RSRC}",
+             "xir1 ref1 ref0 vdd 0 sg13g2_inv_2", "xir2 ref ref1 vdd 0 sg13g2_inv_4",
+             f"vfb fbs 0 {pulse}", f"rfb fbs fb0 {PFD_RSRC}",
+             "xif1 qn fb0 vdd 0 sg13g2_inv_1", "xfbdrv qn fb vdd 0 div_fbdrv",
+             "cw_fb fb 0 {20f*cap_cpara}", "xfbclk fbclk fb vdd 0 sg13g2_buf_1",
+             blocks.instance("xbias", "bias", _ports(cells_text, "bias"), blocks.bias_nets()),
+             blocks.instance("xpfd", "pfd", _ports(cells_text, "pfd"),
+                             {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                              "vdd": "vdd", "vss": "0"}),
+             blocks.instance("xcp", "cp", cp_ports, nets),
+             *[f"cw_{n} {n} 0 {{10f*cap_cpara}}" for n in ("up", "upb", "dn", "dnb")],
+             "cw_cp cpout 0 {15f*cap_cpara}",
+             blocks.instance("xlpf", "lpf", _ports(cells_text, "lpf"), {"in": "cpout", "vtune": "vtune", "vss": "0"}),
+             "cw_vt vtune 0 {15f*cap_cpara}",
+             blocks.instance("xvtmon", "vtmon", _ports(cells_text, "vtmon"),
+                             {"vtune": "vtune", "vthi": "vthi", "vtlo": "vtlo", "clk": "ref", "hi": "hi",
+                              "lo": "lo", "vdd": "vdd", "vss": "0"}),
+             "xhil hin hi vdd 0 sg13g2_inv_1", "xlol lon lo vdd 0 sg13g2_inv_1",
+             "xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8", "rtail vdd tailx 1k",
+             f".ic v(cpout)={vtune:.6g} v(xlpf.z)={vtune:.6g} v(vtune)={vtune:.6g}",
+             "* the detector starts idle (each flop armed, no request), as the pump bench starts it",
+             f".ic v(xpfd.bu)={vdd:.6g} v(xpfd.bd)={vdd:.6g} v(xpfd.su)=0 v(xpfd.sd)=0 "
+             f"v(xpfd.au)={vdd:.6g} v(xpfd.ad)={vdd:.6g}",
+             ".options method=trap rshunt=1e12",
+             ".control", *blocks.control_head(temp), "set wr_singlescale",
+             "save " + " ".join(vectors),
+             f"tran {TRAN_STEP:.3e} {tstop:.6e} 0 {TRAN_STEP:.3e}",
+             "wrdata pfd_tran.txt " + " ".join(vectors), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------------------ measure
+
+def _spectra_of(path, groups, grid):
+    names, data = read_raw(path)
+    freq, spectra = device_spectra(names, data)
+    sums, rest = group_spectra(spectra, groups)
+    out = {k: on_grid(freq, s, grid).tolist() for k, s in sums.items()}
+    ranked = sorted(spectra.items(), key=lambda kv: -float(np.interp(math.log(1e6), np.log(freq), kv[1])))
+    top = [[d, *[float(x) for x in on_grid(freq, s, [f for f in REPORT_FREQS if freq[0] <= f <= freq[-1]] or [grid[0]])]]
+           for d, s in ranked[:8]]
+    return out, {"top_at_report_freqs": top, "other": {k: on_grid(freq, s, grid).tolist() for k, s in rest.items()
+                                                       if float(np.max(s)) > 0} if len(rest) < 40 else {}}
+
+
+def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
+    """The dict of the interface (module docstring): spectra on FREQ_HZ, the two jitters, seconds."""
+    started = time.time()
+    grid = np.asarray(freq_hz, float)
+    if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0) or grid[0] <= 0:
+        raise LoopNoiseError("freq_hz must be a list of at least two ascending positive frequencies")
+    folder = Path(runner.rundir)
+    header_path, netlist_path = folder / "loopn_header.spice", folder / "loopn_cells.spice"
+    header_text, cells_text = _text(header), _text(netlist)
+    header_path.write_text(header_text)
+    netlist_path.write_text(cells_text)
+    temp = float(temp_c)
+    if abs(blocks.header_temp(header_text) - temp) > 1e-9:
+        raise LoopNoiseError(f"temp_c {temp} differs from the header's .temp {blocks.header_temp(header_text)}")
+    fin = N_OP * FREF
+    ratio = N_OP - 16
+    div_vec = stage_vectors(DIV_STAGES)
+    pfd_vec = stage_vectors(PFD_UP + PFD_DN)
+    div_stop = DIV_SETTLE + (blocks.DIV_FIRST_MAX + 3) / fin
+    pfd_stop = PFD_T0 + PFD_AFTER
+    decks = [
+        ("loopn_div", div_deck(header_path, netlist_path, cells_text, vdd, fin, ratio, div_stop, div_vec), ("div_tran.txt",)),
+        ("loopn_pfd", pfd_deck(header_path, netlist_path, cells_text, vdd, icp, vtune, pfd_stop, pfd_vec), ("pfd_tran.txt",)),
+        ("loopn_pump_on", pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, True), ("pump.raw",)),
+        ("loopn_pump_off", pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, False), ("pump.raw",)),
+        ("loopn_idle", idle_deck(header_path, netlist_path, cells_text, icp, vtune, grid), ("vtune.raw", "vbtail.raw")),
+    ]
+    with ThreadPoolExecutor(max_workers=LANES) as lanes:
+        futures = {name: lanes.submit(runner.run, name, text, outputs) for name, text, outputs in decks}
+        printed = {name: f.result() for name, f in futures.items()}
+    res = {"freq_hz": grid.tolist(), "vdd": float(vdd), "temp_c": temp, "icp": int(icp), "vtune_v": float(vtune)}
+    details = {}
+    for state in ("on", "off"):
+        name = f"loopn_pump_{state}"
+        sums, det = _spectra_of(runner.path(name, "pump.raw"), {"cp": "xcp", "bias": "xbias"}, grid)
+        res[f"pump_{state}"] = sums
+        det["i_dc_a"] = blocks.print_values(printed[name], ("i(vs)",))["i(vs)"]
+        details[f"pump_{state}"] = det
+    sums, det = _spectra_of(runner.path("loopn_idle", "vtune.raw"), GROUPS, grid)
+    res["lpf_vtune"] = {"lpf": sums["lpf"]}
+    det["cp_and_bias_v2_per_hz"] = {"cp": sums["cp"], "bias": sums["bias"]}
+    det["hold_current_a"] = blocks.print_values(printed["loopn_idle"], ("i(vhs)",))["i(vhs)"]
+    details["lpf_vtune"] = det
+    sums, det = _spectra_of(runner.path("loopn_idle", "vbtail.raw"), {"bias": "xbias"}, grid)
+    res["vbtail"] = {"bias": sums["bias"]}
+    details["vbtail"] = det
+    div = path_jitter(blocks.read_table(runner.path("loopn_div", "div_tran.txt"), 1 + len(div_vec)),
+                      div_vec, DIV_STAGES, vdd, DIV_SETTLE, temp)
+    pfd_table = blocks.read_table(runner.path("loopn_pfd", "pfd_tran.txt"), 1 + len(pfd_vec))
+    up = path_jitter(pfd_table, pfd_vec, PFD_UP, vdd, PFD_T0, temp)
+    dn = path_jitter(pfd_table, pfd_vec, PFD_DN, vdd, PFD_T0, temp)
+    res["div_jitter_s"] = div["conservative_s"]
+    res["pfd_jitter_s"] = math.hypot(up["conservative_s"], dn["conservative_s"])
+    res["div_jitter_charge_s"] = div["charge_s"]
+    res["pfd_jitter_charge_s"] = math.hypot(up["charge_s"], dn["charge_s"])
+    res["jitter_stages"] = {"div": div["stages"], "pfd_up": up["stages"], "pfd_dn": dn["stages"]}
+    res["details"] = details
+    res["run_seconds"] = {name: runner.seconds.get(name) for name, _, _ in decks}
+    res["seconds"] = round(time.time() - started, 2)
+    check_result(res)
+    return res
+
+
+INTERFACE_KEYS = ("freq_hz", "pump_on", "pump_off", "lpf_vtune", "vbtail", "div_jitter_s", "pfd_jitter_s", "seconds")
+
+
+def check_result(res):
+    """Raise unless RES holds the interface's keys, each spectrum finite, non-negative and on the grid,
+    and both jitters finite and positive."""
+    missing = [k for k in INTERFACE_KEYS if k not in res]
+    if missing:
+        raise LoopNoiseError(f"result lacks {missing}")
+    n = len(res["freq_hz"])
+    for key, parts in (("pump_on", ("cp", "bias")), ("pump_off", ("cp", "bias")), ("lpf_vtune", ("lpf",)), ("vbtail", ("bias",))):
+        for part in parts:
+            s = np.asarray(res[key].get(part, []), float)
+            if s.shape != (n,) or not np.all(np.isfinite(s)) or np.any(s < 0) or not np.any(s > 0):
+                raise LoopNoiseError(f"{key}.{part}: need {n} finite non-negative values, not all zero")
+    for key in ("div_jitter_s", "pfd_jitter_s"):
+        if not (math.isfinite(res[key]) and res[key] > 0):
+            raise LoopNoiseError(f"{key} = {res[key]!r} is not a finite positive time")
+
+
+# ------------------------------------------------------------------------------------------ command
+
+def report_lines(res):
+    grid = np.asarray(res["freq_hz"])
+    freqs = [f for f in REPORT_FREQS if grid[0] <= f <= grid[-1]]
+    lines = [f"loop noise at {res['temp_c']:g} C, vdd {res['vdd']:g} V, icp {res['icp']}, vtune {res['vtune_v']:g} V "
+             f"(transistors; model estimate inputs from .noise and simulated edges)",
+             "spectrum            unit      " + "".join(f"{f:>12.0e}" for f in freqs)]
+    for key, parts, unit in (("pump_on", ("cp", "bias"), "A^2/Hz"), ("pump_off", ("cp", "bias"), "A^2/Hz"),
+                             ("lpf_vtune", ("lpf",), "V^2/Hz"), ("vbtail", ("bias",), "V^2/Hz")):
+        for part in parts:
+            vals = np.exp(np.interp(np.log(freqs), np.log(grid), np.log(np.maximum(res[key][part], 1e-300))))
+            lines.append(f"{key + '.' + part:<20}{unit:<10}" + "".join(f"{v:>12.3e}" for v in vals))
+    lines.append(f"div_jitter_s = {res['div_jitter_s']:.4e}   (charge estimate {res['div_jitter_charge_s']:.4e})")
+    lines.append(f"pfd_jitter_s = {res['pfd_jitter_s']:.4e}   (charge estimate {res['pfd_jitter_charge_s']:.4e})")
+    lines.append(f"seconds = {res['seconds']:.1f}")
+    return lines
+
+
+def main(argv):
+    """python3 tools/loop_noise.py CORNER RUNDIR [--icp N] [--vtune V]: prepares the corner with
+    tools/sim.py, measures on a grid of 20 points a decade from 10 kHz to 75 MHz, writes
+    RUNDIR/loop_noise.json and prints the spectra at 10 kHz, 100 kHz, 1 MHz, 10 MHz and the jitters.
+    Default vtune 0.6 V; default icp the band-to-icp table's code (rtl/regs.sv) for band 16."""
+    import argparse
+    import sim
+    ap = argparse.ArgumentParser(prog="loop_noise.py")
+    ap.add_argument("corner")
+    ap.add_argument("rundir")
+    ap.add_argument("--icp", type=int)
+    ap.add_argument("--vtune", type=float, default=0.6)
+    a = ap.parse_args(argv[1:])
+    if a.icp is None:
+        import logic_twin
+        a.icp = int(logic_twin.ICP_TABLE[16])
+    rundir = Path(a.rundir)
+    sim.prepare(a.corner, rundir)
+    entry = sim.corner(a.corner)
+    header = (rundir / "header.spice").read_text()
+    grid = np.logspace(4, math.log10(75e6), int(round(math.log10(75e6 / 1e4) * FREQ_PER_DEC)) + 1)
+    with blocks.Runner(rundir, jobs=LANES) as runner:
+        res = measure(runner, header, (rundir / "cells.spice").read_text(), float(entry["vdd"]),
+                      blocks.header_temp(header), a.icp, a.vtune, grid.tolist())
+    (rundir / "loop_noise.json").write_text(json.dumps(res, indent=1) + "\n")
+    print("\n".join(report_lines(res)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
