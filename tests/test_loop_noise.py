@@ -267,3 +267,19 @@ def test_check_result_fails_on_missing_or_empty_parts():
         ln.check_result(dict(good, pump_on={"cp": [1.0] * (n - 1), "bias": [1.0] * n}))
     with pytest.raises(ln.LoopNoiseError):
         ln.check_result(dict(good, pfd_jitter_s=float("nan")))
+
+
+def test_measure_refuses_a_header_of_another_supply_or_temperature(tmp_path):
+    class Runner:
+        rundir = tmp_path
+
+        def run(self, *args):
+            raise AssertionError("no run may start")
+    header = ".temp 105\n.param vdd=1.14\n"
+    grid = [1e4, 1e5]
+    with pytest.raises(ln.LoopNoiseError, match="vdd"):
+        ln.measure(Runner(), header, "* cells\n", 1.2, 105.0, 3, 0.6, grid)
+    with pytest.raises(ln.LoopNoiseError, match="temp"):
+        ln.measure(Runner(), header, "* cells\n", 1.14, 27.0, 3, 0.6, grid)
+    with pytest.raises(ln.LoopNoiseError, match="freq_hz"):
+        ln.measure(Runner(), header, "* cells\n", 1.14, 105.0, 3, 0.6, [1e5, 1e4])

@@ -65,6 +65,10 @@ and the loop's 10 fF of wire each.
 
 A failed run, an ngspice error word, a missing or garbled output raises LoopNoiseError (nothing is
 defaulted).
+
+Run time at slow (ss, 1.14 V, 105 C) on two processes: 114.6 and 119.8 s in two runs, the divider's
+transient 97.5 and 101.4 s of it (the detector's 17 to 20 s, the three noise decks 1.8 to 4.9 s each
+beside them; runs /work/runs/w7-loopn/slow_op and slow_final); typical 119.9 s (typical_default).
 """
 import json
 import math
@@ -523,8 +527,7 @@ def _spectra_of(path, groups, grid):
     ranked = sorted(spectra.items(), key=lambda kv: -float(np.interp(math.log(1e6), np.log(freq), kv[1])))
     top = [[d, *[float(x) for x in on_grid(freq, s, [f for f in REPORT_FREQS if freq[0] <= f <= freq[-1]] or [grid[0]])]]
            for d, s in ranked[:8]]
-    return out, {"top_at_report_freqs": top, "other": {k: on_grid(freq, s, grid).tolist() for k, s in rest.items()
-                                                       if float(np.max(s)) > 0} if len(rest) < 40 else {}}
+    return out, {"top_at_report_freqs": top}
 
 
 def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
@@ -539,6 +542,9 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
     header_path.write_text(header_text)
     netlist_path.write_text(cells_text)
     temp = float(temp_c)
+    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header_text)
+    if len(found) != 1 or abs(float(found[0]) - float(vdd)) > 1e-9:
+        raise LoopNoiseError(f"vdd {vdd} is not the header's one .param vdd ({found})")
     if abs(blocks.header_temp(header_text) - temp) > 1e-9:
         raise LoopNoiseError(f"temp_c {temp} differs from the header's .temp {blocks.header_temp(header_text)}")
     fin = N_OP * FREF
