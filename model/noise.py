@@ -1,0 +1,505 @@
+"""The output clock's jitter, a model estimate (from .noise and simulated sensitivities): each noise
+source measured at the slow corner, carried to the output through the loop's transfer functions at
+one operating point, summed and integrated.
+
+    op = operating_point(params)                       the loop at N = 24.0 (3.6 GHz)
+    result = combine(params, vco, loop, op=op)         vco, loop: the dicts of tools/vco_noise.py and
+                                                       tools/loop_noise.py (their measure())
+    result = estimate(params, header, netlist, rundir, vdd)   both measurements, then combine()
+
+Units: SI. Phase noise is the one-sided S_phi(f) of the output clock in rad^2/Hz (L(f) = S_phi / 2,
+dBc/Hz = 10 log10(S_phi / 2)); current noise A^2/Hz, voltage noise V^2/Hz; every spectrum one-sided.
+
+The operating point (operating_point)
+    pll_model.pick_preset(params, 24.0) gives the band, fine (its middle code) and vtune where that
+    band reaches N f_ref = 3.6 GHz, the middle of the output range; the pump code is that band's in the
+    logic's band-to-icp reset table (logic_twin.ICP_TABLE). pll_model.linear_view gives there the
+    local VCO gain kvco = df/dvtune (Hz/V) and the pump current Icp = (i_up + i_dn) / 2 at vtune; the
+    filter's values are the corner's measured R1, C1, C2, R3, C3.
+
+The loop (model/loop_design.py)
+    G(s) = (Icp / 2 pi) Z(s) Kv / (N s),   Kv = 2 pi kvco,   Z(s) the lpf network's vtune / Icp,
+    HP(f) = |1 / (1 + G(j 2 pi f))|^2      (a source at the VCO: high-passed by the loop),
+    LP(f) = |G / (1 + G)|^2 = |H / N|^2    (a source at the detector: low-passed).
+
+Each source to the output's S_phi(f)
+    VCO devices (vco.pair, vco.tail, vco.varactor, vco.banks, vco.coil), free running:
+        S_phi_vco = c2 / f^2 + c3 / f^3  (tools/vco_noise.py: c2 from the white sources through the
+        impulse sensitivity's rms, c3 from flicker through its dc),   S_phi_out = S_phi_vco HP.
+    The bias cell on vbtail (vbtail_bias): the tail line's pushing kvbtail (Hz/V, simulated) turns
+        its voltage noise S_v into frequency noise kvbtail^2 S_v (Hz^2/Hz):
+        S_phi_vco = kvbtail^2 S_v / f^2,   S_phi_out = S_phi_vco HP.
+    The filter's resistors on vtune (lpf), the pump idle on its input:
+        S_phi_out = kvco^2 S_v / f^2 HP.
+    The pump's current (pump_cp: the pump's devices, pump_bias: the bias cell's devices that feed
+        it): on for a share `duty` of each reference period (up and dn conducting), idle for the rest,
+        S_i = duty S_on + (1 - duty) S_off,    S_phi_out = S_i (2 pi N / Icp)^2 LP
+        (a current i at the pump is a detector phase of 2 pi i / Icp rad, N times that at the output).
+    The divider's and the detector's own devices (div, pfd): a white time error of sigma rms a
+        reference cycle, sampled at f_ref: one-sided S_te = 2 sigma^2 / f_ref (s^2/Hz, f < f_ref/2),
+        S_phi_out = (2 pi f_out)^2 S_te LP.
+    The MASH 1-1-1's quantisation (mash): the fb edges' time error of the model's own ratio sequence
+        (model/mash.py, bit-exact with the logic), as below,   S_phi_out = (2 pi f_out)^2 S_te LP.
+
+The duty (locked_duty)
+    duty = (overlap_s + mean |e|) f_ref: overlap_s the detector's overlap of up and dn (params'
+    pump.overlap_s, measured), e the detector's phase error fb - ref of each completed pair in the
+    model's locked run (pll_model.LoopModel at the bench's fraction below, from its preset, DUTY_SETTLE
+    reference periods, then the mean over DUTY_CYCLES periods).
+
+The MASH's sequence (mash_time_error, mash_psd)
+    The fraction is the bench's, the registers' reset ratio word N = 24 + 314573 / 2^20 (the ratio of
+    the cold start, the drift run and the loop bench; at N = 24.0 the modulator's fraction is zero and
+    it adds no noise). The divider's periods from reset are n_k = 24 + dn_{k-2} (mash.divide_ratios);
+    the k-th fb edge's error against an ideal divider by the mean ratio is, in VCO cycles,
+        x_k = sum_{j<k} n_j - k (24 + frac / 2^W)        (exact: integers, and k frac / 2^W),
+    and as a time, te_k = x_k / f_out (a VCO cycle is one output period at the operating point). The
+    first MASH_SKIP edges are dropped, then MASH_EDGES edges are kept. Its one-sided PSD by Welch:
+    segments of MASH_SEGMENT samples, a periodic Hann window, half a segment overlap, each segment's
+    mean removed, S(f_m) = 2 mean(|FFT(w x)|^2) / (f_ref sum w^2) (the DC bin not doubled), fixed and
+    free of any randomness. On the offset grid (on_grid): each offset takes the mean of the bins in its
+    cell (from the geometric midpoint to its lower neighbour to that to its upper one) where the cell
+    holds two bins or more (from about 400 kHz up), else the linear interpolation between the two
+    nearest bins (4.58 kHz apart: the grid's lowest offset, 10 kHz, lies above the first two bins,
+    which sit in the window's DC lobe).
+    The textbook shape it is tested against (tests/test_noise.py): a third-order MASH's divider phase,
+    in rad of the VCO (2 pi a cycle), L(f) = (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^4, the
+    single-sideband L = S_phi / 2 of the one-sided S_phi = (2 pi)^2 S_x (S_x of x_k in cycles^2/Hz).
+
+Above f_ref / 2 (the plot's 75 to 100 MHz; outside the integral)
+    The detector acts once a reference period and its pulses are far shorter than a period: its
+    sources are an impulse train into the loop, whose spectrum repeats with f_ref. The white ones
+    (div, pfd) stay flat, and the MASH's is mirrored, S_te(f) = S_te(f_ref - f).
+
+The offset grid and the integral
+    FREQ: 10 kHz to 100 MHz, 100 points a decade (f = 10^(4 + k/100), k = 0..400), and 75 MHz itself.
+    The integral runs over the grid's points from 10 kHz to 75 MHz (389 points), S taken as a power
+    law between neighbouring points, S = S_k (f / f_k)^a_k with a_k = ln(S_k+1 / S_k) / ln(f_k+1 / f_k),
+    integrated exactly on each interval (so exact for a white, 1/f^2 or 1/f^3 spectrum; on an interval
+    where S touches zero, the trapezoid in f). Then
+        jitter = sqrt(integral of S_phi) / (2 pi f_out) = sqrt(2 integral of L) / (2 pi f_out),
+    each source's share is sqrt(integral of its S_phi_out) / (2 pi f_out), and the total's integral is
+    the sum of the sources' (so the shares' sum of squares is the total's square); the total curve's
+    own integral must agree within 1e-3 (the power law between points is not linear in S).
+
+Assumptions
+    * The sources are uncorrelated: their S_phi add. (The bias cell's devices reach the output both
+      through vbtail and through the pump's bias; their correlation is not modelled.)
+    * The loop is linear and continuous in time at the operating point: valid for offsets below
+      f_ref / 2, with the bandwidth (about 1.5 MHz) a hundredth of f_ref.
+    * The pump's on-state noise, measured with up and dn both on, stands for the whole conducting
+      share duty, also for the mean |e| during which only one of them conducts. duty S_on is exact
+      for white noise; for a slow (flicker) part it is an upper bound (a window of share duty passes
+      duty^2 of a noise slower than the window).
+    * The MASH's noise is that of the bench's fraction, carried at the operating point's N = 24.0
+      (whose loop gain differs from that at 24.3 by about 1%).
+    * The VCO's phase noise is measured at its oscillation frequency f_osc (tools/vco_noise.py, at
+      the operating point's band, fine and vtune), within F_OSC_TOL of f_out; it is used as measured.
+    * Reference noise is excluded (the row's definition).
+"""
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_design as ld  # noqa: E402
+import mash  # noqa: E402
+import pll_model as pm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+ESTIMATE = "model estimate (from .noise and simulated sensitivities)"
+N_OP = 24.0                          # the operating point: 3.6 GHz, the middle of the output range
+BAND_HZ = (10e3, 75e6)               # the row's integration band
+GRID_DECADES = (4, 8)                # the offset grid: 10 kHz .. 100 MHz
+GRID_PER_DECADE = 100
+MASH_NINT, MASH_FRAC, MASH_W = 24, 314573, 20      # the registers' reset ratio word
+MASH_SKIP = 4096                     # fb edges dropped after the modulator's reset
+MASH_EDGES = 2 ** 23                 # fb edges kept: 56 ms of the divider at 150 MHz
+MASH_SEGMENT = 2 ** 15               # Welch segment: 4.58 kHz bins, 511 segments averaged
+DUTY_SETTLE = 6000                   # 40 us from the preset before the duty's record
+DUTY_CYCLES = 2 ** 14                # reference periods of the duty's record
+F_OSC_TOL = 0.05                     # the VCO's noise run within 5% of f_out
+VCO_SOURCES = ("vco.pair", "vco.tail", "vco.varactor", "vco.banks", "vco.coil")
+LOOP_SPECTRA = {"pump_on": ("cp", "bias"), "pump_off": ("cp", "bias"), "lpf_vtune": ("lpf",), "vbtail": ("bias",)}
+TIME_JITTER_MAX_S = 100e-12          # a per-cycle time jitter beyond this is not in seconds
+
+
+class NoiseError(ValueError):
+    """A noise input that is missing or garbled, or an estimate that can't be made."""
+
+
+# ------------------------------------------------------------------------------ grid and integral
+
+def freq_grid():
+    """The offset grid (Hz): 10^(4 + k/100) for k = 0..400, and BAND_HZ[1] (75 MHz) inserted."""
+    k = np.arange(GRID_PER_DECADE * (GRID_DECADES[1] - GRID_DECADES[0]) + 1)
+    f = 10.0 ** (GRID_DECADES[0] + k / GRID_PER_DECADE)
+    return np.unique(np.concatenate([f, [BAND_HZ[0], BAND_HZ[1]]]))
+
+
+def integrate(f, s, f_lo=BAND_HZ[0], f_hi=BAND_HZ[1]):
+    """Integral of s over f_lo..f_hi, s taken as a power law between neighbouring grid points (exact for
+    a white, 1/f^2 or 1/f^3 spectrum; linear in f on an interval where s touches zero); f_lo and f_hi
+    must be grid points."""
+    f = np.asarray(f, float)
+    s = np.asarray(s, float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 2:
+        raise NoiseError("integrate: f and s must be 1-D arrays of one length")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise NoiseError("integrate: the grid is not positive and ascending")
+    if not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise NoiseError("integrate: the spectrum is not finite and non-negative")
+    lo = np.nonzero(np.isclose(f, f_lo, rtol=1e-12, atol=0))[0]
+    hi = np.nonzero(np.isclose(f, f_hi, rtol=1e-12, atol=0))[0]
+    if lo.size != 1 or hi.size != 1 or hi[0] <= lo[0]:
+        raise NoiseError(f"integrate: {f_lo:g} and {f_hi:g} Hz must be points of the grid, in that order")
+    sel = slice(lo[0], hi[0] + 1)
+    f0, f1, s0, s1 = f[sel][:-1], f[sel][1:], s[sel][:-1], s[sel][1:]
+    r = np.log(f1 / f0)
+    pos = (s0 > 0) & (s1 > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        b = np.where(pos, np.log(np.where(pos, s1 / s0, 1.0)) / r + 1, 0.0)     # exponent a + 1 of s ~ f^a
+        law = np.where(np.abs(b * r) < 1e-12, s0 * f0 * r, s0 * f0 * np.expm1(b * r) / np.where(b == 0, 1.0, b))
+    piece = np.where(pos, law, 0.5 * (s0 + s1) * (f1 - f0))
+    return float(np.sum(piece))
+
+
+def jitter_s(f, s_phi, f_out, f_lo=BAND_HZ[0], f_hi=BAND_HZ[1]):
+    """rms jitter (s) of a one-sided S_phi (rad^2/Hz) over f_lo..f_hi: sqrt(integral) / (2 pi f_out)."""
+    if not (math.isfinite(f_out) and f_out > 0):
+        raise NoiseError(f"jitter: f_out = {f_out!r} is not a positive frequency")
+    return math.sqrt(integrate(f, s_phi, f_lo, f_hi)) / (2 * math.pi * f_out)
+
+
+# ------------------------------------------------------------------------------- the loop at one point
+
+def operating_point(params, icp_table=None, n_ratio=N_OP):
+    """The loop at N = n_ratio: band, fine, vtune (pick_preset), pump code (the table's for the band),
+    kvco and Icp (linear_view), the filter's values, fc, pm, bw; f_out = N f_ref."""
+    p = pm.as_params(params)
+    if icp_table is None:
+        import logic_twin
+        icp_table = logic_twin.ICP_TABLE
+    pre = pm.pick_preset(p, n_ratio)
+    code = int(icp_table[pre["band"]])
+    lv = pm.linear_view(p, pre["band"], pre["vtune"], code, n_ratio)
+    return {"n": float(n_ratio), "fref_hz": p.fref, "f_out_hz": float(n_ratio) * p.fref, "temp_c": float(p.temp_c),
+            "band": pre["band"], "fine": pre["fine"], "vtune_v": pre["vtune"], "icp": code,
+            "kvco_hz_per_v": lv["kvco_hz_per_v"], "icp_a": lv["icp_a"], "filter": list(p.filter.values()),
+            "fc_hz": lv["fc_hz"], "pm_deg": lv["pm_deg"], "bw_hz": lv["bw_hz"]}
+
+
+def transfer(op, f):
+    """(G, HP, LP) on the offsets f: G(j 2 pi f), |1/(1+G)|^2 and |G/(1+G)|^2 at the operating point."""
+    g = ld.open_loop(np.asarray(f, float), op["icp_a"], op["kvco_hz_per_v"], op["n"], tuple(op["filter"]))
+    return g, np.abs(1 / (1 + g)) ** 2, np.abs(g / (1 + g)) ** 2
+
+
+# ---------------------------------------------------------------------------------------- the MASH
+
+def mash_time_error(nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, n=MASH_EDGES, skip=MASH_SKIP):
+    """x_k (VCO cycles): fb edge k's error against an ideal divider by nint + frac/2^w, for the n
+    edges after the first skip (edge 0 is the modulator's reset)."""
+    total = int(n) + int(skip)
+    ratios = mash.divide_ratios(nint, frac, w, total)
+    k = np.arange(1, total + 1, dtype=np.int64)
+    x = np.cumsum(ratios - int(nint)) - (k * int(frac)) / float(2 ** int(w))
+    return x[int(skip):]
+
+
+def welch_psd(x, fs, nseg=MASH_SEGMENT):
+    """One-sided PSD of x sampled at fs (units^2/Hz): periodic Hann segments of nseg samples, half a
+    segment apart, each segment's mean removed; bins 0..fs/2, DC not doubled."""
+    x = np.asarray(x, float)
+    nseg = int(nseg)
+    if x.ndim != 1 or nseg < 16 or x.size < 2 * nseg or not np.all(np.isfinite(x)):
+        raise NoiseError("welch_psd: needs a finite 1-D record of at least two segments")
+    hop = nseg // 2
+    starts = np.arange(0, x.size - nseg + 1, hop)
+    win = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(nseg) / nseg)
+    acc = np.zeros(nseg // 2 + 1)
+    for s in starts:
+        seg = x[s:s + nseg]
+        acc += np.abs(np.fft.rfft((seg - seg.mean()) * win)) ** 2
+    psd = acc / starts.size / (fs * np.sum(win ** 2))
+    psd[1:] *= 2
+    return np.fft.rfftfreq(nseg, 1 / fs), psd
+
+
+def on_grid(fb, sb, f, fs):
+    """A sampled source's one-sided PSD (bins fb, evenly spaced over 0..fs/2) on the offsets f: at each
+    offset the mean of the bins in its cell (between the geometric midpoints to its neighbours) where
+    the cell holds two bins or more, else linear between the two nearest bins; mirrored above fs/2
+    (S(f) = S(fs - f)). Offsets must lie in (0, fs)."""
+    f = np.asarray(f, float)
+    fb = np.asarray(fb, float)
+    sb = np.asarray(sb, float)
+    if f.ndim != 1 or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise NoiseError("on_grid: the offsets are not ascending")
+    if np.any(f <= 0) or np.any(f >= fs):
+        raise NoiseError("on_grid: an offset outside (0, f_ref)")
+    mid = np.sqrt(f[1:] * f[:-1])
+    lo = np.concatenate([[f[0] ** 2 / mid[0]], mid])
+    hi = np.concatenate([mid, [f[-1] ** 2 / mid[-1]]])
+    out = np.empty(f.size)
+    csum = np.concatenate([[0.0], np.cumsum(sb)])
+    for k in range(f.size):
+        a, b = lo[k], hi[k]
+        if f[k] > fs / 2:                              # mirrored: the cell seen from fs
+            a, b = fs - hi[k], fs - lo[k]
+        i0 = int(np.searchsorted(fb, a, side="left"))
+        i1 = int(np.searchsorted(fb, b, side="left"))
+        if i1 - i0 >= 2:
+            out[k] = (csum[i1] - csum[i0]) / (i1 - i0)
+        else:
+            out[k] = np.interp(f[k] if f[k] <= fs / 2 else fs - f[k], fb, sb)
+    return out
+
+
+def mash_psd(fref, f_out, f=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, n=MASH_EDGES):
+    """S_te (s^2/Hz, one-sided) of the MASH's fb time error on the offsets f (default FREQ), te = x / f_out;
+    also the Welch bins and the PSD of x in cycles^2/Hz."""
+    x = mash_time_error(nint, frac, w, n)
+    fb, sx = welch_psd(x, fref)
+    f = freq_grid() if f is None else np.asarray(f, float)
+    return {"s_te": on_grid(fb, sx, f, fref) / f_out ** 2, "bins_hz": fb, "s_cycles": sx,
+            "nint": int(nint), "frac": int(frac), "w": int(w), "edges": int(n), "skip": MASH_SKIP,
+            "segment": MASH_SEGMENT, "window": "periodic Hann, half a segment overlap, segment mean removed",
+            "bin_hz": float(fref / MASH_SEGMENT)}
+
+
+# ----------------------------------------------------------------------------------------- the duty
+
+def locked_duty(params, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, settle=DUTY_SETTLE, ncyc=DUTY_CYCLES):
+    """duty = (overlap_s + mean |e|) f_ref, e the detector's pair error in the model's locked run at
+    N = nint + frac/2^w from its preset (the table's pump code for the band)."""
+    p = pm.as_params(params)
+    if icp_table is None:
+        import logic_twin
+        icp_table = logic_twin.ICP_TABLE
+    n = nint + frac / 2 ** w
+    pre = pm.pick_preset(p, n)
+    code = int(icp_table[pre["band"]])
+    m = pm.LoopModel(p, nint, frac, w, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
+    m.set_codes(pre["band"], pre["fine"], code, 0, 0)
+    m.run(settle)
+    r = m.run(ncyc)
+    e = r["phase_error_s"]
+    if e.size != ncyc or not np.all(np.isfinite(e)):
+        raise NoiseError("duty: the model's locked run has periods without a completed detector pair")
+    if np.max(np.abs(e)) > 0.25 / p.fref:
+        raise NoiseError(f"duty: the model's run is not locked (|e| up to {np.max(np.abs(e)) * 1e12:.0f} ps)")
+    return duty_from(p.pump.overlap, float(np.mean(np.abs(e))), p.fref) | {
+        "n": n, "band": pre["band"], "icp": code, "e_rms_s": float(np.sqrt(np.mean(e ** 2))),
+        "e_mean_s": float(np.mean(e)), "cycles": int(ncyc), "settle": int(settle)}
+
+
+def duty_from(overlap_s, mean_abs_e_s, fref):
+    """{duty, overlap_s, mean_abs_e_s}: duty = (overlap_s + mean_abs_e_s) f_ref, within (0, 1)."""
+    for name, v in (("overlap_s", overlap_s), ("mean_abs_e_s", mean_abs_e_s), ("fref", fref)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+            raise NoiseError(f"duty: {name} = {v!r} is not a finite non-negative number")
+    d = (overlap_s + mean_abs_e_s) * fref
+    if not 0 < d < 1:
+        raise NoiseError(f"duty: {d!r} is not a share of the reference period")
+    return {"duty": d, "overlap_s": float(overlap_s), "mean_abs_e_s": float(mean_abs_e_s)}
+
+
+# ------------------------------------------------------------------------------ checking the inputs
+
+def _number(v, what, positive=False, nonzero=False):
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise NoiseError(f"{what} = {v!r} is not a finite number")
+    if positive and not v > 0:
+        raise NoiseError(f"{what} = {v!r} is not positive")
+    if nonzero and v == 0:
+        raise NoiseError(f"{what} is zero")
+    return float(v)
+
+
+def _key(d, key, where):
+    if not isinstance(d, dict):
+        raise NoiseError(f"{where} is not a dict")
+    if key not in d:
+        raise NoiseError(f"{where} has no {key!r}")
+    return d[key]
+
+
+def _spectrum(v, n, what):
+    try:
+        a = np.asarray(v, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError(f"{what} is not numeric") from None
+    if a.ndim != 1 or a.size != n:
+        raise NoiseError(f"{what} has {a.size if a.ndim == 1 else a.shape} values, expected {n} (the offset grid)")
+    if not np.all(np.isfinite(a)):
+        raise NoiseError(f"{what} has a value that is not finite")
+    if np.any(a < 0):
+        raise NoiseError(f"{what} has a negative power")
+    if not np.any(a > 0):
+        raise NoiseError(f"{what} is zero everywhere")
+    return a
+
+
+def check_vco(vco, f_out):
+    """The dict of tools/vco_noise.py's measure(); raises NoiseError on a missing or garbled entry."""
+    where = "vco noise"
+    f_osc = _number(_key(vco, "f_osc_hz", where), f"{where}: f_osc_hz", positive=True)
+    if abs(f_osc / f_out - 1) > F_OSC_TOL:
+        raise NoiseError(f"{where}: f_osc_hz = {f_osc:.6g} is not within {F_OSC_TOL:.0%} of f_out {f_out:.6g}")
+    isf = _key(vco, "isf", where)
+    for k in ("phase", "gamma"):
+        _key(isf, k, f"{where}: isf")
+    phase, gamma = np.asarray(isf["phase"], float), np.asarray(isf["gamma"], float)
+    if phase.ndim != 1 or phase.shape != gamma.shape or phase.size < 4 or not np.all(np.isfinite(gamma)):
+        raise NoiseError(f"{where}: isf phase and gamma are not two finite lists of one length")
+    _number(_key(isf, "rms", f"{where}: isf"), f"{where}: isf.rms", positive=True)
+    _number(_key(isf, "dc", f"{where}: isf"), f"{where}: isf.dc")
+    sources = _key(vco, "sources", where)
+    if not isinstance(sources, dict):
+        raise NoiseError(f"{where}: sources is not a dict")
+    for name in VCO_SOURCES:
+        _key(sources, name, f"{where}: sources")
+    out = {}
+    for name, c in sources.items():
+        c2 = _number(_key(c, "c2", f"{where}: {name}"), f"{where}: {name}.c2", positive=True)
+        c3 = _number(_key(c, "c3", f"{where}: {name}"), f"{where}: {name}.c3")
+        if c3 < 0:
+            raise NoiseError(f"{where}: {name}.c3 = {c3!r} is negative (a power)")
+        out[name] = (c2, c3)
+    kvb = _number(_key(vco, "kvbtail_hz_per_v", where), f"{where}: kvbtail_hz_per_v", nonzero=True)
+    _number(_key(vco, "seconds", where), f"{where}: seconds")
+    return {"f_osc_hz": f_osc, "sources": out, "kvbtail_hz_per_v": kvb,
+            "isf_rms": float(isf["rms"]), "isf_dc": float(isf["dc"])}
+
+
+def check_loop(loop, freq):
+    """The dict of tools/loop_noise.py's measure() on the offsets freq; raises NoiseError on a missing
+    or garbled entry."""
+    where = "loop noise"
+    f = _spectrum(_key(loop, "freq_hz", where), len(freq), f"{where}: freq_hz")
+    if not np.allclose(f, freq, rtol=1e-9, atol=0):
+        raise NoiseError(f"{where}: freq_hz is not the offset grid it was given")
+    out = {}
+    for part, names in LOOP_SPECTRA.items():
+        d = _key(loop, part, where)
+        for name in names:
+            out[(part, name)] = _spectrum(_key(d, name, f"{where}: {part}"), len(freq), f"{where}: {part}.{name}")
+    jit = {}
+    for name in ("div_jitter_s", "pfd_jitter_s"):
+        v = _number(_key(loop, name, where), f"{where}: {name}", positive=True)
+        if v > TIME_JITTER_MAX_S:
+            raise NoiseError(f"{where}: {name} = {v!r} is over {TIME_JITTER_MAX_S:g} s a cycle (not in seconds?)")
+        jit[name] = v
+    _number(_key(loop, "seconds", where), f"{where}: seconds")
+    return out, jit
+
+
+# ------------------------------------------------------------------------------------ the combination
+
+def source_name(name):
+    """A source's name in the figures: vco.pair -> vco_pair."""
+    return name.replace(".", "_")
+
+
+def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise=None, freq=None):
+    """Every source to the output's S_phi on the offset grid, the total, the jitter and the budget
+    (see the module docstring). op, duty, mash_noise: operating_point(), locked_duty(), mash_psd()
+    results (computed when not given). Returns a json-serialisable dict."""
+    p = pm.as_params(params)
+    op = operating_point(p, icp_table) if op is None else op
+    f = freq_grid() if freq is None else np.asarray(freq, float)
+    v = check_vco(vco, op["f_out_hz"])
+    spectra, jit = check_loop(loop, f)
+    duty = locked_duty(p, icp_table) if duty is None else duty
+    d = duty_from(duty["overlap_s"], duty["mean_abs_e_s"], op["fref_hz"])["duty"]
+    mash_noise = mash_psd(op["fref_hz"], op["f_out_hz"], f) if mash_noise is None else mash_noise
+    s_mash = _spectrum(mash_noise["s_te"], f.size, "mash S_te")
+    _, hp, lp = transfer(op, f)
+    w_out = 2 * math.pi * op["f_out_hz"]
+    pump_gain = (2 * math.pi * op["n"] / op["icp_a"]) ** 2
+    src = {}
+    for name, (c2, c3) in v["sources"].items():
+        src[source_name(name)] = (c2 / f ** 2 + c3 / f ** 3) * hp
+    src["vbtail_bias"] = v["kvbtail_hz_per_v"] ** 2 * spectra[("vbtail", "bias")] / f ** 2 * hp
+    src["lpf"] = op["kvco_hz_per_v"] ** 2 * spectra[("lpf_vtune", "lpf")] / f ** 2 * hp
+    for name in ("cp", "bias"):
+        s_i = d * spectra[("pump_on", name)] + (1 - d) * spectra[("pump_off", name)]
+        src[f"pump_{name}"] = s_i * pump_gain * lp
+    for name, key in (("div", "div_jitter_s"), ("pfd", "pfd_jitter_s")):
+        src[name] = w_out ** 2 * np.full(f.size, 2 * jit[key] ** 2 / op["fref_hz"]) * lp
+    src["mash"] = w_out ** 2 * s_mash * lp
+    total = np.sum(list(src.values()), axis=0)
+    budget = {k: jitter_s(f, s, op["f_out_hz"]) * 1e12 for k, s in src.items()}
+    jit_ps = math.sqrt(sum(v ** 2 for v in budget.values()))
+    direct = jitter_s(f, total, op["f_out_hz"]) * 1e12
+    if not abs(direct / jit_ps - 1) < 1e-3:
+        raise NoiseError(f"the total's own integral ({direct:.6g} ps) is not the sources' ({jit_ps:.6g} ps)")
+    return {"estimate": ESTIMATE, "corner": params.get("corner") if isinstance(params, dict) else None,
+            "temp_c": op["temp_c"], "band_hz": list(BAND_HZ), "f_out_hz": op["f_out_hz"],
+            "grid": f"10 kHz to 100 MHz, {GRID_PER_DECADE} points a decade, and 75 MHz; "
+                    "integrated over 10 kHz..75 MHz as a power law between neighbouring points",
+            "op": op, "duty": dict(duty, duty=d),
+            "mash": {k: mash_noise[k] for k in ("nint", "frac", "w", "edges", "skip", "segment", "window", "bin_hz")
+                     if k in mash_noise},
+            "vco": {k: v[k] for k in ("f_osc_hz", "kvbtail_hz_per_v", "isf_rms", "isf_dc")},
+            "loop": jit, "freq_hz": f.tolist(), "hp": hp.tolist(), "lp": lp.tolist(),
+            "sources": {k: s.tolist() for k, s in src.items()}, "total": total.tolist(),
+            "jitter_rms_ps": jit_ps, "budget_ps": budget}
+
+
+# -------------------------------------------------------------------------------- the measurement
+
+def _modules():
+    """tools/vco_noise.py and tools/loop_noise.py; a missing one raises NoiseError naming it."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    out = []
+    for name in ("vco_noise", "loop_noise"):
+        try:
+            out.append(__import__(name))
+        except ImportError as err:
+            raise NoiseError(f"the jitter estimate needs tools/{name}.py, which can't be imported ({err})") from None
+    return out
+
+
+def vco_widths():
+    """(band bits, fine bits) of spice/vco.spice's ports, as model/blocks.py reads them."""
+    import blocks
+    ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    return blocks.bus_width(ports, "band"), blocks.bus_width(ports, "fine")
+
+
+def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None):
+    """The two measurements at the operating point (tools/vco_noise.py and tools/loop_noise.py, side by
+    side through one model/blocks.py Runner in RUNDIR/noise, at most JOBS ngspice processes, default
+    blocks.block_jobs()), then combine(). Returns (result, seconds by part)."""
+    import blocks
+    vco_noise, loop_noise = _modules()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    op = operating_point(params, icp_table)
+    f = freq_grid()
+    nband, nfine = vco_widths()
+    seconds = {}
+    t0 = time.time()
+    with blocks.Runner(Path(rundir) / "noise", blocks.block_jobs() if jobs is None else jobs) as runner:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            fv = pool.submit(vco_noise.measure, runner, header, netlist, vdd, op["temp_c"], op["band"], op["fine"],
+                             op["vtune_v"], nband, nfine)
+            fl = pool.submit(loop_noise.measure, runner, header, netlist, vdd, op["temp_c"], op["icp"], op["vtune_v"],
+                             f.tolist())
+            try:
+                vco, loop = fv.result(), fl.result()
+            except BaseException:
+                runner.close()                      # ends the other measurement's runs
+                raise
+        seconds["runs"] = dict(runner.seconds)
+    seconds["measurements"] = time.time() - t0
+    t = time.time()
+    result = combine(params, vco, loop, icp_table=icp_table, op=op, freq=f)
+    seconds["combine"] = time.time() - t
+    result["seconds"] = {"vco_noise": vco.get("seconds"), "loop_noise": loop.get("seconds"), **seconds}
+    return result
