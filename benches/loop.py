@@ -15,7 +15,12 @@ nothing is cached.
 
 Mode `model` then runs the model's figures (model/bench.py: bw_mhz and pm_deg for each coarse band
 that covers the output range at the corner's temperature and at each other end, div_headroom_pct,
-cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc).
+cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc) and prints them; at the slow corner
+alone it then makes the jitter estimate, a model estimate (from .noise and simulated sensitivities):
+the noise measurements of tools/vco_noise.py and tools/loop_noise.py at the model's operating point
+for N = 24.0, combined by model/noise.py with the loop's transfer functions, and prints jitter_rms_ps
+and one jitter_SOURCE_ps line a source (model/bench.py jitter_figures; the spectra in
+RUNDIR/model/noise.json). A jitter estimate that can't be made ends the bench non-zero.
 
 Mode `loop` goes on to the transistor deck:
   * Every analog block is its transistor schematic (spice/pll.spice over the twelve leaf cells); the
@@ -453,8 +458,23 @@ def main(argv):
         for name, value in figures.items():
             for v in (value if isinstance(value, (list, tuple)) else [value]):
                 print(f"{name} = {float(v):.6g}")
+        sys.stdout.flush()
         import json
         block_s = json.loads((folder / "model" / "blocks_log.json").read_text())["seconds"]
+        if corner == bench.NOISE_CORNER:
+            # the jitter estimate, after the other figures (printed above, so a failure here leaves them
+            # in the log); a missing noise module, a failed run or a garbled input ends the bench non-zero
+            noise_started = clock.time()
+            try:
+                jitter, result = bench.jitter_figures(params, header, netlist, folder / "model", vdd)
+            except (blocks.BlockError, ValueError, RuntimeError) as error:
+                raise SystemExit(f"model bench: the jitter estimate failed: {error}")
+            op = result["op"]
+            print(f"# jitter: {result['estimate']}, 10 kHz to 75 MHz, at N = {op['n']:g} (band {op['band']}, "
+                  f"fine {op['fine']}, vtune {op['vtune_v']:.3f} V, icp {op['icp']}), pump duty {result['duty']['duty']:.4f}; "
+                  f"{clock.time() - noise_started:.0f} s")
+            for name, value in jitter.items():
+                print(f"{name} = {float(value):.6g}")
         print(f"# model bench: {clock.time() - started:.0f} s at {corner} (block measurements {block_s:.0f} s)")
         return 0
 

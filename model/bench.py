@@ -30,6 +30,18 @@ Figures (the model's, each from the params of this corner):
                      1/8 (odd words), the loop locked from its preset at the corner's temperature, the
                      largest line of the output's TE spectrum (218 us at the reference edges, 20 kHz to
                      75 MHz), as a phase-modulation sideband in dBc (te_spur_dbc).
+  jitter_rms_ps      at the slow corner alone (the row's corner; NOISE_CORNER), after the block
+                     measurements and the figures above: a model estimate (from .noise and simulated
+                     sensitivities) of the output's rms jitter from 10 kHz to 75 MHz, reference noise
+                     excluded (jitter_figures, model/noise.py): the VCO's impulse sensitivity and its
+                     devices' noise (tools/vco_noise.py) and the pump's, bias cell's, filter's,
+                     divider's and detector's noise (tools/loop_noise.py), simulated by ngspice at the
+                     operating point that pll_model.pick_preset gives for N = 24.0 (3.6 GHz) with that
+                     band's pump code, and the MASH 1-1-1's quantisation noise from the model's own
+                     sequence, each carried to the output through the loop's transfer functions there.
+                     Also printed, one line a source: jitter_SOURCE_ps, each source's share (their
+                     squares sum to the total's). RUNDIR/noise.json holds the spectra by source and the
+                     total. At the other corners nothing of the jitter is run or printed.
   drift_lol_flags    rising edges of the logic's loss-of-lock flag, and falls of its lock flag, during a -40 to 105 C ramp over
                      100 ms (15 million reference cycles), after a cold start at -40 C has locked; the
                      drift tracker steps the fine bank from vtmon's hi/lo (vtune against vthi/vtlo).
@@ -45,7 +57,8 @@ Figures (the model's, each from the params of this corner):
 The model and the logic run in one numba loop: each reference period the loop model advances to the
 next reference edge, the twin's numba core (logic_twin.twin_step) takes that period's fb edge count and
 hi/lo, and its outputs set band, fine, icp, preset and pd for the next period, so the twin sees every
-cycle's inputs at compiled speed. Run times of each part go to RUNDIR/model_log.json.
+cycle's inputs at compiled speed. Run times of each part go to RUNDIR/model_log.json (and the jitter
+estimate's to RUNDIR/noise.json).
 """
 import json
 import math
@@ -529,6 +542,26 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
         (Path(rundir) / "model_log.json").write_text(json.dumps(log, indent=1, default=float))
         np.savez(Path(rundir) / "model_drift_trace.npz", **dr["trace"])
     return figures
+
+
+# The jitter row's corner: the estimate runs there alone (its two measurements add about 8 minutes).
+NOISE_CORNER = "slow"
+
+
+def jitter_figures(params, header, netlist, rundir, vdd, jobs=None):
+    """The jitter estimate (model/noise.py: tools/vco_noise.py and tools/loop_noise.py at the operating
+    point for N = 24.0 through one model/blocks.py Runner, combined with the loop's transfer functions):
+    {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's share}; RUNDIR/noise.json holds the
+    spectra by source and the total. A missing module, a failed run or a garbled input raises."""
+    import os
+    import noise
+    result = noise.estimate(params, header, netlist, rundir, vdd, jobs=jobs)
+    result["run"] = os.environ.get("SIGNOFF_DIR", str(Path(rundir).resolve()))
+    Path(rundir).mkdir(parents=True, exist_ok=True)
+    (Path(rundir) / "noise.json").write_text(json.dumps(result, default=float) + "\n")
+    figures = {"jitter_rms_ps": result["jitter_rms_ps"]}
+    figures.update({f"jitter_{name}_ps": ps for name, ps in result["budget_ps"].items()})
+    return figures, result
 
 
 def run_model_bench(header, netlist, rundir, corner, vdd):
