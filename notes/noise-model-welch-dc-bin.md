@@ -13,5 +13,6 @@ wrong at the band's low end.
 
 **Fix:** 2^15-sample segments over 2^23 edges (511 segments averaged, as before): bins 4.58 kHz apart,
 so that 10 kHz lies between the second and third bins, above the DC lobe. 10 kHz to 100 kHz now within
--0.7 to +2.9 dB of the textbook (its shape at 10 to 20 kHz, -211 to -199 dBc/Hz, is where a finite record
-of the deterministic sequence departs from it). Computed in about 1.5 s.
+-0.7 to +2.9 dB of the textbook, the most at its low end (10 kHz: -208.9 against -211.7 dBc/Hz; 20 kHz:
+-197.6 against -199.7; 30 kHz on within 0.7 dB), where the spectrum's steep f^4 meets the window's
+leakage from the bins above. Computed in about 1.5 s.
