@@ -360,3 +360,45 @@ def test_plot_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "noise.json").unlink()
     assert subprocess.run([sys.executable, str(ROOT / "tools/plot_noise.py"), str(tmp_path / "noise.json"),
                            str(tmp_path / "pn.png")], capture_output=True, text=True).returncode != 0
+
+
+def _model_mode(monkeypatch, tmp_path, corner, jitter):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+    (tmp_path / "model").mkdir(exist_ok=True)
+    (tmp_path / "model" / "blocks_log.json").write_text(json.dumps({"seconds": 1.0}))
+    monkeypatch.setattr(loop, "setup", lambda args: (tmp_path / "h", tmp_path / "n", tmp_path, corner, 1.14))
+    monkeypatch.setattr(bench, "run_model_bench", lambda *a: ({}, {"bw_mhz": [1.5, 1.6], "cold_lock_us": 20.0}))
+    monkeypatch.setattr(bench, "jitter_figures", jitter)
+    return loop.main(["loop.py", "model"])
+
+
+def test_model_mode_prints_the_jitter_at_slow_alone(monkeypatch, tmp_path, capsys):
+    result = {"op": {"n": 24.0, "band": 27, "fine": 8, "vtune_v": 0.54, "icp": 3}, "duty": {"duty": 0.066},
+              "estimate": noise.ESTIMATE}
+    calls = []
+
+    def jitter(*a, **k):
+        calls.append(a)
+        return {"jitter_rms_ps": 0.62, "jitter_vco_pair_ps": 0.3}, result
+
+    assert _model_mode(monkeypatch, tmp_path, "slow", jitter) == 0
+    out = capsys.readouterr().out
+    assert "jitter_rms_ps = 0.62\n" in out and "jitter_vco_pair_ps = 0.3\n" in out and len(calls) == 1
+    assert out.index("cold_lock_us = 20") < out.index("jitter_rms_ps") and "model estimate" in out
+    for corner in ("typical", "fast"):
+        assert _model_mode(monkeypatch, tmp_path, corner, jitter) == 0
+        out = capsys.readouterr().out
+        assert "jitter" not in out and "bw_mhz = 1.6\n" in out
+    assert len(calls) == 1
+
+
+def test_model_mode_ends_non_zero_when_the_jitter_fails(monkeypatch, tmp_path, capsys):
+    def jitter(*a, **k):
+        raise noise.NoiseError("the jitter estimate needs tools/vco_noise.py")
+
+    with pytest.raises(SystemExit) as exit_:
+        _model_mode(monkeypatch, tmp_path, "slow", jitter)
+    assert exit_.value.code not in (0, None) and "vco_noise" in str(exit_.value.code)
+    out = capsys.readouterr().out
+    assert "cold_lock_us = 20\n" in out and "jitter_rms_ps" not in out
