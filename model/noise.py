@@ -72,7 +72,7 @@ Above f_ref / 2 (the plot's 75 to 100 MHz; outside the integral)
     (div, pfd) stay flat, and the MASH's is mirrored, S_te(f) = S_te(f_ref - f).
 
 The offset grid and the integral
-    FREQ: 10 kHz to 100 MHz, 100 points a decade (f = 10^(4 + k/100), k = 0..400), and 75 MHz itself.
+    freq_grid(): 10 kHz to 100 MHz, 100 points a decade (f = 10^(4 + k/100), k = 0..400), and 75 MHz itself.
     The integral runs over the grid's points from 10 kHz to 75 MHz (389 points), S taken as a power
     law between neighbouring points, S = S_k (f / f_k)^a_k with a_k = ln(S_k+1 / S_k) / ln(f_k+1 / f_k),
     integrated exactly on each interval (so exact for a white, 1/f^2 or 1/f^3 spectrum; on an interval
@@ -92,7 +92,9 @@ Assumptions
       for white noise; for a slow (flicker) part it is an upper bound (a window of share duty passes
       duty^2 of a noise slower than the window).
     * The MASH's noise is that of the bench's fraction, carried at the operating point's N = 24.0
-      (whose loop gain differs from that at 24.3 by about 1%).
+      (whose loop gain differs from that at 24.3 by about 1%). It is the linear part alone: the
+      folding of the modulator's noise by the pump's mismatch and the detector's curve is not in the
+      estimate (the model bench's frac_spur_dbc looks at the lines that it makes).
     * The VCO's phase noise is measured at its oscillation frequency f_osc (tools/vco_noise.py, at
       the operating point's band, fine and vtune), within F_OSC_TOL of f_out; it is used as measured.
     * Reference noise is excluded (the row's definition).
