@@ -468,7 +468,7 @@ def main(argv):
             try:
                 jitter, result = bench.jitter_figures(params, header, netlist, folder / "model", vdd)
             except (blocks.BlockError, ValueError, RuntimeError) as error:
-                raise SystemExit(f"model bench: the jitter estimate failed: {error}")
+                raise SystemExit(f"model bench: no jitter figure: {error}")
             op = result["op"]
             print(f"# jitter: {result['estimate']}, 10 kHz to 75 MHz, at N = {op['n']:g} (band {op['band']}, "
                   f"fine {op['fine']}, vtune {op['vtune_v']:.3f} V, icp {op['icp']}), pump duty {result['duty']['duty']:.4f}; "
