@@ -43,9 +43,10 @@ Each source to the output's S_phi(f)
 
 The duty (locked_duty)
     duty = (overlap_s + mean |e|) f_ref: overlap_s the detector's overlap of up and dn (params'
-    pump.overlap_s, measured), e the detector's phase error fb - ref of each completed pair in the
-    model's locked run (pll_model.LoopModel at the bench's fraction below, from its preset, DUTY_SETTLE
-    reference periods, then the mean over DUTY_CYCLES periods).
+    pump.overlap_s, measured), e the detector's phase error fb - ref of each pair in the model's
+    locked run (pll_model.LoopModel at the bench's fraction below, from its preset, DUTY_SETTLE
+    reference periods, then DUTY_CYCLES reference edges, each with its nearest fb edge:
+    pll_model.nearest_phase_error).
 
 The MASH's sequence (mash_time_error, mash_psd)
     The fraction is the bench's, the registers' reset ratio word N = 24 + 314573 / 2^20 (the ratio of
@@ -289,10 +290,13 @@ def locked_duty(params, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W
     m = pm.LoopModel(p, nint, frac, w, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
     m.set_codes(pre["band"], pre["fine"], code, 0, 0)
     m.run(settle)
-    r = m.run(ncyc)
-    e = r["phase_error_s"]
+    r = m.run(ncyc + 2, record_fb=2 * ncyc + 16)
+    # each reference edge's pair once (the first and the last edge may pair with an fb edge outside
+    # the record); the run's phase_error_s, the last pair completed in each period, would drop a
+    # lagging pair whenever the next one completes in the same period
+    e = pm.nearest_phase_error(r["ref_time_s"], r["fb_times_s"], 1 / p.fref)[1:-1]
     if e.size != ncyc or not np.all(np.isfinite(e)):
-        raise NoiseError("duty: the model's locked run has periods without a completed detector pair")
+        raise NoiseError("duty: the model's locked run has reference edges without an fb edge within half a period")
     if np.max(np.abs(e)) > 0.25 / p.fref:
         raise NoiseError(f"duty: the model's run is not locked (|e| up to {np.max(np.abs(e)) * 1e12:.0f} ps)")
     return duty_from(p.pump.overlap, float(np.mean(np.abs(e))), p.fref) | {

@@ -206,8 +206,15 @@ def test_duty_of_the_model_locked_run(base):
     overlap = synthetic()["pump"]["overlap_s"]
     assert d["overlap_s"] == overlap
     assert d["duty"] == pytest.approx((overlap + d["mean_abs_e_s"]) * FREF, rel=1e-12)
-    # the MASH moves the detector's pairs by a good part of a VCO cycle (278 ps)
-    assert 50e-12 < d["mean_abs_e_s"] < 400e-12 and d["n"] == pytest.approx(24 + 314573 / 2 ** 20)
+    # the MASH moves the detector's pairs by its fb time error, sqrt(6/12) VCO cycles rms (the loop,
+    # a hundredth of f_ref wide, leaves it): 194 ps at 24.3 f_ref
+    assert d["n"] == pytest.approx(24 + 314573 / 2 ** 20)
+    assert d["e_rms_s"] == pytest.approx(math.sqrt(0.5) / (d["n"] * FREF), rel=0.1)
+    assert 100e-12 < d["mean_abs_e_s"] < 200e-12
+    # every pair counted once: the mean is the loop's static offset, as with no fraction at all
+    still = noise.locked_duty(synthetic(), frac=0)
+    assert still["mean_abs_e_s"] == pytest.approx(abs(still["e_mean_s"])) and still["e_rms_s"] < 30e-12
+    assert abs(d["e_mean_s"] - still["e_mean_s"]) < 10e-12
 
 
 def test_pump_noise_follows_the_duty_on_and_off_in_both_orders(base):
