@@ -18,7 +18,8 @@ that covers the output range at the corner's temperature and at each other end, 
 cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc) and prints them; at the slow corner
 alone it then makes the jitter estimate, a model estimate (from .noise and simulated sensitivities):
 the noise measurements of tools/vco_noise.py and tools/loop_noise.py at the model's operating point
-for N = 24.0, combined by model/noise.py with the loop's transfer functions, and prints jitter_rms_ps
+for N = 24.0 (started beside the block runs once the corner's own VCO curves, pump, filter and bias
+cell are in), combined by model/noise.py with the loop's transfer functions, and prints jitter_rms_ps
 and one jitter_SOURCE_ps line a source (model/bench.py jitter_figures; the spectra in
 RUNDIR/model/noise.json). A jitter estimate that can't be made ends the bench non-zero.
 
@@ -452,7 +453,9 @@ def main(argv):
     if args.mode == "model":
         import bench
         try:
-            params, figures = bench.run_model_bench(header, netlist, folder / "model", corner, vdd)
+            noise_early = corner == bench.NOISE_CORNER
+            out = bench.run_model_bench(header, netlist, folder / "model", corner, vdd, noise_early=noise_early)
+            params, figures = out[:2]
         except (blocks.BlockError, ValueError, RuntimeError) as error:
             raise SystemExit(f"model bench: {error}")
         for name, value in figures.items():
@@ -462,17 +465,20 @@ def main(argv):
         import json
         block_s = json.loads((folder / "model" / "blocks_log.json").read_text())["seconds"]
         if corner == bench.NOISE_CORNER:
-            # the jitter estimate, after the other figures (printed above, so a failure here leaves them
-            # in the log); a missing noise module, a failed run or a garbled input ends the bench non-zero
+            # the jitter estimate: its measurements started beside the block runs once the corner's
+            # own were in; combined after the other figures (printed above, so a failure here leaves
+            # them in the log); a missing noise module, a failed run or a garbled input ends the bench
+            # non-zero
             noise_started = clock.time()
             try:
-                jitter, result = bench.jitter_figures(params, header, netlist, folder / "model", vdd)
+                jitter, result = bench.jitter_figures(params, header, netlist, folder / "model", vdd, measured=out[2]())
             except (blocks.BlockError, ValueError, RuntimeError) as error:
                 raise SystemExit(f"model bench: no jitter figure: {error}")
             op = result["op"]
             print(f"# jitter: {result['estimate']}, 10 kHz to 75 MHz, at N = {op['n']:g} (band {op['band']}, "
                   f"fine {op['fine']}, vtune {op['vtune_v']:.3f} V, icp {op['icp']}), pump duty {result['duty']['duty']:.4f}; "
-                  f"{clock.time() - noise_started:.0f} s")
+                  f"measurements {result['seconds']['measurements']:.0f} s, of which {clock.time() - noise_started:.0f} s "
+                  f"after the other figures")
             for name, value in jitter.items():
                 print(f"{name} = {float(value):.6g}")
         print(f"# model bench: {clock.time() - started:.0f} s at {corner} (block measurements {block_s:.0f} s)")

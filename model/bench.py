@@ -548,14 +548,15 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
 NOISE_CORNER = "slow"
 
 
-def jitter_figures(params, header, netlist, rundir, vdd, jobs=None):
+def jitter_figures(params, header, netlist, rundir, vdd, jobs=None, measured=None):
     """The jitter estimate (model/noise.py: tools/vco_noise.py and tools/loop_noise.py at the operating
     point for N = 24.0 through one model/blocks.py Runner, combined with the loop's transfer functions):
     {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's share}; RUNDIR/noise.json holds the
-    spectra by source and the total. A missing module, a failed run or a garbled input raises."""
+    spectra by source and the total. MEASURED: noise.measure_sources()'s result if already made (see
+    run_model_bench). A missing module, a failed run or a garbled input raises."""
     import os
     import noise
-    result = noise.estimate(params, header, netlist, rundir, vdd, jobs=jobs)
+    result = noise.estimate(params, header, netlist, rundir, vdd, jobs=jobs, measured=measured)
     result["run"] = os.environ.get("SIGNOFF_DIR", str(Path(rundir).resolve()))
     Path(rundir).mkdir(parents=True, exist_ok=True)
     (Path(rundir) / "noise.json").write_text(json.dumps(result, default=float) + "\n")
@@ -564,14 +565,39 @@ def jitter_figures(params, header, netlist, rundir, vdd, jobs=None):
     return figures, result
 
 
-def run_model_bench(header, netlist, rundir, corner, vdd):
-    """Block measurements at the corner (model/blocks.py), then the model's figures."""
+def run_model_bench(header, netlist, rundir, corner, vdd, noise_early=False):
+    """Block measurements at the corner (model/blocks.py), then the model's figures. With noise_early,
+    the jitter estimate's two measurements (noise.measure_sources) start in a thread of their own as
+    soon as the corner's own VCO curves, pump, filter and bias cell are in, beside the block runs still
+    going (the other temperature ends and the divider), and a third value is returned: a callable that
+    waits for them and gives what jitter_figures needs as MEASURED (it raises what they raised)."""
     import blocks
-    params = blocks.measure(header, netlist, rundir, corner, vdd)
-    want = [f"{t:g}" for t in blocks.end_temps(params["temp_c"])]
-    if sorted(params.get("temp_ends", {})) != sorted(want):
-        raise blocks.BlockError(f"block measurements at the temperature ends {want} are missing")
-    return params, model_figures(params, rundir)
+    pool = future = None
+    if noise_early:
+        import noise
+        from concurrent.futures import ThreadPoolExecutor
+        pool = ThreadPoolExecutor(max_workers=1)
+
+        def start(partial):
+            nonlocal future
+            future = pool.submit(noise.measure_sources, partial, header, netlist, rundir, vdd)
+    try:
+        params = blocks.measure(header, netlist, rundir, corner, vdd, on_corner=start if noise_early else None)
+        want = [f"{t:g}" for t in blocks.end_temps(params["temp_c"])]
+        if sorted(params.get("temp_ends", {})) != sorted(want):
+            raise blocks.BlockError(f"block measurements at the temperature ends {want} are missing")
+        figures = model_figures(params, rundir)
+    finally:
+        if pool is not None:
+            pool.shutdown(wait=False)
+    if not noise_early:
+        return params, figures
+
+    def measured():
+        if future is None:
+            raise blocks.BlockError("the noise measurements were never started")
+        return future.result()
+    return params, figures, measured
 
 
 def main(argv):

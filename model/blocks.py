@@ -1042,14 +1042,17 @@ def end_temps(corner_temp, other_temps=True):
     return [float(t) for t in TEMPS_EXTRA if float(t) != float(corner_temp)] if other_temps else []
 
 
-def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None):
+def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None, on_corner=None):
     """The params dict of the loop model at one corner, from ngspice runs of NETLIST under HEADER,
     JOBS runs side by side (default block_jobs()).
 
     The whole dict by default, with "temp_ends": {"T": {"pump", "filter", "bias"}} at each temperature
     end other than the corner's (end_temps). other_temps=False measures the VCO at the corner's own
     temperature alone (vco.temps_c holds just that one) and no temp_ends; div=False leaves out the
-    divider run and the "div" key: for a bench that needs neither."""
+    divider run and the "div" key: for a bench that needs neither. on_corner, if given, is called once
+    with a copy of the params dict as soon as its vco, pump, filter and bias sections are in (before
+    the other temperature ends and the divider), and must return at once (it may start work of its
+    own); what it raises ends the measurement."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
@@ -1085,6 +1088,8 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
         params = {"generated_by": "model/blocks.py measure() from ngspice runs of the corner's netlist",
                   "corner": corner, "vdd": float(vdd), "temp_c": float(temp), "fref_hz": FREF,
                   "vco": vco, "pump": pump.result(), "filter": lpf.result(), "bias": bias}
+        if on_corner is not None:
+            on_corner(dict(params))
         if ends:
             params["temp_ends"] = {f"{t:g}": {"bias": b.result(), "filter": f.result(), "pump": p.result()}
                                    for t, (b, f, p) in at_ends.items()}

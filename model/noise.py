@@ -479,10 +479,12 @@ def vco_widths():
     return blocks.bus_width(ports, "band"), blocks.bus_width(ports, "fine")
 
 
-def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None):
+def measure_sources(params, header, netlist, rundir, vdd, jobs=None, icp_table=None):
     """The two measurements at the operating point (tools/vco_noise.py and tools/loop_noise.py, side by
     side through one model/blocks.py Runner in RUNDIR/noise, at most JOBS ngspice processes, default
-    blocks.block_jobs()), then combine(). Returns (result, seconds by part)."""
+    blocks.block_jobs()). They need only the corner's own VCO curves, pump, filter and bias cell (the
+    operating point is pick_preset's on them), so bench `model` starts them as soon as those are in.
+    Returns {"vco", "loop", "op", "seconds"}."""
     import blocks
     vco_noise, loop_noise = _modules()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -504,8 +506,22 @@ def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None):
                 raise
         seconds["runs"] = dict(runner.seconds)
     seconds["measurements"] = time.time() - t0
+    return {"vco": vco, "loop": loop, "op": op, "seconds": seconds}
+
+
+def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None, measured=None):
+    """measure_sources() (or its result, MEASURED, made earlier on the same corner's measurements:
+    its operating point must be the one that PARAMS give), then combine(). Returns the result dict."""
+    if measured is None:
+        measured = measure_sources(params, header, netlist, rundir, vdd, jobs, icp_table)
+    op = operating_point(params, icp_table)
+    was = measured["op"]
+    if any(op[k] != was[k] for k in ("band", "fine", "icp", "vtune_v", "temp_c")):
+        raise NoiseError(f"the noise was measured at {dict((k, was[k]) for k in ('band', 'fine', 'icp', 'vtune_v'))}, "
+                         f"but the operating point is {dict((k, op[k]) for k in ('band', 'fine', 'icp', 'vtune_v'))}")
+    vco, loop, seconds = measured["vco"], measured["loop"], dict(measured["seconds"])
     t = time.time()
-    result = combine(params, vco, loop, icp_table=icp_table, op=op, freq=f)
+    result = combine(params, vco, loop, icp_table=icp_table, op=op, freq=freq_grid())
     seconds["combine"] = time.time() - t
     result["seconds"] = {"vco_noise": vco.get("seconds"), "loop_noise": loop.get("seconds"), **seconds}
     return result

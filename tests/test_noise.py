@@ -375,17 +375,21 @@ def _model_mode(monkeypatch, tmp_path, corner, jitter):
     (tmp_path / "model").mkdir(exist_ok=True)
     (tmp_path / "model" / "blocks_log.json").write_text(json.dumps({"seconds": 1.0}))
     monkeypatch.setattr(loop, "setup", lambda args: (tmp_path / "h", tmp_path / "n", tmp_path, corner, 1.14))
-    monkeypatch.setattr(bench, "run_model_bench", lambda *a: ({}, {"bw_mhz": [1.5, 1.6], "cold_lock_us": 20.0}))
+    def run_model_bench(*a, noise_early=False):
+        out = ({}, {"bw_mhz": [1.5, 1.6], "cold_lock_us": 20.0})
+        return out + (lambda: {"made": "early"},) if noise_early else out
+    monkeypatch.setattr(bench, "run_model_bench", run_model_bench)
     monkeypatch.setattr(bench, "jitter_figures", jitter)
     return loop.main(["loop.py", "model"])
 
 
 def test_model_mode_prints_the_jitter_at_slow_alone(monkeypatch, tmp_path, capsys):
     result = {"op": {"n": 24.0, "band": 27, "fine": 8, "vtune_v": 0.54, "icp": 3}, "duty": {"duty": 0.066},
-              "estimate": noise.ESTIMATE}
+              "estimate": noise.ESTIMATE, "seconds": {"measurements": 300.0}}
     calls = []
 
     def jitter(*a, **k):
+        assert k.get("measured") == {"made": "early"}       # the measurements started beside the block runs
         calls.append(a)
         return {"jitter_rms_ps": 0.62, "jitter_vco_pair_ps": 0.3}, result
 
@@ -409,3 +413,14 @@ def test_model_mode_ends_non_zero_when_the_jitter_fails(monkeypatch, tmp_path, c
     assert exit_.value.code not in (0, None) and "vco_noise" in str(exit_.value.code)
     out = capsys.readouterr().out
     assert "cold_lock_us = 20\n" in out and "jitter_rms_ps" not in out
+
+
+def test_estimate_refuses_noise_measured_at_another_operating_point(monkeypatch):
+    op = {"band": 27, "fine": 8, "icp": 3, "vtune_v": 0.54, "temp_c": 105.0}
+    monkeypatch.setattr(noise, "operating_point", lambda params, icp_table=None: dict(op))
+    monkeypatch.setattr(noise, "combine", lambda *a, **k: {"combined": True})
+    same = {"vco": {"seconds": 1}, "loop": {"seconds": 2}, "op": dict(op), "seconds": {"measurements": 3}}
+    assert noise.estimate({}, "h", "n", "r", 1.14, measured=same)["combined"]
+    other = dict(same, op=dict(op, band=28))
+    with pytest.raises(noise.NoiseError):
+        noise.estimate({}, "h", "n", "r", 1.14, measured=other)
