@@ -313,3 +313,16 @@ def test_exposed_cell():
     assert internal == ["on0", "x0", "y0"] and plates == {"x0", "y0"}
     with pytest.raises(vn.BlockError):
         vn.exposed_cell(CELLS, "varactor")
+
+
+def test_gate_referred_flicker_and_pushing():
+    h = 0.012 * np.sin(XS)                       # the tail's transfer flips sign over the cycle
+    k_vg = 3.5e-12
+    assert vn.gate_referred_k(k_vg * h ** 2, h) == pytest.approx(k_vg, rel=1e-12)
+    assert vn.gate_referred_k(2 * k_vg * h ** 2, -h) == pytest.approx(2 * k_vg, rel=1e-12)
+    with pytest.raises(vn.BlockError):
+        vn.gate_referred_k(np.ones(4), np.zeros(4))
+    # kvbtail through the ISF: a gate transfer H(x) = h0 cos(x) against Gamma = cos(x): <Gamma H> / (2 pi q_max)
+    isf = {"phase": list(XS), "gamma": list(np.cos(XS))}
+    assert vn.kvb_from_isf(isf, XS, 0.01 * np.cos(XS), QMAX) == pytest.approx(0.005 / (2 * math.pi * QMAX), rel=1e-3)
+    assert vn.kvb_from_isf(isf, XS, -0.01 * np.cos(XS), QMAX) < 0

@@ -9,12 +9,12 @@ a start-up kick into the tank, vtune, band and fine codes from ideal DC sources 
 the filter's on vtune, the bias cell's on vbtail). Every figure is read from ngspice runs of NETLIST under
 HEADER through RUNNER (model/blocks.py Runner), at most MAX_SIDE_BY_SIDE of them at once:
 
-1. state, push_hi, push_lo: plain transients (trap, STEPS_PER_CYCLE steps a cycle) with a DC offset of
+1. vn_state, vn_push_hi, vn_push_lo: plain transients (trap, STEPS_PER_CYCLE steps a cycle) with a DC offset of
    0, +VB_STEP and -VB_STEP in series with the tail's gate (between the bias cell's vbtail and the VCO's).
    The first gives the oscillation frequency for the kick schedule and the node voltages over one cycle
    (tank, tail node, vbtail, every bank plate); kvbtail_hz_per_v = (f_hi - f_lo) / (2 VB_STEP), each
    frequency from the rising zero crossings of v(outp)-v(outn) after SETTLE_S.
-2. isf_kick, isf_ref: the same transient with N_KICKS triangular charge kicks of KICK_Q (2 ps wide) from
+2. vn_isf_kick, vn_isf_ref: the same transient with N_KICKS triangular charge kicks of KICK_Q (2 ps wide) from
    outn into outp (a differential kick), spaced (KICK_PERIODS + 1/N_KICKS) periods so that they walk the
    cycle, and the reference with the kick amplitude at 0 (same breakpoints, so the same time steps).
    Each kick's phase shift is the jump of the mean time shift of matched zero crossings (rising and
@@ -24,24 +24,29 @@ HEADER through RUNNER (model/blocks.py Runner), at most MAX_SIDE_BY_SIDE of them
    q_max = C_d A_d: A_d the reference's differential amplitude, C_d = q / dv_d the mean incremental
    differential capacitance, dv_d the kick's own step in v_d right after it (kick minus reference).
    The ISF's rms and dc are periodic trapezoid integrals over the sorted phases.
-3. noise_force (operating points) then noise_run (.op, .noise, .ac): the cycle's states at N_PHASES
+3. vn_force (operating points) then vn_noise (.op, .noise): the cycle's states at N_PHASES
    phases, each forced: outp, outn and vbtail by voltage sources at the state run's values, every node
-   of vco_core (the tail node) and every bank plate by voltage sources whose currents noise_force reads;
-   noise_run replaces the internal ones by DC current sources of those currents (the nodes are then free
+   of vco_core (the tail node) and every bank plate by voltage sources whose currents vn_force reads;
+   vn_noise replaces the internal ones by DC current sources of those currents (the nodes are then free
    for the noise) and checks that the operating point returns to the forced voltages (NODE_TOL_V). The
    coil is not in these decks (it would short the forcing sources): it is linear and stationary, and gets
    its own .noise with its ports held at vdd. Output: the differential short-circuit noise current into
    the tank, i_d = (i(vfp) - i(vfn)) / 2 (the kick's own form), through CCVS.
    .noise at F_LF and at f_osc gives each device's white part (every entry but flicker, at f_osc) and its
-   flicker (the flicker entries at F_LF times F_LF: K in A^2). An .ac at F_LF, one AC voltage source in
-   series with each MOS gate of vco_core, varactor and the banks in turn, gives the sign of that device's
-   transfer at that phase (a gate-referred probe: the sign of its gm is in it, so a bank switch whose
-   current reverses over the cycle is signed right).
+   flicker (the flicker entries at F_LF times F_LF: K in A^2). vn_probe: an .ac at F_LF with an AC voltage
+   source in series with the gate of each device of vco_core (PROBE_CELL: the pair and the tail) in
+   turn, and one on vbtail, at each phase, gives the sign of that device's transfer (a gate-referred
+   probe: the sign of its gm is in it). The other devices' flicker (banks, varactor; 1e-9 of the pair's
+   at the tank) is bounded by <|Gamma| sqrt(K)>^2 (returned as "c3_bound"), not signed.
+   Every value the decks print for the tool goes to a file of the run (force.txt, ops.txt, probe.txt).
 
 Combination (S_phi one-sided, rad^2/Hz; L(f) = S_phi / 2):
     white, cyclostationary devices:  c2 = < Gamma(x)^2 S_w(x) > / (4 pi^2 q_max^2)
     flicker, each device k:          c3 = sum_k < Gamma(x) a_k(x) >^2 / (4 pi^2 q_max^2),
                                      a_k(x) = sign_k(x) sqrt(K_k(x))
+    the tail's flicker, also:        c3_push = kvbtail^2 K_vg, K_vg its gate-referred flicker (K into the
+                                     tank over the squared gate transfer, least squares over the phases);
+                                     the class keeps the larger of c3 and c3_push
     stationary sources (coil, buf):  c2 = sum_n |Gamma_n|^2 S_w(|n| f_osc) / (4 pi^2 q_max^2) over the ISF's
                                      Fourier coefficients (n = 0 at F_LF), the rest of Gamma_rms^2 at the
                                      highest harmonic run; c3 = Gamma_dc^2 K / (4 pi^2 q_max^2)
@@ -57,6 +62,12 @@ Assumptions (the estimate rests on them):
   cyclostationary source; the flicker is one slow fluctuation per device, fully correlated over the
   cycle, whose sign over the cycle is that of the gate-referred transfer at F_LF;
 - devices of one class are uncorrelated with each other (powers add);
+- the ISF carries a current into the tank; low-frequency paths to the frequency through the amplitude
+  (the varactor's and the junctions' capacitance follow the swing) or through bias-dependent
+  capacitances are only in it as far as they settle within KICK_SETTLE_S. They are in the push runs:
+  at slow, 105 C kvbtail was -28 MHz/V pushed against +6.6 MHz/V through the ISF (the note
+  "VCO noise: the tail's low-frequency sensitivity is not the ISF's"), so the tail's flicker also goes
+  through kvbtail; the pair's own flicker has no such push here and its c3 is likely low;
 - the buffer (buf, the tank's load) is stationary: its noise comes through coupling capacitors from its
   self-biased DC point (caps open in the forced operating point), the same at every phase; it is
   returned as an extra class "vco.buf";
@@ -292,11 +303,13 @@ class Plan:
 
     def forced_deck(self, states, currents=None, f_osc=None, probes=None):
         """The cycle's states forced, one operating point a phase.
-        noise_force (CURRENTS None): every node forced by voltage sources; prints the internal forcing
-        sources' currents at each phase. noise_run (CURRENTS given, PROBES None): the internal sources
+        Printed values go to files (force.txt, ops.txt, probe.txt), not to the log, where ngspice's own
+        notes on stderr (gmin stepping) can land inside a number.
+        vn_force (CURRENTS None): every node forced by voltage sources; prints the internal forcing
+        sources' currents at each phase. vn_noise (CURRENTS given, PROBES None): the internal sources
         replaced by DC current sources of those currents; at each phase .op (printing the internal
         nodes' voltages), then .noise at F_LF and F_OSC (noise_M.raw); then the coil's .noise.
-        noise_probe (PROBES a list of devices "inst.dev"): at each phase, for each device, its gate's
+        vn_probe (PROBES a list of devices "inst.dev"): at each phase, for each device, its gate's
         series source at AC 1 and an .ac at F_LF, printing the real part of the differential current."""
         lines = [f"* forced states of the VCO's cycle, {len(states)} phases", f'.include "{self.header}"',
                  f'.include "{self.netlist}"', *self.subckts,
@@ -336,18 +349,21 @@ class Plan:
             for k, (_, tnode) in enumerate(self.forced):
                 ctl.append(f"alter vx{k} dc={st[tnode]:.9g}" if currents is None else f"alter ix{k} dc={currents[m][k]:.9g}")
             if currents is None:
-                ctl += ["op", f"echo @@phase {m}", "print " + " ".join(f"i(vx{k})" for k in range(len(self.forced))),
+                ctl += ["op", f"echo @@phase {m} {'>' if m == 0 else '>>'} force.txt",
+                        "print " + " ".join(f"i(vx{k})" for k in range(len(self.forced))) + " >> force.txt",
                         "destroy all"]
             elif noise:
-                ctl += ["op", f"echo @@phase {m}", "print " + " ".join(f"v({net})" for net, _ in self.forced),
+                ctl += ["op", f"echo @@phase {m} {'>' if m == 0 else '>>'} ops.txt",
+                        "print " + " ".join(f"v({net})" for net, _ in self.forced) + " >> ops.txt",
                         "destroy all", f"noise v(np,nn) vdum lin 2 {F_LF:.6g} {f_osc:.9g} 1", "setplot noise1",
                         f"write noise_{m}.raw all", "destroy all"]
             else:
-                for dev in probes:
+                for j, dev in enumerate(probes):
                     name = "vbt" if dev == "vbtail" else self.probes[dev][0]
                     ctl += [f"alter {name} acmag=1", f"ac lin 1 {F_LF:.6g} {F_LF:.6g}",
-                            "let hre = real(v(np)-v(nn))", f"echo @@probe {m}:{dev}", "print hre",
-                            f"alter {name} acmag=0", "destroy all"]
+                            "let hre = real(v(np)-v(nn))",
+                            f"echo @@probe {m}:{dev} {'>' if m == 0 and j == 0 else '>>'} probe.txt",
+                            "print hre >> probe.txt", f"alter {name} acmag=0", "destroy all"]
         if noise:
             ctl += [f"noise v(ncp,ncn) vdum lin 2 {F_LF:.6g} {f_osc:.9g} 1", "setplot noise1",
                     "write coil_lf.raw all", "destroy all",
@@ -428,6 +444,14 @@ def cycle_states(t, waves, n_phases, t1):
     return [{n: float(np.interp(x, t, w)) for n, w in waves.items()} for x in at]
 
 
+def read_printed(path):
+    """The text of a file that a deck's print commands wrote; a missing one raises BlockError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no printed output {path}")
+    return path.read_text()
+
+
 def split_marked(text, marker):
     """Sections of ngspice's printed output after each line `MARKER k`: {k: section text}."""
     parts = re.split(rf"(?m)^\s*{re.escape(marker)}\s+(\S+)\s*$", text)
@@ -446,10 +470,10 @@ def printed(section, name):
 
 
 def read_forcing(text, n_phases, n_nodes):
-    """The internal forcing sources' currents at each phase from noise_force's printed output."""
+    """The internal forcing sources' currents at each phase from vn_force's printed output."""
     sec = split_marked(text, "@@phase")
     if sorted(sec, key=int) != [str(m) for m in range(n_phases)]:
-        raise BlockError(f"noise_force printed phases {sorted(sec)}, need 0..{n_phases - 1}")
+        raise BlockError(f"vn_force printed phases {sorted(sec)}, need 0..{n_phases - 1}")
     return [[printed(sec[str(m)], f"i(vx{k})") for k in range(n_nodes)] for m in range(n_phases)]
 
 
@@ -802,12 +826,70 @@ def combine(isf, states_phase, per_phase, signs, coil_lf, coil_h, q_max, classif
     return out, detail
 
 
+def gate_referred_k(k_tank, h_gate):
+    """A device's gate-referred flicker K_vg (V^2) from its flicker into the tank at each phase, K_tank(x)
+    (A^2), and its gate probe's transfer H(x) (A/V): the least-squares K_vg of K_tank = K_vg H^2 (a
+    gate-referred flicker the same over the cycle)."""
+    k, h = np.asarray(k_tank, float), np.asarray(h_gate, float)
+    den = float(np.sum(h ** 4))
+    if not den > 0:
+        raise BlockError("the gate probe's transfer is zero at every phase")
+    return float(np.sum(k * h ** 2) / den)
+
+
 def kvb_from_isf(isf, phases, h_vb, q_max):
     """d f / d v(vbtail) from the ISF: the tail gate's transfer H(x) to the differential tank current
     (.ac at F_LF at each phase) through the ISF, <Gamma H> / (2 pi q_max): a cross-check of the
     push runs (and of the signs of the ISF and the probes)."""
     g = isf_at(isf["phase"], isf["gamma"], phases)
     return float(np.mean(g * np.asarray(h_vb, float)) / (2 * np.pi * q_max))
+
+
+def evaluate(path, plan, states, f_state, kicks, spacing, probed):
+    """The figures from the runs' files (PATH(name, file)): {"isf", "classes", "detail", "f_push", "kvb",
+    "kvb_isf"}."""
+    tr, wr = read_wave(path("vn_isf_ref", "wave.txt"), ["outp", "outn"])
+    tk, wk = read_wave(path("vn_isf_kick", "wave.txt"), ["outp", "outn"])
+    isf = extract_isf(tr, wr["outp"] - wr["outn"], tk, wk["outp"] - wk["outn"], kicks, spacing, KICK_Q)
+    t_state = SETTLE_S + STATE_WINDOW_S
+    f_push = {}
+    for name in ("vn_push_hi", "vn_push_lo"):
+        tp, wp = read_wave(path(name, "wave.txt"), ["outp", "outn"])
+        f_push[name] = frequency(tp, wp["outp"] - wp["outn"], SETTLE_S, t_state)
+    kvb = (f_push["vn_push_hi"] - f_push["vn_push_lo"]) / (2 * VB_STEP)
+    sec = split_marked(read_printed(path("vn_noise", "ops.txt")), "@@phase")
+    for m, st in enumerate(states):
+        for net, tnode in plan.forced:
+            v = printed(sec.get(str(m), ""), f"v({net})")
+            if abs(v - st[tnode]) > NODE_TOL_V:
+                raise BlockError(f"phase {m}: {net} at {v:.6f} V freed, {st[tnode]:.6f} V forced")
+    freqs = [F_LF, f_state]
+    n_ph = len(states)
+    per_phase = [read_noise(path("vn_noise", f"noise_{m}.raw"), freqs) for m in range(n_ph)]
+    coil_lf = read_noise(path("vn_noise", "coil_lf.raw"), freqs)
+    coil_h = read_noise(path("vn_noise", "coil_h.raw"), [n * f_state for n in range(1, N_HARM + 1)])
+    psec = split_marked(read_printed(path("vn_probe", "probe.txt")), "@@probe")
+    signs = {d: [float(np.sign(printed(psec.get(f"{m}:{d}", ""), "hre"))) for m in range(n_ph)] for d in probed}
+    q_max = isf["q_max_c"]
+    phases = 2 * np.pi * np.arange(n_ph) / n_ph
+    classes, detail = combine(isf, phases, per_phase, signs, coil_lf, coil_h, q_max,
+                              lambda d: device_class(plan, d))
+    h_vb = [printed(psec.get(f"{m}:vbtail", ""), "hre") for m in range(n_ph)]
+    kvb_isf = kvb_from_isf(isf, phases, h_vb, q_max)
+    # the tail device's flicker is a fluctuation at its gate, as the bias cell's on vbtail: the push runs'
+    # kvbtail carries it with every path to the frequency (amplitude, capacitances); the class keeps the
+    # larger of that and its ISF figure
+    push = {}
+    for dev in [d for d in probed if plan.classes[d] == "vco.tail"]:
+        h = [printed(psec.get(f"{m}:{dev}", ""), "hre") for m in range(n_ph)]
+        k_vg = gate_referred_k([ph[dev]["k"] for ph in per_phase], h)
+        push[dev] = {"k_vg_v2": k_vg, "c3_push": kvb ** 2 * k_vg, "c3_isf": detail[dev]["c3"]}
+    tail = classes["vco.tail"]
+    tail["c3_isf"] = tail["c3"]
+    tail["c3_push"] = sum(p["c3_push"] for p in push.values())
+    tail["c3"] = max(tail["c3_isf"], tail["c3_push"])
+    return {"isf": isf, "classes": classes, "detail": detail, "f_push": f_push, "kvb": kvb, "kvb_isf": kvb_isf,
+            "tail_push": push}
 
 
 def _check_args(vdd, temp_c, band, fine, vtune, nband, nfine):
@@ -823,7 +905,7 @@ def _check_args(vdd, temp_c, band, fine, vtune, nband, nfine):
 
 def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfine):
     """The VCO's phase noise by class at (BAND, FINE, VTUNE): the interface's dict (module docstring).
-    Runs go through RUNNER, at most MAX_SIDE_BY_SIDE of them waited on at once."""
+    Runs go through RUNNER, at most MAX_SIDE_BY_SIDE of them queued or running at once."""
     started = time.time()
     _check_args(vdd, temp_c, band, fine, vtune, nband, nfine)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -865,57 +947,40 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
                                                      extra=[f"iisf outn outp {kick_pwl(kicks, 0.0)}"]), ("wave.txt",))
     # 3. the cycle's forced states, from the state run (queued behind the ISF runs)
     states = cycle_states(t, w, N_PHASES, t_state)
-    force = submit("vn_force", plan.forced_deck(states))
+    force = submit("vn_force", plan.forced_deck(states), ("force.txt",))
     push_lo = submit("vn_push_lo", plan.tran_deck("VCO noise: tail gate -", t_state, step0,
                                                          vb_offset=-VB_STEP), ("wave.txt",))
-    currents = read_forcing(force.result(), N_PHASES, len(plan.forced))
-    noise_files = [f"noise_{m}.raw" for m in range(N_PHASES)] + ["coil_lf.raw", "coil_h.raw"]
+    force.result()
+    currents = read_forcing(read_printed(runner.path("vn_force", "force.txt")), N_PHASES, len(plan.forced))
+    noise_files = [f"noise_{m}.raw" for m in range(N_PHASES)] + ["coil_lf.raw", "coil_h.raw", "ops.txt"]
     noise = submit("vn_noise", plan.forced_deck(states, currents, f_state), noise_files)
     probed = [d for d, c in plan.classes.items() if d.split(".")[0] in
               [i for i, cell, _ in plan.insts if cell == PROBE_CELL]]
-    probe = submit("vn_probe", plan.forced_deck(states, currents, f_state, probes=probed + ["vbtail"]))
+    probe = submit("vn_probe", plan.forced_deck(states, currents, f_state, probes=probed + ["vbtail"]), ("probe.txt",))
     # readings
-    kick.result(), ref.result()
-    tr, wr = read_wave(runner.path("vn_isf_ref", "wave.txt"), ["outp", "outn"])
-    tk, wk = read_wave(runner.path("vn_isf_kick", "wave.txt"), ["outp", "outn"])
-    isf = extract_isf(tr, wr["outp"] - wr["outn"], tk, wk["outp"] - wk["outn"], kicks, spacing, KICK_Q)
-    f_push = {}
-    for name, fut in (("vn_push_hi", push_hi), ("vn_push_lo", push_lo)):
+    for fut in (kick, ref, push_hi, push_lo):
         fut.result()
-        tp, wp = read_wave(runner.path(name, "wave.txt"), ["outp", "outn"])
-        f_push[name] = frequency(tp, wp["outp"] - wp["outn"], SETTLE_S, t_state)
-    kvb = (f_push["vn_push_hi"] - f_push["vn_push_lo"]) / (2 * VB_STEP)
-    out = noise.result()
-    sec = split_marked(out, "@@phase")
-    for m, st in enumerate(states):
-        for net, tnode in plan.forced:
-            v = printed(sec.get(str(m), ""), f"v({net})")
-            if abs(v - st[tnode]) > NODE_TOL_V:
-                raise BlockError(f"phase {m}: {net} at {v:.6f} V freed, {st[tnode]:.6f} V forced")
-    freqs = [F_LF, f_state]
-    per_phase = [read_noise(runner.path("vn_noise", f"noise_{m}.raw"), freqs) for m in range(N_PHASES)]
-    coil_lf = read_noise(runner.path("vn_noise", "coil_lf.raw"), freqs)
-    coil_h = read_noise(runner.path("vn_noise", "coil_h.raw"), [n * f_state for n in range(1, N_HARM + 1)])
-    psec = split_marked(probe.result(), "@@probe")
-    signs = {d: [float(np.sign(printed(psec.get(f"{m}:{d}", ""), "hre"))) for m in range(N_PHASES)] for d in probed}
-    q_max = isf["q_max_c"]
-    phases = 2 * np.pi * np.arange(N_PHASES) / N_PHASES
-    classes, detail = combine(isf, phases, per_phase, signs, coil_lf, coil_h, q_max,
-                              lambda d: device_class(plan, d))
-    h_vb = [printed(psec.get(f"{m}:vbtail", ""), "hre") for m in range(N_PHASES)]
-    kvb_isf = kvb_from_isf(isf, phases, h_vb, q_max)
-    seconds = time.time() - started
+    noise.result(), probe.result()
+    ev = evaluate(runner.path, plan, states, f_state, kicks, spacing, probed)
+    op = {"band": int(band), "fine": int(fine), "vtune": float(vtune), "temp_c": float(temp_c), "vdd": float(vdd)}
+    runs = {k: runner.seconds.get(k) for k in runner.seconds if k.startswith("vn_")}
+    return result_dict(ev, f_state, op, time.time() - started, runs)
+
+
+def result_dict(ev, f_state, op, seconds, runs):
+    """The interface's dict (and the extra figures) from evaluate()'s readings."""
+    isf, classes = ev["isf"], ev["classes"]
     return {"f_osc_hz": isf["f_osc_hz"],
             "isf": {"phase": isf["phase"], "gamma": isf["gamma"], "rms": isf["rms"], "dc": isf["dc"]},
             "sources": {c: {"c2": classes[c]["c2"], "c3": classes[c]["c3"]} for c in CLASSES + EXTRA_CLASSES},
-            "kvbtail_hz_per_v": float(kvb),
+            "kvbtail_hz_per_v": float(ev["kvb"]),
             "seconds": round(seconds, 1),
-            "q_max_c": q_max, "amp_v": isf["amp_v"], "c_diff_f": isf["c_diff_f"], "f_state_hz": f_state,
+            "q_max_c": isf["q_max_c"], "amp_v": isf["amp_v"], "c_diff_f": isf["c_diff_f"], "f_state_hz": f_state,
             "c3_bound": {c: classes[c]["c3_bound"] for c in CLASSES + EXTRA_CLASSES},
-            "push_hz": f_push, "kvbtail_isf_hz_per_v": kvb_isf, "devices": detail,
-            "operating_point": {"band": int(band), "fine": int(fine), "vtune": float(vtune), "temp_c": float(temp_c),
-                                "vdd": float(vdd)},
-            "run_seconds": {k: runner.seconds.get(k) for k in runner.seconds if k.startswith("vn_")}}
+            "push_hz": ev["f_push"], "kvbtail_isf_hz_per_v": ev["kvb_isf"], "devices": ev["detail"],
+            "tail_flicker": {"c3_isf": classes["vco.tail"]["c3_isf"], "c3_push": classes["vco.tail"]["c3_push"],
+                             "devices": ev["tail_push"]},
+            "operating_point": op, "run_seconds": runs}
 
 
 # ------------------------------------------------------------------------------------------ command line
@@ -933,6 +998,8 @@ def report(result):
              f"C_d {result['c_diff_f'] * 1e12:.4f} pF)",
              f"kvbtail_hz_per_v = {result['kvbtail_hz_per_v']:.4e}  (through the ISF: "
              f"{result['kvbtail_isf_hz_per_v']:.4e})",
+             f"tail flicker c3: through the ISF {result['tail_flicker']['c3_isf']:.4e}, through kvbtail "
+             f"{result['tail_flicker']['c3_push']:.4e} (the larger kept)",
              f"seconds = {result['seconds']:.1f}"]
     head = "class          c2 (rad2 Hz)   c3 (rad2 Hz2)  " + "  ".join(f"L({f / 1e6:g} MHz)" for f in OFFSETS_HZ)
     lines.append(head)
