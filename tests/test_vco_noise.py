@@ -326,3 +326,70 @@ def test_gate_referred_flicker_and_pushing():
     isf = {"phase": list(XS), "gamma": list(np.cos(XS))}
     assert vn.kvb_from_isf(isf, XS, 0.01 * np.cos(XS), QMAX) == pytest.approx(0.005 / (2 * math.pi * QMAX), rel=1e-3)
     assert vn.kvb_from_isf(isf, XS, -0.01 * np.cos(XS), QMAX) < 0
+
+
+def test_push_flicker_and_the_pushed_device():
+    h = 0.006 * np.cos(XS)
+    k_vg, c3 = vn.push_flicker(2e-12 * h ** 2, h, -3e7)
+    assert k_vg == pytest.approx(2e-12, rel=1e-12)
+    assert c3 == pytest.approx(9e14 * 2e-12, rel=1e-12)        # kpush^2 K_vg, the sign of kpush squared away
+
+    class Plan:
+        classes = {"xcore.xm1": "vco.pair", "xcore.xm2": "vco.pair", "xcore.xmt": "vco.tail"}
+    assert vn.pair_pushed(Plan) == "xcore.xm1"
+    Plan.classes = {"xcore.xm1": "vco.pair", "xcore.xmt": "vco.tail"}
+    with pytest.raises(vn.BlockError):
+        vn.pair_pushed(Plan)
+
+
+def test_plan_on_the_project_cells(tmp_path):
+    cells = sorted((ROOT / "build/xschem").glob("*.spice"))
+    names = {p.stem for p in cells}
+    assert {"vco_core", "varactor", "cbank_coarse", "cbank_fine", "coil", "buf", "bias"} <= names
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(p.read_text() for p in cells))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    plan = vn.Plan(header, netlist, 1.2, 27.0, 18, 8, 0.56, 5, 4)
+    forced = [net for net, _ in plan.forced]
+    assert forced[0] == "xcore__tail"
+    assert {"xcoarse__x0", "xcoarse__y4", "xfine__x3"} <= set(forced) and not any("__on" in n for n in forced)
+    assert plan.classes["xcore.xm1"] == plan.classes["xcore.xm2"] == "vco.pair"
+    assert plan.classes["xcore.xmt"] == "vco.tail"
+    assert plan.classes["xvar.xmv1"] == "vco.varactor" and plan.classes["xcoarse.xms4"] == "vco.banks"
+    assert vn.device_class(plan, "xbuf.xmn1p") == "vco.buf" and vn.device_class(plan, "xcl.r1") == "vco.coil"
+    assert vn.device_class(plan, "rdum") is None
+    with pytest.raises(vn.BlockError):
+        vn.device_class(plan, "xdiv.xm1")
+    # band 18 = 10010: bit 1 and bit 4 high
+    deck = plan.tran_deck("t", 1e-9, 1e-12)
+    assert "vb1 b1 0 1.2" in deck and "vb0 b0 0 0" in deck and "vb4 b4 0 1.2" in deck
+    flat = plan.tran_deck("t", 1e-9, 1e-12, gate_offsets={"xcore.xm1": 0.01})
+    assert "vpr__xcore__xm1 xcore__pg__xm1 outn dc 0.01" in flat and "vpr__xcore__xm2 xcore__pg__xm2 outp dc 0" in flat
+    assert "xcoil outp outn vdd 0 coil" in flat and "xvco " not in flat
+    with pytest.raises(vn.BlockError):
+        plan.tran_deck("t", 1e-9, 1e-12, gate_offsets={"xcore.xm9": 0.01})
+    states = [{n: 0.5 for n in plan.state_nodes()} for _ in range(3)]
+    force = plan.forced_deck(states)
+    assert force.count("\nop\n") == 3 and "> force.txt" in force and "xcoil" not in force
+    run = plan.forced_deck(states, [[1e-6] * len(forced)] * 3, 3.6e9)
+    assert run.count("setplot noise1") == 5 and run.count("destroy all\nnoise") == 5   # 3 phases, the coil twice
+
+
+def test_header_and_netlist_as_paths_or_texts(tmp_path):
+    class Runner:
+        rundir = tmp_path
+    f = tmp_path / "h.spice"
+    f.write_text(".temp 105\n")
+    assert vn.as_file(Runner, str(f), "x.spice") == f.resolve()
+    assert vn.as_file(Runner, ".temp 105\n.param vdd=1.14\n", "x.spice").read_text().startswith(".temp 105")
+    with pytest.raises(vn.BlockError):
+        vn.as_file(Runner, str(tmp_path / "missing.spice"), "x.spice")
+
+
+def test_isf_kicks_must_walk_the_cycle():
+    # a schedule made for a frequency 0.3% off: the kicks' phases bunch up, leaving a gap
+    kicks, spacing = vn.kick_times(F0 * 1.003, 8e-9)
+    t, ref, kicked, _ = oscillator(kicks, np.cos, kicks[-1] + spacing)
+    with pytest.raises(vn.BlockError):
+        vn.extract_isf(t, ref, t, kicked, kicks, spacing, Q)

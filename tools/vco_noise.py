@@ -111,6 +111,7 @@ N_PHASES = 32
 F_LF = 1e5                 # Hz, where flicker is read (its transfer flat there)
 N_HARM = 8                 # stationary sources: harmonics of f_osc run
 NODE_TOL_V = 1e-3          # the free operating point against the forced one
+MAX_GAP = 2.5              # the largest gap between the kicks' phases, in units of 2 pi / N_KICKS
 MIN_WINDOW_EDGES = 2       # zero crossings of each direction in a window, at least
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -272,18 +273,38 @@ class Plan:
             return "vco.pair" if {d, s} & {ports[0], ports[1]} else "vco.tail"
         return NOISY_CELLS[cell]
 
-    def loop_lines(self, vb_offset=0.0):
+    def vco_flat(self, gate_offsets):
+        """spice/vco.spice's level written out at the top with the exposed cells, each MOS gate through its
+        probe source at the DC offset GATE_OFFSETS gives it ({"inst.dev": volts}, 0 elsewhere): with no
+        offset, the same circuit as the vco instance."""
+        unknown = set(gate_offsets) - set(self.probes)
+        if unknown:
+            raise BlockError(f"no gate probes for {sorted(unknown)}")
+        nets = {p: self.top[p] for p in self.vports}
+        lines = [*self.subckts, *self.xlines]
+        lines += [f"{name} {node} {gate} dc {gate_offsets.get(dev, 0.0):.6g}"
+                  for dev, (name, node, gate) in self.probes.items()]
+        for line in self.vothers:
+            tok = line.split()
+            tok[1:3] = [nets.get(t, t) for t in tok[1:3]]
+            lines.append(" ".join(tok))
+        inst, cnets = self.coil
+        lines.append(f"{inst} {' '.join(nets.get(n, n) for n in cnets)} coil")
+        return lines
+
+    def loop_lines(self, vb_offset=0.0, gate_offsets=None):
         """The VCO as the loop holds it (model/blocks.py's VCO deck), with a DC offset in series with the
-        tail gate."""
+        tail gate; with GATE_OFFSETS, its level written out (vco_flat) with those offsets on MOS gates."""
         bias = blocks.instance("xbias", "bias", blocks.subckt_ports(self.cells, "bias"),
                                {**blocks.bias_nets(), "vbtail": "vbtail_b", "vdd": "vddb"})
         nets = {p: self.top[p] for p in self.vports}
+        vco = [blocks.instance("xvco", "vco", self.vports, nets)] if gate_offsets is None else self.vco_flat(gate_offsets)
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
                 f"vddv vdd 0 {self.vdd}", f"vddb vddb 0 {self.vdd}", f"vddbuf vddbuf 0 {self.vdd}",
                 "xtielo zero vddb 0 sg13g2_tielo", bias,
                 f"vpush vbtail vbtail_b dc {vb_offset:.6g}",
                 f"vt vtune 0 dc {self.vtune:.6f}", *bit_sources(self.vdd, self.band, self.fine, self.nband, self.nfine),
-                blocks.instance("xvco", "vco", self.vports, nets),
+                *vco,
                 "xbuf outp outn clk clkb vddbuf 0 buf",
                 "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
                 "ikick outn outp pulse(0 2m 0.1n 20p 20p 100p)"]
@@ -291,9 +312,9 @@ class Plan:
     def control(self):
         return ["set num_threads=1", f"option temp={self.temp:g}"]
 
-    def tran_deck(self, title, stop, step, extra=(), save=("outp", "outn"), vb_offset=0.0):
+    def tran_deck(self, title, stop, step, extra=(), save=("outp", "outn"), vb_offset=0.0, gate_offsets=None):
         waves = " ".join(f"v({n})" for n in save)
-        return "\n".join([f"* {title}", *self.loop_lines(vb_offset), *extra, ".options method=trap",
+        return "\n".join([f"* {title}", *self.loop_lines(vb_offset, gate_offsets), *extra, ".options method=trap",
                           ".control", *self.control(), "set wr_singlescale", "set wr_vecnames",
                           "save " + " ".join(save), f"tran {step:.6g} {stop:.6e} 0 {step:.6g}",
                           f"wrdata wave.txt {waves}", "quit", ".endc", ".end"]) + "\n"
@@ -628,6 +649,10 @@ def extract_isf(t_ref, vd_ref, t_kick, vd_kick, kicks, spacing, q):
             raise BlockError("a kick has no reference crossing on each side")
         phase.append(2 * np.pi * (tk - rise_r[k - 1]) / (rise_r[k] - rise_r[k - 1]))
     phase = np.array(phase)
+    gaps = np.diff(np.append(np.sort(phase % (2 * np.pi)), np.min(phase % (2 * np.pi)) + 2 * np.pi))
+    if np.max(gaps) > MAX_GAP * 2 * np.pi / phase.size:
+        raise BlockError(f"the kicks leave a gap of {np.max(gaps):.3f} rad in the cycle (their schedule's "
+                         f"frequency is not the run's)")
     # the kick's own step in v_d, the kicked run against the reference delayed by the shift so far
     steps = []
     for tk, d in zip(kicks, shifts[:-1]):
@@ -845,6 +870,21 @@ def kvb_from_isf(isf, phases, h_vb, q_max):
     return float(np.mean(g * np.asarray(h_vb, float)) / (2 * np.pi * q_max))
 
 
+def pair_pushed(plan):
+    """The pair device whose gate the pair's push runs offset: the first of the pair class."""
+    pair = [d for d, c in plan.classes.items() if c == "vco.pair"]
+    if len(pair) != 2:
+        raise BlockError(f"the pair class holds {pair}, need two devices")
+    return pair[0]
+
+
+def push_flicker(k_phase, h_phase, kpush):
+    """A device's flicker through a pushed sensitivity: (K_vg, c3 = kpush^2 K_vg) from its flicker into
+    the tank K(x) and its gate transfer H(x) at each phase."""
+    k_vg = gate_referred_k(k_phase, h_phase)
+    return k_vg, kpush ** 2 * k_vg
+
+
 def evaluate(path, plan, states, f_state, kicks, spacing, probed):
     """The figures from the runs' files (PATH(name, file)): {"isf", "classes", "detail", "f_push", "kvb",
     "kvb_isf"}."""
@@ -876,20 +916,30 @@ def evaluate(path, plan, states, f_state, kicks, spacing, probed):
                               lambda d: device_class(plan, d))
     h_vb = [printed(psec.get(f"{m}:vbtail", ""), "hre") for m in range(n_ph)]
     kvb_isf = kvb_from_isf(isf, phases, h_vb, q_max)
-    # the tail device's flicker is a fluctuation at its gate, as the bias cell's on vbtail: the push runs'
-    # kvbtail carries it with every path to the frequency (amplitude, capacitances); the class keeps the
-    # larger of that and its ISF figure
+    # a device's flicker is a fluctuation at its gate; a pushed gate carries it with every path to the
+    # frequency (the amplitude, bias-dependent capacitances), which a current into the tank at a frozen
+    # state does not: the tail's through kvbtail, the pair's through its own push runs (one device
+    # pushed, the other its mirror image); each class keeps the larger of that and its ISF figure
+    for name in ("vn_pair_hi", "vn_pair_lo"):
+        tp, wp = read_wave(path(name, "wave.txt"), ["outp", "outn"])
+        f_push[name] = frequency(tp, wp["outp"] - wp["outn"], SETTLE_S, t_state)
+    kpair = (f_push["vn_pair_hi"] - f_push["vn_pair_lo"]) / (2 * VB_STEP)
     push = {}
-    for dev in [d for d in probed if plan.classes[d] == "vco.tail"]:
+    for dev in probed:
+        cls = plan.classes[dev]
+        kp = {"vco.tail": kvb, "vco.pair": kpair}.get(cls)
+        if kp is None:
+            continue
         h = [printed(psec.get(f"{m}:{dev}", ""), "hre") for m in range(n_ph)]
-        k_vg = gate_referred_k([ph[dev]["k"] for ph in per_phase], h)
-        push[dev] = {"k_vg_v2": k_vg, "c3_push": kvb ** 2 * k_vg, "c3_isf": detail[dev]["c3"]}
-    tail = classes["vco.tail"]
-    tail["c3_isf"] = tail["c3"]
-    tail["c3_push"] = sum(p["c3_push"] for p in push.values())
-    tail["c3"] = max(tail["c3_isf"], tail["c3_push"])
+        k_vg, c3 = push_flicker([ph[dev]["k"] for ph in per_phase], h, kp)
+        push[dev] = {"class": cls, "k_vg_v2": k_vg, "kpush_hz_per_v": kp, "c3_push": c3, "c3_isf": detail[dev]["c3"]}
+    for cls in ("vco.tail", "vco.pair"):
+        c = classes[cls]
+        c["c3_isf"] = c["c3"]
+        c["c3_push"] = sum(p["c3_push"] for p in push.values() if p["class"] == cls)
+        c["c3"] = max(c["c3_isf"], c["c3_push"])
     return {"isf": isf, "classes": classes, "detail": detail, "f_push": f_push, "kvb": kvb, "kvb_isf": kvb_isf,
-            "tail_push": push}
+            "kpair": kpair, "push": push}
 
 
 def _check_args(vdd, temp_c, band, fine, vtune, nband, nfine):
@@ -903,15 +953,26 @@ def _check_args(vdd, temp_c, band, fine, vtune, nband, nfine):
         raise BlockError(f"vtune {vtune} V lies outside 0..vdd")
 
 
+def as_file(runner, value, name):
+    """HEADER or NETLIST as a file: a path to one, or (a text of several lines) written into the
+    runner's folder as NAME."""
+    if isinstance(value, str) and "\n" in value:
+        path = Path(runner.rundir) / name
+        path.write_text(value)
+        return path.resolve()
+    path = Path(value).resolve()
+    if not path.is_file():
+        raise BlockError(f"no file {path}")
+    return path
+
+
 def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfine):
     """The VCO's phase noise by class at (BAND, FINE, VTUNE): the interface's dict (module docstring).
+    HEADER and NETLIST: paths to $SIGNOFF_HEADER and $SIGNOFF_NETLIST's files (or their texts).
     Runs go through RUNNER, at most MAX_SIDE_BY_SIDE of them queued or running at once."""
     started = time.time()
     _check_args(vdd, temp_c, band, fine, vtune, nband, nfine)
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BlockError(f"no file {path}")
+    header, netlist = (as_file(runner, x, name) for x, name in ((header, "vn_header.spice"), (netlist, "vn_cells.spice")))
     plan = Plan(header, netlist, vdd, temp_c, band, fine, vtune, nband, nfine)
     active = []
 
@@ -957,8 +1018,13 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
     probed = [d for d, c in plan.classes.items() if d.split(".")[0] in
               [i for i, cell, _ in plan.insts if cell == PROBE_CELL]]
     probe = submit("vn_probe", plan.forced_deck(states, currents, f_state, probes=probed + ["vbtail"]), ("probe.txt",))
+    # the pair's own pushing: one pair device's gate offset by +-VB_STEP (the other is its mirror image)
+    pushed = pair_pushed(plan)
+    pair_runs = [submit(name, plan.tran_deck(f"VCO noise: {pushed} gate {sign:+g}", t_state, step0,
+                                             gate_offsets={pushed: sign * VB_STEP}), ("wave.txt",))
+                 for name, sign in (("vn_pair_hi", 1.0), ("vn_pair_lo", -1.0))]
     # readings
-    for fut in (kick, ref, push_hi, push_lo):
+    for fut in (kick, ref, push_hi, push_lo, *pair_runs):
         fut.result()
     noise.result(), probe.result()
     ev = evaluate(runner.path, plan, states, f_state, kicks, spacing, probed)
@@ -978,8 +1044,9 @@ def result_dict(ev, f_state, op, seconds, runs):
             "q_max_c": isf["q_max_c"], "amp_v": isf["amp_v"], "c_diff_f": isf["c_diff_f"], "f_state_hz": f_state,
             "c3_bound": {c: classes[c]["c3_bound"] for c in CLASSES + EXTRA_CLASSES},
             "push_hz": ev["f_push"], "kvbtail_isf_hz_per_v": ev["kvb_isf"], "devices": ev["detail"],
-            "tail_flicker": {"c3_isf": classes["vco.tail"]["c3_isf"], "c3_push": classes["vco.tail"]["c3_push"],
-                             "devices": ev["tail_push"]},
+            "kpair_hz_per_v": ev["kpair"],
+            "flicker_push": {**{c: {"c3_isf": classes[c]["c3_isf"], "c3_push": classes[c]["c3_push"]}
+                                for c in ("vco.pair", "vco.tail")}, "devices": ev["push"]},
             "operating_point": op, "run_seconds": runs}
 
 
@@ -998,8 +1065,9 @@ def report(result):
              f"C_d {result['c_diff_f'] * 1e12:.4f} pF)",
              f"kvbtail_hz_per_v = {result['kvbtail_hz_per_v']:.4e}  (through the ISF: "
              f"{result['kvbtail_isf_hz_per_v']:.4e})",
-             f"tail flicker c3: through the ISF {result['tail_flicker']['c3_isf']:.4e}, through kvbtail "
-             f"{result['tail_flicker']['c3_push']:.4e} (the larger kept)",
+             f"kpair_hz_per_v = {result['kpair_hz_per_v']:.4e}  (one pair device's gate pushed)",
+             *(f"{c} flicker c3: through the ISF {result['flicker_push'][c]['c3_isf']:.4e}, pushed "
+               f"{result['flicker_push'][c]['c3_push']:.4e} (the larger kept)" for c in ("vco.pair", "vco.tail")),
              f"seconds = {result['seconds']:.1f}"]
     head = "class          c2 (rad2 Hz)   c3 (rad2 Hz2)  " + "  ".join(f"L({f / 1e6:g} MHz)" for f in OFFSETS_HZ)
     lines.append(head)
