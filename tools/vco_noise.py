@@ -13,7 +13,9 @@ HEADER through RUNNER (model/blocks.py Runner), at most MAX_SIDE_BY_SIDE of them
    0, +VB_STEP and -VB_STEP in series with the tail's gate (between the bias cell's vbtail and the VCO's).
    The first gives the oscillation frequency for the kick schedule and the node voltages over one cycle
    (tank, tail node, vbtail, every bank plate); kvbtail_hz_per_v = (f_hi - f_lo) / (2 VB_STEP), each
-   frequency from the rising zero crossings of v(outp)-v(outn) after SETTLE_S.
+   frequency from the rising zero crossings of v(outp)-v(outn) after SETTLE_S. vn_pair_hi, vn_pair_lo: the
+   same with the vco level written out over the exposed cells (step 3; the same circuit: 1e-10 apart in
+   frequency at slow) and one pair device's gate offset by +-VB_STEP: kpair_hz_per_v.
 2. vn_isf_kick, vn_isf_ref: the same transient with N_KICKS triangular charge kicks of KICK_Q (2 ps wide) from
    outn into outp (a differential kick), spaced (KICK_PERIODS + 1/N_KICKS) periods so that they walk the
    cycle, and the reference with the kick amplitude at 0 (same breakpoints, so the same time steps).
@@ -44,9 +46,11 @@ Combination (S_phi one-sided, rad^2/Hz; L(f) = S_phi / 2):
     white, cyclostationary devices:  c2 = < Gamma(x)^2 S_w(x) > / (4 pi^2 q_max^2)
     flicker, each device k:          c3 = sum_k < Gamma(x) a_k(x) >^2 / (4 pi^2 q_max^2),
                                      a_k(x) = sign_k(x) sqrt(K_k(x))
-    the tail's flicker, also:        c3_push = kvbtail^2 K_vg, K_vg its gate-referred flicker (K into the
-                                     tank over the squared gate transfer, least squares over the phases);
-                                     the class keeps the larger of c3 and c3_push
+    pair and tail flicker, also:     c3_push = sum_k kpush^2 K_vg,k, kpush the pushed sensitivity
+                                     (kvbtail for the tail, kpair for a pair device: vn_pair_hi and
+                                     vn_pair_lo offset one pair gate by +-VB_STEP), K_vg,k the device's
+                                     gate-referred flicker (K into the tank over the squared gate transfer,
+                                     least squares over the phases); the class keeps the larger of c3, c3_push
     stationary sources (coil, buf):  c2 = sum_n |Gamma_n|^2 S_w(|n| f_osc) / (4 pi^2 q_max^2) over the ISF's
                                      Fourier coefficients (n = 0 at F_LF), the rest of Gamma_rms^2 at the
                                      highest harmonic run; c3 = Gamma_dc^2 K / (4 pi^2 q_max^2)
@@ -62,12 +66,14 @@ Assumptions (the estimate rests on them):
   cyclostationary source; the flicker is one slow fluctuation per device, fully correlated over the
   cycle, whose sign over the cycle is that of the gate-referred transfer at F_LF;
 - devices of one class are uncorrelated with each other (powers add);
-- the ISF carries a current into the tank; low-frequency paths to the frequency through the amplitude
-  (the varactor's and the junctions' capacitance follow the swing) or through bias-dependent
-  capacitances are only in it as far as they settle within KICK_SETTLE_S. They are in the push runs:
-  at slow, 105 C kvbtail was -28 MHz/V pushed against +6.6 MHz/V through the ISF (the note
-  "VCO noise: the tail's low-frequency sensitivity is not the ISF's"), so the tail's flicker also goes
-  through kvbtail; the pair's own flicker has no such push here and its c3 is likely low;
+- the ISF carries a current into the tank; a frozen operating point has no dv/dt, so the forced-state
+  transfer misses every change of the tank's capacitance that a low-frequency fluctuation makes (a pair
+  device's conduction time and so its gate capacitance, the swing and so the varactor's). The push runs
+  have them: at slow, 105 C kvbtail was -28 MHz/V pushed against +6.6 MHz/V through the ISF, and one pair
+  gate -31 MHz/V against +0.8 (the note "VCO noise: the low-frequency sensitivities are not the ISF's").
+  So each pair and tail device's flicker also goes through its pushed sensitivity (c3_push, above; the
+  second pair device taken as the first's mirror image); the banks' and the varactor's are not pushed
+  (their flicker at the tank is 1e-9 of the pair's);
 - the buffer (buf, the tank's load) is stationary: its noise comes through coupling capacitors from its
   self-biased DC point (caps open in the forced operating point), the same at every phase; it is
   returned as an extra class "vco.buf";
