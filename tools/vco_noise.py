@@ -1042,8 +1042,10 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
 def result_dict(ev, f_state, op, seconds, runs):
     """The interface's dict (and the extra figures) from evaluate()'s readings."""
     isf, classes = ev["isf"], ev["classes"]
+    order = np.argsort(isf["phase"])              # phases ascending (radians from a rising zero crossing)
     return {"f_osc_hz": isf["f_osc_hz"],
-            "isf": {"phase": isf["phase"], "gamma": isf["gamma"], "rms": isf["rms"], "dc": isf["dc"]},
+            "isf": {"phase": [isf["phase"][k] for k in order], "gamma": [isf["gamma"][k] for k in order],
+                    "rms": isf["rms"], "dc": isf["dc"]},
             "sources": {c: {"c2": classes[c]["c2"], "c3": classes[c]["c3"]} for c in CLASSES + EXTRA_CLASSES},
             "kvbtail_hz_per_v": float(ev["kvb"]),
             "seconds": round(seconds, 1),
