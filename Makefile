@@ -5,6 +5,8 @@
 #   make test   set-up, netlists, the logic for d_cosim, and every pytest test
 #   make all    netlists every leaf cell (xschem), compiles the logic for ngspice's d_cosim and builds
 #               each drawn cell's layout (layout/CELL.tcl, Magic) into build/layout/CELL.gds
+#   make flow   the logic (uvula_ctrl) through the kit's stock OpenROAD flow to a routed, finished block
+#               on one thread (flow/flow.sh, flow/config.mk, flow/constraint.sdc), into build/flow
 #   make pump-pair  the pump bench at typical on the pump as designed and on a copy without its
 #               charge-removal transistors (tests/cases/no_charge_removal.patch); prints both figures
 SHELL := /bin/bash
@@ -17,7 +19,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # every leaf cell is an xschem schematic, edited as the source
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all venv netlist rtl layout test loop pump-pair readme clean
+.PHONY: all venv netlist rtl layout test loop flow pump-pair readme clean
 all: netlist rtl layout
 
 $(VENV)/.done: requirements.txt
@@ -65,6 +67,9 @@ loop: venv all
 	  "loop bench, typical corner, transistors (schematic), make loop"
 	$(PYTHON) tools/plot_step.py build/sim/loop.typical docs/step_response.png \
 	  "output time error after the start, typical corner: transistors (schematic) and model"
+
+flow:
+	bash flow/flow.sh
 
 # the charge-removal transistors' effect, measured: the same bench on the netlist and on a patched copy
 PAIR := build/sim/pump-pair
