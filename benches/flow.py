@@ -22,11 +22,11 @@ L = logs/ihp-sg13g2/uvula_ctrl/base) and prints "name = number" lines:
   cell_count, flop_count  L/6_report.log: report_cell_usage's "Cell type report:": the total
         less the fill cells (every standard-cell instance with a function: logic, flops, tie cells,
         timing-repair and clock buffers), and the sequential cells.
-  power_mw  R/6_finish.rpt: report_power's Total at each corner (slow: 1.08 V, 125 C Liberty;
-        fast: 1.32 V, -40 C), the larger of the two; OpenSTA's default activity (every input
-        toggling at 0.1 of the clock rate it is timed against, both clocks running at their
-        constrained frequencies, 150 and 200 MHz), wiring from 6_final.spef. power_slow_mw and
-        power_fast_mw are printed too.
+  power_mw  R/6_finish.rpt: report_power's Total at each corner (slow: the 1.08 V, 125 C Liberty;
+        fast: 1.32 V, -40 C), the larger of the two; the clocks at their constrained rates (clk_ref
+        150 MHz, clk_fb 200 MHz) and OpenSTA's default activity for the rest (the flow reads no
+        activity file and sets none), wiring from 6_final.spef. power_slow_mw and power_fast_mw
+        are printed too.
 
 A missing report, an absent section or a line that does not parse stops the bench with the file and
 line (exit 2); a flow that stops does so too. --reports-only reads an existing build/flow.
@@ -247,6 +247,8 @@ def figures(work):
     cells = cell_usage(logs / "6_report.log")
     power = power_by_corner(rep / "6_finish.rpt")
     notes.append(f"utilisation {util:g}%")
+    notes.append(f"power (report_power, clocks at 150 and 200 MHz, OpenSTA's default activity): "
+                 f"slow {1e3 * power['slow']:.2f} mW, fast {1e3 * power['fast']:.2f} mW")
     vals = [
         ("setup_slack_ns", setup[0]), ("hold_slack_ns", hold[0]),
         ("route_violations", route), ("antenna_violations", ant),

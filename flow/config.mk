@@ -39,8 +39,9 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Fillers only: the platform's list adds decap cells, which the filler placement puts in after
-# detailed routing.
+# Fillers only: the platform's list adds decap cells, and the flow places its fill cells after
+# detailed routing, where decap cells are not known clean (`signoff help closing`, ihp-sg13g2: decap
+# cells are clean placed before detailed routing).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The routed block's worst setup and hold slack by corner and path group, for benches/flow.py.

@@ -10,9 +10,11 @@ create_clock -name clk_ref -period $clk_period [get_ports clk_ref]
 # clk_fb: the divider's output, which clocks fb_count's counter (bcnt, gray) and ratio_fb's clk_fb
 # side (the synchroniser q1, q2, q3, the copy nint_fb and frac_fb of N, the MASH 1-1-1's residues,
 # carries and dn, and the ratio register). Its fastest rate is the oscillator's top over the
-# smallest ratio the design allows: ratio_fb saturates N + dn to 20..29, so N is at least 20, and the
-# oscillator reaches at most 4 GHz (the divider is specified to 3.9 GHz and the fastest corner's
-# highest band tops out at 3.98 GHz), so clk_fb runs at 200 MHz at most.
+# smallest ratio the design allows: ratio_fb saturates N + dn to 20..29, so the divider divides by
+# 20 at least; the oscillator's highest band reaches 3.70 to 3.98 GHz over the corners and both
+# temperature ends (the vco bench's fmax_ghz, transistors (schematic), in the whole sign-off run of
+# commit 5ea2e13), under the 4 GHz that fb_count's crossing argument takes. clk_fb: 4 GHz / 20 =
+# 200 MHz at most.
 set fb_period 5.0
 create_clock -name clk_fb -period $fb_period [get_ports clk_fb]
 
