@@ -28,6 +28,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # margin over the placement-to-route change of the clock tree.
 export HOLD_SLACK_MARGIN = 0.05
 
+# The synthesised cells fill 40% of the core (121,521 um2, a 385 um square die); after timing repair
+# and the clock tree, 45% (the flow's first whole run): room enough for the router to finish clean.
 export CORE_UTILIZATION = 40
 
 # The Liberty's fanout limit of 8 binds the clock tree too: leaf clusters of 8 sinks at most, and
