@@ -16,6 +16,8 @@ AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (sc
 | 21e6b38 | the Xeon machine | 114 min | loop 78 / 83 / 96 min at typical / slow / fast (5.47 / 5.03 / 6.69 s a simulated ns), faults 17 min after |
 | f565252 | the Xeon machine | 124 min | loop 83 / 87 / 101 min (5.72 / 5.26 / 6.99 s a simulated ns), faults 21 min after |
 | c2c4f30 | this kind of machine | 129 min 48 s | loop at fast: blocks 235 s, a 15 ns start run 80 s, 807 ns in 5929 s (7.35 s a simulated ns); faults 23.6 min after |
+| 5ea2e13 | this kind of machine | 67 min 32 s | loop at fast 59.0 min (4.72 s a simulated ns); faults 7.0 min after |
+| 1f70095 | this kind of machine | 58 min 44 s | loop at fast 48.1 min (3.75 s a simulated ns; the same circuit as 5ea2e13's, its extraction's lines now sorted); the flow bench 12.4 min beside it; faults 8.7 min after (the model bench at slow now with the jitter estimate) |
 
 ## The loop bench's figures in those runs
 
