@@ -473,10 +473,7 @@ def cycle_states(t, waves, n_phases, t1):
 
 def read_printed(path):
     """The text of a file that a deck's print commands wrote; a missing one raises BlockError."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"no printed output {path}")
-    return path.read_text()
+    return blocks.read_text(path)
 
 
 def split_marked(text, marker):
