@@ -470,11 +470,15 @@ def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=
              *[f"cw_{n} {n} 0 {{10f*cap_cpara}}" for n in ("up", "upb", "dn", "dnb")],
              ".ic v(clk)=0 v(clkb)={vdd}",
              ".options method=trap rshunt=1e12",
-             ".control", *blocks.control_head(temp), "set wr_singlescale",
-             "save " + " ".join(vectors),
-             f"tran {TRAN_STEP:.3e} {tstop:.6e} 0 {TRAN_STEP:.3e}",
-             "wrdata div_tran.txt " + " ".join(vectors), "quit", ".endc", ".end"]
+             *tran_control(temp, vectors, tstop, "div_tran.txt")]
     return "\n".join(lines) + "\n"
+
+
+def tran_control(temp, vectors, tstop, table):
+    """The .control block of a transient deck: save VECTORS, run to TSTOP, write them to TABLE."""
+    return [".control", *blocks.control_head(temp), "set wr_singlescale", "save " + " ".join(vectors),
+            f"tran {TRAN_STEP:.3e} {tstop:.6e} 0 {TRAN_STEP:.3e}",
+            f"wrdata {table} " + " ".join(vectors), "quit", ".endc", ".end"]
 
 
 def pfd_deck(header, netlist, cells_text, vdd, icp, vtune, tstop, vectors, temp=None):
@@ -510,10 +514,7 @@ def pfd_deck(header, netlist, cells_text, vdd, icp, vtune, tstop, vectors, temp=
              f".ic v(xpfd.bu)={vdd:.6g} v(xpfd.bd)={vdd:.6g} v(xpfd.su)=0 v(xpfd.sd)=0 "
              f"v(xpfd.au)={vdd:.6g} v(xpfd.ad)={vdd:.6g}",
              ".options method=trap rshunt=1e12",
-             ".control", *blocks.control_head(temp), "set wr_singlescale",
-             "save " + " ".join(vectors),
-             f"tran {TRAN_STEP:.3e} {tstop:.6e} 0 {TRAN_STEP:.3e}",
-             "wrdata pfd_tran.txt " + " ".join(vectors), "quit", ".endc", ".end"]
+             *tran_control(temp, vectors, tstop, "pfd_tran.txt")]
     return "\n".join(lines) + "\n"
 
 

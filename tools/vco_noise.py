@@ -483,14 +483,8 @@ def split_marked(text, marker):
 
 
 def printed(section, name):
-    """The value printed as `NAME = number` in SECTION, exactly once."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", section)
-    if len(found) != 1:
-        raise BlockError(f"{len(found)} values printed for {name}, need exactly one")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise BlockError(f"{name} = {value} is not finite")
-    return value
+    """The value printed as `NAME = number` in SECTION, exactly once (model/blocks.py's reader)."""
+    return blocks.print_values(section, [name])[name]
 
 
 def read_forcing(text, n_phases, n_nodes):
