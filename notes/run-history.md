@@ -19,6 +19,7 @@ AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (sc
 | 5ea2e13 | this kind of machine | 67 min 32 s | loop at fast 59.0 min (4.72 s a simulated ns); faults 7.0 min after |
 | 1f70095 | this kind of machine | 58 min 44 s | loop at fast 48.1 min (3.75 s a simulated ns; the same circuit as 5ea2e13's, its extraction's lines now sorted); the flow bench 12.4 min beside it; faults 8.7 min after (the model bench at slow now with the jitter estimate) |
 | cfa3aaa | this kind of machine | 69 min 23 s | the same circuits and benches as 1f70095 (a confirmation run after its docs): loop at fast 58.2 min, typical 47.2 min (3.63 s a simulated ns against 2.82); the flow bench 15.0 min; faults 9.5 min after; every figure the same as 1f70095's to the digits printed where compared (jitter 0.545983 ps) |
+| 09dfe34 | this kind of machine | 69 min 38 s | the last commit of that work (two readers and a deck's control block merged, the decks byte for byte the same): loop at fast 57.6 min, the flow bench 14.4 min, faults 10.6 min after; every configuration SIGNOFF PASS |
 
 ## The loop bench's figures in those runs
 
