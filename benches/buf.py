@@ -67,7 +67,7 @@ def setup():
     import sim
     corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
     temp = float(sys.argv[3]) if len(sys.argv) > 3 else float(sim.corner(corner)["temp"])
-    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"buf.{corner}.{temp:g}")
+    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"buf.{corner}.{temp:g}").resolve()
     sim.prepare(corner, rundir, temp=temp)
     cells = rundir / "buf_cells.spice"
     cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in CELLS))

@@ -101,7 +101,7 @@ def vco_swing(corner, temp, rundir):
     import sim
     sys.path.insert(0, str(ROOT / "benches"))
     import buf
-    rundir = Path(rundir)
+    rundir = Path(rundir).resolve()
     sim.prepare(corner, rundir, temp=temp)
     cells = rundir / "buf_cells.spice"
     cells.write_text("".join((ROOT / "build/xschem" / f"{c}.spice").read_text() for c in buf.CELLS))
@@ -138,7 +138,7 @@ def setup():
     corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
     temp = float(sys.argv[3]) if len(sys.argv) > 3 else float(sim.corner(corner)["temp"])
     scale = float(sys.argv[4]) if len(sys.argv) > 4 else 1.0
-    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"div.{corner}.{temp:g}")
+    rundir = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/sim" / f"div.{corner}.{temp:g}").resolve()
     sim.prepare(corner, rundir, temp=temp)
     # only the cells this bench holds (a stray netlist in build/xschem must not break it)
     cells = rundir / "div_cells.spice"
@@ -255,7 +255,7 @@ def main():
         if len(sys.argv) < 4:
             raise SystemExit("usage: python3 benches/div.py --vco-swing CORNER TEMP [RUNDIR]")
         corner, temp = sys.argv[2], float(sys.argv[3])
-        rundir = Path(sys.argv[4]) if len(sys.argv) > 4 else ROOT / "build/sim" / f"div_swing.{corner}.{temp:g}"
+        rundir = (Path(sys.argv[4]) if len(sys.argv) > 4 else ROOT / "build/sim" / f"div_swing.{corner}.{temp:g}").resolve()
         freq, swing_p, swing_n = vco_swing(corner, temp, rundir)
         print(f"{corner} {temp:g} C band {SWING_BAND} vtune {SWING_VTUNE}: {freq / 1e9:.3f} GHz, "
               f"single-side swing outp {swing_p:.3f} V, outn {swing_n:.3f} V")

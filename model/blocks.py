@@ -191,12 +191,16 @@ class Runner:
     ends the runs still going (a failed measurement stops the rest) and waits for the pool."""
 
     def __init__(self, rundir, jobs=1):
-        self.rundir = Path(rundir)
+        # absolute: each run's ngspice starts in RUNDIR/NAME, from where a relative SPICE_USERINIT_DIR
+        # would name another folder and the kit's compiled models would never load
+        self.rundir = Path(rundir).resolve()
         self.rundir.mkdir(parents=True, exist_ok=True)
         if not (isinstance(jobs, int) and jobs >= 1):
             raise BlockError(f"jobs = {jobs!r}: need a whole number of ngspice processes, at least 1")
         self.jobs = jobs
         self.env = dict(os.environ)
+        if self.env.get("SPICE_USERINIT_DIR"):
+            self.env["SPICE_USERINIT_DIR"] = str(Path(self.env["SPICE_USERINIT_DIR"]).resolve())
         if not (self.rundir / ".spiceinit").is_file() and not (
                 self.env.get("SPICE_USERINIT_DIR") and Path(self.env["SPICE_USERINIT_DIR"], ".spiceinit").is_file()):
             models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

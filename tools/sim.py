@@ -41,7 +41,9 @@ def header(entry, temp=None):
 
 
 def prepare(name, rundir, temp=None):
-    rundir = Path(rundir)
+    # absolute: the decks include header.spice and cells.spice by this path and ngspice runs in the
+    # run's own folder, which also resolves a relative SPICE_USERINIT_DIR from there
+    rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "header.spice").write_text(f"* corner {name}\n" + header(corner(name), temp))
     cells = []
