@@ -20,6 +20,11 @@ wc. C2 then follows from |G(j wc)| = 1. The crossover is searched so that the cl
 bandwidth is the specification's 1.5 MHz. This module evaluates the transfer functions exactly
 (all five elements, C3 loading included), so the bandwidth and phase margin it reports are those
 of the drawn network, not of the approximations used to place it.
+
+In the loop the filter's two nodes carry more than its own capacitors: the pump's output and its
+wire on `in`, the varactor, the window monitor's input and vtune's wire on vtune, each a capacitance
+to ground at the loop's frequencies. with_loads() adds them (to C1 and to C3), so that the same
+G(s) is that of the filter as the loop loads it.
 """
 import math
 import sys
@@ -34,6 +39,16 @@ def impedance(s, r1, c1, c2, r3, c3):
     z_tail = r3 + 1 / (s * c3)                 # R3 then C3 to ground, seen from the pump node
     z_node = 1 / (1 / z_c1 + 1 / z_zero + 1 / z_tail)
     return z_node * (1 / (s * c3)) / z_tail    # divider R3 - C3 to vtune
+
+
+def with_loads(values, c_in, c_vtune):
+    """The filter's (R1, C1, C2, R3, C3) with a load capacitance C_IN on its input (the pump's node, in
+    parallel with C1) and C_VTUNE on vtune (in parallel with C3), both to ground (F, non-negative)."""
+    r1, c1, c2, r3, c3 = (float(v) for v in values)
+    for name, c in (("c_in", c_in), ("c_vtune", c_vtune)):
+        if not (isinstance(c, (int, float)) and math.isfinite(c) and c >= 0):
+            raise ValueError(f"{name} = {c!r} is not a non-negative capacitance")
+    return (r1, c1 + float(c_in), c2, r3, c3 + float(c_vtune))
 
 
 def open_loop(f, icp, kvco_hz_per_v, n, values):

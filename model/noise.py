@@ -128,7 +128,14 @@ DUTY_CYCLES = 2 ** 14                # reference periods of the duty's record
 F_OSC_TOL = 0.05                     # the VCO's noise run within 5% of f_out
 VCO_SOURCES = ("vco.pair", "vco.tail", "vco.varactor", "vco.banks", "vco.coil")
 LOOP_SPECTRA = {"pump_on": ("cp", "bias"), "pump_off": ("cp", "bias"), "lpf_vtune": ("lpf",), "vbtail": ("bias",)}
+PUMP_CLASSES = ("window", "band", "flicker")   # the on state's parts (tools/loop_noise.py's device classes)
+CLASS_SUM_TOL = 0.1                  # the classes' sum against the on state's total, at every offset
 TIME_JITTER_MAX_S = 100e-12          # a per-cycle time jitter beyond this is not in seconds
+C_LOAD_MAX = 100e-12                 # a node load beyond this is not a capacitance in farads
+# The IP's requirement on its analog supply: vdda's noise density, white from 10 kHz to 75 MHz (the
+# datasheet's operating conditions); the estimate carries the VCO's pushing by vdda at this density.
+SUPPLY_NOISE_V_RTHZ = 20e-9
+FOLD_ITER = 50                       # fixed-point steps of the folded noise's static offset
 
 
 class NoiseError(ValueError):
@@ -194,6 +201,29 @@ def operating_point(params, icp_table=None, n_ratio=N_OP):
             "band": pre["band"], "fine": pre["fine"], "vtune_v": pre["vtune"], "icp": code,
             "kvco_hz_per_v": lv["kvco_hz_per_v"], "icp_a": lv["icp_a"], "filter": list(p.filter.values()),
             "fc_hz": lv["fc_hz"], "pm_deg": lv["pm_deg"], "bw_hz": lv["bw_hz"]}
+
+
+def gate_weight(kind, duty):
+    """The share of a pump source's on-state noise that reaches the loop band through the detector's
+    window of share DUTY (module docstring): "window" (white, of a device that conducts only in the
+    window) DUTY; "band" (white, band-limited far below the reference rate) and "flicker" DUTY^2."""
+    if kind == "window":
+        return duty
+    if kind in ("band", "flicker"):
+        return duty ** 2
+    raise NoiseError(f"no pump source class {kind!r} (window, band, flicker)")
+
+
+def loaded_op(op, c_in, c_vtune):
+    """OP with the filter as the loop loads it (loop_design.with_loads: C_IN on the pump's node, C_VTUNE
+    on vtune) and fc, pm and bw recomputed there; the cell's own values and figures kept as filter_cell,
+    fc_hz_cell, pm_deg_cell, bw_hz_cell."""
+    vals = ld.with_loads(op["filter"], c_in, c_vtune)
+    fc, pm_deg = ld.crossover_and_margin(op["icp_a"], op["kvco_hz_per_v"], op["n"], vals)
+    bw = ld.closed_loop_bw(op["icp_a"], op["kvco_hz_per_v"], op["n"], vals)
+    return dict(op, filter=list(vals), c_in_load_f=float(c_in), c_vtune_load_f=float(c_vtune),
+                filter_cell=list(op["filter"]), fc_hz_cell=op["fc_hz"], pm_deg_cell=op["pm_deg"],
+                bw_hz_cell=op["bw_hz"], fc_hz=fc, pm_deg=pm_deg, bw_hz=bw)
 
 
 def transfer(op, f):
@@ -263,16 +293,50 @@ def on_grid(fb, sb, f, fs):
     return out
 
 
-def mash_psd(fref, f_out, f=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, n=MASH_EDGES):
+def mash_psd(fref, f_out, f=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, n=MASH_EDGES, x=None):
     """S_te (s^2/Hz, one-sided) of the MASH's fb time error on the offsets f (default FREQ), te = x / f_out;
-    also the Welch bins and the PSD of x in cycles^2/Hz."""
-    x = mash_time_error(nint, frac, w, n)
+    also the Welch bins and the PSD of x in cycles^2/Hz. X: mash_time_error()'s sequence if already made."""
+    x = mash_time_error(nint, frac, w, n) if x is None else np.asarray(x, float)
     fb, sx = welch_psd(x, fref)
     f = freq_grid() if f is None else np.asarray(f, float)
     return {"s_te": on_grid(fb, sx, f, fref) / f_out ** 2, "bins_hz": fb, "s_cycles": sx,
             "nint": int(nint), "frac": int(frac), "w": int(w), "edges": int(n), "skip": MASH_SKIP,
             "segment": MASH_SEGMENT, "window": "periodic Hann, half a segment overlap, segment mean removed",
             "bin_hz": float(fref / MASH_SEGMENT)}
+
+
+def fold_psd(fref, f_out, f, delta, delta_both, overlap_s, x=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W,
+             n=MASH_EDGES):
+    """S_te (s^2/Hz, one-sided, on the offsets f) of the MASH noise that a pump mismatch folds into the
+    loop band (module docstring): the detector's error e_k = x_k / f_out less its mean plus the static
+    offset e0; the pump's charge a period is Icp (delta_both overlap_s + e_k + delta |e_k| / 2), so the
+    part not linear in e is the time error (delta / 2)(|e_k| - mean |e_k|). DELTA: (I_up - I_dn) / Icp
+    with each switch alone; DELTA_BOTH: the net current with both on over Icp; X: the MASH's x_k in VCO
+    cycles (mash_time_error's, made here when not given). e0 solves mean(charge) = 0."""
+    for name, v in (("delta", delta), ("delta_both", delta_both), ("overlap_s", overlap_s)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise NoiseError(f"fold: {name} = {v!r} is not a finite number")
+    if not abs(delta) < 1 or overlap_s < 0:
+        raise NoiseError(f"fold: delta {delta!r} or overlap {overlap_s!r} is not a pump's")
+    x = mash_time_error(nint, frac, w, n) if x is None else np.asarray(x, float)
+    e = x / f_out
+    e = e - e.mean()
+    e0 = 0.0
+    for _ in range(FOLD_ITER):
+        e0 = -delta_both * overlap_s - delta / 2 * float(np.mean(np.abs(e + e0)))
+    a = np.abs(e + e0)
+    eps = delta / 2 * (a - a.mean())
+    fb, s = welch_psd(eps, fref)
+    f = freq_grid() if f is None else np.asarray(f, float)
+    return {"s_te": on_grid(fb, s, f, fref), "e0_s": e0, "rms_s": float(np.std(eps)), "delta": float(delta),
+            "delta_both": float(delta_both), "overlap_s": float(overlap_s), "edges": int(e.size)}
+
+
+def mismatch_share(c):
+    """(I_up - I_dn) / Icp and I_both / Icp of one pump sample's currents {i_up, i_dn, i_both} (A), Icp
+    their mean (i_up + i_dn) / 2."""
+    icp = (c["i_up"] + c["i_dn"]) / 2
+    return (c["i_up"] - c["i_dn"]) / icp, c["i_both"] / icp
 
 
 # ----------------------------------------------------------------------------------------- the duty
@@ -335,7 +399,7 @@ def _key(d, key, where):
     return d[key]
 
 
-def _spectrum(v, n, what):
+def _spectrum(v, n, what, may_be_zero=False):
     try:
         a = np.asarray(v, dtype=float)
     except (TypeError, ValueError):
@@ -346,7 +410,7 @@ def _spectrum(v, n, what):
         raise NoiseError(f"{what} has a value that is not finite")
     if np.any(a < 0):
         raise NoiseError(f"{what} has a negative power")
-    if not np.any(a > 0):
+    if not may_be_zero and not np.any(a > 0):
         raise NoiseError(f"{what} is zero everywhere")
     return a
 
@@ -378,9 +442,27 @@ def check_vco(vco, f_out):
             raise NoiseError(f"{where}: {name}.c3 = {c3!r} is negative (a power)")
         out[name] = (c2, c3)
     kvb = _number(_key(vco, "kvbtail_hz_per_v", where), f"{where}: kvbtail_hz_per_v", nonzero=True)
+    kvdda = _number(_key(vco, "kvdda_hz_per_v", where), f"{where}: kvdda_hz_per_v", nonzero=True)
+    c_vt = _capacitance(_key(vco, "vtune_load_f", where), f"{where}: vtune_load_f")
     _number(_key(vco, "seconds", where), f"{where}: seconds")
-    return {"f_osc_hz": f_osc, "sources": out, "kvbtail_hz_per_v": kvb,
-            "isf_rms": float(isf["rms"]), "isf_dc": float(isf["dc"])}
+    return {"f_osc_hz": f_osc, "sources": out, "kvbtail_hz_per_v": kvb, "kvdda_hz_per_v": kvdda,
+            "vtune_load_f": c_vt, "isf_rms": float(isf["rms"]), "isf_dc": float(isf["dc"])}
+
+
+def _capacitance(v, what):
+    c = _number(v, what, positive=True)
+    if c >= C_LOAD_MAX:
+        raise NoiseError(f"{what} = {c!r} is over {C_LOAD_MAX:g} F (not in farads?)")
+    return c
+
+
+def _currents(c, what):
+    if not isinstance(c, dict) or sorted(c) != ["i_both", "i_dn", "i_up"]:
+        raise NoiseError(f"{what}: need i_up, i_dn and i_both")
+    out = {k: _number(c[k], f"{what}.{k}") for k in c}
+    if not (out["i_up"] > 0 and out["i_dn"] > 0):
+        raise NoiseError(f"{what}: up and down currents must be positive magnitudes")
+    return out
 
 
 def check_loop(loop, freq):
@@ -395,12 +477,34 @@ def check_loop(loop, freq):
         d = _key(loop, part, where)
         for name in names:
             out[(part, name)] = _spectrum(_key(d, name, f"{where}: {part}"), len(freq), f"{where}: {part}.{name}")
+    classes = _key(loop, "pump_on_classes", where)
+    for name in ("cp", "bias"):
+        parts = _key(classes, name, f"{where}: pump_on_classes")
+        if not isinstance(parts, dict) or sorted(parts) != sorted(PUMP_CLASSES):
+            raise NoiseError(f"{where}: pump_on_classes.{name} must hold exactly {PUMP_CLASSES}")
+        total = np.zeros(len(freq))
+        for kind in PUMP_CLASSES:
+            a = _spectrum(parts[kind], len(freq), f"{where}: pump_on_classes.{name}.{kind}", may_be_zero=True)
+            out[("class", name, kind)] = a
+            total = total + a
+        on = out[("pump_on", name)]
+        if np.any(np.abs(total / on - 1) > CLASS_SUM_TOL):
+            raise NoiseError(f"{where}: pump_on_classes.{name} does not add up to pump_on.{name} "
+                             f"(within {CLASS_SUM_TOL:.0%} at every offset)")
     jit = {}
     for name in ("div_jitter_s", "pfd_jitter_s"):
         v = _number(_key(loop, name, where), f"{where}: {name}", positive=True)
         if v > TIME_JITTER_MAX_S:
             raise NoiseError(f"{where}: {name} = {v!r} is over {TIME_JITTER_MAX_S:g} s a cycle (not in seconds?)")
         jit[name] = v
+    for name in ("vtune_load_f", "cpout_load_f"):
+        jit[name] = _capacitance(_key(loop, name, where), f"{where}: {name}")
+    mm = _key(loop, "pump_mismatch", where)
+    samples = _key(mm, "samples", f"{where}: pump_mismatch")
+    if not isinstance(samples, dict) or not samples:
+        raise NoiseError(f"{where}: pump_mismatch has no samples")
+    jit["mismatch"] = {"nominal": _currents(_key(mm, "nominal", f"{where}: pump_mismatch"), f"{where}: pump_mismatch.nominal"),
+                       "samples": {str(k): _currents(v, f"{where}: pump_mismatch.samples.{k}") for k, v in samples.items()}}
     _number(_key(loop, "seconds", where), f"{where}: seconds")
     return out, jit
 
@@ -412,35 +516,51 @@ def source_name(name):
     return name.replace(".", "_")
 
 
-def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise=None, freq=None):
+def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise=None, fold_noise=None, freq=None):
     """Every source to the output's S_phi on the offset grid, the total, the jitter and the budget
-    (see the module docstring). op, duty, mash_noise: operating_point(), locked_duty(), mash_psd()
-    results (computed when not given). Returns a json-serialisable dict."""
+    (see the module docstring). op, duty, mash_noise, fold_noise: operating_point(), locked_duty(),
+    mash_psd() and fold_psd() results (computed when not given; fold_noise at the worst mismatch
+    sample). Returns a json-serialisable dict."""
     p = pm.as_params(params)
     op = operating_point(p, icp_table) if op is None else op
     f = freq_grid() if freq is None else np.asarray(freq, float)
     v = check_vco(vco, op["f_out_hz"])
     spectra, jit = check_loop(loop, f)
+    op = loaded_op(op, jit["cpout_load_f"], v["vtune_load_f"] + jit["vtune_load_f"])
     duty = locked_duty(p, icp_table) if duty is None else duty
     d = duty_from(duty["overlap_s"], duty["mean_abs_e_s"], op["fref_hz"])["duty"]
-    mash_noise = mash_psd(op["fref_hz"], op["f_out_hz"], f) if mash_noise is None else mash_noise
+    x = None
+    if mash_noise is None or fold_noise is None:
+        x = mash_time_error()
+    mash_noise = mash_psd(op["fref_hz"], op["f_out_hz"], f, x=x) if mash_noise is None else mash_noise
     s_mash = _spectrum(mash_noise["s_te"], f.size, "mash S_te")
+    deltas = {k: mismatch_share(c) for k, c in jit["mismatch"]["samples"].items()}
+    worst = max(deltas, key=lambda k: (abs(deltas[k][0]), k))
+    if fold_noise is None:
+        fold_noise = fold_psd(op["fref_hz"], op["f_out_hz"], f, *deltas[worst], duty["overlap_s"], x=x)
+    s_fold = _spectrum(fold_noise["s_te"], f.size, "folded MASH S_te")
     _, hp, lp = transfer(op, f)
     w_out = 2 * math.pi * op["f_out_hz"]
     pump_gain = (2 * math.pi * op["n"] / op["icp_a"]) ** 2
-    src = {}
+    weight = {kind: gate_weight(kind, d) for kind in PUMP_CLASSES}
+    src, parts = {}, {}
     for name, (c2, c3) in v["sources"].items():
         src[source_name(name)] = (c2 / f ** 2 + c3 / f ** 3) * hp
     src["vbtail_bias"] = v["kvbtail_hz_per_v"] ** 2 * spectra[("vbtail", "bias")] / f ** 2 * hp
     src["lpf"] = op["kvco_hz_per_v"] ** 2 * spectra[("lpf_vtune", "lpf")] / f ** 2 * hp
     for name in ("cp", "bias"):
-        s_i = d * spectra[("pump_on", name)] + (1 - d) * spectra[("pump_off", name)]
-        src[f"pump_{name}"] = s_i * pump_gain * lp
+        for kind in PUMP_CLASSES:
+            parts[f"{name}.{kind}"] = weight[kind] * spectra[("class", name, kind)] * pump_gain * lp
+        parts[f"{name}.off"] = (1 - d) * spectra[("pump_off", name)] * pump_gain * lp
+        src[f"pump_{name}"] = np.sum([parts[f"{name}.{k}"] for k in PUMP_CLASSES + ("off",)], axis=0)
     for name, key in (("div", "div_jitter_s"), ("pfd", "pfd_jitter_s")):
         src[name] = w_out ** 2 * np.full(f.size, 2 * jit[key] ** 2 / op["fref_hz"]) * lp
     src["mash"] = w_out ** 2 * s_mash * lp
+    src["mash_fold"] = w_out ** 2 * s_fold * lp
+    src["supply_vdda"] = v["kvdda_hz_per_v"] ** 2 * SUPPLY_NOISE_V_RTHZ ** 2 / f ** 2 * hp
     total = np.sum(list(src.values()), axis=0)
     budget = {k: jitter_s(f, s, op["f_out_hz"]) * 1e12 for k, s in src.items()}
+    fold_ps_per_pct = budget["mash_fold"] / (100 * abs(deltas[worst][0])) if deltas[worst][0] else math.nan
     jit_ps = math.sqrt(sum(v ** 2 for v in budget.values()))
     direct = jitter_s(f, total, op["f_out_hz"]) * 1e12
     if not abs(direct / jit_ps - 1) < 1e-3:
@@ -450,10 +570,18 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
             "grid": f"10 kHz to 100 MHz, {GRID_PER_DECADE} points a decade, and 75 MHz; "
                     "integrated over 10 kHz..75 MHz as a power law between neighbouring points",
             "op": op, "duty": dict(duty, duty=d),
+            "pump_weights": weight,
+            "pump_parts_ps": {k: jitter_s(f, s, op["f_out_hz"]) * 1e12 for k, s in parts.items()},
             "mash": {k: mash_noise[k] for k in ("nint", "frac", "w", "edges", "skip", "segment", "window", "bin_hz")
                      if k in mash_noise},
-            "vco": {k: v[k] for k in ("f_osc_hz", "kvbtail_hz_per_v", "isf_rms", "isf_dc")},
-            "loop": jit, "freq_hz": f.tolist(), "hp": hp.tolist(), "lp": lp.tolist(),
+            "fold": {"sample": worst, "delta": deltas[worst][0], "delta_both": deltas[worst][1],
+                     "deltas": {k: dv[0] for k, dv in deltas.items()},
+                     "delta_nominal": mismatch_share(jit["mismatch"]["nominal"])[0],
+                     "e0_s": fold_noise.get("e0_s"), "rms_s": fold_noise.get("rms_s"),
+                     "ps_per_percent": fold_ps_per_pct},
+            "supply": {"density_v_rthz": SUPPLY_NOISE_V_RTHZ, "kvdda_hz_per_v": v["kvdda_hz_per_v"]},
+            "vco": {k: v[k] for k in ("f_osc_hz", "kvbtail_hz_per_v", "kvdda_hz_per_v", "vtune_load_f", "isf_rms", "isf_dc")},
+            "loop": {k: val for k, val in jit.items()}, "freq_hz": f.tolist(), "hp": hp.tolist(), "lp": lp.tolist(),
             "sources": {k: s.tolist() for k, s in src.items()}, "total": total.tolist(),
             "jitter_rms_ps": jit_ps, "budget_ps": budget}
 

@@ -254,9 +254,14 @@ def test_missing_and_garbled_raw_files_fail(tmp_path):
 
 def test_check_result_fails_on_missing_or_empty_parts():
     n = 3
+    parts = {"window": [0.5] * n, "band": [0.3] * n, "flicker": [0.2] * n}
+    pump = {"i_up": 1.01e-4, "i_dn": 0.99e-4, "i_both": 2e-6}
     good = {"freq_hz": [1e4, 1e5, 1e6], "pump_on": {"cp": [1.0] * n, "bias": [1.0] * n},
+            "pump_on_classes": {"cp": dict(parts), "bias": dict(parts, window=[0.0] * n)},
             "pump_off": {"cp": [1.0] * n, "bias": [1.0] * n}, "lpf_vtune": {"lpf": [1.0] * n},
-            "vbtail": {"bias": [1.0] * n}, "div_jitter_s": 1e-13, "pfd_jitter_s": 1e-13, "seconds": 1.0}
+            "vbtail": {"bias": [1.0] * n}, "vtune_load_f": 25e-15, "cpout_load_f": 0.2e-12,
+            "pump_mismatch": {"nominal": pump, "samples": {"1": pump, "2": dict(pump, i_up=1.02e-4)}},
+            "div_jitter_s": 1e-13, "pfd_jitter_s": 1e-13, "seconds": 1.0}
     ln.check_result(good)
     for key in ln.INTERFACE_KEYS:
         with pytest.raises(ln.LoopNoiseError):
@@ -267,6 +272,16 @@ def test_check_result_fails_on_missing_or_empty_parts():
         ln.check_result(dict(good, pump_on={"cp": [1.0] * (n - 1), "bias": [1.0] * n}))
     with pytest.raises(ln.LoopNoiseError):
         ln.check_result(dict(good, pfd_jitter_s=float("nan")))
+    bad = [dict(good, pump_on_classes={"cp": parts}),
+           dict(good, pump_on_classes={"cp": dict(parts, band=[0.3, -1.0, 0.3]), "bias": parts}),
+           dict(good, pump_on_classes={"cp": {"window": parts["window"], "band": parts["band"]}, "bias": parts}),
+           dict(good, vtune_load_f=25.0), dict(good, cpout_load_f=0.0),
+           dict(good, pump_mismatch={"nominal": pump, "samples": {}}),
+           dict(good, pump_mismatch={"nominal": pump, "samples": {"1": dict(pump, i_dn=-1e-4)}}),
+           dict(good, pump_mismatch={"nominal": {"i_up": 1e-4}, "samples": {"1": pump}})]
+    for b in bad:
+        with pytest.raises(ln.LoopNoiseError):
+            ln.check_result(b)
 
 
 def test_measure_refuses_a_header_of_another_supply_or_temperature(tmp_path):

@@ -28,16 +28,34 @@ def vco_dict(f_osc=3.6e9, c2=12.6):
     ph = np.linspace(0, 2 * np.pi, 48, endpoint=False)
     return {"f_osc_hz": f_osc, "isf": {"phase": ph.tolist(), "gamma": np.sin(ph).tolist(), "rms": 0.7071, "dc": 0.01},
             "sources": {k: {"c2": c2 * v, "c3": 0.0 if k == "vco.coil" else c2 * v * 1e5} for k, v in share.items()},
-            "kvbtail_hz_per_v": 50e6, "seconds": 1.0}
+            "kvbtail_hz_per_v": 50e6, "kvdda_hz_per_v": -90e6, "vtune_load_f": 0.35e-12, "seconds": 1.0}
 
 
-def loop_dict(freq, div=30e-15, pfd=50e-15):
+def classes(f, window, band, corner=10e6, flicker=1e6):
+    """The on state's parts of one group: WINDOW white flat, BAND white with one pole at CORNER, and the
+    flicker of both (corner FLICKER)."""
+    f = np.asarray(f, float)
+    b = band / (1 + (f / corner) ** 2)
+    return {"window": np.full(f.size, window).tolist(), "band": b.tolist(),
+            "flicker": ((window + band) * flicker / f).tolist()}
+
+
+def currents(delta, icp=100e-6, both=0.0):
+    return {"i_up": icp * (1 + delta / 2), "i_dn": icp * (1 - delta / 2), "i_both": both * icp}
+
+
+def loop_dict(freq, div=30e-15, pfd=50e-15, samples=(0.01, -0.02, 0.005)):
     f = np.asarray(freq, float)
-    on, off = 2.8e-23 * (1 + 1e6 / f), 1e-27 * (1 + 1e5 / f)
-    return {"freq_hz": f.tolist(), "pump_on": {"cp": on.tolist(), "bias": (0.3 * on).tolist()},
+    cp, bias = classes(f, 1.0e-23, 1.8e-23), classes(f, 0.0, 0.8e-23)
+    on = {k: np.sum([c[p] for p in ("window", "band", "flicker")], axis=0).tolist() for k, c in (("cp", cp), ("bias", bias))}
+    off = 1e-27 * (1 + 1e5 / f)
+    return {"freq_hz": f.tolist(), "pump_on": on, "pump_on_classes": {"cp": cp, "bias": bias},
             "pump_off": {"cp": off.tolist(), "bias": off.tolist()},
             "lpf_vtune": {"lpf": (2e-16 / (1 + (f / 5e6) ** 2)).tolist()},
             "vbtail": {"bias": (4e-16 * (1 + 1e5 / f)).tolist()},
+            "vtune_load_f": 25e-15, "cpout_load_f": 0.2e-12,
+            "pump_mismatch": {"nominal": currents(0.003, both=0.003),
+                              "samples": {str(k + 1): currents(v, both=v) for k, v in enumerate(samples)}},
             "div_jitter_s": div, "pfd_jitter_s": pfd, "seconds": 1.0}
 
 
@@ -47,15 +65,25 @@ def base():
     op = noise.operating_point(params)
     f = noise.freq_grid()
     duty = noise.locked_duty(params)
-    mash = noise.mash_psd(FREF, op["f_out_hz"], f)
-    return {"params": params, "op": op, "f": f, "duty": duty, "mash": mash}
+    x = noise.mash_time_error()
+    mash = noise.mash_psd(FREF, op["f_out_hz"], f, x=x)
+    fold = noise.fold_psd(FREF, op["f_out_hz"], f, -0.02, -0.02, duty["overlap_s"], x=x)   # loop_dict's worst
+    return {"params": params, "op": op, "f": f, "duty": duty, "mash": mash, "fold": fold, "x": x}
 
 
 def combine(base, vco=None, loop=None, **kw):
     kw.setdefault("duty", base["duty"])
+    kw.setdefault("fold_noise", base["fold"])
     return noise.combine(base["params"], vco_dict() if vco is None else vco,
                          loop_dict(base["f"]) if loop is None else loop, op=base["op"],
                          mash_noise=base["mash"], freq=base["f"], **kw)
+
+
+def loaded(base, loop=None, vco=None):
+    """The test's operating point with the loads of LOOP and VCO (loop_dict's and vco_dict's by default)."""
+    loop = loop_dict(base["f"]) if loop is None else loop
+    vco = vco_dict() if vco is None else vco
+    return noise.loaded_op(base["op"], loop["cpout_load_f"], loop["vtune_load_f"] + vco["vtune_load_f"])
 
 
 def at(f, x):
@@ -123,15 +151,17 @@ def test_vco_source_is_high_passed_and_the_pump_low_passed(base):
     vco = np.asarray(r["sources"]["vco_pair"])
     assert vco[hi] == pytest.approx(own[hi], rel=0.05)
     assert vco[lo] < 1e-3 * own[lo]
-    # the pump: S_i (2 pi N / Icp)^2 in the band, far below it above
+    # the pump: S_i (2 pi N / Icp)^2 in the band, far below it above; S_i the window devices' white
+    # noise times the duty d, the band-limited devices' and every flicker times d^2
     loop = loop_dict(f)
     d = r["duty"]["duty"]
-    s_i = d * np.asarray(loop["pump_on"]["cp"]) + (1 - d) * np.asarray(loop["pump_off"]["cp"])
+    c = {k: np.asarray(v) for k, v in loop["pump_on_classes"]["cp"].items()}
+    s_i = d * c["window"] + d ** 2 * (c["band"] + c["flicker"]) + (1 - d) * np.asarray(loop["pump_off"]["cp"])
     own = s_i * (2 * math.pi * 24.0 / base["op"]["icp_a"]) ** 2
     pump = np.asarray(r["sources"]["pump_cp"])
     assert pump[lo] == pytest.approx(own[lo], rel=0.05)
     assert pump[hi] < 0.1 * own[hi]
-    _, hp, lp = noise.transfer(base["op"], f)
+    _, hp, lp = noise.transfer(loaded(base), f)
     assert np.all(hp[f < fc / 10] < 0.05) and np.all(lp[f > 20 * fc] < 0.05)
 
 
@@ -140,7 +170,7 @@ def test_vbtail_and_filter_voltages_turn_into_frequency_noise(base):
     f = base["f"]
     hi = at(f, 30 * base["op"]["fc_hz"])
     loop = loop_dict(f)
-    _, hp, _ = noise.transfer(base["op"], f)
+    _, hp, _ = noise.transfer(loaded(base), f)
     vb = 50e6 ** 2 * np.asarray(loop["vbtail"]["bias"]) / f ** 2 * hp
     assert r["sources"]["vbtail_bias"][hi] == pytest.approx(vb[hi], rel=1e-9)
     lpf = base["op"]["kvco_hz_per_v"] ** 2 * np.asarray(loop["lpf_vtune"]["lpf"]) / f ** 2 * hp
@@ -217,20 +247,150 @@ def test_duty_of_the_model_locked_run(base):
     assert abs(d["e_mean_s"] - still["e_mean_s"]) < 10e-12
 
 
+def _pump_i(loop, name, d, k):
+    c = {p: np.asarray(v)[k] for p, v in loop["pump_on_classes"][name].items()}
+    return d * c["window"] + d ** 2 * (c["band"] + c["flicker"]) + (1 - d) * np.asarray(loop["pump_off"][name])[k]
+
+
 def test_pump_noise_follows_the_duty_on_and_off_in_both_orders(base):
     f = base["f"]
     d1, d2 = dict(base["duty"], mean_abs_e_s=0.0), dict(base["duty"], mean_abs_e_s=1e-9)
     r1, r2 = combine(base, duty=d1), combine(base, duty=d2)
-    on, off = np.asarray(loop_dict(f)["pump_on"]["cp"]), np.asarray(loop_dict(f)["pump_off"]["cp"])
+    loop = loop_dict(f)
     k = at(f, 100e3)
     a1, a2 = r1["duty"]["duty"], r2["duty"]["duty"]
     ratio = r2["sources"]["pump_cp"][k] / r1["sources"]["pump_cp"][k]
-    assert ratio == pytest.approx((a2 * on[k] + (1 - a2) * off[k]) / (a1 * on[k] + (1 - a1) * off[k]), rel=1e-9)
+    assert ratio == pytest.approx(_pump_i(loop, "cp", a2, k) / _pump_i(loop, "cp", a1, k), rel=1e-9)
+    assert r2["pump_weights"] == {"window": a2, "band": a2 ** 2, "flicker": a2 ** 2}
+    # the parts' shares add up to the pump's
+    parts = r2["pump_parts_ps"]
+    assert math.hypot(*[parts[f"cp.{p}"] for p in ("window", "band", "flicker", "off")]) == \
+        pytest.approx(r2["budget_ps"]["pump_cp"], rel=1e-3)     # the power law between points is not linear in S
     # on and off swapped give another answer
     swapped = loop_dict(f)
     swapped["pump_on"], swapped["pump_off"] = swapped["pump_off"], swapped["pump_on"]
+    swapped["pump_on_classes"]["cp"] = {p: (np.asarray(v) * 0 + np.asarray(loop["pump_off"]["cp"]) / 3).tolist()
+                                        for p, v in loop["pump_on_classes"]["cp"].items()}
+    swapped["pump_on_classes"]["bias"] = {p: (np.asarray(v) * 0 + np.asarray(loop["pump_off"]["bias"]) / 3).tolist()
+                                          for p, v in loop["pump_on_classes"]["bias"].items()}
     r3 = combine(base, loop=swapped, duty=d1)
     assert r3["sources"]["pump_cp"][k] > 2 * r1["sources"]["pump_cp"][k]
+
+
+def test_a_white_source_of_known_band_through_the_window(base):
+    """The weighting against a gated noise made here: a white source over the whole period (a device that
+    conducts only in the window) passes d of its power to the loop band, one band-limited far below
+    the reference rate (frozen over the window) d^2; the two classes swapped are a factor 1/d apart."""
+    rng = np.random.default_rng(11)
+    per, on = 64, 4                                   # samples a reference period; the window's share 1/16
+    d = on / per
+    n = per * 2 ** 16
+    gate = (np.arange(n) % per < on).astype(float)
+    white = rng.normal(0, 1, n)
+    alpha = 2 * np.pi / (per * 50)                    # one pole at f_ref / 50
+    from scipy.signal import lfilter
+    slow = lfilter([alpha], [1, alpha - 1], rng.normal(0, 1, n))
+
+    def baseband(x, top):                             # the PSD's sum over (0, top), by Welch at the fine rate
+        fb, s = noise.welch_psd(x, per * FREF, 2 ** 14)
+        return float(np.sum(s[(fb > 0) & (fb < top)]))
+    # the loop sees offsets up to f_ref / 2; the slow source's own band ends far below that
+    w_white = baseband(gate * white, FREF / 2) / baseband(white, FREF / 2)
+    w_slow = baseband(gate * slow, FREF / 20) / baseband(slow, FREF / 20)
+    assert w_white == pytest.approx(noise.gate_weight("window", d), rel=0.05)
+    assert w_slow == pytest.approx(noise.gate_weight("band", d), rel=0.05)
+    assert noise.gate_weight("flicker", d) == noise.gate_weight("band", d)
+    # the classes swapped would be wrong by 1/d (16): the test above would catch it
+    assert noise.gate_weight("window", d) / noise.gate_weight("band", d) == pytest.approx(1 / d)
+    with pytest.raises(noise.NoiseError):
+        noise.gate_weight("white", d)
+    # and combine() weights the classes so: the window's white d, the band-limited white d^2 (at 5 MHz,
+    # where the white parts outweigh the flicker)
+    f = base["f"]
+    k = at(f, 5e6)
+    loop = loop_dict(f)
+    r = combine(base, loop=loop)
+    dd = r["duty"]["duty"]
+    gain = (2 * math.pi * 24.0 / base["op"]["icp_a"]) ** 2 * noise.transfer(loaded(base), f)[2][k]
+    cls = loop["pump_on_classes"]["cp"]
+    want = dd * cls["window"][k] + dd ** 2 * (cls["band"][k] + cls["flicker"][k]) + (1 - dd) * loop["pump_off"]["cp"][k]
+    assert r["sources"]["pump_cp"][k] == pytest.approx(want * gain, rel=1e-9)
+    # the weights of the two classes swapped give an answer that the line above refuses
+    swapped = dd ** 2 * cls["window"][k] + dd * (cls["band"][k] + cls["flicker"][k]) + (1 - dd) * loop["pump_off"]["cp"][k]
+    assert swapped / want > 1.5
+
+
+# --------------------------------------------------------------------------------- fold and supply
+
+def test_fold_of_a_white_error_of_known_spread():
+    """A gaussian detector error e of sigma rms, white: the folded part (delta / 2)(|e| - mean |e|) is
+    white with variance (delta / 2)^2 sigma^2 (1 - 2 / pi); its one-sided S_te = 2 var / f_ref. The
+    fold goes with delta^2 and not with its sign."""
+    rng = np.random.default_rng(5)
+    sigma_cycles = 0.7
+    x = rng.normal(0, sigma_cycles, 2 ** 20)
+    f = noise.freq_grid()
+    delta = 0.02
+    r = noise.fold_psd(FREF, F_OUT, f, delta, 0.0, 300e-12, x=x)
+    var = (delta / 2) ** 2 * (sigma_cycles / F_OUT) ** 2 * (1 - 2 / math.pi)
+    band = (f > 1e5) & (f < 70e6)
+    assert np.mean(r["s_te"][band]) == pytest.approx(2 * var / FREF, rel=0.03)
+    assert r["rms_s"] == pytest.approx(math.sqrt(var), rel=0.01)
+    # the static offset: mean charge zero, e0 = -delta mean|e + e0| / 2 (nothing from the overlap here)
+    assert r["e0_s"] == pytest.approx(-delta / 2 * sigma_cycles / F_OUT * math.sqrt(2 / math.pi), rel=0.01)
+    twice = noise.fold_psd(FREF, F_OUT, f, 2 * delta, 0.0, 300e-12, x=x)
+    assert np.mean(twice["s_te"][band]) / np.mean(r["s_te"][band]) == pytest.approx(4, rel=0.01)
+    other = noise.fold_psd(FREF, F_OUT, f, -delta, 0.0, 300e-12, x=x)
+    assert np.mean(other["s_te"][band]) == pytest.approx(np.mean(r["s_te"][band]), rel=0.01)
+    # the both-on current moves the static offset by -delta_both overlap
+    moved = noise.fold_psd(FREF, F_OUT, f, delta, 0.01, 300e-12, x=x)
+    assert moved["e0_s"] - r["e0_s"] == pytest.approx(-0.01 * 300e-12, rel=0.05)
+    for bad in ((math.nan, 0.0, 300e-12), (0.02, 0.0, -1e-12), (1.5, 0.0, 300e-12)):
+        with pytest.raises(noise.NoiseError):
+            noise.fold_psd(FREF, F_OUT, f, *bad, x=x)
+
+
+def test_fold_source_takes_the_worst_sample_in_both_orders(base):
+    f = base["f"]
+    a = combine(base, loop=loop_dict(f, samples=(0.01, -0.03, 0.005)), fold_noise=None)
+    b = combine(base, loop=loop_dict(f, samples=(0.03, -0.01, 0.005)), fold_noise=None)
+    assert a["fold"]["sample"] == "2" and b["fold"]["sample"] == "1"
+    assert a["fold"]["delta"] == pytest.approx(-0.03, rel=1e-9) and b["fold"]["delta"] == pytest.approx(0.03, rel=1e-9)
+    assert a["budget_ps"]["mash_fold"] == pytest.approx(b["budget_ps"]["mash_fold"], rel=0.02)
+    c = combine(base, loop=loop_dict(f, samples=(0.01, -0.015, 0.005)), fold_noise=None)
+    assert a["budget_ps"]["mash_fold"] / c["budget_ps"]["mash_fold"] == pytest.approx(2, rel=0.03)
+    assert a["fold"]["ps_per_percent"] == pytest.approx(a["budget_ps"]["mash_fold"] / 3, rel=1e-9)
+    # the MASH's own error, 0.6 VCO cycles rms, folded at 3%: its share is a real part of the budget
+    assert 0.05 < a["budget_ps"]["mash_fold"] < 1.0
+
+
+def test_supply_share_follows_the_pushing_at_the_stated_density(base):
+    f = base["f"]
+    r = combine(base)
+    _, hp, _ = noise.transfer(loaded(base), f)
+    want = (-90e6) ** 2 * noise.SUPPLY_NOISE_V_RTHZ ** 2 / f ** 2 * hp
+    assert np.allclose(r["sources"]["supply_vdda"], want, rtol=1e-12, atol=0)
+    vco = vco_dict()
+    vco["kvdda_hz_per_v"] = -180e6
+    r2 = combine(base, vco=vco)
+    assert r2["budget_ps"]["supply_vdda"] == pytest.approx(2 * r["budget_ps"]["supply_vdda"], rel=1e-9)
+    assert r["supply"]["density_v_rthz"] == noise.SUPPLY_NOISE_V_RTHZ
+
+
+def test_the_loop_transfer_holds_the_loads_on_the_filter(base):
+    r = combine(base)
+    op = r["op"]
+    r1, c1, c2, r3, c3 = base["op"]["filter"]
+    assert op["filter"] == pytest.approx([r1, c1 + 0.2e-12, c2, r3, c3 + 0.375e-12], rel=1e-12)
+    assert op["filter_cell"] == pytest.approx(base["op"]["filter"], rel=1e-12)
+    assert op["c_in_load_f"] == 0.2e-12 and op["c_vtune_load_f"] == pytest.approx(0.375e-12)
+    # more capacitance at vtune pushes the R3-C3 pole down: less phase margin than the cell alone
+    assert op["pm_deg"] < op["pm_deg_cell"]
+    bare = noise.loaded_op(base["op"], 0.0, 0.0)
+    assert bare["pm_deg"] == pytest.approx(base["op"]["pm_deg"], abs=0.05)
+    assert bare["bw_hz"] == pytest.approx(base["op"]["bw_hz"], rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.loaded_op(base["op"], -1e-15, 0.0)
 
 
 # ------------------------------------------------------------------------------------------- budget
@@ -239,7 +399,7 @@ def test_budget_squares_sum_to_the_total_and_follow_each_source(base):
     r = combine(base)
     assert r["estimate"] == noise.ESTIMATE and "model estimate" in r["estimate"]
     names = {"vco_pair", "vco_tail", "vco_varactor", "vco_banks", "vco_coil", "vbtail_bias", "lpf", "pump_cp",
-             "pump_bias", "div", "pfd", "mash"}
+             "pump_bias", "div", "pfd", "mash", "mash_fold", "supply_vdda"}
     assert set(r["budget_ps"]) == names and set(r["sources"]) == names
     assert math.sqrt(sum(v ** 2 for v in r["budget_ps"].values())) == pytest.approx(r["jitter_rms_ps"], rel=1e-9)
     assert np.allclose(np.sum([r["sources"][k] for k in names], axis=0), r["total"], rtol=1e-12)
@@ -250,7 +410,7 @@ def test_budget_squares_sum_to_the_total_and_follow_each_source(base):
     assert ra["budget_ps"]["pfd"] == pytest.approx(3 * ra["budget_ps"]["div"], rel=1e-9)
     assert rb["budget_ps"]["div"] == pytest.approx(ra["budget_ps"]["pfd"], rel=1e-9)
     # a white time error in the band goes through at the output's own time: share ~ sigma sqrt(2 B_n / f_ref)
-    _, _, lp = noise.transfer(base["op"], base["f"])
+    _, _, lp = noise.transfer(loaded(base), base["f"])
     bn = noise.integrate(base["f"], lp)
     assert ra["budget_ps"]["div"] == pytest.approx(20e-3 * math.sqrt(2 * bn / FREF), rel=1e-9)
 
@@ -270,6 +430,16 @@ def _loop_variants(f):
     d = copy.deepcopy(good); d["pfd_jitter_s"] = -1e-15; out.append(d)
     d = copy.deepcopy(good); d["pump_off"]["cp"] = [0.0] * len(f); out.append(d)
     d = copy.deepcopy(good); d["pump_on"]["cp"] = ["x"] * len(f); out.append(d)
+    d = copy.deepcopy(good); del d["pump_on_classes"]; out.append(d)
+    d = copy.deepcopy(good); del d["pump_on_classes"]["cp"]["flicker"]; out.append(d)
+    d = copy.deepcopy(good); d["pump_on_classes"]["cp"]["band"] = [0.0] * len(f); out.append(d)   # no longer the sum
+    d = copy.deepcopy(good); d["pump_on_classes"]["bias"]["window"][3] = -1e-30; out.append(d)
+    d = copy.deepcopy(good); d["vtune_load_f"] = 25.0; out.append(d)                  # in fF, not F
+    d = copy.deepcopy(good); d["cpout_load_f"] = -1e-13; out.append(d)
+    d = copy.deepcopy(good); del d["pump_mismatch"]; out.append(d)
+    d = copy.deepcopy(good); d["pump_mismatch"]["samples"] = {}; out.append(d)
+    d = copy.deepcopy(good); d["pump_mismatch"]["samples"]["2"]["i_dn"] = -1e-4; out.append(d)
+    d = copy.deepcopy(good); del d["pump_mismatch"]["nominal"]["i_both"]; out.append(d)
     return out
 
 
@@ -284,6 +454,10 @@ def _vco_variants():
     d = copy.deepcopy(good); d["f_osc_hz"] = 3.2e9; out.append(d)
     d = copy.deepcopy(good); d["isf"]["gamma"] = d["isf"]["gamma"][:-1]; out.append(d)
     d = copy.deepcopy(good); del d["isf"]["rms"]; out.append(d)
+    d = copy.deepcopy(good); del d["kvdda_hz_per_v"]; out.append(d)
+    d = copy.deepcopy(good); d["kvdda_hz_per_v"] = 0.0; out.append(d)
+    d = copy.deepcopy(good); d["vtune_load_f"] = math.nan; out.append(d)
+    d = copy.deepcopy(good); d["vtune_load_f"] = 350.0; out.append(d)                 # in fF
     return out
 
 

@@ -99,6 +99,10 @@ PFD_T0, PFD_EDGE, PFD_RSRC = 1.0e-9, 40e-12, 50
 PFD_AFTER = 1.5e-9        # s: the detector's run lasts this beyond its edges
 START_FRACTION = 0.1      # a transition starts 10% of vdd from the rail it leaves
 GROUPS = {"cp": "xcp", "bias": "xbias", "lpf": "xlpf"}
+CLASS_REF_HZ = 1e6        # a device's white noise level is read here (above flicker, below the mirror poles)
+BAND_RATIO = 0.1          # band-limited: its white noise at f_ref / 2 under this share of that at CLASS_REF_HZ
+F_LOAD = 1e6              # Hz: the .ac of the loads on vtune and on the pump's output
+C_LOAD_MAX = 100e-12      # F: a node load beyond this is not a capacitance in farads
 REPORT_FREQS = (1e4, 1e5, 1e6, 1e7)
 FLICKER_WORDS = ("flicker", "1overf", "1/f")
 
@@ -152,13 +156,16 @@ def read_raw(path):
     return names, data
 
 
-def device_spectra(names, data, prefix="onoise_", white=False):
+def device_spectra(names, data, prefix="onoise_", white=False, flicker=False):
     """(frequency, {device: spectrum}) from a noise plot: each device's per-source vectors summed.
 
     A vector PREFIX + D is a device total when other vectors are named PREFIX + D + '_' + source; it is
     dropped and its sources summed (each source vector counted once, by column). A vector with neither
     a total above it nor sources below it is a device of one source. white=True leaves out the flicker
-    sources (names holding flicker, 1overf or 1/f)."""
+    sources (names holding flicker, 1overf or 1/f); flicker=True keeps only those (a device without
+    one is then absent)."""
+    if white and flicker:
+        raise LoopNoiseError("device_spectra: white and flicker exclude each other")
     if "frequency" not in names:
         raise LoopNoiseError("the noise plot has no frequency vector")
     freq = data[:, names.index("frequency")]
@@ -177,7 +184,8 @@ def device_spectra(names, data, prefix="onoise_", white=False):
         owners = [t for t in totals if n.startswith(t + "_")]
         device = max(owners, key=len) if owners else n
         source = n[len(device) + 1:] if owners else n
-        if white and any(w in source.lower() for w in FLICKER_WORDS):
+        is_flicker = any(w in source.lower() for w in FLICKER_WORDS)
+        if (white and is_flicker) or (flicker and not is_flicker):
             continue
         out[device] = out.get(device, 0.0) + data[:, k]
     if np.any([np.any(v < 0) for v in out.values()]):
@@ -214,6 +222,49 @@ def group_spectra(spectra, groups):
         if key not in sums:
             raise LoopNoiseError(f"no noise vector of a device under {groups[key]} ({key})")
     return sums, rest
+
+
+def device_classes(freq, white, flicker, fref, groups):
+    """Each device's class at the pump's output (module docstring, 1) from its own white spectrum WHITE
+    ({device: spectrum at FREQ}): "band" (band-limited below the reference rate) where its white noise at
+    f_ref / 2 is under BAND_RATIO of its level at CLASS_REF_HZ, else "window" (a device with no white
+    noise at CLASS_REF_HZ is "window"). Returns (sums, table): sums {group: {"window": the white noise of
+    its window devices, "band": that of its band-limited devices, "flicker": the flicker (FLICKER, the
+    devices' flicker spectra) of all its devices}} on FREQ; table [[device, group, class, white at
+    CLASS_REF_HZ (A^2/Hz), ratio]] for every device of a group, largest white noise first. GROUPS as
+    group_spectra's; a group without a device raises, as do frequencies that do not reach f_ref / 2."""
+    freq = np.asarray(freq, float)
+    half = fref / 2
+    if not (freq[0] <= CLASS_REF_HZ and freq[-1] >= half * (1 - 1e-9)):
+        raise LoopNoiseError(f"the noise run {freq[0]:g}..{freq[-1]:g} Hz does not reach {CLASS_REF_HZ:g} and "
+                             f"{half:g} Hz, where the devices' classes are read")
+    zero = np.zeros(freq.size)
+    sums = {g: {"window": zero.copy(), "band": zero.copy(), "flicker": zero.copy()} for g in groups}
+    table = []
+
+    def level(s, x):
+        return float(np.exp(np.interp(math.log(x), np.log(freq), np.log(np.maximum(s, 1e-300))))) if np.any(s > 0) else 0.0
+    devices = set(white) | set(flicker)
+    found = set()
+    for device in devices:
+        top = instance_path(device)[0]
+        owner = [g for g, inst in groups.items() if inst.lower() == top]
+        if not owner:
+            continue
+        g = owner[0]
+        found.add(g)
+        w = np.asarray(white.get(device, zero), float)
+        ref, at_half = level(w, CLASS_REF_HZ), level(w, half)
+        ratio = at_half / ref if ref > 0 else math.inf
+        kind = "band" if ratio < BAND_RATIO else "window"
+        sums[g][kind] = sums[g][kind] + w
+        sums[g]["flicker"] = sums[g]["flicker"] + np.asarray(flicker.get(device, zero), float)
+        table.append([device, g, kind, ref, ratio])
+    for g, inst in groups.items():
+        if g not in found:
+            raise LoopNoiseError(f"no noise vector of a device under {inst} ({g})")
+    table.sort(key=lambda row: -row[3])
+    return sums, table
 
 
 def on_grid(freq, spectrum, grid):
@@ -386,24 +437,38 @@ def _text(x):
     return x
 
 
-def loop_around(cells_text, vco_ports, vt_net, icp, up_on, dn_on, out_net):
+SWITCH_PINS = ("up", "upb", "dn", "dnb")
+
+
+def driver_inputs(cp_ports, icp, up_on, dn_on):
+    """{pin: the input level of its driver, "0" or "vdd"} for the pump's switch pins (an inverter
+    drives each): a pin that must be high has its driver's input low."""
+    nets = blocks.cp_nets(cp_ports, icp, up_on, dn_on, "out")
+    return {pin: "0" if nets[pin] == "one" else "vdd" for pin in SWITCH_PINS}
+
+
+def loop_around(cells_text, vco_ports, vt_net, icp, up_on, dn_on, out_net, driven=False, vco_vt=None):
     """The cells around the bias cell as the loop has them (bias, pump with its switch drivers, VCO on
-    vbtail and vtune, monitor), with spice/pll.spice's wire loads."""
+    vbtail and vtune, monitor), with spice/pll.spice's wire loads. driven=True: each driver's input
+    comes from a DC source vdrv_PIN (so a .control block can switch the pump between ops). VCO_VT: the
+    VCO's vtune net where it is not VT_NET (the deck then holds it)."""
     cp_ports = _ports(cells_text, "cp")
     nets = blocks.cp_nets(cp_ports, icp, up_on, dn_on, out_net)
-    drive = {}
-    for pin in ("up", "upb", "dn", "dnb"):
-        drive[pin] = nets[pin]          # the level the pin must have
+    for pin in SWITCH_PINS:
         nets[pin] = pin
-    vco = {"outp": "outp", "outn": "outn", "vtune": vt_net, "vbtail": "vbtail", "vdd": "vdd", "vss": "0"}
+    vco = {"outp": "outp", "outn": "outn", "vtune": vco_vt or vt_net, "vbtail": "vbtail", "vdd": "vdd", "vss": "0"}
     vco.update({p: "zero" for p in vco_ports if p.startswith(("band[", "fine["))})
     lines = ["vdd vdd 0 {vdd}", "xtiehi one vdd 0 sg13g2_tiehi", "xtielo zero vdd 0 sg13g2_tielo",
              blocks.instance("xbias", "bias", _ports(cells_text, "bias"), blocks.bias_nets()),
              blocks.instance("xcp", "cp", cp_ports, nets),
-             "* the detector's last stages (kit inv_8, inputs at the rails) hold the pump's switch inputs"]
-    for pin, level in drive.items():
-        lines += [f"xdrv_{pin} {pin} {'0' if level == 'one' else 'vdd'} vdd 0 sg13g2_inv_8",
-                  f"cw_{pin} {pin} 0 {{13f*cap_cpara}}"]
+             "* the detector's last stages (kit inv_8) hold the pump's switch inputs"]
+    for pin, level in driver_inputs(cp_ports, icp, up_on, dn_on).items():
+        if driven:
+            lines += [f"xdrv_{pin} {pin} din_{pin} vdd 0 sg13g2_inv_8",
+                      f"vdrv_{pin} din_{pin} 0 dc {'0' if level == '0' else '{vdd}'}"]
+        else:
+            lines.append(f"xdrv_{pin} {pin} {level} vdd 0 sg13g2_inv_8")
+        lines.append(f"cw_{pin} {pin} 0 {{13f*cap_cpara}}")
     lines += [blocks.instance("xvco", "vco", vco_ports, vco),
               blocks.instance("xvtmon", "vtmon", _ports(cells_text, "vtmon"),
                               {"vtune": vt_net, "vthi": "vthi", "vtlo": "vtlo", "clk": "zero", "hi": "hi",
@@ -418,17 +483,95 @@ def noise_lines(out, tag, grid, plot):
     return [f"noise {out} vnin dec {n} {f0:.6e} {f1:.6e} 1", f"setplot noise{plot}", f"write {tag}.raw"]
 
 
-def pump_deck(header, netlist, cells_text, icp, vtune, grid, both_on, temp=None):
+def pump_deck(header, netlist, cells_text, icp, vtune, grid, both_on, temp=None, noise=True):
+    """The pump's output current (out held at VTUNE) with up and dn both on or idle: its .noise on GRID,
+    or with noise=False its operating point alone (the net current i(vs), up less down)."""
     vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     state = "up and dn on" if both_on else "idle"
-    lines = [f"* loop noise: the pump's output noise current, {state}, icp {icp}, out held at {vtune:g} V",
+    what = "output noise current" if noise else "net output current"
+    lines = [f"* loop noise: the pump's {what}, {state}, icp {icp}, out held at {vtune:g} V",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
              *loop_around(cells_text, vco_ports, "vo", icp, both_on, both_on, "cpout"),
              "cw_cp cpout 0 {15f*cap_cpara}", "vs cpout vo 0", f"vo vo 0 {vtune:.6g}",
              "hs ns 0 vs 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
              ".control", *blocks.control_head(temp), "set sqrnoise", "set filetype=ascii",
-             "op", "print i(vs)", *noise_lines("v(ns)", "pump", grid, 1), "quit", ".endc", ".end"]
+             "op", "print i(vs)", *(noise_lines("v(ns)", "pump", grid, 1) if noise else []), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def load_deck(header, netlist, cells_text, icp, vtune, temp=None):
+    """The capacitance that the loop puts on vtune besides the filter and the VCO (the window monitor's
+    input, vtune's wire; the oscillating VCO's own is tools/vco_noise.py's) and on the pump's output (the
+    idle pump, its wire): each node held at VTUNE by a source (the VCO's vtune by one of its own), an .ac
+    at F_LOAD with AC 1 on one source at a time; printed as c_vtune, g_vtune, c_cpout, g_cpout (F, S: the
+    imaginary part of the admittance over 2 pi F_LOAD, and its real part)."""
+    vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    w = 2 * math.pi * F_LOAD
+    lines = [f"* loop noise: the loads on vtune and on the pump's output, pump idle, icp {icp}, both at {vtune:g} V",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
+             *loop_around(cells_text, vco_ports, "vtune", icp, False, False, "cpout", vco_vt="vtvco"),
+             "cw_cp cpout 0 {15f*cap_cpara}", "cw_vt vtune 0 {15f*cap_cpara}",
+             f"vtv vtvco 0 dc {vtune:.6g}",
+             f"vtl vtune 0 dc {vtune:.6g} ac 1", f"vcl cpout 0 dc {vtune:.6g} ac 0",
+             ".control", *blocks.control_head(temp), "op",
+             f"ac lin 1 {F_LOAD:.6e} {F_LOAD:.6e}",
+             f"let c_vtune = -imag(i(vtl)) / {w:.9e}", "let g_vtune = -real(i(vtl))", "print c_vtune", "print g_vtune",
+             "alter vtl acmag=0", "alter vcl acmag=1", f"ac lin 1 {F_LOAD:.6e} {F_LOAD:.6e}",
+             f"let c_cpout = -imag(i(vcl)) / {w:.9e}", "let g_cpout = -real(i(vcl))", "print c_cpout", "print g_cpout",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def switch_deck(header, netlist, cells_text, vdd, icp, vtune, temp=None):
+    """The pump's currents into out held at VTUNE, in one circuit (so one mismatch sample), as the loop
+    holds the pump: three operating points, up alone, down alone and both on, the switch drivers'
+    inputs altered between them. Printed: i_up (A, sourced), i_dn (A, sunk), i_both (A, net, up less
+    down)."""
+    vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    cp_ports = _ports(cells_text, "cp")
+    ctl = [".control", *blocks.control_head(temp)]
+    for tag, up_on, dn_on, sign in (("i_up", True, False, ""), ("i_dn", False, True, "-"), ("i_both", True, True, "")):
+        for pin, level in driver_inputs(cp_ports, icp, up_on, dn_on).items():
+            ctl.append(f"alter vdrv_{pin} dc={0.0 if level == '0' else float(vdd):.6g}")
+        ctl += ["op", f"let {tag} = {sign}i(vs)", f"print {tag}"]
+    lines = [f"* loop noise: the pump's currents, up alone, down alone and both, icp {icp}, out held at {vtune:g} V",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
+             *loop_around(cells_text, vco_ports, "vo", icp, True, True, "cpout", driven=True),
+             "cw_cp cpout 0 {15f*cap_cpara}", "vs cpout vo 0", f"vo vo 0 {vtune:.6g}",
+             *ctl, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+def mismatch_header(text, seed):
+    """HEADER's text with the kit's mismatch sections of the transistors, resistors, capacitors and
+    bipolars (SECTION_mismatch, as a sign-off sample has them) and `.option seed=SEED` in place of any
+    seed line. A header without the transistors' .lib line raises."""
+    lines, changed = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if line.lstrip().lower().startswith(".option") and "seed" in line.lower():
+            continue
+        if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1].strip('"')).name in MISMATCH_LIBS:
+            changed.add(Path(words[1].strip('"')).name)
+            if not words[2].endswith("_mismatch"):
+                line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        lines.append(line)
+    if "cornerMOSlv.lib" not in changed:
+        raise LoopNoiseError("the header has no .lib line of cornerMOSlv.lib to draw a mismatch sample from")
+    return "\n".join(lines) + f"\n.option seed={int(seed)}\n"
+
+
+def pump_samples(path=ROOT / "signoff/pll.limits.toml"):
+    """The seeds of the static phase error row's mismatch samples: 1 .. its samples (sample k is seed k)."""
+    import tomllib
+    rows = [r for r in tomllib.loads(Path(path).read_text()).get("spec", [])
+            if r.get("figure") == "pump.static_phase_error_ps"]
+    if len(rows) != 1 or not isinstance(rows[0].get("samples"), int) or rows[0]["samples"] < 1:
+        raise LoopNoiseError(f"{path}: no single row of pump.static_phase_error_ps with a sample count")
+    return tuple(range(1, rows[0]["samples"] + 1))
 
 
 def idle_deck(header, netlist, cells_text, icp, vtune, grid, temp=None):
@@ -560,7 +703,14 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
         ("loopn_pump_on", pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, True), ("pump.raw",)),
         ("loopn_pump_off", pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, False), ("pump.raw",)),
         ("loopn_idle", idle_deck(header_path, netlist_path, cells_text, icp, vtune, grid), ("vtune.raw", "vbtail.raw")),
+        ("loopn_load", load_deck(header_path, netlist_path, cells_text, icp, vtune), ()),
     ]
+    seeds = pump_samples()
+    decks.append(("loopn_mm0", switch_deck(header_path, netlist_path, cells_text, vdd, icp, vtune), ()))
+    for seed in seeds:
+        path = folder / f"loopn_header_seed{seed}.spice"
+        path.write_text(mismatch_header(header_text, seed))
+        decks.append((f"loopn_mm{seed}", switch_deck(path, netlist_path, cells_text, vdd, icp, vtune), ()))
     with ThreadPoolExecutor(max_workers=LANES) as lanes:
         futures = {name: lanes.submit(runner.run, name, text, outputs) for name, text, outputs in decks}
         printed = {name: f.result() for name, f in futures.items()}
@@ -572,6 +722,20 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
         res[f"pump_{state}"] = sums
         det["i_dc_a"] = blocks.print_values(printed[name], ("i(vs)",))["i(vs)"]
         details[f"pump_{state}"] = det
+    # the on state's devices by class (module docstring, 1)
+    names, data = read_raw(runner.path("loopn_pump_on", "pump.raw"))
+    freq, white = device_spectra(names, data, white=True)
+    _, flick = device_spectra(names, data, flicker=True)
+    classes, table = device_classes(freq, white, flick, FREF, {"cp": "xcp", "bias": "xbias"})
+    res["pump_on_classes"] = {g: {k: on_grid(freq, v, grid).tolist() for k, v in parts.items()}
+                              for g, parts in classes.items()}
+    details["pump_on"]["classes"] = table
+    loads = blocks.print_values(printed["loopn_load"], ("c_vtune", "g_vtune", "c_cpout", "g_cpout"))
+    res["vtune_load_f"], res["cpout_load_f"] = loads["c_vtune"], loads["c_cpout"]
+    details["loads"] = loads
+    currents = {seed: blocks.print_values(printed[f"loopn_mm{seed}"], ("i_up", "i_dn", "i_both"))
+                for seed in (0,) + seeds}
+    res["pump_mismatch"] = {"nominal": currents[0], "samples": {str(seed): currents[seed] for seed in seeds}}
     sums, det = _spectra_of(runner.path("loopn_idle", "vtune.raw"), GROUPS, grid)
     res["lpf_vtune"] = {"lpf": sums["lpf"]}
     det["cp_and_bias_v2_per_hz"] = {"cp": sums["cp"], "bias": sums["bias"]}
@@ -597,7 +761,9 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
     return res
 
 
-INTERFACE_KEYS = ("freq_hz", "pump_on", "pump_off", "lpf_vtune", "vbtail", "div_jitter_s", "pfd_jitter_s", "seconds")
+INTERFACE_KEYS = ("freq_hz", "pump_on", "pump_off", "pump_on_classes", "lpf_vtune", "vbtail", "vtune_load_f",
+                  "cpout_load_f", "pump_mismatch", "div_jitter_s", "pfd_jitter_s", "seconds")
+PUMP_CLASSES = ("window", "band", "flicker")
 
 
 def check_result(res):
@@ -612,9 +778,29 @@ def check_result(res):
             s = np.asarray(res[key].get(part, []), float)
             if s.shape != (n,) or not np.all(np.isfinite(s)) or np.any(s < 0) or not np.any(s > 0):
                 raise LoopNoiseError(f"{key}.{part}: need {n} finite non-negative values, not all zero")
+    for part in ("cp", "bias"):
+        got = res["pump_on_classes"].get(part)
+        if not isinstance(got, dict) or sorted(got) != sorted(PUMP_CLASSES):
+            raise LoopNoiseError(f"pump_on_classes.{part}: need exactly {PUMP_CLASSES}")
+        for kind in PUMP_CLASSES:
+            s = np.asarray(got[kind], float)
+            if s.shape != (n,) or not np.all(np.isfinite(s)) or np.any(s < 0):
+                raise LoopNoiseError(f"pump_on_classes.{part}.{kind}: need {n} finite non-negative values")
     for key in ("div_jitter_s", "pfd_jitter_s"):
         if not (math.isfinite(res[key]) and res[key] > 0):
             raise LoopNoiseError(f"{key} = {res[key]!r} is not a finite positive time")
+    for key in ("vtune_load_f", "cpout_load_f"):
+        v = res[key]
+        if not (isinstance(v, float) and math.isfinite(v) and 0 < v < C_LOAD_MAX):
+            raise LoopNoiseError(f"{key} = {v!r} is not a capacitance (F) between 0 and {C_LOAD_MAX:g}")
+    mm = res["pump_mismatch"]
+    if not (isinstance(mm, dict) and isinstance(mm.get("samples"), dict) and mm["samples"]):
+        raise LoopNoiseError("pump_mismatch: no mismatch samples")
+    for name, v in [("nominal", mm.get("nominal"))] + list(mm["samples"].items()):
+        if not isinstance(v, dict) or sorted(v) != ["i_both", "i_dn", "i_up"]:
+            raise LoopNoiseError(f"pump_mismatch {name}: need i_up, i_dn and i_both")
+        if not all(isinstance(v[k], float) and math.isfinite(v[k]) for k in v) or not (v["i_up"] > 0 and v["i_dn"] > 0):
+            raise LoopNoiseError(f"pump_mismatch {name}: {v!r} are not the pump's currents (up and down positive)")
 
 
 # ------------------------------------------------------------------------------------------ command
@@ -630,6 +816,16 @@ def report_lines(res):
         for part in parts:
             vals = np.exp(np.interp(np.log(freqs), np.log(grid), np.log(np.maximum(res[key][part], 1e-300))))
             lines.append(f"{key + '.' + part:<20}{unit:<10}" + "".join(f"{v:>12.3e}" for v in vals))
+    for part in ("cp", "bias"):
+        for kind in PUMP_CLASSES:
+            vals = np.exp(np.interp(np.log(freqs), np.log(grid), np.log(np.maximum(res["pump_on_classes"][part][kind], 1e-300))))
+            lines.append(f"{'on.' + part + '.' + kind:<20}{'A^2/Hz':<10}" + "".join(f"{v:>12.3e}" for v in vals))
+    lines.append(f"vtune_load_f = {res['vtune_load_f']:.4e}   cpout_load_f = {res['cpout_load_f']:.4e}")
+    mm = res["pump_mismatch"]
+    def pct(c):
+        return 100 * (c["i_up"] - c["i_dn"]) / ((c["i_up"] + c["i_dn"]) / 2)
+    lines.append(f"pump up - down (each alone) over their mean: nominal {pct(mm['nominal']):+.2f} %; mismatch samples "
+                 + ", ".join(f"{k} {pct(v):+.2f}" for k, v in mm["samples"].items()) + " %")
     lines.append(f"div_jitter_s = {res['div_jitter_s']:.4e}   (charge estimate {res['div_jitter_charge_s']:.4e})")
     lines.append(f"pfd_jitter_s = {res['pfd_jitter_s']:.4e}   (charge estimate {res['pfd_jitter_charge_s']:.4e})")
     lines.append(f"seconds = {res['seconds']:.1f}")

@@ -106,7 +106,9 @@ MAX_SIDE_BY_SIDE = 2
 STEPS_PER_CYCLE = 200
 SETTLE_S = 8e-9            # start-up, amplitude and bank plates settled (plates: 1.6 ns time constant)
 STATE_WINDOW_S = 4e-9      # measured part of the state and push runs
-VB_STEP = 10e-3            # V, the tail gate offset of the push runs
+VB_STEP = 10e-3            # V, the tail gate offset of the push runs (and vdda's of the supply runs)
+VT_SINE_HZ = 500e6         # the vtune sine of the load run: two whole periods in the state window
+VT_SINE_AMP = 10e-3        # V, its amplitude (5 to 20 mV gave the same load to 0.1%)
 N_KICKS = 24
 KICK_PERIODS = 12
 KICK_Q = 2e-15             # C, one kick
@@ -298,18 +300,24 @@ class Plan:
         lines.append(f"{inst} {' '.join(nets.get(n, n) for n in cnets)} coil")
         return lines
 
-    def loop_lines(self, vb_offset=0.0, gate_offsets=None):
+    def loop_lines(self, vb_offset=0.0, gate_offsets=None, vdda_offset=0.0, vtune_sine=0.0):
         """The VCO as the loop holds it (model/blocks.py's VCO deck), with a DC offset in series with the
-        tail gate; with GATE_OFFSETS, its level written out (vco_flat) with those offsets on MOS gates."""
+        tail gate; with GATE_OFFSETS, its level written out (vco_flat) with those offsets on MOS gates;
+        VDDA_OFFSET on the supply of the VCO and the bias cell (vdda in the loop; the buffer's is vddd);
+        VTUNE_SINE (V) a sine of VT_SINE_HZ on vtune. v(ivt) is the current i(vt) (1 V/A)."""
         bias = blocks.instance("xbias", "bias", blocks.subckt_ports(self.cells, "bias"),
                                {**blocks.bias_nets(), "vbtail": "vbtail_b", "vdd": "vddb"})
         nets = {p: self.top[p] for p in self.vports}
         vco = [blocks.instance("xvco", "vco", self.vports, nets)] if gate_offsets is None else self.vco_flat(gate_offsets)
         return [f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
-                f"vddv vdd 0 {self.vdd}", f"vddb vddb 0 {self.vdd}", f"vddbuf vddbuf 0 {self.vdd}",
+                f"vddv vdd 0 {self.vdd + vdda_offset:.6g}", f"vddb vddb 0 {self.vdd + vdda_offset:.6g}",
+                f"vddbuf vddbuf 0 {self.vdd}",
                 "xtielo zero vddb 0 sg13g2_tielo", bias,
                 f"vpush vbtail vbtail_b dc {vb_offset:.6g}",
-                f"vt vtune 0 dc {self.vtune:.6f}", *bit_sources(self.vdd, self.band, self.fine, self.nband, self.nfine),
+                f"vt vtune 0 dc {self.vtune:.6f}" + (f" sin({self.vtune:.6f} {vtune_sine:.6g} {VT_SINE_HZ:.6e} 0 0 0)"
+                                                     if vtune_sine else ""),
+                "hvt ivt 0 vt 1",
+                *bit_sources(self.vdd, self.band, self.fine, self.nband, self.nfine),
                 *vco,
                 "xbuf outp outn clk clkb vddbuf 0 buf",
                 "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
@@ -318,9 +326,11 @@ class Plan:
     def control(self):
         return ["set num_threads=1", f"option temp={self.temp:g}"]
 
-    def tran_deck(self, title, stop, step, extra=(), save=("outp", "outn"), vb_offset=0.0, gate_offsets=None):
+    def tran_deck(self, title, stop, step, extra=(), save=("outp", "outn"), vb_offset=0.0, gate_offsets=None,
+                  vdda_offset=0.0, vtune_sine=0.0):
         waves = " ".join(f"v({n})" for n in save)
-        return "\n".join([f"* {title}", *self.loop_lines(vb_offset, gate_offsets), *extra, ".options method=trap",
+        return "\n".join([f"* {title}", *self.loop_lines(vb_offset, gate_offsets, vdda_offset, vtune_sine), *extra,
+                           ".options method=trap",
                           ".control", *self.control(), "set wr_singlescale", "set wr_vecnames",
                           "save " + " ".join(save), f"tran {step:.6g} {stop:.6e} 0 {step:.6g}",
                           f"wrdata wave.txt {waves}", "quit", ".endc", ".end"]) + "\n"
@@ -532,6 +542,28 @@ def read_raw_ascii(path):
 
 
 # ------------------------------------------------------------------------------------------ ISF
+
+def vtune_load(t, i_sine, t_base, i_base, amp, f_sine, t0, t1):
+    """The mean capacitance (F) that the oscillating VCO puts on vtune: the quadrature part at F_SINE of
+    the current into vtune (I_SINE of the run with a sine of AMP on vtune, less I_BASE of the same deck
+    without it, each a lock-in over [T0, T1], which must hold whole periods of F_SINE), over omega AMP.
+    i(vt) flows out of the circuit into the source: the load's current is -i(vt)."""
+    periods = (t1 - t0) * f_sine
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise BlockError(f"the load window {t0:.3g}..{t1:.3g} s holds {periods:.4g} periods of {f_sine:.4g} Hz, not whole ones")
+    if not (amp > 0 and f_sine > 0):
+        raise BlockError("the vtune sine needs a positive amplitude and frequency")
+    w = 2 * math.pi * f_sine
+
+    def lock(t, i):
+        t, i = np.asarray(t, float), np.asarray(i, float)
+        m = (t >= t0) & (t <= t1)
+        if np.count_nonzero(m) < 20 or t[m][0] > t0 + 0.01 / f_sine or t[m][-1] < t1 - 0.01 / f_sine:
+            raise BlockError("the load run's record does not cover its window")
+        return np.trapezoid(-i[m] * np.cos(w * t[m]), t[m])
+    q = lock(t, i_sine) - lock(t_base, i_base)
+    return 2 * q / ((t1 - t0) * amp * w)
+
 
 def kick_times(f_osc, t_first, n_kicks=N_KICKS, periods=KICK_PERIODS):
     """Kick peak times: spaced (PERIODS + 1/N) periods, so that N kicks walk the cycle once."""
@@ -988,11 +1020,12 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
     nodes = plan.state_nodes()
     # 1. state and pushes (two side by side), then the kicks' schedule from the state's frequency
     runs = {}
-    state = submit("vn_state", plan.tran_deck("VCO noise: state", t_state, step, save=nodes), ("wave.txt",))
+    state = submit("vn_state", plan.tran_deck("VCO noise: state", t_state, step, save=nodes + ["ivt"]), ("wave.txt",))
     push_hi = submit("vn_push_hi", plan.tran_deck("VCO noise: tail gate +", t_state, step, vb_offset=VB_STEP),
                             ("wave.txt",))
     state.result()
-    t, w = read_wave(runner.path("vn_state", "wave.txt"), nodes)
+    t, w = read_wave(runner.path("vn_state", "wave.txt"), nodes + ["ivt"])
+    i_base = w.pop("ivt")
     vd = w["outp"] - w["outn"]
     f_state = frequency(t, vd, SETTLE_S, t_state)
     step = 1 / (STEPS_PER_CYCLE * f_state)
@@ -1020,11 +1053,25 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
     pair_runs = [submit(name, plan.tran_deck(f"VCO noise: {pushed} gate {sign:+g}", t_state, step0,
                                              gate_offsets={pushed: sign * VB_STEP}), ("wave.txt",))
                  for name, sign in (("vn_pair_hi", 1.0), ("vn_pair_lo", -1.0))]
+    # the supply's pushing: vdda (the VCO's and the bias cell's supply) offset by +-VB_STEP; the mean load
+    # on vtune: the state run's deck with a sine on vtune, against the state run itself
+    supply_runs = [submit(name, plan.tran_deck(f"VCO noise: vdda {sign:+g}", t_state, step0, vdda_offset=sign * VB_STEP),
+                          ("wave.txt",)) for name, sign in (("vn_vdda_hi", 1.0), ("vn_vdda_lo", -1.0))]
+    load_run = submit("vn_vtune_load", plan.tran_deck("VCO noise: vtune load", t_state, step0, save=["outp", "outn", "ivt"],
+                                                      vtune_sine=VT_SINE_AMP), ("wave.txt",))
     # readings
-    for fut in (kick, ref, push_hi, push_lo, *pair_runs):
+    for fut in (kick, ref, push_hi, push_lo, *pair_runs, *supply_runs, load_run):
         fut.result()
     noise.result(), probe.result()
     ev = evaluate(runner.path, plan, states, f_state, kicks, spacing, probed)
+    f_vdda = {}
+    for name in ("vn_vdda_hi", "vn_vdda_lo"):
+        tp, wp = read_wave(runner.path(name, "wave.txt"), ["outp", "outn"])
+        f_vdda[name] = frequency(tp, wp["outp"] - wp["outn"], SETTLE_S, t_state)
+    ev["kvdda"] = (f_vdda["vn_vdda_hi"] - f_vdda["vn_vdda_lo"]) / (2 * VB_STEP)
+    ev["f_push"].update(f_vdda)
+    tl, wl = read_wave(runner.path("vn_vtune_load", "wave.txt"), ["outp", "outn", "ivt"])
+    ev["c_vtune"] = vtune_load(tl, wl["ivt"], t, i_base, VT_SINE_AMP, VT_SINE_HZ, SETTLE_S, t_state)
     op = {"band": int(band), "fine": int(fine), "vtune": float(vtune), "temp_c": float(temp_c), "vdd": float(vdd)}
     runs = {k: runner.seconds.get(k) for k in runner.seconds if k.startswith("vn_")}
     return result_dict(ev, f_state, op, time.time() - started, runs)
@@ -1039,6 +1086,7 @@ def result_dict(ev, f_state, op, seconds, runs):
                     "rms": isf["rms"], "dc": isf["dc"]},
             "sources": {c: {"c2": classes[c]["c2"], "c3": classes[c]["c3"]} for c in CLASSES + EXTRA_CLASSES},
             "kvbtail_hz_per_v": float(ev["kvb"]),
+            "kvdda_hz_per_v": float(ev["kvdda"]), "vtune_load_f": float(ev["c_vtune"]),
             "seconds": round(seconds, 1),
             "q_max_c": isf["q_max_c"], "amp_v": isf["amp_v"], "c_diff_f": isf["c_diff_f"], "f_state_hz": f_state,
             "c3_bound": {c: classes[c]["c3_bound"] for c in CLASSES + EXTRA_CLASSES},
@@ -1065,6 +1113,8 @@ def report(result):
              f"kvbtail_hz_per_v = {result['kvbtail_hz_per_v']:.4e}  (through the ISF: "
              f"{result['kvbtail_isf_hz_per_v']:.4e})",
              f"kpair_hz_per_v = {result['kpair_hz_per_v']:.4e}  (one pair device's gate pushed)",
+             f"kvdda_hz_per_v = {result['kvdda_hz_per_v']:.4e}  (vdda of the VCO and the bias cell pushed)",
+             f"vtune_load_f = {result['vtune_load_f']:.4e}  (the oscillating VCO's mean load on vtune)",
              *(f"{c} flicker c3: through the ISF {result['flicker_push'][c]['c3_isf']:.4e}, pushed "
                f"{result['flicker_push'][c]['c3_push']:.4e} (the larger kept)" for c in ("vco.pair", "vco.tail")),
              f"seconds = {result['seconds']:.1f}"]
