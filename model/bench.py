@@ -37,10 +37,13 @@ Figures (the model's, each from the params of this corner):
                      devices' noise (tools/vco_noise.py) and the pump's, bias cell's, filter's,
                      divider's and detector's noise (tools/loop_noise.py), simulated by ngspice at the
                      operating point that pll_model.pick_preset gives for N = 24.0 (3.6 GHz) with that
-                     band's pump code, and the MASH 1-1-1's quantisation noise from the model's own
-                     sequence, each carried to the output through the loop's transfer functions there.
-                     Also printed, one line a source: jitter_SOURCE_ps, each source's share (their
-                     squares sum to the total's). RUNDIR/noise.json holds the spectra by source and the
+                     band's pump code, the MASH 1-1-1's quantisation noise from the model's own
+                     sequence and that noise folded by the worst of the pump's mismatch samples, and
+                     the VCO's pushing by vdda at the supply noise density the IP requires
+                     (noise.SUPPLY_NOISE_V_RTHZ), each carried to the output through the loop's
+                     transfer functions there (the filter loaded as in the loop). Also printed, one
+                     line a source: jitter_SOURCE_ps, each source's share (their squares sum to the
+                     total's). RUNDIR/noise.json holds the spectra by source and the
                      total. At the other corners nothing of the jitter is run or printed.
   drift_lol_flags    rising edges of the logic's loss-of-lock flag, and falls of its lock flag, during a -40 to 105 C ramp over
                      100 ms (15 million reference cycles), after a cold start at -40 C has locked; the
@@ -550,7 +553,8 @@ NOISE_CORNER = "slow"
 
 def jitter_figures(params, header, netlist, rundir, vdd, jobs=None, measured=None):
     """The jitter estimate (model/noise.py: tools/vco_noise.py and tools/loop_noise.py at the operating
-    point for N = 24.0 through one model/blocks.py Runner, combined with the loop's transfer functions):
+    point for N = 24.0 through one model/blocks.py Runner, the pump's mismatch samples also at the drift
+    window's ends, combined with the loop's transfer functions):
     {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's share}; RUNDIR/noise.json holds the
     spectra by source and the total. MEASURED: noise.measure_sources()'s result if already made (see
     run_model_bench). A missing module, a failed run or a garbled input raises."""

@@ -19,6 +19,10 @@ The operating point (operating_point)
 
 The loop (model/loop_design.py)
     G(s) = (Icp / 2 pi) Z(s) Kv / (N s),   Kv = 2 pi kvco,   Z(s) the lpf network's vtune / Icp,
+    with the filter as the loop loads it (loaded_op, loop_design.with_loads): C1 + c_in, C3 + c_vtune,
+    c_in the idle pump's output and its wire, c_vtune the oscillating VCO's mean load on vtune
+    (tools/vco_noise.py) plus the window monitor's input and vtune's wire (tools/loop_noise.py); the
+    operating point's fc, pm and bw are recomputed there (the cell's own kept as *_cell),
     HP(f) = |1 / (1 + G(j 2 pi f))|^2      (a source at the VCO: high-passed by the loop),
     LP(f) = |G / (1 + G)|^2 = |H / N|^2    (a source at the detector: low-passed).
 
@@ -31,15 +35,40 @@ Each source to the output's S_phi(f)
         S_phi_vco = kvbtail^2 S_v / f^2,   S_phi_out = S_phi_vco HP.
     The filter's resistors on vtune (lpf), the pump idle on its input:
         S_phi_out = kvco^2 S_v / f^2 HP.
+    The supply (supply_vdda): the VCO's and the bias cell's supply vdda pushed (kvdda, Hz/V, simulated:
+        frequency against vdda at the operating point) at the IP's stated supply noise density
+        SUPPLY_NOISE_V_RTHZ, white:   S_phi_out = kvdda^2 SUPPLY_NOISE_V_RTHZ^2 / f^2 HP.
     The pump's current (pump_cp: the pump's devices, pump_bias: the bias cell's devices that feed
-        it): on for a share `duty` of each reference period (up and dn conducting), idle for the rest,
-        S_i = duty S_on + (1 - duty) S_off,    S_phi_out = S_i (2 pi N / Icp)^2 LP
-        (a current i at the pump is a detector phase of 2 pi i / Icp rad, N times that at the output).
+        it), S_phi_out = S_i (2 pi N / Icp)^2 LP (a current i at the pump is a detector phase of
+        2 pi i / Icp rad, N times that at the output), S_i weighted by the source's class (gate_weight):
+        S_i = duty W_on + duty^2 (B_on + F_on) + (1 - duty) S_off.
+        W_on, B_on, F_on: the on-state noise (up and dn both on) by class, as tools/loop_noise.py
+        splits it device by device from each device's own white spectrum at the pump's output:
+        W_on the white noise of the devices whose noise is white beyond f_ref / 2 (the output
+        devices, the switches: they conduct only in the detector's window, so the window's share
+        duty of a white noise reaches the loop band), B_on the white noise of the devices band-limited
+        far below the reference rate (the mirror diodes and units behind the pump's decaps, the bias
+        cell: near 10 MHz at slow; frozen over the window, such a noise passes through the window's
+        mean, duty, as an amplitude: duty^2 in power), F_on every device's flicker (slow: duty^2 too).
+        S_off: the idle state's noise (both switches off), weighted by its share (1 - duty); its
+        band-limited part would take (1 - duty)^2, so that is an upper bound (it is 1e-5 of the on
+        state's at 1 MHz).
     The divider's and the detector's own devices (div, pfd): a white time error of sigma rms a
         reference cycle, sampled at f_ref: one-sided S_te = 2 sigma^2 / f_ref (s^2/Hz, f < f_ref/2),
         S_phi_out = (2 pi f_out)^2 S_te LP.
     The MASH 1-1-1's quantisation (mash): the fb edges' time error of the model's own ratio sequence
         (model/mash.py, bit-exact with the logic), as below,   S_phi_out = (2 pi f_out)^2 S_te LP.
+    The MASH noise folded by the pump's mismatch (mash_fold, fold_psd): with up alone sourcing I_up and
+        down alone sinking I_dn (Icp their mean, delta = (I_up - I_dn) / Icp) and both on for the
+        overlap t_ov (net current I_both), a detector error e gives the charge
+        Icp (I_both t_ov / Icp + e + delta |e| / 2) a period; the part not linear in e,
+        (delta / 2)(|e_k| - mean |e_k|), is a time error at the detector made of the MASH's wander:
+        e_k = te_k - mean te + e0 (te_k the MASH's fb time error below, which the loop, a hundredth
+        of f_ref wide, leaves at the detector; e0 the static offset where the mean charge is zero).
+        Its PSD by Welch as the MASH's,   S_phi_out = (2 pi f_out)^2 S_fold LP. delta and I_both are
+        those of the worst of the pump's mismatch samples (tools/loop_noise.py: the static phase
+        error row's seeds, the pump as the loop holds it, at the operating point's vtune and code):
+        a bound for the row's samples, not a figure of one chip.
 
 The duty (locked_duty)
     duty = (overlap_s + mean |e|) f_ref: overlap_s the detector's overlap of up and dn (params'
@@ -89,13 +118,25 @@ Assumptions
     * The loop is linear and continuous in time at the operating point: valid for offsets below
       f_ref / 2, with the bandwidth (about 1.5 MHz) a hundredth of f_ref.
     * The pump's on-state noise, measured with up and dn both on, stands for the whole conducting
-      share duty, also for the mean |e| during which only one of them conducts. duty S_on is exact
-      for white noise; for a slow (flicker) part it is an upper bound (a window of share duty passes
-      duty^2 of a noise slower than the window).
+      share duty, also for the mean |e| during which only one of them conducts.
+    * The pump's classes are the two ends of the window's action: a white noise over the window (d)
+      and one frozen over it (d^2). A band-limited device with one pole at f_c also folds its noise
+      near the window's harmonics into the band, about (pi^2 / 3)(f_c / f_ref)^2 of its d^2 (2% at
+      12 MHz, the pump's mirrors at slow; 9% at the class's limit, a single pole at f_ref / 6, where
+      its noise at f_ref / 2 is a tenth of its white level); a device with a higher corner counts as a
+      window device, an upper bound. The window is
+      taken as one width every period; its cycle-to-cycle change with the MASH's wander adds about
+      var(d) / d^2 pi f_c / f_ref to a frozen source's d^2 (2% at slow). The window's edges are
+      taken as sharp.
     * The MASH's noise is that of the bench's fraction, carried at the operating point's N = 24.0
-      (whose loop gain differs from that at 24.3 by about 1%). It is the linear part alone: the
-      folding of the modulator's noise by the pump's mismatch and the detector's curve is not in the
-      estimate (the model bench's frac_spur_dbc looks at the lines that it makes).
+      (whose loop gain differs from that at 24.3 by about 1%). Its folding is that of the pump's
+      static up/down mismatch (a sample's DC currents at the operating point's vtune); the
+      detector's own curve (the pulses' shape against the phase error) and the pump's current at
+      other vtune (the drift window's ends) are not in it.
+    * The supply term is the VCO's and the bias cell's DC pushing by vdda at a white density stated
+      as the IP's requirement; the pump's and the divider's supply sensitivities are not in it.
+    * The filter's node loads are small-signal capacitances at the loop's frequencies (F_LOAD of
+      tools/loop_noise.py; the VCO's from a vtune sine in oscillation), taken as frequency-flat.
     * The VCO's phase noise is measured at its oscillation frequency f_osc (tools/vco_noise.py, at
       the operating point's band, fine and vtune), within F_OSC_TOL of f_out; it is used as measured.
     * Reference noise is excluded (the row's definition).
@@ -456,6 +497,12 @@ def _capacitance(v, what):
     return c
 
 
+def _levels(per, n, what):
+    if not isinstance(per, list) or len(per) != n:
+        raise NoiseError(f"{what}: need one set of currents at each of the {n} levels")
+    return [_currents(c, f"{what}[{k}]") for k, c in enumerate(per)]
+
+
 def _currents(c, what):
     if not isinstance(c, dict) or sorted(c) != ["i_both", "i_dn", "i_up"]:
         raise NoiseError(f"{what}: need i_up, i_dn and i_both")
@@ -503,8 +550,14 @@ def check_loop(loop, freq):
     samples = _key(mm, "samples", f"{where}: pump_mismatch")
     if not isinstance(samples, dict) or not samples:
         raise NoiseError(f"{where}: pump_mismatch has no samples")
-    jit["mismatch"] = {"nominal": _currents(_key(mm, "nominal", f"{where}: pump_mismatch"), f"{where}: pump_mismatch.nominal"),
-                       "samples": {str(k): _currents(v, f"{where}: pump_mismatch.samples.{k}") for k, v in samples.items()}}
+    levels = _key(mm, "levels_v", f"{where}: pump_mismatch")
+    if not isinstance(levels, list) or not levels:
+        raise NoiseError(f"{where}: pump_mismatch.levels_v is not a list of voltages")
+    levels = [_number(v, f"{where}: pump_mismatch.levels_v", positive=True) for v in levels]
+    n = len(levels)
+    jit["mismatch"] = {"levels_v": levels,
+                       "nominal": _levels(_key(mm, "nominal", f"{where}: pump_mismatch"), n, f"{where}: pump_mismatch.nominal"),
+                       "samples": {str(k): _levels(v, n, f"{where}: pump_mismatch.samples.{k}") for k, v in samples.items()}}
     _number(_key(loop, "seconds", where), f"{where}: seconds")
     return out, jit
 
@@ -534,7 +587,9 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
         x = mash_time_error()
     mash_noise = mash_psd(op["fref_hz"], op["f_out_hz"], f, x=x) if mash_noise is None else mash_noise
     s_mash = _spectrum(mash_noise["s_te"], f.size, "mash S_te")
-    deltas = {k: mismatch_share(c) for k, c in jit["mismatch"]["samples"].items()}
+    mm = jit["mismatch"]
+    deltas = {f"seed {k} at {v:.3f} V": mismatch_share(c) for k, per in mm["samples"].items()
+              for v, c in zip(mm["levels_v"], per)}
     worst = max(deltas, key=lambda k: (abs(deltas[k][0]), k))
     if fold_noise is None:
         fold_noise = fold_psd(op["fref_hz"], op["f_out_hz"], f, *deltas[worst], duty["overlap_s"], x=x)
@@ -576,7 +631,7 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
                      if k in mash_noise},
             "fold": {"sample": worst, "delta": deltas[worst][0], "delta_both": deltas[worst][1],
                      "deltas": {k: dv[0] for k, dv in deltas.items()},
-                     "delta_nominal": mismatch_share(jit["mismatch"]["nominal"])[0],
+                     "delta_nominal": {f"{v:.3f} V": mismatch_share(c)[0] for v, c in zip(mm["levels_v"], mm["nominal"])},
                      "e0_s": fold_noise.get("e0_s"), "rms_s": fold_noise.get("rms_s"),
                      "ps_per_percent": fold_ps_per_pct},
             "supply": {"density_v_rthz": SUPPLY_NOISE_V_RTHZ, "kvdda_hz_per_v": v["kvdda_hz_per_v"]},
@@ -607,6 +662,12 @@ def vco_widths():
     return blocks.bus_width(ports, "band"), blocks.bus_width(ports, "fine")
 
 
+def drift_window(params):
+    """(vtlo, vthi) of the corner's bias cell (params' bias section): the drift window's ends."""
+    p = pm.as_params(params)
+    return (float(p.vtlo), float(p.vthi))
+
+
 def measure_sources(params, header, netlist, rundir, vdd, jobs=None, icp_table=None):
     """The two measurements at the operating point (tools/vco_noise.py and tools/loop_noise.py, side by
     side through one model/blocks.py Runner in RUNDIR/noise, at most JOBS ngspice processes, default
@@ -626,7 +687,7 @@ def measure_sources(params, header, netlist, rundir, vdd, jobs=None, icp_table=N
             fv = pool.submit(vco_noise.measure, runner, header, netlist, vdd, op["temp_c"], op["band"], op["fine"],
                              op["vtune_v"], nband, nfine)
             fl = pool.submit(loop_noise.measure, runner, header, netlist, vdd, op["temp_c"], op["icp"], op["vtune_v"],
-                             f.tolist())
+                             f.tolist(), window=drift_window(params))
             try:
                 vco, loop = fv.result(), fl.result()
             except BaseException:

@@ -51,3 +51,20 @@ def test_closed_loop_is_lowpass_with_unity_dc_gain():
 def test_no_crossover_fails():
     with pytest.raises(ValueError):
         ld.crossover_and_margin(1e-15, 1.0, 24.0, (1.0, 1e-3, 1e-3, 1.0, 1e-3))
+
+
+def test_loads_add_to_c1_and_c3_and_set_the_high_frequency_impedance():
+    # R1 huge and C2 tiny leave C1 and C3 (R3 tiny) in parallel: Z = 1 / (s (C1 + C3)); the loads add
+    values = (1e15, 1e-12, 1e-18, 1e-3, 0.9e-12)
+    loaded = ld.with_loads(values, 0.2e-12, 0.35e-12)
+    assert loaded == pytest.approx((1e15, 1.2e-12, 1e-18, 1e-3, 1.25e-12), rel=1e-12)
+    s = 2j * math.pi * 1e6
+    assert abs(ld.impedance(s, *loaded)) == pytest.approx(1 / (2 * math.pi * 1e6 * 2.45e-12), rel=1e-4)
+    assert abs(ld.impedance(s, *values)) == pytest.approx(1 / (2 * math.pi * 1e6 * 1.9e-12), rel=1e-4)
+    # a load on vtune alone moves the R3-C3 pole down and takes phase margin from a designed loop
+    values, fc, pm, bw = ld.design(102e-6, 110e6, 24.3, 1.5e6, 6, 10)
+    _, pm2 = ld.crossover_and_margin(102e-6, 110e6, 24.3, ld.with_loads(values, 0.0, 0.4e-12))
+    assert pm2 < pm - 0.5
+    for bad in ((-1e-15, 0.0), (0.0, math.nan), (0.0, "1p")):
+        with pytest.raises(ValueError):
+            ld.with_loads(values, *bad)

@@ -260,7 +260,8 @@ def test_check_result_fails_on_missing_or_empty_parts():
             "pump_on_classes": {"cp": dict(parts), "bias": dict(parts, window=[0.0] * n)},
             "pump_off": {"cp": [1.0] * n, "bias": [1.0] * n}, "lpf_vtune": {"lpf": [1.0] * n},
             "vbtail": {"bias": [1.0] * n}, "vtune_load_f": 25e-15, "cpout_load_f": 0.2e-12,
-            "pump_mismatch": {"nominal": pump, "samples": {"1": pump, "2": dict(pump, i_up=1.02e-4)}},
+            "pump_mismatch": {"levels_v": [0.54, 0.48], "nominal": [pump, pump],
+                              "samples": {"1": [pump, pump], "2": [dict(pump, i_up=1.02e-4), pump]}},
             "div_jitter_s": 1e-13, "pfd_jitter_s": 1e-13, "seconds": 1.0}
     ln.check_result(good)
     for key in ln.INTERFACE_KEYS:
@@ -276,9 +277,11 @@ def test_check_result_fails_on_missing_or_empty_parts():
            dict(good, pump_on_classes={"cp": dict(parts, band=[0.3, -1.0, 0.3]), "bias": parts}),
            dict(good, pump_on_classes={"cp": {"window": parts["window"], "band": parts["band"]}, "bias": parts}),
            dict(good, vtune_load_f=25.0), dict(good, cpout_load_f=0.0),
-           dict(good, pump_mismatch={"nominal": pump, "samples": {}}),
-           dict(good, pump_mismatch={"nominal": pump, "samples": {"1": dict(pump, i_dn=-1e-4)}}),
-           dict(good, pump_mismatch={"nominal": {"i_up": 1e-4}, "samples": {"1": pump}})]
+           dict(good, pump_mismatch={"levels_v": [0.54], "nominal": [pump], "samples": {}}),
+           dict(good, pump_mismatch={"levels_v": [0.54], "nominal": [pump], "samples": {"1": [dict(pump, i_dn=-1e-4)]}}),
+           dict(good, pump_mismatch={"levels_v": [0.54], "nominal": [{"i_up": 1e-4}], "samples": {"1": [pump]}}),
+           dict(good, pump_mismatch={"levels_v": [0.54, 0.48], "nominal": [pump, pump], "samples": {"1": [pump]}}),
+           dict(good, pump_mismatch={"nominal": [pump], "samples": {"1": [pump]}})]
     for b in bad:
         with pytest.raises(ln.LoopNoiseError):
             ln.check_result(b)
@@ -298,3 +301,146 @@ def test_measure_refuses_a_header_of_another_supply_or_temperature(tmp_path):
         ln.measure(Runner(), header, "* cells\n", 1.14, 27.0, 3, 0.6, grid)
     with pytest.raises(ln.LoopNoiseError, match="freq_hz"):
         ln.measure(Runner(), header, "* cells\n", 1.14, 105.0, 3, 0.6, [1e5, 1e4])
+
+
+# ---------------------------------------------------------------- the pump's source classes
+
+def _classes_case(f):
+    """Devices of known spectra at the pump's output (A^2/Hz): a window device white to far beyond
+    f_ref, a mirror with one pole at 10 MHz, a bias device with one at 5 MHz, a device with one at
+    200 MHz (white at f_ref / 2: a window device), and a driver outside the groups."""
+    pole = lambda fc: 1 / (1 + (f / fc) ** 2)
+    white = {"n.xcp.x35.nsg13_lv_pmos": 2e-23 * np.ones(f.size), "n.xcp.x3.nsg13_lv_pmos": 3e-23 * pole(10e6),
+             "n.xbias.x1.nsg13_lv_pmos": 1e-23 * pole(5e6), "n.xcp.x16.nsg13_lv_nmos": 4e-24 * pole(200e6),
+             "n.xdrv_up.xn0.nsg13_lv_nmos": 1e-21 * np.ones(f.size)}
+    flicker = {"n.xcp.x35.nsg13_lv_pmos": 1e-21 * 1e4 / f, "n.xbias.x1.nsg13_lv_pmos": 5e-22 * 1e4 / f}
+    return white, flicker
+
+
+def test_device_classes_of_known_spectra():
+    f = np.logspace(4, 8, 81)
+    white, flicker = _classes_case(f)
+    sums, table = ln.device_classes(f, white, flicker, 150e6, {"cp": "xcp", "bias": "xbias"})
+    kinds = {row[0]: row[2] for row in table}
+    assert kinds == {"n.xcp.x35.nsg13_lv_pmos": "window", "n.xcp.x3.nsg13_lv_pmos": "band",
+                     "n.xbias.x1.nsg13_lv_pmos": "band", "n.xcp.x16.nsg13_lv_nmos": "window"}
+    ratio = {row[0]: row[4] for row in table}
+    assert ratio["n.xcp.x3.nsg13_lv_pmos"] == pytest.approx((1 + 0.01) / (1 + 7.5 ** 2), rel=0.02)
+    assert [row[0] for row in table][0] == "n.xcp.x3.nsg13_lv_pmos"        # largest white noise first
+    assert close(sums["cp"]["window"], white["n.xcp.x35.nsg13_lv_pmos"] + white["n.xcp.x16.nsg13_lv_nmos"])
+    assert close(sums["cp"]["band"], white["n.xcp.x3.nsg13_lv_pmos"])
+    assert close(sums["bias"]["band"], white["n.xbias.x1.nsg13_lv_pmos"])
+    assert not np.any(sums["bias"]["window"])
+    assert close(sums["cp"]["flicker"], flicker["n.xcp.x35.nsg13_lv_pmos"])
+    assert close(sums["bias"]["flicker"], flicker["n.xbias.x1.nsg13_lv_pmos"])
+    # the driver is in no group; the classes' sums hold every device of a group once
+    total = sum(sums["cp"].values())
+    assert close(total, sum(white[d] for d in white if ".xcp." in d) + flicker["n.xcp.x35.nsg13_lv_pmos"])
+
+
+def test_device_class_limit_and_refusals():
+    f = np.logspace(4, 8, 81)
+    # one pole just under and just over the limit: a tenth of the 1 MHz level at 75 MHz
+    fc_limit = 75e6 / math.sqrt((1 + (1e6 / 25e6) ** 2) / 0.1 - 1)
+    for fc, kind in ((0.97 * fc_limit, "band"), (1.03 * fc_limit, "window")):
+        w = {"n.xcp.x1.nsg13_lv_pmos": 1e-23 / (1 + (f / fc) ** 2), "n.xbias.x1.nsg13_lv_pmos": 1e-23 * np.ones(f.size)}
+        _, table = ln.device_classes(f, w, {}, 150e6, {"cp": "xcp", "bias": "xbias"})
+        assert {r[0]: r[2] for r in table}["n.xcp.x1.nsg13_lv_pmos"] == kind
+    white, flicker = _classes_case(f)
+    with pytest.raises(ln.LoopNoiseError):                 # the run stops below f_ref / 2
+        ln.device_classes(f[f < 5e7], {k: v[f < 5e7] for k, v in white.items()}, {}, 150e6, {"cp": "xcp"})
+    with pytest.raises(ln.LoopNoiseError):                 # a group with no device
+        ln.device_classes(f, white, flicker, 150e6, {"cp": "xcp", "lpf": "xlpf"})
+    with pytest.raises(ln.LoopNoiseError):
+        ln.device_spectra(NAMES, np.ones((2, len(NAMES))), white=True, flicker=True)
+
+
+def test_flicker_vectors_alone():
+    rows = [[1e3] + [1.0] * (len(NAMES) - 1), [1e4] + [2.0] * (len(NAMES) - 1)]
+    names, data = NAMES, np.array(rows)
+    _, fl = ln.device_spectra(names, data, flicker=True)
+    _, wh = ln.device_spectra(names, data, white=True)
+    _, al = ln.device_spectra(names, data)
+    assert sorted(fl) == ["n.xbias.x3.nr1", "n.xcp.x1.nsg13_lv_nmos", "r9"]
+    for d in al:
+        assert close(al[d], wh.get(d, 0) + fl.get(d, 0))
+
+
+# ---------------------------------------------------------------- mismatch samples and loads
+
+HEADER = """* slow temp=105
+.lib /pdk/models/cornerMOSlv.lib mos_ss
+.lib /pdk/models/cornerMOShv.lib mos_ss
+.lib /pdk/models/cornerRES.lib res_wcs
+.lib /pdk/models/cornerCAP.lib cap_wcs
+.lib /pdk/models/cornerHBT.lib hbt_wcs
+.lib /pdk/models/cornerDIO.lib dio_ss
+.option seed=1
+.temp 105
+.param vdd=1.14
+"""
+
+
+def test_mismatch_header_as_a_sign_off_sample_has_it():
+    text = ln.mismatch_header(HEADER, 7)
+    lines = text.splitlines()
+    for lib, sec in (("MOSlv", "mos_ss"), ("MOShv", "mos_ss"), ("RES", "res_wcs"), ("CAP", "cap_wcs"), ("HBT", "hbt_wcs")):
+        assert f".lib /pdk/models/corner{lib}.lib {sec}_mismatch" in lines
+    assert ".lib /pdk/models/cornerDIO.lib dio_ss" in lines
+    assert [ln_ for ln_ in lines if "seed" in ln_] == [".option seed=7"]
+    assert ".temp 105" in lines and ".param vdd=1.14" in lines
+    assert ln.mismatch_header(text, 7).count("_mismatch") == 5          # not doubled
+    with pytest.raises(ln.LoopNoiseError):
+        ln.mismatch_header(".temp 105\n.param vdd=1.14\n", 1)
+
+
+def test_pump_samples_from_the_static_phase_error_row(tmp_path):
+    assert ln.pump_samples() == tuple(range(1, 11))
+    bad = tmp_path / "l.toml"
+    bad.write_text('[[spec]]\nname = "static_phase_error"\nfigure = "pump.static_phase_error_ps"\n')
+    with pytest.raises(ln.LoopNoiseError):
+        ln.pump_samples(bad)
+
+
+CELLS = """.subckt cp up upb dn dnb icp[3] icp[2] icp[1] icp[0] preset vbn vbp vmid out vdd vss
+.ends
+.subckt bias pd vbn vbp vbtail vmid vthi vtlo vdd vss
+.ends
+.subckt vtmon vtune vthi vtlo clk hi lo vdd vss
+.ends
+"""
+
+
+def test_switch_deck_switches_each_side_alone_then_both_at_each_level():
+    deck = ln.switch_deck("h.spice", "c.spice", CELLS, 1.14, 3, [0.537, 0.48])
+    ctl = deck[deck.index(".control"):].splitlines()
+    ops = [k for k, line in enumerate(ctl) if line == "op"]
+    assert len(ops) == 6
+    # an inverter drives each pin: the input is low where the pin must be high
+    level = lambda k0, k1: {line.split()[1][5:]: line.split()[2] for line in ctl[k0:k1] if line.startswith("alter vdrv_")}
+    for base, (a, b, c) in ((0, ops[:3]), (ops[2], ops[3:])):
+        assert level(base, a) == {"up": "dc=0", "upb": "dc=1.14", "dn": "dc=1.14", "dnb": "dc=0"}
+        assert level(a, b) == {"up": "dc=1.14", "upb": "dc=0", "dn": "dc=0", "dnb": "dc=1.14"}
+        assert level(b, c) == {"up": "dc=0", "upb": "dc=1.14", "dn": "dc=0", "dnb": "dc=1.14"}
+    assert ctl[ops[0] + 1] == "let i_up_0 = i(vs)" and ctl[ops[1] + 1] == "let i_dn_0 = -i(vs)"
+    assert ctl[ops[2] + 1] == "let i_both_0 = i(vs)" and ctl[ops[4] + 1] == "let i_dn_1 = -i(vs)"
+    assert ctl.index("alter vo dc=0.537") < ops[0] < ops[2] < ctl.index("alter vo dc=0.48") < ops[3]
+    assert "vs cpout vo 0" in deck and "vo vo 0 0.537" in deck and "cw_cp cpout 0 {15f*cap_cpara}" in deck
+    with pytest.raises(ln.LoopNoiseError):
+        ln.switch_deck("h.spice", "c.spice", CELLS, 1.14, 3, [1.3])
+    printed = "i_up_0 = 1.01e-04\ni_dn_0 = 9.9e-05\ni_both_0 = 2e-06\ni_up_1 = 1.0e-04\ni_dn_1 = 1.0e-04\ni_both_1 = 0\n"
+    got = ln.switch_currents(printed, 2)
+    assert got[0] == {"i_up": 1.01e-4, "i_dn": 9.9e-5, "i_both": 2e-6} and got[1]["i_both"] == 0.0
+    with pytest.raises(ln.blocks.BlockError):
+        ln.switch_currents(printed, 3)
+
+
+def test_load_deck_drives_one_node_at_a_time_and_keeps_the_vco_off_vtune():
+    deck = ln.load_deck("h.spice", "c.spice", CELLS, 3, 0.537)
+    lines = deck.splitlines()
+    vco = [line for line in lines if line.startswith("xvco ")]
+    assert len(vco) == 1 and " vtvco " in vco[0] and " vtune " not in vco[0]
+    assert "vtv vtvco 0 dc 0.537" in lines and "vtl vtune 0 dc 0.537 ac 1" in lines and "vcl cpout 0 dc 0.537 ac 0" in lines
+    assert any(line.startswith("xvtmon vtune ") for line in lines)
+    w = 2 * math.pi * ln.F_LOAD
+    assert f"let c_vtune = -imag(i(vtl)) / {w:.9e}" in lines and "alter vcl acmag=1" in lines

@@ -54,8 +54,10 @@ def loop_dict(freq, div=30e-15, pfd=50e-15, samples=(0.01, -0.02, 0.005)):
             "lpf_vtune": {"lpf": (2e-16 / (1 + (f / 5e6) ** 2)).tolist()},
             "vbtail": {"bias": (4e-16 * (1 + 1e5 / f)).tolist()},
             "vtune_load_f": 25e-15, "cpout_load_f": 0.2e-12,
-            "pump_mismatch": {"nominal": currents(0.003, both=0.003),
-                              "samples": {str(k + 1): currents(v, both=v) for k, v in enumerate(samples)}},
+            "pump_mismatch": {"levels_v": [0.54, 0.48, 0.67],
+                              "nominal": [currents(0.003, both=0.003), currents(0.01), currents(-0.01)],
+                              "samples": {str(k + 1): [currents(v, both=v), currents(v / 2), currents(-v / 3)]
+                                          for k, v in enumerate(samples)}},
             "div_jitter_s": div, "pfd_jitter_s": pfd, "seconds": 1.0}
 
 
@@ -354,11 +356,18 @@ def test_fold_source_takes_the_worst_sample_in_both_orders(base):
     f = base["f"]
     a = combine(base, loop=loop_dict(f, samples=(0.01, -0.03, 0.005)), fold_noise=None)
     b = combine(base, loop=loop_dict(f, samples=(0.03, -0.01, 0.005)), fold_noise=None)
-    assert a["fold"]["sample"] == "2" and b["fold"]["sample"] == "1"
+    assert a["fold"]["sample"] == "seed 2 at 0.540 V" and b["fold"]["sample"] == "seed 1 at 0.540 V"
     assert a["fold"]["delta"] == pytest.approx(-0.03, rel=1e-9) and b["fold"]["delta"] == pytest.approx(0.03, rel=1e-9)
     assert a["budget_ps"]["mash_fold"] == pytest.approx(b["budget_ps"]["mash_fold"], rel=0.02)
     c = combine(base, loop=loop_dict(f, samples=(0.01, -0.015, 0.005)), fold_noise=None)
     assert a["budget_ps"]["mash_fold"] / c["budget_ps"]["mash_fold"] == pytest.approx(2, rel=0.03)
+    # a sample worst at the drift window's end: that level's figure is taken
+    loop = loop_dict(f, samples=(0.01, -0.03, 0.005))
+    loop["pump_mismatch"]["samples"]["3"][2] = currents(0.04)
+    d = combine(base, loop=loop, fold_noise=None)
+    assert d["fold"]["sample"] == "seed 3 at 0.670 V" and d["fold"]["delta"] == pytest.approx(0.04, rel=1e-9)
+    assert d["fold"]["delta_nominal"] == {"0.540 V": pytest.approx(0.003), "0.480 V": pytest.approx(0.01),
+                                          "0.670 V": pytest.approx(-0.01)}
     assert a["fold"]["ps_per_percent"] == pytest.approx(a["budget_ps"]["mash_fold"] / 3, rel=1e-9)
     # the MASH's own error, 0.6 VCO cycles rms, folded at 3%: its share is a real part of the budget
     assert 0.05 < a["budget_ps"]["mash_fold"] < 1.0
@@ -438,8 +447,10 @@ def _loop_variants(f):
     d = copy.deepcopy(good); d["cpout_load_f"] = -1e-13; out.append(d)
     d = copy.deepcopy(good); del d["pump_mismatch"]; out.append(d)
     d = copy.deepcopy(good); d["pump_mismatch"]["samples"] = {}; out.append(d)
-    d = copy.deepcopy(good); d["pump_mismatch"]["samples"]["2"]["i_dn"] = -1e-4; out.append(d)
-    d = copy.deepcopy(good); del d["pump_mismatch"]["nominal"]["i_both"]; out.append(d)
+    d = copy.deepcopy(good); d["pump_mismatch"]["samples"]["2"][0]["i_dn"] = -1e-4; out.append(d)
+    d = copy.deepcopy(good); del d["pump_mismatch"]["nominal"][1]["i_both"]; out.append(d)
+    d = copy.deepcopy(good); d["pump_mismatch"]["samples"]["1"] = d["pump_mismatch"]["samples"]["1"][:2]; out.append(d)
+    d = copy.deepcopy(good); del d["pump_mismatch"]["levels_v"]; out.append(d)
     return out
 
 
@@ -483,8 +494,8 @@ def _fake_modules(monkeypatch, seen):
                            jobs=runner.jobs, header=header)
         return vco_dict()
 
-    def loop_measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
-        seen["loop"] = dict(icp=icp, vtune=vtune, n=len(freq_hz))
+    def loop_measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=None):
+        seen["loop"] = dict(icp=icp, vtune=vtune, n=len(freq_hz), window=window)
         return loop_dict(freq_hz)
 
     monkeypatch.setitem(sys.modules, "vco_noise", types.SimpleNamespace(measure=vco_measure))
@@ -503,6 +514,8 @@ def test_jitter_figures_write_noise_json_and_a_line_a_source(monkeypatch, tmp_pa
     assert seen["vco"]["band"] == op["band"] and seen["vco"]["vtune"] == op["vtune_v"] and seen["vco"]["jobs"] == 2
     assert (seen["vco"]["nband"], seen["vco"]["nfine"]) == (5, 4) and seen["loop"]["icp"] == op["icp"]
     assert seen["loop"]["n"] == noise.freq_grid().size and seen["vco"]["header"] == (tmp_path / "h.spice").resolve()
+    assert seen["loop"]["window"] == (params["bias"]["vtlo_v"], params["bias"]["vthi_v"])
+    assert "jitter_mash_fold_ps" in figures and "jitter_supply_vdda_ps" in figures
     assert list(figures)[0] == "jitter_rms_ps" and "jitter_vco_pair_ps" in figures and "jitter_mash_ps" in figures
     saved = json.loads((tmp_path / "noise.json").read_text())
     assert saved["jitter_rms_ps"] == pytest.approx(figures["jitter_rms_ps"]) and len(saved["total"]) == len(saved["freq_hz"])

@@ -369,6 +369,12 @@ def test_plan_on_the_project_cells(tmp_path):
     assert "xcoil outp outn vdd 0 coil" in flat and "xvco " not in flat
     with pytest.raises(vn.BlockError):
         plan.tran_deck("t", 1e-9, 1e-12, gate_offsets={"xcore.xm9": 0.01})
+    # vdda: the VCO's and the bias cell's supply move, the buffer's does not; the vtune sine
+    up = plan.tran_deck("t", 1e-9, 1e-12, vdda_offset=0.01)
+    assert "vddv vdd 0 1.21" in up and "vddb vddb 0 1.21" in up and "vddbuf vddbuf 0 1.2" in up
+    assert "vt vtune 0 dc 0.560000\n" in deck and "hvt ivt 0 vt 1" in deck
+    sine = plan.tran_deck("t", 1e-9, 1e-12, vtune_sine=0.01)
+    assert f"vt vtune 0 dc 0.560000 sin(0.560000 0.01 {vn.VT_SINE_HZ:.6e} 0 0 0)" in sine
     states = [{n: 0.5 for n in plan.state_nodes()} for _ in range(3)]
     force = plan.forced_deck(states)
     assert force.count("\nop\n") == 3 and "> force.txt" in force and "xcoil" not in force
@@ -393,3 +399,41 @@ def test_isf_kicks_must_walk_the_cycle():
     t, ref, kicked, _ = oscillator(kicks, np.cos, kicks[-1] + spacing)
     with pytest.raises(vn.BlockError):
         vn.extract_isf(t, ref, t, kicked, kicks, spacing, Q)
+
+
+def test_vtune_load_of_a_known_capacitance():
+    """A capacitor C on vtune under a sine A sin(w t) draws C A w cos(w t) from the circuit; i(vt), the
+    source's current, is its negative. Each run also carries a large ripple at 2 f_osc on its own time
+    grid, which the state run's lock-in takes out."""
+    c, amp, fs = 0.34e-12, 10e-3, 500e6
+    t0, t1 = 8e-9, 12e-9
+    rng = np.random.default_rng(3)
+    tb = np.sort(np.concatenate([np.linspace(0, t1, 24001), rng.uniform(0, t1, 3000)]))
+    ts = np.sort(np.concatenate([np.linspace(0, t1, 23001), rng.uniform(0, t1, 2000)]))
+    ripple = lambda t: 1e-3 * np.sin(2 * np.pi * 7.2e9 * t + 0.4)
+    w = 2 * np.pi * fs
+    i_base = ripple(tb)
+    i_sine = ripple(ts) - c * amp * w * np.cos(w * ts)
+    got = vn.vtune_load(ts, i_sine, tb, i_base, amp, fs, t0, t1)
+    assert got == pytest.approx(c, rel=0.01)
+    # the base and the sine run swapped give the load's negative
+    assert vn.vtune_load(tb, i_base, ts, i_sine, amp, fs, t0, t1) == pytest.approx(-c, rel=0.01)
+    # twice the amplitude, the same capacitance
+    i2 = ripple(ts) - c * 2 * amp * w * np.cos(w * ts)
+    assert vn.vtune_load(ts, i2, tb, i_base, 2 * amp, fs, t0, t1) == pytest.approx(c, rel=0.01)
+    with pytest.raises(vn.BlockError):                    # not whole periods
+        vn.vtune_load(ts, i_sine, tb, i_base, amp, fs, t0, t1 - 0.3e-9)
+    with pytest.raises(vn.BlockError):                    # a record that stops inside the window
+        m = ts < 10e-9
+        vn.vtune_load(ts[m], i_sine[m], tb, i_base, amp, fs, t0, t1)
+    with pytest.raises(vn.BlockError):
+        vn.vtune_load(ts, i_sine, tb, i_base, 0.0, fs, t0, t1)
+
+
+def test_pushing_is_the_central_difference_with_its_sign():
+    # the VCO at slow: -89 MHz/V, 3.6033 GHz +- 0.89 MHz at +-10 mV
+    assert vn.pushing(3.6024e9, 3.6042e9, 0.01) == pytest.approx(-90e6, rel=1e-9)
+    assert vn.pushing(3.6042e9, 3.6024e9, 0.01) == pytest.approx(90e6, rel=1e-9)
+    for bad in ((math.nan, 3.6e9, 0.01), (3.6e9, 3.6e9, 0.0), (-1.0, 3.6e9, 0.01)):
+        with pytest.raises(vn.BlockError):
+            vn.pushing(*bad)

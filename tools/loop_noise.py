@@ -1,8 +1,8 @@
 """The loop's noise sources other than the VCO: pump with its bias cell, filter resistors, bias cell on
 vbtail, divider and detector jitter, from ngspice runs of the corner's netlist at the loop's operating point.
 
-    measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz) -> dict
-    python3 tools/loop_noise.py CORNER RUNDIR [--icp N] [--vtune V]
+    measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=None) -> dict
+    python3 tools/loop_noise.py CORNER RUNDIR [--icp N] [--vtune V] [--window VTLO VTHI]
 
 runner is a model/blocks.py Runner; at most LANES (2) of these decks run at once whatever its jobs.
 header, netlist: the texts of $SIGNOFF_HEADER and $SIGNOFF_NETLIST (or paths to them). Every spectrum
@@ -17,12 +17,21 @@ cells, and the bias cell loaded as in the loop in every deck: the pump on vbn, v
 (spice/vco.spice: coil, core, varactor, banks at code 0) on vbtail and on vtune, the window monitor on
 vthi, vtlo and vtune (clock low, its hi and lo each into a kit inv_1), pd low, preset low. The pump's
 switch inputs up, upb, dn, dnb are driven at static levels by kit sg13g2_inv_8 cells, the detector's
-own last stages (xschem/pfd.sch), with their inputs from kit tie cells, and carry the detector's 3 fF
-and the loop's 10 fF of wire each.
+own last stages (xschem/pfd.sch), with their inputs tied to a rail (in the current decks of 6, to DC
+sources at the rails), and carry the detector's 3 fF and the loop's 10 fF of wire each.
 
 1. pump_on, pump_off: the noise current into the pump's out, out held at vtune by a DC source through a
    0 V ammeter, read through a CCVS of 1 ohm; up and dn both on (the lock state's overlap), and both
    idle; "cp" the pump's devices (xcp...), "bias" the bias cell's (xbias...).
+   pump_on_classes: the on state split by the class of each device (device_classes), for the
+   detector's window that gates the pump (model/noise.py weights each class): "window" the white
+   noise of the devices whose own white noise at the output still stands at f_ref / 2 (at least
+   BAND_RATIO of its level at CLASS_REF_HZ: the output devices and switches, which conduct only in the
+   window), "band" the white noise of the devices band-limited below that (under BAND_RATIO: the
+   mirror diodes, units and replicas behind the pump's decaps, the bias cell), "flicker" every
+   device's flicker entries. The sweep reaches past f_ref / 2 (the grid's top, 100 MHz in the model
+   bench). Each device's class, its white level at CLASS_REF_HZ and its ratio are in
+   details.pump_on.classes.
 2. lpf_vtune: the noise voltage at vtune from the filter's devices (xlpf...: its rppd resistors), the
    pump idle on the filter's input, vtune loaded by the varactor and the monitor; vtune's DC level is
    held at vtune through a 1e9 H inductor (a bench fixture: a DC path only, under 1e-5 of the filter's
@@ -63,12 +72,28 @@ and the loop's 10 fF of wire each.
       reset path (it ends both pulses at once, so its jitter moves both ends together), flicker,
       the reference and its drivers.
 
+5. vtune_load_f, cpout_load_f: the capacitance on vtune other than the filter's and the VCO's (the
+   window monitor's input and vtune's 15 fF wire; the oscillating VCO's own mean load is
+   tools/vco_noise.py's) and on the filter's input (the idle pump's output and its 15 fF wire): an
+   .ac at F_LOAD of each node held by a DC source at vtune (load_deck; the VCO's vtune held by a
+   source of its own), the imaginary part of the admittance over 2 pi F_LOAD (the real part in
+   details.loads).
+6. pump_mismatch: the pump's currents into out held at vtune and at each level of window (the drift
+   window's ends; levels_v lists them, vtune first), as the loop holds the pump (its bias cell, switch
+   drivers and loads as above), at each level each switch alone and both on, operating points of one
+   circuit (switch_deck, so one mismatch sample): i_up, i_dn (magnitudes) and i_both (the net, up
+   less down), without mismatch ("nominal") and for each mismatch sample of the static phase error
+   row (seeds 1 to its sample count in signoff/pll.limits.toml; the header's kit sections swapped for
+   their mismatch sections and `.option seed=N`, as a sign-off sample's header has them). The kit
+   draws a sample's mismatch device by device in the deck's order, so a sample here is that seed's
+   draw of this deck, not the pump bench's draw of the same seed.
+
 A failed run, an ngspice error word, a missing or garbled output raises LoopNoiseError (nothing is
 defaulted).
 
-Run time at slow (ss, 1.14 V, 105 C) on two processes: 114.6 and 119.8 s in two runs, the divider's
-transient 97.5 and 101.4 s of it (the detector's 17 to 20 s, the three noise decks 1.8 to 4.9 s each
-beside them; runs /work/runs/w7-loopn/slow_op and slow_final); typical 119.9 s (typical_default).
+Run time at slow (ss, 1.14 V, 105 C) on two processes: 51 to 65 s (`python3 tools/loop_noise.py slow
+DIR --icp 3 --vtune 0.537` at commit 4ddf37e): the divider's transient about 39 s, the detector's 7 s,
+each noise deck 1.5 to 1.8 s and each of the eleven current decks 1.2 to 1.4 s beside it.
 """
 import json
 import math
@@ -522,24 +547,39 @@ def load_deck(header, netlist, cells_text, icp, vtune, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def switch_deck(header, netlist, cells_text, vdd, icp, vtune, temp=None):
-    """The pump's currents into out held at VTUNE, in one circuit (so one mismatch sample), as the loop
-    holds the pump: three operating points, up alone, down alone and both on, the switch drivers'
-    inputs altered between them. Printed: i_up (A, sourced), i_dn (A, sunk), i_both (A, net, up less
-    down)."""
+def switch_deck(header, netlist, cells_text, vdd, icp, levels, temp=None):
+    """The pump's currents into out held at each of LEVELS (V), in one circuit (so one mismatch sample),
+    as the loop holds the pump: at each level three operating points, up alone, down alone and both on,
+    the switch drivers' inputs altered between them. Printed for level k: i_up_k (A, sourced), i_dn_k
+    (A, sunk), i_both_k (A, the net, up less down)."""
     vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     cp_ports = _ports(cells_text, "cp")
+    levels = [float(v) for v in levels]
+    if not levels or not all(0 < v < vdd for v in levels):
+        raise LoopNoiseError(f"switch_deck: levels {levels} must lie within 0..vdd")
     ctl = [".control", *blocks.control_head(temp)]
-    for tag, up_on, dn_on, sign in (("i_up", True, False, ""), ("i_dn", False, True, "-"), ("i_both", True, True, "")):
-        for pin, level in driver_inputs(cp_ports, icp, up_on, dn_on).items():
-            ctl.append(f"alter vdrv_{pin} dc={0.0 if level == '0' else float(vdd):.6g}")
-        ctl += ["op", f"let {tag} = {sign}i(vs)", f"print {tag}"]
-    lines = [f"* loop noise: the pump's currents, up alone, down alone and both, icp {icp}, out held at {vtune:g} V",
+    for k, v in enumerate(levels):
+        ctl.append(f"alter vo dc={v:.6g}")
+        for tag, up_on, dn_on, sign in (("i_up", True, False, ""), ("i_dn", False, True, "-"), ("i_both", True, True, "")):
+            for pin, level in driver_inputs(cp_ports, icp, up_on, dn_on).items():
+                ctl.append(f"alter vdrv_{pin} dc={0.0 if level == '0' else float(vdd):.6g}")
+            ctl += ["op", f"let {tag}_{k} = {sign}i(vs)", f"print {tag}_{k}"]
+    lines = [f"* loop noise: the pump's currents, up alone, down alone and both, icp {icp}, out held at "
+             + ", ".join(f"{v:g}" for v in levels) + " V",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
              *loop_around(cells_text, vco_ports, "vo", icp, True, True, "cpout", driven=True),
-             "cw_cp cpout 0 {15f*cap_cpara}", "vs cpout vo 0", f"vo vo 0 {vtune:.6g}",
+             "cw_cp cpout 0 {15f*cap_cpara}", "vs cpout vo 0", f"vo vo 0 {levels[0]:.6g}",
              *ctl, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def switch_currents(printed, n_levels):
+    """[{i_up, i_dn, i_both} for each level] from a switch_deck run's printed output."""
+    out = []
+    for k in range(n_levels):
+        v = blocks.print_values(printed, (f"i_up_{k}", f"i_dn_{k}", f"i_both_{k}"))
+        out.append({"i_up": v[f"i_up_{k}"], "i_dn": v[f"i_dn_{k}"], "i_both": v[f"i_both_{k}"]})
+    return out
 
 
 MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
@@ -674,8 +714,10 @@ def _spectra_of(path, groups, grid):
     return out, {"top_at_report_freqs": top}
 
 
-def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
-    """The dict of the interface (module docstring): spectra on FREQ_HZ, the two jitters, seconds."""
+def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=None):
+    """The dict of the interface (module docstring): spectra on FREQ_HZ, the two jitters, the loads, the
+    pump's mismatch samples at VTUNE and at each level of WINDOW (the drift window's ends, vtlo and
+    vthi; none by default), seconds."""
     started = time.time()
     grid = np.asarray(freq_hz, float)
     if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0) or grid[0] <= 0:
@@ -706,11 +748,12 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
         ("loopn_load", load_deck(header_path, netlist_path, cells_text, icp, vtune), ()),
     ]
     seeds = pump_samples()
-    decks.append(("loopn_mm0", switch_deck(header_path, netlist_path, cells_text, vdd, icp, vtune), ()))
+    levels = [float(vtune)] + [float(v) for v in (window or ())]
+    decks.append(("loopn_mm0", switch_deck(header_path, netlist_path, cells_text, vdd, icp, levels), ()))
     for seed in seeds:
         path = folder / f"loopn_header_seed{seed}.spice"
         path.write_text(mismatch_header(header_text, seed))
-        decks.append((f"loopn_mm{seed}", switch_deck(path, netlist_path, cells_text, vdd, icp, vtune), ()))
+        decks.append((f"loopn_mm{seed}", switch_deck(path, netlist_path, cells_text, vdd, icp, levels), ()))
     with ThreadPoolExecutor(max_workers=LANES) as lanes:
         futures = {name: lanes.submit(runner.run, name, text, outputs) for name, text, outputs in decks}
         printed = {name: f.result() for name, f in futures.items()}
@@ -733,9 +776,9 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz):
     loads = blocks.print_values(printed["loopn_load"], ("c_vtune", "g_vtune", "c_cpout", "g_cpout"))
     res["vtune_load_f"], res["cpout_load_f"] = loads["c_vtune"], loads["c_cpout"]
     details["loads"] = loads
-    currents = {seed: blocks.print_values(printed[f"loopn_mm{seed}"], ("i_up", "i_dn", "i_both"))
-                for seed in (0,) + seeds}
-    res["pump_mismatch"] = {"nominal": currents[0], "samples": {str(seed): currents[seed] for seed in seeds}}
+    currents = {seed: switch_currents(printed[f"loopn_mm{seed}"], len(levels)) for seed in (0,) + seeds}
+    res["pump_mismatch"] = {"levels_v": levels, "nominal": currents[0],
+                            "samples": {str(seed): currents[seed] for seed in seeds}}
     sums, det = _spectra_of(runner.path("loopn_idle", "vtune.raw"), GROUPS, grid)
     res["lpf_vtune"] = {"lpf": sums["lpf"]}
     det["cp_and_bias_v2_per_hz"] = {"cp": sums["cp"], "bias": sums["bias"]}
@@ -796,11 +839,17 @@ def check_result(res):
     mm = res["pump_mismatch"]
     if not (isinstance(mm, dict) and isinstance(mm.get("samples"), dict) and mm["samples"]):
         raise LoopNoiseError("pump_mismatch: no mismatch samples")
-    for name, v in [("nominal", mm.get("nominal"))] + list(mm["samples"].items()):
-        if not isinstance(v, dict) or sorted(v) != ["i_both", "i_dn", "i_up"]:
-            raise LoopNoiseError(f"pump_mismatch {name}: need i_up, i_dn and i_both")
-        if not all(isinstance(v[k], float) and math.isfinite(v[k]) for k in v) or not (v["i_up"] > 0 and v["i_dn"] > 0):
-            raise LoopNoiseError(f"pump_mismatch {name}: {v!r} are not the pump's currents (up and down positive)")
+    levels = mm.get("levels_v")
+    if not (isinstance(levels, list) and levels and all(isinstance(v, float) and math.isfinite(v) for v in levels)):
+        raise LoopNoiseError("pump_mismatch: levels_v must be a list of voltages")
+    for name, per in [("nominal", mm.get("nominal"))] + list(mm["samples"].items()):
+        if not isinstance(per, list) or len(per) != len(levels):
+            raise LoopNoiseError(f"pump_mismatch {name}: need one set of currents at each of {len(levels)} levels")
+        for v in per:
+            if not isinstance(v, dict) or sorted(v) != ["i_both", "i_dn", "i_up"]:
+                raise LoopNoiseError(f"pump_mismatch {name}: need i_up, i_dn and i_both")
+            if not all(isinstance(v[k], float) and math.isfinite(v[k]) for k in v) or not (v["i_up"] > 0 and v["i_dn"] > 0):
+                raise LoopNoiseError(f"pump_mismatch {name}: {v!r} are not the pump's currents (up and down positive)")
 
 
 # ------------------------------------------------------------------------------------------ command
@@ -824,8 +873,9 @@ def report_lines(res):
     mm = res["pump_mismatch"]
     def pct(c):
         return 100 * (c["i_up"] - c["i_dn"]) / ((c["i_up"] + c["i_dn"]) / 2)
-    lines.append(f"pump up - down (each alone) over their mean: nominal {pct(mm['nominal']):+.2f} %; mismatch samples "
-                 + ", ".join(f"{k} {pct(v):+.2f}" for k, v in mm["samples"].items()) + " %")
+    for k, level in enumerate(mm["levels_v"]):
+        lines.append(f"pump up - down (each alone) over their mean at {level:.3f} V: nominal {pct(mm['nominal'][k]):+.2f} %; "
+                     "samples " + ", ".join(f"{s} {pct(v[k]):+.2f}" for s, v in mm["samples"].items()) + " %")
     lines.append(f"div_jitter_s = {res['div_jitter_s']:.4e}   (charge estimate {res['div_jitter_charge_s']:.4e})")
     lines.append(f"pfd_jitter_s = {res['pfd_jitter_s']:.4e}   (charge estimate {res['pfd_jitter_charge_s']:.4e})")
     lines.append(f"seconds = {res['seconds']:.1f}")
@@ -833,10 +883,12 @@ def report_lines(res):
 
 
 def main(argv):
-    """python3 tools/loop_noise.py CORNER RUNDIR [--icp N] [--vtune V]: prepares the corner with
-    tools/sim.py, measures on a grid of 20 points a decade from 10 kHz to 75 MHz, writes
-    RUNDIR/loop_noise.json and prints the spectra at 10 kHz, 100 kHz, 1 MHz, 10 MHz and the jitters.
-    Default vtune 0.6 V; default icp the band-to-icp table's code (rtl/regs.sv) for band 16."""
+    """python3 tools/loop_noise.py CORNER RUNDIR [--icp N] [--vtune V] [--window VTLO VTHI]: prepares the
+    corner with tools/sim.py, measures on a grid of 20 points a decade from 10 kHz to 75 MHz, writes
+    RUNDIR/loop_noise.json and prints the spectra at 10 kHz, 100 kHz, 1 MHz, 10 MHz, the classes' parts,
+    the loads, the pump's mismatch samples and the jitters. Default vtune 0.6 V; default icp the
+    band-to-icp table's code (rtl/regs.sv) for band 16; the mismatch samples at vtune alone unless
+    --window gives the drift window's ends too."""
     import argparse
     import sim
     ap = argparse.ArgumentParser(prog="loop_noise.py")
@@ -844,6 +896,8 @@ def main(argv):
     ap.add_argument("rundir")
     ap.add_argument("--icp", type=int)
     ap.add_argument("--vtune", type=float, default=0.6)
+    ap.add_argument("--window", type=float, nargs=2, metavar=("VTLO", "VTHI"),
+                    help="the drift window's ends, where the pump's mismatch samples are also measured")
     a = ap.parse_args(argv[1:])
     if a.icp is None:
         import logic_twin
@@ -855,7 +909,7 @@ def main(argv):
     grid = np.logspace(4, math.log10(75e6), int(round(math.log10(75e6 / 1e4) * FREQ_PER_DEC)) + 1)
     with blocks.Runner(rundir, jobs=LANES) as runner:
         res = measure(runner, header, (rundir / "cells.spice").read_text(), float(entry["vdd"]),
-                      blocks.header_temp(header), a.icp, a.vtune, grid.tolist())
+                      blocks.header_temp(header), a.icp, a.vtune, grid.tolist(), window=a.window)
     (rundir / "loop_noise.json").write_text(json.dumps(res, indent=1) + "\n")
     print("\n".join(report_lines(res)))
     return 0

@@ -15,7 +15,16 @@ HEADER through RUNNER (model/blocks.py Runner), at most MAX_SIDE_BY_SIDE of them
    (tank, tail node, vbtail, every bank plate); kvbtail_hz_per_v = (f_hi - f_lo) / (2 VB_STEP), each
    frequency from the rising zero crossings of v(outp)-v(outn) after SETTLE_S. vn_pair_hi, vn_pair_lo: the
    same with the vco level written out over the exposed cells (step 3; the same circuit: 1e-10 apart in
-   frequency at slow) and one pair device's gate offset by +-VB_STEP: kpair_hz_per_v.
+   frequency at slow) and one pair device's gate offset by +-VB_STEP: kpair_hz_per_v. vn_vdda_hi,
+   vn_vdda_lo: the same with the supply of the VCO and of the bias cell (both on vdda in the loop; the
+   buffer's, vddd, stays) offset by +-VB_STEP: kvdda_hz_per_v, the central difference.
+   vn_vtune_load: the state run's deck with a sine of VT_SINE_AMP at VT_SINE_HZ on vtune (two whole
+   periods in the state window): vtune_load_f, the oscillating VCO's mean capacitance on vtune, the
+   quadrature part of the current into vtune at VT_SINE_HZ over omega VT_SINE_AMP, a lock-in over the
+   window less the same lock-in of the state run (the tank's own current through the varactor at
+   2 f_osc leaks into a 4 ns lock-in; the state run, the same deck without the sine, carries that
+   leak). At slow the VCO at rest (an .ac at its operating point, not oscillating) puts 387 fF on
+   vtune, oscillating 339 fF (5, 10 and 20 mV at 200 and 500 MHz agreed within 0.4%).
 2. vn_isf_kick, vn_isf_ref: the same transient with N_KICKS triangular charge kicks of KICK_Q (2 ps wide) from
    outn into outp (a differential kick), spaced (KICK_PERIODS + 1/N_KICKS) periods so that they walk the
    cycle, and the reference with the kick amplitude at 0 (same breakpoints, so the same time steps).
@@ -543,6 +552,13 @@ def read_raw_ascii(path):
 
 # ------------------------------------------------------------------------------------------ ISF
 
+def pushing(f_hi, f_lo, step):
+    """df/dV (Hz/V), the central difference of the frequencies F_HI at +STEP and F_LO at -STEP."""
+    if not (step > 0 and math.isfinite(f_hi) and math.isfinite(f_lo) and f_hi > 0 and f_lo > 0):
+        raise BlockError(f"pushing: frequencies {f_hi!r}, {f_lo!r} at +-{step!r} V are not a measurement")
+    return (f_hi - f_lo) / (2 * step)
+
+
 def vtune_load(t, i_sine, t_base, i_base, amp, f_sine, t0, t1):
     """The mean capacitance (F) that the oscillating VCO puts on vtune: the quadrature part at F_SINE of
     the current into vtune (I_SINE of the run with a sine of AMP on vtune, less I_BASE of the same deck
@@ -1068,7 +1084,7 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
     for name in ("vn_vdda_hi", "vn_vdda_lo"):
         tp, wp = read_wave(runner.path(name, "wave.txt"), ["outp", "outn"])
         f_vdda[name] = frequency(tp, wp["outp"] - wp["outn"], SETTLE_S, t_state)
-    ev["kvdda"] = (f_vdda["vn_vdda_hi"] - f_vdda["vn_vdda_lo"]) / (2 * VB_STEP)
+    ev["kvdda"] = pushing(f_vdda["vn_vdda_hi"], f_vdda["vn_vdda_lo"], VB_STEP)
     ev["f_push"].update(f_vdda)
     tl, wl = read_wave(runner.path("vn_vtune_load", "wave.txt"), ["outp", "outn", "ivt"])
     ev["c_vtune"] = vtune_load(tl, wl["ivt"], t, i_base, VT_SINE_AMP, VT_SINE_HZ, SETTLE_S, t_state)
