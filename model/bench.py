@@ -547,7 +547,9 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     return figures
 
 
-# The jitter row's corner: the estimate runs there alone (its two measurements add about 8 minutes).
+# The jitter row's corner: the estimate runs there alone (its two measurements, begun beside the block
+# runs, took 266 to 328 s at slow, 152 to 169 s of it after the model's other figures, in two runs of
+# `signoff sim signoff/pll.toml model --corner slow` with UVULA_BLOCK_JOBS=2).
 NOISE_CORNER = "slow"
 
 

@@ -48,11 +48,11 @@ Each source to the output's S_phi(f)
         devices, the switches: they conduct only in the detector's window, so the window's share
         duty of a white noise reaches the loop band), B_on the white noise of the devices band-limited
         far below the reference rate (the mirror diodes and units behind the pump's decaps, the bias
-        cell: near 10 MHz at slow; frozen over the window, such a noise passes through the window's
+        cell: near 12 MHz at slow; frozen over the window, such a noise passes through the window's
         mean, duty, as an amplitude: duty^2 in power), F_on every device's flicker (slow: duty^2 too).
         S_off: the idle state's noise (both switches off), weighted by its share (1 - duty); its
-        band-limited part would take (1 - duty)^2, so that is an upper bound (it is 1e-5 of the on
-        state's at 1 MHz).
+        band-limited part would take (1 - duty)^2, so that is an upper bound (under 2e-5 of the on
+        state's at 1 MHz at slow).
     The divider's and the detector's own devices (div, pfd): a white time error of sigma rms a
         reference cycle, sampled at f_ref: one-sided S_te = 2 sigma^2 / f_ref (s^2/Hz, f < f_ref/2),
         S_phi_out = (2 pi f_out)^2 S_te LP.
@@ -67,8 +67,9 @@ Each source to the output's S_phi(f)
         of f_ref wide, leaves at the detector; e0 the static offset where the mean charge is zero).
         Its PSD by Welch as the MASH's,   S_phi_out = (2 pi f_out)^2 S_fold LP. delta and I_both are
         those of the worst of the pump's mismatch samples (tools/loop_noise.py: the static phase
-        error row's seeds, the pump as the loop holds it, at the operating point's vtune and code):
-        a bound for the row's samples, not a figure of one chip.
+        error row's seeds, the pump as the loop holds it at the operating point's code, each at the
+        operating point's vtune and at the drift window's two ends, drift_window): a bound for the
+        row's samples wherever the loop holds vtune in the window, not a figure of one chip.
 
 The duty (locked_duty)
     duty = (overlap_s + mean |e|) f_ref: overlap_s the detector's overlap of up and dn (params'
@@ -124,15 +125,14 @@ Assumptions
       near the window's harmonics into the band, about (pi^2 / 3)(f_c / f_ref)^2 of its d^2 (2% at
       12 MHz, the pump's mirrors at slow; 9% at the class's limit, a single pole at f_ref / 6, where
       its noise at f_ref / 2 is a tenth of its white level); a device with a higher corner counts as a
-      window device, an upper bound. The window is
-      taken as one width every period; its cycle-to-cycle change with the MASH's wander adds about
-      var(d) / d^2 pi f_c / f_ref to a frozen source's d^2 (2% at slow). The window's edges are
-      taken as sharp.
+      window device, an upper bound. The window is taken as one width every period; its
+      cycle-to-cycle change with the MASH's wander adds about var(d) / d^2 pi f_c / f_ref to a
+      frozen source's d^2 (2% at slow). The window's edges are taken as sharp.
     * The MASH's noise is that of the bench's fraction, carried at the operating point's N = 24.0
       (whose loop gain differs from that at 24.3 by about 1%). Its folding is that of the pump's
-      static up/down mismatch (a sample's DC currents at the operating point's vtune); the
-      detector's own curve (the pulses' shape against the phase error) and the pump's current at
-      other vtune (the drift window's ends) are not in it.
+      static up/down mismatch (a sample's DC currents), its worst over the drift window carried with
+      the loop's transfer at the operating point; the detector's own curve (the pulses' shape
+      against the phase error) and the currents' switching transients are not in it.
     * The supply term is the VCO's and the bias cell's DC pushing by vdda at a white density stated
       as the IP's requirement; the pump's and the divider's supply sensitivities are not in it.
     * The filter's node loads are small-signal capacitances at the loop's frequencies (F_LOAD of

@@ -91,9 +91,10 @@ sources at the rails), and carry the detector's 3 fF and the loop's 10 fF of wir
 A failed run, an ngspice error word, a missing or garbled output raises LoopNoiseError (nothing is
 defaulted).
 
-Run time at slow (ss, 1.14 V, 105 C) on two processes: 51 to 65 s (`python3 tools/loop_noise.py slow
-DIR --icp 3 --vtune 0.537` at commit 4ddf37e): the divider's transient about 39 s, the detector's 7 s,
-each noise deck 1.5 to 1.8 s and each of the eleven current decks 1.2 to 1.4 s beside it.
+Run time at slow (ss, 1.14 V, 105 C) on two processes: 69 s (`python3 tools/loop_noise.py slow DIR
+--icp 3 --vtune 0.537 --window 0.477 0.666` at commit b72f1cf; 50 s at commit 0811431, before the
+classes, the loads and the mismatch samples): the divider's transient 54 s, the detector's 9 s, each
+noise deck 1.5 to 2.3 s and each of the eleven current decks 2.3 to 4.5 s beside them.
 """
 import json
 import math

@@ -51,6 +51,10 @@ HEADER through RUNNER (model/blocks.py Runner), at most MAX_SIDE_BY_SIDE of them
    at the tank) is bounded by <|Gamma| sqrt(K)>^2 (returned as "c3_bound"), not signed.
    Every value the decks print for the tool goes to a file of the run (force.txt, ops.txt, probe.txt).
 
+Run time at slow on two processes: 214 s (`python3 tools/vco_noise.py slow DIR --band 27 --vtune 0.537
+--fine 8` at commit b72f1cf; 184 s at commit 0811431, before the supply and load runs): the two ISF
+runs 113 and 116 s side by side, each 12 ns transient 17 to 19 s, the noise and probe decks 8 and 24 s.
+
 Combination (S_phi one-sided, rad^2/Hz; L(f) = S_phi / 2):
     white, cyclostationary devices:  c2 = < Gamma(x)^2 S_w(x) > / (4 pi^2 q_max^2)
     flicker, each device k:          c3 = sum_k < Gamma(x) a_k(x) >^2 / (4 pi^2 q_max^2),

@@ -328,13 +328,25 @@ through the loop's transfer functions at one operating point (model/noise.py):
   their pushed gate sensitivity (the larger kept: the forced states miss the capacitance changes that
   a slow gate fluctuation makes); the coil's series resistance and the buffer as stationary sources.
   Free running it gives L = -98.2, -118.8 and -138.9 dBc/Hz at 100 kHz, 1 MHz and 10 MHz (a design
-  run of the tool at slow, /work/runs/w7-vco/slow4).
+  run of the tool at slow, `python3 tools/vco_noise.py slow DIR --band 27 --vtune 0.537 --fine 8` at
+  commit 4ddf37e; transistors (schematic)).
 - **Pump and bias cell** (tools/loop_noise.py, transistors, cp and bias extracted): the noise current
   into the pump's output held at vtune, from `.noise` with up and dn both on and with both idle, split
-  by the pump's devices and the bias cell's; weighted by the duty 0.066 (the detector's overlap, 281 ps,
-  plus the mean |phase error|, 158 ps, of the model's locked run at N = 24 + 314573/2^20, the registers'
-  reset ratio): exact for the white part, an upper bound for the flicker part, which dominates below
-  about 1 MHz.
+  by the pump's devices and the bias cell's, and device by device by its class, read from the device's
+  own white spectrum at the output: a device still white at f_ref / 2 (the output devices and
+  switches, which conduct only in the detector's window) weighs by the duty d, one band-limited below
+  that (the mirror diodes, units and replicas behind the pump's decaps, the bias cell) and every
+  device's flicker by d^2, since they are frozen over the window (model/noise.py gives the bounds of
+  the two classes); d = 0.066 (the detector's overlap, 281 ps, plus the mean |phase error|, 158 ps, of
+  the model's locked run at N = 24 + 314573/2^20, the registers' reset ratio).
+- **The filter as the loop loads it**: G(s) and every transfer carry, besides the lpf cell's own
+  capacitors, the idle pump's output and its wire on the filter's input (an .ac of that node) and, on
+  vtune, the oscillating VCO's mean load (a sine on vtune in a transient of the VCO, against the same
+  run without it) with the window monitor's input and vtune's wire (an .ac).
+- **Supply**: the VCO's and the bias cell's supply vdda pushed by +-10 mV at the operating point (a
+  transient each), carried at the supply noise density the IP requires of vdda (20 nV/sqrt(Hz),
+  white, 10 kHz to 75 MHz; model/noise.py's SUPPLY_NOISE_V_RTHZ) as a frequency noise through the
+  loop's high-pass.
 - **Filter**: the rppd resistors' noise at vtune from `.noise`, the pump idle on the filter's input.
 - **Bias cell on vbtail**: its noise voltage from `.noise`, to the VCO through the tail line's pushed
   sensitivity (-28.1 MHz/V).
@@ -344,6 +356,12 @@ through the loop's transfer functions at one operating point (model/noise.py):
   figure (the noise of each stage frozen at its crossing).
 - **MASH 1-1-1**: the fb edges' time error from the model's bit-exact sequence (model/mash.py) at the
   reset ratio, its spectrum by Welch (2^23 edges, Hann segments of 2^15).
+- **MASH noise folded by the pump's mismatch**: with up alone and down alone unequal by delta of their
+  mean, the pump's charge holds a term delta |e| / 2 of the detector's error e, which folds the
+  modulator's wander into the loop band; its spectrum from the same sequence, at the worst of the
+  pump's ten seeded mismatch samples (the static phase error row's seeds, the pump as the loop holds
+  it with its bias cell), each measured at the operating point's vtune and at the drift window's two
+  ends: a bound for the row's samples.
 
 Budget at slow (the clean-clone CI run of commit 1f70095, `signoff run signoff/pll.toml`, bench model
 at slow; model estimate, rms over 10 kHz to 75 MHz; the squares add to the total):
@@ -370,11 +388,13 @@ The output's phase noise there: -94.2 dBc/Hz at 10 kHz, -102.5 at 100 kHz, -108.
 
 ![Output phase noise by source](docs/phase_noise.png)
 
-`docs/phase_noise.png` is drawn by `tools/plot_noise.py` from that run's noise.json. Not in the
-estimate: the supplies' noise, the reference and its receiver, the correlation between the bias
-cell's two paths (through the pump and through vbtail, added as powers), the MASH noise that a pump
-mismatch folds into the loop band, the banks' and the varactor's flicker beyond a bound, and every
-cell's layout other than the pump's and the bias cell's. The measurements run beside the bench's
+`docs/phase_noise.png` is drawn by `tools/plot_noise.py` from a model bench run's noise.json (its
+title names the run). Not in the estimate: the supply's noise other than through the VCO's and the
+bias cell's pushing at the stated density (the pump's, divider's and detector's supply sensitivity;
+vddd), the reference and its receiver, the correlation between the bias cell's two paths (through the
+pump and through vbtail, added as powers), the folding by the detector's own curve, the banks' and
+the varactor's flicker beyond a bound, and every cell's layout other than the pump's and the bias
+cell's. The measurements run beside the bench's
 block runs once the corner's own VCO curves, pump, filter and bias cell are in: 299 s of the bench's
 699 s in that run.
 
