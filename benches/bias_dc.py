@@ -22,20 +22,29 @@ Runs, one ngspice process each, in this order:
      printed as comments; then, in a run of its own, the currents of the start-up device MNI, the
      reference (MN2), MN1 and the start-up's pull-up MPS by their schematic names, as `# mni_ua = X`
      and so on; in a netlist without those names (the extracted layout's devices are X0, X1, ...)
-     each is found by its connections (CONNECTIONS) and a device drawn as parallel fingers is their
-     sum; a netlist with neither prints `# mni_ua = not found`;
+     each is found by its connections (CONNECTIONS; in an extraction with wire resistance a net's
+     pieces net__suffix count as the net) and a device drawn as parallel fingers is their sum; a
+     netlist with neither prints `# mni_ua = not found`;
   2. transient: the operating point with pd high (the cell off, no current in the core, the filter at
-     vdd as OFF leaves it), pd falls at T_PD, run to T_PD + T_RUN. start_ns is the time from pd's fall
+     vdd as OFF leaves it; reached from that state, OFF_STATE, given as .nodeset), pd falls at T_PD, run to T_PD + T_RUN. start_ns is the time from pd's fall
      (the source's edge starting) to the last of vbn, vbp, vbtail and vmid entering, for good, a band
      of +-2% about its final value from run 1 (tools/settle.py). Each output's own time is printed as a
      comment, with its value at the end of the run (which must lie within the band: else it never
      settled and the bench fails).
   3. the same transient with preset low (vmid joined to nothing): each output's time as a comment, the
-     cell's own start without the filter (a design check, not a figure);
+     cell's own start without the filter (a design check, not a figure). preset starts high and falls
+     at T_PRESET, before pd, so that the filter is left at vdd (as OFF leaves it) by the same
+     operating point as run 2's: held low from the start, the filter would float behind the two off
+     switches on leakage alone, and at slow, -40 C ngspice reached that operating point only by
+     falling back on gmin and source stepping (and then a transient ramp), which the bench refuses;
   4. with --zero only: the core held at zero current and released with pd low throughout (uic:
      n1 at vss, vbp at vdd, the start-up's node st at vss, the outputs at their off values): the start-up
      must start it as from pd; each output's time to settle is printed as a comment, with the last as
      `# zero_start_ns = X` (a design check, not a figure).
+
+Every run's operating point must come from plain Newton iterations: a log that shows "singular
+matrix" or a fallback (gmin stepping, source stepping, ngspice's transient ramp to an operating
+point) fails the bench (FALLBACKS), as does any ngspice error.
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST (the bias cell alone), SIGNOFF_DIR,
 SIGNOFF_VDD and SIGNOFF_TEMP; outside it the bench writes its own header with tools/sim.prepare at
@@ -43,11 +52,11 @@ the corner (and --temp, default the corner's own) and takes the cell from build/
 (or --netlist). Exits non-zero when a simulation fails or a figure cannot be measured (a cell whose
 start-up is cut off gives a transient that stays at zero current: "never settled").
 
-Run time: 10 to 11 s wall for a corner and temperature on one core (10.3 s at slow, 105 C, in the
-sign-off environment; 15 to 22 s with --zero): runs /work/runs/bias19/vmid_nozero, signoff_emul2 and vmid.
-On signoff's own extraction of the layout (76 PSP instances, a finger each, against the schematic's 19)
-20 to 30 s (signoff runs of signoff/bias.toml, one core); the configurations now simulate the merged
-extraction of tools/pex.py, 19 instances as the schematic.
+Run time, one core: on the schematic 6.1 s wall at slow, 105 C (8.4 s with --zero); on the
+capacitance-only extraction of tools/pex.py (19 PSP instances, as signoff/pll.toml's benches simulate
+the cell) 6.9 to 7.3 s a corner and temperature; on signoff's own extraction with wire resistance,
+which signoff/bias.toml simulates (a finger an instance, about a thousand resistors), 33 to 40 s
+(design runs and signoff runs of signoff/bias.toml: notes/bias-layout-rails.md).
 """
 import argparse
 import os
@@ -61,6 +70,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import settle  # noqa: E402
 
 T_PD = 100e-9          # pd's fall
+T_PRESET = 50e-9       # preset's fall in run 3 (before pd's)
 T_RUN = 16000e-9       # run after pd's fall: eight times the limit (the filter behind vmid is slow)
 T_EDGE = 100e-12
 R_PD = 1e3
@@ -103,8 +113,25 @@ xllo vdd vtlo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 """
 
 
+# what ngspice prints when an operating point needs more than Newton's iterations (lower case)
+FALLBACKS = ("singular matrix", "gmin stepping", "source stepping", "transient op")
+# the cell's state with pd high, as its power-down devices set it (xschem/bias.sch): n1, vbn, vbtail,
+# st, pdb and nr at vss, vbp at vdd, the divider at vdd (MNDV off), and the filter at vdd through the
+# preset switch; given as .nodeset to the operating points of runs 2 and 3 (a start from this state,
+# not a constraint: Newton's iterations go on from it to the solution). Without it, on the extraction
+# with wire resistance at slow, 105 C, ngspice found the operating point only through gmin stepping.
+OFF_STATE = {"vbn": "0", "vbp": "{vdd}", "vbtail": "0", "vmid": "{vdd}", "vthi": "{vdd}", "vtlo": "{vdd}",
+             "cpout": "{vdd}", "lz": "{vdd}", "vtune": "{vdd}"}
+OFF_INNER = {"n1": "0", "st": "0", "nr": "0", "pdb": "0", "dbot": "{vdd}"}
+
+
 def deck(header, netlist, title, pd, control, extra="", preset=True):
-    levels = ("{vdd}", "0") if preset else ("0", "{vdd}")
+    if preset:
+        levels = ("{vdd}", "0")
+    else:
+        # high at the operating point, low from T_PRESET on (presetb the other way)
+        t1, t2 = f"{T_PRESET:.6e}", f"{T_PRESET + T_EDGE:.6e}"
+        levels = (f"pwl(0 {{vdd}} {t1} {{vdd}} {t2} 0)", f"pwl(0 0 {t1} 0 {t2} {{vdd}})")
     return f"""* bias_dc bench: {title}
 .include "{header}"
 .include "{netlist}"
@@ -129,7 +156,7 @@ def run(rundir, name, text, env):
     (rundir / f"{name}.log").write_text(out)
     if done.returncode != 0:
         raise settle.MeasureError(f"ngspice failed on {name} (see {rundir / name}.log)")
-    for word in ("timestep too small", "singular matrix", "no such command", "error"):
+    for word in ("timestep too small", "no such command", "error") + FALLBACKS:
         if word in out.lower():
             raise settle.MeasureError(f"ngspice reported '{word}' on {name} (see {rundir / name}.log)")
     return out
@@ -175,6 +202,29 @@ def cell_devices(netlist):
     return devices
 
 
+def net_of(node):
+    """The net a node belongs to: an extraction with wire resistance names the pieces of net n1
+    n1__label9xt3 and so on (Magic's), which are all n1."""
+    return node.split("__")[0]
+
+
+def off_nodeset(netlist):
+    """The .nodeset line of OFF_STATE, with the cell's inner nets of OFF_INNER that the netlist names
+    (an extracted netlist names only its labelled nets: n1, st and nr)."""
+    names, inside = set(), False
+    for raw in Path(netlist).read_text().splitlines():
+        low = raw.strip().lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1:2] == ["bias"]
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low and not low.startswith("*"):
+            names.update(w for w in low.lstrip("+").split() if "=" not in w)
+    values = [f"v({n})={v}" for n, v in OFF_STATE.items()]
+    values += [f"v(xbias.{n})={v}" for n, v in OFF_INNER.items() if n in names]
+    return ".nodeset " + " ".join(values) + "\n"
+
+
 def probe_devices(netlist):
     """{probe: [instances]}: the schematic's instance where the netlist has it, else every device
     of that kind with the probe's connections (parallel fingers of one device); [] if none."""
@@ -186,7 +236,8 @@ def probe_devices(netlist):
             found[key] = [dev]
             continue
         gate, ends = CONNECTIONS[key]
-        found[key] = [d[0] for d in devices if d[1] == kind and d[3] == gate and {d[2], d[4]} == ends]
+        found[key] = [d[0] for d in devices if d[1] == kind and net_of(d[3]) == gate
+                      and {net_of(d[2]), net_of(d[4])} == ends]
     return found
 
 
@@ -230,7 +281,7 @@ def transient(header, netlist, rundir, env, name, zero=False, preset=True):
         tran = f"tran 1n {tstop:.6e} 0 {MAX_STEP:.3e} uic"
     else:
         pd = f"pwl(0 {{vdd}} {T_PD:.6e} {{vdd}} {T_PD + T_EDGE:.6e} 0)"
-        extra = ""
+        extra = off_nodeset(netlist)
         tran = f"tran 1n {tstop:.6e} 0 {MAX_STEP:.3e}"
     saves = " ".join(f"v({n})" for n in nets)
     control = f"save {saves}\n{tran}\nwrdata {name}.dat {saves}"

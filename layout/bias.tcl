@@ -5,31 +5,55 @@
 #   top      the decaps: six pairs of cap_cmim 20u x 20u (the schematic's m=2 each), two rows of
 #            three pairs, TopMetal1 top plates, Metal5 bottom plates (one vss plane under the five
 #            pairs whose bottom plate is vss; the vbp pair, top plate vdd, has its own plate).
-#            They sit beside the block they decouple, and each drops on Metal4 into channel 0.
+#            Each pair's top plate, the vss plane and the vbp pair's bottom plate drop on Metal4
+#            into channel 0.
 #   ch0      Metal3 tracks: the pmos gates (vbp, pd, pdb) and the nets the decaps and the divider
 #            reach (vbn, vbtail, vmid, vthi, vtlo, vdd, vss).
-#   pmos row the mirror array (MP1..MP4: one 24-finger pmos of 8u/2u fingers, two fingers a 16u
-#            unit around its own drain: dummy, MP3 MP4 MP4 MP3 MP1 MP2 MP3 MP4 MP4 MP3, dummy; MP3
-#            and MP4 common-centroid about MP1/MP2, the core pair in the middle), then MPPD, MPI, MPS.
+#   pmos row the mirror array (MP1..MP4: one 44-finger pmos of 4u/2u fingers, two fingers an 8u
+#            unit around its own drain: a dummy unit, MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3, MP1 MP2 MP2
+#            MP1, MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3, a dummy unit; mirror-symmetric, so every device's
+#            centroid is the array's middle: MP1/MP2 common-centroid there, MP3 and MP4 about them),
+#            then MPPD, MPI, MPS. The dummy units' gates, drains and sources are all on vdd.
 #   ch1      upper tracks: the pmos sources and drains; lower tracks: the nmos gates.
-#   nmos row dummy, MN2 (2 units), MN1, MN2 (2 units), dummy (MN2 = 4 x MN1, common-centroid,
-#            all one-finger 8u/2u units), RC standing upright beside them, MNB (4 fingers between
-#            two dummy fingers), MNT, the small power-down and start-up devices, MNDV (28 fingers).
-#   ch2      Metal3 tracks: the nmos sources and drains (vss, nr, dbot wide).
+#   nmos row MNT and MNB (4 fingers between two dummy fingers, all of a dummy's terminals on vss)
+#            next to the cell's vss entry; MN2 (2 fingers), MN1, MN2 (2 fingers) (MN2 = 4 x MN1,
+#            common-centroid, 8u/2u fingers; no dummies, since every end strip of these three is
+#            on n1, nr or vbp and a dummy there would be a device the schematic does not have); RC
+#            standing upright beside them; the small power-down and start-up devices; MNDV (28
+#            fingers).
+#   ch2      Metal3 tracks: the nmos sources and drains (vss and dbot wide); the divider's return
+#            vssd in line with vss, east of where the core's vss track ends.
 #   east     the divider: 24 rppd units 14u x 4u, `bar 0`, two columns of twelve straight bars in
-#            series (guard rings shared), vdd at the top of the west column, down to vmid at the
-#            bottom, across, and up the east column to dbot at its top; vthi and vtlo tap the
-#            same place two units above vmid in either column (the ratio points 10, 12, 14 of 24).
-#   west     Metal4 links between the channels, one for each net that is in more than one.
-# Channels: one Metal3 track a net (0.4 um; vdd, vss and dbot 1.2 um), each only as long as its vias
-# need; a device's end reaches its track on Metal2 straight down (sources, drains, guard rings) or up
-# (gates), crossing the other tracks. vdd and vss come in on channel 0's wide tracks; the divider's
-# 0.6 mA runs on Metal3 and Metal4 1 to 1.2 um wide (vdd to its top, dbot from its east column to MNDV).
-# Signal flow: the core (mirror array, MN1/MN2, RC) on the west, the outputs' diodes and the
-# switches east of it, the divider east of the block, the decaps north. Ports and the probed
-# internal nets n1, st and nr are labelled on their Metal3 tracks just west of the block.
-# Every device has its own guard ring (ntap on vdd for pmos, ptap on vss for nmos and rppd): a tap within a few um of every device
-# (LU.a/LU.b), and one substrate ground, vss. Sources and drains leave south on Metal2, gates north.
+#            series (neighbouring units' guard rings overlap), vdd at the top of the west column,
+#            down to vmid at the bottom, across, and up the east column to dbot at its top; vthi
+#            and vtlo tap the same place two units above vmid in either column (the ratio points
+#            10, 12, 14 of 24).
+#   west     Metal4 links between the channels, one for each net that is in more than one (vdd and
+#            vss 2 um wide, the others 0.5 um).
+# Channels: one Metal3 track a net, 0.4 um wide but for vdd and vss (2 um in channel 0, 3 um in
+# channels 1 and 2), vmid in channel 0 and dbot (1.2 um), each only as long as its vias need; a
+# device's end reaches its track on Metal2 straight down (sources, drains, guard rings) or up
+# (gates), crossing the other tracks, through one via2 cut on a 0.4 um track and a column of them on
+# a wide one (2 on 1.2 um, 6 on 3 um); a source strip on vdd or vss of a device of l >= 0.5 um (the
+# mirror array, MN1, MNB, MNT, MPS; not the strip beside the guard ring's drop) goes down on Metal2
+# 0.5 um wide, every other end 0.2 um.
+# Supplies: vdd and vss come in on the core's own tracks, at their west ends (the labels): vdd on
+# channel 1's (the pmos sources), vss on channel 2's (the nmos sources and rings but MNDV's). The
+# divider's 0.6 mA never runs on those two tracks: vdd reaches its top from the entry by the west
+# vdd link, channel 0's vdd track and a 1 um Metal4 riser; its current returns through MNDV onto
+# vssd, up a 2 um Metal4 riser east of the block onto channel 0's vss track, west along it and
+# down the west vss link to the vss entry, where the core's vss track begins. A 2 um link or riser
+# joins a wide track through a via3 array (3 x 6 cuts on a 3 um track, 3 x 3 on a 2 um one); the
+# west links lie west of the labels. dbot runs from the east column's top to MNDV on Metal4 and
+# Metal3 1 to 1.2 um wide.
+# Signal flow: the outputs' diodes MNT and MNB at the west end of the nmos row, the core (mirror
+# array, MN1/MN2, RC) beside them and above, the switches east, the divider east of the block,
+# the decaps north. Ports and the probed internal nets n1, st and nr are labelled on their Metal3
+# tracks just west of the block.
+# Every device is drawn with its generator's guard ring (ntap on vdd for pmos, ptap on vss for
+# nmos and rppd): a tap within a few um of every device (LU.a/LU.b), and one substrate ground, vss
+# (MNDV's ring and the divider's on vssd). MOS sources and drains leave south on Metal2, gates
+# north.
 # Every device is the kit's generator's (sg13g2::); the script draws only the wires.
 
 drc off
@@ -43,10 +67,14 @@ proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
-# a square contact of side s centred at (x, y): one cut for s = 0.3 (0.055 um of metal round it)
-proc via {type x y {s 0.3}} {
+# a contact area s wide and t tall (t defaults to s) centred at (x, y); Magic fills it with cuts
+# 0.41 um apart (one for 0.3, two for 0.71 or 0.8, six for 2.6), or 0.48 um apart where the area
+# exceeds 1.42 um both ways (1.6 x 1.6: 3 x 3, 1.6 x 2.6: 3 x 6)
+proc via {type x y {s 0.3} {t ""}} {
+    if {$t eq ""} {set t $s}
     set h [expr {$s / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set v [expr {$t / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
 }
 proc lbl {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
@@ -75,9 +103,10 @@ proc mos {kind name x y w l nf {cg 1}} {
     set params [dict create w $w l $l nf $nf guard 1 conn_gates $cg viagate 0 set_y_to_guard 1.2]
     dev $kind $name $x $y $params
 }
-# a row with ND dummy fingers at either end (drawn with conn_gates 0): Metal1 joins the top gate
-# contacts of fingers ND .. nf-1-ND; each end finger's bottom gate contact goes to the guard
-# ring, so a dummy's gate, source and drain are all on the ring's net
+# a device with ND dummy fingers at either end of its own diffusion (drawn with conn_gates 0):
+# Metal1 joins the top gate contacts of fingers ND .. nf-1-ND; each end finger's bottom gate
+# contact goes to the guard ring, so a dummy's gate is on the ring's net (its outer strip is
+# wired by the caller)
 proc dummies {name inset nd} {
     lassign $::ctr($name) x y
     set w [dict get $::par($name) w]
@@ -113,12 +142,13 @@ proc gtop {name} {
     return [expr {$y + [dict get $::par($name) w] / 2.0 + 0.14}]
 }
 
-# channel tracks: set ::trk(CH,NET) = y; ::tw(CH,NET) = width; stacked from y0 going down
-proc tracks {ch y0 nets} {
+# channel tracks: set ::trk(CH,NET) = y; ::tw(CH,NET) = width; stacked from y0 going down, 0.7 um
+# apart; WIDE gives the nets whose track is wider than 0.4 um, with their widths
+proc tracks {ch y0 nets {wide {}}} {
     set y $y0
     foreach n $nets {
         set w 0.4
-        if {$n in {vdd vss dbot}} {set w 1.2}
+        if {[dict exists $wide $n]} {set w [dict get $wide $n]}
         set y [expr {$y - $w / 2.0}]
         set ::trk($ch,$n) $y
         set ::tw($ch,$n) $w
@@ -127,22 +157,33 @@ proc tracks {ch y0 nets} {
     return $y
 }
 proc ty {ch net} {return $::trk($ch,$net)}
+# the height of a via column on a track: one cut on a 0.4 um track, else as many as its width holds
+proc vcol {ch net} {
+    set w $::tw($ch,$net)
+    if {$w < 1.0} {return 0.3}
+    return [expr {$w - 0.4}]
+}
 
-# Metal2 from (x, y1) to the track of NET in channel CH, with the via2 on the track
+# Metal2 from (x, y1) to the track of NET in channel CH, with the via2 column on the track
 proc drop2 {x y1 ch net {w 0.2}} {
     set yt [ty $ch $net]
+    set vh [vcol $ch $net]
     lappend ::tx($ch,$net) $x
     set h [expr {$w / 2.0}]
     if {$yt < $y1} {
-        rect metal2 [expr {$x - $h}] [expr {$yt - 0.15}] [expr {$x + $h}] $y1
+        rect metal2 [expr {$x - $h}] [expr {$yt - $vh / 2.0}] [expr {$x + $h}] $y1
     } else {
-        rect metal2 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$yt + 0.15}]
+        rect metal2 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$yt + $vh / 2.0}]
     }
-    via via2 $x $yt
+    via via2 $x $yt 0.3 $vh
 }
-# source/drain strip k of NAME to NET's track in channel CH
+# source/drain strip k of NAME to NET's track in channel CH; a supply strip of a device of
+# l >= 0.5 um (fingers 0.88 um apart or more) on Metal2 0.5 um wide, the others 0.2 um (and
+# strip 0, whose drop runs beside the guard ring's)
 proc sd {name k ch net} {
-    drop2 [strip $name $k] [expr {[sdbot $name] + 0.3}] $ch $net
+    set w 0.2
+    if {$k > 0 && $net in {vdd vss vssd} && [dict get $::par($name) l] >= 0.5} {set w 0.5}
+    drop2 [strip $name $k] [expr {[sdbot $name] + 0.3}] $ch $net $w
 }
 # the gate: Metal1 up from the top gate bar, a via1, Metal2 north to NET's track in CH
 proc gate {name ch net {dx 0}} {
@@ -187,7 +228,7 @@ proc row {kind name w l nf y {cg 1}} {
 }
 
 set YP 0.0
-row sg13_lv_pmos PARR 8 2 24 $YP 0
+row sg13_lv_pmos PARR 4 2 44 $YP 0
 row sg13_lv_pmos MPPD 1 0.13 1 $YP
 row sg13_lv_pmos MPI 1 0.13 1 $YP
 row sg13_lv_pmos MPS 0.5 10 1 $YP
@@ -199,21 +240,35 @@ foreach n {PARR MPPD MPI MPS} {
     lassign $::bb($n) x1 y1 x2 y2
     set ptop [expr {max($ptop, $y2)}]; set pbot [expr {min($pbot, $y1)}]
 }
-# channel 0's ten tracks take 12.6 um; its lowest lies 2.3 um above the pmos row (room for the gate vias)
-set ch0top [expr {$ptop + 2.3 + 12.6}]
-tracks ch0 $ch0top {vtlo vthi vmid vbtail vbn vss vdd pdb pd vbp}
-set y [tracks ch1 [expr {$pbot - 1.2}] {vdd n1 vbp vbn vbtail pdb st}]
-set y [tracks ch1 [expr {$y - 0.3}] {n1x vbnx vbtailx pdx pdbx stx vssx}]
+# channel 0's tracks stacked down from its top; its lowest lies 3.0 um above the pmos row (room for
+# the gate vias). vdd and vss there carry the divider's current alone (2 um wide); in channels 1
+# and 2 they carry the core's (3 um). vmid (1.2 um) carries the filter's charge in preset, so its
+# route from the divider to the port is wide (the divider's own output resistance is about 0.5 kohm)
+set CH0 {vtlo vthi vmid vbtail vbn vss vdd pdb pd vbp}
+set W0 {vss 2.0 vdd 2.0 vmid 1.2}
+set h0 0.0
+foreach n $CH0 {
+    set h0 [expr {$h0 + ([dict exists $W0 $n] ? [dict get $W0 $n] : 0.4) + 0.7}]
+}
+set ch0top [expr {$ptop + 2.3 + $h0}]
+tracks ch0 $ch0top $CH0 $W0
+set y [tracks ch1 [expr {$pbot - 1.2}] {vdd n1 vbp vbn vbtail pdb st} {vdd 3.0}]
+set y [tracks ch1 [expr {$y - 0.3}] {n1x vbnx vbtailx pdx pdbx stx}]
 
 # nmos row
 set ntop [expr {$y - 1.2}]
 set YN [expr {$ntop - 9.42}]
 set x $XB
-row sg13_lv_nmos MD1 8 2 1 $YN
+# the outputs' diodes first, next to the cell's vss entry (west): MNT, then MNB (4 fingers
+# between two dummy fingers)
+row sg13_lv_nmos MNT 5 0.5 1 $YN
+row sg13_lv_nmos MNB 8 2 6 $YN 0
+# the core: MN2 (four 8u/2u fingers) in two halves either side of MN1 (one 8u/2u finger); no
+# dummies (each end strip of these three is on n1, nr or vbp, so a dummy there would be a device
+# that the schematic does not have)
 row sg13_lv_nmos MN2A 8 2 2 $YN
 row sg13_lv_nmos MN1 8 2 1 $YN
 row sg13_lv_nmos MN2B 8 2 2 $YN
-row sg13_lv_nmos MD2 8 2 1 $YN
 # RC (rppd 1u x 16.5u, MN2's source resistor) upright beside the core
 set p [dict create w 1 l 16.5 bar 0]
 dev rppd RC 0 $YN $p
@@ -223,8 +278,6 @@ move e ${dx}um
 set ::ctr(RC) [list $dx $YN]
 set ::bb(RC) [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
 set x [expr {$x2 + $dx + $::GAP}]
-row sg13_lv_nmos MNB 8 2 6 $YN 0
-row sg13_lv_nmos MNT 5 0.5 1 $YN
 row sg13_lv_nmos MNTD 1 0.13 1 $YN
 row sg13_lv_nmos MNBD 1 0.13 1 $YN
 row sg13_lv_nmos MNPD 1 0.13 1 $YN
@@ -236,18 +289,26 @@ row sg13_lv_nmos MNDV 5 0.13 28 $YN
 set XNE $x
 
 set nbot 1e9
-foreach n {MD1 MN2A MN1 MN2B MD2 RC MNB MNT MNTD MNBD MNPD MNI MNS MNSD MNIV MNDV} {
+foreach n {MNT MNB MN2A MN1 MN2B RC MNTD MNBD MNPD MNI MNS MNSD MNIV MNDV} {
     lassign $::bb($n) x1 y1 x2 y2
     set nbot [expr {min($nbot, $y1)}]
 }
-set y [tracks ch2 [expr {$nbot - 1.2}] {vss n1 vbp nr vbn vbtail pdb st dbot}]
+set y [tracks ch2 [expr {$nbot - 1.2}] {vss n1 vbp nr vbn vbtail pdb st dbot} {vss 3.0 dbot 1.2}]
 set YB $y
+# vssd: the divider's own return (MNDV's sources and ring, the resistors' rings), a separate track
+# in line with the core's vss track, east of where that one ends
+set ::trk(ch2,vssd) $::trk(ch2,vss)
+set ::tw(ch2,vssd) $::tw(ch2,vss)
 
 # ---------------------------------------------------------------- pmos wiring
-# mirror array: strips even = vdd (sources); odd strip 2u+1 = drain of unit u
-set units {vdd vbn vbtail vbtail vbn n1 vbp vbn vbtail vbtail vbn vdd}
-for {set k 0} {$k <= 24} {incr k 2} {sd PARR $k ch1 vdd}
-for {set u 0} {$u < 12} {incr u} {sd PARR [expr {2 * $u + 1}] ch1 [lindex $units $u]}
+# mirror array: strips even = vdd (sources); odd strip 2u+1 = drain of unit u (two 4u fingers):
+# a dummy unit at either end, then MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3, MP1 MP2 MP2 MP1,
+# MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3
+set units {vdd vbn vbtail vbtail vbn vbn vbtail vbtail vbn n1 vbp vbp n1
+           vbn vbtail vbtail vbn vbn vbtail vbtail vbn vdd}
+if {[llength $units] * 2 != [dict get $::par(PARR) nf]} {error "the mirror array's units do not fill it"}
+for {set k 0} {$k <= 44} {incr k 2} {sd PARR $k ch1 vdd}
+for {set u 0} {$u < 22} {incr u} {sd PARR [expr {2 * $u + 1}] ch1 [lindex $units $u]}
 gate PARR ch0 vbp -1.19
 gate PARR ch0 vbp 1.19
 ring PARR ch1 vdd 0.46
@@ -261,12 +322,6 @@ foreach {n d g} {MPPD vbp pdb MPI pdb pd MPS st pd} {
 }
 
 # ---------------------------------------------------------------- nmos wiring
-# dummies: everything vss
-foreach n {MD1 MD2} {
-    foreach k {0 1} {sd $n $k ch2 vss}
-    gate $n ch1 vssx
-    ring $n ch2 vss
-}
 # MN2 halves, two 8u fingers each: strips nr vbp nr; MN1, one 8u finger: n1 vss
 foreach n {MN2A MN2B} {
     foreach k {0 2} {sd $n $k ch2 nr}
@@ -291,12 +346,12 @@ foreach {n d s g} {MNT vbtail vss vbtailx MNTD vbtail vss pdx MNBD vbn vss pdx M
     gate $n ch1 $g
     ring $n ch2 vss
 }
-# MNDV: even strips vss, odd strips dbot
+# MNDV: even strips vssd, odd strips dbot
 for {set k 0} {$k <= 28} {incr k} {
-    if {$k % 2 == 0} {sd MNDV $k ch2 vss} else {sd MNDV $k ch2 dbot}
+    if {$k % 2 == 0} {sd MNDV $k ch2 vssd} else {sd MNDV $k ch2 dbot}
 }
 gate MNDV ch1 pdbx
-ring MNDV ch2 vss
+ring MNDV ch2 vssd
 # RC: its south head to nr, its north head to its guard ring (vss)
 lassign $::ctr(RC) xc yc
 rect metal2 [expr {$xc - 0.3}] [expr {[ty ch2 nr] - 0.15}] [expr {$xc + 0.3}] [expr {$yc - 8.4}]
@@ -307,12 +362,14 @@ ring RC ch2 vss
 
 
 # ---------------------------------------------------------------- the divider, east
-set XE [expr {max($XPE, $XNE) + 0.5}]
+# XR: the divider's return, Metal4 from its vssd track up to channel 0's vss track
+set XE [expr {max($XPE, $XNE) + 2.5}]
+set XR [expr {$XE - 1.5}]
 set xdbot [expr {$XE + 1.0}]
 set xvdd  [expr {$XE + 2.6}]
 set xthi  [expr {$XE + 4.0}]
 set xtlo  [expr {$XE + 5.0}]
-set xmid  [expr {$XE + 6.0}]
+set xmid  [expr {$XE + 6.2}]
 set RP 5.98  ;# unit pitch: neighbouring units share their guard ring's side
 set xA [expr {$XE + 7.0 + 7.74}]
 set xB [expr {$xA + 15.12}]
@@ -333,7 +390,7 @@ for {set j 0} {$j < 12} {incr j} {
 rect metal2 [expr {$xA - 6.93}] [expr {$y0 - 3.6}] [expr {$xB + 6.93}] [expr {$y0 - 2.055}]
 set yv [expr {$y0 - 3.2}]
 via via2 [expr {$xA - 6.0}] $yv 0.71
-rect metal3 $xmid [expr {$yv - 0.35}] [expr {$xA - 5.6}] [expr {$yv + 0.35}]
+rect metal3 [expr {$xmid - 0.5}] [expr {$yv - 0.5}] [expr {$xA - 5.6}] [expr {$yv + 0.5}]
 set ::lad(vmid) [list $xmid $yv]
 # vthi: the west column two units above vmid; vtlo: the east column at the same place
 set yb [expr {$y0 + $RP + 2.055}]
@@ -355,15 +412,15 @@ foreach dx {-6.0 -4.0 -2.0} {
 }
 rect metal3 [expr {$xvdd - 0.5}] [expr {$yvdd - 0.5}] [expr {$xA - 1.6}] [expr {$yvdd + 0.5}]
 rect metal3 [expr {$xdbot - 0.5}] [expr {$ydb - 0.5}] [expr {$xB - 1.6}] [expr {$ydb + 0.5}]
-# the divider's guard rings (vss): a tab off the west column's west side onto ch2's vss track
-set yg [ty ch2 vss]
+# the divider's guard rings (vss): a tab off the west column's west side onto the vssd track
+set yg [ty ch2 vssd]
 set xg [expr {$xA - 7.56}]
+if {$yg < $y0 - 2.5 || $yg > $y11 + 2.5} {error "the vssd track misses the divider's west side"}
 rect metal1 [expr {$xg - 0.9}] [expr {$yg - 0.4}] $xg [expr {$yg + 0.4}]
 via via1 [expr {$xg - 0.6}] $yg
-via via2 [expr {$xg - 0.6}] $yg
+via via2 [expr {$xg - 0.6}] $yg 0.3 [vcol ch2 vssd]
 rect metal2 [expr {$xg - 0.9}] [expr {$yg - 0.3}] [expr {$xg - 0.3}] [expr {$yg + 0.3}]
-set h [expr {$::tw(ch2,vss) / 2.0}]
-rect metal3 [expr {$XE - 1.0}] [expr {$yg - $h}] [expr {$xg - 0.45}] [expr {$yg + $h}]
+lappend ::tx(ch2,vssd) [expr {$xg - 0.6}]
 
 # ---------------------------------------------------------------- the decaps, north
 set CP 49.0
@@ -409,45 +466,65 @@ proc base {n} {
     return $n
 }
 # every place on a track: ::tx(CH,NET) (drop2 records the device ends); here the west links (one
-# Metal4 line for each net in more than one track), the decaps' drops, the divider's links and the
-# labels
+# Metal4 line for each net in more than one track: vdd and vss 2 um wide, the others 0.5 um), the
+# decaps' drops, the divider's links and the labels
 foreach key [array names ::trk] {
     lassign [split $key ,] ch n
     lappend ::keys([base $n]) $key
 }
-set xl 1.0
+set xl 0.75
 foreach n [lsort [array names ::keys]] {
     if {[llength $::keys($n)] < 2} continue
-    set ::xlink($n) $xl
-    foreach key $::keys($n) {lappend ::tx($key) $xl}
-    set xl [expr {$xl + 1.0}]
+    set w [expr {$n in {vdd vss} ? 2.0 : 0.5}]
+    set ::xlink($n) [expr {$xl + $w / 2.0}]
+    set ::lw($n) $w
+    foreach key $::keys($n) {lappend ::tx($key) $::xlink($n)}
+    set xl [expr {$xl + $w + 0.5}]
 }
-if {$xl > $XB - 1.0} {error "too many links for the west margin"}
+set xlab [expr {$XB - 0.6}]
+if {$xl > $xlab - 0.5} {error "too many links for the west margin"}
 foreach key [array names ::drop] {
     lassign $::drop($key) xc net
     lappend ::tx(ch0,$net) $xc
 }
 foreach n {vmid vthi vtlo} {lappend ::tx(ch0,$n) [lindex $::lad($n) 0]}
 lappend ::tx(ch0,vdd) $xvdd
+lappend ::tx(ch0,vss) $XR
 lappend ::tx(ch2,dbot) $xdbot
-lappend ::tx(ch2,vss) [expr {$XE - 1.0}]
-set xlab [expr {$XB - 0.6}]
-set labels {ch0 vdd ch0 vss ch0 pd ch0 vbn ch0 vbp ch0 vbtail ch0 vmid ch0 vthi ch0 vtlo ch1 n1 ch1 st ch2 nr}
+lappend ::tx(ch2,vssd) $XR
+# the ports (and n1, st, nr, which bias_dc probes), just west of the block: vdd and vss on the
+# core's own tracks (channel 1's vdd, channel 2's vss), where the cell's supplies come in
+set labels {ch1 vdd ch2 vss ch0 pd ch0 vbn ch0 vbp ch0 vbtail ch0 vmid ch0 vthi ch0 vtlo ch1 n1 ch1 st ch2 nr}
 foreach {ch n} $labels {lappend ::tx($ch,$n) $xlab}
 # each track only as long as its places need (0.5 um past the last at either end)
 foreach key [array names ::trk] {
     set xs [lsort -real $::tx($key)]
     set y $::trk($key)
     set h [expr {$::tw($key) / 2.0}]
-    rect metal3 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.5}] [expr {$y + $h}]
+    set ::tx1($key) [expr {[lindex $xs 0] - 0.5}]
+    set ::tx2($key) [expr {[lindex $xs end] + 0.5}]
+    rect metal3 $::tx1($key) [expr {$y - $h}] $::tx2($key) [expr {$y + $h}]
+}
+if {$::tx1(ch2,vssd) - $::tx2(ch2,vss) < 1.0} {error "the vssd track runs into the core's vss track"}
+# a via3 on a track: one cut on a 0.4 um track, else an array as wide as the link and as tall as
+# the track hold
+proc via3on {key x w} {
+    if {$::tw($key) < 1.0 || $w < 1.0} {
+        via via3 $x $::trk($key)
+    } else {
+        via via3 $x $::trk($key) [expr {$w - 0.4}] [expr {$::tw($key) - 0.4}]
+    }
 }
 foreach n [array names ::xlink] {
     set xl $::xlink($n)
+    set h [expr {$::lw($n) / 2.0}]
     set yl {}
-    foreach key $::keys($n) {lappend yl $::trk($key)}
-    set yl [lsort -real $yl]
-    rect metal4 [expr {$xl - 0.25}] [expr {[lindex $yl 0] - 0.15}] [expr {$xl + 0.25}] [expr {[lindex $yl end] + 0.15}]
-    foreach y $yl {via via3 $xl $y}
+    foreach key $::keys($n) {lappend yl [list $::trk($key) $key]}
+    set yl [lsort -real -index 0 $yl]
+    set k1 [lindex $yl 0 1]
+    set k2 [lindex $yl end 1]
+    rect metal4 [expr {$xl - $h}] [expr {$::trk($k1) - $::tw($k1) / 2.0}] [expr {$xl + $h}] [expr {$::trk($k2) + $::tw($k2) / 2.0}]
+    foreach e $yl {via3on [lindex $e 1] $xl $::lw($n)}
 }
 # the decaps' drops: Metal4 from each via4 down to its net's track in channel 0
 foreach key [array names ::drop] {
@@ -456,26 +533,32 @@ foreach key [array names ::drop] {
     rect metal4 [expr {$xc - 0.25}] [expr {$yt - 0.15}] [expr {$xc + 0.25}] [expr {$yv4 + 0.15}]
     via via3 $xc $yt
 }
-# the divider's links: Metal4 from each tap to channel 0 (dbot to channel 2)
-foreach n {vmid vthi vtlo} {
+# the divider's links: Metal4 from each tap to channel 0 (dbot to channel 2); vmid's 1 um wide
+# through 2 x 2 via3 cuts at either end, vthi's and vtlo's 0.5 um through one
+foreach {n h s} {vmid 0.5 0.71 vthi 0.25 0.3 vtlo 0.25 0.3} {
     lassign $::lad($n) xc yc
     set yt [ty ch0 $n]
-    rect metal4 [expr {$xc - 0.25}] [expr {$yc - 0.15}] [expr {$xc + 0.25}] [expr {$yt + 0.15}]
-    via via3 $xc $yc
-    via via3 $xc $yt
+    rect metal4 [expr {$xc - $h}] [expr {$yc - $s / 2.0}] [expr {$xc + $h}] [expr {$yt + $s / 2.0}]
+    via via3 $xc $yc $s
+    via via3 $xc $yt $s
 }
-rect metal4 [expr {$xvdd - 0.5}] [expr {$yvdd - 0.5}] [expr {$xvdd + 0.5}] [expr {[ty ch0 vdd] + 0.6}]
+rect metal4 [expr {$xvdd - 0.5}] [expr {$yvdd - 0.5}] [expr {$xvdd + 0.5}] [expr {[ty ch0 vdd] + 1.0}]
 via via3 $xvdd $yvdd 0.71
-via via3 $xvdd [ty ch0 vdd] 0.71
+via3on ch0,vdd $xvdd 1.0
 rect metal4 [expr {$xdbot - 0.5}] [expr {[ty ch2 dbot] - 0.6}] [expr {$xdbot + 0.5}] [expr {$ydb + 0.5}]
 via via3 $xdbot $ydb 0.71
 via via3 $xdbot [ty ch2 dbot] 0.71
+# the divider's return: Metal4 2 um wide from its vssd track to channel 0's vss track
+rect metal4 [expr {$XR - 1.0}] [expr {[ty ch2 vssd] - $::tw(ch2,vssd) / 2.0}] [expr {$XR + 1.0}] [expr {[ty ch0 vss] + $::tw(ch0,vss) / 2.0}]
+via3on ch2,vssd $XR 2.0
+via3on ch0,vss $XR 2.0
 
 # ---------------------------------------------------------------- labels
-# the ports on their channel tracks, just west of the block; n1, st and nr too (bias_dc probes them)
 foreach {ch n} $labels {lbl $n metal3 $xlab [ty $ch $n]}
 
 puts "BLOCK: pmos east $XPE nmos east $XNE ch0top $ch0top bottom $YB divider $y0 .. $y11"
+puts "TRACKS: ch2 vss $::tx1(ch2,vss) .. $::tx2(ch2,vss), vssd $::tx1(ch2,vssd) .. $::tx2(ch2,vssd); ch1 vdd $::tx1(ch1,vdd) .. $::tx2(ch1,vdd); ch0 vss $::tx1(ch0,vss) .. $::tx2(ch0,vss), vdd $::tx1(ch0,vdd) .. $::tx2(ch0,vdd)"
+foreach n [lsort [array names ::xlink]] {puts "LINK $n x $::xlink($n) w $::lw($n)"}
 select top cell
 save bias
 gds write bias.gds
