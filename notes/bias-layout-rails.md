@@ -65,6 +65,19 @@ two units each: MP1 MP2 MP2 MP1 in the middle, the array mirror-symmetric (every
 its middle). MD1 and MD2, which sat in their own rings beside MN2, are gone
 (notes/bias-layout-core-dummies.md).
 
+**What the 4u fingers move:** vbp sits 4.0 mV nearer vdd than with the 8u fingers (0.5759 against
+0.5719 V at typical, -40 C, capacitance-only extractions; 0.5682 V on the schematic, one 16u finger):
+the kit's pmos needs less gate voltage per um of width in narrower fingers. The pump's pmos units are
+single 16u/2u fingers (layout/cp.tcl) and copy vbp, so each gives 25.0 uA instead of 25.8 uA (the
+old layout) and 26.5 uA (the schematic) at typical, -40 C (operating point of one 16u/2u pmos at
+those gate voltages, drain at 0.6 V): about 3% less current on the pump's vbp side than before. The
+pump bench without a mismatch sample (`python3 benches/pump.py --corner C --cells DIR`, DIR holding
+build/xschem's netlists with build/pex/cp.spice and the bias cell's capacitance-only extraction of
+commit 0811431 or of 99424da; design runs) gives a static phase error of -5.2 against -3.5 ps at
+slow, -1.4 against +0.9 ps at typical, +1.4 against +3.4 ps at fast (the worst of vtlo, vmid, vthi;
+old layout first): a shift of +1.3 to +2.0 ps, against the row's +-30 ps and the mismatch samples'
+-18.9 to +18.4 ps. Drawing the pump's pmos units with the same 4u fingers would remove it.
+
 **Cost:** area 25,794 um2 against 24,716 (183.5 x 140.6 um), extracted wiring 1,005 fF against 916;
 the sign-off's extraction 94 MOS instances and 991 resistors; a bias_dc run 36.6 to 37.6 s a corner
 and temperature with resistance, 6.8 to 7.0 s without; `signoff run -j 1 signoff/bias.toml` 4 min
