@@ -67,7 +67,8 @@ its middle). MD1 and MD2, which sat in their own rings beside MN2, are gone
 
 **What the 4u fingers move:** vbp sits 4.0 mV nearer vdd than with the 8u fingers (0.5759 against
 0.5719 V at typical, -40 C, capacitance-only extractions; 0.5682 V on the schematic, one 16u finger):
-the kit's pmos needs less gate voltage per um of width in narrower fingers. The pump's pmos units are
+in the kit's pmos model a narrower finger carries more current per um of width at the same
+gate voltage. The pump's pmos units are
 single 16u/2u fingers (layout/cp.tcl) and copy vbp, so each gives 25.0 uA instead of 25.8 uA (the
 old layout) and 26.5 uA (the schematic) at typical, -40 C (operating point of one 16u/2u pmos at
 those gate voltages, drain at 0.6 V): about 3% less current on the pump's vbp side than before. The
