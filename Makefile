@@ -7,7 +7,7 @@
 #               each drawn cell's layout (layout/CELL.tcl, Magic) into build/layout/CELL.gds
 #   make flow   the logic (uvula_ctrl) through the kit's stock OpenROAD flow to a routed, finished block
 #               on one thread (flow/flow.sh, flow/config.mk, flow/constraint.sdc), into build/flow
-#   make pump-pair  the pump bench at typical on the pump as designed and on a copy without its
+#   make pump-pair  the pump bench at each corner on the pump as designed and on a copy without its
 #               charge-removal transistors (tests/cases/no_charge_removal.patch); prints both figures
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -71,16 +71,29 @@ loop: venv all
 flow:
 	bash flow/flow.sh
 
-# the charge-removal transistors' effect, measured: the same bench on the netlist and on a patched copy
+# the charge-removal transistors' effect, measured: the pump bench (no mismatch, every code of the logic's
+# band-to-icp table, the worst of its three holds) at each corner on the cells' schematics as designed and
+# on a copy without the pump's charge-removal transistors, the two runs of a corner side by side
 PAIR := build/sim/pump-pair
+PAIR_CORNERS := typical slow fast
 pump-pair: venv netlist
 	rm -rf $(PAIR) && mkdir -p $(PAIR)/cells
 	cp build/xschem/pfd.spice build/xschem/cp.spice build/xschem/lpf.spice build/xschem/bias.spice build/xschem/vtmon.spice $(PAIR)/cells/
 	patch -s -p1 -d $(PAIR)/cells < tests/cases/no_charge_removal.patch
-	$(PYTHON) benches/pump.py --corner typical --rundir $(PAIR)/with > $(PAIR)/with.log
-	$(PYTHON) benches/pump.py --corner typical --rundir $(PAIR)/without --cells $(PAIR)/cells > $(PAIR)/without.log
-	@echo "with the charge-removal transistors:    $$(grep '^static_phase_error_ps' $(PAIR)/with.log)"
-	@echo "without (tests/cases/no_charge_removal.patch): $$(grep '^static_phase_error_ps' $(PAIR)/without.log)"
+	@for c in $(PAIR_CORNERS); do \
+	  echo "pump bench at $$c, with and without the charge-removal transistors (logs in $(PAIR))"; \
+	  $(PYTHON) benches/pump.py --corner $$c --rundir $(PAIR)/with.$$c > $(PAIR)/with.$$c.log 2>&1 & w=$$!; \
+	  $(PYTHON) benches/pump.py --corner $$c --rundir $(PAIR)/without.$$c --cells $(PAIR)/cells \
+	    > $(PAIR)/without.$$c.log 2>&1 & o=$$!; \
+	  wait $$w; rw=$$?; wait $$o; ro=$$?; \
+	  [ $$rw = 0 ] || { echo "pump bench failed at $$c with them: $(PAIR)/with.$$c.log"; exit 1; }; \
+	  [ $$ro = 0 ] || { echo "pump bench failed at $$c without them: $(PAIR)/without.$$c.log"; exit 1; }; \
+	done
+	@for c in $(PAIR_CORNERS); do for v in with without; do \
+	  awk -v c=$$c -v v=$$v '/^icp [0-9]+, v.*zero-charge offset/ {z[$$2] = z[$$2] " " $$(NF-1)} \
+	    /^icp [0-9]+: worst/ {k = $$2; sub(/:/, "", k)} \
+	    /^static_phase_error_ps =/ {printf "%-8s %-8s icp %s %+8.2f ps (vtlo, vmid, vthi:%s ps)\n", c, v, k, $$3, z[k ","]}' \
+	    $(PAIR)/$$v.$$c.log; done; done
 
 readme: venv
 	$(PYTHON) tools/readme_table.py build/signoff/pll/report.json README.md

@@ -63,6 +63,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import pump_measure as pm  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import pump_dc  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from logic_twin import read_icp_table  # noqa: E402
 
 PERIOD = 1 / 150e6
 T0 = 1.0e-9
@@ -88,6 +90,7 @@ OUTWARD = (20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
 REFINE_SPAN = 13e-12   # a bracketing pair wider than this gets one more run at its interpolated zero
 REFINE_NUDGE = 3e-12   # ... or this far beyond it, where the estimate falls next to a measured point
 HOLD_TOL = 8e-3        # V: how far the filter's input may lie from the hold as a zero's points start
+HOLD_REFINES = 2       # runs at most, nearer the zero, where a point of the pair opened its window off the hold
 HOLDS = ("vtlo", "vmid", "vthi")
 
 DECK = """* pump bench: static phase error, source offset {dt_ps:.3f} ps
@@ -336,7 +339,12 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
     def near(target):
         return any(abs(target - x) < 1e-12 for x, _ in points)
 
-    centre, half = (state["zero"] + NEXT_SHIFT, NEXT_HALF) if "zero" in state else (FIRST_CENTRE, FIRST_HALF)
+    if "aim" in state:
+        centre, half = state.pop("aim")
+    elif "zero" in state:
+        centre, half = state["zero"] + NEXT_SHIFT, NEXT_HALF
+    else:
+        centre, half = FIRST_CENTRE, FIRST_HALF
     for target in (centre - half, centre + half):
         run(target)
     # No sign change yet: the charge falls as the pin offset grows (ref later, so dn longer), so the zero
@@ -347,19 +355,40 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
             break
         xs = [x for x, _ in points]
         run(max(xs) + step if points[0][1] > 0 else min(xs) - step)
-    # one refinement where the pair is wide: the detector's widths are not quite linear in the offset, so
-    # run at the estimate and interpolate again between the nearest offsets on either side of the zero
-    pair = pm.nearest_bracket(points)
-    guess = pm.zero_crossing(pair)
-    if pair[1][0] - pair[0][0] > REFINE_SPAN:
+
+    def refine():
+        """One run at the nearest pair's interpolated zero; False where there is nothing new to run."""
+        pair = pm.nearest_bracket(points)
+        guess = pm.zero_crossing(pair)
         # where the estimate falls next to the pair's near point (that point's charge almost zero), run
         # REFINE_NUDGE beyond it towards the far point instead, so that the far point, whose large
         # charge moves the filter's input off the hold before the window, drops out of the pair
         if near(guess):
             far = max(pair, key=lambda p: abs(p[0] - guess))[0]
             guess += REFINE_NUDGE if far > guess else -REFINE_NUDGE
-        if not near(guess):
-            run(guess)
+        if near(guess):
+            return False
+        run(guess)
+        return True
+
+    def at_hold(pair):
+        try:
+            pm.check_hold([starts[x] for x, _ in pair], vhold, HOLD_TOL)
+        except pm.MeasureError:
+            return False
+        return True
+
+    # one refinement where the pair is wide: the detector's widths are not quite linear in the offset, so
+    # run at the estimate and interpolate again between the nearest offsets on either side of the zero
+    pair = pm.nearest_bracket(points)
+    if pair[1][0] - pair[0][0] > REFINE_SPAN:
+        refine()
+    # where a point of the pair still opened its window off the hold (its own charge, far from the zero,
+    # moved the filter's input there), up to HOLD_REFINES more runs at the pair's interpolated zero, so
+    # that the pair becomes two points next to the zero, each at the hold
+    for _ in range(HOLD_REFINES):
+        if at_hold(pm.nearest_bracket(points)) or not refine():
+            break
     pair = pm.nearest_bracket(points)
     # the two points that give the zero must have measured at the hold: the filter's input within
     # HOLD_TOL of it when their window opens
@@ -367,6 +396,33 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
     zero = pm.zero_crossing(pair)
     state["zero"] = zero
     return zero
+
+
+def table_codes(path=None):
+    """The pump codes that the logic's band-to-icp reset table uses (rtl/regs.sv, ICP_TABLE_RESET, read
+    by model/logic_twin.py's reader), each once, ascending: the codes that the loop can run on."""
+    codes = read_icp_table(path) if path else read_icp_table()
+    return sorted(set(codes))
+
+
+def measure_code(args, header, netlist, rundir, holds, state, zeros_before):
+    """The zero-charge offset (s) at each hold at pump code args.icp: [(hold, zero), ...]. HOLDS is
+    [(hold, V)]; STATE carries the drive paths' delay from run to run. ZEROS_BEFORE maps each hold to
+    the zero of the code run before at that hold (the same sample), about which this code's first two
+    runs go; empty for the first code."""
+    zeros = []
+    for hold, vhold in holds:
+        tag = f"icp{args.icp}_{hold}"
+        if args.currents:
+            i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
+            print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
+                  f"({pm.mismatch_pct(i_up, i_dn):+.2f} %)")
+        if hold in zeros_before:
+            state["aim"] = (zeros_before[hold], NEXT_HALF)
+        zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, state)
+        print(f"icp {args.icp}, {hold} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
+        zeros.append((hold, zero))
+    return zeros
 
 
 def main(argv=None):
@@ -377,50 +433,55 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--rundir", default=None)
     parser.add_argument("--cells", default=None, help="folder of the cells' netlists (default build/xschem)")
-    parser.add_argument("--icp", type=int, default=3)   # the loop's code: Icp = (icp + 1) x the bias cell's unit current (94.9 uA at icp 3, typical)
+    # Icp = (icp + 1) x the bias cell's unit current (94.9 uA at icp 3, 118.6 uA at icp 4, typical)
+    parser.add_argument("--icp", dest="codes", type=int, nargs="+", default=None, metavar="CODE",
+                        help="pump codes (default: every code of the logic's band-to-icp table)")
     parser.add_argument("--vhold", type=float, nargs="+", default=None,
                         help="hold voltages (default: vtlo, vmid and vthi of the bias cell at the corner)")
     parser.add_argument("--sweep", type=float, nargs="+", default=None, metavar="DT_PS")
     parser.add_argument("--currents", action="store_true",
                         help="design runs: print the pump's up and down currents at each hold too")
     args = parser.parse_args(argv)
-    if not 0 <= args.icp <= 15:
-        raise SystemExit("icp must be 0..15")
+    codes = args.codes or table_codes()
+    if not all(0 <= code <= 15 for code in codes) or len(set(codes)) != len(codes):
+        raise SystemExit(f"icp codes must be distinct, each 0..15, got {codes}")
     header, netlist, rundir, _ = header_files(args)
     rundir.mkdir(parents=True, exist_ok=True)
+    print(f"pump codes: {', '.join(str(code) for code in codes)}")
+    figures = []
     try:
-        if args.vhold:
-            holds = [(f"v{k}", v) for k, v in enumerate(args.vhold)]
-        else:
-            levels = bias_levels(args, header, netlist, rundir)
-            print("bias: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in HOLDS))
-            holds = [(name, levels[name]) for name in HOLDS]
-        if args.sweep:
-            tag, vhold = holds[0]
-            for dt_ps in args.sweep:
-                q, side = run_offset(dt_ps * 1e-12, args, header, netlist, rundir, vhold, tag)
-                print(f"sweep {tag} {vhold:.4f} V: source offset {dt_ps:+.2f} ps, pin offset "
-                      f"{side['pin'] * 1e12:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
-                      f"up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
-                      f"switch skew {side['skew'] * 1e12:+.1f} ps")
-            return 0
-        zeros = []
-        state = {"delay": path_delay(args, header, netlist, rundir, holds[0][1])}
-        print(f"drive paths: pin offset = source offset {state['delay'] * 1e12:+.2f} ps (first edges)")
-        for tag, vhold in holds:
-            if args.currents:
-                i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
-                print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
-                      f"({pm.mismatch_pct(i_up, i_dn):+.2f} %)")
-            zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, state)
-            print(f"{tag} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
-            zeros.append((tag, zero))
-        tag, worst = pm.worst_magnitude(zeros)
+        state, zeros_before = {}, {}
+        for code in codes:
+            cargs = argparse.Namespace(**{**vars(args), "icp": code})
+            if args.vhold:
+                holds = [(f"v{k}", v) for k, v in enumerate(args.vhold)]
+            else:
+                levels = bias_levels(cargs, header, netlist, rundir)
+                print(f"icp {code} bias: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in HOLDS))
+                holds = [(name, levels[name]) for name in HOLDS]
+            if args.sweep:
+                hold, vhold = holds[0]
+                for dt_ps in args.sweep:
+                    q, side = run_offset(dt_ps * 1e-12, cargs, header, netlist, rundir, vhold, f"icp{code}_{hold}")
+                    print(f"sweep icp {code} {hold} {vhold:.4f} V: source offset {dt_ps:+.2f} ps, pin offset "
+                          f"{side['pin'] * 1e12:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
+                          f"up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
+                          f"switch skew {side['skew'] * 1e12:+.1f} ps")
+                continue
+            if "delay" not in state:
+                state["delay"] = path_delay(cargs, header, netlist, rundir, holds[0][1])
+                print(f"drive paths: pin offset = source offset {state['delay'] * 1e12:+.2f} ps (first edges)")
+            state.pop("zero", None)
+            zeros = measure_code(cargs, header, netlist, rundir, holds, state, zeros_before)
+            zeros_before = dict(zeros)
+            figures.append((code, pm.worst_magnitude(zeros)))
     except pm.MeasureError as err:
         print(f"pump bench: {err}", file=sys.stderr)
         return 1
-    print(f"worst of the holds at {tag}")
-    print(f"static_phase_error_ps = {worst * 1e12:.3f}")
+    # every code's figure, each judged by the row (printed only once every code has one)
+    for code, (hold, worst) in figures:
+        print(f"icp {code}: worst of the holds at {hold}")
+        print(f"static_phase_error_ps = {worst * 1e12:.3f}")
     return 0
 
 
