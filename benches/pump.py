@@ -1,7 +1,7 @@
 """Pump bench: static phase error of the detector and charge pump, with the bias cell and the loop filter.
 
-    python3 benches/pump.py [--corner typical] [--temp T] [--seed N] [--rundir DIR] [--cells DIR] [--icp 3]
-                            [--vhold V ...] [--sweep DT_PS ...]
+    python3 benches/pump.py [--corner typical] [--temp T] [--seed N] [--rundir DIR] [--cells DIR]
+                            [--icp CODE ...] [--vhold V ...] [--sweep DT_PS ...] [--currents]
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare (and, with --seed, the
@@ -10,6 +10,15 @@ sample draws them, and that seed) and takes the cells from build/xschem (or --ce
 the corner at temperature T (C) instead of its own (a design run at the corner's other temperature end;
 sign-off gives the temperature in its header, and the option is refused there).
 
+Pump codes: the loop runs the code that the logic's band-to-icp reset table (rtl/regs.sv,
+ICP_TABLE_RESET, read by model/logic_twin.py's reader) gives for the band the model's preset picks on
+the corner's block measurements; that band is not known without those measurements, so the bench holds
+every code that the table uses (3 and 4: 4 on bands 0..14, which the fast corner's loop runs, 3 on
+15..31) at every sample, one after the other, and prints a figure for each (--icp CODE ... gives others).
+Icp = (icp + 1) x the bias cell's unit current: 94.9 uA at icp 3, typical, 27 C, and 5/4 of that at
+icp 4. Holding both codes doubles a sample's runs: 2.1 to 2.7 minutes a sample at fast on a machine
+loaded by other runs, where one code took 1.6 to 2.1 minutes a run in the CI run of commit 1f70095.
+
 Bench: each detector input is driven as in the loop. ref is the reference input as the datasheet
 specifies it and as the loop bench drives it: a 150 MHz pulse with 40 ps edges through 50 ohm into a kit
 inv_2 and an inv_4, whose output is ref_in, loaded by the detector and by the window monitor (vtmon,
@@ -17,40 +26,52 @@ clocked by ref_in; its hi and lo drive a kit inv_1 each). fb comes from the divi
 (div_fbdrv of spice/div.spice: three inverters with fb's 20 fF of wire in the divider), its input qn
 driven by a kit inv_1 from a pulse with 40 ps edges through 50 ohm (the retiming flop drives qn in the
 loop), and fb carries the loop's 20 fF of wire, the detector and the logic's clock buffer (a kit buf_1).
-pfd drives cp (icp = 3, the loop's code: 94.9 uA at typical, 27 C, with the bias cell) with the loop's wire loads on up, upb, dn, dnb
-and the pump output (spice/pll.spice); cp's output goes through a 0 V ammeter into the lpf cell, whose
-nodes start at the hold voltage, so the pump output sits there; the bias cell feeds vbn, vbp and vmid.
+pfd drives cp at the code held, with the loop's wire loads on up, upb, dn, dnb and the pump output
+(spice/pll.spice); cp's output goes through a 0 V ammeter into the lpf cell, whose nodes start at the
+hold voltage, so the pump output sits there; the bias cell feeds vbn, vbp and vmid.
 The loop runs its output anywhere in the drift window, so the bench holds it at three voltages read from
-the bias cell at the corner (an operating point of bias and cp): vtlo, vmid and vthi (--vhold gives
-others). At each hold (with --currents the pump's up and down currents are printed first, each switch
-held on, from the pump DC bench's deck: benches/pump_dc.py, the bias inputs made from a 25 uA reference
-as the bias cell makes them) the static phase error is found. The offset is read at the detector's pins: ref
-rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive paths differ in
-delay: a short run of the first edges gives it, each offset run is aimed at a pin offset by the delay
-seen in the run before it, and the pin offset that the run measures is what is used. After SETTLE cycles
-the charge into the filter is integrated over MEASURE whole cycles (the charge is the same in every
-cycle from the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md; one cycle of
-settling and two measured put the zero within 0.02 ps of two and three, slow, seed 8, vmid, runs
-/work/runs/pumpV); two cycles of settling are used, so that the filter's input has relaxed from the
-first pulse, which follows an idle start, when the window opens). The first hold's first two runs go 10 ps either side of +15 ps, each later hold's 6
-ps either side of the zero before it less 5 ps; without a sign change the search steps outward (20, 40,
-80, 160, 320 ps) and fails if none comes; where the two points that bracket the zero lie more than 13 ps
-apart, one more run goes to their interpolated zero (or 3 ps beyond it towards the far point, where
-that estimate falls within 1 ps of a measured point). The static phase error is the pin offset at which
-the charge is zero, interpolated linearly between the two nearest points on either side of it (never an
-extrapolation); the zero repeats to about 0.3 ps between runs that fall differently on the time grid
-(slow, seed 8: +24.07 and +23.79 ps at vtlo, runs /work/runs/pump/A_slow_s8 and F_slow_s8). Trap against
-gear, and the time step: under trap the filter current rang at idle by 10 to 30 uA and the charge per
-cycle was not monotonic in the offset (+3.12, -2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing,
-vtlo, typical), where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle
-to 0.01 fC; at most 10 ps a step (20 ps moved the zero by +0.45 ps, runs /work/runs/pumpV). Each offset
-run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken out) and
-the 20-80% rise times of ref and fb at the detector's pins. Each run is one ngspice process (the same
-seed gives every offset and hold the same mismatch sample), run one at a time. Prints the zero at each
-hold and static_phase_error_ps = X, the one of largest magnitude of the three (sign kept); exits non-
-zero when a simulation fails or no zero is bracketed. --sweep DT_PS ... prints the charge per cycle at
-those source offsets (with the pin offset each gives) at the first hold instead (the detector-and-pump
-transfer near zero: no dead zone, charge proportional to the offset).
+the bias cell at the corner (an operating point of bias and cp at the code): vtlo, vmid and vthi
+(--vhold gives others). At each hold (with --currents the pump's up and down currents are printed first,
+each switch held on, from the pump DC bench's deck: benches/pump_dc.py, the bias inputs made from a 25 uA
+reference as the bias cell makes them) the static phase error is found. The offset is read at the
+detector's pins: ref rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive
+paths differ in delay: a short run of the first edges gives it, each offset run is aimed at a pin offset
+by the delay seen in the run before it, and the pin offset that the run measures is what is used. After
+SETTLE cycles the charge into the filter is integrated over MEASURE whole cycles (the charge is the same
+in every cycle from the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md; one cycle of
+settling and two measured put the zero within 0.02 ps of two and three, slow, seed 8, vmid: `python3
+benches/pump.py --corner slow --seed 8 --vhold V --rundir DIR` with the cycle counts edited, on the tree
+of commit 5c0bcbb); two cycles of settling are used, so that the filter's input has relaxed from the
+first pulse, which follows an idle start, when the window opens). The first code's first hold's first
+two runs go 10 ps either side of +15 ps, each later hold's 6 ps either side of the zero before it less
+5 ps, and each later code's runs at a hold 6 ps either side of the code before's zero at that hold;
+without a sign change the search steps outward (20, 40, 80, 160, 320 ps) and fails if none comes; where
+the two points that bracket the zero lie more than 13 ps apart, one more run goes to their interpolated
+zero (or 3 ps beyond it towards the far point, where that estimate falls within 1 ps of a measured
+point). The two points that give the zero must each have opened their window with the filter's input
+within 8 mV of the hold (a point far from the zero moves the filter with its own charge before the
+window); where one did not, up to HOLD_REFINES more runs go to the interpolated zero in the same way, so
+that the pair becomes two points next to the zero (a pump without its charge-removal transistors has its
+zero near +290 ps, beyond the outward steps' far points), and the bench fails if the pair still does
+not start at the hold. The static phase error is the pin offset at which the charge is zero, interpolated
+linearly between the two nearest points on either side of it (never an extrapolation); the zero repeats
+to about 0.3 ps between runs that fall differently on the time grid (slow, seed 8: +24.07 and +23.79 ps
+at vtlo, two design runs of `python3 benches/pump.py --corner slow --seed 8 --rundir DIR` on the tree
+of commit 5c0bcbb). Trap against gear, and the time step: under trap the filter
+current rang at idle by 10 to 30 uA and the charge per cycle was not monotonic in the offset (+3.12,
+-2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical, on the tree of commit f2e5fbc),
+where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle to 0.01 fC; at
+most 10 ps a step (20 ps moved the zero by +0.45 ps, the same bench on the tree of commit 5c0bcbb).
+Each offset run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken
+out), the detector's reset pulse (rst at vdd/2, the first pulse in the window) and the 20-80% rise times
+of ref and fb at the detector's pins; --sweep prints the reset's timing in full (tools/pump_measure.py,
+reset_timing). Each run is one ngspice process (the same seed gives every offset, hold and code the same
+mismatch sample), run one at a time. Prints the zero at each code and hold, then for each code the line
+"icp C: worst of the holds at HOLD" and static_phase_error_ps = X, the one of largest magnitude of its
+three holds (sign kept), each figure judged by the row; exits non-zero, with no figure, when a
+simulation fails or no zero is bracketed at any code. --sweep DT_PS ... prints the charge per cycle at
+those source offsets (with the pin offset each gives) at the first hold of each code instead (the
+detector-and-pump transfer near zero: no dead zone, charge proportional to the offset).
 """
 import argparse
 import os
@@ -161,6 +182,12 @@ meas tran dnw trig v(dn) val={vmid_level} rise=1 td={t1:.6e} targ v(dn) val={vmi
 meas tran idd avg i(vdd) from={t1:.6e} to={t2:.6e}
 meas tran tupbon when v(upb)={vmid_level} fall=1 td={t1:.6e}
 meas tran tdnon when v(dn)={vmid_level} rise=1 td={t1:.6e}
+meas tran trstrise when v(xpfd.rst)={vmid_level} rise=1 td={t1:.6e}
+meas tran trstfall when v(xpfd.rst)={vmid_level} fall=1 td={t1:.6e}
+meas tran taufall when v(xpfd.au)={vmid_level} fall=1 td={t1:.6e}
+meas tran tadfall when v(xpfd.ad)={vmid_level} fall=1 td={t1:.6e}
+meas tran tburise when v(xpfd.bu)={vmid_level} rise=1 td={t1:.6e}
+meas tran tbdrise when v(xpfd.bd)={vmid_level} rise=1 td={t1:.6e}
 quit
 .endc
 .end
@@ -307,12 +334,16 @@ def run_offset(dt, args, header, netlist, rundir, vhold, tag):
     out = run_deck(rundir, name, deck, f"at source offset {dt * 1e12:.1f} ps")
     q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
     side = {key: pm.meas_value(out, key) for key in ("vhold_start", "vhold_end", "trefpin", "tfbpin", "trefrise",
-                                                     "tfbrise", "upw", "dnw", "idd", "tupbon", "tdnon")}
+                                                     "tfbrise", "upw", "dnw", "idd", "tupbon", "tdnon",
+                                                     "trstrise", "trstfall", "taufall", "tadfall", "tburise",
+                                                     "tbdrise")}
     side["pin"] = pm.pin_offset(side["trefpin"], side["tfbpin"], PERIOD)
     # the switches' turn-on skew with the pin offset taken out: upb falling (up switch on) minus dn rising
     side["skew"] = side["tupbon"] - side["tdnon"] - side["pin"]
     if side["upw"] <= 0 or side["dnw"] <= 0:
         raise pm.MeasureError(f"detector pulse widths not positive at source offset {dt * 1e12:.1f} ps")
+    side.update(pm.reset_timing(side["trstrise"], side["trstfall"], side["taufall"], side["tadfall"],
+                                side["tburise"], side["tbdrise"]))
     return q, side
 
 
@@ -332,7 +363,8 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
         starts[side["pin"]] = side["vhold_start"]
         print(f"  {tag}: pin offset {side['pin'] * 1e12:+.2f} ps (source {src * 1e12:+.2f} ps): charge per cycle "
               f"{q * 1e15:+.4f} fC, up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
-              f"switch skew {side['skew'] * 1e12:+.1f} ps, ref rise {side['trefrise'] * 1e12:.1f} ps, "
+              f"switch skew {side['skew'] * 1e12:+.1f} ps, reset {side['rst_width'] * 1e12:.1f} ps, "
+              f"ref rise {side['trefrise'] * 1e12:.1f} ps, "
               f"fb rise {side['tfbrise'] * 1e12:.1f} ps (20-80%), hold {side['vhold_start']:.4f} to "
               f"{side['vhold_end']:.4f} V")
 
@@ -466,7 +498,10 @@ def main(argv=None):
                     print(f"sweep icp {code} {hold} {vhold:.4f} V: source offset {dt_ps:+.2f} ps, pin offset "
                           f"{side['pin'] * 1e12:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
                           f"up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
-                          f"switch skew {side['skew'] * 1e12:+.1f} ps")
+                          f"switch skew {side['skew'] * 1e12:+.1f} ps, reset pulse {side['rst_width'] * 1e12:.1f} ps "
+                          f"(its fall {side['rst_after_first'] * 1e12:.1f} ps after the first request cleared; the "
+                          f"later flop's node fell {side['rst_margin'] * 1e12:.1f} ps before it, its request "
+                          f"cleared {side['late_clear'] * 1e12:+.1f} ps after it)")
                 continue
             if "delay" not in state:
                 state["delay"] = path_delay(cargs, header, netlist, rundir, holds[0][1])

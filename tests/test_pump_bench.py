@@ -80,18 +80,19 @@ def test_missing_cell_netlist_fails(tmp_path, monkeypatch):
         pump.header_files(args_for(rundir=str(tmp_path / "run"), cells=str(cells)))
 
 
-def fake_pump(monkeypatch, zero, slope, drift_per_fc, delay=-134e-12):
-    """run_offset replaced by a pump whose charge per cycle falls linearly through ZERO (s) with the pin
-    offset, and whose filter input opens the window DRIFT_PER_FC volts off the hold per fC of it."""
+def fake_pump(monkeypatch, zero, slope, drift_per_fc, delay=-134e-12, bend=0.0):
+    """run_offset replaced by a pump whose charge per cycle falls through ZERO (s) with the pin offset,
+    linearly or, with BEND (1/s), with its slope growing by BEND per second of offset below the zero, and
+    whose filter input opens the window DRIFT_PER_FC volts off the hold per fC of it."""
     runs = []
 
     def run_offset(dt, args, header, netlist, rundir, vhold, tag):
         pin = dt + delay
-        q = -slope * (pin - zero)
+        q = -slope * (pin - zero) * (1 - bend * (pin - zero))
         runs.append(pin)
         v0 = vhold + drift_per_fc * q * 1e15
         return q, {"vhold_start": v0, "vhold_end": v0, "pin": pin, "skew": 0.0, "upw": 1e-10,
-                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0}
+                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0, "rst_width": 1e-10}
     monkeypatch.setattr(pump, "run_offset", run_offset)
     return runs
 
@@ -112,3 +113,108 @@ def test_a_far_point_in_the_pair_still_fails_the_hold_check(monkeypatch):
     fake_pump(monkeypatch, zero=-16.0e-12, slope=0.21e-15 / 1e-12, drift_per_fc=20e-3)
     with pytest.raises(Exception, match="hold"):
         pump.zero_at_hold(args_for(), None, None, None, 0.4772, "vtlo", {"delay": -134e-12})
+
+
+def test_table_codes_are_the_band_to_icp_tables_codes(tmp_path):
+    # the logic's reset table (rtl/regs.sv): 4 on bands 0..14, 3 on 15..31
+    assert pump.table_codes() == [3, 4]
+    regs = tmp_path / "regs.sv"
+    codes = [7] * 5 + [2] * 20 + [7] * 7
+    regs.write_text("    localparam logic [3:0] ICP_TABLE_RESET [32] = '{" + ", ".join(map(str, codes)) + "};\n")
+    assert pump.table_codes(regs) == [2, 7]
+    regs.write_text("// no table here\n")
+    with pytest.raises(ValueError):
+        pump.table_codes(regs)
+
+
+def fake_bench(monkeypatch, tmp_path, zeros_by_code, fail_code=None):
+    """The bench's set-up and runs replaced: a linear pump whose zero at each hold is zeros_by_code[icp]
+    (s, one per hold vtlo, vmid, vthi), 0.1 fC a ps; FAIL_CODE's runs raise a MeasureError."""
+    runs = []
+    monkeypatch.setattr(pump, "header_files", lambda args: (tmp_path / "h", tmp_path / "n", tmp_path, True))
+    monkeypatch.setattr(pump, "bias_levels", lambda args, h, n, r: {"vtlo": 0.5, "vmid": 0.6, "vthi": 0.7})
+    monkeypatch.setattr(pump, "path_delay", lambda args, h, n, r, v: -100e-12)
+    hold_index = {0.5: 0, 0.6: 1, 0.7: 2}
+
+    def run_offset(dt, args, header, netlist, rundir, vhold, tag):
+        if args.icp == fail_code:
+            raise pump.pm.MeasureError("the filter's input was off the hold")
+        pin = dt - 100e-12
+        zero = zeros_by_code[args.icp][hold_index[vhold]]
+        runs.append((args.icp, vhold, pin))
+        q = -0.1e-15 / 1e-12 * (pin - zero)
+        return q, {"vhold_start": vhold, "vhold_end": vhold, "pin": pin, "skew": 0.0, "upw": 1e-10,
+                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0, "rst_width": 1e-10}
+    monkeypatch.setattr(pump, "run_offset", run_offset)
+    return runs
+
+
+def figures(text):
+    """[(code, figure)] from the bench's printed lines: each 'icp C: worst ...' line, then its figure."""
+    found, code = [], None
+    for line in text.splitlines():
+        if line.startswith("icp ") and ": worst of the holds" in line:
+            code = int(line.split()[1].rstrip(":"))
+        elif line.startswith("static_phase_error_ps = "):
+            found.append((code, float(line.split("=")[1])))
+    return found
+
+
+def test_every_table_code_gets_its_own_figure_worst_hold_sign_kept(monkeypatch, tmp_path, capsys):
+    # icp 3 worst at vthi (-9 ps), icp 4 worst at vtlo (+12 ps): unequal, and in both orders of the codes
+    zeros = {3: (4e-12, -2e-12, -9e-12), 4: (12e-12, 5e-12, -1e-12)}
+    runs = fake_bench(monkeypatch, tmp_path, zeros)
+    assert pump.main(["--corner", "fast"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert [c for c, _ in got] == [3, 4]
+    assert got[0][1] == pytest.approx(-9.0, abs=1e-3) and got[1][1] == pytest.approx(12.0, abs=1e-3)
+    # the second code's first runs at each hold go about the first code's zero there (6 ps either side)
+    first_icp4 = [pin for icp, vhold, pin in runs if icp == 4 and vhold == 0.5][:2]
+    assert first_icp4 == [pytest.approx(4e-12 - 6e-12, abs=1e-15), pytest.approx(4e-12 + 6e-12, abs=1e-15)]
+    fake_bench(monkeypatch, tmp_path, zeros)
+    assert pump.main(["--corner", "fast", "--icp", "4", "3"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got == [(4, pytest.approx(12.0, abs=1e-3)), (3, pytest.approx(-9.0, abs=1e-3))]
+
+
+def test_a_code_that_fails_fails_the_run_and_prints_no_figure(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, {3: (1e-12, 1e-12, 1e-12), 4: (1e-12, 1e-12, 1e-12)}, fail_code=4)
+    assert pump.main(["--corner", "fast"]) == 1
+    assert figures(capsys.readouterr().out) == []
+
+
+def test_codes_out_of_range_or_repeated_are_refused(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, {})
+    for codes in (["16"], ["3", "3"], ["-1"]):
+        with pytest.raises(SystemExit):
+            pump.main(["--icp", *codes])
+
+
+def test_a_far_zero_is_refined_until_the_pair_starts_at_the_hold(monkeypatch):
+    # a pump without charge removal: the zero near +290 ps, about 0.1 fC a ps and steeper below it, so
+    # each interpolated zero lands just above the true one; a point moves the filter's input 1.1 mV off
+    # the hold per fC of its charge, so the outward point at +165 ps (+14 fC) opens 15 mV off
+    runs = fake_pump(monkeypatch, zero=290.0e-12, slope=0.1e-15 / 1e-12, drift_per_fc=1.1e-3, bend=1e9)
+    zero = pump.zero_at_hold(args_for(), None, None, None, 0.5016, "vtlo", {"delay": -134e-12})
+    assert zero == pytest.approx(290.0e-12, abs=0.1e-12)
+    assert any(x > 300e-12 for x in runs)                # the search stepped out past the zero
+    # one refinement for the wide pair, then runs next to the zero until the pair starts at the hold
+    assert abs(runs[-1] - 290e-12) < 8e-12
+    assert len(runs) <= 7 + 1 + pump.HOLD_REFINES
+
+
+def test_refinements_that_cannot_reach_the_hold_still_fail(monkeypatch):
+    # the same pump with no run allowed beyond the first refinement: its pair keeps the far point
+    fake_pump(monkeypatch, zero=290.0e-12, slope=0.1e-15 / 1e-12, drift_per_fc=1.1e-3, bend=1e9)
+    monkeypatch.setattr(pump, "HOLD_REFINES", 0)
+    with pytest.raises(Exception, match="hold"):
+        pump.zero_at_hold(args_for(), None, None, None, 0.5016, "vtlo", {"delay": -134e-12})
+
+
+def test_deck_measures_the_reset_pulse_on_the_detectors_own_nodes():
+    deck = pump.offset_deck(0.0, args_for(), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9)
+    for node, edge in (("rst", "rise"), ("rst", "fall"), ("au", "fall"), ("ad", "fall"), ("bu", "rise"),
+                       ("bd", "rise")):
+        assert any(f"when v(xpfd.{node})=0.57 {edge}=1 td=1.000000e-09" in line for line in deck.splitlines())
+    netlist = ROOT / "build/xschem/pfd.spice"
+    assert {"rst", "au", "ad", "bu", "bd"} <= subckt_nets(netlist, "pfd")

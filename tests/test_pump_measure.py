@@ -220,3 +220,36 @@ def test_pump_dc_codes_and_deck():
     assert "foreach v 0.350000 0.600000 0.850000" in deck
     # no tie cell: every logic pin on a rail
     assert "tiehi" not in deck and "tielo" not in deck
+
+
+def test_reset_timing_known_answer_in_both_orders():
+    # rst high from 100 to 300 ps; au falls at 150, ad at 180; bu rises at 220, bd at 260 (ps)
+    ps = 1e-12
+    r = pm.reset_timing(100 * ps, 300 * ps, 150 * ps, 180 * ps, 220 * ps, 260 * ps)
+    assert r["rst_width"] == pytest.approx(200 * ps)
+    assert r["rst_after_first"] == pytest.approx(80 * ps)     # after bu, the first request to clear
+    assert r["rst_margin"] == pytest.approx(120 * ps)         # after ad, the later armed node
+    assert r["late_clear"] == pytest.approx(-40 * ps)         # bd cleared before rst fell
+    # the flops swapped: the same figures
+    s = pm.reset_timing(100 * ps, 300 * ps, 180 * ps, 150 * ps, 260 * ps, 220 * ps)
+    assert s == pytest.approx(r)
+    # a request that clears after rst has fallen
+    late = pm.reset_timing(100 * ps, 300 * ps, 150 * ps, 180 * ps, 220 * ps, 340 * ps)
+    assert late["late_clear"] == pytest.approx(40 * ps)
+
+
+def test_reset_timing_missing_or_out_of_order_fails():
+    ps = 1e-12
+    good = [100 * ps, 300 * ps, 150 * ps, 180 * ps, 220 * ps, 260 * ps]
+    for k in range(6):
+        for bad in (None, float("nan"), True):
+            args = list(good)
+            args[k] = bad
+            with pytest.raises(pm.MeasureError):
+                pm.reset_timing(*args)
+    with pytest.raises(pm.MeasureError):
+        pm.reset_timing(300 * ps, 100 * ps, 150 * ps, 180 * ps, 220 * ps, 260 * ps)    # falls before it rises
+    with pytest.raises(pm.MeasureError):
+        pm.reset_timing(100 * ps, 300 * ps, 150 * ps, 320 * ps, 220 * ps, 260 * ps)    # ad not cleared within rst
+    with pytest.raises(pm.MeasureError):
+        pm.reset_timing(100 * ps, 300 * ps, 150 * ps, 180 * ps, 90 * ps, 260 * ps)     # bu rose before the reset

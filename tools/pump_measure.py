@@ -120,6 +120,31 @@ def check_hold(starts, vhold, tol):
                                f"(more than {tol * 1e3:.1f} mV off)")
 
 
+def reset_timing(t_rise, t_fall, t_au, t_ad, t_bu, t_bd):
+    """The detector's reset pulse from one cycle's crossings (s, each at vdd/2): rst rising and falling,
+    each flop's armed node (au, ad) falling and its request node (bu, bd: low while the request is on)
+    rising again. Returns rst_width (fall minus rise), rst_after_first (rst's fall after the first
+    request node rose: the nor2 and its two inverters, since rst waits for the first flop to clear),
+    rst_margin (rst's fall after the later of au and ad fell: how long rst still held the slower flop's
+    clearing node low) and late_clear (the later request node's rise after rst's fall, negative when it
+    cleared before). Every time must be finite and in order (rst rises before each armed node falls, each
+    armed node falls before rst falls): a missing, garbled or out-of-order time raises MeasureError."""
+    times = {"rst rise": t_rise, "rst fall": t_fall, "au fall": t_au, "ad fall": t_ad, "bu rise": t_bu,
+             "bd rise": t_bd}
+    for name, value in times.items():
+        if value is None or isinstance(value, bool) or not math.isfinite(float(value)):
+            raise MeasureError(f"{name} time is missing or not finite")
+    t_rise, t_fall, t_au, t_ad, t_bu, t_bd = (float(v) for v in (t_rise, t_fall, t_au, t_ad, t_bu, t_bd))
+    if not t_rise < t_fall:
+        raise MeasureError("rst falls before it rises: not one reset pulse")
+    if not (t_rise < t_au < t_fall and t_rise < t_ad < t_fall):
+        raise MeasureError("an armed node did not fall within the reset pulse")
+    if not (t_bu > t_rise and t_bd > t_rise):
+        raise MeasureError("a request node rose before the reset: not one reset pulse")
+    return {"rst_width": t_fall - t_rise, "rst_after_first": t_fall - min(t_bu, t_bd),
+            "rst_margin": t_fall - max(t_au, t_ad), "late_clear": max(t_bu, t_bd) - t_fall}
+
+
 def worst_magnitude(values):
     """The value of largest magnitude among VALUES, with its sign kept (the worst static phase error of
     the hold voltages run). VALUES is a non-empty list of (label, value) pairs; returns (label, value).
