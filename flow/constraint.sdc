@@ -24,8 +24,11 @@ set_timing_derate -late 1.05
 
 # ---- ports
 # The APB port (psel, penable, pwrite, paddr, pwdata in; prdata, pready, pslverr out) is synchronous
-# to clk_ref, and so are the outputs to the analog and the status flags, all flops of clk_ref:
-# a fifth of the period is left to the logic outside the block on each side.
+# to clk_ref. prdata and pslverr are combinational (regs: decoded from psel, penable, pwrite, paddr and
+# pwdata in the transfer's access phase, with the registers' flops of clk_ref), so their paths run from
+# the input ports and from those flops; pready is a constant 1. The outputs to the analog and the
+# status flags (band, fine, icp, preset, pd, lock, lol, cal_fail, cal_done) are flops of clk_ref.
+# A fifth of the period is left to the logic outside the block on each side.
 set io_pct 0.2
 set ref_inputs [get_ports {psel penable pwrite paddr* pwdata*}]
 set_input_delay [expr {$clk_period * $io_pct}] -clock clk_ref $ref_inputs

@@ -328,7 +328,8 @@ through the loop's transfer functions at one operating point (model/noise.py):
   their pushed gate sensitivity (the larger kept: the forced states miss the capacitance changes that
   a slow gate fluctuation makes); the coil's series resistance and the buffer as stationary sources.
   Free running it gives L = -98.2, -118.8 and -138.9 dBc/Hz at 100 kHz, 1 MHz and 10 MHz (a design
-  run of the tool at slow, /work/runs/w7-vco/slow4).
+  run of the tool at slow, `python3 tools/vco_noise.py slow DIR --band 27 --vtune 0.537`, on the tree
+  of commit a12718d, where this figure was written).
 - **Pump and bias cell** (tools/loop_noise.py, transistors, cp and bias extracted): the noise current
   into the pump's output held at vtune, from `.noise` with up and dn both on and with both idle, split
   by the pump's devices and the bias cell's; weighted by the duty 0.066 (the detector's overlap, 281 ps,

@@ -17,7 +17,8 @@ Runs named here:
   signoff/pll.toml` (every row at typical, slow and fast; the pump bench's ten mismatch samples a
   corner); the table is generated from its report.json by tools/readme_table.py, as the README's is.
 - **design runs**: runs of the benches and of design decks outside the repository, each named where its
-  figure stands (run folders under /work/runs, the cells' texts and notes/).
+  figure stands (in the cells' texts and notes/) by the command that makes it and the commit of the tree
+  it was run on.
 
 ## Pins and supplies
 

@@ -3,16 +3,17 @@
 **Seen:** the pump bench (static phase error under mismatch, ten samples) at the slow corner, with the bias cell's
 extracted layout (an uncommitted copy of signoff/pll.toml with the cell's layout key;
 `signoff sim ... pump --corner slow -j 1`) against the schematic as it stood before the layout, with its wire
-loads (run /work/runs/w6-bias/pll/pump_sch_slow):
+loads (`signoff sim signoff/pll.toml pump --corner slow -j 1` on the tree before commit a0c03e1; each
+layout below on the script of the commit named, through that copy of signoff/pll.toml):
 
-| bias cell | static phase error, 10 samples | sigma | run |
+| bias cell | static phase error, 10 samples | sigma | layout/bias.tcl of commit |
 |---|---|---|---|
-| schematic, wire loads | -25.2 to +17.0 ps | 15.7 ps | pump_sch_slow |
-| extracted, first clean layout (1045 fF of wiring) | -13.1 to +16.6 ps | 9.5 ps | pump_ext_slow |
-| extracted, tracks trimmed (918 fF) | -13.2 to +15.6 ps | 9.2 ps | pump_ext2_slow |
-| extracted, RC beside MN2 (916 fF) | -13.0 to +16.4 ps | 9.5 ps | pump_ext3_slow |
+| schematic, wire loads | -25.2 to +17.0 ps | 15.7 ps | (schematic before a0c03e1) |
+| extracted, first clean layout (1045 fF of wiring) | -13.1 to +16.6 ps | 9.5 ps | e271107 |
+| extracted, tracks trimmed (918 fF) | -13.2 to +15.6 ps | 9.2 ps | 1ae09bb |
+| extracted, RC beside MN2 (916 fF) | -13.0 to +16.4 ps | 9.5 ps | c52ba75 |
 
-(runs under /work/runs/w6-bias/pll). All inside the row's +-30 ps. Sample by sample the schematic and the
+All inside the row's +-30 ps. Sample by sample the schematic and the
 layout differ by up to 23 ps and change sign; the three layouts differ by under 1.5 ps.
 
 **Cause:** not the bias cell's operating point: in every sample the window ends and mid-rail that the bench

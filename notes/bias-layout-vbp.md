@@ -1,8 +1,8 @@
 # Bias cell layout: vbp a few mV higher on the extracted netlist
 
 **Seen:** bias_dc's operating point, extracted layout (signoff run of signoff/bias.toml) against the schematic
-with its wire loads (`python3 benches/bias_dc.py --netlist` on the schematic as it stood before the layout,
-runs /work/runs/w6-bias/dc_sch): vbp 3 to 4 mV higher on the layout (typical, -40 C: 0.5719 against
+with its wire loads (`python3 benches/bias_dc.py --corner C --temp T --netlist FILE --rundir DIR` on the
+schematic as it stood before the layout, on the tree of commit ed649bd, where this note was written): vbp 3 to 4 mV higher on the layout (typical, -40 C: 0.5719 against
 0.5682 V), while vbn, vbtail and n1 agree within 0.7 mV and the reference (MN2's current) within 0.5% at
 every corner at -40 and 105 C (slow, -40 C: 19.47 against 19.38 uA).
 

@@ -5,18 +5,19 @@ what it takes from the pump and the VCO's tail was put back with the bias cell's
 band-to-icp table. It works in the model only with a table that changes band 16's code, which the logic's
 reset code (rtl/uvula_ctrl.sv) must follow, and no tail ratio satisfies both ends of the slow corner, so
 the cell keeps MNS 2u/0.13u and MP4 m=4. All figures are transistors (schematic) unless said "model";
-runs under /work/runs/w25-cp/ (design scripts there, not in the repository).
+design runs of scripts not kept in the repository, on the tree of commit 3420bb3, where this note was
+written.
 
 **The release itself works.** MNS 4u/2u: MNI carries under 0.11 pA at all nine corner and temperature
 points (-40, 27, 105 C), so under 1% of the reference; the reference (MN2's current) is then 17.8 /
 23.4 / 31.5 uA at typical, 14.8 / 19.6 / 26.5 uA at slow and 21.4 / 28.0 / 37.6 uA at fast, at
--40 / 27 / 105 C (run sat/rel, satleak.py). bias_start (benches/bias_dc.py): 875.8 / 996.4 ns at
-typical, 758.2 / 998.8 ns at slow, 831.8 / 859.8 ns at fast, at -40 / 105 C (runs bdc/R, with MP4 m=5),
+-40 / 27 / 105 C (satleak.py). bias_start (benches/bias_dc.py): 875.8 / 996.4 ns at
+typical, 758.2 / 998.8 ns at slow, 831.8 / 859.8 ns at fast, at -40 / 105 C (with MP4 m=5),
 within the row's 2000 ns.
 
 **What it takes cold.** MNI fed vbp's diode MP2 besides MN2, so the cell's outputs carried Iref plus
 MNI's share: without it the pump's current at icp 3, 0.6 V falls from 107 to 72 uA at typical, -40 C,
-from 87 to 59 uA at slow and from 115 to 88 uA at fast, by 24 to 32% (runs sat/base and sat/rel), and
+from 87 to 59 uA at slow and from 115 to 88 uA at fast, by 24 to 32% (satleak.py, without and with it), and
 the VCO's tail by the same.
 
 **Failures met on the way:**
@@ -35,7 +36,8 @@ the VCO's tail by the same.
    GHz, 3.6835 GHz needed; run loop/F): the larger swing lowers the frequency. MP4 5.25 units (21 x
    4u/2u): slow, -40 C finds its preset (band 29), slow, 105 C fails the same way (3.6850 GHz not
    reached; run loop/M525). Swing at 5.5 units: 0.316 V (slow, -40 C) and
-   0.869 V (fast, 105 C); at 6 units 0.346 and 0.916 V (runs swing/m55_*, swing/m6_*). So the tail ratio
+   0.869 V (fast, 105 C); at 6 units 0.346 and 0.916 V (`python3 benches/div.py --vco-swing CORNER TEMP DIR`
+   on each variant). So the tail ratio
    that the slow corner needs cold (over 5) and the one it allows hot (under 5.25) barely meet, if at
    all, and any of them raises the fast corner's hot swing by 0.13 to 0.23 V, where the coarse bank's
    devices are already beyond the kit's rating.
@@ -57,4 +59,5 @@ temperature only because MNI stays on cold) or a VCO with margin at slow, 105 C 
 would remove the first; a one-line change of the logic's reset code the second.
 
 **Pump static phase error with the release** (benches/pump.py, fast corner at -40 C, seeds 1 to 10, the
-released cell with MP4 at 5 or 5.5 units, which the pump does not see; runs spe/rel_fast): -8.94 ps worst (seed 6), -8.94 to +3.36 ps.
+released cell with MP4 at 5 or 5.5 units, which the pump does not see; `python3 benches/pump.py --corner fast --temp -40 --seed N --cells DIR
+--rundir DIR`): -8.94 ps worst (seed 6), -8.94 to +3.36 ps.

@@ -3,12 +3,13 @@
 *The runs below were made on the cell with the start-up's release (MNS 4u/2u), which is not in the cell
 as it stands (notes/bias-start-up-cold.md). On the cell as it stands (MNS 2u/0.13u, this ladder) start_ns
 is 876 / 996 ns at typical, 705 / 999 ns at slow and 832 / 860 ns at fast, at -40 / 105 C, vmid the last
-everywhere, and the ladder's values are the same (bias_dc, transistors (schematic), runs /work/runs/me19/bdc).*
+everywhere, and the ladder's values are the same (bias_dc, transistors (schematic): `python3 benches/bias_dc.py --corner CORNER --temp T --rundir DIR` at each
+corner and temperature end, on the tree of commit a71caff, where this was written).*
 
 **Seen:** with the start-up's release in place (commit 1745209), the bias_dc bench's start_ns was 6.9 to
 10.9 us at every corner at -40 and 105 C, against the bias_start row's 2000 ns, while vbn, vbp and
-vbtail settled in 555 to 930 ns (transistors (schematic), runs /work/runs/bias19/final/CORNER.TEMP;
-notes/bias-start-up-cold.md). The last output was vmid every time.
+vbtail settled in 555 to 930 ns (transistors (schematic), `python3 benches/bias_dc.py --corner CORNER --temp T --rundir DIR` at each corner and
+temperature end on the tree of commit 1745209; notes/bias-start-up-cold.md). The last output was vmid every time.
 
 **Cause:** the sequencer lowers pd on leaving OFF for PRESET with preset still high, so at pd's fall
 vmid drives the loop filter through the pump's preset switch, and power-down leaves the filter at vdd.
@@ -29,8 +30,9 @@ pdb and vss.
 **Why this value:** vmid's error after pd's fall is I x Rs, with I about 40 uA at first and decaying
 with 1.8 to 2.9 us; the 2% band is 11 to 13 mV, so settling within about 1 us needs Rs near 0.5 kohm.
 Because the error decays so slowly, the settling time is steep in Rs. At slow, 105 C (bias_dc,
-transistors (schematic), runs /work/runs/bias19/x1/wW.slow.105, netlist variants of the unit width W,
-MNDV scaled with it):
+transistors (schematic), `python3 benches/bias_dc.py --corner slow --netlist FILE --rundir DIR` on
+netlist variants of the unit width W not kept in the repository, MNDV scaled with it, on the tree of
+commit 3e5f58f, where this note was written):
 
 | unit width | Rs at slow, 105 C | vmid settled (ns) | start_ns |
 | --- | --- | --- | --- |
@@ -42,7 +44,7 @@ MNDV scaled with it):
 
 14u puts vmid's time beside the core's own at the slow corner (930 ns at slow, 105 C). Two microseconds
 after pd's fall vmid is then 6.6 to 8.2 mV off its final value at the six points, about 0.6 of the band
-(runs /work/runs/bias19/vmid/CORNER.TEMP, bias_start.dat).
+(`python3 benches/bias_dc.py --corner CORNER --temp T --rundir DIR` at each corner and temperature end on the tree of commit 3e5f58f, its bias_start.dat).
 
 **Extra current:** the divider draws 630 uA at typical, 27 C (541 uA at slow, 105 C; 733 uA at fast,
 -40 C), against 45 uA before: 584 uA more at typical, 0.70 mW from vdda (0.86 mW at fast, -40 C). The
@@ -56,9 +58,9 @@ transistors (a unity-gain amplifier able to sink the filter's 40 uA) would draw 
 but adds its offset to the window's centre, must be stable into C1 and the 147 pF behind R1 and needs a
 start of its own; for 0.7 mW, under 1% of the limit, the divider keeps vmid an exact ratio of vdd.
 
-**Start from pd** (bias_dc bench, transistors (schematic), runs /work/runs/bias19/vmid/CORNER.TEMP, the
-outputs loaded as the loop loads them, the pump in preset; the netlist kept as
-/work/runs/bias19/vmid_bias.spice). Times from pd's fall to within 2% of the final value, in ns:
+**Start from pd** (bias_dc bench, transistors (schematic), `python3 benches/bias_dc.py --corner CORNER --temp T --rundir DIR` at each corner and temperature
+end on the tree of commit 3e5f58f, where this note was written, whose xschem/bias.sch is the netlist
+run; the outputs loaded as the loop loads them, the pump in preset). Times from pd's fall to within 2% of the final value, in ns:
 
 | corner, temp | vbn | vbp | vbtail | vmid | start_ns | before (final/) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -70,7 +72,8 @@ outputs loaded as the loop loads them, the pump in preset; the netlist kept as
 | fast, 105 C | 707.4 | 683.5 | 695.7 | 859.8 | 859.8 | 7014.5 |
 
 At 27 C start_ns is 940.4 (typical), 847.3 (slow) and 846.9 ns (fast); at typical with vdd 1.14 and
-1.26 V, 795.1 to 1020.9 ns (runs /work/runs/bias19/vmid/typical.TEMP.vddV). With preset low (vmid not
+1.26 V, 795.1 to 1020.9 ns (`python3 benches/bias_dc.py --corner typical --temp T --vdd V --rundir DIR`
+on the same tree). With preset low (vmid not
 joined to the filter) vmid settles in 5 to 8 ns. vbn, vbp and vbtail are those of the cell before to
 0.4 ns: nothing in the core changed.
 
@@ -79,8 +82,8 @@ current, vbn, vbp and vbtail settle in 592 to 1071 ns and vmid in 746 to 1033 ns
 840.5 to 1070.7 ns (1070.7 at slow, 105 C, set by vbp). The start-up still starts the core at every
 point.
 
-**Operating points, pd low** (bias_dc bench, transistors (schematic); before: runs
-/work/runs/bias19/final/CORNER.TEMP, after: /work/runs/bias19/vmid/CORNER.TEMP), in V:
+**Operating points, pd low** (bias_dc bench, transistors (schematic), `python3 benches/bias_dc.py --corner CORNER --temp T --rundir DIR`; before: on the
+tree of commit 1745209, after: on the tree of commit 3e5f58f), in V:
 
 | corner, temp | before: vbn / vbp / vbtail / vmid / vthi / vtlo | after: vbn / vbp / vbtail / vmid / vthi / vtlo |
 | --- | --- | --- |
@@ -96,9 +99,11 @@ point.
 
 The thresholds and vmid hold their values to 0.1 mV: vmid is 1.3 to 1.6 mV above vdd/2, and vthi and
 vtlo 1.0 to 2.1 mV above their ratios, as before (MNDV's drop, 2.5 to 3.6 mV, sets that; design-check
-runs /work/runs/bias19/chk/{old,new}.CORNER.TEMP, chk/check.py).
+decks and a script not kept in the repository, on the old and new netlists, on the tree of commit
+3e5f58f).
 
-**Window comparator's kick** (design check, transistors (schematic), runs /work/runs/bias19/chk: the
+**Window comparator's kick** (design check, transistors (schematic), a deck not kept in the repository,
+on the tree of commit 3e5f58f: the
 bias cell with vtmon clocked at 150 MHz, vtune from a source 10 mV above vthi and then 10 mV below vtlo,
 peak to peak of vthi and vtlo over 40 ns after 60 ns): vthi moves by 4.0 to 7.3 mV and vtlo by 3.3 to
 7.4 mV over the three corners at -40, 27 and 105 C, against 4.3 to 9.7 and 5.4 to 12.6 mV with the

@@ -3,7 +3,8 @@
 **Seen:** the block measurement's tuning curve put 3.645 GHz on band 21 at 0.600 V (typical), where
 the README's transistor lock run settled at 0.523 V: a start from the model's preset would carry
 about 8 MHz of frequency error. Four short decks of the VCO alone at band 21, fine 8, vtune 0.523
-then 0.600 V (run /work/runs/loop/vcoload, typical, trtol 7, 5.4 ps steps) gave, at 0.523 / 0.600 V:
+then 0.600 V (design decks not kept in the repository, on the tree of commit aa6b329, where this note
+was written; typical, trtol 7, 5.4 ps steps) gave, at 0.523 / 0.600 V:
 - tail from the 100 uA stand-in and its diode, buf loaded by 20 fF: 3.6361 / 3.6448 GHz
 - the same with the loop's loads on buf (the divider, the clock pin, the wire): 3.6362 / 3.6448 GHz
 - tail from the bias cell itself, buf lightly loaded: 3.6427 / 3.6520 GHz

@@ -6,13 +6,14 @@ cross-coupled inverters between the two paths, the n 16 / p 32 um drivers) gave 
 low and clkb high on bands 21 and 31 (duty_pct = 0.00, 0.46 and 0.60 mA of buffer supply; run
 buf_c1/slow.-40 on commit 45f3a33). On band 25 at 0.6 V the tank ran at 3.587 GHz with 0.31 V a
 side; stage 1's output swung 0.26 to 0.83 V, stage 2's 0.00 to 0.48 V, and clk stayed within 24 mV
-(design run buf13/s40b25). The bench had run each corner at its own temperature only, and 105 C is
+(`python3 benches/buf.py slow DIR -40` on the tree before commit 75f5ad3, where this note was
+written). The bench had run each corner at its own temperature only, and 105 C is
 where ss at 1.14 V still switches.
 
 **Cause:** an inverter held at its switching point by a feedback resistor is a poor amplifier when
 its two devices' thresholds add up to nearly the supply: at ss, 1.14 V, -40 C each stage passes
 about 20 uA at vdd/2, and an AC analysis of stage 1 with its next stage as load gave a gain of 0.86
-at 3.6 GHz (1.16 at 0.3 GHz; design run buf13/ac). Stage 2, coupled to stage 1 directly, has far
+at 3.6 GHz (1.16 at 0.3 GHz; a design deck not kept in the repository, on the same tree). Stage 2, coupled to stage 1 directly, has far
 more gain at DC than at 3.6 GHz, so its small trip-point difference from stage 1 put its output's
 mean at 0.24 V, and the cross-coupled pair then held both paths in one state. An ideal sine into
 the old buffer showed the edge: rail-to-rail clocks from 0.4 V a side, none at 0.3 V (buf13/sine_orig).

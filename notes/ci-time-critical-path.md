@@ -31,15 +31,15 @@ bench at three corners ran in two waves (14.1 and 10.3 min, then 13.2).
 
 | what | before | after | runs |
 |---|---|---|---|
-| model bench block measurements, typical | 417 s (one at a time) | 289 s with two at a time, 168 s replayed on four | /work/runs/w25-mech/blk0, blk2 |
+| model bench block measurements, typical | 417 s (one at a time) | 289 s with two at a time, 168 s replayed on four | `python3 model/blocks.py typical DIR OUT.json` on the tree before commit 8670cd4 (one at a time) and of 8670cd4 (side by side) |
 | the same, slow | 311 s | 157 s with two, 123 s replayed on four | same |
 | the same, fast | 378 s | 217 s with two, 165 s replayed on four | same |
-| model bench, model part (typical, with the temperature ends) | | 45 s | /work/runs/w25-mech/modelpart |
-| loop bench block part, typical (one at a time) | | 145 s | /work/runs/w25-mech/klu/on |
-| start run, typical | 15 ns | 6.39 ns, 22 s | /work/runs/w25-mech/klu/on |
-| loop main run, typical, 60 ns | | 152 s with KLU (2.54 s a simulated ns), 191 s without | /work/runs/w25-mech/klu |
-| loop bench at typical, whole (blocks one at a time) | 79.3 min in c2c4f30's CI | 40.3 min: blocks 137 s, start run 45 s (6.38 ns), 713 ns in 2224 s (3.12 s a simulated ns) | /work/runs/w25-mech/full/typical |
-| loop bench at slow, whole (first try, the detector's DN flop left set) | 86.0 min in c2c4f30's CI | 34.5 min: blocks 102 s, start run 48 s (8.41 ns), 668 ns in 1906 s (2.85 s a simulated ns) | /work/runs/w25-mech/full/slow |
+| model bench, model part (typical, with the temperature ends) | | 45 s | `python3 benches/loop.py model --corner typical --dir DIR`, on the tree of commit c1f99ff |
+| loop bench block part, typical (one at a time) | | 145 s | `python3 benches/loop.py loop --corner typical --dir DIR` with `--cycles 8 --window 40e-9`, on the tree of commit 96d1810 (notes/loop-klu.md) |
+| start run, typical | 15 ns | 6.39 ns, 22 s | the same run |
+| loop main run, typical, 60 ns | | 152 s with KLU (2.54 s a simulated ns), 191 s without | the same run, and with `--no-klu` (notes/loop-klu.md) |
+| loop bench at typical, whole (blocks one at a time) | 79.3 min in c2c4f30's CI | 40.3 min: blocks 137 s, start run 45 s (6.38 ns), 713 ns in 2224 s (3.12 s a simulated ns) | `python3 benches/loop.py loop --corner typical --dir DIR`, on the tree of commit 13dc245 |
+| loop bench at slow, whole (first try, the detector's DN flop left set) | 86.0 min in c2c4f30's CI | 34.5 min: blocks 102 s, start run 48 s (8.41 ns), 668 ns in 1906 s (2.85 s a simulated ns) | `python3 benches/loop.py loop --corner slow --dir DIR`, on the tree of commit 13dc245 |
 
 ("Replayed": the measured run times of that corner put through the bench's queue on four processes, a
 schedule computed from the runs, not a run.)

@@ -15,8 +15,8 @@ gate loads (MDXD alone is 32u of gate). The kick balance was checked again on th
 phase error (benches/pump.py, icp 3, ten mismatch samples, seeds 1 to 10, worst of vtlo, vmid, vthi),
 with CKND 2u and the cell's wire load CWOUT deleted (transistors, schematic):
 slow -23.93 to +18.07 ps (worst sample 9), fast -12.46 to +8.25 ps (worst sample 9), against the row's
-30 ps; every sample ran (runs /work/runs/w6-cp/spe_sch_slow and spe_sch_fast, `signoff sim
-signoff/pll.toml pump --corner CORNER`, 648 and 861 s on one core). Before (CKND 1.35u and the 5 fF
+30 ps; every sample ran (`signoff sim signoff/pll.toml pump --corner CORNER` on the tree of commit
+8f21e85, 648 and 861 s on one core). Before (CKND 1.35u and the 5 fF
 CWOUT, cp.sch's text): slow -25.23 to +17.01 ps, fast -12.88 to +7.92 ps, worst sample 9 each. The
 balance holds: the spread moves by under 1.2 ps at either end. pump_dc is a DC bench and does not see
 the capacitor.

@@ -1,7 +1,7 @@
 # Pump layout: the kit's DRC on the first builds of layout/cp.tcl (cause and fix of each rule)
 
 **Seen:** the first GDS that layout/cp.tcl wrote passed lvs and pex (signoff/cp.toml) and failed drc in
-eight rules of the kit's KLayout deck (run /work/runs/w6-cp/so1):
+eight rules of the kit's KLayout deck (`signoff run signoff/cp.toml` on the layout of commit c01f932):
 
 - **V1.a / V1.b (158 and 175 places):** Via1 cuts of 0.275 um and cuts 0.2 um apart on the gate
   contact rows. The script put its own Via1 on the top gate contact row; the MOS generator already puts
@@ -28,5 +28,6 @@ eight rules of the kit's KLayout deck (run /work/runs/w6-cp/so1):
 
 Two stub conflicts found by the script's own check of Metal3 stubs (en3 against enb2 at the standard
 cells, dnb against vmid in the output rows): fixed by placing one standard cell in each gap between the
-pmos switches' gate stubs and by moving MTN. After these, drc, lvs and pex passed (run
-/work/runs/w6-cp/so3, and on the final placement /work/runs/w6-cp/so4).
+pmos switches' gate stubs and by moving MTN. After these, drc, lvs and pex passed (`signoff run
+signoff/cp.toml` on the layout of commit 8f21e85, where this note was written, and again on the final
+placement, commit 674a9e9).

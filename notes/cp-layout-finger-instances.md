@@ -6,11 +6,13 @@ multiplier (drawn as separate devices for the common-centroid rows), for each en
 transistors of the nine standard cells, flat. The schematic's netlist holds 48 instance lines (each
 multi-finger device one line with ng, each unit group one line with m) and the nine standard cells (34
 transistors): 82. On the pump bench without mismatch (benches/pump.py, icp 3, the three holds, design
-runs in /work/runs/w6-cp/nom) the same ten ngspice runs took 62 s on the schematic and 142 s on the
+runs `python3 benches/pump.py --corner C --rundir DIR`, and with `--cells DIR` on the extraction, on
+the tree of commit beabe15, where this note was written) the same ten ngspice runs took 62 s on the schematic and 142 s on the
 extracted pump at slow, 92 s and 178 s at fast (one core each, the machine shared); each offset run
 went from about 7 to about 17 s. The sampled pump bench (ten samples, one core) took 648 s on the
-schematic and 1217 s on the extracted pump at slow (runs /work/runs/w6-cp/spe_sch_slow and
-spe_ext_slow, the second beside another run).
+schematic and 1217 s on the extracted pump at slow (`signoff sim signoff/pll.toml pump --corner slow`
+on the schematic and through a copy of signoff/pll.toml with the pump's layout listed, the second
+beside another run).
 
 **Cause:** Magic extracts each gate region as a device, and signoff's extraction writes them without
 merging parallel devices (its lvs merges them for the comparison only); ngspice evaluates every OSDI

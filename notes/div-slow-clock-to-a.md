@@ -8,4 +8,5 @@
   (NAND3 of A, modin, p) captured a wrong value.
 - Fix: tspc23 widths about doubled on that path (stage 2/3 NMOS 3 um, stage 3 PMOS 4 um, inv1 2/4 um, finv 4/8 um,
   stage 1 3 um PMOS); buf stages 3/6, 6/12, 16/32 um with 150 fF coupling capacitors.
-- Run: /work/runs/div/s1 (div_3p900, slow), before and after the change.
+- Run: the first-cut div bench's deck div_3p900 at slow, before and after the change, on the tree of
+  commit 9f069ee, where this note was written.

@@ -8,8 +8,9 @@ four runs reached 4.2 to 5.7 GHz.
 
 ## 1. Slow corner cold: cell 0's swallow flop recovered too late
 
-**Cause** (design runs of the div bench's deck with the cells' inner nodes saved, run folder
-/work/runs/div19; transistors, schematic; times at vdd/2): at ss, 1.14 V, -40 C and 3.9 GHz (256 ps
+**Cause** (design runs of the div bench's deck with the cells' inner nodes saved, the deck edited by
+hand and not kept in the repository, on the tree of commit 7147e43, where this note was written;
+transistors, schematic; times at vdd/2): at ss, 1.14 V, -40 C and 3.9 GHz (256 ps
 a period) flop B of cell 0 must see A fall within one input period: after the edge at which it
 captures the swallow, its stage-1 node xb (NAND of A, m1 and p0) can recharge only through A's fall,
 since m1 is still high. That path, fin -> stage 2 -> stage 3 (An, 110 ps) -> inv1 (A, 173 ps; inv1
@@ -25,7 +26,7 @@ transistors a cell. With it xb recovers 188.6 ps after the capturing edge at 4.2
 the next edge; bn0 back 93 ps after it, within the 118 ps of clk high), against 248 ps at 3.9 GHz
 before (run exp/F1_ss_m40_4p2_sw, div bench deck, ss, -40 C, 0.338 V a side; transistors,
 schematic). Tried and not kept: flop B also fed by Bn (a NAND4, so that a capture clears itself at
-once; runs exp/sbnT_*, exp/M15_*, exp/F2_*): it recovered at the slow corner cold but the longer
+once; netlist variants in the same edited deck): it recovered at the slow corner cold but the longer
 stack and the precharged node made m1's set-up longer than its hold, and at ss, 105 C, 3.9 GHz cell 0
 or cell 1 missed its swallow altogether; and flop B's PMOS at 6 um (run whatifA), which loads the
 clock.
@@ -44,16 +45,17 @@ and the same exposure (An falls while fin is high after A has captured a 1).
 **Fix** (xschem/tspc23.sch, both flops, every cell): the clocked PMOS moved next to x (vdd -> data
 PMOS in parallel -> node ta or tb -> clocked PMOS -> x). A data PMOS that turns on while fin is high
 now charges only the node above the clocked PMOS. In cell 3, over the same long phases xb3 stays at
--0.21 to -0.14 V and yb3 above 1.09 V (runs exp/sbn_ff_105_3p9_s13, static ratio 13 at 3.9 GHz:
-every period 29; exp/sbnT_ff_105_3p3_s12, static 12 at 3.3 GHz: every period 28; transistors,
+-0.21 to -0.14 V and yb3 above 1.09 V (the same edited deck, static ratio 13 at 3.9 GHz:
+every period 29; a variant at static 12 at 3.3 GHz: every period 28; transistors,
 schematic). No transistor and no clock load added.
 
 ## 3. The bench's drive
 
 The bench drove buf at 0.5 V a side at every corner. It now drives it at the VCO's own single-side
 swing on band 31 at vtune 0.9 V (the highest frequency the divider sees), measured at each corner and
-temperature from benches/buf.py's deck (runs swing/CORNER_TEMP_b31_v0.9 of /work/runs/div19/vco_swing.py
-on commit 93fe14d's VCO; table SWING in benches/div.py): typical 0.474 / 0.549 V, slow 0.338 / 0.422 V,
+temperature from benches/buf.py's deck (a design script on that deck, not kept in the repository, on
+commit 93fe14d's VCO; `python3 benches/div.py --vco-swing CORNER TEMP DIR` makes the same measurement;
+table SWING in benches/div.py): typical 0.474 / 0.549 V, slow 0.338 / 0.422 V,
 fast 0.550 / 0.686 V at -40 / 105 C. `python3 benches/div.py --vco-swing CORNER TEMP DIR`, the same deck
 and measure in the bench, gave the same figures where rerun (slow, -40 C: 0.338 V at 3.716 GHz,
 swing/repo_slow_-40; fast, 105 C: 0.686 V at 3.936 GHz, swing/repo_fast_105).
@@ -61,7 +63,8 @@ swing/repo_slow_-40; fast, 105 C: 0.686 V at 3.936 GHz, swing/repo_fast_105).
 ## Result
 
 div bench on the fixed cell (tspc23 of 36 transistors, 34 before; div 233 transistors, 225 before),
-buf at the VCO's swing, runs /work/runs/div19/bench/F1_CORNER_TEMP; transistors, schematic; fmax is
+buf at the VCO's swing, `python3 benches/div.py CORNER DIR TEMP` on the tree of commit 7147e43;
+transistors, schematic; fmax is
 the highest passing frequency of the bench's search (5.7 GHz its highest step), with the wall time of
 each bench on a shared 8-core machine, three benches at a time (12.5 to 20 minutes; 4 or 5 runs each):
 
@@ -91,8 +94,8 @@ right at 3.5 GHz (the loop's low end, where cell 3's holds are longest: 2.83 ns,
   modout gate: exp/F1s_*) did not move the failure. A modout that cannot pulse twice (taken from the
   swallow flop's own state, so that it changes only just after fin edges) would cure it, but changes
   the cell's state machine and the ratio register's timing from m3; not done.
-- Tried and not kept, all at ss: flop B's stage 1 fed by Bn as well (runs exp/sbnT_*, exp/M15_*,
-  exp/F2_*, see 1.).
+- Tried and not kept, all at ss: flop B's stage 1 fed by Bn as well (see 1.).
 - buf's clock load: the clocked devices on fin are the same four per flop at the same sizes. buf bench
   on the fixed cell at the slow corner, -40 C (the VCO's least swing): duty_pct = 48.45 (clkb on band 31;
-  clk 49.04 to 49.11%; run /work/runs/div19/buf/slow_-40, 89 s; transistors, schematic).
+  clk 49.04 to 49.11%; `python3 benches/buf.py slow DIR -40` on the tree of commit 7ee0812, where this
+  was written, 89 s; transistors, schematic).

@@ -6,7 +6,8 @@ evaluation is about 88% of the transient, and ngspice evaluates every OSDI insta
 iteration, so the cost goes with the instance count (tool notes; notes/loop-simulation-time.md).
 
 **PSP instances of the deck, by block** (counted from the netlists: spice/pll.spice over the xschem
-netlists and the kit's standard-cell netlist, m= units counted once; /work/runs/count.py):
+netlists and the kit's standard-cell netlist, m= units counted once, by a design script not kept in
+the repository, on the tree of commit 2fae389, where this note was written):
 
 | block | commit c2c4f30 | now | what changed |
 |---|---|---|---|
@@ -24,25 +25,27 @@ netlists and the kit's standard-cell netlist, m= units counted once; /work/runs/
 and 38 rppd in both.
 
 **Time points:** the count of accepted points a simulated ns depends on the loop's state as much as on
-the cells. At fast the new deck's first 50 ns take about 258 points a ns (run
-/work/runs/time/new_fast: 12728 accepted points in 49.6 ns), where the c2c4f30 deck's took 186 (run
-/work/runs/time/base_fast); the cause is not the new detector: the old detector in the same deck gives
-258 a ns too once its DN flop starts cleared (runs /work/runs/time/var/oldidle against oldpfd), and
+the cells. At fast the new deck's first 50 ns take about 258 points a ns (12728 accepted points in 49.6 ns),
+where the c2c4f30 deck's took 186 (the loop bench's fast main deck of each tree, run alone in ngspice;
+the deck variants below are edits of it not kept in the repository, on the tree of commit 2fae389); the
+cause is not the new detector: the old detector in the same deck gives 258 a ns too once its DN flop
+starts cleared (the deck with the old detector, idle against left set), and
 186 with its DN flop left set by the operating point, as the c2c4f30 bench started it (the pump then
 sinks until the first reference edge and vtune falls from 0.64 to 0.47 V in 9 ns; notes/loop-start-
 detector-state.md). With the start the bench now makes (the detector idle, vtune at its preset), the
-whole fast run averaged 3.80 s a simulated ns on a machine loaded by eight other runs (/work/runs/pre/fast).
+whole fast run averaged 3.80 s a simulated ns on a machine loaded by eight other runs (`python3
+benches/loop.py loop --corner fast --dir DIR` on the tree of commit 2fae389).
 
 **Time a simulated ns, alone on one core** (each deck run by itself on the otherwise idle machine, one
 after the other, after the clean-clone CI run of commit bee09f8; the fast corner; transistors
 (schematic)):
 
-| deck | simulated | transient | s a simulated ns | accepted points a ns | Newton iterations a ns | ms an iteration | run |
+| deck | simulated | transient | s a simulated ns | accepted points a ns | Newton iterations a ns | ms an iteration | deck of |
 |---|---|---|---|---|---|---|---|
-| c2c4f30's cells and solver, from this bench's start (detector idle, vtune at its preset) | 25 ns | 124.9 s | 5.00 | 226 | 883 | 5.66 | /work/runs/time/like_base |
-| the present cells with `.options klu`, the same start | 25 ns | 100.3 s | 4.01 | 256 | 1001 | 4.01 | /work/runs/time/like_new |
-| c2c4f30's loop bench as it was (its start: DN flop left set, vtune falling) | 46.8 ns | 196.3 s | 4.20 | 196 | 752 | 5.59 | /work/runs/time/alone_base_fast |
-| the present loop bench's main deck | 49.6 ns | 207.0 s | 4.17 | 257 | 1003 | 4.16 | /work/runs/time/alone_new_fast |
+| c2c4f30's cells and solver, from this bench's start (detector idle, vtune at its preset) | 25 ns | 124.9 s | 5.00 | 226 | 883 | 5.66 | c2c4f30's cells, edited start |
+| the present cells with `.options klu`, the same start | 25 ns | 100.3 s | 4.01 | 256 | 1001 | 4.01 | 2fae389 |
+| c2c4f30's loop bench as it was (its start: DN flop left set, vtune falling) | 46.8 ns | 196.3 s | 4.20 | 196 | 752 | 5.59 | c2c4f30 |
+| the present loop bench's main deck | 49.6 ns | 207.0 s | 4.17 | 257 | 1003 | 4.16 | 2fae389 |
 
 From the same start the present deck is 1.25 times faster a simulated ns: each Newton iteration costs
 1.41 times less (20% fewer instances and KLU), and it takes 13% more accepted points a ns. The last

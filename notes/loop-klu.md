@@ -3,8 +3,9 @@
 **Run:** the loop bench twice at typical on the same tree, side by side on an otherwise lightly loaded
 machine, 8 reference cycles after fb's first edge with the lock figures over the last 40 ns (design
 options `--cycles 8 --window 40e-9`; the block measurements one run at a time), once as committed
-(`.options klu`) and once with `--no-klu` (ngspice's default sparse solver); run folders
-/work/runs/w25-mech/klu/on and /work/runs/w25-mech/klu/off, transistors (schematic).
+(`.options klu`) and once with `--no-klu` (ngspice's default sparse solver): `python3 benches/loop.py
+loop --corner typical --cycles 8 --window 40e-9 --dir DIR`, with and without `--no-klu`, on the tree of
+commit 96d1810, where this note was written; transistors (schematic).
 
 **Printed figures, identical to every printed digit (the bench prints 6 significant digits):**
 lock_tie_pp_ps 10.2433 (over 40 ns, not the row's 200 ns), ref_spur_dbc -60.4974, power_mw 10.877,

@@ -2,8 +2,8 @@
 
 - Seen: `noise v(b) vb dec 2 1k 1meg 1` on a DC source printed "Warning: Noise input source vb has no
   AC value", "doAnalyses: ac input not found", "noise simulation(s) aborted", and the later
-  `setplot noise1` gave "Error: no such plot named noise1" (a probe deck at slow, 105 C;
-  /work/runs/w7-loopn/probe/r.sp).
+  `setplot noise1` gave "Error: no such plot named noise1" (a probe deck at slow, 105 C, not kept in
+  the repository, run on the tree of commit 2707f15, where this note was written).
 - Cause: ngspice's .noise needs an independent source with an AC value as its input, even when only
   the output noise is read.
 - Fix: every noise deck of tools/loop_noise.py has its own input, vnin (0 V, ac 1) across a 1 kohm

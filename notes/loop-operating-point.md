@@ -2,8 +2,8 @@
 
 **Seen:** with the new filter (R1 = R3 = 13.4 kohm) the closed-loop deck's operating point failed
 at every stage (dynamic and true gmin stepping, source stepping, transient op: "timestep too
-small"), with NaN on the reference inverters' nodes (runs loop/long1 and loop/f2, typical, first
-attempt). The old deck had converged only through source stepping, after one to two minutes.
+small"), with NaN on the reference inverters' nodes (the loop bench's deck at typical, first
+attempt, on the tree before commit 2a0a0c8, where this note was written). The old deck had converged only through source stepping, after one to two minutes.
 
 **Cause:** the divider's TSPC cells have nodes that float at DC (their only paths are through off
 transistors), so the DC matrix is nearly singular; the balance that let source stepping through

@@ -16,9 +16,9 @@ step. A net phase error of at least 250 ps keeps the start large against the mod
 wander and outside the detector's steeper region within about 150 ps of zero.
 
 **The model's lock after fb's first edge** (model, block measurements of the present cells by
-`python3 model/blocks.py CORNER /work/runs/w25-mech/blk0/CORNER OUT.json`; preset band 21 icp 3 at
-typical, band 30 icp 3 at slow, band 11 icp 4 at fast; run folder /work/runs/w25-mech/study,
-step_table.txt). Step: the reference's first edge after fb's first edge at the detector (negative:
+`python3 model/blocks.py CORNER DIR OUT.json`; preset band 21 icp 3 at typical, band 30 icp 3 at slow,
+band 11 icp 4 at fast; the model on those parameters by a study script not kept in the repository, its
+step_table.txt, on the tree of commit 96d1810, where this note was written). Step: the reference's first edge after fb's first edge at the detector (negative:
 before it); net = step + 329 ps.
 
 | step (ps) | net (ps) | typical (ns) | slow (ns) | fast (ns) |
@@ -39,9 +39,9 @@ window of net 250 to about 280 ps at typical, the slowest corner: the step is -6
 587, 540 and 573 ns).
 
 **Design failure met:** a step of -40 ps with the receiver's delay taken as a fixed 75 ps gave a
-predicted lock of 607 ns at typical (the loop bench's own print, run /work/runs/w25-mech/klu/on before
-it was stopped), over the 600 ns; and with the receiver's delay 61.7, 72.7 and 89.6 ps at fast,
-typical and slow (the bench's receiver run, /work/runs/w25-mech/rx), a fixed estimate is off by up to
+predicted lock of 607 ns at typical (the loop bench's own print, `python3 benches/loop.py loop --corner
+typical --dir DIR` on the tree before commit 96d1810, stopped after the print), over the 600 ns; and with the receiver's delay 61.7, 72.7 and 89.6 ps at fast,
+typical and slow (the bench's receiver run, on the tree of commit 96d1810), a fixed estimate is off by up to
 14 ps, too much for the 250 to 280 ps window. **Fix:** the bench measures the receiver's delay at the
 corner in a short run of the same source, resistor and two kit inverters loaded by a detector and a
 window monitor as ref_in is in spice/pll.spice (`receiver_deck`, about 6 s), and places the source's
@@ -49,7 +49,7 @@ edge that much earlier; the step made is read at the detector (init_phase_error_
 it (start_net_ps); the bench fails under 250 ps.
 
 **The modulator's reset state** (model, the study's own copy of the model with r1 preset at the first
-fb edge, run folder /work/runs/w25-mech/study, mash_table.txt): r1 at 2^19 puts the settled lead at
+fb edge, its mash_table.txt, on the same tree): r1 at 2^19 puts the settled lead at
 192 ps, r1 at 3 x 2^18 at 124 ps, r1 at all ones at 55 ps; the first four periods are 24 whatever the
 state (the pipeline), so the early excursion of -329 ps is the same. At an equal net error those states
 lock 7 to 26 ns sooner (typical, net 270 ps: 593 ns from reset, 580 with r1 at 2^19, 567 with r1 at
@@ -65,7 +65,8 @@ transistor runs at slow locked up to about 120 ns after the model's prediction (
 size goes with the step; at a net of 264 ps against about 1.4 ns that tail is five times smaller.
 
 **Transistor runs of the start** (the whole loop bench, transistors (schematic), blocks one at a time):
-- typical (/work/runs/w25-mech/full/typical, the bench before the detector-state fix, which changes
+- typical (`python3 benches/loop.py loop --corner typical --dir DIR` on the tree of commit 13dc245, the
+  bench before the detector-state fix, which changes
   nothing there: the detector starts idle at typical): preset band 21, vtune 0.5693 V; the receiver's
   delay 72.7 ps; init_phase_error_ps 65.03 (the step made: -65.03 ps), start_net_ps 264.17; the model
   predicted lock at 587 ns; 106 cycles (713 ns). lock_tie_pp_ps 3.10, ref_spur_dbc -64.86, power_mw
@@ -73,16 +74,18 @@ size goes with the step; at a net of 264 ps against about 1.4 ns that tail is fi
   trailing 200 ns, read from the run's waveform at 40 ns steps of the end: 29.6 ps at 520 ns after fb's
   first edge, 18.9 at 560, 11.2 at 600, 6.5 at 640, 4.4 at 680: under 20 ps about 27 ns before the
   model's 587 ns.
-- slow, first try (/work/runs/w25-mech/full/slow): locked (lock_tie_pp_ps 3.35; under 20 ps from
+- slow, first try (the same at slow, on the tree of commit 13dc245): locked (lock_tie_pp_ps 3.35; under 20 ps from
   about 560 ns after fb's first edge, the model's 540) but step_error_pct 80.5, from a DN flop that
   the operating point left set (notes/loop-start-detector-state.md).
-- slow, with the fix (/work/runs/w25-mech/full2/slow): a reference pulse at 0.05 ns cleared the DN
+- slow, with the fix (`python3 benches/loop.py loop --corner slow --dir DIR` on the tree of commit
+  b10f10c, where this was written): a reference pulse at 0.05 ns cleared the DN
   flop; the filter's nodes at fb's first edge 0.4595, 0.5019, 0.4955 V (preset 0.5021 V); the model
   predicted lock at 527 ns; 97 cycles (655 ns). lock_tie_pp_ps 9.40, ref_spur_dbc -65.86, power_mw
   10.01, step_error_pct 6.55, init_phase_error_ps 64.94, start_net_ps 264.26, final_phase_error_ps
   12.2. The TIE over the trailing 200 ns: 27.9 ps at 460 ns after fb's first edge, 18.0 at 480, 12.1
   at 500, then 7.0 to 9.9 ps to the end: under 20 ps about 47 ns before the model's 527 ns.
-- fast, with the fix (/work/runs/w25-mech/full2/fast): a reference pulse at 0.05 ns cleared the DN
+- fast, with the fix (`python3 benches/loop.py loop --corner fast --dir DIR` on the tree of commit
+  92b4339, where this was written): a reference pulse at 0.05 ns cleared the DN
   flop; the filter's nodes at fb's first edge 0.5974, 0.6370, 0.6197 V (preset 0.6373 V); the model
   predicted lock at 567 ns; 103 cycles (692 ns, 3014 s, 4.35 s a simulated ns). lock_tie_pp_ps 9.92,
   ref_spur_dbc -68.82, power_mw 13.36, step_error_pct 12.70 (34 ps of the 264 ps; the row allows 20),

@@ -8,8 +8,9 @@ within 0.5 ps and 0.01% on a 50 ns window of the loop.
 **Run:** the loop deck of benches/loop.py at typical (cells of commit c397709), band 21, fine 8,
 icp 3, every filter node preset to 0.523 V (the settled tuning voltage of the README's full lock
 run), the reference's first edge at the divider's first edge (a near-lock start), 80 ns, once with
-`set xtrtol=1` and once with `set xtrtol=7` (run folders /work/runs/loop/lk1 and lk7; the two start
-runs placed the reference 1.3 ps apart). Compared over 30 to 80 ns (/work/runs/loop/cmp_trtol.py):
+`set xtrtol=1` and once with `set xtrtol=7` (design runs of that deck, edited for the preset and the
+start, on the tree of commit f2e5fbc, where this note was written; the two start runs placed the
+reference 1.3 ps apart). Compared over 30 to 80 ns by a design script not kept in the repository:
 the output's TIE, each run against the same ideal clock at N f_ref and aligned at its first edge,
 and the mean frequency from the edge count.
 

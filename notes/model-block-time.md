@@ -4,7 +4,7 @@
 ngspice run at a time: in the CI run of commit c2c4f30, 628 of 687 s at typical (the VCO at three
 temperatures 402 s, the divider 188 s, the pump 36 s), and the filter fault, which reruns the model
 bench at three corners, took 14.1 + 13.2 minutes in two waves. Measured here on the same cells before
-the change (`python3 model/blocks.py CORNER /work/runs/w25-mech/blk0/CORNER OUT.json`, two corners at a
+the change (`python3 model/blocks.py CORNER DIR OUT.json` on the tree before commit 8670cd4, two corners at a
 time on a machine loaded by other runs, sum of the ngspice runs' times): typical 417 s (VCO 301 s: the
 corner's temperature 112 s, -40 C 99 s, 105 C 77 s, coarse pass 14 s; divider 91 s; pump 23 s), slow
 311 s, fast 378 s.
@@ -26,8 +26,8 @@ corner's temperature 112 s, -40 C 99 s, 105 C 77 s, coarse pass 14 s; divider 91
   the model bench's bandwidth and phase margin there (typical: -40 and 105 C; slow: -40 C; fast:
   105 C): 25 to 55 s more.
 
-**After** (two at a time, UVULA_BLOCK_JOBS=2, the machine loaded by other runs; run folders
-/work/runs/w25-mech/blk2/CORNER; wall time of measure(), sum of the runs): typical 289 s (569 s of
+**After** (two at a time, UVULA_BLOCK_JOBS=2, the machine loaded by other runs; `UVULA_BLOCK_JOBS=2
+python3 model/blocks.py CORNER DIR OUT.json` on the tree of commit 8670cd4; wall time of measure(), sum of the runs): typical 289 s (569 s of
 runs), slow 157 s (313 s), fast in the CI note. A replay of those run times on four processes in the
 bench's queue order (a schedule computed from the measured times, not a run: the study's replay.py)
 gives 168 s at typical and 123 s at slow; the typical corner's critical path is then the coarse
@@ -57,7 +57,7 @@ pass and the divider (13 + 155 s). With two processes the typical corner does no
 "the divider fails at 3.9903 GHz and at 3.8126 GHz ... only 11 fb rising edges" (`signoff sim
 signoff/pll.toml model --corner typical`, commit 17a82ab). **Cause:** the divider's C2MOS latches
 leave the operating point at code 15, so its first divide cycle is 31 input periods and fb's first edge
-came at 9.76 ns at 3.99 GHz (near 3 ns with the former kit latches; run /work/runs/pre/divblk, the same
-deck 10 ns longer, then passing with 13 edges); the run's length had no room for that cycle. **Fix:**
+came at 9.76 ns at 3.99 GHz (near 3 ns with the former kit latches; the same deck 10 ns longer, run by hand on the tree of commit
+17a82ab, then passing with 13 edges); the run's length had no room for that cycle. **Fix:**
 div_stop holds a power-up cycle of up to DIV_FIRST_MAX = 31 input periods (about 8 ns more a run); the
 model bench then ran at every corner (129 to 155 s with `signoff sim`).

@@ -2,8 +2,8 @@
 
 Seen: in the edge-by-edge model in lock (N = 24.2999992, typical, stand-in parameters), the mean of
 the detector's error as reported each reference period was -112 ps, where the nearest-edge error of
-tools/loopmeas.py's definition, over the same edges, had a mean of +19.5 ps (run /work/runs/model,
-pe.py); without the modulator (N = 24) both read +17.1 ps, the pump mismatch times the overlap.
+tools/loopmeas.py's definition, over the same edges, had a mean of +19.5 ps (a model run by a design
+script not kept in the repository, on the tree of commit aa6b329, where this note was written); without the modulator (N = 24) both read +17.1 ps, the pump mismatch times the overlap.
 Cause: a pair whose fb edge lags its reference edge completes in the next period; when that period
 also completes a pair whose fb edge leads, only the last one was kept, so the lagging pairs were
 under-counted.

@@ -4,7 +4,8 @@ Seen: from the loop bench's start (band preset, all filter nodes at the preset v
 1.07 ns after the first fb edge), the model with the block parameters of each corner puts the lock
 time (time interval error over the trailing 200 ns under 20 ps for good) at 1.67 us typical, 1.22 us
 slow, 1.85 us fast, and between 0.7 and 2.4 us over steps of 0.5 to 2 ns and presets 30 mV either
-side (run /work/runs/model, filter_study3.py). The error overshoots within 0.6 us, then creeps back
+side (model runs by a design script, filter_study3.py, not kept in the repository, on the tree of
+commit aa6b329, where this note was written). The error overshoots within 0.6 us, then creeps back
 at 5 to 15 ps per 100 ns for a microsecond.
 Cause: with the zero a factor 6 below the crossover (model/loop_design.py's a = 6), the closed loop
 keeps a pole next to the zero (about 0.15 MHz). The start's large error keeps the pump on for up to a
@@ -24,4 +25,5 @@ the slow corner reaches 2.08 MHz on bands 21 to 31 (1.98 to 2.08 MHz at the midd
 part of the range), over the specification's 2.025 MHz: the slow corner's pump current (110 uA at
 icp 3), rppd (+12%) and gain (117 MHz/V) add up to 1.33 times the typical loop gain, and a design
 centred on 1.5 MHz at typical leaves no room for that. Placing for 1.4 MHz (the values above) keeps
-slow at 1.94 MHz and fast at 1.11 MHz or more (run /work/runs/model, drawn_check.py).
+slow at 1.94 MHz and fast at 1.11 MHz or more (the model by a design script, drawn_check.py, not kept
+in the repository, on the same tree).

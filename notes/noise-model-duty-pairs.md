@@ -13,6 +13,7 @@ the later is kept, so lagging pairs were dropped and the mean leaned to fb leadi
 **Fix:** each reference edge is paired with its nearest fb edge (pll_model.nearest_phase_error over
 the fb edges recorded in the run; the first and last edges of the record dropped, since their fb edge
 may lie outside it). Typical parameters: mean e +6.6 ps, mean |e| 158.3 ps, rms 192.1 ps (the MASH's
-open-loop fb error is sqrt(6/12) VCO cycles, 194 ps); slow (/work/runs/w7-model/slow_params): mean
+open-loop fb error is sqrt(6/12) VCO cycles, 194 ps); slow (the model on the slow corner's block parameters of `python3 model/blocks.py slow DIR OUT.json`,
+on the tree of commit 5c153f4, where this note was written): mean
 -3.0 ps, mean |e| 158.1 ps, duty 0.0658. tests/test_noise.py checks the rms against 194 ps and the
 mean against the run with no fraction within 10 ps.

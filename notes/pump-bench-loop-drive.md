@@ -22,7 +22,8 @@ at the pins (ref rising minus fb rising, each at vdd/2; tools/pump_measure.pin_o
 and the zero is interpolated between bracketing pin offsets only.
 
 **Figures (transistors, schematic; pump bench, icp 3, the worst of vtlo, vmid and vthi):**
-- slow, no mismatch, before the start-up fix below (run /work/runs/pump/slow_nom): +15.2 ps at vtlo
+- slow, no mismatch, before the start-up fix below (`python3 benches/pump.py --corner slow --rundir DIR`
+  on the tree of commit 5c30aae, where this figure was written): +15.2 ps at vtlo
   (+10.8 vmid, +4.6 vthi).
 - `signoff sim signoff/pll.toml pump` with the row's ten samples, before the start-up fix below:
   slow +6.3 to +24.1 ps (sample 8, at vtlo).
@@ -55,7 +56,9 @@ would make the zero independent of the edges it is given; that is not built.
 **Cost:** with the new drive a run of the bench's deck took 33 s on an idle core (the added vtmon,
 output stage and kit cells; 25 s without vtmon), and a sample about 9 such runs of 31 ns, 7 to 13
 minutes a sample on the loaded machine of a sign-off run. The bench now settles one cycle and
-measures two (the zero within 0.02 ps of two and three, slow, seed 8, vmid, runs /work/runs/pumpV),
+measures two (the zero within 0.02 ps of two and three, slow, seed 8, vmid: `python3 benches/pump.py
+--corner slow --seed 8 --vhold V --rundir DIR` with the bench's cycle counts edited, on the tree of
+commit 5c0bcbb, where this was written),
 keeps at most 10 ps a step (20 ps moved the zero by +0.45 ps), finds the delay between the two drive
 paths from a short run of the first edges, and aims each hold's first two runs about the zero it
 expects: 6 to 8 runs of 18 ns a sample (slow, seed 8: 6 runs, 3 minutes on a loaded machine, +23.79

@@ -3,8 +3,9 @@
 All figures are transistors (schematic), the pump with the bias cell's own outputs (the bias cell as drawn
 in run now; with its start-up released, notes/bias-start-up-release-compensation.md, in the other runs),
 up or dn held on and the output held at 0.35, 0.6 and 0.85 V, icp 3 and 4, operating points; the margin is
-PSP's vds - vdss (op variable vsat) of each device. Runs under /work/runs/w25-cp/sat/ (script satleak.py
-there; design variants as netlist copies, none of them in the schematic).
+PSP's vds - vdss (op variable vsat) of each device. Design runs of a script (satleak.py) and netlist
+copies of the design variants, none of them in the schematic or the repository, on the tree of commit
+59333a0, where this note was written.
 
 **Seen** (run now, both cells as drawn): the cascode MONC is out of saturation at 0.35 V at all nine corner
 and temperature points (-40, 27, 105 C), by 20 to 255 mV (fast, 105 C), and the replica's cascode MQNC by up to
@@ -40,8 +41,8 @@ voltage. MNCU is 51 mV out at slow, 105 C. Per point in cp.sch's text.
   against 59.1 to 155.5 uA, both with the released bias cell); pump_dc was not run on it. One diode can't
   give both the level and the slope that vcn needs (it needs about 30 mV more cold).
 - Why it was not kept: the pump bench's hold check. Typical, sample 1 stopped at vtlo: the filter's
-  input at 0.5120 V for the hold 0.5020 V, over the bench's 8 mV (benches/pump.py --cells with D4, run
-  /work/runs/w25-cp/spe/D4_typical_s1, 36 s). The lower vcn brings xn's on-state level from 0.22-0.47 V
+  input at 0.5120 V for the hold 0.5020 V, over the bench's 8 mV (`python3 benches/pump.py --corner typical
+  --seed 1 --cells DIR --rundir DIR` with D4's netlist, on the same tree, 36 s). The lower vcn brings xn's on-state level from 0.22-0.47 V
   down to 0.09-0.21 V, while idle xn still settles at the output's level (MON fills it from ncs at vdd),
   so after the bench's long idle start the first dn pulse must first pull xn down: the failure of
   notes/pump-static-hold-start.md, larger.

@@ -2,7 +2,8 @@
 
 Figures: transistors (schematic), the pump with the bias cell's own outputs (both cells as drawn), up, upb,
 dn, dnb all idle (up low, dn low), the output held at 0.35, 0.6 and 0.85 V, the holding source's current
-(positive into out); run /work/runs/w25-cp/sat/now (satleak.py), icp 3 (icp 4 about twice).
+(positive into out); operating points of a design script (satleak.py) not kept in the repository, on
+the tree of commit a123e01, where these figures were written; icp 3 (icp 4 about twice).
 
 **Seen:** at 0.35 V +0.22 to +10 nA at -40 and 27 C, +95 to +285 nA at 105 C (icp 4: up to +620 nA, fast);
 at 0.85 V -0.03 to -28 nA at -40 and 27 C, -24 to -328 nA at 105 C (icp 4: -680 nA, slow). At 0.6 V under

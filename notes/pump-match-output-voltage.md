@@ -1,9 +1,10 @@
 # Pump: up and down currents parted by up to 18% over 0.35 to 0.85 V (pump_match)
 
 All figures are transistors (schematic), up and down each held on, the bias inputs made from an ideal
-25 uA reference by the bias cell's output mirrors (benches/pump_dc.py, or its design copy
-/work/runs/pump19/explore.py with the same bias and a finer sweep), at icp 3 and 4, at each corner at
--40 and 105 C. Run folders are under /work/runs/pump19/.
+25 uA reference by the bias cell's output mirrors (`python3 benches/pump_dc.py --corner CORNER --temp T
+--rundir DIR`, or a design copy of it with the same bias and a finer sweep, not kept in the repository),
+at icp 3 and 4, at each corner at -40 and 105 C, on the tree of commit c8a8479, where this note was
+written (each variant's netlist through `--cell FILE`).
 
 **Seen:** the row pump_match (at most 10%, at 0.35, 0.6 and 0.85 V) failed everywhere (run base, the
 schematic before the redesign): worst +18.0% (fast, -40 C, icp 3, 0.35 V: up 116.4, down 97.1 uA);

@@ -3,10 +3,13 @@
 The two failures of notes/pump-cascode-headroom.md and notes/pump-idle-leak.md (the sink's cascode out of
 saturation at 0.35 V, a few hundred nA into or out of the output while idle at 0.35 and 0.85 V, 105 C)
 were taken up again with the two directions those notes named. Neither is in xschem/cp.sch: the cell is
-unchanged. All figures are transistors (schematic netlist copies, not drawn), the bias cell as drawn, run
-under /work/runs/w25-cp2/: `sat/satleak2.py` (operating points: up or dn held on, or both idle, the output
+unchanged. All figures are transistors (schematic netlist copies, not drawn), the bias cell as drawn, from
+design runs made on the trees of the commits this note was written on (f9389f1, then 90e03da to a74a2bb;
+`git log` of this note), whose scripts and netlist variants are not kept in the repository; the run names
+below (sat/..., spe/..., pdc/...) label those runs: `sat/satleak2.py` (operating points: up or dn held on, or both idle, the output
 held at 0.35, 0.6, 0.85 V, icp 3 and 4, each corner at -40, 27, 105 C; margin = PSP's vds - vdss; summary
-`sat/summ2.py`), and benches/pump.py with `--cells` (runs `spe/VARIANT_CORNER_sN`, or `_nom_v0.6` for one
+`sat/summ2.py`), and `python3 benches/pump.py --corner CORNER --seed N --cells DIR --rundir DIR` on a
+variant's netlists (runs `spe/VARIANT_CORNER_sN`, or `_nom_v0.6` for one
 hold at 0.6 V without mismatch). The variants are the netlists `sat/*.spice`. The runs of T0* and A* used
 the earlier phase detector; T1 to T4 the merged one (xschem/pfd.sch of the merge, last section).
 
@@ -79,7 +82,7 @@ from the replica's x2 and y2 through the 2u transmission gates; sat/T4.spice, 94
 the standard cells against the cell's 82, 86 without the inverters XENB* that T no longer uses):** DC as T1 (run sat/o_T4: idle current at most +1.02 nA, match -0.27
 to +0.95%, MON +86 and MQN +81 mV at fast, 105 C, MOP +27 and MQP2 +26 mV at slow, 105 C, the
 amplifier's nmos pair +2 mV there; its tails as above). benches/pump_dc.py on it (the 25 uA
-reference, --cell, runs /work/runs/w25-cp2/pdc/T4.CORNER.TEMP, about 3 s each): worst 0.80% (slow, 105 C, icp 4,
+reference, --cell, runs pdc/T4.CORNER.TEMP on the tree of commit c2ad1fb, about 3 s each): worst 0.80% (slow, 105 C, icp 4,
 0.85 V), 0.13 to 0.31% at the other five corner and temperature points, against the cell's 6.53%.
 Pump bench, no mismatch, 0.6 V: typical -6.2, slow -9.5, fast -6.3 ps (spe/T4_CORNER_nom_v0.6); sample 9
 (the cell's worst sample at every corner): typical -29.41 / -17.81 / -2.95 ps, slow -38.72 / -29.31 /
@@ -164,8 +167,9 @@ sat/o_U24). Not applied: the units' drain voltage then lies below their diode's,
 ## The cell as drawn on the merged phase detector
 
 After the merge of the leaner detector (xschem/pfd.sch), benches/pump.py on the cell as drawn (no
-change to xschem/cp.sch), seeds 1 to 10 at each corner, worst of vtlo, vmid and vthi (runs
-/work/runs/w25-cp2/spe/now/CORNER_sN, 41 to 129 s each on one core):
+change to xschem/cp.sch), seeds 1 to 10 at each corner, worst of vtlo, vmid and vthi (`python3
+benches/pump.py --corner CORNER --seed N --rundir DIR` on the tree of commit f9389f1, 41 to 129 s each
+on one core):
 - typical: -17.47 (sample 9) to +9.08 ps (sample 2); slow: -25.23 (sample 9) to +17.01 ps (sample 2);
   fast: -12.88 (sample 9) to +7.92 ps (sample 2); every sample ran, the largest start of any run's
   window 5.8 mV off the hold at typical, 4.3 mV at slow and 7.2 mV at fast (the bench's check 8 mV).

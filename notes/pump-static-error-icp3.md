@@ -1,8 +1,9 @@
 # Pump: static phase error of -20 ps at the loop's pump code
 
 **Seen:** at icp = 3 (the loop's code, 100 uA) the pump bench gave a static phase error of -20.1 ps
-at the typical corner without mismatch, against -9.1 ps at icp = 7 (runs pump/t2 and pump/t1,
-typical, nominal); with mismatch at icp = 7, seeds 1 to 3 gave -6.3, -19.4 and +11.3 ps. The
+at the typical corner without mismatch, against -9.1 ps at icp = 7 (`python3 benches/pump.py --corner
+typical --icp 3 --rundir DIR` and `--icp 7`, on the tree of commit 2a0a0c8, where this note was
+written); with mismatch at icp = 7, seeds 1 to 3 gave -6.3, -19.4 and +11.3 ps. The
 specification holds every one of ten mismatch samples within 30 ps at each corner.
 
 **Cause:** at icp = 3 the pump sources 100.4 uA and sinks 104.2 uA with its output at 0.6 V (the

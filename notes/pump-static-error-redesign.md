@@ -2,8 +2,11 @@
 
 The row: every one of ten fixed-seed mismatch samples within 30 ps at typical, slow and fast, before any
 trim. The pump bench now holds the pump output at vtlo, vmid and vthi of the bias cell at the corner and
-prints the worst of the three (sign kept). All figures are transistors (schematic), icp = 3. Run folders
-are under /work/runs/pump/ (outside the repository). "DC" is the bench's current decks (each switch held on
+prints the worst of the three (sign kept). All figures are transistors (schematic), icp = 3. The runs are
+design runs of benches/pump.py (`python3 benches/pump.py --corner CORNER [--seed N] --rundir DIR`, some
+with `--cells DIR` on netlist variants not kept in the repository), made on the trees of the commits
+this note was written on (f2e5fbc and aa6b329; `git log` of this note); the run names below (A1, P4d,
+R6c, T33_..., final_lin) label those runs. "DC" is the bench's current decks (each switch held on
 by tie cells); "seed N" is the kit's mismatch sections with that seed; no seed is no mismatch.
 The loop filter changed while these runs were made: runs up to R6c, T33_slow_s1 and T33_slow_s2 used the
 earlier lpf (C1 14 and C2 123 cap_cmim units), runs T33_typical_s1, T33_fast_s1, T33_slow, T33_slow_s3,
@@ -64,7 +67,7 @@ in the offset (+3.12, -2.08, -1.61 fC at -20, +6.4, +20 ps, vtlo), and the filte
 - T33 (MQN 33u, 3 % less sink current, to centre the slow corner's two ends): slow seed 1 +12.6 / -8.3 /
   -28.6 ps (T33_slow_s1): -28.6 ps; slow seed 2 +3.5 / -14.2 / -33.1 ps (T33_slow_s2): -33.1 ps.
 
-- T33 at typical: no mismatch +16.4 / +2.7 / -9.6 ps (run build/sim/pump-pair/with of make pump-pair):
+- T33 at typical: no mismatch +16.4 / +2.7 / -9.6 ps (`make pump-pair` on the tree of commit f2e5fbc):
   +16.4 ps; seed 1 +12.6 / -0.5 / -14.1 ps (T33_typical_s1): -14.1 ps.
 - No dead zone (T33, typical, no mismatch, vmid, run final_lin): charge per cycle +1.967, +1.181, +0.771,
   +0.479, +0.116, -0.383, -1.279 fC at -10, -5, -2, 0, +2, +5, +10 ps: 0.14 to 0.18 fC a ps between
@@ -103,7 +106,7 @@ ncs, or a replica branch whose mid-node an amplifier holds at the output's volta
 pump); either within the compliance of vtlo at the slow corner (0.33 V). A shorter overlap at the slow
 corner alone (the delay chain is four kit inverters, slowest there) would cut the slow span too.
 
-## Attempt 4 (the drift window where the loop runs; runs /work/runs/loop/pumpwin)
+## Attempt 4 (the drift window where the loop runs; design runs on the tree of commit aa6b329)
 
 The band search keeps the highest band whose count at vmid is at most its target, so it leaves vtune
 from about 1/512 of the frequency below vmid to one coarse step (at most 0.5%, about 0.15 V at

@@ -4,14 +4,15 @@
 benches/pump.py at the typical corner stopped on its hold check at vthi for samples 1, 3, 5 and 9: the
 filter's input lay 8.1 to 8.2 mV above the hold as the window of one of the two runs that bracket the
 zero opened (0.7105 V for 0.7024 V at sample 1), against the bench's 8 mV, so the bench printed no
-value for those samples (runs /work/runs/pump19/spe/typical_s1, _s3, _s5, _s9; transistors, schematic).
+value for those samples (`python3 benches/pump.py --corner typical --seed N --rundir DIR`, seeds 1, 3, 5
+and 9, on the tree of commit c8a8479; transistors, schematic).
 The other six typical samples, all ten slow and nine of the ten fast ones ran through (fast sample 9
 stopped the same way at vmid: 0.6401 V for 0.6321 V). Over all the runs of the
 searches the filter's input opened its window -0.7 to +8.2 mV off the hold at typical, +1.4 to +7.9 mV
 at fast and -3.5 to +5.2 mV at slow, the most at vthi and at the most negative pin offset of a search
 (about -12 to -17 ps, where the first cycle itself puts about +1.5 fC in). The pump before the redesign, same bench and
-sample (typical, sample 1, run /work/runs/pump19/old/typical_s1, its schematic of commit 93fe14d netlisted
-there): +1.8, +1.0 and +0.6 mV at vtlo, vmid and vthi nearest the zero (static phase error +15.2 ps),
+sample (typical, sample 1, the same bench with `--cells DIR` on the pump's schematic of commit 93fe14d,
+netlisted for that run): +1.8, +1.0 and +0.6 mV at vtlo, vmid and vthi nearest the zero (static phase error +15.2 ps),
 against +3.0, +5.1 and +6.9 mV now: the new pump adds about 1 to 6 mV, the most at vthi.
 
 **Cause (from the circuit; the split between the two parts was not measured):** the run starts from an

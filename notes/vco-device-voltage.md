@@ -3,7 +3,8 @@
 **Seen:** the stress mode of the vco bench (`python3 benches/vco.py --stress`, tail from the bias
 cell, buf loaded as in the vco bench, bands 31 and 0, fine codes 15 and 0, vtune 0.1 to 0.9 V; the
 worst of each device's terminal voltages over the oscillation cycle) on the cells of commit 93fe14d
-(runs /work/runs/vco19/s0_*, schematic) gave, at the fast corner (ff, 1.26 V):
+(`python3 benches/vco.py --stress --corner CORNER --temp T --dir DIR`, the stress mode of commit
+3e7cce6, at each corner and temperature end, schematic) gave, at the fast corner (ff, 1.26 V):
 
 - an off coarse-bank switch (MS, and the plate's pull-down MDx/MDy and pull-up MUx/MUy) 1.75 V from
   drain to gate at 105 C and 1.67 V at -40 C on band 31, beyond the 1.65 V gate-source rating of the
@@ -20,7 +21,7 @@ The cells' texts had claimed lower figures (vco.spice: about vdd + 0.45 V; vco_c
 **Cause:** the tail was a fixed 40 x copy of the bias cell's diode. The bias cell's mirrored current
 rises at the fast corner (more so at -40 C, where its start-up device stays on: bias.sch), and the
 coil's Q is 12 there against 10 at slow, so the VCO drew 6.3 mA at fast, 105 C against 3.3 mA at slow,
--40 C (design runs /work/runs/vco19/p_base_*), and the single-side swing on band 31 ranged from 0.35 V
+-40 C (the same stress runs, on the cells of commit 93fe14d), and the single-side swing on band 31 ranged from 0.35 V
 (slow, -40 C) to 0.72 V (fast, 105 C). Every device on the tank sees vdd plus a share of that swing:
 an off bank switch's plates ride on the tank about vdd with about 0.7 of its amplitude.
 
@@ -29,9 +30,9 @@ vbtail; 24 mirror gc, a local diode fed with a copy of the bias current. Two fol
 (pk) against a replica follower at vdd (pr) give pk - pr, about the amplitude with the followers'
 thresholds cancelled; a pmos (source on pk, gate on pr) conducts once that passes its threshold and,
 through a 1:4 mirror, takes current from gc. The regulated single-side swing on band 31 at vtune
-0.9 V is 0.42 to 0.44 V at fast, 0.38 to 0.42 V at typical and 0.34 V at slow (runs
-/work/runs/vco19/s2_*); at slow, -40 C the regulation stays off and the swing is within 3% of what it
-was. Worst voltages with it (same deck, runs s2_*, schematic): off coarse switch gate-drain 1.59 V
+0.9 V is 0.42 to 0.44 V at fast, 0.38 to 0.42 V at typical and 0.34 V at slow (`python3 benches/vco.py --stress --corner CORNER --temp T --dir DIR`
+on the tree of commit ee15c87); at slow, -40 C the regulation stays off and the swing is within 3% of what it
+was. Worst voltages with it (same deck and runs, schematic): off coarse switch gate-drain 1.59 V
 (fast, -40 C, band 31), fine bank 1.49 V, varactor 1.56 V at vtune 0.1 V and 1.36 V at 0.3 V, pair
 drain-source 0.95 V and drains 1.71 V, MIMs 1.68 V (against 15 V, Section 2.12).
 
@@ -45,8 +46,8 @@ the slow corner cold. Both left the varactor and the pair's drains as they were.
 **Side effects:** a smaller swing raises the fast corner's frequencies by about 0.45% (band 0 at
 vtune 0.3 V, fine 0, fast, 105 C: 3.4667 GHz before, 3.4830 GHz after, stress runs), which eats into
 range_low's margin there; the typical corner's swing is also lower (0.46 to 0.38 V a side at 27 C).
-In the vco bench (its stand-in tail) the fast corner's figures before and after (runs
-/work/runs/vco19/b0_fast_* on the cells of commit 93fe14d, b1_fast_* on commit ee15c87): fmin 3.48901 to
+In the vco bench (its stand-in tail) the fast corner's figures before and after (`python3 benches/vco.py
+--corner fast --temp T --dir DIR` on the trees of commits 93fe14d and ee15c87): fmin 3.48901 to
 3.49152 GHz at 105 C and 3.48880 to 3.48913 GHz at -40 C; the gain on the band nearest 3.645 GHz
 (vtune 0.5 to 0.7 V) 82.4 to 73.0 MHz/V at 105 C and 97.1 to 110.1 MHz/V at -40 C: the regulated
 swing flattens that band's curve at low vtune when hot (band 11 at fast, 105 C: 35 MHz/V from 0.3 to
@@ -54,22 +55,24 @@ swing flattens that band's curve at low vtune when hot (band 11 at fast, 105 C: 
 fast corner are to be rerun on this VCO.
 
 **The vco bench on the regulated design** (`python3 benches/vco.py --corner C --temp T`, its 100 uA
-stand-in tail; runs /work/runs/vco19/b1_*, schematic, commit ee15c87; 244 to 343 s a run, two at a
+stand-in tail; schematic, on the tree of commit ee15c87; 244 to 343 s a run, two at a
 time): fmin 3.4915 GHz at most (fast, 105 C; limit 3.51), fmax 3.7007 GHz at least (slow, 105 C;
 limit 3.69), band overlap 261.9% at least (fast, 105 C), coarse step 0.4655% at most (slow, 105 C;
 limit 0.5), fine unit 0.0567% at most (slow, 105 C; limit 0.1): every row met at -40 and 105 C at each
 corner and at 27 C at typical. The buf bench (benches/buf.py, its operating points as they stand)
 gave duty 50.43% at fast, -40 C, 50.33% at fast, 105 C, 49.51% and 49.55% at typical, -40 and 105 C,
-48.50% and 48.57% at slow, -40 and 105 C (runs /work/runs/vco19/buf1_*).
+48.50% and 48.57% at slow, -40 and 105 C (`python3 benches/buf.py CORNER DIR TEMP`, on the
+tree of commit 859a552, where this was written).
 
 **Why it was not kept:** the model's block measurement (`benches/loop.py`, the VCO measured with the bias
 cell's tail at vtune 0.3, 0.45, 0.6, 0.75 and 0.9 V and fitted with a cubic in vtune) found no band
-whose fitted curve rises over the whole range at typical, 27 C and at fast, -40 C (runs
-/work/runs/me19/pre_typical and pre_fast, on this regulated VCO with the divider fix): at the smaller
+whose fitted curve rises over the whole range at typical, 27 C and at fast, -40 C (`python3
+benches/loop.py loop --corner typical --dir DIR` and the same at fast, on this regulated VCO with the
+divider fix, on the tree of commit a71caff, where this was written): at the smaller
 swing the varactor's capacitance saturates at low vtune and the curves flatten there (typical, band
 11: 5.2 MHz from 0.3 to 0.45 V against 18.8 MHz from 0.6 to 0.75 V), the cubic then dips near 0.3 V,
 and the loop bench finds no preset. With the fit over 0.35 to 0.85 V the curves at -40 C still did not
-rise everywhere (runs /work/runs/me19/dbg3_*). So the amplitude that brings the bank switches within
+rise everywhere (the same runs with the fit's range edited in model/blocks.py, on the same tree). So the amplitude that brings the bank switches within
 their rating also needs a model whose tuning curves follow that shape, and a check of the loop's
 gain over the flatter curves; neither was done. The VCO stands as at commit 93fe14d, with the figures
 above the fix beyond the rating: an off coarse-bank switch 1.755 V gate-drain at fast, 105 C and the

@@ -1,7 +1,7 @@
 # VCO noise: a second .noise in one deck wrote the wrong plot
 
-**Seen:** the forced-state deck (tools/vco_noise.py, noise_run, slow corner, run folder
-/work/runs/w7-vco/exp/r1/nrun) stopped with "Error: no such plot named noise3" at its second phase, and
+**Seen:** the forced-state deck (tools/vco_noise.py, noise_run, slow corner; a design run of the tool's
+first version on the tree of commit af380bd, where this note was written) stopped with "Error: no such plot named noise3" at its second phase, and
 noise_1.raw held the integrated noise instead of the spectrum.
 **Cause:** ngspice numbers its plots from one counter shared with the .op and .ac plots of the same
 deck (op1, noise1, noise2, ac2, noise3, ...), so the spectrum of the k-th .noise has no fixed name.

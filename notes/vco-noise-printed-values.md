@@ -1,7 +1,8 @@
 # VCO noise: a printed node voltage cut by ngspice's own note
 
-**Seen:** reading the freed operating points of the forced-state deck at slow, 105 C (run
-/work/runs/w7-vco/slow1/runs/vn_noise, first version) stopped with "0 values printed for v(xfine__y1)":
+**Seen:** reading the freed operating points of the forced-state deck at slow, 105 C (`python3
+tools/vco_noise.py slow DIR`, its first version, on the tree of commit af380bd, where this note was
+written) stopped with "0 values printed for v(xfine__y1)":
 the log held `v(xfine__y1) = 2.2285902853e-0Note: Starting dynamic gmin stepping` at phase 8.
 **Cause:** the Runner joins ngspice's stderr to its stdout; the operating point of the following
 .noise at that phase needed gmin stepping, and its note (stderr, unbuffered) landed inside the

@@ -1,7 +1,8 @@
 # VCO noise: the low-frequency sensitivities are not the ISF's
 
-**Seen:** at slow, 105 C, band 27, fine 8, vtune 0.537 V (runs /work/runs/w7-vco/slow1 and slow3,
-transistors (schematic)):
+**Seen:** at slow, 105 C, band 27, fine 8, vtune 0.537 V (`python3 tools/vco_noise.py slow DIR
+--band 27 --vtune 0.537`, on the trees of commits af380bd and a0eea2a, where this note was written and
+revised; transistors (schematic)):
 - the tail gate offset by +10 and -10 mV moved the frequency by -541 and +21 kHz (kvbtail
   -28.1 MHz/V, central difference) and the differential amplitude by +6% and -6%; the same sensitivity
   through the ISF, <Gamma H>/(2 pi q_max) with H the tail gate's 100 kHz transfer to the tank current at
