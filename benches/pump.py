@@ -16,8 +16,10 @@ the corner's block measurements; that band is not known without those measuremen
 every code that the table uses (3 and 4: 4 on bands 0..14, which the fast corner's loop runs, 3 on
 15..31) at every sample, one after the other, and prints a figure for each (--icp CODE ... gives others).
 Icp = (icp + 1) x the bias cell's unit current: 94.9 uA at icp 3, typical, 27 C, and 5/4 of that at
-icp 4. Holding both codes doubles a sample's runs: 2.1 to 2.7 minutes a sample at fast on a machine
-loaded by other runs, where one code took 1.6 to 2.1 minutes a run in the CI run of commit 1f70095.
+icp 4. Holding both codes doubles a sample's runs (14 or 15 offset runs instead of 7 or 8): 107 to 167 s
+a sample in `signoff sim signoff/pll.toml pump --corner typical,slow,fast -j 2` at commit 95a4654, two
+samples side by side on a machine loaded by other runs, where one code took 1.6 to 2.1 minutes a sample
+in the CI run of commit 1f70095 (nine runs sharing eight cores).
 
 Bench: each detector input is driven as in the loop. ref is the reference input as the datasheet
 specifies it and as the loop bench drives it: a 150 MHz pulse with 40 ps edges through 50 ohm into a kit
@@ -51,9 +53,10 @@ zero (or 3 ps beyond it towards the far point, where that estimate falls within 
 point). The two points that give the zero must each have opened their window with the filter's input
 within 8 mV of the hold (a point far from the zero moves the filter with its own charge before the
 window); where one did not, up to HOLD_REFINES more runs go to the interpolated zero in the same way, so
-that the pair becomes two points next to the zero (a pump without its charge-removal transistors has its
-zero near +290 ps, beyond the outward steps' far points), and the bench fails if the pair still does
-not start at the hold. The static phase error is the pin offset at which the charge is zero, interpolated
+that the pair becomes two points next to the zero (a pump without its charge-removal transistors, its
+zero near +290 ps, is reached by the outward steps, and the step below the zero, at +164 ps, opened
+13.8 mV off: notes/pump-pair-far-zero-hold.md), and the bench fails if the pair still does not start at
+the hold. The static phase error is the pin offset at which the charge is zero, interpolated
 linearly between the two nearest points on either side of it (never an extrapolation); the zero repeats
 to about 0.3 ps between runs that fall differently on the time grid (slow, seed 8: +24.07 and +23.79 ps
 at vtlo, two design runs of `python3 benches/pump.py --corner slow --seed 8 --rundir DIR` on the tree

@@ -30,29 +30,38 @@ Flop (the up flop, clock ref, drawn on top; the dn flop, clock fb, is the same b
   notes/pfd-precharged-request.md).
 - Why the sizes: MPU1 0.6u/0.3u, the longer length for its off-state leakage into a cleared au while ref
   stays high (notes/pfd-dynamic-node-leakage.md): at ff, 105 C, ref high 5 us after a reset, au rose to
-  0.13 V with no output (/work/runs/w25-pfd/explore/tb_hold5u_FINAL_fast_105); a request held 1 us with
-  ref low, then the cleared state 4 us with ref low and fb high, both without a change
-  (tb_holdlow_FINAL_fast_105). MNU1 1u and MPU4 1.6u set, with the delay, how long the overlap is.
+  0.13 V with no output (the detector's test deck, not kept in the repository, on the tree of commit 36f6f0a); a request held 1 us with
+  ref low, then the cleared state 4 us with ref low and fb high, both without a change (the same deck). MNU1 1u and MPU4 1.6u set, with the delay, how long the overlap is.
   MNU2/MNU3 2u, MPU2 1u: with half these widths (and MNU1 0.5u, MPU4 0.8u, MPU1 0.3u) the flops' own
   mismatch widened the static phase error (slow, sample 9: -27.3 ps, against -19.2 ps with these;
   notes/pfd-flop-mismatch.md).
-Reset: XNR (kit nor2_1) of bu and bd, then two kit inv_1 (XDL1, XDL2): rst goes high once both
-requests are on and stays high until both flops have cleared, which sets the overlap of up and dn. Both
-pulses end on the same rst, so both end together.
+Reset: XNR (kit nor2_1) of bu and bd, then two kit inv_1 (XDL1, XDL2): rst rises once both requests
+are on (bu and bd both low) and falls once the first of them has cleared: the nor2's output falls as
+soon as either bu or bd rises, so rst waits for the faster flop alone (rst high, MNU1 pulls au low,
+MPU4 pulls bu high), then the nor2's and the two inverters' delay; it does not wait for the second flop.
+The second clears on the same rst through the same devices, so both pulses end together, and the
+delay after the first is its margin. Shortest reset pulse (rst high at vdd/2) at ff, 1.26 V, -40 C,
+the detector loaded as in the loop (pump bench, pump and bias cell extracted): 134.8 ps without
+mismatch (134.8 to 137.0 ps over pin offsets of -400 to +400 ps, icp 3 and 4; rst falls 64.3 to 66.1 ps
+after the first request cleared, the later request cleared 62.3 to 64.3 ps before rst fell and the
+later armed node fell 107.2 to 108.2 ps before it: `python3 benches/pump.py --corner fast --cells DIR
+--sweep -334.5 -134.5 -34.5 15.5 45.5 65.5 85.5 115.5 165.5 265.5 465.5 --rundir DIR`, DIR holding
+build/pex's cp and bias with this cell, lpf and vtmon, at commit 95a4654), and 132.1 ps over the row's
+ten mismatch samples (132.1 to 135.8 ps over every run of their searches; `signoff sim
+signoff/pll.toml pump --corner fast` at commit 95a4654). The reset sets the overlap of up and dn.
 Overlap: with 120 fF a line the later pulse is 199 ps at typical, 153 ps at fast, 105 C and 278 ps at
-slow, -40 C, upb reaching 0.08, 0.13 and 0.06 V (explore/tb_func_FINAL_*; the former cell gave 198 ps
-and 0.09 V at typical in that deck); in the pump bench near zero offset both pulses are 200 to 215 ps long
-at typical and 285 to 300 ps at slow (sample 9, /work/runs/w25-pfd/h5; /work/runs/w25-pfd/final prints
-each run's widths), against about 205 and 296 ps
-with the former cell (/work/runs/w25-pfd/sweep_base_*). The overlap multiplies any up/down current
+slow, -40 C, upb reaching 0.08, 0.13 and 0.06 V (the detector's test deck, not kept in the repository, on the tree of commit 36f6f0a; the former
+cell gave 198 ps and 0.09 V at typical in that deck); in the pump bench near zero offset both pulses are 200 to 215 ps long
+at typical and 285 to 300 ps at slow (sample 9; `python3 benches/pump.py --corner CORNER --seed N
+--rundir DIR` on the tree of commit ce75b39 prints each run's widths), against about 205 and 296 ps
+with the former cell (the same bench's --sweep on the former cell). The overlap multiplies any up/down current
 difference into static phase error, so it is kept as short as gives full pulses; shorter resets are in
 notes/pfd-reset-delay-short.md.
 Frequency: with fb 5 and 10% slow (fast) the up (dn) output is on far longer over 535 ns: with fb 5%
-slow at typical up 267.9 ns, dn 14.9 ns (explore/tb_f95_FINAL_typical); with the pass gate's nmos at
-4u (the runs that follow) up 267.9 ns, dn 14.7 ns; 5% fast dn 263.9 ns, up 17.3 ns (explore/tb_f95_H5_typical_27,
-tb_f105_H5_typical_27); likewise fb 5% slow and 10% fast at slow, -40 C and fb 10% slow and 5% fast at
-fast, 105 C (tb_f*_H5_slow_-40, tb_f*_H5_fast_105), and every case at every corner at both ends with
-the smaller flop sizes of notes/pfd-flop-mismatch.md (tb_f*_H4_*).
+slow at typical up 267.9 ns, dn 14.9 ns (the detector's test deck, not kept in the repository, on the tree of commit 36f6f0a); with the pass gate's
+nmos at 4u (the runs that follow) up 267.9 ns, dn 14.7 ns; 5% fast dn 263.9 ns, up 17.3 ns; likewise
+fb 5% slow and 10% fast at slow, -40 C and fb 10% slow and 5% fast at fast, 105 C, and every case at
+every corner at both ends with the smaller flop sizes of notes/pfd-flop-mismatch.md (the same deck).
 Outputs, the same for up and dn: su = bu through a kit inv_2 (XQu), then true = su -> inv_4 -> inv_8;
 complement = su -> pass gate (nmos w=3u ng=2 + pmos w=6.72u ng=4, l=0.13u, always on) -> inv_8. The pass
 gate delays like the inv_4, so up/upb (dn/dnb) switch at the same instant: the pump uses upb (PMOS
@@ -61,22 +70,23 @@ fast enough that upb reaches vss within the short pulse. The pass gate's pmos ca
 edge (the start of upb's pulse), its nmos the falling edge (the end): with the former cell's 4u nmos
 the pulses of upb ended earlier against dn than with the former cell (su's falling edge now follows
 bu's slower rise), and the static phase error sat lower; the nmos at 3u moved it by +2.9 to +3.8 ps
-(pump bench, slow, samples 2 and 9: +13.6 to +16.4 ps and -29.1 to -25.2 ps; /work/runs/w25-pfd/pgn3
-against final_H5). Both devices at 3u/5.04u moved the start and the end together and the error by
-under 0.5 ps (pg3). The turn-on skew each pump-bench run prints is in the figures below.
+(pump bench, slow, samples 2 and 9: +13.6 to +16.4 ps and -29.1 to -25.2 ps; `python3 benches/pump.py
+--corner slow --seed N --cells DIR` on each variant, on the tree of commit ce75b39). Both devices at
+3u/5.04u moved the start and the end together and the error by under 0.5 ps (the same way). The turn-on skew each pump-bench run prints is in the figures below.
 - inv_8 at the outputs: each line carries the pump's switch gates and its kick-compensation cap
   (about 120 fF with the wire), with edges of about 50 ps.
 - Wire loads of 3 fF (kit parasitic model) on the four outputs, the lines to the pump.
 Static phase error (pump bench, this cell with the pump, filter, bias cell and window monitor, each
-input driven as in the loop; ten mismatch samples a corner, seeds 1 to 10; /work/runs/w25-pfd/final):
+input driven as in the loop; ten mismatch samples a corner, seeds 1 to 10: `python3 benches/pump.py
+--corner CORNER --seed N --rundir DIR`, icp 3, on the tree of commit ce75b39):
 typical -17.58 to +9.58 ps, slow -25.23 to +16.44 ps, fast -12.88 to +8.00 ps, sample 9 the worst at each;
 the former cell gave -12.97 to +4.01, -16.83 to +8.16 and -9.07 to +3.63 ps, but a sample's draws of
 the pump and bias cell change with the detector's device count, so single samples do not pair up.
 Without mismatch at the other temperature end: typical, -40 C +1.82 ps; slow, -40 C +5.95 ps; fast,
-105 C -7.34 ps (the worst of the three holds each; final/typical_t-40, slow_t-40, fast_t105).
-Charge per cycle against offset (pump bench --sweep, no mismatch, final/sweep_typical, sweep_slow): the
+105 C -7.34 ps (the worst of the three holds each; the same bench with `--temp T`).
+Charge per cycle against offset (pump bench --sweep, no mismatch, typical and slow, the same tree): the
 slope within 150 ps of zero is 33 and 36% (typical) and 33 and 32% (slow) above the slopes further out
-below and above zero, against 32 and 35% and 31 and 28% with the former cell (sweep_base_*).
+below and above zero, against 32 and 35% and 31 and 28% with the former cell (the same sweep).
 A flop that holds its state has two operating points with its clock low: a deck that starts from an
 operating point gives the idle state (au, ad, bu, bd high; su, sd low), as the pump bench does
 (notes/pfd-bench-initial-state.md).

@@ -67,7 +67,8 @@ netlists, the logic for ngspice's d_cosim):
     make layout     # the drawn cells (layout/cp.tcl, layout/bias.tcl) through Magic into
                     # build/layout/CELL.gds, and their extraction for simulation (tools/pex.py)
                     # into build/pex/CELL.spice; part of make test
-    make pump-pair  # the pump bench with and without the charge-removal transistors
+    make pump-pair  # the pump bench at every corner with and without the charge-removal
+                    # transistors (14 minutes, two runs side by side)
     make flow       # the logic through OpenROAD-flow-scripts at $FLOW_HOME (flow/), into build/flow
                     # (12 minutes of one core in the 1f70095 CI run)
     bash .ci/run    # CI: installs what it uses, make test, then signoff run whole on every
@@ -381,18 +382,22 @@ block runs once the corner's own VCO curves, pump, filter and bias cell are in: 
 
 ## The charge-removal pump, measured
 
-The pump bench at typical without mismatch, on the pump as designed and on a copy with its two
-charge-removal transistors (MRN, MRP; Larsson, Section V.B) taken out (`make pump-pair`, which applies
-tests/cases/no_charge_removal.patch to a copy of the netlist; transistors, schematic, typical, no
-mismatch, each input driven as in the loop, the worst of the three holds vtlo, vmid, vthi):
-**+13.4 ps** with them (+13.4 / +9.0 / +4.7 ps), **+87.7 ps** without (+87.7 / +77.8 / +69.7 ps)
-(a design run of `make pump-pair` on commit 21e6b38, on the pump before its cascodes and with the former
-detector of kit flops: 8 minutes of CPU time for the two runs; not rerun on the present pump and
-detector, whose static phase error at typical runs from -17.5 to +9.1 ps over the row's ten samples in
-the CI run of commit bee09f8). The
-technique cuts the static offset about six and a half times here, as Larsson's
-Fig. 10(a) shows for his pump; an estimated +10 ps of what is left with it comes from the unlike edges of ref
-and fb at the detector (notes/pump-bench-loop-drive.md).
+The pump bench without mismatch, on the pump as designed and on a copy with its two charge-removal
+transistors (MRN, MRP; Larsson, Section V.B) taken out (`make pump-pair`, which applies
+tests/cases/no_charge_removal.patch to a copy of the netlist; transistors, schematic, each input driven
+as in the loop, at both codes of the band-to-icp table, the worst of the three holds vtlo, vmid, vthi;
+a design run of `make pump-pair` at commit 95a4654, 13.6 minutes with two runs side by side, 19 minutes
+of CPU time for the six runs):
+
+| corner | with them, icp 3 | icp 4 | without them, icp 3 | icp 4 |
+|---|---|---|---|---|
+| typical | -4.21 ps | -2.08 ps | +289.89 ps | +250.17 ps |
+| slow | -4.56 ps | +5.01 ps | +255.72 ps | +221.34 ps |
+| fast | -2.59 ps | -1.24 ps | +263.40 ps | +226.83 ps |
+
+Without them the static offset is +221 to +290 ps at every corner and code, with them at most 5.0 ps
+either way. The +13.4 against +87.7 ps given here before came from the pump of commit 21e6b38 (before
+its cascodes, with the former detector of kit flops).
 
 ## The logic
 
