@@ -1,7 +1,7 @@
 """Pump bench: static phase error of the detector and charge pump, with the bias cell and the loop filter.
 
-    python3 benches/pump.py [--corner typical] [--temp T] [--seed N] [--rundir DIR] [--cells DIR] [--icp 3]
-                            [--vhold V ...] [--sweep DT_PS ...]
+    python3 benches/pump.py [--corner typical] [--temp T] [--seed N] [--rundir DIR] [--cells DIR]
+                            [--icp CODE ...] [--vhold V ...] [--sweep DT_PS ...] [--currents]
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare (and, with --seed, the
@@ -10,6 +10,17 @@ sample draws them, and that seed) and takes the cells from build/xschem (or --ce
 the corner at temperature T (C) instead of its own (a design run at the corner's other temperature end;
 sign-off gives the temperature in its header, and the option is refused there).
 
+Pump codes: the loop runs the code that the logic's band-to-icp reset table (rtl/regs.sv,
+ICP_TABLE_RESET, read by model/logic_twin.py's reader) gives for the band the model's preset picks on
+the corner's block measurements; that band is not known without those measurements, so the bench holds
+every code that the table uses (3 and 4: 4 on bands 0..14, which the fast corner's loop runs, 3 on
+15..31) at every sample, one after the other, and prints a figure for each (--icp CODE ... gives others).
+Icp = (icp + 1) x the bias cell's unit current: 94.9 uA at icp 3, typical, 27 C, and 5/4 of that at
+icp 4. Holding both codes doubles a sample's runs (14 or 15 offset runs instead of 7 or 8): 107 to 167 s
+a sample in `signoff sim signoff/pll.toml pump --corner typical,slow,fast -j 2` at commit 95a4654, two
+samples side by side on a machine loaded by other runs, where one code took 1.6 to 2.1 minutes a sample
+in the CI run of commit 1f70095 (nine runs sharing eight cores).
+
 Bench: each detector input is driven as in the loop. ref is the reference input as the datasheet
 specifies it and as the loop bench drives it: a 150 MHz pulse with 40 ps edges through 50 ohm into a kit
 inv_2 and an inv_4, whose output is ref_in, loaded by the detector and by the window monitor (vtmon,
@@ -17,40 +28,53 @@ clocked by ref_in; its hi and lo drive a kit inv_1 each). fb comes from the divi
 (div_fbdrv of spice/div.spice: three inverters with fb's 20 fF of wire in the divider), its input qn
 driven by a kit inv_1 from a pulse with 40 ps edges through 50 ohm (the retiming flop drives qn in the
 loop), and fb carries the loop's 20 fF of wire, the detector and the logic's clock buffer (a kit buf_1).
-pfd drives cp (icp = 3, the loop's code: 94.9 uA at typical, 27 C, with the bias cell) with the loop's wire loads on up, upb, dn, dnb
-and the pump output (spice/pll.spice); cp's output goes through a 0 V ammeter into the lpf cell, whose
-nodes start at the hold voltage, so the pump output sits there; the bias cell feeds vbn, vbp and vmid.
+pfd drives cp at the code held, with the loop's wire loads on up, upb, dn, dnb and the pump output
+(spice/pll.spice); cp's output goes through a 0 V ammeter into the lpf cell, whose nodes start at the
+hold voltage, so the pump output sits there; the bias cell feeds vbn, vbp and vmid.
 The loop runs its output anywhere in the drift window, so the bench holds it at three voltages read from
-the bias cell at the corner (an operating point of bias and cp): vtlo, vmid and vthi (--vhold gives
-others). At each hold (with --currents the pump's up and down currents are printed first, each switch
-held on, from the pump DC bench's deck: benches/pump_dc.py, the bias inputs made from a 25 uA reference
-as the bias cell makes them) the static phase error is found. The offset is read at the detector's pins: ref
-rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive paths differ in
-delay: a short run of the first edges gives it, each offset run is aimed at a pin offset by the delay
-seen in the run before it, and the pin offset that the run measures is what is used. After SETTLE cycles
-the charge into the filter is integrated over MEASURE whole cycles (the charge is the same in every
-cycle from the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md; one cycle of
-settling and two measured put the zero within 0.02 ps of two and three, slow, seed 8, vmid, runs
-/work/runs/pumpV); two cycles of settling are used, so that the filter's input has relaxed from the
-first pulse, which follows an idle start, when the window opens). The first hold's first two runs go 10 ps either side of +15 ps, each later hold's 6
-ps either side of the zero before it less 5 ps; without a sign change the search steps outward (20, 40,
-80, 160, 320 ps) and fails if none comes; where the two points that bracket the zero lie more than 13 ps
-apart, one more run goes to their interpolated zero (or 3 ps beyond it towards the far point, where
-that estimate falls within 1 ps of a measured point). The static phase error is the pin offset at which
-the charge is zero, interpolated linearly between the two nearest points on either side of it (never an
-extrapolation); the zero repeats to about 0.3 ps between runs that fall differently on the time grid
-(slow, seed 8: +24.07 and +23.79 ps at vtlo, runs /work/runs/pump/A_slow_s8 and F_slow_s8). Trap against
-gear, and the time step: under trap the filter current rang at idle by 10 to 30 uA and the charge per
-cycle was not monotonic in the offset (+3.12, -2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing,
-vtlo, typical), where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle
-to 0.01 fC; at most 10 ps a step (20 ps moved the zero by +0.45 ps, runs /work/runs/pumpV). Each offset
-run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken out) and
-the 20-80% rise times of ref and fb at the detector's pins. Each run is one ngspice process (the same
-seed gives every offset and hold the same mismatch sample), run one at a time. Prints the zero at each
-hold and static_phase_error_ps = X, the one of largest magnitude of the three (sign kept); exits non-
-zero when a simulation fails or no zero is bracketed. --sweep DT_PS ... prints the charge per cycle at
-those source offsets (with the pin offset each gives) at the first hold instead (the detector-and-pump
-transfer near zero: no dead zone, charge proportional to the offset).
+the bias cell at the corner (an operating point of bias and cp at the code): vtlo, vmid and vthi
+(--vhold gives others). At each hold (with --currents the pump's up and down currents are printed first,
+each switch held on, from the pump DC bench's deck: benches/pump_dc.py, the bias inputs made from a 25 uA
+reference as the bias cell makes them) the static phase error is found. The offset is read at the
+detector's pins: ref rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive
+paths differ in delay: a short run of the first edges gives it, each offset run is aimed at a pin offset
+by the delay seen in the run before it, and the pin offset that the run measures is what is used. After
+SETTLE cycles the charge into the filter is integrated over MEASURE whole cycles (the charge is the same
+in every cycle from the second on to 0.01 fC, run P4d_run of notes/pump-static-error-redesign.md; one cycle of
+settling and two measured put the zero within 0.02 ps of two and three, slow, seed 8, vmid: `python3
+benches/pump.py --corner slow --seed 8 --vhold V --rundir DIR` with the cycle counts edited, on the tree
+of commit 5c0bcbb); two cycles of settling are used, so that the filter's input has relaxed from the
+first pulse, which follows an idle start, when the window opens). The first code's first hold's first
+two runs go 10 ps either side of +15 ps, each later hold's 6 ps either side of the zero before it less
+5 ps, and each later code's runs at a hold 6 ps either side of the code before's zero at that hold;
+without a sign change the search steps outward (20, 40, 80, 160, 320 ps) and fails if none comes; where
+the two points that bracket the zero lie more than 13 ps apart, one more run goes to their interpolated
+zero (or 3 ps beyond it towards the far point, where that estimate falls within 1 ps of a measured
+point). The two points that give the zero must each have opened their window with the filter's input
+within 8 mV of the hold (a point far from the zero moves the filter with its own charge before the
+window); where one did not, up to HOLD_REFINES more runs go to the interpolated zero in the same way, so
+that the pair becomes two points next to the zero (a pump without its charge-removal transistors, its
+zero near +290 ps, is reached by the outward steps, and the step below the zero, at +164 ps, opened
+13.8 mV off: notes/pump-pair-far-zero-hold.md), and the bench fails if the pair still does not start at
+the hold. The static phase error is the pin offset at which the charge is zero, interpolated
+linearly between the two nearest points on either side of it (never an extrapolation); the zero repeats
+to about 0.3 ps between runs that fall differently on the time grid (slow, seed 8: +24.07 and +23.79 ps
+at vtlo, two design runs of `python3 benches/pump.py --corner slow --seed 8 --rundir DIR` on the tree
+of commit 5c0bcbb). Trap against gear, and the time step: under trap the filter
+current rang at idle by 10 to 30 uA and the charge per cycle was not monotonic in the offset (+3.12,
+-2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical, on the tree of commit f2e5fbc),
+where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle to 0.01 fC; at
+most 10 ps a step (20 ps moved the zero by +0.45 ps, the same bench on the tree of commit 5c0bcbb).
+Each offset run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken
+out), the detector's reset pulse (rst at vdd/2, the first pulse in the window) and the 20-80% rise times
+of ref and fb at the detector's pins; --sweep prints the reset's timing in full (tools/pump_measure.py,
+reset_timing). Each run is one ngspice process (the same seed gives every offset, hold and code the same
+mismatch sample), run one at a time. Prints the zero at each code and hold, then for each code the line
+"icp C: worst of the holds at HOLD" and static_phase_error_ps = X, the one of largest magnitude of its
+three holds (sign kept), each figure judged by the row; exits non-zero, with no figure, when a
+simulation fails or no zero is bracketed at any code. --sweep DT_PS ... prints the charge per cycle at
+those source offsets (with the pin offset each gives) at the first hold of each code instead (the
+detector-and-pump transfer near zero: no dead zone, charge proportional to the offset).
 """
 import argparse
 import os
@@ -63,6 +87,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import pump_measure as pm  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import pump_dc  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from logic_twin import read_icp_table  # noqa: E402
 
 PERIOD = 1 / 150e6
 T0 = 1.0e-9
@@ -88,6 +114,7 @@ OUTWARD = (20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
 REFINE_SPAN = 13e-12   # a bracketing pair wider than this gets one more run at its interpolated zero
 REFINE_NUDGE = 3e-12   # ... or this far beyond it, where the estimate falls next to a measured point
 HOLD_TOL = 8e-3        # V: how far the filter's input may lie from the hold as a zero's points start
+HOLD_REFINES = 2       # runs at most, nearer the zero, where a point of the pair opened its window off the hold
 HOLDS = ("vtlo", "vmid", "vthi")
 
 DECK = """* pump bench: static phase error, source offset {dt_ps:.3f} ps
@@ -158,6 +185,12 @@ meas tran dnw trig v(dn) val={vmid_level} rise=1 td={t1:.6e} targ v(dn) val={vmi
 meas tran idd avg i(vdd) from={t1:.6e} to={t2:.6e}
 meas tran tupbon when v(upb)={vmid_level} fall=1 td={t1:.6e}
 meas tran tdnon when v(dn)={vmid_level} rise=1 td={t1:.6e}
+meas tran trstrise when v(xpfd.rst)={vmid_level} rise=1 td={t1:.6e}
+meas tran trstfall when v(xpfd.rst)={vmid_level} fall=1 td={t1:.6e}
+meas tran taufall when v(xpfd.au)={vmid_level} fall=1 td={t1:.6e}
+meas tran tadfall when v(xpfd.ad)={vmid_level} fall=1 td={t1:.6e}
+meas tran tburise when v(xpfd.bu)={vmid_level} rise=1 td={t1:.6e}
+meas tran tbdrise when v(xpfd.bd)={vmid_level} rise=1 td={t1:.6e}
 quit
 .endc
 .end
@@ -304,12 +337,16 @@ def run_offset(dt, args, header, netlist, rundir, vhold, tag):
     out = run_deck(rundir, name, deck, f"at source offset {dt * 1e12:.1f} ps")
     q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
     side = {key: pm.meas_value(out, key) for key in ("vhold_start", "vhold_end", "trefpin", "tfbpin", "trefrise",
-                                                     "tfbrise", "upw", "dnw", "idd", "tupbon", "tdnon")}
+                                                     "tfbrise", "upw", "dnw", "idd", "tupbon", "tdnon",
+                                                     "trstrise", "trstfall", "taufall", "tadfall", "tburise",
+                                                     "tbdrise")}
     side["pin"] = pm.pin_offset(side["trefpin"], side["tfbpin"], PERIOD)
     # the switches' turn-on skew with the pin offset taken out: upb falling (up switch on) minus dn rising
     side["skew"] = side["tupbon"] - side["tdnon"] - side["pin"]
     if side["upw"] <= 0 or side["dnw"] <= 0:
         raise pm.MeasureError(f"detector pulse widths not positive at source offset {dt * 1e12:.1f} ps")
+    side.update(pm.reset_timing(side["trstrise"], side["trstfall"], side["taufall"], side["tadfall"],
+                                side["tburise"], side["tbdrise"]))
     return q, side
 
 
@@ -329,14 +366,20 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
         starts[side["pin"]] = side["vhold_start"]
         print(f"  {tag}: pin offset {side['pin'] * 1e12:+.2f} ps (source {src * 1e12:+.2f} ps): charge per cycle "
               f"{q * 1e15:+.4f} fC, up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
-              f"switch skew {side['skew'] * 1e12:+.1f} ps, ref rise {side['trefrise'] * 1e12:.1f} ps, "
+              f"switch skew {side['skew'] * 1e12:+.1f} ps, reset {side['rst_width'] * 1e12:.1f} ps, "
+              f"ref rise {side['trefrise'] * 1e12:.1f} ps, "
               f"fb rise {side['tfbrise'] * 1e12:.1f} ps (20-80%), hold {side['vhold_start']:.4f} to "
               f"{side['vhold_end']:.4f} V")
 
     def near(target):
         return any(abs(target - x) < 1e-12 for x, _ in points)
 
-    centre, half = (state["zero"] + NEXT_SHIFT, NEXT_HALF) if "zero" in state else (FIRST_CENTRE, FIRST_HALF)
+    if "aim" in state:
+        centre, half = state.pop("aim")
+    elif "zero" in state:
+        centre, half = state["zero"] + NEXT_SHIFT, NEXT_HALF
+    else:
+        centre, half = FIRST_CENTRE, FIRST_HALF
     for target in (centre - half, centre + half):
         run(target)
     # No sign change yet: the charge falls as the pin offset grows (ref later, so dn longer), so the zero
@@ -347,19 +390,40 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
             break
         xs = [x for x, _ in points]
         run(max(xs) + step if points[0][1] > 0 else min(xs) - step)
-    # one refinement where the pair is wide: the detector's widths are not quite linear in the offset, so
-    # run at the estimate and interpolate again between the nearest offsets on either side of the zero
-    pair = pm.nearest_bracket(points)
-    guess = pm.zero_crossing(pair)
-    if pair[1][0] - pair[0][0] > REFINE_SPAN:
+
+    def refine():
+        """One run at the nearest pair's interpolated zero; False where there is nothing new to run."""
+        pair = pm.nearest_bracket(points)
+        guess = pm.zero_crossing(pair)
         # where the estimate falls next to the pair's near point (that point's charge almost zero), run
         # REFINE_NUDGE beyond it towards the far point instead, so that the far point, whose large
         # charge moves the filter's input off the hold before the window, drops out of the pair
         if near(guess):
             far = max(pair, key=lambda p: abs(p[0] - guess))[0]
             guess += REFINE_NUDGE if far > guess else -REFINE_NUDGE
-        if not near(guess):
-            run(guess)
+        if near(guess):
+            return False
+        run(guess)
+        return True
+
+    def at_hold(pair):
+        try:
+            pm.check_hold([starts[x] for x, _ in pair], vhold, HOLD_TOL)
+        except pm.MeasureError:
+            return False
+        return True
+
+    # one refinement where the pair is wide: the detector's widths are not quite linear in the offset, so
+    # run at the estimate and interpolate again between the nearest offsets on either side of the zero
+    pair = pm.nearest_bracket(points)
+    if pair[1][0] - pair[0][0] > REFINE_SPAN:
+        refine()
+    # where a point of the pair still opened its window off the hold (its own charge, far from the zero,
+    # moved the filter's input there), up to HOLD_REFINES more runs at the pair's interpolated zero, so
+    # that the pair becomes two points next to the zero, each at the hold
+    for _ in range(HOLD_REFINES):
+        if at_hold(pm.nearest_bracket(points)) or not refine():
+            break
     pair = pm.nearest_bracket(points)
     # the two points that give the zero must have measured at the hold: the filter's input within
     # HOLD_TOL of it when their window opens
@@ -367,6 +431,33 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
     zero = pm.zero_crossing(pair)
     state["zero"] = zero
     return zero
+
+
+def table_codes(path=None):
+    """The pump codes that the logic's band-to-icp reset table uses (rtl/regs.sv, ICP_TABLE_RESET, read
+    by model/logic_twin.py's reader), each once, ascending: the codes that the loop can run on."""
+    codes = read_icp_table(path) if path else read_icp_table()
+    return sorted(set(codes))
+
+
+def measure_code(args, header, netlist, rundir, holds, state, zeros_before):
+    """The zero-charge offset (s) at each hold at pump code args.icp: [(hold, zero), ...]. HOLDS is
+    [(hold, V)]; STATE carries the drive paths' delay from run to run. ZEROS_BEFORE maps each hold to
+    the zero of the code run before at that hold (the same sample), about which this code's first two
+    runs go; empty for the first code."""
+    zeros = []
+    for hold, vhold in holds:
+        tag = f"icp{args.icp}_{hold}"
+        if args.currents:
+            i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
+            print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
+                  f"({pm.mismatch_pct(i_up, i_dn):+.2f} %)")
+        if hold in zeros_before:
+            state["aim"] = (zeros_before[hold], NEXT_HALF)
+        zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, state)
+        print(f"icp {args.icp}, {hold} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
+        zeros.append((hold, zero))
+    return zeros
 
 
 def main(argv=None):
@@ -377,50 +468,58 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--rundir", default=None)
     parser.add_argument("--cells", default=None, help="folder of the cells' netlists (default build/xschem)")
-    parser.add_argument("--icp", type=int, default=3)   # the loop's code: Icp = (icp + 1) x the bias cell's unit current (94.9 uA at icp 3, typical)
+    # Icp = (icp + 1) x the bias cell's unit current (94.9 uA at icp 3, 118.6 uA at icp 4, typical)
+    parser.add_argument("--icp", dest="codes", type=int, nargs="+", default=None, metavar="CODE",
+                        help="pump codes (default: every code of the logic's band-to-icp table)")
     parser.add_argument("--vhold", type=float, nargs="+", default=None,
                         help="hold voltages (default: vtlo, vmid and vthi of the bias cell at the corner)")
     parser.add_argument("--sweep", type=float, nargs="+", default=None, metavar="DT_PS")
     parser.add_argument("--currents", action="store_true",
                         help="design runs: print the pump's up and down currents at each hold too")
     args = parser.parse_args(argv)
-    if not 0 <= args.icp <= 15:
-        raise SystemExit("icp must be 0..15")
+    codes = args.codes or table_codes()
+    if not all(0 <= code <= 15 for code in codes) or len(set(codes)) != len(codes):
+        raise SystemExit(f"icp codes must be distinct, each 0..15, got {codes}")
     header, netlist, rundir, _ = header_files(args)
     rundir.mkdir(parents=True, exist_ok=True)
+    print(f"pump codes: {', '.join(str(code) for code in codes)}")
+    figures = []
     try:
-        if args.vhold:
-            holds = [(f"v{k}", v) for k, v in enumerate(args.vhold)]
-        else:
-            levels = bias_levels(args, header, netlist, rundir)
-            print("bias: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in HOLDS))
-            holds = [(name, levels[name]) for name in HOLDS]
-        if args.sweep:
-            tag, vhold = holds[0]
-            for dt_ps in args.sweep:
-                q, side = run_offset(dt_ps * 1e-12, args, header, netlist, rundir, vhold, tag)
-                print(f"sweep {tag} {vhold:.4f} V: source offset {dt_ps:+.2f} ps, pin offset "
-                      f"{side['pin'] * 1e12:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
-                      f"up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
-                      f"switch skew {side['skew'] * 1e12:+.1f} ps")
-            return 0
-        zeros = []
-        state = {"delay": path_delay(args, header, netlist, rundir, holds[0][1])}
-        print(f"drive paths: pin offset = source offset {state['delay'] * 1e12:+.2f} ps (first edges)")
-        for tag, vhold in holds:
-            if args.currents:
-                i_up, i_dn = pump_current(args, header, netlist, rundir, vhold, tag)
-                print(f"{tag} {vhold:.4f} V: pump current up {i_up * 1e6:.3f} uA, down {i_dn * 1e6:.3f} uA "
-                      f"({pm.mismatch_pct(i_up, i_dn):+.2f} %)")
-            zero = zero_at_hold(args, header, netlist, rundir, vhold, tag, state)
-            print(f"{tag} {vhold:.4f} V: zero-charge offset {zero * 1e12:+.3f} ps")
-            zeros.append((tag, zero))
-        tag, worst = pm.worst_magnitude(zeros)
+        state, zeros_before = {}, {}
+        for code in codes:
+            cargs = argparse.Namespace(**{**vars(args), "icp": code})
+            if args.vhold:
+                holds = [(f"v{k}", v) for k, v in enumerate(args.vhold)]
+            else:
+                levels = bias_levels(cargs, header, netlist, rundir)
+                print(f"icp {code} bias: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in HOLDS))
+                holds = [(name, levels[name]) for name in HOLDS]
+            if args.sweep:
+                hold, vhold = holds[0]
+                for dt_ps in args.sweep:
+                    q, side = run_offset(dt_ps * 1e-12, cargs, header, netlist, rundir, vhold, f"icp{code}_{hold}")
+                    print(f"sweep icp {code} {hold} {vhold:.4f} V: source offset {dt_ps:+.2f} ps, pin offset "
+                          f"{side['pin'] * 1e12:+.2f} ps: charge per cycle {q * 1e15:+.4f} fC, "
+                          f"up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, "
+                          f"switch skew {side['skew'] * 1e12:+.1f} ps, reset pulse {side['rst_width'] * 1e12:.1f} ps "
+                          f"(its fall {side['rst_after_first'] * 1e12:.1f} ps after the first request cleared; the "
+                          f"later flop's node fell {side['rst_margin'] * 1e12:.1f} ps before it, its request "
+                          f"cleared {side['late_clear'] * 1e12:+.1f} ps after it)")
+                continue
+            if "delay" not in state:
+                state["delay"] = path_delay(cargs, header, netlist, rundir, holds[0][1])
+                print(f"drive paths: pin offset = source offset {state['delay'] * 1e12:+.2f} ps (first edges)")
+            state.pop("zero", None)
+            zeros = measure_code(cargs, header, netlist, rundir, holds, state, zeros_before)
+            zeros_before = dict(zeros)
+            figures.append((code, pm.worst_magnitude(zeros)))
     except pm.MeasureError as err:
         print(f"pump bench: {err}", file=sys.stderr)
         return 1
-    print(f"worst of the holds at {tag}")
-    print(f"static_phase_error_ps = {worst * 1e12:.3f}")
+    # every code's figure, each judged by the row (printed only once every code has one)
+    for code, (hold, worst) in figures:
+        print(f"icp {code}: worst of the holds at {hold}")
+        print(f"static_phase_error_ps = {worst * 1e12:.3f}")
     return 0
 
 
