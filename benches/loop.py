@@ -142,7 +142,9 @@ def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, sto
     band = " ".join(level[b] for b in bits(preset["band"], 5))
     fine = " ".join(level[b] for b in bits(preset["fine"], 4))
     icp = " ".join(level[b] for b in bits(preset["icp"], 4))
-    v0 = preset["vtune"]
+    # on a 1 uV grid: the model's value ends in bits of numpy's least squares, whose OpenBLAS kernel
+    # follows the host's CPU, and a deck that differs in its 16th digit takes other time steps
+    v0 = f"{preset['vtune']:.6f}"
     tper = 1 / FREF
     saves = " ".join(["v(clk) v(ref_in) v(fb) v(vtune) i(vdda) i(vddd)", *extra_saves])
     if clear_at is None:

@@ -128,6 +128,19 @@ def test_start_deck_stops_at_the_first_fb_edge_and_klu_is_optional():
     assert "tran 5.4054e-12 7.000000e-07 0 5.4054e-12" in main
 
 
+def test_deck_writes_the_preset_voltage_on_a_microvolt_grid():
+    # the fast corner's preset as two OpenBLAS kernels gave it from the same block measurements (the
+    # host's, and OPENBLAS_CORETYPE=Prescott): 35 units in the last place apart, one deck for both
+    preset = {"band": 11, "fine": 8, "icp": 4}
+    decks = [loop.deck("h.spice", "c.spice", {**preset, "vtune": v}, 3.1e-9, 700e-9, vdd=1.26)
+             for v in (0.6369823535088952, 0.6369823535088991)]
+    assert decks[0] == decks[1]
+    assert ".ic v(vtune)=0.636982 v(xpll.cpout)=0.636982 v(xpll.xlpf.z)=0.636982" in decks[0].splitlines()
+    # a microvolt apart is another deck, rounded to the nearest microvolt
+    other = loop.deck("h.spice", "c.spice", {**preset, "vtune": 0.6369826}, 3.1e-9, 700e-9, vdd=1.26)
+    assert ".ic v(vtune)=0.636983 v(xpll.cpout)=0.636983 v(xpll.xlpf.z)=0.636983" in other.splitlines()
+
+
 def test_receiver_delay_known_answer_and_failures():
     t = np.linspace(0, 2.5e-9, 2501)
     vdd = 1.2
