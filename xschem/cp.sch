@@ -94,6 +94,8 @@ not grown with MOP: four times its area (with a 96u MOP) moved the static phase 
 vmid, as upb's load grew; the static phase error with it as drawn is below.
 Decaps CDP and CDN, 16 x cap_cmim 20u x 20u each (6400 um2, about 9.6 pF at the kit's 1.5 fF/um2), hold
 vqbp to vdd and vqbn to vss against the gate kick of MOP/MON at each pulse. vcn and vcu have none.
+Each decap's second terminal, the MIM's bottom plate (Metal5, over the substrate), is on a supply: CDP is
+drawn turned over (top plate on vqbp, bottom plate on vdd), CDN has its top plate on vqbn, its bottom on vss.
 Figures (transistors, schematic; benches/pump_dc.py, up and dn each held on, bias made from a 25 uA
 reference as the bias cell makes them; up - down over their mean at 0.35 / 0.6 / 0.85 V):
   typical -40 C: icp 3 +3.18 / +0.55 / -3.13 %, icp 4 +2.55 / +0.06 / -3.50 %
@@ -348,7 +350,7 @@ N 420 -330 420 -420 {lab=vqbn}
 C {lab_pin.sym} 380 -300 0 0 {name=l_MCN_g sig_type=std_logic lab=preset}
 N 420 -300 420 -270 {lab=vss}
 N 420 -270 420 0 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CDP model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 2 0 {name=CDP model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
 N 600 -630 600 -700 {lab=vdd}
 N 600 -570 600 -520 {lab=vqbp}
 C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=CDN model=cap_cmim w=20u l=20u m=16 spiceprefix=X}
