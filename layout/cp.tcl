@@ -21,9 +21,10 @@
 #              MQP, a dummy at each end), the preset gate MTP, MRP, the line dummies MDUP and MDDP
 #       row 6  output branch, nmos: MBN, MCN, MRN over MSP (pcs), then the sink, its cascode and
 #              their replicas as one common-centroid row of eight halves between dummies, MQN MQNC MON
-#              MONC MONC MON MQNC MQN (each MONC beside its MON; xn, the cascode node, joined in
-#              Metal2 from bar to bar within the row, with no channel track), centred over the MOP
-#              quad; MTN; MSN over MRP (ncs) with the replica's switch MQNS beside it; the line dummies
+#              MONC MONC MON MQNC MQN (each MONC beside its MON; xn, the cascode node, on the middle
+#              stripe of every MON and MONC half, the one with the least junction, and joined in Metal2
+#              from bar to bar within the row, with no channel track), centred over the MOP quad; MTN;
+#              MSN over MRP (ncs) with the replica's switch MQNS beside it; the line dummies
 #              MDXD, MDXB, MDUN, MDDN at the right end
 #     out is one 0.6 um Metal2 track, about 24 um long, in the channel between rows 5 and 6 from the
 #     quad's first drain to MTN and MTP, and is labelled there: it does not go to the spine column.
@@ -56,10 +57,10 @@
 #     top plates drop (TopMetal1 tabs, TopVia1, Via4, Via3 and Via2 arrays) onto the vqbn and vqbp
 #     tracks beside the gates they hold; each bottom plate over a trunk of its own supply drops onto
 #     it through Via4 arrays in its margins.
-# Supplies, sized for the currents (16 units of 25 uA at the highest code, 400 uA into each unit row,
-# and up to 250 uA through each output row): a device whose source is on a supply (w of 2 um or more)
-# has a column of Via1 cuts on every source stripe under a Metal2 plate over half the device and one or
-# two Metal3 straps (Via2 arrays) down or up to a supply bus: vss under row 0 and over row 6, vdd
+# Supplies, sized for the currents (units of 25 uA: at icp 4, the highest code of the band-to-icp table,
+# 125 uA into each unit row and 250 uA through each output row; at code 15 400 and 800 uA): a device
+# whose source is on a supply (w of 2 um or more) has a column of Via1 cuts on every source stripe
+# under a Metal2 plate over half the device and one or two Metal3 straps (Via2 arrays) to a supply bus: vss under row 0 and over row 6, vdd
 # between rows 4 and 5 (row 5's sources come down to it). Each bus is 2.86 um of Metal2, Metal3 and
 # Metal4 (no other net crosses it; the channel's other nets lie on either side) and runs from its left
 # trunk to its right trunk, so every row is fed from both ends; each ring rail climbs onto both trunks
@@ -168,10 +169,10 @@ lappend r6 [list MRN n 3 0.13 2 {pcs d} {upb d} {vss u}]
 lappend r6 [list DON0 n 8 1 1 {vss u} {vss u} {vss u}]
 lappend r6 [list MQN.a n 8 1 2 {yn d} {vqbn d} {qns d}]
 lappend r6 [list MQNC.a n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
-lappend r6 [list MON.a n 8 1 2 {xn j} {vqbn d} {ncs d}]
+lappend r6 [list MON.a n 8 1 2 {ncs d} {vqbn d} {xn j}]
 lappend r6 [list MONC.a n 8 0.5 2 {out d} {vcn d} {xn j}]
 lappend r6 [list MONC.b n 8 0.5 2 {out d} {vcn d} {xn j}]
-lappend r6 [list MON.b n 8 1 2 {xn j} {vqbn d} {ncs d}]
+lappend r6 [list MON.b n 8 1 2 {ncs d} {vqbn d} {xn j}]
 lappend r6 [list MQNC.b n 8 0.5 2 {vqbn d} {vcn d} {yn d}]
 lappend r6 [list MQN.b n 8 1 2 {yn d} {vqbn d} {qns d}]
 lappend r6 [list DON1 n 8 1 1 {vss u} {vss u} {vss u}]
@@ -231,8 +232,11 @@ proc devx {row {x0 ""}} {
     return $out
 }
 
-# xn (dir j) takes no stub: MON's drain bars and MONC's source bars are joined in Metal2 within the
-# row (join below), so that the cascode node carries no channel track.
+# xn (dir j) takes no stub. It lies on the middle stripe of each two-finger half of MON and MONC (drawn
+# here as their source; MON's drain in the schematic, which LVS takes either way): with xn on MON's two
+# outer stripes the pump bench's first pulse after its idle start opened the window 8.1 mV off the hold
+# at fast, sample 8. Those source bars are joined in Metal2 within the row (join below), so that the
+# cascode node carries no channel track.
 # row 6 placed first (row 5 refers to it); row 6 starts right of MQPS
 set ROW6X0 [expr {$X0 + 2 * [hx 0.13 8] + $GAP}]
 devx $r6 $ROW6X0
@@ -541,9 +545,9 @@ proc barjoin {a b} {
     rect metal2 [expr {$jx - 0.15}] [expr {min($ya, $yb) - 0.15}] [expr {$jx + 0.15}] [expr {max($ya, $yb) + 0.15}]
     rect metal2 [expr {$jx - 0.15}] [expr {$yb - 0.15}] [expr {$b1 + 0.1}] [expr {$yb + 0.15}]
 }
-barjoin MON.a,D MONC.a,S
+barjoin MON.a,S MONC.a,S
 barjoin MONC.a,S MONC.b,S
-barjoin MONC.b,S MON.b,D
+barjoin MONC.b,S MON.b,S
 
 # ---------------------------------------------------------------- trunks and spines
 # Right of the rows: the supplies' right trunks (vdd, then vss outermost), Metal3 and Metal4, then the
