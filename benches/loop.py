@@ -36,28 +36,44 @@ Mode `loop` goes on to the transistor deck:
     (vtlo..vthi), fine at its middle code, the tuning voltage where that curve reaches N f_ref on every
     filter node, and that band's pump code from the logic's band-to-icp reset table; the codes come
     from kit tie cells (what the registers hold after the band search), preset and pd low.
+  * The operating point, with no node shunt (no rshunt): the deck gives the cells' dynamic nodes the
+    states they hold at the start (the divider's tspc23 an and bn with every clock low, the last
+    stage's an high so that no modulus output is high, the retimer's qn high so that fb starts low;
+    both detector flops armed and idle; clk low, clkb high; the filter's nodes at the preset). A run of
+    the operating point alone (ngspice may take its own gmin or source stepping there: printed) gives
+    every node's voltage, and each later run of the deck takes them as .nodeset and must reach its
+    operating point by Newton's method alone: any "singular matrix", gmin or source stepping or
+    transient op in its log fails the bench (the receiver's run the same way; notes/loop-operating-point.md).
   * The start: a first run, with the reference held low, stops at the divider's first rising edge
     (ngspice breakpoints: fb low after 0.2 ns, then fb through vdd/2; START_MAX at the latest). The
-    reference's first edge is then placed so that it reaches the detector STEP_TARGET (-65 ps) after
-    that edge, i.e. 65 ps before it (the reference receiver's delay, measured at the corner by a short
-    run of the receiver loaded as in the loop, taken off at the source: receiver_deck). The
-    modulator's own start adds to that step: out of the logic's reset state the MASH 1-1-1 gives
-    ratio 24 for its first periods, and fb's open-loop phase settles 329 ps ahead of where it started
-    (mash_lead, from model/mash.py, bit-exact with the logic). The net phase error, the step measured
-    at the detector plus that lead (start_net_ps, about 264 ps), must be at least NET_MIN = 250 ps
-    (large against the modulator's phase wander, 193 ps rms open loop, and outside the detector's
-    steeper region within about 150 ps of zero), else the bench fails; the start was chosen with the
-    model so that lock comes within 600 ns of fb's first edge at every corner (notes/loop-start-step.md).
+    reference's first edge is then placed so that it reaches the detector STEP_TARGET (-600 ps) after
+    that edge, i.e. 600 ps before it (the reference receiver's delay, measured at the corner by a short
+    run of the receiver loaded as in the loop, taken off at the source: receiver_deck): fb lags the
+    reference by 600 ps, the reference step. The modulator's own start adds the other way: out of the
+    logic's reset state the MASH 1-1-1 gives ratio 24 for its first periods, and fb's open-loop phase
+    settles 329 ps ahead of where it started (mash_lead, from model/mash.py, bit-exact with the logic).
+    The net phase error, the step measured at the detector plus that lead (start_net_ps, about -271 ps:
+    fb behind), and the reference step by itself must each be at least 250 ps in size (NET_MIN,
+    STEP_MIN: large against the modulator's phase wander, 193 ps rms open loop, and outside the
+    detector's steeper region within about 150 ps of zero), else the bench fails; the step was chosen
+    with the model (notes/loop-start-step.md).
   * The detector at the start: the start run saves its outputs. Where the operating point leaves the
-    DN flop set (fb high there), the pump would sink from t = 0 to the first reference edge; the start
+    DN flop set all the same, the pump would sink from t = 0 to the first reference edge; the start
     then runs again, and the main run too, with one reference pulse at 0.05 ns ahead of the train,
     which clears it. A UP flop left set fails the bench, and so does a detector that is not idle from
-    2 ns after that pulse until 0.2 ns before fb's first edge (notes/loop-start-detector-state.md). The model starts
-    from the filter's three node voltages at fb's first edge, read from the start run.
-  * Length: the model's predicted lock for this start (pll_model.phase_step on this corner's block
-    measurements: the first reference edge after which the output's time interval error over the
-    trailing 200 ns stays under 20 ps, counted from fb's first edge) plus LOCK_MARGIN (120 ns), in
-    whole reference cycles from fb's first edge (run_cycles), computed at run time and printed.
+    2 ns after that pulse (from t = 0 without it) until 0.2 ns before fb's first edge
+    (notes/loop-start-detector-state.md). The model starts from the filter's three node voltages at
+    fb's first edge, read from the start run.
+  * The model of the loop: the corner's block measurements, with the preset band's own tuning curve
+    measured again beside the start run (before it where $UVULA_BLOCK_JOBS allows one ngspice process
+    alone) (blocks.submit_band: seven points over the span of vtune that
+    the model's start runs through on the block table, 20 mV beyond each end, the band held from its
+    operating point; notes/model-vco-table-vs-loop.md); the bench fails if the model's prediction or
+    its run takes vtune outside that span.
+  * Length: the model's predicted lock for this start (pll_model.phase_step: the first reference edge
+    after which the output's time interval error over the trailing 200 ns stays under 20 ps, counted
+    from fb's first edge) plus LOCK_MARGIN (120 ns), in whole reference cycles from fb's first edge
+    (run_cycles), computed at run time and printed.
   * Trap integration with at most 1/(50 f) a step, f = 3.7 GHz; `set xtrtol=7` keeps ngspice's default
     truncation tolerance, which the XSPICE elements would otherwise lower to 1 for the whole circuit
     (notes/loop-xtrtol.md); `.options klu` (the same figures at the bench's print precision as the
@@ -65,18 +81,32 @@ Mode `loop` goes on to the transistor deck:
   * The same start through the model (pll_model.phase_step, with the step measured at the detector)
     gives the model's output phase response; step_error_pct is the largest difference between the
     two output time-error trajectories (each zero at the first feedback edge, sampled at the reference
-    edges over the whole run), as a share of the step the loop sees, the net phase error.
+    edges over the whole run), as a share of the reference step by itself (its size, the step measured
+    at the detector); step_error_net_pct the same difference as a share of the net.
+  * The loop's own offset: phase_offset_ps is the mean phase error at the detector (fb minus ref) over
+    the rows' window less the modulator's share of it, the mean over the same reference edges of the
+    model's phase errors from the same start with a matched pump (pll_model.matched_pump: up and down
+    currents both their mean, so that its only error in lock is the modulator's), which is printed as
+    modulator_share_ps (tools/loopmeas.py offset_without_modulator). The pump bench's
+    static_phase_error_ps is ref minus fb: the other sign.
+  * The oscillator against the model's curve: vco_offset_ppm, the clk cycles counted over the rows'
+    window against those that the model's curve of the preset band gives along the run's own vtune
+    (tools/loopmeas.py vco_offset_ppm; positive when the oscillator runs above the curve), at the lock
+    voltage; vco_offset_run_ppm the same from OFFSET_FROM (20 ns, after the oscillator's start-up) to
+    the end; a comment line gives the window's offset against the five-point block table's curve.
 Printed: lock_tie_pp_ps (peak-to-peak time interval error of clk over the last 200 ns against an
 ideal clock at N times the reference, aligned in phase alone), power_mw (mean supply power of vdda
 and vddd over the same window), ref_spur_dbc only when the run ends in lock (lock_tie_pp_ps at most
 LOCKED_TIE_PS: the row defines the spur in lock), step_error_pct, and the bench's own figures
-init_phase_error_ps (the first detector pair, fb minus reference), start_net_ps, final_phase_error_ps,
-vtune_end_v, model_lock_us.
+step_error_net_pct, init_phase_error_ps (the first detector pair, fb minus reference), start_net_ps,
+final_phase_error_ps (the mean over the window), phase_offset_ps, modulator_share_ps, vco_offset_ppm,
+vco_offset_run_ppm, vtune_end_v, model_lock_us. RUNDIR/model_params.json holds the model's parameters.
 
 Environment (signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD.
 Outside signoff the bench makes its own header and cells with tools/sim.py in --dir.
 """
 import argparse
+import json
 import math
 import os
 import re
@@ -101,23 +131,29 @@ LOCKED_TIE_PS = 20.0                 # in lock: the lock rows' bar on the time i
 XTRTOL = 7
 START_MAX = 30e-9                    # the start run ends at fb's first edge, and at 30 ns at the latest
 # The start: the reference's first edge reaches the detector STEP_TARGET after the divider's first
-# (negative: before it). The modulator's own start adds to it: out of reset the MASH 1-1-1 gives ratio
-# 24 for its first periods, and fb's open-loop phase settles mash_lead() = 329 ps ahead of where it
-# started. The net phase error, fb ahead of the reference by 329 + STEP_TARGET = 264 ps, is what the
-# loop corrects (notes/loop-start-step.md: the model's lock at every corner for candidate steps and
-# modulator states). The source's edge goes the receiver's delay earlier (receiver_deck, measured at
-# the corner); the step actually made is measured at the detector (init_phase_error_ps) and is what
-# the model, the net and the comparison use.
-STEP_TARGET = -65e-12
+# (negative: before it), a reference step of 600 ps with fb behind. The modulator's own start adds the
+# other way: out of reset the MASH 1-1-1 gives ratio 24 for its first periods, and fb's open-loop phase
+# settles mash_lead() = 329 ps ahead of where it started, so the net phase error is 329 + STEP_TARGET =
+# -271 ps (fb behind). Either sign of a step of at least 250 ps by itself would do; the model's lock for
+# each corner and step (notes/loop-start-step.md) is shortest for a step opposite the lead whose net is
+# still 250 ps or more. The source's edge goes the receiver's delay earlier (receiver_deck, measured at
+# the corner); the step actually made is measured at the detector (init_phase_error_ps) and is what the
+# model, the net and the comparison use.
+STEP_TARGET = -600e-12
 RX_EDGE = 1e-9                       # the receiver run's one edge
 # The detector at the start: a DN flop left set by the operating point (fb high there) would sink the
 # pump's current from t = 0 to the first reference edge; one reference pulse at CLEAR_AT clears it.
 CLEAR_AT, CLEAR_HIGH = 0.05e-9, 1.0e-9
 CLEAR_IDLE = 2.0e-9                  # the detector idle from this long after the pulse (slow: reset by 1.2 ns)
 START_SAVES = ("v(xpll.up)", "v(xpll.dn)", "v(xpll.cpout)", "v(xpll.xlpf.z)")
-# The start is large against the MASH's own phase wander and outside the detector's steeper region
-# within about 150 ps of zero; a net phase error under NET_MIN fails the bench.
+# The reference step by itself is at least STEP_MIN, and the net phase error at least NET_MIN (either
+# sign): large against the MASH's own phase wander at the detector (193 ps rms open loop) and outside the
+# detector's steeper region within about 150 ps of zero; a start short of either fails the bench.
+STEP_MIN = 250e-12
 NET_MIN = 250e-12
+# The oscillator's offset against the model's curve over the whole run is taken from OFFSET_FROM on
+# (its start-up, from the kick at 0.1 ns, settles within 10 ppm by about 12 ns).
+OFFSET_FROM = 20e-9
 # Length: the model's predicted lock for this start (the first reference edge after which the
 # output's TIE over the trailing 200 ns stays under 20 ps, counted from the first fb edge), plus
 # LOCK_MARGIN, in whole reference cycles (notes/loop-start-step.md).
@@ -130,12 +166,14 @@ def bits(value, width):
 
 
 def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, stop_at_fb=False, klu=True,
-         clear_at=None, extra_saves=()):
+         clear_at=None, extra_saves=(), nodesets=None, op_only=False):
     """The closed-loop deck. stop_at_fb: the transient stops at the divider's first rising edge (fb
     below 0.3 vdd after 0.2 ns, then above vdd/2), at t_stop at the latest. klu: `.options klu`.
     clear_at: one more reference pulse (CLEAR_HIGH long) from that time, ahead of the periodic train,
     whose edge clears a DN flop that the operating point left set. extra_saves: vectors saved besides
-    the bench's own."""
+    the bench's own. nodesets: {node: volts}, the operating point's starting values (.nodeset).
+    op_only: the operating point alone (a transient of one 0.1 ps step), every vector written to
+    OP_DATA."""
     # Constant codes come from one kit tie-high and one tie-low cell, as synthesis maps constants.
     codes = ["xtiehi one vdrv 0 sg13g2_tiehi", "xtielo zero vdrv 0 sg13g2_tielo"]
     level = {1: "one", 0: "zero"}
@@ -157,11 +195,10 @@ def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, sto
 .include "{ROOT}/spice/vco.spice"
 .include "{ROOT}/spice/div.spice"
 .include "{ROOT}/spice/pll.spice"
-.option method=trap rshunt=1e8
+.option method=trap
 {".options klu" if klu else "* (KLU off: the Sparse 1.3 solver)"}
-* rshunt: 100 Mohm from every node to ground, without which the operating point does not converge
-* (the divider's TSPC nodes float at DC); its leak is 6 nA at mid-rail, 0.4 ps of static phase error
-* against the pump's 100 uA, and a 0.5 us time constant on a 5 fF dynamic node that holds for 2 ns.
+* no node shunt (rshunt): the operating point is reached from the cells' own states below and, as
+* .nodeset, the node voltages of the bench's own operating-point run (notes/loop-operating-point.md)
 * the loop's two supplies (their power is power_mw), and the supply of the bench's drivers and the
 * logic's output cells (reference inverters, tie cells, ratio buffers), which is not the loop's
 vdda vdda 0 {{vdd}}
@@ -206,6 +243,14 @@ cw0 r0 0 {{5f*cap_cpara}}
 * the divider's clock starts low (clkb high): buf holds both at its last stage's switching point at DC,
 * where the divider's TSPC cells have no unique DC state (xschem/buf.sch)
 .ic v(clk)=0 v(clkb)={{vdd}}
+* the divider's dynamic nodes as its cells hold them with their clocks low: each tspc23's an and bn,
+* which float once its clock has fallen, at 0 (its output, the next stage's clock, low too), but the
+* last stage's an high, so that every stage's modulus output is low and the retimer, whose qn is held
+* high (fb low), keeps fb low at the first rise of clk; and the detector's DN flop armed and idle like
+* the UP flop (ad and bd high, sd low): with fb low it holds that state, and no DN request is left on
+.ic {DIVIDER_IC}
+.ic v(xpll.xpfd.ad)={{vdd}} v(xpll.xpfd.bd)={{vdd}} v(xpll.xpfd.sd)=0
+{nodeset_lines(nodesets)}
 * start-up kick: a noiseless simulator has no noise to start the oscillator from its symmetric
 * operating point, so a 0.2 pC pulse (2 mA for 100 ps at 0.1 ns) across the tank stands in for it
 * (a bench stimulus, gone before the first divider edge; the coil shorts any DC differential, so an
@@ -215,13 +260,63 @@ ikick xpll.outn xpll.outp pulse(0 2m 0.1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 set xtrtol={xtrtol}
-save {saves}
-{stop_lines(vdd) if stop_at_fb else tran_line(t_stop)}
-rusage all
-wrdata loop.txt {saves}
+{OP_CONTROL if op_only else control_lines(saves, stop_lines(vdd) if stop_at_fb else tran_line(t_stop))}
 .endc
 .end
 """
+
+
+def control_lines(saves, tran):
+    return "\n".join([f"save {saves}", tran, "rusage all", f"wrdata loop.txt {saves}"])
+
+
+# The operating point alone: one 0.1 ps step of the transient (its initial solution, with the deck's .ic),
+# every vector written.
+OP_DATA = "op.txt"
+OP_CONTROL = f"tran 1e-13 1e-13 0 1e-13\nwrdata {OP_DATA} all"
+# ngspice's words for an operating point that Newton's method alone did not reach
+OP_WORDS = re.compile(r"(?i)singular matrix|gmin stepping|source stepping|transient op")
+# the divider's dynamic nodes given their held state at the operating point (spice/div.spice)
+DIVIDER_IC = " ".join([f"v(xpll.xdiv.x{k}.{n})={'{vdd}' if (k, n) == (3, 'an') else 0}" for k in range(4) for n in ("an", "bn")]
+                      + ["v(xpll.xdiv.qn)={vdd}"])
+
+
+def nodeset_lines(nodesets):
+    """`.nodeset` lines (eight nodes a line) for {node: volts}; empty for None."""
+    if not nodesets:
+        return "* (no .nodeset: the operating-point run itself)"
+    items = [f"v({name})={value:.9g}" for name, value in sorted(nodesets.items())]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
+
+
+def op_nodes(vectors, deck_text):
+    """The circuit's node voltages of an operating-point run (OP_DATA's first row): every vector that
+    names a node (not a branch current or a device's internal node: no `#` but at the end, which
+    Magic's extracted names have), less the nodes that the deck's own sources or .ic fix. ValueError
+    without any."""
+    fixed = set()
+    for line in deck_text.splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0].lower().startswith("v") and not tok[0].lower().startswith("v("):
+            fixed.update(t.lower() for t in tok[1:3])
+        if tok and tok[0].lower() == ".ic":
+            fixed.update(m.lower() for m in re.findall(r"v\(([^)]+)\)", line))
+    fixed.discard("0")
+    out = {}
+    for name, values in vectors.items():
+        bare = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if bare == "time" or "#" in bare[:-1] or bare.lower() in fixed or bare.startswith("i("):
+            continue
+        out[bare] = float(values[0])
+    if not out:
+        raise ValueError("the operating-point run wrote no node voltage")
+    return out
+
+
+def op_problems(log_text):
+    """The lines of an ngspice log that say its operating point needed more than Newton's method
+    (singular matrix, gmin or source stepping, a transient op)."""
+    return [line.strip() for line in log_text.splitlines() if OP_WORDS.search(line)]
 
 
 def tran_line(t_stop):
@@ -236,11 +331,12 @@ def stop_lines(vdd):
                       "delete all", f"stop when v(fb) > {0.5 * vdd:.4f}", "resume"])
 
 
-def receiver_deck(header, netlist, vdd, t_edge=RX_EDGE):
+def receiver_deck(header, netlist, vdd, t_edge=RX_EDGE, nodesets=None, op_only=False):
     """The reference receiver of the loop deck (the same source, 50 ohm and two kit inverters) alone,
     loaded as ref_in is in spice/pll.spice: the detector's ref input and the window monitor's clock,
     those cells' other inputs as at the loop's start (fb low, the monitor's thresholds and input from a
-    bias cell); one edge at t_edge. Its delay places the loop's first reference edge."""
+    bias cell); one edge at t_edge. Its delay places the loop's first reference edge. nodesets and
+    op_only as for deck()."""
     import blocks
     cells = blocks.read_text(netlist)
     pfd = blocks.instance("xpfd", "pfd", blocks.subckt_ports(cells, "pfd"),
@@ -256,7 +352,9 @@ def receiver_deck(header, netlist, vdd, t_edge=RX_EDGE):
     return f"""* UVULA-TICK reference receiver and its load in the loop (written by benches/loop.py)
 .include "{header}"
 .include "{netlist}"
-.option method=trap rshunt=1e8
+.option method=trap
+* no node shunt: the detector's flops armed and idle as in the loop deck, and the node voltages of the
+* bench's own operating-point run as .nodeset
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -268,12 +366,12 @@ xtielo zero vddd 0 sg13g2_tielo
 {pfd}
 {vtmon}
 {bias}
+.ic v(xpfd.au)={{vdd}} v(xpfd.bu)={{vdd}} v(xpfd.su)=0 v(xpfd.ad)={{vdd}} v(xpfd.bd)={{vdd}} v(xpfd.sd)=0
+{nodeset_lines(nodesets)}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref_in)
-tran 1p {t_edge + 1e-9:.6e} 0 1p
-wrdata receiver.txt v(ref_in)
+{OP_CONTROL if op_only else chr(10).join(["save v(ref_in)", f"tran 1p {t_edge + 1e-9:.6e} 0 1p", "wrdata receiver.txt v(ref_in)"])}
 .endc
 .end
 """
@@ -292,23 +390,30 @@ def receiver_delay(time, ref_in, vdd, t_edge=RX_EDGE):
     return delay
 
 
-DETECTOR_IC_NODES = ("au", "bu", "su")
+DETECTOR_IC_NODES = ("au", "bu", "su", "ad", "bd", "sd")
+DIVIDER_IC_NODES = {"tspc23": ("an", "bn"), "div": ("qn",)}
 
 
-def check_detector_nodes(cells_text, nodes=DETECTOR_IC_NODES):
-    """ValueError unless the pfd subcircuit in CELLS_TEXT has every node that the deck's .ic names (an
+def check_detector_nodes(cells_text, nodes=DETECTOR_IC_NODES, cell="pfd"):
+    """ValueError unless subcircuit CELL in CELLS_TEXT has every node that the deck's .ic names (an
     .ic on a node that is not there would be dropped without a word)."""
-    import re
     joined = re.sub(r"\n\+", " ", cells_text)
-    found = re.search(r"(?ims)^\.subckt\s+pfd\s(.*?)^\.ends", joined)
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s(.*?)^\.ends", joined)
     if not found:
-        raise ValueError("the netlist has no .subckt pfd")
+        raise ValueError(f"the netlist has no .subckt {cell}")
     names = set()
     for line in found.group(1).splitlines():
         names.update(tok for tok in line.split() if "=" not in tok)
     missing = [n for n in nodes if n not in names]
     if missing:
-        raise ValueError(f"the detector has no node(s) {', '.join(missing)} for the deck's initial state")
+        raise ValueError(f"the {cell} cell has no node(s) {', '.join(missing)} for the deck's initial state")
+
+
+def check_initial_state_nodes(cells_text, div_text):
+    """check_detector_nodes for the detector's and the divider's nodes that the deck's .ic names."""
+    check_detector_nodes(cells_text)
+    check_detector_nodes(cells_text, DIVIDER_IC_NODES["tspc23"], "tspc23")
+    check_detector_nodes(div_text, DIVIDER_IC_NODES["div"], "div")
 
 
 def detector_at_start(time, up, dn, vdd):
@@ -329,7 +434,9 @@ def detector_idle(time, up, dn, vdd, t_from, t_to):
                          f"(UP up to {up[sel].max():.3f} V, DN up to {dn[sel].max():.3f} V)")
 
 
-def run_ngspice(folder, name, text, data="loop.txt"):
+def run_ngspice(folder, name, text, data="loop.txt", op_check=True):
+    """Run deck NAME in FOLDER; (time, vectors) of its DATA file. SystemExit on an ngspice error word, a
+    missing waveform, or (op_check) an operating point that needed more than Newton's method."""
     (folder / name).write_text(text)
     (folder / data).unlink(missing_ok=True)           # a waveform from an earlier run is never read
     log = folder / (name + ".log")
@@ -342,6 +449,10 @@ def run_ngspice(folder, name, text, data="loop.txt"):
     if done.returncode != 0 or bad:
         raise SystemExit(f"loop bench: ngspice failed in {folder / name} (exit {done.returncode}): "
                          f"{bad[0] if bad else 'see ' + str(log)}")
+    problems = op_problems(body)
+    if op_check and problems:
+        raise SystemExit(f"loop bench: the operating point of {folder / name} was not reached by Newton's method "
+                         f"from its .nodeset: {problems[0]}")
     data = folder / data
     if not data.exists():
         raise SystemExit(f"loop bench: ngspice wrote no waveform in {folder}")
@@ -406,13 +517,16 @@ def mash_lead(f_vco, n=5000, settle=50):
     return -float(np.mean(phase[settle:]))
 
 
-def start_net(step_s, lead_s, least=NET_MIN):
-    """The net phase error of the start (s, fb ahead of the reference): the step made at the detector
-    plus the modulator's lead. ValueError if under LEAST (or not finite)."""
-    net = float(step_s) + float(lead_s)
-    if not (math.isfinite(net) and net >= least):
-        raise ValueError(f"the start's net phase error is {net * 1e12:.1f} ps ({step_s * 1e12:.1f} ps at the detector "
-                         f"and {lead_s * 1e12:.1f} ps of the modulator's start), under the {least * 1e12:.0f} ps it needs")
+def start_net(step_s, lead_s, step_min=STEP_MIN, net_min=NET_MIN):
+    """The net phase error of the start (s, positive with fb ahead of the reference): the reference step
+    made at the detector (fb ahead by step_s) plus the modulator's lead. ValueError unless the step by
+    itself is at least STEP_MIN in size and the net at least NET_MIN in size (either sign), both finite."""
+    step_s, lead_s = float(step_s), float(lead_s)
+    net = step_s + lead_s
+    if not (math.isfinite(net) and abs(step_s) >= step_min and abs(net) >= net_min):
+        raise ValueError(f"the start is a reference step of {step_s * 1e12:.1f} ps at the detector and a net phase error "
+                         f"of {net * 1e12:.1f} ps (with {lead_s * 1e12:.1f} ps of the modulator's start): it needs a step "
+                         f"of at least {step_min * 1e12:.0f} ps and a net of at least {net_min * 1e12:.0f} ps, either sign")
     return net
 
 
@@ -426,13 +540,31 @@ def run_cycles(lock_s, margin_s=LOCK_MARGIN):
 
 def step_error_pct(t_rel, te_tr, t_model, te_model, step_s):
     """Largest |te_tr - te_model| over the reference edges t_rel (s after the first feedback edge),
-    the model's trajectory interpolated there, as a share (%) of the step."""
-    if step_s <= 0 or len(t_rel) == 0:
+    the model's trajectory interpolated there, as a share (%) of the size of the step step_s (either
+    sign: the reference step, or for comparison the net)."""
+    if not (math.isfinite(step_s) and step_s != 0) or len(t_rel) == 0:
         raise ValueError("step_error_pct: no step or no edges")
     if t_rel[-1] > t_model[-1] + 1e-12:
         raise ValueError("step_error_pct: the model's run is shorter than the transistor run")
     diff = te_tr - np.interp(t_rel, t_model, te_model)
-    return 100.0 * float(np.max(np.abs(diff))) / step_s, diff
+    return 100.0 * float(np.max(np.abs(diff))) / abs(step_s), diff
+
+
+def within_grid(vtune, grid, what):
+    """ValueError unless every vtune lies within the measured grid's span."""
+    vtune = np.asarray(vtune, float)
+    if vtune.size == 0 or not np.all(np.isfinite(vtune)):
+        raise ValueError(f"{what}: no tuning voltages")
+    if vtune.min() < grid[0] or vtune.max() > grid[-1]:
+        raise ValueError(f"{what} runs vtune over {vtune.min():.4f}..{vtune.max():.4f} V, outside the preset band's "
+                         f"measured {grid[0]:.4f}..{grid[-1]:.4f} V")
+
+
+def curve_of(params, band, fine):
+    """The model's tuning curve of BAND at FINE and the corner's temperature, as a function of vtune."""
+    import pll_model as pm
+    p = pm.as_params(params)
+    return lambda v: np.asarray(p.vco.freq(band, fine, np.asarray(v, float), p.temp_c), float)
 
 
 def main(argv):
@@ -462,7 +594,6 @@ def main(argv):
             for v in (value if isinstance(value, (list, tuple)) else [value]):
                 print(f"{name} = {float(v):.6g}")
         sys.stdout.flush()
-        import json
         block_s = json.loads((folder / "model" / "blocks_log.json").read_text())["seconds"]
         if corner == bench.NOISE_CORNER:
             # the jitter estimate: its measurements started beside the block runs once the corner's
@@ -498,20 +629,48 @@ def main(argv):
     window = args.window if args.window is not None and design else WINDOW
     t_measured = clock.time()
     compile_mash(folder)
+    # The preset band's own tuning curve on a fine vtune grid (blocks.submit_band), over the span that the
+    # model, on the table, runs vtune through from this start (with BAND_MARGIN beyond each end): the
+    # model that sizes the run and is compared with the transistors takes this curve (the table's five
+    # points 0.15 V apart leave its fitted curve up to 150 ppm off between them). It runs beside the
+    # start run and the receiver's run.
+    band_runner = blocks.Runner(folder / "band", 1)
+    try:
+        span = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
+                             step_s=STEP_TARGET, t_stop=PREDICT_SPAN)["vtune_v"]
+        grid = blocks.band_grid(min(float(np.min(span)), preset["vtune"]), max(float(np.max(span)), preset["vtune"]))
+        band_run = blocks.submit_band(band_runner, "vco_band", header, netlist, vdd, params["temp_c"], preset["band"],
+                                      grid, params["vco"]["fine_unit_hz"], preset["fine"])
+        if blocks.block_jobs() < 2:
+            band_run.result()            # one ngspice process at a time: it runs before the start run
+    except (blocks.BlockError, ValueError) as error:
+        band_runner.close()
+        raise SystemExit(f"loop bench: {error}")
 
     # First run: the reference held low, ended at the divider's first rising edge. Where the operating
     # point leaves the detector's DN flop set (fb high there), it runs again with one reference pulse
     # at CLEAR_AT that clears it; the detector must then be idle until the start.
     t_start = clock.time()
     try:
-        check_detector_nodes(Path(netlist).read_text())
+        check_initial_state_nodes(Path(netlist).read_text(), (ROOT / "spice/div.spice").read_text())
     except (ValueError, OSError) as error:
+        raise SystemExit(f"loop bench: {error}")
+    # The operating point: a run of the operating point alone (ngspice may take its own gmin or source
+    # stepping there), whose node voltages every later run of the deck takes as .nodeset; each of those
+    # must then reach its operating point by Newton's method alone, or the bench fails (run_ngspice).
+    op_text = deck(header, netlist, preset, 1.0, START_MAX, vdd=vdd, klu=not args.no_klu, op_only=True)
+    _, op_vectors = run_ngspice(folder, "loop_op.spice", op_text, data=OP_DATA, op_check=False)
+    op_notes = op_problems((folder / "loop_op.spice.log").read_text(errors="replace"))
+    try:
+        nodesets = op_nodes(op_vectors, op_text)
+    except ValueError as error:
         raise SystemExit(f"loop bench: {error}")
     clear_at = None
     for attempt in range(2):
         time, vectors = run_ngspice(folder, "loop_start.spice",
                                     deck(header, netlist, preset, 1.0, START_MAX, vdd=vdd, stop_at_fb=True,
-                                         klu=not args.no_klu, clear_at=clear_at, extra_saves=START_SAVES))
+                                         klu=not args.no_klu, clear_at=clear_at, extra_saves=START_SAVES,
+                                         nodesets=nodesets))
         up, dn = loopmeas.pick(vectors, "v(xpll.up)"), loopmeas.pick(vectors, "v(xpll.dn)")
         try:
             up0, dn0 = detector_at_start(time, up, dn, vdd)
@@ -537,7 +696,14 @@ def main(argv):
     t_start_run = clock.time() - t_start
     start_ns = time[-1] * 1e9
     # the receiver's delay at this corner, its load as in the loop: the source's edge goes that much earlier
-    rx_time, rx_vectors = run_ngspice(folder, "receiver.spice", receiver_deck(header, netlist, vdd), data="receiver.txt")
+    rx_op_text = receiver_deck(header, netlist, vdd, op_only=True)
+    _, rx_op = run_ngspice(folder, "receiver_op.spice", rx_op_text, data=OP_DATA, op_check=False)
+    try:
+        rx_nodesets = op_nodes(rx_op, rx_op_text)
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {error}")
+    rx_time, rx_vectors = run_ngspice(folder, "receiver.spice", receiver_deck(header, netlist, vdd, nodesets=rx_nodesets),
+                                      data="receiver.txt")
     try:
         rx_delay = receiver_delay(rx_time, loopmeas.pick(rx_vectors, "ref_in"), vdd)
     except (ValueError, loopmeas.MeasureError) as error:
@@ -545,13 +711,24 @@ def main(argv):
     ref_delay = fb_edges[0] + STEP_TARGET - rx_delay
     try:
         start_net(STEP_TARGET, mash_lead(N_RATIO * FREF))     # the start planned (the one made is checked after)
-    except ValueError as error:
+        vco_band = band_run.result()
+    except (ValueError, blocks.BlockError) as error:
         raise SystemExit(f"loop bench: {error}")
+    finally:
+        band_runner.close()
+    t_band = band_runner.seconds.get("vco_band", float("nan"))
+    # the model of the loop: the corner's block measurements with the preset band's fine curve
+    model_params = {**params, "vco": vco_band}
+    (folder / "model_params.json").write_text(json.dumps(model_params, indent=1) + "\n")
     # The model's prediction of this start, before the transistor run; the run's length from it.
-    predicted = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], x0,
+    predicted = pm.phase_step(model_params, preset["band"], preset["fine"], preset["icp"], x0,
                               step_s=STEP_TARGET, t_stop=PREDICT_SPAN)
     if not math.isfinite(predicted["lock_time_s"]):
         raise SystemExit(f"loop bench: the model predicts no lock within {PREDICT_SPAN * 1e6:.1f} us of this start")
+    try:
+        within_grid(predicted["vtune_v"], grid, "the model's prediction")
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {error}")
     cycles = run_cycles(predicted["lock_time_s"])
     if args.cycles is not None and design:
         cycles = args.cycles
@@ -561,15 +738,21 @@ def main(argv):
           f"lock at {predicted['lock_time_s'] * 1e9:.0f} ns after it for a step of {STEP_TARGET * 1e12:.0f} ps; "
           f"the reference receiver's delay {rx_delay * 1e12:.1f} ps; "
           f"{'a reference pulse at %.2f ns clears the DN flop that the operating point left set; ' % (clear_at * 1e9) if clear_at else ''}"
-          f"the filter's nodes at that edge {x0[0]:.4f}, {x0[1]:.4f}, {x0[2]:.4f} V; "
-          f"{cycles} reference cycles ({t_stop * 1e9:.0f} ns)")
+          f"the filter's nodes at that edge {x0[0]:.4f}, {x0[1]:.4f}, {x0[2]:.4f} V; the preset band's curve measured at "
+          f"{len(grid)} points {grid[0]:.4f}..{grid[-1]:.4f} V ({t_band:.0f} s); "
+          f"{cycles} reference cycles ({t_stop * 1e9:.0f} ns: the model's lock and {LOCK_MARGIN * 1e9:.0f} ns); the operating "
+          f"point from {len(nodesets)} node voltages of its own run"
+          f"{' (which took: ' + '; '.join(sorted(set(op_notes))) + ')' if op_notes else ''}")
 
     t_run = clock.time()
     time, vectors = run_ngspice(folder, "loop.spice", deck(header, netlist, preset, ref_delay, t_stop, vdd=vdd,
-                                                           klu=not args.no_klu, clear_at=clear_at))
+                                                           klu=not args.no_klu, clear_at=clear_at, nodesets=nodesets))
     t_done = clock.time()
-    figures = loopmeas.measure(time, vectors, FREF, N_RATIO, window, clock="clk", threshold=vdd / 2,
-                               supplies=[("i(vdda)", vdd), ("i(vddd)", vdd)])
+    try:
+        figures = loopmeas.measure(time, vectors, FREF, N_RATIO, window, clock="clk", threshold=vdd / 2,
+                                   supplies=[("i(vdda)", vdd), ("i(vddd)", vdd)])
+    except loopmeas.MeasureError as error:
+        raise SystemExit(f"loop bench: {error}")
     ref = loopmeas.rising_edges(time, loopmeas.pick(vectors, "ref_in"), vdd / 2)
     fb = loopmeas.rising_edges(time, loopmeas.pick(vectors, "fb"), vdd / 2)
     clk = loopmeas.rising_edges(time, loopmeas.pick(vectors, "clk"), vdd / 2)
@@ -593,22 +776,35 @@ def main(argv):
     except ValueError as error:
         raise SystemExit(f"loop bench: {error}")
     figures["start_net_ps"] = net_s * 1e12
-    model = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], x0,
+    model = pm.phase_step(model_params, preset["band"], preset["fine"], preset["icp"], x0,
                           step_s=step_s, t_stop=time[-1] - t0 + 20e-9)
+    # the same loop with a matched pump: its only phase error in lock is the modulator's
+    matched = pm.phase_step(pm.matched_pump(model_params), preset["band"], preset["fine"], preset["icp"], x0,
+                            step_s=step_s, t_stop=time[-1] - t0 + 20e-9)
     at = t_ref[t_ref >= t0]
     te_tr = output_te(clk, t0, at)
+    curve = curve_of(model_params, preset["band"], preset["fine"])
     try:
-        figures["step_error_pct"], diff = step_error_pct(at - t0, te_tr, model["ref_time_s"], model["te_s"], net_s)
-    except ValueError as error:
+        within_grid(model["vtune_v"], grid, "the model's run")
+        figures["step_error_pct"], diff = step_error_pct(at - t0, te_tr, model["ref_time_s"], model["te_s"], step_s)
+        figures["step_error_net_pct"], _ = step_error_pct(at - t0, te_tr, model["ref_time_s"], model["te_s"], net_s)
+        figures["vco_offset_ppm"] = loopmeas.vco_offset_ppm(time, vtune, clk, curve, time[-1] - window, time[-1])
+        figures["vco_offset_run_ppm"] = loopmeas.vco_offset_ppm(time, vtune, clk, curve, OFFSET_FROM, time[-1])
+        table_offset = loopmeas.vco_offset_ppm(time, vtune, clk, curve_of(params, preset["band"], preset["fine"]),
+                                               time[-1] - window, time[-1])
+        figures["phase_offset_ps"], figures["modulator_share_ps"] = loopmeas.offset_without_modulator(
+            t_ref, err, matched["ref_time_s"] + t0, matched["phase_error_s"] * 1e12, time[-1] - window, time[-1], 1 / FREF)
+    except (ValueError, loopmeas.MeasureError) as error:
         raise SystemExit(f"loop bench: {error}")
     te_model = np.interp(at - t0, model["ref_time_s"], model["te_s"])
     np.savetxt(folder / "step.txt", np.column_stack([at - t0, te_tr, te_model]),
-               header=f"t_after_first_fb_s te_transistors_s te_model_s (net step {net_s:.6e} s: {step_s:.6e} s at the "
-                      f"detector and the modulator's start, corner {corner})")
+               header=f"t_after_first_fb_s te_transistors_s te_model_s (reference step {step_s:.6e} s at the detector, "
+                      f"fb ahead; net with the modulator's start {net_s:.6e} s; corner {corner})")
     figures["model_lock_us"] = float(model["lock_time_s"]) * 1e6
 
-    names = ["lock_tie_pp_ps", "power_mw", "step_error_pct", "init_phase_error_ps", "start_net_ps",
-             "final_phase_error_ps", "vtune_end_v", "model_lock_us"]
+    names = ["lock_tie_pp_ps", "power_mw", "step_error_pct", "step_error_net_pct", "init_phase_error_ps",
+             "start_net_ps", "final_phase_error_ps", "phase_offset_ps", "modulator_share_ps", "vco_offset_ppm",
+             "vco_offset_run_ppm", "vtune_end_v", "model_lock_us"]
     if figures["lock_tie_pp_ps"] <= LOCKED_TIE_PS:
         names.insert(1, "ref_spur_dbc")
     else:
@@ -616,6 +812,8 @@ def main(argv):
               f"{figures['lock_tie_pp_ps']:.1f} ps peak to peak over the last {window * 1e9:.0f} ns)")
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
+    print(f"# the preset {preset['vtune']:.4f} V (the table's curve); the lock voltage {figures['vtune_end_v']:.4f} V; "
+          f"the oscillator against the five-point table's curve over the same window: {table_offset:+.0f} ppm")
     sim_ns = (time[-1]) * 1e9
     print(f"# loop bench at {corner}: blocks {t_measured - started:.0f} s, start run {t_start_run:.0f} s for "
           f"{start_ns:.2f} ns, transistor run {t_done - t_run:.0f} s "

@@ -107,15 +107,29 @@ NOTE_WORDS = ("singular matrix", "gmin stepping failed", "source stepping")
 FIT_RMS_MAX = 0.01        # rms of the fit's log-magnitude and phase (rad) residuals
 
 # VCO windows (length, settle), s; a setting is (band, fine, vtune, length, settle)
-VCO_START = 4e-9
-VCO_STEP = 5e-12
+VCO_START = 8e-9                     # the first window starts here: the oscillator's start-up takes about 12 ns
+# The loop deck's own largest step (benches/loop.py MAX_STEP, 50 a cycle at 3.7 GHz): under trap an LC
+# oscillator runs slow by about (2 pi f h)^2 / 12 (0.09% at 5.4 ps), so the block runs take the loop's
+# step, or their curve would lie above or below the loop's own oscillator (5 ps: +110 ppm at fast)
+VCO_STEP = 1 / (50 * 3.7e9)
 VCO_EDGE = 30e-12
+# vtune: the bench's source sets it through the loop's own filter cell and also through VTUNE_RS straight
+# to the varactors' node (200 ohm: vtune settles within 1 ns of a step; against the 25 ohm of the
+# filter's C3 at twice the output frequency it changes that node's impedance by 0.8%)
+VTUNE_RS = 200.0
 COARSE_WINDOW = (3.5e-9, 2.5e-9)     # coarse pass: a band change, 1 ns measured (for choosing bands)
 BAND_WINDOW = (3.6e-9, 2.7e-9)       # first window after a band change (0.9 ns measured: 3 crossings at 3.4 GHz)
-TUNE_WINDOW = (1.25e-9, 0.35e-9)     # a vtune change on the same band (0.9 ns measured)
+TUNE_WINDOW = (2.0e-9, 1.1e-9)       # a vtune change on the same band (vtune through VTUNE_RS; 0.9 ns measured)
 FINE_WINDOW = (5.0e-9, 3.0e-9)       # a fine change (fine unit: 3 ns settling, about 7 cycles measured)
 VCO_PARTS = 2                        # transients a temperature: its bands split in two, run side by side
 VCO_MIN_CYCLES = 2
+# One band on a fine vtune grid (measure_band, for the closed loop's model): the band held from the
+# operating point (no band change in the run), the first point after the start-up, each later one after
+# a small vtune step; 3 ns measured a point (about 4 ppm of run-to-run scatter in the frequency)
+BAND_POINTS = 7
+BAND_FIRST = (11e-9, 8e-9)           # from VCO_START: the start-up settles within 10 ppm by about 12 ns
+BAND_STEP_WINDOW = (5e-9, 2e-9)      # a step of about 20 mV settles within 4 ppm in 2 ns
+BAND_MARGIN = 0.02                   # V beyond each end of the span asked for
 
 # pump detector drive (as benches/pump.py)
 PERIOD = 1 / FREF
@@ -386,17 +400,34 @@ def vco_schedule(bands, vtunes, band_window=BAND_WINDOW, first=0):
     return settings
 
 
+def vtune_loads(pll_text):
+    """The wire loads that spice/pll.spice puts on vtune (lines `NAME vtune vss {VALUE}`), as deck lines."""
+    found = re.findall(r"(?im)^\s*(c\w*)\s+vtune\s+vss\s+(\{[^}]*\}|\S+)\s*$", pll_text)
+    if not found:
+        raise BlockError("spice/pll.spice puts no wire load on vtune")
+    return [f"{name} vtune 0 {value}" for name, value in found]
+
+
 def vco_deck(header, netlist, settings, vdd, temp, nband, nfine):
     starts, stop = timeline(settings)
+    cells = read_text(netlist)
     lines = [f"* block measurement: VCO, {len(settings)} windows, {stop * 1e9:g} ns, {temp:g} C",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
              "vddv vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vddbuf vddbuf 0 {vdd}",
              "* tail: vbtail from the bias cell itself (pd low), as in the loop: the 100 uA stand-in of the",
              "* vco bench runs the tank 0.18% slower at typical (notes/blocks-vco-tail-bias.md)",
              "xtielo zero vddb 0 sg13g2_tielo",
-             instance("xbias", "bias", subckt_ports(read_text(netlist), "bias"),
+             instance("xbias", "bias", subckt_ports(cells, "bias"),
                       {**bias_nets(), "vdd": "vddb"}),
-             f"vt vtune 0 {pwl(steps([s[2] for s in settings], starts, 50e-12))}"]
+             "* vtune as the loop has it: the loop's filter cell and the wire load of spice/pll.spice on the",
+             "* varactors' node, whose capacitance holds the tank's ripple at twice the output frequency (40 mV",
+             "* peak to peak at fast; an ideal source there ran the tank 280 ppm slower than the loop,",
+             "* notes/model-vco-table-vs-loop.md); the source drives the filter's input and, through VTUNE_RS,",
+             "* vtune itself, so that a step settles within a nanosecond",
+             f"vt vset 0 {pwl(steps([s[2] for s in settings], starts, 50e-12))}",
+             instance("xlpf", "lpf", subckt_ports(cells, "lpf"), {"in": "vset", "vtune": "vtune", "vss": "0"}),
+             f"rvt vset vtune {VTUNE_RS:g}",
+             *vtune_loads((ROOT / "spice/pll.spice").read_text())]
     names = {}
     for prefix, width, index in (("b", nband, 0), ("f", nfine, 1)):
         for k in range(width):
@@ -406,14 +437,15 @@ def vco_deck(header, netlist, settings, vdd, temp, nband, nfine):
     ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     nets = {"outp": "outp", "outn": "outn", "vtune": "vtune", "vbtail": "vbtail", "vdd": "vdd", "vss": "0", **names}
     lines += [instance("xvco", "vco", ports, nets),
-              "* load: the output buffer, clk and clkb each with about 20 fF (divider input, clock pin)",
+              "* load: the output buffer, clk and clkb each with about 20 fF (the loop's own loads there, the",
+              "* divider, 50 fF clock pins and the wire, moved the tank by 1 ppm at fast)",
               "xbuf outp outn clk clkb vddbuf 0 buf",
               "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
               "* start-up kick into the tank (a bench stimulus: a real start grows from noise)",
               "ikick outn outp pulse(0 2m 0.1n 20p 20p 100p)",
               ".options method=trap",
               ".control", *control_head(temp), "set wr_singlescale", "save outp outn",
-              f"tran {VCO_STEP:g} {stop + 20e-12:.6e} 0 {VCO_STEP:g}",
+              f"tran {VCO_STEP:.4e} {stop + 20e-12:.6e} 0 {VCO_STEP:.4e}",
               "let vd = v(outp)-v(outn)", "wrdata vco.txt vd", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -455,6 +487,44 @@ def submit_vco(runner, name, header, netlist, settings, vdd, temp, widths):
 
 def run_vco(runner, name, header, netlist, settings, vdd, temp, widths):
     return submit_vco(runner, name, header, netlist, settings, vdd, temp, widths).result()
+
+
+def band_grid(v_lo, v_hi, points=BAND_POINTS, margin=BAND_MARGIN):
+    """BAND_POINTS tuning voltages, evenly spaced from v_lo - margin to v_hi + margin (rounded to 0.1 mV)."""
+    if not (math.isfinite(v_lo) and math.isfinite(v_hi) and 0.0 < v_lo <= v_hi < 1.5):
+        raise BlockError(f"no tuning span {v_lo!r}..{v_hi!r} V to measure")
+    if not (isinstance(points, int) and points >= 5):
+        raise BlockError(f"{points!r} points: need at least five for the model's curve")
+    return [round(float(v), 4) for v in np.linspace(v_lo - margin, v_hi + margin, points)]
+
+
+def band_settings(band, vtunes, fine=FINE_MID):
+    """One band from the operating point on, vtune stepping up through VTUNES (ascending)."""
+    vtunes = [float(v) for v in vtunes]
+    if len(vtunes) < 2 or any(b <= a for a, b in zip(vtunes, vtunes[1:])):
+        raise BlockError(f"vtune points {vtunes} are not ascending")
+    return [(int(band), int(fine), vtunes[0]) + BAND_FIRST] + [(int(band), int(fine), v) + BAND_STEP_WINDOW
+                                                               for v in vtunes[1:]]
+
+
+def submit_band(runner, name, header, netlist, vdd, temp, band, vtunes, fine_unit_hz, fine=FINE_MID):
+    """Queue one band's fine tuning curve (band_settings); result() is a vco section of that band alone
+    at TEMP (the layout of params["vco"]: temps_c, bands, vtune_v, f_hz, fine_mid, fine_unit_hz), whose
+    fine unit is the one given (the table's)."""
+    settings = band_settings(band, vtunes, fine)
+    ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    pending = submit_vco(runner, name, header, netlist, settings, vdd, temp,
+                         (bus_width(ports, "band"), bus_width(ports, "fine")))
+    if not (isinstance(fine_unit_hz, (int, float)) and math.isfinite(fine_unit_hz) and fine_unit_hz != 0):
+        raise BlockError(f"fine unit {fine_unit_hz!r} is not a frequency")
+
+    def read(_):
+        f = pending.result()
+        if any(b <= a for a, b in zip(f, f[1:])):
+            raise BlockError(f"band {band}: the frequency does not rise with vtune over {vtunes}: {f}")
+        return {"temps_c": [float(temp)], "bands": [int(band)], "vtune_v": [float(v) for v in vtunes],
+                "f_hz": [[[float(x) for x in f]]], "fine_mid": int(fine), "fine_unit_hz": float(fine_unit_hz)}
+    return Pending(pending.future, read)
 
 
 def predict_bands(codes, freqs, nbands):

@@ -901,6 +901,19 @@ def phase_step(params, band, fine, icp, vtune0, step_s=1.0e-9, t_stop=3.0e-6, ni
     return r
 
 
+def matched_pump(params):
+    """A copy of the params dict whose pump sources and sinks the same current, the mean of the two
+    measured ones, at every code and output voltage (the overlap kept): a loop whose detector and pump
+    deliver no net charge at zero phase error, so that its only phase error in lock is the modulator's."""
+    if not isinstance(params, dict):
+        raise ValueError("matched_pump needs the params dict")
+    pump = Pump(_get(params, "pump", "params"))
+    mean = 0.5 * (pump.i_up + pump.i_dn)
+    out = dict(params)
+    out["pump"] = {**params["pump"], "i_up_a": mean.tolist(), "i_dn_a": mean.tolist()}
+    return out
+
+
 def preset_bands(params, f_targets, temp_c=None, fine=None):
     """pick_preset's rule for many output frequencies at once: (band, vtune) arrays, band -1 and vtune
     NaN where no measured band reaches the frequency within the measured vtune range."""

@@ -2,6 +2,7 @@
 comparison with the model, the start (the modulator's lead, the net phase error and its floor, the
 reference receiver's delay, the start run's stop at fb's first edge) and the run's length (known
 answers, a factor of 2, a sign, missing input)."""
+import re
 import sys
 from pathlib import Path
 
@@ -55,6 +56,40 @@ def test_step_error_known_answer_and_factor_two():
     assert pct3 == pytest.approx(pct) and np.allclose(diff3, -diff)
 
 
+def test_step_error_is_a_share_of_the_size_of_a_negative_step():
+    t = np.linspace(0, 1e-6, 151)
+    model = -0.6e-9 * (1 - np.exp(-t / 2e-7))
+    tr = model + 30e-12 * np.sin(2 * np.pi * t / 1e-6)
+    pct, _ = loop.step_error_pct(t, tr, t, model, -0.6e-9)               # 30 ps of a 600 ps step
+    assert pct == pytest.approx(5.0, abs=0.05)
+    net, _ = loop.step_error_pct(t, tr, t, model, -0.27e-9)              # against a net of 270 ps
+    assert net == pytest.approx(100 * 30 / 270, abs=0.05)
+    with pytest.raises(ValueError):
+        loop.step_error_pct(t, tr, t, model, float("nan"))
+
+
+def test_within_grid_and_the_model_s_curve():
+    grid = [0.60, 0.62, 0.64, 0.66, 0.68, 0.70, 0.72]
+    loop.within_grid(np.array([0.61, 0.65, 0.71]), grid, "a run")
+    with pytest.raises(ValueError, match="outside"):
+        loop.within_grid(np.array([0.61, 0.73]), grid, "a run")
+    with pytest.raises(ValueError, match="outside"):
+        loop.within_grid(np.array([0.59, 0.65]), grid, "a run")
+    with pytest.raises(ValueError):
+        loop.within_grid(np.array([]), grid, "a run")
+    vt = [0.3, 0.45, 0.6, 0.75, 0.9]
+    params = {"fref_hz": 150e6, "temp_c": 27.0,
+              "vco": {"temps_c": [27.0], "bands": [11], "vtune_v": vt, "f_hz": [[[3.6e9 + 0.1e9 * (v - 0.6) for v in vt]]],
+                      "fine_mid": 8, "fine_unit_hz": 1e6},
+              "pump": {"icp_codes": [1, 2], "vout_v": [0.3, 0.9], "i_up_a": [[1e-5, 1e-5], [2e-5, 2e-5]],
+                       "i_dn_a": [[1e-5, 1e-5], [2e-5, 2e-5]], "overlap_s": 4e-10},
+              "filter": {"r1_ohm": 1e4, "c1_f": 1e-12, "c2_f": 1e-10, "r3_ohm": 1e4, "c3_f": 1e-12},
+              "bias": {"vmid_v": 0.6, "vthi_v": 0.7, "vtlo_v": 0.5}}
+    curve = loop.curve_of(params, 11, 8)
+    assert np.allclose(curve(np.array([0.6, 0.7])), [3.6e9, 3.61e9], rtol=1e-9)
+    assert loop.curve_of(params, 11, 9)(0.6) == pytest.approx(3.601e9, rel=1e-9)     # one fine unit up
+
+
 def test_step_error_needs_the_model_to_cover_the_run():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(ValueError):
@@ -96,14 +131,23 @@ def test_mash_lead_known_answer_and_scale():
 
 
 def test_start_net_sums_the_step_and_the_lead_and_fails_short():
-    assert loop.start_net(-40e-12, 329e-12) == pytest.approx(289e-12)
+    assert loop.start_net(-600e-12, 329e-12) == pytest.approx(-271e-12)       # fb behind: the net negative
+    assert loop.start_net(300e-12, 329e-12) == pytest.approx(629e-12)
     assert loop.start_net(1.07e-9, 329e-12) == pytest.approx(1.399e-9)
     with pytest.raises(ValueError):
-        loop.start_net(-100e-12, 329e-12)              # 229 ps: under the 250 ps the start needs
+        loop.start_net(-65e-12, 329e-12)               # a net of 264 ps, but a reference step of 65 ps alone
     with pytest.raises(ValueError):
-        loop.start_net(-329e-12 - 250e-12, 329e-12)   # a step the other way: fb behind, net negative
+        loop.start_net(-300e-12, 329e-12)              # a step of 300 ps, but a net of 29 ps
+    with pytest.raises(ValueError):
+        loop.start_net(-570e-12, 329e-12)              # a net of -241 ps: under 250 in size
     with pytest.raises(ValueError):
         loop.start_net(float("nan"), 329e-12)
+
+
+def test_the_bench_s_own_start_meets_its_floors():
+    lead = loop.mash_lead(loop.N_RATIO * loop.FREF)
+    net = loop.start_net(loop.STEP_TARGET, lead)
+    assert abs(loop.STEP_TARGET) >= loop.STEP_MIN + 5e-12 and abs(net) >= loop.NET_MIN + 5e-12   # room for placement
 
 
 def test_run_cycles_is_the_prediction_plus_the_margin_rounded_up():
@@ -190,12 +234,55 @@ def test_the_clearing_pulse_rides_ahead_of_the_reference_train():
 
 def test_detector_nodes_of_the_initial_state_are_checked():
     cells = (".subckt pfd ref fb up upb dn dnb vdd vss\nXM1 au rst n1 vdd sg13_lv_pmos w=1u l=0.13u\n"
-             "XM2 bu au vdd vdd sg13_lv_pmos w=1u l=0.13u\nXQ su bu vdd vss sg13g2_inv_2\n.ends\n")
-    loop.check_detector_nodes(cells)
+             "XM2 bu au vdd vdd sg13_lv_pmos w=1u l=0.13u\nXQ su bu vdd vss sg13g2_inv_2\n"
+             "XM3 ad rst n2 vdd sg13_lv_pmos w=1u l=0.13u\nXM4 bd ad vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+             "XQd sd bd vdd vss sg13g2_inv_2\n.ends\n"
+             ".subckt tspc23 fin modin p fout modout vdd vss\nXMa an ya vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+             "XMb bn yb vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    div = ".subckt div clk r3 r2 r1 r0 fb vdd vss\nXMq qn yr vdd vdd sg13_lv_pmos w=4u l=0.13u\n.ends div\n"
+    loop.check_initial_state_nodes(cells, div)
     with pytest.raises(ValueError, match="su"):
         loop.check_detector_nodes(cells.replace("XQ su", "XQ sx"))
+    with pytest.raises(ValueError, match="sd"):
+        loop.check_initial_state_nodes(cells.replace("XQd sd", "XQd sx"), div)
+    with pytest.raises(ValueError, match="bn"):
+        loop.check_initial_state_nodes(cells.replace("XMb bn", "XMb bx"), div)
+    with pytest.raises(ValueError, match="qn"):
+        loop.check_initial_state_nodes(cells, div.replace("XMq qn", "XMq qx"))
     with pytest.raises(ValueError, match="no .subckt pfd"):
         loop.check_detector_nodes(cells.replace("pfd", "pfx"))
-    # the deck sets the UP flop's idle state on those nodes
+    # the deck sets the flops' idle states and the divider's held nodes on those nodes
     text = loop.deck("h.spice", "c.spice", {"band": 3, "fine": 8, "icp": 3, "vtune": 0.6}, 1e-9, 10e-9)
     assert ".ic v(xpll.xpfd.au)={vdd} v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.su)=0" in text
+    assert ".ic v(xpll.xpfd.ad)={vdd} v(xpll.xpfd.bd)={vdd} v(xpll.xpfd.sd)=0" in text
+    assert "v(xpll.xdiv.x3.bn)=0" in text and "v(xpll.xdiv.qn)={vdd}" in text
+
+
+def test_no_node_shunt_in_the_decks_and_the_nodesets_are_written():
+    preset = {"band": 3, "fine": 8, "icp": 3, "vtune": 0.6}
+    for text in (loop.deck("h.spice", "c.spice", preset, 1e-9, 10e-9),
+                 loop.deck("h.spice", "c.spice", preset, 1e-9, 10e-9, op_only=True)):
+        for value in re.findall(r"(?i)rshunt\s*=\s*([0-9.e+-]+)", text):
+            assert float(value) >= 1e12
+    text = loop.deck("h.spice", "c.spice", preset, 1e-9, 10e-9, nodesets={"xpll.vbn": 0.388217, "fb": 0.0})
+    assert ".nodeset v(fb)=0 v(xpll.vbn)=0.388217" in text
+    op = loop.deck("h.spice", "c.spice", preset, 1e-9, 10e-9, op_only=True)
+    assert loop.OP_CONTROL in op and "wrdata loop.txt" not in op
+
+
+def test_operating_point_nodes_and_the_words_that_fail_a_run():
+    text = loop.deck("h.spice", "c.spice", {"band": 3, "fine": 8, "icp": 3, "vtune": 0.6}, 1e-9, 10e-9, op_only=True)
+    vectors = {"time": np.array([0.0, 1e-13]), "vdda": np.array([1.2, 1.2]), "xpll.vbn": np.array([0.39, 0.39]),
+               "xpll.xbias.a_28708_n5074#": np.array([0.5, 0.5]), "vdda#branch": np.array([-6e-3, -6e-3]),
+               "n.xpll.xdiv.x2.xmpmo.nsg13_lv_pmos#NOI": np.array([0.0, 0.0]), "clk": np.array([0.0, 0.0]),
+               "xpll.xdiv.x0.an": np.array([0.0, 0.0]), "rst_n": np.array([1.2, 1.2])}
+    nodes = loop.op_nodes(vectors, text)
+    # a node of the extraction (a trailing #) is kept; branches, device-internal nodes, the sources' nodes
+    # and the nodes that the deck's .ic fixes are not
+    assert nodes == {"xpll.vbn": 0.39, "xpll.xbias.a_28708_n5074#": 0.5}
+    with pytest.raises(ValueError):
+        loop.op_nodes({"time": np.array([0.0, 1e-13])}, text)
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xpll.dn\n"
+           "Note: Source stepping completed\nInitial Transient Solution\n")
+    assert len(loop.op_problems(log)) == 3
+    assert loop.op_problems("Initial Transient Solution\nvdda 1.2\n") == []

@@ -216,3 +216,95 @@ def test_cli_fails_on_missing_file_and_vector(tmp_path):
     assert done.returncode != 0 and "no vector clk" in done.stderr
     done = cli(path, "--vectors", "clk,extra", "--fref", FREF, "--n", N, "--window", WINDOW)
     assert done.returncode != 0
+
+
+# ------------------------------------------------------- the oscillator against a tuning curve
+
+def curve_line(v):
+    """A tuning curve: 3.645 GHz at 0.6 V, 90 MHz/V."""
+    return 3.645e9 + 90e6 * (np.asarray(v, dtype=float) - 0.6)
+
+
+def oscillator(eps, t_end=200e-9, dt=5e-12, fine=10):
+    """(time, vtune, rising edges) of an oscillator running eps (a fraction) above curve_line along a
+    vtune that swings 30 mV over 80 ns; its edges from a phase integrated on a grid FINE times finer
+    than the samples the measurement gets."""
+    tf = np.arange(0.0, t_end, dt / fine)
+    vf = 0.62 + 0.03 * np.sin(2 * math.pi * tf / 80e-9)
+    ff = curve_line(vf) * (1 + eps)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (ff[1:] + ff[:-1]) * np.diff(tf))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, tf)
+    return tf[::fine], vf[::fine], edges
+
+
+@pytest.mark.parametrize("eps", [120e-6, -120e-6, 240e-6])
+def test_vco_offset_known_answer_sign_and_scale(eps):
+    t, v, e = oscillator(eps)
+    got = lm.vco_offset_ppm(t, v, e, curve_line, 20e-9, t[-1])
+    assert got == pytest.approx(eps * 1e6, abs=0.3)                 # a factor of 2 or a sign is caught
+    part = lm.vco_offset_ppm(t, v, e, curve_line, 100e-9, 150e-9)   # a span inside the run alone
+    assert part == pytest.approx(eps * 1e6, abs=0.5)
+
+
+def test_vco_offset_follows_the_run_s_own_vtune():
+    # the same oscillator judged at a fixed vtune (the curve at 0.62 V) shows the swing as an offset
+    t, v, e = oscillator(0.0)
+    flat = lm.vco_offset_ppm(t, np.full_like(v, 0.65), e, curve_line, 20e-9, 60e-9)
+    assert abs(flat) > 100
+    assert lm.vco_offset_ppm(t, v, e, curve_line, 20e-9, 60e-9) == pytest.approx(0.0, abs=0.3)
+
+
+def test_vco_offset_fails_on_garbled_input():
+    t, v, e = oscillator(100e-6, t_end=60e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.vco_offset_ppm(t, v[:-1], e, curve_line, 20e-9, 50e-9)            # vtune shorter than time
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(lm.MeasureError):
+        lm.vco_offset_ppm(t, bad, e, curve_line, 20e-9, 50e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.vco_offset_ppm(t, v, e, curve_line, 20e-9, 80e-9)                  # span beyond the data
+    with pytest.raises(lm.MeasureError):
+        lm.vco_offset_ppm(t, v, e, curve_line, 20e-9, 21e-9)                  # under ten edges
+    with pytest.raises(lm.MeasureError):
+        lm.vco_offset_ppm(t, v, e, lambda x: -curve_line(x), 20e-9, 50e-9)    # no positive frequency
+    with pytest.raises(lm.MeasureError):
+        lm.vco_offset_ppm(t, v, e[::-1], curve_line, 20e-9, 50e-9)           # edges out of order
+
+
+# ------------------------------------------------------ the loop's offset with the modulator removed
+
+def modulator_case(offset_ps, n=200):
+    """Reference edges, a modulator's share at the detector (a wander about a mean of 3.4 ps) and the
+    transistors' errors: that share plus OFFSET_PS; the transistors' edges 2 ps off the model's."""
+    period = 1 / FREF
+    k = np.arange(n)
+    t_mod = 5e-9 + k * period
+    share = 40 * np.sin(2 * math.pi * k / 7.3) + 25 * np.sin(2 * math.pi * k / 2.9) + 3.4
+    return t_mod + 2e-12, share + offset_ps, t_mod, share, period
+
+
+@pytest.mark.parametrize("offset", [-15.0, 15.0, -30.0])
+def test_offset_without_modulator_known_answer_sign_and_scale(offset):
+    t_ref, err, t_mod, share, period = modulator_case(offset)
+    t_from, t_to = t_mod[170] - 1e-9, t_mod[-1] + 1e-9                       # the last 30 edges
+    got, got_share = lm.offset_without_modulator(t_ref, err, t_mod, share, t_from, t_to, period)
+    assert got == pytest.approx(offset, abs=1e-9)
+    assert got_share == pytest.approx(np.mean(share[170:]), abs=1e-9)
+    # the plain mean of the errors carries the modulator's share (here several ps)
+    assert abs(np.mean(err[170:]) - offset) > 1.0
+
+
+def test_offset_without_modulator_fails_on_garbled_input():
+    t_ref, err, t_mod, share, period = modulator_case(-15.0)
+    span = (t_mod[170] - 1e-9, t_mod[-1] + 1e-9)
+    with pytest.raises(lm.MeasureError):                                       # the sequences half a period apart
+        lm.offset_without_modulator(t_ref + 0.5 * period, err, t_mod, share, *span, period)
+    with pytest.raises(lm.MeasureError):                                       # under five edges in the span
+        lm.offset_without_modulator(t_ref, err, t_mod, share, t_mod[-1] - 1e-9, t_mod[-1] + 1e-9, period)
+    bad = share.copy()
+    bad[180] = np.nan
+    with pytest.raises(lm.MeasureError):
+        lm.offset_without_modulator(t_ref, err, t_mod, bad, *span, period)
+    with pytest.raises(lm.MeasureError):                                       # values and times of unequal length
+        lm.offset_without_modulator(t_ref, err[:-1], t_mod, share, *span, period)

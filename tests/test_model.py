@@ -346,3 +346,30 @@ def test_model_starts_from_three_filter_node_voltages():
     drawn = pm.phase_step(params, pre["band"], 8, 3, (v - 0.4, v, v), step_s=-65e-12, t_stop=0.3e-6)
     k = np.searchsorted(clean["ref_time_s"], 60e-9)
     assert drawn["te_s"][k] > clean["te_s"][k] + 20e-12
+
+
+# ------------------------------------------------------------------------------- matched pump
+
+def test_matched_pump_takes_the_mean_and_removes_the_static_error():
+    """Integer mode (no modulator): the mismatched pump (down 3.8% above up) settles where the up pulse
+    is longer by overlap * (i_dn - i_up) / i_up (fb lags, positive), 470 ps * 0.038 / 1.004 = 17.8 ps;
+    with matched_pump the loop settles at zero. The params given are left as they were."""
+    params = synthetic(kvco=100e6)
+    before = copy.deepcopy(params)
+    matched = pm.matched_pump(params)
+    assert params == before
+    up, dn = np.array(matched["pump"]["i_up_a"]), np.array(matched["pump"]["i_dn_a"])
+    assert np.array_equal(up, dn)
+    assert np.allclose(up, 0.5 * (np.array(params["pump"]["i_up_a"]) + np.array(params["pump"]["i_dn_a"])))
+    assert matched["pump"]["overlap_s"] == params["pump"]["overlap_s"]
+
+    def settled(prm):
+        p = pm.Params(prm)
+        pre = pm.pick_preset(p, 24)
+        r = pm.phase_step(p, pre["band"], 8, 3, pre["vtune"], step_s=20e-12, t_stop=6e-6, nint=24, frac=0)
+        return float(np.nanmean(r["phase_error_s"][-50:-1]))
+    expected = 470e-12 * (1.042 - 1.004) / 1.004
+    assert settled(params) == pytest.approx(expected, rel=0.03)
+    assert abs(settled(matched)) < 0.05e-12
+    with pytest.raises(ValueError):
+        pm.matched_pump({"pump": {"icp_codes": [1]}})

@@ -33,6 +33,17 @@ Definitions
 - Power: the mean over the window of the sum of V * (-i) for each supply source. ngspice gives
   i(vsource) positive into the source's + terminal, so a supply that delivers power shows a
   negative current; a negative total power means a wrong sign or column and fails.
+- Oscillator offset against a tuning curve (vco_offset_ppm): over a span, the cycles of the
+  oscillator counted between its first and last rising edge there, against the cycles that the curve
+  f(vtune) gives over the same time along the run's own vtune (the integral of f(vtune(t)) dt on the
+  simulator's time points, trapezoidal, vtune interpolated at the two edges): (counted / curve - 1)
+  in ppm, positive when the oscillator runs above the curve. The curve is the model's; vtune moves
+  during the span, so the curve is judged along the run's own trajectory.
+- Offset with the modulator removed (offset_without_modulator): the mean over a span of the phase
+  errors at the detector, less the mean over the same reference edges of a second sequence that holds
+  the modulator's own share of them (the model's phase errors with a matched pump, pll_model
+  .matched_pump: a loop whose only error is the modulator's, run through the same loop); each
+  reference edge of the span is paired with that sequence's edge within a quarter period of it.
 """
 import argparse
 import math
@@ -207,6 +218,63 @@ def power_mw(time, supplies, t_start=-math.inf, t_end=math.inf):
     if mean < 0:
         raise MeasureError(f"supplies absorb {-mean * 1e3:.3f} mW: wrong current sign or column")
     return float(mean * 1e3)
+
+
+def vco_offset_ppm(time, vtune, edges, curve, t_from, t_to, min_edges=10):
+    """The oscillator's rising edges EDGES against the tuning curve CURVE (a function of an array of
+    vtune values giving Hz) along the run's own TIME, VTUNE over [t_from, t_to]: (cycles counted /
+    cycles of the curve - 1) * 1e6. MeasureError on a garbled input, under MIN_EDGES edges in the
+    span, a span outside the data, or a curve that does not give positive finite frequencies."""
+    time = np.asarray(time, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.ndim != 1 or time.shape != vtune.shape or time.size < 2:
+        raise MeasureError("time and vtune must be one-dimensional arrays of the same length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vtune)) and np.all(np.isfinite(edges))):
+        raise MeasureError("NaN or infinite samples")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("time or the edges do not increase")
+    if not (t_to > t_from and t_from >= time[0] and t_to <= time[-1]):
+        raise MeasureError(f"span {t_from:.4e}..{t_to:.4e} s is empty or outside the data {time[0]:.4e}..{time[-1]:.4e} s")
+    e = edges[(edges >= t_from) & (edges <= t_to)]
+    if e.size < min_edges:
+        raise MeasureError(f"{e.size} oscillator edges in the span, fewer than {min_edges}")
+    inside = (time > e[0]) & (time < e[-1])
+    t = np.concatenate([[e[0]], time[inside], [e[-1]]])
+    v = np.concatenate([[np.interp(e[0], time, vtune)], vtune[inside], [np.interp(e[-1], time, vtune)]])
+    f = np.asarray(curve(v), dtype=float)
+    if f.shape != v.shape or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("the tuning curve gives no positive finite frequency along the run")
+    model = float(np.trapezoid(f, t))
+    return ((e.size - 1) / model - 1.0) * 1e6
+
+
+def offset_without_modulator(t_ref, err, t_mod, err_mod, t_from, t_to, period, min_edges=5):
+    """(offset, modulator share), in the units of ERR: the mean of ERR at the reference edges T_REF in
+    [t_from, t_to] less the mean of ERR_MOD at the edges T_MOD paired with them (within a quarter of
+    PERIOD), and that second mean. MeasureError on a garbled input, under MIN_EDGES edges in the span,
+    an edge without its pair, or a non-finite value."""
+    t_ref, err = np.asarray(t_ref, dtype=float), np.asarray(err, dtype=float)
+    t_mod, err_mod = np.asarray(t_mod, dtype=float), np.asarray(err_mod, dtype=float)
+    if t_ref.shape != err.shape or t_mod.shape != err_mod.shape or t_ref.ndim != 1 or t_mod.ndim != 1:
+        raise MeasureError("each sequence needs its times and values as one-dimensional arrays of one length")
+    if t_mod.size < 2 or np.any(np.diff(t_mod) <= 0):
+        raise MeasureError("the modulator's sequence has fewer than two edges or its times do not increase")
+    if not (period > 0 and t_to > t_from):
+        raise MeasureError("no period or an empty span")
+    sel = (t_ref >= t_from) & (t_ref <= t_to)
+    if np.count_nonzero(sel) < min_edges:
+        raise MeasureError(f"{np.count_nonzero(sel)} reference edges in the span, fewer than {min_edges}")
+    tr, er = t_ref[sel], err[sel]
+    j = np.clip(np.searchsorted(t_mod, tr), 1, t_mod.size - 1)
+    j = np.where(np.abs(t_mod[j - 1] - tr) <= np.abs(t_mod[j] - tr), j - 1, j)
+    if np.any(np.abs(t_mod[j] - tr) > 0.25 * period):
+        raise MeasureError("a reference edge of the span has no edge of the modulator's sequence within a quarter period")
+    em = err_mod[j]
+    if not (np.all(np.isfinite(er)) and np.all(np.isfinite(em))):
+        raise MeasureError("NaN or infinite phase errors in the span")
+    share = float(np.mean(em))
+    return float(np.mean(er)) - share, share
 
 
 # ---------------------------------------------------------------------------------- the figures

@@ -1,0 +1,103 @@
+"""model/blocks.py's VCO measurement as the closed loop has it: the deck's vtune network, loads and step,
+and one band's fine tuning curve (the grid, the schedule, the section it gives) on known answers; no
+ngspice needed."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+import loop  # noqa: E402
+
+CELLS = (".subckt bias pd vbn vbp vbtail vmid vthi vtlo vdd vss\n.ends\n"
+         ".subckt lpf in vtune vss\n.ends\n")
+
+
+def deck(tmp_path, settings):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    return blocks.vco_deck(tmp_path / "h.spice", cells, settings, 1.2, 27.0, 5, 4)
+
+
+def test_the_deck_drives_vtune_through_the_loop_s_filter_and_steps_as_the_loop(tmp_path):
+    text = deck(tmp_path, [(11, 8, 0.6) + blocks.BAND_WINDOW, (11, 8, 0.75) + blocks.TUNE_WINDOW])
+    lines = text.splitlines()
+    assert "xlpf vset vtune 0 lpf" in lines                    # the filter cell on the varactors' node
+    assert f"rvt vset vtune {blocks.VTUNE_RS:g}" in lines
+    assert "cw_vt vtune 0 {15f*cap_cpara}" in lines              # spice/pll.spice's wire load on vtune
+    assert not any(line.startswith("vt vtune ") for line in lines)   # no ideal source on the node itself
+    assert any(line.startswith("vt vset 0 pwl(") for line in lines)
+    # the loop deck's own largest step, and the same tran line form
+    assert blocks.VCO_STEP == pytest.approx(loop.MAX_STEP, rel=1e-12)
+    assert any(line.startswith(f"tran {loop.MAX_STEP:.4e} ") and line.endswith(f" 0 {loop.MAX_STEP:.4e}") for line in lines)
+
+
+def test_vtune_loads_read_the_level_above_and_fail_without_one():
+    loads = blocks.vtune_loads((ROOT / "spice/pll.spice").read_text())
+    assert loads == ["cw_vt vtune 0 {15f*cap_cpara}"]
+    assert blocks.vtune_loads("cw_a vtune vss {3f}\ncw_b vtune vss 2f\ncw_c cpout vss 1f\n") == [
+        "cw_a vtune 0 {3f}", "cw_b vtune 0 2f"]
+    with pytest.raises(blocks.BlockError):
+        blocks.vtune_loads("cw_c cpout vss {15f*cap_cpara}\n")
+
+
+def test_band_grid_spans_the_asked_range_with_its_margin():
+    grid = blocks.band_grid(0.626, 0.706)
+    assert len(grid) == blocks.BAND_POINTS
+    assert grid[0] == pytest.approx(0.626 - blocks.BAND_MARGIN) and grid[-1] == pytest.approx(0.706 + blocks.BAND_MARGIN)
+    assert np.allclose(np.diff(grid), (0.706 - 0.626 + 2 * blocks.BAND_MARGIN) / (blocks.BAND_POINTS - 1), atol=1e-4)
+    for bad in ((0.7, 0.6), (float("nan"), 0.7), (-0.1, 0.5)):
+        with pytest.raises(blocks.BlockError):
+            blocks.band_grid(*bad)
+    with pytest.raises(blocks.BlockError):
+        blocks.band_grid(0.6, 0.7, points=3)
+
+
+def test_band_settings_hold_the_band_and_step_vtune_up():
+    grid = [0.60, 0.62, 0.64, 0.66, 0.68]
+    settings = blocks.band_settings(11, grid)
+    assert [s[0] for s in settings] == [11] * 5 and [s[2] for s in settings] == grid
+    assert settings[0][3:] == blocks.BAND_FIRST and all(s[3:] == blocks.BAND_STEP_WINDOW for s in settings[1:])
+    starts, _ = blocks.timeline(settings)
+    # the first point is measured after the oscillator's start-up (about 12 ns)
+    assert starts[0] + settings[0][4] >= 12e-9
+    with pytest.raises(blocks.BlockError):
+        blocks.band_settings(11, [0.6, 0.58, 0.62])
+
+
+class FakeRunner:
+    """Stands in for blocks.Runner: 'runs' a deck by returning nothing; the frequencies come from READ."""
+
+    def submit(self, name, text, outputs=()):
+        from concurrent.futures import Future
+        self.text = text
+        done = Future()
+        done.set_result("")
+        return done
+
+    def path(self, name, file):
+        return Path(name) / file
+
+
+def test_submit_band_gives_a_one_band_section(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    grid = [0.60, 0.62, 0.64, 0.66, 0.68]
+    freqs = [3.640e9, 3.642e9, 3.644e9, 3.646e9, 3.648e9]
+    monkeypatch.setattr(blocks.vm, "load_wave", lambda path, columns=2: (np.zeros(3), np.zeros(3)))
+    monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: list(freqs))
+    runner = FakeRunner()
+    section = blocks.submit_band(runner, "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6).result()
+    assert section == {"temps_c": [-40.0], "bands": [11], "vtune_v": grid, "f_hz": [[freqs]], "fine_mid": 8,
+                       "fine_unit_hz": 1.1e6}
+    assert "option temp=-40" in runner.text
+    # a curve that does not rise with vtune is refused, and so is a fine unit that is not a frequency
+    monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: freqs[::-1])
+    with pytest.raises(blocks.BlockError):
+        blocks.submit_band(runner, "vco_band2", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6).result()
+    with pytest.raises(blocks.BlockError):
+        blocks.submit_band(runner, "vco_band3", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, float("nan"))
