@@ -66,10 +66,11 @@ Mode `loop` goes on to the transistor deck:
     fb's first edge, read from the start run.
   * The model of the loop: the corner's block measurements, with the preset band's own tuning curve
     measured again beside the start run (before it where $UVULA_BLOCK_JOBS allows one ngspice process
-    alone) (blocks.submit_band: seven points over the span of vtune that
-    the model's start runs through on the block table, 20 mV beyond each end, the band held from its
-    operating point; notes/model-vco-table-vs-loop.md); the bench fails if the model's prediction or
-    its run takes vtune outside that span.
+    alone) by blocks.measure_band: seven points over the span of vtune that the model's start runs
+    through on the block table, 20 mV beyond each end, the band held from its operating point, buf
+    driving the divider itself and the loop's pin and wire loads, its operating point reached by
+    Newton's method alone from its own operating-point run (notes/model-vco-table-vs-loop.md); the
+    bench fails if the model's prediction or its run takes vtune outside that span.
   * Length: the model's predicted lock for this start (pll_model.phase_step: the first reference edge
     after which the output's time interval error over the trailing 200 ns stays under 20 ps, counted
     from fb's first edge) plus LOCK_MARGIN (120 ns), in whole reference cycles from fb's first edge
@@ -100,7 +101,8 @@ and vddd over the same window), ref_spur_dbc only when the run ends in lock (loc
 LOCKED_TIE_PS: the row defines the spur in lock), step_error_pct, and the bench's own figures
 step_error_net_pct, init_phase_error_ps (the first detector pair, fb minus reference), start_net_ps,
 final_phase_error_ps (the mean over the window), phase_offset_ps, modulator_share_ps, vco_offset_ppm,
-vco_offset_run_ppm, vtune_end_v, model_lock_us. RUNDIR/model_params.json holds the model's parameters.
+vco_offset_run_ppm, vtune_end_v (the time average over the window), model_lock_us. RUNDIR/model_params.json
+holds the model's parameters.
 
 Environment (signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD.
 Outside signoff the bench makes its own header and cells with tools/sim.py in --dir.
@@ -113,6 +115,7 @@ import re
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -120,7 +123,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
+import blocks  # noqa: E402
 import loopmeas  # noqa: E402
+from blocks import nodeset_lines, op_control, op_nodes, op_problems  # noqa: E402,F401
 
 FREF = 150e6
 NINT, W, FRAC = 24, 20, 314573
@@ -260,7 +265,7 @@ ikick xpll.outn xpll.outp pulse(0 2m 0.1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 set xtrtol={xtrtol}
-{OP_CONTROL if op_only else control_lines(saves, stop_lines(vdd) if stop_at_fb else tran_line(t_stop))}
+{op_control(OP_DATA) if op_only else control_lines(saves, stop_lines(vdd) if stop_at_fb else tran_line(t_stop))}
 .endc
 .end
 """
@@ -270,53 +275,11 @@ def control_lines(saves, tran):
     return "\n".join([f"save {saves}", tran, "rusage all", f"wrdata loop.txt {saves}"])
 
 
-# The operating point alone: one 0.1 ps step of the transient (its initial solution, with the deck's .ic),
-# every vector written.
-OP_DATA = "op.txt"
-OP_CONTROL = f"tran 1e-13 1e-13 0 1e-13\nwrdata {OP_DATA} all"
-# ngspice's words for an operating point that Newton's method alone did not reach
-OP_WORDS = re.compile(r"(?i)singular matrix|gmin stepping|source stepping|transient op")
-# the divider's dynamic nodes given their held state at the operating point (spice/div.spice)
-DIVIDER_IC = " ".join([f"v(xpll.xdiv.x{k}.{n})={'{vdd}' if (k, n) == (3, 'an') else 0}" for k in range(4) for n in ("an", "bn")]
-                      + ["v(xpll.xdiv.qn)={vdd}"])
-
-
-def nodeset_lines(nodesets):
-    """`.nodeset` lines (eight nodes a line) for {node: volts}; empty for None."""
-    if not nodesets:
-        return "* (no .nodeset: the operating-point run itself)"
-    items = [f"v({name})={value:.9g}" for name, value in sorted(nodesets.items())]
-    return "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
-
-
-def op_nodes(vectors, deck_text):
-    """The circuit's node voltages of an operating-point run (OP_DATA's first row): every vector that
-    names a node (not a branch current or a device's internal node: no `#` but at the end, which
-    Magic's extracted names have), less the nodes that the deck's own sources or .ic fix. ValueError
-    without any."""
-    fixed = set()
-    for line in deck_text.splitlines():
-        tok = line.split()
-        if len(tok) >= 3 and tok[0].lower().startswith("v") and not tok[0].lower().startswith("v("):
-            fixed.update(t.lower() for t in tok[1:3])
-        if tok and tok[0].lower() == ".ic":
-            fixed.update(m.lower() for m in re.findall(r"v\(([^)]+)\)", line))
-    fixed.discard("0")
-    out = {}
-    for name, values in vectors.items():
-        bare = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if bare == "time" or "#" in bare[:-1] or bare.lower() in fixed or bare.startswith("i("):
-            continue
-        out[bare] = float(values[0])
-    if not out:
-        raise ValueError("the operating-point run wrote no node voltage")
-    return out
-
-
-def op_problems(log_text):
-    """The lines of an ngspice log that say its operating point needed more than Newton's method
-    (singular matrix, gmin or source stepping, a transient op)."""
-    return [line.strip() for line in log_text.splitlines() if OP_WORDS.search(line)]
+# The operating point alone (blocks.op_control: one 0.1 ps step of the transient, every vector written):
+# loop_op.txt from the loop deck, receiver_op.txt from the receiver's.
+OP_DATA, RX_OP_DATA = "loop_op.txt", "receiver_op.txt"
+# the divider's dynamic nodes given their held state at the operating point (blocks.DIVIDER_HELD)
+DIVIDER_IC = blocks.divider_ic("xpll.xdiv")
 
 
 def tran_line(t_stop):
@@ -336,7 +299,7 @@ def receiver_deck(header, netlist, vdd, t_edge=RX_EDGE, nodesets=None, op_only=F
     loaded as ref_in is in spice/pll.spice: the detector's ref input and the window monitor's clock,
     those cells' other inputs as at the loop's start (fb low, the monitor's thresholds and input from a
     bias cell); one edge at t_edge. Its delay places the loop's first reference edge. nodesets and
-    op_only as for deck()."""
+    op_only as for deck() (its operating point to RX_OP_DATA)."""
     import blocks
     cells = blocks.read_text(netlist)
     pfd = blocks.instance("xpfd", "pfd", blocks.subckt_ports(cells, "pfd"),
@@ -371,7 +334,7 @@ xtielo zero vddd 0 sg13g2_tielo
 .control
 set wr_singlescale
 set wr_vecnames
-{OP_CONTROL if op_only else chr(10).join(["save v(ref_in)", f"tran 1p {t_edge + 1e-9:.6e} 0 1p", "wrdata receiver.txt v(ref_in)"])}
+{op_control(RX_OP_DATA) if op_only else chr(10).join(["save v(ref_in)", f"tran 1p {t_edge + 1e-9:.6e} 0 1p", "wrdata receiver.txt v(ref_in)"])}
 .endc
 .end
 """
@@ -629,22 +592,24 @@ def main(argv):
     window = args.window if args.window is not None and design else WINDOW
     t_measured = clock.time()
     compile_mash(folder)
-    # The preset band's own tuning curve on a fine vtune grid (blocks.submit_band), over the span that the
+    # The preset band's own tuning curve on a fine vtune grid (blocks.measure_band), over the span that the
     # model, on the table, runs vtune through from this start (with BAND_MARGIN beyond each end): the
     # model that sizes the run and is compared with the transistors takes this curve (the table's five
     # points 0.15 V apart leave its fitted curve up to 150 ppm off between them). It runs beside the
     # start run and the receiver's run.
     band_runner = blocks.Runner(folder / "band", 1)
+    band_pool = ThreadPoolExecutor(max_workers=1)
     try:
         span = pm.phase_step(params, preset["band"], preset["fine"], preset["icp"], preset["vtune"],
                              step_s=STEP_TARGET, t_stop=PREDICT_SPAN)["vtune_v"]
         grid = blocks.band_grid(min(float(np.min(span)), preset["vtune"]), max(float(np.max(span)), preset["vtune"]))
-        band_run = blocks.submit_band(band_runner, "vco_band", header, netlist, vdd, params["temp_c"], preset["band"],
-                                      grid, params["vco"]["fine_unit_hz"], preset["fine"])
+        band_run = band_pool.submit(blocks.measure_band, band_runner, "vco_band", header, netlist, vdd, params["temp_c"],
+                                    preset["band"], grid, params["vco"]["fine_unit_hz"], preset["fine"])
         if blocks.block_jobs() < 2:
             band_run.result()            # one ngspice process at a time: it runs before the start run
     except (blocks.BlockError, ValueError) as error:
         band_runner.close()
+        band_pool.shutdown(cancel_futures=True)
         raise SystemExit(f"loop bench: {error}")
 
     # First run: the reference held low, ended at the divider's first rising edge. Where the operating
@@ -697,7 +662,7 @@ def main(argv):
     start_ns = time[-1] * 1e9
     # the receiver's delay at this corner, its load as in the loop: the source's edge goes that much earlier
     rx_op_text = receiver_deck(header, netlist, vdd, op_only=True)
-    _, rx_op = run_ngspice(folder, "receiver_op.spice", rx_op_text, data=OP_DATA, op_check=False)
+    _, rx_op = run_ngspice(folder, "receiver_op.spice", rx_op_text, data=RX_OP_DATA, op_check=False)
     try:
         rx_nodesets = op_nodes(rx_op, rx_op_text)
     except ValueError as error:
@@ -716,7 +681,8 @@ def main(argv):
         raise SystemExit(f"loop bench: {error}")
     finally:
         band_runner.close()
-    t_band = band_runner.seconds.get("vco_band", float("nan"))
+        band_pool.shutdown(cancel_futures=True)
+    t_band = sum(band_runner.seconds.values())
     # the model of the loop: the corner's block measurements with the preset band's fine curve
     model_params = {**params, "vco": vco_band}
     (folder / "model_params.json").write_text(json.dumps(model_params, indent=1) + "\n")
@@ -762,7 +728,8 @@ def main(argv):
     np.savetxt(folder / "vtune.txt", np.column_stack([time[::50], vtune[::50]]), header="t_s vtune_v")
     figures["init_phase_error_ps"] = float(err[0])
     figures["final_phase_error_ps"] = float(np.mean(err[t_ref > time[-1] - window]))
-    figures["vtune_end_v"] = float(np.mean(vtune[time > time[-1] - window]))
+    in_window = time >= time[-1] - window
+    figures["vtune_end_v"] = float(np.trapezoid(vtune[in_window], time[in_window]) / (time[-1] - time[in_window][0]))
 
     # The step the loop sees: the one made at the detector (the first pair's error, fb ahead of the
     # reference by step_s) and the modulator's own start (mash_lead).

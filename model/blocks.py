@@ -18,13 +18,18 @@ temperature ends. RUNDIR/blocks_log.json holds each run's time and its start and
 start), their sum, the wall time, and what each figure was read from.
 
 1. VCO: spice/vco.spice with its leaf cells, its tail biased by the bias cell's vbtail (pd low) as in
-   the loop, loaded by buf (clk and clkb each with a 20 fF cap_cmim), a start-up kick into the tank,
-   trap with at most 5 ps a step (50 a cycle or more). Band, fine and vtune codes change inside one
-   transient, each setting holding for a window whose first part settles and whose rest is measured
-   from the rising zero crossings of v(outp)-v(outn) (tools/vco_measure.py): after a band change
-   2.7 ns (the coarse bank's plates rise through their pull-ups) and 0.9 ns measured; after a vtune
-   step 0.35 ns and 0.9 ns measured (at least three rising crossings at 3.4 GHz); after a fine change
-   3 ns and 2 ns measured (notes/model-block-time.md: the settling read off the former 3 ns windows).
+   the loop, vtune as in the loop (the loop's filter cell and spice/pll.spice's wire load on the
+   varactors' node, whose capacitance holds the tank's ripple at twice the output frequency; the
+   source on the filter's input and through VTUNE_RS = 200 ohm on vtune itself), loaded by buf (clk
+   and clkb with the loop's clock-pin loads, clk with its wire of spice/pll.spice), a start-up kick into the tank, trap with at most the loop
+   deck's own step, 1/(50 x 3.7 GHz) (notes/model-vco-table-vs-loop.md: an ideal source on vtune and a
+   5 ps step put the curve 285 and -110 ppm off the loop's oscillator at fast). Band, fine and vtune
+   codes change inside one transient from 8 ns on, each setting holding for a window whose first part
+   settles and whose rest is measured from the rising zero crossings of v(outp)-v(outn)
+   (tools/vco_measure.py): after a band change 2.7 ns (the coarse bank's plates rise through their
+   pull-ups) and 0.9 ns measured; after a vtune step 1.1 ns and 0.9 ns measured (at least three rising
+   crossings at 3.4 GHz); after a fine change 3 ns and 2 ns measured (notes/model-block-time.md: the
+   settling read off the former 3 ns windows).
    a. Coarse pass at the corner temperature: bands 0, 8, 16, 24 and 31 at 0.6 V. 1/f^2 is close to
       linear in the code (a binary capacitor bank), so interpolating 1/f^2 predicts every band.
    b. Every temperature (the corner's, and -40 C and 105 C where those are not the corner's own) at
@@ -40,6 +45,14 @@ start), their sum, the wall time, and what each figure was read from.
       that of the header's temperature; the control-block option gives the frequency of a header
       written at T to the last digit).
    fine_unit_hz = (f(fine 9) - f(fine 7)) / 2 at the corner temperature.
+   c. One band on a fine vtune grid (measure_band, for the loop bench's model of its preset band):
+      BAND_POINTS = 7 points evenly over a span asked for plus 20 mV beyond each end, the band held
+      from the operating point, 8 ns of settling for the first point (the start-up) and 2 ns after
+      each later step, 3 ns measured each; buf drives the divider itself as well as the loop's pin and
+      wire loads (its dynamic nodes held at the operating point as in the loop deck); a run of the
+      operating point alone first, whose node voltages the transient takes as .nodeset and from
+      which it must reach its operating point by Newton's method alone; a section of that band alone
+      in the layout of "vco".
 2. Pump: every code of icp_codes (1..7) up and down, each switch held on by kit tie cells, the output
    held by a swept source from 0.3 to 0.9 V (one DC sweep over copies of bias + cp, each copy with its
    own bias cell, as the pump bench's current deck has it); both currents positive. The overlap: pfd,
@@ -88,6 +101,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import edges  # noqa: E402
+import loopmeas  # noqa: E402
 import vco_measure as vm  # noqa: E402
 
 FREF = 150e6
@@ -400,17 +414,88 @@ def vco_schedule(bands, vtunes, band_window=BAND_WINDOW, first=0):
     return settings
 
 
-def vtune_loads(pll_text):
-    """The wire loads that spice/pll.spice puts on vtune (lines `NAME vtune vss {VALUE}`), as deck lines."""
-    found = re.findall(r"(?im)^\s*(c\w*)\s+vtune\s+vss\s+(\{[^}]*\}|\S+)\s*$", pll_text)
+def wire_loads(pll_text, net):
+    """The wire loads that spice/pll.spice puts on NET (lines `NAME NET vss {VALUE}`), as deck lines."""
+    found = re.findall(rf"(?im)^\s*(c\w*)\s+{re.escape(net)}\s+vss\s+(\{{[^}}]*\}}|\S+)\s*$", pll_text)
     if not found:
-        raise BlockError("spice/pll.spice puts no wire load on vtune")
-    return [f"{name} vtune 0 {value}" for name, value in found]
+        raise BlockError(f"spice/pll.spice puts no wire load on {net}")
+    return [f"{name} {net} 0 {value}" for name, value in found]
 
 
-def vco_deck(header, netlist, settings, vdd, temp, nband, nfine):
+def vtune_loads(pll_text):
+    """The wire loads that spice/pll.spice puts on vtune, as deck lines."""
+    return wire_loads(pll_text, "vtune")
+
+
+# The ADC's clock pin on clk and on clkb, as the loop bench's deck loads them (benches/loop.py)
+CLOCK_PIN_LOAD = "{50f*cap_cpara}"
+# The divider's dynamic nodes (spice/div.spice, inside its instance) as its cells hold them with every
+# clock low (benches/loop.py's deck gives the loop the same state): each tspc23's an and bn at 0, but the
+# last stage's an high (every modulus output low), the retimer's qn high (fb low)
+DIVIDER_HELD = tuple((f"x{k}.{n}", "{vdd}" if (k, n) == (3, "an") else "0") for k in range(4) for n in ("an", "bn")) + (
+    ("qn", "{vdd}"),)
+
+
+def divider_ic(instance_path):
+    """The `.ic` terms of DIVIDER_HELD for the divider instance at INSTANCE_PATH (e.g. xpll.xdiv)."""
+    return " ".join(f"v({instance_path}.{node})={value}" for node, value in DIVIDER_HELD)
+
+
+# ngspice's words for an operating point that Newton's method alone did not reach
+OP_WORDS = re.compile(r"(?i)singular matrix|gmin stepping|source stepping|transient op")
+
+
+def op_control(data):
+    """Control lines of a run of the operating point alone: one 0.1 ps step of the transient (its
+    initial solution, with the deck's .ic), every vector written to DATA."""
+    return f"tran 1e-13 1e-13 0 1e-13\nwrdata {data} all"
+
+
+def nodeset_lines(nodesets):
+    """`.nodeset` lines (eight nodes a line) for {node: volts}; a comment for none."""
+    if not nodesets:
+        return "* (no .nodeset: the operating-point run itself)"
+    items = [f"v({name})={value:.9g}" for name, value in sorted(nodesets.items())]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
+
+
+def op_nodes(vectors, deck_text):
+    """The circuit's node voltages of an operating-point run (its first row): every vector that names a
+    node (not a branch current or a device's internal node: no `#` but at the end, which Magic's
+    extracted names have), less the nodes that the deck's own voltage sources or .ic fix (KLU takes no
+    .nodeset on a node without an element of its own). ValueError without any."""
+    fixed = set()
+    for line in deck_text.splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0].lower().startswith("v") and not tok[0].lower().startswith("v("):
+            fixed.update(t.lower() for t in tok[1:3])
+        if tok and tok[0].lower() == ".ic":
+            fixed.update(m.lower() for m in re.findall(r"v\(([^)]+)\)", line))
+    fixed.discard("0")
+    out = {}
+    for name, values in vectors.items():
+        bare = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if bare == "time" or "#" in bare[:-1] or bare.lower() in fixed or bare.startswith("i("):
+            continue
+        out[bare] = float(values[0])
+    if not out:
+        raise ValueError("the operating-point run wrote no node voltage")
+    return out
+
+
+def op_problems(log_text):
+    """The lines of an ngspice log that say its operating point needed more than Newton's method
+    (singular matrix, gmin or source stepping, a transient op)."""
+    return [line.strip() for line in log_text.splitlines() if OP_WORDS.search(line)]
+
+
+def vco_deck(header, netlist, settings, vdd, temp, nband, nfine, divider=False, nodesets=None, op_only=False):
+    """The VCO measurement's deck over SETTINGS. divider: buf also drives the divider itself (spice/div.spice,
+    ratio 0 from a tie cell, its held state at the operating point), as in the loop; nodesets:
+    {node: volts} as .nodeset; op_only: the operating point alone (op_control, to OP_DATA)."""
     starts, stop = timeline(settings)
     cells = read_text(netlist)
+    pll_text = (ROOT / "spice/pll.spice").read_text()
     lines = [f"* block measurement: VCO, {len(settings)} windows, {stop * 1e9:g} ns, {temp:g} C",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
              "vddv vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vddbuf vddbuf 0 {vdd}",
@@ -427,7 +512,7 @@ def vco_deck(header, netlist, settings, vdd, temp, nband, nfine):
              f"vt vset 0 {pwl(steps([s[2] for s in settings], starts, 50e-12))}",
              instance("xlpf", "lpf", subckt_ports(cells, "lpf"), {"in": "vset", "vtune": "vtune", "vss": "0"}),
              f"rvt vset vtune {VTUNE_RS:g}",
-             *vtune_loads((ROOT / "spice/pll.spice").read_text())]
+             *vtune_loads(pll_text)]
     names = {}
     for prefix, width, index in (("b", nband, 0), ("f", nfine, 1)):
         for k in range(width):
@@ -437,17 +522,31 @@ def vco_deck(header, netlist, settings, vdd, temp, nband, nfine):
     ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     nets = {"outp": "outp", "outn": "outn", "vtune": "vtune", "vbtail": "vbtail", "vdd": "vdd", "vss": "0", **names}
     lines += [instance("xvco", "vco", ports, nets),
-              "* load: the output buffer, clk and clkb each with about 20 fF (the loop's own loads there, the",
-              "* divider, 50 fF clock pins and the wire, moved the tank by 1 ppm at fast)",
+              "* load: the output buffer, and on its outputs the loop's own loads: the ADC's clock pins on clk",
+              "* and clkb and the wire of spice/pll.spice on clk (at slow these moved the tank by 13 ppm against",
+              "* 20 fF a side, notes/model-vco-table-vs-loop.md)",
               "xbuf outp outn clk clkb vddbuf 0 buf",
-              "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
-              "* start-up kick into the tank (a bench stimulus: a real start grows from noise)",
+              f"cpin clk 0 {CLOCK_PIN_LOAD}", f"cpinb clkb 0 {CLOCK_PIN_LOAD}", *wire_loads(pll_text, "clk")]
+    if divider:
+        lines += ["* and the divider itself (4.6 ppm more at slow), ratio 0, fb with its wire; its dynamic nodes",
+                  "* and its clock held at the operating point as in the loop deck",
+                  f'.include "{ROOT / "spice/div.spice"}"',
+                  "xdiv clk zero zero zero zero fb vddbuf 0 div", *wire_loads(pll_text, "fb"),
+                  f".ic {divider_ic('xdiv')} v(clk)=0 v(clkb)={{vdd}}"]
+    lines += ["* start-up kick into the tank (a bench stimulus: a real start grows from noise)",
               "ikick outn outp pulse(0 2m 0.1n 20p 20p 100p)",
-              ".options method=trap",
-              ".control", *control_head(temp), "set wr_singlescale", "save outp outn",
-              f"tran {VCO_STEP:.4e} {stop + 20e-12:.6e} 0 {VCO_STEP:.4e}",
-              "let vd = v(outp)-v(outn)", "wrdata vco.txt vd", "quit", ".endc", ".end"]
+              ".options method=trap", nodeset_lines(nodesets),
+              ".control", *control_head(temp), "set wr_singlescale"]
+    if op_only:
+        lines += ["set wr_vecnames", op_control(OP_DATA)]
+    else:
+        lines += ["save outp outn", f"tran {VCO_STEP:.4e} {stop + 20e-12:.6e} 0 {VCO_STEP:.4e}",
+                  "let vd = v(outp)-v(outn)", "wrdata vco.txt vd"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+OP_DATA = "op.txt"
 
 
 def vco_frequencies(t, vd, settings):
@@ -507,24 +606,39 @@ def band_settings(band, vtunes, fine=FINE_MID):
                                                                for v in vtunes[1:]]
 
 
-def submit_band(runner, name, header, netlist, vdd, temp, band, vtunes, fine_unit_hz, fine=FINE_MID):
-    """Queue one band's fine tuning curve (band_settings); result() is a vco section of that band alone
-    at TEMP (the layout of params["vco"]: temps_c, bands, vtune_v, f_hz, fine_mid, fine_unit_hz), whose
-    fine unit is the one given (the table's)."""
-    settings = band_settings(band, vtunes, fine)
-    ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
-    pending = submit_vco(runner, name, header, netlist, settings, vdd, temp,
-                         (bus_width(ports, "band"), bus_width(ports, "fine")))
+def measure_band(runner, name, header, netlist, vdd, temp, band, vtunes, fine_unit_hz, fine=FINE_MID):
+    """One band's fine tuning curve (band_settings) with buf driving the divider itself as in the loop
+    (vco_deck's divider), waiting for it: a vco section of that band alone at TEMP (the layout of
+    params["vco"]: temps_c, bands, vtune_v, f_hz, fine_mid, fine_unit_hz), whose fine unit is the one
+    given (the table's). Two runs in RUNDIR/NAME_op and RUNDIR/NAME: the operating point alone, whose
+    node voltages the transient takes as .nodeset and from which it must reach its own operating point
+    by Newton's method alone (else BlockError: singular matrix, gmin or source stepping)."""
     if not (isinstance(fine_unit_hz, (int, float)) and math.isfinite(fine_unit_hz) and fine_unit_hz != 0):
         raise BlockError(f"fine unit {fine_unit_hz!r} is not a frequency")
-
-    def read(_):
-        f = pending.result()
-        if any(b <= a for a, b in zip(f, f[1:])):
-            raise BlockError(f"band {band}: the frequency does not rise with vtune over {vtunes}: {f}")
-        return {"temps_c": [float(temp)], "bands": [int(band)], "vtune_v": [float(v) for v in vtunes],
-                "f_hz": [[[float(x) for x in f]]], "fine_mid": int(fine), "fine_unit_hz": float(fine_unit_hz)}
-    return Pending(pending.future, read)
+    settings = band_settings(band, vtunes, fine)
+    ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    widths = (bus_width(ports, "band"), bus_width(ports, "fine"))
+    op_text = vco_deck(header, netlist, settings, vdd, temp, *widths, divider=True, op_only=True)
+    runner.run(f"{name}_op", op_text, outputs=(OP_DATA,))
+    try:
+        _, vectors = loopmeas.read_wrdata(runner.path(f"{name}_op", OP_DATA))
+        nodesets = op_nodes(vectors, op_text)
+    except (loopmeas.MeasureError, ValueError) as err:
+        raise BlockError(f"band {band}: the operating-point run: {err}") from err
+    log = runner.run(name, vco_deck(header, netlist, settings, vdd, temp, *widths, divider=True, nodesets=nodesets),
+                     outputs=("vco.txt",))
+    problems = op_problems(log)
+    if problems:
+        raise BlockError(f"band {band}: the operating point was not reached by Newton's method from its .nodeset: {problems[0]}")
+    try:
+        t, vd = vm.load_wave(runner.path(name, "vco.txt"), columns=2)
+    except vm.MeasureError as err:
+        raise BlockError(str(err)) from err
+    f = vco_frequencies(t, vd, settings)
+    if any(b <= a for a, b in zip(f, f[1:])):
+        raise BlockError(f"band {band}: the frequency does not rise with vtune over {vtunes}: {f}")
+    return {"temps_c": [float(temp)], "bands": [int(band)], "vtune_v": [float(v) for v in vtunes],
+            "f_hz": [[[float(x) for x in f]]], "fine_mid": int(fine), "fine_unit_hz": float(fine_unit_hz)}
 
 
 def predict_bands(codes, freqs, nbands):

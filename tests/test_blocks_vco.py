@@ -70,34 +70,72 @@ def test_band_settings_hold_the_band_and_step_vtune_up():
 
 
 class FakeRunner:
-    """Stands in for blocks.Runner: 'runs' a deck by returning nothing; the frequencies come from READ."""
+    """Stands in for blocks.Runner: keeps each deck, writes an operating point for the op run, and returns
+    LOG as each run's printed output; the frequencies come from the patched reader."""
 
-    def submit(self, name, text, outputs=()):
-        from concurrent.futures import Future
-        self.text = text
-        done = Future()
-        done.set_result("")
-        return done
+    def __init__(self, folder, log=""):
+        self.folder, self.log, self.texts = Path(folder), log, {}
 
     def path(self, name, file):
-        return Path(name) / file
+        return self.folder / name / file
+
+    def run(self, name, text, outputs=()):
+        self.texts[name] = text
+        (self.folder / name).mkdir(parents=True, exist_ok=True)
+        if name.endswith("_op"):
+            self.path(name, blocks.OP_DATA).write_text(
+                "time vdd vbtail xbias.a_1# xvco.xcore.n1 xdiv.x0.an vdd#branch\n"
+                "0 1.2 0.51 0.40 0.61 0 -0.004\n1e-13 1.2 0.51 0.40 0.61 0 -0.004\n")
+        return self.log
 
 
-def test_submit_band_gives_a_one_band_section(monkeypatch, tmp_path):
+def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(CELLS)
     grid = [0.60, 0.62, 0.64, 0.66, 0.68]
     freqs = [3.640e9, 3.642e9, 3.644e9, 3.646e9, 3.648e9]
     monkeypatch.setattr(blocks.vm, "load_wave", lambda path, columns=2: (np.zeros(3), np.zeros(3)))
     monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: list(freqs))
-    runner = FakeRunner()
-    section = blocks.submit_band(runner, "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6).result()
+    runner = FakeRunner(tmp_path / "runs")
+    section = blocks.measure_band(runner, "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)
     assert section == {"temps_c": [-40.0], "bands": [11], "vtune_v": grid, "f_hz": [[freqs]], "fine_mid": 8,
                        "fine_unit_hz": 1.1e6}
-    assert "option temp=-40" in runner.text
-    # a curve that does not rise with vtune is refused, and so is a fine unit that is not a frequency
+    op, main = runner.texts["vco_band_op"], runner.texts["vco_band"]
+    assert "option temp=-40" in main and blocks.op_control(blocks.OP_DATA) in op
+    # the divider as in the loop, its held state, and the operating point's nodes as .nodeset (not the
+    # node a source fixes, a branch, or a node an .ic holds)
+    for text in (op, main):
+        assert "xdiv clk zero zero zero zero fb vddbuf 0 div" in text and blocks.divider_ic("xdiv") in text
+    assert ".nodeset v(vbtail)=0.51 v(xbias.a_1#)=0.4 v(xvco.xcore.n1)=0.61" in main
+    assert "v(vdd)=" not in main and "branch" not in main.split(".nodeset", 1)[1].split("\n")[0]
+
+
+def test_measure_band_refuses_a_stepped_operating_point_a_falling_curve_and_no_fine_unit(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    grid = [0.60, 0.62, 0.64, 0.66, 0.68]
+    freqs = [3.640e9, 3.642e9, 3.644e9, 3.646e9, 3.648e9]
+    monkeypatch.setattr(blocks.vm, "load_wave", lambda path, columns=2: (np.zeros(3), np.zeros(3)))
+    monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: list(freqs))
+    with pytest.raises(blocks.BlockError, match="Newton"):
+        blocks.measure_band(FakeRunner(tmp_path / "a", "Note: Starting dynamic gmin stepping\n"), "vco_band",
+                            tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)
     monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: freqs[::-1])
+    with pytest.raises(blocks.BlockError, match="rise"):
+        blocks.measure_band(FakeRunner(tmp_path / "b"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)
     with pytest.raises(blocks.BlockError):
-        blocks.submit_band(runner, "vco_band2", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6).result()
-    with pytest.raises(blocks.BlockError):
-        blocks.submit_band(runner, "vco_band3", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, float("nan"))
+        blocks.measure_band(FakeRunner(tmp_path / "c"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid,
+                            float("nan"))
+
+
+def test_the_deck_loads_buf_as_the_loop_does(tmp_path):
+    text = deck(tmp_path, [(11, 8, 0.6) + blocks.BAND_WINDOW])
+    lines = text.splitlines()
+    assert f"cpin clk 0 {blocks.CLOCK_PIN_LOAD}" in lines and f"cpinb clkb 0 {blocks.CLOCK_PIN_LOAD}" in lines
+    assert "cw_clk clk 0 {10f*cap_cpara}" in lines                # spice/pll.spice's wire on clk
+    assert not any("cap_cmim" in line for line in lines)          # no stand-in capacitor for the loads
+    assert "xdiv" not in text                                      # the table's runs: no divider
+    # the loop bench's own deck puts the same pin loads on clk and clkb
+    loop_text = loop.deck("h.spice", "c.spice", {"band": 3, "fine": 8, "icp": 3, "vtune": 0.6}, 1e-9, 10e-9)
+    assert f"cclk clk 0 {blocks.CLOCK_PIN_LOAD}" in loop_text and f"cclkb clkb 0 {blocks.CLOCK_PIN_LOAD}" in loop_text
+    assert f".ic {blocks.divider_ic('xpll.xdiv')}" in loop_text

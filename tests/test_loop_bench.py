@@ -197,6 +197,11 @@ def test_receiver_deck_loads_ref_in_as_the_loop_does(tmp_path):
     assert "xpfd ref_in zero up upb dn dnb vddd 0 pfd" in text
     assert "xvtmon vmid vthi vtlo ref_in hi lo vddd 0 vtmon" in text
     assert "xrefi2 ref_in refb vdrv 0 sg13g2_inv_4" in text and "rref refsrc refa 50" in text
+    assert "rshunt" not in text
+    assert ".ic v(xpfd.au)={vdd} v(xpfd.bu)={vdd} v(xpfd.su)=0 v(xpfd.ad)={vdd} v(xpfd.bd)={vdd} v(xpfd.sd)=0" in text
+    op = loop.receiver_deck("h.spice", cells, 1.2, op_only=True)
+    assert loop.op_control(loop.RX_OP_DATA) in op and loop.RX_OP_DATA != loop.OP_DATA and "receiver.txt" not in op
+    assert ".nodeset v(xpfd.up)=0.1" in loop.receiver_deck("h.spice", cells, 1.2, nodesets={"xpfd.up": 0.1})
     main = loop.deck("h.spice", cells, {"band": 21, "fine": 8, "icp": 3, "vtune": 0.6}, 7e-9, 1e-7)
     for line in ("rref refsrc refa 50", "xrefi1 refb refa vdrv 0 sg13g2_inv_2", "xrefi2 ref_in refb vdrv 0 sg13g2_inv_4"):
         assert line in main and line in text                  # the same receiver as the loop's
@@ -267,7 +272,7 @@ def test_no_node_shunt_in_the_decks_and_the_nodesets_are_written():
     text = loop.deck("h.spice", "c.spice", preset, 1e-9, 10e-9, nodesets={"xpll.vbn": 0.388217, "fb": 0.0})
     assert ".nodeset v(fb)=0 v(xpll.vbn)=0.388217" in text
     op = loop.deck("h.spice", "c.spice", preset, 1e-9, 10e-9, op_only=True)
-    assert loop.OP_CONTROL in op and "wrdata loop.txt" not in op
+    assert loop.op_control(loop.OP_DATA) in op and "wrdata loop.txt" not in op
 
 
 def test_operating_point_nodes_and_the_words_that_fail_a_run():

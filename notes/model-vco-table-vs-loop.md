@@ -41,7 +41,10 @@ both, and the temperature, the same `.temp` in both, play no part):
    squares; on the settled points of band 11 the fit misses them by up to 147 ppm, and any curve
    through five points that far apart misses the settled curve between them by 20 to 100 ppm (at
    0.5 to 0.8 V), where the varactor's curve bends near 0.45 V.
-The loads on the buffer's outputs moved the tank by 1 ppm.
+5. The loads on the buffer's outputs: the block runs gave clk and clkb 20 fF each, the loop gives them
+   the ADC's 50 fF clock pins, clk its wire and the divider. At fast that moved the tank by 1 ppm; at
+   slow (band 29, vtune 0.636 V, held 20 to 50 ns, same deck otherwise) by +13.1 ppm with the pins and
+   the wire and +17.7 ppm with the divider as well: the slow buffer passes its load back to the tank.
 
 **Fix** (model/blocks.py's VCO measurement; the loop deck is unchanged):
 - The VCO deck drives vtune as the loop does: the loop's filter cell (lpf) with spice/pll.spice's wire
@@ -49,12 +52,17 @@ The loads on the buffer's outputs moved the tank by 1 ppm.
   vtune itself, so that a step settles within a nanosecond (200 ohm against C3's 25 ohm changes the
   node's impedance there by 0.8%).
 - The VCO deck takes the loop deck's own largest step (VCO_STEP = 1/(50 x 3.7 GHz)).
+- The VCO deck loads buf as the loop does: the clock pins' 50 fF on clk and clkb and spice/pll.spice's
+  wire on clk; the preset band's run (below) has the divider itself too (its dynamic nodes held at the
+  operating point as in the loop deck; 2.5 times the run's cost, so the table's runs leave it out: 4.6
+  ppm at slow).
 - The table's windows: 2 ns after a vtune step (1.1 ns of settling) instead of 1.25 ns, and the first
   window from 8 ns instead of 4 (the start-up settles within 10 ppm by about 12 ns). Its five points
   of band 11 then lay 10 to 44 ppm below the settled ones.
-- The loop bench measures the preset band again (blocks.submit_band) on a grid of seven points over
+- The loop bench measures the preset band again (blocks.measure_band) on a grid of seven points over
   the span of vtune that the model's start runs through on the table, 20 mV beyond each end: the band
-  held from the operating point, 8 ns of settling for the first point and 2 ns after each step of
+  held from the operating point (reached by Newton's method alone from the node voltages of a run of
+  the operating point by itself, as the loop deck's), 8 ns of settling for the first point and 2 ns after each step of
   about 20 mV, 3 ns measured each (the scatter of one point is about 4 ppm). The model that sizes the
   run and that the transistors are compared with takes this curve; at fast its cubic meets the seven
   points within 14 ppm and a point measured apart (0.637 V, 40 ns held) within 4 ppm.
