@@ -41,13 +41,16 @@ former start at every corner. **Chosen: STEP_TARGET = -600 ps.**
 
 **Run length:** the model's predicted lock (on the preset band's own fine curve, which the loop bench
 measures beside its start run; notes/model-vco-table-vs-loop.md) plus LOCK_MARGIN = 120 ns, in whole
-reference cycles from fb's first edge, computed at run time: 672, 653 and 595 ns at fast, typical and
-slow in the runs below against 693, 707 and 660 ns from the former start (CI run of 8e16d3c): the
-fast run, CI's critical path, is 21 ns shorter (about 1.7 minutes at 4.78 s a simulated ns).
+reference cycles from fb's first edge, computed at run time: 100, 97 and 88 cycles (667, 647 and 587 ns
+after fb's first edge) at fast, typical and slow in the runs of notes/loop-model-agreement.md, against
+693, 707 and 660 ns from the former start: the fast run, CI's critical path, is 26 ns shorter (about
+2 minutes at 4.78 s a simulated ns). The transistors locked 46 to 66 ns before the model's prediction
+in those runs, so the margin could be cut (60 ns would save about 5 minutes of CI at fast); it is kept
+at 120 ns until CI's own runs of the other blocks' changes have shown the same.
 
-**Transistor runs** (`python3 benches/loop.py loop --corner CORNER --dir build/sim/loop.CORNER` at
-commit a445c7d, the three corners side by side, one ngspice process each; transistors (schematic; cp
-and bias extracted)): see the table in notes/loop-model-agreement.md.
+**Transistor runs:** notes/loop-model-agreement.md (`python3 benches/loop.py loop --corner CORNER --dir
+build/sim/loop.CORNER` at commit a1093cc): step_error_pct 2.15, 2.62 and 3.53% of the 600 ps reference
+step at fast, typical and slow (4.77, 5.80 and 7.82% of the net).
 
 **The modulator's reset state** (model, earlier study on the former cells): r1 at 2^19 puts the
 settled lead at 192 ps, r1 at 3 x 2^18 at 124 ps, r1 at all ones at 55 ps; the first four periods are
