@@ -29,16 +29,17 @@ such a circuit.
   (fb low), keeps fb low at the first rise of clk (with every an at 0 the modulus chain was high and fb
   rose 0.11 ns after the start); the detector's DN flop armed and idle like its UP flop (ad, bd high, sd
   low), which fb low now holds. With fb low at the start the DN flop is no longer left set, and no
-  clearing pulse was needed at any corner in the runs of notes/loop-start-step.md.
+  clearing pulse was needed at any corner in the runs below.
 - A run of the operating point alone (one 0.1 ps step of the transient, every vector written) gives
   the node voltages; there ngspice still takes its own dynamic gmin stepping (printed by the bench). Every
   later run of the deck takes those voltages as .nodeset (the nodes that a source or an .ic fixes left
   out, for KLU cannot take a .nodeset on a node that has no element of its own) and must reach its
   operating point by Newton's method alone: a "singular matrix", gmin or source stepping or a transient
   op in its log fails the bench. The receiver's deck does the same.
-- With these, the start runs of the three corners reached their operating points by Newton's method
-  alone, and the detector was idle until fb's first edge (5.76 ns at fast, 6.39 ns at typical, 8.12 ns at
-  slow; runs of the start alone with the presets of the block table).
+- With these, the runs of the three corners (`python3 benches/loop.py loop --corner CORNER --dir
+  build/sim/loop.CORNER` at commit a1093cc) reached the operating points of their start, receiver and
+  main runs by Newton's method alone, with no clearing pulse, and the detector was idle until fb's first
+  edge (5.76 ns at fast, 6.39 ns at typical, 8.40 ns at slow).
 
 **Cost:** the loop deck of fast with 10 reference cycles (72.4 ns; `python3 benches/loop.py loop
 --corner fast --dir DIR --cycles 10 --window 40e-9`, its loop.spice), the deck as committed and the
