@@ -13,8 +13,8 @@ raises BlockError (and ends the runs still going); nothing is defaulted.
 
 Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
 and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
-then the divider, the VCO's runs at every temperature, and the bias cell, filter and pump at the other
-temperature ends. RUNDIR/blocks_log.json holds each run's time and its start and end (s from the
+then the divider, the node loads at the corner's temperature, the VCO's runs at every temperature, and
+the bias cell, filter, pump and node loads at the other temperature ends. RUNDIR/blocks_log.json holds each run's time and its start and end (s from the
 start), their sum, the wall time, and what each figure was read from.
 
 1. VCO: spice/vco.spice with its leaf cells, its tail biased by the bias cell's vbtail (pd low) as in
@@ -50,13 +50,14 @@ start), their sum, the wall time, and what each figure was read from.
    1 Tohm resistor from vdd/2, included in the fit), 1 kHz to 300 MHz; a least-squares fit of R1, C1,
    C2, R3, C3 of the cell's topology (model/loop_design.py) to vtune/in and the input impedance; the
    fit's residual must stay under FIT_RMS_MAX (log-magnitude and phase, both responses). C3 is the
-   cell's own (its capacitors and wire load), without the varactor and monitor input on vtune.
+   cell's own (its capacitors and wire load), without the varactor and monitor input on vtune (item 6).
 4. Bias: an operating point of the bias cell loaded as in the loop (spice/pll.spice): the pump on vbn,
    vbp and vmid (icp 3, switches off, output held at vdd/2), the coil and vco_core on vbtail, the
    window monitor on vthi and vtlo (its vtune at vdd/2, its clock low), pd low.
    Items 2 to 4 run at the corner's temperature and, with `option temp=T` as for the VCO, at each other
    temperature end (end_temps: typical -40 and 105 C, slow -40 C, fast 105 C): params["temp_ends"]
-   {"T": {"pump", "filter", "bias"}}, for the model bench's bandwidth and phase margin there.
+   {"T": {"pump", "filter", "bias", "loads"}} (item 6 adds the loads), for the model bench's bandwidth
+   and phase margin there.
 5. Divider: spice/div.spice with its tspc23 cells, driven by buf from a differential sine through
    75 ohm a side, fb loaded by two kit flops and a kit buffer, the ratio stepping once per fb period
    from a counter so that every ratio 20..29 is judged (as the div bench does), trap with at most 1/50
@@ -68,6 +69,21 @@ start), their sum, the wall time, and what each figure was read from.
    run at DIV_ABOVE (1.02) times f_top decides (div_result). fmax_hz is a frequency at which the
    divider divides right at every ratio, a lower bound of its limit, never more; where no run passes
    at or above f_top, no figure is made (BlockError) unless the first passed below it.
+6. Node loads (params["loads"], and in each temp_ends entry): what the loop puts on the filter's two
+   nodes besides the lpf cell, at each point of LOAD_VTUNES (0.3 to 0.9 V), at the corner's
+   temperature and at each other temperature end (where the filter is measured):
+   c_vco_f, the oscillating VCO's mean capacitance on vtune, on one band ("band": the coarse pass's
+   band nearest 3.60 GHz at 0.6 V; fine at mid): tools/vco_noise.py's VCO deck (Plan.tran_deck, the
+   VCO as the loop holds it, its tail on the bias cell's vbtail, buf loaded), its one vtune source
+   replaced by that tool's vtune sine (10 mV at 500 MHz) in series with a PWL stepping through the
+   points; each point's window settles (LOAD_START after the start, LOAD_SETTLE after a step), then
+   LOAD_PERIODS whole periods of the sine are locked in with a Hann weight (windowed_load) against
+   the same transient without the sine, trap with at most LOAD_STEP a step; every window must
+   oscillate.
+   c_vtune_f and c_in_f, the window monitor's input with vtune's wire, and the idle pump's output
+   (code LOAD_ICP) with its wire: tools/loop_noise.py's load deck (an .ac at 1 MHz of each node held
+   by a source at the point's voltage) at each point. The model adds c_vco_f + c_vtune_f to C3 and
+   c_in_f to C1 (model/loop_design.py's with_loads).
 
 The VCO's tail is biased by the bias cell's own vbtail at every temperature, as in the loop, so its
 temperature coefficient holds the bias cell's drift as well as the tank's and the core's.
@@ -1024,6 +1040,181 @@ def div_result(first, fin_first, top, rerun, log):
                      f"{DIV_ABOVE:g}x the VCO's highest frequency ({top / 1e9:.4f} GHz): {tried}")
 
 
+# ------------------------------------------------------------------------------------------ node loads
+
+# The filter's two nodes in the loop carry more than the lpf cell (docstring, item 6). The VCO's part is
+# read in one transient a temperature with vtune stepping through LOAD_VTUNES, a sine of the vtune
+# load run's amplitude and frequency (tools/vco_noise.py) on top, against the same transient without
+# the sine; each step's window settles, then one whole period of the sine is locked in with a Hann
+# weight (windowed_load). The weight takes out what the run without the sine leaves of the tank's
+# current at 2 f_osc (the two runs' time steps differ, so their oscillations drift apart in phase):
+# with a flat weight, windows of one period scattered by up to 5% (16% at 5 ps a step), with the Hann
+# weight they gave the load within 0.3% of windows of 2 ns settling and 4 ns measured at 1.39 ps a
+# step (notes/model-filter-node-loads.md).
+LOAD_VTUNES = (0.3, 0.45, 0.6, 0.75, 0.9)   # V, the load's points (the VCO table's vtunes)
+LOAD_START = 5.0e-9        # s before the first window: start-up kick, amplitude and bank plates settled
+LOAD_SETTLE = 0.5e-9       # s after each vtune step before its window
+LOAD_PERIODS = 1           # periods of the vtune sine locked in a window
+LOAD_STEP = 5e-12          # s, the largest time step (as the VCO's frequency runs: 50 a cycle or more)
+LOAD_EDGE = 50e-12         # s, vtune's step between points
+LOAD_ICP = 3               # the pump's code in the .ac of the monitor, wire and pump part
+LOAD_MIN_CYCLES = 4        # rising crossings less one in each window: the VCO oscillates there
+C_LOAD_MAX = 100e-12       # F: a node load at or beyond this is not a capacitance in farads
+LOAD_KEYS = ("vtune_v", "band", "c_vco_f", "c_vtune_f", "c_in_f")
+
+
+def load_windows(vtunes=LOAD_VTUNES, f_sine=None):
+    """(starts, windows, stop) of the VCO load transient: vtune steps to vtunes[k] at starts[k]
+    (starts[0] = 0), its window windows[k] = (t0, t1) begins LOAD_START (k = 0) or LOAD_SETTLE after
+    that and holds LOAD_PERIODS whole periods of F_SINE; the next step comes at t1."""
+    if f_sine is None:
+        import vco_noise
+        f_sine = vco_noise.VT_SINE_HZ
+    starts, windows, t = [], [], 0.0
+    for k, _ in enumerate(vtunes):
+        starts.append(t)
+        t0 = t + (LOAD_START if k == 0 else LOAD_SETTLE)
+        t = t0 + LOAD_PERIODS / f_sine
+        windows.append((t0, t))
+    return starts, windows, t
+
+
+def vco_load_deck(header, netlist, vdd, temp, band, widths, sine, vtunes=LOAD_VTUNES):
+    """The oscillating VCO as tools/vco_noise.py's Plan holds it (its tran_deck, band BAND at fine mid)
+    with vtune stepping through VTUNES (load_windows) and, where SINE, its vtune sine on top: the
+    Plan's one vtune source is replaced by the sine source (i(vt) read as v(ivt)) in series with a
+    PWL of the steps. Saves outp, outn, ivt to wave.txt."""
+    import vco_noise
+    starts, _, stop = load_windows(vtunes)
+    plan = vco_noise.Plan(header, netlist, vdd, temp, band, FINE_MID, vtunes[0], *widths)
+    deck = plan.tran_deck(f"block measurement: the oscillating VCO's load on vtune, band {band}, "
+                          f"{'with' if sine else 'without'} the vtune sine", stop + 20e-12, LOAD_STEP,
+                          save=("outp", "outn", "ivt"), vtune_sine=vco_noise.VT_SINE_AMP if sine else 0.0)
+    lines = deck.splitlines()
+    at = [k for k, line in enumerate(lines) if line.split()[:3] == ["vt", "vtune", "0"]]
+    if len(at) != 1:
+        raise BlockError(f"{len(at)} vtune sources 'vt vtune 0' in the VCO deck of tools/vco_noise.py, need one")
+    sin = f" sin(0 {vco_noise.VT_SINE_AMP:.6g} {vco_noise.VT_SINE_HZ:.6e} 0 0 0)" if sine else ""
+    lines[at[0]:at[0] + 1] = [f"vt vtune vtdc dc 0{sin}",
+                              f"vtdc vtdc 0 {pwl(steps(list(vtunes), starts, LOAD_EDGE))}"]
+    return "\n".join(lines) + "\n"
+
+
+def windowed_load(t, i_sine, t_base, i_base, amp, f_sine, t0, t1):
+    """The mean capacitance (F) on vtune over [T0, T1] (whole periods of F_SINE): the part in phase with
+    cos(w t) of the load's current (-i(vt); I_SINE from the run with the sine AMP sin(w t) on vtune, less
+    I_BASE from the run without it), each weighted by the Hann window h over [T0, T1], over omega AMP
+    times the integral of h cos^2(w t), which is (T1 - T0) / 4 for whole periods. A capacitor C draws
+    C AMP w cos(w t), so the reading is C; what both runs share (DC, the steps' settling) goes with the
+    difference, and the weight takes out what is left at the tank's harmonics."""
+    periods = (t1 - t0) * f_sine
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise BlockError(f"the load window {t0:.4g}..{t1:.4g} s holds {periods:.4g} periods of {f_sine:.4g} Hz, not whole ones")
+    if not (amp > 0 and f_sine > 0):
+        raise BlockError("the vtune sine needs a positive amplitude and frequency")
+    w = 2 * math.pi * f_sine
+
+    def lock(t, i):
+        t, i = np.asarray(t, float), np.asarray(i, float)
+        m = (t >= t0) & (t <= t1)
+        if np.count_nonzero(m) < 20 or t[m][0] > t0 + 0.01 / f_sine or t[m][-1] < t1 - 0.01 / f_sine:
+            raise BlockError(f"the load run's record does not cover its window {t0:.4g}..{t1:.4g} s")
+        h = 0.5 - 0.5 * np.cos(2 * math.pi * (t[m] - t0) / (t1 - t0))
+        return np.trapezoid(-i[m] * h * np.cos(w * t[m]), t[m])
+    return (lock(t, i_sine) - lock(t_base, i_base)) * 4 / ((t1 - t0) * amp * w)
+
+
+def vco_loads(t, waves, t_base, waves_base, vtunes=LOAD_VTUNES):
+    """The oscillating VCO's mean load on vtune at each of VTUNES (F), from the load transient with the
+    sine (T, WAVES: outp, outn, ivt) and without it (T_BASE, WAVES_BASE): windowed_load over each window
+    of load_windows. Also the frequency and amplitude in each window of the run without the sine; a
+    window where the VCO does not oscillate raises."""
+    import vco_noise
+    _, windows, _ = load_windows(vtunes)
+    out, seen = [], []
+    vd = waves_base["outp"] - waves_base["outn"]
+    for v, (t0, t1) in zip(vtunes, windows):
+        f = vco_noise.frequency(t_base, vd, t0, t1, min_cycles=LOAD_MIN_CYCLES)
+        amp = vco_noise.amplitude(t_base, vd, t0, t1)
+        c = windowed_load(t, waves["ivt"], t_base, waves_base["ivt"], vco_noise.VT_SINE_AMP,
+                          vco_noise.VT_SINE_HZ, t0, t1)
+        if not (math.isfinite(c) and 0 < c < C_LOAD_MAX):
+            raise BlockError(f"the VCO's load on vtune at {v:g} V is {c!r} F, not a capacitance")
+        out.append(float(c))
+        seen.append({"vtune_v": v, "f_hz": float(f), "amp_v": float(amp)})
+    return out, seen
+
+
+def node_loads(printed):
+    """(c on vtune, c on the pump's output) (F) that tools/loop_noise.py's load deck printed: the
+    window monitor's input and vtune's wire, the idle pump's output and its wire."""
+    v = print_values(printed, ("c_vtune", "g_vtune", "c_cpout", "g_cpout"))
+    for name in ("c_vtune", "c_cpout"):
+        if not 0 < v[name] < C_LOAD_MAX:
+            raise BlockError(f"{name} = {v[name]!r} F is not a node load")
+    return v["c_vtune"], v["c_cpout"]
+
+
+def load_band(predicted):
+    """The band the VCO's load is measured on: the coarse pass's band nearest F_CENTRE at VT_COARSE."""
+    return int(np.argmin(np.abs(np.asarray(predicted, float) - F_CENTRE)))
+
+
+def vco_widths():
+    """(band bits, fine bits) of spice/vco.spice's vco."""
+    ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    return bus_width(ports, "band"), bus_width(ports, "fine")
+
+
+def check_loads(loads, vdd, where=""):
+    """Raise BlockError unless LOADS is a loads section: exactly LOAD_KEYS, vtune_v ascending inside
+    0..vdd (two points at least), band a whole code, and c_vco_f, c_vtune_f, c_in_f one capacitance a
+    point, each finite, positive and under C_LOAD_MAX (farads)."""
+    if not isinstance(loads, dict) or sorted(loads) != sorted(LOAD_KEYS):
+        got = sorted(loads) if isinstance(loads, dict) else type(loads).__name__
+        raise BlockError(f"loads{where}: keys {got}, need {sorted(LOAD_KEYS)}")
+    vt = loads["vtune_v"]
+    if not (isinstance(vt, list) and len(vt) >= 2 and all(isinstance(v, (int, float)) for v in vt)):
+        raise BlockError(f"loads{where}: vtune_v must be a list of at least two voltages")
+    n = _ascending(vt, f"loads{where}.vtune_v")
+    if not (0 < vt[0] and vt[-1] < vdd):
+        raise BlockError(f"loads{where}: vtune_v {vt} does not lie inside 0..{vdd:g} V")
+    if not (isinstance(loads["band"], int) and not isinstance(loads["band"], bool) and loads["band"] >= 0):
+        raise BlockError(f"loads{where}: band {loads['band']!r} is not a code")
+    for key in ("c_vco_f", "c_vtune_f", "c_in_f"):
+        c = loads[key]
+        if not (isinstance(c, list) and len(c) == n and all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                                                            and math.isfinite(x) and 0 < x < C_LOAD_MAX for x in c)):
+            raise BlockError(f"loads{where}.{key}: need {n} capacitances (F), each positive and under {C_LOAD_MAX:g}")
+
+
+def submit_loads(runner, header, netlist, cells_text, vdd, band, widths, log, temp=None, tag=""):
+    """Queue the node-load runs at TEMP (default the header's; item 6): the VCO's two load transients
+    on BAND, and tools/loop_noise.py's load deck at each of LOAD_VTUNES (pump code LOAD_ICP);
+    result() gives the loads section."""
+    import loop_noise
+    import vco_noise
+    vtunes = list(LOAD_VTUNES)
+    names = (f"vco_load{tag}", f"vco_load_base{tag}")
+    t_vco = header_temp(read_text(header)) if temp is None else temp
+    runs = [runner.submit(name, vco_load_deck(header, netlist, vdd, t_vco, band, widths, sine), outputs=("wave.txt",))
+            for name, sine in zip(names, (True, False))]
+    decks = [runner.submit(f"loads_ac{tag}_{k}", loop_noise.load_deck(header, netlist, cells_text, LOAD_ICP, v, temp))
+             for k, v in enumerate(vtunes)]
+
+    def read(_):
+        for run in runs:
+            run.result()
+        t, w = vco_noise.read_wave(runner.path(names[0], "wave.txt"), ["outp", "outn", "ivt"])
+        tb, wb = vco_noise.read_wave(runner.path(names[1], "wave.txt"), ["outp", "outn", "ivt"])
+        c_vco, seen = vco_loads(t, w, tb, wb, vtunes)
+        ac = [node_loads(d.result()) for d in decks]
+        log[f"loads_vco_windows{tag}"] = seen
+        return {"vtune_v": vtunes, "band": int(band), "c_vco_f": c_vco,
+                "c_vtune_f": [c for c, _ in ac], "c_in_f": [c for _, c in ac]}
+    return Pending(runs[0], read)
+
+
 # ------------------------------------------------------------------------------------------ all
 
 def block_jobs(environ=os.environ):
@@ -1050,11 +1241,11 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     """The params dict of the loop model at one corner, from ngspice runs of NETLIST under HEADER,
     JOBS runs side by side (default block_jobs()).
 
-    The whole dict by default, with "temp_ends": {"T": {"pump", "filter", "bias"}} at each temperature
+    The whole dict by default, with "temp_ends": {"T": {"pump", "filter", "bias", "loads"}} at each temperature
     end other than the corner's (end_temps). other_temps=False measures the VCO at the corner's own
     temperature alone (vco.temps_c holds just that one) and no temp_ends; div=False leaves out the
     divider run and the "div" key: for a bench that needs neither. on_corner, if given, is called once
-    with a copy of the params dict as soon as its vco, pump, filter and bias sections are in (before
+    with a copy of the params dict as soon as its vco, pump, filter, bias and loads sections are in (before
     the other temperature ends and the divider), and must return at once (it may start work of its
     own); what it raises ends the measurement."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -1080,23 +1271,26 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
         if div:
             fin_first = DIV_FACTOR * float(np.max(predicted[guess]))
             div_first = submit_div(runner, header, netlist, vdd, fin_first, "div_first")
+        loads = submit_loads(runner, header, netlist, cells_text, vdd, load_band(predicted), vco_widths(), log)
         plan.submit_temps(guess)
         at_ends = {}
         for t in ends:
             tag = f"_{vco_tag(t)}"
             at_ends[t] = (submit_bias(runner, header, netlist, cells_text, vdd, t, tag),
                           submit_filter(runner, header, netlist, cells_text, vdd, log, t, tag),
-                          submit_pump(runner, header, netlist, cells_text, vdd, log, t, tag))
+                          submit_pump(runner, header, netlist, cells_text, vdd, log, t, tag),
+                          submit_loads(runner, header, netlist, cells_text, vdd, load_band(predicted), vco_widths(),
+                                       log, t, tag))
         bias = bias.result()
         vco = plan.finish(bias["vmid_v"])
         params = {"generated_by": "model/blocks.py measure() from ngspice runs of the corner's netlist",
                   "corner": corner, "vdd": float(vdd), "temp_c": float(temp), "fref_hz": FREF,
-                  "vco": vco, "pump": pump.result(), "filter": lpf.result(), "bias": bias}
+                  "vco": vco, "pump": pump.result(), "filter": lpf.result(), "bias": bias, "loads": loads.result()}
         if on_corner is not None:
             on_corner(dict(params))
         if ends:
-            params["temp_ends"] = {f"{t:g}": {"bias": b.result(), "filter": f.result(), "pump": p.result()}
-                                   for t, (b, f, p) in at_ends.items()}
+            params["temp_ends"] = {f"{t:g}": {"bias": b.result(), "filter": f.result(), "pump": p.result(),
+                                              "loads": c.result()} for t, (b, f, p, c) in at_ends.items()}
         if div:
             top = f_top(vco)
             params["div"] = div_result(div_first.result(), fin_first, top,
@@ -1111,7 +1305,8 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     return params
 
 
-TOP_KEYS = ("generated_by", "corner", "vdd", "temp_c", "fref_hz", "vco", "pump", "filter", "bias", "div")
+TOP_KEYS = ("generated_by", "corner", "vdd", "temp_c", "fref_hz", "vco", "pump", "filter", "bias", "loads", "div")
+END_SECTIONS = ("bias", "filter", "loads", "pump")     # each temperature end's sections
 SECTION_KEYS = {
     "vco": ("temps_c", "bands", "vtune_v", "f_hz", "fine_mid", "fine_unit_hz"),
     "pump": ("icp_codes", "vout_v", "i_up_a", "i_dn_a", "overlap_s"),
@@ -1165,7 +1360,7 @@ def _check_pump_bias(params, vdd, where=""):
 def check_params(params, div=True):
     """Raise BlockError unless PARAMS has exactly the keys and shapes of the interface (div optional;
     temp_ends optional, and where present each end a temperature of vco.temps_c other than the
-    corner's, with its pump, filter and bias sections)."""
+    corner's, with its pump, filter, bias and loads sections)."""
     want = TOP_KEYS if div else TOP_KEYS[:-1]
     have = tuple(sorted(k for k in params if k != "temp_ends")) if isinstance(params, dict) else None
     if have != tuple(sorted(want)):
@@ -1178,6 +1373,7 @@ def check_params(params, div=True):
     if v["fine_unit_hz"] == 0 or not isinstance(v["fine_mid"], int):
         raise BlockError("vco.fine_unit_hz must be non-zero and vco.fine_mid an integer")
     _check_pump_bias(params, params["vdd"])
+    check_loads(params["loads"], params["vdd"])
     if params["temp_c"] not in v["temps_c"]:
         raise BlockError("the corner's temperature is not among vco.temps_c")
     ends = params.get("temp_ends", {})
@@ -1190,21 +1386,26 @@ def check_params(params, div=True):
             raise BlockError(f"temp_ends key {key!r} is not a temperature") from None
         if t not in v["temps_c"] or t == params["temp_c"]:
             raise BlockError(f"temp_ends {key!r}: not a measured VCO temperature other than the corner's")
-        if not isinstance(end, dict) or sorted(end) != ["bias", "filter", "pump"]:
-            raise BlockError(f"temp_ends {key!r}: need exactly bias, filter and pump")
+        if not isinstance(end, dict) or sorted(end) != list(END_SECTIONS):
+            raise BlockError(f"temp_ends {key!r}: need exactly {', '.join(END_SECTIONS)}")
         _check_scalars(end, ("pump", "filter", "bias"), f"[temp_ends][{key!r}]")
         _check_pump_bias(end, params["vdd"], f" at {key} C")
+        check_loads(end["loads"], params["vdd"], f" at {key} C")
 
 
 def at_temperature(params, temp_c):
-    """A params dict at one temperature end: its pump, filter and bias sections and temp_c replaced by
-    those of params["temp_ends"] (the VCO's curves there are in vco already). BlockError if absent."""
+    """A params dict at one temperature end: its pump, filter, bias and loads sections and temp_c
+    replaced by those of params["temp_ends"] (the VCO's curves there are in vco already). BlockError if
+    absent."""
     key = f"{float(temp_c):g}"
     ends = params.get("temp_ends", {})
     if key not in ends:
         raise BlockError(f"no block measurements at {key} C (temp_ends holds {sorted(ends)})")
     out = {k: val for k, val in params.items() if k != "temp_ends"}
-    out.update({section: ends[key][section] for section in ("pump", "filter", "bias")})
+    missing = [section for section in END_SECTIONS if section not in ends[key]]
+    if missing:
+        raise BlockError(f"temp_ends {key!r} lacks {', '.join(missing)}")
+    out.update({section: ends[key][section] for section in END_SECTIONS})
     out["temp_c"] = float(temp_c)
     return out
 

@@ -409,11 +409,13 @@ def test_temperature_ends_are_checked_and_taken():
     import json
     params = json.loads(CASE.read_text())
     cold = {"pump": copy.deepcopy(params["pump"]), "filter": dict(params["filter"], c2_f=2e-10),
-            "bias": {"vmid_v": 0.61, "vthi_v": 0.86, "vtlo_v": 0.36}}
-    params["temp_ends"] = {"-40": cold, "105": copy.deepcopy({k: params[k] for k in ("pump", "filter", "bias")})}
+            "bias": {"vmid_v": 0.61, "vthi_v": 0.86, "vtlo_v": 0.36},
+            "loads": dict(params["loads"], c_in_f=[2e-13] * len(params["loads"]["vtune_v"]))}
+    params["temp_ends"] = {"-40": cold, "105": copy.deepcopy({k: params[k] for k in blocks.END_SECTIONS})}
     blocks.check_params(params)
     at = blocks.at_temperature(params, -40.0)
     assert at["temp_c"] == -40.0 and at["filter"]["c2_f"] == 2e-10 and at["bias"]["vmid_v"] == 0.61
+    assert at["loads"]["c_in_f"][0] == 2e-13 and at["loads"]["c_vco_f"] == params["loads"]["c_vco_f"]
     assert "temp_ends" not in at and at["vco"] is params["vco"]
     assert blocks.at_temperature(params, 105)["filter"]["c2_f"] == params["filter"]["c2_f"]
     with pytest.raises(blocks.BlockError):
@@ -421,12 +423,18 @@ def test_temperature_ends_are_checked_and_taken():
     for damage in (lambda p: p["temp_ends"].__setitem__("27", p["temp_ends"]["105"]),     # the corner's own
                    lambda p: p["temp_ends"].__setitem__("60", p["temp_ends"]["105"]),     # not measured
                    lambda p: p["temp_ends"]["-40"].pop("bias"),
+                   lambda p: p["temp_ends"]["-40"].pop("loads"),
+                   lambda p: p["temp_ends"]["-40"]["loads"]["c_vco_f"].__setitem__(0, -1e-13),
                    lambda p: p["temp_ends"]["-40"]["filter"].__setitem__("r1_ohm", -1.0),
                    lambda p: p["temp_ends"]["-40"]["bias"].__setitem__("vtlo_v", 0.9)):
         broken = copy.deepcopy(params)
         damage(broken)
         with pytest.raises(blocks.BlockError):
             blocks.check_params(broken)
+    # an end without its loads is not taken
+    del params["temp_ends"]["-40"]["loads"]
+    with pytest.raises(blocks.BlockError):
+        blocks.at_temperature(params, -40.0)
 
 
 def test_a_split_schedule_keeps_each_band_s_direction():
@@ -445,3 +453,150 @@ def test_divider_run_holds_a_power_up_cycle_and_every_judged_period():
     assert blocks.div_stop(fin) == pytest.approx(2.5e-9 + periods / fin, rel=1e-12)
     # twice the frequency: the periods' part halves, the fixed start stays
     assert blocks.div_stop(2 * fin) - 2.5e-9 == pytest.approx((blocks.div_stop(fin) - 2.5e-9) / 2, rel=1e-12)
+
+
+# ---------------------------------------------------------------- the filter's node loads
+
+LOADS = {"vtune_v": [0.3, 0.45, 0.6, 0.75, 0.9], "band": 8,
+         "c_vco_f": [453e-15, 402e-15, 364e-15, 332e-15, 302e-15], "c_vtune_f": [22e-15] * 5,
+         "c_in_f": [270e-15, 169e-15, 115e-15, 116e-15, 116e-15]}
+
+
+def test_load_windows_hold_whole_sine_periods_after_each_step():
+    starts, windows, stop = blocks.load_windows((0.3, 0.6, 0.9), f_sine=500e6)
+    period = 2e-9
+    assert starts[0] == 0.0 and windows[0][0] == pytest.approx(blocks.LOAD_START, abs=1e-18)
+    for k, (t0, t1) in enumerate(windows):
+        assert t1 - t0 == pytest.approx(blocks.LOAD_PERIODS * period, rel=1e-12)
+        if k:
+            assert starts[k] == windows[k - 1][1] and t0 - starts[k] == pytest.approx(blocks.LOAD_SETTLE, rel=1e-12)
+    assert stop == windows[-1][1]
+
+
+def _load_records(c_points, vtunes, amp=10e-3, fs=500e6, f_osc=3.6e9, osc=True):
+    """The load transient's two records: the VCO's v(outp) - v(outn) at f_osc, i(vt) with a ripple at
+    2 f_osc and a decaying charging current after each vtune step (the same in both runs), and in the
+    sine run the current of C_POINTS[k] under the sine in step k (i(vt) is the load's current's negative)."""
+    starts, windows, stop = blocks.load_windows(vtunes, f_sine=fs)
+    rng = np.random.default_rng(7)
+    w = 2 * np.pi * fs
+
+    def grid(n):
+        return np.unique(np.concatenate([np.linspace(0, stop, n), rng.uniform(0, stop, 4000)]))
+
+    def common(t):
+        i = 1e-3 * np.sin(2 * np.pi * 2 * f_osc * t + 0.3)
+        for s in starts[1:]:
+            i = i + np.where(t > s, 50e-6 * np.exp(-(t - s) / 0.1e-9), 0.0)
+        return i
+
+    def c_of(t):
+        k = np.searchsorted(np.asarray(starts), t, side="right") - 1
+        return np.asarray(c_points)[k]
+    ts, tb = grid(80001), grid(77001)
+    vd = (0.9 if osc else 0.0) * np.sin(2 * np.pi * f_osc * tb) + (0.0 if osc else 0.01)
+    base = {"outp": vd / 2, "outn": -vd / 2, "ivt": common(tb)}
+    sine = {"outp": np.interp(ts, tb, vd) / 2, "outn": -np.interp(ts, tb, vd) / 2,
+            "ivt": common(ts) - c_of(ts) * amp * w * np.cos(w * ts)}
+    return ts, sine, tb, base
+
+
+def test_vco_loads_of_stepped_known_capacitances_in_both_orders():
+    vtunes = LOADS["vtune_v"]
+    for c in (LOADS["c_vco_f"], LOADS["c_vco_f"][::-1]):
+        got, seen = blocks.vco_loads(*_load_records(c, vtunes), vtunes)
+        assert got == pytest.approx(c, rel=0.02, abs=0)          # neighbouring points differ by 9% and more
+        assert [s["vtune_v"] for s in seen] == vtunes and all(abs(s["f_hz"] / 3.6e9 - 1) < 1e-3 for s in seen)
+    # the runs swapped give negative loads: not a capacitance
+    ts, sine, tb, base = _load_records(LOADS["c_vco_f"], vtunes)
+    with pytest.raises(blocks.BlockError):
+        blocks.vco_loads(tb, base, ts, sine, vtunes)
+    with pytest.raises(blocks.BlockError):                  # no oscillation
+        blocks.vco_loads(*_load_records(LOADS["c_vco_f"], vtunes, osc=False), vtunes)
+    with pytest.raises(blocks.BlockError):                  # a record that stops before the last window
+        m = ts < blocks.load_windows(vtunes)[1][-1][0]
+        blocks.vco_loads(ts[m], {k: v[m] for k, v in sine.items()}, tb, base, vtunes)
+
+
+def test_windowed_load_takes_out_the_tank_ripple_that_the_runs_do_not_share():
+    """A capacitor under the sine and a 1 mA ripple at 2 f_osc whose phase has drifted by 0.1 rad between
+    the two runs: the Hann weight reads the capacitance within 0.5%, a flat one (tools/vco_noise.py's
+    vtune_load) misses it by several percent."""
+    import vco_noise
+    c, amp, fs, t0 = 0.34e-12, 10e-3, 500e6, 5e-9
+    t1 = t0 + 1 / fs
+    t = np.linspace(0, t1 + 0.1e-9, 20001)
+    tb = np.linspace(0, t1 + 0.1e-9, 19001)
+    w = 2 * np.pi * fs
+    ripple = lambda t, ph: 1e-3 * np.sin(2 * np.pi * 7.2e9 * t + ph)
+    i_base = ripple(tb, 0.4) + 3e-6
+    i_sine = ripple(t, 0.5) + 3e-6 - c * amp * w * np.cos(w * t)
+    assert blocks.windowed_load(t, i_sine, tb, i_base, amp, fs, t0, t1) == pytest.approx(c, rel=0.005, abs=0)
+    assert abs(vco_noise.vtune_load(t, i_sine, tb, i_base, amp, fs, t0, t1) / c - 1) > 0.02
+    # twice the amplitude: the same capacitance; the runs swapped: its negative
+    i2 = ripple(t, 0.5) + 3e-6 - c * 2 * amp * w * np.cos(w * t)
+    assert blocks.windowed_load(t, i2, tb, i_base, 2 * amp, fs, t0, t1) == pytest.approx(c, rel=0.005, abs=0)
+    assert blocks.windowed_load(tb, i_base, t, i_sine, amp, fs, t0, t1) == pytest.approx(-c, rel=0.005, abs=0)
+    for bad in (dict(t1=t1 - 0.3e-9), dict(amp=0.0), dict(t=t[t < t0 + 0.5e-9], i_sine=i_sine[t < t0 + 0.5e-9])):
+        args = dict(t=t, i_sine=i_sine, t_base=tb, i_base=i_base, amp=amp, f_sine=fs, t0=t0, t1=t1)
+        args.update(bad)
+        with pytest.raises(blocks.BlockError):
+            blocks.windowed_load(**args)
+
+
+def test_node_loads_from_the_load_deck_s_printed_values():
+    text = "c_vtune = 2.2214e-14\ng_vtune = 3.1e-09\nc_cpout = 1.1517e-13\ng_cpout = 2.2e-09\n"
+    assert blocks.node_loads(text) == (2.2214e-14, 1.1517e-13)
+    for bad in (text.replace("c_cpout = 1.1517e-13\n", ""), text.replace("1.1517e-13", "-1.1517e-13"),
+                text.replace("2.2214e-14", "2.2214e-04")):
+        with pytest.raises(blocks.BlockError):
+            blocks.node_loads(bad)
+
+
+def test_vco_load_deck_steps_vtune_under_the_sine(tmp_path):
+    cells = sorted((Path(__file__).resolve().parents[1] / "build/xschem").glob("*.spice"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(p.read_text() for p in cells))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    vt = (0.3, 0.6, 0.9)
+    sine = blocks.vco_load_deck(header, netlist, 1.2, 27.0, 18, (5, 4), True, vt)
+    base = blocks.vco_load_deck(header, netlist, 1.2, 27.0, 18, (5, 4), False, vt)
+    starts, _, stop = blocks.load_windows(vt)
+    import vco_noise
+    assert f"vt vtune vtdc dc 0 sin(0 {vco_noise.VT_SINE_AMP:.6g} {vco_noise.VT_SINE_HZ:.6e} 0 0 0)\n" in sine
+    assert "vt vtune vtdc dc 0\n" in base and "hvt ivt 0 vt 1" in base and "vt vtune 0" not in base + sine
+    step = blocks.pwl(blocks.steps(list(vt), starts, blocks.LOAD_EDGE))
+    assert f"vtdc vtdc 0 {step}" in sine and f"vtdc vtdc 0 {step}" in base
+    assert f"{starts[1]:.6e} 0.3 {starts[1] + blocks.LOAD_EDGE:.6e} 0.6" in step
+    # the same deck but for the sine; band 18 (10010) and fine mid; the run reaches past the last window
+    assert [a for a in sine.splitlines() if a not in base.splitlines()][1:] == [a for a in sine.splitlines()
+                                                                              if a.startswith("vt vtune")]
+    assert "vb1 b1 0 1.2" in sine and "vb0 b0 0 0" in sine and "vf3 f3 0 1.2" in sine
+    assert f"tran {blocks.LOAD_STEP:.6g} {stop + 20e-12:.6e}" in sine and "wrdata wave.txt v(outp) v(outn) v(ivt)" in sine
+
+
+def test_loads_section_is_checked():
+    import copy
+    blocks.check_loads(LOADS, 1.2)
+    for damage in (lambda d: d.pop("c_in_f"),
+                   lambda d: d.__setitem__("extra", 1),
+                   lambda d: d["c_vco_f"].pop(),
+                   lambda d: d["c_vco_f"].__setitem__(1, -402e-15),
+                   lambda d: d["c_in_f"].__setitem__(1, float("nan")),
+                   lambda d: d.__setitem__("c_vtune_f", [22.0] * 5),            # fF, not F
+                   lambda d: d["vtune_v"].reverse(),
+                   lambda d: d.__setitem__("vtune_v", [0.3, 0.45, 0.6, 0.75, 1.3]),
+                   lambda d: d.__setitem__("band", 8.0),
+                   lambda d: d.__setitem__("band", True)):
+        broken = copy.deepcopy(LOADS)
+        damage(broken)
+        with pytest.raises(blocks.BlockError):
+            blocks.check_loads(broken, 1.2)
+
+
+def test_load_band_is_the_one_nearest_the_centre():
+    predicted = 3.3e9 * 1.005 ** np.arange(32)
+    band = blocks.load_band(predicted)
+    assert abs(predicted[band] - 3.6e9) == min(abs(predicted - 3.6e9))
+    assert blocks.load_band(predicted[::-1]) == 31 - band
