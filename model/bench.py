@@ -372,7 +372,7 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
     n = int(max_cycles)
     o = {k: np.zeros(n) for k in ("t", "vt", "te")}
     o.update({k: np.zeros(n, np.int64) for k in ("band", "fine", "icp", "preset", "lock", "st")})
-    f = p.filter
+    f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     nrun, first, icp = cold(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout,
                             up, dn, ok, ts, icp, n, o["t"], o["vt"], o["te"], o["band"], o["fine"], o["icp"],
                             o["preset"], o["lock"], o["st"], int(after_lock))
@@ -400,7 +400,7 @@ def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
     tr = [np.zeros(ntr) for _ in range(4)]
     stats = np.zeros(11)
     te0 = float(np.mean(cs["trace"]["te"][-STEP_PRE_CYCLES:]))
-    f = p.filter
+    f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     icp = drift(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout, up, dn, ok, ts,
                 icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0)
     m.cfg[CF_TEMPRATE] = 0.0

@@ -230,14 +230,15 @@ def jitter_s(f, s_phi, f_out, f_lo=BAND_HZ[0], f_hi=BAND_HZ[1]):
 
 def operating_point(params, icp_table=None, n_ratio=N_OP):
     """The loop at N = n_ratio: band, fine, vtune (pick_preset), pump code (the table's for the band),
-    kvco and Icp (linear_view), the filter's values, fc, pm, bw; f_out = N f_ref."""
+    kvco and Icp (linear_view), the lpf cell's values and its fc, pm, bw (the cell alone: loaded_op
+    adds the loads measured at this point); f_out = N f_ref."""
     p = pm.as_params(params)
     if icp_table is None:
         import logic_twin
         icp_table = logic_twin.ICP_TABLE
     pre = pm.pick_preset(p, n_ratio)
     code = int(icp_table[pre["band"]])
-    lv = pm.linear_view(p, pre["band"], pre["vtune"], code, n_ratio)
+    lv = pm.linear_view(p, pre["band"], pre["vtune"], code, n_ratio, values=p.filter.values())   # the cell alone
     return {"n": float(n_ratio), "fref_hz": p.fref, "f_out_hz": float(n_ratio) * p.fref, "temp_c": float(p.temp_c),
             "band": pre["band"], "fine": pre["fine"], "vtune_v": pre["vtune"], "icp": code,
             "kvco_hz_per_v": lv["kvco_hz_per_v"], "icp_a": lv["icp_a"], "filter": list(p.filter.values()),

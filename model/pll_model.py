@@ -13,7 +13,11 @@ Detector and pump (params["pump"])
     values hold) and held for each piece of a pulse (at most MAX_PIECE_S long): a piecewise-constant
     input.
 
-Filter (params["filter"]), the lpf network, node voltages x = (v1 pump node, v2 on C2, v3 = vtune):
+Filter (params["filter"], the lpf cell, with params["loads"]), the lpf network as the loop loads it,
+node voltages x = (v1 pump node, v2 on C2, v3 = vtune), C1 and C3 with the loads on their nodes
+(loop_design.with_loads): C1 + c_in (the idle pump's output and its wire), C3 + c_vtune (the oscillating
+VCO's mean load, the window monitor's input and vtune's wire), taken at one vtune for a whole run
+(Params.load_vtune: the start's vtune, or vmid for a start outside the drift window):
     C1 dv1/dt = i - (v1 - v2)/R1 - (v1 - v3)/R3,   C2 dv2/dt = (v1 - v2)/R1,   C3 dv3/dt = (v1 - v3)/R3
     i.e. dx/dt = A x + B i. A = C^-1 (-G) with G the network's conductance Laplacian, so with
     S = C^-1/2 (-G) C^-1/2 = U diag(lam) U^T (symmetric, lam = 0 and two negative roots)
@@ -271,6 +275,44 @@ class Filter:
         return xo, iv
 
 
+LOAD_KEYS = ("vtune_v", "band", "c_vco_f", "c_vtune_f", "c_in_f")
+C_LOAD_MAX = 100e-12           # F: a node load at or beyond this is not a capacitance in farads
+
+
+class Loads:
+    """The filter's node loads in the loop (params["loads"], model/blocks.py's item 6), each a capacitance
+    to ground at every vtune_v: c_vco_f the oscillating VCO's mean load on vtune (measured on one band),
+    c_vtune_f the window monitor's input and vtune's wire, c_in_f the idle pump's output and its wire on
+    the filter's input. at(vtune) interpolates them linearly in vtune; beyond the measured range the
+    end values hold."""
+
+    def __init__(self, p):
+        if not isinstance(p, dict) or sorted(p) != sorted(LOAD_KEYS):
+            raise ValueError(f"params: loads must hold exactly {', '.join(LOAD_KEYS)}")
+        self.vtune = _array(p["vtune_v"], "loads.vtune_v", 1)
+        _ascending(self.vtune, "loads.vtune_v")
+        if self.vtune.size < 2:
+            raise ValueError("params: loads.vtune_v needs two points at least")
+        band = p["band"]
+        if not isinstance(band, (int, np.integer)) or isinstance(band, bool) or not 0 <= band < N_BANDS:
+            raise ValueError(f"params: loads.band = {band!r} is not a band code")
+        self.band = int(band)
+        for key in ("c_vco_f", "c_vtune_f", "c_in_f"):
+            c = _array(p[key], f"loads.{key}", 1)
+            if c.size != self.vtune.size or np.any(c <= 0) or np.any(c >= C_LOAD_MAX):
+                raise ValueError(f"params: loads.{key} needs one capacitance (F, positive, under "
+                                 f"{C_LOAD_MAX:g}) at each of the {self.vtune.size} vtune_v")
+            setattr(self, key[:-2], c)
+
+    def at(self, vtune):
+        """(c_in, c_vtune) at VTUNE: the pump node's load, and vtune's (the VCO's, the monitor's, the wire's)."""
+        v = float(vtune)
+        if not math.isfinite(v):
+            raise ValueError(f"loads at vtune = {vtune!r}")
+        return (float(np.interp(v, self.vtune, self.c_in)),
+                float(np.interp(v, self.vtune, self.c_vco) + np.interp(v, self.vtune, self.c_vtune)))
+
+
 class Params:
     """A checked params dict (the interface's layout), with its blocks built."""
 
@@ -284,7 +326,8 @@ class Params:
             raise ValueError(f"params: temp_c = {self.temp_c!r} is not a temperature")
         self.vco = Vco(_get(params, "vco", "params"))
         self.pump = Pump(_get(params, "pump", "params"))
-        self.filter = Filter(_get(params, "filter", "params"))
+        self.filter = Filter(_get(params, "filter", "params"))          # the lpf cell alone
+        self.loads = Loads(_get(params, "loads", "params"))
         bias = _get(params, "bias", "params")
         self.vmid = _positive(bias, "vmid_v", "bias")
         self.vthi = _positive(bias, "vthi_v", "bias")
@@ -293,6 +336,20 @@ class Params:
             raise ValueError(f"params: bias window vtlo {self.vtlo} < vmid {self.vmid} < vthi {self.vthi} does not hold")
         # the divider's speed is the model bench's (div_headroom_pct); the loop bench measures no divider
         self.div_fmax = _positive(params["div"], "fmax_hz", "div") if "div" in params else None
+
+    def loaded_values(self, vtune):
+        """(R1, C1, C2, R3, C3) of the filter as the loop loads it at VTUNE (loop_design.with_loads)."""
+        return ld.with_loads(self.filter.values(), *self.loads.at(vtune))
+
+    def filter_at(self, vtune):
+        """The filter as the loop loads it at VTUNE, in modal form."""
+        return Filter(dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), self.loaded_values(vtune))))
+
+    def load_vtune(self, vtune0):
+        """The vtune at which a run from filter node voltages with vtune VTUNE0 takes its node loads (held
+        for the whole run): VTUNE0 inside the drift window vtlo..vthi, else vmid (a cold start from 0 V,
+        which the preset brings to vmid before the band search and which locks inside the window)."""
+        return float(vtune0) if self.vtlo <= vtune0 <= self.vthi else self.vmid
 
 
 def as_params(params):
@@ -680,8 +737,8 @@ class LoopModel:
         self.f_ideal = self.n_ratio * p.fref
         tref = 1 / p.fref
         self.cfg = np.zeros(N_CF)
-        self.cfg[[CF_TREF, CF_FIDEAL, CF_OVERLAP, CF_VMID, CF_VTHI, CF_VTLO, CF_TAU2, CF_TAU3]] = (
-            tref, self.f_ideal, p.pump.overlap, p.vmid, p.vthi, p.vtlo, p.filter.tau2, p.filter.tau3)
+        self.cfg[[CF_TREF, CF_FIDEAL, CF_OVERLAP, CF_VMID, CF_VTHI, CF_VTLO]] = (
+            tref, self.f_ideal, p.pump.overlap, p.vmid, p.vthi, p.vtlo)
         self.cfg[[CF_VC, CF_ULO, CF_UHI, CF_FINEUNIT, CF_FINEMID, CF_MAXPIECE]] = (
             p.vco.vc, p.vco.u_lo, p.vco.u_hi, p.vco.fine_unit, p.vco.fine_mid, MAX_PIECE_S)
         if vtune0 is None:
@@ -692,6 +749,7 @@ class LoopModel:
             v0 = [float(v) for v in vtune0]
         if len(v0) != 3 or not all(math.isfinite(v) for v in v0):
             raise ValueError(f"vtune0 = {vtune0!r}: one voltage for the filter's three nodes, or three (pump node, C2, vtune)")
+        self._load_filter(v0[2])
         self.sf = np.zeros(N_SF)
         self.sf[[SF_X0, SF_X1, SF_X2]] = v0
         first = 0.5 * tref if first_ref_s is None else float(first_ref_s)
@@ -719,6 +777,12 @@ class LoopModel:
         self.si[SI_NFB] = 0
         if first < 0:
             self.sf[SF_TRESET] = p.pump.overlap                  # both flops set at t = 0
+
+    def _load_filter(self, vtune0):
+        """The filter as the loop loads it, its loads at params' load_vtune(VTUNE0) for the whole run."""
+        self.load_vtune = self.p.load_vtune(vtune0)
+        self.filter = self.p.filter_at(self.load_vtune)
+        self.cfg[[CF_TAU2, CF_TAU3]] = (self.filter.tau2, self.filter.tau3)
 
     # codes and temperature
     def set_codes(self, band, fine, icp, preset, pd):
@@ -762,7 +826,7 @@ class LoopModel:
             if self.si[SI_PD] == 0 and self.si[SI_PRESET] == 0:
                 x = self.sf[[SF_X0, SF_X1, SF_X2]].copy()
                 i_up = float(np.interp(x[0], self.p.pump.vout, self.iup))
-                xo, _ = self.p.filter.propagate(x, i_up, self._up_before_s)
+                xo, _ = self.filter.propagate(x, i_up, self._up_before_s)
                 self.sf[[SF_X0, SF_X1, SF_X2]] = xo
             self._up_before_s = 0.0
         self.cfg[CF_TEMPRATE] = float(temp_rate_c_per_s)
@@ -771,7 +835,7 @@ class LoopModel:
                "te_max_s": np.zeros(ncyc), "phase_error_s": np.zeros(ncyc), "phase_error_ref_s": np.zeros(ncyc),
                "ref_time_s": np.zeros(ncyc)}
         fbt = np.zeros(int(record_fb))
-        f = self.p.filter
+        f = self.filter
         nrec = _advance(self.sf, self.si, self.cfg, f.lam, f.V, f.Vinv, f.b, self.p.vco.coef, self.p.vco.temps,
                         self.p.pump.vout, self.iup, self.idn, ncyc, out["fb_edges"], out["hi"], out["lo"],
                         out["vtune_v"], out["te_s"], out["te_min_s"], out["te_max_s"], out["phase_error_s"],
@@ -940,7 +1004,9 @@ def pick_preset(params, n_ratio, temp_c=None, fine=None):
 def linear_view(params, band, vtune, icp, n_ratio, temp_c=None, fine=None, values=None):
     """The loop's linear view at an operating point, through model/loop_design.py: the local VCO gain
     df/dvtune at vtune, the pump current there ((i_up + i_dn)/2 with the pump output at vtune), the
-    filter's values (params' unless given). Returns kvco_hz_per_v, icp_a, fc_hz, pm_deg, bw_hz."""
+    filter as the loop loads it at vtune (params' cell with its node loads there, Params.loaded_values;
+    or VALUES as given). Returns kvco_hz_per_v, icp_a, fc_hz, pm_deg, bw_hz and the loads taken,
+    c_in_f and c_vtune_f (None with VALUES given)."""
     p = as_params(params)
     temp = p.temp_c if temp_c is None else float(temp_c)
     kvco = p.vco.gain(band, vtune, temp)
@@ -948,7 +1014,9 @@ def linear_view(params, band, vtune, icp, n_ratio, temp_c=None, fine=None, value
         raise ValueError(f"band {band}: the tuning curve does not rise at {vtune:.3f} V")
     iu, idn = p.pump.currents(icp, vtune)
     icp_a = 0.5 * (iu + idn)
-    vals = p.filter.values() if values is None else tuple(values)
+    loads = p.loads.at(vtune) if values is None else (None, None)
+    vals = ld.with_loads(p.filter.values(), *loads) if values is None else tuple(values)
     fc, pm = ld.crossover_and_margin(icp_a, kvco, n_ratio, vals)
     bw = ld.closed_loop_bw(icp_a, kvco, n_ratio, vals)
-    return {"kvco_hz_per_v": kvco, "icp_a": icp_a, "fc_hz": fc, "pm_deg": pm, "bw_hz": bw}
+    return {"kvco_hz_per_v": kvco, "icp_a": icp_a, "fc_hz": fc, "pm_deg": pm, "bw_hz": bw,
+            "c_in_f": loads[0], "c_vtune_f": loads[1]}

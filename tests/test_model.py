@@ -20,6 +20,10 @@ import pll_model as pm  # noqa: E402
 
 FREF = 150e6
 VALUES = (13.4e3, 2.1e-12, 74e-12, 13.4e3, 1.23e-12)
+# the filter's node loads, typed-in figures of the fast corner at -40 C (model/blocks.py's item 6)
+LOADS = {"vtune_v": [0.3, 0.45, 0.6, 0.75, 0.9], "band": 8,
+         "c_vco_f": [453e-15, 402e-15, 364e-15, 332e-15, 302e-15], "c_vtune_f": [22e-15] * 5,
+         "c_in_f": [270e-15, 169e-15, 115e-15, 116e-15, 116e-15]}
 
 
 def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm=-40.0):
@@ -42,7 +46,8 @@ def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm
             "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 8, "fine_unit_hz": 1.6e6},
             "pump": {"icp_codes": list(range(16)), "vout_v": vout, "i_up_a": iup, "i_dn_a": idn, "overlap_s": overlap},
             "filter": dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), VALUES)),
-            "bias": {"vmid_v": 0.6, "vthi_v": 0.8, "vtlo_v": 0.4}, "div": {"fmax_hz": 5.7e9}}
+            "bias": {"vmid_v": 0.6, "vthi_v": 0.8, "vtlo_v": 0.4}, "loads": copy.deepcopy(LOADS),
+            "div": {"fmax_hz": 5.7e9}}
 
 
 # ------------------------------------------------------------------------------------- filter
@@ -73,7 +78,7 @@ def test_filter_matches_matrix_exponential_and_conserves_charge():
     assert np.allclose(x, ref[:3], rtol=0, atol=1e-12)
     assert iv == pytest.approx(ref[4], rel=1e-9)
     c = np.array([VALUES[1], VALUES[2], VALUES[4]])
-    assert c @ x == pytest.approx(c @ x0 + i * h, rel=1e-12)
+    assert c @ x == pytest.approx(c @ x0 + i * h, rel=1e-12, abs=0)
     # a wrong sign of the input or a swapped R would move the answer far more than this
     x_back, _ = f.propagate(x0, -i, h)
     assert abs(x_back[0] - x[0]) > 0.1
@@ -101,7 +106,7 @@ def test_frequency_error_gives_the_right_phase_ramp():
     pe = pm.nearest_phase_error(r["ref_time_s"][:20], np.concatenate([[0.0], fb]), 1 / FREF)
     expected = np.arange(0, 20) * nint / f - r["ref_time_s"][:20]
     assert np.allclose(pe, np.where(np.abs(expected) < 0.5 / FREF, expected, np.nan), equal_nan=True, atol=1e-15)
-    assert pe[5] - pe[4] == pytest.approx(-eps / (1 + eps) / FREF, rel=1e-6)
+    assert pe[5] - pe[4] == pytest.approx(-eps / (1 + eps) / FREF, rel=1e-6, abs=0)
 
 
 def test_divider_periods_follow_the_modulator():
@@ -134,10 +139,18 @@ def test_linear_view_matches_loop_design():
     assert lv["kvco_hz_per_v"] == pytest.approx(100e6, rel=1e-6)
     icp = 100e-6 * (1 - math.exp(-0.6 / 0.08))            # the down current's table at 0.6 V
     assert lv["icp_a"] == pytest.approx(icp, rel=1e-6)
-    fc, pmg = ld.crossover_and_margin(icp, 100e6, 24.3, VALUES)
+    # the filter as the loop loads it at 0.6 V (LOADS there: 115 fF on the pump's node, 364 + 22 fF on vtune)
+    loaded = ld.with_loads(VALUES, 115e-15, 386e-15)
+    assert lv["c_in_f"] == pytest.approx(115e-15, rel=1e-12, abs=0)
+    assert lv["c_vtune_f"] == pytest.approx(386e-15, rel=1e-12, abs=0)
+    fc, pmg = ld.crossover_and_margin(icp, 100e6, 24.3, loaded)
     assert lv["fc_hz"] == pytest.approx(fc, rel=1e-4)
     assert lv["pm_deg"] == pytest.approx(pmg, abs=0.01)
-    assert lv["bw_hz"] == pytest.approx(ld.closed_loop_bw(icp, 100e6, 24.3, VALUES), rel=1e-4)
+    assert lv["bw_hz"] == pytest.approx(ld.closed_loop_bw(icp, 100e6, 24.3, loaded), rel=1e-4)
+    # the cell's own values when given
+    cell = pm.linear_view(params, 21, 0.6, 3, 24.3, values=VALUES)
+    assert cell["pm_deg"] == pytest.approx(ld.crossover_and_margin(icp, 100e6, 24.3, VALUES)[1], abs=0.01)
+    assert cell["pm_deg"] > lv["pm_deg"] + 0.3 and cell["c_vtune_f"] is None
     # twice the code current: a larger bandwidth (not the same one)
     lv7 = pm.linear_view(params, 21, 0.6, 7, 24.3)
     assert lv7["bw_hz"] > 1.3 * lv["bw_hz"]
@@ -154,8 +167,9 @@ def test_small_phase_step_follows_the_linear_loop():
     pre = pm.pick_preset(p, nint)
     band, v0 = pre["band"], pre["vtune"]
     r = pm.phase_step(p, band, 8, 3, v0, step_s=tau, t_stop=4e-6, nint=nint, frac=0)
-    # linear loop: x' = A x + B i, i = Icp fref (TE - tau) [fb later than ref: UP on longer], TE' = -K (v3 - v0)/f
-    f = p.filter
+    # linear loop: x' = A x + B i, i = Icp fref (TE - tau) [fb later than ref: UP on longer], TE' = -K (v3 - v0)/f,
+    # the filter as the loop loads it at v0 (the run's loads)
+    f = p.filter_at(v0)
     icp = pm.Pump(params["pump"]).currents(3, v0)[0]
     k = p.vco.gain(band, v0, 27.0)
     a = np.zeros((4, 4))
@@ -171,8 +185,9 @@ def test_small_phase_step_follows_the_linear_loop():
     t = r["ref_time_s"]
     lin = np.array([(sl.expm(m * ti) @ np.array([0, 0, 0, 0, 1.0]))[3] for ti in t[::10]])
     model = r["te_s"][::10]
-    assert np.max(np.abs(model - lin)) < 0.04 * tau, np.max(np.abs(model - lin)) / tau
-    assert model[-1] == pytest.approx(tau, rel=0.02)
+    # 1.3% with the loads; 2.1% against the cell's filter alone (the loads missing from the model)
+    assert np.max(np.abs(model - lin)) < 0.017 * tau, np.max(np.abs(model - lin)) / tau
+    assert model[-1] == pytest.approx(tau, rel=0.02, abs=0)
 
 
 # ------------------------------------------------------------------------------------ lock time
@@ -323,11 +338,11 @@ def test_up_pulse_before_the_first_fb_edge_charges_the_filter():
         x0 = m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]].copy()
         m.run(0)                                        # applies the pulse before t = 0 and stops
         x = m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]]
-        f = m.p.filter
+        f = m.filter                                    # the filter as this run loads it
         charge[s] = f.c1 * (x[0] - x0[0]) + f.c2 * (x[1] - x0[1]) + f.c3 * (x[2] - x0[2])
     i_up = m.p.pump.currents(3, v0)[0]
-    assert charge[-40e-12] == pytest.approx(i_up * 40e-12, rel=1e-6)
-    assert charge[-80e-12] == pytest.approx(2 * charge[-40e-12], rel=1e-4)
+    assert charge[-40e-12] == pytest.approx(i_up * 40e-12, rel=1e-6, abs=0)
+    assert charge[-80e-12] == pytest.approx(2 * charge[-40e-12], rel=1e-4, abs=0)
 
 
 def test_model_starts_from_three_filter_node_voltages():
@@ -346,3 +361,117 @@ def test_model_starts_from_three_filter_node_voltages():
     drawn = pm.phase_step(params, pre["band"], 8, 3, (v - 0.4, v, v), step_s=-65e-12, t_stop=0.3e-6)
     k = np.searchsorted(clean["ref_time_s"], 60e-9)
     assert drawn["te_s"][k] > clean["te_s"][k] + 20e-12
+
+
+# ------------------------------------------------------------------------------ the filter's node loads
+
+def _flat_loads(c_in, c_vco, c_vt):
+    return {"vtune_v": [0.3, 0.9], "band": 8, "c_vco_f": [c_vco] * 2, "c_vtune_f": [c_vt] * 2, "c_in_f": [c_in] * 2}
+
+
+def test_a_load_gives_the_closed_form_crossover_and_margin():
+    """R3 of 1 ohm puts C3 beside C1: Z = (1 + s tz) / (s Ct (1 + s tp)), tz = R1 C2, tp = R1 C2 C1' / Ct,
+    C1' = C1 + C3 + the loads, Ct = C1' + C2. With |G| = 1 at w0 = 1/sqrt(tz tp) (N chosen so), the
+    crossover is w0 and the phase margin atan(sqrt(tz/tp)) - atan(sqrt(tp/tz))."""
+    params = synthetic(kvco=100e6, up_scale=1.0, dn_scale=1.0)
+    r1, c1, c2, r3, c3 = 10e3, 1.0e-12, 20e-12, 1.0, 0.5e-12
+    params["filter"] = dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), (r1, c1, c2, r3, c3)))
+    c_in, c_vco, c_vt = 0.2e-12, 0.3e-12, 0.05e-12
+    params["loads"] = _flat_loads(c_in, c_vco, c_vt)
+    c1p = c1 + c3 + c_in + c_vco + c_vt
+    ct = c1p + c2
+    tz, tp = r1 * c2, r1 * c2 * c1p / ct
+    w0 = 1 / math.sqrt(tz * tp)
+    icp = pm.linear_view(params, 21, 0.6, 3, 24.0)["icp_a"]
+    n = icp * 100e6 / (w0 ** 2 * ct * math.sqrt(tp / tz))     # |G(j w0)| = Icp Kvco / (N w0^2 Ct) sqrt(tz/tp) = 1
+    lv = pm.linear_view(params, 21, 0.6, 3, n)
+    assert lv["fc_hz"] == pytest.approx(w0 / (2 * math.pi), rel=1e-4, abs=0)
+    margin = math.degrees(math.atan(math.sqrt(tz / tp)) - math.atan(math.sqrt(tp / tz)))
+    assert lv["pm_deg"] == pytest.approx(margin, abs=0.01)
+    # the cell alone (the loads left out) is another loop: 4.2 degrees more margin, a crossover 4% higher
+    cell = pm.linear_view(params, 21, 0.6, 3, n, values=(r1, c1, c2, r3, c3))
+    assert cell["pm_deg"] - margin > 3.0 and cell["fc_hz"] * 2 * math.pi / w0 - 1 > 0.03
+
+
+def test_each_load_goes_on_its_own_node():
+    """R3 of 13.4 kohm: a load on vtune moves the R3-C3 pole, one on the pump's node the C1 pole; the
+    two swapped give another margin, and each load alone moves the margin its own way."""
+    params = synthetic(kvco=100e6, up_scale=1.0, dn_scale=1.0)
+    params["loads"] = _flat_loads(0.2e-12, 0.45e-12, 0.05e-12)
+    lv = pm.linear_view(params, 21, 0.6, 3, 24.3)
+    icp = lv["icp_a"]
+    r1, c1, c2, r3, c3 = VALUES
+    right = ld.crossover_and_margin(icp, 100e6, 24.3, (r1, c1 + 0.2e-12, c2, r3, c3 + 0.5e-12))
+    swapped = ld.crossover_and_margin(icp, 100e6, 24.3, (r1, c1 + 0.5e-12, c2, r3, c3 + 0.2e-12))
+    assert lv["fc_hz"] == pytest.approx(right[0], rel=1e-6, abs=0)
+    assert lv["pm_deg"] == pytest.approx(right[1], abs=1e-6)
+    assert abs(swapped[1] - right[1]) > 0.2
+    cell = pm.linear_view(params, 21, 0.6, 3, 24.3, values=VALUES)["pm_deg"]
+    only_vt = ld.crossover_and_margin(icp, 100e6, 24.3, (r1, c1, c2, r3, c3 + 0.5e-12))[1]
+    assert cell - only_vt > 1.0 and only_vt > right[1]       # the vtune load costs margin, the pump's a little more
+
+
+def test_the_time_domain_filter_holds_the_loads():
+    """With the pump and VCO off (pd) the three nodes share their charge: every node ends at
+    (C1' v1 + C2 v2 + C3' v3) / (C1' + C2 + C3'), C1' = C1 + c_in, C3' = C3 + c_vtune. With the preset
+    on, vtune relaxes to vmid with R3 C3'."""
+    params = synthetic()
+    params["filter"] = dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), (10e3, 1e-12, 2e-12, 10e3, 1e-12)))
+    params["loads"] = _flat_loads(0.2e-12, 0.25e-12, 0.05e-12)
+    m = pm.LoopModel(params, vtune0=(1.0, 0.5, 0.6))
+    m.set_codes(21, 8, 3, 0, 1)
+    m.run(300)                                             # 2 us against time constants of tens of ns
+    shared = (1.2e-12 * 1.0 + 2e-12 * 0.5 + 1.3e-12 * 0.6) / 4.5e-12
+    assert np.allclose(m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]], shared, rtol=0, atol=1e-9)
+    # the cell alone would end at 0.65 V, the loads swapped at 0.671 V
+    assert abs(shared - 0.65) > 0.01 and abs(shared - (1.3 * 1.0 + 2 * 0.5 + 1.2 * 0.6) / 4.5) > 0.008
+    m = pm.LoopModel(params, vtune0=(0.6, 0.6, 0.7))
+    m.set_codes(21, 8, 3, 1, 0)
+    r = m.run(3)
+    tau3 = 10e3 * 1.3e-12
+    assert m.cfg[pm.CF_TAU3] == pytest.approx(tau3, rel=1e-12, abs=0)
+    expect = 0.6 + 0.1 * np.exp(-r["ref_time_s"] / tau3)
+    assert np.allclose(r["vtune_v"], expect, rtol=0, atol=1e-9)
+
+
+def test_a_run_takes_its_loads_at_its_start_vtune():
+    params = synthetic()
+    r1, c1, c2, r3, c3 = VALUES
+    m = pm.LoopModel(params, vtune0=0.525)                  # halfway between 0.45 and 0.6
+    assert m.load_vtune == 0.525
+    assert m.filter.c3 == pytest.approx(c3 + 383e-15 + 22e-15, rel=1e-12, abs=0)
+    assert m.filter.c1 == pytest.approx(c1 + 142e-15, rel=1e-12, abs=0)
+    assert m.filter.c2 == c2 and m.filter.r1 == r1 and m.filter.r3 == r3
+    assert m.cfg[pm.CF_TAU3] == pytest.approx(r3 * m.filter.c3, rel=1e-12, abs=0)
+    # the vtune node of three voltages; a start outside the drift window (a cold start) takes vmid's
+    assert pm.LoopModel(params, vtune0=(0.45, 0.58, 0.75)).load_vtune == 0.75
+    cold = pm.LoopModel(params, vtune0=0.0)
+    assert cold.load_vtune == 0.6 and cold.filter.c3 == pytest.approx(c3 + 386e-15, rel=1e-12, abs=0)
+    assert pm.LoopModel(params).load_vtune == 0.6
+    # the end values hold beyond the measured points; the cell's own filter stays as it was
+    loads = pm.Params(params).loads
+    assert loads.at(0.95) == loads.at(0.9) and loads.at(0.1) == loads.at(0.3)
+    assert loads.at(0.75) == pytest.approx((116e-15, 354e-15), rel=1e-12, abs=0)
+    assert pm.Params(params).filter.values() == VALUES
+
+
+def test_missing_or_garbled_loads_raise():
+    for damage in (lambda d: d.pop("loads"),
+                   lambda d: d["loads"].pop("c_in_f"),
+                   lambda d: d["loads"].__setitem__("c_extra_f", [1e-15] * 5),
+                   lambda d: d["loads"]["c_vco_f"].pop(),                              # one point short
+                   lambda d: d["loads"]["c_vco_f"].__setitem__(2, -364e-15),
+                   lambda d: d["loads"]["c_in_f"].__setitem__(0, float("nan")),
+                   lambda d: d["loads"].__setitem__("c_vco_f", [453.0, 402.0, 364.0, 332.0, 302.0]),   # fF, not F
+                   lambda d: d["loads"].__setitem__("vtune_v", [0.3, 0.6, 0.45, 0.75, 0.9]),
+                   lambda d: d["loads"].__setitem__("vtune_v", [0.6]) or d["loads"].update(
+                       c_vco_f=[364e-15], c_vtune_f=[22e-15], c_in_f=[115e-15]),
+                   lambda d: d["loads"].__setitem__("band", 40),
+                   lambda d: d["loads"].__setitem__("band", 8.0),
+                   lambda d: d["loads"].__setitem__("c_vtune_f", "22f")):
+        d = synthetic()
+        damage(d)
+        with pytest.raises(ValueError):
+            pm.LoopModel(d)
+    with pytest.raises(ValueError):
+        pm.Params(synthetic()).loads.at(float("nan"))

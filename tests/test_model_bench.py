@@ -136,7 +136,7 @@ def test_bandwidth_and_margin_at_the_temperature_ends_use_the_blocks_there():
     import blocks
     params = synthetic()
     # at -40 C the pump's currents measured a third higher: the bandwidth there rises, 27 C stays
-    cold = copy.deepcopy({k: params[k] for k in ("pump", "filter", "bias")})
+    cold = copy.deepcopy({k: params[k] for k in ("pump", "filter", "bias", "loads")})
     cold["pump"]["i_up_a"] = [[1.33 * x for x in row] for row in cold["pump"]["i_up_a"]]
     cold["pump"]["i_dn_a"] = [[1.33 * x for x in row] for row in cold["pump"]["i_dn_a"]]
     params["temp_ends"] = {"-40": cold}
@@ -147,14 +147,14 @@ def test_bandwidth_and_margin_at_the_temperature_ends_use_the_blocks_there():
     ratio = np.median([r["bw_hz"] for r in rows_cold]) / np.median([r["bw_hz"] for r in rows27])
     assert 1.15 < ratio < 1.5
     same = pm.as_params(blocks.at_temperature(dict(params, temp_ends={"-40": copy.deepcopy(
-        {k: params[k] for k in ("pump", "filter", "bias")})}), -40.0))
+        {k: params[k] for k in ("pump", "filter", "bias", "loads")})}), -40.0))
     rows_same = bench.loop_dynamics(same, [3] * 32, temp_c=-40.0)
     assert np.median([r["bw_hz"] for r in rows_same]) == pytest.approx(np.median([r["bw_hz"] for r in rows27]), rel=0.03)
 
 
 def test_model_figures_print_the_temperature_ends_under_the_same_names():
     params = synthetic()
-    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias")}
+    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads")}
     alone = bench.model_figures(copy.deepcopy(params), drift_cycles=20000)
     params["temp_ends"] = {"-40": ends, "105": copy.deepcopy(ends)}
     both = bench.model_figures(params, drift_cycles=20000)
@@ -166,7 +166,7 @@ def test_model_figures_print_the_temperature_ends_under_the_same_names():
 def test_model_bench_needs_every_temperature_end(monkeypatch, tmp_path):
     import blocks
     params = synthetic()                                   # 27 C: the ends are -40 and 105 C
-    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias")}
+    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads")}
     given = {}
     monkeypatch.setattr(blocks, "measure", lambda *a, **k: copy.deepcopy(given["params"]))
     monkeypatch.setattr(bench, "model_figures", lambda p, rundir=None: {"bw_mhz": [1.5]})
