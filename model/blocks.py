@@ -1047,10 +1047,11 @@ def div_result(first, fin_first, top, rerun, log):
 # load run's amplitude and frequency (tools/vco_noise.py) on top, against the same transient without
 # the sine; each step's window settles, then one whole period of the sine is locked in with a Hann
 # weight (windowed_load). The weight takes out what the run without the sine leaves of the tank's
-# current at 2 f_osc (the two runs' time steps differ, so their oscillations drift apart in phase):
-# with a flat weight, windows of one period scattered by up to 5% (16% at 5 ps a step), with the Hann
-# weight they gave the load within 0.3% of windows of 2 ns settling and 4 ns measured at 1.39 ps a
-# step (notes/model-filter-node-loads.md).
+# current at its harmonics (the two runs' time steps differ, so their oscillations drift apart in
+# phase): with a flat weight, windows of one period scattered by up to 5% (16% at 5 ps a step), with
+# the Hann weight they gave the load within 0.3% of windows of 2 ns settling and 4 ns measured at
+# 1.39 ps a step (the note "Model: the bandwidth and margin rows and the edge-by-edge loop had the
+# filter cell alone").
 LOAD_VTUNES = (0.3, 0.45, 0.6, 0.75, 0.9)   # V, the load's points (the VCO table's vtunes)
 LOAD_START = 5.0e-9        # s before the first window: start-up kick, amplitude and bank plates settled
 LOAD_SETTLE = 0.5e-9       # s after each vtune step before its window
