@@ -42,9 +42,9 @@ def test_filter_fit_sees_c2_scaled_by_ten():
     wrong = dict(DESIGN, c2_f=DESIGN["c2_f"] * 10)
     values, rms = blocks.fit_filter(FREQS, *response(wrong))
     assert rms < 1e-6
-    assert values["c2_f"] == pytest.approx(wrong["c2_f"], rel=1e-3)
+    assert values["c2_f"] == pytest.approx(wrong["c2_f"], rel=1e-3, abs=0)
     assert values["c2_f"] / DESIGN["c2_f"] > 9          # far from the drawn value, not a near miss
-    assert values["c1_f"] == pytest.approx(DESIGN["c1_f"], rel=1e-3)
+    assert values["c1_f"] == pytest.approx(DESIGN["c1_f"], rel=1e-3, abs=0)
 
 
 def test_filter_fit_of_another_topology_has_a_large_residual():
@@ -467,9 +467,10 @@ def test_load_windows_hold_whole_sine_periods_after_each_step():
     period = 2e-9
     assert starts[0] == 0.0 and windows[0][0] == pytest.approx(blocks.LOAD_START, abs=1e-18)
     for k, (t0, t1) in enumerate(windows):
-        assert t1 - t0 == pytest.approx(blocks.LOAD_PERIODS * period, rel=1e-12)
+        assert t1 - t0 == pytest.approx(blocks.LOAD_PERIODS * period, rel=1e-12, abs=0)
         if k:
-            assert starts[k] == windows[k - 1][1] and t0 - starts[k] == pytest.approx(blocks.LOAD_SETTLE, rel=1e-12)
+            assert starts[k] == windows[k - 1][1]
+            assert t0 - starts[k] == pytest.approx(blocks.LOAD_SETTLE, rel=1e-12, abs=0)
     assert stop == windows[-1][1]
 
 
