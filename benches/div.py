@@ -21,9 +21,14 @@ about 1.5-2 minutes of one core with the divider's C2MOS ratio register, and a c
 8.5 minutes a corner and temperature on a shared 8-core machine, runs /work/runs/w25-div/bench2; 12.5
 to 20 minutes with the former register of kit latches).
 
-The decks set `option rshunt=1e8` (100 Mohm from each node to ground, a 0.5 us time constant on the
-cells' 5 fF dynamic nodes whose longest hold is about 2 ns): without it the operating point of the
-TSPC cells and the latches does not converge at every corner.
+Operating points: each deck is preceded by its start run (model/blocks.py run_started: the same
+circuit with buf and the divider in power-down, switched on from 0 V; its node voltages the operating
+point's start), the divider's nodes held at their start values through the operating point (.ic: the
+states its power-down gives them; the TSPC cells' and the latches' dynamic nodes have no DC level of
+their own), and 1 Tohm from every node to ground (rshunt=1e12: a 5 ms time constant on a 5 fF node,
+against the cells' longest hold of about 2 ns). pd (buf's and the divider's) is low in the run. An
+operating point that reports a singular matrix or falls back to gmin stepping, source stepping or a
+transient operating point fails the run.
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_TEMP; outside it, `python3 benches/div.py [CORNER [RUNDIR [TEMP [SCALE]]]]` prepares a header with
@@ -33,13 +38,14 @@ measures the VCO's swing for SWING from buf's bench deck. Exits non-zero when a 
 figure cannot be measured or the bench holds no swing for the corner and temperature.
 """
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
 import edges  # noqa: E402
+import blocks  # noqa: E402
 
 # The VCO's single-side swing at buf's input (V; (max - min) / 2 of v(outp) from 8 ns to the end of the
 # deck, about 8 ns; v(outn) agrees to 1 mV) on its highest coarse band (31) at the top of its tuning range
@@ -109,13 +115,13 @@ def vco_swing(corner, temp, rundir):
     if "wrdata swing.dat v(clk) v(clkb)" not in text:
         raise SystemExit("div: buf's deck has changed; the swing deck cannot be made from it")
     text = text.replace("wrdata swing.dat v(clk) v(clkb)", "wrdata swing.dat v(outp) v(outn)")
-    (rundir / "swing.cir").write_text(text)
     (rundir / "swing.dat").unlink(missing_ok=True)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(rundir))
-    done = subprocess.run(["ngspice", "-b", "swing.cir"], cwd=rundir, env=env, capture_output=True, text=True)
-    (rundir / "swing.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SystemExit(f"div: ngspice failed ({rundir / 'swing.log'})")
+    try:
+        blocks.run_started(rundir, "swing", text, env, held=buf.HELD,
+                           start_text=buf.deck(SWING_BAND, SWING_VTUNE, rundir / "header.spice", cells, "swing", "start"))
+    except blocks.BlockError as err:
+        raise SystemExit(f"div: the swing deck: {err}")
     time, (outp, outn) = edges.read_wrdata(rundir / "swing.dat", 2)
     keep = time >= buf.START
     rises = edges.crossings(time[keep], (outp - outn)[keep], 0.0, "rise")
@@ -146,7 +152,9 @@ def setup():
     return rundir / "header.spice", cells, rundir, float(sim.corner(corner)["vdd"]), corner, temp, scale
 
 
-def deck(fin, header, netlist, name, tstop, vdd, amp, delay0=150e-12):
+def deck(fin, header, netlist, name, tstop, vdd, amp, delay0=150e-12, power_down=False):
+    """The deck at FIN; with POWER_DOWN the same circuit with buf's and the divider's pd high (the
+    state the run starts from: its start run)."""
     tmax = 1.0 / (fin * 50)
     return f"""* div bench at {fin / 1e9:.3f} GHz
 .include "{header}"
@@ -162,10 +170,12 @@ Vsp sp 0 SIN(1.2 {amp:.4g} {fin} 0 0 0)
 Vsn sn 0 SIN(1.2 {amp:.4g} {fin} 0 0 180)
 Rsp sp inp {RSRC}
 Rsn sn inn {RSRC}
-Xbuf inp inn clk clkb vddb vss buf
+* pd (buf's and the divider's) low: the logic's level; high only in the start run's deck
+Vpd pd 0 {vdd if power_down else 0:g}
+Xbuf inp inn pd clk clkb vddb vss buf
 XCadcp clk vss cap_cmim w=5.6u l=5.6u
 XCadcn clkb vss cap_cmim w=5.6u l=5.6u
-Xdiv clk r3 r2 r1 r0 fb vddd vss div
+Xdiv clk r3 r2 r1 r0 pd fb vddd vss div
 * fb loads: phase-detector flops (toggling) and the logic's clock buffer
 Xpfu qu qun fb qun rstb vddl vss sg13g2_dfrbp_1
 Xpfd qd qdn fb qdn rstb vddl vss sg13g2_dfrbp_1
@@ -187,11 +197,11 @@ Xb0 r0 q0 vddl vss sg13g2_buf_1
 Xb1 r1 q1 vddl vss sg13g2_buf_1
 Xb2 r2 q2 vddl vss sg13g2_buf_1
 Xb3 r3 q3 vddl vss sg13g2_buf_1
-* the divider's clock starts low (clkb high): buf holds both at its last stage's switching point at DC,
-* where the divider's TSPC cells have no unique DC state (xschem/buf.sch)
+* the divider's clock starts low (clkb high), as the loop's reset state; the divider's nodes start from
+* its power-down state (the start run, held through the operating point)
 .ic v(clk)=0 v(clkb)={{vdd}}
 .control
-option method=trap rshunt=1e8
+option method=trap rshunt=1e12
 tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
 meas tran ibuf avg i(vddb) from={tstop * 0.3:.4g} to={tstop:.4g}
 meas tran idiv avg i(vddd) from={tstop * 0.3:.4g} to={tstop:.4g}
@@ -207,15 +217,16 @@ def simulate(fin, header, netlist, rundir, vdd, amp, delay0=150e-12, tag=""):
     """Run one deck; returns dict(pass, codes seen, failures, currents)."""
     name = f"div_{fin / 1e9:.3f}{tag}".replace(".", "p")
     tstop = 2e-9 + (32 + sum(16 + c for c in range(3, 3 + PERIODS))) / fin
-    (rundir / f"{name}.cir").write_text(deck(fin, header, netlist, name, tstop, vdd, amp, delay0))
     for old in (rundir / f"{name}.dat", rundir / f"{name}.meas"):
         old.unlink(missing_ok=True)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(rundir))
-    done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=rundir, env=env, capture_output=True, text=True)
-    (rundir / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SystemExit(f"div: ngspice failed at {fin / 1e9:.3f} GHz (see {rundir / name}.log)")
+    try:
+        blocks.run_started(rundir, name, deck(fin, header, netlist, name, tstop, vdd, amp, delay0), env,
+                           held=("xdiv.",),
+                           start_text=deck(fin, header, netlist, name, tstop, vdd, amp, delay0, power_down=True))
+    except blocks.BlockError as err:
+        raise SystemExit(f"div: at {fin / 1e9:.3f} GHz: {err}")
     return judge(rundir / f"{name}.dat", rundir / f"{name}.meas", fin, vdd)
 
 

@@ -13,8 +13,10 @@ zero crossings of v(outp)-v(outn) (trap, max step 5 ps, more than 50 steps a cyc
 
 Deck 1: every coarse band at vtune 0.3, 0.6 and 0.9 V (fine 8). Deck 2: at the band whose
 0.6 V frequency is nearest 3.645 GHz, vtune 0.5 and 0.7 V (gain) and all 16 fine codes at 0.6 V.
-The decks run one after the other, one ngspice process at a time. Any failed run or measurement
-ends the bench with a non-zero exit and no figures.
+The decks run one after the other, one ngspice process at a time, each after its start run (its
+operating point is the Newton solution from the start run's state: model/blocks.py run_started). Any
+failed run or measurement, a singular matrix or an operating point fallback to gmin or source
+stepping ends the bench with a non-zero exit and no figures.
 
     python3 benches/vco.py --stress --corner fast --temp 105 --dir RUNDIR   design use only
 
@@ -27,15 +29,16 @@ parts, with the device and setting; RUNDIR/vco_swing.csv gives the tank's swing 
 """
 import argparse
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
 import vco_measure as vm  # noqa: E402
 import vco_stress as vs  # noqa: E402
+import blocks  # noqa: E402
 
 VT_LOW, VT_MID, VT_HIGH = 0.3, 0.6, 0.9
 FINE_MID = 8
@@ -49,11 +52,12 @@ TUNE_WINDOW = (2.8e-9, 1.0e-9)
 FINE_WINDOW = (5.0e-9, 3.0e-9)
 EDGE = 30e-12          # band and fine bit edges
 CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf")
-ERROR_WORDS = ("error", "timestep too small", "no such command", "singular matrix")
-# The stress deck holds the bias cell, whose operating point at slow, -40 C warns "singular matrix"
-# (its resistor ladder) and is then solved by gmin stepping: a note there, not an error; a failed
-# operating point ends in an error line or leaves no waveform.
-STRESS_ERROR_WORDS = ("error", "timestep too small", "no such command", "fatal")
+# Operating points: each deck runs after its start run (model/blocks.py run_started: the circuit
+# switched on from 0 V, its node voltages the Newton iteration's start); an error word, a singular
+# matrix or a gmin or source stepping fallback fails the run (without the start, the bands deck's
+# operating point fell back to gmin stepping at slow and typical, -40 C: the bench's 100 uA into the
+# tail's diode device, from which ngspice's first iteration diverges; the stress deck's reported a
+# singular matrix at slow, -40 C).
 
 
 def fail(message):
@@ -99,7 +103,7 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
     lines += [f"v{name} {name} 0 {pwl(points)}" for name, points in bits.items()]
     lines += ["xvco outp outn vtune b4 b3 b2 b1 b0 f3 f2 f1 f0 vbtail vdd 0 vco",
               "* load: the output buffer, its outputs loaded by about 20 fF each (divider input, clock pin)",
-              "xbuf outp outn clk clkb vddbuf 0 buf", "vddbuf vddbuf 0 {vdd}",
+              "xbuf outp outn 0 clk clkb vddbuf 0 buf", "vddbuf vddbuf 0 {vdd}",
               "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
               "* start-up kick into the tank (a bench stimulus: a real start grows from noise)",
               "ikick outn outp pulse(0 2m 0.1n 20p 20p 100p)",
@@ -191,14 +195,11 @@ def stress(args, header, netlist, rundir, vdd, env):
     path.write_text(stress_deck(header, netlist, settings, vdd, nodes))
     (rundir / "wave.txt").unlink(missing_ok=True)
     started = time.time()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, env=env, capture_output=True, text=True)
+    try:
+        blocks.run_started(rundir, "vco_stress", path.read_text(), env)
+    except blocks.BlockError as err:
+        fail(str(err))
     seconds = time.time() - started
-    (rundir / "vco_stress.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        fail(f"ngspice exited {done.returncode} on {path} (see vco_stress.log)")
-    for line in (done.stdout + done.stderr).lower().splitlines():
-        if any(word in line for word in STRESS_ERROR_WORDS):
-            fail(f"ngspice reported '{line.strip()}' on {path}")
     (rundir / "wave.txt").replace(rundir / "vco_stress.wave.txt")
     stress_tables(rundir, settings, devices, nodes, f"deck seconds {seconds:.1f}, {len(settings)} windows, "
                   f"corner {args.corner}, temp {args.temp}")
@@ -210,14 +211,11 @@ def run(rundir, name, text, env):
     path.write_text(text)
     (rundir / "wave.txt").unlink(missing_ok=True)
     started = time.time()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, env=env, capture_output=True, text=True)
+    try:
+        blocks.run_started(rundir, name, text, env)
+    except blocks.BlockError as err:
+        fail(str(err))
     seconds = time.time() - started
-    (rundir / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        fail(f"ngspice exited {done.returncode} on {path} (see {name}.log)")
-    for line in (done.stdout + done.stderr).lower().splitlines():
-        if any(word in line for word in ERROR_WORDS):
-            fail(f"ngspice reported '{line.strip()}' on {path}")
     wave = rundir / f"{name}.wave.txt"
     (rundir / "wave.txt").replace(wave)
     return vm.load_wave(wave, columns=4), seconds

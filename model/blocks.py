@@ -9,7 +9,12 @@ above the leaf cells come from spice/*.spice of this tree, included by path. Eve
 an ngspice run of that netlist, the runs side by side: at most JOBS ngspice processes at once (default
 $UVULA_BLOCK_JOBS, else BLOCK_JOBS = 4), one thread each, each run in its own folder RUNDIR/NAME. A
 failed run, an ngspice error word, a missing or garbled output or a measurement that can't be made
-raises BlockError (and ends the runs still going); nothing is defaulted.
+raises BlockError (and ends the runs still going); nothing is defaulted. So does an operating point that
+reports a singular matrix or falls back to gmin or source stepping (OP_WORDS): every deck reaches its
+operating point either by Newton from the state of its own start run (run_started: the circuit
+switched on from 0 V and run for 300 ns, its node voltages the iteration's start), or, for the pump and
+bias cell decks, where no Newton iteration converged even from there, as the end of its own power-up
+(power_up), its figures read after OP_SETTLE. No deck sets a shunt from its nodes to ground below 1 Tohm.
 
 Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
 and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
@@ -40,9 +45,12 @@ start), their sum, the wall time, and what each figure was read from.
       that of the header's temperature; the control-block option gives the frequency of a header
       written at T to the last digit).
    fine_unit_hz = (f(fine 9) - f(fine 7)) / 2 at the corner temperature.
-2. Pump: every code of icp_codes (1..7) up and down, each switch held on by kit tie cells, the output
-   held by a swept source from 0.3 to 0.9 V (one DC sweep over copies of bias + cp, each copy with its
-   own bias cell, as the pump bench's current deck has it); both currents positive. The overlap: pfd,
+2. Pump: every code of icp_codes (1..7) up and down, each switch held on by a static level (a source),
+   the output held by a source stepped from 0.3 to 0.9 V (copies of bias + cp, each copy with its own
+   bias cell, as the pump bench's current deck has it): the circuit powered up and settled for OP_SETTLE,
+   then each level held PUMP_WINDOW and read at its end (within 4e-6 of the currents that a DC sweep
+   reached by gmin stepping gave, but 49e-6 at 0.4 V on the down side at the low codes, where the sink's
+   cascode leaves saturation; slow, -40 C); both currents positive. The overlap: pfd,
    cp, lpf and bias as in the pump bench (150 MHz ref and fb from pulse sources with 40 ps edges
    through 50 ohm into kit inverters), zero offset; the time both up and dn are above vdd/2 in each
    reference cycle, averaged over the measured cycles.
@@ -51,14 +59,16 @@ start), their sum, the wall time, and what each figure was read from.
    C2, R3, C3 of the cell's topology (model/loop_design.py) to vtune/in and the input impedance; the
    fit's residual must stay under FIT_RMS_MAX (log-magnitude and phase, both responses). C3 is the
    cell's own (its capacitors and wire load), without the varactor and monitor input on vtune.
-4. Bias: an operating point of the bias cell loaded as in the loop (spice/pll.spice): the pump on vbn,
-   vbp and vmid (icp 3, switches off, output held at vdd/2), the coil and vco_core on vbtail, the
-   window monitor on vthi and vtlo (its vtune at vdd/2, its clock low), pd low.
+4. Bias: the bias cell loaded as in the loop (spice/pll.spice): the pump on vbn, vbp and vmid (icp 3,
+   switches off, output held at vdd/2), the coil and vco_core on vbtail, the window monitor on vthi and
+   vtlo (its vtune at vdd/2, its clock low), pd low; powered up and read after OP_SETTLE (vmid at half
+   of it must agree within BIAS_SETTLED).
    Items 2 to 4 run at the corner's temperature and, with `option temp=T` as for the VCO, at each other
    temperature end (end_temps: typical -40 and 105 C, slow -40 C, fast 105 C): params["temp_ends"]
    {"T": {"pump", "filter", "bias"}}, for the model bench's bandwidth and phase margin there.
 5. Divider: spice/div.spice with its tspc23 cells, driven by buf from a differential sine through
-   75 ohm a side, fb loaded by two kit flops and a kit buffer, the ratio stepping once per fb period
+   75 ohm a side (buf's and the divider's pd low; the divider's nodes start from its power-down state,
+   its start run's, held through the operating point), fb loaded by two kit flops and a kit buffer, the ratio stepping once per fb period
    from a counter so that every ratio 20..29 is judged (as the div bench does), trap with at most 1/50
    of an input period a step. One run of 4 to 5 minutes of one core at most (a bisection would take
    several), at a frequency chosen before the VCO's curves are in, so that it runs beside them:
@@ -100,10 +110,28 @@ FINE_MID = 8
 ICP_CODES = (1, 2, 3, 4, 5, 6, 7)
 VOUT_START, VOUT_STOP, VOUT_STEP = 0.3, 0.9, 0.05
 ERROR_WORDS = ("error", "timestep too small", "no such command", "fatal")
-# Not an error: "Warning: singular matrix" in an operating point that gmin stepping then solves (the
-# bias cell's resistor ladder at slow, -40 C); such warnings go to the log (a failed operating point
-# ends in an error line or leaves no output, and raises).
-NOTE_WORDS = ("singular matrix", "gmin stepping failed", "source stepping")
+# An operating point must be ngspice's own Newton solution: "singular matrix" on the way, or a fallback
+# to gmin stepping, source stepping or a transient operating point, fails the run (a fallback can end
+# in a state that no circuit reaches: the window monitor's latches at their metastable point, seen at
+# typical). A deck reaches its operating point in one of two ways instead: after a start run, by Newton
+# from the start run's state (run_started), or, where no Newton iteration converges even from there
+# (the pump's current sources into its mirror diodes: the kit's PSP models have no limiting of their
+# own), as the end of its own power-up (power_up: the pump and bias cell decks). ngspice falls back to
+# a transient operating point only after gmin and source stepping, which fail the run already.
+OP_WORDS = ("singular matrix", "gmin stepping", "source stepping")
+# The start run: the deck's circuit switched on (its sources at their values at time 0, every node from
+# 0 V) and run in steps of STEP to STOP with Gear integration (ngspice's optran with no direct
+# iteration, no gmin and no source stepping), then every node's voltage. Its state is a start only:
+# the deck's own operating point is then the Newton solution from it, which must converge without a
+# fallback. The switch-on transient itself stopped on "timestep too small" in some decks at some steps
+# (trapezoidal integration at slow, -40 C; the buf bench's band 31 deck at slow, -40 C at a 1 ns step,
+# which ran at 2 ns), so START_RUNS are tried in this order and the first that finishes is the start.
+START_RUNS = ((1e-9, 300e-9), (2e-9, 300e-9), (0.5e-9, 300e-9), (5e-9, 500e-9))
+# Decks that power up (power_up): switched on as a start run is (its first step and stop), then held
+# for OP_SETTLE before anything is read: the bias cell starts in 0.2 to 0.6 us; its outputs and the
+# pump's currents then agree with their operating point (where gmin stepping reaches one) within 2 nV
+# and 4e-6 of the current (slow, -40 C).
+OP_SETTLE = 20e-6
 FIT_RMS_MAX = 0.01        # rms of the fit's log-magnitude and phase (rad) residuals
 
 # VCO windows (length, settle), s; a setting is (band, fine, vtune, length, settle)
@@ -174,12 +202,168 @@ def header_temp(header_text):
     return float(found[0])
 
 
-def check_output(text, what):
-    """Raise on an ngspice error word in its printed output."""
+def check_output(text, what, op=True):
+    """Raise on an ngspice error word in its printed output, and (OP) on a singular matrix or an
+    operating point reached by a fallback (OP_WORDS)."""
+    words = ERROR_WORDS + (OP_WORDS if op else ())
     for line in text.splitlines():
         low = line.lower()
-        if any(word in low for word in ERROR_WORDS):
+        if any(word in low for word in words):
             raise BlockError(f"ngspice reported '{line.strip()}' {what}")
+
+
+def _control_block(text):
+    """(start, end) line indices of the deck's .control ... .endc block; (None, None) if it has none."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not starts and not ends:
+        return None, None
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BlockError("a deck needs one .control ... .endc block (or none) for its start run")
+    return starts[0], ends[0]
+
+
+def start_deck(text, step, stop):
+    """The start run of a deck: its circuit, the `set` and `option` lines of its control block (the
+    temperature, the solver's options), then a switch-on transient as the operating point (optran with
+    no direct iteration, no gmin and no source stepping, Gear integration) and a print of every node."""
+    lines = text.splitlines()
+    a, b = _control_block(text)
+    if a is None:
+        body, keep = [l for l in lines if l.strip().lower() != ".end"], []
+    else:
+        body = lines[:a] + [l for l in lines[b + 1:] if l.strip().lower() != ".end"]
+        keep = [l for l in lines[a + 1:b] if l.split() and l.split()[0].lower() in ("set", "option", "options")
+                and not l.split()[1].lower().startswith("wr_")]
+    control = [".control", *keep, *power_up(step, stop), "op", "print all", "quit", ".endc", ".end"]
+    return "\n".join(body + control) + "\n"
+
+
+def _fixed_nodes(text):
+    """Nodes that the deck sets itself: both nodes of every voltage source and every .ic node, and ground."""
+    fixed = {"0", "gnd"}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0][0] in "vV":
+            fixed.update(n.lower() for n in tok[1:3])
+        elif tok and tok[0].lower() == ".ic":
+            fixed.update(m.lower() for m in re.findall(r"v\(([^)]+)\)", line, re.I))
+    return fixed
+
+
+def start_state(output, text):
+    """The node voltages of a start run's printed output (`print all`), as {name: volts}: every node
+    it printed, less the nodes that DECK TEXT sets itself (voltage sources, its own .ic) and the
+    devices' internal nodes (names with '#'); empty where the deck sets every node. A start run that
+    did not finish, or printed no node at all, or a value that is not a finite number, raises."""
+    if "transient op finished successfully" not in output.lower():
+        raise BlockError("the start run did not finish its power-up transient")
+    fixed = _fixed_nodes(text)
+    values = {}
+    printed = re.findall(r"(?m)^\s*([^\s=#@()]+)\s*=\s*(\S+)\s*$", output)
+    if not printed:
+        raise BlockError("the start run printed no node voltage")
+    for name, value in printed:
+        if name.lower() in fixed:
+            continue
+        try:
+            v = float(value)
+        except ValueError:
+            raise BlockError(f"the start run printed {name} = {value!r}") from None
+        if not math.isfinite(v):
+            raise BlockError(f"the start run gave {name} = {value}")
+        values[name] = v
+    return values
+
+
+def start_lines(values, held=()):
+    """Deck lines from a start state: .nodeset for every node (the Newton iteration's start), and .ic
+    for the nodes whose names begin with one of HELD (held at their start value through the transient's
+    operating point: the divider's dynamic nodes, which have no DC level of their own)."""
+    out = ["* the start run's node voltages (model/blocks.py start_deck): the operating point's start"]
+    for card, names in ((".nodeset", [n for n in values if not n.lower().startswith(tuple(held))]),
+                        (".ic", [n for n in values if n.lower().startswith(tuple(held))])):
+        items = [f"v({n})={values[n]:.10g}" for n in names]
+        rows = [" ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+        if rows:
+            out.append(card + " " + "\n+ ".join(rows))
+    return "\n".join(out) + "\n"
+
+
+def with_nodeset(text, nodeset):
+    """DECK TEXT with NODESET lines inserted before its control block (or its .end)."""
+    lines = text.splitlines()
+    a, _ = _control_block(text)
+    if a is None:
+        ends = [k for k, l in enumerate(lines) if l.strip().lower() == ".end"]
+        if not ends:
+            raise BlockError("a deck without .end")
+        a = ends[-1]
+    return "\n".join(lines[:a] + nodeset.rstrip("\n").splitlines() + lines[a:]) + "\n"
+
+
+def power_up(step=START_RUNS[0][0], stop=START_RUNS[0][1]):
+    """Control lines that make an analysis start from the circuit switched on (every node from 0 V, the
+    sources at their values at time 0) and run in steps of STEP to STOP, Gear integration, as its
+    operating point: ngspice's optran with no direct iteration, no gmin and no source stepping. A deck
+    that powers up this way reads its figures after OP_SETTLE of its own transient."""
+    return ["option method=gear", f"optran 0 0 0 {step:.4g} {stop:.4g} 0"]
+
+
+def run_deck(folder, name, text, env, popen=None):
+    """Run deck NAME (FOLDER/NAME.sp, written here) as it is (a deck that powers up: power_up); returns
+    its printed output. A failed run, an error word, a singular matrix or a gmin or source stepping
+    fallback raises BlockError."""
+    folder = Path(folder)
+
+    def default(args, cwd):
+        done = subprocess.run(args, cwd=cwd, env=env, capture_output=True, text=True)
+        return done.returncode, done.stdout + done.stderr
+    popen = popen or default
+    (folder / f"{name}.sp").write_text(text)
+    code, out = popen(["ngspice", "-b", f"{name}.sp"], folder)
+    (folder / f"{name}.log").write_text(out)
+    if code != 0:
+        raise BlockError(f"ngspice exited {code} on {folder / name}.sp (see {name}.log)")
+    check_output(out, f"on {folder / name}.sp")
+    return out
+
+
+def run_started(folder, name, text, env, popen=None, held=(), start_text=None):
+    """Run deck NAME (FOLDER/NAME.sp, written here) after its start run (NAME_start.sp, of START_TEXT
+    if given, else of TEXT: a deck may start from another state of its own circuit, such as power-down):
+    the deck with the start state's .nodeset (and .ic for the nodes under HELD, start_lines); returns
+    the deck's printed output. Each log is written (NAME_start.log of the start run that finished, the
+    others NAME_startK.log). A failed run, an error word, no start run that finishes, or a singular
+    matrix or an operating point fallback in the deck raises BlockError. POPEN(args, cwd) ->
+    (returncode, output) runs ngspice (the Runner's own); by default subprocess.run with ENV."""
+    folder = Path(folder)
+
+    def default(args, cwd):
+        done = subprocess.run(args, cwd=cwd, env=env, capture_output=True, text=True)
+        return done.returncode, done.stdout + done.stderr
+    popen = popen or default
+    source = text if start_text is None else start_text
+    tried = []
+    for k, (step, stop) in enumerate(START_RUNS):
+        (folder / f"{name}_start.sp").write_text(start_deck(source, step, stop))
+        code, out = popen(["ngspice", "-b", f"{name}_start.sp"], folder)
+        finished = code == 0 and "transient op finished successfully" in out.lower()
+        (folder / (f"{name}_start.log" if finished else f"{name}_start{k}.log")).write_text(out)
+        if finished:
+            break
+        tried.append(f"{step:g} s steps: {'ngspice exited %d' % code if code else 'did not finish'}")
+    else:
+        raise BlockError(f"no start run of {folder / name}.sp finished ({'; '.join(tried)})")
+    check_output(out, f"on the start run of {folder / name}.sp", op=False)
+    (folder / f"{name}.sp").write_text(with_nodeset(text, start_lines(start_state(out, text), held)))
+    code, out = popen(["ngspice", "-b", f"{name}.sp"], folder)
+    (folder / f"{name}.log").write_text(out)
+    if code != 0:
+        raise BlockError(f"ngspice exited {code} on {folder / name}.sp (see {name}.log)")
+    check_output(out, f"on {folder / name}.sp")
+    return out
 
 
 class Runner:
@@ -214,7 +398,6 @@ class Runner:
             self.env["SPICE_USERINIT_DIR"] = str(self.rundir)
         self.seconds = {}
         self.spans = {}
-        self.notes = {}
         self.t0 = time.time()
         self._pool = None
         self._live = set()
@@ -228,8 +411,10 @@ class Runner:
         """A file that run NAME wrote."""
         return self.rundir / name / file
 
-    def submit(self, name, text, outputs=()):
-        """Queue deck NAME (RUNDIR/NAME/NAME.sp); each file in OUTPUTS must be written anew there."""
+    def submit(self, name, text, outputs=(), held=(), start_text=None, start=True):
+        """Queue deck NAME (RUNDIR/NAME/NAME.sp), run after its start run (run_started, with HELD and
+        START_TEXT), or as it is with START False (a deck that powers up: run_deck); each file in
+        OUTPUTS must be written anew there."""
         if name in self.seconds or name in self.spans:
             raise BlockError(f"run {name} was already made")
         if self._pool is None:
@@ -240,43 +425,44 @@ class Runner:
         for out in outputs:
             (folder / out).unlink(missing_ok=True)
         self.spans[name] = None
-        return self._pool.submit(self._run, name, tuple(outputs))
+        return self._pool.submit(self._run, name, text, tuple(outputs), tuple(held), start_text, start)
 
-    def run(self, name, text, outputs=()):
+    def run(self, name, text, outputs=(), held=(), start_text=None, start=True):
         """Run deck NAME and wait for it; returns its printed output."""
-        return self.submit(name, text, outputs).result()
+        return self.submit(name, text, outputs, held, start_text, start).result()
 
-    def _run(self, name, outputs):
+    def _run(self, name, text, outputs, held, start_text, start):
         folder = self.folder(name)
-        deck = folder / f"{name}.sp"
         started = time.time()
-        with self._lock:
-            if self._closed:
-                raise BlockError(f"run {name} not started: the measurement stopped")
-            try:
-                proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=self.env,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            except FileNotFoundError as err:
-                raise BlockError(f"ngspice is not installed: {err}") from err
-            self._live.add(proc)
-        try:
-            out, _ = proc.communicate()
-        finally:
+
+        def popen(args, cwd):
             with self._lock:
-                self._live.discard(proc)
-        ended = time.time()
-        self.seconds[name] = round(ended - started, 2)
-        self.spans[name] = (round(started - self.t0, 2), round(ended - self.t0, 2))
-        (folder / f"{name}.log").write_text(out)
-        if proc.returncode != 0:
-            raise BlockError(f"ngspice exited {proc.returncode} on {deck} (see {name}.log)")
-        check_output(out, f"on {deck}")
-        notes = [line.strip() for line in out.splitlines() if any(w in line.lower() for w in NOTE_WORDS)]
-        if notes:
-            self.notes[name] = notes
+                if self._closed:
+                    raise BlockError(f"run {name} not started: the measurement stopped")
+                try:
+                    proc = subprocess.Popen(args, cwd=cwd, env=self.env, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True)
+                except FileNotFoundError as err:
+                    raise BlockError(f"ngspice is not installed: {err}") from err
+                self._live.add(proc)
+            try:
+                out, _ = proc.communicate()
+            finally:
+                with self._lock:
+                    self._live.discard(proc)
+            return proc.returncode, out
+        try:
+            if start:
+                out = run_started(folder, name, text, self.env, popen, held, start_text)
+            else:
+                out = run_deck(folder, name, text, self.env, popen)
+        finally:
+            ended = time.time()
+            self.seconds[name] = round(ended - started, 2)
+            self.spans[name] = (round(started - self.t0, 2), round(ended - self.t0, 2))
         for path in outputs:
             if not (folder / path).is_file():
-                raise BlockError(f"ngspice wrote no {path} on {deck}")
+                raise BlockError(f"ngspice wrote no {path} on {folder / name}.sp")
         return out
 
     def close(self):
@@ -407,7 +593,7 @@ def vco_deck(header, netlist, settings, vdd, temp, nband, nfine):
     nets = {"outp": "outp", "outn": "outn", "vtune": "vtune", "vbtail": "vbtail", "vdd": "vdd", "vss": "0", **names}
     lines += [instance("xvco", "vco", ports, nets),
               "* load: the output buffer, clk and clkb each with about 20 fF (divider input, clock pin)",
-              "xbuf outp outn clk clkb vddbuf 0 buf",
+              "xbuf outp outn 0 clk clkb vddbuf 0 buf",
               "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
               "* start-up kick into the tank (a bench stimulus: a real start grows from noise)",
               "ikick outn outp pulse(0 2m 0.1n 20p 20p 100p)",
@@ -649,12 +835,38 @@ def bias_nets(suffix=""):
             "vmid": "vmid" + suffix, "vthi": "vthi" + suffix, "vtlo": "vtlo" + suffix, "vdd": "vdd", "vss": "0"}
 
 
+# The static codes of the operating-point decks (pump currents, bias cell): the logic's levels as
+# sources. A kit tie cell holds a node of its own at a level set by leakage alone (its diode-connected
+# device: 0.82 V in a start run at slow, -40 C against 1.17 V at DC), from which no Newton iteration
+# converged; at DC its output is its rail.
+STATIC_LEVELS = ("vone one 0 {vdd}", "vzero zero 0 0")
+# The pump sweep: each output level held PUMP_WINDOW (2 us: 1 us agreed with the operating point within
+# 4e-6 of the current, 0.5 us within 8e-6), read PUMP_READ before the next step of PUMP_EDGE.
+PUMP_WINDOW, PUMP_READ, PUMP_EDGE = 5e-6, 1e-9, 1e-9
+
+
+def pump_sweep():
+    """(vout levels, the time each is read at, the deck's stop): the output held at each level of
+    VOUT_START..VOUT_STOP for PUMP_WINDOW, the first from OP_SETTLE on; each read PUMP_READ before its
+    window ends."""
+    vout = np.arange(VOUT_START, VOUT_STOP + VOUT_STEP / 2, VOUT_STEP)
+    ends = OP_SETTLE + PUMP_WINDOW * np.arange(1, vout.size + 1)
+    return vout, ends - PUMP_READ, float(ends[-1])
+
+
 def pump_current_deck(header, netlist, cells_text, codes, temp=None):
     cp_ports, bias_ports = subckt_ports(cells_text, "cp"), subckt_ports(cells_text, "bias")
-    lines = ["* block measurement: pump currents against the output voltage, one copy of bias + cp a setting",
+    vout, reads, stop = pump_sweep()
+    points = [(0.0, vout[0])]
+    for k in range(1, vout.size):
+        at = OP_SETTLE + k * PUMP_WINDOW
+        points += [(at, vout[k - 1]), (at + PUMP_EDGE, vout[k])]
+    lines = ["* block measurement: pump currents against the output voltage, one copy of bias + cp a setting;",
+             "* powered up, then the output held at each level in turn (a sweep in steps: the deck's operating",
+             "* point is its power-up, model/blocks.py power_up)",
              f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
-             "xtiehi one vdd 0 sg13g2_tiehi", "xtielo zero vdd 0 sg13g2_tielo",
-             f"vo vo 0 {VOUT_START}"]
+             *STATIC_LEVELS,
+             f"vo vo 0 {pwl(points)}"]
     names = []
     for code in codes:
         for mode in ("up", "dn"):
@@ -664,11 +876,26 @@ def pump_current_deck(header, netlist, cells_text, codes, temp=None):
                       f"vs{s} out{s} vo 0",
                       "* the tail bias sees the VCO's tail mirror, as in the pump bench",
                       f"xtail{s} tailx{s} vbtail{s} 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8", f"rtail{s} vdd tailx{s} 1k"]
-            names.append(f"i(vs{s})")
-    lines += [".control", *control_head(temp), "set wr_singlescale",
-              f"dc vo {VOUT_START} {VOUT_STOP + VOUT_STEP / 2:.4f} {VOUT_STEP}",
-              "wrdata pump_i.txt " + " ".join(names), "quit", ".endc", ".end"]
+            names.append(s)
+    meas = [f"meas tran i{s}_{k} find i(vs{s}) at={at:.9e}" for s in names for k, at in enumerate(reads)]
+    lines += [".control", *control_head(temp), *power_up(), "save " + " ".join(f"i(vs{s})" for s in names),
+              f"tran 1n {stop:.6e} 0 {PUMP_WINDOW / 4:.4g}", *meas, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pump_table(out, codes):
+    """The pump sweep's table (vout, then i(vs) for (code, up), (code, dn) at each vout) from the
+    deck's printed measures; a missing or doubled one raises."""
+    vout, _, _ = pump_sweep()
+    names = [f"i_{mode}{code}_{k}" for code in codes for mode in ("up", "dn") for k in range(vout.size)]
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", out)
+        if len(found) != 1:
+            raise BlockError(f"{len(found)} values printed for {name}, need exactly one")
+        values[name] = float(found[0])
+    columns = [[values[f"i_{mode}{code}_{k}"] for k in range(vout.size)] for code in codes for mode in ("up", "dn")]
+    return np.column_stack([vout, *columns])
 
 
 def pump_currents(table, codes):
@@ -755,12 +982,11 @@ def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""
     """Queue the pump's current sweep and the detector's overlap (at TEMP, default the header's);
     result() gives the pump section."""
     names = (f"pump_i{tag}", f"overlap{tag}")
-    currents = runner.submit(names[0], pump_current_deck(header, netlist, cells_text, ICP_CODES, temp), outputs=("pump_i.txt",))
+    currents = runner.submit(names[0], pump_current_deck(header, netlist, cells_text, ICP_CODES, temp), start=False)
     overlap = runner.submit(names[1], overlap_deck(header, netlist, cells_text, vdd, temp=temp), outputs=("overlap.txt",))
 
     def read(_):
-        currents.result()
-        vout, up, dn = pump_currents(read_table(runner.path(names[0], "pump_i.txt"), 1 + 2 * len(ICP_CODES)), ICP_CODES)
+        vout, up, dn = pump_currents(pump_table(currents.result(), ICP_CODES), ICP_CODES)
         data = read_table(runner.path(names[1], "overlap.txt"), 3)
         t_from = PFD_T0 + (OVERLAP_SETTLE - 0.25) * PERIOD
         per = overlap_per_cycle(data[:, 0], data[:, 1], data[:, 2], vdd / 2, t_from, PERIOD, OVERLAP_CYCLES)
@@ -858,13 +1084,16 @@ def submit_filter(runner, header, netlist, cells_text, vdd, log, temp=None, tag=
 
 # ------------------------------------------------------------------------------------------ bias
 
+BIAS_SETTLED = 10e-6     # vmid at half the settle and at its end agree within this (V)
+
+
 def bias_deck(header, netlist, cells_text, vdd, temp=None):
     ports = {c: subckt_ports(cells_text, c) for c in ("bias", "cp", "vtmon", "coil", "vco_core")}
     cp = cp_nets(ports["cp"], 3, False, False, "cpout")
     return "\n".join([
         "* block measurement: the bias cell's outputs at its operating point, loaded as in the loop",
         f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
-        "xtiehi one vdd 0 sg13g2_tiehi", "xtielo zero vdd 0 sg13g2_tielo",
+        *STATIC_LEVELS,
         instance("xbias", "bias", ports["bias"], bias_nets()),
         instance("xcp", "cp", ports["cp"], cp),
         f"vhold cpout 0 {vdd / 2:.4f}",
@@ -873,17 +1102,23 @@ def bias_deck(header, netlist, cells_text, vdd, temp=None):
                                                            "vdd": "vdd", "vss": "0"}),
         instance("xvtmon", "vtmon", ports["vtmon"], {"vtune": "cpout", "vthi": "vthi", "vtlo": "vtlo", "clk": "zero",
                                                      "hi": "hi", "lo": "lo", "vdd": "vdd", "vss": "0"}),
-        ".control", *control_head(temp), "op",
-        "print v(vmid) v(vthi) v(vtlo)", "quit", ".endc", ".end"]) + "\n"
+        "* powered up (model/blocks.py power_up) and read after OP_SETTLE, and at half of it for the check",
+        ".control", *control_head(temp), *power_up(), "save v(vmid) v(vthi) v(vtlo)",
+        f"tran 1n {OP_SETTLE:.4g} 0 {OP_SETTLE / 10:.4g}", "let last = length(time) - 1",
+        f"meas tran vmid_half find v(vmid) at={OP_SETTLE / 2:.4g}",
+        "print v(vmid)[last] v(vthi)[last] v(vtlo)[last]", "quit", ".endc", ".end"]) + "\n"
 
 
 def submit_bias(runner, header, netlist, cells_text, vdd, temp=None, tag=""):
     """Queue the bias cell's operating point (at TEMP); result() gives the bias section."""
-    future = runner.submit(f"bias_op{tag}", bias_deck(header, netlist, cells_text, vdd, temp))
+    future = runner.submit(f"bias_op{tag}", bias_deck(header, netlist, cells_text, vdd, temp), start=False)
 
     def read(out):
-        v = print_values(out, ("v(vmid)", "v(vthi)", "v(vtlo)"))
-        vmid, vthi, vtlo = v["v(vmid)"], v["v(vthi)"], v["v(vtlo)"]
+        v = print_values(out, ("v(vmid)[last]", "v(vthi)[last]", "v(vtlo)[last]"))
+        vmid, vthi, vtlo = v["v(vmid)[last]"], v["v(vthi)[last]"], v["v(vtlo)[last]"]
+        half = re.findall(r"(?m)^\s*vmid_half\s*=\s*([-+0-9.eE]+)", out)
+        if len(half) != 1 or abs(float(half[0]) - vmid) > BIAS_SETTLED:
+            raise BlockError(f"the bias cell's vmid is not settled{tag}: {half} at {OP_SETTLE / 2:g} s, {vmid} at {OP_SETTLE:g} s")
         if not 0 < vtlo < vmid < vthi < vdd:
             raise BlockError(f"bias outputs out of order{tag}: vtlo {vtlo}, vmid {vmid}, vthi {vthi}")
         return {"vmid_v": vmid, "vthi_v": vthi, "vtlo_v": vtlo}
@@ -892,13 +1127,17 @@ def submit_bias(runner, header, netlist, cells_text, vdd, temp=None, tag=""):
 
 # ------------------------------------------------------------------------------------------ divider
 
-def div_deck(header, netlist, fin, vdd, tstop, name):
+def div_deck(header, netlist, fin, vdd, tstop, name, power_down=False):
+    """The divider's deck at FIN; with POWER_DOWN, the same circuit with buf's and the divider's pd
+    high (the state the run starts from: its start run, run_started)."""
     tmax = 1.0 / (fin * 50)
     ports = subckt_ports((ROOT / "spice/div.spice").read_text(), "div")
     if bus_width(ports, "ratio") != 4:
         raise BlockError("the divider's ratio bus is not 4 bits")
     div = instance("xdiv", "div", ports, {"clk": "clk", "ratio[3]": "r3", "ratio[2]": "r2", "ratio[1]": "r1",
-                                          "ratio[0]": "r0", "fb": "fb", "vdd": "vddd", "vss": "vss"})
+                                          "ratio[0]": "r0", "pd": "pd", "fb": "fb", "vdd": "vddd", "vss": "vss"})
+    buf = instance("Xbuf", "buf", subckt_ports(read_text(netlist), "buf"),
+                   {"inp": "inp", "inn": "inn", "pd": "pd", "clk": "clk", "clkb": "clkb", "vdd": "vddb", "vss": "vss"})
     return f"""* block measurement: divider at {fin / 1e9:.4f} GHz, every ratio 20..29, as the div bench drives it
 .include "{header}"
 .include "{netlist}"
@@ -913,7 +1152,9 @@ Vsp sp 0 SIN(1.2 {DIV_AMP} {fin} 0 0 0)
 Vsn sn 0 SIN(1.2 {DIV_AMP} {fin} 0 0 180)
 Rsp sp inp {DIV_RSRC}
 Rsn sn inn {DIV_RSRC}
-Xbuf inp inn clk clkb vddb vss buf
+* pd (buf's and the divider's) low: the logic's level; high only in the start run's deck
+Vpd pd 0 {"{vdd}" if power_down else 0}
+{buf}
 XCadcp clk vss cap_cmim w=5.6u l=5.6u
 XCadcn clkb vss cap_cmim w=5.6u l=5.6u
 {div}
@@ -937,14 +1178,14 @@ Xb0 r0 q0 vddl vss sg13g2_buf_1
 Xb1 r1 q1 vddl vss sg13g2_buf_1
 Xb2 r2 q2 vddl vss sg13g2_buf_1
 Xb3 r3 q3 vddl vss sg13g2_buf_1
-* the divider's clock starts low (clkb high): buf holds both at its last stage's switching point at DC,
-* where the divider's TSPC cells have no unique DC state (xschem/buf.sch)
+* the divider's clock starts low (clkb high), as the loop's reset state; the divider's nodes start from
+* its power-down state (its start run, held through the operating point: submit_div)
 .ic v(clk)=0 v(clkb)={{vdd}}
 .control
 set num_threads=1
 set xtrtol=7
 set wr_singlescale
-option method=trap rshunt=1e8
+option method=trap rshunt=1e12
 save fb r0 r1 r2 r3 qu
 tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
 wrdata {name}.txt v(fb) v(r0) v(r1) v(r2) v(r3) v(qu)
@@ -990,7 +1231,8 @@ def div_stop(fin):
 def submit_div(runner, header, netlist, vdd, fin, name):
     """Queue one divider run at FIN; result() gives (passed, why) from div_judge."""
     tstop = div_stop(fin)
-    future = runner.submit(name, div_deck(header, netlist, fin, vdd, tstop, name), outputs=(f"{name}.txt",))
+    future = runner.submit(name, div_deck(header, netlist, fin, vdd, tstop, name), outputs=(f"{name}.txt",),
+                           held=("xdiv.",), start_text=div_deck(header, netlist, fin, vdd, tstop, name, power_down=True))
     return Pending(future, lambda _: div_judge(read_table(runner.path(name, f"{name}.txt"), 7), fin, vdd))
 
 
@@ -1105,7 +1347,6 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     log["run_seconds"] = runner.seconds
     log["run_spans_s"] = runner.spans
     log["run_seconds_sum"] = round(sum(runner.seconds.values()), 1)
-    log["run_warnings"] = runner.notes
     (runner.rundir / "blocks_log.json").write_text(json.dumps(log, indent=1) + "\n")
     check_params(params, div=div)
     return params

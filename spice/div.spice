@@ -1,11 +1,12 @@
 * div: programmable feedback divider of UVULA-TICK, N = 16 + ratio (used over 20 to 29).
-* Ports: clk ratio[3] ratio[2] ratio[1] ratio[0] fb vdd vss
+* Ports: clk ratio[3] ratio[2] ratio[1] ratio[0] pd fb vdd vss
 *
 * Topology
 * - Four tspc23 cells (divide-by-2/3, C. S. Vaucher et al., "A family of low-power truly modular
 *   programmable dividers in standard 0.35-um CMOS technology", IEEE JSSC, July 2000) in a chain:
 *   cell 0 is clocked by clk (the VCO rate, from buf), cell i+1 by cell i's fout; cell i's modin is
-*   cell i+1's modout; the last cell's modin is tied high. p of cell i is the registered ratio bit i.
+*   cell i+1's modout; the last cell's modin is pdb (high but in power-down, below). p of cell i is the
+*   registered ratio bit i.
 *   N = 2^4 + sum(p_i 2^i) = 16 + ratio.
 * - Ratio register: four dynamic C2MOS latches (div_latch below, 6 transistors each), transparent while
 *   cell 3's modout m3 is low. Cell 3's modout rises 8 input periods before the end of the divide cycle,
@@ -51,9 +52,25 @@
 *   the stage-2 node away at the fast corner hot (xschem/tspc23.sch); this flop runs on clk, whose
 *   high phase is half an input period (about 0.13 ns), about 1/17 of that hold, in which the same
 *   leak (0.65 V in 2.27 ns at its worst in cell 3) moves the stage-2 node by under 0.05 V.
-* - Transistors (PSP instances, schematic): 189 = 4 tspc23 cells of 36 (144), the ratio register 30
-*   (four div_latch of 6 and three kit sg13g2_inv_1 of 2), 9 in the retiming flop, 6 in div_fbdrv.
-*   With the kit sg13g2_dlhq_1 register (four latches of 18 and one inv_1) it was 233.
+* - Power-down (pd high, the loop's pd; buf then holds clk low): every dynamic node that drives a gate is
+*   held, so no gate sits at mid-rail and the divider draws leakage alone, and fb rests low (the phase
+*   detector's fb flop then stays armed: its stage-a node is charged while fb is low, and would float
+*   with fb high). Each tspc23 holds its An low (its MNpd: A high, fout low, so every cell's clock stays
+*   low); cell 3's modin is pdb, so m3 and with it every modout is low (no end-of-cycle pulse is stored
+*   for the retiming flop, and the ratio register's latches stand transparent, p following the ratio
+*   bits); the retiming flop's qn is pulled high by MPpd (0.3 um, gate pdb), so fb is low; with clk low
+*   both of qn's stage-3 devices are off, so MPpd fights nothing. pdb comes from a kit sg13g2_inv_1
+*   (Xpdi). With modin of cell 3
+*   tied high, as before, the held state had every modout high: at pd's fall the retiming flop took a
+*   first fb edge at the first clk edge (0.2 ns) and the first cycle lasted 47 input periods, so the div
+*   bench's first ratio (N = 20) fell before its judged periods (notes/div-power-down-start.md).
+* - Operating points: with pd low the TSPC cells' and the latches' dynamic nodes have no DC level of
+*   their own; the benches start the divider from its power-down state (a start run with pd high, the
+*   divider's nodes held at those values through the operating point: model/blocks.py run_started).
+* - Transistors (PSP instances, schematic): 196 = 4 tspc23 cells of 37 (148), the ratio register 30
+*   (four div_latch of 6 and three kit sg13g2_inv_1 of 2), 9 in the retiming flop and its MPpd (1),
+*   6 in div_fbdrv, the power-down inverter (2). 189 before power-down; with the kit sg13g2_dlhq_1
+*   register (four latches of 18 and one inv_1) it was 233.
 * - Div bench (buf driven at the VCO's own swing at each corner and temperature; transistors, schematic;
 *   runs /work/runs/w25-div/bench2/CORNER_TEMP): every ratio from 20 to 29 divides right up to 4.05 GHz at
 *   the slow corner at -40 and at 105 C, 5.7 and 4.35 GHz at typical (-40 / 105 C), 5.7 and 5.7 GHz at the
@@ -68,13 +85,13 @@
 *   2 fF, fb 20 fF (to the phase detector and the logic). The set-up and hold runs in this text were
 *   made before the p wires' 2 fF were added (the latch's d-to-s path, which sets both, does not see p);
 *   the div and buf bench figures are on the circuit with them.
-.subckt div clk ratio[3] ratio[2] ratio[1] ratio[0] fb vdd vss
+.subckt div clk ratio[3] ratio[2] ratio[1] ratio[0] pd fb vdd vss
 Cwclk clk vss {10f*cap_cpara}
 * the chain
-X0 clk m1 p0 f0 m0 vdd vss tspc23
-X1 f0 m2 p1 f1 m1 vdd vss tspc23
-X2 f1 m3 p2 f2 m2 vdd vss tspc23
-X3 f2 vdd p3 f3 m3 vdd vss tspc23
+X0 clk m1 p0 pd f0 m0 vdd vss tspc23
+X1 f0 m2 p1 pd f1 m1 vdd vss tspc23
+X2 f1 m3 p2 pd f2 m2 vdd vss tspc23
+X3 f2 pdb p3 pd f3 m3 vdd vss tspc23
 Cwf0 f0 vss {2f*cap_cpara}
 Cwf1 f1 vss {2f*cap_cpara}
 Cwf2 f2 vss {2f*cap_cpara}
@@ -109,6 +126,10 @@ XMNryc ur clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMPrq qn yr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNrqc qn clk vr vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 XMNrq vr yr vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+* power-down: qn held high (fb low) while clk is held low by buf (both stage-3 devices are then off);
+* pdb also holds cell 3's modin low (the chain above)
+Xpdi pdb pd vdd vss sg13g2_inv_1
+XMPpd qn pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 * output driver: three inverters, fb = sampled m0 (div_fbdrv below, with fb's wire in the divider)
 Xfbdrv qn fb vdd vss div_fbdrv
 .ends div

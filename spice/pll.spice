@@ -6,6 +6,8 @@
 *   -> fb -> pfd. bias feeds the pump (vbn, vbp, vmid), the VCO tail (vbtail) and the window monitor
 *   (vthi, vtlo); vtmon compares vtune with that window at each reference edge for the drift tracker.
 *   band, fine, icp, ratio, preset and pd come from the logic (uvula_ctrl); hi and lo go back to it.
+*   pd powers down bias (the VCO's tail with it), buf (clk held low, clkb high) and div (its state held,
+*   fb low): xschem/buf.sch and spice/div.spice give what each holds.
 *   vtune and fb are probe ports.
 * Supplies: vdda feeds bias, cp, lpf, vco; vddd feeds pfd, div, buf, vtmon (blocks.md).
 * Wire loads: capacitors of the kit's parasitic model {C*cap_cpara} on the nets a floor plan makes
@@ -23,8 +25,8 @@ xpfd ref_in fb up upb dn dnb vddd vss pfd
 xcp up upb dn dnb icp[3] icp[2] icp[1] icp[0] preset vbn vbp vmid cpout vdda vss cp
 xlpf cpout vtune vss lpf
 xvco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0] vbtail vdda vss vco
-xbuf outp outn clk clkb vddd vss buf
-xdiv clk ratio[3] ratio[2] ratio[1] ratio[0] fb vddd vss div
+xbuf outp outn pd clk clkb vddd vss buf
+xdiv clk ratio[3] ratio[2] ratio[1] ratio[0] pd fb vddd vss div
 xvtmon vtune vthi vtlo ref_in hi lo vddd vss vtmon
 cw_up up vss {10f*cap_cpara}
 cw_upb upb vss {10f*cap_cpara}

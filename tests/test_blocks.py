@@ -235,10 +235,15 @@ def test_subckt_ports_and_buses():
         blocks.instance("x1", "cp", ports, {"up": "a"})
 
 
-def fake_ngspice(folder, body):
+# a fake ngspice's answer to a start run (NAME_start.sp): a finished switch-on transient and one node
+START = ('case "$2" in *_start.sp) echo "Note: Transient op started"; '
+         'echo "Note: Transient op finished successfully"; echo "a = 0.5"; exit 0;; esac\n')
+
+
+def fake_ngspice(folder, body, start=START):
     folder.mkdir()
     path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + body)
+    path.write_text("#!/bin/sh\n" + start + body)
     path.chmod(path.stat().st_mode | stat.S_IEXEC)
     return folder
 
@@ -248,6 +253,7 @@ def fake_ngspice(folder, body):
     "echo ok\nexit 1\n",                                       # a failed run
     "echo ok\nexit 0\n",                                       # no output file written
     "echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0\n",
+    "echo 'Note: Starting dynamic gmin stepping'\necho 1 > out.txt\n",   # an operating point fallback
 ])
 def test_failed_or_silent_runs_raise(tmp_path, body):
     bin_dir = fake_ngspice(tmp_path / "bin", body)
@@ -300,13 +306,159 @@ def test_params_check_catches_a_missing_key_a_bad_shape_and_a_sign():
             blocks.check_params(broken)
 
 
-def test_solved_singular_matrix_warning_is_kept_as_a_note(tmp_path):
-    bin_dir = fake_ngspice(tmp_path / "bin", "echo 'Warning: singular matrix:  check nodes a and b'\n"
-                                             "echo 'Note: Dynamic gmin stepping completed'\necho '1 2' > out.txt\n")
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check nodes a and b",         # solved later or not: a failure
+    "Note: Starting dynamic gmin stepping",
+    "Note: Starting true gmin stepping",
+    "Note: Starting source stepping",
+])
+def test_operating_point_fallbacks_raise(tmp_path, line):
+    bin_dir = fake_ngspice(tmp_path / "bin", f"echo '{line}'\necho 'Note: Dynamic gmin stepping completed'\n"
+                                             "echo '1 2' > out.txt\n")
     runner = blocks.Runner(tmp_path / "run")
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
-    runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
-    assert any("singular matrix" in line for line in runner.notes["deck"])
+    with pytest.raises(blocks.BlockError, match="(singular|stepping)"):
+        runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
+    # the same words in a start run are not checked (its only product is a start), its errors are
+    assert "gmin" not in "".join(blocks.OP_WORDS[:1])
+
+
+def test_a_clean_run_passes_and_runs_after_its_start(tmp_path):
+    bin_dir = fake_ngspice(tmp_path / "bin", "echo ok\necho '1 2' > out.txt\n")
+    runner = blocks.Runner(tmp_path / "run")
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    runner.run("deck", "* deck\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", outputs=("out.txt",))
+    deck = (tmp_path / "run/deck/deck.sp").read_text()
+    assert ".nodeset v(a)=0.5" in deck and deck.index(".nodeset") < deck.index(".control")
+    assert "optran 0 0 0" in (tmp_path / "run/deck/deck_start.sp").read_text()
+
+
+def test_a_start_run_that_never_finishes_raises_after_each_try(tmp_path):
+    bin_dir = fake_ngspice(tmp_path / "bin", "echo 'Error: Transient op failed, timestep too small'\n", start="")
+    runner = blocks.Runner(tmp_path / "run")
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    with pytest.raises(blocks.BlockError, match="no start run"):
+        runner.run("deck", "* deck\n.end\n")
+    logs = sorted(p.name for p in (tmp_path / "run/deck").glob("deck_start*.log"))
+    assert logs == [f"deck_start{k}.log" for k in range(len(blocks.START_RUNS))]
+
+
+def test_a_deck_that_powers_up_runs_without_a_start(tmp_path):
+    bin_dir = fake_ngspice(tmp_path / "bin", "echo 'x = 1'\n", start="case \"$2\" in *_start.sp) exit 9;; esac\n")
+    runner = blocks.Runner(tmp_path / "run")
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    assert "x = 1" in runner.run("deck", "* deck\n.end\n", start=False)
+    assert not (tmp_path / "run/deck/deck_start.sp").exists()
+
+
+# ---------------------------------------------------------------- start runs
+
+DECK = """* a deck
+.include "h.spice"
+vdd vdd 0 1.2
+vs out vo 0
+r1 vdd a 1k
+.ic v(c)=0.1
+.control
+set num_threads=1
+option temp=-40
+set wr_singlescale
+save a
+tran 1p 1n
+wrdata x.txt v(a)
+quit
+.endc
+.end
+"""
+
+
+def test_start_deck_keeps_the_circuit_and_options_and_replaces_the_analysis():
+    text = blocks.start_deck(DECK, 2e-9, 3e-7)
+    lines = text.splitlines()
+    for kept in ('.include "h.spice"', "vdd vdd 0 1.2", "r1 vdd a 1k", ".ic v(c)=0.1", "set num_threads=1",
+                 "option temp=-40", "option method=gear", "optran 0 0 0 2e-09 3e-07 0", "op", "print all"):
+        assert kept in lines, kept
+    for dropped in ("save a", "tran 1p 1n", "wrdata x.txt v(a)", "set wr_singlescale"):
+        assert dropped not in lines, dropped
+    assert lines.count(".end") == 1 and lines[-1] == ".end"
+    assert lines.index("option temp=-40") < lines.index("optran 0 0 0 2e-09 3e-07 0") < lines.index("op")
+    # a deck without a control block gets one; two blocks are refused
+    assert "print all" in blocks.start_deck("* x\nr1 a 0 1\n.end\n", 1e-9, 1e-7)
+    with pytest.raises(blocks.BlockError):
+        blocks.start_deck(DECK.replace(".endc", ".endc\n.control\n.endc"), 1e-9, 1e-7)
+
+
+def test_power_up_takes_no_direct_iteration_gmin_or_source_stepping():
+    optran = [l for l in blocks.power_up() if l.startswith("optran")]
+    assert len(optran) == 1 and optran[0].split()[1:4] == ["0", "0", "0"]
+    assert "option method=gear" in blocks.power_up()
+
+
+START_OUT = """Note: Transient op started
+Note: Transient op finished successfully
+a = 5.0000000000e-01
+vdd = 1.2000000000e+00
+out = 3.0000000000e-01
+c = 1.0000000000e-01
+x1.b = -2.5000000000e-02
+n.x1.m1.nsg13_lv_nmos#gp = 1.0000000000e-01
+vdd#branch = -1.0000000000e-03
+"""
+
+
+def test_start_state_keeps_the_nodes_the_deck_does_not_set():
+    state = blocks.start_state(START_OUT, DECK)
+    assert state == {"a": 0.5, "x1.b": -0.025}     # vdd, out (voltage sources), c (.ic), internal, branch left out
+    with pytest.raises(blocks.BlockError):      # no finished transient
+        blocks.start_state(START_OUT.replace("finished successfully", "failed"), DECK)
+    # every node set by the deck itself: nothing to start, and nothing wrong
+    assert blocks.start_state("Note: Transient op finished successfully\nvdd = 1.2\n", DECK) == {}
+    with pytest.raises(blocks.BlockError):      # nothing printed at all
+        blocks.start_state("Note: Transient op finished successfully\n", DECK)
+    with pytest.raises(blocks.BlockError):      # garbled value
+        blocks.start_state(START_OUT.replace("-2.5000000000e-02", "nan"), DECK)
+
+
+def test_start_lines_nodeset_and_held_nodes_and_continuation():
+    values = {f"n{k}": k / 10 for k in range(10)}
+    values.update({"xdiv.q": 1.2, "xdiv.x0.an": 0.0})
+    text = blocks.start_lines(values, held=("xdiv.",))
+    lines = text.splitlines()
+    nodeset = [l for l in lines if l.startswith(".nodeset")]
+    ic = [l for l in lines if l.startswith(".ic")]
+    assert len(nodeset) == 1 and len(ic) == 1
+    assert "v(xdiv.q)=1.2" in ic[0] and "v(xdiv.x0.an)=0" in ic[0] and "xdiv" not in nodeset[0]
+    assert lines[lines.index(nodeset[0]) + 1].startswith("+ ")       # 10 nodes: 8 a line, then a continuation
+    assert sum(l.count("v(") for l in lines) == 12
+    deck = blocks.with_nodeset(DECK, text)
+    assert deck.index(".nodeset") < deck.index(".control") and deck.count(".ic v(xdiv") == 1
+
+
+def test_pump_table_from_printed_measures_in_code_order():
+    vout, _, _ = blocks.pump_sweep()
+    codes = (2, 1)
+    # up currents positive (21, 11 uA), down negative (-19, -9 uA), each growing by 1 nA a step
+    sign = {"up": 1, "dn": -1}
+    out = "".join(f"i_{m}{c}_{k}  =  {sign[m] * ((c * 10 + sign[m]) * 1e-6 + k * 1e-9):.9e}\n"
+                  for c in codes for m in ("up", "dn") for k in range(vout.size))
+    table = blocks.pump_table(out, codes)
+    assert table.shape == (vout.size, 1 + 2 * len(codes))
+    assert table[:, 0] == pytest.approx(vout)
+    assert table[0, 1] == pytest.approx(21e-6) and table[0, 2] == pytest.approx(-19e-6)
+    assert table[3, 3] == pytest.approx(11e-6 + 3e-9) and table[3, 4] == pytest.approx(-9e-6 - 3e-9)
+    _, up, dn = blocks.pump_currents(table, codes)
+    assert up[0][0] == pytest.approx(21e-6) and dn[1][3] == pytest.approx(9e-6 + 3e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_table(out.replace("i_dn1_4 ", "i_dx1_4 "), codes)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_table(out + "i_up2_0 = 1e-6\n", codes)
+
+
+def test_pump_sweep_windows_follow_each_other():
+    vout, reads, stop = blocks.pump_sweep()
+    assert vout[0] == pytest.approx(blocks.VOUT_START) and vout[-1] == pytest.approx(blocks.VOUT_STOP)
+    assert np.all(np.diff(reads) == pytest.approx(blocks.PUMP_WINDOW))
+    assert reads[0] > blocks.OP_SETTLE and stop == pytest.approx(reads[-1] + blocks.PUMP_READ)
 
 
 # ---------------------------------------------------------------- runs side by side

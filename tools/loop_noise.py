@@ -453,7 +453,7 @@ def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=
     width = blocks.bus_width(ports, "ratio")
     if not 0 <= ratio < 2 ** width:
         raise LoopNoiseError(f"ratio {ratio} does not fit the divider's {width} bits")
-    nets = {"clk": "clk", "fb": "fb", "vdd": "vdd", "vss": "0"}
+    nets = {"clk": "clk", "pd": "0", "fb": "fb", "vdd": "vdd", "vss": "0"}
     nets.update({f"ratio[{k}]": "one" if (ratio >> k) & 1 else "zero" for k in range(width)})
     pfd = {"ref": "zero", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}
     lines = [f"* loop noise: the divider's fb edge at {fin / 1e9:.4f} GHz, ratio {ratio}",
@@ -462,7 +462,7 @@ def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=
              "* the VCO stand-in: a differential sine about vdd through a source impedance, into buf",
              f"vsp sp 0 sin({{vdd}} {DIV_AMP} {fin:.6e} 0 0 0)", f"vsn sn 0 sin({{vdd}} {DIV_AMP} {fin:.6e} 0 0 180)",
              f"rsp sp inp {DIV_RSRC}", f"rsn sn inn {DIV_RSRC}",
-             "xbuf inp inn clk clkb vdd 0 buf", "cw_clk clk 0 {10f*cap_cpara}", "cw_clkb clkb 0 {10f*cap_cpara}",
+             "xbuf inp inn 0 clk clkb vdd 0 buf", "cw_clk clk 0 {10f*cap_cpara}", "cw_clkb clkb 0 {10f*cap_cpara}",
              blocks.instance("xdiv", "div", ports, nets),
              "* fb's loads in the loop: the detector, the logic's clock buffer, fb's wire",
              blocks.instance("xpfd", "pfd", _ports(cells_text, "pfd"), pfd),

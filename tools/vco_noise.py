@@ -311,7 +311,7 @@ class Plan:
                 f"vpush vbtail vbtail_b dc {vb_offset:.6g}",
                 f"vt vtune 0 dc {self.vtune:.6f}", *bit_sources(self.vdd, self.band, self.fine, self.nband, self.nfine),
                 *vco,
-                "xbuf outp outn clk clkb vddbuf 0 buf",
+                "xbuf outp outn 0 clk clkb vddbuf 0 buf",
                 "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
                 "ikick outn outp pulse(0 2m 0.1n 20p 20p 100p)"]
 
@@ -357,7 +357,7 @@ class Plan:
             tok = line.split()
             tok[1:3] = [nets.get(t, t) for t in tok[1:3]]
             lines.append(" ".join(tok))
-        lines += ["xbuf outp outn clk clkb vddbuf 0 buf",
+        lines += ["xbuf outp outn 0 clk clkb vddbuf 0 buf",
                   "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
                   "hp np 0 vfp 0.5", "hn nn 0 vfn 0.5", "vdum dum 0 dc 0 ac 1", "rdum dum 0 1k"]
         noise = currents is not None and probes is None

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {buf: leaf cell; this xschem schematic is its source
+Ports: inp inn pd clk clkb vdd vss (pd, the power-down input, added to the ports of the block table).
 
 CML-to-CMOS converter and clock driver between the LC VCO's outputs (a sine of about 0.24 to 0.7 V a side
 around a common mode near vdd, 3.2 to 4.0 GHz over the bands and corners) and the ADC's clock pin and the
@@ -12,8 +13,9 @@ divider.
 
 Topology (two equal paths; inn -> clk, inp -> clkb, so clk is high while inp > inn; three inverting
 stages a path, each fed through cap_cmim so that each sets its own bias):
-- vbp: a pmos diode MPB (3 um) with RB (rppd 1 x 7.2 um, about 1.9 kohm) to vss, shared by both paths:
-  about 190 uA at typical, 140 uA at the slow corner cold, 260 uA at the fast corner.
+- vbp: a pmos diode MPB (3 um) with RB (rppd 1 x 6.95 um, about 1.85 kohm) to vss through the switch
+  MNRB, shared by both paths: about 190 uA at typical, 140 uA at the slow corner cold, 260 uA at the
+  fast corner.
 - stage 1, split-biased amplifier (n 3 / p 6 um): the VCO side reaches the nmos gate (gn) and the pmos
   gate (gp) through a 7 x 7 um cap_cmim each (about 75 fF, against about 10 fF of gate). gp sits at vbp
   through rppd 0.5 x 40 um (about 20 kohm), so the pmos mirrors MPB twice, about 310 uA at typical;
@@ -32,29 +34,51 @@ stages a path, each fed through cap_cmim so that each sets its own bias):
   edges of about 40 ps at the slow corner. Stages 1 and 2 sit near 0.8 V, not at stage 3's switching
   point, so stage 3 is fed through a 14 x 14 um cap_cmim (about 300 fF, against about 100 fF of gate
   and Miller load) and self-biased by rf3 (rppd 0.5 x 20 um, about 10 kohm, a 3 ns settling constant and
-  a high-pass corner near 40 MHz): it slices its input at its mean, so the duty stays near 50% at every
-  corner, band and temperature without any trim.
+  a high-pass corner near 40 MHz) from its output through a pass gate (MNT/MPT, below): it slices its
+  input at its mean, so the duty stays near 50% at every corner, band and temperature without any trim.
 The two paths are not coupled to each other: a cross-coupled pair between them would hold both in one
 state whenever their drive is weak.
+Power-down (pd high; pdb from the inverter MPI/MNI): clk held low, clkb held high, no current but leakage.
+- MNRB (10 um, two fingers, gate pdb) opens RB's path and MPPD (1 um, gate pdb) pulls vbp to vdd: MPB
+  and every stage-1 and stage-2 pmos are off (their gates reach vdd through the 20 kohm bias resistors),
+  and each stage-1 and stage-2 output settles on its nmos's leakage alone (about 0.1 V). MNRB is wide for
+  a small drop in RB's path (9 to 18 mV, about 60 ohm), which RB's shorter length (6.95 um, from 7.2 um)
+  takes back: vbp 0.2886, 0.3642 and 0.4524 V at slow -40 C, typical 27 C and fast 105 C with the tank
+  at vdd, against 0.2889, 0.3643 and 0.4514 V without the switch (operating points of the cell, schematic).
+- each rf3 reaches its output through a pass gate (MNT 1 um, gate pdb; MPT 2 um, gate pd), open in
+  power-down, and its output-side end (fn, fp) is pulled to a rail: fn to vdd by MPXn (1 um, gate pdb),
+  fp to vss by MNXp (0.5 um, gate pd). Stage 3's input follows through rf3 with no current (it holds only
+  gates and the coupling cap): g3n at vdd, so clk is driven low by MN3n; g3p at vss, so clkb is driven
+  high by MP3p. Without the pass gate rf3 would carry vdd / 10 kohm, about 120 uA, from the driven
+  output back to the held input. The pass gate carries only rf3's feedback current, which has no DC part:
+  its on-resistance (lowest with its output at a rail, where one of its two devices has its full gate
+  drive) adds to rf3's; the duty moved by 0.1 to 0.5 points (48.45 to 48.68% at slow -40 C, 50.18 to
+  50.28% at fast 105 C, worst of both outputs and both ends; buf bench). MPT is twice MNT for equal
+  conduction with the output high and low. The pulls carry no DC current, so they are small.
+- In power-down buf draws 0.21 nA at slow -40 C and 0.59 uA at fast 105 C, the drivers' off-state
+  leakage (the buf bench's power-down deck, schematic; the bench prints it at each corner it runs).
 Supply current with the VCO running: 2.0 to 3.2 mA over the corners at both temperature ends and every band
 (bench runs of the buffer with the VCO and divider; the buf bench prints its own figure).
-Simulation: at DC stage 3 holds clk and clkb at its switching point, which leaves the divider's TSPC
-cells without a unique DC state; the benches that clock the divider from this cell start it with clk low
-and clkb high (.ic), as the loop's reset state.
-Drawing: the bias diode MPB over RB at the top; vbp runs from it as one line down the left side and
-along the top of each path to the four bias resistors (RB1p and RB2p above path p, RB1n and RB2n above
-path n). Path p (inp -> clkb) above path n (inn -> clk), the same drawing, each from left to right: the
+Simulation: at DC with pd low stage 3 holds clk and clkb at its switching point, which leaves the divider's
+TSPC cells without a unique DC state; the benches that clock the divider from this cell start it with clk
+low and clkb high (.ic), as the loop's reset state, and the divider's nodes from its power-down state.
+Drawing: the power-down inverter at the top left (pd in, pdb out); the bias diode MPB over RB over its
+switch MNRB, MPPD beside MPB on vbp; vbp runs from them as one line down the left side and along the
+top of each path to the four bias resistors (RB1p and RB2p above path p, RB1n and RB2n above path n).
+Path p (inp -> clkb) above path n (inn -> clk), the same drawing, each from left to right: the
 input splitting to the two caps of stage 1 (pmos gate above, nmos gate below), stage 1 upright with its
 feedback resistor under it, the same for stage 2, the coupling cap and stage 3 with its self-bias
-resistor under it, the output at the right.
-L = 0.13 um for speed; p/n width ratio 2 in every stage.} 1160 -1200 0 0 0.3 0.3 {}
+resistor under it, then the pass gate (MNT, MPT side by side, the output above, the resistor's end fn or
+fp below) and that end's pull device, the output at the right. pd and pdb are labels at the gates.
+L = 0.13 um for speed; p/n width ratio 2 in every stage.} 1420 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -40 -700 0 0 {name=p_inp lab=inp}
 C {ipin.sym} -40 -100 0 0 {name=p_inn lab=inn}
-C {opin.sym} 1000 -100 0 0 {name=p_clk lab=clk}
-C {opin.sym} 1000 -700 0 0 {name=p_clkb lab=clkb}
+C {ipin.sym} -600 -1180 0 0 {name=p_pd lab=pd}
+C {opin.sym} 1300 -100 0 0 {name=p_clk lab=clk}
+C {opin.sym} 1300 -700 0 0 {name=p_clkb lab=clkb}
 C {iopin.sym} -600 -1140 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 -1100 0 0 {name=p_vss lab=vss}
-T {bias: vbp for the pmos of stages 1 and 2} 120 -1200 0 0 0.3 0.3 {}
+T {bias: vbp for the pmos of stages 1 and 2 (RB's switch MNRB and vbp's pull-up MPPD for power-down)} 120 -1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=MPB w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -1130 0 1 {name=l_MPB_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -1100 0 1 {name=l_MPB_b sig_type=std_logic lab=vdd}
@@ -75,9 +99,37 @@ N 130 -280 530 -280 {lab=vbp}
 N 130 -280 130 -250 {lab=vbp}
 N 530 -280 530 -250 {lab=vbp}
 C {lab_wire.sym} -160 -880 0 0 {name=l_vbp sig_type=std_logic lab=vbp}
-C {sg13g2_pr/rppd.sym} 220 -1000 0 0 {name=RB w=1u l=7.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 -970 0 1 {name=l_RB_m sig_type=std_logic lab=vss}
-T {path p: inp -> clkb (stage 1, stage 2: split-biased amplifiers; stage 3: self-biased driver)} -40 -930 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 220 -1000 0 0 {name=RB w=1u l=6.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 220 -970 220 -950 {lab=rbs}
+C {lab_wire.sym} 220 -960 0 1 {name=l_rbs sig_type=std_logic lab=rbs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -920 0 0 {name=MNRB w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -920 0 0 {name=l_MNRB_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 220 -890 0 1 {name=l_MNRB_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -920 0 1 {name=l_MNRB_b sig_type=std_logic lab=vss}
+N 220 -1050 380 -1050 {lab=vbp}
+N 380 -1070 380 -1050 {lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -1100 0 0 {name=MPPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -1100 0 0 {name=l_MPPD_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 380 -1130 0 1 {name=l_MPPD_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -1100 0 1 {name=l_MPPD_b sig_type=std_logic lab=vdd}
+T {power-down inverter: pd -> pdb} -480 -1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -1160 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -360 -1190 0 1 {name=l_MPI_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -360 -1160 0 1 {name=l_MPI_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -1060 0 0 {name=MNI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -360 -1030 0 1 {name=l_MNI_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} -360 -1060 0 1 {name=l_MNI_b sig_type=std_logic lab=vss}
+N -360 -1130 -360 -1110 {lab=pdb}
+N -360 -1110 -360 -1090 {lab=pdb}
+N -360 -1110 -300 -1110 {lab=pdb}
+C {lab_pin.sym} -300 -1110 0 1 {name=l_pdb sig_type=std_logic lab=pdb}
+N -400 -1160 -420 -1160 {lab=pd}
+N -420 -1160 -420 -1110 {lab=pd}
+N -420 -1110 -420 -1060 {lab=pd}
+N -420 -1060 -400 -1060 {lab=pd}
+N -460 -1110 -420 -1110 {lab=pd}
+C {lab_pin.sym} -460 -1110 0 0 {name=l_pd sig_type=std_logic lab=pd}
+T {path p: inp -> clkb (stage 1, stage 2: split-biased amplifiers; stage 3: self-biased driver, its feedback through a pass gate)} 300 -940 0 0 0.3 0.3 {}
 N -40 -700 0 -700 {lab=inp}
 N 0 -760 0 -700 {lab=inp}
 N 0 -700 0 -640 {lab=inp}
@@ -151,10 +203,25 @@ C {lab_pin.sym} 900 -640 0 1 {name=l_MN3p_b sig_type=std_logic lab=vss}
 N 900 -730 900 -700 {lab=clkb}
 N 900 -700 900 -670 {lab=clkb}
 N 900 -700 940 -700 {lab=clkb}
-N 940 -700 1000 -700 {lab=clkb}
-N 940 -700 940 -560 {lab=clkb}
-N 910 -560 940 -560 {lab=clkb}
-T {path n: inn -> clk (stage 1, stage 2: split-biased amplifiers; stage 3: self-biased driver)} -40 -340 0 0 0.3 0.3 {}
+N 940 -700 1020 -700 {lab=clkb}
+N 1020 -700 1300 -700 {lab=clkb}
+N 1020 -700 1020 -620 {lab=clkb}
+N 1020 -620 1160 -620 {lab=clkb}
+N 910 -560 1020 -560 {lab=fp}
+N 1020 -560 1160 -560 {lab=fp}
+N 1160 -560 1260 -560 {lab=fp}
+C {lab_wire.sym} 960 -560 0 0 {name=l_fp sig_type=std_logic lab=fp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -590 0 0 {name=MNTp w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -590 0 0 {name=l_MNTp_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1020 -590 0 1 {name=l_MNTp_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -590 0 0 {name=MPTp w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -590 0 0 {name=l_MPTp_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1160 -590 0 1 {name=l_MPTp_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -530 0 0 {name=MNXp w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -530 0 0 {name=l_MNXp_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1260 -500 0 1 {name=l_MNXp_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 -530 0 1 {name=l_MNXp_b sig_type=std_logic lab=vss}
+T {path n: inn -> clk (stage 1, stage 2: split-biased amplifiers; stage 3: self-biased driver, its feedback through a pass gate)} -40 -340 0 0 0.3 0.3 {}
 N -40 -100 0 -100 {lab=inn}
 N 0 -160 0 -100 {lab=inn}
 N 0 -100 0 -40 {lab=inn}
@@ -228,9 +295,24 @@ C {lab_pin.sym} 900 -40 0 1 {name=l_MN3n_b sig_type=std_logic lab=vss}
 N 900 -130 900 -100 {lab=clk}
 N 900 -100 900 -70 {lab=clk}
 N 900 -100 940 -100 {lab=clk}
-N 940 -100 1000 -100 {lab=clk}
-N 940 -100 940 40 {lab=clk}
-N 910 40 940 40 {lab=clk}
+N 940 -100 1020 -100 {lab=clk}
+N 1020 -100 1300 -100 {lab=clk}
+N 1020 -100 1020 -20 {lab=clk}
+N 1020 -20 1160 -20 {lab=clk}
+N 910 40 1020 40 {lab=fn}
+N 1020 40 1160 40 {lab=fn}
+N 1160 40 1260 40 {lab=fn}
+C {lab_wire.sym} 960 40 0 0 {name=l_fn sig_type=std_logic lab=fn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 10 0 0 {name=MNTn w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 10 0 0 {name=l_MNTn_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1020 10 0 1 {name=l_MNTn_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 10 0 0 {name=MPTn w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 10 0 0 {name=l_MPTn_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1160 10 0 1 {name=l_MPTn_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 10 0 0 {name=MPXn w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 10 0 0 {name=l_MPXn_g sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1260 -20 0 1 {name=l_MPXn_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 10 0 1 {name=l_MPXn_b sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 90 -760 0 0 {name=l_gp1p sig_type=std_logic lab=gp1p}
 C {lab_wire.sym} 90 -640 0 0 {name=l_gn1p sig_type=std_logic lab=gn1p}
 C {lab_wire.sym} 260 -700 0 0 {name=l_o1p sig_type=std_logic lab=o1p}

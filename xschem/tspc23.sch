@@ -24,7 +24,7 @@ stage 1 (a static gate, NAND2(An,Bn) for A and NAND3(A,modin,p) for B, whose pul
 the output node x through a clocked PMOS) is transparent while fin is low; stage 2 (precharged high
 while fin is low) and stage 3 (fin-gated NMOS) deliver the complement of the captured value: An and Bn.
 inv1 makes A for finv (fout) and the modout NAND; invb makes the same A (net ab) for flop B's gate
-alone; a NAND2 and an inverter make modout. 36 transistors.
+alone; a NAND2 and an inverter make modout. MNpd holds An low in power-down. 37 transistors.
 
 Drawing: flop A on the top row, flop B on the row below, each from left to right: stage 1 (the data
 PMOS side by side over the clocked PMOS and the NMOS stack, upright), stage 2, stage 3 (both upright
@@ -32,8 +32,8 @@ stacks). Right of flop A: inv1 and finv (fout out at the right); right of flop B
 (its PMOS side by side over the NMOS stack) and its inverter (modout out at the right). An runs back
 over the top of flop A to its stage 1 and down the left side to invb (left of flop B), whose output ab
 feeds flop B's stage 1. fin (the clock of eight gates), modin and p (ports) and Bn (from flop B's
-stage 3 back to flop A's stage 1) are labels at the gates; every other connection is a wire, and
-each named node keeps its name.
+stage 3 back to flop A's stage 1) and pd are labels at the gates; every other connection is a wire, and
+each named node keeps its name. MNpd hangs from the An line over the top of flop A.
 
 Why the clocked PMOS sits between the pull-up network and x (vdd -> data PMOS in parallel -> node ta
 or tb -> clocked PMOS -> x), in both flops: the slow cells hold fin high for a long time (cell 3 runs
@@ -80,12 +80,23 @@ fails at 4.2 GHz at both ends for a reason this sizing does not mend: m1 reaches
 10 ps of its first chance to swallow, the swallow is taken two periods later, and (seen at -40 C)
 modout (A AND modin) then pulses twice in that cycle; the retiming flop in spice/div.spice marks the
 cycle at the first pulse (notes/div-temperature-ends.md).
-Clock load on fin: about 22 um of gate (four clocked devices per flop), as before.} 1400 -1000 0 0 0.3 0.3 {}
+Clock load on fin: about 22 um of gate (four clocked devices per flop), as before.
+Power-down (pd, a port: the divider's power-down, high with the loop's): the divider's clock is then held
+low (buf holds clk low, and each cell's fout follows), so stage 3 of each flop has both its devices off
+and An would float; left to leakage it settles near mid-rail over microseconds and inv1 and invb
+conduct through (the divider without MNpd, clk held at 0 V, drew 22 uA at slow, -40 C: an operating
+point with 1 Tohm from every node to ground, reached by gmin stepping, An at 0.50 V). MNpd (nmos, gate pd) holds An low: A is high, fout low, so
+the next cell's clock stays low too, and no gate is left at mid-rail (Bn, which may float, reaches only
+flop A's NAND2, whose other input An is then low). Width 0.15 um, the least: its drain is the only load it
+adds to An, and at 0.3 um the divider failed at 4.05 GHz at ss, 1.14 V, -40 C (two periods one input
+period long, N = 27 and 29; div bench at that step), where 0.15 um and none passed. Off, it adds its
+leakage to An's, under that of the 4 um stage-3 PMOS that holds An high.} 1400 -1000 0 0 0.3 0.3 {}
 T {flop A: stage 1 (NAND2 An, Bn) | stage 2 | stage 3 -> An | inv1 -> A | finv -> fout} -60 -1060 0 0 0.3 0.3 {}
 T {invb -> ab | flop B: stage 1 (NAND3 ab, modin, p) | stage 2 | stage 3 -> Bn | NAND2 (A, modin), inverter -> modout} -260 -20 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -900 0 0 {name=p_fin lab=fin}
 C {ipin.sym} -400 -860 0 0 {name=p_modin lab=modin}
 C {ipin.sym} -400 -820 0 0 {name=p_p lab=p}
+C {ipin.sym} -400 -1020 0 0 {name=p_pd lab=pd}
 C {opin.sym} 1260 -750 0 0 {name=p_fout lab=fout}
 C {opin.sym} 1260 -330 0 0 {name=p_modout lab=modout}
 C {iopin.sym} -400 -780 0 0 {name=p_vdd lab=vdd}
@@ -126,7 +137,12 @@ N -60 -980 -60 -900 {lab=an}
 N -60 -900 -20 -900 {lab=an}
 N -60 -900 -60 -710 {lab=an}
 N -60 -710 -20 -710 {lab=an}
-N -60 -980 600 -980 {lab=an}
+N -60 -980 420 -980 {lab=an}
+N 420 -980 600 -980 {lab=an}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -950 0 0 {name=MNpd w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -950 0 0 {name=l_MNpd_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 -920 0 1 {name=l_MNpd_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -950 0 1 {name=l_MNpd_b sig_type=std_logic lab=vss}
 N 600 -980 600 -750 {lab=an}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -790 0 0 {name=MPay w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -790 0 0 {name=l_MPay_1 sig_type=std_logic lab=fin}
