@@ -31,8 +31,8 @@ Operating points: every deck is preceded by its start run (model/blocks.py run_s
 switched on from 0 V, its node voltages the operating point's start), the duty decks' from the same
 circuit with buf and the divider in power-down, and the divider's nodes are held at their start values
 through the operating point (.ic: the states its power-down gives them; its dynamic nodes have no DC
-level of their own); 1 Tohm from every node to ground (rshunt=1e12, a 5 ms time constant on a 5 fF
-node). An operating point that reports a singular matrix or falls back to gmin stepping, source
+level of their own); no shunt from the nodes to ground (with 1 Tohm, rshunt=1e12, the power-down
+current read 1.83 nA at slow, -40 C against 1.45 nA without). An operating point that reports a singular matrix or falls back to gmin stepping, source
 stepping or a transient operating point fails the run.
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
@@ -66,7 +66,7 @@ ENDS = {
 FINE_MID = 8
 FMAX = 4.0e9                   # for the time step: 50 steps a cycle above the top of the range
 START, CYCLES = 8e-9, 24
-OPTIONS = "method=trap rshunt=1e12"
+OPTIONS = "method=trap"
 HELD = ("xdiv.",)                   # nodes held at their start values through the operating point
 PD_HOLD, PD_CHECK, PD_SETTLED = 10e-3, 1e-3, 0.05   # power-down transient, its check time, agreement
 

@@ -25,8 +25,8 @@ Operating points: each deck is preceded by its start run (model/blocks.py run_st
 circuit with buf and the divider in power-down, switched on from 0 V; its node voltages the operating
 point's start), the divider's nodes held at their start values through the operating point (.ic: the
 states its power-down gives them; the TSPC cells' and the latches' dynamic nodes have no DC level of
-their own), and 1 Tohm from every node to ground (rshunt=1e12: a 5 ms time constant on a 5 fF node,
-against the cells' longest hold of about 2 ns). pd (buf's and the divider's) is low in the run. An
+their own), and no shunt from the nodes to ground (the former 100 Mohm, rshunt=1e8, gave a 5 fF
+dynamic node a 0.5 us time constant and masked its leakage). pd (buf's and the divider's) is low in the run. An
 operating point that reports a singular matrix or falls back to gmin stepping, source stepping or a
 transient operating point fails the run.
 
@@ -201,7 +201,7 @@ Xb3 r3 q3 vddl vss sg13g2_buf_1
 * its power-down state (the start run, held through the operating point)
 .ic v(clk)=0 v(clkb)={{vdd}}
 .control
-option method=trap rshunt=1e12
+option method=trap
 tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
 meas tran ibuf avg i(vddb) from={tstop * 0.3:.4g} to={tstop:.4g}
 meas tran idiv avg i(vddd) from={tstop * 0.3:.4g} to={tstop:.4g}

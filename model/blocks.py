@@ -14,7 +14,7 @@ reports a singular matrix or falls back to gmin or source stepping (OP_WORDS): e
 operating point either by Newton from the state of its own start run (run_started: the circuit
 switched on from 0 V and run for 300 ns, its node voltages the iteration's start), or, for the pump and
 bias cell decks, where no Newton iteration converged even from there, as the end of its own power-up
-(power_up), its figures read after OP_SETTLE. No deck sets a shunt from its nodes to ground below 1 Tohm.
+(power_up), its figures read after OP_SETTLE. No deck sets a shunt from its nodes to ground.
 
 Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
 and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
@@ -840,8 +840,9 @@ def bias_nets(suffix=""):
 # device: 0.82 V in a start run at slow, -40 C against 1.17 V at DC), from which no Newton iteration
 # converged; at DC its output is its rail.
 STATIC_LEVELS = ("vone one 0 {vdd}", "vzero zero 0 0")
-# The pump sweep: each output level held PUMP_WINDOW (2 us: 1 us agreed with the operating point within
-# 4e-6 of the current, 0.5 us within 8e-6), read PUMP_READ before the next step of PUMP_EDGE.
+# The pump sweep: each output level held PUMP_WINDOW, read PUMP_READ before the next step of PUMP_EDGE
+# (against the currents of the former DC sweep at slow, -40 C, up: within 3e-6 at 5 us, 7e-6 at 2 us;
+# down: within 3e-6 but at 0.4 V, icp 1 to 3, 49e-6 to 9e-6 at either length).
 PUMP_WINDOW, PUMP_READ, PUMP_EDGE = 5e-6, 1e-9, 1e-9
 
 
@@ -1185,7 +1186,7 @@ Xb3 r3 q3 vddl vss sg13g2_buf_1
 set num_threads=1
 set xtrtol=7
 set wr_singlescale
-option method=trap rshunt=1e12
+option method=trap
 save fb r0 r1 r2 r3 qu
 tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}
 wrdata {name}.txt v(fb) v(r0) v(r1) v(r2) v(r3) v(qu)

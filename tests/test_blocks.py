@@ -597,3 +597,13 @@ def test_divider_run_holds_a_power_up_cycle_and_every_judged_period():
     assert blocks.div_stop(fin) == pytest.approx(2.5e-9 + periods / fin, rel=1e-12)
     # twice the frequency: the periods' part halves, the fixed start stays
     assert blocks.div_stop(2 * fin) - 2.5e-9 == pytest.approx((blocks.div_stop(fin) - 2.5e-9) / 2, rel=1e-12)
+
+
+def test_divider_deck_sets_no_shunt_and_starts_from_power_down(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt buf inp inn pd clk clkb vdd vss\n.ends\n")
+    run = blocks.div_deck(tmp_path / "h.spice", cells, 4e9, 1.2, 10e-9, "d")
+    start = blocks.div_deck(tmp_path / "h.spice", cells, 4e9, 1.2, 10e-9, "d", power_down=True)
+    assert "rshunt" not in run and "Vpd pd 0 0\n" in run and "Vpd pd 0 {vdd}\n" in start
+    assert "Xbuf inp inn pd clk clkb vddb vss buf" in run
+    assert [l for l in run.splitlines() if not l.startswith("Vpd")] == [l for l in start.splitlines() if not l.startswith("Vpd")]

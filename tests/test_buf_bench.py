@@ -51,7 +51,7 @@ def test_deck_modes(tmp_path):
     assert ".ic v(clk)=0 v(clkb)={vdd}" in run and ".ic" not in pd
     for text in (run, start, pd):
         assert "Xbuf outp outn pd clk clkb vddb vss buf" in text and "Xdiv clk r3 r2 r1 r0 pd fb vddd vss div" in text
-        assert "rshunt=1e12" in text and "rshunt=1e8" not in text
+        assert "rshunt" not in text
         # the codes and the bench's kit cells are on vddl, off the loop blocks' supplies
         assert "Xb3 r3 vddl vddl vss sg13g2_buf_1" in text
     assert "option method=gear" in pd and f"tran 1n {buf.PD_HOLD:.4g}" in pd

@@ -66,7 +66,7 @@ def test_deck_starts_from_power_down_and_runs_with_pd_low(tmp_path):
     assert "Vpd pd 0 0\n" in run and "Vpd pd 0 1.14\n" in start
     for text in (run, start):
         assert "Xbuf inp inn pd clk clkb vddb vss buf" in text and "Xdiv clk r3 r2 r1 r0 pd fb vddd vss div" in text
-        assert "rshunt=1e12" in text and "rshunt=1e8" not in text
+        assert "rshunt" not in text
     # the two decks differ in pd alone
     assert [l for l in run.splitlines() if not l.startswith(("Vpd", "*"))] == \
            [l for l in start.splitlines() if not l.startswith(("Vpd", "*"))]

@@ -1,6 +1,6 @@
 # Operating points without node shunts: a start run, and Newton from its state
 
-- Seen, with no shunt from the nodes to ground (or 1 Tohm, rshunt=1e12) in place of the former 100 Mohm:
+- Seen, with no shunt from the nodes to ground (or with 1 Tohm, rshunt=1e12) in place of the former 100 Mohm:
   ngspice's first Newton iteration from its zero start failed and fell back to gmin stepping in every
   deck that holds the divider, the bias cell, the pump, the window monitor or a kit tie cell; the
   smallest case is one kit nmos (sg13_lv_nmos 8u/2u, m=8) as a diode fed by 50 uA at slow, -40 C,
@@ -20,11 +20,12 @@
   stepping fallback fails the run. The divider's nodes are held at their start values through the
   operating point (.ic), its start run having pd high: its power-down state. The vco bench's bands deck
   (the bench's 100 uA into the tail's diode) fell back at slow and typical, -40 C without the start;
-  with it the VCO decks converge at every corner at both temperature ends and at 27 C.
+  with it the block measurement's VCO deck converged at each corner at -40 and 105 C and at typical,
+  27 C, and the vco bench ran at fast, 105 C.
 - The pump's current deck fell back to gmin stepping even with its own gmin-stepped solution as
   .nodeset, and with every node held: it and the bias cell's deck now power up as their own start (the
   same switch-on transient as their operating point) and read their figures after 20 us (pump
   currents: each output level held 5 us; within 4e-6 of the currents of the former DC sweep, 49e-6 at
   0.4 V on the down side at icp 1, where the sink's cascode leaves saturation; the bias cell's outputs
-  within 0.3 nV; slow, -40 C, commit 3a27c15 against commit 0811431). In those two DC decks the static codes
+  within 0.5 nV; slow, -40 C, commit 3a27c15 against commit 0811431). In those two DC decks the static codes
   are sources, not kit tie cells, whose diode node has no DC level of its own.

@@ -8,5 +8,5 @@
   dynamic node, far beyond the cells' longest hold of about 2 ns); the operating point then converges by gmin
   stepping or source stepping; 1e10 still failed at the slow corner (run /work/runs/div/s1, op3.cir passes).
 - Run: /work/runs/div/t1 (div_3p900, typical), op1.cir and op2.cir there.
-- Replaced (commit 3a27c15): no bench sets a shunt below 1 Tohm; the divider starts from its power-down state,
+- Replaced: no bench sets a shunt from its nodes to ground; the divider starts from its power-down state,
   its start run's, held through the operating point (notes/blocks-operating-point-start.md).
