@@ -60,9 +60,9 @@
 *   for the retiming flop, and the ratio register's latches stand transparent, p following the ratio
 *   bits); the retiming flop's qn is pulled high by MPpd (0.3 um, gate pdb), so fb is low; with clk low
 *   both of qn's stage-3 devices are off, so MPpd fights nothing. pdb comes from a kit sg13g2_inv_1
-*   (Xpdi). In power-down the divider draws 0.78 nA at slow, -40 C and 0.84 uA at fast, 105 C, its
-*   devices' leakage (3.0 nA typical -40 C, 14 nA fast -40 C, 20 nA slow 105 C, 0.16 uA typical 105 C:
-*   `python3 benches/buf.py CORNER DIR TEMP`, its power-down deck, at commit 3a27c15; transistors,
+*   (Xpdi). In power-down the divider draws 0.61 nA at slow, -40 C and 0.84 uA at fast, 105 C, its
+*   devices' leakage (2.8 nA typical -40 C, 14 nA fast -40 C, 20 nA slow 105 C, 0.16 uA typical 105 C:
+*   `python3 benches/buf.py CORNER DIR TEMP`, its power-down deck, at commit 144a1b7; transistors,
 *   schematic). With modin of cell 3
 *   tied high, as before, the held state had every modout high: at pd's fall the retiming flop took a
 *   first fb edge at the first clk edge (0.2 ns) and the first cycle lasted 47 input periods, so the div
@@ -84,9 +84,9 @@
 *   divider: duty 48.45 to 50.40% over the six (runs /work/runs/w25-div/buf2/CORNER_TEMP).
 *   With power-down (MNpd in each cell, MPpd, Xpdi) and no node shunt: 4.05 GHz at the slow corner, -40 C
 *   and 5.7 GHz (the highest step) at the fast corner, 105 C (`python3 benches/div.py slow DIR -40` and
-*   `... fast DIR 105` at commit 3a27c15, 373 and 395 s on a shared machine); buf bench on the power-down
-*   buf and divider: duty 48.68 to 50.56% over the six (`python3 benches/buf.py CORNER DIR TEMP`, same
-*   commit).
+*   `... fast DIR 105`, commit 3a27c15 with 1 Tohm from every node, 373 and 395 s on a shared machine;
+*   commit 144a1b7 with none: the same, 322 and 338 s); buf bench on the power-down buf and divider:
+*   duty 48.68 to 50.56% over the six (`python3 benches/buf.py CORNER DIR TEMP`, commit 144a1b7).
 * - Estimated wire loads (kit parasitic corner parameter): clk into the divider 10 fF (about 100 um
 *   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register's two clocks
 *   rc2 and rc3 5 fF each (across the four latches), each ratio bit p0..p3 from the register to its cell

@@ -52,10 +52,12 @@ Power-down (pd high; pdb from the inverter MPI/MNI): clk held low, clkb held hig
   high by MP3p. Without the pass gate rf3 would carry vdd / 10 kohm, about 120 uA, from the driven
   output back to the held input. The pass gate carries only rf3's feedback current, which has no DC part:
   its on-resistance (lowest with its output at a rail, where one of its two devices has its full gate
-  drive) adds to rf3's; the duty moved by 0.1 to 0.5 points (48.45 to 48.68% at slow -40 C, 50.18 to
-  50.28% at fast 105 C, worst of both outputs and both ends; buf bench). MPT is twice MNT for equal
+  drive) adds to rf3's; the duty moved by 0.10 to 0.23 points, clk's alone by up to 0.5 (worst of both
+  outputs and both ends, buf bench: 48.45 to 48.68% at slow -40 C, 50.18 to 50.28% at fast 105 C; 48.45
+  to 50.40% over the six corner and temperature points before, 48.68 to 50.56% after). MPT is twice MNT for equal
   conduction with the output high and low. The pulls carry no DC current, so they are small.
-- In power-down buf draws 0.21 nA at slow -40 C and 0.59 uA at fast 105 C, the drivers' off-state
+- In power-down buf draws 0.18 nA at slow -40 C, 0.86 nA at typical -40 C, 4.6 nA at fast -40 C,
+  14 nA at slow 105 C, 0.11 uA at typical 105 C and 0.59 uA at fast 105 C, the drivers' off-state
   leakage (the buf bench's power-down deck, schematic; the bench prints it at each corner it runs).
 Supply current with the VCO running: 2.0 to 3.2 mA over the corners at both temperature ends and every band
 (bench runs of the buffer with the VCO and divider; the buf bench prints its own figure).

@@ -9,7 +9,7 @@
   is not over by the bench's START (8 ns).
 - Fix: the duty decks run with pd low from the start, as before; the power-down state is only their start
   run's (the operating point's start; the divider's nodes held at their power-down values), and the
-  power-down current has a deck of its own. `python3 benches/buf.py slow DIR -40` at commit 3a27c15:
+  power-down current has a deck of its own. `python3 benches/buf.py slow DIR -40` at commit 144a1b7:
   duty_pct = 48.68 (48.45 before power-down, commit 0811431).
 - Also seen: the power-down deck, a 10 ms transient, ran for minutes at the fast corner, 105 C, with the
   duty deck's kick into the tank (the unpowered tank rings through the long transient's steps) and in
