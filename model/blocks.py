@@ -14,7 +14,9 @@ reports a singular matrix or falls back to gmin or source stepping (OP_WORDS): e
 operating point either by Newton from the state of its own start run (run_started: the circuit
 switched on from 0 V and run for 300 ns, its node voltages the iteration's start), or, for the pump and
 bias cell decks, where no Newton iteration converged even from there, as the end of its own power-up
-(power_up), its figures read after OP_SETTLE. No deck sets a shunt from its nodes to ground.
+(power_up), its figures read after OP_SETTLE. No deck sets a shunt from its nodes to ground. (These are
+the rules of measure()'s Runner, a strict one; a Runner made without strict runs its decks as before,
+for the noise estimate's decks, tools/loop_noise.py and tools/vco_noise.py, which are not these.)
 
 Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
 and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
@@ -311,10 +313,10 @@ def power_up(step=START_RUNS[0][0], stop=START_RUNS[0][1]):
     return ["option method=gear", f"optran 0 0 0 {step:.4g} {stop:.4g} 0"]
 
 
-def run_deck(folder, name, text, env, popen=None):
+def run_deck(folder, name, text, env, popen=None, op=True):
     """Run deck NAME (FOLDER/NAME.sp, written here) as it is (a deck that powers up: power_up); returns
-    its printed output. A failed run, an error word, a singular matrix or a gmin or source stepping
-    fallback raises BlockError."""
+    its printed output. A failed run, an error word, and (OP) a singular matrix or a gmin or source
+    stepping fallback raise BlockError."""
     folder = Path(folder)
 
     def default(args, cwd):
@@ -326,7 +328,7 @@ def run_deck(folder, name, text, env, popen=None):
     (folder / f"{name}.log").write_text(out)
     if code != 0:
         raise BlockError(f"ngspice exited {code} on {folder / name}.sp (see {name}.log)")
-    check_output(out, f"on {folder / name}.sp")
+    check_output(out, f"on {folder / name}.sp", op=op)
     return out
 
 
@@ -372,9 +374,14 @@ class Runner:
 
     submit() queues a deck and returns a future whose result() is the run's printed output (or raises
     BlockError); run() is submit().result(). Runs start in the order they were submitted. close()
-    ends the runs still going (a failed measurement stops the rest) and waits for the pool."""
+    ends the runs still going (a failed measurement stops the rest) and waits for the pool.
 
-    def __init__(self, rundir, jobs=1):
+    STRICT (the block measurements, measure()): each deck runs after its start run (run_started) unless
+    submitted with start=False (a deck that powers up), and a singular matrix or a gmin or source
+    stepping fallback fails it. Otherwise each deck runs as it is, and such lines are kept in notes[NAME]
+    (the former behaviour, for the decks of the noise estimate, which are not the block measurements)."""
+
+    def __init__(self, rundir, jobs=1, strict=False):
         # absolute: each run's ngspice starts in RUNDIR/NAME, from where a relative SPICE_USERINIT_DIR
         # would name another folder and the kit's compiled models would never load
         self.rundir = Path(rundir).resolve()
@@ -382,6 +389,7 @@ class Runner:
         if not (isinstance(jobs, int) and jobs >= 1):
             raise BlockError(f"jobs = {jobs!r}: need a whole number of ngspice processes, at least 1")
         self.jobs = jobs
+        self.strict = bool(strict)
         self.env = dict(os.environ)
         if self.env.get("SPICE_USERINIT_DIR"):
             self.env["SPICE_USERINIT_DIR"] = str(Path(self.env["SPICE_USERINIT_DIR"]).resolve())
@@ -398,6 +406,7 @@ class Runner:
             self.env["SPICE_USERINIT_DIR"] = str(self.rundir)
         self.seconds = {}
         self.spans = {}
+        self.notes = {}
         self.t0 = time.time()
         self._pool = None
         self._live = set()
@@ -411,10 +420,10 @@ class Runner:
         """A file that run NAME wrote."""
         return self.rundir / name / file
 
-    def submit(self, name, text, outputs=(), held=(), start_text=None, start=True):
+    def submit(self, name, text, outputs=(), held=(), start_text=None, start=None):
         """Queue deck NAME (RUNDIR/NAME/NAME.sp), run after its start run (run_started, with HELD and
-        START_TEXT), or as it is with START False (a deck that powers up: run_deck); each file in
-        OUTPUTS must be written anew there."""
+        START_TEXT), or as it is with START False (a deck that powers up, or any deck of a Runner that is
+        not STRICT: run_deck); START defaults to STRICT. Each file in OUTPUTS must be written anew there."""
         if name in self.seconds or name in self.spans:
             raise BlockError(f"run {name} was already made")
         if self._pool is None:
@@ -427,7 +436,7 @@ class Runner:
         self.spans[name] = None
         return self._pool.submit(self._run, name, text, tuple(outputs), tuple(held), start_text, start)
 
-    def run(self, name, text, outputs=(), held=(), start_text=None, start=True):
+    def run(self, name, text, outputs=(), held=(), start_text=None, start=None):
         """Run deck NAME and wait for it; returns its printed output."""
         return self.submit(name, text, outputs, held, start_text, start).result()
 
@@ -452,14 +461,18 @@ class Runner:
                     self._live.discard(proc)
             return proc.returncode, out
         try:
-            if start:
+            if self.strict if start is None else start:
                 out = run_started(folder, name, text, self.env, popen, held, start_text)
             else:
-                out = run_deck(folder, name, text, self.env, popen)
+                out = run_deck(folder, name, text, self.env, popen, op=self.strict)
         finally:
             ended = time.time()
             self.seconds[name] = round(ended - started, 2)
             self.spans[name] = (round(started - self.t0, 2), round(ended - self.t0, 2))
+        if not self.strict:
+            notes = [line.strip() for line in out.splitlines() if any(w in line.lower() for w in OP_WORDS)]
+            if notes:
+                self.notes[name] = notes
         for path in outputs:
             if not (folder / path).is_file():
                 raise BlockError(f"ngspice wrote no {path} on {folder / name}.sp")
@@ -1309,7 +1322,7 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     ends = end_temps(temp, other_temps)
     log = {"corner": corner, "started": time.strftime("%Y-%m-%d %H:%M:%S")}
     started = time.time()
-    with Runner(rundir, block_jobs() if jobs is None else jobs) as runner:
+    with Runner(rundir, block_jobs() if jobs is None else jobs, strict=True) as runner:
         log["jobs"] = runner.jobs
         plan = VcoPlan(runner, header, netlist, vdd, temp, TEMPS_EXTRA if other_temps else (), log)
         # queued in this order, each started when a process is free: the coarse pass first (the bands

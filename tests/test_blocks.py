@@ -257,7 +257,7 @@ def fake_ngspice(folder, body, start=START):
 ])
 def test_failed_or_silent_runs_raise(tmp_path, body):
     bin_dir = fake_ngspice(tmp_path / "bin", body)
-    runner = blocks.Runner(tmp_path / "run")
+    runner = blocks.Runner(tmp_path / "run", strict=True)
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
     with pytest.raises(blocks.BlockError):
         runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
@@ -315,17 +315,32 @@ def test_params_check_catches_a_missing_key_a_bad_shape_and_a_sign():
 def test_operating_point_fallbacks_raise(tmp_path, line):
     bin_dir = fake_ngspice(tmp_path / "bin", f"echo '{line}'\necho 'Note: Dynamic gmin stepping completed'\n"
                                              "echo '1 2' > out.txt\n")
-    runner = blocks.Runner(tmp_path / "run")
+    runner = blocks.Runner(tmp_path / "run", strict=True)
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
     with pytest.raises(blocks.BlockError, match="(singular|stepping)"):
         runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
-    # the same words in a start run are not checked (its only product is a start), its errors are
-    assert "gmin" not in "".join(blocks.OP_WORDS[:1])
+    # a deck that powers up is held to the same words
+    powered = blocks.Runner(tmp_path / "run2", strict=True)
+    powered.env["PATH"] = runner.env["PATH"]
+    with pytest.raises(blocks.BlockError, match="(singular|stepping)"):
+        powered.run("deck", "* deck\n.end\n", outputs=("out.txt",), start=False)
+
+
+def test_a_runner_that_is_not_strict_keeps_a_fallback_as_a_note(tmp_path):
+    # the noise estimate's decks: run as they are, a solved fallback kept in notes, an error still raises
+    bin_dir = fake_ngspice(tmp_path / "bin", "echo 'Warning: singular matrix:  check nodes a and b'\n"
+                                             "echo 'Note: Dynamic gmin stepping completed'\necho '1 2' > out.txt\n",
+                           start="case \"$2\" in *_start.sp) exit 9;; esac\n")
+    runner = blocks.Runner(tmp_path / "run")
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    runner.run("deck", "* deck\n.end\n", outputs=("out.txt",))
+    assert any("singular matrix" in line for line in runner.notes["deck"])
+    assert not (tmp_path / "run/deck/deck_start.sp").exists()
 
 
 def test_a_clean_run_passes_and_runs_after_its_start(tmp_path):
     bin_dir = fake_ngspice(tmp_path / "bin", "echo ok\necho '1 2' > out.txt\n")
-    runner = blocks.Runner(tmp_path / "run")
+    runner = blocks.Runner(tmp_path / "run", strict=True)
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
     runner.run("deck", "* deck\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", outputs=("out.txt",))
     deck = (tmp_path / "run/deck/deck.sp").read_text()
@@ -335,7 +350,7 @@ def test_a_clean_run_passes_and_runs_after_its_start(tmp_path):
 
 def test_a_start_run_that_never_finishes_raises_after_each_try(tmp_path):
     bin_dir = fake_ngspice(tmp_path / "bin", "echo 'Error: Transient op failed, timestep too small'\n", start="")
-    runner = blocks.Runner(tmp_path / "run")
+    runner = blocks.Runner(tmp_path / "run", strict=True)
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
     with pytest.raises(blocks.BlockError, match="no start run"):
         runner.run("deck", "* deck\n.end\n")
@@ -345,7 +360,7 @@ def test_a_start_run_that_never_finishes_raises_after_each_try(tmp_path):
 
 def test_a_deck_that_powers_up_runs_without_a_start(tmp_path):
     bin_dir = fake_ngspice(tmp_path / "bin", "echo 'x = 1'\n", start="case \"$2\" in *_start.sp) exit 9;; esac\n")
-    runner = blocks.Runner(tmp_path / "run")
+    runner = blocks.Runner(tmp_path / "run", strict=True)
     runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
     assert "x = 1" in runner.run("deck", "* deck\n.end\n", start=False)
     assert not (tmp_path / "run/deck/deck_start.sp").exists()

@@ -29,3 +29,5 @@
   0.4 V on the down side at icp 1, where the sink's cascode leaves saturation; the bias cell's outputs
   within 0.5 nV; slow, -40 C, commit 3a27c15 against commit 0811431). In those two DC decks the static codes
   are sources, not kit tie cells, whose diode node has no DC level of its own.
+- Not changed: the noise estimate's decks (tools/loop_noise.py, tools/vco_noise.py) run through a Runner
+  that is not strict, as before: without a start run, a fallback kept as a note.
