@@ -105,7 +105,7 @@ def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
     # the divider as in the loop, its held state, and the operating point's nodes as .nodeset (not the
     # node a source fixes, a branch, or a node an .ic holds)
     for text in (op, main):
-        assert "xdiv clk zero zero zero zero fb vddbuf 0 div" in text and blocks.divider_ic("xdiv") in text
+        assert "xdiv clk zero zero zero zero zero fb vddbuf 0 div" in text and blocks.divider_ic("xdiv") in text
     assert ".nodeset v(vbtail)=0.51 v(xbias.a_1#)=0.4 v(xvco.xcore.n1)=0.61" in main
     assert "v(vdd)=" not in main and "branch" not in main.split(".nodeset", 1)[1].split("\n")[0]
 

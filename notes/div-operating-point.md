@@ -10,3 +10,5 @@
   not kept in the repository; op3.cir passes).
 - Run: the first-cut div bench's deck div_3p900 at typical and slow, and those decks, on the tree of
   commit 9f069ee, where this note was written.
+- Replaced: no bench sets a shunt from its nodes to ground; the divider starts from its power-down state,
+  its start run's, held through the operating point (notes/blocks-operating-point-start.md).
