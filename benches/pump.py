@@ -32,8 +32,10 @@ pfd drives cp at the code held, with the loop's wire loads on up, upb, dn, dnb a
 (spice/pll.spice); cp's output goes through a 0 V ammeter into the lpf cell, whose nodes start at the
 hold voltage, so the pump output sits there; the bias cell feeds vbn, vbp and vmid.
 The loop runs its output anywhere in the drift window, so the bench holds it at three voltages read from
-the bias cell at the corner (an operating point of bias and cp at the code): vtlo, vmid and vthi
-(--vhold gives others). At each hold (with --currents the pump's up and down currents are printed first,
+the bias cell at the corner: vtlo, vmid and vthi (--vhold gives others), from an operating point of the
+bench's own circuit at the code, idle, its output held at mid-rail by a source (the bias decks list the
+offset decks' elements in the same order, so that the kit's mismatch model, which draws each device's
+sample in netlist order, gives them the same sample of every cell). At each hold (with --currents the pump's up and down currents are printed first,
 each switch held on, from the pump DC bench's deck: benches/pump_dc.py, the bias inputs made from a 25 uA
 reference as the bias cell makes them) the static phase error is found. The offset is read at the
 detector's pins: ref rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive
@@ -69,10 +71,21 @@ Each offset run also prints the switches' turn-on skew (upb falling minus dn ris
 out), the detector's reset pulse (rst at vdd/2, the first pulse in the window) and the 20-80% rise times
 of ref and fb at the detector's pins; --sweep prints the reset's timing in full (tools/pump_measure.py,
 reset_timing). Each run is one ngspice process (the same seed gives every offset, hold and code the same
-mismatch sample), run one at a time. Prints the zero at each code and hold, then for each code the line
+mismatch sample), run one at a time.
+Operating points: every one comes from Newton's iterations on the start given, without ngspice's
+fallbacks. At each code a start run (the bias deck's circuit from every node at 0 V, the supplies and the
+held output ramped up from 0 V, uic; the bias cell's own start-up starts it, and one pair of source edges
+resets the detector to its idle state) settles over 3 us; its last point is the .nodeset of the bias
+operating point, and that operating point's own solution, every node, is the .nodeset of each offset deck
+and of the delay run (the detector's idle state and the hold still set by .ic). A run whose log shows a
+singular matrix, gmin stepping, source stepping or ngspice's transient ramp to an operating point fails
+the bench, naming the deck (tools/pump_measure.py, check_log), as does a missing or unfinished log; so
+do the pump current decks of --currents. From every node at 0 V the bias deck and every offset deck
+needed dynamic gmin stepping, and it left the window monitor's latches at their metastable point
+(notes/pump-bench-operating-points.md). The start run and the bias operating point take about 4 s a code. Prints the zero at each code and hold, then for each code the line
 "icp C: worst of the holds at HOLD" and static_phase_error_ps = X, the one of largest magnitude of its
 three holds (sign kept), each figure judged by the row; exits non-zero, with no figure, when a
-simulation fails or no zero is bracketed at any code. --sweep DT_PS ... prints the charge per cycle at
+simulation fails, an operating point was not reached directly, or no zero is bracketed at any code. --sweep DT_PS ... prints the charge per cycle at
 those source offsets (with the pin offset each gives) at the first hold of each code instead (the
 detector-and-pump transfer near zero: no dead zone, charge proportional to the offset).
 """
@@ -117,12 +130,15 @@ HOLD_TOL = 8e-3        # V: how far the filter's input may lie from the hold as 
 HOLD_REFINES = 2       # runs at most, nearer the zero, where a point of the pair opened its window off the hold
 HOLDS = ("vtlo", "vmid", "vthi")
 
-DECK = """* pump bench: static phase error, source offset {dt_ps:.3f} ps
+# The bench's circuit, shared by the offset decks and the bias decks, in one element order: the kit's
+# mismatch model draws each device's sample as the netlist is expanded, in its order, so that every deck
+# of one seed holds the same sample of every cell only if its elements come in the same order.
+CIRCUIT = """* pump bench: {title}
 .include "{header}"
 .include "{netlist}"
 .include "{divspice}"
-vdd vdd 0 {{vdd}}
-vdrv vdrv 0 {{vdd}}
+vdd vdd 0 {supply}
+vdrv vdrv 0 {supply}
 * ref as the reference input is specified: a pulse with 40 ps edges through 50 ohm into a kit inv_2
 * and an inv_4, whose output is ref_in, loaded by the detector and the window monitor's clock
 vref refs 0 pulse(0 {{vdd}} {tref:.6e} {edge:.3e} {edge:.3e} {half:.6e} {period:.6e})
@@ -158,7 +174,9 @@ xlol lon lo vdrv 0 sg13g2_inv_1
 * the tail bias sees the VCO's tail mirror (m=8 copies of its diode)
 xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
 rtail vdd tailx 1k
-.ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
+"""
+
+DECK = """.ic v(cpout)={vhold} v(lin)={vhold} v(xlpf.z)={vhold} v(vtune)={vhold}
 * the detector starts idle, as between two edges in the loop: each flop armed (au, ad high), its request
 * node high (bu, bd: low while a request is on) and its buffered request low (su, sd). Its flops hold
 * their state, so with both clocks low the operating point could also hold a request on, which would
@@ -170,7 +188,10 @@ rtail vdd tailx 1k
 * empty (an idle-state .ic still left one at fast, sample 6; notes/pfd-bench-initial-state.md): under
 * 1 pA a node, it moved that run's charge per cycle by 0.005 fC
 .options method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12
-.control
+* the start of the operating point's Newton iterations: every node at this code's bias operating point
+* (the same circuit and sample, idle, its output held at mid-rail: that deck's own solution, written by
+* ngspice), the nodes set above by .ic left out
+{start}.control
 set wr_singlescale
 tran 5p {tstop:.6e} 0 {max_step:.3e}
 meas tran qnet integ i(vsense) from={t1:.6e} to={t2:.6e}
@@ -209,59 +230,135 @@ quit
 """
 
 
-# The logic pins are tied to the rails: a net driven by a kit tie cell alone is joined to nothing but
-# gates at the solver's first guess (the tie cell's driver is off with every node at 0 V), and the
-# current decks that had them stopped on "singular matrix" at the fast corner
-# (notes/pump-current-deck-singular.md).
-BIAS_DECK = """* pump bench: bias cell operating point (window ends and mid-rail at this corner)
-.include "{header}"
-.include "{netlist}"
-vdd vdd 0 {{vdd}}
-xbias 0 vbn vbp vbtail vmid vthi vtlo vdd 0 bias
-xcp 0 vdd 0 vdd {icp3} {icp2} {icp1} {icp0} 0 vbn vbp vmid cpout vdd 0 cp
-vout cpout 0 {{vdd/2}}
-xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
-rtail vdd tailx 1k
+# The bias decks: the bench's circuit (CIRCUIT), idle, its output held at mid-rail by a source (after
+# every other element, so that each cell keeps its sample). The start run: from every node at 0 V with
+# the supplies and the held output at 0 V, its exact state there (uic), all ramped to their values over
+# START_RAMP; the bias cell's own start-up starts it (it settles within 1 us of pd's fall, with the loop
+# filter on vmid: xschem/bias.sch); at START_EDGE each source gives one pulse, so that the detector,
+# whose flops may come up holding a request, takes one pair of edges and resets to its idle state, and
+# the window monitor makes one decision (vtune inside the window: hi and lo low); by START_STOP every
+# node has settled again. Its last point is the .nodeset of the bias operating point, whose own solution
+# (written by ngspice) starts every offset deck of the code. From every node at 0 V, Newton's iterations
+# did not converge on the pump and its bias (typical, icp 4, 27 C: 132 iterations against ngspice's
+# limit of 100, then dynamic gmin stepping), and on the whole bench they found the window monitor's
+# latches at their metastable point (hi 0.61 V, lo 0.59 V) through gmin stepping
+# (notes/pump-bench-operating-points.md).
+START_RAMP, START_EDGE, START_STOP, START_STEP = 10e-9, 2.5e-6, 3e-6, 20e-9
+HOLD_SOURCE = "vout cpout 0 {level}\n"
+BIAS_START_CONTROL = """.options method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12
 .control
-op
-print v(vtlo) v(vmid) v(vthi)
+set filetype=ascii
+tran 5p {tstop:.6e} {tsave:.6e} {step:.3e} uic
+write {raw}
 quit
 .endc
 .end
 """
+BIAS_OP_CONTROL = """.options method=gear reltol=1e-3 chgtol=1e-16 rshunt=1e12
+{start}.control
+set filetype=ascii
+op
+print v(vtlo) v(vmid) v(vthi)
+write {raw}
+quit
+.endc
+.end
+"""
+# nodes that a source sets, and the nodes that the offset decks set by .ic (the held output, the
+# filter, the detector's idle state): left out of the offset decks' .nodeset
+SOURCE_NODES = ("vdd", "vdrv", "refs", "fbs")
+IC_NODES = ("cpout", "lin", "xlpf.z", "vtune", "xpfd.bu", "xpfd.bd", "xpfd.su", "xpfd.sd", "xpfd.au", "xpfd.ad")
 
 
 def run_deck(rundir, name, deck, what):
-    """Run one deck in ngspice and return its output; a failed run or an ngspice error word raises."""
+    """Run one deck in ngspice and return its output; a failed run, an ngspice error word or an operating
+    point that ngspice reached only by one of its fallbacks (gmin or source stepping, its transient ramp, a
+    singular matrix: tools/pump_measure.check_log, on the run's log) raises, naming the deck."""
     (rundir / name).write_text(deck)
     done = subprocess.run(["ngspice", "-b", name], cwd=rundir, capture_output=True, text=True)
     out = done.stdout + done.stderr
-    (rundir / (name + ".log")).write_text(out)
+    log = rundir / (name + ".log")
+    log.write_text(out)
     if done.returncode != 0:
-        raise pm.MeasureError(f"ngspice failed {what} (see {rundir / (name + '.log')})")
-    for word in ("Timestep too small", "singular matrix", "no such command"):
-        if word.lower() in out.lower():
-            raise pm.MeasureError(f"ngspice reported '{word}' {what}")
+        raise pm.MeasureError(f"ngspice failed {what} (see {log})")
+    pm.check_log(log, f"{name} ({what})")
     return out
 
 
-def bias_levels(args, header, netlist, rundir):
-    """{"vtlo": V, "vmid": V, "vthi": V} from an operating point of the bias cell with the pump idle."""
+def nodeset(values):
+    """A .nodeset of VALUES ({node: V}), a few nodes a line."""
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    if not items:
+        raise pm.MeasureError("no node to start the operating point from")
+    lines = [" ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+    return ".nodeset " + "\n+ ".join(lines) + "\n"
+
+
+def circuit_nodes(values, leave=()):
+    """The node voltages of an ngspice solution that a .nodeset can start: ngspice's device-internal nodes
+    (named n.INSTANCE#NODE), the nodes that a source sets (SOURCE_NODES) and those in LEAVE left out."""
+    drop = set(SOURCE_NODES) | set(leave)
+    return {node: v for node, v in values.items() if not (node.startswith("n.") and "#" in node)
+            and node not in drop}
+
+
+def read_raw(path, index=-1):
+    """{node: V} at one point of the ngspice ASCII raw file at PATH (tools/pump_measure.raw_point)."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise pm.MeasureError(f"no raw file {path} ({err.__class__.__name__})") from None
+    return pm.raw_point(text, index)
+
+
+def code_bits(args):
+    """The pump's code pins icp[3..0] at code args.icp, each on a rail."""
     bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
-    deck = BIAS_DECK.format(header=header, netlist=netlist, icp3=bits[0], icp2=bits[1], icp1=bits[2],
-                            icp0=bits[3])
-    out = run_deck(rundir, "pump_bias.sp", deck, "on the bias operating point")
+    return dict(icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3])
+
+
+def bias_state(args, header, netlist, rundir):
+    """(levels, start) at pump code args.icp: levels {"vtlo": V, "vmid": V, "vthi": V}, the window ends
+    and mid-rail, from the operating point of the bench's circuit, idle, its output held at mid-rail
+    (the bias cell loaded as in every offset deck, the same sample); start, the .nodeset of the offset
+    decks: that operating point's every node, IC_NODES left out. The operating point starts from a start
+    run's last point (START_RAMP, START_EDGE, START_STOP)."""
+    tag = f"icp{args.icp}"
+    vdd = supply(args)
+
+    def ramp(level):
+        return f"pwl(0 0 {START_RAMP:.3e} {{{level}}})"
+    # one pulse a source at START_EDGE (fb's source and ref's at the same time), low again well before
+    # START_STOP
+    common = dict(header=header, netlist=netlist, divspice=ROOT / "spice/div.spice", tref=START_EDGE,
+                  tfb=START_EDGE, edge=EDGE, half=PERIOD / 2 - EDGE, period=2 * START_STOP, rsrc=RSRC,
+                  **code_bits(args))
+    start = CIRCUIT.format(title=f"bias start run, icp {args.icp}", supply=ramp("vdd"), **common)
+    raw = f"pump_bias_start_{tag}.raw"
+    run_deck(rundir, f"pump_bias_start_{tag}.sp",
+             start + HOLD_SOURCE.format(level=ramp("vdd/2")) +
+             BIAS_START_CONTROL.format(tstop=START_STOP, tsave=START_STOP - 1e-9, step=START_STEP, raw=raw), "on the bias start run")
+    first = circuit_nodes(read_raw(rundir / raw), leave=("cpout",))
+    deck = CIRCUIT.format(title=f"bias operating point, icp {args.icp} (window ends and mid-rail at this corner)",
+                          supply="{vdd}", **common)
+    raw = f"pump_bias_{tag}.raw"
+    out = run_deck(rundir, f"pump_bias_{tag}.sp",
+                   deck + HOLD_SOURCE.format(level="{vdd/2}") +
+                   BIAS_OP_CONTROL.format(start=nodeset(first), raw=raw), "on the bias operating point")
     levels = {name: pm.meas_value(out, f"v({name})") for name in HOLDS}
-    if not 0 < levels["vtlo"] < levels["vmid"] < levels["vthi"] < supply(args):
+    if not 0 < levels["vtlo"] < levels["vmid"] < levels["vthi"] < vdd:
         raise pm.MeasureError(f"bias levels out of order: {levels}")
-    return levels
+    return levels, nodeset(circuit_nodes(read_raw(rundir / raw), leave=IC_NODES))
 
 
 def pump_current(args, header, netlist, rundir, vhold, tag):
     """(up, down) pump current magnitudes in A, the output held at VHOLD, each switch held on: the pump
     DC bench's deck (benches/pump_dc.py: the bias inputs made from a 25 uA reference as the bias cell
     makes them, every logic pin tied to a rail) at this bench's code and hold."""
-    currents = pump_dc.measure(header, netlist, rundir, [args.icp], [vhold], name=f"pump_current_{tag}.sp")
+    name = f"pump_current_{tag}.sp"
+    currents = pump_dc.measure(header, netlist, rundir, [args.icp], [vhold], name=name)
+    # the same failure on an operating point's fallback as this bench's own decks
+    pm.check_log(rundir / (name + ".log"), f"{name} (the pump current deck)")
     return currents[(args.icp, round(vhold, 6))]
 
 
@@ -309,13 +406,13 @@ def supply(args):
 
 def offset_deck(dt, args, header, netlist, vhold, tstop, t1, t2):
     """The bench deck with the ref source's edge DT (s) after the fb source's, output held at VHOLD."""
-    bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
     vdd = supply(args)
-    return DECK.format(dt_ps=dt * 1e12, header=header, netlist=netlist, divspice=ROOT / "spice/div.spice",
-                       tref=T0 + dt, tfb=T0, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC,
-                       icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3], vmid_level=vdd / 2, vdd_ic=vdd,
-                       v20=0.2 * vdd, v80=0.8 * vdd, vhold=f"{vhold:.6f}", tstop=tstop, t1=t1, t2=t2,
-                       max_step=MAX_STEP)
+    circuit = CIRCUIT.format(title=f"static phase error, source offset {dt * 1e12:.3f} ps", header=header,
+                             netlist=netlist, divspice=ROOT / "spice/div.spice", supply="{vdd}", tref=T0 + dt,
+                             tfb=T0, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, **code_bits(args))
+    return circuit + DECK.format(vmid_level=vdd / 2, vdd_ic=vdd, v20=0.2 * vdd, v80=0.8 * vdd,
+                                 vhold=f"{vhold:.6f}", tstop=tstop, t1=t1, t2=t2, max_step=MAX_STEP,
+                                 start=args.start)
 
 
 def path_delay(args, header, netlist, rundir, vhold):
@@ -488,10 +585,10 @@ def main(argv=None):
         state, zeros_before = {}, {}
         for code in codes:
             cargs = argparse.Namespace(**{**vars(args), "icp": code})
+            levels, cargs.start = bias_state(cargs, header, netlist, rundir)
             if args.vhold:
                 holds = [(f"v{k}", v) for k, v in enumerate(args.vhold)]
             else:
-                levels = bias_levels(cargs, header, netlist, rundir)
                 print(f"icp {code} bias: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in HOLDS))
                 holds = [(name, levels[name]) for name in HOLDS]
             if args.sweep:

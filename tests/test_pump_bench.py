@@ -1,5 +1,6 @@
 """Tests of benches/pump.py's deck and set-up (its measurements are in tests/test_pump_measure.py)."""
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,8 +11,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pump  # noqa: E402
 
 
+START = ".nodeset v(vbp)=0.6 v(xcp.vqbp)=0.65\n"
+
+
 def args_for(**kw):
-    base = dict(corner="slow", temp=None, seed=None, rundir=None, cells=None, icp=3)
+    base = dict(corner="slow", temp=None, seed=None, rundir=None, cells=None, icp=3, start=START)
     base.update(kw)
     return argparse.Namespace(**base)
 
@@ -132,7 +136,8 @@ def fake_bench(monkeypatch, tmp_path, zeros_by_code, fail_code=None):
     (s, one per hold vtlo, vmid, vthi), 0.1 fC a ps; FAIL_CODE's runs raise a MeasureError."""
     runs = []
     monkeypatch.setattr(pump, "header_files", lambda args: (tmp_path / "h", tmp_path / "n", tmp_path, True))
-    monkeypatch.setattr(pump, "bias_levels", lambda args, h, n, r: {"vtlo": 0.5, "vmid": 0.6, "vthi": 0.7})
+    monkeypatch.setattr(pump, "bias_state",
+                        lambda args, h, n, r: ({"vtlo": 0.5, "vmid": 0.6, "vthi": 0.7}, START))
     monkeypatch.setattr(pump, "path_delay", lambda args, h, n, r, v: -100e-12)
     hold_index = {0.5: 0, 0.6: 1, 0.7: 2}
 
@@ -218,3 +223,84 @@ def test_deck_measures_the_reset_pulse_on_the_detectors_own_nodes():
         assert any(f"when v(xpfd.{node})=0.57 {edge}=1 td=1.000000e-09" in line for line in deck.splitlines())
     netlist = ROOT / "build/xschem/pfd.spice"
     assert {"rst", "au", "ad", "bu", "bd"} <= subckt_nets(netlist, "pfd")
+
+
+def element_lines(deck):
+    """(name, nodes) of every element line of a deck, in order (values and parameters left out)."""
+    found = []
+    for line in deck[:deck.index(".control")].splitlines():
+        words = line.split()
+        if words and words[0][0] not in "*.+":
+            found.append(words[0])
+    return found
+
+
+def test_bias_decks_hold_the_offset_decks_circuit_in_its_order(tmp_path, monkeypatch):
+    # the kit's mismatch model draws each device's sample in netlist order: the bias decks must list the
+    # offset deck's elements in the same order, the hold source only after them
+    decks = {}
+
+    def run_deck(rundir, name, deck, what):
+        decks[name] = deck
+        names = ["v(vtlo)", "v(vmid)", "v(vthi)", "v(vbp)", "v(cpout)", "v(xpfd.bu)", "v(vdd)", "v(refs)",
+                 "v(n.xbias.xmn1.nsg13_lv_nmos#gp)", "v(xcp.a_3486_7128#)"]
+        values = [0.5, 0.6, 0.7, 0.584, 0.6, 1.14, 1.14, 0.0, 0.39, 1.1]
+        raw = name.replace(".sp", ".raw")
+        (rundir / raw).write_text(raw_text(names, values))
+        return "v(vtlo) = 5.0e-01\nv(vmid) = 6.0e-01\nv(vthi) = 7.0e-01\n"
+    monkeypatch.setattr(pump, "run_deck", run_deck)
+    levels, start = pump.bias_state(args_for(icp=4), "h.spice", "c.spice", tmp_path)
+    assert levels == {"vtlo": 0.5, "vmid": 0.6, "vthi": 0.7}
+    offset = element_lines(pump.offset_deck(0.0, args_for(icp=4), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9))
+    assert {"xbias", "xcp", "xpfd", "xvtmon", "xlpf", "xir1", "xfbdrv"} <= set(offset)
+    for name in ("pump_bias_start_icp4.sp", "pump_bias_icp4.sp"):
+        assert element_lines(decks[name]) == offset + ["vout"]
+    # the start run starts from 0 V (uic) with the supplies and the held output ramped; the operating
+    # point starts from the start run's last point; both idle pulses one pair of edges at once
+    start_deck, op_deck = decks["pump_bias_start_icp4.sp"], decks["pump_bias_icp4.sp"]
+    assert " uic" in start_deck and "vdd vdd 0 pwl(0 0 " in start_deck and "vout cpout 0 pwl(0 0 " in start_deck
+    assert "\nop\n" in op_deck and ".nodeset v(vtlo)=0.5 " in op_deck and "uic" not in op_deck
+    assert "xcp up upb dn dnb 0 vdd 0 0 0 vbn" in op_deck      # icp 4
+    # the offset decks' start: every node of the operating point but those a source or an .ic sets, and
+    # ngspice's device-internal nodes; extracted nets (a_X_Y#) kept
+    assert "v(vbp)=0.584" in start and "v(xcp.a_3486_7128#)=1.1" in start
+    for node in ("cpout", "xpfd.bu", "vdd", "refs", "n.xbias"):
+        assert f"v({node}" not in start
+
+
+def test_bias_state_fails_without_its_raw_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "run_deck", lambda rundir, name, deck, what: "v(vtlo) = 0.5\n")
+    with pytest.raises(pump.pm.MeasureError, match="no raw file"):
+        pump.bias_state(args_for(), "h.spice", "c.spice", tmp_path)
+
+
+def test_offset_deck_starts_from_the_bias_state_before_its_analysis():
+    deck = pump.offset_deck(0.0, args_for(), "h.spice", "c.spice", 0.5, 1e-8, 1e-9, 2e-9)
+    assert deck.index(START) < deck.index(".control")
+    assert deck.count(".nodeset") == 1
+
+
+def test_a_fallback_in_any_run_fails_the_bench_naming_the_deck(tmp_path, monkeypatch, capsys):
+    # ngspice replaced: every run ends cleanly, but the chosen deck's operating point needed gmin stepping
+    monkeypatch.setattr(pump, "header_files", lambda args: (tmp_path / "h", tmp_path / "n", tmp_path, True))
+    for bad in ("pump_bias_start_icp3.sp", "pump_bias_icp3.sp", "pump_delay.sp"):
+        def fake_run(cmd, cwd, capture_output, text, bad=bad):
+            name = cmd[-1]
+            out = "Circuit: * pump bench\nngspice-45 done\n"
+            if name.endswith("start_icp3.sp") or name.endswith("_icp3.sp") and "bias" in name:
+                (Path(cwd) / name.replace(".sp", ".raw")).write_text(raw_text(["v(vbp)"], [0.6]))
+                out = "v(vtlo) = 5.0e-01\nv(vmid) = 6.0e-01\nv(vthi) = 7.0e-01\n" + out
+            err = "Note: Starting dynamic gmin stepping\n" if name == bad else ""
+            return subprocess.CompletedProcess(cmd, 0, out, err)
+        monkeypatch.setattr(pump.subprocess, "run", fake_run)
+        assert pump.main(["--corner", "slow", "--icp", "3"]) == 1
+        err = capsys.readouterr().err
+        assert bad in err and "gmin stepping" in err
+
+
+def raw_text(names, values):
+    """An ngspice ASCII raw file of one point."""
+    lines = ["Title: * t", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"] + [f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{v:.15e}" for v in values[1:]]
+    return "\n".join(lines) + "\n"

@@ -253,3 +253,120 @@ def test_reset_timing_missing_or_out_of_order_fails():
         pm.reset_timing(100 * ps, 300 * ps, 150 * ps, 320 * ps, 220 * ps, 260 * ps)    # ad not cleared within rst
     with pytest.raises(pm.MeasureError):
         pm.reset_timing(100 * ps, 300 * ps, 150 * ps, 180 * ps, 90 * ps, 260 * ps)     # bu rose before the reset
+
+
+# ngspice-45's own messages: a log with any one of them fails, each quoted in the error
+FALLBACK_LINES = (
+    "Warning: singular matrix:  check node xbias.net10",
+    "Warning: singular matrix:  check nodes xcp.xn and xcp.pcs",
+    "Error: LU Decomposition Failed - SINGULAR",
+    "Note: Starting dynamic gmin stepping",
+    "Note: Dynamic gmin stepping completed",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Trying gmin =   1.0000E-03 Note: One successful gmin step",
+    "Warning: True gmin stepping failed",
+    "Note: Starting spice3 gmin stepping",
+    "Note: Starting source stepping",
+    "Note: One successful source step",
+    "Warning: source stepping failed",
+    "Note: Source stepping completed",
+    "Note: Transient op started",
+    "Note: Transient op finished successfully",
+    "Error: Transient op failed, timestep too small",
+)
+CLEAN_LOG = """
+Note: No compatibility mode selected!
+
+Circuit: * pump bench: static phase error, source offset 83.944 ps
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+Node                                   Voltage
+vdd                                        1.2
+qnet                =  -1.234500e-14 from=  1.1e-08 to=  2.4e-08
+ngspice-45 done
+"""
+
+
+def test_check_log_passes_a_clean_log(tmp_path):
+    log = tmp_path / "clean.sp.log"
+    log.write_text(CLEAN_LOG)
+    pm.check_log(log, "clean.sp")
+
+
+@pytest.mark.parametrize("line", FALLBACK_LINES)
+def test_check_log_fails_on_each_fallback_naming_the_deck(tmp_path, line):
+    log = tmp_path / "deck.sp.log"
+    # the words anywhere in the log: after the end line too (ngspice's notes come on stderr, after stdout)
+    for text in (CLEAN_LOG.replace("Initial Transient Solution", line + "\nInitial Transient Solution"),
+                 CLEAN_LOG + line + "\n"):
+        log.write_text(text)
+        with pytest.raises(pm.MeasureError, match="pump_icp3_vtlo_dt"):
+            pm.check_log(log, "pump_icp3_vtlo_dt+98501fs.sp")
+
+
+def test_check_log_fails_on_ngspice_errors_and_an_unfinished_run(tmp_path):
+    log = tmp_path / "deck.sp.log"
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 1e-9", "tran2 : no such command available"):
+        log.write_text(CLEAN_LOG + line + "\n")
+        with pytest.raises(pm.MeasureError, match="deck.sp"):
+            pm.check_log(log, "deck.sp")
+    log.write_text(CLEAN_LOG.replace("ngspice-45 done", ""))
+    with pytest.raises(pm.MeasureError, match="end line"):
+        pm.check_log(log, "deck.sp")
+    log.write_text("")
+    with pytest.raises(pm.MeasureError):
+        pm.check_log(log, "deck.sp")
+
+
+def test_check_log_fails_on_a_missing_log(tmp_path):
+    with pytest.raises(pm.MeasureError, match="no ngspice log"):
+        pm.check_log(tmp_path / "never_written.sp.log", "never_written.sp")
+
+
+def raw_text(names, points, title="op", kinds=None):
+    """An ngspice ASCII raw file of NAMES (vectors) at POINTS (one list of values a point)."""
+    kinds = kinds or ["voltage"] * len(names)
+    lines = [f"Title: * {title}", "Date: today", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]:.15e}")
+        lines += [f"\t{v:.15e}" for v in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_raw_point_reads_voltages_of_the_point_asked_for():
+    names = ["time", "v(vbp)", "v(xcp.a_3486_7128#)", "i(vdd)", "v(n.xbias.xmn1.nsg13_lv_nmos#gp)"]
+    kinds = ["time", "voltage", "voltage", "current", "voltage"]
+    text = raw_text(names, [[0.0, 0.1, 0.2, -1e-3, 0.3], [1e-9, 0.584, 1.2, -2e-3, 0.388]], kinds=kinds)
+    last = pm.raw_point(text)
+    # voltages by node name, currents and time left out
+    assert last == {"vbp": 0.584, "xcp.a_3486_7128#": 1.2, "n.xbias.xmn1.nsg13_lv_nmos#gp": 0.388}
+    assert pm.raw_point(text, 0)["vbp"] == 0.1
+    assert pm.raw_point(text, -1) == pm.raw_point(text, 1)
+    with pytest.raises(pm.MeasureError):
+        pm.raw_point(text, 2)
+
+
+def test_raw_point_garbled_or_short_fails():
+    good = raw_text(["v(a)", "v(b)"], [[0.5, 0.7]])
+    assert pm.raw_point(good) == {"a": 0.5, "b": 0.7}
+    for bad in (good.replace("No. Points: 1", "No. Points: 2"),          # fewer values than the header says
+                good.replace("No. Variables: 2", "No. Variables: 3"),    # more variables said than listed
+                good.replace("No. Points: 1", "No. Points: one"),
+                good.replace("7.000000000000000e-01", "nan"),
+                good.replace("7.000000000000000e-01", "0.7x"),
+                good.replace("Flags: real", "Flags: complex"),
+                good.replace("Values:", "Binary:"),
+                "\n".join(line for line in good.splitlines() if not line.startswith("No. Points")),
+                raw_text(["i(vdd)"], [[1e-3]], kinds=["current"]),           # no node voltage at all
+                ""):
+        with pytest.raises(pm.MeasureError):
+            pm.raw_point(bad)

@@ -4,9 +4,13 @@ The pump bench runs the detector and pump at a few input time offsets (ref edge 
 reads the charge that flowed into the held filter node over whole reference cycles, and finds the
 offset at which that charge is zero by linear interpolation between the two offsets that bracket it.
 Every function raises MeasureError on a missing, failed or garbled input; none returns a guess.
+It also reads the bench's ngspice logs (check_log: an error word, or an operating point that ngspice
+reached only by one of its fallbacks, fails the deck) and the node voltages of an ngspice raw file
+(raw_point), from which the bench writes the .nodeset that starts its later decks.
 """
 import math
 import re
+from pathlib import Path
 
 
 class MeasureError(RuntimeError):
@@ -212,4 +216,95 @@ def dc_currents(text, codes, volts, tag="pumpdc"):
             if key not in found:
                 raise MeasureError(f"no current line for icp {code} at {vout} V")
             result[key] = found[key]
+    return result
+
+
+# ngspice's error words in a run's output (lower case)
+LOG_ERRORS = ("timestep too small", "singular matrix", "no such command")
+# what ngspice prints when the operating point did not come from Newton's iterations on the start it was
+# given (lower case): a singular matrix (its warning, "singular matrix: check node X"; "matrix is
+# singular"), gmin stepping (dynamic: "Starting dynamic gmin stepping"; true and spice3 gmin stepping;
+# each step's "Trying gmin", "gmin step"), source stepping ("Starting source stepping", "One successful
+# source step", "source stepping failed") and its ramp of the transient's operating point ("Transient op
+# started", "Transient op finished successfully", "Transient op failed"). The words were read off
+# ngspice-45's own messages.
+OP_FALLBACKS = ("singular", "gmin stepping", "gmin step", "trying gmin", "source stepping", "source step",
+                "transient op started", "transient op finished", "transient op failed")
+
+
+def check_log(path, deck):
+    """Raise MeasureError, naming DECK, unless the ngspice log at PATH is there and holds ngspice's end line
+    ("ngspice-NN done"), no error word (LOG_ERRORS) and no operating-point fallback (OP_FALLBACKS): a deck
+    whose operating point ngspice reached by gmin or source stepping, or by its transient ramp, or after a
+    singular matrix, is not measured. The message quotes the line that failed it."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasureError(f"{deck}: no ngspice log ({path}: {err.__class__.__name__})") from None
+    for line in text.splitlines():
+        low = line.lower()
+        for word in LOG_ERRORS:
+            if word in low:
+                raise MeasureError(f"{deck}: ngspice reported '{word}' ({line.strip()!r}; log {path})")
+        for word in OP_FALLBACKS:
+            if word in low:
+                raise MeasureError(f"{deck}: the operating point was not reached directly: ngspice fell back "
+                                   f"on '{word}' ({line.strip()!r}; log {path})")
+    if not re.search(r"^\s*ngspice-\S+ done\s*$", text, re.M):
+        raise MeasureError(f"{deck}: the ngspice log has no end line ('ngspice-NN done'): the run did not finish "
+                           f"(log {path})")
+
+
+def raw_point(text, index=-1):
+    """{node: voltage} of one point (INDEX: -1 the last, 0 the first) of an ngspice ASCII raw file's TEXT:
+    every vector of type voltage, named as the netlist names the node (v(x) read as x); currents and
+    time are left out. The header's counts must match the values that follow; a missing header field, a
+    non-number, a short table or a point that is not there raises MeasureError."""
+    lines = text.splitlines()
+
+    def field(name):
+        for line in lines:
+            if line.startswith(name + ":"):
+                return line.split(":", 1)[1].strip()
+        raise MeasureError(f"raw file has no '{name}' line")
+    try:
+        nvars, npoints = int(field("No. Variables")), int(field("No. Points"))
+    except ValueError:
+        raise MeasureError("raw file's variable or point count is not a number") from None
+    if field("Flags").lower().split()[:1] != ["real"]:
+        raise MeasureError("raw file is not of real values (ASCII, real)")
+    try:
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except ValueError:
+        raise MeasureError("raw file has no Variables: or Values: section (not an ASCII raw file)") from None
+    if nvars < 1 or npoints < 1 or values_at != start + 1 + nvars:
+        raise MeasureError(f"raw file lists {values_at - start - 1} variables, its header says {nvars}")
+    names = []
+    for line in lines[start + 1:values_at]:
+        words = line.split()
+        if len(words) < 3:
+            raise MeasureError(f"garbled variable line in raw file: {line.strip()!r}")
+        names.append((words[1], words[2]))
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != npoints * (nvars + 1):
+        raise MeasureError(f"raw file holds {len(tokens)} values, not {npoints} points of {nvars}")
+    if not -npoints <= index < npoints:
+        raise MeasureError(f"raw file has {npoints} points, no point {index}")
+    row = tokens[(index % npoints) * (nvars + 1):(index % npoints + 1) * (nvars + 1)]
+    try:
+        numbers = [float(word) for word in row[1:]]
+    except ValueError:
+        raise MeasureError("raw file holds a value that is not a number") from None
+    result = {}
+    for (name, kind), value in zip(names, numbers):
+        if kind != "voltage":
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"raw file: {name} is not finite")
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        result[name] = value
+    if not result:
+        raise MeasureError("raw file holds no node voltage")
     return result
