@@ -35,9 +35,10 @@ The loop runs its output anywhere in the drift window, so the bench holds it at 
 the bias cell at the corner: vtlo, vmid and vthi (--vhold gives others), from an operating point of the
 bench's own circuit at the code, idle, its output held at mid-rail by a source (the bias decks list the
 offset decks' elements in the same order, so that the kit's mismatch model, which draws each device's
-sample in netlist order, gives them the same sample of every cell). At each hold (with --currents the pump's up and down currents are printed first,
-each switch held on, from the pump DC bench's deck: benches/pump_dc.py, the bias inputs made from a 25 uA
-reference as the bias cell makes them) the static phase error is found. The offset is read at the
+sample in netlist order, gives them the same sample of every cell). At each hold (with --currents the
+pump's up and down currents are printed first, each switch held on, from the pump DC bench's deck:
+benches/pump_dc.py, the bias inputs made from a 25 uA reference as the bias cell makes them) the static
+phase error is found. The offset is read at the
 detector's pins: ref rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive
 paths differ in delay: a short run of the first edges gives it, each offset run is aimed at a pin offset
 by the delay seen in the run before it, and the pin offset that the run measures is what is used. After
@@ -62,9 +63,13 @@ the hold. The static phase error is the pin offset at which the charge is zero, 
 linearly between the two nearest points on either side of it (never an extrapolation); the zero repeats
 to about 0.3 ps between runs that fall differently on the time grid (slow, seed 8: +24.07 and +23.79 ps
 at vtlo, two design runs of `python3 benches/pump.py --corner slow --seed 8 --rundir DIR` on the tree
-of commit 5c0bcbb). Trap against gear, and the time step: under trap the filter
-current rang at idle by 10 to 30 uA and the charge per cycle was not monotonic in the offset (+3.12,
--2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical, on the tree of commit f2e5fbc),
+of commit 5c0bcbb), and one point's charge by up to 0.35 fC a cycle (about 1.3 ps) where its hold moved by
+a fraction of a mV or its source offset by 4 fs (slow, samples 9 and 6, decks of `signoff sim
+signoff/pll.toml pump --corner slow -j 2` at commit 6759c28 run again by hand; a figure moved by up to
+0.56 ps with this bench's start: notes/pump-bench-operating-points.md). Trap against gear, and the time
+step: under trap the filter current rang at idle by 10 to 30 uA and the charge per cycle was not
+monotonic in the offset (+3.12, -2.08, -1.61 fC at -20, +6.4, +20 ps; an earlier sizing, vtlo, typical,
+on the tree of commit f2e5fbc),
 where gear gives +2.85, -0.85, -2.76 fC, one slope, and the same charge in every cycle to 0.01 fC; at
 most 10 ps a step (20 ps moved the zero by +0.45 ps, the same bench on the tree of commit 5c0bcbb).
 Each offset run also prints the switches' turn-on skew (upb falling minus dn rising, the pin offset taken
@@ -76,16 +81,22 @@ Operating points: every one comes from Newton's iterations on the start given, w
 fallbacks. At each code a start run (the bias deck's circuit from every node at 0 V, the supplies and the
 held output ramped up from 0 V, uic; the bias cell's own start-up starts it, and one pair of source edges
 resets the detector to its idle state) settles over 3 us; its last point is the .nodeset of the bias
-operating point, and that operating point's own solution, every node, is the .nodeset of each offset deck
-and of the delay run (the detector's idle state and the hold still set by .ic). A run whose log shows a
+operating point, which must hold the bench's idle state (the detector armed with no request on, the
+window monitor's latches low: else the bench fails), and that operating point's own solution, every
+node, is the .nodeset of each offset deck and of the delay run (the detector's idle state and the hold
+still set by .ic). A run whose log shows a
 singular matrix, gmin stepping, source stepping or ngspice's transient ramp to an operating point fails
 the bench, naming the deck (tools/pump_measure.py, check_log), as does a missing or unfinished log; so
 do the pump current decks of --currents. From every node at 0 V the bias deck and every offset deck
 needed dynamic gmin stepping, and it left the window monitor's latches at their metastable point
-(notes/pump-bench-operating-points.md). The start run and the bias operating point take about 4 s a code. Prints the zero at each code and hold, then for each code the line
-"icp C: worst of the holds at HOLD" and static_phase_error_ps = X, the one of largest magnitude of its
-three holds (sign kept), each figure judged by the row; exits non-zero, with no figure, when a
-simulation fails, an operating point was not reached directly, or no zero is bracketed at any code. --sweep DT_PS ... prints the charge per cycle at
+(notes/pump-bench-operating-points.md). The start run and the bias operating point take 2.4 to 3.4 s and
+0.6 s a code at fast (an offset deck 8.9 s), about 6 s more a sample than the former bias deck: the ten
+samples took 688 s at slow and 655 s at fast in `signoff sim signoff/pll.toml pump --corner C -j 2` at
+commit 6759c28 (595 and 624 s at commit 1f45a8a, the machine shared with other runs).
+Prints the zero at each code and hold, then for each code the line "icp C: worst of the holds at HOLD"
+and static_phase_error_ps = X, the one of largest magnitude of its three holds (sign kept), each figure
+judged by the row; exits non-zero, with no figure, when a simulation fails, an operating point was not
+reached directly, or no zero is bracketed at any code. --sweep DT_PS ... prints the charge per cycle at
 those source offsets (with the pin offset each gives) at the first hold of each code instead (the
 detector-and-pump transfer near zero: no dead zone, charge proportional to the offset).
 """
@@ -267,6 +278,11 @@ quit
 # nodes that a source sets, and the nodes that the offset decks set by .ic (the held output, the
 # filter, the detector's idle state): left out of the offset decks' .nodeset
 SOURCE_NODES = ("vdd", "vdrv", "refs", "fbs")
+# the idle state that the bias operating point must hold, as a fraction of vdd (within IDLE_TOL): the
+# detector's flops armed with no request on, the window monitor's latches low (vtune, at mid-rail, inside
+# the window); its solution starts every offset deck
+IDLE_LEVELS = {"xpfd.au": 1, "xpfd.ad": 1, "xpfd.bu": 1, "xpfd.bd": 1, "xpfd.su": 0, "xpfd.sd": 0, "hi": 0, "lo": 0}
+IDLE_TOL = 0.1
 IC_NODES = ("cpout", "lin", "xlpf.z", "vtune", "xpfd.bu", "xpfd.bd", "xpfd.su", "xpfd.sd", "xpfd.au", "xpfd.ad")
 
 
@@ -337,10 +353,11 @@ def bias_state(args, header, netlist, rundir):
     raw = f"pump_bias_start_{tag}.raw"
     run_deck(rundir, f"pump_bias_start_{tag}.sp",
              start + HOLD_SOURCE.format(level=ramp("vdd/2")) +
-             BIAS_START_CONTROL.format(tstop=START_STOP, tsave=START_STOP - 1e-9, step=START_STEP, raw=raw), "on the bias start run")
+             BIAS_START_CONTROL.format(tstop=START_STOP, tsave=START_STOP - 1e-9, step=START_STEP, raw=raw),
+             "on the bias start run")
     first = circuit_nodes(read_raw(rundir / raw), leave=("cpout",))
-    deck = CIRCUIT.format(title=f"bias operating point, icp {args.icp} (window ends and mid-rail at this corner)",
-                          supply="{vdd}", **common)
+    deck = CIRCUIT.format(title=f"bias operating point, icp {args.icp} (window ends and mid-rail at this "
+                                "corner)", supply="{vdd}", **common)
     raw = f"pump_bias_{tag}.raw"
     out = run_deck(rundir, f"pump_bias_{tag}.sp",
                    deck + HOLD_SOURCE.format(level="{vdd/2}") +
@@ -348,7 +365,12 @@ def bias_state(args, header, netlist, rundir):
     levels = {name: pm.meas_value(out, f"v({name})") for name in HOLDS}
     if not 0 < levels["vtlo"] < levels["vmid"] < levels["vthi"] < vdd:
         raise pm.MeasureError(f"bias levels out of order: {levels}")
-    return levels, nodeset(circuit_nodes(read_raw(rundir / raw), leave=IC_NODES))
+    solution = read_raw(rundir / raw)
+    for node, level in IDLE_LEVELS.items():
+        if node not in solution or abs(solution[node] - level * vdd) > IDLE_TOL * vdd:
+            raise pm.MeasureError(f"pump_bias_{tag}.sp: the bias operating point is not the bench's idle state "
+                                  f"({node} at {solution.get(node, float('nan')):.3f} V, not {level * vdd:.3f} V)")
+    return levels, nodeset(circuit_nodes(solution, leave=IC_NODES))
 
 
 def pump_current(args, header, netlist, rundir, vhold, tag):

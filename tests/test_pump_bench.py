@@ -242,11 +242,7 @@ def test_bias_decks_hold_the_offset_decks_circuit_in_its_order(tmp_path, monkeyp
 
     def run_deck(rundir, name, deck, what):
         decks[name] = deck
-        names = ["v(vtlo)", "v(vmid)", "v(vthi)", "v(vbp)", "v(cpout)", "v(xpfd.bu)", "v(vdd)", "v(refs)",
-                 "v(n.xbias.xmn1.nsg13_lv_nmos#gp)", "v(xcp.a_3486_7128#)"]
-        values = [0.5, 0.6, 0.7, 0.584, 0.6, 1.14, 1.14, 0.0, 0.39, 1.1]
-        raw = name.replace(".sp", ".raw")
-        (rundir / raw).write_text(raw_text(names, values))
+        (rundir / name.replace(".sp", ".raw")).write_text(raw_text(*IDLE_SOLUTION))
         return "v(vtlo) = 5.0e-01\nv(vmid) = 6.0e-01\nv(vthi) = 7.0e-01\n"
     monkeypatch.setattr(pump, "run_deck", run_deck)
     levels, start = pump.bias_state(args_for(icp=4), "h.spice", "c.spice", tmp_path)
@@ -266,6 +262,29 @@ def test_bias_decks_hold_the_offset_decks_circuit_in_its_order(tmp_path, monkeyp
     assert "v(vbp)=0.584" in start and "v(xcp.a_3486_7128#)=1.1" in start
     for node in ("cpout", "xpfd.bu", "vdd", "refs", "n.xbias"):
         assert f"v({node}" not in start
+
+
+def test_bias_state_fails_unless_its_solution_is_the_idle_state(tmp_path, monkeypatch):
+    # a detector left with a request on (bu low, su high), or a latch of the window monitor high, or a
+    # state node not in the solution: the offset decks would start from another state
+    names, values = IDLE_SOLUTION
+    for node, level in (("xpfd.bu", 0.0), ("xpfd.su", 1.14), ("hi", 1.14), ("lo", 0.57)):
+        bad = [level if n == f"v({node})" else v for n, v in zip(names, values)]
+
+        def run_deck(rundir, name, deck, what, bad=bad):
+            (rundir / name.replace(".sp", ".raw")).write_text(raw_text(names, bad))
+            return "v(vtlo) = 5.0e-01\nv(vmid) = 6.0e-01\nv(vthi) = 7.0e-01\n"
+        monkeypatch.setattr(pump, "run_deck", run_deck)
+        with pytest.raises(pump.pm.MeasureError, match=f"idle state .{node}"):
+            pump.bias_state(args_for(), "h.spice", "c.spice", tmp_path)
+    missing = [(n, v) for n, v in zip(names, values) if n != "v(lo)"]
+
+    def run_deck(rundir, name, deck, what):
+        (rundir / name.replace(".sp", ".raw")).write_text(raw_text([n for n, _ in missing], [v for _, v in missing]))
+        return "v(vtlo) = 5.0e-01\nv(vmid) = 6.0e-01\nv(vthi) = 7.0e-01\n"
+    monkeypatch.setattr(pump, "run_deck", run_deck)
+    with pytest.raises(pump.pm.MeasureError, match="idle state .lo"):
+        pump.bias_state(args_for(), "h.spice", "c.spice", tmp_path)
 
 
 def test_bias_state_fails_without_its_raw_file(tmp_path, monkeypatch):
@@ -288,7 +307,7 @@ def test_a_fallback_in_any_run_fails_the_bench_naming_the_deck(tmp_path, monkeyp
             name = cmd[-1]
             out = "Circuit: * pump bench\nngspice-45 done\n"
             if name.endswith("start_icp3.sp") or name.endswith("_icp3.sp") and "bias" in name:
-                (Path(cwd) / name.replace(".sp", ".raw")).write_text(raw_text(["v(vbp)"], [0.6]))
+                (Path(cwd) / name.replace(".sp", ".raw")).write_text(raw_text(*IDLE_SOLUTION))
                 out = "v(vtlo) = 5.0e-01\nv(vmid) = 6.0e-01\nv(vthi) = 7.0e-01\n" + out
             err = "Note: Starting dynamic gmin stepping\n" if name == bad else ""
             return subprocess.CompletedProcess(cmd, 0, out, err)
@@ -296,6 +315,13 @@ def test_a_fallback_in_any_run_fails_the_bench_naming_the_deck(tmp_path, monkeyp
         assert pump.main(["--corner", "slow", "--icp", "3"]) == 1
         err = capsys.readouterr().err
         assert bad in err and "gmin stepping" in err
+
+
+# a bias operating point's solution at slow (vdd 1.14 V), the bench idle
+IDLE_SOLUTION = (["v(vtlo)", "v(vmid)", "v(vthi)", "v(vbp)", "v(cpout)", "v(vdd)", "v(refs)",
+                  "v(n.xbias.xmn1.nsg13_lv_nmos#gp)", "v(xcp.a_3486_7128#)", "v(xpfd.au)", "v(xpfd.ad)",
+                  "v(xpfd.bu)", "v(xpfd.bd)", "v(xpfd.su)", "v(xpfd.sd)", "v(hi)", "v(lo)"],
+                 [0.5, 0.6, 0.7, 0.584, 0.6, 1.14, 0.0, 0.39, 1.1, 1.14, 1.14, 1.14, 1.14, 0.0, 0.0, 0.0, 0.0])
 
 
 def raw_text(names, values):
