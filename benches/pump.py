@@ -38,8 +38,8 @@ offset decks' elements in the same order, so that the kit's mismatch model, whic
 sample in netlist order, gives them the same sample of every cell). At each hold (with --currents the
 pump's up and down currents are printed first, each switch held on, from the pump DC bench's deck:
 benches/pump_dc.py, the bias inputs made from a 25 uA reference as the bias cell makes them) the static
-phase error is found. The offset is read at the
-detector's pins: ref rising minus fb rising, each at vdd/2 (positive when fb comes first). The two drive
+phase error is found. The offset is read at the detector's pins: ref rising minus fb rising, each at
+vdd/2 (positive when fb comes first). The two drive
 paths differ in delay: a short run of the first edges gives it, each offset run is aimed at a pin offset
 by the delay seen in the run before it, and the pin offset that the run measures is what is used. After
 SETTLE cycles the charge into the filter is integrated over MEASURE whole cycles (the charge is the same
@@ -84,9 +84,8 @@ resets the detector to its idle state) settles over 3 us; its last point is the 
 operating point, which must hold the bench's idle state (the detector armed with no request on, the
 window monitor's latches low: else the bench fails), and that operating point's own solution, every
 node, is the .nodeset of each offset deck and of the delay run (the detector's idle state and the hold
-still set by .ic). A run whose log shows a
-singular matrix, gmin stepping, source stepping or ngspice's transient ramp to an operating point fails
-the bench, naming the deck (tools/pump_measure.py, check_log), as does a missing or unfinished log; so
+still set by .ic). A run whose log shows a singular matrix, gmin stepping, source stepping or ngspice's
+transient ramp to an operating point fails the bench, naming the deck (tools/pump_measure.py, check_log), as does a missing or unfinished log; so
 do the pump current decks of --currents. From every node at 0 V the bias deck and every offset deck
 needed dynamic gmin stepping, and it left the window monitor's latches at their metastable point
 (notes/pump-bench-operating-points.md). The start run and the bias operating point take 2.4 to 3.4 s and
