@@ -150,7 +150,7 @@ ERROR_WORDS = ("error", "timestep too small", "no such command", "fatal")
 # (the pump's current sources into its mirror diodes: the kit's PSP models have no limiting of their
 # own), as the end of its own power-up (power_up: the pump and bias cell decks). ngspice falls back to
 # a transient operating point only after gmin and source stepping, which fail the run already.
-OP_WORDS = ("singular matrix", "gmin stepping", "source stepping", "transient op")
+OP_WORDS = ("singular matrix", "gmin stepping", "source stepping")
 # The start run: the deck's circuit switched on (its sources at their values at time 0, every node from
 # 0 V) and run in steps of STEP to STOP with Gear integration (ngspice's optran with no direct
 # iteration, no gmin and no source stepping), then every node's voltage. Its state is a start only:
