@@ -9,11 +9,29 @@
 #            into channel 0.
 #   ch0      Metal3 tracks: the pmos gates (vbp, pd, pdb) and the nets the decaps and the divider
 #            reach (vbn, vbtail, vmid, vthi, vtlo, vdd, vss).
-#   pmos row the mirror array (MP1..MP4: one 44-finger pmos of 4u/2u fingers, two fingers an 8u
-#            unit around its own drain: a dummy unit, MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3, MP1 MP2 MP2
-#            MP1, MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3, a dummy unit; mirror-symmetric, so every device's
-#            centroid is the array's middle: MP1/MP2 common-centroid there, MP3 and MP4 about them),
-#            then MPPD, MPI, MPS. The dummy units' gates, drains and sources are all on vdd.
+#   pmos row the mirror array (MP1..MP4, 8u/2u fingers throughout) on three diffusions side by
+#            side, each in its own ring: west a 10-finger pmos of 16u units (two fingers around
+#            their own drain): a dummy unit, MP3 MP4 MP4 MP3; in the middle the core quad, MP1 MP2
+#            MP2 MP1 as four fingers on the strips n1 vdd vbp vdd n1 (MP1 the two end fingers,
+#            their drain strips joined on channel 1's n1 track; MP2 the two middle ones around
+#            their shared drain; 16u each); east MP3 MP4 MP4 MP3, a dummy unit. Mirror-symmetric,
+#            so every device's centroid is the quad's middle: MP1/MP2 common-centroid, MP3 and MP4
+#            about them. The quad has a diffusion of its own because its strips can't continue a
+#            run of units whose every second strip is vdd (a finger from a unit's vdd strip to n1
+#            would be a third MP1 finger), and no dummy finger, since its end strips are n1 and a
+#            dummy there would be a device the schematic does not have; the dummy units' gates,
+#            drains and sources are all on vdd. Then MPPD, MPI, MPS.
+#            Why 8u fingers: vbp is MP2's gate at the core's current, and the pump's pmos units
+#            that copy it are single 16u/2u fingers (layout/cp.tcl). In the kit's pmos model a
+#            narrower finger carries more current per um at the same gate voltage (16u/2u at
+#            typical, -40 C, vgs -0.628 V, vds -0.6 V: 25.79 uA as one finger, 26.56 as two of 8u,
+#            27.39 as four of 4u), so the narrower MP2's fingers, the nearer vdd vbp sits and the
+#            less a pump unit gives. 8u is the widest finger that leaves MP1 and MP2 (16u each) the
+#            two fingers apiece that common-centroid needs: vbp 0.5719 V at typical, -40 C on the
+#            capacitance-only extraction, 0.5682 V on the schematic, 0.5759 V with 4u fingers.
+#            MP3 and MP4 have MP2's finger width, so that they copy its current 4:1 whatever that
+#            effect. MP1's fingers lie at the ends of the quad's diffusion and MP2's inside it: the
+#            kit's model has no diffusion-length (stress) term, so no simulation here weighs that.
 #   ch1      upper tracks: the pmos sources and drains; lower tracks: the nmos gates.
 #   nmos row MNT and MNB (4 fingers between two dummy fingers, all of a dummy's terminals on vss)
 #            next to the cell's vss entry; MN2 (2 fingers), MN1, MN2 (2 fingers) (MN2 = 4 x MN1,
@@ -103,23 +121,25 @@ proc mos {kind name x y w l nf {cg 1}} {
     set params [dict create w $w l $l nf $nf guard 1 conn_gates $cg viagate 0 set_y_to_guard 1.2]
     dev $kind $name $x $y $params
 }
-# a device with ND dummy fingers at either end of its own diffusion (drawn with conn_gates 0):
-# Metal1 joins the top gate contacts of fingers ND .. nf-1-ND; each end finger's bottom gate
-# contact goes to the guard ring, so a dummy's gate is on the ring's net (its outer strip is
-# wired by the caller)
-proc dummies {name inset nd} {
+# a device with NDW dummy fingers at the west end of its own diffusion and NDE (default NDW) at
+# the east end (drawn with conn_gates 0): Metal1 joins the top gate contacts of fingers
+# NDW .. nf-1-NDE; each end finger's bottom gate contact goes to the guard ring, so a dummy's gate
+# is on the ring's net (its outer strip is wired by the caller)
+proc dummies {name inset ndw {nde ""}} {
+    if {$nde eq ""} {set nde $ndw}
     lassign $::ctr($name) x y
     set w [dict get $::par($name) w]
     set l [dict get $::par($name) l]
     set nf [dict get $::par($name) nf]
     set pitch [expr {$l + 0.38}]
-    set f1 [expr {$x + ($nd + 0.5 - $nf / 2.0) * $pitch}]
-    set f2 [expr {$x + ($nf - $nd - 0.5 - $nf / 2.0) * $pitch}]
+    set f1 [expr {$x + ($ndw + 0.5 - $nf / 2.0) * $pitch}]
+    set f2 [expr {$x + ($nf - $nde - 0.5 - $nf / 2.0) * $pitch}]
     set g [expr {$y + $w / 2.0 + 0.14}]
     rect metal1 [expr {$f1 - $l / 2.0}] $g [expr {$f2 + $l / 2.0}] [expr {$g + 0.16}]
     set yr [expr {[lindex $::bb($name) 1] + $inset}]
     set ends {}
-    for {set k 0} {$k < $nd} {incr k} {lappend ends $k [expr {$nf - 1 - $k}]}
+    for {set k 0} {$k < $ndw} {incr k} {lappend ends $k}
+    for {set k 0} {$k < $nde} {incr k} {lappend ends [expr {$nf - 1 - $k}]}
     foreach k $ends {
         set fc [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
         rect metal1 [expr {$fc - 0.15}] $yr [expr {$fc + 0.15}] [expr {$y - $w / 2.0 - 0.14}]
@@ -228,7 +248,11 @@ proc row {kind name w l nf y {cg 1}} {
 }
 
 set YP 0.0
-row sg13_lv_pmos PARR 4 2 44 $YP 0
+# the mirror array: MP3/MP4 west (a dummy unit, then MP3 MP4 MP4 MP3), the core quad MP1 MP2 MP2
+# MP1 on its own diffusion, MP3/MP4 east (MP3 MP4 MP4 MP3, a dummy unit); 8u/2u fingers throughout
+row sg13_lv_pmos PMW 8 2 10 $YP 0
+row sg13_lv_pmos PMC 8 2 4 $YP
+row sg13_lv_pmos PME 8 2 10 $YP 0
 row sg13_lv_pmos MPPD 1 0.13 1 $YP
 row sg13_lv_pmos MPI 1 0.13 1 $YP
 row sg13_lv_pmos MPS 0.5 10 1 $YP
@@ -236,7 +260,7 @@ set XPE $x
 
 # channel 0 above the pmos row, channel 1 below it
 set ptop -1e9; set pbot 1e9
-foreach n {PARR MPPD MPI MPS} {
+foreach n {PMW PMC PME MPPD MPI MPS} {
     lassign $::bb($n) x1 y1 x2 y2
     set ptop [expr {max($ptop, $y2)}]; set pbot [expr {min($pbot, $y1)}]
 }
@@ -301,18 +325,26 @@ set ::trk(ch2,vssd) $::trk(ch2,vss)
 set ::tw(ch2,vssd) $::tw(ch2,vss)
 
 # ---------------------------------------------------------------- pmos wiring
-# mirror array: strips even = vdd (sources); odd strip 2u+1 = drain of unit u (two 4u fingers):
-# a dummy unit at either end, then MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3, MP1 MP2 MP2 MP1,
-# MP3 MP4 MP4 MP3 MP3 MP4 MP4 MP3
-set units {vdd vbn vbtail vbtail vbn vbn vbtail vbtail vbn n1 vbp vbp n1
-           vbn vbtail vbtail vbn vbn vbtail vbtail vbn vdd}
-if {[llength $units] * 2 != [dict get $::par(PARR) nf]} {error "the mirror array's units do not fill it"}
-for {set k 0} {$k <= 44} {incr k 2} {sd PARR $k ch1 vdd}
-for {set u 0} {$u < 22} {incr u} {sd PARR [expr {2 * $u + 1}] ch1 [lindex $units $u]}
-gate PARR ch0 vbp -1.19
-gate PARR ch0 vbp 1.19
-ring PARR ch1 vdd 0.46
-dummies PARR 0.46 2
+# mirror array, west and east parts: strips even = vdd (sources); odd strip 2u+1 = drain of unit
+# u (two 8u fingers, 16u): west a dummy unit, MP3 MP4 MP4 MP3; east MP3 MP4 MP4 MP3, a dummy unit
+foreach {n units ndw nde} {PMW {vdd vbn vbtail vbtail vbn} 2 0 PME {vbn vbtail vbtail vbn vdd} 0 2} {
+    set nf [dict get $::par($n) nf]
+    if {[llength $units] * 2 != $nf} {error "the units of $n do not fill it"}
+    for {set k 0} {$k <= $nf} {incr k 2} {sd $n $k ch1 vdd}
+    for {set u 0} {$u < [llength $units]} {incr u} {sd $n [expr {2 * $u + 1}] ch1 [lindex $units $u]}
+    gate $n ch0 vbp -1.19
+    gate $n ch0 vbp 1.19
+    ring $n ch1 vdd 0.46
+    dummies $n 0.46 $ndw $nde
+}
+# the core quad, strips D1 S D2 S D1: n1 vdd vbp vdd n1 (MP1 the two end fingers, their drain
+# strips joined on channel 1's n1 track; MP2 the two middle fingers around their shared drain)
+foreach k {0 4} {sd PMC $k ch1 n1}
+foreach k {1 3} {sd PMC $k ch1 vdd}
+sd PMC 2 ch1 vbp
+gate PMC ch0 vbp -1.19
+gate PMC ch0 vbp 1.19
+ring PMC ch1 vdd 0.46
 # MPPD: drain vbp, gate pdb; MPI: drain pdb, gate pd; MPS: drain st, gate pd (all sources vdd)
 foreach {n d g} {MPPD vbp pdb MPI pdb pd MPS st pd} {
     sd $n 0 ch1 $d
