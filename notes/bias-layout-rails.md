@@ -55,6 +55,7 @@ high with resistance: the divider's vss return (8.8 mV) is longer than its vdd f
 | 0811431, with resistance | 1150.3 / 1242.1 | 1049.3 / 1309.2 | 1050.3 / 1065.1 | 1309.2 |
 | 99424da, capacitance only | 876.4 / 997.0 | 705.6 / 999.5 | 832.2 / 860.2 | 999.5 |
 | 99424da, with resistance (signed off) | 1049.2 / 1162.3 | 909.1 / 1200.8 | 973.6 / 1000.5 | 1200.8 |
+| b9170cf (8u array and quad), with resistance (signed off) | 1038.4 / 1150.5 | 894.0 / 1185.9 | 964.7 / 992.0 | 1185.9 |
 
 (The 0811431 run with resistance used gmin stepping at slow, 105 C and the full fallback at slow,
 -40 C, which the bench now refuses, notes/bias-layout-operating-points.md; its slow, 105 C point
@@ -64,6 +65,20 @@ remade with the present bench gives the same 1309.2 ns.)
 two units each: MP1 MP2 MP2 MP1 in the middle, the array mirror-symmetric (every device's centroid at
 its middle). MD1 and MD2, which sat in their own rings beside MN2, are gone
 (notes/bias-layout-core-dummies.md).
+
+**Since (commit b9170cf):** the mirror array is back in 8u/2u fingers, and MP1/MP2 stay
+common-centroid as a quad of 8u fingers on its own diffusion (n1 vdd vbp vdd n1) between the two
+halves of MP3/MP4 (notes/bias-layout-mirror-fingers.md); everything else of this change stands. What
+moved, with resistance at typical, -40 C (`signoff run -j 2 signoff/bias.toml`, SIGNOFF PASS; the
+operating point of the bias_dc deck on that run's netlist, each finger's supply-side node read; design
+runs): MP2's two fingers 0.34 and 0.36 mV below vdd (0.41 mV before), MP1's 0.34 and 0.36 mV, MP3's
+and MP4's 0.08 to 0.41 mV; MNB's fingers 0.19 to 0.41 mV above vss and MN1's 0.34 mV, as before. vbn,
+vbp, vbtail, vmid: 0.4089, 0.5721, 0.5304, 0.6057 V (0.4089, 0.5759, 0.5305, 0.6066 V before). The
+pmos row now ends at x = 103.2 um (143.9 before), so the nmos row (108.5 um) sets where the divider
+and its riser stand, 35.3 um further west, and channel 0's vss track, the divider's return, runs
+from 10.75 to 110.0 um (to 145.4 before): vmid sits 0.9 mV lower, MNDV's sources 7.5 to 7.7 mV
+above vss (8.8 mV before). The block is 179.0 x 140.6 um (the decaps set its width), 25,164 um2.
+bias_start in the table above.
 
 **What the 4u fingers move:** vbp sits 4.0 mV nearer vdd than with the 8u fingers (0.5759 against
 0.5719 V at typical, -40 C, capacitance-only extractions; 0.5682 V on the schematic, one 16u finger):
@@ -77,7 +92,9 @@ build/xschem's netlists with build/pex/cp.spice and the bias cell's capacitance-
 commit 0811431 or of 99424da; design runs) gives a static phase error of -5.2 against -3.5 ps at
 slow, -1.4 against +0.9 ps at typical, +1.4 against +3.4 ps at fast (the worst of vtlo, vmid, vthi;
 old layout first): a shift of +1.3 to +2.0 ps, against the row's +-30 ps and the mismatch samples'
--18.9 to +18.4 ps. Drawing the pump's pmos units with the same 4u fingers would remove it.
+-18.9 to +18.4 ps. Drawing the pump's pmos units with the same 4u fingers would remove it. It is
+removed instead in the bias cell, whose array is back in 8u fingers since commit b9170cf (vbp 0.5719 V
+again; notes/bias-layout-mirror-fingers.md).
 
 **Cost:** area 25,794 um2 against 24,716 (183.5 x 140.6 um), extracted wiring 1,005 fF against 916;
 the sign-off's extraction 94 MOS instances and 991 resistors; a bias_dc run 36.6 to 37.6 s a corner
