@@ -89,13 +89,20 @@ class FakeRunner:
         return self.log
 
 
-def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
+def band_case(monkeypatch, tmp_path):
+    """(cells, grid, freqs): a cells file and a band's five points, the VCO's record and frequencies
+    stubbed so that measure_band reads FREQS."""
     cells = tmp_path / "cells.spice"
     cells.write_text(CELLS)
     grid = [0.60, 0.62, 0.64, 0.66, 0.68]
     freqs = [3.640e9, 3.642e9, 3.644e9, 3.646e9, 3.648e9]
     monkeypatch.setattr(blocks.vm, "load_wave", lambda path, columns=2: (np.zeros(3), np.zeros(3)))
     monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: list(freqs))
+    return cells, grid, freqs
+
+
+def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
+    cells, grid, freqs = band_case(monkeypatch, tmp_path)
     runner = FakeRunner(tmp_path / "runs")
     section = blocks.measure_band(runner, "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)
     assert section == {"temps_c": [-40.0], "bands": [11], "vtune_v": grid, "f_hz": [[freqs]], "fine_mid": 8,
@@ -111,12 +118,7 @@ def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
 
 
 def test_measure_band_refuses_a_stepped_operating_point_a_falling_curve_and_no_fine_unit(monkeypatch, tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    grid = [0.60, 0.62, 0.64, 0.66, 0.68]
-    freqs = [3.640e9, 3.642e9, 3.644e9, 3.646e9, 3.648e9]
-    monkeypatch.setattr(blocks.vm, "load_wave", lambda path, columns=2: (np.zeros(3), np.zeros(3)))
-    monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: list(freqs))
+    cells, grid, freqs = band_case(monkeypatch, tmp_path)
     with pytest.raises(blocks.BlockError, match="Newton"):
         blocks.measure_band(FakeRunner(tmp_path / "a", "Note: Starting dynamic gmin stepping\n"), "vco_band",
                             tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)

@@ -564,25 +564,14 @@ def pushing(f_hi, f_lo, step):
 
 
 def vtune_load(t, i_sine, t_base, i_base, amp, f_sine, t0, t1):
-    """The mean capacitance (F) that the oscillating VCO puts on vtune: the quadrature part at F_SINE of
-    the current into vtune (I_SINE of the run with a sine of AMP on vtune, less I_BASE of the same deck
-    without it, each a lock-in over [T0, T1], which must hold whole periods of F_SINE), over omega AMP.
-    i(vt) flows out of the circuit into the source: the load's current is -i(vt)."""
-    periods = (t1 - t0) * f_sine
-    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise BlockError(f"the load window {t0:.3g}..{t1:.3g} s holds {periods:.4g} periods of {f_sine:.4g} Hz, not whole ones")
-    if not (amp > 0 and f_sine > 0):
-        raise BlockError("the vtune sine needs a positive amplitude and frequency")
-    w = 2 * math.pi * f_sine
-
-    def lock(t, i):
-        t, i = np.asarray(t, float), np.asarray(i, float)
-        m = (t >= t0) & (t <= t1)
-        if np.count_nonzero(m) < 20 or t[m][0] > t0 + 0.01 / f_sine or t[m][-1] < t1 - 0.01 / f_sine:
-            raise BlockError("the load run's record does not cover its window")
-        return np.trapezoid(-i[m] * np.cos(w * t[m]), t[m])
-    q = lock(t, i_sine) - lock(t_base, i_base)
-    return 2 * q / ((t1 - t0) * amp * w)
+    """The mean capacitance (F) that the oscillating VCO puts on vtune: the part of the current into
+    vtune in phase with the sine of AMP at F_SINE on vtune (I_SINE of the run with it, less I_BASE of the
+    same deck without it), over omega AMP, Hann-weighted over [T0, T1], which must hold whole periods of
+    F_SINE: model/blocks.py's windowed_load, the block measurement's own reader (a flat lock-in let the
+    tank's harmonic current on vtune scatter the reading by up to 5% between runs,
+    notes/model-filter-node-loads.md). i(vt) flows out of the circuit into the source: the load's
+    current is -i(vt)."""
+    return blocks.windowed_load(t, i_sine, t_base, i_base, amp, f_sine, t0, t1)
 
 
 def kick_times(f_osc, t_first, n_kicks=N_KICKS, periods=KICK_PERIODS):
