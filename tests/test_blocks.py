@@ -688,8 +688,8 @@ def test_vco_loads_of_stepped_known_capacitances_in_both_orders():
 
 def test_windowed_load_takes_out_the_tank_ripple_that_the_runs_do_not_share():
     """A capacitor under the sine and a 1 mA ripple at 2 f_osc whose phase has drifted by 0.1 rad between
-    the two runs: the Hann weight reads the capacitance within 0.5%, a flat one (tools/vco_noise.py's
-    vtune_load) misses it by several percent."""
+    the two runs: the Hann weight reads the capacitance within 0.5%, a flat lock-in over the same period
+    misses it by several percent; tools/vco_noise.py's vtune_load is the Hann-weighted reader."""
     import vco_noise
     c, amp, fs, t0 = 0.34e-12, 10e-3, 500e6, 5e-9
     t1 = t0 + 1 / fs
@@ -700,7 +700,11 @@ def test_windowed_load_takes_out_the_tank_ripple_that_the_runs_do_not_share():
     i_base = ripple(tb, 0.4) + 3e-6
     i_sine = ripple(t, 0.5) + 3e-6 - c * amp * w * np.cos(w * t)
     assert blocks.windowed_load(t, i_sine, tb, i_base, amp, fs, t0, t1) == pytest.approx(c, rel=0.005, abs=0)
-    assert abs(vco_noise.vtune_load(t, i_sine, tb, i_base, amp, fs, t0, t1) / c - 1) > 0.02
+    m, mb = (t >= t0) & (t <= t1), (tb >= t0) & (tb <= t1)
+    flat = 2 * (np.trapezoid(-i_sine[m] * np.cos(w * t[m]), t[m]) - np.trapezoid(-i_base[mb] * np.cos(w * tb[mb]), tb[mb])) \
+        / ((t1 - t0) * amp * w)
+    assert abs(flat / c - 1) > 0.02
+    assert vco_noise.vtune_load(t, i_sine, tb, i_base, amp, fs, t0, t1) == pytest.approx(c, rel=0.005, abs=0)
     # twice the amplitude: the same capacitance; the runs swapped: its negative
     i2 = ripple(t, 0.5) + 3e-6 - c * 2 * amp * w * np.cos(w * t)
     assert blocks.windowed_load(t, i2, tb, i_base, 2 * amp, fs, t0, t1) == pytest.approx(c, rel=0.005, abs=0)
