@@ -1640,7 +1640,10 @@ def submit_loads(runner, header, netlist, cells_text, vdd, band, widths, log, te
     t_vco = header_temp(read_text(header)) if temp is None else temp
     runs = [runner.submit(name, vco_load_deck(header, netlist, vdd, t_vco, band, widths, sine), outputs=("wave.txt",))
             for name, sine in zip(names, (True, False))]
-    decks = [runner.submit(f"loads_ac{tag}_{k}", loop_noise.load_deck(header, netlist, cells_text, LOAD_ICP, v, temp))
+    # the load deck holds the pump and its bias cell, whose operating point no Newton iteration reaches
+    # even from a start run's state (as the pump and bias decks): its own switch-on is its operating point
+    decks = [runner.submit(f"loads_ac{tag}_{k}", loop_noise.load_deck(header, netlist, cells_text, LOAD_ICP, v, temp,
+                                                                     start=power_up()), start=False)
              for k, v in enumerate(vtunes)]
 
     def read(_):

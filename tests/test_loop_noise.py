@@ -444,3 +444,14 @@ def test_load_deck_drives_one_node_at_a_time_and_keeps_the_vco_off_vtune():
     assert any(line.startswith("xvtmon vtune ") for line in lines)
     w = 2 * math.pi * ln.F_LOAD
     assert f"let c_vtune = -imag(i(vtl)) / {w:.9e}" in lines and "alter vcl acmag=1" in lines
+
+
+def test_load_deck_puts_its_start_lines_ahead_of_the_operating_point():
+    """START (the block measurement's power_up) stands after the control head and before the op that
+    the .ac analyses use; without START the deck is as before."""
+    start = ["option method=gear", "optran 0 0 0 1e-09 3e-07 0"]
+    lines = ln.load_deck("h.spice", "c.spice", CELLS, 3, 0.537, start=start).splitlines()
+    plain = ln.load_deck("h.spice", "c.spice", CELLS, 3, 0.537).splitlines()
+    k = lines.index("op")
+    assert lines[k - 2:k] == start and lines.index(".control") < k - 2
+    assert [line for line in lines if line not in start] == plain

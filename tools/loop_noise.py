@@ -525,12 +525,14 @@ def pump_deck(header, netlist, cells_text, icp, vtune, grid, both_on, temp=None,
     return "\n".join(lines) + "\n"
 
 
-def load_deck(header, netlist, cells_text, icp, vtune, temp=None):
+def load_deck(header, netlist, cells_text, icp, vtune, temp=None, start=()):
     """The capacitance that the loop puts on vtune besides the filter and the VCO (the window monitor's
     input, vtune's wire; the oscillating VCO's own is tools/vco_noise.py's) and on the pump's output (the
     idle pump, its wire): each node held at VTUNE by a source (the VCO's vtune by one of its own), an .ac
     at F_LOAD with AC 1 on one source at a time; printed as c_vtune, g_vtune, c_cpout, g_cpout (F, S: the
-    imaginary part of the admittance over 2 pi F_LOAD, and its real part)."""
+    imaginary part of the admittance over 2 pi F_LOAD, and its real part). START: control lines ahead
+    of the operating point (model/blocks.py's power_up, where a deck's operating point is the end of its
+    own switch-on transient)."""
     vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     w = 2 * math.pi * F_LOAD
     lines = [f"* loop noise: the loads on vtune and on the pump's output, pump idle, icp {icp}, both at {vtune:g} V",
@@ -539,7 +541,7 @@ def load_deck(header, netlist, cells_text, icp, vtune, temp=None):
              "cw_cp cpout 0 {15f*cap_cpara}", "cw_vt vtune 0 {15f*cap_cpara}",
              f"vtv vtvco 0 dc {vtune:.6g}",
              f"vtl vtune 0 dc {vtune:.6g} ac 1", f"vcl cpout 0 dc {vtune:.6g} ac 0",
-             ".control", *blocks.control_head(temp), "op",
+             ".control", *blocks.control_head(temp), *start, "op",
              f"ac lin 1 {F_LOAD:.6e} {F_LOAD:.6e}",
              f"let c_vtune = -imag(i(vtl)) / {w:.9e}", "let g_vtune = -real(i(vtl))", "print c_vtune", "print g_vtune",
              "alter vtl acmag=0", "alter vcl acmag=1", f"ac lin 1 {F_LOAD:.6e} {F_LOAD:.6e}",

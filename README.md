@@ -173,19 +173,38 @@ and estimated wire loads, the pump and the bias cell their extracted layouts, th
 divider through kit buffers, N = 24.2999992 (3.645 GHz from 150 MHz). The start is the model's: the
 bench first measures the blocks at the corner (model/blocks.py, its runs side by side: the VCO's tuning
 curves with the bias cell's tail, the pump's currents, the detector's overlap, the filter, the bias
-cell), and the model picks the band whose measured curve reaches N times the reference nearest the
-middle of the drift window, the tuning voltage where it does (on every filter node) and that band's pump
-code from the logic's band-to-icp table. A start run, with the reference held low, stops at the
-divider's first rising edge; the detector starts idle (its UP flop armed by an initial condition, a DN
-flop that a high fb leaves set cleared by one reference pulse; notes/loop-start-detector-state.md). The
-reference's first edge then reaches the detector 65 ps before that fb edge, and out of the logic's reset
-state the modulator's own start puts fb 329 ps ahead of where it started, so the loop corrects a net
-phase error of about 264 ps (at least 250 ps, or the bench fails: large against the modulator's phase
-wander and outside the detector's steeper region within about 150 ps of zero). That start was chosen
-with the model so that lock comes within 600 ns of fb's first edge at every corner
-(notes/loop-start-step.md). The run lasts the model's predicted lock plus 120 ns. Trap integration, at
-most 5.4 ps a step (50 a cycle at 3.7 GHz), `set xtrtol=7` (notes/loop-xtrtol.md), `.options klu`
-(notes/loop-klu.md), only the bench's vectors saved.
+cell, and the loads that the loop puts on the filter's nodes: the oscillating VCO's and the monitor's
+on vtune, the idle pump's on the filter's input), and the model picks the band whose measured curve
+reaches N times the reference nearest the middle of the drift window, the tuning voltage where it does
+(on every filter node) and that band's pump code from the logic's band-to-icp table. The VCO is
+measured as the loop has it: vtune through the loop's own filter, the loop deck's time step, buf
+loaded by the clock pins and its wire; beside the start run the bench measures the preset band again
+at seven points over the span that the model's start runs through, with the divider itself on buf
+(notes/model-vco-table-vs-loop.md: an ideal source on vtune, a shorter step, short windows and a cubic
+through five points 0.15 V apart had put the model's curve 123 to 503 ppm below the loop's VCO).
+No node has a shunt to ground: the cells' dynamic nodes start from the states that they hold there
+(the divider's held state, both detector flops armed and idle), a run of the operating point alone
+gives every node's voltage, and each run of the deck must reach its operating point from those by
+Newton's method alone ("singular matrix", gmin or source stepping fail the bench;
+notes/loop-operating-point.md). A start run, with the reference held low, stops at the divider's
+first rising edge. The reference's first edge then reaches the detector 600 ps before that fb edge:
+the reference step, fb 600 ps behind. Out of the logic's reset state the modulator's own start puts fb
+329 ps ahead of where it started, so the net phase error that the loop corrects is about -271 ps (fb
+behind); the bench fails unless the reference step by itself and the net are each at least 250 ps.
+The step's sign was chosen with the model so that the run is no longer than before: the same step the
+other way (+250 ps, a net of +579 ps) predicted lock at 660 ns at fast against 526 ns for this one
+(notes/loop-start-step.md). The run lasts the model's predicted lock plus 120 ns. step_error_pct is the
+largest difference of the output's time error between the transistors and the model over the run, as a
+share of the 600 ps reference step (the bench also prints it as a share of the net,
+step_error_net_pct). The bench prints the loop's VCO against the model's curve along the run's own
+vtune (vco_offset_ppm over the rows' window, vco_offset_run_ppm from 20 ns on) and the loop's own phase
+offset at the detector over the rows' window with the modulator's share removed (phase_offset_ps: the
+mean error, fb after the reference, less the same mean of the model's run from the same start with up
+and down currents equal, modulator_share_ps). Trap integration, at most 5.4 ps a step (50 a cycle at
+3.7 GHz), `set xtrtol=7` (notes/loop-xtrtol.md), `.options klu` (notes/loop-klu.md), only the bench's
+vectors saved; the preset tuning voltage goes into the deck on a 1 uV grid, so that the model's last
+bits (numpy's least squares, whose kernel follows the host's CPU) leave the deck the same on every host
+(notes/ci-determinism-fast-loop.md).
 
 <!-- loop:begin -->
 The CI run of commit 1f70095 (the results table above), transistors (schematic; the pump and the bias
