@@ -1629,6 +1629,21 @@ def check_loads(loads, vdd, where=""):
             raise BlockError(f"loads{where}.{key}: need {n} capacitances (F), each positive and under {C_LOAD_MAX:g}")
 
 
+def switched_on(attempt, what):
+    """The output of ATTEMPT(j), a deck that powers up (power_up) in START_RUNS[j]'s steps, for the first
+    j whose switch-on finishes: a BlockError that says "timestep too small" moves on to the next steps;
+    any other BlockError is raised at once, and so is one naming WHAT when no switch-on finishes."""
+    tried = []
+    for j in range(len(START_RUNS)):
+        try:
+            return attempt(j)
+        except BlockError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            tried.append(f"{START_RUNS[j][0]:g} s steps: {error}")
+    raise BlockError(f"no switch-on of {what} finished ({'; '.join(tried)})")
+
+
 def submit_loads(runner, header, netlist, cells_text, vdd, band, widths, log, temp=None, tag=""):
     """Queue the node-load runs at TEMP (default the header's; item 6): the VCO's two load transients
     on BAND, and tools/loop_noise.py's load deck at each of LOAD_VTUNES (pump code LOAD_ICP);
@@ -1642,9 +1657,17 @@ def submit_loads(runner, header, netlist, cells_text, vdd, band, widths, log, te
             for name, sine in zip(names, (True, False))]
     # the load deck holds the pump and its bias cell, whose operating point no Newton iteration reaches
     # even from a start run's state (as the pump and bias decks): its own switch-on is its operating point
-    decks = [runner.submit(f"loads_ac{tag}_{k}", loop_noise.load_deck(header, netlist, cells_text, LOAD_ICP, v, temp,
-                                                                     start=power_up()), start=False)
-             for k, v in enumerate(vtunes)]
+    # (power_up), in the first of START_RUNS' steps; where that switch-on stops on "timestep too small"
+    # (slow, -40 C, vtune 0.75 V at 1 ns and at 0.5 ns; 2 ns and 5 ns finished there, the loads within
+    # 0.7%), the next steps are tried in turn, as for a start run
+    def load_text(v, k_start):
+        return loop_noise.load_deck(header, netlist, cells_text, LOAD_ICP, v, temp, start=power_up(*START_RUNS[k_start]))
+    decks = [runner.submit(f"loads_ac{tag}_{k}", load_text(v, 0), start=False) for k, v in enumerate(vtunes)]
+
+    def load_result(k, v):
+        return switched_on(lambda j: decks[k].result() if j == 0 else
+                           runner.run(f"loads_ac{tag}_{k}_s{j}", load_text(v, j), start=False),
+                           f"the load deck at vtune {v:g} V")
 
     def read(_):
         for run in runs:
@@ -1652,7 +1675,7 @@ def submit_loads(runner, header, netlist, cells_text, vdd, band, widths, log, te
         t, w = vco_noise.read_wave(runner.path(names[0], "wave.txt"), ["outp", "outn", "ivt"])
         tb, wb = vco_noise.read_wave(runner.path(names[1], "wave.txt"), ["outp", "outn", "ivt"])
         c_vco, seen = vco_loads(t, w, tb, wb, vtunes)
-        ac = [node_loads(d.result()) for d in decks]
+        ac = [node_loads(load_result(k, v)) for k, v in enumerate(vtunes)]
         log[f"loads_vco_windows{tag}"] = seen
         return {"vtune_v": vtunes, "band": int(band), "c_vco_f": c_vco,
                 "c_vtune_f": [c for c, _ in ac], "c_in_f": [c for _, c in ac]}

@@ -782,3 +782,26 @@ def test_divider_deck_sets_no_shunt_and_starts_from_power_down(tmp_path):
     assert "rshunt" not in run and "Vpd pd 0 0\n" in run and "Vpd pd 0 {vdd}\n" in start
     assert "Xbuf inp inn pd clk clkb vddb vss buf" in run
     assert [l for l in run.splitlines() if not l.startswith("Vpd")] == [l for l in start.splitlines() if not l.startswith("Vpd")]
+
+
+def test_switched_on_moves_to_the_next_steps_only_on_a_step_failure():
+    calls = []
+
+    def attempt(fail_until, message="ngspice reported 'Error: Transient op failed, timestep too small' on d.sp"):
+        def run(j):
+            calls.append(j)
+            if j < fail_until:
+                raise blocks.BlockError(message)
+            return f"out {j}"
+        return run
+    assert blocks.switched_on(attempt(0), "a deck") == "out 0" and calls == [0]
+    calls.clear()
+    assert blocks.switched_on(attempt(2), "a deck") == "out 2" and calls == [0, 1, 2]
+    calls.clear()
+    with pytest.raises(blocks.BlockError, match="no switch-on of a deck finished"):
+        blocks.switched_on(attempt(len(blocks.START_RUNS)), "a deck")
+    assert calls == list(range(len(blocks.START_RUNS)))
+    calls.clear()
+    with pytest.raises(blocks.BlockError, match="singular"):         # another failure is not retried
+        blocks.switched_on(attempt(1, "ngspice reported 'Warning: singular matrix' on d.sp"), "a deck")
+    assert calls == [0]
