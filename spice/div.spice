@@ -87,6 +87,12 @@
 *   `... fast DIR 105`, commit 3a27c15 with 1 Tohm from every node, 373 and 395 s on a shared machine;
 *   commit 144a1b7 with none: the same, 322 and 338 s); buf bench on the power-down buf and divider:
 *   duty 48.68 to 50.56% over the six (`python3 benches/buf.py CORNER DIR TEMP`, commit 144a1b7).
+*   With the tspc23 cell's wider modout path (inv1 3/6, modout NAND 2.4/2 and inverter 2/4 um; the slow
+*   corner at 105 C had fallen to 3.75 GHz: notes/div-power-down-speed.md): 3.9 and 4.05 GHz at the slow
+*   corner (-40 / 105 C), 5.7 and 5.4 GHz at typical, 5.7 and 5.7 GHz at the fast corner (`python3
+*   benches/div.py CORNER DIR TEMP`, 330 to 454 s each, four side by side on a shared machine); buf bench
+*   duty 48.68% at slow, -40 C and 50.28% at fast, 105 C, power-down 1.51 nA and 9.15 uA (the divider's
+*   share 0.67 nA and 0.93 uA).
 * - Estimated wire loads (kit parasitic corner parameter): clk into the divider 10 fF (about 100 um
 *   from buf across the divider), cell-to-cell fout and modout 2 fF each, the ratio register's two clocks
 *   rc2 and rc3 5 fF each (across the four latches), each ratio bit p0..p3 from the register to its cell

@@ -58,28 +58,44 @@ gate), was 63 ps of it; the clocked PMOS next to x also removes the head start t
 gave this path. invb drives only flop B's two ab devices (5.5 um of gate). This is the slow corner
 cold, where the first sizing divided right only to 3.6 GHz.
 
+Why inv1, the modout NAND and its inverter are 3/6, 2.4/2 and 2/4 um (from 2/4, 1.2/1 and 1/2 um): the
+swallow of cell 0 hangs on cell 1's modout m1 reaching flop B of cell 0 before the clk edge two input
+periods after the clk edge that moves cell 0's An (clk -> An0 -> A0 -> fout0 -> An1 -> A1 -> m1). At
+ss, 1.14 V, 105 C and 3.9 GHz m1 came 28.5 ps before that edge (An to m1 alone 187 ps), where flop B
+half-captures (Bn dipping to about 0.5 V, its switching point): the swallow was taken at one edge or
+the next from cycle to cycle and fb periods came out 2 and 19 input periods long
+(notes/div-power-down-speed.md). With these sizes m1 comes 53 ps before that edge and Bn falls to
+0.04-0.12 V at the first edge (A1 to m1 22 ps sooner, A0 to fout0 7 ps sooner; div bench deck at 3.9
+GHz alone, slow, 105 C; transistors, schematic). The wider inverter alone lost 12 ps (its gate slowed
+the 1.2/1 um NAND), the wider NAND alone gained 3.5 ps: it is the three together. Their costs: 3 um
+more gate on An, 2.2 um more on A and on modin (the previous cell's modout, this inverter, twice as
+wide). Taking the NAND's A from invb instead passed 3.9 GHz but failed 4.05 GHz at the slow corner at
+both ends: flop B's recovery path above runs through invb.
+
 Sizes (L = 0.13 um everywhere for speed; the cell is the same at every position of the chain and is
 sized for cell 0, clocked by the VCO; its hard ends are the slow corner cold (ss, 1.14 V, -40 C: the
 clock-to-A path above) and, for the slow cells' holds, the fast corner hot (ff, 1.26 V, 105 C); a
 first sizing at half these widths took about one whole period at the slow corner and failed):
 - stage-1 PMOS 3 um (two in series: data and clock), NMOS stacks 2 um (NAND2) / 2.5 um (NAND3);
 - stage 2: NMOS 3 um (two in series) for a fast discharge while fin is high, precharge PMOS 2 um;
-- stage 3: PMOS 4 um and NMOS 3 um (two in series) drive An (about 15 um of gate: inv1, invb, flop
+- stage 3: PMOS 4 um and NMOS 3 um (two in series) drive An (about 18 um of gate: inv1, invb, flop
   A's gate) and Bn (about 5 um);
-- inv1 (A) 2/4 um drives about 14 um of gate (finv and the modout NAND); finv (fout) 4/8 um drives the
-  next cell's clock (about 22 um of gate) plus its wire; modout NAND2 1.2/1 um and inverter 1/2 um
-  drive the previous cell's modin (about 5 um of gate) plus its wire;
+- inv1 (A) 3/6 um drives about 16 um of gate (finv and the modout NAND); finv (fout) 4/8 um drives the
+  next cell's clock (about 22 um of gate) plus its wire; modout NAND2 2.4/2 um (NMOS/PMOS) and
+  inverter 2/4 um drive the previous cell's modin (about 10 um of gate: its flop B and modout NAND)
+  plus its wire (sizes of the modout path: above);
 - invb (ab) 2/2 um: its fall is the one that matters (it lets xb recover), so the NMOS is as wide as
-  the PMOS; about 0.7 of inv1's gate load added to An, where a wider invb would slow An's rise.
-Every ratio from 20 to 29 divides right (div bench, buf driven at the VCO's own swing at each corner
-and temperature; transistors, schematic; runs /work/runs/div19/bench/F1_CORNER_TEMP) up to 4.05 GHz at
-the slow corner at -40 C (0.338 V a side) and at 105 C (0.422 V), 5.7 and 4.35 GHz at typical
-(-40 / 105 C), 5.7 and 5.7 GHz at the fast corner (5.7 GHz is the bench's highest step). At
-80% of the slow corner's cold swing (0.27 V a side) it divides right to 3.9 GHz. The slow corner
-fails at 4.2 GHz at both ends for a reason this sizing does not mend: m1 reaches cell 0 within about
-10 ps of its first chance to swallow, the swallow is taken two periods later, and (seen at -40 C)
-modout (A AND modin) then pulses twice in that cycle; the retiming flop in spice/div.spice marks the
-cycle at the first pulse (notes/div-temperature-ends.md).
+  the PMOS; about 0.45 of inv1's gate load added to An, where a wider invb would slow An's rise.
+Every ratio from 20 to 29 divides right (`python3 benches/div.py CORNER DIR TEMP`, buf driven at the
+VCO's own swing at each corner and temperature; transistors, schematic; with the present sizes and the
+power-down) up to 3.9 GHz at the slow corner at -40 C (0.338 V a side) and 4.05 GHz at 105 C (0.422 V),
+5.7 and 5.4 GHz at typical (-40 / 105 C), 5.7 and 5.7 GHz at the fast corner (5.7 GHz is the bench's
+highest step). At -40 C the slow corner fails at 4.05 GHz (N = 21, 23 and 25 one input period long);
+with the former modout sizes it divided right to 4.05 GHz there and to 3.75 GHz at 105 C (4.35 GHz at
+typical, 105 C). The slow corner failed at 4.2 GHz at both ends with the first sizes: m1 reached cell 0
+within about 10 ps of its first chance to swallow, the swallow was taken two periods later, and (seen
+at -40 C) modout (A AND modin) then pulsed twice in that cycle; the retiming flop in spice/div.spice
+marks the cycle at the first pulse (notes/div-temperature-ends.md).
 Clock load on fin: about 22 um of gate (four clocked devices per flop), as before.
 Power-down (pd, a port: the divider's power-down, high with the loop's): the divider's clock is then held
 low (buf holds clk low, and each cell's fout follows), so stage 3 of each flop has both its devices off
@@ -271,7 +287,7 @@ N 640 -790 640 -750 {lab=an}
 N 640 -750 640 -710 {lab=an}
 N 640 -790 660 -790 {lab=an}
 N 640 -710 660 -710 {lab=an}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -790 0 0 {name=MPi1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -790 0 0 {name=MPi1 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 700 -820 700 -840 {lab=vdd}
 C {lab_pin.sym} 700 -840 0 1 {name=l_MPi1_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 -790 0 1 {name=l_MPi1_3 sig_type=std_logic lab=vdd}
@@ -279,7 +295,7 @@ N 700 -760 700 -750 {lab=a}
 N 700 -750 700 -740 {lab=a}
 N 700 -750 780 -750 {lab=a}
 C {lab_wire.sym} 780 -750 0 0 {name=l_a sig_type=std_logic lab=a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -710 0 0 {name=MNi1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -710 0 0 {name=MNi1 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 700 -680 700 -660 {lab=vss}
 C {lab_pin.sym} 700 -660 0 1 {name=l_MNi1_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 -710 0 1 {name=l_MNi1_3 sig_type=std_logic lab=vss}
@@ -302,11 +318,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 840 -710 0 0 {name=MNfo w=4u l=0.13u ng=1 m=1 mod
 N 860 -680 860 -660 {lab=vss}
 C {lab_pin.sym} 860 -660 0 1 {name=l_MNfo_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 -710 0 1 {name=l_MNfo_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -370 0 0 {name=MPm1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -370 0 0 {name=MPm1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 880 -400 880 -420 {lab=vdd}
 C {lab_pin.sym} 880 -420 0 1 {name=l_MPm1_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -370 0 1 {name=l_MPm1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -370 0 0 {name=MPm2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -370 0 0 {name=MPm2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 -370 0 0 {name=l_MPm2_1 sig_type=std_logic lab=modin}
 N 1040 -400 1040 -420 {lab=vdd}
 C {lab_pin.sym} 1040 -420 0 1 {name=l_MPm2_2 sig_type=std_logic lab=vdd}
@@ -317,11 +333,11 @@ N 880 -330 1040 -330 {lab=mb}
 N 1040 -340 1040 -330 {lab=mb}
 N 1040 -330 1100 -330 {lab=mb}
 C {lab_wire.sym} 1040 -330 0 0 {name=l_mb sig_type=std_logic lab=mb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -290 0 0 {name=MNm1 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -290 0 0 {name=MNm1 w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -290 0 1 {name=l_MNm1_3 sig_type=std_logic lab=vss}
 N 880 -260 880 -240 {lab=sm}
 C {lab_wire.sym} 880 -240 0 0 {name=l_sm sig_type=std_logic lab=sm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -210 0 0 {name=MNm2 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -210 0 0 {name=MNm2 w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -210 0 0 {name=l_MNm2_1 sig_type=std_logic lab=modin}
 N 880 -180 880 -160 {lab=vss}
 C {lab_pin.sym} 880 -160 0 1 {name=l_MNm2_2 sig_type=std_logic lab=vss}
@@ -330,14 +346,14 @@ N 1100 -370 1100 -330 {lab=mb}
 N 1100 -330 1100 -290 {lab=mb}
 N 1100 -370 1140 -370 {lab=mb}
 N 1100 -290 1140 -290 {lab=mb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -370 0 0 {name=MPmo w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -370 0 0 {name=MPmo w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1180 -400 1180 -420 {lab=vdd}
 C {lab_pin.sym} 1180 -420 0 1 {name=l_MPmo_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -370 0 1 {name=l_MPmo_3 sig_type=std_logic lab=vdd}
 N 1180 -340 1180 -330 {lab=modout}
 N 1180 -330 1180 -320 {lab=modout}
 N 1180 -330 1260 -330 {lab=modout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -290 0 0 {name=MNmo w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -290 0 0 {name=MNmo w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 -260 1180 -240 {lab=vss}
 C {lab_pin.sym} 1180 -240 0 1 {name=l_MNmo_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 -290 0 1 {name=l_MNmo_3 sig_type=std_logic lab=vss}
