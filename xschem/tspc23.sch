@@ -90,7 +90,7 @@ Every ratio from 20 to 29 divides right (`python3 benches/div.py CORNER DIR TEMP
 VCO's own swing at each corner and temperature; transistors, schematic; with the present sizes and the
 power-down) up to 3.9 GHz at the slow corner at -40 C (0.338 V a side) and 4.05 GHz at 105 C (0.422 V),
 5.7 and 5.4 GHz at typical (-40 / 105 C), 5.7 and 5.7 GHz at the fast corner (5.7 GHz is the bench's
-highest step). At -40 C the slow corner fails at 4.05 GHz (N = 21, 23 and 25 one input period long);
+highest step). At -40 C the slow corner fails at 4.05 GHz (N = 21, 23 and 25 one input period too long);
 with the former modout sizes it divided right to 4.05 GHz there and to 3.75 GHz at 105 C (4.35 GHz at
 typical, 105 C). The slow corner failed at 4.2 GHz at both ends with the first sizes: m1 reached cell 0
 within about 10 ps of its first chance to swallow, the swallow was taken two periods later, and (seen
