@@ -16,10 +16,12 @@ the period before it (the divider's one-period pipeline) input periods; only per
 Search: 3.9 GHz, then up in 0.6 GHz steps (to 6 GHz at most) until a failure, then halving the interval
 between the highest pass and the lowest failure down to 0.15 GHz; if 3.9 GHz fails, down in 0.6 GHz steps.
 fmax is the highest passing frequency below the lowest failing one (so it is low by up to 0.15 GHz).
-Each run lasts about 300 input periods with a time step of at most 1/50 of an input period; one run takes
-about 1.5-2 minutes of one core with the divider's C2MOS ratio register, and a corner 4 or 5 runs (6 to
-8.5 minutes a corner and temperature on a shared 8-core machine, runs /work/runs/w25-div/bench2; 12.5
-to 20 minutes with the former register of kit latches).
+Each run lasts about 300 input periods with a time step of at most 1/50 of an input period, after its
+start run; a corner and temperature takes 4 runs where fmax comes out at 3.9, 4.05 or 5.7 GHz and 6 at
+5.4 GHz. A corner and temperature took 7.4 to 9.2 minutes in the CI run of commit 1f70095 (nine runs
+sharing the 8 cores), and 330 to 454 s with four side by side on a shared machine (`python3
+benches/div.py CORNER DIR TEMP` at commit fbf990d): about 1.3 to 1.5 minutes a run there; 12.5 to 20
+minutes with the former ratio register of kit latches.
 
 Operating points: each deck is preceded by its start run (model/blocks.py run_started: the same
 circuit with buf and the divider in power-down, switched on from 0 V; its node voltages the operating
@@ -52,9 +54,10 @@ import blocks  # noqa: E402
 # (vtune 0.9 V, the vco bench's VT_HIGH; fine code 8), so at the highest frequency the divider sees (the
 # frequency noted with each figure). Transistors, schematic: benches/buf.py's own deck (the real VCO with
 # its bias cell driving buf, the divider on clk) at band 31, vtune 0.9 V, each corner and temperature,
-# on commit 93fe14d's VCO, bias and buffer cells, run by /work/runs/div19/vco_swing.py CORNER TEMP (runs
-# swing/CORNER_TEMP_b31_v0.9 there; the same deck and measure as `python3 benches/div.py --vco-swing
-# CORNER TEMP`, which gave the same figure where rerun, see notes/div-temperature-ends.md). Rerun with
+# on commit 93fe14d's VCO, bias and buffer cells, run by a design script not kept in the repository at
+# each corner and temperature, on the tree of commit 1566576, where this was written (the same deck and
+# measure as `python3 benches/div.py --vco-swing CORNER TEMP`, which gave the same figure where rerun,
+# see notes/div-temperature-ends.md). Rerun with
 # `--vco-swing` at all six points on the cells of commit a976e41 (the present VCO and buffer, the bias cell
 # with its wider ladder and the same tail): the same six figures to the digits shown. The least is
 # at the slow corner cold; the divider also divides right at 80% of it there and at the fast corner hot.

@@ -201,8 +201,9 @@ DIV_AMP, DIV_RSRC, DIV_PERIODS = 0.5, 75, 12
 DIV_SLACK = 28           # input periods of start-up and margin (at 4.1 GHz, typical, the last judged edge is 5 ns from the end)
 # The first divide cycle runs at the ratio register's power-up state, up to N = 31: the divider's
 # C2MOS latches come out of the operating point at code 15 at typical, so fb's first edge came at
-# 9.76 ns at 3.99 GHz (run /work/runs/pre/divblk) where the former kit latches gave it near 3 ns;
-# without this allowance the run held 11 fb edges, one short of DIV_PERIODS.
+# 9.76 ns at 3.99 GHz (the divider run of `python3 model/blocks.py typical DIR` on the tree before
+# commit bee09f8) where the former kit latches gave it near 3 ns; without this allowance the run held
+# 11 fb edges, one short of DIV_PERIODS.
 DIV_FIRST_MAX = 31
 BLOCK_JOBS = 4           # ngspice processes side by side in one measurement (block_jobs)
 DIV_FACTOR = 1.08        # the first divider run: this times the coarse pass's highest predicted band at 0.6 V

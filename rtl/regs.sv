@@ -45,7 +45,8 @@
 // where its loop gain is lowest: with 3 on bands 12..14 the fast corner at -40 C gave 1.00 to 1.14 MHz
 // there, under 1.024 MHz (5% inside the specification's 0.975 MHz); with 4, 1.17 to 1.45 MHz over its
 // bands. The model's loop dynamics with each corner's blocks measured at -40 C, its own temperature and
-// 105 C (fast, typical, slow; transistors (schematic) blocks, model loop; design runs /work/runs/w25-cp/loop/N) give 1.10 to 1.85 MHz and 67.6
+// 105 C (fast, typical, slow; transistors (schematic) blocks, model loop; design runs of a script not kept
+// in the repository, on the tree of commit 8e71337, where this was written) give 1.10 to 1.85 MHz and 67.6
 // to 73.3 deg over the bands that cover 3.51..3.69 GHz, inside 1.024 to 1.929 MHz; the highest, 1.85 MHz,
 // is typical at 105 C on band 14. Band 16's code is also the logic's reset code (uvula_ctrl). Icarus 13 has no array parameters ("sorry: unpacked array parameters are
 // not supported yet"), so under Icarus the same table is a variable initialised from an identical

@@ -30,15 +30,14 @@
 *   Set-up margin: the latest ratio change (at the register's D pins, vdd/2, every bit changing: code 4
 *   <-> 11 from a toggle flop on the logic's clock through the same kit buffers as the bench's) after
 *   fb's rise that still sets the next period, in an N = 20 cycle at 3.9 GHz (the div bench's deck at the
-*   VCO's swing; transistors, schematic; 2 ps bisection; runs /work/runs/w25-div/sm_v3_ss_m40 and
-*   sm_v3_ff_105, decks by tools/setup_margin.py there, bisection by tools/search.sh): ss, 1.14 V,
+*   VCO's swing; transistors, schematic; 2 ps bisection; the decks and the bisection by design scripts
+*   not kept in the repository, on the tree of commit 6166b79, where this was written): ss, 1.14 V,
 *   -40 C: 3633 ps (49 ps after m3's rise; 3634 ps misses bit 2); ff, 1.26 V, 105 C: 3568 ps (33 ps after
-*   m3's rise). The kit dlhq register in the same deck: 3558 ps at ss, -40 C (26 ps before m3's rise; run
-*   sm_old_ss_m40) and 3526 ps at ff, 105 C (9 ps before; run sm_old_ff_105), so the window is 75 and
-*   42 ps wider. A change inside the next few tens of ps takes effect in some bits only (the PMOS half of
-*   each latch closes at rc2, the NMOS half at rc3); later ones are a cycle late in every bit (3765 ps at
-*   ss, -40 C, run sm_v3_ss_m40/d3585). In the loop the ratio changes 0.2-1.0 ns after fb's rise, at
-*   least 2.5 ns before that window.
+*   m3's rise). The kit dlhq register in the same deck: 3558 ps at ss, -40 C (26 ps before m3's rise)
+*   and 3526 ps at ff, 105 C (9 ps before), so the window is 75 and 42 ps wider. A change inside the next
+*   few tens of ps takes effect in some bits only (the PMOS half of each latch closes at rc2, the NMOS
+*   half at rc3); later ones are a cycle late in every bit (3765 ps at ss, -40 C). In the loop the ratio
+*   changes 0.2-1.0 ns after fb's rise, at least 2.5 ns before that window.
 * - Retiming flop: a TSPC flop clocked by clk samples cell 0's modout (high for one input period once a
 *   cycle, and changing one TSPC clock-to-output plus a NAND after a clk edge), so fb's edges are one
 *   flop delay from clk edges and carry none of the chain's ripple delay. fb is high for one input
@@ -75,13 +74,16 @@
 *   6 in div_fbdrv, the power-down inverter (2). 189 before power-down; with the kit sg13g2_dlhq_1
 *   register (four latches of 18 and one inv_1) it was 233.
 * - Div bench (buf driven at the VCO's own swing at each corner and temperature; transistors, schematic;
-*   runs /work/runs/w25-div/bench2/CORNER_TEMP): every ratio from 20 to 29 divides right up to 4.05 GHz at
-*   the slow corner at -40 and at 105 C, 5.7 and 4.35 GHz at typical (-40 / 105 C), 5.7 and 5.7 GHz at the
-*   fast corner (the bench's highest step), and up to 3.9 GHz at 80% of the slow corner's cold swing
-*   (bench2/slow_-40_x0.8): the figures the kit latches gave (xschem/tspc23.sch). At 80% of the fast
-*   corner's hot swing: up to 5.7 GHz (bench/fast_105_x0.8, run before the p wires' 2 fF were added).
+*   `python3 benches/div.py CORNER DIR TEMP` on the tree of commit 77deca4, where this was written): every
+*   ratio from 20 to 29 divides right up to 4.05 GHz at the slow corner at -40 and at 105 C, 5.7 and
+*   4.35 GHz at typical (-40 / 105 C), 5.7 and 5.7 GHz at the fast corner (the bench's highest step),
+*   and up to 3.9 GHz at 80% of the slow corner's cold swing
+*   (`python3 benches/div.py slow DIR -40 0.8`, the same tree): the figures the kit latches gave
+*   (xschem/tspc23.sch). At 80% of the fast corner's hot swing: up to 5.7 GHz (`python3 benches/div.py
+*   fast DIR 105 0.8` on the tree of commit 5be286b, before the p wires' 2 fF were added).
 *   Each bench took 6 to 8.5 minutes (wall, two at a time on a shared 8-core machine). buf bench on this
-*   divider: duty 48.45 to 50.40% over the six (runs /work/runs/w25-div/buf2/CORNER_TEMP).
+*   divider: duty 48.45 to 50.40% over the six (`python3 benches/buf.py CORNER DIR TEMP`, the same tree
+*   as the div runs).
 *   With power-down (MNpd in each cell, MPpd, Xpdi) and no node shunt: 4.05 GHz at the slow corner, -40 C
 *   and 5.7 GHz (the highest step) at the fast corner, 105 C (`python3 benches/div.py slow DIR -40` and
 *   `... fast DIR 105`, commit 3a27c15 with 1 Tohm from every node, 373 and 395 s on a shared machine;
@@ -163,10 +165,9 @@ Xfbdrv qn fb vdd vss div_fbdrv
 *   30 mV over a hold phase, from a start up to 0.1 V beyond its rail (clock feedthrough), over the
 *   register's hold phases of 2.33 ns at 3.5 GHz (the loop's low end) and 4.05 ns at 2.0 GHz, with d equal
 *   to the stored bit and opposite to it; p stayed within 38 mV of its rail while the cells switched (the
-*   set-up deck above with the change after the close; runs /work/runs/w25-div/leak_ff_105_3p5 and
-*   leak_ff_105_2p0; transistors, schematic). A change 113 ps (ff, 105 C) and 177 ps (ss, -40 C) after
-*   fb's rise, while m3 is still high, passes at the reopening and sets the next period (runs
-*   early_ff_105, early_ss_m40).
+*   set-up deck above with the change after the close, the same design scripts on the tree of commit
+*   6166b79; transistors, schematic). A change 113 ps (ff, 105 C) and 177 ps (ss, -40 C) after fb's
+*   rise, while m3 is still high, passes at the reopening and sets the next period (the same deck).
 .subckt div_latch d q g gb vdd vss
 XMPd td d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMPg s g td vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1

@@ -33,7 +33,8 @@ MNI's share the reference falls by 17 to 24% cold, and with it the VCO's tail, s
 the slow corner cold falls from 0.34 to 0.22 V a side, below what the divider and the model's tuning
 curves were checked at (notes/bias-start-up-cold.md). It waits for a VCO tail that does not fall cold.
 Tried again with the tail's reference MP4 at 5, 5.25, 5.5 and 6 units and a new band-to-icp table
-(notes/bias-start-up-release-compensation.md; model and transistors (schematic), runs /work/runs/w25-cp):
+(notes/bias-start-up-release-compensation.md; model and transistors (schematic), design runs of scripts
+not kept in the repository, on the tree of commit 3420bb3, where this was written):
 a ratio raises the tail at every temperature, so the slow corner needs over 5 units cold for the model's
 preset and allows under 5.25 hot before its highest band stops short of the output range's top, the fast
 corner's hot swing rises by 0.13 to 0.23 V, and the lower VCO gain at 27 and 105 C needs code 5 on band
@@ -59,7 +60,9 @@ Why so low: at pd's fall vmid pulls the loop filter (C1 1.06 pF; R1 13.15 kohm t
 through the preset switch, and sits I x Rs above its final value while the filter's current I (at most
 vdd/2 / (R1 + Rs + the switch), about 40 uA) decays with (R1 + Rs + switch) x C2, 1.8 to 2.9 us. The 2%
 band is 11 to 13 mV, so Rs must be about 0.5 kohm for vmid to settle in about 1 us. Measured at slow,
-105 C (bias_dc, transistors (schematic), runs /work/runs/bias19/x1/wW.slow.105 and vmid/slow.105): units
+105 C (bias_dc, transistors (schematic), `python3 benches/bias_dc.py --corner slow --netlist FILE
+--rundir DIR` on netlist variants of the unit width not kept in the repository, on the tree of commit
+3e5f58f, where this was written): units
 10u wide (Rs 0.73 kohm there) settle vmid in 1992 ns, 12u in 1450 ns, 14u in 999 ns, 16u in 614 ns (the
 core, 930 ns, then last); the former 1u units (6.6 kohm) took 10.9 us. At 14u vmid settles beside the
 core at the slow corner, and 2 us after pd's fall it is 6.6 to 8.2 mV off, about 0.6 of the band.
@@ -87,8 +90,8 @@ Decaps (cap_cmim, 1.2 pF) on vbn (to vss), vbp (to vdd), vbtail, vmid, vthi and 
 comparators kick vthi/vtlo at each clock, and without them (and the former 6.4 kohm ladder) the thresholds
 moved by about 50 mV. With them and the present ladder the kick (vtmon at
 150 MHz, vtune 10 mV beyond the threshold) moves vthi by 4.0 to 7.3 mV and vtlo by 3.3 to 7.4 mV peak to
-peak, against 4.3 to 9.7 and 5.4 to 12.6 mV with the former ladder (transistors (schematic), runs
-/work/runs/bias19/chk).
+peak, against 4.3 to 9.7 and 5.4 to 12.6 mV with the former ladder (transistors (schematic), a design
+deck not kept in the repository, on the tree of commit 3e5f58f, where this was written).
 Wire loads: the cell is drawn, so its own wiring comes from its layout's extraction and this schematic
 holds no wire-load capacitor of its own (the former estimates, 10 fF on each of vbn, vbp, vbtail, vmid,
 vthi and vtlo, are gone; each was under 1% of the 1.2 pF decap on its net); the nets between cells keep

@@ -113,36 +113,42 @@ nsum sits -2 to +32 mV from vbn (0.34 to 0.44 V over the corners; vqbp 0.55 to 0
 Static phase error (benches/pump.py, ten mismatch samples at each corner, seeds 1 to 10, icp 3, worst
 of vtlo, vmid, vthi), with the detector of xschem/pfd.sch (its semi-static flops): typical -17.47 to
 +9.08 ps (worst sample 9), slow -25.23 to +17.01 ps (worst sample 9), fast -12.88 to +7.92 ps (worst
-sample 9), against the row's 30 ps; every sample's filter input within 7.2 mV of its hold (runs
-/work/runs/w25-cp2/spe/now/CORNER_sN, 41 to 129 s each). Without mismatch at the other temperature
-ends: typical -40 C +1.82 ps, typical 105 C -6.69 ps, slow -40 C +5.95 ps, fast 105 C -7.34 ps (runs
-/work/runs/w25-cp2/spe/now/CORNER_TT). With the former detector of kit flops the same pump gave
-typical -12.97 to +4.01, slow -16.83 to +8.16, fast -9.07 to +3.63 ps (worst sample 6 each; runs
-/work/runs/w25-cp/spe/CORNER_sN; sample numbers do not pair across detectors, as the detector's device
+sample 9), against the row's 30 ps; every sample's filter input within 7.2 mV of its hold (`python3
+benches/pump.py --corner CORNER --seed N --rundir DIR` on the tree of commit bd776db, where this was
+written, 41 to 129 s each). Without mismatch at the other temperature ends: typical -40 C +1.82 ps,
+typical 105 C -6.69 ps, slow -40 C +5.95 ps, fast 105 C -7.34 ps (`python3 benches/pump.py --corner
+CORNER --temp T --rundir DIR`, the same tree). With the former detector of kit flops the same pump gave
+typical -12.97 to +4.01, slow -16.83 to +8.16, fast -9.07 to +3.63 ps (worst sample 6 each; `python3
+benches/pump.py --corner CORNER --seed N --rundir DIR` on the tree of commit 462eea8, where that was
+written; sample numbers do not pair across detectors, as the detector's device
 count changes every later device's mismatch draw); before this pump's redesign +6.9 to +23.9 ps
 (slow, sample 8, the sign-off run of commit 21e6b38). The figures of this paragraph so far come from
 before the cell was drawn (CKND 1.35u, a 5 fF estimated wire load on out). With CKND 2u and no wire
-load (transistors, schematic; the same bench through signoff sim, runs /work/runs/w6-cp/spe_sch_slow
-and spe_sch_fast): slow -23.93 to +18.07 ps, fast -12.46 to +8.25 ps (worst sample 9 each); without
-mismatch, vtlo / vmid / vthi: slow +2.26 / -1.87 / -4.22 ps, fast -0.79 / -2.18 / -2.50 ps (runs
-/work/runs/w6-cp/nom/sch_CORNER).
+load (transistors, schematic; the same bench through `signoff sim signoff/pll.toml pump --corner
+CORNER` on the tree of commit 8f21e85): slow -23.93 to +18.07 ps, fast -12.46 to +8.25 ps (worst sample
+9 each); without mismatch, vtlo / vmid / vthi: slow +2.26 / -1.87 / -4.22 ps, fast -0.79 / -2.18 /
+-2.50 ps (`python3 benches/pump.py --corner CORNER --rundir DIR`, the same tree).
 Layout: layout/cp.tcl (Magic; signoff/cp.toml's drc, lvs and pex pass; 33874 um2). On the netlist
 signoff extracts from it (extracted layout, capacitance only: 1399 fF of wiring, out 41, pcs 28, ncs 20,
 xn 11 fF; 213 PSP instances, one a finger, against the schematic's 82) the same bench gave slow
 -25.36 to +9.50 ps (worst sample 9), fast -10.17 to +12.95 ps (worst sample 2), every sample ran
-(runs /work/runs/w6-cp/spe3_ext_CORNER); without mismatch slow -3.13 / -5.76 / -7.58 ps, fast +0.18 /
-+0.77 / +2.99 ps (runs
-/work/runs/w6-cp/nom4/ext_CORNER). Fast sample 9's filter input opened its window 8.0 mV off the hold
-at vthi, at the bench's limit (on the schematic 6.7 mV): xn's wiring costs the start pulse charge, and
-two earlier placements with more of it stopped there (notes/cp-layout-static-phase-error.md). pump_dc
+(`signoff sim` of the pump bench at CORNER through a copy of signoff/pll.toml with the pump's layout
+listed, not kept in the repository, on the tree of commit beabe15, where this was written); without
+mismatch slow -3.13 / -5.76 / -7.58 ps, fast +0.18 / +0.77 / +2.99 ps (`python3 benches/pump.py
+--corner CORNER --cells DIR` with that netlist, the same tree). Fast sample 9's filter input opened
+its window 8.0 mV off the hold at vthi, at the bench's limit (on the schematic 6.7 mV): xn's wiring
+costs the start pulse charge, and two earlier placements with more of it stopped there
+(notes/cp-layout-static-phase-error.md). pump_dc
 on the extracted layout gives the table above to the digits shown at every corner and temperature
-(run /work/runs/w6-cp/so_full3).
+(`signoff run signoff/cp.toml` on the tree of commit beabe15).
 The pump_dc table above comes from design runs on this schematic's netlist at each corner at -40 and
-105 C, rerun with the bias cell as drawn, the same figures to the digits shown (runs
-/work/runs/w25-cp/pdc/now/CORNER.TEMP).
+105 C, rerun with the bias cell as drawn, the same figures to the digits shown (`python3
+benches/pump_dc.py --corner CORNER --temp T --rundir DIR` on the tree of commit 462eea8, where this was
+written).
 With the bias cell (transistors, schematic; the bias cell as drawn, its outputs into the pump's bias pins;
-up or dn held on, or both off for the idle leak, the output held at 0.35, 0.6 and 0.85 V; run
-/work/runs/w25-cp/sat/now, script satleak.py there): pump current at icp 3, 0.6 V (mean of up and down),
+up or dn held on, or both off for the idle leak, the output held at 0.35, 0.6 and 0.85 V; a design
+script not kept in the repository, on the tree of commit 59333a0, where this was written): pump current
+at icp 3, 0.6 V (mean of up and down),
 worst saturation margin vds - vdsat (PSP's vdss) of each current device while on, over icp 3 and 4 and
 0.35 to 0.85 V (mV; the worst at 0.35 V but where noted), and idle current into out at 0.35 / 0.85 V (icp
 3; icp 4 about twice):

@@ -17,11 +17,13 @@ vtlo is smaller at every corner (below). ha falls when vtune > vthi and sets a k
 (XHS/XHR): hi = 1 until hb falls. ha and hb enter the latch at the nand2's B input (the nmos at vss),
 whose gate capacitance does not depend on the latch's state: on the A input (the nmos at the output),
 as in the former cell, ha and hb were loaded unequally by the held state, and the comparator kept its
-last decision until vtune was 12.6 to 13.7 mV past vthi (typical, 27 C, a ramp of vtune,
-/work/runs/w25-pfd/explore/ramp_base_typical), so vtune 10 mV above vthi read hi = 0 at typical 105 C
-and 10 mV below it read hi = 1 at fast, -40 and 105 C (/work/runs/w25-pfd/vtchk/base_*).
+last decision until vtune was 12.6 to 13.7 mV past vthi (typical, 27 C, a ramp of vtune in a design
+deck not kept in the repository, on the cell as it stood before commit 232ed2e), so vtune 10 mV above
+vthi read hi = 0 at typical 105 C and 10 mV below it read hi = 1 at fast, -40 and 105 C (the check deck
+below with that cell).
 MH3-MH6 2u (from 1u): a little less mismatch offset (mismatch samples 1 and 3 at typical: hi's
-threshold -10.3 and +16.7 mV, against -13.0 and +18.4 with 1u; /work/runs/w25-pfd/vtramp).
+threshold -10.3 and +16.7 mV, against -13.0 and +18.4 with 1u; vtune ramps in a design deck not kept in
+the repository, on the tree of commit 232ed2e, where this was written).
 lo = vtune < vtlo (drawn below): the complementary StrongARM with a pmos input pair (ML1 vtune, ML2
 vtlo, 4u/0.5u; inputs near vtlo, 0.48 to 0.53 V over the corners, low for an nmos pair), tail MLT (gate
 clkb from a kit inv_1, XCKB), cross-coupled ML3/ML4 (pmos) and ML5/ML6 (nmos), nmos precharge MLP0/MLP1
@@ -41,8 +43,10 @@ and the edges that the check deck caught took 76 to 127 ps (20-80%; 20 to 39 ps 
 Checked with the monitor's check deck (benches/vtmon_check.spice: the reference input's driver, the bias
 cell, the loop filter's vtune node, kit inv_1 loads) at every corner at -40 and 105 C, vtune 10 mV
 either side of each threshold: every decision right; kick peak to peak 2.7 to 5.3 mV on vthi, 2.7 to
-6.8 mV on vtlo, 4.7 to 9.5 mV on vtune (/work/runs/w25-pfd/vtchk/final_*), against 4.0 to 7.3, 3.3 to
-7.4 and 6.5 to 12.0 mV with the former cell in the same deck (/work/runs/w25-pfd/vtchk/base_*).
+6.8 mV on vtlo, 4.7 to 9.5 mV on vtune (`python3 tools/sim.py CORNER benches/vtmon_check.spice DIR`,
+the other temperature end through sim.prepare, on the tree of commit 232ed2e, where this was written),
+against 4.0 to 7.3, 3.3 to 7.4 and 6.5 to 12.0 mV with the former cell in the same deck (as it
+stood before commit 232ed2e).
 vtune sees only the gates of MH1 and ML1 (l=0.5u for offset): the kick is the charge of their gate
 capacitance as the internal nodes swing, returned at the next edge (no net charge per cycle).
 Figures are transistors (schematic).} 860 -1160 0 0 0.3 0.3 {}
