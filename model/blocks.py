@@ -66,8 +66,9 @@ start), their sum, the wall time, and what each figure was read from.
    then each level held PUMP_WINDOW and read at its end (within 4e-6 of the currents that a DC sweep
    reached by gmin stepping gave, but 49e-6 at 0.4 V on the down side at the low codes, where the sink's
    cascode leaves saturation; slow, -40 C); both currents positive. The overlap: pfd,
-   cp, lpf and bias as in the pump bench (150 MHz ref and fb from pulse sources with 40 ps edges
-   through 50 ohm into kit inverters), zero offset; the time both up and dn are above vdd/2 in each
+   cp and bias as in the pump bench (150 MHz ref and fb from pulse sources with 40 ps edges
+   through 50 ohm into kit inverters), the pump output held at vdd/2 by a source, the deck powered
+   up (power_up), zero offset; the time both up and dn are above vdd/2 in each
    reference cycle, averaged over the measured cycles.
 3. Filter: an .ac run of the lpf cell alone, driven by an AC current into `in` (its DC level set by a
    1 Tohm resistor from vdd/2, included in the fit), 1 kHz to 300 MHz; a least-squares fit of R1, C1,
@@ -1131,9 +1132,16 @@ def pump_currents(table, codes):
     return vout, up, dn
 
 
-def overlap_deck(header, netlist, cells_text, vdd, icp=3, temp=None):
+def overlap_deck(header, netlist, cells_text, vdd, icp=3, temp=None, start=None):
+    """The detector's overlap deck: ref and fb edges together through kit inverters, the pump at ICP on
+    its bias cell, its output held at vdd/2 by a source (as the pump current deck holds it; the loop
+    locks near there), the deck powering up (START: power_up's lines, by default its first steps).
+    Its operating point is its own switch-on, as for the pump decks: from a start run's state, Newton's
+    iterations failed at typical, 105 C (the filter then held by .ic at vdd/2 against the start state's
+    0.15 V), and with the start run's output held at vdd/2 they failed at typical 27 C, slow -40 C and
+    fast 27 and -40 C; ngspice fell back to gmin stepping in each."""
     cp_ports, bias_ports = subckt_ports(cells_text, "cp"), subckt_ports(cells_text, "bias")
-    pfd_ports, lpf_ports = subckt_ports(cells_text, "pfd"), subckt_ports(cells_text, "lpf")
+    pfd_ports = subckt_ports(cells_text, "pfd")
     t2 = PFD_T0 + (OVERLAP_SETTLE + OVERLAP_CYCLES + 0.5) * PERIOD
     nets = cp_nets(cp_ports, icp, False, False, "cpout")
     nets.update({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"})
@@ -1149,12 +1157,10 @@ def overlap_deck(header, netlist, cells_text, vdd, icp=3, temp=None):
              instance("xbias", "bias", bias_ports, bias_nets()),
              instance("xpfd", "pfd", pfd_ports, {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
                                                  "dnb": "dnb", "vdd": "vdd", "vss": "0"}),
-             instance("xcp", "cp", cp_ports, nets),
-             instance("xlpf", "lpf", lpf_ports, {"in": "cpout", "vtune": "vtune", "vss": "0"}),
+             instance("xcp", "cp", cp_ports, nets), f"vhold cpout 0 {vdd / 2:.4f}",
              "xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8", "rtail vdd tailx 1k",
-             f".ic v(cpout)={vdd / 2:.4f} v(xlpf.z)={vdd / 2:.4f} v(vtune)={vdd / 2:.4f}",
              ".options method=trap reltol=1e-3 chgtol=1e-16",
-             ".control", *control_head(temp), "set wr_singlescale", "save up dn",
+             ".control", *control_head(temp), *(power_up() if start is None else start), "set wr_singlescale", "save up dn",
              f"tran 5p {t2:.6e} 0 10p", "wrdata overlap.txt v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -1198,11 +1204,23 @@ def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""
     result() gives the pump section."""
     names = (f"pump_i{tag}", f"overlap{tag}")
     currents = runner.submit(names[0], pump_current_deck(header, netlist, cells_text, ICP_CODES, temp), start=False)
-    overlap = runner.submit(names[1], overlap_deck(header, netlist, cells_text, vdd, temp=temp), outputs=("overlap.txt",))
+    def overlap_text(j):
+        return overlap_deck(header, netlist, cells_text, vdd, temp=temp, start=power_up(*START_RUNS[j]))
+    overlap = runner.submit(names[1], overlap_text(0), outputs=("overlap.txt",), start=False)
+
+    def overlap_file():
+        # the first switch-on that finishes: a "timestep too small" moves on to START_RUNS' next steps
+        def attempt(j):
+            if j == 0:
+                overlap.result()
+                return names[1]
+            runner.run(f"{names[1]}_s{j}", overlap_text(j), outputs=("overlap.txt",), start=False)
+            return f"{names[1]}_s{j}"
+        return runner.path(switched_on(attempt, "the overlap deck" + tag), "overlap.txt")
 
     def read(_):
         vout, up, dn = pump_currents(pump_table(currents.result(), ICP_CODES), ICP_CODES)
-        data = read_table(runner.path(names[1], "overlap.txt"), 3)
+        data = read_table(overlap_file(), 3)
         t_from = PFD_T0 + (OVERLAP_SETTLE - 0.25) * PERIOD
         per = overlap_per_cycle(data[:, 0], data[:, 1], data[:, 2], vdd / 2, t_from, PERIOD, OVERLAP_CYCLES)
         if max(per) - min(per) > 0.05 * max(per):

@@ -805,3 +805,17 @@ def test_switched_on_moves_to_the_next_steps_only_on_a_step_failure():
     with pytest.raises(blocks.BlockError, match="singular"):         # another failure is not retried
         blocks.switched_on(attempt(1, "ngspice reported 'Warning: singular matrix' on d.sp"), "a deck")
     assert calls == [0]
+
+
+def test_overlap_deck_powers_up_with_the_pump_output_held_and_no_filter_ic():
+    cells = (".subckt cp up upb dn dnb icp[3] icp[2] icp[1] icp[0] preset vbn vbp vmid out vdd vss\n.ends\n"
+             ".subckt bias pd vbn vbp vbtail vmid vthi vtlo vdd vss\n.ends\n"
+             ".subckt pfd ref fb up upb dn dnb vdd vss\n.ends\n")
+    text = blocks.overlap_deck("h.spice", "n.spice", cells, 1.2, temp=105)
+    lines = text.splitlines()
+    assert "vhold cpout 0 0.6000" in lines and not any(l.lower().startswith((".ic", ".nodeset")) for l in lines)
+    assert "xlpf" not in text and "rshunt" not in text
+    head = lines.index(".control")
+    assert lines[head + 1:head + 5] == ["set num_threads=1", "option temp=105", *blocks.power_up()]
+    later = blocks.overlap_deck("h.spice", "n.spice", cells, 1.2, start=blocks.power_up(*blocks.START_RUNS[2]))
+    assert blocks.power_up(*blocks.START_RUNS[2])[1] in later.splitlines()
