@@ -15,8 +15,8 @@ operating point either by Newton from the state of its own start run (run_starte
 switched on from 0 V and run for 300 ns, its node voltages the iteration's start), or, for the pump and
 bias cell decks, where no Newton iteration converged even from there, as the end of its own power-up
 (power_up), its figures read after OP_SETTLE. No deck sets a shunt from its nodes to ground. (These are
-the rules of measure()'s Runner, a strict one; a Runner made without strict runs its decks as before,
-for the noise estimate's decks, tools/loop_noise.py and tools/vco_noise.py, which are not these.)
+the rules of measure()'s Runner, a strict one, and of the noise estimate's, model/noise.py's; a Runner
+made without strict runs its decks as they are, a fallback kept as a note.)
 
 Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
 and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
@@ -422,8 +422,8 @@ class Runner:
 
     STRICT (the block measurements, measure()): each deck runs after its start run (run_started) unless
     submitted with start=False (a deck that powers up), and a singular matrix or a gmin or source
-    stepping fallback fails it. Otherwise each deck runs as it is, and such lines are kept in notes[NAME]
-    (the former behaviour, for the decks of the noise estimate, which are not the block measurements)."""
+    stepping fallback fails it (the block measurements and the noise estimate). Otherwise each deck runs
+    as it is, and such lines are kept in notes[NAME]."""
 
     def __init__(self, rundir, jobs=1, strict=False):
         # absolute: each run's ngspice starts in RUNDIR/NAME, from where a relative SPICE_USERINIT_DIR

@@ -683,7 +683,9 @@ def measure_sources(params, header, netlist, rundir, vdd, jobs=None, icp_table=N
     nband, nfine = vco_widths()
     seconds = {}
     t0 = time.time()
-    with blocks.Runner(Path(rundir) / "noise", blocks.block_jobs() if jobs is None else jobs) as runner:
+    # strict: each deck reaches its operating point without ngspice's fallbacks (a singular matrix or gmin
+    # or source stepping fails the estimate), as the two tools start each deck
+    with blocks.Runner(Path(rundir) / "noise", blocks.block_jobs() if jobs is None else jobs, strict=True) as runner:
         with ThreadPoolExecutor(max_workers=2) as pool:
             fv = pool.submit(vco_noise.measure, runner, header, netlist, vdd, op["temp_c"], op["band"], op["fine"],
                              op["vtune_v"], nband, nfine)

@@ -455,3 +455,105 @@ def test_load_deck_puts_its_start_lines_ahead_of_the_operating_point():
     k = lines.index("op")
     assert lines[k - 2:k] == start and lines.index(".control") < k - 2
     assert [line for line in lines if line not in start] == plain
+
+
+# ---------------------------------------------------------------- operating points without fallbacks
+
+START = ["option method=gear", "optran 0 0 0 1e-09 3e-07 0"]
+PFD_CELLS = CELLS + ".subckt pfd ref fb up upb dn dnb vdd vss\n.ends\n.subckt lpf in vtune vss\n.ends\n"
+
+
+def test_decks_with_the_pump_put_their_start_lines_ahead_of_the_first_analysis():
+    """START (power_up) stands after the control head and ahead of the first op, .noise or tran; without
+    START each deck is as before; the detector's transient keeps trapezoidal integration after it."""
+    grid = [1e4, 1e5, 1e6]
+    makers = {
+        "pump": lambda st: ln.pump_deck("h.spice", "c.spice", CELLS, 3, 0.537, grid, True, start=st),
+        "idle": lambda st: ln.idle_deck("h.spice", "c.spice", PFD_CELLS, 3, 0.537, grid, start=st),
+        "switch": lambda st: ln.switch_deck("h.spice", "c.spice", CELLS, 1.14, 3, [0.537, 0.48], start=st),
+        "pfd": lambda st: ln.pfd_deck("h.spice", "c.spice", PFD_CELLS, 1.14, 3, 0.537, 2e-9, ["v(up)"],
+                                      start=[*st, "option method=trap"] if st else ()),
+    }
+    for what, make in makers.items():
+        lines, plain = make(START).splitlines(), make(()).splitlines()
+        first = min(k for k, line in enumerate(lines) if line.split() and line.split()[0] in ("op", "noise", "tran"))
+        assert lines.index(".control") < lines.index(START[0]) < lines.index(START[1]) < first, what
+        assert [line for line in lines if line not in START and line != "option method=trap"] == plain, what
+    pfd = makers["pfd"](START).splitlines()
+    assert pfd.index(START[1]) < pfd.index("option method=trap") < next(k for k, l in enumerate(pfd) if l.startswith("tran "))
+    assert ".options method=trap rshunt=1e12" in pfd
+
+
+def test_div_deck_starts_from_its_power_down():
+    cells = CELLS + ".subckt pfd ref fb up upb dn dnb vdd vss\n.ends\n"
+    run = ln.div_deck("h.spice", "c.spice", cells, 1.14, 3.6e9, 8, 5e-9, ["v(fb)"]).splitlines()
+    down = ln.div_deck("h.spice", "c.spice", cells, 1.14, 3.6e9, 8, 5e-9, ["v(fb)"], power_down=True).splitlines()
+    assert "vpd pd 0 0" in run and "vpd pd 0 {vdd}" in down
+    assert [line for line in run if not line.startswith("vpd ")] == [line for line in down if not line.startswith("vpd ")]
+    assert any(line.startswith("xbuf inp inn pd ") for line in run)
+    div = next(line for line in run if line.startswith("xdiv "))
+    assert " pd " in f" {div} "
+
+
+class FakeRunner:
+    """Runs nothing: each run's text is kept; a name in FAIL raises its message."""
+    strict = True
+
+    def __init__(self, fail):
+        self.fail, self.texts = dict(fail), {}
+
+    def run(self, name, text, outputs=(), start=None):
+        assert start is False
+        self.texts[name] = text
+        if name in self.fail:
+            raise ln.blocks.BlockError(self.fail[name])
+        return f"ran {name}"
+
+
+def test_powered_runs_the_next_steps_after_a_timestep_too_small_and_names_the_run():
+    runner = FakeRunner({"d": "ngspice reported 'doAnalyses: TRAN:  Timestep too small' on d.sp"})
+    run, out = ln.powered(runner, "d", lambda st: "\n".join(["* deck", *st, "op"]), ("x.raw",))
+    assert (run, out) == ("d_s1", "ran d_s1")
+    assert f"optran 0 0 0 {ln.SWITCH_ON_STEPS[1]:.4g} {ln.SWITCH_ON_STOP:.4g} 0" in runner.texts["d_s1"]
+    assert f"optran 0 0 0 {ln.SWITCH_ON_STEPS[0]:.4g} {ln.SWITCH_ON_STOP:.4g} 0" in runner.texts["d"]
+    # the switch-on outlasts the bias cell's start (about 1 us): 300 ns left it unstarted
+    assert ln.SWITCH_ON_STOP >= 2e-6 and all(step <= ln.SWITCH_ON_STOP / 100 for step in ln.SWITCH_ON_STEPS)
+    # any other failure (a fallback among them) is raised at once, with no further tries
+    runner = FakeRunner({"d": "ngspice reported 'Note: Starting dynamic gmin stepping' on d.sp"})
+    with pytest.raises(ln.blocks.BlockError, match="gmin"):
+        ln.powered(runner, "d", lambda st: "\n".join(["* deck", *st, "op"]))
+    assert list(runner.texts) == ["d"]
+
+
+def fake_ngspice(folder, body):
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("line", ["Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                                  "Warning: singular matrix:  check node xcp.n1"])
+def test_a_fallback_in_a_noise_deck_fails_it(tmp_path, line):
+    """A strict Runner (the estimate's): a deck whose operating point came by a fallback raises, though
+    ngspice went on to write its output."""
+    import os
+    bin_dir = fake_ngspice(tmp_path / "bin", f"echo '{line}'\necho 'Note: Dynamic gmin stepping completed'\n"
+                                             "echo 'i(vs) = 1e-6'\necho x > pump.raw\n")
+    runner = ln.blocks.Runner(tmp_path / "run", strict=True)
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    with pytest.raises(ln.blocks.BlockError, match="(stepping|singular)"):
+        ln.powered(runner, "loopn_pump_on", lambda st: "\n".join(["* deck", ".control", *st, "op", ".endc", ".end"]),
+                   ("pump.raw",))
+
+
+def test_measure_needs_a_strict_runner(tmp_path):
+    class Runner:
+        rundir = tmp_path
+        strict = False
+
+        def run(self, *args, **kwargs):
+            raise AssertionError("no run may start")
+    with pytest.raises(ln.LoopNoiseError, match="strict"):
+        ln.measure(Runner(), ".temp 105\n.param vdd=1.14\n", "* cells\n", 1.14, 105.0, 3, 0.6, [1e4, 1e5])

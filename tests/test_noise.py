@@ -611,3 +611,35 @@ def test_estimate_refuses_noise_measured_at_another_operating_point(monkeypatch)
     other = dict(same, op=dict(op, band=28))
     with pytest.raises(noise.NoiseError):
         noise.estimate({}, "h", "n", "r", 1.14, measured=other)
+
+
+def test_the_noise_decks_run_in_a_strict_runner_and_a_fallback_fails_the_estimate(monkeypatch, tmp_path):
+    """measure_sources' Runner is strict: a deck whose operating point came by gmin stepping fails the
+    estimate (a fake ngspice that prints the fallback and goes on), and each tool sees strict=True."""
+    import os
+    op = {"band": 27, "fine": 8, "icp": 3, "vtune_v": 0.54, "temp_c": 105.0}
+    monkeypatch.setattr(noise, "operating_point", lambda params, icp_table=None: dict(op))
+    monkeypatch.setattr(noise, "vco_widths", lambda: (5, 4))
+    monkeypatch.setattr(noise, "drift_window", lambda params: (0.48, 0.67))
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Note: Starting dynamic gmin stepping'\n"
+                    "echo 'Note: Dynamic gmin stepping completed'\necho x > out.txt\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    seen = []
+
+    def tool(name):
+        def measure(runner, *args, **kwargs):
+            seen.append((name, runner.strict))
+            runner.run(name, "* deck\n.control\nop\n.endc\n.end\n", ("out.txt",), start=False)
+            return {"seconds": 0}
+        return types.SimpleNamespace(measure=measure)
+    monkeypatch.setattr(noise, "_modules", lambda: [tool("vn_deck"), tool("loopn_deck")])
+    (tmp_path / "h.spice").write_text(".temp 105\n")
+    (tmp_path / "n.spice").write_text("* cells\n")
+    import blocks
+    with pytest.raises(blocks.BlockError, match="gmin"):
+        noise.measure_sources({}, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "run", 1.14, jobs=1)
+    assert seen and all(strict is True for _, strict in seen)

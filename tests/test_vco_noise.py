@@ -276,12 +276,12 @@ def test_read_noise(tmp_path):
 
 
 def test_printed_sections():
-    text = "junk\n@@phase 0\ni(vx0) = 1.5e-3\ni(vx1) = -2e-6\n@@phase 1\ni(vx0) = 2.5e-3\ni(vx1) = 3e-6\n"
-    assert vn.read_forcing(text, 2, 2) == [[1.5e-3, -2e-6], [2.5e-3, 3e-6]]
+    text = "junk\n@@phase 0\nv(a) = 1.5e-3\nv(b) = -2e-6\n@@phase 1\nv(a) = 2.5e-3\nv(b) = 3e-6\n"
+    sec = vn.split_marked(text, "@@phase")
+    assert sorted(sec) == ["0", "1"]
+    assert [vn.printed(sec[m], "v(a)") for m in "01"] == [1.5e-3, 2.5e-3] and vn.printed(sec["1"], "v(b)") == 3e-6
     with pytest.raises(vn.BlockError):
-        vn.read_forcing(text, 3, 2)                                  # a phase missing
-    with pytest.raises(vn.BlockError):
-        vn.read_forcing(text.replace("i(vx1) = 3e-6", ""), 2, 2)     # a value missing
+        vn.printed(sec["0"].replace("v(b) = -2e-6", ""), "v(b)")    # a value missing
     with pytest.raises(vn.BlockError):
         vn.printed("x = 1\nx = 2\n", "x")                           # printed twice
 
@@ -375,11 +375,18 @@ def test_plan_on_the_project_cells(tmp_path):
     assert "vt vtune 0 dc 0.560000\n" in deck and "hvt ivt 0 vt 1" in deck
     sine = plan.tran_deck("t", 1e-9, 1e-12, vtune_sine=0.01)
     assert f"vt vtune 0 dc 0.560000 sin(0.560000 0.01 {vn.VT_SINE_HZ:.6e} 0 0 0)" in sine
-    states = [{n: 0.5 for n in plan.state_nodes()} for _ in range(3)]
-    force = plan.forced_deck(states)
-    assert force.count("\nop\n") == 3 and "> force.txt" in force and "xcoil" not in force
-    run = plan.forced_deck(states, [[1e-6] * len(forced)] * 3, 3.6e9)
+    states = [{n: 0.5 + 0.01 * m for n in plan.state_nodes()} for m in range(3)]
+    run = plan.forced_deck(states, 3.6e9)
     assert run.count("setplot noise1") == 5 and run.count("destroy all\nnoise") == 5   # 3 phases, the coil twice
+    assert run.count("\nop\n") == 3 and "ops.txt" in run and "force.txt" not in run
+    # every forced node other than outp, outn and vbtail held through L_HOLD at its state, altered each phase
+    lines = run.splitlines()
+    for k, net in enumerate(forced):
+        assert f"vx{k} hx{k} 0 dc 0.5" in lines and f"lx{k} hx{k} {net} {vn.L_HOLD:g}" in lines
+        assert [line for line in lines if line.startswith(f"alter vx{k} ")] == [f"alter vx{k} dc={v:.9g}" for v in (0.5, 0.51, 0.52)]
+    assert not any(line.startswith("ix") for line in lines) and "xcoil" not in run and "vfp outp 0 dc 0.5" in lines
+    probe = plan.forced_deck(states, 3.6e9, probes=["xcore.xm1", "vbtail"])
+    assert probe.count("ac lin 1") == 6 and "noise " not in probe and f"lx0 hx0 {forced[0]} {vn.L_HOLD:g}" in probe
 
 
 def test_header_and_netlist_as_paths_or_texts(tmp_path):
@@ -437,3 +444,40 @@ def test_pushing_is_the_central_difference_with_its_sign():
     for bad in ((math.nan, 3.6e9, 0.01), (3.6e9, 3.6e9, 0.0), (-1.0, 3.6e9, 0.01)):
         with pytest.raises(vn.BlockError):
             vn.pushing(*bad)
+
+
+def test_the_hold_is_open_at_the_flicker_frequency():
+    """The forced-state decks' DC hold: its admittance at F_LF is far below a 1 fF node's (a factor of 2 in
+    L_HOLD would still pass; an L_HOLD of 1 uH would not)."""
+    y_hold = 1 / (2 * math.pi * vn.F_LF * vn.L_HOLD)
+    assert y_hold < 1e-5 * (2 * math.pi * vn.F_LF * 1e-15)
+
+
+def test_measure_needs_a_strict_runner(tmp_path):
+    class Runner:
+        rundir = tmp_path
+        strict = False
+
+        def submit(self, *args, **kwargs):
+            raise AssertionError("no run may start")
+    with pytest.raises(vn.BlockError, match="strict"):
+        vn.measure(Runner(), ".temp 105\n", "* cells\n", 1.14, 105.0, 27, 8, 0.54, 5, 4)
+
+
+@pytest.mark.parametrize("start", [True, False])
+def test_a_fallback_in_a_vco_noise_deck_fails_it(tmp_path, start):
+    """The estimate's strict Runner: a deck whose operating point came by gmin stepping raises, run after
+    its start run (the transients) or as it is (the forced-state decks)."""
+    import os
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text('#!/bin/sh\ncase "$2" in *_start.sp) echo "Note: Transient op finished successfully"; '
+                    'echo "a = 0.5"; exit 0;; esac\n'
+                    "echo 'Note: Starting dynamic gmin stepping'\necho 'Note: Dynamic gmin stepping completed'\n"
+                    "echo x > ops.txt\n")
+    fake.chmod(0o755)
+    runner = vn.blocks.Runner(tmp_path / "run", strict=True)
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    with pytest.raises(vn.BlockError, match="gmin"):
+        runner.run("vn_noise", "* deck\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", ("ops.txt",), start=start)

@@ -88,6 +88,13 @@ sources at the rails), and carry the detector's 3 fF and the loop's 10 fF of wir
    draws a sample's mismatch device by device in the deck's order, so a sample here is that seed's
    draw of this deck, not the pump bench's draw of the same seed.
 
+Operating points: runner must be strict (model/blocks.py Runner(strict=True)): a singular matrix or a
+gmin or source stepping fallback fails the deck. The divider's transient runs after a start run of its
+power-down (run_started, its nodes held there through the operating point, as the block measurement's
+divider deck); every deck that holds the pump and its bias cell (1, 2, 3, 5, 6 and the detector's
+transient, 4b) takes its operating point as the end of its own switch-on (powered: model/blocks.py's
+power_up to SWITCH_ON_STOP, past the bias cell's start), as no Newton iteration reaches it.
+
 A failed run, an ngspice error word, a missing or garbled output raises LoopNoiseError (nothing is
 defaulted).
 
@@ -131,6 +138,15 @@ F_LOAD = 1e6              # Hz: the .ac of the loads on vtune and on the pump's 
 C_LOAD_MAX = 100e-12      # F: a node load beyond this is not a capacitance in farads
 REPORT_FREQS = (1e4, 1e5, 1e6, 1e7)
 FLICKER_WORDS = ("flicker", "1overf", "1/f")
+# The switch-on that is the operating point of each deck holding the pump and its bias cell (powered):
+# model/blocks.py's power_up run to SWITCH_ON_STOP in steps of SWITCH_ON_STEPS[j], the next steps tried
+# where one stops on "timestep too small" (blocks.switched_on). The bias cell starts in 0.7 to 1.0 us
+# (the note "Bias cell: vmid settled too slowly into the loop filter"), so the block measurement's
+# 300 ns (START_RUNS) leaves it unstarted: the pump's net current at slow, 105 C was -2.42 uA there
+# against +0.360 uA at its operating point; at 3 us, 10 ns steps, +0.35998021 uA, within 3e-7 of the
+# operating point that gmin stepping gave (and 10 us agreed within 4e-8 of that), 1.7 s an operating point.
+SWITCH_ON_STOP = 3e-6
+SWITCH_ON_STEPS = (1e-8, 5e-9, 2e-8, 2e-9)
 
 
 class LoopNoiseError(blocks.BlockError):
@@ -509,9 +525,11 @@ def noise_lines(out, tag, grid, plot):
     return [f"noise {out} vnin dec {n} {f0:.6e} {f1:.6e} 1", f"setplot noise{plot}", f"write {tag}.raw"]
 
 
-def pump_deck(header, netlist, cells_text, icp, vtune, grid, both_on, temp=None, noise=True):
+def pump_deck(header, netlist, cells_text, icp, vtune, grid, both_on, temp=None, noise=True, start=()):
     """The pump's output current (out held at VTUNE) with up and dn both on or idle: its .noise on GRID,
-    or with noise=False its operating point alone (the net current i(vs), up less down)."""
+    or with noise=False its operating point alone (the net current i(vs), up less down). START: control
+    lines ahead of the operating point (model/blocks.py's power_up: the operating point is the end of the
+    deck's own switch-on)."""
     vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     state = "up and dn on" if both_on else "idle"
     what = "output noise current" if noise else "net output current"
@@ -520,7 +538,7 @@ def pump_deck(header, netlist, cells_text, icp, vtune, grid, both_on, temp=None,
              *loop_around(cells_text, vco_ports, "vo", icp, both_on, both_on, "cpout"),
              "cw_cp cpout 0 {15f*cap_cpara}", "vs cpout vo 0", f"vo vo 0 {vtune:.6g}",
              "hs ns 0 vs 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
-             ".control", *blocks.control_head(temp), "set sqrnoise", "set filetype=ascii",
+             ".control", *blocks.control_head(temp), "set sqrnoise", "set filetype=ascii", *start,
              "op", "print i(vs)", *(noise_lines("v(ns)", "pump", grid, 1) if noise else []), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -550,17 +568,18 @@ def load_deck(header, netlist, cells_text, icp, vtune, temp=None, start=()):
     return "\n".join(lines) + "\n"
 
 
-def switch_deck(header, netlist, cells_text, vdd, icp, levels, temp=None):
+def switch_deck(header, netlist, cells_text, vdd, icp, levels, temp=None, start=()):
     """The pump's currents into out held at each of LEVELS (V), in one circuit (so one mismatch sample),
     as the loop holds the pump: at each level three operating points, up alone, down alone and both on,
     the switch drivers' inputs altered between them. Printed for level k: i_up_k (A, sourced), i_dn_k
-    (A, sunk), i_both_k (A, the net, up less down)."""
+    (A, sunk), i_both_k (A, the net, up less down). START: control lines ahead of the first operating
+    point (model/blocks.py's power_up: then every operating point is the end of its own switch-on)."""
     vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     cp_ports = _ports(cells_text, "cp")
     levels = [float(v) for v in levels]
     if not levels or not all(0 < v < vdd for v in levels):
         raise LoopNoiseError(f"switch_deck: levels {levels} must lie within 0..vdd")
-    ctl = [".control", *blocks.control_head(temp)]
+    ctl = [".control", *blocks.control_head(temp), *start]
     for k, v in enumerate(levels):
         ctl.append(f"alter vo dc={v:.6g}")
         for tag, up_on, dn_on, sign in (("i_up", True, False, ""), ("i_dn", False, True, "-"), ("i_both", True, True, "")):
@@ -617,7 +636,9 @@ def pump_samples(path=ROOT / "signoff/pll.limits.toml"):
     return tuple(range(1, rows[0]["samples"] + 1))
 
 
-def idle_deck(header, netlist, cells_text, icp, vtune, grid, temp=None):
+def idle_deck(header, netlist, cells_text, icp, vtune, grid, temp=None, start=()):
+    """vtune's noise from the filter and vbtail's from the bias cell, the pump idle, vtune's DC level held
+    through L_HOLD; START: control lines ahead of the operating point (as pump_deck's)."""
     vco_ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     lines = [f"* loop noise: vtune from the filter and vbtail from the bias cell, pump idle, icp {icp}, vtune {vtune:g} V",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
@@ -628,18 +649,20 @@ def idle_deck(header, netlist, cells_text, icp, vtune, grid, temp=None):
              f"* vtune's DC level held through {L_HOLD:g} H (a DC path only)",
              f"vh vh 0 {vtune:.6g}", "vhs vh vhx 0", f"lh vhx vtune {L_HOLD:g}",
              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
-             ".control", *blocks.control_head(temp), "set sqrnoise", "set filetype=ascii",
+             ".control", *blocks.control_head(temp), "set sqrnoise", "set filetype=ascii", *start,
              "op", "print i(vhs)", *noise_lines("v(vtune)", "vtune", grid, 1),
              *noise_lines("v(vbtail)", "vbtail", grid, 3), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=None):
+def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=None, power_down=False):
+    """The divider's fb edge (module docstring, 4a); with POWER_DOWN the same circuit with buf's and the
+    divider's pd high: the state its start run takes (model/blocks.py's divider deck starts so)."""
     ports = blocks.subckt_ports((ROOT / "spice/div.spice").read_text(), "div")
     width = blocks.bus_width(ports, "ratio")
     if not 0 <= ratio < 2 ** width:
         raise LoopNoiseError(f"ratio {ratio} does not fit the divider's {width} bits")
-    nets = {"clk": "clk", "pd": "0", "fb": "fb", "vdd": "vdd", "vss": "0"}
+    nets = {"clk": "clk", "pd": "pd", "fb": "fb", "vdd": "vdd", "vss": "0"}
     nets.update({f"ratio[{k}]": "one" if (ratio >> k) & 1 else "zero" for k in range(width)})
     pfd = {"ref": "zero", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}
     lines = [f"* loop noise: the divider's fb edge at {fin / 1e9:.4f} GHz, ratio {ratio}",
@@ -648,7 +671,9 @@ def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=
              "* the VCO stand-in: a differential sine about vdd through a source impedance, into buf",
              f"vsp sp 0 sin({{vdd}} {DIV_AMP} {fin:.6e} 0 0 0)", f"vsn sn 0 sin({{vdd}} {DIV_AMP} {fin:.6e} 0 0 180)",
              f"rsp sp inp {DIV_RSRC}", f"rsn sn inn {DIV_RSRC}",
-             "xbuf inp inn 0 clk clkb vdd 0 buf", "cw_clk clk 0 {10f*cap_cpara}", "cw_clkb clkb 0 {10f*cap_cpara}",
+             "* pd (buf's and the divider's) low: the logic's level; high only in the start run's deck",
+             f"vpd pd 0 {'{vdd}' if power_down else '0'}",
+             "xbuf inp inn pd clk clkb vdd 0 buf", "cw_clk clk 0 {10f*cap_cpara}", "cw_clkb clkb 0 {10f*cap_cpara}",
              blocks.instance("xdiv", "div", ports, nets),
              "* fb's loads in the loop: the detector, the logic's clock buffer, fb's wire",
              blocks.instance("xpfd", "pfd", _ports(cells_text, "pfd"), pfd),
@@ -660,14 +685,18 @@ def div_deck(header, netlist, cells_text, vdd, fin, ratio, tstop, vectors, temp=
     return "\n".join(lines) + "\n"
 
 
-def tran_control(temp, vectors, tstop, table):
-    """The .control block of a transient deck: save VECTORS, run to TSTOP, write them to TABLE."""
-    return [".control", *blocks.control_head(temp), "set wr_singlescale", "save " + " ".join(vectors),
+def tran_control(temp, vectors, tstop, table, start=()):
+    """The .control block of a transient deck: save VECTORS, run to TSTOP, write them to TABLE; START:
+    control lines ahead of the transient (model/blocks.py's power_up: its operating point the end of the
+    deck's own switch-on)."""
+    return [".control", *blocks.control_head(temp), *start, "set wr_singlescale", "save " + " ".join(vectors),
             f"tran {TRAN_STEP:.3e} {tstop:.6e} 0 {TRAN_STEP:.3e}",
             f"wrdata {table} " + " ".join(vectors), "quit", ".endc", ".end"]
 
 
-def pfd_deck(header, netlist, cells_text, vdd, icp, vtune, tstop, vectors, temp=None):
+def pfd_deck(header, netlist, cells_text, vdd, icp, vtune, tstop, vectors, temp=None, start=()):
+    """The detector's up and dn edges (module docstring, 4b); START: control lines ahead of the transient
+    (as tran_control's)."""
     cp_ports = _ports(cells_text, "cp")
     nets = blocks.cp_nets(cp_ports, icp, False, False, "cpout")
     nets.update({"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"})
@@ -700,7 +729,7 @@ def pfd_deck(header, netlist, cells_text, vdd, icp, vtune, tstop, vectors, temp=
              f".ic v(xpfd.bu)={vdd:.6g} v(xpfd.bd)={vdd:.6g} v(xpfd.su)=0 v(xpfd.sd)=0 "
              f"v(xpfd.au)={vdd:.6g} v(xpfd.ad)={vdd:.6g}",
              ".options method=trap rshunt=1e12",
-             *tran_control(temp, vectors, tstop, "pfd_tran.txt")]
+             *tran_control(temp, vectors, tstop, "pfd_tran.txt", start)]
     return "\n".join(lines) + "\n"
 
 
@@ -715,6 +744,20 @@ def _spectra_of(path, groups, grid):
     top = [[d, *[float(x) for x in on_grid(freq, s, [f for f in REPORT_FREQS if freq[0] <= f <= freq[-1]] or [grid[0]])]]
            for d, s in ranked[:8]]
     return out, {"top_at_report_freqs": top}
+
+
+def powered(runner, name, make, outputs=()):
+    """Run deck NAME whose operating point is the end of its own switch-on: MAKE(START) gives its text with
+    START (model/blocks.py's power_up to SWITCH_ON_STOP in steps of SWITCH_ON_STEPS[0]) ahead of its
+    operating point; a switch-on that stops on "timestep too small" runs again in the next steps as NAME_sJ
+    (model/blocks.py's switched_on, as its node-load decks). Returns (the run that finished, its output)."""
+    if len(SWITCH_ON_STEPS) != len(blocks.START_RUNS):
+        raise LoopNoiseError("SWITCH_ON_STEPS needs one step for each of model/blocks.py's START_RUNS tries")
+
+    def attempt(j):
+        run = name if j == 0 else f"{name}_s{j}"
+        return run, runner.run(run, make(blocks.power_up(SWITCH_ON_STEPS[j], SWITCH_ON_STOP)), outputs, start=False)
+    return blocks.switched_on(attempt, f"deck {name}")
 
 
 def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=None):
@@ -736,40 +779,60 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=No
         raise LoopNoiseError(f"vdd {vdd} is not the header's one .param vdd ({found})")
     if abs(blocks.header_temp(header_text) - temp) > 1e-9:
         raise LoopNoiseError(f"temp_c {temp} differs from the header's .temp {blocks.header_temp(header_text)}")
+    if not getattr(runner, "strict", False):
+        raise LoopNoiseError("the loop noise decks need a strict Runner (an operating point fallback fails a deck)")
     fin = N_OP * FREF
     ratio = N_OP - 16
     div_vec = stage_vectors(DIV_STAGES)
     pfd_vec = stage_vectors(PFD_UP + PFD_DN)
     div_stop = DIV_SETTLE + (blocks.DIV_FIRST_MAX + 3) / fin
     pfd_stop = PFD_T0 + PFD_AFTER
-    decks = [
-        ("loopn_div", div_deck(header_path, netlist_path, cells_text, vdd, fin, ratio, div_stop, div_vec), ("div_tran.txt",)),
-        ("loopn_pfd", pfd_deck(header_path, netlist_path, cells_text, vdd, icp, vtune, pfd_stop, pfd_vec), ("pfd_tran.txt",)),
-        ("loopn_pump_on", pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, True), ("pump.raw",)),
-        ("loopn_pump_off", pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, False), ("pump.raw",)),
-        ("loopn_idle", idle_deck(header_path, netlist_path, cells_text, icp, vtune, grid), ("vtune.raw", "vbtail.raw")),
-        ("loopn_load", load_deck(header_path, netlist_path, cells_text, icp, vtune), ()),
+    # every operating point is reached without ngspice's fallbacks (runner must be strict): the divider's
+    # transient by Newton from its start run's state (run_started; started from its power-down, its nodes
+    # held there through the operating point, as the block measurement's divider deck), the decks that
+    # hold the pump and its bias cell as the end of their own switch-on (powered: no Newton iteration
+    # reaches their operating point, as in the block measurement; the detector's fell back to gmin
+    # stepping even from a start run's state)
+    newton_decks = [
+        ("loopn_div", div_deck(header_path, netlist_path, cells_text, vdd, fin, ratio, div_stop, div_vec), ("div_tran.txt",),
+         {"held": ("xdiv.",), "start_text": div_deck(header_path, netlist_path, cells_text, vdd, fin, ratio, div_stop,
+                                                      div_vec, power_down=True)}),
     ]
     seeds = pump_samples()
     levels = [float(vtune)] + [float(v) for v in (window or ())]
-    decks.append(("loopn_mm0", switch_deck(header_path, netlist_path, cells_text, vdd, icp, levels), ()))
+    powered_decks = [
+        # the detector's transient holds the pump and its bias cell too; the transient itself keeps the
+        # deck's trapezoidal integration (power_up's Gear is for the switch-on)
+        ("loopn_pfd", lambda st: pfd_deck(header_path, netlist_path, cells_text, vdd, icp, vtune, pfd_stop, pfd_vec,
+                                          start=[*st, "option method=trap"]), ("pfd_tran.txt",)),
+        ("loopn_pump_on", lambda st: pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, True, start=st), ("pump.raw",)),
+        ("loopn_pump_off", lambda st: pump_deck(header_path, netlist_path, cells_text, icp, vtune, grid, False, start=st), ("pump.raw",)),
+        ("loopn_idle", lambda st: idle_deck(header_path, netlist_path, cells_text, icp, vtune, grid, start=st), ("vtune.raw", "vbtail.raw")),
+        ("loopn_load", lambda st: load_deck(header_path, netlist_path, cells_text, icp, vtune, start=st), ()),
+        ("loopn_mm0", lambda st: switch_deck(header_path, netlist_path, cells_text, vdd, icp, levels, start=st), ()),
+    ]
     for seed in seeds:
         path = folder / f"loopn_header_seed{seed}.spice"
         path.write_text(mismatch_header(header_text, seed))
-        decks.append((f"loopn_mm{seed}", switch_deck(path, netlist_path, cells_text, vdd, icp, levels), ()))
+        powered_decks.append((f"loopn_mm{seed}", lambda st, path=path: switch_deck(path, netlist_path, cells_text, vdd, icp, levels,
+                                                                                 start=st), ()))
     with ThreadPoolExecutor(max_workers=LANES) as lanes:
-        futures = {name: lanes.submit(runner.run, name, text, outputs) for name, text, outputs in decks}
-        printed = {name: f.result() for name, f in futures.items()}
+        futures = {name: lanes.submit(lambda n=name, t=text, o=outputs, k=kw: (n, runner.run(n, t, o, start=True, **k)))
+                   for name, text, outputs, kw in newton_decks}
+        futures.update({name: lanes.submit(powered, runner, name, make, outputs) for name, make, outputs in powered_decks})
+        done = {name: f.result() for name, f in futures.items()}
+    run_of = {name: run for name, (run, _) in done.items()}     # the run that finished (powered: NAME or NAME_sJ)
+    printed = {name: out for name, (_, out) in done.items()}
     res = {"freq_hz": grid.tolist(), "vdd": float(vdd), "temp_c": temp, "icp": int(icp), "vtune_v": float(vtune)}
     details = {}
     for state in ("on", "off"):
         name = f"loopn_pump_{state}"
-        sums, det = _spectra_of(runner.path(name, "pump.raw"), {"cp": "xcp", "bias": "xbias"}, grid)
+        sums, det = _spectra_of(runner.path(run_of[name], "pump.raw"), {"cp": "xcp", "bias": "xbias"}, grid)
         res[f"pump_{state}"] = sums
         det["i_dc_a"] = blocks.print_values(printed[name], ("i(vs)",))["i(vs)"]
         details[f"pump_{state}"] = det
     # the on state's devices by class (module docstring, 1)
-    names, data = read_raw(runner.path("loopn_pump_on", "pump.raw"))
+    names, data = read_raw(runner.path(run_of["loopn_pump_on"], "pump.raw"))
     freq, white = device_spectra(names, data, white=True)
     _, flick = device_spectra(names, data, flicker=True)
     classes, table = device_classes(freq, white, flick, FREF, {"cp": "xcp", "bias": "xbias"})
@@ -782,17 +845,17 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=No
     currents = {seed: switch_currents(printed[f"loopn_mm{seed}"], len(levels)) for seed in (0,) + seeds}
     res["pump_mismatch"] = {"levels_v": levels, "nominal": currents[0],
                             "samples": {str(seed): currents[seed] for seed in seeds}}
-    sums, det = _spectra_of(runner.path("loopn_idle", "vtune.raw"), GROUPS, grid)
+    sums, det = _spectra_of(runner.path(run_of["loopn_idle"], "vtune.raw"), GROUPS, grid)
     res["lpf_vtune"] = {"lpf": sums["lpf"]}
     det["cp_and_bias_v2_per_hz"] = {"cp": sums["cp"], "bias": sums["bias"]}
     det["hold_current_a"] = blocks.print_values(printed["loopn_idle"], ("i(vhs)",))["i(vhs)"]
     details["lpf_vtune"] = det
-    sums, det = _spectra_of(runner.path("loopn_idle", "vbtail.raw"), {"bias": "xbias"}, grid)
+    sums, det = _spectra_of(runner.path(run_of["loopn_idle"], "vbtail.raw"), {"bias": "xbias"}, grid)
     res["vbtail"] = {"bias": sums["bias"]}
     details["vbtail"] = det
     div = path_jitter(blocks.read_table(runner.path("loopn_div", "div_tran.txt"), 1 + len(div_vec)),
                       div_vec, DIV_STAGES, vdd, DIV_SETTLE, temp)
-    pfd_table = blocks.read_table(runner.path("loopn_pfd", "pfd_tran.txt"), 1 + len(pfd_vec))
+    pfd_table = blocks.read_table(runner.path(run_of["loopn_pfd"], "pfd_tran.txt"), 1 + len(pfd_vec))
     up = path_jitter(pfd_table, pfd_vec, PFD_UP, vdd, PFD_T0, temp)
     dn = path_jitter(pfd_table, pfd_vec, PFD_DN, vdd, PFD_T0, temp)
     res["div_jitter_s"] = div["conservative_s"]
@@ -801,7 +864,8 @@ def measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=No
     res["pfd_jitter_charge_s"] = math.hypot(up["charge_s"], dn["charge_s"])
     res["jitter_stages"] = {"div": div["stages"], "pfd_up": up["stages"], "pfd_dn": dn["stages"]}
     res["details"] = details
-    res["run_seconds"] = {name: runner.seconds.get(name) for name, _, _ in decks}
+    res["run_seconds"] = {run: runner.seconds.get(run) for run in runner.seconds if run.startswith("loopn_")}
+    res["runs"] = run_of
     res["seconds"] = round(time.time() - started, 2)
     check_result(res)
     return res
@@ -910,7 +974,7 @@ def main(argv):
     entry = sim.corner(a.corner)
     header = (rundir / "header.spice").read_text()
     grid = np.logspace(4, math.log10(75e6), int(round(math.log10(75e6 / 1e4) * FREQ_PER_DEC)) + 1)
-    with blocks.Runner(rundir, jobs=LANES) as runner:
+    with blocks.Runner(rundir, jobs=LANES, strict=True) as runner:
         res = measure(runner, header, (rundir / "cells.spice").read_text(), float(entry["vdd"]),
                       blocks.header_temp(header), a.icp, a.vtune, grid.tolist(), window=a.window)
     (rundir / "loop_noise.json").write_text(json.dumps(res, indent=1) + "\n")

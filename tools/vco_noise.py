@@ -35,11 +35,12 @@ HEADER through RUNNER (model/blocks.py Runner), at most MAX_SIDE_BY_SIDE of them
    q_max = C_d A_d: A_d the reference's differential amplitude, C_d = q / dv_d the mean incremental
    differential capacitance, dv_d the kick's own step in v_d right after it (kick minus reference).
    The ISF's rms and dc are periodic trapezoid integrals over the sorted phases.
-3. vn_force (operating points) then vn_noise (.op, .noise): the cycle's states at N_PHASES
-   phases, each forced: outp, outn and vbtail by voltage sources at the state run's values, every node
-   of vco_core (the tail node) and every bank plate by voltage sources whose currents vn_force reads;
-   vn_noise replaces the internal ones by DC current sources of those currents (the nodes are then free
-   for the noise) and checks that the operating point returns to the forced voltages (NODE_TOL_V). The
+3. vn_noise (.op, .noise): the cycle's states at N_PHASES phases, each forced: outp, outn and vbtail by
+   voltage sources at the state run's values, every node of vco_core (the tail node) and every bank plate
+   by a voltage source at its value through L_HOLD, a DC path only (open above DC, so the nodes are free
+   for the noise); each operating point is then the forced state itself, which Newton reaches directly
+   (with the nodes fed by DC current sources of the forcing currents instead, as before, every operating
+   point fell back to gmin stepping), and vn_noise checks that it holds the forced voltages (NODE_TOL_V). The
    coil is not in these decks (it would short the forcing sources): it is linear and stationary, and gets
    its own .noise with its ports held at vdd. Output: the differential short-circuit noise current into
    the tank, i_d = (i(vfp) - i(vfn)) / 2 (the kick's own form), through CCVS.
@@ -49,7 +50,11 @@ HEADER through RUNNER (model/blocks.py Runner), at most MAX_SIDE_BY_SIDE of them
    turn, and one on vbtail, at each phase, gives the sign of that device's transfer (a gate-referred
    probe: the sign of its gm is in it). The other devices' flicker (banks, varactor; 1e-9 of the pair's
    at the tank) is bounded by <|Gamma| sqrt(K)>^2 (returned as "c3_bound"), not signed.
-   Every value the decks print for the tool goes to a file of the run (force.txt, ops.txt, probe.txt).
+   Every value the decks print for the tool goes to a file of the run (ops.txt, probe.txt).
+   Operating points: each deck's is ngspice's own Newton solution, in a strict model/blocks.py Runner (a
+   singular matrix or a gmin or source stepping fallback fails the run): the transients' after a start run
+   (run_started; the ISF kick run from the reference's start run, so that both reach one operating point),
+   vn_noise's and vn_probe's directly (every forced node held).
 
 Run time at slow on two processes: 214 s (`python3 tools/vco_noise.py slow DIR --band 27 --vtune 0.537
 --fine 8` at commit b72f1cf; 184 s at commit 0811431, before the supply and load runs): the two ISF
@@ -131,7 +136,10 @@ KICK_GUARD_S = 20e-12      # the window before a kick ends this long before it
 N_PHASES = 32
 F_LF = 1e5                 # Hz, where flicker is read (its transfer flat there)
 N_HARM = 8                 # stationary sources: harmonics of f_osc run
-NODE_TOL_V = 1e-3          # the free operating point against the forced one
+NODE_TOL_V = 1e-3          # the held operating point against the forced state
+# H: the forced-state decks hold the tail node and the bank plates at DC through this (a DC path only:
+# at F_LF its admittance, 1.6e-15 S, is under 3e-6 of a 1 fF node's; ngspice's inductors are noiseless)
+L_HOLD = 1e9
 MAX_GAP = 2.5              # the largest gap between the kicks' phases, in units of 2 pi / N_KICKS
 MIN_WINDOW_EDGES = 2       # zero crossings of each direction in a window, at least
 
@@ -351,27 +359,27 @@ class Plan:
     def state_nodes(self):
         return ["outp", "outn", "vbtail"] + [t for _, t in self.forced]
 
-    def forced_deck(self, states, currents=None, f_osc=None, probes=None):
-        """The cycle's states forced, one operating point a phase.
-        Printed values go to files (force.txt, ops.txt, probe.txt), not to the log, where ngspice's own
-        notes on stderr (gmin stepping) can land inside a number.
-        vn_force (CURRENTS None): every node forced by voltage sources; prints the internal forcing
-        sources' currents at each phase. vn_noise (CURRENTS given, PROBES None): the internal sources
-        replaced by DC current sources of those currents; at each phase .op (printing the internal
-        nodes' voltages), then .noise at F_LF and F_OSC (noise_M.raw); then the coil's .noise.
-        vn_probe (PROBES a list of devices "inst.dev"): at each phase, for each device, its gate's
-        series source at AC 1 and an .ac at F_LF, printing the real part of the differential current."""
+    def forced_deck(self, states, f_osc, probes=None):
+        """The cycle's states held, one operating point a phase: outp, outn and vbtail by voltage sources at
+        the state run's values, every other forced node (the tail node, the bank plates) by a voltage source
+        at its value through L_HOLD (hx_K), a DC path only: the operating point is the forced state itself
+        (every forced node held, so Newton reaches it without ngspice's fallbacks), and above DC those nodes
+        are free for the noise and the probe.
+        Printed values go to files (ops.txt, probe.txt), not to the log, where ngspice's own notes on
+        stderr can land inside a number.
+        vn_noise (PROBES None): at each phase .op (printing the held nodes' voltages), then .noise at F_LF
+        and F_OSC (noise_M.raw); then the coil's .noise.
+        vn_probe (PROBES a list of devices "inst.dev"): at each phase, for each device, its gate's series
+        source at AC 1 and an .ac at F_LF, printing the real part of the differential current."""
         lines = [f"* forced states of the VCO's cycle, {len(states)} phases", f'.include "{self.header}"',
                  f'.include "{self.netlist}"', *self.subckts,
                  f"vddv vdd 0 {self.vdd}", f"vddbuf vddbuf 0 {self.vdd}", f"vt vtune 0 dc {self.vtune:.6f}",
                  *bit_sources(self.vdd, self.band, self.fine, self.nband, self.nfine),
                  f"vfp outp 0 dc {states[0]['outp']:.9g}", f"vfn outn 0 dc {states[0]['outn']:.9g}",
-                 f"vbt vbtail 0 dc {states[0]['vbtail']:.9g} ac 0"]
+                 f"vbt vbtail 0 dc {states[0]['vbtail']:.9g} ac 0",
+                 f"* the other forced nodes held at DC through {L_HOLD:g} H (open above DC)"]
         for k, (net, tnode) in enumerate(self.forced):
-            if currents is None:
-                lines.append(f"vx{k} {net} 0 dc {states[0][tnode]:.9g}")
-            else:
-                lines.append(f"ix{k} {net} 0 dc {currents[0][k]:.9g}")
+            lines += [f"vx{k} hx{k} 0 dc {states[0][tnode]:.9g}", f"lx{k} hx{k} {net} {L_HOLD:g}"]
         lines += self.xlines
         # every gate reaches its device through its probe source (AC 0 unless probed)
         lines += [f"{name} {node} {gate} dc 0 ac 0" for name, node, gate in self.probes.values()]
@@ -383,7 +391,7 @@ class Plan:
         lines += ["xbuf outp outn 0 clk clkb vddbuf 0 buf",
                   "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
                   "hp np 0 vfp 0.5", "hn nn 0 vfn 0.5", "vdum dum 0 dc 0 ac 1", "rdum dum 0 1k"]
-        noise = currents is not None and probes is None
+        noise = probes is None
         if noise:
             cports = blocks.subckt_ports(self.cells, "coil")
             cnets = dict(zip(cports, self.coil[1]))
@@ -396,13 +404,8 @@ class Plan:
         for m, st in enumerate(states):
             ctl += [f"alter vfp dc={st['outp']:.9g}", f"alter vfn dc={st['outn']:.9g}",
                     f"alter vbt dc={st['vbtail']:.9g}"]
-            for k, (_, tnode) in enumerate(self.forced):
-                ctl.append(f"alter vx{k} dc={st[tnode]:.9g}" if currents is None else f"alter ix{k} dc={currents[m][k]:.9g}")
-            if currents is None:
-                ctl += ["op", f"echo @@phase {m} {'>' if m == 0 else '>>'} force.txt",
-                        "print " + " ".join(f"i(vx{k})" for k in range(len(self.forced))) + " >> force.txt",
-                        "destroy all"]
-            elif noise:
+            ctl += [f"alter vx{k} dc={st[tnode]:.9g}" for k, (_, tnode) in enumerate(self.forced)]
+            if noise:
                 ctl += ["op", f"echo @@phase {m} {'>' if m == 0 else '>>'} ops.txt",
                         "print " + " ".join(f"v({net})" for net, _ in self.forced) + " >> ops.txt",
                         "destroy all", f"noise v(np,nn) vdum lin 2 {F_LF:.6g} {f_osc:.9g} 1", "setplot noise1",
@@ -508,14 +511,6 @@ def split_marked(text, marker):
 def printed(section, name):
     """The value printed as `NAME = number` in SECTION, exactly once (model/blocks.py's reader)."""
     return blocks.print_values(section, [name])[name]
-
-
-def read_forcing(text, n_phases, n_nodes):
-    """The internal forcing sources' currents at each phase from vn_force's printed output."""
-    sec = split_marked(text, "@@phase")
-    if sorted(sec, key=int) != [str(m) for m in range(n_phases)]:
-        raise BlockError(f"vn_force printed phases {sorted(sec)}, need 0..{n_phases - 1}")
-    return [[printed(sec[str(m)], f"i(vx{k})") for k in range(n_nodes)] for m in range(n_phases)]
 
 
 def read_raw_ascii(path):
@@ -1010,16 +1005,19 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
     Runs go through RUNNER, at most MAX_SIDE_BY_SIDE of them queued or running at once."""
     started = time.time()
     _check_args(vdd, temp_c, band, fine, vtune, nband, nfine)
+    if not getattr(runner, "strict", False):
+        raise BlockError("the VCO noise decks need a strict Runner (an operating point fallback fails a deck)")
     header, netlist = (as_file(runner, x, name) for x, name in ((header, "vn_header.spice"), (netlist, "vn_cells.spice")))
     plan = Plan(header, netlist, vdd, temp_c, band, fine, vtune, nband, nfine)
     active = []
 
-    def submit(name, text, outputs=()):
+    def submit(name, text, outputs=(), **how):
         """runner.submit with at most MAX_SIDE_BY_SIDE of this function's runs queued or running: the
-        oldest is waited for first."""
+        oldest is waited for first. HOW: the Runner's start_text or start (a strict Runner runs each
+        deck after its start run unless start=False)."""
         while len([f for f in active if not f.done()]) >= MAX_SIDE_BY_SIDE:
             next(f for f in active if not f.done()).result()
-        fut = runner.submit(name, text, outputs)
+        fut = runner.submit(name, text, outputs, **how)
         active.append(fut)
         return fut
 
@@ -1041,22 +1039,23 @@ def measure(runner, header, netlist, vdd, temp_c, band, fine, vtune, nband, nfin
     kicks, spacing = kick_times(f_state, SETTLE_S)
     t_isf = kicks[-1] + spacing
     amp = KICK_Q / KICK_HALF
+    # the kick run and its reference start from one start run's deck (the reference's), so that both reach
+    # the same operating point and take the same time steps until the first kick
+    ref_text = plan.tran_deck("VCO noise: ISF reference", t_isf, step, extra=[f"iisf outn outp {kick_pwl(kicks, 0.0)}"])
     kick = submit("vn_isf_kick", plan.tran_deck("VCO noise: ISF kicks", t_isf, step,
-                                                       extra=[f"iisf outn outp {kick_pwl(kicks, amp)}"]), ("wave.txt",))
-    ref = submit("vn_isf_ref", plan.tran_deck("VCO noise: ISF reference", t_isf, step,
-                                                     extra=[f"iisf outn outp {kick_pwl(kicks, 0.0)}"]), ("wave.txt",))
-    # 3. the cycle's forced states, from the state run (queued behind the ISF runs)
+                                                extra=[f"iisf outn outp {kick_pwl(kicks, amp)}"]), ("wave.txt",),
+                  start_text=ref_text)
+    ref = submit("vn_isf_ref", ref_text, ("wave.txt",))
+    # 3. the cycle's forced states, from the state run (queued behind the ISF runs): every forced node
+    # held, so each operating point is Newton's own (no start run)
     states = cycle_states(t, w, N_PHASES, t_state)
-    force = submit("vn_force", plan.forced_deck(states), ("force.txt",))
     push_lo = submit("vn_push_lo", plan.tran_deck("VCO noise: tail gate -", t_state, step0,
                                                          vb_offset=-VB_STEP), ("wave.txt",))
-    force.result()
-    currents = read_forcing(read_printed(runner.path("vn_force", "force.txt")), N_PHASES, len(plan.forced))
     noise_files = [f"noise_{m}.raw" for m in range(N_PHASES)] + ["coil_lf.raw", "coil_h.raw", "ops.txt"]
-    noise = submit("vn_noise", plan.forced_deck(states, currents, f_state), noise_files)
+    noise = submit("vn_noise", plan.forced_deck(states, f_state), noise_files, start=False)
     probed = [d for d, c in plan.classes.items() if d.split(".")[0] in
               [i for i, cell, _ in plan.insts if cell == PROBE_CELL]]
-    probe = submit("vn_probe", plan.forced_deck(states, currents, f_state, probes=probed + ["vbtail"]), ("probe.txt",))
+    probe = submit("vn_probe", plan.forced_deck(states, f_state, probes=probed + ["vbtail"]), ("probe.txt",), start=False)
     # the pair's own pushing: one pair device's gate offset by +-VB_STEP (the other is its mirror image)
     pushed = pair_pushed(plan)
     pair_runs = [submit(name, plan.tran_deck(f"VCO noise: {pushed} gate {sign:+g}", t_state, step0,
@@ -1179,7 +1178,7 @@ def main(argv=None):
         pre = pm.pick_preset(params, 24.0, temp_c=temp)
         if args.fine is not None:
             pre["fine"] = args.fine
-    with blocks.Runner(rundir / "runs", args.jobs) as runner:
+    with blocks.Runner(rundir / "runs", args.jobs, strict=True) as runner:
         result = measure(runner, header, cells, vdd, temp, pre["band"], pre["fine"], pre["vtune"], nband, nfine)
     (rundir / "vco_noise.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
     print(f"corner {args.corner}, {temp:g} C, band {pre['band']}, fine {pre['fine']}, vtune {pre['vtune']:.4f} V")
