@@ -165,6 +165,17 @@ START_RUNS = ((1e-9, 300e-9), (2e-9, 300e-9), (0.5e-9, 300e-9), (5e-9, 500e-9))
 # pump's currents then agree with their operating point (where gmin stepping reaches one) within 2 nV
 # and 4e-6 of the current (slow, -40 C).
 OP_SETTLE = 20e-6
+# Decks with the pump and its bias cell whose figures are read at once after their switch-on (the
+# detector's overlap, the node loads; tools/loop_noise.py's decks): power_up run to SWITCH_ON_STOP in
+# steps of SWITCH_ON_STEPS[j], the next steps tried where one stops on "timestep too small"
+# (switched_on). The bias cell starts in 0.7 to 1.0 us with the filter on vmid (the note "Bias cell:
+# vmid settled too slowly into the loop filter"), so START_RUNS' 300 ns can leave it unstarted: the
+# pump's net current at slow, 105 C was -2.42 uA there against +0.360 uA at its operating point; at 3 us,
+# 10 ns steps, +0.35998021 uA, within 3e-7 of the operating point that gmin stepping gave (and 10 us
+# agreed within 4e-8 of that), 1.7 s an operating point. (In the overlap deck at slow, 105 C, vbn was
+# 0.387 V at 300 ns and 0.432 V at 3 us; the overlap agreed within 0.05%.)
+SWITCH_ON_STOP = 3e-6
+SWITCH_ON_STEPS = (1e-8, 5e-9, 2e-8, 2e-9)
 FIT_RMS_MAX = 0.01        # rms of the fit's log-magnitude and phase (rad) residuals
 
 # VCO windows (length, settle), s; a setting is (band, fine, vtune, length, settle)
@@ -1160,7 +1171,8 @@ def overlap_deck(header, netlist, cells_text, vdd, icp=3, temp=None, start=None)
              instance("xcp", "cp", cp_ports, nets), f"vhold cpout 0 {vdd / 2:.4f}",
              "xtail tailx vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8", "rtail vdd tailx 1k",
              ".options method=trap reltol=1e-3 chgtol=1e-16",
-             ".control", *control_head(temp), *(power_up() if start is None else start), "set wr_singlescale", "save up dn",
+             ".control", *control_head(temp), *(power_up(SWITCH_ON_STEPS[0], SWITCH_ON_STOP) if start is None else start),
+             "set wr_singlescale", "save up dn",
              f"tran 5p {t2:.6e} 0 10p", "wrdata overlap.txt v(up) v(dn)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -1205,7 +1217,7 @@ def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""
     names = (f"pump_i{tag}", f"overlap{tag}")
     currents = runner.submit(names[0], pump_current_deck(header, netlist, cells_text, ICP_CODES, temp), start=False)
     def overlap_text(j):
-        return overlap_deck(header, netlist, cells_text, vdd, temp=temp, start=power_up(*START_RUNS[j]))
+        return overlap_deck(header, netlist, cells_text, vdd, temp=temp, start=power_up(SWITCH_ON_STEPS[j], SWITCH_ON_STOP))
     overlap = runner.submit(names[1], overlap_text(0), outputs=("overlap.txt",), start=False)
 
     def overlap_file():
@@ -1648,18 +1660,19 @@ def check_loads(loads, vdd, where=""):
             raise BlockError(f"loads{where}.{key}: need {n} capacitances (F), each positive and under {C_LOAD_MAX:g}")
 
 
-def switched_on(attempt, what):
-    """The output of ATTEMPT(j), a deck that powers up (power_up) in START_RUNS[j]'s steps, for the first
-    j whose switch-on finishes: a BlockError that says "timestep too small" moves on to the next steps;
-    any other BlockError is raised at once, and so is one naming WHAT when no switch-on finishes."""
+def switched_on(attempt, what, steps=SWITCH_ON_STEPS):
+    """The output of ATTEMPT(j), a deck that powers up (power_up) in STEPS[j] (default SWITCH_ON_STEPS),
+    for the first j whose switch-on finishes: a BlockError that says "timestep too small" moves on to the
+    next steps; any other BlockError is raised at once, and so is one naming WHAT when no switch-on
+    finishes."""
     tried = []
-    for j in range(len(START_RUNS)):
+    for j, step in enumerate(steps):
         try:
             return attempt(j)
         except BlockError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            tried.append(f"{START_RUNS[j][0]:g} s steps: {error}")
+            tried.append(f"{step:g} s steps: {error}")
     raise BlockError(f"no switch-on of {what} finished ({'; '.join(tried)})")
 
 
@@ -1676,11 +1689,12 @@ def submit_loads(runner, header, netlist, cells_text, vdd, band, widths, log, te
             for name, sine in zip(names, (True, False))]
     # the load deck holds the pump and its bias cell, whose operating point no Newton iteration reaches
     # even from a start run's state (as the pump and bias decks): its own switch-on is its operating point
-    # (power_up), in the first of START_RUNS' steps; where that switch-on stops on "timestep too small"
-    # (slow, -40 C, vtune 0.75 V at 1 ns and at 0.5 ns; 2 ns and 5 ns finished there, the loads within
-    # 0.7%), the next steps are tried in turn, as for a start run
+    # (power_up to SWITCH_ON_STOP, past the bias cell's start), in the first of SWITCH_ON_STEPS; where
+    # that switch-on stops on "timestep too small" (seen with 300 ns switch-ons at slow, -40 C, vtune
+    # 0.75 V at 1 ns and at 0.5 ns steps), the next steps are tried in turn, as for a start run
     def load_text(v, k_start):
-        return loop_noise.load_deck(header, netlist, cells_text, LOAD_ICP, v, temp, start=power_up(*START_RUNS[k_start]))
+        return loop_noise.load_deck(header, netlist, cells_text, LOAD_ICP, v, temp,
+                                    start=power_up(SWITCH_ON_STEPS[k_start], SWITCH_ON_STOP))
     decks = [runner.submit(f"loads_ac{tag}_{k}", load_text(v, 0), start=False) for k, v in enumerate(vtunes)]
 
     def load_result(k, v):

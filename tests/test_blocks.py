@@ -799,8 +799,8 @@ def test_switched_on_moves_to_the_next_steps_only_on_a_step_failure():
     assert blocks.switched_on(attempt(2), "a deck") == "out 2" and calls == [0, 1, 2]
     calls.clear()
     with pytest.raises(blocks.BlockError, match="no switch-on of a deck finished"):
-        blocks.switched_on(attempt(len(blocks.START_RUNS)), "a deck")
-    assert calls == list(range(len(blocks.START_RUNS)))
+        blocks.switched_on(attempt(len(blocks.SWITCH_ON_STEPS)), "a deck")
+    assert calls == list(range(len(blocks.SWITCH_ON_STEPS)))
     calls.clear()
     with pytest.raises(blocks.BlockError, match="singular"):         # another failure is not retried
         blocks.switched_on(attempt(1, "ngspice reported 'Warning: singular matrix' on d.sp"), "a deck")
@@ -816,6 +816,7 @@ def test_overlap_deck_powers_up_with_the_pump_output_held_and_no_filter_ic():
     assert "vhold cpout 0 0.6000" in lines and not any(l.lower().startswith((".ic", ".nodeset")) for l in lines)
     assert "xlpf" not in text and "rshunt" not in text
     head = lines.index(".control")
-    assert lines[head + 1:head + 5] == ["set num_threads=1", "option temp=105", *blocks.power_up()]
-    later = blocks.overlap_deck("h.spice", "n.spice", cells, 1.2, start=blocks.power_up(*blocks.START_RUNS[2]))
-    assert blocks.power_up(*blocks.START_RUNS[2])[1] in later.splitlines()
+    assert lines[head + 1:head + 5] == ["set num_threads=1", "option temp=105",
+                                        *blocks.power_up(blocks.SWITCH_ON_STEPS[0], blocks.SWITCH_ON_STOP)]
+    later = blocks.overlap_deck("h.spice", "n.spice", cells, 1.2, start=blocks.power_up(blocks.SWITCH_ON_STEPS[2], 3e-6))
+    assert "optran 0 0 0 2e-08 3e-06 0" in later.splitlines()

@@ -139,14 +139,9 @@ C_LOAD_MAX = 100e-12      # F: a node load beyond this is not a capacitance in f
 REPORT_FREQS = (1e4, 1e5, 1e6, 1e7)
 FLICKER_WORDS = ("flicker", "1overf", "1/f")
 # The switch-on that is the operating point of each deck holding the pump and its bias cell (powered):
-# model/blocks.py's power_up run to SWITCH_ON_STOP in steps of SWITCH_ON_STEPS[j], the next steps tried
-# where one stops on "timestep too small" (blocks.switched_on). The bias cell starts in 0.7 to 1.0 us
-# (the note "Bias cell: vmid settled too slowly into the loop filter"), so the block measurement's
-# 300 ns (START_RUNS) leaves it unstarted: the pump's net current at slow, 105 C was -2.42 uA there
-# against +0.360 uA at its operating point; at 3 us, 10 ns steps, +0.35998021 uA, within 3e-7 of the
-# operating point that gmin stepping gave (and 10 us agreed within 4e-8 of that), 1.7 s an operating point.
-SWITCH_ON_STOP = 3e-6
-SWITCH_ON_STEPS = (1e-8, 5e-9, 2e-8, 2e-9)
+# model/blocks.py's SWITCH_ON_STOP and SWITCH_ON_STEPS (the reasons are given there)
+SWITCH_ON_STOP = blocks.SWITCH_ON_STOP
+SWITCH_ON_STEPS = blocks.SWITCH_ON_STEPS
 
 
 class LoopNoiseError(blocks.BlockError):
@@ -751,8 +746,6 @@ def powered(runner, name, make, outputs=()):
     START (model/blocks.py's power_up to SWITCH_ON_STOP in steps of SWITCH_ON_STEPS[0]) ahead of its
     operating point; a switch-on that stops on "timestep too small" runs again in the next steps as NAME_sJ
     (model/blocks.py's switched_on, as its node-load decks). Returns (the run that finished, its output)."""
-    if len(SWITCH_ON_STEPS) != len(blocks.START_RUNS):
-        raise LoopNoiseError("SWITCH_ON_STEPS needs one step for each of model/blocks.py's START_RUNS tries")
 
     def attempt(j):
         run = name if j == 0 else f"{name}_s{j}"
