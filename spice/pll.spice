@@ -1,6 +1,6 @@
 * UVULA-TICK: the whole analog loop (hand-written SPICE level above the leaf cells).
 *
-* Topology (blocks.md):
+* Topology (the page "UVULA-TICK blocks and ports"):
 *   ref_in -> pfd -> up/dn -> cp (charge-removal pump) -> lpf (third order) -> vtune -> vco -> outp/outn
 *   -> buf (CML to CMOS) -> clk/clkb (the ADC's sampling clock) ; clk -> div (four tspc23, N = 16 + ratio)
 *   -> fb -> pfd. bias feeds the pump (vbn, vbp, vmid), the VCO tail (vbtail) and the window monitor
@@ -9,7 +9,7 @@
 *   pd powers down bias (the VCO's tail with it), buf (clk held low, clkb high) and div (its state held,
 *   fb low): xschem/buf.sch and spice/div.spice give what each holds.
 *   vtune and fb are probe ports.
-* Supplies: vdda feeds bias, cp, lpf, vco; vddd feeds pfd, div, buf, vtmon (blocks.md).
+* Supplies: vdda feeds bias, cp, lpf, vco; vddd feeds pfd, div, buf, vtmon (the page "UVULA-TICK blocks and ports").
 * Wire loads: capacitors of the kit's parasitic model {C*cap_cpara} on the nets a floor plan makes
 * long: the detector-to-pump pulses (about 100 um each), the pump output and vtune (about 150 um to
 * the filter and on to the varactors), the clock from the buffer to the divider (about 100 um) and

@@ -502,17 +502,25 @@ bench, which counts a clock output that stops switching as a duty of 0 or 100%).
 
 ## What is not built yet
 
-Every row of the specification has its bench and is met (coarse_span, a stretch row, is missed: 11.67
-to 12.72% against "about 15%"). The cells other than the pump and the bias cell are not drawn, and the
-top level is not assembled. Four figures of the blocks, which have no row, are not met, each with the
-designs tried: the pump's sink cascode is out of saturation at 0.35 V at every corner and temperature
-and the pump leaks into its output while idle when hot (three redesigns recorded, none kept:
+Every row of the specification's PLL without the doubler has its bench and is met (coarse_span, a
+stretch row, is missed: 11.67 to 12.72% against "about 15%"). The specification's reference doubler
+mode (the refdbl cell, its benches doubler and loop_doubler, the divider's extended range, the doubler
+figures of the div and model benches) and the register bring-up in C (the C driver and its bench
+bringup) are not built: their rows stand in `signoff/pending` as not built, so signoff/pll.toml ends
+SIGNOFF OPEN on them alone. The cells other than the pump and the bias cell are not drawn, and the top
+level is not assembled. Figures of the blocks that have no row and are not met, each with the designs
+tried: the pump's sink cascode is out of saturation at 0.35 V at every corner and temperature and the
+pump leaks into its output while idle when hot (three redesigns recorded, none kept:
 notes/pump-cascode-headroom.md, notes/pump-output-switch-replica-loop.md, notes/pump-idle-leak.md);
 the bias cell's start-up device stays on at -40 C (about a tenth of the reference; its release takes
 24 to 32% of the pump's and the VCO tail's current cold, which a mirror ratio cannot give back at both
-temperature ends: notes/bias-start-up-release-compensation.md); and at the fast corner an off
-coarse-bank switch (1.755 V) and the varactor at vtune 0.1 V (1.79 V) see more than the kit's 1.65 V
-gate rating (notes/vco-device-voltage.md). Each open part stands in `signoff/pending`. The jitter
-estimate is made at the slow corner alone, the row's corner. Every leaf schematic is drawn with wires
-for its local connections (each redrawn netlist compared with the one before: the same circuit; the
-pump and the bias cell lost only their own wire loads as they were drawn).
+temperature ends: notes/bias-start-up-release-compensation.md); at the fast corner an off coarse-bank
+switch (1.755 V) and the varactor at vtune 0.1 V (1.79 V) see more than the kit's 1.65 V gate rating
+(notes/vco-device-voltage.md); the pump's output-branch rows drop 0.95 mV and its cascode-bias diode
+1.03 mV on the supply at icp 4, above the 0.5 mV aimed at (the unit rows 0.195 and 0.170 mV; pump_match
+holds with wire resistance). The buffer, the divider and its TSPC cells carry a power-down port pd that
+the page "UVULA-TICK blocks and ports" does not list for them. Each open part stands in
+`signoff/pending`. The divider's speed at the slow corner, -40 C, is 3.90 GHz, the row's limit: met,
+with no margin left on the bench's search grid (notes/div-power-down-speed.md). The jitter estimate is
+made at the slow corner alone, the row's corner. Every leaf schematic is drawn with wires for its local
+connections.

@@ -33,7 +33,7 @@ Analog top level `pll` (spice/pll.spice):
 | icp[3:0] | in | pump current (icp + 1) times the bias cell's unit current: 94.9 uA at icp 3 at typical, 27 C, and 84.9 to 155.5 uA at icp 3 over the corners and -40 to 105 C (xschem/cp.sch's text; from the logic's band-to-icp table) |
 | ratio[3:0] | in | divider N = 16 + ratio, changed in the clk_fb domain by the MASH 1-1-1 |
 | preset | in | ties the pump output to vmid (band search) |
-| pd | in | powers the bias cell, and with it the pump and the VCO, down |
+| pd | in | powers the IP down: the bias cell (and with it the pump and the VCO's tail), the output buffer (clk held low, clkb high, no crowbar path) and the divider (its state held, fb low); the power-down current is under "Power-down" below |
 | hi, lo | out | the window monitor: vtune above vthi, below vtlo (sampled on ref_in) |
 | fb, vtune | out | probe ports: the divider's output, the tuning voltage |
 | vdda | supply | 1.2 V: bias, cp, lpf, vco |
@@ -63,6 +63,7 @@ clk_fb domain to the divider; lock, lol, cal_fail, cal_done.
 | temperature | -40 to 105 C | 27 C typical, 105 C slow, -40 C fast (the VCO's range rows and the output duty at both ends at every corner) |
 | process | three aligned corners only: tt MOS with typical resistor, capacitor and bipolar sections; ss with worst (wcs); ff with best (bcs). The characteristics hold at these three; crossed sections (ff MOS with wcs capacitors, or tt with bcs capacitors, say) are not simulated and not covered | typical, slow, fast |
 | coil Q at 3.6 GHz (pi model) | 10 to 12 | 11, 10, 12 |
+| noise on vdda | at most 20 nV/sqrt(Hz), white, 10 kHz to 75 MHz (the supply the VCO and the bias cell share; the jitter estimate's supply term assumes it: 0.116 ps at slow) | slow (the jitter row's corner) |
 | reference | 150 MHz, driven as the reference input above | |
 | output | 3.51 to 3.69 GHz (N 23.4 to 24.6) | |
 
