@@ -27,32 +27,38 @@ bias ──► vbn, vbp, vmid to cp; vbtail to vco_core; vthi, vtlo to vtmon
 
 ## Characteristics at a glance
 
-From the clean-clone CI run of commit 1f70095 (`bash .ci/run`, 58 min 44 s on 8 cores, every
-configuration SIGNOFF PASS; the results table below gives every row). "Transistors (schematic)" is an ngspice run of the kit's devices on the
-schematics with junction areas and estimated wire loads; the pump and the bias cell are drawn, and every
-bench that holds them simulates their extracted layouts (capacitance only), which the source of such a
-row names ("cp and bias extracted"); "model" is the edge-by-edge model on block measurements that the same bench made
-at the same corner ("model estimate": device noise and impulse sensitivities from ngspice, combined in
-the model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C) and fast
-(ff, 1.26 V, -40 C), and over -40 and 105 C where the row asks.
+From the clean-clone CI run of commit d094a8e (`bash .ci/run`, 58 min 46 s on 8 cores; signoff/cp.toml
+and signoff/bias.toml SIGNOFF PASS, signoff/pll.toml SIGNOFF OPEN on the rows of the doubler mode and
+the C bring-up alone, which are not built; the results table below gives every row). "Transistors
+(schematic)" is an ngspice run of the kit's devices on the schematics with junction areas and
+estimated wire loads; the pump and the bias cell are drawn, and every bench that holds them simulates
+their extracted layouts (capacitance only), which the source of such a row names ("cp and bias
+extracted"); "transistors (extracted)" is a drawn cell alone on signoff's extraction with wire
+resistance; "model" is the edge-by-edge model on block measurements that the same bench made at the
+same corner ("model estimate": device noise and impulse sensitivities from ngspice, combined in the
+model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt, 1.2 V, 27 C), slow
+(ss, 1.14 V, 105 C) and fast (ff, 1.26 V, -40 C), and over -40 and 105 C where the row asks.
 
 | characteristic | value | limit | source |
 |---|---|---|---|
 | output range | covered at every corner at -40 and 105 C: the lowest band reaches 3.489 GHz or below, the highest 3.700 GHz or above | 3.51 to 3.69 GHz | transistors (schematic) |
-| lock, TIE peak to peak over the last 200 ns | 2.2 ps typical, 10.6 ps worst (slow) | 20 ps | transistors (schematic; cp and bias extracted) |
-| reference spur | -64.4 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
-| power, locked | 10.9 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
-| static phase error under mismatch | -18.9 to +18.4 ps (30 samples) | +-30 ps | transistors (schematic; cp and bias extracted) |
-| loop bandwidth, every covering band, own temperature and the other end(s) | 1.22 to 1.81 MHz | 0.975 to 2.025 MHz | model |
-| phase margin | 67.8 deg least | 50 deg | model |
+| lock, TIE peak to peak over the last 200 ns | 5.7 ps typical, 12.5 ps worst (slow) | 20 ps | transistors (schematic; cp and bias extracted) |
+| reference spur | -66.1 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
+| power, locked | 10.96 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
+| static phase error under mismatch, pump codes 3 and 4 | -15.2 to +18.9 ps (60 values: ten samples a corner, both codes) | +-30 ps | transistors (schematic; cp and bias extracted) |
+| the loop's own mean offset at the detector, modulator removed | -4.1 to +10.4 ps | none | transistors (schematic; cp and bias extracted) |
+| loop bandwidth, every covering band, own temperature and the other end(s) | 1.32 to 1.88 MHz | 0.975 to 2.025 MHz | model |
+| phase margin | 63.7 deg least (slow) | 50 deg | model |
 | cold start to lock | 26.7 us | 40 us | model with the logic |
-| -40 to 105 C ramp in 100 ms | no loss of lock, 50.2 ps largest time error | none, 75 ps | model with the logic |
-| model against transistors, phase step | 15.6% of the step worst (fast) | 20% | transistors against model |
-| output duty cycle | 48.45 to 50.4% | 45 to 55% | transistors (schematic) |
-| integrated jitter, 10 kHz to 75 MHz, at slow | 0.546 ps rms (pump 0.353, MASH 0.331, VCO 0.100 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
-| fractional spur (stretch row) | -45.3 dBc worst (fast) | -45 dBc | model |
-| logic through OpenROAD | setup +0.883 ns, hold +0.114 ns worst over slow and fast; 0 route and 0 antenna violations; 2,883 cells, 54,187 um2 | 0 ns, 0 | flow |
-| pump and bias cell layouts | drawn; DRC clean, LVS match; pump 33,874 um2 and 1,399 fF of wiring, bias cell 24,716 um2 and 916 fF | DRC, LVS, extracted in the loop | extracted layout (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
+| -40 to 105 C ramp in 100 ms | no loss of lock, 52.4 ps largest time error | none, 75 ps | model with the logic |
+| model against transistors, a 600 ps reference step | 4.44% of the step worst (slow) | 20% | transistors against model |
+| the model's VCO curve against the loop's VCO at the preset | 27.5 ppm worst (slow) | none (50 ppm aimed at) | transistors against model |
+| output duty cycle | 48.67 to 50.56% | 45 to 55% | transistors (schematic; bias extracted) |
+| power-down current (bias cell, VCO, buffer, divider) | 9.15 uA worst (fast, 105 C), 1.5 nA least (slow, -40 C) | none | transistors (schematic; bias extracted) |
+| integrated jitter, 10 kHz to 75 MHz, at slow | 0.543 ps rms (MASH folded by the pump's mismatch 0.392, MASH 0.247, pump 0.171, vdda at 20 nV/sqrt(Hz) 0.115 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
+| fractional spur (stretch row) | -45.50 dBc worst (fast) | -45 dBc | model |
+| logic through OpenROAD | setup +0.883 ns, hold +0.114 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
+| pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1185.9 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
 
 ## How to run
 
@@ -61,8 +67,8 @@ all of its own set-up (a Python virtual environment in `build/venv` from `requir
 netlists, the logic for ngspice's d_cosim):
 
     make test       # builds everything and passes the tests (pytest): the README's test command
-    make loop       # the typical closed loop at transistor level, as under signoff (38 minutes of one
-                    # core in the 1f70095 CI run); prints its lock figures, writes
+    make loop       # the typical closed loop at transistor level, as under signoff (32 minutes, the
+                    # loop bench at typical in the d094a8e CI run); prints its lock figures, writes
                     # docs/lock_transient.png and docs/step_response.png
     make layout     # the drawn cells (layout/cp.tcl, layout/bias.tcl) through Magic into
                     # build/layout/CELL.gds, and their extraction for simulation (tools/pex.py)
@@ -70,7 +76,7 @@ netlists, the logic for ngspice's d_cosim):
     make pump-pair  # the pump bench at every corner with and without the charge-removal
                     # transistors (14 minutes, two runs side by side)
     make flow       # the logic through OpenROAD-flow-scripts at $FLOW_HOME (flow/), into build/flow
-                    # (12 minutes of one core in the 1f70095 CI run)
+                    # (9 minutes of one core in the d094a8e CI run)
     bash .ci/run    # CI: installs what it uses, make test, then signoff run whole on every
                     # configuration in signoff/; fails on SIGNOFF FAIL or ERROR; prints signoff/pending
 
@@ -83,45 +89,47 @@ in requirements.txt).
 
 The table below is generated by `tools/readme_table.py` from the report of the whole sign-off run that
 `bash .ci/run` made on a clean clone of the commit it names, with an empty HOME, on 8 cores of this kind of
-machine; it took 58 min 44 s (about 2 minutes of set-up, the layouts and `make test`; signoff/cp.toml
+machine; it took 58 min 46 s (about 1.5 minutes of set-up, the layouts and `make test`; signoff/cp.toml
 and signoff/bias.toml beside signoff/pll.toml, each SIGNOFF PASS, the bias cell's layout fault caught by
-lvs; pll's rows 48 minutes, the loop bench at fast the longest; then the three fault runs in one wave,
-8.7 minutes, each caught: the logic's drift tracker stepping the wrong way by logic_bench, the buffer's
-clkb driver at a tenth of its width by output_duty at 29.05 to 39.68% in all six runs, the filter's C2
-typed with a digit dropped by phase_margin at 35.9 to 42.3 deg). signoff/pll.toml is SIGNOFF PASS: every
-specification row met, the stretch row coarse_span missed (it gates nothing). Each figure is marked by
-where it comes from. The flow rows print "at typical" because the locked rows name that corner for a
-bench that runs once; the flow itself times the slow and fast Liberty corners ("The logic" below gives
-each). Figures of the blocks not met yet, which have no row, stand in `signoff/pending` with their reason.
+lvs; pll's rows 47.7 minutes, the loop bench at fast the longest (38.9 minutes); then the three fault
+runs in one wave, 9.6 minutes, each caught: the logic's drift tracker stepping the wrong way by
+logic_bench, the buffer's clkb driver at a tenth of its width by output_duty at 30.3 to 39.88% in all
+six runs, the filter's C2 typed with a digit dropped by phase_margin at 32.3 to 38.4 deg).
+signoff/pll.toml is SIGNOFF OPEN: every row of the PLL without the doubler met, the stretch row
+coarse_span missed (it gates nothing), and the rows of the doubler mode and of the C bring-up, which
+are not built, open in `signoff/pending`. Each figure is marked by where it comes from. The flow rows
+print "at typical" because the locked rows name that corner for a bench that runs once; the flow
+itself times the slow and fast Liberty corners ("The logic" below gives each). Figures of the blocks
+not met yet, which have no row, stand in `signoff/pending` with their reason.
 
 <!-- results:begin -->
 <!-- generated by tools/readme_table.py from the run's report.json; do not edit by hand -->
-Run: `signoff run signoff/pll.toml` of 2026-12-21 13:43 UTC on commit 1f70095 (build/signoff/pll/report.json). Verdict: SIGNOFF PASS.
+Run: `signoff run signoff/pll.toml` of 2026-12-22 04:59 UTC on commit d094a8e (build/signoff/pll/report.json). Verdict: SIGNOFF OPEN.
 
 | row | figure | limit | result | margin | status | source |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 2.18119 ps (at most 20) at typical | +17.82 ps | met | transistors (schematic; cp and bias extracted) |
-| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 10.5883 ps (at most 20) at slow; 3 values from 2.1812 to 10.588 | +9.412 ps | met | transistors (schematic; cp and bias extracted) |
-| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -64.4464 dBc (at most -40) at typical; 3 values from -66.665 to -64.446 | +24.45 dBc | met | transistors (schematic; cp and bias extracted) |
-| power | loop.power_mw | at most 80 mW | 10.8615 mW (at most 80) at typical | +69.14 mW | met | transistors (schematic; cp and bias extracted) |
-| model_agreement | loop.step_error_pct | at most 20 % | 15.6194 % (at most 20) at fast; 3 values from 4.8035 to 15.619 | +4.381 % | met | transistors (schematic; cp and bias extracted) |
-| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.80756 MHz (at least 0.975, at most 2.025) at slow; 92 values from 1.2197 to 1.8076 | +0.2174 MHz | met | model |
-| phase_margin | model.pm_deg | at least 50 deg | 67.8169 deg (at least 50) at slow; 92 values from 67.817 to 73.517 | +17.82 deg | met | model |
-| divider_headroom | model.div_headroom_pct | at least 0 % | 6.46922 % (at least 0) at slow; 3 values from 6.4692 to 6.9274 | +6.469 % | met | model bench |
+| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 5.66525 ps (at most 20) at typical | +14.33 ps | met | transistors (schematic; cp and bias extracted) |
+| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 12.5295 ps (at most 20) at slow; 3 values from 4.3445 to 12.53 | +7.47 ps | met | transistors (schematic; cp and bias extracted) |
+| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -66.0878 dBc (at most -40) at typical; 3 values from -72.428 to -66.088 | +26.09 dBc | met | transistors (schematic; cp and bias extracted) |
+| power | loop.power_mw | at most 80 mW | 10.9553 mW (at most 80) at typical | +69.04 mW | met | transistors (schematic; cp and bias extracted) |
+| model_agreement | loop.step_error_pct | at most 20 % | 4.43839 % (at most 20) at slow; 3 values from 2.6657 to 4.4384 | +15.56 % | met | transistors (schematic; cp and bias extracted) |
+| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.88256 MHz (at least 0.975, at most 2.025) at typical; 92 values from 1.3174 to 1.8826 | +0.1424 MHz | met | model |
+| phase_margin | model.pm_deg | at least 50 deg | 63.6865 deg (at least 50) at slow; 92 values from 63.687 to 70.179 | +13.69 deg | met | model |
+| divider_headroom | model.div_headroom_pct | at least 0 % | 2 % (at least 0) at typical; 3 values from 2 to 6.9248 | +2 % | met | model bench |
 | cold_start | model.cold_lock_us | at most 40 us | 26.7067 us (at most 40) at typical; 3 values from 26.707 to 26.707 | +13.29 us | met | model with the logic |
 | drift_lock | model.drift_lol_flags | at most 0 | 0 (at most 0) at typical; 3 values from 0 to 0 | +0 | met | model with the logic |
-| drift_time_error | model.drift_time_error_ps | at most 75 ps | 50.2352 ps (at most 75) at typical; 3 values from 18.448 to 50.235 | +24.76 ps | met | model with the logic |
-| jitter | model.jitter_rms_ps | at most 1.5 ps | 0.545983 ps (at most 1.5) at slow | +0.954 ps | met | model (an estimate from .noise and simulated sensitivities) |
-| frac_spur | model.frac_spur_dbc | at most -45 dBc | -45.3254 dBc (at most -45) at fast; 3 values from -66.709 to -45.325 | +0.3254 dBc | met on the schematic (stretch row, gates nothing) | model |
+| drift_time_error | model.drift_time_error_ps | at most 75 ps | 52.4099 ps (at most 75) at typical; 3 values from 18.241 to 52.41 | +22.59 ps | met | model with the logic |
+| jitter | model.jitter_rms_ps | at most 1.5 ps | 0.543334 ps (at most 1.5) at slow | +0.9567 ps | met | model (an estimate from .noise and simulated sensitivities) |
+| frac_spur | model.frac_spur_dbc | at most -45 dBc | -45.4989 dBc (at most -45) at fast; 3 values from -66.096 to -45.499 | +0.4989 dBc | met on the schematic (stretch row, gates nothing) | model |
 | range_low | vco.fmin_ghz | at most 3.51 GHz | 3.48901 GHz (at most 3.51) at fast temp=105; 6 values from 3.2091 to 3.489 | +0.02099 GHz | met | transistors (schematic) |
-| range_high | vco.fmax_ghz | at least 3.69 GHz | 3.69976 GHz (at least 3.69) at slow temp=105; 6 values from 3.6998 to 3.9764 | +0.00976 GHz | met | transistors (schematic) |
-| band_overlap | vco.overlap_min_pct | at least 30 % | 216.59 % (at least 30) at fast temp=105; 6 values from 216.59 to 295.01 | +186.6 % | met | transistors (schematic) |
-| coarse_step | vco.coarse_step_max_pct | at most 0.5 % | 0.4622 % (at most 0.5) at slow; 3 values from 0.4241 to 0.4622 | +0.0378 % | met | transistors (schematic) |
-| fine_unit | vco.fine_unit_max_pct | at most 0.1 % | 0.0569 % (at most 0.1) at slow; 3 values from 0.0332 to 0.0569 | +0.0431 % | met | transistors (schematic) |
-| coarse_span | vco.coarse_span_pct | at least 15 % | 11.67 % (at least 15) at fast; 3 values from 11.67 to 12.723, 3 outside | -3.33 % | missed on the schematic (stretch row, gates nothing) | transistors (schematic) |
-| divider_speed | div.fmax_ghz | at least 3.9 GHz | 4.05 GHz (at least 3.9) at slow temp=-40; 6 values from 4.05 to 5.7 | +0.15 GHz | met | transistors (schematic) |
-| static_phase_error | pump.static_phase_error_ps | -30 to 30 ps | -18.916 ps (at least -30, at most 30) at slow sample 1; 30 values from -18.916 to 18.403 | +11.08 ps | met | transistors (schematic; cp and bias extracted) |
-| output_duty | buf.duty_pct | 45 to 55 % | 48.45 % (at least 45, at most 55) at slow temp=-40; 6 values from 48.45 to 50.4 | +3.45 % | met | transistors (schematic; bias extracted) |
+| range_high | vco.fmax_ghz | at least 3.69 GHz | 3.69979 GHz (at least 3.69) at slow temp=105; 6 values from 3.6998 to 3.9763 | +0.00979 GHz | met | transistors (schematic) |
+| band_overlap | vco.overlap_min_pct | at least 30 % | 216.46 % (at least 30) at fast temp=105; 6 values from 216.46 to 295.35 | +186.5 % | met | transistors (schematic) |
+| coarse_step | vco.coarse_step_max_pct | at most 0.5 % | 0.4618 % (at most 0.5) at slow; 3 values from 0.4222 to 0.4618 | +0.0382 % | met | transistors (schematic) |
+| fine_unit | vco.fine_unit_max_pct | at most 0.1 % | 0.0568 % (at most 0.1) at slow; 3 values from 0.0323 to 0.0568 | +0.0432 % | met | transistors (schematic) |
+| coarse_span | vco.coarse_span_pct | at least 15 % | 11.672 % (at least 15) at fast; 3 values from 11.672 to 12.723, 3 outside | -3.328 % | missed on the schematic (stretch row, gates nothing) | transistors (schematic) |
+| divider_speed | div.fmax_ghz | at least 3.9 GHz | 3.9 GHz (at least 3.9) at slow temp=-40; 6 values from 3.9 to 5.7 | +0 GHz | met | transistors (schematic) |
+| static_phase_error | pump.static_phase_error_ps | -30 to 30 ps | 18.871 ps (at least -30, at most 30) at slow sample 10; 60 values from -15.183 to 18.871 | +11.13 ps | met | transistors (schematic; cp and bias extracted) |
+| output_duty | buf.duty_pct | 45 to 55 % | 48.67 % (at least 45, at most 55) at slow temp=-40; 6 values from 48.67 to 50.56 | +3.67 % | met | transistors (schematic; bias extracted) |
 | logic_bench | logic.failures | at most 0 | 0 (at most 0) at typical | +0 | met | logic |
 | logic_cases | logic.cases | at least 5 | 8 (at least 5) at typical | +3 | met | logic |
 | logic_reset | logic.reset_unknowns | at most 0 | 0 (at most 0) at typical | +0 | met | logic |
@@ -129,13 +137,38 @@ Run: `signoff run signoff/pll.toml` of 2026-12-21 13:43 UTC on commit 1f70095 (b
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.114 ns (at least 0) at typical | +0.114 ns | met | flow |
 | flow_routing | flow.route_violations | at most 0 | 0 (at most 0) at typical | +0 | met | flow |
 | flow_antenna | flow.antenna_violations | at most 0 | 0 (at most 0) at typical | +0 | met | flow |
+| doubler_lock | loop_doubler.lock_tie_pp_ps | at most 20 ps | there is no [[bench]] named loop_doubler yet | none (no figure) | pending: not built: the refdbl cell, the pll level's dbl and trim ports and the loop_doubler bench (the closed loop with the doubler on) do not exist yet | transistors (schematic) |
+| doubler_ref_spur | loop_doubler.ref_spur_dbc | at most -40 dBc | there is no [[bench]] named loop_doubler yet | none (no figure) | pending: not built: the loop_doubler bench, which would measure the sidebands with the doubler on, does not exist yet | transistors (schematic) |
+| doubler_model_agreement | loop_doubler.step_error_pct | at most 20 % | there is no [[bench]] named loop_doubler yet | none (no figure) | pending: not built: the loop_doubler bench and the model's doubler mode do not exist yet | transistors (schematic) |
+| doubler_skew | doubler.skew_ps | at most 2 ps | there is no [[bench]] named doubler yet | none (no figure) | pending: not built: the refdbl cell (two edge paths with a duty trim) and its bench doubler do not exist yet | transistors (schematic) |
+| doubler_divider_speed | div.doubler_fmax_ghz | at least 3.9 GHz | 6 of 6 runs gave no value: at typical temp=-40, no line 'doubler_fmax_ghz = number' was printed (only: fmax_ghz); see build/signoff/pll/spec/div/typical_temp_-40/command.log | none (no figure) | pending: not built: the divider has no extended range for N from 8 to 17 yet, so the div bench prints no doubler_fmax_ghz | transistors (schematic) |
+| doubler_bandwidth | model.doubler_bw_mhz | 0.975 to 2.025 MHz | 3 of 3 runs gave no value: at typical, no line 'doubler_bw_mhz = number' was printed (only: bw_mhz, pm_deg, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc); see build/signoff/pll/spec/model/typical/command.log | none (no figure) | pending: not built: the model has no doubler mode yet (detector at 300 MHz, N near 12), so the model bench prints no doubler_bw_mhz | model |
+| doubler_phase_margin | model.doubler_pm_deg | at least 50 deg | 3 of 3 runs gave no value: at typical, no line 'doubler_pm_deg = number' was printed (only: bw_mhz, pm_deg, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc); see build/signoff/pll/spec/model/typical/command.log | none (no figure) | pending: not built: the model has no doubler mode yet, so the model bench prints no doubler_pm_deg | model |
+| doubler_cold_start | model.doubler_cold_lock_us | at most 40 us | 3 of 3 runs gave no value: at typical, no line 'doubler_cold_lock_us = number' was printed (only: bw_mhz, pm_deg, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc); see build/signoff/pll/spec/model/typical/command.log | none (no figure) | pending: not built: the model and the logic have no doubler mode yet, so the model bench prints no doubler_cold_lock_us | model with the logic |
+| doubler_jitter | model.doubler_jitter_rms_ps | at most 1.5 ps | 1 of 1 runs gave no value: at slow, no line 'doubler_jitter_rms_ps = number' was printed (only: bw_mhz, pm_deg, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc, jitter_rms_ps and 15 more); see build/signoff/pll/spec/model/slow/command.log | none (no figure) | pending: not built: the jitter estimate has no doubler mode and the doubler has no device noise measurement yet, so the model bench prints no doubler_jitter_rms_ps | model |
+| doubler_jitter_goal | model.doubler_jitter_rms_ps | at most 0.35 ps | 1 of 1 runs gave no value: at slow, no line 'doubler_jitter_rms_ps = number' was printed (only: bw_mhz, pm_deg, div_headroom_pct, cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc, jitter_rms_ps and 15 more); see build/signoff/pll/spec/model/slow/command.log | none (no figure) | not measured (stretch row, gates nothing) | model |
+| bringup_failures | bringup.failures | at most 0 | there is no [[bench]] named bringup yet | none (no figure) | pending: not built: the C driver (c/: the register map's header and a bring-up routine) and its bench bringup do not exist yet | logic |
+| bringup_cases | bringup.cases | at least 4 | there is no [[bench]] named bringup yet | none (no figure) | pending: not built: the C driver and its bench bringup do not exist yet | logic |
 <!-- results:end -->
 
 The cell configurations' own rows, in the same CI run (transistors (extracted), each configuration
-SIGNOFF PASS with drc, lvs and pex passed): pump_match (signoff/cp.toml, benches/pump_dc.py) at most
-6.53% apart (limit 10%), at slow, 105 C, icp 3, 0.85 V, over every corner at -40 and 105 C, icp 3 and 4,
-0.35, 0.6 and 0.85 V; bias_start (signoff/bias.toml, benches/bias_dc.py) at most 999.4 ns (limit
-2000 ns), at slow, 105 C.
+SIGNOFF PASS with drc, lvs and pex passed), both on signoff's own extraction with wire resistance
+(`parasitics = "rc"`): pump_match (signoff/cp.toml, benches/pump_dc.py) at most 6.63% apart (limit
+10%), at slow, 105 C, icp 4, 0.85 V, over every corner at -40 and 105 C, icp 3 and 4, 0.35, 0.6 and
+0.85 V, each operating point converged (the bench fails on a stepping fallback); bias_start
+(signoff/bias.toml, benches/bias_dc.py) at most 1185.9 ns (limit 2000 ns), at slow, 105 C. The worst
+pump_match at each corner and temperature, with wire resistance (that run) and with capacitance only
+(`python3 benches/pump_dc.py --corner C --temp T --cell build/pex/cp.spice`, design runs at commit
+b815388, the same layout):
+
+| corner | -40 C, RC / C only | 105 C, RC / C only |
+|---|---|---|
+| typical | 3.67 / 3.50% | 5.34 / 5.39% |
+| slow | 6.14 / 6.02% | 6.63 / 6.53% |
+| fast | 3.97 / 4.40% | 5.05 / 5.12% |
+
+The loop and the other benches that hold the pump simulate its capacitance-only extraction, for their
+time (the loop deck is the CI's longest run).
 
 What a row assumes besides its corner (docs/datasheet.md, "What each row assumes", gives each in
 full): the three corners are aligned (tt, ss, ff MOS with typical, worst and best passive sections;
@@ -152,16 +185,16 @@ loop under nice; read from the times of each run's command files in build/signof
 
 | bench | runs | time of one run | what a run does |
 |---|---|---|---|
-| loop | 3 (one a corner) | 32.8 to 48.1 min | block measurements (118 to 161 s), a start run to fb's first edge, then 0.68 to 0.74 us of the whole loop (2.62 to 3.75 s a simulated ns) |
-| model | 3 | 9.4 to 11.8 min | block measurements side by side (518 to 602 s), then the model's rows; at slow also the jitter estimate's noise measurements (299 s, begun beside the block runs; 106 s after the model's other figures) |
-| div | 6 (three corners at -40 and 105 C) | 7.4 to 9.2 min | the frequency search at the VCO's own swing, every ratio at each step |
-| vco | 9 (three corners, and each at -40 and 105 C) | 2.3 to 10.1 min | every band at three tuning voltages, the fine bank |
-| pump | 30 (ten mismatch samples a corner) | 1.6 to 2.1 min | offset search of the detector and pump, each input driven as in the loop (two settling cycles and two measured a run) |
-| buf | 6 (three corners at -40 and 105 C) | 1.2 to 1.5 min | two bands, 16 ns each |
-| logic | 1 | 0.8 min | the cocotb bench and its reset test |
-| flow | 1 | 12.4 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
-| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 37 to 80 s | the extracted pump alone, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
-| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 157 to 180 s | the extracted bias cell's start from pd with the loop's loads |
+| loop | 3 (one a corner) | 31.5 to 38.9 min | block measurements (114 to 179 s), a start run to fb's first edge, then 0.60 to 0.67 us of the whole loop (2.59 to 3.21 s a simulated ns) |
+| model | 3 | 13.3 to 20.2 min | block measurements side by side (737 to 1082 s), then the model's rows; at slow also the jitter estimate's noise measurements (449 s, begun beside the block runs; 208 s after the model's other figures) |
+| div | 6 (three corners at -40 and 105 C) | 6.2 to 9.6 min | the frequency search at the VCO's own swing, every ratio at each step |
+| vco | 9 (three corners, and each at -40 and 105 C) | 4.0 to 12.3 min | every band at three tuning voltages, the fine bank |
+| pump | 30 (ten mismatch samples a corner) | 2.3 to 2.8 min | offset search of the detector and pump at icp 3 and 4, each input driven as in the loop (two settling cycles and two measured a run) |
+| buf | 6 (three corners at -40 and 105 C) | 1.0 to 2.7 min | two bands, 16 ns each, and the power-down deck (10 ms) |
+| logic | 1 | 0.5 min | the cocotb bench and its reset test |
+| flow | 1 | 9.0 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
+| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 6.2 to 7.0 min | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
+| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 4.8 to 5.0 min | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
 
 Earlier runs and their machines are in notes/run-history.md.
 
@@ -184,8 +217,9 @@ at seven points over the span that the model's start runs through, with the divi
 through five points 0.15 V apart had put the model's curve 123 to 503 ppm below the loop's VCO).
 No node has a shunt to ground: the cells' dynamic nodes start from the states that they hold there
 (the divider's held state, both detector flops armed and idle), a run of the operating point alone
-gives every node's voltage, and each run of the deck must reach its operating point from those by
-Newton's method alone ("singular matrix", gmin or source stepping fail the bench;
+gives every node's voltage (that run may reach it by ngspice's gmin stepping, and the bench prints
+what it took: its solution is only the start), and each run of the deck must reach its operating point
+from those by Newton's method alone ("singular matrix", gmin or source stepping fail the bench;
 notes/loop-operating-point.md). A start run, with the reference held low, stops at the divider's
 first rising edge. The reference's first edge then reaches the detector 600 ps before that fb edge:
 the reference step, fb 600 ps behind. Out of the logic's reset state the modulator's own start puts fb
@@ -207,31 +241,33 @@ bits (numpy's least squares, whose kernel follows the host's CPU) leave the deck
 (notes/ci-determinism-fast-loop.md).
 
 <!-- loop:begin -->
-The CI run of commit 1f70095 (the results table above), transistors (schematic; the pump and the bias
+The CI run of commit d094a8e (the results table above), transistors (schematic; the pump and the bias
 cell extracted) except the model's lock time, which is the model's on that run's block measurements;
-times after fb's first edge:
+times after fb's first edge; the reference step is the one measured at the detector's first pair of
+edges, the net start that step with the modulator's own start:
 
-| corner | preset from the model | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct | final phase error | transistor run |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typical | band 21, fine 8, icp 3, vtune 0.568 V | 264.2 ps | 607 ns | 737 ns | 2.2 | -64.4 | 10.86 | 4.8 | -3.2 ps | 2081 s (2.82 s a simulated ns) |
-| slow | band 30, fine 8, icp 3, vtune 0.501 V | 264.5 ps | 547 ns | 679 ns | 10.6 | -66.7 | 10.01 | 9.3 | +2.2 ps | 1781 s (2.62 s a simulated ns) |
-| fast | band 11, fine 8, icp 4, vtune 0.637 V | 264.4 ps | 580 ns | 710 ns | 8.5 | -66.5 | 13.36 | 15.6 | -15.6 ps | 2661 s (3.75 s a simulated ns) |
+| corner | preset from the model | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | final phase error | transistor run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | band 21, fine 8, icp 3, vtune 0.565 V | fb 600 ps behind | -270.8 ps | 513 ns | 640 ns | 5.67 | -66.1 | 10.96 | 2.67 | 5.91 | +5.1 / +5.2 | -0.27 ps | -40.3 ps | 1658 s (2.59 s a simulated ns); 1905 s in all |
+| slow | band 29, fine 8, icp 3, vtune 0.641 V | fb 600 ps behind | -270.8 ps | 466 ns | 595 ns | 12.53 | -72.4 | 10.09 | 4.44 | 9.83 | +27.5 / +21.3 | +10.37 ps | -17.7 ps | 1650 s (2.77 s a simulated ns); 1889 s in all |
+| fast | band 11, fine 8, icp 4, vtune 0.628 V | fb 600 ps behind | -270.7 ps | 539 ns | 666 ns | 4.34 | -68.1 | 13.50 | 3.33 | 7.37 | -5.8 / -2.7 | -4.06 ps | -39.9 ps | 2134 s (3.21 s a simulated ns); 2333 s in all |
 
-Against the CI run of commit bee09f8, where every cell was its schematic (same benches, same start):
-lock_tie_pp_ps 3.6 / 8.4 / 10.2, ref_spur_dbc -65.1 / -67.4 / -68.6, power_mw 10.82 / 9.98 / 13.33,
-step_error_pct 6.1 / 6.5 / 16.1 at typical / slow / fast, model's lock 593 / 540 / 573 ns. At fast the
-transistor loop's output time error still lies behind the model's (final phase error at the detector
--15.6 ps against -16.0 ps on the schematics): an offset that the model's pump, its DC currents and one
-overlap, does not hold.
+step_error_pct is the row model_agreement (limit 20% of the reference step): 2.67 to 4.44%; the same
+differences as a share of the net start are 5.91 to 9.83%. The loop's VCO runs within 27.5 ppm of the
+model's curve at the preset at every corner (the rows' window; 21.3 ppm from 20 ns on), against 123 to
+503 ppm in the CI run of commit 8e16d3c, before the VCO was measured as the loop has it
+(notes/model-vco-table-vs-loop.md); the slow corner's 20 to 28 ppm, the largest, is not explained yet.
+The loop's own offset at the detector with the modulator's share removed is -0.27 / +10.37 / -4.06 ps at
+typical / slow / fast; the datasheet gives it beside the pump bench's static phase error at both codes.
+At slow the lock TIE is 12.5 ps (10.6 ps at 1f70095): there the divider's fb edges move by 0.03 input
+periods at 3.650 GHz and by 0.44 at 3.625 GHz, either side of the loop's 3.645 GHz
+(notes/div-retiming-window.md), which may hold some of it (not separated).
+The runs of commit 1f70095, with a 65 ps reference step, are in notes/run-history.md.
 
-The deck holds 485 PSP instances and 38 rppd, as with the schematics: the drawn cells' extractions merge
-parallel fingers (tools/pex.py), so the pump keeps 81 and the bias cell 19; their extracted capacitance
-(2.3 pF of wiring in all) cost 18 to 23% more time a simulated ns (3.65 / 3.42 / 4.72 s against 3.07 /
-2.77 / 4.01 s at typical / slow / fast in the CI runs of commits 5ea2e13 and bee09f8). The run named
-here was faster on this machine (2.82 / 2.62 / 3.75 s a simulated ns) with the same deck: the loop
-runs' speed follows the machine's load (notes/run-history.md). tools/pex.py sorts the extraction's
-devices and couplings, whose order Magic changes from run to run, so the same layout gives the same
-netlist.
+The drawn cells' extractions in the deck merge parallel fingers (tools/pex.py), so the pump keeps 81
+PSP instances and the bias cell 19 (82 and 19 in their schematics). tools/pex.py sorts the extraction's devices
+and couplings, whose order Magic changes from run to run, so the same layout gives the same netlist.
+The loop runs' speed follows the machine's load (notes/run-history.md).
 
 ![Lock transient](docs/lock_transient.png)
 
@@ -261,19 +297,25 @@ its schematic, the bias cell 76 against 19; notes/cp-layout-finger-instances.md)
 with the schematic and compares its capacitance with Magic's before any bench uses it.
 
 <!-- layout:begin -->
-From the CI run of commit 1f70095 (signoff/cp.toml and signoff/bias.toml, whole, each SIGNOFF PASS):
+From the CI run of commit d094a8e (signoff/cp.toml and signoff/bias.toml, whole, each SIGNOFF PASS):
 
-| cell | area | extracted wiring | DRC (kit's KLayout deck) | LVS | PSP instances: schematic / signoff's own extraction / the merged one simulated | its row on the extracted layout |
+| cell | area | extracted wiring (signoff's RC extraction) | DRC (kit's KLayout deck) | LVS | PSP instances: schematic / the merged capacitance-only extraction simulated | its row on the extraction with wire resistance |
 |---|---|---|---|---|---|---|
-| cp | 33,874 um2 (285 x 119 um) | 1,399 fF (out 41, pcs 28, ncs 20, xn 11 fF) | no violation | 89 devices and 15 ports match | 82 / 213 / 81 | pump_match 6.53% worst (limit 10%; slow, 105 C, icp 3, 0.85 V) |
-| bias | 24,716 um2 (179 x 138 um) | 916 fF | no violation | 50 devices and 9 ports match | 19 / 76 / 19 | bias_start 999.4 ns worst (limit 2000 ns; slow, 105 C), 705.5 ns least |
+| cp | 17,206 um2 (133 x 130 um) | 1,896 fF, 3,808 resistors | no violation | 89 devices and 15 ports match | 82 / 81 | pump_match 6.63% worst (limit 10%; slow, 105 C, icp 4, 0.85 V) |
+| bias | 25,164 um2 (179 x 141 um) | 954 fF, 932 resistors | no violation | 50 devices and 9 ports match | 19 / 19 | bias_start 1185.9 ns worst (limit 2000 ns; slow, 105 C), 894.0 ns least |
 
-What the extraction moved (same corner, schematic against extracted): pump_match, the same to the
-digits shown at every corner at -40 and 105 C (6.53% worst on both); bias_start 998.8 against 999.4 ns
-worst, vbp 3 to 4 mV higher on the layout (its 16u mirror units drawn as two 8u fingers; vbn and vbtail
-within 0.7 mV); the static phase error -25.2 to +17.0 ps on the schematics (CI run of commit bee09f8) and -18.9 to +18.4 ps extracted (30 samples each; the bench now settles two cycles and refines next to a measured point, notes/pump-bench-hold-start-drawn.md); the loop's figures in the table of the next section.
-The layout fault (tests/faults/bias_layout_mn1_gate.patch: the bias cell's script with the wire from
-MN1 to its gate track left out) was caught by lvs ("15 nets in the layout, 14 in the schematic").
+The pump's area fell from 33,874 um2 (the CI run of commit 1f70095) as its decaps went over the device
+rows; its supplies were redrawn for the currents (the floor plan below); its largest drops at icp 4
+(design runs on the RC extraction at commit b815388, fast, 105 C): 0.195 mV (vss, the nmos unit row)
+and 0.170 mV (vdd, the pmos unit row), from 6 to 7 mV before, and 0.95 mV at the output branch's sink
+switch MSN (0.93 mV at its replica's switch MQNS, on the same bus) and 1.03 mV at the cascode-bias diode
+MBN, above the 0.5 mV aimed at (signoff/pending, pump_output_row_drop). The bias cell's divider current
+returns to vss off the core's path: MNB's source sat 28.2 to 28.9 mV above the cell's vss entry on the
+RC extraction before and 0.19 to 0.41 mV after (design runs at commit b9170cf, typical, -40 C). The
+static phase error, on the capacitance-only extraction, and the loop's figures are in the tables above
+and below. The layout fault (tests/faults/bias_layout_mn1_gate.patch: the bias cell's script with the
+wire from MN1 to its gate track left out) was caught by lvs ("15 nets in the layout, 14 in the
+schematic").
 <!-- layout:end -->
 
 ![Pump layout](docs/layout_cp.png)
@@ -281,15 +323,21 @@ MN1 to its gate track left out) was caught by lvs ("15 nets in the layout, 14 in
 ![Bias cell layout](docs/layout_bias.png)
 
 The pictures are drawn by `tools/plot_layout.py` (the klayout module of $PYTHON_EXE) from the GDS that
-`make layout` builds. The pump (285 x 119 um): the binary-weighted current units of both polarities in
-common-centroid rows with a dummy at each end, each unit's switch beside it, the kit gates of the enable
-logic between the nmos and pmos rows, the output branch's source with its replica as an ABBA quad, the
-sink, its cascode and their replicas as one common-centroid row, the charge-removal devices beside pcs
-and ncs, the kick capacitors over the spine column, and the two decap arrays beside the output branch.
-The bias cell (179 x 138 um): the pmos mirror as one array of 8u fingers with the outputs' units
-common-centroid about the core pair, MN2 = 4 x MN1 common-centroid between dummies with its resistor
-beside it, the 24-unit divider as two columns of straight rppd bars tapped at the ratio points, the
-decaps above. Every device sits in its own guard ring, and vss is the one substrate ground.
+`make layout` builds. The pump (133 x 131 um): seven rows between a left and a right pair of supply
+trunks (vss outermost, then vdd, Metal3 and Metal4): the binary-weighted current units of both
+polarities in common-centroid rows with a dummy at each end, each unit's switch beside it, the kit
+gates of the enable logic between the nmos and pmos rows, the output branch's source with its replica
+as an ABBA quad, the sink, its cascode and their replicas as one common-centroid row, the
+charge-removal devices beside pcs and ncs; a supply bus of Metal2 to Metal4 under row 0, over row 6
+and between rows 4 and 5, each from the left trunk to the right one, so that every row is fed from both
+ends; the kick capacitors in the spine column at the right; and over everything the decaps, 32 cap_cmim
+of 20 x 20 um in a grid, each bottom plate on a supply (CDN's on vss, CDP's on vdd). The bias cell
+(179 x 141 um): the pmos mirror as one array of 8u fingers with the core pair MP1 MP2 MP2 MP1 on its
+own diffusion and the outputs' units common-centroid about it (dummy units at the array's ends),
+MN2 = 4 x MN1 common-centroid (MN2 MN1 MN2, no dummies: each end strip is a circuit node) with its
+resistor beside it, the 24-unit divider as two columns of straight rppd bars tapped
+at the ratio points with its current returned to vss off the core's path, the decaps above. Every
+device sits in its own guard ring, and vss is the one substrate ground.
 
 ## The loop as designed
 
@@ -299,8 +347,8 @@ closed-loop bandwidth of 1.4 MHz at typical with the zero a factor 12 below the 
 pole a factor 12 above it and the R3-C3 pole a factor 10 above: with the zero that far down, the slow
 tail that the zero leaves after a phase step is small: the edge-by-edge model locked from the former
 1 ns start in 0.7 to 0.9 us at the three corners, where the first filter (zero a factor 6 down) needed
-1.2 to 1.9 us (notes/model-lock-slow-tail.md), and from the present start (net 264 ps) in 540 to 593
-ns. 1.4 rather than 1.5 MHz keeps the slow corner, where the loop gain is about 1.3 times typical's,
+1.2 to 1.9 us (notes/model-lock-slow-tail.md), and from the present start (a reference step of
+-600 ps, a net of about -271 ps) in 466 to 539 ns (the model, on each corner's block measurements in the CI run of commit d094a8e). 1.4 rather than 1.5 MHz keeps the slow corner, where the loop gain is about 1.3 times typical's,
 inside the specification's 2.025 MHz. The band-to-icp table (rtl/regs.sv) gives pump code 4 on bands
 0..14, which the fast corner uses across the output range and where its -40 C bandwidth would fall
 below 1.024 MHz (5% inside the row) at code 3, and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
@@ -337,9 +385,10 @@ measured on the corner's netlists (the pump and the bias cell extracted), and ca
 through the loop's transfer functions at one operating point (model/noise.py):
 
 - **Operating point**: N = 24.0 (3.6 GHz, the middle of the output range); the model's preset rule on
-  the bench's own block measurements gives band 27, fine 8, vtune 0.537 V, pump code 3; there the
-  VCO gain is 110.3 MHz/V, the pump current 105.4 uA, the open loop's crossover 1.08 MHz, the closed
-  loop's -3 dB bandwidth 1.64 MHz and the phase margin 68.7 deg (model/loop_design.py's G(s)).
+  the bench's own block measurements gives band 27, fine 8, vtune 0.535 V, pump code 3; there the
+  VCO gain is 112.0 MHz/V, the pump current 105.4 uA, the open loop's crossover 1.07 MHz, the closed
+  loop's -3 dB bandwidth 1.72 MHz and the phase margin 64.1 deg (model/loop_design.py's G(s) with the
+  filter's measured loads; 68.5 deg and 1.66 MHz with the lpf cell alone).
 - **VCO** (tools/vco_noise.py, transistors (schematic), the tail on the bias cell's own vbtail, loaded by
   buf): the differential impulse sensitivity function from 24 charge kicks of 2 fC in one transient at
   200 steps a cycle against a reference run without kicks (rms 0.667, dc -0.004; q_max 0.90 pC); each
@@ -357,8 +406,12 @@ through the loop's transfer functions at one operating point (model/noise.py):
   switches, which conduct only in the detector's window) weighs by the duty d, one band-limited below
   that (the mirror diodes, units and replicas behind the pump's decaps, the bias cell) and every
   device's flicker by d^2, since they are frozen over the window (model/noise.py gives the bounds of
-  the two classes); d = 0.066 (the detector's overlap, 281 ps, plus the mean |phase error|, 158 ps, of
-  the model's locked run at N = 24 + 314573/2^20, the registers' reset ratio).
+  the two classes, and tests/test_loop_noise.py known spectra of each class); d = 0.066 (the detector's overlap,
+  283 ps, plus the mean |phase error|, 158 ps, of the model's locked run at N = 24 + 314573/2^20, the
+  registers' reset ratio). The pump's 0.171 ps: 0.148 in the window, 0.049 band-limited, 0.068
+  flicker; the bias cell's 0.040 ps: 0.031 band-limited, 0.025 flicker.
+- Every deck of the estimate reaches its operating point without ngspice's fallbacks (a strict Runner:
+  a singular matrix, gmin or source stepping fails the estimate; notes/noise-operating-points.md).
 - **The filter as the loop loads it**: G(s) and every transfer carry, besides the lpf cell's own
   capacitors, the idle pump's output and its wire on the filter's input (an .ac of that node) and, on
   vtune, the oscillating VCO's mean load (a sine on vtune in a transient of the VCO, against the same
@@ -383,40 +436,46 @@ through the loop's transfer functions at one operating point (model/noise.py):
   it with its bias cell), each measured at the operating point's vtune and at the drift window's two
   ends: a bound for the row's samples.
 
-Budget at slow (the clean-clone CI run of commit 1f70095, `signoff run signoff/pll.toml`, bench model
-at slow; model estimate, rms over 10 kHz to 75 MHz; the squares add to the total):
+Budget at slow (model estimate, rms over 10 kHz to 75 MHz; the squares add to the total): the
+clean-clone CI run of commit d094a8e (`signoff run signoff/pll.toml`, bench model at slow), beside that of
+commit 1f70095, before the source classes, the filter's loads, the folding and the supply term:
 
-| source | rms jitter |
-|---|---|
-| pump devices | 0.353 ps |
-| MASH 1-1-1 quantisation | 0.331 ps |
-| bias cell through the pump | 0.152 ps |
-| filter resistors | 0.141 ps |
-| detector | 0.074 ps |
-| bias cell through vbtail | 0.064 ps |
-| VCO cross pair | 0.058 ps |
-| VCO coil | 0.056 ps |
-| VCO tail | 0.050 ps |
-| divider | 0.030 ps |
-| VCO banks | 0.026 ps |
-| VCO varactor | 0.015 ps |
-| buffer (VCO load) | 0.007 ps |
-| **total** | **0.546 ps** (limit 1.5 ps) |
+| source | d094a8e | 1f70095 |
+|---|---|---|
+| MASH 1-1-1 noise folded by the pump's mismatch (worst sample: seed 10 at 0.666 V, up and down 3.28% apart) | 0.392 ps | not estimated |
+| MASH 1-1-1 quantisation | 0.247 ps | 0.331 ps |
+| pump devices | 0.171 ps | 0.353 ps |
+| filter resistors | 0.122 ps | 0.141 ps |
+| vdda at 20 nV/sqrt(Hz) (VCO and bias cell pushing, -91.0 MHz/V) | 0.115 ps | not estimated |
+| detector | 0.075 ps | 0.074 ps |
+| bias cell through vbtail | 0.062 ps | 0.064 ps |
+| VCO cross pair | 0.060 ps | 0.058 ps |
+| VCO coil | 0.059 ps | 0.056 ps |
+| VCO tail | 0.051 ps | 0.050 ps |
+| bias cell through the pump | 0.040 ps | 0.152 ps |
+| divider | 0.037 ps | 0.030 ps |
+| VCO banks | 0.026 ps | 0.026 ps |
+| VCO varactor | 0.016 ps | 0.015 ps |
+| buffer (VCO load) | 0.007 ps | 0.007 ps |
+| **total** | **0.543 ps** (limit 1.5 ps) | 0.546 ps |
 
-The output's phase noise there: -94.2 dBc/Hz at 10 kHz, -102.5 at 100 kHz, -108.2 at 1 MHz, -119.7 at
-10 MHz (model estimate).
+The pump's and the bias cell's shares fell with the source classes (d^2 for the band-limited and
+flicker sources, from d for all), the MASH's with the filter's loads in G(s) (phase margin 68.5 to 64.1
+deg); the folding and the supply term are new and are now the largest and the fifth largest. The
+folding is a bound: the worst of the ten samples at the worst of the three tuning voltages, 0.120 ps
+for each 1% of mismatch. The output's phase noise there: -102.7 dBc/Hz at 10 kHz, -105.1 at 100 kHz, -105.8 at
+1 MHz, -121.7 at 10 MHz (model estimate).
 
 ![Output phase noise by source](docs/phase_noise.png)
 
-`docs/phase_noise.png` is drawn by `tools/plot_noise.py` from a model bench run's noise.json (its
-title names the run). Not in the estimate: the supply's noise other than through the VCO's and the
+`docs/phase_noise.png` is drawn by `tools/plot_noise.py` from the noise.json of that run (its title
+names the run). Not in the estimate: the supply's noise other than vdda's through the VCO's and the
 bias cell's pushing at the stated density (the pump's, divider's and detector's supply sensitivity;
 vddd), the reference and its receiver, the correlation between the bias cell's two paths (through the
 pump and through vbtail, added as powers), the folding by the detector's own curve, the banks' and
 the varactor's flicker beyond a bound, and every cell's layout other than the pump's and the bias
-cell's. The measurements run beside the bench's
-block runs once the corner's own VCO curves, pump, filter and bias cell are in: 299 s of the bench's
-699 s in that run.
+cell's. The measurements run beside the bench's block runs once the corner's own VCO curves, pump,
+filter and bias cell are in: 449 s of the bench's 1209 s in that run.
 
 ## The charge-removal pump, measured
 
@@ -467,7 +526,7 @@ RTL makes safe: fb_count's Gray count into its synchroniser, ratio_fb's request 
 toggles into their two-flop synchronisers, and the quasi-static copy of N, which the handshake holds
 still while it is taken; each of those 31 end points gets a datapath bound of one clk_fb period and no
 hold check, and every other path between the domains stays timed. In the clean-clone CI run of commit
-1f70095 (flow, transistor corners not involved):
+d094a8e (flow, transistor corners not involved):
 
 | figure | slow | fast | row |
 |---|---|---|---|
@@ -479,7 +538,7 @@ hold check, and every other path between the domains stays timed. In the clean-c
 
 The routed block: 2,883 standard cells (479 flip-flops, 308 timing-repair buffers, 153 clock-tree
 cells; fillers not counted), 54,187 um2 of cells at 45% of a 121,521 um2 core, a die of 384.9 um
-square; 743 s of one core in that run. The power figure takes OpenSTA's default switching activity
+square; 541 s of one core in that run. The power figure takes OpenSTA's default switching activity
 (no activity file is read), not the locked logic's own (the MASH and the counters change at every
 clock edge, the registers and the sequencer rarely): no activity of a simulation was carried into it.
 

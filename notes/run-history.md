@@ -20,6 +20,7 @@ AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (sc
 | 1f70095 | this kind of machine | 58 min 44 s | loop at fast 48.1 min (3.75 s a simulated ns; the same circuit as 5ea2e13's, its extraction's lines now sorted); the flow bench 12.4 min beside it; faults 8.7 min after (the model bench at slow now with the jitter estimate) |
 | cfa3aaa | this kind of machine | 69 min 23 s | the same circuits and benches as 1f70095 (a confirmation run after its docs): loop at fast 58.2 min, typical 47.2 min (3.63 s a simulated ns against 2.82); the flow bench 15.0 min; faults 9.5 min after; every figure the same as 1f70095's to the digits printed where compared (jitter 0.545983 ps) |
 | 09dfe34 | this kind of machine | 69 min 38 s | the last commit of that work (two readers and a deck's control block merged, the decks byte for byte the same): loop at fast 57.6 min, the flow bench 14.4 min, faults 10.6 min after; every configuration SIGNOFF PASS |
+| d094a8e | this kind of machine | 58 min 46 s | the reference step of 600 ps, the pump bench at icp 3 and 4, no node shunts, the pump and bias cell on RC extraction in their own configurations: loop at fast 38.9 min (3.21 s a simulated ns), typical 31.8, slow 31.5; the model bench 13.3 to 20.2 min; faults 9.6 min after; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 
 ## The loop bench's figures in those runs
 
@@ -52,3 +53,19 @@ The loop deck then held about 580 PSP transistors in spice/pll.spice (607 instan
 kit cells); `set xtrtol=7` took 1.21 times fewer Newton iterations and 1.13 times fewer accepted time
 points (notes/loop-xtrtol.md). The deck's speed alone on one idle core was measured once, on the EPYC
 machine on commit bcfcbf3's deck: 7.3 s a simulated ns (notes/loop-simulation-time.md).
+
+## The loop bench's figures with the 65 ps reference step (commit 1f70095, its clean-clone CI run)
+
+The reference's first edge 65 ps before fb's first (fb ahead by the modulator's own 329 ps lead, a net
+of +264 ps), step_error_pct as a share of the net:
+
+| corner | preset from the model | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the net) | final phase error | transistor run |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | band 21, fine 8, icp 3, vtune 0.568 V | 607 ns | 737 ns | 2.2 | -64.4 | 10.86 | 4.8 | -3.2 ps | 2081 s (2.82 s a simulated ns) |
+| slow | band 30, fine 8, icp 3, vtune 0.501 V | 547 ns | 679 ns | 10.6 | -66.7 | 10.01 | 9.3 | +2.2 ps | 1781 s (2.62 s a simulated ns) |
+| fast | band 11, fine 8, icp 4, vtune 0.637 V | 580 ns | 710 ns | 8.5 | -66.5 | 13.36 | 15.6 | -15.6 ps | 2661 s (3.75 s a simulated ns) |
+
+As a share of the 65 ps reference step the same differences were 19.6, 37.7 and 63.7% (design runs on
+the netlists of the CI run of commit 8e16d3c), and the loop's VCO ran 228, 123 and 503 ppm above the model's curve at
+the preset (notes/model-vco-table-vs-loop.md).
+
