@@ -67,8 +67,8 @@ all of its own set-up (a Python virtual environment in `build/venv` from `requir
 netlists, the logic for ngspice's d_cosim):
 
     make test       # builds everything and passes the tests (pytest): the README's test command
-    make loop       # the typical closed loop at transistor level, as under signoff (32 minutes, the
-                    # loop bench at typical in the d094a8e CI run); prints its lock figures, writes
+    make loop       # the typical closed loop at transistor level, as under signoff (30 minutes in a
+                    # clean clone of d094a8e, beside a CI run); prints its lock figures, writes
                     # docs/lock_transient.png and docs/step_response.png
     make layout     # the drawn cells (layout/cp.tcl, layout/bias.tcl) through Magic into
                     # build/layout/CELL.gds, and their extraction for simulation (tools/pex.py)
@@ -246,7 +246,7 @@ cell extracted) except the model's lock time, which is the model's on that run's
 times after fb's first edge; the reference step is the one measured at the detector's first pair of
 edges, the net start that step with the modulator's own start:
 
-| corner | preset from the model | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | final phase error | transistor run |
+| corner | preset from the model | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | mean phase error over the rows' window | transistor run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typical | band 21, fine 8, icp 3, vtune 0.565 V | fb 600 ps behind | -270.8 ps | 513 ns | 640 ns | 5.67 | -66.1 | 10.96 | 2.67 | 5.91 | +5.1 / +5.2 | -0.27 ps | -40.3 ps | 1658 s (2.59 s a simulated ns); 1905 s in all |
 | slow | band 29, fine 8, icp 3, vtune 0.641 V | fb 600 ps behind | -270.8 ps | 466 ns | 595 ns | 12.53 | -72.4 | 10.09 | 4.44 | 9.83 | +27.5 / +21.3 | +10.37 ps | -17.7 ps | 1650 s (2.77 s a simulated ns); 1889 s in all |
