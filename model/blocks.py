@@ -1221,7 +1221,7 @@ def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""
     overlap = runner.submit(names[1], overlap_text(0), outputs=("overlap.txt",), start=False)
 
     def overlap_file():
-        # the first switch-on that finishes: a "timestep too small" moves on to START_RUNS' next steps
+        # the first switch-on that finishes: a "timestep too small" moves on to SWITCH_ON_STEPS' next steps
         def attempt(j):
             if j == 0:
                 overlap.result()

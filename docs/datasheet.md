@@ -206,8 +206,10 @@ current at icp 3, 0.6 V is 94.9 uA at typical, 27 C and 84.9 to 155.5 uA over th
 105 C, (icp + 1) times the bias cell's unit current.
 
 Design figures (typical corner, 27 C, model/blocks.py's measurements in tests/cases/model_typical.json,
-which model/write_cases.py wrote from the present cells with the filter's node loads: ngspice runs
-of the netlisted leaf cells, as that file's header says): pump current at code 3 and 0.6 V
+which model/write_cases.py wrote at commit 2971cc8 with the filter's node loads: ngspice runs of the
+netlisted leaf cells, as that file's header says; before the overlap and node-load decks' 3 us switch-on
+and the divider cells' resize, and not written again since: the CI run's own typical block
+measurements gave an overlap of 199 ps): pump current at code 3 and 0.6 V
 95.1 uA up, 89.8 uA down; detector overlap 197 ps; VCO gain 106 to 118 MHz/V over bands 11 to 24
 (0.45 to 0.75 V); fine unit 1.32 MHz (0.037%); VCO temperature coefficient about -26 ppm/C (band 18,
 0.6 V, -40 to 105 C); filter R1 = R3 = 13.15 kohm, C1 = 1.07 pF, C2 = 147.2 pF, C3 = 0.93 pF in the cell;
