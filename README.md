@@ -74,7 +74,7 @@ netlists, the logic for ngspice's d_cosim):
                     # build/layout/CELL.gds, and their extraction for simulation (tools/pex.py)
                     # into build/pex/CELL.spice; part of make test
     make pump-pair  # the pump bench at every corner with and without the charge-removal
-                    # transistors (14 minutes, two runs side by side)
+                    # transistors (13 minutes, two runs side by side)
     make flow       # the logic through OpenROAD-flow-scripts at $FLOW_HOME (flow/), into build/flow
                     # (9 minutes of one core in the d094a8e CI run)
     bash .ci/run    # CI: installs what it uses, make test, then signoff run whole on every
@@ -483,17 +483,17 @@ The pump bench without mismatch, on the pump as designed and on a copy with its 
 transistors (MRN, MRP; Larsson, Section V.B) taken out (`make pump-pair`, which applies
 tests/cases/no_charge_removal.patch to a copy of the netlist; transistors, schematic, each input driven
 as in the loop, at both codes of the band-to-icp table, the worst of the three holds vtlo, vmid, vthi;
-a design run of `make pump-pair` at commit 95a4654, 13.6 minutes with two runs side by side, 19 minutes
-of CPU time for the six runs):
+`make pump-pair` in a clean clone of commit d54c619 with an empty HOME, 13.0 minutes with two runs
+side by side):
 
 | corner | with them, icp 3 | icp 4 | without them, icp 3 | icp 4 |
 |---|---|---|---|---|
-| typical | -4.21 ps | -2.08 ps | +289.89 ps | +250.17 ps |
-| slow | -4.56 ps | +5.01 ps | +255.72 ps | +221.34 ps |
-| fast | -2.59 ps | -1.24 ps | +263.40 ps | +226.83 ps |
+| typical | -4.18 ps | -2.05 ps | +290.04 ps | +250.12 ps |
+| slow | -4.33 ps | +4.88 ps | +255.78 ps | +221.32 ps |
+| fast | -3.34 ps | -1.46 ps | +263.44 ps | +226.73 ps |
 
-Without them the static offset is +221 to +290 ps at every corner and code, with them at most 5.0 ps
-either way. The +13.4 against +87.7 ps given here before came from the pump of commit 21e6b38 (before
+Without them the static offset is +221 to +290 ps at every corner and code, with them at most 4.9 ps
+either way (a design run of `make pump-pair` at commit 95a4654 gave the same within 0.8 ps). The +13.4 against +87.7 ps given here before came from the pump of commit 21e6b38 (before
 its cascodes, with the former detector of kit flops).
 
 ## The logic
