@@ -82,7 +82,8 @@ def setup():
     """(header, netlist, rundir, vdd, corner, temp)."""
     if os.environ.get("SIGNOFF_HEADER"):
         try:
-            return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            import sim
+            return (sim.signoff_header(), Path(os.environ["SIGNOFF_NETLIST"]),
                     Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                     os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
         except (KeyError, ValueError) as err:

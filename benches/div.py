@@ -138,7 +138,8 @@ def setup():
     """(header, netlist, rundir, vdd, corner, temp, scale) from sign-off's environment or from tools/sim.prepare."""
     if os.environ.get("SIGNOFF_HEADER"):
         try:
-            return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            import sim
+            return (sim.signoff_header(), Path(os.environ["SIGNOFF_NETLIST"]),
                     Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                     os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), 1.0)
         except (KeyError, ValueError) as err:

@@ -62,7 +62,7 @@ clk_fb domain to the divider; lock, lol, cal_fail, cal_done.
 | supply vdda, vddd | 1.14 to 1.26 V | 1.2 V typical, 1.14 V slow, 1.26 V fast |
 | temperature | -40 to 105 C | 27 C typical, 105 C slow, -40 C fast (the VCO's range rows and the output duty at both ends at every corner) |
 | process | three aligned corners only: tt MOS with typical resistor, capacitor and bipolar sections; ss with worst (wcs); ff with best (bcs). The characteristics hold at these three; crossed sections (ff MOS with wcs capacitors, or tt with bcs capacitors, say) are not simulated and not covered | typical, slow, fast |
-| coil Q at 3.6 GHz (pi model) | 10 to 12 | 11, 10, 12 |
+| coil Q at 3.6 GHz (pi model) | 10 to 12 at the corners' own temperatures; its series resistance rises 3.53e-3 /K (the kit's aluminium wiring), so Q is 7.2 to 16.7 over -40 to 105 C | 11 at 27 C (14.4 at -40 C, 8.6 at 105 C), 10 at 105 C (16.7 at -40 C), 12 at -40 C (7.2 at 105 C) |
 | noise on vdda | at most 20 nV/sqrt(Hz), white, 10 kHz to 75 MHz (the supply the VCO and the bias cell share; the jitter estimate's supply term assumes it: 0.116 ps at slow) | slow (the jitter row's corner) |
 | reference | 150 MHz, driven as the reference input above | |
 | output | 3.51 to 3.69 GHz (N 23.4 to 24.6) | |
