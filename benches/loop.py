@@ -64,7 +64,9 @@ Mode `loop` goes on to the transistor deck:
     2 ns after that pulse (from t = 0 without it) until 0.2 ns before fb's first edge
     (notes/loop-start-detector-state.md). The model starts from the filter's three node voltages at
     fb's first edge, read from the start run.
-  * The model of the loop: the corner's block measurements, with the preset band's own tuning curve
+  * The model of the loop: the corner's block measurements (the fine bank at fine 9 and 7 alone,
+    blocks.FINE_UNIT_CODES, its table the line through them: the loop runs at fine_mid, whose offset
+    is zero; the model bench measures every code), with the preset band's own tuning curve
     measured again beside the start run (before it where $UVULA_BLOCK_JOBS allows one ngspice process
     alone) by blocks.measure_band: seven points over the span of vtune that the model's start runs
     through on the block table, 20 mV beyond each end, the band held from its operating point, buf
@@ -584,7 +586,8 @@ def main(argv):
     try:
         # the start and the comparison need the VCO at the corner's own temperature, the pump, the
         # filter and the bias cell; the other temperatures and the divider are the model bench's
-        params = blocks.measure(header, netlist, folder / "blocks", corner, vdd, other_temps=False, div=False)
+        params = blocks.measure(header, netlist, folder / "blocks", corner, vdd, other_temps=False, div=False,
+                                fine_codes=blocks.FINE_UNIT_CODES)
         import logic_twin
         preset = pm.pick_preset(params, N_RATIO)
         preset["icp"] = int(logic_twin.ICP_TABLE[preset["band"]])
@@ -597,7 +600,8 @@ def main(argv):
     # The preset band's own tuning curve on a fine vtune grid (blocks.measure_band), over the span that the
     # model, on the table, runs vtune through from this start (with BAND_MARGIN beyond each end): the
     # model that sizes the run and is compared with the transistors takes this curve (the table's five
-    # points 0.15 V apart leave its fitted curve up to 150 ppm off between them). It runs beside the
+    # points 0.15 V apart leave any curve through them 20 to 100 ppm off the settled curve between them,
+    # notes/model-vco-table-vs-loop.md). It runs beside the
     # start run and the receiver's run.
     band_runner = blocks.Runner(folder / "band", 1)
     band_pool = ThreadPoolExecutor(max_workers=1)
@@ -606,7 +610,7 @@ def main(argv):
                              step_s=STEP_TARGET, t_stop=PREDICT_SPAN)["vtune_v"]
         grid = blocks.band_grid(min(float(np.min(span)), preset["vtune"]), max(float(np.max(span)), preset["vtune"]))
         band_run = band_pool.submit(blocks.measure_band, band_runner, "vco_band", header, netlist, vdd, params["temp_c"],
-                                    preset["band"], grid, params["vco"]["fine_unit_hz"], preset["fine"])
+                                    preset["band"], grid, params["vco"], preset["fine"])
         if blocks.block_jobs() < 2:
             band_run.result()            # one ngspice process at a time: it runs before the start run
     except (blocks.BlockError, ValueError) as error:

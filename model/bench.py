@@ -21,7 +21,7 @@ Figures (the model's, each from the params of this corner):
                      band-to-icp table (the logic's ICP_TABLE), N = f / f_ref. Bands in ascending order.
   div_headroom_pct   100 (div.fmax_hz / f_vco_max - 1), f_vco_max the highest VCO frequency measured at
                      the corner (every measured band, temperature and vtune, fine at mid) plus the
-                     fine bank's top ((15 - fine_mid) units).
+                     fine table's largest offset (vco.fine_hz, the fine bank's highest code).
   cold_lock_us       from the end of reset (every filter node at 0 V, the logic at its reset state)
                      through the sequencer's preset, the band search and the acquisition, to the first
                      reference edge after which the logic's lock output is high; at the corner's
@@ -167,7 +167,7 @@ def div_headroom_pct(params):
     p = pm.as_params(params)
     if p.div_fmax is None:
         raise ValueError("params: no divider measurement (div.fmax_hz)")
-    f_top = p.vco.f_max_measured() + (15 - p.vco.fine_mid) * p.vco.fine_unit
+    f_top = p.vco.f_max_measured() + float(np.max(p.vco.fine_off))
     return 100.0 * (p.div_fmax / f_top - 1.0), f_top
 
 
@@ -181,11 +181,13 @@ def _make_closed():
     I_CAL_FAIL = lt.IDX["cal_fail"]
 
     @njit(cache=False)
-    def cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c, fbt, ext, icp):
+    def cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c, fbt, ext, icp,
+              knots, fine_tab):
         """One reference period of the loop model, then one tick of the twin; applies its outputs.
         Returns the icp code now in force, or -1 if the twin asks for a code that was not measured."""
         nfb0 = si[SI_NFB]
-        _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab[icp], idn_tab[icp], x, xo, c, fbt, 0, ext)
+        _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab[icp], idn_tab[icp], x, xo, c, fbt, 0, ext,
+                knots, fine_tab)
         vt = sf[SF_X2]
         hi = 1 if vt > cfg[CF_VTHI] else 0
         lo = 1 if vt < cfg[CF_VTLO] else 0
@@ -201,18 +203,18 @@ def _make_closed():
 
     @njit(cache=False)
     def cold(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
-             o_t, o_vt, o_te, o_band, o_fine, o_icp, o_preset, o_lock, o_st, stop_after_lock):
+             o_t, o_vt, o_te, o_band, o_fine, o_icp, o_preset, o_lock, o_st, stop_after_lock, knots, fine_tab):
         """Run until the lock output has been high for stop_after_lock cycles, or ncyc cycles.
         Returns (cycles run, index of the first cycle with lock high or -1, icp or -1 on a bad code)."""
         x = np.empty(3)
         xo = np.empty(3)
-        c = np.empty(4)
+        c = np.empty((coef.shape[2], 4))
         fbt = np.empty(0)
         ext = np.empty(2)
         first = -1
         for k in range(ncyc):
             icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
-                        fbt, ext, icp)
+                        fbt, ext, icp, knots, fine_tab)
             o_t[k] = sf[SF_T]
             o_vt[k] = sf[SF_X2]
             o_te[k] = sf[SF_TE]
@@ -234,14 +236,14 @@ def _make_closed():
 
     @njit(cache=False)
     def drift(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
-              npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0):
+              npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0, knots, fine_tab):
         """The ramp: ncyc cycles at the temperature rate in cfg. Per fine step: its cycle, new code and
         largest |TE - mean TE of the npre cycles before| over npost cycles. stats: [steps recorded, lol
         rises, lock falls, vtune min, vtune max, TE min, TE max, bad icp, steps seen, trace length,
         largest |TE - te0| over the ramp]; te0 the mean TE before the ramp."""
         x = np.empty(3)
         xo = np.empty(3)
-        c = np.empty(4)
+        c = np.empty((coef.shape[2], 4))
         fbt = np.empty(0)
         ext = np.empty(2)
         ring = np.zeros(npre)
@@ -264,7 +266,7 @@ def _make_closed():
         dev_all = 0.0
         for k in range(ncyc):
             icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
-                        fbt, ext, icp)
+                        fbt, ext, icp, knots, fine_tab)
             if icp < 0:
                 stats[7] = 1
                 break
@@ -375,7 +377,7 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     nrun, first, icp = cold(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout,
                             up, dn, ok, ts, icp, n, o["t"], o["vt"], o["te"], o["band"], o["fine"], o["icp"],
-                            o["preset"], o["lock"], o["st"], int(after_lock))
+                            o["preset"], o["lock"], o["st"], int(after_lock), p.vco.vt, p.vco.fine_off)
     if icp < 0:
         raise ValueError(f"the logic asked for pump code {o['icp'][nrun - 1]}, which was not measured")
     o = {k: v[:nrun] for k, v in o.items()}
@@ -402,7 +404,8 @@ def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
     te0 = float(np.mean(cs["trace"]["te"][-STEP_PRE_CYCLES:]))
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     icp = drift(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout, up, dn, ok, ts,
-                icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0)
+                icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0,
+                p.vco.vt, p.vco.fine_off)
     m.cfg[CF_TEMPRATE] = 0.0
     if stats[7]:
         raise ValueError("the logic asked for a pump code that was not measured during the drift run")
@@ -430,7 +433,9 @@ def fine_step_response(params, icp_table, up=True, ncyc=STEP_POST_CYCLES):
     m.set_codes(pre["band"], pre["fine"] + (1 if up else -1), icp, 0, 0)
     after = m.run(ncyc)
     dev = max(np.max(np.abs(after["te_max_s"] - te0)), np.max(np.abs(after["te_min_s"] - te0)))
-    return {"band": pre["band"], "fine_unit_hz": p.vco.fine_unit, "te_dev_ps": float(dev * 1e12),
+    fine_to = pre["fine"] + (1 if up else -1)
+    return {"band": pre["band"], "fine_step_hz": p.vco.fine_offset(fine_to) - p.vco.fine_offset(pre["fine"]),
+            "te_dev_ps": float(dev * 1e12),
             "peak_after_ns": float((after["ref_time_s"][np.argmax(np.abs(after["te_s"] - te0))] - before["ref_time_s"][-1]) * 1e9)}
 
 

@@ -42,16 +42,21 @@ start), their sum, the wall time, and what each figure was read from.
    b. Every temperature (the corner's, and -40 C and 105 C where those are not the corner's own) at
       once: the predicted bands whose frequency lies within the output range 3.51..3.69 GHz, plus one
       beyond each end, at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (fine 8), in VCO_PARTS = 2 transients a
-      temperature (the bands split in two); at the corner temperature also fine 9 then fine 7 at 0.6 V
-      on the band nearest 3.60 GHz, right after that band's own windows (its coarse plates settled, so
-      their slow rise does not bias the unit). The bands kept ("vco.bands") are those whose measured
+      temperature (the bands split in two); at the corner temperature also every fine code, 0 to 15 in
+      turn (FINE_CODES; the loop bench: fine 9 then 7, FINE_UNIT_CODES), at 0.6 V on the band nearest
+      3.60 GHz, right after that band's own windows (its coarse plates settled, so their slow rise does
+      not bias the table), FINE_WINDOW each. The bands kept ("vco.bands") are those whose measured
       frequency at vmid, at the corner temperature, lies in the range plus one beyond each end; where
       the bands run do not reach one beyond an end, two more on that side run at every temperature.
       The temperature is set by `option temp=T` in the deck's control block, after the header's .temp
       (a `.options temp=` card does not override the header's .temp in ngspice 45, the frequency stays
       that of the header's temperature; the control-block option gives the frequency of a header
       written at T to the last digit).
-   fine_unit_hz = (f(fine 9) - f(fine 7)) / 2 at the corner temperature.
+   The fine table (fine_offsets): fine_hz[k] = f(fine k) - f(fine 8), every code's offset at the corner
+   temperature, and fine_codes the codes measured (with fine 9 and 7 alone, the codes between and
+   beyond them on the line through the two: fine_hz[k] = (k - 8) (f(9) - f(7)) / 2). It must be
+   strictly monotonic in the code. The 16 codes take 80 ns of the one transient that holds the middle
+   band, 70 ns more than the two codes of the loop bench.
    c. One band on a fine vtune grid (measure_band, for the loop bench's model of its preset band):
       BAND_POINTS = 7 points evenly over a span asked for plus 20 mV beyond each end, the band held
       from the operating point, 8 ns of settling for the first point (the start-up) and 2 ns after
@@ -59,7 +64,8 @@ start), their sum, the wall time, and what each figure was read from.
       wire loads (its dynamic nodes held at the operating point as in the loop deck); a run of the
       operating point alone first, whose node voltages the transient takes as .nodeset and from
       which it must reach its operating point by Newton's method alone; a section of that band alone
-      in the layout of "vco".
+      in the layout of "vco", its fine table that of the corner's measurement (the loop bench's, from
+      fine 9 and 7).
 2. Pump: every code of icp_codes (1..7) up and down, each switch held on by a static level (a source),
    the output held by a source stepped from 0.3 to 0.9 V (copies of bias + cp, each copy with its own
    bias cell, as the pump bench's current deck has it): the circuit powered up and settled for OP_SETTLE,
@@ -193,6 +199,11 @@ COARSE_WINDOW = (3.5e-9, 2.5e-9)     # coarse pass: a band change, 1 ns measured
 BAND_WINDOW = (3.6e-9, 2.7e-9)       # first window after a band change (0.9 ns measured: 3 crossings at 3.4 GHz)
 TUNE_WINDOW = (2.0e-9, 1.1e-9)       # a vtune change on the same band (vtune through VTUNE_RS; 0.9 ns measured)
 FINE_WINDOW = (5.0e-9, 3.0e-9)       # a fine change (fine unit: 3 ns settling, about 7 cycles measured)
+# The fine codes measured on the middle band (VcoPlan), in this order: every code for the model bench's
+# table (16 windows, 80 ns); fine 9 then 7 for the loop bench, whose model runs at fine_mid alone (two
+# windows, as before the table: its block runs keep their length)
+FINE_CODES = tuple(range(16))
+FINE_UNIT_CODES = (FINE_MID + 1, FINE_MID - 1)
 VCO_PARTS = 2                        # transients a temperature: its bands split in two, run side by side
 VCO_MIN_CYCLES = 2
 # One band on a fine vtune grid (measure_band, for the closed loop's model): the band held from the
@@ -834,15 +845,74 @@ def band_settings(band, vtunes, fine=FINE_MID):
                                                                for v in vtunes[1:]]
 
 
-def measure_band(runner, name, header, netlist, vdd, temp, band, vtunes, fine_unit_hz, fine=FINE_MID):
+N_FINE = 16                          # fine codes fine[3:0]
+
+
+def fine_offsets(freqs, fine_mid=FINE_MID, ncodes=N_FINE):
+    """The fine table of a vco section from {code: frequency} measured on one band: (fine_hz, fine_codes),
+    fine_hz every code's offset (Hz) from fine_mid's frequency, a measured code's as measured and any
+    other linear in the code between the measured codes around it (beyond them, on the line through
+    the two end ones); fine_codes the codes measured, ascending. BlockError for fewer than two codes, a
+    code outside 0..ncodes-1, a frequency that is not a positive number, or frequencies that are not
+    strictly monotonic in the code (the codes printed)."""
+    if not isinstance(freqs, dict) or len(freqs) < 2:
+        raise BlockError(f"the fine table needs two measured codes at least, got {freqs!r}")
+    codes = sorted(freqs)
+    if not all(isinstance(c, int) and not isinstance(c, bool) and 0 <= c < ncodes for c in codes):
+        raise BlockError(f"fine codes {codes} are not codes 0..{ncodes - 1}")
+    f = np.array([freqs[c] for c in codes], float) if all(isinstance(freqs[c], (int, float)) for c in codes) else None
+    if f is None or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise BlockError(f"fine frequencies {[freqs[c] for c in codes]} are not positive numbers")
+    d = np.diff(f)
+    if not (np.all(d > 0) or np.all(d < 0)):
+        turns = [f"{codes[k]}->{codes[k + 1]}" for k in range(d.size) if d[k] * (f[-1] - f[0]) <= 0]
+        raise BlockError(f"the fine bank is not monotonic in the code (steps {', '.join(turns)}): "
+                         + ", ".join(f"{c} {x / 1e9:.6f} GHz" for c, x in zip(codes, f)))
+    x = np.arange(ncodes)
+    full = np.interp(x, codes, f)
+    lo = (f[1] - f[0]) / (codes[1] - codes[0])
+    hi = (f[-1] - f[-2]) / (codes[-1] - codes[-2])
+    full = np.where(x < codes[0], f[0] + lo * (x - codes[0]), full)
+    full = np.where(x > codes[-1], f[-1] + hi * (x - codes[-1]), full)
+    return [float(v - full[fine_mid]) for v in full], [int(c) for c in codes]
+
+
+def check_fine(vco, where="vco"):
+    """BlockError unless a vco section's fine_mid, fine_hz and fine_codes form a fine table: fine_mid a
+    code 1..N_FINE-2, fine_codes two or more ascending codes, fine_hz N_FINE finite offsets strictly
+    monotonic in the code (the codes printed) and zero at fine_mid."""
+    fm, table, codes = vco.get("fine_mid"), vco.get("fine_hz"), vco.get("fine_codes")
+    if not (isinstance(fm, int) and not isinstance(fm, bool) and 1 <= fm <= N_FINE - 2):
+        raise BlockError(f"{where}.fine_mid = {fm!r} is not a code 1..{N_FINE - 2}")
+    if not (isinstance(codes, list) and len(codes) >= 2 and all(isinstance(c, int) and not isinstance(c, bool)
+                                                                 and 0 <= c < N_FINE for c in codes)
+            and all(b > a for a, b in zip(codes, codes[1:]))):
+        raise BlockError(f"{where}.fine_codes = {codes!r}: need two or more ascending codes 0..{N_FINE - 1}")
+    if not (isinstance(table, list) and len(table) == N_FINE and all(
+            isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) for x in table)):
+        raise BlockError(f"{where}.fine_hz: need {N_FINE} finite offsets (Hz), one a code, got {table!r}")
+    d = np.diff(np.asarray(table, float))
+    if not (np.all(d > 0) or np.all(d < 0)):
+        raise BlockError(f"{where}.fine_hz is not monotonic in the code: "
+                         + ", ".join(f"{k} {x / 1e6:+.4f} MHz" for k, x in enumerate(table)))
+    if table[fm] != 0:
+        raise BlockError(f"{where}.fine_hz is {table[fm]!r} Hz at fine_mid {fm}, not 0")
+
+
+def measure_band(runner, name, header, netlist, vdd, temp, band, vtunes, vco, fine=FINE_MID):
     """One band's fine tuning curve (band_settings) with buf driving the divider itself as in the loop
     (vco_deck's divider), waiting for it: a vco section of that band alone at TEMP (the layout of
-    params["vco"]: temps_c, bands, vtune_v, f_hz, fine_mid, fine_unit_hz), whose fine unit is the one
-    given (the table's). Two runs in RUNDIR/NAME_op and RUNDIR/NAME: the operating point alone, whose
-    node voltages the transient takes as .nodeset and from which it must reach its own operating point
-    by Newton's method alone (else BlockError: singular matrix, gmin or source stepping)."""
-    if not (isinstance(fine_unit_hz, (int, float)) and math.isfinite(fine_unit_hz) and fine_unit_hz != 0):
-        raise BlockError(f"fine unit {fine_unit_hz!r} is not a frequency")
+    params["vco"]: temps_c, bands, vtune_v, f_hz, fine_mid, fine_hz, fine_codes), whose fine table is
+    that of the vco section VCO (the corner's measurement) referred to FINE. Two runs in RUNDIR/NAME_op
+    and RUNDIR/NAME: the operating point alone, whose node voltages the transient takes as .nodeset and
+    from which it must reach its own operating point by Newton's method alone (else BlockError:
+    singular matrix, gmin or source stepping)."""
+    if not isinstance(vco, dict):
+        raise BlockError(f"no vco section to take the fine table from: {vco!r}")
+    check_fine(vco)
+    if not (isinstance(fine, int) and 1 <= fine <= N_FINE - 2):
+        raise BlockError(f"fine code {fine!r} is not a code 1..{N_FINE - 2}")
+    fine_hz = [float(x - vco["fine_hz"][fine]) for x in vco["fine_hz"]]
     settings = band_settings(band, vtunes, fine)
     ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     widths = (bus_width(ports, "band"), bus_width(ports, "fine"))
@@ -866,7 +936,8 @@ def measure_band(runner, name, header, netlist, vdd, temp, band, vtunes, fine_un
     if any(b <= a for a, b in zip(f, f[1:])):
         raise BlockError(f"band {band}: the frequency does not rise with vtune over {vtunes}: {f}")
     return {"temps_c": [float(temp)], "bands": [int(band)], "vtune_v": [float(v) for v in vtunes],
-            "f_hz": [[[float(x) for x in f]]], "fine_mid": int(fine), "fine_unit_hz": float(fine_unit_hz)}
+            "f_hz": [[[float(x) for x in f]]], "fine_mid": int(fine), "fine_hz": fine_hz,
+            "fine_codes": list(vco["fine_codes"])}
 
 
 def predict_bands(codes, freqs, nbands):
@@ -932,12 +1003,13 @@ class VcoPlan:
     """The VCO measurement of model/blocks.py's docstring, step 1, as queued runs.
 
     start() queues the coarse pass; bands() waits for it and chooses the bands to run; submit_temps()
-    queues every temperature's runs (each temperature's bands in VCO_PARTS transients, the fine unit in
+    queues every temperature's runs (each temperature's bands in VCO_PARTS transients, the fine codes in
     the corner temperature's run that holds the middle band); finish(vmid) waits for them, adds the
     bands beyond an end where the runs fell short (at every temperature) and returns the vco section."""
 
-    def __init__(self, runner, header, netlist, vdd, corner_temp, temps_extra, log):
+    def __init__(self, runner, header, netlist, vdd, corner_temp, temps_extra, log, fine_codes=FINE_CODES):
         self.runner, self.header, self.netlist, self.vdd, self.log = runner, header, netlist, vdd, log
+        self.fine_codes = tuple(int(c) for c in fine_codes)
         self.corner_temp = float(corner_temp)
         ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
         self.widths = (bus_width(ports, "band"), bus_width(ports, "fine"))
@@ -973,11 +1045,10 @@ class VcoPlan:
                 settings = vco_schedule(group, self.vt, first=list(bands).index(group[0]))
                 fine_at = None
                 if temp == self.corner_temp and self.fine is None and self.mid_band in group:
-                    # the fine unit on the middle band right after its own windows, when its coarse
+                    # the fine codes on the middle band right after its own windows, when its coarse
                     # plates have settled for as long as those windows last
                     at = max(j for j, s in enumerate(settings) if s[0] == self.mid_band) + 1
-                    fine = [(self.mid_band, FINE_MID + 1, VT_COARSE) + FINE_WINDOW,
-                            (self.mid_band, FINE_MID - 1, VT_COARSE) + FINE_WINDOW]
+                    fine = [(self.mid_band, code, VT_COARSE) + FINE_WINDOW for code in self.fine_codes]
                     settings = settings[:at] + fine + settings[at:]
                     fine_at = at
                     self.fine = "queued"
@@ -988,10 +1059,10 @@ class VcoPlan:
         for temp, settings, fine_at, run in self.pending:
             f = run.result()
             if fine_at is not None:
-                f9, f7 = f[fine_at], f[fine_at + 1]
-                self.fine = (f9, f7)
-                f = f[:fine_at] + f[fine_at + 2:]
-                settings = settings[:fine_at] + settings[fine_at + 2:]
+                nf = len(self.fine_codes)
+                self.fine = dict(zip(self.fine_codes, f[fine_at:fine_at + nf]))
+                f = f[:fine_at] + f[fine_at + nf:]
+                settings = settings[:fine_at] + settings[fine_at + nf:]
             self.table[temp].update({(s[0], s[2]): x for s, x in zip(settings, f)})
         self.pending = []
 
@@ -1014,12 +1085,9 @@ class VcoPlan:
             self._collect()
         self.log["vco_bands_run"] = run_bands
         kept = bands_in_range(f_vmid, run_bands, beyond=1, top=self.nbands - 1)
-        if not isinstance(self.fine, tuple):
-            raise BlockError("the fine unit was not measured")
-        f9, f7 = self.fine
-        fine_unit = (f9 - f7) / 2
-        if not (math.isfinite(fine_unit) and fine_unit != 0):
-            raise BlockError(f"fine unit not measured: {f9} and {f7} Hz")
+        if not isinstance(self.fine, dict):
+            raise BlockError("the fine codes were not measured")
+        fine_hz, fine_codes = fine_offsets(self.fine)
         grid = []
         for temp in self.temps:
             missing = [b for b in kept for v in vt if (b, v) not in self.table[temp]]
@@ -1027,14 +1095,15 @@ class VcoPlan:
                 raise BlockError(f"bands {sorted(set(missing))} were not run at {temp:g} C")
             grid.append([[self.table[temp][(b, v)] for v in vt] for b in kept])
         self.log["vco_mid_band"] = self.mid_band
-        self.log["vco_fine_hz"] = {"fine9": f9, "fine7": f7, "band": self.mid_band, "vtune": VT_COARSE}
+        self.log["vco_fine_hz"] = {"codes": {str(c): x for c, x in self.fine.items()}, "band": self.mid_band,
+                                   "vtune": VT_COARSE}
         return {"temps_c": self.temps, "bands": [int(b) for b in kept], "vtune_v": vt,
-                "f_hz": grid, "fine_mid": FINE_MID, "fine_unit_hz": float(fine_unit)}
+                "f_hz": grid, "fine_mid": FINE_MID, "fine_hz": fine_hz, "fine_codes": fine_codes}
 
 
-def measure_vco(runner, header, netlist, vdd, corner_temp, vmid, log, temps_extra=TEMPS_EXTRA):
+def measure_vco(runner, header, netlist, vdd, corner_temp, vmid, log, temps_extra=TEMPS_EXTRA, fine_codes=FINE_CODES):
     """The vco section alone (the coarse pass, then every temperature's runs)."""
-    plan = VcoPlan(runner, header, netlist, vdd, corner_temp, temps_extra, log)
+    plan = VcoPlan(runner, header, netlist, vdd, corner_temp, temps_extra, log, fine_codes)
     plan.start()
     guess, _ = plan.bands()
     plan.submit_temps(guess)
@@ -1483,9 +1552,9 @@ def submit_div(runner, header, netlist, vdd, fin, name):
 
 def f_top(vco):
     """The highest output frequency of a vco section: its highest measured frequency (every band,
-    temperature and vtune, fine at mid) plus the fine bank's top ((15 - fine_mid) units), as the model
-    bench's div_headroom_pct takes it."""
-    return float(np.max(vco["f_hz"])) + (15 - vco["fine_mid"]) * vco["fine_unit_hz"]
+    temperature and vtune, fine at mid) plus the fine table's largest offset, as the model bench's
+    div_headroom_pct takes it."""
+    return float(np.max(vco["f_hz"])) + float(np.max(vco["fine_hz"]))
 
 
 def div_result(first, fin_first, top, rerun, log):
@@ -1737,14 +1806,17 @@ def end_temps(corner_temp, other_temps=True):
     return [float(t) for t in TEMPS_EXTRA if float(t) != float(corner_temp)] if other_temps else []
 
 
-def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None, on_corner=None):
+def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None, on_corner=None,
+            fine_codes=FINE_CODES):
     """The params dict of the loop model at one corner, from ngspice runs of NETLIST under HEADER,
     JOBS runs side by side (default block_jobs()).
 
     The whole dict by default, with "temp_ends": {"T": {"pump", "filter", "bias", "loads"}} at each temperature
     end other than the corner's (end_temps). other_temps=False measures the VCO at the corner's own
     temperature alone (vco.temps_c holds just that one) and no temp_ends; div=False leaves out the
-    divider run and the "div" key: for a bench that needs neither. on_corner, if given, is called once
+    divider run and the "div" key: for a bench that needs neither. fine_codes: the fine codes measured on
+    the middle band (FINE_CODES, every code; the loop bench's FINE_UNIT_CODES, fine 9 and 7, gives the
+    table of the unit between them, vco.fine_codes saying which). on_corner, if given, is called once
     with a copy of the params dict as soon as its vco, pump, filter, bias and loads sections are in (before
     the other temperature ends and the divider), and must return at once (it may start work of its
     own); what it raises ends the measurement."""
@@ -1759,7 +1831,7 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     started = time.time()
     with Runner(rundir, block_jobs() if jobs is None else jobs, strict=True) as runner:
         log["jobs"] = runner.jobs
-        plan = VcoPlan(runner, header, netlist, vdd, temp, TEMPS_EXTRA if other_temps else (), log)
+        plan = VcoPlan(runner, header, netlist, vdd, temp, TEMPS_EXTRA if other_temps else (), log, fine_codes)
         # queued in this order, each started when a process is free: the coarse pass first (the bands
         # and the divider's frequency wait for it), then the short runs at the corner's temperature,
         # then the divider (the longest run), the VCO's runs and the short runs at the other ends
@@ -1807,7 +1879,7 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
 TOP_KEYS = ("generated_by", "corner", "vdd", "temp_c", "fref_hz", "vco", "pump", "filter", "bias", "loads", "div")
 END_SECTIONS = ("bias", "filter", "loads", "pump")     # each temperature end's sections
 SECTION_KEYS = {
-    "vco": ("temps_c", "bands", "vtune_v", "f_hz", "fine_mid", "fine_unit_hz"),
+    "vco": ("temps_c", "bands", "vtune_v", "f_hz", "fine_mid", "fine_hz", "fine_codes"),
     "pump": ("icp_codes", "vout_v", "i_up_a", "i_dn_a", "overlap_s"),
     "filter": ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"),
     "bias": ("vmid_v", "vthi_v", "vtlo_v"),
@@ -1840,9 +1912,10 @@ def _check_scalars(params, sections, where=""):
             got = sorted(params[section]) if isinstance(params.get(section), dict) else params.get(section)
             raise BlockError(f"params{where}[{section!r}] keys {got}, need {sorted(keys)}")
         for key in keys:
-            if key not in ("temps_c", "bands", "vtune_v", "f_hz", "icp_codes", "vout_v", "i_up_a", "i_dn_a"):
+            if key not in ("temps_c", "bands", "vtune_v", "f_hz", "fine_hz", "fine_codes", "icp_codes", "vout_v",
+                           "i_up_a", "i_dn_a"):
                 value = params[section][key]
-                if not (isinstance(value, (int, float)) and math.isfinite(value) and (value > 0 or key == "fine_unit_hz")):
+                if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                     raise BlockError(f"params{where}[{section!r}][{key!r}] = {value!r} is not a finite positive number")
 
 
@@ -1869,8 +1942,7 @@ def check_params(params, div=True):
     shape = (_ascending(v["temps_c"], "vco.temps_c"), _ascending(v["bands"], "vco.bands", True),
              _ascending(v["vtune_v"], "vco.vtune_v"))
     _positive_grid(v["f_hz"], shape, "vco.f_hz")
-    if v["fine_unit_hz"] == 0 or not isinstance(v["fine_mid"], int):
-        raise BlockError("vco.fine_unit_hz must be non-zero and vco.fine_mid an integer")
+    check_fine(v)
     _check_pump_bias(params, params["vdd"])
     check_loads(params["loads"], params["vdd"])
     if params["temp_c"] not in v["temps_c"]:

@@ -29,15 +29,32 @@ VCO's mean load, the window monitor's input and vtune's wire), taken at one vtun
     held at vmid and v2, v3 relax to it with R1 C2 and R3 C3.
 
 VCO (params["vco"])
-    f(band, fine, vtune, T) = P_band,T(vtune) + (fine - fine_mid) * fine_unit_hz, with P a least-squares
-    polynomial in vtune (degree 2 through three measured points, 3 from five or more) for each band and
-    measured temperature, continued by its end tangent outside the measured vtune range, and
-    interpolated linearly in temperature between the measured temperatures. A band that was not
-    measured (the band search visits codes outside the output range) is predicted from 1/f^2, linear
-    in the code, from its measured neighbours (or the two end bands). Over a piece of length h
-    the phase advances  dphi = f(vbar) h  cycles, with vbar = (1/h) integral vtune dt from the filter's
-    exact integral (the error, f''/2 * var(vtune) * h, is far below a femtosecond for the mV ripple of
-    one cycle).
+    f(band, fine, vtune, T) = P_band,T(vtune) + fine_hz[fine]
+    fine_hz[fine]: the measured offset of the fine code from fine_mid (16 values, one table for every
+    band and temperature, measured on the middle band at the corner's temperature; monotonic in the
+    code, zero at fine_mid). P at a measured temperature: the monotone piecewise-cubic (PCHIP)
+    interpolant through the band's measured points (v_k, f_k), k = 0..n-1, as
+    scipy.interpolate.PchipInterpolator computes it. With h_k = v_k+1 - v_k, m_k = (f_k+1 - f_k)/h_k
+    (every m_k > 0: a measured curve that does not rise strictly is refused) and the gains d_k = P'(v_k)
+        interior:  (w1 + w2)/d_k = w1/m_k-1 + w2/m_k,  w1 = 2 h_k + h_k-1,  w2 = h_k + 2 h_k-1
+        ends:      d_0 = ((2 h_0 + h_1) m_0 - h_0 m_1)/(h_0 + h_1), 0 where that is negative (likewise
+                   d_n-1 from the top two segments),
+    on v_k <= vtune <= v_k+1, with t = (vtune - v_k)/h_k, the cubic Hermite polynomial
+        P = f_k (2t^3 - 3t^2 + 1) + h_k d_k (t^3 - 2t^2 + t) + f_k+1 (3t^2 - 2t^3) + h_k d_k+1 (t^3 - t^2)
+    which passes through every point and, since 0 <= d_k <= 3 m_k and 0 <= d_k+1 <= 3 m_k, rises on
+    every segment (Fritsch and Carlson's condition); the gain df/dvtune is P', continuous at the knots.
+    Outside the measured range P goes on along its end tangent, P(v_0) + d_0 (vtune - v_0) and
+    likewise above v_n-1. Between the measured temperatures T_i < T < T_i+1,
+        P_band,T = (1 - a) P_band,T_i + a P_band,T_i+1,   a = (T - T_i)/(T_i+1 - T_i)
+    (a convex combination of rising curves rises; beyond the end temperatures the same line goes on).
+    A band that was not measured (the band search visits codes outside the output range) takes points
+    predicted from 1/f^2, linear in the code, from its measured neighbours (or the two end bands) at
+    each measured vtune and temperature, and the same interpolant through them. The curves are held as
+    coefficients (temperatures, 32 bands, n + 1 segments, 4), segment s a cubic in vtune - v_s-1 (the
+    first and last the end tangents), found in the numba core by a search over the knots. Over a piece
+    of length h the phase advances  dphi = f(vbar) h  cycles, with vbar = (1/h) integral vtune dt from
+    the filter's exact integral (the error, f''/2 * var(vtune) * h, is far below a femtosecond for the
+    mV ripple of one cycle).
 
 Divider and modulator
     fb rises when the VCO phase since the last fb edge reaches the period's ratio N (the time found by
@@ -105,7 +122,8 @@ def _positive(d, key, where):
 
 
 class Vco:
-    """Measured tuning curves: f(band, fine, vtune, temp) and its gain df/dvtune."""
+    """Measured tuning curves: f(band, fine, vtune, temp) and its gain df/dvtune (the module docstring's
+    VCO section)."""
 
     def __init__(self, p):
         self.temps = _array(_get(p, "temps_c", "vco"), "vco.temps_c", 1)
@@ -122,13 +140,17 @@ class Vco:
             raise ValueError("params: vco.vtune_v needs at least three points for a gain")
         if np.any(f <= 0):
             raise ValueError("params: vco.f_hz has a frequency that is not positive")
-        if np.any(np.diff(f, axis=2) <= 0):
-            raise ValueError("params: vco.f_hz does not rise with vtune in every band")
+        for i, j in zip(*np.nonzero(np.any(np.diff(f, axis=2) <= 0, axis=2))):
+            points = ", ".join(f"{v:g} V {x / 1e9:.6f} GHz" for v, x in zip(self.vt, f[i, j]))
+            raise ValueError(f"params: vco.f_hz does not rise with vtune in band {self.bands[j]} at "
+                             f"{self.temps[i]:g} C: {points}")
         fm = _get(p, "fine_mid", "vco")
-        if not isinstance(fm, (int, np.integer)) or not 1 <= fm <= 15:
-            raise ValueError(f"params: vco.fine_mid = {fm!r} is not a code 1..15")
+        if not isinstance(fm, (int, np.integer)) or not 1 <= fm <= N_FINE - 2:
+            raise ValueError(f"params: vco.fine_mid = {fm!r} is not a code 1..{N_FINE - 2}")
         self.fine_mid = int(fm)
-        self.fine_unit = _positive(p, "fine_unit_hz", "vco")
+        self.fine_off = fine_table(_get(p, "fine_hz", "vco"), self.fine_mid)
+        # the unit at mid, as the fine bank's figure (the model itself takes each code's own offset)
+        self.fine_unit = float(0.5 * (self.fine_off[self.fine_mid + 1] - self.fine_off[self.fine_mid - 1]))
         if self.bands[0] < 0 or self.bands[-1] > N_BANDS - 1:
             raise ValueError(f"params: vco.bands outside 0..{N_BANDS - 1}")
         self.f_meas = f
@@ -154,13 +176,7 @@ class Vco:
         self.f_full = full
         self.vc = float(np.mean(self.vt))
         self.u_lo, self.u_hi = self.vt[0] - self.vc, self.vt[-1] - self.vc
-        deg = 2 if self.vt.size < 5 else 3
-        coef = np.zeros((self.temps.size, N_BANDS, 4))
-        u = self.vt - self.vc
-        for i in range(self.temps.size):
-            for j in range(N_BANDS):
-                coef[i, j, :deg + 1] = np.polynomial.polynomial.polyfit(u, full[i, j], deg)
-        self.coef = coef
+        self.coef = curve_coefficients(self.vt, full)
 
     def band_index(self, band):
         """Index of a band code in the tables (every code 0..31: measured or predicted)."""
@@ -170,30 +186,33 @@ class Vco:
             raise ValueError(f"band {band} is not measured and one measured band predicts no other")
         return int(band)
 
+    def fine_offset(self, fine):
+        """The fine code's offset from fine_mid (Hz), from the measured table."""
+        if not (isinstance(fine, (int, np.integer)) and 0 <= fine < N_FINE):
+            raise ValueError(f"fine code {fine!r} is not a code 0..{N_FINE - 1}")
+        return float(self.fine_off[int(fine)])
+
     def f_max_measured(self):
         """Highest frequency of the measured table (every band, temperature and vtune, fine at mid)."""
         return float(self.f_meas.max())
 
     def coef_at(self, band, temp_c):
+        """The piecewise cubic of a band at a temperature: (segments, 4) (see curve_coefficients)."""
         return _coef_at(self.coef, self.temps, self.band_index(band), float(temp_c))
 
     def freq(self, band, fine, vtune, temp_c):
         c = self.coef_at(band, temp_c)
-        off = (fine - self.fine_mid) * self.fine_unit
-        v = np.asarray(vtune, dtype=float)
-        return np.vectorize(lambda x: _fpoly(c, self.u_lo, self.u_hi, x - self.vc))(v) + off
+        return curve_eval(c, self.vt, vtune) + self.fine_offset(fine)
 
     def gain(self, band, vtune, temp_c):
-        """df/dvtune in Hz/V from the fitted curve."""
+        """df/dvtune in Hz/V: the interpolant's derivative."""
         c = self.coef_at(band, temp_c)
-        return float(_dfpoly(c, self.u_lo, self.u_hi, float(vtune) - self.vc))
+        return float(_dfcurve(c, self.vt, float(vtune)))
 
     def curve(self, band, fine, temp_c, n=2001):
         """(vtune, f) on a grid of n points over the measured vtune range."""
         v = np.linspace(self.vt[0], self.vt[-1], n)
-        c = self.coef_at(band, temp_c)
-        u = v - self.vc
-        return v, c[0] + u * (c[1] + u * (c[2] + u * c[3])) + (fine - self.fine_mid) * self.fine_unit
+        return v, self.freq(band, fine, v, temp_c)
 
     def vtune_for(self, band, fine, f_target, temp_c):
         """vtune where the curve reaches f_target, within the measured vtune range, else None."""
@@ -201,9 +220,62 @@ class Vco:
         if not f[0] <= f_target <= f[-1] or np.any(np.diff(f) <= 0):
             return None
         x = float(np.interp(f_target, f, v))
-        for _ in range(3):                                   # Newton on the fitted curve
-            x -= (float(self.freq(band, fine, x, temp_c)) - f_target) / self.gain(band, x, temp_c)
+        for _ in range(3):                                   # Newton on the interpolant
+            k = self.gain(band, x, temp_c)
+            if not k > 0:
+                break
+            x -= (float(self.freq(band, fine, x, temp_c)) - f_target) / k
         return x
+
+
+N_FINE = 16                    # fine codes fine[3:0]
+
+
+def fine_table(value, fine_mid):
+    """The fine bank's table (params vco.fine_hz): N_FINE offsets (Hz) of each code from fine_mid's
+    frequency, strictly monotonic in the code (either direction), zero at fine_mid."""
+    a = _array(value, "vco.fine_hz", 1)
+    if a.size != N_FINE:
+        raise ValueError(f"params: vco.fine_hz has {a.size} values, expected one a fine code ({N_FINE})")
+    d = np.diff(a)
+    if not (np.all(d > 0) or np.all(d < 0)):
+        bad = [k for k in range(1, N_FINE) if d[k - 1] * (a[-1] - a[0]) <= 0]
+        raise ValueError("params: vco.fine_hz is not monotonic in the code: codes "
+                         + ", ".join(f"{k - 1}->{k} ({a[k - 1] / 1e6:+.4f} -> {a[k] / 1e6:+.4f} MHz)" for k in bad))
+    if a[fine_mid] != 0:
+        raise ValueError(f"params: vco.fine_hz is {a[fine_mid]!r} Hz at fine_mid {fine_mid}: the table is the "
+                         "codes' offsets from fine_mid")
+    return a
+
+
+def curve_coefficients(vt, f):
+    """The tuning curves f[..., k] at the knots vt[k] (ascending, n of them) as piecewise cubics, an
+    array (..., n + 1, 4): segment s holds c0..c3 of f = c0 + c1 u + c2 u^2 + c3 u^3, u = vtune - a_s,
+    a_0 = vt[0], a_s = vt[s - 1]. Segments 1..n-1 are the monotone piecewise-cubic (Fritsch-Carlson)
+    interpolant between vt[s - 1] and vt[s] (scipy.interpolate.PchipInterpolator's); segment 0
+    (vtune < vt[0]) and segment n (vtune >= vt[n - 1]) its end tangents."""
+    from scipy.interpolate import PchipInterpolator
+    vt = np.asarray(vt, float)
+    f = np.asarray(f, float)
+    n = vt.size
+    y = np.moveaxis(f, -1, 0)
+    pc = PchipInterpolator(vt, y, axis=0)
+    d = pc(vt, 1)                                          # (n, ...): the gain at each knot
+    out = np.zeros(f.shape[:-1] + (n + 1, 4))
+    out[..., 1:n, :] = np.moveaxis(pc.c[::-1], (0, 1), (-1, -2))
+    out[..., 0, 0], out[..., 0, 1] = y[0], d[0]
+    out[..., n, 0], out[..., n, 1] = y[-1], d[-1]
+    return out
+
+
+def curve_eval(c, knots, v):
+    """A piecewise cubic of curve_coefficients (one curve, (n + 1, 4)) at v (array or number)."""
+    v = np.asarray(v, float)
+    k = np.searchsorted(knots, v, side="right")
+    u = v - knots[np.maximum(k - 1, 0)]
+    cc = c[k]
+    out = cc[..., 0] + u * (cc[..., 1] + u * (cc[..., 2] + u * cc[..., 3]))
+    return out if out.ndim else float(out)
 
 
 class Pump:
@@ -359,54 +431,55 @@ def as_params(params):
 # ----------------------------------------------------------------------------- numba primitives
 
 @njit(cache=True)
-def _poly(c, u):
-    return c[0] + u * (c[1] + u * (c[2] + u * c[3]))
+def _segment(knots, v):
+    """The curve's segment at v: the number of knots at or below v (0 below the first)."""
+    n = knots.size
+    k = 0
+    while k < n and v >= knots[k]:
+        k += 1
+    return k
 
 
 @njit(cache=True)
-def _dpoly(c, u):
-    return c[1] + u * (2 * c[2] + u * 3 * c[3])
+def _fcurve(c, knots, v):
+    """f at vtune v of a piecewise cubic (curve_coefficients' layout, one curve)."""
+    k = _segment(knots, v)
+    u = v - knots[k - 1 if k > 0 else 0]
+    return c[k, 0] + u * (c[k, 1] + u * (c[k, 2] + u * c[k, 3]))
 
 
 @njit(cache=True)
-def _fpoly(c, u_lo, u_hi, u):
-    if u < u_lo:
-        return _poly(c, u_lo) + _dpoly(c, u_lo) * (u - u_lo)
-    if u > u_hi:
-        return _poly(c, u_hi) + _dpoly(c, u_hi) * (u - u_hi)
-    return _poly(c, u)
-
-
-@njit(cache=True)
-def _dfpoly(c, u_lo, u_hi, u):
-    if u < u_lo:
-        return _dpoly(c, u_lo)
-    if u > u_hi:
-        return _dpoly(c, u_hi)
-    return _dpoly(c, u)
+def _dfcurve(c, knots, v):
+    """df/dvtune at v of the same."""
+    k = _segment(knots, v)
+    u = v - knots[k - 1 if k > 0 else 0]
+    return c[k, 1] + u * (2 * c[k, 2] + u * 3 * c[k, 3])
 
 
 @njit(cache=True)
 def _coef_into(coef, temps, jb, temp, out):
-    """Coefficients of band jb at temp into out: linear in temperature between (and beyond) the
-    measured temperatures."""
+    """The curve of band jb at temp into out (segments, 4): linear in temperature between (and beyond)
+    the measured temperatures (every temperature's curve has the same knots)."""
     n = temps.size
+    nseg = coef.shape[2]
     if n == 1:
-        for q in range(4):
-            out[q] = coef[0, jb, q]
+        for s in range(nseg):
+            for q in range(4):
+                out[s, q] = coef[0, jb, s, q]
         return out
     k = 0
     while k < n - 2 and temp > temps[k + 1]:
         k += 1
     a = (temp - temps[k]) / (temps[k + 1] - temps[k])
-    for q in range(4):
-        out[q] = (1 - a) * coef[k, jb, q] + a * coef[k + 1, jb, q]
+    for s in range(nseg):
+        for q in range(4):
+            out[s, q] = (1 - a) * coef[k, jb, s, q] + a * coef[k + 1, jb, s, q]
     return out
 
 
 @njit(cache=True)
 def _coef_at(coef, temps, jb, temp):
-    return _coef_into(coef, temps, jb, temp, np.empty(4))
+    return _coef_into(coef, temps, jb, temp, np.empty((coef.shape[2], 4)))
 
 
 @njit(cache=True)
@@ -479,7 +552,9 @@ N_SF = 13
 (SI_UP, SI_DN, SI_NCUR, SI_RATIO, SI_DNREG, SI_R1, SI_R2, SI_R3, SI_C1A, SI_C1B, SI_C2A, SI_C2B, SI_C3A, SI_C3B,
  SI_NINT, SI_FRAC, SI_W, SI_JBAND, SI_FINE, SI_PRESET, SI_PD, SI_NREF, SI_NFB, SI_FIRST) = range(24)
 N_SI = 24
-# cfg: TREF FIDEAL OVERLAP VMID VTHI VTLO TAU2 TAU3 VC ULO UHI FINEUNIT FINEMID MAXPIECE TEMPRATE
+# cfg: TREF FIDEAL OVERLAP VMID VTHI VTLO TAU2 TAU3 VC ULO UHI FINEUNIT FINEMID MAXPIECE TEMPRATE (VC, ULO, UHI
+# and FINEUNIT describe the curves, the middle and ends of the measured vtune range and the fine unit at
+# mid; the core reads the curves from their knots and coefficients and each fine code's own offset)
 (CF_TREF, CF_FIDEAL, CF_OVERLAP, CF_VMID, CF_VTHI, CF_VTLO, CF_TAU2, CF_TAU3, CF_VC, CF_ULO, CF_UHI, CF_FINEUNIT,
  CF_FINEMID, CF_MAXPIECE, CF_TEMPRATE) = range(15)
 N_CF = 15
@@ -541,17 +616,15 @@ def _ref_edge(sf, si, cfg):
 
 
 @njit(cache=True)
-def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext):
+def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext, knots, fine_tab):
     """One reference period, up to and including the next reference edge (see the module docstring).
-    x, xo, c: scratch arrays (3, 3, 4). ext[0], ext[1] <- TE's extremes over the period's edges.
+    x, xo, c: scratch arrays (3, 3, (segments, 4)). ext[0], ext[1] <- TE's extremes over the period's
+    edges. knots: the curves' vtune knots (Vco.vt); fine_tab: each fine code's offset (Vco.fine_off).
     Returns the number of fb edge times now in fb_times (recorded while room is left)."""
     tref = cfg[CF_TREF]
     fideal = cfg[CF_FIDEAL]
     ov = cfg[CF_OVERLAP]
-    vc = cfg[CF_VC]
-    ulo = cfg[CF_ULO]
-    uhi = cfg[CF_UHI]
-    fine_off = (si[SI_FINE] - cfg[CF_FINEMID]) * cfg[CF_FINEUNIT]
+    fine_off = fine_tab[si[SI_FINE]]
     maxpiece = cfg[CF_MAXPIECE]
     _coef_into(coef, temps, si[SI_JBAND], sf[SF_TEMP], c)
     temin = sf[SF_TE]
@@ -589,13 +662,13 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
         if si[SI_PD] == 1:
             dphi = 0.0
         elif h > 0:
-            dphi = (_fpoly(c, ulo, uhi, iv / h - vc) + fine_off) * h
+            dphi = (_fcurve(c, knots, iv / h) + fine_off) * h
         else:
             dphi = 0.0
         target = si[SI_NCUR] - sf[SF_PHI]
         if dphi >= target and si[SI_PD] == 0:
             # an fb edge inside the piece: Newton on the exact phase integral
-            f0 = _fpoly(c, ulo, uhi, x[2] - vc) + fine_off
+            f0 = _fcurve(c, knots, x[2]) + fine_off
             hh = target / f0
             if hh > h:
                 hh = h
@@ -607,10 +680,10 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
                 else:
                     ivh = _propagate(x, i, hh, lam, V, Vinv, b, xo)
                 if hh > 0:
-                    g = (_fpoly(c, ulo, uhi, ivh / hh - vc) + fine_off) * hh - target
+                    g = (_fcurve(c, knots, ivh / hh) + fine_off) * hh - target
                 else:
                     g = -target
-                fp = _fpoly(c, ulo, uhi, xo[2] - vc) + fine_off
+                fp = _fcurve(c, knots, xo[2]) + fine_off
                 step = g / fp
                 hh -= step
                 if hh < 0:
@@ -676,7 +749,7 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
 
 @njit(cache=True)
 def _advance(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, ncyc,
-             o_fbn, o_hi, o_lo, o_vt, o_te, o_temin, o_temax, o_pe, o_peref, o_t, fb_times, n_fb_rec):
+             o_fbn, o_hi, o_lo, o_vt, o_te, o_temin, o_temax, o_pe, o_peref, o_t, fb_times, n_fb_rec, knots, fine_tab):
     """Advance ncyc reference periods: each ends with (and includes) a reference edge.
     Per period: fb edges counted, hi/lo and vtune and TE at the reference edge, TE's extremes over the
     period's edges, the detector's last completed pair (its error and its reference edge's time; a pair
@@ -684,12 +757,13 @@ def _advance(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, ncyc,
     Returns the number of fb times recorded."""
     x = np.empty(3)
     xo = np.empty(3)
-    c = np.empty(4)
+    c = np.empty((coef.shape[2], 4))
     ext = np.empty(2)
     nrec = n_fb_rec
     for k in range(ncyc):
         nfb0 = si[SI_NFB]
-        nrec = _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext)
+        nrec = _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext, knots,
+                       fine_tab)
         vt = sf[SF_X2]
         o_fbn[k] = si[SI_NFB] - nfb0
         o_hi[k] = 1 if vt > cfg[CF_VTHI] else 0
@@ -839,7 +913,7 @@ class LoopModel:
         nrec = _advance(self.sf, self.si, self.cfg, f.lam, f.V, f.Vinv, f.b, self.p.vco.coef, self.p.vco.temps,
                         self.p.pump.vout, self.iup, self.idn, ncyc, out["fb_edges"], out["hi"], out["lo"],
                         out["vtune_v"], out["te_s"], out["te_min_s"], out["te_max_s"], out["phase_error_s"],
-                        out["phase_error_ref_s"], out["ref_time_s"], fbt, 0)
+                        out["phase_error_ref_s"], out["ref_time_s"], fbt, 0, self.p.vco.vt, self.p.vco.fine_off)
         self.cfg[CF_TEMPRATE] = 0.0
         out["fb_times_s"] = fbt[:nrec]
         return out

@@ -299,7 +299,13 @@ def test_params_check_catches_a_missing_key_a_bad_shape_and_a_sign():
                    lambda p: p["pump"]["i_dn_a"][0].__setitem__(0, -1e-4),
                    lambda p: p["filter"].pop("c2_f"),
                    lambda p: p["vco"]["bands"].reverse(),
-                   lambda p: p["bias"].__setitem__("vtlo_v", 0.9)):
+                   lambda p: p["bias"].__setitem__("vtlo_v", 0.9),
+                   lambda p: p["vco"]["fine_hz"].pop(),
+                   lambda p: p["vco"]["fine_hz"].__setitem__(3, p["vco"]["fine_hz"][5]),
+                   lambda p: p["vco"]["fine_hz"].__setitem__(8, 1.0),
+                   lambda p: p["vco"].pop("fine_codes"),
+                   lambda p: p["vco"].__setitem__("fine_codes", [9, 7]),
+                   lambda p: p["vco"].__setitem__("fine_unit_hz", 1e6)):
         broken = copy.deepcopy(params)
         damage(broken)
         with pytest.raises(blocks.BlockError):
@@ -565,11 +571,91 @@ def test_divider_result_from_the_first_run_and_one_more_where_needed():
 
 
 def test_f_top_adds_the_fine_bank_top():
-    vco = {"f_hz": [[[3.5e9, 3.7e9]], [[3.6e9, 3.75e9]]], "fine_mid": 8, "fine_unit_hz": 2e6}
+    vco = {"f_hz": [[[3.5e9, 3.7e9]], [[3.6e9, 3.75e9]]], "fine_mid": 8,
+           "fine_hz": [2e6 * (k - 8) for k in range(16)], "fine_codes": list(range(16))}
     assert blocks.f_top(vco) == pytest.approx(3.75e9 + 7 * 2e6)
+    # a bank that falls with the code: its top is code 0's offset
+    vco["fine_hz"] = [-1.5e6 * (k - 8) for k in range(16)]
+    assert blocks.f_top(vco) == pytest.approx(3.75e9 + 12e6)
 
 
 # ---------------------------------------------------------------- the temperature ends
+
+# ---------------------------------------------------------------- the fine bank's table
+
+# unequal steps (Hz) from code k to k + 1
+STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 2.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6]
+FINE_F = {k: 3.6e9 + sum(STEPS[:k]) for k in (5, 12, 0, 8, 3, 15, 9, 7, 1, 2, 4, 6, 10, 11, 13, 14)}
+
+
+def test_fine_table_takes_each_code_s_own_offset():
+    table, codes = blocks.fine_offsets(dict(FINE_F))
+    assert codes == list(range(16)) and table[8] == 0.0
+    assert table == pytest.approx([sum(STEPS[:k]) - sum(STEPS[:8]) for k in range(16)], rel=1e-12, abs=1e-3)
+    assert table[9] == pytest.approx(2.5e6) and table[7] == pytest.approx(-1.4e6)
+    # a bank falling with the code: the other sign
+    falling, _ = blocks.fine_offsets({k: 3.7e9 - (f - 3.6e9) for k, f in FINE_F.items()})
+    assert falling == pytest.approx([-x for x in table], rel=1e-12, abs=1e-3)
+    # fine 9 and 7 alone (the loop bench's): the line through them, (k - 8) (f9 - f7) / 2
+    two, codes = blocks.fine_offsets({9: FINE_F[9], 7: FINE_F[7]})
+    assert codes == [7, 9]
+    assert two == pytest.approx([(k - 8) * (2.5e6 + 1.4e6) / 2 for k in range(16)], rel=1e-9, abs=1e-3)
+    # codes apart: linear between them, the end line beyond
+    some, _ = blocks.fine_offsets({4: 3.6e9, 8: 3.604e9, 10: 3.61e9})
+    assert some[6] == pytest.approx(-2e6) and some[9] == pytest.approx(3e6) and some[12] == pytest.approx(12e6)
+    assert some[0] == pytest.approx(-8e6)
+
+
+@pytest.mark.parametrize("freqs,match", [
+    ({**FINE_F, 10: FINE_F[9] - 1e5}, r"not monotonic in the code \(steps 9->10\): 0 3\.600000 GHz.*, 9 3\.611200 GHz, 10 3\.611100 GHz"),
+    ({**FINE_F, 3: FINE_F[4], 4: FINE_F[3]}, r"steps 3->4\)"),
+    ({**FINE_F, 6: FINE_F[5]}, "not monotonic"),
+    ({8: 3.6e9}, "two measured codes"),
+    ({}, "two measured codes"),
+    ({**FINE_F, 16: 3.7e9}, "not codes 0..15"),
+    ({**FINE_F, 5: float("nan")}, "positive numbers"),
+    ({**FINE_F, 5: "3.6e9"}, "positive numbers"),
+    ([3.6e9, 3.601e9], "two measured codes"),
+])
+def test_a_garbled_fine_measurement_fails(freqs, match):
+    with pytest.raises(blocks.BlockError, match=match):
+        blocks.fine_offsets(freqs)
+
+
+class FakeRun:
+    def __init__(self, settings):
+        self.settings = settings
+
+    def result(self):
+        # fine 8 windows: the band's own curve; fine windows: the middle band at 0.6 V plus the code's step
+        return [3.5e9 + 20e6 * s[0] + 60e6 + sum(STEPS[:s[1]]) if s[3:] == blocks.FINE_WINDOW
+                else 3.5e9 + 20e6 * s[0] + 100e6 * s[2] for s in self.settings]
+
+
+@pytest.mark.parametrize("codes", [blocks.FINE_CODES, blocks.FINE_UNIT_CODES])
+def test_the_plan_measures_the_fine_codes_after_the_middle_band(codes):
+    log = {}
+    plan = blocks.VcoPlan(None, "h.spice", "c.spice", 1.2, 27.0, (), log, fine_codes=codes)
+    submitted = []
+    plan._submit = lambda name, settings, temp: (submitted.append((name, settings)), FakeRun(settings))[1]
+    plan.mid_band = 12
+    plan.submit_temps([10, 11, 12, 13])
+    names = [n for n, _ in submitted]
+    assert names == ["vco_t+27_0", "vco_t+27_1"]
+    second = submitted[1][1]
+    # right after the middle band's own five windows, one FINE_WINDOW a code, in the order given, at 0.6 V
+    assert [s[0] for s in second[:5]] == [12] * 5 and all(s[3:] != blocks.FINE_WINDOW for s in second[:5])
+    fine = second[5:5 + len(codes)]
+    assert second[5 + len(codes)][0] == 13 and len(second) == 10 + len(codes)
+    assert [s[1] for s in fine] == list(codes) and all(s[2] == blocks.VT_COARSE and s[3:] == blocks.FINE_WINDOW
+                                                       for s in fine)
+    assert all(s[1] == 8 for s in submitted[0][1])
+    plan._collect()
+    assert sorted(plan.fine) == sorted(codes)
+    assert plan.fine[codes[0]] - plan.fine[codes[1]] == pytest.approx(sum(STEPS[:codes[0]]) - sum(STEPS[:codes[1]]))
+    # the fine windows stay out of the band table
+    assert len(plan.table[27.0]) == 4 * 5 and plan.table[27.0][(13, 0.3)] == pytest.approx(3.5e9 + 260e6 + 30e6)
+
 
 def test_temperature_ends_are_checked_and_taken():
     import copy

@@ -101,12 +101,24 @@ def band_case(monkeypatch, tmp_path):
     return cells, grid, freqs
 
 
+# the corner's fine table: unequal steps, from fine 9 and 7 alone (the loop bench's) and from every code
+UNIT_TABLE = {"fine_mid": 8, "fine_hz": [1.1e6 * (k - 8) for k in range(16)], "fine_codes": [7, 9]}
+STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 1.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6]
+FULL_TABLE = {"fine_mid": 8, "fine_hz": [float(sum(STEPS[:k]) - sum(STEPS[:8])) for k in range(16)],
+              "fine_codes": list(range(16))}
+
+
 def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
     cells, grid, freqs = band_case(monkeypatch, tmp_path)
     runner = FakeRunner(tmp_path / "runs")
-    section = blocks.measure_band(runner, "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)
+    section = blocks.measure_band(runner, "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, UNIT_TABLE)
     assert section == {"temps_c": [-40.0], "bands": [11], "vtune_v": grid, "f_hz": [[freqs]], "fine_mid": 8,
-                       "fine_unit_hz": 1.1e6}
+                       "fine_hz": UNIT_TABLE["fine_hz"], "fine_codes": [7, 9]}
+    # the corner's table referred to the band's own fine code
+    at9 = blocks.measure_band(FakeRunner(tmp_path / "r9"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11,
+                              grid, FULL_TABLE, fine=9)
+    assert at9["fine_mid"] == 9 and at9["fine_hz"][9] == 0.0
+    assert at9["fine_hz"][10] == pytest.approx(STEPS[9]) and at9["fine_hz"][8] == pytest.approx(-STEPS[8])
     op, main = runner.texts["vco_band_op"], runner.texts["vco_band"]
     assert "option temp=-40" in main and blocks.op_control(blocks.OP_DATA) in op
     # the divider as in the loop, its held state, and the operating point's nodes as .nodeset (not the
@@ -117,17 +129,20 @@ def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
     assert "v(vdd)=" not in main and "branch" not in main.split(".nodeset", 1)[1].split("\n")[0]
 
 
-def test_measure_band_refuses_a_stepped_operating_point_a_falling_curve_and_no_fine_unit(monkeypatch, tmp_path):
+def test_measure_band_refuses_a_stepped_operating_point_a_falling_curve_and_no_fine_table(monkeypatch, tmp_path):
     cells, grid, freqs = band_case(monkeypatch, tmp_path)
     with pytest.raises(blocks.BlockError, match="Newton"):
         blocks.measure_band(FakeRunner(tmp_path / "a", "Note: Starting dynamic gmin stepping\n"), "vco_band",
-                            tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)
+                            tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, UNIT_TABLE)
     monkeypatch.setattr(blocks, "vco_frequencies", lambda t, vd, settings: freqs[::-1])
     with pytest.raises(blocks.BlockError, match="rise"):
-        blocks.measure_band(FakeRunner(tmp_path / "b"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, 1.1e6)
-    with pytest.raises(blocks.BlockError):
-        blocks.measure_band(FakeRunner(tmp_path / "c"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid,
-                            float("nan"))
+        blocks.measure_band(FakeRunner(tmp_path / "b"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid,
+                            UNIT_TABLE)
+    for bad in (1.1e6, {**UNIT_TABLE, "fine_hz": UNIT_TABLE["fine_hz"][:15]},
+                {**UNIT_TABLE, "fine_hz": [float("nan")] * 16}, {k: v for k, v in UNIT_TABLE.items() if k != "fine_codes"}):
+        with pytest.raises(blocks.BlockError):
+            blocks.measure_band(FakeRunner(tmp_path / "c"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11,
+                                grid, bad)
 
 
 def test_the_deck_loads_buf_as_the_loop_does(tmp_path):

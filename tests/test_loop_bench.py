@@ -80,7 +80,7 @@ def test_within_grid_and_the_model_s_curve():
     vt = [0.3, 0.45, 0.6, 0.75, 0.9]
     params = {"fref_hz": 150e6, "temp_c": 27.0,
               "vco": {"temps_c": [27.0], "bands": [11], "vtune_v": vt, "f_hz": [[[3.6e9 + 0.1e9 * (v - 0.6) for v in vt]]],
-                      "fine_mid": 8, "fine_unit_hz": 1e6},
+                      "fine_mid": 8, "fine_hz": [1e6 * (k - 8) for k in range(16)], "fine_codes": [7, 9]},
               "pump": {"icp_codes": [1, 2], "vout_v": [0.3, 0.9], "i_up_a": [[1e-5, 1e-5], [2e-5, 2e-5]],
                        "i_dn_a": [[1e-5, 1e-5], [2e-5, 2e-5]], "overlap_s": 4e-10},
               "filter": {"r1_ohm": 1e4, "c1_f": 1e-12, "c2_f": 1e-10, "r3_ohm": 1e4, "c3_f": 1e-12},

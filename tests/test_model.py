@@ -43,7 +43,8 @@ def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm
     idn = [[25e-6 * (c + 1) * dn_scale * (1 - math.exp(-v / 0.08)) for v in vout] for c in range(16)]
     return {"generated_by": "tests/test_model.py (synthetic)", "corner": "typical", "vdd": 1.2, "temp_c": 27.0,
             "fref_hz": FREF,
-            "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 8, "fine_unit_hz": 1.6e6},
+            "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 8,
+                    "fine_hz": [1.6e6 * (k - 8) for k in range(16)], "fine_codes": list(range(16))},
             "pump": {"icp_codes": list(range(16)), "vout_v": vout, "i_up_a": iup, "i_dn_a": idn, "overlap_s": overlap},
             "filter": dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), VALUES)),
             "bias": {"vmid_v": 0.6, "vthi_v": 0.8, "vtlo_v": 0.4}, "loads": copy.deepcopy(LOADS),
@@ -126,9 +127,153 @@ def test_fine_code_and_temperature_move_the_frequency():
     assert float(p.vco.freq(21, 11, 0.6, 27.0)) - f8 == pytest.approx(3 * 1.6e6)
     assert float(p.vco.freq(21, 8, 0.6, 105.0)) / f8 == pytest.approx(1 - 40e-6 * 78, rel=1e-9)
     assert float(p.vco.freq(21, 8, 0.6, 66.0)) / f8 == pytest.approx(1 - 40e-6 * 39, rel=1e-9)
-    # the measured points are reproduced (least squares through five points, cubic)
+    # the measured points are reproduced exactly (an interpolant through them)
     raw = synthetic()["vco"]["f_hz"][1][21]
-    assert np.allclose(p.vco.freq(21, 8, np.array([0.3, 0.5, 0.6, 0.7, 0.9]), 27.0), raw, rtol=2e-4)
+    assert np.allclose(p.vco.freq(21, 8, np.array([0.3, 0.5, 0.6, 0.7, 0.9]), 27.0), raw, rtol=1e-13, atol=0)
+
+
+# ----------------------------------------------------------------------- tuning curve and fine table
+
+# the shape that broke the least-squares cubic: flat at low vtune (the varactor saturated at a small
+# swing) and steep above it, in Hz over each 0.15 V step (typical, band 11: 5.2 against 18.8 MHz)
+FLAT_VT = [0.3, 0.45, 0.6, 0.75, 0.9]
+FLAT_STEPS = [5.2e6, 14.0e6, 18.8e6, 15.0e6]
+FLAT_F = list(3.6e9 + np.concatenate([[0.0], np.cumsum(FLAT_STEPS)]))
+
+
+def flat_params(vmid=0.6):
+    """synthetic() with every band's curve FLAT_F times the band's ratio (one temperature), vtune at FLAT_VT."""
+    d = synthetic()
+    d["vco"]["temps_c"] = [27.0]
+    d["vco"]["vtune_v"] = FLAT_VT
+    d["vco"]["f_hz"] = [[[x * 1.0042 ** (b - 21) for x in FLAT_F] for b in range(32)]]
+    d["bias"]["vmid_v"] = vmid
+    return d
+
+
+def fritsch_carlson_gains(x, y):
+    """PCHIP's gains at the knots, written out: the weighted harmonic mean inside, the one-sided
+    three-point rule at the ends (zero where it turns negative), for rising data."""
+    h, m = np.diff(x), np.diff(y) / np.diff(x)
+    d = np.empty(len(x))
+    for k in range(1, len(x) - 1):
+        w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+        d[k] = (w1 + w2) / (w1 / m[k - 1] + w2 / m[k])
+    d[0] = max(0.0, ((2 * h[0] + h[1]) * m[0] - h[0] * m[1]) / (h[0] + h[1]))
+    d[-1] = max(0.0, ((2 * h[-1] + h[-2]) * m[-1] - h[-1] * m[-2]) / (h[-1] + h[-2]))
+    return d
+
+
+def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
+    # the least-squares cubic through these five points dips near 0.3 V: the shape that broke it
+    u = np.array(FLAT_VT) - 0.6
+    cubic = np.polynomial.polynomial.polyfit(u, FLAT_F, 3)
+    grid = np.linspace(-0.3, 0.3, 601)
+    assert np.min(np.diff(np.polynomial.polynomial.polyval(grid, cubic))) < 0
+    p = pm.Params(flat_params())
+    # through every point (band 21 is FLAT_F itself)
+    assert np.array_equal(p.vco.freq(21, 8, np.array(FLAT_VT), 27.0), np.array(FLAT_F))
+    # rising everywhere, inside the measured range and on the end tangents beyond it
+    v, f = p.vco.curve(21, 8, 27.0, n=20001)
+    assert np.all(np.diff(f) > 0)
+    assert np.all(np.diff(p.vco.freq(21, 8, np.linspace(0.0, 1.2, 1201), 27.0)) > 0)
+    # the gain at each knot: Fritsch-Carlson's (written out above), to 1e-6
+    want = fritsch_carlson_gains(np.array(FLAT_VT), np.array(FLAT_F))
+    got = [p.vco.gain(21, x, 27.0) for x in FLAT_VT]
+    assert np.allclose(got, want, rtol=1e-6, atol=0)
+    # the interior knot 0.45 V: the harmonic mean of 34.7 and 93.3 MHz/V with equal steps, 50.6 MHz/V
+    assert got[1] == pytest.approx(2 / (0.15 / 5.2e6 + 0.15 / 14.0e6), rel=1e-9)
+    # on the end tangents outside the measured range
+    assert float(p.vco.freq(21, 8, 0.2, 27.0)) == pytest.approx(FLAT_F[0] - 0.1 * want[0], rel=1e-13)
+    assert float(p.vco.freq(21, 8, 1.0, 27.0)) == pytest.approx(FLAT_F[-1] + 0.1 * want[-1], rel=1e-13)
+    assert p.vco.gain(21, 0.1, 27.0) == pytest.approx(want[0], rel=1e-9)
+    # between the knots: scipy's PCHIP, which the numba core evaluates too (_fcurve)
+    from scipy.interpolate import PchipInterpolator
+    x = np.array([0.31, 0.4, 0.52, 0.66, 0.83, 0.899])
+    ref = PchipInterpolator(FLAT_VT, FLAT_F)(x)
+    assert np.allclose(p.vco.freq(21, 8, x, 27.0), ref, rtol=1e-14, atol=0)
+    c = p.vco.coef_at(21, 27.0)
+    assert np.allclose([pm._fcurve(c, p.vco.vt, float(xx)) for xx in x], ref, rtol=1e-14, atol=0)
+    assert np.allclose([pm._dfcurve(c, p.vco.vt, float(xx)) for xx in x], PchipInterpolator(FLAT_VT, FLAT_F)(x, 1),
+                       rtol=1e-9, atol=0)
+
+
+def test_the_core_runs_on_the_interpolant_between_knots():
+    """Preset on with vmid between two knots (0.52 V): every node at vmid, so the VCO stays at
+    P(0.52) plus the fine code's offset, and fb's spacing is N / f."""
+    from scipy.interpolate import PchipInterpolator
+    d = flat_params(vmid=0.52)
+    d["bias"]["vtlo_v"] = 0.4
+    p = pm.Params(d)
+    f = float(PchipInterpolator(FLAT_VT, FLAT_F)(0.52)) + d["vco"]["fine_hz"][11]
+    m = pm.LoopModel(p, nint=24, frac=0, vtune0=0.52, first_ref_s=1e-9)
+    m.set_codes(21, 11, 3, 1, 0)
+    r = m.run(50, record_fb=80)
+    assert np.allclose(np.diff(r["fb_times_s"]), 24 / f, rtol=1e-12, atol=0)
+
+
+def _curve_mutations():
+    yield "falling order", lambda d: d["vco"]["f_hz"][1][4].reverse(), r"band 4 at 27 C: 0.3 V 3\.\d+ GHz, 0.5 V"
+    yield "a dip", lambda d: d["vco"]["f_hz"][2][5].__setitem__(2, d["vco"]["f_hz"][2][5][1] - 1e3), \
+        r"band 5 at 105 C: 0.3 V .*, 0.6 V 3\.\d+ GHz"
+    yield "a flat step", lambda d: d["vco"]["f_hz"][0][30].__setitem__(4, d["vco"]["f_hz"][0][30][3]), \
+        r"band 30 at -40 C"
+
+
+@pytest.mark.parametrize("name,mutate,match", list(_curve_mutations()), ids=[n for n, _, _ in _curve_mutations()])
+def test_a_curve_that_does_not_rise_fails_with_its_band_and_points(name, mutate, match):
+    d = synthetic()
+    mutate(d)
+    with pytest.raises(ValueError, match="vco.f_hz does not rise with vtune in " + match):
+        pm.Params(d)
+
+
+# unequal steps of the fine bank (Hz a code): a code's offset is the table's, not a unit times the code
+FINE_STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 2.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6]
+FINE_TABLE = [float(sum(FINE_STEPS[:k]) - sum(FINE_STEPS[:8])) for k in range(16)]
+
+
+def test_the_fine_code_takes_its_measured_offset():
+    d = synthetic(kvco=100e6)
+    d["vco"]["fine_hz"] = FINE_TABLE
+    p = pm.Params(d)
+    f8 = float(p.vco.freq(21, 8, 0.6, 27.0))
+    for code in (0, 7, 9, 11, 15):
+        assert float(p.vco.freq(21, code, 0.6, 27.0)) - f8 == pytest.approx(FINE_TABLE[code], rel=1e-9, abs=1e-3)
+    assert float(p.vco.freq(21, 9, 0.6, 27.0)) - f8 == pytest.approx(2.5e6, rel=1e-9)      # not the mean step
+    assert float(p.vco.freq(21, 7, 0.6, 27.0)) - f8 == pytest.approx(-1.4e6, rel=1e-9)     # its own, below mid
+    assert p.vco.fine_unit == pytest.approx((2.5e6 + 1.4e6) / 2)
+    # in the numba core: preset on at vmid, fb's spacing N / (f + the table's offset)
+    for code in (2, 9):
+        m = pm.LoopModel(p, nint=24, frac=0, vtune0=0.6, first_ref_s=1e-9)
+        m.set_codes(21, code, 3, 1, 0)
+        r = m.run(40, record_fb=60)
+        assert np.allclose(np.diff(r["fb_times_s"]), 24 / (f8 + FINE_TABLE[code]), rtol=1e-12, atol=0)
+    # a falling bank (the table's sign) is taken as it is
+    d["vco"]["fine_hz"] = [-x for x in FINE_TABLE]
+    assert float(pm.Params(d).vco.freq(21, 12, 0.6, 27.0)) - f8 == pytest.approx(-FINE_TABLE[12], rel=1e-9)
+
+
+def _fine_mutations():
+    yield "short", lambda t: t[:15], "15 values"
+    yield "one more", lambda t: t + [t[-1] + 1e6], "17 values"
+    yield "not monotonic", lambda t: t[:10] + [t[9] - 1e5] + t[11:], r"codes 9->10 \(\+2\.5000 -> \+2\.4000 MHz\)"
+    yield "two codes swapped", lambda t: t[:3] + [t[4], t[3]] + t[5:], "codes 3->4"
+    yield "NaN", lambda t: t[:5] + [float("nan")] + t[6:], "not finite"
+    yield "text", lambda t: t[:5] + ["1.0e6"] + t[6:], None
+    yield "not zero at mid", lambda t: [x + 1e3 for x in t], "at fine_mid 8"
+    yield "a number", lambda t: 1.6e6, "dimensions"
+
+
+@pytest.mark.parametrize("name,mutate,match", list(_fine_mutations()), ids=[n for n, _, _ in _fine_mutations()])
+def test_a_garbled_or_short_fine_table_fails(name, mutate, match):
+    d = synthetic()
+    d["vco"]["fine_hz"] = mutate(list(FINE_TABLE))
+    with pytest.raises(ValueError, match=match):
+        pm.Params(d)
+    del d["vco"]["fine_hz"]
+    with pytest.raises(ValueError, match="fine_hz"):
+        pm.Params(d)
 
 
 # ---------------------------------------------------------------------------------- linear view

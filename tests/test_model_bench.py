@@ -84,7 +84,7 @@ def test_fine_step_moves_the_output_early_by_tens_of_ps():
     # a 1.6 MHz step at ~1.5 MHz bandwidth: 50 to 90 ps (the linear loop gives about 67 ps)
     assert 50 < up["te_dev_ps"] < 90 and 50 < down["te_dev_ps"] < 90
     half = copy.deepcopy(params)
-    half["vco"]["fine_unit_hz"] = 0.8e6
+    half["vco"]["fine_hz"] = [x / 2 for x in params["vco"]["fine_hz"]]
     assert bench.fine_step_response(half, [3] * 32)["te_dev_ps"] == pytest.approx(up["te_dev_ps"] / 2, rel=0.15)
 
 
