@@ -56,7 +56,8 @@ start), their sum, the wall time, and what each figure was read from.
    temperature, and fine_codes the codes measured (with fine 9 and 7 alone, the codes between and
    beyond them on the line through the two: fine_hz[k] = (k - 8) (f(9) - f(7)) / 2). It must be
    strictly monotonic in the code. The 16 codes take 80 ns of the one transient that holds the middle
-   band, 70 ns more than the two codes of the loop bench.
+   band, 70 ns more than the two codes of the loop bench (at typical that transient ran 169.2 ns, 92 s
+   of one core, against 99.2 ns and 49 s with fine 9 and 7: notes/model-vco-monotone-curves.md).
    c. One band on a fine vtune grid (measure_band, for the loop bench's model of its preset band):
       BAND_POINTS = 7 points evenly over a span asked for plus 20 mV beyond each end, the band held
       from the operating point, 8 ns of settling for the first point (the start-up) and 2 ns after
