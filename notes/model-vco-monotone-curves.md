@@ -88,6 +88,8 @@ windows' direction-dependent bias of the same size). Still open.
 **Cost:** the corner temperature's transient that holds the middle band: 99.2 ns simulated before, 169.2
 ns after; 49.0 and 91.7 s of one core at typical (the two decks run side by side as they were written,
 on a machine loaded by other runs). The whole block measurement took 671 s before and 600 s after with
-two processes (the machine's load differs between the two). The model's figures (the numba core with
-the knot search): 30.2 s after against 32.0 s before on the same params (model/bench.py alone, one
-process, each including its compilation).
+two processes (the machine's load differs between the two). The model's figures on the same params
+(`python3 model/bench.py tests/cases/model_typical.json DIR` with either tree, the old one given the
+fine unit, two runs each, old and new side by side): the 100 ms drift ramp 19.8 and 20.4 s with the
+knot search against 17.4 and 19.1 s with the cubic (about 10% more); every figure 26.0 and 27.9 s
+against 29.2 and 26.8 s.
