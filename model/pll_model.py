@@ -30,9 +30,10 @@ VCO's mean load, the window monitor's input and vtune's wire), taken at one vtun
 
 VCO (params["vco"])
     f(band, fine, vtune, T) = P_band,T(vtune) + fine_hz[fine]
-    fine_hz[fine]: the measured offset of the fine code from fine_mid (16 values, one table for every
-    band and temperature, measured on the middle band at the corner's temperature; monotonic in the
-    code, zero at fine_mid). P at a measured temperature: the monotone piecewise-cubic (PCHIP)
+    fine_hz[fine]: the fine code's offset from fine_mid, one table of 16 for every band and temperature
+    (model/blocks.py's: every code measured on the middle band at the corner's temperature, or where
+    only fine 9 and 7 were, the line through them; monotonic in the code, zero at fine_mid), so that
+    each code takes its own step. P at a measured temperature: the monotone piecewise-cubic (PCHIP)
     interpolant through the band's measured points (v_k, f_k), k = 0..n-1, as
     scipy.interpolate.PchipInterpolator computes it. With h_k = v_k+1 - v_k, m_k = (f_k+1 - f_k)/h_k
     (every m_k > 0: a measured curve that does not rise strictly is refused) and the gains d_k = P'(v_k)
