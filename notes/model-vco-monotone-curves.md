@@ -93,3 +93,6 @@ two processes (the machine's load differs between the two). The model's figures 
 fine unit, two runs each, old and new side by side): the 100 ms drift ramp 19.8 and 20.4 s with the
 knot search against 17.4 and 19.1 s with the cubic (about 10% more); every figure 26.0 and 27.9 s
 against 29.2 and 26.8 s.
+
+The logic bench on the new model and case file: failures 0 in its 8 cases, reset_unknowns 0, 25 s
+(`python3 benches/logic.py --build DIR` at commit 4997907).
