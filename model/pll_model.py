@@ -33,13 +33,18 @@ VCO (params["vco"])
     fine_hz[fine]: the fine code's offset from fine_mid, one table of 16 for every band and temperature
     (model/blocks.py's: every code measured on the middle band at the corner's temperature, or where
     only fine 9 and 7 were, the line through them; monotonic in the code, zero at fine_mid), so that
-    each code takes its own step. P at a measured temperature: the monotone piecewise-cubic (PCHIP)
-    interpolant through the band's measured points (v_k, f_k), k = 0..n-1, as
-    scipy.interpolate.PchipInterpolator computes it. With h_k = v_k+1 - v_k, m_k = (f_k+1 - f_k)/h_k
-    (every m_k > 0: a measured curve that does not rise strictly is refused) and the gains d_k = P'(v_k)
-        interior:  (w1 + w2)/d_k = w1/m_k-1 + w2/m_k,  w1 = 2 h_k + h_k-1,  w2 = h_k + 2 h_k-1
-        ends:      d_0 = ((2 h_0 + h_1) m_0 - h_0 m_1)/(h_0 + h_1), 0 where that is negative (likewise
-                   d_n-1 from the top two segments),
+    each code takes its own step. P at a measured temperature: a monotone piecewise-cubic interpolant
+    through the band's measured points (v_k, f_k), k = 0..n-1. With h_k = v_k+1 - v_k, m_k = (f_k+1 -
+    f_k)/h_k (every m_k > 0: a measured curve that does not rise strictly is refused), the gains
+    d_k = P'(v_k) are, inside, the slopes s_k of the not-a-knot cubic spline through the points and, at
+    the ends, the three-point rule, each limited by Hyman's filter:
+        interior:  d_k = min(max(s_k, 0), 3 min(m_k-1, m_k))
+        ends:      d_0 = min(max(((2 h_0 + h_1) m_0 - h_0 m_1)/(h_0 + h_1), 0), 3 m_0), likewise d_n-1
+                   from the top two segments (the spline's own end slopes swing with the end points:
+                   below zero on a curve flat at low vtune)
+    (the spline's slope wherever it keeps the curve rising; PCHIP's harmonic-mean gains ran 5 to 6%
+    below the VCO's gain measured on a 0.05 V grid where the slope peaks between knots, the spline's
+    within 1%: notes/model-vco-monotone-curves.md),
     on v_k <= vtune <= v_k+1, with t = (vtune - v_k)/h_k, the cubic Hermite polynomial
         P = f_k (2t^3 - 3t^2 + 1) + h_k d_k (t^3 - 2t^2 + t) + f_k+1 (3t^2 - 2t^3) + h_k d_k+1 (t^3 - t^2)
     which passes through every point and, since 0 <= d_k <= 3 m_k and 0 <= d_k+1 <= 3 m_k, rises on
@@ -249,19 +254,38 @@ def fine_table(value, fine_mid):
     return a
 
 
+def curve_gains(vt, y):
+    """The gains at the knots (n, ...) of rising data y (n >= 3, ...) at vt: inside, the not-a-knot
+    cubic spline's slopes; at the two ends, the three-point rule ((2 h_0 + h_1) m_0 - h_0 m_1)/(h_0 + h_1)
+    (and likewise at the top); each limited by Hyman's filter to 0 <= d_k <= 3 min(m_k-1, m_k) inside,
+    0 <= d_0 <= 3 m_0 and 0 <= d_n-1 <= 3 m_n-2 at the ends (m_k the chords), so that every Hermite
+    segment rises."""
+    from scipy.interpolate import CubicSpline
+    shape = (-1,) + (1,) * (y.ndim - 1)
+    h = np.diff(vt).reshape(shape)
+    m = np.diff(y, axis=0) / h
+    d = CubicSpline(vt, y, axis=0, bc_type="not-a-knot")(vt, 1)
+    d[0] = ((2 * h[0] + h[1]) * m[0] - h[0] * m[1]) / (h[0] + h[1])
+    d[-1] = ((2 * h[-1] + h[-2]) * m[-1] - h[-1] * m[-2]) / (h[-1] + h[-2])
+    hi = np.empty_like(d)
+    hi[0], hi[-1] = 3 * m[0], 3 * m[-1]
+    hi[1:-1] = 3 * np.minimum(m[:-1], m[1:])
+    return np.clip(d, 0.0, hi)
+
+
 def curve_coefficients(vt, f):
     """The tuning curves f[..., k] at the knots vt[k] (ascending, n of them) as piecewise cubics, an
     array (..., n + 1, 4): segment s holds c0..c3 of f = c0 + c1 u + c2 u^2 + c3 u^3, u = vtune - a_s,
-    a_0 = vt[0], a_s = vt[s - 1]. Segments 1..n-1 are the monotone piecewise-cubic (Fritsch-Carlson)
-    interpolant between vt[s - 1] and vt[s] (scipy.interpolate.PchipInterpolator's); segment 0
-    (vtune < vt[0]) and segment n (vtune >= vt[n - 1]) its end tangents."""
-    from scipy.interpolate import PchipInterpolator
+    a_0 = vt[0], a_s = vt[s - 1]. Segments 1..n-1 are the cubic Hermite interpolant between vt[s - 1]
+    and vt[s] with the gains of curve_gains (a monotone interpolant); segment 0 (vtune < vt[0]) and
+    segment n (vtune >= vt[n - 1]) its end tangents."""
+    from scipy.interpolate import CubicHermiteSpline
     vt = np.asarray(vt, float)
     f = np.asarray(f, float)
     n = vt.size
     y = np.moveaxis(f, -1, 0)
-    pc = PchipInterpolator(vt, y, axis=0)
-    d = pc(vt, 1)                                          # (n, ...): the gain at each knot
+    d = curve_gains(vt, y)                                 # (n, ...): the gain at each knot
+    pc = CubicHermiteSpline(vt, y, d, axis=0)
     out = np.zeros(f.shape[:-1] + (n + 1, 4))
     out[..., 1:n, :] = np.moveaxis(pc.c[::-1], (0, 1), (-1, -2))
     out[..., 0, 0], out[..., 0, 1] = y[0], d[0]

@@ -151,17 +151,38 @@ def flat_params(vmid=0.6):
     return d
 
 
-def fritsch_carlson_gains(x, y):
-    """PCHIP's gains at the knots, written out: the weighted harmonic mean inside, the one-sided
-    three-point rule at the ends (zero where it turns negative), for rising data."""
-    h, m = np.diff(x), np.diff(y) / np.diff(x)
-    d = np.empty(len(x))
-    for k in range(1, len(x) - 1):
-        w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
-        d[k] = (w1 + w2) / (w1 / m[k - 1] + w2 / m[k])
-    d[0] = max(0.0, ((2 * h[0] + h[1]) * m[0] - h[0] * m[1]) / (h[0] + h[1]))
-    d[-1] = max(0.0, ((2 * h[-1] + h[-2]) * m[-1] - h[-1] * m[-2]) / (h[-1] + h[-2]))
-    return d
+def three_point_end(h0, h1, m0, m1):
+    """The end gain before Hyman's limits: ((2 h0 + h1) m0 - h0 m1) / (h0 + h1)."""
+    return ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+
+
+def test_the_knot_gains_are_the_splines_inside_and_three_point_at_the_ends():
+    # data from a rising cubic: the not-a-knot spline is the cubic itself, so the interior gains are
+    # its derivative; the ends take the three-point rule, written out
+    vt = np.array(FLAT_VT)
+    u = vt - 0.6
+    f = 3.6e9 + 100e6 * u + 200e6 * u ** 3
+    d = pm.curve_gains(vt, f)
+    assert np.allclose(d[1:-1], 100e6 + 600e6 * u[1:-1] ** 2, rtol=1e-9, atol=0)   # 113.5, 100, 113.5 MHz/V
+    m = np.diff(f) / np.diff(vt)
+    assert d[0] == pytest.approx(three_point_end(0.15, 0.15, m[0], m[1]), rel=1e-9)   # 145 MHz/V
+    assert d[-1] == pytest.approx(three_point_end(0.15, 0.15, m[-1], m[-2]), rel=1e-9)
+    assert d[0] == pytest.approx(145e6, rel=1e-9) and d[2] == pytest.approx(100e6, rel=1e-9)
+    # a step in the data: the spline overshoots, and Hyman's limits hold each gain to
+    # 0 <= d_k <= 3 min(m_k-1, m_k); every segment still rises
+    steps = np.array([1e6, 1e6, 50e6, 1e6])
+    g = 3.6e9 + np.concatenate([[0.0], np.cumsum(steps)])
+    d = pm.curve_gains(vt, g)
+    m = steps / 0.15
+    # the spline's slopes here are 197, -88.6, 197, 320, -456 MHz/V: the second is held at 0, the
+    # third and fourth at 3 x 6.67 MHz/V (the flat chords beside the step), the ends by the rule
+    assert d[1] == 0.0
+    assert d[2] == pytest.approx(3 * m[1], rel=1e-12) and d[3] == pytest.approx(3 * m[3], rel=1e-12)
+    assert np.all(d >= 0) and np.all(d[1:-1] <= 3 * np.minimum(m[:-1], m[1:]) * (1 + 1e-12))
+    p = pm.Params(dict(flat_params(), vco=dict(flat_params()["vco"],
+                                              f_hz=[[[x * 1.0042 ** (b - 21) for x in g] for b in range(32)]])))
+    v, f2 = p.vco.curve(21, 8, 27.0, n=20001)
+    assert np.all(np.diff(f2) >= 0) and np.array_equal(p.vco.freq(21, 8, vt, 27.0), g)
 
 
 def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
@@ -177,35 +198,42 @@ def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
     v, f = p.vco.curve(21, 8, 27.0, n=20001)
     assert np.all(np.diff(f) > 0)
     assert np.all(np.diff(p.vco.freq(21, 8, np.linspace(0.0, 1.2, 1201), 27.0)) > 0)
-    # the gain at each knot: Fritsch-Carlson's (written out above), to 1e-6
-    want = fritsch_carlson_gains(np.array(FLAT_VT), np.array(FLAT_F))
+    # the gain at each knot: the not-a-knot spline's inside (scipy's), the three-point rule at the ends
+    from scipy.interpolate import CubicSpline
+    want = CubicSpline(FLAT_VT, FLAT_F, bc_type="not-a-knot")(FLAT_VT, 1)
+    m = np.array(FLAT_STEPS) / 0.15
+    want[0] = three_point_end(0.15, 0.15, m[0], m[1])               # 5.33 MHz/V
+    want[-1] = three_point_end(0.15, 0.15, m[-1], m[-2])            # 87.3 MHz/V
     got = [p.vco.gain(21, x, 27.0) for x in FLAT_VT]
     assert np.allclose(got, want, rtol=1e-6, atol=0)
-    # the interior knot 0.45 V: the harmonic mean of 34.7 and 93.3 MHz/V with equal steps, 50.6 MHz/V
-    assert got[1] == pytest.approx(2 / (0.15 / 5.2e6 + 0.15 / 14.0e6), rel=1e-9)
+    # the interior knot 0.45 V: 67.2 MHz/V, inside Hyman's 3 x 34.7 MHz/V, not PCHIP's 50.6 MHz/V
+    assert got[1] == pytest.approx(67.1666667e6, rel=1e-6)
     # on the end tangents outside the measured range
     assert float(p.vco.freq(21, 8, 0.2, 27.0)) == pytest.approx(FLAT_F[0] - 0.1 * want[0], rel=1e-13)
     assert float(p.vco.freq(21, 8, 1.0, 27.0)) == pytest.approx(FLAT_F[-1] + 0.1 * want[-1], rel=1e-13)
     assert p.vco.gain(21, 0.1, 27.0) == pytest.approx(want[0], rel=1e-9)
-    # between the knots: scipy's PCHIP, which the numba core evaluates too (_fcurve)
-    from scipy.interpolate import PchipInterpolator
+    # between the knots: the cubic Hermite segments with those gains (scipy's CubicHermiteSpline),
+    # which the numba core evaluates too (_fcurve)
+    from scipy.interpolate import CubicHermiteSpline
+    herm = CubicHermiteSpline(FLAT_VT, FLAT_F, want)
     x = np.array([0.31, 0.4, 0.52, 0.66, 0.83, 0.899])
-    ref = PchipInterpolator(FLAT_VT, FLAT_F)(x)
+    ref = herm(x)
     assert np.allclose(p.vco.freq(21, 8, x, 27.0), ref, rtol=1e-14, atol=0)
     c = p.vco.coef_at(21, 27.0)
     assert np.allclose([pm._fcurve(c, p.vco.vt, float(xx)) for xx in x], ref, rtol=1e-14, atol=0)
-    assert np.allclose([pm._dfcurve(c, p.vco.vt, float(xx)) for xx in x], PchipInterpolator(FLAT_VT, FLAT_F)(x, 1),
+    assert np.allclose([pm._dfcurve(c, p.vco.vt, float(xx)) for xx in x], herm(x, 1),
                        rtol=1e-9, atol=0)
 
 
 def test_the_core_runs_on_the_interpolant_between_knots():
     """Preset on with vmid between two knots (0.52 V): every node at vmid, so the VCO stays at
     P(0.52) plus the fine code's offset, and fb's spacing is N / f."""
-    from scipy.interpolate import PchipInterpolator
+    from scipy.interpolate import CubicHermiteSpline
     d = flat_params(vmid=0.52)
     d["bias"]["vtlo_v"] = 0.4
     p = pm.Params(d)
-    f = float(PchipInterpolator(FLAT_VT, FLAT_F)(0.52)) + d["vco"]["fine_hz"][11]
+    herm = CubicHermiteSpline(FLAT_VT, FLAT_F, pm.curve_gains(np.array(FLAT_VT), np.array(FLAT_F)))
+    f = float(herm(0.52)) + d["vco"]["fine_hz"][11]
     m = pm.LoopModel(p, nint=24, frac=0, vtune0=0.52, first_ref_s=1e-9)
     m.set_codes(21, 11, 3, 1, 0)
     r = m.run(50, record_fb=80)

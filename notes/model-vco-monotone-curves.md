@@ -22,10 +22,12 @@ rise between them; one unit stands for a bank whose binary plates do not add up 
 
 **Fix:**
 - model/pll_model.py: each band's curve (every measured band and temperature, and the predicted bands
-  from their predicted points) is the monotone piecewise-cubic Hermite interpolant (PCHIP, as
-  scipy.interpolate.PchipInterpolator computes it: Fritsch and Carlson's monotone cubic, the gains at
-  the knots the weighted harmonic mean of the neighbouring slopes, one-sided at the ends) through its
-  points, its gain df/dvtune the derivative, continued by the end tangents outside the measured range,
+  from their predicted points) is a monotone piecewise-cubic Hermite interpolant through its points,
+  its gains at the knots the not-a-knot cubic spline's slopes inside and the three-point rule at the
+  two ends, each limited by Hyman's filter (0 <= d_k <= 3 min(m_k-1, m_k), which keeps every segment
+  rising: Fritsch and Carlson's condition); first built as PCHIP (the harmonic-mean gains of
+  scipy.interpolate.PchipInterpolator), whose gains fell short of the measured ones (below); its
+  gain df/dvtune the derivative, continued by the end tangents outside the measured range,
   linear in temperature between the measured temperatures. A measured curve that does not rise
   strictly fails with the band, temperature and points printed. In the numba core the curves are
   coefficients (temperatures, 32 bands, segments, 4) evaluated by a search over the knots.
@@ -36,7 +38,7 @@ rise between them; one unit stands for a bank whose binary plates do not add up 
   loop bench measures fine 9 and 7 alone as before (its model runs at fine_mid, whose offset is zero;
   its table is the line through the two).
 
-**Effect at typical** (the model; before: model/bench.py's run_model_bench, what `python3 benches/loop.py
+**Effect at typical, first build with PCHIP** (the spline's figures are under "The gain at the knots"; the model; before: model/bench.py's run_model_bench, what `python3 benches/loop.py
 model --corner typical --dir DIR` runs, with UVULA_BLOCK_JOBS=2 on the tree of commit e01b9fc; after:
 `UVULA_BLOCK_JOBS=2 python3 model/write_cases.py DIR` and `python3 model/bench.py
 tests/cases/model_typical.json DIR` at commit 19d662a; the same cells):
@@ -59,7 +61,7 @@ drift_time_error_ps to 53.82; the table in place of the unit's line (new model, 
 drift_time_error_ps from 55.32 to 54.12 and fine_step's response from 53.2 to 50.8 ps (the step up
 from mid 1.265 MHz, not 1.324).
 
-**The gain at the knots** (still open): PCHIP's gain at a knot is the harmonic mean of the two chords
+**The gain at the knots** (why the spline's gains): PCHIP's gain at a knot is the harmonic mean of the two chords
 beside it, which lies below the tangent where the slope peaks between them. Against the same bands
 measured on a grid 0.05 V apart (blocks.measure_band at 27 C, 0.45 to 0.75 V, on the same cells:
 the central difference over 0.55 to 0.65 V), the gain at 0.6 V is
@@ -76,8 +78,13 @@ and Carlson's condition), gives 124.1 and 114.5 MHz/V there (+0.6% and -0.3%), p
 point and in the model bench gives bw_mhz 1.384 to 1.858 (each value -3.7 to +3.8% against before),
 pm_deg 65.32 to 68.76, drift_time_error_ps
 55.02, frac_spur_dbc -47.95, cold_lock_us 26.707 (a design run on the params of the run above, the
-coefficients' layout unchanged, not kept in the tree). Not taken here: it would change the rule the
-model states; the other way is more points in the table (0.075 V apart: four more windows a band).
+coefficients' layout unchanged, with the spline's own end slopes). Taken: with the three-point rule at
+the ends in place of the spline's own end slopes (which turn negative on a curve flat at low vtune:
+-1.0 MHz/V at 0.3 V on the test curve of tests/test_model.py), the model's figures at typical on
+tests/cases/model_typical.json (`python3 model/bench.py tests/cases/model_typical.json DIR`, 33 s, on
+the tree of this note's commit) are bw_mhz 1.384 to 1.858, pm_deg 65.32 to 68.76, drift_time_error_ps
+55.02, frac_spur_dbc -47.95, cold_lock_us 26.707, drift_lol_flags 0, div_headroom_pct 2.0. The other
+way, more points in the table (0.075 V apart), costs four more windows a band.
 
 **Also seen:** with the 16 fine windows (70 ns) inserted after the middle band (18), the bands measured
 after it in the same transient (19 to 24, 27 C) moved by 12 to 40 ppm against the run without them
