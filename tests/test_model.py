@@ -43,7 +43,8 @@ def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm
     idn = [[25e-6 * (c + 1) * dn_scale * (1 - math.exp(-v / 0.08)) for v in vout] for c in range(16)]
     return {"generated_by": "tests/test_model.py (synthetic)", "corner": "typical", "vdd": 1.2, "temp_c": 27.0,
             "fref_hz": FREF,
-            "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 8, "fine_unit_hz": 1.6e6},
+            "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 8,
+                    "fine_hz": [1.6e6 * (k - 8) for k in range(16)], "fine_codes": list(range(16))},
             "pump": {"icp_codes": list(range(16)), "vout_v": vout, "i_up_a": iup, "i_dn_a": idn, "overlap_s": overlap},
             "filter": dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), VALUES)),
             "bias": {"vmid_v": 0.6, "vthi_v": 0.8, "vtlo_v": 0.4}, "loads": copy.deepcopy(LOADS),
@@ -126,9 +127,181 @@ def test_fine_code_and_temperature_move_the_frequency():
     assert float(p.vco.freq(21, 11, 0.6, 27.0)) - f8 == pytest.approx(3 * 1.6e6)
     assert float(p.vco.freq(21, 8, 0.6, 105.0)) / f8 == pytest.approx(1 - 40e-6 * 78, rel=1e-9)
     assert float(p.vco.freq(21, 8, 0.6, 66.0)) / f8 == pytest.approx(1 - 40e-6 * 39, rel=1e-9)
-    # the measured points are reproduced (least squares through five points, cubic)
+    # the measured points are reproduced exactly (an interpolant through them)
     raw = synthetic()["vco"]["f_hz"][1][21]
-    assert np.allclose(p.vco.freq(21, 8, np.array([0.3, 0.5, 0.6, 0.7, 0.9]), 27.0), raw, rtol=2e-4)
+    assert np.allclose(p.vco.freq(21, 8, np.array([0.3, 0.5, 0.6, 0.7, 0.9]), 27.0), raw, rtol=1e-13, atol=0)
+
+
+# ----------------------------------------------------------------------- tuning curve and fine table
+
+# the shape that broke the least-squares cubic: flat at low vtune (the varactor saturated at a small
+# swing) and steep above it, in Hz over each 0.15 V step (typical, band 11: 5.2 against 18.8 MHz)
+FLAT_VT = [0.3, 0.45, 0.6, 0.75, 0.9]
+FLAT_STEPS = [5.2e6, 14.0e6, 18.8e6, 15.0e6]
+FLAT_F = list(3.6e9 + np.concatenate([[0.0], np.cumsum(FLAT_STEPS)]))
+
+
+def flat_params(vmid=0.6):
+    """synthetic() with every band's curve FLAT_F times the band's ratio (one temperature), vtune at FLAT_VT."""
+    d = synthetic()
+    d["vco"]["temps_c"] = [27.0]
+    d["vco"]["vtune_v"] = FLAT_VT
+    d["vco"]["f_hz"] = [[[x * 1.0042 ** (b - 21) for x in FLAT_F] for b in range(32)]]
+    d["bias"]["vmid_v"] = vmid
+    return d
+
+
+def three_point_end(h0, h1, m0, m1):
+    """The end gain before Hyman's limits: ((2 h0 + h1) m0 - h0 m1) / (h0 + h1)."""
+    return ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+
+
+def test_the_knot_gains_are_the_splines_inside_and_three_point_at_the_ends():
+    # data from a rising cubic: the not-a-knot spline is the cubic itself, so the interior gains are
+    # its derivative; the ends take the three-point rule, written out
+    vt = np.array(FLAT_VT)
+    u = vt - 0.6
+    f = 3.6e9 + 100e6 * u + 200e6 * u ** 3
+    d = pm.curve_gains(vt, f)
+    assert np.allclose(d[1:-1], 100e6 + 600e6 * u[1:-1] ** 2, rtol=1e-9, atol=0)   # 113.5, 100, 113.5 MHz/V
+    m = np.diff(f) / np.diff(vt)
+    assert d[0] == pytest.approx(three_point_end(0.15, 0.15, m[0], m[1]), rel=1e-9)   # 145 MHz/V
+    assert d[-1] == pytest.approx(three_point_end(0.15, 0.15, m[-1], m[-2]), rel=1e-9)
+    assert d[0] == pytest.approx(145e6, rel=1e-9) and d[2] == pytest.approx(100e6, rel=1e-9)
+    # a step in the data: the spline overshoots, and Hyman's limits hold each gain to
+    # 0 <= d_k <= 3 min(m_k-1, m_k); every segment still rises
+    steps = np.array([1e6, 1e6, 50e6, 1e6])
+    g = 3.6e9 + np.concatenate([[0.0], np.cumsum(steps)])
+    d = pm.curve_gains(vt, g)
+    m = steps / 0.15
+    # the spline's slopes here are 197, -88.6, 197, 320, -456 MHz/V: the second is held at 0, the
+    # third and fourth at 3 x 6.67 MHz/V (the flat chords beside the step), the ends by the rule
+    assert d[1] == 0.0
+    assert d[2] == pytest.approx(3 * m[1], rel=1e-12) and d[3] == pytest.approx(3 * m[3], rel=1e-12)
+    assert np.all(d >= 0) and np.all(d[1:-1] <= 3 * np.minimum(m[:-1], m[1:]) * (1 + 1e-12))
+    p = pm.Params(dict(flat_params(), vco=dict(flat_params()["vco"],
+                                              f_hz=[[[x * 1.0042 ** (b - 21) for x in g] for b in range(32)]])))
+    v, f2 = p.vco.curve(21, 8, 27.0, n=20001)
+    assert np.all(np.diff(f2) >= 0) and np.array_equal(p.vco.freq(21, 8, vt, 27.0), g)
+
+
+def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
+    # the least-squares cubic through these five points dips near 0.3 V: the shape that broke it
+    u = np.array(FLAT_VT) - 0.6
+    cubic = np.polynomial.polynomial.polyfit(u, FLAT_F, 3)
+    grid = np.linspace(-0.3, 0.3, 601)
+    assert np.min(np.diff(np.polynomial.polynomial.polyval(grid, cubic))) < 0
+    p = pm.Params(flat_params())
+    # through every point (band 21 is FLAT_F itself)
+    assert np.array_equal(p.vco.freq(21, 8, np.array(FLAT_VT), 27.0), np.array(FLAT_F))
+    # rising everywhere, inside the measured range and on the end tangents beyond it
+    v, f = p.vco.curve(21, 8, 27.0, n=20001)
+    assert np.all(np.diff(f) > 0)
+    assert np.all(np.diff(p.vco.freq(21, 8, np.linspace(0.0, 1.2, 1201), 27.0)) > 0)
+    # the gain at each knot: the not-a-knot spline's inside (scipy's), the three-point rule at the ends
+    from scipy.interpolate import CubicSpline
+    want = CubicSpline(FLAT_VT, FLAT_F, bc_type="not-a-knot")(FLAT_VT, 1)
+    m = np.array(FLAT_STEPS) / 0.15
+    want[0] = three_point_end(0.15, 0.15, m[0], m[1])               # 5.33 MHz/V
+    want[-1] = three_point_end(0.15, 0.15, m[-1], m[-2])            # 87.3 MHz/V
+    got = [p.vco.gain(21, x, 27.0) for x in FLAT_VT]
+    assert np.allclose(got, want, rtol=1e-6, atol=0)
+    # the interior knot 0.45 V: 67.2 MHz/V, inside Hyman's 3 x 34.7 MHz/V, not PCHIP's 50.6 MHz/V
+    assert got[1] == pytest.approx(67.1666667e6, rel=1e-6)
+    # on the end tangents outside the measured range
+    assert float(p.vco.freq(21, 8, 0.2, 27.0)) == pytest.approx(FLAT_F[0] - 0.1 * want[0], rel=1e-13)
+    assert float(p.vco.freq(21, 8, 1.0, 27.0)) == pytest.approx(FLAT_F[-1] + 0.1 * want[-1], rel=1e-13)
+    assert p.vco.gain(21, 0.1, 27.0) == pytest.approx(want[0], rel=1e-9)
+    # between the knots: the cubic Hermite segments with those gains (scipy's CubicHermiteSpline),
+    # which the numba core evaluates too (_fcurve)
+    from scipy.interpolate import CubicHermiteSpline
+    herm = CubicHermiteSpline(FLAT_VT, FLAT_F, want)
+    x = np.array([0.31, 0.4, 0.52, 0.66, 0.83, 0.899])
+    ref = herm(x)
+    assert np.allclose(p.vco.freq(21, 8, x, 27.0), ref, rtol=1e-14, atol=0)
+    c = p.vco.coef_at(21, 27.0)
+    assert np.allclose([pm._fcurve(c, p.vco.vt, float(xx)) for xx in x], ref, rtol=1e-14, atol=0)
+    assert np.allclose([pm._dfcurve(c, p.vco.vt, float(xx)) for xx in x], herm(x, 1),
+                       rtol=1e-9, atol=0)
+
+
+def test_the_core_runs_on_the_interpolant_between_knots():
+    """Preset on with vmid between two knots (0.52 V): every node at vmid, so the VCO stays at
+    P(0.52) plus the fine code's offset, and fb's spacing is N / f."""
+    from scipy.interpolate import CubicHermiteSpline
+    d = flat_params(vmid=0.52)
+    d["bias"]["vtlo_v"] = 0.4
+    p = pm.Params(d)
+    herm = CubicHermiteSpline(FLAT_VT, FLAT_F, pm.curve_gains(np.array(FLAT_VT), np.array(FLAT_F)))
+    f = float(herm(0.52)) + d["vco"]["fine_hz"][11]
+    m = pm.LoopModel(p, nint=24, frac=0, vtune0=0.52, first_ref_s=1e-9)
+    m.set_codes(21, 11, 3, 1, 0)
+    r = m.run(50, record_fb=80)
+    assert np.allclose(np.diff(r["fb_times_s"]), 24 / f, rtol=1e-12, atol=0)
+
+
+def _curve_mutations():
+    yield "falling order", lambda d: d["vco"]["f_hz"][1][4].reverse(), r"band 4 at 27 C: 0.3 V 3\.\d+ GHz, 0.5 V"
+    yield "a dip", lambda d: d["vco"]["f_hz"][2][5].__setitem__(2, d["vco"]["f_hz"][2][5][1] - 1e3), \
+        r"band 5 at 105 C: 0.3 V .*, 0.6 V 3\.\d+ GHz"
+    yield "a flat step", lambda d: d["vco"]["f_hz"][0][30].__setitem__(4, d["vco"]["f_hz"][0][30][3]), \
+        r"band 30 at -40 C"
+
+
+@pytest.mark.parametrize("name,mutate,match", list(_curve_mutations()), ids=[n for n, _, _ in _curve_mutations()])
+def test_a_curve_that_does_not_rise_fails_with_its_band_and_points(name, mutate, match):
+    d = synthetic()
+    mutate(d)
+    with pytest.raises(ValueError, match="vco.f_hz does not rise with vtune in " + match):
+        pm.Params(d)
+
+
+# unequal steps of the fine bank (Hz a code): a code's offset is the table's, not a unit times the code
+FINE_STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 2.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6]
+FINE_TABLE = [float(sum(FINE_STEPS[:k]) - sum(FINE_STEPS[:8])) for k in range(16)]
+
+
+def test_the_fine_code_takes_its_measured_offset():
+    d = synthetic(kvco=100e6)
+    d["vco"]["fine_hz"] = FINE_TABLE
+    p = pm.Params(d)
+    f8 = float(p.vco.freq(21, 8, 0.6, 27.0))
+    for code in (0, 7, 9, 11, 15):
+        assert float(p.vco.freq(21, code, 0.6, 27.0)) - f8 == pytest.approx(FINE_TABLE[code], rel=1e-9, abs=1e-3)
+    assert float(p.vco.freq(21, 9, 0.6, 27.0)) - f8 == pytest.approx(2.5e6, rel=1e-9)      # not the mean step
+    assert float(p.vco.freq(21, 7, 0.6, 27.0)) - f8 == pytest.approx(-1.4e6, rel=1e-9)     # its own, below mid
+    assert p.vco.fine_unit == pytest.approx((2.5e6 + 1.4e6) / 2)
+    # in the numba core: preset on at vmid, fb's spacing N / (f + the table's offset)
+    for code in (2, 9):
+        m = pm.LoopModel(p, nint=24, frac=0, vtune0=0.6, first_ref_s=1e-9)
+        m.set_codes(21, code, 3, 1, 0)
+        r = m.run(40, record_fb=60)
+        assert np.allclose(np.diff(r["fb_times_s"]), 24 / (f8 + FINE_TABLE[code]), rtol=1e-12, atol=0)
+    # a falling bank (the table's sign) is taken as it is
+    d["vco"]["fine_hz"] = [-x for x in FINE_TABLE]
+    assert float(pm.Params(d).vco.freq(21, 12, 0.6, 27.0)) - f8 == pytest.approx(-FINE_TABLE[12], rel=1e-9)
+
+
+def _fine_mutations():
+    yield "short", lambda t: t[:15], "15 values"
+    yield "one more", lambda t: t + [t[-1] + 1e6], "17 values"
+    yield "not monotonic", lambda t: t[:10] + [t[9] - 1e5] + t[11:], r"codes 9->10 \(\+2\.5000 -> \+2\.4000 MHz\)"
+    yield "two codes swapped", lambda t: t[:3] + [t[4], t[3]] + t[5:], "codes 3->4"
+    yield "NaN", lambda t: t[:5] + [float("nan")] + t[6:], "not finite"
+    yield "text", lambda t: t[:5] + ["1.0e6"] + t[6:], None
+    yield "not zero at mid", lambda t: [x + 1e3 for x in t], "at fine_mid 8"
+    yield "a number", lambda t: 1.6e6, "dimensions"
+
+
+@pytest.mark.parametrize("name,mutate,match", list(_fine_mutations()), ids=[n for n, _, _ in _fine_mutations()])
+def test_a_garbled_or_short_fine_table_fails(name, mutate, match):
+    d = synthetic()
+    d["vco"]["fine_hz"] = mutate(list(FINE_TABLE))
+    with pytest.raises(ValueError, match=match):
+        pm.Params(d)
+    del d["vco"]["fine_hz"]
+    with pytest.raises(ValueError, match="fine_hz"):
+        pm.Params(d)
 
 
 # ---------------------------------------------------------------------------------- linear view
