@@ -328,8 +328,55 @@ def read_raw(path, index=-1):
 
 def code_bits(args):
     """The pump's code pins icp[3..0] at code args.icp, each on a rail."""
-    bits = [("vdd" if (args.icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
+    return icp_bits(args.icp)
+
+
+def icp_bits(icp):
+    """The pump's code pins icp[3..0] at code ICP, each on a rail."""
+    bits = [("vdd" if (icp >> k) & 1 else "0") for k in (3, 2, 1, 0)]
     return dict(icp3=bits[0], icp2=bits[1], icp1=bits[2], icp0=bits[3])
+
+
+def _bias_common(header, netlist, icp):
+    # one pulse a source at START_EDGE (fb's source and ref's at the same time), low again well before
+    # START_STOP
+    return dict(header=header, netlist=netlist, divspice=ROOT / "spice/div.spice", tref=START_EDGE,
+                tfb=START_EDGE, edge=EDGE, half=PERIOD / 2 - EDGE, period=2 * START_STOP, rsrc=RSRC,
+                **icp_bits(icp))
+
+
+def bias_start_text(header, netlist, icp):
+    """(deck, raw file) of the bias start run at code ICP (START_RAMP, START_EDGE, START_STOP)."""
+    def ramp(level):
+        return f"pwl(0 0 {START_RAMP:.3e} {{{level}}})"
+    start = CIRCUIT.format(title=f"bias start run, icp {icp}", supply=ramp("vdd"), **_bias_common(header, netlist, icp))
+    raw = f"pump_bias_start_icp{icp}.raw"
+    return (start + HOLD_SOURCE.format(level=ramp("vdd/2")) +
+            BIAS_START_CONTROL.format(tstop=START_STOP, tsave=START_STOP - 1e-9, step=START_STEP, raw=raw)), raw
+
+
+def bias_op_text(header, netlist, icp, first):
+    """(deck, raw file) of the bias operating point at code ICP, started from FIRST ({node: V}, the start
+    run's last point, its circuit's nodes: circuit_nodes with cpout left out)."""
+    deck = CIRCUIT.format(title=f"bias operating point, icp {icp} (window ends and mid-rail at this "
+                                "corner)", supply="{vdd}", **_bias_common(header, netlist, icp))
+    raw = f"pump_bias_icp{icp}.raw"
+    return deck + HOLD_SOURCE.format(level="{vdd/2}") + BIAS_OP_CONTROL.format(start=nodeset(first), raw=raw), raw
+
+
+def bias_result(out, solution, vdd, name):
+    """(levels, start) from the bias operating point's printed output OUT and its solution ({node: V},
+    its raw file): levels {"vtlo", "vmid", "vthi"} in order below VDD, and the offset decks' .nodeset
+    (every node, IC_NODES left out); the solution must be the bench's idle state (IDLE_LEVELS), else
+    MeasureError naming deck NAME."""
+    levels = {name_: pm.meas_value(out, f"v({name_})") for name_ in HOLDS}
+    if not 0 < levels["vtlo"] < levels["vmid"] < levels["vthi"] < vdd:
+        raise pm.MeasureError(f"bias levels out of order: {levels}")
+    for node, level in IDLE_LEVELS.items():
+        if node not in solution or abs(solution[node] - level * vdd) > IDLE_TOL * vdd:
+            raise pm.MeasureError(f"{name}: the bias operating point is not the bench's idle state "
+                                  f"({node} at {solution.get(node, float('nan')):.3f} V, not {level * vdd:.3f} V)")
+    return levels, nodeset(circuit_nodes(solution, leave=IC_NODES))
 
 
 def bias_state(args, header, netlist, rundir):
@@ -340,36 +387,12 @@ def bias_state(args, header, netlist, rundir):
     run's last point (START_RAMP, START_EDGE, START_STOP)."""
     tag = f"icp{args.icp}"
     vdd = supply(args)
-
-    def ramp(level):
-        return f"pwl(0 0 {START_RAMP:.3e} {{{level}}})"
-    # one pulse a source at START_EDGE (fb's source and ref's at the same time), low again well before
-    # START_STOP
-    common = dict(header=header, netlist=netlist, divspice=ROOT / "spice/div.spice", tref=START_EDGE,
-                  tfb=START_EDGE, edge=EDGE, half=PERIOD / 2 - EDGE, period=2 * START_STOP, rsrc=RSRC,
-                  **code_bits(args))
-    start = CIRCUIT.format(title=f"bias start run, icp {args.icp}", supply=ramp("vdd"), **common)
-    raw = f"pump_bias_start_{tag}.raw"
-    run_deck(rundir, f"pump_bias_start_{tag}.sp",
-             start + HOLD_SOURCE.format(level=ramp("vdd/2")) +
-             BIAS_START_CONTROL.format(tstop=START_STOP, tsave=START_STOP - 1e-9, step=START_STEP, raw=raw),
-             "on the bias start run")
+    deck, raw = bias_start_text(header, netlist, args.icp)
+    run_deck(rundir, f"pump_bias_start_{tag}.sp", deck, "on the bias start run")
     first = circuit_nodes(read_raw(rundir / raw), leave=("cpout",))
-    deck = CIRCUIT.format(title=f"bias operating point, icp {args.icp} (window ends and mid-rail at this "
-                                "corner)", supply="{vdd}", **common)
-    raw = f"pump_bias_{tag}.raw"
-    out = run_deck(rundir, f"pump_bias_{tag}.sp",
-                   deck + HOLD_SOURCE.format(level="{vdd/2}") +
-                   BIAS_OP_CONTROL.format(start=nodeset(first), raw=raw), "on the bias operating point")
-    levels = {name: pm.meas_value(out, f"v({name})") for name in HOLDS}
-    if not 0 < levels["vtlo"] < levels["vmid"] < levels["vthi"] < vdd:
-        raise pm.MeasureError(f"bias levels out of order: {levels}")
-    solution = read_raw(rundir / raw)
-    for node, level in IDLE_LEVELS.items():
-        if node not in solution or abs(solution[node] - level * vdd) > IDLE_TOL * vdd:
-            raise pm.MeasureError(f"pump_bias_{tag}.sp: the bias operating point is not the bench's idle state "
-                                  f"({node} at {solution.get(node, float('nan')):.3f} V, not {level * vdd:.3f} V)")
-    return levels, nodeset(circuit_nodes(solution, leave=IC_NODES))
+    deck, raw = bias_op_text(header, netlist, args.icp, first)
+    out = run_deck(rundir, f"pump_bias_{tag}.sp", deck, "on the bias operating point")
+    return bias_result(out, read_raw(rundir / raw), vdd, f"pump_bias_{tag}.sp")
 
 
 def pump_current(args, header, netlist, rundir, vhold, tag):
@@ -427,45 +450,74 @@ def supply(args):
 
 def offset_deck(dt, args, header, netlist, vhold, tstop, t1, t2):
     """The bench deck with the ref source's edge DT (s) after the fb source's, output held at VHOLD."""
-    vdd = supply(args)
+    return offset_text(dt, header, netlist, supply(args), args.icp, vhold, args.start, tstop, t1, t2)
+
+
+def offset_text(dt, header, netlist, vdd, icp, vhold, start, tstop, t1, t2, t0=T0):
+    """The offset deck at code ICP and supply VDD: the fb source's first edge at T0, the ref source's DT
+    (s) after it, output held at VHOLD, the operating point started from START (bias_result's .nodeset)."""
     circuit = CIRCUIT.format(title=f"static phase error, source offset {dt * 1e12:.3f} ps", header=header,
-                             netlist=netlist, divspice=ROOT / "spice/div.spice", supply="{vdd}", tref=T0 + dt,
-                             tfb=T0, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, **code_bits(args))
+                             netlist=netlist, divspice=ROOT / "spice/div.spice", supply="{vdd}", tref=t0 + dt,
+                             tfb=t0, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, **icp_bits(icp))
     return circuit + DECK.format(vmid_level=vdd / 2, vdd_ic=vdd, v20=0.2 * vdd, v80=0.8 * vdd,
                                  vhold=f"{vhold:.6f}", tstop=tstop, t1=t1, t2=t2, max_step=MAX_STEP,
-                                 start=args.start)
+                                 start=start)
+
+
+def offset_window(t0=T0):
+    """(t1, t2, tstop) of an offset deck whose fb source's first edge is at T0: SETTLE cycles, then
+    MEASURE whole cycles from half a period before an fb edge, the run 0.2 ns beyond."""
+    t1 = t0 + (SETTLE - 0.5) * PERIOD
+    t2 = t1 + MEASURE * PERIOD
+    return t1, t2, t2 + 0.2e-9
+
+
+def delay_text(header, netlist, vdd, icp, vhold, start):
+    """The drive paths' delay deck: the offset deck at source offset 0, its first edges alone."""
+    text = offset_text(0.0, header, netlist, vdd, icp, vhold, start, T0 + 1e-9, T0, T0 + 1e-9)
+    return text[:text.index(".control")] + DELAY_CONTROL.format(tstop=T0 + 0.6e-9, vmid_level=vdd / 2)
+
+
+def read_delay(out):
+    """The pin offset less the source offset (s) from the delay deck's printed output (source offset 0)."""
+    return pm.pin_offset(pm.meas_value(out, "trefpin"), pm.meas_value(out, "tfbpin"), PERIOD)
 
 
 def path_delay(args, header, netlist, rundir, vhold):
     """The pin offset less the source offset (s), from the first edges of a short run."""
-    text = offset_deck(0.0, args, header, netlist, vhold, T0 + 1e-9, T0, T0 + 1e-9)
-    text = text[:text.index(".control")] + DELAY_CONTROL.format(tstop=T0 + 0.6e-9, vmid_level=supply(args) / 2)
-    out = run_deck(rundir, "pump_delay.sp", text, "on the drive paths' delay")
-    return pm.pin_offset(pm.meas_value(out, "trefpin"), pm.meas_value(out, "tfbpin"), PERIOD)
+    text = delay_text(header, netlist, supply(args), args.icp, vhold, args.start)
+    return read_delay(run_deck(rundir, "pump_delay.sp", text, "on the drive paths' delay"))
+
+
+SIDE_KEYS = ("vhold_start", "vhold_end", "trefpin", "tfbpin", "trefrise", "tfbrise", "upw", "dnw", "idd", "tupbon",
+             "tdnon", "trstrise", "trstfall", "taufall", "tadfall", "tburise", "tbdrise")
+
+
+def read_offset(out, what=""):
+    """(net charge per cycle (C), side figures) from an offset deck's printed output OUT. side["pin"] is
+    the offset at the detector's pins (ref rising minus fb rising, each at vdd/2); WHAT ends the
+    message of a failure."""
+    q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
+    side = {key: pm.meas_value(out, key) for key in SIDE_KEYS}
+    side["pin"] = pm.pin_offset(side["trefpin"], side["tfbpin"], PERIOD)
+    # the switches' turn-on skew with the pin offset taken out: upb falling (up switch on) minus dn rising
+    side["skew"] = side["tupbon"] - side["tdnon"] - side["pin"]
+    if side["upw"] <= 0 or side["dnw"] <= 0:
+        raise pm.MeasureError(f"detector pulse widths not positive{what}")
+    side.update(pm.reset_timing(side["trstrise"], side["trstfall"], side["taufall"], side["tadfall"],
+                                side["tburise"], side["tbdrise"]))
+    return q, side
 
 
 def run_offset(dt, args, header, netlist, rundir, vhold, tag):
     """Net charge per cycle (C) and the run's side figures with the ref source's edge DT (s) after the
     fb source's, output held at VHOLD. side["pin"] is the offset at the detector's pins (ref rising
     minus fb rising, each at vdd/2), which is what the zero is read in."""
-    t1 = T0 + (SETTLE - 0.5) * PERIOD
-    t2 = t1 + MEASURE * PERIOD
-    deck = offset_deck(dt, args, header, netlist, vhold, t2 + 0.2e-9, t1, t2)
+    t1, t2, tstop = offset_window()
+    deck = offset_deck(dt, args, header, netlist, vhold, tstop, t1, t2)
     name = f"pump_{tag}_dt{round(dt * 1e15):+d}fs.sp"
     out = run_deck(rundir, name, deck, f"at source offset {dt * 1e12:.1f} ps")
-    q = pm.charge_per_cycle(pm.meas_value(out, "qnet"), MEASURE)
-    side = {key: pm.meas_value(out, key) for key in ("vhold_start", "vhold_end", "trefpin", "tfbpin", "trefrise",
-                                                     "tfbrise", "upw", "dnw", "idd", "tupbon", "tdnon",
-                                                     "trstrise", "trstfall", "taufall", "tadfall", "tburise",
-                                                     "tbdrise")}
-    side["pin"] = pm.pin_offset(side["trefpin"], side["tfbpin"], PERIOD)
-    # the switches' turn-on skew with the pin offset taken out: upb falling (up switch on) minus dn rising
-    side["skew"] = side["tupbon"] - side["tdnon"] - side["pin"]
-    if side["upw"] <= 0 or side["dnw"] <= 0:
-        raise pm.MeasureError(f"detector pulse widths not positive at source offset {dt * 1e12:.1f} ps")
-    side.update(pm.reset_timing(side["trstrise"], side["trstfall"], side["taufall"], side["tadfall"],
-                                side["tburise"], side["tbdrise"]))
-    return q, side
+    return read_offset(out, f" at source offset {dt * 1e12:.1f} ps")
 
 
 def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):

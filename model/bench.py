@@ -73,7 +73,10 @@ import numpy as np
 from numba import njit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import loop_design as ld  # noqa: E402
 import pll_model as pm  # noqa: E402
+import pump_measure  # noqa: E402
 from pll_model import (SF_T, SF_TE, SF_X2, SF_TEMP, SI_NFB, SI_JBAND, SI_FINE, SI_PRESET,  # noqa: E402
                        SI_PD, CF_VTHI, CF_VTLO, CF_TEMPRATE, _period)
 
@@ -181,11 +184,13 @@ def _make_closed():
     I_CAL_FAIL = lt.IDX["cal_fail"]
 
     @njit(cache=False)
-    def cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c, fbt, ext, icp):
+    def cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c, fbt, ext, icp,
+              qdt, qr_tab, pxs):
         """One reference period of the loop model, then one tick of the twin; applies its outputs.
         Returns the icp code now in force, or -1 if the twin asks for a code that was not measured."""
         nfb0 = si[SI_NFB]
-        _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab[icp], idn_tab[icp], x, xo, c, fbt, 0, ext)
+        _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab[icp], idn_tab[icp], x, xo, c, fbt, 0, ext,
+                qdt, qr_tab[icp], pxs)
         vt = sf[SF_X2]
         hi = 1 if vt > cfg[CF_VTHI] else 0
         lo = 1 if vt < cfg[CF_VTLO] else 0
@@ -201,7 +206,7 @@ def _make_closed():
 
     @njit(cache=False)
     def cold(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
-             o_t, o_vt, o_te, o_band, o_fine, o_icp, o_preset, o_lock, o_st, stop_after_lock):
+             o_t, o_vt, o_te, o_band, o_fine, o_icp, o_preset, o_lock, o_st, stop_after_lock, qdt, qr_tab, pxs):
         """Run until the lock output has been high for stop_after_lock cycles, or ncyc cycles.
         Returns (cycles run, index of the first cycle with lock high or -1, icp or -1 on a bad code)."""
         x = np.empty(3)
@@ -212,7 +217,7 @@ def _make_closed():
         first = -1
         for k in range(ncyc):
             icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
-                        fbt, ext, icp)
+                        fbt, ext, icp, qdt, qr_tab, pxs)
             o_t[k] = sf[SF_T]
             o_vt[k] = sf[SF_X2]
             o_te[k] = sf[SF_TE]
@@ -234,7 +239,7 @@ def _make_closed():
 
     @njit(cache=False)
     def drift(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
-              npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0):
+              npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0, qdt, qr_tab, pxs):
         """The ramp: ncyc cycles at the temperature rate in cfg. Per fine step: its cycle, new code and
         largest |TE - mean TE of the npre cycles before| over npost cycles. stats: [steps recorded, lol
         rises, lock falls, vtune min, vtune max, TE min, TE max, bad icp, steps seen, trace length,
@@ -264,7 +269,7 @@ def _make_closed():
         dev_all = 0.0
         for k in range(ncyc):
             icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
-                        fbt, ext, icp)
+                        fbt, ext, icp, qdt, qr_tab, pxs)
             if icp < 0:
                 stats[7] = 1
                 break
@@ -351,6 +356,19 @@ def _pump_tables(p):
     return up, dn, ok
 
 
+def _charge_tables(p, ok):
+    """(grid, r at each code 0..15 on it): the charge table's residual (pll_model.ChargeTable) at every
+    measured code, zeros elsewhere; an empty grid and rows without a table."""
+    t = p.pump.table
+    if t is None:
+        return np.zeros(0), np.zeros((16, 0))
+    qr = np.zeros((16, t.grid.size))
+    for code in range(16):
+        if ok[code]:
+            qr[code] = t.residual(code)
+    return np.ascontiguousarray(t.grid), qr
+
+
 def _start(p, temp_c, vtune0, regs):
     lt = _twin()
     m = pm.LoopModel(p, NINT, FRAC, W, vtune0=vtune0, first_ref_s=1 / p.fref, temp_c=temp_c)
@@ -360,14 +378,14 @@ def _start(p, temp_c, vtune0, regs):
     up, dn, ok = _pump_tables(p)
     if not ok[t.icp]:
         raise ValueError(f"the logic's reset icp code {t.icp} was not measured")
-    return m, ts, t.icp, up, dn, ok
+    return m, ts, t.icp, up, dn, ok, _charge_tables(p, ok)
 
 
 def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_CYCLES, after_lock=0):
     """From the end of reset to the lock flag, with the logic's twin. Returns a dict: lock_us (NaN if
     no lock within max_cycles), per-cycle arrays, and the model and twin states to go on from."""
     p = pm.as_params(params)
-    m, ts, icp, up, dn, ok = _start(p, temp_c, vtune0, regs)
+    m, ts, icp, up, dn, ok, (qdt, qr) = _start(p, temp_c, vtune0, regs)
     cold, _ = closed_loop()
     n = int(max_cycles)
     o = {k: np.zeros(n) for k in ("t", "vt", "te")}
@@ -375,13 +393,13 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     nrun, first, icp = cold(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout,
                             up, dn, ok, ts, icp, n, o["t"], o["vt"], o["te"], o["band"], o["fine"], o["icp"],
-                            o["preset"], o["lock"], o["st"], int(after_lock))
+                            o["preset"], o["lock"], o["st"], int(after_lock), qdt, qr, m.pxs)
     if icp < 0:
         raise ValueError(f"the logic asked for pump code {o['icp'][nrun - 1]}, which was not measured")
     o = {k: v[:nrun] for k, v in o.items()}
     lock_us = float(o["t"][first] * 1e6) if first >= 0 else math.nan
     return {"lock_us": lock_us, "first_lock_cycle": first, "cycles": nrun, "trace": o, "model": m, "twin": ts,
-            "icp": icp, "tables": (up, dn, ok), "band": int(o["band"][-1]), "cal_fail": int(ts[_twin().IDX["cal_fail"]])}
+            "icp": icp, "tables": (up, dn, ok), "charge_tables": (qdt, qr), "band": int(o["band"][-1]), "cal_fail": int(ts[_twin().IDX["cal_fail"]])}
 
 
 def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
@@ -392,6 +410,7 @@ def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
         raise ValueError(f"the cold start at {t0} C did not lock in {COLD_MAX_CYCLES} cycles")
     m, ts, icp = cs["model"], cs["twin"], cs["icp"]
     up, dn, ok = cs["tables"]
+    qdt, qr = cs["charge_tables"]
     _, drift = closed_loop()
     m.cfg[CF_TEMPRATE] = (t1 - t0) / (ncyc / p.fref)
     cap = 256
@@ -402,7 +421,8 @@ def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
     te0 = float(np.mean(cs["trace"]["te"][-STEP_PRE_CYCLES:]))
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     icp = drift(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout, up, dn, ok, ts,
-                icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0)
+                icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0,
+                qdt, qr, m.pxs)
     m.cfg[CF_TEMPRATE] = 0.0
     if stats[7]:
         raise ValueError("the logic asked for a pump code that was not measured during the drift run")
@@ -492,6 +512,67 @@ def frac_spur(params, icp_table, fractions=None, ncyc=SPUR_CYCLES):
     return max(r["spur_dbc"] for r in rows), rows
 
 
+# --------------------------------------------------------------------- the detector's measured gain
+
+NEAR_S = 100e-12               # the near-lock slope: the table's points within +-100 ps
+FAR_S = (300e-12, 1000e-12)    # the far slope: its points from 300 to 1000 ps, each side
+
+
+def detector_gain(params, icp_table=None, temp_c=None):
+    """The detector-and-pump gain from the charge table (params["pump"]["charge_table"]): per table code,
+    the least-squares slope of the charge a cycle against the pin offset (tools/pump_measure.py
+    transfer_slope, sign turned: A, i.e. C a second of offset; / 2 pi for A a radian) over the points
+    within +-NEAR_S (near lock) and over FAR_S on each side (far), and the pump's DC currents at the
+    table's output voltage; and, per covering band (loop_dynamics with ICP_TABLE), the linear loop's
+    bandwidth and margin (model/loop_design.py) with the near-lock slope in place of (i_up + i_dn)/2,
+    scaled by the table code's near-to-mean-DC ratio at a code without a row. A missing table raises."""
+    p = pm.as_params(params)
+    t = p.pump.table
+    if t is None:
+        raise ValueError("params: pump.charge_table is missing (model/blocks.py item 2b, the detector-and-pump "
+                         "transfer): the model bench's detector and pump are set by it")
+    codes = []
+    for k, code in enumerate(t.codes):
+        dt, q = t.dt[k].tolist(), t.q[k].tolist()
+        near = -pump_measure.transfer_slope(dt, q, 0.0, NEAR_S)
+        neg = -pump_measure.transfer_slope(dt, q, FAR_S[0], FAR_S[1], -1)
+        pos = -pump_measure.transfer_slope(dt, q, FAR_S[0], FAR_S[1], +1)
+        iu, idn = p.pump.currents(float(code), float(t.vout[k]))
+        codes.append({"icp": int(code), "vout_v": float(t.vout[k]), "near_a": near, "far_neg_a": neg,
+                      "far_pos_a": pos, "far_a": 0.5 * (neg + pos), "i_up_a": iu, "i_dn_a": idn,
+                      "near_over_far": near / (0.5 * (neg + pos)), "q0_c": float(t.charge(code, 0.0))})
+    table = list(_twin().ICP_TABLE if icp_table is None else icp_table)
+    bands = []
+    for r in loop_dynamics(p, table, temp_c):
+        near = min(codes, key=lambda c: abs(c["icp"] - r["icp"]))
+        ratio = near["near_a"] / (0.5 * (near["i_up_a"] + near["i_dn_a"]))
+        i_eff = r["icp_a"] * ratio if near["icp"] != r["icp"] else near["near_a"]
+        vals = ld.with_loads(p.filter.values(), *p.loads.at(r["vtune"]))
+        fc, pmd = ld.crossover_and_margin(i_eff, r["kvco_hz_per_v"], r["f_hz"] / p.fref, vals)
+        bands.append({"band": r["band"], "icp": r["icp"], "icp_a": r["icp_a"], "near_a": i_eff,
+                      "bw_hz": r["bw_hz"], "pm_deg": r["pm_deg"],
+                      "bw_near_hz": ld.closed_loop_bw(i_eff, r["kvco_hz_per_v"], r["f_hz"] / p.fref, vals),
+                      "pm_near_deg": pmd})
+    return {"codes": codes, "bands": bands}
+
+
+def gain_lines(gain):
+    """The printed lines of detector_gain (comments, not figures)."""
+    out = []
+    for c in gain["codes"]:
+        out.append(f"# detector and pump, icp {c['icp']} (charge table, output at {c['vout_v']:.4f} V): near lock "
+                   f"(|dt| <= {NEAR_S * 1e12:.0f} ps) {c['near_a'] * 1e3:.4f} fC/ps = {c['near_a'] * 1e6 / (2 * math.pi):.2f} uA/rad; "
+                   f"far ({FAR_S[0] * 1e12:.0f} to {FAR_S[1] * 1e12:.0f} ps) {c['far_neg_a'] * 1e3:.4f} (ref first) and "
+                   f"{c['far_pos_a'] * 1e3:.4f} (fb first) fC/ps, mean {c['far_a'] * 1e6 / (2 * math.pi):.2f} uA/rad; "
+                   f"near/far {c['near_over_far']:.3f}; DC pump up {c['i_up_a'] * 1e6:.2f} uA, down {c['i_dn_a'] * 1e6:.2f} uA; "
+                   f"charge at zero offset {c['q0_c'] * 1e15:+.3f} fC")
+    for b in gain["bands"]:
+        out.append(f"# linear loop, band {b['band']} icp {b['icp']}: bw {b['bw_hz'] / 1e6:.4f} MHz, pm {b['pm_deg']:.2f} deg "
+                   f"with (i_up + i_dn)/2 = {b['icp_a'] * 1e6:.2f} uA; bw {b['bw_near_hz'] / 1e6:.4f} MHz, pm "
+                   f"{b['pm_near_deg']:.2f} deg with the near-lock slope {b['near_a'] * 1e6:.2f} uA")
+    return out
+
+
 # ------------------------------------------------------------------------------------ the bench
 
 def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES):
@@ -500,6 +581,11 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     lt = _twin()
     table = list(lt.ICP_TABLE if icp_table is None else icp_table)
     log = {"corner": params.get("corner"), "temp_c": p.temp_c, "icp_table": table, "seconds": {}}
+    # the detector and pump: the charge table (missing: the bench fails), its gain near lock and far out
+    log["detector_gain"] = detector_gain(p, table)
+    for line in gain_lines(log["detector_gain"]):
+        print(line)
+    sys.stdout.flush()
     t = time.time()
     rows = loop_dynamics(p, table)
     log["bands"] = [{k: (list(v) if isinstance(v, tuple) else v) for k, v in r.items()} for r in rows]
@@ -588,7 +674,10 @@ def run_model_bench(header, netlist, rundir, corner, vdd, noise_early=False):
             nonlocal future
             future = pool.submit(noise.measure_sources, partial, header, netlist, rundir, vdd)
     try:
-        params = blocks.measure(header, netlist, rundir, corner, vdd, on_corner=start if noise_early else None)
+        params = blocks.measure(header, netlist, rundir, corner, vdd, on_corner=start if noise_early else None,
+                                charge_table=True)
+        Path(rundir).mkdir(parents=True, exist_ok=True)
+        (Path(rundir) / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         want = [f"{t:g}" for t in blocks.end_temps(params["temp_c"])]
         if sorted(params.get("temp_ends", {})) != sorted(want):
             raise blocks.BlockError(f"block measurements at the temperature ends {want} are missing")

@@ -21,7 +21,8 @@ made without strict runs its decks as they are, a fallback kept as a note.)
 Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
 and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
 then the divider, the node loads at the corner's temperature, the VCO's runs at every temperature, and
-the bias cell, filter, pump and node loads at the other temperature ends. RUNDIR/blocks_log.json holds each run's time and its start and end (s from the
+the bias cell, filter, pump and node loads at the other temperature ends, then (the model bench's) the
+charge table's offset decks. RUNDIR/blocks_log.json holds each run's time and its start and end (s from the
 start), their sum, the wall time, and what each figure was read from.
 
 1. VCO: spice/vco.spice with its leaf cells, its tail biased by the bias cell's vbtail (pd low) as in
@@ -70,6 +71,17 @@ start), their sum, the wall time, and what each figure was read from.
    through 50 ohm into kit inverters), the pump output held at vdd/2 by a source, the deck powered
    up (power_up), zero offset; the time both up and dn are above vdd/2 in each
    reference cycle, averaged over the measured cycles.
+2b. Charge table (measure(charge_table=True), the model bench's; ChargeTablePlan): the detector-and-pump
+   transfer as the loop has it, net charge per reference cycle into the filter against the offset at
+   the detector's pins (ref rising minus fb rising, each at vdd/2), at each code of the logic's
+   band-to-icp table (3 and 4), at the pin offsets CHARGE_OFFSETS_PS (0, +-20, +-50, +-100, +-150,
+   +-250, +-400, +-700, +-1200 ps): the pump bench's own decks (benches/pump.py: ref and fb through its
+   kit paths, the pump's output into the lpf cell started at the bias cell's vmid, the bias cell, the
+   window monitor; two cycles of settling, two measured; gear, 10 ps steps), its operating points as
+   that bench's (a start run, the bias operating point by Newton from its last point, each offset deck
+   by Newton from that solution; a fallback in any log fails it). The drive paths' delay, from one
+   short run, aims each deck at its pin offset; the pin offset that each deck measures is the table's.
+   Its start runs and operating points run beside the pump's; its 35 other decks after every other run.
 3. Filter: an .ac run of the lpf cell alone, driven by an AC current into `in` (its DC level set by a
    1 Tohm resistor from vdd/2, included in the fit), 1 kHz to 300 MHz; a least-squares fit of R1, C1,
    C2, R3, C3 of the cell's topology (model/loop_design.py) to vtune/in and the input impedance; the
@@ -480,14 +492,18 @@ class Runner:
     def submit(self, name, text, outputs=(), held=(), start_text=None, start=None):
         """Queue deck NAME (RUNDIR/NAME/NAME.sp), run after its start run (run_started, with HELD and
         START_TEXT), or as it is with START False (a deck that powers up, or any deck of a Runner that is
-        not STRICT: run_deck); START defaults to STRICT. Each file in OUTPUTS must be written anew there."""
+        not STRICT: run_deck); START defaults to STRICT. Each file in OUTPUTS must be written anew there.
+        TEXT may be a callable that returns the deck's text, called when the run starts (a deck made from
+        an earlier run's result, which started before it: runs start in the order they were submitted);
+        what it raises is the run's failure."""
         if name in self.seconds or name in self.spans:
             raise BlockError(f"run {name} was already made")
         if self._pool is None:
             self._pool = ThreadPoolExecutor(max_workers=self.jobs)
         folder = self.folder(name)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{name}.sp").write_text(text)
+        if not callable(text):
+            (folder / f"{name}.sp").write_text(text)
         for out in outputs:
             (folder / out).unlink(missing_ok=True)
         self.spans[name] = None
@@ -499,6 +515,9 @@ class Runner:
 
     def _run(self, name, text, outputs, held, start_text, start):
         folder = self.folder(name)
+        if callable(text):
+            text = text()
+            (folder / f"{name}.sp").write_text(text)
         started = time.time()
 
         def popen(args, cwd):
@@ -1243,6 +1262,152 @@ def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""
     return Pending(overlap, read)
 
 
+# The detector-and-pump transfer (item 2b): the pump bench's offset decks (benches/pump.py) at the pin
+# offsets CHARGE_OFFSETS_PS, denser near zero, where the reset pulse, the switches' charge injection and
+# the output's settling bend the charge against the offset (the pump bench's sweep: 16 to 36 % more
+# charge a picosecond within about 150 ps of zero than further out), out to +-1.2 ns, beyond the
+# detector's range in lock (the MASH 1-1-1 moves fb by -3..+4 VCO periods of about 280 ps); beyond it
+# the model goes on with its own pulses.
+CHARGE_OFFSETS_PS = (-1200, -700, -400, -250, -150, -100, -50, -20, 0, 20, 50, 100, 150, 250, 400, 700, 1200)
+
+
+def _pump_bench():
+    """benches/pump.py as a module: its decks and readers, which the charge table reuses."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pump as bench_pump
+    return bench_pump
+
+
+class ChargeTablePlan:
+    """The detector-and-pump transfer at the loop's operating point (item 2b): net charge per reference
+    cycle against the offset at the detector's pins, at each pump code of the logic's band-to-icp table
+    (benches/pump.py table_codes: 3 and 4), the pump output held at mid-rail as the pump bench holds it
+    (the lpf cell on the output, its nodes started at the bias cell's vmid of the bench's own circuit at
+    the code), the bias cell, the detector driven through the pump bench's kit paths: the pump bench's
+    own decks (benches/pump.py's bias start run, bias operating point, drive paths' delay and offset
+    decks), its operating points as that bench's (each offset deck from the bias operating point's
+    solution by Newton, which itself starts from the start run's last point; no fallback: the Runner's
+    strict check and tools/pump_measure.py check_log on every log). start() queues each code's start
+    run and operating point; offsets() queues the delay run (at the first code) and the offset decks,
+    each aimed at its pin offset by that delay, the fb source's first edge late enough that the ref
+    source's comes after the bench's T0; result() reads each deck (benches/pump.py read_offset) and
+    checks each code's points (tools/pump_measure.py transfer_table)."""
+
+    def __init__(self, runner, header, netlist, vdd, log, codes=None, offsets_ps=CHARGE_OFFSETS_PS):
+        self.pb = _pump_bench()
+        self.runner, self.header, self.netlist, self.vdd, self.log = runner, header, netlist, float(vdd), log
+        self.codes = list(self.pb.table_codes() if codes is None else codes)
+        self.offsets = [float(x) * 1e-12 for x in offsets_ps]
+        self._bias_locks = {code: threading.Lock() for code in self.codes}
+        self._delay_lock = threading.Lock()
+        self._bias = {}
+        self._delay = None
+        self.ops, self.runs = {}, {}
+
+    def _checked(self, name):
+        try:
+            self.pb.pm.check_log(self.runner.path(name, f"{name}.log"), name)
+        except self.pb.pm.MeasureError as err:
+            raise BlockError(str(err)) from None
+
+    def _read_raw(self, name, raw):
+        try:
+            return self.pb.read_raw(self.runner.path(name, raw))
+        except self.pb.pm.MeasureError as err:
+            raise BlockError(f"{name}: {err}") from None
+
+    def start(self):
+        for code in self.codes:
+            name = f"qtable_start_icp{code}"
+            text, raw = self.pb.bias_start_text(self.header, self.netlist, code)
+            first = self.runner.submit(name, text, outputs=(raw,), start=False)
+
+            def op_text(code=code, name=name, raw=raw, first=first):
+                first.result()
+                self._checked(name)
+                nodes = self.pb.circuit_nodes(self._read_raw(name, raw), leave=("cpout",))
+                return self.pb.bias_op_text(self.header, self.netlist, code, nodes)[0]
+            op = f"qtable_op_icp{code}"
+            self.ops[code] = (op, self.runner.submit(op, op_text, outputs=(f"pump_bias_icp{code}.raw",), start=False))
+        return self
+
+    def bias(self, code):
+        """(vmid, .nodeset) at CODE from its operating point (waits for it)."""
+        with self._bias_locks[code]:
+            if code not in self._bias:
+                name, future = self.ops[code]
+                out = future.result()
+                self._checked(name)
+                try:
+                    levels, start = self.pb.bias_result(out, self._read_raw(name, f"pump_bias_icp{code}.raw"),
+                                                        self.vdd, name)
+                except self.pb.pm.MeasureError as err:
+                    raise BlockError(str(err)) from None
+                self._bias[code] = (levels["vmid"], start)
+            return self._bias[code]
+
+    def delay(self):
+        with self._delay_lock:
+            if self._delay is None:
+                out = self._delay_run.result()
+                self._checked("qtable_delay")
+                try:
+                    self._delay = self.pb.read_delay(out)
+                except self.pb.pm.MeasureError as err:
+                    raise BlockError(f"qtable_delay: {err}") from None
+            return self._delay
+
+    def deck(self, code, target):
+        """The offset deck at CODE aimed at pin offset TARGET (s)."""
+        vmid, start = self.bias(code)
+        src = target - self.delay()
+        t0 = self.pb.T0 + max(0.0, -src)
+        t1, t2, tstop = self.pb.offset_window(t0)
+        return self.pb.offset_text(src, self.header, self.netlist, self.vdd, code, vmid, start, tstop, t1, t2, t0)
+
+    def offsets_submit(self):
+        code0 = self.codes[0]
+
+        def delay_text():
+            vmid, start = self.bias(code0)
+            return self.pb.delay_text(self.header, self.netlist, self.vdd, code0, vmid, start)
+        self._delay_run = self.runner.submit("qtable_delay", delay_text, start=False)
+        for code in self.codes:
+            for k, target in enumerate(self.offsets):
+                name = f"qtable_icp{code}_{k:02d}"
+                self.runs[(code, k)] = (name, self.runner.submit(name, lambda c=code, x=target: self.deck(c, x), start=False))
+        return self
+
+    def result(self):
+        table = {"icp_codes": [], "vout_v": [], "offset_s": [], "charge_c": []}
+        seen = {}
+        for code in self.codes:
+            points = []
+            for k, target in enumerate(self.offsets):
+                name, future = self.runs[(code, k)]
+                out = future.result()
+                self._checked(name)
+                try:
+                    q, side = self.pb.read_offset(out, f" in {name}")
+                except self.pb.pm.MeasureError as err:
+                    raise BlockError(f"{name}: {err}") from None
+                points.append((side["pin"], q))
+                seen[name] = {"target_s": target, "pin_s": side["pin"], "charge_c": q, "up_width_s": side["upw"],
+                              "dn_width_s": side["dnw"], "reset_s": side["rst_width"],
+                              "hold_start_v": side["vhold_start"], "hold_end_v": side["vhold_end"]}
+            try:
+                dt, qs = self.pb.pm.transfer_table(points)
+            except self.pb.pm.MeasureError as err:
+                raise BlockError(f"the charge table at icp {code}: {err}") from None
+            table["icp_codes"].append(int(code))
+            table["vout_v"].append(round(self.bias(code)[0], 6))
+            table["offset_s"].append(dt)
+            table["charge_c"].append(qs)
+        self.log["charge_table_points"] = seen
+        self.log["charge_table_delay_s"] = self.delay()
+        return table
+
+
 # ------------------------------------------------------------------------------------------ filter
 
 RBIAS = 1e12
@@ -1737,7 +1902,8 @@ def end_temps(corner_temp, other_temps=True):
     return [float(t) for t in TEMPS_EXTRA if float(t) != float(corner_temp)] if other_temps else []
 
 
-def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None, on_corner=None):
+def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None, on_corner=None,
+            charge_table=False):
     """The params dict of the loop model at one corner, from ngspice runs of NETLIST under HEADER,
     JOBS runs side by side (default block_jobs()).
 
@@ -1747,7 +1913,10 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     divider run and the "div" key: for a bench that needs neither. on_corner, if given, is called once
     with a copy of the params dict as soon as its vco, pump, filter, bias and loads sections are in (before
     the other temperature ends and the divider), and must return at once (it may start work of its
-    own); what it raises ends the measurement."""
+    own); what it raises ends the measurement. charge_table=True adds the detector-and-pump transfer
+    (item 2b, ChargeTablePlan) as params["pump"]["charge_table"] (after on_corner's copy is made): its
+    start runs and operating points queued beside the pump's runs, its offset decks after every other
+    run (short runs that fill the processes left free at the end)."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
@@ -1767,6 +1936,7 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
         bias = submit_bias(runner, header, netlist, cells_text, vdd)
         lpf = submit_filter(runner, header, netlist, cells_text, vdd, log)
         pump = submit_pump(runner, header, netlist, cells_text, vdd, log)
+        table = ChargeTablePlan(runner, header, netlist, vdd, log).start() if charge_table else None
         guess, predicted = plan.bands()
         if div:
             fin_first = DIV_FACTOR * float(np.max(predicted[guess]))
@@ -1781,6 +1951,8 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
                           submit_pump(runner, header, netlist, cells_text, vdd, log, t, tag),
                           submit_loads(runner, header, netlist, cells_text, vdd, load_band(predicted), vco_widths(),
                                        log, t, tag))
+        if table is not None:
+            table.offsets_submit()
         bias = bias.result()
         vco = plan.finish(bias["vmid_v"])
         params = {"generated_by": "model/blocks.py measure() from ngspice runs of the corner's netlist",
@@ -1788,6 +1960,8 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
                   "vco": vco, "pump": pump.result(), "filter": lpf.result(), "bias": bias, "loads": loads.result()}
         if on_corner is not None:
             on_corner(dict(params))
+        if table is not None:
+            params["pump"] = {**params["pump"], "charge_table": table.result()}
         if ends:
             params["temp_ends"] = {f"{t:g}": {"bias": b.result(), "filter": f.result(), "pump": p.result(),
                                               "loads": c.result()} for t, (b, f, p, c) in at_ends.items()}
@@ -1836,11 +2010,14 @@ def _ascending(value, name, integer=False):
 def _check_scalars(params, sections, where=""):
     for section in sections:
         keys = SECTION_KEYS[section]
-        if not isinstance(params.get(section), dict) or tuple(sorted(params[section])) != tuple(sorted(keys)):
+        have = params.get(section)
+        if section == "pump" and not where and isinstance(have, dict) and "charge_table" in have:
+            keys = keys + ("charge_table",)             # the corner's own pump may hold the transfer (item 2b)
+        if not isinstance(have, dict) or tuple(sorted(have)) != tuple(sorted(keys)):
             got = sorted(params[section]) if isinstance(params.get(section), dict) else params.get(section)
             raise BlockError(f"params{where}[{section!r}] keys {got}, need {sorted(keys)}")
         for key in keys:
-            if key not in ("temps_c", "bands", "vtune_v", "f_hz", "icp_codes", "vout_v", "i_up_a", "i_dn_a"):
+            if key not in ("temps_c", "bands", "vtune_v", "f_hz", "icp_codes", "vout_v", "i_up_a", "i_dn_a", "charge_table"):
                 value = params[section][key]
                 if not (isinstance(value, (int, float)) and math.isfinite(value) and (value > 0 or key == "fine_unit_hz")):
                     raise BlockError(f"params{where}[{section!r}][{key!r}] = {value!r} is not a finite positive number")
@@ -1851,9 +2028,39 @@ def _check_pump_bias(params, vdd, where=""):
     shape = (_ascending(p["icp_codes"], "pump.icp_codes", True), _ascending(p["vout_v"], "pump.vout_v"))
     _positive_grid(p["i_up_a"], shape, f"pump.i_up_a{where}")
     _positive_grid(p["i_dn_a"], shape, f"pump.i_dn_a{where}")
+    if "charge_table" in p:
+        check_charge_table(p["charge_table"], p["icp_codes"], vdd)
     b = params["bias"]
     if not b["vtlo_v"] < b["vmid_v"] < b["vthi_v"] < vdd:
         raise BlockError(f"bias{where}: need vtlo < vmid < vthi < vdd")
+
+
+CHARGE_TABLE_KEYS = ("icp_codes", "vout_v", "offset_s", "charge_c")
+
+
+def check_charge_table(table, codes, vdd):
+    """Raise BlockError unless TABLE is a charge table (item 2b): codes among CODES (ascending), one output
+    voltage a code inside 0..VDD, and for each code a row of offsets and one of charges that
+    tools/pump_measure.py transfer_table accepts (finite, rising offsets through zero, the charge
+    falling strictly); a failure prints the points."""
+    import pump_measure
+    if not isinstance(table, dict) or sorted(table) != sorted(CHARGE_TABLE_KEYS):
+        raise BlockError(f"pump.charge_table: need exactly {', '.join(CHARGE_TABLE_KEYS)}")
+    n = _ascending(table["icp_codes"], "pump.charge_table.icp_codes", True)
+    if not set(table["icp_codes"]) <= set(codes):
+        raise BlockError(f"pump.charge_table: codes {table['icp_codes']} not among the measured {codes}")
+    for key in ("vout_v", "offset_s", "charge_c"):
+        if not isinstance(table[key], list) or len(table[key]) != n:
+            raise BlockError(f"pump.charge_table.{key}: need one entry a code")
+    for code, v, dt, q in zip(table["icp_codes"], table["vout_v"], table["offset_s"], table["charge_c"]):
+        if not (isinstance(v, (int, float)) and 0 < v < vdd):
+            raise BlockError(f"pump.charge_table at icp {code}: output voltage {v!r} is not inside 0..{vdd} V")
+        if not (isinstance(dt, list) and isinstance(q, list) and len(dt) == len(q)):
+            raise BlockError(f"pump.charge_table at icp {code}: offsets and charges are not two rows of one length")
+        try:
+            pump_measure.transfer_table(list(zip(dt, q)))
+        except pump_measure.MeasureError as err:
+            raise BlockError(f"pump.charge_table at icp {code}: {err}") from None
 
 
 def check_params(params, div=True):

@@ -11,7 +11,20 @@ Detector and pump (params["pump"])
     charge (i_up - i_dn) * overlap_s every cycle. The currents are interpolated linearly in the pump
     output v1 (and in the code between measured codes; beyond the measured output range the end
     values hold) and held for each piece of a pulse (at most MAX_PIECE_S long): a piecewise-constant
-    input.
+    input. So for a pair of edges at pin offset dt = t_ref - t_fb (= -pe; positive when fb comes
+    first), the pump output at v, the model's own charge a cycle is
+        Q_model(dt) = i_up(v) (overlap_s + max(-dt, 0)) - i_dn(v) (overlap_s + max(dt, 0)).
+    With a charge table (params["pump"]["charge_table"], ChargeTable: the transistors' net charge a
+    cycle Q_k at pin offsets dt_k, code c and output voltage v_c), the detector and pump deliver
+        Q(dt) = Q_model(dt) + r(dt),     r(dt_k) = Q_k - Q_model(dt_k) at (c, v_c),
+    r linear in dt between the table's points and held at its end values beyond them (so beyond the
+    table the charge goes on with the model's own pulses, whose slope is the pump's DC current). The
+    pulses stay as above; at the reset the flop whose current adds r holds the pump on alone:
+        r > 0: i_up for  tau = r / i_up(v1),     r < 0: i_dn for  tau = -r / i_dn(v1),
+    v1 the pump output at the reset, so with tau within one piece the hold delivers r exactly, and the
+    filter is integrated over it as over every pulse. At the table's code and output voltage the net
+    charge is the table's; at another code r is interpolated linearly in the code between rows, or
+    scaled by the mean pump current from the nearest row beyond them (ChargeTable.residual).
 
 Filter (params["filter"], the lpf cell, with params["loads"]), the lpf network as the loop loads it,
 node voltages x = (v1 pump node, v2 on C2, v3 = vtune), C1 and C3 with the loads on their nodes
@@ -226,6 +239,10 @@ class Pump:
             raise ValueError(f"params: pump.overlap_s = {self.overlap!r} is not 0..5 ns")
         self.overlap = float(self.overlap)
 
+        self.table = None
+        if "charge_table" in p:
+            self.table = ChargeTable(p["charge_table"], self)
+
     def tables(self, code):
         """(i_up, i_dn) against vout at a code, linear between measured codes."""
         if not self.codes[0] <= code <= self.codes[-1]:
@@ -240,6 +257,95 @@ class Pump:
     def currents(self, code, v):
         up, dn = self.tables(code)
         return float(np.interp(v, self.vout, up)), float(np.interp(v, self.vout, dn))
+
+    def q_model(self, code, dt, v):
+        """The model's own net charge a cycle (C) for a pair of edges at pin offset DT (s, ref minus fb;
+        scalar or array) with the pump output held at V: i_up (overlap + max(-dt, 0)) - i_dn (overlap +
+        max(dt, 0)), the currents at (CODE, V)."""
+        iu, idn = self.currents(code, v)
+        dt = np.asarray(dt, float)
+        return iu * (self.overlap + np.maximum(-dt, 0.0)) - idn * (self.overlap + np.maximum(dt, 0.0))
+
+
+TABLE_KEYS = ("icp_codes", "vout_v", "offset_s", "charge_c")
+
+
+def _points(dt, q):
+    return "; ".join(f"{x * 1e12:+.3f} ps {y * 1e15:+.4f} fC" for x, y in zip(dt, q))
+
+
+class ChargeTable:
+    """The detector-and-pump transfer measured on the transistors (params["pump"]["charge_table"],
+    model/blocks.py's item 2b): at each code of icp_codes, net charge per reference cycle charge_c (C)
+    against the pin offset offset_s (s, ref rising minus fb rising), the pump output held at vout_v.
+    Every row: at least three points, finite, offsets rising and spanning zero, the charge falling
+    strictly with the offset; anything else raises ValueError with the points printed.
+
+    r_k = Q_k - Q_model(dt_k) at each point (Pump.q_model at the row's code and vout_v); grid is every
+    row's offsets (sorted, repeats once). residual(code) gives r on the grid: a row's own code as
+    measured (linear between its points, its end values beyond its ends), a code between two rows
+    linear in the code, a code below or above every row the nearest row's r scaled by the mean pump
+    current (i_up + i_dn)/2 at that row's vout_v."""
+
+    def __init__(self, t, pump):
+        if not isinstance(t, dict) or sorted(t) != sorted(TABLE_KEYS):
+            got = sorted(t) if isinstance(t, dict) else t
+            raise ValueError(f"params: pump.charge_table must hold exactly {', '.join(TABLE_KEYS)}, got {got!r}")
+        codes = _array(t["icp_codes"], "pump.charge_table.icp_codes", 1)
+        _ascending(codes, "pump.charge_table.icp_codes")
+        if not (codes[0] >= pump.codes[0] and codes[-1] <= pump.codes[-1]):
+            raise ValueError(f"params: pump.charge_table codes {codes.tolist()} outside the measured codes")
+        vout = _array(t["vout_v"], "pump.charge_table.vout_v", 1)
+        if vout.size != codes.size or np.any(vout < pump.vout[0]) or np.any(vout > pump.vout[-1]):
+            raise ValueError(f"params: pump.charge_table.vout_v {vout.tolist()}: one voltage a code, within "
+                             "the measured output range")
+        rows_dt, rows_q = t["offset_s"], t["charge_c"]
+        if not (isinstance(rows_dt, list) and isinstance(rows_q, list) and len(rows_dt) == len(rows_q) == codes.size):
+            raise ValueError("params: pump.charge_table needs one row of offset_s and of charge_c a code")
+        self.codes, self.vout, self.dt, self.q, self.r = codes, vout, [], [], []
+        for code, v, rdt, rq in zip(codes, vout, rows_dt, rows_q):
+            try:
+                dt = np.asarray(rdt, float)
+                q = np.asarray(rq, float)
+            except (TypeError, ValueError):
+                raise ValueError(f"params: pump.charge_table row at icp {code:g} is not numeric: {rdt!r} {rq!r}") from None
+            where = f"params: pump.charge_table at icp {code:g}"
+            if dt.ndim != 1 or dt.shape != q.shape or dt.size < 3:
+                raise ValueError(f"{where}: need two rows of one length, at least 3: {rdt!r} {rq!r}")
+            if not (np.all(np.isfinite(dt)) and np.all(np.isfinite(q))):
+                raise ValueError(f"{where}: a value is not finite: {_points(dt, q)}")
+            if np.any(np.diff(dt) <= 0) or not dt[0] <= 0 <= dt[-1]:
+                raise ValueError(f"{where}: the offsets do not rise through zero: {_points(dt, q)}")
+            if np.any(np.diff(q) >= 0):
+                raise ValueError(f"{where}: the charge does not fall strictly with the offset: {_points(dt, q)}")
+            self.dt.append(dt)
+            self.q.append(q)
+            self.r.append(q - pump.q_model(float(code), dt, float(v)))
+        self.pump = pump
+        self.grid = np.unique(np.concatenate(self.dt))
+
+    def residual(self, code):
+        """r (C) on self.grid at pump CODE (see the class docstring)."""
+        rows = [np.interp(self.grid, dt, r) for dt, r in zip(self.dt, self.r)]
+        c = self.codes
+        if code <= c[0] or code >= c[-1]:
+            k = 0 if code <= c[0] else c.size - 1
+            if code == c[k]:
+                return rows[k]
+            v = float(self.vout[k])
+            scale = sum(self.pump.currents(code, v)) / sum(self.pump.currents(float(c[k]), v))
+            return rows[k] * scale
+        k = int(np.searchsorted(c, code, side="right") - 1)
+        if code == c[k]:
+            return rows[k]
+        a = (code - c[k]) / (c[k + 1] - c[k])
+        return (1 - a) * rows[k] + a * rows[k + 1]
+
+    def charge(self, code, dt):
+        """The charge a cycle (C) that the model's detector and pump deliver at CODE for pin offset DT,
+        the pump output at the table's vout_v (the row's, or the nearest row's): Q_model + r."""
+        k = int(np.argmin(np.abs(self.codes - code)))
+        return self.pump.q_model(code, dt, float(self.vout[k])) + np.interp(dt, self.grid, self.residual(code))
 
 
 class Filter:
@@ -541,9 +647,13 @@ def _ref_edge(sf, si, cfg):
 
 
 @njit(cache=True)
-def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext):
+def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext,
+            qdt, qr, pxs):
     """One reference period, up to and including the next reference edge (see the module docstring).
     x, xo, c: scratch arrays (3, 3, 4). ext[0], ext[1] <- TE's extremes over the period's edges.
+    qdt, qr: the charge table's residual r (C) against the pin offset at the pump code in force
+    (ChargeTable.residual; qdt empty: no table); pxs: the pump's hold after a reset, [end time (1e301:
+    none), +1 up or -1 down], kept between calls.
     Returns the number of fb edge times now in fb_times (recorded while room is left)."""
     tref = cfg[CF_TREF]
     fideal = cfg[CF_FIDEAL]
@@ -569,6 +679,16 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
             is_reset = True
         up = si[SI_UP]
         dn = si[SI_DN]
+        is_hold_end = False
+        if pxs[0] < 1e300:                       # the pump's hold after the last reset
+            if pxs[1] > 0:
+                up = 1
+            else:
+                dn = 1
+            if pxs[0] <= tend:
+                tend = pxs[0]
+                is_reset = False
+                is_hold_end = True
         i = 0.0
         if si[SI_PD] == 0 and (up == 1 or dn == 1):
             if up == 1:
@@ -578,6 +698,7 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
             if up != dn and t + maxpiece < tend:
                 tend = t + maxpiece
                 is_reset = False
+                is_hold_end = False
         h = tend - t
         if h < 0:
             h = 0.0
@@ -656,6 +777,28 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
                 temin = te
             if te > temax:
                 temax = te
+            if qdt.size > 0 and si[SI_PD] == 0 and not math.isnan(sf[SF_PE]):
+                # the charge table: the flop whose current adds r(dt) holds the pump on for r / i more
+                r = _interp(qdt, qr, -sf[SF_PE])
+                if r > 0:
+                    ia = _interp(vgrid, iup, xo[0])
+                    if ia > 0:
+                        pxs[0] = tend + r / ia
+                        pxs[1] = 1.0
+                elif r < 0:
+                    ia = _interp(vgrid, idn, xo[0])
+                    if ia > 0:
+                        pxs[0] = tend - r / ia
+                        pxs[1] = -1.0
+            continue
+        if is_hold_end:
+            pxs[0] = 1e301
+            pxs[1] = 0.0
+            te = sf[SF_TE]                      # TE at the end of the hold, where the ripple turns
+            if te < temin:
+                temin = te
+            if te > temax:
+                temax = te
             continue
         if tend >= tnext:
             sf[SF_T] = tnext
@@ -676,11 +819,13 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
 
 @njit(cache=True)
 def _advance(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, ncyc,
-             o_fbn, o_hi, o_lo, o_vt, o_te, o_temin, o_temax, o_pe, o_peref, o_t, fb_times, n_fb_rec):
+             o_fbn, o_hi, o_lo, o_vt, o_te, o_temin, o_temax, o_pe, o_peref, o_t, fb_times, n_fb_rec,
+             qdt, qr, pxs):
     """Advance ncyc reference periods: each ends with (and includes) a reference edge.
     Per period: fb edges counted, hi/lo and vtune and TE at the reference edge, TE's extremes over the
     period's edges, the detector's last completed pair (its error and its reference edge's time; a pair
     whose fb edge lags completes in a later period). fb edge times go to fb_times while room is left.
+    qdt, qr, pxs: the charge table at the code in force and the pump's hold (see _period).
     Returns the number of fb times recorded."""
     x = np.empty(3)
     xo = np.empty(3)
@@ -689,7 +834,8 @@ def _advance(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, ncyc,
     nrec = n_fb_rec
     for k in range(ncyc):
         nfb0 = si[SI_NFB]
-        nrec = _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext)
+        nrec = _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext,
+                       qdt, qr, pxs)
         vt = sf[SF_X2]
         o_fbn[k] = si[SI_NFB] - nfb0
         o_hi[k] = 1 if vt > cfg[CF_VTHI] else 0
@@ -764,6 +910,9 @@ class LoopModel:
         self.si[[SI_NINT, SI_FRAC, SI_W, SI_RATIO]] = (self.nint, self.frac, self.w, self.nint)
         self.si[SI_NCUR] = self.nint
         self.icp = None
+        self.qdt = np.zeros(0) if p.pump.table is None else np.ascontiguousarray(p.pump.table.grid)
+        self.qr = np.zeros(0)
+        self.pxs = np.array([1e301, 0.0])                        # the pump's hold after a reset (_period)
         self.set_codes(int(p.vco.bands[len(p.vco.bands) // 2]), p.vco.fine_mid, int(p.pump.codes[0]), 0, 0)
         self._up_before_s = 0.0
         if first < 0:                                            # the reference's edge before e_0
@@ -794,6 +943,8 @@ class LoopModel:
         if icp != self.icp:
             up, dn = p.pump.tables(icp)
             self.iup, self.idn = np.ascontiguousarray(up), np.ascontiguousarray(dn)
+            if p.pump.table is not None:
+                self.qr = np.ascontiguousarray(p.pump.table.residual(icp))
             self.icp = icp
         self.si[SI_PRESET] = 1 if preset else 0
         self.si[SI_PD] = 1 if pd else 0
@@ -839,7 +990,7 @@ class LoopModel:
         nrec = _advance(self.sf, self.si, self.cfg, f.lam, f.V, f.Vinv, f.b, self.p.vco.coef, self.p.vco.temps,
                         self.p.pump.vout, self.iup, self.idn, ncyc, out["fb_edges"], out["hi"], out["lo"],
                         out["vtune_v"], out["te_s"], out["te_min_s"], out["te_max_s"], out["phase_error_s"],
-                        out["phase_error_ref_s"], out["ref_time_s"], fbt, 0)
+                        out["phase_error_ref_s"], out["ref_time_s"], fbt, 0, self.qdt, self.qr, self.pxs)
         self.cfg[CF_TEMPRATE] = 0.0
         out["fb_times_s"] = fbt[:nrec]
         return out

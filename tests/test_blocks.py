@@ -820,3 +820,117 @@ def test_overlap_deck_powers_up_with_the_pump_output_held_and_no_filter_ic():
                                         *blocks.power_up(blocks.SWITCH_ON_STEPS[0], blocks.SWITCH_ON_STOP)]
     later = blocks.overlap_deck("h.spice", "n.spice", cells, 1.2, start=blocks.power_up(blocks.SWITCH_ON_STEPS[2], 3e-6))
     assert "optran 0 0 0 2e-08 3e-06 0" in later.splitlines()
+
+
+# ---------------------------------------------------------------- the charge table (item 2b)
+
+# A fake ngspice for the pump bench's decks: the bias start run and operating point write the bench's idle
+# solution (tests/test_pump_bench.py's, slow, 1.14 V), the delay deck's edges are 30 ps apart (fb later),
+# and each offset deck prints the charge of a known transfer at its pin offset: the ref and fb sources'
+# first edges read off its pulse lines, each 2 periods on plus its path's delay.
+FAKE_PUMP_NGSPICE = r'''#!{python}
+import math, re, sys
+sys.path.insert(0, {tests!r})
+from test_pump_bench import IDLE_SOLUTION, raw_text
+deck = open(sys.argv[-1]).read()
+P = 1 / 150e6
+def q_of(pin):
+    return 1e-16 - 100e-6 * pin - 3e-15 * math.tanh(pin / 100e-12) {fold}
+out = []
+raw = re.search(r"^write (\S+)", deck, re.M)
+if raw:
+    open(raw.group(1), "w").write(raw_text(*IDLE_SOLUTION))
+if "\nop\n" in deck:
+    out += ["v(vtlo) = 5.0e-01", "v(vmid) = 6.0e-01", "v(vthi) = 7.0e-01"]
+tref = float(re.search(r"^vref refs 0 pulse\(0 \{{vdd\}} (\S+)", deck, re.M).group(1))
+tfb = float(re.search(r"^vfb fbs 0 pulse\(0 \{{vdd\}} (\S+)", deck, re.M).group(1))
+if "meas tran qnet" in deck:
+    t1 = float(re.search(r"integ i\(vsense\) from=(\S+)", deck).group(1))
+    assert t1 > tref - 1e-12 and t1 > tfb
+    r, f = tref + 2 * P + 50e-12, tfb + 2 * P + 80e-12
+    pin = r - f
+    vals = dict(qnet=2 * q_of(pin), vhold_start=0.6001, vhold_end=0.6002, trefpin=r, tfbpin=f, trefrise=30e-12,
+                tfbrise=35e-12, upw=max(-pin, 0) + 400e-12, dnw=max(pin, 0) + 400e-12, idd=-1e-3, tupbon=r + 20e-12,
+                tdnon=f + 25e-12, trstrise=max(r, f) + 100e-12, trstfall=max(r, f) + 300e-12,
+                taufall=max(r, f) + 200e-12, tadfall=max(r, f) + 210e-12, tburise=max(r, f) + 150e-12,
+                tbdrise=max(r, f) + 160e-12)
+    out += [f"{{k}} = {{v:.12e}}" for k, v in vals.items()]
+    {gmin}
+elif "trefpin" in deck:
+    out += [f"trefpin = {{tref + 50e-12:.12e}}", f"tfbpin = {{tfb + 80e-12:.12e}}"]
+print("\n".join(out + ["ngspice-45 done"]))
+'''
+
+
+def charge_plan(tmp_path, fold="", gmin=""):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(parents=True)
+    path = bin_dir / "ngspice"
+    path.write_text(FAKE_PUMP_NGSPICE.format(python=sys.executable, tests=str(Path(__file__).resolve().parent),
+                                             fold=fold, gmin=gmin))
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    runner = blocks.Runner(tmp_path / "run", jobs=3, strict=True)
+    runner.env["PATH"] = f"{bin_dir}{os.pathsep}{runner.env['PATH']}"
+    log = {}
+    return runner, blocks.ChargeTablePlan(runner, tmp_path / "h.spice", tmp_path / "n.spice", 1.14, log, codes=[3, 4]), log
+
+
+def test_charge_table_reads_a_known_transfer_at_the_pins(tmp_path):
+    import math
+    runner, plan, log = charge_plan(tmp_path)
+    with runner:
+        plan.start()
+        plan.offsets_submit()
+        table = plan.result()
+    assert table["icp_codes"] == [3, 4] and table["vout_v"] == [0.6, 0.6]
+    assert log["charge_table_delay_s"] == pytest.approx(-30e-12, abs=1e-16)
+    for dt, q in zip(table["offset_s"], table["charge_c"]):
+        # each deck aimed at its pin offset through the drive paths' delay, the charge per cycle read
+        assert dt == pytest.approx([x * 1e-12 for x in blocks.CHARGE_OFFSETS_PS], abs=1e-16)
+        for x, y in zip(dt, q):
+            assert y == pytest.approx(1e-16 - 100e-6 * x - 3e-15 * math.tanh(x / 100e-12), rel=1e-9, abs=1e-24)
+    # the decks: the pump bench's, at mid-rail, each code's bits, the fb edge moved so that ref's stays after T0
+    deck = runner.path("qtable_icp4_00", "qtable_icp4_00.sp").read_text()
+    assert ".ic v(cpout)=0.600000" in deck and "xcp up upb dn dnb 0 vdd 0 0 0 vbn" in deck
+    assert "vref refs 0 pulse(0 {vdd} 1.000000e-09 " in deck and "vfb fbs 0 pulse(0 {vdd} 2.170000e-09 " in deck
+    assert ".nodeset v(vtlo)=0.5" in deck and "v(xpfd.bu" not in deck.split(".nodeset")[1].split(".control")[0]
+    op = runner.path("qtable_op_icp3", "qtable_op_icp3.sp").read_text()
+    assert "\nop\n" in op and ".nodeset" in op
+    assert log["charge_table_points"]["qtable_icp3_08"]["hold_start_v"] == 0.6001
+
+
+def test_charge_table_fails_on_a_fold_or_a_fallback_naming_the_points_or_the_deck(tmp_path):
+    # a transfer that rises again near zero (a dead zone's fold): the table is refused, its points printed
+    runner, plan, _ = charge_plan(tmp_path / "a", fold="+ 8e-15 * math.exp(-(pin / 30e-12) ** 2) * (pin > 0)")
+    with runner, pytest.raises(blocks.BlockError, match="does not fall strictly.* ps .* fC"):
+        plan.start()
+        plan.offsets_submit()
+        plan.result()
+    # an offset deck whose operating point fell back on gmin stepping
+    runner, plan, _ = charge_plan(tmp_path / "b", gmin='out.append("Note: Starting dynamic gmin stepping") if pin > 0.6e-9 else None')
+    with runner, pytest.raises(blocks.BlockError, match="gmin stepping"):
+        plan.start()
+        plan.offsets_submit()
+        plan.result()
+
+
+def test_params_check_takes_a_charge_table_and_refuses_a_bad_one():
+    import copy
+    import json
+    params = json.loads(CASE.read_text())
+    dt = [x * 1e-12 for x in blocks.CHARGE_OFFSETS_PS]
+    good = {"icp_codes": [3, 4], "vout_v": [0.6, 0.6], "offset_s": [dt, dt],
+            "charge_c": [[-95e-6 * x for x in dt], [-118e-6 * x for x in dt]]}
+    params["pump"]["charge_table"] = good
+    blocks.check_params(params)
+    for damage in (lambda t: t["charge_c"][1].reverse(), lambda t: t["offset_s"][0].reverse(),
+                   lambda t: t["vout_v"].__setitem__(0, 2.0), lambda t: t["icp_codes"].__setitem__(1, 9),
+                   lambda t: t.pop("vout_v"), lambda t: t["charge_c"][0].__setitem__(3, float("nan"))):
+        broken = copy.deepcopy(params)
+        damage(broken["pump"]["charge_table"])
+        with pytest.raises(blocks.BlockError):
+            blocks.check_params(broken)
+    # only the corner's own pump holds one: a temperature end's pump with a table is not the interface
+    params["temp_ends"] = {"-40": {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads")}}
+    with pytest.raises(blocks.BlockError):
+        blocks.check_params(params)

@@ -153,8 +153,9 @@ def test_bandwidth_and_margin_at_the_temperature_ends_use_the_blocks_there():
 
 
 def test_model_figures_print_the_temperature_ends_under_the_same_names():
-    params = synthetic()
-    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads")}
+    from test_model_charge_table import with_table
+    ends = {k: copy.deepcopy(synthetic()[k]) for k in ("pump", "filter", "bias", "loads")}
+    params = with_table(synthetic())                       # the bench needs the corner's charge table
     alone = bench.model_figures(copy.deepcopy(params), drift_cycles=20000)
     params["temp_ends"] = {"-40": ends, "105": copy.deepcopy(ends)}
     both = bench.model_figures(params, drift_cycles=20000)

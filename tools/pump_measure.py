@@ -6,7 +6,10 @@ offset at which that charge is zero by linear interpolation between the two offs
 Every function raises MeasureError on a missing, failed or garbled input; none returns a guess.
 It also reads the bench's ngspice logs (check_log: an error word, or an operating point that ngspice
 reached only by one of its fallbacks, fails the deck) and the node voltages of an ngspice raw file
-(raw_point), from which the bench writes the .nodeset that starts its later decks.
+(raw_point), from which the bench writes the .nodeset that starts its later decks. For the loop
+model (model/blocks.py's charge table) it checks the detector-and-pump transfer read from the same
+decks, charge per cycle against the offset at the pins over about +-1.2 ns (transfer_table), and gives
+its slope over a range of offsets (transfer_slope).
 """
 import math
 import re
@@ -308,3 +311,57 @@ def raw_point(text, index=-1):
     if not result:
         raise MeasureError("raw file holds no node voltage")
     return result
+
+
+def transfer_table(points):
+    """(offsets, charges): the detector-and-pump transfer, net charge per reference cycle (C) against the
+    offset at the detector's pins (s, ref rising minus fb rising), from POINTS, a list of (offset,
+    charge) in the order in which the runs were aimed (ascending source offset). At least three points,
+    every value finite, the offsets rising in that order and spanning zero (one at or below it, one at
+    or above), and the charge falling strictly as the offset rises (a later reference edge gives more
+    down charge: no dead zone, no fold). Anything else raises MeasureError with the points printed."""
+    pts = [tuple(p) for p in points]
+
+    def listed():
+        return "; ".join(f"{x * 1e12:+.3f} ps {q * 1e15:+.4f} fC" if isinstance(x, float) and isinstance(q, float)
+                         else f"{x!r} {q!r}" for x, q in pts)
+    if len(pts) < 3 or any(len(p) != 2 for p in pts):
+        raise MeasureError(f"transfer table: need at least three (offset, charge) points, got {pts!r}")
+    try:
+        pts = [(float(x), float(q)) for x, q in pts]
+    except (TypeError, ValueError):
+        raise MeasureError(f"transfer table: a point is not a number: {pts!r}") from None
+    if not all(math.isfinite(x) and math.isfinite(q) for x, q in pts):
+        raise MeasureError(f"transfer table: a value is not finite: {listed()}")
+    xs = [x for x, _ in pts]
+    qs = [q for _, q in pts]
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise MeasureError(f"transfer table: the offsets do not rise: {listed()}")
+    if not xs[0] <= 0 <= xs[-1]:
+        raise MeasureError(f"transfer table: the offsets do not span zero: {listed()}")
+    if any(b >= a for a, b in zip(qs, qs[1:])):
+        raise MeasureError(f"transfer table: the charge does not fall strictly with the offset: {listed()}")
+    return xs, qs
+
+
+def transfer_slope(offsets, charges, lo, hi, side=0):
+    """The least-squares slope (C/s, i.e. A; negative: the charge falls as the offset rises) of the
+    charge against the offset over the points with LO <= |offset| <= HI, on both sides of zero (SIDE 0),
+    or on the negative (-1) or the positive (+1) side alone. Fewer than two such points, or a garbled
+    input, raise MeasureError."""
+    try:
+        pts = [(float(x), float(q)) for x, q in zip(offsets, charges, strict=True)]
+    except (TypeError, ValueError):
+        raise MeasureError("transfer slope: offsets and charges are not two lists of numbers of one length") from None
+    if side not in (-1, 0, 1) or not (0 <= lo < hi):
+        raise MeasureError(f"transfer slope: side {side!r}, range {lo!r}..{hi!r}")
+    sel = [(x, q) for x, q in pts if lo <= abs(x) <= hi and (side == 0 or (x > 0) == (side > 0) and x != 0)]
+    if len(sel) < 2 or not all(math.isfinite(x) and math.isfinite(q) for x, q in sel):
+        raise MeasureError(f"transfer slope: {len(sel)} finite points with {lo * 1e12:g} <= |offset| <= "
+                           f"{hi * 1e12:g} ps (side {side}), need two")
+    mx = sum(x for x, _ in sel) / len(sel)
+    mq = sum(q for _, q in sel) / len(sel)
+    sxx = sum((x - mx) ** 2 for x, _ in sel)
+    if sxx <= 0:
+        raise MeasureError("transfer slope: the points share one offset")
+    return sum((x - mx) * (q - mq) for x, q in sel) / sxx
