@@ -330,3 +330,34 @@ def raw_text(names, values):
              "No. Points: 1", "Variables:"] + [f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)]
     lines += ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{v:.15e}" for v in values[1:]]
     return "\n".join(lines) + "\n"
+
+
+def offset_output(**change):
+    """An offset deck's printed measures: fb's edge at 20 ns, ref's 35 ps later, 2 x -3.1 fC measured."""
+    vals = dict(qnet=-6.2e-15, vhold_start=0.6001, vhold_end=0.5999, trefpin=20.035e-9, tfbpin=20.0e-9,
+                trefrise=31e-12, tfbrise=36e-12, upw=410e-12, dnw=445e-12, idd=-1.1e-3, tupbon=20.06e-9,
+                tdnon=20.02e-9, trstrise=20.2e-9, trstfall=20.4e-9, taufall=20.3e-9, tadfall=20.31e-9,
+                tburise=20.25e-9, tbdrise=20.26e-9)
+    vals.update(change)
+    return "".join(f"{k}                  =  {v:.9e}\n" for k, v in vals.items() if v is not None)
+
+
+def test_read_offset_gives_the_charge_per_cycle_at_the_pin_offset():
+    q, side = pump.read_offset(offset_output())
+    assert q == pytest.approx(-3.1e-15, rel=1e-9)                    # over MEASURE = 2 cycles
+    assert side["pin"] == pytest.approx(35e-12, abs=1e-18)           # ref minus fb: fb first is positive
+    assert side["skew"] == pytest.approx(20.06e-9 - 20.02e-9 - 35e-12, abs=1e-18)
+    assert side["rst_width"] == pytest.approx(0.2e-9, abs=1e-18)
+    q, side = pump.read_offset(offset_output(trefpin=20.0e-9, tfbpin=20.035e-9, qnet=6.2e-15))
+    assert q == pytest.approx(3.1e-15, rel=1e-9) and side["pin"] == pytest.approx(-35e-12, abs=1e-18)
+
+
+def test_read_offset_fails_on_a_missing_or_failed_measure_or_edges_of_two_cycles():
+    with pytest.raises(pump.pm.MeasureError, match="qnet"):
+        pump.read_offset(offset_output(qnet=None))
+    with pytest.raises(pump.pm.MeasureError, match="qnet failed"):
+        pump.read_offset(offset_output(qnet=None) + "qnet = failed\n")
+    with pytest.raises(pump.pm.MeasureError, match="not edges of one cycle"):
+        pump.read_offset(offset_output(trefpin=23.5e-9))
+    with pytest.raises(pump.pm.MeasureError, match="widths not positive at x"):
+        pump.read_offset(offset_output(dnw=-1e-12), " at x")

@@ -370,3 +370,58 @@ def test_raw_point_garbled_or_short_fails():
                 ""):
         with pytest.raises(pm.MeasureError):
             pm.raw_point(bad)
+
+
+# ---------------------------------------------------------------- the transfer table (loop model)
+
+def test_transfer_table_keeps_a_falling_charge_through_zero():
+    pts = [(-200e-12, 20e-15), (-10e-12, 1.5e-15), (0.0, 0.2e-15), (15e-12, -1.4e-15), (300e-12, -28e-15)]
+    xs, qs = pm.transfer_table(pts)
+    assert xs == [x for x, _ in pts] and qs == [q for _, q in pts]
+
+
+@pytest.mark.parametrize("pts, words", [
+    ([(-2e-11, 2e-15), (0.0, 2.5e-15), (2e-11, -2e-15)], "does not fall"),     # rises near zero: a fold
+    ([(-2e-11, 2e-15), (0.0, 2e-15), (2e-11, -2e-15)], "does not fall"),       # flat: a dead zone
+    ([(2e-11, -2e-15), (0.0, 0.0), (-2e-11, 2e-15)], "do not rise"),           # in the wrong order
+    ([(-2e-11, 2e-15), (-2e-11, 1e-15), (2e-11, -2e-15)], "do not rise"),      # a repeated offset
+    ([(1e-11, 2e-15), (2e-11, 1e-15), (3e-11, -2e-15)], "span zero"),
+    ([(-2e-11, 2e-15), (0.0, float("nan")), (2e-11, -2e-15)], "not finite"),
+    ([(-2e-11, 2e-15), (2e-11, -2e-15)], "at least three"),
+    ([(-2e-11, 2e-15), (0.0, "x"), (2e-11, -2e-15)], "not a number"),
+])
+def test_transfer_table_refuses_a_garbled_table_printing_its_points(pts, words):
+    with pytest.raises(pm.MeasureError, match=words) as err:
+        pm.transfer_table(pts)
+    if words in ("does not fall", "do not rise", "span zero"):
+        assert "+20.000 ps -2.0000 fC" in str(err.value) or "+30.000 ps -2.0000 fC" in str(err.value)
+
+
+def test_transfer_slope_near_and_far_with_a_known_bend():
+    # 100 uA far out, 130 uA within 100 ps of zero (the charge a cycle against the pin offset)
+    xs = [x * 1e-12 for x in (-1000, -700, -400, -300, -100, -50, -20, 0, 20, 50, 100, 300, 400, 700, 1000)]
+
+    def q(x):
+        near = max(-100e-12, min(100e-12, x))
+        return -100e-6 * x - 30e-6 * near + 1e-16
+    qs = [q(x) for x in xs]
+    assert pm.transfer_slope(xs, qs, 0, 100e-12) == pytest.approx(-130e-6, rel=1e-9)
+    for side in (-1, 1):
+        assert pm.transfer_slope(xs, qs, 300e-12, 1000e-12, side) == pytest.approx(-100e-6, rel=1e-9)
+    # one sided: an up side of 90 uA against a down side of 110 uA, in both orders
+    for up, dn in ((90e-6, 110e-6), (110e-6, 90e-6)):
+        qs = [(-up * x if x < 0 else -dn * x) for x in xs]
+        assert pm.transfer_slope(xs, qs, 300e-12, 1000e-12, -1) == pytest.approx(-up, rel=1e-9)
+        assert pm.transfer_slope(xs, qs, 300e-12, 1000e-12, +1) == pytest.approx(-dn, rel=1e-9)
+
+
+def test_transfer_slope_fails_without_two_points_or_on_garbled_input():
+    xs, qs = [-1e-10, 0.0, 1e-10], [1e-14, 0.0, -1e-14]
+    with pytest.raises(pm.MeasureError):
+        pm.transfer_slope(xs, qs, 300e-12, 1000e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.transfer_slope(xs, qs[:2], 0, 1e-10)
+    with pytest.raises(pm.MeasureError):
+        pm.transfer_slope(xs, [1e-14, float("nan"), 0.0], 0, 1e-10)
+    with pytest.raises(pm.MeasureError):
+        pm.transfer_slope(xs, qs, 0, 1e-10, side=2)
