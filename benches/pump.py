@@ -453,10 +453,11 @@ def offset_deck(dt, args, header, netlist, vhold, tstop, t1, t2):
     return offset_text(dt, header, netlist, supply(args), args.icp, vhold, args.start, tstop, t1, t2)
 
 
-def offset_text(dt, header, netlist, vdd, icp, vhold, start, tstop, t1, t2, t0=T0):
+def offset_text(dt, header, netlist, vdd, icp, vhold, start, tstop, t1, t2, t0=T0, title="static phase error"):
     """The offset deck at code ICP and supply VDD: the fb source's first edge at T0, the ref source's DT
-    (s) after it, output held at VHOLD, the operating point started from START (bias_result's .nodeset)."""
-    circuit = CIRCUIT.format(title=f"static phase error, source offset {dt * 1e12:.3f} ps", header=header,
+    (s) after it, output held at VHOLD, the operating point started from START (bias_result's .nodeset);
+    TITLE heads its title line, which ngspice prints."""
+    circuit = CIRCUIT.format(title=f"{title}, source offset {dt * 1e12:.3f} ps", header=header,
                              netlist=netlist, divspice=ROOT / "spice/div.spice", supply="{vdd}", tref=t0 + dt,
                              tfb=t0, edge=EDGE, half=PERIOD / 2 - EDGE, period=PERIOD, rsrc=RSRC, **icp_bits(icp))
     return circuit + DECK.format(vmid_level=vdd / 2, vdd_ic=vdd, v20=0.2 * vdd, v80=0.8 * vdd,
@@ -472,9 +473,9 @@ def offset_window(t0=T0):
     return t1, t2, t2 + 0.2e-9
 
 
-def delay_text(header, netlist, vdd, icp, vhold, start):
+def delay_text(header, netlist, vdd, icp, vhold, start, title="static phase error"):
     """The drive paths' delay deck: the offset deck at source offset 0, its first edges alone."""
-    text = offset_text(0.0, header, netlist, vdd, icp, vhold, start, T0 + 1e-9, T0, T0 + 1e-9)
+    text = offset_text(0.0, header, netlist, vdd, icp, vhold, start, T0 + 1e-9, T0, T0 + 1e-9, title=title)
     return text[:text.index(".control")] + DELAY_CONTROL.format(tstop=T0 + 0.6e-9, vmid_level=vdd / 2)
 
 

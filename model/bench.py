@@ -522,8 +522,10 @@ def detector_gain(params, icp_table=None, temp_c=None):
     """The detector-and-pump gain from the charge table (params["pump"]["charge_table"]): per table code,
     the least-squares slope of the charge a cycle against the pin offset (tools/pump_measure.py
     transfer_slope, sign turned: A, i.e. C a second of offset; / 2 pi for A a radian) over the points
-    within +-NEAR_S (near lock) and over FAR_S on each side (far), and the pump's DC currents at the
-    table's output voltage; and, per covering band (loop_dynamics with ICP_TABLE), the linear loop's
+    within +-NEAR_S (near lock) and over FAR_S on each side (far), the charge referred to the pump
+    output at the row's v0 (ChargeTable.charge at the table's offsets: each point's measured charge
+    with its own output voltage's share of the DC currents moved to v0; the raw points' slopes too),
+    and the pump's DC currents at v0; and, per covering band (loop_dynamics with ICP_TABLE), the linear loop's
     bandwidth and margin (model/loop_design.py) with the near-lock slope in place of (i_up + i_dn)/2,
     scaled by the table code's near-to-mean-DC ratio at a code without a row. A missing table raises."""
     p = pm.as_params(params)
@@ -533,14 +535,20 @@ def detector_gain(params, icp_table=None, temp_c=None):
                          "transfer): the model bench's detector and pump are set by it")
     codes = []
     for k, code in enumerate(t.codes):
-        dt, q = t.dt[k].tolist(), t.q[k].tolist()
+        dt = t.dt[k].tolist()
+        q = t.charge(float(code), t.dt[k], t.v0[k]).tolist()
         near = -pump_measure.transfer_slope(dt, q, 0.0, NEAR_S)
         neg = -pump_measure.transfer_slope(dt, q, FAR_S[0], FAR_S[1], -1)
         pos = -pump_measure.transfer_slope(dt, q, FAR_S[0], FAR_S[1], +1)
-        iu, idn = p.pump.currents(float(code), float(t.vout[k]))
-        codes.append({"icp": int(code), "vout_v": float(t.vout[k]), "near_a": near, "far_neg_a": neg,
+        raw = t.q[k].tolist()
+        iu, idn = p.pump.currents(float(code), t.v0[k])
+        codes.append({"icp": int(code), "vout_v": t.v0[k], "near_a": near, "far_neg_a": neg,
                       "far_pos_a": pos, "far_a": 0.5 * (neg + pos), "i_up_a": iu, "i_dn_a": idn,
-                      "near_over_far": near / (0.5 * (neg + pos)), "q0_c": float(t.charge(code, 0.0))})
+                      "near_over_far": near / (0.5 * (neg + pos)), "q0_c": float(t.charge(code, 0.0)),
+                      "raw_near_a": -pump_measure.transfer_slope(dt, raw, 0.0, NEAR_S),
+                      "raw_far_neg_a": -pump_measure.transfer_slope(dt, raw, FAR_S[0], FAR_S[1], -1),
+                      "raw_far_pos_a": -pump_measure.transfer_slope(dt, raw, FAR_S[0], FAR_S[1], +1),
+                      "vout_range_v": (float(t.v[k].min()), float(t.v[k].max()))})
     table = list(_twin().ICP_TABLE if icp_table is None else icp_table)
     bands = []
     for r in loop_dynamics(p, table, temp_c):
@@ -560,12 +568,14 @@ def gain_lines(gain):
     """The printed lines of detector_gain (comments, not figures)."""
     out = []
     for c in gain["codes"]:
-        out.append(f"# detector and pump, icp {c['icp']} (charge table, output at {c['vout_v']:.4f} V): near lock "
+        out.append(f"# detector and pump, icp {c['icp']} (charge table referred to the output at {c['vout_v']:.4f} V): near lock "
                    f"(|dt| <= {NEAR_S * 1e12:.0f} ps) {c['near_a'] * 1e3:.4f} fC/ps = {c['near_a'] * 1e6 / (2 * math.pi):.2f} uA/rad; "
                    f"far ({FAR_S[0] * 1e12:.0f} to {FAR_S[1] * 1e12:.0f} ps) {c['far_neg_a'] * 1e3:.4f} (ref first) and "
                    f"{c['far_pos_a'] * 1e3:.4f} (fb first) fC/ps, mean {c['far_a'] * 1e6 / (2 * math.pi):.2f} uA/rad; "
                    f"near/far {c['near_over_far']:.3f}; DC pump up {c['i_up_a'] * 1e6:.2f} uA, down {c['i_dn_a'] * 1e6:.2f} uA; "
-                   f"charge at zero offset {c['q0_c'] * 1e15:+.3f} fC")
+                   f"charge at zero offset {c['q0_c'] * 1e15:+.3f} fC; as measured (output {c['vout_range_v'][0]:.3f} to "
+                   f"{c['vout_range_v'][1]:.3f} V) near {c['raw_near_a'] * 1e3:.4f}, far {c['raw_far_neg_a'] * 1e3:.4f} and "
+                   f"{c['raw_far_pos_a'] * 1e3:.4f} fC/ps")
     for b in gain["bands"]:
         out.append(f"# linear loop, band {b['band']} icp {b['icp']}: bw {b['bw_hz'] / 1e6:.4f} MHz, pm {b['pm_deg']:.2f} deg "
                    f"with (i_up + i_dn)/2 = {b['icp_a'] * 1e6:.2f} uA; bw {b['bw_near_hz'] / 1e6:.4f} MHz, pm "

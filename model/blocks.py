@@ -80,7 +80,10 @@ start), their sum, the wall time, and what each figure was read from.
    window monitor; two cycles of settling, two measured; gear, 10 ps steps), its operating points as
    that bench's (a start run, the bias operating point by Newton from its last point, each offset deck
    by Newton from that solution; a fallback in any log fails it). The drive paths' delay, from one
-   short run, aims each deck at its pin offset; the pin offset that each deck measures is the table's.
+   short run, aims each deck at its pin offset; the pin offset that each deck measures is the table's,
+   and with each point the pump output's level over its measured cycles (the mean of the filter's
+   input at the window's ends: started at vmid, it moves with the point's own charge, by up to 0.15 V
+   at +-1.2 ns), at which the model takes the pump's DC currents for that point.
    Its start runs and operating points run beside the pump's; its 35 other decks after every other run.
 3. Filter: an .ac run of the lpf cell alone, driven by an AC current into `in` (its DC level set by a
    1 Tohm resistor from vdd/2, included in the fit), 1 kHz to 300 MHz; a least-squares fit of R1, C1,
@@ -1269,6 +1272,9 @@ def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""
 # detector's range in lock (the MASH 1-1-1 moves fb by -3..+4 VCO periods of about 280 ps); beyond it
 # the model goes on with its own pulses.
 CHARGE_OFFSETS_PS = (-1200, -700, -400, -250, -150, -100, -50, -20, 0, 20, 50, 100, 150, 250, 400, 700, 1200)
+# the decks' title line, which ngspice prints: the pump bench's ("static phase error") holds an error word
+# of check_output, which failed every deck (notes/model-charge-table-title.md)
+CHARGE_TITLE = "detector-and-pump transfer"
 
 
 def _pump_bench():
@@ -1363,14 +1369,15 @@ class ChargeTablePlan:
         src = target - self.delay()
         t0 = self.pb.T0 + max(0.0, -src)
         t1, t2, tstop = self.pb.offset_window(t0)
-        return self.pb.offset_text(src, self.header, self.netlist, self.vdd, code, vmid, start, tstop, t1, t2, t0)
+        return self.pb.offset_text(src, self.header, self.netlist, self.vdd, code, vmid, start, tstop, t1, t2, t0,
+                                   title=CHARGE_TITLE)
 
     def offsets_submit(self):
         code0 = self.codes[0]
 
         def delay_text():
             vmid, start = self.bias(code0)
-            return self.pb.delay_text(self.header, self.netlist, self.vdd, code0, vmid, start)
+            return self.pb.delay_text(self.header, self.netlist, self.vdd, code0, vmid, start, title=CHARGE_TITLE)
         self._delay_run = self.runner.submit("qtable_delay", delay_text, start=False)
         for code in self.codes:
             for k, target in enumerate(self.offsets):
@@ -1382,7 +1389,7 @@ class ChargeTablePlan:
         table = {"icp_codes": [], "vout_v": [], "offset_s": [], "charge_c": []}
         seen = {}
         for code in self.codes:
-            points = []
+            points, volts = [], []
             for k, target in enumerate(self.offsets):
                 name, future = self.runs[(code, k)]
                 out = future.result()
@@ -1392,6 +1399,9 @@ class ChargeTablePlan:
                 except self.pb.pm.MeasureError as err:
                     raise BlockError(f"{name}: {err}") from None
                 points.append((side["pin"], q))
+                # the pump output's level over the measured cycles: the filter's input, started at vmid,
+                # moves with the point's own charge (0.71 to 0.75 V at -1.2 ns, typical)
+                volts.append(round(0.5 * (side["vhold_start"] + side["vhold_end"]), 6))
                 seen[name] = {"target_s": target, "pin_s": side["pin"], "charge_c": q, "up_width_s": side["upw"],
                               "dn_width_s": side["dnw"], "reset_s": side["rst_width"],
                               "hold_start_v": side["vhold_start"], "hold_end_v": side["vhold_end"]}
@@ -1400,11 +1410,12 @@ class ChargeTablePlan:
             except self.pb.pm.MeasureError as err:
                 raise BlockError(f"the charge table at icp {code}: {err}") from None
             table["icp_codes"].append(int(code))
-            table["vout_v"].append(round(self.bias(code)[0], 6))
+            table["vout_v"].append(volts)
             table["offset_s"].append(dt)
             table["charge_c"].append(qs)
         self.log["charge_table_points"] = seen
         self.log["charge_table_delay_s"] = self.delay()
+        self.log["charge_table_vmid_v"] = {str(code): self.bias(code)[0] for code in self.codes}
         return table
 
 
@@ -2039,10 +2050,10 @@ CHARGE_TABLE_KEYS = ("icp_codes", "vout_v", "offset_s", "charge_c")
 
 
 def check_charge_table(table, codes, vdd):
-    """Raise BlockError unless TABLE is a charge table (item 2b): codes among CODES (ascending), one output
-    voltage a code inside 0..VDD, and for each code a row of offsets and one of charges that
-    tools/pump_measure.py transfer_table accepts (finite, rising offsets through zero, the charge
-    falling strictly); a failure prints the points."""
+    """Raise BlockError unless TABLE is a charge table (item 2b): codes among CODES (ascending), and for
+    each code a row of offsets and one of charges that tools/pump_measure.py transfer_table accepts
+    (finite, rising offsets through zero, the charge falling strictly) and a row of output voltages, one
+    a point, inside 0..VDD; a failure prints the points."""
     import pump_measure
     if not isinstance(table, dict) or sorted(table) != sorted(CHARGE_TABLE_KEYS):
         raise BlockError(f"pump.charge_table: need exactly {', '.join(CHARGE_TABLE_KEYS)}")
@@ -2053,10 +2064,11 @@ def check_charge_table(table, codes, vdd):
         if not isinstance(table[key], list) or len(table[key]) != n:
             raise BlockError(f"pump.charge_table.{key}: need one entry a code")
     for code, v, dt, q in zip(table["icp_codes"], table["vout_v"], table["offset_s"], table["charge_c"]):
-        if not (isinstance(v, (int, float)) and 0 < v < vdd):
-            raise BlockError(f"pump.charge_table at icp {code}: output voltage {v!r} is not inside 0..{vdd} V")
-        if not (isinstance(dt, list) and isinstance(q, list) and len(dt) == len(q)):
-            raise BlockError(f"pump.charge_table at icp {code}: offsets and charges are not two rows of one length")
+        if not (isinstance(dt, list) and isinstance(q, list) and isinstance(v, list) and len(dt) == len(q) == len(v)):
+            raise BlockError(f"pump.charge_table at icp {code}: offsets, charges and voltages are not three rows "
+                             "of one length")
+        if not all(isinstance(x, (int, float)) and 0 < x < vdd for x in v):
+            raise BlockError(f"pump.charge_table at icp {code}: an output voltage is not inside 0..{vdd} V: {v!r}")
         try:
             pump_measure.transfer_table(list(zip(dt, q)))
         except pump_measure.MeasureError as err:

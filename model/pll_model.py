@@ -15,8 +15,8 @@ Detector and pump (params["pump"])
     first), the pump output at v, the model's own charge a cycle is
         Q_model(dt) = i_up(v) (overlap_s + max(-dt, 0)) - i_dn(v) (overlap_s + max(dt, 0)).
     With a charge table (params["pump"]["charge_table"], ChargeTable: the transistors' net charge a
-    cycle Q_k at pin offsets dt_k, code c and output voltage v_c), the detector and pump deliver
-        Q(dt) = Q_model(dt) + r(dt),     r(dt_k) = Q_k - Q_model(dt_k) at (c, v_c),
+    cycle Q_k at pin offsets dt_k, code c, the pump output at v_k), the detector and pump deliver
+        Q(dt) = Q_model(dt) + r(dt),     r(dt_k) = Q_k - Q_model(dt_k) at (c, v_k),
     r linear in dt between the table's points and held at its end values beyond them (so beyond the
     table the charge goes on with the model's own pulses, whose slope is the pump's DC current). The
     pulses stay as above; at the reset the flop whose current adds r holds the pump on alone:
@@ -259,10 +259,12 @@ class Pump:
         return float(np.interp(v, self.vout, up)), float(np.interp(v, self.vout, dn))
 
     def q_model(self, code, dt, v):
-        """The model's own net charge a cycle (C) for a pair of edges at pin offset DT (s, ref minus fb;
-        scalar or array) with the pump output held at V: i_up (overlap + max(-dt, 0)) - i_dn (overlap +
-        max(dt, 0)), the currents at (CODE, V)."""
-        iu, idn = self.currents(code, v)
+        """The model's own net charge a cycle (C) for a pair of edges at pin offset DT (s, ref minus fb)
+        with the pump output held at V (each a scalar or an array): i_up (overlap + max(-dt, 0)) - i_dn
+        (overlap + max(dt, 0)), the currents at (CODE, V)."""
+        up, dn = self.tables(code)
+        v = np.asarray(v, float)
+        iu, idn = np.interp(v, self.vout, up), np.interp(v, self.vout, dn)
         dt = np.asarray(dt, float)
         return iu * (self.overlap + np.maximum(-dt, 0.0)) - idn * (self.overlap + np.maximum(dt, 0.0))
 
@@ -277,15 +279,18 @@ def _points(dt, q):
 class ChargeTable:
     """The detector-and-pump transfer measured on the transistors (params["pump"]["charge_table"],
     model/blocks.py's item 2b): at each code of icp_codes, net charge per reference cycle charge_c (C)
-    against the pin offset offset_s (s, ref rising minus fb rising), the pump output held at vout_v.
-    Every row: at least three points, finite, offsets rising and spanning zero, the charge falling
-    strictly with the offset; anything else raises ValueError with the points printed.
+    against the pin offset offset_s (s, ref rising minus fb rising), the pump output at vout_v (V, the
+    level of each point's measured cycles: the filter's input, started at mid-rail, moves with each
+    point's own charge). Every row: at least three points, finite, offsets rising and spanning zero,
+    the charge falling strictly with the offset, voltages inside the pump's measured output range;
+    anything else raises ValueError with the points printed.
 
-    r_k = Q_k - Q_model(dt_k) at each point (Pump.q_model at the row's code and vout_v); grid is every
-    row's offsets (sorted, repeats once). residual(code) gives r on the grid: a row's own code as
-    measured (linear between its points, its end values beyond its ends), a code between two rows
-    linear in the code, a code below or above every row the nearest row's r scaled by the mean pump
-    current (i_up + i_dn)/2 at that row's vout_v."""
+    r_k = Q_k - Q_model(dt_k, v_k) at each point (Pump.q_model at the row's code and the point's
+    voltage), so that r holds what the pump's DC currents and the overlap do not; grid is every row's
+    offsets (sorted, repeats once). residual(code) gives r on the grid: a row's own code as measured
+    (linear between its points, its end values beyond its ends), a code between two rows linear in the
+    code, a code below or above every row the nearest row's r scaled by the mean pump current
+    (i_up + i_dn)/2 at that row's v0, the voltage of its point nearest zero offset."""
 
     def __init__(self, t, pump):
         if not isinstance(t, dict) or sorted(t) != sorted(TABLE_KEYS):
@@ -295,32 +300,34 @@ class ChargeTable:
         _ascending(codes, "pump.charge_table.icp_codes")
         if not (codes[0] >= pump.codes[0] and codes[-1] <= pump.codes[-1]):
             raise ValueError(f"params: pump.charge_table codes {codes.tolist()} outside the measured codes")
-        vout = _array(t["vout_v"], "pump.charge_table.vout_v", 1)
-        if vout.size != codes.size or np.any(vout < pump.vout[0]) or np.any(vout > pump.vout[-1]):
-            raise ValueError(f"params: pump.charge_table.vout_v {vout.tolist()}: one voltage a code, within "
-                             "the measured output range")
-        rows_dt, rows_q = t["offset_s"], t["charge_c"]
-        if not (isinstance(rows_dt, list) and isinstance(rows_q, list) and len(rows_dt) == len(rows_q) == codes.size):
-            raise ValueError("params: pump.charge_table needs one row of offset_s and of charge_c a code")
-        self.codes, self.vout, self.dt, self.q, self.r = codes, vout, [], [], []
-        for code, v, rdt, rq in zip(codes, vout, rows_dt, rows_q):
+        rows_dt, rows_q, rows_v = t["offset_s"], t["charge_c"], t["vout_v"]
+        if not all(isinstance(rows, list) and len(rows) == codes.size for rows in (rows_dt, rows_q, rows_v)):
+            raise ValueError("params: pump.charge_table needs one row of offset_s, charge_c and vout_v a code")
+        self.codes, self.v, self.dt, self.q, self.r, self.v0 = codes, [], [], [], [], []
+        for code, rdt, rq, rv in zip(codes, rows_dt, rows_q, rows_v):
             try:
                 dt = np.asarray(rdt, float)
                 q = np.asarray(rq, float)
+                v = np.asarray(rv, float)
             except (TypeError, ValueError):
                 raise ValueError(f"params: pump.charge_table row at icp {code:g} is not numeric: {rdt!r} {rq!r}") from None
             where = f"params: pump.charge_table at icp {code:g}"
-            if dt.ndim != 1 or dt.shape != q.shape or dt.size < 3:
-                raise ValueError(f"{where}: need two rows of one length, at least 3: {rdt!r} {rq!r}")
-            if not (np.all(np.isfinite(dt)) and np.all(np.isfinite(q))):
-                raise ValueError(f"{where}: a value is not finite: {_points(dt, q)}")
+            if dt.ndim != 1 or dt.shape != q.shape or dt.shape != v.shape or dt.size < 3:
+                raise ValueError(f"{where}: need three rows of one length, at least 3: {rdt!r} {rq!r} {rv!r}")
+            if not (np.all(np.isfinite(dt)) and np.all(np.isfinite(q)) and np.all(np.isfinite(v))):
+                raise ValueError(f"{where}: a value is not finite: {_points(dt, q)}; {v.tolist()} V")
             if np.any(np.diff(dt) <= 0) or not dt[0] <= 0 <= dt[-1]:
                 raise ValueError(f"{where}: the offsets do not rise through zero: {_points(dt, q)}")
             if np.any(np.diff(q) >= 0):
                 raise ValueError(f"{where}: the charge does not fall strictly with the offset: {_points(dt, q)}")
+            if np.any(v < pump.vout[0]) or np.any(v > pump.vout[-1]):
+                raise ValueError(f"{where}: an output voltage outside the measured {pump.vout[0]:g}..{pump.vout[-1]:g} V: "
+                                 f"{v.tolist()}")
             self.dt.append(dt)
             self.q.append(q)
-            self.r.append(q - pump.q_model(float(code), dt, float(v)))
+            self.v.append(v)
+            self.v0.append(float(v[np.argmin(np.abs(dt))]))
+            self.r.append(q - pump.q_model(float(code), dt, v))
         self.pump = pump
         self.grid = np.unique(np.concatenate(self.dt))
 
@@ -332,7 +339,7 @@ class ChargeTable:
             k = 0 if code <= c[0] else c.size - 1
             if code == c[k]:
                 return rows[k]
-            v = float(self.vout[k])
+            v = self.v0[k]
             scale = sum(self.pump.currents(code, v)) / sum(self.pump.currents(float(c[k]), v))
             return rows[k] * scale
         k = int(np.searchsorted(c, code, side="right") - 1)
@@ -341,11 +348,12 @@ class ChargeTable:
         a = (code - c[k]) / (c[k + 1] - c[k])
         return (1 - a) * rows[k] + a * rows[k + 1]
 
-    def charge(self, code, dt):
-        """The charge a cycle (C) that the model's detector and pump deliver at CODE for pin offset DT,
-        the pump output at the table's vout_v (the row's, or the nearest row's): Q_model + r."""
-        k = int(np.argmin(np.abs(self.codes - code)))
-        return self.pump.q_model(code, dt, float(self.vout[k])) + np.interp(dt, self.grid, self.residual(code))
+    def charge(self, code, dt, v=None):
+        """The charge a cycle (C) that the model's detector and pump deliver at CODE for pin offset DT
+        (scalar or array) with the pump output held at V (default: the nearest row's v0): Q_model + r."""
+        if v is None:
+            v = self.v0[int(np.argmin(np.abs(self.codes - code)))]
+        return self.pump.q_model(code, dt, v) + np.interp(dt, self.grid, self.residual(code))
 
 
 class Filter:

@@ -827,7 +827,8 @@ def test_overlap_deck_powers_up_with_the_pump_output_held_and_no_filter_ic():
 # A fake ngspice for the pump bench's decks: the bias start run and operating point write the bench's idle
 # solution (tests/test_pump_bench.py's, slow, 1.14 V), the delay deck's edges are 30 ps apart (fb later),
 # and each offset deck prints the charge of a known transfer at its pin offset: the ref and fb sources'
-# first edges read off its pulse lines, each 2 periods on plus its path's delay.
+# first edges read off its pulse lines, each 2 periods on plus its path's delay. Each prints its title
+# line first, as ngspice does.
 FAKE_PUMP_NGSPICE = r'''#!{python}
 import math, re, sys
 sys.path.insert(0, {tests!r})
@@ -836,7 +837,7 @@ deck = open(sys.argv[-1]).read()
 P = 1 / 150e6
 def q_of(pin):
     return 1e-16 - 100e-6 * pin - 3e-15 * math.tanh(pin / 100e-12) {fold}
-out = []
+out = ["Circuit: " + deck.splitlines()[0]]              # ngspice prints the deck's title line
 raw = re.search(r"^write (\S+)", deck, re.M)
 if raw:
     open(raw.group(1), "w").write(raw_text(*IDLE_SOLUTION))
@@ -882,7 +883,8 @@ def test_charge_table_reads_a_known_transfer_at_the_pins(tmp_path):
         plan.start()
         plan.offsets_submit()
         table = plan.result()
-    assert table["icp_codes"] == [3, 4] and table["vout_v"] == [0.6, 0.6]
+    assert table["icp_codes"] == [3, 4] and log["charge_table_vmid_v"] == {"3": 0.6, "4": 0.6}
+    assert table["vout_v"] == [[0.60015] * len(blocks.CHARGE_OFFSETS_PS)] * 2   # each point's mean hold
     assert log["charge_table_delay_s"] == pytest.approx(-30e-12, abs=1e-16)
     for dt, q in zip(table["offset_s"], table["charge_c"]):
         # each deck aimed at its pin offset through the drive paths' delay, the charge per cycle read
@@ -919,12 +921,13 @@ def test_params_check_takes_a_charge_table_and_refuses_a_bad_one():
     import json
     params = json.loads(CASE.read_text())
     dt = [x * 1e-12 for x in blocks.CHARGE_OFFSETS_PS]
-    good = {"icp_codes": [3, 4], "vout_v": [0.6, 0.6], "offset_s": [dt, dt],
+    good = {"icp_codes": [3, 4], "vout_v": [[0.6] * len(dt)] * 2, "offset_s": [dt, dt],
             "charge_c": [[-95e-6 * x for x in dt], [-118e-6 * x for x in dt]]}
     params["pump"]["charge_table"] = good
     blocks.check_params(params)
     for damage in (lambda t: t["charge_c"][1].reverse(), lambda t: t["offset_s"][0].reverse(),
-                   lambda t: t["vout_v"].__setitem__(0, 2.0), lambda t: t["icp_codes"].__setitem__(1, 9),
+                   lambda t: t["vout_v"].__setitem__(0, [2.0] * len(dt)), lambda t: t["vout_v"][1].pop(),
+                   lambda t: t["icp_codes"].__setitem__(1, 9),
                    lambda t: t.pop("vout_v"), lambda t: t["charge_c"][0].__setitem__(3, float("nan"))):
         broken = copy.deepcopy(params)
         damage(broken["pump"]["charge_table"])

@@ -21,12 +21,13 @@ HOLD = 0.6
 
 
 def with_table(params, extra=None, codes=(3, 4), hold=HOLD):
-    """PARAMS with a charge table at CODES: the model's own charge at each offset (Pump.q_model at the
-    hold) plus EXTRA(code, offsets) (C)."""
+    """PARAMS with a charge table at CODES: the model's own charge at each offset (Pump.q_model with the
+    output at HOLD, a voltage or one a point) plus EXTRA(code, offsets) (C)."""
     out = copy.deepcopy(params)
     pump = pm.Pump(out["pump"])
+    hold = np.broadcast_to(np.asarray(hold, float), OFFSETS.shape)
     rows = [pump.q_model(float(c), OFFSETS, hold) + (0.0 if extra is None else extra(c, OFFSETS)) for c in codes]
-    out["pump"]["charge_table"] = {"icp_codes": list(codes), "vout_v": [hold] * len(codes),
+    out["pump"]["charge_table"] = {"icp_codes": list(codes), "vout_v": [hold.tolist()] * len(codes),
                                    "offset_s": [OFFSETS.tolist()] * len(codes), "charge_c": [r.tolist() for r in rows]}
     return out
 
@@ -95,6 +96,23 @@ def test_the_table_sets_the_charge_beyond_its_ends_with_the_models_own_slope():
     assert beyond - end == pytest.approx(iu * 300e-12, rel=1e-9)
     assert t.charge(3, OFFSETS[3]) == pytest.approx(float(pump.q_model(3, OFFSETS[3], HOLD)) + 2e-15
                                                     + 0.05e-3 * 250e-12, rel=1e-12)
+
+
+def test_each_point_at_its_own_output_voltage():
+    # the filter's input moves with each point's own charge: the table's voltages, 0.75 V at the far
+    # up end to 0.45 V at the far down end; at each point's voltage the model gives the point's charge
+    volts = HOLD - 0.125 * OFFSETS / 1e-9
+    params = with_table(synthetic(), lambda c, x: 1e-15 * np.exp(-(x / 100e-12) ** 2), hold=volts)
+    t = pm.Params(params).pump.table
+    q = np.array(params["pump"]["charge_table"]["charge_c"][0])
+    assert np.allclose(t.charge(3, OFFSETS, volts), q, rtol=0, atol=1e-24)
+    assert np.allclose(t.r[0], 1e-15 * np.exp(-(OFFSETS / 100e-12) ** 2), rtol=0, atol=1e-24)
+    assert t.v0 == [HOLD, HOLD]
+    # referred to v0 the far points take the currents at v0: the slope at v0 is the DC current there
+    pump = pm.Pump(params["pump"])
+    iu, _ = pump.currents(3, HOLD)
+    far = t.charge(3, OFFSETS[:2], HOLD)
+    assert (far[0] - far[1]) / (OFFSETS[1] - OFFSETS[0]) == pytest.approx(iu, rel=1e-9)
 
 
 def test_codes_between_and_beyond_the_rows():
