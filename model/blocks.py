@@ -83,7 +83,9 @@ start), their sum, the wall time, and what each figure was read from.
    short run, aims each deck at its pin offset; the pin offset that each deck measures is the table's,
    and with each point the pump output's level over its measured cycles (the mean of the filter's
    input at the window's ends: started at vmid, it moves with the point's own charge, by up to 0.15 V
-   at +-1.2 ns), at which the model takes the pump's DC currents for that point.
+   at +-1.2 ns), at which the model takes the pump's DC currents for that point. The charge is the
+   ammeter's (the pump's output into the filter) plus what the moving level puts on the pump's own
+   output node, item 6's c_in_f at that level times the level's change over a cycle.
    Its start runs and operating points run beside the pump's; its 35 other decks after every other run.
 3. Filter: an .ac run of the lpf cell alone, driven by an AC current into `in` (its DC level set by a
    1 Tohm resistor from vdd/2, included in the fit), 1 kHz to 300 MHz; a least-squares fit of R1, C1,
@@ -1296,7 +1298,10 @@ class ChargeTablePlan:
     strict check and tools/pump_measure.py check_log on every log). start() queues each code's start
     run and operating point; offsets() queues the delay run (at the first code) and the offset decks,
     each aimed at its pin offset by that delay, the fb source's first edge late enough that the ref
-    source's comes after the bench's T0; result() reads each deck (benches/pump.py read_offset) and
+    source's comes after the bench's T0; result(c_in) reads each deck (benches/pump.py read_offset),
+    adds to the charge through the ammeter the charge on the pump's own output node, c_in(v) (v_end -
+    v_start) / MEASURE a cycle (c_in the idle pump's output and its wire, params["loads"]["c_in_f"],
+    which the model adds to C1; the ammeter between the pump and the filter does not see it), and
     checks each code's points (tools/pump_measure.py transfer_table)."""
 
     def __init__(self, runner, header, netlist, vdd, log, codes=None, offsets_ps=CHARGE_OFFSETS_PS):
@@ -1385,7 +1390,8 @@ class ChargeTablePlan:
                 self.runs[(code, k)] = (name, self.runner.submit(name, lambda c=code, x=target: self.deck(c, x), start=False))
         return self
 
-    def result(self):
+    def result(self, c_in):
+        """The table; C_IN(v): the capacitance (F) on the pump's output node besides the filter at v."""
         table = {"icp_codes": [], "vout_v": [], "offset_s": [], "charge_c": []}
         seen = {}
         for code in self.codes:
@@ -1398,11 +1404,16 @@ class ChargeTablePlan:
                     q, side = self.pb.read_offset(out, f" in {name}")
                 except self.pb.pm.MeasureError as err:
                     raise BlockError(f"{name}: {err}") from None
-                points.append((side["pin"], q))
                 # the pump output's level over the measured cycles: the filter's input, started at vmid,
-                # moves with the point's own charge (0.71 to 0.75 V at -1.2 ns, typical)
-                volts.append(round(0.5 * (side["vhold_start"] + side["vhold_end"]), 6))
-                seen[name] = {"target_s": target, "pin_s": side["pin"], "charge_c": q, "up_width_s": side["upw"],
+                # moves with the point's own charge (0.71 to 0.75 V at -1.2 ns, typical), and the charge
+                # that this puts on the pump's own output node (2.5 fC of 117 a cycle there) does not go
+                # through the ammeter (notes/model-charge-table-hold.md)
+                v = 0.5 * (side["vhold_start"] + side["vhold_end"])
+                dq = float(c_in(v)) * (side["vhold_end"] - side["vhold_start"]) / self.pb.MEASURE
+                points.append((side["pin"], q + dq))
+                volts.append(round(v, 6))
+                seen[name] = {"target_s": target, "pin_s": side["pin"], "charge_c": q + dq, "ammeter_c": q,
+                              "output_node_c": dq, "up_width_s": side["upw"],
                               "dn_width_s": side["dnw"], "reset_s": side["rst_width"],
                               "hold_start_v": side["vhold_start"], "hold_end_v": side["vhold_end"]}
             try:
@@ -1972,7 +1983,9 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
         if on_corner is not None:
             on_corner(dict(params))
         if table is not None:
-            params["pump"] = {**params["pump"], "charge_table": table.result()}
+            cl = params["loads"]
+            params["pump"] = {**params["pump"], "charge_table": table.result(
+                lambda v: float(np.interp(v, cl["vtune_v"], cl["c_in_f"])))}
         if ends:
             params["temp_ends"] = {f"{t:g}": {"bias": b.result(), "filter": f.result(), "pump": p.result(),
                                               "loads": c.result()} for t, (b, f, p, c) in at_ends.items()}

@@ -882,15 +882,17 @@ def test_charge_table_reads_a_known_transfer_at_the_pins(tmp_path):
     with runner:
         plan.start()
         plan.offsets_submit()
-        table = plan.result()
+        table = plan.result(lambda v: 100e-15 * v / 0.60015)
     assert table["icp_codes"] == [3, 4] and log["charge_table_vmid_v"] == {"3": 0.6, "4": 0.6}
     assert table["vout_v"] == [[0.60015] * len(blocks.CHARGE_OFFSETS_PS)] * 2   # each point's mean hold
     assert log["charge_table_delay_s"] == pytest.approx(-30e-12, abs=1e-16)
     for dt, q in zip(table["offset_s"], table["charge_c"]):
         # each deck aimed at its pin offset through the drive paths' delay, the charge per cycle read
         assert dt == pytest.approx([x * 1e-12 for x in blocks.CHARGE_OFFSETS_PS], abs=1e-16)
+        # with the charge on the pump's output node: 100 fF at the point's level, 0.1 mV over 2 cycles
         for x, y in zip(dt, q):
-            assert y == pytest.approx(1e-16 - 100e-6 * x - 3e-15 * math.tanh(x / 100e-12), rel=1e-9, abs=1e-24)
+            assert y == pytest.approx(1e-16 - 100e-6 * x - 3e-15 * math.tanh(x / 100e-12) + 100e-15 * 0.5e-4,
+                                      rel=1e-9, abs=1e-24)
     # the decks: the pump bench's, at mid-rail, each code's bits, the fb edge moved so that ref's stays after T0
     deck = runner.path("qtable_icp4_00", "qtable_icp4_00.sp").read_text()
     assert ".ic v(cpout)=0.600000" in deck and "xcp up upb dn dnb 0 vdd 0 0 0 vbn" in deck
@@ -907,13 +909,13 @@ def test_charge_table_fails_on_a_fold_or_a_fallback_naming_the_points_or_the_dec
     with runner, pytest.raises(blocks.BlockError, match="does not fall strictly.* ps .* fC"):
         plan.start()
         plan.offsets_submit()
-        plan.result()
+        plan.result(lambda v: 0.0)
     # an offset deck whose operating point fell back on gmin stepping
     runner, plan, _ = charge_plan(tmp_path / "b", gmin='out.append("Note: Starting dynamic gmin stepping") if pin > 0.6e-9 else None')
     with runner, pytest.raises(blocks.BlockError, match="gmin stepping"):
         plan.start()
         plan.offsets_submit()
-        plan.result()
+        plan.result(lambda v: 0.0)
 
 
 def test_params_check_takes_a_charge_table_and_refuses_a_bad_one():
