@@ -516,6 +516,33 @@ def frac_spur(params, icp_table, fractions=None, ncyc=SPUR_CYCLES):
 
 NEAR_S = 100e-12               # the near-lock slope: the table's points within +-100 ps
 FAR_S = (300e-12, 1000e-12)    # the far slope: its points from 300 to 1000 ps, each side
+LOCK_SETTLE, LOCK_CYCLES = 4000, 8192   # the in-lock offsets: cycles from the preset, then cycles read
+SLOPE_H = 5e-12                # half the span of the local slope at each in-lock offset
+
+
+def lock_slope(params, icp_table, nint=NINT, frac=FRAC):
+    """The detector-and-pump slope that the loop sees in lock with the modulator running: the loop from
+    its preset at N = nint + frac/2^W (the charge table in force), LOCK_SETTLE cycles, then the pin
+    offset of each of LOCK_CYCLES pairs (-phase_error_s); the mean over them of the table's local slope
+    (ChargeTable.charge at the offset +-SLOPE_H, the output at the row's v0, sign turned: A), the share
+    of pairs within +-NEAR_S, and the offsets' span. A missing table raises."""
+    p = pm.as_params(params)
+    t = p.pump.table
+    if t is None:
+        raise ValueError("params: pump.charge_table is missing")
+    n = nint + frac / 2 ** W
+    pre = pm.pick_preset(p, n)
+    code = int(icp_table[pre["band"]])
+    m = pm.LoopModel(p, nint, frac, W, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
+    m.set_codes(pre["band"], pre["fine"], code, 0, 0)
+    m.run(LOCK_SETTLE)
+    dt = -m.run(LOCK_CYCLES)["phase_error_s"]
+    if not np.all(np.isfinite(dt)):
+        raise ValueError("lock_slope: a cycle without a completed pair")
+    slope = -(t.charge(code, dt + SLOPE_H) - t.charge(code, dt - SLOPE_H)) / (2 * SLOPE_H)
+    return {"n": n, "band": pre["band"], "icp": code, "mean_a": float(np.mean(slope)),
+            "near_share": float(np.mean(np.abs(dt) <= NEAR_S)), "offset_span_s": (float(dt.min()), float(dt.max())),
+            "offset_mean_s": float(np.mean(dt))}
 
 
 def detector_gain(params, icp_table=None, temp_c=None):
@@ -527,7 +554,9 @@ def detector_gain(params, icp_table=None, temp_c=None):
     with its own output voltage's share of the DC currents moved to v0; the raw points' slopes too),
     and the pump's DC currents at v0; and, per covering band (loop_dynamics with ICP_TABLE), the linear loop's
     bandwidth and margin (model/loop_design.py) with the near-lock slope in place of (i_up + i_dn)/2,
-    scaled by the table code's near-to-mean-DC ratio at a code without a row. A missing table raises."""
+    scaled by the table code's near-to-mean-DC ratio at a code without a row, and with the slope
+    averaged over the offsets in lock (lock_slope, as its ratio to the DC currents). A missing table
+    raises."""
     p = pm.as_params(params)
     t = p.pump.table
     if t is None:
@@ -550,6 +579,9 @@ def detector_gain(params, icp_table=None, temp_c=None):
                       "raw_far_pos_a": -pump_measure.transfer_slope(dt, raw, FAR_S[0], FAR_S[1], +1),
                       "vout_range_v": (float(t.v[k].min()), float(t.v[k].max()))})
     table = list(_twin().ICP_TABLE if icp_table is None else icp_table)
+    lock = lock_slope(p, table)
+    at = min(codes, key=lambda c: abs(c["icp"] - lock["icp"]))
+    lock["over_dc"] = lock["mean_a"] / (0.5 * (at["i_up_a"] + at["i_dn_a"]))
     bands = []
     for r in loop_dynamics(p, table, temp_c):
         near = min(codes, key=lambda c: abs(c["icp"] - r["icp"]))
@@ -557,11 +589,14 @@ def detector_gain(params, icp_table=None, temp_c=None):
         i_eff = r["icp_a"] * ratio if near["icp"] != r["icp"] else near["near_a"]
         vals = ld.with_loads(p.filter.values(), *p.loads.at(r["vtune"]))
         fc, pmd = ld.crossover_and_margin(i_eff, r["kvco_hz_per_v"], r["f_hz"] / p.fref, vals)
+        i_lock = r["icp_a"] * lock["over_dc"]
         bands.append({"band": r["band"], "icp": r["icp"], "icp_a": r["icp_a"], "near_a": i_eff,
                       "bw_hz": r["bw_hz"], "pm_deg": r["pm_deg"],
                       "bw_near_hz": ld.closed_loop_bw(i_eff, r["kvco_hz_per_v"], r["f_hz"] / p.fref, vals),
-                      "pm_near_deg": pmd})
-    return {"codes": codes, "bands": bands}
+                      "pm_near_deg": pmd, "lock_a": i_lock,
+                      "bw_lock_hz": ld.closed_loop_bw(i_lock, r["kvco_hz_per_v"], r["f_hz"] / p.fref, vals),
+                      "pm_lock_deg": ld.crossover_and_margin(i_lock, r["kvco_hz_per_v"], r["f_hz"] / p.fref, vals)[1]})
+    return {"codes": codes, "bands": bands, "lock": lock}
 
 
 def gain_lines(gain):
@@ -576,10 +611,18 @@ def gain_lines(gain):
                    f"charge at zero offset {c['q0_c'] * 1e15:+.3f} fC; as measured (output {c['vout_range_v'][0]:.3f} to "
                    f"{c['vout_range_v'][1]:.3f} V) near {c['raw_near_a'] * 1e3:.4f}, far {c['raw_far_neg_a'] * 1e3:.4f} and "
                    f"{c['raw_far_pos_a'] * 1e3:.4f} fC/ps")
+    lk = gain["lock"]
+    out.append(f"# in lock at N = {lk['n']:.6f} (band {lk['band']}, icp {lk['icp']}, the modulator running): pin offsets "
+               f"{lk['offset_span_s'][0] * 1e12:+.0f} to {lk['offset_span_s'][1] * 1e12:+.0f} ps (mean "
+               f"{lk['offset_mean_s'] * 1e12:+.1f} ps), {100 * lk['near_share']:.1f} % of them within "
+               f"+-{NEAR_S * 1e12:.0f} ps; the table's slope averaged over them {lk['mean_a'] * 1e3:.4f} fC/ps, "
+               f"{lk['over_dc']:.3f} times (i_up + i_dn)/2")
     for b in gain["bands"]:
         out.append(f"# linear loop, band {b['band']} icp {b['icp']}: bw {b['bw_hz'] / 1e6:.4f} MHz, pm {b['pm_deg']:.2f} deg "
                    f"with (i_up + i_dn)/2 = {b['icp_a'] * 1e6:.2f} uA; bw {b['bw_near_hz'] / 1e6:.4f} MHz, pm "
-                   f"{b['pm_near_deg']:.2f} deg with the near-lock slope {b['near_a'] * 1e6:.2f} uA")
+                   f"{b['pm_near_deg']:.2f} deg with the near-lock slope {b['near_a'] * 1e6:.2f} uA; bw "
+                   f"{b['bw_lock_hz'] / 1e6:.4f} MHz, pm {b['pm_lock_deg']:.2f} deg with the in-lock mean slope "
+                   f"{b['lock_a'] * 1e6:.2f} uA")
     return out
 
 

@@ -16,6 +16,7 @@ import bench  # noqa: E402
 import pll_model as pm  # noqa: E402
 from test_model import synthetic  # noqa: E402
 
+NEAR = 100e-12
 OFFSETS = np.array([-1200, -700, -400, -250, -150, -100, -50, -20, 0, 20, 50, 100, 150, 250, 400, 700, 1200]) * 1e-12
 HOLD = 0.6
 
@@ -167,6 +168,12 @@ def test_detector_gain_reads_the_near_and_far_slopes():
         assert c["near_over_far"] > 1.25
     for b in g["bands"]:
         assert b["near_a"] > b["icp_a"] and b["bw_near_hz"] > b["bw_hz"]
+        assert b["icp_a"] < b["lock_a"] < b["near_a"] and b["bw_hz"] < b["bw_lock_hz"] < b["bw_near_hz"]
+    # in lock the modulator spreads the offsets beyond the bend: the mean slope lies between the two
+    lk = g["lock"]
+    assert 0 < lk["near_share"] < 1 and lk["offset_span_s"][0] < -NEAR < NEAR < lk["offset_span_s"][1]
+    c3 = g["codes"][0]
+    assert c3["far_a"] < lk["mean_a"] < c3["near_a"] and lk["icp"] == 3
     # no table: the bench's figures cannot be made
     with pytest.raises(ValueError, match="charge_table is missing"):
         bench.detector_gain(synthetic(), [3] * 32)
