@@ -57,6 +57,20 @@ Figures (the model's, each from the params of this corner):
                      the mean over the STEP_PRE_CYCLES edges before it), and the response to one fine
                      step forced in lock at the corner's temperature (fine_step_response).
 
+Detector and pump: the model's detector and pump deliver the charge of the corner's charge table
+(model/blocks.py's item 2b, measured by this bench: the pump bench's offset decks at 17 pin offsets
+from -1.2 to +1.2 ns, denser near zero, at icp 3 and 4, the pump output started at vmid; pll_model's
+module docstring has the equation), in the cold start, the drift ramp, the fine step and the spur runs
+alike; a params dict without one fails the bench. Its 39 runs (a start run, an operating point and 17
+offset decks a code, one delay run) took 370 s of one core at typical (`python3 model/blocks.py`'s
+ChargeTablePlan alone, one process, at commit cb33162), about 9.5 s an offset deck; queued after the
+bench's other runs, they added RUN_EXTRA to its wall time. Printed before the figures, as comment
+lines: for each table code the table's slope near lock (|dt| <= 100 ps) and far from it (300 to
+1000 ps, each side), in fC/ps and uA/rad, the pump's DC currents and the charge at zero offset; the
+slope averaged over the pin offsets of the loop in lock with the modulator running (lock_slope); and
+for each band the linear loop's bandwidth and margin (model/loop_design.py, whose own gain is
+(i_up + i_dn)/2 and is left so) with the near-lock slope and with that in-lock mean in its place.
+
 The model and the logic run in one numba loop: each reference period the loop model advances to the
 next reference edge, the twin's numba core (logic_twin.twin_step) takes that period's fb edge count and
 hi/lo, and its outputs set band, fine, icp, preset and pd for the next period, so the twin sees every
