@@ -16,7 +16,7 @@ offset, is 47.5 ps longer than the later one's far out when ref comes first (up 
 against dn 180.2 ps) and 27.7 ps when fb comes first (dn 1424.6 ps at +1199.6 ps against up 197.3 ps),
 but only 12.6 ps at zero (up 208.8, dn 196.2 ps). Taking each flop's delay from the far points (up
 rises 27.7 ps, dn 47.5 ps after its pin), both pulses end about 225 to 228 ps after the later edge when
-the edges are far apart and 9 to 16 ps later than that when they arrive together. So the charge a cycle is 2.3 times as steep within +-20 ps as far
+the edges are far apart and 9 to 19 ps later than that when they arrive together. So the charge a cycle is 2.3 times as steep within +-20 ps as far
 out (0.207 and 0.232 fC/ps against 0.093 and 0.091 fC/ps), its least-squares slope within +-100 ps
 0.159 fC/ps against 0.094 fC/ps from 300 to 1000 ps, and r, the table less the model's own pulses,
 steps from +6 fC to -6 fC across zero. In lock the modulator spreads the pairs' pin offsets over
