@@ -62,9 +62,12 @@ Detector and pump: the model's detector and pump deliver the charge of the corne
 from -1.2 to +1.2 ns, denser near zero, at icp 3 and 4, the pump output started at vmid; pll_model's
 module docstring has the equation), in the cold start, the drift ramp, the fine step and the spur runs
 alike; a params dict without one fails the bench. Its 39 runs (a start run, an operating point and 17
-offset decks a code, one delay run) took 370 s of one core at typical (`python3 model/blocks.py`'s
-ChargeTablePlan alone, one process, at commit cb33162), about 9.5 s an offset deck; queued after the
-bench's other runs, they added RUN_EXTRA to its wall time. Printed before the figures, as comment
+offset decks a code, one delay run) took 331 s of one core at typical (the offset decks 9.5 s each on
+average, at most 13.4 s; the start runs 2.9 and 3.2 s, the operating points 0.6 and 0.8 s, the delay
+run 1.5 s) in `python3 benches/loop.py model --corner typical --dir DIR` at commit feb9ce0 with
+UVULA_BLOCK_JOBS=2; run beside the bench's other runs, they took the block measurements' wall time
+from 661 s (the same command at commit e01b9fc) to 728 s. RUNDIR/params.json holds the params dict
+measured. Printed before the figures, as comment
 lines: for each table code the table's slope near lock (|dt| <= 100 ps) and far from it (300 to
 1000 ps, each side), in fC/ps and uA/rad, the pump's DC currents and the charge at zero offset; the
 slope averaged over the pin offsets of the loop in lock with the modulator running (lock_slope); and
