@@ -24,7 +24,9 @@ Detector and pump (params["pump"])
     v1 the pump output at the reset, so with tau within one piece the hold delivers r exactly, and the
     filter is integrated over it as over every pulse. At the table's code and output voltage the net
     charge is the table's; at another code r is interpolated linearly in the code between rows, or
-    scaled by the mean pump current from the nearest row beyond them (ChargeTable.residual).
+    scaled by the mean pump current from the nearest row beyond them (ChargeTable.residual). The table
+    is measured with the same offset every cycle, so r is a function of the pair's own offset alone:
+    what the detector and pump keep from one cycle to the next is not in it.
 
 Filter (params["filter"], the lpf cell, with params["loads"]), the lpf network as the loop loads it,
 node voltages x = (v1 pump node, v2 on C2, v3 = vtune), C1 and C3 with the loads on their nodes
