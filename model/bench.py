@@ -66,8 +66,10 @@ offset decks a code, one delay run) took 331 s of one core at typical (the offse
 average, at most 13.4 s; the start runs 2.9 and 3.2 s, the operating points 0.6 and 0.8 s, the delay
 run 1.5 s) in `python3 benches/loop.py model --corner typical --dir DIR` at commit feb9ce0 with
 UVULA_BLOCK_JOBS=2; run beside the bench's other runs, they took the block measurements' wall time
-from 661 s (the same command at commit e01b9fc) to 728 s. RUNDIR/params.json holds the params dict
-measured. Printed before the figures, as comment
+from 661 s (the same command at commit e01b9fc) to 728 s. At fast (the same command and commit) they
+took 348 s (10.0 s an offset deck) and ended last, 494 s into the block measurements against 324 s for
+every other run: where the other runs leave no process idle, the table adds its own time over the
+processes (about 87 s at BLOCK_JOBS = 4). RUNDIR/params.json holds the params dict measured. Printed before the figures, as comment
 lines: for each table code the table's slope near lock (|dt| <= 100 ps) and far from it (300 to
 1000 ps, each side), in fC/ps and uA/rad, the pump's DC currents and the charge at zero offset; the
 slope averaged over the pin offsets of the loop in lock with the modulator running (lock_slope); and
