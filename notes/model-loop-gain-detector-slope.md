@@ -9,7 +9,7 @@ the slope that the loop sees, the table's slope averaged over those offsets (mod
 is 1.19 (typical, icp 3), 1.11 (fast, icp 4) and 1.24 (slow, icp 3) times (i_up + i_dn)/2. With it in
 loop_design's place the bandwidth at slow, 105 C, goes from 1.76..1.79 MHz to 2.18..2.22 MHz over bands
 21 to 31, and at -40 C (that ratio applied to the pump measured there) from 1.82..1.88 MHz to
-2.27..2.33 MHz, against the row's 2.025 MHz; the phase margin falls by about 3.6 degrees (model figures:
+2.27..2.33 MHz, against the row's 2.025 MHz; the phase margin falls by 0.8 (fast) to 3.6 (slow) degrees (model figures:
 `python3 benches/loop.py model --corner typical|fast --dir DIR` at commits feb9ce0 and 4a725c1, and the
 same block measurements and model figures without the jitter estimate at slow, model/blocks.py
 measure(charge_table=True) and model/bench.py model_figures at commit 7fe999f, two processes).
