@@ -1296,13 +1296,15 @@ class ChargeTablePlan:
     decks), its operating points as that bench's (each offset deck from the bias operating point's
     solution by Newton, which itself starts from the start run's last point; no fallback: the Runner's
     strict check and tools/pump_measure.py check_log on every log). start() queues each code's start
-    run and operating point; offsets() queues the delay run (at the first code) and the offset decks,
+    run and operating point; offsets_submit() queues the delay run (at the first code) and the offset decks,
     each aimed at its pin offset by that delay, the fb source's first edge late enough that the ref
     source's comes after the bench's T0; result(c_in) reads each deck (benches/pump.py read_offset),
     adds to the charge through the ammeter the charge on the pump's own output node, c_in(v) (v_end -
     v_start) / MEASURE a cycle (c_in the idle pump's output and its wire, params["loads"]["c_in_f"],
-    which the model adds to C1; the ammeter between the pump and the filter does not see it), and
-    checks each code's points (tools/pump_measure.py transfer_table)."""
+    which the model adds to C1; the ammeter between the pump and the filter does not see it), keeps
+    each point's output level (the mean of the filter's input at the window's ends) and checks each
+    code's points (tools/pump_measure.py transfer_table). The decks are queued as callables (Runner.submit)
+    that wait for the runs they start from."""
 
     def __init__(self, runner, header, netlist, vdd, log, codes=None, offsets_ps=CHARGE_OFFSETS_PS):
         self.pb = _pump_bench()
