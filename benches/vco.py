@@ -43,13 +43,21 @@ import blocks  # noqa: E402
 VT_LOW, VT_MID, VT_HIGH = 0.3, 0.6, 0.9
 FINE_MID = 8
 TARGET = 3.645e9
-START = 4e-9           # start-up before the first window
+# start-up before the first window: the oscillator starts from the kick within about 3 ns, and the
+# amplitude regulator of vco_core (its OTA output gc starts at its top, the tail at its largest)
+# brings the swing to its target within about 16 ns at the slow corner cold, the slowest
+START = 20e-9
 # Windows (length, settle): a unit of a bank that turns off lets its plates rise to vdd through
 # its pull-ups, with a time constant of about 1.5 ns (coarse) or 1 ns (fine), so a new code gets a
 # longer settle than a new vtune (the amplitude settles in under 1 ns).
 BAND_WINDOW = (5.8e-9, 4.0e-9)
 TUNE_WINDOW = (2.8e-9, 1.0e-9)
 FINE_WINDOW = (5.0e-9, 3.0e-9)
+# Supply pushing: two windows at the end of deck 2, on the band nearest 3.645 GHz at 0.6 V (fine 8),
+# with the VCO's supply (the bench's vddv source) PUSH_DV above and then below the corner's vdd; the
+# regulator resettles after each step (its loop settles within about 5 ns), so each window settles longer
+PUSH_DV = 0.02
+PUSH_WINDOW = (8.0e-9, 5.0e-9)
 EDGE = 30e-12          # band and fine bit edges
 CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf")
 # Operating points: each deck runs after its start run (model/blocks.py run_started: the circuit
@@ -87,8 +95,11 @@ def timeline(settings):
 
 
 def deck(header, netlist, settings, vdd, vt_edge=50e-12):
-    """A transient deck; settings lists (band, fine, vtune, length, settle) for each window, in order."""
+    """A transient deck; settings lists (band, fine, vtune, length, settle) for each window, in order,
+    with an optional sixth item: the VCO's supply offset (V) from vdd in that window (0 if absent)."""
     starts, stop = timeline(settings)
+    dv = [s[5] if len(s) > 5 else 0.0 for s in settings]
+    vddv = f"vddv vdd 0 {pwl(steps([vdd + d for d in dv], starts, EDGE))}" if any(dv) else "vddv vdd 0 {vdd}"
     bits = {}
     for name, width, index in (("b", 5, 0), ("f", 4, 1)):
         for k in range(width):
@@ -96,7 +107,7 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
     vt = steps([s[2] for s in settings], starts, vt_edge)
     lines = [f"* vco bench deck: {len(settings)} windows, {stop * 1e9:g} ns",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
-             "vddv vdd 0 {vdd}", "vddb vddb 0 {vdd}",
+             vddv, "vddb vddb 0 {vdd}",
              "* bias: the bench's 100 uA into the bias cell's diode device, as the bias cell makes vbtail",
              "ib vddb vbtail 100u", "xdiode vbtail vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1",
              f"vt vtune 0 {pwl(vt)}"]
@@ -115,13 +126,21 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
     return "\n".join(lines) + "\n"
 
 
-STRESS_BANDS = (31, 0)
+# the highest and lowest bands and a middle one (the regulated swing differs a little from band to
+# band, and the banks' off plates differ), both ends of the fine bank
+STRESS_BANDS = (31, 16, 0)
 STRESS_FINE = (15, 0)
-# the window's ends, the bench's ends and a low vtune that the pump can reach in acquisition, in
-# order, so that each step is short; vtune moves at 1 V/ns (a 0.6 V step in 50 ps once stopped a run
-# at the fast corner cold with "timestep too small" at the step's end)
-STRESS_VTUNE = (0.1, 0.3, 0.35, 0.85, 0.9)
+# 0.1 to 1.1 V, the whole range the pump can take vtune to while the loop acquires, in order, so that
+# each step is short; vtune moves at 0.6 V/ns (a 0.6 V step in 50 ps once stopped a run at the fast
+# corner cold with "timestep too small" at the step's end)
+STRESS_VTUNE = (0.1, 0.3, 0.6, 0.9, 1.1)
 STRESS_VT_EDGE = 0.5e-9
+# the stress deck's windows (length, settle): longer settles than the bench's, so that the amplitude
+# regulator has settled (within a few mV) after a band change of up to 31 codes, a fine change and a
+# vtune step of up to 0.3 V, and the figures are the settled ones
+STRESS_BAND_WINDOW = (10.0e-9, 8.0e-9)
+STRESS_FINE_WINDOW = (7.0e-9, 5.0e-9)
+STRESS_TUNE_WINDOW = (5.0e-9, 3.0e-9)
 TOP = "xvco outp outn vtune b4 b3 b2 b1 b0 f3 f2 f1 f0 vbtail vdd 0 vco"
 
 
@@ -133,7 +152,8 @@ def stress_settings(bands=STRESS_BANDS, fines=STRESS_FINE, vtunes=STRESS_VTUNE):
             order = list(vtunes) if k % 2 == 0 else list(reversed(vtunes))
             k += 1
             for i, v in enumerate(order):
-                window = BAND_WINDOW if (i == 0 and j == 0) else FINE_WINDOW if i == 0 else TUNE_WINDOW
+                window = (STRESS_BAND_WINDOW if (i == 0 and j == 0) else STRESS_FINE_WINDOW if i == 0
+                          else STRESS_TUNE_WINDOW)
                 out.append((band, fine, v) + window)
     return out
 
@@ -300,11 +320,13 @@ def main():
 
         s2 = [(best, FINE_MID, 0.5) + TUNE_WINDOW, (best, FINE_MID, 0.7) + TUNE_WINDOW]
         s2 += [(best, c, VT_MID) + FINE_WINDOW for c in range(16)]
+        s2 += [(best, FINE_MID, VT_MID) + PUSH_WINDOW + (PUSH_DV,), (best, FINE_MID, VT_MID) + PUSH_WINDOW + (-PUSH_DV,)]
         stop2 = timeline(s2)[1]
         wave2, sec2 = run(rundir, "vco_fine", deck(header, netlist, s2, vdd), env)
         w2 = windows(wave2, s2)
         kvco = vm.gain_mhz_per_v(w2[0]["f"], w2[1]["f"], 0.5, 0.7)
-        fine = [w["f"] for w in w2[2:]]
+        fine = [w["f"] for w in w2[2:18]]
+        pushing = vm.gain_mhz_per_v(w2[19]["f"], w2[18]["f"], vdd - PUSH_DV, vdd + PUSH_DV)
         fine_unit = vm.fine_unit_max_pct(fine)
         itail = w2[FINE_MID + 2]["isup"] * 1e3
     except vm.MeasureError as err:
@@ -329,6 +351,7 @@ def main():
     print(f"coarse_span_pct = {figures['coarse_span_pct']:.3f}")
     print(f"kvco_mhz_per_v = {kvco:.2f}")
     print(f"itail_ma = {itail:.3f}")
+    print(f"pushing_mhz_per_v = {pushing:.2f}")
 
 
 if __name__ == "__main__":
