@@ -12,7 +12,10 @@ window whose first part lets the amplitude settle and whose rest is measured fro
 zero crossings of v(outp)-v(outn) (trap, max step 5 ps, more than 50 steps a cycle).
 
 Deck 1: every coarse band at vtune 0.3, 0.6 and 0.9 V (fine 8). Deck 2: at the band whose
-0.6 V frequency is nearest 3.645 GHz, vtune 0.5 and 0.7 V (gain) and all 16 fine codes at 0.6 V.
+0.6 V frequency is nearest 3.645 GHz, vtune 0.5 and 0.7 V (gain), all 16 fine codes at 0.6 V, then fine
+8 at 0.6 V with the VCO's supply (the bench's vddv) 20 mV above and then 20 mV below vdd: the supply
+pushing, printed as pushing_mhz_per_v (a figure, not a row). The first window starts 20 ns after the
+kick, once vco_core's amplitude regulator has settled from its start (its tail starts at its largest).
 The decks run one after the other, one ngspice process at a time, each after its start run (its
 operating point is the Newton solution from the start run's state: model/blocks.py run_started). Any
 failed run or measurement, a singular matrix or an operating point fallback to gmin or source
@@ -21,8 +24,10 @@ stepping ends the bench with a non-zero exit and no figures.
     python3 benches/vco.py --stress --corner fast --temp 105 --dir RUNDIR   design use only
 
 The stress mode measures the devices' voltages instead (no rows): one deck with the tail from the
-bias cell itself (pd low), as in the loop, on bands 31 and 0, fine codes 15 and 0 and vtune 0.1, 0.3,
-0.35, 0.85 and 0.9 V, saving every node of every kit device (tools/vco_stress.py lists them from the
+bias cell itself (pd low), as in the loop, on bands 31, 16 and 0, fine codes 15 and 0 and vtune 0.1,
+0.3, 0.6, 0.9 and 1.1 V (the whole range the pump can take it to), each window settling longer than the
+bench's (STRESS_*_WINDOW: the regulated swing settled after a band change of up to 31 codes), saving
+every node of every kit device (tools/vco_stress.py lists them from the
 netlists). RUNDIR/vco_stress.csv gives each device class's largest drain-source, gate-source,
 gate-drain, gate-bulk, drain-bulk and source-bulk voltage (and each MIM's) over the windows' settled
 parts, with the device and setting; RUNDIR/vco_swing.csv gives the tank's swing about its mean.

@@ -1,4 +1,27 @@
-# VCO: device voltages beyond the kit's rating at the fast corner (not yet within it)
+# VCO: device voltages beyond the kit's rating at the fast corner (now within the SOA limits)
+
+**Now built (commit fcd7f76):** vco_core regulates the tank's swing. Its tail is 48 bias units (MTL,
+on vbtail) under a control device MTC whose gate gc an OTA drives; the OTA compares pk, a peak
+detector on the tank (two weak-inversion followers onto ph) less a rhigh drop carrying a bias-cell
+current, with pr, a replica follower at vdd at 8 times the followers' current density. The
+thresholds cancel, the rhigh drop with its bias current is nearly flat over temperature, and the
+density step takes out the detector's rectifier shortfall as it grows with temperature. The limits
+are now the kit model cards' SOA limits, 1.6 V on each of VGS, VGD, VGB, VDS, VDB and VSB (the SWSOA
+parameters VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp). The stress mode now
+covers vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V and bands 31, 16 and 0, each window settled (`python3
+benches/vco.py --stress --corner C --temp T --dir DIR` at commit fcd7f76, every corner at -40 and
+105 C and typical at 27 C, the coil with its resistance's temperature coefficient; transistors
+(schematic)): single-side swing 0.24 to 0.34 V everywhere (fast 0.275 to 0.306 V at both ends, slow
+0.255 to 0.309 V, typical 0.238 to 0.337 V); worst device voltages 1.562 V (the pair's drains and the
+varactor's and followers' gates against vss, fast, 105 C, band 31, vtune 0.9 V), an off coarse-bank
+switch 1.504 V, the fine bank 1.425 V, the varactor 1.443 V above vtune 0.1 V: every transistor at
+least 38 mV under 1.6 V. The vco bench's rows are met at fast and slow at -40 and 105 C (fmin 3.48904
+GHz at most (fast, -40 C), fmax 3.70265 GHz at least (slow, 105 C), coarse step 0.4617% at most, fine unit 0.0565% at most;
+`python3 benches/vco.py --corner C --temp T --dir DIR` at commit fcd7f76); the coarse bank's fixed
+capacitor is 24.6u for the detector's gate load (notes/vco-regulator-detector-load.md). The model's
+tuning curves over the flatter low-swing shape are another designer's work (a monotone interpolant);
+the design failures met on the way have their notes (notes/vco-regulator-*.md). What follows is the
+history.
 
 **Seen:** the stress mode of the vco bench (`python3 benches/vco.py --stress`, tail from the bias
 cell, buf loaded as in the vco bench, bands 31 and 0, fine codes 15 and 0, vtune 0.1 to 0.9 V; the
