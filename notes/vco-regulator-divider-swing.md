@@ -1,0 +1,28 @@
+# VCO regulator: the divider misses 3.9 GHz at the slow corner at the regulated swing
+
+**Seen:** with vco_core's amplitude regulator (commit fcd7f76), the VCO's settled single-side swing on
+band 31 at vtune 0.9 V is 0.276 to 0.291 V at the slow corner, 105 C, and 0.288 to 0.299 V at -40 C
+(fine 0 and 15; stress mode of benches/vco.py, `python3 benches/vco.py --stress --corner slow --temp T
+--dir DIR` at commit fcd7f76, transistors (schematic)), against 0.422 and 0.338 V with the former fixed
+tail. The div bench driven at that swing (`python3 benches/div.py slow DIR T SCALE`, SCALE 0.65 at
+105 C and 0.85 at -40 C, at commit fcd7f76) divides right only to 3.45 GHz at 105 C (3.6 GHz fails on
+the retiming window of notes/div-retiming-window.md, 3.9 GHz fails) and to 3.6 GHz at -40 C; at SCALE
+0.75 at 105 C (0.317 V) and 1.0 at -40 C (0.338 V) it passes 3.9 GHz (the same bench, same commit).
+buf's duty stays within 49.1 to 49.6% at both ends of the output range there (`python3 benches/buf.py
+slow DIR T`, and a design run of the same bench with its START at 30 ns so that the regulator has
+settled, at commit fcd7f76).
+
+**Cause:** the regulator's target does not depend on vdd (the replica follows vdd, the detector rides
+on the tank about vdd), so it gives the slow corner (1.14 V) the same swing as the fast corner (1.26 V),
+where the pair's drain-bulk limit of 1.6 V (vdd plus the swing) leaves no more than about 0.32 V. The
+divider at the slow corner needs about 0.32 to 0.34 V a side at its input buffer to reach 3.9 GHz,
+which the slow corner's own limit (1.6 V - 1.14 V) would allow.
+
+**Fix (not built):** a target that falls with vdd, i.e. a regulator of the tank's absolute peak
+(vdd + A, about 1.56 V at every corner) against a vss-referenced reference whose temperature
+coefficient matches the detector's follower (a PTAT drop of about 1 V, e.g. a bias-cell current in
+rppd and rhigh in series) or a follower reference that cancels it; it needs its own design runs at
+every corner. Under sign-off the div bench still drives the divider at its SWING table's former
+swings (0.338 and 0.422 V), so its divider_speed row does not see this; and `python3 benches/div.py
+--vco-swing`, which measures from 8 ns, reads the regulator's start-up instead of its settled swing
+(0.429 V at -40 C and 0.394 V at 105 C at commit fcd7f76). Open.
