@@ -71,6 +71,9 @@ Limits met with less margin: ME, the OTA's tail, has only 58 mV across it at the
 (pr is lowest there, 0.50 V), so it runs in triode and the OTA's gain is lower there; the regulation
 still holds (the figures above). A wider pair (10u) lifted it to 0.10 V but made the start-up ring
 (+-200 ppm with an 8 ns period up to 30 ns; design runs), so it is not used.
+Not met: the target does not fall with vdd, so the slow corner (1.14 V) gets the fast corner's swing;
+on band 31 at vtune 0.9 V that is 0.28 to 0.30 V there, under the 0.32 to 0.34 V at which the div
+bench's divider still reaches 3.9 GHz at the slow corner (notes/vco-regulator-divider-swing.md).
 Drawn as the pair works, on the left: M1 (left) and M2 (right) mirrored about the centre line, each
 drain up to its output (outp left, outn right), each gate crossed to the other side's drain, the
 sources joined on the centre line at tail, MTC upright below them with CW1 beside it and MTL under

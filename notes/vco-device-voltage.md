@@ -18,7 +18,9 @@ switch 1.504 V, the fine bank 1.425 V, the varactor 1.443 V above vtune 0.1 V: e
 least 38 mV under 1.6 V. The vco bench's rows are met at fast and slow at -40 and 105 C (fmin 3.48904
 GHz at most (fast, -40 C), fmax 3.70265 GHz at least (slow, 105 C), coarse step 0.4617% at most, fine unit 0.0565% at most;
 `python3 benches/vco.py --corner C --temp T --dir DIR` at commit fcd7f76); the coarse bank's fixed
-capacitor is 24.6u for the detector's gate load (notes/vco-regulator-detector-load.md). The model's
+capacitor is 24.6u for the detector's gate load (notes/vco-regulator-detector-load.md). Not met:
+at the slow corner the regulated swing is under what the divider needs to reach 3.9 GHz, since the
+target does not fall with vdd (notes/vco-regulator-divider-swing.md). The model's
 tuning curves over the flatter low-swing shape are another designer's work (a monotone interpolant);
 the design failures met on the way have their notes (notes/vco-regulator-*.md). What follows is the
 history.
