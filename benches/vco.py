@@ -31,6 +31,11 @@ every node of every kit device (tools/vco_stress.py lists them from the
 netlists). RUNDIR/vco_stress.csv gives each device class's largest drain-source, gate-source,
 gate-drain, gate-bulk, drain-bulk and source-bulk voltage (and each MIM's) over the windows' settled
 parts, with the device and setting; RUNDIR/vco_swing.csv gives the tank's swing about its mean.
+
+Run times (transistors, schematic, four runs side by side, at commit fcd7f76; each deck's own time,
+its start run not counted): deck 1 151 to 167 s (384.8 ns), deck 2 39 to 73 s (121.6 ns) at fast and slow,
+-40 and 105 C, and typical, -40 and 105 C (`python3 benches/vco.py --corner C --temp T --dir DIR`); the
+stress deck 88 to 129 s (30 windows, 191 ns; `python3 benches/vco.py --stress --corner C --temp T --dir DIR`).
 """
 import argparse
 import os
