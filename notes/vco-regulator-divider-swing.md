@@ -18,11 +18,14 @@ where the pair's drain-bulk limit of 1.6 V (vdd plus the swing) leaves no more t
 divider at the slow corner needs about 0.32 to 0.34 V a side at its input buffer to reach 3.9 GHz,
 which the slow corner's own limit (1.6 V - 1.14 V) would allow.
 
-**Fix (not built):** a target that falls with vdd, i.e. a regulator of the tank's absolute peak
-(vdd + A, about 1.56 V at every corner) against a vss-referenced reference whose temperature
-coefficient matches the detector's follower (a PTAT drop of about 1 V, e.g. a bias-cell current in
-rppd and rhigh in series) or a follower reference that cancels it; it needs its own design runs at
-every corner. Under sign-off the div bench still drives the divider at its SWING table's former
+**Fix (not built):** a target that falls with vdd, by about 0.4 V/V: then the fast corner keeps
+about 0.30 V and the slow corner gets about 0.35 V. Weighed by estimate, not simulated: take pr from a
+divider (ratio about 0.4, rhigh of some 100 kohm) between the replica's output and a vss-referenced
+node that rises with temperature as the followers' Vgs falls (a bias-cell current mirrored by pmos into
+about 0.5 V of rppd, which rises by about 0.27%/K against rhigh's flat drop), so that the threshold and
+its temperature coefficient still cancel; it needs its own design runs at every corner, and a look at
+the divider resistors' noise on pr.
+Under sign-off the div bench still drives the divider at its SWING table's former
 swings (0.338 and 0.422 V), so its divider_speed row does not see this; and `python3 benches/div.py
 --vco-swing`, which measures from 8 ns, reads the regulator's start-up instead of its settled swing
 (0.429 V at -40 C and 0.394 V at 105 C at commit fcd7f76). Open.
