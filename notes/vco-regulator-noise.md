@@ -1,0 +1,32 @@
+# VCO regulator: its own low-frequency noise reaches the frequency (measured roughly; open)
+
+**Seen:** tools/vco_noise.py stops on the regulated vco_core: with its SETTLE_S of 8 ns the kicks'
+schedule is made from a frequency still moving with the regulator's start-up ("the kicks leave a gap
+of 2.370 rad in the cycle"), and with SETTLE_S at 40 ns it stops on the regulator's MIMs ("noise entry
+of xcore.xcgc.r1: not a device of the VCO's classes": NOISY_CELLS has no class for vco_core's non-MOS
+devices). With both changed in a copy of the tool (SETTLE_S 40 ns, vco_core's other devices classed
+vco.tail; `python3 tools/vco_noise.py slow DIR --band 27 --vtune 0.537 --fine 8` on that copy at
+commit fcd7f76, 549 s on two processes) it gave vco.tail flicker c3 3.8e9 rad2 Hz2 through the ISF,
+L = -57 dBc/Hz at 100 kHz and -87 dBc/Hz at 1 MHz, against -100 and -120 dBc/Hz for the pair; kvbtail
+96.6 MHz/V, kvdda -90.5 MHz/V (model estimates from .noise and simulated sensitivities).
+
+A second, rough estimate (design runs, at the slow corner, 105 C, on the cells of commit fcd7f76):
+the frequency moves by 79 MHz per volt of offset between pk and pr (a 2 mV source in series with MB's
+gate, both signs, band 27, fine 8, vtune 0.537 V, the stress deck's bias-cell tail), and the
+regulator's noise referred to that point is 230 nV/rtHz at 100 kHz and 99 nV/rtHz at 1 MHz (.noise of
+vco_core with the bias cell at a DC point where gc sits at 0.75 V, the tank nets held at vdd + 0.18 V):
+L about -78 dBc/Hz at 100 kHz and -105 dBc/Hz at 1 MHz. No one device dominates: sixteen times the area
+of MA/MB, MR, MF, MFS/MRS or MPA/MPB, an ideal RD or an ideal vbtail each took 1 to 117 nV (in
+quadrature) off the 230 nV.
+
+**Cause:** a regulated swing follows its reference, so the reference's and the detector's
+low-frequency noise (the small devices MR, MF1/MF2, MFS, MRS, the OTA, the rhigh drop and the bias
+current through it) becomes amplitude noise, and the varactor's amplitude-to-frequency conversion (about
+53 MHz per volt of single-side swing here) turns it into frequency noise; the forced-state decks of
+vco_noise.py hold gc and the other regulator nodes open at low frequency, with the regulator's loop
+frozen, so they overstate it (the OTA's open-loop gain is in their transfer).
+
+**Fix (not built):** larger devices throughout the reference path (all of them, since none dominates)
+and a look at a slower regulator in the band where the loop does not suppress the VCO; tools/vco_noise.py
+needs SETTLE_S of about 40 ns and a class for vco_core's MIMs and resistors, and a way to carry the
+regulator's closed loop. Open.
