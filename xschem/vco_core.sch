@@ -74,6 +74,9 @@ still holds (the figures above). A wider pair (10u) lifted it to 0.10 V but made
 Not met: the target does not fall with vdd, so the slow corner (1.14 V) gets the fast corner's swing;
 on band 31 at vtune 0.9 V that is 0.28 to 0.30 V there, under the 0.32 to 0.34 V at which the div
 bench's divider still reaches 3.9 GHz at the slow corner (notes/vco-regulator-divider-swing.md).
+Open: a regulated swing follows its reference, so the reference path's low-frequency noise becomes
+frequency noise (a rough estimate at the slow corner, 105 C: about -78 dBc/Hz at 100 kHz and -105 dBc/Hz
+at 1 MHz, against -100 and -120 dBc/Hz for the pair; notes/vco-regulator-noise.md).
 Drawn as the pair works, on the left: M1 (left) and M2 (right) mirrored about the centre line, each
 drain up to its output (outp left, outn right), each gate crossed to the other side's drain, the
 sources joined on the centre line at tail, MTC upright below them with CW1 beside it and MTL under

@@ -20,7 +20,8 @@ GHz at most (fast, -40 C), fmax 3.70265 GHz at least (slow, 105 C), coarse step 
 `python3 benches/vco.py --corner C --temp T --dir DIR` at commit fcd7f76); the coarse bank's fixed
 capacitor is 24.6u for the detector's gate load (notes/vco-regulator-detector-load.md). Not met:
 at the slow corner the regulated swing is under what the divider needs to reach 3.9 GHz, since the
-target does not fall with vdd (notes/vco-regulator-divider-swing.md). The model's
+target does not fall with vdd (notes/vco-regulator-divider-swing.md). Open: the regulator's own
+low-frequency noise reaches the frequency (notes/vco-regulator-noise.md). The model's
 tuning curves over the flatter low-swing shape are another designer's work (a monotone interpolant);
 the design failures met on the way have their notes (notes/vco-regulator-*.md). What follows is the
 history.
