@@ -8,9 +8,10 @@ tail. The div bench driven at that swing (`python3 benches/div.py slow DIR T SCA
 105 C and 0.85 at -40 C, at commit fcd7f76) divides right only to 3.45 GHz at 105 C (3.6 GHz fails on
 the retiming window of notes/div-retiming-window.md, 3.9 GHz fails) and to 3.6 GHz at -40 C; at SCALE
 0.75 at 105 C (0.317 V) and 1.0 at -40 C (0.338 V) it passes 3.9 GHz (the same bench, same commit).
-buf's duty stays within 49.1 to 49.6% at both ends of the output range there (`python3 benches/buf.py
-slow DIR T`, and a design run of the same bench with its START at 30 ns so that the regulator has
-settled, at commit fcd7f76).
+buf's duty stays inside 45 to 55%: the buf bench's worst 48.21% at -40 C and 48.49% at 105 C
+(`python3 benches/buf.py slow DIR T` at commit fcd7f76; its START of 8 ns lies inside the regulator's
+start-up, where the swing is still larger than settled), and 49.08 to 49.55% in a design run of the
+same bench with its START at 30 ns, once the regulator has settled (same commit).
 
 **Cause:** the regulator's target does not depend on vdd (the replica follows vdd, the detector rides
 on the tank about vdd), so it gives the slow corner (1.14 V) the same swing as the fast corner (1.26 V),
