@@ -16,7 +16,8 @@ same bench with its START at 30 ns, once the regulator has settled (same commit)
 **Cause:** the regulator's target does not depend on vdd (the replica follows vdd, the detector rides
 on the tank about vdd), so it gives the slow corner (1.14 V) the same swing as the fast corner (1.26 V),
 where the pair's drain-bulk limit of 1.6 V (vdd plus the swing) leaves no more than about 0.32 V. The
-divider at the slow corner needs about 0.32 to 0.34 V a side at its input buffer to reach 3.9 GHz,
+divider at the slow corner needs more than 0.274 V (at most 0.317 V) a side at 105 C and more than
+0.287 V (at most 0.338 V) at -40 C at its input buffer to reach 3.9 GHz,
 which the slow corner's own limit (1.6 V - 1.14 V) would allow.
 
 **Fix (not built):** a target that falls with vdd, by about 0.4 V/V: then the fast corner keeps
