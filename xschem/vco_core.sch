@@ -72,8 +72,8 @@ Limits met with less margin: ME, the OTA's tail, has only 58 mV across it at the
 still holds (the figures above). A wider pair (10u) lifted it to 0.10 V but made the start-up ring
 (+-200 ppm with an 8 ns period up to 30 ns; design runs), so it is not used.
 Not met: the target does not fall with vdd, so the slow corner (1.14 V) gets the fast corner's swing;
-on band 31 at vtune 0.9 V that is 0.28 to 0.30 V there, where the div bench's divider
-fails 3.9 GHz at the slow corner (it passes at 0.317 V, 105 C, and 0.338 V, -40 C) (notes/vco-regulator-divider-swing.md).
+on band 31 at vtune 0.9 V that is 0.28 to 0.30 V there, where the div bench's divider fails 3.9 GHz
+at the slow corner (it passes at 0.317 V, 105 C, and 0.338 V, -40 C; notes/vco-regulator-divider-swing.md).
 Open: a regulated swing follows its reference, so the reference path's low-frequency noise becomes
 frequency noise (a rough estimate at the slow corner, 105 C: about -78 dBc/Hz at 100 kHz and -105 dBc/Hz
 at 1 MHz, against -100 and -120 dBc/Hz for the pair; notes/vco-regulator-noise.md).
