@@ -14,8 +14,7 @@ zero crossings of v(outp)-v(outn) (trap, max step 5 ps, more than 50 steps a cyc
 Deck 1: every coarse band at vtune 0.3, 0.6 and 0.9 V (fine 8). Deck 2: at the band whose
 0.6 V frequency is nearest 3.645 GHz, vtune 0.5 and 0.7 V (gain), all 16 fine codes at 0.6 V, then fine
 8 at 0.6 V with the VCO's supply (the bench's vddv) 20 mV above and then 20 mV below vdd: the supply
-pushing, printed as pushing_mhz_per_v (a figure, not a row). The first window starts 20 ns after the
-kick, once vco_core's amplitude regulator has settled from its start (its tail starts at its largest).
+pushing, printed as pushing_mhz_per_v (a figure, not a row).
 The decks run one after the other, one ngspice process at a time, each after its start run (its
 operating point is the Newton solution from the start run's state: model/blocks.py run_started). Any
 failed run or measurement, a singular matrix or an operating point fallback to gmin or source
@@ -26,7 +25,7 @@ stepping ends the bench with a non-zero exit and no figures.
 The stress mode measures the devices' voltages instead (no rows): one deck with the tail from the
 bias cell itself (pd low), as in the loop, on bands 31, 16 and 0, fine codes 15 and 0 and vtune 0.1,
 0.3, 0.6, 0.9 and 1.1 V (the whole range the pump can take it to), each window settling longer than the
-bench's (STRESS_*_WINDOW: the regulated swing settled after a band change of up to 31 codes), saving
+bench's (STRESS_*_WINDOW, so that the figures are the settled ones after a band change of up to 31 codes), saving
 every node of every kit device (tools/vco_stress.py lists them from the
 netlists). RUNDIR/vco_stress.csv gives each device class's largest drain-source, gate-source,
 gate-drain, gate-bulk, drain-bulk and source-bulk voltage (and each MIM's) over the windows' settled
@@ -53,10 +52,7 @@ import blocks  # noqa: E402
 VT_LOW, VT_MID, VT_HIGH = 0.3, 0.6, 0.9
 FINE_MID = 8
 TARGET = 3.645e9
-# start-up before the first window: the oscillator starts from the kick within about 3 ns, and the
-# amplitude regulator of vco_core (its OTA output gc starts at its top, the tail at its largest)
-# brings the swing to its target within about 16 ns at the slow corner cold, the slowest
-START = 20e-9
+START = 4e-9           # start-up before the first window
 # Windows (length, settle): a unit of a bank that turns off lets its plates rise to vdd through
 # its pull-ups, with a time constant of about 1.5 ns (coarse) or 1 ns (fine), so a new code gets a
 # longer settle than a new vtune (the amplitude settles in under 1 ns).
@@ -64,10 +60,10 @@ BAND_WINDOW = (5.8e-9, 4.0e-9)
 TUNE_WINDOW = (2.8e-9, 1.0e-9)
 FINE_WINDOW = (5.0e-9, 3.0e-9)
 # Supply pushing: two windows at the end of deck 2, on the band nearest 3.645 GHz at 0.6 V (fine 8),
-# with the VCO's supply (the bench's vddv source) PUSH_DV above and then below the corner's vdd; the
-# regulator resettles after each step (its loop settles within about 5 ns), so each window settles longer
+# with the VCO's supply (the bench's vddv source) PUSH_DV above and then below the corner's vdd; each
+# window settles as a band change's does (the bank plates follow the supply through their pull-ups)
 PUSH_DV = 0.02
-PUSH_WINDOW = (8.0e-9, 5.0e-9)
+PUSH_WINDOW = (5.8e-9, 4.0e-9)
 EDGE = 30e-12          # band and fine bit edges
 CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf")
 # Operating points: each deck runs after its start run (model/blocks.py run_started: the circuit
@@ -136,8 +132,8 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
     return "\n".join(lines) + "\n"
 
 
-# the highest and lowest bands and a middle one (the regulated swing differs a little from band to
-# band, and the banks' off plates differ), both ends of the fine bank
+# the highest and lowest bands and a middle one (the swing differs from band to band, and the banks'
+# off plates differ), both ends of the fine bank
 STRESS_BANDS = (31, 16, 0)
 STRESS_FINE = (15, 0)
 # 0.1 to 1.1 V, the whole range the pump can take vtune to while the loop acquires, in order, so that
@@ -145,9 +141,9 @@ STRESS_FINE = (15, 0)
 # corner cold with "timestep too small" at the step's end)
 STRESS_VTUNE = (0.1, 0.3, 0.6, 0.9, 1.1)
 STRESS_VT_EDGE = 0.5e-9
-# the stress deck's windows (length, settle): longer settles than the bench's, so that the amplitude
-# regulator has settled (within a few mV) after a band change of up to 31 codes, a fine change and a
-# vtune step of up to 0.3 V, and the figures are the settled ones
+# the stress deck's windows (length, settle): longer settles than the bench's, so that the bank plates
+# and the swing have settled after a band change of up to 31 codes, a fine change and a vtune step of
+# up to 0.3 V, and the figures are the settled ones
 STRESS_BAND_WINDOW = (10.0e-9, 8.0e-9)
 STRESS_FINE_WINDOW = (7.0e-9, 5.0e-9)
 STRESS_TUNE_WINDOW = (5.0e-9, 3.0e-9)

@@ -1,9 +1,7 @@
 * vco: the UVULA-TICK LC VCO, the SPICE level above its five leaf cells.
 *
-* Topology: an NMOS cross-coupled pair (vco_core, 2 x 60 um / 0.13 um) with a tail that regulates
-* the tank's swing (vco_core: 48 copies of the bias cell's diode device on vbtail under a control device
-* driven by an OTA that compares a peak detector on the tank, less a rhigh drop, with a replica
-* follower at vdd; 0.24 to 0.34 V a side over the corners), on a tank made of:
+* Topology: an NMOS cross-coupled pair (vco_core, 2 x 60 um / 0.13 um) with an NMOS tail of
+* 40 copies of the bias cell's 100 uA diode device (vbtail), 4 mA, on a tank made of:
 *   coil          centre-tapped spiral, 1.5 nH differential pi model, Q = coil_q at 3.6 GHz at the corner's
 *                 own temperature, falling as it warms (aluminium's 3.53e-3 /K on its series resistance);
 *                 centre tap to vdd (the tank's common mode), substrate to vss
@@ -15,25 +13,18 @@
 *                 unit about 0.04%, middle code 8
 * Sizes: the 0.5% coarse step fixes the bank unit against the least tank capacitance, so the
 * 1.5 nH coil (top of its range) needs the least fixed capacitance and gives the most swing.
-* The outputs swing about vdd; an NMOS-only core with its tank at vdd takes its drains, the varactor's
-* gates and the detector's gates to vdd plus the single-side swing against vss, and an off bank switch's
-* plates to vdd plus about 0.7 of it against its 0 V gate. The kit's model cards for the thin-oxide
-* devices set SOA limits of 1.6 V on each of VGS, VGD, VGB, VDS, VDB and VSB (the SWSOA parameters
-* VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp), which at the fast corner's 1.26 V
-* leave the swing under 0.34 V: vco_core's regulator holds it at 0.24 to 0.34 V over every corner,
-* temperature, band, fine code and vtune. Worst over the cycle (stress mode of benches/vco.py: tail from
-* the bias cell, bands 31, 16 and 0, fine codes 15 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, each
-* window's settled part; `python3 benches/vco.py --stress --corner C --temp T --dir DIR` at commit
-* fcd7f76, every corner at -40 and 105 C and typical at 27 C; transistors (schematic)): the pair's
-* drains, the varactor's and the detector's gates 1.562 V against vss (fast, 105 C, band 31, fine 15,
-* vtune 0.9 V); an off coarse-bank switch 1.504 V (drain or source to bulk; 1.495 V gate to drain), an
-* off fine-bank switch 1.425 V, the varactor's gate 1.443 V above vtune 0.1 V (fast, -40 C), the banks'
-* inverters 1.283 V, the regulator's other devices under 0.91 V: every transistor at least 38 mV under
-* the 1.6 V limits. The MIMs at most 1.55 V against their 15 V breakdown (SG13G2 Process Specification,
-* Section 2.12). Single-side swing on bands 31 / 0 there: fast -40 C 0.285-0.295 / 0.283-0.291 V,
-* fast 105 C 0.282-0.306 / 0.275-0.294 V, slow -40 C 0.281-0.309 / 0.277-0.298 V, slow 105 C
-* 0.264-0.297 / 0.255-0.277 V, typical -40, 27 and 105 C 0.319-0.337, 0.238-0.261 and 0.280-0.314 V.
-* Each cell's text gives its own devices' figures; notes/vco-device-voltage.md has the history.
+* The outputs swing about vdd; an NMOS-only core with its tank at vdd takes its drains to vdd plus the
+* single-side amplitude, which follows the tail's current from the bias cell (band 31, vtune 0.9 V: 0.35 V
+* at slow, -40 C to 0.72 V at fast, 105 C). Worst over the cycle (stress mode of benches/vco.py: tail
+* from the bias cell, bands 31 and 0, fine codes 15 and 0, vtune 0.3 to 0.9 V and 0.1 V, where the pump
+* can take it while the loop acquires; every corner at -40 and 105 C;
+* transistors (schematic), on these cells): drains up to 1.97 V (vdd + 0.71 V) at fast, 105 C, band 31;
+* the pair's drain-source and gate-source 1.44 V and gate-drain 1.37 V there; an off coarse-bank switch
+* 1.755 V from gate to drain there (1.67 V at fast, -40 C), BEYOND the kit's 1.65 V gate rating for the
+* thin oxide (SG13G2 Process Specification, Sections 2.1 NMOS and 2.2 PMOS); an off fine-bank switch
+* 1.61 V; the varactor's gate 1.79 V above vtune at vtune 0.1 V (beyond the rating; 1.59 V at 0.3 V);
+* the MIMs at most 1.95 V against their 15 V breakdown (Section 2.12). Each cell's text gives its own
+* devices' figures; notes/vco-device-voltage.md has the cause and a fix tried and not kept.
 * Wire loads (kit parasitic corner parameter): 15 fF on each tank net, the strap of about
 * 300 um of wide top metal that joins coil, pair, varactor and both banks; 3 fF on vtune.
 .subckt vco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0] vbtail vdd vss

@@ -355,10 +355,7 @@ def test_plan_on_the_project_cells(tmp_path):
     assert forced[0] == "xcore__tail"
     assert {"xcoarse__x0", "xcoarse__y4", "xfine__x3"} <= set(forced) and not any("__on" in n for n in forced)
     assert plan.classes["xcore.xm1"] == plan.classes["xcore.xm2"] == "vco.pair"
-    # the tail (MTL under MTC) and the amplitude regulator's devices, none with a drain or source on
-    # the tank (the followers' gates are on it), are the tail class
-    assert plan.classes["xcore.xmtl"] == plan.classes["xcore.xmtc"] == "vco.tail"
-    assert plan.classes["xcore.xmf1"] == plan.classes["xcore.xma"] == "vco.tail"
+    assert plan.classes["xcore.xmt"] == "vco.tail"
     assert plan.classes["xvar.xmv1"] == "vco.varactor" and plan.classes["xcoarse.xms4"] == "vco.banks"
     assert vn.device_class(plan, "xbuf.xmn1p") == "vco.buf" and vn.device_class(plan, "xcl.r1") == "vco.coil"
     assert vn.device_class(plan, "rdum") is None

@@ -23,26 +23,22 @@ Unit (bit k holds m=2^k copies of every device, so the weights are exact multipl
     plate's junction capacitance falls as the plate rises); how long it takes is not measured in
     this project's runs.
   Off-state voltage: an off switch's plates follow the tank about vdd, so its drain and source rise
-    above its 0 V gate by vdd plus about 0.7 of the tank's single-side amplitude, which vco_core now
-    regulates (0.24 to 0.34 V a side). Worst over the cycle, against the 1.6 V SOA limits of the kit's
-    model cards (SWSOA parameters VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp;
-    stress mode of benches/vco.py: tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0,
-    vtune 0.1 to 1.1 V, each window's settled part; `python3 benches/vco.py --stress --corner C --temp T
-    --dir DIR` at commit fcd7f76, every corner at -40 and 105 C and typical at 27 C; transistors
-    (schematic)): MS drain or source to bulk 1.504 V and gate to drain 1.495 V at fast, 105 C (band 31,
-    fine 15, vtune 0.9 V), MDx/MDy drain-source 1.504 V, MUx/MUy gate-drain 1.495 V there; MIN/MIP
-    1.283 V (fast, -40 C). CA/CB 1.547 V and CF 0.67 V against the MIM's breakdown of at least 15 V
-    (SG13G2 Process Specification, Section 2.12).
+    above its 0 V gate by vdd plus about 0.7 of the tank's single-side amplitude. Worst over the cycle
+    (stress mode of benches/vco.py: tail from the bias cell, bands 31 and 0, fine codes 15 and 0,
+    vtune 0.3 to 0.9 V and 0.1 V, every corner at -40 and 105 C; transistors (schematic), on these cells):
+    MS, MDx/MDy, MUx/MUy gate-drain 1.755 V at fast, 105 C (band 31, vtune 0.9 V; 1.67 V at fast, -40 C),
+    BEYOND the kit's 1.65 V gate-source rating for the thin oxide (SG13G2 Process Specification, Sections
+    2.1 NMOS and 2.2 PMOS), by 0.1 V at the fast corner hot, where the tail's current and the coil's Q
+    give the largest swing (0.72 V a side); drain to bulk 1.77 V against the 12 V junction breakdown; MS
+    drain-source 1.16 V; MIN/MIP 1.32 V. CA/CB 1.87 V and CF 1.37 V against the MIM's breakdown of at
+    least 15 V (Section 2.12). Not yet brought within the rating (notes/vco-device-voltage.md).
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from band[k] to onk.
 Sizing: the LSB changes the tank by about 19 fF per side, 0.46% of frequency in the highest band
 at the typical corner, where a step is largest (a step is dC/2C and C is least there), so every
 step stays under 0.5% at every corner; 31 steps span about 12.5% of frequency at the middle vtune. A wider span at this step limit would need more than 32 codes.
-Fixed section CF: cap_cmim 24.6u x 24.6u (about 0.91 pF) between outp and outn, the tank capacitance
+Fixed section CF: cap_cmim 24.7u x 24.7u (about 0.92 pF) between outp and outn, the tank capacitance
 that the 0.5% step limit asks for besides the devices' own (the unit must stay under 1% of the
-least tank capacitance), and which sets the band centre with the 1.5 nH coil. 24.6u rather than the
-former 24.7u: vco_core's amplitude detector loads each tank side with its followers' gates (about
-10 fF a side), which took 0.2 to 0.4% off the frequencies, more than the 0.26% by which the top of the
-range at the slow corner, 105 C, cleared 3.69 GHz (notes/vco-regulator-detector-load.md).
+least tank capacitance), and which sets the band centre with the 1.5 nH coil.
 Drawn as a row of five bit slices, bit 0 on the left to bit 4 on the right, each slice drawn the same
 way: the code input band[k] enters on the slice's left into the inverter MIP/MIN (upright, vdd above,
 vss below), whose output onk runs up and down a short vertical line to the gates of the x stack
@@ -424,7 +420,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2830 -110 0 0 {name=MDX4 w=0.3u l=0.13u ng=1 m=16
 C {sg13g2_pr/sg13_lv_nmos.sym} 2830 190 0 0 {name=MDY4 w=0.3u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2830 -190 0 0 {name=MUX4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2830 110 0 0 {name=MUY4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CF model=cap_cmim w=24.6u l=24.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CF model=cap_cmim w=24.7u l=24.7u m=1 spiceprefix=X}
 C {lab_wire.sym} 2700 -40 0 0 {name=l_on4 sig_type=std_logic lab=on4}
 C {lab_wire.sym} 2980 -150 0 0 {name=l_x4 sig_type=std_logic lab=x4}
 C {lab_wire.sym} 2980 150 0 0 {name=l_y4 sig_type=std_logic lab=y4}
