@@ -65,6 +65,10 @@ FINE_WINDOW = (5.0e-9, 3.0e-9)
 PUSH_DV = 0.02
 PUSH_WINDOW = (5.8e-9, 4.0e-9)
 EDGE = 30e-12          # band and fine bit edges
+# vtune moves at 1 V/ns at most (0.3 V in 0.3 ns, inside a vtune window's 1 ns of settling): a 0.3 V
+# step in 50 ps stopped the bands deck at the slow corner, -40 C, where the coil's Q is highest
+# ("Timestep too small ... trouble with node vt#branch"), as a 0.6 V step had stopped the stress deck
+VT_SLEW = 1e9
 CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf")
 # Operating points: each deck runs after its start run (model/blocks.py run_started: the circuit
 # switched on from 0 V, its node voltages the Newton iteration's start); an error word, a singular
@@ -83,11 +87,13 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def steps(values, starts, edge):
-    """PWL points for a value that holds values[k] from starts[k] on."""
+def steps(values, starts, edge, slew=None):
+    """PWL points for a value that holds values[k] from starts[k] on; each change takes EDGE, or
+    |change| / SLEW where that is longer."""
     points = [(0.0, values[0])]
     for k in range(1, len(values)):
-        points += [(starts[k], values[k - 1]), (starts[k] + edge, values[k])]
+        e = edge if slew is None else max(edge, abs(values[k] - values[k - 1]) / slew)
+        points += [(starts[k], values[k - 1]), (starts[k] + e, values[k])]
     return points
 
 
@@ -110,7 +116,7 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
     for name, width, index in (("b", 5, 0), ("f", 4, 1)):
         for k in range(width):
             bits[f"{name}{k}"] = steps([vdd if (s[index] >> k) & 1 else 0.0 for s in settings], starts, EDGE)
-    vt = steps([s[2] for s in settings], starts, vt_edge)
+    vt = steps([s[2] for s in settings], starts, vt_edge, slew=VT_SLEW)
     lines = [f"* vco bench deck: {len(settings)} windows, {stop * 1e9:g} ns",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/vco.spice"}"',
              vddv, "vddb vddb 0 {vdd}",
