@@ -1,30 +1,42 @@
-# VCO: device voltages beyond the kit's rating at the fast corner (now within the SOA limits)
+# VCO: device voltages beyond the kit's limits at the fast corner and cold (not yet within them)
 
-**Now built (commit fcd7f76):** vco_core regulates the tank's swing. Its tail is 48 bias units (MTL,
-on vbtail) under a control device MTC whose gate gc an OTA drives; the OTA compares pk, a peak
-detector on the tank (two weak-inversion followers onto ph) less a rhigh drop carrying a bias-cell
-current, with pr, a replica follower at vdd at 8 times the followers' current density. The
-thresholds cancel, the rhigh drop with its bias current is nearly flat over temperature, and the
-density step takes out the detector's rectifier shortfall as it grows with temperature. The limits
-are now the kit model cards' SOA limits, 1.6 V on each of VGS, VGD, VGB, VDS, VDB and VSB (the SWSOA
-parameters VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp). The stress mode now
-covers vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V and bands 31, 16 and 0, each window settled (`python3
-benches/vco.py --stress --corner C --temp T --dir DIR` at commit fcd7f76, every corner at -40 and
-105 C and typical at 27 C, the coil with its resistance's temperature coefficient; transistors
-(schematic)): single-side swing 0.24 to 0.34 V everywhere (fast 0.275 to 0.306 V at both ends, slow
-0.255 to 0.309 V, typical 0.238 to 0.337 V); worst device voltages 1.562 V (the pair's drains and the
-varactor's and followers' gates against vss, fast, 105 C, band 31, vtune 0.9 V), an off coarse-bank
-switch 1.504 V, the fine bank 1.425 V, the varactor 1.443 V above vtune 0.1 V: every transistor at
-least 38 mV under 1.6 V. The vco bench's rows are met at fast and slow at -40 and 105 C (fmin 3.48904
-GHz at most (fast, -40 C), fmax 3.70265 GHz at least (slow, 105 C), coarse step 0.4617% at most, fine unit 0.0565% at most;
-`python3 benches/vco.py --corner C --temp T --dir DIR` at commit fcd7f76); the coarse bank's fixed
-capacitor is 24.6u for the detector's gate load (notes/vco-regulator-detector-load.md). Not met:
-at the slow corner the regulated swing is under what the divider needs to reach 3.9 GHz, since the
-target does not fall with vdd (notes/vco-regulator-divider-swing.md). Open: the regulator's own
-low-frequency noise reaches the frequency (notes/vco-regulator-noise.md). The model's
-tuning curves over the flatter low-swing shape are another designer's work (a monotone interpolant);
-the design failures met on the way have their notes (notes/vco-regulator-*.md). What follows is the
-history.
+**Where it stands (commit b526907):** the limits are the kit model cards' SOA limits, 1.6 V on each of
+VGS, VGD, VGB, VDS, VDB and VSB (the SWSOA parameters VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and
+sg13g2_lv_pmos_psp). The stress mode now covers vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V and bands 31, 16 and
+0, each window settled, on the coil whose resistance has its temperature coefficient (`python3
+benches/vco.py --stress --corner C --temp T --dir DIR` at commit b526907, every corner at -40 and 105 C
+and typical at 27 C; transistors (schematic)). With the fixed tail the single-side swing on band 31 is
+0.39 to 0.45 V at slow, 105 C and up to 0.59 V at typical, -40 C (0.58 V at fast, -40 C): the coil's Q
+rises cold (16.7 at slow, -40 C, 14.4 at typical, -40 C). Worst: the pair's drains and the varactor's
+gates 1.834 V against vss (fast, -40 C, band 31, vtune 1.1 V; 1.791 V typical, -40 C, 1.768 V fast,
+105 C, 1.686 V slow, -40 C, 1.682 V typical, 105 C, 1.657 V typical, 27 C, 1.581 V slow, 105 C); an off
+coarse-bank switch 1.690 V drain to bulk and 1.674 V gate-drain (fast, -40 C); the varactor 1.654 V
+from gate to vtune at vtune 0.1 V; the fine bank 1.565 V; the bank inverters 1.32 V; the tail 0.75 V;
+the MIMs 1.82 V at most.
+
+**Second fix tried, not kept (commit fcd7f76, since reverted):** a tail that regulates the swing: 48
+bias units (MTL) under a control device MTC whose gate gc an OTA drives, comparing pk (two
+weak-inversion followers onto ph, less a rhigh drop carrying a bias-cell current) with pr (a replica
+follower at vdd at 8 times the followers' current density), RZ and CGC from gc to vss. On the same
+stress runs (at commit fcd7f76) it held the single-side swing at 0.24 to 0.34 V everywhere and every
+transistor at 1.562 V or less (the pair's drains at fast, 105 C; an off coarse switch 1.504 V, the
+varactor 1.443 V above vtune 0.1 V), and the vco bench's rows were met at every corner at -40 and 105 C
+(fmin 3.48904 GHz at most, fmax 3.70265 GHz at least, coarse step 0.4617 % at most, fine unit 0.0565 %
+at most). Not kept, for three reasons each with its note:
+- the divider misses 3.9 GHz at the slow corner at the regulated swing (3.45 GHz at 105 C, 3.60 GHz at
+  -40 C): the target does not fall with vdd, so the slow corner (1.14 V) gets the fast corner's swing
+  (notes/vco-regulator-divider-swing.md);
+- the regulator's reference and detector put their low-frequency noise on the swing, and the varactor
+  turns it into frequency noise (a rough estimate of -78 dBc/Hz at 100 kHz and -105 dBc/Hz at 1 MHz
+  against -100 and -120 dBc/Hz for the pair; tools/vco_noise.py's frozen states hold the regulator's
+  loop open and gave -57 dBc/Hz at 100 kHz) (notes/vco-regulator-noise.md);
+- it settles in 20 to 40 ns from a start and about 5 ns after a band change, longer than the model's
+  VCO windows (model/blocks.py: 8 ns of start, 1.1 to 2.7 ns after a change), which would then read a
+  frequency still moving by 25 to 500 ppm.
+The design failures met on the way have their notes (notes/vco-regulator-*.md). What a next attempt
+needs: a target that falls with vdd by about 0.4 V/V, a reference path with far less flicker (or a
+regulator held still once the loop is locked), the model's VCO windows and the noise tool's settle
+lengthened for it. What follows is the history of the first attempt.
 
 **Seen:** the stress mode of the vco bench (`python3 benches/vco.py --stress`, tail from the bias
 cell, buf loaded as in the vco bench, bands 31 and 0, fine codes 15 and 0, vtune 0.1 to 0.9 V; the

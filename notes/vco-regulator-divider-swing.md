@@ -30,4 +30,6 @@ the divider resistors' noise on pr.
 Under sign-off the div bench still drives the divider at its SWING table's former
 swings (0.338 and 0.422 V), so its divider_speed row does not see this; and `python3 benches/div.py
 --vco-swing`, which measures from 8 ns, reads the regulator's start-up instead of its settled swing
-(0.429 V at -40 C and 0.394 V at 105 C at commit fcd7f76). Open.
+(0.429 V at -40 C and 0.394 V at 105 C at commit fcd7f76). Open; the regulated tail was not kept
+(notes/vco-device-voltage.md), and the SWING table now holds the fixed tail's swings measured again on
+the coil with its temperature coefficient.

@@ -29,4 +29,4 @@ frozen, so they overstate it (the OTA's open-loop gain is in their transfer).
 **Fix (not built):** larger devices throughout the reference path (all of them, since none dominates)
 and a look at a slower regulator in the band where the loop does not suppress the VCO; tools/vco_noise.py
 needs SETTLE_S of about 40 ns and a class for vco_core's MIMs and resistors, and a way to carry the
-regulator's closed loop. Open.
+regulator's closed loop. Open; the regulated tail was not kept (notes/vco-device-voltage.md).
