@@ -54,16 +54,14 @@ import blocks  # noqa: E402
 
 # (coarse band, vtune) at 3.51 GHz and at 3.69 GHz, at each corner and temperature
 # Written by tools/buf_points.py from the vco bench's tables at each corner and temperature
-# (`python3 benches/vco.py --corner C --temp T --dir DIR` on the tree of commit af9b65f, the coil's
-# resistance with its temperature coefficient; slow, -40 C with the vco bench's vtune slew limit of the
-# commit that wrote this, which the bands deck there needs).
+# (`python3 benches/vco.py --corner C --temp T`, runs vco_new/C.T on this buffer and the VCO).
 ENDS = {
-    ("typical", -40): ((11, 0.657), (24, 0.602)),
-    ("typical", 105): ((13, 0.584), (25, 0.619)),
-    ("slow", -40): ((20, 0.675), (31, 0.804)),
-    ("slow", 105): ((21, 0.619), (31, 0.811)),
-    ("fast", -40): ((0, 0.67), (15, 0.525)),
-    ("fast", 105): ((3, 0.588), (16, 0.67)),
+    ("typical", -40): ((12, 0.539), (24, 0.617)),
+    ("typical", 105): ((12, 0.593), (24, 0.676)),
+    ("slow", -40): ((21, 0.567), (31, 0.753)),
+    ("slow", 105): ((21, 0.62), (31, 0.811)),
+    ("fast", -40): ((0, 0.669), (15, 0.525)),
+    ("fast", 105): ((1, 0.568), (15, 0.591)),
 }
 FINE_MID = 8
 FMAX = 4.0e9                   # for the time step: 50 steps a cycle above the top of the range
@@ -84,8 +82,7 @@ def setup():
     """(header, netlist, rundir, vdd, corner, temp)."""
     if os.environ.get("SIGNOFF_HEADER"):
         try:
-            import sim
-            return (sim.signoff_header(), Path(os.environ["SIGNOFF_NETLIST"]),
+            return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                     Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                     os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
         except (KeyError, ValueError) as err:

@@ -53,19 +53,22 @@ import blocks  # noqa: E402
 # deck, about 8 ns; v(outn) agrees to 1 mV) on its highest coarse band (31) at the top of its tuning range
 # (vtune 0.9 V, the vco bench's VT_HIGH; fine code 8), so at the highest frequency the divider sees (the
 # frequency noted with each figure). Transistors, schematic: benches/buf.py's own deck (the real VCO with
-# its bias cell driving buf, the divider on clk) at band 31, vtune 0.9 V, each corner and temperature:
-# `python3 benches/div.py --vco-swing CORNER TEMP DIR` at all six points on the tree of commit af9b65f
-# (the coil's resistance with its temperature coefficient, so its Q is the corner's at the corner's own
-# temperature and falls as it warms; the figures before it were 0.474, 0.549, 0.338, 0.422, 0.550 and
-# 0.686 V in this order). The least is at the slow corner hot, where the coil's Q is the corner's 10.
+# its bias cell driving buf, the divider on clk) at band 31, vtune 0.9 V, each corner and temperature,
+# on commit 93fe14d's VCO, bias and buffer cells, run by a design script not kept in the repository at
+# each corner and temperature, on the tree of commit 1566576, where this was written (the same deck and
+# measure as `python3 benches/div.py --vco-swing CORNER TEMP`, which gave the same figure where rerun,
+# see notes/div-temperature-ends.md). Rerun with
+# `--vco-swing` at all six points on the cells of commit a976e41 (the present VCO and buffer, the bias cell
+# with its wider ladder and the same tail): the same six figures to the digits shown. The least is
+# at the slow corner cold; the divider also divides right at 80% of it there and at the fast corner hot.
 SWING_BAND, SWING_VTUNE = 31, 0.9
 SWING = {
-    ("typical", -40): 0.563,  # 3.831 GHz
-    ("typical", 105): 0.460,  # 3.823 GHz
-    ("slow", -40): 0.518,     # 3.711 GHz
+    ("typical", -40): 0.474,  # 3.842 GHz
+    ("typical", 105): 0.549,  # 3.818 GHz
+    ("slow", -40): 0.338,     # 3.716 GHz
     ("slow", 105): 0.422,     # 3.703 GHz
     ("fast", -40): 0.550,     # 3.972 GHz
-    ("fast", 105): 0.488,     # 3.949 GHz
+    ("fast", 105): 0.686,     # 3.936 GHz
 }
 RSRC = 75          # ohm per side
 PERIODS = 12       # fb periods: codes 3..13 and the period that judges code 13
@@ -135,8 +138,7 @@ def setup():
     """(header, netlist, rundir, vdd, corner, temp, scale) from sign-off's environment or from tools/sim.prepare."""
     if os.environ.get("SIGNOFF_HEADER"):
         try:
-            import sim
-            return (sim.signoff_header(), Path(os.environ["SIGNOFF_NETLIST"]),
+            return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                     Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                     os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), 1.0)
         except (KeyError, ValueError) as err:

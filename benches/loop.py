@@ -443,8 +443,7 @@ def setup(args):
             if key not in os.environ:
                 raise SystemExit(f"loop bench: {key} is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
-        import sim
-        return (sim.signoff_header(), Path(os.environ["SIGNOFF_NETLIST"]), folder,
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), folder,
                 os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
     import sim
     if not args.dir:

@@ -276,8 +276,7 @@ def setup(args):
             if key not in env:
                 fail(f"{key} is not set")
         rundir = Path(env["SIGNOFF_DIR"])
-        import sim
-        return sim.signoff_header(env), Path(env["SIGNOFF_NETLIST"]), rundir, float(env["SIGNOFF_VDD"]), env
+        return Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), rundir, float(env["SIGNOFF_VDD"]), env
     import sim
     if not args.dir:
         fail("outside signoff give --dir RUNDIR (a folder outside the project)")

@@ -2,8 +2,7 @@
 *
 * Topology: an NMOS cross-coupled pair (vco_core, 2 x 60 um / 0.13 um) with an NMOS tail of
 * 40 copies of the bias cell's 100 uA diode device (vbtail), 4 mA, on a tank made of:
-*   coil          centre-tapped spiral, 1.5 nH differential pi model, Q = coil_q at 3.6 GHz at the corner's
-*                 own temperature, falling as it warms (aluminium's 3.53e-3 /K on its series resistance);
+*   coil          centre-tapped spiral, 1.5 nH differential pi model, Q = coil_q at 3.6 GHz;
 *                 centre tap to vdd (the tank's common mode), substrate to vss
 *   varactor      sg13_lv_nmos rfmode=1 inversion-mode pair, drain/source on vtune:
 *                 higher vtune = less capacitance = higher frequency (about 100 MHz/V at 0.6 V)

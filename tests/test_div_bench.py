@@ -51,7 +51,7 @@ def test_swing_bad_input_fails():
 def test_drive_table_known_and_missing():
     assert div.swing("slow", -40) == div.SWING[("slow", -40)]
     assert div.swing("fast", 105.0) == div.SWING[("fast", 105)]
-    assert div.swing("slow", 105) < div.swing("typical", -40)          # the least and the largest: no keys swapped
+    assert div.swing("slow", -40) < div.swing("fast", 105)
     with pytest.raises(SystemExit):
         div.swing("slow", 27)
     with pytest.raises(SystemExit):

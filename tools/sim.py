@@ -36,32 +36,8 @@ def header(entry, temp=None):
     lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
     lines += [f".temp {entry['temp'] if temp is None else temp}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
-    lines += [coil_line(entry)]
     lines += [f'.include "{STDCELLS}"']
     return "\n".join(lines) + "\n"
-
-
-def coil_line(entry):
-    """The coil's reference temperature: the corner's coil_q holds at the corner's own temperature
-    (xschem/coil.sch scales its series resistance from there with the metal's temperature coefficient),
-    whatever temperature a run is made at."""
-    return f".param coil_tq={entry['temp']}"
-
-
-def signoff_header(environ=None):
-    """Sign-off's header ($SIGNOFF_HEADER) with the coil's reference temperature of the corner
-    ($SIGNOFF_CORNER) added, written to $SIGNOFF_DIR/header_coil.spice; returns that path. Sign-off's
-    header carries the corner's coil_q and the run's temperature, not the corner's own temperature."""
-    env = os.environ if environ is None else environ
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_DIR"):
-        if not env.get(key):
-            raise SystemExit(f"sim: {key} is not set")
-    text = Path(env["SIGNOFF_HEADER"]).read_text()
-    out = Path(env["SIGNOFF_DIR"]) / "header_coil.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text.rstrip("\n") + "\n* the coil's reference temperature: the corner's own (tools/sim.py coil_line)\n"
-                   + coil_line(corner(env["SIGNOFF_CORNER"])) + "\n")
-    return out
 
 
 def prepare(name, rundir, temp=None):

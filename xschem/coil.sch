@@ -8,18 +8,8 @@ T {coil: leaf cell; this xschem schematic is its source
 
 Centre-tapped spiral, differential inductance 1.5 nH, as a pi model.
 Topology: a - L1 (0.75 nH) - R1 - ct - R2 - L2 (0.75 nH) - b. ct goes to vdd in the vco level.
-Series R of each half = 2*pi*3.6 GHz*0.75 nH/coil_q at the corner's own temperature coil_tq, so the
-coil's Q at 3.6 GHz is the corner parameter coil_q there (11 typical at 27 C, 10 slow at 105 C, 12 fast
-at -40 C) with R about 1.54 ohm per half at Q 11. The coil is aluminium top metal, whose resistance
-rises with temperature: R1 and R2 carry tc1 = 3.53e-3 /K about 27 C, the coefficient of the kit's
-own model of its aluminium wiring (the Rparasitic subcircuit of the kit's ngspice resistor models,
-TC1 = 0.00353, TC2 = 0), with their 27 C value set so that R(coil_tq) gives coil_q. So Q falls as the
-coil warms: per corner at -40 / 27 / 105 C, typical 14.4 / 11 / 8.6, slow 16.7 / 12.8 / 10, fast
-12 / 9.2 / 7.2 (the resistance ratios 0.764 : 1 : 1.275 of the linear coefficient). The whole DC
-coefficient is used although at 3.6 GHz the skin depth in aluminium (about 1.4 um) is under half of
-TopMetal2's 3 um, where the AC resistance rises more slowly than the DC one: a bound, the lowest Q
-hot and the highest cold. coil_tq is the corner's temperature (tools/sim.py coil_line: the header
-that a bench includes carries it; a deck without it stops on an undefined parameter).
+Series R of each half = 2*pi*3.6 GHz*0.75 nH/coil_q, so the coil's Q at 3.6 GHz is the corner
+parameter coil_q (11 typical, 10 slow, 12 fast) with R about 1.54 ohm per half at Q 11.
 Oxide capacitance 30 fF from a and from b to an inner node, and a 250 ohm substrate resistance
 from each inner node to sub (vss): a coil of about 250 um outer size over a lightly doped substrate.
 Why 1.5 nH (the top of the 0.5-1.5 nH range): the 0.5% coarse step sets the bank's unit against
@@ -56,8 +46,8 @@ C {iopin.sym} 480 0 0 0 {name=p_b lab=b}
 C {iopin.sym} 40 -80 0 0 {name=p_ct lab=ct}
 C {iopin.sym} -480 260 0 1 {name=p_sub lab=sub}
 C {devices/ind.sym} -300 0 3 0 {name=L1 value=0.75n m=1}
-C {devices/res.sym} -150 0 3 0 {name=R1 value="\{2*3.14159265*3.6e9*0.75e-9/coil_q/(1+3.53e-3*(coil_tq-27))\} tc1=3.53e-3" m=1}
-C {devices/res.sym} 150 0 3 0 {name=R2 value="\{2*3.14159265*3.6e9*0.75e-9/coil_q/(1+3.53e-3*(coil_tq-27))\} tc1=3.53e-3" m=1}
+C {devices/res.sym} -150 0 3 0 {name=R1 value=\{2*3.14159265*3.6e9*0.75e-9/coil_q\} m=1}
+C {devices/res.sym} 150 0 3 0 {name=R2 value=\{2*3.14159265*3.6e9*0.75e-9/coil_q\} m=1}
 C {devices/ind.sym} 300 0 3 0 {name=L2 value=0.75n m=1}
 C {devices/capa.sym} -400 80 0 0 {name=C1 value=30f m=1}
 C {devices/res.sym} -400 200 0 0 {name=R3 value=250 m=1}

@@ -62,7 +62,7 @@ clk_fb domain to the divider; lock, lol, cal_fail, cal_done.
 | supply vdda, vddd | 1.14 to 1.26 V | 1.2 V typical, 1.14 V slow, 1.26 V fast |
 | temperature | -40 to 105 C | 27 C typical, 105 C slow, -40 C fast (the VCO's range rows and the output duty at both ends at every corner) |
 | process | three aligned corners only: tt MOS with typical resistor, capacitor and bipolar sections; ss with worst (wcs); ff with best (bcs). The characteristics hold at these three; crossed sections (ff MOS with wcs capacitors, or tt with bcs capacitors, say) are not simulated and not covered | typical, slow, fast |
-| coil Q at 3.6 GHz (pi model) | 10 to 12 at the corners' own temperatures; its series resistance rises 3.53e-3 /K (the kit's aluminium wiring), so Q is 7.2 to 16.7 over -40 to 105 C | 11 at 27 C (14.4 at -40 C, 8.6 at 105 C), 10 at 105 C (16.7 at -40 C), 12 at -40 C (7.2 at 105 C) |
+| coil Q at 3.6 GHz (pi model) | 10 to 12 | 11, 10, 12 |
 | noise on vdda | at most 20 nV/sqrt(Hz), white, 10 kHz to 75 MHz (the supply the VCO and the bias cell share; the jitter estimate's supply term assumes it: 0.116 ps at slow) | slow (the jitter row's corner) |
 | reference | 150 MHz, driven as the reference input above | |
 | output | 3.51 to 3.69 GHz (N 23.4 to 24.6) | |
@@ -172,17 +172,20 @@ icp 4).
 The same mean with the modulator's share in it: -40.3, -17.7 and -39.9 ps (the share -40.0, -28.0 and
 -35.8 ps).
 
-Device voltages of the VCO (stress mode of benches/vco.py: tail from the bias cell, bands 31 and 0,
-fine codes 15 and 0, vtune 0.3 to 0.9 V and 0.1 V, every corner at -40 and 105 C; transistors
-(schematic), on the present cells; the kit rates its thin-oxide devices at a gate voltage of 1.65 V at
-125 C and the short nmos at a drain-source breakdown of at least 2.0 V, SG13G2 Process Specification,
-Sections 2.1 and 2.2, and its MIM at a breakdown of at least 15 V, Section 2.12), worst at ff, 1.26 V,
-105 C, band 31: the cross-coupled pair 1.44 V drain-source and gate-source, 1.37 V gate-drain, drains at
-1.97 V (within its ratings); an off coarse-bank switch and its plate pull-ups and pull-downs 1.755 V
-from gate to drain, BEYOND 1.65 V (1.67 V at ff, -40 C); an off fine-bank switch 1.61 V; the varactor
-1.79 V from gate to vtune at vtune 0.1 V, BEYOND 1.65 V (a vtune that the pump reaches only while the
-loop acquires; 1.59 V at 0.3 V); the banks' MIMs 1.95 V at most. Not yet within the ratings: signoff/pending
-(vco_device_voltages) and notes/vco-device-voltage.md, with a fix that was tried and not kept.
+Device voltages of the VCO against the kit's model cards' SOA limits, 1.6 V on each of VGS, VGD, VGB,
+VDS, VDB and VSB of the sg13_lv devices (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp),
+and the MIM's breakdown of at least 15 V (SG13G2 Process Specification, Section 2.12): stress mode of
+benches/vco.py (tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0, vtune 0.1 to 1.1 V,
+every corner at -40 and 105 C and typical at 27 C, the coil with its temperature coefficient;
+transistors (schematic), commit b526907). Worst at ff, 1.26 V, -40 C, band 31: the pair's drains and
+the varactor's gates 1.834 V against vss (vdd plus a 0.58 V single-side swing), BEYOND 1.6 V (1.791 V
+at typical, -40 C, 1.768 V at fast, 105 C, 1.686 V at slow, -40 C, 1.657 V at typical, 27 C; 1.581 V
+at slow, 105 C, within); an off coarse-bank switch 1.690 V drain to bulk and its plate pull-ups
+1.674 V gate-drain, BEYOND; the varactor 1.654 V from gate to vtune at vtune 0.1 V (a vtune the pump
+reaches only while the loop acquires), BEYOND; an off fine-bank switch 1.565 V, the bank inverters
+1.32 V, the tail 0.75 V, within; the MIMs 1.82 V at most. Not yet within the limits: signoff/pending
+(vco_device_voltages) and notes/vco-device-voltage.md, with two amplitude-regulated tails that were
+tried and not kept.
 
 The bias cell's start-up device MNI carries 2.42, 3.24 and 2.57 uA (fast, typical, slow) at -40 C,
 about a tenth of the reference, and 0.1 pA or less at 105 C (design runs with the bias cell's own
@@ -206,12 +209,11 @@ current at icp 3, 0.6 V is 94.9 uA at typical, 27 C and 84.9 to 155.5 uA over th
 105 C, (icp + 1) times the bias cell's unit current.
 
 Design figures (typical corner, 27 C, model/blocks.py's measurements in tests/cases/model_typical.json,
-which model/write_cases.py wrote at commit 2971cc8 with the filter's node loads: ngspice runs of the
-netlisted leaf cells, as that file's header says; before the overlap and node-load decks' 3 us switch-on
-and the divider cells' resize, and not written again since: the CI run's own typical block
-measurements gave an overlap of 199 ps): pump current at code 3 and 0.6 V
-95.1 uA up, 89.8 uA down; detector overlap 197 ps; VCO gain 106 to 118 MHz/V over bands 11 to 24
-(0.45 to 0.75 V); fine unit 1.32 MHz (0.037%); VCO temperature coefficient about -26 ppm/C (band 18,
+which model/write_cases.py wrote at commit eec26b0: ngspice runs of the netlisted leaf cells, as that file's
+header says; the coil with its temperature coefficient): pump current at code 3 and 0.6 V
+95.1 uA up, 92.4 uA down; detector overlap 199 ps; VCO gain 108 to 119 MHz/V over bands 11 to 24
+(0.45 to 0.75 V); fine bank steps 1.265 to 1.383 MHz (mean 1.313 MHz, 0.036%), each code measured;
+VCO temperature coefficient about -33 ppm/C (band 18,
 0.6 V, -40 to 105 C); filter R1 = R3 = 13.15 kohm, C1 = 1.07 pF, C2 = 147.2 pF, C3 = 0.93 pF in the cell;
 the loads the loop adds: on vtune the oscillating VCO's 0.34 pF at 0.6 V on band 18 (0.44 to 0.27 pF
 from 0.3 to 0.9 V) and 24 fF of the window monitor and wire, on the filter's input the idle pump and its
