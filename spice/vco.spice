@@ -13,20 +13,20 @@
 * Sizes: the 0.5% coarse step fixes the bank unit against the least tank capacitance, so the
 * 1.5 nH coil (top of its range) needs the least fixed capacitance and gives the most swing.
 * The outputs swing about vdd; an NMOS-only core with its tank at vdd takes its drains to vdd plus the
-* single-side amplitude, which follows the tail's current from the bias cell and the coil's Q (band 31:
-* 0.39 V at slow, 105 C to 0.59 V at typical, -40 C). Worst over the cycle (stress mode of
-* benches/vco.py: tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0, vtune 0.1 to 1.1 V,
-* every corner at -40 and 105 C and typical at 27 C, the coil with its temperature coefficient; `python3
-* benches/vco.py --stress --corner C --temp T --dir DIR` at commit b526907; transistors (schematic)):
-* drains and the varactor's gates up to 1.834 V against vss (vdd + 0.58 V, fast, -40 C, band 31);
-* an off coarse-bank switch 1.690 V drain to bulk and 1.674 V gate-drain there; the varactor 1.654 V
-* from gate to vtune at vtune 0.1 V; an off fine-bank switch 1.565 V; the bank inverters 1.32 V. The
-* kit's model cards set an SOA limit of 1.6 V on each of VGS, VGD, VGB, VDS, VDB and VSB (VGS_MAX ...
-* VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp): the pair, the varactor and the coarse bank are
-* BEYOND it at the fast corner and at typical, -40 C (the pair and varactor to bulk also at typical,
-* 27 C and 105 C and slow, -40 C); slow, 105 C is within it (1.581 V). The MIMs at most 1.82 V against
-* their 15 V breakdown (SG13G2 Process Specification, Section 2.12). Each cell's text gives its own
-* devices' figures; notes/vco-device-voltage.md has the cause and two fixes tried and not kept.
+* single-side amplitude, which follows the tail's current from the bias cell (band 31: 0.30 V at slow,
+* -40 C to 0.72 V at fast, 105 C). Worst over the cycle (stress mode of benches/vco.py: tail from the
+* bias cell, bands 31, 16 and 0, fine codes 15 and 0, vtune 0.1 to 1.1 V, every corner at -40 and 105 C
+* and typical at 27 C; `python3 benches/vco.py --stress --corner C --temp T --dir DIR` at commit
+* 6d6a885; transistors (schematic)): drains and the varactor's gates up to 1.977 V against vss (vdd +
+* 0.72 V, fast, 105 C, band 31); an off coarse-bank switch 1.770 V drain to bulk and 1.759 V gate-drain
+* there; the varactor 1.788 V from gate to vtune at vtune 0.1 V; an off fine-bank switch 1.625 V; the
+* bank inverters 1.32 V. The kit's model cards set an SOA limit of 1.6 V on each of VGS, VGD, VGB, VDS,
+* VDB and VSB (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp): the pair, the varactor
+* and the coarse bank are BEYOND it at the fast corner and at typical, 105 C (the pair and varactor to
+* bulk at every typical temperature too), the fine bank at fast, 105 C; the slow corner is within it
+* (1.581 V). The MIMs at most 1.96 V against their 15 V breakdown (SG13G2 Process Specification, Section
+* 2.12). Each cell's text gives its own devices' figures; notes/vco-device-voltage.md has the cause and
+* two fixes tried and not kept.
 * Wire loads (kit parasitic corner parameter): 15 fF on each tank net, the strap of about
 * 300 um of wide top metal that joins coil, pair, varactor and both banks; 3 fF on vtune.
 .subckt vco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0] vbtail vdd vss

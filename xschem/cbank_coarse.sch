@@ -25,16 +25,15 @@ Unit (bit k holds m=2^k copies of every device, so the weights are exact multipl
   Off-state voltage: an off switch's plates follow the tank about vdd, so its drain and source rise
     above its 0 V gate by vdd plus about 0.7 of the tank's single-side amplitude. Worst over the cycle
     (stress mode of benches/vco.py: tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0,
-    vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and typical at 27 C, the coil's
-    resistance with its temperature coefficient; `python3 benches/vco.py --stress --corner C --temp T
-    --dir DIR` at commit b526907; transistors (schematic)):
-    an off MS, MDx/MDy drain to bulk (vss) and drain-source 1.690 V and MUx/MUy gate-drain 1.674 V at
-    fast, -40 C (band 31, vtune 0.9 and 1.1 V; 1.654 and 1.638 V at fast, 105 C, 1.627 and 1.609 V at
-    typical, -40 C, 1.551 V at typical, 27 C, 1.530 V at slow, -40 C, 1.474 V at slow, 105 C),
+    vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and typical at 27 C; `python3
+    benches/vco.py --stress --corner C --temp T --dir DIR` at commit 6d6a885; transistors (schematic)):
+    an off MS, MDx/MDy drain to bulk (vss) and drain-source 1.770 V and MUx/MUy gate-drain 1.759 V at
+    fast, 105 C (band 31, vtune 0.9 and 1.1 V; 1.690 and 1.674 V at fast, -40 C, 1.627 and 1.608 V at
+    typical, 105 C, 1.573 V at typical, -40 C, 1.551 V at typical, 27 C, 1.474 V at slow, 105 C),
     BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp)
-    at the fast corner and at typical, -40 C, where the tail's current and the coil's Q give the largest
-    swing (0.58 V a side at fast, -40 C); MS gate-source 1.674 V there; MIN/MIP 1.32 V. CA/CB 1.79 V and CF
-    1.12 V against the MIM's breakdown of at least 15 V (SG13G2 Process Specification, Section 2.12). Not
+    at the fast corner and at typical, 105 C, where the tail's current and the coil's Q give the largest
+    swing (0.72 V a side at fast, 105 C); MS gate-source 1.759 V there; MIN/MIP 1.32 V. CA/CB 1.91 V and CF
+    1.40 V against the MIM's breakdown of at least 15 V (SG13G2 Process Specification, Section 2.12). Not
     yet brought within the limit (notes/vco-device-voltage.md).
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from band[k] to onk.
 Sizing: the LSB changes the tank by about 19 fF per side, 0.46% of frequency in the highest band

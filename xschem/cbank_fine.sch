@@ -14,13 +14,14 @@ Code: higher fine code = higher frequency. fine[k]=1 switches 2^k units OFF; the
   MDx/MDy: sg13_lv_nmos w=0.15u l=0.13u to vss and MUx/MUy: sg13_lv_pmos w=0.15u l=2u to vdd, gate onk:
     plates at 0 V when on, at vdd when off (reverse-biased switch junctions).
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from fine[k] to onk.
-  Device voltages, worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0,
-    vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and typical at 27 C, the coil's
-    resistance with its temperature coefficient; `python3 benches/vco.py --stress --corner C --temp T
-    --dir DIR` at commit b526907; transistors (schematic)):
-    an off unit's MS, MDx/MDy drain to bulk and drain-source 1.565 V and MUx/MUy gate-drain 1.550 V at
-    fast, -40 C (band 31, fine 15, vtune 0.9 and 1.1 V), 35 mV under the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp);
-    MIN/MIP 1.29 V; CA/CB 1.82 V against the MIM's 15 V (SG13G2 Process Specification, Section 2.12).
+  Device voltages, worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands 31,
+    16 and 0, fine codes 15 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and
+    typical at 27 C; `python3
+    benches/vco.py --stress --corner C --temp T --dir DIR` at commit 6d6a885; transistors (schematic)):
+    an off unit's MS, MDx/MDy drain to bulk and drain-source 1.625 V and MUx/MUy gate-drain 1.615 V at
+    fast, 105 C (band 31, fine 15, vtune 0.9 and 1.1 V), BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp)
+    by 25 mV there (1.565 V at fast, -40 C, 1.513 V at typical, 105 C, within); MIN/MIP 1.29 V; CA/CB 1.96 V
+    against the MIM's 15 V (SG13G2 Process Specification, Section 2.12).
 Sizing: one unit changes the tank by about 2.5 fF per side, 0.03 to 0.06% of frequency near
 3.6 GHz over the corners (under the 0.1% limit with margin); 15 units span about 0.6%, more than
 a coarse step, for the drift tracker.

@@ -20,17 +20,16 @@ device does not have. l=0.2u: at 0.5 um the channel resistance gives Q about 10 
 95 to 120 MHz/V at 0.6 V near 3.6 GHz over the corners (75 to 100 MHz/V averaged over 0.3-0.9 V
 from the lowest to the highest band), so each band's tuning range is more than three coarse steps.
 The gate oxide sees the tank's peak (vdd plus the single-side amplitude) minus vtune, most at low vtune.
-Worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0,
-vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and typical at 27 C, the coil's
-resistance with its temperature coefficient; `python3 benches/vco.py --stress --corner C --temp T
---dir DIR` at commit b526907; transistors (schematic)):
-gate-source and gate-drain 1.654 V at vtune 0.1 V (fast, -40 C, band 31; 1.615 V at typical, -40 C,
-1.604 V at fast, 105 C, 1.52 V or less elsewhere), BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp),
-at a vtune that the pump reaches only while the loop acquires; gate to bulk 1.834 V at the tank's peak
-(fast, -40 C, band 31, vtune 1.1 V: vdd plus the single-side amplitude against vss), beyond the same
-limit at the fast corner, at typical and at slow, -40 C (1.581 V at slow, 105 C). Drain/source to bulk
-1.1 V (vtune). CV 1.1 V against the MIM's 15 V (SG13G2 Process Specification, Section 2.12). Not yet
-brought within the limit (notes/vco-device-voltage.md).
+Worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands 31, 16 and 0, fine
+codes 15 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and typical at 27 C;
+`python3 benches/vco.py --stress --corner C --temp T --dir DIR` at commit 6d6a885; transistors (schematic)):
+gate-source and gate-drain 1.788 V at vtune 0.1 V (fast, 105 C, band 31; 1.654 V at fast, -40 C,
+1.610 V at typical, 105 C, 1.53 V or less elsewhere), BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp),
+at a vtune that the pump reaches only while the loop acquires; gate to bulk 1.977 V at the tank's peak
+(fast, 105 C, band 31, vtune 1.1 V: vdd plus the single-side amplitude against vss), beyond the same
+limit at the fast corner and at typical (1.581 V at slow, 105 C, 1.491 V at slow, -40 C). Drain/source
+to bulk 1.1 V (vtune). CV 1.1 V against the MIM's 15 V (SG13G2 Process Specification, Section 2.12). Not
+yet brought within the limit (notes/vco-device-voltage.md).
 The varactor is rfmode=1 because the kit's svaricap stops transients above 50 C.
 CV: cap_cmim 4u x 4u (about 25 fF) from vtune to vss, a local decoupling capacitor, so that vtune is
 never a node loaded only by rfmode devices (such a node can stop a transient).} 420 -300 0 0 0.3 0.3 {}

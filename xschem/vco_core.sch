@@ -19,20 +19,19 @@ output resistance and less flicker noise; its drain (tail, about 0.6 V) keeps it
 The tank sits at vdd through the coil's centre tap, so each output swings about vdd: the pair's
 drains reach vdd plus the single-ended amplitude and its drain-gate voltage reaches twice that
 amplitude. The 4 mA tail keeps the single-ended amplitude near 0.35 to 0.45 V at typical (0.72 to
-0.92 V differential peak over the bands); the tail follows the bias cell's current and the swing the
-coil's Q, so the amplitude grows at the fast corner and cold (single-side, band 31: 0.39 to 0.45 V at
-slow, 105 C, 0.39 to 0.46 V at typical, 27 C, 0.51 to 0.59 V at typical, -40 C, 0.49 to 0.58 V at fast,
--40 C; band 0: 0.29 to 0.53 V over the same runs). Device voltages, worst over the cycle (stress mode
-of benches/vco.py: tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0, vtune 0.1 to 1.1 V,
-every corner at -40 and 105 C and typical at 27 C, the coil with its temperature coefficient;
-`python3 benches/vco.py --stress --corner C --temp T --dir DIR` at commit b526907; transistors
-(schematic)): the worst is the fast corner cold (ff, 1.26 V, -40 C, band 31, vtune 1.1 V): drains up
-to 1.834 V (vdd + 0.58 V) to vss and bulk, gate-bulk the same, drain-source 1.16 V; 1.768 V at fast,
-105 C, 1.791 V at typical, -40 C, 1.686 V at slow, -40 C, 1.657 V at typical, 27 C, 1.581 V at slow,
-105 C; the tail MT 0.75 V drain-source. The kit's model cards set an SOA limit of 1.6 V on each of VGS,
-VGD, VGB, VDS, VDB and VSB (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp): the pair's drain-bulk and
-gate-bulk are BEYOND it everywhere but at slow, 105 C. A tail that regulates the amplitude was tried
-twice in design runs and not kept (notes/vco-device-voltage.md).
+0.92 V differential peak over the bands); the tail follows the bias cell's current, so the amplitude
+grows with it at the fast corner and hot (single-side, band 31: 0.30 to 0.35 V at slow, -40 C, 0.39 to
+0.46 V at typical, 27 C, 0.63 to 0.72 V at fast, 105 C; band 0: 0.24 to 0.64 V over the same runs).
+Device voltages, worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands
+31, 16 and 0, fine codes 15 and 0, vtune 0.1 to 1.1 V, every corner at -40 and 105 C and typical at
+27 C; `python3 benches/vco.py --stress --corner C --temp T --dir DIR` at commit 6d6a885; transistors
+(schematic)): the worst is the fast corner hot (ff, 1.26 V, 105 C, band 31, vtune 1.1 V): drains up
+to 1.977 V (vdd + 0.72 V) to vss and bulk, gate-bulk the same, drain-source 1.46 V; 1.834 V at fast,
+-40 C, 1.779 V at typical, 105 C, 1.695 V at typical, -40 C, 1.657 V at typical, 27 C, 1.581 V at slow,
+105 C, 1.491 V at slow, -40 C; the tail MT 0.75 V drain-source. The kit's model cards set an SOA limit
+of 1.6 V on each of VGS, VGD, VGB, VDS, VDB and VSB (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp): the
+pair's drain-bulk and gate-bulk are BEYOND it at the fast corner and at typical. A tail that regulates
+the amplitude was tried twice in design runs and not kept (notes/vco-device-voltage.md).
 Wire load: 2 fF on tail (the pair's common source strap).
 Drawn as the pair works: M1 (left) and M2 (right) mirrored about the centre line, each drain up to its
 output (outp left, outn right), each gate crossed to the other side's drain, the sources joined on the

@@ -573,9 +573,9 @@ pump leaks into its output while idle when hot (three redesigns recorded, none k
 notes/pump-cascode-headroom.md, notes/pump-output-switch-replica-loop.md, notes/pump-idle-leak.md);
 the bias cell's start-up device stays on at -40 C (about a tenth of the reference; its release takes
 24 to 32% of the pump's and the VCO tail's current cold, which a mirror ratio cannot give back at both
-temperature ends: notes/bias-start-up-release-compensation.md); the VCO's pair and varactor (1.834 V
-against vss at the fast corner, -40 C), its off coarse-bank switches (1.690 V) and the varactor at vtune
-0.1 V (1.654 V) see more than the kit model cards' 1.6 V SOA limits (two regulated tails tried, not kept:
+temperature ends: notes/bias-start-up-release-compensation.md); the VCO's pair and varactor (1.977 V
+against vss at the fast corner, 105 C), its off coarse-bank switches (1.770 V), the varactor at vtune
+0.1 V (1.788 V) and the fine bank (1.625 V) see more than the kit model cards' 1.6 V SOA limits (two regulated tails tried, not kept:
 notes/vco-device-voltage.md); the pump's output-branch rows drop 0.95 mV and its cascode-bias diode
 1.03 mV on the supply at icp 4, above the 0.5 mV aimed at (the unit rows 0.195 and 0.170 mV; pump_match
 holds with wire resistance). The buffer, the divider and its TSPC cells carry a power-down port pd that

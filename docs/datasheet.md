@@ -176,16 +176,15 @@ Device voltages of the VCO against the kit's model cards' SOA limits, 1.6 V on e
 VDS, VDB and VSB of the sg13_lv devices (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp),
 and the MIM's breakdown of at least 15 V (SG13G2 Process Specification, Section 2.12): stress mode of
 benches/vco.py (tail from the bias cell, bands 31, 16 and 0, fine codes 15 and 0, vtune 0.1 to 1.1 V,
-every corner at -40 and 105 C and typical at 27 C, the coil with its temperature coefficient;
-transistors (schematic), commit b526907). Worst at ff, 1.26 V, -40 C, band 31: the pair's drains and
-the varactor's gates 1.834 V against vss (vdd plus a 0.58 V single-side swing), BEYOND 1.6 V (1.791 V
-at typical, -40 C, 1.768 V at fast, 105 C, 1.686 V at slow, -40 C, 1.657 V at typical, 27 C; 1.581 V
-at slow, 105 C, within); an off coarse-bank switch 1.690 V drain to bulk and its plate pull-ups
-1.674 V gate-drain, BEYOND; the varactor 1.654 V from gate to vtune at vtune 0.1 V (a vtune the pump
-reaches only while the loop acquires), BEYOND; an off fine-bank switch 1.565 V, the bank inverters
-1.32 V, the tail 0.75 V, within; the MIMs 1.82 V at most. Not yet within the limits: signoff/pending
-(vco_device_voltages) and notes/vco-device-voltage.md, with two amplitude-regulated tails that were
-tried and not kept.
+every corner at -40 and 105 C and typical at 27 C; transistors (schematic), commit 6d6a885). Worst at
+ff, 1.26 V, 105 C, band 31: the pair's drains and the varactor's gates 1.977 V against vss (vdd plus a
+0.72 V single-side swing), BEYOND 1.6 V (1.834 V at fast, -40 C, 1.779 V at typical, 105 C, 1.695 V at
+typical, -40 C, 1.657 V at typical, 27 C; 1.581 V at slow, 105 C, within); an off coarse-bank switch
+1.770 V drain to bulk and its plate pull-ups 1.759 V gate-drain, BEYOND; the varactor 1.788 V from gate
+to vtune at vtune 0.1 V (a vtune the pump reaches only while the loop acquires), BEYOND; an off
+fine-bank switch 1.625 V, BEYOND by 25 mV; the bank inverters 1.32 V and the tail 0.75 V, within; the
+MIMs 1.96 V at most. Not yet within the limits: signoff/pending (vco_device_voltages) and
+notes/vco-device-voltage.md, with two amplitude-regulated tails that were tried and not kept.
 
 The bias cell's start-up device MNI carries 2.42, 3.24 and 2.57 uA (fast, typical, slow) at -40 C,
 about a tenth of the reference, and 0.1 pA or less at 105 C (design runs with the bias cell's own

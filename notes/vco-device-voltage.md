@@ -1,18 +1,18 @@
 # VCO: device voltages beyond the kit's limits at the fast corner and cold (not yet within them)
 
-**Where it stands (commit b526907):** the limits are the kit model cards' SOA limits, 1.6 V on each of
+**Where it stands (commit 6d6a885):** the limits are the kit model cards' SOA limits, 1.6 V on each of
 VGS, VGD, VGB, VDS, VDB and VSB (the SWSOA parameters VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and
 sg13g2_lv_pmos_psp). The stress mode now covers vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V and bands 31, 16 and
-0, each window settled, on the coil whose resistance has its temperature coefficient (`python3
-benches/vco.py --stress --corner C --temp T --dir DIR` at commit b526907, every corner at -40 and 105 C
-and typical at 27 C; transistors (schematic)). With the fixed tail the single-side swing on band 31 is
-0.39 to 0.45 V at slow, 105 C and up to 0.59 V at typical, -40 C (0.58 V at fast, -40 C): the coil's Q
-rises cold (16.7 at slow, -40 C, 14.4 at typical, -40 C). Worst: the pair's drains and the varactor's
-gates 1.834 V against vss (fast, -40 C, band 31, vtune 1.1 V; 1.791 V typical, -40 C, 1.768 V fast,
-105 C, 1.686 V slow, -40 C, 1.682 V typical, 105 C, 1.657 V typical, 27 C, 1.581 V slow, 105 C); an off
-coarse-bank switch 1.690 V drain to bulk and 1.674 V gate-drain (fast, -40 C); the varactor 1.654 V
-from gate to vtune at vtune 0.1 V; the fine bank 1.565 V; the bank inverters 1.32 V; the tail 0.75 V;
-the MIMs 1.82 V at most.
+0, each window settled (`python3 benches/vco.py --stress --corner C --temp T --dir DIR` at commit
+6d6a885, every corner at -40 and 105 C and typical at 27 C; transistors (schematic)). With the fixed
+tail the single-side swing on band 31 runs from 0.30 V (slow, -40 C) to 0.72 V (fast, 105 C). Worst:
+the pair's drains and the varactor's gates 1.977 V against vss (fast, 105 C, band 31, vtune 1.1 V;
+1.834 V fast, -40 C, 1.779 V typical, 105 C, 1.695 V typical, -40 C, 1.657 V typical, 27 C; 1.581 V
+slow, 105 C and 1.491 V slow, -40 C, within); an off coarse-bank switch 1.770 V drain to bulk and its
+pull-ups 1.759 V gate-drain (fast, 105 C); the varactor 1.788 V from gate to vtune at vtune 0.1 V; the
+fine bank 1.625 V (fast, 105 C); the bank inverters 1.32 V; the tail 0.75 V; the MIMs 1.96 V at most.
+A coefficient on the coil's resistance (its Q falling as it warms) was tried with this and not kept
+(notes/coil-temperature-coefficient.md).
 
 **Second fix tried, not kept (commit fcd7f76, since reverted):** a tail that regulates the swing: 48
 bias units (MTL) under a control device MTC whose gate gc an OTA drives, comparing pk (two
