@@ -369,6 +369,34 @@ other temperature end(s), from the pump, filter and bias cell measured there; co
 the 100 ms drift ramp with the logic's twin) is in the results table above: bandwidth, phase_margin,
 divider_headroom, cold_start, drift_lock, drift_time_error, frac_spur.
 
+The model's blocks, as model/pll_model.py's docstring writes them out:
+- **VCO curves.** Each band's tuning curve passes through its measured points (0.3 to 0.9 V, 0.15 V
+  apart, at -40 C, the corner's temperature and 105 C; the loop bench's preset band at seven points) as
+  a monotone piecewise cubic: its gains at the knots are the not-a-knot spline's slopes inside and a
+  three-point rule at the ends, each held by Hyman's limits (0 to 3 times the neighbouring chords), so
+  that every segment rises. The least-squares cubic it replaces missed the points by up to 217 ppm and
+  fell near 0.3 V on band 0 cold; PCHIP's harmonic-mean gains, tried first, ran 5 to 6 % below the gain
+  measured on a 0.05 V grid, the spline's within 1 % (notes/model-vco-monotone-curves.md). A
+  measurement that does not rise fails the bench with the band, temperature and points.
+- **Fine bank.** Every code is measured on the middle band at the corner's temperature and the model
+  takes each code's own step (1.265 to 1.383 MHz at typical: the step up from the middle code is 4.7 %
+  under the former unit from codes 9 and 7).
+- **Detector and pump.** The model bench measures the net charge a cycle against the offset at the
+  detector's pins (the pump bench's decks, 17 offsets from -1.2 to +1.2 ns, icp 3 and 4, the output at
+  vmid) and the model's pulses deliver that charge (the earlier flop held on for the difference from the
+  model's own pulses). Within +-100 ps of zero the charge is 1.5 to 1.8 times as steep as from 300 to
+  1000 ps (2.3 times within +-20 ps): the transistor detector's pulses end 9 to 19 ps later when ref and
+  fb arrive together (notes/model-frac-spur-detector-bend.md). At fractions near an integer the
+  modulator folds that bend into spurs near -20 dBc at the fractional offset, so the stretch row
+  frac_spur is missed (it was met by 0.5 dB with the ideal detector); the fix lies in the detector's
+  reset timing or a lock point offset from zero. The linear loop (bw_mhz, pm_deg) still takes the pump's
+  DC currents; the table's slope averaged over the offsets in lock is 1.11 to 1.24 times that, which the
+  bench prints with the bandwidth it would give (signoff/pending, pump_gain_in_lock). The loop bench's
+  own model keeps the ideal detector: the table would cost its critical path about 90 s.
+- **Supply.** The vco bench prints the VCO's supply pushing at each corner and temperature
+  (pushing_mhz_per_v, the bench's supply 20 mV either side); the jitter estimate carries vdda's noise
+  at the stated 20 nV/sqrt(Hz) through the pushing that its own noise runs measure.
+
 ![VCO tuning curves](docs/vco_tuning.png)
 
 `docs/vco_tuning.png` is drawn by `tools/plot_tuning.py` from the vco bench's table at the typical
