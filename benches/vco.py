@@ -31,10 +31,10 @@ netlists). RUNDIR/vco_stress.csv gives each device class's largest drain-source,
 gate-drain, gate-bulk, drain-bulk and source-bulk voltage (and each MIM's) over the windows' settled
 parts, with the device and setting; RUNDIR/vco_swing.csv gives the tank's swing about its mean.
 
-Run times (transistors, schematic, four runs side by side, at commit fcd7f76; each deck's own time,
-its start run not counted): deck 1 151 to 167 s (384.8 ns), deck 2 39 to 73 s (121.6 ns) at fast and slow,
--40 and 105 C, and typical, -40 and 105 C (`python3 benches/vco.py --corner C --temp T --dir DIR`); the
-stress deck 88 to 129 s (30 windows, 191 ns; `python3 benches/vco.py --stress --corner C --temp T --dir DIR`).
+Run times (transistors, schematic): a whole run (both decks and their start runs) 4.2 to 11.8 min in the
+clean-clone CI run of commit a9a3f47 (nine runs sharing the 8 cores with the other benches, under nice);
+the stress deck 106 to 156 s (30 windows, 191 ns; `python3 benches/vco.py --stress --corner C --temp T
+--dir DIR` at commit 6d6a885, seven runs side by side).
 """
 import argparse
 import os
