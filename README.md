@@ -609,7 +609,7 @@ the bias cell's start-up device stays on at -40 C (about a tenth of the referenc
 24 to 32% of the pump's and the VCO tail's current cold, which a mirror ratio cannot give back at both
 temperature ends: notes/bias-start-up-release-compensation.md); the VCO's pair and varactor (1.977 V
 against vss at the fast corner, 105 C), its off coarse-bank switches (1.770 V), the varactor at vtune
-0.1 V (1.788 V) and the fine bank (1.625 V) see more than the kit model cards' 1.6 V SOA limits (two regulated tails tried, not kept:
+0.1 V (1.788 V) and the fine bank (1.625 V) see more than the kit model cards' 1.6 V SOA limits (three regulated tails tried, not kept:
 notes/vco-device-voltage.md); the coil's pi model has no temperature
 coefficient (with the kit's aluminium coefficient the fixed tail's swing and the VCO's gain follow Q,
 and the model's bandwidth left its row at typical, 105 C: notes/coil-temperature-coefficient.md); the

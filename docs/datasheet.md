@@ -184,7 +184,7 @@ typical, -40 C, 1.657 V at typical, 27 C; 1.581 V at slow, 105 C, within); an of
 to vtune at vtune 0.1 V (a vtune the pump reaches only while the loop acquires), BEYOND; an off
 fine-bank switch 1.625 V, BEYOND by 25 mV; the bank inverters 1.32 V and the tail 0.75 V, within; the
 MIMs 1.96 V at most. Not yet within the limits: signoff/pending (vco_device_voltages) and
-notes/vco-device-voltage.md, with two amplitude-regulated tails that were tried and not kept.
+notes/vco-device-voltage.md, with three amplitude-regulated tails that were tried and not kept.
 
 The bias cell's start-up device MNI carries 2.42, 3.24 and 2.57 uA (fast, typical, slow) at -40 C,
 about a tenth of the reference, and 0.1 pA or less at 105 C (design runs with the bias cell's own

@@ -33,8 +33,11 @@ at most). Not kept, for three reasons each with its note:
 - it settles in 20 to 40 ns from a start and about 5 ns after a band change, longer than the model's
   VCO windows (model/blocks.py: 8 ns of start, 1.1 to 2.7 ns after a change), which would then read a
   frequency still moving by 25 to 500 ppm.
-The design failures met on the way have their notes (notes/vco-regulator-*.md). What a next attempt
-needs: a target that falls with vdd by about 0.4 V/V, a reference path with far less flicker (or a
+The design failures met on the way have their notes (notes/vco-regulator-*.md). A third design, a
+target that falls with vdd (a divider on the replica's gate and a longer offset resistor), held every
+transistor under 1.6 V but its swing bowed with temperature more than it fell with vdd: the divider
+still missed 3.9 GHz at the slow corner (notes/vco-regulator-vdd-target.md, design runs). What a next
+attempt needs: a target that falls with vdd by about 0.4 V/V, a reference path with far less flicker (or a
 regulator held still once the loop is locked), the model's VCO windows and the noise tool's settle
 lengthened for it. What follows is the history of the first attempt.
 
