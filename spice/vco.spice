@@ -26,7 +26,7 @@
 * bulk at every typical temperature too), the fine bank at fast, 105 C; the slow corner is within it
 * (1.581 V). The MIMs at most 1.96 V against their 15 V breakdown (SG13G2 Process Specification, Section
 * 2.12). Each cell's text gives its own devices' figures; notes/vco-device-voltage.md has the cause and
-* two fixes tried and not kept.
+* three fixes tried and not kept.
 * Wire loads (kit parasitic corner parameter): 15 fF on each tank net, the strap of about
 * 300 um of wide top metal that joins coil, pair, varactor and both banks; 3 fF on vtune.
 .subckt vco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0] vbtail vdd vss

@@ -31,7 +31,7 @@ to 1.977 V (vdd + 0.72 V) to vss and bulk, gate-bulk the same, drain-source 1.46
 105 C, 1.491 V at slow, -40 C; the tail MT 0.75 V drain-source. The kit's model cards set an SOA limit
 of 1.6 V on each of VGS, VGD, VGB, VDS, VDB and VSB (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp): the
 pair's drain-bulk and gate-bulk are BEYOND it at the fast corner and at typical. A tail that regulates
-the amplitude was tried twice in design runs and not kept (notes/vco-device-voltage.md).
+the amplitude was tried three times in design runs and not kept (notes/vco-device-voltage.md).
 Wire load: 2 fF on tail (the pair's common source strap).
 Drawn as the pair works: M1 (left) and M2 (right) mirrored about the centre line, each drain up to its
 output (outp left, outn right), each gate crossed to the other side's drain, the sources joined on the
