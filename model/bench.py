@@ -546,22 +546,20 @@ SLOPE_H = 5e-12                # half the span of the local slope at each in-loc
 def lock_slope(params, icp_table, nint=NINT, frac=FRAC):
     """The detector-and-pump slope that the loop sees in lock with the modulator running: the loop from
     its preset at N = nint + frac/2^W (the charge table in force), LOCK_SETTLE cycles, then the pin
-    offset of each of LOCK_CYCLES pairs (-phase_error_s); the mean over them of the table's local slope
+    offset of each of LOCK_CYCLES pairs (the pair's error, sign turned); the mean over them of the table's local slope
     (ChargeTable.charge at the offset +-SLOPE_H, the output at the row's v0, sign turned: A), the share
-    of pairs within +-NEAR_S, and the offsets' span. A missing table raises."""
+    of pairs within +-NEAR_S, and the offsets' span. A missing table raises; so does a reference edge
+    without its pair (pll_model.locked_pair_errors, which reads each reference edge's pair once)."""
     p = pm.as_params(params)
     t = p.pump.table
     if t is None:
         raise ValueError("params: pump.charge_table is missing")
     n = nint + frac / 2 ** W
-    pre = pm.pick_preset(p, n)
-    code = int(icp_table[pre["band"]])
-    m = pm.LoopModel(p, nint, frac, W, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
-    m.set_codes(pre["band"], pre["fine"], code, 0, 0)
-    m.run(LOCK_SETTLE)
-    dt = -m.run(LOCK_CYCLES)["phase_error_s"]
-    if not np.all(np.isfinite(dt)):
-        raise ValueError("lock_slope: a cycle without a completed pair")
+    try:
+        pre, code, e = pm.locked_pair_errors(p, icp_table, nint, frac, W, LOCK_SETTLE, LOCK_CYCLES)
+    except ValueError as err:
+        raise ValueError(f"lock_slope: {err}") from err
+    dt = -e
     slope = -(t.charge(code, dt + SLOPE_H) - t.charge(code, dt - SLOPE_H)) / (2 * SLOPE_H)
     return {"n": n, "band": pre["band"], "icp": code, "mean_a": float(np.mean(slope)),
             "near_share": float(np.mean(np.abs(dt) <= NEAR_S)), "offset_span_s": (float(dt.min()), float(dt.max())),

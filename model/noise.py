@@ -391,18 +391,10 @@ def locked_duty(params, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W
         import logic_twin
         icp_table = logic_twin.ICP_TABLE
     n = nint + frac / 2 ** w
-    pre = pm.pick_preset(p, n)
-    code = int(icp_table[pre["band"]])
-    m = pm.LoopModel(p, nint, frac, w, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
-    m.set_codes(pre["band"], pre["fine"], code, 0, 0)
-    m.run(settle)
-    r = m.run(ncyc + 2, record_fb=2 * ncyc + 16)
-    # each reference edge's pair once (the first and the last edge may pair with an fb edge outside
-    # the record); the run's phase_error_s, the last pair completed in each period, would drop a
-    # lagging pair whenever the next one completes in the same period
-    e = pm.nearest_phase_error(r["ref_time_s"], r["fb_times_s"], 1 / p.fref)[1:-1]
-    if e.size != ncyc or not np.all(np.isfinite(e)):
-        raise NoiseError("duty: the model's locked run has reference edges without an fb edge within half a period")
+    try:
+        pre, code, e = pm.locked_pair_errors(p, icp_table, nint, frac, w, settle, ncyc)
+    except ValueError as err:
+        raise NoiseError(f"duty: {err}") from err
     if np.max(np.abs(e)) > 0.25 / p.fref:
         raise NoiseError(f"duty: the model's run is not locked (|e| up to {np.max(np.abs(e)) * 1e12:.0f} ps)")
     return duty_from(p.pump.overlap, float(np.mean(np.abs(e))), p.fref) | {

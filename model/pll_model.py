@@ -1115,6 +1115,27 @@ class LoopModel:
 
 # ------------------------------------------------------------------------ measurements of a run
 
+def locked_pair_errors(params, icp_table, nint, frac, w, settle, ncyc):
+    """The model's locked run at N = nint + frac/2^w from its preset (pick_preset; the pump code
+    icp_table[band]): settle reference periods, then ncyc more, each reference edge's pair read once
+    (nearest_phase_error: the run's phase_error_s, the last pair completed in each period, would drop a
+    lagging pair whenever the next one completes in the same period). Returns (preset, code, e), e the
+    ncyc pair errors (fb minus ref, s); raises ValueError when a reference edge has no fb edge within
+    half a period."""
+    p = as_params(params)
+    pre = pick_preset(p, nint + frac / 2 ** w)
+    code = int(icp_table[pre["band"]])
+    m = LoopModel(p, nint, frac, w, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
+    m.set_codes(pre["band"], pre["fine"], code, 0, 0)
+    m.run(settle)
+    r = m.run(ncyc + 2, record_fb=2 * ncyc + 16)
+    # the first and the last edge may pair with an fb edge outside the record
+    e = nearest_phase_error(r["ref_time_s"], r["fb_times_s"], 1 / p.fref)[1:-1]
+    if e.size != ncyc or not np.all(np.isfinite(e)):
+        raise ValueError("the model's locked run has reference edges without an fb edge within half a period")
+    return pre, code, e
+
+
 def nearest_phase_error(ref_times, fb_times, tref):
     """For each reference edge with an fb edge within half a period: fb minus ref (s), as
     tools/loopmeas.py's phase_error (positive when fb lags)."""

@@ -380,8 +380,9 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   measured on a 0.05 V grid, the spline's within 1 % (notes/model-vco-monotone-curves.md). A
   measurement that does not rise fails the bench with the band, temperature and points.
 - **Fine bank.** Every code is measured on the middle band at the corner's temperature and the model
-  takes each code's own step (1.265 to 1.383 MHz at typical: the step up from the middle code is 4.7 %
-  under the former unit from codes 9 and 7).
+  takes each code's own step (1.265 to 1.383 MHz at typical, tests/cases/model_typical.json, model/
+  blocks.py's ngspice runs: the step up from the middle code is 4.7 % under the former unit from codes
+  9 and 7).
 - **Detector and pump.** The model bench measures the net charge a cycle against the offset at the
   detector's pins (the pump bench's decks, 17 offsets from -1.2 to +1.2 ns, icp 3 and 4, the output at
   vmid) and the model's pulses deliver that charge (the earlier flop held on for the difference from the
@@ -391,7 +392,8 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   modulator folds that bend into spurs at the fractional offset (-19.4, -17.9 and -20.5 dBc at typical,
   slow and fast in the CI run of commit a9a3f47; model), so the stretch row frac_spur is missed (it was met by 0.5 dB with the ideal detector); the fix lies in the detector's
   reset timing or a lock point offset from zero. The linear loop (bw_mhz, pm_deg) still takes the pump's
-  DC currents; the table's slope averaged over the offsets in lock is 1.11 to 1.24 times that, which the
+  DC currents; the table's slope averaged over the offsets in lock is 1.15 to 1.29 times that (the CI
+  run's params; notes/model-loop-gain-detector-slope.md), which the
   bench prints with the bandwidth it would give (signoff/pending, pump_gain_in_lock). The loop bench's
   own model keeps the ideal detector: the table would cost its critical path about 90 s.
 - **Supply.** The vco bench prints the VCO's supply pushing at each corner and temperature
@@ -613,8 +615,8 @@ against vss at the fast corner, 105 C), its off coarse-bank switches (1.770 V), 
 notes/vco-device-voltage.md); the coil's pi model has no temperature
 coefficient (with the kit's aluminium coefficient the fixed tail's swing and the VCO's gain follow Q,
 and the model's bandwidth left its row at typical, 105 C: notes/coil-temperature-coefficient.md); the
-linear loop takes the pump's DC currents, while the measured detector-and-pump slope in lock is 1.11
-to 1.24 times that (notes/model-loop-gain-detector-slope.md); the pump's output-branch rows drop 0.95 mV and its cascode-bias diode
+linear loop takes the pump's DC currents, while the measured detector-and-pump slope in lock is 1.15
+to 1.29 times that (notes/model-loop-gain-detector-slope.md); the pump's output-branch rows drop 0.95 mV and its cascode-bias diode
 1.03 mV on the supply at icp 4, above the 0.5 mV aimed at (the unit rows 0.195 and 0.170 mV; pump_match
 holds with wire resistance). The buffer, the divider and its TSPC cells carry a power-down port pd that
 the page "UVULA-TICK blocks and ports" does not list for them. Each open part stands in

@@ -20,7 +20,7 @@ the edges are far apart and 9 to 19 ps later than that when they arrive together
 out (0.207 and 0.232 fC/ps against 0.093 and 0.091 fC/ps), its least-squares slope within +-100 ps
 0.159 fC/ps against 0.094 fC/ps from 300 to 1000 ps, and r, the table less the model's own pulses,
 steps from +6 fC to -6 fC across zero. In lock the modulator spreads the pairs' pin offsets over
--0.34..+0.55 ns, a third of them within +-100 ps; at a fraction near an integer the modulator's pattern
+-0.53..+0.53 ns, about a third of them within +-100 ps (notes/model-loop-gain-detector-slope.md); at a fraction near an integer the modulator's pattern
 changes slowly, at the fraction's own offset frequency, and with it the share of pairs in the steep
 region and so the mean charge a cycle, which the loop answers with a phase shift of several ps at that
 frequency.

@@ -4,15 +4,19 @@
 and pump's gain as the pump's mean DC current, (i_up + i_dn)/2. The measured charge table (model/blocks.py
 item 2b) is steeper: its least-squares slope within +-100 ps of zero is 1.69 times (typical), 1.50 times
 (fast) and 1.81 times (slow) its slope from 300 to 1000 ps, which lies within about 1% of the DC
-currents. In lock the modulator spreads the pairs' pin offsets over about -0.38..+0.53 ns (N = 24.3), so
+currents. In lock the modulator spreads the pairs' pin offsets over about -0.53..+0.53 ns (N = 24.3), so
 the slope that the loop sees, the table's slope averaged over those offsets (model/bench.py lock_slope),
-is 1.19 (typical, icp 3), 1.11 (fast, icp 4) and 1.24 (slow, icp 3) times (i_up + i_dn)/2. With it in
-loop_design's place the bandwidth at slow, 105 C, goes from 1.76..1.79 MHz to 2.18..2.22 MHz over bands
-21 to 31, and at -40 C (that ratio applied to the pump measured there) from 1.82..1.88 MHz to
-2.27..2.33 MHz, against the row's 2.025 MHz; the phase margin falls by 0.8 (fast) to 3.6 (slow) degrees (model figures:
-`python3 benches/loop.py model --corner typical|fast --dir DIR` at commits feb9ce0 and 4a725c1, and the
-same block measurements and model figures without the jitter estimate at slow, model/blocks.py
-measure(charge_table=True) and model/bench.py model_figures at commit 7fe999f, two processes).
+is 1.22 (typical, icp 3), 1.15 (fast, icp 4) and 1.29 (slow, icp 3) times (i_up + i_dn)/2. With it in
+loop_design's place the bandwidth at slow, 105 C, goes from 1.73..1.82 MHz to 2.25..2.35 MHz over the
+covering bands, and at typical, 27 C, from 1.38..1.78 MHz to 1.74..2.22 MHz, against the row's 2.025 MHz
+(model figures: model/bench.py detector_gain on the params of the model bench's runs in the clean-clone
+CI run of commit a9a3f47, on the tree of the commit that wrote this).
+
+**Also seen:** the first lock_slope read each period's last completed pair (the run's phase_error_s),
+which drops a lagging pair whenever the next completes in the same period, as model/noise.py's duty had
+already found: it gave offsets of -0.38..+0.51 ns with a mean of +127 ps at slow and ratios of 1.19,
+1.11 and 1.24 (typical, fast, slow), 2.18..2.22 MHz at slow (the same params). lock_slope now reads each
+reference edge's pair once through pll_model.locked_pair_errors, which the duty uses too (mean -3 ps).
 
 **Cause:** the detector's reset ends the pulses later, counted from the later edge, when the edges
 arrive together (notes/model-frac-spur-detector-bend.md), and in lock about a third of the pairs fall
