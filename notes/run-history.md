@@ -23,6 +23,7 @@ AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (sc
 | d094a8e | this kind of machine | 58 min 46 s | the reference step of 600 ps, the pump bench at icp 3 and 4, no node shunts, the pump and bias cell on RC extraction in their own configurations: loop at fast 38.9 min (3.21 s a simulated ns), typical 31.8, slow 31.5; the model bench 13.3 to 20.2 min; faults 9.6 min after; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 | d54c619 | this kind of machine | 64 min 55 s | the same circuits and benches as d094a8e (its documents only changed), `make loop` in a clean clone of d094a8e running beside it for its first 30 minutes: loop at fast 40.2 min (3.30 s a simulated ns); faults 10.5 min after; every figure that any bench printed (462 values in 71 runs of pll, cp and bias) and every item of the three reports the same as d094a8e's |
 | a9a3f47 | this kind of machine | 64 min 38 s | the model's monotone VCO curves, fine table and measured detector-and-pump charge table (39 more runs in the model bench), the vco bench's stress mode and supply pushing: loop at fast 38.7 min (3.18 s a simulated ns), typical 31.3, slow 30.7; the model bench 17.7 to 22.8 min; faults 11.6 min after; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
+| 69df1e9 | this kind of machine (its log: AMD EPYC, family 25, model 1; fma, avx2) | 55 min 16 s | the same circuits and benches as a9a3f47; the model bench's lock_slope reads each reference edge's pair once (a printed figure, no row): loop at fast 32.5 min (2.65 s a simulated ns), typical 26.2, slow 25.9; the model bench 16.2 to 20.3 min; faults 10.1 min after; every row's figure and the loop's, the jitter's, the flow's, the pump's and the bias cell's figures compared are the same as a9a3f47's to the digits printed; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 
 ## The loop bench's figures in those runs
 

@@ -30,3 +30,15 @@ frozen, so they overstate it (the OTA's open-loop gain is in their transfer).
 and a look at a slower regulator in the band where the loop does not suppress the VCO; tools/vco_noise.py
 needs SETTLE_S of about 40 ns and a class for vco_core's MIMs and resistors, and a way to carry the
 regulator's closed loop. Open; the regulated tail was not kept (notes/vco-device-voltage.md).
+
+**What it would cost the jitter** (a design run of the model, not of the tool): the two estimates above
+taken as power laws through their two points (L = -78 dBc/Hz at 100 kHz and -105 dBc/Hz at 1 MHz, about
+1/f^2.7; and the frozen states' -57 and -87 dBc/Hz, 1/f^3), one-sided S_phi = 2 L, through the loop's
+high-pass |1/(1+G)|^2 at the operating point of tests/cases/model_typical.json (typical, 27 C, N = 24.3,
+band 18, icp 3, kvco 116 MHz/V, fc 0.92 MHz; model/noise.py's transfer and jitter_s, 10 kHz to 75 MHz):
+0.570 ps rms for the rough estimate and 5.23 ps for the frozen states' (13.5 and 197 ps open-loop). The
+rough figure added in quadrature to the slow corner's 0.551 ps (the CI run of commit a9a3f47) gives
+about 0.79 ps against the jitter row's 1.5 ps; the frozen states' figure would miss the row. The spectra
+are the slow corner's and the transfer the typical corner's (the only case file), so this is a guide to
+the next attempt, not a figure of the design: the regulator's noise need not stop it if the noise tool
+carries the regulator's closed loop (its forced-state decks hold it open) and the rough estimate holds.
