@@ -569,12 +569,18 @@ def main(argv):
             # non-zero
             noise_started = clock.time()
             try:
-                jitter, result = bench.jitter_figures(params, header, netlist, folder / "model", vdd, measured=out[2]())
+                # the loop's detector-and-pump gain as the model's figures took it (model_figures' log)
+                log = json.loads((folder / "model" / "model_log.json").read_text())
+                if "gain_ratio" not in log:
+                    raise ValueError("model_log.json holds no gain_ratio (the in-lock slope ratio)")
+                jitter, result = bench.jitter_figures(params, header, netlist, folder / "model", vdd,
+                                                      gain_ratio=log["gain_ratio"], measured=out[2]())
             except (blocks.BlockError, ValueError, RuntimeError) as error:
                 raise SystemExit(f"model bench: no jitter figure: {error}")
             op = result["op"]
             print(f"# jitter: {result['estimate']}, 10 kHz to 75 MHz, at N = {op['n']:g} (band {op['band']}, "
-                  f"fine {op['fine']}, vtune {op['vtune_v']:.3f} V, icp {op['icp']}), pump duty {result['duty']['duty']:.4f}; "
+                  f"fine {op['fine']}, vtune {op['vtune_v']:.3f} V, icp {op['icp']}, detector-and-pump gain "
+                  f"{op['gain_ratio']:.3f} times the DC currents), pump duty {result['duty']['duty']:.4f}; "
                   f"measurements {result['seconds']['measurements']:.0f} s, of which {clock.time() - noise_started:.0f} s "
                   f"after the other figures")
             for name, value in jitter.items():

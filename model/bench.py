@@ -19,6 +19,11 @@ Figures (the model's, each from the params of this corner):
                      functions) at the middle of its part of the range, at the vtune where the band
                      reaches it, with the local VCO gain there and that band's pump code from the
                      band-to-icp table (the logic's ICP_TABLE), N = f / f_ref. Bands in ascending order.
+                     The detector-and-pump gain is the charge table's slope averaged over the pin
+                     offsets of the loop in lock with the modulator running (lock_slope), as its ratio
+                     to the DC currents (i_up + i_dn)/2 at the corner's temperature, times the DC
+                     currents of each band's code at that band's vtune and temperature (the table is
+                     measured at the corner's temperature only, so the other ends take its ratio).
   div_headroom_pct   100 (div.fmax_hz / f_vco_max - 1), f_vco_max the highest VCO frequency measured at
                      the corner (every measured band, temperature and vtune, fine at mid) plus the
                      fine table's largest offset (vco.fine_hz, the fine bank's highest code).
@@ -73,8 +78,9 @@ processes (about 87 s at BLOCK_JOBS = 4). RUNDIR/params.json holds the params di
 lines: for each table code the table's slope near lock (|dt| <= 100 ps) and far from it (300 to
 1000 ps, each side), in fC/ps and uA/rad, the pump's DC currents and the charge at zero offset; the
 slope averaged over the pin offsets of the loop in lock with the modulator running (lock_slope); and
-for each band the linear loop's bandwidth and margin (model/loop_design.py, whose own gain is
-(i_up + i_dn)/2 and is left so) with the near-lock slope and with that in-lock mean in its place.
+for each band the linear loop's bandwidth and margin (model/loop_design.py) with the DC currents
+(i_up + i_dn)/2, with the near-lock slope and with that in-lock mean in their place; the rows take the
+in-lock mean.
 
 The model and the logic run in one numba loop: each reference period the loop model advances to the
 next reference edge, the twin's numba core (logic_twin.twin_step) takes that period's fb edge count and
@@ -131,11 +137,16 @@ def band_split(params, temp_c=None, f_low=F_LOW, f_high=F_HIGH, step=F_STEP):
     return dict(sorted(parts.items()))
 
 
-def loop_dynamics(params, icp_table, temp_c=None, values=None):
+def loop_dynamics(params, icp_table, temp_c=None, values=None, gain_ratio=1.0):
     """Per covering band (ascending): band, f_hz (middle of its part), vtune, icp code, and
-    linear_view's kvco, icp current, fc, pm, bw; plus the span of bw and pm over its part."""
+    linear_view's kvco, icp current, fc, pm, bw; plus the span of bw and pm over its part. GAIN_RATIO
+    scales the detector-and-pump gain from linear_view's DC currents (i_up + i_dn)/2 (icp_a is then the
+    scaled gain, icp_dc_a the DC mean): model_figures gives lock_slope's ratio."""
     p = pm.as_params(params)
     temp = p.temp_c if temp_c is None else float(temp_c)
+    ratio = float(gain_ratio)
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise ValueError(f"loop_dynamics: gain_ratio = {gain_ratio!r} is not a positive number")
     rows = []
     for band, freqs in band_split(p, temp).items():
         fmid = 0.5 * (freqs[0] + freqs[-1])
@@ -143,7 +154,14 @@ def loop_dynamics(params, icp_table, temp_c=None, values=None):
 
         def view(f):
             v = p.vco.vtune_for(band, p.vco.fine_mid, f, temp)
-            return v, pm.linear_view(p, band, v, code, f / p.fref, temp, values=values)
+            lv = pm.linear_view(p, band, v, code, f / p.fref, temp, values=values)
+            if ratio != 1.0:
+                vals = tuple(values) if values is not None else ld.with_loads(p.filter.values(), *p.loads.at(v))
+                i = lv["icp_a"] * ratio
+                fc, pmd = ld.crossover_and_margin(i, lv["kvco_hz_per_v"], f / p.fref, vals)
+                lv = dict(lv, icp_dc_a=lv["icp_a"], icp_a=i, fc_hz=fc, pm_deg=pmd,
+                          bw_hz=ld.closed_loop_bw(i, lv["kvco_hz_per_v"], f / p.fref, vals))
+            return v, lv
 
         v, lv = view(fmid)
         ends = [view(f)[1] for f in (freqs[0], freqs[-1])]
@@ -156,7 +174,8 @@ def loop_dynamics(params, icp_table, temp_c=None, values=None):
 def recommend_icp_table(corner_params, f3db=1.5e6, values=None, codes=None):
     """The band-to-icp table that keeps the bandwidth nearest f3db: for each band, the measured pump code
     that minimises the largest |ln(bw / f3db)| over the corners in which that band covers part of the
-    output range (bw at the middle of the band's part, as in loop_dynamics); a band that no corner uses
+    output range (bw at the middle of the band's part, as in loop_dynamics, with the pump's DC currents
+    as the gain: the rows' in-lock ratio is not applied here); a band that no corner uses
     takes the code of the nearest band that one does. corner_params: a list of params dicts; codes:
     the candidate codes (default every integer code measured).
     Returns (table of 32 codes, {band: {code: worst |ln(bw/f3db)|}})."""
@@ -661,14 +680,16 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
         print(line)
     sys.stdout.flush()
     t = time.time()
-    rows = loop_dynamics(p, table)
+    ratio = log["detector_gain"]["lock"]["over_dc"]
+    log["gain_ratio"] = ratio
+    rows = loop_dynamics(p, table, gain_ratio=ratio)
     log["bands"] = [{k: (list(v) if isinstance(v, tuple) else v) for k, v in r.items()} for r in rows]
     figures = {"bw_mhz": [r["bw_hz"] / 1e6 for r in rows], "pm_deg": [r["pm_deg"] for r in rows]}
     # the other temperature ends: the pump, filter and bias cell measured there, the VCO's curves there
     for key in sorted(params.get("temp_ends", {}), key=float):
         import blocks
         at_t = pm.as_params(blocks.at_temperature(params, float(key)))
-        rows_t = loop_dynamics(at_t, table, temp_c=float(key))
+        rows_t = loop_dynamics(at_t, table, temp_c=float(key), gain_ratio=ratio)
         log[f"bands_at_{key}C"] = [{k: (list(v) if isinstance(v, tuple) else v) for k, v in r.items()} for r in rows_t]
         figures["bw_mhz"] += [r["bw_hz"] / 1e6 for r in rows_t]
         figures["pm_deg"] += [r["pm_deg"] for r in rows_t]
@@ -713,16 +734,17 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
 NOISE_CORNER = "slow"
 
 
-def jitter_figures(params, header, netlist, rundir, vdd, jobs=None, measured=None):
+def jitter_figures(params, header, netlist, rundir, vdd, *, gain_ratio, jobs=None, measured=None):
     """The jitter estimate (model/noise.py: tools/vco_noise.py and tools/loop_noise.py at the operating
     point for N = 24.0 through one model/blocks.py Runner, the pump's mismatch samples also at the drift
-    window's ends, combined with the loop's transfer functions):
+    window's ends, combined with the loop's transfer functions, whose detector-and-pump gain is the DC
+    currents times GAIN_RATIO, model_figures' in-lock slope ratio, model_log.json's gain_ratio):
     {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's share}; RUNDIR/noise.json holds the
     spectra by source and the total. MEASURED: noise.measure_sources()'s result if already made (see
     run_model_bench). A missing module, a failed run or a garbled input raises."""
     import os
     import noise
-    result = noise.estimate(params, header, netlist, rundir, vdd, jobs=jobs, measured=measured)
+    result = noise.estimate(params, header, netlist, rundir, vdd, jobs=jobs, measured=measured, gain_ratio=gain_ratio)
     result["run"] = os.environ.get("SIGNOFF_DIR", str(Path(rundir).resolve()))
     Path(rundir).mkdir(parents=True, exist_ok=True)
     (Path(rundir) / "noise.json").write_text(json.dumps(result, default=float) + "\n")

@@ -14,8 +14,11 @@ The operating point (operating_point)
     pll_model.pick_preset(params, 24.0) gives the band, fine (its middle code) and vtune where that
     band reaches N f_ref = 3.6 GHz, the middle of the output range; the pump code is that band's in the
     logic's band-to-icp reset table (logic_twin.ICP_TABLE). pll_model.linear_view gives there the
-    local VCO gain kvco = df/dvtune (Hz/V) and the pump current Icp = (i_up + i_dn) / 2 at vtune; the
-    filter's values are the corner's measured R1, C1, C2, R3, C3.
+    local VCO gain kvco = df/dvtune (Hz/V) and the pump's DC current (i_up + i_dn) / 2 at vtune; Icp,
+    the detector-and-pump gain, is that times the model bench's in-lock slope ratio (the measured
+    charge table's slope averaged over the pin offsets of the loop in lock with the modulator running,
+    model/bench.py lock_slope, at N = 24.3; bench.jitter_figures passes it); the filter's values are
+    the corner's measured R1, C1, C2, R3, C3.
 
 The loop (model/loop_design.py)
     G(s) = (Icp / 2 pi) Z(s) Kv / (N s),   Kv = 2 pi kvco,   Z(s) the lpf network's vtune / Icp,
@@ -228,21 +231,30 @@ def jitter_s(f, s_phi, f_out, f_lo=BAND_HZ[0], f_hi=BAND_HZ[1]):
 
 # ------------------------------------------------------------------------------- the loop at one point
 
-def operating_point(params, icp_table=None, n_ratio=N_OP):
+def operating_point(params, icp_table=None, n_ratio=N_OP, gain_ratio=1.0):
     """The loop at N = n_ratio: band, fine, vtune (pick_preset), pump code (the table's for the band),
     kvco and Icp (linear_view), the lpf cell's values and its fc, pm, bw (the cell alone: loaded_op
-    adds the loads measured at this point); f_out = N f_ref."""
+    adds the loads measured at this point); f_out = N f_ref. GAIN_RATIO: the detector-and-pump gain
+    as a multiple of the DC currents (i_up + i_dn)/2 (the model bench's in-lock slope ratio): icp_a is
+    the DC mean times it (icp_dc_a the DC mean), and fc, pm and bw are the loop's with it."""
     p = pm.as_params(params)
+    ratio = float(gain_ratio)
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise NoiseError(f"operating point: gain_ratio = {gain_ratio!r} is not a positive number")
     if icp_table is None:
         import logic_twin
         icp_table = logic_twin.ICP_TABLE
     pre = pm.pick_preset(p, n_ratio)
     code = int(icp_table[pre["band"]])
-    lv = pm.linear_view(p, pre["band"], pre["vtune"], code, n_ratio, values=p.filter.values())   # the cell alone
+    vals = p.filter.values()
+    lv = pm.linear_view(p, pre["band"], pre["vtune"], code, n_ratio, values=vals)   # the cell alone
+    icp_a = lv["icp_a"] * ratio
+    fc, pm_deg = ld.crossover_and_margin(icp_a, lv["kvco_hz_per_v"], n_ratio, vals)
+    bw = ld.closed_loop_bw(icp_a, lv["kvco_hz_per_v"], n_ratio, vals)
     return {"n": float(n_ratio), "fref_hz": p.fref, "f_out_hz": float(n_ratio) * p.fref, "temp_c": float(p.temp_c),
             "band": pre["band"], "fine": pre["fine"], "vtune_v": pre["vtune"], "icp": code,
-            "kvco_hz_per_v": lv["kvco_hz_per_v"], "icp_a": lv["icp_a"], "filter": list(p.filter.values()),
-            "fc_hz": lv["fc_hz"], "pm_deg": lv["pm_deg"], "bw_hz": lv["bw_hz"]}
+            "kvco_hz_per_v": lv["kvco_hz_per_v"], "icp_a": icp_a, "icp_dc_a": lv["icp_a"], "gain_ratio": ratio,
+            "filter": list(vals), "fc_hz": fc, "pm_deg": pm_deg, "bw_hz": bw}
 
 
 def gate_weight(kind, duty):
@@ -693,12 +705,13 @@ def measure_sources(params, header, netlist, rundir, vdd, jobs=None, icp_table=N
     return {"vco": vco, "loop": loop, "op": op, "seconds": seconds}
 
 
-def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None, measured=None):
+def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None, measured=None, gain_ratio=1.0):
     """measure_sources() (or its result, MEASURED, made earlier on the same corner's measurements:
-    its operating point must be the one that PARAMS give), then combine(). Returns the result dict."""
+    its operating point must be the one that PARAMS give), then combine() at operating_point() with
+    GAIN_RATIO (the detector-and-pump gain over the DC currents). Returns the result dict."""
     if measured is None:
         measured = measure_sources(params, header, netlist, rundir, vdd, jobs, icp_table)
-    op = operating_point(params, icp_table)
+    op = operating_point(params, icp_table, gain_ratio=gain_ratio)
     was = measured["op"]
     if any(op[k] != was[k] for k in ("band", "fine", "icp", "vtune_v", "temp_c")):
         raise NoiseError(f"the noise was measured at {dict((k, was[k]) for k in ('band', 'fine', 'icp', 'vtune_v'))}, "

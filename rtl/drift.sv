@@ -8,8 +8,8 @@
 // A high vtune means the loop is pulling a slow oscillator up, and a higher fine code is a higher
 // frequency (the fine bank switches units off), so hi steps fine up by one unit and lo steps it
 // down by one, each time letting the loop bring vtune back towards the middle of the window.
-// After a step nothing moves for HOLD cycles (6.8 us, 3.5 times the 1.94 us time constant R1 C2 of
-// the filter's zero, which lies at about 82 kHz: the lpf cell's R1 = 13.15 kohm and C2 = 147.2 pF,
+// After a step nothing moves for HOLD cycles (6.8 us, 4.6 times the 1.47 us time constant R1 C2 of
+// the filter's zero, which lies at about 108 kHz: the lpf cell's R1 = 10.0 kohm and C2 = 147.2 pF,
 // ngspice's values at typical), so that vtune has settled before it is judged again.
 // At 15 with hi, or 0 with lo, the code stays and the sticky flag sat_hi or sat_lo is set
 // (cleared by clr_hi / clr_lo, the status register's write-one-to-clear bits).

@@ -43,6 +43,27 @@ def test_loop_dynamics_gives_one_row_per_band_and_uses_the_table():
     assert rows5[2]["bw_hz"] == pytest.approx(rows[2]["bw_hz"])
 
 
+def test_loop_dynamics_takes_the_gain_ratio_on_the_dc_currents():
+    import loop_design as ld
+    params = synthetic()
+    p = pm.as_params(params)
+    rows = bench.loop_dynamics(params, [3] * 32)
+    up = bench.loop_dynamics(params, [3] * 32, gain_ratio=1.3)
+    down = bench.loop_dynamics(params, [3] * 32, gain_ratio=0.7)
+    for r, u, d in zip(rows, up, down):
+        assert u["icp_a"] == pytest.approx(1.3 * r["icp_a"]) and u["icp_dc_a"] == pytest.approx(r["icp_a"])
+        assert d["icp_a"] == pytest.approx(0.7 * r["icp_a"])
+        # the gain in the loop's place, not a rescaled bandwidth: loop_design on the scaled current
+        vals = ld.with_loads(p.filter.values(), *p.loads.at(u["vtune"]))
+        n = u["f_hz"] / p.fref
+        assert u["bw_hz"] == pytest.approx(ld.closed_loop_bw(1.3 * r["icp_a"], r["kvco_hz_per_v"], n, vals))
+        assert d["bw_hz"] < r["bw_hz"] < u["bw_hz"]
+        assert 1.2 < u["bw_hz"] / r["bw_hz"] < 1.4 and 0.6 < d["bw_hz"] / r["bw_hz"] < 0.8
+    for bad in (0.0, -1.2, math.nan, math.inf):
+        with pytest.raises(ValueError, match="gain_ratio"):
+            bench.loop_dynamics(params, [3] * 32, gain_ratio=bad)
+
+
 def test_divider_headroom_known_answer():
     params = synthetic()
     p = pm.Params(params)

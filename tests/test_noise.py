@@ -509,8 +509,12 @@ def test_jitter_figures_write_noise_json_and_a_line_a_source(monkeypatch, tmp_pa
     params = synthetic()
     (tmp_path / "h.spice").write_text("* header\n")
     (tmp_path / "n.spice").write_text("* cells\n")
-    figures, result = bench.jitter_figures(params, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 1.14)
+    figures, result = bench.jitter_figures(params, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 1.14,
+                                           gain_ratio=1.25)
     op = noise.operating_point(params)
+    # the loop's detector-and-pump gain: the DC currents times the ratio given
+    assert result["op"]["icp_a"] == pytest.approx(1.25 * op["icp_a"]) and result["op"]["icp_dc_a"] == pytest.approx(op["icp_a"])
+    assert result["op"]["gain_ratio"] == 1.25
     assert seen["vco"]["band"] == op["band"] and seen["vco"]["vtune"] == op["vtune_v"] and seen["vco"]["jobs"] == 2
     assert (seen["vco"]["nband"], seen["vco"]["nfine"]) == (5, 4) and seen["loop"]["icp"] == op["icp"]
     assert seen["loop"]["n"] == noise.freq_grid().size and seen["vco"]["header"] == (tmp_path / "h.spice").resolve()
@@ -530,7 +534,7 @@ def test_a_missing_noise_module_fails_the_jitter_loudly(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "vco_noise", None)            # import raises ImportError
     monkeypatch.setitem(sys.modules, "loop_noise", types.SimpleNamespace(measure=None))
     with pytest.raises(noise.NoiseError, match="vco_noise"):
-        bench.jitter_figures(synthetic(), tmp_path / "h", tmp_path / "n", tmp_path, 1.14)
+        bench.jitter_figures(synthetic(), tmp_path / "h", tmp_path / "n", tmp_path, 1.14, gain_ratio=1.0)
     assert not (tmp_path / "noise.json").exists()
 
 
@@ -556,11 +560,12 @@ def test_plot_fails_on_a_garbled_file(tmp_path):
                            str(tmp_path / "pn.png")], capture_output=True, text=True).returncode != 0
 
 
-def _model_mode(monkeypatch, tmp_path, corner, jitter):
+def _model_mode(monkeypatch, tmp_path, corner, jitter, log=None):
     sys.path.insert(0, str(ROOT / "benches"))
     import loop
     (tmp_path / "model").mkdir(exist_ok=True)
     (tmp_path / "model" / "blocks_log.json").write_text(json.dumps({"seconds": 1.0}))
+    (tmp_path / "model" / "model_log.json").write_text(json.dumps({"gain_ratio": 1.2} if log is None else log))
     monkeypatch.setattr(loop, "setup", lambda args: (tmp_path / "h", tmp_path / "n", tmp_path, corner, 1.14))
     def run_model_bench(*a, noise_early=False):
         out = ({}, {"bw_mhz": [1.5, 1.6], "cold_lock_us": 20.0})
@@ -571,12 +576,13 @@ def _model_mode(monkeypatch, tmp_path, corner, jitter):
 
 
 def test_model_mode_prints_the_jitter_at_slow_alone(monkeypatch, tmp_path, capsys):
-    result = {"op": {"n": 24.0, "band": 27, "fine": 8, "vtune_v": 0.54, "icp": 3}, "duty": {"duty": 0.066},
-              "estimate": noise.ESTIMATE, "seconds": {"measurements": 300.0}}
+    result = {"op": {"n": 24.0, "band": 27, "fine": 8, "vtune_v": 0.54, "icp": 3, "gain_ratio": 1.2},
+              "duty": {"duty": 0.066}, "estimate": noise.ESTIMATE, "seconds": {"measurements": 300.0}}
     calls = []
 
     def jitter(*a, **k):
         assert k.get("measured") == {"made": "early"}       # the measurements started beside the block runs
+        assert k.get("gain_ratio") == 1.2                    # the model's figures' in-lock slope ratio
         calls.append(a)
         return {"jitter_rms_ps": 0.62, "jitter_vco_pair_ps": 0.3}, result
 
@@ -602,9 +608,31 @@ def test_model_mode_ends_non_zero_when_the_jitter_fails(monkeypatch, tmp_path, c
     assert "cold_lock_us = 20\n" in out and "jitter_rms_ps" not in out
 
 
+def test_model_mode_fails_without_the_models_gain_ratio(monkeypatch, tmp_path, capsys):
+    def jitter(*a, **k):
+        raise AssertionError("the jitter must not run without the gain ratio")
+
+    with pytest.raises(SystemExit) as exit_:
+        _model_mode(monkeypatch, tmp_path, "slow", jitter, log={"figures": {}})
+    assert exit_.value.code not in (0, None) and "gain_ratio" in str(exit_.value.code)
+
+
+def test_operating_point_takes_the_gain_ratio():
+    params = synthetic()
+    op = noise.operating_point(params)
+    up = noise.operating_point(params, gain_ratio=1.3)
+    assert op["gain_ratio"] == 1.0 and op["icp_dc_a"] == op["icp_a"]
+    assert up["icp_a"] == pytest.approx(1.3 * op["icp_a"]) and up["icp_dc_a"] == pytest.approx(op["icp_a"])
+    assert 1.2 * op["bw_hz"] < up["bw_hz"] < 1.4 * op["bw_hz"] and up["fc_hz"] > op["fc_hz"]
+    assert (up["band"], up["vtune_v"], up["icp"]) == (op["band"], op["vtune_v"], op["icp"])
+    for bad in (0.0, -1.0, math.nan):
+        with pytest.raises(noise.NoiseError, match="gain_ratio"):
+            noise.operating_point(params, gain_ratio=bad)
+
+
 def test_estimate_refuses_noise_measured_at_another_operating_point(monkeypatch):
     op = {"band": 27, "fine": 8, "icp": 3, "vtune_v": 0.54, "temp_c": 105.0}
-    monkeypatch.setattr(noise, "operating_point", lambda params, icp_table=None: dict(op))
+    monkeypatch.setattr(noise, "operating_point", lambda params, icp_table=None, **k: dict(op))
     monkeypatch.setattr(noise, "combine", lambda *a, **k: {"combined": True})
     same = {"vco": {"seconds": 1}, "loop": {"seconds": 2}, "op": dict(op), "seconds": {"measurements": 3}}
     assert noise.estimate({}, "h", "n", "r", 1.14, measured=same)["combined"]

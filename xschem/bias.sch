@@ -66,6 +66,10 @@ band is 11 to 13 mV, so Rs must be about 0.5 kohm for vmid to settle in about 1 
 10u wide (Rs 0.73 kohm there) settle vmid in 1992 ns, 12u in 1450 ns, 14u in 999 ns, 16u in 614 ns (the
 core, 930 ns, then last); the former 1u units (6.6 kohm) took 10.9 us. At 14u vmid settles beside the
 core at the slow corner, and 2 us after pd's fall it is 6.6 to 8.2 mV off, about 0.6 of the band.
+The filter's R1 was later cut to 10.0 kohm (xschem/lpf.sch): its current is larger and vmid settles
+later, at slow, 105 C in 1311.5 ns against 998.7 ns with R1 at 13.15 kohm (bias_dc, transistors
+(schematic), `python3 benches/bias_dc.py --corner slow --temp 105 --rundir DIR` with the bench's filter
+load at either length).
 Any divider draws vdd / (4 Rs) for a source resistance Rs at its midpoint: a separate two-unit divider
 for vmid would draw that on top of the former ladder's 45 uA and leave vthi and vtlo at 6.4 kohm. An amplifier
 buffer on vmid would draw less, but would add its offset to the window's centre and need stability into

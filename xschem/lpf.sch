@@ -9,20 +9,31 @@ T {lpf: leaf cell; this xschem schematic is its source
 Third-order passive loop filter (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability,
 Section VI: the series RC with its parallel capacitor, plus one more pole).
   in  --C1-- vss                    C1 = 1.06 pF  (7 x cap_cmim 10u x 10u)
-  in  --R1-- z --C2-- vss           R1 = 13.15 kohm (rppd w=1u l=50.92u), C2 = 147.2 pF (244 x cap_cmim 20u x 20u): the zero
-  in  --R3-- vtune --C3-- vss       R3 = 13.15 kohm (rppd w=1u l=50.92u), C3 = 1.23 pF in all (6 x cap_cmim 10u x 10u and about 0.3 pF of varactor and wire): the extra pole
+  in  --R1-- z --C2-- vss           R1 = 10.0 kohm (rppd w=1u l=38.72u), C2 = 147.2 pF (244 x cap_cmim 20u x 20u): the zero
+  in  --R3-- vtune --C3-- vss       R3 = 10.0 kohm (rppd w=1u l=38.72u), C3 = 1.23 pF in all (6 x cap_cmim 10u x 10u and about 0.3 pF of varactor and wire): the extra pole
 Values are ngspice's at the typical corner (the model bench's fit of this cell: 0.1521 pF a 10u unit,
 0.6032 pF a 20u unit, 258 ohm a square of rppd).
 Sizes: model/loop_design.py with the pump current (102 uA at icp = 3, mean of up and down at 0.6 V)
-and the VCO gain (110 MHz/V on band 21) measured at the typical corner, N = 24.3, placed for a
-closed-loop bandwidth of 1.4 MHz: crossover about 0.93 MHz, phase margin about 70 deg as designed.
-The zero sits a factor 12 below the crossover, the C1 pole a factor 12 above it and the R3-C3 pole
-a factor 10 above. With the zero that far down, the slow settling tail that the zero leaves after a
+and the VCO gain (110 MHz/V on band 21) measured at the typical corner, N = 24.3, first placed for a
+closed-loop bandwidth of 1.4 MHz with R1 = R3 = 13.15 kohm (l=50.92u): crossover about 0.93 MHz,
+phase margin about 70 deg. The zero sat a factor 12 below the crossover, the C1 pole a factor 12
+above it and the R3-C3 pole a factor 10 above. The detector and pump measured as a charge against
+offset table are steeper near zero than their DC currents: averaged over the offsets that the
+modulator spreads in lock, 1.22 (typical), 1.29 (slow) and 1.15 (fast) times (i_up + i_dn)/2, which
+put the slow corner's bandwidth at 2.25 to 2.49 MHz over the bandwidth row's 2.025 MHz
+(notes/model-loop-gain-detector-slope.md). R1 and R3 were cut to 0.76 times, 10.0 kohm, which with
+that gain gives 1.05 to 1.84 MHz over the covering bands at every corner and temperature end, 7 and
+10% inside the row's two ends, and phase margins of 67.4 deg or more (model, on the params of the
+clean-clone CI run of commit 69df1e9 with the two resistors scaled); the zero then lies 8 to 10 times
+below the crossover at typical, 12 to 14 at slow and 5.7 to 7.1 at fast, where the model's lock from
+the loop bench's start takes 679 ns (546 ns before). C2 was kept: scaling it by 1/0.76 or 1/0.76^2 shortened the model's lock from the loop
+bench's start by 1 to 4% only (same params). With the zero that far down, the slow settling tail that the zero leaves after a
 phase step is small: the edge-by-edge model on each corner's block measurements locks from a 1.07 ns
 step in 0.80, 0.69 and 0.85 us (typical, slow, fast), against 1.67, 1.22 and 1.85 us with the zero a
-factor 6 down (notes/model-lock-slow-tail.md). The 1.4 MHz placement (rather than 1.5) keeps the
-slow corner, where the loop gain is about 30% higher, under the bandwidth row's 2.025 MHz on every
-band that covers the output range, with the pump code 3 on all of them. R3 = R1 keeps the extra
+factor 6 down (notes/model-lock-slow-tail.md). The first placement at 1.4 MHz (rather than 1.5) kept
+the slow corner, where the loop gain is about 30% higher, under the bandwidth row's 2.025 MHz on every
+band that covers the output range, with the pump code 3 on all of them, as long as the DC currents
+stood for the detector's gain. R3 = R1 keeps the extra
 pole's resistor on the same rppd. rppd bodies tie to vss. C2 is the largest part of the cell: about
 98,000 um2 of MIM.
 vtune carries a wire load of 20f (kit parasitic model): the line to the varactors and the monitor.
@@ -50,9 +61,9 @@ C {iopin.sym} -900 -100 0 1 {name=p_in lab=in}
 C {opin.sym} 770 -100 0 0 {name=p_vtune lab=vtune}
 C {iopin.sym} -900 160 0 1 {name=p_vss lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -700 -30 0 0 {name=C1 model=cap_cmim w=10u l=10u m=7 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=R1 w=1u l=50.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=R1 w=1u l=38.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} -400 20 0 0 {name=l_z sig_type=std_logic lab=z}
 C {sg13g2_pr/cap_cmim.sym} -400 70 0 0 {name=C2 model=cap_cmim w=20u l=20u m=244 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 150 -100 3 1 {name=R3 w=1u l=50.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 -100 3 1 {name=R3 w=1u l=38.72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 520 -30 0 0 {name=C3 model=cap_cmim w=10u l=10u m=6 spiceprefix=X}
 C {devices/capa.sym} 670 -30 0 0 {name=CWVT value=\{20f*cap_cpara\} m=1}

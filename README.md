@@ -342,9 +342,12 @@ device sits in its own guard ring, and vss is the one substrate ground.
 
 ## The loop as designed
 
-Filter (xschem/lpf.sch): R1 = R3 = 13.15 kohm (rppd), C1 = 1.07 pF, C2 = 147.2 pF, C3 = 1.23 pF in all
-(cap_cmim, varactor and wire; ngspice's values at typical), placed by model/loop_design.py for a
-closed-loop bandwidth of 1.4 MHz at typical with the zero a factor 12 below the crossover, the C1
+Filter (xschem/lpf.sch): R1 = R3 = 10.0 kohm (rppd), C1 = 1.07 pF, C2 = 147.2 pF, C3 = 1.23 pF in all
+(cap_cmim, varactor and wire; ngspice's values at typical). It was placed by model/loop_design.py for a
+closed-loop bandwidth of 1.4 MHz at typical with R1 = R3 = 13.15 kohm and the pump's DC currents as the
+detector's gain; with the measured detector's in-lock gain (1.15 to 1.29 times that) the slow corner's
+bandwidth reached 2.25 to 2.49 MHz, so R1 and R3 were cut to 0.76 times (notes/model-loop-gain-detector-slope.md).
+As first placed, the zero lay a factor 12 below the crossover, the C1
 pole a factor 12 above it and the R3-C3 pole a factor 10 above: with the zero that far down, the slow
 tail that the zero leaves after a phase step is small: the edge-by-edge model locked from the former
 1 ns start in 0.7 to 0.9 us at the three corners, where the first filter (zero a factor 6 down) needed
@@ -391,11 +394,14 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   fb arrive together (notes/model-frac-spur-detector-bend.md). At fractions near an integer the
   modulator folds that bend into spurs at the fractional offset (-19.4, -17.9 and -20.5 dBc at typical,
   slow and fast in the CI run of commit 69df1e9; model), so the stretch row frac_spur is missed (it was met by 0.5 dB with the ideal detector); the fix lies in the detector's
-  reset timing or a lock point offset from zero. The linear loop (bw_mhz, pm_deg) still takes the pump's
-  DC currents; the table's slope averaged over the offsets in lock is 1.15 to 1.29 times that (the CI
-  run's params; notes/model-loop-gain-detector-slope.md), which the
-  bench prints with the bandwidth it would give (signoff/pending, pump_gain_in_lock). The loop bench's
-  own model keeps the ideal detector: the table would cost its critical path about 90 s.
+  reset timing or a lock point offset from zero. The linear loop (bw_mhz, pm_deg, and the jitter
+  estimate's transfer functions) takes as the detector-and-pump gain the table's slope averaged over the
+  pin offsets of the loop in lock with the modulator running, @RATIO@ times the pump's DC currents
+  (typical, slow, fast; model bench, the CI run of commit @RUN@), measured at the corner's temperature
+  and N = 24.3 and used at the other temperature ends and at the jitter's N = 24.0 alike
+  (notes/model-loop-gain-detector-slope.md); the bench also prints each band's bandwidth with the DC
+  currents and with the near-lock slope. The loop bench's own model keeps the ideal detector: the table
+  would cost its critical path about 90 s.
 - **Supply.** The vco bench prints the VCO's supply pushing at each corner and temperature
   (pushing_mhz_per_v, the bench's supply 20 mV either side: -74.4 MHz/V at fast, 105 C to -111.8 MHz/V
   at slow, -40 C, -99.2 MHz/V at typical, 27 C, in the CI run of commit 69df1e9; transistors, schematic,
@@ -614,9 +620,7 @@ against vss at the fast corner, 105 C), its off coarse-bank switches (1.770 V), 
 0.1 V (1.788 V) and the fine bank (1.625 V) see more than the kit model cards' 1.6 V SOA limits (three regulated tails tried, not kept:
 notes/vco-device-voltage.md); the coil's pi model has no temperature
 coefficient (with the kit's aluminium coefficient the fixed tail's swing and the VCO's gain follow Q,
-and the model's bandwidth left its row at typical, 105 C: notes/coil-temperature-coefficient.md); the
-linear loop takes the pump's DC currents, while the measured detector-and-pump slope in lock is 1.15
-to 1.29 times that (notes/model-loop-gain-detector-slope.md); the pump's output-branch rows drop 0.95 mV and its cascode-bias diode
+and the model's bandwidth left its row at typical, 105 C: notes/coil-temperature-coefficient.md); the pump's output-branch rows drop 0.95 mV and its cascode-bias diode
 1.03 mV on the supply at icp 4, above the 0.5 mV aimed at (the unit rows 0.195 and 0.170 mV; pump_match
 holds with wire resistance). The buffer, the divider and its TSPC cells carry a power-down port pd that
 the page "UVULA-TICK blocks and ports" does not list for them. Each open part stands in

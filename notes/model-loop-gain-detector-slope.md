@@ -1,4 +1,4 @@
-# Model: the linear loop's gain against the measured detector's slope in lock
+# Model: the linear loop's gain against the measured detector's slope in lock (the filter resized for it)
 
 **Seen:** model/loop_design.py, from which the model bench's bw_mhz and pm_deg come, takes the detector
 and pump's gain as the pump's mean DC current, (i_up + i_dn)/2. The measured charge table (model/blocks.py
@@ -22,7 +22,21 @@ reference edge's pair once through pll_model.locked_pair_errors, which the duty 
 arrive together (notes/model-frac-spur-detector-bend.md), and in lock about a third of the pairs fall
 within +-100 ps, where the charge a cycle is up to 2.3 times as steep.
 
-**Fix:** open. loop_design's gain is left at (i_up + i_dn)/2, so bw_mhz and pm_deg are unchanged by the
-charge table; the model bench prints, for each band, the bandwidth and margin with the near-lock slope
-and with the in-lock mean slope beside them. Taking the in-lock slope would put slow's bandwidth over
-its limit until the band-to-icp table or the filter is sized for it (or the detector's bend is removed).
+**Fix:** the linear loop takes the in-lock slope (model/bench.py: loop_dynamics' gain_ratio, from
+lock_slope's ratio to the DC currents at the corner's temperature; model/noise.py's operating point
+for the jitter estimate the same, passed through bench.jitter_figures), and the filter's R1 and R3
+were cut from 13.15 to 10.0 kohm (xschem/lpf.sch; 0.76 times), chosen on the params of the clean-clone
+CI run of commit 69df1e9 with the two resistors scaled (model/bench.py's model part, `python3
+model/bench.py PARAMS.json DIR`, design runs): bandwidth 1.225 to 1.641 MHz at typical, 1.631 to 1.836
+MHz at slow and 1.048 to 1.329 MHz at fast over the covering bands and temperature ends, phase margin
+67.4 deg or more, drift_time_error_ps 55.7 / 32.5 / 46.9 ps, cold_lock_us 26.71 at each corner (model).
+Cutting R rather than raising C2 as well: scaling C2 by 1/0.76 or 1/0.76^2 with it shortened the model's
+lock from the loop bench's start by 1 to 4% only (646 / 579 / 679 ns with C2 kept, typical / slow /
+fast, against 519 / 479 / 546 ns before; pll_model.phase_step on the loop bench's model params of that
+run). The figures of the drawn filter are in the README, from the CI run that followed. The pump code
+table (rtl/regs.sv) is unchanged: at code 3 the fast corner's bandwidth at -40 C would be 0.88 to
+0.97 MHz on bands 0 to 14, under the row's 0.975 MHz (the same params, loop_dynamics with the in-lock
+ratio). The cost: the bias cell's vmid settles later after pd's fall, since the filter draws more
+current through the smaller R1 (bias_start at slow, 105 C, on the schematic: 1311.5 ns against 998.7 ns
+with the 13.15 kohm filter, `python3 benches/bias_dc.py --corner slow --temp 105 --rundir DIR` with the
+bench's filter load at either length; limit 2000 ns).
