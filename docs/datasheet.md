@@ -208,12 +208,12 @@ current at icp 3, 0.6 V is 94.9 uA at typical, 27 C and 84.9 to 155.5 uA over th
 105 C, (icp + 1) times the bias cell's unit current.
 
 Design figures (typical corner, 27 C, model/blocks.py's measurements in tests/cases/model_typical.json,
-which model/write_cases.py wrote at commit 061deb6: ngspice runs of the netlisted leaf cells, as that file's
+which model/write_cases.py wrote at commit 11aad1f: ngspice runs of the netlisted leaf cells, as that file's
 header says): pump current at code 3 and 0.6 V
 95.1 uA up, 92.4 uA down; detector overlap 199 ps; VCO gain 108 to 119 MHz/V over bands 11 to 24
 (0.45 to 0.75 V); fine bank steps 1.265 to 1.383 MHz (mean 1.313 MHz, 0.036%), each code measured;
 VCO temperature coefficient about -27 ppm/C (band 18,
-0.6 V, -40 to 105 C); filter R1 = R3 = 13.15 kohm, C1 = 1.07 pF, C2 = 147.2 pF, C3 = 0.93 pF in the cell;
+0.6 V, -40 to 105 C); filter R1 = R3 = 10.02 kohm, C1 = 1.07 pF, C2 = 147.2 pF, C3 = 0.93 pF in the cell;
 the loads the loop adds: on vtune the oscillating VCO's 0.34 pF at 0.6 V on band 18 (0.44 to 0.27 pF
 from 0.3 to 0.9 V) and 24 fF of the window monitor and wire, on the filter's input the idle pump and its
 wire, 137 fF at 0.6 V; bias vmid 0.601 V, window 0.502 to 0.701 V.
