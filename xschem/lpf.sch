@@ -26,7 +26,9 @@ that gain gives 1.05 to 1.84 MHz over the covering bands at every corner and tem
 10% inside the row's two ends, and phase margins of 67.4 deg or more (model, on the params of the
 clean-clone CI run of commit 69df1e9 with the two resistors scaled); the zero then lies 8 to 10 times
 below the crossover at typical, 12 to 14 at slow and 5.7 to 7.1 at fast, where the model's lock from
-the loop bench's start takes 679 ns (546 ns before). C2 was kept: scaling it by 1/0.76 or 1/0.76^2 shortened the model's lock from the loop
+the loop bench's start takes 679 ns (546 ns before). On the drawn filter (the model bench's own
+measurements in the CI run of commit d0649e4): bandwidth 1.06 to 1.84 MHz, phase margin 67.4 deg or
+more, the zero 5.9 to 13.2 times below the crossover, the model's lock from that start 579 to 659 ns. C2 was kept: scaling it by 1/0.76 or 1/0.76^2 shortened the model's lock from the loop
 bench's start by 1 to 4% only (same params). With the zero that far down, the slow settling tail that the zero leaves after a
 phase step is small: the edge-by-edge model on each corner's block measurements locks from a 1.07 ns
 step in 0.80, 0.69 and 0.85 us (typical, slow, fast), against 1.67, 1.22 and 1.85 us with the zero a

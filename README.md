@@ -27,7 +27,7 @@ bias ──► vbn, vbp, vmid to cp; vbtail to vco_core; vthi, vtlo to vtmon
 
 ## Characteristics at a glance
 
-From the clean-clone CI run of commit 69df1e9 (`bash .ci/run`, 55 min 16 s on 8 cores; signoff/cp.toml
+From the clean-clone CI run of commit d0649e4 (`bash .ci/run`, 55 min 51 s on 8 cores; signoff/cp.toml
 and signoff/bias.toml SIGNOFF PASS, signoff/pll.toml SIGNOFF OPEN on the rows of the doubler mode and
 the C bring-up alone, which are not built; the results table below gives every row). "Transistors
 (schematic)" is an ngspice run of the kit's devices on the schematics with junction areas and
@@ -42,23 +42,23 @@ model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt,
 | characteristic | value | limit | source |
 |---|---|---|---|
 | output range | covered at every corner at -40 and 105 C: the lowest band reaches 3.489 GHz or below, the highest 3.700 GHz or above | 3.51 to 3.69 GHz | transistors (schematic) |
-| lock, TIE peak to peak over the last 200 ns | 4.2 ps typical, 11.9 ps worst (slow) | 20 ps | transistors (schematic; cp and bias extracted) |
-| reference spur | -66.4 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
-| power, locked | 10.96 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
-| static phase error under mismatch, pump codes 3 and 4 | -15.2 to +18.9 ps (60 values: ten samples a corner, both codes) | +-30 ps | transistors (schematic; cp and bias extracted) |
-| the loop's own mean offset at the detector, modulator removed | -6.4 to +8.0 ps | none | transistors (schematic; cp and bias extracted) |
-| loop bandwidth, every covering band, own temperature and the other end(s) | 1.23 to 1.93 MHz | 0.975 to 2.025 MHz | model |
-| phase margin | 63.2 deg least (slow) | 50 deg | model |
+| lock, TIE peak to peak over the last 200 ns | 3.8 ps typical, 5.5 ps worst (fast) | 20 ps | transistors (schematic; cp and bias extracted) |
+| reference spur | -66.3 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
+| power, locked | 10.95 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
+| static phase error under mismatch, pump codes 3 and 4 | -15.1 to +18.8 ps (60 values: ten samples a corner, both codes) | +-30 ps | transistors (schematic; cp and bias extracted) |
+| the loop's own mean offset at the detector, modulator removed | -7.1 to +5.2 ps | none | transistors (schematic; cp and bias extracted) |
+| loop bandwidth, every covering band, own temperature and the other end(s), with the detector-and-pump gain measured in lock | 1.06 to 1.84 MHz | 0.975 to 2.025 MHz | model |
+| phase margin | 67.4 deg least (slow) | 50 deg | model |
 | cold start to lock | 26.7 us | 40 us | model with the logic |
-| -40 to 105 C ramp in 100 ms | no loss of lock, 45.4 ps largest time error | none, 75 ps | model with the logic |
-| model against transistors, a 600 ps reference step | 4.54% of the step worst (slow) | 20% | transistors against model |
-| the model's VCO curve against the loop's VCO at the preset | 25.5 ppm worst (slow) | none (50 ppm aimed at) | transistors against model |
+| -40 to 105 C ramp in 100 ms | no loss of lock, 57.9 ps largest time error | none, 75 ps | model with the logic |
+| model against transistors, a 600 ps reference step | 4.03% of the step worst (slow) | 20% | transistors against model |
+| the model's VCO curve against the loop's VCO at the preset | 21.8 ppm worst (slow) | none (50 ppm aimed at) | transistors against model |
 | output duty cycle | 48.67 to 50.56% | 45 to 55% | transistors (schematic; bias extracted) |
 | power-down current (bias cell, VCO, buffer, divider) | 9.15 uA worst (fast, 105 C), 1.5 nA least (slow, -40 C) | none | transistors (schematic; bias extracted) |
-| integrated jitter, 10 kHz to 75 MHz, at slow | 0.551 ps rms (MASH folded by the pump's mismatch 0.398, MASH 0.255, pump 0.173, vdda at 20 nV/sqrt(Hz) 0.114 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
-| fractional spur (stretch row) | -17.9 dBc worst (slow), with the detector and pump as measured (-45.5 dBc with the former ideal detector) | -45 dBc | model |
+| integrated jitter, 10 kHz to 75 MHz, at slow | 0.585 ps rms (MASH folded by the pump's mismatch 0.395, MASH 0.352, pump 0.133, vdda at 20 nV/sqrt(Hz) 0.110 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
+| fractional spur (stretch row) | -18.5 dBc worst (slow), with the detector and pump as measured (-45.5 dBc with the former ideal detector) | -45 dBc | model |
 | logic through OpenROAD | setup +0.883 ns, hold +0.114 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
-| pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1185.9 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
+| pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1462.3 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
 
 ## How to run
 
@@ -104,23 +104,23 @@ not met yet, which have no row, stand in `signoff/pending` with their reason.
 
 <!-- results:begin -->
 <!-- generated by tools/readme_table.py from the run's report.json; do not edit by hand -->
-Run: `signoff run signoff/pll.toml` of 2026-12-22 13:26 UTC on commit 69df1e9 (build/signoff/pll/report.json). Verdict: SIGNOFF OPEN.
+Run: `signoff run signoff/pll.toml` of 2026-12-22 14:54 UTC on commit d0649e4 (build/signoff/pll/report.json). Verdict: SIGNOFF OPEN.
 
 | row | figure | limit | result | margin | status | source |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 4.23446 ps (at most 20) at typical | +15.77 ps | met | transistors (schematic; cp and bias extracted) |
-| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 11.948 ps (at most 20) at slow; 3 values from 3.6362 to 11.948 | +8.052 ps | met | transistors (schematic; cp and bias extracted) |
-| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -66.4358 dBc (at most -40) at typical; 3 values from -72.798 to -66.436 | +26.44 dBc | met | transistors (schematic; cp and bias extracted) |
-| power | loop.power_mw | at most 80 mW | 10.9553 mW (at most 80) at typical | +69.04 mW | met | transistors (schematic; cp and bias extracted) |
-| model_agreement | loop.step_error_pct | at most 20 % | 4.54242 % (at most 20) at slow; 3 values from 2.7732 to 4.5424 | +15.46 % | met | transistors (schematic; cp and bias extracted) |
-| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.93369 MHz (at least 0.975, at most 2.025) at slow; 92 values from 1.234 to 1.9337 | +0.09131 MHz | met | model |
-| phase_margin | model.pm_deg | at least 50 deg | 63.2238 deg (at least 50) at slow; 92 values from 63.224 to 70.528 | +13.22 deg | met | model |
-| divider_headroom | model.div_headroom_pct | at least 0 % | 2 % (at least 0) at typical; 3 values from 2 to 6.9246 | +2 % | met | model bench |
+| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 3.78255 ps (at most 20) at typical | +16.22 ps | met | transistors (schematic; cp and bias extracted) |
+| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 5.46942 ps (at most 20) at fast; 3 values from 2.5576 to 5.4694 | +14.53 ps | met | transistors (schematic; cp and bias extracted) |
+| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -66.251 dBc (at most -40) at typical; 3 values from -73.134 to -66.251 | +26.25 dBc | met | transistors (schematic; cp and bias extracted) |
+| power | loop.power_mw | at most 80 mW | 10.9524 mW (at most 80) at typical | +69.05 mW | met | transistors (schematic; cp and bias extracted) |
+| model_agreement | loop.step_error_pct | at most 20 % | 4.03455 % (at most 20) at slow; 3 values from 2.4899 to 4.0346 | +15.97 % | met | transistors (schematic; cp and bias extracted) |
+| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.05803 MHz (at least 0.975, at most 2.025) at fast; 92 values from 1.058 to 1.8374 | +0.08303 MHz | met | model |
+| phase_margin | model.pm_deg | at least 50 deg | 67.4188 deg (at least 50) at slow; 92 values from 67.419 to 71.652 | +17.42 deg | met | model |
+| divider_headroom | model.div_headroom_pct | at least 0 % | 2 % (at least 0) at typical; 3 values from 2 to 6.9206 | +2 % | met | model bench |
 | cold_start | model.cold_lock_us | at most 40 us | 26.7067 us (at most 40) at typical; 3 values from 26.707 to 26.707 | +13.29 us | met | model with the logic |
 | drift_lock | model.drift_lol_flags | at most 0 | 0 (at most 0) at typical; 3 values from 0 to 0 | +0 | met | model with the logic |
-| drift_time_error | model.drift_time_error_ps | at most 75 ps | 45.382 ps (at most 75) at typical; 3 values from 35.352 to 45.382 | +29.62 ps | met | model with the logic |
-| jitter | model.jitter_rms_ps | at most 1.5 ps | 0.551411 ps (at most 1.5) at slow | +0.9486 ps | met | model (an estimate from .noise and simulated sensitivities) |
-| frac_spur | model.frac_spur_dbc | at most -45 dBc | -17.9283 dBc (at most -45) at slow; 3 values from -20.547 to -17.928, 3 outside | -27.07 dBc | missed on the schematic (stretch row, gates nothing) | model |
+| drift_time_error | model.drift_time_error_ps | at most 75 ps | 57.8671 ps (at most 75) at typical; 3 values from 32.358 to 57.867 | +17.13 ps | met | model with the logic |
+| jitter | model.jitter_rms_ps | at most 1.5 ps | 0.585024 ps (at most 1.5) at slow | +0.915 ps | met | model (an estimate from .noise and simulated sensitivities) |
+| frac_spur | model.frac_spur_dbc | at most -45 dBc | -18.4821 dBc (at most -45) at slow; 3 values from -21.064 to -18.482, 3 outside | -26.52 dBc | missed on the schematic (stretch row, gates nothing) | model |
 | range_low | vco.fmin_ghz | at most 3.51 GHz | 3.48901 GHz (at most 3.51) at fast temp=105; 6 values from 3.2091 to 3.489 | +0.02099 GHz | met | transistors (schematic) |
 | range_high | vco.fmax_ghz | at least 3.69 GHz | 3.69978 GHz (at least 3.69) at slow temp=105; 6 values from 3.6998 to 3.9764 | +0.00978 GHz | met | transistors (schematic) |
 | band_overlap | vco.overlap_min_pct | at least 30 % | 216.32 % (at least 30) at fast temp=105; 6 values from 216.32 to 294.58 | +186.3 % | met | transistors (schematic) |
@@ -128,7 +128,7 @@ Run: `signoff run signoff/pll.toml` of 2026-12-22 13:26 UTC on commit 69df1e9 (b
 | fine_unit | vco.fine_unit_max_pct | at most 0.1 % | 0.0569 % (at most 0.1) at slow; 3 values from 0.0327 to 0.0569 | +0.0431 % | met | transistors (schematic) |
 | coarse_span | vco.coarse_span_pct | at least 15 % | 11.668 % (at least 15) at fast; 3 values from 11.668 to 12.724, 3 outside | -3.332 % | missed on the schematic (stretch row, gates nothing) | transistors (schematic) |
 | divider_speed | div.fmax_ghz | at least 3.9 GHz | 3.9 GHz (at least 3.9) at slow temp=-40; 6 values from 3.9 to 5.7 | +0 GHz | met | transistors (schematic) |
-| static_phase_error | pump.static_phase_error_ps | -30 to 30 ps | 18.871 ps (at least -30, at most 30) at slow sample 10; 60 values from -15.183 to 18.871 | +11.13 ps | met | transistors (schematic; cp and bias extracted) |
+| static_phase_error | pump.static_phase_error_ps | -30 to 30 ps | 18.755 ps (at least -30, at most 30) at slow sample 10; 60 values from -15.054 to 18.755 | +11.25 ps | met | transistors (schematic; cp and bias extracted) |
 | output_duty | buf.duty_pct | 45 to 55 % | 48.67 % (at least 45, at most 55) at slow temp=-40; 6 values from 48.67 to 50.56 | +3.67 % | met | transistors (schematic; bias extracted) |
 | logic_bench | logic.failures | at most 0 | 0 (at most 0) at typical | +0 | met | logic |
 | logic_cases | logic.cases | at least 5 | 8 (at least 5) at typical | +3 | met | logic |
@@ -156,7 +156,8 @@ SIGNOFF PASS with drc, lvs and pex passed), both on signoff's own extraction wit
 (`parasitics = "rc"`): pump_match (signoff/cp.toml, benches/pump_dc.py) at most 6.63% apart (limit
 10%), at slow, 105 C, icp 4, 0.85 V, over every corner at -40 and 105 C, icp 3 and 4, 0.35, 0.6 and
 0.85 V, each operating point converged (the bench fails on a stepping fallback); bias_start
-(signoff/bias.toml, benches/bias_dc.py) at most 1185.9 ns (limit 2000 ns), at slow, 105 C. The worst
+(signoff/bias.toml, benches/bias_dc.py) at most 1462.3 ns (limit 2000 ns), at slow, 105 C (1185.9 ns
+with the filter's R1 at 13.15 kohm: the filter's load on vmid draws more through the smaller R1). The worst
 pump_match at each corner and temperature, with wire resistance (that run) and with capacitance only
 (`python3 benches/pump_dc.py --corner C --temp T --cell build/pex/cp.spice`, design runs at commit
 b815388, the same layout):
@@ -185,16 +186,16 @@ loop under nice; read from the times of each run's command files in build/signof
 
 | bench | runs | time of one run | what a run does |
 |---|---|---|---|
-| loop | 3 (one a corner) | 25.9 to 32.5 min | block measurements (97 to 161 s), a start run to fb's first edge, then 0.60 to 0.67 us of the whole loop (2.11 to 2.65 s a simulated ns) |
-| model | 3 | 16.2 to 20.3 min | block measurements side by side (881 to 1163 s, the detector-and-pump charge table's 39 runs and every fine code among them), then the model's rows; at slow also the jitter estimate's noise measurements (468 s, begun beside the block runs; 211 s after the model's other figures) |
-| div | 6 (three corners at -40 and 105 C) | 5.8 to 8.8 min | the frequency search at the VCO's own swing, every ratio at each step |
-| vco | 9 (three corners, and each at -40 and 105 C) | 3.8 to 10.9 min | every band at three tuning voltages, the fine bank, the supply pushing |
-| pump | 30 (ten mismatch samples a corner) | 2.0 to 2.4 min | offset search of the detector and pump at icp 3 and 4, each input driven as in the loop (two settling cycles and two measured a run) |
-| buf | 6 (three corners at -40 and 105 C) | 1.0 to 2.5 min | two bands, 16 ns each, and the power-down deck (10 ms) |
+| loop | 3 (one a corner) | 27.2 to 35.5 min | block measurements (102 to 159 s), a start run to fb's first edge, then 0.71 to 0.79 us of the whole loop (1.94 to 2.49 s a simulated ns) |
+| model | 3 | 15.3 to 19.6 min | block measurements side by side (830 to 1141 s, the detector-and-pump charge table's 39 runs and every fine code among them), then the model's rows; at slow also the jitter estimate's noise measurements (471 s, begun beside the block runs; 250 s after the model's other figures) |
+| div | 6 (three corners at -40 and 105 C) | 5.6 to 8.6 min | the frequency search at the VCO's own swing, every ratio at each step |
+| vco | 9 (three corners, and each at -40 and 105 C) | 3.7 to 10.9 min | every band at three tuning voltages, the fine bank, the supply pushing |
+| pump | 30 (ten mismatch samples a corner) | 2.0 to 2.5 min | offset search of the detector and pump at icp 3 and 4, each input driven as in the loop (two settling cycles and two measured a run) |
+| buf | 6 (three corners at -40 and 105 C) | 0.9 to 2.5 min | two bands, 16 ns each, and the power-down deck (10 ms) |
 | logic | 1 | 0.5 min | the cocotb bench and its reset test |
-| flow | 1 | 8.0 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
-| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 4.3 to 4.6 min | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
-| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 3.8 to 3.9 min | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
+| flow | 1 | 8.4 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
+| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 3.9 to 4.3 min | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
+| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 3.7 to 3.9 min | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
 
 Earlier runs and their machines are in notes/run-history.md.
 
@@ -241,28 +242,32 @@ bits (numpy's least squares, whose kernel follows the host's CPU) leave the deck
 (notes/ci-determinism-fast-loop.md).
 
 <!-- loop:begin -->
-The CI run of commit 69df1e9 (the results table above), transistors (schematic; the pump and the bias
+The CI run of commit d0649e4 (the results table above), transistors (schematic; the pump and the bias
 cell extracted) except the model's lock time, which is the model's on that run's block measurements;
 times after fb's first edge; the reference step is the one measured at the detector's first pair of
 edges, the net start that step with the modulator's own start:
 
 | corner | preset from the model | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | mean phase error over the rows' window | transistor run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | band 21, fine 8, icp 3, vtune 0.563 V | fb 600 ps behind | -270.8 ps | 513 ns | 640 ns | 4.23 | -66.4 | 10.96 | 2.77 | 6.14 | +8.8 / +8.0 | -3.08 ps | -30.7 ps | 1650 s (2.58 s a simulated ns); 1879 s in all |
-| slow | band 29, fine 8, icp 3, vtune 0.638 V | fb 600 ps behind | -270.8 ps | 466 ns | 595 ns | 11.95 | -72.8 | 10.09 | 4.54 | 10.06 | +25.5 / +20.2 | +8.05 ps | -10.7 ps | 1622 s (2.72 s a simulated ns); 1841 s in all |
-| fast | band 11, fine 8, icp 4, vtune 0.623 V | fb 600 ps behind | -270.6 ps | 546 ns | 672 ns | 3.64 | -69.2 | 13.50 | 3.10 | 6.86 | +1.3 / +0.7 | -6.36 ps | -32.9 ps | 2140 s (3.18 s a simulated ns); 2323 s in all |
+| typical | band 21, fine 8, icp 3, vtune 0.563 V | fb 600 ps behind | -270.8 ps | 639 ns | 767 ns | 3.78 | -66.3 | 10.95 | 2.49 | 5.52 | +10.4 / +10.3 | -3.86 ps | -29.9 ps | 1486 s (1.94 s a simulated ns); 1699 s in all |
+| slow | band 29, fine 8, icp 3, vtune 0.638 V | fb 600 ps behind | -270.8 ps | 579 ns | 709 ns | 2.56 | -73.1 | 10.08 | 4.03 | 8.94 | +21.8 / +20.3 | +5.23 ps | -4.3 ps | 1459 s (2.06 s a simulated ns); 1634 s in all |
+| fast | band 11, fine 8, icp 4, vtune 0.623 V | fb 600 ps behind | -270.7 ps | 659 ns | 786 ns | 5.47 | -67.6 | 13.50 | 2.63 | 5.82 | -4.6 / -2.8 | -7.08 ps | -42.7 ps | 1958 s (2.49 s a simulated ns); 2130 s in all |
 
-step_error_pct is the row model_agreement (limit 20% of the reference step): 2.77 to 4.54%; the same
-differences as a share of the net start are 6.14 to 10.06%. The loop's VCO runs within 25.5 ppm of the
-model's curve at the preset at every corner (the rows' window; 20.2 ppm from 20 ns on; the curve now
-passes through the seven points measured there, where the cubic had put it 27.5 ppm off at slow), against 123 to
-503 ppm in the CI run of commit 8e16d3c, before the VCO was measured as the loop has it
-(notes/model-vco-table-vs-loop.md); the slow corner's 20 to 26 ppm, the largest, is not explained yet.
-The loop's own offset at the detector with the modulator's share removed is -3.08 / +8.05 / -6.36 ps at
-typical / slow / fast; the datasheet gives it beside the pump bench's static phase error at both codes.
-At slow the lock TIE is 11.9 ps (12.5 ps at d094a8e, 10.6 ps at 1f70095): there the divider's fb edges move by 0.03 input
-periods at 3.650 GHz and by 0.44 at 3.625 GHz, either side of the loop's 3.645 GHz
-(notes/div-retiming-window.md), which may hold some of it (not separated).
+step_error_pct is the row model_agreement (limit 20% of the reference step): 2.49 to 4.03%; the same
+differences as a share of the net start are 5.52 to 8.94%. The loop's VCO runs within 21.8 ppm of the
+model's curve at the preset at every corner (the rows' window; 20.3 ppm from 20 ns on; the curve
+passes through the seven points measured there), against 123 to 503 ppm in the CI run of commit
+8e16d3c, before the VCO was measured as the loop has it (notes/model-vco-table-vs-loop.md); the slow
+corner's 20 to 22 ppm, the largest, is not explained yet. The loop's own offset at the detector with
+the modulator's share removed is -3.86 / +5.23 / -7.08 ps at typical / slow / fast; the datasheet gives
+it beside the pump bench's static phase error at both codes.
+Against the CI run of commit 69df1e9 (the filter's R1 and R3 at 13.15 kohm, the same cells otherwise),
+the model's lock from this start is 639 / 579 / 659 ns against 513 / 466 / 546 ns, and the runs are 114
+to 127 ns longer; lock_tie_pp_ps went from 4.23 / 11.95 / 3.64 to 3.78 / 2.56 / 5.47 ps and
+step_error_pct from 2.77 / 4.54 / 3.10 to 2.49 / 4.03 / 2.63% (typical / slow / fast). At slow the lock
+TIE had been 11.9 ps (12.5 ps at d094a8e, 10.6 ps at 1f70095), with the divider's fb edges moving by 0.03
+input periods at 3.650 GHz and by 0.44 at 3.625 GHz, either side of the loop's 3.645 GHz
+(notes/div-retiming-window.md); what took it to 2.56 ps here was not separated.
 The runs of commit 1f70095, with a 65 ps reference step, are in notes/run-history.md.
 
 The drawn cells' extractions in the deck merge parallel fingers (tools/pex.py), so the pump keeps 81
@@ -298,12 +303,12 @@ its schematic, the bias cell 76 against 19; notes/cp-layout-finger-instances.md)
 with the schematic and compares its capacitance with Magic's before any bench uses it.
 
 <!-- layout:begin -->
-From the CI run of commit 69df1e9 (signoff/cp.toml and signoff/bias.toml, whole, each SIGNOFF PASS; the cells unchanged since d094a8e and every figure the same):
+From the CI run of commit d0649e4 (signoff/cp.toml and signoff/bias.toml, whole, each SIGNOFF PASS; the cells unchanged since d094a8e; bias_start's load, the loop filter, has the smaller R1 and R3):
 
 | cell | area | extracted wiring (signoff's RC extraction) | DRC (kit's KLayout deck) | LVS | PSP instances: schematic / the merged capacitance-only extraction simulated | its row on the extraction with wire resistance |
 |---|---|---|---|---|---|---|
 | cp | 17,206 um2 (133 x 130 um) | 1,896 fF, 3,808 resistors | no violation | 89 devices and 15 ports match | 82 / 81 | pump_match 6.63% worst (limit 10%; slow, 105 C, icp 4, 0.85 V) |
-| bias | 25,164 um2 (179 x 141 um) | 954 fF, 932 resistors | no violation | 50 devices and 9 ports match | 19 / 19 | bias_start 1185.9 ns worst (limit 2000 ns; slow, 105 C), 894.0 ns least |
+| bias | 25,164 um2 (179 x 141 um) | 954 fF, 932 resistors | no violation | 50 devices and 9 ports match | 19 / 19 | bias_start 1462.3 ns worst (limit 2000 ns; slow, 105 C), 1093.6 ns least |
 
 The pump's area fell from 33,874 um2 (the CI run of commit 1f70095) as its decaps went over the device
 rows; its supplies were redrawn for the currents (the floor plan below); its largest drops at icp 4
@@ -352,10 +357,14 @@ pole a factor 12 above it and the R3-C3 pole a factor 10 above: with the zero th
 tail that the zero leaves after a phase step is small: the edge-by-edge model locked from the former
 1 ns start in 0.7 to 0.9 us at the three corners, where the first filter (zero a factor 6 down) needed
 1.2 to 1.9 us (notes/model-lock-slow-tail.md), and from the present start (a reference step of
--600 ps, a net of about -271 ps) in 466 to 546 ns (the model, on each corner's block measurements in the CI run of commit 69df1e9). 1.4 rather than 1.5 MHz keeps the slow corner, where the loop gain is about 1.3 times typical's,
-inside the specification's 2.025 MHz. The band-to-icp table (rtl/regs.sv) gives pump code 4 on bands
-0..14, which the fast corner uses across the output range and where its -40 C bandwidth would fall
-below 1.024 MHz (5% inside the row) at code 3, and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
+-600 ps, a net of about -271 ps) in 513 to 546 ns with that filter and 579 to 659 ns with the present one
+(the model, on each corner's block measurements in the CI runs of commits 69df1e9 and d0649e4). With
+the in-lock gain and the present filter the bandwidth is 1.23 to 1.64 MHz at typical, 1.64 to 1.84 MHz
+at slow and 1.06 to 1.34 MHz at fast over the covering bands and temperature ends, the phase margin
+67.4 deg or more (model, the CI run of commit d0649e4); the zero now lies 5.9 to 13.2 times below the
+crossover (8.1 to 10.5 at typical, 12.3 to 13.2 at slow, 5.9 to 7.3 at fast), the R3-C3 pole further above it. The band-to-icp table (rtl/regs.sv) gives pump code 4 on bands
+0..14, which the fast corner uses across the output range and where its -40 C bandwidth would be 0.88
+to 0.97 MHz at code 3, under the row's 0.975 MHz, and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
 divider). The band search keeps the highest band whose count at vmid is at most its target, so vtune
 settles from about 1/512 of the frequency (the count's quantisation) below vmid to one coarse step
 (at most 0.5%, about 0.15 V at typical) above it, and may start above vthi until the drift tracker
@@ -392,19 +401,19 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   model's own pulses). Within +-100 ps of zero the charge is 1.5 to 1.8 times as steep as from 300 to
   1000 ps (2.3 times within +-20 ps): the transistor detector's pulses end 9 to 19 ps later when ref and
   fb arrive together (notes/model-frac-spur-detector-bend.md). At fractions near an integer the
-  modulator folds that bend into spurs at the fractional offset (-19.4, -17.9 and -20.5 dBc at typical,
-  slow and fast in the CI run of commit 69df1e9; model), so the stretch row frac_spur is missed (it was met by 0.5 dB with the ideal detector); the fix lies in the detector's
+  modulator folds that bend into spurs at the fractional offset (-19.6, -18.5 and -21.1 dBc at typical,
+  slow and fast in the CI run of commit d0649e4; model), so the stretch row frac_spur is missed (it was met by 0.5 dB with the ideal detector); the fix lies in the detector's
   reset timing or a lock point offset from zero. The linear loop (bw_mhz, pm_deg, and the jitter
   estimate's transfer functions) takes as the detector-and-pump gain the table's slope averaged over the
-  pin offsets of the loop in lock with the modulator running, @RATIO@ times the pump's DC currents
-  (typical, slow, fast; model bench, the CI run of commit @RUN@), measured at the corner's temperature
+  pin offsets of the loop in lock with the modulator running, 1.218, 1.288 and 1.153 times the pump's DC
+  currents (typical, slow, fast; model bench, the CI run of commit d0649e4), measured at the corner's temperature
   and N = 24.3 and used at the other temperature ends and at the jitter's N = 24.0 alike
   (notes/model-loop-gain-detector-slope.md); the bench also prints each band's bandwidth with the DC
   currents and with the near-lock slope. The loop bench's own model keeps the ideal detector: the table
   would cost its critical path about 90 s.
 - **Supply.** The vco bench prints the VCO's supply pushing at each corner and temperature
   (pushing_mhz_per_v, the bench's supply 20 mV either side: -74.4 MHz/V at fast, 105 C to -111.8 MHz/V
-  at slow, -40 C, -99.2 MHz/V at typical, 27 C, in the CI run of commit 69df1e9; transistors, schematic,
+  at slow, -40 C, -99.2 MHz/V at typical, 27 C, in the CI run of commit d0649e4; transistors, schematic,
   with the bench's 100 uA stand-in tail); the jitter estimate carries vdda's noise at the stated
   20 nV/sqrt(Hz) through the pushing that its own noise runs measure at slow (-90.9 MHz/V, the VCO with
   the bias cell).
@@ -477,36 +486,38 @@ through the loop's transfer functions at one operating point (model/noise.py):
   ends: a bound for the row's samples.
 
 Budget at slow (model estimate, rms over 10 kHz to 75 MHz; the squares add to the total): the
-clean-clone CI run of commit 69df1e9 (`signoff run signoff/pll.toml`, bench model at slow), beside that of
-commit d094a8e, before the model's monotone VCO curves, its fine table and its measured detector-and-pump
-transfer (which the noise estimate's linear loop does not take: it uses the pump's DC currents):
+clean-clone CI run of commit d0649e4 (`signoff run signoff/pll.toml`, bench model at slow), beside that of
+commit 69df1e9, before the linear loop took the measured detector-and-pump gain in lock (1.288 times the
+DC currents at slow) and before the filter's R1 and R3 were cut from 13.15 to 10.0 kohm:
 
-| source | 69df1e9 | d094a8e |
+| source | d0649e4 | 69df1e9 |
 |---|---|---|
-| MASH 1-1-1 noise folded by the pump's mismatch (worst sample: seed 10 at 0.666 V, up and down 3.28% apart) | 0.398 ps | 0.392 ps |
-| MASH 1-1-1 quantisation | 0.255 ps | 0.247 ps |
-| pump devices | 0.173 ps | 0.171 ps |
-| filter resistors | 0.124 ps | 0.122 ps |
-| vdda at 20 nV/sqrt(Hz) (VCO and bias cell pushing, -90.9 MHz/V) | 0.114 ps | 0.115 ps |
-| detector | 0.077 ps | 0.075 ps |
-| bias cell through vbtail | 0.059 ps | 0.062 ps |
-| VCO cross pair | 0.060 ps | 0.060 ps |
-| VCO coil | 0.058 ps | 0.059 ps |
-| VCO tail | 0.051 ps | 0.051 ps |
-| bias cell through the pump | 0.040 ps | 0.040 ps |
-| divider | 0.038 ps | 0.037 ps |
-| VCO banks | 0.026 ps | 0.026 ps |
-| VCO varactor | 0.015 ps | 0.016 ps |
+| MASH 1-1-1 noise folded by the pump's mismatch (worst sample: seed 10 at 0.666 V, up and down 3.28% apart) | 0.395 ps | 0.398 ps |
+| MASH 1-1-1 quantisation | 0.352 ps | 0.255 ps |
+| pump devices | 0.133 ps | 0.173 ps |
+| vdda at 20 nV/sqrt(Hz) (VCO and bias cell pushing, -90.9 MHz/V) | 0.110 ps | 0.114 ps |
+| filter resistors | 0.108 ps | 0.124 ps |
+| detector | 0.076 ps | 0.077 ps |
+| VCO cross pair | 0.057 ps | 0.060 ps |
+| bias cell through vbtail | 0.057 ps | 0.059 ps |
+| VCO coil | 0.056 ps | 0.058 ps |
+| VCO tail | 0.049 ps | 0.051 ps |
+| divider | 0.038 ps | 0.038 ps |
+| bias cell through the pump | 0.031 ps | 0.040 ps |
+| VCO banks | 0.025 ps | 0.026 ps |
+| VCO varactor | 0.015 ps | 0.015 ps |
 | buffer (VCO load) | 0.007 ps | 0.007 ps |
-| **total** | **0.551 ps** (limit 1.5 ps) | 0.543 ps |
+| **total** | **0.585 ps** (limit 1.5 ps) | 0.551 ps |
 
-The shares moved by a few per cent with the VCO's gain at the operating point, which the monotone
-curve through the measured points gives where the cubic fitted through them did. The folding is a
-bound: the worst of the ten samples at the worst of the three tuning voltages, 0.121 ps for each 1% of
+With the in-lock gain the loop at the operating point (N = 24.0, band 27) is wider (bandwidth 1.69 MHz,
+phase margin 67.7 deg; the gain 135.7 uA against the DC currents' 105.4 uA), so more of the modulator's
+quantisation passes and less of the pump's own noise (referred to the larger gain) reaches the output;
+the smaller resistors add less noise. The folding is a
+bound: the worst of the ten samples at the worst of the three tuning voltages, 0.120 ps for each 1% of
 mismatch. The folding of the modulator's noise by the detector's bend near zero (the charge table) is
 not in the estimate: it is the fractional spur's cause (the results table, frac_spur). The output's
-phase noise there: -102.7 dBc/Hz at 10 kHz, -105.1 at 100 kHz, -105.7 at
-1 MHz, -121.5 at 10 MHz (model estimate).
+phase noise there: -103.7 dBc/Hz at 10 kHz, -105.6 at 100 kHz, -106.4 at
+1 MHz, -119.2 at 10 MHz (model estimate).
 
 ![Output phase noise by source](docs/phase_noise.png)
 
@@ -517,7 +528,7 @@ vddd), the reference and its receiver, the correlation between the bias cell's t
 pump and through vbtail, added as powers), the folding by the detector's own curve, the banks' and
 the varactor's flicker beyond a bound, and every cell's layout other than the pump's and the bias
 cell's. The measurements run beside the bench's block runs once the corner's own VCO curves, pump,
-filter and bias cell are in: 449 s of the bench's 1209 s in that run.
+filter and bias cell are in: 471 s of the bench's 1141 s in that run.
 
 ## The charge-removal pump, measured
 
@@ -568,7 +579,7 @@ RTL makes safe: fb_count's Gray count into its synchroniser, ratio_fb's request 
 toggles into their two-flop synchronisers, and the quasi-static copy of N, which the handshake holds
 still while it is taken; each of those 31 end points gets a datapath bound of one clk_fb period and no
 hold check, and every other path between the domains stays timed. In the clean-clone CI runs of commits
-d094a8e, a9a3f47 and 69df1e9, the same figures in each (flow, transistor corners not involved):
+d094a8e, a9a3f47, 69df1e9 and d0649e4, the same figures in each (flow, transistor corners not involved):
 
 | figure | slow | fast | row |
 |---|---|---|---|

@@ -24,6 +24,7 @@ AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (sc
 | d54c619 | this kind of machine | 64 min 55 s | the same circuits and benches as d094a8e (its documents only changed), `make loop` in a clean clone of d094a8e running beside it for its first 30 minutes: loop at fast 40.2 min (3.30 s a simulated ns); faults 10.5 min after; every figure that any bench printed (462 values in 71 runs of pll, cp and bias) and every item of the three reports the same as d094a8e's |
 | a9a3f47 | this kind of machine | 64 min 38 s | the model's monotone VCO curves, fine table and measured detector-and-pump charge table (39 more runs in the model bench), the vco bench's stress mode and supply pushing: loop at fast 38.7 min (3.18 s a simulated ns), typical 31.3, slow 30.7; the model bench 17.7 to 22.8 min; faults 11.6 min after; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 | 69df1e9 | this kind of machine (its log: AMD EPYC, family 25, model 1; fma, avx2) | 55 min 16 s | the same circuits and benches as a9a3f47; the model bench's lock_slope reads each reference edge's pair once (a printed figure, no row): loop at fast 32.5 min (2.65 s a simulated ns), typical 26.2, slow 25.9; the model bench 16.2 to 20.3 min; faults 10.1 min after; every row's figure and the loop's, the jitter's, the flow's, the pump's and the bias cell's figures compared are the same as a9a3f47's to the digits printed; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
+| d0649e4 | this kind of machine (its log: AMD EPYC, family 25, model 1; fma, avx2) | 55 min 51 s | the linear loop on the measured detector-and-pump gain in lock and the filter's R1 and R3 at 10.0 kohm: loop at fast 35.5 min (2.49 s a simulated ns, a run of 786 ns against 672), typical 28.3, slow 27.2; the model bench 15.3 to 19.6 min; faults 10.1 min after; lock_tie_pp_ps 3.78 / 2.56 / 5.47 ps, step_error_pct 2.49 / 4.03 / 2.63 %, bw_mhz 1.058 to 1.837, pm_deg 67.4 or more, jitter 0.585 ps, bias_start 1462.3 ns worst; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 
 ## The loop bench's figures in those runs
 
