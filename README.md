@@ -509,10 +509,12 @@ DC currents at slow) and before the filter's R1 and R3 were cut from 13.15 to 10
 | buffer (VCO load) | 0.007 ps | 0.007 ps |
 | **total** | **0.585 ps** (limit 1.5 ps) | 0.551 ps |
 
-With the in-lock gain the loop at the operating point (N = 24.0, band 27) is wider (bandwidth 1.69 MHz,
-phase margin 67.7 deg; the gain 135.7 uA against the DC currents' 105.4 uA), so more of the modulator's
-quantisation passes and less of the pump's own noise (referred to the larger gain) reaches the output;
-the smaller resistors add less noise. The folding is a
+At the operating point (N = 24.0, band 27) the loop now has the in-lock gain (135.7 uA against the DC
+currents' 105.4 uA) and the smaller resistors: bandwidth 1.69 MHz and phase margin 67.7 deg, against
+1.78 MHz and 63.6 deg in the estimate of commit 69df1e9, but the filter's two upper poles sit 1/0.76
+times higher, so the loop's low-pass falls 1.6 to 3.7 dB less from 5 to 30 MHz, where the modulator's
+quantisation is largest (its share 0.352 against 0.255 ps); the pump's own noise, referred to the
+larger gain, and the smaller resistors' noise fell. The folding is a
 bound: the worst of the ten samples at the worst of the three tuning voltages, 0.120 ps for each 1% of
 mismatch. The folding of the modulator's noise by the detector's bend near zero (the charge table) is
 not in the estimate: it is the fractional spur's cause (the results table, frac_spur). The output's

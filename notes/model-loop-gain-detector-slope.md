@@ -33,7 +33,12 @@ MHz at slow and 1.048 to 1.329 MHz at fast over the covering bands and temperatu
 Cutting R rather than raising C2 as well: scaling C2 by 1/0.76 or 1/0.76^2 with it shortened the model's
 lock from the loop bench's start by 1 to 4% only (646 / 579 / 679 ns with C2 kept, typical / slow /
 fast, against 519 / 479 / 546 ns before; pll_model.phase_step on the loop bench's model params of that
-run). The figures of the drawn filter are in the README, from the CI run that followed. The pump code
+run). On the drawn filter, in the clean-clone CI run of commit d0649e4 (the model bench's own block
+measurements; model): bandwidth 1.058 to 1.837 MHz, phase margin 67.4 deg or more, the in-lock ratio
+1.218 / 1.288 / 1.153, drift_time_error_ps 57.9 / 32.4 / 47.4 ps, the jitter at slow 0.585 ps against
+0.551 ps (the MASH share 0.352 against 0.255 ps: the filter's upper poles 1/0.76 times higher pass more of
+its high-offset noise); and on transistors (loop bench) lock_tie_pp_ps 3.78 / 2.56 / 5.47 ps and
+step_error_pct 2.49 / 4.03 / 2.63 %, the loop at fast 35.5 min against 32.5 (a run of 786 ns against 672). The pump code
 table (rtl/regs.sv) is unchanged: at code 3 the fast corner's bandwidth at -40 C would be 0.88 to
 0.97 MHz on bands 0 to 14, under the row's 0.975 MHz (the same params, loop_dynamics with the in-lock
 ratio). The cost: the bias cell's vmid settles later after pd's fall, since the filter draws more
