@@ -406,8 +406,9 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   reset timing or a lock point offset from zero. The linear loop (bw_mhz, pm_deg, and the jitter
   estimate's transfer functions) takes as the detector-and-pump gain the table's slope averaged over the
   pin offsets of the loop in lock with the modulator running, 1.218, 1.288 and 1.153 times the pump's DC
-  currents (typical, slow, fast; model bench, the CI run of commit d0649e4), measured at the corner's temperature
-  and N = 24.3 and used at the other temperature ends and at the jitter's N = 24.0 alike
+  currents (typical, slow, fast; model bench, the CI run of commit d0649e4), measured at the corner's temperature,
+  N = 24.3 and the preset band's pump code (icp 3 at typical and slow, icp 4 at fast), and used at the
+  other temperature ends, for the other pump code and at the jitter's N = 24.0 alike
   (notes/model-loop-gain-detector-slope.md); the bench also prints each band's bandwidth with the DC
   currents and with the near-lock slope. The loop bench's own model keeps the ideal detector: the table
   would cost its critical path about 90 s.
@@ -538,17 +539,17 @@ The pump bench without mismatch, on the pump as designed and on a copy with its 
 transistors (MRN, MRP; Larsson, Section V.B) taken out (`make pump-pair`, which applies
 tests/cases/no_charge_removal.patch to a copy of the netlist; transistors, schematic, each input driven
 as in the loop, at both codes of the band-to-icp table, the worst of the three holds vtlo, vmid, vthi;
-`make pump-pair` in a clean clone of commit d54c619 with an empty HOME, 13.0 minutes with two runs
-side by side):
+`make pump-pair` in a clean clone of commit 358b854, the filter's R1 and R3 at 10.0 kohm, with an
+empty HOME, 11.9 minutes with two runs side by side):
 
 | corner | with them, icp 3 | icp 4 | without them, icp 3 | icp 4 |
 |---|---|---|---|---|
-| typical | -4.18 ps | -2.05 ps | +290.04 ps | +250.12 ps |
-| slow | -4.33 ps | +4.88 ps | +255.78 ps | +221.32 ps |
-| fast | -3.34 ps | -1.46 ps | +263.44 ps | +226.73 ps |
+| typical | -4.24 ps | -2.70 ps | +289.99 ps | +250.19 ps |
+| slow | -4.42 ps | +4.97 ps | +256.08 ps | +221.53 ps |
+| fast | -3.15 ps | -1.69 ps | +263.46 ps | +226.88 ps |
 
-Without them the static offset is +221 to +290 ps at every corner and code, with them at most 4.9 ps
-either way (a design run of `make pump-pair` at commit 95a4654 gave the same within 0.8 ps). The +13.4 against +87.7 ps given here before came from the pump of commit 21e6b38 (before
+Without them the static offset is +221 to +290 ps at every corner and code, with them at most 5.0 ps
+either way (with the 13.15 kohm filter, in a clean clone of commit d54c619, within 0.7 ps of these) (a design run of `make pump-pair` at commit 95a4654 gave the same within 0.8 ps). The +13.4 against +87.7 ps given here before came from the pump of commit 21e6b38 (before
 its cascodes, with the former detector of kit flops).
 
 ## The logic
