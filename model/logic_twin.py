@@ -24,6 +24,11 @@ The core, twin_step(state, fb_edges, hi, lo), is a numba function on an int64 st
 a numba loop (the model's long drift run) can call it directly; CtrlTwin wraps it.
 
 ICP_TABLE is the band-to-icp reset table, read from the line ICP_TABLE_RESET of rtl/regs.sv.
+
+The fine code is FINE_W = 5 bits (0..FINE_TOP = 31, FINE_MID = 16 the middle), as uvula_ctrl's
+parameter FINE_W. The lock detector's state is the run of e (fb edges less reference cycles), its
+lowest and highest value (ld_e, ld_elo, ld_ehi) and the run's length (ld_run); CALCNT (last_cnt) is
+the count of the band that the last search ended on.
 """
 import re
 from pathlib import Path
@@ -35,16 +40,20 @@ ROOT = Path(__file__).resolve().parents[1]
 REGS_SV = ROOT / "rtl" / "regs.sv"
 
 # Parameters of the RTL (a test compares them with the RTL's parameter defaults).
-T_PRESET = 256      # seq: preset cycles before the search
+T_PRESET = 1712     # seq: preset cycles before the search (vtune within a quarter count of vmid)
 ACQ_WIN = 16        # seq: lock_det windows allowed for acquisition
 MAX_TRIES = 3       # seq: acquisition attempts before FAIL
 SB_S = 32           # band_search: settle cycles per trial
 SB_M = 512          # band_search: counting window
 SB_TOL = 4          # band_search: accepted |count - M|
 LD_M = 256          # lock_det: window
-LD_K = 4            # lock_det: good windows for lock
+LD_K = 4            # lock_det: windows of one run with e's span within one, for lock
 DR_F = 4            # drift: filter length
 DR_HOLD = 1024      # drift: hold-off after a step
+FINE_W = 5          # uvula_ctrl: fine code width
+FINE_MID = 1 << (FINE_W - 1)    # the middle code, 16
+FINE_TOP = (1 << FINE_W) - 1    # the top code, 31
+MANUAL_RW = 0x070F001F | (FINE_TOP << 8)    # MANUAL's writable bits
 
 RATIO_MIN = 24536678    # floor(23.4 * 2^20)
 RATIO_MAX = 25794970    # ceil(24.6 * 2^20)
@@ -74,8 +83,8 @@ ICP_TABLE = read_icp_table()
 _names = """rref fb_skip g s1 s2 p hi1 hi2 lo1 lo2
 enable auto_relock relock nint frac man_band man_fine man_icp man_band_en man_fine_en man_icp_en
 st timer acq_cnt tries lol cal_done cal_fail
-sb_st sb_band bi sb_timer sb_cnt cnt_kept kept verify sb_done sb_ok last_cnt
-ld_timer ld_cnt good_run ld_locked ld_lol ld_win
+sb_st sb_band bi sb_timer sb_cnt cnt_kept kept verify sb_done sb_ok last_cnt cnt_fast fast_band any_fast
+ld_timer ld_run ld_e ld_elo ld_ehi ld_locked ld_lol ld_win
 fine hcnt lcnt hold sat_hi sat_lo
 band_q fine_q icp_q preset_q pd_q lock_q
 pw_valid pw_addr pw_data""".split()
@@ -86,7 +95,7 @@ globals().update({"I_" + n.upper(): i for n, i in IDX.items()})
 
 REG_FIELDS = ("enable", "auto_relock", "nint", "frac", "man_band", "man_fine", "man_icp",
               "man_band_en", "man_fine_en", "man_icp_en")
-RESET_REGS = {"enable": 1, "auto_relock": 1, "nint": 24, "frac": 314573, "man_band": 16, "man_fine": 8,
+RESET_REGS = {"enable": 1, "auto_relock": 1, "nint": 24, "frac": 314573, "man_band": 16, "man_fine": FINE_MID,
               "man_icp": 3, "man_band_en": 0, "man_fine_en": 0, "man_icp_en": 0}
 
 
@@ -101,10 +110,10 @@ def new_state(regs=None):
     s[TAB0:TAB0 + 32] = ICP_TABLE
     s[I_SB_BAND] = 16
     s[I_BI] = 4
-    s[I_FINE] = 8
+    s[I_FINE] = FINE_MID
     s[I_HOLD] = DR_HOLD - 1
     s[I_BAND_Q] = 16
-    s[I_FINE_Q] = 8
+    s[I_FINE_Q] = FINE_MID
     s[I_ICP_Q] = 3
     s[I_PRESET_Q] = 1
     s[I_PD_Q] = 1
@@ -132,7 +141,7 @@ def write_refused(addr, data):
         v = data & 0x1FFFFFF
         return True, (data >> 25) != 0 or v < RATIO_MIN or v > RATIO_MAX
     if addr == A_MANUAL:
-        return True, (data & ~0x070F0F1F & 0xFFFFFFFF) != 0
+        return True, (data & ~MANUAL_RW & 0xFFFFFFFF) != 0
     if addr == A_STATUS:
         return True, (data & ~0x32 & 0xFFFFFFFF) != 0
     if addr == A_CALCNT:
@@ -261,6 +270,9 @@ def twin_step(s, fb_edges, hi, lo):
     n_sb_done = s[I_SB_DONE]
     n_sb_ok = s[I_SB_OK]
     n_last = s[I_LAST_CNT]
+    n_cnt_fast = s[I_CNT_FAST]
+    n_fast_band = s[I_FAST_BAND]
+    n_any_fast = s[I_ANY_FAST]
     if sb_start:
         n_sb_st = 1
         n_sb_band = 16
@@ -268,6 +280,7 @@ def twin_step(s, fb_edges, hi, lo):
         n_sb_timer = 0
         n_sb_cnt = 0
         n_kept = 0
+        n_any_fast = 0
         n_verify = 0
         n_sb_done = 0
         n_sb_ok = 0
@@ -290,9 +303,15 @@ def twin_step(s, fb_edges, hi, lo):
                 n_sb_cnt = c
             else:
                 n_sb_timer = 0
-                n_last = c
                 if s[I_VERIFY] == 1:
-                    n_sb_ok = 1 if (c <= SB_M + SB_TOL and c + SB_TOL >= SB_M) else 0
+                    # band 0 counted once more; band 1 was the last trial, judged fast
+                    cf = s[I_CNT_FAST]
+                    if abs(cf - SB_M) < abs(c - SB_M):
+                        n_sb_band = s[I_FAST_BAND]
+                        n_last = cf
+                    else:
+                        n_last = c
+                    n_sb_ok = 1 if abs(n_last - SB_M) <= SB_TOL else 0
                     n_sb_done = 1
                     n_sb_st = 0
                 else:
@@ -300,19 +319,34 @@ def twin_step(s, fb_edges, hi, lo):
                     bi = s[I_BI]
                     kept_n = s[I_KEPT]
                     ck = s[I_CNT_KEPT]
+                    fast_n = s[I_ANY_FAST]
+                    cf = s[I_CNT_FAST]
+                    fb = s[I_FAST_BAND]
                     if c > SB_M:
                         code &= ~(1 << bi)
+                        fast_n = 1
+                        cf = c
+                        fb = s[I_SB_BAND]
                     else:
                         kept_n = 1
                         ck = c
                     n_kept = kept_n
                     n_kept_cnt = ck
+                    n_any_fast = fast_n
+                    n_cnt_fast = cf
+                    n_fast_band = fb
                     if bi != 0:
                         code |= 1 << (bi - 1)
                         n_bi = bi - 1
                         n_sb_st = 1
                     elif kept_n == 1:
-                        n_sb_ok = 1 if ck + SB_TOL >= SB_M else 0
+                        # nearest band: b (code, count ck) or b + 1 (fb, count cf); a tie keeps b
+                        if fast_n == 1 and abs(cf - SB_M) < abs(ck - SB_M):
+                            code = fb
+                            n_last = cf
+                        else:
+                            n_last = ck
+                        n_sb_ok = 1 if abs(n_last - SB_M) <= SB_TOL else 0
                         n_sb_done = 1
                         n_sb_st = 0
                     else:
@@ -320,48 +354,57 @@ def twin_step(s, fb_edges, hi, lo):
                         n_sb_st = 1
                     n_sb_band = code
 
-    # ---- lock_det
+    # ---- lock_det: the run of e = fb edges less reference cycles
     n_ld_timer = s[I_LD_TIMER]
-    n_ld_cnt = s[I_LD_CNT]
-    n_good = s[I_GOOD_RUN]
+    n_ld_run = s[I_LD_RUN]
+    n_ld_e = s[I_LD_E]
+    n_ld_elo = s[I_LD_ELO]
+    n_ld_ehi = s[I_LD_EHI]
     n_locked = s[I_LD_LOCKED]
     n_ld_lol = s[I_LD_LOL]
     n_ld_win = s[I_LD_WIN]
     if not ld_en:
         n_ld_timer = 0
-        n_ld_cnt = 0
-        n_good = 0
+        n_ld_run = 0
+        n_ld_e = 0
+        n_ld_elo = 0
+        n_ld_ehi = 0
         n_locked = 0
         n_ld_lol = 0
         n_ld_win = 0
     else:
-        c = (s[I_LD_CNT] + delta) & 0xFFF
-        if s[I_LD_TIMER] != LD_M - 1:
-            n_ld_timer = s[I_LD_TIMER] + 1
-            n_ld_cnt = c
-            n_ld_lol = 0
-            n_ld_win = 0
-        else:
+        if s[I_LD_TIMER] == LD_M - 1:
             n_ld_timer = 0
-            n_ld_cnt = 0
             n_ld_win = 1
-            if c + 1 >= LD_M and c <= LD_M + 1:
-                n_ld_lol = 0
-                if s[I_GOOD_RUN] != LD_K:
-                    n_good = s[I_GOOD_RUN] + 1
-                if s[I_GOOD_RUN] + 1 >= LD_K:
-                    n_locked = 1
+        else:
+            n_ld_timer = s[I_LD_TIMER] + 1
+            n_ld_win = 0
+        e_n = s[I_LD_E] + delta - 1
+        lo_n = min(s[I_LD_ELO], e_n)
+        hi_n = max(s[I_LD_EHI], e_n)
+        if hi_n - lo_n >= 2:                # a slip: the run restarts
+            n_ld_e = 0
+            n_ld_elo = 0
+            n_ld_ehi = 0
+            n_ld_run = 0
+            n_ld_lol = s[I_LD_LOCKED]
+            n_locked = 0
+        else:
+            n_ld_e = e_n
+            n_ld_elo = lo_n
+            n_ld_ehi = hi_n
+            n_ld_lol = 0
+            if s[I_LD_RUN] == LD_M * LD_K - 1:
+                n_locked = 1
             else:
-                n_good = 0
-                n_ld_lol = s[I_LD_LOCKED]
-                n_locked = 0
+                n_ld_run = s[I_LD_RUN] + 1
 
     # ---- drift
     fine = s[I_FINE]
     hcnt = s[I_HCNT]
     lcnt = s[I_LCNT]
     hold = s[I_HOLD]
-    set_hi = dr_en and hold == 0 and hcnt == DR_F and fine == 15
+    set_hi = dr_en and hold == 0 and hcnt == DR_F and fine == FINE_TOP
     set_lo = dr_en and hold == 0 and hcnt != DR_F and lcnt == DR_F and fine == 0
     n_sat_hi = 1 if (set_hi or (s[I_SAT_HI] == 1 and not clr_hi)) else 0
     n_sat_lo = 1 if (set_lo or (s[I_SAT_LO] == 1 and not clr_lo)) else 0
@@ -372,14 +415,14 @@ def twin_step(s, fb_edges, hi, lo):
         n_lcnt = 0
         n_hold = DR_HOLD - 1
         if fine_mid:
-            n_fine = 8
+            n_fine = FINE_MID
     else:
         n_hcnt = (hcnt if hcnt == DR_F else hcnt + 1) if hi_s == 1 else 0
         n_lcnt = (lcnt if lcnt == DR_F else lcnt + 1) if lo_s == 1 else 0
         if hold != 0:
             n_hold = hold - 1
         elif hcnt == DR_F:
-            if fine != 15:
+            if fine != FINE_TOP:
                 n_fine = fine + 1
                 n_hold = DR_HOLD - 1
         elif lcnt == DR_F:
@@ -424,10 +467,15 @@ def twin_step(s, fb_edges, hi, lo):
     s[I_SB_DONE] = n_sb_done
     s[I_SB_OK] = n_sb_ok
     s[I_LAST_CNT] = n_last
+    s[I_CNT_FAST] = n_cnt_fast
+    s[I_FAST_BAND] = n_fast_band
+    s[I_ANY_FAST] = n_any_fast
 
     s[I_LD_TIMER] = n_ld_timer
-    s[I_LD_CNT] = n_ld_cnt
-    s[I_GOOD_RUN] = n_good
+    s[I_LD_RUN] = n_ld_run
+    s[I_LD_E] = n_ld_e
+    s[I_LD_ELO] = n_ld_elo
+    s[I_LD_EHI] = n_ld_ehi
     s[I_LD_LOCKED] = n_locked
     s[I_LD_LOL] = n_ld_lol
     s[I_LD_WIN] = n_ld_win
@@ -459,7 +507,7 @@ def twin_step(s, fb_edges, hi, lo):
             s[I_FRAC] = wd & 0xFFFFF
         elif wa == A_MANUAL:
             s[I_MAN_BAND] = wd & 31
-            s[I_MAN_FINE] = (wd >> 8) & 15
+            s[I_MAN_FINE] = (wd >> 8) & FINE_TOP
             s[I_MAN_ICP] = (wd >> 16) & 15
             s[I_MAN_BAND_EN] = (wd >> 24) & 1
             s[I_MAN_FINE_EN] = (wd >> 25) & 1

@@ -9,22 +9,32 @@
 //
 // Search: successive approximation on the 5-bit code, most significant bit first. Each of the
 // five steps sets the trial bit, waits S cycles for the bank and the count pipeline to settle,
-// counts for M cycles, and clears the bit again if the count is above M. The result is the
-// highest band whose count is at most M, and its count is kept (cnt_kept) from the step that
-// tried it. If no trial was kept, the result is band 0, which was never counted: one more window
-// counts it (verify). The calibration succeeds (ok) when the result's count lies within TOL of M;
-// otherwise no band fits (for example an oscillator that cannot reach the target), and done rises
-// with ok low. Bounded time: 5 or 6 windows of S + M cycles, whatever clk_fb does (no clk_fb at
-// all gives counts of 0, every bit kept, band 31, and a fail).
+// counts for M cycles, and clears the bit again if the count is above M ("fast"). That finds b, the
+// highest band whose count is at most M (b = 0 if every trial was fast), with cnt_kept the count of
+// the last trial kept, which is b's. The count of b + 1 is known too: b + 1 is the last trial judged
+// fast (the trial at b's lowest zero bit is b with its trailing ones cleared and that bit set, which is
+// b + 1, and every later trial was kept), and its count is kept as cnt_fast (with fast_band, its
+// code). Counts rise with the band, so the band whose count lies nearest M is b or b + 1.
+//
+// Nearest band: the result is b + 1 if |count(b + 1) - M| < |count(b) - M|, else b (a tie keeps b,
+// the band whose count is at most M). If no trial was fast (b = 31), b is the result. If no trial was
+// kept, b = 0 was never counted: one more window counts it (verify) and the same rule picks band 0 or
+// band 1. With the preset at vmid the loop then settles with vtune within about half a coarse step
+// (plus half a count) of vmid, where the former rule (b alone) left it from 0 to one coarse step
+// above. The calibration succeeds (ok) when the result's count lies within TOL of M; otherwise no
+// band fits (for example an oscillator that cannot reach the target), and done rises with ok low.
+// last_cnt (the CALCNT register) is the result's count, written when done rises, whether ok or not,
+// and held until the next search ends. Bounded time: 5 or 6 windows of S + M cycles, whatever clk_fb
+// does (no clk_fb at all gives counts of 0, every bit kept, band 31, and a fail).
 //
 // Resolution: one edge in M = 512 is 0.2% of frequency, finer than the coarse step (0.46% at most
 // by the vco bench), and TOL = 4 edges (0.78%) allows one step and the count's quantisation. Time:
-// 5 x (32 + 512) = 2720 cycles, 18.1 us at 150 MHz.
+// 5 x (32 + 512) = 2720 cycles, 18.1 us at 150 MHz (6 windows, 21.8 us, when band 0 is verified).
 //
 // Ports: start (one-cycle pulse from seq) starts a search from band 16; run is high while seq is in
 // its search state (dropping it abandons the search); delta is fb_count's edge count of one clk_ref
 // period. done is a one-cycle pulse (registered) with ok valid at the same time; band is the trial
-// or found code; last_cnt the count of the last window (read in a status register).
+// or found code; last_cnt the result's count (read in a status register).
 `timescale 1ps / 1ps
 module band_search #(
     parameter int S   = 32,     // settle cycles after each band change
@@ -45,12 +55,18 @@ module band_search #(
     state_t      st;
     logic [2:0]  bi;            // trial bit
     logic [9:0]  timer;
-    logic [12:0] cnt, cnt_kept, c;
-    logic        kept, verify;
+    logic [12:0] cnt, cnt_kept, cnt_fast, c;
+    logic [4:0]  fast_band;
+    logic        kept, any_fast, verify;
     logic        fast;
 
     assign c    = cnt + 13'(delta);
     assign fast = c > 13'(M);
+
+    // |count - M|
+    function automatic logic [12:0] miss(input logic [12:0] n);
+        return (n > 13'(M)) ? n - 13'(M) : 13'(M) - n;
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,21 +76,25 @@ module band_search #(
             timer    <= '0;
             cnt      <= '0;
             cnt_kept <= '0;
+            cnt_fast <= '0;
+            fast_band <= '0;
             kept     <= 1'b0;
+            any_fast <= 1'b0;
             verify   <= 1'b0;
             done     <= 1'b0;
             ok       <= 1'b0;
             last_cnt <= '0;
         end else if (start) begin
-            st     <= SETTLE;
-            band   <= 5'd16;
-            bi     <= 3'd4;
-            timer  <= '0;
-            cnt    <= '0;
-            kept   <= 1'b0;
-            verify <= 1'b0;
-            done   <= 1'b0;
-            ok     <= 1'b0;
+            st       <= SETTLE;
+            band     <= 5'd16;
+            bi       <= 3'd4;
+            timer    <= '0;
+            cnt      <= '0;
+            kept     <= 1'b0;
+            any_fast <= 1'b0;
+            verify   <= 1'b0;
+            done     <= 1'b0;
+            ok       <= 1'b0;
         end else if (!run) begin
             st   <= IDLE;
             done <= 1'b0;
@@ -95,35 +115,59 @@ module band_search #(
                         timer <= timer + 10'd1;
                         cnt   <= c;
                     end else begin
-                        timer    <= '0;
-                        last_cnt <= c;
+                        timer <= '0;
                         if (verify) begin
-                            // band 0, counted once more: it must lie within TOL of M.
-                            ok   <= (c <= 13'(M + TOL)) && (c + 13'(TOL) >= 13'(M));
+                            // band 0, counted once more; band 1 was the last trial, judged fast.
+                            if (miss(cnt_fast) < miss(c)) begin
+                                band     <= fast_band;
+                                last_cnt <= cnt_fast;
+                                ok       <= miss(cnt_fast) <= 13'(TOL);
+                            end else begin
+                                last_cnt <= c;
+                                ok       <= miss(c) <= 13'(TOL);
+                            end
                             done <= 1'b1;
                             st   <= IDLE;
                         end else begin
-                            logic [4:0] code;
-                            logic       kept_n;
-                            logic [12:0] ck;
+                            logic [4:0]  code;
+                            logic        kept_n, fast_n;
+                            logic [12:0] ck, cf;
+                            logic [4:0]  fb;
                             code   = band;
                             kept_n = kept;
+                            fast_n = any_fast;
                             ck     = cnt_kept;
+                            cf     = cnt_fast;
+                            fb     = fast_band;
                             if (fast) begin
                                 code[bi] = 1'b0;
+                                fast_n   = 1'b1;
+                                cf       = c;
+                                fb       = band;
                             end else begin
                                 kept_n = 1'b1;
                                 ck     = c;
                             end
-                            kept     <= kept_n;
-                            cnt_kept <= ck;
+                            kept      <= kept_n;
+                            any_fast  <= fast_n;
+                            cnt_kept  <= ck;
+                            cnt_fast  <= cf;
+                            fast_band <= fb;
                             if (bi != 3'd0) begin
                                 code[bi - 3'd1] = 1'b1;
                                 bi <= bi - 3'd1;
                                 st <= SETTLE;
                             end else if (kept_n) begin
-                                // the result was counted when it was tried: its count is ck <= M.
-                                ok   <= (ck + 13'(TOL) >= 13'(M));
+                                // b = code, counted when it was tried (ck); b + 1 = fb (cf) if a
+                                // trial was fast.
+                                if (fast_n && miss(cf) < miss(ck)) begin
+                                    code     = fb;
+                                    last_cnt <= cf;
+                                    ok       <= miss(cf) <= 13'(TOL);
+                                end else begin
+                                    last_cnt <= ck;
+                                    ok       <= miss(ck) <= 13'(TOL);
+                                end
                                 done <= 1'b1;
                                 st   <= IDLE;
                             end else begin

@@ -19,7 +19,7 @@
 // |         |         | RW     | 19:0    | frac        | 4CCCD | fraction (314573 / 2^20 = 0.3: N = 24.3 at reset); keep it odd for the MASH's long period |
 // |         |         |        |         |             |       | refused unless 24536678 <= bits 24:0 <= 25794970, i.e. N from 23.4 to 24.6 (the specification's output range) to the nearest 2^-20, which keeps N + dn inside 20..29 |
 // | 0x08    | MANUAL  | RW     | 4:0     | man_band    | 10    | band used when band_en is 1 (the search is skipped) |
-// |         |         | RW     | 11:8    | man_fine    | 8     | fine code used when fine_en is 1 (the drift tracker is off) |
+// |         |         | RW     | 12:8    | man_fine    | 10    | fine code 0..31 used when fine_en is 1 (the drift tracker is off) |
 // |         |         | RW     | 19:16   | man_icp     | 3     | pump code used when icp_en is 1 (instead of the table) |
 // |         |         | RW     | 24      | band_en     | 0     | manual band |
 // |         |         | RW     | 25      | fine_en     | 0     | manual fine code |
@@ -28,16 +28,18 @@
 // |         |         | R/W1C  | 1       | lol         | 0     | a loss of lock happened (sticky; write 1 to clear) |
 // |         |         | R      | 2       | cal_fail    | 0     | the last band search found no band that fits, or acquisition failed three times |
 // |         |         | R      | 3       | cal_done    | 0     | the last band search succeeded |
-// |         |         | R/W1C  | 4       | sat_hi      | 0     | the drift tracker wanted a fine code above 15 (sticky) |
+// |         |         | R/W1C  | 4       | sat_hi      | 0     | the drift tracker wanted a fine code above 31 (sticky) |
 // |         |         | R/W1C  | 5       | sat_lo      | 0     | the drift tracker wanted a fine code below 0 (sticky) |
 // |         |         | R      | 10:8    | state       | 0     | sequencer: 0 off, 1 preset, 2 search, 3 acquire, 4 locked, 5 fail |
 // |         |         | R      | 20:16   | band        | 10    | band code driven to the oscillator |
-// |         |         | R      | 27:24   | fine        | 8     | fine code driven to the oscillator |
+// |         |         | R      | 28:24   | fine        | 10    | fine code driven to the oscillator (0..31, 16 the middle) |
 // |         |         |        |         |             |       | a write with any bit but 1, 4 and 5 set is refused |
-// | 0x10    | CALCNT  | R      | 12:0    | count       | 0     | clk_fb edges in the band search's last window of 512 clk_ref cycles (any write refused) |
+// | 0x10    | CALCNT  | R      | 12:0    | count       | 0     | the band that the last band search ended on: its clk_fb edges in a window of 512 clk_ref cycles (M = 512 at the target), written when the search ends (ok or not), held through the next search until it ends (any write refused) |
 // | 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 4 or 3 | pump code for band b = 0..31, at 0x80..0xFC: 4 on bands 0..14, 3 on 15..31 (ICP_TABLE_RESET below) |
 //
-// Reserved bits read 0.
+// Reserved bits read 0. No two fields of a register share a bit: MANUAL's man_fine (bits 8 +
+// FINE_W - 1 .. 8) ends below man_icp (19:16) for FINE_W up to 8, STATUS's fine (24 + FINE_W - 1 .. 24)
+// fits in 31:24 for FINE_W up to 8; FINE_W = 5 gives 12:8 and 28:24.
 //
 // The band-to-icp table's reset values are the line ICP_TABLE_RESET below, band 0 first; the loop
 // model reads that line. Code 3 (four units of the bias cell's unit current, 95 uA at typical, 27 C)
@@ -52,7 +54,9 @@
 // not supported yet"), so under Icarus the same table is a variable initialised from an identical
 // line (ICP_TABLE_RESET_ICARUS); a test holds the two lines equal.
 `timescale 1ps / 1ps
-module regs (
+module regs #(
+    parameter int FINE_W = 5            // fine code width (uvula_ctrl's)
+) (
     input  logic        clk,
     input  logic        rst_n,
     // APB
@@ -71,7 +75,7 @@ module regs (
     output logic [4:0]  nint,
     output logic [19:0] frac,
     output logic [4:0]  man_band,
-    output logic [3:0]  man_fine,
+    output logic [FINE_W-1:0] man_fine,
     output logic [3:0]  man_icp,
     output logic        man_band_en,
     output logic        man_fine_en,
@@ -91,12 +95,15 @@ module regs (
     input  logic        sat_lo,
     input  logic [2:0]  state,
     input  logic [4:0]  band,
-    input  logic [3:0]  fine,
+    input  logic [FINE_W-1:0] fine,
     input  logic [12:0] cal_cnt
 );
     localparam logic [24:0] RATIO_MIN = 25'd24536678;   // floor(23.4 * 2^20)
     localparam logic [24:0] RATIO_MAX = 25'd25794970;   // ceil(24.6 * 2^20)
     localparam logic [31:0] STATUS_W1C = 32'h0000_0032;
+    localparam logic [31:0] FINE_MASK  = (32'd1 << FINE_W) - 32'd1;
+    localparam logic [31:0] MANUAL_RW  = 32'h070F_001F | (FINE_MASK << 8);
+    localparam logic [FINE_W-1:0] FINE_MID = 1 << (FINE_W - 1);
 
     localparam logic [7:0] A_CTRL = 8'h00, A_RATIO = 8'h04, A_MANUAL = 8'h08, A_STATUS = 8'h0C,
                            A_CALCNT = 8'h10;
@@ -134,11 +141,13 @@ module regs (
                     refused = pwrite && (pwdata[31:25] != '0 || pwdata[24:0] < RATIO_MIN || pwdata[24:0] > RATIO_MAX);
                 end
                 A_MANUAL: begin
-                    rdata   = {5'd0, man_icp_en, man_fine_en, man_band_en, 4'd0, man_icp, 4'd0, man_fine, 3'd0, man_band};
-                    refused = pwrite && (pwdata & ~32'h070F_0F1F) != '0;
+                    rdata   = {5'd0, man_icp_en, man_fine_en, man_band_en, 4'd0, man_icp, 8'd0, 3'd0, man_band}
+                              | (32'(man_fine) << 8);
+                    refused = pwrite && (pwdata & ~MANUAL_RW) != '0;
                 end
                 A_STATUS: begin
-                    rdata   = {4'd0, fine, 3'd0, band, 5'd0, state, 2'd0, sat_lo, sat_hi, cal_done, cal_fail, lol, lock};
+                    rdata   = (32'(fine) << 24)
+                              | {8'd0, 3'd0, band, 5'd0, state, 2'd0, sat_lo, sat_hi, cal_done, cal_fail, lol, lock};
                     refused = pwrite && (pwdata & ~STATUS_W1C) != '0;
                 end
                 A_CALCNT: begin
@@ -166,7 +175,7 @@ module regs (
             nint        <= 5'd24;
             frac        <= 20'd314573;
             man_band    <= 5'd16;
-            man_fine    <= 4'd8;
+            man_fine    <= FINE_MID;
             man_icp     <= 4'd3;
             man_band_en <= 1'b0;
             man_fine_en <= 1'b0;
@@ -195,7 +204,7 @@ module regs (
                         end
                         A_MANUAL: begin
                             man_band    <= pwdata[4:0];
-                            man_fine    <= pwdata[11:8];
+                            man_fine    <= pwdata[8 +: FINE_W];
                             man_icp     <= pwdata[19:16];
                             man_band_en <= pwdata[24];
                             man_fine_en <= pwdata[25];

@@ -3,7 +3,7 @@
 // States (st, read in the status register):
 //   OFF    (0)  enable low: bias powered down (pd high), pump preset. Left for PRESET when enable is high.
 //   PRESET (1)  bias on (pd low), pump output tied to vmid (preset high), fine code at the middle:
-//               T_PRESET cycles for the bias, the oscillator and vtune to settle at vmid.
+//               T_PRESET cycles for the bias, the oscillator and vtune to settle at vmid (below).
 //   SEARCH (2)  band_search runs (preset still high). Its done pulse leads to ACQ (ok, cal_done set)
 //               or FAIL (no band fits, cal_fail set).
 //   ACQ    (3)  preset released: the loop acquires; lock_det counts its windows. locked leads to
@@ -20,9 +20,34 @@
 // event.
 // Bounded: every state but OFF, LOCKED and FAIL is left within a fixed number of cycles:
 // PRESET after T_PRESET, SEARCH after band_search's 6 windows at most, ACQ after ACQ_WIN windows.
+//
+// T_PRESET, the hold before the band search's first trial: vtune must have come from where
+// power-down or a loss of lock left it (0 V in the model's cold start) to within a quarter of one of
+// the search's counts of vmid before the first trial's count starts (T_PRESET + S cycles after pd
+// falls, S = 32 the search's settle cycles), so that the settling error is small beside the count's
+// own one-edge quantisation.
+//   - One count of the search (one clk_fb edge in its 512-cycle window) is f_vco / 512: 6.86 MHz at
+//     the output range's bottom, 3.51 GHz. With the oscillator's gain at most 130 MHz/V (75 to
+//     130 MHz/V over the bands and corners) that is 52.7 mV of vtune or more; a quarter is 13.2 mV.
+//   - The preset path: vmid (the bias cell's divider, 0.43 to 0.53 kohm of source resistance) through
+//     the pump's preset switch MTN/MTP (2u/0.13u and 4u/0.13u) into the filter, whose C2 (147 pF)
+//     hangs behind R1 (10.0 kohm): a time constant (R1 + Rs + switch) C2, which the bias cell's
+//     text puts at 1.8 to 2.9 us with R1 at 13.15 kohm; with R1 at 10.0 kohm and the rest kept, about
+//     1.4 to 2.4 us (the upper end at the slow corner, where rppd and the MIM capacitance are
+//     highest; an estimate, not a run). Taken here as 3.0 us, 1.25 times the slow corner's figure.
+//   - From 0 V to vmid (at most 0.632 V, at the fast corner) within 13.2 mV, as one pole:
+//     3.0 us x ln(632 / 13.2) = 11.6 us = 1742 cycles from pd's fall to the first count, so
+//     T_PRESET = 1742 - 32 = 1710, rounded up to 1712 (11.41 us). The first count then starts
+//     11.63 us after pd's fall, 0.24 of a count from vmid with the 3.0 us pole and 0.08 with 2.4 us.
+//     The filter's own divider (vtune sits nearer vmid than C2's node, by (Rs + switch) /
+//     (R1 + Rs + switch)) is not counted.
+//   - Cost: 1456 cycles (9.71 us) more than the former 256-cycle hold on every pass through PRESET
+//     (cold start, relock, a new attempt after a failed acquisition); the cold start from reset,
+//     26.7 us with the former hold (model with the logic), becomes about 36.4 us, under the
+//     specification's 40 us.
 `timescale 1ps / 1ps
 module seq #(
-    parameter int T_PRESET  = 256,
+    parameter int T_PRESET  = 1712,
     parameter int ACQ_WIN   = 16,
     parameter int MAX_TRIES = 3
 ) (
@@ -49,12 +74,12 @@ module seq #(
 );
     localparam logic [2:0] OFF = 3'd0, PRESET = 3'd1, SEARCH = 3'd2, ACQ = 3'd3, LOCKED = 3'd4, FAIL = 3'd5;
 
-    logic [9:0] timer;
+    logic [10:0] timer;
     logic [4:0] acq_cnt;
     logic [1:0] tries;
     logic       lol_set;
 
-    assign sb_start = enable && !relock && st == PRESET && timer == 10'(T_PRESET - 1) && !man_band_en;
+    assign sb_start = enable && !relock && st == PRESET && timer == 11'(T_PRESET - 1) && !man_band_en;
     assign sb_run   = st == SEARCH;
     assign ld_en    = st == ACQ || st == LOCKED;
     assign fine_mid = st == OFF || st == PRESET || st == SEARCH;
@@ -85,7 +110,7 @@ module seq #(
                         tries <= '0;
                     end
                     PRESET: begin
-                        if (timer == 10'(T_PRESET - 1)) begin
+                        if (timer == 11'(T_PRESET - 1)) begin
                             if (man_band_en) begin
                                 st      <= ACQ;
                                 acq_cnt <= '0;
@@ -95,7 +120,7 @@ module seq #(
                                 cal_fail <= 1'b0;
                             end
                         end else begin
-                            timer <= timer + 10'd1;
+                            timer <= timer + 11'd1;
                         end
                     end
                     SEARCH: begin

@@ -14,7 +14,8 @@
 //   asserts at once and releases two of its own clock edges after rst_n rises.
 //
 // Outputs to the analog are flops (no decoding glitch reaches a bank switch or the pump):
-//   band, fine: the found/tracked codes, or the manual codes when their override is on;
+//   band, fine: the found/tracked codes, or the manual codes when their override is on; fine is
+//   FINE_W = 5 bits, binary, 0..31, 16 the middle (the oscillator's fine bank fine[4:0]);
 //   icp: the table's code for the band being driven (one cycle after band), or the manual code;
 //   preset: high except when acquiring or locked; pd: high only when the sequencer is off;
 //   lock: the sequencer is locked; lol, cal_fail, cal_done: seq's flags.
@@ -25,7 +26,9 @@
 // period that ends at edge k) reaches the logic at edge k + 2, and the outputs are flops of the
 // logic's state, one edge later again.
 `timescale 1ps / 1ps
-module uvula_ctrl (
+module uvula_ctrl #(
+    parameter int FINE_W = 5            // the fine bank's code width; the middle code is 2^(FINE_W - 1)
+) (
     input  logic        clk_ref,
     input  logic        clk_fb,
     input  logic        rst_n,
@@ -40,7 +43,7 @@ module uvula_ctrl (
     output logic        pslverr,
     // to the analog
     output logic [4:0]  band,
-    output logic [3:0]  fine,
+    output logic [FINE_W-1:0] fine,
     output logic [3:0]  icp,
     output logic        preset,
     output logic        pd,
@@ -55,6 +58,8 @@ module uvula_ctrl (
     output logic        cal_fail,
     output logic        cal_done
 );
+    localparam logic [FINE_W-1:0] FINE_MID = 1 << (FINE_W - 1);
+
     logic rst_ref_n, rst_fb_n;
     rst_sync u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
     rst_sync u_rst_fb  (.clk(clk_fb),  .rst_n(rst_n), .rst_sync_n(rst_fb_n));
@@ -85,7 +90,8 @@ module uvula_ctrl (
     logic [4:0]  nint;
     logic [19:0] frac;
     logic [4:0]  man_band;
-    logic [3:0]  man_fine, man_icp;
+    logic [FINE_W-1:0] man_fine;
+    logic [3:0]  man_icp;
     logic        man_band_en, man_fine_en, man_icp_en;
     logic        clr_lol, clr_sat_hi, clr_sat_lo;
     logic [3:0]  tab_icp;
@@ -93,7 +99,7 @@ module uvula_ctrl (
     logic [2:0]  st;
     logic [12:0] cal_cnt;
 
-    regs u_regs (
+    regs #(.FINE_W(FINE_W)) u_regs (
         .clk(clk_ref), .rst_n(rst_ref_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
@@ -128,8 +134,8 @@ module uvula_ctrl (
         .locked(ld_locked), .lol(ld_lol), .win(ld_win)
     );
 
-    logic [3:0] dr_fine;
-    drift u_drift (
+    logic [FINE_W-1:0] dr_fine;
+    drift #(.FINE_W(FINE_W)) u_drift (
         .clk(clk_ref), .rst_n(rst_ref_n), .en(st == 3'd4 && !man_fine_en), .mid(fine_mid),
         .hi_s(hi2), .lo_s(lo2), .clr_hi(clr_sat_hi), .clr_lo(clr_sat_lo),
         .fine(dr_fine), .sat_hi(sat_hi), .sat_lo(sat_lo)
@@ -139,7 +145,7 @@ module uvula_ctrl (
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             band   <= 5'd16;
-            fine   <= 4'd8;
+            fine   <= FINE_MID;
             icp    <= 4'd3;     // ICP_TABLE_RESET[16]; a test holds the two equal
             preset <= 1'b1;
             pd     <= 1'b1;

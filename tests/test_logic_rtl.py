@@ -131,3 +131,77 @@ def test_reset_test_passes_and_sees_unknowns_before_reset(tmp_path):
     assert n == 0, out
     n, out = run_reset_tb(tmp_path, ["SAMPLE_BEFORE_RESET"])
     assert n == 1 and "unknown before_reset 0" in out, out
+
+
+def test_fine_width_is_one_parameter_and_the_twins():
+    from model import logic_twin as lt
+    assert param("uvula_ctrl.sv", "FINE_W") == param("drift.sv", "FINE_W") == param("regs.sv", "FINE_W") == lt.FINE_W == 5
+    assert (lt.FINE_MID, lt.FINE_TOP) == (16, 31)
+    top = (ROOT / "rtl/uvula_ctrl.sv").read_text()
+    assert "output logic [FINE_W-1:0] fine" in top
+    assert ".FINE_W(FINE_W)" in top
+    # no other 4-bit fine code left in the logic
+    for f in RTL:
+        text = f.read_text()
+        assert not re.search(r"\[3:0\]\s+(man_)?fine\b|fine\w*\s*<=\s*4'd", text), f
+
+
+def map_rows(path=ROOT / "rtl/regs.sv"):
+    """The register map in rtl/regs.sv's header: [(address, field, bits set)]."""
+    rows = []
+    addr = None
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"//\s*\|\s*([^|]*)\|\s*([^|]*)\|\s*([^|]*)\|\s*([^|]*)\|\s*([^|]*)\|", line)
+        if not m or (m.group(1).strip() and set(m.group(1).strip()) <= set("-")):
+            continue
+        a, _, _, bits, field = (g.strip() for g in m.groups())
+        if a == "address":
+            continue
+        if a:
+            addr = a
+        if not bits:
+            continue
+        hi, _, lo = bits.partition(":")
+        lo = lo or hi
+        rows.append((addr, field, set(range(int(lo), int(hi) + 1))))
+    return rows
+
+
+def fields_by_address(rows):
+    by_addr = {}
+    for addr, field, bits in rows:
+        for other, obits in by_addr.get(addr, []):
+            assert not bits & obits, f"{addr}: {field} and {other} share bits {sorted(bits & obits)}"
+        by_addr.setdefault(addr, []).append((field, bits))
+    return by_addr
+
+
+def test_overlap_check_catches_a_shared_bit(tmp_path):
+    bad = tmp_path / "regs.sv"
+    bad.write_text("// | 0x08 | MANUAL | RW | 12:8 | man_fine | 10 | x |\n"
+                   "// |      |        | RW | 19:12 | man_icp | 3 | x |\n")
+    with pytest.raises(AssertionError, match="share bits \\[12\\]"):
+        fields_by_address(map_rows(bad))
+
+
+def test_register_map_fields_do_not_overlap_and_match_the_logic():
+    rows = map_rows()
+    assert len(rows) >= 20, rows
+    by_addr = fields_by_address(rows)
+    fields = {f: b for _, f, b in rows}
+    assert fields["man_fine"] == set(range(8, 13)) and fields["fine"] == set(range(24, 29))
+    # MANUAL's writable bits are its fields, and read back where the map says (the twin, which the
+    # RTL matches cycle for cycle in tests/test_logic_rtl_twin.py)
+    from model import logic_twin as lt
+    manual = set().union(*(b for f, b in by_addr["0x08"]))
+    assert lt.MANUAL_RW == sum(1 << b for b in manual)
+    reset = lt.CtrlTwin().apb_read(lt.A_MANUAL)[0]
+    assert reset == 16 | (16 << 8) | (3 << 16)
+    for bit in range(32):
+        t = lt.CtrlTwin()
+        t.tick(0, 0, 0)
+        t.tick(0, 0, 0)
+        err = t.apb_write(lt.A_MANUAL, 1 << bit)
+        assert err == (0 if bit in manual else 1), bit
+        t.tick(0, 0, 0)
+        assert t.apb_read(lt.A_MANUAL)[0] == (1 << bit if bit in manual else reset), bit

@@ -17,7 +17,8 @@ module tb_uvula_reset;
     wire [31:0] prdata;
     wire pready, pslverr, preset, pd, lock, lol, cal_fail, cal_done;
     wire [4:0] band;
-    wire [3:0] fine, icp, ratio;
+    wire [4:0] fine;
+    wire [3:0] icp, ratio;
     int unknowns = 0, samples = 0, k;
 
     uvula_ctrl dut (.clk_ref(clk_ref), .clk_fb(clk_fb), .rst_n(rst_n), .psel(psel), .penable(penable),
