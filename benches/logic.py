@@ -7,9 +7,11 @@
 2. cocotb cases (tests/logic/cocotb_ctrl.py) on uvula_ctrl, each closing the logic's loops around
    model/pll_model.py's LoopModel with the block parameters of tests/cases/model_typical.json, and
    running model/logic_twin.py's twin beside the RTL on the same inputs (every cycle whose outputs
-   differ is a failure): cold start at N = 23.4 and 24.6, a temperature ramp (compressed in time),
-   loss of lock and relock, register access with refused writes, and three calibrations that cannot
-   succeed (oscillator 10% slow, 10% fast, no clk_fb).
+   differ is a failure): cold start at N = 23.4 and 24.6 (each checking that the band found is the
+   one nearest the target at vmid), a temperature ramp (compressed in time), loss of lock and relock,
+   register access with refused writes, three calibrations that cannot succeed (oscillator 10% slow,
+   10% fast, no clk_fb), a single cycle slip in lock (one clk_fb edge withheld from the logic: lol
+   must rise) and fine-bank steps in lock with the MASH running (lol must not rise).
 
 Prints `failures = N`, `cases = N`, `reset_unknowns = N` and each case's notes. Exits non-zero if
 the bench could not run: a missing tool or input file, a build error, a case that did not report.
@@ -29,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rst_sync.sv", "fb_count.sv", "mash111.sv", "ratio_fb.sv", "regs.sv", "seq.sv", "band_search.sv",
        "lock_det.sv", "drift.sv", "uvula_ctrl.sv"]
 CASES = ["cold_start_n23p4", "cold_start_n24p6", "drift_ramp", "relock", "registers", "cal_fail_slow",
-         "cal_fail_fast", "cal_fail_no_clock"]
+         "cal_fail_fast", "cal_fail_no_clock", "slip_one_cycle", "fine_step_no_lol"]
 
 
 def die(msg):

@@ -18,6 +18,12 @@ of events is fixed:
     just before the edge; after the case the ratio sequence is checked against a MASH 1-1-1
     computed here, edge for edge.
 
+The logic's fine code is FINE_W = 5 bits (middle 16); the model's fine bank is its block table
+(vco.fine_hz, pll_model.N_FINE codes, middle vco.fine_mid). The bench hands the model the logic's code
+as the same offset from the middle (model code = fine - 16 + fine_mid), which is the logic's code
+itself once the model's table has 32 codes with 16 the middle; a code outside the model's table
+stops the case (no clipping).
+
 Results go to the JSON file named by LOGIC_RESULTS: for each case, its failures and notes.
 """
 import copy
@@ -34,6 +40,7 @@ ROOT = Path(os.environ.get("LOGIC_ROOT", Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(ROOT))
 
 from model import logic_twin as lt          # noqa: E402
+from model import pll_model                 # noqa: E402
 from model.pll_model import LoopModel       # noqa: E402
 
 P = 6666            # bench clk_ref period, ps
@@ -45,6 +52,16 @@ ONLY = [c for c in os.environ.get("LOGIC_CASES", "").split(",") if c]
 
 OUT_SIGS = ("band", "fine", "icp", "preset", "pd", "lock", "lol", "cal_fail", "cal_done")
 W = 20
+
+
+def model_fine(fine, params):
+    """The model's fine code for the logic's: the same offset from the middle code."""
+    mid = pll_model.as_params(params).vco.fine_mid
+    code = int(fine) - lt.FINE_MID + mid
+    if not 0 <= code < pll_model.N_FINE:
+        raise ValueError(f"the logic's fine code {fine} (offset {int(fine) - lt.FINE_MID} from {lt.FINE_MID}) is "
+                         f"outside the model's fine table (codes 0..{pll_model.N_FINE - 1}, middle {mid})")
+    return code
 
 
 def frac_of(n):
@@ -110,6 +127,8 @@ class Bench:
         self.fb_dead = False
         self.temp_fn = None
         self.t_prev = None
+        self.fb_drop = 0            # clk_fb rising edges to withhold from the logic (a slip)
+        self.params = PARAMS
 
     def check(self, ok, what):
         if not ok:
@@ -147,7 +166,8 @@ class Bench:
         await Timer(P - 10, unit="ps")
         self.twin = lt.CtrlTwin(regs)
         nint, frac = frac_of(n)
-        self.model = LoopModel(params or PARAMS, nint=nint, frac=frac, w=W)
+        self.params = params or PARAMS
+        self.model = LoopModel(self.params, nint=nint, frac=frac, w=W)
         self.t_prev = None
         self.fb_next = self.hi_next = self.lo_next = 0
         self.fb_carry = []
@@ -200,7 +220,8 @@ class Bench:
             m = self.model
             if self.temp_fn is not None:
                 m.set_temp(self.temp_fn(self.cycle))
-            m.set_codes(got[0] if got[0] is not None else 16, got[1] if got[1] is not None else 8,
+            m.set_codes(got[0] if got[0] is not None else 16,
+                        model_fine(got[1] if got[1] is not None else lt.FINE_MID, self.params),
                         got[2] if got[2] is not None else 3, got[3] if got[3] is not None else 1,
                         got[4] if got[4] is not None else 1)
             r = m.step()
@@ -216,6 +237,9 @@ class Bench:
                         raise RuntimeError(f"model fb edge at {tf} outside its period [{t0}, {tref})")
                     rises.append(min(max(int(round(off * P)), 2), P - 3))
             rises.sort()
+            while self.fb_drop > 0 and rises:       # withheld edges: the logic sees one edge fewer
+                rises.pop(0)
+                self.fb_drop -= 1
             for i, tr in enumerate(rises):
                 gap = (rises[i + 1] - tr) if i + 1 < len(rises) else P
                 width = max(1, min(1500, gap // 2))
@@ -321,11 +345,23 @@ async def cold_start(dut, name, n):
     b.notes.append(f"N = {n}: band {band}, {fb / 1e9:.4f} GHz at vmid for {target / 1e9:.4f} GHz")
     b.check(abs(fb / target - 1) < (lt.SB_TOL + 1) / lt.SB_M,
             f"N = {n}: band {band} is {100 * (fb / target - 1):.2f}% from the target at vmid")
+    # nearest band: no neighbour lies nearer the target at vmid by more than one count of the search
+    for nb in (band - 1, band + 1):
+        if 0 <= nb <= 31:
+            fn = vco_f(PARAMS, nb, PARAMS["bias"]["vmid_v"], PARAMS["temp_c"])
+            b.notes.append(f"N = {n}: band {nb} at vmid {100 * (fn / target - 1):+.3f}% (band {band} "
+                           f"{100 * (fb / target - 1):+.3f}%)")
+            b.check(abs(fb - target) <= abs(fn - target) + target / lt.SB_M,
+                    f"N = {n}: band {nb} is nearer the target at vmid than the chosen band {band}")
+    cnt, _ = b.twin.apb_read(lt.A_CALCNT)
+    b.check(abs(cnt - lt.SB_M * fb / target) <= 2.5,
+            f"N = {n}: CALCNT {cnt} is not the chosen band's count ({lt.SB_M * fb / target:.1f} at vmid)")
     # stays locked: 1500 more cycles, no lol, vtune inside the window
     await b.run(1500)
     b.check(b.read(dut.lock) == 1 and b.read(dut.lol) == 0, f"N = {n}: lock lost after lock")
     b.check(b.read(dut.cal_done) == 1 and b.read(dut.cal_fail) == 0, f"N = {n}: cal_done/cal_fail wrong")
     bi = PARAMS["bias"]
+    b.notes.append(f"N = {n}: vtune {b.vtune:.4f} V in lock, {1e3 * (b.vtune - bi['vmid_v']):+.1f} mV from vmid")
     b.check(bi["vtlo_v"] < b.vtune < bi["vthi_v"], f"N = {n}: vtune {b.vtune:.3f} V outside the window")
     # mean divider ratio over the last fb edges
     last = [r[3] for r in b.ratio_log[-2048:]]
@@ -370,6 +406,7 @@ async def drift_ramp(dut):
         return -40 + 145 * x / ramp if x < ramp else max(-40.0, 105 - 145 * (x - ramp) / ramp)
 
     b.temp_fn = temp
+    fine_cold = b.read(dut.fine)
     hist = []                     # (hi, lo, fine) each cycle
     steps = {"up": 0, "down": 0, "wrong": 0, "missed": 0}
     run_hi = run_lo = 0
@@ -400,7 +437,7 @@ async def drift_ramp(dut):
             fine_hot = f
     b.temp_fn = None
     fine_end = b.read(dut.fine)
-    b.notes.append(f"fine code 8 at -40 C, {fine_hot} at 105 C, {fine_end} back at -40 C; steps {steps}; "
+    b.notes.append(f"fine code {fine_cold} at -40 C, {fine_hot} at 105 C, {fine_end} back at -40 C; steps {steps}; "
                    f"vtune at the end {b.vtune:.3f} V")
     b.check(lol_seen == 0 and b.read(dut.lol) == 0, "loss of lock during the ramp")
     b.check(b.read(dut.lock) == 1, "not locked at the end of the ramp")
@@ -461,7 +498,7 @@ async def registers(dut):
     await b.run(4)
     ctrl0 = 0x5
     ratio0 = ratio_word(24, 314573)
-    man0 = 16 | (8 << 8) | (3 << 16)
+    man0 = 16 | (lt.FINE_MID << 8) | (3 << 16)
     b.apb("r", lt.A_CTRL, expect_data=ctrl0, expect_err=0)
     b.apb("r", lt.A_RATIO, expect_data=ratio0, expect_err=0)
     b.apb("r", lt.A_MANUAL, expect_data=man0, expect_err=0)
@@ -483,6 +520,7 @@ async def registers(dut):
         ("w", lt.A_RATIO, ratio_word(22, 0)), ("w", lt.A_RATIO, ratio_word(25, 0)),
         ("w", lt.A_RATIO, (1 << 25) | ratio_word(24, 1)),
         ("w", lt.A_CTRL, 0x8 | 0x1), ("w", lt.A_MANUAL, man0 | (1 << 5)), ("w", lt.A_MANUAL, man0 | (1 << 27)),
+        ("w", lt.A_MANUAL, man0 | (1 << 13)),
         ("w", lt.A_STATUS, 0x1), ("w", lt.A_STATUS, 0x100), ("w", lt.A_CALCNT, 0x0),
         ("w", lt.A_ICP + 8, 0x10), ("w", lt.A_ICP + 8, 0x80000003),
     ]
@@ -510,16 +548,16 @@ async def registers(dut):
     await b.run(9000, until=lambda x: x.twin.lock == 1)
     b.check(b.read(dut.lock) == 1, "no lock in the register case")
     b.apb("r", lt.A_STATUS, expect_err=0)
-    man1 = 7 | (8 << 8) | (3 << 16) | (1 << 24)
+    man1 = 7 | (lt.FINE_MID << 8) | (3 << 16) | (1 << 24)
     b.apb("w", lt.A_MANUAL, man1, expect_err=0)
     await b.apb_drain()
     await b.run(3)
     b.check(b.read(dut.band) == 7 and b.read(dut.icp) == 5, f"manual band 7: band {b.read(dut.band)} icp {b.read(dut.icp)}")
-    man2 = 7 | (11 << 8) | (6 << 16) | (7 << 24)
+    man2 = 7 | (19 << 8) | (6 << 16) | (7 << 24)
     b.apb("w", lt.A_MANUAL, man2, expect_err=0)
     await b.apb_drain()
     await b.run(3)
-    b.check(b.read(dut.fine) == 11 and b.read(dut.icp) == 6, "manual fine 11 and icp 6 not driven")
+    b.check(b.read(dut.fine) == 19 and b.read(dut.icp) == 6, "manual fine 19 (bit 12 of MANUAL) and icp 6 not driven")
     # refused writes change nothing here either
     b.apb("w", lt.A_MANUAL, man2 | (1 << 31), expect_err=1)
     b.apb("w", 0x20, 0, expect_err=1)
@@ -579,3 +617,67 @@ async def cal_fail_fast(dut):
 async def cal_fail_no_clock(dut):
     """No clk_fb at all (oscillator not starting): counts of 0, band 31, fail."""
     await cal_fail(dut, "cal_fail_no_clock", 1.0, dead=True)
+
+
+async def lock_then(b, n=24.3):
+    await b.reset(n=n)
+    await b.run(9000, until=lambda x: x.twin.lock == 1)
+    b.check(b.twin.lock == 1 and b.read(b.dut.lock) == 1, "no lock")
+    await b.run(1500)
+    b.check(b.read(b.dut.lock) == 1 and b.read(b.dut.lol) == 0, "lock lost before the case's event")
+
+
+@cocotb.test()
+async def slip_one_cycle(dut):
+    """Locked at N = 24.3 with the MASH running; then exactly one clk_fb edge is withheld from the logic
+    (a single cycle slip; the model runs on unaware): lol must rise within a few cycles."""
+    name = "slip_one_cycle"
+    if not wanted(name):
+        return
+    b = Bench(dut, name)
+    await lock_then(b)
+    s = b.twin.s
+    b.notes.append(f"e seen since lock: {int(s[lt.I_LD_ELO])}..{int(s[lt.I_LD_EHI])}")
+    c0 = b.cycle
+    b.fb_drop = 1
+    await b.run(40, until=lambda x: x.twin.lol == 1)
+    b.check(b.fb_drop == 0, "the withheld edge was not withheld")
+    b.check(b.read(dut.lol) == 1, "no lol after a single cycle slip")
+    b.notes.append(f"lol {b.cycle - c0} cycles after the slip")
+    await b.run(3)
+    b.check(b.read(dut.lock) == 0 and b.read(dut.preset) == 1, "no relock after the slip")
+    await b.run(9000, until=lambda x: x.twin.lock == 1)
+    b.check(b.read(dut.lock) == 1, "no lock again after the slip")
+    b.finish()
+
+
+@cocotb.test()
+async def fine_step_no_lol(dut):
+    """Locked at N = 24.3 with the MASH running; then the fine code steps by one unit (manual mode, up and
+    back down, each held 3000 cycles) and the drift tracker's own step once the override is off: no lol,
+    lock held throughout."""
+    name = "fine_step_no_lol"
+    if not wanted(name):
+        return
+    b = Bench(dut, name)
+    await lock_then(b)
+    f0 = b.read(dut.fine)
+    lol_seen = 0
+    for code in (f0 + 1, f0):
+        b.apb("w", lt.A_MANUAL, 16 | (code << 8) | (3 << 16) | (1 << 25), expect_err=0)
+        await b.apb_drain()
+        await b.run(3)
+        b.check(b.read(dut.fine) == code, f"manual fine {code} not driven")
+        for _ in range(3000):
+            await b.run(1)
+            lol_seen |= b.read(dut.lol) or not b.read(dut.lock)
+    b.apb("w", lt.A_MANUAL, 16 | (lt.FINE_MID << 8) | (3 << 16), expect_err=0)
+    await b.apb_drain()
+    for _ in range(3000):
+        await b.run(1)
+        lol_seen |= b.read(dut.lol) or not b.read(dut.lock)
+    s = b.twin.s
+    b.notes.append(f"fine {f0} -> {f0 + 1} -> {f0} (manual) -> tracker {b.read(dut.fine)}; e seen since lock "
+                   f"{int(s[lt.I_LD_ELO])}..{int(s[lt.I_LD_EHI])}")
+    b.check(not lol_seen, "lol or lock lost on a fine-bank step")
+    b.finish()

@@ -52,7 +52,7 @@ give this edge with the IP's own load on it.
 
 Logic `uvula_ctrl` (rtl/uvula_ctrl.sv), clocked by clk_ref (150 MHz): clk_ref, clk_fb, rst_n (active
 low, asynchronous); APB psel, penable, pwrite, paddr[7:0], pwdata[31:0], prdata[31:0], pready,
-pslverr; band[4:0], fine[3:0], icp[3:0], preset, pd to the analog; hi, lo from it; ratio[3:0] in the
+pslverr; band[4:0], fine[4:0], icp[3:0], preset, pd to the analog; hi, lo from it; ratio[3:0] in the
 clk_fb domain to the divider; lock, lol, cal_fail, cal_done.
 
 ## Operating conditions
@@ -259,7 +259,7 @@ are not drawn.
 |         |         | RW     | 19:0    | frac        | 4CCCD | fraction (314573 / 2^20 = 0.3: N = 24.3 at reset); keep it odd for the MASH's long period |
 |         |         |        |         |             |       | refused unless 24536678 <= bits 24:0 <= 25794970, i.e. N from 23.4 to 24.6 (the specification's output range) to the nearest 2^-20, which keeps N + dn inside 20..29 |
 | 0x08    | MANUAL  | RW     | 4:0     | man_band    | 10    | band used when band_en is 1 (the search is skipped) |
-|         |         | RW     | 11:8    | man_fine    | 8     | fine code used when fine_en is 1 (the drift tracker is off) |
+|         |         | RW     | 12:8    | man_fine    | 10    | fine code 0..31 used when fine_en is 1 (the drift tracker is off) |
 |         |         | RW     | 19:16   | man_icp     | 3     | pump code used when icp_en is 1 (instead of the table) |
 |         |         | RW     | 24      | band_en     | 0     | manual band |
 |         |         | RW     | 25      | fine_en     | 0     | manual fine code |
@@ -268,16 +268,24 @@ are not drawn.
 |         |         | R/W1C  | 1       | lol         | 0     | a loss of lock happened (sticky; write 1 to clear) |
 |         |         | R      | 2       | cal_fail    | 0     | the last band search found no band that fits, or acquisition failed three times |
 |         |         | R      | 3       | cal_done    | 0     | the last band search succeeded |
-|         |         | R/W1C  | 4       | sat_hi      | 0     | the drift tracker wanted a fine code above 15 (sticky) |
+|         |         | R/W1C  | 4       | sat_hi      | 0     | the drift tracker wanted a fine code above 31 (sticky) |
 |         |         | R/W1C  | 5       | sat_lo      | 0     | the drift tracker wanted a fine code below 0 (sticky) |
 |         |         | R      | 10:8    | state       | 0     | sequencer: 0 off, 1 preset, 2 search, 3 acquire, 4 locked, 5 fail |
 |         |         | R      | 20:16   | band        | 10    | band code driven to the oscillator |
-|         |         | R      | 27:24   | fine        | 8     | fine code driven to the oscillator |
+|         |         | R      | 28:24   | fine        | 10    | fine code driven to the oscillator (0..31, 16 the middle) |
 |         |         |        |         |             |       | a write with any bit but 1, 4 and 5 set is refused |
-| 0x10    | CALCNT  | R      | 12:0    | count       | 0     | clk_fb edges in the band search's last window of 512 clk_ref cycles (any write refused) |
+| 0x10    | CALCNT  | R      | 12:0    | count       | 0     | the band that the last band search ended on: its clk_fb edges in a window of 512 clk_ref cycles (512 at the target), written when the search ends (ok or not), held through the next search until it ends (any write refused) |
 | 0x80 + 4 b | ICP[b] | RW   | 3:0     | icp         | 4 or 3 | pump code for band b = 0..31, at 0x80..0xFC: reset 4 on bands 0..14, 3 on bands 15..31 (ICP_TABLE_RESET in rtl/regs.sv) |
 
-Reserved bits read 0. A refused transfer raises pslverr in its access phase and changes nothing.
+Reserved bits read 0; no two fields of a register share a bit. A refused transfer raises pslverr in its
+access phase and changes nothing. The band search ends on the band whose count lies nearest 512 (of the
+highest band counting at most 512 and the one above it; a tie keeps the lower), and succeeds (cal_done)
+when that count is within 4 of 512, so with cal_done set CALCNT reads 508 to 516. The sequencer holds
+the preset for 1712 reference cycles (11.4 us) before the search's first trial. The lock detector
+raises lol on a single cycle slip of the divided clock against the reference, once it has seen the
+divided clock's edges on both sides of the reference edges since lock (as the modulator spreads them),
+and declares lock after 1024 cycles in which the phase stayed within an interval under two reference
+cycles wide (a mean frequency error under 1953 ppm).
 
 ## Power by block
 
