@@ -23,8 +23,9 @@
 //     13.3 ms; 100 ppm: 133 us).
 //   - No false loss of lock: a phase that moves by less than one reference cycle (6.67 ns) in all
 //     never gives a span of two. A fine-bank step moves the fb phase by a small fraction of a cycle
-//     through the loop's response (its frequency step is under 0.1% of the oscillator's, and the loop
-//     corrects it within a few hundred nanoseconds), so it cannot raise lol.
+//     through the loop's response (a frequency step d under 0.1% of the oscillator's, corrected by a
+//     loop of about 1 to 2 MHz bandwidth: about d f_ref / (2 pi f_bw), 0.01 to 0.03 of a cycle), so it
+//     cannot raise lol (the logic bench's fine_step_no_lol case).
 //   - A single cycle slip (phi moving by one cycle and staying) raises lol whenever e has taken both
 //     values of its pair since the run began, as it does in lock with the MASH running (the case
 //     that the logic bench slips). If the fb edges all stayed on one side of the reference edge (no

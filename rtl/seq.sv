@@ -42,9 +42,10 @@
 //     The filter's own divider (vtune sits nearer vmid than C2's node, by (Rs + switch) /
 //     (R1 + Rs + switch)) is not counted.
 //   - Cost: 1456 cycles (9.71 us) more than the former 256-cycle hold on every pass through PRESET
-//     (cold start, relock, a new attempt after a failed acquisition); the cold start from reset,
-//     26.7 us with the former hold (model with the logic), becomes about 36.4 us, under the
-//     specification's 40 us.
+//     (cold start, relock, a new attempt after a failed acquisition). The cold start from reset
+//     took 26.7 us with the former hold (model with the logic); with this one the logic bench's cold
+//     starts at N = 23.4 and 24.6 lock 5462 cycles, 36.41 us, after reset (model with the logic,
+//     its block parameters at typical), under the specification's 40 us by 3.6 us.
 `timescale 1ps / 1ps
 module seq #(
     parameter int T_PRESET  = 1712,

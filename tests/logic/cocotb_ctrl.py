@@ -354,6 +354,7 @@ async def cold_start(dut, name, n):
             b.check(abs(fb - target) <= abs(fn - target) + target / lt.SB_M,
                     f"N = {n}: band {nb} is nearer the target at vmid than the chosen band {band}")
     cnt, _ = b.twin.apb_read(lt.A_CALCNT)
+    b.notes.append(f"N = {n}: CALCNT {cnt} (the chosen band's count)")
     b.check(abs(cnt - lt.SB_M * fb / target) <= 2.5,
             f"N = {n}: CALCNT {cnt} is not the chosen band's count ({lt.SB_M * fb / target:.1f} at vmid)")
     # stays locked: 1500 more cycles, no lol, vtune inside the window

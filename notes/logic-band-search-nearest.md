@@ -16,5 +16,6 @@
   22 and 24 -0.673% and +0.164%, vtune 74.2 mV above vmid (`python3 benches/logic.py`, model with the
   logic, the model's block parameters of tests/cases/model_typical.json).
 - Limit: the counts' own quantisation (one edge in 512, 0.195%) is about half a coarse step, so two bands
-  within one count of a tie cannot be told apart: at N = 24.6 band 24 lies 0.10% nearer at vmid, and the
-  two counts (511 and 513 or so) tie within that quantisation, which keeps band 23.
+  within one count of a tie cannot be told apart: at N = 24.6 band 24 lies 0.10% nearer the target at
+  vmid, but CALCNT reads 511 for band 23, and band 24's count was then 513 (512 would have kept it), a
+  tie at one edge either side, which keeps band 23.
