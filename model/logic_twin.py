@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parents[1]
 REGS_SV = ROOT / "rtl" / "regs.sv"
 
 # Parameters of the RTL (a test compares them with the RTL's parameter defaults).
-T_PRESET = 1712     # seq: preset cycles before the search (vtune within a quarter count of vmid)
+T_PRESET = 1712     # seq: preset cycles before the search (vtune's settling from the preset: seq.sv)
 ACQ_WIN = 16        # seq: lock_det windows allowed for acquisition
 MAX_TRIES = 3       # seq: acquisition attempts before FAIL
 SB_S = 32           # band_search: settle cycles per trial

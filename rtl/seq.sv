@@ -22,30 +22,36 @@
 // PRESET after T_PRESET, SEARCH after band_search's 6 windows at most, ACQ after ACQ_WIN windows.
 //
 // T_PRESET, the hold before the band search's first trial: vtune must have come from where
-// power-down or a loss of lock left it (0 V in the model's cold start) to within a quarter of one of
-// the search's counts of vmid before the first trial's count starts (T_PRESET + S cycles after pd
-// falls, S = 32 the search's settle cycles), so that the settling error is small beside the count's
-// own one-edge quantisation.
+// power-down or a loss of lock left it (vdd after power-down; 0 V in the model's cold start) to near
+// vmid before the first trial's count starts, T_PRESET + S cycles after pd falls (S = 32, the
+// search's settle cycles), so that the settling error is small beside the count's own one-edge
+// quantisation.
 //   - One count of the search (one clk_fb edge in its 512-cycle window) is f_vco / 512: 6.86 MHz at
 //     the output range's bottom, 3.51 GHz. With the oscillator's gain at most 130 MHz/V (75 to
-//     130 MHz/V over the bands and corners) that is 52.7 mV of vtune or more; a quarter is 13.2 mV.
+//     130 MHz/V over the bands and corners) that is 52.7 mV of vtune or more: half a count 26.4 mV,
+//     a quarter 13.2 mV.
 //   - The preset path: vmid (the bias cell's divider, 0.43 to 0.53 kohm of source resistance) through
 //     the pump's preset switch MTN/MTP (2u/0.13u and 4u/0.13u) into the filter, whose C2 (147 pF)
-//     hangs behind R1 (10.0 kohm): a time constant (R1 + Rs + switch) C2, which the bias cell's
-//     text puts at 1.8 to 2.9 us with R1 at 13.15 kohm; with R1 at 10.0 kohm and the rest kept, about
-//     1.4 to 2.4 us (the upper end at the slow corner, where rppd and the MIM capacitance are
-//     highest; an estimate, not a run). Taken here as 3.0 us, 1.25 times the slow corner's figure.
-//   - From 0 V to vmid (at most 0.632 V, at the fast corner) within 13.2 mV, as one pole:
-//     3.0 us x ln(632 / 13.2) = 11.6 us = 1742 cycles from pd's fall to the first count, so
-//     T_PRESET = 1742 - 32 = 1710, rounded up to 1712 (11.41 us). The first count then starts
-//     11.63 us after pd's fall, 0.24 of a count from vmid with the 3.0 us pole and 0.08 with 2.4 us.
-//     The filter's own divider (vtune sits nearer vmid than C2's node, by (Rs + switch) /
-//     (R1 + Rs + switch)) is not counted.
-//   - Cost: 1456 cycles (9.71 us) more than the former 256-cycle hold on every pass through PRESET
-//     (cold start, relock, a new attempt after a failed acquisition). The cold start from reset
-//     took 26.7 us with the former hold (model with the logic); with this one the logic bench's cold
-//     starts at N = 23.4 and 24.6 lock 5462 cycles, 36.41 us, after reset (model with the logic,
-//     its block parameters at typical), under the specification's 40 us by 3.6 us.
+//     hangs behind R1 (10.0 kohm). Measured on the bias_dc bench's deck (the bias cell, the preset
+//     switch and the drawn filter, transistors (schematic)) with vtune saved, from the filter at vdd
+//     as power-down leaves it (design runs of a script not kept in the repository, on the tree of
+//     commit de5c395): vtune comes within 13.2 mV of vmid 2.57 to 3.82 us after pd's fall at fast and
+//     typical, -40 and 105 C, 6.51 us at slow, 105 C, and 13.90 us at slow, -40 C, where the switch
+//     (0.57 V of a 1.14 V supply on both devices, each barely on) leaves a tail decaying with about
+//     5.4 us (1.2 to 2.7 us at the other five points); within 26.4 mV at slow, -40 C after 10.22 us.
+//   - T_PRESET = 1712 (11.41 us): the first count starts about 1743 cycles, 11.62 us, after pd's fall,
+//     1.14 times the slowest point's time to half a count (10.22 us). vtune is then 20.3 mV from vmid at
+//     slow, -40 C (0.38 of a count at 130 MHz/V, 0.22 at 75 MHz/V) and within 1.8 mV (0.03 of a count)
+//     at the other five points. A quarter of a count at slow, -40 C would need 13.90 us and margin,
+//     about 2100 cycles, and a cold start of about 39 us against the specification's 40 us: a
+//     stronger preset switch shortens that corner's tail, the hold does not.
+//   - With the former 256 cycles the first count started 1.92 us after pd's fall, with vtune 21 to
+//     123 mV from vmid (0.4 to 2.3 counts; the same runs).
+//   - Cost: 1456 cycles (9.71 us) more than the former hold on every pass through PRESET (cold start,
+//     relock, a new attempt after a failed acquisition). The cold start from reset took 26.7 us with
+//     the former hold (model with the logic); with this one the logic bench's cold starts at N = 23.4
+//     and 24.6 lock 5462 cycles, 36.41 us, after reset (model with the logic, its block parameters at
+//     typical), under the specification's 40 us by 3.6 us.
 `timescale 1ps / 1ps
 module seq #(
     parameter int T_PRESET  = 1712,

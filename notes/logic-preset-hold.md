@@ -1,18 +1,24 @@
 # logic: the preset hold ended before vtune reached vmid
 
-- Seen (an estimate, not a run: the model's cold start then drove vtune to vmid with no source
-  resistance): the sequencer held the preset for 256 reference cycles (1.7 us) before the band search's
-  first trial, whose count starts 32 cycles later, 1.92 us after pd's fall. The preset path (vmid's
-  0.43 to 0.53 kohm and the pump's preset switch MTN/MTP into the filter, whose C2 of 147 pF sits behind
-  R1 = 10.0 kohm) settles with (R1 + Rs + switch) C2, which the bias cell's text puts at 1.8 to 2.9 us with
-  R1 at 13.15 kohm, about 1.4 to 2.4 us with R1 at 10.0 kohm. From 0 V, as one pole, vtune is then still
-  0.15 to 0.27 V from vmid when the first trial (band 16) is counted: 2.9 to 5.1 of the search's counts
-  (one count is f_vco / 512, 6.86 MHz at 3.51 GHz, 52.7 mV at 130 MHz/V), so the most significant bit
-  of the search was judged on a slow oscillator.
+- Seen: the sequencer held the preset for 256 reference cycles (1.7 us) before the band search's first
+  trial, whose count starts 32 cycles later, about 1.92 us after pd's fall. On the bias_dc bench's deck
+  (the bias cell, the pump's preset switch MTN/MTP and the drawn filter lpf, transistors (schematic),
+  vtune saved, from the filter at vdd as power-down leaves it; design runs of a script not kept in the
+  repository, on the tree of commit de5c395) vtune was then still 21 to 123 mV from vmid over the three
+  corners at -40 and 105 C: 0.4 to 2.3 of the search's counts at 130 MHz/V (one count is f_vco / 512,
+  6.86 MHz at 3.51 GHz, 52.7 mV), so the search's first trial (band 16, the most significant bit) was
+  judged on an oscillator still slow.
 - Cause: the hold was set for the bias cell's start (about 1 us), not for the filter's charge through the
-  preset switch.
-- Fix: T_PRESET = 1712 cycles (11.41 us) in rtl/seq.sv and the twin: from pd's fall to the first count,
-  1744 cycles (11.63 us) = 3.0 us x ln(632 mV / 13.2 mV), a quarter of a count at the highest gain with a
-  3.0 us pole (1.25 times the slow corner's estimate) from 0 V to vmid at its highest (0.632 V, fast).
-  Cost: 9.71 us more on every pass through the preset; the logic bench's cold start at N = 23.4 locks
-  36.41 us after reset (model with the logic, `python3 benches/logic.py`), under the 40 us row.
+  preset switch: C2 (147 pF) behind R1 (10.0 kohm), vmid's 0.5 kohm and the switch. Its tail decays with
+  1.2 to 2.7 us at fast and typical (-40 and 105 C) and slow, 105 C, and with about 5.4 us at slow, -40 C,
+  where the switch passes 0.57 V of a 1.14 V supply with both devices barely on. Times from pd's fall to
+  within 13.2 mV (a quarter of a count) of vmid: 2.57 / 2.93 us (fast, 105 / -40 C), 3.82 / 5.12 us
+  (typical), 6.51 / 13.90 us (slow); to 26.4 mV (half a count) at slow, -40 C: 10.22 us.
+- Fix: T_PRESET = 1712 cycles (11.41 us) in rtl/seq.sv and the twin; the first count starts about 11.62
+  us after pd's fall, 1.14 times the slowest point's time to half a count. vtune is then within 1.8 mV
+  of vmid at five of the six points and 20.3 mV (0.38 of a count at 130 MHz/V) at slow, -40 C. Cost:
+  9.71 us more on every pass through the preset; the logic bench's cold starts (N = 23.4 and 24.6) lock
+  36.41 us after reset (model with the logic, `python3 benches/logic.py`), under the 40 us row by 3.6 us.
+- Open: a quarter of a count at slow, -40 C would take a hold of about 2100 cycles and a cold start near
+  39 us; a stronger preset switch in the pump (MTN/MTP wider) would shorten that corner's tail instead.
+  Not done here (the pump cell is not part of this change).
