@@ -29,8 +29,8 @@
 //   - A single cycle slip (phi moving by one cycle and staying) raises lol whenever e has taken both
 //     values of its pair since the run began, as it does in lock with the MASH running (the case
 //     that the logic bench slips). If the fb edges all stayed on one side of the reference edge (no
-//     modulator spread and a skew between the detector's and the logic's clocks larger than the
-//     spread), e would sit at one value, and a one-cycle slip could move it to the neighbour only;
+//     modulator spread, as at an integer N with frac = 0, or a skew between the detector's and the
+//     logic's clocks larger than the spread), e would sit at one value, and a one-cycle slip could move it to the neighbour only;
 //     that is seen as a slip once the phase next crosses the boundary. A slip of two cycles or more
 //     is always seen.
 // win is a one-cycle pulse at the end of every window of M cycles from en's rise (seq counts them

@@ -14,7 +14,7 @@
   the target at vmid by more than one count: at N = 23.4 band 11 is -0.071% at vmid, bands 10 and 12
   -0.461% and +0.324%, and vtune sits 23.2 mV above vmid in lock; at N = 24.6 band 23 is -0.265%, bands
   22 and 24 -0.673% and +0.164%, vtune 74.2 mV above vmid (`python3 benches/logic.py`, model with the
-  logic, the model's block parameters of tests/cases/model_typical.json).
+  logic, the model's block parameters of tests/cases/model_typical.json, on the tree of commit 1718475).
 - Limit: the counts' own quantisation (one edge in 512, 0.195%) is about half a coarse step, so two bands
   within one count of a tie cannot be told apart: at N = 24.6 band 24 lies 0.10% nearer the target at
   vmid, but CALCNT reads 511 for band 23, and band 24's count was then 513 (512 would have kept it), a

@@ -15,7 +15,8 @@
   under two cycles wide. The twin follows; tests/test_logic_twin.py slips one edge either way and sees lol;
   the logic bench's slip_one_cycle case withholds one clk_fb edge from the logic in lock with the MASH
   running and sees lol 7 cycles later (e had taken -1 and 0 since lock), and fine_step_no_lol steps the
-  fine code in lock with no lol (`python3 benches/logic.py`, model with the logic).
+  fine code in lock with no lol (`python3 benches/logic.py`, model with the logic, on the tree of
+  commit 1718475).
 - Limit: a one-cycle slip is certain to be seen once e has taken both values of its pair (fb edges on both
   sides of the reference edge, as the modulator spreads them); with every fb edge on one side, e sits on
   one value and a one-cycle slip looks like a move to the pair's other value. A slip of two cycles is
