@@ -220,14 +220,16 @@ def _make_closed():
     I_BAND_Q, I_FINE_Q, I_ICP_Q = lt.IDX["band_q"], lt.IDX["fine_q"], lt.IDX["icp_q"]
     I_PRESET_Q, I_PD_Q, I_LOCK_Q, I_LOL, I_ST = lt.IDX["preset_q"], lt.IDX["pd_q"], lt.IDX["lock_q"], lt.IDX["lol"], lt.IDX["st"]
     I_CAL_FAIL = lt.IDX["cal_fail"]
+    I_SAT_HI, I_SAT_LO = lt.IDX["sat_hi"], lt.IDX["sat_lo"]
 
     @njit(cache=False)
-    def cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c, fbt, ext, icp,
+    def cycle(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c, fbt, ext, icp,
               knots, fine_tab, qdt, qr_tab, pxs):
         """One reference period of the loop model, then one tick of the twin; applies its outputs.
-        Returns the icp code now in force, or -1 if the twin asks for a code that was not measured."""
+        Returns the icp code now in force, -1 if the twin asks for a pump code that was not measured,
+        -2 if it asks for a fine code beyond the measured table."""
         nfb0 = si[SI_NFB]
-        _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab[icp], idn_tab[icp], x, xo, c, fbt, 0, ext,
+        _period(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab[icp], idn_tab[icp], x, xo, c, fbt, 0, ext,
                 knots, fine_tab, qdt, qr_tab[icp], pxs)
         vt = sf[SF_X2]
         hi = 1 if vt > cfg[CF_VTHI] else 0
@@ -235,6 +237,8 @@ def _make_closed():
         twin_step(ts, si[SI_NFB] - nfb0, hi, lo)
         si[SI_JBAND] = ts[I_BAND_Q]
         si[SI_FINE] = ts[I_FINE_Q]
+        if ts[I_FINE_Q] < 0 or ts[I_FINE_Q] >= fine_tab.size:
+            return -2
         si[SI_PRESET] = ts[I_PRESET_Q]
         si[SI_PD] = ts[I_PD_Q]
         icp = ts[I_ICP_Q]
@@ -243,11 +247,11 @@ def _make_closed():
         return icp
 
     @njit(cache=False)
-    def cold(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
+    def cold(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
              o_t, o_vt, o_te, o_band, o_fine, o_icp, o_preset, o_lock, o_st, stop_after_lock, knots, fine_tab,
              qdt, qr_tab, pxs):
         """Run until the lock output has been high for stop_after_lock cycles, or ncyc cycles.
-        Returns (cycles run, index of the first cycle with lock high or -1, icp or -1 on a bad code)."""
+        Returns (cycles run, index of the first cycle with lock high or -1, icp or cycle's code for a bad one)."""
         x = np.empty(3)
         xo = np.empty(3)
         c = np.empty((coef.shape[2], 4))
@@ -255,7 +259,7 @@ def _make_closed():
         ext = np.empty(2)
         first = -1
         for k in range(ncyc):
-            icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
+            icp = cycle(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
                         fbt, ext, icp, knots, fine_tab, qdt, qr_tab, pxs)
             o_t[k] = sf[SF_T]
             o_vt[k] = sf[SF_X2]
@@ -267,7 +271,7 @@ def _make_closed():
             o_lock[k] = ts[I_LOCK_Q]
             o_st[k] = ts[I_ST]
             if icp < 0:
-                return k + 1, first, -1
+                return k + 1, first, icp
             if first < 0 and ts[I_LOCK_Q] == 1:
                 first = k
             if first >= 0 and k - first >= stop_after_lock:
@@ -277,13 +281,15 @@ def _make_closed():
         return ncyc, first, icp
 
     @njit(cache=False)
-    def drift(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
-              npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0, knots, fine_tab,
-              qdt, qr_tab, pxs):
+    def drift(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
+              npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0, fine_top, knots,
+              fine_tab, qdt, qr_tab, pxs):
         """The ramp: ncyc cycles at the temperature rate in cfg. Per fine step: its cycle, new code and
         largest |TE - mean TE of the npre cycles before| over npost cycles. stats: [steps recorded, lol
         rises, lock falls, vtune min, vtune max, TE min, TE max, bad icp, steps seen, trace length,
-        largest |TE - te0| over the ramp]; te0 the mean TE before the ramp."""
+        largest |TE - te0| over the ramp, first cycle at which the fine code is 0 or fine_top (-1: none),
+        that code, first cycle at which a sticky end flag is set (-1: none), that flag (+1 sat_hi, -1
+        sat_lo), lowest and highest fine code]; te0 the mean TE before the ramp."""
         x = np.empty(3)
         xo = np.empty(3)
         c = np.empty((coef.shape[2], 4))
@@ -307,11 +313,20 @@ def _make_closed():
         lock_falls = 0
         ntr = 0
         dev_all = 0.0
+        end_cycle = -1
+        end_code = -1
+        sat_cycle = -1
+        sat_flag = 0
+        fmin = fine_prev
+        fmax = fine_prev
+        if fine_prev == 0 or fine_prev == fine_top:
+            end_cycle = 0
+            end_code = fine_prev
         for k in range(ncyc):
-            icp = cycle(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
+            icp = cycle(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
                         fbt, ext, icp, knots, fine_tab, qdt, qr_tab, pxs)
             if icp < 0:
-                stats[7] = 1
+                stats[7] = icp
                 break
             te = sf[SF_TE]
             vt = sf[SF_X2]
@@ -321,6 +336,14 @@ def _make_closed():
             temax = max(temax, ext[1])
             dev_all = max(dev_all, abs(ext[0] - te0), abs(ext[1] - te0))
             f_now = ts[I_FINE_Q]
+            fmin = min(fmin, f_now)
+            fmax = max(fmax, f_now)
+            if end_cycle < 0 and (f_now == 0 or f_now == fine_top):
+                end_cycle = k
+                end_code = f_now
+            if sat_cycle < 0 and (ts[I_SAT_HI] == 1 or ts[I_SAT_LO] == 1):
+                sat_cycle = k
+                sat_flag = 1 if ts[I_SAT_HI] == 1 else -1
             if ts[I_LOL] == 1 and lol_prev == 0:
                 lol_rises += 1
             if ts[I_LOCK_Q] == 0 and lock_prev == 1:
@@ -371,6 +394,12 @@ def _make_closed():
         stats[8] = seen
         stats[9] = ntr
         stats[10] = dev_all
+        stats[11] = end_cycle
+        stats[12] = end_code
+        stats[13] = sat_cycle
+        stats[14] = sat_flag
+        stats[15] = fmin
+        stats[16] = fmax
         return icp
 
     return cold, drift
@@ -409,11 +438,45 @@ def _charge_tables(p, ok):
     return np.ascontiguousarray(t.grid), qr
 
 
-def _start(p, temp_c, vtune0, regs):
+def fine_bank(params):
+    """(codes, middle code, top code) of the fine bank, from the params (vco.fine_hz's length and
+    vco.fine_mid); the logic's twin must start the bank at the same middle code (its reset state) and its
+    drift tracker must stop at the same top code (its saturation code), else ValueError."""
+    p = pm.as_params(params)
     lt = _twin()
-    m = pm.LoopModel(p, NINT, FRAC, W, vtune0=vtune0, first_ref_s=1 / p.fref, temp_c=temp_c)
-    t = lt.CtrlTwin(regs)
+    n, mid = int(p.vco.fine_off.size), int(p.vco.fine_mid)
+    twin_mid = int(lt.new_state()[lt.IDX["fine"]])
+    if twin_mid != mid:
+        raise ValueError(f"the fine bank: the params' middle code {mid} ({n} codes) is not the logic's reset code {twin_mid}")
+    return n, mid, n - 1
+
+
+def _ratio(n_ratio):
+    """(nint, frac) of a ratio N on the registers' W-bit fraction (frac rounded)."""
+    nint = int(math.floor(n_ratio))
+    frac = int(round((n_ratio - nint) * 2 ** W))
+    if frac == 2 ** W:
+        nint, frac = nint + 1, 0
+    return nint, frac
+
+
+def _start(p, temp_c, vtune0, regs, nint=NINT, frac=FRAC):
+    lt = _twin()
+    m = pm.LoopModel(p, nint, frac, W, vtune0=vtune0, first_ref_s=1 / p.fref, temp_c=temp_c)
+    # the preset's path as measured at the start's temperature where it was (a temperature end's)
+    end = p.raw.get("temp_ends", {}).get(f"{float(temp_c):g}") if temp_c is not None else None
+    if end is not None and float(temp_c) != p.temp_c:
+        if "preset" in end:
+            m.set_preset_path(end["preset"])
+        elif p.preset is not None:
+            raise ValueError(f"params: temp_ends {float(temp_c):g} has no preset section, the corner has one")
+    regs = dict(regs or {})
+    if (nint, frac) != (NINT, FRAC):
+        regs.update(nint=nint, frac=frac)
+    t = lt.CtrlTwin(regs or None)
     ts = t.s
+    if t.fine >= p.vco.fine_off.size:
+        raise ValueError(f"the logic's reset fine code {t.fine} is beyond the measured table ({p.vco.fine_off.size} codes)")
     m.set_codes(t.band, t.fine, 3, t.preset, t.pd)
     up, dn, ok = _pump_tables(p)
     if not ok[t.icp]:
@@ -421,30 +484,70 @@ def _start(p, temp_c, vtune0, regs):
     return m, ts, t.icp, up, dn, ok, _charge_tables(p, ok)
 
 
-def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_CYCLES, after_lock=0):
-    """From the end of reset to the lock flag, with the logic's twin. Returns a dict: lock_us (NaN if
-    no lock within max_cycles), per-cycle arrays, and the model and twin states to go on from."""
+def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_CYCLES, after_lock=0, nint=NINT,
+               frac=FRAC):
+    """From the end of reset to the lock flag, with the logic's twin, at N = nint + frac/2^W (the twin's
+    ratio register set to it). Returns a dict: lock_us (NaN if no lock within max_cycles), per-cycle
+    arrays, the model and twin states to go on from, and the preset's figures (preset_figures)."""
     p = pm.as_params(params)
-    m, ts, icp, up, dn, ok, (qdt, qr) = _start(p, temp_c, vtune0, regs)
+    m, ts, icp, up, dn, ok, (qdt, qr) = _start(p, temp_c, vtune0, regs, nint, frac)
     cold, _ = closed_loop()
     n = int(max_cycles)
     o = {k: np.zeros(n) for k in ("t", "vt", "te")}
     o.update({k: np.zeros(n, np.int64) for k in ("band", "fine", "icp", "preset", "lock", "st")})
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
-    nrun, first, icp = cold(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout,
+    nrun, first, icp = cold(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, m.pre, p.vco.coef, p.vco.temps, p.pump.vout,
                             up, dn, ok, ts, icp, n, o["t"], o["vt"], o["te"], o["band"], o["fine"], o["icp"],
                             o["preset"], o["lock"], o["st"], int(after_lock), p.vco.vt, p.vco.fine_off, qdt, qr, m.pxs)
+    if icp == -2:
+        raise ValueError(f"the logic asked for fine code {o['fine'][nrun - 1]}, beyond the measured table "
+                         f"({p.vco.fine_off.size} codes)")
     if icp < 0:
         raise ValueError(f"the logic asked for pump code {o['icp'][nrun - 1]}, which was not measured")
     o = {k: v[:nrun] for k, v in o.items()}
     lock_us = float(o["t"][first] * 1e6) if first >= 0 else math.nan
     return {"lock_us": lock_us, "first_lock_cycle": first, "cycles": nrun, "trace": o, "model": m, "twin": ts,
-            "icp": icp, "tables": (up, dn, ok), "charge_tables": (qdt, qr), "band": int(o["band"][-1]), "cal_fail": int(ts[_twin().IDX["cal_fail"]])}
+            "icp": icp, "tables": (up, dn, ok), "charge_tables": (qdt, qr), "band": int(o["band"][-1]),
+            "cal_fail": int(ts[_twin().IDX["cal_fail"]]), "n": nint + frac / 2 ** W,
+            "preset": preset_figures(p, m, o)}
+
+
+def preset_figures(params, model, trace):
+    """The preset of a cold start: its time constant (LoopModel.preset_tau_s, Filter.preset_tau), the
+    logic's preset hold (the twin's T_PRESET), and vtune - vmid at the reference edge at which the
+    sequencer enters the band search (the first cycle whose state is SEARCH: the first trial's start)
+    and SB_S cycles later (its counting window's start); NaN where the run never reaches the search."""
+    p = pm.as_params(params)
+    lt = _twin()
+    st = np.asarray(trace["st"])
+    k = np.nonzero(st == lt.SEARCH)[0]
+    k0 = int(k[0]) if k.size else -1
+    vt = np.asarray(trace["vt"])
+    kw = k0 + lt.SB_S
+    return {"tau_s": float(model.preset_tau_s), "r_ohm": float(model.preset_r_ohm),
+            "hold_cycles": int(lt.T_PRESET), "search_cycle": k0,
+            "err_search_v": float(vt[k0] - p.vmid) if k0 >= 0 else math.nan,
+            "err_window_v": float(vt[kw] - p.vmid) if 0 <= k0 and kw < vt.size else math.nan}
+
+
+def preset_line(corner, pf, where=""):
+    return (f"# preset{where} ({corner}): path {pf['r_ohm']:.0f} ohm (vmid's source and the switch), time constant "
+            f"{pf['tau_s'] * 1e6:.3f} us = {pf['tau_s'] * 150e6:.0f} reference cycles; the logic's preset hold "
+            f"{pf['hold_cycles']} cycles; vtune - vmid {pf['err_search_v'] * 1e3:+.2f} mV at the first band-search "
+            f"trial's start (cycle {pf['search_cycle']}), {pf['err_window_v'] * 1e3:+.2f} mV at its counting window's "
+            f"start")
+
+
+DRIFT_DIRECTIONS = ((DRIFT_T0, DRIFT_T1), (DRIFT_T1, DRIFT_T0))
 
 
 def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
-    """Cold start at t0 to lock, DRIFT_SETTLE_CYCLES more, then the ramp t0 -> t1 over ncyc cycles."""
+    """Cold start at t0 to lock, DRIFT_SETTLE_CYCLES more, then the ramp t0 -> t1 over ncyc cycles (either
+    direction). The fine bank's ends (fine_bank: code 0 and the top code) and the logic's sticky end
+    flags (sat_hi, sat_lo) are watched: end_cycle/end_code the first cycle of the ramp with the code at
+    an end (0 if it starts there), sat_cycle/sat_flag the first with a flag set (-1: none)."""
     p = pm.as_params(params)
+    _, _, top = fine_bank(p)
     cs = cold_start(p, temp_c=t0, regs=regs, after_lock=DRIFT_SETTLE_CYCLES)
     if math.isnan(cs["lock_us"]):
         raise ValueError(f"the cold start at {t0} C did not lock in {COLD_MAX_CYCLES} cycles")
@@ -457,22 +560,140 @@ def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
     st_cycle, st_fine, st_dev = np.zeros(cap, np.int64), np.zeros(cap, np.int64), np.zeros(cap)
     ntr = ncyc // TRACE_EVERY + 1
     tr = [np.zeros(ntr) for _ in range(4)]
-    stats = np.zeros(11)
+    stats = np.zeros(17)
     te0 = float(np.mean(cs["trace"]["te"][-STEP_PRE_CYCLES:]))
+    fine_start = int(ts[_twin().IDX["fine_q"]])
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
-    icp = drift(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, p.vco.coef, p.vco.temps, p.pump.vout, up, dn, ok, ts,
+    icp = drift(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, m.pre, p.vco.coef, p.vco.temps, p.pump.vout, up, dn, ok, ts,
                 icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0,
-                p.vco.vt, p.vco.fine_off, qdt, qr, m.pxs)
+                int(top), p.vco.vt, p.vco.fine_off, qdt, qr, m.pxs)
     m.cfg[CF_TEMPRATE] = 0.0
+    if stats[7] == -2:
+        raise ValueError(f"the logic asked for a fine code beyond the measured table ({top + 1} codes) during the "
+                         f"drift run {t0:g} -> {t1:g} C")
     if stats[7]:
         raise ValueError("the logic asked for a pump code that was not measured during the drift run")
     nstep = int(stats[0])
-    return {"cold_lock_us": cs["lock_us"], "band": cs["band"], "steps": nstep, "steps_seen": int(stats[8]),
+    return {"t0_c": float(t0), "t1_c": float(t1), "cold_lock_us": cs["lock_us"], "band": cs["band"], "steps": nstep,
+            "steps_seen": int(stats[8]),
             "step_cycle": st_cycle[:nstep], "step_fine": st_fine[:nstep], "step_dev_s": st_dev[:nstep],
             "lol_rises": int(stats[1]), "lock_falls": int(stats[2]), "vtune_range": (stats[3], stats[4]),
             "te_range_s": (stats[5], stats[6]), "temp_end": float(m.sf[SF_TEMP]), "te_dev_max_s": float(stats[10]),
+            "fine_start": fine_start, "fine_range": (int(stats[15]), int(stats[16])), "fine_top": int(top),
+            "end_cycle": int(stats[11]), "end_code": int(stats[12]), "sat_cycle": int(stats[13]),
+            "sat_flag": int(stats[14]), "preset": cs["preset"],
             "trace": dict(zip(("temp_c", "vtune_v", "fine", "te_s"), (a[:int(stats[9])] for a in tr))),
             "final_lock": int(ts[_twin().IDX["lock_q"]])}
+
+
+def drift_direction(dr):
+    return f"{dr['t0_c']:g} -> {dr['t1_c']:g} C"
+
+
+def drift_end_failure(dr, corner):
+    """The failure text of a ramp whose tracker reached an end of the fine bank (code 0 or the top code)
+    or set a sticky end flag, else None."""
+    if dr["end_cycle"] < 0 and dr["sat_cycle"] < 0:
+        return None
+    parts = []
+    if dr["end_cycle"] >= 0:
+        parts.append(f"fine code {dr['end_code']} (an end of 0..{dr['fine_top']}) at ramp cycle {dr['end_cycle']}")
+    if dr["sat_cycle"] >= 0:
+        parts.append(f"{'sat_hi' if dr['sat_flag'] > 0 else 'sat_lo'} set at ramp cycle {dr['sat_cycle']}")
+    return (f"drift ramp at {corner}, {drift_direction(dr)}: the drift tracker reached the end of the fine bank: "
+            + "; ".join(parts))
+
+
+def drift_line(corner, dr):
+    lo, hi = dr["vtune_range"]
+    return (f"# drift {drift_direction(dr)} ({corner}): band {dr['band']}, fine {dr['fine_start']} at the start, codes "
+            f"{dr['fine_range'][0]}..{dr['fine_range'][1]} of 0..{dr['fine_top']}, {dr['steps_seen']} steps, vtune "
+            f"{lo:.4f}..{hi:.4f} V, worst time error {dr['te_dev_max_s'] * 1e12:.2f} ps, lol rises {dr['lol_rises']}, "
+            f"lock falls {dr['lock_falls']}, lock at the end {dr['final_lock']}")
+
+
+def drift_figures(params, corner=None, regs=None, ncyc=DRIFT_CYCLES, directions=DRIFT_DIRECTIONS):
+    """Both ramps (DRIFT_DIRECTIONS, each from its own cold start): (figures, runs, failures) with
+    drift_time_error_ps the worst of the ramps' and drift_lol_flags their sum; failures the
+    drift_end_failure texts (the caller raises them once the rest is written)."""
+    runs = [drift_run(params, regs=regs, ncyc=ncyc, t0=t0, t1=t1) for t0, t1 in directions]
+    figures = {"drift_lol_flags": float(sum(d["lol_rises"] + d["lock_falls"] for d in runs)),
+               "drift_time_error_ps": max(d["te_dev_max_s"] for d in runs) * 1e12}
+    failures = [f for f in (drift_end_failure(d, corner) for d in runs) if f]
+    return figures, runs, failures
+
+
+# --------------------------------------------------------------- the band search's vtune over N
+
+SPREAD_N = (23.4, 24.6, 121)   # the output range's ratios, 0.01 apart
+SPREAD_READ = 256              # cycles of vtune averaged, ending at the first lock cycle
+
+
+def vtune_spread(params, regs=None, temp_c=None, n_values=None):
+    """Cold starts (the logic's twin, as cold_start) for each N of N_VALUES (default SPREAD_N's 121) at
+    TEMP_C: per N the chosen band and vtune - vmid in lock (the mean over the SPREAD_READ cycles up to
+    the first cycle of the lock flag, the fine bank at its middle code then); summary: vtune - vmid's
+    min and max, and the share of N whose vtune is above vthi or below vtlo; runs without lock are
+    counted apart (cal_fail or none within COLD_MAX_CYCLES) and kept out of the min and max."""
+    p = pm.as_params(params)
+    ns = np.linspace(*SPREAD_N) if n_values is None else np.asarray(n_values, float)
+    rows = []
+    for n in ns:
+        nint, frac = _ratio(float(n))
+        cs = cold_start(p, temp_c=temp_c, regs=regs, nint=nint, frac=frac)
+        k = cs["first_lock_cycle"]
+        if k < 0:
+            rows.append({"n": float(n), "band": cs["band"], "locked": False, "cal_fail": cs["cal_fail"],
+                         "dv": math.nan})
+            continue
+        v = float(np.mean(cs["trace"]["vt"][max(0, k - SPREAD_READ + 1):k + 1]))
+        rows.append({"n": float(n), "band": cs["band"], "locked": True, "cal_fail": cs["cal_fail"], "dv": v - p.vmid,
+                     "vtune": v, "lock_us": cs["lock_us"], "err_search_v": cs["preset"]["err_search_v"]})
+    return {"temp_c": p.temp_c if temp_c is None else float(temp_c), "rows": rows, **spread_summary(rows, p)}
+
+
+def spread_summary(rows, params):
+    """min/max of vtune - vmid over the locked rows, the share of all rows above vthi or below vtlo,
+    the rows without lock, the bands chosen."""
+    p = pm.as_params(params)
+    if not rows:
+        raise ValueError("vtune_spread: no N values")
+    locked = [r for r in rows if r["locked"]]
+    dv = np.array([r["dv"] for r in locked])
+    hi = sum(1 for r in locked if r["dv"] + p.vmid > p.vthi)
+    lo = sum(1 for r in locked if r["dv"] + p.vmid < p.vtlo)
+    return {"dv_min_v": float(dv.min()) if dv.size else math.nan, "dv_max_v": float(dv.max()) if dv.size else math.nan,
+            "share_above": hi / len(rows), "share_below": lo / len(rows), "unlocked": len(rows) - len(locked),
+            "bands": sorted({int(r["band"]) for r in locked})}
+
+
+def spread_line(corner, sp, seconds):
+    return (f"# band search over N {SPREAD_N[0]}..{SPREAD_N[1]} ({len(sp['rows'])} values) at {sp['temp_c']:g} C "
+            f"({corner}): vtune - vmid {sp['dv_min_v'] * 1e3:+.1f} to {sp['dv_max_v'] * 1e3:+.1f} mV, "
+            f"{100 * sp['share_above']:.1f} % of N above vthi, {100 * sp['share_below']:.1f} % below vtlo, "
+            f"{sp['unlocked']} without lock; bands {sp['bands']}; {seconds:.1f} s")
+
+
+def spread_linear(params, sp, icp_table, gain_ratio):
+    """The linear view (bw, pm: pll_model.linear_view with the in-lock gain ratio, as loop_dynamics) at
+    each locked N of a vtune_spread, on the band chosen there at its vtune in lock: rows and the
+    lowest and highest bw and pm."""
+    p = pm.as_params(params)
+    rows = []
+    for r in sp["rows"]:
+        if not r["locked"]:
+            continue
+        lv = pm.linear_view(p, r["band"], r["vtune"], int(icp_table[r["band"]]), r["n"], sp["temp_c"])
+        vals = ld.with_loads(p.filter.values(), *p.loads.at(r["vtune"]))
+        i = lv["icp_a"] * gain_ratio
+        fc, pmd = ld.crossover_and_margin(i, lv["kvco_hz_per_v"], r["n"], vals)
+        rows.append({"n": r["n"], "band": r["band"], "bw_hz": ld.closed_loop_bw(i, lv["kvco_hz_per_v"], r["n"], vals),
+                     "pm_deg": pmd})
+    if not rows:
+        raise ValueError("spread_linear: no locked N")
+    bw = [r["bw_hz"] for r in rows]
+    pmd = [r["pm_deg"] for r in rows]
+    return {"rows": rows, "bw_hz": (min(bw), max(bw)), "pm_deg": (min(pmd), max(pmd))}
 
 
 def fine_step_response(params, icp_table, up=True, ncyc=STEP_POST_CYCLES):
@@ -668,9 +889,18 @@ def gain_lines(gain):
 
 # ------------------------------------------------------------------------------------ the bench
 
-def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES):
-    """Every figure of the model bench from one params dict; run times to RUNDIR/model_log.json."""
+def _out(line):
+    print(line)
+    sys.stdout.flush()
+
+
+def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES, spread_n=None, spread_ends=True):
+    """Every figure of the model bench from one params dict; run times to RUNDIR/model_log.json. A drift
+    ramp whose tracker reached an end of the fine bank raises (drift_end_failure) after the log is
+    written. SPREAD_N: the N values of the band search's vtune spread (default SPREAD_N's 121);
+    SPREAD_ENDS: that spread also at -40 and 105 C (the VCO's curves there)."""
     p = pm.as_params(params)
+    corner = params.get("corner")
     lt = _twin()
     table = list(lt.ICP_TABLE if icp_table is None else icp_table)
     log = {"corner": params.get("corner"), "temp_c": p.temp_c, "icp_table": table, "seconds": {}}
@@ -701,17 +931,45 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     t = time.time()
     cs = cold_start(p, regs=regs)
     log["seconds"]["cold_start"] = time.time() - t
-    log["cold_start"] = {"band": cs["band"], "cycles": cs["cycles"], "cal_fail": cs["cal_fail"]}
+    log["cold_start"] = {"band": cs["band"], "cycles": cs["cycles"], "cal_fail": cs["cal_fail"], "preset": cs["preset"]}
+    _out(preset_line(corner, cs["preset"], f" at {p.temp_c:g} C"))
     if math.isnan(cs["lock_us"]):
         raise ValueError(f"cold start: no lock within {COLD_MAX_CYCLES} reference cycles (cal_fail {cs['cal_fail']})")
     figures["cold_lock_us"] = cs["lock_us"]
     t = time.time()
-    dr = drift_run(p, regs=regs, ncyc=drift_cycles)
+    drift_figs, ramps, drift_failures = drift_figures(p, corner, regs=regs, ncyc=drift_cycles)
     log["seconds"]["drift"] = time.time() - t
-    log["drift"] = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in dr.items() if k != "trace"}
-    figures["drift_lol_flags"] = float(dr["lol_rises"] + dr["lock_falls"])
-    figures["drift_time_error_ps"] = dr["te_dev_max_s"] * 1e12
-    log["drift"]["step_dev_max_ps"] = float(np.max(dr["step_dev_s"]) * 1e12) if dr["steps"] else None
+    figures.update(drift_figs)
+    log["drift"] = []
+    for dr in ramps:
+        d = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in dr.items() if k != "trace"}
+        d["step_dev_max_ps"] = float(np.max(dr["step_dev_s"]) * 1e12) if dr["steps"] else None
+        log["drift"].append(d)
+        _out(drift_line(corner, dr))
+        _out(preset_line(corner, dr["preset"], f" of the ramp's cold start at {dr['t0_c']:g} C"))
+    log["drift_failures"] = drift_failures
+    for text in drift_failures:
+        _out(f"# FAIL: {text}")
+    # the band search's vtune over the output range, at the corner's temperature and the ends
+    t = time.time()
+    log["vtune_spread"] = []
+    temps = [p.temp_c] + ([tt for tt in (DRIFT_T0, DRIFT_T1) if tt != p.temp_c] if spread_ends else [])
+    for temp in temps:
+        t1 = time.time()
+        sp = vtune_spread(p, regs=regs, temp_c=temp, n_values=spread_n)
+        if temp == p.temp_c or f"{temp:g}" not in params.get("temp_ends", {}):
+            at = p                # the corner's own blocks (a params dict without that end: printed so)
+        else:
+            import blocks
+            at = pm.as_params(blocks.at_temperature(params, temp))
+        lin = spread_linear(at, sp, table, ratio)
+        sec = time.time() - t1
+        _out(spread_line(corner, sp, sec))
+        _out(f"# linear view on the bands chosen over N at {temp:g} C ({corner}, pump, filter and bias "
+             f"{'measured there' if at is not p else 'of the corner'}): bw {lin['bw_hz'][0] / 1e6:.4f} to "
+             f"{lin['bw_hz'][1] / 1e6:.4f} MHz, pm {lin['pm_deg'][0]:.2f} to {lin['pm_deg'][1]:.2f} deg")
+        log["vtune_spread"].append({**sp, "seconds": sec, "linear": lin})
+    log["seconds"]["vtune_spread"] = time.time() - t
     t = time.time()
     log["fine_step"] = fine_step_response(p, table)
     log["seconds"]["fine_step"] = time.time() - t
@@ -724,7 +982,10 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     if rundir is not None:
         Path(rundir).mkdir(parents=True, exist_ok=True)
         (Path(rundir) / "model_log.json").write_text(json.dumps(log, indent=1, default=float))
-        np.savez(Path(rundir) / "model_drift_trace.npz", **dr["trace"])
+        np.savez(Path(rundir) / "model_drift_trace.npz",
+                 **{f"{'up' if dr['t1_c'] > dr['t0_c'] else 'down'}_{k}": v for dr in ramps for k, v in dr["trace"].items()})
+    if drift_failures:
+        raise ValueError("; ".join(drift_failures))
     return figures
 
 

@@ -107,6 +107,12 @@ start), their sum, the wall time, and what each figure was read from.
    temperature end (end_temps: typical -40 and 105 C, slow -40 C, fast 105 C): params["temp_ends"]
    {"T": {"pump", "filter", "bias", "loads"}} (item 6 adds the loads), for the model bench's bandwidth
    and phase margin there.
+4b. Preset path (measure(preset=True), the model bench's): the deck of item 4 with the pump's preset
+   high (its transmission gate MTN/MTP ties out to vmid, its currents off), out held by a source at
+   vdd/2 - 50 mV from power-up to OP_SETTLE, then at vdd/2 + 50 mV for 1 us; from the source's current
+   and vmid at the two levels, vmid's source resistance (r_vmid_ohm: vmid's change over the current's)
+   and the switch's on-resistance (r_switch_ohm: the rest of the level's change over the current's):
+   params["preset"], and in each temp_ends entry, for the model's preset through its source.
 5. Divider: spice/div.spice with its tspc23 cells, driven by buf from a differential sine through
    75 ohm a side (buf's and the divider's pd low; the divider's nodes start from its power-down state,
    its start run's, held through the operating point), fb loaded by two kit flops and a kit buffer, the ratio stepping once per fb period
@@ -1629,6 +1635,79 @@ def submit_bias(runner, header, netlist, cells_text, vdd, temp=None, tag=""):
     return Pending(future, read)
 
 
+# ------------------------------------------------------------------------------------ preset path
+
+# The preset's path (item 4b): the bias cell and the pump loaded as in the bias deck, the pump's preset
+# high (its transmission gate MTN/MTP from out to vmid on, its currents off), out held by a source at
+# PRESET_LEVELS[0] (vdd/2 - 50 mV) from power-up to OP_SETTLE, then stepped to PRESET_LEVELS[1]
+# (vdd/2 + 50 mV) and held PRESET_WINDOW; the source's current and vmid are read just before the step
+# and at the end (and at the window's middle, to check that they settled within PRESET_SETTLED).
+PRESET_LEVELS = (-0.05, 0.05)            # V from vdd/2
+PRESET_WINDOW = 1e-6
+PRESET_SETTLED = 1e-3                    # relative change of the current over the window's second half
+
+
+def preset_deck(header, netlist, cells_text, vdd, temp=None):
+    ports = {c: subckt_ports(cells_text, c) for c in ("bias", "cp", "vtmon", "coil", "vco_core")}
+    cp = cp_nets(ports["cp"], 3, False, False, "cpout", preset="one")
+    va, vb = (vdd / 2 + d for d in PRESET_LEVELS)
+    stop = OP_SETTLE + PRESET_WINDOW
+    points = [(0.0, va), (OP_SETTLE, va), (OP_SETTLE + 1e-9, vb)]
+    reads = {"a": OP_SETTLE - 1e-9, "m": OP_SETTLE + PRESET_WINDOW / 2, "b": stop - 1e-9}
+    meas = [f"meas tran {q}_{k} find {w} at={at:.9e}" for k, at in reads.items()
+            for q, w in (("i", "i(vhold)"), ("vm", "v(vmid)"))]
+    return "\n".join([
+        "* block measurement: the preset path's resistance (vmid's source and the pump's preset switch),",
+        "* the pump in preset, its output held by a source stepped across vdd/2",
+        f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
+        *STATIC_LEVELS,
+        instance("xbias", "bias", ports["bias"], bias_nets()),
+        instance("xcp", "cp", ports["cp"], cp),
+        f"vhold cpout 0 {pwl(points)}",
+        instance("xcoil", "coil", ports["coil"], {"a": "outp", "b": "outn", "ct": "vdd", "sub": "0"}),
+        instance("xcore", "vco_core", ports["vco_core"], {"outp": "outp", "outn": "outn", "vbtail": "vbtail",
+                                                           "vdd": "vdd", "vss": "0"}),
+        instance("xvtmon", "vtmon", ports["vtmon"], {"vtune": "cpout", "vthi": "vthi", "vtlo": "vtlo", "clk": "zero",
+                                                     "hi": "hi", "lo": "lo", "vdd": "vdd", "vss": "0"}),
+        ".control", *control_head(temp), *power_up(), "save i(vhold) v(vmid)",
+        f"tran 1n {stop:.6e} 0 {PRESET_WINDOW / 20:.4g}", *meas, "quit", ".endc", ".end"]) + "\n"
+
+
+def preset_path(out, vdd):
+    """{"r_vmid_ohm", "r_switch_ohm"} from the preset deck's printed measures: with the source's current
+    I (out of the circuit into the source: positive when out is held below vmid) and vmid at the two
+    levels a and b, vmid's source resistance (vmid_b - vmid_a) / (I_a - I_b) and the switch's
+    (V_b - V_a) / (I_a - I_b) less it. A missing value, a current that does not fall with the level,
+    an unsettled one or a resistance that is not positive raises."""
+    names = [f"{q}_{k}" for k in ("a", "m", "b") for q in ("i", "vm")]
+    v = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", out)
+        if len(found) != 1:
+            raise BlockError(f"preset path: {len(found)} values printed for {name}, need exactly one")
+        v[name] = float(found[0])
+        if not math.isfinite(v[name]):
+            raise BlockError(f"preset path: {name} is not finite")
+    di = v["i_a"] - v["i_b"]
+    if not (di > 0 and v["i_a"] > 0 > v["i_b"]):
+        raise BlockError(f"preset path: the held output's current does not change sign across vmid: "
+                         f"{v['i_a']:.4g} A at -50 mV, {v['i_b']:.4g} A at +50 mV")
+    if abs(v["i_b"] - v["i_m"]) > PRESET_SETTLED * abs(v["i_b"]):
+        raise BlockError(f"preset path: not settled ({v['i_m']:.6g} A at the window's middle, {v['i_b']:.6g} A at its end)")
+    dv = PRESET_LEVELS[1] - PRESET_LEVELS[0]
+    r_vmid = (v["vm_b"] - v["vm_a"]) / di
+    r_total = dv / di
+    if not (r_vmid > 0 and r_total > r_vmid):
+        raise BlockError(f"preset path: resistances not positive (vmid {r_vmid:.4g}, path {r_total:.4g} ohm)")
+    return {"r_vmid_ohm": r_vmid, "r_switch_ohm": r_total - r_vmid}
+
+
+def submit_preset(runner, header, netlist, cells_text, vdd, temp=None, tag=""):
+    """Queue the preset path's deck (at TEMP); result() gives the preset section."""
+    future = runner.submit(f"preset_path{tag}", preset_deck(header, netlist, cells_text, vdd, temp), start=False)
+    return Pending(future, lambda out: preset_path(out, vdd))
+
+
 # ------------------------------------------------------------------------------------------ divider
 
 def div_deck(header, netlist, fin, vdd, tstop, name, power_down=False):
@@ -1997,7 +2076,7 @@ def end_temps(corner_temp, other_temps=True):
 
 
 def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True, jobs=None, on_corner=None,
-            fine_codes=FINE_CODES, charge_table=False):
+            fine_codes=FINE_CODES, charge_table=False, preset=False):
     """The params dict of the loop model at one corner, from ngspice runs of NETLIST under HEADER,
     JOBS runs side by side (default block_jobs()).
 
@@ -2012,7 +2091,9 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     own); what it raises ends the measurement. charge_table=True adds the detector-and-pump transfer
     (item 2b, ChargeTablePlan) as params["pump"]["charge_table"] (after on_corner's copy is made): its
     start runs and operating points queued beside the pump's runs, its offset decks after every other
-    run (short runs that fill the processes left free at the end)."""
+    run (short runs that fill the processes left free at the end). preset=True adds the preset path's
+    resistances (item 4b, preset_deck) as params["preset"] and in each temp_ends entry, for the model's
+    preset (the cold start)."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
@@ -2030,6 +2111,7 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
         # then the divider (the longest run), the VCO's runs and the short runs at the other ends
         plan.start()
         bias = submit_bias(runner, header, netlist, cells_text, vdd)
+        path = submit_preset(runner, header, netlist, cells_text, vdd) if preset else None
         lpf = submit_filter(runner, header, netlist, cells_text, vdd, log)
         pump = submit_pump(runner, header, netlist, cells_text, vdd, log)
         table = ChargeTablePlan(runner, header, netlist, vdd, log).start() if charge_table else None
@@ -2047,6 +2129,8 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
                           submit_pump(runner, header, netlist, cells_text, vdd, log, t, tag),
                           submit_loads(runner, header, netlist, cells_text, vdd, load_band(predicted), vco_widths(),
                                        log, t, tag))
+        path_ends = {t: submit_preset(runner, header, netlist, cells_text, vdd, t, f"_{vco_tag(t)}")
+                     for t in ends} if preset else {}
         if table is not None:
             table.offsets_submit()
         bias = bias.result()
@@ -2054,6 +2138,8 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
         params = {"generated_by": "model/blocks.py measure() from ngspice runs of the corner's netlist",
                   "corner": corner, "vdd": float(vdd), "temp_c": float(temp), "fref_hz": FREF,
                   "vco": vco, "pump": pump.result(), "filter": lpf.result(), "bias": bias, "loads": loads.result()}
+        if path is not None:
+            params["preset"] = path.result()
         if on_corner is not None:
             on_corner(dict(params))
         if table is not None:
@@ -2063,6 +2149,8 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
         if ends:
             params["temp_ends"] = {f"{t:g}": {"bias": b.result(), "filter": f.result(), "pump": p.result(),
                                               "loads": c.result()} for t, (b, f, p, c) in at_ends.items()}
+            for t, pending in path_ends.items():
+                params["temp_ends"][f"{t:g}"]["preset"] = pending.result()
         if div:
             top = f_top(vco)
             params["div"] = div_result(div_first.result(), fin_first, top,
@@ -2083,6 +2171,7 @@ SECTION_KEYS = {
     "pump": ("icp_codes", "vout_v", "i_up_a", "i_dn_a", "overlap_s"),
     "filter": ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"),
     "bias": ("vmid_v", "vthi_v", "vtlo_v"),
+    "preset": ("r_vmid_ohm", "r_switch_ohm"),
     "div": ("fmax_hz",),
 }
 
@@ -2166,12 +2255,13 @@ def check_charge_table(table, codes, vdd):
 def check_params(params, div=True):
     """Raise BlockError unless PARAMS has exactly the keys and shapes of the interface (div optional;
     temp_ends optional, and where present each end a temperature of vco.temps_c other than the
-    corner's, with its pump, filter, bias and loads sections)."""
+    corner's, with its pump, filter, bias and loads sections; preset optional, and where present at the
+    corner, present at every end)."""
     want = TOP_KEYS if div else TOP_KEYS[:-1]
-    have = tuple(sorted(k for k in params if k != "temp_ends")) if isinstance(params, dict) else None
+    have = tuple(sorted(k for k in params if k not in ("temp_ends", "preset"))) if isinstance(params, dict) else None
     if have != tuple(sorted(want)):
         raise BlockError(f"params keys {sorted(params) if isinstance(params, dict) else type(params)}, need {sorted(want)}")
-    _check_scalars(params, [s for s in SECTION_KEYS if s in want])
+    _check_scalars(params, [s for s in SECTION_KEYS if s in want or (s == "preset" and s in params)])
     v = params["vco"]
     shape = (_ascending(v["temps_c"], "vco.temps_c"), _ascending(v["bands"], "vco.bands", True),
              _ascending(v["vtune_v"], "vco.vtune_v"))
@@ -2191,9 +2281,11 @@ def check_params(params, div=True):
             raise BlockError(f"temp_ends key {key!r} is not a temperature") from None
         if t not in v["temps_c"] or t == params["temp_c"]:
             raise BlockError(f"temp_ends {key!r}: not a measured VCO temperature other than the corner's")
-        if not isinstance(end, dict) or sorted(end) != list(END_SECTIONS):
-            raise BlockError(f"temp_ends {key!r}: need exactly {', '.join(END_SECTIONS)}")
-        _check_scalars(end, ("pump", "filter", "bias"), f"[temp_ends][{key!r}]")
+        if not isinstance(end, dict) or sorted(k for k in end if k != "preset") != list(END_SECTIONS):
+            raise BlockError(f"temp_ends {key!r}: need exactly {', '.join(END_SECTIONS)} (and preset, optional)")
+        if ("preset" in end) != ("preset" in params):
+            raise BlockError(f"temp_ends {key!r}: the preset section is measured at one temperature but not all")
+        _check_scalars(end, ("pump", "filter", "bias") + (("preset",) if "preset" in end else ()), f"[temp_ends][{key!r}]")
         _check_pump_bias(end, params["vdd"], f" at {key} C")
         check_loads(end["loads"], params["vdd"], f" at {key} C")
 
@@ -2211,6 +2303,9 @@ def at_temperature(params, temp_c):
     if missing:
         raise BlockError(f"temp_ends {key!r} lacks {', '.join(missing)}")
     out.update({section: ends[key][section] for section in END_SECTIONS})
+    out.pop("preset", None)                        # the preset's path as measured there, or none
+    if "preset" in ends[key]:
+        out["preset"] = ends[key]["preset"]
     out["temp_c"] = float(temp_c)
     return out
 

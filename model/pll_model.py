@@ -40,8 +40,18 @@ VCO's mean load, the window monitor's input and vtune's wire), taken at one vtun
     For a constant i over h, in modal coordinates z = V^-1 x, b = V^-1 B:
         z(h) = e^(lam h) z + phi1 b i,           phi1 = (e^(lam h) - 1)/lam   (h at lam = 0)
         integral_0^h z = phi1 z + phi2 b i,      phi2 = (phi1 - h)/lam        (h^2/2 at lam = 0)
-    which is the matrix exponential of the network, evaluated exactly. With the preset switch on, v1 is
-    held at vmid and v2, v3 relax to it with R1 C2 and R3 C3.
+    which is the matrix exponential of the network, evaluated exactly.
+    Preset (params["preset"], model/blocks.py's item 4b): the pump's preset switch ties v1 to vmid
+    through the measured path, the switch's on-resistance plus vmid's source resistance,
+    R_p = r_switch_ohm + r_vmid_ohm (at the corner's temperature, one value for the whole run), and the
+    pump's currents are off:
+        C1 dv1/dt = (vmid - v1)/R_p - (v1 - v2)/R1 - (v1 - v3)/R3,   C2 and C3 as above
+    i.e. y = x - vmid obeys dy/dt = A_p y, A_p = C^-1 (-(G + e1 e1^T / R_p)), whose three roots lam_p
+    are all negative (the slowest, about -1 / ((R_p + R1) C2), is the preset's time constant,
+    Filter.preset_tau), evaluated in modal form as above with i = 0. vmid itself is the bias cell's
+    measured level (held, not moved by the current it delivers: that is in r_vmid_ohm). A params dict
+    without a preset section runs, but any period with preset high raises (LoopModel.set_codes; the
+    model bench's cold start).
 
 VCO (params["vco"])
     f(band, fine, vtune, T) = P_band,T(vtune) + fine_hz[fine]
@@ -481,6 +491,29 @@ class Filter:
     def values(self):
         return (self.r1, self.c1, self.c2, self.r3, self.c3)
 
+    def preset_modes(self, r_p):
+        """The network with v1 tied to vmid through R_P (the module docstring's preset) in modal form,
+        one array (7, 3): row 0 the three roots lam_p (1/s, all negative), rows 1..3 V_p, rows 4..6
+        V_p^-1 (y = x - vmid = V_p z)."""
+        r_p = float(r_p)
+        if not (math.isfinite(r_p) and r_p > 0):
+            raise ValueError(f"preset path resistance {r_p!r} is not positive")
+        g1, g3, gp = 1 / self.r1, 1 / self.r3, 1 / r_p
+        lap = np.array([[g1 + g3 + gp, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]])
+        c = np.array([self.c1, self.c2, self.c3])
+        lam, u = np.linalg.eigh(-lap / np.sqrt(np.outer(c, c)))
+        if not np.all(lam < 0):
+            raise ValueError(f"the preset network has a root that is not negative: {lam}")
+        out = np.empty((7, 3))
+        out[0] = lam
+        out[1:4] = u / np.sqrt(c)[:, None]
+        out[4:7] = u.T * np.sqrt(c)[None, :]
+        return out
+
+    def preset_tau(self, r_p):
+        """The preset's time constant (s): -1 / the slowest root of preset_modes(R_P)."""
+        return float(-1.0 / np.max(self.preset_modes(r_p)[0]))
+
     def propagate(self, x, i, h):
         """(x(h), integral of vtune over h) for node voltages x and a constant pump current i."""
         xo = np.empty(3)
@@ -526,6 +559,27 @@ class Loads:
                 float(np.interp(v, self.vtune, self.c_vco) + np.interp(v, self.vtune, self.c_vtune)))
 
 
+PRESET_KEYS = ("r_vmid_ohm", "r_switch_ohm")
+R_PRESET_MAX = 1e6             # ohm: a path at or beyond this is not a measured on-resistance
+
+
+class Preset:
+    """The preset's path (params["preset"], model/blocks.py's item 4b): vmid's source resistance and the
+    pump's preset switch, each a resistance in ohm; r_ohm their sum."""
+
+    def __init__(self, p):
+        if not isinstance(p, dict) or sorted(p) != sorted(PRESET_KEYS):
+            got = sorted(p) if isinstance(p, dict) else p
+            raise ValueError(f"params: preset must hold exactly {', '.join(PRESET_KEYS)}, got {got!r}")
+        for key in PRESET_KEYS:
+            v = p[key]
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not (math.isfinite(v) and 0 < v < R_PRESET_MAX):
+                raise ValueError(f"params: preset.{key} = {v!r} is not a resistance (ohm, 0 < r < {R_PRESET_MAX:g})")
+        self.r_vmid = float(p["r_vmid_ohm"])
+        self.r_switch = float(p["r_switch_ohm"])
+        self.r_ohm = self.r_vmid + self.r_switch
+
+
 class Params:
     """A checked params dict (the interface's layout), with its blocks built."""
 
@@ -547,6 +601,8 @@ class Params:
         self.vtlo = _positive(bias, "vtlo_v", "bias")
         if not self.vtlo < self.vmid < self.vthi:
             raise ValueError(f"params: bias window vtlo {self.vtlo} < vmid {self.vmid} < vthi {self.vthi} does not hold")
+        # the preset's path: needed only where a run holds the preset (LoopModel.set_codes)
+        self.preset = Preset(params["preset"]) if "preset" in params else None
         # the divider's speed is the model bench's (div_headroom_pct); the loop bench measures no divider
         self.div_fmax = _positive(params["div"], "fmax_hz", "div") if "div" in params else None
 
@@ -661,14 +717,28 @@ def _propagate(x, i, h, lam, V, Vinv, b, xo):
 
 
 @njit(cache=True)
-def _propagate_preset(x, h, vmid, tau2, tau3, xo):
-    """Pump node held at vmid: v2, v3 relax to it. Returns the integral of vtune over h."""
-    e2 = math.exp(-h / tau2)
-    e3 = math.exp(-h / tau3)
-    xo[0] = vmid
-    xo[1] = vmid + (x[1] - vmid) * e2
-    xo[2] = vmid + (x[2] - vmid) * e3
-    return vmid * h + (x[2] - vmid) * tau3 * (1 - e3)
+def _propagate_preset(x, h, vmid, pre, xo):
+    """The preset: v1 tied to vmid through the path's resistance (pre: Filter.preset_modes), the pump
+    off; x(h) into xo. Returns the integral of vtune over h."""
+    y0 = x[0] - vmid
+    y1 = x[1] - vmid
+    y2 = x[2] - vmid
+    o0 = 0.0
+    o1 = 0.0
+    o2 = 0.0
+    iv = 0.0
+    for k in range(3):
+        z = pre[4 + k, 0] * y0 + pre[4 + k, 1] * y1 + pre[4 + k, 2] * y2
+        e, p1, p2 = _phis(pre[0, k], h)
+        zn = e * z
+        o0 += pre[1, k] * zn
+        o1 += pre[2, k] * zn
+        o2 += pre[3, k] * zn
+        iv += pre[3, k] * p1 * z
+    xo[0] = vmid + o0
+    xo[1] = vmid + o1
+    xo[2] = vmid + o2
+    return vmid * h + iv
 
 
 @njit(cache=True)
@@ -757,9 +827,10 @@ def _ref_edge(sf, si, cfg):
 
 
 @njit(cache=True)
-def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext, knots, fine_tab,
+def _period(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext, knots, fine_tab,
             qdt, qr, pxs):
     """One reference period, up to and including the next reference edge (see the module docstring).
+    pre: the preset network's modes (Filter.preset_modes), used while si[SI_PRESET] is 1.
     x, xo, c: scratch arrays (3, 3, (segments, 4)). ext[0], ext[1] <- TE's extremes over the period's
     edges. knots: the curves' vtune knots (Vco.vt); fine_tab: each fine code's offset (Vco.fine_off).
     qdt, qr: the charge table's residual r (C) against the pin offset at the pump code in force
@@ -812,7 +883,7 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
             h = 0.0
         preset = si[SI_PRESET] == 1
         if preset:
-            iv = _propagate_preset(x, h, cfg[CF_VMID], cfg[CF_TAU2], cfg[CF_TAU3], xo)
+            iv = _propagate_preset(x, h, cfg[CF_VMID], pre, xo)
         else:
             iv = _propagate(x, i, h, lam, V, Vinv, b, xo)
         if si[SI_PD] == 1:
@@ -832,7 +903,7 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
                 hh = 0.0
             for it in range(8):
                 if preset:
-                    ivh = _propagate_preset(x, hh, cfg[CF_VMID], cfg[CF_TAU2], cfg[CF_TAU3], xo)
+                    ivh = _propagate_preset(x, hh, cfg[CF_VMID], pre, xo)
                 else:
                     ivh = _propagate(x, i, hh, lam, V, Vinv, b, xo)
                 if hh > 0:
@@ -849,7 +920,7 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
                 if abs(step) < 1e-17:
                     break
             if preset:
-                _propagate_preset(x, hh, cfg[CF_VMID], cfg[CF_TAU2], cfg[CF_TAU3], xo)
+                _propagate_preset(x, hh, cfg[CF_VMID], pre, xo)
             else:
                 _propagate(x, i, hh, lam, V, Vinv, b, xo)
             sf[SF_T] = t + hh
@@ -926,7 +997,7 @@ def _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c
 
 
 @njit(cache=True)
-def _advance(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, ncyc,
+def _advance(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup, idn, ncyc,
              o_fbn, o_hi, o_lo, o_vt, o_te, o_temin, o_temax, o_pe, o_peref, o_t, fb_times, n_fb_rec, knots, fine_tab,
              qdt, qr, pxs):
     """Advance ncyc reference periods: each ends with (and includes) a reference edge.
@@ -942,7 +1013,7 @@ def _advance(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, ncyc,
     nrec = n_fb_rec
     for k in range(ncyc):
         nfb0 = si[SI_NFB]
-        nrec = _period(sf, si, cfg, lam, V, Vinv, b, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext, knots,
+        nrec = _period(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup, idn, x, xo, c, fb_times, nrec, ext, knots,
                        fine_tab, qdt, qr, pxs)
         vt = sf[SF_X2]
         o_fbn[k] = si[SI_NFB] - nfb0
@@ -1040,6 +1111,21 @@ class LoopModel:
         self.load_vtune = self.p.load_vtune(vtune0)
         self.filter = self.p.filter_at(self.load_vtune)
         self.cfg[[CF_TAU2, CF_TAU3]] = (self.filter.tau2, self.filter.tau3)
+        # the preset network's modes (NaN without a preset section: set_codes refuses the preset then)
+        pr = self.p.preset
+        self.preset_r_ohm = math.nan if pr is None else pr.r_ohm
+        self._preset_modes()
+
+    def _preset_modes(self):
+        r = self.preset_r_ohm
+        self.pre = np.full((7, 3), np.nan) if math.isnan(r) else self.filter.preset_modes(r)
+        self.preset_tau_s = math.nan if math.isnan(r) else self.filter.preset_tau(r)
+
+    def set_preset_path(self, preset):
+        """The preset's path from another measurement (a params preset section, e.g. one temperature
+        end's, for a start at that temperature): its modes and time constant replace the corner's."""
+        self.preset_r_ohm = Preset(preset).r_ohm
+        self._preset_modes()
 
     # codes and temperature
     def set_codes(self, band, fine, icp, preset, pd):
@@ -1054,6 +1140,9 @@ class LoopModel:
             if p.pump.table is not None:
                 self.qr = np.ascontiguousarray(p.pump.table.residual(icp))
             self.icp = icp
+        if preset and math.isnan(self.preset_r_ohm):
+            raise ValueError("params: no preset section (model/blocks.py's item 4b, the preset path's resistances): "
+                             "the model's preset ties the filter to vmid through it")
         self.si[SI_PRESET] = 1 if preset else 0
         self.si[SI_PD] = 1 if pd else 0
         self.band, self.fine = int(band), int(fine)
@@ -1095,7 +1184,7 @@ class LoopModel:
                "ref_time_s": np.zeros(ncyc)}
         fbt = np.zeros(int(record_fb))
         f = self.filter
-        nrec = _advance(self.sf, self.si, self.cfg, f.lam, f.V, f.Vinv, f.b, self.p.vco.coef, self.p.vco.temps,
+        nrec = _advance(self.sf, self.si, self.cfg, f.lam, f.V, f.Vinv, f.b, self.pre, self.p.vco.coef, self.p.vco.temps,
                         self.p.pump.vout, self.iup, self.idn, ncyc, out["fb_edges"], out["hi"], out["lo"],
                         out["vtune_v"], out["te_s"], out["te_min_s"], out["te_max_s"], out["phase_error_s"],
                         out["phase_error_ref_s"], out["ref_time_s"], fbt, 0, self.p.vco.vt, self.p.vco.fine_off,

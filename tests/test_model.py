@@ -26,6 +26,10 @@ LOADS = {"vtune_v": [0.3, 0.45, 0.6, 0.75, 0.9], "band": 8,
          "c_in_f": [270e-15, 169e-15, 115e-15, 116e-15, 116e-15]}
 
 
+# the preset's path, typed-in figures near the typical corner's at 27 C (model/blocks.py's item 4b)
+PRESET = {"r_vmid_ohm": 475.0, "r_switch_ohm": 2300.0}
+
+
 def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm=-40.0):
     """32 bands 0.42% apart; band 21 at 27 C: 3.645 GHz near 0.57 V, 111 MHz/V at mid-range (or a
     straight line of kvco Hz/V through 3.645 GHz at 0.6 V); tc_ppm per kelvin."""
@@ -48,7 +52,7 @@ def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm
             "pump": {"icp_codes": list(range(16)), "vout_v": vout, "i_up_a": iup, "i_dn_a": idn, "overlap_s": overlap},
             "filter": dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), VALUES)),
             "bias": {"vmid_v": 0.6, "vthi_v": 0.8, "vtlo_v": 0.4}, "loads": copy.deepcopy(LOADS),
-            "div": {"fmax_hz": 5.7e9}}
+            "preset": dict(PRESET), "div": {"fmax_hz": 5.7e9}}
 
 
 # ------------------------------------------------------------------------------------- filter
@@ -614,7 +618,7 @@ def test_each_load_goes_on_its_own_node():
 def test_the_time_domain_filter_holds_the_loads():
     """With the pump and VCO off (pd) the three nodes share their charge: every node ends at
     (C1' v1 + C2 v2 + C3' v3) / (C1' + C2 + C3'), C1' = C1 + c_in, C3' = C3 + c_vtune. With the preset
-    on, vtune relaxes to vmid with R3 C3'."""
+    on, the three nodes relax to vmid through the preset's path into v1 (test_the_preset_*)."""
     params = synthetic()
     params["filter"] = dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), (10e3, 1e-12, 2e-12, 10e3, 1e-12)))
     params["loads"] = _flat_loads(0.2e-12, 0.25e-12, 0.05e-12)
@@ -626,12 +630,84 @@ def test_the_time_domain_filter_holds_the_loads():
     # the cell alone would end at 0.65 V, the loads swapped at 0.671 V
     assert abs(shared - 0.65) > 0.01 and abs(shared - (1.3 * 1.0 + 2 * 0.5 + 1.2 * 0.6) / 4.5) > 0.008
     m = pm.LoopModel(params, vtune0=(0.6, 0.6, 0.7))
+    assert m.cfg[pm.CF_TAU3] == pytest.approx(10e3 * 1.3e-12, rel=1e-12, abs=0)
+
+
+def _preset_expm(values, r_p, vmid, x0, t):
+    """The preset network (v1 tied to vmid through r_p) by the matrix exponential, independently of the
+    model's modal form."""
+    from scipy.linalg import expm
+    r1, c1, c2, r3, c3 = values
+    g1, g3, gp = 1 / r1, 1 / r3, 1 / r_p
+    a = -np.array([[g1 + g3 + gp, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]]) / np.array([c1, c2, c3])[:, None]
+    return np.array([vmid + expm(a * tt) @ (np.asarray(x0) - vmid) for tt in np.atleast_1d(t)])
+
+
+def test_the_preset_ties_the_filter_to_vmid_through_its_path():
+    """Known answer: the model's preset against the matrix exponential of the network with the path
+    r_vmid + r_switch into v1; from 0 V the slow mode is about (R_p + R1) C2; with the path 100 times
+    smaller the nodes settle far sooner (the former ideal tie)."""
+    params = synthetic()
+    params["filter"] = dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), (10e3, 1e-12, 100e-12, 10e3, 1e-12)))
+    params["loads"] = _flat_loads(0.2e-12, 0.25e-12, 0.05e-12)
+    params["preset"] = {"r_vmid_ohm": 500.0, "r_switch_ohm": 4500.0}
+    m = pm.LoopModel(params, vtune0=0.0)
     m.set_codes(21, 8, 3, 1, 0)
-    r = m.run(3)
-    tau3 = 10e3 * 1.3e-12
-    assert m.cfg[pm.CF_TAU3] == pytest.approx(tau3, rel=1e-12, abs=0)
-    expect = 0.6 + 0.1 * np.exp(-r["ref_time_s"] / tau3)
-    assert np.allclose(r["vtune_v"], expect, rtol=0, atol=1e-9)
+    r = m.run(400)
+    loaded = (10e3, 1.2e-12, 100e-12, 10e3, 1.3e-12)
+    want = _preset_expm(loaded, 5000.0, 0.6, [0.0, 0.0, 0.0], r["ref_time_s"])
+    assert np.allclose(r["vtune_v"], want[:, 2], rtol=0, atol=1e-9)
+    assert np.allclose(m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]], want[-1], rtol=0, atol=1e-9)
+    # the slow mode: (R_p + R1) C2 = 1.5 us within 2 %; a factor of 2 in the path moves it by 1/3
+    assert m.preset_tau_s == pytest.approx(15e3 * 100e-12, rel=0.02)
+    assert m.filter.preset_tau(10000.0) == pytest.approx(20e3 * 100e-12, rel=0.02)
+    # C2's current flows through the path: after 1 us vtune (with v1) is still
+    # vmid R_p / (R_p + R1) exp(-1 / 1.5) ~ 0.103 V low
+    k = int(round(1e-6 * 150e6)) - 1
+    assert 0.6 - r["vtune_v"][k] == pytest.approx(0.6 * 5 / 15 * math.exp(-1 / 1.5), rel=0.05)
+    params["preset"] = {"r_vmid_ohm": 5.0, "r_switch_ohm": 45.0}
+    m = pm.LoopModel(params, vtune0=0.0)
+    m.set_codes(21, 8, 3, 1, 0)
+    assert 0.6 - m.run(150)["vtune_v"][-1] < 0.6 * 0.05 / 10.05 * math.exp(-1 / 1.51) * 1.05
+
+
+def test_the_preset_path_from_another_measurement_replaces_the_corners():
+    params = synthetic()
+    m = pm.LoopModel(params, vtune0=0.0)
+    tau = m.preset_tau_s
+    m.set_preset_path({"r_vmid_ohm": 475.0, "r_switch_ohm": 4600.0})
+    r1 = m.filter.r1
+    assert m.preset_r_ohm == 5075.0
+    assert m.preset_tau_s / tau == pytest.approx((5075.0 + r1) / (2775.0 + r1), rel=0.03)
+    with pytest.raises(ValueError):
+        m.set_preset_path({"r_vmid_ohm": 475.0})
+
+
+@pytest.mark.parametrize("damage", [
+    lambda d: d["preset"].pop("r_switch_ohm"),
+    lambda d: d["preset"].__setitem__("r_extra_ohm", 1.0),
+    lambda d: d["preset"].__setitem__("r_vmid_ohm", -475.0),
+    lambda d: d["preset"].__setitem__("r_vmid_ohm", 0.0),
+    lambda d: d["preset"].__setitem__("r_switch_ohm", float("nan")),
+    lambda d: d["preset"].__setitem__("r_switch_ohm", "2.3k"),
+    lambda d: d["preset"].__setitem__("r_switch_ohm", True),
+    lambda d: d["preset"].__setitem__("r_switch_ohm", 2.3e9),
+    lambda d: d.__setitem__("preset", 2775.0)])
+def test_a_garbled_preset_section_fails(damage):
+    d = synthetic()
+    damage(d)
+    with pytest.raises(ValueError, match="preset"):
+        pm.Params(d)
+
+
+def test_a_run_without_the_preset_section_refuses_the_preset():
+    d = synthetic()
+    d.pop("preset")
+    m = pm.LoopModel(d, vtune0=0.6)               # a run without the preset still runs
+    m.set_codes(21, 8, 3, 0, 0)
+    m.run(10)
+    with pytest.raises(ValueError, match="no preset section"):
+        m.set_codes(21, 8, 3, 1, 0)
 
 
 def test_a_run_takes_its_loads_at_its_start_vtune():

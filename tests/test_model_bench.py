@@ -175,7 +175,7 @@ def test_bandwidth_and_margin_at_the_temperature_ends_use_the_blocks_there():
 
 def test_model_figures_print_the_temperature_ends_under_the_same_names():
     from test_model_charge_table import with_table
-    ends = {k: copy.deepcopy(synthetic()[k]) for k in ("pump", "filter", "bias", "loads")}
+    ends = {k: copy.deepcopy(synthetic()[k]) for k in ("pump", "filter", "bias", "loads", "preset")}
     params = with_table(synthetic())                       # the bench needs the corner's charge table
     alone = bench.model_figures(copy.deepcopy(params), drift_cycles=20000)
     params["temp_ends"] = {"-40": ends, "105": copy.deepcopy(ends)}
@@ -211,3 +211,145 @@ def test_div_headroom_takes_the_fine_table_s_top():
     assert head == pytest.approx(100 * (5.7e9 / (f_max + 8.4e6) - 1), rel=1e-12)
     params["vco"]["fine_hz"] = [-x for x in params["vco"]["fine_hz"]]
     assert bench.div_headroom_pct(params)[1] == pytest.approx(f_max + 7e6 + 2.5e6, rel=1e-12)
+
+
+# ------------------------------------------------------------------ both ramps and the fine bank's ends
+
+def test_both_ramps_take_the_worst_error_and_the_sum_of_flags_and_see_the_bank_s_ends():
+    """-70 ppm/K over 2 ms each way: up from -40 C the tracker steps 9..15 and reaches the top code,
+    down from 105 C it steps 7..0 and reaches code 0; the rows' figures are the worse ramp's error and
+    the flags of both; the order of the ramps changes neither."""
+    params = synthetic(tc_ppm=-70.0)
+    figs, runs, fails = bench.drift_figures(params, "typical", ncyc=300_000)
+    up, down = runs
+    assert (up["t0_c"], up["t1_c"], down["t0_c"], down["t1_c"]) == (-40.0, 105.0, 105.0, -40.0)
+    assert list(up["step_fine"]) == list(range(9, 16)) and list(down["step_fine"]) == list(range(7, -1, -1))
+    assert up["fine_range"] == (8, 15) and down["fine_range"] == (0, 8)
+    assert up["te_dev_max_s"] != down["te_dev_max_s"]
+    assert figs["drift_time_error_ps"] == pytest.approx(max(up["te_dev_max_s"], down["te_dev_max_s"]) * 1e12)
+    assert figs["drift_lol_flags"] == sum(d["lol_rises"] + d["lock_falls"] for d in runs)
+    assert up["end_code"] == 15 and up["end_cycle"] == up["step_cycle"][-1] and up["sat_flag"] == 1
+    assert down["end_code"] == 0 and down["end_cycle"] == down["step_cycle"][-1] and down["sat_flag"] == -1
+    assert len(fails) == 2 and "-40 -> 105 C" in fails[0] and "fine code 15" in fails[0]
+    assert f"cycle {up['end_cycle']}" in fails[0] and "sat_hi" in fails[0]
+    assert "105 -> -40 C" in fails[1] and "fine code 0" in fails[1] and "sat_lo" in fails[1]
+    swapped, runs2, _ = bench.drift_figures(params, "typical", ncyc=300_000, directions=bench.DRIFT_DIRECTIONS[::-1])
+    assert swapped == figs and runs2[0]["t0_c"] == 105.0
+    # a gentle drift stays inside the bank: no failure
+    _, _, none = bench.drift_figures(synthetic(tc_ppm=-20.0), "typical", ncyc=300_000)
+    assert none == []
+
+
+def test_end_of_bank_texts():
+    base = {"t0_c": -40.0, "t1_c": 105.0, "fine_top": 31, "end_cycle": -1, "end_code": -1, "sat_cycle": -1, "sat_flag": 0}
+    assert bench.drift_end_failure(base, "fast") is None
+    at_start = dict(base, end_cycle=0, end_code=0)
+    assert "fine code 0 (an end of 0..31) at ramp cycle 0" in bench.drift_end_failure(at_start, "fast")
+    flag = dict(base, sat_cycle=1234, sat_flag=-1)
+    text = bench.drift_end_failure(flag, "fast")
+    assert "fast, -40 -> 105 C" in text and "sat_lo set at ramp cycle 1234" in text and "fine code" not in text
+
+
+def test_the_bench_raises_on_the_bank_s_end_after_writing_its_log(tmp_path):
+    import json
+    from test_model_charge_table import with_table
+    params = with_table(synthetic(tc_ppm=-70.0))
+    with pytest.raises(ValueError, match="end of the fine bank"):
+        bench.model_figures(params, tmp_path, drift_cycles=300_000, spread_n=[24.3], spread_ends=False)
+    log = json.loads((tmp_path / "model_log.json").read_text())
+    assert len(log["drift"]) == 2 and len(log["drift_failures"]) == 2
+    assert log["figures"]["drift_time_error_ps"] > 50
+    trace = np.load(tmp_path / "model_drift_trace.npz")
+    assert "up_fine" in trace and "down_fine" in trace and trace["down_fine"][-1] == 0
+
+
+def test_the_fine_bank_comes_from_the_params_and_must_match_the_logic():
+    params = synthetic()
+    assert bench.fine_bank(params) == (16, 8, 15)
+    params["vco"]["fine_mid"] = 7
+    params["vco"]["fine_hz"] = [1.6e6 * (k - 7) for k in range(16)]
+    with pytest.raises(ValueError, match="middle code 7"):
+        bench.fine_bank(params)
+
+
+# ------------------------------------------------------------------ the preset and the band search over N
+
+def test_the_cold_start_s_first_trial_sees_the_preset_still_settling():
+    """The search starts T_PRESET + 2 cycles after reset (the twin's hold and its reset synchroniser);
+    vtune is then vmid R_p / (R_p + R1) exp(-t / tau) below vmid (C2's current through the path),
+    within 5 %; a path four times longer leaves far more."""
+    lt = bench._twin()
+    params = synthetic()
+    cs = bench.cold_start(params)
+    pf = cs["preset"]
+    assert pf["search_cycle"] == lt.T_PRESET + 2 and pf["hold_cycles"] == lt.T_PRESET
+    m = cs["model"]
+    rp, r1 = pf["r_ohm"], m.filter.r1
+    t = cs["trace"]["t"][pf["search_cycle"]]
+    assert pf["err_search_v"] == pytest.approx(-0.6 * rp / (rp + r1) * math.exp(-t / pf["tau_s"]), rel=0.05)
+    assert pf["err_window_v"] > pf["err_search_v"]                   # still settling
+    params["preset"] = {"r_vmid_ohm": 475.0, "r_switch_ohm": 4 * 2775.0 - 475.0}
+    slow = bench.cold_start(params)["preset"]
+    assert slow["tau_s"] > 1.4 * pf["tau_s"] and slow["err_search_v"] < 3 * pf["err_search_v"]
+    # without the section the cold start fails
+    params.pop("preset")
+    with pytest.raises(ValueError, match="no preset section"):
+        bench.cold_start(params)
+
+
+def test_a_ramp_s_cold_start_takes_the_preset_path_of_its_temperature():
+    params = synthetic()
+    ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads")}
+    params["temp_ends"] = {"-40": dict(copy.deepcopy(ends), preset={"r_vmid_ohm": 470.0, "r_switch_ohm": 15000.0}),
+                           "105": dict(copy.deepcopy(ends), preset={"r_vmid_ohm": 480.0, "r_switch_ohm": 1700.0})}
+    assert bench.cold_start(params, temp_c=-40.0)["preset"]["r_ohm"] == 15470.0
+    assert bench.cold_start(params, temp_c=105.0)["preset"]["r_ohm"] == 2180.0
+    assert bench.cold_start(params)["preset"]["r_ohm"] == 2775.0
+    del params["temp_ends"]["-40"]["preset"]
+    with pytest.raises(ValueError, match="no preset section"):
+        bench.cold_start(params, temp_c=-40.0)
+
+
+def test_ratio_words():
+    assert bench._ratio(23.4) == (23, 419430) and bench._ratio(24.6) == (24, 629146)
+    assert bench._ratio(24.0) == (24, 0) and bench._ratio(24 - 1e-9) == (24, 0)
+    assert bench._ratio(24 + 314573 / 2**20) == (24, 314573)
+
+
+def test_vtune_spread_known_answer():
+    """In lock, each N's vtune is where its chosen band reaches N f_ref (fine at mid), within 1 mV."""
+    params = synthetic()
+    p = pm.Params(params)
+    ns = [23.4, 23.75, 24.0, 24.31, 24.6]
+    sp = bench.vtune_spread(params, n_values=ns)
+    assert [r["n"] for r in sp["rows"]] == ns and sp["unlocked"] == 0
+    for r in sp["rows"]:
+        v = p.vco.vtune_for(r["band"], 8, r["n"] * 150e6, 27.0)
+        assert r["dv"] == pytest.approx(v - 0.6, abs=1e-3)
+    dv = [r["dv"] for r in sp["rows"]]
+    assert sp["dv_min_v"] == min(dv) and sp["dv_max_v"] == max(dv) and sp["bands"] == sorted({r["band"] for r in sp["rows"]})
+    # the linear view on each chosen band at its vtune, as linear_view gives it with the gain ratio
+    lin = bench.spread_linear(params, sp, [3] * 32, 1.2)
+    import loop_design as ld
+    r = sp["rows"][2]
+    lv = pm.linear_view(p, r["band"], r["vtune"], 3, r["n"])
+    vals = ld.with_loads(p.filter.values(), *p.loads.at(r["vtune"]))
+    assert lin["rows"][2]["bw_hz"] == pytest.approx(ld.closed_loop_bw(1.2 * lv["icp_a"], lv["kvco_hz_per_v"], r["n"], vals))
+    assert lin["bw_hz"][0] <= lin["rows"][2]["bw_hz"] <= lin["bw_hz"][1]
+
+
+def test_spread_summary_in_either_order_and_its_shares():
+    params = synthetic()                                # vmid 0.6, vthi 0.8, vtlo 0.4
+    rows = [{"n": 23.4, "band": 11, "locked": True, "dv": 0.25},      # above vthi
+            {"n": 23.5, "band": 12, "locked": True, "dv": -0.05},
+            {"n": 23.6, "band": 13, "locked": True, "dv": -0.21},     # below vtlo
+            {"n": 23.7, "band": 13, "locked": False, "dv": math.nan}]
+    for order in (rows, rows[::-1]):
+        s = bench.spread_summary(order, params)
+        assert s["dv_min_v"] == -0.21 and s["dv_max_v"] == 0.25
+        assert s["share_above"] == 0.25 and s["share_below"] == 0.25 and s["unlocked"] == 1
+        assert s["bands"] == [11, 12, 13]
+    with pytest.raises(ValueError):
+        bench.spread_summary([], params)
+    with pytest.raises(ValueError):
+        bench.spread_linear(params, {"rows": rows[3:], "temp_c": 27.0}, [3] * 32, 1.0)
