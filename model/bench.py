@@ -50,10 +50,13 @@ Figures (the model's, each from the params of this corner):
                      line a source: jitter_SOURCE_ps, each source's share (their squares sum to the
                      total's). RUNDIR/noise.json holds the spectra by source and the
                      total. At the other corners nothing of the jitter is run or printed.
-  drift_lol_flags    rising edges of the logic's loss-of-lock flag, and falls of its lock flag, during a -40 to 105 C ramp over
-                     100 ms (15 million reference cycles), after a cold start at -40 C has locked; the
-                     drift tracker steps the fine bank from vtmon's hi/lo (vtune against vthi/vtlo).
-  drift_time_error_ps  the largest output time error through that ramp and its fine-bank steps:
+  drift_lol_flags    rising edges of the logic's loss-of-lock flag, and falls of its lock flag, summed over
+                     two ramps over 100 ms each (15 million reference cycles), -40 -> 105 C and
+                     105 -> -40 C (DRIFT_DIRECTIONS), each after its own cold start at its start
+                     temperature has locked; the drift tracker steps the fine bank from vtmon's hi/lo
+                     (vtune against vthi/vtlo).
+  drift_time_error_ps  the larger of the two ramps' largest output time error through the ramp and its
+                     fine-bank steps:
                      max |TE - TE_0| over every edge of the ramp, TE_0 the mean TE over the
                      STEP_PRE_CYCLES reference edges before the ramp starts (TE: pll_model's output
                      time error against an ideal clock at N f_ref; only its changes count, since the
@@ -61,6 +64,34 @@ Figures (the model's, each from the params of this corner):
                      largest |TE - TE_before| over the STEP_POST_CYCLES edges from the step on (TE_before:
                      the mean over the STEP_PRE_CYCLES edges before it), and the response to one fine
                      step forced in lock at the corner's temperature (fine_step_response).
+                     Printed for each ramp: the fine codes it visited, its steps, vtune's range and its
+                     worst time error. A ramp in which the tracker reaches an end of the fine bank (code
+                     0 or the top code: fine_bank, from the params' fine table and middle code, which
+                     must be the logic's reset code) or sets a sticky end flag (sat_hi, sat_lo) fails
+                     the bench: the corner, direction, code and ramp cycle are printed and raised once
+                     the log is written.
+
+Blocks over temperature: in the cold starts and the ramps, the pump's currents, vmid, vthi, vtlo and
+the detector's overlap are those measured at the corner's temperature and at each temperature end
+(params' temp_ends), linear in temperature between them and held beyond (temperature_tables,
+_blocks_at, updated every TEMP_EVERY cycles); the VCO's curves follow the temperature as pll_model
+takes them; the filter, its node loads (C3 with the varactors and the monitor's input, C1 with the
+pump's output) and the charge table's residual stay the corner's for the whole run.
+
+Preset: the model's preset ties the filter's input to vmid through the measured path (params'
+preset section, model/blocks.py's item 4b: vmid's source resistance and the pump's preset switch,
+pll_model's module docstring), that of the start's temperature; a params dict without one fails the
+cold start. Printed for the corner's cold start and each ramp's: the path, the preset's time constant,
+the logic's preset hold (the twin's T_PRESET) and vtune - vmid at the first band-search trial's start
+and at its counting window's start.
+
+The band search over N (no row): cold starts with the logic's twin for N = 23.4 to 24.6 in 121 steps
+(SPREAD_N) at the corner's temperature and at -40 and 105 C: the chosen band's vtune - vmid in lock
+(min, max), the share of N whose vtune is above vthi or below vtlo (at that temperature), the runs
+without lock, the bands chosen, and the linear view's bw and pm (in-lock gain ratio) on each chosen
+band at its vtune there (with the pump, filter and bias cell measured at that temperature where they
+were); with the seconds each temperature took (5 to 7 s at each corner, the first including numba's
+compilation, on the params of the CI run of commit d0649e4).
 
 Detector and pump: the model's detector and pump deliver the charge of the corner's charge table
 (model/blocks.py's item 2b, measured by this bench: the pump bench's offset decks at 17 pin offsets
@@ -103,7 +134,7 @@ import loop_design as ld  # noqa: E402
 import pll_model as pm  # noqa: E402
 import pump_measure  # noqa: E402
 from pll_model import (SF_T, SF_TE, SF_X2, SF_TEMP, SI_NFB, SI_JBAND, SI_FINE, SI_PRESET,  # noqa: E402
-                       SI_PD, CF_VTHI, CF_VTLO, CF_TEMPRATE, _period)
+                       SI_PD, CF_VTHI, CF_VTLO, CF_TEMPRATE, CF_VMID, CF_OVERLAP, _period)
 
 F_LOW, F_HIGH = 3.51e9, 3.69e9
 F_STEP = 0.5e6                 # frequency grid over the output range for the band split
@@ -214,6 +245,68 @@ def div_headroom_pct(params):
 
 # ------------------------------------------------------------------------- model with the logic
 
+TEMP_EVERY = 1000              # cycles between updates of the blocks' temperature tables in a run (0.01 K)
+
+
+@njit(cache=True)
+def _blocks_at(temp, tt, up_t, dn_t, bias_t, up, dn, cfg):
+    """The pump's current tables (16 codes, vout) and vmid, vthi, vtlo and the detector's overlap at TEMP,
+    linear in temperature between the measured ones tt (ascending; held beyond the ends), into up, dn
+    and cfg."""
+    n = tt.size
+    k = 0
+    a = 0.0
+    if n > 1:
+        while k < n - 2 and temp > tt[k + 1]:
+            k += 1
+        a = (temp - tt[k]) / (tt[k + 1] - tt[k])
+        if a < 0.0:
+            a = 0.0
+        if a > 1.0:
+            a = 1.0
+    k1 = k + 1 if n > 1 else k
+    for c in range(up.shape[0]):
+        for j in range(up.shape[1]):
+            up[c, j] = (1 - a) * up_t[k, c, j] + a * up_t[k1, c, j]
+            dn[c, j] = (1 - a) * dn_t[k, c, j] + a * dn_t[k1, c, j]
+    cfg[CF_VMID] = (1 - a) * bias_t[k, 0] + a * bias_t[k1, 0]
+    cfg[CF_VTHI] = (1 - a) * bias_t[k, 1] + a * bias_t[k1, 1]
+    cfg[CF_VTLO] = (1 - a) * bias_t[k, 2] + a * bias_t[k1, 2]
+    cfg[CF_OVERLAP] = (1 - a) * bias_t[k, 3] + a * bias_t[k1, 3]
+
+
+def temperature_tables(params):
+    """The blocks measured at each temperature (the corner's and params' temp_ends, ascending):
+    (tt, up_t (T, 16, vout), dn_t, bias_t (T, 4: vmid, vthi, vtlo, overlap_s), ok (16,)): a code counts
+    as measured (ok) only where every temperature measured it; every temperature's pump must share the
+    corner's vout grid. A params dict without temp_ends gives the corner's alone."""
+    p = pm.as_params(params)
+    raw = p.raw
+    import blocks
+    temps = sorted([p.temp_c] + [float(k) for k in raw.get("temp_ends", {})])
+    ps = [p if t == p.temp_c else pm.as_params(blocks.at_temperature(raw, t)) for t in temps]
+    nv = p.pump.vout.size
+    up_t, dn_t = np.zeros((len(temps), 16, nv)), np.zeros((len(temps), 16, nv))
+    bias_t = np.zeros((len(temps), 4))
+    ok = np.ones(16, np.int64)
+    for i, q in enumerate(ps):
+        if q.pump.vout.shape != p.pump.vout.shape or not np.allclose(q.pump.vout, p.pump.vout, rtol=0, atol=1e-12):
+            raise ValueError(f"params: the pump at {temps[i]:g} C is measured on another vout grid than the corner's")
+        up, dn, ok_i = _pump_tables(q)
+        up_t[i], dn_t[i] = up, dn
+        ok &= ok_i
+        bias_t[i] = (q.vmid, q.vthi, q.vtlo, q.pump.overlap)
+    return np.array(temps), up_t, dn_t, bias_t, ok
+
+
+def blocks_at(params, temp_c):
+    """(up, dn, cfg entries {vmid, vthi, vtlo, overlap}) at TEMP_C from temperature_tables (as a run takes them)."""
+    tt, up_t, dn_t, bias_t, _ = temperature_tables(params)
+    up, dn, cfg = np.zeros(up_t.shape[1:]), np.zeros(dn_t.shape[1:]), np.zeros(pm.N_CF)
+    _blocks_at(float(temp_c), tt, up_t, dn_t, bias_t, up, dn, cfg)
+    return up, dn, {"vmid": cfg[CF_VMID], "vthi": cfg[CF_VTHI], "vtlo": cfg[CF_VTLO], "overlap": cfg[CF_OVERLAP]}
+
+
 def _make_closed():
     lt = _twin()
     twin_step = lt.twin_step
@@ -249,8 +342,10 @@ def _make_closed():
     @njit(cache=False)
     def cold(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
              o_t, o_vt, o_te, o_band, o_fine, o_icp, o_preset, o_lock, o_st, stop_after_lock, knots, fine_tab,
-             qdt, qr_tab, pxs):
-        """Run until the lock output has been high for stop_after_lock cycles, or ncyc cycles.
+             qdt, qr_tab, pxs, tt, up_t, dn_t, bias_t):
+        """Run until the lock output has been high for stop_after_lock cycles, or ncyc cycles. The pump's
+        tables (iup_tab, idn_tab: written here), vmid, vthi, vtlo and the overlap follow the run's
+        temperature (_blocks_at from tt, up_t, dn_t, bias_t, every TEMP_EVERY cycles).
         Returns (cycles run, index of the first cycle with lock high or -1, icp or cycle's code for a bad one)."""
         x = np.empty(3)
         xo = np.empty(3)
@@ -259,6 +354,8 @@ def _make_closed():
         ext = np.empty(2)
         first = -1
         for k in range(ncyc):
+            if k % TEMP_EVERY == 0:
+                _blocks_at(sf[SF_TEMP], tt, up_t, dn_t, bias_t, iup_tab, idn_tab, cfg)
             icp = cycle(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
                         fbt, ext, icp, knots, fine_tab, qdt, qr_tab, pxs)
             o_t[k] = sf[SF_T]
@@ -283,13 +380,14 @@ def _make_closed():
     @njit(cache=False)
     def drift(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, icp, ncyc,
               npre, npost, every, st_cycle, st_fine, st_dev, tr_temp, tr_vt, tr_fine, tr_te, stats, te0, fine_top, knots,
-              fine_tab, qdt, qr_tab, pxs):
+              fine_tab, qdt, qr_tab, pxs, tt, up_t, dn_t, bias_t):
         """The ramp: ncyc cycles at the temperature rate in cfg. Per fine step: its cycle, new code and
         largest |TE - mean TE of the npre cycles before| over npost cycles. stats: [steps recorded, lol
         rises, lock falls, vtune min, vtune max, TE min, TE max, bad icp, steps seen, trace length,
         largest |TE - te0| over the ramp, first cycle at which the fine code is 0 or fine_top (-1: none),
         that code, first cycle at which a sticky end flag is set (-1: none), that flag (+1 sat_hi, -1
-        sat_lo), lowest and highest fine code]; te0 the mean TE before the ramp."""
+        sat_lo), lowest and highest fine code]; te0 the mean TE before the ramp. The pump's tables,
+        vmid, vthi, vtlo and the overlap follow the ramp's temperature as in cold."""
         x = np.empty(3)
         xo = np.empty(3)
         c = np.empty((coef.shape[2], 4))
@@ -323,6 +421,8 @@ def _make_closed():
             end_cycle = 0
             end_code = fine_prev
         for k in range(ncyc):
+            if k % TEMP_EVERY == 0:
+                _blocks_at(sf[SF_TEMP], tt, up_t, dn_t, bias_t, iup_tab, idn_tab, cfg)
             icp = cycle(sf, si, cfg, lam, V, Vinv, b, pre, coef, temps, vgrid, iup_tab, idn_tab, icp_ok, ts, x, xo, c,
                         fbt, ext, icp, knots, fine_tab, qdt, qr_tab, pxs)
             if icp < 0:
@@ -478,10 +578,12 @@ def _start(p, temp_c, vtune0, regs, nint=NINT, frac=FRAC):
     if t.fine >= p.vco.fine_off.size:
         raise ValueError(f"the logic's reset fine code {t.fine} is beyond the measured table ({p.vco.fine_off.size} codes)")
     m.set_codes(t.band, t.fine, 3, t.preset, t.pd)
-    up, dn, ok = _pump_tables(p)
+    tt, up_t, dn_t, bias_t, ok = temperature_tables(p)
+    up, dn = np.zeros(up_t.shape[1:]), np.zeros(dn_t.shape[1:])
+    _blocks_at(float(m.sf[SF_TEMP]), tt, up_t, dn_t, bias_t, up, dn, m.cfg)
     if not ok[t.icp]:
         raise ValueError(f"the logic's reset icp code {t.icp} was not measured")
-    return m, ts, t.icp, up, dn, ok, _charge_tables(p, ok)
+    return m, ts, t.icp, up, dn, ok, _charge_tables(p, ok), (tt, up_t, dn_t, bias_t)
 
 
 def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_CYCLES, after_lock=0, nint=NINT,
@@ -490,7 +592,7 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
     ratio register set to it). Returns a dict: lock_us (NaN if no lock within max_cycles), per-cycle
     arrays, the model and twin states to go on from, and the preset's figures (preset_figures)."""
     p = pm.as_params(params)
-    m, ts, icp, up, dn, ok, (qdt, qr) = _start(p, temp_c, vtune0, regs, nint, frac)
+    m, ts, icp, up, dn, ok, (qdt, qr), temp_tabs = _start(p, temp_c, vtune0, regs, nint, frac)
     cold, _ = closed_loop()
     n = int(max_cycles)
     o = {k: np.zeros(n) for k in ("t", "vt", "te")}
@@ -498,7 +600,8 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     nrun, first, icp = cold(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, m.pre, p.vco.coef, p.vco.temps, p.pump.vout,
                             up, dn, ok, ts, icp, n, o["t"], o["vt"], o["te"], o["band"], o["fine"], o["icp"],
-                            o["preset"], o["lock"], o["st"], int(after_lock), p.vco.vt, p.vco.fine_off, qdt, qr, m.pxs)
+                            o["preset"], o["lock"], o["st"], int(after_lock), p.vco.vt, p.vco.fine_off, qdt, qr, m.pxs,
+                            *temp_tabs)
     if icp == -2:
         raise ValueError(f"the logic asked for fine code {o['fine'][nrun - 1]}, beyond the measured table "
                          f"({p.vco.fine_off.size} codes)")
@@ -507,7 +610,8 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
     o = {k: v[:nrun] for k, v in o.items()}
     lock_us = float(o["t"][first] * 1e6) if first >= 0 else math.nan
     return {"lock_us": lock_us, "first_lock_cycle": first, "cycles": nrun, "trace": o, "model": m, "twin": ts,
-            "icp": icp, "tables": (up, dn, ok), "charge_tables": (qdt, qr), "band": int(o["band"][-1]),
+            "icp": icp, "tables": (up, dn, ok), "charge_tables": (qdt, qr), "temperature_tables": temp_tabs,
+            "band": int(o["band"][-1]),
             "cal_fail": int(ts[_twin().IDX["cal_fail"]]), "n": nint + frac / 2 ** W,
             "preset": preset_figures(p, m, o)}
 
@@ -524,10 +628,11 @@ def preset_figures(params, model, trace):
     k0 = int(k[0]) if k.size else -1
     vt = np.asarray(trace["vt"])
     kw = k0 + lt.SB_S
-    return {"tau_s": float(model.preset_tau_s), "r_ohm": float(model.preset_r_ohm),
+    vmid = float(model.cfg[CF_VMID])              # vmid at the run's temperature (_blocks_at)
+    return {"tau_s": float(model.preset_tau_s), "r_ohm": float(model.preset_r_ohm), "vmid_v": vmid,
             "hold_cycles": int(lt.T_PRESET), "search_cycle": k0,
-            "err_search_v": float(vt[k0] - p.vmid) if k0 >= 0 else math.nan,
-            "err_window_v": float(vt[kw] - p.vmid) if 0 <= k0 and kw < vt.size else math.nan}
+            "err_search_v": float(vt[k0] - vmid) if k0 >= 0 else math.nan,
+            "err_window_v": float(vt[kw] - vmid) if 0 <= k0 and kw < vt.size else math.nan}
 
 
 def preset_line(corner, pf, where=""):
@@ -566,7 +671,7 @@ def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
     f = m.filter                  # the filter as the loop loads it for this run (pll_model.LoopModel)
     icp = drift(m.sf, m.si, m.cfg, f.lam, f.V, f.Vinv, f.b, m.pre, p.vco.coef, p.vco.temps, p.pump.vout, up, dn, ok, ts,
                 icp, int(ncyc), STEP_PRE_CYCLES, STEP_POST_CYCLES, TRACE_EVERY, st_cycle, st_fine, st_dev, *tr, stats, te0,
-                int(top), p.vco.vt, p.vco.fine_off, qdt, qr, m.pxs)
+                int(top), p.vco.vt, p.vco.fine_off, qdt, qr, m.pxs, *cs["temperature_tables"])
     m.cfg[CF_TEMPRATE] = 0.0
     if stats[7] == -2:
         raise ValueError(f"the logic asked for a fine code beyond the measured table ({top + 1} codes) during the "
@@ -581,7 +686,9 @@ def drift_run(params, regs=None, ncyc=DRIFT_CYCLES, t0=DRIFT_T0, t1=DRIFT_T1):
             "te_range_s": (stats[5], stats[6]), "temp_end": float(m.sf[SF_TEMP]), "te_dev_max_s": float(stats[10]),
             "fine_start": fine_start, "fine_range": (int(stats[15]), int(stats[16])), "fine_top": int(top),
             "end_cycle": int(stats[11]), "end_code": int(stats[12]), "sat_cycle": int(stats[13]),
-            "sat_flag": int(stats[14]), "preset": cs["preset"],
+            "sat_flag": int(stats[14]), "preset": cs["preset"], "up_end": up.copy(), "dn_end": dn.copy(),
+            "levels_end": {"vmid": float(m.cfg[CF_VMID]), "vthi": float(m.cfg[CF_VTHI]), "vtlo": float(m.cfg[CF_VTLO]),
+                           "overlap": float(m.cfg[CF_OVERLAP])},
             "trace": dict(zip(("temp_c", "vtune_v", "fine", "te_s"), (a[:int(stats[9])] for a in tr))),
             "final_lock": int(ts[_twin().IDX["lock_q"]])}
 
@@ -637,6 +744,8 @@ def vtune_spread(params, regs=None, temp_c=None, n_values=None):
     counted apart (cal_fail or none within COLD_MAX_CYCLES) and kept out of the min and max."""
     p = pm.as_params(params)
     ns = np.linspace(*SPREAD_N) if n_values is None else np.asarray(n_values, float)
+    temp = p.temp_c if temp_c is None else float(temp_c)
+    levels = blocks_at(p, temp)[2]                # vmid, vthi and vtlo there (as the run takes them)
     rows = []
     for n in ns:
         nint, frac = _ratio(float(n))
@@ -647,21 +756,22 @@ def vtune_spread(params, regs=None, temp_c=None, n_values=None):
                          "dv": math.nan})
             continue
         v = float(np.mean(cs["trace"]["vt"][max(0, k - SPREAD_READ + 1):k + 1]))
-        rows.append({"n": float(n), "band": cs["band"], "locked": True, "cal_fail": cs["cal_fail"], "dv": v - p.vmid,
-                     "vtune": v, "lock_us": cs["lock_us"], "err_search_v": cs["preset"]["err_search_v"]})
-    return {"temp_c": p.temp_c if temp_c is None else float(temp_c), "rows": rows, **spread_summary(rows, p)}
+        rows.append({"n": float(n), "band": cs["band"], "locked": True, "cal_fail": cs["cal_fail"],
+                     "dv": v - levels["vmid"], "vtune": v, "lock_us": cs["lock_us"],
+                     "err_search_v": cs["preset"]["err_search_v"]})
+    return {"temp_c": temp, "levels": levels, "rows": rows, **spread_summary(rows, levels)}
 
 
-def spread_summary(rows, params):
-    """min/max of vtune - vmid over the locked rows, the share of all rows above vthi or below vtlo,
-    the rows without lock, the bands chosen."""
-    p = pm.as_params(params)
+def spread_summary(rows, levels):
+    """min/max of vtune - vmid over the locked rows, the share of all rows above vthi or below vtlo
+    (LEVELS: {"vmid", "vthi", "vtlo"}), the rows without lock, the bands chosen."""
     if not rows:
         raise ValueError("vtune_spread: no N values")
+    vmid, vthi, vtlo = levels["vmid"], levels["vthi"], levels["vtlo"]
     locked = [r for r in rows if r["locked"]]
     dv = np.array([r["dv"] for r in locked])
-    hi = sum(1 for r in locked if r["dv"] + p.vmid > p.vthi)
-    lo = sum(1 for r in locked if r["dv"] + p.vmid < p.vtlo)
+    hi = sum(1 for r in locked if r["dv"] + vmid > vthi)
+    lo = sum(1 for r in locked if r["dv"] + vmid < vtlo)
     return {"dv_min_v": float(dv.min()) if dv.size else math.nan, "dv_max_v": float(dv.max()) if dv.size else math.nan,
             "share_above": hi / len(rows), "share_below": lo / len(rows), "unlocked": len(rows) - len(locked),
             "bands": sorted({int(r["band"]) for r in locked})}
@@ -942,7 +1052,8 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     figures.update(drift_figs)
     log["drift"] = []
     for dr in ramps:
-        d = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in dr.items() if k != "trace"}
+        d = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in dr.items()
+             if k not in ("trace", "up_end", "dn_end")}
         d["step_dev_max_ps"] = float(np.max(dr["step_dev_s"]) * 1e12) if dr["steps"] else None
         log["drift"].append(d)
         _out(drift_line(corner, dr))

@@ -339,17 +339,79 @@ def test_vtune_spread_known_answer():
 
 
 def test_spread_summary_in_either_order_and_its_shares():
-    params = synthetic()                                # vmid 0.6, vthi 0.8, vtlo 0.4
+    levels = {"vmid": 0.6, "vthi": 0.8, "vtlo": 0.4}
+    params = synthetic()
     rows = [{"n": 23.4, "band": 11, "locked": True, "dv": 0.25},      # above vthi
             {"n": 23.5, "band": 12, "locked": True, "dv": -0.05},
             {"n": 23.6, "band": 13, "locked": True, "dv": -0.21},     # below vtlo
             {"n": 23.7, "band": 13, "locked": False, "dv": math.nan}]
     for order in (rows, rows[::-1]):
-        s = bench.spread_summary(order, params)
+        s = bench.spread_summary(order, levels)
         assert s["dv_min_v"] == -0.21 and s["dv_max_v"] == 0.25
         assert s["share_above"] == 0.25 and s["share_below"] == 0.25 and s["unlocked"] == 1
         assert s["bands"] == [11, 12, 13]
     with pytest.raises(ValueError):
-        bench.spread_summary([], params)
+        bench.spread_summary([], levels)
     with pytest.raises(ValueError):
         bench.spread_linear(params, {"rows": rows[3:], "temp_c": 27.0}, [3] * 32, 1.0)
+
+
+# ------------------------------------------------------------------ the blocks through the temperature
+
+def _with_ends(params, order=(-40, 105)):
+    ends = {}
+    for t in order:
+        e = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads", "preset")}
+        scale, vthi, ov = (1.3, 0.82, 400e-12) if t == -40 else (0.8, 0.78, 500e-12)
+        e["pump"]["i_up_a"] = [[scale * x for x in row] for row in e["pump"]["i_up_a"]]
+        e["pump"]["i_dn_a"] = [[scale * x for x in row] for row in e["pump"]["i_dn_a"]]
+        e["pump"]["overlap_s"] = ov
+        e["bias"]["vthi_v"] = vthi
+        ends[f"{t}"] = e
+    return dict(params, temp_ends=ends)
+
+
+def test_the_blocks_follow_the_temperature_between_their_measurements():
+    """Pump currents 1.3 times at -40 C and 0.8 times at 105 C, vthi 0.82 and 0.78 V (0.8 at 27 C),
+    overlap 400 and 500 ps (470 at 27 C): linear between, held beyond, in either order of the ends."""
+    base = synthetic()
+    up27 = np.array(base["pump"]["i_up_a"])
+    for order in ((-40, 105), (105, -40)):
+        params = _with_ends(base, order)
+        for temp, scale, vthi, ov in ((27.0, 1.0, 0.8, 470e-12), (-40.0, 1.3, 0.82, 400e-12), (105.0, 0.8, 0.78, 500e-12),
+                                      (-6.5, 1.15, 0.81, 435e-12), (66.0, 0.9, 0.79, 485e-12), (-60.0, 1.3, 0.82, 400e-12)):
+            up, dn, lv = bench.blocks_at(params, temp)
+            assert np.allclose(up, scale * up27, rtol=1e-12, atol=0), temp
+            assert lv["vthi"] == pytest.approx(vthi, abs=1e-12) and lv["overlap"] == pytest.approx(ov, rel=1e-12)
+            assert lv["vmid"] == 0.6 and lv["vtlo"] == 0.4
+    # without ends: the corner's own at every temperature
+    up, _, lv = bench.blocks_at(base, -40.0)
+    assert np.allclose(up, up27) and lv["vthi"] == 0.8
+
+
+def test_a_cold_start_and_a_ramp_take_the_blocks_of_their_temperature():
+    params = _with_ends(synthetic())
+    up27 = np.array(params["pump"]["i_up_a"])
+    cs = bench.cold_start(params, temp_c=-40.0)
+    assert np.allclose(cs["tables"][0], 1.3 * up27) and cs["model"].cfg[pm.CF_VTHI] == pytest.approx(0.82)
+    dr = bench.drift_run(params, ncyc=100_000, t0=-40.0, t1=105.0)
+    # the last update, TEMP_EVERY cycles before the end: at -40 + 145 (1 - 1000/100000) = 103.55 C
+    a = (103.55 - 27) / 78
+    assert np.allclose(dr["up_end"], (1 - 0.2 * a) * up27, rtol=1e-6, atol=0)
+    assert dr["levels_end"]["vthi"] == pytest.approx(0.8 - 0.02 * a, abs=1e-6)
+    assert dr["levels_end"]["overlap"] == pytest.approx(470e-12 + 30e-12 * a, rel=1e-6)
+
+
+def test_a_temperature_end_on_another_grid_or_short_of_a_code_is_refused():
+    params = _with_ends(synthetic())
+    short = copy.deepcopy(params)
+    pump = short["temp_ends"]["-40"]["pump"]
+    pump["icp_codes"], pump["i_up_a"], pump["i_dn_a"] = pump["icp_codes"][:8], pump["i_up_a"][:8], pump["i_dn_a"][:8]
+    assert list(bench.temperature_tables(short)[4]) == [1] * 8 + [0] * 8
+    with pytest.raises(ValueError, match="pump code 12"):
+        bench.cold_start(short, regs={"icp_table": [12] * 32})
+    grid = copy.deepcopy(params)
+    pump = grid["temp_ends"]["105"]["pump"]
+    pump["vout_v"] = [v + 0.01 for v in pump["vout_v"]]
+    with pytest.raises(ValueError, match="vout grid"):
+        bench.temperature_tables(grid)
