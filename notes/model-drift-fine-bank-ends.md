@@ -2,7 +2,7 @@
 
 **Seen:** the model bench's two drift ramps, -40 -> 105 C and 105 -> -40 C over 100 ms each, each from
 its own cold start (model, `python3 model/bench.py PARAMS.json RUNDIR` on the params of the CI run of
-commit d0649e4 with the preset path measured on that run's netlists; the pump's currents, vmid, vthi,
+commit 358b854 with the preset path measured on that run's netlists; the pump's currents, vmid, vthi,
 vtlo and the overlap following the temperature): at typical the downward ramp steps the fine bank
 from 8 to 0 (8 steps) and reaches code 0 at ramp cycle 13487865 (about -25 C); at fast the upward
 ramp steps it from 8 to 15 and reaches 15 at ramp cycle 11387843 (about 70 C), sets sat_hi at cycle

@@ -1,7 +1,7 @@
 # Model: the band search's first trials start with vtune still settling from the preset
 
 **Seen:** with the model's preset tied to vmid through its measured path instead of an ideal tie
-(model, `python3 model/bench.py PARAMS.json RUNDIR` on the params of the CI run of commit d0649e4 at
+(model, `python3 model/bench.py PARAMS.json RUNDIR` on the params of the CI run of commit 358b854 at
 each corner, with the preset section that model/blocks.py's item 4b measured on that run's corner
 netlists added), vtune at the reference edge at which the sequencer enters the band search (256
 cycles of preset hold, 1.71 us after reset) is still well below vmid:
