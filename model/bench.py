@@ -1127,7 +1127,8 @@ def jitter_figures(params, header, netlist, rundir, vdd, *, gain_ratio, jobs=Non
 
 
 def run_model_bench(header, netlist, rundir, corner, vdd, noise_early=False):
-    """Block measurements at the corner (model/blocks.py), then the model's figures. With noise_early,
+    """Block measurements at the corner (model/blocks.py, with the charge table and the preset's path),
+    then the model's figures. With noise_early,
     the jitter estimate's two measurements (noise.measure_sources) start in a thread of their own as
     soon as the corner's own VCO curves, pump, filter and bias cell are in, beside the block runs still
     going (the other temperature ends and the divider), and a third value is returned: a callable that
@@ -1144,7 +1145,7 @@ def run_model_bench(header, netlist, rundir, corner, vdd, noise_early=False):
             future = pool.submit(noise.measure_sources, partial, header, netlist, rundir, vdd)
     try:
         params = blocks.measure(header, netlist, rundir, corner, vdd, on_corner=start if noise_early else None,
-                                charge_table=True)
+                                charge_table=True, preset=True)
         Path(rundir).mkdir(parents=True, exist_ok=True)
         (Path(rundir) / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         want = [f"{t:g}" for t in blocks.end_temps(params["temp_c"])]

@@ -43,7 +43,8 @@ VCO's mean load, the window monitor's input and vtune's wire), taken at one vtun
     which is the matrix exponential of the network, evaluated exactly.
     Preset (params["preset"], model/blocks.py's item 4b): the pump's preset switch ties v1 to vmid
     through the measured path, the switch's on-resistance plus vmid's source resistance,
-    R_p = r_switch_ohm + r_vmid_ohm (at the corner's temperature, one value for the whole run), and the
+    R_p = r_switch_ohm + r_vmid_ohm (one value for the whole run: the corner's, or another temperature's
+    measurement through LoopModel.set_preset_path, as the model bench's cold starts take it), and the
     pump's currents are off:
         C1 dv1/dt = (vmid - v1)/R_p - (v1 - v2)/R1 - (v1 - v3)/R3,   C2 and C3 as above
     i.e. y = x - vmid obeys dy/dt = A_p y, A_p = C^-1 (-(G + e1 e1^T / R_p)), whose three roots lam_p

@@ -190,13 +190,15 @@ def test_model_bench_needs_every_temperature_end(monkeypatch, tmp_path):
     params = synthetic()                                   # 27 C: the ends are -40 and 105 C
     ends = {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads")}
     given = {}
-    monkeypatch.setattr(blocks, "measure", lambda *a, **k: copy.deepcopy(given["params"]))
+    monkeypatch.setattr(blocks, "measure", lambda *a, **k: given.update(kwargs=k) or copy.deepcopy(given["params"]))
     monkeypatch.setattr(bench, "model_figures", lambda p, rundir=None: {"bw_mhz": [1.5]})
     given["params"] = dict(params, temp_ends={"-40": ends})
     with pytest.raises(blocks.BlockError):
         bench.run_model_bench("h", "n", tmp_path, "typical", 1.2)
     given["params"] = dict(params, temp_ends={"-40": ends, "105": ends})
     assert bench.run_model_bench("h", "n", tmp_path, "typical", 1.2)[1] == {"bw_mhz": [1.5]}
+    # the bench measures the charge table and the preset's path with the blocks
+    assert given["kwargs"]["charge_table"] is True and given["kwargs"]["preset"] is True
 
 
 def test_div_headroom_takes_the_fine_table_s_top():
