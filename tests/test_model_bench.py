@@ -217,28 +217,39 @@ def test_div_headroom_takes_the_fine_table_s_top():
 
 # ------------------------------------------------------------------ both ramps and the fine bank's ends
 
+def _bank(params, span_hz=7 * 1.6e6):
+    """The params' fine bank at the model's width and the logic's middle code, its steps equal and
+    the codes above the middle spanning SPAN_HZ (the synthetic 4-bit bank: 1.6 MHz a code)."""
+    lt = bench._twin()
+    n, mid = pm.N_FINE, int(lt.new_state()[lt.IDX["fine"]])
+    unit = span_hz / (n - 1 - mid)
+    params["vco"].update(fine_mid=mid, fine_hz=[unit * (k - mid) for k in range(n)], fine_codes=list(range(n)))
+    return params, mid, n - 1
+
+
 def test_both_ramps_take_the_worst_error_and_the_sum_of_flags_and_see_the_bank_s_ends():
-    """-70 ppm/K over 2 ms each way: up from -40 C the tracker steps 9..15 and reaches the top code,
-    down from 105 C it steps 7..0 and reaches code 0; the rows' figures are the worse ramp's error and
-    the flags of both; the order of the ramps changes neither."""
-    params = synthetic(tc_ppm=-70.0)
+    """-70 ppm/K over 2 ms each way: up from -40 C the tracker steps one code at a time from the middle
+    to the top code and reaches it, down from 105 C it steps down to code 0 and reaches it; the rows'
+    figures are the worse ramp's error and the flags of both; the order of the ramps changes neither."""
+    params, mid, top = _bank(synthetic(tc_ppm=-70.0))
     figs, runs, fails = bench.drift_figures(params, "typical", ncyc=300_000)
     up, down = runs
     assert (up["t0_c"], up["t1_c"], down["t0_c"], down["t1_c"]) == (-40.0, 105.0, 105.0, -40.0)
-    assert list(up["step_fine"]) == list(range(9, 16)) and list(down["step_fine"]) == list(range(7, -1, -1))
-    assert up["fine_range"] == (8, 15) and down["fine_range"] == (0, 8)
+    assert list(up["step_fine"]) == list(range(mid + 1, top + 1))
+    assert list(down["step_fine"]) == list(range(mid - 1, -1, -1))
+    assert up["fine_range"] == (mid, top) and down["fine_range"] == (0, mid)
     assert up["te_dev_max_s"] != down["te_dev_max_s"]
     assert figs["drift_time_error_ps"] == pytest.approx(max(up["te_dev_max_s"], down["te_dev_max_s"]) * 1e12)
     assert figs["drift_lol_flags"] == sum(d["lol_rises"] + d["lock_falls"] for d in runs)
-    assert up["end_code"] == 15 and up["end_cycle"] == up["step_cycle"][-1] and up["sat_flag"] == 1
+    assert up["end_code"] == top and up["end_cycle"] == up["step_cycle"][-1] and up["sat_flag"] == 1
     assert down["end_code"] == 0 and down["end_cycle"] == down["step_cycle"][-1] and down["sat_flag"] == -1
-    assert len(fails) == 2 and "-40 -> 105 C" in fails[0] and "fine code 15" in fails[0]
+    assert len(fails) == 2 and "-40 -> 105 C" in fails[0] and f"fine code {top} (an end of 0..{top})" in fails[0]
     assert f"cycle {up['end_cycle']}" in fails[0] and "sat_hi" in fails[0]
     assert "105 -> -40 C" in fails[1] and "fine code 0" in fails[1] and "sat_lo" in fails[1]
     swapped, runs2, _ = bench.drift_figures(params, "typical", ncyc=300_000, directions=bench.DRIFT_DIRECTIONS[::-1])
     assert swapped == figs and runs2[0]["t0_c"] == 105.0
     # a gentle drift stays inside the bank: no failure
-    _, _, none = bench.drift_figures(synthetic(tc_ppm=-20.0), "typical", ncyc=300_000)
+    _, _, none = bench.drift_figures(_bank(synthetic(tc_ppm=-20.0))[0], "typical", ncyc=300_000)
     assert none == []
 
 
@@ -255,7 +266,7 @@ def test_end_of_bank_texts():
 def test_the_bench_raises_on_the_bank_s_end_after_writing_its_log(tmp_path):
     import json
     from test_model_charge_table import with_table
-    params = with_table(synthetic(tc_ppm=-70.0))
+    params = with_table(_bank(synthetic(tc_ppm=-70.0))[0])
     with pytest.raises(ValueError, match="end of the fine bank"):
         bench.model_figures(params, tmp_path, drift_cycles=300_000, spread_n=[24.3], spread_ends=False)
     log = json.loads((tmp_path / "model_log.json").read_text())
@@ -266,11 +277,12 @@ def test_the_bench_raises_on_the_bank_s_end_after_writing_its_log(tmp_path):
 
 
 def test_the_fine_bank_comes_from_the_params_and_must_match_the_logic():
-    params = synthetic()
-    assert bench.fine_bank(params) == (16, 8, 15)
-    params["vco"]["fine_mid"] = 7
-    params["vco"]["fine_hz"] = [1.6e6 * (k - 7) for k in range(16)]
-    with pytest.raises(ValueError, match="middle code 7"):
+    params, mid, top = _bank(synthetic())
+    assert bench.fine_bank(params) == (top + 1, mid, top)
+    n = top + 1
+    params["vco"]["fine_mid"] = mid - 1
+    params["vco"]["fine_hz"] = [1.6e6 * (k - mid + 1) for k in range(n)]
+    with pytest.raises(ValueError, match=f"middle code {mid - 1} "):
         bench.fine_bank(params)
 
 
