@@ -19,10 +19,11 @@ the rules of measure()'s Runner, a strict one, and of the noise estimate's, mode
 made without strict runs its decks as they are, a fallback kept as a note.)
 
 Runs are queued in this order and each starts when a process is free: the VCO's coarse pass (the bands
-and the divider's frequency wait for it), the bias cell, filter and pump at the corner's temperature,
-then the divider, the node loads at the corner's temperature, the VCO's runs at every temperature, and
-the bias cell, filter, pump and node loads at the other temperature ends, then (the model bench's) the
-charge table's offset decks. RUNDIR/blocks_log.json holds each run's time and its start and end (s from the
+and the divider's frequency wait for it), the bias cell (and, the model bench's, the preset path),
+filter and pump at the corner's temperature, then the divider, the node loads at the corner's
+temperature, the VCO's runs at every temperature, and the bias cell, filter, pump and node loads (and
+the preset path) at the other temperature ends, then (the model bench's) the charge table's offset
+decks. RUNDIR/blocks_log.json holds each run's time and its start and end (s from the
 start), their sum, the wall time, and what each figure was read from.
 
 1. VCO: spice/vco.spice with its leaf cells, its tail biased by the bias cell's vbtail (pd low) as in
