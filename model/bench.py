@@ -91,8 +91,8 @@ The band search over N (no row): cold starts with the logic's twin for N = 23.4 
 without lock, the bands chosen, and the linear view's bw and pm (in-lock gain ratio) on each chosen
 band at its vtune there (with the pump, filter and bias cell measured at that temperature where they
 were); with the seconds each temperature took (5.7 to 7.6 s a temperature at the three corners, on
-the params of the CI run of commit 358b854 with the preset path measured on its netlists; the two
-ramps took 45.4 to 46.2 s together there, the whole model bench 67 to 79 s of one core).
+the params of the CI run of commit 358b854 with the preset path measured on its netlists, two runs a
+corner; the two ramps took 39.3 to 46.2 s together there, the whole model bench 60 to 79 s of one core).
 
 Detector and pump: the model's detector and pump deliver the charge of the corner's charge table
 (model/blocks.py's item 2b, measured by this bench: the pump bench's offset decks at 17 pin offsets
