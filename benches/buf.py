@@ -5,8 +5,11 @@ buf is driven by the VCO itself (spice/vco.spice over its five leaf cells, its t
 cell's vbtail), at the two ends of the specification's output range, 3.51 and 3.69 GHz: at each
 corner and temperature that the bench runs at (both ends of the range, -40 and 105 C, as the range
 rows), the coarse band whose tuning curve reaches that frequency nearest mid-rail, and the vtune
-there, read off the vco bench's table at that corner and temperature (fine code 8; ENDS below was
-written by tools/buf_points.py from the tables of the runs that it names). The swing
+there, read off the vco bench's table at that corner and temperature (ENDS below was written by
+tools/buf_points.py from the tables of the runs that it names, with the former 4-bit fine bank at its
+middle code 8). The fine bank runs at its middle code, 16, at which the 5-bit bank gives the 4-bit
+bank's code-8 frequencies to within 0.011% (typical, 27 C, bands 0, 16 and 31 at 0.6 V; vco bench,
+transistors (schematic)). The swing
 that the buffer sees differs between the two ends and is least at the slow corner cold (about 0.3 V a
 side there; 0.24 V on band 0, below the output range, where the buffer still gives 49%: notes/buf-no-clock-slow-cold.md). The codes are tied to
 the rails (the bench's logic supply vddl, vss); vtune comes from the bench's source (what the loop filter holds in lock). Each buf output carries
@@ -63,7 +66,7 @@ ENDS = {
     ("fast", -40): ((0, 0.669), (15, 0.525)),
     ("fast", 105): ((1, 0.568), (15, 0.591)),
 }
-FINE_MID = 8
+FINE_BITS, FINE_MID = blocks.FINE_BITS, blocks.FINE_MID   # the fine bank's width and middle code (16)
 FMAX = 4.0e9                   # for the time step: 50 steps a cycle above the top of the range
 START, CYCLES = 8e-9, 24
 OPTIONS = "method=trap"
@@ -104,7 +107,7 @@ def deck(band, vtune, header, netlist, name, mode="run"):
     a transient of PD_HOLD."""
     tmax = 1.0 / (FMAX * 50)
     tstop = START + (CYCLES + 2) / 3.3e9
-    codes = " ".join(bits(band, 5) + bits(FINE_MID, 4))
+    codes = " ".join(bits(band, 5) + bits(FINE_MID, FINE_BITS))
     if mode not in ("run", "start", "power_down"):
         raise ValueError(f"deck mode {mode!r}")
     pd_level = "0" if mode == "run" else "{vdd}"

@@ -64,7 +64,7 @@ Mode `loop` goes on to the transistor deck:
     2 ns after that pulse (from t = 0 without it) until 0.2 ns before fb's first edge
     (notes/loop-start-detector-state.md). The model starts from the filter's three node voltages at
     fb's first edge, read from the start run.
-  * The model of the loop: the corner's block measurements (the fine bank at fine 9 and 7 alone,
+  * The model of the loop: the corner's block measurements (the fine bank at fine 17 and 15 alone,
     blocks.FINE_UNIT_CODES, its table the line through them: the loop runs at fine_mid, whose offset
     is zero; the model bench measures every code), with the preset band's own tuning curve
     measured again beside the start run (before it where $UVULA_BLOCK_JOBS allows one ngspice process
@@ -169,6 +169,9 @@ PREDICT_SPAN = 2.0e-6                # the model's prediction runs this long aft
 
 
 def bits(value, width):
+    """The WIDTH bits of VALUE, most significant first (ValueError for a value that does not fit)."""
+    if not (isinstance(value, int) and 0 <= value < 1 << width):
+        raise ValueError(f"code {value!r} does not fit {width} bits")
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
@@ -185,7 +188,7 @@ def deck(header, netlist, preset, ref_delay, t_stop, xtrtol=XTRTOL, vdd=1.2, sto
     codes = ["xtiehi one vdrv 0 sg13g2_tiehi", "xtielo zero vdrv 0 sg13g2_tielo"]
     level = {1: "one", 0: "zero"}
     band = " ".join(level[b] for b in bits(preset["band"], 5))
-    fine = " ".join(level[b] for b in bits(preset["fine"], 4))
+    fine = " ".join(level[b] for b in bits(preset["fine"], blocks.FINE_BITS))
     icp = " ".join(level[b] for b in bits(preset["icp"], 4))
     # on a 1 uV grid: the model's value ends in bits of numpy's least squares, whose OpenBLAS kernel
     # follows the host's CPU, and a deck that differs in its 16th digit takes other time steps

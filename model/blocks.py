@@ -42,23 +42,25 @@ start), their sum, the wall time, and what each figure was read from.
       linear in the code (a binary capacitor bank), so interpolating 1/f^2 predicts every band.
    b. Every temperature (the corner's, and -40 C and 105 C where those are not the corner's own) at
       once: the predicted bands whose frequency lies within the output range 3.51..3.69 GHz, plus one
-      beyond each end, at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (fine 8), in VCO_PARTS = 2 transients a
-      temperature (the bands split in two); at the corner temperature also every fine code, 0 to 15 in
-      turn (FINE_CODES; the loop bench: fine 9 then 7, FINE_UNIT_CODES), at 0.6 V on the band nearest
+      beyond each end, at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (fine at FINE_MID, 16), in VCO_PARTS = 2
+      transients a temperature (the bands split in two); at the corner temperature also every fine code,
+      0 to 31 in turn (FINE_CODES; the loop bench: fine 17 then 15, FINE_UNIT_CODES), at 0.6 V on the band nearest
       3.60 GHz, right after that band's own windows (its coarse plates settled, so their slow rise does
-      not bias the table), FINE_WINDOW each. The bands kept ("vco.bands") are those whose measured
+      not bias the table), FINE_WINDOW each (FINE_CARRY_WINDOW after a change of four units or more: fine_settled). The bands kept ("vco.bands") are those whose measured
       frequency at vmid, at the corner temperature, lies in the range plus one beyond each end; where
       the bands run do not reach one beyond an end, two more on that side run at every temperature.
       The temperature is set by `option temp=T` in the deck's control block, after the header's .temp
       (a `.options temp=` card does not override the header's .temp in ngspice 45, the frequency stays
       that of the header's temperature; the control-block option gives the frequency of a header
       written at T to the last digit).
-   The fine table (fine_offsets): fine_hz[k] = f(fine k) - f(fine 8), every code's offset at the corner
-   temperature, and fine_codes the codes measured (with fine 9 and 7 alone, the codes between and
-   beyond them on the line through the two: fine_hz[k] = (k - 8) (f(9) - f(7)) / 2). It must be
-   strictly monotonic in the code. The 16 codes take 80 ns of the one transient that holds the middle
-   band, 70 ns more than the two codes of the loop bench (at typical that transient ran 169.2 ns, 92 s
-   of one core, against 99.2 ns and 49 s with fine 9 and 7: notes/model-vco-monotone-curves.md).
+   The fine table (fine_offsets): fine_hz[k] = f(fine k) - f(fine 16), every code's offset at the corner
+   temperature, and fine_codes the codes measured (with fine 17 and 15 alone, the codes between and
+   beyond them on the line through the two: fine_hz[k] = (k - 16) (f(17) - f(15)) / 2). It must be
+   strictly monotonic in the code. The 32 codes take 200 ns of the one transient that holds the middle
+   band (24 FINE_WINDOWs and 8 FINE_CARRY_WINDOWs), 185 ns more than the two codes of the loop bench
+   (fine 17 after the middle code, then 15 after a carry: 15 ns) (with the former 16 codes, 80 ns, that
+   transient ran 169.2 ns and 92 s of one core at typical, against 99.2 ns and 49 s with two codes:
+   notes/model-vco-monotone-curves.md).
    c. One band on a fine vtune grid (measure_band, for the loop bench's model of its preset band):
       BAND_POINTS = 7 points evenly over a span asked for plus 20 mV beyond each end, the band held
       from the operating point, 8 ns of settling for the first point (the start-up) and 2 ns after
@@ -67,7 +69,7 @@ start), their sum, the wall time, and what each figure was read from.
       operating point alone first, whose node voltages the transient takes as .nodeset and from
       which it must reach its operating point by Newton's method alone; a section of that band alone
       in the layout of "vco", its fine table that of the corner's measurement (the loop bench's, from
-      fine 9 and 7).
+      fine 17 and 15).
 2. Pump: every code of icp_codes (1..7) up and down, each switch held on by a static level (a source),
    the output held by a source stepped from 0.3 to 0.9 V (copies of bias + cp, each copy with its own
    bias cell, as the pump bench's current deck has it): the circuit powered up and settled for OP_SETTLE,
@@ -163,7 +165,11 @@ TEMPS_EXTRA = (-40.0, 105.0)
 VTUNES = (0.3, 0.45, 0.6, 0.75, 0.9)
 VT_COARSE = 0.6
 COARSE_BANDS = (0, 8, 16, 24, 31)
-FINE_MID = 8
+# The fine bank (xschem/cbank_fine.sch): FINE_BITS binary bits fine[4:0], N_FINE codes, its middle code
+# FINE_MID (bit 4 alone: 16 units off, 15 on), the code the loop presets and the drift tracker starts from
+FINE_BITS = 5
+N_FINE = 1 << FINE_BITS
+FINE_MID = N_FINE // 2
 ICP_CODES = (1, 2, 3, 4, 5, 6, 7)
 VOUT_START, VOUT_STOP, VOUT_STEP = 0.3, 0.9, 0.05
 ERROR_WORDS = ("error", "timestep too small", "no such command", "fatal")
@@ -217,10 +223,17 @@ COARSE_WINDOW = (3.5e-9, 2.5e-9)     # coarse pass: a band change, 1 ns measured
 BAND_WINDOW = (3.6e-9, 2.7e-9)       # first window after a band change (0.9 ns measured: 3 crossings at 3.4 GHz)
 TUNE_WINDOW = (2.0e-9, 1.1e-9)       # a vtune change on the same band (vtune through VTUNE_RS; 0.9 ns measured)
 FINE_WINDOW = (5.0e-9, 3.0e-9)       # a fine change (fine unit: 3 ns settling, about 7 cycles measured)
+# A fine change that switches FINE_CARRY_UNITS units or more (prev ^ code >= 4: a carry into bit 2 or
+# above, or a jump such as 31 -> 16) settles longer: after 15 -> 16 at slow, 105 C the frequency stood
+# 0.1% above its settled value 2 to 4 ns after the change, 0.017% at 4 to 6 ns and within 0.0004% from
+# 8 ns on (after 16 -> 15 likewise; notes/vco-fine-carry-settling.md), so such a window gets at least
+# FINE_CARRY_WINDOW (fine_settled)
+FINE_CARRY_UNITS = 4
+FINE_CARRY_WINDOW = (10.0e-9, 8.0e-9)
 # The fine codes measured on the middle band (VcoPlan), in this order: every code for the model bench's
-# table (16 windows, 80 ns); fine 9 then 7 for the loop bench, whose model runs at fine_mid alone (two
-# windows, as before the table: its block runs keep their length)
-FINE_CODES = tuple(range(16))
+# table (N_FINE windows, 200 ns with the carries'); the codes either side of FINE_MID (17 then 15) for the loop bench, whose
+# model runs at fine_mid alone (two windows, as before the table: its block runs keep their length)
+FINE_CODES = tuple(range(N_FINE))
 FINE_UNIT_CODES = (FINE_MID + 1, FINE_MID - 1)
 VCO_PARTS = 2                        # transients a temperature: its bands split in two, run side by side
 VCO_MIN_CYCLES = 2
@@ -861,6 +874,19 @@ def band_grid(v_lo, v_hi, points=BAND_POINTS, margin=BAND_MARGIN):
     return [round(float(v), 4) for v in np.linspace(v_lo - margin, v_hi + margin, points)]
 
 
+def fine_settled(settings):
+    """SETTINGS (band, fine, vtune, length, settle[, ...]) with each window whose fine code switches
+    FINE_CARRY_UNITS units or more from the window before (prev ^ code units) held at least
+    FINE_CARRY_WINDOW (its length and settle each the larger); any further items kept."""
+    out = []
+    for k, s in enumerate(settings):
+        s = tuple(s)
+        if k and (int(settings[k - 1][1]) ^ int(s[1])) >= FINE_CARRY_UNITS:
+            s = s[:3] + (max(s[3], FINE_CARRY_WINDOW[0]), max(s[4], FINE_CARRY_WINDOW[1])) + s[5:]
+        out.append(s)
+    return out
+
+
 def band_settings(band, vtunes, fine=FINE_MID):
     """One band from the operating point on, vtune stepping up through VTUNES (ascending)."""
     vtunes = [float(v) for v in vtunes]
@@ -868,9 +894,6 @@ def band_settings(band, vtunes, fine=FINE_MID):
         raise BlockError(f"vtune points {vtunes} are not ascending")
     return [(int(band), int(fine), vtunes[0]) + BAND_FIRST] + [(int(band), int(fine), v) + BAND_STEP_WINDOW
                                                                for v in vtunes[1:]]
-
-
-N_FINE = 16                          # fine codes fine[3:0]
 
 
 def fine_offsets(freqs, fine_mid=FINE_MID, ncodes=N_FINE):
@@ -1038,6 +1061,8 @@ class VcoPlan:
         self.corner_temp = float(corner_temp)
         ports = subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
         self.widths = (bus_width(ports, "band"), bus_width(ports, "fine"))
+        if self.widths[1] != FINE_BITS:
+            raise BlockError(f"spice/vco.spice's fine bank is {self.widths[1]} bits wide, FINE_BITS is {FINE_BITS}")
         self.nbands = 2 ** self.widths[0]
         self.temps = sorted({self.corner_temp, *(float(t) for t in temps_extra)})
         self.vt = list(VTUNES)
@@ -1074,7 +1099,7 @@ class VcoPlan:
                     # plates have settled for as long as those windows last
                     at = max(j for j, s in enumerate(settings) if s[0] == self.mid_band) + 1
                     fine = [(self.mid_band, code, VT_COARSE) + FINE_WINDOW for code in self.fine_codes]
-                    settings = settings[:at] + fine + settings[at:]
+                    settings = fine_settled(settings[:at] + fine + settings[at:])
                     fine_at = at
                     self.fine = "queued"
                 name = f"vco_{vco_tag(temp)}{label}_{k}"
@@ -2005,7 +2030,7 @@ def measure(header, netlist, rundir, corner, vdd, *, other_temps=True, div=True,
     end other than the corner's (end_temps). other_temps=False measures the VCO at the corner's own
     temperature alone (vco.temps_c holds just that one) and no temp_ends; div=False leaves out the
     divider run and the "div" key: for a bench that needs neither. fine_codes: the fine codes measured on
-    the middle band (FINE_CODES, every code; the loop bench's FINE_UNIT_CODES, fine 9 and 7, gives the
+    the middle band (FINE_CODES, every code; the loop bench's FINE_UNIT_CODES, fine 17 and 15, gives the
     table of the unit between them, vco.fine_codes saying which). on_corner, if given, is called once
     with a copy of the params dict as soon as its vco, pump, filter, bias and loads sections are in (before
     the other temperature ends and the divider), and must return at once (it may start work of its

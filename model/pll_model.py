@@ -45,9 +45,9 @@ VCO's mean load, the window monitor's input and vtune's wire), taken at one vtun
 
 VCO (params["vco"])
     f(band, fine, vtune, T) = P_band,T(vtune) + fine_hz[fine]
-    fine_hz[fine]: the fine code's offset from fine_mid, one table of 16 for every band and temperature
-    (model/blocks.py's: every code measured on the middle band at the corner's temperature, or where
-    only fine 9 and 7 were, the line through them; monotonic in the code, zero at fine_mid), so that
+    fine_hz[fine]: the fine code's offset from fine_mid, one table of N_FINE (32) for every band and
+    temperature (model/blocks.py's: every code measured on the middle band at the corner's temperature,
+    or where only fine 17 and 15 were, the line through them; monotonic in the code, zero at fine_mid), so that
     each code takes its own step. P at a measured temperature: a monotone piecewise-cubic interpolant
     through the band's measured points (v_k, f_k), k = 0..n-1. With h_k = v_k+1 - v_k, m_k = (f_k+1 -
     f_k)/h_k (every m_k > 0: a measured curve that does not rise strictly is refused), the gains
@@ -249,7 +249,8 @@ class Vco:
         return x
 
 
-N_FINE = 16                    # fine codes fine[3:0]
+FINE_BITS = 5                  # the fine bank's bits fine[4:0] (xschem/cbank_fine.sch; model/blocks.py's FINE_BITS)
+N_FINE = 1 << FINE_BITS       # fine codes 0..31
 
 
 def fine_table(value, fine_mid):
@@ -1045,8 +1046,8 @@ class LoopModel:
     def set_codes(self, band, fine, icp, preset, pd):
         p = self.p
         self.si[SI_JBAND] = p.vco.band_index(band)
-        if not 0 <= int(fine) <= 15:
-            raise ValueError(f"fine code {fine} is not 0..15")
+        if not 0 <= int(fine) <= N_FINE - 1:
+            raise ValueError(f"fine code {fine} is not 0..{N_FINE - 1}")
         self.si[SI_FINE] = int(fine)
         if icp != self.icp:
             up, dn = p.pump.tables(icp)

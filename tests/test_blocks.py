@@ -302,9 +302,12 @@ def test_params_check_catches_a_missing_key_a_bad_shape_and_a_sign():
                    lambda p: p["bias"].__setitem__("vtlo_v", 0.9),
                    lambda p: p["vco"]["fine_hz"].pop(),
                    lambda p: p["vco"]["fine_hz"].__setitem__(3, p["vco"]["fine_hz"][5]),
-                   lambda p: p["vco"]["fine_hz"].__setitem__(8, 1.0),
+                   lambda p: p["vco"]["fine_hz"].__setitem__(p["vco"]["fine_mid"], 1.0),
                    lambda p: p["vco"].pop("fine_codes"),
-                   lambda p: p["vco"].__setitem__("fine_codes", [9, 7]),
+                   lambda p: p["vco"].__setitem__("fine_codes", [17, 15]),
+                   lambda p: p["vco"].__setitem__("fine_codes", [15, 32]),
+                   lambda p: p["vco"].__setitem__("fine_mid", 31),
+                   lambda p: p["vco"].__setitem__("fine_hz", p["vco"]["fine_hz"][:16]),
                    lambda p: p["vco"].__setitem__("fine_unit_hz", 1e6)):
         broken = copy.deepcopy(params)
         damage(broken)
@@ -571,48 +574,55 @@ def test_divider_result_from_the_first_run_and_one_more_where_needed():
 
 
 def test_f_top_adds_the_fine_bank_top():
-    vco = {"f_hz": [[[3.5e9, 3.7e9]], [[3.6e9, 3.75e9]]], "fine_mid": 8,
-           "fine_hz": [2e6 * (k - 8) for k in range(16)], "fine_codes": list(range(16))}
-    assert blocks.f_top(vco) == pytest.approx(3.75e9 + 7 * 2e6)
+    vco = {"f_hz": [[[3.5e9, 3.7e9]], [[3.6e9, 3.75e9]]], "fine_mid": 16,
+           "fine_hz": [2e6 * (k - 16) for k in range(32)], "fine_codes": list(range(32))}
+    assert blocks.f_top(vco) == pytest.approx(3.75e9 + 15 * 2e6)
     # a bank that falls with the code: its top is code 0's offset
-    vco["fine_hz"] = [-1.5e6 * (k - 8) for k in range(16)]
-    assert blocks.f_top(vco) == pytest.approx(3.75e9 + 12e6)
+    vco["fine_hz"] = [-1.5e6 * (k - 16) for k in range(32)]
+    assert blocks.f_top(vco) == pytest.approx(3.75e9 + 24e6)
 
 
 # ---------------------------------------------------------------- the temperature ends
 
 # ---------------------------------------------------------------- the fine bank's table
 
-# unequal steps (Hz) from code k to k + 1
-STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 2.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6]
-FINE_F = {k: 3.6e9 + sum(STEPS[:k]) for k in (5, 12, 0, 8, 3, 15, 9, 7, 1, 2, 4, 6, 10, 11, 13, 14)}
+# unequal steps (Hz) from code k to k + 1, 31 of them (codes 0..31, middle code 16: 1.4 MHz below it, 2.5 MHz above)
+STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.2e6, 0.9e6, 1.1e6, 1.0e6, 1.3e6, 0.7e6, 1.0e6, 1.2e6,
+         1.4e6, 2.5e6,
+         1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6, 1.0e6, 0.8e6, 1.1e6, 1.2e6, 0.9e6, 1.0e6, 1.3e6, 1.1e6]
+# every code, given out of order
+FINE_F = {k: 3.6e9 + sum(STEPS[:k]) for k in ((13 * j) % 32 for j in range(32))}
 
 
 def test_fine_table_takes_each_code_s_own_offset():
+    assert len(STEPS) == blocks.N_FINE - 1 and blocks.FINE_MID == 16
     table, codes = blocks.fine_offsets(dict(FINE_F))
-    assert codes == list(range(16)) and table[8] == 0.0
-    assert table == pytest.approx([sum(STEPS[:k]) - sum(STEPS[:8]) for k in range(16)], rel=1e-12, abs=1e-3)
-    assert table[9] == pytest.approx(2.5e6) and table[7] == pytest.approx(-1.4e6)
+    assert codes == list(range(32)) and table[16] == 0.0 and len(table) == 32
+    assert table == pytest.approx([sum(STEPS[:k]) - sum(STEPS[:16]) for k in range(32)], rel=1e-12, abs=1e-3)
+    assert table[17] == pytest.approx(2.5e6) and table[15] == pytest.approx(-1.4e6)
+    assert table[0] == pytest.approx(-17.1e6) and table[31] == pytest.approx(17.1e6)
     # a bank falling with the code: the other sign
     falling, _ = blocks.fine_offsets({k: 3.7e9 - (f - 3.6e9) for k, f in FINE_F.items()})
     assert falling == pytest.approx([-x for x in table], rel=1e-12, abs=1e-3)
-    # fine 9 and 7 alone (the loop bench's): the line through them, (k - 8) (f9 - f7) / 2
-    two, codes = blocks.fine_offsets({9: FINE_F[9], 7: FINE_F[7]})
-    assert codes == [7, 9]
-    assert two == pytest.approx([(k - 8) * (2.5e6 + 1.4e6) / 2 for k in range(16)], rel=1e-9, abs=1e-3)
+    # fine 17 and 15 alone (the loop bench's): the line through them, (k - 16) (f17 - f15) / 2
+    two, codes = blocks.fine_offsets({17: FINE_F[17], 15: FINE_F[15]})
+    assert codes == [15, 17] and list(blocks.FINE_UNIT_CODES) == [17, 15]
+    assert two == pytest.approx([(k - 16) * (2.5e6 + 1.4e6) / 2 for k in range(32)], rel=1e-9, abs=1e-3)
     # codes apart: linear between them, the end line beyond
-    some, _ = blocks.fine_offsets({4: 3.6e9, 8: 3.604e9, 10: 3.61e9})
-    assert some[6] == pytest.approx(-2e6) and some[9] == pytest.approx(3e6) and some[12] == pytest.approx(12e6)
-    assert some[0] == pytest.approx(-8e6)
+    some, _ = blocks.fine_offsets({12: 3.6e9, 16: 3.604e9, 18: 3.61e9})
+    assert some[14] == pytest.approx(-2e6) and some[17] == pytest.approx(3e6) and some[20] == pytest.approx(12e6)
+    assert some[8] == pytest.approx(-8e6) and some[31] == pytest.approx(45e6)
 
 
 @pytest.mark.parametrize("freqs,match", [
-    ({**FINE_F, 10: FINE_F[9] - 1e5}, r"not monotonic in the code \(steps 9->10\): 0 3\.600000 GHz.*, 9 3\.611200 GHz, 10 3\.611100 GHz"),
+    ({**FINE_F, 10: FINE_F[9] - 1e5}, r"not monotonic in the code \(steps 9->10\): 0 3\.600000 GHz.*, 9 3\.609400 GHz, "
+                                      r"10 3\.609300 GHz"),
+    ({**FINE_F, 20: FINE_F[19], 19: FINE_F[20]}, r"steps 19->20\)"),
     ({**FINE_F, 3: FINE_F[4], 4: FINE_F[3]}, r"steps 3->4\)"),
     ({**FINE_F, 6: FINE_F[5]}, "not monotonic"),
     ({8: 3.6e9}, "two measured codes"),
     ({}, "two measured codes"),
-    ({**FINE_F, 16: 3.7e9}, "not codes 0..15"),
+    ({**FINE_F, 32: 3.7e9}, "not codes 0..31"),
     ({**FINE_F, 5: float("nan")}, "positive numbers"),
     ({**FINE_F, 5: "3.6e9"}, "positive numbers"),
     ([3.6e9, 3.601e9], "two measured codes"),
@@ -627,9 +637,9 @@ class FakeRun:
         self.settings = settings
 
     def result(self):
-        # fine 8 windows: the band's own curve; fine windows: the middle band at 0.6 V plus the code's step
-        return [3.5e9 + 20e6 * s[0] + 60e6 + sum(STEPS[:s[1]]) if s[3:] == blocks.FINE_WINDOW
-                else 3.5e9 + 20e6 * s[0] + 100e6 * s[2] for s in self.settings]
+        # the band's own curve plus the fine code's offset from the middle code (zero in the band windows)
+        return [3.5e9 + 20e6 * s[0] + 100e6 * s[2] + sum(STEPS[:s[1]]) - sum(STEPS[:blocks.FINE_MID])
+                for s in self.settings]
 
 
 @pytest.mark.parametrize("codes", [blocks.FINE_CODES, blocks.FINE_UNIT_CODES])
@@ -647,9 +657,14 @@ def test_the_plan_measures_the_fine_codes_after_the_middle_band(codes):
     assert [s[0] for s in second[:5]] == [12] * 5 and all(s[3:] != blocks.FINE_WINDOW for s in second[:5])
     fine = second[5:5 + len(codes)]
     assert second[5 + len(codes)][0] == 13 and len(second) == 10 + len(codes)
-    assert [s[1] for s in fine] == list(codes) and all(s[2] == blocks.VT_COARSE and s[3:] == blocks.FINE_WINDOW
-                                                       for s in fine)
-    assert all(s[1] == 8 for s in submitted[0][1])
+    assert [s[1] for s in fine] == list(codes) and all(s[2] == blocks.VT_COARSE for s in fine)
+    # each a FINE_WINDOW, or a FINE_CARRY_WINDOW after a change of four units or more (from the middle
+    # band's own windows at FINE_MID first)
+    prev = [blocks.FINE_MID] + list(codes[:-1])
+    assert [s[3:] for s in fine] == [blocks.FINE_CARRY_WINDOW if a ^ b >= 4 else blocks.FINE_WINDOW
+                                     for a, b in zip(prev, codes)]
+    assert sum(s[3:] == blocks.FINE_CARRY_WINDOW for s in fine) == (8 if len(codes) == 32 else 1)
+    assert all(s[1] == blocks.FINE_MID == 16 for s in submitted[0][1])
     plan._collect()
     assert sorted(plan.fine) == sorted(codes)
     assert plan.fine[codes[0]] - plan.fine[codes[1]] == pytest.approx(sum(STEPS[:codes[0]]) - sum(STEPS[:codes[1]]))
@@ -818,8 +833,8 @@ def test_vco_load_deck_steps_vtune_under_the_sine(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     vt = (0.3, 0.6, 0.9)
-    sine = blocks.vco_load_deck(header, netlist, 1.2, 27.0, 18, (5, 4), True, vt)
-    base = blocks.vco_load_deck(header, netlist, 1.2, 27.0, 18, (5, 4), False, vt)
+    sine = blocks.vco_load_deck(header, netlist, 1.2, 27.0, 18, (5, 5), True, vt)
+    base = blocks.vco_load_deck(header, netlist, 1.2, 27.0, 18, (5, 5), False, vt)
     starts, _, stop = blocks.load_windows(vt)
     import vco_noise
     assert f"vt vtune vtdc dc 0 sin(0 {vco_noise.VT_SINE_AMP:.6g} {vco_noise.VT_SINE_HZ:.6e} 0 0 0)\n" in sine
@@ -827,10 +842,10 @@ def test_vco_load_deck_steps_vtune_under_the_sine(tmp_path):
     step = blocks.pwl(blocks.steps(list(vt), starts, blocks.LOAD_EDGE))
     assert f"vtdc vtdc 0 {step}" in sine and f"vtdc vtdc 0 {step}" in base
     assert f"{starts[1]:.6e} 0.3 {starts[1] + blocks.LOAD_EDGE:.6e} 0.6" in step
-    # the same deck but for the sine; band 18 (10010) and fine mid; the run reaches past the last window
+    # the same deck but for the sine; band 18 (10010) and fine mid (16, 10000); the run reaches past the last window
     assert [a for a in sine.splitlines() if a not in base.splitlines()][1:] == [a for a in sine.splitlines()
                                                                               if a.startswith("vt vtune")]
-    assert "vb1 b1 0 1.2" in sine and "vb0 b0 0 0" in sine and "vf3 f3 0 1.2" in sine
+    assert "vb1 b1 0 1.2" in sine and "vb0 b0 0 0" in sine and "vf4 f4 0 1.2" in sine and "vf3 f3 0 0" in sine
     assert f"tran {blocks.LOAD_STEP:.6g} {stop + 20e-12:.6e}" in sine and "wrdata wave.txt v(outp) v(outn) v(ivt)" in sine
 
 
@@ -1025,3 +1040,15 @@ def test_params_check_takes_a_charge_table_and_refuses_a_bad_one():
     params["temp_ends"] = {"-40": {k: copy.deepcopy(params[k]) for k in ("pump", "filter", "bias", "loads")}}
     with pytest.raises(blocks.BlockError):
         blocks.check_params(params)
+
+
+def test_a_fine_carry_settles_longer():
+    w, c = blocks.FINE_WINDOW, blocks.FINE_CARRY_WINDOW
+    settings = [(3, 16, 0.6) + blocks.BAND_WINDOW, (3, 17, 0.6) + w, (3, 15, 0.6) + w, (3, 16, 0.6) + w,
+                (3, 19, 0.6) + w, (3, 20, 0.6) + w, (4, 16, 0.3) + (20e-9, 15e-9) + (0.02,)]
+    out = blocks.fine_settled(settings)
+    # 16 -> 17: one unit; 17 -> 15: 30 units; 15 -> 16: 31; 16 -> 19: 3; 19 -> 20: 7; 20 -> 16: 4 (a
+    # window already longer keeps its own length and its further item)
+    assert [x[3:] for x in out] == [blocks.BAND_WINDOW, w, c, c, w, c, (20e-9, 15e-9, 0.02)]
+    assert [x[:3] for x in out] == [x[:3] for x in settings]
+    assert blocks.fine_settled(settings[:1]) == settings[:1] and blocks.fine_settled([]) == []

@@ -20,11 +20,11 @@ CELLS = (".subckt bias pd vbn vbp vbtail vmid vthi vtlo vdd vss\n.ends\n"
 def deck(tmp_path, settings):
     cells = tmp_path / "cells.spice"
     cells.write_text(CELLS)
-    return blocks.vco_deck(tmp_path / "h.spice", cells, settings, 1.2, 27.0, 5, 4)
+    return blocks.vco_deck(tmp_path / "h.spice", cells, settings, 1.2, 27.0, 5, blocks.FINE_BITS)
 
 
 def test_the_deck_drives_vtune_through_the_loop_s_filter_and_steps_as_the_loop(tmp_path):
-    text = deck(tmp_path, [(11, 8, 0.6) + blocks.BAND_WINDOW, (11, 8, 0.75) + blocks.TUNE_WINDOW])
+    text = deck(tmp_path, [(11, 16, 0.6) + blocks.BAND_WINDOW, (11, 16, 0.75) + blocks.TUNE_WINDOW])
     lines = text.splitlines()
     assert "xlpf vset vtune 0 lpf" in lines                    # the filter cell on the varactors' node
     assert f"rvt vset vtune {blocks.VTUNE_RS:g}" in lines
@@ -101,24 +101,26 @@ def band_case(monkeypatch, tmp_path):
     return cells, grid, freqs
 
 
-# the corner's fine table: unequal steps, from fine 9 and 7 alone (the loop bench's) and from every code
-UNIT_TABLE = {"fine_mid": 8, "fine_hz": [1.1e6 * (k - 8) for k in range(16)], "fine_codes": [7, 9]}
-STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 1.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6]
-FULL_TABLE = {"fine_mid": 8, "fine_hz": [float(sum(STEPS[:k]) - sum(STEPS[:8])) for k in range(16)],
-              "fine_codes": list(range(16))}
+# the corner's fine table: unequal steps, from fine 17 and 15 alone (the loop bench's) and from every code
+UNIT_TABLE = {"fine_mid": 16, "fine_hz": [1.1e6 * (k - 16) for k in range(32)], "fine_codes": [15, 17]}
+STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 1.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6,
+         1.2e6, 0.8e6, 1.0e6, 1.3e6, 0.9e6, 1.1e6, 1.4e6, 1.0e6, 0.7e6, 1.2e6, 1.1e6, 0.9e6, 1.0e6, 1.3e6, 0.8e6, 1.2e6]
+FULL_TABLE = {"fine_mid": 16, "fine_hz": [float(sum(STEPS[:k]) - sum(STEPS[:16])) for k in range(32)],
+              "fine_codes": list(range(32))}
 
 
 def test_measure_band_gives_a_one_band_section(monkeypatch, tmp_path):
     cells, grid, freqs = band_case(monkeypatch, tmp_path)
     runner = FakeRunner(tmp_path / "runs")
     section = blocks.measure_band(runner, "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid, UNIT_TABLE)
-    assert section == {"temps_c": [-40.0], "bands": [11], "vtune_v": grid, "f_hz": [[freqs]], "fine_mid": 8,
-                       "fine_hz": UNIT_TABLE["fine_hz"], "fine_codes": [7, 9]}
+    assert section == {"temps_c": [-40.0], "bands": [11], "vtune_v": grid, "f_hz": [[freqs]], "fine_mid": 16,
+                       "fine_hz": UNIT_TABLE["fine_hz"], "fine_codes": [15, 17]}
     # the corner's table referred to the band's own fine code
     at9 = blocks.measure_band(FakeRunner(tmp_path / "r9"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11,
                               grid, FULL_TABLE, fine=9)
-    assert at9["fine_mid"] == 9 and at9["fine_hz"][9] == 0.0
+    assert at9["fine_mid"] == 9 and at9["fine_hz"][9] == 0.0 and len(at9["fine_hz"]) == 32
     assert at9["fine_hz"][10] == pytest.approx(STEPS[9]) and at9["fine_hz"][8] == pytest.approx(-STEPS[8])
+    assert at9["fine_hz"][31] == pytest.approx(sum(STEPS[9:]))
     op, main = runner.texts["vco_band_op"], runner.texts["vco_band"]
     assert "option temp=-40" in main and blocks.op_control(blocks.OP_DATA) in op
     # the divider as in the loop, its held state, and the operating point's nodes as .nodeset (not the
@@ -138,21 +140,22 @@ def test_measure_band_refuses_a_stepped_operating_point_a_falling_curve_and_no_f
     with pytest.raises(blocks.BlockError, match="rise"):
         blocks.measure_band(FakeRunner(tmp_path / "b"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11, grid,
                             UNIT_TABLE)
-    for bad in (1.1e6, {**UNIT_TABLE, "fine_hz": UNIT_TABLE["fine_hz"][:15]},
-                {**UNIT_TABLE, "fine_hz": [float("nan")] * 16}, {k: v for k, v in UNIT_TABLE.items() if k != "fine_codes"}):
+    for bad in (1.1e6, {**UNIT_TABLE, "fine_hz": UNIT_TABLE["fine_hz"][:31]},
+                {**UNIT_TABLE, "fine_hz": [1.1e6 * (k - 8) for k in range(16)], "fine_mid": 8, "fine_codes": [7, 9]},
+                {**UNIT_TABLE, "fine_hz": [float("nan")] * 32}, {k: v for k, v in UNIT_TABLE.items() if k != "fine_codes"}):
         with pytest.raises(blocks.BlockError):
             blocks.measure_band(FakeRunner(tmp_path / "c"), "vco_band", tmp_path / "h.spice", cells, 1.2, -40.0, 11,
                                 grid, bad)
 
 
 def test_the_deck_loads_buf_as_the_loop_does(tmp_path):
-    text = deck(tmp_path, [(11, 8, 0.6) + blocks.BAND_WINDOW])
+    text = deck(tmp_path, [(11, 16, 0.6) + blocks.BAND_WINDOW])
     lines = text.splitlines()
     assert f"cpin clk 0 {blocks.CLOCK_PIN_LOAD}" in lines and f"cpinb clkb 0 {blocks.CLOCK_PIN_LOAD}" in lines
     assert "cw_clk clk 0 {10f*cap_cpara}" in lines                # spice/pll.spice's wire on clk
     assert not any("cap_cmim" in line for line in lines)          # no stand-in capacitor for the loads
     assert "xdiv" not in text                                      # the table's runs: no divider
     # the loop bench's own deck puts the same pin loads on clk and clkb
-    loop_text = loop.deck("h.spice", "c.spice", {"band": 3, "fine": 8, "icp": 3, "vtune": 0.6}, 1e-9, 10e-9)
+    loop_text = loop.deck("h.spice", "c.spice", {"band": 3, "fine": 16, "icp": 3, "vtune": 0.6}, 1e-9, 10e-9)
     assert f"cclk clk 0 {blocks.CLOCK_PIN_LOAD}" in loop_text and f"cclkb clkb 0 {blocks.CLOCK_PIN_LOAD}" in loop_text
     assert f".ic {blocks.divider_ic('xpll.xdiv')}" in loop_text

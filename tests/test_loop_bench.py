@@ -80,16 +80,17 @@ def test_within_grid_and_the_model_s_curve():
     vt = [0.3, 0.45, 0.6, 0.75, 0.9]
     params = {"fref_hz": 150e6, "temp_c": 27.0,
               "vco": {"temps_c": [27.0], "bands": [11], "vtune_v": vt, "f_hz": [[[3.6e9 + 0.1e9 * (v - 0.6) for v in vt]]],
-                      "fine_mid": 8, "fine_hz": [1e6 * (k - 8) for k in range(16)], "fine_codes": [7, 9]},
+                      "fine_mid": 16, "fine_hz": [1e6 * (k - 16) for k in range(32)], "fine_codes": [15, 17]},
               "pump": {"icp_codes": [1, 2], "vout_v": [0.3, 0.9], "i_up_a": [[1e-5, 1e-5], [2e-5, 2e-5]],
                        "i_dn_a": [[1e-5, 1e-5], [2e-5, 2e-5]], "overlap_s": 4e-10},
               "filter": {"r1_ohm": 1e4, "c1_f": 1e-12, "c2_f": 1e-10, "r3_ohm": 1e4, "c3_f": 1e-12},
               "bias": {"vmid_v": 0.6, "vthi_v": 0.7, "vtlo_v": 0.5},
               "loads": {"vtune_v": [0.3, 0.9], "band": 11, "c_vco_f": [3e-13] * 2, "c_vtune_f": [2e-14] * 2,
                         "c_in_f": [2e-13] * 2}}
-    curve = loop.curve_of(params, 11, 8)
+    curve = loop.curve_of(params, 11, 16)
     assert np.allclose(curve(np.array([0.6, 0.7])), [3.6e9, 3.61e9], rtol=1e-9)
-    assert loop.curve_of(params, 11, 9)(0.6) == pytest.approx(3.601e9, rel=1e-9)     # one fine unit up
+    assert loop.curve_of(params, 11, 17)(0.6) == pytest.approx(3.601e9, rel=1e-9)     # one fine unit up
+    assert loop.curve_of(params, 11, 31)(0.6) == pytest.approx(3.615e9, rel=1e-9)     # the top code
 
 
 def test_step_error_needs_the_model_to_cover_the_run():

@@ -43,8 +43,8 @@ def synthetic(kvco=None, up_scale=1.004, dn_scale=1.042, overlap=470e-12, tc_ppm
     idn = [[25e-6 * (c + 1) * dn_scale * (1 - math.exp(-v / 0.08)) for v in vout] for c in range(16)]
     return {"generated_by": "tests/test_model.py (synthetic)", "corner": "typical", "vdd": 1.2, "temp_c": 27.0,
             "fref_hz": FREF,
-            "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 8,
-                    "fine_hz": [1.6e6 * (k - 8) for k in range(16)], "fine_codes": list(range(16))},
+            "vco": {"temps_c": temps, "bands": bands, "vtune_v": vt, "f_hz": f, "fine_mid": 16,
+                    "fine_hz": [1.6e6 * (k - 16) for k in range(32)], "fine_codes": list(range(32))},
             "pump": {"icp_codes": list(range(16)), "vout_v": vout, "i_up_a": iup, "i_dn_a": idn, "overlap_s": overlap},
             "filter": dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), VALUES)),
             "bias": {"vmid_v": 0.6, "vthi_v": 0.8, "vtlo_v": 0.4}, "loads": copy.deepcopy(LOADS),
@@ -123,13 +123,19 @@ def test_divider_periods_follow_the_modulator():
 
 def test_fine_code_and_temperature_move_the_frequency():
     p = pm.Params(synthetic())
-    f8 = float(p.vco.freq(21, 8, 0.6, 27.0))
-    assert float(p.vco.freq(21, 11, 0.6, 27.0)) - f8 == pytest.approx(3 * 1.6e6)
-    assert float(p.vco.freq(21, 8, 0.6, 105.0)) / f8 == pytest.approx(1 - 40e-6 * 78, rel=1e-9)
-    assert float(p.vco.freq(21, 8, 0.6, 66.0)) / f8 == pytest.approx(1 - 40e-6 * 39, rel=1e-9)
+    assert (pm.FINE_BITS, pm.N_FINE) == (5, 32)
+    f16 = float(p.vco.freq(21, 16, 0.6, 27.0))
+    assert float(p.vco.freq(21, 19, 0.6, 27.0)) - f16 == pytest.approx(3 * 1.6e6)
+    assert float(p.vco.freq(21, 31, 0.6, 27.0)) - f16 == pytest.approx(15 * 1.6e6)
+    assert float(p.vco.freq(21, 0, 0.6, 27.0)) - f16 == pytest.approx(-16 * 1.6e6)
+    assert float(p.vco.freq(21, 16, 0.6, 105.0)) / f16 == pytest.approx(1 - 40e-6 * 78, rel=1e-9)
+    assert float(p.vco.freq(21, 16, 0.6, 66.0)) / f16 == pytest.approx(1 - 40e-6 * 39, rel=1e-9)
     # the measured points are reproduced exactly (an interpolant through them)
     raw = synthetic()["vco"]["f_hz"][1][21]
-    assert np.allclose(p.vco.freq(21, 8, np.array([0.3, 0.5, 0.6, 0.7, 0.9]), 27.0), raw, rtol=1e-13, atol=0)
+    assert np.allclose(p.vco.freq(21, 16, np.array([0.3, 0.5, 0.6, 0.7, 0.9]), 27.0), raw, rtol=1e-13, atol=0)
+    for bad in (32, -1):
+        with pytest.raises(ValueError, match="not a code 0..31"):
+            p.vco.fine_offset(bad)
 
 
 # ----------------------------------------------------------------------- tuning curve and fine table
@@ -257,39 +263,48 @@ def test_a_curve_that_does_not_rise_fails_with_its_band_and_points(name, mutate,
 
 
 # unequal steps of the fine bank (Hz a code): a code's offset is the table's, not a unit times the code
-FINE_STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.4e6, 2.5e6, 1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6]
-FINE_TABLE = [float(sum(FINE_STEPS[:k]) - sum(FINE_STEPS[:8])) for k in range(16)]
+# (31 steps: 1.4 MHz from code 15 to the middle code 16, 2.5 MHz from 16 to 17)
+FINE_STEPS = [0.9e6, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.0e6, 0.8e6, 1.2e6, 0.9e6, 1.1e6, 1.0e6, 1.3e6, 0.7e6, 1.0e6, 1.2e6,
+              1.4e6, 2.5e6,
+              1.1e6, 0.7e6, 1.2e6, 1.0e6, 0.9e6, 1.3e6, 1.0e6, 0.8e6, 1.1e6, 1.2e6, 0.9e6, 1.0e6, 1.3e6, 1.1e6]
+FINE_TABLE = [float(sum(FINE_STEPS[:k]) - sum(FINE_STEPS[:16])) for k in range(32)]
 
 
 def test_the_fine_code_takes_its_measured_offset():
     d = synthetic(kvco=100e6)
     d["vco"]["fine_hz"] = FINE_TABLE
     p = pm.Params(d)
-    f8 = float(p.vco.freq(21, 8, 0.6, 27.0))
-    for code in (0, 7, 9, 11, 15):
-        assert float(p.vco.freq(21, code, 0.6, 27.0)) - f8 == pytest.approx(FINE_TABLE[code], rel=1e-9, abs=1e-3)
-    assert float(p.vco.freq(21, 9, 0.6, 27.0)) - f8 == pytest.approx(2.5e6, rel=1e-9)      # not the mean step
-    assert float(p.vco.freq(21, 7, 0.6, 27.0)) - f8 == pytest.approx(-1.4e6, rel=1e-9)     # its own, below mid
+    f16 = float(p.vco.freq(21, 16, 0.6, 27.0))
+    for code in (0, 7, 15, 17, 24, 31):
+        assert float(p.vco.freq(21, code, 0.6, 27.0)) - f16 == pytest.approx(FINE_TABLE[code], rel=1e-9, abs=1e-3)
+    assert float(p.vco.freq(21, 17, 0.6, 27.0)) - f16 == pytest.approx(2.5e6, rel=1e-9)      # not the mean step
+    assert float(p.vco.freq(21, 15, 0.6, 27.0)) - f16 == pytest.approx(-1.4e6, rel=1e-9)     # its own, below mid
+    assert float(p.vco.freq(21, 31, 0.6, 27.0)) - f16 == pytest.approx(17.1e6, rel=1e-9)     # the top code
+    assert float(p.vco.freq(21, 0, 0.6, 27.0)) - f16 == pytest.approx(-17.1e6, rel=1e-9)
     assert p.vco.fine_unit == pytest.approx((2.5e6 + 1.4e6) / 2)
     # in the numba core: preset on at vmid, fb's spacing N / (f + the table's offset)
-    for code in (2, 9):
+    for code in (2, 17, 31):
         m = pm.LoopModel(p, nint=24, frac=0, vtune0=0.6, first_ref_s=1e-9)
         m.set_codes(21, code, 3, 1, 0)
         r = m.run(40, record_fb=60)
-        assert np.allclose(np.diff(r["fb_times_s"]), 24 / (f8 + FINE_TABLE[code]), rtol=1e-12, atol=0)
+        assert np.allclose(np.diff(r["fb_times_s"]), 24 / (f16 + FINE_TABLE[code]), rtol=1e-12, atol=0)
+    m = pm.LoopModel(p, nint=24, frac=0, vtune0=0.6, first_ref_s=1e-9)
+    with pytest.raises(ValueError, match="not 0..31"):
+        m.set_codes(21, 32, 3, 1, 0)
     # a falling bank (the table's sign) is taken as it is
     d["vco"]["fine_hz"] = [-x for x in FINE_TABLE]
-    assert float(pm.Params(d).vco.freq(21, 12, 0.6, 27.0)) - f8 == pytest.approx(-FINE_TABLE[12], rel=1e-9)
+    assert float(pm.Params(d).vco.freq(21, 24, 0.6, 27.0)) - f16 == pytest.approx(-FINE_TABLE[24], rel=1e-9)
 
 
 def _fine_mutations():
-    yield "short", lambda t: t[:15], "15 values"
-    yield "one more", lambda t: t + [t[-1] + 1e6], "17 values"
-    yield "not monotonic", lambda t: t[:10] + [t[9] - 1e5] + t[11:], r"codes 9->10 \(\+2\.5000 -> \+2\.4000 MHz\)"
+    yield "short", lambda t: t[:31], "31 values"
+    yield "the former 16", lambda t: t[8:24], "16 values"
+    yield "one more", lambda t: t + [t[-1] + 1e6], "33 values"
+    yield "not monotonic", lambda t: t[:18] + [t[17] - 1e5] + t[19:], r"codes 17->18 \(\+2\.5000 -> \+2\.4000 MHz\)"
     yield "two codes swapped", lambda t: t[:3] + [t[4], t[3]] + t[5:], "codes 3->4"
     yield "NaN", lambda t: t[:5] + [float("nan")] + t[6:], "not finite"
     yield "text", lambda t: t[:5] + ["1.0e6"] + t[6:], None
-    yield "not zero at mid", lambda t: [x + 1e3 for x in t], "at fine_mid 8"
+    yield "not zero at mid", lambda t: [x + 1e3 for x in t], "at fine_mid 16"
     yield "a number", lambda t: 1.6e6, "dimensions"
 
 

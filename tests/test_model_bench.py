@@ -200,14 +200,14 @@ def test_model_bench_needs_every_temperature_end(monkeypatch, tmp_path):
 
 
 def test_div_headroom_takes_the_fine_table_s_top():
-    """f_top: the highest measured frequency plus the table's largest offset (code 15's on a rising bank,
-    code 0's on a falling one), not (15 - fine_mid) units."""
+    """f_top: the highest measured frequency plus the table's largest offset (code 31's on a rising bank,
+    code 0's on a falling one), not (31 - fine_mid) units."""
     params = synthetic()
-    steps = [1.0e6] * 7 + [2.5e6] + [1.2e6] * 7               # an uneven bank: 8.4 MHz from mid to 15
-    params["vco"]["fine_hz"] = [float(sum(steps[:k]) - sum(steps[:8])) for k in range(16)]
+    steps = [1.0e6] * 15 + [2.5e6] + [1.2e6] * 15             # an uneven bank: 18 MHz from mid (16) to 31
+    params["vco"]["fine_hz"] = [float(sum(steps[:k]) - sum(steps[:16])) for k in range(32)]
     f_max = pm.Params(params).vco.f_max_measured()
     head, top = bench.div_headroom_pct(params)
-    assert top == pytest.approx(f_max + 8.4e6, rel=1e-12)
-    assert head == pytest.approx(100 * (5.7e9 / (f_max + 8.4e6) - 1), rel=1e-12)
+    assert top == pytest.approx(f_max + 18e6, rel=1e-12)
+    assert head == pytest.approx(100 * (5.7e9 / (f_max + 18e6) - 1), rel=1e-12)
     params["vco"]["fine_hz"] = [-x for x in params["vco"]["fine_hz"]]
-    assert bench.div_headroom_pct(params)[1] == pytest.approx(f_max + 7e6 + 2.5e6, rel=1e-12)
+    assert bench.div_headroom_pct(params)[1] == pytest.approx(f_max + 15e6 + 2.5e6, rel=1e-12)

@@ -516,7 +516,7 @@ def test_jitter_figures_write_noise_json_and_a_line_a_source(monkeypatch, tmp_pa
     assert result["op"]["icp_a"] == pytest.approx(1.25 * op["icp_a"]) and result["op"]["icp_dc_a"] == pytest.approx(op["icp_a"])
     assert result["op"]["gain_ratio"] == 1.25
     assert seen["vco"]["band"] == op["band"] and seen["vco"]["vtune"] == op["vtune_v"] and seen["vco"]["jobs"] == 2
-    assert (seen["vco"]["nband"], seen["vco"]["nfine"]) == (5, 4) and seen["loop"]["icp"] == op["icp"]
+    assert (seen["vco"]["nband"], seen["vco"]["nfine"]) == (5, 5) and seen["loop"]["icp"] == op["icp"]
     assert seen["loop"]["n"] == noise.freq_grid().size and seen["vco"]["header"] == (tmp_path / "h.spice").resolve()
     assert seen["loop"]["window"] == (params["bias"]["vtlo_v"], params["bias"]["vthi_v"])
     assert "jitter_mash_fold_ps" in figures and "jitter_supply_vdda_ps" in figures
