@@ -18,13 +18,13 @@
 * to the pump beside it (vbn, vbp, vmid), to the VCO's tail (vbtail) and to the window monitor (vthi,
 * vtlo), about 100 um each: 10 fF each. The drawn cells (cp, bias) carry their own wiring in their
 * extracted netlists; these loads are the routes between cells only.
-.subckt pll ref_in clk clkb band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0]
+.subckt pll ref_in clk clkb band[4] band[3] band[2] band[1] band[0] fine[4] fine[3] fine[2] fine[1] fine[0]
 + icp[3] icp[2] icp[1] icp[0] ratio[3] ratio[2] ratio[1] ratio[0] preset pd hi lo fb vtune vdda vddd vss
 xbias pd vbn vbp vbtail vmid vthi vtlo vdda vss bias
 xpfd ref_in fb up upb dn dnb vddd vss pfd
 xcp up upb dn dnb icp[3] icp[2] icp[1] icp[0] preset vbn vbp vmid cpout vdda vss cp
 xlpf cpout vtune vss lpf
-xvco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[3] fine[2] fine[1] fine[0] vbtail vdda vss vco
+xvco outp outn vtune band[4] band[3] band[2] band[1] band[0] fine[4] fine[3] fine[2] fine[1] fine[0] vbtail vdda vss vco
 xbuf outp outn pd clk clkb vddd vss buf
 xdiv clk ratio[3] ratio[2] ratio[1] ratio[0] pd fb vddd vss div
 xvtmon vtune vthi vtlo ref_in hi lo vddd vss vtmon

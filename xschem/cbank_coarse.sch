@@ -39,9 +39,15 @@ Unit (bit k holds m=2^k copies of every device, so the weights are exact multipl
 Sizing: the LSB changes the tank by about 19 fF per side, 0.46% of frequency in the highest band
 at the typical corner, where a step is largest (a step is dC/2C and C is least there), so every
 step stays under 0.5% at every corner; 31 steps span about 12.5% of frequency at the middle vtune. A wider span at this step limit would need more than 32 codes.
-Fixed section CF: cap_cmim 24.7u x 24.7u (about 0.92 pF) between outp and outn, the tank capacitance
+Fixed section CF: cap_cmim 24.45u x 24.45u (about 0.90 pF) between outp and outn, the tank capacitance
 that the 0.5% step limit asks for besides the devices' own (the unit must stay under 1% of the
-least tank capacitance), and which sets the band centre with the 1.5 nH coil.
+least tank capacitance), and which sets the band centre with the 1.5 nH coil. It was 24.7u (0.92 pF)
+with the 4-bit fine bank; the 5-bit bank holds 8 more units on and 8 more off at its middle code 16
+than the 4-bit bank at its middle code 8, so CF is 18.5 fF less (the kit's 1.5 fF/um2 and 0.04 fF/um of
+edge): at typical, 27 C, vtune 0.6 V, fine 16 against the former fine 8 on 24.7u, band 0 3.36368
+against 3.36331 GHz, band 16 3.56971 against 3.56942 GHz, band 31 3.80085 against 3.80071 GHz
+(+0.011, +0.008 and +0.004%; `python3 benches/vco.py --corner typical --temp 27 --bands 0,16,31
+--dir DIR`, transistors (schematic)); with CF at 24.7u the 5-bit bank had put them 0.62 to 0.78% lower.
 Drawn as a row of five bit slices, bit 0 on the left to bit 4 on the right, each slice drawn the same
 way: the code input band[k] enters on the slice's left into the inverter MIP/MIN (upright, vdd above,
 vss below), whose output onk runs up and down a short vertical line to the gates of the x stack
@@ -423,7 +429,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2830 -110 0 0 {name=MDX4 w=0.3u l=0.13u ng=1 m=16
 C {sg13g2_pr/sg13_lv_nmos.sym} 2830 190 0 0 {name=MDY4 w=0.3u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2830 -190 0 0 {name=MUX4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2830 110 0 0 {name=MUY4 w=0.15u l=0.4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CF model=cap_cmim w=24.7u l=24.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CF model=cap_cmim w=24.45u l=24.45u m=1 spiceprefix=X}
 C {lab_wire.sym} 2700 -40 0 0 {name=l_on4 sig_type=std_logic lab=on4}
 C {lab_wire.sym} 2980 -150 0 0 {name=l_x4 sig_type=std_logic lab=x4}
 C {lab_wire.sym} 2980 150 0 0 {name=l_y4 sig_type=std_logic lab=y4}

@@ -6,36 +6,56 @@ S {}
 E {}
 T {cbank_fine: leaf cell; this xschem schematic is its source
 
-4-bit binary-weighted switched-capacitor fine bank (ports outp outn fine[3]..fine[0] vdd vss).
-Code: higher fine code = higher frequency. fine[k]=1 switches 2^k units OFF; the middle code 8 leaves
-7 units on. Same unit as the coarse bank, scaled down (bit k holds m=2^k copies):
+5-bit binary-weighted switched-capacitor fine bank (ports outp outn fine[4]..fine[0] vdd vss).
+Code: higher fine code = higher frequency. fine[k]=1 switches 2^k units OFF; the middle code 16 leaves
+15 units on. Same unit as the coarse bank, scaled down (bit k holds m=2^k copies, bit 4 16):
   CA/CB: cap_cmim 1.4u x 1.4u (about 3 fF) from outp to xk and from outn to yk.
   MS: sg13_lv_nmos w=1u l=0.13u, differential switch between xk and yk, gate onk (Q of the unit about 25).
   MDx/MDy: sg13_lv_nmos w=0.15u l=0.13u to vss and MUx/MUy: sg13_lv_pmos w=0.15u l=2u to vdd, gate onk:
     plates at 0 V when on, at vdd when off (reverse-biased switch junctions).
-  MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from fine[k] to onk.
+  MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from fine[k] to onk, the same for every bit (as in
+    the coarse bank, whose bit 4 drives 16 switches of 5.3u).
   Device voltages, worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands 31,
-    16 and 0, fine codes 15 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and
-    typical at 27 C; `python3
-    benches/vco.py --stress --corner C --temp T --dir DIR` at commit 6d6a885; transistors (schematic)):
-    an off unit's MS, MDx/MDy drain to bulk and drain-source 1.625 V and MUx/MUy gate-drain 1.615 V at
-    fast, 105 C (band 31, fine 15, vtune 0.9 and 1.1 V), BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp)
-    by 25 mV there (1.565 V at fast, -40 C, 1.513 V at typical, 105 C, within); MIN/MIP 1.29 V; CA/CB 1.96 V
-    against the MIM's 15 V (SG13G2 Process Specification, Section 2.12).
-Sizing: one unit changes the tank by about 2.5 fF per side, 0.03 to 0.06% of frequency near
-3.6 GHz over the corners (under the 0.1% limit with margin); 15 units span about 0.6%, more than
-a coarse step, for the drift tracker.
-Drawn as a row of four bit slices, bit 0 on the left to bit 3 on the right, each slice drawn the same
+    16 and 0, fine codes 31 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V; `python3 benches/vco.py --stress
+    --corner fast --temp 105 --dir DIR`, transistors (schematic), on this 5-bit cell): an off unit's MS,
+    MDx/MDy drain to bulk and drain-source 1.624 V and MUx/MUy gate-drain 1.614 V at fast, 105 C (band 31,
+    fine 31, vtune 0.9 and 1.1 V), BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of
+    sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp) by 24 mV there; MIN/MIP 1.29 V; CA/CB 1.95 V against the
+    MIM's 15 V (SG13G2 Process Specification, Section 2.12). The 4-bit bank gave 1.625 and 1.615 V there,
+    1.565 V at fast, -40 C and 1.513 V at typical, 105 C (the same stress mode with fine codes 15 and 0, every
+    corner at -40 and 105 C and typical at 27 C, at commit 6d6a885); the other temperatures were not rerun
+    on the 5-bit cell.
+Sizing: one unit changes the tank by about 2.5 fF per side, 0.03 to 0.06% of frequency near 3.6 GHz
+over the corners (under the 0.1% limit with margin). The unit is kept at that size: a drift step of y
+(as a fraction of frequency) gives the loop an output time error of about 0.9 y / (2 pi fc) at its
+bandwidth fc (1.06 to 1.84 MHz), against the drift_time_error row's 75 ps. The drift tracker starts
+from the middle code and steps the bank as vtune leaves the window: with four bits it had 7 units above
+the middle, and in the model bench's -40 to 105 C ramps it reached code 15 at typical and fast with vtune
+then above vthi; with five bits it has 15 above and 16 below: 0.48 to 0.65% of frequency up to code
+31 and 0.50 to 0.68% down to code 0, each step 0.030 to 0.045%, rising at every code (vco bench, the 32
+codes on the band nearest 3.645 GHz at 0.6 V, every corner at -40 and 105 C and typical at 27 C;
+0.561% up and 0.586% down at typical, 27 C; the least at fast, -40 C: 0.475 and 0.505%; `python3
+benches/vco.py --corner C --temp T --dir DIR`, transistors (schematic)). The model bench's ramp with a
+5-bit tracker has not been run on this cell.
+At the middle code the bank holds 8 more units on and 8 more off than the 4-bit bank did at its middle
+code 8, which lowered the frequency by 0.62, 0.69 and 0.78% on bands 0, 16 and 31 (typical, 27 C,
+0.6 V); the coarse bank's fixed CF was cut by as much (cbank_coarse.sch).
+Settling: a code change that switches many units at once (a carry such as 15 -> 16, or 16 -> 15)
+leaves the frequency off its settled value for several ns (0.1% above it 2 to 4 ns after 15 -> 16 at
+slow, 105 C, within 0.0004% from 8 ns on; notes/vco-fine-carry-settling.md); the benches measure such a
+code after 8 ns, the others after 3 ns.
+Drawn as a row of five bit slices, bit 0 on the left to bit 4 on the right, each slice drawn the same
 way: the code input fine[k] enters on the slice's left into the inverter MIP/MIN (upright, vdd above,
 vss below), whose output onk runs up and down a short vertical line to the gates of the x stack
 (MUX over MDX, output xk) and the y stack (MUY over MDY, output yk) and across to the gate of MS.
 On the slice's right the unit reads from top to bottom as outp - CA - xk - MS - yk - CB - outn,
 mirrored about MS; outp runs along the top of the row and outn along the bottom. Supplies and
-bodies are labelled vdd and vss.} 2600 -340 0 0 0.3 0.3 {}
-N -150 -340 2350 -340 {lab=outp}
-N -150 340 2350 340 {lab=outn}
+bodies are labelled vdd and vss.} 3250 -340 0 0 0.3 0.3 {}
+N -150 -340 3000 -340 {lab=outp}
+N -150 340 3000 340 {lab=outn}
 C {iopin.sym} -150 -340 0 1 {name=p_outp lab=outp}
 C {iopin.sym} -150 340 0 1 {name=p_outn lab=outn}
+C {ipin.sym} 2500 -40 0 0 {name=p_fine_4_ lab=fine[4]}
 C {ipin.sym} 1850 -40 0 0 {name=p_fine_3_ lab=fine[3]}
 C {ipin.sym} 1200 -40 0 0 {name=p_fine_2_ lab=fine[2]}
 C {ipin.sym} 550 -40 0 0 {name=p_fine_1_ lab=fine[1]}
@@ -342,3 +362,78 @@ C {lab_pin.sym} 2260 110 0 1 {name=l_MUY3_b sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2260 190 0 1 {name=l_MDY3_b sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 240 0 0 {name=l_MDY3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2410 0 0 1 {name=l_MS3_b sig_type=std_logic lab=vss}
+N 2500 -40 2570 -40 {lab=fine[4]}
+N 2570 -90 2590 -90 {lab=fine[4]}
+N 2570 -90 2570 -40 {lab=fine[4]}
+N 2570 -40 2570 10 {lab=fine[4]}
+N 2570 10 2590 10 {lab=fine[4]}
+N 2630 -120 2630 -140 {lab=vdd}
+N 2630 -90 2690 -90 {lab=vdd}
+N 2630 -60 2630 -40 {lab=on4}
+N 2630 -40 2630 -20 {lab=on4}
+N 2630 10 2690 10 {lab=vss}
+N 2630 40 2630 60 {lab=vss}
+N 2630 -40 2700 -40 {lab=on4}
+N 2700 -40 2750 -40 {lab=on4}
+N 2750 -150 2750 -40 {lab=on4}
+N 2750 -40 2750 0 {lab=on4}
+N 2750 0 2750 150 {lab=on4}
+N 2750 0 2960 0 {lab=on4}
+N 2750 -150 2790 -150 {lab=on4}
+N 2790 -190 2790 -150 {lab=on4}
+N 2790 -150 2790 -110 {lab=on4}
+N 2790 -190 2810 -190 {lab=on4}
+N 2790 -110 2810 -110 {lab=on4}
+N 2750 150 2790 150 {lab=on4}
+N 2790 110 2790 150 {lab=on4}
+N 2790 150 2790 190 {lab=on4}
+N 2790 110 2810 110 {lab=on4}
+N 2790 190 2810 190 {lab=on4}
+N 2850 -220 2850 -240 {lab=vdd}
+N 2850 -190 2910 -190 {lab=vdd}
+N 2850 -160 2850 -150 {lab=x4}
+N 2850 -150 2850 -140 {lab=x4}
+N 2850 -110 2910 -110 {lab=vss}
+N 2850 -80 2850 -60 {lab=vss}
+N 2850 80 2850 60 {lab=vdd}
+N 2850 110 2910 110 {lab=vdd}
+N 2850 140 2850 150 {lab=y4}
+N 2850 150 2850 160 {lab=y4}
+N 2850 190 2910 190 {lab=vss}
+N 2850 220 2850 240 {lab=vss}
+N 2850 -150 2980 -150 {lab=x4}
+N 2980 -150 3000 -150 {lab=x4}
+N 2850 150 2980 150 {lab=y4}
+N 2980 150 3000 150 {lab=y4}
+N 3000 -340 3000 -310 {lab=outp}
+N 3000 -250 3000 -150 {lab=x4}
+N 3000 -150 3000 -30 {lab=x4}
+N 3000 0 3060 0 {lab=vss}
+N 3000 30 3000 150 {lab=y4}
+N 3000 150 3000 250 {lab=y4}
+N 3000 310 3000 340 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2610 10 0 0 {name=MIN4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2610 -90 0 0 {name=MIP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -280 0 0 {name=CA4 model=cap_cmim w=1.4u l=1.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 280 2 0 {name=CB4 model=cap_cmim w=1.4u l=1.4u m=16 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 0 0 0 {name=MS4 w=1u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2830 -110 0 0 {name=MDX4 w=0.15u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2830 190 0 0 {name=MDY4 w=0.15u l=0.13u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2830 -190 0 0 {name=MUX4 w=0.15u l=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2830 110 0 0 {name=MUY4 w=0.15u l=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 2700 -40 0 0 {name=l_on4 sig_type=std_logic lab=on4}
+C {lab_wire.sym} 2980 -150 0 0 {name=l_x4 sig_type=std_logic lab=x4}
+C {lab_wire.sym} 2980 150 0 0 {name=l_y4 sig_type=std_logic lab=y4}
+C {lab_pin.sym} 2630 -140 0 0 {name=l_MIP4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2690 -90 0 1 {name=l_MIP4_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2690 10 0 1 {name=l_MIN4_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2630 60 0 0 {name=l_MIN4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 -240 0 0 {name=l_MUX4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 -190 0 1 {name=l_MUX4_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 -110 0 1 {name=l_MDX4_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 -60 0 0 {name=l_MDX4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 60 0 0 {name=l_MUY4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 110 0 1 {name=l_MUY4_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2910 190 0 1 {name=l_MDY4_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 240 0 0 {name=l_MDY4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3060 0 0 1 {name=l_MS4_b sig_type=std_logic lab=vss}
