@@ -11,10 +11,17 @@ vtune change during one transient, as the calibration changes them; each setting
 window whose first part lets the amplitude settle and whose rest is measured from the rising
 zero crossings of v(outp)-v(outn) (trap, max step 5 ps, more than 50 steps a cycle).
 
-Deck 1: every coarse band at vtune 0.3, 0.6 and 0.9 V (fine 8). Deck 2: at the band whose
-0.6 V frequency is nearest 3.645 GHz, vtune 0.5 and 0.7 V (gain), all 16 fine codes at 0.6 V, then fine
-8 at 0.6 V with the VCO's supply (the bench's vddv) 20 mV above and then 20 mV below vdd: the supply
-pushing, printed as pushing_mhz_per_v (a figure, not a row).
+Deck 1: every coarse band at vtune 0.3, 0.6 and 0.9 V (fine at its middle code, 16), the first and
+last bands also at 0.35 and 0.85 V (VT_RANGE, the pump's compliance limits: the range rows fmin_ghz and
+fmax_ghz are the lowest and highest of those four points; the band table's figures, overlap, coarse step
+and span, are read at 0.3, 0.6 and 0.9 V). Deck 2: at the band whose 0.6 V frequency is nearest
+3.645 GHz, vtune 0.5 and 0.7 V (gain), all 32 fine codes in turn at 0.6 V (a window after a carry, a
+change of four units or more, settles for blocks.FINE_CARRY_WINDOW: notes/vco-fine-carry-settling.md),
+then fine 16 at 0.6 V with the VCO's supply (the bench's vddv) 20 mV above and then 20 mV below vdd: the
+supply pushing, printed as pushing_mhz_per_v (a figure, not a row). The fine bank must rise with the code
+at every step (the bench fails naming the band, corner, temperature and codes where it does not);
+fine_unit_max_pct is its largest step, and fine_span_down_pct and fine_span_up_pct (figures, not rows)
+its span from the middle code down to code 0 and up to code 31, as shares of the middle code's frequency.
 The decks run one after the other, one ngspice process at a time, each after its start run (its
 operating point is the Newton solution from the start run's state: model/blocks.py run_started). Any
 failed run or measurement, a singular matrix or an operating point fallback to gmin or source
@@ -23,7 +30,7 @@ stepping ends the bench with a non-zero exit and no figures.
     python3 benches/vco.py --stress --corner fast --temp 105 --dir RUNDIR   design use only
 
 The stress mode measures the devices' voltages instead (no rows): one deck with the tail from the
-bias cell itself (pd low), as in the loop, on bands 31, 16 and 0, fine codes 15 and 0 and vtune 0.1,
+bias cell itself (pd low), as in the loop, on bands 31, 16 and 0, fine codes 31 and 0 and vtune 0.1,
 0.3, 0.6, 0.9 and 1.1 V (the whole range the pump can take it to), each window settling longer than the
 bench's (STRESS_*_WINDOW, so that the figures are the settled ones after a band change of up to 31 codes), saving
 every node of every kit device (tools/vco_stress.py lists them from the
@@ -34,7 +41,10 @@ parts, with the device and setting; RUNDIR/vco_swing.csv gives the tank's swing 
 Run times (transistors, schematic): a whole run (both decks and their start runs) 4.2 to 11.8 min in the
 clean-clone CI run of commit a9a3f47 (nine runs sharing the 8 cores with the other benches, under nice);
 the stress deck 106 to 156 s (30 windows, 191 ns; `python3 benches/vco.py --stress --corner C --temp T
---dir DIR` at commit 6d6a885, seven runs side by side).
+--dir DIR` at commit 6d6a885, seven runs side by side). With the 5-bit fine bank (deck 2: 32 codes,
+8 of them carry windows): a whole run 230 to 289 s, deck 1 142 to 189 s (380 ns) and deck 2 76 to 100 s
+(225 ns), every corner at -40 and 105 C and typical at 27 C, two runs at a time beside other runs,
+under nice; the stress deck 95.5 s at fast, 105 C (30 windows).
 """
 import argparse
 import os
@@ -49,8 +59,14 @@ import vco_measure as vm  # noqa: E402
 import vco_stress as vs  # noqa: E402
 import blocks  # noqa: E402
 
+# the band table (overlap, coarse step, span): every band at VT_LOW, VT_MID and VT_HIGH
 VT_LOW, VT_MID, VT_HIGH = 0.3, 0.6, 0.9
-FINE_MID = 8
+# the range rows (fmin_ghz, fmax_ghz): the lowest and highest bands at the pump's compliance limits, the
+# ends of the output range over which the pump's up and down currents are held to match (the pump_match
+# row's 0.35 and 0.85 V; benches/pump_dc.py VOLTS)
+VT_RANGE = (0.35, 0.85)
+# the fine bank (xschem/cbank_fine.sch): its bits, codes and middle code, as the model has them
+FINE_BITS, N_FINE, FINE_MID = blocks.FINE_BITS, blocks.N_FINE, blocks.FINE_MID
 TARGET = 3.645e9
 START = 4e-9           # start-up before the first window
 # Windows (length, settle): a unit of a bank that turns off lets its plates rise to vdd through
@@ -70,6 +86,11 @@ EDGE = 30e-12          # band and fine bit edges
 # ("Timestep too small ... trouble with node vt#branch"), as a 0.6 V step had stopped the stress deck
 VT_SLEW = 1e9
 CELLS = ("coil", "vco_core", "varactor", "cbank_coarse", "cbank_fine", "buf")
+BAND_BITS = 5
+# the VCO as the decks place it: band bits b4..b0 and fine bits f4..f0, most significant first, as the
+# ports of spice/vco.spice's vco (check_ports)
+TOP = ("xvco outp outn vtune " + " ".join(f"b{k}" for k in reversed(range(BAND_BITS))) + " "
+       + " ".join(f"f{k}" for k in reversed(range(FINE_BITS))) + " vbtail vdd 0 vco")
 # Operating points: each deck runs after its start run (model/blocks.py run_started: the circuit
 # switched on from 0 V, its node voltages the Newton iteration's start); an error word, a singular
 # matrix or a gmin or source stepping fallback fails the run (without the start, the bands deck's
@@ -113,7 +134,7 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
     dv = [s[5] if len(s) > 5 else 0.0 for s in settings]
     vddv = f"vddv vdd 0 {pwl(steps([vdd + d for d in dv], starts, EDGE))}" if any(dv) else "vddv vdd 0 {vdd}"
     bits = {}
-    for name, width, index in (("b", 5, 0), ("f", 4, 1)):
+    for name, width, index in (("b", BAND_BITS, 0), ("f", FINE_BITS, 1)):
         for k in range(width):
             bits[f"{name}{k}"] = steps([vdd if (s[index] >> k) & 1 else 0.0 for s in settings], starts, EDGE)
     vt = steps([s[2] for s in settings], starts, vt_edge, slew=VT_SLEW)
@@ -124,7 +145,7 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
              "ib vddb vbtail 100u", "xdiode vbtail vbtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1",
              f"vt vtune 0 {pwl(vt)}"]
     lines += [f"v{name} {name} 0 {pwl(points)}" for name, points in bits.items()]
-    lines += ["xvco outp outn vtune b4 b3 b2 b1 b0 f3 f2 f1 f0 vbtail vdd 0 vco",
+    lines += [TOP,
               "* load: the output buffer, its outputs loaded by about 20 fF each (divider input, clock pin)",
               "xbuf outp outn 0 clk clkb vddbuf 0 buf", "vddbuf vddbuf 0 {vdd}",
               "xlc clk 0 cap_cmim w=3.6u l=3.6u", "xlcb clkb 0 cap_cmim w=3.6u l=3.6u",
@@ -141,7 +162,7 @@ def deck(header, netlist, settings, vdd, vt_edge=50e-12):
 # the highest and lowest bands and a middle one (the swing differs from band to band, and the banks'
 # off plates differ), both ends of the fine bank
 STRESS_BANDS = (31, 16, 0)
-STRESS_FINE = (15, 0)
+STRESS_FINE = (N_FINE - 1, 0)
 # 0.1 to 1.1 V, the whole range the pump can take vtune to while the loop acquires, in order, so that
 # each step is short; vtune moves at 0.6 V/ns (a 0.6 V step in 50 ps once stopped a run at the fast
 # corner cold with "timestep too small" at the step's end)
@@ -153,7 +174,6 @@ STRESS_VT_EDGE = 0.5e-9
 STRESS_BAND_WINDOW = (10.0e-9, 8.0e-9)
 STRESS_FINE_WINDOW = (7.0e-9, 5.0e-9)
 STRESS_TUNE_WINDOW = (5.0e-9, 3.0e-9)
-TOP = "xvco outp outn vtune b4 b3 b2 b1 b0 f3 f2 f1 f0 vbtail vdd 0 vco"
 
 
 def stress_settings(bands=STRESS_BANDS, fines=STRESS_FINE, vtunes=STRESS_VTUNE):
@@ -268,6 +288,56 @@ def windows(wave, settings):
     return out
 
 
+def check_ports():
+    """The decks' TOP line must match spice/vco.spice's vco: band[4..0] and fine[4..0] in that order."""
+    ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
+    try:
+        widths = (blocks.bus_width(ports, "band"), blocks.bus_width(ports, "fine"))
+    except blocks.BlockError as err:
+        fail(str(err))
+    want = ["outp", "outn", "vtune", *(f"band[{k}]" for k in reversed(range(BAND_BITS))),
+            *(f"fine[{k}]" for k in reversed(range(FINE_BITS))), "vbtail", "vdd", "vss"]
+    if widths != (BAND_BITS, FINE_BITS) or ports != want:
+        fail(f"spice/vco.spice's vco has ports {' '.join(ports)}; the bench drives {' '.join(want)}")
+
+
+def band_settings(codes):
+    """Deck 1: every band in CODES at VT_LOW (after the band change), VT_MID and VT_HIGH; the first and last
+    bands also at VT_RANGE's two ends, in ascending vtune (fine at FINE_MID)."""
+    out = []
+    for b in codes:
+        vts = sorted({VT_LOW, VT_MID, VT_HIGH, *(VT_RANGE if b in (codes[0], codes[-1]) else ())})
+        out += [(b, FINE_MID, v) + (BAND_WINDOW if i == 0 else TUNE_WINDOW) for i, v in enumerate(vts)]
+    return out
+
+
+def fine_settings(best):
+    """Deck 2 on band BEST: fine at FINE_MID at 0.5 and 0.7 V (gain), every fine code 0..N_FINE-1 at VT_MID,
+    then FINE_MID with the supply PUSH_DV above and below; a window after a carry (16 -> 0, 3 -> 4, ...,
+    31 -> 16: blocks.fine_settled) settles for blocks.FINE_CARRY_WINDOW."""
+    s2 = [(best, FINE_MID, 0.5) + TUNE_WINDOW, (best, FINE_MID, 0.7) + TUNE_WINDOW]
+    s2 += [(best, c, VT_MID) + FINE_WINDOW for c in range(N_FINE)]
+    s2 += [(best, FINE_MID, VT_MID) + PUSH_WINDOW + (PUSH_DV,), (best, FINE_MID, VT_MID) + PUSH_WINDOW + (-PUSH_DV,)]
+    return blocks.fine_settled(s2)
+
+
+def range_ends(f, codes):
+    """((fmin, band, vtune), (fmax, band, vtune)) over the first and last bands at VT_RANGE's ends, from
+    {(band, vtune): frequency}."""
+    points = [(f[(b, v)], b, v) for b in (codes[0], codes[-1]) for v in VT_RANGE]
+    return min(points), max(points)
+
+
+def where(args, header):
+    """'corner C, T C' of this run: signoff's corner, or --corner; the header's temperature."""
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    try:
+        temp = f"{blocks.header_temp(Path(header).read_text()):g} C"
+    except (OSError, blocks.BlockError) as err:
+        temp = f"unknown temperature ({err})"
+    return f"corner {corner}, {temp}"
+
+
 def setup(args):
     """Header, netlist, run folder and environment: signoff's, or made here with tools/sim.py."""
     env = dict(os.environ)
@@ -317,8 +387,8 @@ def main():
         codes = [int(x) for x in args.bands.split(",")]
 
     try:
-        s1 = [(b, FINE_MID, v) + (BAND_WINDOW if v == VT_LOW else TUNE_WINDOW)
-              for b in codes for v in (VT_LOW, VT_MID, VT_HIGH)]
+        check_ports()
+        s1 = band_settings(codes)
         stop1 = timeline(s1)[1]
         wave1, sec1 = run(rundir, "vco_bands", deck(header, netlist, s1, vdd), env)
         w1 = windows(wave1, s1)
@@ -328,17 +398,22 @@ def main():
         f_high = [f[(b, VT_HIGH)] for b in codes]
         figures = vm.band_figures(f_low, f_mid, f_high)
         best = codes[vm.nearest(f_mid, TARGET)]
+        ends = range_ends(f, codes)
 
-        s2 = [(best, FINE_MID, 0.5) + TUNE_WINDOW, (best, FINE_MID, 0.7) + TUNE_WINDOW]
-        s2 += [(best, c, VT_MID) + FINE_WINDOW for c in range(16)]
-        s2 += [(best, FINE_MID, VT_MID) + PUSH_WINDOW + (PUSH_DV,), (best, FINE_MID, VT_MID) + PUSH_WINDOW + (-PUSH_DV,)]
+        s2 = fine_settings(best)
         stop2 = timeline(s2)[1]
         wave2, sec2 = run(rundir, "vco_fine", deck(header, netlist, s2, vdd), env)
         w2 = windows(wave2, s2)
         kvco = vm.gain_mhz_per_v(w2[0]["f"], w2[1]["f"], 0.5, 0.7)
-        fine = [w["f"] for w in w2[2:18]]
-        pushing = vm.gain_mhz_per_v(w2[19]["f"], w2[18]["f"], vdd - PUSH_DV, vdd + PUSH_DV)
+        fine = [w["f"] for w in w2[2:2 + N_FINE]]
+        pushing = vm.gain_mhz_per_v(w2[3 + N_FINE]["f"], w2[2 + N_FINE]["f"], vdd - PUSH_DV, vdd + PUSH_DV)
+        bad = vm.fine_not_rising(fine)
+        if bad:
+            fail(f"fine bank not monotonic on band {best} at {VT_MID:g} V, {where(args, header)}: "
+                 + ", ".join(f"code {k} {fine[k] / 1e9:.6f} GHz -> code {k + 1} {fine[k + 1] / 1e9:.6f} GHz"
+                             for k in bad))
         fine_unit = vm.fine_unit_max_pct(fine)
+        span_down, span_up = vm.fine_span_pct(fine, FINE_MID)
         itail = w2[FINE_MID + 2]["isup"] * 1e3
     except vm.MeasureError as err:
         fail(str(err))
@@ -354,11 +429,18 @@ def main():
         for key, value in figures.items():
             out.write(f"# {key} {value}\n")
 
-    print(f"fmin_ghz = {min(f_low[0], f_low[-1], f_high[0], f_high[-1]) / 1e9:.5f}")
-    print(f"fmax_ghz = {max(f_low[0], f_low[-1], f_high[0], f_high[-1]) / 1e9:.5f}")
+    (lo_f, lo_band, lo_vt), (hi_f, hi_band, hi_vt) = ends
+    print(f"# fmin_ghz at band {lo_band}, vtune {lo_vt:g} V, fine {FINE_MID}; fmax_ghz at band {hi_band}, "
+          f"vtune {hi_vt:g} V, fine {FINE_MID}")
+    print(f"fmin_ghz = {lo_f / 1e9:.5f}")
+    print(f"fmax_ghz = {hi_f / 1e9:.5f}")
     print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
     print(f"coarse_step_max_pct = {figures['coarse_step_max_pct']:.4f}")
     print(f"fine_unit_max_pct = {fine_unit:.4f}")
+    print(f"# fine bank on band {best} at {VT_MID:g} V: codes 0..{N_FINE - 1} rise monotonically; span from code "
+          f"{FINE_MID}: down to code 0 and up to code {N_FINE - 1}")
+    print(f"fine_span_down_pct = {span_down:.4f}")
+    print(f"fine_span_up_pct = {span_up:.4f}")
     print(f"coarse_span_pct = {figures['coarse_span_pct']:.3f}")
     print(f"kvco_mhz_per_v = {kvco:.2f}")
     print(f"itail_ma = {itail:.3f}")

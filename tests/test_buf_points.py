@@ -92,3 +92,13 @@ def test_main_prints_table(tmp_path, capsys):
 def test_main_bad_argument_fails(tmp_path):
     with pytest.raises(SystemExit):
         bp.main(["buf_points", "slow=nothing"])
+
+
+def test_the_range_rows_points_are_not_used(tmp_path):
+    # the vco bench's first and last bands also hold 0.35 and 0.85 V points: a parabola through the three
+    # points of 0.3, 0.6 and 0.9 V, not a fit through all five (the extra points here lie off that curve)
+    extra = ("bands,0,16,0.35,3.9,4.0,0.8,1.6,0.8,1.2\n"
+             "bands,0,16,0.85,3.1,4.0,0.8,1.6,0.8,1.2\n")
+    bands = bp.read_bands(table(tmp_path, {0: line(3.45, 0.1)}, extra=extra))
+    assert sorted(bands[0]) == [0.3, 0.6, 0.9]
+    assert bp.pick(bands, 3.51) == (0, 0.6)

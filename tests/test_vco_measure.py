@@ -131,3 +131,32 @@ def test_load_wave_missing_and_garbled(tmp_path):
     good.write_text("0 -1 1e-3\n1e-12 1 2e-3\n2e-12 3 3e-3\n")
     t, v, i = vm.load_wave(good, columns=3)
     assert v[1] == 1 and i[2] == 3e-3
+
+
+def test_fine_monotonicity_names_the_steps_that_do_not_rise():
+    f = 3.6e9 + 1.3e6 * np.arange(32)
+    assert vm.fine_not_rising(f) == []
+    bad = f.copy()
+    bad[17] = bad[16] - 1e5                       # code 16 -> 17 falls, 17 -> 18 rises again
+    bad[25] = bad[24]                             # a flat step is not a rise either
+    assert vm.fine_not_rising(bad) == [16, 24]
+    assert vm.fine_not_rising(f[::-1]) == list(range(31))     # a falling bank: every step
+    with pytest.raises(vm.MeasureError):
+        vm.fine_not_rising([3.6e9])
+    with pytest.raises(vm.MeasureError):
+        vm.fine_not_rising([3.6e9, float("nan")])
+
+
+def test_fine_span_known_answer_in_both_directions():
+    # 16 steps of 1.0 MHz below the middle code 16 and 15 of 1.2 MHz above it
+    f = np.array([3.6e9 + 1.0e6 * k for k in range(17)] + [3.616e9 + 1.2e6 * k for k in range(1, 16)])
+    down, up = vm.fine_span_pct(f, 16)
+    assert down == pytest.approx(16e6 / 3.616e9 * 100) and up == pytest.approx(18e6 / 3.616e9 * 100)
+    assert down != pytest.approx(up)              # not one span mirrored
+    d2, u2 = vm.fine_span_pct(f[::-1], 15)        # a falling bank gives negative spans
+    assert d2 == pytest.approx(-18e6 / 3.616e9 * 100) and u2 == pytest.approx(-16e6 / 3.616e9 * 100)
+    for mid in (0, 31, 16.0, 40):
+        with pytest.raises(vm.MeasureError):
+            vm.fine_span_pct(f, mid)
+    with pytest.raises(vm.MeasureError):
+        vm.fine_span_pct(f[:1], 0)

@@ -5,7 +5,8 @@
 For each end of the specification's output range (3.51 and 3.69 GHz) and each table given, it picks
 the coarse band whose tuning curve reaches that frequency nearest mid-rail (0.6 V) and the vtune at
 which it does. Each band's curve is the parabola through its three points of the table's "bands"
-deck (vtune 0.3, 0.6 and 0.9 V at fine code 8), solved for the frequency inside 0.3 to 0.9 V.
+deck (vtune 0.3, 0.6 and 0.9 V, fine at its middle code), solved for the frequency inside 0.3 to 0.9 V;
+the deck's other points (the first and last bands at the range rows' 0.35 and 0.85 V) are not used.
 It prints the ENDS table that benches/buf.py holds, as a Python literal, with the files it read.
 A missing file, a line that does not parse, a band without its three points or an end that no band
 reaches ends it with an error.
@@ -45,9 +46,9 @@ def read_bands(path):
     if not bands:
         raise PointError(f"{path}: no bands deck")
     for band, points in bands.items():
-        if sorted(points) != list(VTUNES):
-            raise PointError(f"{path}: band {band} has vtune points {sorted(points)}, not {list(VTUNES)}")
-    return bands
+        if not set(VTUNES) <= set(points):
+            raise PointError(f"{path}: band {band} has vtune points {sorted(points)}, not all of {list(VTUNES)}")
+    return {band: {v: points[v] for v in VTUNES} for band, points in bands.items()}
 
 
 def reach(points, target):

@@ -3,7 +3,7 @@
     python3 tools/plot_tuning.py VCO_TABLE.csv OUT.png [TITLE]
 
 Reads the table that benches/vco.py writes in its run folder (columns deck, band, fine, vtune, f_ghz,
-...; the rows of deck 'bands' are the coarse bands at fine code 8) and draws one line a band, with
+...; the rows of deck 'bands' are the coarse bands at the fine bank's middle code) and draws one line a band, with
 the specification's output range (3.51 to 3.69 GHz) shaded. A missing file, a missing column or a
 band with fewer than two points ends the script with an error and no plot.
 """

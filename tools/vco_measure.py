@@ -113,6 +113,23 @@ def fine_unit_max_pct(f_fine):
     return float(np.max(np.abs(np.diff(f)) / ((f[1:] + f[:-1]) / 2)) * 100)
 
 
+def fine_not_rising(f_fine):
+    """The codes k (listed by code from 0) at which the fine bank does not rise to code k + 1: the steps that
+    break its monotonicity (a higher fine code must be a higher frequency). Empty for a rising bank."""
+    f = _checked(f_fine, "f_fine")
+    return [int(k) for k in np.nonzero(np.diff(f) <= 0)[0]]
+
+
+def fine_span_pct(f_fine, mid):
+    """(down, up): the fine bank's span below and above code MID, (f[mid] - f[0]) / f[mid] and
+    (f[-1] - f[mid]) / f[mid] in %, for frequencies listed by code from 0 (signed: a bank that falls
+    gives negative spans)."""
+    f = _checked(f_fine, "f_fine")
+    if not (isinstance(mid, int) and 0 < mid < f.size - 1):
+        raise MeasureError(f"middle code {mid!r} is not inside codes 0..{f.size - 1}")
+    return float((f[mid] - f[0]) / f[mid] * 100), float((f[-1] - f[mid]) / f[mid] * 100)
+
+
 def gain_mhz_per_v(f_a, f_b, v_a, v_b):
     """Oscillator gain from two frequencies at two tuning voltages (signed: MHz per volt)."""
     for x in (f_a, f_b, v_a, v_b):
