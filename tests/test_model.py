@@ -92,11 +92,11 @@ def test_frequency_error_gives_the_right_phase_ramp():
     eps. The output's time error ramps as t (1 - f / f_ideal) (negative: early), and the detector's
     error (fb minus ref) falls by Tref * eps... per cycle: -N/f spacing against Tref."""
     p = pm.Params(synthetic(kvco=100e6))
-    f = float(p.vco.freq(21, 8, 0.6, 27.0))
+    f = float(p.vco.freq(21, 16, 0.6, 27.0))
     assert f == pytest.approx(3.645e9, rel=1e-9)
     nint = 24
     m = pm.LoopModel(p, nint=nint, frac=0, vtune0=0.6, first_ref_s=1e-9)
-    m.set_codes(21, 8, 3, 1, 0)
+    m.set_codes(21, 16, 3, 1, 0)
     r = m.run(300, record_fb=400)
     f_ideal = nint * FREF
     eps = f / f_ideal - 1                         # +1.25 %
@@ -112,9 +112,9 @@ def test_frequency_error_gives_the_right_phase_ramp():
 
 def test_divider_periods_follow_the_modulator():
     p = pm.Params(synthetic(kvco=100e6))
-    f = float(p.vco.freq(21, 8, 0.6, 27.0))
+    f = float(p.vco.freq(21, 16, 0.6, 27.0))
     m = pm.LoopModel(p, nint=24, frac=314573, vtune0=0.6)
-    m.set_codes(21, 8, 3, 1, 0)
+    m.set_codes(21, 16, 3, 1, 0)
     r = m.run(400, record_fb=500)
     periods = np.diff(np.concatenate([[0.0], r["fb_times_s"]])) * f
     expect = mash.divide_ratios(24, 314573, 20, periods.size)
@@ -188,7 +188,7 @@ def test_the_knot_gains_are_the_splines_inside_and_three_point_at_the_ends():
     p = pm.Params(dict(flat_params(), vco=dict(flat_params()["vco"],
                                               f_hz=[[[x * 1.0042 ** (b - 21) for x in g] for b in range(32)]])))
     v, f2 = p.vco.curve(21, 8, 27.0, n=20001)
-    assert np.all(np.diff(f2) >= 0) and np.array_equal(p.vco.freq(21, 8, vt, 27.0), g)
+    assert np.all(np.diff(f2) >= 0) and np.array_equal(p.vco.freq(21, 16, vt, 27.0), g)
 
 
 def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
@@ -199,11 +199,11 @@ def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
     assert np.min(np.diff(np.polynomial.polynomial.polyval(grid, cubic))) < 0
     p = pm.Params(flat_params())
     # through every point (band 21 is FLAT_F itself)
-    assert np.array_equal(p.vco.freq(21, 8, np.array(FLAT_VT), 27.0), np.array(FLAT_F))
+    assert np.array_equal(p.vco.freq(21, 16, np.array(FLAT_VT), 27.0), np.array(FLAT_F))
     # rising everywhere, inside the measured range and on the end tangents beyond it
     v, f = p.vco.curve(21, 8, 27.0, n=20001)
     assert np.all(np.diff(f) > 0)
-    assert np.all(np.diff(p.vco.freq(21, 8, np.linspace(0.0, 1.2, 1201), 27.0)) > 0)
+    assert np.all(np.diff(p.vco.freq(21, 16, np.linspace(0.0, 1.2, 1201), 27.0)) > 0)
     # the gain at each knot: the not-a-knot spline's inside (scipy's), the three-point rule at the ends
     from scipy.interpolate import CubicSpline
     want = CubicSpline(FLAT_VT, FLAT_F, bc_type="not-a-knot")(FLAT_VT, 1)
@@ -215,8 +215,8 @@ def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
     # the interior knot 0.45 V: 67.2 MHz/V, inside Hyman's 3 x 34.7 MHz/V, not PCHIP's 50.6 MHz/V
     assert got[1] == pytest.approx(67.1666667e6, rel=1e-6)
     # on the end tangents outside the measured range
-    assert float(p.vco.freq(21, 8, 0.2, 27.0)) == pytest.approx(FLAT_F[0] - 0.1 * want[0], rel=1e-13)
-    assert float(p.vco.freq(21, 8, 1.0, 27.0)) == pytest.approx(FLAT_F[-1] + 0.1 * want[-1], rel=1e-13)
+    assert float(p.vco.freq(21, 16, 0.2, 27.0)) == pytest.approx(FLAT_F[0] - 0.1 * want[0], rel=1e-13)
+    assert float(p.vco.freq(21, 16, 1.0, 27.0)) == pytest.approx(FLAT_F[-1] + 0.1 * want[-1], rel=1e-13)
     assert p.vco.gain(21, 0.1, 27.0) == pytest.approx(want[0], rel=1e-9)
     # between the knots: the cubic Hermite segments with those gains (scipy's CubicHermiteSpline),
     # which the numba core evaluates too (_fcurve)
@@ -224,7 +224,7 @@ def test_a_flat_then_steep_curve_is_interpolated_monotone_through_its_points():
     herm = CubicHermiteSpline(FLAT_VT, FLAT_F, want)
     x = np.array([0.31, 0.4, 0.52, 0.66, 0.83, 0.899])
     ref = herm(x)
-    assert np.allclose(p.vco.freq(21, 8, x, 27.0), ref, rtol=1e-14, atol=0)
+    assert np.allclose(p.vco.freq(21, 16, x, 27.0), ref, rtol=1e-14, atol=0)
     c = p.vco.coef_at(21, 27.0)
     assert np.allclose([pm._fcurve(c, p.vco.vt, float(xx)) for xx in x], ref, rtol=1e-14, atol=0)
     assert np.allclose([pm._dfcurve(c, p.vco.vt, float(xx)) for xx in x], herm(x, 1),
@@ -354,7 +354,7 @@ def test_small_phase_step_follows_the_linear_loop():
     p = pm.Params(params)
     pre = pm.pick_preset(p, nint)
     band, v0 = pre["band"], pre["vtune"]
-    r = pm.phase_step(p, band, 8, 3, v0, step_s=tau, t_stop=4e-6, nint=nint, frac=0)
+    r = pm.phase_step(p, band, 16, 3, v0, step_s=tau, t_stop=4e-6, nint=nint, frac=0)
     # linear loop: x' = A x + B i, i = Icp fref (TE - tau) [fb later than ref: UP on longer], TE' = -K (v3 - v0)/f,
     # the filter as the loop loads it at v0 (the run's loads)
     f = p.filter_at(v0)
@@ -423,15 +423,15 @@ def test_phase_step_start_and_preset_pick():
     params = synthetic()
     pre = pm.pick_preset(params, 24 + 314573 / 2**20)
     assert pre["band"] == 21 and 0.55 < pre["vtune"] < 0.59
-    f = float(pm.Params(params).vco.freq(21, 8, pre["vtune"], 27.0))
+    f = float(pm.Params(params).vco.freq(21, 16, pre["vtune"], 27.0))
     assert f == pytest.approx((24 + 314573 / 2**20) * FREF, rel=1e-9)
     # nearest the window's middle: at -40 C (0.27% higher) a lower band takes over
     cold = pm.pick_preset(params, 24.3, temp_c=-40.0)
     assert cold["band"] < 21
     p = pm.Params(params)
-    dist = {b: abs(v - 0.6) for b in range(32) if (v := p.vco.vtune_for(b, 8, 24.3 * FREF, -40.0)) is not None}
+    dist = {b: abs(v - 0.6) for b in range(32) if (v := p.vco.vtune_for(b, 16, 24.3 * FREF, -40.0)) is not None}
     assert len(dist) >= 2 and cold["band"] == min(dist, key=dist.get)
-    r = pm.phase_step(params, pre["band"], 8, 3, pre["vtune"], step_s=1.07e-9, t_stop=1.0e-6)
+    r = pm.phase_step(params, pre["band"], 16, 3, pre["vtune"], step_s=1.07e-9, t_stop=1.0e-6)
     assert r["phase_error_s"][0] == pytest.approx(-1.07e-9, abs=1e-13)   # fb leads by the step
     assert r["te_s"][-1] > 0.5e-9            # the output moves later, toward the reference
     with pytest.raises(ValueError):
@@ -475,9 +475,12 @@ def test_garbled_params_raise(name, mutate):
 def test_bad_codes_raise():
     m = pm.LoopModel(synthetic())
     with pytest.raises(ValueError):
-        m.set_codes(40, 8, 3, 0, 0)
+        m.set_codes(40, 16, 3, 0, 0)
     with pytest.raises(ValueError):
-        m.set_codes(21, 8, 17, 0, 0)
+        m.set_codes(21, 16, 17, 0, 0)
+    with pytest.raises(ValueError):
+        m.set_codes(21, 32, 3, 0, 0)                     # the fine bank's codes are 0..31
+    m.set_codes(21, 31, 3, 0, 0)
 
 
 def test_unmeasured_bands_follow_one_over_f_squared():
@@ -499,7 +502,7 @@ def test_unmeasured_bands_follow_one_over_f_squared():
 def test_phase_step_with_the_reference_before_the_first_fb_edge():
     params = synthetic()
     pre = pm.pick_preset(params, 24 + 314573 / 2**20)
-    runs = {s: pm.phase_step(params, pre["band"], 8, 3, pre["vtune"], step_s=s, t_stop=1.6e-6)
+    runs = {s: pm.phase_step(params, pre["band"], 16, 3, pre["vtune"], step_s=s, t_stop=1.6e-6)
             for s in (-100e-12, -50e-12, -1e-12, 1e-12)}
     final = {s: float(np.mean(r["te_s"][r["ref_time_s"] > 1.3e-6])) for s, r in runs.items()}
     # continuous through zero: a reference 1 ps before or after the fb edge gives the same response
@@ -522,7 +525,7 @@ def test_up_pulse_before_the_first_fb_edge_charges_the_filter():
     charge = {}
     for s in (-40e-12, -80e-12):
         m = pm.LoopModel(params, 24, 314573, 20, vtune0=v0, first_ref_s=s)
-        m.set_codes(21, 8, 3, 0, 0)
+        m.set_codes(21, 16, 3, 0, 0)
         x0 = m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]].copy()
         m.run(0)                                        # applies the pulse before t = 0 and stops
         x = m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]]
@@ -545,8 +548,8 @@ def test_model_starts_from_three_filter_node_voltages():
     # a pump node drawn 0.4 V low at the start moves the output later than a clean start does
     pre = pm.pick_preset(params, 24 + 314573 / 2**20)
     v = pre["vtune"]
-    clean = pm.phase_step(params, pre["band"], 8, 3, v, step_s=-65e-12, t_stop=0.3e-6)
-    drawn = pm.phase_step(params, pre["band"], 8, 3, (v - 0.4, v, v), step_s=-65e-12, t_stop=0.3e-6)
+    clean = pm.phase_step(params, pre["band"], 16, 3, v, step_s=-65e-12, t_stop=0.3e-6)
+    drawn = pm.phase_step(params, pre["band"], 16, 3, (v - 0.4, v, v), step_s=-65e-12, t_stop=0.3e-6)
     k = np.searchsorted(clean["ref_time_s"], 60e-9)
     assert drawn["te_s"][k] > clean["te_s"][k] + 20e-12
 
@@ -569,7 +572,7 @@ def test_matched_pump_takes_the_mean_and_removes_the_static_error():
     def settled(prm):
         p = pm.Params(prm)
         pre = pm.pick_preset(p, 24)
-        r = pm.phase_step(p, pre["band"], 8, 3, pre["vtune"], step_s=20e-12, t_stop=6e-6, nint=24, frac=0)
+        r = pm.phase_step(p, pre["band"], 16, 3, pre["vtune"], step_s=20e-12, t_stop=6e-6, nint=24, frac=0)
         return float(np.nanmean(r["phase_error_s"][-50:-1]))
     expected = 470e-12 * (1.042 - 1.004) / 1.004
     assert settled(params) == pytest.approx(expected, rel=0.03)
@@ -634,14 +637,14 @@ def test_the_time_domain_filter_holds_the_loads():
     params["filter"] = dict(zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), (10e3, 1e-12, 2e-12, 10e3, 1e-12)))
     params["loads"] = _flat_loads(0.2e-12, 0.25e-12, 0.05e-12)
     m = pm.LoopModel(params, vtune0=(1.0, 0.5, 0.6))
-    m.set_codes(21, 8, 3, 0, 1)
+    m.set_codes(21, 16, 3, 0, 1)
     m.run(300)                                             # 2 us against time constants of tens of ns
     shared = (1.2e-12 * 1.0 + 2e-12 * 0.5 + 1.3e-12 * 0.6) / 4.5e-12
     assert np.allclose(m.sf[[pm.SF_X0, pm.SF_X1, pm.SF_X2]], shared, rtol=0, atol=1e-9)
     # the cell alone would end at 0.65 V, the loads swapped at 0.671 V
     assert abs(shared - 0.65) > 0.01 and abs(shared - (1.3 * 1.0 + 2 * 0.5 + 1.2 * 0.6) / 4.5) > 0.008
     m = pm.LoopModel(params, vtune0=(0.6, 0.6, 0.7))
-    m.set_codes(21, 8, 3, 1, 0)
+    m.set_codes(21, 16, 3, 1, 0)
     r = m.run(3)
     tau3 = 10e3 * 1.3e-12
     assert m.cfg[pm.CF_TAU3] == pytest.approx(tau3, rel=1e-12, abs=0)

@@ -67,7 +67,7 @@ def test_loop_dynamics_takes_the_gain_ratio_on_the_dc_currents():
 def test_divider_headroom_known_answer():
     params = synthetic()
     p = pm.Params(params)
-    f_top = p.vco.f_max_measured() + 7 * 1.6e6
+    f_top = p.vco.f_max_measured() + 15 * 1.6e6
     params["div"]["fmax_hz"] = 1.1 * f_top
     head, top = bench.div_headroom_pct(params)
     assert top == pytest.approx(f_top) and head == pytest.approx(10.0, abs=1e-9)
@@ -82,7 +82,7 @@ def test_cold_start_locks_with_the_band_search():
     p = pm.Params(params)
     # the search keeps the highest band whose frequency at vmid is not above N f_ref
     target = (24 + 314573 / 2**20) * 150e6
-    f_mid = [float(p.vco.freq(b, 8, p.vmid, 27.0)) for b in range(32)]
+    f_mid = [float(p.vco.freq(b, 16, p.vmid, 27.0)) for b in range(32)]
     expect = max(b for b in range(32) if f_mid[b] <= target)
     assert abs(cs["band"] - expect) <= 1
     tr = cs["trace"]

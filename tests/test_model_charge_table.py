@@ -40,7 +40,7 @@ def test_a_table_of_the_models_own_pulses_gives_the_same_run_bit_for_bit():
     runs = []
     for p in (params, same):
         m = pm.LoopModel(p, 24, 314573, 20, vtune0=0.55, first_ref_s=-0.2e-9)
-        m.set_codes(21, 8, 3, 0, 0)
+        m.set_codes(21, 16, 3, 0, 0)
         runs.append(m.run(3000, record_fb=9000))
     for key in ("te_s", "vtune_v", "phase_error_s", "fb_times_s", "te_min_s", "te_max_s"):
         assert np.array_equal(runs[0][key], runs[1][key], equal_nan=True), key
@@ -183,7 +183,7 @@ def test_detector_gain_reads_the_near_and_far_slopes():
 def test_the_hold_ends_within_the_period_and_samples_te():
     params = with_table(synthetic(), lambda c, x: 3e-15 * np.ones_like(x))
     m = pm.LoopModel(params, 24, 314573, 20, vtune0=0.55, first_ref_s=-0.1e-9)
-    m.set_codes(21, 8, 3, 0, 0)
+    m.set_codes(21, 16, 3, 0, 0)
     m.run(200)
     assert m.pxs[0] > 1e300 and m.pxs[1] == 0.0            # each hold ended before its period did
     assert math.isfinite(m.te_s)

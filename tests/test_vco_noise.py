@@ -350,10 +350,12 @@ def test_plan_on_the_project_cells(tmp_path):
     netlist.write_text("".join(p.read_text() for p in cells))
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
-    plan = vn.Plan(header, netlist, 1.2, 27.0, 18, 8, 0.56, 5, 4)
+    plan = vn.Plan(header, netlist, 1.2, 27.0, 18, 16, 0.56, 5, 5)
     forced = [net for net, _ in plan.forced]
     assert forced[0] == "xcore__tail"
-    assert {"xcoarse__x0", "xcoarse__y4", "xfine__x3"} <= set(forced) and not any("__on" in n for n in forced)
+    assert {"xcoarse__x0", "xcoarse__y4", "xfine__x3", "xfine__y4"} <= set(forced) and not any("__on" in n for n in forced)
+    with pytest.raises(vn.BlockError, match="5 \\+ 4 bits"):
+        vn.Plan(header, netlist, 1.2, 27.0, 18, 8, 0.56, 5, 4)          # the former 4-bit width
     assert plan.classes["xcore.xm1"] == plan.classes["xcore.xm2"] == "vco.pair"
     assert plan.classes["xcore.xmt"] == "vco.tail"
     assert plan.classes["xvar.xmv1"] == "vco.varactor" and plan.classes["xcoarse.xms4"] == "vco.banks"
@@ -364,6 +366,7 @@ def test_plan_on_the_project_cells(tmp_path):
     # band 18 = 10010: bit 1 and bit 4 high
     deck = plan.tran_deck("t", 1e-9, 1e-12)
     assert "vb1 b1 0 1.2" in deck and "vb0 b0 0 0" in deck and "vb4 b4 0 1.2" in deck
+    assert "vf4 f4 0 1.2" in deck and "vf3 f3 0 0" in deck           # fine 16 = 10000
     flat = plan.tran_deck("t", 1e-9, 1e-12, gate_offsets={"xcore.xm1": 0.01})
     assert "vpr__xcore__xm1 xcore__pg__xm1 outn dc 0.01" in flat and "vpr__xcore__xm2 xcore__pg__xm2 outp dc 0" in flat
     assert "xcoil outp outn vdd 0 coil" in flat and "xvco " not in flat
