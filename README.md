@@ -4,7 +4,7 @@ UVULA-TICK is a 3.6 GHz fractional-N sampling-clock PLL IP for a high-speed ADC 
 at transistor level with open tools. From a 150 MHz reference it makes the ADC's sampling clock at 3.51
 to 3.69 GHz (N = 23.4 to 24.6) from 1.2 V (1.14 to 1.26 V) over -40 to 105 C, with a loop bandwidth of
 1.5 MHz within 35%. Its blocks: an NMOS cross-coupled LC oscillator tuned by a MOS varactor and switched
-cap_cmim banks (32 coarse bands, 16 fine codes), a two-flop phase-frequency detector, a charge pump whose
+cap_cmim banks (32 coarse bands, 32 fine codes), a two-flop phase-frequency detector, a charge pump whose
 charge-removal transistors clear its current-source nodes (P. Larsson, "A 2-1600-MHz CMOS Clock Recovery
 PLL with Low-Vdd Capability", IEEE JSSC, December 1999, Section V.B), a third-order rppd/cap_cmim filter,
 a divider of four TSPC 2/3 cells driven by a third-order MASH 1-1-1, a bias cell, a CML-to-CMOS output

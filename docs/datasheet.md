@@ -29,7 +29,7 @@ Analog top level `pll` (spice/pll.spice):
 | ref_in | in | 150 MHz reference, CMOS levels, driven as the reference input below |
 | clk, clkb | out | the sampling clock and its complement, CMOS (the ADC's clock pin and the divider) |
 | band[4:0] | in | coarse bank code, 0 the lowest frequency (from the logic) |
-| fine[3:0] | in | fine bank code, 8 the middle (from the logic's drift tracker) |
+| fine[4:0] | in | fine bank code, 16 the middle (from the logic's drift tracker) |
 | icp[3:0] | in | pump current (icp + 1) times the bias cell's unit current: 94.9 uA at icp 3 at typical, 27 C, and 84.9 to 155.5 uA at icp 3 over the corners and -40 to 105 C (xschem/cp.sch's text; from the logic's band-to-icp table) |
 | ratio[3:0] | in | divider N = 16 + ratio, changed in the clk_fb domain by the MASH 1-1-1 |
 | preset | in | ties the pump output to vmid (band search) |
