@@ -392,9 +392,10 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   measured on a 0.05 V grid, the spline's within 1 % (notes/model-vco-monotone-curves.md). A
   measurement that does not rise fails the bench with the band, temperature and points.
 - **Fine bank.** Every code is measured on the middle band at the corner's temperature and the model
-  takes each code's own step (1.265 to 1.383 MHz at typical, tests/cases/model_typical.json, model/
-  blocks.py's ngspice runs: the step up from the middle code is 4.7 % under the former unit from codes
-  9 and 7).
+  takes each code's own step (1.290 to 1.361 MHz at typical over the 32 codes of the 5-bit bank,
+  tests/cases/model_typical.json, model/blocks.py's ngspice runs: the step up from the middle code 16
+  is 1.7 % under the unit from codes 17 and 15; a code after a carry is read after 8 ns of settling,
+  notes/vco-fine-carry-settling.md).
 - **Detector and pump.** The model bench measures the net charge a cycle against the offset at the
   detector's pins (the pump bench's decks, 17 offsets from -1.2 to +1.2 ns, icp 3 and 4, the output at
   vmid) and the model's pulses deliver that charge (the earlier flop held on for the difference from the
