@@ -15,7 +15,11 @@ import vco  # noqa: E402
 
 
 def test_the_fine_bank_is_five_bits_with_middle_code_16():
+    import pll_model
     assert (vco.FINE_BITS, vco.N_FINE, vco.FINE_MID) == (5, 32, 16)
+    # one width for the bench, the block measurements and the model
+    assert (pll_model.FINE_BITS, pll_model.N_FINE) == (blocks.FINE_BITS, blocks.N_FINE) == (5, 32)
+    assert blocks.FINE_CODES == tuple(range(32)) and blocks.FINE_UNIT_CODES == (17, 15)
     ports = blocks.subckt_ports((ROOT / "spice/vco.spice").read_text(), "vco")
     assert blocks.bus_width(ports, "fine") == vco.FINE_BITS
     assert vco.TOP == "xvco outp outn vtune b4 b3 b2 b1 b0 f4 f3 f2 f1 f0 vbtail vdd 0 vco"
