@@ -67,7 +67,7 @@ def test_loop_dynamics_takes_the_gain_ratio_on_the_dc_currents():
 def test_divider_headroom_known_answer():
     params = synthetic()
     p = pm.Params(params)
-    f_top = p.vco.f_max_measured() + 7 * 1.6e6
+    f_top = p.vco.f_max_measured() + 15 * 1.6e6
     params["div"]["fmax_hz"] = 1.1 * f_top
     head, top = bench.div_headroom_pct(params)
     assert top == pytest.approx(f_top) and head == pytest.approx(10.0, abs=1e-9)
@@ -82,7 +82,7 @@ def test_cold_start_locks_with_the_band_search():
     p = pm.Params(params)
     # the search keeps the highest band whose frequency at vmid is not above N f_ref
     target = (24 + 314573 / 2**20) * 150e6
-    f_mid = [float(p.vco.freq(b, 8, p.vmid, 27.0)) for b in range(32)]
+    f_mid = [float(p.vco.freq(b, 16, p.vmid, 27.0)) for b in range(32)]
     expect = max(b for b in range(32) if f_mid[b] <= target)
     assert abs(cs["band"] - expect) <= 1
     tr = cs["trace"]
@@ -202,17 +202,17 @@ def test_model_bench_needs_every_temperature_end(monkeypatch, tmp_path):
 
 
 def test_div_headroom_takes_the_fine_table_s_top():
-    """f_top: the highest measured frequency plus the table's largest offset (code 15's on a rising bank,
-    code 0's on a falling one), not (15 - fine_mid) units."""
+    """f_top: the highest measured frequency plus the table's largest offset (code 31's on a rising bank,
+    code 0's on a falling one), not (31 - fine_mid) units."""
     params = synthetic()
-    steps = [1.0e6] * 7 + [2.5e6] + [1.2e6] * 7               # an uneven bank: 8.4 MHz from mid to 15
-    params["vco"]["fine_hz"] = [float(sum(steps[:k]) - sum(steps[:8])) for k in range(16)]
+    steps = [1.0e6] * 15 + [2.5e6] + [1.2e6] * 15             # an uneven bank: 18 MHz from mid (16) to 31
+    params["vco"]["fine_hz"] = [float(sum(steps[:k]) - sum(steps[:16])) for k in range(32)]
     f_max = pm.Params(params).vco.f_max_measured()
     head, top = bench.div_headroom_pct(params)
-    assert top == pytest.approx(f_max + 8.4e6, rel=1e-12)
-    assert head == pytest.approx(100 * (5.7e9 / (f_max + 8.4e6) - 1), rel=1e-12)
+    assert top == pytest.approx(f_max + 18e6, rel=1e-12)
+    assert head == pytest.approx(100 * (5.7e9 / (f_max + 18e6) - 1), rel=1e-12)
     params["vco"]["fine_hz"] = [-x for x in params["vco"]["fine_hz"]]
-    assert bench.div_headroom_pct(params)[1] == pytest.approx(f_max + 7e6 + 2.5e6, rel=1e-12)
+    assert bench.div_headroom_pct(params)[1] == pytest.approx(f_max + 15e6 + 2.5e6, rel=1e-12)
 
 
 # ------------------------------------------------------------------ both ramps and the fine bank's ends
