@@ -111,13 +111,13 @@ def test_fine_step_moves_the_output_early_by_tens_of_ps():
 
 def test_drift_run_steps_the_fine_bank_and_keeps_lock():
     """A fast ramp (-40 to 105 C in 2 ms) on curves with -70 ppm/K: the frequency falls 1%, vtune
-    rises to vthi, and the tracker steps the fine bank up, one code at a time, to its top (15), without
+    rises to vthi, and the tracker steps the fine bank up, one code at a time, to its top (31), without
     loss of lock."""
     params = synthetic(tc_ppm=-70.0)
     dr = bench.drift_run(params, ncyc=300_000)
     assert dr["lol_rises"] == 0 and dr["lock_falls"] == 0 and dr["final_lock"] == 1
-    assert dr["steps"] == 7
-    assert np.all(np.diff(dr["step_fine"]) == 1) and dr["step_fine"][0] == 9 and dr["step_fine"][-1] == 15
+    assert dr["steps"] == 15
+    assert np.all(np.diff(dr["step_fine"]) == 1) and dr["step_fine"][0] == 17 and dr["step_fine"][-1] == 31
     assert 30e-12 < dr["step_dev_s"].max() < 100e-12
     assert dr["te_dev_max_s"] >= dr["step_dev_s"].max() - 10e-12
     assert dr["temp_end"] == pytest.approx(105.0, abs=0.01)
@@ -219,7 +219,8 @@ def test_div_headroom_takes_the_fine_table_s_top():
 
 def _bank(params, span_hz=7 * 1.6e6):
     """The params' fine bank at the model's width and the logic's middle code, its steps equal and
-    the codes above the middle spanning SPAN_HZ (the synthetic 4-bit bank: 1.6 MHz a code)."""
+    the codes above the middle spanning SPAN_HZ (a bank small enough for the synthetic ramps to reach
+    both of its ends)."""
     lt = bench._twin()
     n, mid = pm.N_FINE, int(lt.new_state()[lt.IDX["fine"]])
     unit = span_hz / (n - 1 - mid)
@@ -271,7 +272,8 @@ def test_the_bench_raises_on_the_bank_s_end_after_writing_its_log(tmp_path):
         bench.model_figures(params, tmp_path, drift_cycles=300_000, spread_n=[24.3], spread_ends=False)
     log = json.loads((tmp_path / "model_log.json").read_text())
     assert len(log["drift"]) == 2 and len(log["drift_failures"]) == 2
-    assert log["figures"]["drift_time_error_ps"] > 50
+    worst = max(d["te_dev_max_s"] for d in log["drift"]) * 1e12
+    assert log["figures"]["drift_time_error_ps"] == pytest.approx(worst, rel=1e-9) and worst > 30
     trace = np.load(tmp_path / "model_drift_trace.npz")
     assert "up_fine" in trace and "down_fine" in trace and trace["down_fine"][-1] == 0
 
@@ -338,7 +340,7 @@ def test_vtune_spread_known_answer():
     sp = bench.vtune_spread(params, n_values=ns)
     assert [r["n"] for r in sp["rows"]] == ns and sp["unlocked"] == 0
     for r in sp["rows"]:
-        v = p.vco.vtune_for(r["band"], 8, r["n"] * 150e6, 27.0)
+        v = p.vco.vtune_for(r["band"], p.vco.fine_mid, r["n"] * 150e6, 27.0)
         assert r["dv"] == pytest.approx(v - 0.6, abs=1e-3)
     dv = [r["dv"] for r in sp["rows"]]
     assert sp["dv_min_v"] == min(dv) and sp["dv_max_v"] == max(dv) and sp["bands"] == sorted({r["band"] for r in sp["rows"]})
