@@ -20,8 +20,9 @@
 * 6d6a885; transistors (schematic)): drains and the varactor's gates up to 1.977 V against vss (vdd +
 * 0.72 V, fast, 105 C, band 31); an off coarse-bank switch 1.770 V drain to bulk and 1.759 V gate-drain
 * there; the varactor 1.788 V from gate to vtune at vtune 0.1 V; an off fine-bank switch 1.625 V; the
-* bank inverters 1.32 V. Rerun on the 5-bit fine bank (fine codes 31 and 0) at fast, 105 C alone: drains
-* 1.974 V, coarse switch 1.767 and 1.757 V, varactor 1.786 V, off fine-bank switch 1.624 V, inverters 1.31 V.
+* bank inverters 1.32 V. Rerun on the 5-bit fine bank (fine codes 31 and 0) at the same seven points: each
+* of these figures within 4 mV (drains 1.974 V, coarse switch 1.768 and 1.757 V, varactor 1.786 V, fine
+* switch 1.624 V at fast, 105 C; the slow corner 1.582 V; inverters 1.32 V at fast, -40 C).
 * The kit's model cards set an SOA limit of 1.6 V on each of VGS, VGD, VGB, VDS,
 * VDB and VSB (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp): the pair, the varactor
 * and the coarse bank are BEYOND it at the fast corner and at typical, 105 C (the pair and varactor to

@@ -34,7 +34,9 @@ Unit (bit k holds m=2^k copies of every device, so the weights are exact multipl
     at the fast corner and at typical, 105 C, where the tail's current and the coil's Q give the largest
     swing (0.72 V a side at fast, 105 C); MS gate-source 1.759 V there; MIN/MIP 1.32 V. CA/CB 1.91 V and CF
     1.40 V against the MIM's breakdown of at least 15 V (SG13G2 Process Specification, Section 2.12). Not
-    yet brought within the limit (notes/vco-device-voltage.md).
+    yet brought within the limit (notes/vco-device-voltage.md). Rerun with the 5-bit fine bank and CF at
+    24.45u (fine codes 31 and 0, the same seven points): each within 4 mV (1.768 and 1.757 V at fast,
+    105 C; 1.686 and 1.670 V at fast, -40 C; 1.627 and 1.607 V at typical, 105 C; CF 1.40 V).
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from band[k] to onk.
 Sizing: the LSB changes the tank by about 19 fF per side, 0.46% of frequency in the highest band
 at the typical corner, where a step is largest (a step is dC/2C and C is least there), so every

@@ -16,15 +16,14 @@ Code: higher fine code = higher frequency. fine[k]=1 switches 2^k units OFF; the
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from fine[k] to onk, the same for every bit (as in
     the coarse bank, whose bit 4 drives 16 switches of 5.3u).
   Device voltages, worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands 31,
-    16 and 0, fine codes 31 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V; `python3 benches/vco.py --stress
-    --corner fast --temp 105 --dir DIR`, transistors (schematic), on this 5-bit cell): an off unit's MS,
-    MDx/MDy drain to bulk and drain-source 1.624 V and MUx/MUy gate-drain 1.614 V at fast, 105 C (band 31,
-    fine 31, vtune 0.9 and 1.1 V), BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of
-    sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp) by 24 mV there; MIN/MIP 1.29 V; CA/CB 1.95 V against the
-    MIM's 15 V (SG13G2 Process Specification, Section 2.12). The 4-bit bank gave 1.625 and 1.615 V there,
-    1.565 V at fast, -40 C and 1.513 V at typical, 105 C (the same stress mode with fine codes 15 and 0, every
-    corner at -40 and 105 C and typical at 27 C, at commit 6d6a885); the other temperatures were not rerun
-    on the 5-bit cell.
+    16 and 0, fine codes 31 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and
+    typical at 27 C; `python3 benches/vco.py --stress --corner C --temp T --dir DIR`, transistors
+    (schematic), on this 5-bit cell): an off unit's MS, MDx/MDy drain to bulk and drain-source 1.624 V and
+    MUx/MUy gate-drain 1.614 V at fast, 105 C (band 31, fine 31, vtune 0.9 and 1.1 V), BEYOND the kit's
+    model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp) by
+    24 mV there (1.562 V at fast, -40 C, 1.512 V at typical, 105 C, 1.452 V at typical, 27 C, within);
+    MIN/MIP 1.29 V; CA/CB 1.95 V against the MIM's 15 V (SG13G2 Process Specification, Section 2.12). The
+    4-bit bank gave 1.625, 1.565 and 1.513 V at those points (fine codes 15 and 0, commit 6d6a885).
 Sizing: one unit changes the tank by about 2.5 fF per side, 0.03 to 0.06% of frequency near 3.6 GHz
 over the corners (under the 0.1% limit with margin). The unit is kept at that size: a drift step of y
 (as a fraction of frequency) gives the loop an output time error of about 0.9 y / (2 pi fc) at its
