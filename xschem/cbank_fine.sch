@@ -29,16 +29,18 @@ over the corners (under the 0.1% limit with margin). The unit is kept at that si
 (as a fraction of frequency) gives the loop an output time error of about 0.9 y / (2 pi fc) at its
 bandwidth fc (1.06 to 1.84 MHz), against the drift_time_error row's 75 ps. The drift tracker starts
 from the middle code and steps the bank as vtune leaves the window: with four bits it had 7 units above
-the middle, and in the model bench's -40 to 105 C ramps it reached code 15 at typical and fast with vtune
-then above vthi; with five bits it has 15 above and 16 below: 0.48 to 0.65% of frequency up to code
+the middle, and in the model bench's -40 to 105 C ramps (model, sign-off run of commit 5c30aae) it
+reached code 15 at typical and fast with vtune then above vthi; with five bits it has 15 above and 16 below: 0.48 to 0.65% of frequency up to code
 31 and 0.50 to 0.68% down to code 0, each step 0.030 to 0.045%, rising at every code (vco bench, the 32
 codes on the band nearest 3.645 GHz at 0.6 V, every corner at -40 and 105 C and typical at 27 C;
-0.561% up and 0.586% down at typical, 27 C; the least at fast, -40 C: 0.475 and 0.505%; `python3
+0.561% up and 0.586% down at typical, 27 C; the least at fast: 0.475% up at -40 C, 0.504% down at
+105 C; `python3
 benches/vco.py --corner C --temp T --dir DIR`, transistors (schematic)). The model bench's ramp with a
 5-bit tracker has not been run on this cell.
 At the middle code the bank holds 8 more units on and 8 more off than the 4-bit bank did at its middle
 code 8, which lowered the frequency by 0.62, 0.69 and 0.78% on bands 0, 16 and 31 (typical, 27 C,
-0.6 V); the coarse bank's fixed CF was cut by as much (cbank_coarse.sch).
+0.6 V, CF still at 24.7u; `python3 benches/vco.py --corner typical --temp 27 --bands 0,16,31 --dir DIR`,
+transistors (schematic)); the coarse bank's fixed CF was cut by as much (cbank_coarse.sch).
 Settling: a code change that switches many units at once (a carry such as 15 -> 16, or 16 -> 15)
 leaves the frequency off its settled value for several ns (0.1% above it 2 to 4 ns after 15 -> 16 at
 slow, 105 C, within 0.0004% from 8 ns on; notes/vco-fine-carry-settling.md); the benches measure such a
