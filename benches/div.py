@@ -61,6 +61,8 @@ import blocks  # noqa: E402
 # `--vco-swing` at all six points on the cells of commit a976e41 (the present VCO and buffer, the bias cell
 # with its wider ladder and the same tail): the same six figures to the digits shown. The least is
 # at the slow corner cold; the divider also divides right at 80% of it there and at the fast corner hot.
+# With the 5-bit fine bank at its middle code 16 (CF 24.45u), `--vco-swing slow -40` gave the same 0.338 V
+# a side, at 3.717 GHz.
 SWING_BAND, SWING_VTUNE = 31, 0.9
 SWING = {
     ("typical", -40): 0.474,  # 3.842 GHz

@@ -75,7 +75,7 @@ START = 4e-9           # start-up before the first window
 BAND_WINDOW = (5.8e-9, 4.0e-9)
 TUNE_WINDOW = (2.8e-9, 1.0e-9)
 FINE_WINDOW = (5.0e-9, 3.0e-9)
-# Supply pushing: two windows at the end of deck 2, on the band nearest 3.645 GHz at 0.6 V (fine 8),
+# Supply pushing: two windows at the end of deck 2, on the band nearest 3.645 GHz at 0.6 V (fine at FINE_MID),
 # with the VCO's supply (the bench's vddv source) PUSH_DV above and then below the corner's vdd; each
 # window settles as a band change's does (the bank plates follow the supply through their pull-ups)
 PUSH_DV = 0.02

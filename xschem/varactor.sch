@@ -29,7 +29,8 @@ at a vtune that the pump reaches only while the loop acquires; gate to bulk 1.97
 (fast, 105 C, band 31, vtune 1.1 V: vdd plus the single-side amplitude against vss), beyond the same
 limit at the fast corner and at typical (1.581 V at slow, 105 C, 1.491 V at slow, -40 C). Drain/source
 to bulk 1.1 V (vtune). CV 1.1 V against the MIM's 15 V (SG13G2 Process Specification, Section 2.12). Not
-yet brought within the limit (notes/vco-device-voltage.md).
+yet brought within the limit (notes/vco-device-voltage.md). Rerun with the 5-bit fine bank (fine codes
+31 and 0, the same seven points): each within 4 mV (1.786, 1.650 and 1.608 V; gate to bulk 1.974 V).
 The varactor is rfmode=1 because the kit's svaricap stops transients above 50 C.
 CV: cap_cmim 4u x 4u (about 25 fF) from vtune to vss, a local decoupling capacitor, so that vtune is
 never a node loaded only by rfmode devices (such a node can stop a transient).} 420 -300 0 0 0.3 0.3 {}

@@ -28,7 +28,9 @@ Device voltages, worst over the cycle (stress mode of benches/vco.py: tail from 
 (schematic)): the worst is the fast corner hot (ff, 1.26 V, 105 C, band 31, vtune 1.1 V): drains up
 to 1.977 V (vdd + 0.72 V) to vss and bulk, gate-bulk the same, drain-source 1.46 V; 1.834 V at fast,
 -40 C, 1.779 V at typical, 105 C, 1.695 V at typical, -40 C, 1.657 V at typical, 27 C, 1.581 V at slow,
-105 C, 1.491 V at slow, -40 C; the tail MT 0.75 V drain-source. The kit's model cards set an SOA limit
+105 C, 1.491 V at slow, -40 C; the tail MT 0.75 V drain-source. Rerun with the 5-bit fine bank (fine
+codes 31 and 0, the same seven points): each within 4 mV (1.974, 1.830, 1.778, 1.692, 1.656, 1.582 and
+1.491 V). The kit's model cards set an SOA limit
 of 1.6 V on each of VGS, VGD, VGB, VDS, VDB and VSB (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp): the
 pair's drain-bulk and gate-bulk are BEYOND it at the fast corner and at typical. A tail that regulates
 the amplitude was tried three times in design runs and not kept (notes/vco-device-voltage.md).
