@@ -16,30 +16,31 @@ Code: higher fine code = higher frequency. fine[k]=1 switches 2^k units OFF; the
   MIN/MIP: inverter (nmos 0.5u/0.13u, pmos 1u/0.13u) from fine[k] to onk, the same for every bit (as in
     the coarse bank, whose bit 4 drives 16 switches of 5.3u).
   Device voltages, worst over the cycle (stress mode of benches/vco.py: tail from the bias cell, bands 31,
-    16 and 0, fine codes 31 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V; `python3 benches/vco.py --stress
-    --corner fast --temp 105 --dir DIR`, transistors (schematic), on this 5-bit cell): an off unit's MS,
-    MDx/MDy drain to bulk and drain-source 1.624 V and MUx/MUy gate-drain 1.614 V at fast, 105 C (band 31,
-    fine 31, vtune 0.9 and 1.1 V), BEYOND the kit's model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of
-    sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp) by 24 mV there; MIN/MIP 1.29 V; CA/CB 1.95 V against the
-    MIM's 15 V (SG13G2 Process Specification, Section 2.12). The 4-bit bank gave 1.625 and 1.615 V there,
-    1.565 V at fast, -40 C and 1.513 V at typical, 105 C (the same stress mode with fine codes 15 and 0, every
-    corner at -40 and 105 C and typical at 27 C, at commit 6d6a885); the other temperatures were not rerun
-    on the 5-bit cell.
+    16 and 0, fine codes 31 and 0, vtune 0.1, 0.3, 0.6, 0.9 and 1.1 V, every corner at -40 and 105 C and
+    typical at 27 C; `python3 benches/vco.py --stress --corner C --temp T --dir DIR`, transistors
+    (schematic), on this 5-bit cell): an off unit's MS, MDx/MDy drain to bulk and drain-source 1.624 V and
+    MUx/MUy gate-drain 1.614 V at fast, 105 C (band 31, fine 31, vtune 0.9 and 1.1 V), BEYOND the kit's
+    model cards' SOA limit of 1.6 V (VGS_MAX ... VSB_MAX of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp) by
+    24 mV there (1.562 V at fast, -40 C, 1.512 V at typical, 105 C, 1.452 V at typical, 27 C, within);
+    MIN/MIP 1.29 V; CA/CB 1.95 V against the MIM's 15 V (SG13G2 Process Specification, Section 2.12). The
+    4-bit bank gave 1.625, 1.565 and 1.513 V at those points (fine codes 15 and 0, commit 6d6a885).
 Sizing: one unit changes the tank by about 2.5 fF per side, 0.03 to 0.06% of frequency near 3.6 GHz
 over the corners (under the 0.1% limit with margin). The unit is kept at that size: a drift step of y
 (as a fraction of frequency) gives the loop an output time error of about 0.9 y / (2 pi fc) at its
 bandwidth fc (1.06 to 1.84 MHz), against the drift_time_error row's 75 ps. The drift tracker starts
 from the middle code and steps the bank as vtune leaves the window: with four bits it had 7 units above
-the middle, and in the model bench's -40 to 105 C ramps it reached code 15 at typical and fast with vtune
-then above vthi; with five bits it has 15 above and 16 below: 0.48 to 0.65% of frequency up to code
+the middle, and in the model bench's -40 to 105 C ramps (model, sign-off run of commit 5c30aae) it
+reached code 15 at typical and fast with vtune then above vthi; with five bits it has 15 above and 16 below: 0.48 to 0.65% of frequency up to code
 31 and 0.50 to 0.68% down to code 0, each step 0.030 to 0.045%, rising at every code (vco bench, the 32
 codes on the band nearest 3.645 GHz at 0.6 V, every corner at -40 and 105 C and typical at 27 C;
-0.561% up and 0.586% down at typical, 27 C; the least at fast, -40 C: 0.475 and 0.505%; `python3
+0.561% up and 0.586% down at typical, 27 C; the least at fast: 0.475% up at -40 C, 0.504% down at
+105 C; `python3
 benches/vco.py --corner C --temp T --dir DIR`, transistors (schematic)). The model bench's ramp with a
 5-bit tracker has not been run on this cell.
 At the middle code the bank holds 8 more units on and 8 more off than the 4-bit bank did at its middle
 code 8, which lowered the frequency by 0.62, 0.69 and 0.78% on bands 0, 16 and 31 (typical, 27 C,
-0.6 V); the coarse bank's fixed CF was cut by as much (cbank_coarse.sch).
+0.6 V, CF still at 24.7u; `python3 benches/vco.py --corner typical --temp 27 --bands 0,16,31 --dir DIR`,
+transistors (schematic)); the coarse bank's fixed CF was cut by as much (cbank_coarse.sch).
 Settling: a code change that switches many units at once (a carry such as 15 -> 16, or 16 -> 15)
 leaves the frequency off its settled value for several ns (0.1% above it 2 to 4 ns after 15 -> 16 at
 slow, 105 C, within 0.0004% from 8 ns on; notes/vco-fine-carry-settling.md); the benches measure such a
