@@ -385,66 +385,82 @@ async def cold_start_n24p6(dut):
 
 @cocotb.test()
 async def drift_ramp(dut):
-    """Cold start at -40 C, N = 24.3, then a ramp to 105 C and back to -40 C, compressed in time
-    (LOGIC_RAMP reference cycles a leg, 16000 by default, instead of the specification's 100 ms):
-    no loss of lock; every fine step goes the way that vtmon asked (up only after hi, down only after
-    lo); hi or lo held longer than the filter and the hold-off, with the code not at its end, gives a
-    step; and the ramp must make the tracker step at least once (a run that never leaves the window
-    has not tested it)."""
+    """Two cold starts at N = 24.3, one at -40 C and one at 105 C, each followed by a ramp to the other
+    end of the temperature range and back, compressed in time (LOGIC_RAMP reference cycles a leg, 16000
+    by default, instead of the specification's 100 ms): no loss of lock; every fine step goes the way
+    that vtmon asked (up only after hi, down only after lo); hi or lo held longer than the filter and
+    the hold-off, with the code not at its end, gives a step; and the two ramps together must make the
+    tracker step at least once (a run that never leaves the window has not tested it). Two starts,
+    because the band search ends on the band nearest its target: a start low in the window at -40 C
+    can warm to 105 C without reaching vthi, and a start high in it at 105 C can cool without reaching
+    vtlo."""
     name = "drift_ramp"
     if not wanted(name):
         return
     b = Bench(dut, name)
-    await b.reset(n=24.3)
-    b.model.set_temp(-40.0)
-    await b.run(9000, until=lambda x: x.twin.lock == 1)
-    b.check(b.twin.lock == 1, "no lock at -40 C before the ramp")
     ramp = int(os.environ.get("LOGIC_RAMP", "16000"))
-    c0 = b.cycle
-
-    def temp(c):
-        x = c - c0
-        return -40 + 145 * x / ramp if x < ramp else max(-40.0, 105 - 145 * (x - ramp) / ramp)
-
-    b.temp_fn = temp
-    fine_cold = b.read(dut.fine)
-    hist = []                     # (hi, lo, fine) each cycle
-    steps = {"up": 0, "down": 0, "wrong": 0, "missed": 0}
-    run_hi = run_lo = 0
     patience = lt.DR_HOLD + lt.DR_F + 8
-    lol_seen = 0
-    fine_hot = None
-    for k in range(2 * ramp):
-        await b.run(1)
-        f = b.read(dut.fine)
-        if hist and f != hist[-1][2]:
-            recent = hist[-8:]
-            if f == hist[-1][2] + 1 and any(h for h, _, _ in recent):
-                steps["up"] += 1
-            elif f == hist[-1][2] - 1 and any(lo for _, lo, _ in recent):
-                steps["down"] += 1
-            else:
-                steps["wrong"] += 1
-        stepped = bool(hist) and f != hist[-1][2]
-        run_hi = 0 if (stepped or not b.hi_next) else run_hi + 1
-        run_lo = 0 if (stepped or not b.lo_next) else run_lo + 1
-        if (run_hi > patience and f != 15) or (run_lo > patience and f != 0):
-            steps["missed"] += 1
-            run_hi = run_lo = 0
-        hist.append((b.hi_next, b.lo_next, f))
-        hist = hist[-16:]
-        lol_seen |= b.read(dut.lol)
-        if k == ramp - 1:
-            fine_hot = f
-    b.temp_fn = None
-    fine_end = b.read(dut.fine)
-    b.notes.append(f"fine code {fine_cold} at -40 C, {fine_hot} at 105 C, {fine_end} back at -40 C; steps {steps}; "
-                   f"vtune at the end {b.vtune:.3f} V")
-    b.check(lol_seen == 0 and b.read(dut.lol) == 0, "loss of lock during the ramp")
-    b.check(b.read(dut.lock) == 1, "not locked at the end of the ramp")
-    b.check(steps["wrong"] == 0, f"{steps['wrong']} fine steps against vtmon's hi/lo or by more than one")
-    b.check(steps["missed"] == 0, f"{steps['missed']} times hi or lo held with no step")
-    b.check(steps["up"] + steps["down"] > 0, "the ramp never made the tracker step: not exercised")
+    total = {"up": 0, "down": 0, "wrong": 0, "missed": 0}
+    for t_start, t_other in ((-40.0, 105.0), (105.0, -40.0)):
+        if b.ratio_log:
+            # each start's clk_fb edges against the MASH from its own reset (finish() checks the last)
+            bad = mash_check(b.ratio_log)
+            b.check(bad == 0, f"{bad} of {len(b.ratio_log)} clk_fb edges before the second start with a ratio that "
+                              "differs from the MASH")
+            b.ratio_log = []
+        await b.reset(n=24.3)
+        b.model.set_temp(t_start)
+        await b.run(9000, until=lambda x: x.twin.lock == 1)
+        b.check(b.twin.lock == 1, f"no lock at {t_start:g} C before the ramp")
+        c0 = b.cycle
+        span = t_other - t_start
+
+        def temp(c, c0=c0, t_start=t_start, span=span):
+            x = c - c0
+            return t_start + span * x / ramp if x < ramp else t_start + span * max(0.0, 1 - (x - ramp) / ramp)
+
+        b.temp_fn = temp
+        fine_start, v_start = b.read(dut.fine), b.vtune
+        band = b.read(dut.band)
+        hist = []                     # (hi, lo, fine) each cycle
+        steps = {"up": 0, "down": 0, "wrong": 0, "missed": 0}
+        run_hi = run_lo = 0
+        lol_seen = 0
+        fine_other = None
+        for k in range(2 * ramp):
+            await b.run(1)
+            f = b.read(dut.fine)
+            if hist and f != hist[-1][2]:
+                recent = hist[-8:]
+                if f == hist[-1][2] + 1 and any(h for h, _, _ in recent):
+                    steps["up"] += 1
+                elif f == hist[-1][2] - 1 and any(lo for _, lo, _ in recent):
+                    steps["down"] += 1
+                else:
+                    steps["wrong"] += 1
+            stepped = bool(hist) and f != hist[-1][2]
+            run_hi = 0 if (stepped or not b.hi_next) else run_hi + 1
+            run_lo = 0 if (stepped or not b.lo_next) else run_lo + 1
+            if (run_hi > patience and f != lt.FINE_TOP) or (run_lo > patience and f != 0):
+                steps["missed"] += 1
+                run_hi = run_lo = 0
+            hist.append((b.hi_next, b.lo_next, f))
+            hist = hist[-16:]
+            lol_seen |= b.read(dut.lol)
+            if k == ramp - 1:
+                fine_other = f
+        b.temp_fn = None
+        fine_end = b.read(dut.fine)
+        b.notes.append(f"from {t_start:g} C: band {band}, vtune {v_start:.3f} V in lock; fine code {fine_start} at "
+                       f"{t_start:g} C, {fine_other} at {t_other:g} C, {fine_end} back at {t_start:g} C; steps {steps}; "
+                       f"vtune at the end {b.vtune:.3f} V")
+        b.check(lol_seen == 0 and b.read(dut.lol) == 0, f"loss of lock during the ramp from {t_start:g} C")
+        b.check(b.read(dut.lock) == 1, f"not locked at the end of the ramp from {t_start:g} C")
+        for key in total:
+            total[key] += steps[key]
+    b.check(total["wrong"] == 0, f"{total['wrong']} fine steps against vtmon's hi/lo or by more than one")
+    b.check(total["missed"] == 0, f"{total['missed']} times hi or lo held with no step")
+    b.check(total["up"] + total["down"] > 0, "neither ramp made the tracker step: not exercised")
     b.finish()
 
 
