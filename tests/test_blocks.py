@@ -680,6 +680,9 @@ def test_temperature_ends_are_checked_and_taken():
             "bias": {"vmid_v": 0.61, "vthi_v": 0.86, "vtlo_v": 0.36},
             "loads": dict(params["loads"], c_in_f=[2e-13] * len(params["loads"]["vtune_v"]))}
     params["temp_ends"] = {"-40": cold, "105": copy.deepcopy({k: params[k] for k in blocks.END_SECTIONS})}
+    if "preset" in params:        # the case file's preset path, measured at the corner, is then at every end
+        for end in params["temp_ends"].values():
+            end["preset"] = copy.deepcopy(params["preset"])
     blocks.check_params(params)
     at = blocks.at_temperature(params, -40.0)
     assert at["temp_c"] == -40.0 and at["filter"]["c2_f"] == 2e-10 and at["bias"]["vmid_v"] == 0.61
