@@ -31,11 +31,12 @@ Mode `loop` goes on to the transistor deck:
   * N = 24 + 314573/2^20 = 24.2999992 (3.645 GHz from 150 MHz), a fraction that is not a multiple of 1/8.
   * The reference: a pulse source with 40 ps edges through 50 ohm into two kit inverters (a real
     source impedance and real edges), as an on-chip reference receiver would deliver it.
-  * Preset codes and voltage from the model on this corner's measurements (pll_model.pick_preset):
-    the band whose measured tuning curve reaches N f_ref nearest the middle of the drift window
-    (vtlo..vthi), fine at its middle code, the tuning voltage where that curve reaches N f_ref on every
-    filter node, and that band's pump code from the logic's band-to-icp reset table; the codes come
-    from kit tie cells (what the registers hold after the band search), preset and pd low.
+  * Preset codes and voltage as the logic leaves them (model/bench.py's search_preset, on this
+    corner's measurements with the preset path's resistances): the logic's twin runs a cold start
+    through its band search to its lock flag in the model, and the band, fine and pump codes that its
+    registers then hold are the deck's, with the tuning voltage where that band at that fine code
+    reaches N f_ref on every filter node; the codes come from kit tie cells, preset and pd low. The
+    band nearest the drift window's middle (pll_model.pick_preset, the former rule) is printed beside it.
   * The operating point, with no node shunt (no rshunt): the deck gives the cells' dynamic nodes the
     states they hold at the start (the divider's tspc23 an and bn with every clock low, the last
     stage's an high so that no modulus output is high, the retimer's qn high so that fb starts low;
@@ -596,10 +597,12 @@ def main(argv):
         # the start and the comparison need the VCO at the corner's own temperature, the pump, the
         # filter and the bias cell; the other temperatures and the divider are the model bench's
         params = blocks.measure(header, netlist, folder / "blocks", corner, vdd, other_temps=False, div=False,
-                                fine_codes=blocks.FINE_UNIT_CODES)
-        import logic_twin
-        preset = pm.pick_preset(params, N_RATIO)
-        preset["icp"] = int(logic_twin.ICP_TABLE[preset["band"]])
+                                fine_codes=blocks.FINE_UNIT_CODES, preset=True)
+        import bench
+        # the registers as the logic leaves them after its band search (the twin's cold start on these
+        # measurements), and beside it the model's own pick (the band nearest the window's middle)
+        preset = bench.search_preset(params)
+        nearest_mid = pm.pick_preset(params, N_RATIO)
     except (blocks.BlockError, ValueError, RuntimeError) as error:
         raise SystemExit(f"loop bench: {error}")
     design = "SIGNOFF_DIR" not in os.environ
@@ -714,7 +717,9 @@ def main(argv):
     if args.cycles is not None and design:
         cycles = args.cycles
     t_stop = fb_edges[0] + cycles / FREF
-    print(f"# preset band {preset['band']} fine {preset['fine']} icp {preset['icp']} vtune {preset['vtune']:.4f} V; "
+    print(f"# preset band {preset['band']} fine {preset['fine']} icp {preset['icp']} vtune {preset['vtune']:.4f} V, the "
+          f"registers after the logic's band search (its twin's cold start, lock at {preset['lock_us']:.2f} us; the band "
+          f"nearest the drift window's middle is {nearest_mid['band']}, at {nearest_mid['vtune']:.4f} V); "
           f"the start run ended at {start_ns:.2f} ns (fb's first edge at {fb_edges[0] * 1e9:.3f} ns); the model predicts "
           f"lock at {predicted['lock_time_s'] * 1e9:.0f} ns after it for a step of {STEP_TARGET * 1e12:.0f} ps; "
           f"the reference receiver's delay {rx_delay * 1e12:.1f} ps; "

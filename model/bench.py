@@ -617,6 +617,31 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
             "preset": preset_figures(p, m, o)}
 
 
+def search_preset(params, temp_c=None):
+    """The loop's start as the logic leaves it after its band search: a cold start (cold_start, at the
+    corner's temperature unless TEMP_C, N = NINT + FRAC/2^W) through the logic's twin to its lock flag;
+    the band, fine code and pump code that the twin's registers then hold, and the tuning voltage where
+    that band at that fine code reaches N f_ref (Vco.vtune_for). Returns {"band", "fine", "icp",
+    "vtune", "lock_us"}. Fails when the search fails (cal_fail), the loop does not lock within the cold
+    start's cycles, or that band does not reach N f_ref within the measured tuning range."""
+    p = pm.as_params(params)
+    temp = p.temp_c if temp_c is None else float(temp_c)
+    r = cold_start(p, temp_c=temp)
+    lt = _twin()
+    ts = r["twin"]
+    if r["cal_fail"]:
+        raise ValueError(f"the band search failed at {temp:g} C (cal_fail), band {r['band']}")
+    if not math.isfinite(r["lock_us"]):
+        raise ValueError(f"the cold start at {temp:g} C did not lock within {r['cycles']} cycles")
+    band, fine, icp = int(ts[lt.IDX["band_q"]]), int(ts[lt.IDX["fine_q"]]), int(ts[lt.IDX["icp_q"]])
+    target = r["n"] * p.fref
+    vtune = p.vco.vtune_for(band, fine, target, temp)
+    if vtune is None:
+        raise ValueError(f"band {band} at fine {fine} does not reach {target / 1e9:.6f} GHz at {temp:g} C within "
+                         "the measured tuning range")
+    return {"band": band, "fine": fine, "icp": icp, "vtune": float(vtune), "lock_us": r["lock_us"]}
+
+
 def preset_figures(params, model, trace):
     """The preset of a cold start: its time constant (LoopModel.preset_tau_s, Filter.preset_tau), the
     logic's preset hold (the twin's T_PRESET), and vtune - vmid at the reference edge at which the

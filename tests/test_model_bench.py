@@ -431,3 +431,36 @@ def test_a_temperature_end_on_another_grid_or_short_of_a_code_is_refused():
     pump["vout_v"] = [v + 0.01 for v in pump["vout_v"]]
     with pytest.raises(ValueError, match="vout grid"):
         bench.temperature_tables(grid)
+
+
+# ------------------------------------------------------------------ the loop bench's start from the band search
+
+def test_search_preset_is_the_logic_s_band_nearest_its_target_and_the_voltage_there():
+    """Known answer: the twin's search ends on the band whose frequency at vmid is nearest N f_ref (the
+    synthetic bands lie 0.42% apart, and the count resolves 0.2%), at the middle fine code, with the pump
+    code of the logic's band-to-icp table, and vtune where that band reaches N f_ref; a colder start
+    picks its own band (the synthetic curves fall 40 ppm/K)."""
+    lt = bench._twin()
+    params = synthetic()
+    p = pm.Params(params)
+    target = (bench.NINT + bench.FRAC / 2 ** bench.W) * p.fref
+    for temp in (27.0, -40.0, 105.0):
+        got = bench.search_preset(params, temp_c=temp)
+        f_mid = [float(p.vco.freq(b, p.vco.fine_mid, params["bias"]["vmid_v"], temp)) for b in range(32)]
+        assert got["band"] == int(np.argmin([abs(f - target) for f in f_mid]))
+        assert got["fine"] == p.vco.fine_mid and got["icp"] == int(lt.ICP_TABLE[got["band"]])
+        assert got["vtune"] == pytest.approx(p.vco.vtune_for(got["band"], got["fine"], target, temp), abs=1e-9)
+        assert float(p.vco.freq(got["band"], got["fine"], got["vtune"], temp)) == pytest.approx(target, rel=1e-9)
+        assert 10 < got["lock_us"] < 40
+    assert bench.search_preset(params, temp_c=-40.0)["band"] != bench.search_preset(params, temp_c=105.0)["band"]
+
+
+def test_search_preset_fails_where_the_search_or_its_input_fails():
+    slow = synthetic()
+    slow["vco"]["f_hz"] = [[[0.9 * x for x in row] for row in t] for t in slow["vco"]["f_hz"]]
+    with pytest.raises(ValueError, match="band search failed"):
+        bench.search_preset(slow)
+    no_preset = synthetic()
+    no_preset.pop("preset")
+    with pytest.raises(ValueError, match="preset"):
+        bench.search_preset(no_preset)

@@ -77,13 +77,13 @@ the filter and a start of its own; the divider's extra 0.70 mW is under 1% of th
 MNDV 140u/0.13u (28 fingers), 14 times the former 10u as the current is: its drop of 2.5 to 3.6 mV leaves
 vmid 1.3 to 1.6 mV above vdd/2 and vthi and vtlo 1.0 to 2.1 mV above their ratios, as with the former
 ladder to 0.1 mV; pdb (MPI) turns it on within 2 ns of pd's fall.
-The window is vmid +- 0.1 V (scaled with vdd). The band search keeps the highest band whose count at
-vmid is at most its target, so vtune settles from about 1/512 of the frequency (the count's quantisation)
-below vmid to one coarse step (at most 0.5%, about 0.15 V at typical) above it, and may start above vthi;
-the drift tracker then steps the fine bank while it has codes left (7 above its middle code). Over the
-whole -40 to 105 C range the VCO's drift uses them up at two corners: in the model bench's 100 ms ramps
-the code reaches 15 near 69 C at typical and 67 C at fast, and vtune then rises to 0.78 and 0.81 V,
-above vthi, with no loss of lock; at slow no step is taken and vtune stays in the window. Inside the window, and from 0.35 to 0.85 V, the pump's up and
+The window is vmid +- 0.1 V (scaled with vdd). The band search ends on the band whose count at vmid
+lies nearer its target of two neighbours (rtl/band_search.sv), so vtune settles near vmid (model:
+-88 to +166 mV over N = 23.4 to 24.6 at every corner and temperature end, the CI run of commit efe98e4;
+beyond half a coarse step only at the output range's ends at 105 C, where the chosen band's curve is
+extrapolated); the drift tracker then steps the fine
+bank (32 codes, middle 16), which holds vtune in the window through the model bench's 100 ms ramps in
+both directions at every corner without reaching an end of the bank. Inside the window, and from 0.35 to 0.85 V, the pump's up and
 down currents match to within the figures in cp.sch's text (at most 6.5% over 0.35 to 0.85 V at every
 corner at -40 and 105 C), and the VCO's gain varies by about 7% over the window rather than 25%.
 Power-down (pd high): MPPD pulls np to vdd (vbp = vdd, all pmos off), MNPD pulls n1 to vss, MNBD pulls

@@ -365,14 +365,30 @@ at slow and 1.06 to 1.34 MHz at fast over the covering bands and temperature end
 crossover (8.1 to 10.5 at typical, 12.3 to 13.2 at slow, 5.9 to 7.3 at fast), the R3-C3 pole further above it. The band-to-icp table (rtl/regs.sv) gives pump code 4 on bands
 0..14, which the fast corner uses across the output range and where its -40 C bandwidth would be 0.88
 to 0.97 MHz at code 3, under the row's 0.975 MHz, and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
-divider). The band search keeps the highest band whose count at vmid is at most its target, so vtune
-settles from about 1/512 of the frequency (the count's quantisation) below vmid to one coarse step
-(at most 0.5%, about 0.15 V at typical) above it, and may start above vthi until the drift tracker
-steps the fine bank. The tracker holds vtune in the window while the fine bank has codes left (7 above
-its middle code); over the whole -40 to 105 C range they run out at two corners: in the model bench's
-100 ms ramps (model, sign-off run of commit 5c30aae) the fine code reaches 15 near 69 C at typical and
-67 C at fast, and vtune then rises to 0.78 and 0.81 V, above vthi (0.70 and 0.74 V), with no loss of
-lock; at slow the ramp takes no fine step and vtune stays in the window (0.57 to 0.65 V). In the window the pump's up and down currents
+divider). The band search ends on the nearer to its target of two neighbouring bands, the highest whose
+count at vmid is at most the target and the one above it (a tie keeps the lower; rtl/band_search.sv).
+The count's quantisation (1/512, 0.195%) is about half a coarse step, so vtune settles within about half
+a coarse step plus half a count of vmid. Over N = 23.4 to 24.6 (121 values; model, the cold start with
+the logic's twin on each corner's block measurements in the CI run of commit efe98e4) vtune in lock lies
+-61.0 to +86.4 mV about vmid at typical, 27 C (-62.4 to +98.1 at -40 C, -67.5 to +148.5 at 105 C),
+-88.0 to +162.5 mV at slow, 105 C (-46.7 to +74.7 at -40 C) and -67.5 to +127.5 mV at fast, -40 C
+(-86.6 to +165.8 at 105 C); it is above vthi for at most 7.4% of N (at 105 C) and never below vtlo.
+The former rule (the highest band at most the target) left -44 to +112, -71 to +132 and -57 to +180 mV,
+above vthi for 2 to 19% of N. The values beyond a half step lie at the output range's ends at 105 C,
+where the search picks a band that the model bench does not measure (25 at typical, 16 at fast) and the
+model extrapolates its curve. The preset holds the filter at vmid through vmid's source and the preset
+switch (430 to 527 ohm and 0.94 to 15.7 kohm, measured; the switch's largest at slow, -40 C), a time
+constant of 1.4 to 4.5 us; the sequencer holds preset for 1712 reference cycles (11.4 us) before the
+first trial (rtl/seq.sv gives its reason), which leaves vtune within 1.9 mV of vmid at the first count
+at each corner's own temperature in the model and 26.4 mV below it at slow, -40 C (half a count at
+130 MHz/V), the slowest path (before: 256 cycles, 30.8 to 232.5 mV below). It costs the cold
+start 9.7 us: 36.4 us to lock in the model bench (limit 40 us; 26.7 us before). The tracker holds vtune in the window with the fine
+bank's 32 codes (15 above the middle code 16 and 16 below; 0.48 to 0.65% of frequency up and 0.50 to
+0.68% down, the vco bench at each corner and temperature end): in the model bench's 100 ms ramps in both
+directions, each from its own cold start, the fine code runs 16..28 (-40 to 105 C) and 8..16 (105 to
+-40 C) at typical, 16..27 and 11..16 at fast and stays at 16 at slow, and no ramp reaches an end of the
+bank (one that did would fail the bench); the worst time error over both directions is 63.1 / 36.2 /
+49.8 ps at typical / slow / fast (limit 75 ps). In the window the pump's up and down currents
 part by a few per cent (+5.5 to -4.0% at typical, icp 3, the pump bench's current decks;
 notes/pump-static-error-redesign.md).
 
@@ -559,17 +575,20 @@ its cascodes, with the former detector of kit flops).
 control, status; a write to an unknown address or of an out-of-range value is refused with pslverr
 and changes nothing; the map is in the module's header), `seq` (bias, preset, band search, release of
 the pump, lock; a loss of lock leads to a relock), `band_search` (a binary search on the five band
-bits, each trial counting clk_fb edges over 512 reference cycles against 512 with the pump preset;
-cal_fail when no band fits, in bounded time), `drift` (the fine-bank tracker on vtmon's hi and lo),
-`lock_det` (lock after four windows of 256 reference cycles with the fb count within one; lol when
-a window misses by more), `mash111` and the divider's ratio register in the clk_fb domain (a
+bits, each trial counting clk_fb edges over 512 reference cycles against 512 with the pump preset, then
+the nearer to 512 of the last band kept and the one above it; CALCNT is the chosen band's count; cal_fail
+when no band fits, in bounded time), `drift` (the fine-bank tracker on vtmon's hi and lo, codes 0 to 31),
+`lock_det` (a running count e of fb edges less reference cycles: lock after 1024 reference cycles in
+which e spans at most two adjacent values, which bounds the mean frequency error under 1953 ppm; while
+locked, e leaving that pair raises lol, as a single cycle slip does with the modulator spreading the fb
+edges; at an integer N with no spread a one-cycle slip can go unseen, a two-cycle slip cannot), `mash111` and the divider's ratio register in the clk_fb domain (a
 Gray-coded count and a handshake carry the crossings; each module's header says how). Yosys
 (read_slang) maps it to the kit's cells with no latch (tests/test_logic_rtl.py). The logic bench
-(`benches/logic.py`) runs eight cocotb cases on Icarus with the logic's loops closed around the
+(`benches/logic.py`) runs ten cocotb cases on Icarus with the logic's loops closed around the
 edge-by-edge model (tests/cases/model_typical.json, written by model/write_cases.py from a typical
 run of the block measurements) and the logic's cycle twin (model/logic_twin.py) beside the RTL, plus
 a reset test that fails on any unknown output; the model bench runs the same twin, compiled, for the
-cold start and the 100 ms drift ramp.
+cold start and the 100 ms drift ramps in both directions.
 
 **Through the kit's stock OpenROAD flow.** `make flow` (flow/flow.sh with flow/config.mk and
 flow/constraint.sdc) takes uvula_ctrl through OpenROAD-flow-scripts at $FLOW_HOME, platform ihp-sg13g2,
