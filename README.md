@@ -173,8 +173,8 @@ time (the loop deck is the CI's longest run).
 
 What a row assumes besides its corner (docs/datasheet.md, "What each row assumes", gives each in
 full): the three corners are aligned (tt, ss, ff MOS with typical, worst and best passive sections;
-crossed sections are not covered); range_low and range_high are read at vtune 0.3 and 0.9 V, just
-outside the 0.35 to 0.85 V over which pump_match holds the pump's up and down currents within 10%;
+crossed sections are not covered); range_low and range_high are read at vtune 0.35 and 0.85 V, the ends
+of the span over which pump_match holds the pump's up and down currents within 10%;
 divider_speed drives the buffer with a sine stand-in for the VCO through 75 ohm at the VCO's own
 single-side swing at that corner and temperature on band 31 at vtune 0.9 V (0.338 V at slow, -40 C to
 0.686 V at fast, 105 C: benches/div.py names the runs); static_phase_error drives ref_in as the

@@ -128,9 +128,9 @@ Run: `signoff run signoff/pll.toml` of 2026-12-22 14:54 UTC on commit d0649e4 (b
 What each row assumes, besides the corner:
 - The three corners are aligned (tt with typical, ss with worst and ff with best resistor, capacitor
   and bipolar sections); crossed sections are not covered (operating conditions above).
-- range_low and range_high: fmin is read at vtune 0.3 V on band 0 and fmax at 0.9 V on band 31, fine
-  code 8, in the vco bench (its tail from a 100 uA stand-in), just outside the 0.35 to 0.85 V over
-  which pump_match holds the pump's up and down currents (at most 6.63% apart there, at slow, 105 C,
+- range_low and range_high: fmin is read at vtune 0.35 V on band 0 and fmax at 0.85 V on band 31,
+  fine code 16 (the middle), in the vco bench (its tail from a 100 uA stand-in), at the ends of the
+  0.35 to 0.85 V over which pump_match holds the pump's up and down currents (at most 6.63% apart there, at slow, 105 C,
   icp 4, 0.85 V: benches/pump_dc.py at every corner at -40 and 105 C, transistors (extracted, with wire
   resistance), in signoff/cp.toml of the CI run of commit d0649e4).
 - divider_speed: the div bench drives buf from a sine stand-in for the VCO through 75 ohm at the VCO's
