@@ -27,7 +27,8 @@ bias ──► vbn, vbp, vmid to cp; vbtail to vco_core; vthi, vtlo to vtmon
 
 ## Characteristics at a glance
 
-From the clean-clone CI run of commit d0649e4 (`bash .ci/run`, 55 min 51 s on 8 cores; signoff/cp.toml
+From the clean-clone CI run of commit be2f277 (`bash .ci/run`, 75 min 4 s on 8 cores, its first 16 minutes
+beside another run's end; signoff/cp.toml
 and signoff/bias.toml SIGNOFF PASS, signoff/pll.toml SIGNOFF OPEN on the rows of the doubler mode and
 the C bring-up alone, which are not built; the results table below gives every row). "Transistors
 (schematic)" is an ngspice run of the kit's devices on the schematics with junction areas and
@@ -41,23 +42,23 @@ model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt,
 
 | characteristic | value | limit | source |
 |---|---|---|---|
-| output range | covered at every corner at -40 and 105 C: the lowest band reaches 3.489 GHz or below, the highest 3.700 GHz or above | 3.51 to 3.69 GHz | transistors (schematic) |
-| lock, TIE peak to peak over the last 200 ns | 3.8 ps typical, 5.5 ps worst (fast) | 20 ps | transistors (schematic; cp and bias extracted) |
-| reference spur | -66.3 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
-| power, locked | 10.95 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
+| output range, at the pump's compliance limits (vtune 0.35 and 0.85 V) | covered at every corner at -40 and 105 C: the lowest band reaches 3.490 GHz or below, the highest 3.697 GHz or above | 3.51 to 3.69 GHz | transistors (schematic) |
+| lock, TIE peak to peak over the last 200 ns | 4.2 ps typical, 5.3 ps worst (fast) | 20 ps | transistors (schematic; cp and bias extracted) |
+| reference spur | -67.0 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
+| power, locked | 10.96 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
 | static phase error under mismatch, pump codes 3 and 4 | -15.1 to +18.8 ps (60 values: ten samples a corner, both codes) | +-30 ps | transistors (schematic; cp and bias extracted) |
-| the loop's own mean offset at the detector, modulator removed | -7.1 to +5.2 ps | none | transistors (schematic; cp and bias extracted) |
+| the loop's own mean offset at the detector, modulator removed | -5.9 to +7.2 ps | none | transistors (schematic; cp and bias extracted) |
 | loop bandwidth, every covering band, own temperature and the other end(s), with the detector-and-pump gain measured in lock | 1.06 to 1.84 MHz | 0.975 to 2.025 MHz | model |
 | phase margin | 67.4 deg least (slow) | 50 deg | model |
-| cold start to lock | 26.7 us | 40 us | model with the logic |
-| -40 to 105 C ramp in 100 ms | no loss of lock, 57.9 ps largest time error | none, 75 ps | model with the logic |
-| model against transistors, a 600 ps reference step | 4.03% of the step worst (slow) | 20% | transistors against model |
-| the model's VCO curve against the loop's VCO at the preset | 21.8 ppm worst (slow) | none (50 ppm aimed at) | transistors against model |
-| output duty cycle | 48.67 to 50.56% | 45 to 55% | transistors (schematic; bias extracted) |
-| power-down current (bias cell, VCO, buffer, divider) | 9.15 uA worst (fast, 105 C), 1.5 nA least (slow, -40 C) | none | transistors (schematic; bias extracted) |
-| integrated jitter, 10 kHz to 75 MHz, at slow | 0.585 ps rms (MASH folded by the pump's mismatch 0.395, MASH 0.352, pump 0.133, vdda at 20 nV/sqrt(Hz) 0.110 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
+| cold start to lock, through the band search (nearest band) | 36.4 us | 40 us | model with the logic |
+| -40 to 105 C and 105 to -40 C ramps in 100 ms | no loss of lock, no end of the fine bank reached, 63.1 ps largest time error (typical, 105 to -40 C) | none, 75 ps | model with the logic |
+| model against transistors, a 600 ps reference step | 3.93% of the step worst (slow) | 20% | transistors against model |
+| the model's VCO curve against the loop's VCO at the preset | 23.8 ppm worst (slow) | none (50 ppm aimed at) | transistors against model |
+| output duty cycle | 48.72 to 50.55% | 45 to 55% | transistors (schematic; bias extracted) |
+| power-down current (bias cell, VCO, buffer, divider) | 9.17 uA worst (fast, 105 C), 1.6 nA least (slow, -40 C) | none | transistors (schematic; bias extracted) |
+| integrated jitter, 10 kHz to 75 MHz, at slow | 0.581 ps rms (MASH folded by the pump's mismatch 0.394, MASH 0.349, pump 0.133, vdda at 20 nV/sqrt(Hz) 0.109 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
 | fractional spur (stretch row) | -18.5 dBc worst (slow), with the detector and pump as measured (-45.5 dBc with the former ideal detector) | -45 dBc | model |
-| logic through OpenROAD | setup +0.883 ns, hold +0.114 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
+| logic through OpenROAD | setup +0.490 ns, hold +0.098 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
 | pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1462.3 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
 
 ## How to run
@@ -104,37 +105,37 @@ not met yet, which have no row, stand in `signoff/pending` with their reason.
 
 <!-- results:begin -->
 <!-- generated by tools/readme_table.py from the run's report.json; do not edit by hand -->
-Run: `signoff run signoff/pll.toml` of 2026-12-22 14:54 UTC on commit d0649e4 (build/signoff/pll/report.json). Verdict: SIGNOFF OPEN.
+Run: `signoff run signoff/pll.toml` of 2026-12-22 21:18 UTC on commit be2f277 (build/signoff/pll/report.json). Verdict: SIGNOFF OPEN.
 
 | row | figure | limit | result | margin | status | source |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 3.78255 ps (at most 20) at typical | +16.22 ps | met | transistors (schematic; cp and bias extracted) |
-| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 5.46942 ps (at most 20) at fast; 3 values from 2.5576 to 5.4694 | +14.53 ps | met | transistors (schematic; cp and bias extracted) |
-| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -66.251 dBc (at most -40) at typical; 3 values from -73.134 to -66.251 | +26.25 dBc | met | transistors (schematic; cp and bias extracted) |
-| power | loop.power_mw | at most 80 mW | 10.9524 mW (at most 80) at typical | +69.05 mW | met | transistors (schematic; cp and bias extracted) |
-| model_agreement | loop.step_error_pct | at most 20 % | 4.03455 % (at most 20) at slow; 3 values from 2.4899 to 4.0346 | +15.97 % | met | transistors (schematic; cp and bias extracted) |
-| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.05803 MHz (at least 0.975, at most 2.025) at fast; 92 values from 1.058 to 1.8374 | +0.08303 MHz | met | model |
-| phase_margin | model.pm_deg | at least 50 deg | 67.4188 deg (at least 50) at slow; 92 values from 67.419 to 71.652 | +17.42 deg | met | model |
-| divider_headroom | model.div_headroom_pct | at least 0 % | 2 % (at least 0) at typical; 3 values from 2 to 6.9206 | +2 % | met | model bench |
-| cold_start | model.cold_lock_us | at most 40 us | 26.7067 us (at most 40) at typical; 3 values from 26.707 to 26.707 | +13.29 us | met | model with the logic |
+| lock_typical | loop.lock_tie_pp_ps | at most 20 ps | 4.23592 ps (at most 20) at typical | +15.76 ps | met | transistors (schematic; cp and bias extracted) |
+| lock_corners | loop.lock_tie_pp_ps | at most 20 ps | 5.25091 ps (at most 20) at fast; 3 values from 3.1848 to 5.2509 | +14.75 ps | met | transistors (schematic; cp and bias extracted) |
+| ref_spur | loop.ref_spur_dbc | at most -40 dBc | -66.9873 dBc (at most -40) at typical; 3 values from -73.077 to -66.987 | +26.99 dBc | met | transistors (schematic; cp and bias extracted) |
+| power | loop.power_mw | at most 80 mW | 10.9578 mW (at most 80) at typical | +69.04 mW | met | transistors (schematic; cp and bias extracted) |
+| model_agreement | loop.step_error_pct | at most 20 % | 3.93367 % (at most 20) at slow; 3 values from 2.3518 to 3.9337 | +16.07 % | met | transistors (schematic; cp and bias extracted) |
+| bandwidth | model.bw_mhz | 0.975 to 2.025 MHz | 1.06471 MHz (at least 0.975, at most 2.025) at fast; 92 values from 1.0647 to 1.8386 | +0.08971 MHz | met | model |
+| phase_margin | model.pm_deg | at least 50 deg | 67.4076 deg (at least 50) at slow; 92 values from 67.408 to 71.651 | +17.41 deg | met | model |
+| divider_headroom | model.div_headroom_pct | at least 0 % | 6.10292 % (at least 0) at slow; 3 values from 6.1029 to 6.6597 | +6.103 % | met | model bench |
+| cold_start | model.cold_lock_us | at most 40 us | 36.4133 us (at most 40) at typical; 3 values from 36.413 to 36.413 | +3.587 us | met | model with the logic |
 | drift_lock | model.drift_lol_flags | at most 0 | 0 (at most 0) at typical; 3 values from 0 to 0 | +0 | met | model with the logic |
-| drift_time_error | model.drift_time_error_ps | at most 75 ps | 57.8671 ps (at most 75) at typical; 3 values from 32.358 to 57.867 | +17.13 ps | met | model with the logic |
-| jitter | model.jitter_rms_ps | at most 1.5 ps | 0.585024 ps (at most 1.5) at slow | +0.915 ps | met | model (an estimate from .noise and simulated sensitivities) |
-| frac_spur | model.frac_spur_dbc | at most -45 dBc | -18.4821 dBc (at most -45) at slow; 3 values from -21.064 to -18.482, 3 outside | -26.52 dBc | missed on the schematic (stretch row, gates nothing) | model |
-| range_low | vco.fmin_ghz | at most 3.51 GHz | 3.48901 GHz (at most 3.51) at fast temp=105; 6 values from 3.2091 to 3.489 | +0.02099 GHz | met | transistors (schematic) |
-| range_high | vco.fmax_ghz | at least 3.69 GHz | 3.69978 GHz (at least 3.69) at slow temp=105; 6 values from 3.6998 to 3.9764 | +0.00978 GHz | met | transistors (schematic) |
-| band_overlap | vco.overlap_min_pct | at least 30 % | 216.32 % (at least 30) at fast temp=105; 6 values from 216.32 to 294.58 | +186.3 % | met | transistors (schematic) |
-| coarse_step | vco.coarse_step_max_pct | at most 0.5 % | 0.4625 % (at most 0.5) at slow; 3 values from 0.4228 to 0.4625 | +0.0375 % | met | transistors (schematic) |
-| fine_unit | vco.fine_unit_max_pct | at most 0.1 % | 0.0569 % (at most 0.1) at slow; 3 values from 0.0327 to 0.0569 | +0.0431 % | met | transistors (schematic) |
-| coarse_span | vco.coarse_span_pct | at least 15 % | 11.668 % (at least 15) at fast; 3 values from 11.668 to 12.724, 3 outside | -3.332 % | missed on the schematic (stretch row, gates nothing) | transistors (schematic) |
+| drift_time_error | model.drift_time_error_ps | at most 75 ps | 63.1315 ps (at most 75) at typical; 3 values from 36.188 to 63.132 | +11.87 ps | met | model with the logic |
+| jitter | model.jitter_rms_ps | at most 1.5 ps | 0.581226 ps (at most 1.5) at slow | +0.9188 ps | met | model (an estimate from .noise and simulated sensitivities) |
+| frac_spur | model.frac_spur_dbc | at most -45 dBc | -18.4795 dBc (at most -45) at slow; 3 values from -21.063 to -18.48, 3 outside | -26.52 dBc | missed on the schematic (stretch row, gates nothing) | model |
+| range_low | vco.fmin_ghz | at most 3.51 GHz | 3.48997 GHz (at most 3.51) at fast temp=105; 6 values from 3.2118 to 3.49 | +0.02003 GHz | met | transistors (schematic) |
+| range_high | vco.fmax_ghz | at least 3.69 GHz | 3.69672 GHz (at least 3.69) at slow temp=105; 6 values from 3.6967 to 3.9696 | +0.00672 GHz | met | transistors (schematic) |
+| band_overlap | vco.overlap_min_pct | at least 30 % | 215.83 % (at least 30) at fast temp=105; 6 values from 215.83 to 296.06 | +185.8 % | met | transistors (schematic) |
+| coarse_step | vco.coarse_step_max_pct | at most 0.5 % | 0.4634 % (at most 0.5) at slow; 3 values from 0.4209 to 0.4634 | +0.0366 % | met | transistors (schematic) |
+| fine_unit | vco.fine_unit_max_pct | at most 0.1 % | 0.0449 % (at most 0.1) at slow; 3 values from 0.0333 to 0.0449 | +0.0551 % | met | transistors (schematic) |
+| coarse_span | vco.coarse_span_pct | at least 15 % | 11.653 % (at least 15) at fast; 3 values from 11.653 to 12.724, 3 outside | -3.347 % | missed on the schematic (stretch row, gates nothing) | transistors (schematic) |
 | divider_speed | div.fmax_ghz | at least 3.9 GHz | 3.9 GHz (at least 3.9) at slow temp=-40; 6 values from 3.9 to 5.7 | +0 GHz | met | transistors (schematic) |
 | static_phase_error | pump.static_phase_error_ps | -30 to 30 ps | 18.755 ps (at least -30, at most 30) at slow sample 10; 60 values from -15.054 to 18.755 | +11.25 ps | met | transistors (schematic; cp and bias extracted) |
-| output_duty | buf.duty_pct | 45 to 55 % | 48.67 % (at least 45, at most 55) at slow temp=-40; 6 values from 48.67 to 50.56 | +3.67 % | met | transistors (schematic; bias extracted) |
+| output_duty | buf.duty_pct | 45 to 55 % | 48.72 % (at least 45, at most 55) at slow temp=-40; 6 values from 48.72 to 50.55 | +3.72 % | met | transistors (schematic; bias extracted) |
 | logic_bench | logic.failures | at most 0 | 0 (at most 0) at typical | +0 | met | logic |
-| logic_cases | logic.cases | at least 5 | 8 (at least 5) at typical | +3 | met | logic |
+| logic_cases | logic.cases | at least 5 | 10 (at least 5) at typical | +5 | met | logic |
 | logic_reset | logic.reset_unknowns | at most 0 | 0 (at most 0) at typical | +0 | met | logic |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.883 ns (at least 0) at typical | +0.883 ns | met | flow |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.114 ns (at least 0) at typical | +0.114 ns | met | flow |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.49 ns (at least 0) at typical | +0.49 ns | met | flow |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.098 ns (at least 0) at typical | +0.098 ns | met | flow |
 | flow_routing | flow.route_violations | at most 0 | 0 (at most 0) at typical | +0 | met | flow |
 | flow_antenna | flow.antenna_violations | at most 0 | 0 (at most 0) at typical | +0 | met | flow |
 | doubler_lock | loop_doubler.lock_tie_pp_ps | at most 20 ps | there is no [[bench]] named loop_doubler yet | none (no figure) | pending: not built: the refdbl cell, the pll level's dbl and trim ports and the loop_doubler bench (the closed loop with the doubler on) do not exist yet | transistors (schematic) |
@@ -181,21 +182,37 @@ single-side swing at that corner and temperature on band 31 at vtune 0.9 V (0.33
 datasheet's reference input (a 40 ps pulse through 50 ohm into kit inv_2 and inv_4) and fb through the
 divider's output stage.
 
-Each bench's runs in that CI run (wall time of one run, nine runs sharing the 8 cores, every bench but
-loop under nice; read from the times of each run's command files in build/signoff/CONFIG/spec/BENCH/RUN):
+Each bench's runs in the CI run of commit efe98e4 (the same circuits and benches as be2f277 but the loop
+bench's start rule, its preset the same bands; a design run of one ngspice process, under nice, beside it
+for its first 30 minutes; wall time of one run, nine runs sharing the 8 cores, every bench but loop under
+nice; read from the times of each run's command files in build/signoff/CONFIG/spec/BENCH/RUN; those of
+be2f277's run, which shared the machine with the end of efe98e4's for 16 minutes, lie within 15% of
+these):
 
 | bench | runs | time of one run | what a run does |
 |---|---|---|---|
-| loop | 3 (one a corner) | 27.2 to 35.5 min | block measurements (102 to 159 s), a start run to fb's first edge, then 0.71 to 0.79 us of the whole loop (1.94 to 2.49 s a simulated ns) |
-| model | 3 | 15.3 to 19.6 min | block measurements side by side (830 to 1141 s, the detector-and-pump charge table's 39 runs and every fine code among them), then the model's rows; at slow also the jitter estimate's noise measurements (471 s, begun beside the block runs; 250 s after the model's other figures) |
-| div | 6 (three corners at -40 and 105 C) | 5.6 to 8.6 min | the frequency search at the VCO's own swing, every ratio at each step |
-| vco | 9 (three corners, and each at -40 and 105 C) | 3.7 to 10.9 min | every band at three tuning voltages, the fine bank, the supply pushing |
-| pump | 30 (ten mismatch samples a corner) | 2.0 to 2.5 min | offset search of the detector and pump at icp 3 and 4, each input driven as in the loop (two settling cycles and two measured a run) |
-| buf | 6 (three corners at -40 and 105 C) | 0.9 to 2.5 min | two bands, 16 ns each, and the power-down deck (10 ms) |
-| logic | 1 | 0.5 min | the cocotb bench and its reset test |
-| flow | 1 | 8.4 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
-| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 3.9 to 4.3 min | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
-| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 3.7 to 3.9 min | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
+| loop | 3 (one a corner) | 36.1 to 45.5 min | block measurements (200 to 242 s), a start run to fb's first edge, then 0.71 to 0.80 us of the whole loop (2.50 to 2.99 s a simulated ns) |
+| model | 3 | 23.1 to 29.6 min | block measurements side by side (1161 to 1670 s: the detector-and-pump charge table's 39 runs, all 32 fine codes and the preset path at each temperature among them), then the model's rows with both drift ramps and the band search over 121 values of N; at slow also the jitter estimate's noise measurements (505 s, begun beside the block runs; 356 s after the model's other figures) |
+| div | 6 (three corners at -40 and 105 C) | 6.6 to 10.3 min | the frequency search at the VCO's own swing, every ratio at each step |
+| vco | 9 (three corners, and each at -40 and 105 C) | 5.1 to 19.0 min | every band at three tuning voltages, the end bands at the compliance limits, all 32 fine codes, the supply pushing |
+| pump | 30 (ten mismatch samples a corner) | 2.2 to 2.8 min | offset search of the detector and pump at icp 3 and 4, each input driven as in the loop (two settling cycles and two measured a run) |
+| buf | 6 (three corners at -40 and 105 C) | 1.0 to 2.0 min | two bands, 16 ns each, and the power-down deck (10 ms) |
+| logic | 1 | 4.2 min | the cocotb bench's ten cases (the drift case from two cold starts) and its reset test |
+| flow | 1 | 9.8 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
+| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 7.2 to 7.9 min | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
+| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 6.0 to 6.1 min | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
+
+What the 5-bit fine bank costs the loop deck, alone: the fast corner's deck of commit 59d1f23 (the 4-bit
+bank) and of commit be2f277, 85.8 ns each from the same start, run side by side on an otherwise idle
+machine (`python3 benches/loop.py loop --corner fast --cycles 12`, one ngspice thread each): 201.6 s
+against 210.1 s of transient analysis, 2.35 against 2.45 s a simulated ns (+4%; the same Newton
+iterations, 1% more non-zeroes). The loop at fast took 45.5 min in the CI run of commit efe98e4 against
+35.5 min in that of d0649e4: the rest is the model bench's heavier block measurements (1161 to 1670 s
+against 830 to 1141 s: 32 fine codes, the preset path at each temperature) sharing the cores with the
+loop's first half hour. The whole run rose to an estimated 74 minutes against CI's 75 (efe98e4's spec
+stage 59 minutes and be2f277's fault stage 15.2 minutes, the C2 fault running the model bench again;
+be2f277's whole run 75 min 4 s with its first 16 minutes beside another run's end), against 56 to 60
+minutes before.
 
 Earlier runs and their machines are in notes/run-history.md.
 
@@ -242,32 +259,32 @@ bits (numpy's least squares, whose kernel follows the host's CPU) leave the deck
 (notes/ci-determinism-fast-loop.md).
 
 <!-- loop:begin -->
-The CI run of commit d0649e4 (the results table above), transistors (schematic; the pump and the bias
+The CI run of commit be2f277 (the results table above), transistors (schematic; the pump and the bias
 cell extracted) except the model's lock time, which is the model's on that run's block measurements;
-times after fb's first edge; the reference step is the one measured at the detector's first pair of
-edges, the net start that step with the modulator's own start:
+the preset is the registers as the logic leaves them after its band search (its twin's cold start on
+the bench's own block measurements, which at every corner gives the band nearest the drift window's
+middle too); times after fb's first edge; the reference step is the one measured at the detector's
+first pair of edges, the net start that step with the modulator's own start:
 
-| corner | preset from the model | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | mean phase error over the rows' window | transistor run |
+| corner | preset from the band search | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | mean phase error over the rows' window | transistor run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | band 21, fine 8, icp 3, vtune 0.563 V | fb 600 ps behind | -270.8 ps | 639 ns | 767 ns | 3.78 | -66.3 | 10.95 | 2.49 | 5.52 | +10.4 / +10.3 | -3.86 ps | -29.9 ps | 1486 s (1.94 s a simulated ns); 1699 s in all |
-| slow | band 29, fine 8, icp 3, vtune 0.638 V | fb 600 ps behind | -270.8 ps | 579 ns | 709 ns | 2.56 | -73.1 | 10.08 | 4.03 | 8.94 | +21.8 / +20.3 | +5.23 ps | -4.3 ps | 1459 s (2.06 s a simulated ns); 1634 s in all |
-| fast | band 11, fine 8, icp 4, vtune 0.623 V | fb 600 ps behind | -270.7 ps | 659 ns | 786 ns | 5.47 | -67.6 | 13.50 | 2.63 | 5.82 | -4.6 / -2.8 | -7.08 ps | -42.7 ps | 1958 s (2.49 s a simulated ns); 2130 s in all |
+| typical | band 21, fine 16, icp 3, vtune 0.562 V | fb 600 ps behind | -270.8 ps | 633 ns | 760 ns | 4.24 | -67.0 | 10.96 | 2.35 | 5.21 | +5.9 / +6.0 | -3.61 ps | -38.8 ps | 1714 s (2.26 s a simulated ns); 1983 s in all |
+| slow | band 29, fine 16, icp 3, vtune 0.630 V | fb 600 ps behind | -270.8 ps | 579 ns | 709 ns | 3.18 | -73.1 | 10.08 | 3.93 | 8.72 | +23.8 / +21.4 | +7.16 ps | -4.8 ps | 1683 s (2.37 s a simulated ns); 1920 s in all |
+| fast | band 11, fine 16, icp 4, vtune 0.624 V | fb 600 ps behind | -270.6 ps | 673 ns | 799 ns | 5.25 | -68.8 | 13.50 | 2.57 | 5.70 | -6.1 / -2.7 | -5.91 ps | -35.1 ps | 2291 s (2.87 s a simulated ns); 2570 s in all |
 
-step_error_pct is the row model_agreement (limit 20% of the reference step): 2.49 to 4.03%; the same
-differences as a share of the net start are 5.52 to 8.94%. The loop's VCO runs within 21.8 ppm of the
-model's curve at the preset at every corner (the rows' window; 20.3 ppm from 20 ns on; the curve
+step_error_pct is the row model_agreement (limit 20% of the reference step): 2.35 to 3.93%; the same
+differences as a share of the net start are 5.21 to 8.72%. The loop's VCO runs within 23.8 ppm of the
+model's curve at the preset at every corner (the rows' window; 21.4 ppm from 20 ns on; the curve
 passes through the seven points measured there), against 123 to 503 ppm in the CI run of commit
 8e16d3c, before the VCO was measured as the loop has it (notes/model-vco-table-vs-loop.md); the slow
-corner's 20 to 22 ppm, the largest, is not explained yet. The loop's own offset at the detector with
-the modulator's share removed is -3.86 / +5.23 / -7.08 ps at typical / slow / fast; the datasheet gives
+corner's 21 to 24 ppm, the largest, is not explained yet. The loop's own offset at the detector with
+the modulator's share removed is -3.61 / +7.16 / -5.91 ps at typical / slow / fast; the datasheet gives
 it beside the pump bench's static phase error at both codes.
-Against the CI run of commit 69df1e9 (the filter's R1 and R3 at 13.15 kohm, the same cells otherwise),
-the model's lock from this start is 639 / 579 / 659 ns against 513 / 466 / 546 ns, and the runs are 114
-to 127 ns longer; lock_tie_pp_ps went from 4.23 / 11.95 / 3.64 to 3.78 / 2.56 / 5.47 ps and
-step_error_pct from 2.77 / 4.54 / 3.10 to 2.49 / 4.03 / 2.63% (typical / slow / fast). At slow the lock
-TIE had been 11.9 ps (12.5 ps at d094a8e, 10.6 ps at 1f70095), with the divider's fb edges moving by 0.03
-input periods at 3.650 GHz and by 0.44 at 3.625 GHz, either side of the loop's 3.645 GHz
-(notes/div-retiming-window.md); what took it to 2.56 ps here was not separated.
+Against the CI run of commit d0649e4 (the 4-bit fine bank at its middle code 8, the same cells
+otherwise, its fixed tank capacitance 18.5 fF larger), the presets are the same bands, at 0.562 / 0.630 /
+0.624 V against 0.563 / 0.638 / 0.623 V; the model's lock is 633 / 579 / 673 ns against 639 / 579 /
+659 ns; lock_tie_pp_ps went from 3.78 / 2.56 / 5.47 to 4.24 / 3.18 / 5.25 ps and step_error_pct from
+2.49 / 4.03 / 2.63 to 2.35 / 3.93 / 2.57% (typical / slow / fast).
 The runs of commit 1f70095, with a 65 ps reference step, are in notes/run-history.md.
 
 The drawn cells' extractions in the deck merge parallel fingers (tools/pex.py), so the pump keeps 81
@@ -303,7 +320,7 @@ its schematic, the bias cell 76 against 19; notes/cp-layout-finger-instances.md)
 with the schematic and compares its capacitance with Magic's before any bench uses it.
 
 <!-- layout:begin -->
-From the CI run of commit d0649e4 (signoff/cp.toml and signoff/bias.toml, whole, each SIGNOFF PASS; the cells unchanged since d094a8e; bias_start's load, the loop filter, has the smaller R1 and R3):
+From the CI runs of commits d0649e4 and be2f277, the same figures in each (signoff/cp.toml and signoff/bias.toml, whole, each SIGNOFF PASS; the cells unchanged since d094a8e; bias_start's load, the loop filter, has the smaller R1 and R3):
 
 | cell | area | extracted wiring (signoff's RC extraction) | DRC (kit's KLayout deck) | LVS | PSP instances: schematic / the merged capacitance-only extraction simulated | its row on the extraction with wire resistance |
 |---|---|---|---|---|---|---|
@@ -359,9 +376,10 @@ tail that the zero leaves after a phase step is small: the edge-by-edge model lo
 1.2 to 1.9 us (notes/model-lock-slow-tail.md), and from the present start (a reference step of
 -600 ps, a net of about -271 ps) in 513 to 546 ns with that filter and 579 to 659 ns with the present one
 (the model, on each corner's block measurements in the CI runs of commits 69df1e9 and d0649e4). With
-the in-lock gain and the present filter the bandwidth is 1.23 to 1.64 MHz at typical, 1.64 to 1.84 MHz
+the in-lock gain and the present filter the bandwidth is 1.23 to 1.65 MHz at typical, 1.66 to 1.84 MHz
 at slow and 1.06 to 1.34 MHz at fast over the covering bands and temperature ends, the phase margin
-67.4 deg or more (model, the CI run of commit d0649e4); the zero now lies 5.9 to 13.2 times below the
+67.4 deg or more (model, the CI run of commit be2f277; 1.06 to 1.84 MHz and 67.4 deg in that of
+commit d0649e4, with the 4-bit fine bank); in the CI run of commit d0649e4 the zero lay 5.9 to 13.2 times below the
 crossover (8.1 to 10.5 at typical, 12.3 to 13.2 at slow, 5.9 to 7.3 at fast), the R3-C3 pole further above it. The band-to-icp table (rtl/regs.sv) gives pump code 4 on bands
 0..14, which the fast corner uses across the output range and where its -40 C bandwidth would be 0.88
 to 0.97 MHz at code 3, under the row's 0.975 MHz, and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
@@ -504,28 +522,34 @@ through the loop's transfer functions at one operating point (model/noise.py):
   ends: a bound for the row's samples.
 
 Budget at slow (model estimate, rms over 10 kHz to 75 MHz; the squares add to the total): the
-clean-clone CI run of commit d0649e4 (`signoff run signoff/pll.toml`, bench model at slow), beside that of
-commit 69df1e9, before the linear loop took the measured detector-and-pump gain in lock (1.288 times the
-DC currents at slow) and before the filter's R1 and R3 were cut from 13.15 to 10.0 kohm:
+clean-clone CI run of commit be2f277 (`signoff run signoff/pll.toml`, bench model at slow; the 5-bit fine
+bank), beside those of commit d0649e4 (the 4-bit bank) and of commit 69df1e9, before the linear loop took
+the measured detector-and-pump gain in lock (1.288 times the DC currents at slow) and before the filter's
+R1 and R3 were cut from 13.15 to 10.0 kohm:
 
-| source | d0649e4 | 69df1e9 |
-|---|---|---|
-| MASH 1-1-1 noise folded by the pump's mismatch (worst sample: seed 10 at 0.666 V, up and down 3.28% apart) | 0.395 ps | 0.398 ps |
-| MASH 1-1-1 quantisation | 0.352 ps | 0.255 ps |
-| pump devices | 0.133 ps | 0.173 ps |
-| vdda at 20 nV/sqrt(Hz) (VCO and bias cell pushing, -90.9 MHz/V) | 0.110 ps | 0.114 ps |
-| filter resistors | 0.108 ps | 0.124 ps |
-| detector | 0.076 ps | 0.077 ps |
-| VCO cross pair | 0.057 ps | 0.060 ps |
-| bias cell through vbtail | 0.057 ps | 0.059 ps |
-| VCO coil | 0.056 ps | 0.058 ps |
-| VCO tail | 0.049 ps | 0.051 ps |
-| divider | 0.038 ps | 0.038 ps |
-| bias cell through the pump | 0.031 ps | 0.040 ps |
-| VCO banks | 0.025 ps | 0.026 ps |
-| VCO varactor | 0.015 ps | 0.015 ps |
-| buffer (VCO load) | 0.007 ps | 0.007 ps |
-| **total** | **0.585 ps** (limit 1.5 ps) | 0.551 ps |
+| source | be2f277 | d0649e4 | 69df1e9 |
+|---|---|---|---|
+| MASH 1-1-1 noise folded by the pump's mismatch (worst sample: seed 10 at 0.666 V, up and down 3.28% apart) | 0.394 ps | 0.395 ps | 0.398 ps |
+| MASH 1-1-1 quantisation | 0.349 ps | 0.352 ps | 0.255 ps |
+| pump devices | 0.133 ps | 0.133 ps | 0.173 ps |
+| vdda at 20 nV/sqrt(Hz) (VCO and bias cell pushing, -90.9 MHz/V) | 0.109 ps | 0.110 ps | 0.114 ps |
+| filter resistors | 0.108 ps | 0.108 ps | 0.124 ps |
+| detector | 0.076 ps | 0.076 ps | 0.077 ps |
+| VCO cross pair | 0.058 ps | 0.057 ps | 0.060 ps |
+| bias cell through vbtail | 0.038 ps | 0.057 ps | 0.059 ps |
+| VCO coil | 0.057 ps | 0.056 ps | 0.058 ps |
+| VCO tail | 0.049 ps | 0.049 ps | 0.051 ps |
+| divider | 0.037 ps | 0.038 ps | 0.038 ps |
+| bias cell through the pump | 0.031 ps | 0.031 ps | 0.040 ps |
+| VCO banks | 0.027 ps | 0.025 ps | 0.026 ps |
+| VCO varactor | 0.015 ps | 0.015 ps | 0.015 ps |
+| buffer (VCO load) | 0.007 ps | 0.007 ps | 0.007 ps |
+| **total** | **0.581 ps** (limit 1.5 ps) | 0.585 ps | 0.551 ps |
+
+In the run of commit be2f277 the operating point is band 27, fine 16 at 0.526 V (fine 8 at 0.534 V
+before, the 4-bit bank); the bias cell's share through vbtail fell from 0.057 to 0.038 ps with it, the
+others moved by 0.003 ps or less; what moved vbtail's share (its sensitivity at the new vtune, or the
+bank's changed capacitance) was not separated.
 
 At the operating point (N = 24.0, band 27) the loop now has the in-lock gain (135.7 uA against the DC
 currents' 105.4 uA) and the smaller resistors: bandwidth 1.69 MHz and phase margin 67.7 deg, against
@@ -601,20 +625,23 @@ with a 5% derate (early 0.95, late 1.05); the flow repairs and times at the plat
 RTL makes safe: fb_count's Gray count into its synchroniser, ratio_fb's request and acknowledge
 toggles into their two-flop synchronisers, and the quasi-static copy of N, which the handshake holds
 still while it is taken; each of those 31 end points gets a datapath bound of one clk_fb period and no
-hold check, and every other path between the domains stays timed. In the clean-clone CI runs of commits
-d094a8e, a9a3f47, 69df1e9 and d0649e4, the same figures in each (flow, transistor corners not involved):
+hold check, and every other path between the domains stays timed. In the clean-clone CI run of commit
+be2f277 (flow, transistor corners not involved; the CI runs of commits d094a8e, a9a3f47, 69df1e9 and
+d0649e4, before the band search kept its neighbour's count and the lock detector its running count,
+gave +0.883 ns of setup slack at slow on clk_fb, u_ratio.u_mash.dn[2], +0.114 ns of hold slack at fast
+on clk_fb, 8.82 / 13.50 mW and 2,883 cells):
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| worst setup slack | +0.883 ns (clk_fb, u_ratio.u_mash.dn[2]) | +2.798 ns (clk_ref, prdata[21]) | flow_setup: at least 0 |
-| worst hold slack | +0.264 ns (clk_fb, u_ratio.q2) | +0.114 ns (clk_fb, u_ratio.q2) | flow_hold: at least 0 |
+| worst setup slack | +0.490 ns (clk_ref, u_band_search.last_cnt[4]) | +2.742 ns (clk_ref, pslverr) | flow_setup: at least 0 |
+| worst hold slack | +0.234 ns (clk_ref, hi2) | +0.098 ns (clk_ref, hi2) | flow_hold: at least 0 |
 | route violations | 0 | | flow_routing: 0 |
 | antenna violations (nets and pins) | 0 | | flow_antenna: 0 |
-| power (report_power; clocks at 150 and 200 MHz, OpenSTA's default activity elsewhere) | 8.82 mW | 13.50 mW | none |
+| power (report_power; clocks at 150 and 200 MHz, OpenSTA's default activity elsewhere) | 9.10 mW | 13.90 mW | none |
 
-The routed block: 2,883 standard cells (479 flip-flops, 308 timing-repair buffers, 153 clock-tree
-cells; fillers not counted), 54,187 um2 of cells at 45% of a 121,521 um2 core, a die of 384.9 um
-square; 541 s of one core in that run. The power figure takes OpenSTA's default switching activity
+The routed block: 3,707 standard cells (516 flip-flops; fillers not counted), 63,315 um2 of cells at
+45% of a 141,365 um2 core, a die of 413.4 um
+square; 614 s of one core in that run. The power figure takes OpenSTA's default switching activity
 (no activity file is read), not the locked logic's own (the MASH and the counters change at every
 clock edge, the registers and the sequencer rarely): no activity of a simulation was carried into it.
 

@@ -25,6 +25,8 @@ AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (sc
 | a9a3f47 | this kind of machine | 64 min 38 s | the model's monotone VCO curves, fine table and measured detector-and-pump charge table (39 more runs in the model bench), the vco bench's stress mode and supply pushing: loop at fast 38.7 min (3.18 s a simulated ns), typical 31.3, slow 30.7; the model bench 17.7 to 22.8 min; faults 11.6 min after; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 | 69df1e9 | this kind of machine (its log: AMD EPYC, family 25, model 1; fma, avx2) | 55 min 16 s | the same circuits and benches as a9a3f47; the model bench's lock_slope reads each reference edge's pair once (a printed figure, no row): loop at fast 32.5 min (2.65 s a simulated ns), typical 26.2, slow 25.9; the model bench 16.2 to 20.3 min; faults 10.1 min after; every row's figure and the loop's, the jitter's, the flow's, the pump's and the bias cell's figures compared are the same as a9a3f47's to the digits printed; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 | d0649e4 | this kind of machine (its log: AMD EPYC, family 25, model 1; fma, avx2) | 55 min 51 s | the linear loop on the measured detector-and-pump gain in lock and the filter's R1 and R3 at 10.0 kohm: loop at fast 35.5 min (2.49 s a simulated ns, a run of 786 ns against 672), typical 28.3, slow 27.2; the model bench 15.3 to 19.6 min; faults 10.1 min after; lock_tie_pp_ps 3.78 / 2.56 / 5.47 ps, step_error_pct 2.49 / 4.03 / 2.63 %, bw_mhz 1.058 to 1.837, pm_deg 67.4 or more, jitter 0.585 ps, bias_start 1462.3 ns worst; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
+| efe98e4 | this kind of machine | spec stage 59 min; the fault stage stopped after 20 minutes, unfinished, to free the cores for be2f277's run | the 5-bit fine bank (middle code 16), the range rows at 0.35 and 0.85 V, the band search on the nearest band, the lock detector's running count, the preset held 1712 cycles and modelled through its measured path, both drift ramps: loop at fast 45.5 min (2.99 s a simulated ns, a run of 799 ns, with a design run of one ngspice process beside it for 30 minutes), typical 36.1, slow 36.1; the model bench 23.1 to 29.6 min; tests 623 passed; signoff/pll.toml's spec rows 27 of 38 passed (the 11 of the doubler mode and the C bring-up, not built) |
+| be2f277 | this kind of machine | 75 min 4 s (its first 16 minutes beside the end of efe98e4's run, a load of up to 27 on the 8 cores) | efe98e4 with the loop bench's start from the logic's band search (the same bands at every corner) and tests: loop at fast 42.8 min (2.87 s a simulated ns), typical 32.0, slow 32.0; the model bench 26.0 to 31.4 min; its first 16 minutes beside the end of efe98e4's run; every figure that pll's benches printed the same as in efe98e4's run to the digits printed (the loop bench's comment lines name the start's rule); faults 3 of 3 caught (15.2 min); signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 
 ## The loop bench's figures in those runs
 
@@ -73,3 +75,14 @@ As a share of the 65 ps reference step the same differences were 19.6, 37.7 and 
 the netlists of the CI run of commit 8e16d3c), and the loop's VCO ran 228, 123 and 503 ppm above the model's curve at
 the preset (notes/model-vco-table-vs-loop.md).
 
+## The loop bench's figures with the 600 ps reference step and the 4-bit fine bank (commit d0649e4, its clean-clone CI run)
+
+The reference's first edge 600 ps after fb's (fb behind), the filter's R1 and R3 at 10.0 kohm, the
+preset from the model's pick (the band nearest the drift window's middle), fine at the 4-bit bank's
+middle code 8; transistors (schematic; the pump and the bias cell extracted):
+
+| corner | preset from the model | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | mean phase error over the rows' window | transistor run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | band 21, fine 8, icp 3, vtune 0.563 V | fb 600 ps behind | -270.8 ps | 639 ns | 767 ns | 3.78 | -66.3 | 10.95 | 2.49 | 5.52 | +10.4 / +10.3 | -3.86 ps | -29.9 ps | 1486 s (1.94 s a simulated ns); 1699 s in all |
+| slow | band 29, fine 8, icp 3, vtune 0.638 V | fb 600 ps behind | -270.8 ps | 579 ns | 709 ns | 2.56 | -73.1 | 10.08 | 4.03 | 8.94 | +21.8 / +20.3 | +5.23 ps | -4.3 ps | 1459 s (2.06 s a simulated ns); 1634 s in all |
+| fast | band 11, fine 8, icp 4, vtune 0.623 V | fb 600 ps behind | -270.7 ps | 659 ns | 786 ns | 5.47 | -67.6 | 13.50 | 2.63 | 5.82 | -4.6 / -2.8 | -7.08 ps | -42.7 ps | 1958 s (2.49 s a simulated ns); 2130 s in all |
