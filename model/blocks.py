@@ -1623,21 +1623,28 @@ def submit_filter(runner, header, netlist, cells_text, vdd, log, temp=None, tag=
 BIAS_SETTLED = 10e-6     # vmid at half the settle and at its end agree within this (V)
 
 
-def bias_deck(header, netlist, cells_text, vdd, temp=None):
+def bias_loaded(cells_text, hold, preset="zero"):
+    """The bias cell with its loop loads (the pump, its output cpout held by the source line HOLD; the
+    VCO core and coil on vbtail; the window monitor on vthi and vtlo): the instance lines that the bias
+    deck and the preset deck share. PRESET: the pump's preset input's net (cp_nets; "zero": preset low)."""
     ports = {c: subckt_ports(cells_text, c) for c in ("bias", "cp", "vtmon", "coil", "vco_core")}
-    cp = cp_nets(ports["cp"], 3, False, False, "cpout")
-    return "\n".join([
-        "* block measurement: the bias cell's outputs at its operating point, loaded as in the loop",
-        f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
-        *STATIC_LEVELS,
+    return [
         instance("xbias", "bias", ports["bias"], bias_nets()),
-        instance("xcp", "cp", ports["cp"], cp),
-        f"vhold cpout 0 {vdd / 2:.4f}",
+        instance("xcp", "cp", ports["cp"], cp_nets(ports["cp"], 3, False, False, "cpout", preset=preset)),
+        hold,
         instance("xcoil", "coil", ports["coil"], {"a": "outp", "b": "outn", "ct": "vdd", "sub": "0"}),
         instance("xcore", "vco_core", ports["vco_core"], {"outp": "outp", "outn": "outn", "vbtail": "vbtail",
                                                            "vdd": "vdd", "vss": "0"}),
         instance("xvtmon", "vtmon", ports["vtmon"], {"vtune": "cpout", "vthi": "vthi", "vtlo": "vtlo", "clk": "zero",
-                                                     "hi": "hi", "lo": "lo", "vdd": "vdd", "vss": "0"}),
+                                                     "hi": "hi", "lo": "lo", "vdd": "vdd", "vss": "0"})]
+
+
+def bias_deck(header, netlist, cells_text, vdd, temp=None):
+    return "\n".join([
+        "* block measurement: the bias cell's outputs at its operating point, loaded as in the loop",
+        f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
+        *STATIC_LEVELS,
+        *bias_loaded(cells_text, f"vhold cpout 0 {vdd / 2:.4f}"),
         "* powered up (model/blocks.py power_up) and read after OP_SETTLE, and at half of it for the check",
         ".control", *control_head(temp), *power_up(), "save v(vmid) v(vthi) v(vtlo)",
         f"tran 1n {OP_SETTLE:.4g} 0 {OP_SETTLE / 10:.4g}", "let last = length(time) - 1",
@@ -1674,8 +1681,6 @@ PRESET_SETTLED = 1e-3                    # relative change of the current over t
 
 
 def preset_deck(header, netlist, cells_text, vdd, temp=None):
-    ports = {c: subckt_ports(cells_text, c) for c in ("bias", "cp", "vtmon", "coil", "vco_core")}
-    cp = cp_nets(ports["cp"], 3, False, False, "cpout", preset="one")
     va, vb = (vdd / 2 + d for d in PRESET_LEVELS)
     stop = OP_SETTLE + PRESET_WINDOW
     points = [(0.0, va), (OP_SETTLE, va), (OP_SETTLE + 1e-9, vb)]
@@ -1687,14 +1692,7 @@ def preset_deck(header, netlist, cells_text, vdd, temp=None):
         "* the pump in preset, its output held by a source stepped across vdd/2",
         f'.include "{header}"', f'.include "{netlist}"', "vdd vdd 0 {vdd}",
         *STATIC_LEVELS,
-        instance("xbias", "bias", ports["bias"], bias_nets()),
-        instance("xcp", "cp", ports["cp"], cp),
-        f"vhold cpout 0 {pwl(points)}",
-        instance("xcoil", "coil", ports["coil"], {"a": "outp", "b": "outn", "ct": "vdd", "sub": "0"}),
-        instance("xcore", "vco_core", ports["vco_core"], {"outp": "outp", "outn": "outn", "vbtail": "vbtail",
-                                                           "vdd": "vdd", "vss": "0"}),
-        instance("xvtmon", "vtmon", ports["vtmon"], {"vtune": "cpout", "vthi": "vthi", "vtlo": "vtlo", "clk": "zero",
-                                                     "hi": "hi", "lo": "lo", "vdd": "vdd", "vss": "0"}),
+        *bias_loaded(cells_text, f"vhold cpout 0 {pwl(points)}", preset="one"),
         ".control", *control_head(temp), *power_up(), "save i(vhold) v(vmid)",
         f"tran 1n {stop:.6e} 0 {PRESET_WINDOW / 20:.4g}", *meas, "quit", ".endc", ".end"]) + "\n"
 

@@ -35,8 +35,10 @@ reached code 15 at typical and fast with vtune then above vthi; with five bits i
 codes on the band nearest 3.645 GHz at 0.6 V, every corner at -40 and 105 C and typical at 27 C;
 0.561% up and 0.586% down at typical, 27 C; the least at fast: 0.475% up at -40 C, 0.504% down at
 105 C; `python3
-benches/vco.py --corner C --temp T --dir DIR`, transistors (schematic)). The model bench's ramp with a
-5-bit tracker has not been run on this cell.
+benches/vco.py --corner C --temp T --dir DIR`, transistors (schematic)). In the model bench's 100 ms
+ramps on this cell, both directions, each from its own cold start, the code runs 16..28 and 8..16 at
+typical, 16..27 and 11..16 at fast and stays at 16 at slow, never at an end (model, the CI run of
+commit be2f277).
 At the middle code the bank holds 8 more units on and 8 more off than the 4-bit bank did at its middle
 code 8, which lowered the frequency by 0.62, 0.69 and 0.78% on bands 0, 16 and 31 (typical, 27 C,
 0.6 V, CF still at 24.7u; `python3 benches/vco.py --corner typical --temp 27 --bands 0,16,31 --dir DIR`,
