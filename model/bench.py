@@ -1142,6 +1142,12 @@ def jitter_figures(params, header, netlist, rundir, vdd, *, gain_ratio, jobs=Non
     run_model_bench). A missing module, a failed run or a garbled input raises."""
     import os
     import noise
+    if measured is None:
+        measured = noise.measure_sources(params, header, netlist, rundir, vdd, jobs)
+    # the measurements as made, before they are combined: `python3 model/bench.py PARAMS.json RUNDIR
+    # --noise RUNDIR/noise_measured.json` combines them again without a simulation
+    Path(rundir).mkdir(parents=True, exist_ok=True)
+    (Path(rundir) / "noise_measured.json").write_text(json.dumps(measured, default=float) + "\n")
     result = noise.estimate(params, header, netlist, rundir, vdd, jobs=jobs, measured=measured, gain_ratio=gain_ratio)
     result["run"] = os.environ.get("SIGNOFF_DIR", str(Path(rundir).resolve()))
     Path(rundir).mkdir(parents=True, exist_ok=True)
