@@ -19,9 +19,10 @@ cold_lock_us, drift_lol_flags, drift_time_error_ps, frac_spur_dbc) and prints th
 alone it then makes the jitter estimate, a model estimate (from .noise and simulated sensitivities):
 the noise measurements of tools/vco_noise.py and tools/loop_noise.py at the model's operating point
 for N = 24.0 (started beside the block runs once the corner's own VCO curves, pump, filter and bias
-cell are in), combined by model/noise.py with the loop's transfer functions, and prints jitter_rms_ps
-and one jitter_SOURCE_ps line a source (model/bench.py jitter_figures; the spectra in
-RUNDIR/model/noise.json). A jitter estimate that can't be made ends the bench non-zero.
+cell are in), combined by model/noise.py with the loop's transfer functions, and the modulator's share
+from the model's own run in lock on the measured charge table, and prints jitter_rms_ps and one
+jitter_SOURCE_ps line a source (model/bench.py jitter_figures; the spectra in RUNDIR/model/noise.json,
+the measurements in RUNDIR/model/noise_measured.json). A jitter estimate that can't be made ends the bench non-zero.
 
 Mode `loop` goes on to the transistor deck:
   * Every analog block is its transistor schematic (spice/pll.spice over the twelve leaf cells); the
@@ -587,6 +588,7 @@ def main(argv):
                   f"{op['gain_ratio']:.3f} times the DC currents), pump duty {result['duty']['duty']:.4f}; "
                   f"measurements {result['seconds']['measurements']:.0f} s, of which {clock.time() - noise_started:.0f} s "
                   f"after the other figures")
+            print(bench.jitter_lines(result)[1])        # the modulator's run in lock on the charge table
             for name, value in jitter.items():
                 print(f"{name} = {float(value):.6g}")
         print(f"# model bench: {clock.time() - started:.0f} s at {corner} (block measurements {block_s:.0f} s)")

@@ -2,6 +2,9 @@
 
     params, figures = run_model_bench(header, netlist, rundir, corner, vdd)
     python3 model/bench.py PARAMS.json [RUNDIR]      the model's part alone, from a saved params dict
+    python3 model/bench.py PARAMS.json RUNDIR --noise NOISE_MEASURED.json
+                                                     and the jitter estimate combined again from the
+                                                     noise measurements a model bench saved (no simulation)
 
 run_model_bench measures the blocks (model/blocks.py's measure(), ngspice runs of the corner's netlist)
 and runs the model (model/pll_model.py) with the logic's cycle twin (model/logic_twin.py) on them.
@@ -24,6 +27,18 @@ Figures (the model's, each from the params of this corner):
                      to the DC currents (i_up + i_dn)/2 at the corner's temperature, times the DC
                      currents of each band's code at that band's vtune and temperature (the table is
                      measured at the corner's temperature only, so the other ends take its ratio).
+                     Then, under the same two names, the loop at N = 24.0 (frac 0, 3.600 GHz, which the
+                     registers accept): with a zero fraction the modulator adds no spread and the loop
+                     locks where the charge table's charge a cycle is zero, so its gain there is the
+                     table's local slope at that zero (charge_zero: the zero by bisection over the
+                     table's offsets, the pump output at the lock's vtune; the slope over +-SLOPE_H),
+                     not the in-lock mean at 24.3 (frac0_view): on the band pll_model.pick_preset takes
+                     at 24.0 at its vtune there, with that band's pump code, at the corner's temperature
+                     and at each other end (the slope's ratio to the corner's DC currents times the DC
+                     currents there), in ascending temperature; then, after the band search over N
+                     below, on the band the search chose at N = 24.0 (at its vtune in lock) at each of
+                     its temperatures with blocks measured there, where that band is not the preset's.
+                     Each of these values has a comment line (frac0_line) giving its place in the lists.
   div_headroom_pct   100 (div.fmax_hz / f_vco_max - 1), f_vco_max the highest VCO frequency measured at
                      the corner (every measured band, temperature and vtune, fine at mid) plus the
                      fine table's largest offset (vco.fine_hz, the fine bank's highest code).
@@ -42,14 +57,19 @@ Figures (the model's, each from the params of this corner):
                      devices' noise (tools/vco_noise.py) and the pump's, bias cell's, filter's,
                      divider's and detector's noise (tools/loop_noise.py), simulated by ngspice at the
                      operating point that pll_model.pick_preset gives for N = 24.0 (3.6 GHz) with that
-                     band's pump code, the MASH 1-1-1's quantisation noise from the model's own
-                     sequence and that noise folded by the worst of the pump's mismatch samples, and
-                     the VCO's pushing by vdda at the supply noise density the IP requires
-                     (noise.SUPPLY_NOISE_V_RTHZ), each carried to the output through the loop's
-                     transfer functions there (the filter loaded as in the loop). Also printed, one
-                     line a source: jitter_SOURCE_ps, each source's share (their squares sum to the
-                     total's). RUNDIR/noise.json holds the spectra by source and the
-                     total. At the other corners nothing of the jitter is run or printed.
+                     band's pump code, and the VCO's pushing by vdda at the supply noise density the
+                     IP requires (noise.SUPPLY_NOISE_V_RTHZ), each carried to the output through the
+                     loop's transfer functions there (the filter loaded as in the loop); and the
+                     MASH 1-1-1's share (jitter_mash_ps) from the model's own edge-by-edge run in
+                     lock on the measured charge table at N = 24 + 314573/2^20 (noise.modulator_psd:
+                     from its preset at that N, 16384 reference periods to settle, then the output's
+                     time error at 2^20 reference edges, Welch), which carries the detector's bend
+                     and the pump's mismatch as the model has them. Also printed, one line a source:
+                     jitter_SOURCE_ps, each source's share (their squares sum to the total's), and
+                     a comment line on the modulator's run (noise.modulator_line). RUNDIR/noise.json
+                     holds the spectra by source and the total, RUNDIR/noise_measured.json the two
+                     measurements as made (main's --noise combines them again). At the other corners
+                     nothing of the jitter is run or printed.
   drift_lol_flags    rising edges of the logic's loss-of-lock flag, and falls of its lock flag, summed over
                      two ramps over 100 ms each (15 million reference cycles), -40 -> 105 C and
                      105 -> -40 C (DRIFT_DIRECTIONS), each after its own cold start at its start
@@ -996,6 +1016,85 @@ def detector_gain(params, icp_table=None, temp_c=None):
     return {"codes": codes, "bands": bands, "lock": lock}
 
 
+# ------------------------------------------------------------- the loop at N = 24.0, frac 0
+
+N_FRAC0 = 24.0                 # the registers' ratio with a zero fraction (3.600 GHz): no modulator spread
+
+
+def charge_zero(params, code, vout, h=SLOPE_H):
+    """(dt0, slope): the pin offset dt0 (s, ref minus fb: positive when fb comes first) where the
+    detector-and-pump charge a cycle that the model delivers at pump CODE with the pump output at
+    VOUT (ChargeTable.charge: the corner's table) is zero, found by bisection over the table's
+    offsets, and the table's local slope there, -(Q(dt0 + h) - Q(dt0 - h)) / 2h (A, the gain the loop
+    has when it locks there with no modulator spread). The charge must be positive at the table's
+    first offset and negative at its last (it falls with the offset), else ValueError: no zero in
+    range (a missing table raises too)."""
+    p = pm.as_params(params)
+    t = p.pump.table
+    if t is None:
+        raise ValueError("params: pump.charge_table is missing: the loop's lock point at frac 0 is its zero")
+    lo, hi = float(t.grid[0]), float(t.grid[-1])
+
+    def q(x):
+        return float(t.charge(float(code), x, float(vout)))
+    q_lo, q_hi = q(lo), q(hi)
+    if not (q_lo > 0 > q_hi):
+        raise ValueError(f"charge table at icp {code}, output {vout:.4f} V: no zero of charge between "
+                         f"{lo * 1e12:+.0f} ps ({q_lo * 1e15:+.4f} fC) and {hi * 1e12:+.0f} ps ({q_hi * 1e15:+.4f} fC)")
+    a, b = lo, hi
+    for _ in range(200):                       # bisection to 1e-18 s
+        if b - a < 1e-18:
+            break
+        m = 0.5 * (a + b)
+        if q(m) > 0:
+            a = m
+        else:
+            b = m
+    dt0 = 0.5 * (a + b)
+    return dt0, -(q(dt0 + h) - q(dt0 - h)) / (2 * h)
+
+
+def frac0_view(params, icp_table, temp_c=None, at=None, band=None, vtune=None, source="preset"):
+    """The linear loop at N = N_FRAC0 (frac 0), where the loop locks at the charge table's zero with no
+    modulator spread: on BAND at VTUNE (default pll_model.pick_preset's at N_FRAC0 and TEMP_C, the
+    band's middle fine code), that band's pump code from ICP_TABLE, the detector-and-pump gain the
+    table's local slope at its zero (charge_zero, the corner's table with the pump output at vtune).
+    At the corner's temperature the gain is that slope; at another (AT: the blocks measured there,
+    blocks.at_temperature) the slope's ratio to the corner's DC currents (i_up + i_dn)/2 at that code and
+    vtune, times the DC currents there (as loop_dynamics takes the in-lock ratio). Returns a dict:
+    band, vtune, icp, temp_c, source, dt0_s, slope_a, slope_over_dc, icp_a, kvco_hz_per_v, fc_hz, bw_hz,
+    pm_deg."""
+    p = pm.as_params(params)
+    q = p if at is None else pm.as_params(at)
+    temp = p.temp_c if temp_c is None else float(temp_c)
+    if band is None:
+        pre = pm.pick_preset(q, N_FRAC0, temp)
+        band, vtune = pre["band"], pre["vtune"]
+    code = int(icp_table[band])
+    dt0, slope = charge_zero(p, code, vtune)
+    dc = 0.5 * sum(p.pump.currents(code, vtune))
+    ratio = slope / dc
+    lv = pm.linear_view(q, band, vtune, code, N_FRAC0, temp)
+    i = lv["icp_a"] * ratio
+    vals = ld.with_loads(q.filter.values(), *q.loads.at(vtune))
+    fc, pmd = ld.crossover_and_margin(i, lv["kvco_hz_per_v"], N_FRAC0, vals)
+    return {"n": N_FRAC0, "f_hz": N_FRAC0 * p.fref, "band": int(band), "vtune": float(vtune), "icp": code, "temp_c": temp, "source": source,
+            "dt0_s": dt0, "slope_a": slope, "slope_over_dc": ratio, "icp_dc_a": lv["icp_a"], "icp_a": i,
+            "kvco_hz_per_v": lv["kvco_hz_per_v"], "fc_hz": fc, "pm_deg": pmd,
+            "bw_hz": ld.closed_loop_bw(i, lv["kvco_hz_per_v"], N_FRAC0, vals)}
+
+
+def frac0_line(corner, r, index):
+    """The printed comment line of one frac0_view row, INDEX its place (1-based) in bw_mhz's and
+    pm_deg's lists."""
+    return (f"# loop at N = {r['n']:.1f} (frac 0, {r['f_hz'] / 1e9:.4f} GHz: no modulator spread) at "
+            f"{r['temp_c']:g} C ({corner}), band {r['band']} ({r['source']}), icp {r['icp']}, vtune {r['vtune']:.4f} V: "
+            f"locks at the charge table's zero, pin offset {r['dt0_s'] * 1e12:+.2f} ps, local slope "
+            f"{r['slope_a'] * 1e3:.4f} fC/ps = {r['slope_over_dc']:.3f} times (i_up + i_dn)/2 at the corner's "
+            f"temperature; gain {r['icp_a'] * 1e6 / (2 * math.pi):.2f} uA/rad: bw {r['bw_hz'] / 1e6:.4f} MHz, pm "
+            f"{r['pm_deg']:.2f} deg (bw_mhz and pm_deg, value {index} of each list)")
+
+
 def gain_lines(gain):
     """The printed lines of detector_gain (comments, not figures)."""
     out = []
@@ -1059,6 +1158,18 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
         log[f"bands_at_{key}C"] = [{k: (list(v) if isinstance(v, tuple) else v) for k, v in r.items()} for r in rows_t]
         figures["bw_mhz"] += [r["bw_hz"] / 1e6 for r in rows_t]
         figures["pm_deg"] += [r["pm_deg"] for r in rows_t]
+    # N = 24.0 (frac 0): the loop locks at the charge table's zero, with its local slope as the gain; on
+    # the preset's band there at the corner's temperature and at each other end (the band search's band
+    # at 24.0 follows once the band search over N has run)
+    log["frac0"] = []
+    import blocks
+    frac0_temps = {p.temp_c: None, **{float(k): blocks.at_temperature(params, float(k)) for k in params.get("temp_ends", {})}}
+    for temp in sorted(frac0_temps):
+        r = frac0_view(p, table, temp_c=temp, at=frac0_temps[temp])
+        figures["bw_mhz"].append(r["bw_hz"] / 1e6)
+        figures["pm_deg"].append(r["pm_deg"])
+        log["frac0"].append(r)
+        _out(frac0_line(corner, r, len(figures["bw_mhz"])))
     log["seconds"]["loop_dynamics"] = time.time() - t
     head, f_top = div_headroom_pct(p)
     figures["div_headroom_pct"] = head
@@ -1106,6 +1217,23 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
              f"{'measured there' if at is not p else 'of the corner'}): bw {lin['bw_hz'][0] / 1e6:.4f} to "
              f"{lin['bw_hz'][1] / 1e6:.4f} MHz, pm {lin['pm_deg'][0]:.2f} to {lin['pm_deg'][1]:.2f} deg")
         log["vtune_spread"].append({**sp, "seconds": sec, "linear": lin})
+        # the band search's band at N = 24.0 where it is not the preset's (at a temperature with blocks)
+        zero = [r for r in sp["rows"] if abs(r["n"] - N_FRAC0) < 1e-9]
+        given = [r for r in log["frac0"] if r["temp_c"] == temp and r["source"] == "preset"]
+        if zero and given:
+            z = zero[0]
+            if not z["locked"]:
+                raise ValueError(f"the band search at N = {N_FRAC0:g}, {temp:g} C ({corner}) did not lock")
+            if z["band"] == given[0]["band"]:
+                _out(f"# loop at N = {N_FRAC0:.1f} at {temp:g} C ({corner}): the band search takes band {z['band']}, "
+                     f"the preset's (its value above stands for both)")
+            else:
+                r = frac0_view(p, table, temp_c=temp, at=frac0_temps[temp], band=z["band"], vtune=z["vtune"],
+                               source="band search, vtune in lock")
+                figures["bw_mhz"].append(r["bw_hz"] / 1e6)
+                figures["pm_deg"].append(r["pm_deg"])
+                log["frac0"].append(r)
+                _out(frac0_line(corner, r, len(figures["bw_mhz"])))
     log["seconds"]["vtune_spread"] = time.time() - t
     t = time.time()
     log["fine_step"] = fine_step_response(p, table)
@@ -1134,12 +1262,14 @@ NOISE_CORNER = "slow"
 
 def jitter_figures(params, header, netlist, rundir, vdd, *, gain_ratio, jobs=None, measured=None):
     """The jitter estimate (model/noise.py: tools/vco_noise.py and tools/loop_noise.py at the operating
-    point for N = 24.0 through one model/blocks.py Runner, the pump's mismatch samples also at the drift
-    window's ends, combined with the loop's transfer functions, whose detector-and-pump gain is the DC
-    currents times GAIN_RATIO, model_figures' in-lock slope ratio, model_log.json's gain_ratio):
-    {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's share}; RUNDIR/noise.json holds the
-    spectra by source and the total. MEASURED: noise.measure_sources()'s result if already made (see
-    run_model_bench). A missing module, a failed run or a garbled input raises."""
+    point for N = 24.0 through one model/blocks.py Runner, combined with the loop's transfer functions,
+    whose detector-and-pump gain is the DC currents times GAIN_RATIO, model_figures' in-lock slope
+    ratio, model_log.json's gain_ratio; the modulator's share from the model's in-lock run on the
+    charge table, noise.modulator_psd): {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's
+    share}; RUNDIR/noise_measured.json holds the measurements as made (written before they are
+    combined), RUNDIR/noise.json the spectra by source and the total. MEASURED:
+    noise.measure_sources()'s result if already made (see run_model_bench). A missing module, a failed
+    run, a missing charge table or a garbled input raises."""
     import os
     import noise
     if measured is None:
@@ -1155,6 +1285,19 @@ def jitter_figures(params, header, netlist, rundir, vdd, *, gain_ratio, jobs=Non
     figures = {"jitter_rms_ps": result["jitter_rms_ps"]}
     figures.update({f"jitter_{name}_ps": ps for name, ps in result["budget_ps"].items()})
     return figures, result
+
+
+def jitter_lines(result):
+    """The printed comment lines of a jitter estimate (jitter_figures' result): the operating point, the
+    duty and the measurements' time; the modulator's run."""
+    import noise
+    op = result["op"]
+    sec = result.get("seconds", {})
+    return [f"# jitter: {result['estimate']}, 10 kHz to 75 MHz, at N = {op['n']:g} (band {op['band']}, "
+            f"fine {op['fine']}, vtune {op['vtune_v']:.3f} V, icp {op['icp']}, detector-and-pump gain "
+            f"{op['gain_ratio']:.3f} times the DC currents), pump duty {result['duty']['duty']:.4f}; "
+            f"measurements {sec.get('measurements', math.nan):.0f} s, combined in {sec.get('combine', math.nan):.1f} s",
+            noise.modulator_line(result["mash"], result["budget_ps"]["mash"], result["mash_linear"]["ps"])]
 
 
 def run_model_bench(header, netlist, rundir, corner, vdd, noise_early=False):
@@ -1197,10 +1340,28 @@ def run_model_bench(header, netlist, rundir, corner, vdd, noise_early=False):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        raise SystemExit("usage: bench.py PARAMS.json [RUNDIR]")
-    params = json.loads(Path(argv[1]).read_text())
-    figures = model_figures(params, argv[2] if len(argv) == 3 else None)
+    args = list(argv[1:])
+    noise_file = None
+    if "--noise" in args:
+        k = args.index("--noise")
+        if k + 1 >= len(args):
+            raise SystemExit("usage: bench.py PARAMS.json [RUNDIR] [--noise NOISE_MEASURED.json]")
+        noise_file = args[k + 1]
+        del args[k:k + 2]
+    if len(args) not in (1, 2) or (noise_file is not None and len(args) != 2):
+        raise SystemExit("usage: bench.py PARAMS.json [RUNDIR] [--noise NOISE_MEASURED.json] (--noise needs RUNDIR)")
+    params = json.loads(Path(args[0]).read_text())
+    measured = None
+    if noise_file is not None:
+        measured = json.loads(Path(noise_file).read_text())        # read before RUNDIR's copy is written again
+    rundir = args[1] if len(args) == 2 else None
+    figures = model_figures(params, rundir)
+    if measured is not None:
+        log = json.loads((Path(rundir) / "model_log.json").read_text())
+        jitter, result = jitter_figures(params, None, None, rundir, None, gain_ratio=log["gain_ratio"], measured=measured)
+        for line in jitter_lines(result):
+            print(line)
+        figures.update(jitter)
     for name, value in figures.items():
         if isinstance(value, list):
             print(f"{name} = " + " ".join(f"{v:.6g}" for v in value))

@@ -59,20 +59,34 @@ Each source to the output's S_phi(f)
     The divider's and the detector's own devices (div, pfd): a white time error of sigma rms a
         reference cycle, sampled at f_ref: one-sided S_te = 2 sigma^2 / f_ref (s^2/Hz, f < f_ref/2),
         S_phi_out = (2 pi f_out)^2 S_te LP.
-    The MASH 1-1-1's quantisation (mash): the fb edges' time error of the model's own ratio sequence
-        (model/mash.py, bit-exact with the logic), as below,   S_phi_out = (2 pi f_out)^2 S_te LP.
-    The MASH noise folded by the pump's mismatch (mash_fold, fold_psd): with up alone sourcing I_up and
-        down alone sinking I_dn (Icp their mean, delta = (I_up - I_dn) / Icp) and both on for the
-        overlap t_ov (net current I_both), a detector error e gives the charge
-        Icp (I_both t_ov / Icp + e + delta |e| / 2) a period; the part not linear in e,
-        (delta / 2)(|e_k| - mean |e_k|), is a time error at the detector made of the MASH's wander:
-        e_k = te_k - mean te + e0 (te_k the MASH's fb time error below, which the loop, a hundredth
-        of f_ref wide, leaves at the detector; e0 the static offset where the mean charge is zero).
-        Its PSD by Welch as the MASH's,   S_phi_out = (2 pi f_out)^2 S_fold LP. delta and I_both are
-        those of the worst of the pump's mismatch samples (tools/loop_noise.py: the static phase
-        error row's seeds, the pump as the loop holds it at the operating point's code, each at the
-        operating point's vtune and at the drift window's two ends, drift_window): a bound for the
-        row's samples wherever the loop holds vtune in the window, not a figure of one chip.
+    The modulator (mash, modulator_psd): the MASH 1-1-1's share, taken from the model's own in-lock
+        run on the measured detector-and-pump charge table (params' pump.charge_table, model/blocks.py's
+        item 2b; a params dict without one, or with a garbled one, fails the estimate): pll_model's
+        LoopModel (the same model the bench's cold start and frac_spur run, whose detector and pump
+        deliver the table's charge) at the registers' reset ratio N = 24 + 314573 / 2^20, from its
+        preset at that N (pll_model.pick_preset: band, fine mid, the vtune where the band reaches
+        N f_ref, on every filter node; the pump code the band's in the logic's band-to-icp reset table),
+        as the bench's duty, lock_slope, fine step and spur runs take it; MOD_SETTLE reference periods
+        (16384, 109 us) to settle, then the output time error TE (pll_model's: the output's edge time
+        minus an ideal clock's at N f_ref) at each of the next MOD_CYCLES reference edges (2^20, 7.0 ms;
+        the record starts at reference edge MOD_SETTLE + 1). The run is noiseless but for the
+        modulator, so that TE is the MASH's share with all that the loop does to it: the detector's
+        curve, its bend near zero, the nominal pump's up/down mismatch, the filter and the VCO's
+        curve. Its one-sided PSD by welch_psd (periodic Hann, MOD_SEGMENT = 2^16 samples, half a
+        segment overlap, each segment's mean removed; 2.29 kHz bins, 31 segments), on the offset grid
+        by on_grid (mirrored above f_ref / 2: the record holds nothing beyond it), and
+            S_phi_out = (2 pi f_out)^2 S_TE,
+        f_out the operating point's, so that the share is the TE's rms over the band; it is already the
+        closed loop's output, so no transfer function is applied. On the synthetic parameters of
+        tests/test_model.py the 2^20-cycle run with its settling took 3.7 s of one core (numba compiled;
+        the compile 0.6 s). The pump's mismatch samples (tools/loop_noise.py's pump_mismatch) are not
+        in it: the run has the nominal pump and its table; the samples' up/down mismatch is reported
+        beside it (pump_mismatch: each sample's delta = (I_up - I_dn) / Icp), not carried.
+    For comparison, not a source (mash_linear): the MASH's fb time error of the model's own ratio
+        sequence (model/mash.py, bit-exact with the logic) through the linear loop at the operating
+        point, S_phi_out = (2 pi f_out)^2 S_te LP (The MASH's sequence below): what the modulator's
+        share would be with a detector-and-pump transfer that is a straight line of the operating
+        point's gain.
 
 The duty (locked_duty)
     duty = (overlap_s + mean |e|) f_ref: overlap_s the detector's overlap of up and dn (params'
@@ -81,7 +95,7 @@ The duty (locked_duty)
     reference periods, then DUTY_CYCLES reference edges, each with its nearest fb edge:
     pll_model.nearest_phase_error).
 
-The MASH's sequence (mash_time_error, mash_psd)
+The MASH's sequence (mash_time_error, mash_psd: mash_linear, and the tests' linear reference)
     The fraction is the bench's, the registers' reset ratio word N = 24 + 314573 / 2^20 (the ratio of
     the cold start, the drift run and the loop bench; at N = 24.0 the modulator's fraction is zero and
     it adds no noise). The divider's periods from reset are n_k = 24 + dn_{k-2} (mash.divide_ratios);
@@ -103,7 +117,7 @@ The MASH's sequence (mash_time_error, mash_psd)
 Above f_ref / 2 (the plot's 75 to 100 MHz; outside the integral)
     The detector acts once a reference period and its pulses are far shorter than a period: its
     sources are an impulse train into the loop, whose spectrum repeats with f_ref. The white ones
-    (div, pfd) stay flat, and the MASH's is mirrored, S_te(f) = S_te(f_ref - f).
+    (div, pfd) stay flat, and the modulator's (and mash_linear's) is mirrored, S_te(f) = S_te(f_ref - f).
 
 The offset grid and the integral
     freq_grid(): 10 kHz to 100 MHz, 100 points a decade (f = 10^(4 + k/100), k = 0..400), and 75 MHz itself.
@@ -119,8 +133,10 @@ The offset grid and the integral
 Assumptions
     * The sources are uncorrelated: their S_phi add. (The bias cell's devices reach the output both
       through vbtail and through the pump's bias; their correlation is not modelled.)
-    * The loop is linear and continuous in time at the operating point: valid for offsets below
-      f_ref / 2, with the bandwidth (about 1.5 MHz) a hundredth of f_ref.
+    * For every source but the modulator the loop is linear and continuous in time at the operating
+      point: valid for offsets below f_ref / 2, with the bandwidth (about 1.5 MHz) a hundredth of
+      f_ref. The modulator's share is the model's edge-by-edge run, at N = 24.3 on the band and code
+      its preset takes there (the other sources at N = 24.0 on the operating point's).
     * The pump's on-state noise, measured with up and dn both on, stands for the whole conducting
       share duty, also for the mean |e| during which only one of them conducts.
     * The pump's classes are the two ends of the window's action: a white noise over the window (d)
@@ -131,11 +147,11 @@ Assumptions
       window device, an upper bound. The window is taken as one width every period; its
       cycle-to-cycle change with the MASH's wander adds about var(d) / d^2 pi f_c / f_ref to a
       frozen source's d^2 (2% at slow). The window's edges are taken as sharp.
-    * The MASH's noise is that of the bench's fraction, carried at the operating point's N = 24.0
-      (whose loop gain differs from that at 24.3 by about 1%). Its folding is that of the pump's
-      static up/down mismatch (a sample's DC currents), its worst over the drift window carried with
-      the loop's transfer at the operating point; the detector's own curve (the pulses' shape
-      against the phase error) and the currents' switching transients are not in it.
+    * The modulator's share is that of the bench's fraction on the charge table as measured: the
+      transfer of the detector and pump cycle by cycle, each cycle's charge a function of that
+      pair's offset alone (pll_model's ChargeTable), at the corner's temperature and the table's
+      code rows (another code scaled as ChargeTable.residual does); what the pump keeps from one
+      cycle to the next and the mismatch samples' spread are not in it.
     * The supply term is the VCO's and the bias cell's DC pushing by vdda at a white density stated
       as the IP's requirement; the pump's and the divider's supply sensitivities are not in it.
     * The filter's node loads are small-signal capacitances at the loop's frequencies (F_LOAD of
@@ -168,6 +184,9 @@ MASH_SKIP = 4096                     # fb edges dropped after the modulator's re
 MASH_EDGES = 2 ** 23                 # fb edges kept: 56 ms of the divider at 150 MHz
 MASH_SEGMENT = 2 ** 15               # Welch segment: 4.58 kHz bins, 511 segments averaged
 DUTY_SETTLE = 6000                   # 40 us from the preset before the duty's record
+MOD_SETTLE = 2 ** 14                 # 109 us from the preset before the modulator's record
+MOD_CYCLES = 2 ** 20                 # reference edges of the modulator's record: 7.0 ms
+MOD_SEGMENT = 2 ** 16                # its Welch segment: 2.29 kHz bins, 31 segments averaged
 DUTY_CYCLES = 2 ** 14                # reference periods of the duty's record
 F_OSC_TOL = 0.05                     # the VCO's noise run within 5% of f_out
 VCO_SOURCES = ("vco.pair", "vco.tail", "vco.varactor", "vco.banks", "vco.coil")
@@ -179,7 +198,6 @@ C_LOAD_MAX = 100e-12                 # a node load beyond this is not a capacita
 # The IP's requirement on its analog supply: vdda's noise density, white from 10 kHz to 75 MHz (the
 # datasheet's operating conditions); the estimate carries the VCO's pushing by vdda at this density.
 SUPPLY_NOISE_V_RTHZ = 20e-9
-FOLD_ITER = 50                       # fixed-point steps of the folded noise's static offset
 
 
 class NoiseError(ValueError):
@@ -359,31 +377,66 @@ def mash_psd(fref, f_out, f=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, n=MA
             "bin_hz": float(fref / MASH_SEGMENT)}
 
 
-def fold_psd(fref, f_out, f, delta, delta_both, overlap_s, x=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W,
-             n=MASH_EDGES):
-    """S_te (s^2/Hz, one-sided, on the offsets f) of the MASH noise that a pump mismatch folds into the
-    loop band (module docstring): the detector's error e_k = x_k / f_out less its mean plus the static
-    offset e0; the pump's charge a period is Icp (delta_both overlap_s + e_k + delta |e_k| / 2), so the
-    part not linear in e is the time error (delta / 2)(|e_k| - mean |e_k|). DELTA: (I_up - I_dn) / Icp
-    with each switch alone; DELTA_BOTH: the net current with both on over Icp; X: the MASH's x_k in VCO
-    cycles (mash_time_error's, made here when not given). e0 solves mean(charge) = 0."""
-    for name, v in (("delta", delta), ("delta_both", delta_both), ("overlap_s", overlap_s)):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise NoiseError(f"fold: {name} = {v!r} is not a finite number")
-    if not abs(delta) < 1 or overlap_s < 0:
-        raise NoiseError(f"fold: delta {delta!r} or overlap {overlap_s!r} is not a pump's")
-    x = mash_time_error(nint, frac, w, n) if x is None else np.asarray(x, float)
-    e = x / f_out
-    e = e - e.mean()
-    e0 = 0.0
-    for _ in range(FOLD_ITER):
-        e0 = -delta_both * overlap_s - delta / 2 * float(np.mean(np.abs(e + e0)))
-    a = np.abs(e + e0)
-    eps = delta / 2 * (a - a.mean())
-    fb, s = welch_psd(eps, fref)
+def locked_te(params, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, settle=MOD_SETTLE,
+              ncyc=MOD_CYCLES):
+    """The model's in-lock output time error on the measured charge table (module docstring, the
+    modulator): LoopModel at N = nint + frac/2^w from its preset (pick_preset; the pump code
+    icp_table[band]), SETTLE reference periods, then TE at each of the next NCYC reference edges.
+    Returns (preset, code, te (s), seconds of the run). A params dict without a charge table, a garbled
+    one, or a run that is not locked (a pair error beyond a quarter period) raises NoiseError."""
+    try:
+        p = pm.as_params(params)
+    except ValueError as err:
+        raise NoiseError(f"modulator: {err}") from err
+    if p.pump.table is None:
+        raise NoiseError("modulator: params has no pump.charge_table (model/blocks.py item 2b, the detector-and-pump "
+                         "transfer): the modulator's share is the model's run on it")
+    if icp_table is None:
+        import logic_twin
+        icp_table = logic_twin.ICP_TABLE
+    t0 = time.time()
+    try:
+        pre = pm.pick_preset(p, nint + frac / 2 ** w)
+        code = int(icp_table[pre["band"]])
+        m = pm.LoopModel(p, nint, frac, w, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
+        m.set_codes(pre["band"], pre["fine"], code, 0, 0)
+        m.run(int(settle))
+        r = m.run(int(ncyc))
+    except ValueError as err:
+        raise NoiseError(f"modulator: {err}") from err
+    te, pe = r["te_s"], r["phase_error_s"]
+    if not (np.all(np.isfinite(te)) and np.all(np.isfinite(pe))):
+        raise NoiseError("modulator: the model's run gave a time error that is not finite")
+    if np.max(np.abs(pe)) > 0.25 / p.fref:
+        raise NoiseError(f"modulator: the model's run is not locked (pair error up to {np.max(np.abs(pe)) * 1e12:.0f} ps)")
+    return pre, code, te, time.time() - t0
+
+
+def modulator_psd(params, f=None, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, settle=MOD_SETTLE,
+                  ncyc=MOD_CYCLES, nseg=MOD_SEGMENT):
+    """S_te (s^2/Hz, one-sided, on the offsets f, default freq_grid()) of the model's in-lock output
+    time error (locked_te) by welch_psd and on_grid, with the run's preset, code, record and seconds."""
+    pre, code, te, sec = locked_te(params, icp_table, nint, frac, w, settle, ncyc)
+    fref = pm.as_params(params).fref
+    fb, s = welch_psd(te, fref, nseg)
     f = freq_grid() if f is None else np.asarray(f, float)
-    return {"s_te": on_grid(fb, s, f, fref), "e0_s": e0, "rms_s": float(np.std(eps)), "delta": float(delta),
-            "delta_both": float(delta_both), "overlap_s": float(overlap_s), "edges": int(e.size)}
+    return {"s_te": on_grid(fb, s, f, fref), "bins_hz": fb, "s_bins": s, "te_rms_s": float(np.std(te)),
+            "n": nint + frac / 2 ** w, "nint": int(nint), "frac": int(frac), "w": int(w),
+            "band": pre["band"], "fine": pre["fine"], "vtune_v": pre["vtune"], "icp": code,
+            "settle": int(settle), "cycles": int(ncyc), "segment": int(nseg),
+            "window": "periodic Hann, half a segment overlap, segment mean removed",
+            "bin_hz": float(fref / nseg), "seconds": sec}
+
+
+def modulator_line(mod, budget_ps, linear_ps):
+    """The printed comment line of the modulator's share (MOD: modulator_psd's result, or the estimate's
+    "mash" entry)."""
+    return (f"# jitter, modulator: the model in lock on the measured charge table at N = {mod['n']:.7f} (band "
+            f"{mod['band']}, fine {mod['fine']}, icp {mod['icp']}, from its preset at vtune {mod['vtune_v']:.4f} V), "
+            f"{mod['settle']} reference periods to settle, then the output's time error at {mod['cycles']} reference "
+            f"edges (edges {mod['settle'] + 1} to {mod['settle'] + mod['cycles']}), Welch {mod['segment']}-sample "
+            f"periodic Hann segments, half overlap: {budget_ps:.4g} ps over 10 kHz..75 MHz (the same MASH through "
+            f"the linear loop at the operating point: {linear_ps:.4g} ps); the run {mod['seconds']:.1f} s")
 
 
 def mismatch_share(c):
@@ -574,11 +627,12 @@ def source_name(name):
     return name.replace(".", "_")
 
 
-def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise=None, fold_noise=None, freq=None):
+def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise=None, linear_noise=None, freq=None):
     """Every source to the output's S_phi on the offset grid, the total, the jitter and the budget
-    (see the module docstring). op, duty, mash_noise, fold_noise: operating_point(), locked_duty(),
-    mash_psd() and fold_psd() results (computed when not given; fold_noise at the worst mismatch
-    sample). Returns a json-serialisable dict."""
+    (see the module docstring). op, duty, mash_noise, linear_noise: operating_point(), locked_duty(),
+    modulator_psd() (the modulator's share, the model in lock on the charge table) and mash_psd() (the
+    same MASH through the linear loop, mash_linear: reported, not a source) results, computed when not
+    given. Returns a json-serialisable dict."""
     p = pm.as_params(params)
     op = operating_point(p, icp_table) if op is None else op
     f = freq_grid() if freq is None else np.asarray(freq, float)
@@ -587,18 +641,14 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
     op = loaded_op(op, jit["cpout_load_f"], v["vtune_load_f"] + jit["vtune_load_f"])
     duty = locked_duty(p, icp_table) if duty is None else duty
     d = duty_from(duty["overlap_s"], duty["mean_abs_e_s"], op["fref_hz"])["duty"]
-    x = None
-    if mash_noise is None or fold_noise is None:
-        x = mash_time_error()
-    mash_noise = mash_psd(op["fref_hz"], op["f_out_hz"], f, x=x) if mash_noise is None else mash_noise
-    s_mash = _spectrum(mash_noise["s_te"], f.size, "mash S_te")
+    mash_noise = modulator_psd(p, f, icp_table) if mash_noise is None else mash_noise
+    s_mod = _spectrum(_key(mash_noise, "s_te", "modulator"), f.size, "modulator S_te")
+    linear_noise = mash_psd(op["fref_hz"], op["f_out_hz"], f) if linear_noise is None else linear_noise
+    s_lin = _spectrum(_key(linear_noise, "s_te", "linear MASH"), f.size, "linear MASH S_te")
     mm = jit["mismatch"]
-    deltas = {f"seed {k} at {v:.3f} V": mismatch_share(c) for k, per in mm["samples"].items()
+    deltas = {f"seed {k} at {v:.3f} V": mismatch_share(c)[0] for k, per in mm["samples"].items()
               for v, c in zip(mm["levels_v"], per)}
-    worst = max(deltas, key=lambda k: (abs(deltas[k][0]), k))
-    if fold_noise is None:
-        fold_noise = fold_psd(op["fref_hz"], op["f_out_hz"], f, *deltas[worst], duty["overlap_s"], x=x)
-    s_fold = _spectrum(fold_noise["s_te"], f.size, "folded MASH S_te")
+    worst = max(deltas, key=lambda k: (abs(deltas[k]), k))
     _, hp, lp = transfer(op, f)
     w_out = 2 * math.pi * op["f_out_hz"]
     pump_gain = (2 * math.pi * op["n"] / op["icp_a"]) ** 2
@@ -615,12 +665,11 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
         src[f"pump_{name}"] = np.sum([parts[f"{name}.{k}"] for k in PUMP_CLASSES + ("off",)], axis=0)
     for name, key in (("div", "div_jitter_s"), ("pfd", "pfd_jitter_s")):
         src[name] = w_out ** 2 * np.full(f.size, 2 * jit[key] ** 2 / op["fref_hz"]) * lp
-    src["mash"] = w_out ** 2 * s_mash * lp
-    src["mash_fold"] = w_out ** 2 * s_fold * lp
+    src["mash"] = w_out ** 2 * s_mod                     # the closed loop's output already
     src["supply_vdda"] = v["kvdda_hz_per_v"] ** 2 * SUPPLY_NOISE_V_RTHZ ** 2 / f ** 2 * hp
+    linear = w_out ** 2 * s_lin * lp
     total = np.sum(list(src.values()), axis=0)
     budget = {k: jitter_s(f, s, op["f_out_hz"]) * 1e12 for k, s in src.items()}
-    fold_ps_per_pct = budget["mash_fold"] / (100 * abs(deltas[worst][0])) if deltas[worst][0] else math.nan
     jit_ps = math.sqrt(sum(v ** 2 for v in budget.values()))
     direct = jitter_s(f, total, op["f_out_hz"]) * 1e12
     if not abs(direct / jit_ps - 1) < 1e-3:
@@ -632,13 +681,18 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
             "op": op, "duty": dict(duty, duty=d),
             "pump_weights": weight,
             "pump_parts_ps": {k: jitter_s(f, s, op["f_out_hz"]) * 1e12 for k, s in parts.items()},
-            "mash": {k: mash_noise[k] for k in ("nint", "frac", "w", "edges", "skip", "segment", "window", "bin_hz")
+            "mash": {k: mash_noise[k] for k in ("n", "nint", "frac", "w", "band", "fine", "vtune_v", "icp", "settle",
+                                                "cycles", "segment", "window", "bin_hz", "te_rms_s", "seconds")
                      if k in mash_noise},
-            "fold": {"sample": worst, "delta": deltas[worst][0], "delta_both": deltas[worst][1],
-                     "deltas": {k: dv[0] for k, dv in deltas.items()},
-                     "delta_nominal": {f"{v:.3f} V": mismatch_share(c)[0] for v, c in zip(mm["levels_v"], mm["nominal"])},
-                     "e0_s": fold_noise.get("e0_s"), "rms_s": fold_noise.get("rms_s"),
-                     "ps_per_percent": fold_ps_per_pct},
+            "mash_linear": {"ps": jitter_s(f, linear, op["f_out_hz"]) * 1e12,
+                            "what": "the MASH's fb time error through the linear loop at the operating point "
+                                    "(not a source)",
+                            **{k: linear_noise[k] for k in ("nint", "frac", "w", "edges", "skip", "segment", "bin_hz")
+                               if k in linear_noise}},
+            "pump_mismatch": {"what": "each sample's (I_up - I_dn) / Icp, switches alone (not carried: the "
+                                      "modulator's run has the nominal pump)", "worst": worst, "deltas": deltas,
+                              "nominal": {f"{v:.3f} V": mismatch_share(c)[0]
+                                          for v, c in zip(mm["levels_v"], mm["nominal"])}},
             "supply": {"density_v_rthz": SUPPLY_NOISE_V_RTHZ, "kvdda_hz_per_v": v["kvdda_hz_per_v"]},
             "vco": {k: v[k] for k in ("f_osc_hz", "kvbtail_hz_per_v", "kvdda_hz_per_v", "vtune_load_f", "isf_rms", "isf_dc")},
             "loop": {k: val for k, val in jit.items()}, "freq_hz": f.tolist(), "hp": hp.tolist(), "lp": lp.tolist(),
@@ -719,6 +773,7 @@ def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None, me
     vco, loop, seconds = measured["vco"], measured["loop"], dict(measured["seconds"])
     t = time.time()
     result = combine(params, vco, loop, icp_table=icp_table, op=op, freq=freq_grid())
-    seconds["combine"] = time.time() - t
+    seconds["combine"] = time.time() - t          # the modulator's run (modulator_run) among it
+    seconds["modulator_run"] = result["mash"]["seconds"]
     result["seconds"] = {"vco_noise": vco.get("seconds"), "loop_noise": loop.get("seconds"), **seconds}
     return result

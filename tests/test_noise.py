@@ -17,7 +17,9 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
 import bench  # noqa: E402
 import noise  # noqa: E402
+import pll_model as pm  # noqa: E402
 from test_model import synthetic  # noqa: E402
+from test_model_charge_table import with_table  # noqa: E402
 
 FREF, F_OUT = 150e6, 3.6e9
 
@@ -63,22 +65,23 @@ def loop_dict(freq, div=30e-15, pfd=50e-15, samples=(0.01, -0.02, 0.005)):
 
 @pytest.fixture(scope="module")
 def base():
-    params = synthetic()
+    params = with_table(synthetic())               # the estimate's modulator share runs on the charge table
     op = noise.operating_point(params)
     f = noise.freq_grid()
     duty = noise.locked_duty(params)
     x = noise.mash_time_error()
     mash = noise.mash_psd(FREF, op["f_out_hz"], f, x=x)
-    fold = noise.fold_psd(FREF, op["f_out_hz"], f, -0.02, -0.02, duty["overlap_s"], x=x)   # loop_dict's worst
-    return {"params": params, "op": op, "f": f, "duty": duty, "mash": mash, "fold": fold, "x": x}
+    mod = noise.modulator_psd(params, f)
+    return {"params": params, "op": op, "f": f, "duty": duty, "mash": mash, "mod": mod, "x": x}
 
 
 def combine(base, vco=None, loop=None, **kw):
     kw.setdefault("duty", base["duty"])
-    kw.setdefault("fold_noise", base["fold"])
+    kw.setdefault("mash_noise", base["mod"])
+    kw.setdefault("linear_noise", base["mash"])
     return noise.combine(base["params"], vco_dict() if vco is None else vco,
                          loop_dict(base["f"]) if loop is None else loop, op=base["op"],
-                         mash_noise=base["mash"], freq=base["f"], **kw)
+                         freq=base["f"], **kw)
 
 
 def loaded(base, loop=None, vco=None):
@@ -322,55 +325,127 @@ def test_a_white_source_of_known_band_through_the_window(base):
     assert swapped / want > 1.5
 
 
-# --------------------------------------------------------------------------------- fold and supply
+# ------------------------------------------------------------------------- the modulator in lock
 
-def test_fold_of_a_white_error_of_known_spread():
-    """A gaussian detector error e of sigma rms, white: the folded part (delta / 2)(|e| - mean |e|) is
-    white with variance (delta / 2)^2 sigma^2 (1 - 2 / pi); its one-sided S_te = 2 var / f_ref. The
-    fold goes with delta^2 and not with its sign."""
-    rng = np.random.default_rng(5)
-    sigma_cycles = 0.7
-    x = rng.normal(0, sigma_cycles, 2 ** 20)
+N_BENCH = 24 + 314573 / 2 ** 20
+
+
+def linear_mash_share(params, f):
+    """The MASH's share (ps) through the linear loop at the model run's own point: pick_preset's band and
+    vtune at N_BENCH, that band's code, the pump's DC currents (i_up + i_dn)/2 as the gain, the filter
+    loaded at that vtune; and the point."""
+    import loop_design as ld
+    import logic_twin
+    p = pm.as_params(params)
+    pre = pm.pick_preset(p, N_BENCH)
+    code = logic_twin.ICP_TABLE[pre["band"]]
+    lv = pm.linear_view(p, pre["band"], pre["vtune"], code, N_BENCH)
+    op = {"icp_a": lv["icp_a"], "kvco_hz_per_v": lv["kvco_hz_per_v"], "n": N_BENCH,
+          "filter": list(ld.with_loads(p.filter.values(), *p.loads.at(pre["vtune"])))}
+    _, _, lp = noise.transfer(op, f)
+    f_out = N_BENCH * FREF
+    s_te = noise.mash_psd(FREF, f_out, f)["s_te"] * lp
+    return noise.jitter_s(f, (2 * math.pi * F_OUT) ** 2 * s_te, F_OUT) * 1e12, s_te, pre, code
+
+
+def mod_ps(mod, f):
+    return noise.jitter_s(f, (2 * math.pi * F_OUT) ** 2 * mod["s_te"], F_OUT) * 1e12
+
+
+def straight(params):
+    """PARAMS with a pump whose up and down currents are equal (pll_model.matched_pump) and a charge table
+    of the model's own pulses: the charge a cycle a straight line, -I dt, through zero."""
+    return with_table(pm.matched_pump(params))
+
+
+def bend(params, ratio, half=25e-12):
+    """straight(PARAMS) with the table's slope RATIO times the DC current within +-HALF of zero."""
+    flat = pm.matched_pump(params)
+    pump = pm.Pump(flat["pump"])
+
+    def extra(code, dt):
+        return -(ratio - 1) * 0.5 * sum(pump.currents(float(code), 0.6)) * np.clip(dt, -half, half)
+    return with_table(flat, extra=extra)
+
+
+def test_the_modulator_share_on_a_straight_table_is_the_linear_loop_s():
+    """A straight charge table through zero: the model's in-lock share is the MASH's fb time error through
+    the linear loop at the run's point (0.165 ps there), within 5 % (seen: 0.168 against 0.165), and its
+    spectrum within 1 dB of the linear one from 3 to 30 MHz, where the share lies; a factor 2 in power
+    (0.41 in the share) is refused."""
     f = noise.freq_grid()
-    delta = 0.02
-    r = noise.fold_psd(FREF, F_OUT, f, delta, 0.0, 300e-12, x=x)
-    var = (delta / 2) ** 2 * (sigma_cycles / F_OUT) ** 2 * (1 - 2 / math.pi)
-    band = (f > 1e5) & (f < 70e6)
-    assert np.mean(r["s_te"][band]) == pytest.approx(2 * var / FREF, rel=0.03)
-    assert r["rms_s"] == pytest.approx(math.sqrt(var), rel=0.01)
-    # the static offset: mean charge zero, e0 = -delta mean|e + e0| / 2 (nothing from the overlap here)
-    assert r["e0_s"] == pytest.approx(-delta / 2 * sigma_cycles / F_OUT * math.sqrt(2 / math.pi), rel=0.01)
-    twice = noise.fold_psd(FREF, F_OUT, f, 2 * delta, 0.0, 300e-12, x=x)
-    assert np.mean(twice["s_te"][band]) / np.mean(r["s_te"][band]) == pytest.approx(4, rel=0.01)
-    other = noise.fold_psd(FREF, F_OUT, f, -delta, 0.0, 300e-12, x=x)
-    assert np.mean(other["s_te"][band]) == pytest.approx(np.mean(r["s_te"][band]), rel=0.01)
-    # the both-on current moves the static offset by -delta_both overlap
-    moved = noise.fold_psd(FREF, F_OUT, f, delta, 0.01, 300e-12, x=x)
-    assert moved["e0_s"] - r["e0_s"] == pytest.approx(-0.01 * 300e-12, rel=0.05)
-    for bad in ((math.nan, 0.0, 300e-12), (0.02, 0.0, -1e-12), (1.5, 0.0, 300e-12)):
+    params = straight(synthetic())
+    linear, s_lin, pre, code = linear_mash_share(params, f)
+    mod = noise.modulator_psd(params, f)
+    assert (mod["band"], mod["icp"], mod["vtune_v"]) == (pre["band"], code, pre["vtune"])
+    assert mod["cycles"] == 2 ** 20 and mod["settle"] == 2 ** 14 and mod["segment"] == 2 ** 16
+    assert mod["n"] == pytest.approx(N_BENCH, rel=1e-12) and mod["bin_hz"] == pytest.approx(FREF / 2 ** 16)
+    assert 0.1 < linear < 0.3
+    assert mod_ps(mod, f) == pytest.approx(linear, rel=0.05)
+    sel = (f >= 3e6) & (f <= 30e6)
+    assert np.all(np.abs(10 * np.log10(mod["s_te"][sel] / s_lin[sel])) < 1.0)
+    # mirrored above f_ref / 2
+    k = at(f, 90e6)
+    assert mod["s_te"][k] == pytest.approx(np.interp(FREF - f[k], f, mod["s_te"]), rel=0.1)
+
+
+def test_a_table_steep_near_zero_folds_the_modulator_into_a_far_larger_share():
+    """The table 2.4 times as steep within +-25 ps of zero as beyond (the far slope the DC current): the
+    share is several times the straight table's (seen: 1.92 against 0.168 ps at 2^20 cycles), and a
+    milder bend (2.0) gives less than that one."""
+    f = noise.freq_grid()
+    flat = mod_ps(noise.modulator_psd(straight(synthetic()), f, ncyc=2 ** 18), f)
+    steep = mod_ps(noise.modulator_psd(bend(synthetic(), 2.4), f, ncyc=2 ** 18), f)
+    mild = mod_ps(noise.modulator_psd(bend(synthetic(), 2.0), f, ncyc=2 ** 18), f)
+    assert steep > 5 * flat and flat < mild < steep
+
+
+def test_the_modulator_share_is_the_estimate_s_mash_source(base):
+    """combine's mash source is (2 pi f_out)^2 times the in-lock run's S_te, with no transfer applied; the
+    linear MASH is reported beside it, not summed; the synthetic pump's 3.7 % up/down mismatch folds the
+    MASH into more than twice the linear share (seen: 0.458 against 0.165 ps)."""
+    r = combine(base)
+    w = 2 * math.pi * base["op"]["f_out_hz"]
+    assert np.allclose(r["sources"]["mash"], w ** 2 * base["mod"]["s_te"], rtol=1e-12, atol=0)
+    assert r["budget_ps"]["mash"] == pytest.approx(mod_ps(base["mod"], base["f"]), rel=1e-9)
+    lin = w ** 2 * np.asarray(base["mash"]["s_te"]) * np.asarray(r["lp"])
+    assert r["mash_linear"]["ps"] == pytest.approx(noise.jitter_s(base["f"], lin, base["op"]["f_out_hz"]) * 1e12,
+                                                   rel=1e-9)
+    assert "mash_linear" not in r["budget_ps"] and "mash_fold" not in r["budget_ps"]
+    assert r["budget_ps"]["mash"] > 2 * r["mash_linear"]["ps"]
+    assert r["mash"]["cycles"] == 2 ** 20 and r["mash"]["band"] == base["mod"]["band"]
+    line = noise.modulator_line(r["mash"], r["budget_ps"]["mash"], r["mash_linear"]["ps"])
+    assert "1048576 reference edges" in line and "16384 reference periods" in line and "edges 16385 to 1064960" in line
+
+
+def test_a_missing_or_garbled_charge_table_fails_the_modulator_share(base):
+    with pytest.raises(noise.NoiseError, match="charge_table"):
+        noise.modulator_psd(synthetic(), base["f"], ncyc=2 ** 17)
+    with pytest.raises(noise.NoiseError, match="charge_table"):
+        noise.combine(synthetic(), vco_dict(), loop_dict(base["f"]), op=base["op"], duty=base["duty"],
+                      linear_noise=base["mash"], freq=base["f"])        # the run made there: no table
+    for garble in (lambda t: t["charge_c"][0].__setitem__(9, t["charge_c"][0][7]),     # rises near zero
+                   lambda t: t.pop("offset_s"),
+                   lambda t: t["charge_c"][1].__setitem__(3, math.nan)):
+        params = copy.deepcopy(base["params"])
+        garble(params["pump"]["charge_table"])
         with pytest.raises(noise.NoiseError):
-            noise.fold_psd(FREF, F_OUT, f, *bad, x=x)
+            noise.modulator_psd(params, base["f"], ncyc=2 ** 17)
+    bad = dict(base["mod"], s_te=base["mod"]["s_te"][:-1])
+    with pytest.raises(noise.NoiseError):
+        combine(base, mash_noise=bad)
 
 
-def test_fold_source_takes_the_worst_sample_in_both_orders(base):
+def test_the_mismatch_samples_are_reported_with_the_worst_in_both_orders(base):
     f = base["f"]
-    a = combine(base, loop=loop_dict(f, samples=(0.01, -0.03, 0.005)), fold_noise=None)
-    b = combine(base, loop=loop_dict(f, samples=(0.03, -0.01, 0.005)), fold_noise=None)
-    assert a["fold"]["sample"] == "seed 2 at 0.540 V" and b["fold"]["sample"] == "seed 1 at 0.540 V"
-    assert a["fold"]["delta"] == pytest.approx(-0.03, rel=1e-9) and b["fold"]["delta"] == pytest.approx(0.03, rel=1e-9)
-    assert a["budget_ps"]["mash_fold"] == pytest.approx(b["budget_ps"]["mash_fold"], rel=0.02)
-    c = combine(base, loop=loop_dict(f, samples=(0.01, -0.015, 0.005)), fold_noise=None)
-    assert a["budget_ps"]["mash_fold"] / c["budget_ps"]["mash_fold"] == pytest.approx(2, rel=0.03)
-    # a sample worst at the drift window's end: that level's figure is taken
-    loop = loop_dict(f, samples=(0.01, -0.03, 0.005))
-    loop["pump_mismatch"]["samples"]["3"][2] = currents(0.04)
-    d = combine(base, loop=loop, fold_noise=None)
-    assert d["fold"]["sample"] == "seed 3 at 0.670 V" and d["fold"]["delta"] == pytest.approx(0.04, rel=1e-9)
-    assert d["fold"]["delta_nominal"] == {"0.540 V": pytest.approx(0.003), "0.480 V": pytest.approx(0.01),
-                                          "0.670 V": pytest.approx(-0.01)}
-    assert a["fold"]["ps_per_percent"] == pytest.approx(a["budget_ps"]["mash_fold"] / 3, rel=1e-9)
-    # the MASH's own error, 0.6 VCO cycles rms, folded at 3%: its share is a real part of the budget
-    assert 0.05 < a["budget_ps"]["mash_fold"] < 1.0
+    a = combine(base, loop=loop_dict(f, samples=(0.01, -0.03, 0.005)))
+    b = combine(base, loop=loop_dict(f, samples=(0.03, -0.01, 0.005)))
+    assert a["pump_mismatch"]["worst"] == "seed 2 at 0.540 V" and b["pump_mismatch"]["worst"] == "seed 1 at 0.540 V"
+    assert a["pump_mismatch"]["deltas"]["seed 2 at 0.540 V"] == pytest.approx(-0.03, rel=1e-9)
+    assert a["pump_mismatch"]["nominal"] == {"0.540 V": pytest.approx(0.003), "0.480 V": pytest.approx(0.01),
+                                             "0.670 V": pytest.approx(-0.01)}
+    # not carried: the shares are those of the nominal run
+    assert a["budget_ps"] == b["budget_ps"]
 
 
 def test_supply_share_follows_the_pushing_at_the_stated_density(base):
@@ -408,7 +483,7 @@ def test_budget_squares_sum_to_the_total_and_follow_each_source(base):
     r = combine(base)
     assert r["estimate"] == noise.ESTIMATE and "model estimate" in r["estimate"]
     names = {"vco_pair", "vco_tail", "vco_varactor", "vco_banks", "vco_coil", "vbtail_bias", "lpf", "pump_cp",
-             "pump_bias", "div", "pfd", "mash", "mash_fold", "supply_vdda"}
+             "pump_bias", "div", "pfd", "mash", "supply_vdda"}
     assert set(r["budget_ps"]) == names and set(r["sources"]) == names
     assert math.sqrt(sum(v ** 2 for v in r["budget_ps"].values())) == pytest.approx(r["jitter_rms_ps"], rel=1e-9)
     assert np.allclose(np.sum([r["sources"][k] for k in names], axis=0), r["total"], rtol=1e-12)
@@ -506,7 +581,7 @@ def test_jitter_figures_write_noise_json_and_a_line_a_source(monkeypatch, tmp_pa
     seen = {}
     _fake_modules(monkeypatch, seen)
     monkeypatch.setenv("UVULA_BLOCK_JOBS", "2")
-    params = synthetic()
+    params = with_table(synthetic())
     (tmp_path / "h.spice").write_text("* header\n")
     (tmp_path / "n.spice").write_text("* cells\n")
     figures, result = bench.jitter_figures(params, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 1.14,
@@ -519,10 +594,18 @@ def test_jitter_figures_write_noise_json_and_a_line_a_source(monkeypatch, tmp_pa
     assert (seen["vco"]["nband"], seen["vco"]["nfine"]) == (5, 5) and seen["loop"]["icp"] == op["icp"]
     assert seen["loop"]["n"] == noise.freq_grid().size and seen["vco"]["header"] == (tmp_path / "h.spice").resolve()
     assert seen["loop"]["window"] == (params["bias"]["vtlo_v"], params["bias"]["vthi_v"])
-    assert "jitter_mash_fold_ps" in figures and "jitter_supply_vdda_ps" in figures
+    assert "jitter_mash_fold_ps" not in figures and "jitter_supply_vdda_ps" in figures
     assert list(figures)[0] == "jitter_rms_ps" and "jitter_vco_pair_ps" in figures and "jitter_mash_ps" in figures
     saved = json.loads((tmp_path / "noise.json").read_text())
     assert saved["jitter_rms_ps"] == pytest.approx(figures["jitter_rms_ps"]) and len(saved["total"]) == len(saved["freq_hz"])
+    assert saved["seconds"]["modulator_run"] > 0 and saved["mash"]["cycles"] == 2 ** 20
+    lines = bench.jitter_lines(result)
+    assert lines[0].startswith("# jitter: model estimate") and "the model in lock on the measured charge table" in lines[1]
+    # the measurements as made: combined again from the file, the same figures without a simulation
+    measured = json.loads((tmp_path / "noise_measured.json").read_text())
+    assert sorted(measured) == ["loop", "op", "seconds", "vco"]
+    again, _ = bench.jitter_figures(params, None, None, tmp_path / "again", None, gain_ratio=1.25, measured=measured)
+    assert again == pytest.approx(figures, rel=1e-9)
     out = tmp_path / "pn.png"
     done = subprocess.run([sys.executable, str(ROOT / "tools/plot_noise.py"), str(tmp_path / "noise.json"), str(out),
                            "a test run"], capture_output=True, text=True)
@@ -576,8 +659,11 @@ def _model_mode(monkeypatch, tmp_path, corner, jitter, log=None):
 
 
 def test_model_mode_prints_the_jitter_at_slow_alone(monkeypatch, tmp_path, capsys):
+    mod = {"n": N_BENCH, "band": 27, "fine": 16, "icp": 3, "vtune_v": 0.55, "settle": 16384, "cycles": 2 ** 20,
+           "segment": 2 ** 16, "seconds": 3.5}
     result = {"op": {"n": 24.0, "band": 27, "fine": 8, "vtune_v": 0.54, "icp": 3, "gain_ratio": 1.2},
-              "duty": {"duty": 0.066}, "estimate": noise.ESTIMATE, "seconds": {"measurements": 300.0}}
+              "duty": {"duty": 0.066}, "estimate": noise.ESTIMATE, "seconds": {"measurements": 300.0},
+              "mash": mod, "budget_ps": {"mash": 2.5}, "mash_linear": {"ps": 0.3}}
     calls = []
 
     def jitter(*a, **k):
@@ -590,6 +676,7 @@ def test_model_mode_prints_the_jitter_at_slow_alone(monkeypatch, tmp_path, capsy
     out = capsys.readouterr().out
     assert "jitter_rms_ps = 0.62\n" in out and "jitter_vco_pair_ps = 0.3\n" in out and len(calls) == 1
     assert out.index("cold_lock_us = 20") < out.index("jitter_rms_ps") and "model estimate" in out
+    assert "# jitter, modulator: the model in lock" in out and "2.5 ps over 10 kHz..75 MHz" in out
     for corner in ("typical", "fast"):
         assert _model_mode(monkeypatch, tmp_path, corner, jitter) == 0
         out = capsys.readouterr().out
@@ -633,7 +720,7 @@ def test_operating_point_takes_the_gain_ratio():
 def test_estimate_refuses_noise_measured_at_another_operating_point(monkeypatch):
     op = {"band": 27, "fine": 8, "icp": 3, "vtune_v": 0.54, "temp_c": 105.0}
     monkeypatch.setattr(noise, "operating_point", lambda params, icp_table=None, **k: dict(op))
-    monkeypatch.setattr(noise, "combine", lambda *a, **k: {"combined": True})
+    monkeypatch.setattr(noise, "combine", lambda *a, **k: {"combined": True, "mash": {"seconds": 1.0}})
     same = {"vco": {"seconds": 1}, "loop": {"seconds": 2}, "op": dict(op), "seconds": {"measurements": 3}}
     assert noise.estimate({}, "h", "n", "r", 1.14, measured=same)["combined"]
     other = dict(same, op=dict(op, band=28))
