@@ -180,9 +180,10 @@ def test_model_figures_print_the_temperature_ends_under_the_same_names():
     alone = bench.model_figures(copy.deepcopy(params), drift_cycles=20000)
     params["temp_ends"] = {"-40": ends, "105": copy.deepcopy(ends)}
     both = bench.model_figures(params, drift_cycles=20000)
-    n = len(alone["bw_mhz"])
-    assert len(both["bw_mhz"]) > 2 * n and len(both["pm_deg"]) == len(both["bw_mhz"])
-    assert both["bw_mhz"][:n] == alone["bw_mhz"] and both["pm_deg"][:n] == alone["pm_deg"]
+    n = len(bench.band_split(params))                     # the covering bands at the corner's temperature
+    assert len(alone["bw_mhz"]) > n                        # and the loop at N = 24.0 (tests/test_model_frac0.py)
+    assert len(both["bw_mhz"]) > 3 * n and len(both["pm_deg"]) == len(both["bw_mhz"])
+    assert both["bw_mhz"][:n] == alone["bw_mhz"][:n] and both["pm_deg"][:n] == alone["pm_deg"][:n]
 
 
 def test_model_bench_needs_every_temperature_end(monkeypatch, tmp_path):
