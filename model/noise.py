@@ -77,11 +77,12 @@ Each source to the output's S_phi(f)
         by on_grid (mirrored above f_ref / 2: the record holds nothing beyond it), and
             S_phi_out = (2 pi f_out)^2 S_TE,
         f_out the operating point's, so that the share is the TE's rms over the band; it is already the
-        closed loop's output, so no transfer function is applied. On the synthetic parameters of
-        tests/test_model.py the 2^20-cycle run with its settling took 3.7 s of one core (numba compiled;
-        the compile 0.6 s). The pump's mismatch samples (tools/loop_noise.py's pump_mismatch) are not
-        in it: the run has the nominal pump and its table; the samples' up/down mismatch is reported
-        beside it (pump_mismatch: each sample's delta = (I_up - I_dn) / Icp), not carried.
+        closed loop's output, so no transfer function is applied. The run with its settling took 2.3 s
+        of one core at slow (`benches/loop.py model --corner slow`, commit e468c72; numba compiled) and
+        3.7 s on the synthetic parameters of tests/test_model.py. The pump's mismatch samples
+        (tools/loop_noise.py's pump_mismatch) are not in it: the run has the nominal pump and its
+        table; the samples' up/down mismatch is reported beside it (pump_mismatch: each sample's
+        delta = (I_up - I_dn) / Icp), not carried.
     For comparison, not a source (mash_linear): the MASH's fb time error of the model's own ratio
         sequence (model/mash.py, bit-exact with the logic) through the linear loop at the operating
         point, S_phi_out = (2 pi f_out)^2 S_te LP (The MASH's sequence below): what the modulator's
@@ -184,10 +185,10 @@ MASH_SKIP = 4096                     # fb edges dropped after the modulator's re
 MASH_EDGES = 2 ** 23                 # fb edges kept: 56 ms of the divider at 150 MHz
 MASH_SEGMENT = 2 ** 15               # Welch segment: 4.58 kHz bins, 511 segments averaged
 DUTY_SETTLE = 6000                   # 40 us from the preset before the duty's record
+DUTY_CYCLES = 2 ** 14                # reference periods of the duty's record
 MOD_SETTLE = 2 ** 14                 # 109 us from the preset before the modulator's record
 MOD_CYCLES = 2 ** 20                 # reference edges of the modulator's record: 7.0 ms
 MOD_SEGMENT = 2 ** 16                # its Welch segment: 2.29 kHz bins, 31 segments averaged
-DUTY_CYCLES = 2 ** 14                # reference periods of the duty's record
 F_OSC_TOL = 0.05                     # the VCO's noise run within 5% of f_out
 VCO_SOURCES = ("vco.pair", "vco.tail", "vco.varactor", "vco.banks", "vco.coil")
 LOOP_SPECTRA = {"pump_on": ("cp", "bias"), "pump_off": ("cp", "bias"), "lpf_vtune": ("lpf",), "vbtail": ("bias",)}
