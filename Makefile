@@ -9,6 +9,9 @@
 #               on one thread (flow/flow.sh, flow/config.mk, flow/constraint.sdc), into build/flow
 #   make pump-pair  the pump bench at each corner on the pump as designed and on a copy without its
 #               charge-removal transistors (tests/cases/no_charge_removal.patch); prints both figures
+#   make detector-transfer  the detector-and-pump charge a cycle through zero at every corner and
+#               temperature end (benches/pump.py --transfer); prints the zero, the slopes near and far
+#               from it and how far the switches' gates came to their rails
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -19,7 +22,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # every leaf cell is an xschem schematic, edited as the source
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 
-.PHONY: all venv netlist rtl layout test loop flow pump-pair readme clean
+.PHONY: all venv netlist rtl layout test loop flow pump-pair detector-transfer readme clean
 all: netlist rtl layout
 
 $(VENV)/.done: requirements.txt
@@ -94,6 +97,24 @@ pump-pair: venv netlist
 	    /^icp [0-9]+: worst/ {k = $$2; sub(/:/, "", k)} \
 	    /^static_phase_error_ps =/ {printf "%-8s %-8s icp %s %+8.2f ps (vtlo, vmid, vthi:%s ps)\n", c, v, k, $$3, z[k ","]}' \
 	    $(PAIR)/$$v.$$c.log; done; done
+
+# the detector-and-pump transfer through zero: the pump bench's --transfer (no mismatch, every code of the
+# logic's band-to-icp table, the output held at vmid) at each corner at its own temperature and at the
+# other temperature end(s), seven runs side by side (one ngspice process each), on the cells as signoff
+# simulates them (the pump and the bias cell extracted, build/pex); prints each run's summary line
+XFER := build/sim/detector-transfer
+XFER_PINS := -300 -150 -60 -30 -15 0 15 30 60 150 300
+XFER_RUNS := typical:27 typical:-40 typical:105 slow:105 slow:-40 fast:-40 fast:105
+detector-transfer: venv all
+	rm -rf $(XFER) && mkdir -p $(XFER)/cells
+	cp build/xschem/pfd.spice build/xschem/lpf.spice build/xschem/vtmon.spice build/pex/cp.spice build/pex/bias.spice $(XFER)/cells/
+	@pids=""; for r in $(XFER_RUNS); do c=$${r%%:*}; t=$${r##*:}; \
+	  $(PYTHON) benches/pump.py --corner $$c --temp $$t --cells $(XFER)/cells --rundir $(XFER)/$$c.$$t \
+	    --transfer $(XFER_PINS) > $(XFER)/$$c.$$t.log 2>&1 & pids="$$pids $$!"; done; \
+	st=0; for pid in $$pids; do wait $$pid || st=1; done; \
+	for r in $(XFER_RUNS); do c=$${r%%:*}; t=$${r##*:}; \
+	  grep -q ': zero ' $(XFER)/$$c.$$t.log || { echo "no transfer at $$c, $$t C: $(XFER)/$$c.$$t.log"; st=1; }; \
+	  sed -n "s/^transfer \(icp [0-9]*\) .*: zero /$$c, $$t C, \1: zero /p" $(XFER)/$$c.$$t.log; done; exit $$st
 
 readme: venv
 	$(PYTHON) tools/readme_table.py build/signoff/pll/report.json README.md

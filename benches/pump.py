@@ -1,7 +1,8 @@
 """Pump bench: static phase error of the detector and charge pump, with the bias cell and the loop filter.
 
     python3 benches/pump.py [--corner typical] [--temp T] [--seed N] [--rundir DIR] [--cells DIR]
-                            [--icp CODE ...] [--vhold V ...] [--sweep DT_PS ...] [--currents]
+                            [--icp CODE ...] [--vhold V ...] [--sweep DT_PS ...] [--transfer PIN_PS ...]
+                            [--currents]
 
 Under sign-off the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
 SIGNOFF_SEED; outside it the script writes its own header with tools/sim.prepare (and, with --seed, the
@@ -97,7 +98,14 @@ and static_phase_error_ps = X, the one of largest magnitude of its three holds (
 judged by the row; exits non-zero, with no figure, when a simulation fails, an operating point was not
 reached directly, or no zero is bracketed at any code. --sweep DT_PS ... prints the charge per cycle at
 those source offsets (with the pin offset each gives) at the first hold of each code instead (the
-detector-and-pump transfer near zero: no dead zone, charge proportional to the offset).
+detector-and-pump transfer near zero: no dead zone, charge proportional to the offset). --transfer
+PIN_PS ... (design runs; `make detector-transfer` runs it at every corner and temperature end) aims each
+run at those pin offsets as the zero search aims its runs (the drive paths' delay from a short run first,
+then each run's own), at vmid (or the first --vhold) at each code, prints each point and then a line a
+code: the zero (interpolated between the two points that bracket it), the least-squares slopes of the
+charge within +-TRANSFER_NEAR of zero and over TRANSFER_FAR on each side, near over far (1 for a
+straight transfer), and how far the switches' gates came to their rails over every run (upb's highest
+low level, dn's lowest high level).
 """
 import argparse
 import os
@@ -139,6 +147,10 @@ REFINE_NUDGE = 3e-12   # ... or this far beyond it, where the estimate falls nex
 HOLD_TOL = 8e-3        # V: how far the filter's input may lie from the hold as a zero's points start
 HOLD_REFINES = 2       # runs at most, nearer the zero, where a point of the pair opened its window off the hold
 HOLDS = ("vtlo", "vmid", "vthi")
+# --transfer's slopes: within +-TRANSFER_NEAR of zero against TRANSFER_FAR on each side (s)
+TRANSFER_NEAR = 65e-12
+TRANSFER_FAR = (140e-12, 310e-12)
+GATE_TOL = 0.05       # of vdd: how far a switch's gate may stop short of its on rail in a run (a runt fails)
 
 # The bench's circuit, shared by the offset decks and the bias decks, in one element order: the kit's
 # mismatch model draws each device's sample as the netlist is expanded, in its order, so that every deck
@@ -222,6 +234,9 @@ meas tran taufall when v(xpfd.au)={vmid_level} fall=1 td={t1:.6e}
 meas tran tadfall when v(xpfd.ad)={vmid_level} fall=1 td={t1:.6e}
 meas tran tburise when v(xpfd.bu)={vmid_level} rise=1 td={t1:.6e}
 meas tran tbdrise when v(xpfd.bd)={vmid_level} rise=1 td={t1:.6e}
+meas tran upbmin min v(upb) from={t1:.6e} to={t2:.6e}
+meas tran dnmax max v(dn) from={t1:.6e} to={t2:.6e}
+meas tran vsup find v(vdd) at={t1:.6e}
 quit
 .endc
 .end
@@ -491,7 +506,7 @@ def path_delay(args, header, netlist, rundir, vhold):
 
 
 SIDE_KEYS = ("vhold_start", "vhold_end", "trefpin", "tfbpin", "trefrise", "tfbrise", "upw", "dnw", "idd", "tupbon",
-             "tdnon", "trstrise", "trstfall", "taufall", "tadfall", "tburise", "tbdrise")
+             "tdnon", "trstrise", "trstfall", "taufall", "tadfall", "tburise", "tbdrise", "upbmin", "dnmax", "vsup")
 
 
 def read_offset(out, what=""):
@@ -507,6 +522,11 @@ def read_offset(out, what=""):
         raise pm.MeasureError(f"detector pulse widths not positive{what}")
     side.update(pm.reset_timing(side["trstrise"], side["trstfall"], side["taufall"], side["tadfall"],
                                 side["tburise"], side["tbdrise"]))
+    # every pulse, the later one too, must turn its switch fully on: a runt fails the run
+    try:
+        side["up_short"], side["dn_short"] = pm.gate_drive(side["upbmin"], side["dnmax"], side["vsup"], GATE_TOL)
+    except pm.MeasureError as err:
+        raise pm.MeasureError(f"{err}{what}") from None
     return q, side
 
 
@@ -540,7 +560,7 @@ def zero_at_hold(args, header, netlist, rundir, vhold, tag, state):
               f"switch skew {side['skew'] * 1e12:+.1f} ps, reset {side['rst_width'] * 1e12:.1f} ps, "
               f"ref rise {side['trefrise'] * 1e12:.1f} ps, "
               f"fb rise {side['tfbrise'] * 1e12:.1f} ps (20-80%), hold {side['vhold_start']:.4f} to "
-              f"{side['vhold_end']:.4f} V")
+              f"{side['vhold_end']:.4f} V, switch gates upb to {side['upbmin']:.3f} V, dn to {side['dnmax']:.3f} V")
 
     def near(target):
         return any(abs(target - x) < 1e-12 for x, _ in points)
@@ -631,6 +651,46 @@ def measure_code(args, header, netlist, rundir, holds, state, zeros_before):
     return zeros
 
 
+def transfer(args, header, netlist, rundir, hold, vhold, pins_ps, state):
+    """--transfer: the charge a cycle at the pin offsets PINS_PS (each run aimed as the zero search aims
+    its runs), at pump code args.icp with the output held at VHOLD; prints each point and the summary
+    line (transfer_summary). STATE carries the drive paths' delay."""
+    if "delay" not in state:
+        state["delay"] = path_delay(args, header, netlist, rundir, vhold)
+    points, gates = [], []
+    for pin_ps in pins_ps:
+        src = pin_ps * 1e-12 - state["delay"]
+        q, side = run_offset(src, args, header, netlist, rundir, vhold, f"icp{args.icp}_{hold}")
+        state["delay"] = side["pin"] - src
+        points.append((side["pin"], q))
+        gates.append((side["upbmin"], side["dnmax"]))
+        print(f"transfer icp {args.icp} {hold} {vhold:.4f} V: pin offset {side['pin'] * 1e12:+.2f} ps: charge per cycle "
+              f"{q * 1e15:+.4f} fC, up width {side['upw'] * 1e12:.1f} ps, dn width {side['dnw'] * 1e12:.1f} ps, reset "
+              f"{side['rst_width'] * 1e12:.1f} ps, switch gates upb to {side['upbmin']:.3f} V, dn to {side['dnmax']:.3f} V")
+    s = transfer_summary(points)
+    print(f"transfer icp {args.icp} {hold} {vhold:.4f} V: zero {s['zero'] * 1e12:+.2f} ps; slope within "
+          f"+-{TRANSFER_NEAR * 1e12:.0f} ps {s['near'] * 1e6:.1f} uA, from {TRANSFER_FAR[0] * 1e12:.0f} to "
+          f"{TRANSFER_FAR[1] * 1e12:.0f} ps {s['far_neg'] * 1e6:.1f} uA below zero and {s['far_pos'] * 1e6:.1f} uA above "
+          f"(near over far {s['ratio']:.3f}); switch gates over every run: upb down to {max(g[0] for g in gates):.3f} V "
+          f"or lower, dn up to {min(g[1] for g in gates):.3f} V or higher")
+
+
+def transfer_summary(points):
+    """The transfer's figures from POINTS [(pin offset (s), charge a cycle (C))]: zero (s, interpolated
+    between the two points that bracket it), near (A: minus the least-squares slope within
+    +-TRANSFER_NEAR), far_neg and far_pos (the same over TRANSFER_FAR below and above zero) and ratio
+    (near over the mean of the two far slopes). Raises MeasureError where no zero is bracketed or a range
+    holds fewer than two points."""
+    dt, q = [x for x, _ in points], [y for _, y in points]
+    near = -pm.transfer_slope(dt, q, 0.0, TRANSFER_NEAR)
+    neg = -pm.transfer_slope(dt, q, TRANSFER_FAR[0], TRANSFER_FAR[1], -1)
+    pos = -pm.transfer_slope(dt, q, TRANSFER_FAR[0], TRANSFER_FAR[1], +1)
+    if neg <= 0 or pos <= 0:
+        raise pm.MeasureError(f"transfer: a far slope is not of a detector's sense ({neg!r}, {pos!r} A)")
+    return {"zero": pm.zero_crossing(pm.nearest_bracket(points)), "near": near, "far_neg": neg, "far_pos": pos,
+            "ratio": near / (0.5 * (neg + pos))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
@@ -645,6 +705,8 @@ def main(argv=None):
     parser.add_argument("--vhold", type=float, nargs="+", default=None,
                         help="hold voltages (default: vtlo, vmid and vthi of the bias cell at the corner)")
     parser.add_argument("--sweep", type=float, nargs="+", default=None, metavar="DT_PS")
+    parser.add_argument("--transfer", type=float, nargs="+", default=None, metavar="PIN_PS",
+                        help="design runs: the charge a cycle at these pin offsets (ps) and the transfer's slopes")
     parser.add_argument("--currents", action="store_true",
                         help="design runs: print the pump's up and down currents at each hold too")
     args = parser.parse_args(argv)
@@ -665,6 +727,10 @@ def main(argv=None):
             else:
                 print(f"icp {code} bias: " + ", ".join(f"{name} {levels[name]:.4f} V" for name in HOLDS))
                 holds = [(name, levels[name]) for name in HOLDS]
+            if args.transfer:
+                hold, vhold = holds[0] if args.vhold else ("vmid", levels["vmid"])
+                transfer(cargs, header, netlist, rundir, hold, vhold, args.transfer, state)
+                continue
             if args.sweep:
                 hold, vhold = holds[0]
                 for dt_ps in args.sweep:
@@ -675,7 +741,8 @@ def main(argv=None):
                           f"switch skew {side['skew'] * 1e12:+.1f} ps, reset pulse {side['rst_width'] * 1e12:.1f} ps "
                           f"(its fall {side['rst_after_first'] * 1e12:.1f} ps after the first request cleared; the "
                           f"later flop's node fell {side['rst_margin'] * 1e12:.1f} ps before it, its request "
-                          f"cleared {side['late_clear'] * 1e12:+.1f} ps after it)")
+                          f"cleared {side['late_clear'] * 1e12:+.1f} ps after it), switch gates upb to "
+                          f"{side['upbmin']:.3f} V, dn to {side['dnmax']:.3f} V")
                 continue
             if "delay" not in state:
                 state["delay"] = path_delay(cargs, header, netlist, rundir, holds[0][1])

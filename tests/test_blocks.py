@@ -958,7 +958,7 @@ if "meas tran qnet" in deck:
                 tfbrise=35e-12, upw=max(-pin, 0) + 400e-12, dnw=max(pin, 0) + 400e-12, idd=-1e-3, tupbon=r + 20e-12,
                 tdnon=f + 25e-12, trstrise=max(r, f) + 100e-12, trstfall=max(r, f) + 300e-12,
                 taufall=max(r, f) + 200e-12, tadfall=max(r, f) + 210e-12, tburise=max(r, f) + 150e-12,
-                tbdrise=max(r, f) + 160e-12)
+                tbdrise=max(r, f) + 160e-12, upbmin=0.003, dnmax=1.137, vsup=1.14)
     out += [f"{{k}} = {{v:.12e}}" for k, v in vals.items()]
     {gmin}
 elif "trefpin" in deck:

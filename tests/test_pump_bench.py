@@ -96,7 +96,8 @@ def fake_pump(monkeypatch, zero, slope, drift_per_fc, delay=-134e-12, bend=0.0):
         runs.append(pin)
         v0 = vhold + drift_per_fc * q * 1e15
         return q, {"vhold_start": v0, "vhold_end": v0, "pin": pin, "skew": 0.0, "upw": 1e-10,
-                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0, "rst_width": 1e-10}
+                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0, "rst_width": 1e-10,
+                   "upbmin": 0.003, "dnmax": 1.137}
     monkeypatch.setattr(pump, "run_offset", run_offset)
     return runs
 
@@ -149,7 +150,8 @@ def fake_bench(monkeypatch, tmp_path, zeros_by_code, fail_code=None):
         runs.append((args.icp, vhold, pin))
         q = -0.1e-15 / 1e-12 * (pin - zero)
         return q, {"vhold_start": vhold, "vhold_end": vhold, "pin": pin, "skew": 0.0, "upw": 1e-10,
-                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0, "rst_width": 1e-10}
+                   "dnw": 1e-10, "trefrise": 0, "tfbrise": 0, "tupbon": 0, "tdnon": 0, "rst_width": 1e-10,
+                   "upbmin": 0.003, "dnmax": 1.137}
     monkeypatch.setattr(pump, "run_offset", run_offset)
     return runs
 
@@ -337,7 +339,7 @@ def offset_output(**change):
     vals = dict(qnet=-6.2e-15, vhold_start=0.6001, vhold_end=0.5999, trefpin=20.035e-9, tfbpin=20.0e-9,
                 trefrise=31e-12, tfbrise=36e-12, upw=410e-12, dnw=445e-12, idd=-1.1e-3, tupbon=20.06e-9,
                 tdnon=20.02e-9, trstrise=20.2e-9, trstfall=20.4e-9, taufall=20.3e-9, tadfall=20.31e-9,
-                tburise=20.25e-9, tbdrise=20.26e-9)
+                tburise=20.25e-9, tbdrise=20.26e-9, upbmin=0.004, dnmax=1.136, vsup=1.14)
     vals.update(change)
     return "".join(f"{k}                  =  {v:.9e}\n" for k, v in vals.items() if v is not None)
 
@@ -361,3 +363,42 @@ def test_read_offset_fails_on_a_missing_or_failed_measure_or_edges_of_two_cycles
         pump.read_offset(offset_output(trefpin=23.5e-9))
     with pytest.raises(pump.pm.MeasureError, match="widths not positive at x"):
         pump.read_offset(offset_output(dnw=-1e-12), " at x")
+
+
+def test_read_offset_fails_on_a_runt_switch_pulse_or_a_missing_gate_level():
+    q, side = pump.read_offset(offset_output())
+    assert side["up_short"] == pytest.approx(0.004 / 1.14) and side["dn_short"] == pytest.approx(0.004 / 1.14)
+    # upb stopping at 0.29 V (the later pulse a runt) fails the run, named
+    with pytest.raises(pump.pm.MeasureError, match="up switch.*runt.* at x"):
+        pump.read_offset(offset_output(upbmin=0.29), " at x")
+    with pytest.raises(pump.pm.MeasureError, match="down switch"):
+        pump.read_offset(offset_output(dnmax=1.02))
+    with pytest.raises(pump.pm.MeasureError, match="dnmax"):
+        pump.read_offset(offset_output(dnmax=None))
+
+
+def test_transfer_summary_of_a_straight_and_a_bent_transfer():
+    ps = 1e-12
+    pins = [-300, -150, -60, -30, -15, 0, 15, 30, 60, 150, 300]
+    # straight: 100 uA, zero at +5 ps (the charge falls as the pin offset rises)
+    straight = [(x * ps, -100e-6 * (x - 5) * ps) for x in pins]
+    s = pump.transfer_summary(straight)
+    assert s["zero"] == pytest.approx(5 * ps, abs=1e-16)
+    assert s["near"] == pytest.approx(100e-6) and s["far_neg"] == pytest.approx(100e-6)
+    assert s["far_pos"] == pytest.approx(100e-6) and s["ratio"] == pytest.approx(1.0)
+    # twice as steep within +-60 ps as beyond (continuous at +-60 ps): ratio 2, in either order of the points
+    def bent(x):
+        return -200e-6 * x * ps if abs(x) <= 60 else -(200e-6 * 60 + 100e-6 * (abs(x) - 60)) * ps * (1 if x > 0 else -1)
+    b = pump.transfer_summary([(x * ps, bent(x)) for x in reversed(pins)])
+    assert b["near"] == pytest.approx(200e-6) and b["ratio"] == pytest.approx(2.0)
+    assert b["zero"] == pytest.approx(0.0, abs=1e-16)
+
+
+def test_transfer_summary_fails_without_a_zero_or_far_points_or_with_the_wrong_sense():
+    ps = 1e-12
+    with pytest.raises(pump.pm.MeasureError):
+        pump.transfer_summary([(x * ps, 1e-15 + 1e-18 * abs(x)) for x in (-300, -150, 0, 150, 300)])  # no zero
+    with pytest.raises(pump.pm.MeasureError):
+        pump.transfer_summary([(x * ps, -100e-6 * x * ps) for x in (-30, 0, 30)])                     # no far points
+    with pytest.raises(pump.pm.MeasureError, match="sense"):
+        pump.transfer_summary([(x * ps, 100e-6 * x * ps) for x in (-300, -150, -30, 0, 30, 150, 300)])  # rising charge

@@ -425,3 +425,32 @@ def test_transfer_slope_fails_without_two_points_or_on_garbled_input():
         pm.transfer_slope(xs, [1e-14, float("nan"), 0.0], 0, 1e-10)
     with pytest.raises(pm.MeasureError):
         pm.transfer_slope(xs, qs, 0, 1e-10, side=2)
+
+
+def test_gate_drive_known_answer():
+    # upb down to 0.0114 V and dn up to 1.1286 V at vdd 1.14 V: each 1% of vdd short of its rail
+    up, dn = pm.gate_drive(0.0114, 1.1286, 1.14, 0.05)
+    assert up == pytest.approx(0.01) and dn == pytest.approx(0.01)
+    # unequal shortfalls, each reported on its own side
+    up, dn = pm.gate_drive(0.0228, 1.14 - 0.0342, 1.14, 0.05)
+    assert (up, dn) == (pytest.approx(0.02), pytest.approx(0.03))
+    # an edge's overshoot past the rail counts as no shortfall
+    assert pm.gate_drive(-0.02, 1.17, 1.14, 0.05) == (0.0, 0.0)
+
+
+def test_gate_drive_runt_fails_on_either_side():
+    # the runts of the detector whose later pulse did not reach the rail: upb to 0.29 V, dn to 1.02 V
+    with pytest.raises(pm.MeasureError, match="up switch"):
+        pm.gate_drive(0.29, 1.13, 1.14, 0.05)
+    with pytest.raises(pm.MeasureError, match="down switch"):
+        pm.gate_drive(0.01, 1.02, 1.14, 0.05)
+    # the two levels swapped (dn's high level read as upb's low one) fails
+    with pytest.raises(pm.MeasureError):
+        pm.gate_drive(1.13, 0.01, 1.14, 0.05)
+
+
+def test_gate_drive_missing_or_garbled_fails():
+    for args in ((None, 1.13, 1.14, 0.05), (0.01, float("nan"), 1.14, 0.05), (0.01, 1.13, 0.0, 0.05),
+                 (0.01, 1.13, 1.14, 0.6), (0.01, True, 1.14, 0.05), (-1.0, 1.13, 1.14, 0.05), (0.01, 2.0, 1.14, 0.05)):
+        with pytest.raises(pm.MeasureError):
+            pm.gate_drive(*args)

@@ -152,6 +152,35 @@ def reset_timing(t_rise, t_fall, t_au, t_ad, t_bu, t_bd):
             "rst_margin": t_fall - max(t_au, t_ad), "late_clear": max(t_bu, t_bd) - t_fall}
 
 
+def gate_drive(upb_min, dn_max, vdd, tol):
+    """How near each pump switch's gate came to its on rail over one run's window (V in, fractions of
+    VDD out): the up switch is a pmos driven by upb (on at vss), the down switch an nmos driven by dn
+    (on at vdd), so the shortfalls are upb's lowest over VDD and (VDD - dn's highest) over VDD; a value
+    past its rail (an edge's overshoot) counts as zero. Returns (up_short, dn_short). A pulse that stops
+    short of its rail by more than TOL x VDD is a runt (its switch never turned fully on, and how far it
+    turned on would depend on the offset): that raises MeasureError, as does a missing or non-finite
+    value, a VDD that is not positive, a TOL outside 0..0.5, or a level outside -VDD/2..1.5 VDD (not a
+    gate's voltage in this run)."""
+    for name, value in (("upb lowest", upb_min), ("dn highest", dn_max), ("vdd", vdd), ("tolerance", tol)):
+        if value is None or isinstance(value, bool) or not math.isfinite(float(value)):
+            raise MeasureError(f"{name} is missing or not finite")
+    upb_min, dn_max, vdd, tol = float(upb_min), float(dn_max), float(vdd), float(tol)
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd!r}")
+    if not 0 < tol < 0.5:
+        raise MeasureError(f"tolerance must lie in 0..0.5 of vdd, got {tol!r}")
+    for name, value in (("upb lowest", upb_min), ("dn highest", dn_max)):
+        if not -0.5 * vdd <= value <= 1.5 * vdd:
+            raise MeasureError(f"{name} {value:.4f} V is not a gate voltage at vdd {vdd:.3f} V")
+    up_short = max(0.0, upb_min) / vdd
+    dn_short = max(0.0, vdd - dn_max) / vdd
+    for name, short, level in (("up switch: upb", up_short, upb_min), ("down switch: dn", dn_short, dn_max)):
+        if short > tol:
+            raise MeasureError(f"{name} reached only {level:.4f} V ({100 * short:.1f}% of vdd short of its "
+                               f"on rail, more than {100 * tol:.0f}%): a runt pulse")
+    return up_short, dn_short
+
+
 def worst_magnitude(values):
     """The value of largest magnitude among VALUES, with its sign kept (the worst static phase error of
     the hold voltages run). VALUES is a non-empty list of (label, value) pairs; returns (label, value).

@@ -146,7 +146,7 @@ N 460 -780 520 -780 {lab=bu}
 N 560 -820 560 -780 {lab=su}
 N 560 -780 560 -740 {lab=su}
 N 560 -780 680 -780 {lab=su}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -940 0 0 {name=MPU4 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -940 0 0 {name=MPU4 w=3.2u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 -970 380 -990 {lab=vdd}
 C {lab_pin.sym} 380 -990 0 1 {name=l_MPU4_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -940 0 1 {name=l_MPU4_b sig_type=std_logic lab=vdd}
@@ -166,35 +166,30 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 360 -780 0 0 {name=MNU3 w=2u l=0.13u ng=1 m=1 mod
 C {lab_pin.sym} 380 -780 0 1 {name=l_MNU3_b sig_type=std_logic lab=vss}
 N 380 -750 380 -730 {lab=vss}
 C {lab_pin.sym} 380 -730 0 1 {name=l_MNU3_s sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 600 -900 0 0 {name=XQu VDD=vdd VSS=vss}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -900 0 0 {name=XQu VDD=vdd VSS=vss}
 N 640 -900 680 -900 {lab=su}
-N 680 -900 720 -900 {lab=su}
+N 680 -900 740 -900 {lab=su}
 N 680 -900 680 -780 {lab=su}
 N 680 -780 680 -730 {lab=su}
 C {lab_wire.sym} 640 -900 0 0 {name=l_su sig_type=std_logic lab=su}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 760 -900 0 0 {name=XI1up VDD=vdd VSS=vss}
-N 800 -900 840 -900 {lab=up_a}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 880 -900 0 0 {name=XI2up VDD=vdd VSS=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -960 0 0 {name=MI1PU w=3.36u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 780 -990 780 -1010 {lab=vdd}
+C {lab_pin.sym} 780 -1010 0 1 {name=l_MI1PU_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -960 0 1 {name=l_MI1PU_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -840 0 0 {name=MI1NU w=2.96u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 780 -810 780 -790 {lab=vss}
+C {lab_pin.sym} 780 -790 0 1 {name=l_MI1NU_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -840 0 1 {name=l_MI1NU_b sig_type=std_logic lab=vss}
+N 740 -960 740 -900 {lab=su}
+N 740 -900 740 -840 {lab=su}
+N 780 -930 780 -900 {lab=up_a}
+N 780 -900 780 -870 {lab=up_a}
+N 780 -900 840 -900 {lab=up_a}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 880 -900 0 0 {name=XI2up VDD=vdd VSS=vss}
 N 920 -900 1000 -900 {lab=up}
 N 1000 -900 1040 -900 {lab=up}
-N 680 -730 750 -730 {lab=su}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -820 1 0 {name=MTNup w=3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 780 -840 780 -860 {lab=vdd}
-C {lab_pin.sym} 780 -860 0 1 {name=l_MTNup_g sig_type=std_logic lab=vdd}
-N 780 -800 780 -780 {lab=vss}
-C {lab_pin.sym} 780 -780 0 1 {name=l_MTNup_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -640 3 0 {name=MTPup w=6.72u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 780 -620 780 -600 {lab=vss}
-C {lab_pin.sym} 780 -600 0 1 {name=l_MTPup_g sig_type=std_logic lab=vss}
-N 780 -660 780 -680 {lab=vdd}
-C {lab_pin.sym} 780 -680 0 1 {name=l_MTPup_b sig_type=std_logic lab=vdd}
-N 750 -800 750 -730 {lab=su}
-N 750 -730 750 -660 {lab=su}
-N 810 -800 810 -730 {lab=up_g}
-N 810 -730 810 -660 {lab=up_g}
-N 810 -730 860 -730 {lab=up_g}
-C {lab_wire.sym} 860 -730 0 0 {name=l_up_g sig_type=std_logic lab=up_g}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 900 -730 0 0 {name=XI3up VDD=vdd VSS=vss}
+N 680 -730 860 -730 {lab=su}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 900 -730 0 0 {name=XI3up VDD=vdd VSS=vss}
 N 940 -730 1000 -730 {lab=upb}
 N 1000 -730 1040 -730 {lab=upb}
 N -200 -460 -20 -460 {lab=fb}
@@ -241,7 +236,7 @@ N 460 -300 520 -300 {lab=bd}
 N 560 -340 560 -300 {lab=sd}
 N 560 -300 560 -260 {lab=sd}
 N 560 -300 680 -300 {lab=sd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -460 0 0 {name=MPD4 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -460 0 0 {name=MPD4 w=3.2u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 -490 380 -510 {lab=vdd}
 C {lab_pin.sym} 380 -510 0 1 {name=l_MPD4_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -460 0 1 {name=l_MPD4_b sig_type=std_logic lab=vdd}
@@ -261,35 +256,30 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 360 -300 0 0 {name=MND3 w=2u l=0.13u ng=1 m=1 mod
 C {lab_pin.sym} 380 -300 0 1 {name=l_MND3_b sig_type=std_logic lab=vss}
 N 380 -270 380 -250 {lab=vss}
 C {lab_pin.sym} 380 -250 0 1 {name=l_MND3_s sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 600 -420 0 0 {name=XQd VDD=vdd VSS=vss}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -420 0 0 {name=XQd VDD=vdd VSS=vss}
 N 640 -420 680 -420 {lab=sd}
-N 680 -420 720 -420 {lab=sd}
+N 680 -420 740 -420 {lab=sd}
 N 680 -420 680 -300 {lab=sd}
 N 680 -300 680 -250 {lab=sd}
 C {lab_wire.sym} 640 -420 0 0 {name=l_sd sig_type=std_logic lab=sd}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 760 -420 0 0 {name=XI1dn VDD=vdd VSS=vss}
-N 800 -420 840 -420 {lab=dn_a}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 880 -420 0 0 {name=XI2dn VDD=vdd VSS=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -480 0 0 {name=MI1PD w=3.36u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 780 -510 780 -530 {lab=vdd}
+C {lab_pin.sym} 780 -530 0 1 {name=l_MI1PD_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -480 0 1 {name=l_MI1PD_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -360 0 0 {name=MI1ND w=2.96u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 780 -330 780 -310 {lab=vss}
+C {lab_pin.sym} 780 -310 0 1 {name=l_MI1ND_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -360 0 1 {name=l_MI1ND_b sig_type=std_logic lab=vss}
+N 740 -480 740 -420 {lab=sd}
+N 740 -420 740 -360 {lab=sd}
+N 780 -450 780 -420 {lab=dn_a}
+N 780 -420 780 -390 {lab=dn_a}
+N 780 -420 840 -420 {lab=dn_a}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 880 -420 0 0 {name=XI2dn VDD=vdd VSS=vss}
 N 920 -420 1000 -420 {lab=dn}
 N 1000 -420 1040 -420 {lab=dn}
-N 680 -250 750 -250 {lab=sd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -340 1 0 {name=MTNdn w=3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 780 -360 780 -380 {lab=vdd}
-C {lab_pin.sym} 780 -380 0 1 {name=l_MTNdn_g sig_type=std_logic lab=vdd}
-N 780 -320 780 -300 {lab=vss}
-C {lab_pin.sym} 780 -300 0 1 {name=l_MTNdn_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -160 3 0 {name=MTPdn w=6.72u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 780 -140 780 -120 {lab=vss}
-C {lab_pin.sym} 780 -120 0 1 {name=l_MTPdn_g sig_type=std_logic lab=vss}
-N 780 -180 780 -200 {lab=vdd}
-C {lab_pin.sym} 780 -200 0 1 {name=l_MTPdn_b sig_type=std_logic lab=vdd}
-N 750 -320 750 -250 {lab=sd}
-N 750 -250 750 -180 {lab=sd}
-N 810 -320 810 -250 {lab=dn_g}
-N 810 -250 810 -180 {lab=dn_g}
-N 810 -250 860 -250 {lab=dn_g}
-C {lab_wire.sym} 860 -250 0 0 {name=l_dn_g sig_type=std_logic lab=dn_g}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 900 -250 0 0 {name=XI3dn VDD=vdd VSS=vss}
+N 680 -250 860 -250 {lab=sd}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 900 -250 0 0 {name=XI3dn VDD=vdd VSS=vss}
 N 940 -250 1000 -250 {lab=dnb}
 N 1000 -250 1040 -250 {lab=dnb}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 -600 0 1 {name=XNR VDD=vdd VSS=vss}
