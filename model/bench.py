@@ -115,11 +115,11 @@ the params of the CI run of commit 358b854 with the preset path measured on its 
 corner; the two ramps took 39.3 to 46.2 s together there, the whole model bench 60 to 79 s of one core).
 
 Detector and pump: the model's detector and pump deliver the charge of the corner's charge table
-(model/blocks.py's item 2b, measured by this bench: the pump bench's offset decks at 17 pin offsets
+(model/blocks.py's item 2b, measured by this bench: the pump bench's offset decks at 21 pin offsets
 from -1.2 to +1.2 ns, denser near zero, at icp 3 and 4, the pump output started at vmid; pll_model's
 module docstring has the equation), in the cold start, the drift ramp, the fine step and the spur runs
-alike; a params dict without one fails the bench. Its 39 runs (a start run, an operating point and 17
-offset decks a code, one delay run) took 331 s of one core at typical (the offset decks 9.5 s each on
+alike; a params dict without one fails the bench. Its 47 runs: a start run, an operating point and 21
+offset decks a code, one delay run. With 17 offset decks a code (39 runs) they took 331 s of one core at typical (the offset decks 9.5 s each on
 average, at most 13.4 s; the start runs 2.9 and 3.2 s, the operating points 0.6 and 0.8 s, the delay
 run 1.5 s) in `python3 benches/loop.py model --corner typical --dir DIR` at commit feb9ce0 with
 UVULA_BLOCK_JOBS=2; run beside the bench's other runs, they took the block measurements' wall time

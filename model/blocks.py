@@ -84,8 +84,8 @@ start), their sum, the wall time, and what each figure was read from.
 2b. Charge table (measure(charge_table=True), the model bench's; ChargeTablePlan): the detector-and-pump
    transfer as the loop has it, net charge per reference cycle into the filter against the offset at
    the detector's pins (ref rising minus fb rising, each at vdd/2), at each code of the logic's
-   band-to-icp table (3 and 4), at the pin offsets CHARGE_OFFSETS_PS (0, +-20, +-50, +-100, +-150,
-   +-250, +-400, +-700, +-1200 ps): the pump bench's own decks (benches/pump.py: ref and fb through its
+   band-to-icp table (3 and 4), at the pin offsets CHARGE_OFFSETS_PS (0, +-10, +-20, +-30, +-50, +-100,
+   +-150, +-250, +-400, +-700, +-1200 ps): the pump bench's own decks (benches/pump.py: ref and fb through its
    kit paths, the pump's output into the lpf cell started at the bias cell's vmid, the bias cell, the
    window monitor; two cycles of settling, two measured; gear, 10 ps steps), its operating points as
    that bench's (a start run, the bias operating point by Newton from its last point, each offset deck
@@ -96,7 +96,7 @@ start), their sum, the wall time, and what each figure was read from.
    at +-1.2 ns), at which the model takes the pump's DC currents for that point. The charge is the
    ammeter's (the pump's output into the filter) plus what the moving level puts on the pump's own
    output node, item 6's c_in_f at that level times the level's change over a cycle.
-   Its start runs and operating points run beside the pump's; its 35 other decks after every other run.
+   Its start runs and operating points run beside the pump's; its 43 other decks after every other run.
 3. Filter: an .ac run of the lpf cell alone, driven by an AC current into `in` (its DC level set by a
    1 Tohm resistor from vdd/2, included in the fit), 1 kHz to 300 MHz; a least-squares fit of R1, C1,
    C2, R3, C3 of the cell's topology (model/loop_design.py) to vtune/in and the input impedance; the
@@ -1370,12 +1370,13 @@ def submit_pump(runner, header, netlist, cells_text, vdd, log, temp=None, tag=""
 
 
 # The detector-and-pump transfer (item 2b): the pump bench's offset decks (benches/pump.py) at the pin
-# offsets CHARGE_OFFSETS_PS, denser near zero, where the reset pulse, the switches' charge injection and
-# the output's settling bend the charge against the offset (the pump bench's sweep: 16 to 36 % more
-# charge a picosecond within about 150 ps of zero than further out), out to +-1.2 ns, beyond the
-# detector's range in lock (the MASH 1-1-1 moves fb by -3..+4 VCO periods of about 280 ps); beyond it
-# the model goes on with its own pulses.
-CHARGE_OFFSETS_PS = (-1200, -700, -400, -250, -150, -100, -50, -20, 0, 20, 50, 100, 150, 250, 400, 700, 1200)
+# offsets CHARGE_OFFSETS_PS, 10 ps apart within +-30 ps of zero, where a later pulse that does not reach
+# its rail, the reset gate's timing and the switches' charge injection would bend the charge against the
+# offset (the model's jitter and spur runs fold the modulator's noise through whatever bend the table
+# holds), out to +-1.2 ns, beyond the detector's range in lock (the MASH 1-1-1 moves fb by -3..+4 VCO
+# periods of about 280 ps); beyond it the model goes on with its own pulses.
+CHARGE_OFFSETS_PS = (-1200, -700, -400, -250, -150, -100, -50, -30, -20, -10, 0, 10, 20, 30, 50, 100, 150, 250, 400,
+                     700, 1200)
 # the decks' title line, which ngspice prints: the pump bench's ("static phase error") holds an error word
 # of check_output, which failed every deck (notes/model-charge-table-title.md)
 CHARGE_TITLE = "detector-and-pump transfer"
