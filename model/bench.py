@@ -64,9 +64,11 @@ Figures (the model's, each from the params of this corner):
                      lock on the measured charge table at N = 24 + 314573/2^20 (noise.modulator_psd:
                      from its preset at that N, 16384 reference periods to settle, then the output's
                      time error at 2^20 reference edges, Welch), which carries the detector's bend
-                     and the pump's mismatch as the model has them. Also printed, one line a source:
+                     and the pump's mismatch as the model has them: the largest of that run with the
+                     nominal pump and with each of the pump's mismatch samples (noise.modulator_runs,
+                     side by side in UVULA_BLOCK_JOBS processes). Also printed, one line a source:
                      jitter_SOURCE_ps, each source's share (their squares sum to the total's), and
-                     a comment line on the modulator's run (noise.modulator_line). RUNDIR/noise.json
+                     a comment line on the modulator's runs, each run's share (noise.modulator_line). RUNDIR/noise.json
                      holds the spectra by source and the total, RUNDIR/noise_measured.json the two
                      measurements as made (main's --noise combines them again). At the other corners
                      nothing of the jitter is run or printed.
@@ -1264,8 +1266,9 @@ def jitter_figures(params, header, netlist, rundir, vdd, *, gain_ratio, jobs=Non
     """The jitter estimate (model/noise.py: tools/vco_noise.py and tools/loop_noise.py at the operating
     point for N = 24.0 through one model/blocks.py Runner, combined with the loop's transfer functions,
     whose detector-and-pump gain is the DC currents times GAIN_RATIO, model_figures' in-lock slope
-    ratio, model_log.json's gain_ratio; the modulator's share from the model's in-lock run on the
-    charge table, noise.modulator_psd): {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's
+    ratio, model_log.json's gain_ratio; the modulator's share the largest of the model's in-lock runs
+    on the charge table with the nominal pump and each mismatch sample's, noise.modulator_runs, at most
+    JOBS side by side, default blocks.block_jobs()): {"jitter_rms_ps": total, "jitter_SOURCE_ps": each source's
     share}; RUNDIR/noise_measured.json holds the measurements as made (written before they are
     combined), RUNDIR/noise.json the spectra by source and the total. MEASURED:
     noise.measure_sources()'s result if already made (see run_model_bench). A missing module, a failed

@@ -79,10 +79,32 @@ Each source to the output's S_phi(f)
         f_out the operating point's, so that the share is the TE's rms over the band; it is already the
         closed loop's output, so no transfer function is applied. The run with its settling took 2.3 s
         of one core at slow (`benches/loop.py model --corner slow`, commit e468c72; numba compiled) and
-        3.7 s on the synthetic parameters of tests/test_model.py. The pump's mismatch samples
-        (tools/loop_noise.py's pump_mismatch) are not in it: the run has the nominal pump and its
-        table; the samples' up/down mismatch is reported beside it (pump_mismatch: each sample's
-        delta = (I_up - I_dn) / Icp), not carried.
+        3.7 s on the synthetic parameters of tests/test_model.py.
+        The pump's mismatch samples (tools/loop_noise.py's pump_mismatch: the static phase error row's
+        seeds, each sample's currents, up alone and down alone, at the operating point's vtune and at
+        the drift window's two ends, beside the nominal circuit's) take one run each, the same run
+        with that sample's pump (sample_scales, modulator_runs): the pump's up and down currents at
+        the run's code, at every output voltage, scaled by the sample's I_up and I_dn over the
+        nominal's at the level where the sample's |delta| is largest (delta = (I_up - I_dn) / Icp,
+        Icp their mean; so the worst of the samples and levels, pump_mismatch.worst, is one of the
+        runs), the table's residual r kept (pll_model's ChargeTable: the table less the nominal
+        pump's own pulses), so that the detector's curve stays the table's and the pump's DC currents
+        are the sample's. The modulator's share (the mash source and jitter_mash_ps) is the largest of
+        the nominal run's and the samples' runs' (mash.bound names the run; mash.runs holds each run's
+        share, its scale, the pump's mismatch at the run's vtune, delta_run, and its mean pair error):
+        every sample of the row has its own run, so the share bounds the row's samples at the run's
+        operating point, whatever the sign of their mismatch. It needs every sample: the share is not
+        monotonic in the mismatch, since a sample's mismatch moves the lock point along the
+        detector's bend (on the slow corner's saved measurements of the present circuits: the
+        nominal 2.826 ps, the samples 2.807 to 2.915 ps, the largest that of seed 3, +1.2 % at the
+        run's vtune; the largest |delta|, seed 10's -3.3 % at the window's upper end, 2.829 ps). The
+        runs go side by side in the estimate's JOBS processes (estimate(); blocks.block_jobs() by
+        default, as its measurements): the eleven runs at slow took 21 s in two processes on a
+        machine shared with other simulations (2.5 to 4.7 s a run there). On a straight
+        table through zero with a matched pump, a sample's run follows the linear fold theory: the
+        pump's charge a cycle I (delta t_ov - dt + delta |dt| / 2) folds the MASH's wander at the
+        detector e_k into the time error (delta / 2)(|e_k + e0| - mean), e0 = -delta (t_ov + mean |e| /
+        2) the mean pair error, which adds in power to the linear loop's share (tests/test_noise.py).
     For comparison, not a source (mash_linear): the MASH's fb time error of the model's own ratio
         sequence (model/mash.py, bit-exact with the logic) through the linear loop at the operating
         point, S_phi_out = (2 pi f_out)^2 S_te LP (The MASH's sequence below): what the modulator's
@@ -152,7 +174,14 @@ Assumptions
       transfer of the detector and pump cycle by cycle, each cycle's charge a function of that
       pair's offset alone (pll_model's ChargeTable), at the corner's temperature and the table's
       code rows (another code scaled as ChargeTable.residual does); what the pump keeps from one
-      cycle to the next and the mismatch samples' spread are not in it.
+      cycle to the next is not in it.
+    * A mismatch sample is carried as its DC currents' ratios to the nominal circuit's at one level,
+      applied over the pump's whole output range, with the nominal table's residual: the sample's
+      own detector curve is not measured. The ratios change little between the levels (under 0.07 %
+      at slow), the pump's mismatch itself more (the nominal's from +1.2 % to -1.1 % over the drift
+      window at slow): every run holds vtune where the loop locks at N = 24.3 from its preset, with
+      the model's pump's mismatch there, so the share bounds the samples at that point, not wherever
+      the loop could hold vtune in the window.
     * The supply term is the VCO's and the bias cell's DC pushing by vdda at a white density stated
       as the IP's requirement; the pump's and the divider's supply sensitivities are not in it.
     * The filter's node loads are small-signal capacitances at the loop's frequencies (F_LOAD of
@@ -379,12 +408,16 @@ def mash_psd(fref, f_out, f=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, n=MA
 
 
 def locked_te(params, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, settle=MOD_SETTLE,
-              ncyc=MOD_CYCLES):
+              ncyc=MOD_CYCLES, scale=(1.0, 1.0)):
     """The model's in-lock output time error on the measured charge table (module docstring, the
     modulator): LoopModel at N = nint + frac/2^w from its preset (pick_preset; the pump code
     icp_table[band]), SETTLE reference periods, then TE at each of the next NCYC reference edges.
-    Returns (preset, code, te (s), seconds of the run). A params dict without a charge table, a garbled
-    one, or a run that is not locked (a pair error beyond a quarter period) raises NoiseError."""
+    SCALE = (s_up, s_dn): the pump's up and down currents at that code, at every output voltage, are
+    s_up and s_dn times params' (a mismatch sample's pump), the charge table's residual r kept as the
+    params' own pump gives it. Returns (preset, code, te (s), e (s: the pair errors fb - ref of the
+    record's reference edges 2 to NCYC + 1, pll_model.nearest_phase_error), seconds of the run). A
+    params dict without a charge table, a garbled one, a scale that is not two positive numbers, or a
+    run that is not locked (a pair error beyond a quarter period) raises NoiseError."""
     try:
         p = pm.as_params(params)
     except ValueError as err:
@@ -392,6 +425,7 @@ def locked_te(params, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, 
     if p.pump.table is None:
         raise NoiseError("modulator: params has no pump.charge_table (model/blocks.py item 2b, the detector-and-pump "
                          "transfer): the modulator's share is the model's run on it")
+    s_up, s_dn = _scale(scale)
     if icp_table is None:
         import logic_twin
         icp_table = logic_twin.ICP_TABLE
@@ -401,43 +435,138 @@ def locked_te(params, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, 
         code = int(icp_table[pre["band"]])
         m = pm.LoopModel(p, nint, frac, w, vtune0=pre["vtune"], first_ref_s=1 / p.fref)
         m.set_codes(pre["band"], pre["fine"], code, 0, 0)
+        # the pump's currents at this code (the residual m.qr stays the one set_codes took from the table)
+        m.iup = np.ascontiguousarray(m.iup * s_up)
+        m.idn = np.ascontiguousarray(m.idn * s_dn)
         m.run(int(settle))
-        r = m.run(int(ncyc))
+        # two periods more, so that the last edge's pair is in the record
+        r = m.run(int(ncyc) + 2, record_fb=2 * int(ncyc) + 16)
     except ValueError as err:
         raise NoiseError(f"modulator: {err}") from err
-    te, pe = r["te_s"], r["phase_error_s"]
+    te, pe = r["te_s"][:int(ncyc)], r["phase_error_s"][:int(ncyc)]
+    # the record's first edge may pair with an fb edge before it: the pairs of edges 2 .. NCYC + 1
+    e = pm.nearest_phase_error(r["ref_time_s"], r["fb_times_s"], 1 / p.fref)[1:int(ncyc) + 1]
     if not (np.all(np.isfinite(te)) and np.all(np.isfinite(pe))):
         raise NoiseError("modulator: the model's run gave a time error that is not finite")
-    if np.max(np.abs(pe)) > 0.25 / p.fref:
+    if np.max(np.abs(pe)) > 0.25 / p.fref or not np.all(np.isfinite(e)):
         raise NoiseError(f"modulator: the model's run is not locked (pair error up to {np.max(np.abs(pe)) * 1e12:.0f} ps)")
-    return pre, code, te, time.time() - t0
+    return pre, code, te, e, time.time() - t0
+
+
+def _scale(scale):
+    try:
+        s_up, s_dn = scale
+    except (TypeError, ValueError):
+        raise NoiseError(f"modulator: scale = {scale!r} is not the pair (s_up, s_dn)") from None
+    for name, v in (("s_up", s_up), ("s_dn", s_dn)):
+        _number(v, f"modulator: scale {name}", positive=True)
+    return float(s_up), float(s_dn)
 
 
 def modulator_psd(params, f=None, icp_table=None, nint=MASH_NINT, frac=MASH_FRAC, w=MASH_W, settle=MOD_SETTLE,
-                  ncyc=MOD_CYCLES, nseg=MOD_SEGMENT):
+                  ncyc=MOD_CYCLES, nseg=MOD_SEGMENT, scale=(1.0, 1.0)):
     """S_te (s^2/Hz, one-sided, on the offsets f, default freq_grid()) of the model's in-lock output
-    time error (locked_te) by welch_psd and on_grid, with the run's preset, code, record and seconds."""
-    pre, code, te, sec = locked_te(params, icp_table, nint, frac, w, settle, ncyc)
-    fref = pm.as_params(params).fref
-    fb, s = welch_psd(te, fref, nseg)
+    time error (locked_te, with the pump's SCALE) by welch_psd and on_grid, with the run's preset, code,
+    scale, the pump's mismatch at the preset's vtune (delta_run, (i_up - i_dn) over their mean, scaled),
+    the mean and mean magnitude of the pair errors (e_mean_s, e_abs_mean_s), record and seconds."""
+    pre, code, te, e, sec = locked_te(params, icp_table, nint, frac, w, settle, ncyc, scale)
+    p = pm.as_params(params)
+    s_up, s_dn = _scale(scale)
+    i_up, i_dn = p.pump.currents(code, pre["vtune"])
+    i_up, i_dn = i_up * s_up, i_dn * s_dn
+    fb, s = welch_psd(te, p.fref, nseg)
     f = freq_grid() if f is None else np.asarray(f, float)
-    return {"s_te": on_grid(fb, s, f, fref), "bins_hz": fb, "s_bins": s, "te_rms_s": float(np.std(te)),
+    return {"s_te": on_grid(fb, s, f, p.fref), "bins_hz": fb, "s_bins": s, "te_rms_s": float(np.std(te)),
             "n": nint + frac / 2 ** w, "nint": int(nint), "frac": int(frac), "w": int(w),
             "band": pre["band"], "fine": pre["fine"], "vtune_v": pre["vtune"], "icp": code,
+            "scale": [s_up, s_dn], "delta_run": (i_up - i_dn) / ((i_up + i_dn) / 2),
+            "e_mean_s": float(np.mean(e)), "e_abs_mean_s": float(np.mean(np.abs(e))),
             "settle": int(settle), "cycles": int(ncyc), "segment": int(nseg),
             "window": "periodic Hann, half a segment overlap, segment mean removed",
-            "bin_hz": float(fref / nseg), "seconds": sec}
+            "bin_hz": float(p.fref / nseg), "seconds": sec}
+
+
+def sample_scales(mismatch):
+    """The pump of each mismatch sample's run, {name: {seed, level_v, delta, scale}}, from MISMATCH
+    (check_loop's levels_v, nominal and samples, or the loop dict's pump_mismatch): each sample at the
+    level where its |delta| is largest (delta = (I_up - I_dn) / Icp, mismatch_share; the first such
+    level on a tie), named "seed K at V V" as combine's deltas, with scale = (I_up / I_up,nominal,
+    I_dn / I_dn,nominal) at that level. A missing, non-finite or non-positive current, or a sample
+    without one set of currents a level, raises NoiseError."""
+    levels, nominal = mismatch["levels_v"], mismatch["nominal"]
+    out = {}
+    for seed, per in mismatch["samples"].items():
+        if len(per) != len(levels) or len(nominal) != len(levels):
+            raise NoiseError(f"mismatch sample {seed}: need one set of currents at each of the {len(levels)} levels")
+        for c in list(per) + list(nominal):
+            for key in ("i_up", "i_dn"):
+                _number(_key(c, key, f"mismatch sample {seed}"), f"mismatch sample {seed}: {key}", positive=True)
+        deltas = [mismatch_share(c)[0] for c in per]
+        j = max(range(len(levels)), key=lambda k: (abs(deltas[k]), -k))
+        out[f"seed {seed} at {levels[j]:.3f} V"] = {
+            "seed": str(seed), "level_v": levels[j], "delta": deltas[j],
+            "scale": (per[j]["i_up"] / nominal[j]["i_up"], per[j]["i_dn"] / nominal[j]["i_dn"])}
+    return out
+
+
+def _run(args):
+    params, f, icp_table, kw = args
+    return modulator_psd(params, f, icp_table, **kw)
+
+
+def modulator_runs(params, scales, f=None, icp_table=None, jobs=1, nominal=True, **kw):
+    """modulator_psd() of the nominal pump ("nominal"; not with NOMINAL false) and of each sample of
+    SCALES (sample_scales' {name: {scale, ...}}, under its name), at most JOBS side by side (this
+    process every JOBS-th run from the first, JOBS - 1 processes started by spawn the others; JOBS = 1:
+    this one alone); KW: modulator_psd's settle, ncyc, nseg. Returns ({name: result}, wall seconds)."""
+    import concurrent.futures
+    import multiprocessing
+    f = freq_grid() if f is None else np.asarray(f, float)
+    jobs = int(jobs)
+    if jobs < 1:
+        raise NoiseError(f"modulator: jobs = {jobs!r}: need at least 1")
+    names = (["nominal"] if nominal else []) + list(scales)
+    work = [(params, f, icp_table, dict(kw, scale=(1.0, 1.0) if name == "nominal" else tuple(scales[name]["scale"])))
+            for name in names]
+    t0 = time.time()
+    if jobs == 1 or len(work) <= 1:
+        done = [_run(a) for a in work]
+    else:
+        # this process makes runs 0, JOBS, 2 JOBS, ... (the nominal first) while JOBS - 1 worker processes,
+        # started meanwhile, make the others; each run is the same wherever it is made
+        done = [None] * len(work)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs - 1, len(work) - 1),
+                                                    mp_context=multiprocessing.get_context("spawn")) as pool:
+            futures = {k: pool.submit(_run, a) for k, a in enumerate(work) if k % jobs}
+            try:
+                for k in range(0, len(work), jobs):
+                    done[k] = _run(work[k])
+                for k, fut in futures.items():
+                    done[k] = fut.result()
+            except BaseException:
+                pool.shutdown(wait=True, cancel_futures=True)     # the workers' runs not begun are dropped
+                raise
+    return dict(zip(names, done)), time.time() - t0
 
 
 def modulator_line(mod, budget_ps, linear_ps):
-    """The printed comment line of the modulator's share (MOD: modulator_psd's result, or the estimate's
-    "mash" entry)."""
+    """The printed comment line of the modulator's share (MOD: the estimate's "mash" entry, with the
+    nominal run's record and each run's share in runs; BUDGET_PS: the share, the largest run's)."""
+    runs = ", ".join(
+        f"{name} {r['ps']:.4g} ps" if name == "nominal" else
+        f"{name} (delta {100 * r['delta']:+.2f} %, currents x {r['scale'][0]:.4f} up, x {r['scale'][1]:.4f} down) "
+        f"{r['ps']:.4g} ps" for name, r in mod["runs"].items())
     return (f"# jitter, modulator: the model in lock on the measured charge table at N = {mod['n']:.7f} (band "
             f"{mod['band']}, fine {mod['fine']}, icp {mod['icp']}, from its preset at vtune {mod['vtune_v']:.4f} V), "
             f"{mod['settle']} reference periods to settle, then the output's time error at {mod['cycles']} reference "
             f"edges (edges {mod['settle'] + 1} to {mod['settle'] + mod['cycles']}), Welch {mod['segment']}-sample "
-            f"periodic Hann segments, half overlap: {budget_ps:.4g} ps over 10 kHz..75 MHz (the same MASH through "
-            f"the linear loop at the operating point: {linear_ps:.4g} ps); the run {mod['seconds']:.1f} s")
+            f"periodic Hann segments, half overlap: {budget_ps:.4g} ps over 10 kHz..75 MHz, the largest of the "
+            f"nominal pump's run (its up/down mismatch at that vtune {100 * mod['runs']['nominal']['delta_run']:+.2f} %) "
+            f"and each mismatch sample's (the pump's currents scaled by the sample's over the nominal's at the "
+            f"sample's level, the table's residual kept): {runs}; the largest {mod['bound']} (the same MASH through "
+            f"the linear loop at the operating point: {linear_ps:.4g} ps); the nominal run {mod['seconds']:.1f} s, "
+            + (f"the {len(mod['runs'])} runs made before" if mod["runs_wall_s"] is None else
+               f"the {len(mod['runs'])} runs {mod['runs_wall_s']:.1f} s in {mod['jobs']} process(es)"))
 
 
 def mismatch_share(c):
@@ -628,12 +757,17 @@ def source_name(name):
     return name.replace(".", "_")
 
 
-def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise=None, linear_noise=None, freq=None):
+def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise=None, mismatch_noise=None,
+            linear_noise=None, freq=None, jobs=1):
     """Every source to the output's S_phi on the offset grid, the total, the jitter and the budget
-    (see the module docstring). op, duty, mash_noise, linear_noise: operating_point(), locked_duty(),
-    modulator_psd() (the modulator's share, the model in lock on the charge table) and mash_psd() (the
-    same MASH through the linear loop, mash_linear: reported, not a source) results, computed when not
-    given. Returns a json-serialisable dict."""
+    (see the module docstring). op, duty, mash_noise, mismatch_noise, linear_noise: operating_point(),
+    locked_duty(), modulator_psd() (the model in lock on the charge table with the nominal pump),
+    {name: modulator_psd()} for each of the loop's mismatch samples as sample_scales() names and
+    scales them (the same run with that sample's pump) and mash_psd() (the same MASH through the
+    linear loop, mash_linear: reported, not a source) results, computed when not given (the
+    modulator's runs at most JOBS side by side, modulator_runs). The modulator's share is the largest
+    of the nominal run's and the samples' runs' (mash.bound names it). Returns a json-serialisable
+    dict."""
     p = pm.as_params(params)
     op = operating_point(p, icp_table) if op is None else op
     f = freq_grid() if freq is None else np.asarray(freq, float)
@@ -642,11 +776,30 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
     op = loaded_op(op, jit["cpout_load_f"], v["vtune_load_f"] + jit["vtune_load_f"])
     duty = locked_duty(p, icp_table) if duty is None else duty
     d = duty_from(duty["overlap_s"], duty["mean_abs_e_s"], op["fref_hz"])["duty"]
-    mash_noise = modulator_psd(p, f, icp_table) if mash_noise is None else mash_noise
-    s_mod = _spectrum(_key(mash_noise, "s_te", "modulator"), f.size, "modulator S_te")
+    mm = jit["mismatch"]
+    scales = sample_scales(mm)
+    wall = None
+    if mash_noise is None or mismatch_noise is None:
+        todo = scales if mismatch_noise is None else {}
+        made, wall = modulator_runs(params, todo, f, icp_table, jobs, nominal=mash_noise is None)
+        mash_noise = made.pop("nominal") if mash_noise is None else mash_noise
+        mismatch_noise = made if mismatch_noise is None else mismatch_noise
+    if not isinstance(mismatch_noise, dict) or sorted(mismatch_noise) != sorted(scales):
+        got = sorted(mismatch_noise) if isinstance(mismatch_noise, dict) else mismatch_noise
+        raise NoiseError(f"modulator: the mismatch runs {got!r} are not the loop's samples {sorted(scales)}")
+    runs = {"nominal": mash_noise, **{k: mismatch_noise[k] for k in scales}}
+    shares, s_run = {}, {}
+    for name, run in runs.items():
+        want = (1.0, 1.0) if name == "nominal" else scales[name]["scale"]
+        got = _scale(_key(run, "scale", f"modulator run {name}"))
+        if not np.allclose(got, want, rtol=1e-12, atol=0):
+            raise NoiseError(f"modulator run {name}: made with the pump scaled by {got}, not {tuple(want)}")
+        s_run[name] = _spectrum(_key(run, "s_te", f"modulator run {name}"), f.size, f"modulator run {name}: S_te")
+        shares[name] = jitter_s(f, (2 * math.pi * op["f_out_hz"]) ** 2 * s_run[name], op["f_out_hz"]) * 1e12
+    bound = max(shares, key=shares.get)                 # the first of equal ones: the nominal, then by sample
+    s_mod = s_run[bound]
     linear_noise = mash_psd(op["fref_hz"], op["f_out_hz"], f) if linear_noise is None else linear_noise
     s_lin = _spectrum(_key(linear_noise, "s_te", "linear MASH"), f.size, "linear MASH S_te")
-    mm = jit["mismatch"]
     deltas = {f"seed {k} at {v:.3f} V": mismatch_share(c)[0] for k, per in mm["samples"].items()
               for v, c in zip(mm["levels_v"], per)}
     worst = max(deltas, key=lambda k: (abs(deltas[k]), k))
@@ -682,16 +835,27 @@ def combine(params, vco, loop, *, icp_table=None, op=None, duty=None, mash_noise
             "op": op, "duty": dict(duty, duty=d),
             "pump_weights": weight,
             "pump_parts_ps": {k: jitter_s(f, s, op["f_out_hz"]) * 1e12 for k, s in parts.items()},
-            "mash": {k: mash_noise[k] for k in ("n", "nint", "frac", "w", "band", "fine", "vtune_v", "icp", "settle",
-                                                "cycles", "segment", "window", "bin_hz", "te_rms_s", "seconds")
-                     if k in mash_noise},
+            "mash": {**{k: mash_noise[k] for k in ("n", "nint", "frac", "w", "band", "fine", "vtune_v", "icp", "settle",
+                                                   "cycles", "segment", "window", "bin_hz", "te_rms_s", "seconds")
+                        if k in mash_noise},
+                     "what": "the largest of the modulator's in-lock runs' shares: the nominal pump's and each "
+                             "mismatch sample's (its up and down currents over the nominal's at its level, the "
+                             "charge table's residual kept)",
+                     "bound": bound, "ps": shares[bound], "nominal_ps": shares["nominal"],
+                     "runs": {name: {"ps": shares[name],
+                                     **({} if name == "nominal" else
+                                        {k: scales[name][k] for k in ("seed", "level_v", "delta")}),
+                                     **{k: run[k] for k in ("scale", "delta_run", "e_mean_s", "e_abs_mean_s", "seconds")
+                                        if k in run}}
+                              for name, run in runs.items()},
+                     "runs_wall_s": wall, "jobs": None if wall is None else int(jobs)},
             "mash_linear": {"ps": jitter_s(f, linear, op["f_out_hz"]) * 1e12,
                             "what": "the MASH's fb time error through the linear loop at the operating point "
                                     "(not a source)",
                             **{k: linear_noise[k] for k in ("nint", "frac", "w", "edges", "skip", "segment", "bin_hz")
                                if k in linear_noise}},
-            "pump_mismatch": {"what": "each sample's (I_up - I_dn) / Icp, switches alone (not carried: the "
-                                      "modulator's run has the nominal pump)", "worst": worst, "deltas": deltas,
+            "pump_mismatch": {"what": "each sample's (I_up - I_dn) / Icp, switches alone (carried: the "
+                                      "modulator's runs, mash.runs, one a sample)", "worst": worst, "deltas": deltas,
                               "nominal": {f"{v:.3f} V": mismatch_share(c)[0]
                                           for v, c in zip(mm["levels_v"], mm["nominal"])}},
             "supply": {"density_v_rthz": SUPPLY_NOISE_V_RTHZ, "kvdda_hz_per_v": v["kvdda_hz_per_v"]},
@@ -763,7 +927,8 @@ def measure_sources(params, header, netlist, rundir, vdd, jobs=None, icp_table=N
 def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None, measured=None, gain_ratio=1.0):
     """measure_sources() (or its result, MEASURED, made earlier on the same corner's measurements:
     its operating point must be the one that PARAMS give), then combine() at operating_point() with
-    GAIN_RATIO (the detector-and-pump gain over the DC currents). Returns the result dict."""
+    GAIN_RATIO (the detector-and-pump gain over the DC currents), the modulator's runs at most JOBS
+    side by side (default blocks.block_jobs()). Returns the result dict."""
     if measured is None:
         measured = measure_sources(params, header, netlist, rundir, vdd, jobs, icp_table)
     op = operating_point(params, icp_table, gain_ratio=gain_ratio)
@@ -772,9 +937,12 @@ def estimate(params, header, netlist, rundir, vdd, jobs=None, icp_table=None, me
         raise NoiseError(f"the noise was measured at {dict((k, was[k]) for k in ('band', 'fine', 'icp', 'vtune_v'))}, "
                          f"but the operating point is {dict((k, op[k]) for k in ('band', 'fine', 'icp', 'vtune_v'))}")
     vco, loop, seconds = measured["vco"], measured["loop"], dict(measured["seconds"])
+    import blocks
     t = time.time()
-    result = combine(params, vco, loop, icp_table=icp_table, op=op, freq=freq_grid())
-    seconds["combine"] = time.time() - t          # the modulator's run (modulator_run) among it
+    result = combine(params, vco, loop, icp_table=icp_table, op=op, freq=freq_grid(),
+                     jobs=blocks.block_jobs() if jobs is None else jobs)
+    seconds["combine"] = time.time() - t          # the modulator's runs (modulator_runs) among it
     seconds["modulator_run"] = result["mash"]["seconds"]
+    seconds["modulator_runs"] = result["mash"].get("runs_wall_s")
     result["seconds"] = {"vco_noise": vco.get("seconds"), "loop_noise": loop.get("seconds"), **seconds}
     return result

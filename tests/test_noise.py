@@ -75,13 +75,33 @@ def base():
     return {"params": params, "op": op, "f": f, "duty": duty, "mash": mash, "mod": mod, "x": x}
 
 
+def nominal_copies(mod, loop):
+    """MOD (the nominal run's modulator_psd) under each of LOOP's mismatch samples' names and scales
+    (sample_scales): a stand-in for the samples' runs in the tests of the other sources, whose shares all
+    equal the nominal's; {} for a loop whose samples are garbled (combine refuses the loop itself)."""
+    try:
+        scales = noise.sample_scales(loop["pump_mismatch"])
+    except (KeyError, TypeError, AttributeError, noise.NoiseError):
+        return {}
+    return {name: dict(mod, scale=list(sc["scale"])) for name, sc in scales.items()}
+
+
 def combine(base, vco=None, loop=None, **kw):
+    loop = loop_dict(base["f"]) if loop is None else loop
     kw.setdefault("duty", base["duty"])
     kw.setdefault("mash_noise", base["mod"])
+    kw.setdefault("mismatch_noise", nominal_copies(kw["mash_noise"], loop))
     kw.setdefault("linear_noise", base["mash"])
-    return noise.combine(base["params"], vco_dict() if vco is None else vco,
-                         loop_dict(base["f"]) if loop is None else loop, op=base["op"],
+    return noise.combine(base["params"], vco_dict() if vco is None else vco, loop, op=base["op"],
                          freq=base["f"], **kw)
+
+
+def mismatch_loop(f, deltas, nominal=0.0):
+    """loop_dict(f) with one level, 0.54 V, the nominal's mismatch NOMINAL and sample k's DELTAS[k - 1]."""
+    d = loop_dict(f)
+    d["pump_mismatch"] = {"levels_v": [0.54], "nominal": [currents(nominal)],
+                          "samples": {str(k + 1): [currents(v)] for k, v in enumerate(deltas)}}
+    return d
 
 
 def loaded(base, loop=None, vco=None):
@@ -330,10 +350,10 @@ def test_a_white_source_of_known_band_through_the_window(base):
 N_BENCH = 24 + 314573 / 2 ** 20
 
 
-def linear_mash_share(params, f):
-    """The MASH's share (ps) through the linear loop at the model run's own point: pick_preset's band and
-    vtune at N_BENCH, that band's code, the pump's DC currents (i_up + i_dn)/2 as the gain, the filter
-    loaded at that vtune; and the point."""
+def run_point(params, f):
+    """The linear loop's LP at the model run's own point (pick_preset's band and vtune at N_BENCH, that
+    band's code, the pump's DC currents (i_up + i_dn)/2 as the gain, the filter loaded at that vtune) on
+    the offsets f; and the preset and code."""
     import loop_design as ld
     import logic_twin
     p = pm.as_params(params)
@@ -342,10 +362,36 @@ def linear_mash_share(params, f):
     lv = pm.linear_view(p, pre["band"], pre["vtune"], code, N_BENCH)
     op = {"icp_a": lv["icp_a"], "kvco_hz_per_v": lv["kvco_hz_per_v"], "n": N_BENCH,
           "filter": list(ld.with_loads(p.filter.values(), *p.loads.at(pre["vtune"])))}
-    _, _, lp = noise.transfer(op, f)
+    return noise.transfer(op, f)[2], pre, code
+
+
+def linear_mash_share(params, f):
+    """The MASH's share (ps) through the linear loop at the model run's own point (run_point); its S_te,
+    the preset and code."""
+    lp, pre, code = run_point(params, f)
     f_out = N_BENCH * FREF
     s_te = noise.mash_psd(FREF, f_out, f)["s_te"] * lp
     return noise.jitter_s(f, (2 * math.pi * F_OUT) ** 2 * s_te, F_OUT) * 1e12, s_te, pre, code
+
+
+def fold_share(params, f, x, delta, iterations=50):
+    """The linear fold theory's share (ps) of a pump whose up and down currents are I (1 +- DELTA / 2) on a
+    charge table of its own pulses: a pair at pin offset dt (ref - fb) gives I (delta t_ov - dt +
+    delta |dt| / 2), so the part not linear in dt, (delta / 2)(|e_k + e0| - mean), is a time error at
+    the detector made of the MASH's wander e_k (its fb time error X / f_out, in VCO cycles, less its
+    mean), e0 = -delta (t_ov + mean |e + e0| / 2) the mean pair error (a fixed point); through the
+    linear loop's LP at the run's point (run_point)."""
+    lp, _, _ = run_point(params, f)
+    ov = pm.as_params(params).pump.overlap
+    e = np.asarray(x, float) / (N_BENCH * FREF)
+    e = e - e.mean()
+    e0 = 0.0
+    for _ in range(iterations):
+        e0 = -delta * (ov + float(np.mean(np.abs(e + e0))) / 2)
+    a = np.abs(e + e0)
+    fb, s = noise.welch_psd(delta / 2 * (a - a.mean()), FREF)
+    s_te = noise.on_grid(fb, s, f, FREF) * lp
+    return noise.jitter_s(f, (2 * math.pi * F_OUT) ** 2 * s_te, F_OUT) * 1e12
 
 
 def mod_ps(mod, f):
@@ -401,10 +447,12 @@ def test_a_table_steep_near_zero_folds_the_modulator_into_a_far_larger_share():
 
 
 def test_the_modulator_share_is_the_estimate_s_mash_source(base):
-    """combine's mash source is (2 pi f_out)^2 times the in-lock run's S_te, with no transfer applied; the
-    linear MASH is reported beside it, not summed; the synthetic pump's 3.7 % up/down mismatch folds the
-    MASH into more than twice the linear share (seen: 0.458 against 0.165 ps)."""
+    """combine's mash source is (2 pi f_out)^2 times the in-lock run's S_te, with no transfer applied (the
+    samples' runs stood in by the nominal's, nominal_copies: the nominal is the largest, the first of
+    equal ones); the linear MASH is reported beside it, not summed; the synthetic pump's 3.7 % up/down
+    mismatch folds the MASH into more than twice the linear share (seen: 0.458 against 0.165 ps)."""
     r = combine(base)
+    assert r["mash"]["bound"] == "nominal" and r["mash"]["runs_wall_s"] is None
     w = 2 * math.pi * base["op"]["f_out_hz"]
     assert np.allclose(r["sources"]["mash"], w ** 2 * base["mod"]["s_te"], rtol=1e-12, atol=0)
     assert r["budget_ps"]["mash"] == pytest.approx(mod_ps(base["mod"], base["f"]), rel=1e-9)
@@ -416,6 +464,7 @@ def test_the_modulator_share_is_the_estimate_s_mash_source(base):
     assert r["mash"]["cycles"] == 2 ** 20 and r["mash"]["band"] == base["mod"]["band"]
     line = noise.modulator_line(r["mash"], r["budget_ps"]["mash"], r["mash_linear"]["ps"])
     assert "1048576 reference edges" in line and "16384 reference periods" in line and "edges 16385 to 1064960" in line
+    assert "the largest nominal" in line and "the 4 runs made before" in line
 
 
 def test_a_missing_or_garbled_charge_table_fails_the_modulator_share(base):
@@ -444,8 +493,128 @@ def test_the_mismatch_samples_are_reported_with_the_worst_in_both_orders(base):
     assert a["pump_mismatch"]["deltas"]["seed 2 at 0.540 V"] == pytest.approx(-0.03, rel=1e-9)
     assert a["pump_mismatch"]["nominal"] == {"0.540 V": pytest.approx(0.003), "0.480 V": pytest.approx(0.01),
                                              "0.670 V": pytest.approx(-0.01)}
-    # not carried: the shares are those of the nominal run
-    assert a["budget_ps"] == b["budget_ps"]
+    # one run a sample, at the level of its largest |delta| (0.54 V here: v, v / 2, -v / 3 at the three
+    # levels), its currents over the nominal's there (currents(0.003)); the worst is among them
+    runs = a["mash"]["runs"]
+    assert list(runs) == ["nominal", "seed 1 at 0.540 V", "seed 2 at 0.540 V", "seed 3 at 0.540 V"]
+    assert runs["seed 2 at 0.540 V"]["scale"] == pytest.approx([(1 - 0.015) / 1.0015, (1 + 0.015) / 0.9985], rel=1e-12)
+    assert runs["seed 2 at 0.540 V"]["delta"] == pytest.approx(-0.03, rel=1e-9) and runs["nominal"]["scale"] == [1.0, 1.0]
+    assert a["pump_mismatch"]["worst"] in runs
+
+
+def test_a_mismatched_sample_on_a_straight_table_adds_the_linear_fold(base):
+    """A matched pump on a straight table (the nominal) and a sample 4 % up over down (its currents
+    1.02 and 0.98 times the nominal's): the sample's run is the nominal's share and the linear fold
+    theory's (fold_share) added in power, within 5 % (seen at 2^18 cycles: 0.501 against 0.4955 ps,
+    the nominal 0.168); twice the mismatch (0.947 ps) is refused. Its mean pair error is the theory's
+    -delta (t_ov + mean |e| / 2), -22.0 ps, within 2 % (seen: 1e-4; the sign swapped or the mismatch
+    twice is refused); the sample's run, made in a worker process beside this one's nominal run (two
+    jobs), is this process's bit for bit."""
+    f = base["f"]
+    params = straight(synthetic())
+    mm = mismatch_loop(f, (0.04,))["pump_mismatch"]
+    scales = noise.sample_scales(mm)
+    name = "seed 1 at 0.540 V"
+    assert list(scales) == [name] and scales[name]["scale"] == pytest.approx((1.02, 0.98), rel=1e-12)
+    runs, wall = noise.modulator_runs(params, scales, f, jobs=2, ncyc=2 ** 18)
+    nom, mis = runs["nominal"], runs[name]
+    assert mis["delta_run"] == pytest.approx(0.04, rel=1e-9) and nom["delta_run"] == 0.0
+    assert mis["scale"] == list(scales[name]["scale"]) and nom["scale"] == [1.0, 1.0] and wall > 0
+    fold = fold_share(params, f, base["x"], 0.04)
+    want = math.hypot(mod_ps(nom, f), fold)
+    assert 0.4 < fold < 0.55 and 0.15 < mod_ps(nom, f) < 0.19
+    assert mod_ps(mis, f) == pytest.approx(want, rel=0.05)
+    assert mod_ps(mis, f) > 2.5 * mod_ps(nom, f)
+    assert abs(math.hypot(mod_ps(nom, f), 2 * fold) / mod_ps(mis, f) - 1) > 0.5
+    e0 = -0.04 * (params["pump"]["overlap_s"] + mis["e_abs_mean_s"] / 2)
+    assert -23e-12 < e0 < -21e-12
+    assert mis["e_mean_s"] == pytest.approx(e0, rel=0.02) and abs(nom["e_mean_s"]) < 1e-14
+    again = noise.modulator_psd(params, f, ncyc=2 ** 18, scale=tuple(scales[name]["scale"]))
+    assert np.array_equal(again["s_te"], mis["s_te"]) and again["e_mean_s"] == mis["e_mean_s"]
+
+
+def test_the_share_is_the_largest_run_the_larger_mismatch_in_both_orders(base):
+    """On the straight table, samples of +2 % and -6 % in either order: the -6 % sample's run is the
+    share (the mash source and budget), above the +2 % one's and the nominal's, and it is the worst of
+    pump_mismatch too."""
+    f = base["f"]
+    params = straight(synthetic())
+    op = noise.operating_point(params)
+    runs, _ = noise.modulator_runs(params, noise.sample_scales(mismatch_loop(f, (0.02, -0.06))["pump_mismatch"]), f,
+                                   ncyc=2 ** 18)
+    by_delta = {0.02: runs["seed 1 at 0.540 V"], -0.06: runs["seed 2 at 0.540 V"]}
+    w = 2 * math.pi * op["f_out_hz"]
+    for order in ((0.02, -0.06), (-0.06, 0.02)):
+        names = [f"seed {k + 1} at 0.540 V" for k in range(2)]
+        large, small = names[order.index(-0.06)], names[order.index(0.02)]
+        r = noise.combine(params, vco_dict(), mismatch_loop(f, order), op=op, duty=base["duty"],
+                          mash_noise=runs["nominal"], mismatch_noise={n: by_delta[v] for n, v in zip(names, order)},
+                          linear_noise=base["mash"], freq=f)
+        assert r["mash"]["bound"] == large and r["pump_mismatch"]["worst"] == large
+        assert r["budget_ps"]["mash"] == pytest.approx(mod_ps(by_delta[-0.06], f), rel=1e-9)
+        assert r["mash"]["ps"] == r["budget_ps"]["mash"] and r["mash"]["nominal_ps"] == r["mash"]["runs"]["nominal"]["ps"]
+        assert r["mash"]["runs"]["nominal"]["ps"] < r["mash"]["runs"][small]["ps"] < r["budget_ps"]["mash"]
+        assert np.allclose(r["sources"]["mash"], w ** 2 * by_delta[-0.06]["s_te"], rtol=1e-12, atol=0)
+        assert r["mash"]["runs"][large]["e_mean_s"] > 0 > r["mash"]["runs"][small]["e_mean_s"]
+
+
+def test_the_share_is_the_largest_run_whatever_the_samples_delta_and_order(base):
+    """The share is the largest run's, not the largest |delta|'s: runs made here as the nominal's
+    spectrum times a factor, the larger factor on either sample and in either order of the samples;
+    all below the nominal: the nominal's."""
+    f = base["f"]
+    mod = base["mod"]
+    for order in (("1", "2"), ("2", "1")):
+        loop = mismatch_loop(f, (0.01, -0.03))
+        loop["pump_mismatch"]["samples"] = {k: loop["pump_mismatch"]["samples"][k] for k in order}
+        scales = noise.sample_scales(loop["pump_mismatch"])
+        assert list(scales) == [f"seed {k} at 0.540 V" for k in order]
+        for big, factors in (("seed 1 at 0.540 V", {"1": 1.5, "2": 1.2}), ("seed 2 at 0.540 V", {"1": 1.2, "2": 1.5}),
+                             ("nominal", {"1": 0.8, "2": 0.9})):
+            mis = {n: dict(mod, scale=list(sc["scale"]), s_te=np.asarray(mod["s_te"]) * factors[sc["seed"]])
+                   for n, sc in scales.items()}
+            r = combine(base, loop=loop, mismatch_noise=mis)
+            assert r["mash"]["bound"] == big and r["pump_mismatch"]["worst"] == "seed 2 at 0.540 V"
+            top = max(list(factors.values()) + [1.0])
+            assert r["budget_ps"]["mash"] == pytest.approx(math.sqrt(top) * mod_ps(mod, f), rel=1e-9)
+
+
+def test_a_garbled_sample_or_run_fails_the_modulator_share(base):
+    f = base["f"]
+    good = mismatch_loop(f, (0.01, -0.03))["pump_mismatch"]
+    for garble in (lambda m: m["samples"]["1"][0].pop("i_dn"),
+                   lambda m: m["samples"]["2"][0].__setitem__("i_up", math.nan),
+                   lambda m: m["samples"]["2"][0].__setitem__("i_up", math.inf),
+                   lambda m: m["samples"]["1"][0].__setitem__("i_dn", 0.0),
+                   lambda m: m["nominal"][0].__setitem__("i_up", -1e-4),
+                   lambda m: m["samples"]["1"].append(currents(0.0)),          # a level more than levels_v
+                   lambda m: m["samples"]["1"][0].__setitem__("i_up", "1e-4")):
+        mm = copy.deepcopy(good)
+        garble(mm)
+        with pytest.raises(noise.NoiseError):
+            noise.sample_scales(mm)
+        loop = mismatch_loop(f, (0.01, -0.03))
+        loop["pump_mismatch"] = mm
+        with pytest.raises(noise.NoiseError):
+            combine(base, loop=loop)
+    # the runs given must be the loop's samples, each made with its own scale and a clean spectrum
+    loop = mismatch_loop(f, (0.01, -0.03))
+    runs = nominal_copies(base["mod"], loop)
+    one, two = "seed 1 at 0.540 V", "seed 2 at 0.540 V"
+    for bad in ({one: runs[one]},
+                dict(runs, **{"seed 3 at 0.540 V": runs[one]}),
+                dict(runs, **{two: dict(runs[two], scale=runs[two]["scale"][::-1])}),     # up and down swapped
+                dict(runs, **{two: dict(runs[two], scale=[1.0, 1.0])}),
+                dict(runs, **{two: {k: v for k, v in runs[two].items() if k != "scale"}}),
+                dict(runs, **{one: dict(runs[one], s_te=np.where(np.arange(f.size) == 9, math.nan, runs[one]["s_te"]))}),
+                "not a dict"):
+        with pytest.raises(noise.NoiseError):
+            combine(base, loop=loop, mismatch_noise=bad)
+    for scale in ((math.nan, 1.0), (0.0, 1.0), (1.0, -1.0), (1.0,), "x"):
+        with pytest.raises(noise.NoiseError, match="scale"):
+            noise.modulator_psd(base["params"], f, ncyc=2 ** 17, scale=scale)
+    with pytest.raises(noise.NoiseError, match="jobs"):
+        noise.modulator_runs(base["params"], {}, f, jobs=0, ncyc=2 ** 17)
 
 
 def test_supply_share_follows_the_pushing_at_the_stated_density(base):
@@ -526,6 +695,8 @@ def _loop_variants(f):
     d = copy.deepcopy(good); del d["pump_mismatch"]["nominal"][1]["i_both"]; out.append(d)
     d = copy.deepcopy(good); d["pump_mismatch"]["samples"]["1"] = d["pump_mismatch"]["samples"]["1"][:2]; out.append(d)
     d = copy.deepcopy(good); del d["pump_mismatch"]["levels_v"]; out.append(d)
+    d = copy.deepcopy(good); d["pump_mismatch"]["samples"]["3"][2]["i_up"] = math.inf; out.append(d)
+    d = copy.deepcopy(good); del d["pump_mismatch"]["samples"]["3"][1]["i_dn"]; out.append(d)
     return out
 
 
@@ -571,7 +742,7 @@ def _fake_modules(monkeypatch, seen):
 
     def loop_measure(runner, header, netlist, vdd, temp_c, icp, vtune, freq_hz, window=None):
         seen["loop"] = dict(icp=icp, vtune=vtune, n=len(freq_hz), window=window)
-        return loop_dict(freq_hz)
+        return loop_dict(freq_hz, samples=(0.01,))             # one sample: two modulator runs
 
     monkeypatch.setitem(sys.modules, "vco_noise", types.SimpleNamespace(measure=vco_measure))
     monkeypatch.setitem(sys.modules, "loop_noise", types.SimpleNamespace(measure=loop_measure))
@@ -599,8 +770,13 @@ def test_jitter_figures_write_noise_json_and_a_line_a_source(monkeypatch, tmp_pa
     saved = json.loads((tmp_path / "noise.json").read_text())
     assert saved["jitter_rms_ps"] == pytest.approx(figures["jitter_rms_ps"]) and len(saved["total"]) == len(saved["freq_hz"])
     assert saved["seconds"]["modulator_run"] > 0 and saved["mash"]["cycles"] == 2 ** 20
+    # the nominal run and the sample's, side by side in UVULA_BLOCK_JOBS processes
+    assert list(saved["mash"]["runs"]) == ["nominal", "seed 1 at 0.540 V"] and saved["mash"]["jobs"] == 2
+    assert saved["seconds"]["modulator_runs"] > 0
+    assert figures["jitter_mash_ps"] == pytest.approx(max(r["ps"] for r in saved["mash"]["runs"].values()), rel=1e-12)
     lines = bench.jitter_lines(result)
     assert lines[0].startswith("# jitter: model estimate") and "the model in lock on the measured charge table" in lines[1]
+    assert "seed 1 at 0.540 V (delta +1.00 %" in lines[1] and "the 2 runs" in lines[1]
     # the measurements as made: combined again from the file, the same figures without a simulation
     measured = json.loads((tmp_path / "noise_measured.json").read_text())
     assert sorted(measured) == ["loop", "op", "seconds", "vco"]
@@ -660,7 +836,9 @@ def _model_mode(monkeypatch, tmp_path, corner, jitter, log=None):
 
 def test_model_mode_prints_the_jitter_at_slow_alone(monkeypatch, tmp_path, capsys):
     mod = {"n": N_BENCH, "band": 27, "fine": 16, "icp": 3, "vtune_v": 0.55, "settle": 16384, "cycles": 2 ** 20,
-           "segment": 2 ** 16, "seconds": 3.5}
+           "segment": 2 ** 16, "seconds": 3.5, "bound": "seed 3 at 0.526 V", "runs_wall_s": 14.0, "jobs": 2,
+           "runs": {"nominal": {"ps": 2.4, "delta_run": -0.007},
+                    "seed 3 at 0.526 V": {"ps": 2.5, "delta": 0.0236, "scale": [0.977, 0.959]}}}
     result = {"op": {"n": 24.0, "band": 27, "fine": 8, "vtune_v": 0.54, "icp": 3, "gain_ratio": 1.2},
               "duty": {"duty": 0.066}, "estimate": noise.ESTIMATE, "seconds": {"measurements": 300.0},
               "mash": mod, "budget_ps": {"mash": 2.5}, "mash_linear": {"ps": 0.3}}
@@ -677,6 +855,7 @@ def test_model_mode_prints_the_jitter_at_slow_alone(monkeypatch, tmp_path, capsy
     assert "jitter_rms_ps = 0.62\n" in out and "jitter_vco_pair_ps = 0.3\n" in out and len(calls) == 1
     assert out.index("cold_lock_us = 20") < out.index("jitter_rms_ps") and "model estimate" in out
     assert "# jitter, modulator: the model in lock" in out and "2.5 ps over 10 kHz..75 MHz" in out
+    assert "nominal 2.4 ps, seed 3 at 0.526 V (delta +2.36 %" in out and "the largest seed 3 at 0.526 V" in out
     for corner in ("typical", "fast"):
         assert _model_mode(monkeypatch, tmp_path, corner, jitter) == 0
         out = capsys.readouterr().out
