@@ -98,9 +98,9 @@ xltp cpout presetb vmid vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 cwout cpout 0 {5f*cap_cpara}
 cw_cp cpout 0 {15f*cap_cpara}
 xc1 cpout 0 cap_cmim w=10u l=10u m=7
-xr1 cpout lz 0 rppd w=1u l=38.72u m=1 b=0
+xr1 cpout lz 0 rppd w=1u l=47.21u m=1 b=0
 xc2 lz 0 cap_cmim w=20u l=20u m=244
-xr3 cpout vtune 0 rppd w=1u l=38.72u m=1 b=0
+xr3 cpout vtune 0 rppd w=1u l=47.21u m=1 b=0
 xc3 vtune 0 cap_cmim w=10u l=10u m=6
 cwvt vtune 0 {20f*cap_cpara}
 cw_vt vtune 0 {15f*cap_cpara}

@@ -66,8 +66,8 @@ sources at the rails), and carry the detector's 3 fF and the loop's 10 fF of wir
    b. Detector: the pfd cell with the pump, filter, bias cell and monitor as the pump bench has them,
       ref through a kit inv_2 and inv_4 from a pulse with 40 ps edges through 50 ohm, fb through
       div_fbdrv from a kit inv_1, both edges at once, the detector started idle. The pump's up current
-      starts on upb falling (bu falls, su rises, the transmission gate's up_g rises, upb falls), its
-      down current on dn rising (bd falls, sd rises, net6 falls, dn rises). pfd_jitter_s is the rms
+      starts on upb falling (bu falls, su rises, upb falls), its down current on dn rising (bd falls,
+      sd rises, net6 falls, dn rises). pfd_jitter_s is the rms
       of the difference of the two paths' jitters (the pump integrates up less down). Left out: the
       reset path (it ends both pulses at once, so its jitter moves both ends together), flicker,
       the reference and its drivers.
@@ -418,14 +418,13 @@ PFD_UP = [
     ("xpfd.bu", "fall", [dev("xpfd.xmnu2", "n")], [dev("xpfd.xmpu4", "p"), dev("xpfd.xmkbpu", "p")],
      [dev("xpfd.xmnu3", "n"), dev("xpfd.xmkbnu", "n")]),
     ("xpfd.su", "rise", [dev("xpfd.xqu.xp0", "p")], [dev("xpfd.xqu.xn0", "n")], []),
-    ("xpfd.up_g", "rise", [dev("xpfd.xmtnup", "n"), dev("xpfd.xmtpup", "p")], [], []),
     ("upb", "fall", [dev("xpfd.xi3up.xn0", "n")], [dev("xpfd.xi3up.xp0", "p")], []),
 ]
 PFD_DN = [
     ("xpfd.bd", "fall", [dev("xpfd.xmnd2", "n")], [dev("xpfd.xmpd4", "p"), dev("xpfd.xmkbpd", "p")],
      [dev("xpfd.xmnd3", "n"), dev("xpfd.xmkbnd", "n")]),
     ("xpfd.sd", "rise", [dev("xpfd.xqd.xp0", "p")], [dev("xpfd.xqd.xn0", "n")], []),
-    ("xpfd.net6", "fall", [dev("xpfd.xi1dn.xn0", "n")], [dev("xpfd.xi1dn.xp0", "p")], []),
+    ("xpfd.net6", "fall", [dev("xpfd.xmi1nd", "n")], [dev("xpfd.xmi1pd", "p")], []),
     ("dn", "rise", [dev("xpfd.xi2dn.xp0", "p")], [dev("xpfd.xi2dn.xn0", "n")], []),
 ]
 

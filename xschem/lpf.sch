@@ -63,9 +63,9 @@ C {iopin.sym} -900 -100 0 1 {name=p_in lab=in}
 C {opin.sym} 770 -100 0 0 {name=p_vtune lab=vtune}
 C {iopin.sym} -900 160 0 1 {name=p_vss lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -700 -30 0 0 {name=C1 model=cap_cmim w=10u l=10u m=7 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=R1 w=1u l=38.72u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=R1 w=1u l=47.21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} -400 20 0 0 {name=l_z sig_type=std_logic lab=z}
 C {sg13g2_pr/cap_cmim.sym} -400 70 0 0 {name=C2 model=cap_cmim w=20u l=20u m=244 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 150 -100 3 1 {name=R3 w=1u l=38.72u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 -100 3 1 {name=R3 w=1u l=47.21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 520 -30 0 0 {name=C3 model=cap_cmim w=10u l=10u m=6 spiceprefix=X}
 C {devices/capa.sym} 670 -30 0 0 {name=CWVT value=\{20f*cap_cpara\} m=1}

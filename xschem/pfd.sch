@@ -112,7 +112,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -860 0 0 {name=MPU2 w=1u l=0.13u ng=1 m=1 model
 C {lab_pin.sym} 20 -860 0 1 {name=l_MPU2_b sig_type=std_logic lab=vdd}
 N 20 -830 20 -820 {lab=au}
 N 20 -820 20 -810 {lab=au}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -780 0 0 {name=MNU1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -780 0 0 {name=MNU1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 1 {name=l_MNU1_b sig_type=std_logic lab=vss}
 N 20 -750 20 -730 {lab=vss}
 C {lab_pin.sym} 20 -730 0 1 {name=l_MNU1_s sig_type=std_logic lab=vss}
@@ -146,7 +146,7 @@ N 460 -780 520 -780 {lab=bu}
 N 560 -820 560 -780 {lab=su}
 N 560 -780 560 -740 {lab=su}
 N 560 -780 680 -780 {lab=su}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -940 0 0 {name=MPU4 w=3.2u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -940 0 0 {name=MPU4 w=4.8u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 -970 380 -990 {lab=vdd}
 C {lab_pin.sym} 380 -990 0 1 {name=l_MPU4_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -940 0 1 {name=l_MPU4_b sig_type=std_logic lab=vdd}
@@ -158,15 +158,15 @@ N 460 -900 560 -900 {lab=bu}
 N 460 -900 460 -780 {lab=bu}
 N 460 -780 460 -620 {lab=bu}
 C {lab_wire.sym} 460 -900 0 0 {name=l_bu sig_type=std_logic lab=bu}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -860 0 0 {name=MNU2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -860 0 0 {name=MNU2 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -860 0 0 {name=l_MNU2_g sig_type=std_logic lab=ref}
 C {lab_pin.sym} 380 -860 0 1 {name=l_MNU2_b sig_type=std_logic lab=vss}
 N 380 -830 380 -810 {lab=yu}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -780 0 0 {name=MNU3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -780 0 0 {name=MNU3 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -780 0 1 {name=l_MNU3_b sig_type=std_logic lab=vss}
 N 380 -750 380 -730 {lab=vss}
 C {lab_pin.sym} 380 -730 0 1 {name=l_MNU3_s sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -900 0 0 {name=XQu VDD=vdd VSS=vss}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 600 -900 0 0 {name=XQu VDD=vdd VSS=vss}
 N 640 -900 680 -900 {lab=su}
 N 680 -900 740 -900 {lab=su}
 N 680 -900 680 -780 {lab=su}
@@ -202,7 +202,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MPD2 w=1u l=0.13u ng=1 m=1 model
 C {lab_pin.sym} 20 -380 0 1 {name=l_MPD2_b sig_type=std_logic lab=vdd}
 N 20 -350 20 -340 {lab=ad}
 N 20 -340 20 -330 {lab=ad}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MND1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MND1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -300 0 1 {name=l_MND1_b sig_type=std_logic lab=vss}
 N 20 -270 20 -250 {lab=vss}
 C {lab_pin.sym} 20 -250 0 1 {name=l_MND1_s sig_type=std_logic lab=vss}
@@ -236,7 +236,7 @@ N 460 -300 520 -300 {lab=bd}
 N 560 -340 560 -300 {lab=sd}
 N 560 -300 560 -260 {lab=sd}
 N 560 -300 680 -300 {lab=sd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -460 0 0 {name=MPD4 w=3.2u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -460 0 0 {name=MPD4 w=4.8u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 -490 380 -510 {lab=vdd}
 C {lab_pin.sym} 380 -510 0 1 {name=l_MPD4_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -460 0 1 {name=l_MPD4_b sig_type=std_logic lab=vdd}
@@ -248,15 +248,15 @@ N 460 -420 560 -420 {lab=bd}
 N 460 -420 460 -300 {lab=bd}
 N 460 -580 460 -420 {lab=bd}
 C {lab_wire.sym} 460 -420 0 0 {name=l_bd sig_type=std_logic lab=bd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -380 0 0 {name=MND2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -380 0 0 {name=MND2 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -380 0 0 {name=l_MND2_g sig_type=std_logic lab=fb}
 C {lab_pin.sym} 380 -380 0 1 {name=l_MND2_b sig_type=std_logic lab=vss}
 N 380 -350 380 -330 {lab=yd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -300 0 0 {name=MND3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -300 0 0 {name=MND3 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 1 {name=l_MND3_b sig_type=std_logic lab=vss}
 N 380 -270 380 -250 {lab=vss}
 C {lab_pin.sym} 380 -250 0 1 {name=l_MND3_s sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 -420 0 0 {name=XQd VDD=vdd VSS=vss}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 600 -420 0 0 {name=XQd VDD=vdd VSS=vss}
 N 640 -420 680 -420 {lab=sd}
 N 680 -420 740 -420 {lab=sd}
 N 680 -420 680 -300 {lab=sd}
@@ -282,7 +282,7 @@ N 680 -250 860 -250 {lab=sd}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 900 -250 0 0 {name=XI3dn VDD=vdd VSS=vss}
 N 940 -250 1000 -250 {lab=dnb}
 N 1000 -250 1040 -250 {lab=dnb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 -600 0 1 {name=XNR VDD=vdd VSS=vss}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 400 -600 0 1 {name=XNR VDD=vdd VSS=vss}
 N 340 -600 300 -600 {lab=rs0}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 -600 0 1 {name=XDL1 VDD=vdd VSS=vss}
 N 220 -600 180 -600 {lab=rs1}
