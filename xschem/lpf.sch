@@ -9,33 +9,30 @@ T {lpf: leaf cell; this xschem schematic is its source
 Third-order passive loop filter (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability,
 Section VI: the series RC with its parallel capacitor, plus one more pole).
   in  --C1-- vss                    C1 = 1.06 pF  (7 x cap_cmim 10u x 10u)
-  in  --R1-- z --C2-- vss           R1 = 10.0 kohm (rppd w=1u l=38.72u), C2 = 147.2 pF (244 x cap_cmim 20u x 20u): the zero
-  in  --R3-- vtune --C3-- vss       R3 = 10.0 kohm (rppd w=1u l=38.72u), C3 = 1.23 pF in all (6 x cap_cmim 10u x 10u and about 0.3 pF of varactor and wire): the extra pole
+  in  --R1-- z --C2-- vss           R1 = 12.2 kohm (rppd w=1u l=47.21u), C2 = 147.2 pF (244 x cap_cmim 20u x 20u): the zero
+  in  --R3-- vtune --C3-- vss       R3 = 12.2 kohm (rppd w=1u l=47.21u), C3 = 1.23 pF in all (6 x cap_cmim 10u x 10u and about 0.3 pF of varactor and wire): the extra pole
 Values are ngspice's at the typical corner (the model bench's fit of this cell: 0.1521 pF a 10u unit,
 0.6032 pF a 20u unit, 258 ohm a square of rppd).
 Sizes: model/loop_design.py with the pump current (102 uA at icp = 3, mean of up and down at 0.6 V)
 and the VCO gain (110 MHz/V on band 21) measured at the typical corner, N = 24.3, first placed for a
 closed-loop bandwidth of 1.4 MHz with R1 = R3 = 13.15 kohm (l=50.92u): crossover about 0.93 MHz,
 phase margin about 70 deg. The zero sat a factor 12 below the crossover, the C1 pole a factor 12
-above it and the R3-C3 pole a factor 10 above. The detector and pump measured as a charge against
-offset table are steeper near zero than their DC currents: averaged over the offsets that the
-modulator spreads in lock, 1.22 (typical), 1.29 (slow) and 1.15 (fast) times (i_up + i_dn)/2, which
-put the slow corner's bandwidth at 2.25 to 2.49 MHz over the bandwidth row's 2.025 MHz
-(notes/model-loop-gain-detector-slope.md). R1 and R3 were cut to 0.76 times, 10.0 kohm, which with
-that gain gives 1.05 to 1.84 MHz over the covering bands at every corner and temperature end, 7 and
-10% inside the row's two ends, and phase margins of 67.4 deg or more (model, on the params of the
-clean-clone CI run of commit 69df1e9 with the two resistors scaled); the zero then lies 8 to 10 times
-below the crossover at typical, 12 to 14 at slow and 5.7 to 7.1 at fast, where the model's lock from
-the loop bench's start takes 679 ns (546 ns before). On the drawn filter (the model bench's own
-measurements in the CI run of commit d0649e4): bandwidth 1.06 to 1.84 MHz, phase margin 67.4 deg or
-more, the zero 5.9 to 13.2 times below the crossover, the model's lock from that start 579 to 659 ns. C2 was kept: scaling it by 1/0.76 or 1/0.76^2 shortened the model's lock from the loop
-bench's start by 1 to 4% only (same params). With the zero that far down, the slow settling tail that the zero leaves after a
-phase step is small: the edge-by-edge model on each corner's block measurements locks from a 1.07 ns
-step in 0.80, 0.69 and 0.85 us (typical, slow, fast), against 1.67, 1.22 and 1.85 us with the zero a
-factor 6 down (notes/model-lock-slow-tail.md). The first placement at 1.4 MHz (rather than 1.5) kept
-the slow corner, where the loop gain is about 30% higher, under the bandwidth row's 2.025 MHz on every
-band that covers the output range, with the pump code 3 on all of them, as long as the DC currents
-stood for the detector's gain. R3 = R1 keeps the extra
+above it and the R3-C3 pole a factor 10 above; the placement at 1.4 MHz (rather than 1.5) kept the slow
+corner, where the loop gain is about 30% higher, under the bandwidth row's 2.025 MHz on every band that
+covers the output range. R1 = R3 = 12.2 kohm (0.93 times that placement) put the bandwidth in the middle
+of the row on the detector-and-pump gain as measured: the charge table's slope averaged over the offsets
+in lock is 0.99 to 1.02 times the pump's DC currents (i_up + i_dn)/2, and at N = 24.0, where the loop
+locks at the table's zero, its local slope 0.99 to 1.08 times (xschem/pfd.sch: the detector's pulses
+reach their rails and the transfer is straight through zero). Model bench at commit ad8e600 (`python3
+benches/loop.py model --corner C --dir DIR`), over the covering bands at every corner and temperature end
+and at N = 24.0: bandwidth 1.255 to 1.704 MHz at typical, 1.607 to 1.791 MHz at slow, 1.121 to 1.545 MHz
+at fast, phase margin 65.4 deg or more (row: 0.975 to 2.025 MHz, 50 deg). With 10.0 kohm, the value
+chosen for a detector whose gain in lock was 1.15 to 1.29 times its DC currents, the fast corner's
+bandwidth was 0.927 MHz at -40 C (the same bench at commit a171820). C2 was kept. With the zero far below
+the crossover the slow settling tail that the zero leaves after a phase step is small: the edge-by-edge
+model on each corner's block measurements locked from a 1.07 ns step in 0.80, 0.69 and 0.85 us
+(typical, slow, fast), against 1.67, 1.22 and 1.85 us with the zero a factor 6 down, with the first
+placement (notes/model-lock-slow-tail.md). R3 = R1 keeps the extra
 pole's resistor on the same rppd. rppd bodies tie to vss. C2 is the largest part of the cell: about
 98,000 um2 of MIM.
 vtune carries a wire load of 20f (kit parasitic model): the line to the varactors and the monitor.

@@ -7,17 +7,17 @@ E {}
 T {pfd: leaf cell; this xschem schematic is its source
 
 Two-flop phase-frequency detector (Larsson, A 2-1600-MHz CMOS Clock Recovery PLL with Low-Vdd Capability,
-Section VII), each flop a lean semi-static flop with D tied high and an asynchronous reset (46 transistors
-in all; the cell of two kit sg13g2_dfrbp_1 flops it replaces had 112).
+Section VII), each flop a lean semi-static flop with D tied high and an asynchronous reset (42 transistors
+in all).
 Drawing: the up flop (clock ref) on top, the dn flop (clock fb) below it, drawn alike, ref and fb in at
 the left, up/upb and dn/dnb out at the right. Each flop from left to right: stage a (MPU1, MPU2, MNU1
 upright), the keeper MKU, stage b (MPU4, MNU2, MNU3 upright), then the kit inverter XQu on the request
 bu with the weak keeper inverter MKBPU/MKBNU below it (its gates on su, its drains back on bu), then the
-outputs (inv_4 and inv_8 on the top row; the pass gate, drawn as a transmission gate, and inv_8 on the
-row below). The reset path lies between the flops: bu comes down and bd up into the nor2, and the delay
-chain runs back to the left (the feedback drawn right to left), rst returning along the centre line to
-the reset gates of both stage a stacks. bu crosses the au line to reach MKU's gate, and rst crosses fb's
-input on its way down; the crossings have no junction.
+outputs: on the top row the true path's own inverter (MI1PU over MI1NU) and an inv_16 to up, on the row
+below an inv_16 from su to upb. The reset path lies between the flops: bu comes down and bd up into the
+nor2, and the delay chain runs back to the left (the feedback drawn right to left), rst returning along
+the centre line to the reset gates of both stage a stacks. bu crosses the au line to reach MKU's gate,
+and rst crosses fb's input on its way down; the crossings have no junction.
 Flop (the up flop, clock ref, drawn on top; the dn flop, clock fb, is the same below it):
 - Stage a (left stack, au: armed): MPU1 (gate ref) over MPU2 (gate rst) charge au while ref is low;
   MNU1 (gate rst) clears it. While ref is high au is held: high by the keeper MKU (pmos, gate bu,
@@ -29,68 +29,65 @@ Flop (the up flop, clock ref, drawn on top; the dn flop, clock fb, is the same b
   ended at each falling edge of ref and the detector lost its sense of frequency:
   notes/pfd-precharged-request.md).
 - Why the sizes: MPU1 0.6u/0.3u, the longer length for its off-state leakage into a cleared au while ref
-  stays high (notes/pfd-dynamic-node-leakage.md): at ff, 105 C, ref high 5 us after a reset, au rose to
-  0.13 V with no output (the detector's test deck, not kept in the repository, on the tree of commit 36f6f0a); a request held 1 us with
-  ref low, then the cleared state 4 us with ref low and fb high, both without a change (the same deck). MNU1 1u and MPU4 1.6u set, with the delay, how long the overlap is.
-  MNU2/MNU3 2u, MPU2 1u: with half these widths (and MNU1 0.5u, MPU4 0.8u, MPU1 0.3u) the flops' own
-  mismatch widened the static phase error (slow, sample 9: -27.3 ps, against -19.2 ps with these;
-  notes/pfd-flop-mismatch.md).
-Reset: XNR (kit nor2_1) of bu and bd, then two kit inv_1 (XDL1, XDL2): rst rises once both requests
+  stays high (notes/pfd-dynamic-node-leakage.md). MNU2/MNU3 3u pull bu, which drives the kit inv_8 XQu,
+  down within 55 ps of ref at slow, 105 C; MNU1 2u clears au within 47 ps of rst and MPU4 4.8u then
+  pulls bu up within 68 ps (101 ps with 1.6u): together with the reset gate they set how long the
+  shortest pulse is. MPU2 1u. Devices of 1u and under in these paths widened the static phase error
+  through the flops' own mismatch (notes/pfd-flop-mismatch.md); these sizes narrowed it (the figures
+  below). Held states at ff, 1.26 V, 105 C, the leakiest corner (a deck made from the pump bench's
+  offset deck, not kept in the repository, at commit ad8e600): a request held 1.2 us with fb low, bu at
+  0.22 mV or less and up at 1.260 V or more; after a reset with ref and fb high for 5 us, au and ad at
+  40.6 mV or less and up and dn at 9 uV or less.
+Reset: XNR (kit nor2_2) of bu and bd, then two kit inv_1 (XDL1, XDL2): rst rises once both requests
 are on (bu and bd both low) and falls once the first of them has cleared: the nor2's output falls as
 soon as either bu or bd rises, so rst waits for the faster flop alone (rst high, MNU1 pulls au low,
 MPU4 pulls bu high), then the nor2's and the two inverters' delay; it does not wait for the second flop.
 The second clears on the same rst through the same devices, so both pulses end together, and the
-delay after the first is its margin. Shortest reset pulse (rst high at vdd/2) at ff, 1.26 V, -40 C,
-the detector loaded as in the loop (pump bench, pump and bias cell extracted): 134.8 ps without
-mismatch (134.8 to 137.0 ps over pin offsets of -400 to +400 ps, icp 3 and 4; rst falls 64.3 to 66.1 ps
-after the first request cleared, the later request cleared 62.3 to 64.3 ps before rst fell and the
-later armed node fell 107.2 to 108.2 ps before it: `python3 benches/pump.py --corner fast --cells DIR
---sweep -334.5 -134.5 -34.5 15.5 45.5 65.5 85.5 115.5 165.5 265.5 465.5 --rundir DIR`, DIR holding
-build/pex's cp and bias with this cell, lpf and vtmon, at commit 95a4654), and 132.1 ps over the row's
-ten mismatch samples (132.1 to 135.8 ps over every run of their searches; `signoff sim
-signoff/pll.toml pump --corner fast` at commit 95a4654). The reset sets the overlap of up and dn.
-Overlap: with 120 fF a line the later pulse is 199 ps at typical, 153 ps at fast, 105 C and 278 ps at
-slow, -40 C, upb reaching 0.08, 0.13 and 0.06 V (the detector's test deck, not kept in the repository, on the tree of commit 36f6f0a; the former
-cell gave 198 ps and 0.09 V at typical in that deck); in the pump bench near zero offset both pulses are 200 to 215 ps long
-at typical and 285 to 300 ps at slow (sample 9; `python3 benches/pump.py --corner CORNER --seed N
---rundir DIR` on the tree of commit ce75b39 prints each run's widths), against about 205 and 296 ps
-with the former cell (the same bench's --sweep on the former cell). The overlap multiplies any up/down current
-difference into static phase error, so it is kept as short as gives full pulses; shorter resets are in
-notes/pfd-reset-delay-short.md.
-Frequency: with fb 5 and 10% slow (fast) the up (dn) output is on far longer over 535 ns: with fb 5%
-slow at typical up 267.9 ns, dn 14.9 ns (the detector's test deck, not kept in the repository, on the tree of commit 36f6f0a); with the pass gate's
-nmos at 4u (the runs that follow) up 267.9 ns, dn 14.7 ns; 5% fast dn 263.9 ns, up 17.3 ns; likewise
-fb 5% slow and 10% fast at slow, -40 C and fb 10% slow and 5% fast at fast, 105 C, and every case at
-every corner at both ends with the smaller flop sizes of notes/pfd-flop-mismatch.md (the same deck).
-Outputs, the same for up and dn: su = bu through a kit inv_2 (XQu), then true = su -> inv_4 -> inv_8;
-complement = su -> pass gate (nmos w=3u ng=2 + pmos w=6.72u ng=4, l=0.13u, always on) -> inv_8. The pass
-gate delays like the inv_4, so up/upb (dn/dnb) switch at the same instant: the pump uses upb (PMOS
-switch) and dn (NMOS switch), which must be aligned for a small static phase error. inv_4 makes edges
-fast enough that upb reaches vss within the short pulse. The pass gate's pmos carries su's rising
-edge (the start of upb's pulse), its nmos the falling edge (the end): with the former cell's 4u nmos
-the pulses of upb ended earlier against dn than with the former cell (su's falling edge now follows
-bu's slower rise), and the static phase error sat lower; the nmos at 3u moved it by +2.9 to +3.8 ps
-(pump bench, slow, samples 2 and 9: +13.6 to +16.4 ps and -29.1 to -25.2 ps; `python3 benches/pump.py
---corner slow --seed N --cells DIR` on each variant, on the tree of commit ce75b39). Both devices at
-3u/5.04u moved the start and the end together and the error by under 0.5 ps (the same way). The turn-on skew each pump-bench run prints is in the figures below.
-- inv_8 at the outputs: each line carries the pump's switch gates and its kick-compensation cap
-  (about 120 fF with the wire), with edges of about 50 ps.
+delay after the first is its margin. At slow, 105 C, pin offset 0 (pump bench deck, no mismatch): the
+later request falls 66 ps after its clock, the nor2 rises 83 ps later, rst 102 ps after that, and the
+requests clear 299 and 310 ps after they fell; rst falls 118 ps after the first request cleared, the later
+armed node 185 ps before rst falls. The nor2_2 (nor2_1 before) takes about 50 ps out of that loop.
+Outputs, the same for up and dn: su = bu through a kit inv_8 (XQu); complement = su -> inv_16
+(upb, dnb); true = su -> own inverter (MI1PU/MI1NU) -> inv_16 (up, dn). The pump's switches take upb
+(its pmos switch and charge-removal device) and dn (its nmos ones): upb is two stages after the
+request, dn three, so dn's pulse starts and ends one stage (about 90 ps at slow) after upb's, a shift
+of the whole pulse that moves no charge; what moves charge is each switch's on-time.
+- inv_16 on the four lines: each carries the pump's switch gates, its kick-compensation cap and its
+  dummies (about 140 fF with the wire). With inv_8 there, and the former complement path of a pass gate
+  into the line driver, the line edges at slow took about 200 ps and the last stages had not settled
+  when the shortest pulse ended: the later pulse was a runt (upb down to only 0.29 V, dn up to 1.02 V at
+  slow), and how far its switch turned on depended on the offset, so the charge a cycle was 2.4 times
+  as steep within +-25 ps of zero as far out (notes/pfd-later-pulse-runt.md).
+- XQu inv_8: su drives the inv_16 of upb and the true path's inverter (about 45 fF); with inv_2 su's
+  rise took about 300 ps at slow and reached 1.04 V in the shortest pulse, with inv_4 the chain still
+  shrank the shortest pulse by about 14 ps more than a long one at typical (a residual bend of 9%).
+- MI1PU 3.36u (the kit inv_4's pmos is 4.48u), MI1NU 2.96u: the weaker pmos ends dn's pulse later and
+  balances the two switches' charge. With the kit inv_4 the zero of charge lay at +16.6 ps (typical) and
+  +22.4 ps (slow), fb first (the up switch's pulse gave more charge); 2.24u put it at -51 ps (slow).
 - Wire loads of 3 fF (kit parasitic model) on the four outputs, the lines to the pump.
-Static phase error (pump bench, this cell with the pump, filter, bias cell and window monitor, each
-input driven as in the loop; ten mismatch samples a corner, seeds 1 to 10: `python3 benches/pump.py
---corner CORNER --seed N --rundir DIR`, icp 3, on the tree of commit ce75b39):
-typical -17.58 to +9.58 ps, slow -25.23 to +16.44 ps, fast -12.88 to +8.00 ps, sample 9 the worst at each;
-the former cell gave -12.97 to +4.01, -16.83 to +8.16 and -9.07 to +3.63 ps, but a sample's draws of
-the pump and bias cell change with the detector's device count, so single samples do not pair up.
-Without mismatch at the other temperature end: typical, -40 C +1.82 ps; slow, -40 C +5.95 ps; fast,
-105 C -7.34 ps (the worst of the three holds each; the same bench with `--temp T`).
-Charge per cycle against offset (pump bench --sweep, no mismatch, typical and slow, the same tree): the
-slope within 150 ps of zero is 33 and 36% (typical) and 33 and 32% (slow) above the slopes further out
-below and above zero, against 32 and 35% and 31 and 28% with the former cell (the same sweep).
+Charge a cycle against the pin offset (make detector-transfer at commit ad8e600: the pump bench's
+--transfer, no mismatch, the output at vmid, the pump and bias cell extracted; ref first is negative):
+  typical, 27 C: zero +2.49 / +1.31 ps (icp 3 / icp 4), near over far 1.058 / 1.057; -40 C: +5.35 / +4.23 ps,
+  1.046 / 1.061; 105 C: -3.93 / -1.49 ps, 1.078 / 1.053. slow, 105 C: +1.09 / +5.11 ps, 1.058 / 1.052;
+  -40 C: +10.04 / +11.50 ps, 1.068 / 1.081. fast, -40 C: +3.90 / +3.80 ps, 1.053 / 1.061; 105 C: -1.84 /
+  -0.34 ps, 1.072 / 1.072 (near: the least-squares slope within +-65 ps of zero; far: the mean of those
+  from 140 to 310 ps below and above zero; the cell of commit a18d2d3 gave 2.04 at slow, 105 C, icp 3).
+  Over every run upb went down to -0.021 V or lower and dn up to vdd or higher. The seven runs took
+  11 minutes side by side.
+Static phase error (pump bench, the row's ten mismatch samples at slow, `python3 benches/pump.py
+--corner slow --seed N --cells DIR --rundir DIR2`, seeds 1 to 10, DIR holding build/pex's cp and bias,
+lpf, vtmon and this cell's netlist, commit ad8e600, icp 3 / icp 4, the worst of the three holds):
+  samples 1 to 10: +10.11 / +10.05, -6.66 / +7.75, -8.04 / +6.02, -8.16 / -6.70, +19.80 / +18.03,
+  -8.41 / +6.97, -9.81 / -6.72, +11.13 / +13.89, +11.92 / +13.69, +10.07 / +10.81 ps (the row's limit
+  +-30 ps; the whole row at every corner is the CI run's, README).
+Frequency: with fb's period 5% long, over 100 ns from the first edges up is on for 43.6 to 46.1 ns and
+dn for 2.2 to 4.1 ns; 5% short, dn 48.9 to 50.0 ns and up 2.5 to 4.6 ns (typical, 27 C; slow, -40 C;
+fast, 105 C; the offset decks of make detector-transfer with fb's period changed, not kept in the
+repository, at commit ad8e600).
 A flop that holds its state has two operating points with its clock low: a deck that starts from an
 operating point gives the idle state (au, ad, bu, bd high; su, sd low), as the pump bench does
 (notes/pfd-bench-initial-state.md).
-Figures are transistors (schematic).} 1160 -1080 0 0 0.3 0.3 {}
+Figures are transistors (schematic; the pump and the bias cell extracted where named).} 1160 -1080 0 0 0.3 0.3 {}
 T {up flop: stage a | keeper MKU | stage b | XQu, keeper inverter below | up, upb outputs} -40 -1080 0 0 0.3 0.3 {}
 T {reset: nor2 of bu and bd, two inverters; rst back along the centre line} 100 -680 0 0 0.3 0.3 {}
 T {dn flop: the same as the up flop} -40 -160 0 0 0.3 0.3 {}

@@ -30,3 +30,9 @@ after the later edge does not depend on how close the edges are, or a lock point
 current) far enough from zero that the modulator's offsets stay on one side of the bend (they span
 about 0.9 ns). The model now reports the spur that the measured transfer gives; the row stays printed
 with that figure.
+
+**Now:** the detector's later pulse reaches its rail and the chain settles within it (xschem/pfd.sch,
+notes/pfd-later-pulse-runt.md): the model bench's table is 2 to 3% steeper within +-100 ps than from 300
+to 1000 ps, and frac_spur_dbc is -40.37, -41.02 and -38.29 dBc at typical, slow and fast (`python3
+benches/loop.py model --corner C --dir DIR` at commit ad8e600), still short of the stretch row's -45 dBc
+(signoff/pending, frac_spur_stretch).

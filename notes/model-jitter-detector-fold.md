@@ -36,10 +36,16 @@ gives 1.92 ps there. model/bench.py's bw_mhz and pm_deg also hold the loop at N 
 band at each temperature (charge_zero, frac0_view), each with a comment line naming its place in the
 lists; the band search took the preset's bands at 24.0 at both temperatures.
 
-**Open:** the detector's reset (the later pulse must reach the rail), or an offset lock point away from
-the bend; signoff/pending holds pll:spec:jitter and pll:spec:bandwidth with these figures. Not in the
-modulator's share: the pump's mismatch samples (the run has the nominal pump; the worst sample's delta
-at slow is -3.3 %, seed 10 at 0.666 V). The in-lock slope at 24.3 still sets the covering bands' gain for
-every other N: the MASH's fb time error has the same spread at every non-zero fraction tried (0.71 VCO
-cycles rms for fractions 2^-10 to 0.3, model/noise.py's mash_time_error), so only frac 0 locks on the
-steep slope alone.
+**Fixed in the detector** (xschem/pfd.sch, notes/pfd-later-pulse-runt.md): with every pulse at its rail
+and the chain settled within the shortest pulse, the model bench at commit ad8e600 gives at slow
+jitter_rms_ps 0.626 (jitter_mash_ps 0.563, the largest of the nominal run and the pump's ten mismatch
+samples), and bw_mhz at N = 24.0 1.785 and 1.607 MHz (-40 and 105 C; local slope 1.042 and 0.989 times
+the DC currents), with the filter's R1 and R3 at 12.2 kohm (xschem/lpf.sch). Both rows are met; the
+figures of record are the CI run's (README).
+**Also:** the modulator's share carries the pump's mismatch samples (model/noise.py, modulator_runs: the
+largest of the nominal run and one run a sample, each with that sample's up and down currents scaled
+onto the model's pump); on the former detector's slow measurements above it gave 2.915 ps against the
+nominal run's 2.826 ps. The in-lock slope at 24.3 sets the covering bands' gain for every other N: the
+MASH's fb time error has the same spread at every non-zero fraction tried (0.71 VCO cycles rms for
+fractions 2^-10 to 0.3, model/noise.py's mash_time_error), so only frac 0 locks on the table's local
+slope alone.
