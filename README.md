@@ -175,7 +175,10 @@ time (the loop deck is the CI's longest run).
 What a row assumes besides its corner (docs/datasheet.md, "What each row assumes", gives each in
 full): the three corners are aligned (tt, ss, ff MOS with typical, worst and best passive sections;
 crossed sections are not covered); range_low and range_high are read at vtune 0.35 and 0.85 V, the ends
-of the span over which pump_match holds the pump's up and down currents within 10%;
+of the span over which pump_match holds the pump's up and down currents within 10%; band_overlap,
+coarse_step and coarse_span read each band at vtune 0.3, 0.6 and 0.9 V (the overlap of neighbouring
+bands over 0.3 to 0.9 V, a wider span than the range rows'); fine_unit is measured on the band nearest
+3.645 GHz at 0.6 V (the fine codes are not measured on the other bands);
 divider_speed drives the buffer with a sine stand-in for the VCO through 75 ohm at the VCO's own
 single-side swing at that corner and temperature on band 31 at vtune 0.9 V (0.338 V at slow, -40 C to
 0.686 V at fast, 105 C: benches/div.py names the runs); static_phase_error drives ref_in as the

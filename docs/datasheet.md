@@ -133,6 +133,11 @@ What each row assumes, besides the corner:
   0.35 to 0.85 V over which pump_match holds the pump's up and down currents (at most 6.63% apart there, at slow, 105 C,
   icp 4, 0.85 V: benches/pump_dc.py at every corner at -40 and 105 C, transistors (extracted, with wire
   resistance), in signoff/cp.toml of the CI run of commit d0649e4).
+- band_overlap, coarse_step and coarse_span: each band read at vtune 0.3, 0.6 and 0.9 V, fine code 16
+  (benches/vco.py, deck 1): the overlap of neighbouring bands is taken over 0.3 to 0.9 V, a wider span
+  than the 0.35 to 0.85 V of the range rows and of pump_match.
+- fine_unit: the 32 fine codes on one band, the one nearest 3.645 GHz at 0.6 V (benches/vco.py, deck 2);
+  the fine bank's steps on the other bands are not measured.
 - divider_speed: the div bench drives buf from a sine stand-in for the VCO through 75 ohm at the VCO's
   own single-side swing at that corner and temperature, band 31 at vtune 0.9 V (typical 0.474 / 0.549 V,
   slow 0.338 / 0.422 V, fast 0.550 / 0.686 V at -40 / 105 C; benches/buf.py's deck with the real VCO
