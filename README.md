@@ -76,6 +76,10 @@ netlists, the logic for ngspice's d_cosim):
                     # into build/pex/CELL.spice; part of make test
     make pump-pair  # the pump bench at every corner with and without the charge-removal
                     # transistors (13 minutes, two runs side by side)
+    make detector-transfer  # the detector-and-pump charge a cycle through zero at every corner and
+                    # temperature end, both pump codes (benches/pump.py --transfer; 11 minutes,
+                    # seven runs side by side): the zero, the slopes near and far from it, how far
+                    # the switches' gates came to their rails
     make flow       # the logic through OpenROAD-flow-scripts at $FLOW_HOME (flow/), into build/flow
                     # (9 minutes of one core in the d094a8e CI run)
     bash .ci/run    # CI: installs what it uses, make test, then signoff run whole on every
