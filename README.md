@@ -209,17 +209,14 @@ these):
 | pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 7.2 to 7.9 min | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
 | bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 6.0 to 6.1 min | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
 
-What the 5-bit fine bank costs the loop deck, alone: the fast corner's deck of commit 59d1f23 (the 4-bit
-bank) and of commit be2f277, 85.8 ns each from the same start, run side by side on an otherwise idle
-machine (`python3 benches/loop.py loop --corner fast --cycles 12`, one ngspice thread each): 201.6 s
-against 210.1 s of transient analysis, 2.35 against 2.45 s a simulated ns (+4%; the same Newton
-iterations, 1% more non-zeroes). The loop at fast took 45.5 min in the CI run of commit efe98e4 against
-35.5 min in that of d0649e4: the rest is the model bench's heavier block measurements (1161 to 1670 s
-against 830 to 1141 s: 32 fine codes, the preset path at each temperature) sharing the cores with the
-loop's first half hour. The whole run rose to an estimated 74 minutes against CI's 75 (efe98e4's spec
-stage 59 minutes and be2f277's fault stage 15.2 minutes, the C2 fault running the model bench again;
-be2f277's whole run 75 min 4 s with its first 16 minutes beside another run's end), against 56 to 60
-minutes before.
+What the detector's present cell costs the loop deck, alone: the fast corner's loop deck of commit
+ad8e600 (the deck that `python3 benches/loop.py loop --corner fast` wrote, cut to its first 85.8 ns) run
+side by side with the same deck holding the detector of commit a18d2d3 in its place, one ngspice thread
+each, on a machine loaded by other runs: 351.0 against 356.1 s of transient analysis, 4.09 against
+4.15 s a simulated ns (-1.4%; 25,620 against 25,810 time points, 89,018 against 89,535 Newton
+iterations; 42 transistors in the cell against 46). The loop's run is also shorter: the model predicts
+lock sooner with the filter's R1 and R3 at 12.2 kohm (573 against 673 ns at fast), and the run lasts
+that plus 120 ns. CITIMING
 
 Earlier runs and their machines are in notes/run-history.md.
 
@@ -371,25 +368,23 @@ device sits in its own guard ring, and vss is the one substrate ground.
 
 ## The loop as designed
 
-Filter (xschem/lpf.sch): R1 = R3 = 10.0 kohm (rppd), C1 = 1.07 pF, C2 = 147.2 pF, C3 = 1.23 pF in all
+Filter (xschem/lpf.sch): R1 = R3 = 12.2 kohm (rppd), C1 = 1.07 pF, C2 = 147.2 pF, C3 = 1.23 pF in all
 (cap_cmim, varactor and wire; ngspice's values at typical). It was placed by model/loop_design.py for a
 closed-loop bandwidth of 1.4 MHz at typical with R1 = R3 = 13.15 kohm and the pump's DC currents as the
-detector's gain; with the measured detector's in-lock gain (1.15 to 1.29 times that) the slow corner's
-bandwidth reached 2.25 to 2.49 MHz, so R1 and R3 were cut to 0.76 times (notes/model-loop-gain-detector-slope.md).
-As first placed, the zero lay a factor 12 below the crossover, the C1
-pole a factor 12 above it and the R3-C3 pole a factor 10 above: with the zero that far down, the slow
-tail that the zero leaves after a phase step is small: the edge-by-edge model locked from the former
-1 ns start in 0.7 to 0.9 us at the three corners, where the first filter (zero a factor 6 down) needed
-1.2 to 1.9 us (notes/model-lock-slow-tail.md), and from the present start (a reference step of
--600 ps, a net of about -271 ps) in 513 to 546 ns with that filter and 579 to 659 ns with the present one
-(the model, on each corner's block measurements in the CI runs of commits 69df1e9 and d0649e4). With
-the in-lock gain and the present filter the bandwidth is 1.23 to 1.65 MHz at typical, 1.66 to 1.84 MHz
-at slow and 1.06 to 1.34 MHz at fast over the covering bands and temperature ends, the phase margin
-67.4 deg or more (model, the CI run of commit be2f277; 1.06 to 1.84 MHz and 67.4 deg in that of
-commit d0649e4, with the 4-bit fine bank); in the CI run of commit d0649e4 the zero lay 5.9 to 13.2 times below the
-crossover (8.1 to 10.5 at typical, 12.3 to 13.2 at slow, 5.9 to 7.3 at fast), the R3-C3 pole further above it. The band-to-icp table (rtl/regs.sv) gives pump code 4 on bands
-0..14, which the fast corner uses across the output range and where its -40 C bandwidth would be 0.88
-to 0.97 MHz at code 3, under the row's 0.975 MHz, and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
+detector's gain; the zero then lay a factor 12 below the crossover, the C1 pole a factor 12 above it and
+the R3-C3 pole a factor 10 above: with the zero that far down, the slow tail that the zero leaves after
+a phase step is small (the edge-by-edge model locked from a 1 ns start in 0.7 to 0.9 us at the three
+corners, where a filter with the zero a factor 6 down needed 1.2 to 1.9 us: notes/model-lock-slow-tail.md).
+R1 and R3 at 12.2 kohm (0.93 times that placement) centre the bandwidth in its row on the detector-and-pump
+gain as measured, which since the detector's pulses reach their rails is its DC currents' (the charge
+table's slope in lock 0.99 to 1.02 times (i_up + i_dn)/2; 1.15 to 1.29 times with the former detector,
+for which R1 and R3 had been cut to 10.0 kohm: notes/model-loop-gain-detector-slope.md). Over the
+covering bands, every temperature end and the loop at N = 24.0, the bandwidth is BWTYP at typical, BWSLOW
+at slow and BWFAST at fast, the phase margin PMMIN deg or more (model, the CI run of commit CIRUN); the
+model's lock from the loop bench's start takes LOCKS (typical, slow, fast). The band-to-icp table
+(rtl/regs.sv) gives pump code 4 on bands 0..14, which the fast corner uses across the output range
+(with the 10.0 kohm filter its -40 C bandwidth at code 3 was 0.88 to 0.97 MHz, under the row's
+0.975 MHz), and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
 divider). The band search ends on the nearer to its target of two neighbouring bands, the highest whose
 count at vmid is at most the target and the one above it (a tie keeps the lower; rtl/band_search.sv).
 The count's quantisation (1/512, 0.195%) is about half a coarse step, so vtune settles within about half
@@ -438,22 +433,23 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   is 1.7 % under the unit from codes 17 and 15; a code after a carry is read after 8 ns of settling,
   notes/vco-fine-carry-settling.md).
 - **Detector and pump.** The model bench measures the net charge a cycle against the offset at the
-  detector's pins (the pump bench's decks, 17 offsets from -1.2 to +1.2 ns, icp 3 and 4, the output at
-  vmid) and the model's pulses deliver that charge (the earlier flop held on for the difference from the
-  model's own pulses). Within +-100 ps of zero the charge is 1.5 to 1.8 times as steep as from 300 to
-  1000 ps (2.3 times within +-20 ps): the transistor detector's pulses end 9 to 19 ps later when ref and
-  fb arrive together (notes/model-frac-spur-detector-bend.md). At fractions near an integer the
-  modulator folds that bend into spurs at the fractional offset (-19.6, -18.5 and -21.1 dBc at typical,
-  slow and fast in the CI run of commit d0649e4; model), so the stretch row frac_spur is missed (it was met by 0.5 dB with the ideal detector); the fix lies in the detector's
-  reset timing or a lock point offset from zero. The linear loop (bw_mhz, pm_deg, and the jitter
-  estimate's transfer functions) takes as the detector-and-pump gain the table's slope averaged over the
-  pin offsets of the loop in lock with the modulator running, 1.218, 1.288 and 1.153 times the pump's DC
-  currents (typical, slow, fast; model bench, the CI run of commit d0649e4), measured at the corner's temperature,
-  N = 24.3 and the preset band's pump code (icp 3 at typical and slow, icp 4 at fast), and used at the
-  other temperature ends, for the other pump code and at the jitter's N = 24.0 alike
-  (notes/model-loop-gain-detector-slope.md); the bench also prints each band's bandwidth with the DC
-  currents and with the near-lock slope. The loop bench's own model keeps the ideal detector: the table
-  would cost its critical path about 90 s.
+  detector's pins (the pump bench's decks, 21 offsets from -1.2 to +1.2 ns, 10 ps apart within +-30 ps,
+  icp 3 and 4, the output at vmid) and the model's pulses deliver that charge (the earlier flop held on
+  for the difference from the model's own pulses). Every pulse of the detector, the later one too,
+  reaches its rail (the pump bench fails a run whose switch gate stops more than 5% of vdd short), and
+  the table's slope within +-100 ps of zero is NEARFAR times that from 300 to 1000 ps (model bench, the CI
+  run of commit CIRUN; `make detector-transfer` gives the transfer through zero at every corner and
+  temperature end: xschem/pfd.sch). The detector of commit be2f277 was 1.5 to 1.8 times as steep there
+  (2.3 times within +-20 ps): its later pulse was a runt (notes/pfd-later-pulse-runt.md). The linear
+  loop (bw_mhz, pm_deg, and the jitter estimate's transfer functions) takes as the detector-and-pump
+  gain the table's slope averaged over the pin offsets of the loop in lock with the modulator running,
+  LOCKRATIO times the pump's DC currents (typical, slow, fast; model bench, the same run), measured at the
+  corner's temperature, N = 24.3 and the preset band's pump code, and used at the other temperature
+  ends and for the other pump code; at N = 24.0, where the modulator adds no spread and the loop locks
+  at the table's zero, bw_mhz and pm_deg take the table's local slope there, LOCALSLOPE times the DC
+  currents (notes/model-jitter-detector-fold.md). The bench also prints each band's bandwidth with the
+  DC currents and with the near-lock slope. The loop bench's own model keeps the ideal detector: the
+  table would cost its critical path about 90 s.
 - **Supply.** The vco bench prints the VCO's supply pushing at each corner and temperature
   (pushing_mhz_per_v, the bench's supply 20 mV either side: -74.4 MHz/V at fast, 105 C to -111.8 MHz/V
   at slow, -40 C, -99.2 MHz/V at typical, 27 C, in the CI run of commit d0649e4; transistors, schematic,
@@ -477,10 +473,11 @@ measured on the corner's netlists (the pump and the bias cell extracted), and ca
 through the loop's transfer functions at one operating point (model/noise.py):
 
 - **Operating point**: N = 24.0 (3.6 GHz, the middle of the output range); the model's preset rule on
-  the bench's own block measurements gives band 27, fine 8, vtune 0.535 V, pump code 3; there the
-  VCO gain is 112.0 MHz/V, the pump current 105.4 uA, the open loop's crossover 1.07 MHz, the closed
-  loop's -3 dB bandwidth 1.72 MHz and the phase margin 64.1 deg (model/loop_design.py's G(s) with the
-  filter's measured loads; 68.5 deg and 1.66 MHz with the lpf cell alone).
+  the bench's own block measurements gives band 27, fine 16, vtune 0.526 V, pump code 3; there the
+  VCO gain is 115.2 MHz/V, the detector-and-pump gain 106.5 uA (1.010 times the pump's DC currents,
+  the charge table's slope in lock), the open loop's crossover 1.04 MHz, the closed loop's -3 dB
+  bandwidth 1.64 MHz and the phase margin 65.7 deg (model/loop_design.py's G(s) with the filter's
+  measured loads; 69.8 deg and 1.57 MHz with the lpf cell alone).
 - **VCO** (tools/vco_noise.py, transistors (schematic), the tail on the bias cell's own vbtail, loaded by
   buf): the differential impulse sensitivity function from 24 charge kicks of 2 fC in one transient at
   200 steps a cycle against a reference run without kicks (rms 0.667, dc -0.004; q_max 0.90 pC); each
@@ -498,10 +495,10 @@ through the loop's transfer functions at one operating point (model/noise.py):
   switches, which conduct only in the detector's window) weighs by the duty d, one band-limited below
   that (the mirror diodes, units and replicas behind the pump's decaps, the bias cell) and every
   device's flicker by d^2, since they are frozen over the window (model/noise.py gives the bounds of
-  the two classes, and tests/test_loop_noise.py known spectra of each class); d = 0.066 (the detector's overlap,
-  283 ps, plus the mean |phase error|, 158 ps, of the model's locked run at N = 24 + 314573/2^20, the
-  registers' reset ratio). The pump's 0.171 ps: 0.148 in the window, 0.049 band-limited, 0.068
-  flicker; the bias cell's 0.040 ps: 0.031 band-limited, 0.025 flicker.
+  the two classes, and tests/test_loop_noise.py known spectra of each class); d = 0.071 (the detector's overlap,
+  315 ps, plus the mean |phase error|, 158 ps, of the model's locked run at N = 24 + 314573/2^20, the
+  registers' reset ratio). The pump's 0.174 ps: 0.150 in the window, 0.051 band-limited, 0.072
+  flicker; the bias cell's 0.042 ps: 0.033 band-limited, 0.026 flicker.
 - Every deck of the estimate reaches its operating point without ngspice's fallbacks (a strict Runner:
   a singular matrix, gmin or source stepping fails the estimate; notes/noise-operating-points.md).
 - **The filter as the loop loads it**: G(s) and every transfer carry, besides the lpf cell's own
@@ -519,56 +516,52 @@ through the loop's transfer functions at one operating point (model/noise.py):
   crosses vdd/2 in a transient) over its slew, summed over the stages of the edge's path: 185 fs of
   the divider's retimed output and 461 fs of the detector per reference edge, white; a conservative
   figure (the noise of each stage frozen at its crossing).
-- **MASH 1-1-1**: the fb edges' time error from the model's bit-exact sequence (model/mash.py) at the
-  reset ratio, its spectrum by Welch (2^23 edges, Hann segments of 2^15).
-- **MASH noise folded by the pump's mismatch**: with up alone and down alone unequal by delta of their
-  mean, the pump's charge holds a term delta |e| / 2 of the detector's error e, which folds the
-  modulator's wander into the loop band; its spectrum from the same sequence, at the worst of the
-  pump's ten seeded mismatch samples (the static phase error row's seeds, the pump as the loop holds
-  it with its bias cell), each measured at the operating point's vtune and at the drift window's two
-  ends: a bound for the row's samples.
+- **The modulator (MASH 1-1-1)**: the model's own edge-by-edge run in lock on the measured
+  detector-and-pump charge table at the reset ratio N = 24 + 314573/2^20, from its preset there (band
+  29, icp 3 at slow), 16384 reference periods to settle, then the output's time error at 2^20
+  reference edges, its spectrum by Welch (periodic Hann segments of 2^16, half overlap): the run
+  carries whatever the detector's curve and the pump's up/down mismatch do to the modulator's noise.
+  The share is the largest of that run with the nominal pump and of one run for each of the pump's ten
+  seeded mismatch samples (the static phase error row's seeds, the pump as the loop holds it with its
+  bias cell; each sample's up and down currents, at the drift window's level where its mismatch is
+  largest, scaled onto the model's pump): a bound for the row's samples at the run's lock point. The
+  same modulator's fb time error through the linear loop (no detector curve, no mismatch) is printed
+  beside it, 0.261 ps.
 
 Budget at slow (model estimate, rms over 10 kHz to 75 MHz; the squares add to the total): the
-clean-clone CI run of commit be2f277 (`signoff run signoff/pll.toml`, bench model at slow; the 5-bit fine
-bank), beside those of commit d0649e4 (the 4-bit bank) and of commit 69df1e9, before the linear loop took
-the measured detector-and-pump gain in lock (1.288 times the DC currents at slow) and before the filter's
-R1 and R3 were cut from 13.15 to 10.0 kohm:
+clean-clone CI run of commit CIRUN (`signoff run signoff/pll.toml`, bench model at slow), beside that
+of commit be2f277, whose detector's later pulse was a runt (notes/pfd-later-pulse-runt.md) and whose
+estimate carried the modulator through the linear loop plus a separate term for the pump's mismatch,
+with the filter's R1 and R3 at 10.0 kohm:
 
-| source | be2f277 | d0649e4 | 69df1e9 |
-|---|---|---|---|
-| MASH 1-1-1 noise folded by the pump's mismatch (worst sample: seed 10 at 0.666 V, up and down 3.28% apart) | 0.394 ps | 0.395 ps | 0.398 ps |
-| MASH 1-1-1 quantisation | 0.349 ps | 0.352 ps | 0.255 ps |
-| pump devices | 0.133 ps | 0.133 ps | 0.173 ps |
-| vdda at 20 nV/sqrt(Hz) (VCO and bias cell pushing, -90.9 MHz/V) | 0.109 ps | 0.110 ps | 0.114 ps |
-| filter resistors | 0.108 ps | 0.108 ps | 0.124 ps |
-| detector | 0.076 ps | 0.076 ps | 0.077 ps |
-| VCO cross pair | 0.058 ps | 0.057 ps | 0.060 ps |
-| bias cell through vbtail | 0.038 ps | 0.057 ps | 0.059 ps |
-| VCO coil | 0.057 ps | 0.056 ps | 0.058 ps |
-| VCO tail | 0.049 ps | 0.049 ps | 0.051 ps |
-| divider | 0.037 ps | 0.038 ps | 0.038 ps |
-| bias cell through the pump | 0.031 ps | 0.031 ps | 0.040 ps |
-| VCO banks | 0.027 ps | 0.025 ps | 0.026 ps |
-| VCO varactor | 0.015 ps | 0.015 ps | 0.015 ps |
-| buffer (VCO load) | 0.007 ps | 0.007 ps | 0.007 ps |
-| **total** | **0.581 ps** (limit 1.5 ps) | 0.585 ps | 0.551 ps |
+| source | CIRUN | be2f277 |
+|---|---|---|
+| modulator, the model in lock on the charge table (worst of the nominal pump and the ten mismatch samples: seed 3 at 0.477 V, up and down 3.12% apart; nominal pump 0.394 ps) | 0.563 ps | |
+| MASH 1-1-1 through the linear loop / folded by the worst sample's mismatch (the former estimate's two terms) | | 0.349 / 0.394 ps |
+| pump devices | 0.174 ps | 0.133 ps |
+| filter resistors | 0.122 ps | 0.108 ps |
+| vdda at 20 nV/sqrt(Hz) (VCO and bias cell pushing) | 0.114 ps | 0.109 ps |
+| detector | 0.043 ps | 0.076 ps |
+| bias cell through the pump | 0.042 ps | 0.031 ps |
+| bias cell through vbtail | 0.040 ps | 0.038 ps |
+| VCO cross pair | 0.061 ps | 0.058 ps |
+| VCO coil | 0.059 ps | 0.057 ps |
+| VCO tail | 0.052 ps | 0.049 ps |
+| divider | 0.037 ps | 0.037 ps |
+| VCO banks | 0.028 ps | 0.027 ps |
+| VCO varactor | 0.016 ps | 0.015 ps |
+| buffer (VCO load) | 0.007 ps | 0.007 ps |
+| **total** | **0.626 ps** (limit 1.5 ps) | 0.581 ps |
 
-In the run of commit be2f277 the operating point is band 27, fine 16 at 0.526 V (fine 8 at 0.534 V
-before, the 4-bit bank); the bias cell's share through vbtail fell from 0.057 to 0.038 ps with it, the
-others moved by 0.003 ps or less; what moved vbtail's share (its sensitivity at the new vtune, or the
-bank's changed capacitance) was not separated.
-
-At the operating point (N = 24.0, band 27) the loop now has the in-lock gain (135.7 uA against the DC
-currents' 105.4 uA) and the smaller resistors: bandwidth 1.69 MHz and phase margin 67.7 deg, against
-1.78 MHz and 63.6 deg in the estimate of commit 69df1e9, but the filter's two upper poles sit 1/0.76
-times higher, so the loop's low-pass falls 1.6 to 3.7 dB less from 5 to 30 MHz, where the modulator's
-quantisation is largest (its share 0.352 against 0.255 ps); the pump's own noise, referred to the
-larger gain, and the smaller resistors' noise fell. The folding is a
-bound: the worst of the ten samples at the worst of the three tuning voltages, 0.120 ps for each 1% of
-mismatch. The folding of the modulator's noise by the detector's bend near zero (the charge table) is
-not in the estimate: it is the fractional spur's cause (the results table, frac_spur). The output's
-phase noise there: -103.7 dBc/Hz at 10 kHz, -105.6 at 100 kHz, -106.4 at
-1 MHz, -119.2 at 10 MHz (model estimate).
+On the former detector the same in-lock run gave 2.826 ps (nominal pump) and 2.915 ps (the worst
+sample) at slow: the modulator's noise folded through the bend of its charge table near zero, which
+the linear estimate did not hold (model bench at commits e468c72 and 4753d87 on that detector,
+notes/model-jitter-detector-fold.md). With the detector's pulses at their rails the table is straight
+within 2 to 3% and the modulator's share is set by the pump's mismatch: the nominal run gives 0.394 ps,
+seed 3 (up and down 3.1% apart) 0.563 ps. The loop's own filter now has R1 and R3 at 12.2 kohm
+(bandwidth 1.64 MHz at the operating point), so the filter's and the pump's shares grew a little. The
+detector's own devices fell from 0.076 to 0.043 ps with its faster edges. The output's phase noise
+there: -102.2 dBc/Hz at 10 kHz, -104.6 at 100 kHz, -104.8 at 1 MHz, -121.4 at 10 MHz (model estimate).
 
 ![Output phase noise by source](docs/phase_noise.png)
 
@@ -576,7 +569,7 @@ phase noise there: -103.7 dBc/Hz at 10 kHz, -105.6 at 100 kHz, -106.4 at
 names the run). Not in the estimate: the supply's noise other than vdda's through the VCO's and the
 bias cell's pushing at the stated density (the pump's, divider's and detector's supply sensitivity;
 vddd), the reference and its receiver, the correlation between the bias cell's two paths (through the
-pump and through vbtail, added as powers), the folding by the detector's own curve, the banks' and
+pump and through vbtail, added as powers), the modulator at other fractions and lock points, the banks' and
 the varactor's flicker beyond a bound, and every cell's layout other than the pump's and the bias
 cell's. The measurements run beside the bench's block runs once the corner's own VCO curves, pump,
 filter and bias cell are in: 471 s of the bench's 1141 s in that run.

@@ -225,20 +225,19 @@ wire, 137 fF at 0.6 V; bias vmid 0.601 V, window 0.502 to 0.701 V.
 
 ## Jitter and phase noise (model estimate)
 
-Integrated jitter at slow (ss, 1.14 V, 105 C), 10 kHz to 75 MHz, reference noise excluded: **0.585 ps
+Integrated jitter at slow (ss, 1.14 V, 105 C), 10 kHz to 75 MHz, reference noise excluded: **0.626 ps
 rms** (limit 1.5 ps), a model estimate from .noise and simulated sensitivities (bench model at slow
-in the CI run of commit d0649e4; the README's "The jitter estimate" gives the method), with vdda's noise
-at the operating conditions' 20 nV/sqrt(Hz). Budget: the MASH 1-1-1 noise folded by the pump's mismatch
-0.395 ps (a bound: the worst of the ten seeded pump samples, seed 10 at 0.666 V, up and down 3.28% apart),
-MASH 1-1-1 quantisation 0.352, pump devices 0.133, vdda 0.110 (pushing -90.9 MHz/V), filter resistors 0.108,
-detector 0.076, the bias cell through the VCO's tail line 0.057, the VCO 0.099 in all (pair 0.057, coil 0.056,
-tail 0.049, banks 0.025, varactor 0.015, buffer load 0.007), divider 0.038, the bias cell through the pump 0.031.
-The estimate's linear loop takes the detector-and-pump gain that the model bench measures in lock (the
-charge table's slope averaged over the loop's pin offsets, 1.288 times the pump's DC currents at slow),
-and leaves out the folding of the modulator's noise by the detector's bend near zero (the fractional
-spur's cause).
-Output phase noise (model estimate): -103.7 dBc/Hz at 10 kHz, -105.6 at 100 kHz, -106.4 at 1 MHz, -119.2 at 10 MHz
-offset, at N = 24.0 on band 27 (loop bandwidth 1.69 MHz there). Not estimated at typical and fast, and
+in the CI run of commit CIRUN; the README's "The jitter estimate" gives the method), with vdda's noise
+at the operating conditions' 20 nV/sqrt(Hz). Budget: the modulator 0.563 ps (the model's own run in
+lock on the measured detector-and-pump charge table, the worst of the nominal pump and the ten seeded
+pump samples: seed 3 at 0.477 V, up and down 3.12% apart; the nominal pump 0.394 ps), pump devices
+0.174, filter resistors 0.122, vdda 0.114, detector 0.043, the bias cell through the pump 0.042 and
+through the VCO's tail line 0.040, the VCO 0.104 in all (pair 0.061, coil 0.059, tail 0.052, banks 0.028,
+varactor 0.016, buffer load 0.007), divider 0.037. The linear loop of the other sources takes the
+detector-and-pump gain that the model bench measures in lock (the charge table's slope averaged over
+the loop's pin offsets, 1.010 times the pump's DC currents at slow).
+Output phase noise (model estimate): -102.2 dBc/Hz at 10 kHz, -104.6 at 100 kHz, -104.8 at 1 MHz, -121.4 at 10 MHz
+offset, at N = 24.0 on band 27 (loop bandwidth 1.64 MHz there). Not estimated at typical and fast, and
 leaving out vddd's noise and vdda's other than through the VCO's and the bias cell's pushing, the
 reference and its receiver (README).
 
