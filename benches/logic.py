@@ -1,17 +1,20 @@
 """The logic bench: uvula_ctrl in Icarus, its loops closed around the loop model, and its reset test.
 
-    python3 benches/logic.py [--build DIR] [--cases a,b] [--params FILE]
+    python3 benches/logic.py [--build DIR] [--cases a,b] [--params FILE] [--fast-params FILE]
 
 1. Reset test (tests/rtl/tb_uvula_reset.sv): every output known while rst_n is low and after it
    rises, with clk_fb stopped and running; reset_unknowns is the number of unknown samples.
 2. cocotb cases (tests/logic/cocotb_ctrl.py) on uvula_ctrl, each closing the logic's loops around
-   model/pll_model.py's LoopModel with the block parameters of tests/cases/model_typical.json, and
-   running model/logic_twin.py's twin beside the RTL on the same inputs (every cycle whose outputs
-   differ is a failure): cold start at N = 23.4 and 24.6 (each checking that the band found is the
-   one nearest the target at vmid), a temperature ramp (compressed in time), loss of lock and relock,
-   register access with refused writes, three calibrations that cannot succeed (oscillator 10% slow,
-   10% fast, no clk_fb), a single cycle slip in lock (one clk_fb edge withheld from the logic: lol
-   must rise) and fine-bank steps in lock with the MASH running (lol must not rise).
+   model/pll_model.py's LoopModel with the block parameters of tests/cases/model_typical.json (--params;
+   one case those of the fast corner, tests/cases/model_fast.json, --fast-params), and running
+   model/logic_twin.py's twin beside the RTL on the same inputs (every cycle whose outputs differ is a
+   failure): cold start at N = 23.4 and 24.6 (each checking that the band found is the one nearest the
+   target at vmid and the lock within 40 us of reset), cold start at N = 23.4 with the fast corner's
+   parameters at its -40 C (every trial fast, band 0 verified in a sixth window), a temperature ramp
+   (compressed in time), loss of lock and relock, register access with refused writes, three
+   calibrations that cannot succeed (oscillator 10% slow, 10% fast, no clk_fb), a single cycle slip in
+   lock (one clk_fb edge withheld from the logic: lol must rise) and fine-bank steps in lock with the
+   MASH running (lol must not rise).
 
 Prints `failures = N`, `cases = N`, `reset_unknowns = N` and each case's notes. Exits non-zero if
 the bench could not run: a missing tool or input file, a build error, a case that did not report.
@@ -30,8 +33,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rst_sync.sv", "fb_count.sv", "mash111.sv", "ratio_fb.sv", "regs.sv", "seq.sv", "band_search.sv",
        "lock_det.sv", "drift.sv", "uvula_ctrl.sv"]
-CASES = ["cold_start_n23p4", "cold_start_n24p6", "drift_ramp", "relock", "registers", "cal_fail_slow",
-         "cal_fail_fast", "cal_fail_no_clock", "slip_one_cycle", "fine_step_no_lol"]
+CASES = ["cold_start_n23p4", "cold_start_n24p6", "cold_start_fast_n23p4", "drift_ramp", "relock", "registers",
+         "cal_fail_slow", "cal_fail_fast", "cal_fail_no_clock", "slip_one_cycle", "fine_step_no_lol"]
 
 
 def die(msg):
@@ -62,12 +65,13 @@ def main():
     ap.add_argument("--build", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/logic"))
     ap.add_argument("--cases", default="", help="comma-separated subset of the cases (all by default)")
     ap.add_argument("--params", default=str(ROOT / "tests/cases/model_typical.json"))
+    ap.add_argument("--fast-params", default=str(ROOT / "tests/cases/model_fast.json"))
     args = ap.parse_args()
     t_start = time.time()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             die(f"{tool} is not installed")
-    for f in [ROOT / "rtl" / r for r in RTL] + [Path(args.params), ROOT / "model/pll_model.py",
+    for f in [ROOT / "rtl" / r for r in RTL] + [Path(args.params), Path(args.fast_params), ROOT / "model/pll_model.py",
                                                 ROOT / "model/logic_twin.py", ROOT / "tests/logic/cocotb_ctrl.py"]:
         if not f.exists():
             die(f"missing {f}")
@@ -92,7 +96,7 @@ def main():
     except Exception as e:       # a build error is a bench that could not run
         die(f"the RTL did not build in Icarus ({e}); see {build / 'build.log'}")
     env = {"LOGIC_ROOT": str(ROOT), "LOGIC_RESULTS": str(results), "LOGIC_PARAMS": str(Path(args.params).resolve()),
-           "LOGIC_CASES": ",".join(cases)}
+           "LOGIC_FAST_PARAMS": str(Path(args.fast_params).resolve()), "LOGIC_CASES": ",".join(cases)}
     # the runner hands this process's sys.path to the simulator's Python as PYTHONPATH
     sys.path[:0] = [str(ROOT / "tests/logic"), str(ROOT)]
     if os.environ.get("LOGIC_RAMP"):

@@ -44,8 +44,14 @@ Figures (the model's, each from the params of this corner):
                      fine table's largest offset (vco.fine_hz, the fine bank's highest code).
   cold_lock_us       from the end of reset (every filter node at 0 V, the logic at its reset state)
                      through the sequencer's preset, the band search and the acquisition, to the first
-                     reference edge after which the logic's lock output is high; at the corner's
-                     temperature, N = 24 + 314573/2^20 (the registers' reset ratio).
+                     reference edge after which the logic's lock output is high: the longest of the cold
+                     starts of the band search over N below (SPREAD_N's 121 values of N at the corner's
+                     temperature and at -40 and 105 C, every path of the search among them, band 0's
+                     verify window included) and of the cold start at the corner's temperature and
+                     N = 24 + 314573/2^20 (the registers' reset ratio); a run there without lock makes it
+                     inf (cold_lock_worst). Printed as comment lines: the N, temperature and search path
+                     of the longest, each temperature's longest and the longest with band 0 verified
+                     there, and the cold start at the reset ratio (cold_lock_lines).
   frac_spur_dbc      (stretch) the worst fractional spur: for N = 24 + x and 23 + (1 - x), x = 2^-10 ..
                      1/8 (odd words), the loop locked from its preset at the corner's temperature, the
                      largest line of the output's TE spectrum (218 us at the reference edges, 20 kHz to
@@ -632,10 +638,14 @@ def cold_start(params, temp_c=None, vtune0=0.0, regs=None, max_cycles=COLD_MAX_C
         raise ValueError(f"the logic asked for pump code {o['icp'][nrun - 1]}, which was not measured")
     o = {k: v[:nrun] for k, v in o.items()}
     lock_us = float(o["t"][first] * 1e6) if first >= 0 else math.nan
+    lt = _twin()
+    st = o["st"]
+    searches = int(np.count_nonzero((st[1:] == lt.SEARCH) & (st[:-1] != lt.SEARCH))) + int(st.size > 0 and st[0] == lt.SEARCH)
     return {"lock_us": lock_us, "first_lock_cycle": first, "cycles": nrun, "trace": o, "model": m, "twin": ts,
             "icp": icp, "tables": (up, dn, ok), "charge_tables": (qdt, qr), "temperature_tables": temp_tabs,
             "band": int(o["band"][-1]),
-            "cal_fail": int(ts[_twin().IDX["cal_fail"]]), "n": nint + frac / 2 ** W,
+            "cal_fail": int(ts[lt.IDX["cal_fail"]]), "n": nint + frac / 2 ** W,
+            "verify": int(ts[lt.IDX["verify"]]), "searches": searches,
             "preset": preset_figures(p, m, o)}
 
 
@@ -789,7 +799,9 @@ def vtune_spread(params, regs=None, temp_c=None, n_values=None):
     TEMP_C: per N the chosen band and vtune - vmid in lock (the mean over the SPREAD_READ cycles up to
     the first cycle of the lock flag, the fine bank at its middle code then); summary: vtune - vmid's
     min and max, and the share of N whose vtune is above vthi or below vtlo; runs without lock are
-    counted apart (cal_fail or none within COLD_MAX_CYCLES) and kept out of the min and max."""
+    counted apart (cal_fail or none within COLD_MAX_CYCLES) and kept out of the min and max. Each row also
+    holds the run's lock_us (locked rows), verify (1: the search ended with band 0 counted in its
+    sixth window) and searches (the passes through the band search)."""
     p = pm.as_params(params)
     ns = np.linspace(*SPREAD_N) if n_values is None else np.asarray(n_values, float)
     temp = p.temp_c if temp_c is None else float(temp_c)
@@ -801,12 +813,12 @@ def vtune_spread(params, regs=None, temp_c=None, n_values=None):
         k = cs["first_lock_cycle"]
         if k < 0:
             rows.append({"n": float(n), "band": cs["band"], "locked": False, "cal_fail": cs["cal_fail"],
-                         "dv": math.nan})
+                         "dv": math.nan, "verify": cs["verify"], "searches": cs["searches"]})
             continue
         v = float(np.mean(cs["trace"]["vt"][max(0, k - SPREAD_READ + 1):k + 1]))
         rows.append({"n": float(n), "band": cs["band"], "locked": True, "cal_fail": cs["cal_fail"],
-                     "dv": v - levels["vmid"], "vtune": v, "lock_us": cs["lock_us"],
-                     "err_search_v": cs["preset"]["err_search_v"]})
+                     "dv": v - levels["vmid"], "vtune": v, "lock_us": cs["lock_us"], "verify": cs["verify"],
+                     "searches": cs["searches"], "err_search_v": cs["preset"]["err_search_v"]})
     return {"temp_c": temp, "levels": levels, "rows": rows, **spread_summary(rows, levels)}
 
 
@@ -830,6 +842,86 @@ def spread_line(corner, sp, seconds):
             f"({corner}): vtune - vmid {sp['dv_min_v'] * 1e3:+.1f} to {sp['dv_max_v'] * 1e3:+.1f} mV, "
             f"{100 * sp['share_above']:.1f} % of N above vthi, {100 * sp['share_below']:.1f} % below vtlo, "
             f"{sp['unlocked']} without lock; bands {sp['bands']}; {seconds:.1f} s")
+
+
+def search_path(row):
+    """The band search's path of a cold start (a vtune_spread row or {"verify", "searches"})."""
+    text = "band 0 verified, six windows" if row["verify"] else "five windows"
+    if row["searches"] != 1:
+        text += f", {row['searches']} passes through the search"
+    return text
+
+
+def cold_lock_worst(spreads, reset_start=None):
+    """cold_lock_us over the band search's N sweeps: SPREADS, vtune_spread results (one a temperature);
+    RESET_START, {"n", "temp_c", "lock_us", "verify", "searches"} of the cold start at the reset ratio (NaN
+    lock_us: no lock), or None. Returns {"lock_us": the longest of every run, inf if any run did not lock;
+    "n", "temp_c", "path": that run's (the first unlocked run's when inf); "unlocked": [(n, temp_c)];
+    "per_temp": per spread {"temp_c", "lock_us" (inf if a row did not lock), "n", "path" (the longest
+    locked row's), "top_count" (the locked rows within 1 ns of it), "verify_count", "verify_lock_us",
+    "verify_n", "count"} (verify_*: the rows whose search verified band 0; NaN and None when none did)}.
+    A locked row without a finite lock_us, or no runs at all, raises."""
+    cands, unlocked, per = [], [], []
+    for sp in spreads:
+        temp = float(sp["temp_c"])
+        rows = sp["rows"]
+        if not rows:
+            raise ValueError(f"cold_lock_worst: the spread at {temp:g} C has no N")
+        t_cands = []
+        for r in rows:
+            if not r["locked"]:
+                unlocked.append((float(r["n"]), temp))
+                continue
+            us = float(r["lock_us"])
+            if not math.isfinite(us) or us <= 0:
+                raise ValueError(f"cold_lock_worst: N = {r['n']:g} at {temp:g} C is locked with lock_us {us!r}")
+            t_cands.append((us, float(r["n"]), temp, r))
+        cands += t_cands
+        ver = [c for c in t_cands if c[3]["verify"]]
+        top = max(t_cands, key=lambda c: c[0]) if t_cands else None
+        vtop = max(ver, key=lambda c: c[0]) if ver else None
+        per.append({"temp_c": temp, "count": len(rows),
+                    "lock_us": math.inf if len(t_cands) < len(rows) else top[0],
+                    "top_count": sum(1 for c in t_cands if c[0] >= top[0] - 1e-3) if top else 0,
+                    "n": top[1] if top else None, "path": search_path(top[3]) if top else None,
+                    "verify_count": len(ver), "verify_lock_us": vtop[0] if vtop else math.nan,
+                    "verify_n": vtop[1] if vtop else None})
+    if reset_start is not None:
+        if math.isfinite(reset_start["lock_us"]):
+            cands.append((float(reset_start["lock_us"]), float(reset_start["n"]), float(reset_start["temp_c"]),
+                          reset_start))
+        else:
+            unlocked.append((float(reset_start["n"]), float(reset_start["temp_c"])))
+    if not cands and not unlocked:
+        raise ValueError("cold_lock_worst: no cold starts")
+    if unlocked:
+        n, temp = unlocked[0]
+        return {"lock_us": math.inf, "n": n, "temp_c": temp, "path": "no lock", "unlocked": unlocked, "per_temp": per}
+    us, n, temp, r = max(cands, key=lambda c: c[0])
+    return {"lock_us": us, "n": n, "temp_c": temp, "path": search_path(r), "unlocked": [], "per_temp": per}
+
+
+def cold_lock_lines(corner, worst, reset_start):
+    """The comment lines of cold_lock_worst's result and of the cold start at the reset ratio."""
+    lines = []
+    if worst["unlocked"]:
+        where = ", ".join(f"N = {n:.4f} at {t:g} C" for n, t in worst["unlocked"][:8])
+        lines.append(f"# cold start ({corner}): {len(worst['unlocked'])} runs without lock ({where}"
+                     f"{', ...' if len(worst['unlocked']) > 8 else ''}): cold_lock_us inf")
+    else:
+        lines.append(f"# cold start ({corner}): longest {worst['lock_us']:.4f} us at N = {worst['n']:.4f}, "
+                     f"{worst['temp_c']:g} C ({worst['path']}); cold_lock_us takes it")
+    for t in worst["per_temp"]:
+        ver = (f"band 0 verified at {t['verify_count']} of {t['count']} N, longest {t['verify_lock_us']:.4f} us "
+               f"at N = {t['verify_n']:.4f}" if t["verify_count"] else f"band 0 verified at none of {t['count']} N")
+        top = (f"longest {t['lock_us']:.4f} us at N = {t['n']:.4f} ({t['path']}; {t['top_count']} of {t['count']} N "
+               f"within 1 ns of it)" if math.isfinite(t["lock_us"]) else "not every N locked")
+        lines.append(f"# cold start over N {SPREAD_N[0]}..{SPREAD_N[1]} at {t['temp_c']:g} C ({corner}): {top}; {ver}")
+    if reset_start is not None:
+        lines.append(f"# cold start at N = {reset_start['n']:.6f} (the registers' reset ratio) at "
+                     f"{reset_start['temp_c']:g} C ({corner}): {reset_start['lock_us']:.4f} us "
+                     f"({search_path(reset_start)})")
+    return lines
 
 
 def spread_linear(params, sp, icp_table, gain_ratio):
@@ -1184,7 +1276,9 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
     _out(preset_line(corner, cs["preset"], f" at {p.temp_c:g} C"))
     if math.isnan(cs["lock_us"]):
         raise ValueError(f"cold start: no lock within {COLD_MAX_CYCLES} reference cycles (cal_fail {cs['cal_fail']})")
-    figures["cold_lock_us"] = cs["lock_us"]
+    reset_start = {"n": cs["n"], "temp_c": p.temp_c, "lock_us": cs["lock_us"], "verify": cs["verify"],
+                   "searches": cs["searches"]}
+    figures["cold_lock_us"] = math.nan        # the longest over N, set once the band search over N has run
     t = time.time()
     drift_figs, ramps, drift_failures = drift_figures(p, corner, regs=regs, ncyc=drift_cycles)
     log["seconds"]["drift"] = time.time() - t
@@ -1237,6 +1331,12 @@ def model_figures(params, rundir=None, icp_table=None, drift_cycles=DRIFT_CYCLES
                 log["frac0"].append(r)
                 _out(frac0_line(corner, r, len(figures["bw_mhz"])))
     log["seconds"]["vtune_spread"] = time.time() - t
+    # the cold start's figure: the longest over every N and temperature of the band search above
+    worst = cold_lock_worst(log["vtune_spread"], reset_start)
+    figures["cold_lock_us"] = worst["lock_us"]
+    log["cold_lock"] = worst
+    for line in cold_lock_lines(corner, worst, reset_start):
+        _out(line)
     t = time.time()
     log["fine_step"] = fine_step_response(p, table)
     log["seconds"]["fine_step"] = time.time() - t

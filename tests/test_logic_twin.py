@@ -145,6 +145,24 @@ def test_preset_hold_before_the_first_trial():
     assert k_search - k_pd == lt.T_PRESET - 1
 
 
+@pytest.mark.parametrize("cross, windows", [(16.3, 5), (0.7, 6), (-0.3, 6)])
+def test_cold_start_locks_within_40_us_of_reset_on_every_search_path(cross, windows):
+    """From reset to the lock output with an oscillator that the loop holds at the target once the
+    preset is released (the logic's own share of a cold start): five search windows for a band in the
+    middle, six where every trial is fast and band 0 is verified, which takes exactly one window
+    (S + M cycles) more. The longest path is within the specification's 40 us (6000 cycles)."""
+    t = lt.CtrlTwin()
+    osc = Osc(lambda b: 1 + 0.01 * (b - cross))
+    n = run(t, osc, SEARCH_BOUND + lt.SB_S + lt.SB_M + 10, until=lambda x: x.preset == 0)
+    assert t.preset == 0 and t.s[lt.I_VERIFY] == (windows == 6)
+    osc.locked = True
+    n += run(t, osc, 2 * lt.LD_K * lt.LD_M, until=lambda x: x.lock)
+    assert t.lock == 1
+    # reset synchroniser 2, OFF 1, PRESET T_PRESET, the windows, done and ACQ 2, the run K x M, lock 1
+    assert n == 3 + lt.T_PRESET + windows * (lt.SB_S + lt.SB_M) + 2 + lt.LD_K * lt.LD_M + 1
+    assert n <= 6000, f"{n} cycles, {n / 150:.2f} us from reset to lock (40 us: 6000)"
+
+
 def locked_twin(spread=0.12):
     """A twin locked on an oscillator at exactly the target after the search, its edges spread
     across the reference edges."""

@@ -273,6 +273,9 @@ def test_the_bench_raises_on_the_bank_s_end_after_writing_its_log(tmp_path):
         bench.model_figures(params, tmp_path, drift_cycles=300_000, spread_n=[24.3], spread_ends=False)
     log = json.loads((tmp_path / "model_log.json").read_text())
     assert len(log["drift"]) == 2 and len(log["drift_failures"]) == 2
+    # cold_lock_us: the longest of the band search's cold starts over N and the reset ratio's
+    starts = [r["lock_us"] for sp in log["vtune_spread"] for r in sp["rows"]]
+    assert starts and log["figures"]["cold_lock_us"] == max(starts) == log["cold_lock"]["lock_us"]
     worst = max(d["te_dev_max_s"] for d in log["drift"]) * 1e12
     assert log["figures"]["drift_time_error_ps"] == pytest.approx(worst, rel=1e-9) and worst > 30
     trace = np.load(tmp_path / "model_drift_trace.npz")
@@ -371,6 +374,81 @@ def test_spread_summary_in_either_order_and_its_shares():
         bench.spread_summary([], levels)
     with pytest.raises(ValueError):
         bench.spread_linear(params, {"rows": rows[3:], "temp_c": 27.0}, [3] * 32, 1.0)
+
+
+def _cold_rows(temp, times, verify=(), unlocked=()):
+    """A vtune_spread result at TEMP: one row a lock time, N = 23.4 + 0.01 k; rows at VERIFY's indices
+    verified band 0, at UNLOCKED's did not lock."""
+    rows = []
+    for k, us in enumerate(times):
+        r = {"n": round(23.4 + 0.01 * k, 4), "band": k, "locked": k not in unlocked, "verify": int(k in verify),
+             "searches": 1, "dv": 0.0}
+        if r["locked"]:
+            r["lock_us"] = us
+        rows.append(r)
+    return {"temp_c": temp, "rows": rows}
+
+
+def test_cold_lock_is_the_longest_over_every_n_and_temperature_in_either_order():
+    """The longest of 36.41, 39.23 and 36.41 us at -40 C and 36.41 and 37.0 us at 105 C is -40 C's 39.23
+    at N = 23.41, a band-0 verify; the reset ratio's own start counts too; any order gives the same."""
+    cold = _cold_rows(-40.0, [36.41, 39.23, 36.41], verify=(1,))
+    hot = _cold_rows(105.0, [36.41, 37.0])
+    reset = {"n": 24.3, "temp_c": -40.0, "lock_us": 36.41, "verify": 0, "searches": 1}
+    for spreads in ([cold, hot], [hot, cold], [dict(cold, rows=cold["rows"][::-1]), hot]):
+        w = bench.cold_lock_worst(spreads, reset)
+        assert w["lock_us"] == 39.23 and w["n"] == 23.41 and w["temp_c"] == -40.0
+        assert w["path"] == "band 0 verified, six windows" and w["unlocked"] == []
+    per = {t["temp_c"]: t for t in bench.cold_lock_worst([cold, hot], reset)["per_temp"]}
+    assert per[-40.0]["verify_count"] == 1 and per[-40.0]["verify_lock_us"] == 39.23 and per[-40.0]["top_count"] == 1
+    assert per[105.0]["lock_us"] == 37.0 and per[105.0]["n"] == 23.41 and per[105.0]["path"] == "five windows"
+    assert per[105.0]["verify_count"] == 0 and math.isnan(per[105.0]["verify_lock_us"])
+    # the reset ratio's start longer than every N of the sweep: it is the figure
+    long_reset = dict(reset, lock_us=39.5, searches=2)
+    w = bench.cold_lock_worst([cold, hot], long_reset)
+    assert w["lock_us"] == 39.5 and w["n"] == 24.3 and "2 passes" in w["path"]
+    lines = bench.cold_lock_lines("fast", bench.cold_lock_worst([cold, hot], reset), reset)
+    assert "longest 39.2300 us at N = 23.4100, -40 C (band 0 verified, six windows)" in lines[0]
+    assert any("at 105 C (fast): longest 37.0000 us" in x and "band 0 verified at none" in x for x in lines)
+    assert "N = 24.300000 (the registers' reset ratio) at -40 C (fast): 36.4100 us" in lines[-1]
+
+
+def test_cold_lock_without_lock_is_inf_and_a_garbled_row_raises():
+    cold = _cold_rows(-40.0, [36.41, 39.23, 36.41], unlocked=(2,))
+    w = bench.cold_lock_worst([cold, _cold_rows(105.0, [36.41])], None)
+    assert w["lock_us"] == math.inf and w["unlocked"] == [(23.42, -40.0)] and w["n"] == 23.42
+    assert "1 runs without lock (N = 23.4200 at -40 C)" in bench.cold_lock_lines("slow", w, None)[0]
+    reset = {"n": 24.3, "temp_c": 27.0, "lock_us": math.nan, "verify": 0, "searches": 1}
+    assert bench.cold_lock_worst([_cold_rows(27.0, [36.41])], reset)["lock_us"] == math.inf
+    bad = _cold_rows(27.0, [36.41, math.nan])
+    with pytest.raises(ValueError, match="lock_us"):
+        bench.cold_lock_worst([bad], None)
+    missing = _cold_rows(27.0, [36.41])
+    del missing["rows"][0]["lock_us"]
+    with pytest.raises(KeyError):
+        bench.cold_lock_worst([missing], None)
+    with pytest.raises(ValueError):
+        bench.cold_lock_worst([{"temp_c": 27.0, "rows": []}], None)
+    with pytest.raises(ValueError):
+        bench.cold_lock_worst([], None)
+
+
+def test_a_cold_start_that_verifies_band_0_takes_one_window_more():
+    """On the synthetic oscillator N = 23.4 (3.51 GHz) searches in five windows; with every band 5.1%
+    faster (band 0 then 3.512 GHz at vmid, band 1 0.42% above it) each trial counts fast, band 0 is
+    verified and chosen, and the lock comes exactly one window (S + M cycles) later; the spread's rows
+    carry the path."""
+    lt = bench._twin()
+    params = synthetic()
+    base = bench.cold_start(params, nint=23, frac=419430)
+    fast = copy.deepcopy(params)
+    fast["vco"]["f_hz"] = [[[1.051 * f for f in row] for row in band] for band in fast["vco"]["f_hz"]]
+    ver = bench.cold_start(fast, nint=23, frac=419430)
+    assert (base["verify"], ver["verify"], base["searches"], ver["searches"]) == (0, 1, 1, 1)
+    assert ver["band"] == 0 and ver["cal_fail"] == 0
+    assert ver["first_lock_cycle"] - base["first_lock_cycle"] == lt.SB_S + lt.SB_M
+    sp = bench.vtune_spread(fast, n_values=[23.4])
+    assert sp["rows"][0]["verify"] == 1 and sp["rows"][0]["lock_us"] == pytest.approx(ver["lock_us"])
 
 
 # ------------------------------------------------------------------ the blocks through the temperature

@@ -1,7 +1,8 @@
 """cocotb cases of the logic bench (benches/logic.py runs them in Icarus on uvula_ctrl).
 
 Each case resets the logic, closes its loops around the edge-by-edge loop model (model/pll_model.py,
-LoopModel, with the block parameters of tests/cases/model_typical.json) and runs the logic's twin
+LoopModel, with the block parameters of tests/cases/model_typical.json, and one cold start with the fast
+corner's, tests/cases/model_fast.json) and runs the logic's twin
 (model/logic_twin.py) beside it on the same inputs. One coroutine drives every input, so the order
 of events is fixed:
 
@@ -48,6 +49,7 @@ HALF = P // 2
 FREF = 150e6
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
 PARAMS = json.loads(Path(os.environ.get("LOGIC_PARAMS", ROOT / "tests/cases/model_typical.json")).read_text())
+FAST_PARAMS = json.loads(Path(os.environ.get("LOGIC_FAST_PARAMS", ROOT / "tests/cases/model_fast.json")).read_text())
 ONLY = [c for c in os.environ.get("LOGIC_CASES", "").split(",") if c]
 
 OUT_SIGS = ("band", "fine", "icp", "preset", "pd", "lock", "lol", "cal_fail", "cal_done")
@@ -322,12 +324,16 @@ def vco_f(params, band, vtune, temp):
     return float(p.vco.freq(band, p.vco.fine_mid, vtune, temp))
 
 
-async def cold_start(dut, name, n):
+async def cold_start(dut, name, n, params=None):
+    """Cold start at N with the block parameters PARAMS (default the bench's, PARAMS): lock within the
+    specification's 40 us (6000 cycles) from reset, the band nearest the target at vmid, its count in
+    CALCNT, lock kept for 1500 cycles with vtune in the window and the mean divider ratio N."""
     b = Bench(dut, name)
     if not wanted(name):
         return
     nint, frac = frac_of(n)
-    await b.reset(n=n)
+    await b.reset(n=n, params=params)
+    pp = b.params
     await b.run(4)
     b.apb("w", lt.A_RATIO, ratio_word(nint, frac), expect_err=0)
     b.apb("r", lt.A_RATIO, expect_data=ratio_word(nint, frac), expect_err=0)
@@ -341,14 +347,15 @@ async def cold_start(dut, name, n):
     b.check(lock_cycle <= 6000, f"N = {n}: lock after {t_lock_us:.2f} us, over the specification's 40 us")
     band = b.read(dut.band)
     target = n * FREF
-    fb = vco_f(PARAMS, band, PARAMS["bias"]["vmid_v"], PARAMS["temp_c"])
-    b.notes.append(f"N = {n}: band {band}, {fb / 1e9:.4f} GHz at vmid for {target / 1e9:.4f} GHz")
+    fb = vco_f(pp, band, pp["bias"]["vmid_v"], pp["temp_c"])
+    b.notes.append(f"N = {n} ({pp['corner']}, {pp['temp_c']:g} C): band {band}, {fb / 1e9:.4f} GHz at vmid for "
+                   f"{target / 1e9:.4f} GHz; search {'with band 0 verified (six windows)' if b.twin.s[lt.I_VERIFY] else 'in five windows'}")
     b.check(abs(fb / target - 1) < (lt.SB_TOL + 1) / lt.SB_M,
             f"N = {n}: band {band} is {100 * (fb / target - 1):.2f}% from the target at vmid")
     # nearest band: no neighbour lies nearer the target at vmid by more than one count of the search
     for nb in (band - 1, band + 1):
         if 0 <= nb <= 31:
-            fn = vco_f(PARAMS, nb, PARAMS["bias"]["vmid_v"], PARAMS["temp_c"])
+            fn = vco_f(pp, nb, pp["bias"]["vmid_v"], pp["temp_c"])
             b.notes.append(f"N = {n}: band {nb} at vmid {100 * (fn / target - 1):+.3f}% (band {band} "
                            f"{100 * (fb / target - 1):+.3f}%)")
             b.check(abs(fb - target) <= abs(fn - target) + target / lt.SB_M,
@@ -361,7 +368,7 @@ async def cold_start(dut, name, n):
     await b.run(1500)
     b.check(b.read(dut.lock) == 1 and b.read(dut.lol) == 0, f"N = {n}: lock lost after lock")
     b.check(b.read(dut.cal_done) == 1 and b.read(dut.cal_fail) == 0, f"N = {n}: cal_done/cal_fail wrong")
-    bi = PARAMS["bias"]
+    bi = pp["bias"]
     b.notes.append(f"N = {n}: vtune {b.vtune:.4f} V in lock, {1e3 * (b.vtune - bi['vmid_v']):+.1f} mV from vmid")
     b.check(bi["vtlo_v"] < b.vtune < bi["vthi_v"], f"N = {n}: vtune {b.vtune:.3f} V outside the window")
     # mean divider ratio over the last fb edges
@@ -381,6 +388,14 @@ async def cold_start_n23p4(dut):
 async def cold_start_n24p6(dut):
     """Cold start at the high end of the output range, N = 24.6."""
     await cold_start(dut, "cold_start_n24p6", 24.6)
+
+
+@cocotb.test()
+async def cold_start_fast_n23p4(dut):
+    """Cold start at N = 23.4 with the fast corner's block parameters (FAST_PARAMS, at its -40 C): every
+    trial of the band search counts fast there, so band 0 is counted in a sixth window (its verify)
+    before the nearer of bands 0 and 1 is chosen; the slowest path of the search to lock."""
+    await cold_start(dut, "cold_start_fast_n23p4", 23.4, params=FAST_PARAMS)
 
 
 @cocotb.test()
