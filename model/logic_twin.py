@@ -23,6 +23,15 @@ hold the two equal. Timing, as in the RTL:
 The core, twin_step(state, fb_edges, hi, lo), is a numba function on an int64 state array, so that
 a numba loop (the model's long drift run) can call it directly; CtrlTwin wraps it.
 
+Start-up timing, as in the RTL (rtl/seq.sv, rtl/band_search.sv): the clk_ref logic leaves reset at tick
+2 and OFF at tick 3; PRESET holds T_PRESET ticks, so that the band search's first trial (band 16) counts
+from T_PRESET + SB_S ticks after pd's fall; each trial is SB_S settle ticks and SB_M counted ticks, five
+trials, or six when every trial is fast and band 0 is counted once more (verify); the search's done and
+seq's move to ACQ take 2 ticks, lock_det's run LD_K x LD_M ticks and the lock output one more. With the
+loop in lock from the preset's release that is 3 + T_PRESET + W (SB_S + SB_M) + 2 + LD_K LD_M + 1 ticks
+from reset to lock: 5366 (35.77 us) for W = 5 and 5886 (39.24 us) for W = 6, under the 40 us (6000
+ticks) of the specification's cold start.
+
 ICP_TABLE is the band-to-icp reset table, read from the line ICP_TABLE_RESET of rtl/regs.sv.
 
 The fine code is FINE_W = 5 bits (0..FINE_TOP = 31, FINE_MID = 16 the middle), as uvula_ctrl's
@@ -40,10 +49,10 @@ ROOT = Path(__file__).resolve().parents[1]
 REGS_SV = ROOT / "rtl" / "regs.sv"
 
 # Parameters of the RTL (a test compares them with the RTL's parameter defaults).
-T_PRESET = 1712     # seq: preset cycles before the search (vtune's settling from the preset: seq.sv)
+T_PRESET = 1736     # seq: preset cycles before the search (vtune's settling from the preset: seq.sv)
 ACQ_WIN = 16        # seq: lock_det windows allowed for acquisition
 MAX_TRIES = 3       # seq: acquisition attempts before FAIL
-SB_S = 32           # band_search: settle cycles per trial
+SB_S = 8            # band_search: settle cycles per trial (the count pipeline and the band change)
 SB_M = 512          # band_search: counting window
 SB_TOL = 4          # band_search: accepted |count - M|
 LD_M = 256          # lock_det: window

@@ -9,7 +9,14 @@
 //
 // Search: successive approximation on the 5-bit code, most significant bit first. Each of the
 // five steps sets the trial bit, waits S cycles for the bank and the count pipeline to settle,
-// counts for M cycles, and clears the bit again if the count is above M ("fast"). That finds b, the
+// counts for M cycles, and clears the bit again if the count is above M ("fast"). S = 8: the new code
+// reaches the oscillator one edge later (uvula_ctrl's output flop) and the clk_fb edges of the first
+// period on it reach delta three edges after that, so from S = 3 on the window counts only periods
+// on the new band; the other five periods (33 ns) are for the oscillator and vtune after the change
+// (the bank's plates settle within 2.7 ns in the vco bench; vtune's C3 behind R3, about 14 ns), whose
+// transients move the count by their frequency error's integral, far under one clk_fb edge. The
+// first trial's band (16) is set when seq leaves its preset hold, whose T_PRESET holds vtune's
+// settling before that trial's count (rtl/seq.sv). That finds b, the
 // highest band whose count is at most M (b = 0 if every trial was fast), with cnt_kept the count of
 // the last trial kept, which is b's. The count of b + 1 is known too: b + 1 is the last trial judged
 // fast (the trial at b's lowest zero bit is b with its trailing ones cleared and that bit set, which is
@@ -29,7 +36,8 @@
 //
 // Resolution: one edge in M = 512 is 0.2% of frequency, finer than the coarse step (0.46% at most
 // by the vco bench), and TOL = 4 edges (0.78%) allows one step and the count's quantisation. Time:
-// 5 x (32 + 512) = 2720 cycles, 18.1 us at 150 MHz (6 windows, 21.8 us, when band 0 is verified).
+// 5 x (8 + 512) = 2600 cycles, 17.3 us at 150 MHz (6 windows, 3120 cycles, 20.8 us, when band 0 is
+// verified).
 //
 // Ports: start (one-cycle pulse from seq) starts a search from band 16; run is high while seq is in
 // its search state (dropping it abandons the search); delta is fb_count's edge count of one clk_ref
@@ -37,7 +45,7 @@
 // or found code; last_cnt the result's count (read in a status register).
 `timescale 1ps / 1ps
 module band_search #(
-    parameter int S   = 32,     // settle cycles after each band change
+    parameter int S   = 8,      // settle cycles after each band change
     parameter int M   = 512,    // counting window, clk_ref cycles
     parameter int TOL = 4       // accepted |count - M| for the found band
 ) (

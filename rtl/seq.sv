@@ -23,9 +23,9 @@
 //
 // T_PRESET, the hold before the band search's first trial: vtune must have come from where
 // power-down or a loss of lock left it (vdd after power-down; 0 V in the model's cold start) to near
-// vmid before the first trial's count starts, T_PRESET + S cycles after pd falls (S = 32, the
-// search's settle cycles), so that the settling error is small beside the count's own one-edge
-// quantisation.
+// vmid before the first trial's count starts, T_PRESET + S cycles after pd falls (S = 8,
+// band_search's settle cycles after a band change), so that the settling error is small beside the
+// count's own one-edge quantisation.
 //   - One count of the search (one clk_fb edge in its 512-cycle window) is f_vco / 512: 6.86 MHz at
 //     the output range's bottom, 3.51 GHz. With the oscillator's gain at most 130 MHz/V (75 to
 //     130 MHz/V over the bands and corners) that is 52.7 mV of vtune or more: half a count 26.4 mV,
@@ -39,22 +39,24 @@
 //     typical, -40 and 105 C, 6.51 us at slow, 105 C, and 13.90 us at slow, -40 C, where the switch
 //     (0.57 V of a 1.14 V supply on both devices, each barely on) leaves a tail decaying with about
 //     5.4 us (1.2 to 2.7 us at the other five points); within 26.4 mV at slow, -40 C after 10.22 us.
-//   - T_PRESET = 1712 (11.41 us): the first count starts about 1743 cycles, 11.62 us, after pd's fall,
+//   - T_PRESET = 1736 (11.57 us): the first count starts 1736 + 8 = 1744 cycles, 11.63 us, after pd's fall,
 //     1.14 times the slowest point's time to half a count (10.22 us). vtune is then 20.3 mV from vmid at
 //     slow, -40 C (0.38 of a count at 130 MHz/V, 0.22 at 75 MHz/V) and within 1.8 mV (0.03 of a count)
 //     at the other five points. A quarter of a count at slow, -40 C would need 13.90 us and margin,
-//     about 2100 cycles, and a cold start of about 39 us against the specification's 40 us: a
-//     stronger preset switch shortens that corner's tail, the hold does not.
+//     a first count about 390 cycles (2.6 us) later, which the longest cold start below (39.24 us)
+//     cannot take within the specification's 40 us: a stronger preset switch shortens that corner's
+//     tail, the hold does not.
 //   - With the former 256 cycles the first count started 1.92 us after pd's fall, with vtune 21 to
 //     123 mV from vmid (0.4 to 2.3 counts; the same runs).
-//   - Cost: 1456 cycles (9.71 us) more than the former hold on every pass through PRESET (cold start,
-//     relock, a new attempt after a failed acquisition). The cold start from reset took 26.7 us with
-//     the former hold (model with the logic); with this one the logic bench's cold starts at N = 23.4
-//     and 24.6 lock 5462 cycles, 36.41 us, after reset (model with the logic, its block parameters at
-//     typical), under the specification's 40 us by 3.6 us.
+//   - Cost: the hold is paid on every pass through PRESET (cold start, relock, a new attempt after a
+//     failed acquisition). The cold start from reset locks 5366 cycles (35.77 us) after reset where the
+//     search takes five windows, and 5886 cycles (39.24 us) where every trial is fast and band 0 is
+//     counted in a sixth (at the fast corner, -40 C, N = 23.40 to 23.43), under the specification's
+//     40 us by 0.76 us (model with the logic: the model bench's cold starts over N at every corner and
+//     temperature end, the logic bench's cold starts).
 `timescale 1ps / 1ps
 module seq #(
-    parameter int T_PRESET  = 1712,
+    parameter int T_PRESET  = 1736,
     parameter int ACQ_WIN   = 16,
     parameter int MAX_TRIES = 3
 ) (

@@ -84,6 +84,19 @@ def test_band_search_verifies_band_0_and_picks_the_nearer_of_0_and_1(cross, want
     assert t.band == want
 
 
+@pytest.mark.parametrize("rate, want", [(lambda b: 2.0 if b >= 16 else 1.0, 15),
+                                        (lambda b: 2.0 if b >= 24 else 1.0, 23)])
+def test_a_trial_s_window_counts_only_periods_on_its_own_band(rate, want):
+    """One edge a period on the bands below the step, two above it: every trial below counts exactly
+    M = 512 (kept) only if its window holds no period of the trial before it, which was two edges a
+    period; one such period would give 513 and clear the bit. The search ends on the band below the
+    step with CALCNT 512."""
+    t, osc, n, bound = search(rate)
+    assert t.cal_done == 1 and n <= bound
+    run(t, osc, 2)
+    assert t.band == want and t.apb_read(lt.A_CALCNT) == (512, 0)
+
+
 def test_band_search_tie_keeps_the_band_at_or_below_the_target():
     """Counts exactly 511 at band 12 and 513 at band 13: a tie, kept on band 12 (count at most M). With
     513 at 13 and 510 at 12, band 13 is nearer."""
@@ -131,8 +144,9 @@ def test_band_search_fails_when_no_band_fits(scale, band):
 
 def test_preset_hold_before_the_first_trial():
     """pd falls when PRESET starts; the first trial's band (16) is set T_PRESET cycles later, and its
-    count starts S cycles after that; the hold is 1712 cycles (the seq header's derivation)."""
-    assert lt.T_PRESET == 1712
+    count starts S cycles after that: T_PRESET + S = 1744 cycles, the hold of the seq header's
+    derivation before the first counted window (1736 + 8)."""
+    assert (lt.T_PRESET, lt.SB_S) == (1736, 8) and lt.T_PRESET + lt.SB_S == 1744
     t = lt.CtrlTwin()
     k_pd = k_search = None
     for k in range(1, 3000):

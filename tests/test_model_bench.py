@@ -110,10 +110,13 @@ def test_fine_step_moves_the_output_early_by_tens_of_ps():
 
 
 def test_drift_run_steps_the_fine_bank_and_keeps_lock():
-    """A fast ramp (-40 to 105 C in 2 ms) on curves with -70 ppm/K: the frequency falls 1%, vtune
+    """A fast ramp (-40 to 105 C in 2 ms) on curves with -90 ppm/K: the frequency falls 1.3%, vtune
     rises to vthi, and the tracker steps the fine bank up, one code at a time, to its top (31), without
-    loss of lock."""
-    params = synthetic(tc_ppm=-70.0)
+    loss of lock. At -90 ppm/K the band search's band at -40 C (19, -0.13% at vmid) and at 105 C (22,
+    -0.18%) each lies nearer its target than its upper neighbour by more than one count, so that the
+    counts' one-edge quantisation cannot move the ramps' start (at -70 ppm/K band 19 and 20 lay within
+    a count of a tie at -40 C); the ramps below take the same curves."""
+    params = synthetic(tc_ppm=-90.0)
     dr = bench.drift_run(params, ncyc=300_000)
     assert dr["lol_rises"] == 0 and dr["lock_falls"] == 0 and dr["final_lock"] == 1
     assert dr["steps"] == 15
@@ -230,10 +233,10 @@ def _bank(params, span_hz=7 * 1.6e6):
 
 
 def test_both_ramps_take_the_worst_error_and_the_sum_of_flags_and_see_the_bank_s_ends():
-    """-70 ppm/K over 2 ms each way: up from -40 C the tracker steps one code at a time from the middle
+    """-90 ppm/K over 2 ms each way: up from -40 C the tracker steps one code at a time from the middle
     to the top code and reaches it, down from 105 C it steps down to code 0 and reaches it; the rows'
     figures are the worse ramp's error and the flags of both; the order of the ramps changes neither."""
-    params, mid, top = _bank(synthetic(tc_ppm=-70.0))
+    params, mid, top = _bank(synthetic(tc_ppm=-90.0))
     figs, runs, fails = bench.drift_figures(params, "typical", ncyc=300_000)
     up, down = runs
     assert (up["t0_c"], up["t1_c"], down["t0_c"], down["t1_c"]) == (-40.0, 105.0, 105.0, -40.0)
@@ -268,7 +271,7 @@ def test_end_of_bank_texts():
 def test_the_bench_raises_on_the_bank_s_end_after_writing_its_log(tmp_path):
     import json
     from test_model_charge_table import with_table
-    params = with_table(_bank(synthetic(tc_ppm=-70.0))[0])
+    params = with_table(_bank(synthetic(tc_ppm=-90.0))[0])
     with pytest.raises(ValueError, match="end of the fine bank"):
         bench.model_figures(params, tmp_path, drift_cycles=300_000, spread_n=[24.3], spread_ends=False)
     log = json.loads((tmp_path / "model_log.json").read_text())
