@@ -46,6 +46,10 @@
 //     a first count about 390 cycles (2.6 us) later, which the longest cold start below (39.24 us)
 //     cannot take within the specification's 40 us: a stronger preset switch shortens that corner's
 //     tail, the hold does not.
+//   - Those transistor runs had the filter's R1 at 10.0 kohm. With 12.2 kohm the model bench's cold
+//     start at slow, -40 C (the preset path measured there: 16.2 kohm of vmid's source and the switch,
+//     a time constant of 4.86 us) leaves vtune 28.6 mV below vmid when the first count starts, 0.54 of a
+//     count at 130 MHz/V (model, on the block measurements of commit ad8e600); 2.8 mV at slow, 105 C.
 //   - With the former 256 cycles the first count started 1.92 us after pd's fall, with vtune 21 to
 //     123 mV from vmid (0.4 to 2.3 counts; the same runs).
 //   - Cost: the hold is paid on every pass through PRESET (cold start, relock, a new attempt after a

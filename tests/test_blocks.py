@@ -676,10 +676,13 @@ def test_temperature_ends_are_checked_and_taken():
     import copy
     import json
     params = json.loads(CASE.read_text())
-    cold = {"pump": copy.deepcopy(params["pump"]), "filter": dict(params["filter"], c2_f=2e-10),
+    # a temperature end's pump holds no charge table (the corner's own alone may: model/blocks.py item 2b)
+    pump = {k: v for k, v in copy.deepcopy(params["pump"]).items() if k != "charge_table"}
+    cold = {"pump": pump, "filter": dict(params["filter"], c2_f=2e-10),
             "bias": {"vmid_v": 0.61, "vthi_v": 0.86, "vtlo_v": 0.36},
             "loads": dict(params["loads"], c_in_f=[2e-13] * len(params["loads"]["vtune_v"]))}
-    params["temp_ends"] = {"-40": cold, "105": copy.deepcopy({k: params[k] for k in blocks.END_SECTIONS})}
+    params["temp_ends"] = {"-40": cold, "105": dict(copy.deepcopy({k: params[k] for k in blocks.END_SECTIONS}),
+                                                     pump=copy.deepcopy(pump))}
     if "preset" in params:        # the case file's preset path, measured at the corner, is then at every end
         for end in params["temp_ends"].values():
             end["preset"] = copy.deepcopy(params["preset"])

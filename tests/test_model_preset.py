@@ -72,6 +72,7 @@ def test_the_preset_section_is_optional_but_whole():
     params["preset"] = {"r_vmid_ohm": 476.0, "r_switch_ohm": 2301.0}
     blocks.check_params(params)
     ends = {k: copy.deepcopy(params[k]) for k in blocks.END_SECTIONS}
+    ends["pump"].pop("charge_table", None)                    # only the corner's own pump may hold it
     params["temp_ends"] = {"-40": dict(copy.deepcopy(ends), preset={"r_vmid_ohm": 474.0, "r_switch_ohm": 3296.0}),
                            "105": dict(copy.deepcopy(ends), preset={"r_vmid_ohm": 481.0, "r_switch_ohm": 1691.0})}
     blocks.check_params(params)
