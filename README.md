@@ -216,7 +216,7 @@ each, on a machine loaded by other runs: 351.0 against 356.1 s of transient anal
 4.15 s a simulated ns (-1.4%; 25,620 against 25,810 time points, 89,018 against 89,535 Newton
 iterations; 42 transistors in the cell against 46). The loop's run is also shorter: the model predicts
 lock sooner with the filter's R1 and R3 at 12.2 kohm (573 against 673 ns at fast), and the run lasts
-that plus 120 ns. CITIMING
+that plus 120 ns.
 
 Earlier runs and their machines are in notes/run-history.md.
 
@@ -379,9 +379,10 @@ R1 and R3 at 12.2 kohm (0.93 times that placement) centre the bandwidth in its r
 gain as measured, which since the detector's pulses reach their rails is its DC currents' (the charge
 table's slope in lock 0.99 to 1.02 times (i_up + i_dn)/2; 1.15 to 1.29 times with the former detector,
 for which R1 and R3 had been cut to 10.0 kohm: notes/model-loop-gain-detector-slope.md). Over the
-covering bands, every temperature end and the loop at N = 24.0, the bandwidth is BWTYP at typical, BWSLOW
-at slow and BWFAST at fast, the phase margin PMMIN deg or more (model, the CI run of commit CIRUN); the
-model's lock from the loop bench's start takes LOCKS (typical, slow, fast). The band-to-icp table
+covering bands, every temperature end and the loop at N = 24.0, the bandwidth is 1.255 to 1.704 MHz at typical, 1.607 to
+1.791 MHz at slow and 1.121 to 1.545 MHz at fast, the phase margin 65.4 deg or more (model bench at commit
+ad8e600, `python3 benches/loop.py model --corner C --dir DIR`); the model's lock from the loop bench's
+start takes 573 ns at fast (673 ns with the former detector and filter; the loop bench at ad8e600). The band-to-icp table
 (rtl/regs.sv) gives pump code 4 on bands 0..14, which the fast corner uses across the output range
 (with the 10.0 kohm filter its -40 C bandwidth at code 3 was 0.88 to 0.97 MHz, under the row's
 0.975 MHz), and code 3 on bands 15..31. The drift window is vmid +- 0.1 V (the bias cell's
@@ -437,16 +438,16 @@ The model's blocks, as model/pll_model.py's docstring writes them out:
   icp 3 and 4, the output at vmid) and the model's pulses deliver that charge (the earlier flop held on
   for the difference from the model's own pulses). Every pulse of the detector, the later one too,
   reaches its rail (the pump bench fails a run whose switch gate stops more than 5% of vdd short), and
-  the table's slope within +-100 ps of zero is NEARFAR times that from 300 to 1000 ps (model bench, the CI
-  run of commit CIRUN; `make detector-transfer` gives the transfer through zero at every corner and
+  the table's slope within +-100 ps of zero is 1.019 to 1.033 times that from 300 to 1000 ps (model
+  bench at commit ad8e600, every corner, icp 3 and 4; `make detector-transfer` gives the transfer through zero at every corner and
   temperature end: xschem/pfd.sch). The detector of commit be2f277 was 1.5 to 1.8 times as steep there
   (2.3 times within +-20 ps): its later pulse was a runt (notes/pfd-later-pulse-runt.md). The linear
   loop (bw_mhz, pm_deg, and the jitter estimate's transfer functions) takes as the detector-and-pump
   gain the table's slope averaged over the pin offsets of the loop in lock with the modulator running,
-  LOCKRATIO times the pump's DC currents (typical, slow, fast; model bench, the same run), measured at the
+  1.004, 1.010 and 0.991 times the pump's DC currents (typical, slow, fast; model bench, the same runs), measured at the
   corner's temperature, N = 24.3 and the preset band's pump code, and used at the other temperature
   ends and for the other pump code; at N = 24.0, where the modulator adds no spread and the loop locks
-  at the table's zero, bw_mhz and pm_deg take the table's local slope there, LOCALSLOPE times the DC
+  at the table's zero, bw_mhz and pm_deg take the table's local slope there, 0.989 to 1.076 times the DC
   currents (notes/model-jitter-detector-fold.md). The bench also prints each band's bandwidth with the
   DC currents and with the near-lock slope. The loop bench's own model keeps the ideal detector: the
   table would cost its critical path about 90 s.
@@ -529,12 +530,13 @@ through the loop's transfer functions at one operating point (model/noise.py):
   beside it, 0.261 ps.
 
 Budget at slow (model estimate, rms over 10 kHz to 75 MHz; the squares add to the total): the
-clean-clone CI run of commit CIRUN (`signoff run signoff/pll.toml`, bench model at slow), beside that
+model bench at slow at commit ad8e600 (`UVULA_BLOCK_JOBS=2 python3 benches/loop.py model --corner slow --dir
+DIR`, a design run; the circuits of the CI run named in the results table), beside the CI run
 of commit be2f277, whose detector's later pulse was a runt (notes/pfd-later-pulse-runt.md) and whose
 estimate carried the modulator through the linear loop plus a separate term for the pump's mismatch,
 with the filter's R1 and R3 at 10.0 kohm:
 
-| source | CIRUN | be2f277 |
+| source | ad8e600 | be2f277 |
 |---|---|---|
 | modulator, the model in lock on the charge table (worst of the nominal pump and the ten mismatch samples: seed 3 at 0.477 V, up and down 3.12% apart; nominal pump 0.394 ps) | 0.563 ps | |
 | MASH 1-1-1 through the linear loop / folded by the worst sample's mismatch (the former estimate's two terms) | | 0.349 / 0.394 ps |

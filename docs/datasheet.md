@@ -227,7 +227,8 @@ wire, 137 fF at 0.6 V; bias vmid 0.601 V, window 0.502 to 0.701 V.
 
 Integrated jitter at slow (ss, 1.14 V, 105 C), 10 kHz to 75 MHz, reference noise excluded: **0.626 ps
 rms** (limit 1.5 ps), a model estimate from .noise and simulated sensitivities (bench model at slow
-in the CI run of commit CIRUN; the README's "The jitter estimate" gives the method), with vdda's noise
+in a design run of the model bench at commit ad8e600, `python3 benches/loop.py model --corner slow
+--dir DIR`; the README's "The jitter estimate" gives the method), with vdda's noise
 at the operating conditions' 20 nV/sqrt(Hz). Budget: the modulator 0.563 ps (the model's own run in
 lock on the measured detector-and-pump charge table, the worst of the nominal pump and the ten seeded
 pump samples: seed 3 at 0.477 V, up and down 3.12% apart; the nominal pump 0.394 ps), pump devices
