@@ -42,22 +42,23 @@ model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt,
 
 | characteristic | value | limit | source |
 |---|---|---|---|
+| detector and pump, charge a cycle through zero | within 8.1% of straight (the slope within +-65 ps of zero over that from 140 to 310 ps, 1.046 to 1.081) at every corner and temperature end, both codes; every switch gate at its rail | none | transistors (schematic; cp and bias extracted), make detector-transfer at commit ad8e600 |
 | output range, at the pump's compliance limits (vtune 0.35 and 0.85 V) | covered at every corner at -40 and 105 C: the lowest band reaches 3.490 GHz or below, the highest 3.697 GHz or above | 3.51 to 3.69 GHz | transistors (schematic) |
-| lock, TIE peak to peak over the last 200 ns | 4.2 ps typical, 5.3 ps worst (fast) | 20 ps | transistors (schematic; cp and bias extracted) |
-| reference spur | -67.0 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
-| power, locked | 10.96 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
+| lock, TIE peak to peak over the last 200 ns | 6.5 ps typical, 7.6 ps worst (fast) | 20 ps | transistors (schematic; cp and bias extracted) |
+| reference spur | -67.7 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
+| power, locked | 11.01 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
 | static phase error under mismatch, pump codes 3 and 4 | -15.1 to +18.8 ps (60 values: ten samples a corner, both codes) | +-30 ps | transistors (schematic; cp and bias extracted) |
-| the loop's own mean offset at the detector, modulator removed | -5.9 to +7.2 ps | none | transistors (schematic; cp and bias extracted) |
-| loop bandwidth, every covering band, own temperature and the other end(s), with the detector-and-pump gain measured in lock | 1.06 to 1.84 MHz | 0.975 to 2.025 MHz | model |
-| phase margin | 67.4 deg least (slow) | 50 deg | model |
-| cold start to lock, through the band search (nearest band) | 36.4 us | 40 us | model with the logic |
-| -40 to 105 C and 105 to -40 C ramps in 100 ms | no loss of lock, no end of the fine bank reached, 63.1 ps largest time error (typical, 105 to -40 C) | none, 75 ps | model with the logic |
-| model against transistors, a 600 ps reference step | 3.93% of the step worst (slow) | 20% | transistors against model |
-| the model's VCO curve against the loop's VCO at the preset | 23.8 ppm worst (slow) | none (50 ppm aimed at) | transistors against model |
+| the loop's own mean offset at the detector, modulator removed | -3.3 to +6.2 ps | none | transistors (schematic; cp and bias extracted) |
+| loop bandwidth, every covering band, own temperature and the other end(s), with the detector-and-pump gain measured in lock, and at N = 24.0 with the charge table's slope at its zero | 1.12 to 1.79 MHz | 0.975 to 2.025 MHz | model |
+| phase margin | 65.4 deg least (slow) | 50 deg | model |
+| cold start to lock, through the band search (nearest band), longest over N = 23.4 to 24.6 at every corner and temperature end | 39.2 us (fast, -40 C, N = 23.40, band 0 counted twice); 35.8 us elsewhere | 40 us | model with the logic |
+| -40 to 105 C and 105 to -40 C ramps in 100 ms | no loss of lock, no end of the fine bank reached, 61.6 ps largest time error (typical) | none, 75 ps | model with the logic |
+| model against transistors, a 600 ps reference step | 1.61% of the step worst (typical) | 20% | transistors against model |
+| the model's VCO curve against the loop's VCO at the preset | 18.2 ppm worst (slow) | none (50 ppm aimed at) | transistors against model |
 | output duty cycle | 48.72 to 50.55% | 45 to 55% | transistors (schematic; bias extracted) |
 | power-down current (bias cell, VCO, buffer, divider) | 9.17 uA worst (fast, 105 C), 1.6 nA least (slow, -40 C) | none | transistors (schematic; bias extracted) |
-| integrated jitter, 10 kHz to 75 MHz, at slow | 0.581 ps rms (MASH folded by the pump's mismatch 0.394, MASH 0.349, pump 0.133, vdda at 20 nV/sqrt(Hz) 0.109 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
-| fractional spur (stretch row) | -18.5 dBc worst (slow), with the detector and pump as measured (-45.5 dBc with the former ideal detector) | -45 dBc | model |
+| integrated jitter, 10 kHz to 75 MHz, at slow | 0.626 ps rms (the modulator, the model in lock on the measured charge table, worst of the pump's mismatch samples, 0.563; pump 0.174, filter 0.122, vdda at 20 nV/sqrt(Hz) 0.114 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
+| fractional spur (stretch row) | -38.3 dBc worst (fast), with the detector and pump as measured (-18.5 dBc with the former detector, whose later pulse was a runt) | -45 dBc | model |
 | logic through OpenROAD | setup +0.490 ns, hold +0.098 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
 | pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1462.3 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
 
@@ -263,7 +264,7 @@ bits (numpy's least squares, whose kernel follows the host's CPU) leave the deck
 (notes/ci-determinism-fast-loop.md).
 
 <!-- loop:begin -->
-The CI run of commit be2f277 (the results table above), transistors (schematic; the pump and the bias
+The CI run of commit 05480f3 (the results table above), transistors (schematic; the pump and the bias
 cell extracted) except the model's lock time, which is the model's on that run's block measurements;
 the preset is the registers as the logic leaves them after its band search (its twin's cold start on
 the bench's own block measurements, which at every corner gives the band nearest the drift window's
@@ -272,23 +273,22 @@ first pair of edges, the net start that step with the modulator's own start:
 
 | corner | preset from the band search | reference step | net start | model's lock | run | lock_tie_pp_ps | ref_spur_dbc | power_mw | step_error_pct (of the reference step) | step_error_net_pct | VCO against the model, ppm (rows' window / from 20 ns) | own mean offset at the detector (modulator removed) | mean phase error over the rows' window | transistor run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | band 21, fine 16, icp 3, vtune 0.562 V | fb 600 ps behind | -270.8 ps | 633 ns | 760 ns | 4.24 | -67.0 | 10.96 | 2.35 | 5.21 | +5.9 / +6.0 | -3.61 ps | -38.8 ps | 1714 s (2.26 s a simulated ns); 1983 s in all |
-| slow | band 29, fine 16, icp 3, vtune 0.630 V | fb 600 ps behind | -270.8 ps | 579 ns | 709 ns | 3.18 | -73.1 | 10.08 | 3.93 | 8.72 | +23.8 / +21.4 | +7.16 ps | -4.8 ps | 1683 s (2.37 s a simulated ns); 1920 s in all |
-| fast | band 11, fine 16, icp 4, vtune 0.624 V | fb 600 ps behind | -270.6 ps | 673 ns | 799 ns | 5.25 | -68.8 | 13.50 | 2.57 | 5.70 | -6.1 / -2.7 | -5.91 ps | -35.1 ps | 2291 s (2.87 s a simulated ns); 2570 s in all |
+| typical | band 21, fine 16, icp 3, vtune 0.562 V | fb 600 ps behind | -270.8 ps | 546 ns | 673 ns | 6.54 | -67.7 | 11.01 | 1.61 | 3.56 | +8.2 / +7.0 | -1.77 ps | -31.3 ps | 3341 s (4.96 s a simulated ns); 3955 s in all |
+| slow | band 29, fine 16, icp 3, vtune 0.630 V | fb 600 ps behind | -270.9 ps | 486 ns | 615 ns | 3.21 | -71.9 | 10.14 | 1.27 | 2.81 | +18.2 / +12.9 | +6.19 ps | -3.8 ps | 3256 s (5.29 s a simulated ns); 3871 s in all |
+| fast | band 11, fine 16, icp 4, vtune 0.623 V | fb 600 ps behind | -270.8 ps | 573 ns | 699 ns | 7.63 | -68.3 | 13.56 | 1.15 | 2.55 | -5.4 / -3.2 | -3.34 ps | -29.8 ps | 4342 s (6.21 s a simulated ns); 5001 s in all |
 
-step_error_pct is the row model_agreement (limit 20% of the reference step): 2.35 to 3.93%; the same
-differences as a share of the net start are 5.21 to 8.72%. The loop's VCO runs within 23.8 ppm of the
-model's curve at the preset at every corner (the rows' window; 21.4 ppm from 20 ns on; the curve
-passes through the seven points measured there), against 123 to 503 ppm in the CI run of commit
-8e16d3c, before the VCO was measured as the loop has it (notes/model-vco-table-vs-loop.md); the slow
-corner's 21 to 24 ppm, the largest, is not explained yet. The loop's own offset at the detector with
-the modulator's share removed is -3.61 / +7.16 / -5.91 ps at typical / slow / fast; the datasheet gives
-it beside the pump bench's static phase error at both codes.
-Against the CI run of commit d0649e4 (the 4-bit fine bank at its middle code 8, the same cells
-otherwise, its fixed tank capacitance 18.5 fF larger), the presets are the same bands, at 0.562 / 0.630 /
-0.624 V against 0.563 / 0.638 / 0.623 V; the model's lock is 633 / 579 / 673 ns against 639 / 579 /
-659 ns; lock_tie_pp_ps went from 3.78 / 2.56 / 5.47 to 4.24 / 3.18 / 5.25 ps and step_error_pct from
-2.49 / 4.03 / 2.63 to 2.35 / 3.93 / 2.57% (typical / slow / fast).
+step_error_pct is the row model_agreement (limit 20% of the reference step): 1.15 to 1.61%; the same
+differences as a share of the net start are 2.55 to 3.56%. The loop's VCO runs within 18.2 ppm of the
+model's curve at the preset at every corner (the rows' window; 12.9 ppm from 20 ns on; the curve
+passes through the seven points measured there; the slow corner's, the largest, is not explained yet).
+The loop's own offset at the detector with the modulator's share removed is -1.77 / +6.19 / -3.34 ps at
+typical / slow / fast; the datasheet gives it beside the pump bench's static phase error at both codes.
+Against the CI run of commit be2f277 (the former detector, whose later pulse was a runt, and the filter's
+R1 and R3 at 10.0 kohm) the presets are the same bands; the model's lock is 546 / 486 / 573 ns against
+633 / 579 / 673 ns, so each run is about 90 ns shorter; lock_tie_pp_ps went from 4.24 / 3.18 / 5.25 to
+6.54 / 3.21 / 7.63 ps, step_error_pct from 2.35 / 3.93 / 2.57 to 1.61 / 1.27 / 1.15% (typical / slow /
+fast). The runs took 4.96 to 6.21 s a simulated ns on this machine (AMD EPYC, family 23) under CI's
+load, against 2.26 to 2.87 s in the CI run of be2f277 (family 25).
 The runs of commit 1f70095, with a 65 ps reference step, are in notes/run-history.md.
 
 The drawn cells' extractions in the deck merge parallel fingers (tools/pex.py), so the pump keeps 81
@@ -399,17 +399,20 @@ above vthi for 2 to 19% of N. The values beyond a half step lie at the output ra
 where the search picks a band that the model bench does not measure (25 at typical, 16 at fast) and the
 model extrapolates its curve. The preset holds the filter at vmid through vmid's source and the preset
 switch (430 to 527 ohm and 0.94 to 15.7 kohm, measured; the switch's largest at slow, -40 C), a time
-constant of 1.4 to 4.5 us; the sequencer holds preset for 1712 reference cycles (11.4 us) before the
-first trial (rtl/seq.sv gives its reason), which leaves vtune within 1.9 mV of vmid at the first count
-at each corner's own temperature in the model and 26.4 mV below it at slow, -40 C (half a count at
-130 MHz/V), the slowest path (before: 256 cycles, 30.8 to 232.5 mV below). It costs the cold
-start 9.7 us: 36.4 us to lock in the model bench (limit 40 us; 26.7 us before). The tracker holds vtune in the window with the fine
+constant of 1.6 to 4.9 us; the sequencer holds preset for 1736 reference cycles (11.6 us) and the search
+waits 8 cycles after each band change, so its first count starts 1744 cycles after pd's fall (rtl/seq.sv
+and rtl/band_search.sv give their reasons). In the model that leaves vtune within 2.8 mV of vmid at the
+first count at slow, 105 C, and 28.6 mV below it at slow, -40 C, the slowest path, over the half count
+(26.4 mV at 130 MHz/V) the hold was set for with the filter's former R1 (signoff/pending,
+preset_settling_cold). The cold start locks in 35.8 us where the search takes five windows and in 39.2 us
+where every trial counts fast and band 0 is counted in a sixth (fast, -40 C, N = 23.40 to 23.43): the
+model bench's longest over N = 23.4 to 24.6 at every corner and temperature end (limit 40 us; 40.04 us
+with the former 32 settle cycles, notes/logic-cold-start-band0-verify.md). The tracker holds vtune in the window with the fine
 bank's 32 codes (15 above the middle code 16 and 16 below; 0.48 to 0.65% of frequency up and 0.50 to
 0.68% down, the vco bench at each corner and temperature end): in the model bench's 100 ms ramps in both
-directions, each from its own cold start, the fine code runs 16..28 (-40 to 105 C) and 8..16 (105 to
--40 C) at typical, 16..27 and 11..16 at fast and stays at 16 at slow, and no ramp reaches an end of the
-bank (one that did would fail the bench); the worst time error over both directions is 63.1 / 36.2 /
-49.8 ps at typical / slow / fast (limit 75 ps). In the window the pump's up and down currents
+directions, each from its own cold start, no ramp reaches an end of the bank (one that did would fail
+the bench); the worst time error over both directions is 61.6 / 25.6 / 44.0 ps at typical / slow / fast
+(limit 75 ps; the CI run of commit 05480f3). In the window the pump's up and down currents
 part by a few per cent (+5.5 to -4.0% at typical, icp 3, the pump bench's current decks;
 notes/pump-static-error-redesign.md).
 

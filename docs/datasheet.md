@@ -287,7 +287,8 @@ Reserved bits read 0; no two fields of a register share a bit. A refused transfe
 access phase and changes nothing. The band search ends on the band whose count lies nearest 512 (of the
 highest band counting at most 512 and the one above it; a tie keeps the lower), and succeeds (cal_done)
 when that count is within 4 of 512, so with cal_done set CALCNT reads 508 to 516. The sequencer holds
-the preset for 1712 reference cycles (11.4 us) before the search's first trial. The lock detector
+the preset for 1736 reference cycles (11.6 us) before the search's first trial, and the search waits 8
+cycles after each band change before it counts. The lock detector
 raises lol on a single cycle slip of the divided clock against the reference, once it has seen the
 divided clock's edges on both sides of the reference edges since lock (as the modulator spreads them),
 and declares lock after 1024 cycles in which the phase stayed within an interval under two reference
