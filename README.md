@@ -47,7 +47,7 @@ model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt,
 | lock, TIE peak to peak over the last 200 ns | 6.5 ps typical, 7.6 ps worst (fast) | 20 ps | transistors (schematic; cp and bias extracted) |
 | reference spur | -67.7 dBc worst (typical) | -40 dBc | transistors (schematic; cp and bias extracted) |
 | power, locked | 11.01 mW typical | 80 mW | transistors (schematic; cp and bias extracted) |
-| static phase error under mismatch, pump codes 3 and 4 | -15.1 to +18.8 ps (60 values: ten samples a corner, both codes) | +-30 ps | transistors (schematic; cp and bias extracted) |
+| static phase error under mismatch, pump codes 3 and 4 | -9.8 to +19.6 ps (60 values: ten samples a corner, both codes) | +-30 ps | transistors (schematic; cp and bias extracted) |
 | the loop's own mean offset at the detector, modulator removed | -3.3 to +6.2 ps | none | transistors (schematic; cp and bias extracted) |
 | loop bandwidth, every covering band, own temperature and the other end(s), with the detector-and-pump gain measured in lock, and at N = 24.0 with the charge table's slope at its zero | 1.12 to 1.79 MHz | 0.975 to 2.025 MHz | model |
 | phase margin | 65.4 deg least (slow) | 50 deg | model |

@@ -163,11 +163,11 @@ extracted); the worst of the holds vtlo, vmid, vthi for each sample, the range o
 
 | corner | icp 3 | icp 4 |
 |---|---|---|
-| typical | -8.54 to +14.37 ps | -8.89 to +15.31 ps |
-| slow | -15.05 to +18.18 ps | -14.61 to +18.75 ps |
-| fast | -5.13 to +12.83 ps | -5.33 to +12.76 ps |
+| typical | -6.47 to +14.32 ps | -6.58 to +11.63 ps |
+| slow | -9.81 to +19.57 ps | -6.72 to +17.39 ps |
+| fast | -1.78 to +15.40 ps | -2.33 to +12.54 ps |
 
-The row (limit -30 to +30 ps) takes the worst of all 60 values: +18.75 ps (slow, icp 4).
+The row (limit -30 to +30 ps) takes the worst of all 60 values: +19.57 ps (slow, icp 3).
 
 The loop's own offset (loop bench, the same CI run, transistors (schematic; cp and bias extracted), no
 mismatch, each corner at the pump code its band takes): the mean phase error at the detector over the
@@ -296,9 +296,9 @@ cycles wide (a mean frequency error under 1953 ppm).
 
 ## Power by block
 
-From the loop bench's runs in the CI run of commit be2f277 (transistors (schematic; cp and bias
-extracted), mean over the last 200 ns of each run, in lock): 10.96 mW in all at typical, 10.08 mW at
-slow and 13.50 mW at fast. The split by supply, from the CI run of commit bee09f8 (every cell its
+From the loop bench's runs in the CI run of commit 05480f3 (transistors (schematic; cp and bias
+extracted), mean over the last 200 ns of each run, in lock): 11.01 mW in all at typical, 10.14 mW at
+slow and 13.56 mW at fast. The split by supply, from the CI run of commit bee09f8 (every cell its
 schematic), read from the supplies' currents in each run's waveform: 10.82 mW in all at typical (vdda 6.05 mW: bias cell, pump, filter, VCO
 with its tail; vddd 4.78 mW: detector, divider, output buffer, window monitor), 9.98 mW at slow (6.01
 and 3.97 mW) and 13.33 mW at fast (7.82 and 5.51 mW), read from the supplies' currents in each run's
