@@ -60,7 +60,7 @@ model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt,
 | integrated jitter, 10 kHz to 75 MHz, at slow | 0.626 ps rms (the modulator, the model in lock on the measured charge table, worst of the pump's mismatch samples, 0.563; pump 0.174, filter 0.122, vdda at 20 nV/sqrt(Hz) 0.114 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
 | fractional spur (stretch row) | -38.3 dBc worst (fast), with the detector and pump as measured (-18.5 dBc with the former detector, whose later pulse was a runt) | -45 dBc | model |
 | logic through OpenROAD | setup +0.490 ns, hold +0.098 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
-| pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1462.3 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS) |
+| pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1282.5 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS, each run alone at commit a9e6c28) |
 
 ## How to run
 
@@ -157,13 +157,16 @@ Run: `signoff run signoff/pll.toml` of 2026-12-22 21:18 UTC on commit be2f277 (b
 | bringup_cases | bringup.cases | at least 4 | there is no [[bench]] named bringup yet | none (no figure) | pending: not built: the C driver and its bench bringup do not exist yet | logic |
 <!-- results:end -->
 
-The cell configurations' own rows, in the same CI run (transistors (extracted), each configuration
-SIGNOFF PASS with drc, lvs and pex passed), both on signoff's own extraction with wire resistance
+The cell configurations' own rows (transistors (extracted); `signoff run signoff/cp.toml` and `signoff run
+signoff/bias.toml`, each alone at commit a9e6c28, each SIGNOFF PASS with drc, lvs and pex passed; in the
+CI run of commit 05480f3 beside the whole PLL's runs both benches ran past their former 10-minute
+time-out, notes/ci-time-epyc-family23.md), both on signoff's own extraction with wire resistance
 (`parasitics = "rc"`): pump_match (signoff/cp.toml, benches/pump_dc.py) at most 6.63% apart (limit
 10%), at slow, 105 C, icp 4, 0.85 V, over every corner at -40 and 105 C, icp 3 and 4, 0.35, 0.6 and
 0.85 V, each operating point converged (the bench fails on a stepping fallback); bias_start
-(signoff/bias.toml, benches/bias_dc.py) at most 1462.3 ns (limit 2000 ns), at slow, 105 C (1185.9 ns
-with the filter's R1 at 13.15 kohm: the filter's load on vmid draws more through the smaller R1). The worst
+(signoff/bias.toml, benches/bias_dc.py) at most 1282.5 ns (limit 2000 ns), at slow, 105 C, 1004.7 ns
+least (1462.3 ns with the filter's R1 at 10.0 kohm: the filter's load on vmid draws more through the
+smaller R1). The worst
 pump_match at each corner and temperature, with wire resistance (that run) and with capacitance only
 (`python3 benches/pump_dc.py --corner C --temp T --cell build/pex/cp.spice`, design runs at commit
 b815388, the same layout):
@@ -329,7 +332,7 @@ From the CI runs of commits d0649e4 and be2f277, the same figures in each (signo
 | cell | area | extracted wiring (signoff's RC extraction) | DRC (kit's KLayout deck) | LVS | PSP instances: schematic / the merged capacitance-only extraction simulated | its row on the extraction with wire resistance |
 |---|---|---|---|---|---|---|
 | cp | 17,206 um2 (133 x 130 um) | 1,896 fF, 3,808 resistors | no violation | 89 devices and 15 ports match | 82 / 81 | pump_match 6.63% worst (limit 10%; slow, 105 C, icp 4, 0.85 V) |
-| bias | 25,164 um2 (179 x 141 um) | 954 fF, 932 resistors | no violation | 50 devices and 9 ports match | 19 / 19 | bias_start 1462.3 ns worst (limit 2000 ns; slow, 105 C), 1093.6 ns least |
+| bias | 25,164 um2 (179 x 141 um) | 954 fF, 932 resistors | no violation | 50 devices and 9 ports match | 19 / 19 | bias_start 1282.5 ns worst (limit 2000 ns; slow, 105 C; at a9e6c28), 1004.7 ns least |
 
 The pump's area fell from 33,874 um2 (the CI run of commit 1f70095) as its decaps went over the device
 rows; its supplies were redrawn for the currents (the floor plan below); its largest drops at icp 4

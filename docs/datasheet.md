@@ -148,10 +148,11 @@ What each row assumes, besides the corner:
   a runt appears on fb at 3.991 GHz, which sets divider_headroom's 2.0% there: signoff/pending
   (div_retiming_window), notes/div-retiming-window.md.
 - pump_match and bias_start, the pump's and the bias cell's own rows (signoff/cp.toml and
-  signoff/bias.toml, the same CI run, each SIGNOFF PASS; transistors (extracted), on signoff's own
+  signoff/bias.toml, each run alone at commit a9e6c28, each SIGNOFF PASS; transistors (extracted), on signoff's own
   extraction with wire resistance, parasitics = "rc"): up and down at most 6.63% apart (limit 10%;
   slow, 105 C, icp 4, 0.85 V), over every corner at -40 and 105 C, icp 3 and 4, 0.35, 0.6 and 0.85 V; the bias cell settled
-  at most 1462.3 ns after pd's fall (limit 2000 ns; slow, 105 C, vmid last; 1185.9 ns with the filter's R1 at 13.15 kohm). The loop and the other benches hold
+  at most 1282.5 ns after pd's fall (limit 2000 ns; slow, 105 C, vmid last; `signoff run signoff/bias.toml`
+  alone at commit a9e6c28; 1462.3 ns with the filter's R1 at 10.0 kohm). The loop and the other benches hold
   the drawn cells' capacitance-only extraction (tools/pex.py), for its time; pump_match on that one is
   given in the README beside the resistance run's.
 - static_phase_error: ref_in driven as the reference input above, fb by the divider's output stage
