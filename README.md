@@ -59,7 +59,7 @@ model); "flow" is the logic's OpenROAD flow. Worst over the corners typical (tt,
 | power-down current (bias cell, VCO, buffer, divider) | 9.17 uA worst (fast, 105 C), 1.6 nA least (slow, -40 C) | none | transistors (schematic; bias extracted) |
 | integrated jitter, 10 kHz to 75 MHz, at slow | 0.626 ps rms (the modulator, the model in lock on the measured charge table, worst of the pump's mismatch samples, 0.563; pump 0.174, filter 0.122, vdda at 20 nV/sqrt(Hz) 0.114 ps) | 1.5 ps rms | model estimate (from .noise and simulated sensitivities) |
 | fractional spur (stretch row) | -38.3 dBc worst (fast), with the detector and pump as measured (-18.5 dBc with the former detector, whose later pulse was a runt) | -45 dBc | model |
-| logic through OpenROAD | setup +0.490 ns, hold +0.098 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
+| logic through OpenROAD | setup +0.098 ns, hold +0.111 ns worst over slow and fast; 0 route and 0 antenna violations | 0 ns, 0 | flow |
 | pump and bias cell layouts | drawn; DRC clean, LVS match; pump 17,206 um2, pump_match 6.63% worst with wire resistance; bias cell 25,164 um2, bias_start 1282.5 ns | 10%, 2000 ns | transistors (extracted) (signoff/cp.toml, signoff/bias.toml: SIGNOFF PASS, each run alone at commit a9e6c28) |
 
 ## How to run
@@ -193,25 +193,22 @@ single-side swing at that corner and temperature on band 31 at vtune 0.9 V (0.33
 datasheet's reference input (a 40 ps pulse through 50 ohm into kit inv_2 and inv_4) and fb through the
 divider's output stage.
 
-Each bench's runs in the CI run of commit efe98e4 (the same circuits and benches as be2f277 but the loop
-bench's start rule, its preset the same bands; a design run of one ngspice process, under nice, beside it
-for its first 30 minutes; wall time of one run, nine runs sharing the 8 cores, every bench but loop under
-nice; read from the times of each run's command files in build/signoff/CONFIG/spec/BENCH/RUN; those of
-be2f277's run, which shared the machine with the end of efe98e4's for 16 minutes, lie within 15% of
-these):
+Each bench's runs in the CI run of commit 05480f3 (on an AMD EPYC of family 23; wall time of one run,
+nine runs sharing the 8 cores, every bench but loop under nice; read from the times of each run's
+command files in build/signoff/pll/spec/BENCH/RUN; notes/ci-time-epyc-family23.md):
 
 | bench | runs | time of one run | what a run does |
 |---|---|---|---|
-| loop | 3 (one a corner) | 36.1 to 45.5 min | block measurements (200 to 242 s), a start run to fb's first edge, then 0.71 to 0.80 us of the whole loop (2.50 to 2.99 s a simulated ns) |
-| model | 3 | 23.1 to 29.6 min | block measurements side by side (1161 to 1670 s: the detector-and-pump charge table's 39 runs, all 32 fine codes and the preset path at each temperature among them), then the model's rows with both drift ramps and the band search over 121 values of N; at slow also the jitter estimate's noise measurements (505 s, begun beside the block runs; 356 s after the model's other figures) |
-| div | 6 (three corners at -40 and 105 C) | 6.6 to 10.3 min | the frequency search at the VCO's own swing, every ratio at each step |
-| vco | 9 (three corners, and each at -40 and 105 C) | 5.1 to 19.0 min | every band at three tuning voltages, the end bands at the compliance limits, all 32 fine codes, the supply pushing |
-| pump | 30 (ten mismatch samples a corner) | 2.2 to 2.8 min | offset search of the detector and pump at icp 3 and 4, each input driven as in the loop (two settling cycles and two measured a run) |
-| buf | 6 (three corners at -40 and 105 C) | 1.0 to 2.0 min | two bands, 16 ns each, and the power-down deck (10 ms) |
-| logic | 1 | 4.2 min | the cocotb bench's ten cases (the drift case from two cold starts) and its reset test |
-| flow | 1 | 9.8 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
-| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | 7.2 to 7.9 min | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
-| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | 6.0 to 6.1 min | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
+| loop | 3 (one a corner) | 64.5 to 83.4 min | block measurements (445 to 449 s), a start run to fb's first edge, then 0.62 to 0.70 us of the whole loop (4.96 to 6.21 s a simulated ns) |
+| model | 3 | 46.4 to 60.1 min | block measurements side by side (2426 to 3408 s: the detector-and-pump charge table's 47 runs, all 32 fine codes and the preset path at each temperature among them), then the model's rows with both drift ramps and the band search and cold starts over 121 values of N; at slow also the jitter estimate's noise measurements, begun beside the block runs, and the modulator's eleven runs in lock |
+| div | 6 (three corners at -40 and 105 C) | 12.1 to 18.7 min | the frequency search at the VCO's own swing, every ratio at each step |
+| vco | 6 (three corners, each at -40 and 105 C) | 10.2 to 21.8 min | every band at three tuning voltages, the end bands at the compliance limits, all 32 fine codes, the supply pushing |
+| pump | 30 (ten mismatch samples a corner) | 4.0 to 5.0 min | offset search of the detector and pump at icp 3 and 4, each input driven as in the loop (two settling cycles and two measured a run) |
+| buf | 6 (three corners at -40 and 105 C) | 1.9 to 4.0 min | two bands, 16 ns each, and the power-down deck (10 ms) |
+| logic | 1 | 9.3 min (558 s) | the cocotb bench's eleven cases (the drift case from two cold starts, one cold start on the fast corner's parameters) and its reset test |
+| flow | 1 | 20.6 min | uvula_ctrl through OpenROAD-flow-scripts on one thread, then its reports read |
+| pump_dc (signoff/cp.toml) | 6 (three corners at -40 and 105 C) | all six stopped by the former 10-minute time-out | the pump alone on its RC extraction, up and dn held on, at 0.35, 0.6, 0.85 V, icp 3 and 4 |
+| bias_dc (signoff/bias.toml) | 6 (three corners at -40 and 105 C) | one 6.4 min, five stopped by the former 10-minute time-out | the bias cell alone on its RC extraction, its start from pd with the loop's loads |
 
 What the detector's present cell costs the loop deck, alone: the fast corner's loop deck of commit
 ad8e600 (the deck that `python3 benches/loop.py loop --corner fast` wrote, cut to its first 85.8 ns) run
@@ -634,22 +631,21 @@ RTL makes safe: fb_count's Gray count into its synchroniser, ratio_fb's request 
 toggles into their two-flop synchronisers, and the quasi-static copy of N, which the handshake holds
 still while it is taken; each of those 31 end points gets a datapath bound of one clk_fb period and no
 hold check, and every other path between the domains stays timed. In the clean-clone CI run of commit
-be2f277 (flow, transistor corners not involved; the CI runs of commits d094a8e, a9a3f47, 69df1e9 and
-d0649e4, before the band search kept its neighbour's count and the lock detector its running count,
-gave +0.883 ns of setup slack at slow on clk_fb, u_ratio.u_mash.dn[2], +0.114 ns of hold slack at fast
-on clk_fb, 8.82 / 13.50 mW and 2,883 cells):
+05480f3 (flow, transistor corners not involved; in that of commit be2f277, before the band search's
+settle count and the preset hold changed, +0.490 ns of setup slack at slow on clk_ref,
+u_band_search.last_cnt[4], +0.098 ns of hold slack at fast, 9.10 / 13.90 mW and 3,707 cells; the
+synthesis and placement of the changed constants moved the slow corner's worst path to the MASH):
 
 | figure | slow | fast | row |
 |---|---|---|---|
-| worst setup slack | +0.490 ns (clk_ref, u_band_search.last_cnt[4]) | +2.742 ns (clk_ref, pslverr) | flow_setup: at least 0 |
-| worst hold slack | +0.234 ns (clk_ref, hi2) | +0.098 ns (clk_ref, hi2) | flow_hold: at least 0 |
+| worst setup slack | +0.098 ns (clk_fb, u_ratio.u_mash.r1[18]) | +2.642 ns (clk_ref, prdata[3]) | flow_setup: at least 0 |
+| worst hold slack | +0.267 ns (clk_ref, u_fb_count.s2[0]) | +0.111 ns (clk_ref, u_fb_count.s2[0]) | flow_hold: at least 0 |
 | route violations | 0 | | flow_routing: 0 |
 | antenna violations (nets and pins) | 0 | | flow_antenna: 0 |
-| power (report_power; clocks at 150 and 200 MHz, OpenSTA's default activity elsewhere) | 9.10 mW | 13.90 mW | none |
+| power (report_power; clocks at 150 and 200 MHz, OpenSTA's default activity elsewhere) | 9.57 mW | 14.70 mW | none |
 
-The routed block: 3,707 standard cells (516 flip-flops; fillers not counted), 63,315 um2 of cells at
-45% of a 141,365 um2 core, a die of 413.4 um
-square; 614 s of one core in that run. The power figure takes OpenSTA's default switching activity
+The routed block: 3,832 standard cells (516 flip-flops; fillers not counted), 65,387 um2 of cells at
+45% utilisation; 1239 s of one core in that run (under CI's load on an AMD EPYC of family 23). The power figure takes OpenSTA's default switching activity
 (no activity file is read), not the locked logic's own (the MASH and the counters change at every
 clock edge, the registers and the sequencer rarely): no activity of a simulation was carried into it.
 

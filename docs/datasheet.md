@@ -246,13 +246,12 @@ reference and its receiver (README).
 ## The logic, implemented
 
 uvula_ctrl through OpenROAD-flow-scripts, platform ihp-sg13g2 (make flow; bench flow in the CI run of
-commit be2f277): 3,707 standard cells (516 flip-flops), 63,315 um2 of cells at 45% utilisation of a
-141,365 um2 core, die 413.4 x 413.4 um; clk_ref 150 MHz and clk_fb 200 MHz with a 5% derate, timed at
-the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners: worst setup slack +0.490
-ns (slow, clk_ref, into the band search's CALCNT register: the nearest-band compare; +0.883 ns on clk_fb
-before it), worst hold slack +0.098 ns (fast, clk_ref); 0 route and 0 antenna violations. Power
-from the flow's report_power at OpenSTA's default activity (no simulated activity): 9.10 mW at the slow
-corner, 13.90 mW at the fast one. The layout of the analog blocks beside it and the top-level assembly
+commit 05480f3): 3,832 standard cells (516 flip-flops), 65,387 um2 of cells at 45% utilisation;
+clk_ref 150 MHz and clk_fb 200 MHz with a 5% derate, timed at the platform's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners: worst setup slack +0.098 ns (slow, clk_fb, into the MASH's
+register u_ratio.u_mash.r1[18]), worst hold slack +0.111 ns (fast, clk_ref); 0 route and 0 antenna
+violations. Power from the flow's report_power at OpenSTA's default activity (no simulated activity):
+9.57 mW at the slow corner, 14.70 mW at the fast one. The layout of the analog blocks beside it and the top-level assembly
 are not drawn.
 
 ## Register map (APB, rtl/regs.sv)
@@ -305,9 +304,9 @@ with its tail; vddd 4.78 mW: detector, divider, output buffer, window monitor), 
 and 3.97 mW) and 13.33 mW at fast (7.82 and 5.51 mW), read from the supplies' currents in each run's
 waveform. At 3.9 GHz the output buffer alone drew 2.33 to 3.22 mA and the divider 1.08 to 1.40 mA over the
 corners at -40 and 105 C (div bench, the CI run of commit d0649e4; buf driven at the VCO's own swing). The logic (uvula_ctrl, on its own digital
-supply): 9.10 mW at the flow's slow Liberty corner and 13.90 mW at its fast one (report_power of the
+supply): 9.57 mW at the flow's slow Liberty corner and 14.70 mW at its fast one (report_power of the
 routed block at OpenSTA's default switching activity, clocks at 150 and 200 MHz; flow, the CI run of
-commit be2f277), not included in the power row, which is the loop bench's vdda and vddd.
+commit 05480f3), not included in the power row, which is the loop bench's vdda and vddd.
 
 ## Power-down
 
