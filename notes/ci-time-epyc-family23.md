@@ -19,6 +19,12 @@ cell configurations, all under nice, share eight slower cores. The charge table'
 (17 before) and the logic bench's cases on the measured charge table add to it; the loop runs are
 shorter than before (the model's lock 90 ns sooner with the filter's R1 and R3 at 12.2 kohm).
 
-**Fix:** the time-outs follow the machine: model 90 minutes, logic 30, pump_dc and bias_dc 30
-(signoff/pll.toml, signoff/cp.toml, signoff/bias.toml say why). The whole run is longer than the 75
-minutes aimed at on this machine; shortening it needs less work in the run (open).
+In that run three of the vco bench's six runs also passed its 30-minute time-out (range_low,
+range_high and band_overlap without a figure at those), and the pll configuration's spec stage took
+6529 s (109 minutes) before its three fault runs.
+
+**Fix:** the time-outs follow the machine, about twice the longest run seen there: loop 150 minutes
+(83.4 seen), model 120 (60.1), vco 60 (over 30), div 60 (18.7), pump 45 (5.0), buf 40 (4.0), logic 45
+(9.3), flow 60 (20.6), pump_dc and bias_dc 30 (over 10; 6 to 10 alone). The whole run is far longer
+than the 75 minutes aimed at on this machine, near CI's limit; shortening it needs less work in the run
+(open).
