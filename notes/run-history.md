@@ -27,6 +27,7 @@ AMD EPYC at 2.0 GHz (notes/ci-time-slow-machine.md); all figures transistors (sc
 | d0649e4 | this kind of machine (its log: AMD EPYC, family 25, model 1; fma, avx2) | 55 min 51 s | the linear loop on the measured detector-and-pump gain in lock and the filter's R1 and R3 at 10.0 kohm: loop at fast 35.5 min (2.49 s a simulated ns, a run of 786 ns against 672), typical 28.3, slow 27.2; the model bench 15.3 to 19.6 min; faults 10.1 min after; lock_tie_pp_ps 3.78 / 2.56 / 5.47 ps, step_error_pct 2.49 / 4.03 / 2.63 %, bw_mhz 1.058 to 1.837, pm_deg 67.4 or more, jitter 0.585 ps, bias_start 1462.3 ns worst; signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
 | efe98e4 | this kind of machine | spec stage 59 min; the fault stage stopped after 20 minutes, unfinished, to free the cores for be2f277's run | the 5-bit fine bank (middle code 16), the range rows at 0.35 and 0.85 V, the band search on the nearest band, the lock detector's running count, the preset held 1712 cycles and modelled through its measured path, both drift ramps: loop at fast 45.5 min (2.99 s a simulated ns, a run of 799 ns, with a design run of one ngspice process beside it for 30 minutes), typical 36.1, slow 36.1; the model bench 23.1 to 29.6 min; tests 623 passed; signoff/pll.toml's spec rows 27 of 38 passed (the 11 of the doubler mode and the C bring-up, not built) |
 | be2f277 | this kind of machine | 75 min 4 s (its first 16 minutes beside the end of efe98e4's run, a load of up to 27 on the 8 cores) | efe98e4 with the loop bench's start from the logic's band search (the same bands at every corner) and tests: loop at fast 42.8 min (2.87 s a simulated ns), typical 32.0, slow 32.0; the model bench 26.0 to 31.4 min; its first 16 minutes beside the end of efe98e4's run; every figure that pll's benches printed the same as in efe98e4's run to the digits printed (the loop bench's comment lines name the start's rule); faults 3 of 3 caught (15.2 min); signoff/pll.toml SIGNOFF OPEN on the doubler and C bring-up rows alone (not built), cp and bias SIGNOFF PASS |
+| 05480f3 | this kind of machine (its log: AMD EPYC, family 23, model 1; fma, avx2) | spec stage 109 min, then the fault runs | the detector whose every pulse reaches its rail, the filter's R1 and R3 at 12.2 kohm, the logic's 8 settle cycles and 1736-cycle preset: loop 65.9 / 64.5 / 83.4 min at typical / slow / fast (4.96 / 5.29 / 6.21 s a simulated ns), model 46.4 to 60.1 min; three vco runs, the pump_dc and the bias_dc runs past their former time-outs (notes/ci-time-epyc-family23.md) |
 
 ## The loop bench's figures in those runs
 
